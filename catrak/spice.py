@@ -1,0 +1,116 @@
+"""Running ngspice for the project's benches, and reading what it wrote.
+
+Each run happens in its own folder with its own .spiceinit (one thread, the kit's OSDI model). A run
+fails -- raises SpiceError -- when ngspice exits non-zero, when its log shows an error, an abort or a
+time-step failure, or when the data file it should write is missing, short or garbled.
+"""
+import os
+import re
+import resource
+import subprocess
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "catrak.limits.toml")
+MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+BAD_LOG = re.compile(r"(^|\s)(error|aborted|timestep too small|simulation interrupted|"
+                     r"doanalyses|no such vector|singular matrix)", re.I)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not os.path.isdir(root):
+        raise SpiceError("PDK_ROOT is not set or is not a folder")
+    return root
+
+
+def corner(name):
+    """The locked corner `name` as a dict: process, vdd, temp and the params table."""
+    with open(LIMITS, "rb") as f:
+        lim = tomllib.load(f)
+    for c in lim.get("corner", []):
+        if c["name"] == name:
+            return c
+    raise SpiceError(f"corner {name} is not in {LIMITS}")
+
+
+def header_text(name, **override):
+    """A corner header like the one signoff writes: models, temperature, vdd and the params."""
+    c = corner(name)
+    params = dict(c.get("params", {}))
+    params.update(override)
+    model = os.path.join(pdk_root(), "asap7", "models", "ngspice", MODEL_FILE[c["process"]])
+    lines = [f"* {name}", f".include {model}", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in params.items()]
+    return "\n".join(lines) + "\n", c, params
+
+
+def write_spiceinit(run_dir):
+    osdi = os.path.join(pdk_root(), "asap7", "models", "osdi", "bsimcmg.osdi")
+    with open(os.path.join(run_dir, ".spiceinit"), "w") as f:
+        f.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
+
+
+def run(deck, run_dir, timeout_s=3600):
+    """Run ngspice in batch on `deck` (a file in run_dir). Returns (log text, child CPU seconds)."""
+    write_spiceinit(run_dir)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        p = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=run_dir,
+                           capture_output=True, text=True, timeout=timeout_s)
+    except FileNotFoundError as e:
+        raise SpiceError("ngspice is not installed") from e
+    except subprocess.TimeoutExpired as e:
+        raise SpiceError(f"ngspice timed out after {timeout_s} s on {deck}") from e
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = p.stdout + "\n" + p.stderr
+    with open(os.path.join(run_dir, "ngspice.log"), "w") as f:
+        f.write(log)
+    if p.returncode != 0:
+        raise SpiceError(f"ngspice exited {p.returncode} on {deck}; see {run_dir}/ngspice.log")
+    bad = [ln for ln in log.splitlines() if BAD_LOG.search(ln) and "warning" not in ln.lower()]
+    if bad:
+        raise SpiceError(f"ngspice reported trouble on {deck}: {bad[:3]}")
+    return log, cpu
+
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    Returns dict name -> numpy array, plus 'time'. Every requested name must be present and every
+    row must parse to the same number of finite floats."""
+    if not os.path.isfile(path):
+        raise SpiceError(f"data file missing: {path}")
+    with open(path) as f:
+        head = f.readline().split()
+        rows = []
+        for n, line in enumerate(f, start=2):
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != len(head):
+                raise SpiceError(f"{path}:{n}: {len(parts)} columns, header has {len(head)}")
+            try:
+                rows.append([float(x) for x in parts])
+            except ValueError as e:
+                raise SpiceError(f"{path}:{n}: unparsed line") from e
+    if not head or head[0].lower() != "time" or len(rows) < 2:
+        raise SpiceError(f"{path}: no header or no data")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise SpiceError(f"{path}: non-finite values")
+    cols = {h.lower(): a[:, i] for i, h in enumerate(head)}
+    out = {"time": cols["time"]}
+    for nm in names:
+        key = nm.lower()
+        if key not in cols:
+            raise SpiceError(f"{path}: vector {nm} missing")
+        out[nm] = cols[key]
+    return out

@@ -44,6 +44,7 @@ START = {
                            "v(xdmxe.c2)=0", "v(xdmxe.c4)=0", "v(xdmxo.c2)=0", "v(xdmxo.c4)=0"],
                     "t15_0": T_CLK0 + 20e-12},
 }
+DRAIN_WORDS = 5      # words sent after the run's nominal end (they cover the last 3.3 ns)
 T_RTL = 100e-12      # RTL launch: clk1g5 rising edge to d0..d7 at the serialiser (tcq + wire)
 
 # Codes of this lane (fixed): sampler trims at mid code, detector cal at mid code, delay-line code
@@ -109,6 +110,13 @@ ENERGY = [("vser", 1, None), ("vm_drv", 1, ("vdd_drv", "vtx_ss")), ("vamp", 1, N
           ("vslc", 1, None), ("vpd", 1, None), ("vdist", 1, None),
           ("vsers", 1 / 16, None), ("vm_drvs", 1 / 16, ("vdd_drvs", "vtx_ss")),
           ("vamps", 1 / 16, None), ("vdqsb", 1 / 16, None), ("vdl", 1 / 16, None)]
+
+
+# the block each energy source feeds (a source of a transistor block must deliver energy)
+SOURCE_BLOCK = {"vser": "tx_ser8", "vsers": "tx_ser8", "vm_drv": "tx_drv", "vm_drvs": "tx_drv",
+                "vamp": "rx_amp", "vamps": "rx_amp", "vsae": "rx_sa", "vsao": "rx_sa",
+                "vdmxe": "rx_dmx4", "vdmxo": "rx_dmx4", "vslc": "dqs_buf", "vdqsb": "dqs_buf",
+                "vpd": "rx_pcpd", "vdist": "dqs_dist", "vdl": "rx_dline"}
 
 
 def netlist_text(behavioural):
@@ -177,21 +185,29 @@ def merge_and_count(ev, od, sent):
     return best
 
 
-def pd_ratio(d, vdd, t_from, t_to, read_ui=2.6):
-    """Share of qualified DQ edges (even bit 0, odd bit 1) that the detector calls early (up = 0)."""
+def pd_ratio(d, vdd, t_from, t_to, read_ui=2.6, ui=UI):
+    """Share of DQ edges between an even and the next odd bit that the detector calls early.
+
+    For each cki rising edge tn (the even sampler's decision) the even bit is read from qe at
+    tn + 1.5 UI and the odd bit from qo at tn + 2.5 UI; where they differ there was a DQ edge in
+    the detector's window, and its call is up at tn + read_ui UI. For a rising DQ edge up = 1 means
+    the edge came after the detector's null (late), up = 0 early; a falling edge gives the inverted
+    call (the detector charges by the level of dq), so there up = 1 means early.
+    Returns (early share, number of edges)."""
     t = d["time"]
-    calls = []
+    early = []
     for tn in edges(t, d["cki"], vdd / 2):
-        if not (t_from <= tn <= t_to - 3 * UI):
+        if not (t_from <= tn <= t_to - 3 * ui):
             continue
-        e = np.interp(tn + 1.5 * UI, t, d["qe"]) > vdd / 2
-        o = np.interp(tn + 2.5 * UI, t, d["qo"]) > vdd / 2
-        if (not e) and o:
-            calls.append(np.interp(tn + read_ui * UI, t, d["up"]) > vdd / 2)
-    if not calls:
+        e = np.interp(tn + 1.5 * ui, t, d["qe"]) > vdd / 2
+        o = np.interp(tn + 2.5 * ui, t, d["qo"]) > vdd / 2
+        if e == o:
+            continue
+        up = np.interp(tn + read_ui * ui, t, d["up"]) > vdd / 2
+        early.append((not up) if o else up)
+    if not early:
         return float("nan"), 0
-    calls = np.array(calls)
-    return float(np.mean(~calls)), int(calls.size)
+    return float(np.mean(early)), len(early)
 
 
 def main(argv=None):
@@ -234,7 +250,9 @@ def main(argv=None):
     with open(os.path.join(run_dir, "kit.spice"), "w") as f:
         f.write(kit.extract(KIT_CELLS))
     tstop = start["t15_0"] + (args.words + 1) * T15 + 2e-9
-    stim, sent, t_word = stimulus(vdd, args.words, start["t15_0"], args.dline_code,
+    # the RTL keeps sending PRBS7 words past the end of the run, so that every bit the receiver
+    # decides inside the compared window was sent (the pipeline's latency is well under 2 ns)
+    stim, sent, t_word = stimulus(vdd, args.words + DRAIN_WORDS, start["t15_0"], args.dline_code,
                                   nb_t0=start["t15_0"] + 2 * T15)
     with open(os.path.join(run_dir, "stim.sp"), "w") as f:
         f.write(stim)
@@ -278,7 +296,7 @@ def main(argv=None):
     c15 = edges(t, d["clk1g5"], vdd / 2)
     if c15.size < 3:
         raise SystemExit("lane: clk1g5 never toggled")
-    launch = np.array(t_word[1:])
+    launch = np.array([x for x in t_word[1:] if x < t[-1] - T15])
     prev = np.array([c15[c15 <= x].max() if np.any(c15 <= x) else np.nan for x in launch])
     lag = launch - prev
     if np.any(~np.isfinite(lag)) or lag.min() < 40e-12 or lag.max() > 200e-12:
@@ -294,11 +312,11 @@ def main(argv=None):
     cmp_ = merge_and_count(ev, od, sent)
 
     e = eyemod.eye(t, d["outp"] - d["outn"], sent, 0.0, UI, (t_from, t_to), 4e-9)
-    # the samplers' own decisions (before the demux), read one UI after each clock edge
+    # the samplers' own decisions (before the demux), read one UI after each of their clock edges
     sa = []
-    for te in np.sort(np.concatenate([edges(t, d["cki"], vdd / 2), edges(t, d["ckib"], vdd / 2)])):
+    for te, node in sorted([(x, "qe") for x in edges(t, d["cki"], vdd / 2)] +
+                           [(x, "qo") for x in edges(t, d["ckib"], vdd / 2)]):
         if t_from <= te <= t_to - UI:
-            node = "qe" if np.interp(te + 1e-12, t, d["cki"]) > vdd / 2 else "qo"
             sa.append(1 if np.interp(te + UI, t, d[node]) > vdd / 2 else 0)
     sa_cmp = bitsmod.align_and_count(np.array(sa, dtype=np.uint8), sent)
 
@@ -314,6 +332,9 @@ def main(argv=None):
         parts.append((eb, w))
         per_block[src] = eb / nbits * 1e12
     epb = en.energy_per_bit(parts, nbits)
+    dead = [src for src, val in per_block.items() if SOURCE_BLOCK[src] not in beh and val <= 0]
+    if dead:
+        raise SystemExit(f"lane: supply sources {dead} of transistor blocks delivered no energy")
 
     # neighbours that switched: pads that crossed mid-swing at least 20 times in the window
     m = (t >= t_from) & (t <= t_to)

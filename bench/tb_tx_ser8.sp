@@ -54,6 +54,8 @@ Cl_n1 n1 0 {5f*cscale}
 
 .control
 tran 0.5p 7.254n 0 1p
+set wr_singlescale
+set wr_vecnames
 let vh = vddc/2
 let ui = 83.3333e-12
 * clk1g5: first rising edge, and each RTL launch against the clk1g5 rising edge before it

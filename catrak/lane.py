@@ -119,6 +119,13 @@ SOURCE_BLOCK = {"vser": "tx_ser8", "vsers": "tx_ser8", "vm_drv": "tx_drv", "vm_d
                 "vpd": "rx_pcpd", "vdist": "dqs_dist", "vdl": "rx_dline"}
 
 
+def drawn_current(src, i_branch):
+    """The current a block draws from source `src`, from ngspice's branch current of it. A supply
+    source (V<name> supply 0 vdd) feeds the block with a negative branch current; a 0 V meter
+    (Vm_<name> from the supply network into the block's supply pin) carries it the other way."""
+    return np.asarray(i_branch) if src.lower().startswith("vm_") else -np.asarray(i_branch)
+
+
 def netlist_text(behavioural):
     """The cells, from cells/ or, for blocks named in `behavioural`, from bench/behavioural/."""
     parts = []
@@ -326,7 +333,7 @@ def main(argv=None):
     parts = []
     per_block = {}
     for src, w, vv in ENERGY:
-        idraw = -raw[f"i({src})"]
+        idraw = drawn_current(src, raw[f"i({src})"])
         volt = vdd if vv is None else d[vv[0]] - d[vv[1]]
         eb = en.block_energy(t, volt, idraw, win)
         parts.append((eb, w))

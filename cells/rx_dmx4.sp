@@ -1,23 +1,23 @@
 .subckt rx_dmx4 d clk q0 q1 q2 q3 clkout VDD VSS
 * ---- clock input: one small inverter (the only load on the 6 GHz strobe)
-Nci_p ckn clk VDD VDD pmos_rvt nfin=1 l=21n
-Nci_n ckn clk VSS VSS nmos_rvt nfin=1 l=21n
+Nci_p ckn clk VDD VDD pmos_lvt nfin=1 l=21n
+Nci_n ckn clk VSS VSS nmos_lvt nfin=1 l=21n
 * ---- divide by 2 on clk falling edges (3 GHz), no reset
 Xdiv2 div2_qb ckn div2_q div2_qb VDD VSS lc_dff
-Ncd_p c3 div2_qb VDD VDD pmos_rvt nfin=3 l=21n
-Ncd_n c3 div2_qb VSS VSS nmos_rvt nfin=3 l=21n
-Nce_p c3b c3 VDD VDD pmos_rvt nfin=2 l=21n
-Nce_n c3b c3 VSS VSS nmos_rvt nfin=2 l=21n
+Ncd_p c3 div2_qb VDD VDD pmos_lvt nfin=3 l=21n
+Ncd_n c3 div2_qb VSS VSS nmos_lvt nfin=3 l=21n
+Nce_p c3b c3 VDD VDD pmos_lvt nfin=2 l=21n
+Nce_n c3b c3 VSS VSS nmos_lvt nfin=2 l=21n
 * ---- divide by 4 on c3 falling edges (1.5 GHz), no reset
 Xdiv4 div4_qb c3b div4_q div4_qb VDD VSS lc_dff
-Ncf_p c1n div4_q VDD VDD pmos_rvt nfin=1 l=21n
-Ncf_n c1n div4_q VSS VSS nmos_rvt nfin=1 l=21n
-Ncg_p c1 c1n VDD VDD pmos_rvt nfin=3 l=21n
-Ncg_n c1 c1n VSS VSS nmos_rvt nfin=3 l=21n
-Nch_p c1b c1 VDD VDD pmos_rvt nfin=2 l=21n
-Nch_n c1b c1 VSS VSS nmos_rvt nfin=2 l=21n
-Nco_p clkout div4_qb VDD VDD pmos_rvt nfin=4 l=21n
-Nco_n clkout div4_qb VSS VSS nmos_rvt nfin=4 l=21n
+Ncf_p c1n div4_q VDD VDD pmos_lvt nfin=1 l=21n
+Ncf_n c1n div4_q VSS VSS nmos_lvt nfin=1 l=21n
+Ncg_p c1 c1n VDD VDD pmos_lvt nfin=3 l=21n
+Ncg_n c1 c1n VSS VSS nmos_lvt nfin=3 l=21n
+Nch_p c1b c1 VDD VDD pmos_lvt nfin=2 l=21n
+Nch_n c1b c1 VSS VSS nmos_lvt nfin=2 l=21n
+Nco_p clkout div4_qb VDD VDD pmos_lvt nfin=4 l=21n
+Nco_n clkout div4_qb VSS VSS nmos_lvt nfin=4 l=21n
 * ---- stage A (6 -> 3 Gb/s): d sampled on c3 rising (xa) and on c3 falling (ya, master-slave of two latches);
 *      yb re-times ya to c3 rising
 Xsax d c3 xa xab VDD VSS lc_dff

@@ -1,24 +1,26 @@
 .subckt tx_ser8 d0 d1 d2 d3 d4 d5 d6 d7 clk6g dout clk1g5 VDD VSS
 * ---- 6 GHz clock buffer: c6 (true), c6b (lags c6 by one inverter)
-Nca_p c6n clk6g VDD VDD pmos_rvt nfin=2 l=21n
-Nca_n c6n clk6g VSS VSS nmos_rvt nfin=2 l=21n
-Ncb_p c6 c6n VDD VDD pmos_rvt nfin=4 l=21n
-Ncb_n c6 c6n VSS VSS nmos_rvt nfin=4 l=21n
-Ncc_p c6b c6 VDD VDD pmos_rvt nfin=1 l=21n
-Ncc_n c6b c6 VSS VSS nmos_rvt nfin=1 l=21n
+Nca_p c6n clk6g VDD VDD pmos_lvt nfin=2 l=21n
+Nca_n c6n clk6g VSS VSS nmos_lvt nfin=2 l=21n
+Ncb_p c6 c6n VDD VDD pmos_lvt nfin=4 l=21n
+Ncb_n c6 c6n VSS VSS nmos_lvt nfin=4 l=21n
+Ncc_p c6b c6 VDD VDD pmos_lvt nfin=2 l=21n
+Ncc_n c6b c6 VSS VSS nmos_lvt nfin=2 l=21n
 * ---- divide by 2 (3 GHz) and by 4 (1.5 GHz); no reset, start state by .ic on div2_q, div4_q
 Xdiv2 div2_qb c6 div2_q div2_qb VDD VSS lc_dff
-Ncd_p c3 div2_qb VDD VDD pmos_rvt nfin=3 l=21n
-Ncd_n c3 div2_qb VSS VSS nmos_rvt nfin=3 l=21n
-Nce_p c3b c3 VDD VDD pmos_rvt nfin=2 l=21n
-Nce_n c3b c3 VSS VSS nmos_rvt nfin=2 l=21n
-Xdiv4 div4_qb c3 div4_q div4_qb VDD VSS lc_dff
-Ncf_p c1 div4_qb VDD VDD pmos_rvt nfin=3 l=21n
-Ncf_n c1 div4_qb VSS VSS nmos_rvt nfin=3 l=21n
-Ncg_p c1b c1 VDD VDD pmos_rvt nfin=2 l=21n
-Ncg_n c1b c1 VSS VSS nmos_rvt nfin=2 l=21n
-Nch_p clk1g5 c1b VDD VDD pmos_rvt nfin=4 l=21n
-Nch_n clk1g5 c1b VSS VSS nmos_rvt nfin=4 l=21n
+Ncd_p c3 div2_qb VDD VDD pmos_lvt nfin=3 l=21n
+Ncd_n c3 div2_qb VSS VSS nmos_lvt nfin=3 l=21n
+Nce_p c3b c3 VDD VDD pmos_lvt nfin=2 l=21n
+Nce_n c3b c3 VSS VSS nmos_lvt nfin=2 l=21n
+Xdiv4 div4_qb div2_q div4_q div4_qb VDD VSS lc_dff
+Ncf_p c1 div4_qb VDD VDD pmos_lvt nfin=3 l=21n
+Ncf_n c1 div4_qb VSS VSS nmos_lvt nfin=3 l=21n
+Ncg_p c1b c1 VDD VDD pmos_lvt nfin=2 l=21n
+Ncg_n c1b c1 VSS VSS nmos_lvt nfin=2 l=21n
+Nci_p c15n div4_q VDD VDD pmos_lvt nfin=2 l=21n
+Nci_n c15n div4_q VSS VSS nmos_lvt nfin=2 l=21n
+Nch_p clk1g5 c15n VDD VDD pmos_lvt nfin=4 l=21n
+Nch_n clk1g5 c15n VSS VSS nmos_lvt nfin=4 l=21n
 * ---- stage 1 (1.5 GHz select c1): retimed on c1 falling; first-out input through a latch
 Xs1la0 d0 c1 s1a0 VDD VSS lc_latch
 Xs1fb0 d4 c1b s1b0 s1bb0 VDD VSS lc_dff
@@ -45,10 +47,10 @@ Xs3lx po c6b s3x VDD VSS lc_latch
 Xs3la s3x c6 s3a VDD VSS lc_latch
 Xs3m s3a s3b c6 y3 VDD VSS lc_mux2
 * ---- output buffer to the pre-driver
-Noi_p y3b y3 VDD VDD pmos_rvt nfin=2 l=21n
-Noi_n y3b y3 VSS VSS nmos_rvt nfin=2 l=21n
-Noj_p dout y3b VDD VDD pmos_rvt nfin=4 l=21n
-Noj_n dout y3b VSS VSS nmos_rvt nfin=4 l=21n
+Noi_p y3b y3 VDD VDD pmos_lvt nfin=2 l=21n
+Noi_n y3b y3 VSS VSS nmos_lvt nfin=2 l=21n
+Noj_p dout y3b VDD VDD pmos_lvt nfin=4 l=21n
+Noj_n dout y3b VSS VSS nmos_lvt nfin=4 l=21n
 * ---- wire loads
 Cw_c6n c6n VSS {0.15f*cscale*wirescale}
 Cw_c6 c6 VSS {0.15f*cscale*wirescale}
@@ -61,6 +63,7 @@ Cw_div4_q div4_q VSS {0.15f*cscale*wirescale}
 Cw_div4_qb div4_qb VSS {0.15f*cscale*wirescale}
 Cw_c1 c1 VSS {0.15f*cscale*wirescale}
 Cw_c1b c1b VSS {0.15f*cscale*wirescale}
+Cw_c15n c15n VSS {0.15f*cscale*wirescale}
 Cw_clk1g5 clk1g5 VSS {0.15f*cscale*wirescale}
 Cw_s1a0 s1a0 VSS {0.15f*cscale*wirescale}
 Cw_s1b0 s1b0 VSS {0.15f*cscale*wirescale}

@@ -111,3 +111,10 @@ def test_pd_ratio_no_edge_gives_none():
     d, t_to = pd_case([(1, 1, 0), (0, 0, 1)])
     r, n = lane.pd_ratio(d, VDD, 0, t_to)
     assert n == 0 and np.isnan(r)
+
+
+def test_drawn_current_sign_of_sources_and_meters():
+    i = np.array([-2e-3, -1e-3])
+    assert list(lane.drawn_current("vser", i)) == [2e-3, 1e-3]      # a supply source feeding
+    assert list(lane.drawn_current("vm_drv", -i)) == [2e-3, 1e-3]   # a meter into the block
+    assert list(lane.drawn_current("vm_drv", i)) == [-2e-3, -1e-3]

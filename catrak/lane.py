@@ -37,12 +37,22 @@ NB_SEEDS = [0x11, 0x22, 0x33, 0x44, 0x55, 0x66, 0x77, 0x0F, 0x1E, 0x2D, 0x3C, 0x
 # Timing of the stimulus against the TX clock. The first clk6g rising edge at the source is at
 # T_CLK0; clk1g5 then first rises T15_0 later (set by the serialiser's divider start state, below).
 T_CLK0 = 100e-12
-# Start state of the dividers and the resulting first clk1g5 rising edge, per implementation.
-# Each is checked after the run against the simulated clk1g5.
-START = {
-    "behavioural": {"ic": ["v(xser.c3)=0", "v(xser.c15)=0", "v(xsers.c3)=0", "v(xsers.c15)=0",
-                           "v(xdmxe.c2)=0", "v(xdmxe.c4)=0", "v(xdmxo.c2)=0", "v(xdmxo.c4)=0"],
+# Start state of the dividers (they have no reset) and the resulting first clk1g5 rising edge, per
+# implementation of the serialiser; the demuxes' start state per implementation of the demux. The
+# RTL launch is checked after the run against the simulated clk1g5. The transistor serialiser's
+# first clk1g5 edge lies at 210 ps (tt), 259 ps (ss) and 182 ps (ff) (bench/tb_tx_ser8.sp); a word
+# reference of 240 ps puts every launch 80 to 158 ps after a clk1g5 rising edge at every corner.
+START_SER = {
+    "behavioural": {"ic": ["v(xser.c3)=0", "v(xser.c15)=0", "v(xsers.c3)=0", "v(xsers.c15)=0"],
                     "t15_0": T_CLK0 + 20e-12},
+    "transistor": {"ic": [f"v({x}.{n})=0" for x in ("xser", "xsers")
+                          for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq")],
+                   "t15_0": 240e-12},
+}
+START_DMX = {
+    "behavioural": ["v(xdmxe.c2)=0", "v(xdmxe.c4)=0", "v(xdmxo.c2)=0", "v(xdmxo.c4)=0"],
+    "transistor": [f"v({x}.{n})=0" for x in ("xdmxe", "xdmxo")
+                   for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq")],
 }
 DRAIN_WORDS = 5      # words sent after the run's nominal end (they cover the last 3.3 ns)
 T_RTL = 100e-12      # RTL launch: clk1g5 rising edge to d0..d7 at the serialiser (tcq + wire)
@@ -252,8 +262,9 @@ def main(argv=None):
         with open(netlist_path, "w") as f:
             f.write(netlist_text(beh))
 
-    impl = "behavioural" if "tx_ser8" in beh else "transistor"
-    start = START[impl]
+    ser = START_SER["behavioural" if "tx_ser8" in beh else "transistor"]
+    start = {"t15_0": ser["t15_0"],
+             "ic": ser["ic"] + START_DMX["behavioural" if "rx_dmx4" in beh else "transistor"]}
     with open(os.path.join(run_dir, "kit.spice"), "w") as f:
         f.write(kit.extract(KIT_CELLS))
     tstop = start["t15_0"] + (args.words + 1) * T15 + 2e-9

@@ -28,6 +28,17 @@
 * rise + 0.5 UI, the sampler's decision time (its output oa or ob crossing VDD/2), and the energy per
 * cycle of the detector supply (charge from its own source over three cycles).
 * The null is the delta where v(cm)-v(cp) crosses zero (interpolated), checked against up's flip.
+* tdc trims the clock PULSEs so that dqs_i at the pin is high for 83.3 ps at tt (82.4 ss, 83.7 ff
+* with the same trim; half of that error moves the detector's null).
+*
+* Cases run (case.sp): tsl/tadj = 26.8p/2.65p tt, 38.9p/3.67p ss, 20.6p/2.08p ff.
+*   cal 8 (tt, ss, ff): k1..9 delta -20 -10 -5 -2 0 2 5 10 20 (p 1), k10..11 delta -1 1 (p 1),
+*     k12..14 delta -10 -2 2 (p 2), k15..16 delta -2 2 (p 3).
+*   cal 0 (tt): delta -20 -10 -5 -2 0 2 5 10 20 8 9 10 11 12 13 14 (p 1).
+*   cal 15 (tt): delta -20 -10 -5 -2 0 2 5 10 20 -12 -11 -10 -9 -8 -7 -6 (p 1).
+*   codes (tt): delta 0, c<k> = k-1 (p 1).
+* The falling-edge delta uses the slicer's falling delay (27.1 / 39.6 / 20.8 ps at tt / ss / ff)
+* in the analysis. Results are in cells/rx_pcpd.sp's header.
 *
 .include header.sp
 .include case.sp
@@ -37,7 +48,7 @@ Vref vddref 0 {vdd}
 Vstim vdd_stim 0 {vdd}
 Vci ci_src 0 PULSE(0 {vdd} {t0} {tr} {tr} {ui-tr+tdc} {tper})
 Vcq cq_src 0 PULSE(0 {vdd} {t0+ui/2} {tr} {tr} {ui-tr+tdc} {tper})
-* input-charge meters on instance 1's three inputs (0 V sources)
+* each instance's three inputs have 0 V meters (Vmi, Vmq, Vmd); instance 1's are read for the input charge
 
 * ---- instance 1
 .param b0_1={c1-2*floor(c1/2)} b1_1={floor(c1/2)-2*floor(c1/4)} b2_1={floor(c1/4)-2*floor(c1/8)} b3_1={floor(c1/8)-2*floor(c1/16)}

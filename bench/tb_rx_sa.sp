@@ -1,11 +1,15 @@
-* tb_rx_sa: bench for rx_sa, the PMOS-input StrongARM sampler with trim DAC and SR latch (plain ngspice).
+* tb_rx_sa: bench for rx_sa, the PMOS-input StrongARM sampler with trim DAC and SR latch
+* (plain ngspice).
 *
 * How to run: in a scratch run folder (never under /work/main) write
 *   .spiceinit : set num_threads=1 / set ng_nomodcheck / set norefvalue / osdi <bsimcmg.osdi>
 *   header.sp  : the corner header, python3 -c "from catrak import spice; print(spice.header_text('tt')[0])"
 * then  ngspice -b /work/main/bench/tb_rx_sa.sp  (the cells are included relative to this deck).
 * Results are printed as lines starting with "RES"; waveforms go to rx_sa_tb.dat in the run folder.
-* clk_to_q_ps: clk pin rising 50 % to q 50 %, where q changes; -1 where q keeps its level.
+* clk_to_q_ps: clk pin rising 50 % to q 50 %, where q changes; -1 where q keeps its level. Decision 1
+* starts from the DC state (the SR latch at its metastable point): its delay is not a figure.
+* Charges (energy, clk load, input capacitance) are read from the charge meters at the end of the
+* netlist.
 * Runs about 12 minutes (one core).
 *
 * Clock: one PULSE (6 GHz, 15 ps ramps) per phase, each DUT clocked through its own bench inverter
@@ -17,7 +21,8 @@
 *      between decisions with 20 ps ramps. Differential input per decision (mV):
 *      +50 -50 +50 -50 +2 -2 +2 -2 +2 -2 +2 -2 +2 +2 -2 -2 +50 +50 -50 -50
 *      q loaded by a 1-fin inverter (rx_dmx4's input) with 0.2 fF on its output.
-*      Also: the charge into the clk pin over one rising edge (0 V meter Vmcka) gives the clk load.
+*      Also: the charge into the clk pin over one rising edge (0 V meter Vmcka), over VDD, gives the
+*      clk load.
 *   C  input capacitance, code 16: ideal sources (no resistor) on inp and inn, differential +50 mV;
 *      first the common mode is ramped by +100 mV over 7 clock periods (C = charge / 100 mV), then
 *      the differential by +100 mV (inp +50 mV, inn -50 mV; C = charge / 50 mV), each taken between
@@ -29,9 +34,10 @@
 *   R  kickback with rx_amp itself: one rx_amp driving two rx_sa (even on cki, odd on its inverse
 *      ckib) and 0.8 fF per output (the slicer); a second rx_amp with fixed loads only (2 x 1.5 fF
 *      + 0.8 fF per output) is the kickback-free reference. Pad at vref + 8 mV (x vdd/0.7).
-*   T0..T7  offset of trim codes 0, 7, 8, 15, 16, 23, 24, 31 (one instance each, in parallel): binary search on a
-*      static differential input through 2.7 kohm, 9 halvings of +-80 mV (0.31 mV resolution); each
-*      step is a 3-cycle transient from the DC start (clk low = reset); q read 80 ps after the 3rd decision.
+*   T0..T7  offset of trim codes 0, 7, 8, 15, 16, 23, 24, 31 (one instance each, in parallel):
+*      binary search on a static differential input through 2.7 kohm, 9 halvings of +-80 mV
+*      (0.31 mV resolution); each step is a 3-cycle transient from the DC start (clk low = reset);
+*      q read 80 ps after the 3rd decision.
 *
 .include header.sp
 .include ../cells/rx_amp.sp
@@ -356,6 +362,23 @@ Xt7 int7_p int7_n clkdt7 tt70 tt71 tt72 tt73 tt74 qt7 qbt7 vst7 0 rx_sa
 Nlqt7_p qlt7 qt7 vdd_b vdd_b pmos_lvt nfin=1 l=21n
 Nlqt7_n qlt7 qt7 0 0 nmos_lvt nfin=1 l=21n
 Clqt7 qlt7 0 {0.2f*cscale}
+* ---- charge meters (bench instruments, not circuit loads: no cscale): a unity current-controlled
+*      current source copies the current of a 0 V meter or supply source into an ideal capacitor, so
+*      v(qm_x) = -(integral of that current)/C with the simulator's own charge bookkeeping
+Fm_sa qm_sa 0 vsa 1
+Cm_sa qm_sa 0 1p
+Rm_sa qm_sa 0 1e12
+Fm_ck qm_ck 0 vmcka 1
+Cm_ck qm_ck 0 10f
+Rm_ck qm_ck 0 1e12
+Fm_cp qm_cp 0 vcp 1
+Cm_cp qm_cp 0 10f
+Rm_cp qm_cp 0 1e12
+Fm_cn qm_cn 0 vcn 1
+Cm_cn qm_cn 0 10f
+Rm_cn qm_cn 0 1e12
+* the meters start at 0 (the DC point would otherwise put the DC current times 1 Tohm on them)
+.ic v(qm_sa)=0 v(qm_ck)=0 v(qm_cp)=0 v(qm_cn)=0
 
 .control
 set num_threads=1
@@ -422,16 +445,24 @@ let t5 = te5 - 40p
 let t13 = te13 - 40p
 let t17 = te17 - 40p
 let t20 = te21 - 40p
-meas tran qs1 integ i(vsa) from=$&t1 to=$&t5
-meas tran qs2 integ i(vsa) from=$&t5 to=$&t13
-meas tran qs3 integ i(vsa) from=$&t17 to=$&t20
+meas tran qs1_a find v(qm_sa) at=$&t1
+meas tran qs1_b find v(qm_sa) at=$&t5
+let qs1 = -(qs1_b - qs1_a)*1p
+meas tran qs2_a find v(qm_sa) at=$&t5
+meas tran qs2_b find v(qm_sa) at=$&t13
+let qs2 = -(qs2_b - qs2_a)*1p
+meas tran qs3_a find v(qm_sa) at=$&t17
+meas tran qs3_b find v(qm_sa) at=$&t20
+let qs3 = -(qs3_b - qs3_a)*1p
 let e1 = -qs1*vddv/3*1e15
 let e2 = -qs2*vddv/8*1e15
 let e3 = -qs3*vddv/3*1e15
 echo RES A energy_fJ_per_decision (decisions 2-4, 5-12, 17-19) pm50_alternating $&e1 pm2_alternating $&e2 pm50_repeated $&e3
 let tc1 = te5 - 40p
 let tc2 = te5 + 40p
-meas tran qck integ i(vmcka) from=$&tc1 to=$&tc2
+meas tran qck_a find v(qm_ck) at=$&tc1
+meas tran qck_b find v(qm_ck) at=$&tc2
+let qck = -(qck_b - qck_a)*10f
 let cck = qck/vddv*1e15
 echo RES A clk_pin_charge_per_rising_edge_over_vdd_fF $&cck
 * ---- C: input capacitance
@@ -439,18 +470,34 @@ let ta = 343.33p
 let tb = 1510.00p
 let tc = 1843.33p
 let td = 3010.00p
-meas tran qcp integ i(vcp) from=$&ta to=$&tb
-meas tran qcn integ i(vcn) from=$&ta to=$&tb
-meas tran qdp integ i(vcp) from=$&tc to=$&td
-meas tran qdn integ i(vcn) from=$&tc to=$&td
+meas tran qcp_a find v(qm_cp) at=$&ta
+meas tran qcp_b find v(qm_cp) at=$&tb
+let qcp = -(qcp_b - qcp_a)*10f
+meas tran qcn_a find v(qm_cn) at=$&ta
+meas tran qcn_b find v(qm_cn) at=$&tb
+let qcn = -(qcn_b - qcn_a)*10f
+meas tran qdp_a find v(qm_cp) at=$&tc
+meas tran qdp_b find v(qm_cp) at=$&td
+let qdp = -(qdp_b - qdp_a)*10f
+meas tran qdn_a find v(qm_cn) at=$&tc
+meas tran qdn_b find v(qm_cn) at=$&td
+let qdn = -(qdn_b - qdn_a)*10f
 let ta2 = ta + 110p
 let tb2 = tb + 110p
 let tc2 = tc + 110p
 let td2 = td + 110p
-meas tran qcp2 integ i(vcp) from=$&ta2 to=$&tb2
-meas tran qcn2 integ i(vcn) from=$&ta2 to=$&tb2
-meas tran qdp2 integ i(vcp) from=$&tc2 to=$&td2
-meas tran qdn2 integ i(vcn) from=$&tc2 to=$&td2
+meas tran qcp2_a find v(qm_cp) at=$&ta2
+meas tran qcp2_b find v(qm_cp) at=$&tb2
+let qcp2 = -(qcp2_b - qcp2_a)*10f
+meas tran qcn2_a find v(qm_cn) at=$&ta2
+meas tran qcn2_b find v(qm_cn) at=$&tb2
+let qcn2 = -(qcn2_b - qcn2_a)*10f
+meas tran qdp2_a find v(qm_cp) at=$&tc2
+meas tran qdp2_b find v(qm_cp) at=$&td2
+let qdp2 = -(qdp2_b - qdp2_a)*10f
+meas tran qdn2_a find v(qm_cn) at=$&tc2
+meas tran qdn2_b find v(qm_cn) at=$&td2
+let qdn2 = -(qdn2_b - qdn2_a)*10f
 let cinp2 = -qcp2/0.1*1e15
 let cinn2 = -qcn2/0.1*1e15
 let cdp2 = -qdp2/0.05*1e15

@@ -45,15 +45,18 @@ T_CLK0 = 100e-12
 START_SER = {
     "behavioural": {"ic": ["v(xser.c3)=0", "v(xser.c15)=0", "v(xsers.c3)=0", "v(xsers.c15)=0"],
                     "t15_0": T_CLK0 + 20e-12},
-    "transistor": {"ic": [f"v({x}.{n})=0" for x in ("xser", "xsers")
+    "transistor": {"nodeset": [f"v({x}.{n})=0" for x in ("xser", "xsers")
                           for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq")],
                    "t15_0": 240e-12},
 }
 START_DMX = {
-    "behavioural": ["v(xdmxe.c2)=0", "v(xdmxe.c4)=0", "v(xdmxo.c2)=0", "v(xdmxo.c4)=0"],
-    "transistor": [f"v({x}.{n})=0" for x in ("xdmxe", "xdmxo")
-                   for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq")],
+    "behavioural": {"ic": ["v(xdmxe.c2)=0", "v(xdmxe.c4)=0", "v(xdmxo.c2)=0", "v(xdmxo.c4)=0"]},
+    "transistor": {"nodeset": [f"v({x}.{n})=0" for x in ("xdmxe", "xdmxo")
+                               for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq")]},
 }
+# The transistor dividers' start state is given as .nodeset (a guess for the operating point that
+# is then released): as .ic, held through the transient's operating point, ngspice's gmin stepping
+# failed on the whole lane (notes/lane-divider-start-state.md).
 DRAIN_WORDS = 5      # words sent after the run's nominal end (they cover the last 3.3 ns)
 T_RTL = 100e-12      # RTL launch: clk1g5 rising edge to d0..d7 at the serialiser (tcq + wire)
 
@@ -263,8 +266,10 @@ def main(argv=None):
             f.write(netlist_text(beh))
 
     ser = START_SER["behavioural" if "tx_ser8" in beh else "transistor"]
+    dmx = START_DMX["behavioural" if "rx_dmx4" in beh else "transistor"]
     start = {"t15_0": ser["t15_0"],
-             "ic": ser["ic"] + START_DMX["behavioural" if "rx_dmx4" in beh else "transistor"]}
+             "ic": ser.get("ic", []) + dmx.get("ic", []),
+             "nodeset": ser.get("nodeset", []) + dmx.get("nodeset", [])}
     with open(os.path.join(run_dir, "kit.spice"), "w") as f:
         f.write(kit.extract(KIT_CELLS))
     tstop = start["t15_0"] + (args.words + 1) * T15 + 2e-9
@@ -288,7 +293,8 @@ def main(argv=None):
         deck.append(".param bh_dline_td = 101p")
     deck += [f".include {os.path.join(bench, 'lane.sp')}",
              f".include {os.path.join(run_dir, 'stim.sp')}",
-             ".ic " + " ".join(start["ic"]),
+             (".ic " + " ".join(start["ic"])) if start["ic"] else "* no .ic",
+             (".nodeset " + " ".join(start["nodeset"])) if start["nodeset"] else "* no .nodeset",
              f".save {saves}",
              ".control",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",

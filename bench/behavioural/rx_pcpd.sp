@@ -1,5 +1,5 @@
 * Behavioural stand-in for rx_pcpd (bench only). While dqs_i is high, cm charges while dq is low and
-* cp while dq is high (10 uA into 10 fF); both reset while dqs_i and dqs_q are low; up = (cp > cm)
+* cp while dq is high (10 uA into 10 fF); both reset while dqs_i and dqs_q are low; up = (cm > cp)
 * is taken on dqs_q falling edges: for a rising DQ edge, up = 1 when the edge came after the null
 * (mid dqs_i high), that is when DQS is early and the delay code should go up.
 .subckt rx_pcpd dq dqs_i dqs_q cal0 cal1 cal2 cal3 up VDD VSS

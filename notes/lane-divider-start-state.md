@@ -1,0 +1,18 @@
+# Lane: the transistor dividers' start state as .ic failed the operating point
+
+**What.** With the transistor tx_ser8 and rx_dmx4 in the lane, their dividers' start state
+(div2_q, xdiv2.mq, div4_q, xdiv4.mq low in each instance) was given as `.ic`. The transient's
+operating point failed ("Transient op failed, timestep too small", gmin stepping failed), and the
+node voltages at the failure were NaN from the TX supply network (xpdn) on.
+
+**Cause.** ngspice holds `.ic` nodes through the operating point of the transient. Holding both
+the master and the slave of each toggling flip-flop at 0 makes a state that the cross-coupled
+inverters cannot reach, and the whole deck (one matrix with the supply network that sixteen
+drivers share) did not converge around it. The same deck's plain `op` without the held nodes
+converged at once.
+
+**Fix.** The start state is a `.nodeset`: a guess that guides the operating point and is then
+released. At tt the serialiser's first clk1g5 rising edge then lies at 210.8 ps, where the
+serialiser's own bench (held state) put it (210.3 ps), and the lane checks every RTL launch
+against the simulated clk1g5 edges, so a different start state stops the run rather than
+passing unnoticed.

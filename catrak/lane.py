@@ -234,9 +234,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--behavioural", default="", help="comma list of blocks to replace, or 'all'")
-    ap.add_argument("--words", type=int, default=48, help="RTL words sent (8 bits each)")
+    ap.add_argument("--bits", type=int, default=284,
+                    help="bits the run covers after settling (the comparison loses a few at the ends)")
     ap.add_argument("--dline-code", type=int, default=DLINE_CODE)
-    ap.add_argument("--settle-ns", type=float, default=5.0)
+    ap.add_argument("--settle-ns", type=float, default=2.5,
+                    help="time left out at the start (the operating point holds the bias settled)")
     ap.add_argument("--out", default=None, help="run folder (default build/lane/CORNER)")
     ap.add_argument("--reanalyse", action="store_true",
                     help="read the run folder's last lane.txt again instead of simulating")
@@ -272,10 +274,11 @@ def main(argv=None):
              "nodeset": ser.get("nodeset", []) + dmx.get("nodeset", [])}
     with open(os.path.join(run_dir, "kit.spice"), "w") as f:
         f.write(kit.extract(KIT_CELLS))
-    tstop = start["t15_0"] + (args.words + 1) * T15 + 2e-9
+    tstop = args.settle_ns * 1e-9 + (args.bits + 2) * UI
+    n_words = int(np.ceil((tstop - start["t15_0"]) / T15)) + 1
     # the RTL keeps sending PRBS7 words past the end of the run, so that every bit the receiver
     # decides inside the compared window was sent (the pipeline's latency is well under 2 ns)
-    stim, sent, t_word = stimulus(vdd, args.words + DRAIN_WORDS, start["t15_0"], args.dline_code,
+    stim, sent, t_word = stimulus(vdd, n_words + DRAIN_WORDS, start["t15_0"], args.dline_code,
                                   nb_t0=start["t15_0"] + 2 * T15)
     with open(os.path.join(run_dir, "stim.sp"), "w") as f:
         f.write(stim)

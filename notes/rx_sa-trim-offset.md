@@ -21,7 +21,7 @@ an inverter to nb_k (gates of the dn varactors of bit k) and a second one to bb_
 of bit k); the fixed one-fin varactor on dn is driven by a tie inverter. The drivers are sized to
 their loads (about two varactor fins per driver fin), so the gate impedances of the two sides
 match at code 16 whatever drives the trim pins. The DAC also became differential (bit k switches
-2^k fins on dp and the complementary 2^k fins on dn): the total capacitance no longer changes with
-the code, the step is uniform and twice as large (2.9 mV a code at tt). With this the code-16 trip
-point is -0.16 / -0.16 / +0.16 mV (tt / ss / ff; the search resolution is 0.31 mV) and all +-2 mV
-decisions are right at the three corners (bench/tb_rx_sa.sp).
+2^k fins on dp and the complementary 2^k fins on dn, two fins of imbalance a code): the total
+on-capacitance no longer changes with the code and the step is 2.9 mV a code at tt. With this the
+code-16 trip point is +0.16 mV at tt, ss and ff (search resolution 0.31 mV; an earlier tt run of the
+same cell gave -0.16 mV) and all +-2 mV decisions are right at the three corners (bench/tb_rx_sa.sp).

@@ -186,7 +186,8 @@ Clup  up 0 {0.6f*cscale}
 
 * ---- strobe receiver and delay line
 Xamps pads_rx vref soutp soutn vdd_amps 0 rx_amp
-* the strobe amplifier also sees a slicer-sized load on each output (matching the DQ amplifier's)
+* the strobe amplifier drives dqs_buf only: a dummy equal to the DQ amplifier's two samplers is not
+* added yet (listed in signoff/pending)
 Xdqsb soutp soutn dqs_clk vdd_dqsb 0 dqs_buf
 Xdl   dqs_clk dl0 dl1 dl2 dl3 dl4 dl5 dl6 dqs_i dqs_q vdd_dl 0 rx_dline
 * fifteen more bits on dqs_i and dqs_q: their dqs_dist inputs and the distribution wire

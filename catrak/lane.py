@@ -61,10 +61,11 @@ DRAIN_WORDS = 5      # words sent after the run's nominal end (they cover the la
 T_RTL = 100e-12      # RTL launch: clk1g5 rising edge to d0..d7 at the serialiser (tcq + wire)
 
 # Codes of this lane (fixed): sampler trims at mid code, detector cal at mid code, delay-line code
-# that puts DQS_I near the eye centre at tt.
+# that puts DQS_I near the eye centre at tt (estimated from the strobe path's delays in a lane run
+# with the other blocks as transistors and the delay-line's delay per code at tt).
 TRIM = 16
 CAL = 8
-DLINE_CODE = 40
+DLINE_CODE = 69
 
 
 def bitsof(value, n):

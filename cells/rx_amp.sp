@@ -20,6 +20,10 @@
 *   in, vref : 0..0.23 V pad signal, vref ~ VDD*0.115/0.7; gate inputs only (no DC current).
 *   outp/outn: common mode 0.20 V nominal (contract 0.12 to 0.30 V); load 2.0 fF per output
 *              (two StrongARM inputs + slicer input + wire), plus the 0.15 fF wire load below.
+*              The finished rx_sa takes up to 1.42 fF per input at tt (1.77 fF at ff) while it
+*              evaluates, so the real load in the lane is about 3.8 fF per output at tt: the
+*              bandwidth figures below (simulated with 2.0 fF) are optimistic by up to about 1.6x
+*              and were not rerun at the real load; the lane's eye is measured with it.
 *   Small-signal differential gain (outp-outn)/(in-vref): 1.5 to 3 at every corner (2.5 at tt).
 *   -3 dB bandwidth >= 8 GHz with its load (about 24 GHz at ss: the extra margin keeps the output
 *   resistance low, 2.7 kohm, so the samplers' kickback settles with tau ~ 6 ps).

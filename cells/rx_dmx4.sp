@@ -51,7 +51,7 @@
 * Sizes (target -> equation -> choice).  Fan-out FO = fins of gate driven (a 0.15 fF wire counted as
 * 2.7 fins) / the driver's own fins of gate (p + n).  lvt throughout, as in tx_ser8 (its div2 toggles
 * at 6 GHz at ss).
-*   ckn 1 fin: clk load 0.12 fF (the brief: one 1-fin inverter); drives the div2 clock 6 fins: FO 4.4.
+*   ckn 1 fin: clk load 0.12 fF (the interface asks for one 1-fin inverter); drives the div2 clock 6 fins: FO 4.4.
 *   c3 3 fins: clocks of xa 6, yam 4, yb 6, c3b 4 = 20 fins + wire: FO 3.8.
 *   c3b 2 fins: div4 clock 6 + ya 4 = 10 fins + wire: FO 3.2.
 *   c1n 2 fins: c1 8 + clkout 8 fins + wire: FO 4.7.

@@ -32,7 +32,7 @@ for each size); the channel, pads and supply network under `bench/`; the lane be
 
 ## Results
 
-RESULTS_TABLE
+Results are being produced by the first whole sign-off run on the all-transistor lane; until they are filled in here, `signoff/pending` lists every row not met.
 
 Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off. Until then every row that
 is not met stands in `signoff/pending` with its reason, and the table above says which run each
@@ -40,7 +40,7 @@ figure came from.
 
 ## Plots
 
-PLOTS_LIST
+- `docs/channel_loss.png`: the 3 mm line's loss, 6 GHz marked (`python3 scripts/plot_channel.py`, tt, the channel model).
 
 ## Set up and use
 

@@ -273,6 +273,13 @@ def main(argv=None):
     start = {"t15_0": ser["t15_0"],
              "ic": ser.get("ic", []) + dmx.get("ic", []),
              "nodeset": ser.get("nodeset", []) + dmx.get("nodeset", [])}
+    # The samplers' and the detector's SR latches have a metastable DC point (q = qb, about
+    # 0.33 V): with both held there the whole lane's operating point did not converge (notes/
+    # lane-divider-start-state.md). A guess for one state of each lets Newton leave it.
+    if "rx_sa" not in beh:
+        start["nodeset"] += ["v(qe)=0", f"v(qeb)={vdd}", "v(qo)=0", f"v(qob)={vdd}"]
+    if "rx_pcpd" not in beh:
+        start["nodeset"] += ["v(up)=0", f"v(xpd.qb)={vdd}"]
     with open(os.path.join(run_dir, "kit.spice"), "w") as f:
         f.write(kit.extract(KIT_CELLS))
     tstop = args.settle_ns * 1e-9 + (args.bits + 2) * UI

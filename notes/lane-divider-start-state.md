@@ -16,3 +16,11 @@ released. At tt the serialiser's first clk1g5 rising edge then lies at 210.8 ps,
 serialiser's own bench (held state) put it (210.3 ps), and the lane checks every RTL launch
 against the simulated clk1g5 edges, so a different start state stops the run rather than
 passing unnoticed.
+
+**Then the latches.** With the transistor rx_sa and rx_pcpd both in the lane, the operating point
+failed again in the same way (dynamic gmin stepping, true gmin stepping and source stepping all
+failed; more iterations and steps did not help). With either of them as its stand-in, it
+converged. *Cause:* their NAND SR latches have a metastable DC point (q = qb, about 0.33 V), and
+with three such latches and the serialisers' and demuxes' own the Newton start was too far off.
+*Fix:* a `.nodeset` for one state of each latch (qe, qo and up low, their complements high): the
+operating point then converged with dynamic gmin stepping at tt.

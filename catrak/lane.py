@@ -45,18 +45,17 @@ T_CLK0 = 100e-12
 START_SER = {
     "behavioural": {"ic": ["v(xser.c3)=0", "v(xser.c15)=0", "v(xsers.c3)=0", "v(xsers.c15)=0"],
                     "t15_0": T_CLK0 + 20e-12},
-    "transistor": {"nodeset": [f"v({x}.{n})=0" for x in ("xser", "xsers")
+    "transistor": {"ic": [f"v({x}.{n})=0" for x in ("xser", "xsers")
                           for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq")],
                    "t15_0": 240e-12},
 }
 START_DMX = {
     "behavioural": {"ic": ["v(xdmxe.c2)=0", "v(xdmxe.c4)=0", "v(xdmxo.c2)=0", "v(xdmxo.c4)=0"]},
-    "transistor": {"nodeset": [f"v({x}.{n})=0" for x in ("xdmxe", "xdmxo")
+    "transistor": {"ic": [f"v({x}.{n})=0" for x in ("xdmxe", "xdmxo")
                                for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq")]},
 }
-# The transistor dividers' start state is given as .nodeset (a guess for the operating point that
-# is then released): as .ic, held through the transient's operating point, ngspice's gmin stepping
-# failed on the whole lane (notes/lane-divider-start-state.md).
+# The run starts from these states with `uic` (no operating point): see start_rails() and
+# notes/lane-divider-start-state.md.
 DRAIN_WORDS = 5      # words sent after the run's nominal end (they cover the last 3.3 ns)
 T_RTL = 100e-12      # RTL launch: clk1g5 rising edge to d0..d7 at the serialiser (tcq + wire)
 
@@ -65,6 +64,7 @@ T_RTL = 100e-12      # RTL launch: clk1g5 rising edge to d0..d7 at the serialise
 # with the other blocks as transistors and the delay-line's delay per code at tt).
 TRIM = 16
 CAL = 8
+VREF_RATIO = 0.165   # bench/lane.sp's vref divider (vref_ratio)
 DLINE_CODE = 69
 
 
@@ -131,6 +131,16 @@ SOURCE_BLOCK = {"vser": "tx_ser8", "vsers": "tx_ser8", "vm_drv": "tx_drv", "vm_d
                 "vamp": "rx_amp", "vamps": "rx_amp", "vsae": "rx_sa", "vsao": "rx_sa",
                 "vdmxe": "rx_dmx4", "vdmxo": "rx_dmx4", "vslc": "dqs_buf", "vdqsb": "dqs_buf",
                 "vpd": "rx_pcpd", "vdist": "dqs_dist", "vdl": "rx_dline"}
+
+
+def start_rails(vdd):
+    """Initial values of the TX supply network's and the reference's capacitor nodes for the run,
+    which starts from these and the dividers' and latches' states (`uic`) instead of an operating
+    point: with every latch's state given, ngspice's operating point of the whole lane failed at
+    ss (notes/lane-divider-start-state.md). Everything else starts at 0 V and settles within the
+    first nanosecond; the comparison, the eye and the energy start at --settle-ns."""
+    return [f"v(vtx)={vdd}", f"v(vdd_drv)={vdd}", f"v(vdd_drvs)={vdd}", "v(vtx_ss)=0",
+            f"v(vref)={vdd * VREF_RATIO:.4f}"]
 
 
 def drawn_current(src, i_branch):
@@ -270,16 +280,12 @@ def main(argv=None):
 
     ser = START_SER["behavioural" if "tx_ser8" in beh else "transistor"]
     dmx = START_DMX["behavioural" if "rx_dmx4" in beh else "transistor"]
-    start = {"t15_0": ser["t15_0"],
-             "ic": ser.get("ic", []) + dmx.get("ic", []),
-             "nodeset": ser.get("nodeset", []) + dmx.get("nodeset", [])}
-    # The samplers' and the detector's SR latches have a metastable DC point (q = qb, about
-    # 0.33 V): with both held there the whole lane's operating point did not converge (notes/
-    # lane-divider-start-state.md). A guess for one state of each lets Newton leave it.
+    start = {"t15_0": ser["t15_0"], "ic": ser["ic"] + dmx["ic"]}
+    # the samplers' and the detector's SR latches start in one state (their DC point is metastable)
     if "rx_sa" not in beh:
-        start["nodeset"] += ["v(qe)=0", f"v(qeb)={vdd}", "v(qo)=0", f"v(qob)={vdd}"]
+        start["ic"] += ["v(qe)=0", f"v(qeb)={vdd}", "v(qo)=0", f"v(qob)={vdd}"]
     if "rx_pcpd" not in beh:
-        start["nodeset"] += ["v(up)=0", f"v(xpd.qb)={vdd}"]
+        start["ic"] += ["v(up)=0", f"v(xpd.qb)={vdd}"]
     with open(os.path.join(run_dir, "kit.spice"), "w") as f:
         f.write(kit.extract(KIT_CELLS))
     tstop = args.settle_ns * 1e-9 + (args.bits + 2) * UI
@@ -304,12 +310,11 @@ def main(argv=None):
         deck.append(".param bh_dline_td = 101p")
     deck += [f".include {os.path.join(bench, 'lane.sp')}",
              f".include {os.path.join(run_dir, 'stim.sp')}",
-             (".ic " + " ".join(start["ic"])) if start["ic"] else "* no .ic",
-             (".nodeset " + " ".join(start["nodeset"])) if start["nodeset"] else "* no .nodeset",
+             ".ic " + " ".join(start["ic"] + start_rails(vdd)),
              f".save {saves}",
              ".control",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-             f"tran 1p {tstop:.4e} 0 1p",
+             f"tran 1p {tstop:.4e} 0 1p uic",
              "linearize",
              f"wrdata lane.txt {saves}",
              "quit", ".endc", ".end"]

@@ -1,18 +1,4 @@
-* dqs_dist: one bit's copies of the strobe: cki = dqs_i, ckib = not dqs_i, ckq = dqs_q.
-*
-* Topology: for each input, a two-inverter path (3p/2n then 4p/3n lvt) gives the true copy and a
-* transmission gate (3p/2n lvt, gates tied on) plus one inverter (4p/3n, with a 1-fin rvt NMOS in
-* parallel to balance its fall) gives the complement; the transmission gate's delay stands in for
-* the first inverter so that the two copies cross together. Two weak 1-fin cross-coupled inverter
-* pairs (between the first-stage outputs and between the outputs) pull the true and complement
-* edges together. The q side is the same circuit; its complement ckqb is a dummy.
-* Loads: cki drives rx_sa (about 1.5 fF), rx_dmx4 (0.12 fF) and rx_pcpd's dqs_i (1.3 fF);
-* dummies bring ckib (1.5 fF added), ckq (2 fF) and ckqb (3.5 fF) to the same load, so that cki,
-* ckib and ckq have equal delays.
-* Simulated (scratch bench, not committed, behind rx_dline at code 64, tt): dqs_i to cki 21.1 ps rising,
-* 21.4 ps falling; ckq after dqs_q 21.1/21.4 ps; cki/ckib crossing skew -0.8/-0.4 ps; ckib rising
-* to cki rising spacing error -0.1 ps; input capacitance 1.6 fF on each input; 85 uA.
-* Not run: ss and ff for this variant, mismatch.
+* dqs_dist (draft)
 .subckt dqs_dist dqs_i dqs_q cki ckib ckq VDD VSS
 * i splitter: dqs_i -> inverter -> ai -> inverter -> cki; dqs_i -> transmission gate -> bi -> inverter -> ckib
 Nia1_p ai dqs_i VDD VDD pmos_lvt nfin=3 l=21n
@@ -51,9 +37,9 @@ Nqx2a_n ckqb ckq VSS VSS nmos_lvt nfin=1 l=21n
 Nqx2b_p ckq ckqb VDD VDD pmos_lvt nfin=1 l=21n
 Nqx2b_n ckq ckqb VSS VSS nmos_lvt nfin=1 l=21n
 * dummy loads: every output sees the cki load (3.5 fF)
-Cdib ckib VSS {1.5f*cscale}
+Cdib ckib VSS {1.6f*cscale}
 Cdq  ckq  VSS {2f*cscale}
-Cdqb ckqb VSS {3.5f*cscale}
+Cdqb ckqb VSS {3.6f*cscale}
 * estimated wire loads
 Cw_ai ai VSS {0.15f*cscale*wirescale}
 Cw_bi bi VSS {0.15f*cscale*wirescale}

@@ -1,37 +1,9 @@
-* rx_dline: the DQS delay line. It places DQS_I by a 7-bit code and gives DQS_Q a fixed 0.5 UI
-* after it. dqs_i and dqs_q have clk's polarity.
-*
-* Topology (buffers with switched-load fine steps):
-*   clk -> input inverter (13p/11n fins: about 1.4 fF, dqs_buf's designed load)
-*       -> 32 identical inverters d1..d32 (4p/3n lvt fins) -> I path and Q path.
-*   Every code bit b switches 2^b unit loads spread evenly over the 32 chain nodes (bit 6: two a
-*   node, bit 5: one a node, bits 4..0 on 16, 8, 4, 2 and 1 nodes). A unit is a 0.12 fF capacitor
-*   (times cscale) behind a slvt transmission gate (1 fin each side, gates code and its local
-*   inverse) with a 1-fin reset NMOS that holds a disabled unit's capacitor at VSS, so the code
-*   moves only load, never drive, and the 127 equal units make the code thermometer-like in effect
-*   (every step adds the same kind of load), which keeps the 63 -> 64 carry monotonic.
-*   I path: tap inverter 4p/3n, pre-driver 12p/10n, driver 38p/32n into dqs_i.
-*   Q path: eight fixed inverters (3p/2n, with 2p/2n and 1p/1n side loads to trim the delay to
-*   0.5 UI at tt) from the I path's tap, then the same pre-driver and driver into dqs_q; a dummy
-*   inverter on q8 gives e1 and q8 the same load.
-* Sizes and reasons:
-*   unit 0.12 fF: step = dt/dC x C_unit; with 32 nodes at ~14 ps/fF per node the step is about
-*     1.5 ps at tt, under the 4 ps limit at ss with margin for the 1.45x slow-corner factor.
-*   32 nodes x 4 units: range = 127 units x 1.5 ps = 190 ps at tt, so at ff (about 0.7x) the
-*     range stays above the 120 ps that the specification asks for.
-*   drivers 38p/32n: each output drives its own bit's dqs_dist (about 1.6 fF) plus a load equal to
-*     fifteen more bits (30 fF in the lane): 20-80 % edges of about 14 ps at tt.
-* Simulated (scratch benches, not committed, with clk from an inverter pair behind 50 ohm, each output into
-* 30 fF, tt): clk to dqs_i 143.0 ps at code 0, 184.5 at 32, 232.9 at 64, 283.7 at 96, 333.7 at 127
-* (1.1 to 1.7 ps a step at the codes run: 0, 1, 31, 32, 63, 64, 65, 96, 126, 127);
-* dqs_q - dqs_i 41.9 ps rising, 41.3 ps falling; dqs_i duty 51.6 %; supply 0.49 to 0.68 mA
-* (code 0 to 127). Not run: every code (the dline sweep bench), ss and ff for this exact variant,
-* mismatch.
+* rx_dline (draft)
 .subckt rx_dline clk code0 code1 code2 code3 code4 code5 code6 dqs_i dqs_q VDD VSS
 * input inverter
 Nin_p c0 clk VDD VDD pmos_lvt nfin=13 l=21n
 Nin_n c0 clk VSS VSS nmos_lvt nfin=11 l=21n
-* variable part: identical inverters, switched unit loads on d1..d16
+* variable part: 32 identical inverters driving d1..d32, each node with its switched unit loads
 Nl1_p d1 c0 VDD VDD pmos_lvt nfin=4 l=21n
 Nl1_n d1 c0 VSS VSS nmos_lvt nfin=3 l=21n
 Nl2_p d2 d1 VDD VDD pmos_lvt nfin=4 l=21n
@@ -111,523 +83,524 @@ Nci5_p cb5 code5 VDD VDD pmos_lvt nfin=1 l=21n
 Nci5_n cb5 code5 VSS VSS nmos_lvt nfin=1 l=21n
 Nci6_p cb6 code6 VDD VDD pmos_lvt nfin=1 l=21n
 Nci6_n cb6 code6 VSS VSS nmos_lvt nfin=1 l=21n
-* unit loads: NMOS switch (gate = code bit) from the chain node to the unit capacitor;
-* a reset NMOS (gate = inverted bit) holds a disabled unit's capacitor at VSS
+* unit loads u<node>_<bit>_<k>: a transmission gate (NMOS gate = code bit, PMOS gate = inverted bit)
+* from the chain node to the unit capacitor; a reset NMOS (gate = inverted bit) holds a disabled
+* unit's capacitor at VSS
 Nsu1_6_0 d1 code6 u1_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu1_6_0 d1 cb6 u1_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru1_6_0 u1_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu1_6_0 u1_6_0 VSS {0.12f*cscale}
+Cuu1_6_0 u1_6_0 VSS {0.14f*cscale}
 Nsu1_6_1 d1 code6 u1_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu1_6_1 d1 cb6 u1_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru1_6_1 u1_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu1_6_1 u1_6_1 VSS {0.12f*cscale}
+Cuu1_6_1 u1_6_1 VSS {0.14f*cscale}
 Nsu2_6_0 d2 code6 u2_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu2_6_0 d2 cb6 u2_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru2_6_0 u2_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu2_6_0 u2_6_0 VSS {0.12f*cscale}
+Cuu2_6_0 u2_6_0 VSS {0.14f*cscale}
 Nsu2_6_1 d2 code6 u2_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu2_6_1 d2 cb6 u2_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru2_6_1 u2_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu2_6_1 u2_6_1 VSS {0.12f*cscale}
+Cuu2_6_1 u2_6_1 VSS {0.14f*cscale}
 Nsu3_6_0 d3 code6 u3_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu3_6_0 d3 cb6 u3_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru3_6_0 u3_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu3_6_0 u3_6_0 VSS {0.12f*cscale}
+Cuu3_6_0 u3_6_0 VSS {0.14f*cscale}
 Nsu3_6_1 d3 code6 u3_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu3_6_1 d3 cb6 u3_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru3_6_1 u3_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu3_6_1 u3_6_1 VSS {0.12f*cscale}
+Cuu3_6_1 u3_6_1 VSS {0.14f*cscale}
 Nsu4_6_0 d4 code6 u4_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu4_6_0 d4 cb6 u4_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru4_6_0 u4_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu4_6_0 u4_6_0 VSS {0.12f*cscale}
+Cuu4_6_0 u4_6_0 VSS {0.14f*cscale}
 Nsu4_6_1 d4 code6 u4_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu4_6_1 d4 cb6 u4_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru4_6_1 u4_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu4_6_1 u4_6_1 VSS {0.12f*cscale}
+Cuu4_6_1 u4_6_1 VSS {0.14f*cscale}
 Nsu5_6_0 d5 code6 u5_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu5_6_0 d5 cb6 u5_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru5_6_0 u5_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu5_6_0 u5_6_0 VSS {0.12f*cscale}
+Cuu5_6_0 u5_6_0 VSS {0.14f*cscale}
 Nsu5_6_1 d5 code6 u5_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu5_6_1 d5 cb6 u5_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru5_6_1 u5_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu5_6_1 u5_6_1 VSS {0.12f*cscale}
+Cuu5_6_1 u5_6_1 VSS {0.14f*cscale}
 Nsu6_6_0 d6 code6 u6_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu6_6_0 d6 cb6 u6_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru6_6_0 u6_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu6_6_0 u6_6_0 VSS {0.12f*cscale}
+Cuu6_6_0 u6_6_0 VSS {0.14f*cscale}
 Nsu6_6_1 d6 code6 u6_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu6_6_1 d6 cb6 u6_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru6_6_1 u6_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu6_6_1 u6_6_1 VSS {0.12f*cscale}
+Cuu6_6_1 u6_6_1 VSS {0.14f*cscale}
 Nsu7_6_0 d7 code6 u7_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu7_6_0 d7 cb6 u7_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru7_6_0 u7_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu7_6_0 u7_6_0 VSS {0.12f*cscale}
+Cuu7_6_0 u7_6_0 VSS {0.14f*cscale}
 Nsu7_6_1 d7 code6 u7_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu7_6_1 d7 cb6 u7_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru7_6_1 u7_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu7_6_1 u7_6_1 VSS {0.12f*cscale}
+Cuu7_6_1 u7_6_1 VSS {0.14f*cscale}
 Nsu8_6_0 d8 code6 u8_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu8_6_0 d8 cb6 u8_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru8_6_0 u8_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu8_6_0 u8_6_0 VSS {0.12f*cscale}
+Cuu8_6_0 u8_6_0 VSS {0.14f*cscale}
 Nsu8_6_1 d8 code6 u8_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu8_6_1 d8 cb6 u8_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru8_6_1 u8_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu8_6_1 u8_6_1 VSS {0.12f*cscale}
+Cuu8_6_1 u8_6_1 VSS {0.14f*cscale}
 Nsu9_6_0 d9 code6 u9_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu9_6_0 d9 cb6 u9_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru9_6_0 u9_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu9_6_0 u9_6_0 VSS {0.12f*cscale}
+Cuu9_6_0 u9_6_0 VSS {0.14f*cscale}
 Nsu9_6_1 d9 code6 u9_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu9_6_1 d9 cb6 u9_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru9_6_1 u9_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu9_6_1 u9_6_1 VSS {0.12f*cscale}
+Cuu9_6_1 u9_6_1 VSS {0.14f*cscale}
 Nsu10_6_0 d10 code6 u10_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu10_6_0 d10 cb6 u10_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru10_6_0 u10_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu10_6_0 u10_6_0 VSS {0.12f*cscale}
+Cuu10_6_0 u10_6_0 VSS {0.14f*cscale}
 Nsu10_6_1 d10 code6 u10_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu10_6_1 d10 cb6 u10_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru10_6_1 u10_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu10_6_1 u10_6_1 VSS {0.12f*cscale}
+Cuu10_6_1 u10_6_1 VSS {0.14f*cscale}
 Nsu11_6_0 d11 code6 u11_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu11_6_0 d11 cb6 u11_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru11_6_0 u11_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu11_6_0 u11_6_0 VSS {0.12f*cscale}
+Cuu11_6_0 u11_6_0 VSS {0.14f*cscale}
 Nsu11_6_1 d11 code6 u11_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu11_6_1 d11 cb6 u11_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru11_6_1 u11_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu11_6_1 u11_6_1 VSS {0.12f*cscale}
+Cuu11_6_1 u11_6_1 VSS {0.14f*cscale}
 Nsu12_6_0 d12 code6 u12_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu12_6_0 d12 cb6 u12_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru12_6_0 u12_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu12_6_0 u12_6_0 VSS {0.12f*cscale}
+Cuu12_6_0 u12_6_0 VSS {0.14f*cscale}
 Nsu12_6_1 d12 code6 u12_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu12_6_1 d12 cb6 u12_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru12_6_1 u12_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu12_6_1 u12_6_1 VSS {0.12f*cscale}
+Cuu12_6_1 u12_6_1 VSS {0.14f*cscale}
 Nsu13_6_0 d13 code6 u13_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu13_6_0 d13 cb6 u13_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru13_6_0 u13_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu13_6_0 u13_6_0 VSS {0.12f*cscale}
+Cuu13_6_0 u13_6_0 VSS {0.14f*cscale}
 Nsu13_6_1 d13 code6 u13_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu13_6_1 d13 cb6 u13_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru13_6_1 u13_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu13_6_1 u13_6_1 VSS {0.12f*cscale}
+Cuu13_6_1 u13_6_1 VSS {0.14f*cscale}
 Nsu14_6_0 d14 code6 u14_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu14_6_0 d14 cb6 u14_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru14_6_0 u14_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu14_6_0 u14_6_0 VSS {0.12f*cscale}
+Cuu14_6_0 u14_6_0 VSS {0.14f*cscale}
 Nsu14_6_1 d14 code6 u14_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu14_6_1 d14 cb6 u14_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru14_6_1 u14_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu14_6_1 u14_6_1 VSS {0.12f*cscale}
+Cuu14_6_1 u14_6_1 VSS {0.14f*cscale}
 Nsu15_6_0 d15 code6 u15_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu15_6_0 d15 cb6 u15_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru15_6_0 u15_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu15_6_0 u15_6_0 VSS {0.12f*cscale}
+Cuu15_6_0 u15_6_0 VSS {0.14f*cscale}
 Nsu15_6_1 d15 code6 u15_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu15_6_1 d15 cb6 u15_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru15_6_1 u15_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu15_6_1 u15_6_1 VSS {0.12f*cscale}
+Cuu15_6_1 u15_6_1 VSS {0.14f*cscale}
 Nsu16_6_0 d16 code6 u16_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu16_6_0 d16 cb6 u16_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru16_6_0 u16_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu16_6_0 u16_6_0 VSS {0.12f*cscale}
+Cuu16_6_0 u16_6_0 VSS {0.14f*cscale}
 Nsu16_6_1 d16 code6 u16_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu16_6_1 d16 cb6 u16_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru16_6_1 u16_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu16_6_1 u16_6_1 VSS {0.12f*cscale}
+Cuu16_6_1 u16_6_1 VSS {0.14f*cscale}
 Nsu17_6_0 d17 code6 u17_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu17_6_0 d17 cb6 u17_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru17_6_0 u17_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu17_6_0 u17_6_0 VSS {0.12f*cscale}
+Cuu17_6_0 u17_6_0 VSS {0.14f*cscale}
 Nsu17_6_1 d17 code6 u17_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu17_6_1 d17 cb6 u17_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru17_6_1 u17_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu17_6_1 u17_6_1 VSS {0.12f*cscale}
+Cuu17_6_1 u17_6_1 VSS {0.14f*cscale}
 Nsu18_6_0 d18 code6 u18_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu18_6_0 d18 cb6 u18_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru18_6_0 u18_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu18_6_0 u18_6_0 VSS {0.12f*cscale}
+Cuu18_6_0 u18_6_0 VSS {0.14f*cscale}
 Nsu18_6_1 d18 code6 u18_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu18_6_1 d18 cb6 u18_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru18_6_1 u18_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu18_6_1 u18_6_1 VSS {0.12f*cscale}
+Cuu18_6_1 u18_6_1 VSS {0.14f*cscale}
 Nsu19_6_0 d19 code6 u19_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu19_6_0 d19 cb6 u19_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru19_6_0 u19_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu19_6_0 u19_6_0 VSS {0.12f*cscale}
+Cuu19_6_0 u19_6_0 VSS {0.14f*cscale}
 Nsu19_6_1 d19 code6 u19_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu19_6_1 d19 cb6 u19_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru19_6_1 u19_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu19_6_1 u19_6_1 VSS {0.12f*cscale}
+Cuu19_6_1 u19_6_1 VSS {0.14f*cscale}
 Nsu20_6_0 d20 code6 u20_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu20_6_0 d20 cb6 u20_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru20_6_0 u20_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu20_6_0 u20_6_0 VSS {0.12f*cscale}
+Cuu20_6_0 u20_6_0 VSS {0.14f*cscale}
 Nsu20_6_1 d20 code6 u20_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu20_6_1 d20 cb6 u20_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru20_6_1 u20_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu20_6_1 u20_6_1 VSS {0.12f*cscale}
+Cuu20_6_1 u20_6_1 VSS {0.14f*cscale}
 Nsu21_6_0 d21 code6 u21_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu21_6_0 d21 cb6 u21_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru21_6_0 u21_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu21_6_0 u21_6_0 VSS {0.12f*cscale}
+Cuu21_6_0 u21_6_0 VSS {0.14f*cscale}
 Nsu21_6_1 d21 code6 u21_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu21_6_1 d21 cb6 u21_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru21_6_1 u21_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu21_6_1 u21_6_1 VSS {0.12f*cscale}
+Cuu21_6_1 u21_6_1 VSS {0.14f*cscale}
 Nsu22_6_0 d22 code6 u22_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu22_6_0 d22 cb6 u22_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru22_6_0 u22_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu22_6_0 u22_6_0 VSS {0.12f*cscale}
+Cuu22_6_0 u22_6_0 VSS {0.14f*cscale}
 Nsu22_6_1 d22 code6 u22_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu22_6_1 d22 cb6 u22_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru22_6_1 u22_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu22_6_1 u22_6_1 VSS {0.12f*cscale}
+Cuu22_6_1 u22_6_1 VSS {0.14f*cscale}
 Nsu23_6_0 d23 code6 u23_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu23_6_0 d23 cb6 u23_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru23_6_0 u23_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu23_6_0 u23_6_0 VSS {0.12f*cscale}
+Cuu23_6_0 u23_6_0 VSS {0.14f*cscale}
 Nsu23_6_1 d23 code6 u23_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu23_6_1 d23 cb6 u23_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru23_6_1 u23_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu23_6_1 u23_6_1 VSS {0.12f*cscale}
+Cuu23_6_1 u23_6_1 VSS {0.14f*cscale}
 Nsu24_6_0 d24 code6 u24_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu24_6_0 d24 cb6 u24_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru24_6_0 u24_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu24_6_0 u24_6_0 VSS {0.12f*cscale}
+Cuu24_6_0 u24_6_0 VSS {0.14f*cscale}
 Nsu24_6_1 d24 code6 u24_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu24_6_1 d24 cb6 u24_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru24_6_1 u24_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu24_6_1 u24_6_1 VSS {0.12f*cscale}
+Cuu24_6_1 u24_6_1 VSS {0.14f*cscale}
 Nsu25_6_0 d25 code6 u25_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu25_6_0 d25 cb6 u25_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru25_6_0 u25_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu25_6_0 u25_6_0 VSS {0.12f*cscale}
+Cuu25_6_0 u25_6_0 VSS {0.14f*cscale}
 Nsu25_6_1 d25 code6 u25_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu25_6_1 d25 cb6 u25_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru25_6_1 u25_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu25_6_1 u25_6_1 VSS {0.12f*cscale}
+Cuu25_6_1 u25_6_1 VSS {0.14f*cscale}
 Nsu26_6_0 d26 code6 u26_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu26_6_0 d26 cb6 u26_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru26_6_0 u26_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu26_6_0 u26_6_0 VSS {0.12f*cscale}
+Cuu26_6_0 u26_6_0 VSS {0.14f*cscale}
 Nsu26_6_1 d26 code6 u26_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu26_6_1 d26 cb6 u26_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru26_6_1 u26_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu26_6_1 u26_6_1 VSS {0.12f*cscale}
+Cuu26_6_1 u26_6_1 VSS {0.14f*cscale}
 Nsu27_6_0 d27 code6 u27_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu27_6_0 d27 cb6 u27_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru27_6_0 u27_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu27_6_0 u27_6_0 VSS {0.12f*cscale}
+Cuu27_6_0 u27_6_0 VSS {0.14f*cscale}
 Nsu27_6_1 d27 code6 u27_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu27_6_1 d27 cb6 u27_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru27_6_1 u27_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu27_6_1 u27_6_1 VSS {0.12f*cscale}
+Cuu27_6_1 u27_6_1 VSS {0.14f*cscale}
 Nsu28_6_0 d28 code6 u28_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu28_6_0 d28 cb6 u28_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru28_6_0 u28_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu28_6_0 u28_6_0 VSS {0.12f*cscale}
+Cuu28_6_0 u28_6_0 VSS {0.14f*cscale}
 Nsu28_6_1 d28 code6 u28_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu28_6_1 d28 cb6 u28_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru28_6_1 u28_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu28_6_1 u28_6_1 VSS {0.12f*cscale}
+Cuu28_6_1 u28_6_1 VSS {0.14f*cscale}
 Nsu29_6_0 d29 code6 u29_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu29_6_0 d29 cb6 u29_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru29_6_0 u29_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu29_6_0 u29_6_0 VSS {0.12f*cscale}
+Cuu29_6_0 u29_6_0 VSS {0.14f*cscale}
 Nsu29_6_1 d29 code6 u29_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu29_6_1 d29 cb6 u29_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru29_6_1 u29_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu29_6_1 u29_6_1 VSS {0.12f*cscale}
+Cuu29_6_1 u29_6_1 VSS {0.14f*cscale}
 Nsu30_6_0 d30 code6 u30_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu30_6_0 d30 cb6 u30_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru30_6_0 u30_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu30_6_0 u30_6_0 VSS {0.12f*cscale}
+Cuu30_6_0 u30_6_0 VSS {0.14f*cscale}
 Nsu30_6_1 d30 code6 u30_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu30_6_1 d30 cb6 u30_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru30_6_1 u30_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu30_6_1 u30_6_1 VSS {0.12f*cscale}
+Cuu30_6_1 u30_6_1 VSS {0.14f*cscale}
 Nsu31_6_0 d31 code6 u31_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu31_6_0 d31 cb6 u31_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru31_6_0 u31_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu31_6_0 u31_6_0 VSS {0.12f*cscale}
+Cuu31_6_0 u31_6_0 VSS {0.14f*cscale}
 Nsu31_6_1 d31 code6 u31_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu31_6_1 d31 cb6 u31_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru31_6_1 u31_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu31_6_1 u31_6_1 VSS {0.12f*cscale}
+Cuu31_6_1 u31_6_1 VSS {0.14f*cscale}
 Nsu32_6_0 d32 code6 u32_6_0 VSS nmos_slvt nfin=1 l=21n
 Ntu32_6_0 d32 cb6 u32_6_0 VDD pmos_slvt nfin=1 l=21n
 Nru32_6_0 u32_6_0 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu32_6_0 u32_6_0 VSS {0.12f*cscale}
+Cuu32_6_0 u32_6_0 VSS {0.14f*cscale}
 Nsu32_6_1 d32 code6 u32_6_1 VSS nmos_slvt nfin=1 l=21n
 Ntu32_6_1 d32 cb6 u32_6_1 VDD pmos_slvt nfin=1 l=21n
 Nru32_6_1 u32_6_1 cb6 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu32_6_1 u32_6_1 VSS {0.12f*cscale}
+Cuu32_6_1 u32_6_1 VSS {0.14f*cscale}
 Nsu1_5_0 d1 code5 u1_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu1_5_0 d1 cb5 u1_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru1_5_0 u1_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu1_5_0 u1_5_0 VSS {0.12f*cscale}
+Cuu1_5_0 u1_5_0 VSS {0.14f*cscale}
 Nsu2_5_0 d2 code5 u2_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu2_5_0 d2 cb5 u2_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru2_5_0 u2_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu2_5_0 u2_5_0 VSS {0.12f*cscale}
+Cuu2_5_0 u2_5_0 VSS {0.14f*cscale}
 Nsu3_5_0 d3 code5 u3_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu3_5_0 d3 cb5 u3_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru3_5_0 u3_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu3_5_0 u3_5_0 VSS {0.12f*cscale}
+Cuu3_5_0 u3_5_0 VSS {0.14f*cscale}
 Nsu4_5_0 d4 code5 u4_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu4_5_0 d4 cb5 u4_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru4_5_0 u4_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu4_5_0 u4_5_0 VSS {0.12f*cscale}
+Cuu4_5_0 u4_5_0 VSS {0.14f*cscale}
 Nsu5_5_0 d5 code5 u5_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu5_5_0 d5 cb5 u5_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru5_5_0 u5_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu5_5_0 u5_5_0 VSS {0.12f*cscale}
+Cuu5_5_0 u5_5_0 VSS {0.14f*cscale}
 Nsu6_5_0 d6 code5 u6_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu6_5_0 d6 cb5 u6_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru6_5_0 u6_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu6_5_0 u6_5_0 VSS {0.12f*cscale}
+Cuu6_5_0 u6_5_0 VSS {0.14f*cscale}
 Nsu7_5_0 d7 code5 u7_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu7_5_0 d7 cb5 u7_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru7_5_0 u7_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu7_5_0 u7_5_0 VSS {0.12f*cscale}
+Cuu7_5_0 u7_5_0 VSS {0.14f*cscale}
 Nsu8_5_0 d8 code5 u8_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu8_5_0 d8 cb5 u8_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru8_5_0 u8_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu8_5_0 u8_5_0 VSS {0.12f*cscale}
+Cuu8_5_0 u8_5_0 VSS {0.14f*cscale}
 Nsu9_5_0 d9 code5 u9_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu9_5_0 d9 cb5 u9_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru9_5_0 u9_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu9_5_0 u9_5_0 VSS {0.12f*cscale}
+Cuu9_5_0 u9_5_0 VSS {0.14f*cscale}
 Nsu10_5_0 d10 code5 u10_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu10_5_0 d10 cb5 u10_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru10_5_0 u10_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu10_5_0 u10_5_0 VSS {0.12f*cscale}
+Cuu10_5_0 u10_5_0 VSS {0.14f*cscale}
 Nsu11_5_0 d11 code5 u11_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu11_5_0 d11 cb5 u11_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru11_5_0 u11_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu11_5_0 u11_5_0 VSS {0.12f*cscale}
+Cuu11_5_0 u11_5_0 VSS {0.14f*cscale}
 Nsu12_5_0 d12 code5 u12_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu12_5_0 d12 cb5 u12_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru12_5_0 u12_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu12_5_0 u12_5_0 VSS {0.12f*cscale}
+Cuu12_5_0 u12_5_0 VSS {0.14f*cscale}
 Nsu13_5_0 d13 code5 u13_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu13_5_0 d13 cb5 u13_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru13_5_0 u13_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu13_5_0 u13_5_0 VSS {0.12f*cscale}
+Cuu13_5_0 u13_5_0 VSS {0.14f*cscale}
 Nsu14_5_0 d14 code5 u14_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu14_5_0 d14 cb5 u14_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru14_5_0 u14_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu14_5_0 u14_5_0 VSS {0.12f*cscale}
+Cuu14_5_0 u14_5_0 VSS {0.14f*cscale}
 Nsu15_5_0 d15 code5 u15_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu15_5_0 d15 cb5 u15_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru15_5_0 u15_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu15_5_0 u15_5_0 VSS {0.12f*cscale}
+Cuu15_5_0 u15_5_0 VSS {0.14f*cscale}
 Nsu16_5_0 d16 code5 u16_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu16_5_0 d16 cb5 u16_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru16_5_0 u16_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu16_5_0 u16_5_0 VSS {0.12f*cscale}
+Cuu16_5_0 u16_5_0 VSS {0.14f*cscale}
 Nsu17_5_0 d17 code5 u17_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu17_5_0 d17 cb5 u17_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru17_5_0 u17_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu17_5_0 u17_5_0 VSS {0.12f*cscale}
+Cuu17_5_0 u17_5_0 VSS {0.14f*cscale}
 Nsu18_5_0 d18 code5 u18_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu18_5_0 d18 cb5 u18_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru18_5_0 u18_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu18_5_0 u18_5_0 VSS {0.12f*cscale}
+Cuu18_5_0 u18_5_0 VSS {0.14f*cscale}
 Nsu19_5_0 d19 code5 u19_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu19_5_0 d19 cb5 u19_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru19_5_0 u19_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu19_5_0 u19_5_0 VSS {0.12f*cscale}
+Cuu19_5_0 u19_5_0 VSS {0.14f*cscale}
 Nsu20_5_0 d20 code5 u20_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu20_5_0 d20 cb5 u20_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru20_5_0 u20_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu20_5_0 u20_5_0 VSS {0.12f*cscale}
+Cuu20_5_0 u20_5_0 VSS {0.14f*cscale}
 Nsu21_5_0 d21 code5 u21_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu21_5_0 d21 cb5 u21_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru21_5_0 u21_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu21_5_0 u21_5_0 VSS {0.12f*cscale}
+Cuu21_5_0 u21_5_0 VSS {0.14f*cscale}
 Nsu22_5_0 d22 code5 u22_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu22_5_0 d22 cb5 u22_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru22_5_0 u22_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu22_5_0 u22_5_0 VSS {0.12f*cscale}
+Cuu22_5_0 u22_5_0 VSS {0.14f*cscale}
 Nsu23_5_0 d23 code5 u23_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu23_5_0 d23 cb5 u23_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru23_5_0 u23_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu23_5_0 u23_5_0 VSS {0.12f*cscale}
+Cuu23_5_0 u23_5_0 VSS {0.14f*cscale}
 Nsu24_5_0 d24 code5 u24_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu24_5_0 d24 cb5 u24_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru24_5_0 u24_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu24_5_0 u24_5_0 VSS {0.12f*cscale}
+Cuu24_5_0 u24_5_0 VSS {0.14f*cscale}
 Nsu25_5_0 d25 code5 u25_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu25_5_0 d25 cb5 u25_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru25_5_0 u25_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu25_5_0 u25_5_0 VSS {0.12f*cscale}
+Cuu25_5_0 u25_5_0 VSS {0.14f*cscale}
 Nsu26_5_0 d26 code5 u26_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu26_5_0 d26 cb5 u26_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru26_5_0 u26_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu26_5_0 u26_5_0 VSS {0.12f*cscale}
+Cuu26_5_0 u26_5_0 VSS {0.14f*cscale}
 Nsu27_5_0 d27 code5 u27_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu27_5_0 d27 cb5 u27_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru27_5_0 u27_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu27_5_0 u27_5_0 VSS {0.12f*cscale}
+Cuu27_5_0 u27_5_0 VSS {0.14f*cscale}
 Nsu28_5_0 d28 code5 u28_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu28_5_0 d28 cb5 u28_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru28_5_0 u28_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu28_5_0 u28_5_0 VSS {0.12f*cscale}
+Cuu28_5_0 u28_5_0 VSS {0.14f*cscale}
 Nsu29_5_0 d29 code5 u29_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu29_5_0 d29 cb5 u29_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru29_5_0 u29_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu29_5_0 u29_5_0 VSS {0.12f*cscale}
+Cuu29_5_0 u29_5_0 VSS {0.14f*cscale}
 Nsu30_5_0 d30 code5 u30_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu30_5_0 d30 cb5 u30_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru30_5_0 u30_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu30_5_0 u30_5_0 VSS {0.12f*cscale}
+Cuu30_5_0 u30_5_0 VSS {0.14f*cscale}
 Nsu31_5_0 d31 code5 u31_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu31_5_0 d31 cb5 u31_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru31_5_0 u31_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu31_5_0 u31_5_0 VSS {0.12f*cscale}
+Cuu31_5_0 u31_5_0 VSS {0.14f*cscale}
 Nsu32_5_0 d32 code5 u32_5_0 VSS nmos_slvt nfin=1 l=21n
 Ntu32_5_0 d32 cb5 u32_5_0 VDD pmos_slvt nfin=1 l=21n
 Nru32_5_0 u32_5_0 cb5 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu32_5_0 u32_5_0 VSS {0.12f*cscale}
+Cuu32_5_0 u32_5_0 VSS {0.14f*cscale}
 Nsu1_4_0 d1 code4 u1_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu1_4_0 d1 cb4 u1_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru1_4_0 u1_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu1_4_0 u1_4_0 VSS {0.12f*cscale}
+Cuu1_4_0 u1_4_0 VSS {0.14f*cscale}
 Nsu2_4_0 d2 code4 u2_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu2_4_0 d2 cb4 u2_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru2_4_0 u2_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu2_4_0 u2_4_0 VSS {0.12f*cscale}
+Cuu2_4_0 u2_4_0 VSS {0.14f*cscale}
 Nsu3_4_0 d3 code4 u3_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu3_4_0 d3 cb4 u3_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru3_4_0 u3_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu3_4_0 u3_4_0 VSS {0.12f*cscale}
+Cuu3_4_0 u3_4_0 VSS {0.14f*cscale}
 Nsu4_4_0 d4 code4 u4_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu4_4_0 d4 cb4 u4_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru4_4_0 u4_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu4_4_0 u4_4_0 VSS {0.12f*cscale}
+Cuu4_4_0 u4_4_0 VSS {0.14f*cscale}
 Nsu5_4_0 d5 code4 u5_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu5_4_0 d5 cb4 u5_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru5_4_0 u5_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu5_4_0 u5_4_0 VSS {0.12f*cscale}
+Cuu5_4_0 u5_4_0 VSS {0.14f*cscale}
 Nsu6_4_0 d6 code4 u6_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu6_4_0 d6 cb4 u6_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru6_4_0 u6_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu6_4_0 u6_4_0 VSS {0.12f*cscale}
+Cuu6_4_0 u6_4_0 VSS {0.14f*cscale}
 Nsu7_4_0 d7 code4 u7_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu7_4_0 d7 cb4 u7_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru7_4_0 u7_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu7_4_0 u7_4_0 VSS {0.12f*cscale}
+Cuu7_4_0 u7_4_0 VSS {0.14f*cscale}
 Nsu8_4_0 d8 code4 u8_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu8_4_0 d8 cb4 u8_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru8_4_0 u8_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu8_4_0 u8_4_0 VSS {0.12f*cscale}
+Cuu8_4_0 u8_4_0 VSS {0.14f*cscale}
 Nsu9_4_0 d9 code4 u9_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu9_4_0 d9 cb4 u9_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru9_4_0 u9_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu9_4_0 u9_4_0 VSS {0.12f*cscale}
+Cuu9_4_0 u9_4_0 VSS {0.14f*cscale}
 Nsu10_4_0 d10 code4 u10_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu10_4_0 d10 cb4 u10_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru10_4_0 u10_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu10_4_0 u10_4_0 VSS {0.12f*cscale}
+Cuu10_4_0 u10_4_0 VSS {0.14f*cscale}
 Nsu11_4_0 d11 code4 u11_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu11_4_0 d11 cb4 u11_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru11_4_0 u11_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu11_4_0 u11_4_0 VSS {0.12f*cscale}
+Cuu11_4_0 u11_4_0 VSS {0.14f*cscale}
 Nsu12_4_0 d12 code4 u12_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu12_4_0 d12 cb4 u12_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru12_4_0 u12_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu12_4_0 u12_4_0 VSS {0.12f*cscale}
+Cuu12_4_0 u12_4_0 VSS {0.14f*cscale}
 Nsu13_4_0 d13 code4 u13_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu13_4_0 d13 cb4 u13_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru13_4_0 u13_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu13_4_0 u13_4_0 VSS {0.12f*cscale}
+Cuu13_4_0 u13_4_0 VSS {0.14f*cscale}
 Nsu14_4_0 d14 code4 u14_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu14_4_0 d14 cb4 u14_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru14_4_0 u14_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu14_4_0 u14_4_0 VSS {0.12f*cscale}
+Cuu14_4_0 u14_4_0 VSS {0.14f*cscale}
 Nsu15_4_0 d15 code4 u15_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu15_4_0 d15 cb4 u15_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru15_4_0 u15_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu15_4_0 u15_4_0 VSS {0.12f*cscale}
+Cuu15_4_0 u15_4_0 VSS {0.14f*cscale}
 Nsu16_4_0 d16 code4 u16_4_0 VSS nmos_slvt nfin=1 l=21n
 Ntu16_4_0 d16 cb4 u16_4_0 VDD pmos_slvt nfin=1 l=21n
 Nru16_4_0 u16_4_0 cb4 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu16_4_0 u16_4_0 VSS {0.12f*cscale}
+Cuu16_4_0 u16_4_0 VSS {0.14f*cscale}
 Nsu17_3_0 d17 code3 u17_3_0 VSS nmos_slvt nfin=1 l=21n
 Ntu17_3_0 d17 cb3 u17_3_0 VDD pmos_slvt nfin=1 l=21n
 Nru17_3_0 u17_3_0 cb3 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu17_3_0 u17_3_0 VSS {0.12f*cscale}
+Cuu17_3_0 u17_3_0 VSS {0.14f*cscale}
 Nsu18_3_0 d18 code3 u18_3_0 VSS nmos_slvt nfin=1 l=21n
 Ntu18_3_0 d18 cb3 u18_3_0 VDD pmos_slvt nfin=1 l=21n
 Nru18_3_0 u18_3_0 cb3 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu18_3_0 u18_3_0 VSS {0.12f*cscale}
+Cuu18_3_0 u18_3_0 VSS {0.14f*cscale}
 Nsu19_3_0 d19 code3 u19_3_0 VSS nmos_slvt nfin=1 l=21n
 Ntu19_3_0 d19 cb3 u19_3_0 VDD pmos_slvt nfin=1 l=21n
 Nru19_3_0 u19_3_0 cb3 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu19_3_0 u19_3_0 VSS {0.12f*cscale}
+Cuu19_3_0 u19_3_0 VSS {0.14f*cscale}
 Nsu20_3_0 d20 code3 u20_3_0 VSS nmos_slvt nfin=1 l=21n
 Ntu20_3_0 d20 cb3 u20_3_0 VDD pmos_slvt nfin=1 l=21n
 Nru20_3_0 u20_3_0 cb3 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu20_3_0 u20_3_0 VSS {0.12f*cscale}
+Cuu20_3_0 u20_3_0 VSS {0.14f*cscale}
 Nsu21_3_0 d21 code3 u21_3_0 VSS nmos_slvt nfin=1 l=21n
 Ntu21_3_0 d21 cb3 u21_3_0 VDD pmos_slvt nfin=1 l=21n
 Nru21_3_0 u21_3_0 cb3 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu21_3_0 u21_3_0 VSS {0.12f*cscale}
+Cuu21_3_0 u21_3_0 VSS {0.14f*cscale}
 Nsu22_3_0 d22 code3 u22_3_0 VSS nmos_slvt nfin=1 l=21n
 Ntu22_3_0 d22 cb3 u22_3_0 VDD pmos_slvt nfin=1 l=21n
 Nru22_3_0 u22_3_0 cb3 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu22_3_0 u22_3_0 VSS {0.12f*cscale}
+Cuu22_3_0 u22_3_0 VSS {0.14f*cscale}
 Nsu23_3_0 d23 code3 u23_3_0 VSS nmos_slvt nfin=1 l=21n
 Ntu23_3_0 d23 cb3 u23_3_0 VDD pmos_slvt nfin=1 l=21n
 Nru23_3_0 u23_3_0 cb3 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu23_3_0 u23_3_0 VSS {0.12f*cscale}
+Cuu23_3_0 u23_3_0 VSS {0.14f*cscale}
 Nsu24_3_0 d24 code3 u24_3_0 VSS nmos_slvt nfin=1 l=21n
 Ntu24_3_0 d24 cb3 u24_3_0 VDD pmos_slvt nfin=1 l=21n
 Nru24_3_0 u24_3_0 cb3 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu24_3_0 u24_3_0 VSS {0.12f*cscale}
+Cuu24_3_0 u24_3_0 VSS {0.14f*cscale}
 Nsu25_2_0 d25 code2 u25_2_0 VSS nmos_slvt nfin=1 l=21n
 Ntu25_2_0 d25 cb2 u25_2_0 VDD pmos_slvt nfin=1 l=21n
 Nru25_2_0 u25_2_0 cb2 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu25_2_0 u25_2_0 VSS {0.12f*cscale}
+Cuu25_2_0 u25_2_0 VSS {0.14f*cscale}
 Nsu26_2_0 d26 code2 u26_2_0 VSS nmos_slvt nfin=1 l=21n
 Ntu26_2_0 d26 cb2 u26_2_0 VDD pmos_slvt nfin=1 l=21n
 Nru26_2_0 u26_2_0 cb2 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu26_2_0 u26_2_0 VSS {0.12f*cscale}
+Cuu26_2_0 u26_2_0 VSS {0.14f*cscale}
 Nsu27_2_0 d27 code2 u27_2_0 VSS nmos_slvt nfin=1 l=21n
 Ntu27_2_0 d27 cb2 u27_2_0 VDD pmos_slvt nfin=1 l=21n
 Nru27_2_0 u27_2_0 cb2 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu27_2_0 u27_2_0 VSS {0.12f*cscale}
+Cuu27_2_0 u27_2_0 VSS {0.14f*cscale}
 Nsu28_2_0 d28 code2 u28_2_0 VSS nmos_slvt nfin=1 l=21n
 Ntu28_2_0 d28 cb2 u28_2_0 VDD pmos_slvt nfin=1 l=21n
 Nru28_2_0 u28_2_0 cb2 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu28_2_0 u28_2_0 VSS {0.12f*cscale}
+Cuu28_2_0 u28_2_0 VSS {0.14f*cscale}
 Nsu29_1_0 d29 code1 u29_1_0 VSS nmos_slvt nfin=1 l=21n
 Ntu29_1_0 d29 cb1 u29_1_0 VDD pmos_slvt nfin=1 l=21n
 Nru29_1_0 u29_1_0 cb1 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu29_1_0 u29_1_0 VSS {0.12f*cscale}
+Cuu29_1_0 u29_1_0 VSS {0.14f*cscale}
 Nsu30_1_0 d30 code1 u30_1_0 VSS nmos_slvt nfin=1 l=21n
 Ntu30_1_0 d30 cb1 u30_1_0 VDD pmos_slvt nfin=1 l=21n
 Nru30_1_0 u30_1_0 cb1 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu30_1_0 u30_1_0 VSS {0.12f*cscale}
+Cuu30_1_0 u30_1_0 VSS {0.14f*cscale}
 Nsu31_0_0 d31 code0 u31_0_0 VSS nmos_slvt nfin=1 l=21n
 Ntu31_0_0 d31 cb0 u31_0_0 VDD pmos_slvt nfin=1 l=21n
 Nru31_0_0 u31_0_0 cb0 VSS VSS nmos_lvt nfin=1 l=21n
-Cuu31_0_0 u31_0_0 VSS {0.12f*cscale}
+Cuu31_0_0 u31_0_0 VSS {0.14f*cscale}
 * I path: tap inverter, pre-driver, driver
 Npi1_p e1 d32 VDD VDD pmos_lvt nfin=4 l=21n
 Npi1_n e1 d32 VSS VSS nmos_lvt nfin=3 l=21n
-Npi2_p e2 e1 VDD VDD pmos_lvt nfin=12 l=21n
+Npi2_p e2 e1 VDD VDD pmos_lvt nfin=13 l=21n
 Npi2_n e2 e1 VSS VSS nmos_lvt nfin=10 l=21n
 Npi3_p dqs_i e2 VDD VDD pmos_lvt nfin=38 l=21n
-Npi3_n dqs_i e2 VSS VSS nmos_lvt nfin=32 l=21n
+Npi3_n dqs_i e2 VSS VSS nmos_lvt nfin=34 l=21n
 * Q path: fixed delay inverters from e1, then the same pre-driver and driver
 Nqd1_p q1 e1 VDD VDD pmos_lvt nfin=3 l=21n
 Nqd1_n q1 e1 VSS VSS nmos_lvt nfin=2 l=21n
@@ -662,10 +635,10 @@ Nqd8_n q8 q7 VSS VSS nmos_lvt nfin=3 l=21n
 * dummy on q8: the same load as e1 sees from the Q path's first inverter
 Nqx_p qx q8 VDD VDD pmos_lvt nfin=3 l=21n
 Nqx_n qx q8 VSS VSS nmos_lvt nfin=2 l=21n
-Npq2_p f2 q8 VDD VDD pmos_lvt nfin=12 l=21n
+Npq2_p f2 q8 VDD VDD pmos_lvt nfin=13 l=21n
 Npq2_n f2 q8 VSS VSS nmos_lvt nfin=10 l=21n
 Npq3_p dqs_q f2 VDD VDD pmos_lvt nfin=38 l=21n
-Npq3_n dqs_q f2 VSS VSS nmos_lvt nfin=32 l=21n
+Npq3_n dqs_q f2 VSS VSS nmos_lvt nfin=34 l=21n
 * estimated wire loads
 Cw_c0 c0 VSS {0.15f*cscale*wirescale}
 Cw_cb0 cb0 VSS {0.15f*cscale*wirescale}

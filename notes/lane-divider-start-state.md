@@ -1,4 +1,4 @@
-# Lane: the transistor dividers' start state as .ic failed the operating point
+# Lane: the operating point of the whole transistor lane
 
 **What.** With the transistor tx_ser8 and rx_dmx4 in the lane, their dividers' start state
 (div2_q, xdiv2.mq, div4_q, xdiv4.mq low in each instance) was given as `.ic`. The transient's
@@ -24,3 +24,10 @@ converged. *Cause:* their NAND SR latches have a metastable DC point (q = qb, ab
 with three such latches and the serialisers' and demuxes' own the Newton start was too far off.
 *Fix:* a `.nodeset` for one state of each latch (qe, qo and up low, their complements high): the
 operating point then converged with dynamic gmin stepping at tt.
+
+**Then ss.** At ss the operating point failed again, with every latch's state given. *Fix:* the
+lane no longer asks for an operating point. It starts with `uic` from the dividers' and latches'
+states, the TX supply network's capacitor nodes at vdd and the reference at its divider value
+(everything else at 0 V); the first 2.5 ns, in which the bias settles, are left out of the
+comparison, the eye and the energy. At ss the serialiser's first clk1g5 rising edge then lies at
+260.0 ps, where its own bench put it (259.2 ps).

@@ -56,6 +56,7 @@ START_DMX = {
 }
 # The run starts from these states with `uic` (no operating point): see start_rails() and
 # notes/lane-divider-start-state.md.
+LANE_TIMEOUT_S = 105 * 60   # ngspice wall-clock limit for one lane run
 DRAIN_WORDS = 5      # words sent after the run's nominal end (they cover the last 3.3 ns)
 T_RTL = 100e-12      # RTL launch: clk1g5 rising edge to d0..d7 at the serialiser (tcq + wire)
 
@@ -324,7 +325,9 @@ def main(argv=None):
     if args.reanalyse:
         cpu = float("nan")
     else:
-        _, cpu = spice.run(os.path.join(run_dir, "lane.cir"), run_dir)
+        # a whole transistor lane takes about 11 CPU s a bit (about an hour at 8 runs on 8 cores);
+        # the time-out sits under the lane bench's 110 minutes in signoff/catrak.toml
+        _, cpu = spice.run(os.path.join(run_dir, "lane.cir"), run_dir, timeout_s=LANE_TIMEOUT_S)
     names = [f"v({n})" for n in V_SAVE] + [f"i({s})" for s, _, _ in ENERGY]
     raw = spice.read_wrdata(os.path.join(run_dir, "lane.txt"), names)
     d = {"time": raw["time"]}

@@ -32,7 +32,37 @@ for each size); the channel, pads and supply network under `bench/`; the lane be
 
 ## Results
 
-Results are being produced by the first whole sign-off run on the all-transistor lane; until they are filled in here, `signoff/pending` lists every row not met.
+Figures from the first whole sign-off run of the all-transistor lane: `.ci/run` on a clean clone
+(`signoff run signoff/catrak.toml`, bench `lane`, every block as transistors, 284 bits after
+2.5 ns of settling, delay-line code 69, trims 16, cal 8) and bench `channel`. That run's verdict
+was **SIGNOFF FAIL**: the ff lane run was cut by the lane runner's own 3600 s ngspice time-out
+(now 105 minutes, notes/lane-run-time-out.md), so no ff figure was measured; the fixed runner was
+not run again yet.
+
+| row (specification) | limit | figure | corner, source | status |
+|---|---|---|---|---|
+| prbs_tt: PRBS7 errors at 12 Gb/s | 0 | 0 errors in 286 bits | tt, lane, transistors | met |
+| prbs_corners: PRBS7 errors at every corner | 0 | 16 errors in 280 bits at ss; ff not measured (time-out) | ss, ff, lane, transistors | **unmet** (pending) |
+| prbs_bits: bits compared | >= 254 | 286 (tt), 280 (ss); ff not measured | lane, transistors | met at tt, ss |
+| lane_rate | >= 12 Gb/s | 12.0000 (tt, ss) | lane, transistors | met at tt, ss |
+| lane_neighbours | >= 15 | 15 (tt, ss) | lane, transistors | met at tt, ss |
+| eye_height_ss at the sampler input | >= 60 mV | 202 mV (412 mV at tt) | ss, lane, transistors | met |
+| eye_width_ss at the sampler input | >= 0.5 UI | 0.75 UI (0.89 UI at tt) | ss, lane, transistors | met |
+| energy_tt | <= 0.7 pJ/b | 0.24 pJ/b | tt, lane, transistors | met |
+| energy_stretch (stretch) | <= 0.5 pJ/b | 0.24 pJ/b | tt, lane, transistors | met |
+| channel_loss at 6 GHz | 2.45 to 2.55 dB | 2.49 dB | tt, channel model | met |
+| channel_rc: R / omega L at 6 GHz | >= 1 | 1.70 | tt, channel model | met |
+| channel_pulse: transient against FFT | <= 5 % | 0.03 % | tt, channel model | met |
+| lock_error, agree_height, agree_width, sampler_*, dline_*, track_ramp, ramp_rate, logic_*, flow_* | | not built yet | | **unmet** (pending) |
+
+Other figures of the same tt lane run: sampling clock edges 13.2 ps before the eye centre (the
+detector agrees: it calls 0 of 70 DQ edges early, i.e. the strobe early); at ss the fixed code
+leaves the sampling point 35.8 ps off the centre, which is why ss has errors (training is not
+built yet). Energy per bit at tt by source: driver 0.181, strobe path (a sixteenth) 0.018,
+amplifier 0.0097, slicer 0.0085, detector 0.0054, distribution 0.0042, serialiser 0.0045,
+samplers 0.0044, demuxes 0.0049 pJ/b. The lane costs about 11 CPU seconds a bit. With the wire
+loads doubled (ss, stretch rows) the run stops at its own check: the serialiser's clk1g5 moves
+so that the RTL launch falls 24 ps after its edge, short of the 40 ps that the check asks for.
 
 Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off. Until then every row that
 is not met stands in `signoff/pending` with its reason, and the table above says which run each
@@ -40,7 +70,11 @@ figure came from.
 
 ## Plots
 
-- `docs/channel_loss.png`: the 3 mm line's loss, 6 GHz marked (`python3 scripts/plot_channel.py`, tt, the channel model).
+- `docs/channel_loss.png`: the 3 mm line's loss, 6 GHz marked (`python3 scripts/plot_channel.py`,
+  tt, the channel model).
+- `docs/eye_tt.png`: the eye at the sampler input (outp - outn) of the tt lane run above
+  (`python3 scripts/plot_eye.py build/signoff/catrak/spec/lane/tt ".ci/run: signoff run, bench lane"`,
+  tt, transistors).
 
 ## Set up and use
 

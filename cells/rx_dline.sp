@@ -1,4 +1,112 @@
-* rx_dline (draft)
+* rx_dline: the strobe's delay line. It places DQS_I (dqs_i) by a 7-bit code and gives a second tap
+* DQS_Q (dqs_q) a fixed 0.5 UI (41.67 ps at tt) later. Both outputs have the same polarity as clk (a
+* rising clk edge gives a rising dqs_i and dqs_q edge).
+*
+* Topology (pre-layout, schematic):
+*   clk -> input inverter -> 32 identical inverters (nodes d1..d32) -> tap inverter (e1)
+*          -> I path: pre-driver, driver -> dqs_i
+*          -> Q path: 8 fixed inverters (q1..q8) -> the same pre-driver and driver -> dqs_q
+*   Fine steps are switched loads: 127 identical unit loads, each a transmission gate (nmos_slvt 1 fin,
+*   gate code<b>; pmos_slvt 1 fin, gate cb<b>) from a chain node to a unit capacitor Cu, and a reset
+*   NMOS (gate cb<b>) that holds a disabled unit's capacitor at VSS. Bit b owns 2^b units (binary
+*   weights by unit count, so every weight is an exact multiple of one unit, wire load included).
+*   cb<b> is the inverted code<b> from a small inverter in the cell. Placement on the 32 nodes:
+*     bit6: 2 units on every node        bit5: 1 unit on every node
+*     bit4: 1 unit on each of d1..d16    bit3: d17..d24    bit2: d25..d28    bit1: d29, d30    bit0: d31
+*   so every node holds 3 or 4 units at code 127, the bits' units sit equally on odd and even nodes
+*   (bit0 excepted: rising and falling clk edges see the same load), and the major carries
+*   (31 -> 32, 63 -> 64) move units between identical nodes: code 63 has 2 units on d1..d31 and 1 on
+*   d32, code 64 has 2 on every node. Code 0 = shortest delay; the delay rose at every code step run
+*   (step check below).
+*   The Q path's delay is made of inverters and their gate loads only (no ideal C), so it does not
+*   follow cscale; it is not calibrated and moves with the corner (figures below).
+*
+* Interface (as designed and as simulated):
+*   clk:    full-swing 6 GHz strobe from dqs_buf; input capacitance 1.43 fF at tt (1.26 ss, 1.67 ff),
+*           measured as the input charge over one rising edge divided by vdd (dqs_buf is designed
+*           for about 1.5 fF).
+*   code0..code6: static CMOS levels, code0 = LSB. code<b> drives the NMOS gates of bit b's 2^b units
+*           (1 fin each) and one 1n/1p inverter; the lane sets them through 1 kohm.
+*   dqs_i, dqs_q: each drives one dqs_dist (1.59 fF at tt) plus the lane's C15 = 30 fF * cscale
+*           ("fifteen more bits": 15 x dqs_dist input plus wire). The two drivers are identical.
+*
+* Sizes (target -> equation -> choice):
+*   Nin (input inverter): clk load about 1.5 fF -> ~0.06 fF a fin measured -> lvt 11n/13p (1.43 fF).
+*   Nl1..Nl32 (chain): the added delay per node at ss, code 127, must stay far below the half period
+*     (83 ps) so that every node swings fully at 6 GHz: range(ss) ~317 ps / 32 nodes ~ 10 ps a node.
+*     16 nodes (about 20 ps a node) passed, but a slightly heavier 16-node draft stopped passing pulses
+*     at ss, and 24 nodes with doubled wire loads came near it (notes/rx_dline-node-load.md).
+*     P/N 4/3 lvt: gave the smallest change of duty over the code range at ss (5/3 drifted 1.5 ps).
+*   Units: TG 1+1 fin slvt: full swing, so the unit capacitor takes the same charge on rising and
+*     falling edges and settles within the half period (an NMOS-only switch made the delay convex
+*     and history dependent: notes/rx_dline-unit-switch.md). Reset NMOS lvt 1 fin: no floating node.
+*   Cu: range at ff >= 120 ps with ~10 % margin while the step at ss stays <= 4 ps: the ss/ff ratio of
+*     the unit step is ~2.4 (cscale 1.2/0.8 times the drive) -> step(ss) ~ 2.4 x 132/127 ~ 2.5 ps
+*     -> Cu = 0.14 fF * cscale (each unit's net also carries its 0.15 fF wire estimate).
+*   Npi1 (tap): the same 3n/4p as a chain stage. Npi2/Npi3 (pre-driver, driver): 20-80 % under
+*     ~15 ps at tt into 31.5 fF -> 0.6*C*V/15 ps ~ 0.9 mA -> driver lvt 34n/38p (fan-out ~7 into
+*     31.5 fF), pre-driver 10n/13p (~3 per stage from the tap); N/P of the pair trimmed so that dqs_i's
+*     high time follows clk's (36n with a 13p pre-driver gave -2.3 ps at ss, 32n with 12p +1.3 ps at tt).
+*   Q path: 41.67 ps at tt -> 8 inverters of ~5.2 ps: q1..q7 lvt 2n/3p, each loaded by a dummy
+*     inverter gate (2n/2p on q1..q5, 1n/1p on q6, q7, trimmed); q8 3n/4p like Npi1 with a dummy
+*     (Nqx, = q1's gate) so that the Q pre-driver sees the same drive and load as the I pre-driver.
+*   Code inverters Nci: 1n/1p (static).
+*
+* Simulated (bench/tb_rx_dline.sp: clk from an inverter pair behind 50 ohm, 6 GHz, 20 ps source
+* edges; dqs_i and dqs_q each loaded by 30 fF * cscale and a dqs_dist; ngspice, ASAP7 7nm cards, one
+* run per corner). Delays from clk's mid-swing crossing to the output's (ps), rising / falling edge:
+*   code     tt dqs_i       tt dqs_q   ff dqs_i       ff dqs_q   ss dqs_i       ss dqs_q
+*      0     143.32/143.44  185.42     111.82/112.39  145.63     198.00/196.51  254.89
+*      1     144.46/144.71  186.56     112.57/113.29  146.36     199.83/198.33  256.72
+*     31     184.68/185.11  226.78     140.04/140.87  173.84     262.18/260.82  319.07
+*     32     186.48/186.61  228.58     141.29/141.92  175.09     264.75/263.33  321.63
+*     40     199.15/199.32  241.24     149.64/150.28  183.44     284.86/283.48  341.75
+*     63     235.62/236.00  277.71     173.59/174.46  207.40     342.95/341.57  399.84
+*     64     237.46/237.65  279.55     174.93/175.52  208.72     345.71/344.24  402.60
+*     65     238.98/239.37  281.08     175.90/176.66  209.69     348.26/346.86  405.14
+*     96     291.06/291.34  333.15     209.96/210.67  243.76     431.18/429.74  488.07
+*    127     343.87/344.20  385.96     244.33/245.23  278.13     515.15/513.89  572.04
+*   range (code 127 - code 0, rising)  200.6 tt   132.5 ff   317.2 ss
+*   dqs_q - dqs_i (rising / falling)    42.09/41.47 tt   33.80/33.39 ff   56.89/55.77 ss (every code)
+*   dqs_i high time - clk high time     +0.1..+0.5 ps tt, +0.6..+0.9 ps ff, -1.5..-1.3 ps ss
+*   dqs_i 20-80 % rise / fall           14.0/12.3 ps tt, 8.5/7.9 ps ff, 24.2/19.8 ps ss
+*   supply current (6 GHz)              491 (code 0) .. 698 (code 127) uA tt, i.e. 0.34..0.49 mW;
+*                                       556 uA at code 40, 595 uA at code 64; ff 488..685, ss 502..725
+* Step check (scratch decks, the same set-up and cells, 28 codes a corner, one to three runs a corner):
+* every kind of carry (bit0 alone, and carries into bits 1..6) at low and high settings of the upper
+* bits; a step's size depends on which bits change and only weakly on the others. Steps (ps), dqs_i
+* rising / falling edge:
+*   step        tt           ff           ss
+*     0->  1   1.13/1.27   0.75/0.90   1.84/1.82
+*     1->  2   1.39/1.27   0.97/0.82   2.03/2.08
+*     2->  3   1.27/1.40   0.84/0.99   2.10/2.07
+*     3->  4   1.42/1.30   1.00/0.87   2.08/2.11
+*     7->  8   1.44/1.30   0.98/0.89   2.08/2.11
+*    15-> 16   1.35/1.28   0.99/0.86   2.03/2.04
+*    31-> 32   1.80/1.50   1.25/1.05   2.57/2.51
+*    47-> 48   1.61/1.44   1.09/0.98   2.44/2.35
+*    63-> 64   1.84/1.65   1.34/1.06   2.76/2.67
+*    64-> 65   1.52/1.72   0.97/1.14   2.54/2.63
+*    95-> 96   1.85/1.65   1.29/1.10   2.77/2.67
+*   111->112   1.74/1.53   1.16/1.03   2.64/2.52
+*   119->120   1.89/1.70   1.20/1.10   2.81/2.80
+*   123->124   1.86/1.66   1.24/1.08   2.85/2.75
+*   124->125   1.56/1.75   1.00/1.17   2.60/2.69
+*   125->126   1.84/1.65   1.23/1.05   2.81/2.74
+*   126->127   1.61/1.79   1.03/1.19   2.66/2.75
+*   largest step 1.89 tt, 1.34 ff, 2.85 ss (dqs_q's steps equal dqs_i's within 0.02 ps);
+*   smallest 1.13 tt, 0.75 ff, 1.82 ss; the delay rose at every step and between all 28 codes run.
+*   Not run: the other 100 codes (a full 128-code sweep, as signoff's dline bench makes it).
+* Not done: layout and extracted wire loads (the 0.15 fF estimates stand in), mismatch, supply noise
+* and jitter, the other 100 codes, dqs_q calibration over corners (the tap is fixed). Doubled wire
+* loads were run only on a draft with the final chain and units (code 127: 301 ps ff, 673 ps ss,
+* still settled), not on this file.
+* Operating point: direct Newton and gmin stepping fail; ngspice's source stepping converged in every
+* deck run with this cell (1 to 14 copies, all corners) except two ff decks (14 and 28 copies), which
+* failed the operating point. Single-copy op tests at ff: without the unit loads gmin stepping
+* converges; with NMOS-only units it converges at code 0 and fails at code 127 (source stepping then
+* converges): the pass devices of enabled units are what makes it hard. A .nodeset of the chain
+* nodes (one copy, tt) did not avoid source stepping; .ic was not tried.
 .subckt rx_dline clk code0 code1 code2 code3 code4 code5 code6 dqs_i dqs_q VDD VSS
 * input inverter
 Nin_p c0 clk VDD VDD pmos_lvt nfin=13 l=21n
@@ -68,7 +176,7 @@ Nl31_p d31 d30 VDD VDD pmos_lvt nfin=4 l=21n
 Nl31_n d31 d30 VSS VSS nmos_lvt nfin=3 l=21n
 Nl32_p d32 d31 VDD VDD pmos_lvt nfin=4 l=21n
 Nl32_n d32 d31 VSS VSS nmos_lvt nfin=3 l=21n
-* code inverters: codeb<b> drives the reset devices of bit b's units
+* code inverters: cb<b> = inverted code<b>, for the transmission gates and resets of bit b
 Nci0_p cb0 code0 VDD VDD pmos_lvt nfin=1 l=21n
 Nci0_n cb0 code0 VSS VSS nmos_lvt nfin=1 l=21n
 Nci1_p cb1 code1 VDD VDD pmos_lvt nfin=1 l=21n

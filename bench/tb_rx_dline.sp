@@ -6,7 +6,9 @@
 *                 from the project root, with 'ss' or 'ff' for the other corners)
 *   .spiceinit    one thread and the kit's OSDI model (catrak.spice.write_spiceinit)
 * run `ngspice -b <project>/bench/tb_rx_dline.sp`; the cells are included relative to this deck.
-* It prints one RESULT line per code (and per figure group); nothing is written to the project.
+* It prints two lines per code, RESULT (rx_dline) and RESULT_DIST (dqs_dist); nothing else is written.
+* Run at tt, ff and ss (one run each, about 35 minutes for the three here); the figures it gave are in the
+* headers of cells/rx_dline.sp and cells/dqs_dist.sp.
 *
 * Set-up: ten independent copies, one per code (0 1 31 32 40 63 64 65 96 127), each with
 *   - clk: a shared ideal PWL source (20 ps edges) behind 50 ohm into an inverter pair like dqs_buf's
@@ -19,7 +21,7 @@
 *   - codes: static, each bit through 1 kohm to vdd or 0 (as the lane sets them).
 *   - dqs_i, dqs_q: each loaded by C15 = 30 fF * cscale (the lane's "fifteen more bits" load) and by one
 *     dqs_dist (through 0 V meters); cki 3.5 fF, ckib 2 fF, ckq 1.5 fF (* cscale): one rx_sa clock, one
-*     rx_dmx4 clock and rx_pcpd's inputs, as the brief of each block states them.
+*     rx_dmx4 clock and rx_pcpd's inputs, as blocks.md's interface and the cells' headers give them.
 *   - rx_dline and dqs_dist of each copy have their own supply sources (currents).
 * Figures (delays from clk's mid-swing crossing of edge 4; vh = vdd/2):
 *   di_r, di_f   clk -> dqs_i, rising and falling edges;  dq_r, dq_f  clk -> dqs_q
@@ -332,6 +334,7 @@ Clkq_9 ckq_9 0 {1.5f*cscale}
 
 .options klu
 .control
+set num_threads=1
 tran 1p 2.2n
 let vh = vddc/2
 let v20 = 0.2*vddc

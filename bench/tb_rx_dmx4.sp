@@ -69,6 +69,7 @@ Cl_clkout clkout 0 {4f*cscale}
 .ic v(xdmx.div2_q)=0 v(xdmx.xdiv2.mq)=0 v(xdmx.div4_q)=0 v(xdmx.xdiv4.mq)=0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.5p 7.883n 0 1p

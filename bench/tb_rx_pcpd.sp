@@ -1,11 +1,11 @@
 * tb_rx_pcpd: bench for rx_pcpd, the pulse-to-charge baud-rate phase detector (plain ngspice).
 *
-* How to run: in a scratch run folder (never under /work/main) write
+* How to run: in a run folder outside the project (for example under build/) write
 *   .spiceinit : set num_threads=1 / set ng_nomodcheck / set norefvalue / osdi <bsimcmg.osdi>
-*   header.sp  : the corner header, python3 -c "from catrak import spice; print(spice.header_text('tt')[0])"
+*   header.spice : the corner header, python3 -c "from catrak import spice; print(spice.header_text('tt')[0])"
 *   case.sp    : the case: .param tsl=<slicer delay> tadj=<bench driver skew> and, for k = 1..16,
 *                .param d<k>=<delta> c<k>=<cal code> p<k>=<pattern 1, 2 or 3>
-* then  ngspice -b /work/main/bench/tb_rx_pcpd.sp  (the cell is included relative to this deck).
+* then  ngspice -b <project>/bench/tb_rx_pcpd.sp  (the cell is included relative to this deck).
 *
 * Sixteen independent copies of the detector, each with its own supply source, its own clock and
 * data drivers and its own cal code, so that one run gives a delta list (or a code list).
@@ -40,7 +40,7 @@
 * The falling-edge delta uses the slicer's falling delay (27.1 / 39.6 / 20.8 ps at tt / ss / ff)
 * in the analysis. Results are in cells/rx_pcpd.sp's header.
 *
-.include header.sp
+.include header.spice
 .include case.sp
 .include ../cells/rx_pcpd.sp
 .param ui=83.3333p tper=166.6667p t0=200p tr=15p tdc=-1.47p
@@ -612,6 +612,7 @@ Xpd16 dq16 ci16 cq16 cal0_16 cal1_16 cal2_16 cal3_16 up16 vdd16 0 rx_pcpd
 Clup16 up16 0 {0.75f*cscale}
 
 .control
+set num_threads=1
 tran 0.5p 1.5n
 let vh = v(vddref)[0]/2
 let uis = 83.3333e-12

@@ -1,10 +1,10 @@
 * tb_rx_sa: bench for rx_sa, the PMOS-input StrongARM sampler with trim DAC and SR latch
 * (plain ngspice).
 *
-* How to run: in a scratch run folder (never under /work/main) write
+* How to run: in a run folder outside the project (for example under build/) write
 *   .spiceinit : set num_threads=1 / set ng_nomodcheck / set norefvalue / osdi <bsimcmg.osdi>
-*   header.sp  : the corner header, python3 -c "from catrak import spice; print(spice.header_text('tt')[0])"
-* then  ngspice -b /work/main/bench/tb_rx_sa.sp  (the cells are included relative to this deck).
+*   header.spice : the corner header, python3 -c "from catrak import spice; print(spice.header_text('tt')[0])"
+* then  ngspice -b <project>/bench/tb_rx_sa.sp  (the cells are included relative to this deck).
 * Results are printed as lines starting with "RES"; waveforms go to rx_sa_tb.dat in the run folder.
 * clk_to_q_ps: clk pin rising 50 % to q 50 %, where q changes; -1 where q keeps its level. Decision 1
 * starts from the DC state (the SR latch at its metastable point): its delay is not a figure.
@@ -39,7 +39,7 @@
 *      (0.31 mV resolution); each step is a 3-cycle transient from the DC start (clk low = reset);
 *      q read 80 ps after the 3rd decision.
 *
-.include header.sp
+.include header.spice
 .include ../cells/rx_amp.sp
 .include ../cells/rx_sa.sp
 .param tck=166.6667p t0=50.0p tr=15p cm=0.21

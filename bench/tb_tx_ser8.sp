@@ -81,6 +81,7 @@ Cl_n1 n1 0 {5f*cscale}
 .ic v(xser.div2_q)=0 v(xser.xdiv2.mq)=0 v(xser.div4_q)=0 v(xser.xdiv4.mq)=0
 
 .control
+set num_threads=1
 tran 0.5p 7.240n 0 1p
 set wr_singlescale
 set wr_vecnames

@@ -2,7 +2,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: lane model train logic wireload datasheet test plots channel signoff clean
+.PHONY: lane model train logic wireload datasheet test plots channel blocks signoff clean
 
 # PRBS7 through pads and channel in ngspice at CORNER (tt, ss or ff): bits compared, errors, the eye
 lane:
@@ -11,6 +11,11 @@ lane:
 # the channel model's loss, R over omega L and pulse check at CORNER
 channel:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m catrak.channel
+
+# one block bench (bench/tb_*.sp) at CORNER, failing on any ngspice error or failed meas:
+#   make blocks BENCH=tb_rx_sa CORNER=ss
+blocks:
+	$(PYTHON) -m catrak.blockbench $(BENCH) --corner $(CORNER)
 
 # the committed plots (channel loss; the eye needs a lane run at tt first: make lane)
 plots:

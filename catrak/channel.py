@@ -8,26 +8,25 @@ bumps or pads), the two neighbours terminated the same way (40 ohm to ground at 
 R/(omega L) is computed from the deck's element values: the victim's series branch of one section
 (Rv_dc, Lv_ext and the skin branches Rv_skN || Lv_skN) evaluated at 6 GHz, Re(Z) over Im(Z).
 
-Every function runs its own ngspice (batch, num_threads=1, its own .spiceinit in a fresh folder,
-temporary unless workdir is given) and raises RuntimeError on a failed run, a log that reports an
-error, or a line it cannot parse: it never returns a zero or NaN in place of a figure.
+Every function runs its own ngspice through catrak.spice.run (batch, num_threads=1, its own
+.spiceinit in a fresh folder, temporary unless workdir is given) and raises on a failed run, a log
+that reports an error, or a line it cannot parse (spice.SpiceError, a RuntimeError): it never
+returns a zero or NaN in place of a figure.
 
 Run as a script it prints name = number lines for the channel bench (loss_db, r_over_wl, r_dc_ohm,
 pulse_mismatch_pct) and exits non-zero on any failure.
 """
 import os
 import re
-import subprocess
 import tempfile
 
 import numpy as np
 
+from . import spice
+
 F_LOSS = 6e9                 # Nyquist frequency of 12 Gb/s
 R_SRC, R_TERM = 40.0, 50.0   # locked terminations
 LINE_MM = 3.0                # length of ch_line3mm
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
-_LOG_ERRORS = re.compile(r"error|aborted|singular|timestep too small|no such|not found|cannot",
-                         re.IGNORECASE)
 
 _DECK = """* catrak.channel: line alone between 40 ohm and 50 ohm, neighbours terminated the same way
 .param rscale={rscale} cscale={cscale}
@@ -60,40 +59,15 @@ def _run(deck_text, tables, workdir=None):
 
 
 def _run_in(deck_text, tables, wd):
-    with open(os.path.join(wd, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
     with open(os.path.join(wd, "deck.sp"), "w") as f:
         f.write(deck_text)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=wd, capture_output=True, text=True,
-                       timeout=600)
-    log = p.stdout + p.stderr
-    with open(os.path.join(wd, "ngspice.log"), "w") as f:
-        f.write(log)
-    bad = [ln for ln in log.splitlines() if _LOG_ERRORS.search(ln)]
-    if p.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed (rc={p.returncode}): {bad[:5]}")
+    spice.run(os.path.join(wd, "deck.sp"), wd, timeout_s=600)
     return {name: _read(os.path.join(wd, name), ncol) for name, ncol in tables.items()}
 
 
 def _read(path, ncol):
     """Read a wrdata table (one header line of names, then ncol numbers a line)."""
-    if not os.path.exists(path):
-        raise RuntimeError(f"ngspice wrote no {path}")
-    with open(path) as f:
-        lines = f.read().splitlines()
-    rows = []
-    for ln in lines[1:]:
-        parts = ln.split()
-        if len(parts) != ncol:
-            raise RuntimeError(f"unparsed line in {path}: {ln!r}")
-        try:
-            rows.append([float(x) for x in parts])
-        except ValueError:
-            raise RuntimeError(f"unparsed line in {path}: {ln!r}")
-    a = np.array(rows)
-    if a.size == 0 or not np.all(np.isfinite(a)):
-        raise RuntimeError(f"empty or non-finite data in {path}")
-    return a
+    return spice.read_columns(path, ncol)
 
 
 def _deck(line_deck, rscale, cscale, src, analyses):

@@ -58,11 +58,16 @@ def write_spiceinit(run_dir):
 
 
 def run(deck, run_dir, timeout_s=3600):
-    """Run ngspice in batch on `deck` (a file in run_dir). Returns (log text, child CPU seconds)."""
+    """Run ngspice in batch on `deck` (a file in run_dir, or a deck elsewhere whose relative
+    includes ngspice resolves from the deck's own folder) with run_dir as the working folder.
+    Returns (log text, child CPU seconds). A failed `meas` prints an error line, so it fails
+    the run."""
     write_spiceinit(run_dir)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        p = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=run_dir,
+        here = os.path.dirname(os.path.abspath(deck)) == os.path.abspath(run_dir)
+        p = subprocess.run(["ngspice", "-b", os.path.basename(deck) if here else os.path.abspath(deck)],
+                           cwd=run_dir,
                            capture_output=True, text=True, timeout=timeout_s)
     except FileNotFoundError as e:
         raise SpiceError("ngspice is not installed") from e
@@ -114,3 +119,28 @@ def read_wrdata(path, names):
             raise SpiceError(f"{path}: vector {nm} missing")
         out[nm] = cols[key]
     return out
+
+
+def read_columns(path, ncol):
+    """Read a wrdata table of ncol numbers a line after one header line (complex vectors give two
+    columns, so the header's names need not match the count). Raises SpiceError on a missing
+    file, an unparsed line, no data or a non-finite value."""
+    if not os.path.isfile(path):
+        raise SpiceError(f"data file missing: {path}")
+    with open(path) as f:
+        lines = f.read().splitlines()
+    rows = []
+    for n, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if not parts:
+            continue
+        if len(parts) != ncol:
+            raise SpiceError(f"{path}:{n}: unparsed line {ln!r}")
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError as e:
+            raise SpiceError(f"{path}:{n}: unparsed line {ln!r}") from e
+    a = np.array(rows)
+    if a.size == 0 or not np.all(np.isfinite(a)):
+        raise SpiceError(f"{path}: empty or non-finite data")
+    return a

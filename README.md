@@ -36,8 +36,10 @@ Figures from the first whole sign-off run of the all-transistor lane: `.ci/run` 
 (`signoff run signoff/catrak.toml`, bench `lane`, every block as transistors, 284 bits after
 2.5 ns of settling, delay-line code 69, trims 16, cal 8) and bench `channel`. That run's verdict
 was **SIGNOFF FAIL**: the ff lane run was cut by the lane runner's own 3600 s ngspice time-out
-(now 105 minutes, notes/lane-run-time-out.md), so no ff figure was measured; the fixed runner was
-not run again yet.
+(now 105 minutes, notes/lane-run-time-out.md), so no ff figure was measured. Since that run,
+rx_dline and dqs_dist have been replaced by their finished first cut (0.14 fF units in place of
+0.12 fF, resized drivers; their benched figures are in their headers); the table below is of the
+run before that change.
 
 | row (specification) | limit | figure | corner, source | status |
 |---|---|---|---|---|
@@ -90,7 +92,10 @@ the bits compared, the errors and the eye at the sampler input; `CORNER=ss` and 
 the second runs the project's own tests, as `.ci/run` does. `.ci/run` installs what it uses, runs
 the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-Other targets: `make channel` (the channel model's figures), `make plots` (the committed PNGs),
+Other targets: `make channel` (the channel model's figures), `make blocks BENCH=tb_rx_sa
+CORNER=tt` (one block bench under `bench/`, failing on any ngspice error or failed `meas`; the
+figures in the cells' headers come from runs of these decks, most of them run with plain ngspice
+before this runner existed), `make plots` (the committed PNGs),
 `make signoff` (the whole sign-off, many minutes). `make model`, `make train`, `make logic`,
 `make wireload` and `make datasheet` are not built yet: they say so and fail.
 

@@ -5,77 +5,113 @@
 * 3 GHz c3, i.e. just after each clk falling edge (half a period after the sampler fires); every four
 * periods q0..q3 show the last four bits (q0 the oldest, q3 the newest) with clkout = clk / 4 (1.5 GHz).
 *
-* Topology
+* Topology (144 devices: 7 clock inverters, 2 lc_dff dividers, 1 input inverter, 14 dynamic latches,
+* 4 static output latches)
 *   clock: ckn = not clk (one 1-fin inverter: the only load on the 6 GHz clock).
 *     div2: lc_dff toggling on ckn rising (= clk falling): c3 = not div2_qb (3 GHz), c3b = not c3.
 *     div4: lc_dff toggling on c3b rising (= c3 falling): c1n = not div4_q; c1 = not c1n, clkout =
 *       not c1n (siblings, so q0..q3 and clkout move together); c1b = not c1.  No reset: .ic (below).
+*     Every data latch takes both clock phases from these shared buffers (c3/c3b, c1/c1b): no latch
+*     has a clock inverter of its own.
+*   data latches, all devices 1 fin:
+*     dynamic latch: transmission gate (TG) in -> s (the storage node, an inverter's gate), out =
+*       not s; 4 devices.  Opaque, s floats for at most half a c1 period (339 ps).
+*     static output latch (q0..q3): TG in -> s, qb = not s, q = not qb, feedback TG q -> s while
+*       opaque; 8 devices (the slave of lc_dff without its clock inverter).
+*     "open while c3 low" = TG nmos on c3b, pmos on c3; "open while c3 high" the other way round.
+*   input: di = not d (one 1-fin inverter shared by the two sampling latches xm and yam, which are
+*     open on opposite phases, so di charges one storage node at a time).
 *   stage A (6 Gb/s -> two 3 Gb/s streams):
-*     xa = lc_dff(d) on c3 rising; ya = d at c3 falling (latch yam open while c3 high, then latch ya
-*     open while c3b high); yb = lc_dff(ya) on c3 rising.  xa and yb both change just after c3 rising
-*     and hold 333 ps.
-*   stage B (two 3 Gb/s -> four 1.5 Gb/s, all four outputs re-timed to c1 rising):
-*     q3 = lc_dff(xa) on c1 rising, q2 = lc_dff(yb) on c1 rising;
-*     xo = lc_dff(xa) on c1b rising (c1 falling), yo = lc_dff(yb) likewise;
-*     q1 = lc_dff(xo) on c1 rising, q0 = lc_dff(yo) on c1 rising.
+*     x: xm (open c3 low; takes d at c3 rising) -> xa (open c3 high).  xa = not the sample, changes
+*       just after c3 rising and holds 333 ps (a rising-edge flip-flop on c3).
+*     y: yam (open c3 high; takes d at c3 falling) -> ya (open c3 low) -> yr (open c3 low; takes ya
+*       at c3 rising) -> yb (open c3 high).  yb = not the sample, changes just after c3 rising.  ya
+*       changes at c3 falling and yr samples it at c3 rising, so yr's capture has half a c3 period on
+*       each side (ya and yr on the same phase in series, as ya and lc_dff's master were before).
+*   stage B (two 3 Gb/s -> four 1.5 Gb/s, all four outputs re-timed to c1 rising); for x (from xa):
+*     q3: n3 (open c1 low; takes xa at c1 rising) -> static q3 (open c1 high).
+*     q1: xom (open c1 high; takes xa at c1 falling) -> xo (open c1 low) -> n1 (open c1 low; takes xo
+*       at c1 rising) -> static q1 (open c1 high).
+*     q2 and q0 the same from yb (n2; yom, yo, n0).  Each q is then d's sample (two inversions per
+*     flip-flop pair, one for di).
 *   Bit order: c1 rises just after a c3 falling edge F; then q3 = d sampled at F - 1 clk period (xa),
 *     q2 = at F - 2 (yb), q1 = at F - 3 (xo), q0 = at F - 4 (yo): q0 oldest.  The sample taken at F goes
-*     into the next word.
+*     into the next word.  The same flip-flop structure as the earlier cell (eight rising- or
+*     falling-edge flip-flops and the yam/ya pair), so every capture keeps its half-period margins;
+*     what changed is the leaf: no clock inverter, no input inverter and no master keeper in a flop.
+*   Polarity of the inner nets (for probes): yam = the sample; xa, ya, yb, xo, yo = its complement.
 *
-* Interface as designed and simulated (bench/tb_rx_dmx4.sp)
-*   clk: full-swing 6 GHz; input 0.12 fF at tt (0.11 ss, 0.14 ff; charge of one edge / vdd).
-*   d: full swing; input 0.23 fF at tt (0.21 ss, 0.28 ff).  Sampled at the c3 edges, which come
-*     33.7-36.7 ps (tt), 48.5-52.4 (ss), 25.4-27.7 (ff) after clk falling.  With d changing 21-23 ps
-*     after clk rising (at the pins) and holding one period, d settled 96-99 ps before the capturing
-*     edge and changed again 68-70 ps after it at tt (113-117 / 49-53 ss, 86-88 / 78-80 ff).  At ff
-*     with d changing 81 ps after clk rising: 0 errors, d settled 28-30 ps before the capture.
-*     So d may switch from about 20 ps before to about 100 ps after clk rising, less the latches' own
-*     setup/hold (not characterised); the sampler's "within about 40 ps" fits.
-*   q0..q3: 1-fin outputs of lc_dff, for 0.6 fF (an RTL flip-flop pin) + wire.  They change 18.6-23.4 ps
-*     (tt), 26.1-33.8 (ss), 14.1-17.4 (ff) after clkout rising and hold until after the next one: stable
-*     from clkout rising + 34 ps to the next clkout rising + 14 ps (worst over the corners), so the
-*     lane's read at clkout rising + 333 ps has at least 299 ps before it and 348 ps after it.
-*   latency: the bit on q3 was launched by the clk rising edge 343 ps (tt), 389 (ss), 318 (ff) before
+* Interface as simulated (bench/tb_rx_dmx4.sp; figures tt, ss, ff)
+*   clk: full-swing 6 GHz; input 0.123 fF at tt (0.105 ss, 0.144 ff; charge of one edge / vdd).
+*   d: full swing; input 0.117 fF at tt (0.104 ss, 0.142 ff): one inverter (it was two, 0.235 fF).
+*     Sampled at the c3 edges, which come 31.2-34.6 ps (tt), 45.5-49.9 (ss), 23.2-25.8 (ff) after clk
+*     falling.  With d changing 20-22 ps after clk rising (at the pins) and holding one period, d
+*     settled 94.5-97.1 ps before the capturing edge and changed again 69.1-71.3 ps after it at tt
+*     (111.4-114.9 / 51.2-54.2 ss, 85.0-86.9 / 79.3-80.8 ff).  At ff with d changing 80 ps after clk
+*     rising and clk high at t = 0: 0 errors, d settled 27.0-29.0 ps before the capture.
+*     d window (the bench's d_lag moved, same cell at both ends): 0 errors with d changing up to 97 ps
+*     after clk rising at ff (errors at 102 ps: 5 of 40 bits) and from 34 ps before clk rising at ss
+*     (errors at 49 ps before); the sampler's "within about 40 ps" fits.
+*   q0..q3: 1-fin outputs (rvt, see sizes), for 0.6 fF (an RTL flip-flop pin) + wire.  They change
+*     18.4-23.0 ps (tt), 25.8-33.5 (ss), 13.9-17.0 (ff) after clkout rising and hold until after the
+*     next one: stable from clkout rising + 33.5 ps to the next clkout rising + 13.9 ps (worst over the
+*     corners), so the lane's read at clkout rising + 333 ps has at least 299 ps before it and 347 ps
+*     after it.
+*   latency: the bit on q3 was launched by the clk rising edge 340 ps (tt), 385 (ss), 315 (ff) before
 *     the clkout rising edge that presents it; q0's bit three clk periods (500 ps) earlier.
-*   clkout: 4 fF + wire; 20-80 % rise/fall 17.2/14.2 ps tt, 30.0/22.9 ss, 10.3/9.0 ff.
+*   clkout: 4 fF + wire; 20-80 % rise/fall 17.0/14.0 ps tt, 29.8/22.6 ss, 10.2/8.8 ff.
 *   Start state (no reset): .ic v(X.div2_q)=0 v(X.xdiv2.mq)=0 v(X.div4_q)=0 v(X.xdiv4.mq)=0 for an
 *     instance X (in the lane: xdmxe and xdmxo).  Each divider's q and master node equal: consistent
-*     whether clk is low or high at t = 0 (cki and ckib start at opposite levels).  Simulated: clk low at
-*     t = 0 (first source rising edge at 100 ps) at tt/ss/ff, first clkout rising edge 456 ps tt,
-*     504 ps ss, 429 ps ff; clk high at t = 0 (first falling edge at 17 ps at the source) at ff, first
-*     clkout rising edge 262 ps, 0 errors.  Which four bits a word holds depends on the start; the lane's
+*     whether clk is low or high at t = 0 (cki and ckib start at opposite levels).  The data latches
+*     need no start state: they are written within two clkout periods.  Simulated: clk low at t = 0
+*     (first source rising edge at 100 ps) at tt/ss/ff, first clkout rising edge 453 ps tt, 500 ps ss,
+*     426 ps ff; clk high at t = 0 (first falling edge at 17 ps at the source) at ff, first clkout
+*     rising edge 260 ps, 0 errors; started as the lane starts it (uic from the .ic, every other node
+*     at 0 V) at ss and ff, 0 errors.  Which four bits a word holds depends on the start; the lane's
 *     word alignment covers it.
-*   Energy: 4.67 fJ per demuxed bit at tt (28.0 uW at 6 Gb/s), 4.45 ss, 5.08 ff; both instances
-*     together 4.67 fJ per 12 Gb/s lane bit at tt; target <= 30 fJ/bit.
+*   Energy: 3.34 fJ per demuxed bit at tt (20.0 uW at 6 Gb/s), 3.19 ss, 3.60 ff; both instances
+*     together 3.34 fJ per 12 Gb/s lane bit at tt; target <= 30 fJ/bit.
+*   Needs a running clk: a dynamic latch holds its level for far longer than its 339 ps (below), but a
+*     clk stopped for tens of ns lets the floating nodes drift (no run with a stopped clock).
 *
 * Sizes (target -> equation -> choice).  Fan-out FO = fins of gate driven (a 0.15 fF wire counted as
-* 2.7 fins) / the driver's own fins of gate (p + n).  lvt throughout, as in tx_ser8 (its div2 toggles
-* at 6 GHz at ss).
+* 2.7 fins) / the driver's own fins of gate (p + n).  lvt, except the output latches' inverters.
 *   ckn 1 fin: clk load 0.12 fF (the interface asks for one 1-fin inverter); drives the div2 clock 6 fins: FO 4.4.
-*   c3 3 fins: clocks of xa 6, yam 4, yb 6, c3b 4 = 20 fins + wire: FO 3.8.
-*   c3b 2 fins: div4 clock 6 + ya 4 = 10 fins + wire: FO 3.2.
-*   c1n 2 fins: c1 8 + clkout 8 fins + wire: FO 4.7.
-*   c1 4 fins: four flop clocks 24 + c1b 4 = 28 fins + wire: FO 3.8.
-*   c1b 2 fins: two flop clocks 12 fins + wire: FO 3.7.
-*   clkout 4 fins: 4 fF + 0.15 fF wire: FO 9.4 (rise 17.2 ps at tt).
-*   leaf cells: 1-fin devices (cells/lc_dff.sp, lc_latch.sp).
-*   Changes from the first draft: yb and the q0/q1 output stages were latches whose data changed 16 ps
-*     (yb) and 21 ps (q0, q1) after they closed at ff; as flops they have 130 ps or more on both sides.
-*     clkout moved from div4_qb (the divider's own loaded node) to c1n, beside c1.  rvt -> lvt.
-*   Wire loads: 0.15 fF x cscale x wirescale on every local net and on the outputs (below).
+*   c3 2 fins: six latch TG gates 6 + c3b 4 = 10 fins + wire: FO 3.2 (3 fins gave the same c3 edges:
+*     the heavier load on div2_qb ate the gain).
+*   c3b 2 fins: six TG gates 6 + div4 clock 6 = 12 fins + wire: FO 3.7.
+*   c1n 2 fins: c1 6 + clkout 8 fins + wire: FO 4.2.
+*   c1 3 fins: sixteen TG gates 16 + c1b 6 = 22 fins + wire: FO 4.1.  With 4 fins (FO 3.1) q0..q3
+*     changed 1.4-2.6 ps earlier after clkout than before; 3 fins brings them within 0.4 ps.
+*   c1b 3 fins: sixteen TG gates + wire: FO 3.1, so c1b trails c1 by about one FO3 delay (the TG
+*     hand-over skew, as the local clock inverter of lc_dff gave).
+*   clkout 4 fins: 4 fF + 0.15 fF wire: FO 9.4 (rise 17.0 ps at tt).
+*   di 1 fin: two TG diffusions and one storage node (2 fins) + wire.
+*   latches: 1 fin (minimum): they move 1.5-3 Gb/s streams into one 1-fin gate each.
+*   output latches' two inverters rvt (1 fin): with lvt (and c1 at 4 fins) q0..q3 changed 5.6 (tt),
+*     9.2 (ss), 3.5 (ff) ps earlier after clkout rising than the lc_dff outputs did (the shared c1b and
+*     a master without a keeper are faster), i.e. less hold after the next clkout rising for the
+*     flip-flops that take q; rvt and c1 at 3 fins bring the window back to within 0.4 ps of the
+*     earlier cell's at every corner.
+*   Wire loads: 0.15 fF x cscale x wirescale on every net of the cell (below).
 *
 * Simulated (bench/tb_rx_dmx4.sp; pre-layout, schematic; tt = TT 0.70 V 25 C, ss = SS 0.665 V 100 C,
 * ff = FF 0.735 V 0 C, rscale = cscale 1.0/1.2/0.8): 10 words (40 bits of a seeded pattern) read at
-*   clkout rising + 333 ps, 0 errors at tt, ss and ff; the ff variant above (late d, clk high at t = 0)
-*   9 words, 0 errors.  Internal capture margins (settled before / next change after the capturing
-*   edge): ya at c3 rising >= 135 / >= 181 ps; xa, yb at c1 or c1b rising >= 182 / >= 130 ps;
-*   xo, yo at c1 rising >= 290 / >= 352 ps (all corners).
-* Lane: one run of catrak/lane.py at tt, 12 words, with tx_ser8 and rx_dmx4 at transistor level and
-*   every other block (rx_sa, dqs_dist included) and the channel behavioural: 0 errors in 96 bits;
-*   q0..q3 of both instances crossed 18.5-23.7 ps after their clkout rising; 2.5 fJ per lane bit each
-*   on PRBS7.
-* Not done: no mismatch or supply-noise run; d not yet driven by the transistor rx_sa; no lane run at
-*   ss/ff; layout wires are the flat 0.15 fF estimate.
+*   clkout rising + 333 ps, 0 errors at tt, ss and ff; the ff variant above (a copy of the deck with
+*   d_lag 88 ps, clk starting high, the expected-bit rule moved with d_lag, 8.0 ns so that all 10 words
+*   are read): 10 words, 0 errors.  Internal capture margins (settled before / next change after the
+*   capturing edge, worst over tt/ss/ff): ya at c3 rising >= 146 / >= 175 ps; xa, yb at c1 rising or
+*   falling >= 186 / >= 121 ps (ss); xo, yo at c1 rising >= 315 / >= 341 ps.
+*   Dynamic nodes (a copy of the deck that also writes the 14 storage nodes, ss and ff): every storage
+*   node stays within 49 mV of its rail through every hold (longest 339 ps), including the hand-over
+*   edges where a slave closes as its master opens (<= 28 mV there).  Hold test (one latch alone,
+*   input driven to the opposite level, clock stopped): ss 100 C, stored 1 0.677 V after 340 ps,
+*   0.667 V after 1 ns, 0.630 V after 5 ns (vdd 0.665); stored 0 -0.007, 0.001, 0.045 V (after 20 ns 0.560 and 0.176 V);
+*   ff 0 C both moved less than 14 mV in 20 ns.
+*   Cost: 144 devices against 238 before; tb_rx_dmx4 takes 10.4-11.3 CPU s against 16.6-17.0 s.
+* Not done: no mismatch or supply-noise run; no lane run with this cell yet; d not yet driven by the
+*   transistor rx_sa; no run with a stopped clk; layout wires are the flat 0.15 fF estimate (the
+*   dynamic nodes' coupling to neighbouring wires is not modelled).
 
 .subckt rx_dmx4 d clk q0 q1 q2 q3 clkout VDD VSS
 * ---- clock input: one 1-fin inverter (the only load on the 6 GHz clock)
@@ -83,34 +119,121 @@ Nci_p ckn clk VDD VDD pmos_lvt nfin=1 l=21n
 Nci_n ckn clk VSS VSS nmos_lvt nfin=1 l=21n
 * ---- divide by 2 on clk falling edges (3 GHz: c3, c3b), no reset; .ic on div2_q and xdiv2.mq
 Xdiv2 div2_qb ckn div2_q div2_qb VDD VSS lc_dff
-Ncd_p c3 div2_qb VDD VDD pmos_lvt nfin=3 l=21n
-Ncd_n c3 div2_qb VSS VSS nmos_lvt nfin=3 l=21n
-Nce_p c3b c3 VDD VDD pmos_lvt nfin=2 l=21n
-Nce_n c3b c3 VSS VSS nmos_lvt nfin=2 l=21n
+Nc3_p c3 div2_qb VDD VDD pmos_lvt nfin=2 l=21n
+Nc3_n c3 div2_qb VSS VSS nmos_lvt nfin=2 l=21n
+Nc3b_p c3b c3 VDD VDD pmos_lvt nfin=2 l=21n
+Nc3b_n c3b c3 VSS VSS nmos_lvt nfin=2 l=21n
 * ---- divide by 4 on c3 falling edges (1.5 GHz: c1, c1b, clkout), no reset; .ic on div4_q and xdiv4.mq
 Xdiv4 div4_qb c3b div4_q div4_qb VDD VSS lc_dff
-Ncf_p c1n div4_q VDD VDD pmos_lvt nfin=2 l=21n
-Ncf_n c1n div4_q VSS VSS nmos_lvt nfin=2 l=21n
-Ncg_p c1 c1n VDD VDD pmos_lvt nfin=4 l=21n
-Ncg_n c1 c1n VSS VSS nmos_lvt nfin=4 l=21n
-Nch_p c1b c1 VDD VDD pmos_lvt nfin=2 l=21n
-Nch_n c1b c1 VSS VSS nmos_lvt nfin=2 l=21n
+Nc1n_p c1n div4_q VDD VDD pmos_lvt nfin=2 l=21n
+Nc1n_n c1n div4_q VSS VSS nmos_lvt nfin=2 l=21n
+Nc1_p c1 c1n VDD VDD pmos_lvt nfin=3 l=21n
+Nc1_n c1 c1n VSS VSS nmos_lvt nfin=3 l=21n
+Nc1b_p c1b c1 VDD VDD pmos_lvt nfin=3 l=21n
+Nc1b_n c1b c1 VSS VSS nmos_lvt nfin=3 l=21n
 Nco_p clkout c1n VDD VDD pmos_lvt nfin=4 l=21n
 Nco_n clkout c1n VSS VSS nmos_lvt nfin=4 l=21n
-* ---- stage A (6 -> 2 x 3 Gb/s): d sampled on c3 rising (xa) and on c3 falling (ya, master-slave of two
-*      latches); yb re-times ya to c3 rising (flop)
-Xsax d c3 xa xab VDD VSS lc_dff
-Xsaym d c3 yam VDD VSS lc_latch
-Xsays yam c3b ya VDD VSS lc_latch
-Xsayb ya c3 yb ybb VDD VSS lc_dff
-* ---- stage B (2 x 3 -> 4 x 1.5 Gb/s): each stream taken on c1 rising (newer: q3, q2) and on c1 falling,
-*      then re-timed to c1 rising by a flop (older: q1, q0)
-Xsbxn xa c1 q3 xnb VDD VSS lc_dff
-Xsbxf xa c1b xo xob VDD VSS lc_dff
-Xsbxo xo c1 q1 q1b VDD VSS lc_dff
-Xsbyn yb c1 q2 ynb VDD VSS lc_dff
-Xsbyf yb c1b yo yob VDD VSS lc_dff
-Xsbyo yo c1 q0 q0b VDD VSS lc_dff
+* ---- data input: one 1-fin inverter, di = not d, shared by the two sampling latches
+Ndi_p di d VDD VDD pmos_lvt nfin=1 l=21n
+Ndi_n di d VSS VSS nmos_lvt nfin=1 l=21n
+* ---- stage A (6 -> 2 x 3 Gb/s) on c3 / c3b.  Latch = TG (storage node *_s) + inverter, dynamic.
+*      x: xm open while c3 low (takes d at c3 rising), xa open while c3 high: xa = not the sample
+Nxm_tn xm_s c3b di VSS nmos_lvt nfin=1 l=21n
+Nxm_tp xm_s c3 di VDD pmos_lvt nfin=1 l=21n
+Nxm_p xm xm_s VDD VDD pmos_lvt nfin=1 l=21n
+Nxm_n xm xm_s VSS VSS nmos_lvt nfin=1 l=21n
+Nxs_tn xa_s c3 xm VSS nmos_lvt nfin=1 l=21n
+Nxs_tp xa_s c3b xm VDD pmos_lvt nfin=1 l=21n
+Nxs_p xa xa_s VDD VDD pmos_lvt nfin=1 l=21n
+Nxs_n xa xa_s VSS VSS nmos_lvt nfin=1 l=21n
+*      y: yam open while c3 high (takes d at c3 falling), ya open while c3 low; yr open while c3 low
+*      (takes ya at c3 rising), yb open while c3 high: yb = not the sample
+Nym_tn yam_s c3 di VSS nmos_lvt nfin=1 l=21n
+Nym_tp yam_s c3b di VDD pmos_lvt nfin=1 l=21n
+Nym_p yam yam_s VDD VDD pmos_lvt nfin=1 l=21n
+Nym_n yam yam_s VSS VSS nmos_lvt nfin=1 l=21n
+Nys_tn ya_s c3b yam VSS nmos_lvt nfin=1 l=21n
+Nys_tp ya_s c3 yam VDD pmos_lvt nfin=1 l=21n
+Nys_p ya ya_s VDD VDD pmos_lvt nfin=1 l=21n
+Nys_n ya ya_s VSS VSS nmos_lvt nfin=1 l=21n
+Nyr_tn yr_s c3b ya VSS nmos_lvt nfin=1 l=21n
+Nyr_tp yr_s c3 ya VDD pmos_lvt nfin=1 l=21n
+Nyr_p yr yr_s VDD VDD pmos_lvt nfin=1 l=21n
+Nyr_n yr yr_s VSS VSS nmos_lvt nfin=1 l=21n
+Nyt_tn yb_s c3 yr VSS nmos_lvt nfin=1 l=21n
+Nyt_tp yb_s c3b yr VDD pmos_lvt nfin=1 l=21n
+Nyt_p yb yb_s VDD VDD pmos_lvt nfin=1 l=21n
+Nyt_n yb yb_s VSS VSS nmos_lvt nfin=1 l=21n
+* ---- stage B (2 x 3 -> 4 x 1.5 Gb/s) on c1 / c1b.  Masters dynamic; the four output latches static
+*      (TG, two rvt inverters, feedback TG from q while c1 is low): q follows its master from c1 rising
+*      q3: n3 open while c1 low (takes xa at c1 rising) -> q3
+Nn3_tn n3_s c1b xa VSS nmos_lvt nfin=1 l=21n
+Nn3_tp n3_s c1 xa VDD pmos_lvt nfin=1 l=21n
+Nn3_p n3 n3_s VDD VDD pmos_lvt nfin=1 l=21n
+Nn3_n n3 n3_s VSS VSS nmos_lvt nfin=1 l=21n
+Nq3_tn q3_s c1 n3 VSS nmos_lvt nfin=1 l=21n
+Nq3_tp q3_s c1b n3 VDD pmos_lvt nfin=1 l=21n
+Nq3a_p q3b q3_s VDD VDD pmos_rvt nfin=1 l=21n
+Nq3a_n q3b q3_s VSS VSS nmos_rvt nfin=1 l=21n
+Nq3b_p q3 q3b VDD VDD pmos_rvt nfin=1 l=21n
+Nq3b_n q3 q3b VSS VSS nmos_rvt nfin=1 l=21n
+Nq3f_tn q3_s c1b q3 VSS nmos_lvt nfin=1 l=21n
+Nq3f_tp q3_s c1 q3 VDD pmos_lvt nfin=1 l=21n
+*      q1: xom open while c1 high (takes xa at c1 falling), xo open while c1 low; n1 open while c1 low
+*      (takes xo at c1 rising) -> q1
+Nxom_tn xom_s c1 xa VSS nmos_lvt nfin=1 l=21n
+Nxom_tp xom_s c1b xa VDD pmos_lvt nfin=1 l=21n
+Nxom_p xom xom_s VDD VDD pmos_lvt nfin=1 l=21n
+Nxom_n xom xom_s VSS VSS nmos_lvt nfin=1 l=21n
+Nxos_tn xo_s c1b xom VSS nmos_lvt nfin=1 l=21n
+Nxos_tp xo_s c1 xom VDD pmos_lvt nfin=1 l=21n
+Nxos_p xo xo_s VDD VDD pmos_lvt nfin=1 l=21n
+Nxos_n xo xo_s VSS VSS nmos_lvt nfin=1 l=21n
+Nn1_tn n1_s c1b xo VSS nmos_lvt nfin=1 l=21n
+Nn1_tp n1_s c1 xo VDD pmos_lvt nfin=1 l=21n
+Nn1_p n1 n1_s VDD VDD pmos_lvt nfin=1 l=21n
+Nn1_n n1 n1_s VSS VSS nmos_lvt nfin=1 l=21n
+Nq1_tn q1_s c1 n1 VSS nmos_lvt nfin=1 l=21n
+Nq1_tp q1_s c1b n1 VDD pmos_lvt nfin=1 l=21n
+Nq1a_p q1b q1_s VDD VDD pmos_rvt nfin=1 l=21n
+Nq1a_n q1b q1_s VSS VSS nmos_rvt nfin=1 l=21n
+Nq1b_p q1 q1b VDD VDD pmos_rvt nfin=1 l=21n
+Nq1b_n q1 q1b VSS VSS nmos_rvt nfin=1 l=21n
+Nq1f_tn q1_s c1b q1 VSS nmos_lvt nfin=1 l=21n
+Nq1f_tp q1_s c1 q1 VDD pmos_lvt nfin=1 l=21n
+*      q2, q0: the same from yb
+Nn2_tn n2_s c1b yb VSS nmos_lvt nfin=1 l=21n
+Nn2_tp n2_s c1 yb VDD pmos_lvt nfin=1 l=21n
+Nn2_p n2 n2_s VDD VDD pmos_lvt nfin=1 l=21n
+Nn2_n n2 n2_s VSS VSS nmos_lvt nfin=1 l=21n
+Nq2_tn q2_s c1 n2 VSS nmos_lvt nfin=1 l=21n
+Nq2_tp q2_s c1b n2 VDD pmos_lvt nfin=1 l=21n
+Nq2a_p q2b q2_s VDD VDD pmos_rvt nfin=1 l=21n
+Nq2a_n q2b q2_s VSS VSS nmos_rvt nfin=1 l=21n
+Nq2b_p q2 q2b VDD VDD pmos_rvt nfin=1 l=21n
+Nq2b_n q2 q2b VSS VSS nmos_rvt nfin=1 l=21n
+Nq2f_tn q2_s c1b q2 VSS nmos_lvt nfin=1 l=21n
+Nq2f_tp q2_s c1 q2 VDD pmos_lvt nfin=1 l=21n
+Nyom_tn yom_s c1 yb VSS nmos_lvt nfin=1 l=21n
+Nyom_tp yom_s c1b yb VDD pmos_lvt nfin=1 l=21n
+Nyom_p yom yom_s VDD VDD pmos_lvt nfin=1 l=21n
+Nyom_n yom yom_s VSS VSS nmos_lvt nfin=1 l=21n
+Nyos_tn yo_s c1b yom VSS nmos_lvt nfin=1 l=21n
+Nyos_tp yo_s c1 yom VDD pmos_lvt nfin=1 l=21n
+Nyos_p yo yo_s VDD VDD pmos_lvt nfin=1 l=21n
+Nyos_n yo yo_s VSS VSS nmos_lvt nfin=1 l=21n
+Nn0_tn n0_s c1b yo VSS nmos_lvt nfin=1 l=21n
+Nn0_tp n0_s c1 yo VDD pmos_lvt nfin=1 l=21n
+Nn0_p n0 n0_s VDD VDD pmos_lvt nfin=1 l=21n
+Nn0_n n0 n0_s VSS VSS nmos_lvt nfin=1 l=21n
+Nq0_tn q0_s c1 n0 VSS nmos_lvt nfin=1 l=21n
+Nq0_tp q0_s c1b n0 VDD pmos_lvt nfin=1 l=21n
+Nq0a_p q0b q0_s VDD VDD pmos_rvt nfin=1 l=21n
+Nq0a_n q0b q0_s VSS VSS nmos_rvt nfin=1 l=21n
+Nq0b_p q0 q0b VDD VDD pmos_rvt nfin=1 l=21n
+Nq0b_n q0 q0b VSS VSS nmos_rvt nfin=1 l=21n
+Nq0f_tn q0_s c1b q0 VSS nmos_lvt nfin=1 l=21n
+Nq0f_tp q0_s c1 q0 VDD pmos_lvt nfin=1 l=21n
 * ---- wire loads
 Cw_ckn ckn VSS {0.15f*cscale*wirescale}
 Cw_div2_q div2_q VSS {0.15f*cscale*wirescale}
@@ -123,22 +246,45 @@ Cw_c1n c1n VSS {0.15f*cscale*wirescale}
 Cw_c1 c1 VSS {0.15f*cscale*wirescale}
 Cw_c1b c1b VSS {0.15f*cscale*wirescale}
 Cw_clkout clkout VSS {0.15f*cscale*wirescale}
+Cw_di di VSS {0.15f*cscale*wirescale}
+Cw_xm_s xm_s VSS {0.15f*cscale*wirescale}
+Cw_xm xm VSS {0.15f*cscale*wirescale}
+Cw_xa_s xa_s VSS {0.15f*cscale*wirescale}
 Cw_xa xa VSS {0.15f*cscale*wirescale}
-Cw_xab xab VSS {0.15f*cscale*wirescale}
+Cw_yam_s yam_s VSS {0.15f*cscale*wirescale}
 Cw_yam yam VSS {0.15f*cscale*wirescale}
+Cw_ya_s ya_s VSS {0.15f*cscale*wirescale}
 Cw_ya ya VSS {0.15f*cscale*wirescale}
+Cw_yr_s yr_s VSS {0.15f*cscale*wirescale}
+Cw_yr yr VSS {0.15f*cscale*wirescale}
+Cw_yb_s yb_s VSS {0.15f*cscale*wirescale}
 Cw_yb yb VSS {0.15f*cscale*wirescale}
-Cw_ybb ybb VSS {0.15f*cscale*wirescale}
-Cw_q0b q0b VSS {0.15f*cscale*wirescale}
-Cw_q1b q1b VSS {0.15f*cscale*wirescale}
-Cw_xnb xnb VSS {0.15f*cscale*wirescale}
-Cw_xo xo VSS {0.15f*cscale*wirescale}
-Cw_xob xob VSS {0.15f*cscale*wirescale}
-Cw_ynb ynb VSS {0.15f*cscale*wirescale}
-Cw_yo yo VSS {0.15f*cscale*wirescale}
-Cw_yob yob VSS {0.15f*cscale*wirescale}
-Cw_q0 q0 VSS {0.15f*cscale*wirescale}
-Cw_q1 q1 VSS {0.15f*cscale*wirescale}
-Cw_q2 q2 VSS {0.15f*cscale*wirescale}
+Cw_n3_s n3_s VSS {0.15f*cscale*wirescale}
+Cw_n3 n3 VSS {0.15f*cscale*wirescale}
+Cw_q3_s q3_s VSS {0.15f*cscale*wirescale}
+Cw_q3b q3b VSS {0.15f*cscale*wirescale}
 Cw_q3 q3 VSS {0.15f*cscale*wirescale}
+Cw_xom_s xom_s VSS {0.15f*cscale*wirescale}
+Cw_xom xom VSS {0.15f*cscale*wirescale}
+Cw_xo_s xo_s VSS {0.15f*cscale*wirescale}
+Cw_xo xo VSS {0.15f*cscale*wirescale}
+Cw_n1_s n1_s VSS {0.15f*cscale*wirescale}
+Cw_n1 n1 VSS {0.15f*cscale*wirescale}
+Cw_q1_s q1_s VSS {0.15f*cscale*wirescale}
+Cw_q1b q1b VSS {0.15f*cscale*wirescale}
+Cw_q1 q1 VSS {0.15f*cscale*wirescale}
+Cw_n2_s n2_s VSS {0.15f*cscale*wirescale}
+Cw_n2 n2 VSS {0.15f*cscale*wirescale}
+Cw_q2_s q2_s VSS {0.15f*cscale*wirescale}
+Cw_q2b q2b VSS {0.15f*cscale*wirescale}
+Cw_q2 q2 VSS {0.15f*cscale*wirescale}
+Cw_yom_s yom_s VSS {0.15f*cscale*wirescale}
+Cw_yom yom VSS {0.15f*cscale*wirescale}
+Cw_yo_s yo_s VSS {0.15f*cscale*wirescale}
+Cw_yo yo VSS {0.15f*cscale*wirescale}
+Cw_n0_s n0_s VSS {0.15f*cscale*wirescale}
+Cw_n0 n0 VSS {0.15f*cscale*wirescale}
+Cw_q0_s q0_s VSS {0.15f*cscale*wirescale}
+Cw_q0b q0b VSS {0.15f*cscale*wirescale}
+Cw_q0 q0 VSS {0.15f*cscale*wirescale}
 .ends rx_dmx4

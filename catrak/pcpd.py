@@ -440,7 +440,9 @@ def sampler_subckt(lines, new_name, draws=None):
     """The detector's own sampler (devices NA*, NU*, NQ* and the wire loads of their nodes) as a
     subckt with ports cm cp cks up VDD VSS, up being its latch output (node upi in the cell, or
     up where the latch drives the pin). Every other node of those devices must be internal to
-    them, except the latch's complement qb, which the output stage may also read."""
+    them, except the latch's complement qb, which the output stage may also read, and nodes that
+    the rest of the cell only reads at a gate (such a node is an output of the sampler; the copy
+    leaves out that gate's load)."""
     dev, others = [], []
     body = [ln for ln in lines[1:] if ln.split() and ln.split()[0].lower() != ".ends"
             and not ln.lstrip().startswith("*")]
@@ -455,7 +457,7 @@ def sampler_subckt(lines, new_name, draws=None):
     if out not in nodes:
         raise PcpdError("sampler copy: no latch output (upi or up) among the sampler's nodes")
     ports = {"cm", "cp", "cks", out, "VDD", "VSS"}
-    outside = {n for w in others for n in w[1:5]}
+    outside = {n for w in others for n in (w[1], w[3], w[4])}
     leak = (nodes & outside) - ports - {"qb"}
     if leak:
         raise PcpdError(f"sampler copy: nodes {sorted(leak)} are shared with the rest of the cell")
@@ -511,15 +513,17 @@ def _pd_group(cycles):
     differs from the next even bit) sits in the dqs_i-low half, near its designed place."""
     bits, shifts, cyc = [], [], []
     prev = 0.0
-    for i, (r, d, c) in enumerate(cycles):
+    for i, cy in enumerate(cycles):
+        r, d, c = cy[:3]
+        warm = bool(cy[3]) if len(cy) > 3 else i < 2
         bits += [0, 1] if r else [1, 0]
         # an edge between cycles follows the one before it (no runt bit after a large offset),
         # kept within 15 ps of its designed place so that it stays before the d0 sample
         shifts += [float(np.clip(prev, -15.0, 15.0)), float(d)]
         prev = float(d)
-        cyc.append({"n": i, "rising": r, "delta": float(d), "code": c, "warm": i < 2})
+        cyc.append({"n": i, "rising": r, "delta": float(d), "code": c, "warm": warm})
     return {"kind": "pd", "bits": bits + [bits[-1]] * 4, "shifts": shifts + [0.0] * 4,
-            "cycles": cyc, "codes": [c for _, _, c in cycles]}
+            "cycles": cyc, "codes": [cy[2] for cy in cycles]}
 
 
 def plan_main(corner="tt"):
@@ -533,15 +537,17 @@ def plan_main(corner="tt"):
                                               for r in (True, False)]
     groups["g1"] = _pd_group(cyc)
     # c1 (codes 0..8), c2 (codes 8..15): two rising points at each code and two falling points at
-    # CAL_FALL_CODES; each group has code 8, its own reference
+    # CAL_FALL_CODES; each group has code 8, its own reference. The code pins change at a cycle's
+    # start, while the previous code's plates may still be up: the first cycle at each new code
+    # is a warm-up (measured, not used), so a transition's own kick is never read as the code's.
     for gi, codes in ((1, range(0, 9)), (2, range(8, 16))):
         pts = []
         for c in codes:
             e = dc + lsb * (8 - c)
-            pts += [(True, e - 8, c), (True, e + 8, c)]
+            pts += [(True, e, c, True), (True, e - 8, c), (True, e + 8, c)]
             if c in CAL_FALL_CODES:
                 pts += [(False, e - 8, c), (False, e + 8, c)]
-        warm = [(pts[0][0], pts[0][1], pts[0][2])] * 2
+        warm = [(pts[0][0], pts[0][1], pts[0][2], True)] * 2
         groups[f"c{gi}"] = _pd_group(warm + pts)
     # se: even sampler, bits (0,0),(1,1),...: the edge into e_n at cki rise + x
     xs = [-20, -20] + [x for x in SAMP_X for _ in (0, 1)]

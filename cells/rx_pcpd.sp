@@ -8,7 +8,7 @@
 * capacitor DAC; this cell adds charge instead (below), and it assigns the capacitors by the edge.
 *
 * Ports: dq (received DQ, full swing, from dqs_buf used as a slicer), dqs_i, dqs_q (6 GHz clocks,
-* dqs_q 0.5 UI after dqs_i), cal0..cal3 (offset code, cal0 = LSB, static CMOS levels), up (output),
+* dqs_q nominally 0.5 UI after dqs_i; only a matched load, see below), cal0..cal3 (offset code, cal0 = LSB, static CMOS levels), up (output),
 * VDD, VSS.
 *
 * Function and polarity contract (simulated at tt, ss and ff):
@@ -32,57 +32,74 @@
 *
 * Topology:
 *   - Three identical input inverters (slvt 10n/10p), one each on dq, dqs_i and dqs_q, so the input
-*     stages cancel in the null.
-*   - Replica delay: dqs_i -> ia1..ia4 -> ib1, ib2 -> ia5, ia6 (slvt; dummy fan-out on ia2, ib1 and
-*     ia6) is the window tap. ib1/ib2 and the ib1 dummy (about 12 ps at tt) place the null on the
-*     data samplers' own sampling instant (rx_sa decides as if it sampled about 10.6 ps after its
-*     clock pin's crossing at tt; notes/rx_pcpd-null-sampling-instant.md). The dq path is dq ->
-*     inverter -> dqh (inverter) / dql (transmission gate) -> the steering multiplexers. slvt
-*     because its chain delay tracks the slicer best over corners (8-stage chains, ss/tt and ff/tt:
-*     slvt 1.44 / 0.748, lvt 1.475 / 0.726, rvt 1.525 / 0.70).
+*     stages cancel in the null. dqs_q's inverter (and a 1-fin dummy on its output, the load ia1
+*     has) is only a matched load now: nothing in the cell reads dqs_q, so the lock point and the
+*     reset do not depend on the tap that drives it.
+*   - Replica delay: dqs_i -> ia1..ia4 -> ib1, ib2 -> ia5, ia6 (slvt; dummy fan-out on ia2) is the
+*     window tap. ib1/ib2 place the null on the data samplers' own sampling instant (rx_sa decides
+*     as if it sampled about 10.6 ps after its clock pin's crossing at tt;
+*     notes/rx_pcpd-null-sampling-instant.md). The dq path is dq -> inverter -> dqh (inverter) /
+*     dql (transmission gate) -> the steering multiplexers. slvt because its chain delay tracks the
+*     slicer best over corners (8-stage chains, ss/tt and ff/tt: slvt 1.44 / 0.748, lvt
+*     1.475 / 0.726, rvt 1.525 / 0.70).
 *   - d0 flip-flop (transmission-gate master-slave, 1-fin slvt) samples dqh on ib2's rising edge,
-*     two stages (about 9 ps at tt, 14 ps at ss) before the window opens, and holds it for 2 UI.
-*     (Sampled on ia4, two stages earlier, it caught the edge before the window late at ss, where
-*     the slicer's 38 ps put that edge at dqh only about 10 ps before the sample: see
-*     notes/rx_pcpd-offset-polarity.md.) Multiplexers (2-fin slvt
-*     transmission gates) give same = d0 ? dqh : dql and diff = d0 ? dql : dqh.
+*     two stages before the window opens, and holds it for 2 UI (notes/rx_pcpd-offset-polarity.md).
+*     Multiplexers (2-fin slvt transmission gates) give same = d0 ? dqh : dql and
+*     diff = d0 ? dql : dqh.
 *   - Window logic: gm = NAND(ia6, same), gp = NAND(ia6, diff), gd = NAND(gm, gp).
 *   - Charge pump: one always-on pmos_rvt tail (gate at VSS, about 26 uA at tt) steered three ways
 *     by pmos_lvt switches of equal size: to Cm (gm), to Cp (gp), or to VSS (dump, gd). The tail's
 *     drain node then stays at one Vsg whichever branch conducts (notes/rx_pcpd-tail-node.md).
 *   - Capacitors: Cm = Cp = 3.0 fF plus the DAC (1.13 fF a side) plus device loads.
 *   - Cal DAC (charge): binary kick units 0.0704 / 0.142 / 0.283 / 0.566 fF on each capacitor. A
-*     unit's plate is driven from kickb (the reset, delayed two stages): it rises three stages after
-*     the reset ends, before the decision, where its bit is set, and falls after the next reset has
-*     begun; an unset unit's plate is held at VSS. Cm's units follow cal, Cp's follow not cal, and
-*     Cp has one more always-kicked LSB unit (Cm's twin sits on VSS), so the kick difference is
-*     2 (code - 8) units: about 16 mV of v(cm) - v(cp) per code at every corner (it scales with
-*     VDD / C, and cscale cancels). Code 0 kicks Cp most, so a later edge is needed to balance:
-*     the null moves later. Each unit loads its node alike whatever the code, so the node's
-*     capacitance and the gain do not change with the code.
-*   - Reset: nmos_slvt 10 fins on each capacitor, rst = NOR(ib2, qb2) (qb2: dqs_q delayed as many
-*     stages as ib2 is from dqs_i, plus two), i.e. "dqs_i and dqs_q both low" in the delayed frame.
-*   - Sampler: PMOS-input StrongARM (slvt), clocked by cks = ia6 + 2 stages, so it evaluates a few
-*     ps after the window closes. Its outputs go through skewed inverters (threshold above the
+*     unit's plate is driven from kkb, high while the sampler's decision is held (below): where
+*     its bit is set the plate falls one stage after the capacitor reset starts (the reset takes
+*     the step) and rises four stages after the next window opens, before the decision; an unset
+*     unit's plate is held at VSS. Cm's units follow cal, Cp's follow not cal, and Cp has one more
+*     always-kicked LSB unit (Cm's twin sits on VSS), so the kick difference is 2 (code - 8) units:
+*     about 16 mV of v(cm) - v(cp) per code (it scales with VDD / C, and cscale cancels). Code 0
+*     kicks Cp most, so a later edge is needed to balance: the null moves later.
+*   - Sampler: PMOS-input StrongARM (slvt), cks high = reset, low = evaluate. Its reset also pulls
+*     the tail node s to VSS (NAr5), so that no node of the sampler moves while the capacitors
+*     charge (with s left floating, s kept falling through the input pair into the window and
+*     dragged Cm and Cp with it). Its outputs go through skewed inverters (threshold above the
 *     outputs' ~0.3 V common-mode rise during evaluation) into a NAND set/reset latch (upi, qb).
-*   - Output: a flip-flop on wb rising (cks falling, the decision's start) holds d0 as e0; a
-*     transmission-gate selector ux = e0 ? upi : qb and an inverter give up.
+*   - Self-timed decision and reset. wb = not ia6; a "decided" latch dec = NAND3(oab, obb, decb),
+*     decb = NAND(wb, dec) is set as soon as either skewed inverter has switched and cleared while
+*     the window is open (ia6 high). From it:
+*       cks = NAND(wb, decb) = (ia6 delayed) or decided: it falls two stages after the window
+*         closes (the decision starts) and rises again 9 to 14 ps after the capacitor reset
+*         started, so the sampler's own reset kicks the capacitors while their reset holds them;
+*       rst = not (ib2 or (oab and obb and decb)): the capacitor reset starts one gate after the
+*         skewed inverter has switched and ends two stages before the next window opens (ib2);
+*       kkb = NAND3(oab, obb, decb) (a copy of dec that drives the DAC plates alone).
+*     The reset's length is what is left of the dqs_i-low half after the decision, at every corner,
+*     whatever the dqs_q tap. A decision that has not come by the next window's ib2 gives no
+*     reset in that cycle (the capacitors then start the next window with the old charge).
+*   - Reset switches: nmos_slvt 10 fins on each capacitor.
+*   - Output: a flip-flop on wb rising (the window's close) holds d0 as e0 (its clocks wb and
+*     wbc = not wb: cks is no longer wb's complement); a transmission-gate selector
+*     ux = e0 ? upi : qb and an inverter give up.
 *
 * Timing at tt (ps, from dqs_i's rise at this pin = the even samplers' clock edge; 1 UI = 83.3 ps;
-* cal 8; a rising DQ edge 13.2 ps after dqs_q at the samplers' input, 0.8 ps before the rising
-* null; crossings at VDD/2; catrak/pcpd.py's g1 group at tt, rx_amp and dqs_buf in front):
+* cal 8; catrak/pcpd.py's g1 group at tt, rx_amp and dqs_buf in front; crossings at VDD/2;
+* ranges over the 18 g1 cycles, edges from 20 ps before to 20 ps after the null):
 *
 *   DQ at samplers  ====== even bit ======X====== odd bit ======X== even ==
 *   samplers sample ^ ~12.6 (rx_sa's own instant after its clock edge)    ^ 83.3 + 12.6
 *   dqs_i pin       /---------------------------------\_______________________________/--
-*   dqs_q pin       ___________________/---------------------------------\_______________
-*                                      41.7         X 54.9 (edge; null 55.7)     125.0
-*   dq pin (DQ + slicer 25.0)                          X 79.8
-*   window ia6      _______________________________/ 41.3 .................................\ 125.7
-*   sampler cks     ..... (resets from 58.9) ..............................................\ 143.0
-*   sampler decides (oa/ob)                                                  149 .. 153
-*   up                                                                       158 .. 172 (1.89..2.06 UI)
-*   rst (caps reset) ..\ 41.1                                                          164.1 /..
+*   dq pin (DQ + slicer 25.0)
+*   window ia6      _____________________________/ 39.1 ...............................\ 123.0
+*   sampler cks     ..... high (reset) through the window ..............................\ 135.8
+*   sampler decides (oa/ob)                                                    142.7 .. 148.1
+*   rst (caps reset)                                                           154.1 .. 161.4 /
+*   cks rises again (sampler reset)                                            164.1 .. 172.5 /
+*   rst ends                                                                   202.6 (\)
+*   up                                                                         1.83 .. 2.02 UI
+*   next window ia6                                                            205.8 (/)
+*   At ss (same frame): window 54.1 .. 138.3, cks falls 154.7, decisions 163.5 .. 177.2, rst
+*   178.7 .. 194.3 to 215.6, cks rises 191.3 .. 207.1. At ff: window 30.7 .. 114.5, cks falls
+*   125.3, decisions 131.5 .. 142.7, rst 141.3 .. 156.7 to 195.5, cks rises 150.6 .. 166.3.
 *
 *   The window (dqs_i high, delayed) is centred on the samplers' instants' midpoint, so the null
 *   is the eye centre as the samplers see it. The reference's window runs from DQS_I's rise to
@@ -91,43 +108,72 @@
 *   a 0.5 UI window centred a quarter UI before dqs_q, and would lock the samplers 0.25 UI off the
 *   eye centre. This window is dqs_i high (1 UI), and no designed-in offset is left for the cal code.
 *
-* Figures as simulated (catrak/pcpd.py, one run at each corner; frame: the DQ edge where
-* outp - outn crosses zero, minus dqs_q's rising crossing at the pin; cal 8 unless stated):
-*                                           tt          ss          ff
-*   gain, rising edges (mV/ps)              8.17        4.83        14.21
-*   gain, falling edges (mV/ps)             8.24        4.72        14.37
-*   null, rising edges (ps)                 14.02       21.38       11.03
-*   null, falling edges (ps)                11.63       16.57       9.93
-*   data samplers' instant, even/odd (ps)  12.7/12.5   15.4/15.7   9.8/10.4
-*   null (mean of polarities) - samplers   0.24        3.39        0.36
-*   slicer delay, rising (ps)               25.0        36.5        19.6
-*   slicer delay, falling (ps)              24.7        38.1        18.8
-*   cal code 0 / 15, rising null (ps)      17.7/-15.7  19.0/-25.8  9.9/-7.4
-*   cal code 0 / 15, falling null (ps)     17.9/-15.9  16.9/-20.5  10.0/-7.4
-*   cal step min / max (ps a code)         1.13/3.31   -1.70/6.60  0.14/2.06
-*   sampler offset, rms of 14 (mV)          17.3        22.9        14.7
-*   null offset, rms of 14 (ps)             2.89        5.43        1.89
-*     common to both polarities (ps)        2.91        5.40        1.94
-*     opposite for the two (ps)             0.27        0.51        0.21
-*   cal range / offset sigma (-side, +side) 5.4/6.1     4.7/3.5     3.9/5.3
-*   capture, as the samplers qualify (ps)  -28.6..53.8 -25.9..56.9 -31.1..51.5
-*   window (ia6 high, ps)                  84.1        84.0        84.0
-*   sampler clock falls after dqs_i (ps)   143.2       165.0       131.2
-*   decision after cks falls (ps)           5.7..9.8    7.9..16.0   4.6..11.1
-*   cks fall to reset start (ps)            20.6..21.2  15.2..16.0  23.3..23.9
-*   reset length (ps)                       43.6..44.3  40.9..41.9  44.9..45.6
-*   reset end against ia6's rise (ps)      -0.5..0.0   +2.2..2.4   -1.3..-0.3  (+: before it)
-*   up changes (UI after dqs_i rise)       1.89..2.06  2.24..2.43  1.70..1.84
-*   energy per dqs cycle, 0110 (fJ)        17.5        15.5        21.6
-*   decision common mode (V)                0.130       0.058       0.218
-*   characterisation cost (CPU s, 1 job)   260         301         315
+* Figures as simulated: `python3 -m catrak.pcpd --corner X --jobs 2`, one run at each of tt, ss,
+* ff with this netlist (frame: the DQ edge where outp - outn crosses zero, minus dqs_q's rising
+* crossing at the pin, which that bench puts at exactly 0.5 UI after dqs_i; cal 8 unless stated;
+* the bench's cal groups change the code pins at a cycle's start and leave the first cycle at each
+* new code out, see "cal steps" below). The previous cell (rst = NOR(ib2, qb2), a dqs_q delay
+* chain, cks = ia6 delayed two stages) was run on the same bench and front-end cells: "was" below.
+* Rows marked * are from the same bench's g1 waveforms before the cal bit buffers were resized
+* (they switch only when the code changes, so nothing on the timing path moved).
+*                                           tt          ss          ff         was tt/ss/ff
+*   gain, rising edges (mV/ps)              8.66        4.86        14.59      8.17/4.83/14.21
+*   gain, falling edges (mV/ps)             8.64        4.78        14.35      8.24/4.72/14.37
+*   null, rising edges (ps)                 11.99       16.41       9.14       14.02/21.38/11.03
+*   null, falling edges (ps)                8.95        10.27       7.58       11.63/16.57/9.93
+*   data samplers' instant, mean of the
+*     four (even/odd, rise/fall) (ps)       12.64       15.20       10.03
+*   null (mean of polarities) - samplers   -2.17       -1.86       -1.67      +0.24/+3.39/+0.36
+*   cal code 0 / 15, rising null (ps)      18.3/-16.3  29.3/-29.1  10.7/-9.4  17.7/-15.7, 19.0/-25.8, 9.9/-7.4
+*   cal code 0 / 15, falling null (ps)     18.8/-16.5  28.7/-26.9  10.8/-9.5  17.9/-15.9, 16.9/-20.5, 10.0/-7.4
+*   cal step min / max (ps a code)         2.13/2.39   2.27/4.91   1.31/1.39  (old bench) 1.13/3.31, -1.70/6.60, 0.14/2.06
+*   reversals                               0           0           0          0/1/0
+*   sampler offset, rms of 14 (mV)          11.8        15.3        10.0       17.3/22.9/14.7
+*   null offset, rms of 14 (ps)             2.35        4.35        1.51       2.89/5.43/1.89
+*     common to both polarities (ps)        2.21        4.04        1.48       2.91/5.40/1.94
+*     opposite for the two (ps)             0.34        0.52        0.23       0.27/0.51/0.21
+*   cal range / offset sigma (-side, +side) 6.9/7.8     6.7/6.7     6.3/7.1    5.4/6.1, 4.7/3.5, 3.9/5.3
+*   capture, as the samplers qualify (ps)  -28.5..54.2 -26.2..56.7 -31.4..51.6 about the same
+*   window (ia6 high, ps)                  83.9        84.2        83.8       84.1/84.0/84.0
+*   sampler clock falls after dqs_i (ps)   135.9       154.7       125.4      143.2/165.0/131.2
+*   decision after cks falls (ps)           7.2..12.4   9.1..21.0   6.5..19.5  5.7..9.8, 7.9..16.0, 4.6..11.1
+*   decision (oa/ob) to reset start (ps) *  11.2..14.0  15.2..18.3  9.6..14.0  11.0..15.4, 0.0..7.9, 12.5..19.2
+*   reset length, above vdd/2 (ps)          41.1..48.5  21.1..36.4  36.7..54.0 43.6..44.3, 40.9..41.9, 44.9..45.6
+*   reset peak (of vdd) *                  1.04..1.06  0.84..1.04  1.04..1.06 0.98/0.92/1.00
+*   reset end before ia6's rise (ps)       3.1..3.5    3.8..6.4    2.0..2.1   -0.5..0.0, 2.2..2.4, -1.3..-0.3
+*   up changes (UI after dqs_i rise)       1.83..2.03  2.15..2.39  1.65..2.05 1.89..2.06, 2.24..2.43, 1.70..1.84
+*   energy per dqs cycle, 0110 (fJ)        19.9        17.4        24.7       17.5/15.5/21.6
+*   decision common mode (V)                0.235       0.144       0.371      0.130/0.058/0.218
+*   characterisation cost (CPU s, 2 jobs)  107         106         110
+*   devices                                 190 (was 185)
+*   ("cal range / offset sigma": code 15's null against 4 sigma on the early side, code 0's on the
+*   late side, each over offset_sigma_ps; "reset peak" can pass vdd by coupling from the kick
+*   plates and the sampler's reset.)
+*
+* Cal steps. The previous bench changed the code pins at a cycle's start and read that same
+* cycle: a bit turned off there pulls its plate down inside the window (a kick of the wrong sign
+* at the wrong time), one turned on lifts it while the capacitors may still be held. That made
+* the LSB step small where cal1 = 0 and large where cal1 = 1 at every corner, in the old cell and
+* this one. With the first cycle at each code left out the steps at tt are 2.13 to 2.39 ps. At ss
+* the code 7 to 8 step stayed reversed (+1.3 ps): the MSB's plates (0.566 fF) draw their charge
+* through the bit's level buffers cb3 and calb3, 1-fin rvt inverters then, which had not
+* recovered by the decision. The level buffers are now sized with their bit's weight (bits 0, 1:
+* 1 fin, bit 2: 2, bit 3: 4) and the ss steps are 2.27 to 4.91 ps with no reversal.
+*
+* Independence of the dqs_q tap (a scratch copy of the g1 deck at ss, dqs_q's source moved so its
+* pin rises 56.9 ps after dqs_i, the lane's tap, against 41.67 ps; null of each polarity from a
+* linear fit of v(cm) - v(cp) against the edge, frame 0.5 UI after dqs_i): this cell 15.124 and
+* 15.124 ps (mean of polarities; change 0.000 ps), reset 26.2..36.8 ps in both; the previous cell
+* 19.01 ps against 15.98 ps (3.0 ps), reset 40.9..41.8 ps against 21.8..22.9 ps (a runt that
+* peaked at 0.50 V).
 *
 * Reading the lock point in a lane run (catrak.pcpd.lane_edge_reads, edge_offsets, lock_point_ps):
 *   save v(X.cm), v(X.cp) and v(X.cks) of this instance X (and qe, qo, cki). At each cki rising
 *   edge tn whose even bit (qe at tn + 1.5 UI) and odd bit (qo at tn + 2.5 UI) differ (an edge in
 *   the window), read dv = v(X.cm) - v(X.cp) at the first falling crossing of v(X.cks) through
-*   VDD/2 after tn + 1 UI (1.72 / 1.98 / 1.57 UI after tn at tt / ss / ff: the window has closed
-*   and the sampler starts). The edge's offset from the null is (dv - sampler_offset_mv) / slope, with slope =
+*   VDD/2 after tn + 1 UI (1.63 / 1.86 / 1.50 UI after tn at tt / ss / ff: the window has closed
+*   and the sampler starts; cks falls once a cycle, its self-timed rise comes after the decision).
+*   The edge's offset from the null is (dv - sampler_offset_mv) / slope, with slope =
 *   gain_rise_mv_per_ps for a rising edge (odd bit 1) and gain_fall_mv_per_ps for a falling one;
 *   for this cell both are positive (v(cm) - v(cp) rises with a later edge for both polarities; the
 *   first draft's fell for falling edges). Lock point = sampling point + (mean offset of the rising
@@ -138,54 +184,81 @@
 *   the next decision) = (dv > sampler_offset_mv) for rising edges and the inverse for falling ones.
 *
 * Against the aims (what the figures above show, and what they do not meet):
-*   - Cal range against 4 sigma of the null's offset (14 mismatch copies): met at tt (5.4 / 6.1
-*     sigma), on the early side at ss (code 15: 4.7 sigma) and the late side at ff (5.3); NOT met on
-*     the late side at ss (code 0: 3.5 sigma) and the early side at ff (3.9 sigma). The 14-copy
-*     sigma itself is known to about +-20 %.
-*   - At ss the cal steps are uneven (-1.7 to 6.6 ps a code, one reversal from code 7 to 8): at ss
-*     the capacitors sit near 0 V at the decision (common mode 0.058 V), the sampler's reset pulls
-*     them about 0.09 V below VSS early in the window, and the reset switches then conduct, so the
-*     null moves with the pattern before each edge by a few ps. A binary-search cal at ss can end a
-*     code or two off. Not fixed: starting the sampler's reset before the capacitors' reset ends
-*     (tried once: cks from NOR(ia2, ia6)) made the ss gain less linear in a scratch run.
-*   - At ss a decision near the null took up to 16 ps, all of the 15 to 16 ps from the sampler
-*     clock's fall to the next reset. Delaying the reset's start (2-fin dummies on qb1, qb2: 23 ps at
-*     ss) was tried and taken out again: in a whole characterisation at ss it raised the sampler's
-*     offset to 27 mV and shrank the cal step to about 1.5 ps a code.
-*   - The null sits 0.2 / 3.4 / 0.4 ps (tt / ss / ff) from the samplers' instant: the added delay
-*     (slvt stages) grows more from tt to ss than rx_sa's own sampling delay does.
+*   - Met: the reset no longer depends on dqs_q (the tap check above: 0.000 ps); it is full at ss
+*     (0.84 of vdd in the shortest case, 0.92 before and 0.77 with the lane's tap); the decision
+*     comes before the reset at every corner (11 to 18 ps); the sampler's own reset now lands
+*     inside the capacitor reset; cal range against 4 sigma of the offset is met at every corner on
+*     both sides (6.3 to 7.6 sigma), mostly because the offset sigma fell (sampler offset 12 to 16
+*     mV rms, was 15 to 23: the sampler's tail node is reset now, one draw set of 14 copies);
+*     the null sits 0.35 ps from the samplers' instant at ss (was 3.4); gain and capture range as
+*     before or a little better.
+*   - NOT met: the reset at ss is 20 to 37 ps long, shorter than 30 ps after the slowest decisions
+*     (a 22 ps decision near the null leaves 20 ps). Everything after the window's close has to fit
+*     into the dqs_i-low half (83 ps): two stages to cks, the decision, one gate to the reset, then
+*     the reset to two stages before the next window.
+*   - Met: the cal steps are monotonic at every corner (2.13..2.39 / 2.27..4.91 / 1.31..1.39 ps
+*     a code at tt / ss / ff; see "Cal steps" above for the bench's fault and the MSB buffers).
+*   - NOT met: the null sits -2.2 / -1.9 / -1.7 ps (tt / ss / ff) from the samplers' instant,
+*     against about 1.5 ps (it was +0.2 / +3.4 / +0.4): the reset gate and the 2-fin ib2 driver
+*     moved the window about 2 ps earlier at tt and ff and about 4 ps at ss. The cal code takes
+*     it (the cal range is 6.3 sigma or more); the ib1 dummy (taken out) is the knob, not rerun.
+*   - The reset starts one gate after the skewed inverter has switched, which is before the NAND
+*     latch (upi, qb) has settled when its state changes (by up to about 7 ps at ss in a scratch
+*     run with those nodes saved): the StrongARM has resolved by then and every g1 vote from up
+*     agrees with the side of the null, but a decision is not held in the latch before the reset.
+*   - Energy per dqs cycle rose by 2.5 to 3.9 fJ (14 to 18 %): the larger cks gate, the decided
+*     latch and the reset gate.
 *
 * Sizes (target -> equation -> choice):
 *   input inverters: about 1.5 fF per input (the drivers' design load) -> 0.059 fF per fin of gate
 *     -> 10n/10p slvt (1.27 fF measured at tt on the first draft; unchanged stages).
 *   replica: window centre = the samplers' instant -> clock path = slicer (25 ps) + dq path
-*     (inverter, multiplexer) + the samplers' 10.6 ps -> ia1..ia4 + ib1, ib2 + ia5, ia6 with the
-*     ib1 dummy (+1.5 ps: the null at tt moved from 9.5 to 11.0 ps with it).
+*     (inverter, multiplexer) + the samplers' 10.6 ps -> ia1..ia4 + ib1, ib2 + ia5, ia6. ib2's
+*     driver is 2 fins (in place of 1 fin plus a 1-fin dummy on ib1: the same load on ib1) because
+*     ib2 also drives the reset gate's 6-fin and 3-fin devices.
+*   wb: 3 fins: it drives cks's 12-fin stack, the decided latch, wbc and the output flip-flop;
+*     ia6 then carries 2 fins more than before (the 1-fin dummy on ia6 is gone).
+*   cks = NAND(wb, decb): the sampler's clock load (tail 24 fins, resets 5 x 4 fins) -> n 12 + 12
+*     in series (about a 6-fin pull-down, against the previous cks inverter's 4 fins: the decision
+*     starts sooner after the window closes), p 12 on decb (the self-timed rise: 9 to 14 ps after the reset starts), p 4 on wb.
+*   decided latch: dec (NAND3) p 3 on oab and obb for a quick set, n 4 x 3; decb (NAND2) n 8 x 2
+*     for the 12-fin cks input, p 2.
+*   reset gate: rst's load is the 2 x 10-fin switches -> p 6 (ib2) in series with p 6 (oab, obb)
+*     for the start, p 2 on decb (it only holds), n 3 on ib2 for the end (3.1 / 3.8 / 2.0 ps before
+*     ia6's rise at tt / ss / ff), n 1 x 3 (they only hold rst low before the decision).
+*   kkb (plate gate): NAND3 p 3 on oab, obb (the plates must fall early in the reset: the reset
+*     then has its whole length to take the step), n 2 x 3.
+*   skewed inverters: twice the first draft's (n lvt 4, p slvt 6) for the reset gate, the decided
+*     latch, the plate gate and the output latch on oab and obb; the same threshold.
 *   tail: 0.12 to 0.2 V on ~6 fF in 0.5 UI -> I = 17..29 uA -> pmos_rvt 1 fin at full gate drive
 *     (26 uA tt, 16 ss, 40 ff at Vsd 0.4 V, characterised on the first draft).
 *   steering and dump: equal Vsg in all three branches -> pmos_lvt 2 fins each.
-*   sampler: offset. The first draft's 4-fin inputs gave 28 mV (rms, 12 copies, tt: latch devices
-*     included), 3.4 ps at tt and about 6 ps at ss against a +-9 ps cal range. Every StrongARM
-*     device is four times the draft's (inputs 16, tail 24, latch p 12 / n 8, resets 4): the
-*     offset fell to 17.3 mV (rms, 14 copies, tt); larger inputs would add gate capacitance to
-*     Cm/Cp faster than they remove offset in ps (gain = 2 I / C).
+*   sampler: offset. Every StrongARM device is four times the first draft's (inputs 16, tail 24,
+*     latch p 12 / n 8, resets 4); larger inputs would add gate capacitance to Cm/Cp faster than
+*     they remove offset in ps (gain = 2 I / C). The tail-node reset is 4 fins like the others.
 *   cal DAC: cover at least 4 sigma of the null's offset at the worst corner plus the null's own
 *     corner shift. The offset is mostly the sampler's (in mV, nearly the same at every corner),
 *     so the DAC works in mV: 16 mV per code -> +128 / -112 mV -> unit = 16 mV x C / (2 VDD) ->
-*     0.0704 fF (C ~ 6.2 fF), binary. Base capacitor 3.0 fF (was 2.35 fF beside a 3.9 fF capacitor
-*     DAC) keeps the gain near the first draft's.
-*   reset: residue ~0.1 % within the reset time -> nmos_slvt 10 fins (500 ohm x 6 fF = 3 ps at tt,
-*     about 5 ps at ss: 8 time constants in ss's 41 ps).
+*     0.0704 fF (C ~ 6.2 fF), binary. Base capacitor 3.0 fF.
+*   reset switches: residue ~0.1 % within the reset time -> nmos_slvt 10 fins (500 ohm x 6 fF =
+*     3 ps at tt, about 5 ps at ss: 4 time constants in ss's shortest 20 ps).
+*   cal bits' level buffers (calb = not cal, cb = not calb; the plate drivers' sources): sized with
+*     the bit's weight, 1 / 1 / 2 / 4 fins rvt for bits 0..3, so that each plate's charge arrives
+*     before the decision at ss (the MSB's 1-fin buffer left the code 7 to 8 step reversed).
 *   flip-flops, selector, plate drivers: 1-fin slvt (they switch once a cycle, light loads);
 *     multiplexers 2 fins (in the dq path, matched for dqh and dql).
 *
 * Simulated (pre-layout, schematic, ngspice, ASAP7 7nm_TT/SS/FF cards, corner headers from
-* catrak.spice): catrak/pcpd.py's characterisation (`python3 -m catrak.pcpd --corner X`), which
-* drives the detector through rx_amp and dqs_buf from a pad source and runs the data samplers
-* beside it, a 14-copy mismatch run and the sampler's offset search (see that module). The cells
-* in front (rx_amp, rx_sa, dqs_buf) were the working copies of the same hour; their figures move
-* these. bench/tb_rx_pcpd.sp characterised the first draft and was not rerun.
-* Not done: the lane with this cell, supply noise, layout, start-up (up is unknown until the first
+* catrak.spice): catrak/pcpd.py's characterisation (`python3 -m catrak.pcpd --corner X --jobs 2`),
+* which drives the detector through rx_amp and dqs_buf from a pad source and runs the data samplers
+* beside it, a 14-copy mismatch run and the sampler's offset search (see that module; its sampler
+* copy takes the devices NA*, NU*, NQ* and accepts nodes the rest of the cell reads only at a gate,
+* here oab and obb). The cells in front (rx_amp, rx_sa, dqs_buf) were the working copies of the
+* same hour; their figures move these. bench/tb_rx_pcpd.sp characterised the first draft and was
+* not rerun. notes/rx_pcpd-self-timed-reset.md has the change.
+* Lane (`signoff sim signoff/catrak.toml lane --corner ss`, trained codes dline 46, cal 7): 0 errors
+*   in 256 bits, lock point 5.90 ps from the eye centre (notes/rx_pcpd-lock-error-ss.md).
+* Not done: supply noise, layout, start-up (up is unknown until the first
 * decision after a reset), the null's tracking against the samplers' instant over a supply ramp
 * (it is corner-static figures only).
 *
@@ -201,8 +274,8 @@ NIa4n ia4 ia3 VSS VSS nmos_slvt nfin=1 l=21n
 NIa4p ia4 ia3 VDD VDD pmos_slvt nfin=1 l=21n
 NIb1n ib1 ia4 VSS VSS nmos_slvt nfin=1 l=21n
 NIb1p ib1 ia4 VDD VDD pmos_slvt nfin=1 l=21n
-NIb2n ib2 ib1 VSS VSS nmos_slvt nfin=1 l=21n
-NIb2p ib2 ib1 VDD VDD pmos_slvt nfin=1 l=21n
+NIb2n ib2 ib1 VSS VSS nmos_slvt nfin=2 l=21n
+NIb2p ib2 ib1 VDD VDD pmos_slvt nfin=2 l=21n
 NIa5n ia5 ib2 VSS VSS nmos_slvt nfin=1 l=21n
 NIa5p ia5 ib2 VDD VDD pmos_slvt nfin=1 l=21n
 NIa6n ia6 ia5 VSS VSS nmos_slvt nfin=2 l=21n
@@ -210,42 +283,54 @@ NIa6p ia6 ia5 VDD VDD pmos_slvt nfin=2 l=21n
 * fan-out loads that trim the chain delay (dummy inverters)
 NLd2n dl2 ia2 VSS VSS nmos_slvt nfin=1 l=21n
 NLd2p dl2 ia2 VDD VDD pmos_slvt nfin=1 l=21n
-NLb1n dlb1 ib1 VSS VSS nmos_slvt nfin=1 l=21n
-NLb1p dlb1 ib1 VDD VDD pmos_slvt nfin=1 l=21n
-NLd6n dl6 ia6 VSS VSS nmos_slvt nfin=1 l=21n
-NLd6p dl6 ia6 VDD VDD pmos_slvt nfin=1 l=21n
-* SA clock: cks = ia6 delayed two stages (wb also clocks the output flip-flop)
-NIa7n wb ia6 VSS VSS nmos_slvt nfin=1 l=21n
-NIa7p wb ia6 VDD VDD pmos_slvt nfin=1 l=21n
-NCkn cks wb VSS VSS nmos_slvt nfin=4 l=21n
-NCkp cks wb VDD VDD pmos_slvt nfin=4 l=21n
-* ---- dqs_q chain (reset start), two stages longer than before like the dqs_i chain
+* SA clock and the decision timer. wb = not ia6 (3 fins, in place of the 1-fin wb inverter and the
+* 1-fin dummy that ia6 had); wbc = not wb clocks the output flip-flop.
+NIa7n wb ia6 VSS VSS nmos_slvt nfin=3 l=21n
+NIa7p wb ia6 VDD VDD pmos_slvt nfin=3 l=21n
+NWcn wbc wb VSS VSS nmos_slvt nfin=1 l=21n
+NWcp wbc wb VDD VDD pmos_slvt nfin=1 l=21n
+* decided latch: dec = NAND3(oab, obb, decb) (set when either skewed inverter has switched),
+* decb = NAND(wb, dec) (cleared while ia6 is high: the window)
+NEs1 dec  oab  VDD VDD pmos_slvt nfin=3 l=21n
+NEs2 dec  obb  VDD VDD pmos_slvt nfin=3 l=21n
+NEs3 dec  decb VDD VDD pmos_slvt nfin=2 l=21n
+NEs4 dec  oab  es1 VSS nmos_slvt nfin=4 l=21n
+NEs5 es1  obb  es2 VSS nmos_slvt nfin=4 l=21n
+NEs6 es2  decb VSS VSS nmos_slvt nfin=4 l=21n
+NEr1 decb wb   VDD VDD pmos_slvt nfin=2 l=21n
+NEr2 decb dec  VDD VDD pmos_slvt nfin=2 l=21n
+NEr3 decb dec  er1 VSS nmos_slvt nfin=8 l=21n
+NEr4 er1  wb   VSS VSS nmos_slvt nfin=8 l=21n
+* sampler clock cks = NAND(wb, decb) = (ia6 delayed) OR decided: it falls two stages after the
+* window closes and rises again as soon as the sampler has decided (its reset is self-timed)
+NCkp1 cks wb   VDD VDD pmos_slvt nfin=4 l=21n
+NCkp2 cks decb VDD VDD pmos_slvt nfin=12 l=21n
+NCkn1 cks wb   ckn VSS nmos_slvt nfin=12 l=21n
+NCkn2 ckn decb VSS VSS nmos_slvt nfin=12 l=21n
+* ---- dqs_q: its input inverter only, a matched load (the three input inverters are identical);
+* qa2 is a dummy that gives qa1 the load ia1 has
 NQa1n qa1 dqs_q VSS VSS nmos_slvt nfin=10 l=21n
 NQa1p qa1 dqs_q VDD VDD pmos_slvt nfin=10 l=21n
 NQa2n qa2 qa1 VSS VSS nmos_slvt nfin=1 l=21n
 NQa2p qa2 qa1 VDD VDD pmos_slvt nfin=1 l=21n
-NQa3n qa3 qa2 VSS VSS nmos_slvt nfin=1 l=21n
-NQa3p qa3 qa2 VDD VDD pmos_slvt nfin=1 l=21n
-NQa4n qa4 qa3 VSS VSS nmos_slvt nfin=1 l=21n
-NQa4p qa4 qa3 VDD VDD pmos_slvt nfin=1 l=21n
-NQa5n qa5 qa4 VSS VSS nmos_slvt nfin=1 l=21n
-NQa5p qa5 qa4 VDD VDD pmos_slvt nfin=1 l=21n
-NQa6n qa6 qa5 VSS VSS nmos_slvt nfin=1 l=21n
-NQa6p qa6 qa5 VDD VDD pmos_slvt nfin=1 l=21n
-NQb1n qb1 qa6 VSS VSS nmos_slvt nfin=1 l=21n
-NQb1p qb1 qa6 VDD VDD pmos_slvt nfin=1 l=21n
-NQb2n qb2 qb1 VSS VSS nmos_slvt nfin=1 l=21n
-NQb2p qb2 qb1 VDD VDD pmos_slvt nfin=1 l=21n
-* reset = NOR(ib2, qb2)
-NRp1 r1  ib2 VDD VDD pmos_slvt nfin=3 l=21n
-NRp2 rst qb2 r1  VDD pmos_slvt nfin=3 l=21n
-NRn1 rst ib2 VSS VSS nmos_slvt nfin=2 l=21n
-NRn2 rst qb2 VSS VSS nmos_slvt nfin=2 l=21n
-* kick = reset inverted and delayed three stages (kickb two stages), for the cal DAC's plates
-NKa1n kk1 rst VSS VSS nmos_slvt nfin=1 l=21n
-NKa1p kk1 rst VDD VDD pmos_slvt nfin=1 l=21n
-NKa2n kkb kk1 VSS VSS nmos_slvt nfin=1 l=21n
-NKa2p kkb kk1 VDD VDD pmos_slvt nfin=1 l=21n
+* reset = not (ib2 or (oab and obb and decb)): from the decision (either skewed inverter
+* switched, then held by decb) until two stages before the next window opens
+NRp1 r1  ib2  VDD VDD pmos_slvt nfin=6 l=21n
+NRp2 rst oab  r1  VDD pmos_slvt nfin=6 l=21n
+NRp3 rst obb  r1  VDD pmos_slvt nfin=6 l=21n
+NRp4 rst decb r1  VDD pmos_slvt nfin=2 l=21n
+NRn1 rst ib2  VSS VSS nmos_slvt nfin=3 l=21n
+NRn2 rst oab  rn1 VSS nmos_slvt nfin=1 l=21n
+NRn3 rn1 obb  rn2 VSS nmos_slvt nfin=1 l=21n
+NRn4 rn2 decb VSS VSS nmos_slvt nfin=1 l=21n
+* the cal DAC's plate gate kkb = NAND3(oab, obb, decb), a copy of dec for the plates alone: the set
+* plates fall one stage after the reset starts and rise four stages after the window opens
+NKa1 kkb oab  VDD VDD pmos_slvt nfin=3 l=21n
+NKa2 kkb obb  VDD VDD pmos_slvt nfin=3 l=21n
+NKa3 kkb decb VDD VDD pmos_slvt nfin=1 l=21n
+NKa4 kkb oab  ka1 VSS nmos_slvt nfin=2 l=21n
+NKa5 ka1 obb  ka2 VSS nmos_slvt nfin=2 l=21n
+NKa6 ka2 decb VSS VSS nmos_slvt nfin=2 l=21n
 * ---- dq path
 NDa1n dn1 dq VSS VSS nmos_slvt nfin=10 l=21n
 NDa1p dn1 dq VDD VDD pmos_slvt nfin=10 l=21n
@@ -311,7 +396,7 @@ CKp1 cp kp1 {0.142f*cscale}
 CKp2 cp kp2 {0.283f*cscale}
 CKp3 cp kp3 {0.566f*cscale}
 CKpx cp kpx {0.0704f*cscale}
-* plate drivers: an inverter from kickb whose p source is the bit's local level (VDD or VSS);
+* plate drivers: an inverter from kkb whose p source is the bit's local level (VDD or VSS);
 * the always-off twin on Cm (CKmx) sits on VSS, the always-on one on Cp (CKpx) follows the kick
 NPm0n km0 kkb VSS VSS nmos_slvt nfin=1 l=21n
 NPm0p km0 kkb cb0 VDD pmos_slvt nfin=1 l=21n
@@ -345,18 +430,18 @@ NBi0n calb0 cal0 VSS VSS nmos_rvt nfin=1 l=21n
 NBi0p calb0 cal0 VDD VDD pmos_rvt nfin=1 l=21n
 NBi1n calb1 cal1 VSS VSS nmos_rvt nfin=1 l=21n
 NBi1p calb1 cal1 VDD VDD pmos_rvt nfin=1 l=21n
-NBi2n calb2 cal2 VSS VSS nmos_rvt nfin=1 l=21n
-NBi2p calb2 cal2 VDD VDD pmos_rvt nfin=1 l=21n
-NBi3n calb3 cal3 VSS VSS nmos_rvt nfin=1 l=21n
-NBi3p calb3 cal3 VDD VDD pmos_rvt nfin=1 l=21n
+NBi2n calb2 cal2 VSS VSS nmos_rvt nfin=2 l=21n
+NBi2p calb2 cal2 VDD VDD pmos_rvt nfin=2 l=21n
+NBi3n calb3 cal3 VSS VSS nmos_rvt nfin=4 l=21n
+NBi3p calb3 cal3 VDD VDD pmos_rvt nfin=4 l=21n
 NBj0n cb0 calb0 VSS VSS nmos_rvt nfin=1 l=21n
 NBj0p cb0 calb0 VDD VDD pmos_rvt nfin=1 l=21n
 NBj1n cb1 calb1 VSS VSS nmos_rvt nfin=1 l=21n
 NBj1p cb1 calb1 VDD VDD pmos_rvt nfin=1 l=21n
-NBj2n cb2 calb2 VSS VSS nmos_rvt nfin=1 l=21n
-NBj2p cb2 calb2 VDD VDD pmos_rvt nfin=1 l=21n
-NBj3n cb3 calb3 VSS VSS nmos_rvt nfin=1 l=21n
-NBj3p cb3 calb3 VDD VDD pmos_rvt nfin=1 l=21n
+NBj2n cb2 calb2 VSS VSS nmos_rvt nfin=2 l=21n
+NBj2p cb2 calb2 VDD VDD pmos_rvt nfin=2 l=21n
+NBj3n cb3 calb3 VSS VSS nmos_rvt nfin=4 l=21n
+NBj3p cb3 calb3 VDD VDD pmos_rvt nfin=4 l=21n
 * ---- reset
 NXm cm rst VSS VSS nmos_slvt nfin=10 l=21n
 NXp cp rst VSS VSS nmos_slvt nfin=10 l=21n
@@ -372,12 +457,14 @@ NAr1 oa  cks VSS VSS nmos_slvt nfin=4 l=21n
 NAr2 ob  cks VSS VSS nmos_slvt nfin=4 l=21n
 NAr3 x1  cks VSS VSS nmos_slvt nfin=4 l=21n
 NAr4 x2  cks VSS VSS nmos_slvt nfin=4 l=21n
+* the tail node's reset: s held at VSS while cks is high, so nothing in the sampler moves in the window
+NAr5 s   cks VSS VSS nmos_slvt nfin=4 l=21n
 * ---- output latch: skewed inverters, then a NAND set/reset latch (upi: v(cm) > v(cp), the edge
 * came after the null)
-NUan oab oa  VSS VSS nmos_lvt nfin=2 l=21n
-NUap oab oa  VDD VDD pmos_slvt nfin=3 l=21n
-NUbn obb ob  VSS VSS nmos_lvt nfin=2 l=21n
-NUbp obb ob  VDD VDD pmos_slvt nfin=3 l=21n
+NUan oab oa  VSS VSS nmos_lvt nfin=4 l=21n
+NUap oab oa  VDD VDD pmos_slvt nfin=6 l=21n
+NUbn obb ob  VSS VSS nmos_lvt nfin=4 l=21n
+NUbp obb ob  VDD VDD pmos_slvt nfin=6 l=21n
 NQ1  upi obb VDD VDD pmos_slvt nfin=3 l=21n
 NQ2  upi qb  VDD VDD pmos_slvt nfin=2 l=21n
 NQ3  upi obb nq  VSS nmos_slvt nfin=4 l=21n
@@ -386,22 +473,22 @@ NQ5  qb  oab VDD VDD pmos_slvt nfin=2 l=21n
 NQ6  qb  upi VDD VDD pmos_slvt nfin=2 l=21n
 NQ7  qb  oab nqb VSS nmos_slvt nfin=2 l=21n
 NQ8  nqb upi VSS VSS nmos_slvt nfin=2 l=21n
-* ---- d0 of the decided window: a flip-flop on wb rising (= cks falling, the decision's start)
-NOa1n o1 cks d0 VSS nmos_slvt nfin=1 l=21n
+* ---- d0 of the decided window: a flip-flop on wb rising (the window's close; wbc = its complement)
+NOa1n o1 wbc d0 VSS nmos_slvt nfin=1 l=21n
 NOa1p o1 wb  d0 VDD pmos_slvt nfin=1 l=21n
 NOa2n o1b o1 VSS VSS nmos_slvt nfin=1 l=21n
 NOa2p o1b o1 VDD VDD pmos_slvt nfin=1 l=21n
 NOa3n o1k o1b VSS VSS nmos_slvt nfin=1 l=21n
 NOa3p o1k o1b VDD VDD pmos_slvt nfin=1 l=21n
 NOa4n o1 wb o1k VSS nmos_slvt nfin=1 l=21n
-NOa4p o1 cks o1k VDD pmos_slvt nfin=1 l=21n
+NOa4p o1 wbc o1k VDD pmos_slvt nfin=1 l=21n
 NOb1n o2 wb o1b VSS nmos_slvt nfin=1 l=21n
-NOb1p o2 cks o1b VDD pmos_slvt nfin=1 l=21n
+NOb1p o2 wbc o1b VDD pmos_slvt nfin=1 l=21n
 NOb2n e0 o2 VSS VSS nmos_slvt nfin=1 l=21n
 NOb2p e0 o2 VDD VDD pmos_slvt nfin=1 l=21n
 NOb3n o2k e0 VSS VSS nmos_slvt nfin=1 l=21n
 NOb3p o2k e0 VDD VDD pmos_slvt nfin=1 l=21n
-NOb4n o2 cks o2k VSS nmos_slvt nfin=1 l=21n
+NOb4n o2 wbc o2k VSS nmos_slvt nfin=1 l=21n
 NOb4p o2 wb o2k VDD pmos_slvt nfin=1 l=21n
 * e0 = d0 of the decided window, o2 = its complement
 * ---- up = upi for a rising edge (e0 = 0), not upi for a falling one: ux = e0 ? upi : qb, up = not ux
@@ -426,8 +513,6 @@ Cw_cp cp VSS {0.15f*cscale*wirescale}
 Cw_d0 d0 VSS {0.15f*cscale*wirescale}
 Cw_diff diff VSS {0.15f*cscale*wirescale}
 Cw_dl2 dl2 VSS {0.15f*cscale*wirescale}
-Cw_dl6 dl6 VSS {0.15f*cscale*wirescale}
-Cw_dlb1 dlb1 VSS {0.15f*cscale*wirescale}
 Cw_dn1 dn1 VSS {0.15f*cscale*wirescale}
 Cw_dqh dqh VSS {0.15f*cscale*wirescale}
 Cw_dql dql VSS {0.15f*cscale*wirescale}
@@ -451,12 +536,13 @@ Cw_ia5 ia5 VSS {0.15f*cscale*wirescale}
 Cw_ia6 ia6 VSS {0.15f*cscale*wirescale}
 Cw_ib1 ib1 VSS {0.15f*cscale*wirescale}
 Cw_ib2 ib2 VSS {0.15f*cscale*wirescale}
-Cw_kk1 kk1 VSS {0.15f*cscale*wirescale}
-Cw_kkb kkb VSS {0.15f*cscale*wirescale}
 Cw_km0 km0 VSS {0.15f*cscale*wirescale}
 Cw_km1 km1 VSS {0.15f*cscale*wirescale}
 Cw_km2 km2 VSS {0.15f*cscale*wirescale}
 Cw_km3 km3 VSS {0.15f*cscale*wirescale}
+Cw_ka1 ka1 VSS {0.15f*cscale*wirescale}
+Cw_ka2 ka2 VSS {0.15f*cscale*wirescale}
+Cw_kkb kkb VSS {0.15f*cscale*wirescale}
 Cw_kp0 kp0 VSS {0.15f*cscale*wirescale}
 Cw_kp1 kp1 VSS {0.15f*cscale*wirescale}
 Cw_kp2 kp2 VSS {0.15f*cscale*wirescale}
@@ -475,13 +561,7 @@ Cw_ob ob VSS {0.15f*cscale*wirescale}
 Cw_obb obb VSS {0.15f*cscale*wirescale}
 Cw_qa1 qa1 VSS {0.15f*cscale*wirescale}
 Cw_qa2 qa2 VSS {0.15f*cscale*wirescale}
-Cw_qa3 qa3 VSS {0.15f*cscale*wirescale}
-Cw_qa4 qa4 VSS {0.15f*cscale*wirescale}
-Cw_qa5 qa5 VSS {0.15f*cscale*wirescale}
-Cw_qa6 qa6 VSS {0.15f*cscale*wirescale}
 Cw_qb qb VSS {0.15f*cscale*wirescale}
-Cw_qb1 qb1 VSS {0.15f*cscale*wirescale}
-Cw_qb2 qb2 VSS {0.15f*cscale*wirescale}
 Cw_r1 r1 VSS {0.15f*cscale*wirescale}
 Cw_rst rst VSS {0.15f*cscale*wirescale}
 Cw_s s VSS {0.15f*cscale*wirescale}
@@ -492,4 +572,13 @@ Cw_ux ux VSS {0.15f*cscale*wirescale}
 Cw_wb wb VSS {0.15f*cscale*wirescale}
 Cw_x1 x1 VSS {0.15f*cscale*wirescale}
 Cw_x2 x2 VSS {0.15f*cscale*wirescale}
+Cw_ckn ckn VSS {0.15f*cscale*wirescale}
+Cw_dec dec VSS {0.15f*cscale*wirescale}
+Cw_decb decb VSS {0.15f*cscale*wirescale}
+Cw_rn1 rn1 VSS {0.15f*cscale*wirescale}
+Cw_rn2 rn2 VSS {0.15f*cscale*wirescale}
+Cw_er1 er1 VSS {0.15f*cscale*wirescale}
+Cw_es1 es1 VSS {0.15f*cscale*wirescale}
+Cw_es2 es2 VSS {0.15f*cscale*wirescale}
+Cw_wbc wbc VSS {0.15f*cscale*wirescale}
 .ends rx_pcpd

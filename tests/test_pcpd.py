@@ -246,3 +246,20 @@ def test_pair_delays_and_step_response():
     assert pcpd.step_response(times, -vals, blocks) == pytest.approx(-2.0)
     with pytest.raises(PcpdError):
         pcpd.step_response(times[:3], vals[:3], blocks)
+
+
+def test_cal_groups_warm_up_each_new_code():
+    # the first cycle at each code is measured but not used (the code pins change at its start)
+    from catrak import pcpd as P
+    g = P.plan_main("tt")
+    for name, codes in (("c1", range(0, 9)), ("c2", range(8, 16))):
+        cyc = g[name]["cycles"]
+        assert [c["code"] for c in cyc] == g[name]["codes"]
+        prev = None
+        for c in cyc:
+            if c["code"] != prev:
+                assert c["warm"], (name, c)
+            prev = c["code"]
+        used = [c for c in cyc if not c["warm"]]
+        for code in codes:
+            assert sum(1 for c in used if c["code"] == code and c["rising"]) == 2

@@ -13,7 +13,7 @@
 *   DQ  : RTL streams -> kit BUFx2 -> tx_ser8 -> tx_drv -> ch_end | ch_line3mm | ch_end -> rx_term
 *         -> rx_dq_path: rx_amp -> rx_sa (even, cki) / rx_sa (odd, ckib) -> rx_dmx4 -> (RTL last 2:1)
 *                   -> dqs_buf as slicer -> rx_pcpd (cki, ckq) -> up
-*   DQS : tx_ser8 fed 1010 -> tx_drv -> same channel -> rx_term -> rx_dqs_path: rx_amp (loaded like
+*   DQS : tx_dqs (tx_ser8's clock path and last stage, 1010) -> tx_drv -> same channel -> rx_term -> rx_dqs_path: rx_amp (loaded like
 *         the DQ one: two dummy rx_sa) -> dqs_buf -> rx_dline -> dqs_i, dqs_q (each also loaded by
 *         fifteen more bits) -> dqs_dist -> cki, ckib, ckq
 *   Neighbours: 15 bench tx_drv on pdn_tx, each fed its own seeded PRBS7 through a kit BUFx2. Two
@@ -53,9 +53,8 @@ Xclkb    clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R
 Xser     d0 d1 d2 d3 d4 d5 d6 d7 clk6g dout clk1g5 vdd_ser 0 tx_ser8
 Cl_c15   clk1g5 0 {4f*cscale}
 Xdrv     dout pad_tx vdd_drv vtx_ss tx_drv
-* ---- DQS transmitter: the same serialiser path fed 1010 (d0 = 1 goes first)
-Xsers    vdd_sers 0 vdd_sers 0 vdd_sers 0 vdd_sers 0 clk6g douts clk1g5s vdd_sers 0 tx_ser8
-Cl_c15s  clk1g5s 0 {4f*cscale}
+* ---- DQS transmitter: the serialiser's clock path and last stage fed 1010 (cells/tx_dqs.sp)
+Xsers    clk6g douts vdd_sers 0 tx_dqs
 Xdrvs    douts pads_tx vdd_drvs vtx_ss tx_drv
 
 * ---- bench drivers (neighbours): din from stim.sp through kit buffers

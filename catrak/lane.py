@@ -102,7 +102,7 @@ from .prbs import PERIOD, prbs7
 UI = 1.0 / 12e9
 T6 = 2 * UI          # DQS and TX clock period
 T15 = 8 * UI         # RTL word period at 1.5 GHz
-BLOCKS = ["tx_ser8", "tx_drv", "rx_term", "rx_amp", "rx_sa", "rx_dmx4", "dqs_buf", "rx_dline",
+BLOCKS = ["tx_ser8", "tx_dqs", "tx_drv", "rx_term", "rx_amp", "rx_sa", "rx_dmx4", "dqs_buf", "rx_dline",
           "dqs_dist", "rx_pcpd"]
 BENCH_PARTS = ["ch_line3mm", "ch_end", "pdn_tx"]
 # the receivers as bench subcircuits (the same files other decks include to time these blocks alike)
@@ -128,10 +128,19 @@ T_RST = 140e-12
 T_RTL = 100e-12
 # Start state of the dividers (they have no reset) and of the demuxes (notes/lane-divider-start-state.md)
 START_SER = {
-    "behavioural": ["v(xser.c3)=0", "v(xser.c15)=0", "v(xsers.c3)=0", "v(xsers.c15)=0"],
-    "transistor": [f"v({x}.{n})=0" for x in ("xser", "xsers")
-                   for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq")],
+    "tx_ser8": {"behavioural": ["v(xser.c3)=0", "v(xser.c15)=0"],
+                "transistor": [f"v(xser.{n})=0" for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq")]},
+    "tx_dqs": {"behavioural": ["v(xsers.c3)=0"],
+               "transistor": [f"v(xsers.{n})=0" for n in ("div2_q", "xdiv2.mq")]},
 }
+
+
+def start_ser(beh):
+    """The serialisers' start state (.ic items) for the blocks as simulated."""
+    return [x for b in ("tx_ser8", "tx_dqs")
+            for x in START_SER[b]["behavioural" if b in beh else "transistor"]]
+
+
 START_DMX = {
     "behavioural": [f"v({XDQ}.{x}.{n})=0" for x in ("xdmxe", "xdmxo") for n in ("c2", "c4")],
     "transistor": [f"v({XDQ}.{x}.{n})=0" for x in ("xdmxe", "xdmxo")
@@ -320,7 +329,7 @@ ENERGY = [("vser", 1, None), ("vm_drv", 1, ("vdd_drv", "vtx_ss")), ("vamp", 1, N
           ("vdum", 1 / 16, None)]
 
 # the block each energy source feeds (a source of a transistor block must deliver energy)
-SOURCE_BLOCK = {"vser": "tx_ser8", "vsers": "tx_ser8", "vm_drv": "tx_drv", "vm_drvs": "tx_drv",
+SOURCE_BLOCK = {"vser": "tx_ser8", "vsers": "tx_dqs", "vm_drv": "tx_drv", "vm_drvs": "tx_drv",
                 "vamp": "rx_amp", "vamps": "rx_amp", "vsae": "rx_sa", "vsao": "rx_sa",
                 "vdmxe": "rx_dmx4", "vdmxo": "rx_dmx4", "vslc": "dqs_buf", "vdqsb": "dqs_buf",
                 "vpd": "rx_pcpd", "vdist": "dqs_dist", "vdl": "rx_dline", "vdum": "rx_sa"}
@@ -562,9 +571,10 @@ def model_eye(fit):
 
 # ---------------------------------------------------------------- TX timing (short deck)
 def tx_timing_deck(vdd, header_path, netlist_path, kit_path, start_ic, tstop=1.6e-9):
-    """The TX clock buffer, both serialisers (fed 1010, so dout switches every UI) and drivers as in
-    the lane, and one bench driver's kit buffer and tx_drv fed a 1010 PWL; each driver into a TX end
-    and 50 ohm. Measures the clock source to dout and the buffer's delay."""
+    """The TX clock buffer, the data serialiser fed 1010 (so dout switches every UI), the strobe
+    transmitter tx_dqs and both drivers as in the lane, and one bench driver's kit buffer and tx_drv
+    fed a 1010 PWL; each driver into a TX end and 50 ohm. Measures the clock source to dout, the
+    strobe's dout against the data's, and the buffer's delay."""
     bench = os.path.join(spice.ROOT, "bench")
     nb = [0.0] + [T_CLK0 + m * UI for m in range(1, int(tstop / UI) + 2)]
     nbv = [(m + 1) % 2 for m in range(len(nb))]
@@ -578,8 +588,7 @@ def tx_timing_deck(vdd, header_path, netlist_path, kit_path, start_ic, tstop=1.6
              "Xclkb clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R",
              "Xser vdd_ser 0 vdd_ser 0 vdd_ser 0 vdd_ser 0 clk6g dout clk1g5 vdd_ser 0 tx_ser8",
              "Cl_c15 clk1g5 0 {4f*cscale}",
-             "Xsers vdd_sers 0 vdd_sers 0 vdd_sers 0 vdd_sers 0 clk6g douts clk1g5s vdd_sers 0 tx_ser8",
-             "Cl_c15s clk1g5s 0 {4f*cscale}",
+             "Xsers clk6g douts vdd_sers 0 tx_dqs",
              "Xdrv dout pad vdd_drv 0 tx_drv", "Xe1 pad l1 ch_end", "Rl1 l1 0 {50*rscale}",
              "Xdrvs douts pads vdd_drv 0 tx_drv", "Xe2 pads l2 ch_end", "Rl2 l2 0 {50*rscale}",
              pwl("Vnb", "nbi", nb, nbv, vdd).strip(),
@@ -588,7 +597,8 @@ def tx_timing_deck(vdd, header_path, netlist_path, kit_path, start_ic, tstop=1.6
              ".ic " + " ".join(start_ic),
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "option klu",
              f"tran 1p {tstop:.4e} 0 1p uic", "linearize",
-             "wrdata txt.txt v(clk6g) v(dout) v(nbi) v(nbd) v(pad) v(nbp)", "quit", ".endc", ".end"]
+             "wrdata txt.txt v(clk6g) v(dout) v(nbi) v(nbd) v(pad) v(nbp) v(douts) v(pads)", "quit",
+             ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -617,6 +627,33 @@ def tx_offsets(t, clk6g, dout, nbd, vdd, t_from, nb_edges):
             "nb_offset": (src_to_dout - nb_buf) % UI}
 
 
+def strobe_match(t, dout, douts, pad, pads, vdd, t_from):
+    """The strobe transmitter's edges against the data serialiser's, both fed 1010 from one clock:
+    for dout (at vdd/2) and for the pad (at each pad's own mid level), rising and falling edges
+    apart, the circular mean (period 2 UI) of the strobe's crossings minus the data's, wrapped into
+    (-UI, UI]. Returns dict in seconds: dout_rise, dout_fall, pad_rise, pad_fall, worst (the
+    largest magnitude of the four, signed)."""
+    t = np.asarray(t)
+    m = t > t_from
+    out = {}
+    for name, a, b, level in (("dout", dout, douts, None), ("pad", pad, pads, "mid")):
+        a, b = np.asarray(a), np.asarray(b)
+        la = vdd / 2 if level is None else 0.5 * (a[m].max() + a[m].min())
+        lb = vdd / 2 if level is None else 0.5 * (b[m].max() + b[m].min())
+        for rising, key in ((True, "rise"), (False, "fall")):
+            ea = edges(t, a, la, rising)
+            eb = edges(t, b, lb, rising)
+            ea, eb = ea[ea > t_from], eb[eb > t_from]
+            if ea.size < 3 or eb.size < 3:
+                raise LaneError(f"TX timing deck: {name} of the data serialiser or the strobe "
+                                f"transmitter did not switch ({ea.size}, {eb.size} edges)")
+            d = (circ_mean(eb, T6) - circ_mean(ea, T6)) % T6
+            out[f"{name}_{key}"] = d - T6 if d > UI else d
+    out["worst"] = max((out[k] for k in ("dout_rise", "dout_fall", "pad_rise", "pad_fall")),
+                       key=abs)
+    return out
+
+
 def run_tx_timing(txt_dir, vdd, header_path, netlist_path, kit_path, start_ic):
     os.makedirs(txt_dir, exist_ok=True)
     tstop = 1.6e-9
@@ -625,11 +662,14 @@ def run_tx_timing(txt_dir, vdd, header_path, netlist_path, kit_path, start_ic):
     with open(p, "w") as f:
         f.write(deck)
     spice.run(p, txt_dir, timeout_s=TXT_TIMEOUT_S)
-    names = ["v(clk6g)", "v(dout)", "v(nbi)", "v(nbd)"]
+    names = ["v(clk6g)", "v(dout)", "v(nbi)", "v(nbd)", "v(pad)", "v(douts)", "v(pads)"]
     raw = spice.read_wrdata(os.path.join(txt_dir, "txt.txt"), names)
     nb_edges = [T_CLK0 + m * UI for m in range(1, int(tstop / UI) + 2)]
-    return tx_offsets(raw["time"], raw["v(clk6g)"], raw["v(dout)"], raw["v(nbd)"], vdd, 0.6e-9,
-                      nb_edges)
+    out = tx_offsets(raw["time"], raw["v(clk6g)"], raw["v(dout)"], raw["v(nbd)"], vdd, 0.6e-9,
+                     nb_edges)
+    out["strobe"] = strobe_match(raw["time"], raw["v(dout)"], raw["v(douts)"], raw["v(pad)"],
+                                 raw["v(pads)"], vdd, 0.6e-9)
+    return out
 
 
 # ---------------------------------------------------------------- the pipeline's parts
@@ -845,8 +885,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--behavioural", default="", help="comma list of blocks to replace, or 'all'")
-    ap.add_argument("--bits", type=int, default=136,
-                    help="bits each run covers after settling (the comparison loses a few at the ends)")
+    ap.add_argument("--bits", type=int, default=130,
+                    help="bit times each run simulates after settling; the demuxes' words are read "
+                         "inside that span, so 130 leaves room for at least 16 words (128 bits, one "
+                         "whole PRBS7 period) whatever the words' phase")
     ap.add_argument("--runs", type=int, default=2, help="parallel ngspice runs (PRBS7 phases)")
     ap.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default --runs)")
     ap.add_argument("--char-jobs", type=int, default=2, help="jobs for the characterisation")
@@ -903,7 +945,7 @@ def main(argv=None):
     with open(kit_path, "w") as f:
         f.write(kit.extract(KIT_CELLS))
 
-    ser_ic = START_SER["behavioural" if "tx_ser8" in beh else "transistor"]
+    ser_ic = start_ser(beh)
     dmx_ic = START_DMX["behavioural" if "rx_dmx4" in beh else "transistor"]
     ic = ser_ic + dmx_ic
     # the samplers' and the detector's SR latches start in one state (their DC point is metastable)
@@ -1048,6 +1090,9 @@ def main(argv=None):
     pr("quiet_neighbours", 1 if args.quiet_neighbours else 0, "{:d}")
     pr("tx_clk_to_dout_ps", txo["clk_to_dout"] * 1e12, "{:.2f}")
     pr("tx_src_to_dout_ps", txo["src_to_dout"] * 1e12, "{:.2f}")
+    # the strobe transmitter (tx_dqs) against the data serialiser, both fed 1010 from one clock
+    for k in ("dout_rise", "dout_fall", "pad_rise", "pad_fall", "worst"):
+        pr(f"dqs_tx_minus_dq_tx_{k}_ps", txo["strobe"][k] * 1e12, "{:.3f}")
     pr("nb_buf_ps", txo["nb_buf"] * 1e12, "{:.2f}")
     pr("nb_offset_ps", txo["nb_offset"] * 1e12, "{:.2f}")
     skews = [r["nb_skew"] for r in res if np.isfinite(r["nb_skew"])]

@@ -378,3 +378,24 @@ def test_rtl_words_read_word0_first_one_cycle_after_clk750():
     assert len(w) == 16 * 5
     assert list(w) == list(bits)
     assert lane.rtl_words(d, VDD, 1, 1.0e-9, 6.5e-9).size == 16 * 4
+
+
+def test_strobe_match_known_shift_both_signs():
+    t = np.arange(0, 1.6e-9, 0.25e-12)
+    dout = square(t, 2 * UI, 150e-12)
+    pad = 0.1 + 0.2 * square(t, 2 * UI, 170e-12) / VDD       # a low-swing pad, mid level 0.2 V
+    for shift in (0.6e-12, -0.9e-12):
+        douts = square(t, 2 * UI, 150e-12 + shift)
+        pads = 0.1 + 0.2 * square(t, 2 * UI, 170e-12 + 2 * shift) / VDD
+        r = lane.strobe_match(t, dout, douts, pad, pads, VDD, 0.6e-9)
+        assert r["dout_rise"] == pytest.approx(shift, abs=0.05e-12)
+        assert r["dout_fall"] == pytest.approx(shift, abs=0.05e-12)
+        assert r["pad_rise"] == pytest.approx(2 * shift, abs=0.05e-12)
+        assert r["worst"] == pytest.approx(2 * shift, abs=0.05e-12)
+
+
+def test_strobe_match_a_quiet_output_fails():
+    t = np.arange(0, 1.6e-9, 0.25e-12)
+    dout = square(t, 2 * UI, 150e-12)
+    with pytest.raises(lane.LaneError):
+        lane.strobe_match(t, dout, np.zeros_like(t), dout, dout, VDD, 0.6e-9)

@@ -5,7 +5,9 @@
 * channel parts; the runner adds the 1010 source (node ssrc), the delay-line code levels (dl0..dl6
 * through 1 kohm), the start state and the analysis.
 *
-*   DQS : bench 6 GHz 1010 -> kit BUFx2 -> douts (the serialiser's output pin) -> tx_drv -> ch_end |
+*   DQS : bench 6 GHz clock behind 50 ohm -> kit BUFx4 -> clk6g (the lane's TX clock, with the DQ
+*         serialiser's clock input as a load) -> tx_dqs (the lane's strobe transmitter, so the
+*         strobe carries clk6g's own duty cycle) -> douts -> tx_drv -> ch_end |
 *         ch_line3mm (victim) | ch_end -> rx_term -> the lane's strobe receiver bench/rx_dqs_path.sp
 *         (rx_amp with two dummy rx_sa, dqs_buf, rx_dline at the code given, the fifteen-bit loads on
 *         dqs_i and dqs_q, dqs_dist) -> cki, ckib, ckq -> the clock pins of the lane's DQ receiver
@@ -34,8 +36,19 @@ Vpd      vdd_pd    0 {vdd}
 Vref     vdd_ref   0 {vdd}
 Vcode    vdd_code  0 {vdd}
 
-* ---- launch buffer and drivers
-Xbs   ssrc vdd_stim 0 douts BUFx2_ASAP7_75t_R
+* ---- the TX clock (source in the stimulus: node ssrc), as in the lane, and the strobe transmitter
+Vsers vdd_sers  0 {vdd}
+Rclk  ssrc      clk_in  50
+Xclkb clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R
+* the DQ serialiser's clock input (copy of tx_ser8's c6n and c6 inverters, as in char_tx.sp)
+Nrc1_p rc6n clk6g vdd_sers vdd_sers pmos_lvt nfin=2 l=21n
+Nrc1_n rc6n clk6g 0 0 nmos_lvt nfin=2 l=21n
+Nrc2_p rc6 rc6n vdd_sers vdd_sers pmos_lvt nfin=4 l=21n
+Nrc2_n rc6 rc6n 0 0 nmos_lvt nfin=4 l=21n
+Crc6n  rc6n 0 {0.15f*cscale*wirescale}
+Crc6   rc6 0 {0.9f*cscale}
+Xsers clk6g douts vdd_sers 0 tx_dqs
+* ---- drivers
 Xdrvs douts pads_tx vtx vtx_ss tx_drv
 Xnv3  0     nbp3    vtx vtx_ss tx_drv
 Xnv4  0     nbp4    vtx vtx_ss tx_drv

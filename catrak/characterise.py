@@ -17,9 +17,10 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          then a long 1 (the step and the high level). A pulse is the window's outp - outn minus the
          all-zero window's (the samplers' clock is periodic in the window, so the baseline carries
          their kickback and cancels it).
-  strobe bench/char_strobe.sp: 1010 at 6 GHz through a kit BUFx2 at the strobe serialiser's output
-         pin -> tx_drv -> channel -> rx_term -> rx_amp -> dqs_buf -> rx_dline (code c0) with the
-         lane's fifteen-bit loads -> dqs_dist -> the clock pins of both rx_sa and rx_pcpd.
+  strobe bench/char_strobe.sp: the lane's TX clock (a 6 GHz source behind 50 ohm, kit BUFx4) ->
+         tx_dqs (the strobe transmitter) -> its output pin douts -> tx_drv -> channel -> rx_term
+         -> rx_amp -> dqs_buf -> rx_dline (code c0) with the lane's fifteen-bit loads -> dqs_dist
+         -> the clock pins of both rx_sa and rx_pcpd.
   tx     bench/char_tx.sp: clk6g from a kit BUFx4 as in the lane -> tx_ser8 fed 1010 -> tx_drv ->
          channel: clock to dout and clock to pad.
   amp    bench/char_amp.sp: DC transfer of rx_amp, and of a copy whose input device has DELVTRAND =
@@ -358,7 +359,9 @@ def front_job(run_dir, key, header_path, netlist_path, vdd, mode="pulse"):
 def strobe_job(run_dir, key, header_path, netlist_path, vdd, code):
     d = os.path.join(run_dir, key)
     os.makedirs(d, exist_ok=True)
-    stim = [f"Vs ssrc 0 PULSE(0 {vdd:.5g} {S_T0 - 5:.3f}p 10p 10p {T6_PS / 2 - 10:.3f}p "
+    # the lane's TX clock source: 15 ps edges, 50 % at the source (the kit BUFx4 and tx_dqs
+    # give the strobe its duty cycle)
+    stim = [f"Vs ssrc 0 PULSE(0 {vdd:.5g} {S_T0 - 7.5:.3f}p 15p 15p {T6_PS / 2 - 15:.3f}p "
             f"{T6_PS:.3f}p)\n"]
     for b in range(7):
         stim.append(f"Rdl{b} dl{b} {'vdd_code' if (code >> b) & 1 else '0'} 1k\n")
@@ -370,7 +373,8 @@ def strobe_job(run_dir, key, header_path, netlist_path, vdd, code):
     extra = [f".include {os.path.join(d, 'stim.sp')}",
              f".ic v(qe)=0 v(qeb)={vdd:.4g} v(qo)=0 v(qob)={vdd:.4g} v(up)=0 "
              f"v(xpd.qb)={vdd:.4g} v(xrxdqs.dqe)=0 v(xrxdqs.dqeb)={vdd:.4g} v(xrxdqs.dqo)=0 "
-             f"v(xrxdqs.dqob)={vdd:.4g} v(vtx)={vdd:.4g} v(vtx_ss)=0 v(vref)={vdd * 0.165:.4f}"]
+             f"v(xrxdqs.dqob)={vdd:.4g} v(vtx)={vdd:.4g} v(vtx_ss)=0 v(vref)={vdd * 0.165:.4f} "
+             "v(xsers.div2_q)=0 v(xsers.xdiv2.mq)=0"]
     saves = ["v(douts)", "v(pads_tx)", "v(soutp)", "v(soutn)", "v(dqs_clk)", "v(dqs_i)",
              "v(dqs_q)", "v(cki)", "v(ckib)", "v(ckq)"]
     extra.insert(0, f".include {os.path.join(BENCH, 'rx_dqs_path.sp')}")
@@ -452,8 +456,11 @@ def analyse_tx(d, vdd):
     dr_e = crossings(t, d["v(douts)"], vdd / 2, True)
     df_e = crossings(t, d["v(douts)"], vdd / 2, False)
     sel = lambda x: x[x >= T_FROM]
-    dr = launched_delays(ckr, sel(dr_e), UI_PS)
-    df = launched_delays(ckf, sel(df_e), UI_PS)
+    # a dout edge is taken from the latest clk6g edge of its own sense before it, within one
+    # clock period: clk6g to dout passes 1 UI where the gates are slowest (86 ps at ss with every
+    # wire load doubled and vdd - 35 mV; notes/lane-wl2-characterisation.md)
+    dr = launched_delays(ckr, sel(dr_e), T6_PS)
+    df = launched_delays(ckf, sel(df_e), T6_PS)
     th = launched_delays(ckr, sel(ckf), T6_PS)
     if dr.size < 3 or df.size < 3 or th.size < 3:
         raise CharError("tx: serialiser output 1010 not found after its clock edges "
@@ -476,11 +483,13 @@ def analyse_tx(d, vdd):
 
 def analyse_strobe(d, vdd):
     t = d["t"]
+    # the reference: douts' rising edges (the strobe transmitter's output pin) once settled,
+    # their circular mean modulo the period
     ds = crossings(t, d["v(douts)"], vdd / 2, True)
-    ds = ds[ds >= S_T0 - 20]
+    ds = ds[ds >= S_FROM]
     if ds.size < 3:
-        raise CharError("strobe: source edges missing")
-    ref = ds[0]
+        raise CharError("strobe: the strobe transmitter's output edges are missing")
+    ref, _ = circ_mean(ds, T6_PS)
     out = {}
     for node in ("dqs_clk", "dqs_i", "dqs_q", "cki", "ckib", "ckq"):
         e = crossings(t, d[f"v({node})"], vdd / 2, True)
@@ -862,6 +871,10 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=2, parts=None,
         v_ckib = wrap(dq0 - ckib0, UI_PS)
         both, _ = circ_mean(np.array([-value, -v_ckib]), UI_PS)
         fit["timing"] = {"eye_minus_cki_ps": {"code": int(code), "value": value},
+                         # the same, unwrapped over the 6 GHz period: the eye centre of a bit
+                         # launched on clk6g's rising edge (the serialiser's high-half bits)
+                         # minus cki rising, in [0, T6)
+                         "eye_minus_cki_t6_ps": float(np.mod(dq0 - dqs0, T6_PS)),
                          "dq_ps_per_mv": per_mv(dq0, dq1, DV_MV, UI_PS),
                          "dqs_ps_per_mv": per_mv(dqs0, dqs1, DV_MV, T6_PS),
                          "dq_ps_per_c": dq_c, "dqs_ps_per_c": dqs_c,

@@ -95,6 +95,10 @@ def check(fit):
 
     tx = _sect(fit, "tx")
     out["tx"] = {k: _num(_get(tx, "tx", k), f"tx.{k}") for k in ("clk_to_dout_ps", "clk_to_pad_ps")}
+    # optional (beyond the schema): clk6g's high time and the falling-edge delay, for the
+    # serialiser's alternating bit lengths (duty-cycle distortion)
+    for k in ("clk_high_ps", "clk_to_dout_fall_ps"):
+        out["tx"][k] = _num(tx.get(k), f"tx.{k}", allow_none=True)
 
     tm = _sect(fit, "timing")
     e = _get(tm, "timing", "eye_minus_cki_ps")
@@ -109,6 +113,14 @@ def check(fit):
         out["timing"][k] = _num(_get(tm, "timing", k), f"timing.{k}")
     for k in ("dq_ps_per_c", "dqs_ps_per_c"):
         out["timing"][k] = _num(tm.get(k), f"timing.{k}", allow_none=True)
+    # optional (beyond the schema): the eye centre of the serialiser's high-half bits against cki
+    # rising, over the 6 GHz period (which of the two bit lengths the even sampler takes)
+    out["timing"]["eye_minus_cki_t6_ps"] = _num(tm.get("eye_minus_cki_t6_ps"),
+                                                "timing.eye_minus_cki_t6_ps", allow_none=True)
+    # optional (beyond the schema): the eye centre against ckib's rising edge, the odd sampler's
+    # clock (ckib is not cki's exact inverse: dqs_dist makes both)
+    out["timing"]["eye_minus_ckib_ps"] = _num(tm.get("eye_minus_ckib_ps"),
+                                              "timing.eye_minus_ckib_ps", allow_none=True)
     # optional (beyond the schema): the eye centre that eye_minus_cki is measured against, as a
     # delay from the pulse's t = 0
     out["timing"]["eye_centre_after_dout_ps"] = _num(tm.get("eye_centre_after_dout_ps"),
@@ -164,6 +176,11 @@ def check(fit):
                    "offset_sigma_ps": _num(pd.get("offset_sigma_ps"), "pcpd.offset_sigma_ps",
                                            allow_none=True),
                    "capture_ps": cap}
+    # optional (beyond the schema): the null of falling edges (catrak.pcpd measures both
+    # polarities; the detector's two nulls differ by several ps at ss). Absent, the rising
+    # edges' null stands for both.
+    nf = pd.get("null_fall_ps")
+    out["pcpd"]["null_fall_ps"] = None if nf is None else _num(nf, "pcpd.null_fall_ps")
     # optional (beyond the schema): the data samplers' sampling instants after their clock's
     # crossing (catrak.pcpd measures them; the detector's null is placed there). Their mean is
     # where the model takes the sampling point; absent, the clock's crossing is taken.

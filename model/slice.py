@@ -20,7 +20,9 @@ Conventions (ps, mV, us):
           eye's) minus the model's peak-distortion eye centre (neighbours switching, at their
           worst alignment). A positive skew is a bit whose DQ
           arrives early, so its strobe samples late. The odd sampler (ckib rising) sits
-          fit.jitter.duty_err_ps later against its own bit's centre.
+          (timing.eye_minus_cki_ps - timing.eye_minus_ckib_ps, wrapped into a UI) later against
+          its own bit's centre (without eye_minus_ckib_ps: fit.jitter.duty_err_ps, as for a ckib
+          that is cki's inverse).
   data    a sampler decides 1 when v + amp_offset + noise > trip[trim] + sampler_offset, v the
           received outp - outn at the sampling instant. v comes from the PRBS7 level table of the
           victim pulse (model.pulse), its swing scaled by VDD(t)/vdd, plus the two coupled
@@ -41,7 +43,8 @@ Conventions (ps, mV, us):
           (eps_n: the edge's zero crossing against the transition's nominal instant, eye centre
           - UI/2, for each transition n of PRBS7, computed at the slicer's threshold -amp_offset;
           xt: the crosstalk's mean shift). It votes +1 ("strobe early, raise the delay code")
-          when delta > null + duty_err/2 + cal_ps[cal] + detector offset (duty_err: cki's high
+          when delta > null + duty_err/2 + cal_ps[cal] + detector offset (null: fit.pcpd.null_ps
+          for a rising edge, fit.pcpd.null_fall_ps for a falling one; duty_err: cki's high
           time less half a period, fit.jitter; the bench's dqs_i is taken at 50 %), with
           Gaussian noise of sigma sqrt((noise/gain)^2 + rj^2 + tie^2 + (xtalk sigma/slope)^2).
           Capture: x = delta - null
@@ -107,6 +110,33 @@ class Slice:
                                               "dqs_tie_pp_ps")
         self.duty_ps, src["duty error"] = assumed.pick(j["duty_err_ps"], "jitter.duty_err_ps",
                                                        "duty_err_ps")
+        # the odd sampler's clock (ckib rising) against one UI after cki rising: from the two
+        # eye-centre figures of the fit where it has both, else the duty error (ckib = not cki)
+        tmg = f["timing"]
+        if tmg.get("eye_minus_ckib_ps") is not None:
+            d = tmg["eye_minus_cki_ps"]["value"] - tmg["eye_minus_ckib_ps"]
+            self.odd_ps = float((d + self.ui / 2) % self.ui - self.ui / 2)
+            src["odd sampler's clock"] = "fit: timing.eye_minus_cki_ps - timing.eye_minus_ckib_ps"
+        else:
+            self.odd_ps = self.duty_ps
+            src["odd sampler's clock"] = "the duty error (" + src["duty error"] + ")"
+        # the serialiser's alternating bit lengths: a bit launched on clk6g's rising edge lasts
+        # clk_high + (falling-edge delay - rising-edge delay), at dout; dcd_ps is half its excess
+        # over a UI (the edge at its end comes dcd_ps late against a uniform grid, the one at its
+        # start dcd_ps early). e6 (the high-half bit's eye centre against cki over the 6 GHz
+        # period) tells which of the two the even sampler takes at a code.
+        tx = f["tx"]
+        if tx.get("clk_high_ps") is not None and tx.get("clk_to_dout_fall_ps") is not None \
+                and tmg.get("eye_minus_cki_t6_ps") is not None:
+            self.dcd_ps = 0.5 * (tx["clk_high_ps"] + tx["clk_to_dout_fall_ps"] -
+                                 tx["clk_to_dout_ps"] - self.ui)
+            self.e6 = tmg["eye_minus_cki_t6_ps"]
+            src["serialiser duty-cycle distortion"] = ("fit: tx.clk_high_ps, clk_to_dout_ps, "
+                                                       "clk_to_dout_fall_ps, "
+                                                       "timing.eye_minus_cki_t6_ps")
+        else:
+            self.dcd_ps, self.e6 = 0.0, None
+            src["serialiser duty-cycle distortion"] = "not in the fit: uniform bit grid"
         droop = supply.droop_worst_mv(self.corner)
         src["supply droop"] = f"{droop} mV worst: {supply.SOURCE}"
         swing = f["pulse"]["high_mv"] - f["pulse"]["low_mv"]
@@ -141,7 +171,12 @@ class Slice:
         self.drift_ps_per_mv = tm["dqs_ps_per_mv"] - tm["dq_ps_per_mv"]
         self.q_minus_i = f["dline"]["q_minus_i_ps"]
         self.trip = np.asarray(sa["trip_mv"])
+        # the detector's null for rising and for falling DQ edges (the fit's null_ps is the
+        # rising edges'; its null_fall_ps the falling edges', where measured)
         self.null = pd["null_ps"]
+        self.null_fall = pd["null_ps"] if pd.get("null_fall_ps") is None else pd["null_fall_ps"]
+        src["detector null, falling edges"] = ("fit.pcpd.null_fall_ps" if pd.get("null_fall_ps")
+                                               is not None else "fit.pcpd.null_ps (rising edges')")
         self.cal_ps = np.asarray(pd["cal_ps"])
         # capture range: fit.pcpd.capture_ps is in the detector's frame (DQ edge minus dqs_q, at
         # cal 8); the model holds it against the null, so that it moves with cal and offset
@@ -192,7 +227,9 @@ class Slice:
             shift = ed["eps"] - xm / slope
             sig = np.sqrt((self.noise_mv / abs(self.pd_gain)) ** 2 + self.rj_ps ** 2 +
                           self.tie_sigma ** 2 + (xs / np.abs(slope)) ** 2)
-            self._edges.append((shift, sig))
+            # each transition's null: a rising edge of outp - outn (positive slope) against the
+            # rising edges' null, a falling one against the falling edges'
+            self._edges.append((shift, sig, np.where(slope > 0, self.null, self.null_fall)))
 
     # ---- tables
     @staticmethod
@@ -262,7 +299,7 @@ class Slice:
     def data_error_p(self, bit, side, code, trim, t_us=0.0):
         """Probability that a PRBS7 bit that this sampler decides is wrong, at delay code `code`."""
         self._check(bit, side, trim=trim, code=code)
-        phi = self.phase_ps(bit, code, t_us) + (self.duty_ps if side else 0.0)
+        phi = self.phase_ps(bit, code, t_us) + (self.odd_ps if side else 0.0)
         return float(self._error_at(phi, self.threshold_mv(bit, side, trim),
                                     self.supply(t_us) / self.vdd))
 
@@ -285,15 +322,25 @@ class Slice:
             pe[g] = np.mean(np.where(self._ones, Fv, 1.0 - Fv))
         return float(np.dot(GH_W, pe))
 
+    def edge_in_window_ps(self, bit, code, t_us=0.0):
+        """The duty-cycle distortion of the edge the detector sees (the one from the even bit
+        to the odd bit) against the uniform bit grid: +dcd_ps where the even sampler takes a
+        bit launched on clk6g's rising edge (the edge ends that bit), -dcd_ps where it takes
+        the other kind."""
+        if self.e6 is None or self.dcd_ps == 0.0:
+            return 0.0
+        ph6 = self.phase_ps(bit, code, t_us) + self.eye_minus_cki - self.e6
+        return self.dcd_ps if int(np.round(ph6 / self.ui)) % 2 == 0 else -self.dcd_ps
+
     def pd_p_plus(self, bit, code, cal, t_us=0.0):
         """Probability that a qualified detector decision (even bit != odd bit) votes +1
         ("strobe early, raise the delay code"); 0.5 at the detector's null."""
         self._check(bit, code=code, cal=cal)
         # the detector's null and window are measured against the clock's crossing
         phi = self.phase_ps(bit, code, t_us) - self.inst_ps
-        shift, sig = self._edges[bit]
-        null = self.null + self.duty_ps / 2 + self.cal_ps[int(cal)] + self.pd_off_ps[bit]
-        x = -phi + shift - null
+        shift, sig, null_edge = self._edges[bit]
+        null = null_edge + self.duty_ps / 2 + self.cal_ps[int(cal)] + self.pd_off_ps[bit]
+        x = -phi + shift + self.edge_in_window_ps(bit, code, t_us) - null
         x = (x + self.ui / 2) % self.ui - self.ui / 2
         # a detector of reversed sign (negative measured gain) votes the other way
         p = ndtr(np.sign(self.pd_gain) * x / sig)

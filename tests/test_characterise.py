@@ -145,19 +145,31 @@ def test_dc_gain_and_offset():
 
 # ---- deck read-outs on synthetic waveforms
 
-def test_analyse_tx_known_delays():
+def tx_case(rise_ps, fall_late_ps, pad_ps):
+    """clk6g rising at 100 ps, high 85 ps; douts rising rise_ps after clk rising and falling
+    rise_ps + fall_late_ps after clk falling; the pad (half swing) rising pad_ps after clk rising."""
     t = np.arange(0, 2100, 0.25)
     clk = square(t, T6, 100.0, 85.0)
-    douts = square(t, T6, 140.0, 85.0 + 1.0)      # rising 40 ps after clk rising, falling 41
-    pad = 0.5 * square(t, T6, 160.0, 85.0, vdd=1.0)
-    d = {"t": t, "v(clk6g)": clk, "v(douts)": douts, "v(pads_tx)": pad}
-    r = C.analyse_tx(d, VDD)
+    douts = square(t, T6, 100.0 + rise_ps, 85.0 + fall_late_ps)
+    pad = 0.5 * square(t, T6, 100.0 + pad_ps, 85.0, vdd=1.0)
+    return {"t": t, "v(clk6g)": clk, "v(douts)": douts, "v(pads_tx)": pad}
+
+
+def test_analyse_tx_known_delays():
+    r = C.analyse_tx(tx_case(40.0, 1.0, 60.0), VDD)   # rising 40 ps after clk rising, falling 41
     assert r["clk_to_dout_ps"] == pytest.approx(40.0, abs=0.05)
     assert r["clk_to_dout_fall_ps"] == pytest.approx(41.0, abs=0.05)
     assert r["clk_high_ps"] == pytest.approx(85.0, abs=0.05)
     assert r["clk_to_pad_ps"] == pytest.approx(60.0, abs=0.05)
     # the DQ grid: bits start at 40 and 85 + 41 = 126 ps -> uniform grid at (40 + 126 - UI)/2
     assert r["dq_grid_ps"] == pytest.approx((40 + 126 - UI) / 2, abs=0.05)
+
+
+def test_analyse_tx_a_delay_longer_than_one_ui():
+    r = C.analyse_tx(tx_case(88.0, 2.0, 110.0), VDD)  # rising 88 ps after clk rising, falling 90
+    assert r["clk_to_dout_ps"] == pytest.approx(88.0, abs=0.05)
+    assert r["clk_to_dout_fall_ps"] == pytest.approx(90.0, abs=0.05)
+    assert r["clk_to_pad_ps"] == pytest.approx(110.0, abs=0.05)
 
 
 def test_analyse_strobe_known_delays():

@@ -113,6 +113,53 @@ def test_detector_votes_toward_the_null(sl):
     assert lo < mid < hi
 
 
+def test_falling_edges_vote_against_their_own_null(fit, sl):
+    # the falling edges' null 6 ps earlier (or later) than the rising edges': at the code where
+    # the rising-null detector balances, half the edges now vote +1 (or -1) more, in both orders
+    c = code_at(sl, 0, 0.0)
+    near = range(c - 15, c + 16)
+    mid = min(near, key=lambda k: abs(sl.pd_p_plus(0, k, 8) - 0.5))
+    p0 = sl.pd_p_plus(0, mid, 8)
+    same = copy.deepcopy(fit)
+    same["pcpd"]["null_fall_ps"] = fit["pcpd"]["null_ps"]
+    assert Slice(same, seed=1).pd_p_plus(0, mid, 8) == pytest.approx(p0, abs=1e-12)
+    early, late = copy.deepcopy(fit), copy.deepcopy(fit)
+    early["pcpd"]["null_fall_ps"] = fit["pcpd"]["null_ps"] - 6.0
+    late["pcpd"]["null_fall_ps"] = fit["pcpd"]["null_ps"] + 6.0
+    pe, pl = Slice(early, seed=1).pd_p_plus(0, mid, 8), Slice(late, seed=1).pd_p_plus(0, mid, 8)
+    assert pe > p0 + 0.08 and pl < p0 - 0.08
+    bad = copy.deepcopy(fit)
+    bad["pcpd"]["null_fall_ps"] = "early"
+    with pytest.raises(FitError, match="null_fall_ps"):
+        Slice(bad, seed=1)
+
+
+def test_duty_cycle_distortion_moves_the_detected_edge_by_bit_kind(fit, sl):
+    # high-half bits 6 ps long over a UI (dcd 3 ps): where the even sampler takes such a bit the
+    # edge in the detector's window (its end) comes 3 ps late, so more +1 votes; a UI of phase
+    # away the even sampler takes the other kind and the edge comes 3 ps early
+    f = copy.deepcopy(fit)
+    f["tx"].update(clk_high_ps=f["ui_ps"] + 6.0 - 1.0, clk_to_dout_fall_ps=41.0)
+    f["timing"]["eye_minus_cki_t6_ps"] = f["timing"]["eye_minus_cki_ps"]["value"]
+    dc = Slice(f, seed=1)
+    assert dc.dcd_ps == pytest.approx(3.0, abs=1e-9)
+    c = code_at(sl, 0, 0.0)
+    assert dc.edge_in_window_ps(0, c) == pytest.approx(3.0)
+    c2 = code_at(sl, 0, -sl.ui)
+    assert dc.edge_in_window_ps(0, c2) == pytest.approx(-3.0)
+    near = range(c - 15, c + 16)
+    mid = min(near, key=lambda k: abs(sl.pd_p_plus(0, k, 8) - 0.5))
+    assert dc.pd_p_plus(0, mid, 8) > sl.pd_p_plus(0, mid, 8) + 0.05
+    # the other kind of bit at the even sampler (the high-half bits' centre a UI away)
+    g = copy.deepcopy(f)
+    g["timing"]["eye_minus_cki_t6_ps"] = f["timing"]["eye_minus_cki_ps"]["value"] + f["ui_ps"]
+    dg = Slice(g, seed=1)
+    assert dg.edge_in_window_ps(0, c) == pytest.approx(-3.0)
+    assert dg.pd_p_plus(0, mid, 8) < sl.pd_p_plus(0, mid, 8) - 0.05
+    # without the figures the grid is uniform
+    assert sl.dcd_ps == 0.0 and sl.edge_in_window_ps(0, c) == 0.0
+
+
 def test_a_reversed_detector_votes_the_other_way(fit, sl):
     # a negative measured gain (the detector's steering reversed) turns every vote round
     f = copy.deepcopy(fit)

@@ -29,6 +29,8 @@ import time
 import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 
+from . import spice
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl")
 TB = os.path.join(ROOT, "tests", "cocotb")
@@ -215,6 +217,7 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2, help="simulations at once")
     ap.add_argument("--only", default="", help="comma list of benches (development)")
     args = ap.parse_args(argv)
+    spice.behind_lane()
     t0 = time.time()
     run_dir = os.path.abspath(args.out or os.environ.get("SIGNOFF_DIR") or
                               os.path.join(ROOT, "build", "logic"))

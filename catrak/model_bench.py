@@ -153,6 +153,7 @@ def main(argv=None):
     ap.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1),
                     help="seed of the Slice's mismatch draws and the ramp's votes")
     args = ap.parse_args(argv)
+    spice.behind_lane()
 
     from model.fit import FitError, load
     t0 = time.time()

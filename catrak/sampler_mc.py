@@ -428,6 +428,7 @@ def main(argv=None):
     ap.add_argument("--amp-samples", type=int, default=200)
     ap.add_argument("--out", default=None, help="run folder (default build/sampler_mc/CORNER)")
     args = ap.parse_args(argv)
+    spice.behind_lane()
     t_start = time.time()
 
     if os.environ.get("SIGNOFF_HEADER"):

@@ -107,6 +107,19 @@ def write_spiceinit(run_dir):
         f.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
 
 
+# The lane bench is CI's longest path (characterisation, training, then its split transistor runs),
+# and sign-off runs every bench at every corner side by side on the same cores. The other benches
+# (model, sampler_mc, dline, logic, channel) call behind_lane() first: their process and its
+# ngspice and Icarus children run at this lower priority, so the lanes keep their cores and the
+# short benches fill what is left. Nothing is skipped or shortened by it.
+BENCH_NICE = 10
+
+
+def behind_lane():
+    """Lower this process's CPU priority (inherited by its simulator runs) by BENCH_NICE."""
+    os.nice(BENCH_NICE)
+
+
 def run(deck, run_dir, timeout_s=3600):
     """Run ngspice in batch on `deck` (a file in run_dir, or a deck elsewhere whose relative
     includes ngspice resolves from the deck's own folder) with run_dir as the working folder.

@@ -22,8 +22,8 @@ more bits are bench drivers on the same supply network.
                    |--> rx_sa even (cki rise)  --> rx_dmx4 --> last 2:1 --+--> 16 b at 750 MHz
                    |--> rx_sa odd  (ckib rise) --> rx_dmx4 --> last 2:1 --+    (to the logic)
                    '--> dqs_buf as slicer --> rx_pcpd (window: DQS_I high) --> up (votes)
- strobe: tx_ser8 fed 1010 -> tx_drv -> the same channel -> rx_term -> rx_amp (+ two dummy rx_sa)
-         -> dqs_buf -> rx_dline (7-bit code) -> dqs_i, dqs_q -> dqs_dist -> cki, ckib, ckq
+ strobe: tx_dqs (tx_ser8's clock path and last stage, 1010) -> tx_drv -> the same channel
+         -> rx_term -> rx_amp (+ two dummy rx_sa) -> dqs_buf -> rx_dline (7-bit code) -> dqs_i, dqs_q -> dqs_dist -> cki, ckib, ckq
  logic (rtl/, 750 MHz): registers, training sequencer (trim search, eye scan, detector cal,
          tracking on), PRBS7 checker, tracking accumulator -> trim, delay-line code, cal codes
  sixteen drivers share pdn_tx (bump and grid, series R and L); fifteen are bench drivers with

@@ -39,3 +39,25 @@ at ss the demuxes' first clkout rising edge after the start comes at 1.8 ns, so 
 after 2.0 ns holds bits captured while the strobe path was still starting. *Fix:* 2.5 ns are left out
 (as in the first whole runs); the same run then compares 128 bits with 0 errors. Each run simulates
 136 bits after that.
+
+**Second round (fewer devices where the design allowed it).** Three changes, each a block or bench
+a designer would draw this way anyway:
+- The strobe transmitter is its own cell, tx_dqs (cells/tx_dqs.sp): tx_ser8's 6 GHz clock buffer,
+  its divider (as c6's load) and its last 2:1 stage with the data inputs tied to the strobe's 1010,
+  84 devices against the 388 of a whole tx_ser8 fed 1010. The lane's TX timing deck drives both from
+  one clock buffer and prints dqs_tx_minus_dq_tx_*_ps: 0.041 / 0.051 / 0.037 ps at tt / ss / ff at
+  worst (scratch runs of that deck; the lane prints it at every corner it runs).
+- rx_dmx4 takes both clock phases from shared buffers and uses dynamic latches where a node is
+  held for at most half a 1.5 GHz period: 144 devices an instance against 238
+  (notes/rx_dmx4-device-count.md).
+- Each run simulates 130 bit times after settling instead of 136: enough for 16 whole demux words
+  (128 bits, one whole PRBS7 period) whatever the words' phase.
+The other benches (model, sampler_mc, dline, logic, channel) run their simulators at a lower
+priority (catrak.spice.behind_lane): sign-off runs every bench at every corner side by side, and
+the lanes are its longest path.
+Measured with `signoff sim signoff/catrak.toml lane --corner X` on this machine (8 cores, the
+corner's doubled-wire variant running beside it, and other work): tt with tx_dqs only 2.85 CPU s a
+bit, 687 s wall (220 s characterisation and training, 467 s the two lane runs); ss with tx_dqs and
+the new rx_dmx4 1.82 to 2.05 CPU s a bit, 501 to 541 s wall. The CPU a bit also depends on the
+machine: the first round's 8.1 s a bit were measured on the machine of that run, with four lane
+runs and the other benches side by side.

@@ -1,18 +1,39 @@
-# rx_pcpd: the lock point at ss misses the 7 ps limit (attempt 1)
+# rx_pcpd: the lock point at ss (attempts 1 to 3)
 
-**What.** In `.ci/run` on commit 399dae7 (bench lane, trained codes, transistors) the detector's lock
-point after calibration lay 0.50 ps (tt), 7.76 ps (ss) and 1.16 ps (ff) from the lane's eye centre;
-the specification's limit is 7 ps. At ss the trained sampling point (the samplers' clock edges plus
-their 15.6 ps sampling instant) sat 3.81 ps after the eye centre, and the detector's null, with the
-trained cal code 10, another 3.95 ps after that (pd_delta_ps), so the two add up. pd_sign_agree (the
-share of decisions whose up pin agrees with the capacitor difference through the measured slopes)
-was 0.90 at ss against 1.00 at tt and ff.
+The row: lock_error, the detector's lock point with the logic's trained codes against the lane's
+eye centre, at most 7 ps (transistors). Each attempt below is one `signoff sim signoff/catrak.toml
+lane --corner ss` of the tree as it then stood (characterisation, training on the model, the two
+split lane runs), except attempt 1, which is the first whole CI run.
 
-**Cause (as far as measured).** rx_pcpd's header gives its uncalibrated null 3.4 ps from the
-samplers' instant at ss (0.2 ps at tt, 0.4 ps at ff) and uneven cal steps at ss (-1.7 to 6.6 ps a
-code, one reversal from code 7 to 8): the training's cal arithmetic (a ratio of a delay-line step to
-a cal step) then lands about a step off at ss. The ss reset of the capacitors is a runt with the
-fixed dqs_q tap (notes/rx_dline-dqs_q-tap.md), so the previous window's charge leaks into the next.
+| attempt | what changed | trained dline / cal | sampling point - eye centre | edges - null (pd_delta) | lock_error |
+|---|---|---|---|---|---|
+| 1 | (first whole run, commit 399dae7) | 47 / 10 | +3.81 ps | +3.95 ps | 7.76 ps (missed) |
+| 2 | rx_pcpd: self-timed reset and sampler reset, cal bit buffers by weight; its characterisation leaves the first cycle at each new cal code out; tx_dqs, rx_dmx4 with fewer devices | 47 / 8 | +3.54 ps | +4.84 ps | 8.38 ps (missed) |
+| 3 | the model's detector and strobe: per-polarity nulls, the odd sampler's own clock, the strobe deck through the TX clock and tx_dqs, the serialiser's alternating bit lengths (notes/model-detector-edges.md) | 46 / 7 | +1.01 ps | +4.89 ps | 5.90 ps (met) |
 
-**Next.** A capacitor reset that does not hang on the dqs_q tap, even cal steps at ss, and the
-null's ss offset from the samplers' instant; then the lane at ss again (attempts 2 and 3).
+**Attempt 1.** At ss the trained cal code put the null about a step off: rx_pcpd's cal steps were
+uneven there (-1.7 to 6.6 ps a code, one reversal) and its reset hung on the fixed dqs_q tap (a runt
+at ss in the lane, notes/rx_dline-dqs_q-tap.md).
+
+**Attempt 2.** The detector's reset and its sampler's reset now follow its own decision
+(notes/rx_pcpd-self-timed-reset.md): the null no longer moves with dqs_q. The uneven cal steps were
+mostly the characterisation's own doing (it changed the code pins at a cycle's start and read that
+cycle); with a warm-up cycle at each code and the MSB's level buffers sized up, the steps are
+monotonic at every corner. The lane still missed: a reading of its waveforms (edges at the
+samplers' input against cki, v(cm) - v(cp) at each decision) put the lane's null, with cal 8, 4.4 ps
+before the edges it sees, where the model had placed it on them. Three parts of that were the
+model's: it used the rising edges' null for both polarities (at ss the falling edges' null is 6.1
+ps earlier), it placed the odd sampler by cki's duty error though ckib is made apart from cki (2.4
+ps early in the lane, not 5.7), and its bit grid was uniform while the serialiser's bits alternate
+with clk6g's duty cycle (the edge inside the detector's window came 2.7 ps late in the lane).
+The characterisation's strobe deck also drove the strobe's driver from a kit buffer with an ideal
+50 % source, where the lane's strobe carries clk6g's duty (cki high 74.7 ps there, 77.7 ps in the
+lane).
+
+**Attempt 3.** With those in the model the training chose cal 7 (and delay code 46), and the lane
+at ss put the lock point 5.90 ps from the eye centre. What is left: the lane's null is still about
+1.6 ps earlier than the model's (rising edges about 3.8 ps earlier, falling 0.6 ps later), and the
+lane's edge in the window comes 2.7 ps late against the model's 1.6 ps (the model takes the
+distortion at the serialiser's output; the driver and the channel add about 1 ps). pd_sign_agree is
+0.88: the lane's cki high time varies by 21 ps peak to peak at ss with the fifteen neighbours
+switching, and some decisions' votes disagree with their capacitor difference.

@@ -83,6 +83,11 @@ G1_DELTAS = [-20, -10, -5, -2, 0, 2, 5, 10, 20]
 SAMP_X = [4.5, 6, 7.5, 9, 10.5, 12, 13.5, 15, 16.5, 18]
 CAL_FALL_CODES = (0, 4, 8, 12, 15)
 FIT_SPAN_PS = 14.0     # points within this of the null make the linear fit
+MAX_RECENTRE_PS = 4.0  # the most a second pass moves the sweeps (see characterise)
+# up is read this long after its window's dqs_i rise: it changes 1.65 to 2.4 UI after it at
+# wirescale 1 and up to 2.73 UI at ss with doubled wire loads, and holds until the next decision,
+# 2 UI later
+UP_READ_UI = 3.1
 SA_DEVICE = re.compile(r"^N(A[tipnr]\w*|U[ab][np]|Q\d)$", re.I)
 
 
@@ -128,7 +133,8 @@ def fit_gain_null(delta, dv, span=FIT_SPAN_PS, min_points=4):
     if d.shape != y.shape or d.size < min_points or not np.all(np.isfinite(d)) \
             or not np.all(np.isfinite(y)):
         raise PcpdError("gain fit: too few or non-finite points")
-    null = 0.0
+    # start at the points' own zero crossing (0 where dv keeps one sign)
+    null = rough_null([{"delta_real": a, "dv": b} for a, b in zip(d, y)]) or 0.0
     sel = np.ones(d.size, bool)
     for _ in range(4):
         sel = np.abs(d - null) <= span
@@ -526,11 +532,32 @@ def _pd_group(cycles):
             "cycles": cyc, "codes": [cy[2] for cy in cycles]}
 
 
-def plan_main(corner="tt"):
+def rough_null(rows):
+    """Where v(cm) - v(cp) crosses zero over a sweep of edges of one polarity: rows are dicts with
+    delta_real and dv; linear interpolation between the two points about the crossing nearest the
+    sweep's middle. None when dv keeps one sign."""
+    pts = sorted((r["delta_real"], r["dv"]) for r in rows)
+    if len(pts) < 2:
+        return None
+    mid = 0.5 * (pts[0][0] + pts[-1][0])
+    best = None
+    for (d1, v1), (d2, v2) in zip(pts, pts[1:]):
+        if v1 == 0.0:
+            x = d1
+        elif (v1 < 0) != (v2 < 0) and v2 != v1:
+            x = d1 - v1 * (d2 - d1) / (v2 - v1)
+        else:
+            continue
+        if best is None or abs(x - mid) < abs(best - mid):
+            best = x
+    return None if best is None else float(best)
+
+
+def plan_main(corner="tt", centre=DELTA_CENTRE_PS):
     """Cycle plans of the main deck's groups: for each group the bits, the edge shifts and what
     each cycle measures."""
     groups = {}
-    dc = DELTA_CENTRE_PS
+    dc = float(centre)
     lsb = CAL_LSB_PS.get(corner, CAL_LSB_PS["tt"])
     # g1: cal 8, each delta with a rising and a falling edge
     cyc = [(True, dc, 8), (False, dc, 8)] + [(r, d + dc, 8) for d in G1_DELTAS
@@ -686,43 +713,62 @@ def analyse_main(data, groups, vdd):
             dq_r = crossings(t, data[f"v(dq_{g})"], vdd / 2, True)
             dq_f = crossings(t, data[f"v(dq_{g})"], vdd / 2, False)
             for c in grp["cycles"]:
-                n = c["n"]
-                tn = first_after(ci, T0_PS + n * TP_PS - 20, T0_PS + n * TP_PS + 20)
-                tq = first_after(cq, tn, tn + UI_PS)
-                want = tq + c["delta"]
-                xs = xr if c["rising"] else xf
-                tx = first_after(xs, want - 25, want + 25)
-                tdq = first_after(dq_r if c["rising"] else dq_f, tx, tx + 80)
-                tc = first_after(cks_f, tn + UI_PS, tn + 3 * UI_PS)
-                dv = (value_at(t, data[f"v(xpd_{g}.cm)"], tc)[0] -
-                      value_at(t, data[f"v(xpd_{g}.cp)"], tc)[0]) * 1e3
-                vc = 0.5 * (value_at(t, data[f"v(xpd_{g}.cm)"], tc)[0] +
-                            value_at(t, data[f"v(xpd_{g}.cp)"], tc)[0])
-                up = value_at(t, data[f"v(up_{g})"], tn + 2.6 * UI_PS)[0] > vdd / 2
-                w0 = first_after(ia_r, tn, tn + UI_PS)
-                w1 = first_after(ia_f, w0, w0 + 1.5 * UI_PS)
-                hi = first_after(cif, tn, tn + TP_PS) - tn
-                row = dict(c, delta_real=tx - tq, dv=dv, vcm=vc, up=bool(up),
-                           slicer_ps=tdq - tx, window_ps=w1 - w0, dqs_i_high_ps=hi,
-                           cks_ps=tc - tn)
-                if g == "g1":
-                    # timing margins: the sampler's decision, the compare time before the reset,
-                    # the reset's length and its end before the next window, up's change
-                    rr = crossings(t, data[f"v(xpd_{g}.rst)"], vdd / 2, True)
-                    rf = crossings(t, data[f"v(xpd_{g}.rst)"], vdd / 2, False)
-                    t_rr = first_after(rr, tc, tc + TP_PS)
-                    t_rf = first_after(rf, t_rr, t_rr + TP_PS)
-                    w_next = first_after(ia_r, t_rf, t_rf + TP_PS)
-                    ta = crossings(t, data[f"v(xpd_{g}.oa)"], vdd / 2, True)
-                    tb = crossings(t, data[f"v(xpd_{g}.ob)"], vdd / 2, True)
-                    t_dec = min(first_after(np.concatenate([ta, tb]), tc, tc + UI_PS), t_rr)
-                    ups = np.concatenate([crossings(t, data[f"v(up_{g})"], vdd / 2, True),
-                                          crossings(t, data[f"v(up_{g})"], vdd / 2, False)])
-                    ups = np.sort(ups[(ups > tc) & (ups < tc + UI_PS)])
-                    row.update(decide_ps=t_dec - tc, compare_ps=t_rr - tc, reset_ps=t_rf - t_rr,
-                               reset_to_window_ps=w_next - t_rf,
-                               up_change_ui=float((ups[-1] - tn) / UI_PS) if ups.size else None)
-                res.append(row)
+                try:
+                    n = c["n"]
+                    tn = first_after(ci, T0_PS + n * TP_PS - 20, T0_PS + n * TP_PS + 20)
+                    tq = first_after(cq, tn, tn + UI_PS)
+                    want = tq + c["delta"]
+                    xs = xr if c["rising"] else xf
+                    tx = first_after(xs, want - 25, want + 25)
+                    tdq = first_after(dq_r if c["rising"] else dq_f, tx, tx + 80)
+                    tc = first_after(cks_f, tn + UI_PS, tn + 3 * UI_PS)
+                    dv = (value_at(t, data[f"v(xpd_{g}.cm)"], tc)[0] -
+                          value_at(t, data[f"v(xpd_{g}.cp)"], tc)[0]) * 1e3
+                    vc = 0.5 * (value_at(t, data[f"v(xpd_{g}.cm)"], tc)[0] +
+                                value_at(t, data[f"v(xpd_{g}.cp)"], tc)[0])
+                    up = value_at(t, data[f"v(up_{g})"], tn + UP_READ_UI * UI_PS)[0] > vdd / 2
+                    w0 = first_after(ia_r, tn, tn + UI_PS)
+                    w1 = first_after(ia_f, w0, w0 + 1.5 * UI_PS)
+                    hi = first_after(cif, tn, tn + TP_PS) - tn
+                    row = dict(c, delta_real=tx - tq, dv=dv, vcm=vc, up=bool(up),
+                               slicer_ps=tdq - tx, window_ps=w1 - w0, dqs_i_high_ps=hi,
+                               cks_ps=tc - tn)
+                    if g == "g1":
+                        # timing margins: the sampler's decision, the compare time before the reset,
+                        # the reset's length and its end before the next window, up's change
+                        # a reset that never reaches vdd/2 before the next window opens (a slow
+                        # decision near the null took the time) is a runt: counted, its peak kept,
+                        # and it gives no reset length
+                        rst = data[f"v(xpd_{g}.rst)"]
+                        rr = crossings(t, rst, vdd / 2, True)
+                        rf = crossings(t, rst, vdd / 2, False)
+                        w_open = first_after(ia_r, tc, tc + TP_PS)
+                        ta = crossings(t, data[f"v(xpd_{g}.oa)"], vdd / 2, True)
+                        tb = crossings(t, data[f"v(xpd_{g}.ob)"], vdd / 2, True)
+                        t_dec = first_after(np.concatenate([ta, tb]), tc, w_open)
+                        ups = np.concatenate([crossings(t, data[f"v(up_{g})"], vdd / 2, True),
+                                              crossings(t, data[f"v(up_{g})"], vdd / 2, False)])
+                        ups = np.sort(ups[(ups > tc) & (ups < tc + UI_PS)])
+                        span = (t >= tc) & (t <= w_open)
+                        row.update(decide_ps=t_dec - tc,
+                                   reset_peak_v=float(rst[span].max()) if span.any() else None,
+                                   up_change_ui=float((ups[-1] - tn) / UI_PS) if ups.size else None)
+                        rise = rr[(rr >= tc) & (rr < w_open)]
+                        if rise.size:
+                            t_rr = float(rise[0])
+                            t_rf = first_after(rf, t_rr, t_rr + TP_PS)
+                            w_next = first_after(ia_r, t_rf, t_rf + TP_PS)
+                            row.update(compare_ps=t_rr - tc, reset_ps=t_rf - t_rr,
+                                       reset_to_window_ps=w_next - t_rf, reset_runt=False)
+                        else:
+                            row["reset_runt"] = True
+                    res.append(row)
+                except PcpdError:
+                    # a warm-up cycle (its figures are not used) may fall where the front end
+                    # is still settling; any other cycle must be read
+                    if not c["warm"]:
+                        raise
+                    res.append(dict(c))
         else:
             ck = crossings(t, data[f"v(ck_{g})"], vdd / 2, True)
             for c in grp["cycles"]:
@@ -766,8 +812,11 @@ def reduce_main(m):
     fig["dqs_i_high_ps"] = float(np.mean([r["dqs_i_high_ps"] for r in g1]))
     fig["cks_after_dqs_i_ps"] = float(np.mean([r["cks_ps"] for r in g1]))
     fig["energy_fj_per_cycle"] = m.get("energy_fj_per_cycle")
-    for key in ("decide_ps", "compare_ps", "reset_ps", "reset_to_window_ps"):
-        fig[key] = [float(np.min([r[key] for r in g1])), float(np.max([r[key] for r in g1]))]
+    for key in ("decide_ps", "compare_ps", "reset_ps", "reset_to_window_ps", "reset_peak_v"):
+        v = [r[key] for r in g1 if r.get(key) is not None]
+        fig[key] = [float(np.min(v)), float(np.max(v))] if v else None
+    fig["reset_runts"] = int(sum(1 for r in g1 if r.get("reset_runt")))
+    fig["g1_decisions"] = len(g1)
     ch = [r["up_change_ui"] for r in g1 if r.get("up_change_ui") is not None]
     fig["up_change_ui"] = [float(np.min(ch)), float(np.max(ch))] if ch else None
     fig["vcm_v"] = 0.5 * (fig["vcm_rise"] + fig["vcm_fall"])
@@ -978,21 +1027,39 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1):
     vdd = prm["vdd"]
     hp, npath = os.path.abspath(header_path), os.path.abspath(netlist_path)
     lines = subckt_text(netlist_path, "rx_pcpd")
-    groups = plan_main(corner)
     main_dir = os.path.join(run_dir, "main")
     mc_dir = os.path.join(run_dir, "mc")
     os.makedirs(main_dir, exist_ok=True)
     os.makedirs(mc_dir, exist_ok=True)
 
     def run_main():
+        # the sweeps are placed about DELTA_CENTRE_PS; where the null lies so far off that the
+        # gain fit finds too few points about it (with doubled wire loads at ss the null moves
+        # about 15 ps later), the main deck runs once more with every sweep moved towards the
+        # null found by the first pass (its dv zero crossings), by at most MAX_RECENTRE_PS (an
+        # edge much later than the sweep's end makes a runt bit at the slicer)
         t_path = measure_path(hp, npath, corner, prm, main_dir)
-        deck, saves, _ = main_deck(hp, npath, corner, prm, groups, t_path)
-        cpu = _run(deck, "main.cir", main_dir)
-        m = analyse_main(spice.read_wrdata(os.path.join(main_dir, "main.txt"), saves), groups,
-                         vdd)
-        with open(os.path.join(main_dir, "main_cycles.json"), "w") as f:
-            json.dump(m, f, indent=1)
-        return reduce_main(m), cpu
+        centre = DELTA_CENTRE_PS
+        for attempt in (0, 1):
+            groups = plan_main(corner, centre)
+            deck, saves, _ = main_deck(hp, npath, corner, prm, groups, t_path)
+            cpu = _run(deck, "main.cir", main_dir)
+            m = analyse_main(spice.read_wrdata(os.path.join(main_dir, "main.txt"), saves),
+                             groups, vdd)
+            m["sweep_centre_ps"] = centre
+            with open(os.path.join(main_dir, "main_cycles.json"), "w") as f:
+                json.dump(m, f, indent=1)
+            try:
+                return reduce_main(m), cpu
+            except PcpdError:
+                g1 = [r for r in m["groups"]["g1"] if not r["warm"]]
+                nr = rough_null([r for r in g1 if r["rising"]])
+                nf = rough_null([r for r in g1 if not r["rising"]])
+                if attempt or nr is None or nf is None:
+                    raise
+                shift = float(np.clip(0.5 * (nr + nf) - centre, -MAX_RECENTRE_PS,
+                                      MAX_RECENTRE_PS))
+                centre += shift
 
     def run_mc():
         deck, saves, pts, draws = timing_mc_deck(hp, corner, prm, lines)
@@ -1057,6 +1124,8 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1):
         "cks_after_dqs_i_ps": fig["cks_after_dqs_i_ps"],
         "decide_ps": fig["decide_ps"], "compare_ps": fig["compare_ps"],
         "reset_ps": fig["reset_ps"], "reset_to_window_ps": fig["reset_to_window_ps"],
+        "reset_peak_v": fig["reset_peak_v"], "reset_runts": fig["reset_runts"],
+        "g1_decisions": fig["g1_decisions"],
         "up_change_ui": fig["up_change_ui"],
         "energy_fj_per_cycle": fig["energy_fj_per_cycle"],
         "decision_cm_v": fig["vcm_v"],

@@ -263,3 +263,17 @@ def test_cal_groups_warm_up_each_new_code():
         used = [c for c in cyc if not c["warm"]]
         for code in codes:
             assert sum(1 for c in used if c["code"] == code and c["rising"]) == 2
+
+
+def test_rough_null_and_a_null_far_from_zero():
+    from catrak import pcpd as P
+    rows = [{"delta_real": x, "dv": 5.0 * (x - 30.0)} for x in (-8, 2, 7, 12, 17, 22, 26, 32)]
+    assert P.rough_null(rows) == pytest.approx(30.0, abs=1e-9)
+    assert P.rough_null([{"delta_real": 1.0, "dv": 3.0}, {"delta_real": 2.0, "dv": 4.0}]) is None
+    # the fit starts at the crossing, so a null 30 ps from zero is found (not lost at zero)
+    g, n, k = P.fit_gain_null([r["delta_real"] for r in rows], [r["dv"] for r in rows])
+    assert g == pytest.approx(5.0, abs=1e-9) and n == pytest.approx(30.0, abs=1e-9)
+    # falling dv (a reversed detector): the crossing and the sign are kept
+    neg = [{"delta_real": r["delta_real"], "dv": -r["dv"]} for r in rows]
+    g2, n2, _ = P.fit_gain_null([r["delta_real"] for r in neg], [r["dv"] for r in neg])
+    assert g2 == pytest.approx(-5.0, abs=1e-9) and n2 == pytest.approx(30.0, abs=1e-9)

@@ -2,7 +2,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: lane model train logic wireload datasheet test plots channel blocks dline sampler_mc signoff clean
+.PHONY: lane model train logic wireload wireload-plot datasheet test plots channel blocks dline sampler_mc signoff clean
 JOBS ?= 2
 
 # PRBS7 through pads and channel in ngspice at CORNER (tt, ss or ff): bits compared, errors, the eye
@@ -59,8 +59,28 @@ dline:
 sampler_mc:
 	$(PYTHON) -m catrak.sampler_mc --corner $(CORNER)
 
+# every estimated wire load doubled (wirescale = 2) against wirescale = 1 at CORNER (default ss):
+# the lane, model, sampler_mc and dline benches by signoff sim at both wire scales, then one table
+# of their margins (build/wireload/CORNER.md and .json). A bench that failed at one wire scale is
+# shown as failed and fails the target; WIRELOAD_FLAGS=--allow-failed prints it only.
+ifeq ($(origin CORNER),file)
+wireload: CORNER = ss
+endif
+WIRELOAD_FLAGS ?=
+wireload:
+	for b in lane model sampler_mc dline; do \
+	  signoff sim signoff/catrak.toml $$b --corner $(CORNER) --at wirescale=1,2 || \
+	    echo "make wireload: signoff sim $$b exited non-zero (a row unmet or a run failed; see above)"; \
+	done
+	$(PYTHON) -m catrak.wireload --corner $(CORNER) $(WIRELOAD_FLAGS)
+
+# the margins at both wire scales over tt, ss and ff (after make wireload at each corner)
+wireload-plot:
+	$(PYTHON) scripts/plot_margins.py build/wireload/tt.json build/wireload/ss.json \
+	  build/wireload/ff.json --out docs/margins_wirescale.png
+
 # targets of the specification that are not built yet: they say so and fail
-wireload datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -258,6 +258,10 @@
 * not rerun. notes/rx_pcpd-self-timed-reset.md has the change.
 * Lane (`signoff sim signoff/catrak.toml lane --corner ss`, trained codes dline 46, cal 7): 0 errors
 *   in 256 bits, lock point 5.90 ps from the eye centre (notes/rx_pcpd-lock-error-ss.md).
+* Every wire load doubled (`make wireload CORNER=ss`): the lane keeps 0 errors and a lock point
+*   6.98 ps from the eye centre; a decision near the null can then take the whole dqs_i-low half,
+*   so some capacitor resets stay runts and up changes up to 2.73 UI after its window
+*   (notes/lane-wl2-characterisation.md): this block loses margin first when the wires come in.
 * Not done: supply noise, layout, start-up (up is unknown until the first
 * decision after a reset), the null's tracking against the samplers' instant over a supply ramp
 * (it is corner-static figures only).

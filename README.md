@@ -37,27 +37,31 @@ under `model/`; the runners and measurements under `catrak/`.
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off; it is not reached yet.
-The figures below are from one `bash .ci/run` on a clean clone of commit 399dae7 with `../shared`
-beside it and an empty HOME (CI=true). In that run every bench and row below was measured by
-`signoff run signoff/catrak.toml`; transistor figures are pre-layout schematic cells in ngspice 45
-with the ASAP7 cards. The lane at each corner ran the whole pipeline: block characterisation
-(`catrak.characterise`), the SystemVerilog training against the model of those blocks
-(`catrak.train`, Icarus and cocotb), then the transistor lane with the codes the logic found, as two
-parallel runs at two PRBS7 phases (272 bits compared in all, after 2.5 ns of settling each).
+Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off; it is not reached yet
+(the OpenROAD flow, its layout fault and the datasheet are not built: `signoff/pending`).
+
+The figures below come from `make wireload CORNER=tt`, `CORNER=ss` and `CORNER=ff`, each on its own
+clean clone of commit ab88068 (the cells, benches and model as committed). That target runs
+`signoff sim signoff/catrak.toml BENCH --corner C --at wirescale=1,2` for the benches lane, model,
+sampler_mc and dline: the wirescale = 1 figures are the specification's rows, the wirescale = 2
+ones the doubled-wire table further down. Transistor figures are pre-layout schematic cells in
+ngspice 45 with the ASAP7 cards. The lane at each corner ran its whole pipeline: block
+characterisation (`catrak.characterise`), the SystemVerilog training against the model of those
+blocks (`catrak.train`, Icarus and cocotb), then the transistor lane with the codes the logic found,
+as two parallel runs at two PRBS7 phases after 2.5 ns of settling each. The channel and logic rows
+come from the whole `.ci/run` (section "The whole run").
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| prbs_tt, prbs_corners: PRBS7 errors, 15 neighbours switching | 0 | 0 in 272 bits | 0 in 272 bits | 0 in 272 bits | lane, transistors | met |
-| prbs_bits | >= 254 | 272 | 272 | 272 | lane, transistors | met |
-| lane_rate (Gb/s) | >= 12 | 12.0000 | 12.0000 | 12.0000 | lane, transistors | met |
-| lane_neighbours | >= 15 | 15 | 15 | 15 | lane, transistors | met |
-| eye_height_ss at the sampler input (mV) | >= 60 at ss | 394.0 | **206.4** | 487.2 | lane, transistors | met |
+| prbs_tt, prbs_corners: PRBS7 errors, 15 neighbours switching | 0 | 0 in 272 bits | 0 in 256 bits | 0 in 256 bits | lane, transistors | met |
+| prbs_bits | >= 254 | 272 | 256 | 256 | lane, transistors | met |
+| lane_rate (Gb/s) / lane_neighbours | >= 12 / >= 15 | 12 / 15 | 12 / 15 | 12 / 15 | lane, transistors | met |
+| eye_height_ss at the sampler input (mV) | >= 60 at ss | 392.7 | **207.7** | 487.3 | lane, transistors | met |
 | eye_width_ss (UI) | >= 0.5 at ss | 0.891 | **0.766** | 0.953 | lane, transistors | met |
-| lock_error: detector lock point after calibration (ps) | <= 7 | 0.50 | **7.76** | 1.16 | lane, transistors, trained codes | **unmet at ss** (pending, attempt 1) |
-| energy_tt (pJ/b) | <= 0.7 at tt | **0.324** | 0.258 | 0.421 | lane, transistors | met |
+| lock_error: detector lock point after calibration (ps) | <= 7 | 0.05 | 5.90 | 1.82 | lane, transistors, trained codes | met (at ss at the third recorded attempt: notes/rx_pcpd-lock-error-ss.md) |
+| energy_tt (pJ/b) | <= 0.7 at tt | **0.324** | 0.257 | 0.414 | lane, transistors | met |
 | energy_stretch (pJ/b, stretch) | <= 0.5 at tt | **0.324** | | | lane, transistors | met |
-| agree_height: model against transistors (%) | <= 20 | 7.84 | 0.80 | 7.01 | lane + model | met |
+| agree_height: model against transistors (%) | <= 20 | 7.54 | 1.40 | 7.04 | lane + model | met |
 | agree_width (%) | <= 20 | 4.39 | 9.36 | 1.28 | lane + model | met |
 | training_time (us, printed) | | 4.867 | 4.867 | 4.867 | logic on the model | printed |
 | sampler_offset after trim, worst of 32 seeds (mV) | <= 12 | 4.0 | 4.0 | 5.0 | sampler_mc, transistors | met |
@@ -65,65 +69,90 @@ parallel runs at two PRBS7 phases (272 bits compared in all, after 2.5 ns of set
 | dline_step (ps) | <= 4 | 1.90 | 2.85 | 1.35 | dline, transistors, 128 codes | met |
 | dline_range_ff (ps) | >= 120 at ff | 200.5 | 317.2 | **132.5** | dline, transistors | met |
 | dline_monotonic (reversals) | 0 | 0 | 0 | 0 | dline, transistors | met |
-| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.095 | 0.104 | 0.087 | model (see note) | met |
-| track_off (UI, printed) | | 0.295 | 0.416 | 0.202 | model | printed |
+| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.098 | 0.103 | 0.088 | model | met |
+| track_off (UI, printed) | | 0.288 | 0.416 | 0.199 | model | printed |
 | ramp_rate (%/us) | >= 5 | 5 | 5 | 5 | model | met |
-| timing_margin_1e12 (UI, stretch) | >= 0.25 | 0.773 | 0.513 | 0.865 | model estimate | met |
-| channel_loss at 6 GHz (dB) | 2.45 to 2.55 | 2.494 | | | channel model | met |
-| channel_rc: R / omega L at 6 GHz | >= 1 | 1.70 | | | channel model | met |
-| channel_pulse: transient against FFT (%) | <= 5 | 0.029 | | | channel model | met |
-| logic_bench: failing cases (21 cases) / logic_reset: unknown outputs | 0 / 0 | 0 / 0 | | | logic, Icarus + cocotb | met |
-| wl2_errors, wl2_eye_height, wl2_eye_width (stretch, ss, wires doubled) | | | not measured | | lane | **not measured** (pending: wl2_lane) |
+| timing_margin_1e12 (UI, stretch) | >= 0.25 | 0.782 | 0.537 | 0.857 | model estimate | met |
+| wl2_errors / wl2_eye_height / wl2_eye_width (stretch, ss, every wire load doubled) | 0 / >= 60 mV / >= 0.5 UI | | 0 in 256 / 204.3 mV / 0.750 UI | | lane, transistors | met |
+| channel_loss at 6 GHz (dB) / channel_rc / channel_pulse (%) | 2.45..2.55 / >= 1 / <= 5 | see "The whole run" | | | channel model | |
+| logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | see "The whole run" | | | logic, Icarus + cocotb | |
 | flow_routed, flow_derate, flow_setup/hold_ss/ff | | | | | flow | **not built** (pending) |
 
-Note on track_ramp and track_off: the run above printed 0.101 / 0.116 / 0.090 UI (tt / ss / ff)
-with the model's tracking threshold at 64 votes and a 2-cycle loop latency. The model now takes
-the logic's own reset threshold (256) and its 7-cycle latency (`model/assumed.py`); the figures in
-the table are `python3 -m catrak.model_bench --fit FIT` on the same run's three fits (the bench's
-own code after its characterisation, which now hands the latency to the tracking run; no cell or
-deck changed). track_off is the same at both. The planted fault on the detector (its steering
-swapped) was caught in that run (track_error_ui 0.55 / 0.61 UI at tt / ss) and gives 0.55 UI at tt
-on its own fit with the new threshold and latency.
-
-Other figures of the same run:
-- Trained codes (bit 0, the lane's own bit): delay-line code 66 / 47 / 57 (tt / ss / ff), sampler
-  trims 15 / 15, cal 9 / 10 / 9; every training step passed at every corner, 3650 cycles of 750 MHz.
-- Sampling point (the samplers' clock edges plus their sampling instant, 12.6 / 15.6 / 10.1 ps,
-  measured by the detector's characterisation) against the lane's eye centre: +2.03 / +3.81 /
-  -0.50 ps.
-- Energy per bit at tt by source: driver 0.182, amplifier 0.078, slicer 0.013, detector 0.009,
-  distribution 0.0045, serialiser 0.0045, samplers 0.0057, demuxes 0.0049, the strobe path's
-  sixteenth 0.0249 pJ/b. rx_amp draws 1.34 mA at tt: it was scaled by 8 so that its offset fits
-  the samplers' trim range at 4 sigma (notes/rx_sa-trim-range.md).
-- The lane costs 8.06 / 7.45 / 8.61 CPU s a simulated bit; a lane bench took 2629 / 2496 / 2767 s
-  wall, of which 1199 / 1160 / 1259 s went to characterisation and training, beside the other
-  benches on 8 cores (pending: lane_run_time).
+Other figures of the same runs:
+- Trained codes (bit 0, the lane's own bit): delay-line code 65 / 46 / 57 (tt / ss / ff), sampler
+  trims 15 / 15, cal 8 / 7 / 7; every training step passed at every corner, 3650 cycles of 750 MHz.
+- Sampling point (the samplers' clock edges plus their sampling instant) against the lane's eye
+  centre: +0.45 / +1.01 / -0.61 ps; the detector's edges against its null: -0.50 / +4.89 / -1.21 ps.
+- The strobe transmitter (tx_dqs) against the data serialiser, both fed 1010 from one clock
+  buffer: 0.041 / 0.051 / 0.037 ps at worst (the lane's TX timing deck).
+- The lane costs 2.22 / 2.02 / 2.34 CPU s a simulated bit. With the three corners' lanes at both
+  wire scales side by side on 8 cores (six lane benches at once), a lane bench took 840 / 785 /
+  875 s wall, of which 318 / 318 / 337 s went to characterisation and training.
 - The model's peak-distortion eye (both coupled neighbours at their worst alignment, the supply's
   worst droop): 363.1 mV / 0.930 UI, 204.8 mV / 0.837 UI, 453.0 mV / 0.965 UI.
 - Sampler raw offset sigma (32 seeds): 10.76 / 11.13 / 10.70 mV; no trim failed.
 - The BER estimate and the timing margin assume 0.3 ps rms random jitter and 1 mV rms sampler
   noise (ngspice's devices are silent in transient), with the deterministic jitter of the fit
   (duty error, strobe TIE, supply droop); a rate from the model is an estimate. A short run proves
-  no low error rate: the lane compares 272 bits at each corner.
+  no low error rate: the lane compares 256 to 272 bits at each corner.
+- In the lane the strobe's cki high time spreads 21 ps peak to peak at ss with the fifteen
+  neighbours switching; the model does not hold that jitter yet (pending: dqs_buf_lane_jitter).
 
-What is not met or not built stands in `signoff/pending` with its reason: the detector's lock
-point at ss, the OpenROAD flow and its rows, the doubled-wire lane, the datasheet, the lane's and
-CI's run time, and the smaller open points of the blocks.
+### Every wire load doubled
+
+ASAP7 draws no analog layout, so every estimated wire load doubled (wirescale = 2) stands in for
+it. `make wireload CORNER=ss` (on a clean clone of ab88068) printed:
+
+| bench | figure | unit | wirescale = 1 | wirescale = 2 | change | change % | limit at ss |
+|---|---|---|---:|---:|---:|---:|---|
+| lane | errors | errors | 0 | 0 | 0 |  | <= 0; <= 0 at wirescale = 2 (stretch) |
+| lane | bits | bits | 256 | 256 | 0 |  | >= 254 |
+| lane | eye_height_mv | mV | 207.66 | 204.25 | -3.41 | -1.64 % | >= 60; >= 60 at wirescale = 2 (stretch) |
+| lane | eye_width_ui | UI | 0.7656 | 0.75 | -0.0156 | -2.04 % | >= 0.5; >= 0.5 at wirescale = 2 (stretch) |
+| lane | lock_error_ps | ps | 5.9 | 6.98 | +1.08 | +18.31 % | <= 7 |
+| lane | energy_pj_per_bit | pJ/b | 0.2571 | 0.2633 | +0.0062 | +2.41 % |  |
+| lane | cpu_s_per_bit | CPU s/b | 2.0206 | 1.9451 | -0.0755 | -3.74 % |  |
+| model | eye_height_mv | mV | 204.75 | 203.8 | -0.949 | -0.46 % |  |
+| model | eye_width_ui | UI | 0.83727 | 0.83637 | -0.000897 | -0.11 % |  |
+| model | timing_margin_ui | UI | 0.53707 | 0.53454 | -0.002524 | -0.47 % | >= 0.25 (stretch) |
+| model | track_error_ui | UI | 0.10275 | 0.1199 | +0.01716 | +16.70 % | <= 0.15 |
+| model | track_off_error_ui | UI | 0.41566 | 0.50162 | +0.08596 | +20.68 % |  |
+| model | vbud_margin_mv | mV | 163.44 | 162.73 | -0.718 | -0.44 % |  |
+| model | tbud_margin_ps | ps | 51.251 | 50.918 | -0.3332 | -0.65 % |  |
+| sampler_mc | offset_trimmed_mv | mV | 4 | 3 | -1 | -25.00 % | <= 12 |
+| dline | step_max_ps | ps | 2.8496 | 3.851 | +1.001 | +35.14 % | <= 4 |
+| dline | range_ps | ps | 317.19 | 434.54 | +117.4 | +37.00 % |  |
+| dline | reversals | steps | 0 | 0 | 0 |  | <= 0 |
+
+At tt and ff (`make wireload CORNER=tt`, `CORNER=ff`, the same commit) nothing comes near a limit:
+lane eye 391.9 / 487.2 mV, lock error 3.08 / 3.48 ps, dline step 2.58 / 1.69 ps, trimmed offset
+3.5 / 5.1 mV. What loses margin first when the wires come in, at ss: the delay line's largest step
+(2.85 to 3.85 ps against 4 ps) and the detector (lock error 5.90 to 6.98 ps against 7 ps; its votes
+agree with its capacitor difference in 72 % of the decisions against 88 %, and a decision near the
+null can take the whole half period left for its reset: notes/lane-wl2-characterisation.md). The
+data path keeps its eye (-1.6 % height, -2.0 % width). `docs/margins_wirescale.png` shows the main
+margins at both wire scales and three corners.
+
+### The whole run
+
+The whole `.ci/run` of this commit is recorded here once it has run.
 
 ## Plots
 
 Each names its run in its title.
 - `docs/channel_loss.png`: the 3 mm line's loss, 6 GHz marked (`python3 scripts/plot_channel.py`,
   tt, the channel model).
-- `docs/eye_tt.png`, `docs/eye_ss.png`: the eye at the sampler input (outp - outn) of the lane
-  runs above (`python3 scripts/plot_eye.py RUN_FOLDER ".ci/run, bench lane, trained codes"`,
+- `docs/eye_tt.png`, `docs/eye_ss.png`: the eye at the sampler input (outp - outn) of the lane runs
+  above (`python3 scripts/plot_eye.py RUN_FOLDER "make wireload (lane), clone of ab88068"`,
   transistors).
 - `docs/bathtub_corners.png`, `docs/bathtub_tt.png`: the model's BER estimate against the sampling
-  point at tt, ss and ff (`python3 scripts/plot_bathtub.py FIT...`, the model on the run's fits).
+  point at tt, ss and ff (`python3 scripts/plot_bathtub.py FIT...`, the model on the lane runs' fits).
 - `docs/model_eye_tt.png`, `docs/model_eye_ss.png`: the model's eye (`python3
-  scripts/plot_model_eye.py FIT`, the model on the run's fits).
+  scripts/plot_model_eye.py FIT`, the model on the lane runs' fits).
 - `docs/training_ss.png`: the training sequence at ss, codes and votes over time
   (`python3 scripts/plot_training.py RUN/train`, the logic on the model of the ss lane's fit).
+- `docs/margins_wirescale.png`: eye height and width, timing margin, trimmed offset and lock error at
+  both wire scales and three corners (`make wireload-plot` on the three `make wireload` runs).
 
 ## Set up and use
 
@@ -137,8 +166,8 @@ machine of this kind:
 
 The first runs the lane at the typical corner: the blocks' characterisation, training on the model,
 then PRBS7 through pads and channel in ngspice; it prints the bits compared, the errors, the eye at
-the sampler input and the other lane figures (`CORNER=ss` and `ff` are accepted; about 45 minutes
-with 2 cores). The second runs the project's own tests, as `.ci/run` does. `.ci/run` installs what
+the sampler input and the other lane figures (`CORNER=ss` and `ff` are accepted; about 10 minutes
+on 4 cores). The second runs the project's own tests, as `.ci/run` does. `.ci/run` installs what
 it uses, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
 
@@ -152,7 +181,11 @@ Other targets:
 - `make dline CORNER=ff`, `make sampler_mc CORNER=ss` (the block benches), `make channel`,
   `make blocks BENCH=tb_rx_sa CORNER=tt` (one block bench under `bench/`, failing on any ngspice
   error or failed `meas`), `make plots`, `make signoff` (the whole sign-off, about an hour).
-- `make wireload` and `make datasheet` are not built yet: they say so and fail.
+- `make wireload CORNER=ss` (every estimated wire load doubled against wirescale = 1: the lane,
+  model, sampler_mc and dline benches at both wire scales through `signoff sim`, then one table of
+  their margins, build/wireload/CORNER.md; about 20 minutes on 8 cores), `make wireload-plot` (the
+  margin plot from the three corners' tables);
+- `make datasheet` is not built yet: it says so and fails.
 
 ## Layout of the repository
 

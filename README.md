@@ -74,8 +74,8 @@ come from the whole `.ci/run` (section "The whole run").
 | ramp_rate (%/us) | >= 5 | 5 | 5 | 5 | model | met |
 | timing_margin_1e12 (UI, stretch) | >= 0.25 | 0.782 | 0.537 | 0.857 | model estimate | met |
 | wl2_errors / wl2_eye_height / wl2_eye_width (stretch, ss, every wire load doubled) | 0 / >= 60 mV / >= 0.5 UI | | 0 in 256 / 204.3 mV / 0.750 UI | | lane, transistors | met |
-| channel_loss at 6 GHz (dB) / channel_rc / channel_pulse (%) | 2.45..2.55 / >= 1 / <= 5 | see "The whole run" | | | channel model | |
-| logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | see "The whole run" | | | logic, Icarus + cocotb | |
+| channel_loss at 6 GHz (dB) / channel_rc / channel_pulse (%) | 2.45..2.55 / >= 1 / <= 5 | 2.494 / 1.70 / 0.029 | | | channel model (the whole run) | met |
+| logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 / 0 | | | logic, Icarus + cocotb (the whole run) | met |
 | flow_routed, flow_derate, flow_setup/hold_ss/ff | | | | | flow | **not built** (pending) |
 
 Other figures of the same runs:
@@ -135,7 +135,19 @@ margins at both wire scales and three corners.
 
 ### The whole run
 
-The whole `.ci/run` of this commit is recorded here once it has run.
+`bash .ci/run` on a clean clone of commit 82f147d (the cells, benches and model of ab88068, with
+comment, plot and README changes) with `../shared` beside it, an empty HOME and CI=true, on 8
+cores, took 29.7 minutes: the tests (306 passed) 23 s, the spec check 1195 s, the faults check
+566 s. The verdict was **SIGNOFF OPEN**: 24 of 30 spec items passed, the six open ones are the flow
+rows in `signoff/pending`, and all three planted faults were caught (the detector's steering
+swapped fails track_ramp, the delay line's swapped code bits fail dline_monotonic, the logic's
+vote sign fails logic_bench). Every figure of the table above came out the same in that run, and
+so did the doubled-wire rows at ss (0 errors in 256 bits, 204.25 mV, 0.750 UI). The channel rows:
+loss 2.494 dB at 6 GHz, R over omega L 1.70, pulse against the FFT 0.029 %; the logic rows: 0
+failing cases, 0 unknown outputs after reset. A lane bench took 639 / 592 / 660 s wall at tt / ss
+/ ff and 734 s for ss with doubled wires (its characterisation and training 231 / 220 / 238 /
+320 s), at 2.33 / 2.13 / 2.45 / 2.52 CPU s a simulated bit, all four beside each other and the
+other benches.
 
 ## Plots
 
@@ -180,7 +192,7 @@ Other targets:
   not built yet);
 - `make dline CORNER=ff`, `make sampler_mc CORNER=ss` (the block benches), `make channel`,
   `make blocks BENCH=tb_rx_sa CORNER=tt` (one block bench under `bench/`, failing on any ngspice
-  error or failed `meas`), `make plots`, `make signoff` (the whole sign-off, about an hour).
+  error or failed `meas`), `make plots`, `make signoff` (the whole sign-off, about half an hour on 8 cores).
 - `make wireload CORNER=ss` (every estimated wire load doubled against wirescale = 1: the lane,
   model, sampler_mc and dline benches at both wire scales through `signoff sim`, then one table of
   their margins, build/wireload/CORNER.md; about 20 minutes on 8 cores), `make wireload-plot` (the

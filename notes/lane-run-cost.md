@@ -61,3 +61,6 @@ bit, 687 s wall (220 s characterisation and training, 467 s the two lane runs); 
 the new rx_dmx4 1.82 to 2.05 CPU s a bit, 501 to 541 s wall. The CPU a bit also depends on the
 machine: the first round's 8.1 s a bit were measured on the machine of that run, with four lane
 runs and the other benches side by side.
+In `.ci/run` on commit 82f147d (8 cores; the four lane benches tt, ss, ff and ss with doubled wires
+beside each other and the other benches): 592 to 734 s wall a lane bench, 2.13 to 2.52 CPU s a
+simulated bit; the whole run took 29.7 minutes (it took 68 before).

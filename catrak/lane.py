@@ -96,6 +96,7 @@ from . import bits as bitsmod
 from . import energy as en
 from . import eye as eyemod
 from . import kit
+from . import pcpd
 from . import spice
 from .prbs import PERIOD, prbs7
 
@@ -442,7 +443,7 @@ def sum_runs(results, min_bits=MIN_RUN_BITS):
             "bits": int(sum(r["bits"] for r in results))}
 
 
-def pd_ratio(d, vdd, t_from, t_to, read_ui=3.1, ui=UI):
+def pd_ratio(d, vdd, t_from, t_to, read_ui=pcpd.UP_READ_UI, ui=UI):
     """Share of DQ edges between an even and the next odd bit that the detector calls early.
 
     For each cki rising edge tn (the even sampler's decision) the even bit is read from qe at
@@ -467,7 +468,7 @@ def pd_ratio(d, vdd, t_from, t_to, read_ui=3.1, ui=UI):
     return float(np.mean(early)), len(early)
 
 
-def pd_decisions(d, vdd, t_from, t_to, read_ui=3.1, ui=UI):
+def pd_decisions(d, vdd, t_from, t_to, read_ui=pcpd.UP_READ_UI, ui=UI):
     """The detector's qualified decisions: for each cki rising edge tn in the window whose even bit
     (qe at tn + 1.5 UI) and odd bit (qo at tn + 2.5 UI) differ, the capacitor difference
     v(cm) - v(cp) in mV at the first falling crossing (vdd/2) of the detector's sampler clock cks

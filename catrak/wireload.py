@@ -41,6 +41,8 @@ import re
 import sys
 import tomllib
 
+from . import spice
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "catrak.limits.toml")
 BENCHES = ("lane", "model", "sampler_mc", "dline")
@@ -93,12 +95,11 @@ def find_benches(dirs):
 
 def corner_scale(corner):
     """The corner's own wirescale in the locked limits file (1.0 if it states none)."""
-    with open(LIMITS, "rb") as f:
-        lim = tomllib.load(f)
-    for c in lim.get("corner", []):
-        if c["name"] == corner:
-            return float(c.get("params", {}).get("wirescale", 1.0))
-    raise WireloadError(f"corner {corner} is not in {LIMITS}")
+    try:
+        c = spice.corner(corner)
+    except spice.SpiceError as e:
+        raise WireloadError(str(e)) from e
+    return float(c.get("params", {}).get("wirescale", 1.0))
 
 
 def header_scale(path):

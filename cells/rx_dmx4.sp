@@ -109,8 +109,9 @@
 *   0.667 V after 1 ns, 0.630 V after 5 ns (vdd 0.665); stored 0 -0.007, 0.001, 0.045 V (after 20 ns 0.560 and 0.176 V);
 *   ff 0 C both moved less than 14 mV in 20 ns.
 *   Cost: 144 devices against 238 before; tb_rx_dmx4 takes 10.4-11.3 CPU s against 16.6-17.0 s.
-* Not done: no mismatch or supply-noise run; no lane run with this cell yet; d not yet driven by the
-*   transistor rx_sa; no run with a stopped clk; layout wires are the flat 0.15 fF estimate (the
+* Lane (the whole transistor lane, d from the transistor rx_sa, `.ci/run` on 82f147d and
+*   `make wireload` at tt / ss / ff): 0 errors in 272 / 256 / 256 bits at both wire scales.
+* Not done: no mismatch or supply-noise run; no run with a stopped clk; layout wires are the flat 0.15 fF estimate (the
 *   dynamic nodes' coupling to neighbouring wires is not modelled).
 
 .subckt rx_dmx4 d clk q0 q1 q2 q3 clkout VDD VSS

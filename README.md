@@ -95,8 +95,9 @@ Other figures of the same runs:
   noise (ngspice's devices are silent in transient), with the deterministic jitter of the fit
   (duty error, strobe TIE, supply droop); a rate from the model is an estimate. A short run proves
   no low error rate: the lane compares 256 to 272 bits at each corner.
-- In the lane the strobe's cki high time spreads 21 ps peak to peak at ss with the fifteen
-  neighbours switching; the model does not hold that jitter yet (pending: dqs_buf_lane_jitter).
+- In the lane the strobe's cki high time spreads 11.5 / 21.3 / 6.1 ps peak to peak at tt / ss / ff
+  with the fifteen neighbours switching (the lane waveforms of the whole run below, read by hand);
+  the model does not hold that jitter yet (pending: dqs_buf_lane_jitter).
 
 ### Every wire load doubled
 

@@ -219,3 +219,23 @@ def test_noisy_cdf_is_the_gaussian_for_a_point_mass():
     u, F = noisy_cdf(np.array([0.0, 0.1]), np.array([1.0, 0.0]), 2.0)
     i = int(np.argmin(np.abs(u - 2.0)))
     assert F[i] == pytest.approx(0.8413, abs=2e-3)
+
+
+@pytest.mark.parametrize("section,key", [("timing", "eye_minus_ckib_ps"),
+                                         ("timing", "eye_minus_cki_t6_ps"),
+                                         ("tx", "clk_high_ps"), ("tx", "clk_to_dout_fall_ps")])
+def test_a_garbled_optional_timing_figure_fails(fit, section, key):
+    bad = copy.deepcopy(fit)
+    bad[section][key] = "late"
+    with pytest.raises(FitError, match=key):
+        Slice(bad, seed=1)
+
+
+def test_the_odd_sampler_sits_at_ckib_where_the_fit_has_it(fit, sl):
+    # eye - cki = 3 ps and eye - ckib = 3 + 2 ps (mod UI): ckib rises 2 ps early against cki + UI,
+    # so the odd sampler's phase is 2 ps earlier; the other sign for 2 ps late
+    for d in (-2.0, 2.0):
+        f = copy.deepcopy(fit)
+        e = f["timing"]["eye_minus_cki_ps"]["value"]
+        f["timing"]["eye_minus_ckib_ps"] = e - d - f["ui_ps"]
+        assert Slice(f, seed=1).odd_ps == pytest.approx(d, abs=1e-9)

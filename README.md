@@ -96,7 +96,7 @@ Other figures of the same runs:
   (duty error, strobe TIE, supply droop); a rate from the model is an estimate. A short run proves
   no low error rate: the lane compares 256 to 272 bits at each corner.
 - In the lane the strobe's cki high time spreads 11.5 / 21.3 / 6.1 ps peak to peak at tt / ss / ff
-  with the fifteen neighbours switching (the lane waveforms of the whole run below, read by hand);
+  with the fifteen neighbours switching (the lane waveforms of the whole run of 82f147d, read by hand);
   the model does not hold that jitter yet (pending: dqs_buf_lane_jitter).
 
 ### Every wire load doubled
@@ -136,19 +136,21 @@ margins at both wire scales and three corners.
 
 ### The whole run
 
-`bash .ci/run` on a clean clone of commit 82f147d (the cells, benches and model of ab88068, with
-comment, plot and README changes) with `../shared` beside it, an empty HOME and CI=true, on 8
-cores, took 29.7 minutes: the tests (306 passed) 23 s, the spec check 1195 s, the faults check
-566 s. The verdict was **SIGNOFF OPEN**: 24 of 30 spec items passed, the six open ones are the flow
-rows in `signoff/pending`, and all three planted faults were caught (the detector's steering
-swapped fails track_ramp, the delay line's swapped code bits fail dline_monotonic, the logic's
-vote sign fails logic_bench). Every figure of the table above came out the same in that run, and
-so did the doubled-wire rows at ss (0 errors in 256 bits, 204.25 mV, 0.750 UI). The channel rows:
-loss 2.494 dB at 6 GHz, R over omega L 1.70, pulse against the FFT 0.029 %; the logic rows: 0
-failing cases, 0 unknown outputs after reset. A lane bench took 639 / 592 / 660 s wall at tt / ss
-/ ff and 734 s for ss with doubled wires (its characterisation and training 231 / 220 / 238 /
-320 s), at 2.33 / 2.13 / 2.45 / 2.52 CPU s a simulated bit, all four beside each other and the
-other benches.
+`bash .ci/run` on a clean clone of commit 565fb40 (the cells, benches and model of ab88068; after
+it only comments, tests, plots, notes and two code paths taken from one place changed) with
+`../shared` beside it, an empty HOME and CI=true, on 8 cores, took 32.5 minutes: the tests (311
+passed) 35 s, the spec check 1408 s, the faults check 504 s (an earlier run of 82f147d took 29.7
+minutes: 1195 s and 566 s). The verdict was **SIGNOFF OPEN**: 24 of 30 spec items passed, the six
+open ones are the flow rows in `signoff/pending`, and all three planted faults were caught (the
+detector's steering swapped fails track_ramp, the delay line's swapped code bits fail
+dline_monotonic, the logic's vote sign fails logic_bench). Every figure of the table above came out
+the same in that run, and so did the doubled-wire rows at ss (0 errors in 256 bits, 204.25 mV,
+0.750 UI). The channel rows: loss 2.494 dB at 6 GHz, R over omega L 1.70, pulse against the FFT
+0.029 %; the logic rows: 0 failing cases, 0 unknown outputs after reset. A lane bench took 912 /
+862 / 965 s wall at tt / ss / ff and 812 s for ss with doubled wires (its characterisation and
+training 343 / 324 / 352 / 409 s), at 3.27 / 3.07 / 3.55 / 2.46 CPU s a simulated bit, all four
+beside each other and the other benches (in the run of 82f147d: 639 / 592 / 660 / 734 s and 2.1
+to 2.5 CPU s a bit).
 
 ## Plots
 

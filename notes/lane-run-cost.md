@@ -64,3 +64,5 @@ runs and the other benches side by side.
 In `.ci/run` on commit 82f147d (8 cores; the four lane benches tt, ss, ff and ss with doubled wires
 beside each other and the other benches): 592 to 734 s wall a lane bench, 2.13 to 2.52 CPU s a
 simulated bit; the whole run took 29.7 minutes (it took 68 before).
+In `.ci/run` on commit 565fb40 (the same cells): 812 to 965 s wall a lane bench, 2.46 to 3.55 CPU s
+a simulated bit, 32.5 minutes for the whole run.

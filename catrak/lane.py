@@ -48,27 +48,45 @@ printed errors and bits are the sums over the runs, the eye is the union of the 
 sent 1 of any run minus highest sent 0 of any run at each trial delay), energy and detector figures
 are taken over all runs' windows together.
 
-Lock error (lock_error_ps), read as the detector's characterisation (catrak/pcpd.py) defines it. At
-each qualified detector decision (the even and odd bits, read from the samplers at cki rising
-+ 1.5 UI and + 2.5 UI, differ: a DQ edge in the detector's window), the detector's capacitor
+Lock error (lock_error_ps): where the detector's votes balance. The loop moves the strobe by the
+detector's votes (pin up, read at cki rising + pcpd.UP_READ_UI UI), so the lock point is read from
+them. At each qualified detector decision (the even and odd bits, read from the samplers at cki
+rising + 1.5 UI and + 2.5 UI, differ: a DQ edge in the detector's window, rising when the odd bit is
+1) the DQ edge is timed at the samplers' input: the crossing of outp - outn through 0 with the
+window's polarity nearest to the samplers' midpoint M, halfway between the cki rising edge and the
+first ckib rising edge after it (vdd/2, between 0.5 and 1.5 UI after it) plus the samplers' sampling
+instant after their clock's crossing (fit["pcpd"] even_/odd_ rise/fall instants, measured by
+catrak.pcpd; sampler_instant_ps). e = edge - M (+: the edge came after the midpoint). The vote is
+late when up equals the odd bit. For each polarity the vote null (pd_vote_null_rise_ps,
+pd_vote_null_fall_ps, against M) is the threshold that misclassifies the fewest of that polarity's
+votes by the rule "late iff e > null", taken between neighbouring edges (the median of the tied best
+ones); a polarity with fewer than four decisions, or whose votes are best split outside all its
+edges (votes of one sense), is not measured. pd_vote_misses counts the votes on the wrong side of
+their polarity's null. The balance shift pd_vote_shift_ps is the median over all decisions of e less
+its polarity's null: the strobe shift at which a loop counting +1 per late and -1 per early vote
+sees as many late as early votes (both polarities together, as the logic counts them); positive: the
+loop would move the strobe later. The lock point against the eye centre is the sampling point plus
+that shift. The sampling point is where the data samplers sample: their clock edges (cki and ckib
+rising, circular mean against the eye centre at outp - outn: sample_offset_ps, positive: late) plus
+their sampling instant, printed as sample_point_offset_ps. lock_point_ps prints the lock point
+signed and lock_error_ps its magnitude; pd_edge_median_ps is the median of e over all decisions.
+
+The capacitor-difference reading (lock_point_dv_ps, lock_error_dv_ps) is a diagnostic, read as the
+detector's characterisation (catrak/pcpd.py) defines it: at each qualified decision the capacitor
 difference diff = v(cm) - v(cp) (nodes of the rx_pcpd instance xrxdq.xpd) is read at the falling
 crossing of vdd/2 of its sampler clock xrxdq.xpd.cks, the first one between 1 and 3 UI after the cki
-rising edge that opened the window (in the lane it comes 1.77 UI after it at tt and later at ss) (the window has closed and the sampler starts to decide).
-Through the fit's measured slopes of that difference against a rising and a falling edge's offset
-(fit["pcpd"]["gain_rise_mv_per_ps"], ["gain_fall_mv_per_ps"], signed as catrak.pcpd measures them)
-and the detector sampler's own offset vs = fit["pcpd"]["sampler_offset_mv"] (0 where the fit has
-none; pd_sampler_offset_from_fit says which) each gives the DQ edge's time offset from the
-detector's null with the lane's cal code: delta = (diff - vs) / slope of the edge's polarity;
-delta > 0 means the edge came late, i.e. the strobe is early and the loop would move it later by
-delta. The mean offset is the average of the rising edges' mean and the falling edges' mean (both
-polarities count equally; both must occur). The detector's lock point against the eye centre is the
-sampling point plus the mean offset. The sampling point is where the data samplers sample: their
-clock edges (cki and ckib rising, circular mean against the eye centre at outp - outn:
-sample_offset_ps, positive: late) plus their sampling instant after the clock's crossing
-(fit["pcpd"] even_/odd_ rise/fall instants, measured by catrak.pcpd; sampler_instant_ps), printed as
-sample_point_offset_ps. lock_point_ps prints the lock point signed and lock_error_ps its magnitude.
+rising edge that opened the window (in the lane it comes 1.77 UI after it at tt and later at ss; the
+window has closed and the sampler starts to decide). Through the fit's measured slopes of that
+difference against a rising and a falling edge's offset (fit["pcpd"]["gain_rise_mv_per_ps"],
+["gain_fall_mv_per_ps"], signed as catrak.pcpd measures them) and the detector sampler's own offset
+vs = fit["pcpd"]["sampler_offset_mv"] (0 where the fit has none; pd_sampler_offset_from_fit says
+which) each gives the DQ edge's time offset from the detector's null with the lane's cal code:
+delta = (diff - vs) / slope of the edge's polarity; delta > 0 means the edge came late. pd_delta_ps
+is the average of the rising edges' mean and the falling edges' mean (both polarities count equally;
+both must occur), and the dv lock point is the sampling point plus pd_delta_ps. The loop acts on the
+votes, not on the difference: where the votes go wrong near the null the two readings differ.
 pd_sign_agree is the share of decisions (|diff - vs| > 2 mV) whose vote (+1 iff up equals the odd
-bit) has the sign of delta, a check of the reading.
+bit) has the sign of delta.
 
 Agreement. height_agreement_pct and width_agreement_pct are |model - transistors| / transistors in
 %, the model's eye from model.eye.pd_eye(fit) (eye_height_mv, eye_width_ui at the sampler input),
@@ -468,14 +486,49 @@ def pd_ratio(d, vdd, t_from, t_to, read_ui=pcpd.UP_READ_UI, ui=UI):
     return float(np.mean(early)), len(early)
 
 
-def pd_decisions(d, vdd, t_from, t_to, read_ui=pcpd.UP_READ_UI, ui=UI):
+def pd_edge_ps(d, vdd, windows, inst_ps, ui=UI):
+    """The DQ edge of each detector window against the samplers' midpoint, in ps. windows: (tn,
+    rising) pairs, tn the cki rising edge (s) that opened the window and rising its polarity (the
+    odd bit is 1). The midpoint M is halfway between tn and the first ckib rising edge (vdd/2) in
+    (tn + 0.5 UI, tn + 1.5 UI), plus the samplers' sampling instant inst_ps (ps); the edge is the
+    crossing of d["outp"] - d["outn"] through 0 with the window's polarity nearest to M within
+    0.5 UI. Returns a list of edge - M (ps; + = the edge came after the midpoint). Raises LaneError
+    where the ckib edge or the DQ crossing is missing."""
+    try:
+        inst = float(inst_ps)
+    except (TypeError, ValueError) as e:
+        raise LaneError(f"the samplers' instant {inst_ps!r} is not a number") from e
+    if not np.isfinite(inst):
+        raise LaneError(f"the samplers' instant {inst_ps!r} is not a number")
+    t = d["time"]
+    ckb = edges(t, d["ckib"], vdd / 2)
+    dq = np.asarray(d["outp"], float) - np.asarray(d["outn"], float)
+    cross = {True: edges(t, dq, 0.0, True), False: edges(t, dq, 0.0, False)}
+    out = []
+    for tn, rising in windows:
+        b = ckb[(ckb > tn + 0.5 * ui) & (ckb < tn + 1.5 * ui)]
+        if b.size == 0:
+            raise LaneError(f"no ckib rising edge after the cki edge at {tn * 1e12:.1f} ps")
+        m = 0.5 * (tn + b[0]) + inst * 1e-12
+        x = cross[bool(rising)]
+        x = x[np.abs(x - m) <= 0.5 * ui]
+        if x.size == 0:
+            raise LaneError(f"no {'rising' if rising else 'falling'} DQ crossing within 0.5 UI of "
+                            f"the samplers' midpoint at {m * 1e12:.1f} ps")
+        out.append(float((x[np.argmin(np.abs(x - m))] - m) * 1e12))
+    return out
+
+
+def pd_decisions(d, vdd, t_from, t_to, read_ui=pcpd.UP_READ_UI, ui=UI, inst_ps=None):
     """The detector's qualified decisions: for each cki rising edge tn in the window whose even bit
     (qe at tn + 1.5 UI) and odd bit (qo at tn + 2.5 UI) differ, the capacitor difference
     v(cm) - v(cp) in mV at the first falling crossing (vdd/2) of the detector's sampler clock cks
     between tn + 1 UI and tn + 3 UI (the start of its decision, as the detector's characterisation
     reads it; its bench finds that edge before tn + 2 UI, the lane at ss after it: the next window's
-    edge comes 2 UI later, so the wider search is still unambiguous), the edge's direction (rising: even 0, odd 1) and up at tn + read_ui UI. Returns a list
-    of dict(t, rising, diff_mv, up)."""
+    edge comes 2 UI later, so the wider search is still unambiguous), the edge's direction (rising:
+    even 0, odd 1) and up at tn + read_ui UI. Returns a list of dict(t, rising, diff_mv, up); with
+    the samplers' sampling instant inst_ps (ps) each also carries edge_ps, the DQ edge against the
+    samplers' midpoint (pd_edge_ps, which reads d["ckib"], d["outp"] and d["outn"])."""
     t = d["time"]
     cks = edges(t, d["cks"], vdd / 2, rising=False)
     out = []
@@ -492,13 +545,75 @@ def pd_decisions(d, vdd, t_from, t_to, read_ui=pcpd.UP_READ_UI, ui=UI):
         diff = (np.interp(c[0], t, d["cm"]) - np.interp(c[0], t, d["cp"])) * 1e3
         up = bool(np.interp(tn + read_ui * ui, t, d["up"]) > vdd / 2)
         out.append({"t": float(tn), "rising": bool(o), "diff_mv": float(diff), "up": up})
+    if inst_ps is not None:
+        ep = pd_edge_ps(d, vdd, [(x["t"], x["rising"]) for x in out], inst_ps, ui)
+        for x, v in zip(out, ep):
+            x["edge_ps"] = v
     return out
 
 
+MIN_POLARITY_VOTES = 4     # decisions of each polarity vote_lock needs
+
+
+def vote_null(e, late, name="edges"):
+    """The vote null of one polarity (catrak.pcpd.vote_null: of the thresholds halfway between
+    neighbouring sorted edge times e (ps), the one that misclassifies the fewest votes by the rule
+    "late iff e > null", the median of the tied best ones). Returns (null_ps, misses). Raises
+    LaneError where fewer than MIN_POLARITY_VOTES votes are given or a threshold outside all the
+    edges misclassifies fewer (votes of one sense)."""
+    e = np.asarray(e, float)
+    if e.size < MIN_POLARITY_VOTES:
+        raise LaneError(f"{name}: {e.size} decisions, fewer than {MIN_POLARITY_VOTES}")
+    try:
+        tau, best = pcpd.vote_null(e, late)
+    except pcpd.PcpdError as err:
+        raise LaneError(f"{name}: {err}") from err
+    if tau is None:
+        raise LaneError(f"{name}: votes of one sense only: "
+                        "the vote null is not inside the edges seen")
+    return tau, best
+
+
+def vote_lock(decisions, sample_offset_ps):
+    """The detector's lock point where its votes balance (see the module's docstring).
+    decisions: dicts with rising (bool), up (bool) and edge_ps (the DQ edge against the samplers'
+    midpoint, pd_edge_ps); a vote is late when up == rising. Per polarity the vote null (vote_null);
+    the balance shift is the median over all decisions of edge_ps less its polarity's null (the
+    strobe shift at which a loop counting +1 per late and -1 per early vote sees as many of each;
+    + = the loop would move the strobe later). sample_offset_ps is the sampling point (the samplers'
+    clock crossing plus their sampling instant) less the eye centre. Returns dict(null_rise_ps,
+    null_fall_ps, misses (votes on the wrong side of their polarity's null, both polarities), n,
+    n_rising, shift_ps, edge_median_ps (median edge_ps), lock_point_ps (sample_offset_ps + shift,
+    signed, against the eye centre), lock_error_ps (its magnitude)). Raises LaneError."""
+    try:
+        rising = np.array([bool(x["rising"]) for x in decisions], bool)
+        up = np.array([bool(x["up"]) for x in decisions], bool)
+        e = np.array([float(x["edge_ps"]) for x in decisions], float)
+    except (KeyError, TypeError, ValueError) as err:
+        raise LaneError(f"vote lock: a decision lacks rising, up or edge_ps ({err!r})") from err
+    try:
+        so = float(sample_offset_ps)
+    except (TypeError, ValueError) as err:
+        raise LaneError(f"vote lock: sampling offset {sample_offset_ps!r} is not a number") from err
+    if not np.isfinite(so):
+        raise LaneError(f"vote lock: sampling offset {sample_offset_ps!r} is not a number")
+    if not np.all(np.isfinite(e)):
+        raise LaneError("vote lock: a DQ edge time is not a number")
+    late = up == rising
+    tau_r, miss_r = vote_null(e[rising], late[rising], "rising edges")
+    tau_f, miss_f = vote_null(e[~rising], late[~rising], "falling edges")
+    shift = float(np.median(e - np.where(rising, tau_r, tau_f)))
+    lp = so + shift
+    return {"null_rise_ps": tau_r, "null_fall_ps": tau_f, "misses": miss_r + miss_f,
+            "n": int(e.size), "n_rising": int(rising.sum()), "shift_ps": shift,
+            "edge_median_ps": float(np.median(e)), "lock_point_ps": lp, "lock_error_ps": abs(lp)}
+
+
 def lock_error(decisions, gain_rise, gain_fall, sample_offset_ps, vs_mv=0.0, agree_min_mv=2.0):
-    """The detector's lock point from its capacitor differences (see the module's docstring).
-    decisions: dicts with rising (bool), diff_mv and up; gain_rise, gain_fall the fit's measured
-    slopes of v(cm) - v(cp) against a rising or a falling edge's offset from the null (signed, as
+    """The lock point as the detector's capacitor differences read it, a diagnostic beside the lock
+    point where the votes balance (vote_lock; see the module's docstring). decisions: dicts with
+    rising (bool), diff_mv and up; gain_rise, gain_fall the fit's measured slopes of v(cm) - v(cp)
+    against a rising or a falling edge's offset from the null (signed, as
     catrak.pcpd.characterise measures them: edge_offsets divides by them); vs_mv the detector
     sampler's own offset (up flips at diff = vs). Each edge's offset from the null is
     (diff - vs) / slope of its polarity (+ = the edge came late, i.e. the strobe is early); the mean
@@ -770,8 +885,10 @@ def lane_deck(corner, header_path, netlist_path, kit_path, run_dir, beh, ic, tst
     return "\n".join(deck) + "\n"
 
 
-def analyse_run(run_dir, vdd, sent, t_from, beh):
-    """One run's waveforms -> its comparison, eye segment, energy, detector decisions, clocks."""
+def analyse_run(run_dir, vdd, sent, t_from, beh, inst_ps=None):
+    """One run's waveforms -> its comparison, eye segment, energy, detector decisions, clocks.
+    With the samplers' sampling instant inst_ps (ps) each decision also carries edge_ps
+    (pd_edge_ps); edge_err says why it could not be read (None when it was or inst_ps is None)."""
     names = [f"v({n})" for n in V_SAVE] + [f"i({s})" for s, _, _ in ENERGY]
     raw = spice.read_wrdata(os.path.join(run_dir, "lane.txt"), names)
     d = {"time": raw["time"]}
@@ -842,13 +959,23 @@ def analyse_run(run_dir, vdd, sent, t_from, beh):
         dec, dec_err = pd_decisions(d, vdd, t_from, t_to), None
     except LaneError as err:       # needed only for the lock error (with a fit): raised there
         dec, dec_err = [], str(err)
+    edge_err = None
+    if inst_ps is not None and dec_err is None:
+        try:               # apart from pd_decisions, so that the dv reading stands without it
+            ep = pd_edge_ps(d, vdd, [(x["t"], x["rising"]) for x in dec], inst_ps)
+        except LaneError as err:
+            edge_err = str(err)
+        else:
+            for x, v in zip(dec, ep):
+                x["edge_ps"] = v
     c15 = edges(t, d["clk1g5"], vdd / 2)
     d0 = all_edges(t, d["d0"], vdd / 2)
     lag = [x - c15[c15 <= x].max() for x in d0 if x > t_from and np.any(c15 <= x)]
     return {"cmp": cmp_, "rtl": rtl_best, "sa": sa_cmp, "seg": (t, d["outp"] - d["outn"], sent, 0.0, (t_from, t_to)),
             "energy": energy, "nbits_win": (t_to - t_from) / UI, "neighbours": nsw,
             "nb_skew": skew, "rate": 2.0 / np.mean(np.diff(ck)) / 1e9, "samp": samp,
-            "pd": (ratio, nedges), "dec": dec, "dec_err": dec_err, "t_end": float(t[-1]),
+            "pd": (ratio, nedges), "dec": dec, "dec_err": dec_err, "edge_err": edge_err,
+            "t_end": float(t[-1]),
             "launch_lag": (min(lag), max(lag)) if lag else (float("nan"), float("nan")),
             "t": t, "outp": d["outp"], "outn": d["outn"], "cki": d["cki"]}
 
@@ -1044,7 +1171,13 @@ def main(argv=None):
         lane_cpu = lane_wall = float("nan")
 
     # ---- 4: analysis
-    res = [analyse_run(x["dir"], vdd, x["sent"], t_from, beh) for x in runs]
+    inst, inst_err = None, None
+    if fit is not None:
+        try:
+            inst = sampler_instant_ps(fit["pcpd"])
+        except LaneError as err:
+            inst_err = str(err)
+    res = [analyse_run(x["dir"], vdd, x["sent"], t_from, beh, inst) for x in runs]
     tot = sum_runs([r["cmp"] for r in res])
     sa_tot = {"errors": sum(r["sa"]["errors"] for r in res), "bits": sum(r["sa"]["bits"] for r in res)}
     e = eyemod.eye_union([r["seg"] for r in res], UI, 4e-9)
@@ -1127,25 +1260,43 @@ def main(argv=None):
             errs = [r["dec_err"] for r in res if r["dec_err"]]
             if errs:
                 raise LaneError(f"lock error: {errs[0]}")
-            vs = fit["pcpd"].get("sampler_offset_mv")
-            inst = sampler_instant_ps(fit["pcpd"])
-            try:
-                g_r = fit["pcpd"]["gain_rise_mv_per_ps"]
-                g_f = fit["pcpd"]["gain_fall_mv_per_ps"]
-            except KeyError as e:
-                raise LaneError(f"the fit's detector figures lack {e}") from e
+            if inst_err:
+                raise LaneError(inst_err)
+            sp = off_mean * 1e12 + inst
             pr("sampler_instant_ps", inst, "{:.2f}")
-            pr("sample_point_offset_ps", off_mean * 1e12 + inst, "{:.2f}")
-            lk = lock_error(dec, g_r, g_f, off_mean * 1e12 + inst,
-                            0.0 if vs is None else float(vs))
-            pr("pd_gain_mv_per_ps", float(fit["pcpd"]["gain_mv_per_ps"]), "{:.3f}")
-            pr("pd_sampler_offset_mv", 0.0 if vs is None else float(vs), "{:.3f}")
-            pr("pd_sampler_offset_from_fit", 0 if vs is None else 1, "{:d}")
-            pr("pd_delta_ps", lk["delta_ps"], "{:.2f}")
-            pr("lock_point_ps", lk["lock_point_ps"], "{:.2f}")
-            pr("lock_error_ps", lk["lock_error_ps"], "{:.2f}")
-            pr("pd_decisions", lk["n"], "{:d}")
-            pr("pd_sign_agree", lk["sign_agree"])
+            pr("sample_point_offset_ps", sp, "{:.2f}")
+            # the capacitor-difference reading, a diagnostic (where it fails, the vote reading
+            # still stands)
+            vs = fit["pcpd"].get("sampler_offset_mv")
+            try:
+                try:
+                    g_r = fit["pcpd"]["gain_rise_mv_per_ps"]
+                    g_f = fit["pcpd"]["gain_fall_mv_per_ps"]
+                except KeyError as miss:     # not `e`: that name holds the eye
+                    raise LaneError(f"the fit's detector figures lack {miss}") from miss
+                lk = lock_error(dec, g_r, g_f, sp, 0.0 if vs is None else float(vs))
+                pr("pd_gain_mv_per_ps", float(fit["pcpd"]["gain_mv_per_ps"]), "{:.3f}")
+                pr("pd_sampler_offset_mv", 0.0 if vs is None else float(vs), "{:.3f}")
+                pr("pd_sampler_offset_from_fit", 0 if vs is None else 1, "{:d}")
+                pr("pd_delta_ps", lk["delta_ps"], "{:.2f}")
+                pr("lock_point_dv_ps", lk["lock_point_ps"], "{:.2f}")
+                pr("lock_error_dv_ps", lk["lock_error_ps"], "{:.2f}")
+                pr("pd_decisions", lk["n"], "{:d}")
+                pr("pd_sign_agree", lk["sign_agree"])
+            except LaneError as err:
+                print(f"lane: the capacitor-difference lock point not measured: {err}",
+                      file=sys.stderr)
+            errs = [r["edge_err"] for r in res if r["edge_err"]]
+            if errs:
+                raise LaneError(f"lock error: {errs[0]}")
+            vl = vote_lock(dec, sp)
+            pr("pd_vote_null_rise_ps", vl["null_rise_ps"], "{:.2f}")
+            pr("pd_vote_null_fall_ps", vl["null_fall_ps"], "{:.2f}")
+            pr("pd_vote_misses", vl["misses"], "{:d}")
+            pr("pd_vote_shift_ps", vl["shift_ps"], "{:.2f}")
+            pr("pd_edge_median_ps", vl["edge_median_ps"], "{:.2f}")
+            pr("lock_point_ps", vl["lock_point_ps"], "{:.2f}")
+            pr("lock_error_ps", vl["lock_error_ps"], "{:.2f}")
             pr("lock_error_measured", 1, "{:d}")
         except LaneError as err:
             print(f"lane: lock error not measured: {err}", file=sys.stderr)

@@ -30,6 +30,16 @@ What one characterisation runs (all decks written here; bench/pcpd_parts.sp has 
      NA*, NU*, NQ* of the cell, with the same draws as in 2) alone, its inputs set by bench sources
      at the decision's common mode, two successive staircase searches (21 levels each, the second
      one step wider than the first's bracket): the offset (v(cm) - v(cp) where up flips) of each.
+  4. vote deck (characterise(votes=True): the model bench and a run by hand; the lane's
+     characterisation leaves it out): the main deck's front end and rx_pcpd at cal codes 0, 8 and
+     15 (groups v0, v8, v15), each window's DQ edge one UI after another edge (0101 walking up
+     with rising windows, then 1010 walking down with falling ones), walked over the samplers' UI
+     in 8 ps steps and in 2 ps steps about the code's expected null. From up: each code's vote
+     null of each polarity (vote_null: the split with the fewest votes against it), the votes on
+     the wrong side (vote_misses), the cal steps from up against those of c1, c2 (vote_cal_err_ps),
+     and d0 in mid-window against dq's level before the window's edge, over the edges between the
+     even sampler's instant and the odd one's: d0_missed (later half: d0 missed the edge one UI
+     before) and d0_took (earlier half: d0 took the window's own edge).
   The detector's offset of copy k (ps) = its null shift from 2 + (sampler offset - nominal)/slope.
   offset_sigma_ps is the RMS over the copies of the rising-edge null shift (a fixed-seed mismatch
   run, not the sensitivity method). Cost at tt: about 5 CPU minutes (one ngspice at a time; with
@@ -49,7 +59,9 @@ Returned dict (all ps unless stated):
                    by the data samplers' bits, vote +1 iff up == o) keep one sense on each side of
                    the lock point: they restore when gain_mv_per_ps > 0, push away when it is < 0.
   and more: null_fall_ps, cal_fall_ps, gain_rise/gain_fall, window_ps, sampler instants,
-  offset_sigma_cm_ps/offset_sigma_diff_ps, sampler offsets, cpu_s.
+  offset_sigma_cm_ps/offset_sigma_diff_ps, sampler offsets, cpu_s; with votes the vote deck's
+  vote_null_ps, vote_misses(_by_code), vote_cal_ps, vote_cal_err_ps, d0_missed, d0_took,
+  d0_checked and vote_minus_dv_null_rise_ps/_fall_ps (code 8's vote null less null_ps/_fall_ps).
 """
 import argparse
 import json
@@ -82,6 +94,13 @@ CAL_LSB_PS = {"tt": 2.0, "ss": 3.2, "ff": 1.1}   # expected null shift a code (p
 G1_DELTAS = [-20, -10, -5, -2, 0, 2, 5, 10, 20]
 SAMP_X = [4.5, 6, 7.5, 9, 10.5, 12, 13.5, 15, 16.5, 18]
 CAL_FALL_CODES = (0, 4, 8, 12, 15)
+# vote groups: the codes whose nulls are read from up with a DQ edge one UI before each window's
+VOTE_CODES = (0, 8, 15)
+VOTE_SPAN_PS = 36.0     # the walk covers the samplers' UI about DELTA_CENTRE_PS, this far each way
+VOTE_LSB_PS = {"tt": 2.3, "ss": 3.7, "ff": 1.35}   # a code's null shift (placement only)
+VOTE_COARSE_PS = 8.0    # its step away from the expected null (an odd bit is then 75 to 91 ps long)
+VOTE_FINE_PS = 2.0      # its step within VOTE_FINE_SPAN_PS of the expected null
+VOTE_FINE_SPAN_PS = 9.0
 FIT_SPAN_PS = 14.0     # points within this of the null make the linear fit
 MAX_RECENTRE_PS = 4.0  # the most a second pass moves the sweeps (see characterise)
 # up is read this long after its window's dqs_i rise: it changes 1.65 to 2.4 UI after it at
@@ -532,6 +551,117 @@ def _pd_group(cycles):
             "cycles": cyc, "codes": [cy[2] for cy in cycles]}
 
 
+def vote_deltas(expected, centre=DELTA_CENTRE_PS):
+    """The edge offsets of a vote sweep, ascending: VOTE_FINE_PS apart within VOTE_FINE_SPAN_PS of
+    `expected` (the null the code should have; placement only), then VOTE_COARSE_PS apart outward
+    from that span's ends until they pass centre - VOTE_SPAN_PS and centre + VOTE_SPAN_PS, and at
+    least one coarse step beyond the fine span on each side."""
+    e = float(expected)
+    lo = min(centre - VOTE_SPAN_PS, e - VOTE_FINE_SPAN_PS - VOTE_COARSE_PS)
+    hi = max(centre + VOTE_SPAN_PS, e + VOTE_FINE_SPAN_PS + VOTE_COARSE_PS)
+    n = int(round(2 * VOTE_FINE_SPAN_PS / VOTE_FINE_PS))
+    pts = [e - VOTE_FINE_SPAN_PS + i * VOTE_FINE_PS for i in range(n + 1)]
+    x = pts[0]
+    while x > lo + 1e-9:
+        x -= VOTE_COARSE_PS
+        pts.insert(0, x)
+    x = pts[-1]
+    while x < hi - 1e-9:
+        x += VOTE_COARSE_PS
+        pts.append(x)
+    return [float(v) for v in pts]
+
+
+def _vote_group(code, deltas):
+    """A vote group at one cal code: windows whose DQ edge follows another edge one UI earlier, as
+    in 0101 and 1010. Rising windows (bits 0, 1, after an odd bit 1) walk up through `deltas`,
+    then falling windows (1, 0, after an odd bit 0) walk back down. Both edges about a window's
+    even bit take that window's offset, so the edge before the window's edge is exactly one UI
+    earlier; the odd bit is one UI plus the next offset less this one. The first cycle of each
+    walk has no edge before its window's (warm-up: measured, not used)."""
+    d = list(deltas)
+    cyc = [(True, d[0], code, True), (True, d[0], code, True)]
+    cyc += [(True, x, code, False) for x in d]
+    cyc += [(False, d[-1], code, True)]
+    cyc += [(False, x, code, False) for x in reversed(d)]
+    bits, shifts, out = [], [], []
+    for i, (r, x, c, warm) in enumerate(cyc):
+        bits += [0, 1] if r else [1, 0]
+        shifts += [float(x), float(x)]
+        out.append({"n": i, "rising": r, "delta": float(x), "code": c, "warm": warm})
+    return {"kind": "pd", "vote": True, "bits": bits + [bits[-1]] * 4,
+            "shifts": shifts + [0.0] * 4, "cycles": out, "codes": [c for _, _, c, _ in cyc]}
+
+
+def vote_null(delta, late):
+    """Where a sweep's votes change sense: the threshold tau that leaves the fewest points against
+    the rule "late iff delta > tau" (candidates: the midpoints between successive offsets; of
+    equal candidates, their median). Returns (tau, misses). Fails with fewer than 4 points. Where
+    a threshold beyond all the points leaves fewer against the rule (the votes have one sense, or
+    point the wrong way), tau is None and the misses are those of that end."""
+    d = np.asarray(delta, float)
+    v = np.asarray(late, bool)
+    if d.size < 4 or d.shape != v.shape or not np.all(np.isfinite(d)):
+        raise PcpdError("vote null: fewer than 4 points or non-finite offsets")
+    o = np.argsort(d, kind="stable")
+    d, v = d[o], v[o]
+    cand = 0.5 * (d[:-1] + d[1:])
+    miss = np.array([int(np.sum(v[: i + 1]) + np.sum(~v[i + 1:])) for i in range(cand.size)])
+    edge_miss = min(int(np.sum(~v)), int(np.sum(v)))   # tau beyond the last / before the first
+    best = int(miss.min())
+    if edge_miss < best:
+        return None, edge_miss
+    return float(np.median(cand[miss == best])), best
+
+
+def reduce_votes(m, codes=VOTE_CODES):
+    """The vote groups' figures: for each code and polarity the vote null (up's, delta_real frame)
+    and its misses; the cal steps from up (null at a code less at code 8) against those from
+    v(cm) - v(cp) (cal_rise, cal_fall of reduce_main, passed in m["cal_dv"] as {code: (rise,
+    fall)}). Returns dict(null {code: [rise, fall]}, misses {code: [rise, fall]}, misses_total,
+    cal_up {code: [rise, fall]}, cal_err_ps: the largest |cal_up - cal_dv|, and d0 over the
+    cycles whose edge lies inside m["capture_samplers_ps"] (lo, hi): d0_checked of them, d0_missed
+    those in the later half whose d0 in mid-window is not the level before the window's edge (d0
+    missed the edge one UI before it), d0_took those in the earlier half (d0 took the window's own
+    edge, which then counts as an edge at the window's start). A sweep whose votes have one sense
+    (or point the wrong way) has no null: its entries and cal_err_ps are None."""
+    null, misses = {}, {}
+    lo, hi = m["capture_samplers_ps"]
+    mid = 0.5 * (lo + hi)
+    d0_missed = d0_took = d0_checked = 0
+    for c in codes:
+        rows = [r for r in m["groups"][f"v{c}"] if not r["warm"]]
+        inside = [r for r in rows if lo <= r["delta_real"] <= hi]
+        d0_checked += len(inside)
+        d0_missed += sum(1 for r in inside if not r["d0_ok"] and r["delta_real"] > mid)
+        d0_took += sum(1 for r in inside if not r["d0_ok"] and r["delta_real"] <= mid)
+        pair, mpair = [], []
+        for pol in (True, False):
+            pts = [r for r in rows if r["rising"] == pol]
+            tau, k = vote_null([r["delta_real"] for r in pts],
+                               [r["up"] == pol for r in pts])
+            pair.append(tau)
+            mpair.append(k)
+        null[c], misses[c] = pair, mpair
+    if 8 not in null:
+        raise PcpdError("vote groups: no code 8")
+    cal_up = {c: [None if a is None or b is None else a - b for a, b in zip(null[c], null[8])]
+              for c in null}
+    err = 0.0
+    for c in null:
+        if c == 8:
+            continue
+        for up_step, dv_step in zip(cal_up[c], m["cal_dv"][c]):
+            if up_step is None or err is None:
+                err = None
+                break
+            err = max(err, abs(up_step - dv_step))
+    return {"null": null, "misses": misses,
+            "misses_total": int(sum(sum(x) for x in misses.values())),
+            "cal_up": cal_up, "cal_err_ps": None if err is None else float(err),
+            "d0_missed": int(d0_missed), "d0_took": int(d0_took), "d0_checked": int(d0_checked)}
+
+
 def rough_null(rows):
     """Where v(cm) - v(cp) crosses zero over a sweep of edges of one polarity: rows are dicts with
     delta_real and dv; linear interpolation between the two points about the crossing nearest the
@@ -599,6 +729,14 @@ def plan_main(corner="tt", centre=DELTA_CENTRE_PS):
     return groups
 
 
+def plan_votes(corner="tt", centre=DELTA_CENTRE_PS):
+    """The vote deck's groups v0, v8, v15: votes from up with a DQ edge one UI before each
+    window's, the null and the cal steps as the loop sees them."""
+    vlsb = VOTE_LSB_PS.get(corner, VOTE_LSB_PS["tt"])
+    return {f"v{c}": _vote_group(c, vote_deltas(centre + vlsb * (8 - c), centre))
+            for c in VOTE_CODES}
+
+
 def clock_sources(vdd, t_ck, ncyc):
     pw = UI_PS - TR_PS + TDC_PS
     s = []
@@ -652,6 +790,8 @@ def main_deck(header_path, netlist_path, corner, prm, groups, t_path, name="main
                       f"v(xpd_{g}.cm)", f"v(xpd_{g}.cp)", f"v(xpd_{g}.cks)", f"v(xpd_{g}.ia6)"]
             if g == "g1":
                 saves += [f"v(xpd_{g}.rst)", f"v(xpd_{g}.oa)", f"v(xpd_{g}.ob)", f"i(vpd_{g})"]
+            if grp.get("vote"):
+                saves.append(f"v(xpd_{g}.d0)")
         else:
             src = "vci_src" if grp["kind"] == "sa_even" else "vcb_src"
             d += [f"Cso_{g} op_{g} 0 {{1.4f*cscale}}", f"Csn_{g} on_{g} 0 {{1.4f*cscale}}",
@@ -733,6 +873,11 @@ def analyse_main(data, groups, vdd):
                     row = dict(c, delta_real=tx - tq, dv=dv, vcm=vc, up=bool(up),
                                slicer_ps=tdq - tx, window_ps=w1 - w0, dqs_i_high_ps=hi,
                                cks_ps=tc - tn)
+                    if grp.get("vote"):
+                        # d0 in mid-window against the level before the window's edge (the
+                        # even bit: 0 before a rising edge)
+                        d0 = value_at(t, data[f"v(xpd_{g}.d0)"], 0.5 * (w0 + w1))[0] > vdd / 2
+                        row["d0_ok"] = bool(d0) == (not c["rising"])
                     if g == "g1":
                         # timing margins: the sampler's decision, the compare time before the reset,
                         # the reset's length and its end before the next window, up's change
@@ -857,6 +1002,17 @@ def reduce_main(m):
             fig[f"{key}_{pk}_ps"] = sampler_instant([r["x_real"] for r in pts],
                                                     [r["new_seen"] for r in pts])
     return fig
+
+
+def vote_figures(fig, vm):
+    """The vote deck's figures (reduce_votes) against the main deck's figures fig: the cal steps
+    from v(cm) - v(cp) and the capture range between the even sampler's instant and the odd one's
+    (this frame). vm: analyse_main of the vote deck."""
+    vm = dict(vm)
+    vm["cal_dv"] = {c: (fig["cal_rise"][c], fig["cal_fall"][c]) for c in VOTE_CODES}
+    vm["capture_samplers_ps"] = (0.5 * (fig["even_rise_ps"] + fig["even_fall_ps"]) - UI_PS / 2,
+                                 0.5 * (fig["odd_rise_ps"] + fig["odd_fall_ps"]) + UI_PS / 2)
+    return reduce_votes(vm)
 
 
 def timing_mc_deck(header_path, corner, prm, lines):
@@ -1016,9 +1172,10 @@ def _run(deck_text, name, run_dir, timeout_s=1800):
     return cpu
 
 
-def characterise(run_dir, header_path, netlist_path, corner, jobs=1):
+def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False):
     """The detector's figures at `corner` from transistor runs in run_dir (see the module's doc).
-    jobs >= 2 runs the main deck beside the mismatch decks (two ngspice at a time)."""
+    jobs >= 2 runs the main deck beside the mismatch decks (two ngspice at a time). votes: the
+    vote deck too (after the mismatch decks), and its figures (vote_*, d0_*)."""
     os.makedirs(run_dir, exist_ok=True)
     import resource
     import time
@@ -1031,6 +1188,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1):
     mc_dir = os.path.join(run_dir, "mc")
     os.makedirs(main_dir, exist_ok=True)
     os.makedirs(mc_dir, exist_ok=True)
+    t_path = measure_path(hp, npath, corner, prm, main_dir)
 
     def run_main():
         # the sweeps are placed about DELTA_CENTRE_PS; where the null lies so far off that the
@@ -1038,7 +1196,6 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1):
         # about 15 ps later), the main deck runs once more with every sweep moved towards the
         # null found by the first pass (its dv zero crossings), by at most MAX_RECENTRE_PS (an
         # edge much later than the sweep's end makes a runt bit at the slicer)
-        t_path = measure_path(hp, npath, corner, prm, main_dir)
         centre = DELTA_CENTRE_PS
         for attempt in (0, 1):
             groups = plan_main(corner, centre)
@@ -1075,17 +1232,29 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1):
             cpu += _run(deck, f"sa{it}.cir", mc_dir)
             brackets = analyse_sampler(spice.read_wrdata(os.path.join(mc_dir, "sa.txt"), saves),
                                        brackets, vdd, t0)
-        return rows, brackets, cpu
+        vm = run_votes() if votes else None
+        return rows, brackets, vm, cpu
+
+    def run_votes():
+        vdir = os.path.join(run_dir, "votes")
+        os.makedirs(vdir, exist_ok=True)
+        groups = plan_votes(corner)
+        deck, saves, _ = main_deck(hp, npath, corner, prm, groups, t_path, "votes")
+        _run(deck, "votes.cir", vdir)
+        vm = analyse_main(spice.read_wrdata(os.path.join(vdir, "votes.txt"), saves), groups, vdd)
+        with open(os.path.join(vdir, "votes_cycles.json"), "w") as f:
+            json.dump(vm, f, indent=1)
+        return vm
 
     if jobs >= 2:
         from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(max_workers=2) as ex:
             fm, fc = ex.submit(run_main), ex.submit(run_mc)
             fig, cpu1 = fm.result()
-            rows, brackets, cpu2 = fc.result()
+            rows, brackets, vm, cpu2 = fc.result()
     else:
         fig, cpu1 = run_main()
-        rows, brackets, cpu2 = run_mc()
+        rows, brackets, vm, cpu2 = run_mc()
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
     del cpu1, cpu2
@@ -1130,6 +1299,21 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1):
         "energy_fj_per_cycle": fig["energy_fj_per_cycle"],
         "decision_cm_v": fig["vcm_v"],
     }
+    if vm is not None:
+        # from up, windows whose edge follows another one UI earlier (groups v0, v8, v15)
+        fv = vote_figures(fig, vm)
+        res.update({
+            "vote_null_ps": {str(c): v for c, v in fv["null"].items()},
+            "vote_misses_by_code": {str(c): v for c, v in fv["misses"].items()},
+            "vote_misses": fv["misses_total"],
+            "vote_cal_ps": {str(c): v for c, v in fv["cal_up"].items()},
+            "vote_cal_err_ps": fv["cal_err_ps"],
+            "d0_missed": fv["d0_missed"], "d0_took": fv["d0_took"],
+            "d0_checked": fv["d0_checked"]})
+        n8 = fv["null"][8]
+        # code 8's vote nulls against the capacitor-difference nulls (null_ps, null_fall_ps)
+        res["vote_minus_dv_null_rise_ps"] = None if n8[0] is None else n8[0] - null_r
+        res["vote_minus_dv_null_fall_ps"] = None if n8[1] is None else n8[1] - null_f
     res["capture_ps"] = capture_range(res)
     res["cpu_s"] = cpu
     res["wall_s"] = time.time() - wall0
@@ -1159,7 +1343,7 @@ def main(argv=None):
         netlist_path = os.path.join(run_dir, "cells.spice")
         with open(netlist_path, "w") as f:
             f.write(lane.netlist_text(set()))
-    res = characterise(run_dir, header_path, netlist_path, args.corner, args.jobs)
+    res = characterise(run_dir, header_path, netlist_path, args.corner, args.jobs, votes=True)
     with open(os.path.join(run_dir, "pcpd.json"), "w") as f:
         json.dump(res, f, indent=1)
     for k, v in res.items():
@@ -1169,7 +1353,19 @@ def main(argv=None):
     print("cal_fall_ps = " + " ".join(f"{c}:{x:.2f}" for c, x in res["cal_fall_ps"].items()))
     print(f"capture_lo_ps = {res['capture_ps'][0]:.2f}")
     print(f"capture_hi_ps = {res['capture_ps'][1]:.2f}")
+    print(f"vote_misses = {res['vote_misses']:d}")
+    print(f"d0_missed = {res['d0_missed']:d}, d0_took = {res['d0_took']:d} of "
+          f"{res['d0_checked']:d}")
+    for c in VOTE_CODES:
+        nl = res["vote_null_ps"][str(c)]
+        ms = res["vote_misses_by_code"][str(c)]
+        print(f"vote_code{c} = null rise {_fmt(nl[0])} fall {_fmt(nl[1])} ps, misses {ms[0]} / "
+              f"{ms[1]}")
     return 0
+
+
+def _fmt(x):
+    return "none" if x is None else f"{x:.2f}"
 
 
 # ---------------------------------------------------------------- the strobe buffer's added jitter

@@ -1,6 +1,6 @@
 """Tests of the lane bench's own measurements (catrak.lane): edge times, the demux read-out, the
-even/odd merge with its error count, and the detector's early share. Synthetic signals with known
-answers; no simulation."""
+even/odd merge with its error count, the detector's early share, its decisions and both readings of
+its lock point. Synthetic signals with known answers; no simulation."""
 import numpy as np
 import pytest
 
@@ -313,6 +313,213 @@ def test_pd_decisions_reads_the_difference_at_the_sampler_clock():
     assert [x["rising"] for x in r] == [True, False, True]
     assert [x["diff_mv"] for x in r] == pytest.approx([30.0, -12.0, -4.0], abs=0.01)
     assert [x["up"] for x in r] == [True, False, False]
+
+
+def dq_wave(t, events, v0=-0.2, swing=0.2, half=2e-12):
+    """outp - outn starting at v0 and switching to +swing or -swing at each of events
+    ((time, rising) pairs, sorted), linear edges crossing 0 at the event times."""
+    xs, ys, v = [t[0]], [v0], v0
+    for tc, rising in events:
+        nv = swing if rising else -swing
+        xs += [tc - half, tc + half]
+        ys += [v, nv]
+        v = nv
+    xs.append(t[-1])
+    ys.append(v)
+    return np.interp(t, xs, ys)
+
+
+def edge_case(edge_ps, inst=12.0, skew=3e-12, decoy=False):
+    """pd_decisions' signals with cks, cm and cp as in the test above and a DQ edge at the samplers'
+    midpoint + edge_ps[k] in each qualified window (rising, falling, none, rising); ckib rises at
+    tn + 1 UI + skew, so the midpoint is tn + 0.5 UI + skew / 2 + inst."""
+    cyc = [(0, 1, 1), (1, 0, 0), (1, 1, 0), (0, 1, 0)]
+    d, t_to = pd_case(cyc)
+    t = d["time"]
+    tn = 200e-12 + 2 * UI * np.arange(len(cyc))
+    d["cks"] = square(t, 2 * UI, 200e-12 + 0.5 * UI)
+    d["cm"] = d["cp"] = np.full_like(t, 0.2)
+    d["ckib"] = square(t, 2 * UI, 200e-12 + UI + skew)
+    mid = tn + 0.5 * UI + skew / 2 + inst * 1e-12
+    ev = []
+    for k, rising in ((0, True), (1, False), (3, True)):
+        if decoy and k == 0:       # a falling crossing nearer to the midpoint than the rising one
+            ev += [(mid[k] - 30e-12, True), (mid[k] + 1e-12, False)]
+        ev.append((mid[k] + edge_ps[k] * 1e-12, rising))
+    d["outp"] = dq_wave(t, ev) / 2 + 0.3
+    d["outn"] = 0.6 - d["outp"]
+    return d, t_to
+
+
+def test_pd_decisions_edge_against_the_samplers_midpoint():
+    e = {0: 4.3, 1: -2.7, 3: 0.6}
+    d, t_to = edge_case(e)
+    r = lane.pd_decisions(d, VDD, 0, t_to, inst_ps=12.0)
+    assert [x["rising"] for x in r] == [True, False, True]
+    assert [x["edge_ps"] for x in r] == pytest.approx([4.3, -2.7, 0.6], abs=0.1)
+    # without the instant no edge is read; another instant moves every edge by it, the other way
+    assert all("edge_ps" not in x for x in lane.pd_decisions(d, VDD, 0, t_to))
+    r2 = lane.pd_decisions(d, VDD, 0, t_to, inst_ps=10.0)
+    assert [x["edge_ps"] for x in r2] == pytest.approx([6.3, -0.7, 2.6], abs=0.1)
+    # ckib later by 4 ps moves the midpoint by 2 ps
+    d3, t3 = edge_case(e, skew=7e-12)
+    d3["outp"], d3["outn"] = d["outp"], d["outn"]
+    r3 = lane.pd_decisions(d3, VDD, 0, t3, inst_ps=12.0)
+    assert [x["edge_ps"] for x in r3] == pytest.approx([2.3, -4.7, -1.4], abs=0.1)
+
+
+def test_pd_decisions_edge_takes_the_windows_polarity():
+    d, t_to = edge_case({0: 5.2, 1: -3.1, 3: -6.4}, decoy=True)
+    r = lane.pd_decisions(d, VDD, 0, t_to, inst_ps=12.0)
+    assert [x["edge_ps"] for x in r] == pytest.approx([5.2, -3.1, -6.4], abs=0.1)
+
+
+def test_pd_decisions_edge_missing_fails():
+    d, t_to = edge_case({0: 4.3, 1: -2.7, 3: 0.6 + 0.55 * UI * 1e12})   # beyond 0.5 UI
+    with pytest.raises(lane.LaneError, match="DQ crossing"):
+        lane.pd_decisions(d, VDD, 0, t_to, inst_ps=12.0)
+    d, t_to = edge_case({0: 4.3, 1: -2.7, 3: 0.6})
+    d["ckib"] = np.zeros_like(d["time"])
+    with pytest.raises(lane.LaneError, match="ckib"):
+        lane.pd_decisions(d, VDD, 0, t_to, inst_ps=12.0)
+    d, t_to = edge_case({0: 4.3, 1: -2.7, 3: 0.6})
+    with pytest.raises(lane.LaneError):
+        lane.pd_decisions(d, VDD, 0, t_to, inst_ps=float("nan"))
+
+
+def vdec(rising, e, late):
+    # a decision of vote_lock: late iff up == rising
+    return {"rising": rising, "edge_ps": e, "up": late == rising}
+
+
+# the worked example: rising nulls at 0.5 ps, falling at -3.5 ps, balance shift 1.5 ps
+RISE = [(-10, 0), (-6, 0), (-3, 0), (-1, 0), (2, 1), (4, 1), (8, 1)]
+FALL = [(-9, 0), (-5, 0), (-2, 1), (1, 1), (3, 1), (6, 1)]
+
+
+def worked(sign=1, rise=RISE, fall=FALL):
+    """The worked example's decisions, mirrored in time for sign = -1 (every edge's sign and every
+    vote's sense turned round)."""
+    return ([vdec(True, sign * e, bool(v) == (sign > 0)) for e, v in rise]
+            + [vdec(False, sign * e, bool(v) == (sign > 0)) for e, v in fall])
+
+
+def test_vote_lock_known_answer():
+    r = lane.vote_lock(worked(), 1.0)
+    assert r["null_rise_ps"] == pytest.approx(0.5)
+    assert r["null_fall_ps"] == pytest.approx(-3.5)
+    assert r["misses"] == 0
+    assert (r["n"], r["n_rising"]) == (13, 7)
+    assert r["shift_ps"] == pytest.approx(1.5)
+    assert r["edge_median_ps"] == pytest.approx(-1.0)
+    assert r["lock_point_ps"] == pytest.approx(2.5)
+    assert r["lock_error_ps"] == pytest.approx(2.5)
+
+
+def test_vote_lock_mirrored_gives_the_mirrored_answer():
+    r = lane.vote_lock(worked(-1), -1.0)
+    assert r["null_rise_ps"] == pytest.approx(-0.5)
+    assert r["null_fall_ps"] == pytest.approx(3.5)
+    assert r["misses"] == 0
+    assert r["shift_ps"] == pytest.approx(-1.5)
+    assert r["edge_median_ps"] == pytest.approx(1.0)
+    assert r["lock_point_ps"] == pytest.approx(-2.5)
+    assert r["lock_error_ps"] == pytest.approx(2.5)
+
+
+def test_vote_lock_polarities_swapped_and_order_shuffled():
+    # the rising and falling decisions swapped: the nulls swap with them
+    r = lane.vote_lock(worked(rise=FALL, fall=RISE), 1.0)
+    assert r["null_rise_ps"] == pytest.approx(-3.5)
+    assert r["null_fall_ps"] == pytest.approx(0.5)
+    assert r["n_rising"] == 6
+    assert r["shift_ps"] == pytest.approx(1.5)
+    # each polarity's null is taken off its own edges: the rising edges and their null 4 ps later
+    # leave the shift, and move the edges' median
+    moved = worked(rise=[(e + 4, v) for e, v in RISE])
+    r2 = lane.vote_lock(moved, 1.0)
+    assert r2["null_rise_ps"] == pytest.approx(4.5)
+    assert r2["null_fall_ps"] == pytest.approx(-3.5)
+    assert r2["shift_ps"] == pytest.approx(1.5)
+    assert r2["edge_median_ps"] == pytest.approx(1.0)
+    # the order of the decisions does not matter
+    d = worked()
+    base = lane.vote_lock(d, 1.0)
+    for seed in (1, 2, 3):
+        sh = list(d)
+        np.random.default_rng(seed).shuffle(sh)
+        assert lane.vote_lock(sh, 1.0) == base
+    assert lane.vote_lock(d[::-1], 1.0) == base
+
+
+def test_vote_lock_shift_is_the_balance_of_both_polarities():
+    # the falling votes turn late only above 1 ps: their null moves to 2 ps, the falling edges sit
+    # 5.5 ps earlier against it and the balance of all 13 votes moves from 1.5 ps to -1.5 ps
+    late_f = worked(fall=[(-9, 0), (-5, 0), (-2, 0), (1, 0), (3, 1), (6, 1)])
+    r = lane.vote_lock(late_f, 1.0)
+    assert r["null_fall_ps"] == pytest.approx(2.0)
+    # e - null: rising -10.5 -6.5 -3.5 -1.5 1.5 3.5 7.5, falling -11 -7 -4 -1 1 4
+    assert r["shift_ps"] == pytest.approx(-1.5)
+    assert r["lock_point_ps"] == pytest.approx(-0.5)
+    assert r["lock_error_ps"] == pytest.approx(0.5)
+
+
+def test_vote_lock_a_wrong_vote_is_one_miss():
+    for planted in ((True, -6), (True, 8), (False, -9)):
+        d = worked()
+        for x in d:
+            if (x["rising"], x["edge_ps"]) == planted:
+                x["up"] = not x["up"]
+        r = lane.vote_lock(d, 1.0)
+        assert r["misses"] == 1
+        assert -1 < r["null_rise_ps"] < 2
+        assert -5 < r["null_fall_ps"] < -2
+        assert r["shift_ps"] == pytest.approx(1.5)
+
+
+def test_vote_lock_tied_thresholds_take_their_median():
+    # rising votes early, late, early, late at -3, -1, 2, 4: the thresholds -2 and 3 miss one each
+    d = worked(rise=[(-3, 0), (-1, 1), (2, 0), (4, 1)])
+    r = lane.vote_lock(d, 0.0)
+    assert r["null_rise_ps"] == pytest.approx(0.5)
+    assert r["misses"] == 1
+
+
+def test_vote_lock_votes_of_one_sense_fail():
+    for rise in ([(e, 1) for e, _ in RISE], [(e, 0) for e, _ in RISE],
+                 [(-10, 1), (-6, 1), (-3, 1), (-1, 1), (2, 1), (4, 1), (8, 0)]):
+        with pytest.raises(lane.LaneError, match="one sense"):
+            lane.vote_lock(worked(rise=rise), 0.0)
+    with pytest.raises(lane.LaneError, match="one sense"):
+        lane.vote_lock(worked(fall=[(e, 0) for e, _ in FALL]), 0.0)
+
+
+def test_vote_lock_too_few_or_garbled_fails():
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock(worked(fall=FALL[1:4]), 0.0)             # three falling decisions
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock(worked(fall=[]), 0.0)
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock([], 0.0)
+    assert lane.vote_lock(worked(fall=FALL[1:5]), 0.0)["n"] == 11   # four are enough
+    d = worked()
+    d[3]["edge_ps"] = float("nan")
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock(d, 0.0)
+    d = worked()
+    del d[5]["edge_ps"]
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock(d, 0.0)
+    d = worked()
+    del d[8]["up"]
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock(d, 0.0)
+    d = worked()
+    d[2]["edge_ps"] = "soon"
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock(d, 0.0)
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock(worked(), float("nan"))
 
 
 def test_tx_offsets_known_delays():

@@ -1,7 +1,8 @@
 """Tests of the detector's characterisation measurements (catrak.pcpd) on synthetic data with known
 answers: the gain and null fit (a swapped polarity flips the gain's sign), the vote sign read from
 up, the sampler's sampling instant, the edge offset and lock point, the capture range of the logic's
-votes, the cell-text handling (mismatch copies, the sampler copy) and failures on missing or garbled
+votes, the vote groups (their sweeps and cycle plans, the vote null read from up, their figures),
+the cell-text handling (mismatch copies, the sampler copy) and failures on missing or garbled
 input. No simulation."""
 import os
 
@@ -277,3 +278,253 @@ def test_rough_null_and_a_null_far_from_zero():
     neg = [{"delta_real": r["delta_real"], "dv": -r["dv"]} for r in rows]
     g2, n2, _ = P.fit_gain_null([r["delta_real"] for r in neg], [r["dv"] for r in neg])
     assert g2 == pytest.approx(-5.0, abs=1e-9) and n2 == pytest.approx(30.0, abs=1e-9)
+
+
+# ---------------------------------------------------------------- vote groups
+
+def _planned_expected():
+    """(corner, code, expected null) as plan_votes places the vote sweeps."""
+    dc = pcpd.DELTA_CENTRE_PS
+    return [(k, c, dc + lsb * (8 - c)) for k, lsb in pcpd.VOTE_LSB_PS.items()
+            for c in pcpd.VOTE_CODES]
+
+
+def _check_vote_spacing(d, e):
+    assert list(d) == sorted(d) and len(set(d)) == len(d)
+    fine = [x for x in d if abs(x - e) <= pcpd.VOTE_FINE_SPAN_PS + 1e-9]
+    want = e + np.arange(-pcpd.VOTE_FINE_SPAN_PS, pcpd.VOTE_FINE_SPAN_PS + 1e-9, pcpd.VOTE_FINE_PS)
+    assert fine == pytest.approx(list(want), abs=1e-9)
+    assert np.diff(d).max() <= pcpd.VOTE_COARSE_PS + 1e-9
+
+
+def test_vote_deltas_planned_sweeps():
+    dc = pcpd.DELTA_CENTRE_PS
+    for corner, code, e in _planned_expected():
+        d = pcpd.vote_deltas(e, dc)
+        _check_vote_spacing(d, e)
+        assert d[0] <= dc - pcpd.VOTE_SPAN_PS + 1e-9
+        assert d[0] <= e - pcpd.VOTE_FINE_SPAN_PS - pcpd.VOTE_COARSE_PS + 1e-9
+    # the fine points follow `expected`, not the centre
+    d = pcpd.vote_deltas(dc + 20.0, dc)
+    assert dc + 20.0 - 1.0 in d and dc + 20.0 + 1.0 in d and dc - 1.0 not in d and dc + 1.0 not in d
+    # a null far below the centre: the sweep reaches a coarse step below the fine points
+    e = dc - 40.0
+    d = pcpd.vote_deltas(e, dc)
+    _check_vote_spacing(d, e)
+    assert d[0] <= e - pcpd.VOTE_FINE_SPAN_PS - pcpd.VOTE_COARSE_PS + 1e-9
+    _check_vote_spacing(pcpd.vote_deltas(dc + 40.0, dc), dc + 40.0)
+
+
+def test_vote_deltas_no_step_longer_than_coarse_for_any_expected():
+    dc = pcpd.DELTA_CENTRE_PS
+    for e in np.arange(dc - 30.0, dc + 30.0, 0.25):
+        assert np.diff(pcpd.vote_deltas(e, dc)).max() <= pcpd.VOTE_COARSE_PS + 1e-9, e
+
+
+def test_vote_deltas_reach_the_high_end():
+    dc = pcpd.DELTA_CENTRE_PS
+    for corner, code, e in _planned_expected() + [("-", None, dc + 40.0),
+                                                  ("-", None, dc - 40.0)]:
+        d = pcpd.vote_deltas(e, dc)
+        assert d[-1] >= dc + pcpd.VOTE_SPAN_PS - 1e-9, (corner, code)
+        assert d[-1] >= e + pcpd.VOTE_FINE_SPAN_PS + pcpd.VOTE_COARSE_PS - 1e-9, (corner, code)
+
+
+def test_vote_group_an_edge_one_ui_before_each_window():
+    deltas = [-3.0, 1.0, 4.0, 10.0]
+    g = pcpd._vote_group(15, deltas)
+    cyc, bits, sh = g["cycles"], g["bits"], g["shifts"]
+    assert g["vote"] is True and g["kind"] == "pd"
+    assert len(bits) == len(sh) == 2 * len(cyc) + 4
+    assert bits[-4:] == [bits[-5]] * 4 and sh[-4:] == [0.0] * 4
+    assert g["codes"] == [15] * len(cyc) and all(c["code"] == 15 for c in cyc)
+    assert [c["n"] for c in cyc] == list(range(len(cyc)))
+    rising = [c["rising"] for c in cyc]
+    k = rising.index(False)
+    assert all(rising[:k]) and not any(rising[k:])
+    for c in cyc:
+        n = c["n"]
+        assert bits[2 * n:2 * n + 2] == ([0, 1] if c["rising"] else [1, 0])
+    # the first cycle of each walk is a warm-up; the walks are the deltas up, then back down
+    assert cyc[0]["warm"] and cyc[k]["warm"]
+    assert [c["delta"] for c in cyc[:k] if not c["warm"]] == deltas
+    assert [c["delta"] for c in cyc[k:] if not c["warm"]] == deltas[::-1]
+    for c in cyc:
+        n = c["n"]
+        if c["warm"]:
+            continue
+        assert bits[2 * n - 1] != bits[2 * n]                  # an edge into the even bit
+        assert sh[2 * n] == sh[2 * n + 1] == c["delta"]
+    # in the pad source: the window's edge at its offset, the edge before it one UI earlier
+    p = pcpd.bits_stimulus(bits, sh, 1.0, (0.0, 0.0), edge=2.0)
+    edges = [0.5 * (a[0] + b[0]) for a, b in zip(p.pts[1::2], p.pts[2::2])]
+    for c in cyc:
+        if c["warm"]:
+            continue
+        n = c["n"]
+        t_win = pcpd.T0_PS + (2 * n + 1) * pcpd.UI_PS - pcpd.UI_PS / 2 + c["delta"]
+        assert min(abs(t - t_win) for t in edges) < 1e-6
+        assert min(abs(t - (t_win - pcpd.UI_PS)) for t in edges) < 1e-6
+    # the change of walk: no edge before the first falling window's
+    assert bits[2 * k - 1] == bits[2 * k]
+
+
+def test_plan_votes_groups():
+    dc = pcpd.DELTA_CENTRE_PS
+    for corner in pcpd.VOTE_LSB_PS:
+        g = pcpd.plan_votes(corner)
+        for _, code, e in [x for x in _planned_expected() if x[0] == corner]:
+            v = g[f"v{code}"]
+            ref = pcpd._vote_group(code, pcpd.vote_deltas(e, dc))
+            assert v["vote"] is True and v["codes"] == [code] * len(v["cycles"])
+            assert v["bits"] == ref["bits"] and v["shifts"] == pytest.approx(ref["shifts"])
+            # the odd bits between windows: one UI plus the next offset less this one
+            bits, sh = v["bits"], v["shifts"]
+            for j in range(1, len(bits) - 5, 2):
+                if bits[j + 1] != bits[j]:
+                    length = pcpd.UI_PS + sh[j + 1] - sh[j]
+                    assert pcpd.UI_PS - pcpd.VOTE_COARSE_PS - 1e-9 <= length, (corner, code, j)
+                    assert length <= pcpd.UI_PS + pcpd.VOTE_COARSE_PS + 1e-9, (corner, code, j)
+        # the fine points about each code's expected null: a lower code's null is later
+        lsb = pcpd.VOTE_LSB_PS[corner]
+        for code, e in ((8, dc), (0, dc + 8 * lsb), (15, dc - 7 * lsb)):
+            x = np.array([c["delta"] for c in g[f"v{code}"]["cycles"]])
+            for k in (-7, -5, -3, -1, 1, 3, 5, 7):
+                assert np.min(np.abs(x - (e + k))) < 1e-9, (corner, code, k)
+    assert "vote" not in pcpd.plan_main("tt")["c1"]
+    assert not [k for k in pcpd.plan_main("tt") if k.startswith("v")]
+
+
+def test_vote_null_known_answer_and_one_wrong_vote():
+    d = [-6, -4, -2, 0, 2, 4]
+    late = [False, False, False, True, True, True]
+    assert pcpd.vote_null(d, late) == (pytest.approx(-1.0), 0)
+    # a null one step later
+    assert pcpd.vote_null(d, [False] * 4 + [True] * 2) == (pytest.approx(1.0), 0)
+    # one wrong vote far from the null: counted, the null stays between its neighbours
+    x = np.arange(-10, 11, 2.0)
+    v = x > 1.0
+    v[0] = True
+    tau, k = pcpd.vote_null(x, v)
+    assert k == 1 and tau == pytest.approx(1.0)
+    v2 = x > 1.0
+    v2[-1] = False
+    assert pcpd.vote_null(x, v2) == (pytest.approx(1.0), 1)
+    # the input's order does not matter
+    o = np.random.default_rng(3).permutation(x.size)
+    assert pcpd.vote_null(x[o], v[o]) == (pytest.approx(1.0), 1)
+    o2 = [3, 0, 5, 1, 4, 2]
+    assert pcpd.vote_null([d[i] for i in o2], [late[i] for i in o2]) == (pytest.approx(-1.0), 0)
+    # a wrong vote next to the null: two thresholds leave one against the rule, their median
+    v3 = x > 1.0
+    v3[4] = True                                          # at -2
+    assert pcpd.vote_null(x, v3) == (pytest.approx(-1.0), 1)
+    # a threshold beyond the points must leave fewer against the rule to win
+    assert pcpd.vote_null(d, [True, False, True, True, True, True]) == (pytest.approx(-3.0), 1)
+
+
+def test_vote_null_one_sense_or_reversed_has_no_null():
+    d = [-6, -4, -2, 0, 2, 4]
+    assert pcpd.vote_null(d, [True] * 6) == (None, 0)
+    assert pcpd.vote_null(d, [False] * 6) == (None, 0)
+    # votes pointing the wrong way: the misses of the better end
+    assert pcpd.vote_null(d, [True, True, False, False, False, False]) == (None, 2)
+    assert pcpd.vote_null(d, [True, True, True, True, False, False]) == (None, 2)
+    assert pcpd.vote_null(d, [True, True, True, False, False, False]) == (None, 3)
+
+
+def test_vote_null_fails_on_bad_input():
+    with pytest.raises(PcpdError):
+        pcpd.vote_null([0, 1, 2], [False, True, True])
+    with pytest.raises(PcpdError):
+        pcpd.vote_null([0, 1, np.nan, 3], [False, False, True, True])
+    with pytest.raises(PcpdError):
+        pcpd.vote_null([0, 1, 2, 3, 4], [False, False, True, True])
+
+
+VOTE_GRID = np.arange(-30.0, 50.0, 2.0)
+VOTE_NULLS = {0: (29.0, 25.0), 8: (11.0, 9.0), 15: (-5.0, -3.0)}   # (rise, fall), between points
+
+
+def _vote_rows(nulls, flip=(), d0_bad=(), reverse=False):
+    """Non-warm rows of one code: the rising walk up the grid, the falling one back down, up by the
+    vote convention (late <=> up == rising) about the given nulls; `flip` inverts up at the given
+    (rising, delta), `d0_bad` clears d0_ok there, `reverse` inverts the rising sweep. Warm rows
+    with a wrong up and a wrong d0 start each walk."""
+    out = []
+    for pol, nl in zip((True, False), nulls):
+        out.append({"warm": True, "rising": pol, "delta_real": 0.0, "up": pol == (0.0 <= nl),
+                    "d0_ok": False})
+        for x in (VOTE_GRID if pol else VOTE_GRID[::-1]):
+            late = x > nl
+            up = (late == pol) ^ ((pol, x) in flip) ^ (reverse and pol)
+            out.append({"warm": False, "rising": pol, "delta_real": float(x), "up": bool(up),
+                        "d0_ok": (pol, x) not in d0_bad})
+    return out
+
+
+def _vote_m(cal_dv, per=None):
+    """A synthetic m for reduce_votes; per = {code: _vote_rows keywords}."""
+    per = per or {}
+    groups = {f"v{c}": _vote_rows(VOTE_NULLS[c], **per.get(c, {})) for c in VOTE_NULLS}
+    return {"groups": groups, "cal_dv": cal_dv, "capture_samplers_ps": (-19.0, 41.0)}
+
+
+# cal_up (code less code 8) of VOTE_NULLS: code 0 (18, 16), code 15 (-16, -12)
+@pytest.mark.parametrize("worst", [(0, 0), (0, 1), (15, 0), (15, 1)])
+def test_reduce_votes_known_figures(worst):
+    errs = {(0, 0): 0.5, (0, 1): -0.25, (15, 0): 0.75, (15, 1): -0.5}
+    errs[worst] = -1.25 if worst[1] else 1.25
+    cal_dv = {0: (18.0 - errs[(0, 0)], 16.0 - errs[(0, 1)]), 8: (0.0, 0.0),
+              15: (-16.0 - errs[(15, 0)], -12.0 - errs[(15, 1)])}
+    m = _vote_m(cal_dv, {0: {"d0_bad": {(True, 10.0)}}, 8: {"d0_bad": {(False, 30.0)}},
+                         15: {"flip": {(False, 40.0)}, "d0_bad": {(False, 44.0)}}})
+    r = pcpd.reduce_votes(m)
+    assert r["null"] == {c: [pytest.approx(a), pytest.approx(b)]
+                         for c, (a, b) in VOTE_NULLS.items()}
+    assert r["cal_up"][0] == [pytest.approx(18.0), pytest.approx(16.0)]
+    assert r["cal_up"][15] == [pytest.approx(-16.0), pytest.approx(-12.0)]
+    assert r["cal_up"][8] == [pytest.approx(0.0), pytest.approx(0.0)]
+    assert r["cal_err_ps"] == pytest.approx(1.25)
+    assert r["misses"] == {0: [0, 0], 8: [0, 0], 15: [0, 1]} and r["misses_total"] == 1
+    # d0 inside (-19, 41), whose middle is 11 ps: the wrong one at 30 ps (later half) missed the
+    # edge before the window's, the one at 10 ps (earlier half) took the window's own edge; the
+    # one at 44 ps is outside; warm rows ignored
+    assert r["d0_missed"] == 1 and r["d0_took"] == 1
+    assert r["d0_checked"] == 3 * 2 * 30                # -18 .. 40 ps, both polarities, 3 codes
+
+
+@pytest.mark.parametrize("code", [0, 8, 15])
+def test_reduce_votes_reversed_sweep_has_no_null(code):
+    cal_dv = {0: (18.0, 16.0), 8: (0.0, 0.0), 15: (-16.0, -12.0)}
+    r = pcpd.reduce_votes(_vote_m(cal_dv, {code: {"reverse": True}}))
+    assert r["null"][code][0] is None
+    assert r["null"][code][1] == pytest.approx(VOTE_NULLS[code][1])
+    assert r["cal_err_ps"] is None
+    # the better end's misses: the fewer of the points before and after the rising null
+    nl = VOTE_NULLS[code][0]
+    assert r["misses"][code][0] == min(int(np.sum(VOTE_GRID < nl)), int(np.sum(VOTE_GRID > nl)))
+    assert r["misses"][code][0] == {0: 10, 8: 19, 15: 13}[code]
+    others = [c for c in VOTE_NULLS if c != 8]
+    for c in others:
+        if code in (8, c):
+            assert r["cal_up"][c][0] is None
+        assert r["cal_up"][c][1] is not None
+
+
+def test_reduce_votes_fails_on_missing_input():
+    cal_dv = {0: (18.0, 16.0), 8: (0.0, 0.0), 15: (-16.0, -12.0)}
+    m = _vote_m(cal_dv)
+    del m["groups"]["v8"]
+    with pytest.raises(KeyError):
+        pcpd.reduce_votes(m)
+    with pytest.raises(PcpdError):                     # no code 8 to take the steps against
+        pcpd.reduce_votes(_vote_m(cal_dv), codes=(0, 15))
+    m = _vote_m(cal_dv)
+    m["groups"]["v15"] = [r for r in m["groups"]["v15"] if r["rising"] or r["warm"]]
+    with pytest.raises(PcpdError):                     # a polarity without its sweep
+        pcpd.reduce_votes(m)
+    m = _vote_m(cal_dv)
+    del m["capture_samplers_ps"]
+    with pytest.raises(KeyError):
+        pcpd.reduce_votes(m)

@@ -60,8 +60,14 @@ catrak.pcpd; sampler_instant_ps). e = edge - M (+: the edge came after the midpo
 late when up equals the odd bit. For each polarity the vote null (pd_vote_null_rise_ps,
 pd_vote_null_fall_ps, against M) is the threshold that misclassifies the fewest of that polarity's
 votes by the rule "late iff e > null", taken between neighbouring edges (the median of the tied best
-ones); a polarity with fewer than four decisions, or whose votes are best split outside all its
-edges (votes of one sense), is not measured. pd_vote_misses counts the votes on the wrong side of
+ones); a polarity with fewer than four decisions is not measured. Where one polarity's votes are
+best split outside all its edges (votes of one sense: its null lies beyond the edges seen, as at ff
+where the edges spread little), both polarities' votes make one null, the falling edges moved by the
+fit's rising null less its falling one (fit["pcpd"] null_ps - null_fall_ps), and pd_vote_pooled = 1;
+if those votes too have one sense (the loop would move the strobe beyond every edge seen) and every
+vote follows the side its capacitor difference gives, the balance shift is the median of the edges'
+offsets read through the fit's slopes (vote_lock_one_sense; pd_vote_one_sense = 1), and otherwise
+the lock point is not measured. pd_vote_misses counts the votes on the wrong side of
 their polarity's null. The balance shift pd_vote_shift_ps is the median over all decisions of e less
 its polarity's null: the strobe shift at which a loop counting +1 per late and -1 per early vote
 sees as many late as early votes (both polarities together, as the logic counts them); positive: the
@@ -574,7 +580,7 @@ def vote_null(e, late, name="edges"):
     return tau, best
 
 
-def vote_lock(decisions, sample_offset_ps):
+def vote_lock(decisions, sample_offset_ps, null_diff_ps=None):
     """The detector's lock point where its votes balance (see the module's docstring).
     decisions: dicts with rising (bool), up (bool) and edge_ps (the DQ edge against the samplers'
     midpoint, pd_edge_ps); a vote is late when up == rising. Per polarity the vote null (vote_null);
@@ -584,7 +590,12 @@ def vote_lock(decisions, sample_offset_ps):
     clock crossing plus their sampling instant) less the eye centre. Returns dict(null_rise_ps,
     null_fall_ps, misses (votes on the wrong side of their polarity's null, both polarities), n,
     n_rising, shift_ps, edge_median_ps (median edge_ps), lock_point_ps (sample_offset_ps + shift,
-    signed, against the eye centre), lock_error_ps (its magnitude)). Raises LaneError."""
+    signed, against the eye centre), lock_error_ps (its magnitude), pooled). Where one polarity's
+    votes have one sense (its null lies beyond its edges: at ff the edges spread little) and
+    null_diff_ps (the characterised rising null less the falling one) is given, the two polarities'
+    votes make one null: the falling edges moved by null_diff_ps join the rising ones, the null
+    found (vote_null) is the rising one and that less null_diff_ps the falling one (pooled = 1).
+    Raises LaneError."""
     try:
         rising = np.array([bool(x["rising"]) for x in decisions], bool)
         up = np.array([bool(x["up"]) for x in decisions], bool)
@@ -600,13 +611,61 @@ def vote_lock(decisions, sample_offset_ps):
     if not np.all(np.isfinite(e)):
         raise LaneError("vote lock: a DQ edge time is not a number")
     late = up == rising
-    tau_r, miss_r = vote_null(e[rising], late[rising], "rising edges")
-    tau_f, miss_f = vote_null(e[~rising], late[~rising], "falling edges")
+    pooled = False
+    try:
+        tau_r, miss_r = vote_null(e[rising], late[rising], "rising edges")
+        tau_f, miss_f = vote_null(e[~rising], late[~rising], "falling edges")
+    except LaneError as one:
+        if null_diff_ps is None or not np.isfinite(float(null_diff_ps)) \
+                or rising.sum() < MIN_POLARITY_VOTES or (~rising).sum() < MIN_POLARITY_VOTES:
+            raise
+        d = float(null_diff_ps)
+        try:
+            tau_r, miss = vote_null(np.where(rising, e, e + d), late, "both polarities")
+        except LaneError as err:
+            raise LaneError(f"{one}; {err}") from err
+        tau_f = tau_r - d
+        miss_r = int(np.sum(rising & (late != (e > tau_r))))
+        miss_f = miss - miss_r
+        pooled = True
     shift = float(np.median(e - np.where(rising, tau_r, tau_f)))
     lp = so + shift
     return {"null_rise_ps": tau_r, "null_fall_ps": tau_f, "misses": miss_r + miss_f,
             "n": int(e.size), "n_rising": int(rising.sum()), "shift_ps": shift,
-            "edge_median_ps": float(np.median(e)), "lock_point_ps": lp, "lock_error_ps": abs(lp)}
+            "edge_median_ps": float(np.median(e)), "lock_point_ps": lp, "lock_error_ps": abs(lp),
+            "pooled": pooled}
+
+
+def vote_lock_one_sense(decisions, gain_rise, gain_fall, sample_offset_ps, vs_mv=0.0,
+                        agree_min_mv=2.0):
+    """The balance point where every vote has one sense (vote_lock finds no null inside the edges:
+    the loop would move the strobe beyond all of them). Each vote must agree with the side its
+    capacitor difference gives (every decision with |diff - vs| > agree_min_mv, and at least half
+    of all); the loop then moves the strobe by the median of the edges' offsets read through the
+    fit's slopes, (diff - vs) / slope of the polarity. Returns dict(shift_ps, lock_point_ps,
+    lock_error_ps, n). Raises LaneError where the votes are not all of one sense or a vote
+    disagrees with its difference."""
+    gr, gf = float(gain_rise), float(gain_fall)
+    if not all(np.isfinite(g) and abs(g) > 1e-9 for g in (gr, gf)):
+        raise LaneError("one-sense lock: a slope is not a gain")
+    try:
+        rising = np.array([bool(x["rising"]) for x in decisions], bool)
+        up = np.array([bool(x["up"]) for x in decisions], bool)
+        diff = np.array([float(x["diff_mv"]) for x in decisions], float)
+    except (KeyError, TypeError, ValueError) as err:
+        raise LaneError(f"one-sense lock: a decision lacks rising, up or diff_mv ({err!r})") from err
+    if diff.size == 0 or not np.all(np.isfinite(diff)) or not np.isfinite(float(sample_offset_ps)):
+        raise LaneError("one-sense lock: no decisions or a difference that is not a number")
+    late = up == rising
+    if late.any() and (~late).any():
+        raise LaneError("one-sense lock: the votes have both senses")
+    delta = (diff - vs_mv) / np.where(rising, gr, gf)
+    big = np.abs(diff - vs_mv) > agree_min_mv
+    if big.sum() < 0.5 * diff.size or np.any((delta[big] > 0) != late[big]):
+        raise LaneError("one-sense lock: the votes do not all follow their capacitor differences")
+    shift = float(np.median(delta))
+    lp = float(sample_offset_ps) + shift
+    return {"shift_ps": shift, "lock_point_ps": lp, "lock_error_ps": abs(lp), "n": int(diff.size)}
 
 
 def lock_error(decisions, gain_rise, gain_fall, sample_offset_ps, vs_mv=0.0, agree_min_mv=2.0):
@@ -1268,12 +1327,12 @@ def main(argv=None):
             # the capacitor-difference reading, a diagnostic (where it fails, the vote reading
             # still stands)
             vs = fit["pcpd"].get("sampler_offset_mv")
+            g_r = fit["pcpd"].get("gain_rise_mv_per_ps")
+            g_f = fit["pcpd"].get("gain_fall_mv_per_ps")
             try:
-                try:
-                    g_r = fit["pcpd"]["gain_rise_mv_per_ps"]
-                    g_f = fit["pcpd"]["gain_fall_mv_per_ps"]
-                except KeyError as miss:     # not `e`: that name holds the eye
-                    raise LaneError(f"the fit's detector figures lack {miss}") from miss
+                if g_r is None or g_f is None:
+                    raise LaneError("the fit's detector figures lack gain_rise_mv_per_ps or "
+                                    "gain_fall_mv_per_ps")
                 lk = lock_error(dec, g_r, g_f, sp, 0.0 if vs is None else float(vs))
                 pr("pd_gain_mv_per_ps", float(fit["pcpd"]["gain_mv_per_ps"]), "{:.3f}")
                 pr("pd_sampler_offset_mv", 0.0 if vs is None else float(vs), "{:.3f}")
@@ -1289,9 +1348,30 @@ def main(argv=None):
             errs = [r["edge_err"] for r in res if r["edge_err"]]
             if errs:
                 raise LaneError(f"lock error: {errs[0]}")
-            vl = vote_lock(dec, sp)
-            pr("pd_vote_null_rise_ps", vl["null_rise_ps"], "{:.2f}")
-            pr("pd_vote_null_fall_ps", vl["null_fall_ps"], "{:.2f}")
+            nd = None
+            if fit["pcpd"].get("null_ps") is not None and \
+                    fit["pcpd"].get("null_fall_ps") is not None:
+                nd = float(fit["pcpd"]["null_ps"]) - float(fit["pcpd"]["null_fall_ps"])
+            try:
+                vl = vote_lock(dec, sp, nd)
+            except LaneError as one:
+                # every vote of one sense: the balance lies beyond the edges seen
+                try:
+                    if g_r is None or g_f is None:
+                        raise LaneError("the fit has no detector slopes")
+                    os_ = vote_lock_one_sense(dec, g_r, g_f, sp, 0.0 if vs is None else float(vs))
+                except LaneError as err:
+                    raise LaneError(f"{one}; {err}") from err
+                vl = {"null_rise_ps": float("nan"), "null_fall_ps": float("nan"), "misses": 0,
+                      "pooled": False, "shift_ps": os_["shift_ps"],
+                      "edge_median_ps": float(np.median([x["edge_ps"] for x in dec])),
+                      "lock_point_ps": os_["lock_point_ps"],
+                      "lock_error_ps": os_["lock_error_ps"], "one_sense": True}
+            pr("pd_vote_pooled", 1 if vl["pooled"] else 0, "{:d}")
+            pr("pd_vote_one_sense", 1 if vl.get("one_sense") else 0, "{:d}")
+            if not vl.get("one_sense"):
+                pr("pd_vote_null_rise_ps", vl["null_rise_ps"], "{:.2f}")
+                pr("pd_vote_null_fall_ps", vl["null_fall_ps"], "{:.2f}")
             pr("pd_vote_misses", vl["misses"], "{:d}")
             pr("pd_vote_shift_ps", vl["shift_ps"], "{:.2f}")
             pr("pd_edge_median_ps", vl["edge_median_ps"], "{:.2f}")

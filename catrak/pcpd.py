@@ -619,7 +619,9 @@ def reduce_votes(m, codes=VOTE_CODES):
     and its misses; the cal steps from up (null at a code less at code 8) against those from
     v(cm) - v(cp) (cal_rise, cal_fall of reduce_main, passed in m["cal_dv"] as {code: (rise,
     fall)}). Returns dict(null {code: [rise, fall]}, misses {code: [rise, fall]}, misses_total,
-    cal_up {code: [rise, fall]}, cal_err_ps: the largest |cal_up - cal_dv|, and d0 over the
+    cal_up {code: [rise, fall]}, cal_err_ps: the largest |cal_up - cal_dv|; misses count the
+    votes against the null's side among the edges inside m["capture_samplers_ps"] (all of a
+    sweep's points where it has no null); and d0 over the
     cycles whose edge lies inside m["capture_samplers_ps"] (lo, hi): d0_checked of them, d0_missed
     those in the later half whose d0 in mid-window is not the level before the window's edge (d0
     missed the edge one UI before it), d0_took those in the earlier half (d0 took the window's own
@@ -640,6 +642,10 @@ def reduce_votes(m, codes=VOTE_CODES):
             pts = [r for r in rows if r["rising"] == pol]
             tau, k = vote_null([r["delta_real"] for r in pts],
                                [r["up"] == pol for r in pts])
+            if tau is not None:
+                # the misses that a loop would see: edges the data samplers qualify
+                k = sum(1 for r in pts if lo <= r["delta_real"] <= hi
+                        and (r["up"] == pol) != (r["delta_real"] > tau))
             pair.append(tau)
             mpair.append(k)
         null[c], misses[c] = pair, mpair
@@ -683,6 +689,24 @@ def rough_null(rows):
     return None if best is None else float(best)
 
 
+CAL_SPREAD_PS = 8.0     # a cal code's two points: this far either side of its expected null
+CAL_EARLIEST_PS = -27.0  # ... or both after it, where the first would come earlier than
+                         # centre + this (placement only): at ss the edge after the warm-up cycle
+                         # lands about 6 ps before its place, and an edge in the first few ps of
+                         # the samplers' UI meets the window's start, where rx_pcpd's d0 latch
+                         # may take the window's own edge
+
+
+def cal_points(expected, centre=DELTA_CENTRE_PS):
+    """The two edge offsets (planned) that read a cal code's null: expected -+ CAL_SPREAD_PS, or,
+    where the first would lie before centre + CAL_EARLIEST_PS, expected and expected +
+    2 CAL_SPREAD_PS (the null is read from the line through them either way)."""
+    e = float(expected)
+    if e - CAL_SPREAD_PS < centre + CAL_EARLIEST_PS:
+        return e, e + 2 * CAL_SPREAD_PS
+    return e - CAL_SPREAD_PS, e + CAL_SPREAD_PS
+
+
 def plan_main(corner="tt", centre=DELTA_CENTRE_PS):
     """Cycle plans of the main deck's groups: for each group the bits, the edge shifts and what
     each cycle measures."""
@@ -701,9 +725,10 @@ def plan_main(corner="tt", centre=DELTA_CENTRE_PS):
         pts = []
         for c in codes:
             e = dc + lsb * (8 - c)
-            pts += [(True, e, c, True), (True, e - 8, c), (True, e + 8, c)]
+            lo, hi = cal_points(e, dc)
+            pts += [(True, e, c, True), (True, lo, c), (True, hi, c)]
             if c in CAL_FALL_CODES:
-                pts += [(False, e - 8, c), (False, e + 8, c)]
+                pts += [(False, lo, c), (False, hi, c)]
         warm = [(pts[0][0], pts[0][1], pts[0][2], True)] * 2
         groups[f"c{gi}"] = _pd_group(warm + pts)
     # se: even sampler, bits (0,0),(1,1),...: the edge into e_n at cki rise + x

@@ -42,8 +42,19 @@
 *     dql (transmission gate) -> the steering multiplexers. slvt because its chain delay tracks the
 *     slicer best over corners (8-stage chains, ss/tt and ff/tt: slvt 1.44 / 0.748, lvt
 *     1.475 / 0.726, rvt 1.525 / 0.70).
-*   - d0 flip-flop (transmission-gate master-slave, 1-fin slvt) samples dqh on ib2's rising edge,
-*     two stages before the window opens, and holds it for 2 UI (notes/rx_pcpd-offset-polarity.md).
+*   - d0 latch: d0 is dq's level before the window's edge. A transmission gate passes dn1 (dq
+*     inverted, one stage before dqh and dql) onto l1 while the latch is open; d0 = not l1 and
+*     f2 = not d0 drive the multiplexers. It is open between windows and closes at about the even
+*     sampler's instant (the samplers' UI starts there): phb = NOR(ib2, wbc) falls one gate after
+*     ib2 rises, the PMOS side closes on ph = not phb and the NMOS side on phn (phb through two
+*     inverters), and it opens again one gate after wbc falls, two stages after the window closes
+*     and after e0 has taken d0. l1 holds on its own capacitance while the latch is closed (about
+*     one window; no keeper: a keeper's loop through d0 and f2 restored the old level when an edge
+*     came within about 14 ps of the close at ss). d0 follows dq as dqh does (the gate's delay
+*     behind it), so an edge one UI before the window's edge is held for every edge of the
+*     samplers' UI; an edge in the first 1 to 4 ps of that UI may be taken as the window's own
+*     (it then counts as an edge at the window's start and votes early, as it should)
+*     (notes/rx_pcpd-d0-previous-edge.md).
 *     Multiplexers (2-fin slvt transmission gates) give same = d0 ? dqh : dql and
 *     diff = d0 ? dql : dqh.
 *   - Window logic: gm = NAND(ia6, same), gp = NAND(ia6, diff), gd = NAND(gm, gp).
@@ -100,6 +111,9 @@
 *   At ss (same frame): window 54.1 .. 138.3, cks falls 154.7, decisions 163.5 .. 177.2, rst
 *   178.7 .. 194.3 to 215.6, cks rises 191.3 .. 207.1. At ff: window 30.7 .. 114.5, cks falls
 *   125.3, decisions 131.5 .. 142.7, rst 141.3 .. 156.7 to 195.5, cks rises 150.6 .. 166.3.
+*   These times are the cell with the d0 flip-flop's; with the latch cks falls 1.9 / 2.4 / 1.7 ps
+*   later (137.8 / 157.1 / 127.1 at tt / ss / ff), and the d0 latch closes when the DQ it sees
+*   is at about the even sampler's instant.
 *
 *   The window (dqs_i high, delayed) is centred on the samplers' instants' midpoint, so the null
 *   is the eye centre as the samplers see it. The reference's window runs from DQS_I's rise to
@@ -108,44 +122,56 @@
 *   a 0.5 UI window centred a quarter UI before dqs_q, and would lock the samplers 0.25 UI off the
 *   eye centre. This window is dqs_i high (1 UI), and no designed-in offset is left for the cal code.
 *
-* Figures as simulated: `python3 -m catrak.pcpd --corner X --jobs 2`, one run at each of tt, ss,
-* ff with this netlist (frame: the DQ edge where outp - outn crosses zero, minus dqs_q's rising
-* crossing at the pin, which that bench puts at exactly 0.5 UI after dqs_i; cal 8 unless stated;
-* the bench's cal groups change the code pins at a cycle's start and leave the first cycle at each
-* new code out, see "cal steps" below). The previous cell (rst = NOR(ib2, qb2), a dqs_q delay
-* chain, cks = ia6 delayed two stages) was run on the same bench and front-end cells: "was" below.
-* Rows marked * are from the same bench's g1 waveforms before the cal bit buffers were resized
-* (they switch only when the code changes, so nothing on the timing path moved).
+* Figures as simulated: catrak.pcpd.characterise with its vote deck on this netlist, as
+* `python3 -m catrak.pcpd --corner X --jobs 2` runs it, one run at each of tt, ss, ff (frame: the DQ
+* edge where outp - outn crosses zero, minus dqs_q's rising crossing at the pin, which that bench
+* puts at exactly 0.5 UI after dqs_i; cal 8 unless stated; the bench's cal groups leave the first
+* cycle at each new code out). The ss cal steps (code 0 to 15, rising) are from the model bench's
+* characterisation (`signoff sim signoff/catrak.toml model --corner ss`), after the cal groups' two
+* points at codes 14 and 15 were moved clear of the samplers' first ps (see "Cal steps"). "was":
+* the previous cell (d0 a flip-flop on ib2), on the same bench before the vote deck.
 *                                           tt          ss          ff         was tt/ss/ff
-*   gain, rising edges (mV/ps)              8.66        4.86        14.59      8.17/4.83/14.21
-*   gain, falling edges (mV/ps)             8.64        4.78        14.35      8.24/4.72/14.37
-*   null, rising edges (ps)                 11.99       16.41       9.14       14.02/21.38/11.03
-*   null, falling edges (ps)                8.95        10.27       7.58       11.63/16.57/9.93
+*   gain, rising edges (mV/ps)              8.61        4.60        14.37      8.66/4.86/14.59
+*   gain, falling edges (mV/ps)             8.65        4.82        14.37      8.64/4.78/14.35
+*   null, rising edges (ps)                 10.57       14.22       8.21       11.99/16.41/9.14
+*   null, falling edges (ps)                9.85        11.13       8.46       8.95/10.27/7.58
 *   data samplers' instant, mean of the
-*     four (even/odd, rise/fall) (ps)       12.64       15.20       10.03
-*   null (mean of polarities) - samplers   -2.17       -1.86       -1.67      +0.24/+3.39/+0.36
-*   cal code 0 / 15, rising null (ps)      18.3/-16.3  29.3/-29.1  10.7/-9.4  17.7/-15.7, 19.0/-25.8, 9.9/-7.4
-*   cal code 0 / 15, falling null (ps)     18.8/-16.5  28.7/-26.9  10.8/-9.5  17.9/-15.9, 16.9/-20.5, 10.0/-7.4
-*   cal step min / max (ps a code)         2.13/2.39   2.27/4.91   1.31/1.39  (old bench) 1.13/3.31, -1.70/6.60, 0.14/2.06
-*   reversals                               0           0           0          0/1/0
-*   sampler offset, rms of 14 (mV)          11.8        15.3        10.0       17.3/22.9/14.7
-*   null offset, rms of 14 (ps)             2.35        4.35        1.51       2.89/5.43/1.89
-*     common to both polarities (ps)        2.21        4.04        1.48       2.91/5.40/1.94
-*     opposite for the two (ps)             0.34        0.52        0.23       0.27/0.51/0.21
-*   cal range / offset sigma (-side, +side) 6.9/7.8     6.7/6.7     6.3/7.1    5.4/6.1, 4.7/3.5, 3.9/5.3
-*   capture, as the samplers qualify (ps)  -28.5..54.2 -26.2..56.7 -31.4..51.6 about the same
-*   window (ia6 high, ps)                  83.9        84.2        83.8       84.1/84.0/84.0
-*   sampler clock falls after dqs_i (ps)   135.9       154.7       125.4      143.2/165.0/131.2
-*   decision after cks falls (ps)           7.2..12.4   9.1..21.0   6.5..19.5  5.7..9.8, 7.9..16.0, 4.6..11.1
-*   decision (oa/ob) to reset start (ps) *  11.2..14.0  15.2..18.3  9.6..14.0  11.0..15.4, 0.0..7.9, 12.5..19.2
-*   reset length, above vdd/2 (ps)          41.1..48.5  21.1..36.4  36.7..54.0 43.6..44.3, 40.9..41.9, 44.9..45.6
-*   reset peak (of vdd) *                  1.04..1.06  0.84..1.04  1.04..1.06 0.98/0.92/1.00
-*   reset end before ia6's rise (ps)       3.1..3.5    3.8..6.4    2.0..2.1   -0.5..0.0, 2.2..2.4, -1.3..-0.3
-*   up changes (UI after dqs_i rise)       1.83..2.03  2.15..2.39  1.65..2.05 1.89..2.06, 2.24..2.43, 1.70..1.84
-*   energy per dqs cycle, 0110 (fJ)        19.9        17.4        24.7       17.5/15.5/21.6
-*   decision common mode (V)                0.235       0.144       0.371      0.130/0.058/0.218
-*   characterisation cost (CPU s, 2 jobs)  107         106         110
-*   devices                                 190 (was 185)
+*     four (even/odd, rise/fall) (ps)       12.64       15.20       10.03      12.64/15.20/10.03
+*   null (mean of polarities) - samplers   -2.43       -2.52       -1.70      -2.17/-1.86/-1.67
+*   cal code 0 / 15, rising null (ps)      18.9/-16.3  29.5/-28.2  10.7/-9.4  18.3/-16.3, 29.3/-29.1, 10.7/-9.4
+*   cal code 0 / 15, falling null (ps)     18.9/-16.5  28.9/-27.9  10.8/-9.5  18.8/-16.5, 28.7/-26.9, 10.8/-9.5
+*   cal step min / max (ps a code)         2.28/2.40   2.27/4.71   1.30/1.40  2.13/2.39, 2.27/4.91, 1.31/1.39
+*   reversals                               0           0           0          0/0/0
+*   sampler offset, rms of 14 (mV)          12.4        16.6        11.1       11.8/15.3/10.0
+*   null offset, rms of 14 (ps)             1.54        3.55        1.13       2.35/4.35/1.51
+*     common to both polarities (ps)        1.58        3.18        1.19       2.21/4.04/1.48
+*     opposite for the two (ps)             0.18        0.70        0.12       0.34/0.52/0.23
+*   cal range / offset sigma (-side, +side) 10.6/12.2   7.9/8.3     8.3/9.5    6.9/7.8, 6.7/6.7, 6.3/7.1
+*   capture, as the samplers qualify (ps)  -28.6..54.1 -26.4..56.7 -31.5..51.5 -28.5..54.2, -26.2..56.7, -31.4..51.6
+*   window (ia6 high, ps)                  84.1        84.7        83.9       83.9/84.2/83.8
+*   sampler clock falls after dqs_i (ps)   137.8       157.1       127.1      135.9/154.7/125.4
+*   decision after cks falls (ps)           7.4..14.4   9.4..21.0   6.6..19.6  7.2..12.4, 9.1..21.0, 6.5..19.5
+*   cks fall to reset start (ps)           18.7..28.1  24.8..39.5  16.6..34.0
+*   reset length, above vdd/2 (ps)         38.1..47.5  18.1..35.0  35.6..53.2 41.1..48.5, 21.1..36.4, 36.7..54.0
+*   reset peak (of vdd)                    1.04..1.06  0.78..1.02  1.05..1.06 1.04..1.06, 0.84..1.04, 1.04..1.06
+*   reset end before ia6's rise (ps)       3.1..3.4    3.8..7.4    2.0..2.1   3.1..3.5, 3.8..6.4, 2.0..2.1
+*   up changes (UI after dqs_i rise)       1.85..2.14  2.18..2.50  1.67..2.01 1.83..2.03, 2.15..2.39, 1.65..2.05
+*   energy per dqs cycle, 0110 (fJ)        21.7        19.1        26.8       19.9/17.4/24.7
+*   decision common mode (V)                0.24        0.15        0.38       0.235/0.144/0.371
+*   vote deck (a DQ edge one UI before each window's edge; codes 0, 8, 15; nulls read from up):
+*   vote null at code 8, rise / fall (ps)  9.98/8.58   14.37/10.09 7.70/8.65
+*     less the null from v(cm) - v(cp)     -0.59/-1.28 +0.15/-1.04 -0.50/+0.19
+*   cal step from up, code 0 (rise/fall)   20.4/20.6   27.6/27.8   10.9/11.0  14.6/-, 4.8/-, 9.0/- (rising)
+*   cal step from up, code 15 (rise/fall)  -16.1/-16.3 -27.8/-28.0 -9.5/-9.6
+*   votes against their null's side         0           0           0
+*   d0 missed the edge before (later half)  0 of 102    0 of 97     0 of 106   27/36/19 (vote deck alone)
+*   d0 took the window's own edge (earlier) 0           3           4
+*   characterisation cost (CPU s, 2 jobs)  796         739         789        107/106/110 (no vote deck)
+*   devices                                 194 (was 190)
+*   (The vote nulls are read between sweep points 2 ps apart, so each lies within 1 ps of where up
+*   flips; "d0 took" counts edges in the first 1 to 4 ps of the samplers' UI, where the latch may
+*   take the window's own edge, see the d0 latch above. The cost ran with three characterisations
+*   side by side on 8 cores.)
 *   ("cal range / offset sigma": code 15's null against 4 sigma on the early side, code 0's on the
 *   late side, each over offset_sigma_ps; "reset peak" can pass vdd by coupling from the kick
 *   plates and the sampler's reset.)
@@ -158,16 +184,24 @@
 * the code 7 to 8 step stayed reversed (+1.3 ps): the MSB's plates (0.566 fF) draw their charge
 * through the bit's level buffers cb3 and calb3, 1-fin rvt inverters then, which had not
 * recovered by the decision. The level buffers are now sized with their bit's weight (bits 0, 1:
-* 1 fin, bit 2: 2, bit 3: 4) and the ss steps are 2.27 to 4.91 ps with no reversal.
+* 1 fin, bit 2: 2, bit 3: 4), and the ss steps came to 2.27 to 4.91 ps with no reversal. Each
+* code's null is read from two points 8 ps either side of where it is expected; where the first
+* would come before centre - 27 ps (codes 14 and 15 at ss) both lie at and after it, since an
+* edge in the first ps of the samplers' UI may be taken by the d0 latch as the window's own (code
+* 15's step at ss read -64.9 ps there). With this cell the ss steps are 2.27 to 4.71 ps.
 *
 * Independence of the dqs_q tap (a scratch copy of the g1 deck at ss, dqs_q's source moved so its
 * pin rises 56.9 ps after dqs_i, the lane's tap, against 41.67 ps; null of each polarity from a
-* linear fit of v(cm) - v(cp) against the edge, frame 0.5 UI after dqs_i): this cell 15.124 and
-* 15.124 ps (mean of polarities; change 0.000 ps), reset 26.2..36.8 ps in both; the previous cell
-* 19.01 ps against 15.98 ps (3.0 ps), reset 40.9..41.8 ps against 21.8..22.9 ps (a runt that
-* peaked at 0.50 V).
+* linear fit of v(cm) - v(cp) against the edge, frame 0.5 UI after dqs_i), run on the cell with
+* the d0 flip-flop (not rerun with the latch, which reads dqs_q no more than the flip-flop did):
+* 15.124 and 15.124 ps (mean of polarities; change 0.000 ps), reset 26.2..36.8 ps in both; the
+* cell before it 19.01 ps against 15.98 ps (3.0 ps), reset 40.9..41.8 ps against 21.8..22.9 ps (a
+* runt that peaked at 0.50 V).
 *
-* Reading the lock point in a lane run (catrak.pcpd.lane_edge_reads, edge_offsets, lock_point_ps):
+* The lane's lock point is read where this cell's votes balance (catrak.lane.vote_lock: each
+* polarity's vote null from the DQ edges at the samplers' input, then the strobe shift at which
+* late and early votes are equal). The capacitor-difference reading below is its diagnostic.
+* Reading the capacitor differences in a lane run (catrak.pcpd.lane_edge_reads, edge_offsets):
 *   save v(X.cm), v(X.cp) and v(X.cks) of this instance X (and qe, qo, cki). At each cki rising
 *   edge tn whose even bit (qe at tn + 1.5 UI) and odd bit (qo at tn + 2.5 UI) differ (an edge in
 *   the window), read dv = v(X.cm) - v(X.cp) at the first falling crossing of v(X.cks) through
@@ -184,30 +218,31 @@
 *   the next decision) = (dv > sampler_offset_mv) for rising edges and the inverse for falling ones.
 *
 * Against the aims (what the figures above show, and what they do not meet):
-*   - Met: the reset no longer depends on dqs_q (the tap check above: 0.000 ps); it is full at ss
-*     (0.84 of vdd in the shortest case, 0.92 before and 0.77 with the lane's tap); the decision
-*     comes before the reset at every corner (11 to 18 ps); the sampler's own reset now lands
-*     inside the capacitor reset; cal range against 4 sigma of the offset is met at every corner on
-*     both sides (6.3 to 7.6 sigma), mostly because the offset sigma fell (sampler offset 12 to 16
-*     mV rms, was 15 to 23: the sampler's tail node is reset now, one draw set of 14 copies);
-*     the null sits 0.35 ps from the samplers' instant at ss (was 3.4); gain and capture range as
-*     before or a little better.
-*   - NOT met: the reset at ss is 20 to 37 ps long, shorter than 30 ps after the slowest decisions
-*     (a 22 ps decision near the null leaves 20 ps). Everything after the window's close has to fit
+*   - Met: d0 holds dq's level before the window's edge when another edge came one UI earlier, over
+*     the samplers' UI: in the vote deck d0 missed none (0 of 102 / 97 / 106 windows at tt / ss /
+*     ff; the flip-flop missed 27 / 36 / 19), no vote lies against its null's side at codes 0, 8 and
+*     15, and the cal steps read from up agree with those from v(cm) - v(cp) within 1.72 / 1.94 /
+*     0.23 ps (code 0's step at ss read 4.8 ps from up with the flip-flop, against 29.3).
+*   - Not met exactly: within the first 1 to 4 ps of the samplers' UI the latch may take the
+*     window's own edge (0 / 3 / 4 windows of the sweeps, all there). Such a window reads as an edge
+*     at the window's start and votes early, as the edge is; its v(cm) - v(cp) is not the edge's.
+*   - Met: the reset does not depend on dqs_q; the decision comes before the reset at every corner;
+*     the cal range covers 4 sigma of the offset on both sides at every corner (7.9 to 12.2 sigma);
+*     the cal steps are monotonic (2.28..2.40 / 2.27..4.71 / 1.30..1.40 ps a code at tt / ss / ff).
+*   - NOT met: the reset at ss is 18 to 35 ps long, shorter than 30 ps after the slowest decisions
+*     (a 21 ps decision near the null leaves 18 ps). Everything after the window's close has to fit
 *     into the dqs_i-low half (83 ps): two stages to cks, the decision, one gate to the reset, then
-*     the reset to two stages before the next window.
-*   - Met: the cal steps are monotonic at every corner (2.13..2.39 / 2.27..4.91 / 1.31..1.39 ps
-*     a code at tt / ss / ff; see "Cal steps" above for the bench's fault and the MSB buffers).
-*   - NOT met: the null sits -2.2 / -1.9 / -1.7 ps (tt / ss / ff) from the samplers' instant,
-*     against about 1.5 ps (it was +0.2 / +3.4 / +0.4): the reset gate and the 2-fin ib2 driver
-*     moved the window about 2 ps earlier at tt and ff and about 4 ps at ss. The cal code takes
-*     it (the cal range is 6.3 sigma or more); the ib1 dummy (taken out) is the knob, not rerun.
+*     the reset to two stages before the next window. A decision that comes too late for its reset
+*     leaves charge in the next window, whose vote may then be wrong (seen at ss in one scratch
+*     sweep, after an edge within 1 ps of the null).
+*   - NOT met: the null sits -2.4 / -2.5 / -1.7 ps (tt / ss / ff) from the samplers' instant,
+*     against about 1.5 ps. The cal code takes it (the cal range is 7.9 sigma or more).
 *   - The reset starts one gate after the skewed inverter has switched, which is before the NAND
 *     latch (upi, qb) has settled when its state changes (by up to about 7 ps at ss in a scratch
 *     run with those nodes saved): the StrongARM has resolved by then and every g1 vote from up
 *     agrees with the side of the null, but a decision is not held in the latch before the reset.
-*   - Energy per dqs cycle rose by 2.5 to 3.9 fJ (14 to 18 %): the larger cks gate, the decided
-*     latch and the reset gate.
+*   - Energy per dqs cycle rose by 1.7 to 2.1 fJ (about 9 %) with the latch's clocks (phb, ph, pq
+*     and phn switch every cycle), after 2.5 to 3.9 fJ with the self-timed reset.
 *
 * Sizes (target -> equation -> choice):
 *   input inverters: about 1.5 fF per input (the drivers' design load) -> 0.059 fF per fin of gate
@@ -245,7 +280,14 @@
 *   cal bits' level buffers (calb = not cal, cb = not calb; the plate drivers' sources): sized with
 *     the bit's weight, 1 / 1 / 2 / 4 fins rvt for bits 0..3, so that each plate's charge arrives
 *     before the decision at ss (the MSB's 1-fin buffer left the code 7 to 8 step reversed).
-*   flip-flops, selector, plate drivers: 1-fin slvt (they switch once a cycle, light loads);
+*   d0 latch: transmission gate 2 fins (l1 settles in about 3 ps at ss); d0 and f2 inverters 2
+*     fins (each drives four 2-fin multiplexer gates); phb = NOR(ib2, wbc), n 1 / p 2 in series;
+*     ph 1 fin with a 2-fin dummy and pq, phn 3 fins, so that both sides close together, a little
+*     after the even sampler's instant (the sizes were set from 1 ps sweeps of the edge
+*     at both ends of the samplers' UI at tt, ss and ff; notes/rx_pcpd-d0-previous-edge.md). ib2
+*     carries the NOR's 3 fins where the flip-flop had 4; a 2n/2p dummy keeps ib1's 4; wbc's
+*     inverter is 2 fins (it also drives the NOR).
+*   e0's flip-flop, selector, plate drivers: 1-fin slvt (they switch once a cycle, light loads);
 *     multiplexers 2 fins (in the dq path, matched for dqh and dql).
 *
 * Simulated (pre-layout, schematic, ngspice, ASAP7 7nm_TT/SS/FF cards, corner headers from
@@ -255,7 +297,8 @@
 * copy takes the devices NA*, NU*, NQ* and accepts nodes the rest of the cell reads only at a gate,
 * here oab and obb). The cells in front (rx_amp, rx_sa, dqs_buf) were the working copies of the
 * same hour; their figures move these. bench/tb_rx_pcpd.sp characterised the first draft and was
-* not rerun. notes/rx_pcpd-self-timed-reset.md has the change.
+* not rerun. notes/rx_pcpd-self-timed-reset.md has the self-timed reset, and
+* notes/rx_pcpd-d0-previous-edge.md the d0 latch.
 * Lane (`signoff sim signoff/catrak.toml lane --corner ss`, trained codes dline 46, cal 7): 0 errors
 *   in 256 bits, lock point 5.90 ps from the eye centre (notes/rx_pcpd-lock-error-ss.md).
 * Every wire load doubled (`make wireload CORNER=ss`): the lane keeps 0 errors and a lock point
@@ -291,8 +334,8 @@ NLd2p dl2 ia2 VDD VDD pmos_slvt nfin=1 l=21n
 * 1-fin dummy that ia6 had); wbc = not wb clocks the output flip-flop.
 NIa7n wb ia6 VSS VSS nmos_slvt nfin=3 l=21n
 NIa7p wb ia6 VDD VDD pmos_slvt nfin=3 l=21n
-NWcn wbc wb VSS VSS nmos_slvt nfin=1 l=21n
-NWcp wbc wb VDD VDD pmos_slvt nfin=1 l=21n
+NWcn wbc wb VSS VSS nmos_slvt nfin=2 l=21n
+NWcp wbc wb VDD VDD pmos_slvt nfin=2 l=21n
 * decided latch: dec = NAND3(oab, obb, decb) (set when either skewed inverter has switched),
 * decb = NAND(wb, dec) (cleared while ia6 is high: the window)
 NEs1 dec  oab  VDD VDD pmos_slvt nfin=3 l=21n
@@ -342,24 +385,33 @@ NDsn dqh dn1 VSS VSS nmos_slvt nfin=2 l=21n
 NDsp dqh dn1 VDD VDD pmos_slvt nfin=2 l=21n
 NDtn dql VDD dn1 VSS nmos_slvt nfin=2 l=21n
 NDtp dql VSS dn1 VDD pmos_slvt nfin=2 l=21n
-* ---- d0: dq's level before the window, a flip-flop on ib2 rising (master open while ib2 low)
-NFa1n f1 ib1 dqh VSS nmos_slvt nfin=1 l=21n
-NFa1p f1 ib2 dqh VDD pmos_slvt nfin=1 l=21n
-NFa2n f1b f1 VSS VSS nmos_slvt nfin=1 l=21n
-NFa2p f1b f1 VDD VDD pmos_slvt nfin=1 l=21n
-NFa3n f1k f1b VSS VSS nmos_slvt nfin=1 l=21n
-NFa3p f1k f1b VDD VDD pmos_slvt nfin=1 l=21n
-NFa4n f1 ib2 f1k VSS nmos_slvt nfin=1 l=21n
-NFa4p f1 ib1 f1k VDD pmos_slvt nfin=1 l=21n
-NFb1n f2 ib2 f1b VSS nmos_slvt nfin=1 l=21n
-NFb1p f2 ib1 f1b VDD pmos_slvt nfin=1 l=21n
-NFb2n d0 f2 VSS VSS nmos_slvt nfin=1 l=21n
-NFb2p d0 f2 VDD VDD pmos_slvt nfin=1 l=21n
-NFb3n f2k d0 VSS VSS nmos_slvt nfin=1 l=21n
-NFb3p f2k d0 VDD VDD pmos_slvt nfin=1 l=21n
-NFb4n f2 ib1 f2k VSS nmos_slvt nfin=1 l=21n
-NFb4p f2 ib2 f2k VDD pmos_slvt nfin=1 l=21n
-* d0 = dq before the window, f2 = its complement (d0b)
+* ---- d0: dq's level before the window's edge, a latch open between windows: it follows dn1 (dq
+* inverted, one stage before dqh and dql) and closes at about the even sampler's instant (PMOS side
+* on ph, NMOS side on phn; phb = NOR(ib2, wbc)), until one gate after wbc falls (two stages after
+* the window closes, when e0 has taken d0). l1 holds on its own capacitance while closed.
+NLc1 nr1 ib2 VDD VDD pmos_slvt nfin=2 l=21n
+NLc2 phb wbc nr1 VDD pmos_slvt nfin=2 l=21n
+NLc3 phb ib2 VSS VSS nmos_slvt nfin=1 l=21n
+NLc4 phb wbc VSS VSS nmos_slvt nfin=1 l=21n
+NLc5 ph phb VSS VSS nmos_slvt nfin=1 l=21n
+NLc6 ph phb VDD VDD pmos_slvt nfin=1 l=21n
+* ph's 2-fin dummy (its load sets when the PMOS side closes); pq, phn: the NMOS side's clock
+NLc9n dl5 ph VSS VSS nmos_slvt nfin=2 l=21n
+NLc9p dl5 ph VDD VDD pmos_slvt nfin=2 l=21n
+NLc7 pq phb VSS VSS nmos_slvt nfin=3 l=21n
+NLc8 pq phb VDD VDD pmos_slvt nfin=3 l=21n
+NLca phn pq VSS VSS nmos_slvt nfin=3 l=21n
+NLcb phn pq VDD VDD pmos_slvt nfin=3 l=21n
+NLt1 l1 phn dn1 VSS nmos_slvt nfin=2 l=21n
+NLt2 l1 ph dn1 VDD pmos_slvt nfin=2 l=21n
+NLi1n d0 l1 VSS VSS nmos_slvt nfin=2 l=21n
+NLi1p d0 l1 VDD VDD pmos_slvt nfin=2 l=21n
+NLi2n f2 d0 VSS VSS nmos_slvt nfin=2 l=21n
+NLi2p f2 d0 VDD VDD pmos_slvt nfin=2 l=21n
+* ib1's load as before the latch (the flip-flop that sampled on ib2 had four fins on it)
+NLd3n dl3 ib1 VSS VSS nmos_slvt nfin=2 l=21n
+NLd3p dl3 ib1 VDD VDD pmos_slvt nfin=2 l=21n
+* d0 = dq before the window's edge, f2 = its complement (d0b)
 * ---- steering select: same = (dq == d0), diff = (dq != d0), transmission-gate multiplexers
 NMs1n same d0 dqh VSS nmos_slvt nfin=2 l=21n
 NMs1p same f2 dqh VDD pmos_slvt nfin=2 l=21n
@@ -521,11 +573,7 @@ Cw_dn1 dn1 VSS {0.15f*cscale*wirescale}
 Cw_dqh dqh VSS {0.15f*cscale*wirescale}
 Cw_dql dql VSS {0.15f*cscale*wirescale}
 Cw_e0 e0 VSS {0.15f*cscale*wirescale}
-Cw_f1 f1 VSS {0.15f*cscale*wirescale}
-Cw_f1b f1b VSS {0.15f*cscale*wirescale}
-Cw_f1k f1k VSS {0.15f*cscale*wirescale}
 Cw_f2 f2 VSS {0.15f*cscale*wirescale}
-Cw_f2k f2k VSS {0.15f*cscale*wirescale}
 Cw_gd gd VSS {0.15f*cscale*wirescale}
 Cw_gd_n gd_n VSS {0.15f*cscale*wirescale}
 Cw_gm gm VSS {0.15f*cscale*wirescale}
@@ -585,4 +633,12 @@ Cw_er1 er1 VSS {0.15f*cscale*wirescale}
 Cw_es1 es1 VSS {0.15f*cscale*wirescale}
 Cw_es2 es2 VSS {0.15f*cscale*wirescale}
 Cw_wbc wbc VSS {0.15f*cscale*wirescale}
+Cw_l1 l1 VSS {0.15f*cscale*wirescale}
+Cw_phb phb VSS {0.15f*cscale*wirescale}
+Cw_ph ph VSS {0.15f*cscale*wirescale}
+Cw_phn phn VSS {0.15f*cscale*wirescale}
+Cw_pq pq VSS {0.15f*cscale*wirescale}
+Cw_dl5 dl5 VSS {0.15f*cscale*wirescale}
+Cw_nr1 nr1 VSS {0.15f*cscale*wirescale}
+Cw_dl3 dl3 VSS {0.15f*cscale*wirescale}
 .ends rx_pcpd

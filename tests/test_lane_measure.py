@@ -606,3 +606,70 @@ def test_strobe_match_a_quiet_output_fails():
     dout = square(t, 2 * UI, 150e-12)
     with pytest.raises(lane.LaneError):
         lane.strobe_match(t, dout, np.zeros_like(t), dout, dout, VDD, 0.6e-9)
+
+
+def _dec(e, late, rising):
+    return [{"rising": rising, "up": (lt == rising), "edge_ps": x} for x, lt in zip(e, late)]
+
+
+def test_vote_lock_pools_the_polarities_where_one_has_votes_of_one_sense():
+    # rising edges all vote early (their null lies after them); falling edges split at -1.0
+    dec = _dec([-6.0, -5.0, -4.0, -3.0, -2.0], [False] * 5, True) + \
+        _dec([-4.0, -2.0, 0.0, 2.0, 4.0], [False, False, True, True, True], False)
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock(dec, 0.0)
+    # the characterised rising null lies 3 ps after the falling one: the falling edges moved by 3
+    # split at 2.0, the rising null; the falling one is then -1.0
+    r = lane.vote_lock(dec, 1.0, 3.0)
+    assert r["pooled"] is True
+    assert r["null_rise_ps"] == pytest.approx(2.0) and r["null_fall_ps"] == pytest.approx(-1.0)
+    assert r["misses"] == 0
+    # e less its null: rising -8..-4, falling -3, -1, 1, 3, 5 -> median of ten = -3.5
+    assert r["shift_ps"] == pytest.approx(-3.5) and r["lock_point_ps"] == pytest.approx(-2.5)
+    # the other sign of the difference gives another answer: moved by -3 the falling late vote at
+    # -3 sits among early ones; the best splits (-3.0 and -1.5, one miss each) give their median
+    r2 = lane.vote_lock(dec, 1.0, -3.0)
+    assert r2["pooled"] is True and r2["null_rise_ps"] == pytest.approx(-2.25)
+    assert r2["null_fall_ps"] == pytest.approx(0.75)
+    # both polarities of one sense even pooled: not measured
+    bad = _dec([-6.0, -5.0, -4.0, -3.0], [False] * 4, True) + \
+        _dec([-6.0, -5.0, -4.0, -3.0], [False] * 4, False)
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock(bad, 0.0, 3.0)
+    # a non-number difference does not pool
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock(dec, 0.0, float("nan"))
+
+
+def test_vote_lock_does_not_pool_when_both_polarities_split():
+    dec = _dec([-4.0, -2.0, 0.0, 2.0], [False, False, True, True], True) + \
+        _dec([-4.0, -2.0, 0.0, 2.0], [False, True, True, True], False)
+    r = lane.vote_lock(dec, 0.0, 3.0)
+    assert r["pooled"] is False
+    assert r["null_rise_ps"] == pytest.approx(-1.0) and r["null_fall_ps"] == pytest.approx(-3.0)
+
+
+def test_vote_lock_one_sense_median_of_the_difference_offsets():
+    # every vote early (late is False) and every difference below the sampler's offset (-0.3 mV)
+    dec = [{"rising": True, "up": False, "diff_mv": d} for d in (-20.0, -16.0, -14.0)] + \
+        [{"rising": False, "up": True, "diff_mv": d} for d in (-22.0, -18.0)]
+    r = lane.vote_lock_one_sense(dec, 14.0, 10.0, -0.5, vs_mv=-0.3)
+    # offsets: rising -1.407, -1.121, -0.979; falling -2.17, -1.77 -> median -1.407
+    assert r["shift_ps"] == pytest.approx((-20.0 + 0.3) / 14.0)
+    assert r["lock_point_ps"] == pytest.approx(-0.5 + (-20.0 + 0.3) / 14.0)
+    assert r["lock_error_ps"] == pytest.approx(abs(r["lock_point_ps"]))
+    # the slopes swapped between the polarities give another answer
+    r2 = lane.vote_lock_one_sense(dec, 10.0, 14.0, -0.5, vs_mv=-0.3)
+    assert r2["shift_ps"] == pytest.approx((-22.0 + 0.3) / 14.0)   # -1.97 -1.57 -1.55 -1.37 -1.26
+    # votes of both senses, or a vote against its difference, or garbled input: refused
+    mixed = dec + [{"rising": True, "up": True, "diff_mv": 30.0}]
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock_one_sense(mixed, 14.0, 10.0, 0.0)
+    against = [dict(x) for x in dec]
+    against[0]["diff_mv"] = 25.0
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock_one_sense(against, 14.0, 10.0, 0.0)
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock_one_sense([{"rising": True, "up": False}], 14.0, 10.0, 0.0)
+    with pytest.raises(lane.LaneError):
+        lane.vote_lock_one_sense(dec, 0.0, 10.0, 0.0)

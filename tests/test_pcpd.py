@@ -528,3 +528,32 @@ def test_reduce_votes_fails_on_missing_input():
     del m["capture_samplers_ps"]
     with pytest.raises(KeyError):
         pcpd.reduce_votes(m)
+
+
+def test_reduce_votes_counts_misses_inside_the_capture_range_only():
+    cal_dv = {0: (18.0, 16.0), 8: (0.0, 0.0), 15: (-16.0, -12.0)}
+    # wrong votes at -24 and 46 ps lie outside (-19, 41): the loop never sees them; 36 lies inside
+    r = pcpd.reduce_votes(_vote_m(cal_dv, {8: {"flip": {(True, -24.0), (False, 46.0)}}}))
+    assert r["misses"][8] == [0, 0] and r["misses_total"] == 0
+    assert r["null"][8] == [pytest.approx(11.0), pytest.approx(9.0)]
+    r = pcpd.reduce_votes(_vote_m(cal_dv, {8: {"flip": {(True, -24.0), (True, 36.0)}}}))
+    assert r["misses"][8] == [1, 0] and r["misses_total"] == 1
+
+
+def test_cal_points_either_side_or_both_after_near_the_window_start():
+    dc = pcpd.DELTA_CENTRE_PS
+    s = pcpd.CAL_SPREAD_PS
+    # a null well inside the samplers' UI: one point each side
+    assert pcpd.cal_points(dc + 5.0, dc) == (pytest.approx(dc + 5.0 - s), pytest.approx(dc + 5.0 + s))
+    # the first point would come before centre + CAL_EARLIEST_PS: both at or after the null
+    e = dc + pcpd.CAL_EARLIEST_PS + s - 0.5
+    assert pcpd.cal_points(e, dc) == (pytest.approx(e), pytest.approx(e + 2 * s))
+    e = dc + pcpd.CAL_EARLIEST_PS + s + 0.5
+    assert pcpd.cal_points(e, dc) == (pytest.approx(e - s), pytest.approx(e + s))
+    # the plan: every cal group's planned points lie at or after centre + CAL_EARLIEST_PS
+    for corner in ("tt", "ss", "ff"):
+        g = pcpd.plan_main(corner)
+        for k in ("c1", "c2"):
+            for c in g[k]["cycles"]:
+                if not c["warm"]:
+                    assert c["delta"] >= dc + pcpd.CAL_EARLIEST_PS - 1e-9, (corner, k, c)

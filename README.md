@@ -58,7 +58,9 @@ come from the whole `.ci/run` (section "The whole run").
 | lane_rate (Gb/s) / lane_neighbours | >= 12 / >= 15 | 12 / 15 | 12 / 15 | 12 / 15 | lane, transistors | met |
 | eye_height_ss at the sampler input (mV) | >= 60 at ss | 392.7 | **207.7** | 487.3 | lane, transistors | met |
 | eye_width_ss (UI) | >= 0.5 at ss | 0.891 | **0.766** | 0.953 | lane, transistors | met |
-| lock_error: detector lock point after calibration (ps) | <= 7 | 0.05 | 5.90 | 1.82 | lane, transistors, trained codes | met (at ss at the third recorded attempt: notes/rx_pcpd-lock-error-ss.md) |
+| lock_error: detector lock point after calibration, where its votes balance (ps) | <= 7 | 0.19 | 4.93 | 1.88 | lane, transistors, trained codes | met (at ss after four recorded attempts: notes/rx_pcpd-lock-error-ss.md, notes/rx_pcpd-d0-previous-edge.md) |
+| pd_d0_level (the project's row): windows whose d0 missed the DQ edge one UI before the window's | 0 | 0 of 102 | 0 of 97 | 0 of 106 | model bench's vote deck, transistors | met |
+| pd_vote_cal (the project's row): cal steps read from up against those from v(cm) - v(cp) (ps) | <= 2 | 1.72 | 1.94 | 0.23 | model bench's vote deck, transistors | met |
 | energy_tt (pJ/b) | <= 0.7 at tt | **0.324** | 0.257 | 0.414 | lane, transistors | met |
 | energy_stretch (pJ/b, stretch) | <= 0.5 at tt | **0.324** | | | lane, transistors | met |
 | agree_height: model against transistors (%) | <= 20 | 7.54 | 1.40 | 7.04 | lane + model | met |
@@ -82,7 +84,13 @@ Other figures of the same runs:
 - Trained codes (bit 0, the lane's own bit): delay-line code 65 / 46 / 57 (tt / ss / ff), sampler
   trims 15 / 15, cal 8 / 7 / 7; every training step passed at every corner, 3650 cycles of 750 MHz.
 - Sampling point (the samplers' clock edges plus their sampling instant) against the lane's eye
-  centre: +0.45 / +1.01 / -0.61 ps; the detector's edges against its null: -0.50 / +4.89 / -1.21 ps.
+  centre: +0.45 / +1.01 / -0.61 ps. The loop moves the strobe until the detector's votes balance:
+  by -0.64 / +3.92 / -1.26 ps at tt / ss / ff (pd_vote_shift_ps), so the lock point is -0.19 /
+  +4.93 / -1.88 ps from the eye centre. At ff every vote had one sense (the edges spread little),
+  and the shift is the median of the edges' offsets read through the capacitor differences, all of
+  which the votes followed. Read from the capacitor differences alone (the diagnostic
+  lock_point_dv_ps) the lock point is -0.29 / +5.72 / -1.90 ps; every vote agreed with its
+  difference (pd_sign_agree 1.00 at each corner, 0.88 at ss before the d0 latch).
 - The strobe transmitter (tx_dqs) against the data serialiser, both fed 1010 from one clock
   buffer: 0.041 / 0.051 / 0.037 ps at worst (the lane's TX timing deck).
 - The lane costs 2.22 / 2.02 / 2.34 CPU s a simulated bit. With the three corners' lanes at both

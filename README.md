@@ -40,6 +40,18 @@ under `model/`; the runners and measurements under `catrak/`.
 Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off; it is not reached yet
 (the OpenROAD flow, its layout fault and the datasheet are not built: `signoff/pending`).
 
+The lane's TX clock and serialiser supplies, which its eye width and lock point depend on: the
+6 GHz clock clk6g comes from an ideal 50 % bench source (15 ps edges) behind 50 ohm through one kit
+BUFx4 (BUFx4_ASAP7_75t_R from the kit's schematic netlist `asap7sc7p5t_28_R.cdl`, not its extracted
+one); in the lane's own block characterisation (its TX deck: the same source and buffer into
+tx_ser8) clk6g's high time less its low time is +2.9 / +5.6 / +1.6 ps at tt / ss / ff (the lanes
+of commit 7a6bfaf by `python3 -m catrak.lane`); tx_ser8 and tx_dqs run from their own ideal
+supplies (the bench sources Vser and Vsers at vdd), not from pdn_tx, which feeds the drivers. The
+serialiser's last 2:1 makes the even and odd bits as long as clk6g's high and low halves, the
+driver and the channel widen that alternation, and the detector sees only the edges from an even
+to an odd bit, so a clock with a larger duty error, or serialisers on the drivers' supply network,
+give a narrower eye and another lock point than the table's.
+
 The figures below come from `make wireload CORNER=tt`, `CORNER=ss` and `CORNER=ff`, each on its own
 clean clone of commit ab88068 (the cells, benches and model as committed). That target runs
 `signoff sim signoff/catrak.toml BENCH --corner C --at wirescale=1,2` for the benches lane, model,

@@ -542,7 +542,7 @@ def run_fixed(run_dir, header_path, netlist_path, vdd, code, reuse=False):
     with open(os.path.join(d, "fixed.cir"), "w") as f:
         f.write(text)
     if not (reuse and os.path.isfile(os.path.join(d, "fixed.txt"))):
-        spice.run(os.path.join(d, "fixed.cir"), d, timeout_s=1200)
+        spice.run(os.path.join(d, "fixed.cir"), d, timeout_s=2400)
     e = measure_file(os.path.join(d, "fixed.txt"), saves, vdd, FIXED_EDGES[-1])
     k = [j - 1 for j in FIXED_EDGES]
     for name in ["i", "q"] + list(range(len(NODES))):
@@ -571,7 +571,9 @@ def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, re
     with open(os.path.join(d, "plan.json"), "w") as f:
         json.dump({"codes": codes, "edges": js, "switch_s": ts}, f)
     if not (reuse and os.path.isfile(os.path.join(d, "sweep.txt"))):
-        spice.run(os.path.join(d, "sweep.cir"), d, timeout_s=1500)
+        # a wall-clock guard against a hung run only: the bench runs behind the lanes (nice 10),
+        # and with the whole sign-off on 8 cores its ff sweep has taken over 1500 s
+        spice.run(os.path.join(d, "sweep.cir"), d, timeout_s=3000)
     e = measure_file(os.path.join(d, "sweep.txt"), saves, vdd, js[-1])
     table, worst, failed = per_code(e, codes, js, ts, first, vdd, f"sweep {tag}")
     return table, worst, tstop, failed

@@ -492,6 +492,17 @@ def pd_ratio(d, vdd, t_from, t_to, read_ui=pcpd.UP_READ_UI, ui=UI):
     return float(np.mean(early)), len(early)
 
 
+def finite(x, what):
+    """x as a finite float, or LaneError naming `what`."""
+    try:
+        v = float(x)
+    except (TypeError, ValueError) as err:
+        raise LaneError(f"{what} {x!r} is not a number") from err
+    if not np.isfinite(v):
+        raise LaneError(f"{what} {x!r} is not a number")
+    return v
+
+
 def pd_edge_ps(d, vdd, windows, inst_ps, ui=UI):
     """The DQ edge of each detector window against the samplers' midpoint, in ps. windows: (tn,
     rising) pairs, tn the cki rising edge (s) that opened the window and rising its polarity (the
@@ -500,12 +511,7 @@ def pd_edge_ps(d, vdd, windows, inst_ps, ui=UI):
     crossing of d["outp"] - d["outn"] through 0 with the window's polarity nearest to M within
     0.5 UI. Returns a list of edge - M (ps; + = the edge came after the midpoint). Raises LaneError
     where the ckib edge or the DQ crossing is missing."""
-    try:
-        inst = float(inst_ps)
-    except (TypeError, ValueError) as e:
-        raise LaneError(f"the samplers' instant {inst_ps!r} is not a number") from e
-    if not np.isfinite(inst):
-        raise LaneError(f"the samplers' instant {inst_ps!r} is not a number")
+    inst = finite(inst_ps, "the samplers' instant")
     t = d["time"]
     ckb = edges(t, d["ckib"], vdd / 2)
     dq = np.asarray(d["outp"], float) - np.asarray(d["outn"], float)
@@ -602,12 +608,7 @@ def vote_lock(decisions, sample_offset_ps, null_diff_ps=None):
         e = np.array([float(x["edge_ps"]) for x in decisions], float)
     except (KeyError, TypeError, ValueError) as err:
         raise LaneError(f"vote lock: a decision lacks rising, up or edge_ps ({err!r})") from err
-    try:
-        so = float(sample_offset_ps)
-    except (TypeError, ValueError) as err:
-        raise LaneError(f"vote lock: sampling offset {sample_offset_ps!r} is not a number") from err
-    if not np.isfinite(so):
-        raise LaneError(f"vote lock: sampling offset {sample_offset_ps!r} is not a number")
+    so = finite(sample_offset_ps, "vote lock: sampling offset")
     if not np.all(np.isfinite(e)):
         raise LaneError("vote lock: a DQ edge time is not a number")
     late = up == rising

@@ -11,11 +11,8 @@ Prints `name = number` lines: eye_height_mv, eye_width_ui, eye_centre_ps (peak-d
 at the sampler input, bit 0, neighbours switching), timing_margin_ui and ber_log10_at_centre
 (the BER estimate), track_error_ui, track_off_error_ui, ramp_pct_per_us (the 5 %-in-1-us supply
 ramp, worst of a falling and a rising ramp), the voltage budget vbud_* and the timing budget
-tbud_*, and diagnostics; then the detector's votes from its characterisation's vote deck
-(catrak.pcpd, votes=True): pd_vote_misses, pd_vote_cal_err_ps, pd_d0_missed, pd_d0_took,
-pd_d0_checked, pd_vote_minus_dv_null_rise_ps and _fall_ps (a figure that was not measured is
-left out and named on stderr); then the budgets as tables (lines starting with #). Exits
-non-zero when the characterisation or any step fails.
+tbud_*, and diagnostics; then the budgets as tables (lines starting with #). Exits non-zero
+when the characterisation or any step fails.
 """
 import argparse
 import json
@@ -43,7 +40,7 @@ def characterise_fit(args):
         else args.corner
     run_dir = os.path.join(base, "char")
     os.makedirs(run_dir, exist_ok=True)
-    fit = ch.characterise(run_dir, header_path, netlist_path, corner, args.jobs, pcpd_votes=True)
+    fit = ch.characterise(run_dir, header_path, netlist_path, corner, args.jobs)
     with open(os.path.join(base, "fit.json"), "w") as f:
         json.dump(fit, f, indent=1)
     return fit, base
@@ -143,27 +140,6 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0):
     return out, tables
 
 
-# the detector's votes read from up (catrak.pcpd's vote groups: a DQ edge one UI before each
-# window's), printed from the fit as pd_NAME
-VOTE_FIGURES = ("vote_misses", "vote_cal_err_ps", "d0_missed", "d0_took", "d0_checked",
-                "vote_minus_dv_null_rise_ps", "vote_minus_dv_null_fall_ps")
-
-
-def vote_figures(raw):
-    """The vote figures of a fit's detector section: (dict pd_NAME -> number, names not measured).
-    A missing or non-numeric figure is left out and named."""
-    pd = raw.get("pcpd") if isinstance(raw, dict) else None
-    pd = pd if isinstance(pd, dict) else {}
-    out, missing = {}, []
-    for k in VOTE_FIGURES:
-        v = pd.get(k)
-        if isinstance(v, (int, float)) and not isinstance(v, bool) and np.isfinite(v):
-            out[f"pd_{k}"] = v
-        else:
-            missing.append(f"pd_{k}")
-    return out, missing
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -184,8 +160,6 @@ def main(argv=None):
     try:
         if args.fit:
             fit = load(args.fit)
-            with open(args.fit) as fh:
-                raw = json.load(fh)
         else:
             raw, _ = characterise_fit(args)
             from model.fit import check
@@ -209,12 +183,6 @@ def main(argv=None):
         return MODEL_FAIL
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    vf, missing = vote_figures(raw)
-    for k, v in vf.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    if missing:
-        print(f"model_bench: the detector's vote figures {missing} were not measured",
-              file=sys.stderr)
     print(f"characterise_s = {t1 - t0:.1f}")
     print(f"model_s = {time.time() - t1:.1f}")
     print(tables)

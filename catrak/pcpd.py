@@ -2,7 +2,8 @@
 
     python3 -m catrak.pcpd --corner ss [--out DIR] [--jobs N]
 
-or, importable, `characterise(run_dir, header_path, netlist_path, corner, jobs=1) -> dict` (the
+(the bench pcpd of signoff/catrak.toml: the characterisation with its vote deck, `name = number`
+lines of every figure, figure_lines) or, importable, `characterise(run_dir, header_path, netlist_path, corner, jobs=1) -> dict` (the
 "pcpd" entry of the model's fit). Under signoff the module takes SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR; run by hand it writes the corner header and takes the cells from cells/.
 
@@ -1352,6 +1353,7 @@ def main(argv=None):
     ap.add_argument("--out", default=None)
     ap.add_argument("--jobs", type=int, default=1)
     args = ap.parse_args(argv)
+    spice.behind_lane()
     if os.environ.get("SIGNOFF_HEADER"):
         run_dir = os.path.join(os.environ["SIGNOFF_DIR"], "pcpd")
         header_path = os.environ["SIGNOFF_HEADER"]
@@ -1371,26 +1373,48 @@ def main(argv=None):
     res = characterise(run_dir, header_path, netlist_path, args.corner, args.jobs, votes=True)
     with open(os.path.join(run_dir, "pcpd.json"), "w") as f:
         json.dump(res, f, indent=1)
-    for k, v in res.items():
-        if isinstance(v, float):
-            print(f"{k} = {v:.4f}")
-    print("cal_ps = " + " ".join(f"{x:.2f}" for x in res["cal_ps"]))
-    print("cal_fall_ps = " + " ".join(f"{c}:{x:.2f}" for c, x in res["cal_fall_ps"].items()))
-    print(f"capture_lo_ps = {res['capture_ps'][0]:.2f}")
-    print(f"capture_hi_ps = {res['capture_ps'][1]:.2f}")
-    print(f"vote_misses = {res['vote_misses']:d}")
-    print(f"d0_missed = {res['d0_missed']:d}, d0_took = {res['d0_took']:d} of "
-          f"{res['d0_checked']:d}")
-    for c in VOTE_CODES:
-        nl = res["vote_null_ps"][str(c)]
-        ms = res["vote_misses_by_code"][str(c)]
-        print(f"vote_code{c} = null rise {_fmt(nl[0])} fall {_fmt(nl[1])} ps, misses {ms[0]} / "
-              f"{ms[1]}")
+    for line in figure_lines(res):
+        print(line)
+    missing = [k for k in ("vote_cal_err_ps", "vote_minus_dv_null_rise_ps",
+                           "vote_minus_dv_null_fall_ps") if res.get(k) is None]
+    if missing:
+        print(f"pcpd: {missing} not measured: a vote sweep had votes of one sense",
+              file=sys.stderr)
     return 0
 
 
-def _fmt(x):
-    return "none" if x is None else f"{x:.2f}"
+def figure_lines(res):
+    """The characterisation's figures as `name = number` lines: every number of res (None is left
+    out), lists and per-code pairs under indexed names (cal_ps_c3, vote_null_rise_c0_ps, ...),
+    [lo, hi] pairs as _lo and _hi."""
+    out = []
+    for k, v in res.items():
+        if isinstance(v, bool) or v is None:
+            continue
+        if isinstance(v, int):
+            out.append(f"{k} = {v:d}")
+        elif isinstance(v, float):
+            out.append(f"{k} = {v:.4f}")
+        elif k in ("capture_ps", "decide_ps", "compare_ps", "reset_ps", "reset_to_window_ps",
+                   "reset_peak_v", "up_change_ui") and isinstance(v, (list, tuple)) and len(v) == 2:
+            base = k[:-3] if k.endswith("_ps") else k
+            unit = "_ps" if k.endswith("_ps") else ""
+            out += [f"{base}_lo{unit} = {float(v[0]):.4f}", f"{base}_hi{unit} = {float(v[1]):.4f}"]
+        elif k == "cal_ps":
+            out += [f"cal_c{c}_ps = {float(x):.4f}" for c, x in enumerate(v)]
+        elif k in ("cal_fall_ps", "vote_cal_ps", "vote_null_ps", "vote_misses_by_code") and \
+                isinstance(v, dict):
+            for c, x in v.items():
+                if k == "cal_fall_ps":
+                    out.append(f"cal_fall_c{c}_ps = {float(x):.4f}")
+                    continue
+                name = k.replace("_ps", "")
+                for pol, y in zip(("rise", "fall"), x):
+                    if y is not None:
+                        unit = "" if k == "vote_misses_by_code" else "_ps"
+                        out.append(f"{name}_{pol}_c{c}{unit} = "
+                                   + (f"{y:d}" if isinstance(y, int) else f"{float(y):.4f}"))
+    return out
 
 
 # ---------------------------------------------------------------- the strobe buffer's added jitter

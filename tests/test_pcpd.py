@@ -557,3 +557,23 @@ def test_cal_points_either_side_or_both_after_near_the_window_start():
             for c in g[k]["cycles"]:
                 if not c["warm"]:
                     assert c["delta"] >= dc + pcpd.CAL_EARLIEST_PS - 1e-9, (corner, k, c)
+
+
+def test_figure_lines_every_line_is_name_equals_number():
+    res = {"gain_mv_per_ps": 8.6, "reset_runts": 0, "capture_ps": [-28.6, 54.1],
+           "reset_peak_v": [0.73, 0.74], "cal_ps": [18.9] + [0.0] * 15,
+           "cal_fall_ps": {"0": 18.8, "8": 0.0}, "vote_null_ps": {"0": [30.4, None], "8": [9.9, 8.5]},
+           "vote_misses_by_code": {"0": [0, 1]}, "vote_cal_err_ps": None, "d0_missed": 2,
+           "source": "transistors: catrak.pcpd", "flag": True}
+    lines = pcpd.figure_lines(res)
+    for ln in lines:
+        name, eq, val = ln.partition(" = ")
+        assert eq and name and " " not in name
+        float(val)
+    d = dict(ln.split(" = ") for ln in lines)
+    assert float(d["capture_lo_ps"]) == pytest.approx(-28.6) and float(d["capture_hi_ps"]) == pytest.approx(54.1)
+    assert float(d["reset_peak_v_lo"]) == pytest.approx(0.73)
+    assert float(d["cal_c0_ps"]) == pytest.approx(18.9) and "cal_c15_ps" in d
+    assert float(d["vote_null_rise_c0_ps"]) == pytest.approx(30.4) and "vote_null_fall_c0_ps" not in d
+    assert d["vote_misses_by_code_fall_c0"] == "1" and d["d0_missed"] == "2"
+    assert "vote_cal_err_ps" not in d and "source" not in d and "flag" not in d

@@ -45,23 +45,23 @@ The lane's TX clock and serialiser supplies, which its eye width and lock point 
 BUFx4 (BUFx4_ASAP7_75t_R from the kit's schematic netlist `asap7sc7p5t_28_R.cdl`, not its extracted
 one); in the lane's own block characterisation (its TX deck: the same source and buffer into
 tx_ser8) clk6g's high time less its low time is +2.9 / +5.6 / +1.6 ps at tt / ss / ff (the lanes
-of commit 7a6bfaf by `python3 -m catrak.lane`); tx_ser8 and tx_dqs run from their own ideal
+of the whole run of 05aef7a); tx_ser8 and tx_dqs run from their own ideal
 supplies (the bench sources Vser and Vsers at vdd), not from pdn_tx, which feeds the drivers. The
 serialiser's last 2:1 makes the even and odd bits as long as clk6g's high and low halves, the
 driver and the channel widen that alternation, and the detector sees only the edges from an even
 to an odd bit, so a clock with a larger duty error, or serialisers on the drivers' supply network,
 give a narrower eye and another lock point than the table's.
 
-The figures below come from `make wireload CORNER=tt`, `CORNER=ss` and `CORNER=ff`, each on its own
-clean clone of commit ab88068 (the cells, benches and model as committed). That target runs
-`signoff sim signoff/catrak.toml BENCH --corner C --at wirescale=1,2` for the benches lane, model,
-sampler_mc and dline: the wirescale = 1 figures are the specification's rows, the wirescale = 2
-ones the doubled-wire table further down. Transistor figures are pre-layout schematic cells in
-ngspice 45 with the ASAP7 cards. The lane at each corner ran its whole pipeline: block
-characterisation (`catrak.characterise`), the SystemVerilog training against the model of those
-blocks (`catrak.train`, Icarus and cocotb), then the transistor lane with the codes the logic found,
-as two parallel runs at two PRBS7 phases after 2.5 ns of settling each. The channel and logic rows
-come from the whole `.ci/run` (section "The whole run").
+The figures below come from the whole `.ci/run` of commit 05aef7a on a clean clone (section "The
+whole run": it ended in an error, a time-out of the delay line's ff sweep, and was stopped before
+its fault check), and from `python3 -m catrak.lane --corner tt|ss|ff` runs of the same cells, which
+gave the same lane figures. The delay line's ff figures (dline_step at ff, dline_range_ff,
+dline_monotonic at ff) are from `make wireload CORNER=ff` on a clean clone of ab88068: the delay
+line's cells have not changed since. Transistor figures are pre-layout schematic cells in ngspice
+45 with the ASAP7 cards. The lane at each corner ran its whole pipeline: block characterisation
+(`catrak.characterise`), the SystemVerilog training against the model of those blocks
+(`catrak.train`, Icarus and cocotb), then the transistor lane with the codes the logic found, as two
+parallel runs at two PRBS7 phases after 2.5 ns of settling each.
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -71,9 +71,9 @@ come from the whole `.ci/run` (section "The whole run").
 | eye_height_ss at the sampler input (mV) | >= 60 at ss | 392.7 | **207.7** | 487.3 | lane, transistors | met |
 | eye_width_ss (UI) | >= 0.5 at ss | 0.891 | **0.766** | 0.953 | lane, transistors | met |
 | lock_error: detector lock point after calibration, where its votes balance (ps) | <= 7 | 0.19 | 4.93 | 1.88 | lane, transistors, trained codes | met (at ss after four recorded attempts: notes/rx_pcpd-lock-error-ss.md, notes/rx_pcpd-d0-previous-edge.md) |
-| pd_d0_level (the project's row): windows whose d0 missed the DQ edge one UI before the window's | 0 | 0 of 102 | 0 of 97 | 0 of 106 | model bench's vote deck, transistors | met |
-| pd_vote_cal (the project's row): cal steps read from up against those from v(cm) - v(cp) (ps) | <= 2 | 1.72 | 1.94 | 0.23 | model bench's vote deck, transistors | met |
-| energy_tt (pJ/b) | <= 0.7 at tt | **0.324** | 0.257 | 0.414 | lane, transistors | met |
+| pd_d0_level (the project's row): windows whose d0 missed the DQ edge one UI before the window's | 0 | 0 of 102 | 0 of 97 | 0 of 106 | detector's vote deck, transistors | met |
+| pd_vote_cal (the project's row): cal steps read from up against those from v(cm) - v(cp) (ps) | <= 2 | 1.72 | 1.94 | 0.23 | detector's vote deck, transistors | met |
+| energy_tt (pJ/b) | <= 0.7 at tt | **0.324** | 0.258 | 0.415 | lane, transistors | met |
 | energy_stretch (pJ/b, stretch) | <= 0.5 at tt | **0.324** | | | lane, transistors | met |
 | agree_height: model against transistors (%) | <= 20 | 7.54 | 1.40 | 7.04 | lane + model | met |
 | agree_width (%) | <= 20 | 4.39 | 9.36 | 1.28 | lane + model | met |
@@ -83,7 +83,7 @@ come from the whole `.ci/run` (section "The whole run").
 | dline_step (ps) | <= 4 | 1.90 | 2.85 | 1.35 | dline, transistors, 128 codes | met |
 | dline_range_ff (ps) | >= 120 at ff | 200.5 | 317.2 | **132.5** | dline, transistors | met |
 | dline_monotonic (reversals) | 0 | 0 | 0 | 0 | dline, transistors | met |
-| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.098 | 0.103 | 0.088 | model | met |
+| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.100 | 0.100 | 0.080 | model | met |
 | track_off (UI, printed) | | 0.288 | 0.416 | 0.199 | model | printed |
 | ramp_rate (%/us) | >= 5 | 5 | 5 | 5 | model | met |
 | timing_margin_1e12 (UI, stretch) | >= 0.25 | 0.782 | 0.537 | 0.857 | model estimate | met |
@@ -105,9 +105,11 @@ Other figures of the same runs:
   difference (pd_sign_agree 1.00 at each corner, 0.88 at ss before the d0 latch).
 - The strobe transmitter (tx_dqs) against the data serialiser, both fed 1010 from one clock
   buffer: 0.041 / 0.051 / 0.037 ps at worst (the lane's TX timing deck).
-- The lane costs 2.22 / 2.02 / 2.34 CPU s a simulated bit. With the three corners' lanes at both
-  wire scales side by side on 8 cores (six lane benches at once), a lane bench took 840 / 785 /
-  875 s wall, of which 318 / 318 / 337 s went to characterisation and training.
+- The lane costs 2.0 to 2.3 CPU s a simulated bit on a machine with one lane at a time (`make
+  wireload` on ab88068), and 9.2 to 10.6 in the whole run of 05aef7a, where four lanes ran beside
+  the other benches and the detector's vote decks: a lane bench took 2920 / 2737 / 3084 s wall at
+  tt / ss / ff there, of which 1144 / 1087 / 1200 s went to characterisation and training (ngspice
+  took the same time points and iterations as with one lane at a time).
 - The model's peak-distortion eye (both coupled neighbours at their worst alignment, the supply's
   worst droop): 363.1 mV / 0.930 UI, 204.8 mV / 0.837 UI, 453.0 mV / 0.965 UI.
 - Sampler raw offset sigma (32 seeds): 10.76 / 11.13 / 10.70 mV; no trim failed.
@@ -122,7 +124,13 @@ Other figures of the same runs:
 ### Every wire load doubled
 
 ASAP7 draws no analog layout, so every estimated wire load doubled (wirescale = 2) stands in for
-it. `make wireload CORNER=ss` (on a clean clone of ab88068) printed:
+it. `make wireload CORNER=ss` (on a clean clone of ab88068) printed the table below. That commit's
+rx_pcpd held d0 in a flip-flop and its lock_error was read from the capacitor differences; with the
+d0 latch, in the whole run of 05aef7a, the lane with every wire load doubled at ss trained delay
+code 19 and cal 9, kept 0 errors in 256 bits, 204.25 mV and 0.750 UI, and locked 1.41 ps from the
+eye centre where its votes balance (2.03 ps from the differences; every vote agreed with its
+difference). The model, sampler_mc and dline rows were not rerun with the latch (sampler_mc and
+dline do not contain rx_pcpd).
 
 | bench | figure | unit | wirescale = 1 | wirescale = 2 | change | change % | limit at ss |
 |---|---|---|---:|---:|---:|---:|---|
@@ -147,30 +155,30 @@ it. `make wireload CORNER=ss` (on a clean clone of ab88068) printed:
 
 At tt and ff (`make wireload CORNER=tt`, `CORNER=ff`, the same commit) nothing comes near a limit:
 lane eye 391.9 / 487.2 mV, lock error 3.08 / 3.48 ps, dline step 2.58 / 1.69 ps, trimmed offset
-3.5 / 5.1 mV. What loses margin first when the wires come in, at ss: the delay line's largest step
-(2.85 to 3.85 ps against 4 ps) and the detector (lock error 5.90 to 6.98 ps against 7 ps; its votes
-agree with its capacitor difference in 72 % of the decisions against 88 %, and a decision near the
-null can take the whole half period left for its reset: notes/lane-wl2-characterisation.md). The
-data path keeps its eye (-1.6 % height, -2.0 % width). `docs/margins_wirescale.png` shows the main
-margins at both wire scales and three corners.
+3.5 / 5.1 mV. What lost margin first when the wires came in, at ss, on that commit: the delay
+line's largest step (2.85 to 3.85 ps against 4 ps) and the detector (lock error 5.90 to 6.98 ps
+from the capacitor differences; a decision near the null can take the whole half period left for
+its reset: notes/lane-wl2-characterisation.md). The data path keeps its eye (-1.6 % height,
+-2.0 % width). `docs/margins_wirescale.png` shows the main margins at both wire scales and three
+corners on ab88068; its lock-error panel is that commit's capacitor-difference reading.
 
 ### The whole run
 
-`bash .ci/run` on a clean clone of commit 565fb40 (the cells, benches and model of ab88068; after
-it only comments, tests, plots, notes and two code paths taken from one place changed) with
-`../shared` beside it, an empty HOME and CI=true, on 8 cores, took 32.5 minutes: the tests (311
-passed) 35 s, the spec check 1408 s, the faults check 504 s (an earlier run of 82f147d took 29.7
-minutes: 1195 s and 566 s). The verdict was **SIGNOFF OPEN**: 24 of 30 spec items passed, the six
-open ones are the flow rows in `signoff/pending`, and all three planted faults were caught (the
-detector's steering swapped fails track_ramp, the delay line's swapped code bits fail
-dline_monotonic, the logic's vote sign fails logic_bench). Every figure of the table above came out
-the same in that run, and so did the doubled-wire rows at ss (0 errors in 256 bits, 204.25 mV,
-0.750 UI). The channel rows: loss 2.494 dB at 6 GHz, R over omega L 1.70, pulse against the FFT
-0.029 %; the logic rows: 0 failing cases, 0 unknown outputs after reset. A lane bench took 912 /
-862 / 965 s wall at tt / ss / ff and 812 s for ss with doubled wires (its characterisation and
-training 343 / 324 / 352 / 409 s), at 3.27 / 3.07 / 3.55 / 2.46 CPU s a simulated bit, all four
-beside each other and the other benches (in the run of 82f147d: 639 / 592 / 660 / 734 s and 2.1
-to 2.5 CPU s a bit).
+`bash .ci/run` on a clean clone of commit 05aef7a (rx_pcpd with the d0 latch, the vote reading of
+the lock point and the vote deck in the model bench) with `../shared` beside it, an empty HOME and
+CI=true, on 8 cores: the tests passed (346, 125 s); the lock comparison passed; the spec check ran
+4469 s and ended **ERROR**: 23 of 32 items passed, the six flow rows were open as listed in
+`signoff/pending`, and the delay line's ff run gave no figure (its 128-code sweep hit its ngspice
+time-out of 1500 s, behind the four lanes and the model benches, whose characterisation took 2719
+to 2794 s with the vote deck). The run was stopped during its fault check. Every other figure of the
+table above is from that run: the lanes' (identical to the by-hand lanes), the model's, the
+sampler's, the delay line's at tt and ss, the channel's (loss 2.494 dB at 6 GHz, R over omega L
+1.70, pulse against the FFT 0.029 %) and the logic's (0 failing cases, 0 unknown outputs after
+reset). Since that run the vote deck runs in a bench of its own (`pcpd`, so the model bench and its
+fault runs are as before), and the delay line's sweep time-out is 3000 s; the whole `.ci/run` has
+not been run again on them (the `pcpd` bench was, at ss and ff, by `signoff sim`). The run before,
+of 565fb40 (the cells of ab88068), gave SIGNOFF OPEN in 32.5 minutes with all three planted faults
+caught.
 
 ## Plots
 
@@ -216,6 +224,8 @@ Other targets:
 - `make dline CORNER=ff`, `make sampler_mc CORNER=ss` (the block benches), `make channel`,
   `make blocks BENCH=tb_rx_sa CORNER=tt` (one block bench under `bench/`, failing on any ngspice
   error or failed `meas`), `make plots`, `make signoff` (the whole sign-off, about half an hour on 8 cores).
+- `python3 -m catrak.pcpd --corner ss --jobs 2` (the detector's characterisation with its vote
+  deck; the bench `pcpd` under `signoff`);
 - `make wireload CORNER=ss` (every estimated wire load doubled against wirescale = 1: the lane,
   model, sampler_mc and dline benches at both wire scales through `signoff sim`, then one table of
   their margins, build/wireload/CORNER.md; about 20 minutes on 8 cores), `make wireload-plot` (the

@@ -126,8 +126,8 @@
 * `python3 -m catrak.pcpd --corner X --jobs 2` runs it, one run at each of tt, ss, ff (frame: the DQ
 * edge where outp - outn crosses zero, minus dqs_q's rising crossing at the pin, which that bench
 * puts at exactly 0.5 UI after dqs_i; cal 8 unless stated; the bench's cal groups leave the first
-* cycle at each new code out). The ss cal steps (code 0 to 15, rising) are from the model bench's
-* characterisation (`signoff sim signoff/catrak.toml model --corner ss`), after the cal groups' two
+* cycle at each new code out). The ss cal steps (code 0 to 15, rising) are from the detector's
+* bench (`signoff sim signoff/catrak.toml pcpd --corner ss`), after the cal groups' two
 * points at codes 14 and 15 were moved clear of the samplers' first ps (see "Cal steps"). "was":
 * the previous cell (d0 a flip-flop on ib2), on the same bench before the vote deck.
 *                                           tt          ss          ff         was tt/ss/ff

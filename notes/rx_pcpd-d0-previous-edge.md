@@ -49,12 +49,12 @@ before centre - 27 ps, both points now lie at and after the expected null (cal_p
 
 Rows of the project's own guard it: pd_d0_level (d0 missed no edge one UI before the window's, in
 the later half of the samplers' UI, codes 0, 8 and 15) and pd_vote_cal (the cal steps from up
-within 2 ps of those from v(cm) - v(cp)), both from the model bench's vote deck at every corner,
+within 2 ps of those from v(cm) - v(cp)), both from the vote deck (bench pcpd) at every corner,
 and the lane's lock_error, now read where the votes balance.
 
 **Results** (`python3 -m catrak.lane --corner C` of this cell: characterisation, training,
 transistor lane; the vote deck's figures from catrak.pcpd.characterise(votes=True) on the same
-netlist, at ss from `signoff sim signoff/catrak.toml model --corner ss`):
+netlist, at ss also by `signoff sim signoff/catrak.toml pcpd --corner ss`, the same figures):
 
 | | tt | ss | ff |
 |---|---|---|---|

@@ -23,7 +23,7 @@ kept its sense but the cal code's and the sampler's offsets went the other way.
 **Fix.** d0 is now a latch that follows dn1 (one stage before dqh) between windows and closes at
 about the even sampler's instant, the start of the samplers' UI; l1 holds on its own capacitance
 while the window is open. Tries, each read with 1 ps sweeps of the edge at both ends of the
-samplers' UI (scratch decks of catrak.pcpd's vote groups, codes 8):
+samplers' UI (scratch decks of catrak.pcpd's vote groups, code 8):
 1. A latch closing on ib2 through NOR(ib2, wbc), with a keeper: an edge within about 14 ps of the
    close was lost, because the keeper's loop (through d0 and f2) restored the old level.
 2. Closing on ia6 instead: the latch closed up to 15 ps into the window and took the window's own

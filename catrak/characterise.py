@@ -729,14 +729,11 @@ ALL = ("tx", "pulse", "timing", "amp", "dline", "sampler", "pcpd")
 # the detector's figures kept in the fit beyond the schema's (catrak.pcpd.characterise gives them)
 PCPD_EXTRA = ("gain_rise_mv_per_ps", "gain_fall_mv_per_ps", "sampler_offset_mv", "null_fall_ps",
               "even_rise_ps", "even_fall_ps", "odd_rise_ps", "odd_fall_ps")
-PCPD_VOTE = ("vote_misses", "vote_cal_err_ps", "d0_missed", "d0_took", "d0_checked",
-             "vote_minus_dv_null_rise_ps", "vote_minus_dv_null_fall_ps")
 
 
 def characterise(run_dir, header_path, netlist_path, corner, jobs=2, parts=None, code=DLINE_C0,
-                 out_name="fit.json", eye=False, temp_step=0.0, pcpd_votes=False):
-    """Measure every block figure at the corner and write run_dir/fit.json. Returns the dict.
-    pcpd_votes: the detector's vote deck too (catrak.pcpd.characterise(votes=True))."""
+                 out_name="fit.json", eye=False, temp_step=0.0):
+    """Measure every block figure at the corner and write run_dir/fit.json. Returns the dict."""
     parts = tuple(parts or ALL)
     bad = set(parts) - set(ALL)
     if bad:
@@ -915,8 +912,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=2, parts=None,
         sub = os.path.join(run_dir, key)
         os.makedirs(sub, exist_ok=True)
         r = _call(key, sub, header_path, netlist_path, corner, **(
-            {"codes": range(128), "jobs": jobs} if key == "dline" else
-            {"jobs": jobs, "votes": bool(pcpd_votes)} if key == "pcpd" else {"jobs": jobs}))
+            {"codes": range(128), "jobs": jobs} if key == "dline" else {"jobs": jobs}))
         if not isinstance(r, dict):
             raise CharError(f"{PARTS[key][0]}.{PARTS[key][1]} returned no dict")
         if key == "dline":
@@ -948,14 +944,6 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=2, parts=None,
             # point there, where the detector's null is placed)
             for k in PCPD_EXTRA:
                 fit["pcpd"][k] = _num(r.get(k), f"pcpd.{k}")
-            # with the vote deck (pcpd_votes): the votes read from up with an edge one UI before
-            # the window's (None where a sweep's votes have one sense: a detector whose votes
-            # point away is still measured)
-            if "vote_misses" in r:
-                for k in PCPD_VOTE:
-                    fit["pcpd"][k] = _num(r.get(k), f"pcpd.{k}", True)
-                for k in ("vote_null_ps", "vote_cal_ps", "vote_misses_by_code"):
-                    fit["pcpd"][k] = r.get(k)
         cost[key] = {"wall_s": round(time.time() - t0, 1)}
     if "dline" in fit and "timing" in fit:
         # the strobe deck's own delay-line delay at c0 against the sweep's (a consistency figure)

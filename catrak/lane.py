@@ -59,23 +59,24 @@ instant after their clock's crossing (fit["pcpd"] even_/odd_ rise/fall instants,
 catrak.pcpd; sampler_instant_ps). e = edge - M (+: the edge came after the midpoint). The vote is
 late when up equals the odd bit. For each polarity the vote null (pd_vote_null_rise_ps,
 pd_vote_null_fall_ps, against M) is the threshold that misclassifies the fewest of that polarity's
-votes by the rule "late iff e > null", taken between neighbouring edges (the median of the tied best
-ones); a polarity with fewer than four decisions is not measured. Where one polarity's votes are
-best split outside all its edges (votes of one sense: its null lies beyond the edges seen, as at ff
-where the edges spread little), both polarities' votes make one null, the falling edges moved by the
-fit's rising null less its falling one (fit["pcpd"] null_ps - null_fall_ps), and pd_vote_pooled = 1;
-if those votes too have one sense (the loop would move the strobe beyond every edge seen) and every
-vote follows the side its capacitor difference gives, the balance shift is the median of the edges'
-offsets read through the fit's slopes (vote_lock_one_sense; pd_vote_one_sense = 1), and otherwise
-the lock point is not measured. pd_vote_misses counts the votes on the wrong side of
-their polarity's null. The balance shift pd_vote_shift_ps is the median over all decisions of e less
-its polarity's null: the strobe shift at which a loop counting +1 per late and -1 per early vote
-sees as many late as early votes (both polarities together, as the logic counts them); positive: the
-loop would move the strobe later. The lock point against the eye centre is the sampling point plus
-that shift. The sampling point is where the data samplers sample: their clock edges (cki and ckib
-rising, circular mean against the eye centre at outp - outn: sample_offset_ps, positive: late) plus
-their sampling instant, printed as sample_point_offset_ps. lock_point_ps prints the lock point
-signed and lock_error_ps its magnitude; pd_edge_median_ps is the median of e over all decisions.
+votes by the rule "late iff e > null", taken between neighbouring edges (of tied best ones their
+median where it splits as well, else the one nearest it); a polarity with fewer than four decisions
+is not measured. Where one polarity's votes are best split outside all its edges (votes of one
+sense: its null lies beyond the edges seen, as at ff where the edges spread little), both
+polarities' votes make one null, the falling edges moved by the fit's rising null less its falling
+one (fit["pcpd"] null_ps - null_fall_ps), and pd_vote_pooled = 1; if those votes too have one sense
+(the loop would move the strobe beyond every edge seen) and every vote follows the side its
+capacitor difference gives, the balance shift is the median of the edges' offsets read through the
+fit's slopes (vote_lock_one_sense; pd_vote_one_sense = 1), and otherwise the lock point is not
+measured. pd_vote_misses counts the votes on the wrong side of their polarity's null. The balance
+shift pd_vote_shift_ps is the median over all decisions of e less its polarity's null: the strobe
+shift at which a loop counting +1 per late and -1 per early vote sees as many late as early votes
+(both polarities together, as the logic counts them); positive: the loop would move the strobe
+later. The lock point against the eye centre is the sampling point plus that shift. The sampling
+point is where the data samplers sample: their clock edges (cki and ckib rising, circular mean
+against the eye centre at outp - outn: sample_offset_ps, positive: late) plus their sampling
+instant, printed as sample_point_offset_ps. lock_point_ps prints the lock point signed and
+lock_error_ps its magnitude; pd_edge_median_ps is the median of e over all decisions.
 
 The capacitor-difference reading (lock_point_dv_ps, lock_error_dv_ps) is a diagnostic, read as the
 detector's characterisation (catrak/pcpd.py) defines it: at each qualified decision the capacitor
@@ -495,12 +496,36 @@ def pd_ratio(d, vdd, t_from, t_to, read_ui=pcpd.UP_READ_UI, ui=UI):
 def finite(x, what):
     """x as a finite float, or LaneError naming `what`."""
     try:
-        v = float(x)
-    except (TypeError, ValueError) as err:
-        raise LaneError(f"{what} {x!r} is not a number") from err
-    if not np.isfinite(v):
-        raise LaneError(f"{what} {x!r} is not a number")
-    return v
+        if np.isfinite(float(x)):
+            return float(x)
+    except (TypeError, ValueError):
+        pass
+    raise LaneError(f"{what} {x!r} is not a number")
+
+
+def decision_fields(decisions, key, what):
+    """(rising, up, values) arrays of the decisions' rising, up and `key` (finite numbers), or
+    LaneError naming `what`."""
+    try:
+        rising = np.array([bool(x["rising"]) for x in decisions], bool)
+        up = np.array([bool(x["up"]) for x in decisions], bool)
+        val = np.array([float(x[key]) for x in decisions], float)
+    except (KeyError, TypeError, ValueError) as err:
+        raise LaneError(f"{what}: a decision lacks rising, up or {key} ({err!r})") from err
+    if not np.all(np.isfinite(val)):
+        raise LaneError(f"{what}: a decision's {key} is not a number")
+    return rising, up, val
+
+
+def difference_offsets(rising, diff_mv, gain_rise, gain_fall, vs_mv=0.0):
+    """Each edge's offset from the detector's null (ps) read from its capacitor difference:
+    (diff - vs) / the slope of its polarity (+ = the edge came late). LaneError where a slope is
+    not a gain."""
+    gr, gf = float(gain_rise), float(gain_fall)
+    for g in (gr, gf):
+        if not np.isfinite(g) or abs(g) < 1e-9:
+            raise LaneError(f"detector slope {g} is not a gain")
+    return (np.asarray(diff_mv, float) - vs_mv) / np.where(rising, gr, gf)
 
 
 def pd_edge_ps(d, vdd, windows, inst_ps, ui=UI):
@@ -570,9 +595,9 @@ MIN_POLARITY_VOTES = 4     # decisions of each polarity vote_lock needs
 def vote_null(e, late, name="edges"):
     """The vote null of one polarity (catrak.pcpd.vote_null: of the thresholds halfway between
     neighbouring sorted edge times e (ps), the one that misclassifies the fewest votes by the rule
-    "late iff e > null", the median of the tied best ones). Returns (null_ps, misses). Raises
-    LaneError where fewer than MIN_POLARITY_VOTES votes are given or a threshold outside all the
-    edges misclassifies fewer (votes of one sense)."""
+    "late iff e > null"; of tied best ones their median where it splits as well). Returns (null_ps,
+    misses). Raises LaneError where fewer than MIN_POLARITY_VOTES votes are given or a threshold
+    outside all the edges misclassifies fewer (votes of one sense)."""
     e = np.asarray(e, float)
     if e.size < MIN_POLARITY_VOTES:
         raise LaneError(f"{name}: {e.size} decisions, fewer than {MIN_POLARITY_VOTES}")
@@ -602,15 +627,8 @@ def vote_lock(decisions, sample_offset_ps, null_diff_ps=None):
     votes make one null: the falling edges moved by null_diff_ps join the rising ones, the null
     found (vote_null) is the rising one and that less null_diff_ps the falling one (pooled = 1).
     Raises LaneError."""
-    try:
-        rising = np.array([bool(x["rising"]) for x in decisions], bool)
-        up = np.array([bool(x["up"]) for x in decisions], bool)
-        e = np.array([float(x["edge_ps"]) for x in decisions], float)
-    except (KeyError, TypeError, ValueError) as err:
-        raise LaneError(f"vote lock: a decision lacks rising, up or edge_ps ({err!r})") from err
+    rising, up, e = decision_fields(decisions, "edge_ps", "vote lock")
     so = finite(sample_offset_ps, "vote lock: sampling offset")
-    if not np.all(np.isfinite(e)):
-        raise LaneError("vote lock: a DQ edge time is not a number")
     late = up == rising
     pooled = False
     try:
@@ -646,26 +664,19 @@ def vote_lock_one_sense(decisions, gain_rise, gain_fall, sample_offset_ps, vs_mv
     fit's slopes, (diff - vs) / slope of the polarity. Returns dict(shift_ps, lock_point_ps,
     lock_error_ps, n). Raises LaneError where the votes are not all of one sense or a vote
     disagrees with its difference."""
-    gr, gf = float(gain_rise), float(gain_fall)
-    if not all(np.isfinite(g) and abs(g) > 1e-9 for g in (gr, gf)):
-        raise LaneError("one-sense lock: a slope is not a gain")
-    try:
-        rising = np.array([bool(x["rising"]) for x in decisions], bool)
-        up = np.array([bool(x["up"]) for x in decisions], bool)
-        diff = np.array([float(x["diff_mv"]) for x in decisions], float)
-    except (KeyError, TypeError, ValueError) as err:
-        raise LaneError(f"one-sense lock: a decision lacks rising, up or diff_mv ({err!r})") from err
-    if diff.size == 0 or not np.all(np.isfinite(diff)) or not np.isfinite(float(sample_offset_ps)):
-        raise LaneError("one-sense lock: no decisions or a difference that is not a number")
+    rising, up, diff = decision_fields(decisions, "diff_mv", "one-sense lock")
+    so = finite(sample_offset_ps, "one-sense lock: sampling offset")
+    if diff.size == 0:
+        raise LaneError("one-sense lock: no decisions")
     late = up == rising
     if late.any() and (~late).any():
         raise LaneError("one-sense lock: the votes have both senses")
-    delta = (diff - vs_mv) / np.where(rising, gr, gf)
+    delta = difference_offsets(rising, diff, gain_rise, gain_fall, vs_mv)
     big = np.abs(diff - vs_mv) > agree_min_mv
     if big.sum() < 0.5 * diff.size or np.any((delta[big] > 0) != late[big]):
         raise LaneError("one-sense lock: the votes do not all follow their capacitor differences")
     shift = float(np.median(delta))
-    lp = float(sample_offset_ps) + shift
+    lp = so + shift
     return {"shift_ps": shift, "lock_point_ps": lp, "lock_error_ps": abs(lp), "n": int(diff.size)}
 
 
@@ -683,20 +694,12 @@ def lock_error(decisions, gain_rise, gain_fall, sample_offset_ps, vs_mv=0.0, agr
     (signed, against the eye centre), lock_error_ps (its magnitude), n, n_rising, sign_agree: the
     share of decisions with |diff - vs| > agree_min_mv whose vote (+1 iff up == o, o = 1 for a rising
     edge) has the sign of the offset)."""
-    gr, gf = float(gain_rise), float(gain_fall)
-    for g in (gr, gf):
-        if not np.isfinite(g) or abs(g) < 1e-9:
-            raise LaneError(f"detector slope {g} is not a gain")
     if not decisions:
         raise LaneError("no qualified detector decision")
     if not (np.isfinite(sample_offset_ps) and np.isfinite(vs_mv)):
         raise LaneError("sampling offset or sampler offset is not a number")
-    rising = np.array([bool(x["rising"]) for x in decisions])
-    diff = np.array([x["diff_mv"] for x in decisions], float)
-    up = np.array([bool(x["up"]) for x in decisions])
-    delta = (diff - vs_mv) / np.where(rising, gr, gf)
-    if not np.all(np.isfinite(delta)):
-        raise LaneError("capacitor difference is not a number")
+    rising, up, diff = decision_fields(decisions, "diff_mv", "lock point")
+    delta = difference_offsets(rising, diff, gain_rise, gain_fall, vs_mv)
     if rising.all() or (~rising).all():
         raise LaneError("lock point: the detector needs edges of both polarities")
     mean = 0.5 * (delta[rising].mean() + delta[~rising].mean())

@@ -597,7 +597,8 @@ def _vote_group(code, deltas):
 def vote_null(delta, late):
     """Where a sweep's votes change sense: the threshold tau that leaves the fewest points against
     the rule "late iff delta > tau" (candidates: the midpoints between successive offsets; of
-    equal candidates, their median). Returns (tau, misses). Fails with fewer than 4 points. Where
+    equal candidates, their median where it splits as well, else the one nearest it). Returns
+    (tau, misses). Fails with fewer than 4 points. Where
     a threshold beyond all the points leaves fewer against the rule (the votes have one sense, or
     point the wrong way), tau is None and the misses are those of that end."""
     d = np.asarray(delta, float)
@@ -612,7 +613,12 @@ def vote_null(delta, late):
     best = int(miss.min())
     if edge_miss < best:
         return None, edge_miss
-    return float(np.median(cand[miss == best])), best
+    ties = cand[miss == best]
+    tau = float(np.median(ties))
+    if int(np.sum(v & (d <= tau)) + np.sum(~v & (d > tau))) != best:
+        # the ties are apart and their median splits worse: the tie nearest to it
+        tau = float(ties[np.argmin(np.abs(ties - tau))])
+    return tau, best
 
 
 def reduce_votes(m, codes=VOTE_CODES):

@@ -477,11 +477,12 @@ def test_vote_lock_a_wrong_vote_is_one_miss():
         assert r["shift_ps"] == pytest.approx(1.5)
 
 
-def test_vote_lock_tied_thresholds_take_their_median():
-    # rising votes early, late, early, late at -3, -1, 2, 4: the thresholds -2 and 3 miss one each
+def test_vote_lock_tied_thresholds_apart_take_a_best_one():
+    # rising votes early, late, early, late at -3, -1, 2, 4: the thresholds -2 and 3 miss one each;
+    # their median 0.5 would miss two, so the nearer (the lower of two equally near) stands
     d = worked(rise=[(-3, 0), (-1, 1), (2, 0), (4, 1)])
     r = lane.vote_lock(d, 0.0)
-    assert r["null_rise_ps"] == pytest.approx(0.5)
+    assert r["null_rise_ps"] == pytest.approx(-2.0)
     assert r["misses"] == 1
 
 
@@ -627,10 +628,11 @@ def test_vote_lock_pools_the_polarities_where_one_has_votes_of_one_sense():
     # e less its null: rising -8..-4, falling -3, -1, 1, 3, 5 -> median of ten = -3.5
     assert r["shift_ps"] == pytest.approx(-3.5) and r["lock_point_ps"] == pytest.approx(-2.5)
     # the other sign of the difference gives another answer: moved by -3 the falling late vote at
-    # -3 sits among early ones; the best splits (-3.0 and -1.5, one miss each) give their median
+    # -3 sits among early ones; the best splits are -3.0 and -1.5 (one miss each), whose median
+    # would miss more: the lower of the two, equally near it, stands
     r2 = lane.vote_lock(dec, 1.0, -3.0)
-    assert r2["pooled"] is True and r2["null_rise_ps"] == pytest.approx(-2.25)
-    assert r2["null_fall_ps"] == pytest.approx(0.75)
+    assert r2["pooled"] is True and r2["null_rise_ps"] == pytest.approx(-3.0)
+    assert r2["null_fall_ps"] == pytest.approx(0.0) and r2["misses"] == 1
     # both polarities of one sense even pooled: not measured
     bad = _dec([-6.0, -5.0, -4.0, -3.0], [False] * 4, True) + \
         _dec([-6.0, -5.0, -4.0, -3.0], [False] * 4, False)
@@ -673,3 +675,26 @@ def test_vote_lock_one_sense_median_of_the_difference_offsets():
         lane.vote_lock_one_sense([{"rising": True, "up": False}], 14.0, 10.0, 0.0)
     with pytest.raises(lane.LaneError):
         lane.vote_lock_one_sense(dec, 0.0, 10.0, 0.0)
+
+
+def test_difference_offsets_by_polarity_and_bad_slopes():
+    rising = np.array([True, False, True])
+    off = lane.difference_offsets(rising, [20.0, -10.0, 0.5], 10.0, 5.0, vs_mv=0.5)
+    assert off == pytest.approx([1.95, -2.1, 0.0])
+    # the slopes swapped between the polarities give another answer
+    assert lane.difference_offsets(rising, [20.0, -10.0, 0.5], 5.0, 10.0, 0.5) == \
+        pytest.approx([3.9, -1.05, 0.0])
+    for g in (0.0, float("nan")):
+        with pytest.raises(lane.LaneError):
+            lane.difference_offsets(rising, [1.0, 1.0, 1.0], g, 5.0)
+
+
+def test_decision_fields_read_and_refuse():
+    r, u, v = lane.decision_fields([{"rising": True, "up": False, "edge_ps": 1.5},
+                                    {"rising": False, "up": True, "edge_ps": -2.0}],
+                                   "edge_ps", "x")
+    assert list(r) == [True, False] and list(u) == [False, True] and list(v) == [1.5, -2.0]
+    for bad in ([{"rising": True, "up": True}], [{"rising": True, "up": True, "edge_ps": "a"}],
+                [{"rising": True, "up": True, "edge_ps": float("nan")}]):
+        with pytest.raises(lane.LaneError):
+            lane.decision_fields(bad, "edge_ps", "x")

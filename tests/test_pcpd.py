@@ -415,10 +415,11 @@ def test_vote_null_known_answer_and_one_wrong_vote():
     assert pcpd.vote_null(x[o], v[o]) == (pytest.approx(1.0), 1)
     o2 = [3, 0, 5, 1, 4, 2]
     assert pcpd.vote_null([d[i] for i in o2], [late[i] for i in o2]) == (pytest.approx(-1.0), 0)
-    # a wrong vote next to the null: two thresholds leave one against the rule, their median
+    # a wrong vote next to the null: two thresholds (-3 and 1) leave one against the rule; their
+    # median (-1) would leave two, so the nearer of them stands (the lower of two equally near)
     v3 = x > 1.0
     v3[4] = True                                          # at -2
-    assert pcpd.vote_null(x, v3) == (pytest.approx(-1.0), 1)
+    assert pcpd.vote_null(x, v3) == (pytest.approx(-3.0), 1)
     # a threshold beyond the points must leave fewer against the rule to win
     assert pcpd.vote_null(d, [True, False, True, True, True, True]) == (pytest.approx(-3.0), 1)
 
@@ -577,3 +578,13 @@ def test_figure_lines_every_line_is_name_equals_number():
     assert float(d["vote_null_rise_c0_ps"]) == pytest.approx(30.4) and "vote_null_fall_c0_ps" not in d
     assert d["vote_misses_by_code_fall_c0"] == "1" and d["d0_missed"] == "2"
     assert "vote_cal_err_ps" not in d and "source" not in d and "flag" not in d
+
+
+def test_vote_null_ties_apart_take_a_best_split():
+    # late: F F T F T T -> splits at 0.5 (after the 2nd) and 2.5 (after the 4th) miss one each; their
+    # median 1.5 would miss two, so the tie nearest to it stands, and the misses are its own
+    d = [-1.0, 0.0, 1.0, 2.0, 3.0, 4.0]
+    tau, k = pcpd.vote_null(d, [False, False, True, False, True, True])
+    assert k == 1 and tau in (pytest.approx(0.5), pytest.approx(2.5))
+    late = np.array([False, False, True, False, True, True])
+    assert int(np.sum(late & (np.array(d) <= tau)) + np.sum(~late & (np.array(d) > tau))) == 1

@@ -50,7 +50,7 @@
 *     inverters), and it opens again one gate after wbc falls, two stages after the window closes
 *     and after e0 has taken d0. l1 holds on its own capacitance while the latch is closed (about
 *     one window; no keeper: a keeper's loop through d0 and f2 restored the old level when an edge
-*     came within about 14 ps of the close at ss). d0 follows dq as dqh does (the gate's delay
+*     came within about 14 ps of the close at ss, in a scratch copy). d0 follows dq as dqh does (the gate's delay
 *     behind it), so an edge one UI before the window's edge is held for every edge of the
 *     samplers' UI; an edge in the first 1 to 4 ps of that UI may be taken as the window's own
 *     (it then counts as an edge at the window's start and votes early, as it should)
@@ -94,26 +94,26 @@
 *
 * Timing at tt (ps, from dqs_i's rise at this pin = the even samplers' clock edge; 1 UI = 83.3 ps;
 * cal 8; catrak/pcpd.py's g1 group at tt, rx_amp and dqs_buf in front; crossings at VDD/2;
-* ranges over the 18 g1 cycles, edges from 20 ps before to 20 ps after the null):
+* ranges over the 18 g1 cycles, edges from 20 ps before to 20 ps after the null; the runs of
+* "Figures as simulated" below):
 *
 *   DQ at samplers  ====== even bit ======X====== odd bit ======X== even ==
 *   samplers sample ^ ~12.6 (rx_sa's own instant after its clock edge)    ^ 83.3 + 12.6
 *   dqs_i pin       /---------------------------------\_______________________________/--
 *   dq pin (DQ + slicer 25.0)
-*   window ia6      _____________________________/ 39.1 ...............................\ 123.0
-*   sampler cks     ..... high (reset) through the window ..............................\ 135.8
-*   sampler decides (oa/ob)                                                    142.7 .. 148.1
-*   rst (caps reset)                                                           154.1 .. 161.4 /
-*   cks rises again (sampler reset)                                            164.1 .. 172.5 /
-*   rst ends                                                                   202.6 (\)
-*   up                                                                         1.83 .. 2.02 UI
-*   next window ia6                                                            205.8 (/)
-*   At ss (same frame): window 54.1 .. 138.3, cks falls 154.7, decisions 163.5 .. 177.2, rst
-*   178.7 .. 194.3 to 215.6, cks rises 191.3 .. 207.1. At ff: window 30.7 .. 114.5, cks falls
-*   125.3, decisions 131.5 .. 142.7, rst 141.3 .. 156.7 to 195.5, cks rises 150.6 .. 166.3.
-*   These times are the cell with the d0 flip-flop's; with the latch cks falls 1.9 / 2.4 / 1.7 ps
-*   later (137.8 / 157.1 / 127.1 at tt / ss / ff), and the d0 latch closes when the DQ it sees
-*   is at about the even sampler's instant.
+*   d0 latch        open ......................... closes as the DQ it sees passes the even
+*                   sampler's instant; opens again after the window closes and e0 has taken d0
+*   window ia6      _____________________________/ 40.5 ...............................\ 124.5
+*   sampler cks     ..... high (reset) through the window ..............................\ 137.8
+*   sampler decides (oa/ob)                                                    145.0 .. 152.3
+*   rst (caps reset)                                                           156.3 .. 165.9 /
+*   cks rises again (sampler reset)                                            166.3 .. 177.0 /
+*   rst ends                                                                   203.7 .. 204.1 (\)
+*   up                                                                         1.85 .. 2.14 UI
+*   next window ia6                                                            207.2 (/)
+*   At ss (same frame): window 55.4 .. 140.1, cks falls 157.1, decisions 166.3 .. 178.3, rst
+*   181.7 .. 196.7 to 214.8 .. 218.2, cks rises 194.4 .. 210.9. At ff: window 32.1 .. 115.9, cks
+*   falls 127.1, decisions 133.6 .. 146.8, rst 143.5 .. 161.2 to 196.7, cks rises 152.6 .. 170.8.
 *
 *   The window (dqs_i high, delayed) is centred on the samplers' instants' midpoint, so the null
 *   is the eye centre as the samplers see it. The reference's window runs from DQS_I's rise to
@@ -128,46 +128,46 @@
 * puts at exactly 0.5 UI after dqs_i; cal 8 unless stated; the bench's cal groups leave the first
 * cycle at each new code out). The ss cal steps (code 0 to 15, rising) are from the detector's
 * bench (`signoff sim signoff/catrak.toml pcpd --corner ss`), after the cal groups' two
-* points at codes 14 and 15 were moved clear of the samplers' first ps (see "Cal steps"). "was":
-* the previous cell (d0 a flip-flop on ib2), on the same bench before the vote deck.
-*                                           tt          ss          ff         was tt/ss/ff
-*   gain, rising edges (mV/ps)              8.61        4.60        14.37      8.66/4.86/14.59
-*   gain, falling edges (mV/ps)             8.65        4.82        14.37      8.64/4.78/14.35
-*   null, rising edges (ps)                 10.57       14.22       8.21       11.99/16.41/9.14
-*   null, falling edges (ps)                9.85        11.13       8.46       8.95/10.27/7.58
+* points at codes 14 and 15 were moved clear of the samplers' first ps (see "Cal steps").
+*                                           tt          ss          ff
+*   gain, rising edges (mV/ps)              8.61        4.60        14.37
+*   gain, falling edges (mV/ps)             8.65        4.82        14.37
+*   null, rising edges (ps)                 10.57       14.22       8.21
+*   null, falling edges (ps)                9.85        11.13       8.46
 *   data samplers' instant, mean of the
-*     four (even/odd, rise/fall) (ps)       12.64       15.20       10.03      12.64/15.20/10.03
-*   null (mean of polarities) - samplers   -2.43       -2.52       -1.70      -2.17/-1.86/-1.67
-*   cal code 0 / 15, rising null (ps)      18.9/-16.3  29.5/-28.2  10.7/-9.4  18.3/-16.3, 29.3/-29.1, 10.7/-9.4
-*   cal code 0 / 15, falling null (ps)     18.9/-16.5  28.9/-27.9  10.8/-9.5  18.8/-16.5, 28.7/-26.9, 10.8/-9.5
-*   cal step min / max (ps a code)         2.28/2.40   2.27/4.71   1.30/1.40  2.13/2.39, 2.27/4.91, 1.31/1.39
-*   reversals                               0           0           0          0/0/0
-*   sampler offset, rms of 14 (mV)          12.4        16.6        11.1       11.8/15.3/10.0
-*   null offset, rms of 14 (ps)             1.54        3.55        1.13       2.35/4.35/1.51
-*     common to both polarities (ps)        1.58        3.18        1.19       2.21/4.04/1.48
-*     opposite for the two (ps)             0.18        0.70        0.12       0.34/0.52/0.23
-*   cal range / offset sigma (-side, +side) 10.6/12.2   7.9/8.3     8.3/9.5    6.9/7.8, 6.7/6.7, 6.3/7.1
-*   capture, as the samplers qualify (ps)  -28.6..54.1 -26.4..56.7 -31.5..51.5 -28.5..54.2, -26.2..56.7, -31.4..51.6
-*   window (ia6 high, ps)                  84.1        84.7        83.9       83.9/84.2/83.8
-*   sampler clock falls after dqs_i (ps)   137.8       157.1       127.1      135.9/154.7/125.4
-*   decision after cks falls (ps)           7.4..14.4   9.4..21.0   6.6..19.6  7.2..12.4, 9.1..21.0, 6.5..19.5
+*     four (even/odd, rise/fall) (ps)       12.64       15.20       10.03
+*   null (mean of polarities) - samplers   -2.43       -2.52       -1.70
+*   cal code 0 / 15, rising null (ps)      18.9/-16.3  29.5/-28.2  10.7/-9.4
+*   cal code 0 / 15, falling null (ps)     18.9/-16.5  28.9/-27.9  10.8/-9.5
+*   cal step min / max (ps a code)         2.28/2.40   2.27/4.71   1.30/1.40
+*   reversals                               0           0           0
+*   sampler offset, rms of 14 (mV)          12.4        16.6        11.1
+*   null offset, rms of 14 (ps)             1.54        3.55        1.13
+*     common to both polarities (ps)        1.58        3.18        1.19
+*     opposite for the two (ps)             0.18        0.70        0.12
+*   cal range / offset sigma (-side, +side) 10.6/12.2   7.9/8.3     8.3/9.5
+*   capture, as the samplers qualify (ps)  -28.6..54.1 -26.4..56.7 -31.5..51.5
+*   window (ia6 high, ps)                  84.1        84.7        83.9
+*   sampler clock falls after dqs_i (ps)   137.8       157.1       127.1
+*   decision after cks falls (ps)           7.4..14.4   9.4..21.0   6.6..19.6
 *   cks fall to reset start (ps)           18.7..28.1  24.8..39.5  16.6..34.0
-*   reset length, above vdd/2 (ps)         38.1..47.5  18.1..35.0  35.6..53.2 41.1..48.5, 21.1..36.4, 36.7..54.0
-*   reset peak (of vdd)                    1.04..1.06  0.78..1.02  1.05..1.06 1.04..1.06, 0.84..1.04, 1.04..1.06
-*   reset end before ia6's rise (ps)       3.1..3.4    3.8..7.4    2.0..2.1   3.1..3.5, 3.8..6.4, 2.0..2.1
-*   up changes (UI after dqs_i rise)       1.85..2.14  2.18..2.50  1.67..2.01 1.83..2.03, 2.15..2.39, 1.65..2.05
-*   energy per dqs cycle, 0110 (fJ)        21.7        19.1        26.8       19.9/17.4/24.7
-*   decision common mode (V)                0.24        0.15        0.38       0.235/0.144/0.371
+*   reset length, above vdd/2 (ps)         38.1..47.5  18.1..35.0  35.6..53.2
+*   reset peak (of vdd)                    1.04..1.06  0.78..1.02  1.05..1.06
+*   reset end before ia6's rise (ps)       3.1..3.4    3.8..7.4    2.0..2.1
+*   up changes (UI after dqs_i rise)       1.85..2.14  2.18..2.50  1.67..2.01
+*   energy per dqs cycle, 0110 (fJ)        21.7        19.1        26.8
+*   decision common mode (V)                0.24        0.15        0.38
 *   vote deck (a DQ edge one UI before each window's edge; codes 0, 8, 15; nulls read from up):
 *   vote null at code 8, rise / fall (ps)  9.98/8.58   14.37/10.09 7.70/8.65
 *     less the null from v(cm) - v(cp)     -0.59/-1.28 +0.15/-1.04 -0.50/+0.19
-*   cal step from up, code 0 (rise/fall)   20.4/20.6   27.6/27.8   10.9/11.0  14.6/-, 4.8/-, 9.0/- (rising)
+*   cal step from up, code 0 (rise/fall)   20.4/20.6   27.6/27.8   10.9/11.0
 *   cal step from up, code 15 (rise/fall)  -16.1/-16.3 -27.8/-28.0 -9.5/-9.6
 *   votes against their null's side         0           0           0
-*   d0 missed the edge before (later half)  0 of 102    0 of 97     0 of 106   27/36/19 (vote deck alone)
+*   d0 missed the edge before (later half)  0 of 102    0 of 97     0 of 106
 *   d0 took the window's own edge (earlier) 0           3           4
-*   characterisation cost (CPU s, 2 jobs)  796         739         789        107/106/110 (no vote deck)
-*   devices                                 194 (was 190)
+*   characterisation cost (CPU s, 2 jobs)  796         739         789
+*     (the vote deck is most of it: the other decks take about 110)
+*   devices                                 194
 *   (The vote nulls are read between sweep points 2 ps apart, so each lies within 1 ps of where up
 *   flips; "d0 took" counts edges in the first 1 to 4 ps of the samplers' UI, where the latch may
 *   take the window's own edge, see the d0 latch above. The cost ran with three characterisations
@@ -184,19 +184,16 @@
 * the code 7 to 8 step stayed reversed (+1.3 ps): the MSB's plates (0.566 fF) draw their charge
 * through the bit's level buffers cb3 and calb3, 1-fin rvt inverters then, which had not
 * recovered by the decision. The level buffers are now sized with their bit's weight (bits 0, 1:
-* 1 fin, bit 2: 2, bit 3: 4), and the ss steps came to 2.27 to 4.91 ps with no reversal. Each
-* code's null is read from two points 8 ps either side of where it is expected; where the first
-* would come before centre - 27 ps (codes 14 and 15 at ss) both lie at and after it, since an
-* edge in the first ps of the samplers' UI may be taken by the d0 latch as the window's own (code
-* 15's step at ss read -64.9 ps there). With this cell the ss steps are 2.27 to 4.71 ps.
+* 1 fin, bit 2: 2, bit 3: 4). Each code's null is read from two points 8 ps either side of where
+* it is expected; where the first would come before centre - 27 ps (codes 14 and 15 at ss) both
+* lie at and after it, since an edge in the first ps of the samplers' UI may be taken by the d0
+* latch as the window's own. The ss steps are 2.27 to 4.71 ps with no reversal.
 *
-* Independence of the dqs_q tap (a scratch copy of the g1 deck at ss, dqs_q's source moved so its
-* pin rises 56.9 ps after dqs_i, the lane's tap, against 41.67 ps; null of each polarity from a
-* linear fit of v(cm) - v(cp) against the edge, frame 0.5 UI after dqs_i), run on the cell with
-* the d0 flip-flop (not rerun with the latch, which reads dqs_q no more than the flip-flop did):
-* 15.124 and 15.124 ps (mean of polarities; change 0.000 ps), reset 26.2..36.8 ps in both; the
-* cell before it 19.01 ps against 15.98 ps (3.0 ps), reset 40.9..41.8 ps against 21.8..22.9 ps (a
-* runt that peaked at 0.50 V).
+* Independence of the dqs_q tap: nothing in the cell reads dqs_q (its input inverter is a matched
+* load), so neither the null nor the reset follows the tap that drives it. A scratch copy of the g1
+* deck at ss with dqs_q's pin 56.9 ps after dqs_i (the lane's tap) against 41.67 ps, run on the
+* cell when d0 was a flip-flop (the latch reads dqs_q no more than it did), moved the null by
+* 0.000 ps (15.124 ps, mean of polarities) and left the reset at 26.2..36.8 ps.
 *
 * The lane's lock point is read where this cell's votes balance (catrak.lane.vote_lock: each
 * polarity's vote null from the DQ edges at the samplers' input, then the strobe shift at which
@@ -220,9 +217,9 @@
 * Against the aims (what the figures above show, and what they do not meet):
 *   - Met: d0 holds dq's level before the window's edge when another edge came one UI earlier, over
 *     the samplers' UI: in the vote deck d0 missed none (0 of 102 / 97 / 106 windows at tt / ss /
-*     ff; the flip-flop missed 27 / 36 / 19), no vote lies against its null's side at codes 0, 8 and
+*     ff), no vote lies against its null's side at codes 0, 8 and
 *     15, and the cal steps read from up agree with those from v(cm) - v(cp) within 1.72 / 1.94 /
-*     0.23 ps (code 0's step at ss read 4.8 ps from up with the flip-flop, against 29.3).
+*     0.23 ps.
 *   - Not met exactly: within the first 1 to 4 ps of the samplers' UI the latch may take the
 *     window's own edge (0 / 3 / 4 windows of the sweeps, all there). Such a window reads as an edge
 *     at the window's start and votes early, as the edge is; its v(cm) - v(cp) is not the edge's.
@@ -241,8 +238,8 @@
 *     latch (upi, qb) has settled when its state changes (by up to about 7 ps at ss in a scratch
 *     run with those nodes saved): the StrongARM has resolved by then and every g1 vote from up
 *     agrees with the side of the null, but a decision is not held in the latch before the reset.
-*   - Energy per dqs cycle rose by 1.7 to 2.1 fJ (about 9 %) with the latch's clocks (phb, ph, pq
-*     and phn switch every cycle), after 2.5 to 3.9 fJ with the self-timed reset.
+*   - Energy per dqs cycle is 21.7 / 19.1 / 26.8 fJ; the d0 latch's clocks (phb, ph, pq and phn
+*     switch every cycle) take about 2 fJ of it.
 *
 * Sizes (target -> equation -> choice):
 *   input inverters: about 1.5 fF per input (the drivers' design load) -> 0.059 fF per fin of gate
@@ -285,8 +282,8 @@
 *     ph 1 fin with a 2-fin dummy and pq, phn 3 fins, so that both sides close together, a little
 *     after the even sampler's instant (the sizes were set from 1 ps sweeps of the edge
 *     at both ends of the samplers' UI at tt, ss and ff; notes/rx_pcpd-d0-previous-edge.md). ib2
-*     carries the NOR's 3 fins where the flip-flop had 4; a 2n/2p dummy keeps ib1's 4; wbc's
-*     inverter is 2 fins (it also drives the NOR).
+*     carries the NOR's 3 fins and ib1 a 2n/2p dummy, near the 4 fins each that the replica
+*     chain's delay was set with; wbc's inverter is 2 fins (it also drives the NOR).
 *   e0's flip-flop, selector, plate drivers: 1-fin slvt (they switch once a cycle, light loads);
 *     multiplexers 2 fins (in the dq path, matched for dqh and dql).
 *
@@ -299,15 +296,17 @@
 * same hour; their figures move these. bench/tb_rx_pcpd.sp characterised the first draft and was
 * not rerun. notes/rx_pcpd-self-timed-reset.md has the self-timed reset, and
 * notes/rx_pcpd-d0-previous-edge.md the d0 latch.
-* Lane (`signoff sim signoff/catrak.toml lane --corner ss`, trained codes dline 46, cal 7): 0 errors
-*   in 256 bits, lock point 5.90 ps from the eye centre (notes/rx_pcpd-lock-error-ss.md).
-* Every wire load doubled (`make wireload CORNER=ss`): the lane keeps 0 errors and a lock point
-*   6.98 ps from the eye centre; a decision near the null can then take the whole dqs_i-low half,
-*   so some capacitor resets stay runts and up changes up to 2.73 UI after its window
-*   (notes/lane-wl2-characterisation.md): this block loses margin first when the wires come in.
-* Not done: supply noise, layout, start-up (up is unknown until the first
-* decision after a reset), the null's tracking against the samplers' instant over a supply ramp
-* (it is corner-static figures only).
+* Lane (the lane bench in the whole run of 05aef7a, trained codes dline 65 / 46 / 57, cal 8 / 7 /
+*   7 at tt / ss / ff): 0 errors, lock point -0.19 / +4.93 / -1.88 ps from the eye centre where
+*   the votes balance, every vote on the side of its capacitor difference
+*   (notes/rx_pcpd-lock-error-ss.md). Every wire load doubled (the same run, ss, codes 19 / 9): 0
+*   errors, lock point -1.41 ps. A decision near the null can take the whole dqs_i-low half with
+*   doubled wires, so some capacitor resets stay runts (notes/lane-wl2-characterisation.md, read
+*   on the cell with the d0 flip-flop).
+* Not done: supply noise, layout, start-up (up is unknown until the first decision after a
+* reset; d0 until the latch has first opened), l1's hold with the strobe stopped (it holds on its
+* own capacitance, a window long in use), the null's tracking against the samplers' instant over
+* a supply ramp (it is corner-static figures only).
 *
 .subckt rx_pcpd dq dqs_i dqs_q cal0 cal1 cal2 cal3 up VDD VSS
 * ---- dqs_i replica chain: ia1..ia4, ib1/ib2 (the samplers' own sampling delay), ia5, ia6
@@ -331,7 +330,7 @@ NIa6p ia6 ia5 VDD VDD pmos_slvt nfin=2 l=21n
 NLd2n dl2 ia2 VSS VSS nmos_slvt nfin=1 l=21n
 NLd2p dl2 ia2 VDD VDD pmos_slvt nfin=1 l=21n
 * SA clock and the decision timer. wb = not ia6 (3 fins, in place of the 1-fin wb inverter and the
-* 1-fin dummy that ia6 had); wbc = not wb clocks the output flip-flop.
+* 1-fin dummy that ia6 had); wbc = not wb clocks the output flip-flop and reopens the d0 latch.
 NIa7n wb ia6 VSS VSS nmos_slvt nfin=3 l=21n
 NIa7p wb ia6 VDD VDD pmos_slvt nfin=3 l=21n
 NWcn wbc wb VSS VSS nmos_slvt nfin=2 l=21n
@@ -408,7 +407,7 @@ NLi1n d0 l1 VSS VSS nmos_slvt nfin=2 l=21n
 NLi1p d0 l1 VDD VDD pmos_slvt nfin=2 l=21n
 NLi2n f2 d0 VSS VSS nmos_slvt nfin=2 l=21n
 NLi2p f2 d0 VDD VDD pmos_slvt nfin=2 l=21n
-* ib1's load as before the latch (the flip-flop that sampled on ib2 had four fins on it)
+* ib1's dummy load (4 fins, as the replica chain's delay was set with)
 NLd3n dl3 ib1 VSS VSS nmos_slvt nfin=2 l=21n
 NLd3p dl3 ib1 VDD VDD pmos_slvt nfin=2 l=21n
 * d0 = dq before the window's edge, f2 = its complement (d0b)

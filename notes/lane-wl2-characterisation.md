@@ -32,3 +32,9 @@ doubled wires a decision near the null (tens of mV of input) can take the whole 
 driver with a stronger hold (NRp4 2 to 6 fins) was tried at ss, wirescale = 2: the reset peaked at
 0.41 to 0.88 of vdd, against 0.45 to 0.90, so it was taken out again. `make wireload` has the
 figures at both wire scales.
+
+**With the d0 latch** (notes/rx_pcpd-d0-previous-edge.md; the lane bench with every wire load
+doubled in the whole run of 05aef7a, ss): the training chose delay code 19 and cal 9, the lane
+kept 0 errors in 256 bits, 204.25 mV and 0.750 UI, and its votes balance 1.41 ps from the eye
+centre (2.03 ps from the capacitor differences), every vote on the side of its difference. The
+figures above are of the cell with the d0 flip-flop and its capacitor-difference reading.

@@ -5,9 +5,16 @@ PYTHON ?= python3
 .PHONY: lane model train logic wireload wireload-plot datasheet test plots channel blocks dline sampler_mc signoff clean
 JOBS ?= 2
 
-# PRBS7 through pads and channel in ngspice at CORNER (tt, ss or ff): bits compared, errors, the eye
+# PRBS7 through pads and channel in ngspice at CORNER (tt, ss or ff): bits compared, errors, the eye.
+# The sign-off command runs the lane bench at that corner and judges each of its rows (met or not);
+# while it runs, the bench's progress lines (stage, corner, elapsed) are shown from its run folder.
+# `python3 -m catrak.lane --corner X` runs the same pipeline without signoff (build/lane/X).
+LANE_RUN = build/signoff/catrak.sim.lane/spec/lane/$(CORNER)
 lane:
-	$(PYTHON) -m catrak.lane --corner $(CORNER)
+	@mkdir -p build; rm -f $(LANE_RUN)/progress.txt; \
+	signoff sim signoff/catrak.toml lane --corner $(CORNER) > build/lane-$(CORNER).log 2>&1 & pid=$$!; \
+	tail -n +1 -F --pid=$$pid $(LANE_RUN)/progress.txt 2>/dev/null & \
+	wait $$pid; st=$$?; sleep 1; cat build/lane-$(CORNER).log; exit $$st
 
 # the channel model's loss, R over omega L and pulse check at CORNER
 channel:

@@ -26,9 +26,9 @@ def main(argv=None):
     deck = os.path.join(spice.ROOT, "bench", args.bench + ".sp")
     if not os.path.isfile(deck):
         raise spice.SpiceError(f"no bench {deck}")
+    htext, _, _ = spice.header_text(args.corner)     # a bad corner leaves no folder
     run_dir = os.path.join(spice.ROOT, "build", "blocks", args.bench, args.corner)
     os.makedirs(run_dir, exist_ok=True)
-    htext, _, _ = spice.header_text(args.corner)
     with open(os.path.join(run_dir, "header.spice"), "w") as f:
         f.write(htext)
     with open(os.path.join(run_dir, "kit.spice"), "w") as f:

@@ -225,7 +225,6 @@ if __name__ == "__main__":
         os.path.dirname(os.path.abspath(__file__)), "..", "bench", "ch_line3mm.sp")
     rs = float(os.environ.get("SIGNOFF_RSCALE", "1.0"))
     cs = float(os.environ.get("SIGNOFF_CSCALE", "1.0"))
-    spice.behind_lane()
     r = line_loss(deck, rscale=rs, cscale=cs)
     p = pulse_check(deck, rscale=rs, cscale=cs)
     print(f"loss_db = {r['loss_db']:.4f}")

@@ -731,9 +731,11 @@ PCPD_EXTRA = ("gain_rise_mv_per_ps", "gain_fall_mv_per_ps", "sampler_offset_mv",
               "even_rise_ps", "even_fall_ps", "odd_rise_ps", "odd_fall_ps")
 
 
-def characterise(run_dir, header_path, netlist_path, corner, jobs=2, parts=None, code=DLINE_C0,
-                 out_name="fit.json", eye=False, temp_step=0.0):
-    """Measure every block figure at the corner and write run_dir/fit.json. Returns the dict."""
+def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=None, code=DLINE_C0,
+                 out_name="fit.json", eye=False, temp_step=0.0, progress=None):
+    """Measure every block figure at the corner and write run_dir/fit.json. Returns the dict.
+    progress: an optional callable given a line as each deck and part ends (catrak.spice.Progress)."""
+    jobs = spice.jobs() if jobs is None else int(jobs)
     parts = tuple(parts or ALL)
     bad = set(parts) - set(ALL)
     if bad:
@@ -790,13 +792,37 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=2, parts=None,
         job_list.append(amp_job(run_dir, "amp", header_path, netlist_path, vdd, facts["sigvt1"]))
 
     data, cost = {}, {}
-    with cf.ThreadPoolExecutor(max_workers=max(1, int(jobs))) as ex:
-        futs = [ex.submit(_run, j) for j in job_list]
-        for fu in cf.as_completed(futs):
-            key, d, cpu, wall = fu.result()
-            data[key] = d
-            cost[key] = {"analysis_s": None if cpu is None else round(cpu, 1),
-                         "wall_s": round(wall, 1)}
+    # The other blocks' parts (delay-line sweep, sampler trip table, detector) run beside the
+    # decks, each on up to `jobs` ngspice; catrak.spice.run holds the whole process to
+    # spice.jobs() simulations at once, so the parts and the decks share the bench's cores.
+    # The longest part (the delay line's sweep) is started first.
+    order = sorted(ext, key=lambda k: {"dline": 0, "pcpd": 1, "sampler": 2}[k])
+    parts_pool = cf.ThreadPoolExecutor(max_workers=max(1, len(order)))
+
+    def part(key):
+        t0 = time.time()
+        sub = os.path.join(run_dir, key)
+        os.makedirs(sub, exist_ok=True)
+        r = _call(key, sub, header_path, netlist_path, corner, **(
+            {"codes": range(128), "jobs": jobs} if key == "dline" else {"jobs": jobs}))
+        if progress:
+            progress(f"characterisation: {PARTS[key][0]} done")
+        return r, round(time.time() - t0, 1)
+    part_futs = {key: parts_pool.submit(part, key) for key in order}
+    try:
+        with cf.ThreadPoolExecutor(max_workers=max(1, int(jobs))) as ex:
+            futs = [ex.submit(_run, j) for j in job_list]
+            for fu in cf.as_completed(futs):
+                key, d, cpu, wall = fu.result()
+                data[key] = d
+                cost[key] = {"analysis_s": None if cpu is None else round(cpu, 1),
+                             "wall_s": round(wall, 1)}
+                if progress:
+                    progress(f"characterisation: deck {key} done ({len(data)} of "
+                             f"{len(job_list)})")
+        part_res = {key: fu.result() for key, fu in part_futs.items()}
+    finally:
+        parts_pool.shutdown(wait=True, cancel_futures=True)
     jobs_by_key = {j["key"]: j for j in job_list}
 
     with open(netlist_path, "rb") as f:
@@ -906,13 +932,9 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=2, parts=None,
                       "vref_mv": a["vref_mv"], "transfer": a["transfer"]}
         extra["amp"] = {k: v for k, v in a.items() if k != "transfer"}
 
-    # the other blocks' figures, one after another, each on at most `jobs` ngspice
+    # the other blocks' figures (simulated beside the decks above)
     for key in ext:
-        t0 = time.time()
-        sub = os.path.join(run_dir, key)
-        os.makedirs(sub, exist_ok=True)
-        r = _call(key, sub, header_path, netlist_path, corner, **(
-            {"codes": range(128), "jobs": jobs} if key == "dline" else {"jobs": jobs}))
+        r, part_wall = part_res[key]
         if not isinstance(r, dict):
             raise CharError(f"{PARTS[key][0]}.{PARTS[key][1]} returned no dict")
         if key == "dline":
@@ -944,7 +966,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=2, parts=None,
             # point there, where the detector's null is placed)
             for k in PCPD_EXTRA:
                 fit["pcpd"][k] = _num(r.get(k), f"pcpd.{k}")
-        cost[key] = {"wall_s": round(time.time() - t0, 1)}
+        cost[key] = {"wall_s": part_wall}
     if "dline" in fit and "timing" in fit:
         # the strobe deck's own delay-line delay at c0 against the sweep's (a consistency figure)
         extra["dline_c0_strobe_minus_sweep_ps"] = wrap(
@@ -977,7 +999,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--out", default=None, help="run folder (default build/char/CORNER)")
-    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="ngspice runs at once (default: catrak.spice.default_jobs(), the cores)")
     ap.add_argument("--wirescale", type=float, default=None)
     ap.add_argument("--code", type=int, default=DLINE_C0, help="delay-line code of the timing figure")
     ap.add_argument("--eye", action="store_true",
@@ -997,6 +1020,7 @@ def main(argv=None):
                          sig_dir else None),
         wirescale=args.wirescale)
     parts = [p for p in args.parts.split(",") if p] if args.parts else None
+    args.jobs = spice.limit_jobs(args.jobs)
     fit = characterise(run_dir, header_path, netlist_path, args.corner, jobs=args.jobs,
                        parts=parts, code=args.code, eye=args.eye, temp_step=args.temp_step,
                        out_name="fit_partial.json" if parts else "fit.json")

@@ -22,8 +22,8 @@ How (fast): two steps, each on at most `jobs` ngspice at a time.
  1. Fixed-code runs at codes 0 and 127 (one line each, static codes, clock edges 4 to 6, edge 6
     is the figure; edge 5 must agree within SETTLE_TOL_PS): the delays and each edge's arrival
     at every node of the line (c0, d1..d32, e1) at the two ends of the range.
- 2. The sweep: the codes split into `jobs` contiguous ranges, one transient each. In a transient
-    the code steps up by one at a time; each code is held a whole number of clock periods. One
+ 2. The sweep: the codes split into min(jobs, SWEEP_RANGES) contiguous ranges, one transient
+    each. In a transient the code steps up by one at a time; each code is held a whole number of clock periods. One
     rising edge a code is measured. Its code switches after the previous code's measured edge has
     passed e1 (the node after the last chain node), and the switched bits' lines (code pin and
     cb<b>) settle before the new edge reaches the node before the first chain node whose units
@@ -78,6 +78,13 @@ FIXED_TAIL = 0.85e-9        # fixed-code runs end this long after clk edge 6
 FIXED_TOL_PS = 0.1          # sweep vs fixed-code run at codes 0 and 127
 SETTLE_TOL_PS = 0.1         # fixed-code run: edge 6 minus edge 5
 N_CODES = 128
+# The sweep's codes are split into this many contiguous ranges, one transient each, whatever the
+# bench's jobs: the delay table and its checks (the window margins, the agreement with the
+# fixed-code runs) were read with this split, and another split moves each code's figure by up
+# to a few hundredths of a ps (where a code switches against the edges in the line). More ranges
+# would also cost more: each range simulates its own settling edges (about 8 % of a 64-code
+# range).
+SWEEP_RANGES = 2
 
 
 class MeasureError(spice.SpiceError):
@@ -629,7 +636,7 @@ def sweep(run_dir, header_path, netlist_path, corner, codes=range(N_CODES), jobs
                            [0, N_CODES - 1]))
         settle = settle_estimates(fins, ends)
         plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes), ends[1]["q"], first, settle)
-        parts = split(codes, jobs, plan_args)
+        parts = split(codes, min(jobs, SWEEP_RANGES), plan_args)
         res = list(ex.map(lambda a: run_sweep(run_dir, header_path, netlist_path, vdd, a[1],
                                               plan_args, str(a[0]), reuse),
                           enumerate(parts)))
@@ -688,14 +695,16 @@ def sweep(run_dir, header_path, netlist_path, corner, codes=range(N_CODES), jobs
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="ngspice runs at once (default: catrak.spice.default_jobs(), the cores; "
+                         "the sweep itself is SWEEP_RANGES transients)")
     ap.add_argument("--codes", default="0-127", help="a range lo-hi (for trials)")
     ap.add_argument("--out", default=None, help="run folder (default build/dline/CORNER)")
     ap.add_argument("--wirescale", type=float, default=None, help="by hand only")
     ap.add_argument("--reanalyse", action="store_true",
                     help="read the run folder's data files again instead of simulating")
     args = ap.parse_args(argv)
-    spice.behind_lane()
+    args.jobs = spice.limit_jobs(args.jobs)
     lo, hi = (int(x) for x in args.codes.split("-"))
     run_dir, header_path, netlist_path, vdd = spice.bench_inputs(
         args.corner, os.path.join(spice.ROOT, "build", "dline", args.corner),

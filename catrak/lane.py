@@ -379,25 +379,8 @@ def drawn_current(src, i_branch):
 
 
 def netlist_text(behavioural):
-    """The cells, from cells/ or, for blocks named in `behavioural`, from bench/behavioural/."""
-    parts = []
-    if behavioural:
-        parts.append(open(os.path.join(spice.ROOT, "bench", "behavioural", "bh_prims.sp")).read())
-    seen = set()
-    for b in BLOCKS:
-        path = (os.path.join(spice.ROOT, "bench", "behavioural", f"{b}.sp") if b in behavioural
-                else os.path.join(spice.ROOT, "cells", f"{b}.sp"))
-        if not os.path.isfile(path):
-            raise spice.SpiceError(f"block {b}: {path} missing")
-        parts.append(open(path).read())
-        seen.add(path)
-    # leaf cells the blocks use
-    for fn in sorted(os.listdir(os.path.join(spice.ROOT, "cells"))):
-        p = os.path.join(spice.ROOT, "cells", fn)
-        name = fn[:-3]
-        if fn.endswith(".sp") and name not in BLOCKS and p not in seen:
-            parts.append(open(p).read())
-    return "\n".join(parts)
+    """The lane's cells (catrak.spice.netlist_text over BLOCKS)."""
+    return spice.netlist_text(BLOCKS, behavioural)
 
 
 def edges(t, v, level, rising=True):
@@ -852,13 +835,14 @@ def run_tx_timing(txt_dir, vdd, header_path, netlist_path, kit_path, start_ic):
 
 
 # ---------------------------------------------------------------- the pipeline's parts
-def characterise_fit(char_dir, header_path, netlist_path, corner, jobs):
+def characterise_fit(char_dir, header_path, netlist_path, corner, jobs, progress=None):
     try:
         from . import characterise as charmod
     except ImportError as e:
         raise LaneError(f"catrak.characterise (the block characterisation) is missing: {e}") from e
     os.makedirs(char_dir, exist_ok=True)
-    fit = charmod.characterise(char_dir, header_path, netlist_path, corner, jobs)
+    fit = charmod.characterise(char_dir, header_path, netlist_path, corner, jobs,
+                               progress=progress)
     p = os.path.join(char_dir, "fit.json")
     if not os.path.isfile(p):
         with open(p, "w") as f:
@@ -1082,7 +1066,9 @@ def main(argv=None):
                          "whole PRBS7 period) whatever the words' phase")
     ap.add_argument("--runs", type=int, default=2, help="parallel ngspice runs (PRBS7 phases)")
     ap.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default --runs)")
-    ap.add_argument("--char-jobs", type=int, default=2, help="jobs for the characterisation")
+    ap.add_argument("--char-jobs", type=int, default=None,
+                    help="ngspice runs at once in the characterisation (default: "
+                         "catrak.spice.default_jobs(), the cores)")
     ap.add_argument("--codes", default=None, help="codes.json (skips training; development)")
     ap.add_argument("--fit", default=None, help="fit.json (skips characterisation; development)")
     ap.add_argument("--fixed-codes", action="store_true",
@@ -1110,6 +1096,8 @@ def main(argv=None):
         ap.error(f"no such block: {sorted(unknown)}")
     if args.runs < 1 or args.bits < MIN_RUN_BITS:
         ap.error(f"--runs must be >= 1 and --bits >= {MIN_RUN_BITS}")
+    # ngspice at once in this process: the characterisation's jobs, and at least the lane runs
+    spice.limit_jobs(max(args.char_jobs or spice.default_jobs(), args.jobs or args.runs))
 
     under_signoff = bool(os.environ.get("SIGNOFF_HEADER")) and not beh
     if under_signoff:
@@ -1118,9 +1106,10 @@ def main(argv=None):
         netlist_path = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
+        # the corner first: a bad corner leaves no run folder behind
+        htext, c, _ = spice.header_text(args.corner)
         run_dir = os.path.abspath(args.out or os.path.join(spice.ROOT, "build", "lane", args.corner))
         os.makedirs(run_dir, exist_ok=True)
-        htext, c, _ = spice.header_text(args.corner)
         vdd = float(c["vdd"])
         header_path = os.path.join(run_dir, "header.spice")
         netlist_path = os.path.join(run_dir, "cells.spice")
@@ -1132,6 +1121,7 @@ def main(argv=None):
             with open(os.path.join(run_dir, "tree.txt"), "w") as f:
                 f.write(tree_state())
     pr = Printer(os.path.join(run_dir, "figures.txt"))
+    prog = spice.Progress(run_dir, "lane", args.corner, t_start)
     kit_path = os.path.join(run_dir, "kit.spice")
     with open(kit_path, "w") as f:
         f.write(kit.extract(KIT_CELLS))
@@ -1160,8 +1150,9 @@ def main(argv=None):
         ftx = None if reuse_txt else \
             pool.submit(run_tx_timing, txt_dir, vdd, header_path, netlist_path, kit_path, ser_ic)
         if fit_path is None and not fixed:
-            fit_path = characterise_fit(os.path.join(run_dir, "char"), header_path, netlist_path,
-                                        args.corner, args.char_jobs)
+            with prog.ticking("characterisation of the blocks (transistor decks)"):
+                fit_path = characterise_fit(os.path.join(run_dir, "char"), header_path,
+                                            netlist_path, args.corner, args.char_jobs, prog)
         if fit_path is not None:
             fit = read_fit(fit_path)
         if fixed:
@@ -1169,6 +1160,7 @@ def main(argv=None):
                      "training_time_us": float("nan"), "steps": {}}
         else:
             if codes_path is None:
+                prog("training: the logic's sequence on the model (Icarus, cocotb)")
                 codes_path = train_codes(os.path.join(run_dir, "train"), fit_path, args.corner)
             codes = read_codes(codes_path)
         if ftx is not None:
@@ -1209,7 +1201,10 @@ def main(argv=None):
     todo = runs if args.only is None else [runs[int(i)] for i in args.only.split(",")]
     if not args.reanalyse:
         jobs = args.jobs or len(todo)
-        with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        stage = (f"lane runs: {len(todo)} transistor runs of {args.bits} bit times after "
+                 f"{args.settle_ns:g} ns, {jobs} at a time, codes dline {codes['dline']} "
+                 f"trim {codes['trim_e']}/{codes['trim_o']} cal {codes['cal']}")
+        with prog.ticking(stage, 120.0), cf.ThreadPoolExecutor(max_workers=jobs) as pool:
             futs = [pool.submit(spice.run, os.path.join(x["dir"], "lane.cir"), x["dir"],
                                 LANE_TIMEOUT_S) for x in todo]
             for fu in futs:
@@ -1234,6 +1229,7 @@ def main(argv=None):
         lane_cpu = lane_wall = float("nan")
 
     # ---- 4: analysis
+    prog("analysis of the lane runs")
     inst, inst_err = None, None
     if fit is not None:
         try:
@@ -1409,6 +1405,7 @@ def main(argv=None):
     pr("pre_wall_s", t_pre, "{:.0f}")
     pr("wall_s", time.time() - t_start, "{:.0f}")
     pr.save()
+    prog(f"done: {tot['errors']} errors in {tot['bits']} bits")
     r0 = res[0]
     np.savez_compressed(os.path.join(run_dir, "lane_eye.npz"), t=r0["t"], v=r0["outp"] - r0["outn"],
                         sent=runs[0]["sent"], centre=e["centre_s"], ui=UI, t_from=t_from,

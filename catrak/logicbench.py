@@ -1,7 +1,7 @@
 """The logic bench: every cocotb bench of the SystemVerilog logic (tests/cocotb/tb_*.py, on Icarus
 through cocotb_tools.runner) and the Icarus reset test, with their figures.
 
-    python3 -m catrak.logicbench [--out DIR] [--jobs 2]
+    python3 -m catrak.logicbench [--out DIR] [--jobs N]
 
 Benches: the system bench of catrak_logic closed around the model (model.slice.Slice at the
 synthetic typical fit tests/cases/fit_synthetic_tt.json, fixed seeds): normal training, a
@@ -214,10 +214,13 @@ def tally(results, expected, listed=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=None, help="run folder (default build/logic, or $SIGNOFF_DIR)")
-    ap.add_argument("--jobs", type=int, default=2, help="simulations at once")
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="simulations at once (default: catrak.spice.default_jobs(), the cores)")
     ap.add_argument("--only", default="", help="comma list of benches (development)")
     args = ap.parse_args(argv)
     spice.behind_lane()
+    if args.jobs is None:
+        args.jobs = spice.default_jobs()
     t0 = time.time()
     run_dir = os.path.abspath(args.out or os.environ.get("SIGNOFF_DIR") or
                               os.path.join(ROOT, "build", "logic"))

@@ -145,8 +145,9 @@ def main(argv=None):
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--fit", default=None, help="run the model alone on this fit.json")
     ap.add_argument("--out", default=None, help="folder for the by-hand run (build/model/CORNER)")
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("CATRAK_JOBS") or 2),
-                    help="ngspice runs at a time in characterise (default $CATRAK_JOBS or 2)")
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="ngspice runs at a time in characterise (default: "
+                         "catrak.spice.default_jobs(): $CATRAK_JOBS, else the cores)")
     ap.add_argument("--wirescale", type=float, default=None)
     ap.add_argument("--codes", default=None, help="codes.json of the logic's training")
     ap.add_argument("--thr", type=int, default=None, help="tracking threshold (default: stated)")
@@ -154,6 +155,8 @@ def main(argv=None):
                     help="seed of the Slice's mismatch draws and the ramp's votes")
     args = ap.parse_args(argv)
     spice.behind_lane()
+    if not args.fit:
+        args.jobs = spice.limit_jobs(args.jobs)
 
     from model.fit import FitError, load
     t0 = time.time()

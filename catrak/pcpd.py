@@ -44,7 +44,7 @@ What one characterisation runs (all decks written here; bench/pcpd_parts.sp has 
   The detector's offset of copy k (ps) = its null shift from 2 + (sampler offset - nominal)/slope.
   offset_sigma_ps is the RMS over the copies of the rising-edge null shift (a fixed-seed mismatch
   run, not the sensitivity method). Cost at tt: about 5 CPU minutes (one ngspice at a time; with
-  jobs = 2 the main deck runs beside the mismatch decks, about 3 minutes of wall time).
+  jobs >= 2 the main deck runs beside the mismatch decks and the vote deck).
 
 Returned dict (all ps unless stated):
   gain_mv_per_ps   the mean magnitude of the slopes of v(cm) - v(cp) against the edge's offset
@@ -1206,8 +1206,9 @@ def _run(deck_text, name, run_dir, timeout_s=1800):
 
 def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False):
     """The detector's figures at `corner` from transistor runs in run_dir (see the module's doc).
-    jobs >= 2 runs the main deck beside the mismatch decks (two ngspice at a time). votes: the
-    vote deck too (after the mismatch decks), and its figures (vote_*, d0_*)."""
+    jobs >= 2 runs the main deck, the mismatch decks and (with votes) the vote deck side by side,
+    as many at a time as catrak.spice.run's slots allow. votes: the vote deck too, and its figures
+    (vote_*, d0_*)."""
     os.makedirs(run_dir, exist_ok=True)
     import resource
     import time
@@ -1264,8 +1265,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False
             cpu += _run(deck, f"sa{it}.cir", mc_dir)
             brackets = analyse_sampler(spice.read_wrdata(os.path.join(mc_dir, "sa.txt"), saves),
                                        brackets, vdd, t0)
-        vm = run_votes() if votes else None
-        return rows, brackets, vm, cpu
+        return rows, brackets, cpu
 
     def run_votes():
         vdir = os.path.join(run_dir, "votes")
@@ -1279,14 +1279,19 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False
         return vm
 
     if jobs >= 2:
+        # the main deck, the mismatch decks and the vote deck side by side (catrak.spice.run
+        # holds the process to its ngspice slots)
         from concurrent.futures import ThreadPoolExecutor
-        with ThreadPoolExecutor(max_workers=2) as ex:
+        with ThreadPoolExecutor(max_workers=3) as ex:
+            fv = ex.submit(run_votes) if votes else None
             fm, fc = ex.submit(run_main), ex.submit(run_mc)
             fig, cpu1 = fm.result()
-            rows, brackets, vm, cpu2 = fc.result()
+            rows, brackets, cpu2 = fc.result()
+            vm = fv.result() if fv is not None else None
     else:
         fig, cpu1 = run_main()
-        rows, brackets, vm, cpu2 = run_mc()
+        rows, brackets, cpu2 = run_mc()
+        vm = run_votes() if votes else None
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
     del cpu1, cpu2
@@ -1357,25 +1362,26 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--out", default=None)
-    ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="ngspice runs at once (default: catrak.spice.default_jobs(), the cores)")
     args = ap.parse_args(argv)
     spice.behind_lane()
+    args.jobs = spice.limit_jobs(args.jobs)
     if os.environ.get("SIGNOFF_HEADER"):
         run_dir = os.path.join(os.environ["SIGNOFF_DIR"], "pcpd")
         header_path = os.environ["SIGNOFF_HEADER"]
         netlist_path = os.environ["SIGNOFF_NETLIST"]
     else:
-        from . import lane
+        htext, _, _ = spice.header_text(args.corner)     # a bad corner leaves no folder
         run_dir = os.path.abspath(args.out or os.path.join(spice.ROOT, "build", "pcpd",
                                                            args.corner))
         os.makedirs(run_dir, exist_ok=True)
-        htext, _, _ = spice.header_text(args.corner)
         header_path = os.path.join(run_dir, "header.spice")
         with open(header_path, "w") as f:
             f.write(htext)
         netlist_path = os.path.join(run_dir, "cells.spice")
         with open(netlist_path, "w") as f:
-            f.write(lane.netlist_text(set()))
+            f.write(spice.cells_text())
     res = characterise(run_dir, header_path, netlist_path, args.corner, args.jobs, votes=True)
     with open(os.path.join(run_dir, "pcpd.json"), "w") as f:
         json.dump(res, f, indent=1)
@@ -1576,9 +1582,9 @@ def buffer_main(argv=None):
     ap.add_argument("--out", default=None)
     ap.add_argument("--cells", default=None, help="a netlist with rx_amp and dqs_buf")
     args = ap.parse_args(argv)
+    htext, _, _ = spice.header_text(args.corner)     # a bad corner leaves no folder
     run_dir = os.path.abspath(args.out or os.path.join(spice.ROOT, "build", "dqs_buf", args.corner))
     os.makedirs(run_dir, exist_ok=True)
-    htext, _, _ = spice.header_text(args.corner)
     hp = os.path.join(run_dir, "header.spice")
     with open(hp, "w") as f:
         f.write(htext)

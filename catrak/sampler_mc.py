@@ -418,7 +418,8 @@ def main(argv=None):
     ap.add_argument("--samples", type=int, default=32)
     ap.add_argument("--seed-offset", type=int, default=None,
                     help="sample k takes seed 1000*offset+k (default: SIGNOFF_SEED, else 0)")
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="ngspice runs at once (default: catrak.spice.default_jobs(), the cores)")
     ap.add_argument("--decisions", type=int, default=64, help="N, decisions a trim-search step")
     ap.add_argument("--counted", type=int, default=2,
                     help="decisions simulated a step (after the one from the DC start), scaled to N")
@@ -428,7 +429,7 @@ def main(argv=None):
     ap.add_argument("--amp-samples", type=int, default=200)
     ap.add_argument("--out", default=None, help="run folder (default build/sampler_mc/CORNER)")
     args = ap.parse_args(argv)
-    spice.behind_lane()
+    args.jobs = spice.limit_jobs(args.jobs)
     t_start = time.time()
 
     if os.environ.get("SIGNOFF_HEADER"):
@@ -439,10 +440,10 @@ def main(argv=None):
         sigvt1 = float(os.environ["SIGNOFF_SIGVT1"])
         env_seed = os.environ.get("SIGNOFF_SEED", "").strip()
     else:
+        htext, c, params = spice.header_text(args.corner)     # a bad corner leaves no folder
         run_dir = os.path.abspath(args.out or os.path.join(spice.ROOT, "build", "sampler_mc",
                                                            args.corner))
         os.makedirs(run_dir, exist_ok=True)
-        htext, c, params = spice.header_text(args.corner)
         vdd, sigvt1 = float(c["vdd"]), float(params["sigvt1"])
         header_path = os.path.join(run_dir, "header.spice")
         with open(header_path, "w") as f:

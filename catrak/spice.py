@@ -1,13 +1,16 @@
 """Running ngspice for the project's benches, and reading what it wrote.
 
-Each run happens in its own folder with its own .spiceinit (one thread, the kit's OSDI model). A run
-fails -- raises SpiceError -- when ngspice exits non-zero, when its log shows an error, an abort or a
+Each run happens in its own folder with its own .spiceinit (one thread, the kit's OSDI model). A
+bench process runs at most jobs() ngspice at once, whatever its thread pools ask (run() takes one
+of that many slots for each simulation): the cores this process may use, or $CATRAK_JOBS, or what
+the bench set with limit_jobs(). A run fails -- raises SpiceError -- when ngspice exits non-zero, when its log shows an error, an abort or a
 time-step failure, or when the data file it should write is missing, short or garbled.
 """
 import os
 import re
 import resource
 import subprocess
+import threading
 import tomllib
 
 import numpy as np
@@ -38,7 +41,9 @@ def corner(name):
     for c in lim.get("corner", []):
         if c["name"] == name:
             return c
-    raise SpiceError(f"corner {name} is not in {LIMITS}")
+    names = ", ".join(c["name"] for c in lim.get("corner", []))
+    raise SpiceError(f"there is no corner {name!r}; the corners are {names} "
+                     f"(signoff/catrak.limits.toml)")
 
 
 def header_text(name, **override):
@@ -69,6 +74,30 @@ def cells_text(cells=None):
     return "\n".join(parts) + "\n"
 
 
+def netlist_text(blocks, behavioural=()):
+    """The blocks' netlists, from cells/ or, for blocks named in `behavioural`, from
+    bench/behavioural/ (with its primitives first), then every other leaf cell in cells/ that the
+    blocks use. A missing block file raises SpiceError."""
+    parts = []
+    if behavioural:
+        parts.append(open(os.path.join(ROOT, "bench", "behavioural", "bh_prims.sp")).read())
+    seen = set()
+    for b in blocks:
+        path = (os.path.join(ROOT, "bench", "behavioural", f"{b}.sp") if b in behavioural
+                else os.path.join(ROOT, "cells", f"{b}.sp"))
+        if not os.path.isfile(path):
+            raise SpiceError(f"block {b}: {path} missing")
+        with open(path) as f:
+            parts.append(f.read())
+        seen.add(path)
+    for fn in sorted(os.listdir(os.path.join(ROOT, "cells"))):
+        p = os.path.join(ROOT, "cells", fn)
+        if fn.endswith(".sp") and fn[:-3] not in blocks and p not in seen:
+            with open(p) as f:
+                parts.append(f.read())
+    return "\n".join(parts)
+
+
 def bench_inputs(corner, default_dir, out=None, wirescale=None, cells=None):
     """Where a command bench runs and what it simulates: under signoff (SIGNOFF_HEADER set) the
     run folder $SIGNOFF_DIR (or `out`), the header $SIGNOFF_HEADER and the cells $SIGNOFF_NETLIST;
@@ -88,10 +117,11 @@ def bench_inputs(corner, default_dir, out=None, wirescale=None, cells=None):
                 raise SpiceError(f"{p} missing")
         os.makedirs(run_dir, exist_ok=True)
         return run_dir, header, netlist, vdd
+    over = {} if wirescale is None else {"wirescale": wirescale}
+    # the corner first: a bad corner leaves no run folder behind
+    htext, c, _ = header_text(corner, **over)
     run_dir = os.path.abspath(out or default_dir)
     os.makedirs(run_dir, exist_ok=True)
-    over = {} if wirescale is None else {"wirescale": wirescale}
-    htext, c, _ = header_text(corner, **over)
     header = os.path.join(run_dir, "header.spice")
     with open(header, "w") as f:
         f.write(htext)
@@ -101,17 +131,107 @@ def bench_inputs(corner, default_dir, out=None, wirescale=None, cells=None):
     return run_dir, header, netlist, float(c["vdd"])
 
 
+class Progress:
+    """Progress lines for a person watching a long bench: `WHAT CORNER: stage (elapsed s)`, on
+    stderr and appended to RUN_DIR/progress.txt (signoff keeps a bench's output until it ends;
+    `make lane` shows this file as it grows). `every_s` > 0 makes tick() print the stage again
+    with its elapsed time while a long step runs. Nothing here is a figure."""
+
+    def __init__(self, run_dir, what, corner, t0=None):
+        import time
+        self._time = time.time
+        self.t0 = self._time() if t0 is None else t0
+        self.what, self.corner = what, corner
+        self.path = os.path.join(run_dir, "progress.txt")
+        os.makedirs(run_dir, exist_ok=True)
+
+    def __call__(self, stage):
+        import sys
+        line = f"{self.what} {self.corner}: {stage} ({self._time() - self.t0:.0f} s)"
+        print(line, file=sys.stderr, flush=True)
+        with open(self.path, "a") as f:
+            f.write(line + "\n")
+        return line
+
+    def ticking(self, stage, every_s=60.0):
+        """A context manager that calls self(stage) at entry and then every every_s seconds
+        until it exits (a thread; the step itself runs in the caller)."""
+        import threading
+        prog = self
+
+        class _Tick:
+            def __enter__(self):
+                self.stop = threading.Event()
+                prog(stage)
+
+                def loop():
+                    while not self.stop.wait(every_s):
+                        prog(stage + ", running")
+                self.th = threading.Thread(target=loop, daemon=True)
+                self.th.start()
+                return self
+
+            def __exit__(self, *exc):
+                self.stop.set()
+                self.th.join()
+                return False
+        return _Tick()
+
+
+# ---- how many ngspice a bench runs at once
+
+_SLOTS = {"n": None, "sem": None}
+_SLOTS_LOCK = threading.Lock()
+
+
+def default_jobs():
+    """ngspice runs a bench may have at once: $CATRAK_JOBS (a positive integer) if set, else the
+    number of cores this process may run on. A garbled $CATRAK_JOBS raises SpiceError."""
+    env = os.environ.get("CATRAK_JOBS", "").strip()
+    if env:
+        try:
+            n = int(env)
+        except ValueError:
+            n = 0
+        if n < 1:
+            raise SpiceError(f"CATRAK_JOBS={env!r} is not a positive integer")
+        return n
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def limit_jobs(n=None):
+    """Set how many ngspice this process runs at once (default: default_jobs()); returns it.
+    Call it before the first run; a later call with another number raises SpiceError."""
+    n = default_jobs() if n is None else int(n)
+    if n < 1:
+        raise SpiceError(f"jobs must be 1 or more, not {n}")
+    with _SLOTS_LOCK:
+        if _SLOTS["n"] is not None and _SLOTS["n"] != n:
+            raise SpiceError(f"ngspice slots already set to {_SLOTS['n']}, not {n}")
+        if _SLOTS["n"] is None:
+            _SLOTS["n"], _SLOTS["sem"] = n, threading.BoundedSemaphore(n)
+    return n
+
+
+def jobs():
+    """How many ngspice this process runs at once (limit_jobs(), set on first use)."""
+    return _SLOTS["n"] if _SLOTS["n"] is not None else limit_jobs()
+
+
 def write_spiceinit(run_dir):
     osdi = os.path.join(pdk_root(), "asap7", "models", "osdi", "bsimcmg.osdi")
     with open(os.path.join(run_dir, ".spiceinit"), "w") as f:
         f.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
 
 
-# The lane bench is CI's longest path (characterisation, training, then its split transistor runs),
-# and sign-off runs every bench at every corner side by side on the same cores. The other benches
-# (model, sampler_mc, dline, logic, channel) call behind_lane() first: their process and its
-# ngspice and Icarus children run at this lower priority, so the lanes keep their cores and the
-# short benches fill what is left. Nothing is skipped or shortened by it.
+# Sign-off runs its benches in the order of the rows, one bench a core: first the four lanes' corners
+# and the benches of the first rows (sampler_mc, dline, channel), then model, the doubled-wire lane,
+# logic and pcpd as slots free (the order seen in the whole runs; notes/ci-cost.md). The lanes are the
+# longest chains (characterisation, training, then two transistor runs of about 1000 CPU s each),
+# and the doubled-wire lane can start only when seven benches ahead of it have ended. So the lanes
+# and the benches of the first rows run at full priority, and those that start later (model, pcpd,
+# logic) call behind_lane() first: their process and its ngspice and Icarus children run at a lower
+# priority and fill the cores that the lanes' runs leave. Nothing is skipped or shortened by it.
 BENCH_NICE = 10
 
 
@@ -126,12 +246,16 @@ def run(deck, run_dir, timeout_s=3600):
     Returns (log text, child CPU seconds). A failed `meas` prints an error line, so it fails
     the run."""
     write_spiceinit(run_dir)
+    jobs()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         here = os.path.dirname(os.path.abspath(deck)) == os.path.abspath(run_dir)
-        p = subprocess.run(["ngspice", "-b", os.path.basename(deck) if here else os.path.abspath(deck)],
-                           cwd=run_dir,
-                           capture_output=True, text=True, timeout=timeout_s)
+        # one of the process's ngspice slots for the run (the time-out counts from the start)
+        with _SLOTS["sem"]:
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            p = subprocess.run(["ngspice", "-b",
+                                os.path.basename(deck) if here else os.path.abspath(deck)],
+                               cwd=run_dir, capture_output=True, text=True, timeout=timeout_s)
     except FileNotFoundError as e:
         raise SpiceError("ngspice is not installed") from e
     except subprocess.TimeoutExpired as e:

@@ -115,3 +115,103 @@ def test_bench_inputs_under_signoff_and_by_hand(tmp_path, monkeypatch):
     assert ".subckt rx_term" in open(nn).read() and ".subckt rx_sa" not in open(nn).read()
     with pytest.raises(spice.SpiceError, match="missing"):
         spice.bench_inputs("tt", str(tmp_path / "x"), cells=("nokit_cell",))
+
+
+def test_bad_corner_names_the_corners_and_leaves_no_folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    out = tmp_path / "nokit_corner"
+    with pytest.raises(spice.SpiceError) as e:
+        spice.bench_inputs("xx", str(out))
+    assert "tt, ss, ff" in str(e.value) and "'xx'" in str(e.value)
+    assert not out.exists()
+
+
+def test_netlist_text_blocks_then_leaf_cells_and_missing_block(tmp_path):
+    text = spice.netlist_text(["rx_amp"])
+    first = text.lower().find(".subckt rx_amp")
+    assert first >= 0
+    # every other cell of cells/ follows once, after the named block
+    assert text.lower().count(".subckt rx_amp ") == 1
+    assert text.lower().find(".subckt rx_sa ") > first
+    with pytest.raises(spice.SpiceError):
+        spice.netlist_text(["no_such_block"])
+
+
+def test_progress_lines_on_stderr_and_in_the_file(tmp_path, capsys):
+    p = spice.Progress(str(tmp_path), "lane", "ss", t0=0.0)
+    p._time = lambda: 125.4
+    line = p("training")
+    assert line == "lane ss: training (125 s)"
+    assert capsys.readouterr().err.strip() == line
+    p("done")
+    assert (tmp_path / "progress.txt").read_text().splitlines() == [line, "lane ss: done (125 s)"]
+
+
+def test_lane_bad_corner_leaves_no_folder(tmp_path, monkeypatch):
+    from catrak import lane
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    out = tmp_path / "lane_xx"
+    with pytest.raises(spice.SpiceError) as e:
+        lane.main(["--corner", "xx", "--out", str(out)])
+    assert "tt, ss, ff" in str(e.value)
+    assert not out.exists()
+
+
+def test_default_jobs_from_env_cores_and_garbled(monkeypatch):
+    import os
+    monkeypatch.setenv("CATRAK_JOBS", "3")
+    assert spice.default_jobs() == 3
+    for bad in ("zero", "0", "-2", "1.5"):
+        monkeypatch.setenv("CATRAK_JOBS", bad)
+        with pytest.raises(spice.SpiceError):
+            spice.default_jobs()
+    monkeypatch.delenv("CATRAK_JOBS")
+    assert spice.default_jobs() == len(os.sched_getaffinity(0))
+
+
+def _fake_ngspice(tmp_path, monkeypatch):
+    """A stand-in ngspice on PATH that notes its start and end and sleeps 0.4 s (a test of the
+    slots, not of a simulation)."""
+    import os
+    import stat
+    b = tmp_path / "bin"
+    b.mkdir()
+    f = b / "ngspice"
+    f.write_text("#!/bin/sh\necho start $(date +%s.%N) >> \"$NOTE\"\nsleep 0.4\n"
+                 "echo end $(date +%s.%N) >> \"$NOTE\"\necho ok\n")
+    f.chmod(f.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{b}:{os.environ['PATH']}")
+    note = tmp_path / "note.txt"
+    monkeypatch.setenv("NOTE", str(note))
+    return note
+
+
+def _overlap(note):
+    ev = sorted((float(t), k) for k, t in (ln.split() for ln in note.read_text().splitlines()))
+    live = peak = 0
+    for _, k in ev:
+        live += 1 if k == "start" else -1
+        peak = max(peak, live)
+    return peak
+
+
+@pytest.mark.parametrize("n", [1, 2])
+def test_run_holds_the_process_to_its_slots(tmp_path, monkeypatch, n):
+    import threading
+    note = _fake_ngspice(tmp_path, monkeypatch)
+    monkeypatch.setattr(spice, "_SLOTS", {"n": None, "sem": None})
+    assert spice.limit_jobs(n) == n and spice.jobs() == n
+    with pytest.raises(spice.SpiceError):
+        spice.limit_jobs(n + 1)          # set once per process
+    dirs = []
+    for i in range(4):
+        d = tmp_path / f"r{i}"
+        d.mkdir()
+        (d / "deck.sp").write_text("* nothing\n.end\n")
+        dirs.append(d)
+    th = [threading.Thread(target=spice.run, args=(str(d / "deck.sp"), str(d), 30)) for d in dirs]
+    for t in th:
+        t.start()
+    for t in th:
+        t.join()
+    assert _overlap(note) == n

@@ -3,16 +3,21 @@ CORNER ?= tt
 PYTHON ?= python3
 
 .PHONY: lane model train logic wireload wireload-plot datasheet test plots channel blocks dline sampler_mc signoff clean
-JOBS ?= 2
+# ngspice runs at once in a bench (default: the bench's own, the cores this machine gives it)
+JOBS ?=
+JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS))
 
 # PRBS7 through pads and channel in ngspice at CORNER (tt, ss or ff): bits compared, errors, the eye.
 # The sign-off command runs the lane bench at that corner and judges each of its rows (met or not);
 # while it runs, the bench's progress lines (stage, corner, elapsed) are shown from its run folder.
-# `python3 -m catrak.lane --corner X` runs the same pipeline without signoff (build/lane/X).
-LANE_RUN = build/signoff/catrak.sim.lane/spec/lane/$(CORNER)
+# --at wirescale=1 holds every row, the doubled-wire ones too, to the corner's own wire loads, so
+# that one lane runs (make wireload runs both wire scales). `python3 -m catrak.lane --corner X` runs
+# the same pipeline without signoff (build/lane/X).
+LANE_RUN = build/signoff/catrak.sim.lane/spec/lane/$(CORNER)_wirescale_1.0
 lane:
 	@mkdir -p build; rm -f $(LANE_RUN)/progress.txt; \
-	signoff sim signoff/catrak.toml lane --corner $(CORNER) > build/lane-$(CORNER).log 2>&1 & pid=$$!; \
+	signoff sim signoff/catrak.toml lane --corner $(CORNER) --at wirescale=1 \
+	  > build/lane-$(CORNER).log 2>&1 & pid=$$!; \
 	tail -n +1 -F --pid=$$pid $(LANE_RUN)/progress.txt 2>/dev/null & \
 	wait $$pid; st=$$?; sleep 1; cat build/lane-$(CORNER).log; exit $$st
 
@@ -25,7 +30,7 @@ channel:
 blocks:
 	$(PYTHON) -m catrak.blockbench $(BENCH) --corner $(CORNER)
 
-# the committed plots (channel loss; the eye needs a lane run at tt first: make lane)
+# the committed plots (channel loss; the eye needs a lane run at tt first: python3 -m catrak.lane)
 plots:
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py build/lane/tt
@@ -45,13 +50,13 @@ model:
 ifdef FIT
 	$(PYTHON) -m catrak.model_bench --fit $(FIT)
 else
-	st=0; for c in tt ss ff; do $(PYTHON) -m catrak.model_bench --corner $$c --jobs $(JOBS) || st=1; done; exit $$st
+	st=0; for c in tt ss ff; do $(PYTHON) -m catrak.model_bench --corner $$c $(JOBS_FLAG) || st=1; done; exit $$st
 endif
 
 # the SystemVerilog training sequencer (Icarus, cocotb) against the model of CORNER's blocks:
 # trained codes, each step's result and the training time; and the training trace plot
 train:
-	$(PYTHON) -m catrak.characterise --corner $(CORNER) --out build/char/$(CORNER) --jobs $(JOBS)
+	$(PYTHON) -m catrak.characterise --corner $(CORNER) --out build/char/$(CORNER) $(JOBS_FLAG)
 	$(PYTHON) -m catrak.train --fit build/char/$(CORNER)/fit.json --out build/train/$(CORNER) --corner $(CORNER)
 	$(PYTHON) scripts/plot_training.py build/train/$(CORNER)
 

@@ -10,7 +10,7 @@ $SIGNOFF_NETLIST:
      (the logic's training sequence run against the model of that fit);
   3. the lane's transistor deck with those codes, as two (--runs) parallel ngspice runs;
   4. the comparison, the eye, the energy, the detector's lock point and the model's agreement.
-Run by hand (`python3 -m catrak.lane --corner tt`, or `make lane`) it writes the same header from the
+Run by hand (`python3 -m catrak.lane --corner tt`; `make lane` runs it under `signoff sim`) it writes the same header from the
 locked corners, takes the cells from cells/ and runs the same pipeline into build/lane/CORNER;
 `--fit FIT.json` skips step 1 (training then runs on that fit), `--codes CODES.json` skips step 2,
 `--fixed-codes` (development only, prints fixed_codes = 1) runs trim 16, cal 8 and the delay code

@@ -134,8 +134,8 @@ def bench_inputs(corner, default_dir, out=None, wirescale=None, cells=None):
 class Progress:
     """Progress lines for a person watching a long bench: `WHAT CORNER: stage (elapsed s)`, on
     stderr and appended to RUN_DIR/progress.txt (signoff keeps a bench's output until it ends;
-    `make lane` shows this file as it grows). `every_s` > 0 makes tick() print the stage again
-    with its elapsed time while a long step runs. Nothing here is a figure."""
+    `make lane` shows this file as it grows). ticking() prints a stage again with its elapsed
+    time while a long step runs. Nothing here is a figure."""
 
     def __init__(self, run_dir, what, corner, t0=None):
         import time

@@ -207,12 +207,19 @@ machine of this kind:
     python3 -m pip install numpy scipy matplotlib pytest cocotb && make lane CORNER=tt
     python3 -m pytest -q tests
 
-The first runs the lane at the typical corner: the blocks' characterisation, training on the model,
-then PRBS7 through pads and channel in ngspice; it prints the bits compared, the errors, the eye at
-the sampler input and the other lane figures (`CORNER=ss` and `ff` are accepted; about 10 minutes
-on 4 cores). The second runs the project's own tests, as `.ci/run` does. `.ci/run` installs what
-it uses, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`.
+The first runs the lane at the typical corner through the sign-off command (`signoff sim
+signoff/catrak.toml lane --corner tt --at wirescale=1`): the blocks' characterisation, training on
+the model, then PRBS7 through pads and channel in ngspice. While it runs it shows the bench's
+progress lines (stage, corner, elapsed seconds, from the run folder's `progress.txt`); at the end
+it prints signoff's one-line summary of the lane's figures and then each of the lane's rows as met
+or not met, with its figure and limit (`CORNER=ss` and `ff` are accepted; a corner that is not in
+the locked file is refused with the names of those that are). On a clean clone of 7cd9dca with an
+empty HOME and the machine to itself (8 cores), `make lane CORNER=tt` took 23 minutes: 4.5 minutes
+of characterisation and training on up to 8 ngspice at once, then the two transistor runs side by
+side (18 minutes, 6.7 CPU s a simulated bit); it needs at least two free cores for that, and
+each core fewer for the characterisation adds to its first part. The second runs the
+project's own tests, as `.ci/run` does. `.ci/run` installs what it uses, runs the tests, then
+`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 Other targets:
 - `make model` (the model at tt, ss and ff: characterisation, the eye, the budgets, the BER estimate

@@ -1,0 +1,128 @@
+# Sign-off's time: where it goes, and what was cut
+
+The whole `.ci/run` of commit 57a50e4 landed in 6485 s on 8 cores, against CI's hard limit of
+7200 s, before the OpenROAD flow and the layout fault were in it. This note measures where the
+time goes (one whole run on a clean clone), what a lane costs alone and beside others, what was
+changed, and the whole run after the change.
+
+## How it was measured
+
+- `bash .ci/run` on a clean clone with `../shared` beside it, an empty HOME and CI=true, on this
+  machine (8 cores of an AMD EPYC under KVM), nothing else running.
+- Wall seconds of a bench at a corner: from the time signoff wrote its `command.log.cmd` to the
+  last write of its `command.log` (both in `build/signoff/catrak/spec/BENCH/CORNER/`, or under
+  `faults/NAME/run/spec/` for a fault's rerun); start and end are seconds after `.ci/run` began.
+- CPU seconds of a bench: what it printed of its own children's CPU (`getrusage`): the lane's
+  `lane_cpu_s` plus its characterisation's `fit.json` cost; the model bench's characterisation
+  cost; `cpu_s` of dline and pcpd. sampler_mc, logic and channel print none: sampler_mc was timed
+  alone afterwards (`/usr/bin/time python3 -m catrak.sampler_mc --corner tt --jobs 2`: 517 CPU s,
+  266 s wall), the other two are small. In the run after the change every bench's CPU comes from
+  the kernel's process accounting (`accton`; each bench's process and all its children).
+- The whole run's CPU: `/proc/stat` (user, nice and system time of all cores) from start to end.
+
+## The whole run of 57a50e4 (before)
+
+SIGNOFF OPEN (26 of 32 items passed: the six flow rows are not built), exit 0, **4470 s** (74.5
+minutes): the tests 74 s, the spec check 2821 s, the fault check 1575 s (3 of 3 caught). The
+landing run of the same commit took 6485 s on CI's machine.
+
+| phase | bench | corner | start s | end s | wall s | CPU s |
+|---|---|---|---:|---:|---:|---:|
+| spec | lane | tt | 74 | 1872 | 1798 | 3241 |
+| spec | lane | ss | 74 | 1788 | 1714 | 3094 |
+| spec | lane | ff | 74 | 1957 | 1883 | 3393 |
+| spec | sampler_mc | tt | 74 | 895 | 821 | (517 alone) |
+| spec | sampler_mc | ss | 74 | 790 | 716 | |
+| spec | sampler_mc | ff | 74 | 1025 | 951 | |
+| spec | dline | tt | 74 | 883 | 809 | 399 |
+| spec | dline | ss | 74 | 919 | 845 | 421 |
+| spec | dline | ff | 790 | 1988 | 1198 | 402 |
+| spec | channel | tt | 883 | 891 | 8 | |
+| spec | model | tt | 891 | 2857 | 1966 | 1361 |
+| spec | model | ss | 895 | 2802 | 1907 | 1317 |
+| spec | model | ff | 919 | 2895 | 1975 | 1405 |
+| spec | lane | ss, wirescale 2 | 1025 | 2877 | 1852 | 3313 |
+| spec | logic | - | 1788 | 1972 | 184 | |
+| spec | pcpd | tt | 1873 | 2598 | 725 | 641 |
+| spec | pcpd | ss | 1957 | 2631 | 674 | 637 |
+| spec | pcpd | ff | 1972 | 2680 | 707 | 680 |
+| fault logic_vote_sign | logic | - | 2896 | 2994 | 97 | |
+| fault rx_dline_swapped_bits | dline | tt | 2896 | 3131 | 234 | 417 |
+| fault rx_dline_swapped_bits | dline | ss | 2896 | 3154 | 257 | 463 |
+| fault rx_dline_swapped_bits | dline | ff | 3131 | 3378 | 247 | 473 |
+| fault rx_pcpd_steering_swap | model | tt | 2896 | 3696 | 800 | 1354 |
+| fault rx_pcpd_steering_swap | model | ss | 2896 | 3637 | 741 | 1293 |
+| fault rx_pcpd_steering_swap | model | ff | 3638 | 4469 | 832 | 1462 |
+
+Inside a lane bench (tt): characterisation 652 s wall (1171 CPU s), training 16 s, then the two
+transistor runs 1127 s wall (2070 CPU s, 6.4 CPU s a simulated bit). The characterisation's own
+cost table (fit.json) and the accounting of the same characterisation run alone (below) split it
+as: the seven decks (front, strobe and tx at vdd and vdd - 35 mV, amp) 271 CPU s, the delay line's
+128-code sweep 447, the detector (pilot, main deck, mismatch and sampler decks) 418, the sampler's
+trip table 218.
+
+The whole run used about **27,500 CPU s** (the machine's 28,370 less about 900 of measurements run
+beside it): on a 2-core machine that is at least 3.8 hours.
+
+**How signoff schedules** (seen in this run): it starts the benches in the order of the rows, one
+bench a core, so 8 at once (lane tt, ss, ff, sampler_mc at three corners, dline tt and ss), then
+dline ff, channel, model at three corners, the doubled-wire lane, logic and pcpd as slots free.
+Each fault then reruns its row's bench with two slots (`signoff run --only =spec -j 2`): the
+steering fault's model tt and ss together, then ff alone.
+
+**The longest path**: the doubled-wire lane could start only when seven benches ahead of it had
+ended; the sampler_mc and dline benches it waited for ran at a lower priority behind the lanes
+(716 to 1198 s for about 400 to 520 CPU s each), so it started at 1025 s and ended at 2877 s.
+The model benches, niced behind the lanes, ended at 2802 to 2895 s: their characterisation ran
+two ngspice at a time and one part after another (decks, then the delay line, the sampler, the
+detector). Then the fault check: 1575 s, the steering fault's model ff alone from 3638 s to 4469
+s, on two ngspice, with the machine's other six cores idle (load 1 to 2).
+
+## One lane alone and with seven others beside it
+
+The first 0.8 ns of the tt lane deck (1973 BSIM-CMG devices, KLU, 1 ps step; 949 time points,
+3402 Newton iterations), `/usr/bin/time ngspice -b`: alone 52.0 s; eight copies at once on the 8
+cores 70.4 to 76.3 s each (1.35 to 1.47 times). In the whole run above, with about 16 ngspice on
+the 8 cores, the lane runs took 6.1 to 6.7 CPU s a simulated bit. And a whole lane alone: `make
+lane CORNER=tt` on a clean clone of 7cd9dca (empty HOME, nothing else running) took 1380 s wall:
+288 s of characterisation (269 s) and training, then the two lane runs side by side, 1085 s wall,
+2156 CPU s, **6.66 CPU s a simulated bit** (15,623 time points and 57,120 Newton iterations a run,
+as in the whole run), with the same figures as the whole run (0 errors in 272 bits, 392.74 mV,
+0.19 ps, 0.3244 pJ/b). So on this machine a whole lane run costs the same CPU alone as beside
+fifteen other ngspice; only the first nanosecond of eight copies started together cost up to 1.4
+times more. Side-by-side benches are not what makes sign-off slow: eight of them do about eight
+times the work of one. The 2.0 to 2.5 CPU s a bit of the earlier notes (notes/lane-run-cost.md,
+on the machines of those sessions) are not reproduced on this one, where one Newton iteration of
+the lane costs about 10 us a device (19.7 ms for the 1973 devices): the same work takes about
+three times as long here, and so does sign-off. What shortens it on a given machine is keeping
+every core busy, the longest chains first, and less simulation.
+
+## What was changed (commit 7cd9dca)
+
+Every row, corner, fault, mismatch sample, compared bit, limit and the 1 ps step stay as they
+were; no figure is computed in another way.
+
+1. A bench uses the machine's cores. `catrak.spice.run` holds each bench process to
+   `catrak.spice.jobs()` ngspice at once (the cores the process may run on, or `$CATRAK_JOBS`),
+   and the benches size their pools to it instead of two.
+2. The characterisation runs its parts beside its decks: the delay line's sweep, the detector's
+   decks and the sampler's trip table start with the seven decks, not after them. Its fit is
+   unchanged: the tt characterisation run this way gave a `fit.json` equal, number for number,
+   to the one of the whole run above. Alone on 8 cores it took 299 s wall (1363 CPU s); its
+   longest chains are the detector's pilot and main deck (11 + 258 s) and the delay line's fixed
+   run and first sweep range (24 + 217 s).
+3. The detector's main deck, its mismatch decks and (in the pcpd bench) the vote deck run side by
+   side, not the vote deck after the mismatch decks.
+4. The delay line's sweep stays two transients (`catrak.dline.SWEEP_RANGES`): the table was read
+   with that split, and more ranges would add settling edges.
+5. Priorities follow the schedule above: the lanes and the benches of the first rows (sampler_mc,
+   dline, channel) run at full priority, so that the seven benches ahead of the doubled-wire lane
+   end early; model, pcpd and logic, which start later, run behind them (nice 10) and fill the
+   cores that the lanes' runs leave.
+
+A rough model of the schedule (CPU shares by nice weight, signoff's slot order, the costs of the
+table) gave 4980 s for the old settings and 3860 s for these; it is not a measurement.
+
+## The whole run after the change
+
+AFTER

@@ -52,12 +52,11 @@ driver and the channel widen that alternation, and the detector sees only the ed
 to an odd bit, so a clock with a larger duty error, or serialisers on the drivers' supply network,
 give a narrower eye and another lock point than the table's.
 
-The figures below come from the whole `.ci/run` of commit 05aef7a on a clean clone (section "The
-whole run": it ended in an error, a time-out of the delay line's ff sweep, and was stopped before
-its fault check), and from `python3 -m catrak.lane --corner tt|ss|ff` runs of the same cells, which
-gave the same lane figures. The delay line's ff figures (dline_step at ff, dline_range_ff,
-dline_monotonic at ff) are from `make wireload CORNER=ff` on a clean clone of ab88068: the delay
-line's cells have not changed since. Transistor figures are pre-layout schematic cells in ngspice
+The figures below come from the whole `.ci/run` of commit d5ecad8 on a clean clone (section "The
+whole run"), which gave every figure of the whole runs of 57a50e4 and 05aef7a again (the cells,
+bench decks and RTL have not changed since 05aef7a but for the detector's header comment; that run
+ended before its fault check, in a time-out of the delay line's ff sweep, whose figures the later
+runs give). Transistor figures are pre-layout schematic cells in ngspice
 45 with the ASAP7 cards. The lane at each corner ran its whole pipeline: block characterisation
 (`catrak.characterise`), the SystemVerilog training against the model of those blocks
 (`catrak.train`, Icarus and cocotb), then the transistor lane with the codes the logic found, as two
@@ -105,11 +104,11 @@ Other figures of the same runs:
   difference (pd_sign_agree 1.00 at each corner, 0.88 at ss before the d0 latch).
 - The strobe transmitter (tx_dqs) against the data serialiser, both fed 1010 from one clock
   buffer: 0.041 / 0.051 / 0.037 ps at worst (the lane's TX timing deck).
-- The lane costs 2.0 to 2.3 CPU s a simulated bit on a machine with one lane at a time (`make
-  wireload` on ab88068), and 9.2 to 10.6 in the whole run of 05aef7a, where four lanes ran beside
-  the other benches and the detector's vote decks: a lane bench took 2920 / 2737 / 3084 s wall at
-  tt / ss / ff there, of which 1144 / 1087 / 1200 s went to characterisation and training (ngspice
-  took the same time points and iterations as with one lane at a time).
+- The lane costs 5.9 to 7.2 CPU s a simulated bit in the whole run of d5ecad8 (four lanes beside
+  the other benches) and 6.66 alone (`make lane CORNER=tt` on a clean clone, nothing else
+  running): on this machine sharing the cores costs a lane run nothing measurable. A lane bench
+  took 2077 to 2307 s wall there (770 to 808 s of characterisation and training); the earlier
+  sessions' 2.0 to 2.5 CPU s a bit were measured on other machines (notes/ci-cost.md).
 - The model's peak-distortion eye (both coupled neighbours at their worst alignment, the supply's
   worst droop): 363.1 mV / 0.930 UI, 204.8 mV / 0.837 UI, 453.0 mV / 0.965 UI.
 - Sampler raw offset sigma (32 seeds): 10.76 / 11.13 / 10.70 mV; no trim failed.
@@ -164,21 +163,36 @@ corners on ab88068; its lock-error panel is that commit's capacitor-difference r
 
 ### The whole run
 
-`bash .ci/run` on a clean clone of commit 05aef7a (rx_pcpd with the d0 latch, the vote reading of
-the lock point and the vote deck in the model bench) with `../shared` beside it, an empty HOME and
-CI=true, on 8 cores: the tests passed (346, 125 s); the lock comparison passed; the spec check ran
-4469 s and ended **ERROR**: 23 of 32 items passed, the six flow rows were open as listed in
-`signoff/pending`, and the delay line's ff run gave no figure (its 128-code sweep hit its ngspice
-time-out of 1500 s, behind the four lanes and the model benches, whose characterisation took 2719
-to 2794 s with the vote deck). The run was stopped during its fault check. Every other figure of the
-table above is from that run: the lanes' (identical to the by-hand lanes), the model's, the
-sampler's, the delay line's at tt and ss, the channel's (loss 2.494 dB at 6 GHz, R over omega L
-1.70, pulse against the FFT 0.029 %) and the logic's (0 failing cases, 0 unknown outputs after
-reset). Since that run the vote deck runs in a bench of its own (`pcpd`, so the model bench and its
-fault runs are as before), and the delay line's sweep time-out is 3000 s; the whole `.ci/run` has
-not been run again on them (the `pcpd` bench was, at ss and ff, by `signoff sim`). The run before,
-of 565fb40 (the cells of ab88068), gave SIGNOFF OPEN in 32.5 minutes with all three planted faults
-caught.
+`bash .ci/run` on a clean clone of commit d5ecad8 with `../shared` beside it, an empty HOME and
+CI=true, on this machine's 8 cores: SIGNOFF OPEN, exit 0, in **3635 s (60.6 minutes)**: the tests
+56 s (354 passed), the lock comparison passed, the spec check 2713 s (26 of 32 items passed; the
+six flow rows are open as listed in `signoff/pending`), the fault check 863 s (3 of 3 planted
+faults caught). The same run of 57a50e4 took 4470 s on this machine (the landing run of that
+commit 6485 s on CI's). The run of d5ecad8 used about 26,900 CPU s, so it cannot take less than
+56 minutes on 8 such cores, and at least 3.7 hours on 2. Every bench and corner of that run (wall from signoff's
+files, CPU from the kernel's process accounting; start and end in seconds after `.ci/run` began):
+
+| bench | corner | start s | end s | wall s | CPU s |
+|---|---|---:|---:|---:|---:|
+| lane | tt / ss / ff | 60 | 2282 / 2137 / 2367 | 2222 / 2077 / 2307 | 3275 / 3007 / 3490 |
+| lane | ss, wirescale 2 | 736 | 2358 | 1622 | 2983 |
+| sampler_mc | tt / ss / ff | 60 | 399 / 367 / 415 | 339 / 307 / 356 | 397 / 326 / 428 |
+| dline | tt / ss / ff | 60 / 60 / 367 | 727 / 736 / 834 | 667 / 676 / 467 | 360 / 378 / 347 |
+| channel | tt | 399 | 408 | 9 | 2 |
+| model | tt / ss / ff | 408 / 415 / 727 | 2638 / 2612 / 2694 | 2230 / 2197 / 1967 | 1325 / 1270 / 1406 |
+| logic | - | 834 | 1957 | 1123 | 113 |
+| pcpd | tt / ss / ff | 1959 / 2138 / 2282 | 2720 / 2716 / 2773 | 761 / 578 / 491 | 646 / 614 / 677 |
+| fault rx_dline_swapped_bits: dline | tt / ss / ff | 2774 / 2774 / 3009 | 3009 / 3019 / 3242 | 235 / 245 / 233 | 443 / 476 / 449 |
+| fault rx_pcpd_steering_swap: model | tt / ss / ff | 2774 / 2774 / 3349 | 3351 / 3349 / 3635 | 577 / 575 / 286 | 1399 / 1348 / 1393 |
+| fault logic_vote_sign: logic | - | 2774 | 3118 | 344 | 123 |
+
+The longest path is a lane bench: its characterisation (its parts side by side, up to 8 ngspice),
+the training, then its two transistor runs (about 1000 CPU s each, one core each). The doubled-wire
+lane starts only when seven benches ahead of it in signoff's order have ended. The cores are busy
+from 300 s to 2540 s without a break, so the spec check is CPU-bound: it is no shorter than
+before (2821 s), while the fault check halved. Where the time goes, what was changed and what at
+most 45 minutes would take (a fifth less simulation): notes/ci-cost.md; the time stands in
+`signoff/pending` (ci_time).
 
 ## Plots
 
@@ -213,7 +227,7 @@ the model, then PRBS7 through pads and channel in ngspice. While it runs it show
 progress lines (stage, corner, elapsed seconds, from the run folder's `progress.txt`); at the end
 it prints signoff's one-line summary of the lane's figures and then each of the lane's rows as met
 or not met, with its figure and limit (`CORNER=ss` and `ff` are accepted; a corner that is not in
-the locked file is refused with the names of those that are). On a clean clone of 7cd9dca with an
+the locked file is refused with the names of those that are). On a clean clone of 6d39266 with an
 empty HOME and the machine to itself (8 cores), `make lane CORNER=tt` took 23 minutes: 4.5 minutes
 of characterisation and training on up to 8 ngspice at once, then the two transistor runs side by
 side (18 minutes, 6.7 CPU s a simulated bit); it needs at least two free cores for that, and
@@ -230,14 +244,19 @@ Other targets:
   not built yet);
 - `make dline CORNER=ff`, `make sampler_mc CORNER=ss` (the block benches), `make channel`,
   `make blocks BENCH=tb_rx_sa CORNER=tt` (one block bench under `bench/`, failing on any ngspice
-  error or failed `meas`), `make plots`, `make signoff` (the whole sign-off, about half an hour on 8 cores).
-- `python3 -m catrak.pcpd --corner ss --jobs 2` (the detector's characterisation with its vote
+  error or failed `meas`), `make plots`, `make signoff` (the whole sign-off, about an hour on this machine's 8 cores).
+- `python3 -m catrak.pcpd --corner ss` (the detector's characterisation with its vote
   deck; the bench `pcpd` under `signoff`);
 - `make wireload CORNER=ss` (every estimated wire load doubled against wirescale = 1: the lane,
   model, sampler_mc and dline benches at both wire scales through `signoff sim`, then one table of
   their margins, build/wireload/CORNER.md; about 20 minutes on 8 cores), `make wireload-plot` (the
   margin plot from the three corners' tables);
 - `make datasheet` is not built yet: it says so and fails.
+
+Each bench runs as many ngspice at once as the cores it may use (`CATRAK_JOBS=N` sets another
+number, `JOBS=N` the same for `make model` and `make train`); the lanes and the benches of the
+locked file's first rows run at full priority, model, pcpd and logic at a lower one
+(catrak/spice.py says why).
 
 ## Layout of the repository
 

@@ -84,20 +84,20 @@ The first 0.8 ns of the tt lane deck (1973 BSIM-CMG devices, KLU, 1 ps step; 949
 3402 Newton iterations), `/usr/bin/time ngspice -b`: alone 52.0 s; eight copies at once on the 8
 cores 70.4 to 76.3 s each (1.35 to 1.47 times). In the whole run above, with about 16 ngspice on
 the 8 cores, the lane runs took 6.1 to 6.7 CPU s a simulated bit. And a whole lane alone: `make
-lane CORNER=tt` on a clean clone of 7cd9dca (empty HOME, nothing else running) took 1380 s wall:
+lane CORNER=tt` on a clean clone of 6d39266 (empty HOME, nothing else running) took 1380 s wall:
 288 s of characterisation (269 s) and training, then the two lane runs side by side, 1085 s wall,
 2156 CPU s, **6.66 CPU s a simulated bit** (15,623 time points and 57,120 Newton iterations a run,
 as in the whole run), with the same figures as the whole run (0 errors in 272 bits, 392.74 mV,
 0.19 ps, 0.3244 pJ/b). So on this machine a whole lane run costs the same CPU alone as beside
-fifteen other ngspice; only the first nanosecond of eight copies started together cost up to 1.4
+fifteen other ngspice; only the first 0.8 ns of eight copies started together cost up to 1.4
 times more. Side-by-side benches are not what makes sign-off slow: eight of them do about eight
 times the work of one. The 2.0 to 2.5 CPU s a bit of the earlier notes (notes/lane-run-cost.md,
 on the machines of those sessions) are not reproduced on this one, where one Newton iteration of
 the lane costs about 10 us a device (19.7 ms for the 1973 devices): the same work takes about
-three times as long here, and so does sign-off. What shortens it on a given machine is keeping
+two to three times as long here, and so does sign-off. What shortens it on a given machine is keeping
 every core busy, the longest chains first, and less simulation.
 
-## What was changed (commit 7cd9dca)
+## What was changed (commits 7cd9dca and 6d39266)
 
 Every row, corner, fault, mismatch sample, compared bit, limit and the 1 ps step stay as they
 were; no figure is computed in another way.
@@ -115,7 +115,11 @@ were; no figure is computed in another way.
    side, not the vote deck after the mismatch decks.
 4. The delay line's sweep stays two transients (`catrak.dline.SWEEP_RANGES`): the table was read
    with that split, and more ranges would add settling edges.
-5. Priorities follow the schedule above: the lanes and the benches of the first rows (sampler_mc,
+5. `make lane` runs the lane bench through `signoff sim ... --at wirescale=1` (one lane; signoff
+   judges its rows) and shows the bench's progress lines (stage, corner, elapsed) as it runs; a
+   corner that is not in the locked file is refused with the names of those that are, leaving no
+   run folder.
+6. Priorities follow the schedule above: the lanes and the benches of the first rows (sampler_mc,
    dline, channel) run at full priority, so that the seven benches ahead of the doubled-wire lane
    end early; model, pcpd and logic, which start later, run behind them (nice 10) and fill the
    cores that the lanes' runs leave.
@@ -125,4 +129,74 @@ table) gave 4980 s for the old settings and 3860 s for these; it is not a measur
 
 ## The whole run after the change
 
-AFTER
+`bash .ci/run` on a clean clone of d5ecad8 (the change above; cells, benches and limits as in
+57a50e4), set up as before: SIGNOFF OPEN (26 of 32 items passed, the six flow rows not built),
+exit 0, **3635 s** (60.6 minutes; 4470 s before on the same machine): the tests 56 s (354
+passed), the spec check 2713 s, the fault check 863 s (1575 s before; 3 of 3 caught). Every
+figure of every bench is the same as in the run before (lanes, model, sampler_mc, dline, pcpd,
+channel, logic). CPU seconds here are the kernel's process accounting of each bench's process
+tree (the bench's own figures, where it prints them, agree within a few per cent).
+
+| phase | bench | corner | start s | end s | wall s | CPU s |
+|---|---|---|---:|---:|---:|---:|
+| spec | sampler_mc | ff | 60 | 415 | 356 | 428 |
+| spec | sampler_mc | ss | 60 | 367 | 307 | 326 |
+| spec | sampler_mc | tt | 60 | 399 | 339 | 397 |
+| spec | dline | tt | 60 | 727 | 667 | 360 |
+| spec | dline | ss | 60 | 736 | 676 | 378 |
+| spec | lane | ss | 60 | 2137 | 2077 | 3007 |
+| spec | lane | ff | 60 | 2367 | 2307 | 3490 |
+| spec | lane | tt | 60 | 2282 | 2222 | 3275 |
+| spec | dline | ff | 367 | 834 | 467 | 347 |
+| spec | channel | tt | 399 | 408 | 9 | 2 |
+| spec | model | tt | 408 | 2638 | 2230 | 1325 |
+| spec | model | ss | 415 | 2612 | 2197 | 1270 |
+| spec | model | ff | 727 | 2694 | 1967 | 1406 |
+| spec | lane | ss, wirescale 2 | 736 | 2358 | 1622 | 2983 |
+| spec | logic | tt | 834 | 1957 | 1123 | 113 |
+| spec | pcpd | tt | 1959 | 2720 | 761 | 646 |
+| spec | pcpd | ss | 2138 | 2716 | 578 | 614 |
+| spec | pcpd | ff | 2282 | 2773 | 491 | 677 |
+| fault rx_dline_swapped_bits | dline | tt | 2774 | 3009 | 235 | 443 |
+| fault rx_dline_swapped_bits | dline | ss | 2774 | 3019 | 245 | 476 |
+| fault logic_vote_sign | logic | tt | 2774 | 3118 | 344 | 123 |
+| fault rx_pcpd_steering_swap | model | ss | 2774 | 3349 | 575 | 1348 |
+| fault rx_pcpd_steering_swap | model | tt | 2774 | 3351 | 577 | 1399 |
+| fault rx_dline_swapped_bits | dline | ff | 3009 | 3242 | 233 | 449 |
+| fault rx_pcpd_steering_swap | model | ff | 3349 | 3635 | 286 | 1393 |
+
+The whole run used **26,900 CPU s** (`/proc/stat`): the spec check's benches 21,045, the fault
+reruns 5,631, the tests and signoff the rest; the cores were busy from 300 s to 2540 s without a
+break. On 2 cores that CPU is at least 3.7 hours.
+
+What moved:
+- The benches that gate the doubled-wire lane's start ended early (sampler_mc at 307 to 415 s,
+  dline tt and ss at 667 to 736 s against 716 to 951 and 809 to 845 s), so it started at 736 s
+  (1025 s before) and ended at 2358 s (2877 s before).
+- The fault check: the steering fault's model reruns took 575 s (tt, ss side by side) and 286 s
+  (ff alone) against 741 to 800 and 832 s: the characterisation runs its parts side by side on the
+  cores that the fault check leaves idle.
+- The lanes' characterisation took longer in the spec check (770 to 808 s wall against 625 to
+  677 s), sharing the cores at full priority with sampler_mc and dline; and the model benches,
+  behind the lanes, ended last (2612 to 2694 s), as before. The spec check is no shorter (2713 s
+  against 2821 s): it was already CPU-bound, and is now busy on every core for all but its first
+  and last few minutes.
+
+## Where it stands, and what 45 minutes would take
+
+On this machine the run is within 8 % of what its CPU allows on 8 cores (26,900 / 8 = 3360 s):
+scheduling has little left to give. At most 45 minutes (2700 s) needs at least a fifth less
+simulation with every row, corner, fault, sample and compared bit kept. The shares: the eight lane
+runs (two a lane bench, 130 bit times after 2.5 ns each, 6 to 7 CPU s a bit) about 8,400 CPU s;
+the characterisation, run by the four lane benches, the three model benches and the three model
+reruns of the steering fault, 1,000 to 1,400 CPU s each, about 12,400 in all (alone at tt: its
+delay-line sweep 447, the detector 418, the decks 271, the sampler's trip table 218); the
+delay line's sweep in the dline bench and its fault reruns 2,450; pcpd 1,940; sampler_mc 1,150.
+Benches share no results, so the lane and the model bench each characterise the same corner.
+The CPU of the same work differs between machines: the earlier sessions' whole runs of about
+30 minutes (notes/lane-run-cost.md) ran the lanes at 2.1 to 3.5 CPU s a bit, and the landing run
+of 57a50e4 took 6485 s on CI's machine against 4470 s here. Not tried, each with its cost: a
+sampler trip table searched about a prediction from its end codes (about 30 % of that part, but
+each trip moves within its 0.31 mV resolution), a shorter settling time in the lane runs (2.5 ns
+of each run's 13.5 ns; the demuxes' first clkout edge comes at 1.8 ns at ss), fewer devices in the
+lane deck (its 15 bench drivers and their kit buffers are 262 of its 1973 devices).

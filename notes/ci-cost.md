@@ -199,4 +199,7 @@ of 57a50e4 took 6485 s on CI's machine against 4470 s here. Not tried, each with
 sampler trip table searched about a prediction from its end codes (about 30 % of that part, but
 each trip moves within its 0.31 mV resolution), a shorter settling time in the lane runs (2.5 ns
 of each run's 13.5 ns; the demuxes' first clkout edge comes at 1.8 ns at ss), fewer devices in the
-lane deck (its 15 bench drivers and their kit buffers are 262 of its 1973 devices).
+lane deck (its 15 bench drivers and their kit buffers are 262 of its 1973 devices), and a looser
+Newton tolerance in the lane runs (3.7 iterations a time point now, at the 1 ps step), which would
+have to pass the reference check against the 1 ps deck (the same bit decisions, the eye within
+1 %, clock edges within 0.2 ps) before any bench used it.

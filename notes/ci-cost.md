@@ -199,7 +199,12 @@ of 57a50e4 took 6485 s on CI's machine against 4470 s here. Not tried, each with
 sampler trip table searched about a prediction from its end codes (about 30 % of that part, but
 each trip moves within its 0.31 mV resolution), a shorter settling time in the lane runs (2.5 ns
 of each run's 13.5 ns; the demuxes' first clkout edge comes at 1.8 ns at ss), fewer devices in the
-lane deck (its 15 bench drivers and their kit buffers are 262 of its 1973 devices), and a looser
-Newton tolerance in the lane runs (3.7 iterations a time point now, at the 1 ps step), which would
-have to pass the reference check against the 1 ps deck (the same bit decisions, the eye within
-1 %, clock edges within 0.2 ps) before any bench used it.
+lane deck (its 15 bench drivers and their kit buffers are 262 of its 1973 devices).
+
+Tried once and not used: a looser Newton tolerance in the lane runs. Run 0 of the tt lane with the
+whole run's codes and fit (`python3 -m catrak.lane --corner tt --fit FIT --codes CODES --options
+klu,reltol=2e-3 --only 0`, on 938bbb3, alone) against the same run at the default reltol of 1e-3:
+the same sampler decisions (66 and 66) and eye (397.35 mV, 0.9062 UI), cki's edges within
+0.093 ps, but ckib's up to 1.149 ps off, so it fails the reference check (clock edges within
+0.2 ps); and it saved nothing: 55,529 Newton iterations against 57,120, 1124 CPU s against 1078 s
+for the default run alone.

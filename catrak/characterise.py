@@ -33,7 +33,8 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
   levels within 1 mV). The strobe deck always starts that way (the delay line's operating point
   does not converge directly).
   The delay line's code sweep, the sampler's trip table and the detector's figures come from
-  catrak.dline.sweep, catrak.sampler_mc.trip_table and catrak.pcpd.characterise.
+  catrak.dline.sweep, catrak.sampler_mc.trip_table and catrak.pcpd.characterise; they run beside
+  the decks, and catrak.spice.run holds the whole process to catrak.spice.jobs() ngspice at once.
 
 Timing (the lane's geometry, segments that add up; all inside one 6 GHz period, so modulo the UI):
   DQ bit grid at dout   g = (d_r + t_high + d_f - UI) / 2 after a clk6g rising edge (tx deck: d_r,
@@ -734,7 +735,8 @@ PCPD_EXTRA = ("gain_rise_mv_per_ps", "gain_fall_mv_per_ps", "sampler_offset_mv",
 def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=None, code=DLINE_C0,
                  out_name="fit.json", eye=False, temp_step=0.0, progress=None):
     """Measure every block figure at the corner and write run_dir/fit.json. Returns the dict.
-    progress: an optional callable given a line as each deck and part ends (catrak.spice.Progress)."""
+    progress: an optional callable given a line as each deck and part ends
+    (catrak.spice.Progress)."""
     jobs = spice.jobs() if jobs is None else int(jobs)
     parts = tuple(parts or ALL)
     bad = set(parts) - set(ALL)

@@ -22,17 +22,17 @@ How (fast): two steps, each on at most `jobs` ngspice at a time.
  1. Fixed-code runs at codes 0 and 127 (one line each, static codes, clock edges 4 to 6, edge 6
     is the figure; edge 5 must agree within SETTLE_TOL_PS): the delays and each edge's arrival
     at every node of the line (c0, d1..d32, e1) at the two ends of the range.
- 2. The sweep: the codes split into min(jobs, SWEEP_RANGES) contiguous ranges, one transient
-    each. In a transient the code steps up by one at a time; each code is held a whole number of clock periods. One
-    rising edge a code is measured. Its code switches after the previous code's measured edge has
-    passed e1 (the node after the last chain node), and the switched bits' lines (code pin and
-    cb<b>) settle before the new edge reaches the node before the first chain node whose units
-    the switch changes (read from the netlist: bit 0's units sit on d31 only, so a bit-0 step
-    can switch while the previous edge is still past d30 and the next one not yet at d30). The
-    switch times are planned from step 1's arrivals (class Arrival) and checked after the run on
-    the simulated waveforms; a code whose window fails the check is measured again in a repair
-    sweep with longer holds, and the run fails if that fails too. Edges that are inside the line
-    while the code switches are moved by the switch; they are counted, never measured.
+ 2. The sweep: the codes split into min(jobs, SWEEP_RANGES) contiguous ranges, one transient each.
+    In a transient the code steps up by one at a time; each code is held a whole number of clock
+    periods. One rising edge a code is measured. Its code switches after the previous code's
+    measured edge has passed e1 (the node after the last chain node), and the switched bits' lines
+    (code pin and cb<b>) settle before the new edge reaches the node before the first chain node
+    whose units the switch changes (read from the netlist: bit 0's units sit on d31 only, so a bit-0
+    step can switch while the previous edge is still past d30 and the next one not yet at d30). The
+    switch times are planned from step 1's arrivals (class Arrival) and checked after the run on the
+    simulated waveforms; a code whose window fails the check is measured again in a repair sweep
+    with longer holds, and the run fails if that fails too. Edges that are inside the line while the
+    code switches are moved by the switch; they are counted, never measured.
  The sweep's figures at codes 0 and 127 must equal step 1's fixed-code figures within
  FIXED_TOL_PS, else the run fails. Scratch runs against fixed-code runs at 14 codes (tt, ss)
  agreed within 0.043 ps (notes/rx_dline-code-sweep.md). Time step 1 ps, as every ASAP7 deck

@@ -10,13 +10,16 @@ $SIGNOFF_NETLIST:
      (the logic's training sequence run against the model of that fit);
   3. the lane's transistor deck with those codes, as two (--runs) parallel ngspice runs;
   4. the comparison, the eye, the energy, the detector's lock point and the model's agreement.
-Run by hand (`python3 -m catrak.lane --corner tt`; `make lane` runs it under `signoff sim`) it writes the same header from the
-locked corners, takes the cells from cells/ and runs the same pipeline into build/lane/CORNER;
-`--fit FIT.json` skips step 1 (training then runs on that fit), `--codes CODES.json` skips step 2,
-`--fixed-codes` (development only, prints fixed_codes = 1) runs trim 16, cal 8 and the delay code
---dline-code without training. A missing part of the pipeline (characterise, train, the model)
-stops the lane with a clear error and a non-zero exit. `--behavioural` swaps named blocks for their
-stand-ins under bench/behavioural/ (bring-up only; prints behavioural = 1, never the signed-off lane).
+Run by hand (`python3 -m catrak.lane --corner tt`; `make lane` runs it under `signoff sim`) it
+writes the same header from the locked corners, takes the cells from cells/ and runs the same
+pipeline into build/lane/CORNER; `--fit FIT.json` skips step 1 (training then runs on that fit),
+`--codes CODES.json` skips step 2, `--fixed-codes` (development only, prints fixed_codes = 1) runs
+trim 16, cal 8 and the delay code --dline-code without training. Each stage's start (and, while the
+characterisation and the lane runs go on, their elapsed time) is written to stderr and to the run
+folder's progress.txt (catrak.spice.Progress); those lines are no figures. A missing part of the
+pipeline (characterise, train, the model) stops the lane with a clear error and a non-zero exit.
+`--behavioural` swaps named blocks for their stand-ins under bench/behavioural/ (bring-up only;
+prints behavioural = 1, never the signed-off lane).
 
 Stimulus. The DQ serialiser's eight streams come from the SystemVerilog PRBS7 generator
 (rtl/tx_prbs8.sv, wrapper tx_prbs8_cosim) in ngspice's d_cosim (Icarus): clocked by the simulated

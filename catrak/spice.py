@@ -3,14 +3,18 @@
 Each run happens in its own folder with its own .spiceinit (one thread, the kit's OSDI model). A
 bench process runs at most jobs() ngspice at once, whatever its thread pools ask (run() takes one
 of that many slots for each simulation): the cores this process may use, or $CATRAK_JOBS, or what
-the bench set with limit_jobs(). A run fails -- raises SpiceError -- when ngspice exits non-zero, when its log shows an error, an abort or a
-time-step failure, or when the data file it should write is missing, short or garbled.
+the bench set with limit_jobs(). A run fails -- raises SpiceError -- when ngspice exits non-zero,
+when its log shows an error, an abort or a time-step failure, or when the data file it should
+write is missing, short or garbled.
 """
+import contextlib
 import os
 import re
 import resource
 import subprocess
+import sys
 import threading
+import time
 import tomllib
 
 import numpy as np
@@ -138,7 +142,6 @@ class Progress:
     time while a long step runs. Nothing here is a figure."""
 
     def __init__(self, run_dir, what, corner, t0=None):
-        import time
         self._time = time.time
         self.t0 = self._time() if t0 is None else t0
         self.what, self.corner = what, corner
@@ -146,36 +149,29 @@ class Progress:
         os.makedirs(run_dir, exist_ok=True)
 
     def __call__(self, stage):
-        import sys
         line = f"{self.what} {self.corner}: {stage} ({self._time() - self.t0:.0f} s)"
         print(line, file=sys.stderr, flush=True)
         with open(self.path, "a") as f:
             f.write(line + "\n")
         return line
 
+    @contextlib.contextmanager
     def ticking(self, stage, every_s=60.0):
-        """A context manager that calls self(stage) at entry and then every every_s seconds
-        until it exits (a thread; the step itself runs in the caller)."""
-        import threading
-        prog = self
+        """Print `stage` now and again every every_s seconds until the with-block ends (a
+        thread prints; the step itself runs in the caller)."""
+        stop = threading.Event()
+        self(stage)
 
-        class _Tick:
-            def __enter__(self):
-                self.stop = threading.Event()
-                prog(stage)
-
-                def loop():
-                    while not self.stop.wait(every_s):
-                        prog(stage + ", running")
-                self.th = threading.Thread(target=loop, daemon=True)
-                self.th.start()
-                return self
-
-            def __exit__(self, *exc):
-                self.stop.set()
-                self.th.join()
-                return False
-        return _Tick()
+        def loop():
+            while not stop.wait(every_s):
+                self(stage + ", running")
+        th = threading.Thread(target=loop, daemon=True)
+        th.start()
+        try:
+            yield self
+        finally:
+            stop.set()
+            th.join()
 
 
 # ---- how many ngspice a bench runs at once
@@ -224,14 +220,15 @@ def write_spiceinit(run_dir):
         f.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
 
 
-# Sign-off runs its benches in the order of the rows, one bench a core: first the four lanes' corners
-# and the benches of the first rows (sampler_mc, dline, channel), then model, the doubled-wire lane,
-# logic and pcpd as slots free (the order seen in the whole runs; notes/ci-cost.md). The lanes are the
-# longest chains (characterisation, training, then two transistor runs of about 1000 CPU s each),
-# and the doubled-wire lane can start only when seven benches ahead of it have ended. So the lanes
-# and the benches of the first rows run at full priority, and those that start later (model, pcpd,
-# logic) call behind_lane() first: their process and its ngspice and Icarus children run at a lower
-# priority and fill the cores that the lanes' runs leave. Nothing is skipped or shortened by it.
+# Sign-off runs its benches in the order of the rows, one bench a core: first the lane at tt, ss and
+# ff and the benches of the first rows (sampler_mc, dline, channel), then model, the doubled-wire
+# lane, logic and pcpd as slots free (the order seen in the whole runs; notes/ci-cost.md). The lanes
+# are the longest chains (characterisation, training, then two transistor runs of about 1000 CPU s
+# each), and the doubled-wire lane can start only when seven benches ahead of it have ended. So the
+# lanes and the benches of the first rows run at full priority, and those that start later (model,
+# pcpd, logic) call behind_lane() first: their process and its ngspice and Icarus children run at a
+# lower priority and fill the cores that the lanes' runs leave. Nothing is skipped or shortened by
+# it.
 BENCH_NICE = 10
 
 
@@ -247,7 +244,6 @@ def run(deck, run_dir, timeout_s=3600):
     the run."""
     write_spiceinit(run_dir)
     jobs()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         here = os.path.dirname(os.path.abspath(deck)) == os.path.abspath(run_dir)
         # one of the process's ngspice slots for the run (the time-out counts from the start)

@@ -215,3 +215,16 @@ def test_run_holds_the_process_to_its_slots(tmp_path, monkeypatch, n):
     for t in th:
         t.join()
     assert _overlap(note) == n
+
+
+def test_progress_ticking_repeats_the_stage_until_the_step_ends(tmp_path):
+    import time
+    p = spice.Progress(str(tmp_path), "lane", "tt")
+    with p.ticking("lane runs", every_s=0.05):
+        time.sleep(0.18)
+    lines = (tmp_path / "progress.txt").read_text().splitlines()
+    assert lines[0].startswith("lane tt: lane runs (")
+    assert 2 <= sum(ln.startswith("lane tt: lane runs, running (") for ln in lines) <= 4
+    n = len(lines)
+    time.sleep(0.15)
+    assert len((tmp_path / "progress.txt").read_text().splitlines()) == n    # stopped

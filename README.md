@@ -64,7 +64,7 @@ parallel runs at two PRBS7 phases after 2.5 ns of settling each.
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| prbs_tt, prbs_corners: PRBS7 errors, 15 neighbours switching | 0 | 0 in 272 bits | 0 in 256 bits | 0 in 256 bits | lane, transistors | met |
+| prbs_tt, prbs_corners: PRBS7 errors, 15 neighbours switching | 0 | 0 in 272 bits | 0 in 256 bits | 0 in 256 bits | lane, transistors; counted on the comparison's own interleave of the two demuxes' bits, not on the RTL last 2:1's words (108 / 2 / 109 of 256 wrong there: `signoff/pending` rtl_last_2to1) | met by signoff's figure |
 | prbs_bits | >= 254 | 272 | 256 | 256 | lane, transistors | met |
 | lane_rate (Gb/s) / lane_neighbours | >= 12 / >= 15 | 12 / 15 | 12 / 15 | 12 / 15 | lane, transistors | met |
 | eye_height_ss at the sampler input (mV) | >= 60 at ss | 392.7 | **207.7** | 487.3 | lane, transistors | met |
@@ -249,7 +249,8 @@ Other targets:
   deck; the bench `pcpd` under `signoff`);
 - `make wireload CORNER=ss` (every estimated wire load doubled against wirescale = 1: the lane,
   model, sampler_mc and dline benches at both wire scales through `signoff sim`, then one table of
-  their margins, build/wireload/CORNER.md; about 20 minutes on 8 cores), `make wireload-plot` (the
+  their margins, build/wireload/CORNER.md; about 20 minutes on 8 cores on ab88068's machine, not
+  timed since), `make wireload-plot` (the
   margin plot from the three corners' tables);
 - `make datasheet` is not built yet: it says so and fails.
 

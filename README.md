@@ -169,7 +169,9 @@ CI=true, on this machine's 8 cores: SIGNOFF OPEN, exit 0, in **3635 s (60.6 minu
 six flow rows are open as listed in `signoff/pending`), the fault check 863 s (3 of 3 planted
 faults caught). The same run of 57a50e4 took 4470 s on this machine (the landing run of that
 commit 6485 s on CI's). The run of d5ecad8 used about 26,900 CPU s, so it cannot take less than
-56 minutes on 8 such cores, and at least 3.7 hours on 2. Every bench and corner of that run (wall from signoff's
+56 minutes on 8 such cores, and at least 3.7 hours on 2. The run of 3ffe42a (the same cells and benches, a tidier progress
+reporter, notes and pending) took 3615 s the same way, with the same figures: tests 70 s (355
+passed), spec check 2721 s, fault check 820 s (3 of 3 caught). Every bench and corner of that run (wall from signoff's
 files, CPU from the kernel's process accounting; start and end in seconds after `.ci/run` began):
 
 | bench | corner | start s | end s | wall s | CPU s |

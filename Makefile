@@ -91,9 +91,16 @@ wireload-plot:
 	$(PYTHON) scripts/plot_margins.py build/wireload/tt.json build/wireload/ss.json \
 	  build/wireload/ff.json --out docs/margins_wirescale.png
 
-# targets of the specification that are not built yet: they say so and fail
+# the datasheet from a sign-off run's own files (its spec/values.csv, spec/table.md and the
+# benches' printed figures): RUN is the run's folder, DATASHEET the file written; RUN_COMMIT names
+# the run's commit, which the run does not record. Fails, writing nothing, when the run's tables
+# are missing or garbled.
+RUN ?= build/signoff/catrak
+DATASHEET ?= docs/datasheet.md
+RUN_COMMIT ?=
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	$(PYTHON) -m catrak.datasheet $(RUN) --out $(DATASHEET) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT)) \
+	  --command "make datasheet RUN=$(RUN)$(if $(RUN_COMMIT), RUN_COMMIT=$(RUN_COMMIT))$(if $(filter-out docs/datasheet.md,$(DATASHEET)), DATASHEET=$(DATASHEET))"
 
 clean:
 	rm -rf build

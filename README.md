@@ -30,37 +30,14 @@ more bits are bench drivers on the same supply network.
  their own PRBS7 seeds, launched in step with the TX clock, four on the DQ and DQS lines' neighbours
 ```
 
-One file a block under `cells/` (hand-written SPICE; each header gives the topology and the reason
-for each size); the channel, pads, supply network and the receivers as bench subcircuits
-(`bench/rx_dq_path.sp`, `bench/rx_dqs_path.sp`) under `bench/`; the logic under `rtl/`; the model
-under `model/`; the runners and measurements under `catrak/`.
-
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off; it is not reached yet
-(the OpenROAD flow, its layout fault and the datasheet are not built: `signoff/pending`).
-
-The lane's TX clock and serialiser supplies, which its eye width and lock point depend on: the
-6 GHz clock clk6g comes from an ideal 50 % bench source (15 ps edges) behind 50 ohm through one kit
-BUFx4 (BUFx4_ASAP7_75t_R from the kit's schematic netlist `asap7sc7p5t_28_R.cdl`, not its extracted
-one); in the lane's own block characterisation (its TX deck: the same source and buffer into
-tx_ser8) clk6g's high time less its low time is +2.9 / +5.6 / +1.6 ps at tt / ss / ff (the lanes
-of the whole run of 05aef7a); tx_ser8 and tx_dqs run from their own ideal
-supplies (the bench sources Vser and Vsers at vdd), not from pdn_tx, which feeds the drivers. The
-serialiser's last 2:1 makes the even and odd bits as long as clk6g's high and low halves, the
-driver and the channel widen that alternation, and the detector sees only the edges from an even
-to an odd bit, so a clock with a larger duty error, or serialisers on the drivers' supply network,
-give a narrower eye and another lock point than the table's.
-
-The figures below come from the whole `.ci/run` of commit d5ecad8 on a clean clone (section "The
-whole run"), which gave every figure of the whole runs of 57a50e4 and 05aef7a again (the cells,
-bench decks and RTL have not changed since 05aef7a but for the detector's header comment; that run
-ended before its fault check, in a time-out of the delay line's ff sweep, whose figures the later
-runs give). Transistor figures are pre-layout schematic cells in ngspice
-45 with the ASAP7 cards. The lane at each corner ran its whole pipeline: block characterisation
-(`catrak.characterise`), the SystemVerilog training against the model of those blocks
-(`catrak.train`, Icarus and cocotb), then the transistor lane with the codes the logic found, as two
-parallel runs at two PRBS7 phases after 2.5 ns of settling each.
+Figures of the whole `.ci/run` of commit d5ecad8 on a clean clone (section "The whole run"; the run
+of 3ffe42a gave the same figures). `docs/datasheet.md` holds every row at tt, ss and ff with its
+limit, its source and its run, the energy by block, the training, the tracking loop, the doubled
+wire loads, the word alignment, each block's characterisation and what is not met: `make
+datasheet` writes it from a sign-off run's own files (the committed one from the whole run of
+3ffe42a).
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -90,6 +67,31 @@ parallel runs at two PRBS7 phases after 2.5 ns of settling each.
 | channel_loss at 6 GHz (dB) / channel_rc / channel_pulse (%) | 2.45..2.55 / >= 1 / <= 5 | 2.494 / 1.70 / 0.029 | | | channel model (the whole run) | met |
 | logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 / 0 | | | logic, Icarus + cocotb (the whole run) | met |
 | flow_routed, flow_derate, flow_setup/hold_ss/ff | | | | | flow | **not built** (pending) |
+
+Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off; it is not reached yet
+(the OpenROAD flow and its layout fault are not built: `signoff/pending`).
+
+The table's figures come from the whole `.ci/run` of commit d5ecad8 on a clean clone (section "The
+whole run"), which gave every figure of the whole runs of 57a50e4 and 05aef7a again (the cells,
+bench decks and RTL have not changed since 05aef7a but for the detector's header comment; that run
+ended before its fault check, in a time-out of the delay line's ff sweep, whose figures the later
+runs give). Transistor figures are pre-layout schematic cells in ngspice
+45 with the ASAP7 cards. The lane at each corner ran its whole pipeline: block characterisation
+(`catrak.characterise`), the SystemVerilog training against the model of those blocks
+(`catrak.train`, Icarus and cocotb), then the transistor lane with the codes the logic found, as two
+parallel runs at two PRBS7 phases after 2.5 ns of settling each.
+
+The lane's TX clock and serialiser supplies, which its eye width and lock point depend on: the
+6 GHz clock clk6g comes from an ideal 50 % bench source (15 ps edges) behind 50 ohm through one kit
+BUFx4 (BUFx4_ASAP7_75t_R from the kit's schematic netlist `asap7sc7p5t_28_R.cdl`, not its extracted
+one); in the lane's own block characterisation (its TX deck: the same source and buffer into
+tx_ser8) clk6g's high time less its low time is +2.9 / +5.6 / +1.6 ps at tt / ss / ff (the lanes
+of the whole run of 05aef7a); tx_ser8 and tx_dqs run from their own ideal
+supplies (the bench sources Vser and Vsers at vdd), not from pdn_tx, which feeds the drivers. The
+serialiser's last 2:1 makes the even and odd bits as long as clk6g's high and low halves, the
+driver and the channel widen that alternation, and the detector sees only the edges from an even
+to an odd bit, so a clock with a larger duty error, or serialisers on the drivers' supply network,
+give a narrower eye and another lock point than the table's.
 
 Other figures of the same runs:
 - Trained codes (bit 0, the lane's own bit): delay-line code 65 / 46 / 57 (tt / ss / ff), sampler
@@ -235,7 +237,8 @@ of characterisation and training on up to 8 ngspice at once, then the two transi
 side (18 minutes, 6.7 CPU s a simulated bit); it needs at least two free cores for that, and
 each core fewer for the characterisation adds to its first part. The second runs the
 project's own tests, as `.ci/run` does. `.ci/run` installs what it uses, runs the tests, then
-`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`signoff run` on every configuration in `signoff/`, then `make datasheet` from that run into
+build/datasheet.md (a failure of it fails CI), and prints `signoff/pending`.
 
 Other targets:
 - `make model` (the model at tt, ss and ff: characterisation, the eye, the budgets, the BER estimate
@@ -254,7 +257,10 @@ Other targets:
   their margins, build/wireload/CORNER.md; about 20 minutes on 8 cores on ab88068's machine, not
   timed since), `make wireload-plot` (the
   margin plot from the three corners' tables);
-- `make datasheet` is not built yet: it says so and fails.
+- `make datasheet` (docs/datasheet.md from the sign-off run in build/signoff/catrak: its
+  spec/values.csv, spec/table.md and the benches' printed figures; `RUN=folder` reads another run,
+  `DATASHEET=file` writes elsewhere, `RUN_COMMIT=hash` names the run's commit, which the run does
+  not record; it fails, writing nothing, when the run's tables are missing or garbled).
 
 Each bench runs as many ngspice at once as the cores it may use (`CATRAK_JOBS=N` sets another
 number, `JOBS=N` the same for `make model` and `make train`); the lanes and the benches of the
@@ -262,6 +268,11 @@ locked file's first rows run at full priority, model, pcpd and logic at a lower 
 (catrak/spice.py says why).
 
 ## Layout of the repository
+
+One file a block under `cells/` (hand-written SPICE; each header gives the topology and the reason
+for each size); the channel, pads, supply network and the receivers as bench subcircuits
+(`bench/rx_dq_path.sp`, `bench/rx_dqs_path.sp`) under `bench/`; the logic under `rtl/`; the model
+under `model/`; the runners and measurements under `catrak/`.
 
     cells/      the blocks (transistors), one a file
     bench/      channel, pads, supply network, receivers as subcircuits, the lane deck, block

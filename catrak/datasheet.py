@@ -214,7 +214,8 @@ def provenance(run, commit):
                   or hashlib.sha256((ROOT / p).read_bytes()).hexdigest() != h]
         if differ:
             lines.append(f"- Inputs: {len(differ)} of the {len(inputs)} files that report.json "
-                         f"hashes differ from this project's: {', '.join(differ)}.")
+                         f"hashes differ from this project's (a change of a comment alone counts): "
+                         f"{', '.join(differ)}.")
         else:
             lines.append(f"- Inputs: the {len(inputs)} files that report.json hashes (cells and "
                          "fault patches) are those of the project this file was generated in.")

@@ -76,6 +76,9 @@
 * passes input timing one to one.
 * The draft's stand-alone table (2.7 kohm sources, +-50 to +-125 mV, 25 ps edges) and its DC trip
 * sweep were not rerun with the preamp.
+* In a sign-off run: the strobe's dqs_buf in the lane's characterisation (its clock after the strobe's
+* TX output, the strobe's TIE at cki) and the slicer in the detector's bench (its delays), at each
+* corner with the run that printed them: docs/datasheet.md (per-block characterisation).
 *
 .subckt dqs_buf inp inn clk VDD VSS
 * bias shared by both tails

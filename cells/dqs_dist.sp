@@ -48,6 +48,9 @@
 *   input capacitance (fF)       1.59     1.74     1.47
 * Not done: layout, mismatch (the crossing skew will move with device mismatch), other loads than the
 * ones above, supply noise.
+* In a sign-off run: cki after dqs_i, ckib and ckq after cki and cki's duty error in the lane's
+* characterisation (the lane's loads), at each corner with the run that printed them:
+* docs/datasheet.md (per-block characterisation).
 .subckt dqs_dist dqs_i dqs_q cki ckib ckq VDD VSS
 * i splitter: dqs_i -> inverter -> ai -> inverter -> cki; dqs_i -> transmission gate -> bi -> inverter -> ckib
 Nia1_p ai dqs_i VDD VDD pmos_lvt nfin=3 l=21n

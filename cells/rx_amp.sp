@@ -30,6 +30,10 @@
 *              the 2.0 fF this header first assumed. The strobe's rx_amp is to get the same load
 *              (dummies). Figures below are at the real load unless stated.
 *   Small-signal differential gain (outp-outn)/(in-vref): 1.5 to 3 at every corner (2.5 at tt).
+*   Measured in a sign-off run, at each corner and with its run: docs/datasheet.md (per-block
+*   characterisation; `make datasheet` writes it from the run's own figures).
+*     Its gain, offset sigma estimate, vref and settled output levels in the lane's load are
+*     read there from the lane's characterisation (catrak.characterise).
 *   -3 dB bandwidth >= 8 GHz with its real load.
 *
 * Sizes (target -> equation -> margin -> choice). The first cut (pair 26 fins, RL 2.7 kohm,
@@ -57,9 +61,7 @@
 *   bench/tb_rx_amp.sp (pad through 25 ohm*rscale with 160 fF*cscale; vref from the lane's divider;
 *   real load = two rx_sa, one evaluating and one in reset, plus dqs_buf):
 *                                         tt        ss        ff
-*   gain (diff, 100 MHz)                  2.51      1.87      2.80
 *   f3dB, real load (GHz)                 32.5      24.3      45.6
-*   f3dB, 2.0 fF ideal load (GHz)         34.3      24.8      51.0
 *   output CM (V)                         0.207     0.202     0.222
 *   in pin capacitance, 1 GHz (fF)        9.1      8.0      10.4
 *   supply current (uA)                   1338      1085      1787
@@ -71,7 +73,8 @@
 *   +20 % each.)
 *   Offset, fixed-seed mismatch run (python3 -m catrak.sampler_mc --amp --corner X: DELVTRAND of
 *   every device from a Gaussian of sigma sigvt1/sqrt(nfin), sigvt1 = 30 mV, 200 seeds; in = vref;
-*   gain of each sample from in = vref +- 2 mV):
+*   gain of each sample from in = vref +- 2 mV; not part of the sign-off run, whose
+*   characterisation estimates the sigmas from one device's threshold shift: docs/datasheet.md):
 *                                         tt        ss        ff
 *   offset sigma at the input (mV)        3.08      3.08      3.08
 *   offset sigma at the output (mV)       7.72      5.77      8.58

@@ -75,7 +75,6 @@
 *     65     238.98/239.37  281.08     175.90/176.66  209.69     348.26/346.86  405.14
 *     96     291.06/291.34  333.15     209.96/210.67  243.76     431.18/429.74  488.07
 *    127     343.87/344.20  385.96     244.33/245.23  278.13     515.15/513.89  572.04
-*   range (code 127 - code 0, rising)  200.6 tt   132.5 ff   317.2 ss
 *   dqs_q - dqs_i (rising / falling)    42.09/41.47 tt   33.80/33.39 ff   56.89/55.77 ss (every code)
 *   dqs_i high time - clk high time     +0.1..+0.5 ps tt, +0.6..+0.9 ps ff, -1.5..-1.3 ps ss
 *   dqs_i 20-80 % rise / fall           14.0/12.3 ps tt, 8.5/7.9 ps ff, 24.2/19.8 ps ss
@@ -87,16 +86,11 @@
 * 64 and 127: every dqs_i delay and every dqs_q - dqs_i agreed within 0.0001 ps (tt 143.320,
 * 144.452, 235.626, 237.465, 343.875 ps; ss 197.995, 199.834, 342.954, 345.713, 515.166 ps at
 * edge 6). The figures above and below were run on the separate units; they stand for this netlist.
-* Sweep (the dline bench, catrak.dline, run through signoff sim at each corner on this netlist: all
-* 128 codes, one measured dqs_i rising edge a code, delay from the clk pin's rising mid-swing crossing;
-* set-up as above; against fixed-code runs at 14 codes (tt, ss) the sweep agreed within 0.043 ps):
-*                       tt                 ss                 ff
-*   code 0 / 127        143.32 / 343.87    198.00 / 515.19    111.81 / 244.33 ps
-*   range               200.54             317.19             132.52 ps    (row: >= 120 ps at ff)
-*   largest step        1.904 (119->120)   2.850 (93->94)     1.346 (63->64) ps   (row: <= 4 ps)
-*   smallest step       1.111 (0->1)       1.809 (8->9)       0.726 (4->5) ps
-*   reversals           0                  0                  0       (row: none)
-*   dqs_q - dqs_i       42.09 (42.07..42.10)  56.88 (56.88..56.89)  33.80 (33.77..33.81) ps over the codes
+* Sweep (the dline bench, catrak.dline, under signoff at each corner on this netlist: all 128 codes,
+* one measured dqs_i rising edge a code, delay from the clk pin's rising mid-swing crossing; set-up as
+* above; against fixed-code runs at 14 codes (tt, ss) the sweep agreed within 0.043 ps): its delays at
+* codes 0 and 127, range, largest and smallest step, reversals and dqs_q - dqs_i at each corner, with
+* the sign-off run that printed them: docs/datasheet.md (per-block characterisation, rx_dline).
 * Step check (scratch decks, the same set-up and cells, 28 codes a corner, one to three runs a corner):
 * every kind of carry (bit0 alone, and carries into bits 1..6) at low and high settings of the upper
 * bits; a step's size depends on which bits change and only weakly on the others. Steps (ps), dqs_i
@@ -121,7 +115,7 @@
 *   126->127   1.61/1.79   1.03/1.19   2.66/2.75
 *   largest step 1.89 tt, 1.34 ff, 2.85 ss (dqs_q's steps equal dqs_i's within 0.02 ps);
 *   smallest 1.13 tt, 0.75 ff, 1.82 ss; the delay rose at every step and between all 28 codes run.
-*   The other 100 codes: see Sweep above.
+*   The other 100 codes: the Sweep (docs/datasheet.md).
 * Not done: layout and extracted wire loads (the 0.15 fF estimates stand in), mismatch, supply noise
 * and jitter, dqs_q calibration over corners (the tap is fixed). Doubled wire
 * loads were run only on a draft with the final chain and units (code 127: 301 ps ff, 673 ps ss,

@@ -3,7 +3,7 @@
 * decision for the whole clock period.
 *
 * Function: on each RISING edge of clk, q = 1 if inp - inn is above the trip point (about 0 mV
-* near code 16, see the trim table), qb = not q; q and qb hold until the next rising edge. The
+* near code 16: the trim table below), qb = not q; q and qb hold until the next rising edge. The
 * StrongARM evaluates while its internal clock ckb is low, so clk is inverted inside the cell
 * (Nci); it resets while clk is low.
 *
@@ -41,14 +41,10 @@
 * clk from a 4n/4p inverter, q loaded by a 1-fin inverter; 32 fixed seeds; DELVTRAND of each of
 * the 61 devices from a Gaussian of sigma 30 mV/sqrt(nfin); trim found by the trim-search twin
 * catrak/trimsearch.py, each step 64 decisions counted as 2 simulated decisions scaled to 64 (the
-* transient is noiseless); trimmed offset = the trip point at the code found):
-*                                              tt        ss        ff
-*   raw offset sigma (trip at code 16, mV)     10.76     11.13     10.70
-*   largest |raw offset| (mV)                  26.0      27.0      26.2
-*   worst |trimmed offset| (mV)                4.00       4.00       5.00
-*   mean trimmed offset (mV)                   +2.00      +1.94      +2.50
-*   trim codes found, trim fails               8..20, 0     7..21, 0     10..19, 0
-*   wall time with 2 ngspice (s)               304       299       389
+* transient is noiseless); trimmed offset = the trip point at the code found). Its figures at each
+* corner (raw offset sigma, largest raw offset, worst and mean trimmed offset, the trim codes found
+* and the trim fails), with the sign-off run that printed them: docs/datasheet.md (per-block
+* characterisation, rx_sa).
 *   The trimmed offset lies between 0 and one step above zero by the search's rule (it keeps the
 *   highest code at which the sampler still decides mostly 0), plus the step's own mismatch.
 *   The trim search runs with rx_amp's input shorted to vref: it sees rx_amp's offset times its
@@ -60,13 +56,12 @@
 * where q flips, by bisection over +-80 mV to 0.31 mV, a step stops early where two settled
 * decisions alternate; near its trip point the sampler alternates 1010 over a window of about
 * 0.5 mV, the memory of the previous decision):
-*   code        0      8     15     16     17     24     31    mean step (range of steps)
-*   tt      +59.4  +28.1   +1.9   -1.9   -5.6  -32.2  -59.4    3.83 (3.75..4.38)
-*   ss      +52.5  +25.0   +1.2   -1.9   -5.0  -28.1  -52.5    3.39 (2.50..3.75)
-*   ff      +71.9  +33.8   +2.2   -2.5   -6.9  -38.8  -71.9    4.64 (4.38..5.00)
-*   Monotonic at every code at each corner.
+*   the sign-off run's characterisation (catrak.characterise) runs this table and clk-to-q at
+*   each corner: trip points and the larger of q rise and q fall in docs/datasheet.md.
+*   In the run first recorded here: mean step 3.83 (3.75..4.38) / 3.39 (2.50..3.75) / 4.64
+*   (4.38..5.00) mV at tt / ss / ff, monotonic at every code at each corner.
 *   clk-to-q (clk pin 50 % to q 50 %, code 16, input alternating +-2 mV about its trip point;
-*     same fixture), ps, tt / ss / ff:
+*     same fixture), ps, tt / ss / ff, in that run:
 *     q rise 34.8 / 45.2 / 28.1
 *     q fall 40.8 / 53.1 / 32.5
 *     The 2-fin trim unit added about 5 ps at tt against the first cut's 1-fin unit (30.3 / 36.4
@@ -124,7 +119,7 @@
 *     nmos_lvt nfin = 4. Reset NMOS N7 and N9: no change at 1 mV resolution for a 10 mV shift;
 *     the tail is common to both sides.
 *   Raw input-referred offset sigma: estimated sqrt(8.7^2 + 4.9^2 + 3.2^2) = 10.4 mV from these
-*     sensitivities; the mismatch run above gives 10.76 / 11.13 / 10.70 mV.
+*     sensitivities; the mismatch run (sampler_mc) gave 10.76 / 11.13 / 10.70 mV.
 *   Nt tail: q within 40 ps at tt -> pmos_lvt nfin = 16 (8 or 12 fins did not lower the latch
 *     offset factors at the 1 mV resolution of those scratch runs, and were slower).
 *   N7..N10 reset: dp/dn (the largest nodes) back to VSS within the 83 ps reset half period at ss

@@ -10,6 +10,8 @@
 * Next-Generation HBM", Chapter 5.2.2); 50 ohm with the 40 ohm driver keeps about a third of VDD at
 * the receiver -> {50*rscale} (40 to 60 ohm over the corners' rscale).
 * Wire load: the pad net, 0.15 fF x cscale x wirescale.
+* In a sign-off run: the settled levels at the receiver's pad in the lane's characterisation, at
+* each corner with the run that printed them: docs/datasheet.md (per-block characterisation).
 
 .subckt rx_term pad VSS
 Rterm pad VSS {50*rscale}

@@ -32,6 +32,9 @@
 * Sizes: every device and wire load is tx_ser8's own (see its header for the fan-out of each); the
 *   inputs of the three stage-3 latches are tied to the rails, where tx_ser8 drives them from its
 *   stage-2 muxes (an input inverter's gate either way).
+* In a sign-off run: the lane's TX timing deck's dqs_tx_minus_dq_tx figures and this block's energy,
+* at each corner with the run that printed them: docs/datasheet.md (per-block characterisation,
+* energy by block).
 *
 .subckt tx_dqs clk6g dout VDD VSS
 * ---- 6 GHz clock buffer: c6 (in phase with clk6g), c6b = not c6

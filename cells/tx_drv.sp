@@ -55,6 +55,9 @@
 * (M. W. Chaudhary, A. Heinig), Section IV (driver resistance and pad capacitance set the rise time);
 * "Design of High-Density Power-Efficient Transceiver for Next-Generation HBM", Chapter 5.2.2 (a
 * low-impedance TX output on an RC-dominant line widens its bandwidth).
+* In a sign-off run: clk6g to pad and the pad's mid-swing level in the lane's characterisation and
+* this block's energy (data and strobe), at each corner with the run that printed them:
+* docs/datasheet.md (per-block characterisation, energy by block).
 
 .subckt tx_drv din pad VDD VSS
 * pre-driver

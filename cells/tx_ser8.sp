@@ -84,6 +84,9 @@
 *   96 bits, tx_ser8 4.3 fJ per lane bit on PRBS7 (the strobe's instance 3.4 fJ before its 1/16).
 * Not done: no mismatch or supply-noise run; no lane run with the other blocks at transistor level or
 *   at ss/ff; layout wires are the flat 0.15 fF estimate; leaf setup/hold not characterised alone.
+* In a sign-off run: clk6g to dout and clk6g's high time in the lane's characterisation (its TX
+* deck), the lane's launch after clk1g5 and this block's energy, at each corner with the run that
+* printed them: docs/datasheet.md (per-block characterisation, energy by block).
 
 .subckt tx_ser8 d0 d1 d2 d3 d4 d5 d6 d7 clk6g dout clk1g5 VDD VSS
 * ---- 6 GHz clock buffer: c6 (in phase with clk6g), c6b = not c6

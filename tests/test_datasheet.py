@@ -185,3 +185,25 @@ def test_number_and_margin_known_answers():
     assert datasheet.margin("no limit", "4.867") == ""
     assert datasheet.dotted({"a": {"b": [1, 2, 3]}}, "a.b.2") == 3
     assert datasheet.dotted({"a": {"b": [1, 2, 3]}}, "a.b.3") is None
+
+
+def test_block_figures_from_the_characterisation(run, tmp_path):
+    text = make(run, tmp_path / "ds.md")
+    assert ("| gain (outp - outn) / (in - vref) | `fit:amp.gain` | 2.500 | not printed by the run "
+            "| not printed by the run |") in lines(text)
+    assert "| trip point at trim code 0 (mV) | `fit:sampler.trip_mv.0` | 59.50 |" in text
+    assert ("| trip point at trim code 8 (mV) | `fit:sampler.trip_mv.8` | not printed by the run |"
+            in text)
+
+
+def test_inputs_against_the_project(run, tmp_path):
+    import hashlib
+    import json
+    rep = json.loads((run / "report.json").read_text())
+    good = hashlib.sha256((ROOT / "Makefile").read_bytes()).hexdigest()
+    rep["inputs"] = {"Makefile": good}
+    (run / "report.json").write_text(json.dumps(rep))
+    assert "- Inputs: the 1 files that report.json hashes" in make(run, tmp_path / "a.md")
+    rep["inputs"] = {"Makefile": "0" * 64}
+    (run / "report.json").write_text(json.dumps(rep))
+    assert "- Inputs: 1 of the 1 files that report.json hashes differ" in make(run, tmp_path / "b.md")

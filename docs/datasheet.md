@@ -9,7 +9,7 @@ The run:
 - Check lock: pass, 2 of 2 items passed, 0.0 s.
 - Check spec: open, 26 of 32 items passed, 2720.9 s.
 - Check faults: pass, 3 of 3 items passed, 819.6 s.
-- Inputs: the 17 files that report.json hashes (cells and fault patches) are those of the project this file was generated in.
+- Inputs: 9 of the 17 files that report.json hashes differ from this project's (a change of a comment alone counts): cells/dqs_buf.sp, cells/dqs_dist.sp, cells/rx_amp.sp, cells/rx_dline.sp, cells/rx_sa.sp, cells/rx_term.sp, cells/tx_dqs.sp, cells/tx_drv.sp, cells/tx_ser8.sp.
 
 ## What Catrak is
 

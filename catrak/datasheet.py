@@ -246,7 +246,7 @@ def join_rows(specs, table, values):
             raise DatasheetError(f"table.md row {t['Row']!r} is not a [[spec]] row of the configuration")
         seen.add(s["name"])
         vals = values.get(s["name"], [])
-        if not vals and t["Status"] != "not measured":
+        if not vals and judged(t["Status"]):
             raise DatasheetError(f"values.csv has no value for row {s['name']}, which table.md gives "
                                  f"as {t['Status']!r}")
         rows.append({"spec": s, "table": t, "values": vals})
@@ -266,6 +266,12 @@ def margin(limit, value):
     for word, x in re.findall(r"at (least|most) (-?[0-9.eE+-]+)", limit):
         out.append(v - float(x) if word == "least" else float(x) - v)
     return f"{min(out):.4g}" if out else ""
+
+
+def judged(status):
+    """A status that signoff gives a figure it judged (met, measured or not met): such a row must
+    have its values in values.csv. Other statuses (not measured, a bench that did not run) may not."""
+    return re.match(r"(met|measured|not met)\b", status) is not None
 
 
 def met(status):
@@ -427,6 +433,14 @@ BLOCKS = [
                  ("votes' cal steps against v(cm) - v(cp), worst (ps)", "pcpd:vote_cal_err_ps"),
                  ("d0 missed / took / checked windows", "pcpd:d0_missed/d0_took/d0_checked")]),
     ("lc_dff, lc_latch, lc_mux2", []),
+    ("ch_line3mm, ch_end (bench subcircuits: the channel model)",
+     [("loss at 6 GHz, 40 ohm to 50 ohm, against DC (dB)", "channel:loss_db"),
+      ("R over omega L at 6 GHz", "channel:r_over_wl"),
+      ("DC resistance (ohm)", "channel:r_dc_ohm"),
+      ("pulse against the inverse FFT of the ac transfer (%)", "channel:pulse_mismatch_pct"),
+      ("6 GHz: the neighbour's TX-end pad against the source (dB)", "channel:next_db"),
+      ("6 GHz: the neighbour's RX-end pad against the source (dB)", "channel:fext_db"),
+      ("6 GHz: the driven line's RX pad against the source (dB)", "channel:thru_db")]),
 ]
 
 
@@ -709,14 +723,15 @@ def write(run, out, config, commit=None, command=None):
     w("Each block's figures as the run measured them in its lane's load: `fit` and `details` are the "
       "lane's characterisation (spec/lane/CORNER/char/fit.json and char_details.json, "
       "catrak.characterise), `lane`, `sampler_mc`, `dline` and `pcpd` the figures those benches "
-      "printed at the corner, `dline_json` the dline bench's sweep (spec/dline/CORNER/dline.json: "
+      "printed at the corner (`channel`: the channel bench, at tt only), `dline_json` the dline bench's sweep (spec/dline/CORNER/dline.json: "
       "dqs_i's rising edge at each code). Topology, sizes and the interface contract are in each cell's header. "
       "Energy by block: the section above.")
     w("")
     dline_json = {c: read_json(p / "dline.json") for c, p in bench_folders(run, "dline").items()
                   if (p / "dline.json").is_file()}
     sources = {"fit": fit, "details": details, "lane": lane, "sampler_mc": figs["sampler_mc"],
-               "dline": figs["dline"], "dline_json": dline_json, "pcpd": figs["pcpd"]}
+               "dline": figs["dline"], "dline_json": dline_json, "pcpd": figs["pcpd"],
+               "channel": figs["channel"]}
     for block, items in BLOCKS:
         w(f"### {block}")
         w("")

@@ -207,3 +207,24 @@ def test_inputs_against_the_project(run, tmp_path):
     rep["inputs"] = {"Makefile": "0" * 64}
     (run / "report.json").write_text(json.dumps(rep))
     assert "- Inputs: 1 of the 1 files that report.json hashes differ" in make(run, tmp_path / "b.md")
+
+
+def test_a_row_without_a_figure_is_printed_with_its_status(run, tmp_path):
+    p = run / "spec" / "table.md"
+    p.write_text(p.read_text().replace("| 0.11 | UI | tt | 0.11 | 0.11 | met on the schematic |",
+                                       "|  | UI |  |  |  | not measured |"))
+    v = run / "spec" / "values.csv"
+    v.write_text("".join(ln for ln in v.read_text().splitlines(True) if not ln.startswith("track,")))
+    text = make(run, tmp_path / "ds.md")
+    assert "| track | sampling point under a ramp (model) | at most 0.15 | UI |  |  |  |  | model | model | not measured |" \
+        in lines(text)
+    assert "| track |" in text.split("## What is not met")[1]
+
+
+def test_an_unmet_row_needs_its_figure(run, tmp_path):
+    p = run / "spec" / "table.md"
+    p.write_text(p.read_text().replace("| 0.11 | UI | tt | 0.11 | 0.11 | met on the schematic |",
+                                       "| 0.2 | UI | tt | 0.2 | 0.2 | not met on the schematic |"))
+    v = run / "spec" / "values.csv"
+    v.write_text("".join(ln for ln in v.read_text().splitlines(True) if not ln.startswith("track,")))
+    fails(run, tmp_path, "values.csv has no value for row track")

@@ -352,7 +352,7 @@ No layout plot: docs/logic_layout.png is not in the project.
 
 ## Per-block characterisation
 
-Each block's figures as the run measured them in its lane's load: `fit` and `details` are the lane's characterisation (spec/lane/CORNER/char/fit.json and char_details.json, catrak.characterise), `lane`, `sampler_mc`, `dline` and `pcpd` the figures those benches printed at the corner, `dline_json` the dline bench's sweep (spec/dline/CORNER/dline.json: dqs_i's rising edge at each code). Topology, sizes and the interface contract are in each cell's header. Energy by block: the section above.
+Each block's figures as the run measured them in its lane's load: `fit` and `details` are the lane's characterisation (spec/lane/CORNER/char/fit.json and char_details.json, catrak.characterise), `lane`, `sampler_mc`, `dline` and `pcpd` the figures those benches printed at the corner (`channel`: the channel bench, at tt only), `dline_json` the dline bench's sweep (spec/dline/CORNER/dline.json: dqs_i's rising edge at each code). Topology, sizes and the interface contract are in each cell's header. Energy by block: the section above.
 
 ### tx_ser8
 
@@ -484,6 +484,18 @@ No figure of its own in the run (its energy is in the energy table).
 ### lc_dff, lc_latch, lc_mux2
 
 Leaf cells of tx_ser8, tx_dqs and rx_dmx4: no figure of their own in the run.
+
+### ch_line3mm, ch_end (bench subcircuits: the channel model)
+
+| figure | read from | tt | ss | ff |
+|---|---|---|---|---|
+| loss at 6 GHz, 40 ohm to 50 ohm, against DC (dB) | `channel:loss_db` | 2.4944 | not printed by the run | not printed by the run |
+| R over omega L at 6 GHz | `channel:r_over_wl` | 1.6971 | not printed by the run | not printed by the run |
+| DC resistance (ohm) | `channel:r_dc_ohm` | 60.000 | not printed by the run | not printed by the run |
+| pulse against the inverse FFT of the ac transfer (%) | `channel:pulse_mismatch_pct` | 0.029 | not printed by the run | not printed by the run |
+| 6 GHz: the neighbour's TX-end pad against the source (dB) | `channel:next_db` | -35.79 | not printed by the run | not printed by the run |
+| 6 GHz: the neighbour's RX-end pad against the source (dB) | `channel:fext_db` | -35.06 | not printed by the run | not printed by the run |
+| 6 GHz: the driven line's RX pad against the source (dB) | `channel:thru_db` | -12.99 | not printed by the run | not printed by the run |
 
 ## Plots
 

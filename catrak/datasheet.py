@@ -684,7 +684,8 @@ def write(run, out, config, commit=None, command=None):
       "interleave of the two demuxes' bits (`errors`, `bits`, `runN_merge_*`, `runN_latency_bits`) "
       "and the RTL last 2:1's words (`rtl_*`, `runN_rtl_*`), as the run printed them:")
     w("")
-    pat = re.compile(r"(^|_)(rtl|merge|latency|word|align|slip|frame|framing)(_|$)")
+    pat = re.compile(r"(^|_)(rtl|merge|latency|words?|align|alignment|slips?|frame|framing|fifo|"
+                     r"crossing|divider|div)(_|$)")
     wkeys = ["errors", "bits"] + list(dict.fromkeys(k for c in lane for k in lane[c] if pat.search(k)))
     folders = [c for c in CORNERS if c in lane] + wl
     if lane:

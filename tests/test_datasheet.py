@@ -58,6 +58,7 @@ def test_known_answer(run, tmp_path):
     # word alignment: the lane's printed figures at each of its folders (tt, ss, ss_wirescale_2)
     assert "| `rtl_errors` | 3 | 0 | not printed by the run |" in lines(text)
     assert "| `run0_merge_shift` | 1 | 0 | not printed by the run |" in lines(text)
+    assert "| `word_slip` | 2 | not printed by the run | not printed by the run |" in lines(text)
     # what the run did not print, and what is not met
     assert "- The loop's bandwidth: not printed by the run (no bench prints it)." in lines(text)
     assert "| `track_error_ui` | not printed by the run | not printed by the run | not printed by the run |" \

@@ -345,6 +345,19 @@ def pins():
     return rows
 
 
+def logic_pins(path):
+    """The ports of the logic's top module: (name, direction, width, comment) from its port list."""
+    rows = []
+    for ln in path.read_text().splitlines():
+        m = re.match(r"\s*(input|output|inout)\s+(?:wire|logic)?\s*(\[[^\]]+\])?\s*(\w+)\s*,?\s*"
+                     r"(?://\s*(.*))?$", ln)
+        if m:
+            rows.append((f"`{m.group(3)}`", m.group(1), m.group(2) or "1 bit", m.group(4) or ""))
+        elif rows and ln.strip().startswith(");"):
+            break
+    return rows
+
+
 def pending_rows():
     out = []
     for ln in (ROOT / "signoff" / "pending").read_text().splitlines():
@@ -501,6 +514,11 @@ def write(run, out, config, commit=None, command=None):
     w("Each block's ports, from its `.subckt` line (one block a file under `cells/`):")
     w("")
     L.extend(md_table(["block", "file", "ports"], pins()))
+    w("")
+    w("The logic's ports (rtl/catrak_logic.sv, the top module; 750 MHz):")
+    w("")
+    L.extend(md_table(["port", "direction", "width", "what it carries"],
+                      logic_pins(ROOT / "rtl" / "catrak_logic.sv")))
     w("")
     w("## Modes and registers")
     w("")

@@ -64,6 +64,28 @@ Each block's ports, from its `.subckt` line (one block a file under `cells/`):
 | `tx_drv` | cells/tx_drv.sp | din pad VDD VSS |
 | `tx_ser8` | cells/tx_ser8.sp | d0 d1 d2 d3 d4 d5 d6 d7 clk6g dout clk1g5 VDD VSS |
 
+The logic's ports (rtl/catrak_logic.sv, the top module; 750 MHz):
+
+| port | direction | width | what it carries |
+|---|---|---|---|
+| `clk` | input | 1 bit | 750 MHz |
+| `rst` | input | 1 bit | synchronous reset, active high |
+| `bus_en` | input | 1 bit | register bus: access this cycle |
+| `bus_we` | input | 1 bit | write (else read: data on the next cycle) |
+| `bus_addr` | input | [7:0] |  |
+| `bus_wdata` | input | [31:0] |  |
+| `bus_rdata` | output | [31:0] |  |
+| `rx_word` | input | [255:0] | bit b's word at [16 b +: 16] |
+| `rx_up` | input | [127:0] | bit b's up at [8 b +: 8] |
+| `rx_valid` | input | 1 bit |  |
+| `trim` | output | [159:0] | sampler s = 2 b + side at [5 s +: 5] (a flop each) |
+| `dline` | output | [6:0] | delay-line code |
+| `cal` | output | [63:0] | detector of bit b at [4 b +: 4] |
+| `zero_in` | output | 1 bit | front end: short rx_amp's inputs to vref (trim step; a flop) |
+| `busy` | output | 1 bit | training running |
+| `done` | output | 1 bit | training finished (see STATUS for the results) |
+| `track_on` | output | 1 bit | tracking on |
+
 ## Modes and registers
 
 The logic's register block (from the header of rtl/catrak_regs.sv):

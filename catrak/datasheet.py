@@ -768,6 +768,9 @@ def write(run, out, config, commit=None, command=None):
     # plots
     w("## Plots")
     w("")
+    w("The plots under docs/ and what README.md says of each (the script that drew it and the run "
+      "it drew; each plot names its run in its title):")
+    w("")
     described, done = readme_plots(), set()
     for p in sorted((ROOT / "docs").glob("*.png")):
         key = f"docs/{p.name}"

@@ -521,6 +521,8 @@ Leaf cells of tx_ser8, tx_dqs and rx_dmx4: no figure of their own in the run.
 
 ## Plots
 
+The plots under docs/ and what README.md says of each (the script that drew it and the run it drew; each plot names its run in its title):
+
 - `docs/bathtub_corners.png`, `docs/bathtub_tt.png`: the model's BER estimate against the sampling point at tt, ss and ff (`python3 scripts/plot_bathtub.py FIT...`, the model on the lane runs' fits).
 - `docs/channel_loss.png`: the 3 mm line's loss, 6 GHz marked (`python3 scripts/plot_channel.py`, tt, the channel model).
 - `docs/eye_tt.png`, `docs/eye_ss.png`: the eye at the sampler input (outp - outn) of the lane runs above (`python3 scripts/plot_eye.py RUN_FOLDER "make wireload (lane), clone of ab88068"`, transistors).

@@ -88,8 +88,10 @@ def opening(phi, log10ber, target_log10=-12.0):
     return float(lo_t), float(hi_t), float(hi_t - lo_t)
 
 
-def terms(fit):
-    """The noise and jitter the estimate assumes: dict name -> (value, unit, source)."""
+def terms(fit, strobe_tie=None):
+    """The noise and jitter the estimate assumes: dict name -> (value, unit, source). strobe_tie
+    (peak to peak in ps, source), when given, stands for the fit's strobe TIE term (a strobe
+    jitter measured elsewhere, e.g. in the lane by catrak.strobe_jitter)."""
     f = ensure(fit)
     sa, j, tm = f["sampler"], f["jitter"], f["timing"]
     t = {}
@@ -107,6 +109,10 @@ def terms(fit):
     v, s = assumed.pick(j["duty_err_ps"], "jitter.duty_err_ps", "duty_err_ps")
     t["dj_duty_ps"] = (abs(v), "ps pp", s)
     v, s = assumed.pick(j["dqs_tie_pp_ps"], "jitter.dqs_tie_pp_ps", "dqs_tie_pp_ps")
+    if strobe_tie is not None:
+        v, s = float(strobe_tie[0]), str(strobe_tie[1])
+        if not (np.isfinite(v) and v >= 0):
+            raise ValueError(f"strobe TIE {v} ps is not a peak to peak")
     t["dj_strobe_tie_ps"] = (v, "ps pp", s)
     t["dj_supply_ps"] = (abs(tm["dq_ps_per_mv"]) * d, "ps pp",
                          "fit: timing.dq_ps_per_mv times the worst droop (" + supply.SOURCE + ")")
@@ -118,11 +124,11 @@ def terms(fit):
     return t
 
 
-def bathtub(fit, step_ps=0.5):
+def bathtub(fit, step_ps=0.5, strobe_tie=None):
     """Bit 0's bathtub and its figures. Returns dict(phi_ps, log10_ber, opening_ps (lo, hi,
-    width), timing_margin_ui, log10_at_centre, terms, centre_ps)."""
+    width), timing_margin_ui, log10_at_centre, terms, centre_ps). strobe_tie: see terms."""
     f = ensure(fit)
-    tr = terms(f)
+    tr = terms(f, strobe_tie)
     ui = f["ui_ps"]
     e = eye_details(f)
     centre = e["centre_ps"]

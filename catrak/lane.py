@@ -1394,6 +1394,15 @@ def main(argv=None):
         except Exception as err:     # the model's own errors (FitError, SliceError ...) too
             print(f"lane: the model's agreement not measured: {err!r}", file=sys.stderr)
             pr("agreement_measured", 0, "{:d}")
+        try:     # the strobe's TIE in these runs, its part not shared with the data, the margin
+            from . import strobe_jitter
+            for name, val, fmt in strobe_jitter.lane_figures([x["dir"] for x in runs], vdd,
+                                                             t_from, fit):
+                pr(name, val, fmt)
+            pr("strobe_jitter_measured", 1, "{:d}")
+        except Exception as err:     # JitterError, the model's own errors
+            print(f"lane: the strobe's jitter not measured: {err!r}", file=sys.stderr)
+            pr("strobe_jitter_measured", 0, "{:d}")
     else:
         print("lane: no fit (fixed codes without --fit): lock error and agreement not measured",
               file=sys.stderr)

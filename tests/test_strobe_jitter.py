@@ -339,12 +339,40 @@ def test_lane_table_round_trip(tmp_path):
     arrays it came from."""
     t, cki, ckib, dq, *_ = lane_like(slow(1.5 * PS), lambda x: 0.0 * x)
     rd = tmp_path / "run0"
-    rd.mkdir()
-    outp, outn = 0.3 + dq / 2, 0.3 - dq / 2
-    with open(rd / "lane.txt", "w") as f:
-        f.write(" time v(outp) v(outn) v(cki) v(ckib)\n")
-        for row in zip(t, outp, outn, cki, ckib):
-            f.write(" " + " ".join(f"{x:.9e}" for x in row) + "\n")
+    write_lane_txt(rd, t, cki, ckib, dq)
     runs = sj.measure_dirs([str(rd)], VDD, WINDOW[0])
     direct = sj.measure_run(t, cki, ckib, dq, VDD, (WINDOW[0], t[-1] - 0.1e-9))
     np.testing.assert_allclose(runs[0]["s_tie"], direct["s_tie"], atol=0.01 * PS)
+
+
+def write_lane_txt(rd, t, cki, ckib, dq):
+    rd.mkdir()
+    with open(rd / "lane.txt", "w") as f:
+        f.write(" time v(outp) v(outn) v(cki) v(ckib)\n")
+        for row in zip(t, 0.3 + dq / 2, 0.3 - dq / 2, cki, ckib):
+            f.write(" " + " ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def test_command_on_a_lane_folder_prints_figures_and_margins(tmp_path, capsys):
+    t, cki, ckib, dq, *_ = lane_like(slow(1.5 * PS), lambda x: 0.0 * x)
+    write_lane_txt(tmp_path / "run0", t, cki, ckib, dq)
+    (tmp_path / "char").mkdir()
+    with open(os.path.join(HERE, "cases", "fit_synthetic_tt.json")) as f:
+        fit = json.load(f)
+    (tmp_path / "char" / "fit.json").write_text(json.dumps(fit))
+    assert sj.main([str(tmp_path), "--settle-ns", "1"]) == 0
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert float(out["dqs_lane_tie_pp_ps"]) > 2.0
+    # the strobe's TIE is uncorrelated with a data stream of no jitter: its margin falls by it
+    drop = float(out["model_timing_margin_ui"]) - float(out["timing_margin_ui"])
+    want = (float(out["dqs_lane_tie_uncorr_pp_ps"]) - fit["jitter"]["dqs_tie_pp_ps"]) / fit["ui_ps"]
+    assert drop == pytest.approx(want, abs=0.006)
+
+
+def test_command_without_runs_or_fit_fails(tmp_path):
+    with pytest.raises(sj.JitterError, match="no run folders"):
+        sj.main([str(tmp_path)])
+    t, cki, ckib, dq, *_ = lane_like(slow(1.5 * PS), lambda x: 0.0 * x)
+    write_lane_txt(tmp_path / "run0", t, cki, ckib, dq)
+    with pytest.raises(sj.JitterError, match="fit.json"):
+        sj.main([str(tmp_path)])

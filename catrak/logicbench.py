@@ -7,7 +7,7 @@ Benches: the system bench of catrak_logic closed around the model (model.slice.S
 synthetic typical fit tests/cases/fit_synthetic_tt.json, fixed seeds): normal training, a
 calibration that can't succeed, a trim out of range, time-outs in three steps, tracking under a
 supply ramp; the unit benches against their Python twins (trim search, tracking accumulator,
-calibration arithmetic, the eye scan's run selection and sums, PRBS7 checker, votes, TX stream
+calibration by search, the eye scan's run selection, PRBS7 checker, votes, TX stream
 generator, RX last 2:1); the reset test of catrak_logic, tx_prbs8 and rx_last2to1. Prints
 
     failures = N          failing cases, not counting listed misses

@@ -4,8 +4,9 @@ the model (model.slice.Slice) of a fit, and the codes it found.
     python3 -m catrak.train --fit FIT.json --out DIR [--seed 1] [--corner X] [--track-us 0]
 
 Runs tests/cocotb/tb_train.py (the logic bench's plant and driver, tests/cocotb/logic_env.py):
-reset, the CAL_RATIO register written from the fit (a delay-line step over a cal step), then
-training with its four steps (trim search, read eye scan, detector calibration, tracking on).
+reset, then training with its steps (trim search, read eye scan, detector calibration by search
+at the eye's centre, tracking on). Nothing of the fit is written to the logic: the model is only
+the plant the logic trains against.
 Writes DIR/codes.json:
 
     {"dline": int, "trim": [[even, odd] x16], "cal": [16 ints],

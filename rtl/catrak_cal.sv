@@ -1,142 +1,160 @@
-// catrak_cal -- the detector offset calibration from the eye scan, one DQ bit at a time.
+// catrak_cal -- the detectors' offset calibration by closed-loop search, all sixteen DQ bits at
+// once, with the delay line at the trained centre (the dissertation "Design of High-Density
+// Power-Efficient Transceiver for Next-Generation HBM", Section 4.3.2: with DQ and DQS at the
+// optimum sampling point the detector's output gives the sign of its offset, and its 4-bit cal
+// code is found by a binary search).
 //
-// Per bit i, from the best run [s, s + L - 1] of the scan with its vote sum V, qualified decisions
-// Q and the counts P (codes voting +) and M (codes voting -):
-//   the share of + votes at code c is (1 + v_c / q_c) / 2; summed over the run it is the distance
-//   from s - 1/2 to the null when the votes go + ... + - ... - (the detector's null lies between
-//   codes). With q_c nearly equal at every code (PRBS7 over whole windows), that sum is
-//   L / 2 (1 + V / Q). In eighths of a code:
-//     null8 = 8 s - 4 + 4 L + round(4 L V / Q)          (a 10-step restoring division)
-//     d8    = 8 c - null8                                c: the trained centre code
-//     off   = floor((d8 * ratio + 1024) / 2048)          = round(d8 / 8 * ratio / 256)
-//     cal'  = cal + off                                  cal: the bit's code during the scan
-//   fail: P == 0 or M == 0 or Q == 0 (the null is not inside the eye): cal kept (Q == 0 gives a
-//         quotient of 0);
-//         cal' outside 0..15: cal set to the nearer end (0 or 15).
-//   cal_fail[i] flags the bit; null8 of each bit is kept for the status registers.
-// ratio: a delay-line step over a cal step (the cal codes that move the null by one delay-line
-// code), signed, 8 fractional bits (256 = 1.0), written from the model's figures.
-// Time: 13 cycles a bit (set-up, 10 division steps, the null, the cal), 208 for sixteen.
+//   start              -> phase 0, code 0 (every bit)
+//   phase p = 0..3     -> trial: cal_try = code | (8 >> p); wait SETTLE cycles; count votes until
+//                         NVOTES qualified decisions; keep the trial bit iff the vote sum < 0
+//                         (too few + votes: a higher cal raises the + share, see below)
+//   phase 4            -> count at code c (A)            phase 5 -> count at c + 1 (B; c < 15)
+//   result             -> c + 1 if c < 15 and |B| < |A| (the code nearer the balance), else c
+//   fail               -> c == 15 and A < 0 (the balance lies above the range), or c == 0 and
+//                         A > 0 (below it); the code stays at that end (0 or 15)
+//
+// Each bit counts on its own: it takes a cycle's votes while its count is below NVOTES, so a
+// trial holds NVOTES .. NVOTES + 7 of its qualified decisions (eight pairs a cycle); the phase
+// ends when every bit is full. One bit out of range fails alone: the others' searches are not
+// touched by it. A bit whose votes never come (no edges) holds the phase until the sequencer's
+// time-out.
+// Why two end counts: a binary search ends on the code below the balance (the last kept trial),
+// which may be the farther of the two codes around it; a cal step is 2.3 / 4.4 / 1.3 ps at tt / ss
+// / ff in rx_pcpd's characterisation, so that floor alone could move the lock point by a step.
+// Polarity: rx_pcpd's cal table falls as the code rises (cal_ps 18.9 .. -16.3 ps at tt, the
+// same sense at ss and ff), which lowers the detector's null, so a higher code gives more + votes
+// (model.slice.Slice.pd_p_plus). POS_UP = 1 encodes that; 0 would search the other way.
+// Sizes: NVOTES up to 1023 (CAL_VOTES register, 10 bits): count 11 bits (NVOTES + 7), vote sum
+// 12 bits signed (+-1030). Time per phase: SETTLE + NVOTES / (qualified decisions a cycle, about
+// 4 a bit in PRBS7) + 2: about 74 cycles at SETTLE 8 and NVOTES 256, six phases about 450.
 `timescale 1ps/1ps
 `default_nettype none
 
 module catrak_cal #(
-    parameter int NB = 16                // DQ bits on the strobe
+    parameter int NB     = 16,           // DQ bits on the strobe
+    parameter bit POS_UP = 1'b1          // a higher cal code gives more + votes (rx_pcpd)
 ) (
-    input  wire                  clk,    // 750 MHz
-    input  wire                  rst,    // synchronous reset, active high
-    input  wire                  start,  // begin (the scan's results are stable)
-    input  wire [6:0]            best_start,
-    input  wire [7:0]            best_len,
-    input  wire [17*NB-1:0]      best_v,
-    input  wire [16*NB-1:0]      best_q,
-    input  wire [8*NB-1:0]       best_p,
-    input  wire [8*NB-1:0]       best_m,
-    input  wire [6:0]            centre, // trained delay-line code
-    input  wire signed [11:0]    ratio,  // cal steps per delay-line step, 8 fractional bits
-    input  wire [4*NB-1:0]       cal_in, // cal codes during the scan
-    output logic [4*NB-1:0]      cal_out,// new cal codes (valid when done)
-    output logic [NB-1:0]        cal_fail,
-    output logic [13*NB-1:0]     null8,  // per bit: null in eighths of a code (signed, for status)
-    output logic                 done
+    input  wire             clk,         // 750 MHz
+    input  wire             rst,         // synchronous reset, active high
+    input  wire             start,       // begin (a pulse; the delay line is at the centre)
+    input  wire             en,          // the sequencer's CAL step; low: stop and idle
+    input  wire [7:0]       settle,      // cycles waited after each code change
+    input  wire [9:0]       nvotes,      // qualified decisions a trial a bit (0 acts as 1)
+    input  wire [5*NB-1:0]  vsum,        // per bit: registered signed vote sum of a cycle (pd_vote8)
+    input  wire [4*NB-1:0]  nq,          // per bit: registered qualified decisions of the cycle
+    output logic [4*NB-1:0] cal_try,     // codes to drive now (while en)
+    output logic [4*NB-1:0] cal_out,     // the found codes (valid when done)
+    output logic [NB-1:0]   cal_fail,    // per bit: no balance within 0..15 (valid when done)
+    output logic            done
 );
-    localparam int QB = 10;              // quotient bits (|4 L V / Q| <= 4 L <= 512)
+    typedef enum logic [1:0] {C_IDLE, C_SETTLE, C_COUNT, C_DECIDE} cst_t;
 
-    wire signed [16:0] v_a [NB];         // per-bit views of the packed inputs
-    wire [15:0]        q_a [NB];
-    wire [7:0]         p_a [NB];
-    wire [7:0]         m_a [NB];
-    wire [3:0]         c_a [NB];
-    for (genvar b = 0; b < NB; b++) begin : g_view
-        assign v_a[b] = $signed(best_v[17*b +: 17]);
-        assign q_a[b] = best_q[16*b +: 16];
-        assign p_a[b] = best_p[8*b +: 8];
-        assign m_a[b] = best_m[8*b +: 8];
-        assign c_a[b] = cal_in[4*b +: 4];
+    cst_t               st;
+    logic [2:0]         phase;           // 0..3 trials, 4 at c, 5 at c + 1
+    logic [7:0]         sc;
+    logic [10:0]        cnt  [NB];
+    logic signed [11:0] acc  [NB];
+    logic signed [11:0] acc_a[NB];       // phase 4's sum, kept for the choice
+    logic [3:0]         code [NB];
+    logic [NB-1:0]      full;            // bit's count has reached NVOTES
+    logic [10:0]        nv;
+    logic               all_full;
+
+    assign nv       = (nvotes == 10'd0) ? 11'd1 : {1'b0, nvotes};
+    always_comb for (int b = 0; b < NB; b++) full[b] = (cnt[b] >= nv);
+    assign all_full = &full;
+
+    logic [11:0] mag_b [NB];             // |B| and |A| of each bit (phase 5)
+    logic [11:0] mag_a [NB];
+    always_comb begin
+        for (int b = 0; b < NB; b++) begin
+            mag_b[b] = acc[b]   < 0 ? 12'(-acc[b])   : 12'(acc[b]);
+            mag_a[b] = acc_a[b] < 0 ? 12'(-acc_a[b]) : 12'(acc_a[b]);
+        end
     end
 
-    logic [4:0]   idx;                   // bit being computed; NB when idle
-    logic [3:0]   it;                    // division step: QB .. 1 dividing, 0 finishing
-    logic         busy;
-    logic [27:0]  rem;                   // running remainder (2 |4 L V| + Q < 2^27)
-    logic [QB-1:0] quo;
-    logic [3:0]   i4;
-    logic [26:0]  mag;                   // |4 L V|
-    logic [27:0]  dsh;                   // divisor (2 Q) shifted to this step
-    logic signed [13:0] n8, d8;
-    logic signed [13:0] n8_q;            // the null, registered (the product takes the next cycle)
-    logic         fin;                   // second finishing cycle of this bit
-    logic signed [26:0] prod;
-    logic signed [26:0] off;
-    logic signed [27:0] cv;
-    logic         nonull;
-
-    assign i4 = idx[3:0];
-
     always_comb begin
-        mag    = 27'(({19'd0, best_len} * 27'(v_a[i4] < 0 ? -v_a[i4] : v_a[i4])) << 2);
-        dsh    = 28'({q_a[i4], 1'b0}) << (it - 4'd1);
-        n8     = $signed({4'd0, best_start, 3'd0}) - 14'sd4 + $signed({4'd0, best_len, 2'd0})
-                 + (v_a[i4] < 0 ? -$signed({4'd0, quo}) : $signed({4'd0, quo}));
-        d8     = $signed({4'd0, centre, 3'd0}) - n8_q;
-        prod   = 27'(d8) * 27'(ratio);
-        off    = (prod + 27'sd1024) >>> 11;
-        cv     = 28'($signed({1'b0, c_a[i4]})) + 28'(off);
-        nonull = (p_a[i4] == 8'd0) || (m_a[i4] == 8'd0) || (q_a[i4] == 16'd0);
+        for (int b = 0; b < NB; b++) begin
+            case (phase)
+                3'd0, 3'd1, 3'd2, 3'd3: cal_try[4*b +: 4] = code[b] | (4'd8 >> phase);
+                3'd5:                   cal_try[4*b +: 4] = (code[b] == 4'd15) ? code[b] : code[b] + 4'd1;
+                default:                cal_try[4*b +: 4] = code[b];
+            endcase
+        end
     end
 
     always_ff @(posedge clk) begin
-        if (rst) begin
-            idx      <= 5'(NB);
-            it       <= '0;
-            busy     <= 1'b0;
-            fin      <= 1'b0;
-            n8_q     <= '0;
-            rem      <= '0;
-            quo      <= '0;
-            cal_out  <= '0;
-            cal_fail <= '0;
-            null8    <= '0;
-            done     <= 1'b0;
+        if (rst || !en) begin
+            st    <= C_IDLE;
+            phase <= '0;
+            sc    <= '0;
+            done  <= 1'b0;
+            if (rst) begin
+                cal_out  <= {NB{4'd8}};
+                cal_fail <= '0;
+            end
+            for (int b = 0; b < NB; b++) begin
+                cnt[b]   <= '0;
+                acc[b]   <= '0;
+                acc_a[b] <= '0;
+                code[b]  <= '0;
+            end
         end else if (start) begin
-            idx      <= '0;
-            busy     <= 1'b0;
-            fin      <= 1'b0;
-            cal_out  <= cal_in;
-            cal_fail <= '0;
-            done     <= 1'b0;
-        end else if (idx < 5'(NB)) begin
-            if (!busy) begin                         // set up this bit's division
-                rem  <= {mag, 1'b0} + 28'(q_a[i4]);  // 2 |num| + Q over 2 Q: rounds to nearest
-                quo  <= '0;
-                it   <= 4'(QB);
-                busy <= 1'b1;
-            end else if (it != 4'd0) begin           // one restoring step
-                if (rem >= dsh && dsh != 28'd0) begin
-                    rem <= rem - dsh;
-                    quo <= quo | (QB'(1) << (it - 4'd1));
+            st    <= C_SETTLE;
+            phase <= '0;
+            sc    <= settle;
+            done  <= 1'b0;
+            for (int b = 0; b < NB; b++) begin
+                cnt[b]  <= '0;
+                acc[b]  <= '0;
+                code[b] <= '0;
+            end
+        end else begin
+            case (st)
+                C_SETTLE: begin
+                    if (sc != 8'd0) sc <= sc - 8'd1;
+                    else st <= C_COUNT;
                 end
-                it <= it - 4'd1;
-            end else if (!fin) begin                 // the null
-                n8_q <= n8;
-                fin  <= 1'b1;
-            end else begin                           // this bit's result
-                null8[13*i4 +: 13] <= n8_q[12:0];
-                busy <= 1'b0;
-                fin  <= 1'b0;
-                if (nonull) begin
-                    cal_fail[i4] <= 1'b1;
-                end else if (cv < 28'sd0) begin
-                    cal_fail[i4] <= 1'b1;
-                    cal_out[4*i4 +: 4] <= 4'd0;
-                end else if (cv > 28'sd15) begin
-                    cal_fail[i4] <= 1'b1;
-                    cal_out[4*i4 +: 4] <= 4'd15;
-                end else begin
-                    cal_out[4*i4 +: 4] <= cv[3:0];
+                C_COUNT: begin
+                    for (int b = 0; b < NB; b++) begin
+                        if (!full[b]) begin
+                            acc[b] <= acc[b] + 12'($signed(vsum[5*b +: 5]));
+                            cnt[b] <= cnt[b] + 11'(nq[4*b +: 4]);
+                        end
+                    end
+                    if (all_full) st <= C_DECIDE;
                 end
-                idx <= idx + 5'd1;
-                if (idx == 5'(NB - 1)) done <= 1'b1;
+                C_DECIDE: begin
+                    for (int b = 0; b < NB; b++) begin
+                        cnt[b] <= '0;
+                        acc[b] <= '0;
+                        if (phase < 3'd4) begin
+                            if (POS_UP ? (acc[b] < 0) : (acc[b] > 0)) code[b] <= code[b] | (4'd8 >> phase);
+                        end else if (phase == 3'd4) begin
+                            acc_a[b] <= acc[b];
+                        end else begin
+                            // phase 5: the nearer of c and c + 1, or an end's fail
+                            if (code[b] != 4'd15 && mag_b[b] < mag_a[b]) code[b] <= code[b] + 4'd1;
+                        end
+                    end
+                    if (phase == 3'd5) begin
+                        st <= C_IDLE;
+                    end else begin
+                        phase <= phase + 3'd1;
+                        sc    <= settle;
+                        st    <= C_SETTLE;
+                    end
+                end
+                default: ;
+            endcase
+            // the results, one cycle after the last decision
+            if (st == C_IDLE && phase == 3'd5 && !done) begin
+                done <= 1'b1;
+                for (int b = 0; b < NB; b++) begin
+                    cal_out[4*b +: 4] <= code[b];
+                    cal_fail[b] <= POS_UP ? ((code[b] == 4'd15 && acc_a[b] < 0) || (code[b] == 4'd0 && acc_a[b] > 0))
+                                          : ((code[b] == 4'd15 && acc_a[b] > 0) || (code[b] == 4'd0 && acc_a[b] < 0));
+                end
             end
         end
     end

@@ -8,10 +8,10 @@
 //          |                                 |                          |
 //   32 x trim_sar (even: word[2k],     16 x prbs7_chk16          16 x pd_vote8 -> [reg] -> sum of
 //   odd: word[2k+1], 8 decisions        (errors per word)          votes, qualified count
-//   a cycle each)                            |                          |          |
-//          |                            eye_scan (common eye, per-bit vote signs)  |
-//          |                                 |                          |          |
-//          |                            catrak_cal (cal codes)     track_acc (step up/down)
+//   a cycle each)                            |                          |   |      |
+//          |                            eye_scan (common eye)           |   |      |
+//          |                                                            |   |      |
+//          |                            catrak_cal (cal by search) <----'   track_acc (step up/down)
 //          |                                 |                          |
 //          +---------- train_seq (trim -> scan -> cal -> track, time-outs) ---------+
 //                                            |
@@ -40,8 +40,7 @@
 
 module catrak_logic #(
     parameter int          N            = 64,         // trim decisions a trial (64, as catrak/trimsearch.py)
-    parameter logic [11:0] THR_RESET    = 12'd256,    // tracking threshold at reset (see above)
-    parameter logic [11:0] RATIO_RESET  = 12'd256     // cal steps per delay-line step at reset (1.0)
+    parameter logic [11:0] THR_RESET    = 12'd256     // tracking threshold at reset (see above)
 ) (
     input  wire          clk,            // 750 MHz
     input  wire          rst,            // synchronous reset, active high
@@ -55,7 +54,7 @@ module catrak_logic #(
     input  wire          rx_valid,
     output logic [159:0] trim,           // sampler s = 2 b + side at [5 s +: 5] (a flop each)
     output wire  [6:0]   dline,          // delay-line code
-    output wire  [63:0]  cal,            // detector of bit b at [4 b +: 4]
+    output logic [63:0]  cal,            // detector of bit b at [4 b +: 4] (a flop each)
     output logic         zero_in,        // front end: short rx_amp's inputs to vref (trim step; a flop)
     output wire          busy,           // training running
     output wire          done,           // training finished (see STATUS for the results)
@@ -81,16 +80,18 @@ module catrak_logic #(
 
     // ---------------- registers ----------------
     wire        start, track_en;
-    wire [11:0] thr, ratio;
+    wire [11:0] thr;
+    wire [9:0]  cal_votes;
     wire [7:0]  settle, win;
     wire [19:0] to_trim, to_scan, to_cal, to_track;
     wire [159:0] trim_reg;
+    wire [63:0]  cal_reg;
 
     // ---------------- sequencer wires ----------------
     wire trim_active, sar_start, sar_count, sar_decide, zero_in_c;
     wire scan_clear, scan_count, scan_code_end, scan_close;
     wire [6:0] dline_val, centre;
-    wire dline_load, trim_load, cal_start, cal_load, track_set;
+    wire dline_load, trim_load, cal_start, cal_active, cal_load, track_set;
     wire [7:0] status;
     wire [31:0] cycles;
 
@@ -174,26 +175,19 @@ module catrak_logic #(
     wire [6:0]  best_start;
     wire [7:0]  best_len;
     wire        best_whole;
-    wire [17*NB-1:0] best_v;
-    wire [16*NB-1:0] best_q;
-    wire [8*NB-1:0] best_p, best_m;
-    wire [4*NB-1:0] cal_new;
+    wire [4*NB-1:0] cal_try, cal_new;
     wire [NB-1:0]   cal_fail;
-    wire [13*NB-1:0] null8;
     wire cal_done;
 
     eye_scan #(.NB(NB)) u_scan (
-        .clk(clk), .rst(rst), .clear(scan_clear), .count(scan_count), .errs(errs), .vsum(vsum_q),
-        .nq(nqb_q), .code_end(scan_code_end), .code(dline_val), .close(scan_close),
-        .best_start(best_start), .best_len(best_len), .best_whole(best_whole), .best_v(best_v),
-        .best_q(best_q),
-        .best_p(best_p), .best_m(best_m));
+        .clk(clk), .rst(rst), .clear(scan_clear), .count(scan_count), .errs(errs),
+        .code_end(scan_code_end), .code(dline_val), .close(scan_close),
+        .best_start(best_start), .best_len(best_len), .best_whole(best_whole));
 
     catrak_cal #(.NB(NB)) u_cal (
-        .clk(clk), .rst(rst), .start(cal_start), .best_start(best_start), .best_len(best_len),
-        .best_v(best_v), .best_q(best_q), .best_p(best_p), .best_m(best_m), .centre(centre),
-        .ratio($signed(ratio)), .cal_in(cal), .cal_out(cal_new), .cal_fail(cal_fail),
-        .null8(null8), .done(cal_done));
+        .clk(clk), .rst(rst), .start(cal_start), .en(cal_active), .settle(settle),
+        .nvotes(cal_votes), .vsum(vsum_q), .nq(nqb_q), .cal_try(cal_try), .cal_out(cal_new),
+        .cal_fail(cal_fail), .done(cal_done));
 
     // ---------------- tracking ----------------
     wire step_up, step_dn;
@@ -213,29 +207,31 @@ module catrak_logic #(
         .sar_decide(sar_decide), .scan_clear(scan_clear), .scan_count(scan_count),
         .scan_code_end(scan_code_end), .scan_close(scan_close), .dline_val(dline_val),
         .dline_load(dline_load), .trim_load(trim_load), .cal_start(cal_start), .cal_load(cal_load),
-        .track_set(track_set), .busy(busy), .done(done), .centre(centre), .status(status),
+        .cal_active(cal_active), .track_set(track_set), .busy(busy), .done(done), .centre(centre), .status(status),
         .cycles(cycles));
 
-    catrak_regs #(.THR_RESET(THR_RESET), .RATIO_RESET(RATIO_RESET)) u_regs (
+    catrak_regs #(.THR_RESET(THR_RESET)) u_regs (
         .clk(clk), .rst(rst), .bus_en(bus_en), .bus_we(bus_we), .bus_addr(bus_addr),
         .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .busy(busy), .done(done), .status(status),
         .cycles(cycles), .eye_start(best_start), .eye_len(best_len), .eye_whole(best_whole),
         .centre(centre),
-        .trim_fail(sar_fail), .cal_fail(cal_fail), .null8(null8), .acc(acc),
+        .trim_fail(sar_fail), .cal_fail(cal_fail), .acc(acc),
         .trim_load(trim_load), .trim_val(sar_code), .dline_load(dline_load), .dline_val(dline_val),
         .cal_load(cal_load), .cal_val(cal_new), .track_set(track_set), .step_up(step_up),
-        .step_dn(step_dn), .start(start), .track_en(track_en), .thr(thr), .ratio(ratio),
+        .step_dn(step_dn), .start(start), .track_en(track_en), .thr(thr), .cal_votes(cal_votes),
         .settle(settle), .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal),
-        .to_track(to_track), .dline(dline), .trim(trim_reg), .cal(cal));
+        .to_track(to_track), .dline(dline), .trim(trim_reg), .cal(cal_reg));
 
-    // the front end's trim codes and zero_in leave from flops (no decode glitch reaches the
-    // analog blocks)
+    // the front end's trim and cal codes and zero_in leave from flops (no decode glitch reaches
+    // the analog blocks); the searches' trial codes while their steps run, else the registers
     always_ff @(posedge clk) begin
         if (rst) begin
             trim    <= {32{5'd16}};
+            cal     <= {16{4'd8}};
             zero_in <= 1'b0;
         end else begin
             trim    <= trim_active ? sar_trim : trim_reg;
+            cal     <= cal_active ? cal_try : cal_reg;
             zero_in <= zero_in_c;
         end
     end

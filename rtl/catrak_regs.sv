@@ -12,7 +12,7 @@
 //                     (0 not run, 1 pass, 2 fail, 3 time-out)
 //   0x02 CYCLES    R  training time in 750 MHz cycles
 //   0x03 TRACK_THR RW [11:0] tracking threshold THR [THR_RESET]
-//   0x04 CAL_RATIO RW [11:0] signed, 8 fractional bits: a delay-line step over a cal step [RATIO_RESET]
+//   0x04           unmapped (reads 0)
 //   0x05 SETTLE    RW [7:0] cycles waited after each code change [SETTLE_RESET]
 //   0x06 SCAN_WIN  RW [5:0] checked words counted at each scan code, 1..63 (0 acts as 1) [WIN_RESET]
 //   0x07 TO_TRIM   RW [19:0] time-out of the trim step, cycles [TO_TRIM_RESET]
@@ -26,14 +26,14 @@
 //   0x0F ACC       R  [13:0] the tracking accumulator (signed)
 //   0x10+s TRIM[s] RW [4:0] sampler s = 2 bit + side (side 0 even, 1 odd) [16]
 //   0x30+i CAL[i]  RW [3:0] detector of bit i [8]
-//   0x40+i NULL8[i] R [12:0] detector null of bit i from the last scan, eighths of a code (signed)
+//   0x41 CAL_VOTES RW [9:0] qualified decisions a calibration trial counts a bit (0 acts as 1) [CAL_VOTES_RESET]
 // Unmapped addresses read 0.
 `timescale 1ps/1ps
 `default_nettype none
 
 module catrak_regs #(
     parameter logic [11:0] THR_RESET   = 12'd256,  // tracking threshold at reset (see catrak_logic)
-    parameter logic [11:0] RATIO_RESET = 12'd256,  // cal ratio at reset: 1.0
+    parameter logic [9:0]  CAL_VOTES_RESET = 10'd256, // calibration votes a trial at reset (see catrak_cal)
     parameter logic [7:0]  SETTLE_RESET = 8'd8,    // settle cycles at reset
     parameter logic [7:0]  WIN_RESET    = 8'd16,   // scan words a code at reset (at most 63)
     parameter logic [19:0] TO_TRIM_RESET  = 20'd2048,   // time-outs at reset, cycles
@@ -60,7 +60,6 @@ module catrak_regs #(
     input  wire  [6:0]       centre,
     input  wire  [31:0]    trim_fail,
     input  wire  [15:0]      cal_fail,
-    input  wire  [207:0]     null8,
     input  wire  [13:0]      acc,
     input  wire              trim_load,
     input  wire  [159:0]     trim_val,
@@ -75,7 +74,7 @@ module catrak_regs #(
     output logic             start,          // a pulse
     output logic             track_en,
     output logic [11:0]      thr,
-    output logic [11:0]      ratio,
+    output logic [9:0]       cal_votes,
     output logic [7:0]       settle,
     output logic [7:0]       win,
     output logic [19:0]      to_trim, to_scan, to_cal, to_track,
@@ -94,7 +93,7 @@ module catrak_regs #(
             start     <= 1'b0;
             track_en  <= 1'b0;
             thr       <= THR_RESET;
-            ratio     <= RATIO_RESET;
+            cal_votes <= CAL_VOTES_RESET;
             settle    <= SETTLE_RESET;
             win       <= WIN_RESET;
             to_trim   <= TO_TRIM_RESET;
@@ -112,7 +111,7 @@ module catrak_regs #(
                 case (bus_addr)
                     8'h00: track_en <= bus_wdata[1];
                     8'h03: thr      <= bus_wdata[11:0];
-                    8'h04: ratio    <= bus_wdata[11:0];
+                    8'h41: cal_votes <= bus_wdata[9:0];
                     8'h05: settle   <= bus_wdata[7:0];
                     8'h06: win      <= {2'b00, bus_wdata[5:0]};
                     8'h07: to_trim  <= bus_wdata[19:0];
@@ -142,7 +141,7 @@ module catrak_regs #(
                     8'h01: bus_rdata <= {16'd0, status, 6'd0, done, busy};
                     8'h02: bus_rdata <= cycles;
                     8'h03: bus_rdata <= {20'd0, thr};
-                    8'h04: bus_rdata <= {20'd0, ratio};
+                    8'h41: bus_rdata <= {22'd0, cal_votes};
                     8'h05: bus_rdata <= {24'd0, settle};
                     8'h06: bus_rdata <= {24'd0, win};
                     8'h07: bus_rdata <= {12'd0, to_trim};
@@ -161,8 +160,6 @@ module catrak_regs #(
                             bus_rdata <= {27'd0, trim[5*(16 + bus_addr[3:0]) +: 5]};
                         else if (bus_addr[7:4] == 4'h3)
                             bus_rdata <= {28'd0, cal[4*bus_addr[3:0] +: 4]};
-                        else if (bus_addr[7:4] == 4'h4)
-                            bus_rdata <= {{19{null8[13*bus_addr[3:0] + 12]}}, null8[13*bus_addr[3:0] +: 13]};
                     end
                 endcase
             end

@@ -5,12 +5,13 @@
 //             |     cycles, count N/8 valid words (N decisions a sampler), decide.  Fail: a sampler
 //             |     out of range.  Codes written to the trim registers.
 //             +-> SCAN: for code 0..127: set the delay-line code, wait SETTLE cycles, count WIN
-//             |     checked words (PRBS errors and votes per bit), end the code.  Fail: no code where
+//             |     checked words (PRBS errors per bit), end the code.  Fail: no code where
 //             |     all sixteen bits were error-free.  The code is set to the centre of the common eye,
 //             |     (start + end) / 2 rounded down.
-//             +-> CAL: the detectors' nulls from the scan (catrak_cal).  Fail: a null outside the
-//             |     eye or a cal outside 0..15.  Cal codes written, pass or fail (a failed bit's
-//             |     code is kept, or clamped to 0 or 15 when it fell outside).
+//             +-> CAL: with the delay line at the centre, each bit's cal code by a binary search
+//             |     until its detector's votes balance (catrak_cal; its trial codes drive the
+//             |     detectors while cal_active).  Fail: a bit whose balance lies outside 0..15.
+//             |     Cal codes written, pass or fail (a failed bit's code at the nearer end).
 //             +-> TRACK: tracking on; pass when THR qualified decisions have reached the detectors.
 //             +-> FIN (done).  A fail or time-out in any step goes straight to FIN: the sequencer
 //                 never waits for ever (every step's waits are bounded by its time-out count).
@@ -51,6 +52,7 @@ module train_seq #(
     output logic       dline_load,
     output logic       trim_load,        // write the searches' codes to the registers
     output logic       cal_start,
+    output logic       cal_active,       // the calibration's trial codes drive the detectors
     output logic       cal_load,         // write the calibration's codes
     output logic       track_set,        // turn tracking on
     output logic       busy,
@@ -86,6 +88,7 @@ module train_seq #(
     always_comb begin
         zero_in       = (st == S_TRIM_SET) || (st == S_TRIM_CNT) || (st == S_TRIM_DEC) || (st == S_TRIM_END);
         trim_active   = zero_in;
+        cal_active    = (st == S_CAL);
         sar_count     = (st == S_TRIM_CNT) && (sc == 8'd0) && word_valid && !to_fire;
         sar_decide    = (st == S_TRIM_DEC) && !to_fire;
         scan_count    = (st == S_SCAN_WIN) && chk_valid && !to_fire;
@@ -224,7 +227,7 @@ module train_seq #(
                     // ---------------- detector offset calibration ----------------
                     S_CAL: begin
                         if (cal_done && !cal_start) begin
-                            cal_load <= 1'b1;          // failed bits come clamped (catrak_cal)
+                            cal_load <= 1'b1;          // failed bits end at 0 or 15 (catrak_cal)
                             if (cal_fail) begin
                                 status[5:4] <= R_FAIL;
                                 st <= S_FIN;

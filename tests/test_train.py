@@ -11,8 +11,6 @@ from catrak import train
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 FIT = os.path.join(HERE, "cases", "fit_synthetic_tt.json")
-sys.path.insert(0, os.path.join(HERE, "cocotb"))
-from logic_env import cal_ratio_q8, null8_twin, cal_twin  # noqa: E402
 
 
 def raw():
@@ -92,32 +90,6 @@ def test_fit_checks(tmp_path):
     with pytest.raises(train.TrainError):
         train.check_fit(str(p), "tt")
     assert train.check_fit(FIT, "tt")["corner"] == "tt"
-
-
-def test_cal_ratio_known_answer():
-    f = {"dline": {"delay_ps": [100 + 1.5 * k for k in range(128)]},
-         "pcpd": {"cal_ps": [8.0 - k for k in range(16)]}}
-    assert cal_ratio_q8(f) == 384                          # 1.5 cal steps a code
-    f["pcpd"]["cal_ps"] = [k - 8.0 for k in range(16)]
-    assert cal_ratio_q8(f) == -384                         # the other sign
-    f["dline"]["delay_ps"] = [100 + 3.0 * k for k in range(128)]
-    assert cal_ratio_q8(f) == -768
-    f["pcpd"]["cal_ps"] = [0.0] * 16
-    with pytest.raises(ValueError):
-        cal_ratio_q8(f)
-    f["pcpd"]["cal_ps"] = [1.0] * 15
-    with pytest.raises(ValueError):
-        cal_ratio_q8(f)
-
-
-def test_calibration_twin_known_answers():
-    assert null8_twin(40, 40, 0, 2560) == 476              # null mid-run: 59.5 codes
-    assert null8_twin(40, 40, 2560, 2560) == 636           # all + : the run's end, 79.5
-    assert null8_twin(40, 40, -2560, 2560) == 316          # all - : the run's start, 39.5
-    assert cal_twin(476, 62, 8, 256) == 11                 # 2.5 codes at 1.0 -> +3 (half up)
-    assert cal_twin(476, 62, 8, 512) == 13                 # twice the ratio -> +5
-    assert cal_twin(476, 62, 8, -256 & 0xFFF) == 6         # the other sign -> -2 (floor of -2.5 + 0.5)
-    assert cal_twin(476, 62, 14, 512) is None              # 19: outside 0..15
 
 
 def test_train_runs(tmp_path, capsys):

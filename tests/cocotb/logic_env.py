@@ -3,7 +3,6 @@ the results a training run leaves in the registers. Used by tb_logic.py and catr
 import json
 import os
 
-import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
@@ -13,10 +12,10 @@ from plant import Plant, unpack, CYCLE_US
 PERIOD_PS = 1334            # 750 MHz (1333.3 ps, rounded to an even ps for a 50 % clock)
 
 # register addresses (rtl/catrak_regs.sv)
-CTRL, STATUS, CYCLES, TRACK_THR, CAL_RATIO, SETTLE, SCAN_WIN = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x06
+CTRL, STATUS, CYCLES, TRACK_THR, SETTLE, SCAN_WIN = 0x00, 0x01, 0x02, 0x03, 0x05, 0x06
 TO_TRIM, TO_SCAN, TO_CAL, TO_TRACK, DLINE, EYE, TRIM_FAIL, CAL_FAIL, ACC = \
     0x07, 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
-TRIM0, CAL0, NULL0 = 0x10, 0x30, 0x40
+TRIM0, CAL0, CAL_VOTES = 0x10, 0x30, 0x41
 STEPS = ("trim", "scan", "cal", "track")
 RESULT = {0: "not run", 1: "pass", 2: "fail", 3: "timeout"}
 
@@ -24,26 +23,6 @@ RESULT = {0: "not run", 1: "pass", 2: "fail", 3: "timeout"}
 def load_fit(path):
     with open(path) as f:
         return json.load(f)
-
-
-def cal_ratio_q8(fit):
-    """The CAL_RATIO register from the fit: a delay-line step over a cal step, signed, 8 fractional
-    bits. The detector votes +1 while (edge - dqs_q) > null + cal_ps[cal]; raising the delay code
-    by one moves dqs_q later by the mean step s of dline.delay_ps, so it lowers (edge - dqs_q) by
-    s; raising cal by one changes cal_ps by the mean slope c of pcpd.cal_ps. The null moves by
-    -c / s codes a cal step, so the cal steps a code are -s / c."""
-    d = np.asarray(fit["dline"]["delay_ps"], float)
-    cps = np.asarray(fit["pcpd"]["cal_ps"], float)
-    if d.size != 128 or cps.size != 16:
-        raise ValueError("fit: dline.delay_ps needs 128 values and pcpd.cal_ps 16")
-    s = (d[-1] - d[0]) / 127.0
-    c = (cps[-1] - cps[0]) / 15.0
-    if s == 0 or c == 0 or not np.isfinite(s / c):
-        raise ValueError("fit: a flat delay line or cal table gives no cal ratio")
-    q = int(round(-s / c * 256))
-    if not -2048 <= q <= 2047:
-        raise ValueError(f"cal ratio {q / 256:.3f} outside the register's range")
-    return q
 
 
 class Env:
@@ -117,8 +96,9 @@ class Env:
             raise AssertionError(f"bus read of {addr:#x} gave {v}")
         return int(v)
 
-    async def configure(self, fit, thr=None, settle=None, win=None, timeouts=None):
-        await self.write(CAL_RATIO, cal_ratio_q8(fit) & 0xFFF)
+    async def configure(self, thr=None, settle=None, win=None, timeouts=None, cal_votes=None):
+        if cal_votes is not None:
+            await self.write(CAL_VOTES, cal_votes)
         if thr is not None:
             await self.write(TRACK_THR, thr)
         if settle is not None:
@@ -155,10 +135,9 @@ class Env:
              "eye_start": eye & 0x7F, "eye_whole": (eye >> 7) & 1, "eye_end": (eye >> 8) & 0x7F, "centre": (eye >> 16) & 0x7F,
              "eye_len": (eye >> 24) & 0xFF,
              "trim_fail": await self.read(TRIM_FAIL), "cal_fail": await self.read(CAL_FAIL),
-             "ratio": await self.read(CAL_RATIO), "thr": await self.read(TRACK_THR)}
+             "cal_votes": await self.read(CAL_VOTES), "thr": await self.read(TRACK_THR)}
         r["trim"] = [await self.read(TRIM0 + s) for s in range(32)]
         r["cal"] = [await self.read(CAL0 + b) for b in range(16)]
-        r["null8"] = [signed(await self.read(NULL0 + b), 32) for b in range(16)]
         return r
 
     async def run_cycles(self, n):
@@ -201,22 +180,3 @@ def ref_cal(slc, b, code):
 
 def signed(v, bits):
     return v - (1 << bits) if v >> (bits - 1) & 1 else v
-
-
-def null8_twin(start, length, v, q):
-    """catrak_cal's null in eighths of a code from the run's start and length and a bit's vote
-    sum v and qualified decisions q: 8 s - 4 + 4 L + round(4 L v / q), rounding half away from 0
-    on the magnitude as the logic's division does."""
-    num = 4 * length * abs(v)
-    quo = (2 * num + q) // (2 * q)
-    return 8 * start - 4 + 4 * length + (-quo if v < 0 else quo)
-
-
-def cal_twin(null8, centre, cal_before, ratio_q8):
-    """catrak_cal's cal arithmetic for one bit (not the check of the run's counts): the new cal
-    code, or None when it falls outside 0..15."""
-    r = signed(ratio_q8 & 0xFFF, 12)
-    d8 = 8 * centre - null8
-    off = (d8 * r + 1024) >> 11         # Python >> floors, like the arithmetic shift
-    c = cal_before + off
-    return c if 0 <= c <= 15 else None

@@ -1,19 +1,50 @@
-"""cocotb bench of catrak_cal against its Python twin (logic_env.null8_twin and cal_twin, written
-from the arithmetic in the module's header, with the fail rules: no null inside the eye keeps the
-cal, a cal outside 0..15 goes to the nearer end; both flag the bit).
+"""cocotb bench of catrak_cal (the detectors' calibration by search) against a Python twin of
+its header's rules.
 
-200 seeded rounds of sixteen bits: random eye runs, vote sums (all + and all - included), counts,
-centres, ratios of both signs and cal codes; every bit's null8, cal and fail flag must equal the
-twin's. A known answer first: run 40..79 (L = 40), V = 0 (null in the middle, 59.5 = 476/8),
-centre 62, ratio 1.0, cal 8: d8 = 20, off = round(20 / 8) = 3 (2.5 rounds up), cal 11."""
+The bench is the detectors: each cycle, bit b gives nq_b qualified decisions (4 or 8, fixed per
+bit, so that the bits fill their counts at different rates) whose vote sum is a fixed function
+of the code the logic drives that cycle, v_b(c) = 2 round(nq_b p_b(c)) - nq_b with
+p_b(c) = clip(0.5 + g_b (c - t_b), 0, 1): the balance t_b (anywhere in -3 .. 18, so some bits
+lie outside the range) and the slope g_b are drawn from a fixed seed, and their sign follows the
+module's POS_UP (a higher code, more + votes). With whole cycles of equal votes the sums are
+exact, so the twin computes them: a trial of code c sums ceil(NVOTES / nq_b) cycles of v_b(c).
+Twin: four trials keep bit 8 >> p iff the sum < 0; then A at c and B at c + 1 (c < 15); the
+result is c + 1 iff |B| < |A|; fail iff c == 15 and A < 0, or c == 0 and A > 0.
+Known answers first: a balance at 6.3 (sums -2 at code 5 and 0 at 6 a cycle: result 6), one
+above the range (15, flagged) and one below (0, flagged). 40 rounds of sixteen
+bits at NVOTES 64 and 256; every bit's code and fail flag must equal the twin's, and the other
+bits of a round with a failing bit must still be right."""
+import math
+
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
 
-from logic_env import null8_twin, cal_twin, signed
-
 NB = 16
+
+
+def vote(c, nq, g, t):
+    p = min(1.0, max(0.0, 0.5 + g * (c - t)))
+    return 2 * int(round(nq * p)) - nq
+
+
+def twin(nq, g, t, nvotes):
+    """(code, fail) of one bit by the header's rules on the exact sums."""
+    n = math.ceil(max(1, nvotes) / nq)
+
+    def s(c):
+        return n * vote(c, nq, g, t)
+    code = 0
+    for p in range(4):
+        trial = code | (8 >> p)
+        if s(trial) < 0:
+            code = trial
+    a = s(code)
+    if code < 15 and abs(s(code + 1)) < abs(a):
+        code += 1
+    fail = (code == 15 and a < 0) or (code == 0 and a > 0)
+    return code, fail
 
 
 def pack(vals, width):
@@ -21,81 +52,67 @@ def pack(vals, width):
     return sum((int(v) & m) << (width * i) for i, v in enumerate(vals))
 
 
-def twin(s, L, v, q, p, m, c, ratio, cal):
-    n8 = null8_twin(s, L, v, q) if q else 8 * s - 4 + 4 * L
-    if p == 0 or m == 0 or q == 0:
-        return n8, cal, True
-    r = signed(ratio & 0xFFF, 12)
-    off = ((8 * c - n8) * r + 1024) >> 11
-    new = cal + off
-    if new < 0:
-        return n8, 0, True
-    if new > 15:
-        return n8, 15, True
-    assert cal_twin(n8, c, cal, ratio) == new
-    return n8, new, False
-
-
 @cocotb.test()
 async def cal_equals_twin(dut):
-    """null8, cal and fail of every bit equal the twin's."""
+    """Codes and fail flags of every bit equal the twin's."""
     cocotb.start_soon(Clock(dut.clk, 1334, unit="ps").start())
     rng = np.random.default_rng(13)
     dut.rst.value = 1
     dut.start.value = 0
+    dut.en.value = 0
+    dut.settle.value = 3
+    dut.vsum.value = 0
+    dut.nq.value = 0
     for _ in range(3):
         await RisingEdge(dut.clk)
     await FallingEdge(dut.clk)
     dut.rst.value = 0
-    assert twin(40, 40, 0, 2560, 20, 20, 62, 256, 8) == (476, 11, False)
-    bad = []
-    nfail = 0
-    for rnd in range(201):
+    # known answers of the twin itself
+    assert twin(8, 0.1, 6.3, 64)[1] is False and twin(8, 0.1, 6.3, 64)[0] in (6, 7)
+    assert twin(8, 0.1, 6.3, 64) == (6, False)          # v(5) = -2, v(6) = 0: 6 balances
+    assert twin(8, 0.2, 19.0, 64) == (15, True)
+    assert twin(8, 0.2, -4.0, 64) == (0, True)
+    assert twin(8, 0.5, 7.5, 64)[0] in (7, 8)
+    bad, nfail = [], 0
+    for rnd in range(41):
+        nvotes = 64 if rnd % 2 else 256
         if rnd == 0:
-            s, L, c, ratio = 40, 40, 62, 256
-            v = [0] * NB
-            q = [2560] * NB
-            p = [20] * NB
-            m = [20] * NB
-            cal = [8] * NB
+            ts = [6.3, 19.0, -4.0] + [7.5] * (NB - 3)
+            gs = [0.1, 0.2, 0.2] + [0.5] * (NB - 3)
+            nqs = [8, 4, 8] + [4, 8] * ((NB - 3) // 2) + [4]
         else:
-            L = int(rng.integers(1, 129))
-            s = int(rng.integers(0, 129 - L)) if L < 128 else 0
-            c = s + (L - 1) // 2 + int(rng.integers(-2, 3))
-            c = min(max(c, 0), 127)
-            ratio = int(rng.integers(100, 700)) * int(rng.choice([-1, 1]))
-            ratio = int(rng.integers(-2048, 2048)) if rng.random() < 0.1 else ratio
-            q = [int(rng.integers(0, 64 * L + 1)) if rng.random() > 0.05 else 0 for _ in range(NB)]
-            v = [int(qq * rng.uniform(-0.3, 0.3)) if qq else 0 for qq in q]
-            v = [qq if rng.random() < 0.05 else vv for vv, qq in zip(v, q)]
-            p = [int(rng.integers(0, L + 1)) if rng.random() < 0.1 else L // 2 for _ in range(NB)]
-            m = [int(rng.integers(0, L + 1 - pp)) if rng.random() < 0.1 else L - pp for pp in p]
-            cal = [int(rng.integers(0, 16)) for _ in range(NB)]
-        dut.best_start.value = s
-        dut.best_len.value = L
-        dut.best_v.value = pack(v, 17)
-        dut.best_q.value = pack(q, 16)
-        dut.best_p.value = pack(p, 8)
-        dut.best_m.value = pack(m, 8)
-        dut.centre.value = c
-        dut.ratio.value = ratio & 0xFFF
-        dut.cal_in.value = pack(cal, 4)
+            ts = list(rng.uniform(-3, 18, NB))
+            gs = list(rng.uniform(0.03, 0.6, NB))
+            nqs = [int(x) for x in rng.choice([4, 8], NB)]
+        dut.settle.value = int(rng.integers(0, 9))
+        dut.nvotes.value = nvotes
+        dut.en.value = 1
         dut.start.value = 1
         await FallingEdge(dut.clk)
         dut.start.value = 0
         n = 0
-        while not int(dut.done.value):
+        while True:
             await FallingEdge(dut.clk)
+            if int(dut.done.value):
+                break
+            tr = int(dut.cal_try.value)
+            codes = [(tr >> 4 * b) & 15 for b in range(NB)]
+            dut.vsum.value = pack([vote(codes[b], nqs[b], gs[b], ts[b]) for b in range(NB)], 5)
+            dut.nq.value = pack(nqs, 4)
             n += 1
-            assert n < 400, "catrak_cal did not finish"
-        co = int(dut.cal_out.value)
-        cf = int(dut.cal_fail.value)
-        nv = int(dut.null8.value)
+            assert n < 6 * (10 + 300), "catrak_cal did not finish"
+        co, cf = int(dut.cal_out.value), int(dut.cal_fail.value)
         for b in range(NB):
-            got = (signed((nv >> 13 * b) & 0x1FFF, 13), (co >> 4 * b) & 15, bool(cf >> b & 1))
-            ref = twin(s, L, v[b], q[b], p[b], m[b], c, ratio, cal[b])
+            got = ((co >> 4 * b) & 15, bool(cf >> b & 1))
+            ref = twin(nqs[b], gs[b], ts[b], nvotes)
             if got != ref:
-                bad.append((rnd, b, got, ref, (s, L, v[b], q[b], p[b], m[b], c, ratio, cal[b])))
-            nfail += ref[2]
-    dut._log.info("%d bits, %d flagged", 201 * NB, nfail)
-    assert not bad, f"{len(bad)} differ, first {bad[0]} (got, twin, inputs)"
+                bad.append((rnd, b, got, ref, (nqs[b], round(gs[b], 3), round(ts[b], 2), nvotes)))
+            nfail += ref[1]
+        await FallingEdge(dut.clk)
+        dut.en.value = 0
+        dut.vsum.value = 0
+        dut.nq.value = 0
+        await FallingEdge(dut.clk)
+    dut._log.info("%d bits, %d flagged", 41 * NB, nfail)
+    assert nfail > 20, f"only {nfail} bits out of range: the fail rule is hardly exercised"
+    assert not bad, f"{len(bad)} differ, first {bad[0]} (round, bit, got, twin, inputs)"

@@ -13,14 +13,13 @@ import cocotb
 
 from model.slice import Slice
 from model import tracking
-from logic_env import (Env, load_fit, ref_trim, ref_eye, ref_cal, cal_twin, CYCLE_US, DLINE,
-                       CTRL)
+from logic_env import (Env, load_fit, ref_trim, ref_eye, ref_cal, CYCLE_US, DLINE, CTRL)
 
 FIT = os.environ.get("LOGIC_FIT", "")
 SLICE_SEED = int(os.environ.get("LOGIC_SLICE_SEED", "1"))
 PLANT_SEED = int(os.environ.get("LOGIC_PLANT_SEED", "1"))
 OUT = os.environ.get("LOGIC_OUT", ".")
-TIMEOUTS = {"trim": 2048, "scan": 16384, "cal": 256, "track": 4096}
+TIMEOUTS = {"trim": 2048, "scan": 16384, "cal": 1024, "track": 4096}
 MAX_CYCLES = sum(TIMEOUTS.values()) + 64
 
 
@@ -40,7 +39,7 @@ def save(name, data):
 async def trained(dut, slc, fit, log_every=0):
     env = Env(dut, slc, plant_seed=PLANT_SEED, log_every=log_every)
     await env.start()
-    await env.configure(fit, timeouts=TIMEOUTS)
+    await env.configure(timeouts=TIMEOUTS)
     r = await env.train(MAX_CYCLES)
     return env, r
 
@@ -49,8 +48,8 @@ async def trained(dut, slc, fit, log_every=0):
 async def train_normal(dut):
     """At the fit as it is, training ends with all four steps passing within its time-outs; each
     trim within 1 of the model's best, the delay code within 2 of the centre of the model's common
-    eye, each cal within 1 of the model's best at the trained code, and each cal equal to the
-    calibration arithmetic redone in Python from the registers."""
+    eye, each cal within 1 of the model's best at the trained code (the cal whose + share is
+    nearest 0.5), no bit flagged."""
     fit, slc = make_slice()
     env, r = await trained(dut, slc, fit)
     save("train_normal", r)
@@ -70,9 +69,8 @@ async def train_normal(dut):
         ref = ref_cal(slc, b, r["centre"])
         if abs(r["cal"][b] - ref) > 1:
             bad.append(f"cal[{b}] {r['cal'][b]} vs model {ref}")
-        tw = cal_twin(r["null8"][b], r["centre"], 8, r["ratio"])
-        if tw != r["cal"][b]:
-            bad.append(f"cal[{b}] {r['cal'][b]} vs the arithmetic from the registers {tw}")
+    if r["cal_fail"]:
+        bad.append(f"cal_fail {r['cal_fail']:#06x}")
     dut._log.info("steps %s cycles %d centre %d eye %s model eye %s", r["steps"], r["cycles"],
                   r["centre"], (r["eye_start"], r["eye_end"]), eye)
     assert not bad, "; ".join(bad)
@@ -81,16 +79,21 @@ async def train_normal(dut):
 @cocotb.test()
 async def cal_cannot_succeed(dut):
     """A detector offset beyond the cal range (bit 5's detector 25 ps off; the cal table spans
-    about +-10 ps): trim and scan pass, cal ends in fail with bit 5 flagged, tracking is not run,
-    the bit's cal is set to the nearer end of the range, and the sequencer finishes within the cal
-    step's time-out."""
+    about +-10 ps): trim and scan pass, cal ends in fail with bit 5 flagged alone, tracking is
+    not run, bit 5's cal is at the end of the range the model's balance lies beyond (the model's
+    best), the other fifteen cal codes are within 1 of the model's best at the trained code, and
+    the sequencer finishes within the cal step's time-out."""
     fit, slc = make_slice()
     slc.pd_off_ps[5] += 25.0
     env, r = await trained(dut, slc, fit)
     save("cal_cannot_succeed", r)
     assert r["steps"] == {"trim": "pass", "scan": "pass", "cal": "fail", "track": "not run"}, r["steps"]
-    assert r["cal_fail"] & (1 << 5), f"cal_fail {r['cal_fail']:#06x} lacks bit 5"
-    assert r["cal"][5] in (0, 15), f"bit 5 cal {r['cal'][5]}: a cal outside 0..15 is set to the nearer end"
+    assert r["cal_fail"] == 1 << 5, f"cal_fail {r['cal_fail']:#06x}, bit 5 alone expected"
+    ref5 = ref_cal(slc, 5, r["centre"])
+    assert ref5 in (0, 15) and r["cal"][5] == ref5, f"bit 5 cal {r['cal'][5]}, model's end {ref5}"
+    bad = [(b, r["cal"][b], ref_cal(slc, b, r["centre"])) for b in range(16)
+           if b != 5 and abs(r["cal"][b] - ref_cal(slc, b, r["centre"])) > 1]
+    assert not bad, f"other bits off the model's best cal (bit, cal, model): {bad}"
     assert r["cycles"] < TIMEOUTS["trim"] + TIMEOUTS["scan"] + TIMEOUTS["cal"]
     assert r["busy"] == 0 and r["done"] == 1
 
@@ -122,7 +125,7 @@ async def timeout_fires(dut):
     env = Env(dut, slc, plant_seed=PLANT_SEED)
     await env.start()
     to = dict(TIMEOUTS, scan=4000)
-    await env.configure(fit, timeouts=to)
+    await env.configure(timeouts=to)
     await env.write(CTRL, 1)
     n = 0
     while int(dut.zero_in.value) == 1 or n < 4:
@@ -202,7 +205,7 @@ async def trim_timeout(dut):
     env = Env(dut, slc, plant_seed=PLANT_SEED)
     env.plant.valid = False
     await env.start()
-    await env.configure(fit, timeouts=TIMEOUTS)
+    await env.configure(timeouts=TIMEOUTS)
     await env.write(CTRL, 1)
     m = 0
     while not int(dut.done.value):
@@ -217,12 +220,12 @@ async def trim_timeout(dut):
 
 @cocotb.test()
 async def cal_timeout(dut):
-    """The cal step's time-out set below the 208 cycles the calibration takes (100): trim and
-    scan pass, the cal step ends in its time-out and tracking is not run."""
+    """The cal step's time-out set below the about 450 cycles the calibration takes (100): trim
+    and scan pass, the cal step ends in its time-out and tracking is not run."""
     fit, slc = make_slice()
     env = Env(dut, slc, plant_seed=PLANT_SEED)
     await env.start()
-    await env.configure(fit, timeouts=dict(TIMEOUTS, cal=100))
+    await env.configure(timeouts=dict(TIMEOUTS, cal=100))
     r = await env.train(MAX_CYCLES)
     save("cal_timeout", r)
     assert r["steps"] == {"trim": "pass", "scan": "pass", "cal": "timeout", "track": "not run"}, r["steps"]

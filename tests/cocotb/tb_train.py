@@ -10,7 +10,7 @@ import os
 import cocotb
 
 from model.slice import Slice
-from logic_env import Env, load_fit, cal_ratio_q8
+from logic_env import Env, load_fit
 
 TIMEOUTS = {"trim": 2048, "scan": 16384, "cal": 1024, "track": 4096}
 
@@ -27,7 +27,7 @@ async def train_on_fit(dut):
     slc = Slice(fit, seed=seed)
     env = Env(dut, slc, plant_seed=seed, log_every=every)
     await env.start()
-    await env.configure(fit, timeouts=TIMEOUTS)
+    await env.configure(timeouts=TIMEOUTS)
     r = await env.train(sum(TIMEOUTS.values()) + 64)
     end_cycle = env.cycle
     if track_us > 0:
@@ -35,5 +35,5 @@ async def train_on_fit(dut):
     os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, "raw.json"), "w") as f:
         json.dump({"results": r, "trace": env.log, "train_end_cycle": end_cycle,
-                   "timeouts": TIMEOUTS, "ratio_q8": cal_ratio_q8(fit), "seed": seed,
+                   "timeouts": TIMEOUTS, "seed": seed,
                    "fit_source": fit.get("source", ""), "corner": fit.get("corner")}, f)

@@ -37,7 +37,7 @@ TB = os.path.join(ROOT, "tests", "cocotb")
 FIT = os.path.join(ROOT, "tests", "cases", "fit_synthetic_tt.json")
 
 LOGIC_SRC = ["tx_prbs8", "rx_last2to1", "prbs7_chk16", "pd_vote8", "trim_sar", "track_acc",
-             "eye_scan", "catrak_cal", "train_seq", "catrak_regs", "catrak_logic"]
+             "eye_scan", "catrak_cal", "lock_chk", "train_seq", "catrak_regs", "catrak_logic"]
 RESET_TOPS = ["catrak_logic", "tx_prbs8", "rx_last2to1"]
 
 # Cases that fail and stay in, with the reason: (bench, case) -> reason. Counted as
@@ -68,6 +68,11 @@ def benches():
                       cases=["train_normal", "cal_cannot_succeed", "trim_out_of_range",
                              "timeout_fires", "tracking_follows_drift", "trim_timeout",
                              "cal_timeout"]),
+        "ctrl": dict(top="catrak_logic", src=LOGIC_SRC, module="tb_ctrl",
+                     env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
+                     cases=["track_pinned_is_no_lock", "track_band_is_checked",
+                            "verify_sees_errors", "retrain_keeps_trims", "control_errors",
+                            "codes_read_back_and_override", "dline_write_wins"]),
         "sar": dict(top="trim_sar", src=["trim_sar"], module="tb_sar", env={},
                     cases=["sar_equals_python_twin"]),
         "track": dict(top="track_acc", src=["track_acc"], module="tb_track", env={},
@@ -248,7 +253,7 @@ def main(argv=None):
 
     results, errors = {}, []
     # the long bench first, so that the short ones fill the other job
-    order = sorted(b, key=lambda k: k != "logic")
+    order = sorted(b, key=lambda k: k not in ("logic", "ctrl"))
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         futs = [ex.submit(one, n) for n in order]
         for f in futs:

@@ -5,17 +5,19 @@ the model (model.slice.Slice) of a fit, and the codes it found.
 
 Runs tests/cocotb/tb_train.py (the logic bench's plant and driver, tests/cocotb/logic_env.py):
 reset, then training with its steps (trim search, read eye scan, detector calibration by search
-at the eye's centre, tracking on). Nothing of the fit is written to the logic: the model is only
+at the eye's centre, tracking on until a lock, a PRBS check with tracking on). Nothing of the fit is written to the logic: the model is only
 the plant the logic trains against.
 Writes DIR/codes.json:
 
     {"dline": int, "trim": [[even, odd] x16], "cal": [16 ints],
      "bit0": {"trim_e": int, "trim_o": int, "cal": int},
-     "steps": {"trim": "pass"|"fail"|"timeout"|"not run", "scan": ..., "cal": ..., "track": ...},
+     "steps": {"trim": "pass"|"fail"|"timeout"|"not run", "scan": ..., "cal": ..., "track": ...,
+               "verify": ...},
      "training_time_us": float, "cycles": int, "source": "..."}
 
 and prints `name = number` lines: dline_code, trim_e, trim_o, cal (bit 0, the lane's own bit),
-training_time_us, cycles, one fail flag a step (trim_fail, scan_fail, cal_fail, track_fail: 1 when
+training_time_us, cycles, one fail flag a step (trim_fail, scan_fail, cal_fail, track_fail,
+verify_fail: 1 when
 the step did not pass), trim_fail_samplers and cal_fail_bits. The codes are those in the logic's registers when training ended
 (dline: the trained eye centre, the EYE register's, which the sequencer wrote to the delay
 line; without a passed scan, the DLINE register). "eye" holds the common eye's first and last
@@ -36,7 +38,7 @@ import sys
 from catrak import logicbench
 
 CLOCK_MHZ = 750.0
-STEPS = ("trim", "scan", "cal", "track")
+STEPS = ("trim", "scan", "cal", "track", "verify")
 RESULTS = ("pass", "fail", "timeout", "not run")
 
 

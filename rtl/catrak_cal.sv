@@ -8,10 +8,16 @@
 //   phase p = 0..3     -> trial: cal_try = code | (8 >> p); wait SETTLE cycles; count votes until
 //                         NVOTES qualified decisions; keep the trial bit iff the vote sum < 0
 //                         (too few + votes: a higher cal raises the + share, see below)
-//   phase 4            -> count at code c (A)            phase 5 -> count at c + 1 (B; c < 15)
-//   result             -> c + 1 if c < 15 and |B| < |A| (the code nearer the balance), else c
-//   fail               -> c == 15 and A < 0 (the balance lies above the range), or c == 0 and
-//                         A > 0 (below it); the code stays at that end (0 or 15)
+//   phase 4            -> count at code c (A)
+//   phase 5            -> count at n = c + 1 (c < 15) or n = 14 (c == 15) (B)
+//   result             -> n if A points towards n (A < 0 for n = c + 1, A > 0 for n = 14) and
+//                         |B| < |A| (n is nearer the balance), else c. (The sign keeps a saturated
+//                         pair, every vote one way at both codes, from moving on the counts'
+//                         difference of a few decisions.)
+//   fail               -> the result is an end (0 or 15), A points beyond it (c == 15 and A < 0,
+//                         or c == 0 and A > 0) and |B| < 3 |A|: on the straight line through A
+//                         and B the balance lies more than half a step outside the range. The
+//                         code stays at that end.
 //
 // Each bit counts on its own: it takes a cycle's votes while its count is below NVOTES, so a
 // trial holds NVOTES .. NVOTES + 7 of its qualified decisions (eight pairs a cycle); the phase
@@ -21,6 +27,8 @@
 // Why two end counts: a binary search ends on the code below the balance (the last kept trial),
 // which may be the farther of the two codes around it; a cal step is 2.3 / 4.4 / 1.3 ps at tt / ss
 // / ff in rx_pcpd's characterisation, so that floor alone could move the lock point by a step.
+// The same two counts tell a balance just past an end (less than half a step: the end code is as
+// near it as any code inside is to its own) from one beyond the range.
 // Polarity: rx_pcpd's cal table falls as the code rises (cal_ps 18.9 .. -16.3 ps at tt, the
 // same sense at ss and ff), which lowers the detector's null, so a higher code gives more + votes
 // (model.slice.Slice.pd_p_plus). POS_UP = 1 encodes that; 0 would search the other way.
@@ -55,6 +63,9 @@ module catrak_cal #(
     logic [10:0]        cnt  [NB];
     logic signed [11:0] acc  [NB];
     logic signed [11:0] acc_a[NB];       // phase 4's sum, kept for the choice
+    logic [11:0]        mag_aq [NB];     // |A|, registered
+    logic [13:0]        mag_a3 [NB];     // 3 |A|, registered (the fail rule)
+    logic [NB-1:0]      fail_q;          // phase 5's fail, to cal_fail with the results
     logic [3:0]         code [NB];
     logic [NB-1:0]      full;            // bit's count has reached NVOTES
     logic [10:0]        nv;
@@ -64,12 +75,19 @@ module catrak_cal #(
     always_comb for (int b = 0; b < NB; b++) full[b] = (cnt[b] >= nv);
     assign all_full = &full;
 
-    logic [11:0] mag_b [NB];             // |B| and |A| of each bit (phase 5)
-    logic [11:0] mag_a [NB];
+    logic [11:0] mag_b [NB];             // |B| of each bit (phase 5)
+    logic [3:0]  nxt [NB];               // phase 5's code n
+    logic [NB-1:0] beyond;               // A points beyond the end the code is at
+    logic [NB-1:0] take;                 // phase 5 moves to n
     always_comb begin
         for (int b = 0; b < NB; b++) begin
-            mag_b[b] = acc[b]   < 0 ? 12'(-acc[b])   : 12'(acc[b]);
-            mag_a[b] = acc_a[b] < 0 ? 12'(-acc_a[b]) : 12'(acc_a[b]);
+            mag_b[b] = acc[b] < 0 ? 12'(-acc[b]) : 12'(acc[b]);
+            nxt[b]   = (code[b] == 4'd15) ? 4'd14 : code[b] + 4'd1;
+            beyond[b] = POS_UP ? ((code[b] == 4'd15 && acc_a[b] < 0) || (code[b] == 4'd0 && acc_a[b] > 0))
+                               : ((code[b] == 4'd15 && acc_a[b] > 0) || (code[b] == 4'd0 && acc_a[b] < 0));
+            take[b]   = (mag_b[b] < mag_aq[b])
+                        && ((code[b] == 4'd15) == (POS_UP ? (acc_a[b] > 0) : (acc_a[b] < 0)))
+                        && acc_a[b] != 0;
         end
     end
 
@@ -77,9 +95,22 @@ module catrak_cal #(
         for (int b = 0; b < NB; b++) begin
             case (phase)
                 3'd0, 3'd1, 3'd2, 3'd3: cal_try[4*b +: 4] = code[b] | (4'd8 >> phase);
-                3'd5:                   cal_try[4*b +: 4] = (code[b] == 4'd15) ? code[b] : code[b] + 4'd1;
+                3'd5:                   cal_try[4*b +: 4] = nxt[b];
                 default:                cal_try[4*b +: 4] = code[b];
             endcase
+        end
+    end
+
+    // |A| and 3 |A| from the kept sum, a register stage each (phase 5 lasts many cycles)
+    always_ff @(posedge clk) begin
+        for (int b = 0; b < NB; b++) begin
+            if (rst) begin
+                mag_aq[b] <= '0;
+                mag_a3[b] <= '0;
+            end else begin
+                mag_aq[b] <= acc_a[b] < 0 ? 12'(-acc_a[b]) : 12'(acc_a[b]);
+                mag_a3[b] <= 14'(mag_aq[b]) + {1'b0, mag_aq[b], 1'b0};
+            end
         end
     end
 
@@ -93,6 +124,7 @@ module catrak_cal #(
                 cal_out  <= {NB{4'd8}};
                 cal_fail <= '0;
             end
+            fail_q <= '0;
             for (int b = 0; b < NB; b++) begin
                 cnt[b]   <= '0;
                 acc[b]   <= '0;
@@ -100,6 +132,7 @@ module catrak_cal #(
                 code[b]  <= '0;
             end
         end else if (start) begin
+            fail_q <= '0;
             st    <= C_SETTLE;
             phase <= '0;
             sc    <= settle;
@@ -133,8 +166,9 @@ module catrak_cal #(
                         end else if (phase == 3'd4) begin
                             acc_a[b] <= acc[b];
                         end else begin
-                            // phase 5: the nearer of c and c + 1, or an end's fail
-                            if (code[b] != 4'd15 && mag_b[b] < mag_a[b]) code[b] <= code[b] + 4'd1;
+                            // phase 5: the nearer of c and n, or an end's fail
+                            if (take[b]) code[b] <= nxt[b];
+                            fail_q[b] <= beyond[b] && (14'(mag_b[b]) < mag_a3[b]);
                         end
                     end
                     if (phase == 3'd5) begin
@@ -152,8 +186,7 @@ module catrak_cal #(
                 done <= 1'b1;
                 for (int b = 0; b < NB; b++) begin
                     cal_out[4*b +: 4] <= code[b];
-                    cal_fail[b] <= POS_UP ? ((code[b] == 4'd15 && acc_a[b] < 0) || (code[b] == 4'd0 && acc_a[b] > 0))
-                                          : ((code[b] == 4'd15 && acc_a[b] > 0) || (code[b] == 4'd0 && acc_a[b] < 0));
+                    cal_fail[b] <= fail_q[b];
                 end
             end
         end

@@ -9,11 +9,11 @@
 //   32 x trim_sar (even: word[2k],     16 x prbs7_chk16          16 x pd_vote8 -> [reg] -> sum of
 //   odd: word[2k+1], 8 decisions        (errors per word)          votes, qualified count
 //   a cycle each)                            |                          |   |      |
-//          |                            eye_scan (common eye)           |   |      |
-//          |                                                            |   |      |
+//          |                            eye_scan (common eye)           |   |      +--> lock_chk
+//          |                                                            |   |      |    (band, balance)
 //          |                            catrak_cal (cal by search) <----'   track_acc (step up/down)
 //          |                                 |                          |
-//          +---------- train_seq (trim -> scan -> cal -> track, time-outs) ---------+
+//          +--- train_seq (trim -> scan -> cal -> track -> verify; time-outs, retrain, abort) ---+
 //                                            |
 //                      catrak_regs (bus; codes, configuration, status)
 //                                            |
@@ -27,14 +27,41 @@
 //
 // Tracking threshold's reset value THR = 256. About 64 qualified decisions arrive a cycle (half
 // of the 128 detector pairs carry an edge in PRBS7), and a new code reaches the delay line about
-// 7 cycles after the votes that made it (input register, two vote registers, the step and code
-// registers, the demux word). The loop is bang-bang, so its dither grows with the codes it can take in that
-// latency (64 / THR a cycle): THR = 64 dithers over +-4 codes at lock, THR = 256 over 1 code.
-// Its slew, 64 / THR codes a cycle at most (0.25 at 256), is still about ten times what the
+// 8 cycles after the votes that made it (input register, three vote registers, the step and code
+// registers, the demux word). The loop is bang-bang, so its dither grows with the codes it can take
+// in that latency (64 / THR a cycle): THR = 64 dithers over +-4 codes at lock, THR = 256 over 1
+// code. Its slew, 64 / THR codes a cycle at most (0.25 at 256), is still about ten times what the
 // specification's ramp (5 % in 1 us) asks of it. Run with the model's tracking twin
-// (model.tracking, latency 7) on the synthetic typical fit, seed 1, the ramp's worst sampling
-// error over the sixteen bits was 0.119 UI at THR 64, 0.070 at 128, 0.065 at 256, 0.068 at 512,
-// 0.076 at 1024; the code at lock spread over 63..72 at THR 64, 67..68 at 256. It is a register.
+// (model.tracking, latency 7, before the vote sums' third register) on the synthetic typical fit,
+// seed 1, the ramp's worst sampling error over the sixteen bits was 0.119 UI at THR 64, 0.070 at
+// 128, 0.065 at 256, 0.068 at 512, 0.076 at 1024; the code at lock spread over 63..72 at THR 64,
+// 67..68 at 256. It is a register.
+//
+// Training steps and their counts (registers, catrak_regs): the trim search (N = 64 decisions a
+// trial, as catrak/trimsearch.py), the eye scan (SCAN_WIN words a code), the calibration by search
+// at the centre (CAL_VOTES = 256 qualified decisions a trial a bit: the + share's noise is then
+// 0.5 / 16 = 0.031, a quarter of the share's change over one cal step at tt), TRACK until a lock
+// (LOCK: 8192 decisions, about 128 cycles, within a band of 2 codes and votes balanced to 1/8),
+// VERIFY (512 words of each bit, 131 072 bits, with tracking on). About 4 500 cycles (6 us) at
+// the reset values on the synthetic typical fit, of which the scan takes 3 300.
+//
+// Timing by construction at 750 MHz (1.333 ns) at the kit's slow corner: one carry chain at most
+// between flops, none wider than the lock window's 18-bit vote sum (a 9-bit value into it); the
+// wide counters are split (the time-out in two 10-bit halves, the training time in two 12-bit
+// halves with a registered carry), the vote sums are a register every two adder levels, the tracking compare is folded into
+// the sum (track_acc), the lock check and the calibration register their compares.
+// Estimate (scripts/logic_estimate.sh: yosys and the flow's abc script against the kit's asap7 RVT
+// SS library, 0.63 V / 100 C; OpenSTA with a 5 % derate, ideal clock, no wires or placement):
+// 22 218 generic cells after yosys's synth, 27 226 mapped cells (with abc's buffers), 3 418 flops;
+// worst setup path 807 ps (slack +507 ps): a PRBS checker's sixteen checks through their popcount
+// into errs; next the calibration's vote sum (789 ps), its count compare (782 ps), the lock
+// check's sum (788 ps), the sequencer's state decode (768 ps), the tracking sum (738 ps). Before
+// this design (the calibration from the scan) a scratch flow run outside the project gave -1.136
+// ns at ss with the same derate, placed and routed; the flow's own figures are the flow bench's.
+//
+// Ports: as before this calibration (rx_word, rx_up, rx_valid, the code outputs); `cal` now leaves
+// from a flop (the search's trial codes while it runs, else the CAL registers), one cycle after
+// a register write, like `trim`.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -79,11 +106,13 @@ module catrak_logic #(
     end
 
     // ---------------- registers ----------------
-    wire        start, track_en;
+    wire        start, retrain, abort, track_en;
     wire [11:0] thr;
     wire [9:0]  cal_votes;
     wire [7:0]  settle, win;
-    wire [19:0] to_trim, to_scan, to_cal, to_track;
+    wire [19:0] to_trim, to_scan, to_cal, to_track, to_verify;
+    wire [15:0] lock_win, verify_words;
+    wire [3:0]  lock_band;
     wire [159:0] trim_reg;
     wire [63:0]  cal_reg;
 
@@ -92,8 +121,9 @@ module catrak_logic #(
     wire scan_clear, scan_count, scan_code_end, scan_close;
     wire [6:0] dline_val, centre;
     wire dline_load, trim_load, cal_start, cal_active, cal_load, track_set;
-    wire [7:0] status;
-    wire [31:0] cycles;
+    wire [9:0] status;
+    wire [23:0] cycles;
+    wire lock_clear, track_step, locked, aborted;
 
     // ---------------- trim searches ----------------
     wire [159:0] sar_trim, sar_code;
@@ -133,25 +163,22 @@ module catrak_logic #(
         end
     endgenerate
 
-    // per-bit sums registered (vsum_q, nqb_q), then the sixteen summed in a balanced tree and
-    // registered again (vtot_q, nq_q): the tracking accumulator's votes
-    logic        v_q2;
-    logic signed [8:0] vtot_c;
-    logic [7:0]        nq_tot_c;
+    // per-bit sums registered (vsum_q, nqb_q); then the sixteen summed in a balanced tree of two
+    // adder levels a register stage: groups of four registered (v4_q, q4_q), then the four
+    // registered again (vtot_q, nq_q): the tracking accumulator's and the lock check's votes.
+    // (One stage of four levels, 5 to 9 bits, missed 750 MHz at ss by 0.15 ns in a flow run.)
+    logic        v_q2, v_q3;
+    logic signed [6:0] v4_c [4];
+    logic [5:0]        q4_c [4];
+    logic signed [6:0] v4_q [4];
+    logic [5:0]        q4_q [4];
     always_comb begin
-        logic signed [8:0] sv [16];
-        logic [7:0]        sq [16];
-        for (int i = 0; i < NB; i++) begin
-            sv[i] = 9'($signed(vsum_q[5*i +: 5]));
-            sq[i] = 8'(nqb_q[4*i +: 4]);
+        for (int g4 = 0; g4 < 4; g4++) begin
+            v4_c[g4] = (7'($signed(vsum_q[5*(4*g4)     +: 5])) + 7'($signed(vsum_q[5*(4*g4 + 1) +: 5])))
+                     + (7'($signed(vsum_q[5*(4*g4 + 2) +: 5])) + 7'($signed(vsum_q[5*(4*g4 + 3) +: 5])));
+            q4_c[g4] = (6'(nqb_q[4*(4*g4)     +: 4]) + 6'(nqb_q[4*(4*g4 + 1) +: 4]))
+                     + (6'(nqb_q[4*(4*g4 + 2) +: 4]) + 6'(nqb_q[4*(4*g4 + 3) +: 4]));
         end
-        for (int i = 0; i < 8; i++) begin sv[i] = sv[2*i] + sv[2*i + 1]; sq[i] = sq[2*i] + sq[2*i + 1]; end
-        for (int i = 0; i < 4; i++) begin sv[i] = sv[2*i] + sv[2*i + 1]; sq[i] = sq[2*i] + sq[2*i + 1]; end
-        for (int i = 0; i < 2; i++) begin sv[i] = sv[2*i] + sv[2*i + 1]; sq[i] = sq[2*i] + sq[2*i + 1]; end
-        sv[0] = sv[0] + sv[1];
-        sq[0] = sq[0] + sq[1];
-        vtot_c   = sv[0];
-        nq_tot_c = sq[0];
     end
     always_ff @(posedge clk) begin
         if (rst) begin
@@ -161,13 +188,23 @@ module catrak_logic #(
             nq_q   <= '0;
             vv_q   <= 1'b0;
             v_q2   <= 1'b0;
+            v_q3   <= 1'b0;
+            for (int g4 = 0; g4 < 4; g4++) begin
+                v4_q[g4] <= '0;
+                q4_q[g4] <= '0;
+            end
         end else begin
             vsum_q <= v_q ? vsum_c : '0;
             nqb_q  <= v_q ? nq_c : '0;
             v_q2   <= v_q;
-            vtot_q <= v_q2 ? vtot_c : 9'sd0;
-            nq_q   <= v_q2 ? nq_tot_c : 8'd0;
-            vv_q   <= v_q2;
+            for (int g4 = 0; g4 < 4; g4++) begin
+                v4_q[g4] <= v_q2 ? v4_c[g4] : 7'sd0;
+                q4_q[g4] <= v_q2 ? q4_c[g4] : 6'd0;
+            end
+            v_q3   <= v_q2;
+            vtot_q <= v_q3 ? (9'(v4_q[0]) + 9'(v4_q[1])) + (9'(v4_q[2]) + 9'(v4_q[3])) : 9'sd0;
+            nq_q   <= v_q3 ? (8'(q4_q[0]) + 8'(q4_q[1])) + (8'(q4_q[2]) + 8'(q4_q[3])) : 8'd0;
+            vv_q   <= v_q3;
         end
     end
 
@@ -196,31 +233,50 @@ module catrak_logic #(
         .clk(clk), .rst(rst), .en(track_en), .vote_valid(vv_q), .vote_sum(vtot_q), .thr(thr),
         .step_up(step_up), .step_dn(step_dn), .acc(acc));
 
+    // any bit's checked word had an error (registered): the VERIFY step's
+    logic chk_err;
+    always_ff @(posedge clk) begin
+        if (rst) chk_err <= 1'b0;
+        else begin
+            chk_err <= 1'b0;
+            for (int i = 0; i < NB; i++)
+                if (errs_valid[i] && errs[5*i +: 5] != 5'd0) chk_err <= 1'b1;
+        end
+    end
+
     // ---------------- sequencer ----------------
     train_seq #(.N(N)) u_seq (
-        .clk(clk), .rst(rst), .start(start), .settle(settle), .win(win),
-        .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal), .to_track(to_track), .thr(thr),
-        .word_valid(v_q), .chk_valid(errs_valid[0]), .nq(nq_q),
+        .clk(clk), .rst(rst), .start(start), .retrain(retrain), .abort(abort), .settle(settle),
+        .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal), .to_track(to_track),
+        .to_verify(to_verify), .verify_words(verify_words),
+        .word_valid(v_q), .chk_valid(errs_valid[0]), .chk_err(chk_err), .locked(locked),
         .sar_done(&sar_done), .sar_fail(|sar_fail), .eye_len(best_len), .eye_start(best_start),
         .cal_done(cal_done), .cal_fail(|cal_fail),
         .zero_in(zero_in_c), .trim_active(trim_active), .sar_start(sar_start), .sar_count(sar_count),
         .sar_decide(sar_decide), .scan_clear(scan_clear), .scan_count(scan_count),
         .scan_code_end(scan_code_end), .scan_close(scan_close), .dline_val(dline_val),
         .dline_load(dline_load), .trim_load(trim_load), .cal_start(cal_start), .cal_load(cal_load),
-        .cal_active(cal_active), .track_set(track_set), .busy(busy), .done(done), .centre(centre), .status(status),
-        .cycles(cycles));
+        .cal_active(cal_active), .track_set(track_set), .lock_clear(lock_clear),
+        .track_step(track_step), .aborted(aborted), .busy(busy), .done(done), .centre(centre),
+        .status(status), .cycles(cycles));
+
+    // the TRACK step's lock check, on the same registered vote sums as the accumulator
+    lock_chk u_lock (
+        .clk(clk), .rst(rst), .clear(lock_clear), .en(track_step), .vote_sum(vv_q ? vtot_q : 9'sd0),
+        .nq(vv_q ? nq_q : 8'd0), .code(dline), .win(lock_win), .band(lock_band), .locked(locked));
 
     catrak_regs #(.THR_RESET(THR_RESET)) u_regs (
         .clk(clk), .rst(rst), .bus_en(bus_en), .bus_we(bus_we), .bus_addr(bus_addr),
         .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .busy(busy), .done(done), .status(status),
-        .cycles(cycles), .eye_start(best_start), .eye_len(best_len), .eye_whole(best_whole),
+        .cycles(cycles), .aborted(aborted), .eye_start(best_start), .eye_len(best_len), .eye_whole(best_whole),
         .centre(centre),
         .trim_fail(sar_fail), .cal_fail(cal_fail), .acc(acc),
         .trim_load(trim_load), .trim_val(sar_code), .dline_load(dline_load), .dline_val(dline_val),
         .cal_load(cal_load), .cal_val(cal_new), .track_set(track_set), .step_up(step_up),
-        .step_dn(step_dn), .start(start), .track_en(track_en), .thr(thr), .cal_votes(cal_votes),
+        .step_dn(step_dn), .start(start), .retrain(retrain), .abort(abort), .track_en(track_en), .thr(thr), .cal_votes(cal_votes),
         .settle(settle), .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal),
-        .to_track(to_track), .dline(dline), .trim(trim_reg), .cal(cal_reg));
+        .to_track(to_track), .to_verify(to_verify), .lock_win(lock_win), .lock_band(lock_band),
+        .verify_words(verify_words), .dline(dline), .trim(trim_reg), .cal(cal_reg));
 
     // the front end's trim and cal codes and zero_in leave from flops (no decode glitch reaches
     // the analog blocks); the searches' trial codes while their steps run, else the registers

@@ -4,21 +4,25 @@
 //   bus_en & !bus_we -> bus_rdata = register at bus_addr on the next cycle
 //   the sequencer writes the code registers (trim_load, dline_load, cal_load; priority over the
 //   bus); the tracking steps move the delay-line code (clamped at 0 and 127); while training is
-//   busy, bus writes to the code registers are ignored.
+//   busy, bus writes to the code registers are ignored and flagged (ERR bit 3).
 //
-// Map (word addresses; RW read-write, R read-only, W write-only; reset value in brackets):
-//   0x00 CTRL      W  bit 0 start training (a pulse; reads 0); RW bit 1 track_en [0]
-//   0x01 STATUS    R  bit 0 busy, bit 1 done, [9:8] trim, [11:10] scan, [13:12] cal, [15:14] track
-//                     (0 not run, 1 pass, 2 fail, 3 time-out)
-//   0x02 CYCLES    R  training time in 750 MHz cycles
-//   0x03 TRACK_THR RW [11:0] tracking threshold THR [THR_RESET]
+// Map (word addresses; RW read-write, R read-only, W write-only, W1C write 1 to clear; reset value
+// in brackets):
+//   0x00 CTRL      W  bit 0 start training, bit 2 retrain (from the scan, trims kept), bit 3 abort
+//                     (pulses; read 0); RW bit 1 track_en [0] (every CTRL write sets it from bit 1)
+//   0x01 STATUS    R  bit 0 busy, bit 1 done, bit 2 an ERR bit is set, [9:8] trim, [11:10] scan,
+//                     [13:12] cal, [15:14] track, [17:16] verify (0 not run, 1 pass, 2 fail,
+//                     3 time-out)
+//   0x02 CYCLES    R  [23:0] training time in 750 MHz cycles
+//   0x03 TRACK_THR RW [11:0] tracking threshold THR [THR_RESET] (taken at the next step)
 //   0x04           unmapped (reads 0)
 //   0x05 SETTLE    RW [7:0] cycles waited after each code change [SETTLE_RESET]
 //   0x06 SCAN_WIN  RW [5:0] checked words counted at each scan code, 1..63 (0 acts as 1) [WIN_RESET]
 //   0x07 TO_TRIM   RW [19:0] time-out of the trim step, cycles [TO_TRIM_RESET]
 //   0x08 TO_SCAN   RW [19:0] [TO_SCAN_RESET]   0x09 TO_CAL RW [19:0] [TO_CAL_RESET]
 //   0x0A TO_TRACK  RW [19:0] [TO_TRACK_RESET]
-//   0x0B DLINE     RW [6:0] delay-line code [DLINE_RESET]
+//   0x0B DLINE     RW [6:0] delay-line code [DLINE_RESET]; a write while tracking wins over that
+//                     cycle's tracking step (the step is dropped, the written code stands)
 //   0x0C EYE       R  [6:0] eye start, [7] the eye is whole (not cut by the code range), [14:8] eye
 //                     end, [22:16] trained centre, [31:24] eye length
 //   0x0D TRIM_FAIL R  [31:0] per sampler: search out of range
@@ -26,7 +30,17 @@
 //   0x0F ACC       R  [13:0] the tracking accumulator (signed)
 //   0x10+s TRIM[s] RW [4:0] sampler s = 2 bit + side (side 0 even, 1 odd) [16]
 //   0x30+i CAL[i]  RW [3:0] detector of bit i [8]
+//   0x40 ERR       W1C sticky errors: bit 0 a start or retrain while busy (ignored), bit 1
+//                     tracking pinned (a step asked beyond code 0 or 127), bit 2 training aborted,
+//                     bit 3 a code register written while busy (ignored). An event in the cycle
+//                     of a clear sets its bit again.
 //   0x41 CAL_VOTES RW [9:0] qualified decisions a calibration trial counts a bit (0 acts as 1) [CAL_VOTES_RESET]
+//   0x42 LOCK      RW [15:0] decisions a lock window (0 acts as 1) [LOCK_WIN_RESET], [19:16] band:
+//                     codes the delay code may span in it [LOCK_BAND_RESET] (lock_chk)
+//   0x43 VERIFY    RW [15:0] checked words of the VERIFY step (0 acts as 1) [VERIFY_RESET]
+//   0x44 TO_VERIFY RW [19:0] time-out of the VERIFY step [TO_VERIFY_RESET]
+// Trained codes read back at TRIM[s], DLINE (the register; the centre the scan found in EYE) and
+// CAL[i]; each is overridden by a write while training is not busy.
 // Unmapped addresses read 0.
 `timescale 1ps/1ps
 `default_nettype none
@@ -40,6 +54,10 @@ module catrak_regs #(
     parameter logic [19:0] TO_SCAN_RESET  = 20'd16384,
     parameter logic [19:0] TO_CAL_RESET   = 20'd1024,
     parameter logic [19:0] TO_TRACK_RESET = 20'd4096,
+    parameter logic [19:0] TO_VERIFY_RESET = 20'd4096,
+    parameter logic [15:0] LOCK_WIN_RESET = 16'd8192,   // about 128 cycles of decisions (lock_chk)
+    parameter logic [3:0]  LOCK_BAND_RESET = 4'd2,      // the dither at lock spans 1 code at THR 256
+    parameter logic [15:0] VERIFY_RESET   = 16'd512,    // words a bit: 8192 bits a bit, 131 072 in all
     parameter logic [6:0]  DLINE_RESET    = 7'd64       // delay-line code at reset
 ) (
     input  wire              clk,            // 750 MHz
@@ -52,8 +70,9 @@ module catrak_regs #(
     // from the sequencer and the logic
     input  wire              busy,
     input  wire              done,
-    input  wire  [7:0]       status,
-    input  wire  [31:0]      cycles,
+    input  wire  [9:0]       status,
+    input  wire  [23:0]      cycles,
+    input  wire              aborted,        // the sequencer ended on an abort (a pulse)
     input  wire  [6:0]       eye_start,
     input  wire  [7:0]       eye_len,
     input  wire              eye_whole,
@@ -72,12 +91,17 @@ module catrak_regs #(
     input  wire              step_dn,
     // to the logic and the front end
     output logic             start,          // a pulse
+    output logic             retrain,        // a pulse
+    output logic             abort,          // a pulse
     output logic             track_en,
     output logic [11:0]      thr,
     output logic [9:0]       cal_votes,
     output logic [7:0]       settle,
     output logic [7:0]       win,
-    output logic [19:0]      to_trim, to_scan, to_cal, to_track,
+    output logic [19:0]      to_trim, to_scan, to_cal, to_track, to_verify,
+    output logic [15:0]      lock_win,
+    output logic [3:0]       lock_band,
+    output logic [15:0]      verify_words,
     output logic [6:0]       dline,
     output logic [159:0]     trim,
     output logic [63:0]      cal
@@ -85,12 +109,28 @@ module catrak_regs #(
     localparam int NB = 16;                  // DQ bits on the strobe (the map is laid out for 16)
     logic wr;
     logic [6:0] eye_end;
+    logic [3:0] err;                         // sticky errors (ERR)
+    logic       code_wr, dl_wr, pin;
     assign wr = bus_en && bus_we;
+    // a bus write to a code register: trims 0x10..0x2F, DLINE 0x0B, cal 0x30..0x3F
+    assign code_wr = wr && ((bus_addr[7:5] == 3'b001) || (bus_addr[7:4] == 4'h1) || bus_addr == 8'h0B
+                            || (bus_addr[7:4] == 4'h3));
+    assign dl_wr   = wr && !busy && bus_addr == 8'h0B;
+    // tracking pinned: a step asked beyond an end of the code range
+    assign pin     = track_en && !dline_load && !dl_wr
+                     && ((step_up && dline == 7'd127) || (step_dn && dline == 7'd0));
     assign eye_end = 7'(eye_start + eye_len[6:0] - 7'd1);
 
     always_ff @(posedge clk) begin
         if (rst) begin
             start     <= 1'b0;
+            retrain   <= 1'b0;
+            abort     <= 1'b0;
+            err       <= '0;
+            to_verify <= TO_VERIFY_RESET;
+            lock_win  <= LOCK_WIN_RESET;
+            lock_band <= LOCK_BAND_RESET;
+            verify_words <= VERIFY_RESET;
             track_en  <= 1'b0;
             thr       <= THR_RESET;
             cal_votes <= CAL_VOTES_RESET;
@@ -105,7 +145,15 @@ module catrak_regs #(
             for (int i = 0; i < NB; i++)   cal[4*i +: 4]  <= 4'd8;
             bus_rdata <= '0;
         end else begin
-            start <= wr && bus_addr == 8'h00 && bus_wdata[0] && !busy;
+            start   <= wr && bus_addr == 8'h00 && bus_wdata[0] && !busy;
+            retrain <= wr && bus_addr == 8'h00 && bus_wdata[2] && !bus_wdata[0] && !busy;
+            abort   <= wr && bus_addr == 8'h00 && bus_wdata[3] && busy;
+            // sticky errors: write 1 to clear; an event in the same cycle sets its bit again
+            err <= (wr && bus_addr == 8'h40) ? (err & ~bus_wdata[3:0]) : err;
+            if (wr && bus_addr == 8'h00 && (bus_wdata[0] || bus_wdata[2]) && busy) err[0] <= 1'b1;
+            if (pin) err[1] <= 1'b1;
+            if (aborted) err[2] <= 1'b1;
+            if (code_wr && busy) err[3] <= 1'b1;
             // control and configuration
             if (wr) begin
                 case (bus_addr)
@@ -118,10 +166,16 @@ module catrak_regs #(
                     8'h08: to_scan  <= bus_wdata[19:0];
                     8'h09: to_cal   <= bus_wdata[19:0];
                     8'h0A: to_track <= bus_wdata[19:0];
+                    8'h42: begin
+                        lock_win  <= bus_wdata[15:0];
+                        lock_band <= bus_wdata[19:16];
+                    end
+                    8'h43: verify_words <= bus_wdata[15:0];
+                    8'h44: to_verify <= bus_wdata[19:0];
                     default: ;
                 endcase
             end
-            if (start) track_en <= 1'b0;          // training turns tracking off, TRACK turns it on
+            if (start || retrain) track_en <= 1'b0;  // training turns tracking off, TRACK turns it on
             if (track_set) track_en <= 1'b1;
             // codes
             if (trim_load) trim <= trim_val;
@@ -129,17 +183,20 @@ module catrak_regs #(
             else if (wr && !busy && bus_addr[7:4] == 4'h2) trim[5*(16 + bus_addr[3:0]) +: 5] <= bus_wdata[4:0];
             if (cal_load) cal <= cal_val;
             else if (wr && !busy && bus_addr[7:4] == 4'h3) cal[4*bus_addr[3:0] +: 4] <= bus_wdata[3:0];
+            // the delay-line code: the sequencer's load, else a bus write (not busy), else a
+            // tracking step; a write in a step's cycle is not lost (the step, measured at the
+            // code the write replaces, is dropped)
             if (dline_load) dline <= dline_val;
+            else if (dl_wr) dline <= bus_wdata[6:0];
             else if (track_en && step_up && dline != 7'd127) dline <= dline + 7'd1;
             else if (track_en && step_dn && dline != 7'd0) dline <= dline - 7'd1;
-            else if (wr && !busy && bus_addr == 8'h0B) dline <= bus_wdata[6:0];
             // reads
             bus_rdata <= '0;
             if (bus_en && !bus_we) begin
                 case (bus_addr)
                     8'h00: bus_rdata <= {30'd0, track_en, 1'b0};
-                    8'h01: bus_rdata <= {16'd0, status, 6'd0, done, busy};
-                    8'h02: bus_rdata <= cycles;
+                    8'h01: bus_rdata <= {14'd0, status, 5'd0, err != 4'd0, done, busy};
+                    8'h02: bus_rdata <= {8'd0, cycles};
                     8'h03: bus_rdata <= {20'd0, thr};
                     8'h41: bus_rdata <= {22'd0, cal_votes};
                     8'h05: bus_rdata <= {24'd0, settle};
@@ -153,6 +210,10 @@ module catrak_regs #(
                     8'h0D: bus_rdata <= 32'(trim_fail);
                     8'h0E: bus_rdata <= 32'(cal_fail);
                     8'h0F: bus_rdata <= {{18{acc[13]}}, acc};
+                    8'h40: bus_rdata <= {28'd0, err};
+                    8'h42: bus_rdata <= {12'd0, lock_band, lock_win};
+                    8'h43: bus_rdata <= {16'd0, verify_words};
+                    8'h44: bus_rdata <= {12'd0, to_verify};
                     default: begin
                         if (bus_addr[7:5] == 3'b000 && bus_addr[4])
                             bus_rdata <= {27'd0, trim[5*bus_addr[3:0] +: 5]};

@@ -5,20 +5,32 @@
 //             |     cycles, count N/8 valid words (N decisions a sampler), decide.  Fail: a sampler
 //             |     out of range.  Codes written to the trim registers.
 //             +-> SCAN: for code 0..127: set the delay-line code, wait SETTLE cycles, count WIN
-//             |     checked words (PRBS errors per bit), end the code.  Fail: no code where
+//             |     checked words (PRBS errors and votes per bit), end the code.  Fail: no code where
 //             |     all sixteen bits were error-free.  The code is set to the centre of the common eye,
 //             |     (start + end) / 2 rounded down.
 //             +-> CAL: with the delay line at the centre, each bit's cal code by a binary search
 //             |     until its detector's votes balance (catrak_cal; its trial codes drive the
 //             |     detectors while cal_active).  Fail: a bit whose balance lies outside 0..15.
 //             |     Cal codes written, pass or fail (a failed bit's code at the nearer end).
-//             +-> TRACK: tracking on; pass when THR qualified decisions have reached the detectors.
+//             +-> TRACK: tracking on; pass on a real lock (lock_chk): over a window of LOCK_WIN
+//             |     qualified decisions the delay-line code stayed within LOCK_BAND codes and the
+//             |     votes balanced (|sum| <= LOCK_WIN / 8).  A window that misses starts the next;
+//             |     no lock within the step's time-out is a time-out (3), the step's fail.
+//             +-> VERIFY: tracking on, VERIFY_WORDS checked words of every bit: pass if no PRBS
+//             |     error in any of them, else fail.
 //             +-> FIN (done).  A fail or time-out in any step goes straight to FIN: the sequencer
 //                 never waits for ever (every step's waits are bounded by its time-out count).
 //
+//   retrain (a pulse, not busy): the same from SCAN on; the trims and the trim step's result stay.
+//   abort (a pulse, busy): straight to FIN; the running step's result stays 0 (not run), and
+//   `aborted` pulses (catrak_regs keeps it as a sticky error). The codes are the registers'.
+//
 // The time-out counter is loaded with the step's count on entry and counts cycles down; at zero the
-// step ends as time-out (a count of 0 times out at once). `cycles` counts the cycles from start to
-// FIN: the training time.
+// step ends as time-out (a count of 0 times out at once; the fire is registered, one cycle late).
+// It is two 10-bit halves (the high half steps when the low one is 0), so no 20-bit carry chain
+// sits between flops. `cycles` counts the cycles from start to FIN (the training time): 24 bits
+// (six steps of at most 2^20 cycles each stay below 2^23), two 12-bit halves with a registered
+// carry (the high half takes a carry one cycle after the low half wrapped).
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -28,16 +40,20 @@ module train_seq #(
     input  wire        clk,              // 750 MHz
     input  wire        rst,              // synchronous reset, active high
     input  wire        start,            // begin training (a pulse)
+    input  wire        retrain,          // begin training at SCAN (a pulse)
+    input  wire        abort,            // end training now (a pulse)
     input  wire [7:0]  settle,           // cycles waited after each code change
     input  wire [7:0]  win,              // checked words counted at each scan code (0 acts as 1)
     input  wire [19:0] to_trim,          // time-out counts of the four steps, cycles
     input  wire [19:0] to_scan,
     input  wire [19:0] to_cal,
     input  wire [19:0] to_track,
-    input  wire [11:0] thr,              // tracking threshold (the TRACK step's decision count)
+    input  wire [19:0] to_verify,
+    input  wire [15:0] verify_words,     // checked words of the VERIFY step (0 acts as 1)
     input  wire        word_valid,       // registered words valid (trim counting)
-    input  wire        chk_valid,        // checked words and votes valid (scan counting)
-    input  wire [7:0]  nq,               // qualified decisions this cycle (all bits)
+    input  wire        chk_valid,        // checked words valid (scan and verify counting)
+    input  wire        chk_err,          // registered: some bit's checked word had an error
+    input  wire        locked,           // lock_chk: a lock window passed
     input  wire        sar_done,         // all 32 searches done
     input  wire        sar_fail,         // a search failed
     input  wire [7:0]  eye_len,          // best run length (0: no eye)
@@ -55,33 +71,43 @@ module train_seq #(
     output logic       cal_active,       // the calibration's trial codes drive the detectors
     output logic       cal_load,         // write the calibration's codes
     output logic       track_set,        // turn tracking on
+    output logic       lock_clear,       // lock_chk: start looking (TRACK's entry)
+    output logic       track_step,       // the TRACK step runs (lock_chk counts)
+    output logic       aborted,          // an abort ended the training (a pulse)
     output logic       busy,
     output logic       done,
     output logic [6:0] centre,           // centre of the common eye (the trained delay-line code)
-    output logic [7:0] status,           // {track, cal, scan, trim} results, 2 bits each
-    output logic [31:0] cycles           // training time in cycles
+    output logic [9:0] status,           // {verify, track, cal, scan, trim} results, 2 bits each
+    output logic [23:0] cycles           // training time in cycles
 );
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         S_IDLE, S_TRIM_SET, S_TRIM_CNT, S_TRIM_DEC, S_TRIM_END,
         S_SCAN_SET, S_SCAN_WIN, S_SCAN_END, S_SCAN_CLOSE, S_SCAN_CHK,
-        S_CAL, S_TRACK, S_FIN
+        S_CAL, S_TRACK, S_VERIFY, S_VERIFY_END, S_FIN
     } state_t;
 
     localparam logic [1:0] R_PASS = 2'd1, R_FAIL = 2'd2, R_TIMEOUT = 2'd3;
 
     state_t      st;
-    logic [19:0] to_cnt;                 // time-out counter of the step
+    logic [9:0]  to_lo, to_hi;           // time-out counter of the step (two halves)
+    logic        to_zero;                // registered: the counter is at zero
+    logic [11:0] cyc_lo, cyc_hi;         // training time (two halves)
+    logic        cyc_c;                  // registered carry of the low half
+    logic [15:0] vw;                     // words checked in VERIFY
+    logic        verr;                   // an error seen in VERIFY
     logic [7:0]  sc;                     // settle counter
     logic [7:0]  wc;                     // words counted
     logic [2:0]  ph;                     // trim phase 0..5
     logic [6:0]  k;                      // scan code
-    logic [15:0] qn;                     // qualified decisions seen in TRACK
     logic [7:0]  win1;
     logic        to_fire;
-    logic [1:0]  step;                   // 0 trim, 1 scan, 2 cal, 3 track (which result a time-out sets)
+    logic [2:0]  step;                   // 0 trim, 1 scan, 2 cal, 3 track, 4 verify (a time-out's result)
+    logic [15:0] vw1;
 
     assign win1    = (win == 8'd0) ? 8'd1 : win;
-    assign to_fire = (st != S_IDLE) && (st != S_FIN) && (to_cnt == 20'd0);
+    assign to_fire = (st != S_IDLE) && (st != S_FIN) && to_zero;
+    assign vw1     = (verify_words == 16'd0) ? 16'd1 : verify_words;
+    assign cycles  = {cyc_hi, cyc_lo};
     assign centre  = 7'((9'(eye_start) + 9'(eye_start) + 9'(eye_len) - 9'd1) >> 1);
 
     // combinational strobes from the state
@@ -95,21 +121,33 @@ module train_seq #(
         scan_code_end = (st == S_SCAN_END) && !to_fire;
         scan_close    = (st == S_SCAN_CLOSE) && !to_fire;
         busy          = (st != S_IDLE) && (st != S_FIN);
+        track_step    = (st == S_TRACK);
         done          = (st == S_FIN);
     end
+
+
+    // the time-out counter's load (a step's entry) and the scan's entry, shared by TRIM_END and
+    // retrain
+    logic        to_ld;
+    logic [19:0] to_ldv;
 
     always_ff @(posedge clk) begin
         if (rst) begin
             st         <= S_IDLE;
-            to_cnt     <= '0;
+            to_lo      <= '0;
+            to_hi      <= '0;
+            to_zero    <= 1'b1;
+            cyc_lo     <= '0;
+            cyc_hi     <= '0;
+            cyc_c      <= 1'b0;
             sc         <= '0;
             wc         <= '0;
             ph         <= '0;
             k          <= '0;
-            qn         <= '0;
+            vw         <= '0;
+            verr       <= 1'b0;
             step       <= '0;
             status     <= '0;
-            cycles     <= '0;
             sar_start  <= 1'b0;
             scan_clear <= 1'b0;
             dline_val  <= '0;
@@ -118,7 +156,11 @@ module train_seq #(
             cal_start  <= 1'b0;
             cal_load   <= 1'b0;
             track_set  <= 1'b0;
+            lock_clear <= 1'b0;
+            aborted    <= 1'b0;
         end else begin
+            to_ld  = 1'b0;
+            to_ldv = '0;
             sar_start  <= 1'b0;
             scan_clear <= 1'b0;
             dline_load <= 1'b0;
@@ -126,20 +168,42 @@ module train_seq #(
             cal_start  <= 1'b0;
             cal_load   <= 1'b0;
             track_set  <= 1'b0;
-            if (busy) begin
-                cycles <= cycles + 32'd1;
-                if (to_cnt != 20'd0) to_cnt <= to_cnt - 20'd1;
-            end
-            if (start && !busy) begin
-                st        <= S_TRIM_SET;
-                status    <= '0;
-                cycles    <= '0;
-                step      <= 2'd0;
-                to_cnt    <= to_trim;
-                sar_start <= 1'b1;
-                ph        <= '0;
-                sc        <= settle;
-                wc        <= '0;
+            lock_clear <= 1'b0;
+            aborted    <= 1'b0;
+            // training time: two halves, the carry registered
+            cyc_c  <= busy && (cyc_lo == 12'hFFF);
+            cyc_hi <= cyc_hi + 12'(cyc_c);
+            if (busy) cyc_lo <= cyc_lo + 12'd1;
+            if ((start || retrain) && !busy) begin
+                cyc_lo  <= '0;
+                cyc_hi  <= '0;
+                cyc_c   <= 1'b0;
+                if (start) begin
+                    st        <= S_TRIM_SET;
+                    status    <= '0;
+                    step      <= 3'd0;
+                    to_ld     = 1'b1;
+                    to_ldv    = to_trim;
+                    sar_start <= 1'b1;
+                    ph        <= '0;
+                    sc        <= settle;
+                    wc        <= '0;
+                end else begin                      // retrain: from the scan, trims kept
+                    status[9:2] <= '0;
+                    step        <= 3'd1;
+                    to_ld       = 1'b1;
+                    to_ldv      = to_scan;
+                    scan_clear  <= 1'b1;
+                    k           <= '0;
+                    dline_val   <= '0;
+                    dline_load  <= 1'b1;
+                    sc          <= settle;
+                    wc          <= '0;
+                    st          <= S_SCAN_SET;
+                end
+            end else if (abort && busy) begin
+                aborted <= 1'b1;
+                st      <= S_FIN;
             end else if (to_fire) begin
                 status[2*step +: 2] <= R_TIMEOUT;
                 st <= S_FIN;
@@ -174,8 +238,9 @@ module train_seq #(
                                 st <= S_FIN;
                             end else begin
                                 status[1:0] <= R_PASS;
-                                step       <= 2'd1;
-                                to_cnt     <= to_scan;
+                                step       <= 3'd1;
+                                to_ld      = 1'b1;
+                                to_ldv     = to_scan;
                                 scan_clear <= 1'b1;
                                 k          <= '0;
                                 dline_val  <= '0;
@@ -218,8 +283,9 @@ module train_seq #(
                             status[3:2] <= R_PASS;
                             dline_val   <= centre;
                             dline_load  <= 1'b1;
-                            step        <= 2'd2;
-                            to_cnt      <= to_cal;
+                            step        <= 3'd2;
+                            to_ld       = 1'b1;
+                            to_ldv      = to_cal;
                             cal_start   <= 1'b1;
                             st          <= S_CAL;
                         end
@@ -233,24 +299,54 @@ module train_seq #(
                                 st <= S_FIN;
                             end else begin
                                 status[5:4] <= R_PASS;
-                                step        <= 2'd3;
-                                to_cnt      <= to_track;
+                                step        <= 3'd3;
+                                to_ld       = 1'b1;
+                                to_ldv      = to_track;
                                 track_set   <= 1'b1;
-                                qn          <= '0;
+                                lock_clear  <= 1'b1;
                                 st          <= S_TRACK;
                             end
                         end
                     end
-                    // ---------------- tracking on ----------------
+                    // ---------------- tracking on, until a real lock ----------------
                     S_TRACK: begin
-                        if (chk_valid) qn <= qn + 16'(nq);
-                        if (qn >= 16'(thr)) begin
+                        if (locked && !lock_clear) begin
                             status[7:6] <= R_PASS;
-                            st <= S_FIN;
+                            step        <= 3'd4;
+                            to_ld       = 1'b1;
+                            to_ldv      = to_verify;
+                            vw          <= vw1;
+                            verr        <= 1'b0;
+                            st          <= S_VERIFY;
                         end
+                    end
+                    // ---------------- PRBS clean with tracking on ----------------
+                    S_VERIFY: begin
+                        if (chk_err) verr <= 1'b1;
+                        if (chk_valid) begin
+                            if (vw == 16'd1) st <= S_VERIFY_END;
+                            else vw <= vw - 16'd1;
+                        end
+                    end
+                    S_VERIFY_END: begin                // chk_err of the last word arrives now
+                        status[9:8] <= (verr || chk_err) ? R_FAIL : R_PASS;
+                        st <= S_FIN;
                     end
                     default: ;
                 endcase
+            end
+            // the time-out counter: load on a step's entry, else count down while busy
+            if (to_ld) begin
+                to_hi   <= to_ldv[19:10];
+                to_lo   <= to_ldv[9:0];
+                to_zero <= (to_ldv == 20'd0);
+            end else if (busy) begin
+                if (to_lo != 10'd0) to_lo <= to_lo - 10'd1;
+                else if (to_hi != 10'd0) begin
+                    to_lo <= 10'h3FF;
+                    to_hi <= to_hi - 10'd1;
+                end
+                to_zero <= to_zero || (to_hi == 10'd0 && to_lo == 10'd1);
             end
         end
     end

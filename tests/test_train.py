@@ -17,7 +17,7 @@ def raw():
     return {"trim": list(range(32)), "cal": [15 - b for b in range(16)], "dline": 70,
             "centre": 66, "eye_start": 48, "eye_end": 85, "eye_whole": 1,
             "trim_fail": (1 << 7) | (1 << 31), "cal_fail": 1 << 15,
-            "steps": {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass"},
+            "steps": {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass", "verify": "pass"},
             "cycles": 3000, "done": 1, "busy": 0}
 
 
@@ -43,7 +43,8 @@ def test_codes_known_answer():
 
 def test_codes_scan_failed_uses_register():
     r = raw()
-    r["steps"] = {"trim": "pass", "scan": "timeout", "cal": "not run", "track": "not run"}
+    r["steps"] = {"trim": "pass", "scan": "timeout", "cal": "not run", "track": "not run",
+                  "verify": "not run"}
     c = train.codes_from_results(r, "src")
     assert c["dline"] == 70 and c["eye"] is None
 
@@ -52,6 +53,7 @@ def test_codes_scan_failed_uses_register():
     lambda r: r.pop("trim"), lambda r: r["trim"].pop(), lambda r: r["trim"].__setitem__(3, 32),
     lambda r: r["cal"].__setitem__(0, -1), lambda r: r.__setitem__("centre", 128),
     lambda r: r["steps"].__setitem__("cal", "ok"), lambda r: r["steps"].pop("track"),
+    lambda r: r["steps"].pop("verify"),
     lambda r: r.__setitem__("busy", 1), lambda r: r.__setitem__("cycles", "many"),
     lambda r: r["trim"].__setitem__(0, 1.0), lambda r: r["cal"].append(3),
     lambda r: r.pop("eye_whole"), lambda r: r.__setitem__("trim_fail", -1)])
@@ -68,10 +70,12 @@ def test_lines():
     r = raw()
     r["steps"]["cal"] = "fail"
     r["steps"]["track"] = "not run"
+    r["steps"]["verify"] = "not run"
     ln = train.lines(train.codes_from_results(r, "s"))
     assert "dline_code = 66" in ln and "trim_e = 0" in ln and "trim_o = 1" in ln
     assert "cal = 15" in ln and "training_time_us = 4.0000" in ln
     assert "trim_fail = 0" in ln and "cal_fail = 1" in ln and "track_fail = 1" in ln
+    assert "verify_fail = 1" in ln
     assert "trim_fail_samplers = 2" in ln and "cal_fail_bits = 1" in ln
 
 
@@ -97,7 +101,8 @@ def test_train_runs(tmp_path, capsys):
     out = capsys.readouterr().out
     assert rc == 0
     c = json.load(open(tmp_path / "codes.json"))
-    assert c["steps"] == {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass"}
+    assert c["steps"] == {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass",
+                          "verify": "pass"}
     assert 40 <= c["dline"] <= 90 and len(c["trim"]) == 16 and len(c["cal"]) == 16
     assert f"dline_code = {c['dline']}" in out and "training_time_us = " in out
     assert 3 < c["training_time_us"] < 10

@@ -15,8 +15,11 @@ PERIOD_PS = 1334            # 750 MHz (1333.3 ps, rounded to an even ps for a 50
 CTRL, STATUS, CYCLES, TRACK_THR, SETTLE, SCAN_WIN = 0x00, 0x01, 0x02, 0x03, 0x05, 0x06
 TO_TRIM, TO_SCAN, TO_CAL, TO_TRACK, DLINE, EYE, TRIM_FAIL, CAL_FAIL, ACC = \
     0x07, 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
-TRIM0, CAL0, CAL_VOTES = 0x10, 0x30, 0x41
-STEPS = ("trim", "scan", "cal", "track")
+TRIM0, CAL0, ERR, CAL_VOTES, LOCK, VERIFY, TO_VERIFY = 0x10, 0x30, 0x40, 0x41, 0x42, 0x43, 0x44
+# CTRL bits and ERR bits (rtl/catrak_regs.sv)
+START, TRACK_EN, RETRAIN, ABORT = 1, 2, 4, 8
+ERR_START_BUSY, ERR_PINNED, ERR_ABORTED, ERR_WRITE_BUSY = 1, 2, 4, 8
+STEPS = ("trim", "scan", "cal", "track", "verify")
 RESULT = {0: "not run", 1: "pass", 2: "fail", 3: "timeout"}
 
 
@@ -106,7 +109,8 @@ class Env:
         if win is not None:
             await self.write(SCAN_WIN, win)
         for k, v in (timeouts or {}).items():
-            await self.write({"trim": TO_TRIM, "scan": TO_SCAN, "cal": TO_CAL, "track": TO_TRACK}[k], v)
+            await self.write({"trim": TO_TRIM, "scan": TO_SCAN, "cal": TO_CAL, "track": TO_TRACK,
+                              "verify": TO_VERIFY}[k], v)
 
     async def train(self, max_cycles):
         """Start training and wait for done (at most max_cycles). Returns the results dict;
@@ -129,7 +133,8 @@ class Env:
     async def results(self):
         st = await self.read(STATUS)
         eye = await self.read(EYE)
-        r = {"status_word": st, "busy": st & 1, "done": (st >> 1) & 1,
+        r = {"status_word": st, "busy": st & 1, "done": (st >> 1) & 1, "err_any": (st >> 2) & 1,
+             "err": await self.read(ERR),
              "steps": {k: RESULT[(st >> (8 + 2 * i)) & 3] for i, k in enumerate(STEPS)},
              "cycles": await self.read(CYCLES), "dline": await self.read(DLINE),
              "eye_start": eye & 0x7F, "eye_whole": (eye >> 7) & 1, "eye_end": (eye >> 8) & 0x7F, "centre": (eye >> 16) & 0x7F,

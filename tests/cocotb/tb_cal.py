@@ -8,10 +8,13 @@ p_b(c) = clip(0.5 + g_b (c - t_b), 0, 1): the balance t_b (anywhere in -3 .. 18,
 lie outside the range) and the slope g_b are drawn from a fixed seed, and their sign follows the
 module's POS_UP (a higher code, more + votes). With whole cycles of equal votes the sums are
 exact, so the twin computes them: a trial of code c sums ceil(NVOTES / nq_b) cycles of v_b(c).
-Twin: four trials keep bit 8 >> p iff the sum < 0; then A at c and B at c + 1 (c < 15); the
-result is c + 1 iff |B| < |A|; fail iff c == 15 and A < 0, or c == 0 and A > 0.
+Twin: four trials keep bit 8 >> p iff the sum < 0; then A at c and B at n = c + 1 (c < 15) or
+14 (c == 15); the result is n iff A points towards n (A < 0 for c + 1, A > 0 for 14) and
+|B| < |A|, else c; fail iff the result is 0 or 15, A points
+beyond it (A < 0 at 15, A > 0 at 0) and |B| < 3 |A|.
 Known answers first: a balance at 6.3 (sums -2 at code 5 and 0 at 6 a cycle: result 6), one
-above the range (15, flagged) and one below (0, flagged). 40 rounds of sixteen
+far above the range (15, flagged), one far below (0, flagged), one at 15.2 (15, not flagged)
+and one at 16.2 (15, flagged). 40 rounds of sixteen
 bits at NVOTES 64 and 256; every bit's code and fail flag must equal the twin's, and the other
 bits of a round with a failing bit must still be right."""
 import math
@@ -41,10 +44,13 @@ def twin(nq, g, t, nvotes):
         if s(trial) < 0:
             code = trial
     a = s(code)
-    if code < 15 and abs(s(code + 1)) < abs(a):
-        code += 1
-    fail = (code == 15 and a < 0) or (code == 0 and a > 0)
-    return code, fail
+    nxt = 14 if code == 15 else code + 1
+    bb = s(nxt)
+    towards = a > 0 if code == 15 else a < 0
+    if towards and abs(bb) < abs(a):
+        return nxt, False
+    beyond = (code == 15 and a < 0) or (code == 0 and a > 0)
+    return code, beyond and abs(bb) < 3 * abs(a)
 
 
 def pack(vals, width):
@@ -73,13 +79,16 @@ async def cal_equals_twin(dut):
     assert twin(8, 0.2, 19.0, 64) == (15, True)
     assert twin(8, 0.2, -4.0, 64) == (0, True)
     assert twin(8, 0.5, 7.5, 64)[0] in (7, 8)
+    assert twin(8, 0.1, 15.2, 64) == (15, False)        # v(15) = 0 a cycle: balanced at the end
+    assert twin(4, 0.2, 15.2, 64) == (15, False)        # v(15) = 0, v(14) = -2
+    assert twin(8, 0.2, 16.2, 64) == (15, True)         # v(15) = -4, v(14) = -8: past 15.5
     bad, nfail = [], 0
     for rnd in range(41):
         nvotes = 64 if rnd % 2 else 256
         if rnd == 0:
-            ts = [6.3, 19.0, -4.0] + [7.5] * (NB - 3)
-            gs = [0.1, 0.2, 0.2] + [0.5] * (NB - 3)
-            nqs = [8, 4, 8] + [4, 8] * ((NB - 3) // 2) + [4]
+            ts = [6.3, 19.0, -4.0, 15.2, 16.2] + [7.5] * (NB - 5)
+            gs = [0.1, 0.2, 0.2, 0.2, 0.2] + [0.5] * (NB - 5)
+            nqs = [8, 4, 8, 4, 8] + [4, 8] * ((NB - 5) // 2) + [4]
         else:
             ts = list(rng.uniform(-3, 18, NB))
             gs = list(rng.uniform(0.03, 0.6, NB))

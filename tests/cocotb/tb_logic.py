@@ -19,7 +19,7 @@ FIT = os.environ.get("LOGIC_FIT", "")
 SLICE_SEED = int(os.environ.get("LOGIC_SLICE_SEED", "1"))
 PLANT_SEED = int(os.environ.get("LOGIC_PLANT_SEED", "1"))
 OUT = os.environ.get("LOGIC_OUT", ".")
-TIMEOUTS = {"trim": 2048, "scan": 16384, "cal": 1024, "track": 4096}
+TIMEOUTS = {"trim": 2048, "scan": 16384, "cal": 1024, "track": 4096, "verify": 4096}
 MAX_CYCLES = sum(TIMEOUTS.values()) + 64
 
 
@@ -54,7 +54,7 @@ async def train_normal(dut):
     env, r = await trained(dut, slc, fit)
     save("train_normal", r)
     bad = []
-    if r["steps"] != {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass"}:
+    if r["steps"] != {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass", "verify": "pass"}:
         bad.append(f"steps {r['steps']}")
     for s in range(32):
         ref = ref_trim(slc, s // 2, s % 2)
@@ -87,7 +87,7 @@ async def cal_cannot_succeed(dut):
     slc.pd_off_ps[5] += 25.0
     env, r = await trained(dut, slc, fit)
     save("cal_cannot_succeed", r)
-    assert r["steps"] == {"trim": "pass", "scan": "pass", "cal": "fail", "track": "not run"}, r["steps"]
+    assert r["steps"] == {"trim": "pass", "scan": "pass", "cal": "fail", "track": "not run", "verify": "not run"}, r["steps"]
     assert r["cal_fail"] == 1 << 5, f"cal_fail {r['cal_fail']:#06x}, bit 5 alone expected"
     ref5 = ref_cal(slc, 5, r["centre"])
     assert ref5 in (0, 15) and r["cal"][5] == ref5, f"bit 5 cal {r['cal'][5]}, model's end {ref5}"
@@ -112,7 +112,7 @@ async def trim_out_of_range(dut):
     for s in range(32):
         _, fail = sar(lambda k: int(round(64 * slc.sampler_p1(s // 2, s % 2, k))))
         ref |= int(fail) << s
-    assert r["steps"] == {"trim": "fail", "scan": "not run", "cal": "not run", "track": "not run"}, r["steps"]
+    assert r["steps"] == {"trim": "fail", "scan": "not run", "cal": "not run", "track": "not run", "verify": "not run"}, r["steps"]
     assert r["trim_fail"] == ref == (1 << 7), f"trim_fail {r['trim_fail']:#x}, Python {ref:#x}"
 
 
@@ -140,7 +140,7 @@ async def timeout_fires(dut):
         assert m <= to["scan"] + 8, "scan step did not time out (hang)"
     r = await env.results()
     save("timeout_fires", r)
-    assert r["steps"] == {"trim": "pass", "scan": "timeout", "cal": "not run", "track": "not run"}, r["steps"]
+    assert r["steps"] == {"trim": "pass", "scan": "timeout", "cal": "not run", "track": "not run", "verify": "not run"}, r["steps"]
     assert abs(m - to["scan"]) <= 8, f"finished {m} cycles after trim, time-out {to['scan']}"
 
 
@@ -172,7 +172,7 @@ async def tracking_follows_drift(dut):
     step_ps = (slc.delay[-1] - slc.delay[0]) / 127
     moved = code0 - codes[-1]
     err_ui = max(abs(p) for p, t in zip(phase, times) if t >= t0 + pre) / slc.ui
-    twin = tracking.run(slc, code0, r["cal"], r["thr"], n, latency=7, seed=PLANT_SEED, t0_us=t0,
+    twin = tracking.run(slc, code0, r["cal"], r["thr"], n, latency=8, seed=PLANT_SEED, t0_us=t0,
                         bits=None)
     m = twin["t_us"] >= t0 + pre
     twin_err = float(np.abs(twin["phase_ps"][m, 0]).max() / slc.ui)
@@ -214,7 +214,7 @@ async def trim_timeout(dut):
         assert m <= TIMEOUTS["trim"] + 8, "trim step did not time out (hang)"
     r = await env.results()
     save("trim_timeout", r)
-    assert r["steps"] == {"trim": "timeout", "scan": "not run", "cal": "not run", "track": "not run"}, r["steps"]
+    assert r["steps"] == {"trim": "timeout", "scan": "not run", "cal": "not run", "track": "not run", "verify": "not run"}, r["steps"]
     assert abs(r["cycles"] - TIMEOUTS["trim"]) <= 2, f"cycles {r['cycles']}, time-out {TIMEOUTS['trim']}"
 
 
@@ -228,4 +228,4 @@ async def cal_timeout(dut):
     await env.configure(timeouts=dict(TIMEOUTS, cal=100))
     r = await env.train(MAX_CYCLES)
     save("cal_timeout", r)
-    assert r["steps"] == {"trim": "pass", "scan": "pass", "cal": "timeout", "track": "not run"}, r["steps"]
+    assert r["steps"] == {"trim": "pass", "scan": "pass", "cal": "timeout", "track": "not run", "verify": "not run"}, r["steps"]

@@ -2,8 +2,9 @@
 
 20000 cycles of seeded vote sums (-128..128, biased runs both ways and balanced stretches),
 with the threshold changed every 2000 cycles (including 0, which acts as 1, and 4095) and
-tracking switched off for stretches. Each cycle the logic's step (+1, -1, 0) and accumulator
-must equal the twin's exactly; a code kept from the logic's steps (clamped at 0 and 127, as
+tracking switched off for stretches. A new threshold counts in the logic from its next step (or
+from tracking switched off), so the twin takes it after that cycle. Each cycle the logic's step
+(+1, -1, 0) and accumulator must equal the twin's exactly; a code kept from the logic's steps (clamped at 0 and 127, as
 catrak_regs does) must equal the twin's code."""
 import numpy as np
 import cocotb
@@ -31,13 +32,14 @@ async def accumulator_equals_twin(dut):
     dut.rst.value = 0
     thrs = [64, 0, 1, 17, 4095, 128, 300, 2, 64, 1000]
     tw = Accumulator(thrs[0], code=64)
+    pending = None
     code = 64
     bad = []
     steps = {1: 0, -1: 0}
     for i in range(CYCLES):
         if i % 2000 == 0:
             thr = thrs[(i // 2000) % len(thrs)]
-            tw.thr = max(1, thr)
+            pending = max(1, thr)
             dut.thr.value = thr
         en = not (5000 <= i % 7000 < 5300)
         bias = [0.9, 0.1, 0.5, 0.55, 0.45][(i // 900) % 5]
@@ -48,6 +50,9 @@ async def accumulator_equals_twin(dut):
         dut.vote_valid.value = int(valid)
         dut.vote_sum.value = s
         ref = tw.step(s, en=en) if valid or not en else 0
+        if pending is not None and (ref != 0 or not en):
+            tw.thr = pending
+            pending = None
         await RisingEdge(dut.clk)
         await ReadOnly()
         up, dn = int(dut.step_up.value), int(dut.step_dn.value)

@@ -12,7 +12,7 @@ import cocotb
 from model.slice import Slice
 from logic_env import Env, load_fit
 
-TIMEOUTS = {"trim": 2048, "scan": 16384, "cal": 1024, "track": 4096}
+TIMEOUTS = {"trim": 2048, "scan": 16384, "cal": 1024, "track": 4096, "verify": 4096}
 
 
 @cocotb.test()

@@ -1,0 +1,92 @@
+// lock_chk -- the tracking loop's lock check for the sequencer's TRACK step.
+//
+//   clear            -> a new window: counts zero, the band's minimum and maximum at `code`
+//   each cycle (en)  -> Q += nq (qualified decisions of all sixteen detectors), V += vote_sum,
+//                       min / max of the delay-line code
+//   Q >= WIN         -> the window is over (registered, so it holds WIN .. WIN + 255 decisions);
+//                       two cycles later it passes when max - min <= BAND (the code stayed in a
+//                       band of BAND + 1 codes) and |V| <= WIN / 8 (the votes balanced: the + share
+//                       within 0.5 +- 1/16). A pass sets `locked` (held until clear); a miss opens
+//                       the next window at once.
+//
+// Why both: the band alone passes a loop pinned at code 0 or 127 (the code cannot move while its
+// votes all point one way); the balance alone passes a loop that still slews through a balanced
+// stretch. At lock the bang-bang loop moves by THR votes a step, so the votes of a window net out
+// to at most (BAND + 1) THR: at THR 256 and BAND 2, 768 of the 1024 that WIN = 8192 allows.
+// Sizes: WIN up to 65535 (16-bit register); Q 17 bits (WIN + 128 a cycle); V 18 bits signed
+// (|V| <= Q). Nothing long between flops: the window's end is a registered compare, |V| and the
+// span are registered before the final compare.
+`timescale 1ps/1ps
+`default_nettype none
+
+module lock_chk (
+    input  wire              clk,        // 750 MHz
+    input  wire              rst,        // synchronous reset, active high
+    input  wire              clear,      // start looking for lock (TRACK's first cycle)
+    input  wire              en,         // count (the TRACK step)
+    input  wire signed [8:0] vote_sum,   // a cycle's votes, all sixteen detectors (-128..128)
+    input  wire [7:0]        nq,         // a cycle's qualified decisions (0..128)
+    input  wire [6:0]        code,       // the delay-line code
+    input  wire [15:0]       win,        // decisions a window (0 acts as 1)
+    input  wire [3:0]        band,       // codes the code may span in a window (max - min)
+    output logic             locked      // a window passed since clear
+);
+    typedef enum logic [1:0] {L_COUNT, L_EVAL1, L_EVAL2, L_DONE} lst_t;
+
+    lst_t               st;
+    logic [16:0]        q;
+    logic signed [17:0] v;
+    logic [6:0]         cmin, cmax;
+    logic               full;            // registered: q >= win
+    logic [17:0]        absv;
+    logic [6:0]         span;
+    logic [16:0]        w1;
+
+    assign w1 = (win == 16'd0) ? 17'd1 : {1'b0, win};
+
+    always_ff @(posedge clk) begin
+        if (rst || clear || !en) begin
+            st     <= L_COUNT;
+            q      <= '0;
+            v      <= '0;
+            cmin   <= code;
+            cmax   <= code;
+            full   <= 1'b0;
+            absv   <= '0;
+            span   <= '0;
+            locked <= 1'b0;
+        end else begin
+            case (st)
+                L_COUNT: begin
+                    q    <= q + 17'(nq);
+                    v    <= v + 18'(vote_sum);
+                    if (code < cmin) cmin <= code;
+                    if (code > cmax) cmax <= code;
+                    full <= (q >= w1);
+                    if (full) st <= L_EVAL1;
+                end
+                L_EVAL1: begin
+                    absv <= v < 0 ? 18'(-v) : 18'(v);
+                    span <= cmax - cmin;
+                    st   <= L_EVAL2;
+                end
+                L_EVAL2: begin
+                    if (absv <= 18'(w1 >> 3) && span <= 7'(band)) begin
+                        locked <= 1'b1;
+                        st     <= L_DONE;
+                    end else begin
+                        st   <= L_COUNT;
+                        q    <= '0;
+                        v    <= '0;
+                        cmin <= code;
+                        cmax <= code;
+                        full <= 1'b0;
+                    end
+                end
+                default: ;
+            endcase
+        end
+    end
+endmodule
+
+`default_nettype wire

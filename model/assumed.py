@@ -25,10 +25,10 @@ ASSUMED = {
                     "has none)"),
     "pd_noise_mv": (None, "mV rms", "the detector's sampler noise is taken equal to the data "
                     "sampler's (same StrongARM type)"),
-    "loop_latency_cycles": (7, "cycles", "750 MHz cycles from a detector decision to the delay "
+    "loop_latency_cycles": (8, "cycles", "750 MHz cycles from a detector decision to the delay "
                             "line's new code in the logic (the up word's deserialiser, the votes' "
-                            "registered adder tree, the accumulator and the code register: "
-                            "notes/logic-tracking-threshold.md)"),
+                            "adder tree with a register every two levels, the accumulator and the "
+                            "code register: rtl/catrak_logic.sv, notes/logic-tracking-threshold.md)"),
     "thr": (256, "votes", "tracking threshold THR of the model's ramp run when none is given "
             "(--thr): the logic's reset value of its TRACK_THR register (rtl/catrak_regs.sv "
             "THR_RESET; 16 detectors give about 64 qualified votes a cycle)"),

@@ -6,8 +6,11 @@ through cocotb_tools.runner) and the Icarus reset test, with their figures.
 Benches: the system bench of catrak_logic closed around the model (model.slice.Slice at the
 synthetic typical fit tests/cases/fit_synthetic_tt.json, fixed seeds): normal training, a
 calibration that can't succeed, a trim out of range, time-outs in three steps, tracking under a
-supply ramp; the unit benches against their Python twins (trim search, tracking accumulator,
-calibration by search, the eye scan's run selection, PRBS7 checker, votes, TX stream
+supply ramp; the control bench on the same plant (a pinned loop and a sweeping one are no lock,
+VERIFY sees errors, retrain keeps the trims, a start, a write and an abort while busy and the
+sticky errors, the codes' read-back and override, a delay-line write that meets a tracking step,
+the pinned flag); the unit benches against their Python twins (trim search, tracking accumulator,
+lock check, calibration by search, the eye scan's run selection, PRBS7 checker, votes, TX stream
 generator, RX last 2:1); the reset test of catrak_logic, tx_prbs8 and rx_last2to1. Prints
 
     failures = N          failing cases, not counting listed misses
@@ -77,6 +80,8 @@ def benches():
                     cases=["sar_equals_python_twin"]),
         "track": dict(top="track_acc", src=["track_acc"], module="tb_track", env={},
                       cases=["accumulator_equals_twin"]),
+        "lock": dict(top="lock_chk", src=["lock_chk"], module="tb_lock", env={},
+                     cases=["lock_equals_twin"]),
         "cal": dict(top="catrak_cal", src=["catrak_cal"], module="tb_cal", env={},
                     cases=["cal_equals_twin"]),
         "scan": dict(top="eye_scan", src=["eye_scan"], module="tb_scan", env={},

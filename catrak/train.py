@@ -13,16 +13,19 @@ Writes DIR/codes.json:
      "bit0": {"trim_e": int, "trim_o": int, "cal": int},
      "steps": {"trim": "pass"|"fail"|"timeout"|"not run", "scan": ..., "cal": ..., "track": ...,
                "verify": ...},
-     "training_time_us": float, "cycles": int, "source": "..."}
+     "training_time_us": float, "cycles": int, "eye": {...} | null, "trim_fail_samplers": [...],
+     "cal_fail_bits": [...], "errors": [...], "source": "..."}
 
 and prints `name = number` lines: dline_code, trim_e, trim_o, cal (bit 0, the lane's own bit),
 training_time_us, cycles, one fail flag a step (trim_fail, scan_fail, cal_fail, track_fail,
-verify_fail: 1 when
-the step did not pass), trim_fail_samplers and cal_fail_bits. The codes are those in the logic's registers when training ended
+verify_fail: 1 when the step did not pass), trim_fail_samplers and cal_fail_bits. The codes are
+those in the logic's registers when training ended
 (dline: the trained eye centre, the EYE register's, which the sequencer wrote to the delay
 line; without a passed scan, the DLINE register). "eye" holds the common eye's first and last
 code and whether it is whole (not cut by the code range; null without a passed scan);
-"trim_fail_samplers" (s = 2 bit + side) and "cal_fail_bits" list what the logic flagged, and
+"trim_fail_samplers" (s = 2 bit + side) and "cal_fail_bits" list what the logic flagged, "errors"
+the ERR register's sticky flags by name (start_while_busy, tracking_pinned, aborted,
+write_while_busy), and
 the lines trim_fail_samplers and cal_fail_bits count them. The training time
 is the CYCLES register (start to finish) at 750 MHz.
 
@@ -40,6 +43,8 @@ from catrak import logicbench
 CLOCK_MHZ = 750.0
 STEPS = ("trim", "scan", "cal", "track", "verify")
 RESULTS = ("pass", "fail", "timeout", "not run")
+# the ERR register's bits (rtl/catrak_regs.sv), bit 0 first
+ERRORS = ("start_while_busy", "tracking_pinned", "aborted", "write_while_busy")
 
 
 class TrainError(RuntimeError):
@@ -73,6 +78,7 @@ def codes_from_results(raw, source):
                "whole": bool(_code(raw["eye_whole"], 1, "eye_whole"))}
         trim_fail = _code(raw["trim_fail"], (1 << 32) - 1, "trim_fail")
         cal_fail = _code(raw["cal_fail"], (1 << 16) - 1, "cal_fail")
+        err = _code(raw["err"], 15, "err")
         cycles = raw["cycles"]
         if len(raw["trim"]) != 32 or len(raw["cal"]) != 16:
             raise TrainError("trim needs 32 codes and cal 16")
@@ -88,7 +94,8 @@ def codes_from_results(raw, source):
             "steps": steps, "training_time_us": training_time_us(cycles), "cycles": cycles,
             "eye": eye if steps["scan"] == "pass" else None,
             "trim_fail_samplers": [s for s in range(32) if trim_fail >> s & 1],
-            "cal_fail_bits": [b for b in range(16) if cal_fail >> b & 1], "source": source}
+            "cal_fail_bits": [b for b in range(16) if cal_fail >> b & 1],
+            "errors": [n for k, n in enumerate(ERRORS) if err >> k & 1], "source": source}
 
 
 def lines(codes):

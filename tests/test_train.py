@@ -18,7 +18,7 @@ def raw():
             "centre": 66, "eye_start": 48, "eye_end": 85, "eye_whole": 1,
             "trim_fail": (1 << 7) | (1 << 31), "cal_fail": 1 << 15,
             "steps": {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass", "verify": "pass"},
-            "cycles": 3000, "done": 1, "busy": 0}
+            "cycles": 3000, "done": 1, "busy": 0, "err": 2 | 8}
 
 
 def test_training_time():
@@ -39,6 +39,7 @@ def test_codes_known_answer():
     assert c["trim_fail_samplers"] == [7, 31] and c["cal_fail_bits"] == [15]
     assert c["training_time_us"] == pytest.approx(4.0)
     assert c["cycles"] == 3000 and c["source"] == "src"
+    assert c["errors"] == ["tracking_pinned", "write_while_busy"]
 
 
 def test_codes_scan_failed_uses_register():
@@ -56,7 +57,8 @@ def test_codes_scan_failed_uses_register():
     lambda r: r["steps"].pop("verify"),
     lambda r: r.__setitem__("busy", 1), lambda r: r.__setitem__("cycles", "many"),
     lambda r: r["trim"].__setitem__(0, 1.0), lambda r: r["cal"].append(3),
-    lambda r: r.pop("eye_whole"), lambda r: r.__setitem__("trim_fail", -1)])
+    lambda r: r.pop("eye_whole"), lambda r: r.__setitem__("trim_fail", -1),
+    lambda r: r.pop("err"), lambda r: r.__setitem__("err", 16)])
 def test_codes_garbled_fail(edit):
     r = copy.deepcopy(raw())
     edit(r)
@@ -105,7 +107,7 @@ def test_train_runs(tmp_path, capsys):
                           "verify": "pass"}
     assert 40 <= c["dline"] <= 90 and len(c["trim"]) == 16 and len(c["cal"]) == 16
     assert f"dline_code = {c['dline']}" in out and "training_time_us = " in out
-    assert 3 < c["training_time_us"] < 10
+    assert 3 < c["training_time_us"] < 10 and c["errors"] == []
 
 
 def test_train_missing_fit_exits_nonzero(tmp_path):

@@ -15,3 +15,6 @@ s - 1/2 + L/2 (1 + V/Q), in eighths of a code (one 10-step division a bit; PRBS7
 same number of qualified decisions at every code, which makes V/Q that sum's mean). The sign
 counts stay, to tell a null outside the eye. After the fix the bench's nulls lie within 0.45 code
 of the model's and every cal within 1 of the model's best (train_normal passes).
+
+Superseded: the calibration no longer estimates the null from the scan; it searches each cal code
+at the trained centre (rtl/catrak_cal.sv, notes/logic-cal-timing.md).

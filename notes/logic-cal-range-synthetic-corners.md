@@ -14,3 +14,9 @@ Not fixed here: it is a property of the fit (synthetic, typed-in figures), not o
 fits from the transistors the same check applies; a designed-in null offset that moves with the
 corner (the dqs_q tap's 42 / 34 / 57 ps at tt / ff / ss) would need a wider cal range or a
 corner-tracking tap.
+
+Seen again with the calibration by search (rtl/catrak_cal.sv from 3e7e560 on): `python3 -m
+catrak.train --fit tests/cases/fit_synthetic_ss.json --corner ss` passes every step (delay code
+27, cal 5 to 15) and so does ff (code 68, cal 7 to 14); every cal is within 1 of the model's best
+at the trained centre (the cal whose + share is nearest 0.5, logic_env.ref_cal). The old logic
+was not rerun here, so what changed between the figures above and these is not settled.

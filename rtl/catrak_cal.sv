@@ -29,6 +29,12 @@
 // / ff in rx_pcpd's characterisation, so that floor alone could move the lock point by a step.
 // The same two counts tell a balance just past an end (less than half a step: the end code is as
 // near it as any code inside is to its own) from one beyond the range.
+// The search takes the + share to rise with the code over the range. A detector far off its null
+// can wrap (its share rises through 0.5 and falls back through it within 0..15: bit 8 at the ss fit
+// of the whole run of 3ffe42a, model seed 3, rises between 4 and 5 and falls at 15); the search
+// then ends on one of the crossings (on the rising one in that case). At a falling crossing the
+// votes rise with the delay code, so the loop runs away from the centre instead of holding it and
+// the TRACK step's lock check is not expected to pass (no such case was simulated).
 // Polarity: rx_pcpd's cal table falls as the code rises (cal_ps 18.9 .. -16.3 ps at tt, the
 // same sense at ss and ff), which lowers the detector's null, so a higher code gives more + votes
 // (model.slice.Slice.pd_p_plus). POS_UP = 1 encodes that; 0 would search the other way.

@@ -179,8 +179,22 @@ def ref_eye(slc, trims, pe_max=1e-3):
 
 
 def ref_cal(slc, b, code):
-    """The model's best cal at delay code `code`: the cal whose +1 probability is nearest 0.5."""
-    return min(range(16), key=lambda k: abs(slc.pd_p_plus(b, code, k) - 0.5))
+    """The model's best cal at delay code `code`: of the two codes around a rising crossing of the
+    + share (p(k) < 0.5 <= p(k + 1): a higher cal gives more + votes, as rx_pcpd's cal table
+    does), the one whose share is nearest 0.5; with no such crossing, 15 when every share is
+    below 0.5, 0 when none is, else the share nearest 0.5. (A detector far off its null can wrap:
+    at the ss fit of the whole run of 3ffe42a, seed 3, bit 8's share at the centre rises through
+    0.5 between cal 4 and 5 and falls back through it at 15, the falling crossing being the one
+    nearer 0.5; there the votes rise with the delay code, which the loop cannot lock on.)"""
+    p = [slc.pd_p_plus(b, code, k) for k in range(16)]
+    near = [k for c in range(15) if p[c] < 0.5 <= p[c + 1] for k in (c, c + 1)]
+    if near:
+        return min(near, key=lambda k: abs(p[k] - 0.5))
+    if max(p) < 0.5:
+        return 15
+    if min(p) >= 0.5:
+        return 0
+    return min(range(16), key=lambda k: abs(p[k] - 0.5))
 
 
 def signed(v, bits):

@@ -7,7 +7,7 @@ Benches: the system bench of catrak_logic closed around the model (model.slice.S
 synthetic typical fit tests/cases/fit_synthetic_tt.json, fixed seeds): normal training, a
 calibration that can't succeed, a trim out of range, time-outs in three steps, tracking under a
 supply ramp; the control bench on the same plant (a pinned loop and a sweeping one are no lock,
-VERIFY sees errors, retrain keeps the trims, a start, a write and an abort while busy and the
+VERIFY sees errors and times out, retrain keeps the trims, a start, a write and an abort while busy and the
 sticky errors, the codes' read-back and override, a delay-line write that meets a tracking step,
 the pinned flag); the unit benches against their Python twins (trim search, tracking accumulator,
 lock check, calibration by search, the eye scan's run selection, PRBS7 checker, votes, TX stream
@@ -75,7 +75,8 @@ def benches():
                      env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
                      cases=["track_pinned_is_no_lock", "track_band_is_checked",
                             "verify_sees_errors", "retrain_keeps_trims", "control_errors",
-                            "codes_read_back_and_override", "dline_write_wins"]),
+                            "codes_read_back_and_override", "dline_write_wins",
+                            "verify_timeout"]),
         "sar": dict(top="trim_sar", src=["trim_sar"], module="tb_sar", env={},
                     cases=["sar_equals_python_twin"]),
         "track": dict(top="track_acc", src=["track_acc"], module="tb_track", env={},

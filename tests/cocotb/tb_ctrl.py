@@ -262,3 +262,28 @@ async def dline_write_wins(dut):
     assert all(a > g for a, g in zip(after, got)), f"tracking did not go on after the writes: {after}"
     assert not e0 & ERR_PINNED, f"pinned flag set before the code reached an end (ERR {e0:#x})"
     assert e1 & ERR_PINNED, f"pinned flag not set at code 127 (ERR {e1:#x})"
+
+
+@cocotb.test()
+async def verify_timeout(dut):
+    """Words stop arriving (rx_valid low) once the TRACK step has passed: VERIFY ends in its
+    time-out (result 3, its count set to 1500) that count of cycles after it began, and the
+    sequencer finishes."""
+    env, slc = await env_up(dut)
+    await env.configure(timeouts={"verify": 1500})
+    await env.write(CTRL, START)
+    await until_track_on(env, MAX_CYCLES)
+    n = 0
+    while (await env.read(STATUS) >> 14) & 3 != 1:          # TRACK's result: pass
+        n += 1
+        assert n < TIMEOUTS["track"], "TRACK did not pass"
+    env.plant.valid = False
+    m = 0
+    while not int(dut.done.value):
+        await env.run_cycles(1)
+        m += 1
+        assert m <= 1500 + 16, "VERIFY did not time out (hang)"
+    r = await env.results()
+    save("verify_timeout", dict(r, cycles_after_track=m))
+    assert r["steps"] == dict(ALL_PASS, verify="timeout"), r["steps"]
+    assert 1500 - 16 <= m <= 1500 + 2, f"finished {m} cycles after TRACK passed, time-out 1500"

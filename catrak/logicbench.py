@@ -6,8 +6,11 @@ through cocotb_tools.runner) and the Icarus reset test, with their figures.
 Benches: the system bench of catrak_logic closed around the model (model.slice.Slice at the
 synthetic typical fit tests/cases/fit_synthetic_tt.json, fixed seeds): normal training, a
 calibration that can't succeed, a trim out of range, time-outs in three steps, tracking under a
-supply ramp; the unit benches against their Python twins (trim search, tracking accumulator,
-calibration arithmetic, the eye scan's run selection and sums, PRBS7 checker, votes, TX stream
+supply ramp; the control bench on the same plant (a pinned loop and a sweeping one are no lock,
+VERIFY sees errors and times out, retrain keeps the trims, a start, a write and an abort while busy and the
+sticky errors, the codes' read-back and override, a delay-line write that meets a tracking step,
+the pinned flag); the unit benches against their Python twins (trim search, tracking accumulator,
+lock check, calibration by search, the eye scan's run selection, PRBS7 checker, votes, TX stream
 generator, RX last 2:1); the reset test of catrak_logic, tx_prbs8 and rx_last2to1. Prints
 
     failures = N          failing cases, not counting listed misses
@@ -37,7 +40,7 @@ TB = os.path.join(ROOT, "tests", "cocotb")
 FIT = os.path.join(ROOT, "tests", "cases", "fit_synthetic_tt.json")
 
 LOGIC_SRC = ["tx_prbs8", "rx_last2to1", "prbs7_chk16", "pd_vote8", "trim_sar", "track_acc",
-             "eye_scan", "catrak_cal", "train_seq", "catrak_regs", "catrak_logic"]
+             "eye_scan", "catrak_cal", "lock_chk", "train_seq", "catrak_regs", "catrak_logic"]
 RESET_TOPS = ["catrak_logic", "tx_prbs8", "rx_last2to1"]
 
 # Cases that fail and stay in, with the reason: (bench, case) -> reason. Counted as
@@ -68,10 +71,18 @@ def benches():
                       cases=["train_normal", "cal_cannot_succeed", "trim_out_of_range",
                              "timeout_fires", "tracking_follows_drift", "trim_timeout",
                              "cal_timeout"]),
+        "ctrl": dict(top="catrak_logic", src=LOGIC_SRC, module="tb_ctrl",
+                     env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
+                     cases=["track_pinned_is_no_lock", "track_band_is_checked",
+                            "verify_sees_errors", "retrain_keeps_trims", "control_errors",
+                            "codes_read_back_and_override", "dline_write_wins",
+                            "verify_timeout"]),
         "sar": dict(top="trim_sar", src=["trim_sar"], module="tb_sar", env={},
                     cases=["sar_equals_python_twin"]),
         "track": dict(top="track_acc", src=["track_acc"], module="tb_track", env={},
                       cases=["accumulator_equals_twin"]),
+        "lock": dict(top="lock_chk", src=["lock_chk"], module="tb_lock", env={},
+                     cases=["lock_equals_twin"]),
         "cal": dict(top="catrak_cal", src=["catrak_cal"], module="tb_cal", env={},
                     cases=["cal_equals_twin"]),
         "scan": dict(top="eye_scan", src=["eye_scan"], module="tb_scan", env={},
@@ -248,7 +259,7 @@ def main(argv=None):
 
     results, errors = {}, []
     # the long bench first, so that the short ones fill the other job
-    order = sorted(b, key=lambda k: k != "logic")
+    order = sorted(b, key=lambda k: k not in ("logic", "ctrl"))
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         futs = [ex.submit(one, n) for n in order]
         for f in futs:

@@ -3,7 +3,6 @@ the results a training run leaves in the registers. Used by tb_logic.py and catr
 import json
 import os
 
-import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
@@ -13,37 +12,20 @@ from plant import Plant, unpack, CYCLE_US
 PERIOD_PS = 1334            # 750 MHz (1333.3 ps, rounded to an even ps for a 50 % clock)
 
 # register addresses (rtl/catrak_regs.sv)
-CTRL, STATUS, CYCLES, TRACK_THR, CAL_RATIO, SETTLE, SCAN_WIN = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x06
+CTRL, STATUS, CYCLES, TRACK_THR, SETTLE, SCAN_WIN = 0x00, 0x01, 0x02, 0x03, 0x05, 0x06
 TO_TRIM, TO_SCAN, TO_CAL, TO_TRACK, DLINE, EYE, TRIM_FAIL, CAL_FAIL, ACC = \
     0x07, 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
-TRIM0, CAL0, NULL0 = 0x10, 0x30, 0x40
-STEPS = ("trim", "scan", "cal", "track")
+TRIM0, CAL0, ERR, CAL_VOTES, LOCK, VERIFY, TO_VERIFY = 0x10, 0x30, 0x40, 0x41, 0x42, 0x43, 0x44
+# CTRL bits and ERR bits (rtl/catrak_regs.sv)
+START, TRACK_EN, RETRAIN, ABORT = 1, 2, 4, 8
+ERR_START_BUSY, ERR_PINNED, ERR_ABORTED, ERR_WRITE_BUSY = 1, 2, 4, 8
+STEPS = ("trim", "scan", "cal", "track", "verify")
 RESULT = {0: "not run", 1: "pass", 2: "fail", 3: "timeout"}
 
 
 def load_fit(path):
     with open(path) as f:
         return json.load(f)
-
-
-def cal_ratio_q8(fit):
-    """The CAL_RATIO register from the fit: a delay-line step over a cal step, signed, 8 fractional
-    bits. The detector votes +1 while (edge - dqs_q) > null + cal_ps[cal]; raising the delay code
-    by one moves dqs_q later by the mean step s of dline.delay_ps, so it lowers (edge - dqs_q) by
-    s; raising cal by one changes cal_ps by the mean slope c of pcpd.cal_ps. The null moves by
-    -c / s codes a cal step, so the cal steps a code are -s / c."""
-    d = np.asarray(fit["dline"]["delay_ps"], float)
-    cps = np.asarray(fit["pcpd"]["cal_ps"], float)
-    if d.size != 128 or cps.size != 16:
-        raise ValueError("fit: dline.delay_ps needs 128 values and pcpd.cal_ps 16")
-    s = (d[-1] - d[0]) / 127.0
-    c = (cps[-1] - cps[0]) / 15.0
-    if s == 0 or c == 0 or not np.isfinite(s / c):
-        raise ValueError("fit: a flat delay line or cal table gives no cal ratio")
-    q = int(round(-s / c * 256))
-    if not -2048 <= q <= 2047:
-        raise ValueError(f"cal ratio {q / 256:.3f} outside the register's range")
-    return q
 
 
 class Env:
@@ -117,8 +99,9 @@ class Env:
             raise AssertionError(f"bus read of {addr:#x} gave {v}")
         return int(v)
 
-    async def configure(self, fit, thr=None, settle=None, win=None, timeouts=None):
-        await self.write(CAL_RATIO, cal_ratio_q8(fit) & 0xFFF)
+    async def configure(self, thr=None, settle=None, win=None, timeouts=None, cal_votes=None):
+        if cal_votes is not None:
+            await self.write(CAL_VOTES, cal_votes)
         if thr is not None:
             await self.write(TRACK_THR, thr)
         if settle is not None:
@@ -126,7 +109,8 @@ class Env:
         if win is not None:
             await self.write(SCAN_WIN, win)
         for k, v in (timeouts or {}).items():
-            await self.write({"trim": TO_TRIM, "scan": TO_SCAN, "cal": TO_CAL, "track": TO_TRACK}[k], v)
+            await self.write({"trim": TO_TRIM, "scan": TO_SCAN, "cal": TO_CAL, "track": TO_TRACK,
+                              "verify": TO_VERIFY}[k], v)
 
     async def train(self, max_cycles):
         """Start training and wait for done (at most max_cycles). Returns the results dict;
@@ -149,16 +133,16 @@ class Env:
     async def results(self):
         st = await self.read(STATUS)
         eye = await self.read(EYE)
-        r = {"status_word": st, "busy": st & 1, "done": (st >> 1) & 1,
+        r = {"status_word": st, "busy": st & 1, "done": (st >> 1) & 1, "err_any": (st >> 2) & 1,
+             "err": await self.read(ERR),
              "steps": {k: RESULT[(st >> (8 + 2 * i)) & 3] for i, k in enumerate(STEPS)},
              "cycles": await self.read(CYCLES), "dline": await self.read(DLINE),
              "eye_start": eye & 0x7F, "eye_whole": (eye >> 7) & 1, "eye_end": (eye >> 8) & 0x7F, "centre": (eye >> 16) & 0x7F,
              "eye_len": (eye >> 24) & 0xFF,
              "trim_fail": await self.read(TRIM_FAIL), "cal_fail": await self.read(CAL_FAIL),
-             "ratio": await self.read(CAL_RATIO), "thr": await self.read(TRACK_THR)}
+             "cal_votes": await self.read(CAL_VOTES), "thr": await self.read(TRACK_THR)}
         r["trim"] = [await self.read(TRIM0 + s) for s in range(32)]
         r["cal"] = [await self.read(CAL0 + b) for b in range(16)]
-        r["null8"] = [signed(await self.read(NULL0 + b), 32) for b in range(16)]
         return r
 
     async def run_cycles(self, n):
@@ -195,28 +179,23 @@ def ref_eye(slc, trims, pe_max=1e-3):
 
 
 def ref_cal(slc, b, code):
-    """The model's best cal at delay code `code`: the cal whose +1 probability is nearest 0.5."""
-    return min(range(16), key=lambda k: abs(slc.pd_p_plus(b, code, k) - 0.5))
+    """The model's best cal at delay code `code`: of the two codes around a rising crossing of the
+    + share (p(k) < 0.5 <= p(k + 1): a higher cal gives more + votes, as rx_pcpd's cal table
+    does), the one whose share is nearest 0.5; with no such crossing, 15 when every share is
+    below 0.5, 0 when none is, else the share nearest 0.5. (A detector far off its null can wrap:
+    at the ss fit of the whole run of 3ffe42a, seed 3, bit 8's share at the centre rises through
+    0.5 between cal 4 and 5 and falls back through it at 15, the falling crossing being the one
+    nearer 0.5; there the votes rise with the delay code, which the loop cannot lock on.)"""
+    p = [slc.pd_p_plus(b, code, k) for k in range(16)]
+    near = [k for c in range(15) if p[c] < 0.5 <= p[c + 1] for k in (c, c + 1)]
+    if near:
+        return min(near, key=lambda k: abs(p[k] - 0.5))
+    if max(p) < 0.5:
+        return 15
+    if min(p) >= 0.5:
+        return 0
+    return min(range(16), key=lambda k: abs(p[k] - 0.5))
 
 
 def signed(v, bits):
     return v - (1 << bits) if v >> (bits - 1) & 1 else v
-
-
-def null8_twin(start, length, v, q):
-    """catrak_cal's null in eighths of a code from the run's start and length and a bit's vote
-    sum v and qualified decisions q: 8 s - 4 + 4 L + round(4 L v / q), rounding half away from 0
-    on the magnitude as the logic's division does."""
-    num = 4 * length * abs(v)
-    quo = (2 * num + q) // (2 * q)
-    return 8 * start - 4 + 4 * length + (-quo if v < 0 else quo)
-
-
-def cal_twin(null8, centre, cal_before, ratio_q8):
-    """catrak_cal's cal arithmetic for one bit (not the check of the run's counts): the new cal
-    code, or None when it falls outside 0..15."""
-    r = signed(ratio_q8 & 0xFFF, 12)
-    d8 = 8 * centre - null8
-    off = (d8 * r + 1024) >> 11         # Python >> floors, like the arithmetic shift
-    c = cal_before + off
-    return c if 0 <= c <= 15 else None

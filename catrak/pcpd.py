@@ -102,6 +102,16 @@ VOTE_LSB_PS = {"tt": 2.3, "ss": 3.7, "ff": 1.35}   # a code's null shift (placem
 VOTE_COARSE_PS = 8.0    # its step away from the expected null (an odd bit is then 75 to 91 ps long)
 VOTE_FINE_PS = 2.0      # its step within VOTE_FINE_SPAN_PS of the expected null
 VOTE_FINE_SPAN_PS = 9.0
+# d0's band (rx_pcpd's d0 latch closes at about the even sampler's instant, and an edge just after
+# it may be taken as the window's own): each vote group adds points D0_BAND_STEP_PS x 3 apart,
+# the three codes' interleaved (code k of VOTE_CODES from its k-th point), so that together they
+# walk the band D0_BAND_PS after where the even sampler's instant lies in the planned frame
+# (D0_EVEN_PLAN_PS, placement only: the vote walks' edges come about 2.3 / 4 to 7 / 0.4 ps before
+# their planned offsets at tt / ss / ff) 1 ps apart for each polarity
+D0_BAND_PS = (-3.0, 18.0)
+D0_BAND_STEP_PS = 1.0
+D0_EVEN_PLAN_PS = {"tt": -26.5, "ss": -20.0, "ff": -31.5}
+D0_READ_PS = 16.0       # the band's figures give the largest step between read edges this far in
 FIT_SPAN_PS = 14.0     # points within this of the null make the linear fit
 MAX_RECENTRE_PS = 4.0  # the most a second pass moves the sweeps (see characterise)
 # up is read this long after its window's dqs_i rise: it changes 1.65 to 2.4 UI after it at
@@ -573,6 +583,42 @@ def vote_deltas(expected, centre=DELTA_CENTRE_PS):
     return [float(v) for v in pts]
 
 
+def d0_band_deltas(corner, k, n=len(VOTE_CODES)):
+    """The band points (planned offsets) of the k-th of n vote groups at `corner`: every n-th of
+    the points D0_BAND_STEP_PS apart from D0_BAND_PS[0] to D0_BAND_PS[1] after
+    D0_EVEN_PLAN_PS[corner], starting at the k-th."""
+    e = D0_EVEN_PLAN_PS.get(corner, D0_EVEN_PLAN_PS["tt"])
+    m = int(round((D0_BAND_PS[1] - D0_BAND_PS[0]) / D0_BAND_STEP_PS))
+    return [float(e + D0_BAND_PS[0] + i * D0_BAND_STEP_PS) for i in range(k, m + 1, n)]
+
+
+def with_d0_band(deltas, expected, band):
+    """A vote sweep's offsets (vote_deltas about `expected`) with the band points added, ascending.
+    A coarse point (outside the fine span about expected, not a band point) that lies within
+    n_step = 3 D0_BAND_STEP_PS of the band's span is left out where the step between its
+    neighbours stays within VOTE_COARSE_PS without it (the band points read that part closer); a
+    band point within D0_BAND_STEP_PS / 2 of a fine point is left out (the fine point reads it)."""
+    if not band:
+        return [float(x) for x in deltas]
+    fine = [float(x) for x in deltas if abs(x - expected) <= VOTE_FINE_SPAN_PS + 1e-9]
+    bset = {round(float(b), 6) for b in band
+            if not any(abs(b - f) < D0_BAND_STEP_PS / 2 for f in fine)}
+    if not bset:
+        return [float(x) for x in deltas]
+    pts = sorted({round(float(x), 6) for x in deltas} | bset)
+    near = 3 * D0_BAND_STEP_PS
+    lo, hi = min(bset) - near, max(bset) + near
+    i = 1
+    while i < len(pts) - 1:
+        x = pts[i]
+        coarse = abs(x - expected) > VOTE_FINE_SPAN_PS + 1e-9 and x not in bset
+        if coarse and lo <= x <= hi and pts[i + 1] - pts[i - 1] <= VOTE_COARSE_PS + 1e-9:
+            del pts[i]
+            continue
+        i += 1
+    return [float(x) for x in pts]
+
+
 def _vote_group(code, deltas):
     """A vote group at one cal code: windows whose DQ edge follows another edge one UI earlier, as
     in 0101 and 1010. Rising windows (bits 0, 1, after an odd bit 1) walk up through `deltas`,
@@ -669,10 +715,61 @@ def reduce_votes(m, codes=VOTE_CODES):
                 err = None
                 break
             err = max(err, abs(up_step - dv_step))
-    return {"null": null, "misses": misses,
+    band = d0_band(m, null, codes)
+    return {"null": null, "misses": misses, "d0_band": band,
             "misses_total": int(sum(sum(x) for x in misses.values())),
             "cal_up": cal_up, "cal_err_ps": None if err is None else float(err),
             "d0_missed": int(d0_missed), "d0_took": int(d0_took), "d0_checked": int(d0_checked)}
+
+
+def d0_band(m, nulls, codes=VOTE_CODES):
+    """Where d0 is wrong, per pattern, over the vote groups' cycles whose edge lies inside
+    m["capture_samplers_ps"] (lo, hi), in ps after lo (the even sampler's instant): for rising
+    windows (0101) and falling ones (1010), all codes together, the count of windows whose d0 in
+    mid-window is not the level before the window's edge ("n"), the first and last such edge
+    ("first", "last"; None when there is none), the first edge after the last one whose d0 is
+    right ("right_after"; None when there is none), "read": the windows read, and "step": the
+    largest step between successive read edges from lo itself to the first read edge at or past
+    D0_READ_PS after lo (hi where there is none), which says how finely the band is read.
+    "vote_misses": of the windows whose d0 is wrong, those whose vote lies
+    against their sweep's vote null (nulls: {code: [rise, fall]} of reduce_votes; a sweep
+    without a null counts none). Fails on a row without a finite delta_real or a bool d0_ok, or
+    on a capture range that is not finite and ascending."""
+    lo, hi = (float(x) for x in m["capture_samplers_ps"])
+    if not (np.isfinite(lo) and np.isfinite(hi) and lo < hi):
+        raise PcpdError("d0 band: the samplers' capture range is not finite and ascending")
+    out = {}
+    for pol, key in ((True, "rise"), (False, "fall")):
+        read, wrong, vm = [], [], 0
+        for k, c in enumerate(codes):
+            for r in m["groups"][f"v{c}"]:
+                if r["warm"] or r["rising"] != pol:
+                    continue
+                x = r.get("delta_real")
+                ok = r.get("d0_ok")
+                if not isinstance(ok, bool) or x is None or not np.isfinite(x):
+                    raise PcpdError(f"d0 band: v{c} cycle {r.get('n')}: no delta_real or d0_ok")
+                if not lo <= x <= hi:
+                    continue
+                read.append(x - lo)
+                if not ok:
+                    wrong.append(x - lo)
+                    tau = nulls[c][0 if pol else 1]
+                    if tau is not None and (r["up"] == pol) != (x > tau):
+                        vm += 1
+        if not read:
+            raise PcpdError(f"d0 band: no {key} window inside the samplers' capture range")
+        read.sort()
+        wrong.sort()
+        beyond = [x for x in read if x > D0_READ_PS]
+        near = [0.0] + [x for x in read if x <= D0_READ_PS] + [beyond[0] if beyond else hi - lo]
+        step = float(np.max(np.diff(near)))
+        after = [x for x in read if wrong and x > wrong[-1]]
+        out[key] = {"n": len(wrong), "first": wrong[0] if wrong else None,
+                    "last": wrong[-1] if wrong else None,
+                    "right_after": after[0] if after else None, "step": step,
+                    "vote_misses": vm, "read": len(read)}
+    return out
 
 
 def rough_null(rows):
@@ -765,8 +862,12 @@ def plan_votes(corner="tt", centre=DELTA_CENTRE_PS):
     """The vote deck's groups v0, v8, v15: votes from up with a DQ edge one UI before each
     window's, the null and the cal steps as the loop sees them."""
     vlsb = VOTE_LSB_PS.get(corner, VOTE_LSB_PS["tt"])
-    return {f"v{c}": _vote_group(c, vote_deltas(centre + vlsb * (8 - c), centre))
-            for c in VOTE_CODES}
+    out = {}
+    for k, c in enumerate(VOTE_CODES):
+        e = centre + vlsb * (8 - c)
+        out[f"v{c}"] = _vote_group(c, with_d0_band(vote_deltas(e, centre), e,
+                                                   d0_band_deltas(corner, k)))
+    return out
 
 
 def clock_sources(vdd, t_ck, ncyc):
@@ -1347,6 +1448,14 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False
             "vote_cal_err_ps": fv["cal_err_ps"],
             "d0_missed": fv["d0_missed"], "d0_took": fv["d0_took"],
             "d0_checked": fv["d0_checked"]})
+        # d0's band per pattern (0101: rising windows, 1010: falling), ps after the even
+        # sampler's instant
+        for key, b in fv["d0_band"].items():
+            res.update({f"d0_wrong_{key}": b["n"], f"d0_wrong_first_{key}_ps": b["first"],
+                        f"d0_wrong_last_{key}_ps": b["last"],
+                        f"d0_right_after_{key}_ps": b["right_after"],
+                        f"d0_read_step_{key}_ps": b["step"],
+                        f"d0_wrong_vote_misses_{key}": b["vote_misses"]})
         n8 = fv["null"][8]
         # code 8's vote nulls against the capacitor-difference nulls (null_ps, null_fall_ps)
         res["vote_minus_dv_null_rise_ps"] = None if n8[0] is None else n8[0] - null_r

@@ -375,7 +375,10 @@ def test_plan_votes_groups():
         g = pcpd.plan_votes(corner)
         for _, code, e in [x for x in _planned_expected() if x[0] == corner]:
             v = g[f"v{code}"]
-            ref = pcpd._vote_group(code, pcpd.vote_deltas(e, dc))
+            # the sweep about the code's null with its share of d0's band points
+            k = pcpd.VOTE_CODES.index(code)
+            ref = pcpd._vote_group(code, pcpd.with_d0_band(pcpd.vote_deltas(e, dc), e,
+                                                           pcpd.d0_band_deltas(corner, k)))
             assert v["vote"] is True and v["codes"] == [code] * len(v["cycles"])
             assert v["bits"] == ref["bits"] and v["shifts"] == pytest.approx(ref["shifts"])
             # the odd bits between windows: one UI plus the next offset less this one

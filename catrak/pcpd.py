@@ -601,22 +601,23 @@ def with_d0_band(deltas, expected, band):
     if not band:
         return [float(x) for x in deltas]
     fine = [float(x) for x in deltas if abs(x - expected) <= VOTE_FINE_SPAN_PS + 1e-9]
-    bset = {round(float(b), 6) for b in band
-            if not any(abs(b - f) < D0_BAND_STEP_PS / 2 for f in fine)}
-    if not bset:
+    bpts = [float(b) for b in band if not any(abs(b - f) < D0_BAND_STEP_PS / 2 for f in fine)]
+    if not bpts:
         return [float(x) for x in deltas]
-    pts = sorted({round(float(x), 6) for x in deltas} | bset)
+    pts = sorted([float(x) for x in deltas
+                  if not any(abs(x - b) < 1e-6 for b in bpts)] + bpts)
     near = 3 * D0_BAND_STEP_PS
-    lo, hi = min(bset) - near, max(bset) + near
+    lo, hi = min(bpts) - near, max(bpts) + near
     i = 1
     while i < len(pts) - 1:
         x = pts[i]
-        coarse = abs(x - expected) > VOTE_FINE_SPAN_PS + 1e-9 and x not in bset
+        coarse = (abs(x - expected) > VOTE_FINE_SPAN_PS + 1e-9
+                  and not any(abs(x - b) < 1e-6 for b in bpts))
         if coarse and lo <= x <= hi and pts[i + 1] - pts[i - 1] <= VOTE_COARSE_PS + 1e-9:
             del pts[i]
             continue
         i += 1
-    return [float(x) for x in pts]
+    return pts
 
 
 def _vote_group(code, deltas):

@@ -591,3 +591,151 @@ def test_vote_null_ties_apart_take_a_best_split():
     assert k == 1 and tau in (pytest.approx(0.5), pytest.approx(2.5))
     late = np.array([False, False, True, False, True, True])
     assert int(np.sum(late & (np.array(d) <= tau)) + np.sum(~late & (np.array(d) > tau))) == 1
+
+
+# ---------------------------------------------------------------- d0's band
+
+def test_d0_band_deltas_interleave_to_one_grid():
+    for corner, e in pcpd.D0_EVEN_PLAN_PS.items():
+        parts = [pcpd.d0_band_deltas(corner, k) for k in range(len(pcpd.VOTE_CODES))]
+        allp = sorted(x for p in parts for x in p)
+        want = e + np.arange(pcpd.D0_BAND_PS[0], pcpd.D0_BAND_PS[1] + 1e-9, pcpd.D0_BAND_STEP_PS)
+        assert allp == pytest.approx(list(want), abs=1e-9)
+        assert len(set(allp)) == len(allp) == 22
+        for p in parts:
+            assert np.diff(p) == pytest.approx([3 * pcpd.D0_BAND_STEP_PS] * (len(p) - 1))
+        assert parts[0][0] == pytest.approx(e - 3.0) and parts[1][0] == pytest.approx(e - 2.0)
+    # a corner without its own placement takes tt's
+    assert pcpd.d0_band_deltas("nokit", 0) == pcpd.d0_band_deltas("tt", 0)
+
+
+def test_with_d0_band_keeps_fine_points_and_steps():
+    dc = pcpd.DELTA_CENTRE_PS
+    for corner, code, e in _planned_expected():
+        base = pcpd.vote_deltas(e, dc)
+        for k in range(3):
+            band = pcpd.d0_band_deltas(corner, k)
+            d = pcpd.with_d0_band(base, e, band)
+            assert d == sorted(d) and len(set(d)) == len(d)
+            assert d[0] <= base[0] and d[-1] >= base[-1]      # a band may reach below the walk
+            fine = [x for x in base if abs(x - e) <= pcpd.VOTE_FINE_SPAN_PS + 1e-9]
+            assert all(any(abs(x - y) < 1e-6 for y in d) for x in fine)
+            for b in band:
+                kept = any(abs(b - y) < 1e-6 for y in d)
+                near_fine = any(abs(b - f) < pcpd.D0_BAND_STEP_PS / 2 for f in fine)
+                assert kept != near_fine, (corner, code, k, b)
+            assert np.diff(d).max() <= pcpd.VOTE_COARSE_PS + 1e-9
+    # known answers: fine points 8 .. 14 about 11, coarse -16, -8, 0 below and 22, 30 above.
+    # Band -7, -4: -8 stays (-16 to -7 is 9 > 8), 0 stays (-4 to 8 is 12).
+    base = [-16.0, -8.0, 0.0, 8.0, 10.0, 12.0, 14.0, 22.0, 30.0]
+    assert pcpd.with_d0_band(base, 11.0, [-7.0, -4.0]) == [-16.0, -8.0, -7.0, -4.0, 0.0, 8.0,
+                                                            10.0, 12.0, 14.0, 22.0, 30.0]
+    # band -6, -3, 0.2: 0 goes (-3 to 0.2 is 3.2), -8 stays (-16 to -6 is 10)
+    assert pcpd.with_d0_band(base, 11.0, [-6.0, -3.0, 0.2]) == [-16.0, -8.0, -6.0, -3.0, 0.2,
+                                                                 8.0, 10.0, 12.0, 14.0, 22.0, 30.0]
+    # band -12 .. -3: -8 goes (-16 to -12 is 4, the first left out), 0 stays (-3 to 8 is 11)
+    assert pcpd.with_d0_band(base, 11.0, [-12.0, -9.0, -6.0, -3.0]) == [
+        -16.0, -12.0, -9.0, -6.0, -3.0, 0.0, 8.0, 10.0, 12.0, 14.0, 22.0, 30.0]
+    # a coarse point farther than three band steps from the band stays where it could go
+    assert -16.0 in pcpd.with_d0_band(base, 11.0, [-12.0, -9.0, -6.0, -3.0])
+    assert pcpd.with_d0_band([-20.0, -16.0, -12.0, 2.0, 4.0, 6.0, 8.0], 5.0,
+                             [-5.0, -2.0]) == [-20.0, -16.0, -12.0, -5.0, -2.0, 2.0, 4.0, 6.0, 8.0]
+    # a band point within half a step of a fine point is left out; an empty band changes nothing
+    assert pcpd.with_d0_band(base, 11.0, [9.6, 13.0]) == base[:4] + [10.0, 12.0, 13.0, 14.0,
+                                                                     22.0, 30.0]
+    assert pcpd.with_d0_band(base, 11.0, []) == base
+
+
+def test_plan_votes_reads_d0_band_one_ps_apart():
+    for corner, e in pcpd.D0_EVEN_PLAN_PS.items():
+        g = pcpd.plan_votes(corner)
+        for pol in (True, False):
+            x = sorted(c["delta"] for v in g.values() for c in v["cycles"]
+                       if c["rising"] == pol and not c["warm"])
+            span = [y for y in x if e + pcpd.D0_BAND_PS[0] - 1e-9 <= y <= e + pcpd.D0_BAND_PS[1] + 1e-9]
+            assert span[0] <= e + pcpd.D0_BAND_PS[0] + 0.5 and span[-1] >= e + pcpd.D0_BAND_PS[1] - 0.5
+            assert np.diff(span).max() <= 1.5 * pcpd.D0_BAND_STEP_PS, (corner, pol)
+        # the cost: no group longer than 27 points a polarity (was 20 before the band)
+        assert max(len(v["cycles"]) for v in g.values()) <= 2 * 27 + 3, corner
+
+
+def _band_m(per, capture=(-19.0, 41.0)):
+    cal_dv = {0: (18.0, 16.0), 8: (0.0, 0.0), 15: (-16.0, -12.0)}
+    m = _vote_m(cal_dv, per)
+    m["capture_samplers_ps"] = capture
+    return m
+
+
+@pytest.mark.parametrize("first_code", [0, 8, 15])
+def test_d0_band_known_answer(first_code):
+    # rising windows: d0 wrong at -16 (in first_code), -14 and -12 (the others), 3, 5 and 7 ps
+    # after the even sampler's instant (-19); falling: at 30 (49 ps after); the window at -14 also
+    # votes against its null (late, at 5 ps, where the null is 11)
+    others = [c for c in (0, 8, 15) if c != first_code]
+    per = {first_code: {"d0_bad": {(True, -16.0)}},
+           others[0]: {"d0_bad": {(True, -14.0)}, "flip": {(True, -14.0)}},
+           others[1]: {"d0_bad": {(True, -12.0), (False, 30.0)}}}
+    m = _band_m(per)
+    r = pcpd.reduce_votes(m)
+    b = r["d0_band"]
+    assert b["rise"]["n"] == 3 and b["fall"]["n"] == 1
+    assert b["rise"]["first"] == pytest.approx(3.0) and b["rise"]["last"] == pytest.approx(7.0)
+    assert b["rise"]["right_after"] == pytest.approx(9.0)
+    assert b["fall"]["first"] == pytest.approx(49.0) and b["fall"]["last"] == pytest.approx(49.0)
+    assert b["fall"]["right_after"] == pytest.approx(51.0)
+    assert b["rise"]["vote_misses"] == 1 and b["fall"]["vote_misses"] == 0
+    # -18 .. 40 ps in 2 ps steps: 1 ps after lo, then 2 apart
+    assert b["rise"]["step"] == pytest.approx(2.0) and b["fall"]["step"] == pytest.approx(2.0)
+    assert b["rise"]["read"] == b["fall"]["read"] == 3 * 30
+    assert b["rise"]["n"] + b["fall"]["n"] == r["d0_missed"] + r["d0_took"]
+    # the rows' order does not matter
+    rng = np.random.default_rng(5)
+    for g in m["groups"]:
+        rows = m["groups"][g]
+        m["groups"][g] = [rows[i] for i in rng.permutation(len(rows))]
+    assert pcpd.reduce_votes(m)["d0_band"] == b
+
+
+def test_d0_band_both_patterns_and_none_wrong():
+    # the same wrong windows in the falling sweeps instead: the figures change sides
+    r = pcpd.reduce_votes(_band_m({8: {"d0_bad": {(False, -16.0), (False, -10.0)}}}))["d0_band"]
+    assert r["rise"]["n"] == 0 and r["rise"]["first"] is None and r["rise"]["last"] is None
+    assert r["rise"]["right_after"] is None
+    assert r["fall"]["n"] == 2
+    assert r["fall"]["first"] == pytest.approx(3.0) and r["fall"]["last"] == pytest.approx(9.0)
+    assert r["fall"]["right_after"] == pytest.approx(11.0)
+    # windows outside the capture range are not read, wrong or not; warm rows neither
+    r = pcpd.reduce_votes(_band_m({8: {"d0_bad": {(True, -20.0), (True, 42.0)}}}))["d0_band"]
+    assert r["rise"]["n"] == 0
+    # a gap in the read edges inside D0_READ_PS shows in the step
+    m = _band_m({})
+    for g in m["groups"]:
+        m["groups"][g] = [x for x in m["groups"][g]
+                          if x["warm"] or not x["rising"] or not -14.5 < x["delta_real"] < -5.5]
+    r = pcpd.reduce_votes(m)["d0_band"]
+    assert r["rise"]["step"] == pytest.approx(12.0) and r["fall"]["step"] == pytest.approx(2.0)
+
+
+def test_d0_band_fails_on_garbled_input():
+    m = _band_m({})
+    m["groups"]["v8"][3]["d0_ok"] = None
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(m)
+    m = _band_m({})
+    del m["groups"]["v0"][5]["d0_ok"]
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(m)
+    m = _band_m({})
+    m["groups"]["v15"][7]["delta_real"] = float("nan")
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(m)
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(_band_m({}, capture=(41.0, -19.0)))
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(_band_m({}, capture=(float("nan"), 41.0)))
+    # no window of one pattern inside the capture range
+    m = _band_m({})
+    for g in m["groups"]:
+        m["groups"][g] = [x for x in m["groups"][g] if x["warm"] or x["rising"]]
+    with pytest.raises(PcpdError):
+        pcpd.d0_band(m, {0: [29.0, None], 8: [11.0, None], 15: [-5.0, None]})

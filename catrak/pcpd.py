@@ -41,6 +41,15 @@ What one characterisation runs (all decks written here; bench/pcpd_parts.sp has 
      and d0 in mid-window against dq's level before the window's edge, over the edges between the
      even sampler's instant and the odd one's: d0_missed (later half: d0 missed the edge one UI
      before) and d0_took (earlier half: d0 took the window's own edge).
+  5. band deck (with the vote deck, after it): the same front end and one rx_pcpd at code 8
+     (group vd), 0101 walking up and 1010 walking down through edges 1 ps apart from 3 ps before
+     to 18 ps after the even sampler's instant (placed by D0_EVEN_PLAN_PS). d0's band per
+     pattern over the vote groups and vd (d0_band): d0_wrong_rise/_fall (0101 / 1010: windows
+     whose d0 is wrong), d0_wrong_first/_last_rise/_fall_ps (their first and last edge, ps after
+     the even sampler's instant), d0_right_after_rise/_fall_ps (the first read edge after them
+     whose d0 is right), d0_read_step_rise/_fall_ps (the largest step between read edges over
+     the UI's first 16 ps) and d0_wrong_vote_misses_rise/_fall (wrong-d0 windows whose vote is
+     against their code's vote null).
   The detector's offset of copy k (ps) = its null shift from 2 + (sampler offset - nominal)/slope.
   offset_sigma_ps is the RMS over the copies of the rising-edge null shift (a fixed-seed mismatch
   run, not the sensitivity method). Cost at tt: about 5 CPU minutes (one ngspice at a time; with
@@ -62,7 +71,8 @@ Returned dict (all ps unless stated):
   and more: null_fall_ps, cal_fall_ps, gain_rise/gain_fall, window_ps, sampler instants,
   offset_sigma_cm_ps/offset_sigma_diff_ps, sampler offsets, cpu_s; with votes the vote deck's
   vote_null_ps, vote_misses(_by_code), vote_cal_ps, vote_cal_err_ps, d0_missed, d0_took,
-  d0_checked and vote_minus_dv_null_rise_ps/_fall_ps (code 8's vote null less null_ps/_fall_ps).
+  d0_checked and vote_minus_dv_null_rise_ps/_fall_ps (code 8's vote null less null_ps/_fall_ps),
+  and the band deck's d0_wrong_*, d0_right_after_*, d0_read_step_* (see 5).
 """
 import argparse
 import json
@@ -102,14 +112,15 @@ VOTE_LSB_PS = {"tt": 2.3, "ss": 3.7, "ff": 1.35}   # a code's null shift (placem
 VOTE_COARSE_PS = 8.0    # its step away from the expected null (an odd bit is then 75 to 91 ps long)
 VOTE_FINE_PS = 2.0      # its step within VOTE_FINE_SPAN_PS of the expected null
 VOTE_FINE_SPAN_PS = 9.0
-# d0's band (rx_pcpd's d0 latch closes at about the even sampler's instant, and an edge just after
-# it may be taken as the window's own): each vote group adds points D0_BAND_STEP_PS x 3 apart,
-# the three codes' interleaved (code k of VOTE_CODES from its k-th point), so that together they
-# walk the band D0_BAND_PS after where the even sampler's instant lies in the planned frame
-# (D0_EVEN_PLAN_PS, placement only: the vote walks' edges come about 2.3 / 4 to 7 / 0.4 ps before
-# their planned offsets at tt / ss / ff) 1 ps apart for each polarity
+# d0's band deck (rx_pcpd's d0 latch closes at about the even sampler's instant, and an edge just
+# after it may be taken as the window's own): one detector at code D0_BAND_CODE, its 0101 walk up
+# and 1010 walk down (as a vote group) through edges D0_BAND_STEP_PS apart from D0_BAND_PS[0] to
+# D0_BAND_PS[1] after where the even sampler's instant lies in the planned frame (D0_EVEN_PLAN_PS,
+# placement only: the vote walks' edges come about 2.3 / 4 to 7 / 0.4 ps before their planned
+# offsets at tt / ss / ff). A deck of its own, so that the vote deck stays as it was.
 D0_BAND_PS = (-3.0, 18.0)
 D0_BAND_STEP_PS = 1.0
+D0_BAND_CODE = 8
 D0_EVEN_PLAN_PS = {"tt": -26.5, "ss": -20.0, "ff": -31.5}
 D0_READ_PS = 16.0       # the band's figures give the largest step between read edges this far in
 FIT_SPAN_PS = 14.0     # points within this of the null make the linear fit
@@ -583,41 +594,12 @@ def vote_deltas(expected, centre=DELTA_CENTRE_PS):
     return [float(v) for v in pts]
 
 
-def d0_band_deltas(corner, k, n=len(VOTE_CODES)):
-    """The band points (planned offsets) of the k-th of n vote groups at `corner`: every n-th of
-    the points D0_BAND_STEP_PS apart from D0_BAND_PS[0] to D0_BAND_PS[1] after
-    D0_EVEN_PLAN_PS[corner], starting at the k-th."""
+def d0_band_deltas(corner):
+    """The band deck's edge offsets (planned), ascending: D0_BAND_STEP_PS apart from D0_BAND_PS[0]
+    to D0_BAND_PS[1] after D0_EVEN_PLAN_PS[corner] (tt's for a corner without its own)."""
     e = D0_EVEN_PLAN_PS.get(corner, D0_EVEN_PLAN_PS["tt"])
     m = int(round((D0_BAND_PS[1] - D0_BAND_PS[0]) / D0_BAND_STEP_PS))
-    return [float(e + D0_BAND_PS[0] + i * D0_BAND_STEP_PS) for i in range(k, m + 1, n)]
-
-
-def with_d0_band(deltas, expected, band):
-    """A vote sweep's offsets (vote_deltas about `expected`) with the band points added, ascending.
-    A coarse point (outside the fine span about expected, not a band point) that lies within
-    n_step = 3 D0_BAND_STEP_PS of the band's span is left out where the step between its
-    neighbours stays within VOTE_COARSE_PS without it (the band points read that part closer); a
-    band point within D0_BAND_STEP_PS / 2 of a fine point is left out (the fine point reads it)."""
-    if not band:
-        return [float(x) for x in deltas]
-    fine = [float(x) for x in deltas if abs(x - expected) <= VOTE_FINE_SPAN_PS + 1e-9]
-    bpts = [float(b) for b in band if not any(abs(b - f) < D0_BAND_STEP_PS / 2 for f in fine)]
-    if not bpts:
-        return [float(x) for x in deltas]
-    pts = sorted([float(x) for x in deltas
-                  if not any(abs(x - b) < 1e-6 for b in bpts)] + bpts)
-    near = 3 * D0_BAND_STEP_PS
-    lo, hi = min(bpts) - near, max(bpts) + near
-    i = 1
-    while i < len(pts) - 1:
-        x = pts[i]
-        coarse = (abs(x - expected) > VOTE_FINE_SPAN_PS + 1e-9
-                  and not any(abs(x - b) < 1e-6 for b in bpts))
-        if coarse and lo <= x <= hi and pts[i + 1] - pts[i - 1] <= VOTE_COARSE_PS + 1e-9:
-            del pts[i]
-            continue
-        i += 1
-    return pts
+    return [float(e + D0_BAND_PS[0] + i * D0_BAND_STEP_PS) for i in range(m + 1)]
 
 
 def _vote_group(code, deltas):
@@ -679,8 +661,10 @@ def reduce_votes(m, codes=VOTE_CODES):
     cycles whose edge lies inside m["capture_samplers_ps"] (lo, hi): d0_checked of them, d0_missed
     those in the later half whose d0 in mid-window is not the level before the window's edge (d0
     missed the edge one UI before it), d0_took those in the earlier half (d0 took the window's own
-    edge, which then counts as an edge at the window's start). A sweep whose votes have one sense
-    (or point the wrong way) has no null: its entries and cal_err_ps are None."""
+    edge, which then counts as an edge at the window's start); d0_band: d0_band over the vote
+    groups and the band deck's group vd where m has it (the counts above are the vote groups'
+    alone). A sweep whose votes have one sense (or point the wrong way) has no null: its entries
+    and cal_err_ps are None."""
     null, misses = {}, {}
     lo, hi = m["capture_samplers_ps"]
     mid = 0.5 * (lo + hi)
@@ -716,15 +700,17 @@ def reduce_votes(m, codes=VOTE_CODES):
                 err = None
                 break
             err = max(err, abs(up_step - dv_step))
-    band = d0_band(m, null, codes)
+    # d0's band over the vote groups and the band deck's group (vd), where it is in m
+    band = d0_band(m, null, [f"v{c}" for c in codes] + [g for g in ("vd",) if g in m["groups"]])
     return {"null": null, "misses": misses, "d0_band": band,
             "misses_total": int(sum(sum(x) for x in misses.values())),
             "cal_up": cal_up, "cal_err_ps": None if err is None else float(err),
             "d0_missed": int(d0_missed), "d0_took": int(d0_took), "d0_checked": int(d0_checked)}
 
 
-def d0_band(m, nulls, codes=VOTE_CODES):
-    """Where d0 is wrong, per pattern, over the vote groups' cycles whose edge lies inside
+def d0_band(m, nulls, groups):
+    """Where d0 is wrong, per pattern, over the cycles of m["groups"][g] for g in groups (the vote
+    groups and the band deck's) whose edge lies inside
     m["capture_samplers_ps"] (lo, hi), in ps after lo (the even sampler's instant): for rising
     windows (0101) and falling ones (1010), all codes together, the count of windows whose d0 in
     mid-window is not the level before the window's edge ("n"), the first and last such edge
@@ -733,29 +719,32 @@ def d0_band(m, nulls, codes=VOTE_CODES):
     largest step between successive read edges from lo itself to the first read edge at or past
     D0_READ_PS after lo (hi where there is none), which says how finely the band is read.
     "vote_misses": of the windows whose d0 is wrong, those whose vote lies
-    against their sweep's vote null (nulls: {code: [rise, fall]} of reduce_votes; a sweep
-    without a null counts none). Fails on a row without a finite delta_real or a bool d0_ok, or
-    on a capture range that is not finite and ascending."""
+    against the vote null of their code (a row's "code"; nulls: {code: [rise, fall]} of
+    reduce_votes; a sweep without a null counts none). Fails on a row without a finite
+    delta_real or a bool d0_ok, a code without nulls, or a capture range that is not finite and
+    ascending."""
     lo, hi = (float(x) for x in m["capture_samplers_ps"])
     if not (np.isfinite(lo) and np.isfinite(hi) and lo < hi):
         raise PcpdError("d0 band: the samplers' capture range is not finite and ascending")
     out = {}
     for pol, key in ((True, "rise"), (False, "fall")):
         read, wrong, vm = [], [], 0
-        for k, c in enumerate(codes):
-            for r in m["groups"][f"v{c}"]:
+        for g in groups:
+            for r in m["groups"][g]:
                 if r["warm"] or r["rising"] != pol:
                     continue
                 x = r.get("delta_real")
                 ok = r.get("d0_ok")
                 if not isinstance(ok, bool) or x is None or not np.isfinite(x):
-                    raise PcpdError(f"d0 band: v{c} cycle {r.get('n')}: no delta_real or d0_ok")
+                    raise PcpdError(f"d0 band: {g} cycle {r.get('n')}: no delta_real or d0_ok")
+                if r.get("code") not in nulls:
+                    raise PcpdError(f"d0 band: {g} cycle {r.get('n')}: no vote null of its code")
                 if not lo <= x <= hi:
                     continue
                 read.append(x - lo)
                 if not ok:
                     wrong.append(x - lo)
-                    tau = nulls[c][0 if pol else 1]
+                    tau = nulls[r["code"]][0 if pol else 1]
                     if tau is not None and (r["up"] == pol) != (x > tau):
                         vm += 1
         if not read:
@@ -863,12 +852,13 @@ def plan_votes(corner="tt", centre=DELTA_CENTRE_PS):
     """The vote deck's groups v0, v8, v15: votes from up with a DQ edge one UI before each
     window's, the null and the cal steps as the loop sees them."""
     vlsb = VOTE_LSB_PS.get(corner, VOTE_LSB_PS["tt"])
-    out = {}
-    for k, c in enumerate(VOTE_CODES):
-        e = centre + vlsb * (8 - c)
-        out[f"v{c}"] = _vote_group(c, with_d0_band(vote_deltas(e, centre), e,
-                                                   d0_band_deltas(corner, k)))
-    return out
+    return {f"v{c}": _vote_group(c, vote_deltas(centre + vlsb * (8 - c), centre))
+            for c in VOTE_CODES}
+
+
+def plan_band(corner="tt"):
+    """The band deck's group vd: a vote group at D0_BAND_CODE through d0_band_deltas(corner)."""
+    return {"vd": _vote_group(D0_BAND_CODE, d0_band_deltas(corner))}
 
 
 def clock_sources(vdd, t_ck, ncyc):
@@ -1378,6 +1368,14 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False
         vm = analyse_main(spice.read_wrdata(os.path.join(vdir, "votes.txt"), saves), groups, vdd)
         with open(os.path.join(vdir, "votes_cycles.json"), "w") as f:
             json.dump(vm, f, indent=1)
+        # the band deck: d0's band 1 ps apart, in a deck of its own (the vote deck unchanged)
+        bgroups = plan_band(corner)
+        deck, saves, _ = main_deck(hp, npath, corner, prm, bgroups, t_path, "band")
+        _run(deck, "band.cir", vdir)
+        bm = analyse_main(spice.read_wrdata(os.path.join(vdir, "band.txt"), saves), bgroups, vdd)
+        with open(os.path.join(vdir, "band_cycles.json"), "w") as f:
+            json.dump(bm, f, indent=1)
+        vm["groups"].update(bm["groups"])
         return vm
 
     if jobs >= 2:

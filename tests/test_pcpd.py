@@ -375,10 +375,7 @@ def test_plan_votes_groups():
         g = pcpd.plan_votes(corner)
         for _, code, e in [x for x in _planned_expected() if x[0] == corner]:
             v = g[f"v{code}"]
-            # the sweep about the code's null with its share of d0's band points
-            k = pcpd.VOTE_CODES.index(code)
-            ref = pcpd._vote_group(code, pcpd.with_d0_band(pcpd.vote_deltas(e, dc), e,
-                                                           pcpd.d0_band_deltas(corner, k)))
+            ref = pcpd._vote_group(code, pcpd.vote_deltas(e, dc))
             assert v["vote"] is True and v["codes"] == [code] * len(v["cycles"])
             assert v["bits"] == ref["bits"] and v["shifts"] == pytest.approx(ref["shifts"])
             # the odd bits between windows: one UI plus the next offset less this one
@@ -470,7 +467,8 @@ def _vote_rows(nulls, flip=(), d0_bad=(), reverse=False):
 def _vote_m(cal_dv, per=None):
     """A synthetic m for reduce_votes; per = {code: _vote_rows keywords}."""
     per = per or {}
-    groups = {f"v{c}": _vote_rows(VOTE_NULLS[c], **per.get(c, {})) for c in VOTE_NULLS}
+    groups = {f"v{c}": [dict(r, code=c) for r in _vote_rows(VOTE_NULLS[c], **per.get(c, {}))]
+              for c in VOTE_NULLS}
     return {"groups": groups, "cal_dv": cal_dv, "capture_samplers_ps": (-19.0, 41.0)}
 
 
@@ -595,68 +593,30 @@ def test_vote_null_ties_apart_take_a_best_split():
 
 # ---------------------------------------------------------------- d0's band
 
-def test_d0_band_deltas_interleave_to_one_grid():
+def test_d0_band_deltas_and_plan_band():
     for corner, e in pcpd.D0_EVEN_PLAN_PS.items():
-        parts = [pcpd.d0_band_deltas(corner, k) for k in range(len(pcpd.VOTE_CODES))]
-        allp = sorted(x for p in parts for x in p)
+        d = pcpd.d0_band_deltas(corner)
         want = e + np.arange(pcpd.D0_BAND_PS[0], pcpd.D0_BAND_PS[1] + 1e-9, pcpd.D0_BAND_STEP_PS)
-        assert allp == pytest.approx(list(want), abs=1e-9)
-        assert len(set(allp)) == len(allp) == 22
-        for p in parts:
-            assert np.diff(p) == pytest.approx([3 * pcpd.D0_BAND_STEP_PS] * (len(p) - 1))
-        assert parts[0][0] == pytest.approx(e - 3.0) and parts[1][0] == pytest.approx(e - 2.0)
-    # a corner without its own placement takes tt's
-    assert pcpd.d0_band_deltas("nokit", 0) == pcpd.d0_band_deltas("tt", 0)
-
-
-def test_with_d0_band_keeps_fine_points_and_steps():
-    dc = pcpd.DELTA_CENTRE_PS
-    for corner, code, e in _planned_expected():
-        base = pcpd.vote_deltas(e, dc)
-        for k in range(3):
-            band = pcpd.d0_band_deltas(corner, k)
-            d = pcpd.with_d0_band(base, e, band)
-            assert d == sorted(d) and len(set(d)) == len(d)
-            assert d[0] <= base[0] and d[-1] >= base[-1]      # a band may reach below the walk
-            fine = [x for x in base if abs(x - e) <= pcpd.VOTE_FINE_SPAN_PS + 1e-9]
-            assert all(any(abs(x - y) < 1e-6 for y in d) for x in fine)
-            for b in band:
-                kept = any(abs(b - y) < 1e-6 for y in d)
-                near_fine = any(abs(b - f) < pcpd.D0_BAND_STEP_PS / 2 for f in fine)
-                assert kept != near_fine, (corner, code, k, b)
-            assert np.diff(d).max() <= pcpd.VOTE_COARSE_PS + 1e-9
-    # known answers: fine points 8 .. 14 about 11, coarse -16, -8, 0 below and 22, 30 above.
-    # Band -7, -4: -8 stays (-16 to -7 is 9 > 8), 0 stays (-4 to 8 is 12).
-    base = [-16.0, -8.0, 0.0, 8.0, 10.0, 12.0, 14.0, 22.0, 30.0]
-    assert pcpd.with_d0_band(base, 11.0, [-7.0, -4.0]) == [-16.0, -8.0, -7.0, -4.0, 0.0, 8.0,
-                                                            10.0, 12.0, 14.0, 22.0, 30.0]
-    # band -6, -3, 0.2: 0 goes (-3 to 0.2 is 3.2), -8 stays (-16 to -6 is 10)
-    assert pcpd.with_d0_band(base, 11.0, [-6.0, -3.0, 0.2]) == [-16.0, -8.0, -6.0, -3.0, 0.2,
-                                                                 8.0, 10.0, 12.0, 14.0, 22.0, 30.0]
-    # band -12 .. -3: -8 goes (-16 to -12 is 4, the first left out), 0 stays (-3 to 8 is 11)
-    assert pcpd.with_d0_band(base, 11.0, [-12.0, -9.0, -6.0, -3.0]) == [
-        -16.0, -12.0, -9.0, -6.0, -3.0, 0.0, 8.0, 10.0, 12.0, 14.0, 22.0, 30.0]
-    # a coarse point farther than three band steps from the band stays where it could go
-    assert -16.0 in pcpd.with_d0_band(base, 11.0, [-12.0, -9.0, -6.0, -3.0])
-    assert pcpd.with_d0_band([-20.0, -16.0, -12.0, 2.0, 4.0, 6.0, 8.0], 5.0,
-                             [-5.0, -2.0]) == [-20.0, -16.0, -12.0, -5.0, -2.0, 2.0, 4.0, 6.0, 8.0]
-    # a band point within half a step of a fine point is left out; an empty band changes nothing
-    assert pcpd.with_d0_band(base, 11.0, [9.6, 13.0]) == base[:4] + [10.0, 12.0, 13.0, 14.0,
-                                                                     22.0, 30.0]
-    assert pcpd.with_d0_band(base, 11.0, []) == base
-
-
-def test_plan_votes_reads_d0_band_one_ps_apart():
-    for corner, e in pcpd.D0_EVEN_PLAN_PS.items():
-        g = pcpd.plan_votes(corner)
+        assert d == pytest.approx(list(want), abs=1e-9) and len(d) == 22
+        g = pcpd.plan_band(corner)
+        assert list(g) == ["vd"]
+        ref = pcpd._vote_group(pcpd.D0_BAND_CODE, d)
+        v = g["vd"]
+        assert v["vote"] is True and v["codes"] == [8] * len(v["cycles"])
+        assert v["bits"] == ref["bits"] and v["shifts"] == pytest.approx(ref["shifts"])
         for pol in (True, False):
-            x = sorted(c["delta"] for v in g.values() for c in v["cycles"]
-                       if c["rising"] == pol and not c["warm"])
-            span = [y for y in x if e + pcpd.D0_BAND_PS[0] - 1e-9 <= y <= e + pcpd.D0_BAND_PS[1] + 1e-9]
-            assert span[0] <= e + pcpd.D0_BAND_PS[0] + 0.5 and span[-1] >= e + pcpd.D0_BAND_PS[1] - 0.5
-            assert np.diff(span).max() <= 1.5 * pcpd.D0_BAND_STEP_PS, (corner, pol)
-        # the cost: no group longer than 27 points a polarity (was 20 before the band)
-        assert max(len(v["cycles"]) for v in g.values()) <= 2 * 27 + 3, corner
+            x = [c["delta"] for c in v["cycles"] if c["rising"] == pol and not c["warm"]]
+            assert sorted(x) == pytest.approx(d)
+        # the band's group is not in the vote deck, which stays as planned about the nulls
+        assert "vd" not in pcpd.plan_votes(corner)
+    # a corner without its own placement takes tt's
+    assert pcpd.d0_band_deltas("nokit") == pcpd.d0_band_deltas("tt")
+    # the 1 ps steps: each odd bit between windows is one UI plus or minus 1 ps
+    v = pcpd.plan_band("ss")["vd"]
+    bits, sh = v["bits"], v["shifts"]
+    for j in range(1, len(bits) - 5, 2):
+        if bits[j + 1] != bits[j]:
+            assert abs(sh[j + 1] - sh[j]) <= pcpd.D0_BAND_STEP_PS + 1e-9
 
 
 def _band_m(per, capture=(-19.0, 41.0)):
@@ -738,4 +698,51 @@ def test_d0_band_fails_on_garbled_input():
     for g in m["groups"]:
         m["groups"][g] = [x for x in m["groups"][g] if x["warm"] or x["rising"]]
     with pytest.raises(PcpdError):
-        pcpd.d0_band(m, {0: [29.0, None], 8: [11.0, None], 15: [-5.0, None]})
+        pcpd.d0_band(m, {0: [29.0, None], 8: [11.0, None], 15: [-5.0, None]},
+                     ["v0", "v8", "v15"])
+    # a row of a code without its vote null, and a group that is not there
+    m = _band_m({})
+    m["groups"]["v15"][4]["code"] = 7
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(m)
+    with pytest.raises(KeyError):
+        pcpd.d0_band(_band_m({}), {0: [29.0, 25.0], 8: [11.0, 9.0], 15: [-5.0, -3.0]}, ["vd"])
+
+
+def _band_rows(bad=(), flip=(), xs=np.arange(-18.5, -1.0, 1.0), null=(11.0, 9.0)):
+    """Rows of the band deck's group vd (code 8): both walks over xs, d0 wrong at the (rising, x)
+    in bad, up by the vote convention about null except at the (rising, x) in flip."""
+    out = []
+    for pol in (True, False):
+        out.append({"warm": True, "rising": pol, "delta_real": 0.0, "up": False, "d0_ok": False,
+                    "code": 8})
+        for x in (xs if pol else xs[::-1]):
+            up = ((x > null[0 if pol else 1]) == pol) ^ ((pol, float(x)) in flip)
+            out.append({"warm": False, "rising": pol, "delta_real": float(x), "up": bool(up),
+                        "d0_ok": (pol, float(x)) not in bad, "code": 8})
+    return out
+
+
+def test_d0_band_reads_the_band_group_too():
+    # the vote groups' wrong windows at 3 ps (rising, -16) and the band group's at 1.5, 2.5 and
+    # 4.5 ps (rising) and 9.5 ps (falling, -9.5; its vote late, against code 8's null)
+    m = _band_m({8: {"d0_bad": {(True, -16.0)}}})
+    m["groups"]["vd"] = _band_rows(bad={(True, -17.5), (True, -16.5), (True, -14.5),
+                                        (False, -9.5)}, flip={(False, -9.5)})
+    r = pcpd.reduce_votes(m)
+    b = r["d0_band"]
+    assert b["rise"]["n"] == 4 and b["fall"]["n"] == 1
+    assert b["rise"]["first"] == pytest.approx(1.5) and b["rise"]["last"] == pytest.approx(4.5)
+    assert b["rise"]["right_after"] == pytest.approx(5.0)          # v groups' -14
+    assert b["fall"]["first"] == b["fall"]["last"] == pytest.approx(9.5)
+    assert b["fall"]["right_after"] == pytest.approx(10.5)          # vd's -8.5
+    assert b["rise"]["vote_misses"] == 0 and b["fall"]["vote_misses"] == 1
+    # the read edges: 0.5 ps apart from 1 to 17.5 ps, 1 ps after lo at first, 2 ps after 17.5
+    assert b["rise"]["step"] == pytest.approx(1.0) and b["fall"]["step"] == pytest.approx(1.0)
+    assert b["rise"]["read"] == 3 * 30 + 18
+    # the vote groups' own counts leave the band group out
+    assert r["d0_took"] == 1 and r["d0_checked"] == 3 * 2 * 30
+    # without vd the band is the vote groups' alone
+    del m["groups"]["vd"]
+    b = pcpd.reduce_votes(m)["d0_band"]
+    assert b["rise"]["n"] == 1 and b["fall"]["n"] == 0 and b["rise"]["step"] == pytest.approx(2.0)

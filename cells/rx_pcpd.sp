@@ -52,8 +52,18 @@
 *     one window; no keeper: a keeper's loop through d0 and f2 restored the old level when an edge
 *     came within about 14 ps of the close at ss, in a scratch copy). d0 follows dq as dqh does (the gate's delay
 *     behind it), so an edge one UI before the window's edge is held for every edge of the
-*     samplers' UI; an edge in the first 1 to 4 ps of that UI may be taken as the window's own
-*     (it then counts as an edge at the window's start and votes early, as it should)
+*     samplers' UI (0 of 102 / 97 / 106 windows missed it at tt / ss / ff); an edge up to 1.0
+*     to 2.6 ps into that UI (by corner and polarity; d0 is right from 2.0 to 3.5 ps on) is
+*     taken as the window's own: it then counts as an edge at the window's start and votes
+*     early, as the edge is, but its v(cm) - v(cp) is the mirror of the edge's (rising at tt:
+*     +278 to +296 mV, where the edge 1 ps after the last of them, d0 right, gives -309 mV).
+*     d0's band as measured (catrak.pcpd's band deck, edges 1 ps apart, and its vote groups;
+*     ps after the even sampler's instant: first .. last edge with d0 wrong (their count), then
+*     the first read edge after them with d0 right; `signoff sim signoff/catrak.toml pcpd
+*     --corner X` on d32f53b, one run a corner; no wrong-d0 window voted against its null):
+*                        tt                    ss                    ff
+*       0101 (rising)    0.18..2.14 (3), 3.10  0.29..2.55 (6), 3.53  0.16..1.87 (4), 2.84
+*       1010 (falling)   0.03..1.03 (2), 2.05  none (right from 0.67) 0.06..2.07 (5), 3.06
 *     (notes/rx_pcpd-d0-previous-edge.md).
 *     Multiplexers (2-fin slvt transmission gates) give same = d0 ? dqh : dql and
 *     diff = d0 ? dql : dqh.

@@ -467,7 +467,8 @@ def _vote_rows(nulls, flip=(), d0_bad=(), reverse=False):
 def _vote_m(cal_dv, per=None):
     """A synthetic m for reduce_votes; per = {code: _vote_rows keywords}."""
     per = per or {}
-    groups = {f"v{c}": _vote_rows(VOTE_NULLS[c], **per.get(c, {})) for c in VOTE_NULLS}
+    groups = {f"v{c}": [dict(r, code=c) for r in _vote_rows(VOTE_NULLS[c], **per.get(c, {}))]
+              for c in VOTE_NULLS}
     return {"groups": groups, "cal_dv": cal_dv, "capture_samplers_ps": (-19.0, 41.0)}
 
 
@@ -588,3 +589,160 @@ def test_vote_null_ties_apart_take_a_best_split():
     assert k == 1 and tau in (pytest.approx(0.5), pytest.approx(2.5))
     late = np.array([False, False, True, False, True, True])
     assert int(np.sum(late & (np.array(d) <= tau)) + np.sum(~late & (np.array(d) > tau))) == 1
+
+
+# ---------------------------------------------------------------- d0's band
+
+def test_d0_band_deltas_and_plan_band():
+    for corner, e in pcpd.D0_EVEN_PLAN_PS.items():
+        d = pcpd.d0_band_deltas(corner)
+        want = e + np.arange(pcpd.D0_BAND_PS[0], pcpd.D0_BAND_PS[1] + 1e-9, pcpd.D0_BAND_STEP_PS)
+        assert d == pytest.approx(list(want), abs=1e-9) and len(d) == 22
+        g = pcpd.plan_band(corner)
+        assert list(g) == ["vd"]
+        ref = pcpd._vote_group(pcpd.D0_BAND_CODE, d)
+        v = g["vd"]
+        assert v["vote"] is True and v["codes"] == [8] * len(v["cycles"])
+        assert v["bits"] == ref["bits"] and v["shifts"] == pytest.approx(ref["shifts"])
+        for pol in (True, False):
+            x = [c["delta"] for c in v["cycles"] if c["rising"] == pol and not c["warm"]]
+            assert sorted(x) == pytest.approx(d)
+        # the band's group is not in the vote deck, which stays as planned about the nulls
+        assert "vd" not in pcpd.plan_votes(corner)
+    # a corner without its own placement takes tt's
+    assert pcpd.d0_band_deltas("nokit") == pcpd.d0_band_deltas("tt")
+    # the 1 ps steps: each odd bit between windows is one UI plus or minus 1 ps
+    v = pcpd.plan_band("ss")["vd"]
+    bits, sh = v["bits"], v["shifts"]
+    for j in range(1, len(bits) - 5, 2):
+        if bits[j + 1] != bits[j]:
+            assert abs(sh[j + 1] - sh[j]) <= pcpd.D0_BAND_STEP_PS + 1e-9
+
+
+def _band_m(per, capture=(-19.0, 41.0)):
+    cal_dv = {0: (18.0, 16.0), 8: (0.0, 0.0), 15: (-16.0, -12.0)}
+    m = _vote_m(cal_dv, per)
+    m["capture_samplers_ps"] = capture
+    return m
+
+
+@pytest.mark.parametrize("first_code", [0, 8, 15])
+def test_d0_band_known_answer(first_code):
+    # rising windows: d0 wrong at -16 (in first_code), -14 and -12 (the others), 3, 5 and 7 ps
+    # after the even sampler's instant (-19); falling: at 30 (49 ps after); the window at -14 also
+    # votes against its null (late, at 5 ps, where the null is 11)
+    others = [c for c in (0, 8, 15) if c != first_code]
+    per = {first_code: {"d0_bad": {(True, -16.0)}},
+           others[0]: {"d0_bad": {(True, -14.0)}, "flip": {(True, -14.0)}},
+           others[1]: {"d0_bad": {(True, -12.0), (False, 30.0)}}}
+    m = _band_m(per)
+    r = pcpd.reduce_votes(m)
+    b = r["d0_band"]
+    assert b["rise"]["n"] == 3 and b["fall"]["n"] == 1
+    assert b["rise"]["first"] == pytest.approx(3.0) and b["rise"]["last"] == pytest.approx(7.0)
+    assert b["rise"]["right_after"] == pytest.approx(9.0)
+    assert b["fall"]["first"] == pytest.approx(49.0) and b["fall"]["last"] == pytest.approx(49.0)
+    assert b["fall"]["right_after"] == pytest.approx(51.0)
+    assert b["rise"]["vote_misses"] == 1 and b["fall"]["vote_misses"] == 0
+    # -18 .. 40 ps in 2 ps steps: 1 ps after lo, then 2 apart
+    assert b["rise"]["step"] == pytest.approx(2.0) and b["fall"]["step"] == pytest.approx(2.0)
+    assert b["rise"]["read"] == b["fall"]["read"] == 3 * 30
+    assert b["rise"]["n"] + b["fall"]["n"] == r["d0_missed"] + r["d0_took"]
+    # the rows' order does not matter
+    rng = np.random.default_rng(5)
+    for g in m["groups"]:
+        rows = m["groups"][g]
+        m["groups"][g] = [rows[i] for i in rng.permutation(len(rows))]
+    assert pcpd.reduce_votes(m)["d0_band"] == b
+
+
+def test_d0_band_both_patterns_and_none_wrong():
+    # the same wrong windows in the falling sweeps instead: the figures change sides
+    r = pcpd.reduce_votes(_band_m({8: {"d0_bad": {(False, -16.0), (False, -10.0)}}}))["d0_band"]
+    assert r["rise"]["n"] == 0 and r["rise"]["first"] is None and r["rise"]["last"] is None
+    assert r["rise"]["right_after"] is None
+    assert r["fall"]["n"] == 2
+    assert r["fall"]["first"] == pytest.approx(3.0) and r["fall"]["last"] == pytest.approx(9.0)
+    assert r["fall"]["right_after"] == pytest.approx(11.0)
+    # windows outside the capture range are not read, wrong or not; warm rows neither
+    r = pcpd.reduce_votes(_band_m({8: {"d0_bad": {(True, -20.0), (True, 42.0)}}}))["d0_band"]
+    assert r["rise"]["n"] == 0
+    # a gap in the read edges inside D0_READ_PS shows in the step
+    m = _band_m({})
+    for g in m["groups"]:
+        m["groups"][g] = [x for x in m["groups"][g]
+                          if x["warm"] or not x["rising"] or not -14.5 < x["delta_real"] < -5.5]
+    r = pcpd.reduce_votes(m)["d0_band"]
+    assert r["rise"]["step"] == pytest.approx(12.0) and r["fall"]["step"] == pytest.approx(2.0)
+
+
+def test_d0_band_fails_on_garbled_input():
+    m = _band_m({})
+    m["groups"]["v8"][3]["d0_ok"] = None
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(m)
+    m = _band_m({})
+    del m["groups"]["v0"][5]["d0_ok"]
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(m)
+    m = _band_m({})
+    m["groups"]["v15"][7]["delta_real"] = float("nan")
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(m)
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(_band_m({}, capture=(41.0, -19.0)))
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(_band_m({}, capture=(float("nan"), 41.0)))
+    # no window of one pattern inside the capture range
+    m = _band_m({})
+    for g in m["groups"]:
+        m["groups"][g] = [x for x in m["groups"][g] if x["warm"] or x["rising"]]
+    with pytest.raises(PcpdError):
+        pcpd.d0_band(m, {0: [29.0, None], 8: [11.0, None], 15: [-5.0, None]},
+                     ["v0", "v8", "v15"])
+    # a row of a code without its vote null, and a group that is not there
+    m = _band_m({})
+    m["groups"]["v15"][4]["code"] = 7
+    with pytest.raises(PcpdError):
+        pcpd.reduce_votes(m)
+    with pytest.raises(KeyError):
+        pcpd.d0_band(_band_m({}), {0: [29.0, 25.0], 8: [11.0, 9.0], 15: [-5.0, -3.0]}, ["vd"])
+
+
+def _band_rows(bad=(), flip=(), xs=np.arange(-18.5, -1.0, 1.0), null=(11.0, 9.0)):
+    """Rows of the band deck's group vd (code 8): both walks over xs, d0 wrong at the (rising, x)
+    in bad, up by the vote convention about null except at the (rising, x) in flip."""
+    out = []
+    for pol in (True, False):
+        out.append({"warm": True, "rising": pol, "delta_real": 0.0, "up": False, "d0_ok": False,
+                    "code": 8})
+        for x in (xs if pol else xs[::-1]):
+            up = ((x > null[0 if pol else 1]) == pol) ^ ((pol, float(x)) in flip)
+            out.append({"warm": False, "rising": pol, "delta_real": float(x), "up": bool(up),
+                        "d0_ok": (pol, float(x)) not in bad, "code": 8})
+    return out
+
+
+def test_d0_band_reads_the_band_group_too():
+    # the vote groups' wrong windows at 3 ps (rising, -16) and the band group's at 1.5, 2.5 and
+    # 4.5 ps (rising) and 9.5 ps (falling, -9.5; its vote late, against code 8's null)
+    m = _band_m({8: {"d0_bad": {(True, -16.0)}}})
+    m["groups"]["vd"] = _band_rows(bad={(True, -17.5), (True, -16.5), (True, -14.5),
+                                        (False, -9.5)}, flip={(False, -9.5)})
+    r = pcpd.reduce_votes(m)
+    b = r["d0_band"]
+    assert b["rise"]["n"] == 4 and b["fall"]["n"] == 1
+    assert b["rise"]["first"] == pytest.approx(1.5) and b["rise"]["last"] == pytest.approx(4.5)
+    assert b["rise"]["right_after"] == pytest.approx(5.0)          # v groups' -14
+    assert b["fall"]["first"] == b["fall"]["last"] == pytest.approx(9.5)
+    assert b["fall"]["right_after"] == pytest.approx(10.5)          # vd's -8.5
+    assert b["rise"]["vote_misses"] == 0 and b["fall"]["vote_misses"] == 1
+    # the read edges: 0.5 ps apart from 1 to 17.5 ps, 1 ps after lo at first, 2 ps after 17.5
+    assert b["rise"]["step"] == pytest.approx(1.0) and b["fall"]["step"] == pytest.approx(1.0)
+    assert b["rise"]["read"] == 3 * 30 + 18
+    # the vote groups' own counts leave the band group out
+    assert r["d0_took"] == 1 and r["d0_checked"] == 3 * 2 * 30
+    # without vd the band is the vote groups' alone
+    del m["groups"]["vd"]
+    b = pcpd.reduce_votes(m)["d0_band"]
+    assert b["rise"]["n"] == 1 and b["fall"]["n"] == 0 and b["rise"]["step"] == pytest.approx(2.0)

@@ -17,7 +17,9 @@
 *   two rx_dmx4 clock inputs are stood in for as below.
 *
 * Loads that stand in for blocks outside this deck (ideal C, scaled by cscale):
-*   cki, ckib 0.15 fF each: rx_dmx4's clock input (one 1-fin inverter) and wire
+*   cki 0.15 fF: rx_dmx4's clock input (one 1-fin inverter) and wire
+*   ckib 0.40 fF: rx_dmx4's clock input and wire (0.15 fF) and rx_rstsync's (one 2-fin inverter,
+*     0.25 fF: twice rx_dmx4's measured 1-fin input)
 *   qe, qo    0.25 fF: rx_dmx4's d input;  up 0.6 fF: the logic's input, as in the lane
 
 .param vref_ratio = 0.165
@@ -95,4 +97,4 @@ Rca0  ca0 0 1k
 Xpd   0 cki ckq ca0 ca1 ca2 ca3 up vdd_pd 0 rx_pcpd
 Clup  up 0 {0.6f*cscale}
 Cdmxe cki  0 {0.15f*cscale}
-Cdmxo ckib 0 {0.15f*cscale}
+Cdmxo ckib 0 {0.40f*cscale}

@@ -13,6 +13,10 @@
 *   DQ  : RTL streams -> kit BUFx2 -> tx_ser8 -> tx_drv -> ch_end | ch_line3mm | ch_end -> rx_term
 *         -> rx_dq_path: rx_amp -> rx_sa (even, cki) / rx_sa (odd, ckib) -> rx_dmx4 -> (RTL last 2:1)
 *                   -> dqs_buf as slicer -> rx_pcpd (cki, ckq) -> up
+*   Reset: the runner's asynchronous reset (stim.sp: a PWL through a kit BUFx2 into arst, high from
+*         t = 0, falling inside the first 2.5 ns that the comparison leaves out) -> rx_dq_path's
+*         rx_rstsync on cki -> rst_dmx (both rx_dmx4's dividers) and rstl (the RTL last 2:1's rst), so
+*         the even and odd demuxes' frames are known by construction (cells/rx_rstsync.sp).
 *   DQS : tx_dqs (tx_ser8's clock path and last stage, 1010) -> tx_drv -> same channel -> rx_term -> rx_dqs_path: rx_amp (loaded like
 *         the DQ one: two dummy rx_sa) -> dqs_buf -> rx_dline -> dqs_i, dqs_q (each also loaded by
 *         fifteen more bits) -> dqs_dist -> cki, ckib, ckq
@@ -162,10 +166,10 @@ Rref1 vdd_ref vref {2k*(1-vref_ratio)/vref_ratio*rscale}
 Rref2 vref    0    {2k*rscale}
 Cref  vref    0    {1p*cscale}
 
-* ---- DQ receiver (bench/rx_dq_path.sp): rx_amp, the two rx_sa, the two rx_dmx4 and their loads,
-* the slicer dqs_buf and rx_pcpd
+* ---- DQ receiver (bench/rx_dq_path.sp): rx_amp, the two rx_sa, the two rx_dmx4, their reset
+* synchroniser rx_rstsync and their loads, the slicer dqs_buf and rx_pcpd
 Xrxdq pad_rx vref cki ckib ckq te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 ca0 ca1 ca2 ca3
-+ outp outn qe qeb qo qob e0 e1 e2 e3 clke o0 o1 o2 o3 clko dq_sl up
++ outp outn qe qeb qo qob e0 e1 e2 e3 clke o0 o1 o2 o3 clko dq_sl up arst rst_dmx rstl
 + vdd_amp vdd_sae vdd_sao vdd_dmxe vdd_dmxo vdd_slc vdd_pd 0 rx_dq_path
 
 * ---- strobe receiver (bench/rx_dqs_path.sp): rx_amp with the DQ amplifier's load (two dummy

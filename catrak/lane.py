@@ -27,15 +27,23 @@ clk1g5 through an adc_bridge (threshold vdd/2, 1 ps), reset by a bench source un
 outputs after T_RTL (the RTL's clock-to-output and wire) through dac_bridges (10 ps edges) into kit
 buffers that drive d0..d7. So every word is launched off the serialiser's own clock at every corner.
 The sent bits for the comparison are catrak.prbs.prbs7 from the same seed (the generator's cocotb
-bench checks it against catrak.prbs). The RX demux's last 2:1 (rtl/rx_last2to1.sv) runs in the same
-d_cosim top (one Icarus simulation a process), clocked by the even rx_dmx4's clkout, its inputs
-e0..e3 and o0..o3 through adc_bridges; its 16-bit words (read one 1.5 GHz cycle after each clk750
-rising edge) are counted as rtl_errors and rtl_bits, taking of its two instances (EVEN_DELAY 0 and 1)
-the one whose words align with fewer errors. At the lane's start state the two demuxes' 4-bit words
-are framed one DQS cycle apart (the odd one's bits pair with the next even word's), which the RTL's
-whole-word EVEN_DELAY cannot pair, so errors and bits are still those of the comparison's own last
-2:1: the two demuxes' bits interleaved with a search over which stream leads and a shift of up to
-three DQS cycles (merge_and_count; runN_merge_odd_leads and runN_merge_shift say which it took). The fifteen bench drivers' PWL streams are launched in step
+bench checks it against catrak.prbs). The RX demux's last 2:1 (rtl/rx_last2to1.sv, one instance)
+runs in the same d_cosim top (one Icarus simulation a process), clocked by the even rx_dmx4's
+clkout, its inputs e0..e3 and o0..o3 and its reset (rx_rstsync's rstl) through adc_bridges.
+Reset and framing: the bench's asynchronous reset (a PWL through a kit BUFx2 into arst, high from
+t = 0, falling at T_ARST) goes through the transistor reset synchroniser (cells/rx_rstsync.sp, which
+starts in reset) to both rx_dmx4's dividers and to the RTL, so the even and odd demuxes' frames and
+the 16-bit word boundary are fixed by construction (cells/rx_rstsync.sp, rtl/rx_last2to1.sv).
+errors and bits count the RTL's 16-bit words, each read half a 1.5 GHz cycle after a clk750 rising
+edge (rtl_words) in the compared window, whole words only, against the bits sent: only the bit latency between the
+sent stream and the words (the word boundary) is searched, as a PRBS checker in the logic does
+(catrak.framing.count_words). The reset's release against both demuxes' divider clocks
+(rst_*_removal_ps, rst_*_recovery_ps, catrak.framing.reset_margins) and the odd and even words'
+setup and hold at the clke falling edges where the RTL takes them (odd_capture_*_ps,
+even_capture_*_ps, catrak.framing.capture_margins) are printed. A diagnostic of the samplers and
+demuxes apart from the RTL: the two demuxes' bits interleaved with a search over which stream leads
+and a shift of up to three DQS cycles (merge_and_count), printed as merge_errors and merge_bits
+(runN_merge_odd_leads and runN_merge_shift say which it took). The fifteen bench drivers' PWL streams are launched in step
 with the TX clock: a short deck in the same run (tx_timing) measures the TX clock source's
 mid-crossings to the serialiser's dout crossings (through the kit clock buffer and tx_ser8) and the
 bench drivers' kit buffer delay, and the neighbours' PWL edges sit at the clock source's crossings
@@ -123,6 +131,7 @@ import numpy as np
 from . import bits as bitsmod
 from . import energy as en
 from . import eye as eyemod
+from . import framing
 from . import kit
 from . import pcpd
 from . import spice
@@ -131,8 +140,8 @@ from .prbs import PERIOD, prbs7
 UI = 1.0 / 12e9
 T6 = 2 * UI          # DQS and TX clock period
 T15 = 8 * UI         # RTL word period at 1.5 GHz
-BLOCKS = ["tx_ser8", "tx_dqs", "tx_drv", "rx_term", "rx_amp", "rx_sa", "rx_dmx4", "dqs_buf", "rx_dline",
-          "dqs_dist", "rx_pcpd"]
+BLOCKS = ["tx_ser8", "tx_dqs", "tx_drv", "rx_term", "rx_amp", "rx_sa", "rx_dmx4", "rx_rstsync",
+          "dqs_buf", "rx_dline", "dqs_dist", "rx_pcpd"]
 BENCH_PARTS = ["ch_line3mm", "ch_end", "pdn_tx"]
 # the receivers as bench subcircuits (the same files other decks include to time these blocks alike)
 RX_PATHS = ["rx_dq_path", "rx_dqs_path"]
@@ -143,8 +152,10 @@ DQ_SEED = 0x7F
 NB_SEEDS = [0x11, 0x22, 0x33, 0x44, 0x55, 0x66, 0x77, 0x0F, 0x1E, 0x2D, 0x3C, 0x4B, 0x5A, 0x69, 0x78]
 RTL_TX = ["rtl/tx_prbs8.sv", "rtl/tx_prbs8_cosim.sv"]
 RTL_RX = ["rtl/rx_last2to1.sv", "rtl/rx_last2to1_cosim.sv"]
-# the RX last 2:1's reset is released here, well before the compared window
-T_RST_RX = 1.0e-9
+# the bench's asynchronous reset of the RX demuxes falls here (through rx_rstsync, which releases it
+# on a strobe edge): at ss the strobe runs regularly from about 0.8 ns, and the RTL's first word
+# after the reset (which still holds bits from before it) is read before the compared window
+T_ARST = 0.8e-9
 
 # The first clk6g rising edge at the clock source (mid-swing) is at T_CLK0.
 T_CLK0 = 100e-12
@@ -259,27 +270,22 @@ def read_fit(path):
 
 # The lane's RTL in one d_cosim instance (Icarus runs one simulation a process, so the TX generator
 # and the RX last 2:1 share one top module, written into the run folder by compile_lane_rtl()), with
-# one input vector and three output vectors (the Icarus bridge handles ports of up to 32 bits; a
+# one input vector and two output vectors (the Icarus bridge handles ports of up to 32 bits; a
 # 42-bit port hung it): ports in declaration order, each vector's bits MSB first in the node list:
-#   in[11:0] = {o[3:0], e[3:0], rst_rx, clke, rst_tx, clk1g5}
+#   in[11:0] = {o[3:0], e[3:0], rst_rx, clke, rst_tx, clk1g5}   (rst_rx: rx_rstsync's rstl)
 #   d[7:0]   = the generator's words to tx_ser8 (d[0] first on the line)
-#   r0[16:0] = {clk750, word[15:0]} of rx_last2to1 with EVEN_DELAY = 0;  r1[16:0] the same with 1
-# (the comparison takes the instance whose words align with fewer errors, as the logic's word
-# alignment would).
+#   r0[16:0] = {clk750, word[15:0]} of rx_last2to1
 RTL_TOP = """`timescale 1ps/1ps
 `default_nettype none
-// generated by catrak/lane.py: the lane's RTL (TX generator, RX last 2:1 twice) in one d_cosim
+// generated by catrak/lane.py: the lane's RTL (TX generator, RX last 2:1) in one d_cosim
 module lane_rtl_cosim #(parameter logic [6:0] SEED = 7'h7F) (
     input  wire [11:0] in,
     output wire [7:0]  d,
-    output wire [16:0] r0,
-    output wire [16:0] r1
+    output wire [16:0] r0
 );
     tx_prbs8 #(.SEED(SEED)) u_tx (.clk1g5(in[0]), .rst(in[1]), .d(d));
-    rx_last2to1 #(.EVEN_DELAY(1'b0)) u_rx0 (.clk(in[2]), .rst(in[3]), .e(in[7:4]), .o(in[11:8]),
-                                           .word(r0[15:0]), .clk750(r0[16]));
-    rx_last2to1 #(.EVEN_DELAY(1'b1)) u_rx1 (.clk(in[2]), .rst(in[3]), .e(in[7:4]), .o(in[11:8]),
-                                           .word(r1[15:0]), .clk750(r1[16]));
+    rx_last2to1 u_rx (.clk(in[2]), .rst(in[3]), .e(in[7:4]), .o(in[11:8]),
+                      .word(r0[15:0]), .clk750(r0[16]));
 endmodule
 `default_nettype wire
 """
@@ -288,17 +294,19 @@ endmodule
 def rtl_cosim(vdd, vvp):
     """The d_cosim instance of the lane's RTL with its bridges (adc_bridge: vdd/2, 1 ps; dac_bridge:
     10 ps edges): d0..d7 into the kit buffers' inputs dsrc0..dsrc7, the RX words onto observation
-    nodes w{k}_{i} and c750_{k} (1 fF each)."""
-    ins = ["o3", "o2", "o1", "o0", "e3", "e2", "e1", "e0", "rstr_src", "clke", "rst_src", "clk1g5"]
+    nodes w0_{i} and c750_0 (1 fF each); the RX reset from rx_rstsync's rstl. Beside it the RX
+    demuxes' asynchronous reset: a PWL (high from t = 0, falling at T_ARST, 20 ps edges) through a
+    kit BUFx2 into arst."""
+    ins = ["o3", "o2", "o1", "o0", "e3", "e2", "e1", "e0", "rstl", "clke", "rst_src", "clk1g5"]
     dins = [f"rtl_i{i}" for i in range(11, -1, -1)]
     outs = ([f"dsrc{i}" for i in range(7, -1, -1)]
-            + ["c750_0"] + [f"w0_{i}" for i in range(15, -1, -1)]
-            + ["c750_1"] + [f"w1_{i}" for i in range(15, -1, -1)])
-    douts = [f"rtl_o{i}" for i in range(41, -1, -1)]
+            + ["c750_0"] + [f"w0_{i}" for i in range(15, -1, -1)])
+    douts = [f"rtl_o{i}" for i in range(len(outs) - 1, -1, -1)]
     s = [f"Vrst rst_src 0 PWL(0 {vdd} {(T_RST - 5e-12) * 1e12:.1f}p {vdd} "
          f"{(T_RST + 5e-12) * 1e12:.1f}p 0)\n",
-         f"Vrstr rstr_src 0 PWL(0 {vdd} {(T_RST_RX - 5e-12) * 1e12:.1f}p {vdd} "
-         f"{(T_RST_RX + 5e-12) * 1e12:.1f}p 0)\n",
+         f"Varst arst_src 0 PWL(0 {vdd} {(T_ARST - 10e-12) * 1e12:.1f}p {vdd} "
+         f"{(T_ARST + 10e-12) * 1e12:.1f}p 0)\n",
+         "Xarst arst_src vdd_stim 0 arst BUFx2_ASAP7_75t_R\n",
          f".model rtl_a2d adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
          "rise_delay=1e-12 fall_delay=1e-12)\n",
          f'.model rtl_gen d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={T_RTL:.4e}\n',
@@ -348,7 +356,8 @@ V_SAVE = (["outp", "outn", "clke", "clko", "qe", "qo", "cki", "ckib", "ckq", "up
            "dq_sl", "pad_rx", "pads_rx", "pad_tx", "d0", f"{PD}.cm", f"{PD}.cp", f"{PD}.cks"]
           + [f"e{i}" for i in range(4)] + [f"o{i}" for i in range(4)]
           + [f"nbp{k}" for k in range(1, 16)]
-          + [f"c750_{k}" for k in (0, 1)] + [f"w{k}_{i}" for k in (0, 1) for i in range(16)])
+          + ["c750_0"] + [f"w0_{i}" for i in range(16)]
+          + ["arst", "rst_dmx", "rstl", f"{XDQ}.xdmxe.ckn", f"{XDQ}.xdmxo.ckn"])
 # energy: source, weight, supply voltage vector (None: the corner's vdd)
 ENERGY = [("vser", 1, None), ("vm_drv", 1, ("vdd_drv", "vtx_ss")), ("vamp", 1, None),
           ("vsae", 1, None), ("vsao", 1, None), ("vdmxe", 1, None), ("vdmxo", 1, None),
@@ -892,16 +901,17 @@ def compile_lane_rtl(run_dir, seed):
     return vvp
 
 
-def rtl_words(d, vdd, k, t_from, t_to):
-    """Bits of the RX last 2:1 instance k: its 16-bit word read half a word clock period (one
-    1.5 GHz cycle) after each clk750 rising edge inside the window, word[0] first."""
+def rtl_words(d, vdd, t_from, t_to):
+    """The RX last 2:1's 16-bit words, each read a quarter of a word clock period (half a 1.5 GHz
+    cycle) after a clk750 rising edge, where the read time lies inside the window (the word holds
+    for a whole word clock period): an (n, 16) array, word[:, 0] the oldest bit."""
     t = d["time"]
     out = []
-    for te in edges(t, d[f"c750_{k}"], vdd / 2):
-        tr = te + T15
+    for te in edges(t, d["c750_0"], vdd / 2):
+        tr = te + T15 / 2
         if t_from <= tr <= t_to:
-            out += [1 if np.interp(tr, t, d[f"w{k}_{i}"]) > vdd / 2 else 0 for i in range(16)]
-    return np.array(out, dtype=np.uint8)
+            out.append([1 if np.interp(tr, t, d[f"w0_{i}"]) > vdd / 2 else 0 for i in range(16)])
+    return np.array(out, dtype=np.uint8).reshape(-1, 16)
 
 
 def lane_deck(corner, header_path, netlist_path, kit_path, run_dir, beh, ic, tstop, opts):
@@ -952,19 +962,21 @@ def analyse_run(run_dir, vdd, sent, t_from, beh, inst_ps=None):
     od, _ = demux_stream(d, "clko", [f"o{i}" for i in range(4)], vdd, t_from, t_to)
     if ev.size == 0 or od.size == 0:
         raise LaneError(f"{run_dir}: a demux gave no words")
+    # diagnostic: the two demuxes' bits interleaved by the analysis (not the chip's words)
     merge = merge_and_count(ev, od, sent)
-    # the RX last 2:1 in the RTL: the instance (EVEN_DELAY 0 or 1) whose words align with fewer errors
-    rtl = []
-    for k in (0, 1):
-        w = rtl_words(d, vdd, k, t_from, t_to)
-        if w.size >= 16:
-            rtl.append(dict(bitsmod.align_and_count(w, sent), even_delay=k))
-    if not rtl:
-        raise LaneError(f"{run_dir}: the RX last 2:1 gave no words")
-    rtl_best = min(rtl, key=lambda r: r["errors"])
-    # the bits compared: the two demuxes' words interleaved with the alignment search (see the
-    # module's docstring: the RTL last 2:1 cannot pair words framed one DQS cycle apart)
-    cmp_ = merge
+    # the bits compared: the RTL last 2:1's words, only the word boundary searched
+    words = rtl_words(d, vdd, t_from, t_to)
+    if words.shape[0] == 0:
+        raise LaneError(f"{run_dir}: the RX last 2:1 gave no words in the window")
+    try:
+        cmp_ = framing.count_words(words, sent)
+        rmarg = framing.reset_margins(t, d["rst_dmx"], {"even": d[f"{XDQ}.xdmxe.ckn"],
+                                                       "odd": d[f"{XDQ}.xdmxo.ckn"]}, vdd)
+        cap = {side: framing.capture_margins(t, d["clke"], [d[f"{side[0]}{m}"] for m in range(4)],
+                                             vdd, t_from, t_to)
+               for side in ("odd", "even")}
+    except framing.FramingError as err:
+        raise LaneError(f"{run_dir}: {err}") from err
     # the samplers' own decisions (before the demux), read one UI after each of their clock edges
     sa = []
     for te, node in sorted([(x, "qe") for x in edges(t, d["cki"], vdd / 2)] +
@@ -1021,7 +1033,7 @@ def analyse_run(run_dir, vdd, sent, t_from, beh, inst_ps=None):
     c15 = edges(t, d["clk1g5"], vdd / 2)
     d0 = all_edges(t, d["d0"], vdd / 2)
     lag = [x - c15[c15 <= x].max() for x in d0 if x > t_from and np.any(c15 <= x)]
-    return {"cmp": cmp_, "rtl": rtl_best, "sa": sa_cmp, "seg": (t, d["outp"] - d["outn"], sent, 0.0, (t_from, t_to)),
+    return {"cmp": cmp_, "merge": merge, "reset": rmarg, "capture": cap, "sa": sa_cmp, "seg": (t, d["outp"] - d["outn"], sent, 0.0, (t_from, t_to)),
             "energy": energy, "nbits_win": (t_to - t_from) / UI, "neighbours": nsw,
             "nb_skew": skew, "rate": 2.0 / np.mean(np.diff(ck)) / 1e9, "samp": samp,
             "pd": (ratio, nedges), "dec": dec, "dec_err": dec_err, "edge_err": edge_err,
@@ -1132,6 +1144,9 @@ def main(argv=None):
     ser_ic = start_ser(beh)
     dmx_ic = START_DMX["behavioural" if "rx_dmx4" in beh else "transistor"]
     ic = ser_ic + dmx_ic
+    # the demuxes' reset synchroniser starts in reset (its flip-flops' q high; ckib low at t = 0)
+    if "rx_rstsync" not in beh:
+        ic += framing.sync_ic(f"{XDQ}.xrs", 1, False, vdd, top_rst="rst_dmx", top_rstl="rstl")
     # the samplers' and the detector's SR latches start in one state (their DC point is metastable)
     if "rx_sa" not in beh:
         ic += ["v(qe)=0", f"v(qeb)={vdd}", "v(qo)=0", f"v(qob)={vdd}",
@@ -1271,14 +1286,23 @@ def main(argv=None):
         pr(f"run{i}_errors", r["cmp"]["errors"], "{:d}")
         pr(f"run{i}_bits", r["cmp"]["bits"], "{:d}")
         pr(f"run{i}_seed", x["seed"], "{:d}")
+        pr(f"run{i}_words", r["cmp"]["words"], "{:d}")
         pr(f"run{i}_latency_bits", r["cmp"]["latency"], "{:d}")
-        pr(f"run{i}_merge_odd_leads", 1 if r["cmp"]["lead"] == "odd" else 0, "{:d}")
-        pr(f"run{i}_merge_shift", r["cmp"]["shift"], "{:d}")
-        pr(f"run{i}_rtl_errors", r["rtl"]["errors"], "{:d}")
-        pr(f"run{i}_rtl_bits", r["rtl"]["bits"], "{:d}")
-        pr(f"run{i}_rtl_even_delay", r["rtl"]["even_delay"], "{:d}")
-    pr("rtl_errors", sum(r["rtl"]["errors"] for r in res), "{:d}")
-    pr("rtl_bits", sum(r["rtl"]["bits"] for r in res), "{:d}")
+        pr(f"run{i}_merge_errors", r["merge"]["errors"], "{:d}")
+        pr(f"run{i}_merge_bits", r["merge"]["bits"], "{:d}")
+        pr(f"run{i}_merge_odd_leads", 1 if r["merge"]["lead"] == "odd" else 0, "{:d}")
+        pr(f"run{i}_merge_shift", r["merge"]["shift"], "{:d}")
+        pr(f"run{i}_rst_release_ns", r["reset"]["release_s"] * 1e9, "{:.4f}")
+    pr("words", sum(r["cmp"]["words"] for r in res), "{:d}")
+    pr("merge_errors", sum(r["merge"]["errors"] for r in res), "{:d}")
+    pr("merge_bits", sum(r["merge"]["bits"] for r in res), "{:d}")
+    for side in ("even", "odd"):
+        for k in ("removal", "recovery"):
+            pr(f"rst_{side}_{k}_ps", min(r["reset"][side][f"{k}_ps"] for r in res), "{:.1f}")
+    for side in ("odd", "even"):
+        for k in ("setup", "hold"):
+            pr(f"{side}_capture_{k}_ps", min(r["capture"][side][f"{k}_ps"] for r in res),
+               "{:.1f}")
     pr("sampler_errors", sa_tot["errors"], "{:d}")
     pr("sampler_bits", sa_tot["bits"], "{:d}")
     pr("rate_gbps", float(np.mean([r["rate"] for r in res])))

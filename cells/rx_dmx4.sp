@@ -114,18 +114,18 @@
 * Not done: no mismatch or supply-noise run; no run with a stopped clk; layout wires are the flat 0.15 fF estimate (the
 *   dynamic nodes' coupling to neighbouring wires is not modelled).
 
-.subckt rx_dmx4 d clk q0 q1 q2 q3 clkout VDD VSS
+.subckt rx_dmx4 d clk rst q0 q1 q2 q3 clkout VDD VSS
 * ---- clock input: one 1-fin inverter (the only load on the 6 GHz clock)
 Nci_p ckn clk VDD VDD pmos_lvt nfin=1 l=21n
 Nci_n ckn clk VSS VSS nmos_lvt nfin=1 l=21n
-* ---- divide by 2 on clk falling edges (3 GHz: c3, c3b), no reset; .ic on div2_q and xdiv2.mq
-Xdiv2 div2_qb ckn div2_q div2_qb VDD VSS lc_dff
+* ---- divide by 2 on clk falling edges (3 GHz: c3, c3b); rst: q = 1 at the next ckn rising edge
+Xdiv2 div2_qb ckn rst div2_q div2_qb VDD VSS rx_dmx4_dv2
 Nc3_p c3 div2_qb VDD VDD pmos_lvt nfin=2 l=21n
 Nc3_n c3 div2_qb VSS VSS nmos_lvt nfin=2 l=21n
 Nc3b_p c3b c3 VDD VDD pmos_lvt nfin=2 l=21n
 Nc3b_n c3b c3 VSS VSS nmos_lvt nfin=2 l=21n
-* ---- divide by 4 on c3 falling edges (1.5 GHz: c1, c1b, clkout), no reset; .ic on div4_q and xdiv4.mq
-Xdiv4 div4_qb c3b div4_q div4_qb VDD VSS lc_dff
+* ---- divide by 4 on c3 falling edges (1.5 GHz: c1, c1b, clkout); rst: q = 0 at once (c3b is low)
+Xdiv4 div4_qb c3b rst div4_q div4_qb VDD VSS rx_dmx4_dv4
 Nc1n_p c1n div4_q VDD VDD pmos_lvt nfin=2 l=21n
 Nc1n_n c1n div4_q VSS VSS nmos_lvt nfin=2 l=21n
 Nc1_p c1 c1n VDD VDD pmos_lvt nfin=3 l=21n
@@ -288,4 +288,83 @@ Cw_n0 n0 VSS {0.15f*cscale*wirescale}
 Cw_q0_s q0_s VSS {0.15f*cscale*wirescale}
 Cw_q0b q0b VSS {0.15f*cscale*wirescale}
 Cw_q0 q0 VSS {0.15f*cscale*wirescale}
+Cw_rst rst VSS {0.15f*cscale*wirescale}
 .ends rx_dmx4
+
+* rx_dmx4_dv2 -- rx_dmx4's divide-by-2 flip-flop: lc_dff with its input inverter made a NOR2 with rst
+* (di = not (d or rst)), so while rst is high each clk rising edge loads q = 1 (a synchronous reset).
+* Ports: d clk rst q qb VDD VSS.  Nodes as lc_dff (mq the master's output, for start states).
+* Sizes: every device 1 fin as lc_dff but the NOR2's two series pmos, 2 fins each: di rises when rst
+*   falls, and that edge must reach mq before the next clk rising edge (the reset's recovery).
+.subckt rx_dmx4_dv2 d clk rst q qb VDD VSS
+Nckp ckb clk VDD VDD pmos_lvt nfin=1 l=21n
+Nckn ckb clk VSS VSS nmos_lvt nfin=1 l=21n
+Nip1 dia d VDD VDD pmos_lvt nfin=2 l=21n
+Nip2 di rst dia VDD pmos_lvt nfin=2 l=21n
+Nin1 di d VSS VSS nmos_lvt nfin=1 l=21n
+Nin2 di rst VSS VSS nmos_lvt nfin=1 l=21n
+Ntmn mx ckb di VSS nmos_lvt nfin=1 l=21n
+Ntmp mx clk di VDD pmos_lvt nfin=1 l=21n
+Nmp mq mx VDD VDD pmos_lvt nfin=1 l=21n
+Nmn mq mx VSS VSS nmos_lvt nfin=1 l=21n
+Nmfp mfb mq VDD VDD pmos_lvt nfin=1 l=21n
+Nmfn mfb mq VSS VSS nmos_lvt nfin=1 l=21n
+Ntmfn mx clk mfb VSS nmos_lvt nfin=1 l=21n
+Ntmfp mx ckb mfb VDD pmos_lvt nfin=1 l=21n
+Ntsn sx clk mq VSS nmos_lvt nfin=1 l=21n
+Ntsp sx ckb mq VDD pmos_lvt nfin=1 l=21n
+Nsp qb sx VDD VDD pmos_lvt nfin=1 l=21n
+Nsn qb sx VSS VSS nmos_lvt nfin=1 l=21n
+Nsfp q qb VDD VDD pmos_lvt nfin=1 l=21n
+Nsfn q qb VSS VSS nmos_lvt nfin=1 l=21n
+Ntsfn sx ckb q VSS nmos_lvt nfin=1 l=21n
+Ntsfp sx clk q VDD pmos_lvt nfin=1 l=21n
+Cw_ckb ckb VSS {0.15f*cscale*wirescale}
+Cw_di di VSS {0.15f*cscale*wirescale}
+Cw_mx mx VSS {0.15f*cscale*wirescale}
+Cw_mq mq VSS {0.15f*cscale*wirescale}
+Cw_mfb mfb VSS {0.15f*cscale*wirescale}
+Cw_sx sx VSS {0.15f*cscale*wirescale}
+Cw_qb qb VSS {0.15f*cscale*wirescale}
+Cw_q q VSS {0.15f*cscale*wirescale}
+.ends rx_dmx4_dv2
+
+* rx_dmx4_dv4 -- rx_dmx4's divide-by-4 flip-flop: lc_dff with its output inverter made a NOR2 with rst
+* (q = not (qb or rst)), so q is 0 at once while rst is high.  Used with clk low during the reset (c3b,
+* while rx_dmx4_dv2 holds c3 high): the slave is then opaque and its keeper writes q = 0 into it, the
+* master follows d = qb = 1, and rst falling changes nothing until the next clk rising edge, which
+* loads q = 1.  Ports: d clk rst q qb VDD VSS.  Nodes as lc_dff (mq for start states).
+* Sizes: 1 fin as lc_dff, but the NOR2's series pmos 2 fins each, so that q rises as fast as
+*   lc_dff's 1-fin q inverter did (q drives c1n, 2 fins, the slave keeper and wire).
+.subckt rx_dmx4_dv4 d clk rst q qb VDD VSS
+Nckp ckb clk VDD VDD pmos_lvt nfin=1 l=21n
+Nckn ckb clk VSS VSS nmos_lvt nfin=1 l=21n
+Nip di d VDD VDD pmos_lvt nfin=1 l=21n
+Nin di d VSS VSS nmos_lvt nfin=1 l=21n
+Ntmn mx ckb di VSS nmos_lvt nfin=1 l=21n
+Ntmp mx clk di VDD pmos_lvt nfin=1 l=21n
+Nmp mq mx VDD VDD pmos_lvt nfin=1 l=21n
+Nmn mq mx VSS VSS nmos_lvt nfin=1 l=21n
+Nmfp mfb mq VDD VDD pmos_lvt nfin=1 l=21n
+Nmfn mfb mq VSS VSS nmos_lvt nfin=1 l=21n
+Ntmfn mx clk mfb VSS nmos_lvt nfin=1 l=21n
+Ntmfp mx ckb mfb VDD pmos_lvt nfin=1 l=21n
+Ntsn sx clk mq VSS nmos_lvt nfin=1 l=21n
+Ntsp sx ckb mq VDD pmos_lvt nfin=1 l=21n
+Nsp qb sx VDD VDD pmos_lvt nfin=1 l=21n
+Nsn qb sx VSS VSS nmos_lvt nfin=1 l=21n
+Nsfp1 qa rst VDD VDD pmos_lvt nfin=2 l=21n
+Nsfp2 q qb qa VDD pmos_lvt nfin=2 l=21n
+Nsfn1 q qb VSS VSS nmos_lvt nfin=1 l=21n
+Nsfn2 q rst VSS VSS nmos_lvt nfin=1 l=21n
+Ntsfn sx ckb q VSS nmos_lvt nfin=1 l=21n
+Ntsfp sx clk q VDD pmos_lvt nfin=1 l=21n
+Cw_ckb ckb VSS {0.15f*cscale*wirescale}
+Cw_di di VSS {0.15f*cscale*wirescale}
+Cw_mx mx VSS {0.15f*cscale*wirescale}
+Cw_mq mq VSS {0.15f*cscale*wirescale}
+Cw_mfb mfb VSS {0.15f*cscale*wirescale}
+Cw_sx sx VSS {0.15f*cscale*wirescale}
+Cw_qb qb VSS {0.15f*cscale*wirescale}
+Cw_q q VSS {0.15f*cscale*wirescale}
+.ends rx_dmx4_dv4

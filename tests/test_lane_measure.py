@@ -546,11 +546,19 @@ def test_stimulus_codes_and_quiet_neighbours():
     assert "Rc_to0 to0 vdd_code 1k" in s and "Rc_to1 to1 0 1k" in s
     assert "Rc_ca0 ca0 vdd_code 1k" in s and "Rc_ca3 ca3 vdd_code 1k" in s and "Rc_ca1 ca1 0 1k" in s
     assert "Rc_dl0 dl0 vdd_code 1k" in s and "Rc_dl1 dl1 0 1k" in s and "Rc_dl6 dl6 vdd_code 1k" in s
-    # the RTL's vectors map MSB first: in = {o, e, rst_rx, clke, rst_tx, clk1g5}, out ends in d7..d0
-    assert "artl_a2d [o3 o2 o1 o0 e3 e2 e1 e0 rstr_src clke rst_src clk1g5]" in s
+    # the RTL's vectors map MSB first: in = {o, e, rst_rx, clke, rst_tx, clk1g5} with rst_rx from
+    # rx_rstsync's rstl; out = {d7..d0, clk750, word15..word0} of the one rx_last2to1
+    assert "artl_a2d [o3 o2 o1 o0 e3 e2 e1 e0 rstl clke rst_src clk1g5]" in s
     d2a = [ln for ln in s.splitlines() if ln.startswith("artl_d2a ")][0]
     assert "[dsrc7 dsrc6 dsrc5 dsrc4 dsrc3 dsrc2 dsrc1 dsrc0 c750_0 w0_15 " in d2a
-    assert " w0_0 c750_1 w1_15 " in d2a and d2a.endswith(" w1_0] rtl_d2a")
+    assert d2a.endswith(" w0_1 w0_0] rtl_d2a") and "w1_" not in s
+    art = [ln for ln in s.splitlines() if ln.startswith("artl ")][0]
+    assert "rtl_o24 " in art and "rtl_o25" not in art
+    # the demuxes' asynchronous reset: high from t = 0, falling at T_ARST, through a kit buffer
+    va = [ln for ln in s.splitlines() if ln.startswith("Varst ")][0]
+    assert va.startswith(f"Varst arst_src 0 PWL(0 {VDD} ")
+    assert f"{(lane.T_ARST + 10e-12) * 1e12:.1f}p 0)" in va
+    assert "Xarst arst_src vdd_stim 0 arst BUFx2_ASAP7_75t_R" in s
     assert 'sim_args=["lane_rtl.vvp"]' in s
     nb = [ln for ln in s.splitlines() if ln.startswith("Vnb1 ")][0]
     assert nb.count("p ") > 10
@@ -575,17 +583,17 @@ def test_pipeline_parts_missing_fail_clearly(tmp_path, monkeypatch):
         lane.model_eye({})
 
 
-def test_rtl_words_read_word0_first_one_cycle_after_clk750():
+def test_rtl_words_read_word0_first_half_a_cycle_after_clk750():
     t = np.arange(0, 8e-9, 1e-12)
     bits = prbs7(16 * 5, 0x33)
     te = 300e-12 + 2 * lane.T15 * np.arange(5)          # clk750 rising edges
-    d = {"time": t, "c750_1": square(t, 2 * lane.T15, 300e-12)}
+    d = {"time": t, "c750_0": square(t, 2 * lane.T15, 300e-12)}
     for i in range(16):
-        d[f"w1_{i}"] = levels(t, te + 5e-12, [bits[16 * k + i] for k in range(5)])
-    w = lane.rtl_words(d, VDD, 1, 0, 6.5e-9)
-    assert len(w) == 16 * 5
-    assert list(w) == list(bits)
-    assert lane.rtl_words(d, VDD, 1, 1.0e-9, 6.5e-9).size == 16 * 4
+        d[f"w0_{i}"] = levels(t, te + 5e-12, [bits[16 * k + i] for k in range(5)])
+    w = lane.rtl_words(d, VDD, 0, 6.5e-9)
+    assert w.shape == (5, 16)
+    assert list(w.reshape(-1)) == list(bits)
+    assert lane.rtl_words(d, VDD, 1.0e-9, 6.5e-9).shape == (4, 16)
 
 
 def test_strobe_match_known_shift_both_signs():

@@ -1,7 +1,8 @@
 * Behavioural stand-in for rx_dmx4 (bench only): d is shifted in on clk falling edges (s0 newest);
 * at each clkout rising edge (clk divided by 4) q0..q3 take s3..s0 (q0 oldest).
-* Start state: .ic v(X.c2)=0 v(X.c4)=0.
-.subckt rx_dmx4 d clk q0 q1 q2 q3 clkout VDD VSS
+* Start state: .ic v(X.c2)=0 v(X.c4)=0.  rst (the cell's divider reset) is taken and not used: the
+* stand-in's words are framed by its start state only.
+.subckt rx_dmx4 d clk rst q0 q1 q2 q3 clkout VDD VSS
 Xi clk clkb VDD VSS bh_inv
 Xs0 d clkb s0 VDD VSS bh_dff
 Xs1 s0 clkb s1 VDD VSS bh_dff

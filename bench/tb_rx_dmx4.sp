@@ -16,7 +16,7 @@
 *     10 ps edges) through a 2-fin rvt inverter; at the pins d then changes about 21-23 ps after clk
 *     rises and holds one period (166.7 ps). 44 bits from a fixed seed (listed below).
 *   loads: q0..q3 0.6 fF each (RTL flip-flop pins), clkout 4 fF; the cell's own wires are in the cell.
-*   start state: .ic on the dividers (below).
+*   start state: .ic on the dividers (below); rst held low.
 * Checks: at each of 10 clkout rising edges te from 1 ns on, q0..q3 are read at te + 333 ps (as the lane
 *   reads them) and compared with the bits: q3 is expected to be the last bit launched at least 255 ps (source edge + d_lag)
 *   before te, q0 the bit three clock periods older (q0 oldest).
@@ -58,14 +58,16 @@ Ndn d_b dsrc 0 0 nmos_rvt nfin=2 l=21n
 Cw_d d_b 0 {0.15f*cscale*wirescale}
 
 * ---- the demux and its loads: q0..q3 0.6 fF each (RTL flip-flop pins), clkout 4 fF
-Xdmx d clk q0 q1 q2 q3 clkout vdd_dmx 0 rx_dmx4
+* rst held low (the dividers' reset is exercised with rx_rstsync in catrak/framing.py); start state below
+Vrst rst 0 0
+Xdmx d clk rst q0 q1 q2 q3 clkout vdd_dmx 0 rx_dmx4
 Cl_q0 q0 0 {0.6f*cscale}
 Cl_q1 q1 0 {0.6f*cscale}
 Cl_q2 q2 0 {0.6f*cscale}
 Cl_q3 q3 0 {0.6f*cscale}
 Cl_clkout clkout 0 {4f*cscale}
 
-* ---- start state of the dividers (no reset): each divider's q and its master node mq low
+* ---- start state of the dividers (rst held low): each divider's q and its master node mq low
 .ic v(xdmx.div2_q)=0 v(xdmx.xdiv2.mq)=0 v(xdmx.div4_q)=0 v(xdmx.xdiv4.mq)=0
 
 .control

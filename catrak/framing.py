@@ -59,6 +59,9 @@ class FramingError(RuntimeError):
     pass
 
 
+_trapz = getattr(np, "trapezoid", None) or np.trapz     # numpy 2 renamed it
+
+
 # ---------------------------------------------------------------- measurements (lane and bench)
 def crossings(t, v, level, rising=None):
     """Times where v crosses level (linear interpolation): rising=True, False, or None for both."""
@@ -177,6 +180,23 @@ def count_words(words, sent, max_latency=None):
     return dict(r, words=int(w.shape[0]))
 
 
+def clock_charge_ff(t, clk, i_pin, vdd, t_from, t_to, before=40e-12, after=60e-12):
+    """A clock input's capacitance in fF: the charge into the pin (i_pin, a 0 V meter's current)
+    over each rising edge of clk in the window (from `before` to `after` it), over vdd; the mean
+    over the edges. FramingError where no edge lies in the window."""
+    t = np.asarray(t, float)
+    i = np.asarray(i_pin, float)
+    e = crossings(t, clk, vdd / 2, True)
+    e = e[(e - before >= t_from) & (e + after <= t_to)]
+    if e.size == 0:
+        raise FramingError("no clock edge to measure the input charge on")
+    q = []
+    for te in e:
+        m = (t >= te - before) & (t <= te + after)
+        q.append(_trapz(i[m], t[m]))
+    return float(np.mean(q) / vdd * 1e15)
+
+
 # ---------------------------------------------------------------- the start-state bench
 def line_bits(n, seed=SEED):
     return prbs7(n, seed)
@@ -261,7 +281,8 @@ def deck(header_path, netlist_path, kit_path, state, vdd, t_stop=T_STOP):
              f"Varst arst_src 0 PWL(0 0 {(T_ON - 10e-12) * 1e12:.1f}p 0 {(T_ON + 10e-12) * 1e12:.1f}p "
              f"{vdd} {(T_OFF - 10e-12) * 1e12:.1f}p {vdd} {(T_OFF + 10e-12) * 1e12:.1f}p 0)",
              "Xab arst_src vdd_stim 0 arst BUFx2_ASAP7_75t_R",
-             "Xrs arst ckib rst rstl vdd_dmxe 0 rx_rstsync",
+             "Vm_rs ckib ckib_rs 0",
+             "Xrs arst ckib_rs rst rstl vdd_dmxe 0 rx_rstsync",
              "Xdmxe de cki rst e0 e1 e2 e3 clke vdd_dmxe 0 rx_dmx4",
              "Xdmxo do ckib rst o0 o1 o2 o3 clko vdd_dmxo 0 rx_dmx4"]
     for n in [f"e{m}" for m in range(4)] + [f"o{m}" for m in range(4)] + ["rstl"]:
@@ -271,14 +292,15 @@ def deck(header_path, netlist_path, kit_path, state, vdd, t_stop=T_STOP):
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", "option klu",
               f"tran 1p {t_stop:.4e} 0 1p uic", "linearize",
-              "wrdata framing.txt " + " ".join(f"v({n})" for n in saves), "quit", ".endc", ".end"]
+              "wrdata framing.txt " + " ".join(f"v({n})" for n in saves) + " i(vm_rs)",
+              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", saves
 
 
 def analyse(path, vdd, sent):
     """One start state's waveforms -> its figures (see the module's docstring)."""
     _, saves = deck("h", "n", "k", (0, 0), vdd)
-    raw = spice.read_wrdata(path, [f"v({n})" for n in saves])
+    raw = spice.read_wrdata(path, [f"v({n})" for n in saves] + ["i(vm_rs)"])
     t = raw["time"]
     w = {n: raw[f"v({n})"] for n in saves}
     # the phase of clko against clke before the reset (the start state seen)
@@ -305,6 +327,8 @@ def analyse(path, vdd, sent):
     t_cap = fe[1] - 1e-12
     odd = capture_margins(t, w["clke"], [w[f"o{m}"] for m in range(4)], vdd, t_cap, t_to)
     even = capture_margins(t, w["clke"], [w[f"e{m}"] for m in range(4)], vdd, t_cap, t_to)
+    # rx_rstsync's clock input: the charge of ckib's rising edges after the reset, over vdd
+    cin = clock_charge_ff(t, w["ckib"], raw["i(vm_rs)"], vdd, tr, t_to)
     post = crossings(t, w["clko"], vdd / 2, True)
     post_e = ce[ce > tr]
     post = post[post > tr]
@@ -313,7 +337,8 @@ def analyse(path, vdd, sent):
     return {"errors": cnt["errors"], "bits": cnt["bits"], "words": cnt["words"],
             "latency": cnt["latency"], "pre_phase_ps": pre,
             "post_phase_ps": float(((post[0] - post_e[0]) % T15) * 1e12),
-            "release_s": tr, "margins": rm, "odd_capture": odd, "even_capture": even}
+            "release_s": tr, "margins": rm, "odd_capture": odd, "even_capture": even,
+            "ckib_sync_cin_ff": cin}
 
 
 def run(corner, out_dir, jobs=None, states=STATES):
@@ -387,7 +412,7 @@ def main(argv=None):
               f"odd removal/recovery {m['odd']['removal_ps']:.1f}/{m['odd']['recovery_ps']:.1f} ps "
               f"odd setup/hold {r['odd_capture']['setup_ps']:.1f}/{r['odd_capture']['hold_ps']:.1f} ps "
               f"even setup/hold {r['even_capture']['setup_ps']:.1f}/"
-              f"{r['even_capture']['hold_ps']:.1f} ps")
+              f"{r['even_capture']['hold_ps']:.1f} ps ckib_sync_cin_ff {r['ckib_sync_cin_ff']:.3f}")
     with open(os.path.join(out, "framing.json"), "w") as f:
         json.dump(res, f, indent=1)
     bad = verdict(res)

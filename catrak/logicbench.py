@@ -8,7 +8,8 @@ synthetic typical fit tests/cases/fit_synthetic_tt.json, fixed seeds): normal tr
 calibration that can't succeed, a trim out of range, time-outs in three steps, tracking under a
 supply ramp; the unit benches against their Python twins (trim search, tracking accumulator,
 calibration arithmetic, the eye scan's run selection and sums, PRBS7 checker, votes, TX stream
-generator, RX last 2:1); the reset test of catrak_logic, tx_prbs8 and rx_last2to1. Prints
+generator, RX last 2:1); the framing bench (a behavioural pair of rx_dmx4 with their divider reset in
+front of rx_last2to1, every start state); the reset test of catrak_logic, tx_prbs8 and rx_last2to1. Prints
 
     failures = N          failing cases, not counting listed misses
     unknown_outputs = N   outputs with an X or Z bit in the reset test
@@ -85,10 +86,11 @@ def benches():
         b[f"tx_{seed}"] = dict(top="tx_prbs8_cosim", src=["tx_prbs8", "tx_prbs8_cosim"],
                                module="tb_tx", env={"PRBS_SEED": str(seed)},
                                params={"SEED": seed}, cases=["words_match_prbs_model"])
-    for ed in (0, 1):
-        b[f"rx2_{ed}"] = dict(top="rx_last2to1_cosim", src=["rx_last2to1", "rx_last2to1_cosim"],
-                              module="tb_rx2", env={"EVEN_DELAY": str(ed)},
-                              params={"EVEN_DELAY": ed}, cases=["words_in_line_order"])
+    b["rx2"] = dict(top="rx_last2to1_cosim", src=["rx_last2to1", "rx_last2to1_cosim"],
+                    module="tb_rx2", env={}, cases=["words_in_line_order"])
+    b["framing"] = dict(top="rx_last2to1_cosim", src=["rx_last2to1", "rx_last2to1_cosim"],
+                        module="tb_framing", env={},
+                        cases=["each_start_state", "random_framing_per_bit", "no_reset_misframes"])
     for top in RESET_TOPS:
         b[f"reset_{top}"] = dict(top=top, src=LOGIC_SRC, module="tb_reset",
                                  env={"RESET_TOP": top}, cases=["no_unknown_after_reset"],

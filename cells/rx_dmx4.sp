@@ -1,16 +1,29 @@
 * rx_dmx4 -- 1:4 demux of one data sampler's output (the transistor part of the 1:8 demux; the last
 * 2:1 at 1.5 GHz is RTL).  Two instances in a lane: the even sampler's (clk = cki) and the odd one's
 * (clk = ckib, the inverse).
-* Ports: d clk q0 q1 q2 q3 clkout VDD VSS.  d is sampled once per clk period, on both edges of the
+* Ports: d clk rst q0 q1 q2 q3 clkout VDD VSS.  d is sampled once per clk period, on both edges of the
 * 3 GHz c3, i.e. just after each clk falling edge (half a period after the sampler fires); every four
 * periods q0..q3 show the last four bits (q0 the oldest, q3 the newest) with clkout = clk / 4 (1.5 GHz).
+* rst (active high; a port added for the framing, blocks.md): the dividers' reset from rx_rstsync
+*   (cells/rx_rstsync.sp), shared by the even and the odd instance.  While rst is high the divide-by-2
+*   loads q = 1 at each clk falling edge (c3 high) and the divide-by-4 holds q = 0 (clkout low), so
+*   clkout stands still; after rst falls the first clk falling edge moves the divide-by-2 (c3 falls)
+*   and with it the divide-by-4: clkout rises at that edge.  rst must fall clear of the clk falling
+*   edges: rx_rstsync releases it just after a ckib falling edge, i.e. just after the odd instance's
+*   edge and before the even instance's (Reset, below), so the even instance's clkout rises half a
+*   DQS_I period before the odd one's in every start state and rx_last2to1 pairs e[m] with o[m] by
+*   construction.  Why a reset and no word slip found by training: it needs no training step, and the
+*   transistor lane, 16 words a run, could not run an ALIGN step.
 *
-* Topology (144 devices: 7 clock inverters, 2 lc_dff dividers, 1 input inverter, 14 dynamic latches,
-* 4 static output latches)
+* Topology (148 devices: 7 clock inverters, 2 divider flip-flops (rx_dmx4_dv2, rx_dmx4_dv4, below:
+* lc_dff with one inverter made a NOR2 with rst), 1 input inverter, 14 dynamic latches, 4 static
+* output latches)
 *   clock: ckn = not clk (one 1-fin inverter: the only load on the 6 GHz clock).
-*     div2: lc_dff toggling on ckn rising (= clk falling): c3 = not div2_qb (3 GHz), c3b = not c3.
-*     div4: lc_dff toggling on c3b rising (= c3 falling): c1n = not div4_q; c1 = not c1n, clkout =
-*       not c1n (siblings, so q0..q3 and clkout move together); c1b = not c1.  No reset: .ic (below).
+*     div2: rx_dmx4_dv2 toggling on ckn rising (= clk falling): c3 = not div2_qb (3 GHz), c3b = not
+*       c3; its input inverter is NOR2(d, rst) (a synchronous reset to q = 1).
+*     div4: rx_dmx4_dv4 toggling on c3b rising (= c3 falling): c1n = not div4_q; c1 = not c1n, clkout =
+*       not c1n (siblings, so q0..q3 and clkout move together); c1b = not c1; its q inverter is
+*       NOR2(qb, rst) (q = 0 at once; with c3b low during the reset its slave is opaque and keeps it).
 *     Every data latch takes both clock phases from these shared buffers (c3/c3b, c1/c1b): no latch
 *     has a clock inverter of its own.
 *   data latches, all devices 1 fin:
@@ -60,15 +73,22 @@
 *   latency: the bit on q3 was launched by the clk rising edge 340 ps (tt), 385 (ss), 315 (ff) before
 *     the clkout rising edge that presents it; q0's bit three clk periods (500 ps) earlier.
 *   clkout: 4 fF + wire; 20-80 % rise/fall 17.0/14.0 ps tt, 29.8/22.6 ss, 10.2/8.8 ff.
-*   Start state (no reset): .ic v(X.div2_q)=0 v(X.xdiv2.mq)=0 v(X.div4_q)=0 v(X.xdiv4.mq)=0 for an
-*     instance X (in the lane: xdmxe and xdmxo).  Each divider's q and master node equal: consistent
-*     whether clk is low or high at t = 0 (cki and ckib start at opposite levels).  The data latches
-*     need no start state: they are written within two clkout periods.  Simulated: clk low at t = 0
-*     (first source rising edge at 100 ps) at tt/ss/ff, first clkout rising edge 453 ps tt, 500 ps ss,
-*     426 ps ff; clk high at t = 0 (first falling edge at 17 ps at the source) at ff, first clkout
-*     rising edge 260 ps, 0 errors; started as the lane starts it (uic from the .ic, every other node
-*     at 0 V) at ss and ff, 0 errors.  Which four bits a word holds depends on the start; the lane's
-*     word alignment covers it.
+*   Start state: the dividers wake in any of four states; the reset sets them.  For a run's start
+*     (ngspice) .ic v(X.div2_q)=0 v(X.xdiv2.mq)=0 v(X.div4_q)=0 v(X.xdiv4.mq)=0 for an instance X (in the
+*     lane: xdmxe and xdmxo, then the reset from t = 0); the start-state bench (catrak/framing.py,
+*     demux_ic) gives each divider's every storage node for each of the four states.  The data latches
+*     need no start state: they are written within two clkout periods (the first word after the reset
+*     still holds bits from before it: the data latches stand still while c3 and c1 do).
+*   Reset (catrak/framing.py: both instances and rx_rstsync, the odd instance's dividers started in
+*     each of the four states, reset, then 2 words (32 bits) checked with the RTL's pairing; ss and
+*     ff, wirescale 1): 0 errors in every state, the same bit latency in all four, the four states seen
+*     as four different clko phases before the reset.  rst at the pins against each instance's ckn
+*     rising edges: even instance 69.6 ps before its first edge (recovery) at ss, 75.5 at ff; odd
+*     instance 17.6 ps after its last edge in reset (removal) at ss, 9.3 at ff (the other two sides
+*     97 to 158 ps).  In the lane's first 1.8 ns at ss (fixed codes, dline 46): recovery 55.7 ps,
+*     removal 18.0 ps.  A recovery of 35 ps (an earlier rx_rstsync) was too little at ss: the even
+*     divide-by-2 missed that edge (notes/rx-framing-reset.md).  After the reset clko follows clke by
+*     79.8 ps (ss) / 82.2 ps (ff) in the bench.
 *   Energy: 3.34 fJ per demuxed bit at tt (20.0 uW at 6 Gb/s), 3.19 ss, 3.60 ff; both instances
 *     together 3.34 fJ per 12 Gb/s lane bit at tt; target <= 30 fJ/bit.
 *   Needs a running clk: a dynamic latch holds its level for far longer than its 339 ps (below), but a

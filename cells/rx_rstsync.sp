@@ -1,49 +1,59 @@
-* rx_rstsync -- reset synchroniser of the RX demuxes' dividers, in the strobe's domain (DQS_I = cki).
-* Ports: arst cki rst rstl VDD VSS.
+* rx_rstsync -- reset synchroniser of the RX demuxes' dividers, in the strobe's domain (ckib = DQS_I's
+* inverse from dqs_dist, the odd sampler's clock).
+* Ports: arst ckib rst rstl VDD VSS.
 *   arst: asynchronous reset request, active high (from the logic or a bench source, any edge time).
-*   cki:  the even sampler's clock (DQS_I after dqs_dist, 6 GHz, full swing).
-*   rst:  to both rx_dmx4 rst pins (active high); falls a fixed delay after a cki rising edge.
-*   rstl: to the RTL last 2:1's rst pin (active high, the same edge one inverter later).
+*   ckib: the odd sampler's clock (6 GHz, full swing).
+*   rst:  to both rx_dmx4's rst pins (active high); falls a fixed delay after a ckib falling edge.
+*   rstl: to the RTL last 2:1's rst pin (active high; the same edge two inverters later).
 *
 * Why a reset (and not a word slip found by training): with the dividers of both rx_dmx4 held and
-*   released on known strobe edges, the even and odd demuxes' 4-bit frames stand in one relation by
+*   released on one known strobe edge, the even and odd demuxes' 4-bit frames stand in one relation by
 *   construction, so rx_last2to1 pairs e[m] with o[m] right from the first word without any training
 *   step; the transistor lane compares only 16 words a run after 2.5 ns of settling, far too short for
 *   an ALIGN step to find a slip.
 *
-* Topology (44 devices)
-*   ckn = not cki: one 1-fin inverter, the only load on the 6 GHz clock (like rx_dmx4's clock input).
-*   s1, s2: two lc_dff clocked by ckn, so they take their input on cki FALLING edges; s1 takes arst
-*     (the metastable stage: a whole cki period to resolve before s2 takes it), s2 gives rst.
-*   rstl = not s2's qb (a 1-fin inverter), so the RTL's pin does not load rst's edge.
-*   Assertion is synchronous: rst rises on the second cki falling edge after arst rises, so the strobe
+* Topology (42 devices)
+*   ckn = not ckib: one 2-fin inverter.
+*   s1: lc_dff clocked by ckn (takes arst on ckib falling edges): the metastable stage, with a whole
+*     period to resolve before s2 takes it.
+*   s2: a falling-edge flip-flop on ckib itself (master TG open while ckib high, slave TG open while
+*     ckib low, the other phase from ckn), d = s1's qb; its slave's inverter (3 fins) is rst, so rst =
+*     arst two ckib falling edges later, one TG and one inverter after the edge.  s2q = not rst (1 fin)
+*     feeds its keeper and rstl = not s2q (1 fin).
+*   Assertion is synchronous: rst rises on the second ckib falling edge after arst rises, so the strobe
 *   must run while arst is high (the demuxes need a running strobe anyway, cells/rx_dmx4.sp).  In the
-*   lane s1 and s2 start in reset (.ic q = mq = vdd) with arst high from t = 0.
+*   lane s1 and s2 start in reset (.ic, catrak/framing.py sync_ic) with arst high from t = 0.
 *
-* Timing (why cki falling).  The even rx_dmx4 (clk = cki) moves its divide-by-2 on cki falling edges,
-*   the odd one (clk = ckib) on ckib falling edges, i.e. about cki rising.  rst must fall away from both:
-*   cki falling + ckn + s2's clock-to-q + the dividers' NOR puts it after the even demux's edge of the
-*   same cki falling (hold side) and well before the odd demux's next edge half a period later (setup
-*   side); the even demux's first toggle is the next cki falling edge after that, one whole period
-*   after the launching edge.  So after rst falls the odd demux's divider toggles first (at the next
-*   ckib falling edge) and the even one half a cki period later: clko leads clke by half a cki period
-*   plus the clocks' skew, at every start state.  Margins (rst at the demuxes' pins against their
-*   divide-by-2 clock ckn, measured by catrak.framing at each start state): see "Simulated" below.
+* Timing (why ckib falling, and why s2 on ckib itself).  The odd rx_dmx4 (clk = ckib) moves its
+*   divide-by-2 on ckib falling edges (through its own 1-fin clock inverter), the even one (clk = cki)
+*   on cki falling edges, half a period later.  rst must fall after the odd demux's edge (removal: that
+*   edge still sees the reset) and early enough before the even demux's next edge that the released
+*   NOR2 input has reached the divider's master node (recovery).  The even demux then toggles first
+*   and the odd one half a period later, in every start state: the pairing rx_last2to1 needs.  The
+*   window is about 74 ps at ss in the lane; released from a flip-flop on cki falling the odd demux
+*   toggled first and the words paired one DQS cycle apart, and behind ckn and an lc_dff's full
+*   clock-to-q the even demux's recovery was 35 ps at ss, too little (notes/rx-framing-reset.md).
+*   Margins (rst at the demuxes' pins against their ckn rising edges; catrak/framing.py, its
+*   start-state bench at wirescale 1): recovery to the even demux 69.6 ps at ss, 75.5 ps at ff;
+*   removal after the odd demux's edge 17.6 ps at ss, 9.3 ps at ff; in the lane's first 1.8 ns at ss
+*   55.7 / 18.0 ps.  The removal needs only that rst's NOR2 output moves after the odd divider's master
+*   TG has closed (its own clock inverter later): it may be close to 0.
 *
 * Sizes (target -> choice)
-*   ckn 1 fin: cki's load one 1-fin inverter (0.12 fF at tt, as rx_dmx4's clk), against two lc_dff clock
-*     pins (0.66 fF) had they taken cki directly; it drives two lc_dff clock pins (12 fins) + wire, FO 7:
-*     slower edges that only move the release later, where the setup side has room (see margins).
-*   s1, s2: lc_dff, every device 1 fin (the leaf cell as it is): s2's q drives the four NOR inputs of
-*     the two demuxes (10 fins) + wire.
-*   rstl inverter 1 fin: the RTL's reset pin (0.6 fF) and wire; its edge has no timing of its own (the
-*     demuxes' clkout stands still while rst is high).
+*   ckn 2 fins: ckib's load 0.25 fF (estimated: twice rx_dmx4's measured 1-fin clock input) against
+*     0.66 fF had s1 and s2 been lc_dff on ckib; it drives s1's clock pin (6 fins) and s2's other
+*     phase (4 TG gates) + wire: FO 3.2, so that s2's TGs switch within one FO3 delay of ckib.
+*   s2's four TGs on ckib: 1 fin each (4 fins on ckib); rst inverter 3 fins: rst drives the two
+*     demuxes' NOR2 inputs (10 fins) + wires (3 x 0.15 fF): FO 3.3.  The rest 1 fin (minimum).
+*   s1: lc_dff as it is (1 fin).  rstl 1 fin: the RTL's reset pin (0.6 fF) and wire; its edge has no
+*     timing of its own (the demuxes' clkout stands still while rst is high).
 *   Wire loads: 0.15 fF x cscale x wirescale on every net of the cell.
+*   Clock load: ckib carries ckn (0.25 fF estimated) and s2's TG gates (4 fins, about 0.2 fF); cki none.
 *
-* Simulated: see catrak/framing.py (the start-state bench: both rx_dmx4 and this cell, four start
-*   states of the odd demux's dividers) and the lane (bench/lane.sp).  Figures there and in the
-*   start-state bench's notes; not characterised on its own.
-* Not done: no metastability figure of s1 (ngspice's devices are silent); no mismatch run.
+* Simulated: only with both rx_dmx4 (catrak/framing.py's start-state bench at ss and ff; the lane,
+*   bench/lane.sp).  Not characterised on its own.
+* Not done: no metastability figure of s1 (ngspice's devices are silent); no mismatch run; the ckib
+*   load was not measured on its own.
 
 .subckt rx_rstsync arst ckib rst rstl VDD VSS
 * ---- clock: one 2-fin inverter on ckib (s1's clock and s2's second phase)

@@ -79,7 +79,9 @@ def test_bench_list_is_whole():
     assert b["logic"]["cases"] == ["train_normal", "cal_cannot_succeed", "trim_out_of_range",
                                    "timeout_fires", "tracking_follows_drift", "trim_timeout",
                                    "cal_timeout"]
-    assert {"sar", "track", "cal", "scan", "chk", "vote"} <= set(b)
+    assert {"sar", "track", "cal", "scan", "chk", "vote", "rx2", "framing"} <= set(b)
+    assert b["framing"]["cases"] == ["each_start_state", "random_framing_per_bit",
+                                     "no_reset_misframes"]
     assert {k for k, v in b.items() if v.get("reset")} == {f"reset_{t}" for t in lb.RESET_TOPS}
     for v in b.values():
         lb.rtl(*v["src"])                                   # every source exists

@@ -1,6 +1,8 @@
 """The TX stream generator and the RX last 2:1 against catrak/prbs.py, through their d_cosim
-wrappers, on Icarus with cocotb (benches tests/cocotb/tb_tx.py and tb_rx2.py). A wrong seed or the
-other pairing of the demux words must fail, so the benches can see a wrong order."""
+wrappers, on Icarus with cocotb (benches tests/cocotb/tb_tx.py and tb_rx2.py), and the RX framing
+bench (tb_framing.py: a behavioural demux pair with the divider reset in front of rx_last2to1, every
+start state). A wrong seed or the other pairing of the demux words must fail, so the benches can see
+a wrong order."""
 import pytest
 
 from catrak import logicbench as runner
@@ -12,10 +14,16 @@ def tx(tmp_path, seed_rtl, seed_py):
                             parameters={"SEED": seed_rtl}, extra_env={"PRBS_SEED": str(seed_py)})
 
 
-def rx(tmp_path, ed_rtl, ed_py):
-    return runner.run_bench(f"rx_{ed_rtl}_{ed_py}", "rx_last2to1_cosim",
+def rx(tmp_path, odd_late):
+    return runner.run_bench(f"rx_{odd_late}", "rx_last2to1_cosim",
                             runner.rtl("rx_last2to1", "rx_last2to1_cosim"), "tb_rx2", str(tmp_path),
-                            parameters={"EVEN_DELAY": ed_rtl}, extra_env={"EVEN_DELAY": str(ed_py)})
+                            extra_env={"ODD_LATE": str(odd_late)})
+
+
+def framing(tmp_path):
+    return runner.run_bench("framing", "rx_last2to1_cosim",
+                            runner.rtl("rx_last2to1", "rx_last2to1_cosim"), "tb_framing",
+                            str(tmp_path))
 
 
 @pytest.mark.parametrize("seed", [127, 1, 0x55])
@@ -29,15 +37,21 @@ def test_tx_prbs8_wrong_seed_fails(tmp_path):
     assert [c["passed"] for c in r] == [False]
 
 
-@pytest.mark.parametrize("ed", [0, 1])
-def test_rx_last2to1_order(tmp_path, ed):
-    r = rx(tmp_path, ed, ed)
+def test_rx_last2to1_order(tmp_path):
+    r = rx(tmp_path, 0)
     assert [c["passed"] for c in r] == [True], r
 
 
 def test_rx_last2to1_other_pairing_fails(tmp_path):
-    r = rx(tmp_path, 0, 1)
+    # the odd word one word late (a pairing the divider reset rules out) must be seen
+    r = rx(tmp_path, 1)
     assert [c["passed"] for c in r] == [False]
+
+
+def test_framing_every_start_state(tmp_path):
+    r = framing(tmp_path)
+    assert {c["name"]: c["passed"] for c in r} == {
+        "each_start_state": True, "random_framing_per_bit": True, "no_reset_misframes": True}, r
 
 
 def test_results_missing_or_garbled(tmp_path):

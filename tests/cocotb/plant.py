@@ -10,6 +10,7 @@ logic drove `latency` cycles before (the delay line, the demux and the word regi
     Slice.data_error_p(b, side, code, trim, t); where the sent even and odd bits differ the
     detector votes +1 with Slice.pd_p_plus(b, code, cal, t) (up = o for +1, not o for -1, the
     project's vote convention, rtl/pd_vote8.sv); where they don't, up is a coin toss.
+Each bit's words start at a random bit of its stream (fixed seed): its own word boundary.
 Probabilities are cached by code and trim (and by t in steps of 0.01 us when a supply ramp is in
 force). Nothing here reads the logic's insides: only its code outputs.
 """
@@ -32,7 +33,10 @@ class Plant:
         self.rng = np.random.default_rng(seed)
         self.latency = int(latency)
         self.per = [np.tile(prbs7(127, stream_seed(b)), 3) for b in range(NB)]
-        self.pos = np.zeros(NB, dtype=int)
+        # each bit's own framing: its words start at a random bit of its stream (the word boundary,
+        # which the logic's self-synchronising PRBS checker finds by itself); a generator of its
+        # own, so that the decisions' draws from self.rng stay as they were
+        self.pos = np.random.default_rng([int(seed), 0xF2]).integers(0, 127, NB)
         self.hist = []            # codes driven, newest last
         self.ramp = False
         self._c = {}

@@ -31,3 +31,10 @@ states, the TX supply network's capacitor nodes at vdd and the reference at its 
 (everything else at 0 V); the first 2.5 ns, in which the bias settles, are left out of the
 comparison, the eye and the energy. At ss the serialiser's first clk1g5 rising edge then lies at
 260.0 ps, where its own bench put it (259.2 ps).
+
+**Then the demuxes' reset.** rx_dmx4's dividers now take a reset from rx_rstsync
+(notes/rx-framing-reset.md). The lane keeps the `uic` start above: the dividers' .ic stays (q and
+mq low), and rx_rstsync's flip-flops start in reset (every storage node given, catrak.framing.sync_ic)
+with the bench's asynchronous reset high from t = 0, so the dividers are held from the strobe's
+first edges and released on a ckib falling edge after the reset falls at 0.8 ns. In the lane's
+first 1.8 ns at ss the release came at 1.158 ns and clke first rose at 1.338 ns.

@@ -2,7 +2,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: lane model train logic wireload wireload-plot datasheet test plots channel blocks dline sampler_mc signoff clean
+.PHONY: lane model train logic wireload wireload-plot datasheet test plots channel blocks dline sampler_mc framing signoff clean
 # ngspice runs at once in a bench (default: the bench's own, the cores this machine gives it)
 JOBS ?=
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS))
@@ -70,6 +70,9 @@ dline:
 	$(PYTHON) -m catrak.dline --corner $(CORNER)
 sampler_mc:
 	$(PYTHON) -m catrak.sampler_mc --corner $(CORNER)
+# the RX framing's start-state bench: both rx_dmx4 and rx_rstsync, four start states, reset
+framing:
+	$(PYTHON) -m catrak.framing --corner $(CORNER)
 
 # every estimated wire load doubled (wirescale = 2) against wirescale = 1 at CORNER (default ss):
 # the lane, model, sampler_mc and dline benches by signoff sim at both wire scales, then one table

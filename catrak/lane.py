@@ -153,9 +153,11 @@ NB_SEEDS = [0x11, 0x22, 0x33, 0x44, 0x55, 0x66, 0x77, 0x0F, 0x1E, 0x2D, 0x3C, 0x
 RTL_TX = ["rtl/tx_prbs8.sv", "rtl/tx_prbs8_cosim.sv"]
 RTL_RX = ["rtl/rx_last2to1.sv", "rtl/rx_last2to1_cosim.sv"]
 # the bench's asynchronous reset of the RX demuxes falls here (through rx_rstsync, which releases it
-# on a strobe edge): at ss the strobe runs regularly from about 0.8 ns, and the RTL's first word
-# after the reset (which still holds bits from before it) is read before the compared window
-T_ARST = 0.8e-9
+# on a strobe edge): late enough that the first word counted holds no sampler decision from before
+# the receiver's bias settles (at 0.8 ns it held one made at 1.005 ns at tt, wrong), early enough
+# that the RTL's first word after the reset (which still holds bits from before it) is read before
+# the compared window at ss (about 2.3 ns), where the strobe comes latest
+T_ARST = 1.0e-9
 
 # The first clk6g rising edge at the clock source (mid-swing) is at T_CLK0.
 T_CLK0 = 100e-12

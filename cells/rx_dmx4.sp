@@ -130,7 +130,13 @@
 *   ff 0 C both moved less than 14 mV in 20 ns.
 *   Cost: 144 devices against 238 before; tb_rx_dmx4 takes 10.4-11.3 CPU s against 16.6-17.0 s.
 * Lane (the whole transistor lane, d from the transistor rx_sa, `.ci/run` on 82f147d and
-*   `make wireload` at tt / ss / ff): 0 errors in 272 / 256 / 256 bits at both wire scales.
+*   `make wireload` at tt / ss / ff, before the reset): 0 errors in 272 / 256 / 256 bits at both wire
+*   scales, counted on the analysis's own interleave of the two demuxes' bits.  With the reset
+*   (`signoff sim ... lane --corner ss --at wirescale=1`, trained codes, the bench's reset falling at
+*   0.8 ns): 0 errors in 256 bits (16 of
+*   the RTL rx_last2to1's words, only the word boundary searched); rst 59.1 ps before the even
+*   instance's first edge, 18.0 ps after the odd one's last edge in reset; at clke falling the odd
+*   word's setup / hold 197.3 / 446.5 ps, the even word's 289.5 / 355.4 ps.
 * Not done: no mismatch or supply-noise run; no run with a stopped clk; layout wires are the flat 0.15 fF estimate (the
 *   dynamic nodes' coupling to neighbouring wires is not modelled).
 

@@ -19,3 +19,7 @@ trtol to 7"), so the analogue step control is the reference's.
 **Vector order.** d_cosim maps a Verilog vector's bits to the bracketed node list MSB first
 (checked with a scratch generator deck: with [clk rst] the generator's clock and reset were swapped,
 and d[7:0] came out reversed); the lane lists `in[11:0]` and `out[41:0]` from the top bit down.
+
+**One RX instance.** With the demuxes' dividers reset (notes/rx-framing-reset.md) rx_last2to1 is one
+design with no EVEN_DELAY; the lane's top holds the generator and one rx_last2to1, whose rst is the
+transistor synchroniser's rstl, and the PRBS rows count its words.

@@ -36,5 +36,6 @@ comparison, the eye and the energy. At ss the serialiser's first clk1g5 rising e
 (notes/rx-framing-reset.md). The lane keeps the `uic` start above: the dividers' .ic stays (q and
 mq low), and rx_rstsync's flip-flops start in reset (every storage node given, catrak.framing.sync_ic)
 with the bench's asynchronous reset high from t = 0, so the dividers are held from the strobe's
-first edges and released on a ckib falling edge after the reset falls at 0.8 ns. In the lane's
-first 1.8 ns at ss the release came at 1.158 ns and clke first rose at 1.338 ns.
+first edges and released on a ckib falling edge after the bench's reset falls (T_ARST, 1.0 ns;
+notes/rx-framing-reset.md). With it at 0.8 ns, in the lane's first 1.8 ns at ss the release came at
+1.158 ns and clke first rose at 1.338 ns.

@@ -53,11 +53,20 @@ searched).
 
 While rst is high c3 and c1 stand still, so the demuxes' data latches hold what they had; the
 first clkout after the release still presents bits from before it, and rx_last2to1's first word
-({half, 8'h00}) is not a word of the line. The lane's bench reset falls at 0.8 ns (T_ARST): at ss the
-strobe runs regularly from about 0.8 ns, the synchroniser releases at 1.16 ns, clke first rises at
-1.34 ns, and the RTL's first word is read at about 2.1 ns (its words are read a quarter word clock
-period after clk750 rises), before the 2.5 ns that the comparison leaves out. The first word counted
-holds bits sampled from about 1.2 ns on.
+({half, 8'h00}) is not a word of the line. The lane's bench reset must fall late enough that the
+first word counted holds no sampler decision from before the receiver's bias settles, and early
+enough that the RTL's first word is read before the 2.5 ns that the comparison leaves out.
+
+5. **Released too early for tt.** With the bench reset falling at 0.8 ns (T_ARST) the lane at ss
+   (`signoff sim ... lane --corner ss --at wirescale=1`) gave 0 errors in 256 bits; at tt 2 errors
+   in 256 bits, one a run, each bit 0 of the first word counted, while the demuxes' bits read by
+   the analysis's interleave had none (merge_errors 0). At tt the strobe runs earlier, the release
+   came at 1.028 ns, and the first word counted held the even sampler's decision of 1.005 ns, which
+   was wrong (the samplers' decisions from 0.8 ns on: one error in 151, that one). *Fix:* the bench
+   reset falls at 1.0 ns: at ss (the strobe's waveforms of the lane's first 1.8 ns) the release then
+   comes one ckib period later, at about 1.33 ns, and the RTL's first word is read at about 2.28 ns,
+   still before 2.5 ns; at tt the first word counted holds decisions from about 1.14 ns on. The lane
+   at ss was not run again with 1.0 ns.
 
 ## The odd word's capture
 

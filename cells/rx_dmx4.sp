@@ -89,8 +89,14 @@
 *     removal 18.0 ps.  A recovery of 35 ps (an earlier rx_rstsync) was too little at ss: the even
 *     divide-by-2 missed that edge (notes/rx-framing-reset.md).  After the reset clko follows clke by
 *     79.8 ps (ss) / 82.2 ps (ff) in the bench.
-*   Energy: 3.34 fJ per demuxed bit at tt (20.0 uW at 6 Gb/s), 3.19 ss, 3.60 ff; both instances
-*     together 3.34 fJ per 12 Gb/s lane bit at tt; target <= 30 fJ/bit.
+*   Energy: 3.40 fJ per demuxed bit at tt (20.4 uW at 6 Gb/s), 3.24 ss, 3.68 ff (with the reset's
+*     NOR2s, rst held low; 3.34 / 3.19 / 3.60 before them); both instances together 3.40 fJ per
+*     12 Gb/s lane bit at tt; target <= 30 fJ/bit.
+*   Re-measured with the reset's NOR2s (bench/tb_rx_dmx4.sp, rst held low, tt / ss / ff): 0 errors in
+*     10 words; clk input 0.123 / 0.105 / 0.144 fF, q0..q3 18.4-22.9 / 25.8-33.5 / 13.9-17.0 ps after
+*     clkout rising, clkout 20-80 % 17.1/14.0, 29.9/22.6, 10.2/8.8 ps, first clkout rising edge 454.0 /
+*     501.2 / 427.1 ps: the figures above within 1.2 ps.  rst's load: the two NOR2 inputs (5 fins)
+*     and wire.
 *   Needs a running clk: a dynamic latch holds its level for far longer than its 339 ps (below), but a
 *     clk stopped for tens of ns lets the floating nodes drift (no run with a stopped clock).
 *

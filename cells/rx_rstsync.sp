@@ -40,20 +40,21 @@
 *   TG has closed (its own clock inverter later): it may be close to 0.
 *
 * Sizes (target -> choice)
-*   ckn 2 fins: ckib's load 0.25 fF (estimated: twice rx_dmx4's measured 1-fin clock input) against
-*     0.66 fF had s1 and s2 been lc_dff on ckib; it drives s1's clock pin (6 fins) and s2's other
+*   ckn 2 fins: with s2's TGs ckib's load 0.34-0.44 fF (measured, below) against about 0.66 fF had s1
+*     and s2 been lc_dff on ckib; it drives s1's clock pin (6 fins) and s2's other
 *     phase (4 TG gates) + wire: FO 3.2, so that s2's TGs switch within one FO3 delay of ckib.
 *   s2's four TGs on ckib: 1 fin each (4 fins on ckib); rst inverter 3 fins: rst drives the two
 *     demuxes' NOR2 inputs (10 fins) + wires (3 x 0.15 fF): FO 3.3.  The rest 1 fin (minimum).
 *   s1: lc_dff as it is (1 fin).  rstl 1 fin: the RTL's reset pin (0.6 fF) and wire; its edge has no
 *     timing of its own (the demuxes' clkout stands still while rst is high).
 *   Wire loads: 0.15 fF x cscale x wirescale on every net of the cell.
-*   Clock load: ckib carries ckn (0.25 fF estimated) and s2's TG gates (4 fins, about 0.2 fF); cki none.
+*   Clock load on ckib, measured (charge of ckib's rising edges into the cell over vdd, catrak/framing.py):
+*     0.335 fF at ss, 0.443 fF at ff (ckn and s2's four TG gates); cki none.  The characterisation's
+*     decks (bench/char_strobe.sp, char_front.sp) stand it in with 0.25 fF (an estimate from ckn alone).
 *
 * Simulated: only with both rx_dmx4 (catrak/framing.py's start-state bench at ss and ff; the lane,
 *   bench/lane.sp).  Not characterised on its own.
-* Not done: no metastability figure of s1 (ngspice's devices are silent); no mismatch run; the ckib
-*   load was not measured on its own.
+* Not done: no metastability figure of s1 (ngspice's devices are silent); no mismatch run.
 
 .subckt rx_rstsync arst ckib rst rstl VDD VSS
 * ---- clock: one 2-fin inverter on ckib (s1's clock and s2's second phase)

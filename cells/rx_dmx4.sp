@@ -142,7 +142,10 @@
 *   0.8 ns): 0 errors in 256 bits (16 of
 *   the RTL rx_last2to1's words, only the word boundary searched); rst 59.1 ps before the even
 *   instance's first edge, 18.0 ps after the odd one's last edge in reset; at clke falling the odd
-*   word's setup / hold 197.3 / 446.5 ps, the even word's 289.5 / 355.4 ps.
+*   word's setup / hold 197.3 / 446.5 ps, the even word's 289.5 / 355.4 ps.  At tt (python3 -m
+*   catrak.lane --corner tt with the fit and codes of its signoff sim run, the reset falling at 1.0 ns):
+*   0 errors in 256 bits (16 words); rst 71.8 / 12.6 ps; odd 218.1 / 434.2 ps, even 301.3 / 350.1 ps.
+*   With the reset at 0.8 ns the tt lane had 2 errors in 256 bits (notes/rx-framing-reset.md).
 * Not done: no mismatch or supply-noise run; no run with a stopped clk; layout wires are the flat 0.15 fF estimate (the
 *   dynamic nodes' coupling to neighbouring wires is not modelled).
 

@@ -1,16 +1,29 @@
 * rx_dmx4 -- 1:4 demux of one data sampler's output (the transistor part of the 1:8 demux; the last
 * 2:1 at 1.5 GHz is RTL).  Two instances in a lane: the even sampler's (clk = cki) and the odd one's
 * (clk = ckib, the inverse).
-* Ports: d clk q0 q1 q2 q3 clkout VDD VSS.  d is sampled once per clk period, on both edges of the
+* Ports: d clk rst q0 q1 q2 q3 clkout VDD VSS.  d is sampled once per clk period, on both edges of the
 * 3 GHz c3, i.e. just after each clk falling edge (half a period after the sampler fires); every four
 * periods q0..q3 show the last four bits (q0 the oldest, q3 the newest) with clkout = clk / 4 (1.5 GHz).
+* rst (active high; a port added for the framing, blocks.md): the dividers' reset from rx_rstsync
+*   (cells/rx_rstsync.sp), shared by the even and the odd instance.  While rst is high the divide-by-2
+*   loads q = 1 at each clk falling edge (c3 high) and the divide-by-4 holds q = 0 (clkout low), so
+*   clkout stands still; after rst falls the first clk falling edge moves the divide-by-2 (c3 falls)
+*   and with it the divide-by-4: clkout rises at that edge.  rst must fall clear of the clk falling
+*   edges: rx_rstsync releases it just after a ckib falling edge, i.e. just after the odd instance's
+*   edge and before the even instance's (Reset, below), so the even instance's clkout rises half a
+*   DQS_I period before the odd one's in every start state and rx_last2to1 pairs e[m] with o[m] by
+*   construction.  Why a reset and no word slip found by training: it needs no training step, and the
+*   transistor lane, 16 words a run, could not run an ALIGN step.
 *
-* Topology (144 devices: 7 clock inverters, 2 lc_dff dividers, 1 input inverter, 14 dynamic latches,
-* 4 static output latches)
+* Topology (148 devices: 7 clock inverters, 2 divider flip-flops (rx_dmx4_dv2, rx_dmx4_dv4, below:
+* lc_dff with one inverter made a NOR2 with rst), 1 input inverter, 14 dynamic latches, 4 static
+* output latches)
 *   clock: ckn = not clk (one 1-fin inverter: the only load on the 6 GHz clock).
-*     div2: lc_dff toggling on ckn rising (= clk falling): c3 = not div2_qb (3 GHz), c3b = not c3.
-*     div4: lc_dff toggling on c3b rising (= c3 falling): c1n = not div4_q; c1 = not c1n, clkout =
-*       not c1n (siblings, so q0..q3 and clkout move together); c1b = not c1.  No reset: .ic (below).
+*     div2: rx_dmx4_dv2 toggling on ckn rising (= clk falling): c3 = not div2_qb (3 GHz), c3b = not
+*       c3; its input inverter is NOR2(d, rst) (a synchronous reset to q = 1).
+*     div4: rx_dmx4_dv4 toggling on c3b rising (= c3 falling): c1n = not div4_q; c1 = not c1n, clkout =
+*       not c1n (siblings, so q0..q3 and clkout move together); c1b = not c1; its q inverter is
+*       NOR2(qb, rst) (q = 0 at once; with c3b low during the reset its slave is opaque and keeps it).
 *     Every data latch takes both clock phases from these shared buffers (c3/c3b, c1/c1b): no latch
 *     has a clock inverter of its own.
 *   data latches, all devices 1 fin:
@@ -60,17 +73,30 @@
 *   latency: the bit on q3 was launched by the clk rising edge 340 ps (tt), 385 (ss), 315 (ff) before
 *     the clkout rising edge that presents it; q0's bit three clk periods (500 ps) earlier.
 *   clkout: 4 fF + wire; 20-80 % rise/fall 17.0/14.0 ps tt, 29.8/22.6 ss, 10.2/8.8 ff.
-*   Start state (no reset): .ic v(X.div2_q)=0 v(X.xdiv2.mq)=0 v(X.div4_q)=0 v(X.xdiv4.mq)=0 for an
-*     instance X (in the lane: xdmxe and xdmxo).  Each divider's q and master node equal: consistent
-*     whether clk is low or high at t = 0 (cki and ckib start at opposite levels).  The data latches
-*     need no start state: they are written within two clkout periods.  Simulated: clk low at t = 0
-*     (first source rising edge at 100 ps) at tt/ss/ff, first clkout rising edge 453 ps tt, 500 ps ss,
-*     426 ps ff; clk high at t = 0 (first falling edge at 17 ps at the source) at ff, first clkout
-*     rising edge 260 ps, 0 errors; started as the lane starts it (uic from the .ic, every other node
-*     at 0 V) at ss and ff, 0 errors.  Which four bits a word holds depends on the start; the lane's
-*     word alignment covers it.
-*   Energy: 3.34 fJ per demuxed bit at tt (20.0 uW at 6 Gb/s), 3.19 ss, 3.60 ff; both instances
-*     together 3.34 fJ per 12 Gb/s lane bit at tt; target <= 30 fJ/bit.
+*   Start state: the dividers wake in any of four states; the reset sets them.  For a run's start
+*     (ngspice) .ic v(X.div2_q)=0 v(X.xdiv2.mq)=0 v(X.div4_q)=0 v(X.xdiv4.mq)=0 for an instance X (in the
+*     lane: xdmxe and xdmxo, then the reset from t = 0); the start-state bench (catrak/framing.py,
+*     demux_ic) gives each divider's every storage node for each of the four states.  The data latches
+*     need no start state: they are written within two clkout periods (the first word after the reset
+*     still holds bits from before it: the data latches stand still while c3 and c1 do).
+*   Reset (catrak/framing.py: both instances and rx_rstsync, the odd instance's dividers started in
+*     each of the four states, reset, then 2 words (32 bits) checked with the RTL's pairing; ss and
+*     ff, wirescale 1): 0 errors in every state, the same bit latency in all four, the four states seen
+*     as four different clko phases before the reset.  rst at the pins against each instance's ckn
+*     rising edges: even instance 69.6 ps before its first edge (recovery) at ss, 75.5 at ff; odd
+*     instance 17.6 ps after its last edge in reset (removal) at ss, 9.3 at ff (the other two sides
+*     97 to 158 ps).  In the lane's first 1.8 ns at ss (fixed codes, dline 46): recovery 55.7 ps,
+*     removal 18.0 ps.  A recovery of 35 ps (an earlier rx_rstsync) was too little at ss: the even
+*     divide-by-2 missed that edge (notes/rx-framing-reset.md).  After the reset clko follows clke by
+*     79.8 ps (ss) / 82.2 ps (ff) in the bench.
+*   Energy: 3.40 fJ per demuxed bit at tt (20.4 uW at 6 Gb/s), 3.24 ss, 3.68 ff (with the reset's
+*     NOR2s, rst held low; 3.34 / 3.19 / 3.60 before them); both instances together 3.40 fJ per
+*     12 Gb/s lane bit at tt; target <= 30 fJ/bit.
+*   Re-measured with the reset's NOR2s (bench/tb_rx_dmx4.sp, rst held low, tt / ss / ff): 0 errors in
+*     10 words; clk input 0.123 / 0.105 / 0.144 fF, q0..q3 18.4-22.9 / 25.8-33.5 / 13.9-17.0 ps after
+*     clkout rising, clkout 20-80 % 17.1/14.0, 29.9/22.6, 10.2/8.8 ps, first clkout rising edge 454.0 /
+*     501.2 / 427.1 ps: the figures above within 1.2 ps.  rst's load: the two NOR2 inputs (5 fins)
+*     and wire.
 *   Needs a running clk: a dynamic latch holds its level for far longer than its 339 ps (below), but a
 *     clk stopped for tens of ns lets the floating nodes drift (no run with a stopped clock).
 *
@@ -110,22 +136,31 @@
 *   ff 0 C both moved less than 14 mV in 20 ns.
 *   Cost: 144 devices against 238 before; tb_rx_dmx4 takes 10.4-11.3 CPU s against 16.6-17.0 s.
 * Lane (the whole transistor lane, d from the transistor rx_sa, `.ci/run` on 82f147d and
-*   `make wireload` at tt / ss / ff): 0 errors in 272 / 256 / 256 bits at both wire scales.
+*   `make wireload` at tt / ss / ff, before the reset): 0 errors in 272 / 256 / 256 bits at both wire
+*   scales, counted on the analysis's own interleave of the two demuxes' bits.  With the reset
+*   (`signoff sim ... lane --corner ss --at wirescale=1`, trained codes, the bench's reset falling at
+*   0.8 ns): 0 errors in 256 bits (16 of
+*   the RTL rx_last2to1's words, only the word boundary searched); rst 59.1 ps before the even
+*   instance's first edge, 18.0 ps after the odd one's last edge in reset; at clke falling the odd
+*   word's setup / hold 197.3 / 446.5 ps, the even word's 289.5 / 355.4 ps.  At tt (python3 -m
+*   catrak.lane --corner tt with the fit and codes of its signoff sim run, the reset falling at 1.0 ns):
+*   0 errors in 256 bits (16 words); rst 71.8 / 12.6 ps; odd 218.1 / 434.2 ps, even 301.3 / 350.1 ps.
+*   With the reset at 0.8 ns the tt lane had 2 errors in 256 bits (notes/rx-framing-reset.md).
 * Not done: no mismatch or supply-noise run; no run with a stopped clk; layout wires are the flat 0.15 fF estimate (the
 *   dynamic nodes' coupling to neighbouring wires is not modelled).
 
-.subckt rx_dmx4 d clk q0 q1 q2 q3 clkout VDD VSS
+.subckt rx_dmx4 d clk rst q0 q1 q2 q3 clkout VDD VSS
 * ---- clock input: one 1-fin inverter (the only load on the 6 GHz clock)
 Nci_p ckn clk VDD VDD pmos_lvt nfin=1 l=21n
 Nci_n ckn clk VSS VSS nmos_lvt nfin=1 l=21n
-* ---- divide by 2 on clk falling edges (3 GHz: c3, c3b), no reset; .ic on div2_q and xdiv2.mq
-Xdiv2 div2_qb ckn div2_q div2_qb VDD VSS lc_dff
+* ---- divide by 2 on clk falling edges (3 GHz: c3, c3b); rst: q = 1 at the next ckn rising edge
+Xdiv2 div2_qb ckn rst div2_q div2_qb VDD VSS rx_dmx4_dv2
 Nc3_p c3 div2_qb VDD VDD pmos_lvt nfin=2 l=21n
 Nc3_n c3 div2_qb VSS VSS nmos_lvt nfin=2 l=21n
 Nc3b_p c3b c3 VDD VDD pmos_lvt nfin=2 l=21n
 Nc3b_n c3b c3 VSS VSS nmos_lvt nfin=2 l=21n
-* ---- divide by 4 on c3 falling edges (1.5 GHz: c1, c1b, clkout), no reset; .ic on div4_q and xdiv4.mq
-Xdiv4 div4_qb c3b div4_q div4_qb VDD VSS lc_dff
+* ---- divide by 4 on c3 falling edges (1.5 GHz: c1, c1b, clkout); rst: q = 0 at once (c3b is low)
+Xdiv4 div4_qb c3b rst div4_q div4_qb VDD VSS rx_dmx4_dv4
 Nc1n_p c1n div4_q VDD VDD pmos_lvt nfin=2 l=21n
 Nc1n_n c1n div4_q VSS VSS nmos_lvt nfin=2 l=21n
 Nc1_p c1 c1n VDD VDD pmos_lvt nfin=3 l=21n
@@ -288,4 +323,83 @@ Cw_n0 n0 VSS {0.15f*cscale*wirescale}
 Cw_q0_s q0_s VSS {0.15f*cscale*wirescale}
 Cw_q0b q0b VSS {0.15f*cscale*wirescale}
 Cw_q0 q0 VSS {0.15f*cscale*wirescale}
+Cw_rst rst VSS {0.15f*cscale*wirescale}
 .ends rx_dmx4
+
+* rx_dmx4_dv2 -- rx_dmx4's divide-by-2 flip-flop: lc_dff with its input inverter made a NOR2 with rst
+* (di = not (d or rst)), so while rst is high each clk rising edge loads q = 1 (a synchronous reset).
+* Ports: d clk rst q qb VDD VSS.  Nodes as lc_dff (mq the master's output, for start states).
+* Sizes: every device 1 fin as lc_dff but the NOR2's two series pmos, 2 fins each: di rises when rst
+*   falls, and that edge must reach mq before the next clk rising edge (the reset's recovery).
+.subckt rx_dmx4_dv2 d clk rst q qb VDD VSS
+Nckp ckb clk VDD VDD pmos_lvt nfin=1 l=21n
+Nckn ckb clk VSS VSS nmos_lvt nfin=1 l=21n
+Nip1 dia d VDD VDD pmos_lvt nfin=2 l=21n
+Nip2 di rst dia VDD pmos_lvt nfin=2 l=21n
+Nin1 di d VSS VSS nmos_lvt nfin=1 l=21n
+Nin2 di rst VSS VSS nmos_lvt nfin=1 l=21n
+Ntmn mx ckb di VSS nmos_lvt nfin=1 l=21n
+Ntmp mx clk di VDD pmos_lvt nfin=1 l=21n
+Nmp mq mx VDD VDD pmos_lvt nfin=1 l=21n
+Nmn mq mx VSS VSS nmos_lvt nfin=1 l=21n
+Nmfp mfb mq VDD VDD pmos_lvt nfin=1 l=21n
+Nmfn mfb mq VSS VSS nmos_lvt nfin=1 l=21n
+Ntmfn mx clk mfb VSS nmos_lvt nfin=1 l=21n
+Ntmfp mx ckb mfb VDD pmos_lvt nfin=1 l=21n
+Ntsn sx clk mq VSS nmos_lvt nfin=1 l=21n
+Ntsp sx ckb mq VDD pmos_lvt nfin=1 l=21n
+Nsp qb sx VDD VDD pmos_lvt nfin=1 l=21n
+Nsn qb sx VSS VSS nmos_lvt nfin=1 l=21n
+Nsfp q qb VDD VDD pmos_lvt nfin=1 l=21n
+Nsfn q qb VSS VSS nmos_lvt nfin=1 l=21n
+Ntsfn sx ckb q VSS nmos_lvt nfin=1 l=21n
+Ntsfp sx clk q VDD pmos_lvt nfin=1 l=21n
+Cw_ckb ckb VSS {0.15f*cscale*wirescale}
+Cw_di di VSS {0.15f*cscale*wirescale}
+Cw_mx mx VSS {0.15f*cscale*wirescale}
+Cw_mq mq VSS {0.15f*cscale*wirescale}
+Cw_mfb mfb VSS {0.15f*cscale*wirescale}
+Cw_sx sx VSS {0.15f*cscale*wirescale}
+Cw_qb qb VSS {0.15f*cscale*wirescale}
+Cw_q q VSS {0.15f*cscale*wirescale}
+.ends rx_dmx4_dv2
+
+* rx_dmx4_dv4 -- rx_dmx4's divide-by-4 flip-flop: lc_dff with its output inverter made a NOR2 with rst
+* (q = not (qb or rst)), so q is 0 at once while rst is high.  Used with clk low during the reset (c3b,
+* while rx_dmx4_dv2 holds c3 high): the slave is then opaque and its keeper writes q = 0 into it, the
+* master follows d = qb = 1, and rst falling changes nothing until the next clk rising edge, which
+* loads q = 1.  Ports: d clk rst q qb VDD VSS.  Nodes as lc_dff (mq for start states).
+* Sizes: 1 fin as lc_dff, but the NOR2's series pmos 2 fins each, so that q rises as fast as
+*   lc_dff's 1-fin q inverter did (q drives c1n, 2 fins, the slave keeper and wire).
+.subckt rx_dmx4_dv4 d clk rst q qb VDD VSS
+Nckp ckb clk VDD VDD pmos_lvt nfin=1 l=21n
+Nckn ckb clk VSS VSS nmos_lvt nfin=1 l=21n
+Nip di d VDD VDD pmos_lvt nfin=1 l=21n
+Nin di d VSS VSS nmos_lvt nfin=1 l=21n
+Ntmn mx ckb di VSS nmos_lvt nfin=1 l=21n
+Ntmp mx clk di VDD pmos_lvt nfin=1 l=21n
+Nmp mq mx VDD VDD pmos_lvt nfin=1 l=21n
+Nmn mq mx VSS VSS nmos_lvt nfin=1 l=21n
+Nmfp mfb mq VDD VDD pmos_lvt nfin=1 l=21n
+Nmfn mfb mq VSS VSS nmos_lvt nfin=1 l=21n
+Ntmfn mx clk mfb VSS nmos_lvt nfin=1 l=21n
+Ntmfp mx ckb mfb VDD pmos_lvt nfin=1 l=21n
+Ntsn sx clk mq VSS nmos_lvt nfin=1 l=21n
+Ntsp sx ckb mq VDD pmos_lvt nfin=1 l=21n
+Nsp qb sx VDD VDD pmos_lvt nfin=1 l=21n
+Nsn qb sx VSS VSS nmos_lvt nfin=1 l=21n
+Nsfp1 qa rst VDD VDD pmos_lvt nfin=2 l=21n
+Nsfp2 q qb qa VDD pmos_lvt nfin=2 l=21n
+Nsfn1 q qb VSS VSS nmos_lvt nfin=1 l=21n
+Nsfn2 q rst VSS VSS nmos_lvt nfin=1 l=21n
+Ntsfn sx ckb q VSS nmos_lvt nfin=1 l=21n
+Ntsfp sx clk q VDD pmos_lvt nfin=1 l=21n
+Cw_ckb ckb VSS {0.15f*cscale*wirescale}
+Cw_di di VSS {0.15f*cscale*wirescale}
+Cw_mx mx VSS {0.15f*cscale*wirescale}
+Cw_mq mq VSS {0.15f*cscale*wirescale}
+Cw_mfb mfb VSS {0.15f*cscale*wirescale}
+Cw_sx sx VSS {0.15f*cscale*wirescale}
+Cw_qb qb VSS {0.15f*cscale*wirescale}
+Cw_q q VSS {0.15f*cscale*wirescale}
+.ends rx_dmx4_dv4

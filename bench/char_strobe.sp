@@ -39,7 +39,7 @@ Vcode    vdd_code  0 {vdd}
 * ---- the TX clock (source in the stimulus: node ssrc), as in the lane, and the strobe transmitter
 Vsers vdd_sers  0 {vdd}
 Rclk  ssrc      clk_in  50
-Xclkb clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R
+Xclkb clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R_sp
 * the DQ serialiser's clock input (copy of tx_ser8's c6n and c6 inverters, as in char_tx.sp)
 Nrc1_p rc6n clk6g vdd_sers vdd_sers pmos_lvt nfin=2 l=21n
 Nrc1_n rc6n clk6g 0 0 nmos_lvt nfin=2 l=21n

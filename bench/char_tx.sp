@@ -22,7 +22,7 @@ Vref     vdd_ref   0 {vdd}
 
 * ---- the 6 GHz TX clock (source in the stimulus: node clk_src)
 Rclk     clk_src   clk_in  50
-Xclkb    clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R
+Xclkb    clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R_sp
 * the DQ serialiser's clock input (copy of its c6n and c6 inverters)
 Nrc1_p   rc6n clk6g vdd_sers vdd_sers pmos_lvt nfin=2 l=21n
 Nrc1_n   rc6n clk6g 0 0 nmos_lvt nfin=2 l=21n

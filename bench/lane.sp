@@ -47,7 +47,7 @@ Vref     vdd_ref   0 {vdd}
 
 * ---- the 6 GHz TX clock: bench source behind 50 ohm into a kit BUFx4 (real edges)
 Rclk     clk_src   clk_in  50
-Xclkb    clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R
+Xclkb    clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R_sp
 
 * ---- DQ transmitter
 Xser     d0 d1 d2 d3 d4 d5 d6 d7 clk6g dout clk1g5 vdd_ser 0 tx_ser8

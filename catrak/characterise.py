@@ -72,7 +72,10 @@ T6_PS = 2 * UI_PS            # 6 GHz period
 DV_MV = 35.0                 # supply step of the sensitivity runs
 DQ_SEED = 0x7F               # the lane's DQ PRBS7 seed (catrak/lane.py)
 DLINE_C0 = 69                # delay-line code of the timing figure (the lane's fixed code)
+# the TX clock's BUFx4 (char_tx, char_strobe) from the kit's .sp as in the lane (BUFx4_ASAP7_75t_R_sp);
+# the bench data buffers and char_front's sampler-clock BUFx4 from the .cdl
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
+KIT_SP_CELLS = ["BUFx4_ASAP7_75t_R"]
 BENCH_PARTS = ["ch_line3mm", "ch_end", "pdn_tx"]
 BENCH = os.path.join(spice.ROOT, "bench")
 
@@ -760,7 +763,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
     with open(h_low, "w") as f:
         f.write(header_variant(htext, vdd=low_v))
     with open(os.path.join(run_dir, "kit.spice"), "w") as f:
-        f.write(kit.extract(KIT_CELLS))
+        f.write(kit.extract(KIT_CELLS, sp_cells=KIT_SP_CELLS))
     header_path = os.path.abspath(header_path)
     netlist_path = os.path.abspath(netlist_path)
 

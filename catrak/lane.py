@@ -138,7 +138,10 @@ BENCH_PARTS = ["ch_line3mm", "ch_end", "pdn_tx"]
 RX_PATHS = ["rx_dq_path", "rx_dqs_path"]
 XDQ = "xrxdq"        # lane.sp's instance of rx_dq_path
 XDQS = "xrxdqs"      # lane.sp's instance of rx_dqs_path
-KIT_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
+# the bench drivers' and the RTL streams' buffers from the kit's .cdl (its .sp stalls ngspice with
+# fifteen of them, notes/lane-kit-buffer-pex.md); the TX clock's BUFx4 from the kit's .sp (as BUFx4_ASAP7_75t_R_sp)
+KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
+KIT_SP_CELLS = ["BUFx4_ASAP7_75t_R"]
 DQ_SEED = 0x7F
 NB_SEEDS = [0x11, 0x22, 0x33, 0x44, 0x55, 0x66, 0x77, 0x0F, 0x1E, 0x2D, 0x3C, 0x4B, 0x5A, 0x69, 0x78]
 RTL_TX = ["rtl/tx_prbs8.sv", "rtl/tx_prbs8_cosim.sv"]
@@ -750,7 +753,7 @@ def tx_timing_deck(vdd, header_path, netlist_path, kit_path, start_ic, tstop=1.6
              f"Vdrv vdd_drv 0 {vdd}",
              f"Vclk clk_src 0 PULSE(0 {vdd} {T_CLK0 - 7.5e-12} 15p 15p {T6 / 2 - 15e-12} {T6})",
              "Rclk clk_src clk_in 50",
-             "Xclkb clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R",
+             "Xclkb clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R_sp",
              "Xser vdd_ser 0 vdd_ser 0 vdd_ser 0 vdd_ser 0 clk6g dout clk1g5 vdd_ser 0 tx_ser8",
              "Cl_c15 clk1g5 0 {4f*cscale}",
              "Xsers clk6g douts vdd_sers 0 tx_dqs",
@@ -1127,7 +1130,7 @@ def main(argv=None):
     prog = spice.Progress(run_dir, "lane", args.corner, t_start)
     kit_path = os.path.join(run_dir, "kit.spice")
     with open(kit_path, "w") as f:
-        f.write(kit.extract(KIT_CELLS))
+        f.write(kit.extract(KIT_CELLS, sp_cells=KIT_SP_CELLS))
 
     ser_ic = start_ser(beh)
     dmx_ic = START_DMX["behavioural" if "rx_dmx4" in beh else "transistor"]

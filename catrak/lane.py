@@ -1397,6 +1397,23 @@ def main(argv=None):
         except Exception as err:     # the model's own errors (FitError, SliceError ...) too
             print(f"lane: the model's agreement not measured: {err!r}", file=sys.stderr)
             pr("agreement_measured", 0, "{:d}")
+        # the model's lock point at the codes the logic found, and its sensitivity to the TX
+        # clock's duty error (model/lock.py): where the lane's clk6g duty differs from the
+        # characterisation's, the lock point moves by about this much per ps
+        try:
+            from model.lock import duty_sensitivity
+            ds = duty_sensitivity(fit, codes["dline"], codes["cal"])
+            pr("tx_clk_duty_err_ps", float(fit["tx"]["clk_high_ps"]) - float(fit["ui_ps"]),
+               "{:.2f}")
+            pr("model_lock_point_ps", ds["lock_point_ps"], "{:.2f}")
+            for k in ("lock_ps_per_duty_ps", "lock_ps_per_duty_data_ps",
+                      "lock_ps_per_duty_strobe_ps"):
+                pr(k, ds[k], "{:.3f}")
+            pr("duty_sensitivity_measured", 1, "{:d}")
+        except Exception as err:     # the model's own errors (LockError, DutyError ...) too
+            print(f"lane: the lock point's duty sensitivity not measured: {err!r}",
+                  file=sys.stderr)
+            pr("duty_sensitivity_measured", 0, "{:d}")
     else:
         print("lane: no fit (fixed codes without --fit): lock error and agreement not measured",
               file=sys.stderr)

@@ -11,7 +11,9 @@ Prints `name = number` lines: eye_height_mv, eye_width_ui, eye_centre_ps (peak-d
 at the sampler input, bit 0, neighbours switching), timing_margin_ui and ber_log10_at_centre
 (the BER estimate), track_error_ui, track_off_error_ui, ramp_pct_per_us (the 5 %-in-1-us supply
 ramp, worst of a falling and a rising ramp), the voltage budget vbud_* and the timing budget
-tbud_*, and diagnostics; then the budgets as tables (lines starting with #). Exits non-zero
+tbud_*, the lock point of bit 0 at the codes (model_lock_point_ps) and its sensitivity to the TX
+clock's duty error in ps of lock a ps of duty (lock_ps_per_duty_ps, and its data and strobe shares;
+model/lock.py; duty_sensitivity_measured says whether they were), and diagnostics; then the budgets as tables (lines starting with #). Exits non-zero
 when the characterisation or any step fails.
 """
 import argparse
@@ -128,6 +130,22 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0):
     out["track_error_bit0_ui"] = worst_b0
     out["track_off_error_ui"] = worst_off
     out["ramp_pct_per_us"] = pct / ramp_us
+    # the lock point of bit 0 at these codes and its sensitivity to the TX clock's duty error
+    # (model/lock.py)
+    # (model/lock.py); a fit without the serialiser's or the strobe's duty figures, or with no
+    # vote balance in reach, prints duty_sensitivity_measured = 0 and says why on stderr
+    from model.lock import DutyError, LockError, duty_sensitivity
+    try:
+        ds = duty_sensitivity(f, code, cal[0], seed=seed)
+        out["model_lock_point_ps"] = ds["lock_point_ps"]
+        for k in ("lock_ps_per_duty_ps", "lock_ps_per_duty_data_ps",
+                  "lock_ps_per_duty_strobe_ps"):
+            out[k] = ds[k]
+        out["duty_sensitivity_measured"] = 1
+    except (DutyError, LockError) as err:
+        print(f"model_bench: the lock point's duty sensitivity not measured: {err}",
+              file=sys.stderr)
+        out["duty_sensitivity_measured"] = 0
     # the skew drawn for the sixteen bits (static part of the tracking error)
     out["skew_max_ps"] = float(np.max(np.abs(sl.skew_ps)))
     tables = "\n".join([

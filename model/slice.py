@@ -277,13 +277,13 @@ class Slice:
         if cal is not None and not 0 <= int(cal) <= 15:
             raise SliceError(f"cal {cal} outside 0..15")
 
-    def phase_ps(self, bit, code, t_us=0.0):
+    def phase_ps(self, bit, code, t_us=0.0, shift_ps=0.0):
         """Sampling point (even sampler: cki rising plus the samplers' sampling instant) minus this
-        bit's eye centre, ps."""
+        bit's eye centre, ps; shift_ps moves the strobe later by that much (model.lock)."""
         self._check(bit, code=code)
         dv = (self.supply(t_us) - self.vdd) * 1e3
         return float(self.delay[int(code)] - self.delay[self.code0] - self.eye_minus_cki +
-                     self.inst_ps +
+                     self.inst_ps + shift_ps +
                      self.centre_shift_ps + self.skew_ps[bit] + self.drift_ps_per_mv * dv)
 
     def threshold_mv(self, bit, side, trim):
@@ -322,25 +322,26 @@ class Slice:
             pe[g] = np.mean(np.where(self._ones, Fv, 1.0 - Fv))
         return float(np.dot(GH_W, pe))
 
-    def edge_in_window_ps(self, bit, code, t_us=0.0):
+    def edge_in_window_ps(self, bit, code, t_us=0.0, shift_ps=0.0):
         """The duty-cycle distortion of the edge the detector sees (the one from the even bit
         to the odd bit) against the uniform bit grid: +dcd_ps where the even sampler takes a
         bit launched on clk6g's rising edge (the edge ends that bit), -dcd_ps where it takes
         the other kind."""
         if self.e6 is None or self.dcd_ps == 0.0:
             return 0.0
-        ph6 = self.phase_ps(bit, code, t_us) + self.eye_minus_cki - self.e6
+        ph6 = self.phase_ps(bit, code, t_us, shift_ps) + self.eye_minus_cki - self.e6
         return self.dcd_ps if int(np.round(ph6 / self.ui)) % 2 == 0 else -self.dcd_ps
 
-    def pd_p_plus(self, bit, code, cal, t_us=0.0):
+    def pd_p_plus(self, bit, code, cal, t_us=0.0, shift_ps=0.0):
         """Probability that a qualified detector decision (even bit != odd bit) votes +1
-        ("strobe early, raise the delay code"); 0.5 at the detector's null."""
+        ("strobe early, raise the delay code"); 0.5 at the detector's null. shift_ps moves the
+        strobe later by that much at the same codes (model.lock)."""
         self._check(bit, code=code, cal=cal)
         # the detector's null and window are measured against the clock's crossing
-        phi = self.phase_ps(bit, code, t_us) - self.inst_ps
+        phi = self.phase_ps(bit, code, t_us, shift_ps) - self.inst_ps
         shift, sig, null_edge = self._edges[bit]
         null = null_edge + self.duty_ps / 2 + self.cal_ps[int(cal)] + self.pd_off_ps[bit]
-        x = -phi + shift + self.edge_in_window_ps(bit, code, t_us) - null
+        x = -phi + shift + self.edge_in_window_ps(bit, code, t_us, shift_ps) - null
         x = (x + self.ui / 2) % self.ui - self.ui / 2
         # a detector of reversed sign (negative measured gain) votes the other way
         p = ndtr(np.sign(self.pd_gain) * x / sig)

@@ -1,0 +1,101 @@
+"""The detector's lock point at held codes, and its sensitivity to the TX clock's duty error.
+
+Lock point (as catrak.lane reads it from the votes): with the delay code and the cal code held,
+the strobe shift s* (ps, positive: later) at which a qualified decision of the bit votes +1 with
+probability 1/2, Slice.pd_p_plus(bit, code, cal, shift_ps=s*) = 0.5 (a loop that counts +1 per
+late and -1 per early vote holds there), and the lock point is the samplers' midpoint against the
+eye centre at that shift:
+    L = phase_ps(bit, code, shift_ps=s*) + odd_ps / 2
+(phase_ps: the even sampler against its bit's eye centre; the odd sampler sits odd_ps later
+against its own bit's). The root is taken where the vote probability crosses 1/2 from the side
+of the gain's sign at -SEARCH_PS to the other at +SEARCH_PS around s = 0; a bracket with no
+crossing (the balance beyond the search, or inside a stretch outside the capture range where the
+vote is random) raises LockError.
+
+Duty sensitivity (ps of lock per ps of duty, codes held). The TX clock's duty error is clk6g's
+high time less half its period (fit.tx.clk_high_ps - ui_ps). A fit's duty error moved by +-d
+(d = DUTY_STEP_PS) gives lock points L+ and L-, and the figure is (L+ - L-) / (2 d):
+  data    tx.clk_high_ps +- d: the serialiser's bits launched on clk6g's rising edge last d
+          longer, those launched on its falling edge d shorter; the eye centres move with the
+          grid, and the edge from the even bit to the odd bit (the only one the detector sees)
+          moves by +-d/2 against them (Slice.dcd_ps, model.slice's docstring). So the data share
+          is +1/2 where the even sampler takes a rising-edge bit and -1/2 where it takes the
+          other kind, while the balance stays inside the capture range.
+  strobe  jitter.duty_err_ps +- d and timing.eye_minus_ckib_ps -+ d: the strobe transmitter
+          carries clk6g's high time, so cki's high time moves by d and ckib (dqs_i's inverse,
+          cells/dqs_dist.sp) rises d later. The detector's window centre (cki rise + (UI + duty
+          error) / 2) and the samplers' midpoint both move by d/2: the share is 0 in the model.
+  total   both at once, the TX clock's duty error reaching the data serialiser and the strobe
+          transmitter one to one (lock_ps_per_duty_ps).
+A fit without the serialiser's figures (tx.clk_high_ps, tx.clk_to_dout_fall_ps,
+timing.eye_minus_cki_t6_ps) has a uniform bit grid and no data share: DutyError.
+"""
+import copy
+
+from scipy.optimize import brentq
+
+from .fit import ensure
+from .slice import Slice
+
+SEARCH_PS = 20.0      # the strobe shift searched for the balance, each way (a quarter UI at 12 Gb/s)
+DUTY_STEP_PS = 1.0    # the duty error's step each way for the sensitivity
+
+
+class LockError(ValueError):
+    pass
+
+
+class DutyError(ValueError):
+    pass
+
+
+def lock_point(plant, bit, code, cal, search_ps=SEARCH_PS):
+    """Dict(shift_ps, lock_point_ps, even_phase_ps): the vote balance with the codes held (see
+    the module's docstring). LockError where no balance lies within +-search_ps."""
+    sgn = 1.0 if plant.pd_gain > 0 else -1.0
+
+    def f(s):
+        return sgn * (plant.pd_p_plus(bit, code, cal, shift_ps=s) - 0.5)
+
+    lo, hi = f(-search_ps), f(search_ps)
+    # with a positive gain the votes say "late strobe" (+1) while the strobe is early
+    if not (lo > 0 > hi):
+        raise LockError(f"no vote balance within +-{search_ps} ps of delay code {code}, cal {cal} "
+                        f"(vote excess {lo:+.3f} at -{search_ps} ps, {hi:+.3f} at +{search_ps} ps)")
+    s = float(brentq(f, -search_ps, search_ps, xtol=1e-4))
+    ph = plant.phase_ps(bit, code, shift_ps=s)
+    return {"shift_ps": s, "even_phase_ps": ph, "lock_point_ps": ph + plant.odd_ps / 2}
+
+
+def _moved(fit, d, data, strobe):
+    g = copy.deepcopy(ensure(fit))
+    if data:
+        if g["tx"].get("clk_high_ps") is None or g["tx"].get("clk_to_dout_fall_ps") is None \
+                or g["timing"].get("eye_minus_cki_t6_ps") is None:
+            raise DutyError("the fit has no serialiser duty figures (tx.clk_high_ps, "
+                            "tx.clk_to_dout_fall_ps, timing.eye_minus_cki_t6_ps)")
+        g["tx"]["clk_high_ps"] += d
+    if strobe:
+        if g["jitter"].get("duty_err_ps") is None or g["timing"].get("eye_minus_ckib_ps") is None:
+            raise DutyError("the fit has no strobe duty figures (jitter.duty_err_ps, "
+                            "timing.eye_minus_ckib_ps)")
+        g["jitter"]["duty_err_ps"] += d
+        g["timing"]["eye_minus_ckib_ps"] -= d
+    return g
+
+
+def duty_sensitivity(fit, code, cal, bit=0, seed=1, step_ps=DUTY_STEP_PS):
+    """Dict of lock_point_ps (at the fit as it is) and lock_ps_per_duty_ps (total),
+    lock_ps_per_duty_data_ps, lock_ps_per_duty_strobe_ps: ps of lock point per ps of the TX
+    clock's duty error, codes held (module docstring)."""
+    if not step_ps > 0:
+        raise DutyError(f"duty step {step_ps} must be positive")
+    f = ensure(fit)
+    out = {"lock_point_ps": lock_point(Slice(f, seed=seed), bit, code, cal)["lock_point_ps"]}
+    for name, data, strobe in (("lock_ps_per_duty_ps", True, True),
+                               ("lock_ps_per_duty_data_ps", True, False),
+                               ("lock_ps_per_duty_strobe_ps", False, True)):
+        lp = [lock_point(Slice(_moved(f, sg * step_ps, data, strobe), seed=seed), bit, code,
+                         cal)["lock_point_ps"] for sg in (+1, -1)]
+        out[name] = (lp[0] - lp[1]) / (2 * step_ps)
+    return out

@@ -5,9 +5,9 @@
 * channel parts; the runner adds the 1010 source (node ssrc), the delay-line code levels (dl0..dl6
 * through 1 kohm), the start state and the analysis.
 *
-*   DQS : bench 6 GHz clock behind 50 ohm -> kit BUFx4 -> clk6g (the lane's TX clock, with the DQ
-*         serialiser's clock input as a load) -> tx_dqs (the lane's strobe transmitter, so the
-*         strobe carries clk6g's own duty cycle) -> douts -> tx_drv -> ch_end |
+*   DQS : bench 6 GHz clock behind 50 ohm -> the kit's BUFx4 from its .sp -> clk6g (the lane's TX
+*         clock, with the DQ serialiser's clock input as a load) -> tx_dqs (the lane's strobe
+*         transmitter, so the strobe carries clk6g's own duty cycle) -> douts -> tx_drv -> ch_end |
 *         ch_line3mm (victim) | ch_end -> rx_term -> the lane's strobe receiver bench/rx_dqs_path.sp
 *         (rx_amp with two dummy rx_sa, dqs_buf, rx_dline at the code given, the fifteen-bit loads on
 *         dqs_i and dqs_q, dqs_dist) -> cki, ckib, ckq -> the clock pins of the lane's DQ receiver

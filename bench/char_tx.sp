@@ -3,10 +3,11 @@
 * Included by catrak/characterise.py after the corner header, the cells, the kit buffers and the
 * channel parts; the runner adds the start state and the analysis.
 *
-*   clk6g: bench 6 GHz source (15 ps edges, first rising edge at 100 ps) behind 50 ohm into a kit BUFx4,
-*          as in the lane. In the lane clk6g also drives the DQ serialiser: its clock pin is stood in for
-*          by a copy of tx_ser8's first two clock inverters (lvt 2n/2p driving lvt 4n/4p, whose output
-*          carries the rest of c6's load, 16 fins of gate, as an ideal C of 0.9 fF * cscale).
+*   clk6g: bench 6 GHz source (15 ps edges, first rising edge at 100 ps) behind 50 ohm into the kit's
+*          BUFx4 from its SPICE netlist (.sp, BUFx4_ASAP7_75t_R_sp, catrak/kit.py), as in the lane.
+*          In the lane clk6g also drives the DQ serialiser: its clock pin is stood in for by a copy
+*          of tx_ser8's first two clock inverters (lvt 2n/2p driving lvt 4n/4p, whose output carries
+*          the rest of c6's load, 16 fins of gate, as an ideal C of 0.9 fF * cscale).
 *   tx_ser8 fed 1010 (d0 = d2 = d4 = d6 = 1), as the lane's strobe serialiser -> douts -> tx_drv ->
 *          ch_end | ch_line3mm (victim; neighbours driven low by tx_drv) | ch_end -> rx_term and the
 *          strobe's rx_amp input; clk1g5 loaded by 4 fF * cscale as in the lane.

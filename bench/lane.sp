@@ -20,6 +20,14 @@
 *   drive the DQ line's coupled neighbours, two the strobe line's, the other eleven drive lines of
 *   their own (three more coupled triples and a pair beside a quiet line): the same channel, so the
 *   same load.
+*
+* Kit cells (catrak/kit.py). The TX clock's BUFx4 (Xclkb) is the kit's SPICE netlist (.sp, its
+* layout's extraction: BUFx4_ASAP7_75t_R_sp, the .cdl's pin order), as signoff takes for benches of
+* kind models and as the characterisation's TX decks (char_tx, char_strobe) take it: at ss it gives
+* clk6g a high time 12 ps longer than its low time (about 6 ps with the .cdl cell), and the model
+* learns that duty from the same cell. The BUFx2 buffers of the RTL streams and of the fifteen bench
+* drivers stay on the kit's schematic netlist (.cdl): fifteen extracted copies stalled ngspice
+* (notes/lane-kit-buffer-pex.md). They are bench stand-ins for the data's source, not the clock's.
 
 .param vref_ratio = 0.165
 
@@ -45,7 +53,7 @@ Vdist    vdd_dist  0 {vdd}
 Vdum     vdd_dum   0 {vdd}
 Vref     vdd_ref   0 {vdd}
 
-* ---- the 6 GHz TX clock: bench source behind 50 ohm into a kit BUFx4 (real edges)
+* ---- the 6 GHz TX clock: bench source behind 50 ohm into the kit's BUFx4 from its .sp (real edges)
 Rclk     clk_src   clk_in  50
 Xclkb    clk_in vdd_stim 0 clk6g BUFx4_ASAP7_75t_R_sp
 

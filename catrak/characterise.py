@@ -17,11 +17,12 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          then a long 1 (the step and the high level). A pulse is the window's outp - outn minus the
          all-zero window's (the samplers' clock is periodic in the window, so the baseline carries
          their kickback and cancels it).
-  strobe bench/char_strobe.sp: the lane's TX clock (a 6 GHz source behind 50 ohm, kit BUFx4) ->
+  strobe bench/char_strobe.sp: the lane's TX clock (a 6 GHz source behind 50 ohm, the kit's BUFx4 from
+         its .sp) ->
          tx_dqs (the strobe transmitter) -> its output pin douts -> tx_drv -> channel -> rx_term
          -> rx_amp -> dqs_buf -> rx_dline (code c0) with the lane's fifteen-bit loads -> dqs_dist
          -> the clock pins of both rx_sa and rx_pcpd.
-  tx     bench/char_tx.sp: clk6g from a kit BUFx4 as in the lane -> tx_ser8 fed 1010 -> tx_drv ->
+  tx     bench/char_tx.sp: clk6g from the kit's BUFx4 (.sp) as in the lane -> tx_ser8 fed 1010 -> tx_drv ->
          channel: clock to dout and clock to pad.
   amp    bench/char_amp.sp: DC transfer of rx_amp, and of a copy whose input device has DELVTRAND =
          sigvt1/sqrt(nfin).

@@ -7,7 +7,8 @@ late and -1 per early vote holds there), and the lock point is the samplers' mid
 eye centre at that shift:
     L = phase_ps(bit, code, shift_ps=s*) + odd_ps / 2
 (phase_ps: the even sampler against its bit's eye centre; the odd sampler sits odd_ps later
-against its own bit's). The root is taken where the vote probability crosses 1/2 from the side
+against its own bit's), wrapped into [-UI/2, UI/2): the nearest eye centre, as the lane reads it
+(the model's phase at a code may be a UI off, where the even sampler takes the other bit). The root is taken where the vote probability crosses 1/2 from the side
 of the gain's sign at -SEARCH_PS to the other at +SEARCH_PS around s = 0; a bracket with no
 crossing (the balance beyond the search, or inside a stretch outside the capture range where the
 vote is random) raises LockError.
@@ -64,7 +65,9 @@ def lock_point(plant, bit, code, cal, search_ps=SEARCH_PS):
                         f"(vote excess {lo:+.3f} at -{search_ps} ps, {hi:+.3f} at +{search_ps} ps)")
     s = float(brentq(f, -search_ps, search_ps, xtol=1e-4))
     ph = plant.phase_ps(bit, code, shift_ps=s)
-    return {"shift_ps": s, "even_phase_ps": ph, "lock_point_ps": ph + plant.odd_ps / 2}
+    lp = ph + plant.odd_ps / 2
+    lp = (lp + plant.ui / 2) % plant.ui - plant.ui / 2
+    return {"shift_ps": s, "even_phase_ps": ph, "lock_point_ps": float(lp)}
 
 
 def _moved(fit, d, data, strobe):

@@ -31,6 +31,7 @@ def test_lock_point_is_where_the_votes_balance():
     assert sl.pd_p_plus(0, CODE, CAL, shift_ps=r["shift_ps"]) == pytest.approx(0.5, abs=1e-4)
     # the lock point is the samplers' midpoint: the even sampler's phase plus half the odd offset
     assert r["lock_point_ps"] == pytest.approx(r["even_phase_ps"] + sl.odd_ps / 2, abs=1e-9)
+    assert abs(r["lock_point_ps"]) < sl.ui / 2
     assert sl.odd_ps == pytest.approx(1.0)
     # a strobe shifted later votes "early" more often (p_plus falls), and earlier the other way
     assert sl.pd_p_plus(0, CODE, CAL, shift_ps=r["shift_ps"] + 2) < 0.5
@@ -69,6 +70,19 @@ def test_the_sensitivity_is_the_lock_points_own_difference():
     assert hand == pytest.approx(0.5, abs=1e-3)
     # and a 2 ps longer high time moves the lock point 1 ps later (not 2, not 0.5)
     assert lp(88.0) - lp(86.0) == pytest.approx(1.0, abs=2e-3)
+
+
+def test_a_lock_point_a_ui_off_reads_the_nearest_eye():
+    # the same fit with eye_minus_cki one UI less: the phase at a code is a UI later, the
+    # balance the same, the lock point (against the nearest eye centre) the same
+    g = _fit()
+    h = copy.deepcopy(g)
+    h["timing"]["eye_minus_cki_ps"]["value"] -= g["ui_ps"]
+    h["timing"]["eye_minus_ckib_ps"] -= g["ui_ps"]
+    a = lock.lock_point(Slice(g), 0, CODE, CAL)
+    b = lock.lock_point(Slice(h), 0, CODE, CAL)
+    assert b["even_phase_ps"] - a["even_phase_ps"] == pytest.approx(g["ui_ps"], abs=1e-6)
+    assert b["lock_point_ps"] == pytest.approx(a["lock_point_ps"], abs=1e-6)
 
 
 def test_no_balance_in_reach_fails():

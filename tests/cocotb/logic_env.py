@@ -26,18 +26,25 @@ def load_fit(path):
         return json.load(f)
 
 
+CAL_SCAN = 8        # the cal code during the scan (catrak_regs' reset value), where the ratio is taken
+
+
 def cal_ratio_q8(fit):
     """The CAL_RATIO register from the fit: a delay-line step over a cal step, signed, 8 fractional
     bits. The detector votes +1 while (edge - dqs_q) > null + cal_ps[cal]; raising the delay code
     by one moves dqs_q later by the mean step s of dline.delay_ps, so it lowers (edge - dqs_q) by
-    s; raising cal by one changes cal_ps by the mean slope c of pcpd.cal_ps. The null moves by
-    -c / s codes a cal step, so the cal steps a code are -s / c."""
+    s; raising cal by one changes cal_ps by c, the slope of pcpd.cal_ps at the scan's code
+    CAL_SCAN from its two neighbouring steps, (cal_ps[9] - cal_ps[7]) / 2. The null moves by
+    -c / s codes a cal step, so the cal steps a code are -s / c. The calibration moves the code a
+    step or two from CAL_SCAN (the detector's offset sigma is about one step), so the DAC's slope
+    there, not its mean over the whole range, sets where it lands: at ss the step from 7 to 8 is
+    2.27 ps against a mean of 3.85 ps a code (notes/lane-kit-buffer-lock-ss.md)."""
     d = np.asarray(fit["dline"]["delay_ps"], float)
     cps = np.asarray(fit["pcpd"]["cal_ps"], float)
     if d.size != 128 or cps.size != 16:
         raise ValueError("fit: dline.delay_ps needs 128 values and pcpd.cal_ps 16")
     s = (d[-1] - d[0]) / 127.0
-    c = (cps[-1] - cps[0]) / 15.0
+    c = (cps[CAL_SCAN + 1] - cps[CAL_SCAN - 1]) / 2.0
     if s == 0 or c == 0 or not np.isfinite(s / c):
         raise ValueError("fit: a flat delay line or cal table gives no cal ratio")
     q = int(round(-s / c * 256))

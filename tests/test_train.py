@@ -105,6 +105,16 @@ def test_cal_ratio_known_answer():
     f["pcpd"]["cal_ps"] = [0.0] * 16
     with pytest.raises(ValueError):
         cal_ratio_q8(f)
+    # the slope at the scan's code 8 from its two neighbouring steps, not the mean: steps of
+    # 4 ps a code except 2 ps from 7 to 8 (as the ss DAC's short step) give 3 ps a code there
+    cal = [30.0 - 4.0 * k for k in range(8)] + [0.0]
+    cal += [-4.0 * k for k in range(1, 8)]
+    f = {"dline": {"delay_ps": [100 + 2.5 * k for k in range(128)]}, "pcpd": {"cal_ps": cal}}
+    assert cal[7] - cal[8] == 2.0 and cal[8] - cal[9] == 4.0
+    assert cal_ratio_q8(f) == round(2.5 / 3.0 * 256)       # 213, not 2.5 / 3.87 (165)
+    # the mean steps elsewhere do not matter: a wild code 0 leaves it
+    cal[0] = 90.0
+    assert cal_ratio_q8(f) == 213
     f["pcpd"]["cal_ps"] = [1.0] * 15
     with pytest.raises(ValueError):
         cal_ratio_q8(f)

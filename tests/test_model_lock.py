@@ -110,3 +110,18 @@ def test_the_codes_are_this_fits_trained_ones():
     from model import tracking
     code, cal = tracking.train_codes(Slice(_fit()))
     assert (code, cal[0]) == (CODE, CAL)
+
+
+def test_the_model_bench_prints_the_sensitivity():
+    from catrak.model_bench import evaluate
+    out, _ = evaluate(_fit(), codes=(CODE, [CAL] * 16))
+    assert out["duty_sensitivity_measured"] == 1
+    assert out["lock_ps_per_duty_ps"] == pytest.approx(0.5, abs=1e-3)
+    assert out["model_lock_point_ps"] == pytest.approx(
+        lock.lock_point(Slice(_fit()), 0, CODE, CAL)["lock_point_ps"], abs=1e-9)
+    # a fit without the serialiser's duty figures: not measured, the other figures stand
+    with open(FIT) as f:
+        bare = json.load(f)
+    out, _ = evaluate(bare, codes=(CODE, [CAL] * 16))
+    assert out["duty_sensitivity_measured"] == 0 and "lock_ps_per_duty_ps" not in out
+    assert "track_error_ui" in out

@@ -80,4 +80,17 @@ slope there sets where it lands. At tt and ff the DAC's steps are even (2.28 to 
 trims 15/15 unchanged), where the model puts the lock point 1.06 ps from the eye centre; with the
 lane's 2.0 ps against the model, about 3 ps is expected.
 
-Figure: see run 2 below.
+## Run 2: attempt 1 in the lane (commit 86c00eb)
+
+The same fit (identical to run 1's), training chose dline 46, trims 15/15, cal 6. 0 errors in 256
+bits, eye 196.9 mV and 0.719 UI (as run 1: the codes of the data path did not change), **lock_error
+3.88 ps (met)**, the capacitor-difference reading 3.53 ps, pd_sign_agree 1.00, 70 decisions; the vote
+nulls against the samplers' midpoint +2.54 / +0.89 ps (rising / falling), the balance shift 3.42 ps.
+The model's lock point at these codes is 1.06 ps (model_lock_point_ps), so the lane lies 2.8 ps
+later than the model (2.0 ps at cal 7): the cal step from 7 to 6 moved the lane's nulls by 3.3 ps,
+the model's by 3.9 ps. The lane printed lock_ps_per_duty_ps = +0.500 (data share +0.500, strobe
+share 0.000) and tx_clk_duty_err_ps = +6.06 (clk6g's high time less half its period). Wall 1538 s.
+
+What is left: the lane's lock point is 2 to 3 ps later than the model's at the same codes, with
+the cause not found; a TX clock whose duty differs from the characterisation's by x ps moves the
+lock point by about x / 2 ps (the model's figure) before the loop's training sees it.

@@ -13,3 +13,9 @@ the integrator must resolve at every edge.
 `A VDD VSS Y`), renames the device instances to start with N (the OSDI model's rule), and drops
 the `w=` parameter that the BSIM-CMG model rejects. The lane now steps at its 1 ps step with a
 few iterations a point.
+
+**Later.** The TX clock's one BUFx4 now comes from the kit's .sp (signoff's rule for benches of
+kind models; `catrak.kit.extract(..., sp_cells=...)` writes it as `BUFx4_ASAP7_75t_R_sp`), in the
+lane and in the characterisation's TX decks. One extracted copy did not slow the lane: its two runs
+at ss took 1086 and 1101 s wall (notes/lane-kit-buffer-lock-ss.md). The fifteen bench drivers' and
+the RTL streams' BUFx2 stay on the .cdl.

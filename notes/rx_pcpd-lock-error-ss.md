@@ -50,3 +50,8 @@ instant, every vote agrees with its difference (pd_sign_agree 1.00), the votes o
 split at -0.40 (rising) and -3.15 ps (falling) against the samplers' midpoint, the edges' median
 lies at +2.47 ps, and the loop would move the strobe 3.92 ps later: the lock point is 4.93 ps from
 the eye centre.
+
+**Later.** With the TX clock's BUFx4 from the kit's .sp (clk6g's high time 3.2 ps longer at ss) the
+retrained lane kept cal 7 and missed at 7.09 ps; with CAL_RATIO taken from the cal DAC's slope at
+the scan's code, training chose cal 6 and the lane locked 3.88 ps from the eye centre
+(notes/lane-kit-buffer-lock-ss.md).

@@ -94,3 +94,17 @@ share 0.000) and tx_clk_duty_err_ps = +6.06 (clk6g's high time less half its per
 What is left: the lane's lock point is 2 to 3 ps later than the model's at the same codes, with
 the cause not found; a TX clock whose duty differs from the characterisation's by x ps moves the
 lock point by about x / 2 ps (the model's figure) before the loop's training sees it.
+
+## tt and ff with the same tree (commit 86c00eb's code)
+
+| corner | clk6g high - half period (tx_clk_duty_err_ps) | cki duty error | trained dline / cal | lock_error | model's lock point at those codes | lock_ps_per_duty_ps | eye (mV / UI) | wall |
+|---|---|---|---|---|---|---|---|---|
+| tt | +2.62 ps | +0.89 ps | 65 / 8 | 0.98 ps (lock point -0.98) | +1.28 ps | -0.50 | 392.9 / 0.875 | 1609 s |
+| ss | +6.06 ps | -0.60 ps | 46 / 6 | 3.88 ps (+3.88) | +1.06 ps | +0.50 | 196.9 / 0.719 | 1538 s |
+| ff | +1.28 ps | +1.09 ps | 57 / 7 | 1.87 ps (-1.87) | +0.42 ps | +0.50 | 486.2 / 0.938 | 1651 s |
+
+0 errors in 272 / 256 / 256 bits. The codes at tt and ff are those the .cdl buffer gave (README:
+65 / 8 and 57 / 7). With the .cdl buffer the lock errors were 0.19 / 4.93 / 1.88 ps and the eyes
+0.891 / 0.766 / 0.953 UI wide: the longer even bits narrow the eye at ss by 0.047 UI (3.9 ps). The
+sign of lock_ps_per_duty_ps follows the kind of bit the even sampler takes at the trained code.
+The doubled-wire lane (wirescale 2) was not run.

@@ -91,8 +91,8 @@ later than the model (2.0 ps at cal 7): the cal step from 7 to 6 moved the lane'
 the model's by 3.9 ps. The lane printed lock_ps_per_duty_ps = +0.500 (data share +0.500, strobe
 share 0.000) and tx_clk_duty_err_ps = +6.06 (clk6g's high time less half its period). Wall 1538 s.
 
-What is left: the lane's lock point is 2 to 3 ps later than the model's at the same codes, with
-the cause not found; a TX clock whose duty differs from the characterisation's by x ps moves the
+What is left: the lane's lock point lies 2 to 3 ps from the model's at the same codes (later at
+ss, earlier at tt and ff: the table below), with the cause not found; a TX clock whose duty differs from the characterisation's by x ps moves the
 lock point by about x / 2 ps (the model's figure) before the loop's training sees it.
 
 ## tt and ff with the same tree (commit 86c00eb's code)

@@ -43,7 +43,7 @@ and 3.40 at the output of the strobe's rx_amp in that deck (the DQ path's cell; 
 falling edges; a script on a copy of the tree, not a project bench). So the channel and the receiver
 add no even/odd distortion, and the dout figure that the model takes is the one the detector sees.
 
-## Run 1: the .sp buffer, retrained (commit 55c8356)
+## Run 1: the .sp buffer, retrained (the tree of d23dbcb)
 
 Training on the model of the new fit chose the same codes as before: dline 46, trims 15/15, cal 7.
 0 errors in 256 bits, eye 196.9 mV and 0.719 UI (model 0.837 UI: the model's eye has a uniform bit

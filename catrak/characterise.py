@@ -17,11 +17,12 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          then a long 1 (the step and the high level). A pulse is the window's outp - outn minus the
          all-zero window's (the samplers' clock is periodic in the window, so the baseline carries
          their kickback and cancels it).
-  strobe bench/char_strobe.sp: the lane's TX clock (a 6 GHz source behind 50 ohm, kit BUFx4) ->
+  strobe bench/char_strobe.sp: the lane's TX clock (a 6 GHz source behind 50 ohm, the kit's BUFx4 from
+         its .sp) ->
          tx_dqs (the strobe transmitter) -> its output pin douts -> tx_drv -> channel -> rx_term
          -> rx_amp -> dqs_buf -> rx_dline (code c0) with the lane's fifteen-bit loads -> dqs_dist
          -> the clock pins of both rx_sa and rx_pcpd.
-  tx     bench/char_tx.sp: clk6g from a kit BUFx4 as in the lane -> tx_ser8 fed 1010 -> tx_drv ->
+  tx     bench/char_tx.sp: clk6g from the kit's BUFx4 (.sp) as in the lane -> tx_ser8 fed 1010 -> tx_drv ->
          channel: clock to dout and clock to pad.
   amp    bench/char_amp.sp: DC transfer of rx_amp, and of a copy whose input device has DELVTRAND =
          sigvt1/sqrt(nfin).
@@ -72,7 +73,10 @@ T6_PS = 2 * UI_PS            # 6 GHz period
 DV_MV = 35.0                 # supply step of the sensitivity runs
 DQ_SEED = 0x7F               # the lane's DQ PRBS7 seed (catrak/lane.py)
 DLINE_C0 = 69                # delay-line code of the timing figure (the lane's fixed code)
+# the TX clock's BUFx4 (char_tx, char_strobe) from the kit's .sp as in the lane (BUFx4_ASAP7_75t_R_sp);
+# the bench data buffers and char_front's sampler-clock BUFx4 from the .cdl
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
+KIT_SP_CELLS = ["BUFx4_ASAP7_75t_R"]
 BENCH_PARTS = ["ch_line3mm", "ch_end", "pdn_tx"]
 BENCH = os.path.join(spice.ROOT, "bench")
 
@@ -760,7 +764,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
     with open(h_low, "w") as f:
         f.write(header_variant(htext, vdd=low_v))
     with open(os.path.join(run_dir, "kit.spice"), "w") as f:
-        f.write(kit.extract(KIT_CELLS))
+        f.write(kit.extract(KIT_CELLS, sp_cells=KIT_SP_CELLS))
     header_path = os.path.abspath(header_path)
     netlist_path = os.path.abspath(netlist_path)
 

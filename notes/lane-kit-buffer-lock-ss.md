@@ -108,3 +108,13 @@ lock point by about x / 2 ps (the model's figure) before the loop's training see
 0.891 / 0.766 / 0.953 UI wide: the longer even bits narrow the eye at ss by 0.047 UI (3.9 ps). The
 sign of lock_ps_per_duty_ps follows the kind of bit the even sampler takes at the trained code.
 The doubled-wire lane (wirescale 2) was not run.
+
+## Then: the calibration by search
+
+The logic's calibration then became a closed-loop binary search at the trained centre
+(rtl/catrak_cal.sv, after "Design of High-Density Power-Efficient Transceiver for
+Next-Generation HBM", Section 4.3.2): each bit's cal code is searched until its detector's votes
+balance on the model, so no CAL_RATIO register and no linear map from the delay line to the cal
+DAC is left, and the DAC's short 7-to-8 step at ss no longer needs a ratio of its own. The
+slope-at-code-8 ratio above is therefore not in the project; the lane at ss is to be run again
+with the search.

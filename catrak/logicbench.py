@@ -36,9 +36,9 @@ RTL = os.path.join(ROOT, "rtl")
 TB = os.path.join(ROOT, "tests", "cocotb")
 FIT = os.path.join(ROOT, "tests", "cases", "fit_synthetic_tt.json")
 
-LOGIC_SRC = ["tx_prbs8", "rx_last2to1", "prbs7_chk16", "pd_vote8", "trim_sar", "track_acc",
+LOGIC_SRC = ["tx_prbs8", "rx_last2to1", "rst_sync", "word_fifo", "catrak_crossing", "catrak_top", "prbs7_chk16", "pd_vote8", "trim_sar", "track_acc",
              "eye_scan", "catrak_cal", "train_seq", "catrak_regs", "catrak_logic"]
-RESET_TOPS = ["catrak_logic", "tx_prbs8", "rx_last2to1"]
+RESET_TOPS = ["catrak_logic", "tx_prbs8", "rx_last2to1", "catrak_top"]
 
 # Cases that fail and stay in, with the reason: (bench, case) -> reason. Counted as
 # listed_misses, not failures, and printed every run.
@@ -80,6 +80,9 @@ def benches():
                     cases=["checker_counts"]),
         "vote": dict(top="pd_vote8", src=["pd_vote8"], module="tb_vote", env={},
                      cases=["votes_equal_reference"]),
+        "fifo": dict(top="word_fifo", src=["word_fifo"], module="tb_fifo", env={},
+                     cases=["words_in_order_slow_reader", "words_in_order_fast_reader",
+                            "full_and_empty"]),
     }
     for seed in (127, 1, 0x55):
         b[f"tx_{seed}"] = dict(top="tx_prbs8_cosim", src=["tx_prbs8", "tx_prbs8_cosim"],

@@ -7,11 +7,17 @@
 # write enable, so no clock comes from a divider's output):
 #   clk      the logic's clock, 750 MHz (1333.33 ps)
 #   rck[b]   bit b's word clock, 1.5 GHz (666.67 ps): the even rx_dmx4's clkout; b = 0..15
-# The crossing: each rck[b] is asynchronous to clk and to the other bits' clocks (set_clock_groups).
-# Only gray pointers and the FIFO's memory cross, bounded by set_max_delay: a pointer within 400 ps
-# (a little more than half the faster clock's period, so that its bits arrive within one sampling
-# edge of each other), the memory within one logic period (a word is read three read cycles or more
-# after its write, so its data settle well before).
+# The crossing: each rck[b] is asynchronous to clk. Only the FIFOs' gray pointers and memories
+# cross, and each such path has its own bound: set_max_delay (data path only, clock latency
+# ignored) on every path into a pointer synchroniser's first stage, 400 ps (a little more than half
+# the faster clock's period, so that a pointer's bits arrive within one sampling edge of each
+# other), and on the memory's paths into clk, one logic period (a word is read three read cycles
+# or more after its write, so it has settled long before); set_min_delay 0 on the same paths, as
+# their hold has no meaning between unrelated clocks. The synchronisers are named as their inputs
+# (wq1_q, rq1_q) and not as the pointers, because synthesis merges the gray pointer's top bit with
+# the binary one's. No set_clock_groups -asynchronous: OpenSTA drops every path between such
+# groups, set_max_delay ones too (tried on this netlist: the pointers' paths became unconstrained),
+# so a crossing path that is not listed here is timed as a synchronous one and shows.
 # Inputs and outputs: 20 % of their clock's period outside the block each way. rst is asynchronous
 # (each domain's rst_sync takes it), so its paths are false; its input delay keeps it constrained.
 set clk_period 1333.33
@@ -19,14 +25,11 @@ set rck_period 666.67
 set io_pct 0.2
 
 create_clock -name clk -period $clk_period [get_ports clk]
-set groups [list -group [get_clocks clk]]
 set rck_ports [get_ports -quiet rck*]
 set nb [llength $rck_ports]
 for {set b 0} {$b < $nb} {incr b} {
     create_clock -name rck$b -period $rck_period [get_ports "rck\[$b\]"]
-    lappend groups -group [get_clocks rck$b]
 }
-set_clock_groups -asynchronous -allow_paths {*}$groups
 
 # bit b's demux inputs on its own clock
 for {set b 0} {$b < $nb} {incr b} {
@@ -49,6 +52,15 @@ set_false_path -from [get_ports rst]
 set_output_delay [expr {$clk_period * $io_pct}] -clock clk [all_outputs]
 
 # the crossing's paths (cells by their register names; the flow's netlist is flat)
-set_max_delay 400 -from [get_cells -hierarchical *wgray_q*] -to [get_cells -hierarchical *wq1_q*]
-set_max_delay 400 -from [get_cells -hierarchical *rgray_q*] -to [get_cells -hierarchical *rq1_q*]
-set_max_delay $clk_period -from [get_cells -hierarchical *mem_q*]
+# (from the other domain's clock only: the synchronisers' own reset recovery stays a normal check)
+set wsync1 [get_cells -hierarchical *wq1_q*]
+set rsync1 [get_cells -hierarchical *rq1_q*]
+set mem [get_cells -hierarchical *mem_q*]
+if {$nb} {
+    set_max_delay 400 -ignore_clock_latency -from [get_clocks rck*] -to $wsync1
+    set_min_delay 0 -ignore_clock_latency -from [get_clocks rck*] -to $wsync1
+}
+set_max_delay 400 -ignore_clock_latency -from [get_clocks clk] -to $rsync1
+set_min_delay 0 -ignore_clock_latency -from [get_clocks clk] -to $rsync1
+set_max_delay $clk_period -ignore_clock_latency -from $mem -to [get_clocks clk]
+set_min_delay 0 -ignore_clock_latency -from $mem -to [get_clocks clk]

@@ -20,9 +20,11 @@
 // A write while full is dropped (wfull tells); a read while empty does nothing.
 //
 // Start state (wrst and rrst asynchronous, active high, each released in its own domain): both
-// pointers, both synchronisers and every memory word 0, rempty = 1, wfull = 0 (rdata = 0).
+// pointers, both synchronisers and every memory word 0, the one-hot write entry 1 (entry 0),
+// rempty = 1, wfull = 0 (rdata = 0).
 // A word is read only after it was written.
-// Flags: wfull in the write domain, rempty in the read domain, both registered.
+// Flags: wfull in the write domain (compared from registers), rempty in the read domain (a
+// register).
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -34,7 +36,7 @@ module word_fifo #(
     input  wire          wrst,           // asynchronous, active high, released on wclk
     input  wire          we,             // write wdata on this wclk edge (dropped while wfull)
     input  wire  [W-1:0] wdata,
-    output logic         wfull,
+    output wire          wfull,          // from registers: no write is taken while it is 1
     input  wire          rclk,
     input  wire          rrst,           // asynchronous, active high, released on rclk
     input  wire          re,             // take the word at rdata on this rclk edge (if not empty)
@@ -48,17 +50,22 @@ module word_fifo #(
     logic [AW:0]  rbin_q, rgray_q, wq1_q, wq2_q;
 
     // ---------------- write domain ----------------
-    wire          wr     = we & ~wfull;
+    // Timing at 1.5 GHz: full is compared from registers (the pointer written and the read
+    // pointer synchronised), and the entry to write is a one-hot register (woh_q) beside the
+    // binary pointer, so that the memory's enables are an AND of three registers and a buffer
+    // tree, not a decoder behind the increment.
+    logic [D-1:0] woh_q;                 // one-hot: the entry the next write takes
+    wire [AW:0]   rq2_full = {~rq2_q[AW:AW-1], rq2_q[AW-2:0]};
+    assign        wfull   = (wgray_q == rq2_full);
+    wire          wr      = we & ~wfull;
     wire [AW:0]   wbin_n  = wbin_q + {{AW{1'b0}}, wr};
     wire [AW:0]   wgray_n = wbin_n ^ (wbin_n >> 1);
-    // full: the next write pointer equals the read pointer with its two top bits turned round
-    wire [AW:0]   rq2_full = {~rq2_q[AW:AW-1], rq2_q[AW-2:0]};
 
     always_ff @(posedge wclk or posedge wrst) begin
         if (wrst) begin
             for (int i = 0; i < D; i++) mem_q[i] <= '0;
-        end else if (wr) begin
-            mem_q[wbin_q[AW-1:0]] <= wdata;
+        end else begin
+            for (int i = 0; i < D; i++) if (wr & woh_q[i]) mem_q[i] <= wdata;
         end
     end
 
@@ -66,15 +73,15 @@ module word_fifo #(
         if (wrst) begin
             wbin_q  <= '0;
             wgray_q <= '0;
+            woh_q   <= {{(D-1){1'b0}}, 1'b1};
             rq1_q   <= '0;
             rq2_q   <= '0;
-            wfull   <= 1'b0;
         end else begin
             wbin_q  <= wbin_n;
             wgray_q <= wgray_n;
+            if (wr) woh_q <= {woh_q[D-2:0], woh_q[D-1]};
             rq1_q   <= rgray_q;
             rq2_q   <= rq1_q;
-            wfull   <= (wgray_n == rq2_full);
         end
     end
 

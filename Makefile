@@ -1,8 +1,9 @@
 # Catrak: the user's targets. Each runs from the project's root; results land in build/.
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: lane model train logic wireload wireload-plot datasheet test plots channel blocks dline sampler_mc signoff clean
+.PHONY: lane model train logic layout-plot wireload wireload-plot datasheet test plots channel blocks dline sampler_mc signoff clean
 # ngspice runs at once in a bench (default: the bench's own, the cores this machine gives it)
 JOBS ?=
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS))
@@ -60,10 +61,20 @@ train:
 	$(PYTHON) -m catrak.train --fit build/char/$(CORNER)/fit.json --out build/train/$(CORNER) --corner $(CORNER)
 	$(PYTHON) scripts/plot_training.py build/train/$(CORNER)
 
-# the logic's cocotb benches around the model and the Icarus reset test (the OpenROAD flow is
-# not built yet: signoff/pending)
+# the logic's cocotb benches around the model and the Icarus reset test (the logic bench), then
+# the kit's stock OpenROAD flow on catrak_top (the flow bench, two threads; its run folder
+# build/flow): both print their figures, and the target fails if either fails
 logic:
-	$(PYTHON) -m catrak.logicbench --out build/logic
+	@st=0; \
+	echo "== logic bench: python3 -m catrak.logicbench"; \
+	$(PYTHON) -m catrak.logicbench --out build/logic || st=1; \
+	echo "== flow bench: python3 -m catrak.flow"; \
+	$(PYTHON) -m catrak.flow --out build/flow || st=1; \
+	exit $$st
+
+# the picture of the routed logic from the flow's run folder (after make logic or the flow bench)
+layout-plot:
+	$(PYTHON_EXE) scripts/plot_layout.py --run build/flow --out docs/logic_layout.png
 
 # the delay line's sweep over all 128 codes, and the sampler's mismatch run, at CORNER
 dline:

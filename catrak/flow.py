@@ -92,6 +92,15 @@ def _sections(text):
     return out
 
 
+# STA-1010: no common period between two clocks, as between each rck[b] and clk (unrelated
+# clocks; their paths carry set_max_delay). Any other message inside a section fails.
+EXPECTED = ("[WARNING STA-1010] No common period was found between clocks ",)
+
+
+def _expected(line):
+    return line.strip().startswith(EXPECTED)
+
+
 def parse_sta(text, corner):
     """Figures of one corner's timing log: dict(setup_ns, hold_ns, derate_pct, clocks).
     Fails on a missing section, a garbled line, a corner other than `corner`, or any finding
@@ -115,7 +124,7 @@ def parse_sta(text, corner):
             unit = float(mm.group(1) or 1) * UNIT_SCALE_NS[mm.group(2)]
     if unit is None:
         raise FlowError(f"timing report ({corner}): no time unit")
-    findings = [ln.strip() for ln in s["check_setup"][1:] if ln.strip()]
+    findings = [ln.strip() for ln in s["check_setup"][1:] if ln.strip() and not _expected(ln)]
     if findings:
         raise FlowError(f"timing report ({corner}): check_setup: " + "; ".join(findings[:5]))
     clocks = []
@@ -137,7 +146,7 @@ def parse_sta(text, corner):
     def slack(name, kind):
         vals = []
         for line in s[name][1:]:
-            if not line.strip():
+            if not line.strip() or _expected(line):
                 continue
             m = re.match(r"^worst slack " + kind + r"\s+(" + NUM + r")\s*$", line.strip())
             if not m:

@@ -27,6 +27,9 @@ set d [expr {$::env(CATRAK_DERATE) / 100.0}]
 set_timing_derate -early [expr {1.0 - $d}]
 set_timing_derate -late [expr {1.0 + $d}]
 
+# one timing update before the sections, so that its warnings land outside them
+report_worst_slack -max -digits 4
+
 puts "catrak-sta units"
 report_units
 puts "catrak-sta clocks"

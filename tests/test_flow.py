@@ -1,0 +1,92 @@
+"""The flow bench's report parsing (catrak.flow): route log and per-corner timing logs, from own
+snippets in tests/cases/flow/ in the formats of the detailed router and OpenSTA."""
+import os
+
+import pytest
+
+from catrak import flow
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "flow")
+
+
+def text(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def test_known_answer_both_corners_unequal():
+    f = flow.figures(text("route_ok.log"), text("sta_ss_ok.log"), text("sta_ff_ok.log"))
+    assert f["route_violations"] == 0
+    assert f["derate_pct"] == pytest.approx(5.0)
+    # ps in the report, ns as figures; ss and ff kept apart (unequal values both ways)
+    assert f["setup_slack_ss_ns"] == pytest.approx(0.1234)
+    assert f["hold_slack_ss_ns"] == pytest.approx(0.0456)
+    assert f["setup_slack_ff_ns"] == pytest.approx(0.5678)
+    assert f["hold_slack_ff_ns"] == pytest.approx(0.0123)
+
+
+def test_corner_swapped_fails():
+    with pytest.raises(flow.FlowError, match="corner"):
+        flow.figures(text("route_ok.log"), text("sta_ff_ok.log"), text("sta_ss_ok.log"))
+
+
+def test_time_unit_is_read():
+    r = flow.parse_sta(text("sta_ss_ns_units.log"), "ss")
+    assert r["setup_ns"] == pytest.approx(0.1234)
+    assert r["hold_ns"] == pytest.approx(0.0456)
+    assert r["clocks"] == [("clk", pytest.approx(1.33))]
+
+
+def test_missing_section_fails():
+    with pytest.raises(flow.FlowError, match="hold missing"):
+        flow.parse_sta(text("sta_ss_no_hold.log"), "ss")
+
+
+def test_garbled_slack_fails():
+    with pytest.raises(flow.FlowError, match="garbled"):
+        flow.parse_sta(text("sta_ss_garbled.log"), "ss")
+
+
+def test_unclocked_register_fails():
+    with pytest.raises(flow.FlowError, match="unclocked"):
+        flow.parse_sta(text("sta_ss_unclocked.log"), "ss")
+
+
+def test_empty_report_fails():
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.parse_sta("", "ss")
+
+
+def test_derate_read_and_checked():
+    t = text("sta_ss_ok.log").replace("early 0.95 late 1.05", "early 0.90 late 1.05")
+    with pytest.raises(flow.FlowError, match="differ"):
+        flow.parse_sta(t, "ss")
+    t = text("sta_ss_ok.log").replace("early 0.95 late 1.05", "early 0.98 late 1.02")
+    assert flow.parse_sta(t, "ss")["derate_pct"] == pytest.approx(2.0)
+
+
+def test_other_message_in_section_fails():
+    t = text("sta_ss_ok.log").replace("worst slack min 45.6000",
+                                      "[WARNING STA-0400] something else\nworst slack min 45.6000")
+    with pytest.raises(flow.FlowError, match="garbled"):
+        flow.parse_sta(t, "ss")
+    t = text("sta_ss_ok.log").replace(
+        "catrak-sta end check_setup",
+        "[WARNING STA-1010] No common period was found between clocks clk and rck0.\n"
+        "catrak-sta end check_setup")
+    assert flow.parse_sta(t, "ss")["setup_ns"] == pytest.approx(0.1234)
+
+
+def test_route_last_count_before_completion():
+    assert flow.parse_route_log(text("route_ok.log")) == 0
+    assert flow.parse_route_log(text("route_left3.log")) == 3
+
+
+def test_route_unfinished_fails():
+    with pytest.raises(flow.FlowError, match="did not finish"):
+        flow.parse_route_log(text("route_unfinished.log"))
+
+
+def test_route_garbled_fails():
+    with pytest.raises(flow.FlowError, match="garbled"):
+        flow.parse_route_log(text("route_garbled.log"))

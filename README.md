@@ -20,12 +20,15 @@ more bits are bench drivers on the same supply network.
                                                                                                 v
         vref --> rx_amp (PMOS pair, single-ended in, differential out: outp - outn)
                    |--> rx_sa even (cki rise)  --> rx_dmx4 --> last 2:1 --+--> 16 b at 750 MHz
-                   |--> rx_sa odd  (ckib rise) --> rx_dmx4 --> last 2:1 --+    (to the logic)
+                   |--> rx_sa odd  (ckib rise) --> rx_dmx4 --> last 2:1 --+    (word FIFO into the logic's clock)
+                   |    rst --> rx_rstsync (on ckib) --> both rx_dmx4's dividers: the frames fixed by construction
                    '--> dqs_buf as slicer --> rx_pcpd (window: DQS_I high) --> up (votes)
  strobe: tx_dqs (tx_ser8's clock path and last stage, 1010) -> tx_drv -> the same channel
          -> rx_term -> rx_amp (+ two dummy rx_sa) -> dqs_buf -> rx_dline (7-bit code) -> dqs_i, dqs_q -> dqs_dist -> cki, ckib, ckq
- logic (rtl/, 750 MHz): registers, training sequencer (trim search, eye scan, detector cal,
-         tracking on), PRBS7 checker, tracking accumulator -> trim, delay-line code, cal codes
+ logic (rtl/, 750 MHz): registers, training sequencer (trim search, eye scan, detector cal by search
+         at the eye centre, tracking until a lock, PRBS verify with tracking on; retrain, abort, sticky
+         errors), PRBS7 checkers, tracking accumulator -> trim, delay-line code, cal codes;
+         catrak_top: the sixteen bits' last 2:1 and gray-pointer word FIFOs (rtl/catrak_crossing.sv) into it
  sixteen drivers share pdn_tx (bump and grid, series R and L); fifteen are bench drivers with
  their own PRBS7 seeds, launched in step with the TX clock, four on the DQ and DQS lines' neighbours
 ```
@@ -41,7 +44,7 @@ datasheet` writes it from a sign-off run's own files (the committed one from the
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| prbs_tt, prbs_corners: PRBS7 errors, 15 neighbours switching | 0 | 0 in 272 bits | 0 in 256 bits | 0 in 256 bits | lane, transistors; counted on the comparison's own interleave of the two demuxes' bits, not on the RTL last 2:1's words (108 / 2 / 109 of 256 wrong there: `signoff/pending` rtl_last_2to1) | met by signoff's figure |
+| prbs_tt, prbs_corners: PRBS7 errors, 15 neighbours switching | 0 | 0 in 272 bits | 0 in 256 bits | 0 in 256 bits | lane, transistors; counted on the RTL last 2:1's 16-bit words (one instance; only the bit latency is searched, as the logic's PRBS checker does; the analysis's own interleave of the two demuxes' bits is printed apart as merge_errors / merge_bits) | met by signoff's figure |
 | prbs_bits | >= 254 | 272 | 256 | 256 | lane, transistors | met |
 | lane_rate (Gb/s) / lane_neighbours | >= 12 / >= 15 | 12 / 15 | 12 / 15 | 12 / 15 | lane, transistors | met |
 | eye_height_ss at the sampler input (mV) | >= 60 at ss | 392.7 | **207.7** | 487.3 | lane, transistors | met |
@@ -83,15 +86,19 @@ parallel runs at two PRBS7 phases after 2.5 ns of settling each.
 
 The lane's TX clock and serialiser supplies, which its eye width and lock point depend on: the
 6 GHz clock clk6g comes from an ideal 50 % bench source (15 ps edges) behind 50 ohm through one kit
-BUFx4 (BUFx4_ASAP7_75t_R from the kit's schematic netlist `asap7sc7p5t_28_R.cdl`, not its extracted
-one); in the lane's own block characterisation (its TX deck: the same source and buffer into
-tx_ser8) clk6g's high time less its low time is +2.9 / +5.6 / +1.6 ps at tt / ss / ff (the lanes
-of the whole run of 05aef7a); tx_ser8 and tx_dqs run from their own ideal
-supplies (the bench sources Vser and Vsers at vdd), not from pdn_tx, which feeds the drivers. The
-serialiser's last 2:1 makes the even and odd bits as long as clk6g's high and low halves, the
-driver and the channel widen that alternation, and the detector sees only the edges from an even
-to an odd bit, so a clock with a larger duty error, or serialisers on the drivers' supply network,
-give a narrower eye and another lock point than the table's.
+BUFx4 taken from the kit's SPICE netlist (`asap7sc7p5t_28_R.sp`, the layout's extraction, as
+signoff takes for benches of kind models; `BUFx4_ASAP7_75t_R_sp`), in the lane and in the
+characterisation's TX decks alike. The RTL streams' and the fifteen bench drivers' BUFx2 stay on
+the schematic netlist (.cdl): fifteen extracted copies stalled ngspice (notes/lane-kit-buffer-pex.md;
+pending kit_buffer_cdl). tx_ser8 and tx_dqs run from their own ideal supplies (Vser and Vsers at
+vdd), not from pdn_tx, which feeds the drivers. The serialiser's last 2:1 makes the even and odd
+bits as long as clk6g's high and low halves; with the .sp buffer at ss the bits launched on the
+rising edge are about 3.3 ps longer than a UI at dout, and the same at the receiver amplifier's
+output (a check on a copy of the tree, notes/lane-kit-buffer-lock-ss.md). The detector sees only
+the edges from an even to an odd bit, so the model carries this alternation from the
+characterisation and the training on the model absorbs it; a clock whose duty differs from the
+characterisation's by x ps moves the lock point by about x/2 ps (`lock_ps_per_duty_ps`, printed by
+the lane and the model bench from the model).
 
 Other figures of the same runs:
 - Trained codes (bit 0, the lane's own bit): delay-line code 65 / 46 / 57 (tt / ss / ff), sampler
@@ -118,9 +125,16 @@ Other figures of the same runs:
   noise (ngspice's devices are silent in transient), with the deterministic jitter of the fit
   (duty error, strobe TIE, supply droop); a rate from the model is an estimate. A short run proves
   no low error rate: the lane compares 256 to 272 bits at each corner.
-- In the lane the strobe's cki high time spreads 11.5 / 21.3 / 6.1 ps peak to peak at tt / ss / ff
-  with the fifteen neighbours switching (the lane waveforms of the whole run of 82f147d, read by hand);
-  the model does not hold that jitter yet (pending: dqs_buf_lane_jitter).
+- In the lane, with the fifteen neighbours switching, the samplers' clock edges have a TIE of
+  9.67 / 14.86 / 5.79 ps peak to peak (2.19 / 3.34 / 1.31 ps rms) at tt / ss / ff, and 15.14 ps
+  with every wire load doubled (the lane waveforms of the whole run of 3ffe42a, read again by
+  `python3 -m catrak.strobe_jitter`); none of it is shared with the data at the samplers' input
+  (correlation -0.03 / -0.07 / +0.06). It is mostly the strobe line's crosstalk from its two
+  coupled neighbours, which dqs_buf raises by 13 to 25 % (notes/dqs-lane-jitter.md). The lane
+  prints it (`dqs_lane_tie_*`) and its own 1e-12 timing margin with it (`lane.timing_margin_ui`):
+  0.668 / 0.363 / 0.790 UI on that run (0.328 with doubled wires), against the model bench's
+  timing_margin_1e12, which still takes the characterisation's quiet-neighbour strobe TIE
+  (pending: dqs_buf_lane_jitter).
 
 ### Every wire load doubled
 
@@ -245,8 +259,16 @@ Other targets:
   and the supply-ramp tracking; `FIT=path` runs the model alone on one fit);
 - `make train CORNER=ss` (characterisation, then the SystemVerilog sequencer against the model:
   the trained codes, each step's result, the training time and the training plot);
-- `make logic` (the logic's cocotb benches around the model and the Icarus reset test; the flow is
-  not built yet);
+- `make logic` (the logic's cocotb benches around the model and the Icarus reset test, then the
+  kit's stock OpenROAD flow on `catrak_top`, the sixteen bits' crossing and `catrak_logic`, by
+  `python3 -m catrak.flow` on two threads in build/flow; it prints route_violations, derate_pct and
+  the setup and hold slack at ss and ff, each timed with one corner loaded and a 5 % derate; its
+  first whole run had not finished detailed routing after about 97 minutes, so the flow is not yet
+  in sign-off's configuration: pending, row flow), `make layout-plot` (docs/logic_layout.png from
+  the flow's run);
+- `make framing CORNER=ss` (both rx_dmx4 and rx_rstsync in transistors, started in each of the four
+  relative states of the two demuxes' dividers, reset, and the words checked; `python3 -m
+  catrak.framing`, also a test of the README's test command);
 - `make dline CORNER=ff`, `make sampler_mc CORNER=ss` (the block benches), `make channel`,
   `make blocks BENCH=tb_rx_sa CORNER=tt` (one block bench under `bench/`, failing on any ngspice
   error or failed `meas`), `make plots`, `make signoff` (the whole sign-off, about an hour on this machine's 8 cores).
@@ -280,7 +302,9 @@ network and the receivers as bench subcircuits (`bench/rx_dq_path.sp`, `bench/rx
                 benches and characterisation decks; bench/behavioural/ holds the bring-up
                 stand-ins (never in a signed-off run)
     rtl/        the logic (SystemVerilog): registers, training sequencer, trim search, eye scan,
-                detector calibration, tracking accumulator, PRBS7 generator and checker, last 2:1
+                detector calibration by search, lock check, tracking accumulator, PRBS7 generator
+                and checker, last 2:1, word FIFO and crossing, catrak_top (the flow's top)
+    flow/       the stock OpenROAD flow's design configuration, SDC (ps, fF) and corner timing script
     model/      the Python model: pulses and eye, receiver, slice of sixteen bits, budgets, BER,
                 tracking, supply
     catrak/     the lane runner, characterisation, block benches, training and logic runners, and

@@ -89,8 +89,11 @@ KICK_WIN_PS = 3.0            # kickback read within this of the samplers' clock 
 F_CK_PS = 100.0              # samplers' clock source rising edge after each window start (mod T6)
 # strobe and tx decks
 S_T0 = 100.0                 # first douts source rising edge (ps)
-S_STOP = 1800.0
 S_FROM = 1300.0              # edges measured from here
+# the window after S_FROM holds at least three rising edges of every node whatever its phase:
+# 3.5 periods (583 ps) and a little more; 500 ps (exactly three periods) held only two of ckib at
+# ss with every wire load doubled (notes/char-strobe-window.md)
+S_STOP = 1900.0
 T_CLK0 = 100.0               # first clk6g source rising edge (the lane's)
 T_STOP = 2000.0
 T_FROM = 1250.0

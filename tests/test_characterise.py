@@ -188,6 +188,25 @@ def test_analyse_strobe_known_delays():
     assert r["cki_duty_err_ps"] == pytest.approx(1.0, abs=0.05)
 
 
+def test_strobe_window_holds_three_edges_at_any_phase():
+    # the deck stops at S_STOP: every node, whatever its delay, has three rising edges after
+    # S_FROM; a ckib edge just before S_FROM (as at ss with doubled wires) leaves three more
+    assert C.S_STOP - C.S_FROM >= 3.5 * T6
+    t = np.arange(0, C.S_STOP, 0.25)
+    douts = square(t, T6, C.S_T0, T6 / 2)
+    for lag in np.arange(0.0, T6, 7.3):
+        d = {"t": t, "v(douts)": douts}
+        for n in ("dqs_clk", "dqs_i", "dqs_q", "cki", "ckib", "ckq"):
+            d[f"v({n})"] = square(t, T6, C.S_FROM - 0.5 - T6 + lag, T6 / 2)
+        C.analyse_strobe(d, VDD)                            # raises if a node has fewer than 3
+    end = t <= C.S_FROM + 3 * T6 - 1.0      # a window of three periods ending before the fourth edge
+    short = {"t": t[end], "v(douts)": douts[end]}
+    for n in ("dqs_clk", "dqs_i", "dqs_q", "cki", "ckib", "ckq"):
+        short[f"v({n})"] = square(short["t"], T6, C.S_FROM - 0.5 - T6, T6 / 2)
+    with pytest.raises(C.CharError):                        # the old 500 ps window: two edges
+        C.analyse_strobe(short, VDD)
+
+
 # ---- files and headers
 
 def test_read_table_good_missing_and_garbled():

@@ -10,15 +10,16 @@
 //   clk (750 MHz) --> rst_sync --> rst_clk; re = every FIFO non-empty; rx_valid = re
 //
 // The FIFO is written on rck[b] itself with a write enable (rx_last2to1's clk750, high in the
-// 1.5 GHz cycle after each new word), so no clock is generated on a divider's output: every clock
+// 1.5 GHz cycle after each new word; the word changes on rck's falling edge, half a cycle before
+// the FIFO's writing rising edge), so no clock is generated on a divider's output: every clock
 // here is a port. The detector's up bits (rx_u, four a 1.5 GHz cycle, each aligned with the odd
-// sampler's bit of its pair) are packed by a second rx_last2to1 with EVEN_DELAY = 0 and the odd
-// input tied to 0: up pair k lands at its word[2k], so the eight up bits of a word line up with the
+// sampler's bit of its pair) are packed by a second rx_last2to1 with the odd input tied to 0,
+// so up pair k lands at its word[2k]: the eight up bits of a word line up with the
 // pairs (word[2k], word[2k+1]) as catrak_logic expects; the tied-off bits and its unused clk750 are
 // removed by synthesis. Both rx_last2to1 of a bit leave reset together on the same clock, so their
 // word phases agree.
-// The first word each FIFO takes after reset is rx_last2to1's reset word (0): its clk750 starts
-// at 1. All NB FIFOs are read together when none is empty, so the words of one read left the sixteen
+// The first word each FIFO takes after reset is the one that rx_last2to1's first falling edge after
+// its reset presents ({half, 8'h00}: clk750 resets to 0 and rises with it). All NB FIFOs are read together when none is empty, so the words of one read left the sixteen
 // bits at about the same time; a cycle where any FIFO is empty gives rx_valid = 0.
 // Resets: rst (asynchronous, active high) asserts every domain's reset at once; each domain
 // leaves reset on its own clock (rst_sync). rst_clk is catrak_logic's synchronous reset.
@@ -26,8 +27,7 @@
 `default_nettype none
 
 module catrak_crossing #(
-    parameter int NB         = 16,       // DQ bits
-    parameter bit EVEN_DELAY = 1'b0      // each bit's rx_last2to1 (data)
+    parameter int NB         = 16        // DQ bits
 ) (
     input  wire              rst,        // asynchronous, active high
     input  wire  [NB-1:0]    rck,        // bit b's 1.5 GHz word clock (even rx_dmx4's clkout)
@@ -53,10 +53,10 @@ module catrak_crossing #(
             wire [15:0] word, upw;
             wire [7:0]  up;
             rst_sync u_rst (.clk(rck[b]), .rst_in(rst), .rst_out(wrst));
-            rx_last2to1 #(.EVEN_DELAY(EVEN_DELAY)) u_data (
+            rx_last2to1 u_data (
                 .clk(rck[b]), .rst(wrst), .e(rx_e[4*b +: 4]), .o(rx_o[4*b +: 4]),
                 .word(word), .clk750(we));
-            rx_last2to1 #(.EVEN_DELAY(1'b0)) u_up (
+            rx_last2to1 u_up (
                 .clk(rck[b]), .rst(wrst), .e(rx_u[4*b +: 4]), .o(4'b0000),
                 .word(upw), .clk750());
             for (genvar k = 0; k < 8; k++) begin : g_up

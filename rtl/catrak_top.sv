@@ -13,9 +13,7 @@
 `timescale 1ps/1ps
 `default_nettype none
 
-module catrak_top #(
-    parameter bit EVEN_DELAY = 1'b0      // each bit's rx_last2to1
-) (
+module catrak_top (
     input  wire          clk,            // the logic's 750 MHz clock
     input  wire          rst,            // asynchronous, active high
     input  wire  [15:0]  rck,            // bit b's 1.5 GHz word clock (even rx_dmx4's clkout)
@@ -39,7 +37,7 @@ module catrak_top #(
     wire [255:0] rx_word;
     wire [127:0] rx_up;
 
-    catrak_crossing #(.NB(16), .EVEN_DELAY(EVEN_DELAY)) u_cross (
+    catrak_crossing #(.NB(16)) u_cross (
         .rst(rst), .rck(rck), .rx_e(rx_e), .rx_o(rx_o), .rx_u(rx_u), .clk(clk),
         .rst_clk(rst_clk), .rx_word(rx_word), .rx_up(rx_up), .rx_valid(rx_valid));
 

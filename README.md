@@ -35,50 +35,47 @@ more bits are bench drivers on the same supply network.
 
 ## Results
 
-Figures of the whole `.ci/run` of commit d5ecad8 on a clean clone (section "The whole run"; the run
-of 3ffe42a gave the same figures). `docs/datasheet.md` holds every row at tt, ss and ff with its
-limit, its source and its run, the energy by block, the training, the tracking loop, the doubled
-wire loads, the word alignment, each block's characterisation and what is not met: `make
-datasheet` writes it from a sign-off run's own files (the committed one from the whole run of
-3ffe42a).
+Figures of the whole `.ci/run` of commit 98d6a54 on a clean clone (section "The whole run").
+`docs/datasheet.md` holds every row at tt, ss and ff with its limit, its source and its run, the
+energy by block, the training, the tracking loop, the doubled wire loads, the word alignment, each
+block's characterisation and what is not met: `make datasheet` writes it from a sign-off run's own
+files (the committed one from that run).
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| prbs_tt, prbs_corners: PRBS7 errors, 15 neighbours switching | 0 | 0 in 272 bits | 0 in 256 bits | 0 in 256 bits | lane, transistors; counted on the RTL last 2:1's 16-bit words (one instance; only the bit latency is searched, as the logic's PRBS checker does; the analysis's own interleave of the two demuxes' bits is printed apart as merge_errors / merge_bits) | met by signoff's figure |
-| prbs_bits | >= 254 | 272 | 256 | 256 | lane, transistors | met |
+| prbs_tt, prbs_corners: PRBS7 errors, 15 neighbours switching | 0 | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | lane, transistors; counted on the RTL last 2:1's 16-bit words (one instance; only the bit latency is searched, as the logic's PRBS checker does; the analysis's own interleave of the two demuxes' bits is printed apart as merge_errors / merge_bits, 0 at each corner) | met by signoff's figure |
+| prbs_bits | >= 254 | 256 | 256 | 256 | lane, transistors (16 words in two runs) | met |
 | lane_rate (Gb/s) / lane_neighbours | >= 12 / >= 15 | 12 / 15 | 12 / 15 | 12 / 15 | lane, transistors | met |
-| eye_height_ss at the sampler input (mV) | >= 60 at ss | 392.7 | **207.7** | 487.3 | lane, transistors | met |
-| eye_width_ss (UI) | >= 0.5 at ss | 0.891 | **0.766** | 0.953 | lane, transistors | met |
-| lock_error: detector lock point after calibration, where its votes balance (ps) | <= 7 | 0.19 | 4.93 | 1.88 | lane, transistors, trained codes | met (at ss after four recorded attempts: notes/rx_pcpd-lock-error-ss.md, notes/rx_pcpd-d0-previous-edge.md) |
-| pd_d0_level (the project's row): windows whose d0 missed the DQ edge one UI before the window's | 0 | 0 of 102 | 0 of 97 | 0 of 106 | detector's vote deck, transistors | met |
-| pd_vote_cal (the project's row): cal steps read from up against those from v(cm) - v(cp) (ps) | <= 2 | 1.72 | 1.94 | 0.23 | detector's vote deck, transistors | met |
-| energy_tt (pJ/b) | <= 0.7 at tt | **0.324** | 0.258 | 0.415 | lane, transistors | met |
+| eye_height_ss at the sampler input (mV) | >= 60 at ss | 393.8 | **196.5** | 486.5 | lane, transistors | met |
+| eye_width_ss (UI) | >= 0.5 at ss | 0.875 | **0.719** | 0.938 | lane, transistors | met |
+| lock_error: detector lock point after calibration, where its votes balance (ps) | <= 7 | 0.53 | 4.44 | 1.71 | lane, transistors, codes trained by the logic's calibration by search on the model | met (the TX clock's BUFx4 from the kit's .sp: notes/lane-kit-buffer-lock-ss.md) |
+| pd_d0_level (the project's row): windows whose d0 missed the DQ edge one UI before the window's | 0 | 0 | 0 | 0 | detector's vote deck, transistors | met |
+| pd_vote_cal (the project's row): cal steps read from up against those from v(cm) - v(cp) (ps) | <= 2 | 1.72 | 1.94 | 0.23 | detector's vote deck, transistors | met (at ss within 0.06 ps of its limit; the same deck with other cycles beside it read 3.01 ps: notes/rx_pcpd-d0-previous-edge.md) |
+| energy_tt (pJ/b) | <= 0.7 at tt | **0.324** | 0.258 | 0.420 | lane, transistors | met |
 | energy_stretch (pJ/b, stretch) | <= 0.5 at tt | **0.324** | | | lane, transistors | met |
-| agree_height: model against transistors (%) | <= 20 | 7.54 | 1.40 | 7.04 | lane + model | met |
-| agree_width (%) | <= 20 | 4.39 | 9.36 | 1.28 | lane + model | met |
-| training_time (us, printed) | | 4.867 | 4.867 | 4.867 | logic on the model | printed |
+| agree_height: model against transistors (%) | <= 20 | 7.86 | 4.02 | 6.87 | lane + model | met |
+| agree_width (%) | <= 20 | 6.23 | 16.47 | 2.97 | lane + model | met (at ss the model's eye, 0.837 UI, is wider than the lane's with the .sp clock buffer) |
+| training_time (us, printed) | | 6.044 | 6.044 | 6.044 | logic on the model (trim, scan, cal by search, track to a lock, verify) | printed |
 | sampler_offset after trim, worst of 32 seeds (mV) | <= 12 | 4.0 | 4.0 | 5.0 | sampler_mc, transistors | met |
 | sampler_samples / sampler_sigma | >= 30 / >= 30 mV | 32 / 30 | 32 / 30 | 32 / 30 | sampler_mc | met |
 | dline_step (ps) | <= 4 | 1.90 | 2.85 | 1.35 | dline, transistors, 128 codes | met |
-| dline_range_ff (ps) | >= 120 at ff | 200.5 | 317.2 | **132.5** | dline, transistors | met |
+| dline_range_ff (ps) | >= 120 at ff | | | **132.5** | dline, transistors | met |
 | dline_monotonic (reversals) | 0 | 0 | 0 | 0 | dline, transistors | met |
-| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.100 | 0.100 | 0.080 | model | met |
-| track_off (UI, printed) | | 0.288 | 0.416 | 0.199 | model | printed |
+| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.095 | 0.108 | 0.083 | model (loop latency 8 cycles) | met |
+| track_off (UI, printed) | | 0.278 | 0.405 | 0.201 | model | printed |
 | ramp_rate (%/us) | >= 5 | 5 | 5 | 5 | model | met |
-| timing_margin_1e12 (UI, stretch) | >= 0.25 | 0.782 | 0.537 | 0.857 | model estimate | met |
-| wl2_errors / wl2_eye_height / wl2_eye_width (stretch, ss, every wire load doubled) | 0 / >= 60 mV / >= 0.5 UI | | 0 in 256 / 204.3 mV / 0.750 UI | | lane, transistors | met |
-| channel_loss at 6 GHz (dB) / channel_rc / channel_pulse (%) | 2.45..2.55 / >= 1 / <= 5 | 2.494 / 1.70 / 0.029 | | | channel model (the whole run) | met |
-| logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 / 0 | | | logic, Icarus + cocotb (the whole run) | met |
-| flow_routed, flow_derate, flow_setup/hold_ss/ff | | | | | flow | **not built** (pending) |
+| timing_margin_1e12 (UI, stretch) | >= 0.25 | 0.779 | 0.596 | 0.849 | model estimate, the characterisation's quiet-neighbour strobe TIE | met |
+| the lane's own 1e-12 margin with its measured strobe jitter (UI, printed; no row) | | 0.659 | 0.413 | 0.781 | lane waveforms + model (lane.timing_margin_ui; strobe TIE 9.89 / 15.61 / 5.90 ps pp) | printed |
+| wl2_errors / wl2_eye_height / wl2_eye_width (stretch, ss, every wire load doubled) | 0 / >= 60 mV / >= 0.5 UI | | 0 in 256 / 196.1 mV / 0.703 UI | | lane, transistors | met; but its calibration by search failed there (lock 20.59 ps: pending lane_wl2_calibration) |
+| channel_loss at 6 GHz (dB) / channel_rc / channel_pulse (%) | 2.45..2.55 / >= 1 / <= 5 | 2.494 / 1.70 / 0.029 | | | channel model | met |
+| logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 of 36 / 0 | | | logic, Icarus + cocotb | met |
+| flow_routed, flow_derate, flow_setup/hold_ss/ff | | | | | flow | **open**: the flow script is built, but its first whole run had not finished detailed routing after about 97 minutes, so its bench is not in sign-off's configuration yet (pending) |
 
 Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off; it is not reached yet
-(the OpenROAD flow and its layout fault are not built: `signoff/pending`).
+(the OpenROAD flow's bench and its layout fault are not in the configuration yet: `signoff/pending`).
 
-The table's figures come from the whole `.ci/run` of commit d5ecad8 on a clean clone (section "The
-whole run"), which gave every figure of the whole runs of 57a50e4 and 05aef7a again (the cells,
-bench decks and RTL have not changed since 05aef7a but for the detector's header comment; that run
-ended before its fault check, in a time-out of the delay line's ff sweep, whose figures the later
-runs give). Transistor figures are pre-layout schematic cells in ngspice
+The table's figures come from the whole `.ci/run` of commit 98d6a54 on a clean clone (section "The
+whole run"). Transistor figures are pre-layout schematic cells in ngspice
 45 with the ASAP7 cards. The lane at each corner ran its whole pipeline: block characterisation
 (`catrak.characterise`), the SystemVerilog training against the model of those blocks
 (`catrak.train`, Icarus and cocotb), then the transistor lane with the codes the logic found, as two
@@ -102,38 +99,37 @@ the lane and the model bench from the model).
 
 Other figures of the same runs:
 - Trained codes (bit 0, the lane's own bit): delay-line code 65 / 46 / 57 (tt / ss / ff), sampler
-  trims 15 / 15, cal 8 / 7 / 7; every training step passed at every corner, 3650 cycles of 750 MHz.
-- Sampling point (the samplers' clock edges plus their sampling instant) against the lane's eye
-  centre: +0.45 / +1.01 / -0.61 ps. The loop moves the strobe until the detector's votes balance:
-  by -0.64 / +3.92 / -1.26 ps at tt / ss / ff (pd_vote_shift_ps), so the lock point is -0.19 /
-  +4.93 / -1.88 ps from the eye centre. At ff every vote had one sense (the edges spread little),
-  and the shift is the median of the edges' offsets read through the capacitor differences, all of
-  which the votes followed. Read from the capacitor differences alone (the diagnostic
-  lock_point_dv_ps) the lock point is -0.29 / +5.72 / -1.90 ps; every vote agreed with its
-  difference (pd_sign_agree 1.00 at each corner, 0.88 at ss before the d0 latch).
-- The strobe transmitter (tx_dqs) against the data serialiser, both fed 1010 from one clock
-  buffer: 0.041 / 0.051 / 0.037 ps at worst (the lane's TX timing deck).
-- The lane costs 5.9 to 7.2 CPU s a simulated bit in the whole run of d5ecad8 (four lanes beside
-  the other benches) and 6.66 alone (`make lane CORNER=tt` on a clean clone, nothing else
-  running): on this machine sharing the cores costs a lane run nothing measurable. A lane bench
-  took 2077 to 2307 s wall there (770 to 808 s of characterisation and training); the earlier
-  sessions' 2.0 to 2.5 CPU s a bit were measured on other machines (notes/ci-cost.md).
+  trims 15 / 15, cal 8 / 6 / 7; every training step (trim, scan, cal, track, verify) passed at
+  every corner, 6.044 us of 750 MHz.
+- The loop moves the strobe until the detector's votes balance: by -1.64 / +3.42 / -1.35 ps at
+  tt / ss / ff (pd_vote_shift_ps), so the lock point is -0.53 / +4.44 / -1.71 ps from the lane's
+  eye centre; read from the capacitor differences alone (the diagnostic lock_point_dv_ps) it is
+  -0.57 / +3.96 / -1.52 ps, and every vote agreed with its difference (pd_sign_agree 1.00).
+- The odd word's capture in rx_last2to1 (both words on clkout's falling edge): setup 219.8 /
+  202.2 / 230.5 ps and hold 433.2 / 443.9 / 427.0 ps at tt / ss / ff (182.5 / 459.6 ps at ss with
+  doubled wires).
 - The model's peak-distortion eye (both coupled neighbours at their worst alignment, the supply's
-  worst droop): 363.1 mV / 0.930 UI, 204.8 mV / 0.837 UI, 453.0 mV / 0.965 UI.
+  worst droop): 362.9 mV / 0.930 UI, 204.4 mV / 0.837 UI, 453.1 mV / 0.965 UI.
+- The strobe transmitter (tx_dqs) against the data serialiser, both fed 1010 from one clock
+  buffer: 0.041 / 0.051 / 0.037 ps at worst (the lane's TX timing deck in the run of d5ecad8,
+  with the .cdl clock buffer; not printed by the later runs).
+- The lane costs 5.7 to 6.5 CPU s a simulated bit in the whole run of 98d6a54 (four lanes beside
+  the other benches; 6.66 alone, `make lane CORNER=tt` on a clean clone of 6d39266): sharing the
+  cores costs a lane run nothing measurable on this machine (notes/ci-cost.md).
 - Sampler raw offset sigma (32 seeds): 10.76 / 11.13 / 10.70 mV; no trim failed.
 - The BER estimate and the timing margin assume 0.3 ps rms random jitter and 1 mV rms sampler
   noise (ngspice's devices are silent in transient), with the deterministic jitter of the fit
   (duty error, strobe TIE, supply droop); a rate from the model is an estimate. A short run proves
-  no low error rate: the lane compares 256 to 272 bits at each corner.
+  no low error rate: the lane compares 256 bits at each corner.
 - In the lane, with the fifteen neighbours switching, the samplers' clock edges have a TIE of
-  9.67 / 14.86 / 5.79 ps peak to peak (2.19 / 3.34 / 1.31 ps rms) at tt / ss / ff, and 15.14 ps
-  with every wire load doubled (the lane waveforms of the whole run of 3ffe42a, read again by
-  `python3 -m catrak.strobe_jitter`); none of it is shared with the data at the samplers' input
-  (correlation -0.03 / -0.07 / +0.06). It is mostly the strobe line's crosstalk from its two
-  coupled neighbours, which dqs_buf raises by 13 to 25 % (notes/dqs-lane-jitter.md). The lane
-  prints it (`dqs_lane_tie_*`) and its own 1e-12 timing margin with it (`lane.timing_margin_ui`):
-  0.668 / 0.363 / 0.790 UI on that run (0.328 with doubled wires), against the model bench's
-  timing_margin_1e12, which still takes the characterisation's quiet-neighbour strobe TIE
+  9.89 / 15.61 / 5.90 ps peak to peak (2.20 / 3.35 / 1.33 ps rms) at tt / ss / ff, and 15.33 ps
+  with every wire load doubled (`catrak.strobe_jitter` in the lanes of 98d6a54); its part
+  correlated with the DQ edges at the samplers' input is 0.08 / 0.00 / 0.00 ps rms, so nearly all
+  of it counts. It is mostly the strobe line's crosstalk from its two coupled neighbours, which
+  dqs_buf raises by 13 to 25 % (notes/dqs-lane-jitter.md, on the run of 3ffe42a). The lane prints
+  it (`dqs_lane_tie_*`) and its own 1e-12 timing margin with it (`lane.timing_margin_ui`): 0.659 /
+  0.413 / 0.781 UI (0.380 with doubled wires), against the model bench's timing_margin_1e12
+  (0.779 / 0.596 / 0.849), which still takes the characterisation's quiet-neighbour strobe TIE
   (pending: dqs_buf_lane_jitter).
 
 ### Every wire load doubled
@@ -145,7 +141,12 @@ d0 latch, in the whole run of 05aef7a, the lane with every wire load doubled at 
 code 19 and cal 9, kept 0 errors in 256 bits, 204.25 mV and 0.750 UI, and locked 1.41 ps from the
 eye centre where its votes balance (2.03 ps from the differences; every vote agreed with its
 difference). The model, sampler_mc and dline rows were not rerun with the latch (sampler_mc and
-dline do not contain rx_pcpd).
+dline do not contain rx_pcpd). In the whole run of 98d6a54 (the dividers' reset, the .sp clock
+buffer and the calibration by search) the doubled-wire lane at ss kept 0 errors in 256 bits of the
+RTL's words, 196.1 mV and 0.703 UI, but its training's calibration failed: at the trained delay
+code 19 the search found no vote balance within cal 0..15 for 13 of the 16 bits of the model, bit
+0 took cal 15, tracking and verify did not run, and the lane locked 20.59 ps from its eye centre
+(pending: lane_wl2_calibration).
 
 | bench | figure | unit | wirescale = 1 | wirescale = 2 | change | change % | limit at ss |
 |---|---|---|---:|---:|---:|---:|---|
@@ -178,6 +179,14 @@ its reset: notes/lane-wl2-characterisation.md). The data path keeps its eye (-1.
 corners on ab88068; its lock-error panel is that commit's capacitor-difference reading.
 
 ### The whole run
+
+`bash .ci/run` on a clean clone of commit 98d6a54 (with `../shared` beside it, an empty HOME and
+CI=true, this machine's 8 cores): SIGNOFF OPEN, exit 0, in **3609 s (60.2 minutes)**: the tests
+158 s (452 passed, with the transistor start-state bench of the two demuxes), the lock comparison
+passed, the spec check 2571 s (26 of 32 items passed; the six flow rows are open, as listed in
+`signoff/pending`), the fault check 875 s (3 of 3 planted faults caught), then `make datasheet`
+from that run. The table below is of the earlier run of 3ffe42a, whose benches were the same but
+for the detector's band deck, the framing and the calibration by search.
 
 `bash .ci/run` on a clean clone of commit d5ecad8 with `../shared` beside it, an empty HOME and
 CI=true, on this machine's 8 cores: SIGNOFF OPEN, exit 0, in **3635 s (60.6 minutes)**: the tests

@@ -15,7 +15,7 @@
 *                   -> dqs_buf as slicer -> rx_pcpd (cki, ckq) -> up
 *   Reset: the runner's asynchronous reset (stim.sp: a PWL through a kit BUFx2 into arst, high from
 *         t = 0, falling inside the first 2.5 ns that the comparison leaves out) -> rx_dq_path's
-*         rx_rstsync on cki -> rst_dmx (both rx_dmx4's dividers) and rstl (the RTL last 2:1's rst), so
+*         rx_rstsync on ckib -> rst_dmx (both rx_dmx4's dividers) and rstl (the RTL last 2:1's rst), so
 *         the even and odd demuxes' frames are known by construction (cells/rx_rstsync.sp).
 *   DQS : tx_dqs (tx_ser8's clock path and last stage, 1010) -> tx_drv -> same channel -> rx_term -> rx_dqs_path: rx_amp (loaded like
 *         the DQ one: two dummy rx_sa) -> dqs_buf -> rx_dline -> dqs_i, dqs_q (each also loaded by

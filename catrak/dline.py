@@ -578,8 +578,8 @@ def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, re
     with open(os.path.join(d, "plan.json"), "w") as f:
         json.dump({"codes": codes, "edges": js, "switch_s": ts}, f)
     if not (reuse and os.path.isfile(os.path.join(d, "sweep.txt"))):
-        # a wall-clock guard against a hung run only: the bench runs behind the lanes (nice 10),
-        # and with the whole sign-off on 8 cores its ff sweep has taken over 1500 s
+        # a guard against a hung run only (CPU seconds, catrak.spice.run): with the whole sign-off
+        # on 8 cores its ff sweep has taken over 1500 s of wall time
         spice.run(os.path.join(d, "sweep.cir"), d, timeout_s=3000)
     e = measure_file(os.path.join(d, "sweep.txt"), saves, vdd, js[-1])
     table, worst, failed = per_code(e, codes, js, ts, first, vdd, f"sweep {tag}")

@@ -191,7 +191,7 @@ START_DMX = {
     "transistor": [f"v({XDQ}.{x}.{n})=0" for x in ("xdmxe", "xdmxo")
                    for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq")],
 }
-LANE_TIMEOUT_S = 105 * 60   # ngspice wall-clock limit for one lane run (the bench allows 110 min)
+LANE_TIMEOUT_S = 105 * 60   # ngspice CPU-seconds limit for one lane run (catrak.spice.run; about 1000 CPU s a run)
 TXT_TIMEOUT_S = 20 * 60
 MIN_RUN_BITS = PERIOD       # each split run compares at least one whole PRBS7 period
 

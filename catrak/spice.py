@@ -8,9 +8,11 @@ when its log shows an error, an abort or a time-step failure, or when the data f
 write is missing, short or garbled.
 """
 import contextlib
+import math
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
 import threading
@@ -237,33 +239,58 @@ def behind_lane():
     os.nice(BENCH_NICE)
 
 
+# A run's limit is CPU seconds, not wall seconds: sign-off runs many benches side by side, some of
+# them behind the lanes (BENCH_NICE), and there a deck of about a minute of CPU has taken over 1000 s
+# of wall time while it waited for a core. The kernel stops ngspice when its CPU time reaches the
+# limit (RLIMIT_CPU, set on the child by prlimit). WALL_GUARD times the limit in wall seconds only
+# catches a run that hangs without using the CPU.
+WALL_GUARD = 20
+
+
 def run(deck, run_dir, timeout_s=3600):
     """Run ngspice in batch on `deck` (a file in run_dir, or a deck elsewhere whose relative
     includes ngspice resolves from the deck's own folder) with run_dir as the working folder.
-    Returns (log text, child CPU seconds). A failed `meas` prints an error line, so it fails
-    the run."""
+    timeout_s is the run's limit in CPU seconds (and WALL_GUARD times it in wall seconds); a run
+    that reaches it fails. Returns (log text, child CPU seconds). A failed `meas` prints an error
+    line, so it fails the run."""
     write_spiceinit(run_dir)
     jobs()
+    cpu_limit = max(1, int(math.ceil(timeout_s)))
+    why = None
     try:
         here = os.path.dirname(os.path.abspath(deck)) == os.path.abspath(run_dir)
-        # one of the process's ngspice slots for the run (the time-out counts from the start)
+        # one of the process's ngspice slots for the run (the limits count from the start)
         with _SLOTS["sem"]:
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            p = subprocess.run(["ngspice", "-b",
-                                os.path.basename(deck) if here else os.path.abspath(deck)],
-                               cwd=run_dir, capture_output=True, text=True, timeout=timeout_s)
+            p = subprocess.Popen(["ngspice", "-b",
+                                  os.path.basename(deck) if here else os.path.abspath(deck)],
+                                 cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                 text=True)
+            try:
+                resource.prlimit(p.pid, resource.RLIMIT_CPU, (cpu_limit, cpu_limit + 5))
+            except ProcessLookupError:
+                pass            # it has ended already
+            try:
+                out, err = p.communicate(timeout=WALL_GUARD * cpu_limit)
+            except subprocess.TimeoutExpired:
+                p.kill()
+                out, err = p.communicate()
+                why = f"{WALL_GUARD * cpu_limit} s of wall time"
     except FileNotFoundError as e:
         raise SpiceError("ngspice is not installed") from e
-    except subprocess.TimeoutExpired as e:
+    if why is None and p.returncode == -signal.SIGXCPU:
+        why = f"{cpu_limit} CPU s"
+    elif why is None and p.returncode == -signal.SIGKILL:
+        # the hard limit (5 s above the soft one) kills a run that ignored SIGXCPU
+        why = f"{cpu_limit} CPU s, or it was killed from outside (SIGKILL)"
+    if why is not None:
         # keep what ngspice printed before it was stopped, for the reason
-        part = [x.decode(errors="replace") if isinstance(x, bytes) else (x or "")
-                for x in (e.stdout, e.stderr)]
         with open(os.path.join(run_dir, "ngspice.log"), "w") as f:
-            f.write(f"ngspice timed out after {timeout_s} s\n" + "\n".join(part))
-        raise SpiceError(f"ngspice timed out after {timeout_s} s on {deck}") from e
+            f.write(f"ngspice timed out after {why}\n" + (out or "") + "\n" + (err or ""))
+        raise SpiceError(f"ngspice timed out after {why} on {deck}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = p.stdout + "\n" + p.stderr
+    log = out + "\n" + err
     with open(os.path.join(run_dir, "ngspice.log"), "w") as f:
         f.write(log)
     if p.returncode != 0:

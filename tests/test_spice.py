@@ -1,4 +1,6 @@
 """Tests of catrak.spice.run's failure rules and read_columns (small ngspice decks)."""
+import time
+
 import pytest
 
 from catrak import spice
@@ -72,10 +74,7 @@ def test_no_matching_device_fails_the_run(tmp_path):
         run_text(tmp_path, NO_MATCH)
 
 
-def test_time_out_fails_and_keeps_a_log(tmp_path):
-    d = tmp_path / "run"
-    d.mkdir()
-    (d / "deck.sp").write_text("""* long
+LONG_DECK = """* long
 V1 a 0 pulse(0 1 0 1p 1p 1n 2n)
 R1 a b 1k
 C1 b 0 1p
@@ -83,10 +82,29 @@ C1 b 0 1p
 tran 0.01p 1u
 .endc
 .end
-""")
-    with pytest.raises(spice.SpiceError, match="timed out"):
+"""
+
+
+def test_time_out_counts_cpu_seconds_and_keeps_a_log(tmp_path):
+    d = tmp_path / "run"
+    d.mkdir()
+    (d / "deck.sp").write_text(LONG_DECK)
+    t0 = time.time()
+    with pytest.raises(spice.SpiceError, match="timed out after 2 CPU s"):
         spice.run(str(d / "deck.sp"), str(d), timeout_s=2)
-    assert "timed out after 2 s" in (d / "ngspice.log").read_text()
+    assert time.time() - t0 < 30
+    assert "timed out after 2 CPU s" in (d / "ngspice.log").read_text()
+
+
+def test_wall_guard_fails_a_run_too(tmp_path, monkeypatch):
+    # a run that outlasts WALL_GUARD times its limit in wall time fails (here 0.05 x 2 s)
+    monkeypatch.setattr(spice, "WALL_GUARD", 0.05)
+    d = tmp_path / "run"
+    d.mkdir()
+    (d / "deck.sp").write_text(LONG_DECK)
+    with pytest.raises(spice.SpiceError, match="s of wall time"):
+        spice.run(str(d / "deck.sp"), str(d), timeout_s=2)
+    assert "timed out after" in (d / "ngspice.log").read_text()
 
 
 def test_bench_inputs_under_signoff_and_by_hand(tmp_path, monkeypatch):

@@ -557,6 +557,16 @@ def write(run, out, config, commit=None, command=None):
             "tbud_margin_ui", "ber_log10_at_centre"]
     L.extend(md_table(["figure (model bench)"] + list(CORNERS), corner_table(model, keys)))
     w("")
+    w("The same 1e-12 timing margin with the strobe jitter measured in the transistor lane itself "
+      "(lane bench: cki's time-interval error with the fifteen neighbours switching, "
+      "catrak/strobe_jitter.py), beside the model bench's figure above, which takes the strobe "
+      "path's jitter with its neighbours quiet from the characterisation:")
+    w("")
+    keys = ["timing_margin_ui", "timing_margin_dj_pp_ps", "model_timing_margin_ui",
+            "dqs_lane_tie_pp_ps", "dqs_lane_tie_rms_ps", "dqs_lane_tie_uncorr_pp_ps",
+            "dqs_lane_pairs"]
+    L.extend(md_table(["figure (lane bench)"] + list(CORNERS), corner_table(lane, keys)))
+    w("")
     assumed = {}
     for c in CORNERS:
         p = run / "spec" / "model" / c / "command.log"

@@ -38,3 +38,7 @@ doubled in the whole run of 05aef7a, ss): the training chose delay code 19 and c
 kept 0 errors in 256 bits, 204.25 mV and 0.750 UI, and its votes balance 1.41 ps from the eye
 centre (2.03 ps from the capacitor differences), every vote on the side of its difference. The
 figures above are of the cell with the d0 flip-flop and its capacitor-difference reading.
+
+**The cal table at wirescale 2.** In the whole .ci/run of 98d6a54 this corner's fit read cal
+codes 11..15 as -44 to -62 ps: their early cal points fell in the d0 band, which is wider with
+doubled wires. The calibration by search then failed (notes/lane-wl2-cal-table.md).

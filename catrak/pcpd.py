@@ -790,6 +790,31 @@ CAL_EARLIEST_PS = -27.0  # ... or both after it, where the first would come earl
                          # the samplers' UI meets the window's start, where rx_pcpd's d0 latch
                          # may take the window's own edge
 
+CAL_GUARD_PS = 3.0      # a cal point this near its null may read either sense of up
+
+
+def cal_point_up(late, rising, sign):
+    """The up that a point late (True) or early of its null should give, for the edge's polarity
+    and the cell's vote sign (vote_sign): a rising edge after the null gives up = 1 when sign is
+    +1, a falling edge the inverse, and sign -1 turns both round."""
+    return (late == bool(rising)) == (sign > 0)
+
+
+def cal_null(rows, slope, sign):
+    """A cal code's null (ps, in the dq pin's frame) from its two points of one polarity: each
+    point's delta + the slicer's delay - v(cm) - v(cp) over the gain `slope`, the mean of the points
+    kept. A point whose up contradicts its v(cm) - v(cp) (farther than CAL_GUARD_PS of gain from
+    the null) lies in d0's band at the start of the samplers' UI, where v(cm) - v(cp) is the mirror
+    of the edge's while the vote keeps its sense: it does not read the code's null and is left
+    out. Fails when a point is missing or none is left."""
+    if len(rows) != 2:
+        raise PcpdError("cal: points missing")
+    ok = [r for r in rows if abs(r["dv"]) < CAL_GUARD_PS * abs(slope)
+          or bool(r["up"]) == cal_point_up(r["dv"] / slope > 0, r["rising"], sign)]
+    if not ok:
+        raise PcpdError("cal: no point of the code outside d0's band")
+    return float(np.mean([r["delta_real"] + r["slicer_ps"] - r["dv"] / slope for r in ok]))
+
 
 def cal_points(expected, centre=DELTA_CENTRE_PS):
     """The two edge offsets (planned) that read a cal code's null: expected -+ CAL_SPREAD_PS, or,
@@ -1093,10 +1118,6 @@ def reduce_main(m):
     # in the dq pin's frame (delta + the slicer's delay of that edge: the slicer's delay moves with
     # the pattern before each edge, and the shift a code makes is the detector's alone), against
     # code 8 of the same group
-    def nulls(rows, slope):
-        if len(rows) != 2:
-            raise PcpdError("cal: points missing")
-        return float(np.mean([r["delta_real"] + r["slicer_ps"] - r["dv"] / slope for r in rows]))
     per = {}
     for g in ("c1", "c2"):
         cal = {}
@@ -1105,13 +1126,13 @@ def reduce_main(m):
                 cal.setdefault(r["code"], {True: [], False: []})[r["rising"]].append(r)
         if 8 not in cal:
             raise PcpdError(f"cal group {g}: no code 8")
-        ref_r = nulls(cal[8][True], fig["gain_rise"])
-        ref_f = nulls(cal[8][False], fig["gain_fall"])
+        ref_r = cal_null(cal[8][True], fig["gain_rise"], fig["sign_rise"])
+        ref_f = cal_null(cal[8][False], fig["gain_fall"], fig["sign_fall"])
         for c, v in cal.items():
             if c == 8:
                 continue
-            per[c] = (nulls(v[True], fig["gain_rise"]) - ref_r,
-                      nulls(v[False], fig["gain_fall"]) - ref_f if v[False] else None)
+            per[c] = (cal_null(v[True], fig["gain_rise"], fig["sign_rise"]) - ref_r,
+                      cal_null(v[False], fig["gain_fall"], fig["sign_fall"]) - ref_f if v[False] else None)
     if sorted(per) != [c for c in range(16) if c != 8]:
         raise PcpdError("cal: codes missing")
     fig["cal_rise"] = [0.0 if c == 8 else per[c][0] for c in range(16)]

@@ -746,3 +746,44 @@ def test_d0_band_reads_the_band_group_too():
     del m["groups"]["vd"]
     b = pcpd.reduce_votes(m)["d0_band"]
     assert b["rise"]["n"] == 1 and b["fall"]["n"] == 0 and b["rise"]["step"] == pytest.approx(2.0)
+
+
+def _cal_pt(delta, dv, up, rising=True, slicer=0.0):
+    return {"delta_real": delta, "dv": dv, "up": up, "rising": rising, "slicer_ps": slicer}
+
+
+def test_cal_null_known_answer_and_a_point_in_d0_band():
+    slope = 8.0                      # mV a ps
+    # a rising edge's two points, null at 5 ps: 8 ps early (dv -64 mV, up 0) and 8 ps late (up 1)
+    early, late = _cal_pt(-3.0, -64.0, 0), _cal_pt(13.0, 64.0, 1)
+    assert pcpd.cal_null([early, late], slope, +1) == pytest.approx(5.0)
+    assert pcpd.cal_null([late, early], slope, +1) == pytest.approx(5.0)
+    # the early point in d0's band: v(cm) - v(cp) mirrored (+150 mV) while up still says early;
+    # it is left out and the null comes from the late point alone (not (-3 - 18.75 + 5) / 2)
+    mirrored = _cal_pt(-3.0, 150.0, 0)
+    assert pcpd.cal_null([mirrored, late], slope, +1) == pytest.approx(5.0)
+    assert pcpd.cal_null([late, mirrored], slope, +1) == pytest.approx(5.0)
+    # a point within CAL_GUARD_PS of its null is kept whatever its up says
+    near = _cal_pt(6.0, 8.0, 0)
+    assert pcpd.cal_null([near, late], slope, +1) == pytest.approx(5.0)
+
+
+def test_cal_null_falling_edges_and_the_vote_sign():
+    slope = 8.0
+    # a falling edge votes the inverse: late gives up 0
+    early, late = _cal_pt(-3.0, -64.0, 1, False), _cal_pt(13.0, 64.0, 0, False)
+    assert pcpd.cal_null([early, late], slope, +1) == pytest.approx(5.0)
+    # with the cell's sign -1 (its votes reversed) the same ups contradict: none is kept
+    with pytest.raises(pcpd.PcpdError, match="d0's band"):
+        pcpd.cal_null([early, late], slope, -1)
+    # and the reversed ups are the ones kept
+    r_early, r_late = _cal_pt(-3.0, -64.0, 0, False), _cal_pt(13.0, 64.0, 1, False)
+    assert pcpd.cal_null([r_early, r_late], slope, -1) == pytest.approx(5.0)
+
+
+def test_cal_null_fails_on_missing_points():
+    with pytest.raises(pcpd.PcpdError, match="missing"):
+        pcpd.cal_null([_cal_pt(13.0, 64.0, 1)], 8.0, +1)
+    with pytest.raises(pcpd.PcpdError, match="missing"):
+        pcpd.cal_null([], 8.0, +1)
+

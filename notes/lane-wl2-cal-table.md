@@ -61,10 +61,12 @@ counts at 10 (0.05) and 11 (0.75) chose 11. Bits 12 and 14 balance below 8 and p
   the band's points left out, below), -24.0 ps (falling) or -17.9 ps (votes, rising). The bits
   need +1.1 to -14.3 ps.
 
-**Fix (in the characterisation, not made yet).** catrak/pcpd.py's reduce_main should not read a
+**Fix (in the characterisation).** catrak/pcpd.py's cal_null (called by reduce_main) leaves out a
 cal point whose up contradicts its v(cm) - v(cp) (for the cell's vote sense, beyond 3 ps times
-the gain). It should read the code from its other point, and fail where no point is left. A
-sturdier form places the cal groups' points about the null that g1 measured, clear of the d0
+the gain, CAL_GUARD_PS), reads the code from its other point, and fails where no point is left
+(tests/test_pcpd.py: a mirrored point in either order, falling edges, the sign, missing points).
+Run on the same stored main decks, the project's reduce_main gives the tables below number for
+number. Not done: a sturdier form would place the cal groups' points about the null that g1 measured, clear of the d0
 band. A scratch copy of reduce_main with that rule, run on the stored main decks of the run
 (main_cycles.json, no new simulation), leaves tt, ss and ff unchanged (no point is left out). It
 gives the wirescale-2 table +22.42 .. -9.24 at codes 0..10, then -14.38, -15.88, -19.84, -23.81

@@ -77,7 +77,10 @@ calibration of 05aef7a found. The model's lock points (model.lock.lock_point) at
 -2.45 .. +3.77 ps, bit 0 +1.46 ps. The lane of 05aef7a locked at 1.41 ps with cal 9. With codes
 11..15 drawn on the line to the votes' -17.86 ps instead, only bit 7 changes (13), and the lock
 points do not move by more than 0.03 ps. The training reruns at the tt, ss and ff fits reproduce
-the run's codes.json exactly. The doubled-wire lane has not been run with the fix.
+the run's codes.json exactly. The doubled-wire lane with the fix (`signoff sim signoff/catrak.toml lane --corner ss --at
+wirescale=2` on c74b3b0, 2 ngspice, 1693 s): training passed every step (delay code 19, bit 0's
+cal 9, 6.044 us), then 0 errors in 256 bits, eye 196.1 mV / 0.703 UI, lock_error_ps 0.99 (20.59
+before), height / width agreement 3.67 / 18.92 %, 0.2643 pJ/b, timing_margin_ui 0.408.
 
 **Left as it is.** rx_pcpd's d0 band reaches 15.7 ps into the samplers' UI with doubled wires.
 The fit puts the even sampler's instant 16.5 ps after dqs_i, and the bench's dqs_q comes 41.7 ps

@@ -654,7 +654,14 @@ def write(run, out, config, commit=None, command=None):
             "track_off_error_ui", "track_code_span_rise", "track_code_span_fall", "track_error_bit0_ui"]
     L.extend(md_table(["figure"] + list(CORNERS), corner_table(model, keys)))
     w("")
-    w(f"- The loop's bandwidth: {NOT_PRINTED} (no bench prints it).")
+    w("- The loop's speed (model bench, model/tracking.py slew_limit): a bang-bang loop has no "
+      "linear bandwidth; it follows a drift up to its slew limit, one delay-line step each "
+      "`track_cycles_per_step` cycles of 750 MHz when every qualified vote of the sixteen "
+      "detectors goes one way, and a sine skew of 0.1 UI peak up to `track_bw_mhz_01ui`:")
+    w("")
+    keys = ["track_cycles_per_step", "track_step_ps", "track_slew_ps_per_us", "track_bw_mhz_01ui"]
+    L.extend(md_table(["figure"] + list(CORNERS), corner_table(model, keys)))
+    w("")
     w(f"- The range of skew it follows: {NOT_PRINTED} as such. The loop steps the delay-line code "
       "between 0 and 127, so it can follow the skew that the delay line spans from the trained code "
       "to either end:")

@@ -10,7 +10,8 @@ catrak.spice.header_text and takes the cells from cells/, in build/model/CORNER/
 Prints `name = number` lines: eye_height_mv, eye_width_ui, eye_centre_ps (peak-distortion eye
 at the sampler input, bit 0, neighbours switching), timing_margin_ui and ber_log10_at_centre
 (the BER estimate), track_error_ui, track_off_error_ui, ramp_pct_per_us (the 5 %-in-1-us supply
-ramp, worst of a falling and a rising ramp), the voltage budget vbud_* and the timing budget
+ramp, worst of a falling and a rising ramp), the loop's slew limit (track_slew_ps_per_us,
+track_bw_mhz_01ui: model/tracking.py slew_limit), the voltage budget vbud_* and the timing budget
 tbud_*, the lock point of bit 0 at the codes (model_lock_point_ps) and its sensitivity to the TX
 clock's duty error in ps of lock a ps of duty (lock_ps_per_duty_ps, and its data and strobe shares;
 model/lock.py; duty_sensitivity_measured says whether they were), and diagnostics; then the budgets as tables (lines starting with #). Exits non-zero
@@ -130,6 +131,12 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0):
     out["track_error_bit0_ui"] = worst_b0
     out["track_off_error_ui"] = worst_off
     out["ramp_pct_per_us"] = pct / ramp_us
+    # the loop's slew-rate limit at the trained code (model/tracking.py slew_limit)
+    sw = tracking.slew_limit(f["dline"]["delay_ps"], code, thr, n_bits=sl.n_bits)
+    out["track_cycles_per_step"] = sw["cycles_per_step"]
+    out["track_step_ps"] = sw["step_ps"]
+    out["track_slew_ps_per_us"] = sw["slew_ps_per_us"]
+    out["track_bw_mhz_01ui"] = sw["bw_mhz_01ui"]
     # the lock point of bit 0 at these codes and its sensitivity to the TX clock's duty error
     # (model/lock.py)
     # (model/lock.py); a fit without the serialiser's or the strobe's duty figures, or with no

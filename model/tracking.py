@@ -116,3 +116,28 @@ def ramp_run(plant, code, cal, thr, pct=-5.0, ramp_us=1.0, lead_us=0.1, tail_us=
     worst = int(np.argmax(err.max(0)))
     return {"error_ui": float(err.max()), "error_bit0_ui": float(err[:, 0].max()),
             "worst_bit": worst, "ramp_pct_per_us": abs(pct) / ramp_us, "run": r}
+
+
+def slew_limit(delay_ps, code, thr, n_bits=16, span=8):
+    """The loop's fastest steady drift, from the accumulator's rule: when every qualified decision
+    of the n_bits detectors votes one way, the sum per cycle is n_bits * DECISIONS * QUALIFY_P
+    (64.5 for sixteen), and as a step clears the accumulator (the remainder is dropped) the code
+    moves one step each ceil(thr / that) cycles and no faster (the latency delays the steps but
+    does not space them). A step is the mean delay-line step over
+    `span` codes either side of `code` (delay_ps: ps for each of the 128 codes). Returns dict:
+    cycles_per_step, step_ps, slew_ps_per_us, and bw_mhz_01ui: the highest frequency of a sine
+    skew of 0.1 UI (8.33 ps at 12 Gb/s) peak that the slew follows, slew / (2 pi A) (a bang-bang
+    loop has no linear bandwidth; this is its slew-rate corner)."""
+    d = np.asarray(delay_ps, float)
+    if d.shape != (128,) or not np.all(np.isfinite(d)):
+        raise ValueError("delay_ps must be 128 finite numbers")
+    if not 0 <= int(code) <= 127:
+        raise ValueError(f"code {code} outside 0..127")
+    lo, hi = max(0, int(code) - span), min(127, int(code) + span)
+    step = abs(d[hi] - d[lo]) / (hi - lo)
+    votes = n_bits * DECISIONS * QUALIFY_P
+    cycles = int(np.ceil(max(1, int(thr)) / votes))
+    slew = step / (cycles * CYCLE_US)
+    amp = 0.1 * 1e12 / 12e9
+    return {"cycles_per_step": float(cycles), "step_ps": float(step),
+            "slew_ps_per_us": float(slew), "bw_mhz_01ui": float(slew / (2 * np.pi * amp))}

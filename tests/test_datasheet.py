@@ -60,7 +60,8 @@ def test_known_answer(run, tmp_path):
     assert "| `run0_merge_shift` | 1 | 0 | not printed by the run |" in lines(text)
     assert "| `word_slip` | 2 | not printed by the run | not printed by the run |" in lines(text)
     # what the run did not print, and what is not met
-    assert "- The loop's bandwidth: not printed by the run (no bench prints it)." in lines(text)
+    assert "| `track_slew_ps_per_us` | not printed by the run | not printed by the run | not printed by the run |" \
+        in lines(text)
     assert "| `track_error_ui` | not printed by the run | not printed by the run | not printed by the run |" \
         in lines(text)
     assert "The run has no flow figures: flow_routed (not measured)." in lines(text)

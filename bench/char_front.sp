@@ -15,7 +15,10 @@
 *   dq_sl   1.2 fF: rx_pcpd's dq input (one slvt 10n/10p inverter, 20 fins of gate) and wire
 *   qe, qo  0.25 fF: rx_dmx4's d input (an lc_dff and an lc_latch input, 0.11 fF each) and wire
 *   cki     1.3 fF: rx_pcpd's dqs_i input (slvt 10n/10p) and rx_dmx4's clock (a 1-fin inverter)
-*   ckib    0.40 fF: rx_dmx4's clock and rx_rstsync's (a 2-fin inverter);  ckq 1.2 fF: rx_pcpd's dqs_q input
+*   ckib    0.15 fF: rx_dmx4's clock;  ckq 1.2 fF: rx_pcpd's dqs_q input
+* ckib also drives the lane's own rx_rstsync (the cell itself, arst low: running, as after the lane's
+* reset), whose clock load (0.335 / 0.443 fF at ss / ff, catrak/framing.py) is more than its clock
+* inverter alone.
 * Trims at code 16 (no added offset) through 1 kohm, as in the lane.
 
 .param vref_ratio = 0.165
@@ -77,5 +80,8 @@ Rck   ck_src ck_in 50
 Xckb  ck_in vdd_stim 0 ck_i BUFx4_ASAP7_75t_R
 Xdist ck_i ck_i cki ckib ckq vdd_dist 0 dqs_dist
 Ccki  cki  0 {1.3f*cscale}
-Cckib ckib 0 {0.40f*cscale}
+Cckib ckib 0 {0.15f*cscale}
+Vrsa  rs_arst 0 0
+Vrss  vdd_rss 0 {vdd}
+Xrss  rs_arst ckib rs_rst rs_rstl vdd_rss 0 rx_rstsync
 Cckq  ckq  0 {1.2f*cscale}

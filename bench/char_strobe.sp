@@ -18,8 +18,10 @@
 *
 * Loads that stand in for blocks outside this deck (ideal C, scaled by cscale):
 *   cki 0.15 fF: rx_dmx4's clock input (one 1-fin inverter) and wire
-*   ckib 0.40 fF: rx_dmx4's clock input and wire (0.15 fF) and rx_rstsync's (one 2-fin inverter,
-*     0.25 fF: twice rx_dmx4's measured 1-fin input)
+*   ckib 0.15 fF: rx_dmx4's clock input and wire
+* ckib also drives the lane's own rx_rstsync (the cell itself, arst low: running, as after the lane's
+* reset), since its clock load (0.335 / 0.443 fF at ss / ff in catrak/framing.py) is more than its
+* clock inverter alone.
 *   qe, qo    0.25 fF: rx_dmx4's d input;  up 0.6 fF: the logic's input, as in the lane
 
 .param vref_ratio = 0.165
@@ -97,4 +99,7 @@ Rca0  ca0 0 1k
 Xpd   0 cki ckq ca0 ca1 ca2 ca3 up vdd_pd 0 rx_pcpd
 Clup  up 0 {0.6f*cscale}
 Cdmxe cki  0 {0.15f*cscale}
-Cdmxo ckib 0 {0.40f*cscale}
+Cdmxo ckib 0 {0.15f*cscale}
+Vrsa  rs_arst 0 0
+Vrss  vdd_rss 0 {vdd}
+Xrss  rs_arst ckib rs_rst rs_rstl vdd_rss 0 rx_rstsync

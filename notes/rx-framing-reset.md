@@ -76,3 +76,14 @@ its own clkout (cells/rx_dmx4.sp), which a clock tree's insertion delay would ea
 both words are mid-way: at ss odd setup / hold 215 / 444 ps, even 295 / 365 ps; at ff odd 233 / 431 ps,
 even 315 / 349 ps (start-state bench, catrak.framing.capture_margins; the lane prints the same
 figures from its own waveforms).
+
+## The characterisation's clock load of rx_rstsync
+
+The characterisation's strobe and front decks stood rx_rstsync in with 0.25 fF on ckib, an
+estimate from its clock inverter alone, while its start-state bench (catrak/framing.py) measures
+0.335 / 0.443 fF at ss / ff (its falling-edge flop's transmission gates sit on ckib too). Both
+decks now drive the cell itself (arst low, on its own supply), with rx_dmx4's 0.15 fF beside it.
+At ss (`python3 -m catrak.characterise --corner ss` on 88c301a with the change): eye_minus_ckib
+35.43 -> 35.48 ps, eye_minus_cki 39.15 -> 39.16 ps, the strobe's TIE 0.357 -> 0.357 ps, the pulses
+within 0.06 mV, and `python3 -m catrak.train` on that fit gave the run of 98d6a54's ss codes.json
+exactly (delay code 46, cal 6 for bit 0).

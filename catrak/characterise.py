@@ -445,7 +445,7 @@ def amp_job(run_dir, key, header_path, netlist_path, vdd, sigvt1):
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
             f"dc Vin {lo:.6f} {hi:.6f} 0.0002",
             "wrdata amp.txt v(in) v(vref) v(outp) v(outn) v(outp2) v(outn2)",
-            "quit", ".endc", ".end"]
+            "rusage all", "quit", ".endc", ".end"]
     path = os.path.join(d, "amp.cir")
     with open(path, "w") as f:
         f.write("\n".join(deck) + "\n")
@@ -756,6 +756,10 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
                         " (no figure is filled in for it)")
     run_dir = os.path.abspath(run_dir)
     os.makedirs(run_dir, exist_ok=True)
+    # the run records of an earlier characterisation in this folder would be counted again
+    for d, _, files in os.walk(run_dir):
+        if "spice_runs.jsonl" in files:
+            os.remove(os.path.join(d, "spice_runs.jsonl"))
     t_start = time.time()
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(header_path) as f:
@@ -984,12 +988,23 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     fit["cost"] = {"wall_s": round(time.time() - t_start, 1),
                    "cpu_s": round(ru1.ru_utime - ru0.ru_utime + ru1.ru_stime - ru0.ru_stime, 1),
-                   "runs": cost}
+                   "runs": cost, "ngspice": cost_by_part(run_dir)}
     with open(os.path.join(run_dir, out_name), "w") as f:
         json.dump(fit, f, indent=1)
     with open(os.path.join(run_dir, "char_details.json"), "w") as f:
         json.dump(_jsonable(extra), f, indent=1)
     return fit
+
+
+def cost_by_part(run_dir):
+    """ngspice's own counts of the characterisation's runs (catrak.spice.record_run), summed for
+    each deck and part (the first folder under run_dir: front_v0, dline, pcpd, ...): analysis_s
+    (CPU seconds of the analyses), iterations (Newton, the operating points' included),
+    tran_iterations, tran_points and runs."""
+    by = {}
+    for r in spice.run_costs(run_dir):
+        by.setdefault(r["where"].split(os.sep)[0], []).append(r)
+    return {k: spice.sum_costs(v) for k, v in sorted(by.items())}
 
 
 def _jsonable(x):

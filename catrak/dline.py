@@ -314,7 +314,7 @@ def deck_text(title, header_path, netlist_path, body, tstop, saves, data_file):
         "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
         f"tran 1p {tstop * 1e12:.1f}p 0 1p",
         f"wrdata {data_file} {' '.join(saves)}",
-        "quit", ".endc", ".end"]) + "\n"
+        "rusage all", "quit", ".endc", ".end"]) + "\n"
 
 
 def fixed_deck(code, header_path, netlist_path):

@@ -928,7 +928,7 @@ def main_deck(header_path, netlist_path, corner, prm, groups, t_path, name="main
             saves += [f"v(ck_{g})", f"v(q_{g})"]
     d += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
           f"tran 0.5p {tstop:.1f}p 0 1p uic", "linearize",
-          f"wrdata {name}.txt " + " ".join(saves), "quit", ".endc", ".end"]
+          f"wrdata {name}.txt " + " ".join(saves), "rusage all", "quit", ".endc", ".end"]
     return "\n".join(d) + "\n", saves, tstop
 
 
@@ -1182,7 +1182,7 @@ def timing_mc_deck(header_path, corner, prm, lines):
                   f"v(xpd{k}.cks)"]
     d += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
           f"tran 0.5p {tstop:.1f}p 0 1p uic", "linearize", "wrdata mc.txt " + " ".join(saves),
-          "quit", ".endc", ".end"]
+          "rusage all", "quit", ".endc", ".end"]
     return "\n".join(d) + "\n", saves, pts, draws
 
 
@@ -1255,7 +1255,7 @@ def sampler_deck(header_path, corner, prm, lines, draws, brackets, vcm):
     tstop = t0 + (ncyc + 0.9) * SA_CLK_PS
     d += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
           f"tran 0.5p {tstop:.1f}p 0 1p uic", "linearize", "wrdata sa.txt " + " ".join(saves),
-          "quit", ".endc", ".end"]
+          "rusage all", "quit", ".endc", ".end"]
     return "\n".join(d) + "\n", saves, t0
 
 

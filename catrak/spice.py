@@ -8,6 +8,7 @@ when its log shows an error, an abort or a time-step failure, or when the data f
 write is missing, short or garbled.
 """
 import contextlib
+import json
 import math
 import os
 import re
@@ -261,6 +262,7 @@ def run(deck, run_dir, timeout_s=3600):
         here = os.path.dirname(os.path.abspath(deck)) == os.path.abspath(run_dir)
         # one of the process's ngspice slots for the run (the limits count from the start)
         with _SLOTS["sem"]:
+            t_wall = time.time()
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             p = subprocess.Popen(["ngspice", "-b",
                                   os.path.basename(deck) if here else os.path.abspath(deck)],
@@ -298,7 +300,66 @@ def run(deck, run_dir, timeout_s=3600):
     bad = [ln for ln in log.splitlines() if BAD_LOG.search(ln) and "warning" not in ln.lower()]
     if bad:
         raise SpiceError(f"ngspice reported trouble on {deck}: {bad[:3]}")
+    record_run(run_dir, deck, log, time.time() - t_wall)
     return log, cpu
+
+
+RUSAGE_KEYS = {"analysis_s": "Total analysis time (seconds)", "iterations": "Total iterations",
+               "tran_iterations": "Transient iterations", "tran_points": "Transient timepoints",
+               "rejected_points": "Rejected timepoints"}
+
+
+def rusage_counts(log):
+    """What `rusage all` printed at a run's end: analysis_s (ngspice's CPU seconds of its
+    analyses), iterations (Newton iterations, the operating point's included),
+    tran_iterations, tran_points and rejected_points, each the last value in the log; a count
+    that is not there is None (a deck without `rusage all`)."""
+    out = {}
+    for key, label in RUSAGE_KEYS.items():
+        m = re.findall(r"^\s*" + re.escape(label) + r"\s*=\s*([0-9.eE+-]+)", log, re.M)
+        out[key] = None if not m else (float(m[-1]) if key == "analysis_s" else int(float(m[-1])))
+    return out
+
+
+def run_costs(root):
+    """Every run record (record_run) under root, each with its folder relative to root as
+    "where", sorted by folder and deck. A garbled record line raises SpiceError."""
+    out = []
+    for d, _, files in os.walk(root):
+        if "spice_runs.jsonl" not in files:
+            continue
+        path = os.path.join(d, "spice_runs.jsonl")
+        with open(path) as f:
+            for n, ln in enumerate(f, start=1):
+                if not ln.strip():
+                    continue
+                try:
+                    rec = json.loads(ln)
+                except ValueError as e:
+                    raise SpiceError(f"{path}:{n}: garbled run record") from e
+                rec["where"] = os.path.relpath(d, root)
+                out.append(rec)
+    return sorted(out, key=lambda r: (r["where"], r["deck"]))
+
+
+def sum_costs(records):
+    """Sums of analysis_s, iterations, tran_iterations and tran_points over records, with the
+    count of runs; a sum over records where a count is missing is None."""
+    out = {"runs": len(records)}
+    for k in ("analysis_s", "iterations", "tran_iterations", "tran_points"):
+        vals = [r.get(k) for r in records]
+        out[k] = None if any(v is None for v in vals) else \
+            (round(sum(vals), 1) if k == "analysis_s" else int(sum(vals)))
+    return out
+
+
+def record_run(run_dir, deck, log, wall_s):
+    """Append one line (JSON) for a finished run to run_dir/spice_runs.jsonl: the deck's name,
+    its wall seconds and rusage_counts(log). A record of the cost, never a figure."""
+    rec = {"deck": os.path.basename(deck), "wall_s": round(wall_s, 2)}
+    rec.update(rusage_counts(log))
+    with open(os.path.join(run_dir, "spice_runs.jsonl"), "a") as f:
+        f.write(json.dumps(rec) + "\n")
 
 
 def read_wrdata(path, names):

@@ -273,3 +273,25 @@ def test_a_failing_part_is_named(monkeypatch):
     monkeypatch.setitem(C.PARTS, "pcpd", ("nokit_bad", "characterise"))
     with pytest.raises(C.CharError, match="catrak.nokit_bad.characterise failed.*no null found"):
         C._call("pcpd", "dir", "h", "n", "tt", jobs=1)
+
+
+def test_cost_by_part_sums_each_first_folder(tmp_path):
+    import json as _json
+    recs = {"front_v0": [{"deck": "front.cir", "analysis_s": 30.0, "iterations": 100,
+                          "tran_iterations": 90, "tran_points": 50}],
+            os.path.join("pcpd", "main"): [
+                {"deck": "pilot.cir", "analysis_s": 1.5, "iterations": 10, "tran_iterations": 10,
+                 "tran_points": 5},
+                {"deck": "main.cir", "analysis_s": 20.0, "iterations": 200,
+                 "tran_iterations": 200, "tran_points": 70}],
+            os.path.join("pcpd", "mc"): [{"deck": "mc.cir", "analysis_s": 8.0, "iterations": 30,
+                                          "tran_iterations": 30, "tran_points": 9}]}
+    for d, rows in recs.items():
+        os.makedirs(tmp_path / d)
+        (tmp_path / d / "spice_runs.jsonl").write_text(
+            "".join(_json.dumps(r) + "\n" for r in rows))
+    c = C.cost_by_part(str(tmp_path))
+    assert sorted(c) == ["front_v0", "pcpd"]
+    assert c["pcpd"] == {"runs": 3, "analysis_s": 29.5, "iterations": 240,
+                         "tran_iterations": 240, "tran_points": 84}
+    assert c["front_v0"]["tran_points"] == 50

@@ -246,3 +246,47 @@ def test_progress_ticking_repeats_the_stage_until_the_step_ends(tmp_path):
     n = len(lines)
     time.sleep(0.15)
     assert len((tmp_path / "progress.txt").read_text().splitlines()) == n    # stopped
+
+
+RC_TRAN = """* an RC step: rusage counts
+V1 a 0 pulse(0 1 10p 1p 1p 1n 2n)
+R1 a b 1k
+C1 b 0 10f
+.control
+tran 1p 200p 0 1p
+rusage all
+.endc
+.end
+"""
+
+
+def test_run_records_ngspice_counts_and_sums_them(tmp_path):
+    run_text(tmp_path, RC_TRAN)
+    recs = spice.run_costs(str(tmp_path))
+    assert len(recs) == 1 and recs[0]["deck"] == "deck.sp" and recs[0]["where"] == "run"
+    r = recs[0]
+    # 200 ps at a 1 ps largest step: at least 200 time points, each one Newton iteration or more
+    assert 200 <= r["tran_points"] <= 400 and r["tran_iterations"] >= r["tran_points"]
+    assert r["iterations"] >= r["tran_iterations"] and r["analysis_s"] >= 0
+    (tmp_path / "run" / "deck.sp").write_text(GOOD)            # no rusage: counts are None
+    spice.run(str(tmp_path / "run" / "deck.sp"), str(tmp_path / "run"), timeout_s=120)
+    recs = spice.run_costs(str(tmp_path))
+    assert len(recs) == 2 and any(x["tran_points"] is None for x in recs)
+    s = spice.sum_costs([r, r])
+    assert s["runs"] == 2 and s["tran_points"] == 2 * r["tran_points"]
+    assert spice.sum_costs(recs)["tran_points"] is None        # a missing count is no zero
+
+
+def test_rusage_counts_known_and_garbled_records(tmp_path):
+    log = ("Total iterations = 18493\nTransient iterations = 16363\n"
+           "Transient timepoints = 5207\nRejected timepoints = 3\n"
+           "Total analysis time (seconds) = 31.5484\n")
+    c = spice.rusage_counts(log)
+    assert c == {"analysis_s": 31.5484, "iterations": 18493, "tran_iterations": 16363,
+                 "tran_points": 5207, "rejected_points": 3}
+    assert spice.rusage_counts("no counts here")["iterations"] is None
+    d = tmp_path / "x"
+    d.mkdir()
+    (d / "spice_runs.jsonl").write_text('{"deck": "a"}\nnot json\n')
+    with pytest.raises(spice.SpiceError):
+        spice.run_costs(str(tmp_path))

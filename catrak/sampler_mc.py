@@ -82,7 +82,7 @@ def deck_text(header_path, netlist_path, params, control, inputs=DC_INPUTS):
     lines += [f".param {k}={v:.9g}" for k, v in p.items()]
     lines += list(inputs)
     lines += [f".include {FIXTURE}", ".control", "set num_threads=1"] + control + \
-             ["quit", ".endc", ".end"]
+             ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -187,48 +187,93 @@ class Bench:
         ones = sum(1 for v in q if v > self.vdd / 2)
         return (ones * n) // counted
 
-    def trip(self, code, lo_mv, hi_mv, iters, tag="trip"):
+    def trip(self, code, lo_mv, hi_mv, iters, tag="trip", band=None):
         """Trip point (mV, inp - inn where q flips) at trim code `code`, by bisection between
         lo_mv and hi_mv inside one ngspice run. Each step is a 3-decision transient from the DC
         start at a static input; decisions 2 and 3 classify it: both 1 -> above the trip, both 0
         -> below, one of each (the sampler alternates: within its memory window, ~0.5 mV wide at
         tt) -> the trip point is this input, and the search stops. Returns (trip_mv, steps, edge)
-        where steps lists (input_mv, q1, q2, q3) and edge flags a trip at or beyond the window. Python replays the search from the echoed steps and
-        fails if ngspice's branch differs."""
+        where steps lists (input_mv, q1, q2, q3) and edge flags a trip at or beyond the window.
+        Python replays the search from the echoed steps and fails if ngspice's branch differs.
+
+        band (lo, hi) in mV: a step whose input lies above hi is taken as above the trip and one
+        below lo as below it, without a transient (its row is (input_mv, None, None, None)); the
+        caller must know that the trip lies inside the band, well away from its ends
+        (trip_table checks it after the search). The steps, and so the result, are then those of
+        the search without a band."""
         vth = self.vdd / 2
+        sim = ["  alter vp dc = vpx", "  alter vn dc = vnx",
+               f"  tran 1p {t_read(3) + 1e-12:.6e}"] + ["  " + s for s in self._meas(3)] + \
+              ["  echo BIS $midv $&q1 $&q2 $&q3",
+               f"  let nh = (q2 gt {vth:.6g}) + (q3 gt {vth:.6g})"]
         ctl = [f"set lo = {lo_mv * 1e-3:.9g}", f"set hi = {hi_mv * 1e-3:.9g}",
                "foreach it " + " ".join(str(i) for i in range(1, iters + 1)),
                "  let mid = ($lo + $hi)/2",
                f"  let vpx = {self.cm:.9g} + mid/2", f"  let vnx = {self.cm:.9g} - mid/2",
-               "  alter vp dc = vpx", "  alter vn dc = vnx", "  set midv = \"$&mid\"",
-               f"  tran 1p {t_read(3) + 1e-12:.6e}"] + ["  " + s for s in self._meas(3)] + \
-              ["  echo BIS $midv $&q1 $&q2 $&q3",
-               f"  let nh = (q2 gt {vth:.6g}) + (q3 gt {vth:.6g})",
-               "  if nh = 2", "    set hi = \"$midv\"", "  end",
-               "  if nh = 0", "    set lo = \"$midv\"", "  end",
-               "  if nh = 1", "    break", "  end",
-               "end", "echo BISDONE $lo $hi"]
+               "  set midv = \"$&mid\""]
+        if band is None:
+            ctl += sim
+        else:
+            # outside the band: the step's outcome without a transient (nh 2: above, 0: below)
+            ctl += [f"  let above = mid gt {band[1] * 1e-3:.9g}",
+                    f"  let below = mid lt {band[0] * 1e-3:.9g}",
+                    "  let nh = 2 * above", "  if above + below = 0"] + \
+                   ["  " + s for s in sim] + \
+                   ["  else", "    echo SKIP $midv $&nh", "  end"]
+        ctl += ["  if nh = 2", "    set hi = \"$midv\"", "  end",
+                "  if nh = 0", "    set lo = \"$midv\"", "  end",
+                "  if nh = 1", "    break", "  end",
+                "end", "echo BISDONE $lo $hi"]
         log = self._run(tag, code, ctl)
-        rows = parse_tagged(log, "BIS", 4)
+        rows = []
+        for ln in log.splitlines():
+            tok = ln.split()
+            if tok and tok[0] in ("BIS", "SKIP"):
+                want = 5 if tok[0] == "BIS" else 3
+                if len(tok) != want:
+                    raise spice.SpiceError(f"unparsed {tok[0]} line: {ln!r}")
+                try:
+                    v = [float(x) for x in tok[1:]]
+                except ValueError as e:
+                    raise spice.SpiceError(f"unparsed {tok[0]} line: {ln!r}") from e
+                rows.append(v if tok[0] == "BIS" else [v[0], None, int(v[1])])
         done = parse_tagged(log, "BISDONE", 2)
         if len(done) != 1 or not rows:
             raise spice.SpiceError(f"{self.run_dir}/{tag}.log: bisection did not finish")
-        return replay_bisection(rows, lo_mv, hi_mv, iters, vth, done[0])
+        return replay_bisection(rows, lo_mv, hi_mv, iters, vth, done[0], band=band)
 
 
-def replay_bisection(rows, lo_mv, hi_mv, iters, vth, done=None):
+def replay_bisection(rows, lo_mv, hi_mv, iters, vth, done=None, band=None):
     """Check a bisection's echoed steps (input V, q1, q2, q3) against the rule and return
     (trip_mv, steps). The trip is the input where decisions 2 and 3 disagreed, else the middle
     of the last bracket. edge is None, or "lo" / "hi" when every step went the same way (the trip
-    lies at or beyond that end of the window)."""
+    lies at or beyond that end of the window). With band (lo, hi) in mV (Bench.trip), a step
+    outside it is a row (input V, None, nh) taken as above (nh 2, input above hi) or below
+    (nh 0, input below lo) the trip, and a step inside it must be simulated."""
     lo, hi = lo_mv * 1e-3, hi_mv * 1e-3
     steps, seen = [], set()
-    for i, (mid, q1, q2, q3) in enumerate(rows):
+    for i, row in enumerate(rows):
+        mid = row[0]
         want = (lo + hi) / 2
         if abs(mid - want) > 1e-9:
             raise spice.SpiceError(f"bisection step {i + 1}: input {mid} V, rule gives {want} V")
-        steps.append((mid * 1e3, q1, q2, q3))
-        nh = int(q2 > vth) + int(q3 > vth)
+        implied = None
+        if band is not None and mid * 1e3 > band[1]:
+            implied = 2
+        elif band is not None and mid * 1e3 < band[0]:
+            implied = 0
+        skipped = len(row) == 3 and row[1] is None
+        if skipped != (implied is not None) or (skipped and row[2] != implied):
+            raise spice.SpiceError(f"bisection step {i + 1}: input {mid * 1e3:.4f} mV "
+                                   f"{'skipped' if skipped else 'simulated'} against the band "
+                                   f"{band}")
+        if skipped:
+            steps.append((mid * 1e3, None, None, None))
+            nh = implied
+        else:
+            q1, q2, q3 = row[1:]
+            steps.append((mid * 1e3, q1, q2, q3))
+            nh = int(q2 > vth) + int(q3 > vth)
         if nh == 1:
             if i != len(rows) - 1:
                 raise spice.SpiceError("bisection went on after mixed decisions")
@@ -246,10 +291,11 @@ def replay_bisection(rows, lo_mv, hi_mv, iters, vth, done=None):
     return (lo + hi) / 2 * 1e3, steps, edge
 
 
-def trip_search(bench, code, half_mv, iters, tag, wide_mv=128.0, wide_iters=10):
+def trip_search(bench, code, half_mv, iters, tag, wide_mv=128.0, wide_iters=10, band=None):
     """Trip point at `code` in a window of +-half_mv around 0; if it lies at the window's edge,
-    once more in +-wide_mv. Fails if it lies beyond that too. Returns (trip_mv, steps)."""
-    trip, steps, edge = bench.trip(code, -half_mv, half_mv, iters, tag=tag)
+    once more in +-wide_mv. Fails if it lies beyond that too. Returns (trip_mv, steps). band:
+    see Bench.trip (the first search only)."""
+    trip, steps, edge = bench.trip(code, -half_mv, half_mv, iters, tag=tag, band=band)
     if edge is None:
         return trip, steps
     trip, steps2, edge = bench.trip(code, -wide_mv, wide_mv, wide_iters, tag=tag + "_wide")
@@ -320,10 +366,38 @@ def clk_to_q_from_wave(t, clk, q, vdd, first, m):
     return float(np.mean(rise)), float(np.mean(fall))
 
 
-def _trip_one(run_dir, header_path, netlist_path, vdd, code):
+# The trip table's search: 9 halvings of +-80 mV, one transient a step. Codes 0 and 31 are
+# searched in full first; every other code's trip is predicted on the straight line between them
+# (the trim is binary weighted: the table is straight within 0.8 to 1.4 mV at tt, ss, ff and ss
+# with doubled wires), and a step whose input lies more than TRIP_BAND_MV from the prediction is
+# taken as above or below the trip without its transient (Bench.trip's band): at tt the table runs
+# 165 transients instead of 245. The steps are those of the full search, and so the trip, as long
+# as the trip lies inside the band, clear of its ends: a decision TRIP_GUARD_MV or more from the
+# trip is certain (the memory window is about 0.5 mV at tt). A trip found less than TRIP_GUARD_MV
+# inside the band's ends is searched again in full (counted in trip_full_searches). The tables at
+# tt, ss and ff equalled those of the full search number for number (notes/ci-cost.md).
+TRIP_HALF_MV, TRIP_ITERS = 80.0, 9
+TRIP_BAND_MV = 6.0
+TRIP_GUARD_MV = 2.0
+
+
+def _trip_one(run_dir, header_path, netlist_path, vdd, code, pred_mv=None):
+    """(trip_mv, transients run, full searches) at `code`; pred_mv: the predicted trip (band
+    search, checked), None: the full search."""
     b = Bench(os.path.join(run_dir, f"code{code:02d}"), header_path, netlist_path, vdd)
-    trip, _ = trip_search(b, code, 80.0, 9, tag="trip", wide_mv=160.0, wide_iters=10)
-    return trip
+    if pred_mv is not None:
+        band = (pred_mv - TRIP_BAND_MV, pred_mv + TRIP_BAND_MV)
+        trip, steps = trip_search(b, code, TRIP_HALF_MV, TRIP_ITERS, tag="trip", wide_mv=160.0,
+                                  wide_iters=10, band=band)
+        if abs(trip - pred_mv) <= TRIP_BAND_MV - TRIP_GUARD_MV:
+            return trip, sum(1 for st in steps if st[1] is not None), 0
+        n_band = len(steps)
+    else:
+        n_band = 0
+    trip, steps = trip_search(b, code, TRIP_HALF_MV, TRIP_ITERS,
+                              tag="trip" if pred_mv is None else "trip_full",
+                              wide_mv=160.0, wide_iters=10)
+    return trip, n_band + len(steps), 1 if pred_mv is not None else 0
 
 
 def trip_table(run_dir, header_path, netlist_path, corner, jobs=1):
@@ -332,15 +406,25 @@ def trip_table(run_dir, header_path, netlist_path, corner, jobs=1):
     Returns dict(trip_mv=[32], clk_to_q_ps=max of the mean q rise and q fall at +-2 mV
     alternating about the code-16 trip point, aperture_ps=None, noise_mv_rms=None): trip points by bisection (+-80 mV, 9
     halvings, 0.31 mV; a decision pair that alternates stops the search at that input), in the
-    fixture bench/sampler_mc.sp at the corner of header_path (vdd from the locked corner)."""
+    fixture bench/sampler_mc.sp at the corner of header_path (vdd from the locked corner); codes
+    1 to 30 with the steps far from the trip left out (TRIP_BAND_MV above), the same trips.
+    Also trip_transients (the search transients run) and trip_full_searches."""
     vdd = float(spice.corner(corner)["vdd"])
     os.makedirs(run_dir, exist_ok=True)
-    trip = pool_map(jobs, [(_trip_one, (run_dir, header_path, netlist_path, vdd, c))
-                           for c in range(NCODE)])
+    ends = pool_map(jobs, [(_trip_one, (run_dir, header_path, netlist_path, vdd, c))
+                           for c in (0, NCODE - 1)])
+    t0, t31 = ends[0][0], ends[1][0]
+    mid = pool_map(jobs, [(_trip_one, (run_dir, header_path, netlist_path, vdd, c,
+                                       t0 + (t31 - t0) * c / (NCODE - 1)))
+                          for c in range(1, NCODE - 1)])
+    res = [ends[0]] + mid + [ends[1]]
+    trip = [r[0] for r in res]
     rise, fall = clk_to_q(Bench(os.path.join(run_dir, "clkq"), header_path, netlist_path, vdd),
                           centre_mv=trip[16])
     return {"trip_mv": trip, "clk_to_q_ps": max(rise, fall), "clk_to_q_rise_ps": rise,
-            "clk_to_q_fall_ps": fall, "aperture_ps": None, "noise_mv_rms": None}
+            "clk_to_q_fall_ps": fall, "aperture_ps": None, "noise_mv_rms": None,
+            "trip_transients": sum(r[1] for r in res),
+            "trip_full_searches": sum(r[2] for r in res)}
 
 
 def one_sample(run_dir, header_path, netlist_path, vdd, devs, seed, sigvt1, n, counted):

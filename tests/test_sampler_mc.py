@@ -67,6 +67,93 @@ def test_replay_rejects_a_wrong_step_or_count():
         S.replay_bisection(alt, -64, 64, 9, VTH)
 
 
+def band_rows(rows, band):
+    """The rows of a full search as Bench.trip echoes them with a band: steps outside it skipped."""
+    out = []
+    for r in rows:
+        m = r[0] * 1e3
+        if m > band[1]:
+            out.append([r[0], None, 2])
+        elif m < band[0]:
+            out.append([r[0], None, 0])
+        else:
+            out.append(r)
+    return out
+
+
+@pytest.mark.parametrize("trip", [-37.3, 12.9, 59.4])
+def test_replay_with_a_band_gives_the_full_search(trip):
+    rows, done = fake_rows(trip, -80, 80, 9)
+    full = S.replay_bisection(rows, -80, 80, 9, VTH, done)
+    band = (trip - 6.0, trip + 6.0)
+    br = band_rows(rows, band)
+    assert 2 <= sum(1 for r in br if r[1] is None) < len(br)        # some skipped, not all
+    got = S.replay_bisection(br, -80, 80, 9, VTH, done, band=band)
+    assert got[0] == full[0] and got[2] is None
+    assert [s[0] for s in got[1]] == [s[0] for s in full[1]]
+
+
+def test_replay_with_a_band_rejects_wrong_skips():
+    rows, done = fake_rows(12.9, -80, 80, 9)
+    band = (6.9, 18.9)
+    br = band_rows(rows, band)
+    with pytest.raises(spice.SpiceError):                  # a step outside the band simulated
+        S.replay_bisection(rows, -80, 80, 9, VTH, done, band=band)
+    k = next(i for i, r in enumerate(br) if r[1] is not None)
+    inside = [r[:] for r in br]
+    inside[k] = [inside[k][0], None, 2]                    # a step inside the band skipped
+    with pytest.raises(spice.SpiceError):
+        S.replay_bisection(inside, -80, 80, 9, VTH, done, band=band)
+    flip = [r[:] for r in br]
+    flip[0] = [flip[0][0], None, 2]                        # 0 mV is below the band: nh 0, not 2
+    with pytest.raises(spice.SpiceError):
+        S.replay_bisection(flip, -80, 80, 9, VTH, done, band=band)
+
+
+class FakeTripBench:
+    """Stands in for Bench in _trip_one: a sampler with a known trip, searched by the rule."""
+    trip_mv = 20.0
+    calls = []
+
+    def __init__(self, *a, **k):
+        pass
+
+    def trip(self, code, lo_mv, hi_mv, iters, tag="trip", band=None):
+        # the search as Bench.trip runs it: steps outside the band take the band's side
+        rows, a, b = [], lo_mv * 1e-3, hi_mv * 1e-3
+        for _ in range(iters):
+            mid = (a + b) / 2
+            if band is not None and not band[0] <= mid * 1e3 <= band[1]:
+                nh = 2 if mid * 1e3 > band[1] else 0
+                rows.append([mid, None, nh])
+            else:
+                nh = 2 if mid * 1e3 > self.trip_mv else 0
+                q = 0.7 if nh else 0.0
+                rows.append([mid, q, q, q])
+            if nh:
+                b = mid
+            else:
+                a = mid
+        done = (a, b)
+        FakeTripBench.calls.append((tag, band))
+        return S.replay_bisection(rows, lo_mv, hi_mv, iters, VTH, done, band=band)
+
+
+def test_trip_one_searches_again_in_full_when_the_band_misses(monkeypatch, tmp_path):
+    monkeypatch.setattr(S, "Bench", FakeTripBench)
+    full, n_full, again = S._trip_one(str(tmp_path), "h", "n", 0.7, 5)
+    assert again == 0 and FakeTripBench.calls[-1] == ("trip", None)
+    FakeTripBench.calls.clear()
+    t, n, again = S._trip_one(str(tmp_path), "h", "n", 0.7, 5, pred_mv=21.0)   # inside
+    assert t == full and again == 0 and n < n_full and len(FakeTripBench.calls) == 1
+    FakeTripBench.calls.clear()
+    t, n, again = S._trip_one(str(tmp_path), "h", "n", 0.7, 5, pred_mv=25.0)   # 5 mV off: again
+    assert t == full and again == 1 and [c[0] for c in FakeTripBench.calls] == ["trip", "trip_full"]
+    FakeTripBench.calls.clear()
+    t, n, again = S._trip_one(str(tmp_path), "h", "n", 0.7, 5, pred_mv=10.0)   # beyond: again
+    assert t == full and again == 1
+
+
 def wave(delays_ps, vdd=0.7, period=166.6667):
     """clk rising every period from 20 ps, q toggling delays_ps[k] after edge k (5 ps ramps)."""
     t = np.arange(0.0, 20 + period * (len(delays_ps) + 1), 0.25)
@@ -167,6 +254,15 @@ def test_trip_at_code_8_matches_the_recorded_table(bench):
     rec = json.load(open(os.path.join(CASES, "sampler_trip_tt.json")))["trip_mv"]
     t, _ = S.trip_search(bench, 8, 32.0, 8, tag="t8")
     assert t == pytest.approx(rec[8], abs=0.6)
+
+
+def test_band_search_in_ngspice_equals_the_full_search(bench):
+    full = bench.trip(8, -32.0, 32.0, 8, tag="t8full")
+    band = (full[0] - 6.0, full[0] + 6.0)
+    got = bench.trip(8, -32.0, 32.0, 8, tag="t8band", band=band)
+    assert got[0] == full[0] and got[2] is None
+    assert [s[0] for s in got[1]] == [s[0] for s in full[1]]
+    assert 1 <= sum(1 for s in got[1] if s[1] is None) < len(got[1])
 
 
 def test_fixture_clock_start_matches_the_module():

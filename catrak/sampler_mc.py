@@ -370,14 +370,15 @@ def clk_to_q_from_wave(t, clk, q, vdd, first, m):
 # searched in full first; every other code's trip is predicted on the straight line between them
 # (the trim is binary weighted: the table is straight within 0.8 to 1.4 mV at tt, ss, ff and ss
 # with doubled wires), and a step whose input lies more than TRIP_BAND_MV from the prediction is
-# taken as above or below the trip without its transient (Bench.trip's band): at tt the table runs
-# 165 transients instead of 245. The steps are those of the full search, and so the trip, as long
-# as the trip lies inside the band, clear of its ends: a decision TRIP_GUARD_MV or more from the
-# trip is certain (the memory window is about 0.5 mV at tt). A trip found less than TRIP_GUARD_MV
-# inside the band's ends is searched again in full (counted in trip_full_searches). The tables at
-# tt, ss and ff equalled those of the full search number for number (notes/ci-cost.md).
+# taken as above or below the trip without its transient (Bench.trip's band): the table runs 146
+# transients instead of 245 at tt (ss 107 of 209, ff 141 of 241, ss with doubled wires 99 of 195).
+# The steps are those of the full search, and so the trip, as long as the trip lies inside the
+# band, clear of its ends: a decision TRIP_GUARD_MV or more from the trip is certain (the memory
+# window is about 0.5 mV at tt). A trip found less than TRIP_GUARD_MV inside the band's ends is
+# searched again in full (counted in trip_full_searches). The tables at those four corners equalled
+# those of the full search number for number (notes/ci-cost.md).
 TRIP_HALF_MV, TRIP_ITERS = 80.0, 9
-TRIP_BAND_MV = 6.0
+TRIP_BAND_MV = 4.0
 TRIP_GUARD_MV = 2.0
 
 

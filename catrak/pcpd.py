@@ -1139,6 +1139,9 @@ def vote_figures(fig, vm):
     return reduce_votes(vm)
 
 
+MC_STOP_AFTER_PS = 30.0   # the mismatch deck's end after its last read window (cki's +-20 ps)
+
+
 def timing_mc_deck(header_path, corner, prm, lines):
     """Copies of rx_pcpd (nominal k = 0, mismatched k = 1..N_MC), full-swing dq pins. Two cycles:
     a rising edge, then a falling edge, each placed near the nominal null (dq pin minus dqs_q pin;
@@ -1164,7 +1167,11 @@ def timing_mc_deck(header_path, corner, prm, lines):
     p = Pwl(vdd * bits[0])
     for k in range(1, len(bits)):
         p.step(T0_PS + k * UI_PS - UI_PS / 2 + shifts[k] - t_ck, vdd * bits[k], 15.0)
-    tstop = T0_PS + (len(pts) + 1.0) * TP_PS
+    # the run ends where analyse_timing_mc's last window ends: the last cycle's sampler clock
+    # falling edge is searched up to 3 UI after its cki rise (which lies within 20 ps of its
+    # place); the deck ran a whole period longer before, 8 % of its time, and the prefix of a
+    # transient does not depend on its stop time (a 1 ps largest step)
+    tstop = T0_PS + (len(pts) - 1) * TP_PS + 3 * UI_PS + MC_STOP_AFTER_PS
     parts = os.path.join(spice.ROOT, "bench", "pcpd_parts.sp")
     d = [f"* rx_pcpd mismatch copies (timing), corner {corner}", f".include {header_path}",
          f".include {parts}", "".join(cells), f"Vdut vdut 0 {vdd}", f"Vstim vstim 0 {vdd}",

@@ -9,7 +9,7 @@ import os
 import numpy as np
 import pytest
 
-from catrak import pcpd
+from catrak import pcpd, spice
 from catrak.pcpd import PcpdError
 from catrak.prbs import prbs7
 
@@ -746,3 +746,18 @@ def test_d0_band_reads_the_band_group_too():
     del m["groups"]["vd"]
     b = pcpd.reduce_votes(m)["d0_band"]
     assert b["rise"]["n"] == 1 and b["fall"]["n"] == 0 and b["rise"]["step"] == pytest.approx(2.0)
+
+
+def test_mismatch_deck_ends_after_its_last_read_window(tmp_path):
+    # the deck stops after the last cycle's sampler-clock search window (3 UI after its cki rise,
+    # which lies within 20 ps of its place), and not a period later
+    h = tmp_path / "h.spice"
+    h.write_text(spice.header_text("tt")[0])
+    lines = pcpd.subckt_text(os.path.join(spice.ROOT, "cells", "rx_pcpd.sp"), "rx_pcpd")
+    deck, saves, pts, _ = pcpd.timing_mc_deck(str(h), "tt", pcpd.header_params(str(h)), lines)
+    tran = [ln for ln in deck.splitlines() if ln.startswith("tran ")]
+    assert len(tran) == 1
+    tstop = float(tran[0].split()[2].rstrip("p"))
+    last = pcpd.T0_PS + (len(pts) - 1) * pcpd.TP_PS + 20.0 + 3 * pcpd.UI_PS
+    assert last < tstop <= last + 20.0
+    assert len(pts) == 2 and tstop < pcpd.T0_PS + len(pts) * pcpd.TP_PS + 3 * pcpd.UI_PS

@@ -263,7 +263,6 @@ def run(deck, run_dir, timeout_s=3600):
         # one of the process's ngspice slots for the run (the limits count from the start)
         with _SLOTS["sem"]:
             t_wall = time.time()
-            before = resource.getrusage(resource.RUSAGE_CHILDREN)
             p = subprocess.Popen(["ngspice", "-b",
                                   os.path.basename(deck) if here else os.path.abspath(deck)],
                                  cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
@@ -272,11 +271,8 @@ def run(deck, run_dir, timeout_s=3600):
                 resource.prlimit(p.pid, resource.RLIMIT_CPU, (cpu_limit, cpu_limit + 5))
             except ProcessLookupError:
                 pass            # it has ended already
-            try:
-                out, err = p.communicate(timeout=WALL_GUARD * cpu_limit)
-            except subprocess.TimeoutExpired:
-                p.kill()
-                out, err = p.communicate()
+            out, err, cpu, hung = _wait(p, WALL_GUARD * cpu_limit)
+            if hung:
                 why = f"{WALL_GUARD * cpu_limit} s of wall time"
     except FileNotFoundError as e:
         raise SpiceError("ngspice is not installed") from e
@@ -290,8 +286,6 @@ def run(deck, run_dir, timeout_s=3600):
         with open(os.path.join(run_dir, "ngspice.log"), "w") as f:
             f.write(f"ngspice timed out after {why}\n" + (out or "") + "\n" + (err or ""))
         raise SpiceError(f"ngspice timed out after {why} on {deck}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = out + "\n" + err
     with open(os.path.join(run_dir, "ngspice.log"), "w") as f:
         f.write(log)
@@ -300,8 +294,43 @@ def run(deck, run_dir, timeout_s=3600):
     bad = [ln for ln in log.splitlines() if BAD_LOG.search(ln) and "warning" not in ln.lower()]
     if bad:
         raise SpiceError(f"ngspice reported trouble on {deck}: {bad[:3]}")
-    record_run(run_dir, deck, log, time.time() - t_wall)
+    record_run(run_dir, deck, log, time.time() - t_wall, cpu)
     return log, cpu
+
+
+def _wait(p, wall_s):
+    """Read p's stdout and stderr to their ends and reap it with os.wait4, killing it after
+    wall_s seconds of wall time. Returns (out, err, CPU seconds of p itself, killed for the wall
+    time). The CPU is that of this one child, whatever else this process runs beside it."""
+    got = {}
+
+    def read(name, stream):
+        got[name] = stream.read()
+    readers = [threading.Thread(target=read, args=(n, st), daemon=True)
+               for n, st in (("out", p.stdout), ("err", p.stderr))]
+    for th in readers:
+        th.start()
+    hung = threading.Event()
+
+    def guard():
+        hung.set()
+        try:
+            p.kill()
+        except ProcessLookupError:
+            pass
+    timer = threading.Timer(wall_s, guard)
+    timer.daemon = True
+    timer.start()
+    try:
+        _, status, ru = os.wait4(p.pid, 0)
+    finally:
+        timer.cancel()
+    p.returncode = os.waitstatus_to_exitcode(status)
+    for th in readers:
+        th.join()
+    p.stdout.close()
+    p.stderr.close()
+    return got.get("out", ""), got.get("err", ""), ru.ru_utime + ru.ru_stime, hung.is_set()
 
 
 RUSAGE_KEYS = {"analysis_s": "Total analysis time (seconds)", "iterations": "Total iterations",
@@ -343,20 +372,23 @@ def run_costs(root):
 
 
 def sum_costs(records):
-    """Sums of analysis_s, iterations, tran_iterations and tran_points over records, with the
-    count of runs; a sum over records where a count is missing is None."""
+    """Sums of cpu_s, analysis_s, iterations, tran_iterations and tran_points over records, with
+    the count of runs; a sum over records where a count is missing is None."""
     out = {"runs": len(records)}
-    for k in ("analysis_s", "iterations", "tran_iterations", "tran_points"):
+    for k in ("cpu_s", "analysis_s", "iterations", "tran_iterations", "tran_points"):
         vals = [r.get(k) for r in records]
         out[k] = None if any(v is None for v in vals) else \
-            (round(sum(vals), 1) if k == "analysis_s" else int(sum(vals)))
+            (round(sum(vals), 1) if k in ("cpu_s", "analysis_s") else int(sum(vals)))
     return out
 
 
-def record_run(run_dir, deck, log, wall_s):
+def record_run(run_dir, deck, log, wall_s, cpu_s=None):
     """Append one line (JSON) for a finished run to run_dir/spice_runs.jsonl: the deck's name,
-    its wall seconds and rusage_counts(log). A record of the cost, never a figure."""
-    rec = {"deck": os.path.basename(deck), "wall_s": round(wall_s, 2)}
+    its wall seconds, its CPU seconds (the process's own, os.wait4) and rusage_counts(log) (whose
+    analysis_s is ngspice's own clock of its analyses: wall time where the cores are shared). A
+    record of the cost, never a figure."""
+    rec = {"deck": os.path.basename(deck), "wall_s": round(wall_s, 2),
+           "cpu_s": None if cpu_s is None else round(cpu_s, 2)}
     rec.update(rusage_counts(log))
     with open(os.path.join(run_dir, "spice_runs.jsonl"), "a") as f:
         f.write(json.dumps(rec) + "\n")

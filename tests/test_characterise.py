@@ -292,6 +292,16 @@ def test_cost_by_part_sums_each_first_folder(tmp_path):
             "".join(_json.dumps(r) + "\n" for r in rows))
     c = C.cost_by_part(str(tmp_path))
     assert sorted(c) == ["front_v0", "pcpd"]
-    assert c["pcpd"] == {"runs": 3, "analysis_s": 29.5, "iterations": 240,
+    assert c["pcpd"] == {"runs": 3, "cpu_s": None, "analysis_s": 29.5, "iterations": 240,
                          "tran_iterations": 240, "tran_points": 84}
     assert c["front_v0"]["tran_points"] == 50
+
+
+def test_deck_keys_leave_out_the_supply_strobe_deck_only_when_asked():
+    full = C.deck_keys(C.ALL)
+    assert full == ["front_v0", "strobe_v0", "strobe_v1", "front_v1", "tx_v0", "tx_v1", "amp"]
+    red = C.deck_keys(C.ALL, supply_strobe=False)
+    assert red == [k for k in full if k != "strobe_v1"]
+    assert C.deck_keys(["tx"]) == ["tx_v0"] and C.deck_keys(["dline", "pcpd"]) == []
+    both = C.deck_keys(C.ALL, eye=True, temp_alt=True)
+    assert both[:3] == ["strobe_t1", "front_t1", "tx_t1"] and "eye_v0" in both

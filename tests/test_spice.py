@@ -268,6 +268,8 @@ def test_run_records_ngspice_counts_and_sums_them(tmp_path):
     # 200 ps at a 1 ps largest step: at least 200 time points, each one Newton iteration or more
     assert 200 <= r["tran_points"] <= 400 and r["tran_iterations"] >= r["tran_points"]
     assert r["iterations"] >= r["tran_iterations"] and r["analysis_s"] >= 0
+    # the run's own CPU (os.wait4), at most its wall time (one thread)
+    assert 0 < r["cpu_s"] <= r["wall_s"] + 0.05
     (tmp_path / "run" / "deck.sp").write_text(GOOD)            # no rusage: counts are None
     spice.run(str(tmp_path / "run" / "deck.sp"), str(tmp_path / "run"), timeout_s=120)
     recs = spice.run_costs(str(tmp_path))

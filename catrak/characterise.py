@@ -734,16 +734,46 @@ def _num(x, what, allow_none=False):
 # ------------------------------------------------------------------------------------------------
 
 ALL = ("tx", "pulse", "timing", "amp", "dline", "sampler", "pcpd")
+# What reads timing.dqs_ps_per_mv (the strobe deck at vdd - 35 mV, supply_strobe): the model's
+# drift of the sampling point under a supply ramp (model.slice.Slice.phase_ps, dv = 0 without a
+# ramp), which the model bench's ramp runs use; the lane's training runs no ramp (catrak.train,
+# --track-us 0) and no figure the lane prints reads it. model.fit.check requires the number.
+SUPPLY_STROBE_READERS = ("model.slice.Slice.phase_ps under a supply ramp",
+                         "model.fit.check (requires a number)")
 # the detector's figures kept in the fit beyond the schema's (catrak.pcpd.characterise gives them)
 PCPD_EXTRA = ("gain_rise_mv_per_ps", "gain_fall_mv_per_ps", "sampler_offset_mv", "null_fall_ps",
               "even_rise_ps", "even_fall_ps", "odd_rise_ps", "odd_fall_ps")
 
 
+def deck_keys(parts, eye=False, temp_alt=False, supply_strobe=True):
+    """The decks a characterisation of these parts runs, in the order they are started: the
+    front, strobe and tx decks at vdd (_v0) and vdd - 35 mV (_v1), with temp_alt the three at the
+    second temperature (_t1), with eye the PRBS7 eye deck, and amp."""
+    want = set(parts)
+    keys = []
+    if temp_alt and "timing" in want:
+        keys += ["strobe_t1", "front_t1", "tx_t1"]
+    if want & {"pulse", "timing"}:
+        keys.append("front_v0")
+    if "timing" in want:
+        keys += (["eye_v0"] if eye else []) + ["strobe_v0"] + \
+            (["strobe_v1"] if supply_strobe else []) + ["front_v1"]
+    if want & {"tx", "timing"}:
+        keys.append("tx_v0")
+    if "timing" in want:
+        keys.append("tx_v1")
+    if "amp" in want:
+        keys.append("amp")
+    return keys
+
+
 def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=None, code=DLINE_C0,
-                 out_name="fit.json", eye=False, temp_step=0.0, progress=None):
+                 out_name="fit.json", eye=False, temp_step=0.0, progress=None, supply_strobe=True):
     """Measure every block figure at the corner and write run_dir/fit.json. Returns the dict.
     progress: an optional callable given a line as each deck and part ends
-    (catrak.spice.Progress)."""
+    (catrak.spice.Progress). supply_strobe=False leaves out the strobe deck at vdd - 35 mV: the
+    fit's timing.dqs_ps_per_mv is then null (the strobe path's change with the supply, which only
+    a supply ramp reads: SUPPLY_STROBE_READERS)."""
     jobs = spice.jobs() if jobs is None else int(jobs)
     parts = tuple(parts or ALL)
     bad = set(parts) - set(ALL)
@@ -776,33 +806,31 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
     netlist_path = os.path.abspath(netlist_path)
 
     want = set(parts)
-    job_list = []
     # temperature runs (temp_step > 0): the tx, strobe and short front decks at a second temperature
     # inside 0..100 C (temp + step, or temp - step where that leaves the range)
-    t_alt = None
+    t_alt = h_t = None
     if temp_step and "timing" in want:
         t_alt = facts["temp"] + temp_step if facts["temp"] + temp_step <= 100 else \
             facts["temp"] - temp_step
         h_t = os.path.join(run_dir, "header_talt.spice")
         with open(h_t, "w") as f:
             f.write(header_variant(htext, temp=t_alt))
-        job_list += [strobe_job(run_dir, "strobe_t1", h_t, netlist_path, vdd, code),
-                     front_job(run_dir, "front_t1", h_t, netlist_path, vdd, "pulse_low"),
-                     tx_job(run_dir, "tx_t1", h_t, netlist_path, vdd)]
-    if want & {"pulse", "timing"}:
-        job_list.append(front_job(run_dir, "front_v0", header_path, netlist_path, vdd, "pulse"))
-    if "timing" in want:
-        if eye:
-            job_list.append(front_job(run_dir, "eye_v0", header_path, netlist_path, vdd, "eye"))
-        job_list.append(strobe_job(run_dir, "strobe_v0", header_path, netlist_path, vdd, code))
-        job_list.append(strobe_job(run_dir, "strobe_v1", h_low, netlist_path, low_v, code))
-        job_list.append(front_job(run_dir, "front_v1", h_low, netlist_path, low_v, "pulse_low"))
-    if want & {"tx", "timing"}:
-        job_list.append(tx_job(run_dir, "tx_v0", header_path, netlist_path, vdd))
-    if "timing" in want:
-        job_list.append(tx_job(run_dir, "tx_v1", h_low, netlist_path, low_v))
-    if "amp" in want:
-        job_list.append(amp_job(run_dir, "amp", header_path, netlist_path, vdd, facts["sigvt1"]))
+    makers = {
+        "strobe_t1": lambda: strobe_job(run_dir, "strobe_t1", h_t, netlist_path, vdd, code),
+        "front_t1": lambda: front_job(run_dir, "front_t1", h_t, netlist_path, vdd, "pulse_low"),
+        "tx_t1": lambda: tx_job(run_dir, "tx_t1", h_t, netlist_path, vdd),
+        "front_v0": lambda: front_job(run_dir, "front_v0", header_path, netlist_path, vdd,
+                                      "pulse"),
+        "eye_v0": lambda: front_job(run_dir, "eye_v0", header_path, netlist_path, vdd, "eye"),
+        "strobe_v0": lambda: strobe_job(run_dir, "strobe_v0", header_path, netlist_path, vdd,
+                                        code),
+        "strobe_v1": lambda: strobe_job(run_dir, "strobe_v1", h_low, netlist_path, low_v, code),
+        "front_v1": lambda: front_job(run_dir, "front_v1", h_low, netlist_path, low_v,
+                                      "pulse_low"),
+        "tx_v0": lambda: tx_job(run_dir, "tx_v0", header_path, netlist_path, vdd),
+        "tx_v1": lambda: tx_job(run_dir, "tx_v1", h_low, netlist_path, low_v),
+        "amp": lambda: amp_job(run_dir, "amp", header_path, netlist_path, vdd, facts["sigvt1"])}
+    job_list = [makers[k]() for k in deck_keys(parts, eye, t_alt is not None, supply_strobe)]
 
     data, cost = {}, {}
     # The other blocks' parts (delay-line sweep, sampler trip table, detector) run beside the
@@ -874,7 +902,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
     if "timing" in want:
         tx1 = analyse_tx(data["tx_v1"], low_v)
         s0 = analyse_strobe(data["strobe_v0"], vdd)
-        s1 = analyse_strobe(data["strobe_v1"], low_v)
+        s1 = analyse_strobe(data["strobe_v1"], low_v) if supply_strobe else None
         f1 = analyse_front(data["front_v1"], jobs_by_key["front_v1"])
         if eye:
             ey = analyse_eye(data["eye_v0"], jobs_by_key["eye_v0"])
@@ -891,7 +919,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
         # at vdd - 35 mV: the eye centre moves as the pulse's middle does
         dq1 = tx1["dq_grid_ps"] + e0 + (f1["mid_ps"] - f0["mid_ps"])
         dqs0 = tx0["clk_to_dout_ps"] + s0["cki_ps"]
-        dqs1 = tx1["clk_to_dout_ps"] + s1["cki_ps"]
+        dqs1 = None if s1 is None else tx1["clk_to_dout_ps"] + s1["cki_ps"]
         ckib0 = tx0["clk_to_dout_ps"] + s0["ckib_ps"]
         dq_c = dqs_c = None
         if t_alt is not None:
@@ -915,7 +943,8 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
                          # minus cki rising, in [0, T6)
                          "eye_minus_cki_t6_ps": float(np.mod(dq0 - dqs0, T6_PS)),
                          "dq_ps_per_mv": per_mv(dq0, dq1, DV_MV, UI_PS),
-                         "dqs_ps_per_mv": per_mv(dqs0, dqs1, DV_MV, T6_PS),
+                         "dqs_ps_per_mv": None if dqs1 is None else
+                         per_mv(dqs0, dqs1, DV_MV, T6_PS),
                          "dq_ps_per_c": dq_c, "dqs_ps_per_c": dqs_c,
                          "eye_minus_ckib_ps": v_ckib,
                          "sample_offset_ps": wrap(both, UI_PS),
@@ -926,7 +955,9 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
                          "notes": "sample_offset_ps: the mean of cki's and ckib's rising edges "
                                   "minus the eye centre, as the lane prints it; eye figures (with "
                                   "the eye deck only) from PRBS7 with quiet neighbours"}
-        extra.update({"strobe": s0, "strobe_vlow": s1, "tx_vlow": tx1, "eye": ey,
+        if s1 is not None:
+            extra["strobe_vlow"] = s1
+        extra.update({"strobe": s0, "tx_vlow": tx1, "eye": ey,
                       "front_vlow": {k: v for k, v in f1.items() if k not in ("victim", "pad")}})
         fit["jitter"] = {"dq_rj_ps": None, "dqs_tie_pp_ps": s0["cki_tie_pp_ps"],
                          "duty_err_ps": s0["cki_duty_err_ps"], "xtalk_dj_ps": None,
@@ -1033,6 +1064,9 @@ def main(argv=None):
     ap.add_argument("--temp-step", type=float, default=0.0,
                     help="also run the timing decks at a second temperature this many C away "
                          "(dq_ps_per_c, dqs_ps_per_c; about 2 CPU minutes more); 0: not run")
+    ap.add_argument("--no-supply-strobe", action="store_true",
+                    help="leave out the strobe deck at vdd - 35 mV (timing.dqs_ps_per_mv null: a "
+                         "fit for runs without a supply ramp)")
     ap.add_argument("--parts", default=None,
                     help="comma list of parts for a partial run while designing (writes "
                          "fit_partial.json, never fit.json)")
@@ -1047,7 +1081,8 @@ def main(argv=None):
     args.jobs = spice.limit_jobs(args.jobs)
     fit = characterise(run_dir, header_path, netlist_path, args.corner, jobs=args.jobs,
                        parts=parts, code=args.code, eye=args.eye, temp_step=args.temp_step,
-                       out_name="fit_partial.json" if parts else "fit.json")
+                       out_name="fit_partial.json" if parts else "fit.json",
+                       supply_strobe=not args.no_supply_strobe)
     print(f"fit = {os.path.join(run_dir, 'fit_partial.json' if parts else 'fit.json')}")
     for sec in ("tx", "timing", "amp"):
         for k, v in fit.get(sec, {}).items():

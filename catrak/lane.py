@@ -852,6 +852,18 @@ def run_tx_timing(txt_dir, vdd, header_path, netlist_path, kit_path, start_ic):
 
 
 # ---------------------------------------------------------------- the pipeline's parts
+# What the lane reads of its fit: training (catrak.train: model.slice.Slice with no supply ramp)
+# reads every section; the lane's figures read the model's eye (pulse, amp, timing), the bathtub
+# (sampler, jitter, dline.step_max_ps, pcpd.cal_ps, timing.dq_ps_per_mv), the lock point's duty
+# sensitivity (tx, timing, jitter) and the detector's figures (pcpd); the datasheet reads the
+# lane's fit and char_details.json (tx, pulse, amp, sampler, jitter, dline.delay_ps, strobe). Only
+# timing.dqs_ps_per_mv, the strobe deck at vdd - 35 mV, is read by nothing the lane runs (a supply
+# ramp's drift, model.slice), but model.fit.check requires it to be a number: the lane's
+# characterisation leaves that deck out (LANE_SUPPLY_STROBE = False) once the check takes a null
+# there (notes/ci-cost.md).
+LANE_SUPPLY_STROBE = True
+
+
 def characterise_fit(char_dir, header_path, netlist_path, corner, jobs, progress=None):
     try:
         from . import characterise as charmod
@@ -859,7 +871,7 @@ def characterise_fit(char_dir, header_path, netlist_path, corner, jobs, progress
         raise LaneError(f"catrak.characterise (the block characterisation) is missing: {e}") from e
     os.makedirs(char_dir, exist_ok=True)
     fit = charmod.characterise(char_dir, header_path, netlist_path, corner, jobs,
-                               progress=progress)
+                               progress=progress, supply_strobe=LANE_SUPPLY_STROBE)
     p = os.path.join(char_dir, "fit.json")
     if not os.path.isfile(p):
         with open(p, "w") as f:

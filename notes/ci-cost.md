@@ -208,3 +208,162 @@ the same sampler decisions (66 and 66) and eye (397.35 mV, 0.9062 UI), cki's edg
 0.093 ps, but ckib's up to 1.149 ps off, so it fails the reference check (clock edges within
 0.2 ps); and it saved nothing: 55,529 Newton iterations against 57,120, 1124 CPU s against 1078 s
 for the default run alone.
+
+## The block characterisation: where its CPU goes, and what was cut
+
+catrak.characterise runs ten times in a whole run (the four lane benches, the three model benches
+and the steering fault's three model reruns). Each ngspice run now leaves a record
+(`spice_runs.jsonl` in its folder, catrak.spice.record_run): the process's own CPU seconds
+(os.wait4), its wall seconds and ngspice's `rusage all` counts (Newton iterations, the operating
+points' included, and transient time points). fit.json's `cost.ngspice` sums them by deck and
+part. ngspice's own "Total analysis time" is its clock, not its CPU: with 16 ngspice on the 8 cores
+its sum over a characterisation was 1375 s against 1048 CPU s of the process, so the CPU columns
+below are os.wait4's (or, in the first table, the analysis time at a load of 3 to 6, where the two
+agree within 4 %).
+
+### One characterisation alone at tt (before)
+
+`CATRAK_JOBS=3 python3 -m catrak.characterise --corner tt --out build/char/tt_base` on 29dd72b
+with the records added (`rusage all` added to the amp, delay-line, detector and sampler decks);
+other benches of other work ran beside it (load 3 to 6 on the 8 cores). 405 s wall, 1194 CPU s of
+the process (`/usr/bin/time`), of which ngspice 1148 s in 49 runs. Its fit.json equalled the
+tt lane's fit.json of the whole run of 98d6a54 number for number.
+
+| deck or part | runs | ngspice s | Newton iterations | of them transient | time points |
+|---|---:|---:|---:|---:|---:|
+| front_v0 (pulse deck, vdd) | 1 | 31.5 | 18493 | 16363 | 5207 |
+| front_v1 (pulse deck, vdd - 35 mV) | 1 | 29.1 | 12285 | 10592 | 3403 |
+| strobe_v0 | 1 | 57.1 | 7313 | 7313 | 2065 |
+| strobe_v1 (vdd - 35 mV) | 1 | 58.6 | 7172 | 7172 | 2065 |
+| tx_v0 | 1 | 23.0 | 6711 | 6711 | 2171 |
+| tx_v1 (vdd - 35 mV) | 1 | 23.0 | 6721 | 6721 | 2171 |
+| amp (DC sweep) | 1 | 0.4 | 5608 | 0 | 0 |
+| decks together | 7 | 222.7 | 64303 | 56872 | 17082 |
+| dline fixed code 0 | 1 | 21.5 | 7408 | 7197 | 2185 |
+| dline fixed code 127 | 1 | 21.7 | 7007 | 6821 | 2185 |
+| dline sweep, codes 0..68 | 1 | 166.9 | 53879 | 53668 | 15582 |
+| dline sweep, codes 69..127 | 1 | 161.2 | 48573 | 48372 | 14992 |
+| delay line together | 4 | 371.3 | 116867 | 116058 | 34944 |
+| pcpd pilot deck | 1 | 6.8 | 4841 | 4841 | 1471 |
+| pcpd main deck (g1, c1, c2, se, so) | 1 | 214.6 | 30543 | 30543 | 9001 |
+| pcpd mismatch deck (15 copies) | 1 | 80.0 | 2821 | 2821 | 789 |
+| pcpd sampler offset searches | 2 | 43.9 | 15177 | 15177 | 4778 |
+| detector together | 5 | 345.3 | 53382 | 53382 | 16039 |
+| sampler trip table (32 codes, 245 steps) | 32 | 202.2 | 462167 | 404913 | 138670 |
+| sampler clk to q | 1 | 6.8 | 19651 | 19461 | 6938 |
+| sampler together | 33 | 209.0 | 481818 | 424374 | 145608 |
+| all | 49 | 1148.5 | 716370 | 648686 | 213673 |
+
+Every deck runs at the 1 ps largest step, so its time points follow its simulated time (about one
+a ps, a little more after the sources' breakpoints), and its cost is time points times iterations
+times devices: the strobe deck (nearly 1000 devices: the delay line, the strobe receiver, both samplers
+and the detector as clock loads) costs 28 ms a time point, the front deck 6 ms, the detector's
+main deck (about 850 devices in five groups) 24 ms, its mismatch deck (15 detectors) 100 ms. The operating points
+cost 12 % of the sampler's iterations (each bisection step starts from its own DC point: Newton
+fails, dynamic gmin stepping converges, 234 iterations a step) and 12 % of the front deck's
+(Newton, dynamic and true gmin stepping fail, source stepping converges).
+
+### What the lane bench reads of its characterisation
+
+Training (catrak.train runs model.slice.Slice with no supply ramp) reads every section of the fit:
+the victim and crosstalk pulses and the amplifier's transfer (pulse, amp), the timing (tx, timing:
+eye_minus_cki, eye_minus_ckib, eye_minus_cki_t6, dq_ps_per_mv through the supply droop's jitter),
+the whole delay table (the eye scan walks the codes), the whole trip table (the trim search), the
+detector's gain, nulls, cal steps, capture range, sampling instants and offset sigma (bits 1 to 15
+draw their detector offsets from it, which the training's calibration and tracking steps see),
+the jitter figures. The lane's own figures read the model's eye (model.eye.pd_eye: the
+agreement rows), the bathtub (model.ber: sampler, jitter, dline.step_max_ps, pcpd.cal_ps,
+timing.dq_ps_per_mv), the lock point's duty sensitivity (tx, timing, jitter) and the detector's
+slopes, nulls, sampler offset and instants (the lock error's reading). docs/datasheet.md reads the
+lane's fit.json and char_details.json (tx, pulse, amp, sampler, jitter, dline.delay_ps, the strobe
+deck's segments at vdd). The one figure nothing of the lane reads is timing.dqs_ps_per_mv, the
+strobe path's change with the supply, from the strobe deck at vdd - 35 mV: only a supply ramp reads
+it (the sampling point's drift, model.slice.Slice.phase_ps; the model bench's ramp runs). But
+model.fit.check requires it to be a number, so every bench that loads a fit needs it.
+
+`catrak.characterise(..., supply_strobe=False)` (`--no-supply-strobe`) leaves that deck out and
+writes timing.dqs_ps_per_mv = null. Run at tt beside the runs of the next section
+(build/char/tt_red): its fit.json equals the full one in every number but that one, and its
+char_details.json lacks only strobe_vlow. With model.fit.check taking a null there and Slice
+refusing a ramp on such a fit (a four-line change in model/fit.py and model/slice.py, applied in a
+scratch copy of the tree only), catrak.train on the reduced fit gave the same codes.json as on the
+full fit (dline 65, trim, cal, steps, 6.044 us, eye, every field), and `python3 -m catrak.lane
+--corner tt --reanalyse --fit REDUCED --codes CODES` on a copy of the whole run's tt lane folder
+printed all 146 figures of that run's figures.txt unchanged (wall times aside), as the full fit
+does. With the unchanged model, catrak.train refuses the reduced fit ("timing.dqs_ps_per_mv must be
+a finite number"), so the lane keeps the deck (catrak/lane.py LANE_SUPPLY_STROBE = True) until the
+model takes the null. It would save the lane bench 71 CPU s a characterisation (strobe_v1 below).
+
+### Cuts (figures before and after, number by number)
+
+1. The sampler's trip table (catrak.sampler_mc.trip_table). Each of the 32 codes was a bisection
+   of +-80 mV in 9 halvings, every step a 3-decision transient from its own DC point. Codes 0 and
+   31 are now searched in full first; for every other code the trip is predicted on the straight
+   line between them (the binary-weighted trim is straight within 0.77 mV at tt, 1.09 ss, 1.03 ff,
+   1.37 ss with doubled wires), and a step whose input lies more than 4 mV from the prediction is
+   taken as above or below the trip without its transient. So the search takes the same steps as
+   before and ends at the same trip as long as the trip lies inside the band; a trip found closer
+   than 2 mV to the band's ends (decisions within 2 mV of the trip are the only uncertain ones,
+   the memory window being 0.5 mV) is searched again in full. Transients: tt 146 instead of 245,
+   ss 107 of 209, ff 141 of 241, ss with doubled wires 99 of 195, no search again in full. The
+   32 trips and clk_to_q_ps at all four corners (`python3 -m catrak.sampler_mc --table`, and
+   trip_table on the doubled-wire header) equal those of the whole run's lane fits number for
+   number. At tt: 277289 Newton iterations and 82636 time points instead of 462167 and 138670
+   (-40 %); CPU 124.1 and 117.3 s against 198.7 s in the side-by-side runs below.
+2. The detector's mismatch deck (catrak.pcpd.timing_mc_deck) ran a whole period past its last
+   read; it now ends 30 ps after the last window the analysis searches (3 UI after the last
+   cycle's cki rise, which lies within 20 ps of its place). A transient's prefix does not depend on
+   its stop time here (1 ps largest step, the same breakpoints): the deck's rows (each copy's edge
+   offsets, capacitor differences and common mode at both points) were equal to the old deck's,
+   and only the last two of its 1194 linearised samples differ. 720 time points and 2564
+   iterations instead of 789 and 2821 (-9 %). offset_sigma_ps and every other detector figure
+   unchanged.
+
+Before and after side by side: the old tree (29dd72b, with catrak/spice.py of this change for its
+run records), this tree, and this tree with --no-supply-strobe, all three at once at tt with
+CATRAK_JOBS=3 (load 10 to 13 on the 8 cores, so every deck cost about 10 to 30 % more CPU than
+alone, and the same deck varied by up to a third between the three runs):
+
+| deck or part | before: CPU s | after: CPU s | lane, no supply strobe: CPU s | before / after: iterations, time points |
+|---|---:|---:|---:|---|
+| decks (7; 6 in the last column) | 267.2 | 271.9 | 197.2 | unchanged |
+| delay line (4 runs) | 410.5 | 390.0 | 416.9 | unchanged |
+| detector (5 runs) | 364.9 | 352.7 | 361.6 | 53382, 16039 / 53125, 15970 |
+| sampler (33 runs) | 208.3 | 132.0 | 127.1 | 481818, 145608 / 296940, 89574 |
+| all ngspice | 1251.1 | 1146.5 | 1102.9 | 716370, 213673 / 531235, 157570 |
+| the process (`/usr/bin/time`, user + system) | 1294.5 | 1197.1 | 1148.1 | |
+| wall | 713 s | 685 s | 668 s | |
+
+Every figure of the after fit.json equals the before one (and the whole run's tt lane fit)
+number for number; the lane column's differs only in timing.dqs_ps_per_mv (null).
+
+So one characterisation: before 1294 CPU s, after 1197 (-7.5 %), the lane's with the supply strobe
+deck left out 1148 (-11.3 %). For the whole run's ten characterisations (about 12,400 CPU s, the
+measured shares applied): about 11,470 CPU s after (-930), or 11,280 (-1,120) with the lane's
+deck left out, 3.5 to 4.2 % of the whole run's 26,900 CPU s: 2 to 2.5 minutes of its 60 on 8
+cores. The aim of 45 minutes needs about 6,700 CPU s less: these cuts are a seventh of it.
+The sampler_mc bench (its mismatch samples search without a band), the dline bench and the pcpd
+bench gain nothing from this but the pcpd bench's shorter mismatch deck (its rows unchanged).
+
+### Tried and not used
+
+- The detector's main deck as two decks (c1 and c2; g1, se and so), since one deck runs as long
+  as its longest group (c1, 35 cycles) while g1, se and so end after 20 to 23: 20 % fewer device
+  iterations, but the figures moved with the time steps (the odd sampler's instants by -0.62 and
+  +0.58 ps, null_ps by +0.09 ps, cal_ps by up to 0.03 ps): beyond the 0.2 ps of the reference
+  check, and the training would see another fit.
+- The sampler trip table's DC points without the direct Newton attempt (`option noopiter`): the
+  same trips at tt, clk_to_q_ps in its 9th digit moved, and only 4 % fewer iterations.
+- An earlier window in the strobe deck (its edges are read after 1.3 ns of its 1.9 ns; not run):
+  cki against douts at tt still drifts, 24.07, 23.78, 23.71 and 23.67 ps on alternate periods
+  from 0.69 ns to 1.69 ns, so an earlier window would move eye_minus_cki by about 0.1 ps.
+
+### Where the rest is
+
+After these cuts a characterisation at tt is the delay line's sweep and fixed runs (34 %), the
+detector (31 %; its main deck alone 20 %), the seven decks (24 %; the two strobe decks 13 %) and the
+sampler (12 %). The sweep measures each code on one clock edge, and 62 of the 68 steps between the codes
+of its first range take one period (5 take two, 1 three), the fixed runs hold FIXED_TAIL = 0.85 ns after their last edge
+(at tt the last arrival is 386 ps after it; the tail is sized for ss with doubled wires), and the
+main deck's three short groups idle while c1 and c2 finish. None of these is cut without moving a
+figure or a check of the sweep.

@@ -27,7 +27,8 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
   amp    bench/char_amp.sp: DC transfer of rx_amp, and of a copy whose input device has DELVTRAND =
          sigvt1/sqrt(nfin).
   front, strobe and tx run at the corner's vdd and at vdd - 35 mV (every supply of the deck; at
-  vdd - 35 mV the front deck has windows 0, 1 and a long 1 only). The DQ path's change with the
+  vdd - 35 mV the front deck has windows 0, 1 and a long 1 only; supply_strobe=False leaves out
+  the strobe deck at vdd - 35 mV and writes timing.dqs_ps_per_mv as null). The DQ path's change with the
   supply is the change of g plus that of the pulse's middle.
   The front and tx decks start from an operating point; where it fails they run again from the
   latches' and rails' states (uic; at tt both starts gave the same pulse middle within 0.01 ps and
@@ -36,6 +37,8 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
   The delay line's code sweep, the sampler's trip table and the detector's figures come from
   catrak.dline.sweep, catrak.sampler_mc.trip_table and catrak.pcpd.characterise; they run beside
   the decks, and catrak.spice.run holds the whole process to catrak.spice.jobs() ngspice at once.
+  Every ngspice run leaves its CPU seconds and ngspice's counts in its folder's spice_runs.jsonl
+  (catrak.spice.record_run); fit.json's cost.ngspice sums them by deck and part.
 
 Timing (the lane's geometry, segments that add up; all inside one 6 GHz period, so modulo the UI):
   DQ bit grid at dout   g = (d_r + t_high + d_f - UI) / 2 after a clk6g rising edge (tx deck: d_r,
@@ -738,8 +741,6 @@ ALL = ("tx", "pulse", "timing", "amp", "dline", "sampler", "pcpd")
 # drift of the sampling point under a supply ramp (model.slice.Slice.phase_ps, dv = 0 without a
 # ramp), which the model bench's ramp runs use; the lane's training runs no ramp (catrak.train,
 # --track-us 0) and no figure the lane prints reads it. model.fit.check requires the number.
-SUPPLY_STROBE_READERS = ("model.slice.Slice.phase_ps under a supply ramp",
-                         "model.fit.check (requires a number)")
 # the detector's figures kept in the fit beyond the schema's (catrak.pcpd.characterise gives them)
 PCPD_EXTRA = ("gain_rise_mv_per_ps", "gain_fall_mv_per_ps", "sampler_offset_mv", "null_fall_ps",
               "even_rise_ps", "even_fall_ps", "odd_rise_ps", "odd_fall_ps")
@@ -773,7 +774,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
     progress: an optional callable given a line as each deck and part ends
     (catrak.spice.Progress). supply_strobe=False leaves out the strobe deck at vdd - 35 mV: the
     fit's timing.dqs_ps_per_mv is then null (the strobe path's change with the supply, which only
-    a supply ramp reads: SUPPLY_STROBE_READERS)."""
+    a supply ramp reads; see the comment at ALL)."""
     jobs = spice.jobs() if jobs is None else int(jobs)
     parts = tuple(parts or ALL)
     bad = set(parts) - set(ALL)

@@ -336,6 +336,11 @@ alone, and the same deck varied by up to a third between the three runs):
 
 Every figure of the after fit.json equals the before one (and the whole run's tt lane fit)
 number for number; the lane column's differs only in timing.dqs_ps_per_mv (null).
+`signoff sim signoff/catrak.toml model --corner tt` on this tree (CATRAK_JOBS=3, load 3 to 8):
+438 s wall, its characterisation 1248 CPU s (delay line 432, detector 401, decks 227, sampler
+133), and every figure it printed and its fit.json equal those of the whole run of 98d6a54 at tt;
+the same decks cost up to 15 % more CPU here than in the side-by-side runs, so the CPU columns
+compare only within one table.
 
 So one characterisation: before 1294 CPU s, after 1197 (-7.5 %), the lane's with the supply strobe
 deck left out 1148 (-11.3 %). For the whole run's ten characterisations (about 12,400 CPU s, the

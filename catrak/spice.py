@@ -8,6 +8,7 @@ when its log shows an error, an abort or a time-step failure, or when the data f
 write is missing, short or garbled.
 """
 import contextlib
+import json
 import math
 import os
 import re
@@ -261,7 +262,7 @@ def run(deck, run_dir, timeout_s=3600):
         here = os.path.dirname(os.path.abspath(deck)) == os.path.abspath(run_dir)
         # one of the process's ngspice slots for the run (the limits count from the start)
         with _SLOTS["sem"]:
-            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            t_wall = time.time()
             p = subprocess.Popen(["ngspice", "-b",
                                   os.path.basename(deck) if here else os.path.abspath(deck)],
                                  cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
@@ -270,11 +271,8 @@ def run(deck, run_dir, timeout_s=3600):
                 resource.prlimit(p.pid, resource.RLIMIT_CPU, (cpu_limit, cpu_limit + 5))
             except ProcessLookupError:
                 pass            # it has ended already
-            try:
-                out, err = p.communicate(timeout=WALL_GUARD * cpu_limit)
-            except subprocess.TimeoutExpired:
-                p.kill()
-                out, err = p.communicate()
+            out, err, cpu, hung = _wait(p, WALL_GUARD * cpu_limit)
+            if hung:
                 why = f"{WALL_GUARD * cpu_limit} s of wall time"
     except FileNotFoundError as e:
         raise SpiceError("ngspice is not installed") from e
@@ -288,8 +286,6 @@ def run(deck, run_dir, timeout_s=3600):
         with open(os.path.join(run_dir, "ngspice.log"), "w") as f:
             f.write(f"ngspice timed out after {why}\n" + (out or "") + "\n" + (err or ""))
         raise SpiceError(f"ngspice timed out after {why} on {deck}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = out + "\n" + err
     with open(os.path.join(run_dir, "ngspice.log"), "w") as f:
         f.write(log)
@@ -298,7 +294,104 @@ def run(deck, run_dir, timeout_s=3600):
     bad = [ln for ln in log.splitlines() if BAD_LOG.search(ln) and "warning" not in ln.lower()]
     if bad:
         raise SpiceError(f"ngspice reported trouble on {deck}: {bad[:3]}")
+    record_run(run_dir, deck, log, time.time() - t_wall, cpu)
     return log, cpu
+
+
+def _wait(p, wall_s):
+    """Read p's stdout and stderr to their ends and reap it with os.wait4, killing it after
+    wall_s seconds of wall time. Returns (out, err, CPU seconds of p itself, killed for the wall
+    time). The CPU is that of this one child, whatever else this process runs beside it."""
+    got = {}
+
+    def read(name, stream):
+        got[name] = stream.read()
+    readers = [threading.Thread(target=read, args=(n, st), daemon=True)
+               for n, st in (("out", p.stdout), ("err", p.stderr))]
+    for th in readers:
+        th.start()
+    hung = threading.Event()
+
+    def guard():
+        hung.set()
+        try:
+            p.kill()
+        except ProcessLookupError:
+            pass
+    timer = threading.Timer(wall_s, guard)
+    timer.daemon = True
+    timer.start()
+    try:
+        _, status, ru = os.wait4(p.pid, 0)
+    finally:
+        timer.cancel()
+    p.returncode = os.waitstatus_to_exitcode(status)
+    for th in readers:
+        th.join()
+    p.stdout.close()
+    p.stderr.close()
+    return got.get("out", ""), got.get("err", ""), ru.ru_utime + ru.ru_stime, hung.is_set()
+
+
+RUSAGE_KEYS = {"analysis_s": "Total analysis time (seconds)", "iterations": "Total iterations",
+               "tran_iterations": "Transient iterations", "tran_points": "Transient timepoints",
+               "rejected_points": "Rejected timepoints"}
+
+
+def rusage_counts(log):
+    """What `rusage all` printed at a run's end: analysis_s (ngspice's CPU seconds of its
+    analyses), iterations (Newton iterations, the operating point's included),
+    tran_iterations, tran_points and rejected_points, each the last value in the log; a count
+    that is not there is None (a deck without `rusage all`)."""
+    out = {}
+    for key, label in RUSAGE_KEYS.items():
+        m = re.findall(r"^\s*" + re.escape(label) + r"\s*=\s*([0-9.eE+-]+)", log, re.M)
+        out[key] = None if not m else (float(m[-1]) if key == "analysis_s" else int(float(m[-1])))
+    return out
+
+
+def run_costs(root):
+    """Every run record (record_run) under root, each with its folder relative to root as
+    "where", sorted by folder and deck. A garbled record line raises SpiceError."""
+    out = []
+    for d, _, files in os.walk(root):
+        if "spice_runs.jsonl" not in files:
+            continue
+        path = os.path.join(d, "spice_runs.jsonl")
+        with open(path) as f:
+            for n, ln in enumerate(f, start=1):
+                if not ln.strip():
+                    continue
+                try:
+                    rec = json.loads(ln)
+                except ValueError as e:
+                    raise SpiceError(f"{path}:{n}: garbled run record") from e
+                rec["where"] = os.path.relpath(d, root)
+                out.append(rec)
+    return sorted(out, key=lambda r: (r["where"], r["deck"]))
+
+
+def sum_costs(records):
+    """Sums of cpu_s, analysis_s, iterations, tran_iterations and tran_points over records, with
+    the count of runs; a sum over records where a count is missing is None."""
+    out = {"runs": len(records)}
+    for k in ("cpu_s", "analysis_s", "iterations", "tran_iterations", "tran_points"):
+        vals = [r.get(k) for r in records]
+        out[k] = None if any(v is None for v in vals) else \
+            (round(sum(vals), 1) if k in ("cpu_s", "analysis_s") else int(sum(vals)))
+    return out
+
+
+def record_run(run_dir, deck, log, wall_s, cpu_s=None):
+    """Append one line (JSON) for a finished run to run_dir/spice_runs.jsonl: the deck's name,
+    its wall seconds, its CPU seconds (the process's own, os.wait4) and rusage_counts(log) (whose
+    analysis_s is ngspice's own clock of its analyses: wall time where the cores are shared). A
+    record of the cost, never a figure."""
+    rec = {"deck": os.path.basename(deck), "wall_s": round(wall_s, 2),
+           "cpu_s": None if cpu_s is None else round(cpu_s, 2)}
+    rec.update(rusage_counts(log))
+    with open(os.path.join(run_dir, "spice_runs.jsonl"), "a") as f:
+        f.write(json.dumps(rec) + "\n")
 
 
 def read_wrdata(path, names):

@@ -858,10 +858,10 @@ def run_tx_timing(txt_dir, vdd, header_path, netlist_path, kit_path, start_ic):
 # sensitivity (tx, timing, jitter) and the detector's figures (pcpd); the datasheet reads the
 # lane's fit and char_details.json (tx, pulse, amp, sampler, jitter, dline.delay_ps, strobe). Only
 # timing.dqs_ps_per_mv, the strobe deck at vdd - 35 mV, is read by nothing the lane runs (a supply
-# ramp's drift, model.slice), but model.fit.check requires it to be a number: the lane's
-# characterisation leaves that deck out (LANE_SUPPLY_STROBE = False) once the check takes a null
-# there (notes/ci-cost.md).
-LANE_SUPPLY_STROBE = True
+# ramp's drift, model.slice), so the lane's characterisation leaves that deck out and its fit holds a
+# null there (model.fit.check takes it, and model.slice.Slice refuses a ramp on such a fit); the
+# model bench keeps it (notes/ci-cost.md).
+LANE_SUPPLY_STROBE = False
 
 
 def characterise_fit(char_dir, header_path, netlist_path, corner, jobs, progress=None):

@@ -109,8 +109,12 @@ def check(fit):
         raise FitError(f"fit: timing.eye_minus_cki_ps.code must be an integer 0..127, got {code0!r}")
     out["timing"] = {"eye_minus_cki_ps": {"code": code0, "value": _num(
         _get(e, "timing.eye_minus_cki_ps", "value"), "timing.eye_minus_cki_ps.value")}}
-    for k in ("dq_ps_per_mv", "dqs_ps_per_mv"):
-        out["timing"][k] = _num(_get(tm, "timing", k), f"timing.{k}")
+    out["timing"]["dq_ps_per_mv"] = _num(_get(tm, "timing", "dq_ps_per_mv"), "timing.dq_ps_per_mv")
+    # the strobe path's change with the supply may be null: a fit made without the strobe deck at
+    # vdd - 35 mV (catrak.characterise supply_strobe=False, the lane's), on which no supply ramp
+    # can run (model.slice.Slice.set_ramp refuses it)
+    out["timing"]["dqs_ps_per_mv"] = _num(_get(tm, "timing", "dqs_ps_per_mv"),
+                                          "timing.dqs_ps_per_mv", allow_none=True)
     for k in ("dq_ps_per_c", "dqs_ps_per_c"):
         out["timing"][k] = _num(tm.get(k), f"timing.{k}", allow_none=True)
     # optional (beyond the schema): the eye centre of the serialiser's high-half bits against cki

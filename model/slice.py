@@ -168,7 +168,9 @@ class Slice:
         self.delay = np.asarray(f["dline"]["delay_ps"])
         self.code0 = tm["eye_minus_cki_ps"]["code"]
         self.eye_minus_cki = tm["eye_minus_cki_ps"]["value"]
-        self.drift_ps_per_mv = tm["dqs_ps_per_mv"] - tm["dq_ps_per_mv"]
+        # None where the fit has no strobe figure at the lower supply (no ramp can run then)
+        self.drift_ps_per_mv = None if tm["dqs_ps_per_mv"] is None else \
+            tm["dqs_ps_per_mv"] - tm["dq_ps_per_mv"]
         self.q_minus_i = f["dline"]["q_minus_i_ps"]
         self.trip = np.asarray(sa["trip_mv"])
         # the detector's null for rising and for falling DQ edges (the fit's null_ps is the
@@ -254,7 +256,11 @@ class Slice:
 
     # ---- supply
     def set_ramp(self, pct, start_us=0.0, duration_us=1.0):
-        """Put a supply ramp in force: VDD moves by pct % (signed) of vdd over duration_us."""
+        """Put a supply ramp in force: VDD moves by pct % (signed) of vdd over duration_us. Fails
+        on a fit without the strobe path's change with the supply (timing.dqs_ps_per_mv null)."""
+        if self.drift_ps_per_mv is None:
+            raise SliceError("a supply ramp needs timing.dqs_ps_per_mv, which this fit leaves out "
+                             "(characterised without the strobe deck at vdd - 35 mV)")
         self._ramp = supply.Ramp(self.vdd, pct, start_us, duration_us)
 
     def clear_ramp(self):
@@ -282,9 +288,10 @@ class Slice:
         bit's eye centre, ps; shift_ps moves the strobe later by that much (model.lock)."""
         self._check(bit, code=code)
         dv = (self.supply(t_us) - self.vdd) * 1e3
+        drift = self.drift_ps_per_mv * dv if dv != 0 else 0.0
         return float(self.delay[int(code)] - self.delay[self.code0] - self.eye_minus_cki +
                      self.inst_ps + shift_ps +
-                     self.centre_shift_ps + self.skew_ps[bit] + self.drift_ps_per_mv * dv)
+                     self.centre_shift_ps + self.skew_ps[bit] + drift)
 
     def threshold_mv(self, bit, side, trim):
         """Trip point referred to the received outp - outn: trip + sampler offset - amp offset."""

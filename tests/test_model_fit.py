@@ -41,7 +41,8 @@ def broken(fit, path, value=KeyError):
     (("pulse", "dt_ps"), 0.0, "dt_ps"),
     (("timing", "eye_minus_cki_ps"), 3.0, "eye_minus_cki_ps"),
     (("timing", "eye_minus_cki_ps", "code"), 200, "code"),
-    (("timing", "dqs_ps_per_mv"), None, "dqs_ps_per_mv"),
+    (("timing", "dqs_ps_per_mv"), "fast", "dqs_ps_per_mv"),
+    (("timing", "dq_ps_per_mv"), None, "dq_ps_per_mv"),
     (("timing", "dq_ps_per_mv"), math.nan, "dq_ps_per_mv"),
     (("dline", "delay_ps"), [1.0] * 127, "128"),
     (("sampler", "trip_mv"), list(range(32)), "fall"),
@@ -64,6 +65,8 @@ def test_nullable_keys_may_be_null(fit):
     f = broken(f, ("pcpd", "offset_sigma_ps"), None)
     g = check(f)
     assert g["sampler"]["noise_mv_rms"] is None and g["jitter"]["dq_rj_ps"] is None
+    # the strobe path's change with the supply may be null (a fit made without its deck)
+    assert check(broken(fit, ("timing", "dqs_ps_per_mv"), None))["timing"]["dqs_ps_per_mv"] is None
 
 
 def test_missing_and_unreadable_files(tmp_path):

@@ -239,3 +239,16 @@ def test_the_odd_sampler_sits_at_ckib_where_the_fit_has_it(fit, sl):
         e = f["timing"]["eye_minus_cki_ps"]["value"]
         f["timing"]["eye_minus_ckib_ps"] = e - d - f["ui_ps"]
         assert Slice(f, seed=1).odd_ps == pytest.approx(d, abs=1e-9)
+
+
+def test_a_fit_without_the_strobe_supply_figure_refuses_a_ramp_only(fit, sl):
+    # timing.dqs_ps_per_mv null (the lane's characterisation leaves that deck out): every figure
+    # without a ramp is the same, and a ramp fails
+    f = json.loads(json.dumps(fit))
+    f["timing"]["dqs_ps_per_mv"] = None
+    s2 = Slice(f, seed=1)
+    for b, c in ((0, 64), (5, 40), (15, 90)):
+        assert s2.phase_ps(b, c) == sl.phase_ps(b, c)
+        assert s2.pd_p_plus(b, c, 8) == sl.pd_p_plus(b, c, 8)
+    with pytest.raises(SliceError, match="dqs_ps_per_mv"):
+        s2.set_ramp(-5.0)

@@ -156,6 +156,24 @@ def value_at(t, v, when):
     return np.interp(when, t, v)
 
 
+def cycle_energy_fj(t, i, vdd, starts, edges):
+    """Mean energy (fJ) drawn from a supply at vdd (V) over the cycles that begin at `starts` (ps),
+    each running to the first of `edges` (ps, the clock's rising edges) after its start: the
+    charge -integral of i (A, ngspice's current into the source's + node) times vdd. Fails when a
+    cycle has no end edge or no samples, or when there is no cycle."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if len(starts) == 0:
+        raise PcpdError("energy: no cycle")
+    e = []
+    for ta in starts:
+        tb = first_after(edges, ta + 1.0)
+        sel = (t >= ta) & (t <= tb)
+        if np.count_nonzero(sel) < 2:
+            raise PcpdError(f"energy: no samples between {ta:.1f} and {tb:.1f} ps")
+        e.append(-np.trapezoid(i[sel], t[sel] * 1e-12) * vdd * 1e15)
+    return float(np.mean(e))
+
+
 def first_after(times, t_from, t_to=np.inf):
     times = np.asarray(times)
     sel = times[(times > t_from) & (times <= t_to)]
@@ -1077,12 +1095,13 @@ def analyse_main(data, groups, vdd):
                 res.append(dict(c, x_real=tx - tk, new_seen=(int(q) == c["new"])))
         out["groups"][g] = res
         if g == "g1":
-            # the detector's energy per dqs cycle (an edge in every window), from its own supply
+            # the detector's energy per dqs cycle with a DQ edge in its window (the group's planned
+            # cycles after their warm-up; the deck runs on after them with no edge), from its own
+            # supply, each cycle from its dqs_i rising edge to the next
             ci1 = crossings(t, data["v(ci_g1)"], vdd / 2, True)
-            ta, tb = ci1[2], ci1[-2]
-            sel = (t >= ta) & (t <= tb)
-            q = -np.trapezoid(data["i(vpd_g1)"][sel], t[sel] * 1e-12)
-            out["energy_fj_per_cycle"] = float(q * vdd * 1e15 / (len(ci1) - 4))
+            starts = [first_after(ci1, T0_PS + c["n"] * TP_PS - 20, T0_PS + c["n"] * TP_PS + 20)
+                      for c in grp["cycles"] if not c.get("warm")]
+            out["energy_fj_per_cycle"] = cycle_energy_fj(t, data["i(vpd_g1)"], vdd, starts, ci1)
     return out
 
 

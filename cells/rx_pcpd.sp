@@ -165,7 +165,7 @@
 *   reset peak (of vdd)                    1.04..1.06  0.78..1.02  1.05..1.06
 *   reset end before ia6's rise (ps)       3.1..3.4    3.8..7.4    2.0..2.1
 *   up changes (UI after dqs_i rise)       1.85..2.14  2.18..2.50  1.67..2.01
-*   energy per dqs cycle, 0110 (fJ)        21.7        19.1        26.8
+*   energy per dqs cycle, 0110 (fJ)        22.9        20.3        28.4
 *   decision common mode (V)                0.24        0.15        0.38
 *   vote deck (a DQ edge one UI before each window's edge; codes 0, 8, 15; nulls read from up):
 *   vote null at code 8, rise / fall (ps)  9.98/8.58   14.37/10.09 7.70/8.65
@@ -248,8 +248,8 @@
 *     latch (upi, qb) has settled when its state changes (by up to about 7 ps at ss in a scratch
 *     run with those nodes saved): the StrongARM has resolved by then and every g1 vote from up
 *     agrees with the side of the null, but a decision is not held in the latch before the reset.
-*   - Energy per dqs cycle is 21.7 / 19.1 / 26.8 fJ; the d0 latch's clocks (phb, ph, pq and phn
-*     switch every cycle) take about 2 fJ of it.
+*   - Energy per dqs cycle with a DQ edge in the window is 22.9 / 20.3 / 28.4 fJ; the d0 latch's
+*     clocks (phb, ph, pq and phn switch every cycle) take about 2 fJ of it.
 *
 * Sizes (target -> equation -> choice):
 *   input inverters: about 1.5 fF per input (the drivers' design load) -> 0.059 fF per fin of gate

@@ -802,3 +802,23 @@ def test_mismatch_deck_ends_after_its_last_read_window(tmp_path):
     last = pcpd.T0_PS + (len(pts) - 1) * pcpd.TP_PS + 20.0 + 3 * pcpd.UI_PS
     assert last < tstop <= last + 20.0
     assert len(pts) == 2 and tstop < pcpd.T0_PS + len(pts) * pcpd.TP_PS + 3 * pcpd.UI_PS
+
+
+def test_cycle_energy_known_answer_each_cycle_to_its_next_edge():
+    t = np.arange(0.0, 400.5, 0.5)                        # ps
+    i = np.where(t < 200, -10e-6, -30e-6)                # A into the source: it delivers 10 / 30 uA
+    edges = [0.0, 100.0, 200.0, 300.0, 400.0]
+    # 10 uA x 100 ps x 0.7 V = 0.7 fJ a cycle; 30 uA gives 2.1 fJ
+    assert pcpd.cycle_energy_fj(t, i, 0.7, [0.0], edges) == pytest.approx(0.7, rel=1e-3)
+    assert pcpd.cycle_energy_fj(t, i, 0.7, [200.0], edges) == pytest.approx(2.1, rel=1e-3)
+    assert pcpd.cycle_energy_fj(t, i, 0.7, [0.0, 200.0], edges) == pytest.approx(1.4, rel=1e-3)
+    assert pcpd.cycle_energy_fj(t, i, 0.7, [200.0, 0.0], edges) == pytest.approx(1.4, rel=1e-3)
+
+
+def test_cycle_energy_fails_without_a_cycle_or_its_end():
+    t = np.arange(0.0, 300.5, 0.5)
+    i = np.full_like(t, -1e-6)
+    with pytest.raises(pcpd.PcpdError, match="no cycle"):
+        pcpd.cycle_energy_fj(t, i, 0.7, [], [0.0, 100.0])
+    with pytest.raises(pcpd.PcpdError):
+        pcpd.cycle_energy_fj(t, i, 0.7, [100.0], [0.0, 100.0])

@@ -96,6 +96,10 @@ def benches():
         "fifo": dict(top="word_fifo", src=["word_fifo"], module="tb_fifo", env={},
                      cases=["words_in_order_slow_reader", "words_in_order_fast_reader",
                             "full_and_empty"]),
+        # word_fifo as catrak_crossing has it: four words, a writer that never waits
+        "xfifo": dict(top="word_fifo", src=["word_fifo"], module="tb_xfifo", env={},
+                      params={"AW": 2, "HOLD_FULL": 0, "EMPTY_REG": 0},
+                      cases=["equal_rates_every_phase", "slower_reader_loses_words"]),
     }
     for seed in (127, 1, 0x55):
         b[f"tx_{seed}"] = dict(top="tx_prbs8_cosim", src=["tx_prbs8", "tx_prbs8_cosim"],

@@ -17,12 +17,16 @@ export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 20
 
-# floorplan: a core at 40 % utilisation and placement at 50 % density, so that pin access and
-# detailed routing find room (detailed routing is the flow's longest stage on asap7)
-export CORE_UTILIZATION = 40
+# synthesis for area: the logic meets 750 MHz by construction with room to spare, and every cell
+# less is less pin access and detailed routing (the flow's longest stages on asap7)
+export ABC_AREA        = 1
+
+# floorplan: a core at 30 % utilisation and placement at 40 % density, so that pin access and
+# detailed routing find room
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN     = 2
-export PLACE_DENSITY   = 0.50
+export PLACE_DENSITY   = 0.40
 
 # no repair of unmeetable paths: the logic meets timing by construction, so the clock tree's
 # repair (setup and hold) is the only one, and the global router's incremental repair and the

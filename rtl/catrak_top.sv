@@ -1,22 +1,24 @@
-// catrak_top -- what the OpenROAD flow implements: the sixteen DQ bits' words on their own
-// strobe-domain clocks, through the clock crossing, into the slice's logic at 750 MHz.
+// catrak_top -- what the OpenROAD flow implements: the sixteen DQ bits' words on the strobe's
+// word clock, through the clock crossing, into the slice's logic at 750 MHz.
 //
-//   rck[15:0], rx_e, rx_o, rx_u --> catrak_crossing --> rx_word, rx_up, rx_valid --> catrak_logic
+//   rck, rx_e, rx_o, rx_u --> catrak_crossing --> rx_word, rx_up, rx_valid --> catrak_logic
 //   rst (async) ------------------>   (rst_sync a domain)    rst_clk ----------------> rst
 //   clk (750 MHz) -----------------------------------------------------------------> clk
 //   bus_* <------------------------------------------------------------------------> bus_*
 //                                      trim, dline, cal, zero_in, busy, done, track_on <--
 //
-// The sixteen rx_last2to1 sit inside (in catrak_crossing), so that the FIFOs are written on the
-// 1.5 GHz clocks with a write enable and no clock is generated on a divider's output; the flow
-// then times the last 2:1 at 1.5 GHz too. Every clock is a port (flow/catrak_top.sdc).
+// The sixteen rx_last2to1 sit inside (in catrak_crossing), so that the FIFO is written on the
+// 1.5 GHz clock with a write enable and no clock is generated on a divider's output; the flow
+// then times the last 2:1 at 1.5 GHz too. The sixteen bits' word clocks are one clock (the strobe
+// divided from one reset edge, catrak_crossing's header), so one port rck carries it. Every clock
+// is a port (flow/catrak_top.sdc).
 `timescale 1ps/1ps
 `default_nettype none
 
 module catrak_top (
     input  wire          clk,            // the logic's 750 MHz clock
     input  wire          rst,            // asynchronous, active high
-    input  wire  [15:0]  rck,            // bit b's 1.5 GHz word clock (even rx_dmx4's clkout)
+    input  wire          rck,            // the strobe's 1.5 GHz word clock (an even rx_dmx4's clkout)
     input  wire  [63:0]  rx_e,           // bit b's even rx_dmx4 q0..q3 at [4b +: 4]
     input  wire  [63:0]  rx_o,           // bit b's odd rx_dmx4 q0..q3
     input  wire  [63:0]  rx_u,           // bit b's detector up, four a 1.5 GHz cycle

@@ -6,42 +6,54 @@
 //   wbin_q -> wgray_q ------------------------> [wq1_q] -> [wq2_q] -> rempty
 //   wfull   <- [rq2_q] <- [rq1_q] <------------------------ rgray_q <- rbin_q <- re
 //
-// Why a FIFO and not a crossing that the SDC alone describes: each DQ bit's word clock comes from
-// its own demux and its phase to the logic's clock is not known (it depends on the strobe's path,
-// the demuxes' start states and the corner), so no fixed timing of a direct path holds. Only one
-// bit of a gray pointer changes a step, so a synchroniser that samples a pointer while it changes
-// gets the old or the new value, never another; the SDC bounds the pointers' and the memory's
-// crossing paths with set_max_delay (flow/catrak_top.sdc).
+// Why a FIFO and not a crossing that the SDC alone describes: the words' clock comes from the
+// demuxes and its phase to the logic's clock is not known (it depends on the strobe's path, the
+// corner and the drift), so no fixed timing of a direct path holds. Only one bit of a gray pointer
+// changes a step, so a synchroniser that samples a pointer while it changes gets the old or the
+// new value, never another; the SDC bounds the pointers' and the memory's crossing paths with
+// set_max_delay (flow/catrak_top.sdc).
 //
-// Depth D = 2**AW. With equal word rates on both sides (the logic's 750 MHz and the strobe's 1.5
-// GHz with a write every second edge), a word becomes visible to the reader three to four read
-// cycles after its write, and the writer sees a read about one read cycle late, so about five
-// entries are in use as the writer counts them: AW = 3 (8 words) leaves room; 4 words would fill.
-// A write while full is dropped (wfull tells); a read while empty does nothing.
+// Two uses, set by HOLD_FULL:
+//   HOLD_FULL = 1  flow control: a write while full is dropped (wfull tells); a general FIFO.
+//   HOLD_FULL = 0  a writer that cannot wait (the demuxes give a word every word cycle): every
+//                  write is taken. wfull still tells what the writer sees, but no write waits on
+//                  it; the depth must then hold every word from its write to its read.
+// Depth D = 2**AW. With equal word rates (a write every read period T, as the strobe's words into
+// the logic's 750 MHz clock), a word written at w is in wq1_q at the first read edge after the
+// pointer arrives (w + up to 400 ps, the SDC's bound, + up to T), in wq2_q one read edge later;
+// rempty (from registers, EMPTY_REG = 0) falls then, so the word is read on the next read edge: at
+// most 3 T + 400 ps after its write, and at least 2 T. Its entry is written again D T after w, so
+// D = 4 holds every word with T - 400 ps (933 ps at 750 MHz) to spare, and nothing smaller does.
+// A writer that waits on wfull (HOLD_FULL = 1) sees a read 1 to 1.5 T later again (two flops on
+// the write clock at twice the rate), so at equal rates it needs D = 8 not to drop a word.
+// EMPTY_REG = 1 registers rempty (one read cycle more of latency); 0 takes it as the compare of
+// the read pointer with the synchronised write pointer, both registers.
+// A read while empty does nothing.
 //
 // Start state (wrst and rrst asynchronous, active high, each released in its own domain): both
 // pointers, both synchronisers and every memory word 0, the one-hot write entry 1 (entry 0),
 // rempty = 1, wfull = 0 (rdata = 0).
 // A word is read only after it was written.
-// Flags: wfull in the write domain (compared from registers), rempty in the read domain (a
-// register).
+// Flags: wfull in the write domain (compared from registers), rempty in the read domain.
 `timescale 1ps/1ps
 `default_nettype none
 
 module word_fifo #(
     parameter int W  = 24,               // word width
-    parameter int AW = 3                 // address bits (depth 2**AW), at least 2
+    parameter int AW = 3,                // address bits (depth 2**AW), at least 2
+    parameter bit HOLD_FULL = 1'b1,      // 1: a write while full is dropped; 0: no write waits
+    parameter bit EMPTY_REG = 1'b1       // 1: rempty a register; 0: a compare of two registers
 ) (
     input  wire          wclk,
     input  wire          wrst,           // asynchronous, active high, released on wclk
     input  wire          we,             // write wdata on this wclk edge (dropped while wfull)
     input  wire  [W-1:0] wdata,
-    output wire          wfull,          // from registers: no write is taken while it is 1
+    output wire          wfull,          // from registers (with HOLD_FULL no write is taken while 1)
     input  wire          rclk,
     input  wire          rrst,           // asynchronous, active high, released on rclk
     input  wire          re,             // take the word at rdata on this rclk edge (if not empty)
     output wire  [W-1:0] rdata,          // the word at the read pointer (oldest unread unless rempty)
-    output logic         rempty
+    output wire          rempty
 );
     localparam int D = 1 << AW;
 
@@ -57,7 +69,7 @@ module word_fifo #(
     logic [D-1:0] woh_q;                 // one-hot: the entry the next write takes
     wire [AW:0]   rq2_full = {~rq2_q[AW:AW-1], rq2_q[AW-2:0]};
     assign        wfull   = (wgray_q == rq2_full);
-    wire          wr      = we & ~wfull;
+    wire          wr      = we & (~wfull | ~HOLD_FULL);
     wire [AW:0]   wbin_n  = wbin_q + {{AW{1'b0}}, wr};
     wire [AW:0]   wgray_n = wbin_n ^ (wbin_n >> 1);
 
@@ -86,23 +98,26 @@ module word_fifo #(
     end
 
     // ---------------- read domain ----------------
+    logic         rempty_q;
+    wire          rempty_c = (rgray_q == wq2_q);
+    assign        rempty  = EMPTY_REG ? rempty_q : rempty_c;
     wire          rd      = re & ~rempty;
     wire [AW:0]   rbin_n  = rbin_q + {{AW{1'b0}}, rd};
     wire [AW:0]   rgray_n = rbin_n ^ (rbin_n >> 1);
 
     always_ff @(posedge rclk or posedge rrst) begin
         if (rrst) begin
-            rbin_q  <= '0;
-            rgray_q <= '0;
-            wq1_q   <= '0;
-            wq2_q   <= '0;
-            rempty  <= 1'b1;
+            rbin_q   <= '0;
+            rgray_q  <= '0;
+            wq1_q    <= '0;
+            wq2_q    <= '0;
+            rempty_q <= 1'b1;
         end else begin
-            rbin_q  <= rbin_n;
-            rgray_q <= rgray_n;
-            wq1_q   <= wgray_q;
-            wq2_q   <= wq1_q;
-            rempty  <= (rgray_n == wq2_q);
+            rbin_q   <= rbin_n;
+            rgray_q  <= rgray_n;
+            wq1_q    <= wgray_q;
+            wq2_q    <= wq1_q;
+            rempty_q <= (rgray_n == wq2_q);
         end
     end
 

@@ -90,3 +90,23 @@ def test_route_unfinished_fails():
 def test_route_garbled_fails():
     with pytest.raises(flow.FlowError, match="garbled"):
         flow.parse_route_log(text("route_garbled.log"))
+
+
+def test_sources_cover_every_module_instantiated():
+    """catrak_top's source list holds every module that the logic instantiates (a module added to
+    rtl/ and left out of the list stops synthesis), and each file exists."""
+    import re
+    names = set(flow.SOURCES["catrak_top"])
+    seen, todo = set(), ["catrak_top"]
+    while todo:
+        m = todo.pop()
+        if m in seen:
+            continue
+        seen.add(m)
+        with open(os.path.join(flow.RTL_DIR, m + ".sv")) as f:
+            body = re.sub(r"//[^\n]*", "", f.read())
+        for inst in re.findall(r"^\s*(\w+)\s*(?:#\s*\(.*?\)\s*)?\w+\s*\(", body, re.S | re.M):
+            if os.path.isfile(os.path.join(flow.RTL_DIR, inst + ".sv")):
+                todo.append(inst)
+    assert seen <= names, f"instantiated but not in flow.SOURCES: {sorted(seen - names)}"
+    assert "lock_chk" in seen and "word_fifo" in seen

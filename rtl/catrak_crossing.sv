@@ -2,7 +2,7 @@
 // their words into the logic's 750 MHz clock through one FIFO.
 //
 //   rck (1.5 GHz, the strobe's word clock: an even rx_dmx4's clkout) ---+--------------+
-//   rst --> rst_sync ------------------------------------------ wrst ---+              |
+//   rst --> rst_sync (rck rising: wrst, the FIFO's write side; falling: lrst, the last 2:1)
 //   for each bit b (NB of them), on rck:                                               |
 //     rx_e[4b +: 4], rx_o[4b +: 4] --> rx_last2to1 (data) --> word_b[15:0] --+         |
 //     rx_u[4b +: 4], 4'b0          --> rx_last2to1 (up)   --> up_b[k] = its word[2k]   |
@@ -31,8 +31,12 @@
 // The first word the FIFO takes after reset is the one that rx_last2to1's first falling edge after
 // its reset presents ({half, 8'h00}: clk750 resets to 0 and rises with it). A cycle where the FIFO
 // is empty gives rx_valid = 0; once the first word is there, one is read every cycle.
-// Resets: rst (asynchronous, active high) asserts both domains' resets at once; each domain leaves
-// reset on its own clock (rst_sync). rst_clk is catrak_logic's synchronous reset.
+// Resets: rst (asynchronous, active high) asserts every reset at once; each leaves reset on its own
+// clock edge (rst_sync): the last 2:1 (falling-edge registers) on a falling edge of rck, the FIFO's
+// write side on a rising one, the read side on clk. The two rck resets may leave one cycle apart
+// (each synchronises rst on its own); the FIFO writes only on clk750, which the last 2:1 hold at 0
+// in reset, so either order only moves which word is the first one written. rst_clk is
+// catrak_logic's synchronous reset.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -50,7 +54,7 @@ module catrak_crossing #(
     output wire  [8*NB-1:0]  rx_up,      // bit b's up at [8b +: 8]
     output wire              rx_valid    // the words hold new data this cycle
 );
-    wire             wrst, empty, full;
+    wire             wrst, lrst, empty, full;
     wire [NB-1:0]    c750;
     wire [24*NB-1:0] wdata, rdata;
     wire             re = ~empty;
@@ -58,16 +62,18 @@ module catrak_crossing #(
 
     rst_sync u_rst_clk (.clk(clk), .rst_in(rst), .rst_out(rst_clk));
     rst_sync u_rst     (.clk(rck), .rst_in(rst), .rst_out(wrst));
+    // the last 2:1 take rck's falling edge: their reset is released on a falling edge too
+    rst_sync #(.FALL(1'b1)) u_rst_l (.clk(rck), .rst_in(rst), .rst_out(lrst));
 
     genvar b;
     generate
         for (b = 0; b < NB; b++) begin : g_bit
             wire [15:0] word, upw;
             rx_last2to1 u_data (
-                .clk(rck), .rst(wrst), .e(rx_e[4*b +: 4]), .o(rx_o[4*b +: 4]),
+                .clk(rck), .rst(lrst), .e(rx_e[4*b +: 4]), .o(rx_o[4*b +: 4]),
                 .word(word), .clk750(c750[b]));
             rx_last2to1 u_up (
-                .clk(rck), .rst(wrst), .e(rx_u[4*b +: 4]), .o(4'b0000),
+                .clk(rck), .rst(lrst), .e(rx_u[4*b +: 4]), .o(4'b0000),
                 .word(upw), .clk750());
             assign wdata[24*b +: 16] = word;
             for (genvar k = 0; k < 8; k++) begin : g_up

@@ -93,7 +93,7 @@ def _sections(text):
     return out
 
 
-# STA-1010: no common period between two clocks, as between each rck[b] and clk (unrelated
+# STA-1010: no common period between two clocks, as between rck and clk (unrelated
 # clocks; their paths carry set_max_delay). Any other message inside a section fails.
 EXPECTED = ("[WARNING STA-1010] No common period was found between clocks ",)
 

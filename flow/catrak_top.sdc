@@ -63,5 +63,12 @@ if {[llength $rsync1]} {
     set_max_delay 400 -ignore_clock_latency -from [get_clocks clk] -to $rsync1
     set_min_delay 0 -ignore_clock_latency -from [get_clocks clk] -to $rsync1
 }
+# the memory's reset release: two rck periods (no entry is written at the first falling edge after
+# it, where clk750 is still 0, and a word still in reset there holds its 0; rtl/catrak_crossing.sv)
+set mem_rn [get_pins -quiet -of_objects $mem -filter "name == RESETN"]
+if {[llength $mem_rn]} {
+    set_multicycle_path 2 -setup -to $mem_rn
+    set_multicycle_path 1 -hold -to $mem_rn
+}
 set_max_delay $clk_period -ignore_clock_latency -from $mem -to [get_clocks clk]
 set_min_delay 0 -ignore_clock_latency -from $mem -to [get_clocks clk]

@@ -2,7 +2,7 @@
 // their words into the logic's 750 MHz clock through one FIFO.
 //
 //   rck (1.5 GHz, the strobe's word clock: an even rx_dmx4's clkout) ---+--------------+
-//   rst --> rst_sync (rck rising: wrst, the FIFO's write side; falling: lrst, the last 2:1)
+//   rst --> rst_sync (on rck's falling edges) --> wrst: the last 2:1 and the FIFO's write side
 //   for each bit b (NB of them), on rck:                                               |
 //     rx_e[4b +: 4], rx_o[4b +: 4] --> rx_last2to1 (data) --> word_b[15:0] --+         |
 //     rx_u[4b +: 4], 4'b0          --> rx_last2to1 (up)   --> up_b[k] = its word[2k]   |
@@ -31,12 +31,18 @@
 // The first word the FIFO takes after reset is the one that rx_last2to1's first falling edge after
 // its reset presents ({half, 8'h00}: clk750 resets to 0 and rises with it). A cycle where the FIFO
 // is empty gives rx_valid = 0; once the first word is there, one is read every cycle.
-// Resets: rst (asynchronous, active high) asserts every reset at once; each leaves reset on its own
-// clock edge (rst_sync): the last 2:1 (falling-edge registers) on a falling edge of rck, the FIFO's
-// write side on a rising one, the read side on clk. The two rck resets may leave one cycle apart
-// (each synchronises rst on its own); the FIFO writes only on clk750, which the last 2:1 hold at 0
-// in reset, so either order only moves which word is the first one written. rst_clk is
-// catrak_logic's synchronous reset.
+// Write timing: rx_last2to1's word and clk750 change on rck's falling edge; the FIFO writes on the
+// next falling edge, where clk750 = 1 (the word has then stood for a whole rck period, and holds
+// for another), so the words, the write enable and the memory's enables have a whole rck period,
+// not the half that a rising-edge write would leave them.
+// Resets: rst (asynchronous, active high) asserts both resets at once; each leaves reset on its own
+// clock (rst_sync): the rck side (the last 2:1 and the FIFO's write side, all on rck's falling
+// edges) on a falling edge of rck, the read side on clk. rst_clk is catrak_logic's synchronous
+// reset. The FIFO's memory words are reset only so that no register starts unknown: a word is
+// read only after it was written, and at the first falling edge after the release clk750 is 0, so
+// no entry is written there and a word whose reset leaves late still holds 0; the first write is
+// on the second edge. So the memory's reset release has two rck periods (a multicycle path in
+// flow/catrak_top.sdc), the other registers one.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -54,26 +60,26 @@ module catrak_crossing #(
     output wire  [8*NB-1:0]  rx_up,      // bit b's up at [8b +: 8]
     output wire              rx_valid    // the words hold new data this cycle
 );
-    wire             wrst, lrst, empty, full;
+    wire             wrst, empty, full;
     wire [NB-1:0]    c750;
     wire [24*NB-1:0] wdata, rdata;
     wire             re = ~empty;
     assign rx_valid = re;
 
     rst_sync u_rst_clk (.clk(clk), .rst_in(rst), .rst_out(rst_clk));
-    rst_sync u_rst     (.clk(rck), .rst_in(rst), .rst_out(wrst));
-    // the last 2:1 take rck's falling edge: their reset is released on a falling edge too
-    rst_sync #(.FALL(1'b1)) u_rst_l (.clk(rck), .rst_in(rst), .rst_out(lrst));
+    // every register on rck takes its falling edge (the last 2:1 and the FIFO's write side), so
+    // their reset is released on a falling edge too
+    rst_sync #(.FALL(1'b1)) u_rst (.clk(rck), .rst_in(rst), .rst_out(wrst));
 
     genvar b;
     generate
         for (b = 0; b < NB; b++) begin : g_bit
             wire [15:0] word, upw;
             rx_last2to1 u_data (
-                .clk(rck), .rst(lrst), .e(rx_e[4*b +: 4]), .o(rx_o[4*b +: 4]),
+                .clk(rck), .rst(wrst), .e(rx_e[4*b +: 4]), .o(rx_o[4*b +: 4]),
                 .word(word), .clk750(c750[b]));
             rx_last2to1 u_up (
-                .clk(rck), .rst(lrst), .e(rx_u[4*b +: 4]), .o(4'b0000),
+                .clk(rck), .rst(wrst), .e(rx_u[4*b +: 4]), .o(4'b0000),
                 .word(upw), .clk750());
             assign wdata[24*b +: 16] = word;
             for (genvar k = 0; k < 8; k++) begin : g_up
@@ -86,7 +92,7 @@ module catrak_crossing #(
 
     // the sixteen clk750 are equal by construction (one clock, one reset): bit 0's is the write
     // enable, the others are left to synthesis
-    word_fifo #(.W(24*NB), .AW(2), .HOLD_FULL(1'b0), .EMPTY_REG(1'b0)) u_fifo (
+    word_fifo #(.W(24*NB), .AW(2), .HOLD_FULL(1'b0), .EMPTY_REG(1'b0), .WFALL(1'b1)) u_fifo (
         .wclk(rck), .wrst(wrst), .we(c750[0]), .wdata(wdata), .wfull(full),
         .rclk(clk), .rrst(rst_clk), .re(re), .rdata(rdata), .rempty(empty));
 endmodule

@@ -28,7 +28,9 @@
 // the write clock at twice the rate), so at equal rates it needs D = 8 not to drop a word.
 // EMPTY_REG = 1 registers rempty (one read cycle more of latency); 0 takes it as the compare of
 // the read pointer with the synchronised write pointer, both registers.
-// A read while empty does nothing.
+// A read while empty does nothing. WFALL = 1 writes on wclk's falling edges (a writer whose words
+// change on the falling edge before, as rx_last2to1's: a whole wclk period for the words and the
+// write enable, not half of one).
 //
 // Start state (wrst and rrst asynchronous, active high, each released in its own domain): both
 // pointers, both synchronisers and every memory word 0, the one-hot write entry 1 (entry 0),
@@ -42,9 +44,10 @@ module word_fifo #(
     parameter int W  = 24,               // word width
     parameter int AW = 3,                // address bits (depth 2**AW), at least 2
     parameter bit HOLD_FULL = 1'b1,      // 1: a write while full is dropped; 0: no write waits
-    parameter bit EMPTY_REG = 1'b1       // 1: rempty a register; 0: a compare of two registers
+    parameter bit EMPTY_REG = 1'b1,      // 1: rempty a register; 0: a compare of two registers
+    parameter bit WFALL = 1'b0           // 1: the write side takes wclk's falling edges
 ) (
-    input  wire          wclk,
+    input  wire          wclk,           // rising edges write (falling with WFALL)
     input  wire          wrst,           // asynchronous, active high, released on wclk
     input  wire          we,             // write wdata on this wclk edge (dropped while wfull)
     input  wire  [W-1:0] wdata,
@@ -73,29 +76,45 @@ module word_fifo #(
     wire [AW:0]   wbin_n  = wbin_q + {{AW{1'b0}}, wr};
     wire [AW:0]   wgray_n = wbin_n ^ (wbin_n >> 1);
 
-    always_ff @(posedge wclk or posedge wrst) begin
-        if (wrst) begin
-            for (int i = 0; i < D; i++) mem_q[i] <= '0;
-        end else begin
-            for (int i = 0; i < D; i++) if (wr & woh_q[i]) mem_q[i] <= wdata;
+    generate
+        if (WFALL) begin : g_wfall
+            always_ff @(negedge wclk or posedge wrst) begin
+                if (wrst) begin
+                    for (int i = 0; i < D; i++) mem_q[i] <= '0;
+                    wbin_q  <= '0;
+                    wgray_q <= '0;
+                    woh_q   <= {{(D-1){1'b0}}, 1'b1};
+                    rq1_q   <= '0;
+                    rq2_q   <= '0;
+                end else begin
+                    for (int i = 0; i < D; i++) if (wr & woh_q[i]) mem_q[i] <= wdata;
+                    wbin_q  <= wbin_n;
+                    wgray_q <= wgray_n;
+                    if (wr) woh_q <= {woh_q[D-2:0], woh_q[D-1]};
+                    rq1_q   <= rgray_q;
+                    rq2_q   <= rq1_q;
+                end
+            end
+        end else begin : g_wrise
+            always_ff @(posedge wclk or posedge wrst) begin
+                if (wrst) begin
+                    for (int i = 0; i < D; i++) mem_q[i] <= '0;
+                    wbin_q  <= '0;
+                    wgray_q <= '0;
+                    woh_q   <= {{(D-1){1'b0}}, 1'b1};
+                    rq1_q   <= '0;
+                    rq2_q   <= '0;
+                end else begin
+                    for (int i = 0; i < D; i++) if (wr & woh_q[i]) mem_q[i] <= wdata;
+                    wbin_q  <= wbin_n;
+                    wgray_q <= wgray_n;
+                    if (wr) woh_q <= {woh_q[D-2:0], woh_q[D-1]};
+                    rq1_q   <= rgray_q;
+                    rq2_q   <= rq1_q;
+                end
+            end
         end
-    end
-
-    always_ff @(posedge wclk or posedge wrst) begin
-        if (wrst) begin
-            wbin_q  <= '0;
-            wgray_q <= '0;
-            woh_q   <= {{(D-1){1'b0}}, 1'b1};
-            rq1_q   <= '0;
-            rq2_q   <= '0;
-        end else begin
-            wbin_q  <= wbin_n;
-            wgray_q <= wgray_n;
-            if (wr) woh_q <= {woh_q[D-2:0], woh_q[D-1]};
-            rq1_q   <= rgray_q;
-            rq2_q   <= rq1_q;
-        end
-    end
+    endgenerate
 
     // ---------------- read domain ----------------
     logic         rempty_q;

@@ -72,7 +72,7 @@ def test_other_message_in_section_fails():
         flow.parse_sta(t, "ss")
     t = text("sta_ss_ok.log").replace(
         "catrak-sta end check_setup",
-        "[WARNING STA-1010] No common period was found between clocks clk and rck0.\n"
+        "[WARNING STA-1010] No common period was found between clocks clk and rck.\n"
         "catrak-sta end check_setup")
     assert flow.parse_sta(t, "ss")["setup_ns"] == pytest.approx(0.1234)
 

@@ -2,7 +2,7 @@
 // their words into the logic's 750 MHz clock through one FIFO.
 //
 //   rck (1.5 GHz, the strobe's word clock: an even rx_dmx4's clkout) ---+--------------+
-//   rst --> rst_sync (on rck's falling edges) --> wrst: the last 2:1 and the FIFO's write side
+//   rst --> rst_sync (on rck's falling edges, 33 copies) --> wrst: the last 2:1 and the FIFO's write side
 //   for each bit b (NB of them), on rck:                                               |
 //     rx_e[4b +: 4], rx_o[4b +: 4] --> rx_last2to1 (data) --> word_b[15:0] --+         |
 //     rx_u[4b +: 4], 4'b0          --> rx_last2to1 (up)   --> up_b[k] = its word[2k]   |
@@ -60,7 +60,8 @@ module catrak_crossing #(
     output wire  [8*NB-1:0]  rx_up,      // bit b's up at [8b +: 8]
     output wire              rx_valid    // the words hold new data this cycle
 );
-    wire             wrst, empty, full;
+    wire [2*NB:0]    wrst;              // [b]: bit b's last 2:1; [NB + b]: its FIFO columns; [2 NB]: pointers
+    wire             empty, full;
     wire [NB-1:0]    c750;
     wire [24*NB-1:0] wdata, rdata;
     wire             re = ~empty;
@@ -68,18 +69,19 @@ module catrak_crossing #(
 
     rst_sync u_rst_clk (.clk(clk), .rst_in(rst), .rst_out(rst_clk));
     // every register on rck takes its falling edge (the last 2:1 and the FIFO's write side), so
-    // their reset is released on a falling edge too
-    rst_sync #(.FALL(1'b1)) u_rst (.clk(rck), .rst_in(rst), .rst_out(wrst));
+    // their reset is released on a falling edge too; one copy of the release a bit for its last
+    // 2:1 and one for its FIFO columns (about 40 and 100 registers), one for the write pointer
+    rst_sync #(.FALL(1'b1), .N(2*NB + 1)) u_rst (.clk(rck), .rst_in(rst), .rst_out(wrst));
 
     genvar b;
     generate
         for (b = 0; b < NB; b++) begin : g_bit
             wire [15:0] word, upw;
             rx_last2to1 u_data (
-                .clk(rck), .rst(wrst), .e(rx_e[4*b +: 4]), .o(rx_o[4*b +: 4]),
+                .clk(rck), .rst(wrst[b]), .e(rx_e[4*b +: 4]), .o(rx_o[4*b +: 4]),
                 .word(word), .clk750(c750[b]));
             rx_last2to1 u_up (
-                .clk(rck), .rst(wrst), .e(rx_u[4*b +: 4]), .o(4'b0000),
+                .clk(rck), .rst(wrst[b]), .e(rx_u[4*b +: 4]), .o(4'b0000),
                 .word(upw), .clk750());
             assign wdata[24*b +: 16] = word;
             for (genvar k = 0; k < 8; k++) begin : g_up
@@ -92,8 +94,8 @@ module catrak_crossing #(
 
     // the sixteen clk750 are equal by construction (one clock, one reset): bit 0's is the write
     // enable, the others are left to synthesis
-    word_fifo #(.W(24*NB), .AW(2), .HOLD_FULL(1'b0), .EMPTY_REG(1'b0), .WFALL(1'b1)) u_fifo (
-        .wclk(rck), .wrst(wrst), .we(c750[0]), .wdata(wdata), .wfull(full),
+    word_fifo #(.W(24*NB), .AW(2), .HOLD_FULL(1'b0), .EMPTY_REG(1'b0), .WFALL(1'b1), .MR(NB)) u_fifo (
+        .wclk(rck), .wrst(wrst[2*NB]), .wrst_m(wrst[2*NB-1:NB]), .we(c750[0]), .wdata(wdata), .wfull(full),
         .rclk(clk), .rrst(rst_clk), .re(re), .rdata(rdata), .rempty(empty));
 endmodule
 

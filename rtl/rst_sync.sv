@@ -8,39 +8,47 @@
 //   clk  ----^------------^            (rising edges; falling edges with FALL = 1)
 //
 // Two flops: the first may go metastable when rst_in falls close to an edge; the second gives it a
-// whole period to settle. FALL = 1 releases on clk's falling edges, for a domain whose registers
+// whole period to settle. N > 1 makes N copies of the second flop, all taking the first one's
+// output on the same edge (kept apart through synthesis), so that a reset reaching thousands of
+// registers is N small nets, each near its registers, and not one net across the die (whose
+// buffering after placement is a long chain of repeaters: 2.0 ns at ss for 2,170 reset pins in a
+// flow run). FALL = 1 releases on clk's falling edges, for a domain whose registers
 // take clk's falling edge (rx_last2to1), so that the release has a whole period to reach them
 // rather than half of one. Start state: both flops set while rst_in is high (rst_out = 1).
 `timescale 1ps/1ps
 `default_nettype none
 
 module rst_sync #(
-    parameter bit FALL = 1'b0            // 1: the flops take clk's falling edge
+    parameter bit FALL = 1'b0,           // 1: the flops take clk's falling edge
+    parameter int N    = 1               // copies of the second flop (one reset net each)
 ) (
-    input  wire  clk,
-    input  wire  rst_in,                 // asynchronous, active high
-    output wire  rst_out                 // active high, released synchronously to clk
+    input  wire          clk,
+    input  wire          rst_in,         // asynchronous, active high
+    output wire  [N-1:0] rst_out         // active high, released synchronously to clk, all on one edge
 );
-    logic q1_q, q2_q;
+    logic q1_q;
+    logic [N-1:0] q2_q;
     generate
         if (FALL) begin : g_fall
             always_ff @(negedge clk or posedge rst_in) begin
-                if (rst_in) begin
-                    q1_q <= 1'b1;
-                    q2_q <= 1'b1;
-                end else begin
-                    q1_q <= 1'b0;
-                    q2_q <= q1_q;
+                if (rst_in) q1_q <= 1'b1;
+                else        q1_q <= 1'b0;
+            end
+            for (genvar i = 0; i < N; i++) begin : g_q2
+                (* keep *) always_ff @(negedge clk or posedge rst_in) begin
+                    if (rst_in) q2_q[i] <= 1'b1;
+                    else        q2_q[i] <= q1_q;
                 end
             end
         end else begin : g_rise
             always_ff @(posedge clk or posedge rst_in) begin
-                if (rst_in) begin
-                    q1_q <= 1'b1;
-                    q2_q <= 1'b1;
-                end else begin
-                    q1_q <= 1'b0;
-                    q2_q <= q1_q;
+                if (rst_in) q1_q <= 1'b1;
+                else        q1_q <= 1'b0;
+            end
+            for (genvar i = 0; i < N; i++) begin : g_q2
+                (* keep *) always_ff @(posedge clk or posedge rst_in) begin
+                    if (rst_in) q2_q[i] <= 1'b1;
+                    else        q2_q[i] <= q1_q;
                 end
             end
         end

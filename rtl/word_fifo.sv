@@ -32,7 +32,9 @@
 // change on the falling edge before, as rx_last2to1's: a whole wclk period for the words and the
 // write enable, not half of one).
 //
-// Start state (wrst and rrst asynchronous, active high, each released in its own domain): both
+// The memory's reset comes in MR groups (wrst_m, each released with wrst), so that its nets stay
+// small; W must be a multiple of MR.
+// Start state (wrst, wrst_m and rrst asynchronous, active high, each released in its own domain): both
 // pointers, both synchronisers and every memory word 0, the one-hot write entry 1 (entry 0),
 // rempty = 1, wfull = 0 (rdata = 0).
 // A word is read only after it was written.
@@ -45,10 +47,12 @@ module word_fifo #(
     parameter int AW = 3,                // address bits (depth 2**AW), at least 2
     parameter bit HOLD_FULL = 1'b1,      // 1: a write while full is dropped; 0: no write waits
     parameter bit EMPTY_REG = 1'b1,      // 1: rempty a register; 0: a compare of two registers
-    parameter bit WFALL = 1'b0           // 1: the write side takes wclk's falling edges
+    parameter bit WFALL = 1'b0,          // 1: the write side takes wclk's falling edges
+    parameter int MR = 1                 // the memory's reset groups (W / MR bits each)
 ) (
     input  wire          wclk,           // rising edges write (falling with WFALL)
     input  wire          wrst,           // asynchronous, active high, released on wclk
+    input  wire [MR-1:0] wrst_m,         // the memory's reset, group g = bits [g W/MR +: W/MR]
     input  wire          we,             // write wdata on this wclk edge (dropped while wfull)
     input  wire  [W-1:0] wdata,
     output wire          wfull,          // from registers (with HOLD_FULL no write is taken while 1)
@@ -60,7 +64,6 @@ module word_fifo #(
 );
     localparam int D = 1 << AW;
 
-    logic [W-1:0] mem_q [D];
     logic [AW:0]  wbin_q, wgray_q, rq1_q, rq2_q;
     logic [AW:0]  rbin_q, rgray_q, wq1_q, wq2_q;
 
@@ -78,16 +81,26 @@ module word_fifo #(
 
     generate
         if (WFALL) begin : g_wfall
+            for (genvar g = 0; g < MR; g++) begin : g_mem
+                logic [W/MR-1:0] mem_q [D];
+                always_ff @(negedge wclk or posedge wrst_m[g]) begin
+                    if (wrst_m[g]) begin
+                        for (int i = 0; i < D; i++) mem_q[i] <= '0;
+                    end else begin
+                        for (int i = 0; i < D; i++)
+                            if (wr & woh_q[i]) mem_q[i] <= wdata[g*(W/MR) +: W/MR];
+                    end
+                end
+                assign rdata[g*(W/MR) +: W/MR] = mem_q[rbin_q[AW-1:0]];
+            end
             always_ff @(negedge wclk or posedge wrst) begin
                 if (wrst) begin
-                    for (int i = 0; i < D; i++) mem_q[i] <= '0;
                     wbin_q  <= '0;
                     wgray_q <= '0;
                     woh_q   <= {{(D-1){1'b0}}, 1'b1};
                     rq1_q   <= '0;
                     rq2_q   <= '0;
                 end else begin
-                    for (int i = 0; i < D; i++) if (wr & woh_q[i]) mem_q[i] <= wdata;
                     wbin_q  <= wbin_n;
                     wgray_q <= wgray_n;
                     if (wr) woh_q <= {woh_q[D-2:0], woh_q[D-1]};
@@ -96,16 +109,26 @@ module word_fifo #(
                 end
             end
         end else begin : g_wrise
+            for (genvar g = 0; g < MR; g++) begin : g_mem
+                logic [W/MR-1:0] mem_q [D];
+                always_ff @(posedge wclk or posedge wrst_m[g]) begin
+                    if (wrst_m[g]) begin
+                        for (int i = 0; i < D; i++) mem_q[i] <= '0;
+                    end else begin
+                        for (int i = 0; i < D; i++)
+                            if (wr & woh_q[i]) mem_q[i] <= wdata[g*(W/MR) +: W/MR];
+                    end
+                end
+                assign rdata[g*(W/MR) +: W/MR] = mem_q[rbin_q[AW-1:0]];
+            end
             always_ff @(posedge wclk or posedge wrst) begin
                 if (wrst) begin
-                    for (int i = 0; i < D; i++) mem_q[i] <= '0;
                     wbin_q  <= '0;
                     wgray_q <= '0;
                     woh_q   <= {{(D-1){1'b0}}, 1'b1};
                     rq1_q   <= '0;
                     rq2_q   <= '0;
                 end else begin
-                    for (int i = 0; i < D; i++) if (wr & woh_q[i]) mem_q[i] <= wdata;
                     wbin_q  <= wbin_n;
                     wgray_q <= wgray_n;
                     if (wr) woh_q <= {woh_q[D-2:0], woh_q[D-1]};
@@ -140,7 +163,6 @@ module word_fifo #(
         end
     end
 
-    assign rdata = mem_q[rbin_q[AW-1:0]];
 endmodule
 
 `default_nettype wire

@@ -38,9 +38,11 @@ async def reset(dut, r_ps):
     dut.re.value = 0
     dut.wdata.value = 0
     dut.wrst.value = 1
+    dut.wrst_m.value = 1
     dut.rrst.value = 1
     await Timer(5000, unit="ps")
     dut.wrst.value = 0
+    dut.wrst_m.value = 0
     await Timer(1234, unit="ps")
     dut.rrst.value = 0
 

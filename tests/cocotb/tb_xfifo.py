@@ -39,6 +39,7 @@ async def run_stream(dut, r_ps, phase_ps, n_words, seed):
     dut.re.value = 0
     dut.wdata.value = 0
     dut.wrst.value = 1
+    dut.wrst_m.value = 1
     dut.rrst.value = 1
     wclk = cocotb.start_soon(Clock(dut.wclk, W_PS, unit="ps").start())
     await Timer(phase_ps + 1, unit="ps")
@@ -46,6 +47,7 @@ async def run_stream(dut, r_ps, phase_ps, n_words, seed):
     await Timer(5000, unit="ps")
     await FallingEdge(dut.wclk)
     dut.wrst.value = 0
+    dut.wrst_m.value = 0
     await FallingEdge(dut.rclk)
     dut.rrst.value = 0
     log = {"written": [], "read": [], "gaps": 0}

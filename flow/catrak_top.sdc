@@ -70,5 +70,13 @@ if {[llength $mem_rn]} {
     set_multicycle_path 2 -setup -to $mem_rn
     set_multicycle_path 1 -hold -to $mem_rn
 }
+# the words into the memory: rx_last2to1's word changes on rck's falling edge and the FIFO writes
+# it on the second rising edge after (we_q, rtl/catrak_crossing.sv): two periods from the falling
+# edge's next rising edge, and hold against the rising edge before the word changed
+set words [get_cells -quiet -hierarchical {*u_data.word* *u_up.word*}]
+if {[llength $words] && [llength $mem]} {
+    set_multicycle_path 2 -setup -from $words -to $mem
+    set_multicycle_path 1 -hold -from $words -to $mem
+}
 set_max_delay $clk_period -ignore_clock_latency -from $mem -to [get_clocks clk]
 set_min_delay 0 -ignore_clock_latency -from $mem -to [get_clocks clk]

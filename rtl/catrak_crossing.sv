@@ -2,11 +2,11 @@
 // their words into the logic's 750 MHz clock through one FIFO.
 //
 //   rck (1.5 GHz, the strobe's word clock: an even rx_dmx4's clkout) ---+--------------+
-//   rst --> rst_sync (on rck's falling edges, 33 copies) --> wrst: the last 2:1 and the FIFO's write side
+//   rst --> rst_sync (rck falling, 16 copies) --> lrst: the last 2:1; (rck rising, 17) --> wrst: the FIFO
 //   for each bit b (NB of them), on rck:                                               |
 //     rx_e[4b +: 4], rx_o[4b +: 4] --> rx_last2to1 (data) --> word_b[15:0] --+         |
 //     rx_u[4b +: 4], 4'b0          --> rx_last2to1 (up)   --> up_b[k] = its word[2k]   |
-//   bit 0's data clk750 (a register) = we                                    |         |
+//   bit b's clk750 --> we_q[b] (on rck rising): the write enable of its FIFO columns
 //   {up_15, word_15, ..., up_0, word_0} (24 NB bits) --> word_fifo (4 words) --> rx_up, rx_word
 //   clk (750 MHz) --> rst_sync --> rst_clk; re = not empty; rx_valid = re
 //
@@ -31,17 +31,24 @@
 // The first word the FIFO takes after reset is the one that rx_last2to1's first falling edge after
 // its reset presents ({half, 8'h00}: clk750 resets to 0 and rises with it). A cycle where the FIFO
 // is empty gives rx_valid = 0; once the first word is there, one is read every cycle.
-// Write timing: rx_last2to1's word and clk750 change on rck's falling edge; the FIFO writes on the
-// next falling edge, where clk750 = 1 (the word has then stood for a whole rck period, and holds
-// for another), so the words, the write enable and the memory's enables have a whole rck period,
-// not the half that a rising-edge write would leave them.
-// Resets: rst (asynchronous, active high) asserts both resets at once; each leaves reset on its own
-// clock (rst_sync): the rck side (the last 2:1 and the FIFO's write side, all on rck's falling
-// edges) on a falling edge of rck, the read side on clk. rst_clk is catrak_logic's synchronous
-// reset. The FIFO's memory words are reset only so that no register starts unknown: a word is
-// read only after it was written, and at the first falling edge after the release clk750 is 0, so
-// no entry is written there and a word whose reset leaves late still holds 0; the first write is
-// on the second edge. So the memory's reset release has two rck periods (a multicycle path in
+// Write timing: rx_last2to1's word and clk750 change on rck's falling edge F; we_q takes clk750 on
+// the rising edge after it (F + 333 ps), and the FIFO writes on the next rising edge (F + 1000 ps),
+// where we_q = 1. The word stands from F to F + 1333 ps, so it has 1000 ps to reach the memory
+// (the SDC's two-period multicycle from the words to the memory) and 333 ps of hold, and the write
+// enables and the memory's enables, launched on rising edges, have a whole period. (A write on the
+// rising edge right after F left the words and the enable half a period; a write on falling edges
+// put a clock inverter at each of the memory's registers: the kit has no falling-edge register
+// with a reset.)
+// Resets: rst (asynchronous, active high) asserts every reset at once; each leaves reset on its own
+// clock edge (rst_sync): the last 2:1 on a falling edge of rck, the FIFO's write side on a rising
+// one, the read side on clk. The two rck resets may leave a period apart (each synchronises rst on
+// its own); the FIFO writes only where we_q is 1, a period after a clk750 that rose in the last
+// 2:1's running state, when that word has stood for 1000 ps, so either order only moves which
+// word is the first one written. rst_clk is
+// catrak_logic's synchronous reset. The FIFO's memory words are reset only so that no register
+// starts unknown: a word is read only after it was written, and at the first rising edge after the
+// release we_q is still 0, so no entry is written there and a word whose reset leaves late still
+// holds 0; so the memory's reset release has two rck periods (a multicycle path in
 // flow/catrak_top.sdc), the other registers one.
 `timescale 1ps/1ps
 `default_nettype none
@@ -60,28 +67,31 @@ module catrak_crossing #(
     output wire  [8*NB-1:0]  rx_up,      // bit b's up at [8b +: 8]
     output wire              rx_valid    // the words hold new data this cycle
 );
-    wire [2*NB:0]    wrst;              // [b]: bit b's last 2:1; [NB + b]: its FIFO columns; [2 NB]: pointers
+    wire [NB-1:0]    lrst;               // bit b's last 2:1 (falling edges)
+    wire [NB:0]      wrst;               // [b]: bit b's FIFO columns and write enable; [NB]: pointers
     wire             empty, full;
     wire [NB-1:0]    c750;
+    logic [NB-1:0]   we_q;
     wire [24*NB-1:0] wdata, rdata;
     wire             re = ~empty;
     assign rx_valid = re;
 
     rst_sync u_rst_clk (.clk(clk), .rst_in(rst), .rst_out(rst_clk));
-    // every register on rck takes its falling edge (the last 2:1 and the FIFO's write side), so
-    // their reset is released on a falling edge too; one copy of the release a bit for its last
-    // 2:1 and one for its FIFO columns (about 40 and 100 registers), one for the write pointer
-    rst_sync #(.FALL(1'b1), .N(2*NB + 1)) u_rst (.clk(rck), .rst_in(rst), .rst_out(wrst));
+    // the last 2:1 take rck's falling edges, the FIFO's write side its rising ones: a reset for
+    // each, one copy of the release a bit for its last 2:1 (about 40 registers) and one for its
+    // FIFO columns (about 100), one for the write pointer
+    rst_sync #(.FALL(1'b1), .N(NB))  u_rst_l (.clk(rck), .rst_in(rst), .rst_out(lrst));
+    rst_sync #(.N(NB + 1))           u_rst_w (.clk(rck), .rst_in(rst), .rst_out(wrst));
 
     genvar b;
     generate
         for (b = 0; b < NB; b++) begin : g_bit
             wire [15:0] word, upw;
             rx_last2to1 u_data (
-                .clk(rck), .rst(wrst[b]), .e(rx_e[4*b +: 4]), .o(rx_o[4*b +: 4]),
+                .clk(rck), .rst(lrst[b]), .e(rx_e[4*b +: 4]), .o(rx_o[4*b +: 4]),
                 .word(word), .clk750(c750[b]));
             rx_last2to1 u_up (
-                .clk(rck), .rst(wrst[b]), .e(rx_u[4*b +: 4]), .o(4'b0000),
+                .clk(rck), .rst(lrst[b]), .e(rx_u[4*b +: 4]), .o(4'b0000),
                 .word(upw), .clk750());
             assign wdata[24*b +: 16] = word;
             for (genvar k = 0; k < 8; k++) begin : g_up
@@ -89,13 +99,19 @@ module catrak_crossing #(
             end
             assign rx_word[16*b +: 16] = rdata[24*b +: 16];
             assign rx_up[8*b +: 8]     = rdata[24*b + 16 +: 8];
+            // bit b's write enable: its clk750 taken on the rising edge after it rises
+            always_ff @(posedge rck or posedge wrst[b]) begin
+                if (wrst[b]) we_q[b] <= 1'b0;
+                else         we_q[b] <= c750[b];
+            end
         end
     endgenerate
 
-    // the sixteen clk750 are equal by construction (one clock, one reset): bit 0's is the write
-    // enable, the others are left to synthesis
-    word_fifo #(.W(24*NB), .AW(2), .HOLD_FULL(1'b0), .EMPTY_REG(1'b0), .WFALL(1'b1), .MR(NB)) u_fifo (
-        .wclk(rck), .wrst(wrst[2*NB]), .wrst_m(wrst[2*NB-1:NB]), .we(c750[0]), .wdata(wdata), .wfull(full),
+    // the sixteen clk750 (so the sixteen we_q) are equal by construction (one clock, one reset
+    // released on one edge): bit b's is the write enable of its own FIFO columns (24 registers),
+    // bit 0's that of the write pointer
+    word_fifo #(.W(24*NB), .AW(2), .HOLD_FULL(1'b0), .EMPTY_REG(1'b0), .MR(NB)) u_fifo (
+        .wclk(rck), .wrst(wrst[NB]), .wrst_m(wrst[NB-1:0]), .we(we_q), .wdata(wdata), .wfull(full),
         .rclk(clk), .rrst(rst_clk), .re(re), .rdata(rdata), .rempty(empty));
 endmodule
 

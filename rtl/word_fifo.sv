@@ -28,12 +28,11 @@
 // the write clock at twice the rate), so at equal rates it needs D = 8 not to drop a word.
 // EMPTY_REG = 1 registers rempty (one read cycle more of latency); 0 takes it as the compare of
 // the read pointer with the synchronised write pointer, both registers.
-// A read while empty does nothing. WFALL = 1 writes on wclk's falling edges (a writer whose words
-// change on the falling edge before, as rx_last2to1's: a whole wclk period for the words and the
-// write enable, not half of one).
+// A read while empty does nothing.
 //
-// The memory's reset comes in MR groups (wrst_m, each released with wrst), so that its nets stay
-// small; W must be a multiple of MR.
+// The memory's reset and write enable come in MR groups (wrst_m, each released with wrst; we, all
+// copies equal), so that their nets stay small: a group's entry enable is we[g] and the one-hot
+// entry, driving W/MR bits; W must be a multiple of MR.
 // Start state (wrst, wrst_m and rrst asynchronous, active high, each released in its own domain): both
 // pointers, both synchronisers and every memory word 0, the one-hot write entry 1 (entry 0),
 // rempty = 1, wfull = 0 (rdata = 0).
@@ -47,13 +46,13 @@ module word_fifo #(
     parameter int AW = 3,                // address bits (depth 2**AW), at least 2
     parameter bit HOLD_FULL = 1'b1,      // 1: a write while full is dropped; 0: no write waits
     parameter bit EMPTY_REG = 1'b1,      // 1: rempty a register; 0: a compare of two registers
-    parameter bit WFALL = 1'b0,          // 1: the write side takes wclk's falling edges
     parameter int MR = 1                 // the memory's reset groups (W / MR bits each)
 ) (
-    input  wire          wclk,           // rising edges write (falling with WFALL)
+    input  wire          wclk,
     input  wire          wrst,           // asynchronous, active high, released on wclk
     input  wire [MR-1:0] wrst_m,         // the memory's reset, group g = bits [g W/MR +: W/MR]
-    input  wire          we,             // write wdata on this wclk edge (dropped while wfull)
+    input  wire [MR-1:0] we,             // write wdata on this wclk edge (dropped while wfull): one
+                                         // copy a memory group, all equal (the pointers take we[0])
     input  wire  [W-1:0] wdata,
     output wire          wfull,          // from registers (with HOLD_FULL no write is taken while 1)
     input  wire          rclk,
@@ -75,69 +74,39 @@ module word_fifo #(
     logic [D-1:0] woh_q;                 // one-hot: the entry the next write takes
     wire [AW:0]   rq2_full = {~rq2_q[AW:AW-1], rq2_q[AW-2:0]};
     assign        wfull   = (wgray_q == rq2_full);
-    wire          wr      = we & (~wfull | ~HOLD_FULL);
+    wire [MR-1:0] wr_m    = we & {MR{~wfull | ~HOLD_FULL}};
+    wire          wr      = wr_m[0];
     wire [AW:0]   wbin_n  = wbin_q + {{AW{1'b0}}, wr};
     wire [AW:0]   wgray_n = wbin_n ^ (wbin_n >> 1);
 
-    generate
-        if (WFALL) begin : g_wfall
-            for (genvar g = 0; g < MR; g++) begin : g_mem
-                logic [W/MR-1:0] mem_q [D];
-                always_ff @(negedge wclk or posedge wrst_m[g]) begin
-                    if (wrst_m[g]) begin
-                        for (int i = 0; i < D; i++) mem_q[i] <= '0;
-                    end else begin
-                        for (int i = 0; i < D; i++)
-                            if (wr & woh_q[i]) mem_q[i] <= wdata[g*(W/MR) +: W/MR];
-                    end
-                end
-                assign rdata[g*(W/MR) +: W/MR] = mem_q[rbin_q[AW-1:0]];
-            end
-            always_ff @(negedge wclk or posedge wrst) begin
-                if (wrst) begin
-                    wbin_q  <= '0;
-                    wgray_q <= '0;
-                    woh_q   <= {{(D-1){1'b0}}, 1'b1};
-                    rq1_q   <= '0;
-                    rq2_q   <= '0;
-                end else begin
-                    wbin_q  <= wbin_n;
-                    wgray_q <= wgray_n;
-                    if (wr) woh_q <= {woh_q[D-2:0], woh_q[D-1]};
-                    rq1_q   <= rgray_q;
-                    rq2_q   <= rq1_q;
-                end
-            end
-        end else begin : g_wrise
-            for (genvar g = 0; g < MR; g++) begin : g_mem
-                logic [W/MR-1:0] mem_q [D];
-                always_ff @(posedge wclk or posedge wrst_m[g]) begin
-                    if (wrst_m[g]) begin
-                        for (int i = 0; i < D; i++) mem_q[i] <= '0;
-                    end else begin
-                        for (int i = 0; i < D; i++)
-                            if (wr & woh_q[i]) mem_q[i] <= wdata[g*(W/MR) +: W/MR];
-                    end
-                end
-                assign rdata[g*(W/MR) +: W/MR] = mem_q[rbin_q[AW-1:0]];
-            end
-            always_ff @(posedge wclk or posedge wrst) begin
-                if (wrst) begin
-                    wbin_q  <= '0;
-                    wgray_q <= '0;
-                    woh_q   <= {{(D-1){1'b0}}, 1'b1};
-                    rq1_q   <= '0;
-                    rq2_q   <= '0;
-                end else begin
-                    wbin_q  <= wbin_n;
-                    wgray_q <= wgray_n;
-                    if (wr) woh_q <= {woh_q[D-2:0], woh_q[D-1]};
-                    rq1_q   <= rgray_q;
-                    rq2_q   <= rq1_q;
-                end
+    for (genvar g = 0; g < MR; g++) begin : g_mem
+        logic [W/MR-1:0] mem_q [D];
+        always_ff @(posedge wclk or posedge wrst_m[g]) begin
+            if (wrst_m[g]) begin
+                for (int i = 0; i < D; i++) mem_q[i] <= '0;
+            end else begin
+                for (int i = 0; i < D; i++)
+                    if (wr_m[g] & woh_q[i]) mem_q[i] <= wdata[g*(W/MR) +: W/MR];
             end
         end
-    endgenerate
+        assign rdata[g*(W/MR) +: W/MR] = mem_q[rbin_q[AW-1:0]];
+    end
+
+    always_ff @(posedge wclk or posedge wrst) begin
+        if (wrst) begin
+            wbin_q  <= '0;
+            wgray_q <= '0;
+            woh_q   <= {{(D-1){1'b0}}, 1'b1};
+            rq1_q   <= '0;
+            rq2_q   <= '0;
+        end else begin
+            wbin_q  <= wbin_n;
+            wgray_q <= wgray_n;
+            if (wr) woh_q <= {woh_q[D-2:0], woh_q[D-1]};
+            rq1_q   <= rgray_q;
+            rq2_q   <= rq1_q;
+        end
+    end
 
     // ---------------- read domain ----------------
     logic         rempty_q;

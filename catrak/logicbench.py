@@ -100,6 +100,10 @@ def benches():
         "xfifo": dict(top="word_fifo", src=["word_fifo"], module="tb_xfifo", env={},
                       params={"AW": 2, "HOLD_FULL": 0, "EMPTY_REG": 0},
                       cases=["equal_rates_every_phase", "slower_reader_loses_words"]),
+        # catrak_crossing: the sixteen bits' last 2:1 and the FIFO into clk
+        "cross": dict(top="catrak_crossing", src=["rst_sync", "rx_last2to1", "word_fifo",
+                                                  "catrak_crossing"],
+                      module="tb_cross", env={}, cases=["words_in_order_every_phase"]),
     }
     for seed in (127, 1, 0x55):
         b[f"tx_{seed}"] = dict(top="tx_prbs8_cosim", src=["tx_prbs8", "tx_prbs8_cosim"],

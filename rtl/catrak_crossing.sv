@@ -6,7 +6,7 @@
 //   for each bit b (NB of them), on rck:                                               |
 //     rx_e[4b +: 4], rx_o[4b +: 4] --> rx_last2to1 (data) --> word_b[15:0] --+         |
 //     rx_u[4b +: 4], 4'b0          --> rx_last2to1 (up)   --> up_b[k] = its word[2k]   |
-//   bit b's clk750 --> we_q[b] (on rck rising): the write enable of its FIFO columns
+//   t_q[b] (a copy of bit b's clk750) --> we_q[b] (on rck rising): its FIFO columns' write enable
 //   {up_15, word_15, ..., up_0, word_0} (24 NB bits) --> word_fifo (4 words) --> rx_up, rx_word
 //   clk (750 MHz) --> rst_sync --> rst_clk; re = not empty; rx_valid = re
 //
@@ -31,8 +31,8 @@
 // The first word the FIFO takes after reset is the one that rx_last2to1's first falling edge after
 // its reset presents ({half, 8'h00}: clk750 resets to 0 and rises with it). A cycle where the FIFO
 // is empty gives rx_valid = 0; once the first word is there, one is read every cycle.
-// Write timing: rx_last2to1's word and clk750 change on rck's falling edge F; we_q takes clk750 on
-// the rising edge after it (F + 333 ps), and the FIFO writes on the next rising edge (F + 1000 ps),
+// Write timing: rx_last2to1's word and clk750 change on rck's falling edge F; we_q takes clk750's
+// copy t_q on the rising edge after it (F + 333 ps), and the FIFO writes on the next rising edge (F + 1000 ps),
 // where we_q = 1. The word stands from F to F + 1333 ps, so it has 1000 ps to reach the memory
 // (the SDC's two-period multicycle from the words to the memory) and 333 ps of hold, and the write
 // enables and the memory's enables, launched on rising edges, have a whole period. (A write on the
@@ -71,7 +71,7 @@ module catrak_crossing #(
     wire [NB:0]      wrst;               // [b]: bit b's FIFO columns and write enable; [NB]: pointers
     wire             empty, full;
     wire [NB-1:0]    c750;
-    logic [NB-1:0]   we_q;
+    logic [NB-1:0]   t_q, we_q;
     wire [24*NB-1:0] wdata, rdata;
     wire             re = ~empty;
     assign rx_valid = re;
@@ -99,17 +99,23 @@ module catrak_crossing #(
             end
             assign rx_word[16*b +: 16] = rdata[24*b +: 16];
             assign rx_up[8*b +: 8]     = rdata[24*b + 16 +: 8];
-            // bit b's write enable: its clk750 taken on the rising edge after it rises
+            // bit b's write enable: a copy of its clk750 (t_q: toggled on the same falling edges
+            // from the same reset, so equal to it, but with no load other than we_q), taken on the
+            // rising edge after it rises
+            always_ff @(negedge rck or posedge lrst[b]) begin
+                if (lrst[b]) t_q[b] <= 1'b0;
+                else         t_q[b] <= ~t_q[b];
+            end
             always_ff @(posedge rck or posedge wrst[b]) begin
                 if (wrst[b]) we_q[b] <= 1'b0;
-                else         we_q[b] <= c750[b];
+                else         we_q[b] <= t_q[b];
             end
         end
     endgenerate
 
-    // the sixteen clk750 (so the sixteen we_q) are equal by construction (one clock, one reset
-    // released on one edge): bit b's is the write enable of its own FIFO columns (24 registers),
-    // bit 0's that of the write pointer
+    // the sixteen clk750 (so the sixteen t_q and we_q) are equal by construction (one clock, one
+    // reset released on one edge): bit b's we_q is the write enable of its own FIFO columns (24
+    // registers), bit 0's that of the write pointer
     word_fifo #(.W(24*NB), .AW(2), .HOLD_FULL(1'b0), .EMPTY_REG(1'b0), .MR(NB)) u_fifo (
         .wclk(rck), .wrst(wrst[NB]), .wrst_m(wrst[NB-1:0]), .we(we_q), .wdata(wdata), .wfull(full),
         .rclk(clk), .rrst(rst_clk), .re(re), .rdata(rdata), .rempty(empty));

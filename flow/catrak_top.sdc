@@ -32,6 +32,10 @@ set rck_period 666.67
 set io_pct 0.2
 
 create_clock -name clk -period $clk_period [get_ports clk]
+# the on-chip variation derate that the routed timing applies (flow/sta_corner.tcl, 5 % early and
+# late), here too, so that the flow's own repair after the clock tree closes the design against it
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
 set rck_ports [get_ports -quiet rck]
 set nb [llength $rck_ports]
 if {$nb} {

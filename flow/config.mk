@@ -16,6 +16,9 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 20
+# setup repaired to 40 ps (with the SDC's 5 % derate) after the clock tree, the last repair: routed
+# wires differ from the placement's estimates
+export SETUP_SLACK_MARGIN = 40
 
 # synthesis for area: the logic meets 750 MHz by construction with room to spare, and every cell
 # less is less pin access and detailed routing (the flow's longest stages on asap7)
@@ -29,7 +32,7 @@ export CORE_MARGIN     = 2
 export PLACE_DENSITY   = 0.40
 
 # no repair of unmeetable paths: the logic meets timing by construction, so the clock tree's
-# repair (setup and hold) is the only one, and the global router's incremental repair and the
+# repair (setup and hold, with margins) is the only one, and the global router's incremental repair and the
 # last-gasp passes are skipped
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP  = 1

@@ -36,5 +36,8 @@ phases over a period, every word once and in order with no empty cycle, read 2.0
 cycles after its write in Icarus; a 10 % slower reader reads wrong words, as it must with four
 entries). The general FIFO's bench (tb_fifo, eight words with flow control) is kept.
 
-**Result.** After synthesis: 32,707 cells and 5,586 flops (from 40,707 and 7,105), the crossing's
-FIFO about 4,300 of yosys's generic cells (from about 10,500 for the sixteen).
+**Result.** After synthesis (the design of 1397e9e, with the write timing of
+notes/flow-crossing-timing.md): 32,765 cells and 5,651 flops (from 40,707 and 7,105), the crossing's
+FIFO about 4,300 of yosys's generic cells (from about 10,500 for the sixteen). Its whole flow run
+routed with 0 violations and met setup and hold at ss and ff with the 5 % derate, in 4,163 s on two
+threads (signoff/pending, row flow).

@@ -21,7 +21,8 @@ kit's stock asap7 flow alone, before catrak_top.
    (the gray pointer and the synchronised read pointer) and a one-hot register for the entry to
    write; the worst write-domain path before placement became 530 ps (+102 ps).
 
-Depth: with equal word rates, a word is visible to the reader three to four read cycles after
+Depth (superseded by notes/flow-crossing-one-fifo.md: one FIFO of four words whose writer does not
+wait): with equal word rates, a word is visible to the reader three to four read cycles after
 its write and the writer sees a read about one read cycle late, so about five entries are in use
 as the writer counts them; four entries would fill and drop words, so the FIFO holds eight. That
 is 16 x 8 x 24 = 3,072 memory flops, about half of catrak_crossing's 3,100 um^2 after synthesis.

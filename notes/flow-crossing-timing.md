@@ -30,3 +30,10 @@ each stopped once its clock tree's report showed a miss, and what was changed fo
 
 The cocotb bench `cross` (tests/cocotb/tb_cross.py) runs the whole crossing at eight clk phases:
 the sixteen bits' words and up bits in order, none lost, no gap, one word boundary for all bits.
+
+**Result** (the whole run of 1397e9e, two threads): route_violations 0, derate 5 %, setup +0.0561 /
++0.2335 ns and hold +0.0458 / +0.0181 ns at ss / ff on the routed design with its SPEF, in 4,163 s
+wall: synthesis 61 s, floorplan 56 s, placement 214 s, clock tree 85 s, routing 3,609 s (pin access
+482 s in global routing's stage and 372 s again in detailed routing's; detailed routing's
+iterations 0 and 1 1,116 s each, leaving 6,555 and 478 violations), finish 103 s, timing 34 s.
+The time is the open part (signoff/pending, row flow).

@@ -14,3 +14,7 @@ repair_timing could neither resize nor restructure it (RSZ-0062).
 Fix, not yet tried: an empty ADDER_MAP_FILE in flow/config.mk, so that abc maps the sums for
 delay at the SDC's period; if that is not enough, one more register stage inside the sum tree
 (catrak_logic's vote path; the tracking loop's latency in its header would grow by one cycle).
+
+**Status.** catrak_logic's vote sums became a balanced tree with a register every two adder levels
+before the flow's next runs (56ec1b8); with that, the routed run of 1397e9e met setup at ss with the
+5 % derate (+0.0561 ns for the whole design). The adder map was left as the platform has it.

@@ -40,7 +40,8 @@ SOURCES = {
     "catrak_crossing": ["rst_sync", "rx_last2to1", "word_fifo", "catrak_crossing"],
 }
 SOURCES["catrak_top"] = SOURCES["catrak_crossing"] + [
-    "prbs7_chk16", "pd_vote8", "trim_sar", "track_acc", "eye_scan", "catrak_cal", "train_seq",
+    "prbs7_chk16", "pd_vote8", "trim_sar", "track_acc", "eye_scan", "catrak_cal", "lock_chk",
+    "train_seq",
     "catrak_regs", "catrak_logic", "catrak_top"]
 
 
@@ -92,7 +93,7 @@ def _sections(text):
     return out
 
 
-# STA-1010: no common period between two clocks, as between each rck[b] and clk (unrelated
+# STA-1010: no common period between two clocks, as between rck and clk (unrelated
 # clocks; their paths carry set_max_delay). Any other message inside a section fails.
 EXPECTED = ("[WARNING STA-1010] No common period was found between clocks ",)
 

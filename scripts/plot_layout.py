@@ -14,6 +14,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PALETTE = [0x1f77b4, 0xd62728, 0x2ca02c, 0x9467bd, 0xff7f0e, 0x8c564b]
+COLOUR_NAMES = ["blue", "red", "green", "purple", "orange", "brown"]
 
 
 def caption_lines(run_txt):
@@ -33,6 +35,9 @@ def main(argv=None):
     ap.add_argument("--run", default=os.path.join(ROOT, "build", "flow"))
     ap.add_argument("--out", default=os.path.join(ROOT, "docs", "logic_layout.png"))
     ap.add_argument("--px", type=int, default=900, help="width of the picture in pixels")
+    ap.add_argument("--layers", default="M3,M4,M5,M6,M7",
+                    help="the layers shown (drawing), by their names in the platform's layer "
+                         "properties; the cells' own layers and the fill hide the routing")
     args = ap.parse_args(argv)
     gds = os.path.join(args.run, "results", "asap7", "catrak", "base", "6_final.gds")
     run_txt = os.path.join(args.run, "run.txt")
@@ -42,6 +47,9 @@ def main(argv=None):
     lyp = os.path.join(os.environ.get("FLOW_HOME", ""), "platforms", "asap7", "KLayout",
                        "asap7.lyp")
     text = caption_lines(run_txt)
+    names = [x.strip() for x in args.layers.split(",") if x.strip()]
+    text.append("layers shown (drawing): " + ", ".join(
+        f"{n} {COLOUR_NAMES[k % len(PALETTE)]}" for k, n in enumerate(names)))
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -63,6 +71,25 @@ def main(argv=None):
     if os.path.isfile(lyp):
         view.load_layer_props(lyp)
     view.add_missing_layers()
+    # show only the named routing layers' drawing and the caption
+    want = set(names)
+    shown = set()
+    it = view.begin_layers()
+    while not it.at_end():
+        node = it.current()
+        name = node.name.split()
+        key = name[3] if len(name) >= 5 and name[4] == "drawing" else None   # "30 / 0 M3 drawing"
+        vis = key in want or node.source_layer == 1000
+        node.visible = vis
+        if vis and key:
+            # solid, in a colour of its own, so that the routing reads at this scale
+            node.dither_pattern = 0
+            node.fill_color = node.frame_color = PALETTE[names.index(key) % len(PALETTE)]
+        if vis and key:
+            shown.add(key)
+        it.next()
+    if shown != want:
+        raise SystemExit(f"plot_layout: layers {sorted(want - shown)} not in the layer properties")
     view.max_hier()
     view.zoom_fit()
     full = top.dbbox()

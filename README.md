@@ -237,6 +237,9 @@ Each names its run in its title.
   (`python3 scripts/plot_training.py RUN/train`, the logic on the model of the ss lane's fit).
 - `docs/margins_wirescale.png`: eye height and width, timing margin, trimmed offset and lock error at
   both wire scales and three corners (`make wireload-plot` on the three `make wireload` runs).
+- `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the
+  run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE
+  scripts/plot_layout.py --run FOLDER` on the flow's whole run of 1397e9e, 4,163 s on two threads).
 
 ## Set up and use
 
@@ -269,12 +272,14 @@ Other targets:
 - `make train CORNER=ss` (characterisation, then the SystemVerilog sequencer against the model:
   the trained codes, each step's result, the training time and the training plot);
 - `make logic` (the logic's cocotb benches around the model and the Icarus reset test, then the
-  kit's stock OpenROAD flow on `catrak_top`, the sixteen bits' crossing and `catrak_logic`, by
-  `python3 -m catrak.flow` on two threads in build/flow; it prints route_violations, derate_pct and
-  the setup and hold slack at ss and ff, each timed with one corner loaded and a 5 % derate; its
-  first whole run had not finished detailed routing after about 97 minutes, so the flow is not yet
-  in sign-off's configuration: pending, row flow), `make layout-plot` (docs/logic_layout.png from
-  the flow's run);
+  kit's stock OpenROAD flow on `catrak_top`: the sixteen bits' last 2:1 on one word clock and one
+  four-word FIFO into `catrak_logic`, by `python3 -m catrak.flow` on two threads in build/flow; it
+  prints route_violations, derate_pct and the setup and hold slack at ss and ff, each timed with
+  one corner loaded and a 5 % derate. Its whole run on 1397e9e met all six (0 violations, 5 %,
+  setup +0.056 / +0.234 ns and hold +0.046 / +0.018 ns at ss / ff; 32,765 cells and 5,651 flops
+  after synthesis) but took 4,163 s on two threads, 60 minutes of it routing, so the flow is not
+  yet in sign-off's configuration: pending, row flow), `make layout-plot` (docs/logic_layout.png
+  from the flow's run: the routing layers M3 to M7 of that run);
 - `make framing CORNER=ss` (both rx_dmx4 and rx_rstsync in transistors, started in each of the four
   relative states of the two demuxes' dividers, reset, and the words checked; `python3 -m
   catrak.framing`, also a test of the README's test command);

@@ -15,17 +15,11 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from sigval import value as val
 
 NB = 16
 RCK_PS = 666
 CLK_PS = 1332
-
-
-def val(sig):
-    v = sig.value
-    if not v.is_resolvable:
-        raise AssertionError(f"{sig._name} is {v} (X or Z)")
-    return int(v)
 
 
 def half(e, o):

@@ -19,16 +19,10 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from sigval import value as val
 
 DEPTH = 8
 W_PS = 666
-
-
-def val(sig):
-    v = sig.value
-    if not v.is_resolvable:
-        raise AssertionError(f"{sig._name} is {v} (X or Z)")
-    return int(v)
 
 
 async def reset(dut, r_ps):

@@ -23,17 +23,11 @@ from cocotb.triggers import Timer
 from catrak.bits import align_and_count
 from catrak.prbs import prbs7
 from demux_pair import DemuxPair
+from sigval import value
 
 H = 84            # half a DQS_I period, ps (a 5.95 GHz strobe: whole ps)
 N_STEPS = 900
 MIN_WORDS = 10
-
-
-def value(sig):
-    v = sig.value
-    if not v.is_resolvable:
-        raise AssertionError(f"{sig._name} is {v} (X or Z)")
-    return int(v)
 
 
 async def run_pair(dut, bits, even_state, odd_state, arst_on, arst_off, divider_reset=True):

@@ -15,16 +15,10 @@ import cocotb
 from cocotb.triggers import Timer
 
 from catrak.prbs import prbs7
+from sigval import value
 
 ODD_LATE = int(os.environ.get("ODD_LATE", "0"))
 N_CYCLES = 200
-
-
-def value(sig):
-    v = sig.value
-    if not v.is_resolvable:
-        raise AssertionError(f"{sig._name} is {v} (X or Z)")
-    return int(v)
 
 
 @cocotb.test()

@@ -9,6 +9,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from catrak.prbs import prbs7, words
+from sigval import value
 
 SEED = int(os.environ.get("PRBS_SEED", "127"))
 N_WORDS = 300
@@ -17,13 +18,6 @@ N_WORDS = 300
 def expected(n_words, seed):
     lanes = words(prbs7(8 * n_words, seed), 8)          # lanes[i][j] = d[i] of word j
     return [sum(int(lanes[i][j]) << i for i in range(8)) for j in range(n_words)]
-
-
-def value(sig):
-    v = sig.value
-    if not v.is_resolvable:
-        raise AssertionError(f"{sig._name} is {v} (X or Z)")
-    return int(v)
 
 
 @cocotb.test()

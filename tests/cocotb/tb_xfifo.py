@@ -19,15 +19,9 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from sigval import value as val
 
 W_PS = 666
-
-
-def val(sig):
-    v = sig.value
-    if not v.is_resolvable:
-        raise AssertionError(f"{sig._name} is {v} (X or Z)")
-    return int(v)
 
 
 async def run_stream(dut, r_ps, phase_ps, n_words, seed):

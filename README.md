@@ -35,7 +35,7 @@ more bits are bench drivers on the same supply network.
 
 ## Results
 
-Figures of the whole `.ci/run` of commit 98d6a54 on a clean clone (section "The whole run").
+Figures of the whole `.ci/run` of commit 93f1698 on a clean clone (section "The whole run").
 `docs/datasheet.md` holds every row at tt, ss and ff with its limit, its source and its run, the
 energy by block, the training, the tracking loop, the doubled wire loads, the word alignment, each
 block's characterisation and what is not met: `make datasheet` writes it from a sign-off run's own
@@ -53,28 +53,28 @@ files (the committed one from that run).
 | pd_vote_cal (the project's row): cal steps read from up against those from v(cm) - v(cp) (ps) | <= 2 | 1.72 | 1.94 | 0.23 | detector's vote deck, transistors | met (at ss within 0.06 ps of its limit; the same deck with other cycles beside it read 3.01 ps: notes/rx_pcpd-d0-previous-edge.md) |
 | energy_tt (pJ/b) | <= 0.7 at tt | **0.324** | 0.258 | 0.420 | lane, transistors | met |
 | energy_stretch (pJ/b, stretch) | <= 0.5 at tt | **0.324** | | | lane, transistors | met |
-| agree_height: model against transistors (%) | <= 20 | 7.86 | 4.02 | 6.87 | lane + model | met |
-| agree_width (%) | <= 20 | 6.23 | 16.47 | 2.97 | lane + model | met (at ss the model's eye, 0.837 UI, is wider than the lane's with the .sp clock buffer) |
+| agree_height: model against transistors (%) | <= 20 | 7.84 | 4.19 | 6.87 | lane + model | met |
+| agree_width (%) | <= 20 | 6.23 | 16.46 | 2.97 | lane + model | met (at ss the model's eye, 0.837 UI, is wider than the lane's with the .sp clock buffer; 18.92 at ss with every wire load doubled) |
 | training_time (us, printed) | | 6.044 | 6.044 | 6.044 | logic on the model (trim, scan, cal by search, track to a lock, verify) | printed |
 | sampler_offset after trim, worst of 32 seeds (mV) | <= 12 | 4.0 | 4.0 | 5.0 | sampler_mc, transistors | met |
 | sampler_samples / sampler_sigma | >= 30 / >= 30 mV | 32 / 30 | 32 / 30 | 32 / 30 | sampler_mc | met |
 | dline_step (ps) | <= 4 | 1.90 | 2.85 | 1.35 | dline, transistors, 128 codes | met |
 | dline_range_ff (ps) | >= 120 at ff | | | **132.5** | dline, transistors | met |
 | dline_monotonic (reversals) | 0 | 0 | 0 | 0 | dline, transistors | met |
-| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.095 | 0.108 | 0.083 | model (loop latency 8 cycles) | met |
-| track_off (UI, printed) | | 0.278 | 0.405 | 0.201 | model | printed |
+| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.090 | 0.108 | 0.083 | model (loop latency 8 cycles; its slew limit 309 / 500 / 199 ps/us, one delay-line step each 4 cycles at most: track_slew_ps_per_us) | met |
+| track_off (UI, printed) | | 0.278 | 0.405 | 0.200 | model | printed |
 | ramp_rate (%/us) | >= 5 | 5 | 5 | 5 | model | met |
 | timing_margin_1e12 (UI, stretch) | >= 0.25 | 0.779 | 0.596 | 0.849 | model estimate, the characterisation's quiet-neighbour strobe TIE | met |
 | the lane's own 1e-12 margin with its measured strobe jitter (UI, printed; no row) | | 0.659 | 0.413 | 0.781 | lane waveforms + model (lane.timing_margin_ui; strobe TIE 9.89 / 15.61 / 5.90 ps pp) | printed |
-| wl2_errors / wl2_eye_height / wl2_eye_width (stretch, ss, every wire load doubled) | 0 / >= 60 mV / >= 0.5 UI | | 0 in 256 / 196.1 mV / 0.703 UI | | lane, transistors | met; but its calibration by search failed there (lock 20.59 ps: pending lane_wl2_calibration) |
+| wl2_errors / wl2_eye_height / wl2_eye_width (stretch, ss, every wire load doubled) | 0 / >= 60 mV / >= 0.5 UI | | 0 in 256 / 196.1 mV / 0.703 UI | | lane, transistors | met; every training step passed there (delay code 19, cal 9) and the lock point is 0.99 ps from the eye centre (no row reads it) |
 | channel_loss at 6 GHz (dB) / channel_rc / channel_pulse (%) | 2.45..2.55 / >= 1 / <= 5 | 2.494 / 1.70 / 0.029 | | | channel model | met |
-| logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 of 36 / 0 | | | logic, Icarus + cocotb | met |
-| flow_routed, flow_derate, flow_setup/hold_ss/ff | | | | | flow | **open**: the flow script is built, but its first whole run had not finished detailed routing after about 97 minutes, so its bench is not in sign-off's configuration yet (pending) |
+| logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 of 39 / 0 | | | logic, Icarus + cocotb | met |
+| flow_routed, flow_derate, flow_setup/hold_ss/ff | 0 / >= 5 % / >= 0 ns | 0 / 5 / setup +0.056 (ss), +0.234 (ff) / hold +0.046 (ss), +0.018 (ff) | | | flow, by hand (`python3 -m catrak.flow` on 1397e9e, two threads) | **open**: met by the flow's own run, but it took 4,163 s against the 20 minutes aimed at, so its bench is not in sign-off's configuration yet and signoff has not judged them (pending) |
 
 Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off; it is not reached yet
 (the OpenROAD flow's bench and its layout fault are not in the configuration yet: `signoff/pending`).
 
-The table's figures come from the whole `.ci/run` of commit 98d6a54 on a clean clone (section "The
+The table's figures come from the whole `.ci/run` of commit 93f1698 on a clean clone (section "The
 whole run"). Transistor figures are pre-layout schematic cells in ngspice
 45 with the ASAP7 cards. The lane at each corner ran its whole pipeline: block characterisation
 (`catrak.characterise`), the SystemVerilog training against the model of those blocks
@@ -109,13 +109,14 @@ Other figures of the same runs:
   202.2 / 230.5 ps and hold 433.2 / 443.9 / 427.0 ps at tt / ss / ff (182.5 / 459.6 ps at ss with
   doubled wires).
 - The model's peak-distortion eye (both coupled neighbours at their worst alignment, the supply's
-  worst droop): 362.9 mV / 0.930 UI, 204.4 mV / 0.837 UI, 453.1 mV / 0.965 UI.
+  worst droop): 363.0 mV / 0.930 UI, 204.8 mV / 0.837 UI, 453.0 mV / 0.965 UI.
 - The strobe transmitter (tx_dqs) against the data serialiser, both fed 1010 from one clock
   buffer: 0.041 / 0.051 / 0.037 ps at worst (the lane's TX timing deck in the run of d5ecad8,
   with the .cdl clock buffer; not printed by the later runs).
-- The lane costs 5.7 to 6.5 CPU s a simulated bit in the whole run of 98d6a54 (four lanes beside
-  the other benches; 6.66 alone, `make lane CORNER=tt` on a clean clone of 6d39266): sharing the
-  cores costs a lane run nothing measurable on this machine (notes/ci-cost.md).
+- The lane costs 6.8 to 8.1 CPU s a simulated bit in the whole run of 93f1698 and 4.6 to 5.6 in the
+  run of e9b0d8b an hour earlier, for the same Newton iterations (6.66 alone, `make lane CORNER=tt`
+  on a clean clone of 6d39266): the machine's speed, not the sharing of its cores, moves it
+  (notes/ci-cost.md).
 - Sampler raw offset sigma (32 seeds): 10.76 / 11.13 / 10.70 mV; no trim failed.
 - The BER estimate and the timing margin assume 0.3 ps rms random jitter and 1 mV rms sampler
   noise (ngspice's devices are silent in transient), with the deterministic jitter of the fit
@@ -123,12 +124,12 @@ Other figures of the same runs:
   no low error rate: the lane compares 256 bits at each corner.
 - In the lane, with the fifteen neighbours switching, the samplers' clock edges have a TIE of
   9.89 / 15.61 / 5.90 ps peak to peak (2.20 / 3.35 / 1.33 ps rms) at tt / ss / ff, and 15.33 ps
-  with every wire load doubled (`catrak.strobe_jitter` in the lanes of 98d6a54); its part
+  with every wire load doubled (`catrak.strobe_jitter` in the lanes of 93f1698); its part
   correlated with the DQ edges at the samplers' input is 0.08 / 0.00 / 0.00 ps rms, so nearly all
   of it counts. It is mostly the strobe line's crosstalk from its two coupled neighbours, which
   dqs_buf raises by 13 to 25 % (notes/dqs-lane-jitter.md, on the run of 3ffe42a). The lane prints
   it (`dqs_lane_tie_*`) and its own 1e-12 timing margin with it (`lane.timing_margin_ui`): 0.659 /
-  0.413 / 0.781 UI (0.380 with doubled wires), against the model bench's timing_margin_1e12
+  0.413 / 0.781 UI (0.408 with doubled wires), against the model bench's timing_margin_1e12
   (0.779 / 0.596 / 0.849), which still takes the characterisation's quiet-neighbour strobe TIE
   (pending: dqs_buf_lane_jitter).
 
@@ -143,10 +144,14 @@ eye centre where its votes balance (2.03 ps from the differences; every vote agr
 difference). The model, sampler_mc and dline rows were not rerun with the latch (sampler_mc and
 dline do not contain rx_pcpd). In the whole run of 98d6a54 (the dividers' reset, the .sp clock
 buffer and the calibration by search) the doubled-wire lane at ss kept 0 errors in 256 bits of the
-RTL's words, 196.1 mV and 0.703 UI, but its training's calibration failed: at the trained delay
-code 19 the search found no vote balance within cal 0..15 for 13 of the 16 bits of the model, bit
-0 took cal 15, tracking and verify did not run, and the lane locked 20.59 ps from its eye centre
-(pending: lane_wl2_calibration).
+RTL's words, 196.1 mV and 0.703 UI, but its training's calibration failed (cal 15, lock 20.59 ps).
+The cause was the fit's cal table, not the search: with doubled wires rx_pcpd's d0 band reaches
+15.7 ps into the samplers' UI, and the characterisation read cal codes 11..15 from points in it
+(-44 to -62 ps, where the detector's votes give -18 to -26 ps at code 15). The characterisation
+now leaves out a cal point whose vote contradicts its capacitor difference (catrak/pcpd.py
+cal_null; notes/lane-wl2-cal-table.md), and in the whole run of 93f1698 the doubled-wire lane
+trained every step (delay code 19, cal 9 for bit 0), locked 0.99 ps from its eye centre and kept
+0 errors in 256 bits, 196.1 mV and 0.703 UI.
 
 | bench | figure | unit | wirescale = 1 | wirescale = 2 | change | change % | limit at ss |
 |---|---|---|---:|---:|---:|---:|---|
@@ -180,46 +185,58 @@ corners on ab88068; its lock-error panel is that commit's capacitor-difference r
 
 ### The whole run
 
-`bash .ci/run` on a clean clone of commit 98d6a54 (with `../shared` beside it, an empty HOME and
-CI=true, this machine's 8 cores): SIGNOFF OPEN, exit 0, in **3609 s (60.2 minutes)**: the tests
-158 s (452 passed, with the transistor start-state bench of the two demuxes), the lock comparison
-passed, the spec check 2571 s (26 of 32 items passed; the six flow rows are open, as listed in
-`signoff/pending`), the fault check 875 s (3 of 3 planted faults caught), then `make datasheet`
-from that run. The table below is of the earlier run of 3ffe42a, whose benches were the same but
-for the detector's band deck, the framing and the calibration by search.
+`bash .ci/run` on a clean clone of commit 93f1698 (with `../shared` beside it, an empty HOME and
+CI=true, this machine's 8 cores, nothing else running): SIGNOFF OPEN, exit 0, in **4142 s (69.0
+minutes)**: the tests 113 s (476 passed), the lock comparison passed, the spec check 3126 s (26 of
+32 items passed; the six flow rows are open, as listed in `signoff/pending`), the fault check 899 s
+(3 of 3 planted faults caught), then `make datasheet` from that run. The machine's CPU over the
+run (`/proc/stat`, user + nice + system): 30,700 s; ngspice's own, summed from the runs' records
+(`spice_runs.jsonl`: each run's CPU from wait4, its Newton iterations and time points): 28,780 s.
+The same run of e9b0d8b an hour earlier (the same cells, benches and figures, but for the logic's
+one-FIFO crossing and its three cocotb benches) took **3166 s (52.8 minutes)**: tests 131 s, spec
+check 2409 s, fault check 623 s, about 16,300 CPU s of ngspice in the spec check. Every figure of
+the two runs is the same, and so are the Newton iterations and time points of each ngspice run;
+what differs is this machine's speed: a lane run of 56,570 iterations took 883 CPU s in the first
+and 1222 in the second (+38 %). So on this machine a whole run's time is known to within about
+40 % only, and the counts, not the seconds, compare two runs (notes/ci-cost.md). Every bench and
+corner of the run of 93f1698 (start and end: seconds after `.ci/run` began, from signoff's
+command.log.cmd and command.log; CPU: the bench's ngspice runs from their records; the logic bench
+runs Icarus, not ngspice):
 
-`bash .ci/run` on a clean clone of commit d5ecad8 with `../shared` beside it, an empty HOME and
-CI=true, on this machine's 8 cores: SIGNOFF OPEN, exit 0, in **3635 s (60.6 minutes)**: the tests
-56 s (354 passed), the lock comparison passed, the spec check 2713 s (26 of 32 items passed; the
-six flow rows are open as listed in `signoff/pending`), the fault check 863 s (3 of 3 planted
-faults caught). The same run of 57a50e4 took 4470 s on this machine (the landing run of that
-commit 6485 s on CI's). The run of d5ecad8 used about 26,900 CPU s, so it cannot take less than
-56 minutes on 8 such cores, and at least 3.7 hours on 2. The run of 3ffe42a (the same cells and benches, a tidier progress
-reporter, notes and pending) took 3615 s the same way, with the same figures: tests 70 s (355
-passed), spec check 2721 s, fault check 820 s (3 of 3 caught). Every bench and corner of that run (wall from signoff's
-files, CPU from the kernel's process accounting; start and end in seconds after `.ci/run` began):
-
-| bench | corner | start s | end s | wall s | CPU s |
-|---|---|---:|---:|---:|---:|
-| lane | tt / ss / ff | 60 | 2282 / 2137 / 2367 | 2222 / 2077 / 2307 | 3275 / 3007 / 3490 |
-| lane | ss, wirescale 2 | 736 | 2358 | 1622 | 2983 |
-| sampler_mc | tt / ss / ff | 60 | 399 / 367 / 415 | 339 / 307 / 356 | 397 / 326 / 428 |
-| dline | tt / ss / ff | 60 / 60 / 367 | 727 / 736 / 834 | 667 / 676 / 467 | 360 / 378 / 347 |
-| channel | tt | 399 | 408 | 9 | 2 |
-| model | tt / ss / ff | 408 / 415 / 727 | 2638 / 2612 / 2694 | 2230 / 2197 / 1967 | 1325 / 1270 / 1406 |
-| logic | - | 834 | 1957 | 1123 | 113 |
-| pcpd | tt / ss / ff | 1959 / 2138 / 2282 | 2720 / 2716 / 2773 | 761 / 578 / 491 | 646 / 614 / 677 |
-| fault rx_dline_swapped_bits: dline | tt / ss / ff | 2774 / 2774 / 3009 | 3009 / 3019 / 3242 | 235 / 245 / 233 | 443 / 476 / 449 |
-| fault rx_pcpd_steering_swap: model | tt / ss / ff | 2774 / 2774 / 3349 | 3351 / 3349 / 3635 | 577 / 575 / 286 | 1399 / 1348 / 1393 |
-| fault logic_vote_sign: logic | - | 2774 | 3118 | 344 | 123 |
+| phase | bench | corner | start s | end s | wall s | ngspice CPU s |
+|---|---|---|---:|---:|---:|---:|
+| spec | sampler_mc | ff | 117 | 919 | 802 | 495 |
+| spec | sampler_mc | ss | 117 | 522 | 406 | 443 |
+| spec | sampler_mc | tt | 117 | 541 | 424 | 513 |
+| spec | dline | ss | 117 | 1010 | 893 | 514 |
+| spec | dline | tt | 117 | 997 | 880 | 479 |
+| spec | lane | tt | 117 | 2722 | 2605 | 3726 |
+| spec | lane | ff | 117 | 2822 | 2705 | 3951 |
+| spec | lane | ss | 117 | 2638 | 2521 | 3553 |
+| spec | dline | ff | 523 | 1112 | 589 | 466 |
+| spec | channel | tt | 541 | 555 | 14 | 0 |
+| spec | model | tt | 555 | 3028 | 2473 | 1310 |
+| spec | model | ss | 919 | 3042 | 2123 | 1282 |
+| spec | model | ff | 997 | 3070 | 2074 | 1356 |
+| spec | lane | ss_wirescale_2 | 1010 | 2844 | 1834 | 3297 |
+| spec | logic | tt | 1112 | 2850 | 1738 | 0 |
+| spec | pcpd | tt | 2638 | 3215 | 577 | 689 |
+| spec | pcpd | ss | 2723 | 3201 | 478 | 632 |
+| spec | pcpd | ff | 2822 | 3243 | 420 | 716 |
+| fault rx_pcpd_steering_swap | model | ss | 3245 | 3855 | 610 | 1414 |
+| fault rx_pcpd_steering_swap | model | tt | 3245 | 3891 | 646 | 1444 |
+| fault logic_vote_sign | logic | tt | 3245 | 3972 | 727 | 0 |
+| fault rx_dline_swapped_bits | dline | ss | 3245 | 3464 | 219 | 416 |
+| fault rx_dline_swapped_bits | dline | tt | 3245 | 3446 | 201 | 387 |
+| fault rx_dline_swapped_bits | dline | ff | 3447 | 3715 | 269 | 526 |
+| fault rx_pcpd_steering_swap | model | ff | 3855 | 4141 | 286 | 1167 |
 
 The longest path is a lane bench: its characterisation (its parts side by side, up to 8 ngspice),
-the training, then its two transistor runs (about 1000 CPU s each, one core each). The doubled-wire
-lane starts only when seven benches ahead of it in signoff's order have ended. The cores are busy
-from 300 s to 2540 s without a break, so the spec check is CPU-bound: it is no shorter than
-before (2821 s), while the fault check halved. Where the time goes, what was changed and what at
-most 45 minutes would take (a fifth less simulation): notes/ci-cost.md; the time stands in
-`signoff/pending` (ci_time).
+the training, then its two transistor runs (56,570 Newton iterations each, one core each). The
+doubled-wire lane starts only when seven benches ahead of it in signoff's order have ended, and the
+model benches, which run behind the lanes (nice 10), end last; the fault check starts after them.
+Where the time goes, what was changed and what at most 45 minutes would take: notes/ci-cost.md;
+the time stands in `signoff/pending` (ci_time).
 
 ## Plots
 

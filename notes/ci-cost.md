@@ -372,3 +372,23 @@ of its first range take one period (5 take two, 1 three), the fixed runs hold FI
 (at tt the last arrival is 386 ps after it; the tail is sized for ss with doubled wires), and the
 main deck's three short groups idle while c1 and c2 finish. None of these is cut without moving a
 figure or a check of the sweep.
+
+## The whole runs of e9b0d8b and 93f1698: the machine's speed moves
+
+Two whole `.ci/run` on clean clones, an hour apart, with the cuts above (the trip table, the
+mismatch deck, the lane without the strobe deck at vdd - 35 mV) and the CPU-seconds limit of
+catrak.spice.run (notes/ci-time-out-wall-seconds.md):
+
+| run | wall | tests | spec check | fault check | ngspice CPU, spec check | CPU of the whole run |
+|---|---:|---:|---:|---:|---:|---:|
+| e9b0d8b | 3166 s | 131 s | 2409 s | 623 s | about 16,300 s | not read |
+| 93f1698 | 4142 s | 113 s | 3126 s | 899 s | 21,400 s | 30,700 s (/proc/stat), 28,780 of it ngspice |
+
+93f1698 differs from e9b0d8b only in the logic's crossing (one FIFO) and its three cocotb benches;
+every figure of the two runs is the same, and so is every ngspice run's count of Newton iterations
+and time points (spice_runs.jsonl). A lane run of 56,570 iterations and 15,700 time points took
+883 CPU s in the first and 1222 CPU s in the second: the same work cost 38 % more CPU an hour
+later, on the same 8 cores with nothing else running (steal time 59 s over the run). So whole-run
+seconds on this machine compare two runs to within about 40 % only; Newton iterations and time
+points do not move, and a cut is to be judged by them. At the second run's speed the run's CPU
+needs at least 64 minutes on 8 cores; at the first's, about 47.

@@ -382,7 +382,7 @@ catrak.spice.run (notes/ci-time-out-wall-seconds.md):
 | run | wall | tests | spec check | fault check | ngspice CPU, spec check | CPU of the whole run |
 |---|---:|---:|---:|---:|---:|---:|
 | e9b0d8b | 3166 s | 131 s | 2409 s | 623 s | about 16,300 s | not read |
-| 93f1698 | 4142 s | 113 s | 3126 s | 899 s | 21,400 s | 30,700 s (/proc/stat), 28,780 of it ngspice |
+| 93f1698 | 4142 s | 113 s | 3126 s | 899 s | 23,400 s | 30,700 s (/proc/stat), 28,780 of it ngspice |
 
 93f1698 differs from e9b0d8b only in the logic's crossing (one FIFO) and its three cocotb benches;
 every figure of the two runs is the same, and so is every ngspice run's count of Newton iterations

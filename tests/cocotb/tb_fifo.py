@@ -20,6 +20,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from sigval import value as val
+from fifo_ports import hold_in_reset
 
 DEPTH = 8
 W_PS = 666
@@ -28,12 +29,7 @@ W_PS = 666
 async def reset(dut, r_ps):
     cocotb.start_soon(Clock(dut.wclk, W_PS, unit="ps").start())
     cocotb.start_soon(Clock(dut.rclk, r_ps, unit="ps").start())
-    dut.we.value = 0
-    dut.re.value = 0
-    dut.wdata.value = 0
-    dut.wrst.value = 1
-    dut.wrst_m.value = 1
-    dut.rrst.value = 1
+    hold_in_reset(dut)
     await Timer(5000, unit="ps")
     dut.wrst.value = 0
     dut.wrst_m.value = 0

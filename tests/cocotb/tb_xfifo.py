@@ -20,6 +20,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from sigval import value as val
+from fifo_ports import hold_in_reset
 
 W_PS = 666
 
@@ -29,12 +30,7 @@ async def run_stream(dut, r_ps, phase_ps, n_words, seed):
     Returns (written [(word, time)], read [(word, time)], empty cycles after the first read)."""
     rng = np.random.default_rng(seed)
     words = [int(x) for x in rng.integers(0, 1 << 24, n_words)]
-    dut.we.value = 0
-    dut.re.value = 0
-    dut.wdata.value = 0
-    dut.wrst.value = 1
-    dut.wrst_m.value = 1
-    dut.rrst.value = 1
+    hold_in_reset(dut)
     wclk = cocotb.start_soon(Clock(dut.wclk, W_PS, unit="ps").start())
     await Timer(phase_ps + 1, unit="ps")
     rclk = cocotb.start_soon(Clock(dut.rclk, r_ps, unit="ps").start())

@@ -625,7 +625,7 @@ What is not met or not built (signoff/pending, one row each):
 | fault_layout | built (tests/faults/flow_core_utilisation.patch: the core utilisation 300 for 30); applied to a copy of 25494fa, the flow bench (python3 -m catrak.flow --jobs 1) stopped at placement (GPL-0301, utilisation 345 %) after 95 s wall and printed no figure, and the clean run of 1397e9e meets the row it fails (flow_routed); signoff has not run it: it is not in signoff/catrak.toml while the flow bench is not (row flow) |
 | release | `signoff run signoff/catrak.toml --release` has not been run: the flow and its fault are open |
 | make_logic_flow | make logic runs the logic bench and then the flow bench and prints both (Makefile); it has not been run as one target: the logic bench by `signoff sim signoff/catrak.toml logic` passed (39 cases, 0 failures, 0 unknown outputs, 100 s on 25494fa) and the flow bench's whole run of 1397e9e met its six rows in 4,163 s (row flow) |
-| ci_time | the whole .ci/run of 98d6a54 on a clean clone took 3609 s (60.2 minutes) on this machine's 8 cores (3635 s for d5ecad8, 3615 s for 3ffe42a), without the flow bench, which does not fit yet (row flow) (4470 s for 57a50e4 on the same machine; the landing run of 57a50e4 6485 s on CI's), against the 30 minutes aimed at and 45 at most: it used about 26,900 CPU s (the spec check's benches 21,045, the fault reruns 5,631), so 8 such cores need at least 56 minutes with every core busy, which they were from 300 s to 2540 s; at most 45 minutes needs a fifth less simulation with every row, corner, fault, sample and compared bit kept, which is not found yet (notes/ci-cost.md: the shares and what was not tried) |
+| ci_time | the whole .ci/run of 93f1698 on a clean clone took 4142 s (69.0 minutes) on this machine's 8 cores, and that of e9b0d8b an hour earlier 3166 s (52.8 minutes), with the same figures and the same Newton iterations and time points in every ngspice run: the machine's speed moved by 38 % between them (a lane run of 56,570 iterations 883 against 1222 CPU s); 3609 s for 98d6a54; all without the flow bench, which does not fit yet (row flow). The run of 93f1698 used 30,700 CPU s (/proc/stat), 28,780 of them ngspice (its runs' records): the spec check's lanes 3,300 to 3,950 a bench, the model benches 1,280 to 1,360, the steering fault's three model reruns 4,025; against the 30 minutes aimed at and 45 at most, and 8 cores need at least 64 minutes for that CPU. Cut so far: the characterisation's sampler trip table (40 % fewer Newton iterations), its mismatch deck, the lane's strobe deck at vdd - 35 mV (about 7.5 % of a characterisation, which runs ten times); what is left: notes/ci-cost.md |
 | characterise_time | the characterisation runs its parts beside its decks on up to 8 ngspice: alone at tt it took 269 s (make lane on a clean clone of 6d39266) and 299 s (python3 -m catrak.characterise), within the 5 minutes aimed at; in the whole run of d5ecad8, side by side with the other benches on full cores, the lanes' took 385 to 808 s and the model benches', behind the lanes, 1967 to 2230 s wall a bench; its longest chains are the detector's main deck (258 s) and the delay line's sweep (241 s) |
 | pcpd_up_demux | the detector's up reaches the logic deserialised like the odd data in the model and the logic; in the transistor lane up is read from its pin by the analysis, with no transistor deserialiser |
 | sampler_noise | no noise, aperture or metastability figure of rx_sa is simulated (ngspice's devices are silent in transient); the model assumes 1 mV rms sampler noise and 0.3 ps rms random jitter (model/assumed.py) |

@@ -16,9 +16,10 @@
 *   qe, qo  0.25 fF: rx_dmx4's d input (an lc_dff and an lc_latch input, 0.11 fF each) and wire
 *   cki     1.3 fF: rx_pcpd's dqs_i input (slvt 10n/10p) and rx_dmx4's clock (a 1-fin inverter)
 *   ckib    0.15 fF: rx_dmx4's clock;  ckq 1.2 fF: rx_pcpd's dqs_q input
-* ckib also drives the lane's own rx_rstsync (the cell itself, arst low: running, as after the lane's
-* reset), whose clock load (0.335 / 0.443 fF at ss / ff, catrak/framing.py) is more than its clock
-* inverter alone.
+* ckib also drives the lane's own rx_rstsync (the cell itself, arst held low: running, as after the
+* lane's reset), whose clock load (0.335 / 0.443 fF at ss / ff, catrak/framing.py) is more than its
+* clock inverter alone. Its rst and rstl outputs, low from the second ckib falling edge on (arst low), are left unloaded: they
+* load nothing in this deck's paths.
 * Trims at code 16 (no added offset) through 1 kohm, as in the lane.
 
 .param vref_ratio = 0.165

@@ -19,10 +19,11 @@
 * Loads that stand in for blocks outside this deck (ideal C, scaled by cscale):
 *   cki 0.15 fF: rx_dmx4's clock input (one 1-fin inverter) and wire
 *   ckib 0.15 fF: rx_dmx4's clock input and wire
-* ckib also drives the lane's own rx_rstsync (the cell itself, arst low: running, as after the lane's
-* reset), since its clock load (0.335 / 0.443 fF at ss / ff in catrak/framing.py) is more than its
-* clock inverter alone.
 *   qe, qo    0.25 fF: rx_dmx4's d input;  up 0.6 fF: the logic's input, as in the lane
+* ckib also drives the lane's own rx_rstsync (the cell itself, arst held low: running, as after the
+* lane's reset), since its clock load (0.335 / 0.443 fF at ss / ff in catrak/framing.py) is more
+* than its clock inverter alone. Its rst and rstl outputs, low from the second ckib falling edge on (arst low), are left
+* unloaded: they load nothing in this deck's paths.
 
 .param vref_ratio = 0.165
 

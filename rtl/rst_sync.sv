@@ -28,6 +28,8 @@ module rst_sync #(
 );
     logic q1_q;
     logic [N-1:0] q2_q;
+    // The two branches differ only in the clock edge: a flop's edge cannot be a parameter, and an
+    // inverted clock would put a clock inverter in front of every copy in the flow.
     generate
         if (FALL) begin : g_fall
             always_ff @(negedge clk or posedge rst_in) begin

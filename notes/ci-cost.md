@@ -279,7 +279,8 @@ lane's fit.json and char_details.json (tx, pulse, amp, sampler, jitter, dline.de
 deck's segments at vdd). The one figure nothing of the lane reads is timing.dqs_ps_per_mv, the
 strobe path's change with the supply, from the strobe deck at vdd - 35 mV: only a supply ramp reads
 it (the sampling point's drift, model.slice.Slice.phase_ps; the model bench's ramp runs). But
-model.fit.check requires it to be a number, so every bench that loads a fit needs it.
+model.fit.check required it to be a number, so every bench that loaded a fit needed it (it takes a
+null since ddbb447, and the lane leaves the deck out).
 
 `catrak.characterise(..., supply_strobe=False)` (`--no-supply-strobe`) leaves that deck out and
 writes timing.dqs_ps_per_mv = null. Run at tt beside the runs of the next section

@@ -228,10 +228,12 @@ def write_spiceinit(run_dir):
 # lane, logic and pcpd as slots free (the order seen in the whole runs; notes/ci-cost.md). The lanes
 # are the longest chains (characterisation, training, then two transistor runs of about 1000 CPU s
 # each), and the doubled-wire lane can start only when seven benches ahead of it have ended. So the
-# lanes and the benches of the first rows run at full priority, and those that start later (model,
-# pcpd, logic) call behind_lane() first: their process and its ngspice and Icarus children run at a
-# lower priority and fill the cores that the lanes' runs leave. Nothing is skipped or shortened by
-# it.
+# lanes and the benches of the first rows run at full priority, and the long ones that start later
+# (model, pcpd) call behind_lane() first: their process and its ngspice children run at a lower
+# priority and fill the cores that the lanes' runs leave. The logic bench (a few hundred CPU seconds
+# of Icarus) and the flow bench stay at full priority: the flow, the longest chain after the lanes,
+# waits for the logic bench's slot (behind the logic's niced Icarus runs that slot was held from
+# 834 s to 2431 s of the whole run of f018eb6). Nothing is skipped or shortened by it.
 BENCH_NICE = 10
 
 

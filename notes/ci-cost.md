@@ -384,6 +384,7 @@ catrak.spice.run (notes/ci-time-out-wall-seconds.md):
 |---|---:|---:|---:|---:|---:|---:|
 | e9b0d8b | 3166 s | 131 s | 2409 s | 623 s | about 16,300 s | not read |
 | 93f1698 | 4142 s | 113 s | 3126 s | 899 s | 23,400 s | 30,700 s (/proc/stat), 28,780 of it ngspice |
+| f018eb6 | 3634 s | 116 s | 2844 s | 670 s | 21,380 s | not read; ngspice 25,460 s (its runs' records) |
 
 93f1698 differs from e9b0d8b only in the logic's crossing (one FIFO) and its three cocotb benches;
 every figure of the two runs is the same, and so is every ngspice run's count of Newton iterations
@@ -393,3 +394,23 @@ later, on the same 8 cores with nothing else running (steal time 59 s over the r
 seconds on this machine compare two runs to within about 40 % only; Newton iterations and time
 points do not move, and a cut is to be judged by them. At the second run's speed the run's CPU
 needs at least 64 minutes on 8 cores; at the first's, about 47.
+
+## The run of f018eb6: the order of the benches, and where the flow bench would start
+
+From the run folders' times (seconds after the first bench started): the first eight slots went to
+the lanes at tt, ss and ff, the three sampler_mc and the delay line at tt and ss; then as slots
+freed, the delay line at ff (336 s), channel (359 s), model tt, ss, ff (372, 736, 750 s), the
+doubled-wire lane (752 s), logic (834 s), and pcpd tt, ss, ff (2221, 2327, 2418 s, as the lanes
+ended). That is the order of the rows (the locked file's, then the project's own pcpd rows). Each
+fault reran its bench two corners at a time after the spec check (2847 s): the steering fault's model
+bench at tt and ss (about 470 s), then at ff (195 s), the longest chain of that phase.
+
+ngspice CPU by part, from spice_runs.jsonl (25,460 s in all): the lanes' transistor runs 8,640; the
+characterisations' delay-line sweeps 2,750 (seven characterisations) and the dline bench's and its
+fault's sweeps 2,330; the characterisations' detector decks 2,580 and the pcpd bench 2,060; the model
+benches 3,890 and the steering fault's reruns 2,860; sampler_mc 1,230.
+
+The flow bench's rows come right after the logic bench's, so the flow takes the logic bench's slot
+when it frees. Behind the lanes at nice 10, the logic bench held its slot from 834 s to 2431 s for a
+few hundred CPU seconds of Icarus; it now runs at full priority (catrak/logicbench.py), so that the
+flow, the longest chain after the lanes, starts about when the model benches have their slots.

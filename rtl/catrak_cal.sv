@@ -24,6 +24,26 @@
 // ends when every bit is full. One bit out of range fails alone: the others' searches are not
 // touched by it. A bit whose votes never come (no edges) holds the phase until the sequencer's
 // time-out.
+//
+// Datapath:
+//   per bit   rem   (11 bits signed) loaded with NVOTES - 1 at each trial's start and counted down
+//                   by the cycle's qualified decisions: full when negative (its sign bit; no
+//                   compare). NVOTES is taken at each trial's start (a CAL_VOTES write during the
+//                   step counts from the next trial on).
+//             acc   (12 bits signed) the trial's vote sum; the trials read only its sign; after
+//                   phase 5 it holds B.
+//             acc_a (12 bits signed) phase 4's sum A, kept for the end rules.
+//             code  (4 bits) the search's code; after the end rules the found code, which is
+//                   cal_out (the CAL register takes it on cal_load, when done).
+//   shared    the end rules, evaluated once after phase 5 by one datapath stepping over the
+//             bits, one a cycle: a 16-to-1 read of A, B and c, then two register stages
+//             (|A|, |B| and A's sign; |B| < |A| and 3 |A|), then |B| < 3 |A|, the choice and the
+//             fail rule, written back to that bit's code; the fail flags gather in a shift
+//             register and reach cal_fail with done, all at once.
+//   Between flops at most one carry chain of 14 bits (3 |A|, its compare), 12 in the counts.
+// The end rules take NB + 2 cycles after phase 5's count (the bits one a cycle, then the two
+// stages), where a parallel evaluation in every bit took 2: done rises 16 cycles later. While
+// they run, cal_try gives each bit's code (the found one once written).
 // Why two end counts: a binary search ends on the code below the balance (the last kept trial),
 // which may be the farther of the two codes around it; a cal step is 2.3 / 4.4 / 1.3 ps at tt / ss
 // / ff in rx_pcpd's characterisation, so that floor alone could move the lock point by a step.
@@ -38,14 +58,18 @@
 // Polarity: rx_pcpd's cal table falls as the code rises (cal_ps 18.9 .. -16.3 ps at tt, the
 // same sense at ss and ff), which lowers the detector's null, so a higher code gives more + votes
 // (model.slice.Slice.pd_p_plus). POS_UP = 1 encodes that; 0 would search the other way.
-// Sizes: NVOTES up to 1023 (CAL_VOTES register, 10 bits): count 11 bits (NVOTES + 7), vote sum
-// 12 bits signed (+-1030). Time per phase: SETTLE + NVOTES / (qualified decisions a cycle, about
-// 4 a bit in PRBS7) + 2: about 74 cycles at SETTLE 8 and NVOTES 256, six phases about 450.
+// Sizes: NVOTES up to 1023 (CAL_VOTES register, 10 bits): rem 11 bits signed (NVOTES - 1 down to
+// -15: a cycle's count is 4 bits), vote sums 12 bits signed (+-1030 with 8 decisions a cycle),
+// |A| and |B| 12 bits, 3 |A| 14 bits (as wide as the sums allow, so that no sum wraps before the
+// rules do). Time per phase: SETTLE + NVOTES / (qualified decisions a cycle, about 4 a bit in
+// PRBS7) + 2: about 74 cycles at SETTLE 8 and NVOTES 256, six phases and the end rules about 470.
+// Size (yosys synth, this module alone, NB = 16): about 4 400 generic cells, 749 flops (40 a bit
+// and the shared stages); the per-bit adders, counters and the 16-to-1 read are most of it.
 `timescale 1ps/1ps
 `default_nettype none
 
 module catrak_cal #(
-    parameter int NB     = 16,           // DQ bits on the strobe
+    parameter int NB     = 16,           // DQ bits on the strobe (2 or more)
     parameter bit POS_UP = 1'b1          // a higher cal code gives more + votes (rx_pcpd)
 ) (
     input  wire             clk,         // 750 MHz
@@ -61,63 +85,105 @@ module catrak_cal #(
     output logic [NB-1:0]   cal_fail,    // per bit: no balance within 0..15 (valid when done)
     output logic            done
 );
-    typedef enum logic [1:0] {C_IDLE, C_SETTLE, C_COUNT, C_DECIDE} cst_t;
+    typedef enum logic [2:0] {C_IDLE, C_SETTLE, C_COUNT, C_DECIDE, C_END} cst_t;
+    localparam int IW = $clog2(NB);      // the end rules' bit index
 
     cst_t               st;
-    logic [2:0]         phase;           // 0..3 trials, 4 at c, 5 at c + 1
+    logic [2:0]         phase;           // 0..3 trials, 4 at c, 5 at n, 6 the end rules
     logic [7:0]         sc;
-    logic [10:0]        cnt  [NB];
-    logic signed [11:0] acc  [NB];
-    logic signed [11:0] acc_a[NB];       // phase 4's sum, kept for the choice
-    logic [11:0]        mag_aq [NB];     // |A|, registered
-    logic [13:0]        mag_a3 [NB];     // 3 |A|, registered (the fail rule)
-    logic [NB-1:0]      fail_q;          // phase 5's fail, to cal_fail with the results
-    logic [3:0]         code [NB];
-    logic [NB-1:0]      full;            // bit's count has reached NVOTES
-    logic [10:0]        nv;
-    logic               all_full;
+    logic signed [10:0] rem  [NB];       // decisions still to count, less one: full when < 0
+    logic signed [11:0] acc  [NB];       // the trial's vote sum (after phase 5: B)
+    logic signed [11:0] acc_a[NB];       // phase 4's sum A, kept for the end rules
+    logic [3:0]         code [NB];       // the search's code; the found code once done
+    logic [NB-1:0]      full;
+    logic [9:0]         nv1;             // NVOTES - 1 (0 acts as 1)
 
-    assign nv       = (nvotes == 10'd0) ? 11'd1 : {1'b0, nvotes};
-    always_comb for (int b = 0; b < NB; b++) full[b] = (cnt[b] >= nv);
-    assign all_full = &full;
-
-    logic [11:0] mag_b [NB];             // |B| of each bit (phase 5)
-    logic [3:0]  nxt [NB];               // phase 5's code n
-    logic [NB-1:0] beyond;               // A points beyond the end the code is at
-    logic [NB-1:0] take;                 // phase 5 moves to n
-    always_comb begin
-        for (int b = 0; b < NB; b++) begin
-            mag_b[b] = acc[b] < 0 ? 12'(-acc[b]) : 12'(acc[b]);
-            nxt[b]   = (code[b] == 4'd15) ? 4'd14 : code[b] + 4'd1;
-            beyond[b] = POS_UP ? ((code[b] == 4'd15 && acc_a[b] < 0) || (code[b] == 4'd0 && acc_a[b] > 0))
-                               : ((code[b] == 4'd15 && acc_a[b] > 0) || (code[b] == 4'd0 && acc_a[b] < 0));
-            take[b]   = (mag_b[b] < mag_aq[b])
-                        && ((code[b] == 4'd15) == (POS_UP ? (acc_a[b] > 0) : (acc_a[b] < 0)))
-                        && acc_a[b] != 0;
-        end
+    assign nv1 = (nvotes == 10'd0) ? 10'd0 : nvotes - 10'd1;
+    for (genvar b = 0; b < NB; b++) begin : g_bit
+        assign full[b]           = rem[b][10];
+        assign cal_out[4*b +: 4] = code[b];
     end
 
     always_comb begin
         for (int b = 0; b < NB; b++) begin
             case (phase)
                 3'd0, 3'd1, 3'd2, 3'd3: cal_try[4*b +: 4] = code[b] | (4'd8 >> phase);
-                3'd5:                   cal_try[4*b +: 4] = nxt[b];
+                3'd5:                   cal_try[4*b +: 4] = (code[b] == 4'd15) ? 4'd14 : code[b] + 4'd1;
                 default:                cal_try[4*b +: 4] = code[b];
             endcase
         end
     end
 
-    // |A| and 3 |A| from the kept sum, a register stage each (phase 5 lasts many cycles)
+    // ---- the end rules: one datapath stepping over the bits, two register stages ----
+    // e: the bit being read; stage 1: |A|, |B| and A's sign of bit i1; stage 2: |B| < |A| and
+    // 3 |A|, then the choice and the fail rule, written back to code[i2].
+    logic            e_run;
+    logic [IW-1:0]   e_idx;
+    logic            v1, v2;
+    logic [IW-1:0]   i1, i2;
+    logic [3:0]      c1, c2;
+    logic            an1, ap1, an2, ap2; // A < 0, A > 0
+    logic [11:0]     ma1, mb1, mb2;      // |A|, |B|
+    logic [13:0]     ma3;                // 3 |A|
+    logic            lt2;                // |B| < |A|
+    logic [NB-2:0]   fail_sr;            // the fail flags of the bits before i2, the last on top
+    logic [NB-1:0]   fail_all;           // with bit i2's: after bit NB - 1, bit b's flag at b
+
+    logic signed [11:0] ea, eb;
+    assign ea = acc_a[e_idx];
+    assign eb = acc[e_idx];
+
+    logic       towards, beyond, take, fail_b;
+    logic [3:0] n2;
+    always_comb begin
+        n2      = (c2 == 4'd15) ? 4'd14 : c2 + 4'd1;
+        towards = (c2 == 4'd15) ? (POS_UP ? ap2 : an2) : (POS_UP ? an2 : ap2);
+        beyond  = POS_UP ? ((c2 == 4'd15 && an2) || (c2 == 4'd0 && ap2))
+                         : ((c2 == 4'd15 && ap2) || (c2 == 4'd0 && an2));
+        take    = towards && lt2;
+        fail_b  = beyond && (14'(mb2) < ma3);
+        fail_all = {fail_b, fail_sr};
+    end
+
     always_ff @(posedge clk) begin
-        for (int b = 0; b < NB; b++) begin
-            if (rst) begin
-                mag_aq[b] <= '0;
-                mag_a3[b] <= '0;
-            end else begin
-                mag_aq[b] <= acc_a[b] < 0 ? 12'(-acc_a[b]) : 12'(acc_a[b]);
-                mag_a3[b] <= 14'(mag_aq[b]) + {1'b0, mag_aq[b], 1'b0};
+        if (rst || !en || start) begin
+            e_run <= 1'b0;
+            e_idx <= '0;
+            v1    <= 1'b0;
+            v2    <= 1'b0;
+        end else begin
+            if (st == C_COUNT && phase == 3'd5 && &full) begin
+                e_run <= 1'b1;
+                e_idx <= '0;
+            end else if (e_run) begin
+                e_idx <= e_idx + 1'b1;
+                if (e_idx == IW'(NB - 1)) e_run <= 1'b0;
             end
+            v1 <= e_run;
+            v2 <= v1;
         end
+    end
+
+    // the stages' data: no reset of their own (each is loaded every cycle from reset flops)
+    always_ff @(posedge clk) begin
+        i1  <= e_idx;
+        c1  <= code[e_idx];
+        an1 <= ea < 0;
+        ap1 <= ea > 0;
+        ma1 <= ea < 0 ? 12'(-ea) : 12'(ea);
+        mb1 <= eb < 0 ? 12'(-eb) : 12'(eb);
+        i2  <= i1;
+        c2  <= c1;
+        an2 <= an1;
+        ap2 <= ap1;
+        mb2 <= mb1;
+        lt2 <= mb1 < ma1;
+        ma3 <= 14'(ma1) + {1'b0, ma1, 1'b0};
+    end
+
+    always_ff @(posedge clk) begin
+        if (rst) fail_sr <= '0;
+        else if (v2) fail_sr <= fail_all[NB-1:1];
     end
 
     always_ff @(posedge clk) begin
@@ -127,24 +193,21 @@ module catrak_cal #(
             sc    <= '0;
             done  <= 1'b0;
             if (rst) begin
-                cal_out  <= {NB{4'd8}};
                 cal_fail <= '0;
-            end
-            fail_q <= '0;
-            for (int b = 0; b < NB; b++) begin
-                cnt[b]   <= '0;
-                acc[b]   <= '0;
-                acc_a[b] <= '0;
-                code[b]  <= '0;
+                for (int b = 0; b < NB; b++) begin
+                    rem[b]   <= '0;
+                    acc[b]   <= '0;
+                    acc_a[b] <= '0;
+                    code[b]  <= 4'd8;
+                end
             end
         end else if (start) begin
-            fail_q <= '0;
             st    <= C_SETTLE;
             phase <= '0;
             sc    <= settle;
             done  <= 1'b0;
             for (int b = 0; b < NB; b++) begin
-                cnt[b]  <= '0;
+                rem[b]  <= 11'(nv1);
                 acc[b]  <= '0;
                 code[b] <= '0;
             end
@@ -158,43 +221,43 @@ module catrak_cal #(
                     for (int b = 0; b < NB; b++) begin
                         if (!full[b]) begin
                             acc[b] <= acc[b] + 12'($signed(vsum[5*b +: 5]));
-                            cnt[b] <= cnt[b] + 11'(nq[4*b +: 4]);
+                            rem[b] <= rem[b] - 11'(nq[4*b +: 4]);
                         end
                     end
-                    if (all_full) st <= C_DECIDE;
+                    if (&full) begin
+                        if (phase == 3'd5) begin
+                            // the end rules read B from acc; the found codes drive the detectors
+                            phase <= 3'd6;
+                            st    <= C_END;
+                        end else begin
+                            st <= C_DECIDE;
+                        end
+                    end
                 end
                 C_DECIDE: begin
                     for (int b = 0; b < NB; b++) begin
-                        cnt[b] <= '0;
+                        rem[b] <= 11'(nv1);
                         acc[b] <= '0;
-                        if (phase < 3'd4) begin
-                            if (POS_UP ? (acc[b] < 0) : (acc[b] > 0)) code[b] <= code[b] | (4'd8 >> phase);
-                        end else if (phase == 3'd4) begin
-                            acc_a[b] <= acc[b];
-                        end else begin
-                            // phase 5: the nearer of c and n, or an end's fail
-                            if (take[b]) code[b] <= nxt[b];
-                            fail_q[b] <= beyond[b] && (14'(mag_b[b]) < mag_a3[b]);
-                        end
+                        if (phase == 3'd4) acc_a[b] <= acc[b];
+                        else if (POS_UP ? (acc[b] < 0) : (acc[b] > 0)) code[b] <= code[b] | (4'd8 >> phase);
                     end
-                    if (phase == 3'd5) begin
-                        st <= C_IDLE;
-                    end else begin
-                        phase <= phase + 3'd1;
-                        sc    <= settle;
-                        st    <= C_SETTLE;
+                    phase <= phase + 3'd1;
+                    sc    <= settle;
+                    st    <= C_SETTLE;
+                end
+                C_END: begin
+                    if (v2) begin
+                        if (take) code[i2] <= n2;
+                        if (i2 == IW'(NB - 1)) begin
+                            // the results: every code written, the flags at once
+                            st       <= C_IDLE;
+                            done     <= 1'b1;
+                            cal_fail <= fail_all;
+                        end
                     end
                 end
                 default: ;
             endcase
-            // the results, one cycle after the last decision
-            if (st == C_IDLE && phase == 3'd5 && !done) begin
-                done <= 1'b1;
-                for (int b = 0; b < NB; b++) begin
-                    cal_out[4*b +: 4] <= code[b];
-                    cal_fail[b] <= fail_q[b];
-                end
-            end
         end
     end
 endmodule

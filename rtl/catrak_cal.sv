@@ -26,13 +26,14 @@
 // time-out.
 //
 // Datapath:
-//   per bit   rem   (11 bits signed) loaded with NVOTES - 1 at each trial's start and counted down
-//                   by the cycle's qualified decisions: full when negative (its sign bit; no
-//                   compare). NVOTES is taken at each trial's start (a CAL_VOTES write during the
-//                   step counts from the next trial on).
-//             acc   (12 bits signed) the trial's vote sum; the trials read only its sign; after
-//                   phase 5 it holds B.
-//             acc_a (12 bits signed) phase 4's sum A, kept for the end rules.
+//   per bit   rem   (11 bits signed) loaded with NVOTES - 1 in the settle cycles before each
+//                   trial's count and counted down by the cycle's qualified decisions: full when
+//                   negative (its sign bit; no compare). NVOTES is taken as each count begins (a
+//                   CAL_VOTES write during the step counts from the next trial on).
+//             acc   (12 bits signed) the trial's vote sum, cleared in the settle cycles; the
+//                   trials read only its sign; after phase 5 it holds B.
+//             acc_a (12 bits signed) follows acc up to phase 4's end, then holds A.
+//             These three have no reset of their own: they load in the idle and settle states.
 //             code  (4 bits) the search's code; after the end rules the found code, which is
 //                   cal_out (the CAL register takes it on cal_load, when done).
 //   shared    the end rules, evaluated once after phase 5 by one datapath stepping over the
@@ -186,6 +187,25 @@ module catrak_cal #(
         else if (v2) fail_sr <= fail_all[NB-1:1];
     end
 
+    // the counts and sums: loaded (NVOTES - 1, 0) in every state but COUNT and END, so that each
+    // trial starts from them after its settle cycles (at least one); A follows the sum until
+    // phase 4's ends and is held from phase 5 on. No reset of their own: the state's reset loads
+    // them.
+    always_ff @(posedge clk) begin
+        for (int b = 0; b < NB; b++) begin
+            if (st == C_COUNT) begin
+                if (!full[b]) begin
+                    acc[b] <= acc[b] + 12'($signed(vsum[5*b +: 5]));
+                    rem[b] <= rem[b] - 11'(nq[4*b +: 4]);
+                end
+            end else if (st != C_END) begin
+                rem[b] <= 11'(nv1);
+                acc[b] <= '0;
+            end
+            if (phase <= 3'd4) acc_a[b] <= acc[b];
+        end
+    end
+
     always_ff @(posedge clk) begin
         if (rst || !en) begin
             st    <= C_IDLE;
@@ -194,23 +214,14 @@ module catrak_cal #(
             done  <= 1'b0;
             if (rst) begin
                 cal_fail <= '0;
-                for (int b = 0; b < NB; b++) begin
-                    rem[b]   <= '0;
-                    acc[b]   <= '0;
-                    acc_a[b] <= '0;
-                    code[b]  <= 4'd8;
-                end
+                for (int b = 0; b < NB; b++) code[b] <= 4'd8;
             end
         end else if (start) begin
             st    <= C_SETTLE;
             phase <= '0;
             sc    <= settle;
             done  <= 1'b0;
-            for (int b = 0; b < NB; b++) begin
-                rem[b]  <= 11'(nv1);
-                acc[b]  <= '0;
-                code[b] <= '0;
-            end
+            for (int b = 0; b < NB; b++) code[b] <= '0;
         end else begin
             case (st)
                 C_SETTLE: begin
@@ -218,12 +229,6 @@ module catrak_cal #(
                     else st <= C_COUNT;
                 end
                 C_COUNT: begin
-                    for (int b = 0; b < NB; b++) begin
-                        if (!full[b]) begin
-                            acc[b] <= acc[b] + 12'($signed(vsum[5*b +: 5]));
-                            rem[b] <= rem[b] - 11'(nq[4*b +: 4]);
-                        end
-                    end
                     if (&full) begin
                         if (phase == 3'd5) begin
                             // the end rules read B from acc; the found codes drive the detectors
@@ -235,12 +240,9 @@ module catrak_cal #(
                     end
                 end
                 C_DECIDE: begin
-                    for (int b = 0; b < NB; b++) begin
-                        rem[b] <= 11'(nv1);
-                        acc[b] <= '0;
-                        if (phase == 3'd4) acc_a[b] <= acc[b];
-                        else if (POS_UP ? (acc[b] < 0) : (acc[b] > 0)) code[b] <= code[b] | (4'd8 >> phase);
-                    end
+                    for (int b = 0; b < NB; b++)
+                        if (phase != 3'd4 && (POS_UP ? (acc[b] < 0) : (acc[b] > 0)))
+                            code[b] <= code[b] | (4'd8 >> phase);
                     phase <= phase + 3'd1;
                     sc    <= settle;
                     st    <= C_SETTLE;

@@ -64,8 +64,10 @@
 // |A| and |B| 12 bits, 3 |A| 14 bits (as wide as the sums allow, so that no sum wraps before the
 // rules do). Time per phase: SETTLE + NVOTES / (qualified decisions a cycle, about 4 a bit in
 // PRBS7) + 2: about 74 cycles at SETTLE 8 and NVOTES 256, six phases and the end rules about 470.
-// Size (yosys synth, this module alone, NB = 16): about 4 400 generic cells, 749 flops (40 a bit
-// and the shared stages); the per-bit adders, counters and the 16-to-1 read are most of it.
+// Size (yosys synth, NB = 16): about 4 400 generic cells (8 300 with the end rules in every bit),
+// 750 flops (40 a bit, the shared stages and control about 110); the per-bit count and sum adders
+// and the 16-to-1 read are most of it. scripts/logic_estimate.sh's steps on this module alone:
+// about 5 300 mapped cells, worst setup path about 600 ps at ss (the read into |A| or |B|).
 `timescale 1ps/1ps
 `default_nettype none
 

@@ -87,6 +87,9 @@ def benches():
                      cases=["lock_equals_twin"]),
         "cal": dict(top="catrak_cal", src=["catrak_cal"], module="tb_cal", env={},
                     cases=["cal_equals_twin"]),
+        # the calibration's outputs over time: what the CAL register and CAL_FAIL read
+        "cal_hold": dict(top="catrak_cal", src=["catrak_cal"], module="tb_cal_hold", env={},
+                         cases=["results_hold"]),
         "scan": dict(top="eye_scan", src=["eye_scan"], module="tb_scan", env={},
                      cases=["scan_equals_reference"]),
         "chk": dict(top="prbs7_chk16", src=["prbs7_chk16"], module="tb_chk", env={},

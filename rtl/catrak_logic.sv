@@ -79,9 +79,9 @@ module catrak_logic #(
     input  wire  [255:0] rx_word,        // bit b's word at [16 b +: 16]
     input  wire  [127:0] rx_up,          // bit b's up at [8 b +: 8]
     input  wire          rx_valid,
-    output logic [159:0] trim,           // sampler s = 2 b + side at [5 s +: 5] (a flop each)
+    output wire  [159:0] trim,           // sampler s = 2 b + side at [5 s +: 5] (TRIM[s], a flop each)
     output wire  [6:0]   dline,          // delay-line code
-    output logic [63:0]  cal,            // detector of bit b at [4 b +: 4] (a flop each)
+    output wire  [63:0]  cal,            // detector of bit b at [4 b +: 4] (CAL[b], a flop each)
     output logic         zero_in,        // front end: short rx_amp's inputs to vref (trim step; a flop)
     output wire          busy,           // training running
     output wire          done,           // training finished (see STATUS for the results)
@@ -113,34 +113,35 @@ module catrak_logic #(
     wire [19:0] to_trim, to_scan, to_cal, to_track, to_verify;
     wire [15:0] lock_win, verify_words;
     wire [3:0]  lock_band;
-    wire [159:0] trim_reg;
-    wire [63:0]  cal_reg;
+    wire        trim_wr;
+    wire [4:0]  trim_sel;
 
     // ---------------- sequencer wires ----------------
-    wire trim_active, sar_start, sar_count, sar_decide, zero_in_c;
+    wire sar_start, sar_count, sar_decide, zero_in_c;
     wire scan_clear, scan_count, scan_code_end, scan_close;
     wire [6:0] dline_val, centre;
-    wire dline_load, trim_load, cal_start, cal_active, cal_load, track_set;
+    wire dline_load, cal_start, cal_active, cal_load, track_set;
     wire [9:0] status;
     wire [23:0] cycles;
     wire lock_clear, track_step, locked, aborted;
 
-    // ---------------- trim searches ----------------
-    wire [159:0] sar_trim, sar_code;
-    wire [31:0]  sar_fail, sar_done;
+    // ---------------- trim codes and their search ----------------
+    // the 32 TRIM registers (they drive the samplers) and one search controller for all
+    wire [31:0]  sar_fail;
+    wire         sar_done;
+    wire [255:0] sar_dec;                    // sampler s = 2 b + side: word[16 b + 2 k + side], k = 0..7
     genvar g;
     generate
-        for (g = 0; g < 2*NB; g++) begin : g_sar
-            wire [7:0] dec;
-            for (genvar k = 0; k < 8; k++) begin : g_dec
-                assign dec[k] = w_q[16*(g/2) + 2*k + (g%2)];
+        for (g = 0; g < 2*NB; g++) begin : g_dec
+            for (genvar k = 0; k < 8; k++) begin : g_k
+                assign sar_dec[8*g + k] = w_q[16*(g/2) + 2*k + (g%2)];
             end
-            trim_sar #(.N(N)) u_sar (
-                .clk(clk), .rst(rst), .start(sar_start), .count(sar_count), .dec(dec),
-                .decide(sar_decide), .trim(sar_trim[5*g +: 5]), .code(sar_code[5*g +: 5]),
-                .fail(sar_fail[g]), .done(sar_done[g]));
         end
     endgenerate
+    trim_sar #(.N(N), .NS(2*NB)) u_sar (
+        .clk(clk), .rst(rst), .start(sar_start), .count(sar_count), .dec(sar_dec),
+        .decide(sar_decide), .wr(trim_wr), .wr_sel(trim_sel), .wr_data(bus_wdata[4:0]),
+        .trim(trim), .fail(sar_fail), .done(sar_done));
 
     // ---------------- checkers and votes ----------------
     wire [5*NB-1:0] errs;
@@ -250,12 +251,12 @@ module catrak_logic #(
         .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal), .to_track(to_track),
         .to_verify(to_verify), .verify_words(verify_words),
         .word_valid(v_q), .chk_valid(errs_valid[0]), .chk_err(chk_err), .locked(locked),
-        .sar_done(&sar_done), .sar_fail(|sar_fail), .eye_len(best_len), .eye_start(best_start),
+        .sar_done(sar_done), .sar_fail(|sar_fail), .eye_len(best_len), .eye_start(best_start),
         .cal_done(cal_done), .cal_fail(|cal_fail),
-        .zero_in(zero_in_c), .trim_active(trim_active), .sar_start(sar_start), .sar_count(sar_count),
+        .zero_in(zero_in_c), .sar_start(sar_start), .sar_count(sar_count),
         .sar_decide(sar_decide), .scan_clear(scan_clear), .scan_count(scan_count),
         .scan_code_end(scan_code_end), .scan_close(scan_close), .dline_val(dline_val),
-        .dline_load(dline_load), .trim_load(trim_load), .cal_start(cal_start), .cal_load(cal_load),
+        .dline_load(dline_load), .cal_start(cal_start), .cal_load(cal_load),
         .cal_active(cal_active), .track_set(track_set), .lock_clear(lock_clear),
         .track_step(track_step), .aborted(aborted), .busy(busy), .done(done), .centre(centre),
         .status(status), .cycles(cycles));
@@ -271,25 +272,19 @@ module catrak_logic #(
         .cycles(cycles), .aborted(aborted), .eye_start(best_start), .eye_len(best_len), .eye_whole(best_whole),
         .centre(centre),
         .trim_fail(sar_fail), .cal_fail(cal_fail), .acc(acc),
-        .trim_load(trim_load), .trim_val(sar_code), .dline_load(dline_load), .dline_val(dline_val),
-        .cal_load(cal_load), .cal_val(cal_new), .track_set(track_set), .step_up(step_up),
+        .trim(trim), .dline_load(dline_load), .dline_val(dline_val), .cal_active(cal_active),
+        .cal_try(cal_try), .cal_load(cal_load), .cal_val(cal_new), .track_set(track_set), .step_up(step_up),
         .step_dn(step_dn), .start(start), .retrain(retrain), .abort(abort), .track_en(track_en), .thr(thr), .cal_votes(cal_votes),
         .settle(settle), .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal),
         .to_track(to_track), .to_verify(to_verify), .lock_win(lock_win), .lock_band(lock_band),
-        .verify_words(verify_words), .dline(dline), .trim(trim_reg), .cal(cal_reg));
+        .verify_words(verify_words), .trim_wr(trim_wr), .trim_sel(trim_sel), .dline(dline),
+        .cal(cal));
 
-    // the front end's trim and cal codes and zero_in leave from flops (no decode glitch reaches
-    // the analog blocks); the searches' trial codes while their steps run, else the registers
+    // zero_in leaves from a flop (no decode glitch reaches the front end); the trim and cal codes
+    // leave from their registers (trim_sar's TRIM, catrak_regs' CAL), which are flops too
     always_ff @(posedge clk) begin
-        if (rst) begin
-            trim    <= {32{5'd16}};
-            cal     <= {16{4'd8}};
-            zero_in <= 1'b0;
-        end else begin
-            trim    <= trim_active ? sar_trim : trim_reg;
-            cal     <= cal_active ? cal_try : cal_reg;
-            zero_in <= zero_in_c;
-        end
+        if (rst) zero_in <= 1'b0;
+        else     zero_in <= zero_in_c;
     end
     assign track_on = track_en;
 endmodule

@@ -2,9 +2,17 @@
 //
 //   bus_en & bus_we  -> write bus_wdata at bus_addr (the same cycle's edge)
 //   bus_en & !bus_we -> bus_rdata = register at bus_addr on the next cycle
-//   the sequencer writes the code registers (trim_load, dline_load, cal_load; priority over the
-//   bus); the tracking steps move the delay-line code (clamped at 0 and 127); while training is
-//   busy, bus writes to the code registers are ignored and flagged (ERR bit 3).
+//   the sequencer writes the code registers (dline_load, cal_load; priority over the bus); the
+//   tracking steps move the delay-line code (clamped at 0 and 127); while training is busy, bus
+//   writes to the code registers are ignored and flagged (ERR bit 3).
+//
+// One store a trained code, a flop a bit that the bus reads and overrides and that drives the front
+// end directly (a flop, so no decode glitch reaches it): DLINE and CAL[i] here, TRIM[s] in
+// trim_sar (this block decodes their writes, trim_wr and trim_sel, and reads them back). While the
+// trim step runs, trim_sar's search writes its trials and its result into TRIM[s]; while the cal
+// step runs, CAL[i] takes the calibration's trial codes (cal_try) each cycle and its results at
+// cal_load. So a time-out or an abort in one of those two steps leaves that step's last trial codes
+// in its registers (and at the front end); the other codes keep theirs.
 //
 // Map (word addresses; RW read-write, R read-only, W write-only, W1C write 1 to clear; reset value
 // in brackets):
@@ -77,14 +85,15 @@ module catrak_regs #(
     input  wire  [7:0]       eye_len,
     input  wire              eye_whole,
     input  wire  [6:0]       centre,
-    input  wire  [31:0]    trim_fail,
+    input  wire  [31:0]      trim_fail,
     input  wire  [15:0]      cal_fail,
     input  wire  [13:0]      acc,
-    input  wire              trim_load,
-    input  wire  [159:0]     trim_val,
+    input  wire  [159:0]     trim,           // TRIM[s] (trim_sar's code registers), read back
     input  wire              dline_load,
     input  wire  [6:0]       dline_val,
-    input  wire              cal_load,
+    input  wire              cal_active,     // the cal step runs: CAL[i] takes cal_try
+    input  wire  [63:0]      cal_try,
+    input  wire              cal_load,       // the calibration's results: CAL[i] takes cal_val
     input  wire  [63:0]      cal_val,
     input  wire              track_set,
     input  wire              step_up,
@@ -102,24 +111,78 @@ module catrak_regs #(
     output logic [15:0]      lock_win,
     output logic [3:0]       lock_band,
     output logic [15:0]      verify_words,
-    output logic [6:0]       dline,
-    output logic [159:0]     trim,
-    output logic [63:0]      cal
+    output logic             trim_wr,        // a bus write of TRIM[trim_sel] (bus_wdata[4:0]; not busy)
+    output logic [4:0]       trim_sel,
+    output logic [6:0]       dline,          // DLINE: drives the delay line
+    output logic [63:0]      cal             // CAL[i] at [4 i +: 4]: drives the detectors
 );
     localparam int NB = 16;                  // DQ bits on the strobe (the map is laid out for 16)
-    logic wr;
+    logic wr, rd;
     logic [6:0] eye_end;
     logic [3:0] err;                         // sticky errors (ERR)
-    logic       code_wr, dl_wr, pin;
+    logic       code_wr, dl_wr, pin, is_trim, is_cal;
+    logic [31:0] rdata;                      // the addressed register (registered into bus_rdata)
     assign wr = bus_en && bus_we;
-    // a bus write to a code register: trims 0x10..0x2F, DLINE 0x0B, cal 0x30..0x3F
-    assign code_wr = wr && ((bus_addr[7:5] == 3'b001) || (bus_addr[7:4] == 4'h1) || bus_addr == 8'h0B
-                            || (bus_addr[7:4] == 4'h3));
+    assign rd = bus_en && !bus_we;
+    // TRIM[s] at 0x10..0x2F (s = {addr[5], addr[3:0]}), CAL[i] at 0x30..0x3F
+    assign is_trim  = (bus_addr[7:6] == 2'b00) && (bus_addr[5] != bus_addr[4]);
+    assign is_cal   = (bus_addr[7:4] == 4'h3);
+    assign trim_sel = {bus_addr[5], bus_addr[3:0]};
+    assign trim_wr  = wr && !busy && is_trim;
+    // a bus write to a code register: trims, DLINE 0x0B, cals
+    assign code_wr = wr && (is_trim || is_cal || bus_addr == 8'h0B);
     assign dl_wr   = wr && !busy && bus_addr == 8'h0B;
     // tracking pinned: a step asked beyond an end of the code range
     assign pin     = track_en && !dline_load && !dl_wr
                      && ((step_up && dline == 7'd127) || (step_dn && dline == 7'd0));
     assign eye_end = 7'(eye_start + eye_len[6:0] - 7'd1);
+    wire [31:0] acc_rd  = {{18{acc[13]}}, acc};
+    // the codes' read-back: a binary multiplexer tree on the index bits (a part-select at a
+    // variable offset would be a barrel shifter over all 160 or 64 bits)
+    logic [4:0] t1 [16], t2 [8], t3 [4], t4 [2], trim_rd;
+    logic [3:0] c1 [8], c2 [4], c3 [2], cal_rd;
+    always_comb begin
+        for (int j = 0; j < 16; j++) t1[j] = trim_sel[0] ? trim[5*(2*j + 1) +: 5] : trim[5*(2*j) +: 5];
+        for (int j = 0; j < 8; j++)  t2[j] = trim_sel[1] ? t1[2*j + 1] : t1[2*j];
+        for (int j = 0; j < 4; j++)  t3[j] = trim_sel[2] ? t2[2*j + 1] : t2[2*j];
+        for (int j = 0; j < 2; j++)  t4[j] = trim_sel[3] ? t3[2*j + 1] : t3[2*j];
+        trim_rd = trim_sel[4] ? t4[1] : t4[0];
+        for (int j = 0; j < 8; j++)  c1[j] = bus_addr[0] ? cal[4*(2*j + 1) +: 4] : cal[4*(2*j) +: 4];
+        for (int j = 0; j < 4; j++)  c2[j] = bus_addr[1] ? c1[2*j + 1] : c1[2*j];
+        for (int j = 0; j < 2; j++)  c3[j] = bus_addr[2] ? c2[2*j + 1] : c2[2*j];
+        cal_rd = bus_addr[3] ? c3[1] : c3[0];
+    end
+
+    // the read multiplexer: one value an address (the codes through their trees above)
+    always_comb begin
+        rdata = '0;
+        case (bus_addr)
+            8'h00: rdata = {30'd0, track_en, 1'b0};
+            8'h01: rdata = {14'd0, status, 5'd0, err != 4'd0, done, busy};
+            8'h02: rdata = {8'd0, cycles};
+            8'h03: rdata = {20'd0, thr};
+            8'h05: rdata = {24'd0, settle};
+            8'h06: rdata = {24'd0, win};
+            8'h07: rdata = {12'd0, to_trim};
+            8'h08: rdata = {12'd0, to_scan};
+            8'h09: rdata = {12'd0, to_cal};
+            8'h0A: rdata = {12'd0, to_track};
+            8'h0B: rdata = {25'd0, dline};
+            8'h0C: rdata = {eye_len, 1'b0, centre, 1'b0, eye_end, eye_whole, eye_start};
+            8'h0D: rdata = trim_fail;
+            8'h0E: rdata = {16'd0, cal_fail};
+            8'h0F: rdata = acc_rd;
+            8'h40: rdata = {28'd0, err};
+            8'h41: rdata = {22'd0, cal_votes};
+            8'h42: rdata = {12'd0, lock_band, lock_win};
+            8'h43: rdata = {16'd0, verify_words};
+            8'h44: rdata = {12'd0, to_verify};
+            default: begin
+                if (is_trim)     rdata = {27'd0, trim_rd};
+                else if (is_cal) rdata = {28'd0, cal_rd};
+            end
+        endcase
+    end
 
     always_ff @(posedge clk) begin
         if (rst) begin
@@ -141,8 +204,7 @@ module catrak_regs #(
             to_cal    <= TO_CAL_RESET;
             to_track  <= TO_TRACK_RESET;
             dline     <= DLINE_RESET;
-            for (int s = 0; s < 2*NB; s++) trim[5*s +: 5] <= 5'd16;
-            for (int i = 0; i < NB; i++)   cal[4*i +: 4]  <= 4'd8;
+            for (int i = 0; i < NB; i++) cal[4*i +: 4] <= 4'd8;
             bus_rdata <= '0;
         end else begin
             start   <= wr && bus_addr == 8'h00 && bus_wdata[0] && !busy;
@@ -177,12 +239,13 @@ module catrak_regs #(
             end
             if (start || retrain) track_en <= 1'b0;  // training turns tracking off, TRACK turns it on
             if (track_set) track_en <= 1'b1;
-            // codes
-            if (trim_load) trim <= trim_val;
-            else if (wr && !busy && bus_addr[7:5] == 3'b000 && bus_addr[4]) trim[5*bus_addr[3:0] +: 5] <= bus_wdata[4:0];
-            else if (wr && !busy && bus_addr[7:4] == 4'h2) trim[5*(16 + bus_addr[3:0]) +: 5] <= bus_wdata[4:0];
-            if (cal_load) cal <= cal_val;
-            else if (wr && !busy && bus_addr[7:4] == 4'h3) cal[4*bus_addr[3:0] +: 4] <= bus_wdata[3:0];
+            // the cal codes: the calibration's results, else its trials while it runs, else a
+            // bus write (not busy)
+            for (int i = 0; i < NB; i++) begin
+                if (cal_load) cal[4*i +: 4] <= cal_val[4*i +: 4];
+                else if (cal_active) cal[4*i +: 4] <= cal_try[4*i +: 4];
+                else if (wr && !busy && is_cal && bus_addr[3:0] == 4'(i)) cal[4*i +: 4] <= bus_wdata[3:0];
+            end
             // the delay-line code: the sequencer's load, else a bus write (not busy), else a
             // tracking step; a write in a step's cycle is not lost (the step, measured at the
             // code the write replaces, is dropped)
@@ -190,40 +253,8 @@ module catrak_regs #(
             else if (dl_wr) dline <= bus_wdata[6:0];
             else if (track_en && step_up && dline != 7'd127) dline <= dline + 7'd1;
             else if (track_en && step_dn && dline != 7'd0) dline <= dline - 7'd1;
-            // reads
-            bus_rdata <= '0;
-            if (bus_en && !bus_we) begin
-                case (bus_addr)
-                    8'h00: bus_rdata <= {30'd0, track_en, 1'b0};
-                    8'h01: bus_rdata <= {14'd0, status, 5'd0, err != 4'd0, done, busy};
-                    8'h02: bus_rdata <= {8'd0, cycles};
-                    8'h03: bus_rdata <= {20'd0, thr};
-                    8'h41: bus_rdata <= {22'd0, cal_votes};
-                    8'h05: bus_rdata <= {24'd0, settle};
-                    8'h06: bus_rdata <= {24'd0, win};
-                    8'h07: bus_rdata <= {12'd0, to_trim};
-                    8'h08: bus_rdata <= {12'd0, to_scan};
-                    8'h09: bus_rdata <= {12'd0, to_cal};
-                    8'h0A: bus_rdata <= {12'd0, to_track};
-                    8'h0B: bus_rdata <= {25'd0, dline};
-                    8'h0C: bus_rdata <= {eye_len, 1'b0, centre, 1'b0, eye_end, eye_whole, eye_start};
-                    8'h0D: bus_rdata <= 32'(trim_fail);
-                    8'h0E: bus_rdata <= 32'(cal_fail);
-                    8'h0F: bus_rdata <= {{18{acc[13]}}, acc};
-                    8'h40: bus_rdata <= {28'd0, err};
-                    8'h42: bus_rdata <= {12'd0, lock_band, lock_win};
-                    8'h43: bus_rdata <= {16'd0, verify_words};
-                    8'h44: bus_rdata <= {12'd0, to_verify};
-                    default: begin
-                        if (bus_addr[7:5] == 3'b000 && bus_addr[4])
-                            bus_rdata <= {27'd0, trim[5*bus_addr[3:0] +: 5]};
-                        else if (bus_addr[7:4] == 4'h2)
-                            bus_rdata <= {27'd0, trim[5*(16 + bus_addr[3:0]) +: 5]};
-                        else if (bus_addr[7:4] == 4'h3)
-                            bus_rdata <= {28'd0, cal[4*bus_addr[3:0] +: 4]};
-                    end
-                endcase
-            end
+            // reads: the addressed register on the next cycle, 0 without a read
+            bus_rdata <= rd ? rdata : 32'd0;
         end
     end
 endmodule

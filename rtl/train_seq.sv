@@ -3,7 +3,8 @@
 //
 //   start --> TRIM: zero_in = 1; six phases (five SAR trials and the end check), each: wait SETTLE
 //             |     cycles, count N/8 valid words (N decisions a sampler), decide.  Fail: a sampler
-//             |     out of range.  Codes written to the trim registers.
+//             |     out of range.  The searches write their trials and results into the trim
+//             |     registers themselves (trim_sar).
 //             +-> SCAN: for code 0..127: set the delay-line code, wait SETTLE cycles, count WIN
 //             |     checked words (PRBS errors and votes per bit), end the code.  Fail: no code where
 //             |     all sixteen bits were error-free.  The code is set to the centre of the common eye,
@@ -61,12 +62,10 @@ module train_seq #(
     input  wire        cal_done,
     input  wire        cal_fail,         // any bit failed
     output logic       zero_in,          // short rx_amp's inputs (trim step)
-    output logic       trim_active,      // the samplers take the searches' trial codes
     output logic       sar_start, sar_count, sar_decide,
     output logic       scan_clear, scan_count, scan_code_end, scan_close,
     output logic [6:0] dline_val,        // code for the delay line
     output logic       dline_load,
-    output logic       trim_load,        // write the searches' codes to the registers
     output logic       cal_start,
     output logic       cal_active,       // the calibration's trial codes drive the detectors
     output logic       cal_load,         // write the calibration's codes
@@ -113,7 +112,6 @@ module train_seq #(
     // combinational strobes from the state
     always_comb begin
         zero_in       = (st == S_TRIM_SET) || (st == S_TRIM_CNT) || (st == S_TRIM_DEC) || (st == S_TRIM_END);
-        trim_active   = zero_in;
         cal_active    = (st == S_CAL);
         sar_count     = (st == S_TRIM_CNT) && (sc == 8'd0) && word_valid && !to_fire;
         sar_decide    = (st == S_TRIM_DEC) && !to_fire;
@@ -152,7 +150,6 @@ module train_seq #(
             scan_clear <= 1'b0;
             dline_val  <= '0;
             dline_load <= 1'b0;
-            trim_load  <= 1'b0;
             cal_start  <= 1'b0;
             cal_load   <= 1'b0;
             track_set  <= 1'b0;
@@ -164,7 +161,6 @@ module train_seq #(
             sar_start  <= 1'b0;
             scan_clear <= 1'b0;
             dline_load <= 1'b0;
-            trim_load  <= 1'b0;
             cal_start  <= 1'b0;
             cal_load   <= 1'b0;
             track_set  <= 1'b0;
@@ -232,7 +228,6 @@ module train_seq #(
                     end
                     S_TRIM_END: begin
                         if (sar_done) begin
-                            trim_load <= 1'b1;
                             if (sar_fail) begin
                                 status[1:0] <= R_FAIL;
                                 st <= S_FIN;

@@ -1,68 +1,112 @@
-// trim_sar -- successive-approximation trim search of one sampler (5 bits, MSB first).
+// trim_sar -- the samplers' trim codes and their successive-approximation trim search (5 bits, MSB
+// first): NS samplers on one controller.
 //
-//   start  -> code = 0, phase 0                       phase p < 5: trim = code | (1 << (4 - p))
-//   count  -> ones += popcount(dec)  (8 a cycle)       phase 5:     trim = code (end check)
-//   decide -> p < 5: if ones < N/2 then code = trial; p++;   p == 5: fail, done
+//            start, count, decide (the sequencer's)        wr, wr_sel, wr_data (the bus, not busy)
+//                 |                                                 |
+//   [controller: phase 0..5, done]  -- bit = 16 >> phase -->  NS x [ones count, code, fail]
+//                                                                   |
+//                                                   trim[5 s +: 5] (the code registers: a flop each)
+//
+//   start  -> every code = 16 (the first trial), phase 0
+//   count  -> every sampler: ones += popcount(dec) (8 a cycle)
+//   decide -> p < 5: each sampler keeps its trial bit (16 >> p) iff ones < N/2, else clears it,
+//             and sets the next trial bit (16 >> (p + 1); none after p = 4); p++
+//             p == 5: each sampler's fail; done
+//   wr     -> code of sampler wr_sel = wr_data (a bus write; the search has priority)
+//
+// One store a code: trim[s] is the register the bus reads and overrides (TRIM[s], catrak_regs) and
+// the flop that drives the sampler. During the search it holds the trial (the code found so far
+// with the trial bit set); in phase 5 and once done, the result. Phase, done and the trial bit are
+// the same for every sampler (start, count and decide are common), so they are kept once; each
+// sampler keeps only its ones count, its five code bits and its fail.
 //
 // Run with zero differential input at the sampler. A higher code gives a lower trip point, so more
 // ones: the search keeps a trial bit while fewer than half of the N decisions are 1. After the five
-// trials the end check: out of range (fail) if code == 31 (the last trial, 31, then had fewer than
-// N/2 ones) or code == 0 and N/2 or more of N decisions are 1 at code 0 (phase 5 counts at the
-// final code; its count is used only when the code is 0). The same algorithm as
+// trials the end check: out of range (fail) if the code is 31 (the last trial, 31, then had fewer
+// than N/2 ones) or the code is 0 and N/2 or more of N decisions are 1 at code 0 (phase 5 counts at
+// the final code; its count is used only when the code is 0). The same algorithm as
 // catrak/trimsearch.py's sar().
+// The count only has to tell ones >= N/2: it starts at 2^K - N/2 (K = clog2(N/2)) and its top bit
+// K, once set, stays set (ones >= N/2), so the adder is K bits wide (5 at N = 64: 0..31 plus the
+// top bit, against a 7-bit count of 0..64).
+// Sizes: N a multiple of 8, 16 to 128 (the count's low K bits take eight more a cycle without
+// overflowing its K + 1 bits); NS up to 32 (wr_sel 5 bits).
 `timescale 1ps/1ps
 `default_nettype none
 
 module trim_sar #(
-    parameter int N = 64                 // decisions counted a trial (a multiple of 8, at most 120)
+    parameter int N  = 64,               // decisions counted a trial (a multiple of 8, 16..128)
+    parameter int NS = 32                // samplers (2 a DQ bit)
 ) (
-    input  wire        clk,              // 750 MHz
-    input  wire        rst,              // synchronous reset, active high
-    input  wire        start,            // begin a search
-    input  wire        count,            // this cycle's eight decisions are counted
-    input  wire [7:0]  dec,              // this sampler's eight decisions this cycle
-    input  wire        decide,           // the trial's N decisions are in: step
-    output logic [4:0] trim,             // code to apply to the sampler now
-    output logic [4:0] code,             // code found so far (the result once done)
-    output logic       fail,             // offset beyond the trim range (valid when done)
-    output logic       done              // search finished
+    input  wire              clk,        // 750 MHz
+    input  wire              rst,        // synchronous reset, active high
+    input  wire              start,      // begin a search (every sampler)
+    input  wire              count,      // this cycle's eight decisions a sampler are counted
+    input  wire  [8*NS-1:0]  dec,        // sampler s's eight decisions this cycle at [8 s +: 8]
+    input  wire              decide,     // the trial's N decisions are in: step
+    input  wire              wr,         // a bus write of one code (not while searching)
+    input  wire  [4:0]       wr_sel,     // its sampler
+    input  wire  [4:0]       wr_data,
+    output logic [5*NS-1:0]  trim,       // sampler s's code at [5 s +: 5] (trial, result or written)
+    output logic [NS-1:0]    fail,       // sampler s: offset beyond the trim range (valid when done)
+    output logic             done        // search finished
 );
-    logic [2:0] phase;                   // 0..4 trials, 5 end check
-    logic [6:0] ones;                    // ones counted in this trial
-    logic [4:0] trial;
-    logic [3:0] pop;
+    localparam int HALF = N / 2;
+    localparam int K    = $clog2(HALF);                  // count bits below the top one
+    localparam logic [K:0] PRE = (K + 1)'((1 << K) - HALF);
+
+    logic [2:0] phase;                   // 0..4 trials, 5 end check (shared)
+    logic [4:0] bit_now, bit_next;       // the trial bit of this phase and of the next
+    logic [K:0] cnt [NS];                // per sampler: PRE + ones, its top bit sticky
 
     always_comb begin
-        trial = code | (5'd1 << (3'd4 - phase));
-        trim  = (phase < 3'd5) ? trial : code;
-        pop   = '0;
-        for (int i = 0; i < 8; i++) pop = pop + {3'd0, dec[i]};
+        bit_now  = (phase < 3'd5) ? (5'd16 >> phase) : 5'd0;
+        bit_next = bit_now >> 1;
     end
 
     always_ff @(posedge clk) begin
         if (rst) begin
             phase <= 3'd5;
-            ones  <= '0;
-            code  <= 5'd16;
-            fail  <= 1'b0;
             done  <= 1'b0;
         end else if (start) begin
             phase <= 3'd0;
-            ones  <= '0;
-            code  <= 5'd0;
-            fail  <= 1'b0;
             done  <= 1'b0;
         end else if (decide && !done) begin
-            ones <= '0;
-            if (phase < 3'd5) begin
-                if (ones < 7'(N / 2)) code <= trial;
-                phase <= phase + 3'd1;
-            end else begin
-                fail <= (code == 5'd31) || (code == 5'd0 && ones >= 7'(N / 2));
-                done <= 1'b1;
-            end
-        end else if (count && !done) begin
-            ones <= ones + {3'd0, pop};
+            if (phase < 3'd5) phase <= phase + 3'd1;
+            else done <= 1'b1;
+        end
+    end
+
+    logic step;                          // a trial's decision (phases 0..4) or the end check (5)
+    assign step = decide && !done;
+
+    for (genvar s = 0; s < NS; s++) begin : g_s
+        // popcount of the eight decisions: four full adders and three half adders
+        wire [7:0] d = dec[8*s +: 8];
+        wire       s1 = d[0] ^ d[1] ^ d[2], c1 = (d[0] & d[1]) | (d[2] & (d[0] ^ d[1]));
+        wire       s2 = d[3] ^ d[4] ^ d[5], c2 = (d[3] & d[4]) | (d[5] & (d[3] ^ d[4]));
+        wire       s3 = d[6] ^ d[7],        c3 = d[6] & d[7];
+        wire       p0 = s1 ^ s2 ^ s3,       c4 = (s1 & s2) | (s3 & (s1 ^ s2));
+        wire       s5 = c1 ^ c2 ^ c3,       c5 = (c1 & c2) | (c3 & (c1 ^ c2));
+        wire       p1 = s5 ^ c4,            c6 = s5 & c4;
+        wire [3:0] pop = {c5 & c6, c5 ^ c6, p1, p0};
+        wire [K:0] sum = (K + 1)'(cnt[s][K-1:0]) + (K + 1)'(pop);
+        wire [4:0] code = trim[5*s +: 5];
+        wire       hit = cnt[s][K];      // ones >= N/2 in this trial
+        // the count: cleared at start and at each step, else counts
+        always_ff @(posedge clk) begin
+            if (rst || start || step) cnt[s] <= PRE;
+            else if (count && !done)  cnt[s] <= {cnt[s][K] | sum[K], sum[K-1:0]};
+        end
+        // the code: 16 at reset and start (the first trial), the SAR step, a bus write
+        always_ff @(posedge clk) begin
+            if (rst || start) trim[5*s +: 5] <= 5'd16;
+            else if (step && phase < 3'd5) trim[5*s +: 5] <= (hit ? (code & ~bit_now) : code) | bit_next;
+            else if (!step && wr && wr_sel == 5'(s)) trim[5*s +: 5] <= wr_data;
+        end
+        always_ff @(posedge clk) begin
+            if (rst || start) fail[s] <= 1'b0;
+            else if (step && phase == 3'd5) fail[s] <= (code == 5'd31) || (code == 5'd0 && hit);
         end
     end
 endmodule

@@ -1,10 +1,14 @@
-"""cocotb bench of trim_sar against catrak.trimsearch.sar (the Python twin).
+"""cocotb bench of trim_sar (32 samplers' trim codes on one search controller) against
+catrak.trimsearch.sar (the Python twin).
 
-300 synthetic samplers (seeded): each a trip table and an input offset with noise, giving the
-decisions that the bench drives at whatever trial code the search shows. The bench counts the
-ones it drove at each code; sar() run on those same counts must give the same code and the same
-fail flag as the logic, for every sampler (exact agreement). Offsets span beyond both ends of the
-trim range so that both fail ends occur."""
+320 synthetic samplers (seeded), 32 at a time (one search of all 32): each a trip table and an
+input offset with noise, giving the decisions that the bench drives at whatever code the sampler's
+register shows. The bench counts the ones it drove each sampler at each code; sar() run on those
+same counts must give the same code and the same fail flag as the logic, for every sampler (exact
+agreement). Offsets span beyond both ends of the trim range so that both fail ends occur. The
+samplers of a search differ in offset and noise, so the shared phase is checked against
+independent searches. After each search a bus write to one sampler's code: that code alone must
+change, to the value written. At reset every code is 16."""
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
@@ -13,7 +17,13 @@ from cocotb.triggers import FallingEdge, RisingEdge
 from catrak.trimsearch import sar
 
 N = 64
-CASES = 300
+NS = 32
+ROUNDS = 10
+
+
+def codes(dut):
+    v = int(dut.trim.value)
+    return [(v >> (5 * s)) & 31 for s in range(NS)]
 
 
 @cocotb.test()
@@ -27,44 +37,70 @@ async def sar_equals_python_twin(dut):
     dut.count.value = 0
     dut.decide.value = 0
     dut.dec.value = 0
+    dut.wr.value = 0
+    dut.wr_sel.value = 0
+    dut.wr_data.value = 0
     for _ in range(3):
         await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    assert codes(dut) == [16] * NS, f"codes at reset {codes(dut)}, 16 expected"
     dut.rst.value = 0
     bad, n_fail = [], {"low": 0, "high": 0}
-    for case in range(CASES):
-        off = rng.uniform(-70, 70)
-        noise = rng.choice([0.0, 1.0, 4.0])
-        counts = {}
+    for rnd in range(ROUNDS):
+        off = rng.uniform(-70, 70, NS)
+        noise = rng.choice([0.0, 1.0, 4.0], NS)
+        counts = [{} for _ in range(NS)]
         await FallingEdge(dut.clk)
         dut.start.value = 1
         await FallingEdge(dut.clk)
         dut.start.value = 0
         for phase in range(6):
-            code = int(dut.trim.value)
-            ones = 0
+            code = codes(dut)
+            ones = [0] * NS
             for _ in range(N // 8):
-                x = off - trip[code] + noise * rng.standard_normal(8)
-                d = (x > 0).astype(int)
-                ones += int(d.sum())
-                dut.dec.value = int(sum(int(b) << i for i, b in enumerate(d)))
+                word = 0
+                for s in range(NS):
+                    x = off[s] - trip[code[s]] + noise[s] * rng.standard_normal(8)
+                    d = (x > 0).astype(int)
+                    ones[s] += int(d.sum())
+                    word |= int(sum(int(b) << i for i, b in enumerate(d))) << (8 * s)
+                dut.dec.value = word
                 dut.count.value = 1
                 await FallingEdge(dut.clk)
             dut.count.value = 0
             dut.decide.value = 1
             await FallingEdge(dut.clk)
             dut.decide.value = 0
-            counts.setdefault(code, []).append(ones)
+            for s in range(NS):
+                counts[s].setdefault(code[s], []).append(ones[s])
         await RisingEdge(dut.clk)
         assert int(dut.done.value) == 1
-        got = (int(dut.code.value), bool(int(dut.fail.value)))
-        # the twin asks for each code's count in order; a code measured twice (the end check at
-        # code 0 or 31) gives its second count the second time
-        seen = {k: list(v) for k, v in counts.items()}
-        ref = sar(lambda k: seen[k].pop(0), n=N)
-        if got != ref:
-            bad.append((case, off, got, ref))
-        if ref[1]:
-            n_fail["low" if ref[0] == 0 else "high"] += 1
-    dut._log.info("%d cases, fails at code 0: %d, at code 31: %d", CASES, n_fail["low"], n_fail["high"])
+        got_codes = codes(dut)
+        fails = int(dut.fail.value)
+        for s in range(NS):
+            got = (got_codes[s], bool((fails >> s) & 1))
+            # the twin asks for each code's count in order; a code measured twice (the end check
+            # at code 0 or 31) gives its second count the second time
+            seen = {k: list(v) for k, v in counts[s].items()}
+            ref = sar(lambda k: seen[k].pop(0), n=N)
+            if got != ref:
+                bad.append((rnd, s, off[s], got, ref))
+            if ref[1]:
+                n_fail["low" if ref[0] == 0 else "high"] += 1
+        # a bus write to one sampler: that code alone changes
+        sel = int(rng.integers(0, NS))
+        val = (got_codes[sel] + 1 + int(rng.integers(0, 30))) % 32
+        await FallingEdge(dut.clk)
+        dut.wr.value = 1
+        dut.wr_sel.value = sel
+        dut.wr_data.value = val
+        await FallingEdge(dut.clk)
+        dut.wr.value = 0
+        want = list(got_codes)
+        want[sel] = val
+        if codes(dut) != want:
+            bad.append((rnd, "write", sel, val, codes(dut)))
+    dut._log.info("%d samplers, fails at code 0: %d, at code 31: %d", ROUNDS * NS, n_fail["low"],
+                  n_fail["high"])
     assert not bad, f"{len(bad)} differ, first {bad[0]}"
     assert n_fail["low"] > 0 and n_fail["high"] > 0, "both out-of-range ends must occur"

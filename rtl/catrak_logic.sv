@@ -144,8 +144,8 @@ module catrak_logic #(
         .trim(trim), .fail(sar_fail), .done(sar_done));
 
     // ---------------- checkers and votes ----------------
-    wire [5*NB-1:0] errs;
-    wire [NB-1:0]   errs_valid;
+    wire [NB-1:0]   err;                 // per bit: the checked word failed (prbs7_chk16)
+    wire [NB-1:0]   err_valid;
     wire [5*NB-1:0] vsum_c;
     wire [4*NB-1:0] nq_c;
     logic [5*NB-1:0] vsum_q;
@@ -157,7 +157,7 @@ module catrak_logic #(
         for (g = 0; g < NB; g++) begin : g_bit
             prbs7_chk16 u_chk (
                 .clk(clk), .rst(rst), .valid(v_q), .word(w_q[16*g +: 16]),
-                .errs(errs[5*g +: 5]), .errs_valid(errs_valid[g]));
+                .err(err[g]), .err_valid(err_valid[g]));
             pd_vote8 u_vote (
                 .word(w_q[16*g +: 16]), .up(up_q[8*g +: 8]),
                 .sum(vsum_c[5*g +: 5]), .nq(nq_c[4*g +: 4]));
@@ -218,7 +218,7 @@ module catrak_logic #(
     wire cal_done;
 
     eye_scan #(.NB(NB)) u_scan (
-        .clk(clk), .rst(rst), .clear(scan_clear), .count(scan_count), .errs(errs),
+        .clk(clk), .rst(rst), .clear(scan_clear), .count(scan_count), .err(err),
         .code_end(scan_code_end), .code(dline_val), .close(scan_close),
         .best_start(best_start), .best_len(best_len), .best_whole(best_whole));
 
@@ -239,9 +239,7 @@ module catrak_logic #(
     always_ff @(posedge clk) begin
         if (rst) chk_err <= 1'b0;
         else begin
-            chk_err <= 1'b0;
-            for (int i = 0; i < NB; i++)
-                if (errs_valid[i] && errs[5*i +: 5] != 5'd0) chk_err <= 1'b1;
+            chk_err <= |(err_valid & err);
         end
     end
 
@@ -250,7 +248,7 @@ module catrak_logic #(
         .clk(clk), .rst(rst), .start(start), .retrain(retrain), .abort(abort), .settle(settle),
         .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal), .to_track(to_track),
         .to_verify(to_verify), .verify_words(verify_words),
-        .word_valid(v_q), .chk_valid(errs_valid[0]), .chk_err(chk_err), .locked(locked),
+        .word_valid(v_q), .chk_valid(err_valid[0]), .chk_err(chk_err), .locked(locked),
         .sar_done(sar_done), .sar_fail(|sar_fail), .eye_len(best_len), .eye_start(best_start),
         .cal_done(cal_done), .cal_fail(|cal_fail),
         .zero_in(zero_in_c), .sar_start(sar_start), .sar_count(sar_count),

@@ -3,7 +3,7 @@
 // (the common eye), whose centre the sequencer sets the delay line to.
 //
 //   clear                    -> empty run, empty best
-//   count (a checked word)   -> errf |= (any bit's errs != 0)
+//   count (a checked word)   -> errf |= (any bit's err)
 //   code_end (code c)        -> pass = no errf.  pass: open the run at c or extend it; fail: close
 //                               the run.  The window's flags are cleared.
 //   close                    -> close the run (after the last code)
@@ -27,7 +27,7 @@ module eye_scan #(
     input  wire                 rst,     // synchronous reset, active high
     input  wire                 clear,   // start of a scan
     input  wire                 count,   // this cycle's checked words count
-    input  wire [5*NB-1:0]      errs,    // per bit: check failures of the word (prbs7_chk16)
+    input  wire [NB-1:0]        err,     // per bit: the checked word failed (prbs7_chk16)
     input  wire                 code_end,// the window at `code` is over
     input  wire [6:0]           code,    // delay-line code of the window
     input  wire                 close,   // the scan is over
@@ -60,7 +60,7 @@ module eye_scan #(
             best_start <= '0;
             best_len   <= '0;
         end else begin
-            if (count && errs != '0) errf <= 1'b1;
+            if (count && err != '0) errf <= 1'b1;
             if (close_now && better) begin
                 best_start <= run_start;
                 best_len   <= run_len;

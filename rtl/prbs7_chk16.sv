@@ -2,15 +2,18 @@
 //
 //   word[15:0] --+--------------------------+
 //   valid        |  ext = {word, hist}      |    f[n] = word[n] ^ ext[n+1] ^ ext[n]
-//                +-> hist <= word[15:9]     +--> errs = popcount(f)  (registered)
-//                                                errs_valid (a word with a full history)
+//                +-> hist <= word[15:9]     +--> err = OR of f  (registered)
+//                                                err_valid (a word with a full history)
 //
 // The stream obeys b[n] = b[n-7] ^ b[n-6] (catrak/prbs.py). Each received bit is checked against
 // the two received bits 7 and 6 before it, so the checker needs no seed and no word alignment: it
 // is in step from the second valid word on, at any phase of the pattern and after any slip.
 // word[0] is the oldest bit (rx_last2to1's order). One wrong bit fails up to three checks (its own
-// and the two bits 6 and 7 later), so errs counts check failures, not bit errors: it is zero for
-// an error-free word and non-zero for any word with an error in it or in the 7 bits before it.
+// and the two bits 6 and 7 later), so err is low for an error-free word and high for any word with
+// an error in it or in the 7 bits before it.
+// Why a flag and not a count: its users (the eye scan's pass of a code, the VERIFY step) ask only
+// whether a checked word failed, so the sixteen checks meet in an OR tree (four levels) instead of
+// a 16-bit popcount into a 5-bit register.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -19,36 +22,30 @@ module prbs7_chk16 (
     input  wire        rst,              // synchronous reset, active high
     input  wire        valid,            // word holds a received word this cycle
     input  wire [15:0] word,             // received bits, word[0] oldest
-    output logic [4:0] errs,             // check failures in the last valid word (0..16)
-    output logic       errs_valid        // errs is for a word checked this cycle against a full history
+    output logic       err,              // the last valid word failed a check
+    output logic       err_valid         // err is for a word checked this cycle against a full history
 );
     logic [6:0]  hist;                   // bits 9..15 of the previous valid word (hist[0] oldest)
     logic        primed;                 // a previous word is in hist
-    logic [22:0] ext;
-    logic [15:0] f;
-    logic [4:0]  pop;
+    wire  [22:0] ext = {word, hist};
+    wire  [15:0] f;
 
-    always_comb begin
-        ext = {word, hist};
-        pop = '0;
-        for (int n = 0; n < 16; n++) begin
-            f[n] = ext[n + 7] ^ ext[n + 1] ^ ext[n];
-            pop  = pop + {4'd0, f[n]};
-        end
+    for (genvar n = 0; n < 16; n++) begin : g_f
+        assign f[n] = ext[n + 7] ^ ext[n + 1] ^ ext[n];
     end
 
     always_ff @(posedge clk) begin
         if (rst) begin
-            hist       <= '0;
-            primed     <= 1'b0;
-            errs       <= '0;
-            errs_valid <= 1'b0;
+            hist      <= '0;
+            primed    <= 1'b0;
+            err       <= 1'b0;
+            err_valid <= 1'b0;
         end else begin
-            errs_valid <= valid & primed;
+            err_valid <= valid & primed;
             if (valid) begin
                 hist   <= word[15:9];
                 primed <= 1'b1;
-                errs   <= pop;
+                err    <= |f;
             end
         end
     end

@@ -1,10 +1,10 @@
 """cocotb bench of prbs7_chk16, the self-synchronising PRBS7 checker on 16-bit words.
 
-Checks: (1) at several seeds and starting phases, error-free PRBS7 words give zero check
-failures from the second valid word on; (2) isolated bit errors (at least 8 bits apart) give
-exactly three failures each, counted over the words; (3) after a slip (one bit dropped from the
-stream) the failures stop within two words; (4) words with valid low are not counted; (5) a
-stream that is not PRBS7 (random bits) gives failures in most words."""
+Checks: (1) at several seeds and starting phases, error-free PRBS7 words flag no word from the
+second valid word on; (2) isolated bit errors (53 bits apart) flag exactly the words that hold a
+failing check, the wrong bit itself and the bits 6 and 7 after it (one or two words an error);
+(3) after a slip (one bit dropped from the stream) the flags stop within two words; (4) words with
+valid low are not counted; (5) a stream that is not PRBS7 (random bits) flags most words."""
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
@@ -24,8 +24,8 @@ async def checker_counts(dut):
         while True:
             await RisingEdge(dut.clk)
             await FallingEdge(dut.clk)
-            if int(dut.errs_valid.value):
-                res.append(int(dut.errs.value))
+            if int(dut.err_valid.value):
+                res.append(int(dut.err.value))
 
     async def run(bits, valid=None, junk=None):
         dut.rst.value = 1
@@ -56,14 +56,18 @@ async def checker_counts(dut):
         b = np.roll(np.tile(prbs7(127, seed), 30), -phase)[:16 * 200]
         r = await run(b)
         if len(r) != 199 or any(r):
-            bad.append(f"clean seed {seed}: {len(r)} words, {sum(r)} failures")
+            bad.append(f"clean seed {seed}: {len(r)} words, {sum(r)} flagged")
     b = np.tile(prbs7(127, 9), 30)[:16 * 200].copy()
     pos = list(range(40, 16 * 199, 53))
     for p in pos:
         b[p] ^= 1
     r = await run(b)
-    if sum(r) != 3 * len(pos):
-        bad.append(f"{len(pos)} isolated errors gave {sum(r)} failures, not {3 * len(pos)}")
+    # res[k] is word k + 1's flag (the first word primes the history)
+    want = sorted({(p + d) // 16 for p in pos for d in (0, 6, 7) if (p + d) // 16 < 200})
+    got = [k + 1 for k, x in enumerate(r) if x]
+    if len(r) != 199 or got != want:
+        bad.append(f"{len(pos)} isolated errors flagged words {got[:8]}..., not {want[:8]}... "
+                   f"({len(got)} against {len(want)})")
     b = np.tile(prbs7(127, 9), 30)[:16 * 201]
     b = np.delete(b, 16 * 50 + 3)[:16 * 200]
     r = await run(b)

@@ -1,7 +1,7 @@
 """cocotb bench of eye_scan against a Python reference of its header's rules.
 
 60 seeded scans of 128 codes: at each code one to three counted cycles of per-bit check
-failures (none at a passing code, some bit failing at a failing code); pass patterns with whole
+flags (none at a passing code, some bit failing at a failing code); pass patterns with whole
 eyes, eyes cut by code 0 or 127, equal-length eyes and no eye at all. The reference picks the best
 run (a whole run beats a cut one, then the longer, the first of equal ones); start, length and
 whole flag must equal the logic's."""
@@ -66,7 +66,7 @@ async def scan_equals_reference(dut):
     """Best run (start, length, whole) equals the reference in every scan."""
     cocotb.start_soon(Clock(dut.clk, 1334, unit="ps").start())
     rng = np.random.default_rng(17)
-    for sig in (dut.clear, dut.count, dut.code_end, dut.close, dut.errs, dut.code):
+    for sig in (dut.clear, dut.count, dut.code_end, dut.close, dut.err, dut.code):
         sig.value = 0
     dut.rst.value = 1
     for _ in range(3):
@@ -82,16 +82,17 @@ async def scan_equals_reference(dut):
         dut.clear.value = 0
         for c in range(128):
             for _ in range(int(rng.integers(1, 4))):
-                errs = np.zeros(NB, int)
+                err = np.zeros(NB, int)
                 if not ok[c] and rng.random() < 0.7:
-                    errs[int(rng.integers(0, NB))] = int(rng.integers(1, 17))
-                dut.errs.value = pack(errs, 5)
+                    rng.integers(1, 17)             # a failure count's draw, kept: the same patterns
+                    err[int(rng.integers(0, NB))] = 1
+                dut.err.value = pack(err, 1)
                 dut.count.value = 1
                 await FallingEdge(dut.clk)
             dut.count.value = 0
             if not ok[c]:
                 # make sure a failing code failed in at least one counted cycle
-                dut.errs.value = 1 << (5 * int(rng.integers(0, NB)))
+                dut.err.value = 1 << int(rng.integers(0, NB))
                 dut.count.value = 1
                 await FallingEdge(dut.clk)
                 dut.count.value = 0

@@ -77,20 +77,35 @@ module trim_sar #(
         end
     end
 
+    // a full adder: {carry, sum}
+    function automatic logic [1:0] fa(input logic x, input logic y, input logic z);
+        fa = {(x & y) | (z & (x ^ y)), x ^ y ^ z};
+    endfunction
+
     logic step;                          // a trial's decision (phases 0..4) or the end check (5)
     assign step = decide && !done;
 
     for (genvar s = 0; s < NS; s++) begin : g_s
-        // popcount of the eight decisions: four full adders and three half adders
         wire [7:0] d = dec[8*s +: 8];
-        wire       s1 = d[0] ^ d[1] ^ d[2], c1 = (d[0] & d[1]) | (d[2] & (d[0] ^ d[1]));
-        wire       s2 = d[3] ^ d[4] ^ d[5], c2 = (d[3] & d[4]) | (d[5] & (d[3] ^ d[4]));
-        wire       s3 = d[6] ^ d[7],        c3 = d[6] & d[7];
-        wire       p0 = s1 ^ s2 ^ s3,       c4 = (s1 & s2) | (s3 & (s1 ^ s2));
-        wire       s5 = c1 ^ c2 ^ c3,       c5 = (c1 & c2) | (c3 & (c1 ^ c2));
-        wire       p1 = s5 ^ c4,            c6 = s5 & c4;
-        wire [3:0] pop = {c5 & c6, c5 ^ c6, p1, p0};
-        wire [K:0] sum = (K + 1)'(cnt[s][K-1:0]) + (K + 1)'(pop);
+        wire [K:0] sum;                  // cnt's low K bits + the eight decisions
+        if (K == 5) begin : g_csa
+            // N = 64: the nine bits of weight 1 (eight decisions and the count's bit 0) and the
+            // count's higher bits compressed column by column (seven full adders, two half
+            // adders), instead of a popcount and then a 5-bit add
+            wire [1:0] f1 = fa(d[0], d[1], d[2]);
+            wire [1:0] f2 = fa(d[3], d[4], d[5]);
+            wire [1:0] f3 = fa(d[6], d[7], cnt[s][0]);
+            wire [1:0] f4 = fa(f1[0], f2[0], f3[0]);          // bit 0
+            wire [1:0] f5 = fa(f1[1], f2[1], f3[1]);
+            wire [1:0] f6 = fa(f5[0], f4[1], cnt[s][1]);      // bit 1
+            wire [1:0] f7 = fa(f5[1], f6[1], cnt[s][2]);      // bit 2
+            wire       c3 = cnt[s][3] & f7[1];
+            assign sum = {cnt[s][4] & c3, cnt[s][4] ^ c3, cnt[s][3] ^ f7[1], f7[0], f6[0], f4[0]};
+        end else begin : g_add
+            wire [3:0] pop = (({3'd0, d[0]} + {3'd0, d[1]}) + ({3'd0, d[2]} + {3'd0, d[3]}))
+                           + (({3'd0, d[4]} + {3'd0, d[5]}) + ({3'd0, d[6]} + {3'd0, d[7]}));
+            assign sum = (K + 1)'(cnt[s][K-1:0]) + (K + 1)'(pop);
+        end
         wire [4:0] code = trim[5*s +: 5];
         wire       hit = cnt[s][K];      // ones >= N/2 in this trial
         // the count: cleared at start and at each step, else counts

@@ -8,7 +8,11 @@ same counts must give the same code and the same fail flag as the logic, for eve
 agreement). Offsets span beyond both ends of the trim range so that both fail ends occur. The
 samplers of a search differ in offset and noise, so the shared phase is checked against
 independent searches. After each search a bus write to one sampler's code: that code alone must
-change, to the value written. At reset every code is 16."""
+change, to the value written. At reset every code is 16.
+SAR_N (default 64, trim_sar's default N) is the decisions a trial of a build with another N (the
+count's general path, N other than 64); the logic bench builds the default."""
+import os
+
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
@@ -16,7 +20,7 @@ from cocotb.triggers import FallingEdge, RisingEdge
 
 from catrak.trimsearch import sar
 
-N = 64
+N = int(os.environ.get("SAR_N", "64"))       # decisions a trial (the default N of trim_sar)
 NS = 32
 ROUNDS = 10
 

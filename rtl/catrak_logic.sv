@@ -6,17 +6,17 @@
 //            [input registers]
 //          +------+--------------------------+--------------------------+
 //          |                                 |                          |
-//   32 x trim_sar (even: word[2k],     16 x prbs7_chk16          16 x pd_vote8 -> [reg] -> sum of
-//   odd: word[2k+1], 8 decisions        (errors per word)          votes, qualified count
-//   a cycle each)                            |                          |   |      |
-//          |                            eye_scan (common eye)           |   |      +--> lock_chk
-//          |                                                            |   |      |    (band, balance)
+//   trim_sar: 32 TRIM registers, one   16 x prbs7_chk16          16 x pd_vote8 -> [reg] -> sum of
+//   search controller (even: word[2k], (a flag per word)           votes, qualified count
+//   odd: word[2k+1], 8 decisions             |                          |   |      |
+//   a cycle each)                       eye_scan (common eye)           |   |      +--> lock_chk
+//          |                                 |                          |   |      |    (band, balance)
 //          |                            catrak_cal (cal by search) <----'   track_acc (step up/down)
 //          |                                 |                          |
 //          +--- train_seq (trim -> scan -> cal -> track -> verify; time-outs, retrain, abort) ---+
-//                                            |
-//                      catrak_regs (bus; codes, configuration, status)
-//                                            |
+//          |                                 |
+//          |           catrak_regs (bus; DLINE and CAL registers, configuration, status; TRIM's
+//          |                                 |  writes and read-back)
 //        trim[5 s +: 5] (s = 2 b + side), dline[6:0], cal[4 b +: 4], zero_in, busy, done, track_on
 //
 // Inputs: rx_word is each bit's 16-bit word from rx_last2to1 (word[0] oldest; word[2k] the even
@@ -52,16 +52,24 @@
 // the sum (track_acc), the lock check and the calibration register their compares.
 // Estimate (scripts/logic_estimate.sh: yosys and the flow's abc script against the kit's asap7 RVT
 // SS library, 0.63 V / 100 C; OpenSTA with a 5 % derate, ideal clock, no wires or placement):
-// 22 218 generic cells after yosys's synth, 27 226 mapped cells (with abc's buffers), 3 418 flops;
-// worst setup path 807 ps (slack +507 ps): a PRBS checker's sixteen checks through their popcount
-// into errs; next the calibration's vote sum (789 ps), its count compare (782 ps), the lock
-// check's sum (788 ps), the sequencer's state decode (768 ps), the tracking sum (738 ps). Before
-// this design (the calibration from the scan) a scratch flow run outside the project gave -1.136
-// ns at ss with the same derate, placed and routed; the flow's own figures are the flow bench's.
+// 19 159 generic cells after yosys's synth, 22 013 mapped cells (with abc's buffers), 2 813 flops;
+// worst setup path 755 ps (slack +557 ps): the calibration's count compare (from CAL_VOTES);
+// next the calibration's vote sum into its code (758 ps at the same slack), the tracking sum
+// (735 ps), a detector's vote sum into its register (734 ps), the sequencer's state decode into
+// the time-out (728 ps). Before the one store a code (each trim in its search, its register and an
+// output flop; the checkers' popcounts) it was 22 218 generic cells, 27 226 mapped, 3 418 flops,
+// worst path 807 ps (a PRBS checker's popcount). By block (yosys synth -top catrak_top, hierarchy
+// kept): catrak_regs 1 811 generic cells (2 767 before), trim_sar 2 780 for the 32 samplers (32 x
+// 105 = 3 360 before), this module's own 1 417 with 603 flops (1 959 with 827), 16 x prbs7_chk16
+// 1 040 (1 776), eye_scan 135 (199). The crossing (catrak_crossing) and the calibration
+// (catrak_cal) are measured on their own, not here. Before this design (the calibration from the
+// scan) a scratch flow run outside the project gave -1.136 ns at ss with the same derate, placed
+// and routed; the flow's own figures are the flow bench's.
 //
-// Ports: as before this calibration (rx_word, rx_up, rx_valid, the code outputs); `cal` now leaves
-// from a flop (the search's trial codes while it runs, else the CAL registers), one cycle after
-// a register write, like `trim`.
+// Ports: as before (rx_word, rx_up, rx_valid, the code outputs). Each code leaves from the one
+// register that holds it (TRIM[s] in trim_sar, CAL[i] and DLINE in catrak_regs), so a bus write
+// reaches the port at the write's own edge, and a search's trial codes (the trim search's, the
+// calibration's) are in the registers while its step runs.
 `timescale 1ps/1ps
 `default_nettype none
 

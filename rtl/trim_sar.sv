@@ -28,7 +28,10 @@
 // catrak/trimsearch.py's sar().
 // The count only has to tell ones >= N/2: it starts at 2^K - N/2 (K = clog2(N/2)) and its top bit
 // K, once set, stays set (ones >= N/2), so the adder is K bits wide (5 at N = 64: 0..31 plus the
-// top bit, against a 7-bit count of 0..64).
+// top bit, against a 7-bit count of 0..64); at N = 64 the eight decisions go into it by column
+// compression (seven full adders and two half adders, not a popcount and then an add). A trial's
+// step changes only its two bits of each code (the trial bit, the next one), which the shared
+// controller names.
 // Sizes: N a multiple of 8, 16 to 128 (the count's low K bits take eight more a cycle without
 // overflowing its K + 1 bits); NS up to 32 (wr_sel 5 bits).
 `timescale 1ps/1ps
@@ -83,7 +86,11 @@ module trim_sar #(
     endfunction
 
     logic step;                          // a trial's decision (phases 0..4) or the end check (5)
-    assign step = decide && !done;
+    logic trial_step;                    // a trial's decision
+    logic [NS-1:0] wsel;                 // the bus write's sampler (one-hot)
+    assign step       = decide && !done;
+    assign trial_step = step && phase < 3'd5;
+    assign wsel       = wr ? (NS'(1) << wr_sel) : '0;
 
     for (genvar s = 0; s < NS; s++) begin : g_s
         wire [7:0] d = dec[8*s +: 8];
@@ -113,11 +120,14 @@ module trim_sar #(
             if (rst || start || step) cnt[s] <= PRE;
             else if (count && !done)  cnt[s] <= {cnt[s][K] | sum[K], sum[K-1:0]};
         end
-        // the code: 16 at reset and start (the first trial), the SAR step, a bus write
-        always_ff @(posedge clk) begin
-            if (rst || start) trim[5*s +: 5] <= 5'd16;
-            else if (step && phase < 3'd5) trim[5*s +: 5] <= (hit ? (code & ~bit_now) : code) | bit_next;
-            else if (!step && wr && wr_sel == 5'(s)) trim[5*s +: 5] <= wr_data;
+        // the code: 16 at reset and start (the first trial); at a trial's step only its two bits
+        // change (the trial bit kept iff ones < N/2, the next trial bit set); a bus write
+        for (genvar i = 0; i < 5; i++) begin : g_b
+            always_ff @(posedge clk) begin
+                if (rst || start) trim[5*s + i] <= (i == 4);
+                else if (trial_step && (bit_now[i] || bit_next[i])) trim[5*s + i] <= bit_next[i] || !hit;
+                else if (!step && wsel[s]) trim[5*s + i] <= wr_data[i];
+            end
         end
         always_ff @(posedge clk) begin
             if (rst || start) fail[s] <= 1'b0;

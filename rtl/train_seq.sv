@@ -107,7 +107,9 @@ module train_seq #(
     assign to_fire = (st != S_IDLE) && (st != S_FIN) && to_zero;
     assign vw1     = (verify_words == 16'd0) ? 16'd1 : verify_words;
     assign cycles  = {cyc_hi, cyc_lo};
-    assign centre  = 7'((9'(eye_start) + 9'(eye_start) + 9'(eye_len) - 9'd1) >> 1);
+    // (2 start + len - 1) / 2 rounded down = start + (len - 1) / 2 (the same for every value)
+    wire [7:0] len_m1 = eye_len - 8'd1;
+    assign centre  = 7'(eye_start + len_m1[7:1]);
 
     // combinational strobes from the state
     always_comb begin
@@ -127,6 +129,7 @@ module train_seq #(
     // the time-out counter's load (a step's entry) and the scan's entry, shared by TRIM_END and
     // retrain
     logic        to_ld;
+    logic [2:0]  to_sel;                 // the step entered (its time-out count is loaded)
     logic [19:0] to_ldv;
 
     always_ff @(posedge clk) begin
@@ -157,7 +160,7 @@ module train_seq #(
             aborted    <= 1'b0;
         end else begin
             to_ld  = 1'b0;
-            to_ldv = '0;
+            to_sel = '0;
             sar_start  <= 1'b0;
             scan_clear <= 1'b0;
             dline_load <= 1'b0;
@@ -179,7 +182,7 @@ module train_seq #(
                     status    <= '0;
                     step      <= 3'd0;
                     to_ld     = 1'b1;
-                    to_ldv    = to_trim;
+                    to_sel    = 3'd0;
                     sar_start <= 1'b1;
                     ph        <= '0;
                     sc        <= settle;
@@ -188,7 +191,7 @@ module train_seq #(
                     status[9:2] <= '0;
                     step        <= 3'd1;
                     to_ld       = 1'b1;
-                    to_ldv      = to_scan;
+                    to_sel      = 3'd1;
                     scan_clear  <= 1'b1;
                     k           <= '0;
                     dline_val   <= '0;
@@ -235,7 +238,7 @@ module train_seq #(
                                 status[1:0] <= R_PASS;
                                 step       <= 3'd1;
                                 to_ld      = 1'b1;
-                                to_ldv     = to_scan;
+                                to_sel     = 3'd1;
                                 scan_clear <= 1'b1;
                                 k          <= '0;
                                 dline_val  <= '0;
@@ -253,7 +256,7 @@ module train_seq #(
                     end
                     S_SCAN_WIN: begin
                         if (chk_valid) begin
-                            if (wc == win1 - 8'd1) begin
+                            if (wc + 8'd1 == win1) begin
                                 wc <= '0;
                                 st <= S_SCAN_END;
                             end else wc <= wc + 8'd1;
@@ -280,7 +283,7 @@ module train_seq #(
                             dline_load  <= 1'b1;
                             step        <= 3'd2;
                             to_ld       = 1'b1;
-                            to_ldv      = to_cal;
+                            to_sel      = 3'd2;
                             cal_start   <= 1'b1;
                             st          <= S_CAL;
                         end
@@ -296,7 +299,7 @@ module train_seq #(
                                 status[5:4] <= R_PASS;
                                 step        <= 3'd3;
                                 to_ld       = 1'b1;
-                                to_ldv      = to_track;
+                                to_sel      = 3'd3;
                                 track_set   <= 1'b1;
                                 lock_clear  <= 1'b1;
                                 st          <= S_TRACK;
@@ -309,7 +312,7 @@ module train_seq #(
                             status[7:6] <= R_PASS;
                             step        <= 3'd4;
                             to_ld       = 1'b1;
-                            to_ldv      = to_verify;
+                            to_sel      = 3'd4;
                             vw          <= vw1;
                             verr        <= 1'b0;
                             st          <= S_VERIFY;
@@ -331,6 +334,13 @@ module train_seq #(
                 endcase
             end
             // the time-out counter: load on a step's entry, else count down while busy
+            case (to_sel)
+                3'd0:    to_ldv = to_trim;
+                3'd1:    to_ldv = to_scan;
+                3'd2:    to_ldv = to_cal;
+                3'd3:    to_ldv = to_track;
+                default: to_ldv = to_verify;
+            endcase
             if (to_ld) begin
                 to_hi   <= to_ldv[19:10];
                 to_lo   <= to_ldv[9:0];

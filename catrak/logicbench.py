@@ -78,7 +78,7 @@ def benches():
                      cases=["track_pinned_is_no_lock", "track_band_is_checked",
                             "verify_sees_errors", "retrain_keeps_trims", "control_errors",
                             "codes_read_back_and_override", "dline_write_wins",
-                            "verify_timeout"]),
+                            "verify_timeout", "codes_are_the_registers"]),
         "sar": dict(top="trim_sar", src=["trim_sar"], module="tb_sar", env={},
                     cases=["sar_equals_python_twin"]),
         "track": dict(top="track_acc", src=["track_acc"], module="tb_track", env={},

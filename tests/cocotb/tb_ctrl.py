@@ -1,7 +1,8 @@
 """cocotb benches of catrak_logic's control as a user of the IP sees it, closed around the model
 (model.slice.Slice at the fit in LOGIC_FIT) through the plant in plant.py: the lock check of the
 TRACK step, the VERIFY step, retrain and abort, the error flags, the codes' read-back and
-override, a delay-line write that meets a tracking step, and the pinned flag. Where a case needs
+override, each code's register as what drives its port while a search runs and after an abort in
+it, a delay-line write that meets a tracking step, and the pinned flag. Where a case needs
 the detectors to vote one way, it replaces the plant's vote probability (Plant._pp) in that case
 only; nothing here reads the logic's insides except, in dline_write_wins, the tracking step
 that the write meets (to show that the two did meet).
@@ -287,3 +288,80 @@ async def verify_timeout(dut):
     save("verify_timeout", dict(r, cycles_after_track=m))
     assert r["steps"] == dict(ALL_PASS, verify="timeout"), r["steps"]
     assert 1500 - 16 <= m <= 1500 + 2, f"finished {m} cycles after TRACK passed, time-out 1500"
+
+
+async def read_with_port(env, addr, port, width, index):
+    """A bus read of addr and the port's field `index` (of `width` bits) as it was in the cycle the
+    read was addressed, which is the register value the read returns: (read, port)."""
+    d = env.dut
+    await FallingEdge(d.clk)
+    d.bus_en.value = 1
+    d.bus_we.value = 0
+    d.bus_addr.value = addr
+    at = (int(port.value) >> (width * index)) & ((1 << width) - 1)
+    await FallingEdge(d.clk)
+    v = int(d.bus_rdata.value)
+    d.bus_en.value = 0
+    return v, at
+
+
+@cocotb.test()
+async def codes_are_the_registers(dut):
+    """One store a code: while the trim step runs, TRIM[s] reads what drives the sampler (the
+    search's trial codes, which change as it steps), and an abort in the trim step leaves those
+    trial codes in the registers and at the ports; then in a second training, while the cal step
+    runs, CAL[i] reads what drives the detector (the calibration's trial codes), and an abort
+    there leaves them too. A register with a second store behind the port (the codes before a
+    search, or its result only) reads other than the port here."""
+    env, slc = await env_up(dut)
+    await env.write(CTRL, START)
+    await env.run_cycles(3)
+    bad, seen = [], {}
+    for i in range(40):                           # about 80 cycles: several trials
+        s = (5 * i) % 32
+        v, at = await read_with_port(env, TRIM0 + s, dut.trim, 5, s)
+        seen.setdefault(s, set()).add(at)
+        if v != at:
+            bad.append(f"trim {s} read {v}, port {at}")
+    assert int(dut.zero_in.value) == 1, "the trim step ended before the abort"
+    await env.write(CTRL, ABORT)
+    await env.run_cycles(4)
+    st = await env.read(STATUS)
+    tr = unpack(int(dut.trim.value), 5, 32)
+    back = [await env.read(TRIM0 + s) for s in range(32)]
+    if back != tr:
+        bad.append(f"after the abort in the trim step TRIM reads {back}, ports {tr}")
+    moved = sum(1 for v in seen.values() if len(v) > 1)
+    # a second training, aborted in the cal step (scan passed, cal not yet ended)
+    await env.write(ERR, 0xF)
+    await env.write(CTRL, START)
+    n = 0
+    while True:
+        st2 = await env.read(STATUS)
+        if (st2 >> 10) & 3 == 1 and int(dut.busy.value):
+            break
+        n += 1
+        assert n < MAX_CYCLES, "the scan did not pass"
+    cseen = {}
+    for i in range(80):                           # about 160 cycles: two or three trials
+        b = (3 * i) % 16
+        v, at = await read_with_port(env, CAL0 + b, dut.cal, 4, b)
+        cseen.setdefault(b, set()).add(at)
+        if v != at:
+            bad.append(f"cal {b} read {v}, port {at}")
+    st3 = await env.read(STATUS)
+    assert (st3 >> 12) & 3 == 0 and int(dut.busy.value), "the cal step ended before the abort"
+    await env.write(CTRL, ABORT)
+    await env.run_cycles(4)
+    ca = unpack(int(dut.cal.value), 4, 16)
+    cback = [await env.read(CAL0 + b) for b in range(16)]
+    if cback != ca:
+        bad.append(f"after the abort in the cal step CAL reads {cback}, ports {ca}")
+    cmoved = sum(1 for v in cseen.values() if len(v) > 1)
+    save("codes_are_the_registers", {"trim_seen": {k: sorted(v) for k, v in seen.items()},
+                                     "cal_seen": {k: sorted(v) for k, v in cseen.items()},
+                                     "status_after_trim_abort": st, "trim": tr, "cal": ca})
+    assert moved >= 4, f"only {moved} samplers' codes changed while read: the case did not see the search"
+    assert cmoved >= 2, f"only {cmoved} detectors' codes changed while read: the case did not see the search"
+    assert (st >> 8) & 3 == 0 and not st & 1, f"STATUS {st:#x} after the abort in the trim step"
+    assert not bad, "; ".join(bad[:6])

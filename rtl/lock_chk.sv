@@ -13,9 +13,12 @@
 // votes all point one way); the balance alone passes a loop that still slews through a balanced
 // stretch. At lock the bang-bang loop moves by THR votes a step, so the votes of a window net out
 // to at most (BAND + 1) THR: at THR 256 and BAND 2, 768 of the 1024 that WIN = 8192 allows.
-// Sizes: WIN up to 65535 (16-bit register); Q 17 bits (WIN + 128 a cycle); V 18 bits signed
-// (|V| <= Q). Nothing long between flops: the window's end is a registered compare, |V| and the
-// span are registered before the final compare.
+// Sizes: WIN up to 65535 (16-bit register); Q is kept as a down count rem = WIN - 1 - Q, 18 bits
+// signed (WIN - 1 down to -256), whose sign ends the window (Q >= WIN: no compare with WIN); V 18
+// bits signed (|V| <= Q). |V| is registered as V or, for V < 0, its ones' complement (|V| - 1)
+// with the sign, and |V| <= WIN / 8 is then the carry out of one add (WIN / 8 + ~that + (V >= 0))
+// instead of a negation and a compare. Nothing long between flops: the window's end is a
+// registered sign, |V| and the span are registered before the final compare.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -34,49 +37,58 @@ module lock_chk (
     typedef enum logic [1:0] {L_COUNT, L_EVAL1, L_EVAL2, L_DONE} lst_t;
 
     lst_t               st;
-    logic [16:0]        q;
+    logic signed [17:0] rem;             // w1 - 1 - Q: the window is full once it is negative
     logic signed [17:0] v;
     logic [6:0]         cmin, cmax;
-    logic               full;            // registered: q >= win
-    logic [17:0]        absv;
+    logic               full;            // registered: Q >= w1 (rem < 0)
+    logic [17:0]        absv;            // |V| - (V < 0): V, or its ones' complement when negative
+    logic               vneg;            // V < 0
+    logic [18:0]        vchk;            // lim - |V| + ... : its top bit says |V| <= lim
     logic [6:0]         span;
-    logic [16:0]        w1;
+    logic [15:0]        w1m1;            // w1 - 1 (w1 = win, 0 acting as 1)
+    logic [17:0]        lim;             // w1 / 8 rounded down (= win / 8, 0 for win 0 as for 1)
 
-    assign w1 = (win == 16'd0) ? 17'd1 : {1'b0, win};
+    assign w1m1 = (win == 16'd0) ? 16'd0 : win - 16'd1;
+    assign lim  = 18'(win[15:3]);
+    // |V| <= lim: for V >= 0, lim - absv >= 0; for V < 0 (|V| = absv + 1), lim - absv - 1 >= 0;
+    // both the carry out of lim + ~absv + (V >= 0)
+    assign vchk = {1'b0, lim} + {1'b0, ~absv} + 19'(!vneg);
 
     always_ff @(posedge clk) begin
         if (rst || clear || !en) begin
             st     <= L_COUNT;
-            q      <= '0;
+            rem    <= $signed({2'b00, w1m1});
             v      <= '0;
             cmin   <= code;
             cmax   <= code;
             full   <= 1'b0;
             absv   <= '0;
+            vneg   <= 1'b0;
             span   <= '0;
             locked <= 1'b0;
         end else begin
             case (st)
                 L_COUNT: begin
-                    q    <= q + 17'(nq);
+                    rem  <= rem - $signed({10'd0, nq});
                     v    <= v + 18'(vote_sum);
                     if (code < cmin) cmin <= code;
                     if (code > cmax) cmax <= code;
-                    full <= (q >= w1);
+                    full <= rem[17];
                     if (full) st <= L_EVAL1;
                 end
                 L_EVAL1: begin
-                    absv <= v < 0 ? 18'(-v) : 18'(v);
+                    absv <= v ^ {18{v[17]}};
+                    vneg <= v[17];
                     span <= cmax - cmin;
                     st   <= L_EVAL2;
                 end
                 L_EVAL2: begin
-                    if (absv <= 18'(w1 >> 3) && span <= 7'(band)) begin
+                    if (vchk[18] && span <= 7'(band)) begin
                         locked <= 1'b1;
                         st     <= L_DONE;
                     end else begin
                         st   <= L_COUNT;
-                        q    <= '0;
+                        rem  <= $signed({2'b00, w1m1});
                         v    <= '0;
                         cmin <= code;
                         cmax <= code;

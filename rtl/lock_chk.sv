@@ -14,8 +14,8 @@
 // stretch. At lock the bang-bang loop moves by THR votes a step, so the votes of a window net out
 // to at most (BAND + 1) THR: at THR 256 and BAND 2, 768 of the 1024 that WIN = 8192 allows.
 // Sizes: WIN up to 65535 (16-bit register); Q is kept as a down count rem = WIN - 1 - Q, 18 bits
-// signed (WIN - 1 down to -384 at most), whose sign ends the window (Q >= WIN: no compare with WIN); V 18
-// bits signed (|V| <= Q). |V| is registered as V or, for V < 0, its ones' complement (|V| - 1)
+// signed (WIN - 1 down to -384 at most), whose sign ends the window (Q >= WIN: no compare with
+// WIN); V 18 bits signed (|V| <= Q). |V| is registered as V or, for V < 0, its ones' complement (|V| - 1)
 // with the sign, and |V| <= WIN / 8 is then the carry out of one add (WIN / 8 + ~that + (V >= 0))
 // instead of a negation and a compare. Nothing long between flops: the window's end is a
 // registered sign, |V| and the span are registered before the final compare.

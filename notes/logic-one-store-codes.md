@@ -19,7 +19,8 @@ trim_sar, CAL[i] and DLINE in catrak_regs. trim_sar is one block for the 32 samp
 controller (phase, done, the trial bit) once, each sampler only its count (a sticky top bit at
 N/2, so 6 bits), its code and its fail. The code registers are written per field with a constant
 index. prbs7_chk16 gives a flag (an OR of its sixteen checks). train_seq picks the time-out count
-with one multiplexer on the entered step's index.
+with one multiplexer on the entered step's index; lock_chk counts its window down (its sign ends
+it) and tests |V| with one add on V's ones' complement.
 
 What changed for the user (the register map, its reset values and the results at the four stored
 fits did not):
@@ -35,6 +36,7 @@ fits did not):
 
 Sizes (yosys `synth -top catrak_top`, hierarchy kept; generic cells): catrak_regs 2,767 -> 1,811,
 trim_sar 32 x 105 = 3,360 -> 2,562 (one instance), catrak_logic's own 1,959 (827 flops) -> 1,417
-(603), 16 prbs7_chk16 1,776 -> 1,040, eye_scan 199 -> 135, train_seq 964 -> 914. The estimate
-(scripts/logic_estimate.sh, all of catrak_logic flattened): figures in rtl/catrak_logic.sv's
-header.
+(603), 16 prbs7_chk16 1,776 -> 1,040, train_seq 964 -> 915, lock_chk 633 -> 550, eye_scan 199 ->
+135. The estimate (scripts/logic_estimate.sh, catrak_logic flattened, catrak_cal unchanged):
+22,198 -> 18,786 generic cells, 27,051 -> 22,228 mapped, 3,418 -> 2,814 flops, worst setup path
+813 -> 781 ps at ss with the 5 % derate (rtl/catrak_logic.sv's header).

@@ -137,23 +137,11 @@ module catrak_regs #(
                      && ((step_up && dline == 7'd127) || (step_dn && dline == 7'd0));
     assign eye_end = 7'(eye_start + eye_len[6:0] - 7'd1);
     wire [31:0] acc_rd  = {{18{acc[13]}}, acc};
-    // the codes' read-back: a binary multiplexer tree on the index bits (a part-select at a
-    // variable offset would be a barrel shifter over all 160 or 64 bits)
-    logic [4:0] t1 [16], t2 [8], t3 [4], t4 [2], trim_rd;
-    logic [3:0] c1 [8], c2 [4], c3 [2], cal_rd;
-    always_comb begin
-        for (int j = 0; j < 16; j++) t1[j] = trim_sel[0] ? trim[5*(2*j + 1) +: 5] : trim[5*(2*j) +: 5];
-        for (int j = 0; j < 8; j++)  t2[j] = trim_sel[1] ? t1[2*j + 1] : t1[2*j];
-        for (int j = 0; j < 4; j++)  t3[j] = trim_sel[2] ? t2[2*j + 1] : t2[2*j];
-        for (int j = 0; j < 2; j++)  t4[j] = trim_sel[3] ? t3[2*j + 1] : t3[2*j];
-        trim_rd = trim_sel[4] ? t4[1] : t4[0];
-        for (int j = 0; j < 8; j++)  c1[j] = bus_addr[0] ? cal[4*(2*j + 1) +: 4] : cal[4*(2*j) +: 4];
-        for (int j = 0; j < 4; j++)  c2[j] = bus_addr[1] ? c1[2*j + 1] : c1[2*j];
-        for (int j = 0; j < 2; j++)  c3[j] = bus_addr[2] ? c2[2*j + 1] : c2[2*j];
-        cal_rd = bus_addr[3] ? c3[1] : c3[0];
-    end
+    // the codes' read-back (a 32:1 of the trims, a 16:1 of the cals)
+    wire [4:0]  trim_rd = trim[5*trim_sel +: 5];
+    wire [3:0]  cal_rd  = cal[4*bus_addr[3:0] +: 4];
 
-    // the read multiplexer: one value an address (the codes through their trees above)
+    // the read multiplexer: one value an address (the codes through their read-back above)
     always_comb begin
         rdata = '0;
         case (bus_addr)

@@ -34,9 +34,10 @@ fits did not):
   ports went back to them). The case codes_are_the_registers (tests/cocotb/tb_ctrl.py) checks it;
   it fails on the design before this change (TRIM reads 16 while its port shows the trial).
 
-Sizes (yosys `synth -top catrak_top`, hierarchy kept; generic cells): catrak_regs 2,767 -> 1,811,
+Sizes (yosys `synth -top catrak_top`, hierarchy kept; generic cells): catrak_regs 2,767 -> 1,810,
 trim_sar 32 x 105 = 3,360 -> 2,562 (one instance), catrak_logic's own 1,959 (827 flops) -> 1,417
-(603), 16 prbs7_chk16 1,776 -> 1,040, train_seq 964 -> 915, lock_chk 633 -> 550, eye_scan 199 ->
+(603), 16 prbs7_chk16 1,776 -> 1,040, train_seq 964 -> 912, lock_chk 633 -> 552, eye_scan 199 ->
 135. The estimate (scripts/logic_estimate.sh, catrak_logic flattened, catrak_cal unchanged):
-22,198 -> 18,786 generic cells, 27,051 -> 22,228 mapped, 3,418 -> 2,814 flops, worst setup path
-813 -> 781 ps at ss with the 5 % derate (rtl/catrak_logic.sv's header).
+22,198 -> 18,853 generic cells, 27,051 -> 22,303 mapped, 3,418 -> 2,814 flops, worst setup slack
++513 -> +560 ps at ss with the 5 % derate (rtl/catrak_logic.sv's header). abc's mapping moves
+these by about 1 % from one form of the same logic to another.

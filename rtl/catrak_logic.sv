@@ -6,17 +6,17 @@
 //            [input registers]
 //          +------+--------------------------+--------------------------+
 //          |                                 |                          |
-//   32 x trim_sar (even: word[2k],     16 x prbs7_chk16          16 x pd_vote8 -> [reg] -> sum of
-//   odd: word[2k+1], 8 decisions        (errors per word)          votes, qualified count
-//   a cycle each)                            |                          |   |      |
-//          |                            eye_scan (common eye)           |   |      +--> lock_chk
-//          |                                                            |   |      |    (band, balance)
+//   trim_sar: 32 TRIM registers, one   16 x prbs7_chk16          16 x pd_vote8 -> [reg] -> sum of
+//   search controller (even: word[2k], (a flag per word)           votes, qualified count
+//   odd: word[2k+1], 8 decisions             |                          |   |      |
+//   a cycle each)                       eye_scan (common eye)           |   |      +--> lock_chk
+//          |                                 |                          |   |      |    (band, balance)
 //          |                            catrak_cal (cal by search) <----'   track_acc (step up/down)
 //          |                                 |                          |
 //          +--- train_seq (trim -> scan -> cal -> track -> verify; time-outs, retrain, abort) ---+
-//                                            |
-//                      catrak_regs (bus; codes, configuration, status)
-//                                            |
+//          |                                 |
+//          |           catrak_regs (bus; DLINE and CAL registers, configuration, status; TRIM's
+//          |                                 |  writes and read-back)
 //        trim[5 s +: 5] (s = 2 b + side), dline[6:0], cal[4 b +: 4], zero_in, busy, done, track_on
 //
 // Inputs: rx_word is each bit's 16-bit word from rx_last2to1 (word[0] oldest; word[2k] the even
@@ -52,16 +52,28 @@
 // the sum (track_acc), the lock check and the calibration register their compares.
 // Estimate (scripts/logic_estimate.sh: yosys and the flow's abc script against the kit's asap7 RVT
 // SS library, 0.63 V / 100 C; OpenSTA with a 5 % derate, ideal clock, no wires or placement):
-// 22 218 generic cells after yosys's synth, 27 226 mapped cells (with abc's buffers), 3 418 flops;
-// worst setup path 807 ps (slack +507 ps): a PRBS checker's sixteen checks through their popcount
-// into errs; next the calibration's vote sum (789 ps), its count compare (782 ps), the lock
-// check's sum (788 ps), the sequencer's state decode (768 ps), the tracking sum (738 ps). Before
-// this design (the calibration from the scan) a scratch flow run outside the project gave -1.136
-// ns at ss with the same derate, placed and routed; the flow's own figures are the flow bench's.
+// 18 853 generic cells after yosys's synth, 22 303 mapped cells (with abc's buffers), 2 814 flops;
+// worst setup slack +560 ps (a 753 ps path): the calibration's count compare from CAL_VOTES; next
+// the scan's eye length through the entered step's time-out count into the time-out's zero flag
+// (752 ps, slack +562 ps), the calibration's vote sum into its code (760 ps, +566 ps), a detector's
+// votes into their register (753 ps, +573 ps), the sequencer's word count into its state (724 ps),
+// the tracking sum (697 ps). Before the one store a code (each trim in its search, its register and
+// an output flop; the checkers' popcounts) it was 22 218 generic cells, 27 226 mapped, 3 418 flops,
+// worst path 807 ps (a PRBS checker's popcount; a rerun of that design gave 22 198, 27 051, 3 418
+// and 813 ps: abc's mapping moves by about 1 %). By block (yosys synth -top catrak_top, hierarchy
+// kept; generic cells): catrak_regs 1 810 (2 767 before), trim_sar 2 562 for the 32 samplers (32 x
+// 105 = 3 360), this module's own 1 417 with 603 flops (1 959 with 827), 16 x prbs7_chk16 1 040
+// (1 776), train_seq 912 (964), lock_chk 552 (633), eye_scan 135 (199); 16 x pd_vote8 1 584 and
+// track_acc 378 as before. The estimate holds catrak_cal as it was before (about 8 300 generic cells);
+// the crossing (catrak_crossing, outside this module) and any change of the calibration are
+// measured on their own, not here. Before this design (the calibration from the scan) a scratch
+// flow run outside the project gave -1.136 ns at ss with the same derate, placed and routed; the
+// flow's own figures are the flow bench's.
 //
-// Ports: as before this calibration (rx_word, rx_up, rx_valid, the code outputs); `cal` now leaves
-// from a flop (the search's trial codes while it runs, else the CAL registers), one cycle after
-// a register write, like `trim`.
+// Ports: as before (rx_word, rx_up, rx_valid, the code outputs). Each code leaves from the one
+// register that holds it (TRIM[s] in trim_sar, CAL[i] and DLINE in catrak_regs), so a bus write
+// reaches the port at the write's own edge, and a search's trial codes (the trim search's, the
+// calibration's) are in the registers while its step runs.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -79,9 +91,9 @@ module catrak_logic #(
     input  wire  [255:0] rx_word,        // bit b's word at [16 b +: 16]
     input  wire  [127:0] rx_up,          // bit b's up at [8 b +: 8]
     input  wire          rx_valid,
-    output logic [159:0] trim,           // sampler s = 2 b + side at [5 s +: 5] (a flop each)
+    output wire  [159:0] trim,           // sampler s = 2 b + side at [5 s +: 5] (TRIM[s], a flop each)
     output wire  [6:0]   dline,          // delay-line code
-    output logic [63:0]  cal,            // detector of bit b at [4 b +: 4] (a flop each)
+    output wire  [63:0]  cal,            // detector of bit b at [4 b +: 4] (CAL[b], a flop each)
     output logic         zero_in,        // front end: short rx_amp's inputs to vref (trim step; a flop)
     output wire          busy,           // training running
     output wire          done,           // training finished (see STATUS for the results)
@@ -113,38 +125,39 @@ module catrak_logic #(
     wire [19:0] to_trim, to_scan, to_cal, to_track, to_verify;
     wire [15:0] lock_win, verify_words;
     wire [3:0]  lock_band;
-    wire [159:0] trim_reg;
-    wire [63:0]  cal_reg;
+    wire        trim_wr;
+    wire [4:0]  trim_sel;
 
     // ---------------- sequencer wires ----------------
-    wire trim_active, sar_start, sar_count, sar_decide, zero_in_c;
+    wire sar_start, sar_count, sar_decide, zero_in_c;
     wire scan_clear, scan_count, scan_code_end, scan_close;
     wire [6:0] dline_val, centre;
-    wire dline_load, trim_load, cal_start, cal_active, cal_load, track_set;
+    wire dline_load, cal_start, cal_active, cal_load, track_set;
     wire [9:0] status;
     wire [23:0] cycles;
     wire lock_clear, track_step, locked, aborted;
 
-    // ---------------- trim searches ----------------
-    wire [159:0] sar_trim, sar_code;
-    wire [31:0]  sar_fail, sar_done;
+    // ---------------- trim codes and their search ----------------
+    // the 32 TRIM registers (they drive the samplers) and one search controller for all
+    wire [31:0]  sar_fail;
+    wire         sar_done;
+    wire [255:0] sar_dec;                    // sampler s = 2 b + side: word[16 b + 2 k + side], k = 0..7
     genvar g;
     generate
-        for (g = 0; g < 2*NB; g++) begin : g_sar
-            wire [7:0] dec;
-            for (genvar k = 0; k < 8; k++) begin : g_dec
-                assign dec[k] = w_q[16*(g/2) + 2*k + (g%2)];
+        for (g = 0; g < 2*NB; g++) begin : g_dec
+            for (genvar k = 0; k < 8; k++) begin : g_k
+                assign sar_dec[8*g + k] = w_q[16*(g/2) + 2*k + (g%2)];
             end
-            trim_sar #(.N(N)) u_sar (
-                .clk(clk), .rst(rst), .start(sar_start), .count(sar_count), .dec(dec),
-                .decide(sar_decide), .trim(sar_trim[5*g +: 5]), .code(sar_code[5*g +: 5]),
-                .fail(sar_fail[g]), .done(sar_done[g]));
         end
     endgenerate
+    trim_sar #(.N(N), .NS(2*NB)) u_sar (
+        .clk(clk), .rst(rst), .start(sar_start), .count(sar_count), .dec(sar_dec),
+        .decide(sar_decide), .wr(trim_wr), .wr_sel(trim_sel), .wr_data(bus_wdata[4:0]),
+        .trim(trim), .fail(sar_fail), .done(sar_done));
 
     // ---------------- checkers and votes ----------------
-    wire [5*NB-1:0] errs;
-    wire [NB-1:0]   errs_valid;
+    wire [NB-1:0]   err;                 // per bit: the checked word failed (prbs7_chk16)
+    wire [NB-1:0]   err_valid;
     wire [5*NB-1:0] vsum_c;
     wire [4*NB-1:0] nq_c;
     logic [5*NB-1:0] vsum_q;
@@ -156,7 +169,7 @@ module catrak_logic #(
         for (g = 0; g < NB; g++) begin : g_bit
             prbs7_chk16 u_chk (
                 .clk(clk), .rst(rst), .valid(v_q), .word(w_q[16*g +: 16]),
-                .errs(errs[5*g +: 5]), .errs_valid(errs_valid[g]));
+                .err(err[g]), .err_valid(err_valid[g]));
             pd_vote8 u_vote (
                 .word(w_q[16*g +: 16]), .up(up_q[8*g +: 8]),
                 .sum(vsum_c[5*g +: 5]), .nq(nq_c[4*g +: 4]));
@@ -217,7 +230,7 @@ module catrak_logic #(
     wire cal_done;
 
     eye_scan #(.NB(NB)) u_scan (
-        .clk(clk), .rst(rst), .clear(scan_clear), .count(scan_count), .errs(errs),
+        .clk(clk), .rst(rst), .clear(scan_clear), .count(scan_count), .err(err),
         .code_end(scan_code_end), .code(dline_val), .close(scan_close),
         .best_start(best_start), .best_len(best_len), .best_whole(best_whole));
 
@@ -238,9 +251,7 @@ module catrak_logic #(
     always_ff @(posedge clk) begin
         if (rst) chk_err <= 1'b0;
         else begin
-            chk_err <= 1'b0;
-            for (int i = 0; i < NB; i++)
-                if (errs_valid[i] && errs[5*i +: 5] != 5'd0) chk_err <= 1'b1;
+            chk_err <= |(err_valid & err);
         end
     end
 
@@ -249,13 +260,13 @@ module catrak_logic #(
         .clk(clk), .rst(rst), .start(start), .retrain(retrain), .abort(abort), .settle(settle),
         .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal), .to_track(to_track),
         .to_verify(to_verify), .verify_words(verify_words),
-        .word_valid(v_q), .chk_valid(errs_valid[0]), .chk_err(chk_err), .locked(locked),
-        .sar_done(&sar_done), .sar_fail(|sar_fail), .eye_len(best_len), .eye_start(best_start),
+        .word_valid(v_q), .chk_valid(err_valid[0]), .chk_err(chk_err), .locked(locked),
+        .sar_done(sar_done), .sar_fail(|sar_fail), .eye_len(best_len), .eye_start(best_start),
         .cal_done(cal_done), .cal_fail(|cal_fail),
-        .zero_in(zero_in_c), .trim_active(trim_active), .sar_start(sar_start), .sar_count(sar_count),
+        .zero_in(zero_in_c), .sar_start(sar_start), .sar_count(sar_count),
         .sar_decide(sar_decide), .scan_clear(scan_clear), .scan_count(scan_count),
         .scan_code_end(scan_code_end), .scan_close(scan_close), .dline_val(dline_val),
-        .dline_load(dline_load), .trim_load(trim_load), .cal_start(cal_start), .cal_load(cal_load),
+        .dline_load(dline_load), .cal_start(cal_start), .cal_load(cal_load),
         .cal_active(cal_active), .track_set(track_set), .lock_clear(lock_clear),
         .track_step(track_step), .aborted(aborted), .busy(busy), .done(done), .centre(centre),
         .status(status), .cycles(cycles));
@@ -271,25 +282,19 @@ module catrak_logic #(
         .cycles(cycles), .aborted(aborted), .eye_start(best_start), .eye_len(best_len), .eye_whole(best_whole),
         .centre(centre),
         .trim_fail(sar_fail), .cal_fail(cal_fail), .acc(acc),
-        .trim_load(trim_load), .trim_val(sar_code), .dline_load(dline_load), .dline_val(dline_val),
-        .cal_load(cal_load), .cal_val(cal_new), .track_set(track_set), .step_up(step_up),
+        .trim(trim), .dline_load(dline_load), .dline_val(dline_val), .cal_active(cal_active),
+        .cal_try(cal_try), .cal_load(cal_load), .cal_val(cal_new), .track_set(track_set), .step_up(step_up),
         .step_dn(step_dn), .start(start), .retrain(retrain), .abort(abort), .track_en(track_en), .thr(thr), .cal_votes(cal_votes),
         .settle(settle), .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal),
         .to_track(to_track), .to_verify(to_verify), .lock_win(lock_win), .lock_band(lock_band),
-        .verify_words(verify_words), .dline(dline), .trim(trim_reg), .cal(cal_reg));
+        .verify_words(verify_words), .trim_wr(trim_wr), .trim_sel(trim_sel), .dline(dline),
+        .cal(cal));
 
-    // the front end's trim and cal codes and zero_in leave from flops (no decode glitch reaches
-    // the analog blocks); the searches' trial codes while their steps run, else the registers
+    // zero_in leaves from a flop (no decode glitch reaches the front end); the trim and cal codes
+    // leave from their registers (trim_sar's TRIM, catrak_regs' CAL), which are flops too
     always_ff @(posedge clk) begin
-        if (rst) begin
-            trim    <= {32{5'd16}};
-            cal     <= {16{4'd8}};
-            zero_in <= 1'b0;
-        end else begin
-            trim    <= trim_active ? sar_trim : trim_reg;
-            cal     <= cal_active ? cal_try : cal_reg;
-            zero_in <= zero_in_c;
-        end
+        if (rst) zero_in <= 1'b0;
+        else     zero_in <= zero_in_c;
     end
     assign track_on = track_en;
 endmodule

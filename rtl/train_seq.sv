@@ -3,7 +3,8 @@
 //
 //   start --> TRIM: zero_in = 1; six phases (five SAR trials and the end check), each: wait SETTLE
 //             |     cycles, count N/8 valid words (N decisions a sampler), decide.  Fail: a sampler
-//             |     out of range.  Codes written to the trim registers.
+//             |     out of range.  The searches write their trials and results into the trim
+//             |     registers themselves (trim_sar).
 //             +-> SCAN: for code 0..127: set the delay-line code, wait SETTLE cycles, count WIN
 //             |     checked words (PRBS errors and votes per bit), end the code.  Fail: no code where
 //             |     all sixteen bits were error-free.  The code is set to the centre of the common eye,
@@ -61,12 +62,10 @@ module train_seq #(
     input  wire        cal_done,
     input  wire        cal_fail,         // any bit failed
     output logic       zero_in,          // short rx_amp's inputs (trim step)
-    output logic       trim_active,      // the samplers take the searches' trial codes
     output logic       sar_start, sar_count, sar_decide,
     output logic       scan_clear, scan_count, scan_code_end, scan_close,
     output logic [6:0] dline_val,        // code for the delay line
     output logic       dline_load,
-    output logic       trim_load,        // write the searches' codes to the registers
     output logic       cal_start,
     output logic       cal_active,       // the calibration's trial codes drive the detectors
     output logic       cal_load,         // write the calibration's codes
@@ -108,12 +107,13 @@ module train_seq #(
     assign to_fire = (st != S_IDLE) && (st != S_FIN) && to_zero;
     assign vw1     = (verify_words == 16'd0) ? 16'd1 : verify_words;
     assign cycles  = {cyc_hi, cyc_lo};
-    assign centre  = 7'((9'(eye_start) + 9'(eye_start) + 9'(eye_len) - 9'd1) >> 1);
+    // (2 start + len - 1) / 2 rounded down = start + (len - 1) / 2 (the same for every value)
+    wire [7:0] len_m1 = eye_len - 8'd1;
+    assign centre  = 7'(eye_start + len_m1[7:1]);
 
     // combinational strobes from the state
     always_comb begin
         zero_in       = (st == S_TRIM_SET) || (st == S_TRIM_CNT) || (st == S_TRIM_DEC) || (st == S_TRIM_END);
-        trim_active   = zero_in;
         cal_active    = (st == S_CAL);
         sar_count     = (st == S_TRIM_CNT) && (sc == 8'd0) && word_valid && !to_fire;
         sar_decide    = (st == S_TRIM_DEC) && !to_fire;
@@ -129,6 +129,7 @@ module train_seq #(
     // the time-out counter's load (a step's entry) and the scan's entry, shared by TRIM_END and
     // retrain
     logic        to_ld;
+    logic [2:0]  to_sel;                 // the step entered (its time-out count is loaded)
     logic [19:0] to_ldv;
 
     always_ff @(posedge clk) begin
@@ -152,7 +153,6 @@ module train_seq #(
             scan_clear <= 1'b0;
             dline_val  <= '0;
             dline_load <= 1'b0;
-            trim_load  <= 1'b0;
             cal_start  <= 1'b0;
             cal_load   <= 1'b0;
             track_set  <= 1'b0;
@@ -160,11 +160,10 @@ module train_seq #(
             aborted    <= 1'b0;
         end else begin
             to_ld  = 1'b0;
-            to_ldv = '0;
+            to_sel = '0;
             sar_start  <= 1'b0;
             scan_clear <= 1'b0;
             dline_load <= 1'b0;
-            trim_load  <= 1'b0;
             cal_start  <= 1'b0;
             cal_load   <= 1'b0;
             track_set  <= 1'b0;
@@ -183,7 +182,7 @@ module train_seq #(
                     status    <= '0;
                     step      <= 3'd0;
                     to_ld     = 1'b1;
-                    to_ldv    = to_trim;
+                    to_sel    = 3'd0;
                     sar_start <= 1'b1;
                     ph        <= '0;
                     sc        <= settle;
@@ -192,7 +191,7 @@ module train_seq #(
                     status[9:2] <= '0;
                     step        <= 3'd1;
                     to_ld       = 1'b1;
-                    to_ldv      = to_scan;
+                    to_sel      = 3'd1;
                     scan_clear  <= 1'b1;
                     k           <= '0;
                     dline_val   <= '0;
@@ -232,7 +231,6 @@ module train_seq #(
                     end
                     S_TRIM_END: begin
                         if (sar_done) begin
-                            trim_load <= 1'b1;
                             if (sar_fail) begin
                                 status[1:0] <= R_FAIL;
                                 st <= S_FIN;
@@ -240,7 +238,7 @@ module train_seq #(
                                 status[1:0] <= R_PASS;
                                 step       <= 3'd1;
                                 to_ld      = 1'b1;
-                                to_ldv     = to_scan;
+                                to_sel     = 3'd1;
                                 scan_clear <= 1'b1;
                                 k          <= '0;
                                 dline_val  <= '0;
@@ -258,7 +256,7 @@ module train_seq #(
                     end
                     S_SCAN_WIN: begin
                         if (chk_valid) begin
-                            if (wc == win1 - 8'd1) begin
+                            if (wc + 8'd1 == win1) begin
                                 wc <= '0;
                                 st <= S_SCAN_END;
                             end else wc <= wc + 8'd1;
@@ -285,7 +283,7 @@ module train_seq #(
                             dline_load  <= 1'b1;
                             step        <= 3'd2;
                             to_ld       = 1'b1;
-                            to_ldv      = to_cal;
+                            to_sel      = 3'd2;
                             cal_start   <= 1'b1;
                             st          <= S_CAL;
                         end
@@ -301,7 +299,7 @@ module train_seq #(
                                 status[5:4] <= R_PASS;
                                 step        <= 3'd3;
                                 to_ld       = 1'b1;
-                                to_ldv      = to_track;
+                                to_sel      = 3'd3;
                                 track_set   <= 1'b1;
                                 lock_clear  <= 1'b1;
                                 st          <= S_TRACK;
@@ -314,7 +312,7 @@ module train_seq #(
                             status[7:6] <= R_PASS;
                             step        <= 3'd4;
                             to_ld       = 1'b1;
-                            to_ldv      = to_verify;
+                            to_sel      = 3'd4;
                             vw          <= vw1;
                             verr        <= 1'b0;
                             st          <= S_VERIFY;
@@ -336,6 +334,13 @@ module train_seq #(
                 endcase
             end
             // the time-out counter: load on a step's entry, else count down while busy
+            case (to_sel)
+                3'd0:    to_ldv = to_trim;
+                3'd1:    to_ldv = to_scan;
+                3'd2:    to_ldv = to_cal;
+                3'd3:    to_ldv = to_track;
+                default: to_ldv = to_verify;
+            endcase
             if (to_ld) begin
                 to_hi   <= to_ldv[19:10];
                 to_lo   <= to_ldv[9:0];

@@ -67,13 +67,7 @@ if {[llength $rsync1]} {
     set_max_delay 400 -ignore_clock_latency -from [get_clocks clk] -to $rsync1
     set_min_delay 0 -ignore_clock_latency -from [get_clocks clk] -to $rsync1
 }
-# the memory's reset release: two rck periods (no entry is written at the first falling edge after
-# it, where clk750 is still 0, and a word still in reset there holds its 0; rtl/catrak_crossing.sv)
-set mem_rn [get_pins -quiet -of_objects $mem -filter "name == RESETN"]
-if {[llength $mem_rn]} {
-    set_multicycle_path 2 -setup -to $mem_rn
-    set_multicycle_path 1 -hold -to $mem_rn
-}
+# (the memory has no reset, rtl/word_fifo.sv: no reset release to time there)
 # the words into the memory: rx_last2to1's word changes on rck's falling edge and the FIFO writes
 # it on the second rising edge after (we_q, rtl/catrak_crossing.sv): two periods from the falling
 # edge's next rising edge, and hold against the rising edge before the word changed

@@ -2,7 +2,7 @@
 // their words into the logic's 750 MHz clock through one FIFO.
 //
 //   rck (1.5 GHz, the strobe's word clock: an even rx_dmx4's clkout) ---+--------------+
-//   rst --> rst_sync (rck falling, 16 copies) --> lrst: the last 2:1; (rck rising, 17) --> wrst: the FIFO
+//   rst --> rst_sync (rck falling, 16 copies) --> lrst: the last 2:1; (rck rising, 1) --> wrst: the FIFO
 //   for each bit b (NB of them), on rck:                                               |
 //     rx_e[4b +: 4], rx_o[4b +: 4] --> rx_last2to1 (data) --> word_b[15:0] --+         |
 //     rx_u[4b +: 4], 4'b0          --> rx_last2to1 (up)   --> up_b[k] = its word[2k]   |
@@ -44,12 +44,17 @@
 // one, the read side on clk. The two rck resets may leave a period apart (each synchronises rst on
 // its own); the FIFO writes only where we_q is 1, a period after a clk750 that rose in the last
 // 2:1's running state, when that word has stood for 1000 ps, so either order only moves which
-// word is the first one written. rst_clk is
-// catrak_logic's synchronous reset. The FIFO's memory words are reset only so that no register
-// starts unknown: a word is read only after it was written, and at the first rising edge after the
-// release we_q is still 0, so no entry is written there and a word whose reset leaves late still
-// holds 0; so the memory's reset release has two rck periods (a multicycle path in
-// flow/catrak_top.sdc), the other registers one.
+// word is the first one written. rst_clk is catrak_logic's synchronous reset.
+// The FIFO's memory has no reset (word_fifo's header): an entry is read only after it was written,
+// and what leaves the FIFO while it is empty is 0 (its read select is then none), so rx_word and
+// rx_up are known from the first clk edge in reset on, whether rck runs or not, and rx_valid
+// (= not empty) says when they hold a word. The write side's reset reaches 16 we_q and the write
+// pointer (about 30 pins, one rst_sync copy); the memory's 1,536 registers take no reset.
+// Registers before the memory: the last 2:1's word (rx_last2to1, the block the lane's co-simulation
+// and the framing bench also run) and the write enable's t_q and we_q (two a bit), which give the
+// memory a write a whole period after the word settles, with an enable launched on a rising edge;
+// a write on the falling edge where the 2:1 loads its word (the memory as the 2:1's word register)
+// would remove the 384 word registers but put the 2:1 a second time here, apart from rx_last2to1.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -68,7 +73,7 @@ module catrak_crossing #(
     output wire              rx_valid    // the words hold new data this cycle
 );
     wire [NB-1:0]    lrst;               // bit b's last 2:1 (falling edges)
-    wire [NB:0]      wrst;               // [b]: bit b's FIFO columns and write enable; [NB]: pointers
+    wire             wrst;               // the FIFO's write side: the sixteen we_q and the pointer
     wire             empty, full;
     wire [NB-1:0]    c750;
     logic [NB-1:0]   t_q, we_q;
@@ -78,10 +83,10 @@ module catrak_crossing #(
 
     rst_sync u_rst_clk (.clk(clk), .rst_in(rst), .rst_out(rst_clk));
     // the last 2:1 take rck's falling edges, the FIFO's write side its rising ones: a reset for
-    // each, one copy of the release a bit for its last 2:1 (about 40 registers) and one for its
-    // FIFO columns (about 100), one for the write pointer
+    // each, one copy of the release a bit for its last 2:1 (about 40 registers), one for the
+    // FIFO's write side (the sixteen we_q and the write pointer; the memory has no reset)
     rst_sync #(.FALL(1'b1), .N(NB))  u_rst_l (.clk(rck), .rst_in(rst), .rst_out(lrst));
-    rst_sync #(.N(NB + 1))           u_rst_w (.clk(rck), .rst_in(rst), .rst_out(wrst));
+    rst_sync                         u_rst_w (.clk(rck), .rst_in(rst), .rst_out(wrst));
 
     genvar b;
     generate
@@ -106,8 +111,8 @@ module catrak_crossing #(
                 if (lrst[b]) t_q[b] <= 1'b0;
                 else         t_q[b] <= ~t_q[b];
             end
-            always_ff @(posedge rck or posedge wrst[b]) begin
-                if (wrst[b]) we_q[b] <= 1'b0;
+            always_ff @(posedge rck or posedge wrst) begin
+                if (wrst) we_q[b] <= 1'b0;
                 else         we_q[b] <= t_q[b];
             end
         end
@@ -115,9 +120,9 @@ module catrak_crossing #(
 
     // the sixteen clk750 (so the sixteen t_q and we_q) are equal by construction (one clock, one
     // reset released on one edge): bit b's we_q is the write enable of its own FIFO columns (24
-    // registers), bit 0's that of the write pointer
+    // bits of each of the four entries), bit 0's that of the write pointer
     word_fifo #(.W(24*NB), .AW(2), .HOLD_FULL(1'b0), .EMPTY_REG(1'b0), .MR(NB)) u_fifo (
-        .wclk(rck), .wrst(wrst[NB]), .wrst_m(wrst[NB-1:0]), .we(we_q), .wdata(wdata), .wfull(full),
+        .wclk(rck), .wrst(wrst), .we(we_q), .wdata(wdata), .wfull(full),
         .rclk(clk), .rrst(rst_clk), .re(re), .rdata(rdata), .rempty(empty));
 endmodule
 

@@ -2,7 +2,7 @@
 // gray-coded pointers (the classic two-flop pointer synchronisers, one each way).
 //
 //   write domain (wclk)                          read domain (rclk)
-//   we, wdata -> [mem_q: D words of W bits]  ------------------------> rdata (mem_q[rbin])
+//   we, wdata -> [mem_q: D words of W bits]  ---> rsel (one-hot of rbin_q, 0 while rempty) --> rdata
 //   wbin_q -> wgray_q ------------------------> [wq1_q] -> [wq2_q] -> rempty
 //   wfull   <- [rq2_q] <- [rq1_q] <------------------------ rgray_q <- rbin_q <- re
 //
@@ -30,13 +30,20 @@
 // the read pointer with the synchronised write pointer, both registers.
 // A read while empty does nothing.
 //
-// The memory's reset and write enable come in MR groups (wrst_m, each released with wrst; we, all
-// copies equal), so that their nets stay small: a group's entry enable is we[g] and the one-hot
-// entry, driving W/MR bits; W must be a multiple of MR.
-// Start state (wrst, wrst_m and rrst asynchronous, active high, each released in its own domain): both
-// pointers, both synchronisers and every memory word 0, the one-hot write entry 1 (entry 0),
-// rempty = 1, wfull = 0 (rdata = 0).
-// A word is read only after it was written.
+// The memory's write enable comes in MR groups (we, all copies equal), so that its nets stay
+// small: a group's entry enable is we[g] and the one-hot entry, driving W/MR bits; W must be a
+// multiple of MR.
+// The memory has no reset: it is D W plain flops with an enable (no reset net of D W pins, no
+// asynchronous-reset flop with its set pin tied off). An entry is read only after it was
+// written, so its start value is never used; what leaves the FIFO is gated instead: rdata is the
+// AND-OR of the D entries with a one-hot read select (rsel) that is the read pointer's entry
+// while rempty = 0 and all zeros while rempty = 1, so rdata is 0 (a known value, never an unwritten
+// entry's) whenever it holds no word, and the word at the read pointer otherwise. rempty already
+// says when rdata holds a word (a reader takes rdata only then), so the gate adds no flag and no
+// cycle; in gates it is the select itself (D AND gates, not W).
+// Start state (wrst and rrst asynchronous, active high, each released in its own domain): both
+// pointers and both synchronisers 0, the one-hot write entry 1 (entry 0), rempty = 1, wfull = 0,
+// rdata = 0; the memory unknown until written.
 // Flags: wfull in the write domain (compared from registers), rempty in the read domain.
 `timescale 1ps/1ps
 `default_nettype none
@@ -50,15 +57,15 @@ module word_fifo #(
 ) (
     input  wire          wclk,
     input  wire          wrst,           // asynchronous, active high, released on wclk
-    input  wire [MR-1:0] wrst_m,         // the memory's reset, group g = bits [g W/MR +: W/MR]
     input  wire [MR-1:0] we,             // write wdata on this wclk edge (dropped while wfull): one
-                                         // copy a memory group, all equal (the pointers take we[0])
+                                         // copy a memory group (bits [g W/MR +: W/MR]), all equal
+                                         // (the pointers take we[0])
     input  wire  [W-1:0] wdata,
     output wire          wfull,          // from registers (with HOLD_FULL no write is taken while 1)
     input  wire          rclk,
     input  wire          rrst,           // asynchronous, active high, released on rclk
     input  wire          re,             // take the word at rdata on this rclk edge (if not empty)
-    output wire  [W-1:0] rdata,          // the word at the read pointer (oldest unread unless rempty)
+    output logic [W-1:0] rdata,          // the word at the read pointer (oldest unread); 0 while rempty
     output wire          rempty
 );
     localparam int D = 1 << AW;
@@ -79,17 +86,18 @@ module word_fifo #(
     wire [AW:0]   wbin_n  = wbin_q + {{AW{1'b0}}, wr};
     wire [AW:0]   wgray_n = wbin_n ^ (wbin_n >> 1);
 
+    logic [D-1:0] rsel;                  // read domain: the entry at rdata, none while rempty
     for (genvar g = 0; g < MR; g++) begin : g_mem
         logic [W/MR-1:0] mem_q [D];
-        always_ff @(posedge wclk or posedge wrst_m[g]) begin
-            if (wrst_m[g]) begin
-                for (int i = 0; i < D; i++) mem_q[i] <= '0;
-            end else begin
-                for (int i = 0; i < D; i++)
-                    if (wr_m[g] & woh_q[i]) mem_q[i] <= wdata[g*(W/MR) +: W/MR];
-            end
+        always_ff @(posedge wclk) begin
+            for (int i = 0; i < D; i++)
+                if (wr_m[g] & woh_q[i]) mem_q[i] <= wdata[g*(W/MR) +: W/MR];
         end
-        assign rdata[g*(W/MR) +: W/MR] = mem_q[rbin_q[AW-1:0]];
+        always_comb begin
+            rdata[g*(W/MR) +: W/MR] = '0;
+            for (int i = 0; i < D; i++)
+                rdata[g*(W/MR) +: W/MR] = rdata[g*(W/MR) +: W/MR] | (mem_q[i] & {(W/MR){rsel[i]}});
+        end
     end
 
     always_ff @(posedge wclk or posedge wrst) begin
@@ -113,6 +121,8 @@ module word_fifo #(
     wire          rempty_c = (rgray_q == wq2_q);
     assign        rempty  = EMPTY_REG ? rempty_q : rempty_c;
     wire          rd      = re & ~rempty;
+    always_comb
+        for (int i = 0; i < D; i++) rsel[i] = ~rempty & (rbin_q[AW-1:0] == AW'(i));
     wire [AW:0]   rbin_n  = rbin_q + {{AW{1'b0}}, rd};
     wire [AW:0]   rgray_n = rbin_n ^ (rbin_n >> 1);
 

@@ -7,5 +7,4 @@ def hold_in_reset(dut):
     dut.re.value = 0
     dut.wdata.value = 0
     dut.wrst.value = 1
-    dut.wrst_m.value = 1
     dut.rrst.value = 1

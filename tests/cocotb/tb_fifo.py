@@ -32,7 +32,6 @@ async def reset(dut, r_ps):
     hold_in_reset(dut)
     await Timer(5000, unit="ps")
     dut.wrst.value = 0
-    dut.wrst_m.value = 0
     await Timer(1234, unit="ps")
     dut.rrst.value = 0
 

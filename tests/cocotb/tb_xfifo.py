@@ -10,7 +10,8 @@ Cases:
   equal_rates_every_phase  the read clock started at 24 phases over its period against the write
                            clock: in each, every word written is read once, in order, with no
                            empty cycle after the first word, each word read 2 to 4 read cycles
-                           after its write
+                           after its write, and rdata 0 (known, though the memory has no reset and
+                           starts unknown) on every cycle where rempty is 1
   slower_reader_loses_words  a reader 10 % slower than the writer: the FIFO cannot hold the
                            difference, so the words read are not the words written (a word is
                            overwritten before its read); the bench fails if they were all right
@@ -37,10 +38,9 @@ async def run_stream(dut, r_ps, phase_ps, n_words, seed):
     await Timer(5000, unit="ps")
     await FallingEdge(dut.wclk)
     dut.wrst.value = 0
-    dut.wrst_m.value = 0
     await FallingEdge(dut.rclk)
     dut.rrst.value = 0
-    log = {"written": [], "read": [], "gaps": 0}
+    log = {"written": [], "read": [], "gaps": 0, "empty_not_0": 0}
 
     async def writer():
         for i in range(len(words)):
@@ -60,6 +60,8 @@ async def run_stream(dut, r_ps, phase_ps, n_words, seed):
             await FallingEdge(dut.rclk)
             cycles += 1
             if val(dut.rempty):
+                if val(dut.rdata) != 0:          # X or Z fails here (sigval)
+                    log["empty_not_0"] += 1
                 if log["read"]:
                     log["gaps"] += 1
                 continue
@@ -79,7 +81,8 @@ async def run_stream(dut, r_ps, phase_ps, n_words, seed):
 
 @cocotb.test()
 async def equal_rates_every_phase(dut):
-    """Equal rates at 24 read-clock phases: every word once, in order, no gap, 2..4 cycles late."""
+    """Equal rates at 24 read-clock phases: every word once, in order, no gap, 2..4 cycles late,
+    rdata 0 while empty."""
     bad = []
     for k in range(24):
         phase = int(round(k * 1332 / 24))
@@ -91,6 +94,8 @@ async def equal_rates_every_phase(dut):
             continue
         if log["gaps"]:
             bad.append(f"phase {phase} ps: {log['gaps']} empty read cycles after the first word")
+        if log["empty_not_0"]:
+            bad.append(f"phase {phase} ps: rdata not 0 on {log['empty_not_0']} empty cycles")
         late = [(tr - tw) / 1332.0 for (_, tw), (_, tr) in zip(log["written"], log["read"])]
         if min(late) < 1.9 or max(late) > 4.1:
             bad.append(f"phase {phase} ps: read {min(late):.2f} to {max(late):.2f} cycles late")

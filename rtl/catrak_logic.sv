@@ -102,19 +102,20 @@ module catrak_logic #(
     localparam int NB = 16;
 
     // ---------------- input registers ----------------
+    // The words' one register stage on clk (the crossing's FIFO gives its read data unregistered,
+    // rtl/word_fifo.sv): the first of the tracking loop's 8 cycles. v_q is reset; w_q and up_q take
+    // no reset: every use of them is qualified by v_q (the checkers' valid, the vote registers'
+    // gate, the trim search's count through the sequencer's word_valid), and they copy the inputs
+    // on every edge, so they are known one clk edge into the reset (catrak_crossing's words are 0
+    // while its FIFO holds none).
     logic [255:0] w_q;
     logic [127:0] up_q;
     logic         v_q;
     always_ff @(posedge clk) begin
-        if (rst) begin
-            w_q  <= '0;
-            up_q <= '0;
-            v_q  <= 1'b0;
-        end else begin
-            w_q  <= rx_word;
-            up_q <= rx_up;
-            v_q  <= rx_valid;
-        end
+        w_q  <= rx_word;
+        up_q <= rx_up;
+        if (rst) v_q <= 1'b0;
+        else     v_q <= rx_valid;
     end
 
     // ---------------- registers ----------------

@@ -6,8 +6,15 @@ output unknown at both moments once) go to LOGIC_OUT/reset_<top>.json (the logic
 unknown_outputs), and the test fails on any unknown bit. It also walks the hierarchy after the
 40 cycles and fails on any signal inside (every flop and net) that holds an X or Z bit.
 
-The inputs are driven to known values (0, and the clock) before reset: the test is that the
-logic's own flops all have a reset or start state, not that X on an input is masked."""
+The inputs are driven to known values (0, and the clocks) before reset: the test is that the
+logic's own flops all have a reset or start state, not that X on an input is masked. Every clock
+input runs: clk, and for catrak_top also rck (the strobe's word clock, 1.5 GHz), whose domain
+(the last 2:1 and the FIFO's write side) leaves reset only on its own edges. The crossing's FIFO
+memory has no reset by design (rtl/word_fifo.sv: an entry is read only after it was written, and
+the read data is 0 while the FIFO is empty); with rck running its four entries are written within
+the 40 cycles, so the walk inside finds them known like every other flop. (With rck held at 0,
+as before the memory lost its reset, the write side never left reset and nothing of the crossing
+ran in this test.)"""
 import json
 import os
 import re
@@ -97,10 +104,12 @@ async def no_unknown_after_reset(dut):
         await Timer(40 * 668, unit="ps")
     else:
         for i in ins:
-            if i != clk:
+            if i not in (clk, "rck"):
                 getattr(dut, i).value = 0
         dut.rst.value = 1
         cocotb.start_soon(Clock(getattr(dut, clk), 1334, unit="ps").start())
+        if "rck" in ins:
+            cocotb.start_soon(Clock(dut.rck, 666, unit="ps").start())
         for _ in range(3):
             await RisingEdge(getattr(dut, clk))
         await FallingEdge(getattr(dut, clk))

@@ -52,23 +52,20 @@
 // the sum (track_acc), the lock check and the calibration register their compares.
 // Estimate (scripts/logic_estimate.sh: yosys and the flow's abc script against the kit's asap7 RVT
 // SS library, 0.63 V / 100 C; OpenSTA with a 5 % derate, ideal clock, no wires or placement):
-// 18 853 generic cells after yosys's synth, 22 303 mapped cells (with abc's buffers), 2 814 flops;
-// worst setup slack +560 ps (a 753 ps path): the calibration's count compare from CAL_VOTES; next
-// the scan's eye length through the entered step's time-out count into the time-out's zero flag
-// (752 ps, slack +562 ps), the calibration's vote sum into its code (760 ps, +566 ps), a detector's
-// votes into their register (753 ps, +573 ps), the sequencer's word count into its state (724 ps),
-// the tracking sum (697 ps). Before the one store a code (each trim in its search, its register and
-// an output flop; the checkers' popcounts) it was 22 218 generic cells, 27 226 mapped, 3 418 flops,
-// worst path 807 ps (a PRBS checker's popcount; a rerun of that design gave 22 198, 27 051, 3 418
-// and 813 ps: abc's mapping moves by about 1 %). By block (yosys synth -top catrak_top, hierarchy
-// kept; generic cells): catrak_regs 1 810 (2 767 before), trim_sar 2 562 for the 32 samplers (32 x
-// 105 = 3 360), this module's own 1 417 with 603 flops (1 959 with 827), 16 x prbs7_chk16 1 040
-// (1 776), train_seq 912 (964), lock_chk 552 (633), eye_scan 135 (199); 16 x pd_vote8 1 584 and
-// track_acc 378 as before. The estimate holds catrak_cal as it was before (about 8 300 generic cells);
-// the crossing (catrak_crossing, outside this module) and any change of the calibration are
-// measured on their own, not here. Before this design (the calibration from the scan) a scratch
-// flow run outside the project gave -1.136 ns at ss with the same derate, placed and routed; the
-// flow's own figures are the flow bench's.
+// 14 888 generic cells after yosys's synth, 17 639 mapped cells (with abc's buffers), 2 412 flops;
+// worst setup slack +521 ps (a 790 ps path). Before the one store a code (each trim in its search,
+// its register and an output flop; the checkers' popcounts), the calibration's shared end rules
+// (catrak_cal) and the input registers without reset it was 22 218 generic cells, 27 226 mapped,
+// 3 418 flops, worst path 807 ps (a PRBS checker's popcount; a rerun of that design gave 22 198,
+// 27 051, 3 418 and 813 ps: abc's mapping moves by about 1 %). By block (yosys synth -top
+// catrak_top, hierarchy kept; generic cells, before in brackets): catrak_cal 4 362 (8 299),
+// trim_sar 2 562 for the 32 samplers (32 x 105 = 3 360), catrak_regs 1 810 (2 767), this module's
+// own 1 419 with 603 flops (1 959 with 827), 16 x prbs7_chk16 1 040 (1 776), train_seq 926 (964),
+// lock_chk 550 (633), eye_scan 135 (199); 16 x pd_vote8 1 584 and track_acc 378 as before. The
+// crossing (catrak_crossing, outside this module: word_fifo 4 350, its memory without reset) comes
+// on top: catrak_top 20 018 generic cells (27 181 before). Before this design (the calibration from
+// the scan) a scratch flow run outside the project gave -1.136 ns at ss with the same derate, placed
+// and routed; the flow's own figures are the flow bench's.
 //
 // Ports: as before (rx_word, rx_up, rx_valid, the code outputs). Each code leaves from the one
 // register that holds it (TRIM[s] in trim_sar, CAL[i] and DLINE in catrak_regs), so a bus write

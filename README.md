@@ -6,8 +6,9 @@ swing, in ASAP7 FinFETs at 0.7 V ±5 %, 0 to 100 °C, pre-layout on the kit's pr
 Its receiver runs at half rate on the strobe. Its special technique is a pulse-to-charge baud-rate
 phase detector (`rx_pcpd`): during one UI of the strobe (DQS_I high) it charges two capacitors, one
 before and one after the DQ edge, and a small sampler compares them. A self-tracking loop in the
-logic sums the sixteen bits' detector votes and steps the strobe's delay line; the detectors'
-offsets are calibrated from the eye scan that read training runs anyway. Sixteen DQ bits share one
+logic sums the sixteen bits' detector votes and steps the strobe's delay line; each detector's
+offset is calibrated at the eye centre that the training's eye scan finds, by a binary search of its
+4-bit cal code until its votes balance. Sixteen DQ bits share one
 strobe in the logic and the model; in ngspice one bit and its strobe are transistors and fifteen
 more bits are bench drivers on the same supply network.
 
@@ -28,7 +29,7 @@ more bits are bench drivers on the same supply network.
  logic (rtl/, 750 MHz): registers, training sequencer (trim search, eye scan, detector cal by search
          at the eye centre, tracking until a lock, PRBS verify with tracking on; retrain, abort, sticky
          errors), PRBS7 checkers, tracking accumulator -> trim, delay-line code, cal codes;
-         catrak_top: the sixteen bits' last 2:1 and gray-pointer word FIFOs (rtl/catrak_crossing.sv) into it
+         catrak_top: the sixteen bits' last 2:1 and one gray-pointer word FIFO (rtl/catrak_crossing.sv) into it
  sixteen drivers share pdn_tx (bump and grid, series R and L); fifteen are bench drivers with
  their own PRBS7 seeds, launched in step with the TX clock, four on the DQ and DQS lines' neighbours
 ```

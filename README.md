@@ -291,13 +291,12 @@ Other targets:
   the trained codes, each step's result, the training time and the training plot);
 - `make logic` (the logic's cocotb benches around the model and the Icarus reset test, then the
   kit's stock OpenROAD flow on `catrak_top`: the sixteen bits' last 2:1 on one word clock and one
-  four-word FIFO into `catrak_logic`, by `python3 -m catrak.flow` on two threads in build/flow; it
-  prints route_violations, derate_pct and the setup and hold slack at ss and ff, each timed with
-  one corner loaded and a 5 % derate. Its whole run on 1397e9e met all six (0 violations, 5 %,
-  setup +0.056 / +0.234 ns and hold +0.046 / +0.018 ns at ss / ff; 32,765 cells and 5,651 flops
-  after synthesis) but took 4,163 s on two threads, 60 minutes of it routing, so the flow is not
-  yet in sign-off's configuration: pending, row flow), `make layout-plot` (docs/logic_layout.png
-  from the flow's run: the routing layers M3 to M7 of that run);
+  four-word FIFO into `catrak_logic`, by `python3 -m catrak.flow --jobs 4` in build/flow; it prints
+  route_violations, derate_pct and the setup and hold slack at ss and ff, each timed with one corner
+  loaded and a 5 % derate. The flow's run of 3e02ff0 on four threads took 1,926 s (detailed routing
+  1,296 s) for 24,324 cells after synthesis; `signoff sim signoff/catrak.toml flow` runs the same
+  bench), `make layout-plot` (docs/logic_layout.png from the flow's run folder: its routing layers M3
+  to M7);
 - `make framing CORNER=ss` (both rx_dmx4 and rx_rstsync in transistors, started in each of the four
   relative states of the two demuxes' dividers, reset, and the words checked; `python3 -m
   catrak.framing`, also a test of the README's test command);

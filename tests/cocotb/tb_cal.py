@@ -58,6 +58,33 @@ def pack(vals, width):
     return sum((int(v) & m) << (width * i) for i, v in enumerate(vals))
 
 
+async def calibrate(dut, ts, gs, nqs, nvotes, hold_fail=None):
+    """One calibration from start to done, the detectors answering the driven codes (vote());
+    returns (cal_out codes, cal_fail, cycles). With hold_fail, cal_fail must read that value in
+    every cycle before done (tb_cal_hold.py)."""
+    dut.nvotes.value = nvotes
+    dut.en.value = 1
+    dut.start.value = 1
+    await FallingEdge(dut.clk)
+    dut.start.value = 0
+    n = 0
+    while True:
+        await FallingEdge(dut.clk)
+        if int(dut.done.value):
+            break
+        if hold_fail is not None:
+            got = int(dut.cal_fail.value)
+            assert got == hold_fail, f"cycle {n}: cal_fail {got:#06x} before done, {hold_fail:#06x} held"
+        tr = int(dut.cal_try.value)
+        codes = [(tr >> 4 * b) & 15 for b in range(NB)]
+        dut.vsum.value = pack([vote(codes[b], nqs[b], gs[b], ts[b]) for b in range(NB)], 5)
+        dut.nq.value = pack(nqs, 4)
+        n += 1
+        assert n < 6 * (10 + 300), "catrak_cal did not finish"
+    co = int(dut.cal_out.value)
+    return [(co >> 4 * b) & 15 for b in range(NB)], int(dut.cal_fail.value), n
+
+
 @cocotb.test()
 async def cal_equals_twin(dut):
     """Codes and fail flags of every bit equal the twin's."""
@@ -94,25 +121,9 @@ async def cal_equals_twin(dut):
             gs = list(rng.uniform(0.03, 0.6, NB))
             nqs = [int(x) for x in rng.choice([4, 8], NB)]
         dut.settle.value = int(rng.integers(0, 9))
-        dut.nvotes.value = nvotes
-        dut.en.value = 1
-        dut.start.value = 1
-        await FallingEdge(dut.clk)
-        dut.start.value = 0
-        n = 0
-        while True:
-            await FallingEdge(dut.clk)
-            if int(dut.done.value):
-                break
-            tr = int(dut.cal_try.value)
-            codes = [(tr >> 4 * b) & 15 for b in range(NB)]
-            dut.vsum.value = pack([vote(codes[b], nqs[b], gs[b], ts[b]) for b in range(NB)], 5)
-            dut.nq.value = pack(nqs, 4)
-            n += 1
-            assert n < 6 * (10 + 300), "catrak_cal did not finish"
-        co, cf = int(dut.cal_out.value), int(dut.cal_fail.value)
+        found, cf, _ = await calibrate(dut, ts, gs, nqs, nvotes)
         for b in range(NB):
-            got = ((co >> 4 * b) & 15, bool(cf >> b & 1))
+            got = (found[b], bool(cf >> b & 1))
             ref = twin(nqs[b], gs[b], ts[b], nvotes)
             if got != ref:
                 bad.append((rnd, b, got, ref, (nqs[b], round(gs[b], 3), round(ts[b], 2), nvotes)))

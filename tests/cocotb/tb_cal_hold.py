@@ -15,37 +15,11 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
 
-from tb_cal import NB, pack, twin, vote
+from tb_cal import NB, calibrate, twin
 
 
 def flags(results):
     return sum(int(f) << b for b, (_, f) in enumerate(results))
-
-
-async def calibrate(dut, ts, gs, nqs, nvotes, hold_fail=None):
-    """One calibration from start to done; returns (cal_out codes, cal_fail, cycles). With
-    hold_fail, cal_fail must read that value in every cycle before done."""
-    dut.nvotes.value = nvotes
-    dut.en.value = 1
-    dut.start.value = 1
-    await FallingEdge(dut.clk)
-    dut.start.value = 0
-    n = 0
-    while True:
-        await FallingEdge(dut.clk)
-        if int(dut.done.value):
-            break
-        if hold_fail is not None:
-            got = int(dut.cal_fail.value)
-            assert got == hold_fail, f"cycle {n}: cal_fail {got:#06x} before done, {hold_fail:#06x} held"
-        tr = int(dut.cal_try.value)
-        codes = [(tr >> 4 * b) & 15 for b in range(NB)]
-        dut.vsum.value = pack([vote(codes[b], nqs[b], gs[b], ts[b]) for b in range(NB)], 5)
-        dut.nq.value = pack(nqs, 4)
-        n += 1
-        assert n < 6 * (10 + 300), "catrak_cal did not finish"
-    co = int(dut.cal_out.value)
-    return [(co >> 4 * b) & 15 for b in range(NB)], int(dut.cal_fail.value), n
 
 
 @cocotb.test()

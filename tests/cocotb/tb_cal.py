@@ -58,6 +58,22 @@ def pack(vals, width):
     return sum((int(v) & m) << (width * i) for i, v in enumerate(vals))
 
 
+async def start_and_reset(dut, settle):
+    """The 750 MHz clock, three cycles of reset with every input at rest, then released (at a
+    falling edge)."""
+    cocotb.start_soon(Clock(dut.clk, 1334, unit="ps").start())
+    dut.rst.value = 1
+    dut.start.value = 0
+    dut.en.value = 0
+    dut.settle.value = settle
+    dut.vsum.value = 0
+    dut.nq.value = 0
+    for _ in range(3):
+        await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.rst.value = 0
+
+
 async def calibrate(dut, ts, gs, nqs, nvotes, hold_fail=None):
     """One calibration from start to done, the detectors answering the driven codes (vote());
     returns (cal_out codes, cal_fail, cycles). With hold_fail, cal_fail must read that value in
@@ -88,18 +104,8 @@ async def calibrate(dut, ts, gs, nqs, nvotes, hold_fail=None):
 @cocotb.test()
 async def cal_equals_twin(dut):
     """Codes and fail flags of every bit equal the twin's."""
-    cocotb.start_soon(Clock(dut.clk, 1334, unit="ps").start())
     rng = np.random.default_rng(13)
-    dut.rst.value = 1
-    dut.start.value = 0
-    dut.en.value = 0
-    dut.settle.value = 3
-    dut.vsum.value = 0
-    dut.nq.value = 0
-    for _ in range(3):
-        await RisingEdge(dut.clk)
-    await FallingEdge(dut.clk)
-    dut.rst.value = 0
+    await start_and_reset(dut, settle=3)
     # known answers of the twin itself
     assert twin(8, 0.1, 6.3, 64)[1] is False and twin(8, 0.1, 6.3, 64)[0] in (6, 7)
     assert twin(8, 0.1, 6.3, 64) == (6, False)          # v(5) = -2, v(6) = 0: 6 balances

@@ -12,10 +12,9 @@ gives each bit's code and flag. Two calibrations in a row:
 then en falls: cal_out and cal_fail must hold round 2's results for the next eight cycles, and
 done must fall."""
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.triggers import FallingEdge
 
-from tb_cal import NB, calibrate, twin
+from tb_cal import NB, calibrate, start_and_reset, twin
 
 
 def flags(results):
@@ -25,18 +24,7 @@ def flags(results):
 @cocotb.test()
 async def results_hold(dut):
     """cal_fail holds the last results until done; cal_out and cal_fail hold after en falls."""
-    cocotb.start_soon(Clock(dut.clk, 1334, unit="ps").start())
-    dut.rst.value = 1
-    dut.start.value = 0
-    dut.en.value = 0
-    dut.settle.value = 2
-    dut.nvotes.value = 64
-    dut.vsum.value = 0
-    dut.nq.value = 0
-    for _ in range(3):
-        await RisingEdge(dut.clk)
-    await FallingEdge(dut.clk)
-    dut.rst.value = 0
+    await start_and_reset(dut, settle=2)
     await FallingEdge(dut.clk)
     assert int(dut.cal_fail.value) == 0 and int(dut.done.value) == 0
     rounds = [

@@ -1,0 +1,19 @@
+# The layout's fault must give a failing figure, not a crash
+
+**Seen.** The whole .ci/run of c5861f6 (the flow bench and its fault in the configuration for the
+first time): the spec check passed 32 of 32 items, the six flow rows with them, but the fault check
+failed, 3 of 4: the layout's fault (tests/faults/flow_core_utilisation.patch, the core utilisation
+typed as 300 for 30) stopped the flow at placement (GPL-0301) and the bench printed no figure.
+signoff reads that as an error of the row, not a fail: "no item of spec:flow_routed went from pass
+to fail". Its help says so: a fault must turn a passing item into a failing one, and a crash is no
+catch.
+
+**Cause.** A fault chosen for being cheap (it stopped the flow in 95 s) rather than for moving the
+row's figure.
+
+**Fix.** The layout's fault is now a slip that lets the flow finish with a failing figure: the
+detailed router's iteration limit (DETAILED_ROUTE_END_ITERATION, a setting for looking at a routing
+problem early) left in flow/config.mk at 1 (tests/faults/flow_route_end_iteration.patch). It reruns
+the whole flow, about 17 minutes on four threads, which the whole run has no room for after its
+other faults, so it has release = true: `signoff run --release` judges it and `signoff run` leaves
+it out (signoff/pending, rows fault_layout and release).

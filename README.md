@@ -36,7 +36,7 @@ more bits are bench drivers on the same supply network.
 
 ## Results
 
-Figures of the whole `.ci/run` of commit 93f1698 on a clean clone (section "The whole run").
+Figures of the whole `.ci/run` of commit f92aa3d on a clean clone (section "The whole run").
 `docs/datasheet.md` holds every row at tt, ss and ff with its limit, its source and its run, the
 energy by block, the training, the tracking loop, the doubled wire loads, the word alignment, each
 block's characterisation and what is not met: `make datasheet` writes it from a sign-off run's own
@@ -56,7 +56,7 @@ files (the committed one from that run).
 | energy_stretch (pJ/b, stretch) | <= 0.5 at tt | **0.324** | | | lane, transistors | met |
 | agree_height: model against transistors (%) | <= 20 | 7.84 | 4.19 | 6.87 | lane + model | met |
 | agree_width (%) | <= 20 | 6.23 | 16.46 | 2.97 | lane + model | met (at ss the model's eye, 0.837 UI, is wider than the lane's with the .sp clock buffer; 18.92 at ss with every wire load doubled) |
-| training_time (us, printed) | | 6.044 | 6.044 | 6.044 | logic on the model (trim, scan, cal by search, track to a lock, verify) | printed |
+| training_time (us, printed) | | 6.065 | 6.065 | 6.065 | logic on the model (trim, scan, cal by search, track to a lock, verify) | printed |
 | sampler_offset after trim, worst of 32 seeds (mV) | <= 12 | 4.0 | 4.0 | 5.0 | sampler_mc, transistors | met |
 | sampler_samples / sampler_sigma | >= 30 / >= 30 mV | 32 / 30 | 32 / 30 | 32 / 30 | sampler_mc | met |
 | dline_step (ps) | <= 4 | 1.90 | 2.85 | 1.35 | dline, transistors, 128 codes | met |
@@ -69,13 +69,13 @@ files (the committed one from that run).
 | the lane's own 1e-12 margin with its measured strobe jitter (UI, printed; no row) | | 0.659 | 0.413 | 0.781 | lane waveforms + model (lane.timing_margin_ui; strobe TIE 9.89 / 15.61 / 5.90 ps pp) | printed |
 | wl2_errors / wl2_eye_height / wl2_eye_width (stretch, ss, every wire load doubled) | 0 / >= 60 mV / >= 0.5 UI | | 0 in 256 / 196.1 mV / 0.703 UI | | lane, transistors | met; every training step passed there (delay code 19, cal 9) and the lock point is 0.99 ps from the eye centre (no row reads it) |
 | channel_loss at 6 GHz (dB) / channel_rc / channel_pulse (%) | 2.45..2.55 / >= 1 / <= 5 | 2.494 / 1.70 / 0.029 | | | channel model | met |
-| logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 of 39 / 0 | | | logic, Icarus + cocotb | met |
-| flow_routed, flow_derate, flow_setup/hold_ss/ff | 0 / >= 5 % / >= 0 ns | 0 / 5 / setup +0.056 (ss), +0.234 (ff) / hold +0.046 (ss), +0.018 (ff) | | | flow, by hand (`python3 -m catrak.flow` on 1397e9e, two threads) | **open**: met by the flow's own run, but it took 4,163 s against the 20 minutes aimed at, so its bench is not in sign-off's configuration yet and signoff has not judged them (pending) |
+| logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 of 41 / 0 | | | logic, Icarus + cocotb | met |
+| flow_routed, flow_derate, flow_setup/hold_ss/ff | 0 / >= 5 % / >= 0 ns | 0 / 5 / setup +0.0437 (ss), +0.2444 (ff) / hold +0.0490 (ss), +0.0221 (ff) | | | flow (the kit's stock OpenROAD flow on catrak_top, four threads; the routed design timed at ss and at ff with a 5 % derate) | met |
 
 Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off; it is not reached yet
 (the OpenROAD flow's bench and its layout fault are not in the configuration yet: `signoff/pending`).
 
-The table's figures come from the whole `.ci/run` of commit 93f1698 on a clean clone (section "The
+The table's figures come from the whole `.ci/run` of commit f92aa3d on a clean clone (section "The
 whole run"). Transistor figures are pre-layout schematic cells in ngspice
 45 with the ASAP7 cards. The lane at each corner ran its whole pipeline: block characterisation
 (`catrak.characterise`), the SystemVerilog training against the model of those blocks

@@ -414,3 +414,17 @@ The flow bench's rows come right after the logic bench's, so the flow takes the 
 when it frees. Behind the lanes at nice 10, the logic bench held its slot from 834 s to 2431 s for a
 few hundred CPU seconds of Icarus; it now runs at full priority (catrak/logicbench.py), so that the
 flow, the longest chain after the lanes, starts about when the model benches have their slots.
+
+## The run of c5861f6: the flow bench in the configuration
+
+The whole .ci/run of c5861f6 on a clean clone, the first with the flow bench (four threads) and a
+layout fault: 4,300 s (71.7 minutes), tests 123 s, spec check 3,524 s (32 of 32 items), fault check
+648 s. The logic bench at full priority ran from 856 s to 1,146 s, and the flow took its slot at
+1,147 s and ended at 3,651 s (2,505 s wall: placement 299 s and routing 1,838 s, against 155 s and
+1,491 s alone): the last bench of the spec check, 360 s after the last pcpd bench. The spec check's
+ngspice CPU was 22,460 s with the faults' (the same Newton iterations as f018eb6's 25,460: the
+machine's speed again), and the flow's about 6,100 CPU s more. The fault check's longest chain is
+still the steering fault's model bench, two corners at a time (469 s, then 175 s). The layout fault
+of that run (the core utilisation typed as 300) stopped the flow in 98 s with no figure and failed
+the fault check (notes/flow-fault-needs-a-figure.md); its successor reruns the whole flow and runs
+with --release only.

@@ -295,7 +295,9 @@ Other targets:
   route_violations, derate_pct and the setup and hold slack at ss and ff, each timed with one corner
   loaded and a 5 % derate. The flow's run of 3e02ff0 on four threads took 1,926 s (detailed routing
   1,296 s) for 24,324 cells after synthesis; `signoff sim signoff/catrak.toml flow` runs the same
-  bench), `make layout-plot` (docs/logic_layout.png from the flow's run folder: its routing layers M3
+  bench. `make logic` itself on a clean clone of 9b6c205 with an empty HOME exited 0: 41 cases, 0
+  failures, 0 unknown outputs, then the flow's six figures as above; it ran at the lowest priority
+  beside a whole sign-off run, so its 8,464 s say nothing of its time alone), `make layout-plot` (docs/logic_layout.png from the flow's run folder: its routing layers M3
   to M7);
 - `make framing CORNER=ss` (both rx_dmx4 and rx_rstsync in transistors, started in each of the four
   relative states of the two demuxes' dividers, reset, and the words checked; `python3 -m

@@ -72,8 +72,12 @@ files (the committed one from that run).
 | logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 of 41 / 0 | | | logic, Icarus + cocotb | met |
 | flow_routed, flow_derate, flow_setup/hold_ss/ff | 0 / >= 5 % / >= 0 ns | 0 / 5 / setup +0.0437 (ss), +0.2444 (ff) / hold +0.0490 (ss), +0.0221 (ff) | | | flow (the kit's stock OpenROAD flow on catrak_top, four threads; the routed design timed at ss and at ff with a 5 % derate) | met |
 
-Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off; it is not reached yet
-(the OpenROAD flow's bench and its layout fault are not in the configuration yet: `signoff/pending`).
+Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off. The whole `.ci/run` of
+f92aa3d reached it: every one of the 32 items of the specification met, and 3 of 3 planted faults
+caught. The layout's fault (tests/faults/flow_route_end_iteration.patch) reruns the whole flow, so
+it runs with `--release` only, and that release run has not been run yet. `signoff/pending` lists
+what the project still counts as open (no sign-off item among them): the time of the whole run,
+the release, and blocks and figures not built.
 
 The table's figures come from the whole `.ci/run` of commit f92aa3d on a clean clone (section "The
 whole run"). Transistor figures are pre-layout schematic cells in ngspice
@@ -186,58 +190,55 @@ corners on ab88068; its lock-error panel is that commit's capacitor-difference r
 
 ### The whole run
 
-`bash .ci/run` on a clean clone of commit 93f1698 (with `../shared` beside it, an empty HOME and
-CI=true, this machine's 8 cores, nothing else running): SIGNOFF OPEN, exit 0, in **4142 s (69.0
-minutes)**: the tests 113 s (476 passed), the lock comparison passed, the spec check 3126 s (26 of
-32 items passed; the six flow rows are open, as listed in `signoff/pending`), the fault check 899 s
-(3 of 3 planted faults caught), then `make datasheet` from that run. The machine's CPU over the
-run (`/proc/stat`, user + nice + system): 30,700 s; ngspice's own, summed from the runs' records
-(`spice_runs.jsonl`: each run's CPU from wait4, its Newton iterations and time points): 28,780 s.
-The same run of e9b0d8b an hour earlier (the same cells, benches and figures, but for the logic's
-one-FIFO crossing and its three cocotb benches) took **3166 s (52.8 minutes)**: tests 131 s, spec
-check 2409 s, fault check 623 s, about 16,300 CPU s of ngspice in the spec check. Every figure of
-the two runs is the same, and so are the Newton iterations and time points of each ngspice run;
-what differs is this machine's speed: a lane run of 56,570 iterations took 883 CPU s in the first
-and 1222 in the second (+38 %). So on this machine a whole run's time is known to within about
-40 % only, and the counts, not the seconds, compare two runs (notes/ci-cost.md). Every bench and
-corner of the run of 93f1698 (start and end: seconds after `.ci/run` began, from signoff's
-command.log.cmd and command.log; CPU: the bench's ngspice runs from their records; the logic bench
-runs Icarus, not ngspice):
+`bash .ci/run` on a clean clone of commit f92aa3d (with `../shared` beside it and an empty HOME, on
+this machine's 8 cores): **SIGNOFF PASS**, exit 0, in **4720 s (78.7 minutes)**: the tests 141 s
+(478 passed), the lock comparison passed, the spec check 3686 s (32 of 32 items passed), the fault
+check 889 s (3 of 3 planted faults caught), then `make datasheet` from that run. ngspice's CPU,
+summed from the runs' records (`spice_runs.jsonl`: each run's CPU from wait4, its Newton
+iterations and time points): 24,616 s; the flow bench's about 6,100 CPU s more (its logs). Beside
+the run, and at the lowest priority once its lanes had ended, one flow run of the layout fault on a
+copy shared the cores; the steering fault's last model bench took 267 s against 175 s in the run of
+c5861f6 (4,300 s in all, the same benches). Every bench and corner (start and end: seconds after
+`.ci/run` began, from signoff's command.log.cmd and command.log; CPU: the bench's ngspice runs from
+their records; the logic bench runs Icarus and the flow OpenROAD, not ngspice):
 
 | phase | bench | corner | start s | end s | wall s | ngspice CPU s |
 |---|---|---|---:|---:|---:|---:|
-| spec | sampler_mc | ff | 117 | 919 | 802 | 495 |
-| spec | sampler_mc | ss | 117 | 522 | 406 | 443 |
-| spec | sampler_mc | tt | 117 | 541 | 424 | 513 |
-| spec | dline | ss | 117 | 1010 | 893 | 514 |
-| spec | dline | tt | 117 | 997 | 880 | 479 |
-| spec | lane | tt | 117 | 2722 | 2605 | 3726 |
-| spec | lane | ff | 117 | 2822 | 2705 | 3951 |
-| spec | lane | ss | 117 | 2638 | 2521 | 3553 |
-| spec | dline | ff | 523 | 1112 | 589 | 466 |
-| spec | channel | tt | 541 | 555 | 14 | 0 |
-| spec | model | tt | 555 | 3028 | 2473 | 1310 |
-| spec | model | ss | 919 | 3042 | 2123 | 1282 |
-| spec | model | ff | 997 | 3070 | 2074 | 1356 |
-| spec | lane | ss_wirescale_2 | 1010 | 2844 | 1834 | 3297 |
-| spec | logic | tt | 1112 | 2850 | 1738 | 0 |
-| spec | pcpd | tt | 2638 | 3215 | 577 | 689 |
-| spec | pcpd | ss | 2723 | 3201 | 478 | 632 |
-| spec | pcpd | ff | 2822 | 3243 | 420 | 716 |
-| fault rx_pcpd_steering_swap | model | ss | 3245 | 3855 | 610 | 1414 |
-| fault rx_pcpd_steering_swap | model | tt | 3245 | 3891 | 646 | 1444 |
-| fault logic_vote_sign | logic | tt | 3245 | 3972 | 727 | 0 |
-| fault rx_dline_swapped_bits | dline | ss | 3245 | 3464 | 219 | 416 |
-| fault rx_dline_swapped_bits | dline | tt | 3245 | 3446 | 201 | 387 |
-| fault rx_dline_swapped_bits | dline | ff | 3447 | 3715 | 269 | 526 |
-| fault rx_pcpd_steering_swap | model | ff | 3855 | 4141 | 286 | 1167 |
+| spec | sampler_mc | ss | 145 | 442 | 297 | 330 |
+| spec | sampler_mc | tt | 145 | 460 | 315 | 371 |
+| spec | dline | ss | 145 | 851 | 706 | 393 |
+| spec | sampler_mc | ff | 145 | 840 | 695 | 367 |
+| spec | dline | tt | 145 | 822 | 677 | 363 |
+| spec | lane | tt | 145 | 2815 | 2669 | 3231 |
+| spec | lane | ff | 145 | 2842 | 2697 | 3314 |
+| spec | lane | ss | 145 | 2684 | 2539 | 3060 |
+| spec | dline | ff | 442 | 944 | 501 | 388 |
+| spec | channel | tt | 460 | 472 | 11 | 0 |
+| spec | model | tt | 472 | 3415 | 2943 | 1193 |
+| spec | model | ss | 822 | 3403 | 2581 | 1159 |
+| spec | model | ff | 840 | 3490 | 2650 | 1226 |
+| spec | lane | ss_wirescale_2 | 851 | 2888 | 2036 | 3044 |
+| spec | logic | tt | 944 | 1185 | 242 | 0 |
+| spec | flow | tt | 1186 | 3831 | 2645 | 0 |
+| spec | pcpd | tt | 2684 | 3664 | 980 | 552 |
+| spec | pcpd | ss | 2815 | 3660 | 845 | 526 |
+| spec | pcpd | ff | 2843 | 3669 | 827 | 547 |
+| fault logic_vote_sign | logic | tt | 3833 | 4145 | 312 | 0 |
+| fault rx_dline_swapped_bits | dline | tt | 3833 | 4054 | 221 | 407 |
+| fault rx_dline_swapped_bits | dline | ss | 3833 | 4055 | 222 | 424 |
+| fault rx_pcpd_steering_swap | model | tt | 3833 | 4481 | 648 | 1173 |
+| fault rx_pcpd_steering_swap | model | ss | 3833 | 4451 | 618 | 1171 |
+| fault rx_dline_swapped_bits | dline | ff | 4054 | 4216 | 162 | 303 |
+| fault rx_pcpd_steering_swap | model | ff | 4452 | 4719 | 267 | 1074 |
 
-The longest path is a lane bench: its characterisation (its parts side by side, up to 8 ngspice),
-the training, then its two transistor runs (56,570 Newton iterations each, one core each). The
-doubled-wire lane starts only when seven benches ahead of it in signoff's order have ended, and the
-model benches, which run behind the lanes (nice 10), end last; the fault check starts after them.
-Where the time goes, what was changed and what at most 45 minutes would take: notes/ci-cost.md;
-the time stands in `signoff/pending` (ci_time).
+The longest path is now the flow: it takes the logic bench's slot (the rows after the logic's) at
+1186 s and ends at 3831 s, after the lanes (their characterisation, training and two transistor
+runs of 56,570 Newton iterations each) and the model and pcpd benches that run behind them (nice
+10). The fault check starts after it; its longest chain is the steering fault's model bench, two
+corners at a time. This machine's speed moves by up to 40 % between runs for the same Newton
+iterations, so counts, not seconds, compare two runs. Where the time goes, what was changed and
+what at most 45 minutes would take: notes/ci-cost.md; the time stands in `signoff/pending`
+(ci_time).
 
 ## Plots
 
@@ -257,7 +258,8 @@ Each names its run in its title.
   both wire scales and three corners (`make wireload-plot` on the three `make wireload` runs).
 - `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the
   run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE
-  scripts/plot_layout.py --run FOLDER` on the flow's whole run of 1397e9e, 4,163 s on two threads).
+  scripts/plot_layout.py --run FOLDER` on the flow bench's run in the whole .ci/run of f92aa3d,
+  2,644 s on four threads).
 
 ## Set up and use
 

@@ -624,7 +624,7 @@ What is not met or not built (signoff/pending, one row each):
 | key | reason |
 |---|---|
 | release | `signoff run signoff/catrak.toml --release` has not been run: it is a whole run of its own (the .ci/run of c5861f6, with the flow bench, took about 76 minutes to the end of its spec and fault checks), and the rows below are open |
-| fault_layout | the layout's fault is tests/faults/flow_route_end_iteration.patch (the detailed router's iteration limit left in flow/config.mk at 1), in signoff/catrak.toml with release = true: it reruns the whole flow, so `signoff run` (and so .ci/run) leaves it out and only the release run judges it; signoff has not run it yet (row release). The first layout fault, the core utilisation typed as 300, stopped the flow at placement with no figure: signoff takes a crash for no catch, and the whole .ci/run of c5861f6 failed on it (faults 3 of 4; notes/flow-fault-needs-a-figure.md) |
+| fault_layout | the layout's fault is tests/faults/flow_route_end_iteration.patch (the detailed router's iteration limit left in flow/config.mk at 1), in signoff/catrak.toml with release = true: it reruns the whole flow, so `signoff run` (and so .ci/run) leaves it out and only the release run judges it; signoff has not run it yet (row release); on a copy of f92aa3d, python3 -m catrak.flow --jobs 4 with the patch printed route_violations = 474 and exited 0, so flow_routed fails with a figure. The first layout fault, the core utilisation typed as 300, stopped the flow at placement with no figure: signoff takes a crash for no catch, and the whole .ci/run of c5861f6 failed on it (faults 3 of 4; notes/flow-fault-needs-a-figure.md) |
 | ci_time | the whole .ci/run of f92aa3d on a clean clone (SIGNOFF PASS) took 4720 s (78.7 minutes) on this machine's 8 cores, with a flow run of the layout fault on a copy beside it at the lowest priority, and that of c5861f6 (the same benches) 4300 s (71.7 minutes), against the 30 minutes aimed at and 45 at most. The flow bench (four threads) is the last bench of the spec check (1186 s to 3831 s of the run of f92aa3d). ngspice used 24,616 CPU s there and 22,460 in the run of c5861f6 for the same Newton iterations (25,460 in f018eb6's, 3634 s without the flow): this machine's speed moves by up to 40 % between runs. The flow adds about 6,100 CPU s, so 8 cores need at least 59 to 64 minutes for the run with every core busy; at most 45 minutes needs about a quarter less simulation with every row, corner, fault, sample and compared bit kept, which is not found: the cuts so far (the characterisation's sampler trip table, its mismatch deck, the lane's strobe deck at vdd - 35 mV, about 7.5 % of a characterisation, which runs ten times) and what was tried and not used are in notes/ci-cost.md |
 | characterise_time | the characterisation runs its parts beside its decks on up to 8 ngspice: alone at tt it took 269 s (make lane on a clean clone of 6d39266) and 299 s (python3 -m catrak.characterise), within the 5 minutes aimed at, and 405 s wall (1194 CPU s) on 3 ngspice at a load of 3 to 6 (29dd72b, notes/ci-cost.md); in the whole run of 93f1698, side by side with the other benches, a lane's characterisation and training took 972 to 1016 s before its transistor runs started (bench start at 116 s, lane runs at 1088 to 1132 s; 435 s for the doubled-wire lane, which started at 1010 s), and the model benches', behind the lanes, 2074 to 2473 s wall a bench; its longest parts are the delay line's sweep and the detector's main deck |
 | pcpd_up_demux | the detector's up reaches the logic deserialised like the odd data in the model and the logic; in the transistor lane up is read from its pin by the analysis, with no transistor deserialiser |

@@ -13,7 +13,11 @@ row's figure.
 
 **Fix.** The layout's fault is now a slip that lets the flow finish with a failing figure: the
 detailed router's iteration limit (DETAILED_ROUTE_END_ITERATION, a setting for looking at a routing
-problem early) left in flow/config.mk at 1 (tests/faults/flow_route_end_iteration.patch). It reruns
-the whole flow, about 17 minutes on four threads, which the whole run has no room for after its
-other faults, so it has release = true: `signoff run --release` judges it and `signoff run` leaves
-it out (signoff/pending, rows fault_layout and release).
+problem early) left in flow/config.mk at 1 (tests/faults/flow_route_end_iteration.patch): detailed
+routing ends after its iterations 0 and 1 (the limit lets both run) with their violations. On a
+copy of f92aa3d, `python3 -m catrak.flow --jobs 4` with the patch printed route_violations = 474
+(5,120 after iteration 0), finished timing (setup +0.0420 / +0.2439 ns, hold +0.0490 / +0.0221 ns)
+and exited 0, so flow_routed fails with a figure. It reruns the whole flow (its route stage alone
+took 2,121 s there, at the lowest priority beside a whole sign-off run), which the whole run has no
+room for after its other faults, so it has release = true: `signoff run --release` judges it and
+`signoff run` leaves it out (signoff/pending, rows fault_layout and release).

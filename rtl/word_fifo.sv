@@ -53,7 +53,7 @@ module word_fifo #(
     parameter int AW = 3,                // address bits (depth 2**AW), at least 2
     parameter bit HOLD_FULL = 1'b1,      // 1: a write while full is dropped; 0: no write waits
     parameter bit EMPTY_REG = 1'b1,      // 1: rempty a register; 0: a compare of two registers
-    parameter int MR = 1                 // the memory's reset groups (W / MR bits each)
+    parameter int MR = 1                 // the memory's write-enable groups (W / MR bits each)
 ) (
     input  wire          wclk,
     input  wire          wrst,           // asynchronous, active high, released on wclk

@@ -105,7 +105,7 @@ the lane and the model bench from the model).
 Other figures of the same runs:
 - Trained codes (bit 0, the lane's own bit): delay-line code 65 / 46 / 57 (tt / ss / ff), sampler
   trims 15 / 15, cal 8 / 6 / 7; every training step (trim, scan, cal, track, verify) passed at
-  every corner, 6.044 us of 750 MHz.
+  every corner, 6.065 us of 750 MHz (4,549 cycles).
 - The loop moves the strobe until the detector's votes balance: by -1.64 / +3.42 / -1.35 ps at
   tt / ss / ff (pd_vote_shift_ps), so the lock point is -0.53 / +4.44 / -1.71 ps from the lane's
   eye centre; read from the capacitor differences alone (the diagnostic lock_point_dv_ps) it is

@@ -96,17 +96,24 @@ def benches():
                     cases=["checker_counts"]),
         "vote": dict(top="pd_vote8", src=["pd_vote8"], module="tb_vote", env={},
                      cases=["votes_equal_reference"]),
-        "fifo": dict(top="word_fifo", src=["word_fifo"], module="tb_fifo", env={},
+        # (the FIFO benches' BENCH_LIMIT_NS: each case's limit in simulated ns, cocotb's
+        # timeout_time, so that a broken FIFO fails its case instead of hanging the bench)
+        "fifo": dict(top="word_fifo", src=["word_fifo"], module="tb_fifo",
+                     env={"BENCH_LIMIT_NS": "60000"},
                      cases=["words_in_order_slow_reader", "words_in_order_fast_reader",
                             "full_and_empty"]),
-        # word_fifo as catrak_crossing has it: four words, a writer that never waits
-        "xfifo": dict(top="word_fifo", src=["word_fifo"], module="tb_xfifo", env={},
-                      params={"AW": 2, "HOLD_FULL": 0, "EMPTY_REG": 0},
-                      cases=["equal_rates_every_phase", "slower_reader_loses_words"]),
+        # word_fifo as catrak_crossing has it: four words, ELASTIC (re-centred read point, rerr)
+        "xfifo": dict(top="word_fifo", src=["word_fifo"], module="tb_xfifo",
+                      env={"BENCH_LIMIT_NS": "100000"},
+                      params={"AW": 2, "ELASTIC": 1},
+                      cases=["equal_rates_every_phase", "drift_within_stated_range",
+                             "drift_to_loss_each_phase", "recentre_on_request",
+                             "slower_reader_flags_loss"]),
         # catrak_crossing: the sixteen bits' last 2:1 and the FIFO into clk
         "cross": dict(top="catrak_crossing", src=["rst_sync", "rx_last2to1", "word_fifo",
                                                   "catrak_crossing"],
-                      module="tb_cross", env={}, cases=["words_in_order_every_phase"]),
+                      module="tb_cross", env={"BENCH_LIMIT_NS": "60000"},
+                      cases=["words_in_order_every_phase", "drift_and_recentre"]),
     }
     for seed in (127, 1, 0x55):
         b[f"tx_{seed}"] = dict(top="tx_prbs8_cosim", src=["tx_prbs8", "tx_prbs8_cosim"],

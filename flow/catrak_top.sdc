@@ -45,7 +45,8 @@ if {$nb} {
 }
 
 # the register bus and the logic's outputs on clk
-set bus_in [get_ports -quiet {bus_en bus_we bus_addr* bus_wdata*}]
+# (recentre: catrak_crossing's port when it runs alone; inside catrak_top it is catrak_logic's)
+set bus_in [get_ports -quiet {bus_en bus_we bus_addr* bus_wdata* recentre}]
 if {[llength $bus_in]} {
     set_input_delay [expr {$clk_period * $io_pct}] -clock clk $bus_in
 }
@@ -62,7 +63,9 @@ if {$nb} {
     set_max_delay 400 -ignore_clock_latency -from [get_clocks rck] -to $wsync1
     set_min_delay 0 -ignore_clock_latency -from [get_clocks rck] -to $wsync1
 }
-# (a FIFO whose writer never waits has no read pointer synchroniser: synthesis removes it)
+# (the crossing's FIFO, ELASTIC in rtl/word_fifo.sv, has no read pointer synchroniser; its lap-bit
+# tags, tagmem_q, are cells of the memory below, so their paths into clk (the check's register)
+# have the memory's bound)
 if {[llength $rsync1]} {
     set_max_delay 400 -ignore_clock_latency -from [get_clocks clk] -to $rsync1
     set_min_delay 0 -ignore_clock_latency -from [get_clocks clk] -to $rsync1

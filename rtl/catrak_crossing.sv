@@ -7,8 +7,9 @@
 //     rx_e[4b +: 4], rx_o[4b +: 4] --> rx_last2to1 (data) --> word_b[15:0] --+         |
 //     rx_u[4b +: 4], 4'b0          --> rx_last2to1 (up)   --> up_b[k] = its word[2k]   |
 //   t_q[b] (a copy of bit b's clk750) --> we_q[b] (on rck rising): its FIFO columns' write enable
-//   {up_15, word_15, ..., up_0, word_0} (24 NB bits) --> word_fifo (4 words) --> rx_up, rx_word
-//   clk (750 MHz) --> rst_sync --> rst_clk; re = not empty; rx_valid = re
+//   {up_15, word_15, ..., up_0, word_0} (24 NB bits) --> word_fifo (4 words, ELASTIC) --> rx_up, rx_word
+//   clk (750 MHz) --> rst_sync --> rst_clk; recentre --> the FIFO's read point; its rerr --> rx_err;
+//   rx_valid = the FIFO holds a word at its read point (not empty)
 //
 // One clock for the sixteen bits. Every bit's two rx_dmx4 are clocked by the one strobe (DQS_I and
 // its inverse from the strobe's distribution, which drives the sixteen bits' samplers) and their
@@ -21,16 +22,50 @@
 // after its own clkout rises (cells/rx_dmx4.sp) and rx_last2to1 takes it on rck's falling edge,
 // 333 ps later, so a skew between a bit's clkout and rck of up to about 100 ps either way is
 // covered (flow/catrak_top.sdc's input delay, 20 % of rck's period, states it).
-// Depth: 4 words, the fewest that hold every word from its write to its read with the writer never
-// waiting (word_fifo's header: written once a 750 MHz word cycle, read at most 3 read periods and
-// 400 ps later); no write is dropped (HOLD_FULL = 0), so a word lost would be a broken rate and the
-// PRBS checkers would see it. The detector's up bits (rx_u, four a 1.5 GHz cycle, each aligned
+// The FIFO: word_fifo with ELASTIC = 1 (its header), four words, a write every word cycle and a read
+// every clk cycle from a read point that a re-centre sets: once by itself when the strobe runs
+// after reset (the synchronised write pointer on its second lap), and again on recentre (a clk
+// pulse from catrak_logic's rx_recentre, which the sequencer gives at the end of training, before
+// VERIFY). A re-centre completes three clk edges after the edge that takes the pulse (within 8
+// cycles); the one cycle between has rx_valid = 0, and the words on either side of it may skip or
+// repeat a word; it raises no rx_err. rx_err (a clk pulse, the cycle after the edge that read it,
+// for each word lost: written over before its read, or read before it was written) goes to
+// catrak_logic's rx_err (a sticky error bit). rx_valid is 0 from reset until the first re-centre
+// and for the one cycle of each, 1 otherwise: a word is read every cycle, and one lost shows on
+// rx_err, not on rx_valid.
+// The drift the crossing carries, from the design's figures (the write clock rck's phase against clk
+// after a re-centre, each way), at the largest corner, ss (tt, ff in brackets):
+//   the tracking loop's whole delay-line range, code 0 to 127 (the datasheet, Per-block
+//   characterisation, rx_dline: range_ps; the tracking loop can move the code from any trained
+//   code to either end, and the scan before the last re-centre sweeps it whole)
+//                                                        317.2 ps  (200.5, 132.5)
+//   the strobe path's delay with the supply, 0.7 V +-5 % (70 mV), the characterisation's
+//   dqs_ps_per_mv of its fits of record, -1.059 (-0.647, -0.381) ps/mV (Characterisation: the
+//   lane's timing from segment decks, Fits of record)      74.1 ps  (45.3, 26.7)
+//   the strobe path's delay with temperature, 0..100 C: dqs_ps_per_c is not in the fits of record;
+//   a partial run at tt gave +0.365 ps/C (the same note, Not done); ss and ff scaled from it by
+//   their dqs_ps_per_mv against tt's (x 1.64, x 0.59), an estimate
+//                                                         59.7 ps  (36.5, 21.5)
+//   the sixteen bits' clkout skew to rck that this block allows (below: about 100 ps), counted
+//   whole though a fixed skew moves no phase after a re-centre, for the bits' clkouts moving
+//   against each other with supply and temperature, which nothing characterises
+//                                                        100.0 ps  (100.0, 100.0)
+//   sum                                                  551.0 ps  (382.3, 280.7)
+// Stated: 800 ps each way, 249 ps (45 %) above ss's sum, for what the sum leaves out (clk's own
+// distribution against the strobe's over supply and temperature, the channel's flight time, the
+// estimated temperature coefficients). The FIFO carries 933 ps forward (rck's edges earlier) and
+// 1333 ps backward from any start phase with the SDC's path bounds taken whole (word_fifo's
+// header); a drift beyond that loses words, and each lost word raises rx_err. Checked in
+// zero-delay simulation only (tests/cocotb/tb_xfifo.py, tb_cross.py: +-800 ps from eight start
+// phases with no word lost and no rx_err, the first loss and rx_err beyond it); no timing of the
+// routed netlist checks the read point.
+// The detector's up bits (rx_u, four a 1.5 GHz cycle, each aligned
 // with the odd sampler's bit of its pair) are packed by a second rx_last2to1 with the odd input
 // tied to 0, so up pair k lands at its word[2k]; the tied-off bits and the unused clk750 copies
 // are removed by synthesis.
 // The first word the FIFO takes after reset is the one that rx_last2to1's first falling edge after
-// its reset presents ({half, 8'h00}: clk750 resets to 0 and rises with it). A cycle where the FIFO
-// is empty gives rx_valid = 0; once the first word is there, one is read every cycle.
+// its reset presents ({half, 8'h00}: clk750 resets to 0 and rises with it); the start's re-centre
+// sets the read point past the first four words, so that word is not read.
 // Write timing: rx_last2to1's word and clk750 change on rck's falling edge F; we_q takes clk750's
 // copy t_q on the rising edge after it (F + 333 ps), and the FIFO writes on the next rising edge (F + 1000 ps),
 // where we_q = 1. The word stands from F to F + 1333 ps, so it has 1000 ps to reach the memory
@@ -45,10 +80,10 @@
 // its own); the FIFO writes only where we_q is 1, a period after a clk750 that rose in the last
 // 2:1's running state, when that word has stood for 1000 ps, so either order only moves which
 // word is the first one written. rst_clk is catrak_logic's synchronous reset.
-// The FIFO's memory has no reset (word_fifo's header): an entry is read only after it was written,
-// and what leaves the FIFO while it is empty is 0 (its read select is then none), so rx_word and
-// rx_up are known from the first clk edge in reset on, whether rck runs or not, and rx_valid
-// (= not empty) says when they hold a word. The write side's reset reaches 16 we_q and the write
+// The FIFO's memory has no reset (word_fifo's header): an entry is read only after it was written
+// (the start's re-centre waits for four words), and what leaves the FIFO while it holds no word is
+// 0 (its read select is then none), so rx_word and rx_up are known from the first clk edge in reset
+// on, whether rck runs or not, and rx_valid says when they hold a word. The write side's reset reaches 16 we_q and the write
 // pointer (about 30 pins, one rst_sync copy); the memory's 1,536 registers take no reset.
 // Registers before the memory: the last 2:1's word (rx_last2to1, the block the lane's co-simulation
 // and the framing bench also run) and the write enable's t_q and we_q (two a bit), which give the
@@ -70,16 +105,17 @@ module catrak_crossing #(
     output wire              rst_clk,    // reset released on clk
     output wire  [16*NB-1:0] rx_word,    // bit b's word at [16b +: 16]
     output wire  [8*NB-1:0]  rx_up,      // bit b's up at [8b +: 8]
-    output wire              rx_valid    // the words hold new data this cycle
+    output wire              rx_valid,   // the words hold new data this cycle
+    input  wire              recentre,   // clk: a one-cycle pulse, set the FIFO's read point again
+    output wire              rx_err      // clk: a one-cycle pulse for each word lost in the FIFO
 );
     wire [NB-1:0]    lrst;               // bit b's last 2:1 (falling edges)
     wire             wrst;               // the FIFO's write side: the sixteen we_q and the pointer
-    wire             empty, full;
+    wire             empty;
     wire [NB-1:0]    c750;
     logic [NB-1:0]   t_q, we_q;
     wire [24*NB-1:0] wdata, rdata;
-    wire             re = ~empty;
-    assign rx_valid = re;
+    assign rx_valid = ~empty;
 
     rst_sync u_rst_clk (.clk(clk), .rst_in(rst), .rst_out(rst_clk));
     // the last 2:1 take rck's falling edges, the FIFO's write side its rising ones: a reset for
@@ -121,9 +157,12 @@ module catrak_crossing #(
     // the sixteen clk750 (so the sixteen t_q and we_q) are equal by construction (one clock, one
     // reset released on one edge): bit b's we_q is the write enable of its own FIFO columns (24
     // bits of each of the four entries), bit 0's that of the write pointer
-    word_fifo #(.W(24*NB), .AW(2), .HOLD_FULL(1'b0), .EMPTY_REG(1'b0), .MR(NB)) u_fifo (
-        .wclk(rck), .wrst(wrst), .we(we_q), .wdata(wdata), .wfull(full),
-        .rclk(clk), .rrst(rst_clk), .re(re), .rdata(rdata), .rempty(empty));
+    // (ELASTIC: a write every we, a read every clk cycle from a re-centred read point; no full
+    // flag, so wfull is left open: it is 0)
+    word_fifo #(.W(24*NB), .AW(2), .ELASTIC(1'b1), .MR(NB)) u_fifo (
+        .wclk(rck), .wrst(wrst), .we(we_q), .wdata(wdata), .wfull(),
+        .rclk(clk), .rrst(rst_clk), .re(1'b1), .recentre(recentre), .rdata(rdata),
+        .rempty(empty), .rerr(rx_err));
 endmodule
 
 `default_nettype wire

@@ -2,6 +2,8 @@
 // word clock, through the clock crossing, into the slice's logic at 750 MHz.
 //
 //   rck, rx_e, rx_o, rx_u --> catrak_crossing --> rx_word, rx_up, rx_valid --> catrak_logic
+//                             catrak_crossing <-- recentre <------ rx_recentre -- catrak_logic
+//                             catrak_crossing --> rx_err --------> rx_err ------> catrak_logic
 //   rst (async) ------------------>   (rst_sync a domain)    rst_clk ----------------> rst
 //   clk (750 MHz) -----------------------------------------------------------------> clk
 //   bus_* <------------------------------------------------------------------------> bus_*
@@ -35,18 +37,20 @@ module catrak_top (
     output wire          done,
     output wire          track_on
 );
-    wire         rst_clk, rx_valid;
+    wire         rst_clk, rx_valid, rx_recentre, rx_err;
     wire [255:0] rx_word;
     wire [127:0] rx_up;
 
     catrak_crossing #(.NB(16)) u_cross (
         .rst(rst), .rck(rck), .rx_e(rx_e), .rx_o(rx_o), .rx_u(rx_u), .clk(clk),
-        .rst_clk(rst_clk), .rx_word(rx_word), .rx_up(rx_up), .rx_valid(rx_valid));
+        .rst_clk(rst_clk), .rx_word(rx_word), .rx_up(rx_up), .rx_valid(rx_valid),
+        .recentre(rx_recentre), .rx_err(rx_err));
 
     catrak_logic u_logic (
         .clk(clk), .rst(rst_clk), .bus_en(bus_en), .bus_we(bus_we), .bus_addr(bus_addr),
         .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .rx_word(rx_word), .rx_up(rx_up),
-        .rx_valid(rx_valid), .trim(trim), .dline(dline), .cal(cal), .zero_in(zero_in),
+        .rx_valid(rx_valid), .rx_recentre(rx_recentre), .rx_err(rx_err),
+        .trim(trim), .dline(dline), .cal(cal), .zero_in(zero_in),
         .busy(busy), .done(done), .track_on(track_on));
 endmodule
 

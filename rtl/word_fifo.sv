@@ -1,90 +1,134 @@
-// word_fifo -- a FIFO of W-bit words from a write clock into an unrelated read clock, with
-// gray-coded pointers (the classic two-flop pointer synchronisers, one each way).
+// word_fifo -- a FIFO of W-bit words from a write clock into an unrelated read clock, with a
+// gray-coded write pointer synchronised into the read domain (two flops). Two kinds, set by ELASTIC.
 //
+// ELASTIC = 0, a general FIFO (flow control on both sides):
 //   write domain (wclk)                          read domain (rclk)
 //   we, wdata -> [mem_q: D words of W bits]  ---> rsel (one-hot of rbin_q, 0 while rempty) --> rdata
 //   wbin_q -> wgray_q ------------------------> [wq1_q] -> [wq2_q] -> rempty
 //   wfull   <- [rq2_q] <- [rq1_q] <------------------------ rgray_q <- rbin_q <- re
+//   A write while full is dropped (wfull tells), a read while empty does nothing. EMPTY_REG = 1
+//   registers rempty (one read cycle more of latency); 0 takes it as the compare of the read pointer
+//   with the synchronised write pointer, both registers. A writer that waits on wfull sees a read 1
+//   to 1.5 T later again (two flops on the write clock at twice the rate), so at equal word rates it
+//   needs D = 8 not to drop a word. recentre is not used; rerr is 0.
+//
+// ELASTIC = 1, the crossing's FIFO (a phase-compensation FIFO, as a DDR or HBM PHY's read FIFO):
+//   we, wdata -> [mem_q] + [tagmem_q: the lap bit wbin_q[AW] of each entry's write]
+//   wbin_q -> wgray_q --> [wq1_q] -> [wq2_q] --(gray to binary, at a re-centre)--> rbin_q
+//   rbin_q (+1 every rclk cycle) -> rsel_q (one-hot, 0 while not rvalid) -> rdata, the entry's tag
+//   tag != rbin_q[AW] while valid --> [err_q] = rerr
+//   The writer and the reader run at one word rate (a write every read period T: the strobe's words
+//   into the logic's 750 MHz clock; the two clocks have one source but an unknown and drifting
+//   phase), and neither waits: every we writes, and the reader takes a word every cycle. Nothing
+//   compares the pointers each cycle: the read pointer is set once, at a re-centre, from the
+//   synchronised write pointer, and then counts on its own, so a word is read a fixed time after its
+//   write, whatever that is set to, and a drift of the write clock's phase moves that time by as
+//   much. A flow-controlled reader (re on not empty, the kind before this one) instead reads each
+//   word as soon as its pointer arrives, 2 to 3 T after the write depending on the start phase, so
+//   it can lose no more than it has left to the overwrite at 4 T (as little as T - 400 ps) and,
+//   drifting the other way, its latency grows by a cycle at each empty cycle and never comes back.
+//   Why the pointer crossing only at a re-centre: the two rates are equal by construction, so one
+//   phase measurement is enough; a compare each cycle would need the same depth and would move the
+//   read point with every metastable sample.
+//   Re-centre: on recentre (an rclk pulse; acted on only once running) and once by itself after
+//   reset, when the synchronised write pointer has reached its second lap (4 words written, so every
+//   entry has been written once: the memory has no reset). The request is registered (req_q) and on
+//   the next edge rbin_q takes the synchronised pointer; rvalid is 0 for that one cycle and 1 from
+//   the next on. It completes three rclk edges after the pulse's edge. A re-centre itself raises no
+//   rerr (the check is off while rvalid is 0, and the new pointer reads a word that is there).
+//   Where the read point lands (the timing, every figure from the pointer's path): let the last
+//   write before the edge that loads wq1_q be at phi (0 < phi <= T) before that edge. The word read
+//   at the capture edge R (the edge that takes rdata into the reader's register) was written
+//   a = R - w = 2 T + phi earlier in a zero-delay simulation, so a is 2 T to 3 T; with the
+//   pointer's path into wq1_q up to 400 ps (the SDC's set_max_delay, which keeps a pointer's bits
+//   within one sampling edge of each other) the synchroniser can miss a write by that much more, so
+//   2 T < a <= 3 T + 400 ps. A word is readable at R while it has reached the reader's register
+//   (a >= the memory's read path, bounded at one read period T by the SDC's set_max_delay from the
+//   memory into rclk) and is not yet written over (its entry is written again at a = D T = 4 T; the
+//   SDC's set_min_delay 0 keeps the old word at the register's input through its hold). So from any
+//   start phase the read point carries a drift of the write clock's phase of
+//     forward  (write edges earlier, a grows):   4 T - (3 T + 400 ps) = T - 400 ps = 933 ps
+//     backward (write edges later, a shrinks):   2 T - T             = T            = 1333 ps
+//   at T = 1333 ps, with the SDC's bounds taken whole. In a zero-delay simulation (no path delay)
+//   the same read point carries T = 1333 ps forward and 2 T = 2667 ps backward from the worst start
+//   phase. The drift the crossing must carry, from the design's figures, is in catrak_crossing's
+//   header (800 ps each way). D = 4 is the fewest entries that hold it: the read point is T wide
+//   (2 T to 3 T, set by where the pointer's sample falls), the readable window D T - T wide, so the
+//   margin each way is about (D - 2) T / 2 less the 400 ps; D = 3 leaves T / 2 - 400 ps forward.
+//   Detection: every entry stores beside its word the write pointer's lap bit wbin_q[AW] of that
+//   write. The reader expects its own pointer's lap bit rbin_q[AW]: the right word's tag equals it;
+//   a word from the lap before (the entry not yet written: a read of a word not yet there) or the lap
+//   after (the entry written over before its read) has the other tag. The tag leaves the memory
+//   through the same AND-OR as the words and is taken on the same rclk edge into err_q, so a lost
+//   word is flagged on the cycle after the capture edge that read it (one rerr cycle per lost word;
+//   a read point beyond the window reads wrong words every cycle until a re-centre). Two laps off
+//   (8 words) would match again, but a drift reaches one lap off first. The tag is one bit's path:
+//   a word bit whose path is slower than the tag's may fail a little before the tag does.
+//   wfull is 0 (no write waits, so no full flag: a compare of the pointers there would be high at
+//   most writes at equal rates and would tell nothing); re is not used (the reader takes every word).
 //
 // Why a FIFO and not a crossing that the SDC alone describes: the words' clock comes from the
 // demuxes and its phase to the logic's clock is not known (it depends on the strobe's path, the
 // corner and the drift), so no fixed timing of a direct path holds. Only one bit of a gray pointer
 // changes a step, so a synchroniser that samples a pointer while it changes gets the old or the
 // new value, never another; the SDC bounds the pointers' and the memory's crossing paths with
-// set_max_delay (flow/catrak_top.sdc).
-//
-// Two uses, set by HOLD_FULL:
-//   HOLD_FULL = 1  flow control: a write while full is dropped (wfull tells); a general FIFO.
-//   HOLD_FULL = 0  a writer that cannot wait (the demuxes give a word every word cycle): every
-//                  write is taken. wfull still tells what the writer sees, but no write waits on
-//                  it; the depth must then hold every word from its write to its read.
-// Depth D = 2**AW. With equal word rates (a write every read period T, as the strobe's words into
-// the logic's 750 MHz clock), a word written at w is in wq1_q at the first read edge after the
-// pointer arrives (w + up to 400 ps, the SDC's bound, + up to T), in wq2_q one read edge later;
-// rempty (from registers, EMPTY_REG = 0) falls then, so the word is read on the next read edge: at
-// most 3 T + 400 ps after its write, and at least 2 T. Its entry is written again D T after w, so
-// D = 4 holds every word with T - 400 ps (933 ps at 750 MHz) to spare, and nothing smaller does.
-// A writer that waits on wfull (HOLD_FULL = 1) sees a read 1 to 1.5 T later again (two flops on
-// the write clock at twice the rate), so at equal rates it needs D = 8 not to drop a word.
-// EMPTY_REG = 1 registers rempty (one read cycle more of latency); 0 takes it as the compare of
-// the read pointer with the synchronised write pointer, both registers.
-// A read while empty does nothing.
+// set_max_delay (flow/catrak_top.sdc; the tag memory's name, tagmem_q, is one of the memory's).
 //
 // The memory's write enable comes in MR groups (we, all copies equal), so that its nets stay
 // small: a group's entry enable is we[g] and the one-hot entry, driving W/MR bits; W must be a
-// multiple of MR.
+// multiple of MR. The tag (ELASTIC = 1) takes we[0].
 // The memory has no reset: it is D W plain flops with an enable (no reset net of D W pins, no
 // asynchronous-reset flop with its set pin tied off). An entry is read only after it was
 // written, so its start value is never used; what leaves the FIFO is gated instead: rdata is the
 // AND-OR of the D entries with a one-hot read select (rsel) that is the read pointer's entry
-// while rempty = 0 and all zeros while rempty = 1, so rdata is 0 (a known value, never an unwritten
-// entry's) whenever it holds no word, and the word at the read pointer otherwise. rempty already
-// says when rdata holds a word (a reader takes rdata only then), so the gate adds no flag and no
-// cycle; in gates it is the select itself (D AND gates, not W).
+// while a word is there (rempty = 0) and all zeros otherwise, so rdata is 0 (a known value, never
+// an unwritten entry's) whenever it holds no word. In gates the gate is the select itself (D AND
+// gates, not W).
 // Start state (wrst and rrst asynchronous, active high, each released in its own domain): both
-// pointers and both synchronisers 0, the one-hot write entry 1 (entry 0), rempty = 1, wfull = 0,
-// rdata = 0; the memory unknown until written.
-// Flags: wfull in the write domain (compared from registers), rempty in the read domain.
+// pointers and the synchronisers 0, the one-hot write entry 1 (entry 0), rempty = 1, wfull = 0,
+// rerr = 0, rdata = 0; the memory unknown until written.
 `timescale 1ps/1ps
 `default_nettype none
 
 module word_fifo #(
     parameter int W  = 24,               // word width
     parameter int AW = 3,                // address bits (depth 2**AW), at least 2
-    parameter bit HOLD_FULL = 1'b1,      // 1: a write while full is dropped; 0: no write waits
-    parameter bit EMPTY_REG = 1'b1,      // 1: rempty a register; 0: a compare of two registers
+    parameter bit ELASTIC = 1'b0,        // 1: equal rates, no waiting, re-centred read point
+    parameter bit EMPTY_REG = 1'b1,      // (ELASTIC = 0) 1: rempty a register; 0: a compare
     parameter int MR = 1                 // the memory's write-enable groups (W / MR bits each)
 ) (
     input  wire          wclk,
     input  wire          wrst,           // asynchronous, active high, released on wclk
-    input  wire [MR-1:0] we,             // write wdata on this wclk edge (dropped while wfull): one
-                                         // copy a memory group (bits [g W/MR +: W/MR]), all equal
-                                         // (the pointers take we[0])
+    input  wire [MR-1:0] we,             // write wdata on this wclk edge (ELASTIC = 0: dropped while
+                                         // wfull): one copy a memory group (bits [g W/MR +: W/MR]),
+                                         // all equal (the pointers take we[0])
     input  wire  [W-1:0] wdata,
-    output wire          wfull,          // from registers (with HOLD_FULL no write is taken while 1)
+    output wire          wfull,          // from registers (ELASTIC = 0); 0 with ELASTIC = 1
     input  wire          rclk,
     input  wire          rrst,           // asynchronous, active high, released on rclk
-    input  wire          re,             // take the word at rdata on this rclk edge (if not empty)
-    output logic [W-1:0] rdata,          // the word at the read pointer (oldest unread); 0 while rempty
-    output wire          rempty
+    input  wire          re,             // (ELASTIC = 0) take the word at rdata on this rclk edge
+    input  wire          recentre,       // (ELASTIC = 1) an rclk pulse: set the read point again
+    output logic [W-1:0] rdata,          // the word at the read pointer; 0 while rempty
+    output wire          rempty,         // no word at rdata this cycle
+    output wire          rerr            // (ELASTIC = 1) rclk: the word read on the last edge was
+                                         // not the one expected (written over or not yet written)
 );
     localparam int D = 1 << AW;
 
-    logic [AW:0]  wbin_q, wgray_q, rq1_q, rq2_q;
-    logic [AW:0]  rbin_q, rgray_q, wq1_q, wq2_q;
+    logic [AW:0]  wbin_q, wgray_q;
+    logic [AW:0]  wq1_q, wq2_q;
 
     // ---------------- write domain ----------------
-    // Timing at 1.5 GHz: full is compared from registers (the pointer written and the read
-    // pointer synchronised), and the entry to write is a one-hot register (woh_q) beside the
-    // binary pointer, so that the memory's enables are an AND of three registers and a buffer
-    // tree, not a decoder behind the increment.
+    // Timing at 1.5 GHz: the entry to write is a one-hot register (woh_q) beside the binary
+    // pointer, so that the memory's enables are an AND of registers and a buffer tree, not a
+    // decoder behind the increment; full (ELASTIC = 0) is compared from registers.
     logic [D-1:0] woh_q;                 // one-hot: the entry the next write takes
-    wire [AW:0]   rq2_full = {~rq2_q[AW:AW-1], rq2_q[AW-2:0]};
-    assign        wfull   = (wgray_q == rq2_full);
-    wire [MR-1:0] wr_m    = we & {MR{~wfull | ~HOLD_FULL}};
+    wire          full_c;
+    wire [MR-1:0] wr_m    = we & {MR{~full_c}};
     wire          wr      = wr_m[0];
     wire [AW:0]   wbin_n  = wbin_q + {{AW{1'b0}}, wr};
     wire [AW:0]   wgray_n = wbin_n ^ (wbin_n >> 1);
+    assign        wfull   = full_c;
 
     logic [D-1:0] rsel;                  // read domain: the entry at rdata, none while rempty
     for (genvar g = 0; g < MR; g++) begin : g_mem
@@ -105,41 +149,109 @@ module word_fifo #(
             wbin_q  <= '0;
             wgray_q <= '0;
             woh_q   <= {{(D-1){1'b0}}, 1'b1};
-            rq1_q   <= '0;
-            rq2_q   <= '0;
         end else begin
             wbin_q  <= wbin_n;
             wgray_q <= wgray_n;
             if (wr) woh_q <= {woh_q[D-2:0], woh_q[D-1]};
-            rq1_q   <= rgray_q;
-            rq2_q   <= rq1_q;
         end
     end
 
-    // ---------------- read domain ----------------
-    logic         rempty_q;
-    wire          rempty_c = (rgray_q == wq2_q);
-    assign        rempty  = EMPTY_REG ? rempty_q : rempty_c;
-    wire          rd      = re & ~rempty;
-    always_comb
-        for (int i = 0; i < D; i++) rsel[i] = ~rempty & (rbin_q[AW-1:0] == AW'(i));
-    wire [AW:0]   rbin_n  = rbin_q + {{AW{1'b0}}, rd};
-    wire [AW:0]   rgray_n = rbin_n ^ (rbin_n >> 1);
-
+    // the write pointer's synchroniser (both kinds)
     always_ff @(posedge rclk or posedge rrst) begin
         if (rrst) begin
-            rbin_q   <= '0;
-            rgray_q  <= '0;
-            wq1_q    <= '0;
-            wq2_q    <= '0;
-            rempty_q <= 1'b1;
+            wq1_q <= '0;
+            wq2_q <= '0;
         end else begin
-            rbin_q   <= rbin_n;
-            rgray_q  <= rgray_n;
-            wq1_q    <= wgray_q;
-            wq2_q    <= wq1_q;
-            rempty_q <= (rgray_n == wq2_q);
+            wq1_q <= wgray_q;
+            wq2_q <= wq1_q;
         end
+    end
+
+    if (ELASTIC) begin : g_elastic
+        // ---------------- write domain: the tag ----------------
+        logic tagmem_q [D];                  // the lap bit of each entry's last write (no reset)
+        always_ff @(posedge wclk) begin
+            for (int i = 0; i < D; i++)
+                if (wr & woh_q[i]) tagmem_q[i] <= wbin_q[AW];
+        end
+        assign full_c = 1'b0;
+
+        // ---------------- read domain ----------------
+        logic [AW:0]  rbin_q;                // the pointer of the word at rdata
+        logic [D-1:0] rsel_q;                // its one-hot entry while rvalid, else 0
+        logic         run_q, req_q, val_q, err_q;
+        logic         rtag;
+        wire  [AW:0]  ws;                    // the synchronised write pointer, binary
+        for (genvar i = 0; i <= AW; i++) begin : g_g2b
+            assign ws[i] = ^wq2_q[AW:i];
+        end
+        // the start: the synchronised pointer on its second lap (wq2_q's top bit is the binary's)
+        wire          start_c = ~run_q & ~req_q & wq2_q[AW];
+        wire  [AW:0]  rbin_n  = req_q ? ws : rbin_q + 1'b1;
+        wire          val_n   = run_q & ~req_q;
+        always_comb begin
+            rtag = 1'b0;
+            for (int i = 0; i < D; i++) rtag = rtag | (tagmem_q[i] & rsel_q[i]);
+        end
+        always_ff @(posedge rclk or posedge rrst) begin
+            if (rrst) begin
+                rbin_q <= '0;
+                rsel_q <= '0;
+                run_q  <= 1'b0;
+                req_q  <= 1'b0;
+                val_q  <= 1'b0;
+                err_q  <= 1'b0;
+            end else begin
+                req_q  <= start_c | (recentre & run_q);
+                if (req_q) run_q <= 1'b1;
+                rbin_q <= rbin_n;
+                val_q  <= val_n;
+                for (int i = 0; i < D; i++)
+                    rsel_q[i] <= val_n & (rbin_n[AW-1:0] == AW'(i));
+                err_q  <= val_q & (rtag ^ rbin_q[AW]);
+            end
+        end
+        assign rsel   = rsel_q;
+        assign rempty = ~val_q;
+        assign rerr   = err_q;
+    end else begin : g_general
+        // ---------------- write domain: full ----------------
+        logic [AW:0] rq1_q, rq2_q;
+        logic [AW:0] rbin_q, rgray_q;
+        wire  [AW:0] rq2_full = {~rq2_q[AW:AW-1], rq2_q[AW-2:0]};
+        assign       full_c   = (wgray_q == rq2_full);
+        always_ff @(posedge wclk or posedge wrst) begin
+            if (wrst) begin
+                rq1_q <= '0;
+                rq2_q <= '0;
+            end else begin
+                rq1_q <= rgray_q;
+                rq2_q <= rq1_q;
+            end
+        end
+
+        // ---------------- read domain ----------------
+        logic        rempty_q;
+        wire         rempty_c = (rgray_q == wq2_q);
+        assign       rempty  = EMPTY_REG ? rempty_q : rempty_c;
+        wire         rd      = re & ~rempty;
+        always_comb
+            for (int i = 0; i < D; i++) rsel[i] = ~rempty & (rbin_q[AW-1:0] == AW'(i));
+        wire [AW:0]  rbin_n  = rbin_q + {{AW{1'b0}}, rd};
+        wire [AW:0]  rgray_n = rbin_n ^ (rbin_n >> 1);
+
+        always_ff @(posedge rclk or posedge rrst) begin
+            if (rrst) begin
+                rbin_q   <= '0;
+                rgray_q  <= '0;
+                rempty_q <= 1'b1;
+            end else begin
+                rbin_q   <= rbin_n;
+                rgray_q  <= rgray_n;
+                rempty_q <= (rgray_n == wq2_q);
+            end
+        end
+        assign rerr = 1'b0;
     end
 
 endmodule

@@ -1,10 +1,18 @@
-"""word_fifo's inputs for its cocotb benches (tb_fifo, tb_xfifo)."""
+"""word_fifo's inputs for its cocotb benches (tb_fifo, tb_xfifo), and the benches' case limit."""
+import os
+
+# Every case of the FIFO benches ends by simulated time at the latest (cocotb's timeout_time, a
+# count of simulated ns, not wall time), so that a broken FIFO fails instead of hanging. The logic
+# bench sets it for each bench (catrak/logicbench.py, env BENCH_LIMIT_NS); run alone, a bench
+# takes this default.
+LIMIT_NS = float(os.environ.get("BENCH_LIMIT_NS", "400000"))
 
 
 def hold_in_reset(dut):
-    """Both sides of the FIFO in reset, nothing written or read."""
+    """Both sides of the FIFO in reset, nothing written or read, no re-centre asked."""
     dut.we.value = 0
     dut.re.value = 0
+    dut.recentre.value = 0
     dut.wdata.value = 0
     dut.wrst.value = 1
     dut.rrst.value = 1

@@ -5,12 +5,29 @@ Each rck cycle every bit's even and odd rx_dmx4 words (rx_e, rx_o, four bits eac
 up bits (rx_u) change 30 ps after rck rises, as the demuxes' do, from seeded random streams. A
 Python reference packs them as rx_last2to1 and catrak_crossing do: half = {o3, e3, ..., o0, e0}, a
 word is two consecutive halves (the older in the low byte), up[k] = the even input of pair k.
-Cases:
+Sampling: rx_valid, rx_word, rx_up and rx_err are taken on clk's rising edge, the edge on which
+catrak_logic's w_q and v_q take them (cocotb reads the values before that edge's updates).
+Drift: rck's period is 4 ps short (long) for each rck period while its phase is behind (ahead of)
+the program's target, so its edges come earlier (forward, +) or later (backward, -) by the sum.
+Each read is placed in the streams by its sixteen words (256 random bits: one stream position);
+a read is right when it is the position two rck cycles after the last read's (the first read
+after the start, or after a re-centre's window, sets it) and its up bits are that position's.
+The first word after reset may be rx_last2to1's start-up word ({half, 8'h00}: its older half the
+reset's 0), which no stream position gives; it is skipped when it is that.
+Cases (each ends by simulated time at the latest, BENCH_LIMIT_NS, and every loop is bounded):
   words_in_order_every_phase  clk started at 8 phases over its period: once rx_valid rises it stays
-                              1, and every bit's words (and up bits) read are consecutive words of
-                              its stream, in order, none lost or doubled, with one and the same word
-                              boundary and stream position for all sixteen bits
+                              1, every bit's words and up bits are consecutive words of its stream,
+                              in order, none lost or doubled, one and the same stream position for
+                              all sixteen bits, and rx_err stays 0
+  drift_and_recentre          at two clk phases: rck drifts forward to +800 ps (the drift stated in
+                              the crossing's header) and stays: no word lost, rx_err 0; it drifts on
+                              (to at most +3000 ps, beyond what four words hold from any phase) until
+                              a word is lost: rx_err is 1 on the cycle after each wrong read and
+                              after no right one; then a recentre pulse: within 8 cycles the words
+                              are right again, in order, and rx_err stays 0 to the end
 """
+import os
+
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
@@ -20,6 +37,10 @@ from sigval import value as val
 NB = 16
 RCK_PS = 666
 CLK_PS = 1332
+STATED_PS = 800            # the drift the crossing carries each way (its header)
+STEP_PS = 4
+RECENTRE_CYCLES = 8
+LIMIT_NS = float(os.environ.get("BENCH_LIMIT_NS", "400000"))
 
 
 def half(e, o):
@@ -31,107 +52,252 @@ def half(e, o):
     return h
 
 
-async def run_phase(dut, phase_ps, n_cycles, seed):
-    rng = np.random.default_rng(seed)
-    e = rng.integers(0, 16, (n_cycles, NB))
-    o = rng.integers(0, 16, (n_cycles, NB))
-    u = rng.integers(0, 16, (n_cycles, NB))
-    dut.rx_e.value = 0
-    dut.rx_o.value = 0
-    dut.rx_u.value = 0
-    dut.rst.value = 1
-    rck = cocotb.start_soon(Clock(dut.rck, RCK_PS, unit="ps").start())
-    await Timer(phase_ps + 1, unit="ps")
-    clk = cocotb.start_soon(Clock(dut.clk, CLK_PS, unit="ps").start())
-    await Timer(6000, unit="ps")
-    await Timer(137, unit="ps")              # rst falls at no particular phase of either clock
-    dut.rst.value = 0
-    read = []                                 # (words [NB], ups [NB]) of each valid cycle
-    gaps = [0]
+class Streams:
+    """The demuxes' seeded streams and the reference words: pos(words) -> stream cycle."""
 
-    async def drive():
-        for c in range(n_cycles):
+    def __init__(self, n_cycles, seed):
+        rng = np.random.default_rng(seed)
+        self.n = n_cycles
+        self.e = rng.integers(0, 16, (n_cycles, NB))
+        self.o = rng.integers(0, 16, (n_cycles, NB))
+        self.u = rng.integers(0, 16, (n_cycles, NB))
+        self.halves = [[half(int(self.e[c, b]), int(self.o[c, b])) for b in range(NB)]
+                       for c in range(n_cycles)]
+        self.at = {}
+        for c in range(n_cycles - 1):
+            self.at.setdefault(tuple(self.word(c, b) for b in range(NB)), []).append(c)
+
+    def word(self, c, b):
+        return self.halves[c][b] | (self.halves[c + 1][b] << 8)
+
+    def up(self, c, b):
+        return int(self.u[c, b]) | (int(self.u[c + 1, b]) << 4)
+
+    def place(self, words, ups):
+        """The stream cycle of a read's older half, or None when no single one gives it (with
+        its up bits)."""
+        cs = self.at.get(tuple(words), [])
+        cs = [c for c in cs if all(ups[b] == self.up(c, b) for b in range(NB))]
+        return cs[0] if len(cs) == 1 else None
+
+    def startup(self, words, ups):
+        return all((w & 0xFF) == 0 for w in words) and all((p & 0xF) == 0 for p in ups)
+
+
+class Run:
+    def __init__(self, dut, phase_ps, n_cycles, seed):
+        self.dut, self.phase_ps = dut, phase_ps
+        self.s = Streams(n_cycles, seed)
+        self.drift = 0
+        self.target = 0
+        self.on = True
+        self.cycle = 0             # clk edges since rst fell
+        self.exp = None
+        self.quiet_until = -1
+        self.seen = False
+        self.reads = []            # (cycle, drift, position or None, right or None)
+        self.flags = {}            # read cycle -> rx_err on the next edge
+        self.gaps = 0
+        self.first_wrong = None
+        self.freeze_on_wrong = False
+        self.pulses = []
+        self.skipped = 0
+
+    async def rck(self):
+        dut = self.dut
+        while self.on:
+            d = 0
+            if self.target > self.drift:
+                d = min(STEP_PS, self.target - self.drift)
+            elif self.target < self.drift:
+                d = -min(STEP_PS, self.drift - self.target)
+            self.drift += d
+            p = RCK_PS - d
+            dut.rck.value = 1
+            await Timer(p // 2, unit="ps")
+            dut.rck.value = 0
+            await Timer(p - p // 2, unit="ps")
+
+    async def drive(self):
+        dut, s = self.dut, self.s
+        for c in range(s.n):
             await RisingEdge(dut.rck)
             await Timer(30, unit="ps")
             ev = ov = uv = 0
             for b in range(NB):
-                ev |= int(e[c, b]) << (4 * b)
-                ov |= int(o[c, b]) << (4 * b)
-                uv |= int(u[c, b]) << (4 * b)
+                ev |= int(s.e[c, b]) << (4 * b)
+                ov |= int(s.o[c, b]) << (4 * b)
+                uv |= int(s.u[c, b]) << (4 * b)
             dut.rx_e.value = ev
             dut.rx_o.value = ov
             dut.rx_u.value = uv
 
-    async def take(limit):
-        seen = False
+    async def take(self, limit):
+        dut, s = self.dut, self.s
+        prev = None
         for _ in range(limit):
-            await FallingEdge(dut.clk)
-            if val(dut.rx_valid):
-                seen = True
-                w = val(dut.rx_word)
-                up = val(dut.rx_up)
-                read.append(([(w >> (16 * b)) & 0xFFFF for b in range(NB)],
-                             [(up >> (8 * b)) & 0xFF for b in range(NB)]))
-            elif seen:
-                gaps[0] += 1
+            await RisingEdge(dut.clk)
+            self.cycle += 1
+            c = self.cycle
+            err = val(dut.rx_err)
+            if prev is not None:
+                self.flags[prev] = err
+            prev = None
+            if not val(dut.rx_valid):
+                if self.seen and c > self.quiet_until:
+                    self.gaps += 1
+                continue
+            prev = c
+            w = val(dut.rx_word)
+            up = val(dut.rx_up)
+            words = [(w >> (16 * b)) & 0xFFFF for b in range(NB)]
+            ups = [(up >> (8 * b)) & 0xFF for b in range(NB)]
+            first = not self.seen
+            self.seen = True
+            if first and s.startup(words, ups):
+                self.skipped = 1
+                self.reads.append((c, self.drift, None, None))
+                continue
+            pos = s.place(words, ups)
+            if c <= self.quiet_until:
+                self.reads.append((c, self.drift, pos, None))
+                self.exp = None
+                continue
+            if self.exp is None:
+                self.exp = pos
+            right = pos is not None and pos == self.exp
+            self.exp = None if self.exp is None else self.exp + 2
+            self.reads.append((c, self.drift, pos, right))
+            if not right and self.first_wrong is None:
+                self.first_wrong = (c, self.drift)
+                if self.freeze_on_wrong:
+                    self.target = self.drift
 
-    d = cocotb.start_soon(drive())
-    t = cocotb.start_soon(take(limit=n_cycles // 2 - 8))
-    await d
-    await t
-    rck.cancel()
-    clk.cancel()
-    await Timer(3000, unit="ps")
-    return e, o, u, read, gaps[0]
+    async def program(self, steps):
+        """(clk cycle, action, value): 'drift' sets the target, 'recentre' a one-cycle pulse,
+        'after_wrong' waits for the first wrong read and then so many cycles."""
+        dut = self.dut
+        for cyc, action, v in steps:
+            if action == "after_wrong":
+                while self.first_wrong is None:
+                    await FallingEdge(dut.clk)
+                cyc = self.first_wrong[0] + v
+                action, v = "recentre", None
+            while self.cycle < cyc:
+                await FallingEdge(dut.clk)
+            if action == "drift":
+                self.target = v
+            elif action == "recentre":
+                await FallingEdge(dut.clk)
+                dut.recentre.value = 1
+                self.pulses.append(self.cycle + 1)
+                self.quiet_until = self.cycle + RECENTRE_CYCLES
+                await FallingEdge(dut.clk)
+                dut.recentre.value = 0
+
+    async def go(self, steps=()):
+        dut = self.dut
+        dut.rx_e.value = 0
+        dut.rx_o.value = 0
+        dut.rx_u.value = 0
+        dut.recentre.value = 0
+        dut.rst.value = 1
+        dut.rck.value = 0
+        dut.clk.value = 0
+        rk = cocotb.start_soon(self.rck())
+        await Timer(self.phase_ps + 1, unit="ps")
+        ck = cocotb.start_soon(Clock(dut.clk, CLK_PS, unit="ps").start())
+        # rst falls at one time after rck's start whatever the phase (so the words' write edges
+        # are the same in every run and clk's phase against them is phase_ps), at no particular
+        # phase of either clock
+        await Timer(8137 - self.phase_ps - 1, unit="ps")
+        dut.rst.value = 0
+        d = cocotb.start_soon(self.drive())
+        pg = cocotb.start_soon(self.program(list(steps)))
+        await self.take(limit=self.s.n // 2 - 8)
+        self.on = False
+        for t in (pg, d, rk, ck):
+            t.cancel()
+        await Timer(3000, unit="ps")
+        return self
+
+    def wrong(self):
+        return [r for r in self.reads if r[3] is False]
+
+    def flag_mismatch(self):
+        """Checked reads whose rx_err (on the next edge) is not exactly 'this read was wrong'."""
+        return [(c, right, self.flags[c]) for c, _, _, right in self.reads
+                if right is not None and c in self.flags and self.flags[c] != (0 if right else 1)]
 
 
-def check(e, o, u, read):
-    """Words read against the streams. The first word after reset may be rx_last2to1's start-up
-    word ({half, 8'h00}: its older half is the reset's 0), which no stream pair gives; it is
-    skipped when it is that. Then the cycle index c0 of the next word's older half (the same for
-    every bit) is found, and every later read word must be the next pair of halves.
-    Returns (c0, problems)."""
-    n = e.shape[0]
-    halves = [[half(int(e[c, b]), int(o[c, b])) for b in range(NB)] for c in range(n)]
-    words = lambda c, b: halves[c][b] | (halves[c + 1][b] << 8)
-    ups = lambda c, b: int(u[c, b]) | (int(u[c + 1, b]) << 4)
-    skip = 0
-    if all((w & 0xFF) == 0 for w in read[0][0]) and all((p & 0xF) == 0 for p in read[0][1]):
-        skip = 1
-    first = read[skip][0]
-    starts = [c for c in range(n - 1) if all(words(c, b) == first[b] for b in range(NB))]
-    if len(starts) != 1:
-        return None, [f"word {skip} found at {len(starts)} stream positions"]
-    c0 = starts[0]
-    if skip and any((read[0][0][b] >> 8) != halves[c0 - 1][b] for b in range(NB)):
-        return c0, ["the start-up word's newer half is not the half before the first word"]
-    bad = []
-    for j, (w, up) in enumerate(read[skip:]):
-        c = c0 + 2 * j
-        if c + 1 >= n:
-            break
-        for b in range(NB):
-            if w[b] != words(c, b) or up[b] != ups(c, b):
-                bad.append(f"word {j} bit {b}: {w[b]:#06x}/{up[b]:#04x} for "
-                           f"{words(c, b):#06x}/{ups(c, b):#04x}")
-    return c0, bad
-
-
-@cocotb.test()
+@cocotb.test(timeout_time=LIMIT_NS, timeout_unit="ns")
 async def words_in_order_every_phase(dut):
-    """Eight clk phases: the sixteen bits' words and up bits in order, none lost, no gap."""
+    """Eight clk phases: the sixteen bits' words and up bits in order, none lost, no gap, no
+    rx_err."""
     problems = []
     for k in range(8):
         phase = int(round(k * CLK_PS / 8))
-        e, o, u, read, gaps = await run_phase(dut, phase, 240, 100 + k)
-        if len(read) < 100:
-            problems.append(f"phase {phase} ps: {len(read)} words read of about 110")
+        run = await Run(dut, phase, 240, 100 + k).go()
+        n = len([r for r in run.reads if r[3] is not None])
+        if n < 100:
+            problems.append(f"phase {phase} ps: {n} words read of about 110")
             continue
-        c0, bad = check(e, o, u, read)
-        if gaps:
-            problems.append(f"phase {phase} ps: {gaps} cycles without rx_valid after the first word")
-        if bad:
-            problems.append(f"phase {phase} ps: {len(bad)} wrong; first {bad[0]}")
-        dut._log.info("phase %d ps: %d words of 16 bits in order from stream cycle %s, %d gaps",
-                      phase, len(read), c0, gaps)
+        if run.gaps:
+            problems.append(f"phase {phase} ps: {run.gaps} cycles without rx_valid after the first")
+        if run.wrong():
+            problems.append(f"phase {phase} ps: {len(run.wrong())} wrong; first at cycle "
+                            f"{run.wrong()[0][0]}")
+        if any(run.flags.values()):
+            problems.append(f"phase {phase} ps: rx_err raised")
+        first = [r for r in run.reads if r[3] is not None][0]
+        dut._log.info("phase %d ps: %d words of 16 bits in order from stream cycle %s (start-up "
+                      "word %s), %d gaps", phase, n, first[2], "skipped" if run.skipped else "none",
+                      run.gaps)
+    assert not problems, "; ".join(problems[:5])
+
+
+@cocotb.test(timeout_time=LIMIT_NS, timeout_unit="ns")
+async def drift_and_recentre(dut):
+    """Two clk phases: +800 ps held with no loss; on to a loss with rx_err after each wrong
+    read; a recentre pulse brings the words back within 8 cycles, rx_err 0 after."""
+    problems = []
+    for k, phase in enumerate((0, CLK_PS // 2)):
+        run = Run(dut, phase, 1400, 200 + k)
+        run.freeze_on_wrong = True
+        hold = 30 + STATED_PS // STEP_PS // 2 + 20
+        steps = [(30, "drift", STATED_PS), (hold + 30, "drift", 3000), (None, "after_wrong", 20)]
+        await run.go(steps)
+        at_stated = [r for r in run.reads if r[0] < hold + 30 and r[1] == STATED_PS]
+        if not at_stated:
+            problems.append(f"phase {phase} ps: the drift did not reach {STATED_PS} ps")
+        if run.first_wrong is None:
+            problems.append(f"phase {phase} ps: no word lost by +3000 ps")
+            continue
+        c0, d0 = run.first_wrong
+        if d0 <= STATED_PS:
+            problems.append(f"phase {phase} ps: a word lost at {d0} ps, within the stated drift")
+        if run.flags.get(c0) != 1:
+            problems.append(f"phase {phase} ps: no rx_err after the first wrong read")
+        mm = run.flag_mismatch()
+        if mm:
+            problems.append(f"phase {phase} ps: rx_err not exactly after the wrong reads: {mm[:3]}")
+        if len(run.pulses) != 1:
+            problems.append(f"phase {phase} ps: the recentre pulse was not given")
+            continue
+        p = run.pulses[0]
+        after = [r for r in run.reads if r[0] > p + RECENTRE_CYCLES]
+        if len(after) < 30 or not all(r[3] for r in after):
+            problems.append(f"phase {phase} ps: {sum(1 for r in after if not r[3])} of "
+                            f"{len(after)} reads wrong after the recentre")
+        # (the reads up to the edge after the pulse's are the old read point's, wrong ones
+        # flagged as before; the new read point's words from there on)
+        if any(run.flags.get(r[0]) for r in run.reads if r[0] >= p + 2):
+            problems.append(f"phase {phase} ps: rx_err after the recentre")
+        if run.gaps:
+            problems.append(f"phase {phase} ps: {run.gaps} cycles without rx_valid outside the "
+                            f"recentre")
+        dut._log.info("phase %d ps: no loss at +%d ps; first word lost at %+d ps (cycle %d), "
+                      "%d wrong reads, each with rx_err the cycle after; recentre at cycle %d: "
+                      "%d reads right after it", phase, STATED_PS, d0, c0, len(run.wrong()), p,
+                      len(after))
     assert not problems, "; ".join(problems[:5])

@@ -14,13 +14,16 @@ Cases:
                               stopped, wfull rises after exactly eight writes and a ninth write is
                               dropped; then eight reads give the eight words and rempty rises after
                               the eighth
+Every loop is bounded (the writer and the reader by 20 edges a word), and each case ends by
+simulated time at the latest (fifo_ports.LIMIT_NS), so a broken FIFO fails and does not hang.
+The FIFO is the general kind (ELASTIC = 0); recentre is held at 0 and rerr is not used.
 """
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from sigval import value as val
-from fifo_ports import hold_in_reset
+from fifo_ports import hold_in_reset, LIMIT_NS
 
 DEPTH = 8
 W_PS = 666
@@ -39,9 +42,11 @@ async def reset(dut, r_ps):
 async def writer(dut, words, rng, every, log):
     """Write words in order: on each falling edge offer the next one (on `every`-th edges, or
     seeded at random when every == 0); it is written on the next rising edge where wfull, read
-    on this falling edge (it changes on rising edges only), is 0."""
+    on this falling edge (it changes on rising edges only), is 0. At most `limit` edges: a FIFO
+    that stays full ends the loop (and its case fails on the words' count)."""
     i, n, full_seen = 0, 0, 0
-    while i < len(words):
+    limit = 20 * len(words)
+    while i < len(words) and n < limit:
         await FallingEdge(dut.wclk)
         full = val(dut.wfull)
         full_seen += full
@@ -94,21 +99,21 @@ async def stream(dut, r_ps, every, p_read, seed):
     return log
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=LIMIT_NS, timeout_unit="ns")
 async def words_in_order_slow_reader(dut):
     """A fast writer and a slower, gappy reader: every word once, in order; wfull seen."""
     log = await stream(dut, 1334, 0, 0.75, 5)
     assert log["full_seen"] > 0, "wfull was never seen with a writer faster than the reader"
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=LIMIT_NS, timeout_unit="ns")
 async def words_in_order_fast_reader(dut):
     """A writer on every second edge and a faster reader: every word once, in order; rempty seen."""
     log = await stream(dut, 570, 2, 1.0, 9)
     assert log["empty_seen"] > 100, f"rempty seen on {log['empty_seen']} read cycles only"
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=LIMIT_NS, timeout_unit="ns")
 async def full_and_empty(dut):
     """Flags after reset, wfull after exactly eight writes, a ninth dropped, rempty after eight reads."""
     await reset(dut, 1334)

@@ -14,7 +14,9 @@ memory has no reset by design (rtl/word_fifo.sv: an entry is read only after it 
 the read data is 0 while the FIFO is empty); with rck running its four entries are written within
 the 40 cycles, so the walk inside finds them known like every other flop. (With rck held at 0,
 as before the memory lost its reset, the write side never left reset and nothing of the crossing
-ran in this test.)"""
+ran in this test.) For catrak_top the crossing's ports to catrak_logic inside the top (rx_valid,
+rx_recentre, rx_err) count as outputs too, and after the 40 cycles the crossing must have set its
+read point by itself once rck runs (rx_valid = 1, rx_err = 0)."""
 import json
 import os
 import re
@@ -124,6 +126,17 @@ async def no_unknown_after_reset(dut):
     total += n
     where += ["running: " + x for x in w]
     checked = len(outs)
+    started = None
+    if TOP == "catrak_top":
+        # the crossing's ports to catrak_logic, inside the top: known like an output, and with
+        # rck running the crossing has set its read point by itself (rx_valid 1, rx_err 0)
+        inside = ["rx_valid", "rx_recentre", "rx_err"]
+        n, w = unknown_bits(dut, inside)
+        total += n
+        where += ["running: " + x for x in w]
+        checked += len(inside)
+        if not n:
+            started = (int(dut.rx_valid.value), int(dut.rx_err.value))
     inner = inner_unknown(dut)
     dut._log.info("%s: %d signals inside with an unknown bit %s", TOP, len(inner), inner[:5])
     if TOP == "catrak_logic":
@@ -146,4 +159,7 @@ async def no_unknown_after_reset(dut):
                   f, indent=1)
     dut._log.info("%s: %d outputs, %d unknown bits", TOP, len(outs), total)
     assert total == 0, f"{total} unknown output bits: {where[:5]}"
+    if TOP == "catrak_top":
+        assert started == (1, 0), (f"the crossing has not started by itself 40 cycles after reset "
+                                   f"(rx_valid, rx_err) = {started}")
     assert not inner, f"{len(inner)} signals inside hold X or Z after reset: {inner[:5]}"

@@ -56,9 +56,10 @@
 // estimated temperature coefficients). The FIFO carries 933 ps forward (rck's edges earlier) and
 // 1333 ps backward from any start phase with the SDC's path bounds taken whole (word_fifo's
 // header); a drift beyond that loses words, and each lost word raises rx_err. Checked in
-// zero-delay simulation only (tests/cocotb/tb_xfifo.py, tb_cross.py: +-800 ps from eight start
-// phases with no word lost and no rx_err, the first loss and rx_err beyond it); no timing of the
-// routed netlist checks the read point.
+// zero-delay simulation only (the cocotb benches: word_fifo alone, tb_xfifo.py, +-800 ps from eight
+// start phases with no word lost and no rerr, the first loss beyond it with rerr on each wrong
+// read, re-centres; this block, tb_cross.py, +800 ps at two phases, a loss with rx_err beyond it and
+// a recentre); no timing of the routed netlist checks the read point.
 // The detector's up bits (rx_u, four a 1.5 GHz cycle, each aligned
 // with the odd sampler's bit of its pair) are packed by a second rx_last2to1 with the odd input
 // tied to 0, so up pair k lands at its word[2k]; the tied-off bits and the unused clk750 copies

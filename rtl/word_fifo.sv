@@ -23,25 +23,27 @@
 //   compares the pointers each cycle: the read pointer is set once, at a re-centre, from the
 //   synchronised write pointer, and then counts on its own, so a word is read a fixed time after its
 //   write, whatever that is set to, and a drift of the write clock's phase moves that time by as
-//   much. A flow-controlled reader (re on not empty, the kind before this one) instead reads each
-//   word as soon as its pointer arrives, 2 to 3 T after the write depending on the start phase, so
-//   it can lose no more than it has left to the overwrite at 4 T (as little as T - 400 ps) and,
-//   drifting the other way, its latency grows by a cycle at each empty cycle and never comes back.
-//   Why the pointer crossing only at a re-centre: the two rates are equal by construction, so one
-//   phase measurement is enough; a compare each cycle would need the same depth and would move the
-//   read point with every metastable sample.
+//   much. (A flow-controlled reader, re on not empty, reads each word as soon as its pointer
+//   arrives, 2 T to 3 T + 400 ps after the write by the start phase, so a forward drift of the
+//   rest to 4 T, as little as T - 400 ps, overwrites words unseen; a backward one adds an empty
+//   cycle, a T of latency that a reader of every cycle never gives back.)
+//   Why the pointer is taken only at a re-centre: the two rates are equal by construction, so a
+//   read point once set needs no update; a reader gated by the synchronised pointer every cycle
+//   (the flow-controlled one) has its read point set by the start phase and moved one way only,
+//   a T later at each empty cycle, and nothing sets it back.
 //   Re-centre: on recentre (an rclk pulse; acted on only once running) and once by itself after
 //   reset, when the synchronised write pointer has reached its second lap (4 words written, so every
 //   entry has been written once: the memory has no reset). The request is registered (req_q) and on
-//   the next edge rbin_q takes the synchronised pointer; rvalid is 0 for that one cycle and 1 from
-//   the next on. It completes three rclk edges after the pulse's edge. A re-centre itself raises no
-//   rerr (the check is off while rvalid is 0, and the new pointer reads a word that is there).
-//   Where the read point lands (the timing, every figure from the pointer's path): let the last
-//   write before the edge that loads wq1_q be at phi (0 < phi <= T) before that edge. The word read
-//   at the capture edge R (the edge that takes rdata into the reader's register) was written
-//   a = R - w = 2 T + phi earlier in a zero-delay simulation, so a is 2 T to 3 T; with the
+//   the next edge E rbin_q takes the synchronised pointer; rvalid is 0 for the cycle after E and 1
+//   from the next on, so the reader takes words again from the third edge after the pulse's. A
+//   re-centre itself raises no rerr (the check is off while rvalid is 0, and the new read point's
+//   words are there).
+//   Where the read point lands: at E the synchronised pointer counts the writes before E - 2 T
+//   (wq1_q took it then). If the last of them came phi before E - 2 T (0 < phi <= T), the word read
+//   at each capture edge R (the edge that takes rdata into the reader's register) from then on was
+//   written a = R - w = 2 T + phi before it: 2 T < a <= 3 T in a zero-delay simulation. With the
 //   pointer's path into wq1_q up to 400 ps (the SDC's set_max_delay, which keeps a pointer's bits
-//   within one sampling edge of each other) the synchroniser can miss a write by that much more, so
+//   within one sampling edge of each other) the sample can miss a write by that much more, so
 //   2 T < a <= 3 T + 400 ps. A word is readable at R while it has reached the reader's register
 //   (a >= the memory's read path, bounded at one read period T by the SDC's set_max_delay from the
 //   memory into rclk) and is not yet written over (its entry is written again at a = D T = 4 T; the
@@ -52,9 +54,11 @@
 //   at T = 1333 ps, with the SDC's bounds taken whole. In a zero-delay simulation (no path delay)
 //   the same read point carries T = 1333 ps forward and 2 T = 2667 ps backward from the worst start
 //   phase. The drift the crossing must carry, from the design's figures, is in catrak_crossing's
-//   header (800 ps each way). D = 4 is the fewest entries that hold it: the read point is T wide
-//   (2 T to 3 T, set by where the pointer's sample falls), the readable window D T - T wide, so the
-//   margin each way is about (D - 2) T / 2 less the 400 ps; D = 3 leaves T / 2 - 400 ps forward.
+//   header (800 ps each way). D = 4 is the fewest entries that hold it: the readable window is
+//   D T - T wide (the read path takes up to T), the read point spans T + 400 ps of it, so the two
+//   ways together carry (D - 2) T - 400 ps: 2267 ps at D = 4 (933 + 1333), 933 ps at D = 3, less
+//   than the 1600 ps asked. The read point is set in whole T steps (the pointer's value); the step
+//   taken (the word after the synchronised pointer) gives the split above.
 //   Detection: every entry stores beside its word the write pointer's lap bit wbin_q[AW] of that
 //   write. The reader expects its own pointer's lap bit rbin_q[AW]: the right word's tag equals it;
 //   a word from the lap before (the entry not yet written: a read of a word not yet there) or the lap

@@ -19,8 +19,9 @@ Cases (each ends by simulated time at the latest, BENCH_LIMIT_NS, and every loop
                               1, every bit's words and up bits are consecutive words of its stream,
                               in order, none lost or doubled, one and the same stream position for
                               all sixteen bits, and rx_err stays 0
-  drift_and_recentre          at two clk phases: rck drifts forward to +800 ps (the drift stated in
-                              the crossing's header) and stays: no word lost, rx_err 0; it drifts on
+  drift_and_recentre          at two clk phases: rck drifts backward to -800 ps and forward to +800
+                              ps (the drift stated in the crossing's header), staying at each: no
+                              word lost, rx_err 0; it drifts on
                               (to at most +3000 ps, beyond what four words hold from any phase) until
                               a word is lost: rx_err is 1 on the cycle after each wrong read and
                               after no right one; then a recentre pulse: within 8 cycles the words
@@ -187,6 +188,7 @@ class Run:
                 await FallingEdge(dut.clk)
             if action == "drift":
                 self.target = v
+                self.freeze_on_wrong = v > STATED_PS
             elif action == "recentre":
                 await FallingEdge(dut.clk)
                 dut.recentre.value = 1
@@ -258,18 +260,23 @@ async def words_in_order_every_phase(dut):
 
 @cocotb.test(timeout_time=LIMIT_NS, timeout_unit="ns")
 async def drift_and_recentre(dut):
-    """Two clk phases: +800 ps held with no loss; on to a loss with rx_err after each wrong
-    read; a recentre pulse brings the words back within 8 cycles, rx_err 0 after."""
+    """Two clk phases: -800 and +800 ps held with no loss; on to a loss with rx_err after each
+    wrong read; a recentre pulse brings the words back within 8 cycles, rx_err 0 after."""
     problems = []
     for k, phase in enumerate((0, CLK_PS // 2)):
-        run = Run(dut, phase, 1400, 200 + k)
-        run.freeze_on_wrong = True
-        hold = 30 + STATED_PS // STEP_PS // 2 + 20
-        steps = [(30, "drift", STATED_PS), (hold + 30, "drift", 3000), (None, "after_wrong", 20)]
+        run = Run(dut, phase, 2000, 200 + k)
+        hold = STATED_PS // STEP_PS // 2 + 20          # clk cycles to reach the drift and stay
+        c1 = 30 + hold                                   # from -800 to +800 ps
+        c2 = c1 + 2 * hold                               # on to a loss
+        steps = [(30, "drift", -STATED_PS), (c1, "drift", STATED_PS), (c2, "drift", 3000),
+                 (None, "after_wrong", 20)]
         await run.go(steps)
-        at_stated = [r for r in run.reads if r[0] < hold + 30 and r[1] == STATED_PS]
-        if not at_stated:
-            problems.append(f"phase {phase} ps: the drift did not reach {STATED_PS} ps")
+        drifts = [r[1] for r in run.reads if r[0] < c2]
+        if not drifts or min(drifts) != -STATED_PS or max(drifts) != STATED_PS:
+            problems.append(f"phase {phase} ps: the drift did not reach -{STATED_PS} and "
+                            f"+{STATED_PS} ps")
+        if any(r[3] is False for r in run.reads if r[0] < c2):
+            problems.append(f"phase {phase} ps: a word lost within -{STATED_PS}..+{STATED_PS} ps")
         if run.first_wrong is None:
             problems.append(f"phase {phase} ps: no word lost by +3000 ps")
             continue
@@ -296,7 +303,7 @@ async def drift_and_recentre(dut):
         if run.gaps:
             problems.append(f"phase {phase} ps: {run.gaps} cycles without rx_valid outside the "
                             f"recentre")
-        dut._log.info("phase %d ps: no loss at +%d ps; first word lost at %+d ps (cycle %d), "
+        dut._log.info("phase %d ps: no loss within +-%d ps; first word lost at %+d ps (cycle %d), "
                       "%d wrong reads, each with rx_err the cycle after; recentre at cycle %d: "
                       "%d reads right after it", phase, STATED_PS, d0, c0, len(run.wrong()), p,
                       len(after))

@@ -22,7 +22,9 @@ Cases (each ends by simulated time at the latest: fifo_ports.LIMIT_NS):
                              after its write (the read point the start's re-centre sets), rdata 0
                              on every cycle where rempty is 1
   drift_within_stated_range  at eight start phases, a drift forward to +800 ps, back, backward to
-                             -800 ps and back: no wrong word, no empty cycle, no rerr
+                             -800 ps and back: no wrong word, no empty cycle, no rerr, and every
+                             word read T to 4 T - 400 ps after its write (what the SDC's path
+                             bounds, left out of this simulation, leave readable)
   drift_to_loss_each_phase   at eight start phases, a drift forward (then, from a new start,
                              backward) until the first wrong word, at most 3000 (4300) ps, more than
                              the four words can hold from any phase: a word is lost at each, beyond
@@ -50,6 +52,11 @@ T_PS = 1332                # the read clock (the logic's 750 MHz) and the word p
 STATED_PS = 800            # the drift the crossing must carry each way (catrak_crossing's header)
 STEP_PS = 4                # drift a write-clock period while drifting
 RECENTRE_CYCLES = 8        # a re-centre completes within this many read cycles of its pulse
+# the SDC's bounds that this zero-delay simulation leaves out (rtl/word_fifo.sv): a word reaches
+# the reader's register up to one read period after its write, and the pointer's path into the
+# synchroniser (up to 400 ps) can set the read point that much later
+READ_PATH_PS = T_PS
+POINTER_PS = 400
 MUL = 0x5DEECF
 MASK = (1 << 24) - 1
 INV = pow(MUL, -1, 1 << 24)
@@ -286,6 +293,9 @@ async def drift_within_stated_range(dut):
             bad.append(f"phase {ph} ps: {run.gaps} empty cycles")
         if run.flag_mismatch():
             bad.append(f"phase {ph} ps: rerr wrong at {run.flag_mismatch()[:3]}")
+        if lo is not None and (lo < READ_PATH_PS or hi > 4 * T_PS - POINTER_PS):
+            bad.append(f"phase {ph} ps: ages {lo} to {hi} ps, outside what the SDC's bounds "
+                       f"leave ({READ_PATH_PS} to {4 * T_PS - POINTER_PS} ps)")
         dut._log.info("phase %d ps: drift -%d..+%d ps, %d words, ages %.3f to %.3f T, %d lost",
                       ph, d, d, len(run.checked()), lo / T_PS, hi / T_PS, len(run.wrong()))
     assert not bad, "; ".join(bad[:5])

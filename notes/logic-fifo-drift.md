@@ -48,18 +48,19 @@ synchroniser, one period from the memory into clk): 933 ps forward, 1333 ps back
 | case | figure |
 |---|---|
 | xfifo equal_rates_every_phase | 24 phases: every word in order, no gap, no rerr, read 2.001 to 2.959 T after its write |
-| xfifo drift_within_stated_range | 8 phases, +800 ps and -800 ps: 0 words lost, no rerr, ages 1.40 to 3.48 T |
+| xfifo drift_within_stated_range | 8 phases, +800 ps and -800 ps: 0 words lost, no rerr, ages 1.40 to 3.48 T (inside T to 4 T - 400 ps, what the SDC's bounds leave) |
 | xfifo drift_to_loss_each_phase | 8 phases: first word lost at +1504 to +2668 ps forward, -2672 to -3836 ps backward; rerr exactly on the cycle after each wrong read |
 | xfifo recentre_on_request | 4 phases: re-centre at +1280 ps brings the words back to 2.21 to 2.96 T old; a further +1280 ps loses none (without the re-centre 3 of the 4 phases would be beyond 4 T); words again 3 edges after each pulse |
 | xfifo slower_reader_flags_loss | a 10 % slower reader: words lost, rerr after the first wrong read and after no right one |
 | cross words_in_order_every_phase | 8 clk phases: sixteen bits' words in order, no gap, rx_err 0 |
-| cross drift_and_recentre | 2 phases: +800 ps no loss; first loss at +2672 and +2004 ps with rx_err after each wrong read; recentre: words right again, rx_err 0 after |
+| cross drift_and_recentre | 2 phases: -800 and +800 ps no loss; first loss at +2672 and +2004 ps with rx_err after each wrong read; recentre: words right again, rx_err 0 after |
 
 The same new cases on the design before the fix (HEAD's word_fifo and catrak_crossing in a scratch
 copy, with the new ports tied off: recentre unused, rerr 0) fail: xfifo all five (at the rising edge
 the old read point is 3.25 to 3.96 T old, or 0.0 to 0.2 T where the entry was already written over;
 within +-800 ps 164 to 328 words lost at six of eight phases; forward losses from +176 ps; no rerr),
-cross drift_and_recentre (no rx_err; first loss at +1336 ps at phase 0). A word bit whose path is
+cross drift_and_recentre (no rx_err; at one of its two phases a word lost at +672 ps, within the
+stated drift). A word bit whose path is
 slower than the tag's could fail a little before the tag does; a read point two laps off would match
 the lap bit again (a drift reaches one lap off first; a lasting rate error shows this in
 slower_reader_flags_loss). Not checked: any timing of the routed netlist, metastability.

@@ -28,11 +28,12 @@
 // pulse from catrak_logic's rx_recentre, which the sequencer gives at the end of training, before
 // VERIFY). A re-centre completes three clk edges after the edge that takes the pulse (within 8
 // cycles); the one cycle between has rx_valid = 0, and the words on either side of it may skip or
-// repeat a word; it raises no rx_err. rx_err (a clk pulse, the cycle after the edge that read it,
-// for each word lost: written over before its read, or read before it was written) goes to
-// catrak_logic's rx_err (a sticky error bit). rx_valid is 0 from reset until the first re-centre
-// and for the one cycle of each, 1 otherwise: a word is read every cycle, and one lost shows on
-// rx_err, not on rx_valid.
+// repeat a word. It raises no rx_err: the words read on the edge that takes the pulse and on the
+// next are not checked, so a read point that was losing words stops flagging from there on.
+// rx_err (a clk pulse, the cycle after the edge that read it, for each word lost: written over
+// before its read, or read before it was written) goes to catrak_logic's rx_err (a sticky error
+// bit). rx_valid is 0 from reset until the first re-centre and for the one cycle of each, 1
+// otherwise: a word is read every cycle, and one lost shows on rx_err, not on rx_valid.
 // The drift the crossing carries, from the design's figures (the write clock rck's phase against clk
 // after a re-centre, each way), at the largest corner, ss (tt, ff in brackets):
 //   the tracking loop's whole delay-line range, code 0 to 127 (the datasheet, Per-block
@@ -58,8 +59,8 @@
 // header); a drift beyond that loses words, and each lost word raises rx_err. Checked in
 // zero-delay simulation only (the cocotb benches: word_fifo alone, tb_xfifo.py, +-800 ps from eight
 // start phases with no word lost and no rerr, the first loss beyond it with rerr on each wrong
-// read, re-centres; this block, tb_cross.py, +800 ps at two phases, a loss with rx_err beyond it and
-// a recentre); no timing of the routed netlist checks the read point.
+// read, re-centres; this block, tb_cross.py, -800 and +800 ps at two phases, a loss with rx_err
+// beyond, and a recentre); no timing of the routed netlist checks the read point.
 // The detector's up bits (rx_u, four a 1.5 GHz cycle, each aligned
 // with the odd sampler's bit of its pair) are packed by a second rx_last2to1 with the odd input
 // tied to 0, so up pair k lands at its word[2k]; the tied-off bits and the unused clk750 copies

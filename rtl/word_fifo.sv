@@ -36,8 +36,9 @@
 //   entry has been written once: the memory has no reset). The request is registered (req_q) and on
 //   the next edge E rbin_q takes the synchronised pointer; rvalid is 0 for the cycle after E and 1
 //   from the next on, so the reader takes words again from the third edge after the pulse's. A
-//   re-centre itself raises no rerr (the check is off while rvalid is 0, and the new read point's
-//   words are there).
+//   re-centre raises no rerr: the check is off for the words read on the edge that takes the
+//   pulse and on the load's (the old read point's, which a re-centre may drop or repeat) and while
+//   rvalid is 0, and the new read point's words are there.
 //   Where the read point lands: at E the synchronised pointer counts the writes before E - 2 T
 //   (wq1_q took it then). If the last of them came phi before E - 2 T (0 < phi <= T), the word read
 //   at each capture edge R (the edge that takes rdata into the reader's register) from then on was
@@ -212,7 +213,9 @@ module word_fifo #(
                 val_q  <= val_n;
                 for (int i = 0; i < D; i++)
                     rsel_q[i] <= val_n & (rbin_n[AW-1:0] == AW'(i));
-                err_q  <= val_q & (rtag ^ rbin_q[AW]);
+                // (not on the edge that takes a re-centre pulse, nor the load's: those words are
+                // the re-centre's, which may be dropped or repeated)
+                err_q  <= val_q & ~req_q & ~recentre & (rtag ^ rbin_q[AW]);
             end
         end
         assign rsel   = rsel_q;

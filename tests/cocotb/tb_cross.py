@@ -296,9 +296,9 @@ async def drift_and_recentre(dut):
         if len(after) < 30 or not all(r[3] for r in after):
             problems.append(f"phase {phase} ps: {sum(1 for r in after if not r[3])} of "
                             f"{len(after)} reads wrong after the recentre")
-        # (the reads up to the edge after the pulse's are the old read point's, wrong ones
-        # flagged as before; the new read point's words from there on)
-        if any(run.flags.get(r[0]) for r in run.reads if r[0] >= p + 2):
+        # (from the edge that takes the pulse on, no read raises rx_err: the old read point's
+        # last words are the re-centre's, the new read point's are right)
+        if any(run.flags.get(r[0]) for r in run.reads if r[0] >= p):
             problems.append(f"phase {phase} ps: rx_err after the recentre")
         if run.gaps:
             problems.append(f"phase {phase} ps: {run.gaps} cycles without rx_valid outside the "

@@ -11,7 +11,9 @@
 *         ch_line3mm (victim) | ch_end -> rx_term -> the lane's strobe receiver bench/rx_dqs_path.sp
 *         (rx_amp with two dummy rx_sa, dqs_buf, rx_dline at the code given, the fifteen-bit loads on
 *         dqs_i and dqs_q, dqs_dist) -> cki, ckib, ckq -> the clock pins of the lane's DQ receiver
-*   The line's two neighbours are driven low by tx_drv (quiet), all three drivers on pdn_tx.
+*   The line's two neighbours' tx_drv inputs are nbd3 and nbd4, which the runner's stimulus sets: tied
+*   to 0 V (quiet neighbours, the deck strobe_v0), or driven through a kit BUFx2 each with one-bit
+*   pulses (the deck strobe_xt, the strobe's crosstalk), all three drivers on pdn_tx.
 *   cki drives an rx_sa, ckib a second rx_sa (their data inputs held at a static +20 mV from a divider)
 *   and ckq and cki the rx_pcpd (dq held low, cal 8): the clock loads of bench/rx_dq_path.sp, whose
 *   two rx_dmx4 clock inputs are stood in for as below.
@@ -55,8 +57,8 @@ Crc6   rc6 0 {0.9f*cscale}
 Xsers clk6g douts vdd_sers 0 tx_dqs
 * ---- drivers
 Xdrvs douts pads_tx vtx vtx_ss tx_drv
-Xnv3  0     nbp3    vtx vtx_ss tx_drv
-Xnv4  0     nbp4    vtx vtx_ss tx_drv
+Xnv3  nbd3  nbp3    vtx vtx_ss tx_drv
+Xnv4  nbd4  nbp4    vtx vtx_ss tx_drv
 
 * ---- channel: nb3 | DQS | nb4, as the lane's second triple
 Xe2a pads_tx l2v  ch_end

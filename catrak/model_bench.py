@@ -12,10 +12,17 @@ at the sampler input, bit 0, neighbours switching), timing_margin_ui and ber_log
 (the BER estimate), track_error_ui, track_off_error_ui, ramp_pct_per_us (the 5 %-in-1-us supply
 ramp, worst of a falling and a rising ramp), the loop's slew limit (track_slew_ps_per_us,
 track_bw_mhz_01ui: model/tracking.py slew_limit), the voltage budget vbud_* and the timing budget
-tbud_*, the lock point of bit 0 at the codes (model_lock_point_ps) and its sensitivity to the TX
+tbud_*, the strobe's TIE (model_dqs_tie_pp_ps: the quiet deck's dqs_tie_quiet_pp_ps plus its
+crosstalk from the two coupled neighbours dqs_tie_xt_pp_ps, model/strobe.py, with that equation's
+terms strobe_xt_*), the lock point of bit 0 at the codes against its eye centre
+(model_lock_point_ps, model_lock_error_ps: with half the delay line's largest step, the
+placement_ps that the timing margin takes twice) and its sensitivity to the TX
 clock's duty error in ps of lock a ps of duty (lock_ps_per_duty_ps, and its data and strobe shares;
-model/lock.py; duty_sensitivity_measured says whether they were), and diagnostics; then the budgets as tables (lines starting with #). Exits non-zero
-when the characterisation or any step fails.
+model/lock.py; duty_sensitivity_measured says whether they were), and diagnostics; then the budgets as tables (lines starting with #). With
+--lane-tie-pp-ps and --lane-lock-error-ps (a lane run's figures) it also prints
+lane_terms_timing_margin_ui, the same estimate with the lane's strobe TIE and lock error in place
+of the model's. Exits non-zero when the characterisation or any step fails (a fit without the
+strobe's crosstalk figures, or no vote balance of bit 0 at the codes, included).
 """
 import argparse
 import json
@@ -60,9 +67,10 @@ def load_codes(path):
     return code, cal
 
 
-def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0):
+def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0, lane=None):
     """Every figure of the model on a fit. Returns an ordered dict of name -> number and the
-    budget tables (text)."""
+    budget tables (text). lane: (strobe TIE peak to peak, lock error) in ps measured in a lane
+    run, for the margin with the lane's terms (lane_terms_timing_margin_ui)."""
     from model import assumed, ber, budget, eye, tracking
     from model.fit import ensure
     from model.pulse import Pulses
@@ -93,10 +101,45 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0):
     out["eye_victim_height_mv"] = pv["height_mv"]
     out["eye_victim_width_ui"] = pv["width_ui"]
 
-    b = ber.bathtub(f)
+    sl = Slice(f, seed=seed)
+    thr = assumed.value("thr") if thr is None else int(thr)
+    if codes is None:
+        code, cal = tracking.train_codes(sl)
+    else:
+        code, cal = codes
+
+    # the placement term: the model's own lock point of bit 0 at these codes against its eye
+    # centre (model.lock.lock_error); no vote balance in reach fails the bench (LockError)
+    from model.lock import lock_error
+    from model.strobe import xtalk_tie
+    le = lock_error(f, codes=(code, cal), seed=seed, plant=sl,
+                    codes_from="the model's trained codes" if codes is None else
+                    "the logic's codes (--codes)")
+    out["model_lock_point_ps"] = le["lock_point_ps"]
+    out["model_lock_error_ps"] = le["lock_error_ps"]
+    b = ber.bathtub(f, lock_error=(le["lock_error_ps"], le["source"]))
     out["timing_margin_ui"] = b["timing_margin_ui"]
     out["opening_1e12_ui"] = b["opening_ui"]
     out["ber_log10_at_centre"] = b["log10_at_centre"]
+    out["placement_ps"] = b["placement_ps"]
+    # the strobe's TIE: the quiet strobe deck's and its crosstalk from the two coupled
+    # neighbours (model.strobe), their sum the one the estimate takes
+    xt = xtalk_tie(f)
+    out["dqs_tie_quiet_pp_ps"] = b["terms"]["dj_strobe_tie_ps"][0]
+    out["dqs_tie_xt_pp_ps"] = xt["pp_ps"]
+    out["model_dqs_tie_pp_ps"] = out["dqs_tie_quiet_pp_ps"] + xt["pp_ps"]
+    out["strobe_xt_amplitude_mv"] = xt["amplitude_mv"]
+    out["strobe_xt_slope_mv_per_ps"] = xt["slope_mv_per_ps"]
+    out["strobe_xt_gain"] = xt["gain"]
+    out["strobe_xt_pad_pred_ratio"] = xt["pad_pred_ratio"]
+    if lane is not None:
+        # the same estimate with the lane's own strobe TIE and lock error in place of the model's
+        lt, ll = lane
+        bl = ber.bathtub(f, strobe_tie=(lt, "the lane's strobe TIE (given)"),
+                         lock_error=(ll, "the lane's lock error (given)"))
+        out["lane_dqs_tie_pp_ps"] = float(lt)
+        out["lane_lock_error_ps"] = float(ll)
+        out["lane_terms_timing_margin_ui"] = bl["timing_margin_ui"]
 
     bud = budget.budgets(f, b)
     for name, val, _, _ in bud["voltage"]:
@@ -104,12 +147,6 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0):
     for name, val, _, _ in bud["timing"]:
         out[f"tbud_{name}"] = val
 
-    sl = Slice(f, seed=seed)
-    thr = assumed.value("thr") if thr is None else int(thr)
-    if codes is None:
-        code, cal = tracking.train_codes(sl)
-    else:
-        code, cal = codes
     lat = int(assumed.value("loop_latency_cycles"))
     out["thr"] = thr
     out["loop_latency_cycles"] = lat
@@ -144,7 +181,6 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0):
     from model.lock import DutyError, LockError, duty_sensitivity
     try:
         ds = duty_sensitivity(f, code, cal[0], seed=seed)
-        out["model_lock_point_ps"] = ds["lock_point_ps"]
         for k in ("lock_ps_per_duty_ps", "lock_ps_per_duty_data_ps",
                   "lock_ps_per_duty_strobe_ps"):
             out[k] = ds[k]
@@ -178,7 +214,15 @@ def main(argv=None):
     ap.add_argument("--thr", type=int, default=None, help="tracking threshold (default: stated)")
     ap.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1),
                     help="seed of the Slice's mismatch draws and the ramp's votes")
+    ap.add_argument("--lane-tie-pp-ps", type=float, default=None,
+                    help="a lane run's strobe TIE (dqs_lane_tie_uncorr_pp_ps), with "
+                         "--lane-lock-error-ps: also print the margin with the lane's terms")
+    ap.add_argument("--lane-lock-error-ps", type=float, default=None,
+                    help="a lane run's lock_error_ps (with --lane-tie-pp-ps)")
     args = ap.parse_args(argv)
+    if (args.lane_tie_pp_ps is None) != (args.lane_lock_error_ps is None):
+        ap.error("--lane-tie-pp-ps and --lane-lock-error-ps come together")
+    lane = None if args.lane_tie_pp_ps is None else (args.lane_tie_pp_ps, args.lane_lock_error_ps)
     spice.behind_lane()
     if not args.fit:
         args.jobs = spice.limit_jobs(args.jobs)
@@ -201,7 +245,7 @@ def main(argv=None):
     t1 = time.time()
     try:
         codes = load_codes(args.codes) if args.codes else None
-        out, tables = evaluate(fit, thr=args.thr, seed=args.seed, codes=codes)
+        out, tables = evaluate(fit, thr=args.thr, seed=args.seed, codes=codes, lane=lane)
     except Exception as e:
         print(f"model_bench: model failed: {type(e).__name__}: {e}", file=sys.stderr)
         return MODEL_FAIL

@@ -42,9 +42,13 @@ Definitions (times in s inside, figures printed in ps):
 
 The timing margin at 1e-12 with the lane's strobe jitter (timing_margin_ui) is model.ber's bathtub
 on the same fit with the strobe TIE term (a dual Dirac of the given peak to peak) taken as the
-uncorrelated part's peak to peak measured here, in place of the characterisation's strobe deck
-with its neighbours quiet (fit jitter.dqs_tie_pp_ps); model_timing_margin_ui is the bathtub with
-the fit's own term, as the model bench prints it. Every other term of the estimate stays the fit's.
+uncorrelated part's peak to peak measured here, in place of the model's (the characterisation's
+strobe deck with its neighbours quiet, fit jitter.dqs_tie_pp_ps, plus the strobe's crosstalk,
+model.strobe: model_dqs_tie_pp_ps); model_timing_margin_ui is the bathtub with the model's own
+terms, as the model bench prints it. The placement term is the model's own lock error at its
+trained codes (model.lock.lock_error, model_lock_error_ps) in both, unless the lane's measured
+lock error is given (lock_error_ps; timing_margin_lock_from_lane says which). Every other term of
+the estimate stays the fit's.
 
 Run on a lane folder that has run0/, run1/ ... with lane.txt and char/fit.json:
     python3 -m catrak.strobe_jitter build/lane/tt [--settle-ns 2.5]
@@ -294,25 +298,41 @@ def measure_dirs(run_dirs, vdd, t_from, ui=UI):
     return runs
 
 
-def margins(fit, uncorr_pp_ps):
-    """The 1e-12 timing margin (UI) of model.ber's bathtub: the fit's own (model_timing_margin_ui)
-    and with the strobe TIE term taken as the lane's uncorrelated peak to peak (timing_margin_ui),
-    and that estimate's whole dual-Dirac peak to peak (timing_margin_dj_pp_ps)."""
+def margins(fit, uncorr_pp_ps, lock_error_ps=None):
+    """The 1e-12 timing margin (UI) of model.ber's bathtub: the fit's own (model_timing_margin_ui,
+    with the model's strobe TIE, quiet deck and crosstalk, model_dqs_tie_pp_ps, and the model's
+    own lock error at its trained codes) and with the strobe TIE term taken as the lane's
+    uncorrelated peak to peak (timing_margin_ui), and that estimate's whole dual-Dirac peak to
+    peak (timing_margin_dj_pp_ps). lock_error_ps: the lane's measured lock error, which
+    timing_margin_ui then takes in place of the model's (timing_margin_lock_from_lane = 1)."""
     from model import ber
+    from model.fit import ensure
+    from model.lock import lock_error
+    f = ensure(fit)
     src = ("lane: the sampling edges' TIE less its part correlated with the data's "
            "(catrak.strobe_jitter)")
-    m0 = ber.bathtub(fit)
-    m1 = ber.bathtub(fit, strobe_tie=(float(uncorr_pp_ps), src))
-    return [("model_timing_margin_ui", m0["timing_margin_ui"], "{:.4f}"),
+    le = lock_error(f)
+    own = (le["lock_error_ps"], le["source"])
+    m0 = ber.bathtub(f, lock_error=own)
+    lane_lock = own if lock_error_ps is None else (float(lock_error_ps), "lane: lock_error_ps")
+    m1 = ber.bathtub(f, strobe_tie=(float(uncorr_pp_ps), src), lock_error=lane_lock)
+    t0 = m0["terms"]
+    return [("model_dqs_tie_pp_ps", t0["dj_strobe_tie_ps"][0] + t0["dj_strobe_xt_ps"][0],
+             "{:.2f}"),
+            ("model_lock_error_ps", le["lock_error_ps"], "{:.2f}"),
+            ("model_timing_margin_ui", m0["timing_margin_ui"], "{:.4f}"),
             ("timing_margin_ui", m1["timing_margin_ui"], "{:.4f}"),
-            ("timing_margin_dj_pp_ps", m1["dj_pp_ps"], "{:.2f}")]
+            ("timing_margin_dj_pp_ps", m1["dj_pp_ps"], "{:.2f}"),
+            ("timing_margin_lock_from_lane", 0 if lock_error_ps is None else 1, "{:d}")]
 
 
-def lane_figures(run_dirs, vdd, t_from, fit=None, ui=UI):
-    """Every figure of this module for a lane's run folders (and the margins with a fit)."""
+def lane_figures(run_dirs, vdd, t_from, fit=None, ui=UI, lock_error_ps=None):
+    """Every figure of this module for a lane's run folders (and the margins with a fit;
+    lock_error_ps: see margins)."""
     out = figures(measure_dirs(run_dirs, vdd, t_from, ui))
     if fit is not None:
-        out += margins(fit, dict((n, v) for n, v, _ in out)["dqs_lane_tie_uncorr_pp_ps"])
+        out += margins(fit, dict((n, v) for n, v, _ in out)["dqs_lane_tie_uncorr_pp_ps"],
+                       lock_error_ps)
     return out
 
 

@@ -12,19 +12,23 @@ An estimate, with the noise and jitter it assumes (each returned with its source
   - crosstalk alignment: the neighbours' launch grid at the delay of the peak-distortion eye's
     smallest width;
   - random jitter: Gaussian, the DQ path's RJ;
-  - deterministic jitter: a dual Dirac of peak-to-peak |duty error| + strobe TIE + supply droop
-    through dq_ps_per_mv.
+  - deterministic jitter: a dual Dirac of peak-to-peak |duty error| + strobe TIE (the quiet
+    strobe deck's, fit jitter.dqs_tie_pp_ps, plus the strobe's crosstalk from its two coupled
+    neighbours, model.strobe) + supply droop through dq_ps_per_mv.
 BER(phi) = mean over the PRBS7 bits of P(decision wrong | bit, phi), computed in the log domain
 (log_ndtr), so that tails far below 1e-12 stay finite. Past half a UI a sampling instant reads
 the next bit's level against this bit (no wrap). The 1e-12 opening is the run of phase around the
 best point with BER <= 1e-12 (Q = 7.034 for one Gaussian edge). The timing margin is that opening
-less twice the placement error of the locked sampling point (half the delay line's largest step
-plus half the detector's cal step), in UI.
+less twice the placement error of the locked sampling point, in UI: the model's own lock point
+against its eye centre (model.lock.lock_error: the detector's vote balance at the model's trained
+codes, its null through the calibration, as the lane reads its lock point) plus half the delay
+line's largest step (the loop's dither about its lock point, one code each way).
 """
 import numpy as np
 from scipy.special import log_ndtr, logsumexp
 
 from . import assumed
+from . import strobe
 from . import supply
 from .eye import eye_details
 from .fit import ensure
@@ -88,10 +92,19 @@ def opening(phi, log10ber, target_log10=-12.0):
     return float(lo_t), float(hi_t), float(hi_t - lo_t)
 
 
-def terms(fit, strobe_tie=None):
+def _given(x, what):
+    v, s = float(x[0]), str(x[1])
+    if not (np.isfinite(v) and v >= 0):
+        raise ValueError(f"{what} {v} ps is not a magnitude")
+    return v, s
+
+
+def terms(fit, strobe_tie=None, lock_error=None):
     """The noise and jitter the estimate assumes: dict name -> (value, unit, source). strobe_tie
-    (peak to peak in ps, source), when given, stands for the fit's strobe TIE term (a strobe
-    jitter measured elsewhere, e.g. in the lane by catrak.strobe_jitter)."""
+    (peak to peak in ps, source), when given, stands for the fit's whole strobe TIE (the quiet
+    deck's and the crosstalk's: a strobe jitter measured elsewhere, e.g. in the lane by
+    catrak.strobe_jitter). lock_error (|lock point| in ps, source), when given, stands for the
+    model's own lock point (model.lock.lock_error, trained on the fit: a few seconds)."""
     f = ensure(fit)
     sa, j, tm = f["sampler"], f["jitter"], f["timing"]
     t = {}
@@ -110,25 +123,34 @@ def terms(fit, strobe_tie=None):
     t["dj_duty_ps"] = (abs(v), "ps pp", s)
     v, s = assumed.pick(j["dqs_tie_pp_ps"], "jitter.dqs_tie_pp_ps", "dqs_tie_pp_ps")
     if strobe_tie is not None:
-        v, s = float(strobe_tie[0]), str(strobe_tie[1])
-        if not (np.isfinite(v) and v >= 0):
-            raise ValueError(f"strobe TIE {v} ps is not a peak to peak")
-    t["dj_strobe_tie_ps"] = (v, "ps pp", s)
+        v, s = _given(strobe_tie, "strobe TIE")
+        t["dj_strobe_tie_ps"] = (v, "ps pp", s)
+        t["dj_strobe_xt_ps"] = (0.0, "ps pp", "held in the strobe TIE given")
+    else:
+        t["dj_strobe_tie_ps"] = (v, "ps pp", s + " (neighbours quiet)")
+        x = strobe.xtalk_tie(f)
+        t["dj_strobe_xt_ps"] = (x["pp_ps"], "ps pp", x["source"])
     t["dj_supply_ps"] = (abs(tm["dq_ps_per_mv"]) * d, "ps pp",
                          "fit: timing.dq_ps_per_mv times the worst droop (" + supply.SOURCE + ")")
     ap, s = assumed.pick(sa["aperture_ps"], "sampler.aperture_ps", "aperture_ps")
     t["aperture_ps"] = (ap, "ps", s)
-    t["dline_step_ps"] = (f["dline"]["step_max_ps"], "ps", "fit: dline.step_max_ps")
-    cal = np.asarray(f["pcpd"]["cal_ps"])
-    t["cal_step_ps"] = (float(np.mean(np.abs(np.diff(cal)))), "ps", "fit: pcpd.cal_ps (mean step)")
+    t["dline_step_ps"] = (f["dline"]["step_max_ps"], "ps",
+                          "fit: dline.step_max_ps (half of it: the loop's dither about its lock)")
+    if lock_error is None:
+        from .lock import lock_error as model_lock_error
+        le = model_lock_error(f)
+        lock_error = (le["lock_error_ps"], le["source"])
+    v, s = _given(lock_error, "lock error")
+    t["lock_error_ps"] = (v, "ps", s)
     return t
 
 
-def bathtub(fit, step_ps=0.5, strobe_tie=None):
+def bathtub(fit, step_ps=0.5, strobe_tie=None, lock_error=None, tr=None):
     """Bit 0's bathtub and its figures. Returns dict(phi_ps, log10_ber, opening_ps (lo, hi,
-    width), timing_margin_ui, log10_at_centre, terms, centre_ps). strobe_tie: see terms."""
+    width), timing_margin_ui, log10_at_centre, terms, centre_ps). strobe_tie, lock_error: see
+    terms; tr: terms already made for this fit (then strobe_tie and lock_error are not read)."""
     f = ensure(fit)
-    tr = terms(f, strobe_tie)
+    tr = terms(f, strobe_tie, lock_error) if tr is None else tr
     ui = f["ui_ps"]
     e = eye_details(f)
     centre = e["centre_ps"]
@@ -147,11 +169,12 @@ def bathtub(fit, step_ps=0.5, strobe_tie=None):
     sig = tr["voltage_noise_mv_rms"][0]
     lb = np.maximum(log_error_rows(lv, ones, xs, ps, +dthr, sig),
                     log_error_rows(lv, ones, xs, ps, -dthr, sig))
-    dj = tr["dj_duty_ps"][0] + tr["dj_strobe_tie_ps"][0] + tr["dj_supply_ps"][0]
+    dj = tr["dj_duty_ps"][0] + tr["dj_strobe_tie_ps"][0] + tr["dj_strobe_xt_ps"][0] + \
+        tr["dj_supply_ps"][0]
     phi_out = np.arange(-0.75 * ui, 0.75 * ui + step_ps / 2, step_ps / 2)
     l10 = jitter_log(phi, lb, tr["rj_ps_rms"][0], dj, phi_out) / LOG10
     lo, hi, w = opening(phi_out, l10, np.log10(TARGET))
-    place = tr["dline_step_ps"][0] / 2 + tr["cal_step_ps"][0] / 2
+    place = tr["dline_step_ps"][0] / 2 + tr["lock_error_ps"][0]
     c = float(np.interp(0.0, phi_out, l10))
     return {"phi_ps": phi_out, "log10_ber": l10, "opening_ps": (lo, hi, w),
             "opening_ui": w / ui, "placement_ps": place,

@@ -9,9 +9,11 @@ Voltage (mV, at outp - outn, at the peak-distortion eye's centre):
     - 2 x Q x noise (Q = 7.034 at 1e-12)   = voltage margin at 1e-12 (an estimate)
 Timing (ps):
     UI - ISI and crosstalk closure (UI - peak-distortion width)
-    - DJ (duty error, strobe TIE, supply droop through dq_ps_per_mv)
+    - DJ (duty error, strobe TIE with its neighbours quiet, the strobe's crosstalk from its two
+      coupled neighbours (model.strobe), supply droop through dq_ps_per_mv)
     - 2 x Q x RJ
-    - 2 x placement (half the largest delay-line step + half the cal step)
+    - 2 x placement (half the largest delay-line step, the loop's dither, + the model's own lock
+      error: its lock point against its eye centre, model.lock.lock_error)
                                            = timing margin at 1e-12 by linear sum
 The BER estimate (model.ber) makes the timing margin from the same terms by convolution; the
 linear sum here is the budget's cross-check and is slightly smaller (it adds the edges' worst
@@ -25,11 +27,13 @@ from .fit import ensure
 Q12 = 7.034
 
 
-def budgets(fit, ber_result=None):
-    """Returns dict(voltage=[rows], timing=[rows], sums); a row is (name, value, unit, source)."""
+def budgets(fit, ber_result=None, strobe_tie=None, lock_error=None):
+    """Returns dict(voltage=[rows], timing=[rows], sums); a row is (name, value, unit, source).
+    The terms are ber_result's where given (its fit's), else made here (strobe_tie, lock_error:
+    see model.ber.terms)."""
     f = ensure(fit)
     e = eye_details(f)
-    t = ber_terms(f)
+    t = ber_result["terms"] if ber_result is not None else ber_terms(f, strobe_tie, lock_error)
     ui = f["ui_ps"]
     cut, cut_src = droop_cut_mv(f)
     v = []
@@ -59,11 +63,12 @@ def budgets(fit, ber_result=None):
                "UI - peak-distortion width (droop included), " + src + " and pulse.xtalk_mv"))
     tm.append(("dj_duty_ps", -t["dj_duty_ps"][0], "ps", t["dj_duty_ps"][2]))
     tm.append(("dj_tie_ps", -t["dj_strobe_tie_ps"][0], "ps", t["dj_strobe_tie_ps"][2]))
+    tm.append(("dj_tie_xt_ps", -t["dj_strobe_xt_ps"][0], "ps", t["dj_strobe_xt_ps"][2]))
     tm.append(("dj_supply_ps", -t["dj_supply_ps"][0], "ps", t["dj_supply_ps"][2]))
     tm.append(("rj_ps", -2 * Q12 * t["rj_ps_rms"][0], "ps", "2 x 7.034 x " + t["rj_ps_rms"][2]))
     tm.append(("dline_step_ps", -t["dline_step_ps"][0], "ps",
                "2 x half of " + t["dline_step_ps"][2]))
-    tm.append(("cal_step_ps", -t["cal_step_ps"][0], "ps", "2 x half of " + t["cal_step_ps"][2]))
+    tm.append(("lock_error_ps", -2 * t["lock_error_ps"][0], "ps", "2 x " + t["lock_error_ps"][2]))
     tsum = sum(r[1] for r in tm)
     tm.append(("margin_ps", tsum, "ps", "sum: timing margin at 1e-12 by linear sum"))
     tm.append(("margin_ui", tsum / ui, "UI", "the same in UI"))

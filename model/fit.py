@@ -196,6 +196,33 @@ def check(fit):
                 zip(inst, ("even_rise_ps", "even_fall_ps", "odd_rise_ps", "odd_fall_ps"))]
         out["pcpd"]["sampler_instant_ps"] = sum(vals) / len(vals)
 
+    # optional (beyond the schema): the strobe's crosstalk (catrak.characterise part xstrobe) --
+    # the neighbours' pulses at the pad and the strobe deck's figures, read by model.strobe.
+    # Either both present and well formed, or both absent (model.strobe then fails, named).
+    xp, sx = p.get("xtalk_pad_mv"), fit.get("strobe_xt")
+    out["pulse"]["xtalk_pad_mv"] = None
+    out["strobe_xt"] = None
+    if (xp is None) != (sx is None):
+        raise FitError("fit: pulse.xtalk_pad_mv and strobe_xt come together (one is missing)")
+    if xp is not None:
+        if not isinstance(xp, list) or not xp:
+            raise FitError("fit: pulse.xtalk_pad_mv must be a list of the neighbours' pulses")
+        out["pulse"]["xtalk_pad_mv"] = [_list(x, f"pulse.xtalk_pad_mv[{i}]", min_len=n_min)
+                                        for i, x in enumerate(xp)]
+        if not isinstance(sx, dict):
+            raise FitError("fit: section 'strobe_xt' is not an object")
+        out["strobe_xt"] = {}
+        for k in ("pad_slope_rise_mv_per_ps", "pad_slope_fall_mv_per_ps", "gain", "gain_pp",
+                  "pad_pred_ratio"):
+            v = _num(_get(sx, "strobe_xt", k), f"strobe_xt.{k}")
+            if not v > 0:
+                raise FitError(f"fit: strobe_xt.{k} {v} must be positive")
+            out["strobe_xt"][k] = v
+        for k in ("gain", "gain_pp"):
+            if not 0.2 <= out["strobe_xt"][k] <= 5.0:
+                raise FitError(f"fit: strobe_xt.{k} {out['strobe_xt'][k]} is no gain on "
+                               "jitter (0.2 .. 5)")
+
     jt = fit.get("jitter", {})
     if not isinstance(jt, dict):
         raise FitError("fit: section 'jitter' is not an object")

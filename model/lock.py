@@ -30,6 +30,13 @@ high time less half its period (fit.tx.clk_high_ps - ui_ps). A fit's duty error 
           transmitter one to one (lock_ps_per_duty_ps).
 A fit without the serialiser's figures (tx.clk_high_ps, tx.clk_to_dout_fall_ps,
 timing.eye_minus_cki_t6_ps) has a uniform bit grid and no data share: DutyError.
+
+Lock error (lock_error, the placement term of the timing margin in model.ber and model.budget):
+|L| of bit 0 at the model's trained codes (model.tracking.train_codes: the delay code nearest
+the bits' eye centres, then the cal code whose vote balance lies nearest that sampling point),
+or at given codes (the logic's). It is where the detector's null, through the calibration's
+discrete codes, holds the samplers against their eye centre, as the lane reads its own lock
+point from the votes (catrak.lane lock_error_ps).
 """
 import copy
 
@@ -102,3 +109,22 @@ def duty_sensitivity(fit, code, cal, bit=0, seed=1, step_ps=DUTY_STEP_PS):
                          cal)["lock_point_ps"] for sg in (+1, -1)]
         out[name] = (lp[0] - lp[1]) / (2 * step_ps)
     return out
+
+
+def lock_error(fit, codes=None, bit=0, seed=1, plant=None, codes_from=None):
+    """Dict(lock_point_ps, lock_error_ps, code, cal, source): the lock point of `bit` against its
+    eye centre at codes (code, cal list), or at the model's trained codes (module docstring).
+    plant: a Slice of this fit and seed already built (else one is); codes_from: where the given
+    codes came from, for the source. LockError where no vote balance lies in reach."""
+    from .tracking import train_codes
+    sl = Slice(ensure(fit), seed=seed) if plant is None else plant
+    if codes is None:
+        code, cal = train_codes(sl)
+        how = "the model's trained codes"
+    else:
+        code, cal = codes
+        how = codes_from or "the codes given"
+    lp = lock_point(sl, bit, code, cal[bit])["lock_point_ps"]
+    return {"lock_point_ps": lp, "lock_error_ps": abs(lp), "code": int(code), "cal": list(cal),
+            "source": f"model.lock: bit {bit}'s lock point against its eye centre at {how} "
+                      f"(delay code {code}, cal {cal[bit]})"}

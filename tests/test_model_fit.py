@@ -110,10 +110,41 @@ def test_bench_prints_every_figure_on_a_good_fit():
             got[k] = float(v)
     for k in ("eye_height_mv", "eye_width_ui", "timing_margin_ui", "track_error_ui",
               "track_off_error_ui", "ramp_pct_per_us", "ber_log10_at_centre", "vbud_margin_mv",
-              "tbud_margin_ps"):
+              "tbud_margin_ps", "model_dqs_tie_pp_ps", "dqs_tie_xt_pp_ps", "model_lock_error_ps",
+              "placement_ps", "tbud_lock_error_ps", "tbud_dj_tie_xt_ps"):
         assert k in got, k
     assert got["ramp_pct_per_us"] == 5.0
     assert got["track_error_ui"] < got["track_off_error_ui"]
+    assert got["model_dqs_tie_pp_ps"] == pytest.approx(
+        got["dqs_tie_quiet_pp_ps"] + got["dqs_tie_xt_pp_ps"], abs=1e-4)
+    assert got["model_lock_error_ps"] == pytest.approx(abs(got["model_lock_point_ps"]), abs=1e-4)
+    assert "lane_terms_timing_margin_ui" not in got
+
+
+def test_bench_with_the_lanes_terms():
+    from catrak.model_bench import evaluate
+    from model.fit import load
+    f = load(FIT)
+    out, _ = evaluate(f)
+    # the lane's terms equal to the model's give the model's margin; a larger lane TIE a smaller one
+    same, _ = evaluate(f, lane=(out["model_dqs_tie_pp_ps"], out["model_lock_error_ps"]))
+    assert same["lane_terms_timing_margin_ui"] == pytest.approx(out["timing_margin_ui"], abs=1e-9)
+    more, _ = evaluate(f, lane=(out["model_dqs_tie_pp_ps"] + 8.0, out["model_lock_error_ps"]))
+    assert more["lane_terms_timing_margin_ui"] < out["timing_margin_ui"] - 0.05
+    assert more["timing_margin_ui"] == out["timing_margin_ui"]
+    r = bench("--fit", FIT, "--lane-tie-pp-ps", "9.0")       # one of the two: refused
+    assert r.returncode != 0
+
+
+def test_bench_fails_on_a_fit_without_the_strobe_crosstalk(tmp_path):
+    with open(FIT) as f:
+        g = json.load(f)
+    del g["strobe_xt"]
+    del g["pulse"]["xtalk_pad_mv"]
+    p = tmp_path / "fit.json"
+    p.write_text(json.dumps(g))
+    r = bench("--fit", str(p))
+    assert r.returncode != 0 and "strobe_xt" in r.stderr
 
 
 def test_codes_file_is_checked(tmp_path):

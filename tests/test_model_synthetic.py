@@ -47,6 +47,9 @@ def synthetic_fit(corner="tt"):
                   "round figures, not a measurement and never a result",
         "pulse": {"dt_ps": 1.0, "victim_mv": [round(float(v), 4) for v in victim],
                   "xtalk_mv": [[round(float(v), 4) for v in x1], [round(float(v), 4) for v in x2]],
+                  # the same at the pad: the amplifier's output pulses over a gain of 2.5
+                  "xtalk_pad_mv": [[round(float(v) / 2.5, 4) for v in x1],
+                                   [round(float(v) / 2.5, 4) for v in x2]],
                   "low_mv": -170.0 * g, "high_mv": 200.0 * g, "t_launch_ps": 300.0},
         "tx": {"clk_to_dout_ps": 40.0 * k, "clk_to_pad_ps": 60.0 * k},
         "timing": {"eye_minus_cki_ps": {"code": 64, "value": 3.0},
@@ -62,6 +65,9 @@ def synthetic_fit(corner="tt"):
                  "capture_ps": [-40.0, 40.0]},
         "jitter": {"dq_rj_ps": 0.5, "dqs_tie_pp_ps": 2.0, "duty_err_ps": 0.5, "xtalk_dj_ps": None,
                    "kickback_mv": 1.2},
+        "strobe_xt": {"pad_slope_rise_mv_per_ps": round(5.0 / k, 4),
+                      "pad_slope_fall_mv_per_ps": round(5.2 / k, 4), "gain": 1.15,
+                      "gain_pp": 1.2, "pad_pred_ratio": 1.1},
     }
 
 

@@ -9,6 +9,7 @@ import pytest
 
 from catrak import strobe_jitter as sj
 from catrak.prbs import prbs7
+from model.strobe import xtalk_tie
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 UI = sj.UI
@@ -267,13 +268,23 @@ def test_figures_pool_runs_and_name_the_split():
 def test_margin_falls_by_the_added_peak_to_peak():
     with open(os.path.join(HERE, "cases", "fit_synthetic_tt.json")) as f:
         fit = json.load(f)
-    own = fit["jitter"]["dqs_tie_pp_ps"]
+    # the model's own strobe TIE: the quiet deck's and the crosstalk's (model.strobe)
+    own = fit["jitter"]["dqs_tie_pp_ps"] + xtalk_tie(fit)["pp_ps"]
     same = {n: v for n, v, _ in sj.margins(fit, own)}
+    assert same["model_dqs_tie_pp_ps"] == pytest.approx(own, rel=1e-9)
+    assert same["timing_margin_lock_from_lane"] == 0
     assert same["timing_margin_ui"] == pytest.approx(same["model_timing_margin_ui"], abs=1e-9)
     more = {n: v for n, v, _ in sj.margins(fit, own + 8.0)}
     drop = same["timing_margin_ui"] - more["timing_margin_ui"]
     assert drop == pytest.approx(8.0 / fit["ui_ps"], abs=0.006)   # the bathtub's 0.25 ps grid
     assert more["timing_margin_dj_pp_ps"] == pytest.approx(same["timing_margin_dj_pp_ps"] + 8.0)
+    # the lane's lock error, when given, takes the model's place in timing_margin_ui alone:
+    # 3 ps more error takes twice 3 ps off the margin
+    lock = {n: v for n, v, _ in sj.margins(fit, own, same["model_lock_error_ps"] + 3.0)}
+    assert lock["timing_margin_lock_from_lane"] == 1
+    assert lock["model_timing_margin_ui"] == pytest.approx(same["model_timing_margin_ui"])
+    assert same["timing_margin_ui"] - lock["timing_margin_ui"] == \
+        pytest.approx(6.0 / fit["ui_ps"], abs=1e-9)
     with pytest.raises(ValueError):
         sj.margins(fit, float("nan"))
 
@@ -365,7 +376,8 @@ def test_command_on_a_lane_folder_prints_figures_and_margins(tmp_path, capsys):
     assert float(out["dqs_lane_tie_pp_ps"]) > 2.0
     # the strobe's TIE is uncorrelated with a data stream of no jitter: its margin falls by it
     drop = float(out["model_timing_margin_ui"]) - float(out["timing_margin_ui"])
-    want = (float(out["dqs_lane_tie_uncorr_pp_ps"]) - fit["jitter"]["dqs_tie_pp_ps"]) / fit["ui_ps"]
+    want = (float(out["dqs_lane_tie_uncorr_pp_ps"]) - float(out["model_dqs_tie_pp_ps"])) / \
+        fit["ui_ps"]
     assert drop == pytest.approx(want, abs=0.006)
 
 

@@ -49,3 +49,7 @@ routing: no signal line coupled to DQS), which would take out most of the pad's 
 receiver whose delay does not follow the input's slope (dqs_buf); and in the model, the strobe's
 crosstalk from the fit's crosstalk pulses at the strobe's edges, so that the model bench's own
 margin holds it.
+
+Since: the model bench's margin holds the strobe's crosstalk from the fit's neighbour pulses at the
+pad, the strobe deck's slope and a crosstalk deck's gain on jitter (the note on the model's timing
+margin with the lane's terms: timing_margin_1e12 0.640 / 0.423 / 0.786 UI on the fits of 6bb0041).

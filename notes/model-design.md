@@ -13,6 +13,7 @@ printed as the source of the term that uses it. One concern a file:
 | `model/supply.py` | the shared TX supply network's droop (figures from `bench/pdn_tx.sp`'s header) and the supply ramp |
 | `model/ber.py` | BER estimate, bathtub, timing margin at 1e-12 |
 | `model/budget.py` | voltage and timing budgets, every term with its source |
+| `model/strobe.py` | the strobe's crosstalk TIE from its coupled neighbours' pulses at its edges |
 | `model/slice.py` | the Slice: the plant of the logic's cocotb benches (the API the logic's cocotb benches use) |
 | `model/tracking.py` | the tracking accumulator (twin of `rtl/track_acc.sv`) and the supply-ramp run |
 
@@ -44,8 +45,12 @@ model alone on a fit.
   delay code at the middle of the bits' eye centres, then each detector's cal code whose 0.5 point
   sits there), or the logic's codes with `--codes`.
 - **Timing margin** (`timing_margin_ui`): the bathtub's opening at 1e-12 less twice the locked
-  sampling point's placement error (half the delay line's largest step plus half the cal step), in
-  UI.
+  sampling point's placement error, in UI: the model's own lock point of bit 0 against its eye
+  centre at its trained codes (`model.lock.lock_error`, the detector's vote balance through the
+  calibration, as the lane reads its lock point) plus half the delay line's largest step (the
+  loop's dither). The strobe TIE in its deterministic jitter is the quiet strobe deck's plus the
+  strobe's crosstalk from its two coupled neighbours (`model/strobe.py`; the note on the model's
+  margin with the lane's terms).
 
 ## Assumptions (stated, not simulated)
 

@@ -1355,6 +1355,7 @@ def main(argv=None):
     if n_pd:
         pr("pd_early_ratio", ratio)
     pr("pd_edges", n_pd, "{:d}")
+    lane_lock_ps = None          # the lane's measured lock error, for its timing margin
     # The lock point and the model's agreement are figures of their own: where one cannot be
     # measured, the lane says why on stderr and prints it as not measured (its row then has no
     # figure and fails), while the bits, the eye and the energy stand.
@@ -1422,6 +1423,7 @@ def main(argv=None):
             pr("lock_point_ps", vl["lock_point_ps"], "{:.2f}")
             pr("lock_error_ps", vl["lock_error_ps"], "{:.2f}")
             pr("lock_error_measured", 1, "{:d}")
+            lane_lock_ps = vl["lock_error_ps"]
         except LaneError as err:
             print(f"lane: lock error not measured: {err}", file=sys.stderr)
             pr("lock_error_measured", 0, "{:d}")
@@ -1438,7 +1440,8 @@ def main(argv=None):
         try:     # the strobe's TIE in these runs, its part not shared with the data, the margin
             from . import strobe_jitter
             for name, val, fmt in strobe_jitter.lane_figures([x["dir"] for x in runs], vdd,
-                                                             t_from, fit):
+                                                             t_from, fit,
+                                                             lock_error_ps=lane_lock_ps):
                 pr(name, val, fmt)
             pr("strobe_jitter_measured", 1, "{:d}")
         except Exception as err:     # JitterError, the model's own errors

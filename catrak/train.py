@@ -25,7 +25,7 @@ line; without a passed scan, the DLINE register). "eye" holds the common eye's f
 code and whether it is whole (not cut by the code range; null without a passed scan);
 "trim_fail_samplers" (s = 2 bit + side) and "cal_fail_bits" list what the logic flagged, "errors"
 the ERR register's sticky flags by name (start_while_busy, tracking_pinned, aborted,
-write_while_busy), and
+write_while_busy, crossing_error), and
 the lines trim_fail_samplers and cal_fail_bits count them. The training time
 is the CYCLES register (start to finish) at 750 MHz.
 
@@ -44,7 +44,7 @@ CLOCK_MHZ = 750.0
 STEPS = ("trim", "scan", "cal", "track", "verify")
 RESULTS = ("pass", "fail", "timeout", "not run")
 # the ERR register's bits (rtl/catrak_regs.sv), bit 0 first
-ERRORS = ("start_while_busy", "tracking_pinned", "aborted", "write_while_busy")
+ERRORS = ("start_while_busy", "tracking_pinned", "aborted", "write_while_busy", "crossing_error")
 
 
 class TrainError(RuntimeError):
@@ -78,7 +78,7 @@ def codes_from_results(raw, source):
                "whole": bool(_code(raw["eye_whole"], 1, "eye_whole"))}
         trim_fail = _code(raw["trim_fail"], (1 << 32) - 1, "trim_fail")
         cal_fail = _code(raw["cal_fail"], (1 << 16) - 1, "cal_fail")
-        err = _code(raw["err"], 15, "err")
+        err = _code(raw["err"], 31, "err")
         cycles = raw["cycles"]
         if len(raw["trim"]) != 32 or len(raw["cal"]) != 16:
             raise TrainError("trim needs 32 codes and cal 16")

@@ -67,7 +67,11 @@
 // the scan) a scratch flow run outside the project gave -1.136 ns at ss with the same derate, placed
 // and routed; the flow's own figures are the flow bench's.
 //
-// Ports: as before (rx_word, rx_up, rx_valid, the code outputs). Each code leaves from the one
+// Ports: rx_word, rx_up, rx_valid and the code outputs as before; and the word crossing's two:
+// rx_err in (a one-cycle pulse on clk: the crossing lost a word or read one before it was
+// written; sticky in ERR bit 4) and rx_recentre out (a one-cycle pulse on clk asking the crossing
+// to re-centre its read pointer: once at VERIFY's entry, train_seq, or by a CTRL bit 4 write while
+// not busy; 0 from reset). Each code leaves from the one
 // register that holds it (TRIM[s] in trim_sar, CAL[i] and DLINE in catrak_regs), so a bus write
 // reaches the port at the write's own edge, and a search's trial codes (the trim search's, the
 // calibration's) are in the registers while its step runs.
@@ -88,6 +92,8 @@ module catrak_logic #(
     input  wire  [255:0] rx_word,        // bit b's word at [16 b +: 16]
     input  wire  [127:0] rx_up,          // bit b's up at [8 b +: 8]
     input  wire          rx_valid,
+    input  wire          rx_err,         // the word crossing lost a word or read one early (a clk pulse)
+    output wire          rx_recentre,    // re-centre the crossing's read pointer (a clk pulse)
     output wire  [159:0] trim,           // sampler s = 2 b + side at [5 s +: 5] (TRIM[s], a flop each)
     output wire  [6:0]   dline,          // delay-line code
     output wire  [63:0]  cal,            // detector of bit b at [4 b +: 4] (CAL[b], a flop each)
@@ -134,6 +140,7 @@ module catrak_logic #(
     wire [9:0] status;
     wire [23:0] cycles;
     wire lock_clear, track_step, locked, aborted;
+    wire seq_recentre, bus_recentre;
 
     // ---------------- trim codes and their search ----------------
     // the 32 TRIM registers (they drive the samplers) and one search controller for all
@@ -244,12 +251,16 @@ module catrak_logic #(
         .clk(clk), .rst(rst), .en(track_en), .vote_valid(vv_q), .vote_sum(vtot_q), .thr(thr),
         .step_up(step_up), .step_dn(step_dn), .acc(acc));
 
-    // any bit's checked word had an error (registered): the VERIFY step's
-    logic chk_err;
+    // any bit's checked word had an error, registered with its valid: the VERIFY step's (a word
+    // on rx_word before edge n is judged at edge n + 3: input register, checker, this register)
+    logic chk_err, chk_err_valid;
     always_ff @(posedge clk) begin
-        if (rst) chk_err <= 1'b0;
-        else begin
-            chk_err <= |(err_valid & err);
+        if (rst) begin
+            chk_err       <= 1'b0;
+            chk_err_valid <= 1'b0;
+        end else begin
+            chk_err       <= |(err_valid & err);
+            chk_err_valid <= err_valid[0];
         end
     end
 
@@ -258,7 +269,8 @@ module catrak_logic #(
         .clk(clk), .rst(rst), .start(start), .retrain(retrain), .abort(abort), .settle(settle),
         .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal), .to_track(to_track),
         .to_verify(to_verify), .verify_words(verify_words),
-        .word_valid(v_q), .chk_valid(err_valid[0]), .chk_err(chk_err), .locked(locked),
+        .word_valid(v_q), .chk_valid(err_valid[0]), .chk_err(chk_err),
+        .chk_err_valid(chk_err_valid), .locked(locked),
         .sar_done(sar_done), .sar_fail(|sar_fail), .eye_len(best_len), .eye_start(best_start),
         .cal_done(cal_done), .cal_fail(|cal_fail),
         .zero_in(zero_in_c), .sar_start(sar_start), .sar_count(sar_count),
@@ -266,7 +278,7 @@ module catrak_logic #(
         .scan_code_end(scan_code_end), .scan_close(scan_close), .dline_val(dline_val),
         .dline_load(dline_load), .cal_start(cal_start), .cal_load(cal_load),
         .cal_active(cal_active), .track_set(track_set), .lock_clear(lock_clear),
-        .track_step(track_step), .aborted(aborted), .busy(busy), .done(done), .centre(centre),
+        .track_step(track_step), .aborted(aborted), .recentre(seq_recentre), .busy(busy), .done(done), .centre(centre),
         .status(status), .cycles(cycles));
 
     // the TRACK step's lock check, on the same registered vote sums as the accumulator
@@ -282,7 +294,7 @@ module catrak_logic #(
         .trim_fail(sar_fail), .cal_fail(cal_fail), .acc(acc),
         .trim(trim), .dline_load(dline_load), .dline_val(dline_val), .cal_active(cal_active),
         .cal_try(cal_try), .cal_load(cal_load), .cal_val(cal_new), .track_set(track_set), .step_up(step_up),
-        .step_dn(step_dn), .start(start), .retrain(retrain), .abort(abort), .track_en(track_en), .thr(thr), .cal_votes(cal_votes),
+        .step_dn(step_dn), .rx_err(rx_err), .start(start), .retrain(retrain), .abort(abort), .recentre(bus_recentre), .track_en(track_en), .thr(thr), .cal_votes(cal_votes),
         .settle(settle), .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal),
         .to_track(to_track), .to_verify(to_verify), .lock_win(lock_win), .lock_band(lock_band),
         .verify_words(verify_words), .trim_wr(trim_wr), .trim_sel(trim_sel), .dline(dline),
@@ -295,6 +307,9 @@ module catrak_logic #(
         else     zero_in <= zero_in_c;
     end
     assign track_on = track_en;
+    // the crossing's re-centre: the sequencer's (VERIFY's entry, busy) or the bus's (CTRL bit 4,
+    // not busy); two flops that never pulse within a cycle of each other
+    assign rx_recentre = seq_recentre || bus_recentre;
 endmodule
 
 `default_nettype wire

@@ -3,8 +3,15 @@
 //   bus_en & bus_we  -> write bus_wdata at bus_addr (the same cycle's edge)
 //   bus_en & !bus_we -> bus_rdata = register at bus_addr on the next cycle
 //   the sequencer writes the code registers (dline_load, cal_load; priority over the bus); the
-//   tracking steps move the delay-line code (clamped at 0 and 127); while training is busy, bus
-//   writes to the code registers are ignored and flagged (ERR bit 3).
+//   tracking steps move the delay-line code (clamped at 0 and 127).
+//
+// Busy as the bus sees it (STATUS bit 0, and every rule below that says busy) is the sequencer's
+// busy or a start or retrain pending: it rises in the cycle after the edge that takes an accepted
+// START (or retrain) write, one cycle before the sequencer's own busy, so no write falls between
+// the two. While busy, bus writes to the code registers (TRIM[s], DLINE, CAL[i]) are refused and
+// flagged (ERR bit 3): the register keeps what the sequencer gives it. Configuration registers
+// are written at any time; the sequencer takes each at the next use (THR at the next tracking
+// step, SETTLE and the time-outs at the next wait or step entry).
 //
 // One store a trained code, a flop a bit that the bus reads and overrides and that drives the front
 // end directly (a flop, so no decode glitch reaches it): DLINE and CAL[i] here, TRIM[s] in
@@ -16,8 +23,18 @@
 //
 // Map (word addresses; RW read-write, R read-only, W write-only, W1C write 1 to clear; reset value
 // in brackets):
-//   0x00 CTRL      W  bit 0 start training, bit 2 retrain (from the scan, trims kept), bit 3 abort
-//                     (pulses; read 0); RW bit 1 track_en [0] (every CTRL write sets it from bit 1)
+//   0x00 CTRL      each bit of a write has its own effect (write-only bits are pulses and read 0):
+//                     W bit 0 start training, W bit 2 retrain (from the scan, trims kept; bit 0
+//                     wins when both are set), W bit 4 re-centre the word crossing (rx_recentre,
+//                     one pulse): each accepted only while not busy; while busy each is refused,
+//                     changes nothing and sets ERR bit 0 (nothing else of the write is refused
+//                     with it);
+//                     RW bit 1 track_en [0]: a CTRL write while not busy sets it from bit 1,
+//                     except that an accepted start or retrain turns it off (training turns
+//                     tracking off, TRACK turns it on, and it stays on after training); while
+//                     busy the sequencer owns it and bit 1 is not used (no flag), an abort too;
+//                     W bit 3 abort: accepted only while busy (training ends, ERR bit 2; tracking
+//                     stays as the training had it), ignored while not busy
 //   0x01 STATUS    R  bit 0 busy, bit 1 done, bit 2 an ERR bit is set, [9:8] trim, [11:10] scan,
 //                     [13:12] cal, [15:14] track, [17:16] verify (0 not run, 1 pass, 2 fail,
 //                     3 time-out)
@@ -38,15 +55,17 @@
 //   0x0F ACC       R  [13:0] the tracking accumulator (signed)
 //   0x10+s TRIM[s] RW [4:0] sampler s = 2 bit + side (side 0 even, 1 odd) [16]
 //   0x30+i CAL[i]  RW [3:0] detector of bit i [8]
-//   0x40 ERR       W1C sticky errors: bit 0 a start or retrain while busy (ignored), bit 1
-//                     tracking pinned (a step asked beyond code 0 or 127), bit 2 training aborted,
-//                     bit 3 a code register written while busy (ignored). An event in the cycle
-//                     of a clear sets its bit again.
+//   0x40 ERR       W1C sticky errors: bit 0 a CTRL start, retrain or re-centre while busy
+//                     (refused), bit 1 tracking pinned (a step asked beyond code 0 or 127), bit 2
+//                     training aborted, bit 3 a code register written while busy (refused), bit 4
+//                     the word crossing lost a word or read one before it was written (rx_err).
+//                     An event in the cycle of a clear sets its bit again.
 //   0x41 CAL_VOTES RW [9:0] qualified decisions a calibration trial counts a bit (0 acts as 1) [CAL_VOTES_RESET]
 //   0x42 LOCK      RW [15:0] decisions a lock window (0 acts as 1) [LOCK_WIN_RESET], [19:16] band:
 //                     codes the delay code may span in it [LOCK_BAND_RESET] (lock_chk)
 //   0x43 VERIFY    RW [15:0] checked words of the VERIFY step (0 acts as 1) [VERIFY_RESET]
-//   0x44 TO_VERIFY RW [19:0] time-out of the VERIFY step [TO_VERIFY_RESET]
+//   0x44 TO_VERIFY RW [19:0] time-out of the VERIFY step (from TRACK's lock, the crossing's
+//                     re-centre wait included) [TO_VERIFY_RESET]
 // Trained codes read back at TRIM[s], DLINE (the register; the centre the scan found in EYE) and
 // CAL[i]; each is overridden by a write while training is not busy.
 // Unmapped addresses read 0.
@@ -98,10 +117,12 @@ module catrak_regs #(
     input  wire              track_set,
     input  wire              step_up,
     input  wire              step_dn,
+    input  wire              rx_err,         // the word crossing lost a word or read one early (a pulse)
     // to the logic and the front end
     output logic             start,          // a pulse
     output logic             retrain,        // a pulse
     output logic             abort,          // a pulse
+    output logic             recentre,       // a bus request to re-centre the crossing (a pulse)
     output logic             track_en,
     output logic [11:0]      thr,
     output logic [9:0]       cal_votes,
@@ -119,19 +140,26 @@ module catrak_regs #(
     localparam int NB = 16;                  // DQ bits on the strobe (the map is laid out for 16)
     logic wr, rd;
     logic [6:0] eye_end;
-    logic [3:0] err;                         // sticky errors (ERR)
+    logic [4:0] err;                         // sticky errors (ERR)
     logic       code_wr, dl_wr, pin, is_trim, is_cal;
+    logic       busy_b;                      // busy as the bus sees it (a start pending too)
+    logic       ctrl_wr, go;                 // a CTRL write; its start or retrain accepted
     logic [31:0] rdata;                      // the addressed register (registered into bus_rdata)
     assign wr = bus_en && bus_we;
     assign rd = bus_en && !bus_we;
+    // start and retrain are the registered pulses of an accepted write: high in the cycle after
+    // its edge, before the sequencer's busy
+    assign busy_b  = busy || start || retrain;
+    assign ctrl_wr = wr && bus_addr == 8'h00;
+    assign go      = ctrl_wr && (bus_wdata[0] || bus_wdata[2]) && !busy_b;
     // TRIM[s] at 0x10..0x2F (s = {addr[5], addr[3:0]}), CAL[i] at 0x30..0x3F
     assign is_trim  = (bus_addr[7:6] == 2'b00) && (bus_addr[5] != bus_addr[4]);
     assign is_cal   = (bus_addr[7:4] == 4'h3);
     assign trim_sel = {bus_addr[5], bus_addr[3:0]};
-    assign trim_wr  = wr && !busy && is_trim;
+    assign trim_wr  = wr && !busy_b && is_trim;
     // a bus write to a code register: trims, DLINE 0x0B, cals
     assign code_wr = wr && (is_trim || is_cal || bus_addr == 8'h0B);
-    assign dl_wr   = wr && !busy && bus_addr == 8'h0B;
+    assign dl_wr   = wr && !busy_b && bus_addr == 8'h0B;
     // tracking pinned: a step asked beyond an end of the code range
     assign pin     = track_en && !dline_load && !dl_wr
                      && ((step_up && dline == 7'd127) || (step_dn && dline == 7'd0));
@@ -146,7 +174,7 @@ module catrak_regs #(
         rdata = '0;
         case (bus_addr)
             8'h00: rdata = {30'd0, track_en, 1'b0};
-            8'h01: rdata = {14'd0, status, 5'd0, err != 4'd0, done, busy};
+            8'h01: rdata = {14'd0, status, 5'd0, err != 5'd0, done, busy_b};
             8'h02: rdata = {8'd0, cycles};
             8'h03: rdata = {20'd0, thr};
             8'h05: rdata = {24'd0, settle};
@@ -160,7 +188,7 @@ module catrak_regs #(
             8'h0D: rdata = trim_fail;
             8'h0E: rdata = {16'd0, cal_fail};
             8'h0F: rdata = acc_rd;
-            8'h40: rdata = {28'd0, err};
+            8'h40: rdata = {27'd0, err};
             8'h41: rdata = {22'd0, cal_votes};
             8'h42: rdata = {12'd0, lock_band, lock_win};
             8'h43: rdata = {16'd0, verify_words};
@@ -177,6 +205,7 @@ module catrak_regs #(
             start     <= 1'b0;
             retrain   <= 1'b0;
             abort     <= 1'b0;
+            recentre  <= 1'b0;
             err       <= '0;
             to_verify <= TO_VERIFY_RESET;
             lock_win  <= LOCK_WIN_RESET;
@@ -195,19 +224,26 @@ module catrak_regs #(
             for (int i = 0; i < NB; i++) cal[4*i +: 4] <= 4'd8;
             bus_rdata <= '0;
         end else begin
-            start   <= wr && bus_addr == 8'h00 && bus_wdata[0] && !busy;
-            retrain <= wr && bus_addr == 8'h00 && bus_wdata[2] && !bus_wdata[0] && !busy;
-            abort   <= wr && bus_addr == 8'h00 && bus_wdata[3] && busy;
+            // CTRL: each bit on its own (the map); busy_b, so a write in the cycle after an
+            // accepted start sees it busy
+            start    <= ctrl_wr && bus_wdata[0] && !busy_b;
+            retrain  <= ctrl_wr && bus_wdata[2] && !bus_wdata[0] && !busy_b;
+            recentre <= ctrl_wr && bus_wdata[4] && !busy_b;
+            abort    <= ctrl_wr && bus_wdata[3] && busy_b;
             // sticky errors: write 1 to clear; an event in the same cycle sets its bit again
-            err <= (wr && bus_addr == 8'h40) ? (err & ~bus_wdata[3:0]) : err;
-            if (wr && bus_addr == 8'h00 && (bus_wdata[0] || bus_wdata[2]) && busy) err[0] <= 1'b1;
+            err <= (wr && bus_addr == 8'h40) ? (err & ~bus_wdata[4:0]) : err;
+            if (ctrl_wr && (bus_wdata[0] || bus_wdata[2] || bus_wdata[4]) && busy_b) err[0] <= 1'b1;
             if (pin) err[1] <= 1'b1;
             if (aborted) err[2] <= 1'b1;
-            if (code_wr && busy) err[3] <= 1'b1;
-            // control and configuration
+            if (code_wr && busy_b) err[3] <= 1'b1;
+            if (rx_err) err[4] <= 1'b1;
+            // tracking: the sequencer turns it on at TRACK's entry (not in the cycle its abort
+            // reaches it); a CTRL write while not busy sets it, off with an accepted start
+            if (track_set && !abort) track_en <= 1'b1;
+            if (ctrl_wr && !busy_b) track_en <= bus_wdata[1] && !go;
+            // configuration
             if (wr) begin
                 case (bus_addr)
-                    8'h00: track_en <= bus_wdata[1];
                     8'h03: thr      <= bus_wdata[11:0];
                     8'h41: cal_votes <= bus_wdata[9:0];
                     8'h05: settle   <= bus_wdata[7:0];
@@ -225,14 +261,12 @@ module catrak_regs #(
                     default: ;
                 endcase
             end
-            if (start || retrain) track_en <= 1'b0;  // training turns tracking off, TRACK turns it on
-            if (track_set) track_en <= 1'b1;
             // the cal codes: the calibration's results, else its trials while it runs, else a
             // bus write (not busy)
             for (int i = 0; i < NB; i++) begin
                 if (cal_load) cal[4*i +: 4] <= cal_val[4*i +: 4];
                 else if (cal_active) cal[4*i +: 4] <= cal_try[4*i +: 4];
-                else if (wr && !busy && is_cal && bus_addr[3:0] == 4'(i)) cal[4*i +: 4] <= bus_wdata[3:0];
+                else if (wr && !busy_b && is_cal && bus_addr[3:0] == 4'(i)) cal[4*i +: 4] <= bus_wdata[3:0];
             end
             // the delay-line code: the sequencer's load, else a bus write (not busy), else a
             // tracking step; a write in a step's cycle is not lost (the step, measured at the

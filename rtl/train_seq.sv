@@ -1,5 +1,6 @@
-// train_seq -- the read-training sequencer: four steps in a memory PHY's read-training order, each
-// with its own time-out count and result (0 not run, 1 pass, 2 fail, 3 time-out).
+// train_seq -- the read-training sequencer: five steps in a memory PHY's read-training order (trim,
+// scan, cal, track, verify), each with its own time-out count and result (0 not run, 1 pass,
+// 2 fail, 3 time-out).
 //
 //   start --> TRIM: zero_in = 1; six phases (five SAR trials and the end check), each: wait SETTLE
 //             |     cycles, count N/8 valid words (N decisions a sampler), decide.  Fail: a sampler
@@ -17,12 +18,20 @@
 //             |     qualified decisions the delay-line code stayed within LOCK_BAND codes and the
 //             |     votes balanced (|sum| <= LOCK_WIN / 8).  A window that misses starts the next;
 //             |     no lock within the step's time-out is a time-out (3), the step's fail.
-//             +-> VERIFY: tracking on, VERIFY_WORDS checked words of every bit: pass if no PRBS
-//             |     error in any of them, else fail.
+//             +-> VERIFY: tracking on. First the word crossing is re-centred: `recentre` pulses
+//             |     once (catrak_logic's rx_recentre; the crossing re-centres its read pointer
+//             |     within 8 cycles of the pulse, words may be dropped or repeated meanwhile), then
+//             |     RC_WAIT = 16 cycles (the 8, the 3-edge path of a word from the crossing to this
+//             |     block's chk_err, a word of checker history and margin) and SETTLE cycles pass
+//             |     uncounted. Then VERIFY_WORDS checked words of every bit, each judged by its
+//             |     own result (chk_err with chk_err_valid, registered together): pass if no PRBS
+//             |     error in any of them, else fail. No word checked before the counting began
+//             |     is judged, none after its last.
 //             +-> FIN (done).  A fail or time-out in any step goes straight to FIN: the sequencer
 //                 never waits for ever (every step's waits are bounded by its time-out count).
 //
 //   retrain (a pulse, not busy): the same from SCAN on; the trims and the trim step's result stay.
+//   catrak_regs treats a start or retrain pulse as busy already (its STATUS busy and write rules).
 //   abort (a pulse, busy): straight to FIN; the running step's result stays 0 (not run), and
 //   `aborted` pulses (catrak_regs keeps it as a sticky error). The codes are the registers'.
 //
@@ -45,15 +54,16 @@ module train_seq #(
     input  wire        abort,            // end training now (a pulse)
     input  wire [7:0]  settle,           // cycles waited after each code change
     input  wire [7:0]  win,              // checked words counted at each scan code (0 acts as 1)
-    input  wire [19:0] to_trim,          // time-out counts of the four steps, cycles
+    input  wire [19:0] to_trim,          // time-out counts of the five steps, cycles
     input  wire [19:0] to_scan,
     input  wire [19:0] to_cal,
     input  wire [19:0] to_track,
     input  wire [19:0] to_verify,
     input  wire [15:0] verify_words,     // checked words of the VERIFY step (0 acts as 1)
     input  wire        word_valid,       // registered words valid (trim counting)
-    input  wire        chk_valid,        // checked words valid (scan and verify counting)
+    input  wire        chk_valid,        // checked words valid (scan counting)
     input  wire        chk_err,          // registered: some bit's checked word had an error
+    input  wire        chk_err_valid,    // registered with chk_err: chk_err is a checked word's (verify)
     input  wire        locked,           // lock_chk: a lock window passed
     input  wire        sar_done,         // all 32 searches done
     input  wire        sar_fail,         // a search failed
@@ -73,6 +83,7 @@ module train_seq #(
     output logic       lock_clear,       // lock_chk: start looking (TRACK's entry)
     output logic       track_step,       // the TRACK step runs (lock_chk counts)
     output logic       aborted,          // an abort ended the training (a pulse)
+    output logic       recentre,         // re-centre the word crossing (a pulse, VERIFY's entry)
     output logic       busy,
     output logic       done,
     output logic [6:0] centre,           // centre of the common eye (the trained delay-line code)
@@ -82,8 +93,11 @@ module train_seq #(
     typedef enum logic [4:0] {
         S_IDLE, S_TRIM_SET, S_TRIM_CNT, S_TRIM_DEC, S_TRIM_END,
         S_SCAN_SET, S_SCAN_WIN, S_SCAN_END, S_SCAN_CLOSE, S_SCAN_CHK,
-        S_CAL, S_TRACK, S_VERIFY, S_VERIFY_END, S_FIN
+        S_CAL, S_TRACK, S_VERIFY, S_VERIFY_END, S_FIN,
+        S_RC_WAIT, S_VERIFY_SET           // VERIFY's re-centre wait and settle, before its count
     } state_t;
+
+    localparam logic [7:0] RC_WAIT = 8'd16;  // cycles after the re-centre pulse (header)
 
     localparam logic [1:0] R_PASS = 2'd1, R_FAIL = 2'd2, R_TIMEOUT = 2'd3;
 
@@ -158,6 +172,7 @@ module train_seq #(
             track_set  <= 1'b0;
             lock_clear <= 1'b0;
             aborted    <= 1'b0;
+            recentre   <= 1'b0;
         end else begin
             to_ld  = 1'b0;
             to_sel = '0;
@@ -169,6 +184,7 @@ module train_seq #(
             track_set  <= 1'b0;
             lock_clear <= 1'b0;
             aborted    <= 1'b0;
+            recentre   <= 1'b0;
             // training time: two halves, the carry registered
             cyc_c  <= busy && (cyc_lo == 12'hFFF);
             cyc_hi <= cyc_hi + 12'(cyc_c);
@@ -313,21 +329,36 @@ module train_seq #(
                             step        <= 3'd4;
                             to_ld       = 1'b1;
                             to_sel      = 3'd4;
-                            vw          <= vw1;
-                            verr        <= 1'b0;
-                            st          <= S_VERIFY;
+                            recentre    <= 1'b1;
+                            wc          <= RC_WAIT - 8'd1;
+                            st          <= S_RC_WAIT;
                         end
                     end
                     // ---------------- PRBS clean with tracking on ----------------
-                    S_VERIFY: begin
-                        if (chk_err) verr <= 1'b1;
-                        if (chk_valid) begin
+                    S_RC_WAIT: begin                   // the crossing re-centres (recentre pulsed)
+                        if (wc != 8'd0) wc <= wc - 8'd1;
+                        else begin
+                            sc <= settle;
+                            st <= S_VERIFY_SET;
+                        end
+                    end
+                    S_VERIFY_SET: begin
+                        if (sc != 8'd0) sc <= sc - 8'd1;
+                        else begin
+                            vw   <= vw1;
+                            verr <= 1'b0;
+                            st   <= S_VERIFY;
+                        end
+                    end
+                    S_VERIFY: begin                    // each word with its own result
+                        if (chk_err_valid) begin
+                            if (chk_err) verr <= 1'b1;
                             if (vw == 16'd1) st <= S_VERIFY_END;
                             else vw <= vw - 16'd1;
                         end
                     end
-                    S_VERIFY_END: begin                // chk_err of the last word arrives now
-                        status[9:8] <= (verr || chk_err) ? R_FAIL : R_PASS;
+                    S_VERIFY_END: begin
+                        status[9:8] <= verr ? R_FAIL : R_PASS;
                         st <= S_FIN;
                     end
                     default: ;

@@ -40,6 +40,9 @@ def test_codes_known_answer():
     assert c["training_time_us"] == pytest.approx(4.0)
     assert c["cycles"] == 3000 and c["source"] == "src"
     assert c["errors"] == ["tracking_pinned", "write_while_busy"]
+    r = raw()
+    r["err"] = 1 | 16
+    assert train.codes_from_results(r, "src")["errors"] == ["start_while_busy", "crossing_error"]
 
 
 def test_codes_scan_failed_uses_register():
@@ -58,7 +61,7 @@ def test_codes_scan_failed_uses_register():
     lambda r: r.__setitem__("busy", 1), lambda r: r.__setitem__("cycles", "many"),
     lambda r: r["trim"].__setitem__(0, 1.0), lambda r: r["cal"].append(3),
     lambda r: r.pop("eye_whole"), lambda r: r.__setitem__("trim_fail", -1),
-    lambda r: r.pop("err"), lambda r: r.__setitem__("err", 16)])
+    lambda r: r.pop("err"), lambda r: r.__setitem__("err", 32)])
 def test_codes_garbled_fail(edit):
     r = copy.deepcopy(raw())
     edit(r)

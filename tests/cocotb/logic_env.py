@@ -17,8 +17,8 @@ TO_TRIM, TO_SCAN, TO_CAL, TO_TRACK, DLINE, EYE, TRIM_FAIL, CAL_FAIL, ACC = \
     0x07, 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
 TRIM0, CAL0, ERR, CAL_VOTES, LOCK, VERIFY, TO_VERIFY = 0x10, 0x30, 0x40, 0x41, 0x42, 0x43, 0x44
 # CTRL bits and ERR bits (rtl/catrak_regs.sv)
-START, TRACK_EN, RETRAIN, ABORT = 1, 2, 4, 8
-ERR_START_BUSY, ERR_PINNED, ERR_ABORTED, ERR_WRITE_BUSY = 1, 2, 4, 8
+START, TRACK_EN, RETRAIN, ABORT, RECENTRE = 1, 2, 4, 8, 16
+ERR_START_BUSY, ERR_PINNED, ERR_ABORTED, ERR_WRITE_BUSY, ERR_CROSSING = 1, 2, 4, 8, 16
 STEPS = ("trim", "scan", "cal", "track", "verify")
 RESULT = {0: "not run", 1: "pass", 2: "fail", 3: "timeout"}
 
@@ -49,6 +49,7 @@ class Env:
         d.rx_word.value = 0
         d.rx_up.value = 0
         d.rx_valid.value = 0
+        d.rx_err.value = 0          # the word crossing's error pulse: none (no crossing here)
         for _ in range(4):
             await RisingEdge(d.clk)
         await FallingEdge(d.clk)

@@ -7,13 +7,26 @@ the detectors to vote one way, it replaces the plant's vote probability (Plant._
 only; nothing here reads the logic's insides except, in dline_write_wins, the tracking step
 that the write meets (to show that the two did meet).
 
+The register map's control rules (rtl/catrak_regs.sv's header), each case with a cycle limit: a
+START refused in each step changes nothing but ERR bit 0; CTRL bit 1 (track_en) while busy and
+not, with and without START; an ABORT in the cycle right after a START or retrain; a code write
+one and two cycles after a START (refused and flagged: busy as the bus sees it rises with the
+pending start); an ABORT in TRACK and in VERIFY with bit 1 low and high; VERIFY judging exactly its
+own VERIFY_WORDS words (one wrong word placed on either side of each end of its count); ERR bit 4
+(rx_err, the word crossing's error) in every state and its clear; rx_recentre's one pulse before
+VERIFY (words garbled through the re-centre and the settle) and CTRL bit 4's; each code
+register's write in every state.
+
 Environment: LOGIC_FIT, LOGIC_SLICE_SEED, LOGIC_PLANT_SEED, LOGIC_OUT, as tb_logic.py."""
+import random
+
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from tb_logic import make_slice, save, PLANT_SEED
-from logic_env import (Env, CTRL, STATUS, DLINE, TRACK_THR, ERR, TRIM0, CAL0, START, TRACK_EN,
-                       RETRAIN, ABORT, ERR_START_BUSY, ERR_PINNED, ERR_ABORTED, ERR_WRITE_BUSY)
+from logic_env import (Env, CTRL, STATUS, DLINE, TRACK_THR, ERR, TRIM0, CAL0, VERIFY, START,
+                       TRACK_EN, RETRAIN, ABORT, RECENTRE, ERR_START_BUSY, ERR_PINNED,
+                       ERR_ABORTED, ERR_WRITE_BUSY, ERR_CROSSING)
 from plant import unpack
 
 TIMEOUTS = {"trim": 2048, "scan": 16384, "cal": 1024, "track": 3000, "verify": 4096}
@@ -365,3 +378,488 @@ async def codes_are_the_registers(dut):
     assert cmoved >= 2, f"only {cmoved} detectors' codes changed while read: the case did not see the search"
     assert (st >> 8) & 3 == 0 and not st & 1, f"STATUS {st:#x} after the abort in the trim step"
     assert not bad, "; ".join(bad[:6])
+
+
+# ---------------- the control rules of the register map (rtl/catrak_regs.sv) ----------------
+# bus_cycles drives the bus cycle by cycle where a case needs writes on consecutive edges (env.write
+# leaves an idle cycle after each access).
+
+SETTLE_RESET = 8            # SETTLE's reset value (rtl/catrak_regs.sv); no case here changes it
+RC_WAIT = 16                # train_seq's re-centre wait before VERIFY's settle (its header)
+ERR_ALL = 0x1F
+
+
+async def bus_cycles(env, ops):
+    """Drive one bus access a cycle from the next falling edge: each op is (addr, data) for a
+    write, or None for an idle cycle. Returns just after the falling edge that follows the last
+    op's rising edge (the last write has been taken)."""
+    d = env.dut
+    await FallingEdge(d.clk)
+    for op in ops:
+        if op is None:
+            d.bus_en.value = 0
+            d.bus_we.value = 0
+        else:
+            d.bus_en.value = 1
+            d.bus_we.value = 1
+            d.bus_addr.value = op[0]
+            d.bus_wdata.value = op[1] & 0xFFFFFFFF
+        await FallingEdge(d.clk)
+    d.bus_en.value = 0
+    d.bus_we.value = 0
+
+
+def step_results(st):
+    return {k: RESULT_NAMES[(st >> (8 + 2 * i)) & 3] for i, k in enumerate(STEP_NAMES)}
+
+
+STEP_NAMES = ("trim", "scan", "cal", "track", "verify")
+RESULT_NAMES = {0: "not run", 1: "pass", 2: "fail", 3: "timeout"}
+
+
+async def wait_step(env, name, limit=MAX_CYCLES):
+    """Poll STATUS until training is busy in step `name` (every step before it passed, its own
+    result still 0). Fails after `limit` polls (two cycles each)."""
+    i = STEP_NAMES.index(name)
+    for _ in range(limit):
+        st = await env.read(STATUS)
+        r = step_results(st)
+        if st & 1 and all(r[k] == "pass" for k in STEP_NAMES[:i]) and r[name] == "not run":
+            return st
+        assert not (st & 2 and not st & 1), f"training ended before the {name} step: {r}"
+    raise AssertionError(f"the {name} step never ran")
+
+
+async def wait_done(env, limit=MAX_CYCLES):
+    n = 0
+    while not (int(env.dut.done.value) and not int(env.dut.busy.value)):
+        await env.run_cycles(1)
+        n += 1
+        assert n <= limit, "training did not finish"
+    return n
+
+
+def hook_words(env, fn):
+    """From now on every word the plant gives passes through fn(cycle, word, up) -> (word, up);
+    cycle is the env's count of the falling edge at which the word is driven."""
+    orig = env.plant.step
+
+    def step(*a, **k):
+        w, up = orig(*a, **k)
+        return fn(env.cycle, w, up)
+    env.plant.step = step
+
+
+@cocotb.test()
+async def refused_start_each_step(dut):
+    """A START written while busy, in each of the five steps, with CTRL bit 1 the opposite of
+    the tracking state: the start is refused and changes nothing but ERR bit 0. Over the next
+    40 cycles track_on stays as it was and (in the trim and cal steps, where nothing else moves
+    it) DLINE keeps its code; ERR reads exactly bit 0; the training then passes every step. A
+    refused START that sets track_en from bit 1 turns tracking on in the trim step."""
+    env, slc = await env_up(dut)
+    await env.write(CTRL, START)
+    bad, seen = [], {}
+    for step in STEP_NAMES:
+        await wait_step(env, step)
+        if step == "verify":
+            await env.run_cycles(60)              # past the re-centre wait: words are counted
+        await env.write(ERR, ERR_ALL)
+        t0, d0 = int(dut.track_on.value), int(dut.dline.value)
+        await env.write(CTRL, START | (0 if t0 else TRACK_EN))
+        tr, dl = [], []
+        for _ in range(40):
+            await env.run_cycles(1)
+            tr.append(int(dut.track_on.value))
+            dl.append(int(dut.dline.value))
+        e = await env.read(ERR)
+        seen[step] = {"track_on": t0, "dline": d0, "err": e, "dline_after": sorted(set(dl))}
+        if any(t != t0 for t in tr):
+            bad.append(f"{step}: track_on went from {t0} to {1 - t0}")
+        if step in ("trim", "cal") and any(v != d0 for v in dl):
+            bad.append(f"{step}: DLINE moved from {d0} to {sorted(set(dl))}")
+        if e != ERR_START_BUSY:
+            bad.append(f"{step}: ERR {e:#x}, expected {ERR_START_BUSY:#x}")
+    await wait_done(env)
+    r = await env.results()
+    save("refused_start_each_step", {"steps": seen, "results": r})
+    assert seen["track"]["track_on"] == 1 and seen["trim"]["track_on"] == 0, seen
+    assert not bad, "; ".join(bad)
+    assert r["steps"] == ALL_PASS, r["steps"]
+
+
+@cocotb.test()
+async def track_en_rules(dut):
+    """CTRL bit 1 as the map says. Not busy: CTRL = TRACK_EN turns tracking on, CTRL = 0 off;
+    START | TRACK_EN (accepted) and START alone with tracking on both leave tracking off from the
+    write on (not one cycle on). Busy: CTRL = TRACK_EN in the scan and CTRL = 0 in TRACK change
+    nothing (tracking stays off, then on) and flag nothing. After training (done, not busy) both
+    act again."""
+    env, slc = await env_up(dut)
+    got = {}
+
+    async def track_after(data, n=8):
+        await bus_cycles(env, [(CTRL, data)])
+        v = [int(dut.track_on.value)]
+        for _ in range(n - 1):
+            await env.run_cycles(1)
+            v.append(int(dut.track_on.value))
+        return v
+
+    got["idle_on"] = await track_after(TRACK_EN)
+    got["idle_off"] = await track_after(0)
+    got["start_with_track_en"] = await track_after(START | TRACK_EN)
+    busy1 = int(dut.busy.value)
+    await env.write(CTRL, ABORT)
+    await wait_done(env, 16)
+    await env.write(CTRL, TRACK_EN)
+    got["start_tracking_on"] = await track_after(START)
+    await wait_step(env, "scan")
+    await env.write(ERR, ERR_ALL)
+    got["scan_track_en"] = await track_after(TRACK_EN, 40)
+    e_scan = await env.read(ERR)
+    await wait_step(env, "track")
+    got["track_zero"] = await track_after(0, 40)
+    e_track = await env.read(ERR)
+    await wait_done(env)
+    r = await env.results()
+    got["done_off"] = await track_after(0)
+    got["done_on"] = await track_after(TRACK_EN)
+    save("track_en_rules", dict(got, err_scan=e_scan, err_track=e_track, results=r))
+    assert got["idle_on"] == [1] * 8 and got["idle_off"] == [0] * 8, got
+    assert busy1, "START | TRACK_EN did not start training"
+    assert got["start_with_track_en"] == [0] * 8, f"START | TRACK_EN: track_on {got['start_with_track_en']}"
+    assert got["start_tracking_on"] == [0] * 8, f"START with tracking on: track_on {got['start_tracking_on']}"
+    assert got["scan_track_en"] == [0] * 40, "CTRL = TRACK_EN in the scan turned tracking on"
+    assert got["track_zero"] == [1] * 40, "CTRL = 0 in TRACK turned tracking off"
+    assert e_scan == 0 and e_track == 0, f"ERR {e_scan:#x}, {e_track:#x}: bit 1 while busy is not flagged"
+    assert r["steps"] == ALL_PASS, r["steps"]
+    assert got["done_off"] == [0] * 8 and got["done_on"] == [1] * 8, got
+
+
+@cocotb.test()
+async def abort_right_after_start(dut):
+    """An ABORT written in the cycle right after an accepted START (and one cycle later), and
+    after a retrain: each is honoured: training ends within 4 cycles of the abort write, no
+    step has a result, ERR reads exactly bit 2 (aborted). An abort lost in the cycle between the
+    START and the sequencer's busy lets the training run on."""
+    env, slc = await env_up(dut)
+    bad, seen = [], []
+    for first, gap in ((START, 0), (START, 1), (RETRAIN, 0), (RETRAIN, 1)):
+        await env.write(ERR, ERR_ALL)
+        await bus_cycles(env, [(CTRL, first)] + [None] * gap + [(CTRL, ABORT)])
+        n = 0
+        while not (int(dut.done.value) and not int(dut.busy.value)):
+            await env.run_cycles(1)
+            n += 1
+            if n > 40:
+                break
+        st = await env.read(STATUS)
+        e = await env.read(ERR)
+        seen.append({"first": first, "gap": gap, "cycles": n, "status": st, "err": e})
+        tag = f"{'START' if first == START else 'RETRAIN'} then ABORT {gap + 1} cycle(s) later"
+        if n > 4:
+            bad.append(f"{tag}: not done {n} cycles after the abort")
+            await env.write(CTRL, ABORT)
+            await wait_done(env, 16)
+            continue
+        if (st >> 8) & 0x3FF:
+            bad.append(f"{tag}: STATUS {st:#x} has a step result")
+        if e != ERR_ABORTED:
+            bad.append(f"{tag}: ERR {e:#x}, expected {ERR_ABORTED:#x}")
+    save("abort_right_after_start", seen)
+    assert not bad, "; ".join(bad)
+
+
+@cocotb.test()
+async def writes_between_start_and_busy(dut):
+    """A TRIM[5], CAL[3] or DLINE write one and two cycles after an accepted START: busy as the
+    bus sees it is already up, so each is refused and flagged (ERR bit 3), never taken and then
+    overwritten unseen. Each run is aborted a few cycles on; CAL and DLINE (which the trim step
+    does not touch) keep their codes, TRIM[5] is not the written code, ERR reads bits 3 and 2
+    (aborted) exactly. Writes the same registers while not busy first, taken."""
+    env, slc = await env_up(dut)
+    bad, seen = [], []
+    # known codes while not busy
+    await env.write(TRIM0 + 5, 16)
+    await env.write(CAL0 + 3, 6)
+    await env.write(DLINE, 40)
+    base = {TRIM0 + 5: await env.read(TRIM0 + 5), CAL0 + 3: await env.read(CAL0 + 3),
+            DLINE: await env.read(DLINE)}
+    if base != {TRIM0 + 5: 16, CAL0 + 3: 6, DLINE: 40}:
+        bad.append(f"writes while not busy not taken: {base}")
+    new = {TRIM0 + 5: 3, CAL0 + 3: 13, DLINE: 100}
+    names = {TRIM0 + 5: "TRIM[5]", CAL0 + 3: "CAL[3]", DLINE: "DLINE"}
+    for addr in (TRIM0 + 5, CAL0 + 3, DLINE):
+        for gap in (0, 1):
+            await env.write(ERR, ERR_ALL)
+            await bus_cycles(env, [(CTRL, START)] + [None] * gap + [(addr, new[addr])])
+            await env.run_cycles(3)
+            await env.write(CTRL, ABORT)
+            await wait_done(env, 16)
+            v = await env.read(addr)
+            e = await env.read(ERR)
+            tag = f"{names[addr]} {gap + 1} cycle(s) after START"
+            seen.append({"reg": names[addr], "gap": gap, "read": v, "err": e})
+            if e != ERR_WRITE_BUSY | ERR_ABORTED:
+                bad.append(f"{tag}: ERR {e:#x}, expected {ERR_WRITE_BUSY | ERR_ABORTED:#x}")
+            if v == new[addr]:
+                bad.append(f"{tag}: the write was taken")
+            if addr != TRIM0 + 5 and v != base[addr]:
+                bad.append(f"{tag}: code {v}, kept {base[addr]} expected")
+            # the trim step's search moved TRIM[5]: put the known code back for the next run
+            await env.write(addr, base[addr])
+    save("writes_between_start_and_busy", seen)
+    assert not bad, "; ".join(bad)
+
+
+@cocotb.test()
+async def abort_in_track_and_verify(dut):
+    """ABORT written during TRACK and during VERIFY, each with CTRL bit 1 low and high (a START,
+    then three retrains): training ends within 4 cycles, the running step's result stays 0, ERR
+    reads exactly bit 2, and tracking stays as the training had it (on) whatever bit 1 says:
+    an abort's bit 1 is not used while busy."""
+    env, slc = await env_up(dut)
+    bad, seen = [], []
+    first = True
+    for step in ("track", "verify"):
+        for b1 in (0, TRACK_EN):
+            await env.write(ERR, ERR_ALL)
+            await env.write(CTRL, START if first else RETRAIN)
+            first = False
+            await wait_step(env, step)
+            if step == "verify":
+                await env.run_cycles(60)
+            t0 = int(dut.track_on.value)
+            await bus_cycles(env, [(CTRL, ABORT | b1)])
+            n = await wait_done(env, 40)
+            tr = []
+            for _ in range(20):
+                await env.run_cycles(1)
+                tr.append(int(dut.track_on.value))
+            st = await env.read(STATUS)
+            e = await env.read(ERR)
+            r = step_results(st)
+            tag = f"abort in {step} with bit 1 {'high' if b1 else 'low'}"
+            seen.append({"step": step, "bit1": bool(b1), "cycles": n, "track_before": t0,
+                         "track_after": tr, "steps": r, "err": e})
+            if t0 != 1:
+                bad.append(f"{tag}: tracking was off before the abort")
+            if n > 4:
+                bad.append(f"{tag}: done {n} cycles after the abort")
+            if r[step] != "not run":
+                bad.append(f"{tag}: its result {r[step]}")
+            if e != ERR_ABORTED:
+                bad.append(f"{tag}: ERR {e:#x}")
+            if tr != [1] * 20:
+                bad.append(f"{tag}: tracking after the abort {tr}")
+    save("abort_in_track_and_verify", seen)
+    assert not bad, "; ".join(bad)
+
+
+@cocotb.test()
+async def verify_counts_own_words(dut):
+    """VERIFY judges exactly VERIFY_WORDS (here 32) words of its own. One wrong bit (bit 0 of DQ
+    bit 0's word, which fails that word's check alone) is put into one word of four trainings
+    (a START, then three retrains): the last word before VERIFY's count (VERIFY passes), its
+    first (fails), its last (fails), the first after it (passes). The words are placed from the
+    rx_recentre pulse: train_seq counts from the edge RC_WAIT + SETTLE + 2 after the pulse's
+    rising edge and a word on rx_word is judged 3 edges after it is driven (catrak_logic), so
+    the word driven with the pulse high is number 0 and VERIFY's own are 14 + SETTLE ...
+    13 + SETTLE + VERIFY_WORDS."""
+    env, slc = await env_up(dut)
+    V = 32
+    await env.write(VERIFY, V)
+    first_own = RC_WAIT - 2 + SETTLE_RESET
+    cases = {"last_before": (first_own - 1, "pass"), "first_own": (first_own, "fail"),
+             "last_own": (first_own + V - 1, "fail"), "first_after": (first_own + V, "pass")}
+    mark = {"c0": None, "off": None, "hit": None}
+
+    def inject(c, w, up):
+        if mark["c0"] is None and int(dut.rx_recentre.value):
+            mark["c0"] = c
+        if mark["c0"] is not None and c - mark["c0"] == mark["off"]:
+            mark["hit"] = c
+            w ^= 1
+        return w, up
+    hook_words(env, inject)
+    got, first = {}, True
+    for name, (off, want) in cases.items():
+        mark.update(c0=None, off=off, hit=None)
+        await env.write(CTRL, START if first else RETRAIN)
+        first = False
+        await env.run_cycles(4)
+        await wait_done(env)
+        r = await env.results()
+        got[name] = {"offset": off, "want": want, "steps": r["steps"], "pulse_cycle": mark["c0"],
+                     "hit": mark["hit"]}
+    save("verify_counts_own_words", got)
+    for name, g in got.items():
+        assert g["hit"] is not None, f"{name}: no word was marked (no rx_recentre pulse?)"
+    bad = [f"{n}: verify {g['steps']['verify']}, expected {g['want']}" for n, g in got.items()
+           if g["steps"] != dict(ALL_PASS, verify=g["want"])]
+    assert not bad, "; ".join(bad) + f" ({got})"
+
+
+@cocotb.test()
+async def crossing_error_sticky(dut):
+    """ERR bit 4 (the word crossing's error, rx_err): a one-cycle rx_err pulse in every state
+    (idle, each of the five steps, done) sets it and STATUS bit 2; writing 1 to bit 4 clears it;
+    an rx_err pulse in the cycle of that clearing write sets it again. No other ERR bit moves,
+    and the training passes every step."""
+    env, slc = await env_up(dut)
+    bad, seen = [], {}
+
+    async def pulse(with_clear=False):
+        await FallingEdge(dut.clk)
+        dut.rx_err.value = 1
+        if with_clear:
+            dut.bus_en.value = 1
+            dut.bus_we.value = 1
+            dut.bus_addr.value = ERR
+            dut.bus_wdata.value = ERR_CROSSING
+        await FallingEdge(dut.clk)
+        dut.rx_err.value = 0
+        dut.bus_en.value = 0
+        dut.bus_we.value = 0
+
+    async def one(state):
+        await env.write(ERR, ERR_ALL)
+        e0 = await env.read(ERR)
+        await pulse()
+        e1 = await env.read(ERR)
+        s1 = await env.read(STATUS)
+        await env.write(ERR, ERR_CROSSING)
+        e2 = await env.read(ERR)
+        await pulse(with_clear=True)
+        e3 = await env.read(ERR)
+        await env.write(ERR, ERR_CROSSING)
+        e4 = await env.read(ERR)
+        seen[state] = [e0, e1, s1, e2, e3, e4]
+        if [e0, e1, e2, e3, e4] != [0, ERR_CROSSING, 0, ERR_CROSSING, 0] or not s1 & 4:
+            bad.append(f"{state}: ERR {[hex(x) for x in (e0, e1, e2, e3, e4)]}, STATUS {s1:#x}")
+
+    await one("idle")
+    await env.write(CTRL, START)
+    for step in STEP_NAMES:
+        await wait_step(env, step)
+        if step == "verify":
+            await env.run_cycles(60)
+        await one(step)
+    await wait_done(env)
+    r = await env.results()
+    await one("done")
+    save("crossing_error_sticky", {"err": seen, "results": r})
+    assert not bad, "; ".join(bad)
+    assert r["steps"] == ALL_PASS, r["steps"]
+
+
+@cocotb.test()
+async def recentre_once_before_verify(dut):
+    """rx_recentre: 0 from reset; in a training it pulses once, one cycle, after tracking came on
+    and before VERIFY's result. The words of the 8 cycles after the pulse (the crossing's
+    re-centre) and the SETTLE cycles after those are garbage, rx_valid low in every other one:
+    VERIFY still passes (it counts none of them). A CTRL bit 4 write while not busy gives one
+    one-cycle pulse; while busy none, and ERR bit 0."""
+    env, slc = await env_up(dut)
+    hist = []
+    mark = {"c0": None}
+    rng = random.Random(7)
+
+    def garble(c, w, up):
+        p = int(dut.rx_recentre.value)
+        hist.append((c, p, int(dut.track_on.value), int(dut.busy.value)))
+        if p and mark["c0"] is None:
+            mark["c0"] = c
+        if mark["c0"] is not None and c - mark["c0"] < 8 + SETTLE_RESET:
+            env.plant.valid = (c - mark["c0"]) % 2 == 0
+            w = rng.getrandbits(256)
+        else:
+            env.plant.valid = True
+        return w, up
+    hook_words(env, garble)
+    await env.run_cycles(4)
+    r0 = int(dut.rx_recentre.value)
+    r = await env.train(MAX_CYCLES)
+    pulses = [h for h in hist if h[1]]
+    # a bus request while not busy, then one while busy
+    mark["c0"] = -10 ** 6
+    n0 = len(hist)
+    await env.write(CTRL, RECENTRE | TRACK_EN)
+    await env.run_cycles(6)
+    idle_pulses = [h for h in hist[n0:] if h[1]]
+    await env.write(ERR, ERR_ALL)
+    await env.write(CTRL, START)
+    await wait_step(env, "scan")
+    n1 = len(hist)
+    await env.write(CTRL, RECENTRE)
+    await env.run_cycles(6)
+    busy_pulses = [h for h in hist[n1:] if h[1]]
+    e = await env.read(ERR)
+    await env.write(CTRL, ABORT)
+    save("recentre_once_before_verify", {"results": r, "pulses": pulses, "idle": idle_pulses,
+                                         "busy": busy_pulses, "err": e, "at_reset": r0})
+    assert r0 == 0, "rx_recentre not 0 after reset"
+    assert len(pulses) == 1, f"{len(pulses)} cycles of rx_recentre in the training: {pulses[:5]}"
+    assert pulses[0][2] == 1 and pulses[0][3] == 1, f"pulse {pulses[0]} before tracking came on"
+    assert r["steps"] == ALL_PASS, f"{r['steps']}: VERIFY counted a word of the re-centre"
+    assert len(idle_pulses) == 1, f"CTRL bit 4 while not busy: {len(idle_pulses)} pulse cycles"
+    assert not busy_pulses and e == ERR_START_BUSY, f"CTRL bit 4 while busy: {busy_pulses}, ERR {e:#x}"
+
+
+@cocotb.test()
+async def code_writes_every_state(dut):
+    """A write of each code register (TRIM[s], CAL[i], DLINE; another s and i each time) in
+    every state: idle, the cycle after an accepted START, each of the five steps, done. While
+    busy (the START's next cycle on) each is refused: the port does not take the written code
+    and ERR reads exactly bit 3; while not busy each is taken (port and read-back) and ERR
+    stays 0."""
+    env, slc = await env_up(dut)
+    bad, seen = [], []
+    k = [0]
+
+    async def three(state, busy, with_start=False):
+        nonlocal bad
+        for reg in ("trim", "cal", "dline"):
+            k[0] += 1
+            if reg == "trim":
+                s = (7 * k[0]) % 32
+                addr, port, width, idx, mod = TRIM0 + s, dut.trim, 5, s, 32
+            elif reg == "cal":
+                i = (5 * k[0]) % 16
+                addr, port, width, idx, mod = CAL0 + i, dut.cal, 4, i, 16
+            else:
+                addr, port, width, idx, mod = DLINE, dut.dline, 7, 0, 128
+            if not with_start:
+                await env.write(ERR, ERR_ALL)
+            v0 = (int(port.value) >> (width * idx)) & (mod - 1)
+            w = (v0 + mod // 2) % mod
+            ops = ([(CTRL, START)] if with_start else []) + [(addr, w)]
+            await bus_cycles(env, ops)
+            at = (int(port.value) >> (width * idx)) & (mod - 1)
+            back = await env.read(addr)
+            e = await env.read(ERR)
+            seen.append({"state": state, "reg": reg, "addr": addr, "before": v0, "wrote": w,
+                         "port": at, "read": back, "err": e})
+            if busy and (at == w or e != ERR_WRITE_BUSY):
+                bad.append(f"{state} {reg}: port {at} (wrote {w}), ERR {e:#x}")
+            if not busy and (at != w or back != w or e != 0):
+                bad.append(f"{state} {reg}: port {at}, read {back} (wrote {w}), ERR {e:#x}")
+            if with_start:
+                break                           # one write in the START's next cycle a run
+
+    await three("idle", False)
+    await env.write(ERR, ERR_ALL)
+    await three("start_pending", True, with_start=True)
+    for step in STEP_NAMES:
+        await wait_step(env, step)
+        if step == "verify":
+            await env.run_cycles(60)
+        await three(step, True)
+    await wait_done(env)
+    r = await env.results()
+    await env.write(CTRL, 0)                    # tracking off: a written DLINE stays
+    await three("done", False)
+    save("code_writes_every_state", {"writes": seen, "results": r})
+    assert not bad, "; ".join(bad)
+    assert r["steps"] == ALL_PASS, r["steps"]

@@ -126,7 +126,10 @@ async def no_unknown_after_reset(dut):
     checked = len(outs)
     inner = inner_unknown(dut)
     dut._log.info("%s: %d signals inside with an unknown bit %s", TOP, len(inner), inner[:5])
+    recentre = None
     if TOP == "catrak_logic":
+        # the crossing's re-centre request must be a known 0 (no pulse) from reset
+        recentre = str(dut.rx_recentre.value)
         for a in range(0x50):
             await FallingEdge(dut.clk)
             dut.bus_en.value = 1
@@ -147,3 +150,4 @@ async def no_unknown_after_reset(dut):
     dut._log.info("%s: %d outputs, %d unknown bits", TOP, len(outs), total)
     assert total == 0, f"{total} unknown output bits: {where[:5]}"
     assert not inner, f"{len(inner)} signals inside hold X or Z after reset: {inner[:5]}"
+    assert recentre in (None, "0"), f"rx_recentre is {recentre} after reset and 40 cycles"

@@ -34,7 +34,8 @@
 //                     tracking off, TRACK turns it on, and it stays on after training); while
 //                     busy the sequencer owns it and bit 1 is not used (no flag), an abort too;
 //                     W bit 3 abort: accepted only while busy (training ends, ERR bit 2; tracking
-//                     stays as the training had it), ignored while not busy
+//                     stays as the training had it: on iff the sequencer had entered TRACK),
+//                     ignored while not busy
 //   0x01 STATUS    R  bit 0 busy, bit 1 done, bit 2 an ERR bit is set, [9:8] trim, [11:10] scan,
 //                     [13:12] cal, [15:14] track, [17:16] verify (0 not run, 1 pass, 2 fail,
 //                     3 time-out)
@@ -237,9 +238,10 @@ module catrak_regs #(
             if (aborted) err[2] <= 1'b1;
             if (code_wr && busy_b) err[3] <= 1'b1;
             if (rx_err) err[4] <= 1'b1;
-            // tracking: the sequencer turns it on at TRACK's entry (not in the cycle its abort
-            // reaches it); a CTRL write while not busy sets it, off with an accepted start
-            if (track_set && !abort) track_en <= 1'b1;
+            // tracking: the sequencer turns it on at TRACK's entry (so after an abort it is on
+            // iff the sequencer had entered TRACK); a CTRL write while not busy sets it, off
+            // with an accepted start
+            if (track_set) track_en <= 1'b1;
             if (ctrl_wr && !busy_b) track_en <= bus_wdata[1] && !go;
             // configuration
             if (wr) begin

@@ -480,6 +480,9 @@ async def refused_start_each_step(dut):
             bad.append(f"{step}: DLINE moved from {d0} to {sorted(set(dl))}")
         if e != ERR_START_BUSY:
             bad.append(f"{step}: ERR {e:#x}, expected {ERR_START_BUSY:#x}")
+        if bad:                                   # stop at the first step that shows it
+            save("refused_start_each_step", {"steps": seen})
+            raise AssertionError("; ".join(bad))
     await wait_done(env)
     r = await env.results()
     save("refused_start_each_step", {"steps": seen, "results": r})

@@ -31,9 +31,9 @@ copied in) and failed there; see the end.
   set by a CTRL write only while not busy, and an accepted start or retrain turns it off at the
   write's own edge (before, it could be on for one cycle between the write and the start pulse);
   while busy the sequencer owns it: bit 1 of any CTRL write, an abort's too, is not used and not
-  flagged, and an abort leaves tracking as the training had it. The sequencer's track_set is
-  dropped in the cycle its abort pulse is high, so an abort that meets TRACK's entry does not turn
-  tracking on after it.
+  flagged, and an abort leaves tracking as the training had it (on iff the sequencer had entered
+  TRACK before the abort reached it; an abort that meets TRACK's entry edge finds tracking turned
+  on, a case no bench aligns to the cycle).
 - Busy as the bus sees it (busy_b = busy | start | retrain, the pending start pulses included)
   gates every write rule and STATUS bit 0: it is high from the cycle after an accepted START's
   edge, so a code write then is refused and flagged (ERR bit 3), and an abort then is taken. It
@@ -52,17 +52,21 @@ copied in) and failed there; see the end.
 
 ## What was run
 
-- `python3 -m catrak.logicbench --jobs 1` (every bench): failures = 1, unknown_outputs = 0,
+- `python3 -m catrak.logicbench --jobs 1` (every bench, before the last edit of track_set in catrak_regs): failures = 1, unknown_outputs = 0,
   cases = 50: every case passes (ctrl 18/18: the nine before and nine new; logic 7/7;
   reset_catrak_logic) except reset_catrak_top, whose walk inside finds u_logic.rx_err floating:
   catrak_top does not connect the new ports yet (the crossing, catrak_crossing and catrak_top,
   drives rx_err and takes rx_recentre; until then that reset test fails).
+- After that edit (track_set no longer dropped in the abort pulse's cycle), `--only
+  ctrl,logic,reset_catrak_logic`: failures = 0, cases = 26.
 - `python3 -m pytest -q tests/test_logic_bench.py tests/test_logic_rtl.py tests/test_train.py`:
   43 passed (catrak/train.py names ERR bit 4 crossing_error).
 - The nine new cases on the design before the fix (its rtl/ with the new tests/cocotb/ and the
   logic bench's case list; logic_env's rx_err tie skipped there, the port missing), once each,
   all nine failed:
-  refused_start_each_step (tracking on in the trim step moved the codes; TRACK then timed out),
+  refused_start_each_step (first run: tracking on in the trim step moved the codes and TRACK
+  timed out before the case's checks were read; after the case was made to stop at the first step
+  that shows it, a second run: "trim: track_on went from 0 to 1"),
   track_en_rules (START | TRACK_EN: track_on 1 for two samples after the write),
   abort_right_after_start (an abort one cycle after START or retrain: training ran on 41 cycles),
   writes_between_start_and_busy (TRIM[5], CAL[3], DLINE one cycle after START: not flagged, CAL and

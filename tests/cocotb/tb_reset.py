@@ -139,7 +139,10 @@ async def no_unknown_after_reset(dut):
             started = (int(dut.rx_valid.value), int(dut.rx_err.value))
     inner = inner_unknown(dut)
     dut._log.info("%s: %d signals inside with an unknown bit %s", TOP, len(inner), inner[:5])
+    recentre = None
     if TOP == "catrak_logic":
+        # the crossing's re-centre request must be a known 0 (no pulse) from reset
+        recentre = str(dut.rx_recentre.value)
         for a in range(0x50):
             await FallingEdge(dut.clk)
             dut.bus_en.value = 1
@@ -163,3 +166,4 @@ async def no_unknown_after_reset(dut):
         assert started == (1, 0), (f"the crossing has not started by itself 40 cycles after reset "
                                    f"(rx_valid, rx_err) = {started}")
     assert not inner, f"{len(inner)} signals inside hold X or Z after reset: {inner[:5]}"
+    assert recentre in (None, "0"), f"rx_recentre is {recentre} after reset and 40 cycles"

@@ -9,9 +9,11 @@ calibration that can't succeed, a trim out of range, time-outs in three steps, t
 supply ramp; the control bench on the same plant (a pinned loop and a sweeping one are no lock,
 VERIFY sees errors and times out, retrain keeps the trims, a start, a write and an abort while busy and the
 sticky errors, the codes' read-back and override, a delay-line write that meets a tracking step,
-the pinned flag); the unit benches against their Python twins (trim search, tracking accumulator,
-lock check, calibration by search, the eye scan's run selection, PRBS7 checker, votes, TX stream
-generator, RX last 2:1); the framing bench (a behavioural pair of rx_dmx4 with their divider reset in
+the pinned flag); the same plant with the word FIFO's worst 3 read cycles in the loop and stale
+words spoilt (latency: SETTLE's reset value holds, one less is seen); catrak_logic's vote sum bit
+by bit (votesum); the unit benches against their Python twins (trim search, tracking accumulator,
+lock check with each of its limits at and one past, calibration by search, the eye scan's run
+selection, PRBS7 checker, votes, TX stream generator, RX last 2:1); the framing bench (a behavioural pair of rx_dmx4 with their divider reset in
 front of rx_last2to1, every start state); the reset test of catrak_logic, tx_prbs8 and rx_last2to1. Prints
 
     failures = N          failing cases, not counting listed misses
@@ -79,12 +81,20 @@ def benches():
                             "verify_sees_errors", "retrain_keeps_trims", "control_errors",
                             "codes_read_back_and_override", "dline_write_wins",
                             "verify_timeout", "codes_are_the_registers"]),
+        # the system bench's plant with the word FIFO's worst 3 read cycles: SETTLE at reset holds
+        "latency": dict(top="catrak_logic", src=LOGIC_SRC, module="tb_latency",
+                        env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
+                        cases=["settle_holds_at_fifo_latency", "settle_one_short_is_seen"]),
         "sar": dict(top="trim_sar", src=["trim_sar"], module="tb_sar", env={},
                     cases=["sar_equals_python_twin"]),
         "track": dict(top="track_acc", src=["track_acc"], module="tb_track", env={},
                       cases=["accumulator_equals_twin"]),
         "lock": dict(top="lock_chk", src=["lock_chk"], module="tb_lock", env={},
-                     cases=["lock_equals_twin"]),
+                     cases=["lock_equals_twin", "lock_band_threshold", "lock_balance_threshold",
+                            "lock_window_length"]),
+        # catrak_logic's sum of the sixteen bits' votes (the accumulator's and the lock check's)
+        "votesum": dict(top="catrak_logic", src=LOGIC_SRC, module="tb_votesum", env={},
+                        cases=["vote_sum_each_bit"]),
         "cal": dict(top="catrak_cal", src=["catrak_cal"], module="tb_cal", env={},
                     cases=["cal_equals_twin"]),
         # the calibration's outputs over time: what the CAL register and CAL_FAIL read
@@ -277,7 +287,7 @@ def main(argv=None):
 
     results, errors = {}, []
     # the long bench first, so that the short ones fill the other job
-    order = sorted(b, key=lambda k: k not in ("logic", "ctrl"))
+    order = sorted(b, key=lambda k: k not in ("logic", "ctrl", "latency"))
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         futs = [ex.submit(one, n) for n in order]
         for f in futs:

@@ -25,10 +25,13 @@ ASSUMED = {
                     "has none)"),
     "pd_noise_mv": (None, "mV rms", "the detector's sampler noise is taken equal to the data "
                     "sampler's (same StrongARM type)"),
-    "loop_latency_cycles": (8, "cycles", "750 MHz cycles from a detector decision to the delay "
-                            "line's new code in the logic (the up word's deserialiser, the votes' "
-                            "adder tree with a register every two levels, the accumulator and the "
-                            "code register: rtl/catrak_logic.sv, notes/logic-tracking-threshold.md)"),
+    "loop_latency_cycles": (11, "cycles", "750 MHz cycles from a detector decision to the delay "
+                            "line's new code, at worst: 2 for the delay line, the demux and the "
+                            "word register, 3 for the word FIFO into the logic's clock (a word read "
+                            "2.0 to 2.96 read cycles after its write: 2 or 3 whole cycles more than "
+                            "without it), 6 in the logic (the input register, the votes' adder tree "
+                            "with a register every two levels: 3, the accumulator's step and the "
+                            "code register) (rtl/catrak_logic.sv, notes/logic-threshold-cases.md)"),
     "thr": (256, "votes", "tracking threshold THR of the model's ramp run when none is given "
             "(--thr): the logic's reset value of its TRACK_THR register (rtl/catrak_regs.sv "
             "THR_RESET; 16 detectors give about 64 qualified votes a cycle)"),

@@ -26,16 +26,24 @@
 // Vote convention: with e = word[2k] != o = word[2k+1], vote +1 (raise the code) iff up[k] == o.
 //
 // Tracking threshold's reset value THR = 256. About 64 qualified decisions arrive a cycle (half
-// of the 128 detector pairs carry an edge in PRBS7), and a new code reaches the delay line about
-// 8 cycles after the votes that made it (input register, three vote registers, the step and code
-// registers, the demux word). The loop is bang-bang, so its dither grows with the codes it can take
+// of the 128 detector pairs carry an edge in PRBS7), and a new code reaches the delay line 8
+// cycles after the votes that made it in this module's own benches (input register, three vote
+// registers, the step and code registers: 6; the delay line, the demux and the word register: 2,
+// the plant's latency in tests/cocotb/plant.py), and 11 at worst in catrak_top: there the words
+// come through catrak_crossing's word FIFO, which gives a word 2.0 to 2.96 read cycles after its
+// write (tb_xfifo.py in Icarus; the write is 1000 ps after rx_last2to1 presents it), 2 or 3 whole
+// cycles after the edge that would take it without the FIFO, so 3 more at worst (10 to 11 in
+// all; the SDC's 400 ps bound on the pointer's crossing, which Icarus does not model, can add a
+// fraction of a cycle more). The loop is bang-bang, so its dither grows with the codes it can take
 // in that latency (64 / THR a cycle): THR = 64 dithers over +-4 codes at lock, THR = 256 over 1
 // code. Its slew, 64 / THR codes a cycle at most (0.25 at 256), is still about ten times what the
 // specification's ramp (5 % in 1 us) asks of it. Run with the model's tracking twin
 // (model.tracking, latency 7, before the vote sums' third register) on the synthetic typical fit,
 // seed 1, the ramp's worst sampling error over the sixteen bits was 0.119 UI at THR 64, 0.070 at
 // 128, 0.065 at 256, 0.068 at 512, 0.076 at 1024; the code at lock spread over 63..72 at THR 64,
-// 67..68 at 256. It is a register.
+// 67..68 at 256. At THR 256 on the same fit and seed with the model's own trained codes
+// (model.tracking.ramp_run, falling and rising ramp), the worst error was 0.080 UI at latency
+// 8, 0.085 at 10 and 0.090 at 11. It is a register.
 //
 // Training steps and their counts (registers, catrak_regs): the trim search (N = 64 decisions a
 // trial, as catrak/trimsearch.py), the eye scan (SCAN_WIN words a code), the calibration by search
@@ -100,11 +108,11 @@ module catrak_logic #(
 
     // ---------------- input registers ----------------
     // The words' one register stage on clk (the crossing's FIFO gives its read data unregistered,
-    // rtl/word_fifo.sv): the first of the tracking loop's 8 cycles. v_q is reset; w_q and up_q take
-    // no reset: every use of them is qualified by v_q (the checkers' valid, the vote registers'
-    // gate, the trim search's count through the sequencer's word_valid), and they copy the inputs
-    // on every edge, so they are known one clk edge into the reset (catrak_crossing's words are 0
-    // while its FIFO holds none).
+    // rtl/word_fifo.sv): the first of this module's 6 cycles of the tracking loop (the header's
+    // count). v_q is reset; w_q and up_q take no reset: every use of them is qualified by v_q (the
+    // checkers' valid, the vote registers' gate, the trim search's count through the sequencer's
+    // word_valid), and they copy the inputs on every edge, so they are known one clk edge into the
+    // reset (catrak_crossing's words are 0 while its FIFO holds none).
     logic [255:0] w_q;
     logic [127:0] up_q;
     logic         v_q;

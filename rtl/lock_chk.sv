@@ -3,8 +3,11 @@
 //   clear            -> a new window: counts zero, the band's minimum and maximum at `code`
 //   each cycle (en)  -> Q += nq (qualified decisions of all sixteen detectors), V += vote_sum,
 //                       min / max of the delay-line code
-//   Q >= WIN         -> the window is over (registered, so it holds WIN .. WIN + 255 decisions);
-//                       two cycles later it passes when max - min <= BAND (the code stayed in a
+//   Q >= WIN         -> the window is over: the end is registered (full, one cycle) and the
+//                       count stops a cycle after that, so the window holds the cycle that brings
+//                       Q to WIN and the two after it: WIN .. WIN + 383 decisions (WIN - 1 + 128
+//                       + 2 x 128 at most; WIN 129 at 128 a cycle gives 512). Then, two cycles
+//                       later, it passes when max - min <= BAND (the code stayed in a
 //                       band of BAND + 1 codes) and |V| <= WIN / 8 (the votes balanced: the + share
 //                       within 0.5 +- 1/16). A pass sets `locked` (held until clear); a miss opens
 //                       the next window at once.

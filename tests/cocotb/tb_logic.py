@@ -36,7 +36,15 @@ def save(name, data):
         json.dump(data, f, indent=1, default=float)
 
 
+def quiet_rx_err(dut):
+    """Drive catrak_logic's rx_err input to 0 from the start where the design has that port, so
+    that the benches run on the design with and without it."""
+    if hasattr(dut, "rx_err"):
+        dut.rx_err.value = 0
+
+
 async def trained(dut, slc, fit, log_every=0):
+    quiet_rx_err(dut)
     env = Env(dut, slc, plant_seed=PLANT_SEED, log_every=log_every)
     await env.start()
     await env.configure(timeouts=TIMEOUTS)
@@ -47,9 +55,18 @@ async def trained(dut, slc, fit, log_every=0):
 @cocotb.test()
 async def train_normal(dut):
     """At the fit as it is, training ends with all four steps passing within its time-outs; each
-    trim within 1 of the model's best, the delay code within 2 of the centre of the model's common
+    trim within 1 of the model's best, the delay code within 1 of the centre of the model's common
     eye, each cal within 1 of the model's best at the trained code (the cal whose + share is
-    nearest 0.5), no bit flagged."""
+    nearest 0.5), no bit flagged.
+
+    The centre's and the cal's tolerances are the spread of the steps' own Python twins
+    (tests/cocotb/train_twins.py: the logic's rules on the plant's own noise) on this plant at
+    the synthetic typical fit, slice seed 1, with the trims and centre the logic found (run by
+    hand, not by the bench): the scan's twin over 1000 seeds put the centre at 66 (212), 67 (783)
+    and 68 (5) against the model's 67, so 1 and no less; the calibration's twin at code 67 over
+    300 seeds was off the model's best by 1 in 605 of the 4800 bit results (every bit at least
+    once) and by 2 once (bit 7, whose + share is 0.447 at 14 and 0.516 at 15), so 1: no bit can be
+    held to 0."""
     fit, slc = make_slice()
     env, r = await trained(dut, slc, fit)
     save("train_normal", r)
@@ -61,7 +78,7 @@ async def train_normal(dut):
         if abs(r["trim"][s] - ref) > 1:
             bad.append(f"trim[{s}] {r['trim'][s]} vs model {ref}")
     eye = ref_eye(slc, r["trim"])
-    if eye is None or abs(r["centre"] - eye[2]) > 2:
+    if eye is None or abs(r["centre"] - eye[2]) > 1:
         bad.append(f"centre {r['centre']} vs model eye {eye}")
     if r["dline"] != r["centre"] and r["steps"]["track"] != "pass":
         bad.append("dline is not the centre")
@@ -122,6 +139,7 @@ async def timeout_fires(dut):
     its time-out (result 3, its count set to 4000, above the 3400 cycles a scan takes) and the
     sequencer finishes that count of cycles after the trim step."""
     fit, slc = make_slice()
+    quiet_rx_err(dut)
     env = Env(dut, slc, plant_seed=PLANT_SEED)
     await env.start()
     to = dict(TIMEOUTS, scan=4000)
@@ -202,6 +220,7 @@ async def trim_timeout(dut):
     """No words arrive at all (rx_valid low from the start): the trim step ends in its time-out
     (result 3) exactly its count of cycles after the start, and nothing after it runs."""
     fit, slc = make_slice()
+    quiet_rx_err(dut)
     env = Env(dut, slc, plant_seed=PLANT_SEED)
     env.plant.valid = False
     await env.start()
@@ -223,6 +242,7 @@ async def cal_timeout(dut):
     """The cal step's time-out set below the about 450 cycles the calibration takes (100): trim
     and scan pass, the cal step ends in its time-out and tracking is not run."""
     fit, slc = make_slice()
+    quiet_rx_err(dut)
     env = Env(dut, slc, plant_seed=PLANT_SEED)
     await env.start()
     await env.configure(timeouts=dict(TIMEOUTS, cal=100))

@@ -1,0 +1,161 @@
+"""cocotb benches of catrak_logic closed around the model with the word FIFO's read cycles in the
+loop: the plant of tb_logic.py (plant.py) with FIFO_CYCLES more cycles between the codes the
+logic drives and the words they give.
+
+Why 3: in catrak_top the words reach catrak_logic through catrak_crossing's word FIFO, which
+tb_logic.py's plant leaves out (its 2 cycles are the delay line, the demux and the word
+register). The FIFO takes a word 1000 ps after rx_last2to1 presents it and gives it to the logic
+2.0 to 2.96 read cycles after that write (tb_xfifo.py, 24 phases, in Icarus): against a word
+taken at the logic's first edge after it is there, 2 or 3 whole cycles later, 3 at worst. The
+plant's latency is then 2 + 3 = 5, and the tracking loop's 8 cycles become 11.
+
+Stale words: after each code change that a training step waits SETTLE cycles for (the trims,
+the delay code in the scan, the cal codes), the plant's next `latency` words are still made from
+the codes before it. Here the plant spoils each such word while tracking is off: in the trim step
+(zero_in driven now) every decision is 1, else every decision is inverted (each PRBS check of it
+fails, and so does the next word's, whose check takes the spoilt word's last 7 bits) and every
+qualified pair votes +1. A word counted before the settle is over then shows
+at once (the scan finds no error-free code, a trim or cal count is pulled one way); words made at
+the new codes are untouched, and so is everything with tracking on (its steps are the loop's own).
+
+  settle_holds_at_fifo_latency  SETTLE at its reset value (not written), plant latency 5, stale
+      words spoilt: training passes every step with the tolerances of tb_logic.py's
+      train_normal (trims within 1, centre within 1, cal within 1 of the model's best), at least
+      one word was spoilt in each of the trim, scan and cal steps (so the check ran); then the
+      supply ramp of tracking_follows_drift: the code follows at least 80 % of the drift, bit 0
+      stays within 0.15 UI, and the model's twin at latency 11 is within 0.05 UI of the logic.
+  settle_one_short_is_seen  the same plant with SETTLE one below its reset value: the scan step
+      fails (its first counted word's check takes the spoilt word before it), so the first case
+      is a check with no cycle to spare in the scan and would fail if the settle were short.
+
+Environment: as tb_logic.py (LOGIC_FIT, LOGIC_SLICE_SEED, LOGIC_PLANT_SEED, LOGIC_OUT)."""
+import numpy as np
+import cocotb
+
+from model import tracking
+from logic_env import Env, ref_trim, ref_eye, ref_cal, CYCLE_US, SETTLE
+from plant import Plant
+from tb_logic import make_slice, save, TIMEOUTS, MAX_CYCLES, PLANT_SEED, quiet_rx_err
+
+FIFO_CYCLES = 3
+LATENCY = 2 + FIFO_CYCLES          # the plant's codes-to-words latency with the FIFO
+LOOP = 8 + FIFO_CYCLES             # the tracking loop's cycles (catrak_logic's header)
+SETTLE_RESET = 8                   # catrak_regs' SETTLE_RESET (read back below, not assumed)
+ALL = (1 << 256) - 1
+ODD = sum(1 << (2 * k + 1) for k in range(128))
+
+
+class StalePlant(Plant):
+    """plant.Plant whose words made from codes older than the ones driven now are spoilt while
+    tracking is off; counts them by the step in force (zero_in driven: trim; else cal when the cal
+    codes changed within the latency, else scan)."""
+
+    def __init__(self, dut, slc, seed, latency):
+        super().__init__(slc, seed=seed, latency=latency)
+        self.dut = dut
+        self.spoilt = {"trim": 0, "scan": 0, "cal": 0}
+
+    def step(self, trim, dline, cal, zero_in, t_us):
+        word, up = super().step(trim, dline, cal, zero_in, t_us)
+        old, now = self.hist[0], self.hist[-1]
+        if len(self.hist) == self.latency + 1 and old != now and not int(self.dut.track_on.value):
+            if now[3]:
+                self.spoilt["trim"] += 1
+                return ALL, up
+            self.spoilt["cal" if old[2] != now[2] else "scan"] += 1
+            word ^= ALL
+            # up = o in every pair: each qualified pair votes +1
+            up = 0
+            for k in range(128):
+                up |= ((word >> (2 * k + 1)) & 1) << k
+        return word, up
+
+
+async def stale_env(dut, slc, settle=None):
+    quiet_rx_err(dut)
+    env = Env(dut, slc, plant_seed=PLANT_SEED, latency=LATENCY, log_every=8)
+    env.plant = StalePlant(dut, slc, PLANT_SEED, LATENCY)
+    await env.start()
+    got = await env.read(SETTLE)
+    if got != SETTLE_RESET:
+        raise AssertionError(f"SETTLE reads {got} after reset, the bench's figure is {SETTLE_RESET}")
+    await env.configure(timeouts=TIMEOUTS, settle=settle)
+    return env
+
+
+@cocotb.test()
+async def settle_holds_at_fifo_latency(dut):
+    """SETTLE's reset value covers the plant with the FIFO's worst 3 read cycles: no stale word is
+    counted (training as train_normal), and tracking follows the ramp with the loop's 11 cycles."""
+    fit, slc = make_slice()
+    env = await stale_env(dut, slc)
+    r = await env.train(MAX_CYCLES)
+    save("settle_holds_at_fifo_latency", dict(r, spoilt=env.plant.spoilt))
+    bad = []
+    if r["steps"] != {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass", "verify": "pass"}:
+        bad.append(f"steps {r['steps']}")
+    for k, n in env.plant.spoilt.items():
+        if n == 0:
+            bad.append(f"no stale word in the {k} step (the check did not run)")
+    for s in range(32):
+        ref = ref_trim(slc, s // 2, s % 2)
+        if abs(r["trim"][s] - ref) > 1:
+            bad.append(f"trim[{s}] {r['trim'][s]} vs model {ref}")
+    eye = ref_eye(slc, r["trim"])
+    if eye is None or abs(r["centre"] - eye[2]) > 1:
+        bad.append(f"centre {r['centre']} vs model eye {eye}")
+    for b in range(16):
+        ref = ref_cal(slc, b, r["centre"])
+        if abs(r["cal"][b] - ref) > 1:
+            bad.append(f"cal[{b}] {r['cal'][b]} vs model {ref}")
+    dut._log.info("steps %s cycles %d centre %d model eye %s spoilt %s", r["steps"], r["cycles"],
+                  r["centre"], eye, env.plant.spoilt)
+    assert not bad, "; ".join(bad)
+
+    # the ramp, as tracking_follows_drift, with the loop's 11 cycles
+    pre, ramp, tail = 0.1, 1.0, 0.3
+    t0 = env.cycle * CYCLE_US
+    slc.set_ramp(-5.0, start_us=t0 + pre, duration_us=ramp)
+    env.plant.ramp = True
+    code0 = int(dut.dline.value)
+    n = int(round((pre + ramp + tail) / CYCLE_US))
+    codes, phase, times = [], [], []
+    for _ in range(n):
+        await env.run_cycles(1)
+        t = env.cycle * CYCLE_US
+        line = env.plant.hist[0][1]
+        codes.append(line)
+        times.append(t)
+        phase.append(slc.phase_ps(0, line, t))
+    drift_ps = slc.phase_ps(0, code0, t0 + pre + ramp) - slc.phase_ps(0, code0, t0)
+    step_ps = (slc.delay[-1] - slc.delay[0]) / 127
+    moved = code0 - codes[-1]
+    err_ui = max(abs(p) for p, t in zip(phase, times) if t >= t0 + pre) / slc.ui
+    twin = tracking.run(slc, code0, r["cal"], r["thr"], n, latency=LOOP, seed=PLANT_SEED, t0_us=t0)
+    m = twin["t_us"] >= t0 + pre
+    twin_err = float(np.abs(twin["phase_ps"][m, 0]).max() / slc.ui)
+    slc.clear_ramp()
+    save("settle_holds_at_fifo_latency_ramp", {"code0": code0, "codes": codes[::8],
+                                               "err_ui": err_ui, "twin_err_ui": twin_err,
+                                               "drift_ps": drift_ps})
+    dut._log.info("ramp: drift %.1f codes, moved %d, error %.3f UI, twin (latency %d) %.3f UI",
+                  drift_ps / step_ps, moved, err_ui, LOOP, twin_err)
+    if abs(moved) < 0.8 * abs(drift_ps / step_ps) or np.sign(moved) != np.sign(drift_ps):
+        bad.append(f"code moved {moved}, drift {drift_ps / step_ps:.1f} codes")
+    if err_ui > 0.15:
+        bad.append(f"bit 0 off by {err_ui:.3f} UI")
+    if abs(err_ui - twin_err) > 0.05:
+        bad.append(f"twin error {twin_err:.3f} UI vs logic {err_ui:.3f}")
+    assert not bad, "; ".join(bad)
+
+
+@cocotb.test()
+async def settle_one_short_is_seen(dut):
+    """SETTLE one below its reset value with the same plant: the scan counts a word whose check
+    takes a stale word, at every code, and fails."""
+    fit, slc = make_slice()
+    env = await stale_env(dut, slc, settle=SETTLE_RESET - 1)
+    r = await env.train(MAX_CYCLES)
+    save("settle_one_short_is_seen", dict(r, spoilt=env.plant.spoilt))
+    dut._log.info("SETTLE %d: steps %s spoilt %s", SETTLE_RESET - 1, r["steps"], env.plant.spoilt)
+    assert r["steps"]["trim"] == "pass" and r["steps"]["scan"] == "fail", r["steps"]

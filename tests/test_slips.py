@@ -1,0 +1,69 @@
+"""The threshold cases catch the four slips that the logic bench's earlier cases missed: each slip
+(tests/slips/*.patch, a deliberate test bug) applied alone to a copy of rtl/ (run_slips.py), and
+only the small bench that is meant to catch it run on that copy (Icarus, a few seconds each):
+lock_chk's band against 2 x BAND, its window one decision longer and its balance limit WIN / 4
+(tb_lock.py's threshold cases), and DQ bit 1's vote subtracted in catrak_logic's vote sum
+(tb_votesum.py). The same cases must pass on the design without the slip, so that a case that
+always fails cannot count as a catch. A patch that does not apply fails."""
+import importlib.util
+import os
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+_spec = importlib.util.spec_from_file_location("run_slips", os.path.join(HERE, "slips", "run_slips.py"))
+slips = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(slips)
+
+LOCK = ["lock_band_threshold", "lock_balance_threshold", "lock_window_length"]
+# slip -> (bench, cases run, the case that must catch it)
+CATCH = {
+    "lock_band_2x": ("lock", LOCK, "lock_band_threshold"),
+    "lock_window_long": ("lock", LOCK, "lock_window_length"),
+    "lock_balance_win4": ("lock", LOCK, "lock_balance_threshold"),
+    "vote_bit1_subtracted": ("votesum", ["vote_sum_each_bit"], "vote_sum_each_bit"),
+}
+
+
+def run(rtl_dir, bench, cases, tmp_path):
+    return slips.run_case_set(rtl_dir, bench, cases, str(tmp_path / "sim"), str(tmp_path / "fig"))
+
+
+@pytest.mark.parametrize("bench,cases", [("lock", LOCK), ("votesum", ["vote_sum_each_bit"])])
+def test_cases_pass_without_slip(tmp_path, bench, cases):
+    got = run(os.path.join(slips.ROOT, "rtl"), bench, cases, tmp_path)
+    assert all(got.values()), got
+
+
+@pytest.mark.parametrize("slip", sorted(CATCH))
+def test_threshold_case_catches_slip(tmp_path, slip):
+    bench, cases, catcher = CATCH[slip]
+    rtl_dir = slips.slipped_copy(slip, str(tmp_path / "copy"))
+    got = run(rtl_dir, bench, cases, tmp_path)
+    assert got[catcher] is False, f"{slip}: {catcher} passed with the slip in ({got})"
+
+
+def test_every_patch_is_a_marked_rtl_slip():
+    names = sorted(f[:-6] for f in os.listdir(os.path.join(HERE, "slips")) if f.endswith(".patch"))
+    assert names == sorted(slips.SELECT), names
+    for n in names:
+        slips.check_header(slips.patch_path(n))
+
+
+def test_bad_patches_fail(tmp_path):
+    bad = tmp_path / "x.patch"
+    bad.write_text("--- a/rtl/lock_chk.sv\n+++ b/rtl/lock_chk.sv\n@@ -1 +1 @@\n-x\n+y\n")
+    with pytest.raises(slips.SlipError):
+        slips.check_header(str(bad))                 # no deliberate-bug line
+    bad.write_text("# a deliberate test bug\n--- a/model/x.py\n+++ b/model/x.py\n")
+    with pytest.raises(slips.SlipError):
+        slips.check_header(str(bad))                 # outside rtl/
+    with pytest.raises(slips.SlipError):
+        slips.patch_path("no_such_slip")
+
+
+def test_matrix_counts():
+    res = {"s1": {"a.x": False, "a.y": True}, "s2": {"a.x": False, "b.z": True}}
+    lines, caught = slips.matrix(res)
+    assert caught == {"a.x": 2, "a.y": 0, "b.z": 0}
+    assert any(ln.startswith("s1") and ln.rstrip().endswith("1") for ln in lines)

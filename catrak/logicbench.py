@@ -9,9 +9,11 @@ calibration that can't succeed, a trim out of range, time-outs in three steps, t
 supply ramp; the control bench on the same plant (a pinned loop and a sweeping one are no lock,
 VERIFY sees errors and times out, retrain keeps the trims, a start, a write and an abort while busy and the
 sticky errors, the codes' read-back and override, a delay-line write that meets a tracking step,
-the pinned flag); the unit benches against their Python twins (trim search, tracking accumulator,
-lock check, calibration by search, the eye scan's run selection, PRBS7 checker, votes, TX stream
-generator, RX last 2:1); the framing bench (a behavioural pair of rx_dmx4 with their divider reset in
+the pinned flag); the same plant with the word FIFO's worst 3 read cycles in the loop and stale
+words spoilt (latency: SETTLE's reset value holds, one less is seen); catrak_logic's vote sum bit
+by bit (votesum); the unit benches against their Python twins (trim search, tracking accumulator,
+lock check with each of its limits at and one past, calibration by search, the eye scan's run
+selection, PRBS7 checker, votes, TX stream generator, RX last 2:1); the framing bench (a behavioural pair of rx_dmx4 with their divider reset in
 front of rx_last2to1, every start state); the reset test of catrak_logic, tx_prbs8 and rx_last2to1. Prints
 
     failures = N          failing cases, not counting listed misses
@@ -73,22 +75,36 @@ def benches():
                       cases=["train_normal", "cal_cannot_succeed", "trim_out_of_range",
                              "timeout_fires", "tracking_follows_drift", "trim_timeout",
                              "cal_timeout"]),
-        "ctrl": dict(top="catrak_logic", src=LOGIC_SRC, module="tb_ctrl",
-                     env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
-                     cases=["track_pinned_is_no_lock", "track_band_is_checked",
-                            "verify_sees_errors", "retrain_keeps_trims", "control_errors",
-                            "codes_read_back_and_override", "dline_write_wins",
-                            "verify_timeout", "codes_are_the_registers",
-                            "refused_start_each_step", "track_en_rules", "abort_right_after_start",
-                            "writes_between_start_and_busy", "abort_in_track_and_verify",
-                            "verify_counts_own_words", "crossing_error_sticky",
-                            "recentre_once_before_verify", "code_writes_every_state"]),
+        # the control bench (tests/cocotb/tb_ctrl.py) in three runs of six cases each, side by
+        # side: one run of its eighteen cases took 629 s, longer than the rest of the logic bench
+    }
+    ctrl_cases = ["track_pinned_is_no_lock", "track_band_is_checked", "verify_sees_errors",
+                  "retrain_keeps_trims", "control_errors", "codes_read_back_and_override",
+                  "dline_write_wins", "verify_timeout", "codes_are_the_registers",
+                  "refused_start_each_step", "track_en_rules", "abort_right_after_start",
+                  "writes_between_start_and_busy", "abort_in_track_and_verify",
+                  "verify_counts_own_words", "crossing_error_sticky",
+                  "recentre_once_before_verify", "code_writes_every_state"]
+    for k, name in enumerate(("ctrl", "ctrl_b", "ctrl_c")):
+        part = ctrl_cases[6 * k:6 * k + 6]
+        b[name] = dict(top="catrak_logic", src=LOGIC_SRC, module="tb_ctrl",
+                       env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
+                       cases=part, testcase=part)
+    b.update({
+        # the system bench's plant with the word FIFO's worst 3 read cycles: SETTLE at reset holds
+        "latency": dict(top="catrak_logic", src=LOGIC_SRC, module="tb_latency",
+                        env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
+                        cases=["settle_holds_at_fifo_latency", "settle_one_short_is_seen"]),
         "sar": dict(top="trim_sar", src=["trim_sar"], module="tb_sar", env={},
                     cases=["sar_equals_python_twin"]),
         "track": dict(top="track_acc", src=["track_acc"], module="tb_track", env={},
                       cases=["accumulator_equals_twin"]),
         "lock": dict(top="lock_chk", src=["lock_chk"], module="tb_lock", env={},
-                     cases=["lock_equals_twin"]),
+                     cases=["lock_equals_twin", "lock_band_threshold", "lock_balance_threshold",
+                            "lock_window_length"]),
+        # catrak_logic's sum of the sixteen bits' votes (the accumulator's and the lock check's)
+        "votesum": dict(top="catrak_logic", src=LOGIC_SRC, module="tb_votesum", env={},
+                        cases=["vote_sum_each_bit"]),
         "cal": dict(top="catrak_cal", src=["catrak_cal"], module="tb_cal", env={},
                     cases=["cal_equals_twin"]),
         # the calibration's outputs over time: what the CAL register and CAL_FAIL read
@@ -118,7 +134,7 @@ def benches():
                                                   "catrak_crossing"],
                       module="tb_cross", env={"BENCH_LIMIT_NS": "60000"},
                       cases=["words_in_order_every_phase", "drift_and_recentre"]),
-    }
+    })
     for seed in (127, 1, 0x55):
         b[f"tx_{seed}"] = dict(top="tx_prbs8_cosim", src=["tx_prbs8", "tx_prbs8_cosim"],
                                module="tb_tx", env={"PRBS_SEED": str(seed)},
@@ -283,12 +299,12 @@ def main(argv=None):
         env = dict(d["env"], LOGIC_OUT=out_dir)
         t = time.time()
         r = run_bench(name, d["top"], rtl(*d["src"]), d["module"], os.path.join(run_dir, "sim"),
-                      parameters=d.get("params"), extra_env=env)
+                      parameters=d.get("params"), extra_env=env, testcase=d.get("testcase"))
         return name, r, time.time() - t
 
     results, errors = {}, []
     # the long bench first, so that the short ones fill the other job
-    order = sorted(b, key=lambda k: k not in ("logic", "ctrl"))
+    order = sorted(b, key=lambda k: k not in ("logic", "ctrl", "ctrl_b", "ctrl_c", "latency"))
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         futs = [ex.submit(one, n) for n in order]
         for f in futs:

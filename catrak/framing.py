@@ -48,6 +48,7 @@ D_LAG = 30e-12          # sampler output after its clock source's rising edge
 T_ON = 1.0e-9           # arst rises (the dividers have run from their start state until then)
 T_OFF = 1.6e-9          # arst falls
 T_STOP = 5.3e-9
+T_STOP_TREE = 6.0e-9    # with the sixteen bits' request the release comes two ckib edges later
 SEED = 0x35
 MIN_WORDS = 2
 # (odd demux's divide-by-2 q, its divide-by-4 q) at t = 0; the even demux starts at (0, 0)
@@ -251,13 +252,37 @@ def sync_ic(x, s, ckib_high, vdd, top_rst="rst", top_rstl="rstl"):
     return out
 
 
-def deck(header_path, netlist_path, kit_path, state, vdd, t_stop=T_STOP):
-    """The start-state deck for one state (odd demux's (div2 q, div4 q) at t = 0)."""
+def tree_lines():
+    """The sixteen bits' request (cells/rx_rstfan.sp) in front of this bit's rx_rstsync (tree=True):
+    rx_rstfan takes arst, its dqs_i pin the cki source behind its 50 ohm (ck_in, the strobe before
+    this bench's stand-in of its distribution, so that rx_rstfan's replica of dqs_dist's ckib path
+    gives ckr about as the bench's BUFx4 gives ckib), and this bit's rx_rstsync takes the far tap
+    rq0 (75 um out); the other fifteen taps each carry the pin they drive in the sixteen-bit
+    design, one rx_rstsync's arst: lc_dff's 1-fin input inverter, with 0.15 fF on its output."""
+    out = ["Xfan ck_in arst " + " ".join(f"rq{k}" for k in range(16)) + " vdd_dmxe 0 rx_rstfan"]
+    for k in range(1, 16):
+        out += [f"Nrqd{k}_p rqd{k} rq{k} vdd_dmxe vdd_dmxe pmos_lvt nfin=1 l=21n",
+                f"Nrqd{k}_n rqd{k} rq{k} 0 0 nmos_lvt nfin=1 l=21n",
+                f"Cw_rqd{k} rqd{k} 0 {{0.15f*cscale*wirescale}}"]
+    return out
+
+
+def tree_ic(vdd):
+    """rx_rstfan out of reset at t = 0 (its synchroniser released, the request low), ckr high."""
+    v = f"{vdd:.4g}"
+    return sync_ic("xfan.xgen", 0, True, vdd, top_rst="xfan.rqa", top_rstl="xfan.rstlg") + \
+        [f"v(xfan.ckr)={v}", "v(xfan.bir)=0", f"v(xfan.rqb)={v}", "v(xfan.sl0)=0", "v(xfan.sr0)=0"] + \
+        [f"v(rq{k})=0" for k in range(16)] + [f"v(rqd{k})={v}" for k in range(1, 16)]
+
+
+def deck(header_path, netlist_path, kit_path, state, vdd, t_stop=T_STOP, tree=False):
+    """The start-state deck for one state (odd demux's (div2 q, div4 q) at t = 0); with tree, the
+    reset comes through the sixteen bits' request (tree_lines) instead of arst straight."""
     nb = int(t_stop / T6) + 4
     b = line_bits(2 * nb)
     s2, s4 = state
     ic = demux_ic("xdmxe", 0, 0, False, vdd) + demux_ic("xdmxo", s2, s4, True, vdd) + \
-        sync_ic("xrs", 0, True, vdd)
+        sync_ic("xrs", 0, True, vdd) + (tree_ic(vdd) if tree else [])
     saves = ["cki", "ckib", "rst", "rstl", "arst", "clke", "clko", "xdmxe.ckn", "xdmxo.ckn"] + \
         [f"e{m}" for m in range(4)] + [f"o{m}" for m in range(4)]
     lines = [f"* start-state bench: both rx_dmx4 and rx_rstsync, odd dividers at {state}",
@@ -282,7 +307,8 @@ def deck(header_path, netlist_path, kit_path, state, vdd, t_stop=T_STOP):
              f"{vdd} {(T_OFF - 10e-12) * 1e12:.1f}p {vdd} {(T_OFF + 10e-12) * 1e12:.1f}p 0)",
              "Xab arst_src vdd_stim 0 arst BUFx2_ASAP7_75t_R",
              "Vm_rs ckib ckib_rs 0",
-             "Xrs arst ckib_rs rst rstl vdd_dmxe 0 rx_rstsync",
+             *(tree_lines() if tree else []),
+             f"Xrs {'rq0' if tree else 'arst'} ckib_rs rst rstl vdd_dmxe 0 rx_rstsync",
              "Xdmxe de cki rst e0 e1 e2 e3 clke vdd_dmxe 0 rx_dmx4",
              "Xdmxo do ckib rst o0 o1 o2 o3 clko vdd_dmxo 0 rx_dmx4"]
     for n in [f"e{m}" for m in range(4)] + [f"o{m}" for m in range(4)] + ["rstl"]:
@@ -341,9 +367,10 @@ def analyse(path, vdd, sent):
             "ckib_sync_cin_ff": cin}
 
 
-def run(corner, out_dir, jobs=None, states=STATES):
+def run(corner, out_dir, jobs=None, states=STATES, tree=False):
     """Write and run the four start-state decks at `corner` into out_dir/sN; returns the list of
-    each state's figures (analyse) in the order of `states`."""
+    each state's figures (analyse) in the order of `states`. tree: the reset through the sixteen
+    bits' request (cells/rx_rstfan.sp, tree_lines)."""
     htext, c, _ = spice.header_text(corner)
     vdd = float(c["vdd"])
     os.makedirs(out_dir, exist_ok=True)
@@ -358,7 +385,7 @@ def run(corner, out_dir, jobs=None, states=STATES):
     for i, st in enumerate(states):
         d = os.path.join(out_dir, f"s{i}")
         os.makedirs(d, exist_ok=True)
-        text, _ = deck(hp, np_, kp, st, vdd)
+        text, _ = deck(hp, np_, kp, st, vdd, t_stop=T_STOP_TREE if tree else T_STOP, tree=tree)
         with open(os.path.join(d, "framing.cir"), "w") as f:
             f.write(text)
         dirs.append(d)
@@ -367,7 +394,7 @@ def run(corner, out_dir, jobs=None, states=STATES):
     with cf.ThreadPoolExecutor(max_workers=len(dirs)) as pool:
         for fu in [pool.submit(spice.run, os.path.join(d, "framing.cir"), d, 1200) for d in dirs]:
             fu.result()
-    sent = line_bits(2 * (int(T_STOP / T6) + 4))
+    sent = line_bits(2 * (int((T_STOP_TREE if tree else T_STOP) / T6) + 4))
     return [analyse(os.path.join(d, "framing.txt"), vdd, sent) for d in dirs]
 
 
@@ -396,10 +423,13 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="ss")
     ap.add_argument("--out", default=None)
+    ap.add_argument("--tree", action="store_true",
+                    help="the reset through the sixteen bits' request (cells/rx_rstfan.sp)")
     args = ap.parse_args(argv)
-    out = args.out or os.path.join(spice.ROOT, "build", "framing", args.corner)
+    out = args.out or os.path.join(spice.ROOT, "build", "framing",
+                                   args.corner + ("_tree" if args.tree else ""))
     try:
-        res = run(args.corner, out)
+        res = run(args.corner, out, tree=args.tree)
     except (spice.SpiceError, kit.KitError, FramingError, bitsmod.AlignmentError) as e:
         print(f"framing: {e}", file=sys.stderr)
         return 2

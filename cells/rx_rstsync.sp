@@ -52,8 +52,14 @@
 *     0.335 fF at ss, 0.443 fF at ff (ckn and s2's four TG gates); cki none.  The characterisation's
 *     decks (bench/char_strobe.sp, char_front.sp) stand it in with 0.25 fF (an estimate from ckn alone).
 *
+* Sixteen bits: each bit has its own rx_rstsync on its own ckib, its arst the synchronous request
+*   rq<k> of cells/rx_rstfan.sp (one synchroniser for the sixteen, on a replica of dqs_dist's ckib
+*   path), so that all sixteen take it on the same ckib edge and all 32 dividers leave reset on one
+*   strobe edge; s1 is then a retiming stage, not a metastable one.  In the one-bit lane and the
+*   start-state bench arst comes straight from a bench source (asynchronous), as before.
 * Simulated: only with both rx_dmx4 (catrak/framing.py's start-state bench at ss and ff; the lane,
-*   bench/lane.sp).  Not characterised on its own.
+*   bench/lane.sp); sixteen of them with 32 rx_dmx4 in catrak/rstfan.py's bench.  Not characterised
+*   on its own.
 * Not done: no metastability figure of s1 (ngspice's devices are silent); no mismatch run.
 
 .subckt rx_rstsync arst ckib rst rstl VDD VSS

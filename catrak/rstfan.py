@@ -2,6 +2,7 @@
 dividers on the strobe's spine (bench/tb_rx_rstfan.sp), and the measurements of it.
 
     python3 -m catrak.rstfan --corner ss [--wirescale 2] [--out DIR]
+    python3 -m catrak.rstfan --window --corner ss [--wirescale 2]   (the dividers' own limits)
 
 One transistor deck (the set-up is in the deck's header): the strobe's spine with sixteen dqs_dist,
 rx_rstfan at the root, each bit's rx_rstsync and its two rx_dmx4, every block the real cell. From its

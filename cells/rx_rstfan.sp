@@ -76,9 +76,9 @@
 *                                            ss      ff      ss, wires x2
 *   rq at the 16 rx_rstsync: hold (min)      53.6    26.1    79.9 ps   (after the ckib falling edge)
 *                            setup (min)    108.9   135.8    85.4 ps   (before the next one)
-*   32 dividers: removal (min, odd)          18.1     9.5    24.1 ps   need -24.7 / -11.0 / -37.3
+*   32 dividers: removal (min, odd)          18.1     9.5    24.1 ps   need -23.8 / -11.0 / -37.3
 *                recovery (min, even)        62.5    72.5    51.2 ps   need  24.7 / 11.9 / 37.6
-*   left over (measured less need)        42.9/37.8 20.6/60.6 61.4/13.6 ps (removal / recovery)
+*   left over (measured less need)        41.9/37.8 20.6/60.6 61.4/13.6 ps (removal / recovery)
 *   released on one strobe edge at all 16 bits (the fifth ckib falling edge of each), every divider
 *   on its first edge after the release; the strobe spine's skew over the 16 bits' ckib 19.9 / 12.0 /
 *   33.2 ps; the 16 even clkouts within 17.1 / 10.9 / 28.8 ps, each odd one 83.8-86.5 / 84.0-85.0 /
@@ -92,9 +92,13 @@
 *   With rx_rstsync fed straight by an asynchronous arst (the one-bit lane) the figures were removal
 *   17.6 / 9.3 ps and recovery 69.6 / 75.5 ps (cells/rx_rstsync.sp, ideal clocks).
 *   The start-state bench with this cell in front of its bit (python3 -m catrak.framing --corner ss
-*   --tree; the bit on the far tap rq0): see the note on the sixteen bits' reset release.
+*   --tree, and ff; the bit on the far tap rq0): 0 errors in 32 bits in each of the four start
+*   states, one bit latency (26) in all four, at the bit recovery / removal 69.7 / 17.5 ps (ss),
+*   75.5 / 9.3 ps (ff), the release two ckib edges later than without the request.
+*   At tt: removal 12.56 ps (need -15.69), recovery 69.17 ps (need 16.48), rq hold / setup 35.68 /
+*   126.27 ps, skew 15.73 ps, one release edge, every divider on its first edge.
 *   Not done: no metastability figure of xgen's s1 (ngspice's devices are silent); no mismatch run;
-*   no layout (the spines are the estimate above); tt not run.
+*   no layout (the spines are the estimate above).
 
 .subckt rx_rstfan dqs_i arst rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15
 + VDD VSS

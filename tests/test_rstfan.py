@@ -202,3 +202,31 @@ def test_start_state_deck_with_the_tree_feeds_the_bit_from_the_far_tap():
     # the other fifteen taps each carry a 1-fin inverter's gate (an rx_rstsync's arst pin)
     assert sum(1 for ln in tree.splitlines() if ln.startswith("Nrqd") and "_n " in ln) == 15
     assert "v(xfan.xgen.s1q)=0" in tree and "v(xfan.rqb)=0.7" in tree
+
+
+def _window_waves(t_rel, odd_moves_at, even_moves_at):
+    """The window deck's nets: odd ckn rising 3 ps after the sources' ckib falls (W_EDGE0 + n T6),
+    even ckn half a period later; rst falls at t_rel; each c3 falls 40 ps after the ckn edge given."""
+    e0 = rstfan.W_EDGE0
+    xo = np.array([e0 + n * T6 + 3e-12 for n in range(9)])
+    xe = xo + T6 / 2
+    return {"rst": wave([], [t_rel], True),
+            "xo.ckn": wave(list(xo), list(xo + T6 / 2), False),
+            "xe.ckn": wave(list(xe), list(xe + T6 / 2), False),
+            "xo.c3": wave([], [odd_moves_at + 40e-12], True),
+            "xe.c3": wave([], [even_moves_at + 40e-12], True)}
+
+
+def test_window_point_reads_which_edge_each_divider_took():
+    e_odd = rstfan.W_EDGE0 + rstfan.W_N * T6 + 3e-12
+    # released 10 ps after the odd edge: odd moves a period later, even on its first edge
+    p = rstfan.window_point(T, _window_waves(e_odd + 10e-12, e_odd + T6, e_odd + T6 / 2), VDD)
+    assert p["odd_ok"] and p["even_ok"]
+    assert p["removal_ps"] == pytest.approx(10.0, abs=0.3)
+    assert p["recovery_ps"] == pytest.approx(T6 / 2 * 1e12 - 10.0, abs=0.3)
+    # released 20 ps before it: a negative removal, and the odd divider took that edge
+    p = rstfan.window_point(T, _window_waves(e_odd - 20e-12, e_odd, e_odd + T6 / 2), VDD)
+    assert p["removal_ps"] == pytest.approx(-20.0, abs=0.3) and not p["odd_ok"]
+    # the even divider moving on its second edge after the release is a miss
+    p = rstfan.window_point(T, _window_waves(e_odd + 10e-12, e_odd + T6, e_odd + 1.5 * T6), VDD)
+    assert p["odd_ok"] and not p["even_ok"]

@@ -33,20 +33,20 @@ One synchronous request and sixteen synchronisers, not one synchroniser and a tr
 
 ## Figures (python3 -m catrak.rstfan; bench/tb_rx_rstfan.sp, all real cells: 16 dqs_dist, rx_rstfan, 16 rx_rstsync, 32 rx_dmx4)
 
-| | ss | ff | ss, wires x2 |
-|---|---|---|---|
-| rq hold at the 16 rx_rstsync (min) | 53.57 ps | 26.08 ps | 79.91 ps |
-| rq setup (min) | 108.94 ps | 135.81 ps | 85.37 ps |
-| removal, 32 dividers (min; an odd one) | 18.11 ps | 9.53 ps | 24.13 ps |
-| recovery, 32 dividers (min; an even one, bit 0) | 62.45 ps | 72.51 ps | 51.21 ps |
-| the dividers' own need (removal / recovery), `--window` | -23.81 / 24.70 ps | -11.04 / 11.92 ps | -37.25 / 37.59 ps |
-| left over (removal / recovery) | 41.9 / 37.8 ps | 20.6 / 60.6 ps | 61.4 / 13.6 ps |
-| release edge (all 16 bits) | 5th ckib fall | 5th | 5th |
-| every divider on its first edge after the release | yes | yes | yes |
-| strobe spine's skew over the 16 ckib | 19.93 ps | 11.96 ps | 33.15 ps |
-| the 16 even clkouts' spread | 17.10 ps | 10.90 ps | 28.81 ps |
-| odd clkout after even | 83.8-86.5 ps | 84.0-85.0 ps | 86.1-90.3 ps |
-| CPU s of the deck (this machine, loaded) | 340.5 | 406.6 | 362.2 |
+| | ss | ff | ss, wires x2 | tt |
+|---|---|---|---|---|
+| rq hold at the 16 rx_rstsync (min) | 53.57 ps | 26.08 ps | 79.91 ps | 35.68 ps |
+| rq setup (min) | 108.94 ps | 135.81 ps | 85.37 ps | 126.27 ps |
+| removal, 32 dividers (min; an odd one) | 18.11 ps | 9.53 ps | 24.13 ps | 12.56 ps |
+| recovery, 32 dividers (min; an even one, bit 0) | 62.45 ps | 72.51 ps | 51.21 ps | 69.17 ps |
+| the dividers' own need (removal / recovery), `--window` | -23.81 / 24.70 ps | -11.04 / 11.92 ps | -37.25 / 37.59 ps | -15.69 / 16.48 ps |
+| left over (removal / recovery) | 41.9 / 37.8 ps | 20.6 / 60.6 ps | 61.4 / 13.6 ps | 28.3 / 52.7 ps |
+| release edge (all 16 bits) | 5th ckib fall | 5th | 5th | 5th |
+| every divider on its first edge after the release | yes | yes | yes | yes |
+| strobe spine's skew over the 16 ckib | 19.93 ps | 11.96 ps | 33.15 ps | 15.73 ps |
+| the 16 even clkouts' spread | 17.10 ps | 10.90 ps | 28.81 ps | 14.05 ps |
+| odd clkout after even | 83.8-86.5 ps | 84.0-85.0 ps | 86.1-90.3 ps | 83.7-85.3 ps |
+| CPU s of the deck (this machine, loaded) | 340.5 | 406.6 | 362.2 | 334.6 |
 
 How to read the table:
 - The margins are pin-level, as catrak.framing.reset_margins takes them: rst against the divider's
@@ -85,6 +85,16 @@ How to read the table:
 4. **The start-state bench with the tree had too few words.** The release comes two ckib edges
    later, so 5.3 ns gave 2 words after it, fewer than 3. *Fix:* 6.0 ns with `--tree`.
 
+## A slow request driver, on a copy of the tree
+
+The request drivers B_l and B_r were set to 1 fin (12 in the design) on a scratch copy of the tree, and
+`python3 -m catrak.rstfan --corner ss --wirescale 2` was run once; nothing of it is in the product.
+- The request reached the taps 440 to 470 ps after rqa (about 40 to 80 ps in the design).
+- Bits 7 and 8 released at 1.384 ns; the far bits had not released by the end of the 1.4 ns run.
+- The bench exited 2 (`rstfan: the reset never falls`).
+
+So a request that misses its edge is caught, as a failure to measure rather than as a figure.
+
 ## Start-state bench with the request in place (item: every start state gives a right word)
 
 `python3 -m catrak.framing --corner ss --tree` (and ff) puts rx_rstfan in front of the bench's bit:
@@ -112,7 +122,6 @@ start-state bench (tests/test_framing_spice.py) still runs it without the reques
 
 ## Not done
 
-- tt was not run.
 - No metastability figure of xgen's first flip-flop (ngspice's devices are silent).
 - No mismatch run, and no layout: the spines are the estimate above.
 - The strobe's spine and its driver are bench stand-ins, not designed.

@@ -17,7 +17,7 @@ One synchronous request and sixteen synchronisers, not one synchroniser and a tr
   at least about 25 ps before the even one's at ss, below). The 32 dividers' clocks also come from
   sixteen dqs_dist at sixteen points of the strobe's spine, with 12 to 33 ps between them (below).
 - Sixteen rx_rstsync on an asynchronous arst could each resolve on a different edge and put a bit's
-  clkout a whole DQS_I period off.
+  clkout a whole DQS_I period off (a reasoning; not simulated).
 - So arst is synchronised once (xgen), and the request rq reaches the sixteen rx_rstsync with a
   window of a whole period at their first flip-flop (166.7 ps, not about 80). Each bit's rx_rstsync
   then releases its own demuxes exactly as in the one-bit lane. The release comes four ckib falling
@@ -73,8 +73,8 @@ How to read the table:
    passed: removal 18.12 / 9.53 ps, recovery 45.55 / 70.08 ps, skew 24.3 / 14.8 ps.
    *Fix in the bench:* a stand-in spine driver three times rx_dline's stage. *Not fixed in the
    design:* the strobe's distribution is not a block of this work. The lane's c15bits = 30 fF
-   ("fifteen dqs_dist inputs plus wire") holds about 6 fF of wire, about 35 um of M6, while sixteen bits
-   at 10 um pitch need about 150 um. So rx_dline's driver and the lane's strobe load are both
+   ("fifteen dqs_dist inputs plus wire") holds about 6 fF of wire, about 35 um of M6, while sixteen
+   bits at 10 um pitch need about 150 um. So rx_dline's driver and the lane's strobe load are both
    short of a sixteen-bit spine as estimated here. The spine's 12 to 33 ps of skew is also a
    timing term for the sixteen bits' sampling, which the model does not hold.
 2. **The bench stopped before the odd clkouts at ss with doubled wires** (`no rising edge after
@@ -87,15 +87,16 @@ How to read the table:
 
 ## A slow request driver, on a copy of the tree
 
-The request drivers B_l and B_r were set to 1 fin (12 in the design) on a scratch copy of the tree, and
-`python3 -m catrak.rstfan --corner ss --wirescale 2` was run once; nothing of it is in the product.
+The request drivers B_l and B_r were set to 1 fin (12 in the design) on a scratch copy of the tree,
+and `python3 -m catrak.rstfan --corner ss --wirescale 2` was run once; nothing of it is in the
+product.
 - The request reached the taps 440 to 470 ps after rqa (about 40 to 80 ps in the design).
 - Bits 7 and 8 released at 1.384 ns; the far bits had not released by the end of the 1.4 ns run.
 - The bench exited 2 (`rstfan: the reset never falls`).
 
 So a request that misses its edge is caught, as a failure to measure rather than as a figure.
 
-## Start-state bench with the request in place (item: every start state gives a right word)
+## Start-state bench with the request in place
 
 `python3 -m catrak.framing --corner ss --tree` (and ff) puts rx_rstfan in front of the bench's bit:
 - rx_rstfan's dqs_i pin is the cki source behind its 50 ohm.
@@ -116,15 +117,18 @@ Results, run once at each corner:
 | CPU s of the four decks | 443 | 472 |
 
 The margins at the bit are those of the bench without the request (69.6 / 17.6 ps at ss, 75.5 /
-9.3 ps at ff in rx_rstsync's header). The request only moves the release two ckib edges later (the
-request's own timing at the pin is not measured by this bench; the sixteen-bit bench measures it). The pytest of the
-start-state bench (tests/test_framing_spice.py) still runs it without the request.
+9.3 ps at ff in rx_rstsync's header). The request only moves the release two ckib edges later. This
+bench does not measure the request's own timing at the pin; the sixteen-bit bench does. The pytest of
+the start-state bench (tests/test_framing_spice.py) still runs it without the request, and it passed
+at ss after this change (one run).
 
 ## Not done
 
 - No metastability figure of xgen's first flip-flop (ngspice's devices are silent).
 - No mismatch run, and no layout: the spines are the estimate above.
 - The strobe's spine and its driver are bench stand-ins, not designed.
-- The bench costs 340 to 410 CPU s a corner, nearly all of it the 32 rx_dmx4's data latches, which
-  run on their clocks with d tied low. A divider-only view (58 of the 148 devices) would cut it to
-  about half, but it would have to be checked against this deck first. That was not done.
+- The bench costs 335 to 410 CPU s a corner (about 6,000 devices for 1.4 ns). About half of the
+  devices are the 32 rx_dmx4's data latches (90 of each demux's 148), which run on their clocks with
+  d tied low. A view of rx_dmx4 with its clock inverter, dividers and clock buffers only, with the
+  latches' clock loads kept, would cut the deck to about half. It would have to be checked against
+  this deck first. That was not done.

@@ -48,6 +48,10 @@ One synchronous request and sixteen synchronisers, not one synchroniser and a tr
 | odd clkout after even | 83.8-86.5 ps | 84.0-85.0 ps | 86.1-90.3 ps | 83.7-85.3 ps |
 | CPU s of the deck (this machine, loaded) | 340.5 | 406.6 | 362.2 | 334.6 |
 
+The same bench through signoff's environment (SIGNOFF_HEADER, SIGNOFF_NETLIST with only rx_rstfan,
+rx_rstsync, rx_dmx4, dqs_dist and lc_dff, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER = ff, set by hand;
+`signoff` itself was not run) gave the ff figures above exactly, in 339.3 CPU s, exit 0.
+
 How to read the table:
 - The margins are pin-level, as catrak.framing.reset_margins takes them: rst against the divider's
   ckn rising edges.

@@ -20,8 +20,8 @@ waveforms, for each bit k (its own ckib, ckb<k>, and its dividers' clock inverte
   clkout: clke<k> and clko<k>'s first rising edges after the release (clko after clke by about
     half a DQS_I period in every bit, and the sixteen clke within less than half a period).
 Prints `name = number` lines: the worst over the 32 dividers and over the 16 request pins, each
-endpoint's figures, the spreads and the run's CPU seconds; rstfan_fail counts the failures. Exits 1
-on a failed check, 2 on an ngspice error (catrak.spice.run: exit code, log, data file) or a
+endpoint's figures, the spreads and the run's CPU seconds; rstfan_fail counts the failures (each
+named on stderr; a failed check is a figure, exit 0). Exits 2 on an ngspice error (catrak.spice.run: exit code, log, data file) or a
 measurement that cannot be made (a missing or garbled vector, an edge that is not there).
 """
 import argparse
@@ -426,7 +426,8 @@ def main(argv=None):
     for b in bad:
         print(f"rstfan: {b}", file=sys.stderr)
     print(f"rstfan_fail = {len(bad)}")
-    return 1 if bad else 0
+    # a failed check is a figure (rstfan_fail, judged by its row), not a crash: exit 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -94,7 +94,8 @@ def benches():
         # the system bench's plant with the word FIFO's worst 3 read cycles: SETTLE at reset holds
         "latency": dict(top="catrak_logic", src=LOGIC_SRC, module="tb_latency",
                         env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
-                        cases=["settle_holds_at_fifo_latency", "settle_one_short_is_seen"]),
+                        cases=["settle_holds_at_fifo_latency", "settle_holds_at_need",
+                               "settle_one_short_is_seen"]),
         "sar": dict(top="trim_sar", src=["trim_sar"], module="tb_sar", env={},
                     cases=["sar_equals_python_twin"]),
         "track": dict(top="track_acc", src=["track_acc"], module="tb_track", env={},

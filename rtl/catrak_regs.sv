@@ -76,7 +76,11 @@
 module catrak_regs #(
     parameter logic [11:0] THR_RESET   = 12'd256,  // tracking threshold at reset (see catrak_logic)
     parameter logic [9:0]  CAL_VOTES_RESET = 10'd256, // calibration votes a trial at reset (see catrak_cal)
-    parameter logic [7:0]  SETTLE_RESET = 8'd8,    // settle cycles at reset
+    // settle cycles at reset: the least that holds with the word FIFO's worst read latency in the
+    // loop is 8 (tests/cocotb/tb_latency.py: the scan fails at 7 with no cycle to spare at 8), one
+    // more for a pointer crossing that the SDC's 400 ps bound lets land a read cycle later (not
+    // simulated: zero-delay Icarus), and one spare
+    parameter logic [7:0]  SETTLE_RESET = 8'd10,
     parameter logic [7:0]  WIN_RESET    = 8'd16,   // scan words a code at reset (at most 63)
     parameter logic [19:0] TO_TRIM_RESET  = 20'd2048,   // time-outs at reset, cycles
     parameter logic [19:0] TO_SCAN_RESET  = 20'd16384,

@@ -384,7 +384,7 @@ async def codes_are_the_registers(dut):
 # bus_cycles drives the bus cycle by cycle where a case needs writes on consecutive edges (env.write
 # leaves an idle cycle after each access).
 
-SETTLE_RESET = 8            # SETTLE's reset value (rtl/catrak_regs.sv); no case here changes it
+SETTLE_RESET = 10           # SETTLE's reset value (rtl/catrak_regs.sv); no case here changes it
 RC_WAIT = 16                # train_seq's re-centre wait before VERIFY's settle (its header)
 ERR_ALL = 0x1F
 

@@ -24,9 +24,13 @@ the new codes are untouched, and so is everything with tracking on (its steps ar
       one word was spoilt in each of the trim, scan and cal steps (so the check ran); then the
       supply ramp of tracking_follows_drift: the code follows at least 80 % of the drift, bit 0
       stays within 0.15 UI, and the model's twin at latency 11 is within 0.05 UI of the logic.
-  settle_one_short_is_seen  the same plant with SETTLE one below its reset value: the scan step
-      fails (its first counted word's check takes the spoilt word before it), so the first case
-      is a check with no cycle to spare in the scan and would fail if the settle were short.
+  settle_holds_at_need     the same at SETTLE_NEED = 8 written: training still passes every step
+      (the least SETTLE that holds this plant).
+  settle_one_short_is_seen  the same plant with SETTLE at SETTLE_NEED - 1: the scan step fails (its
+      first counted word's check takes the spoilt word before it), so SETTLE_NEED is the least
+      that holds, and the reset value's 2 cycles above it are spare in Icarus (one of them for a
+      pointer crossing that the SDC's 400 ps bound lets land a read cycle later, which zero-delay
+      Icarus does not show).
 
 Environment: as tb_logic.py (LOGIC_FIT, LOGIC_SLICE_SEED, LOGIC_PLANT_SEED, LOGIC_OUT)."""
 import numpy as np
@@ -40,7 +44,8 @@ from tb_logic import make_slice, save, TIMEOUTS, MAX_CYCLES, PLANT_SEED, quiet_r
 FIFO_CYCLES = 3
 LATENCY = 2 + FIFO_CYCLES          # the plant's codes-to-words latency with the FIFO
 LOOP = 8 + FIFO_CYCLES             # the tracking loop's cycles (catrak_logic's header)
-SETTLE_RESET = 8                   # catrak_regs' SETTLE_RESET (read back below, not assumed)
+SETTLE_RESET = 10                  # catrak_regs' SETTLE_RESET (read back below, not assumed)
+SETTLE_NEED = 8                    # the least SETTLE that holds this plant (the scan fails at 7)
 ALL = (1 << 256) - 1
 ODD = sum(1 << (2 * k + 1) for k in range(128))
 
@@ -150,12 +155,26 @@ async def settle_holds_at_fifo_latency(dut):
 
 
 @cocotb.test()
+async def settle_holds_at_need(dut):
+    """SETTLE at SETTLE_NEED written, the same plant: training passes every step and stale words
+    were there to be counted in each of the trim, scan and cal steps."""
+    fit, slc = make_slice()
+    env = await stale_env(dut, slc, settle=SETTLE_NEED)
+    r = await env.train(MAX_CYCLES)
+    save("settle_holds_at_need", dict(r, spoilt=env.plant.spoilt))
+    dut._log.info("SETTLE %d: steps %s spoilt %s", SETTLE_NEED, r["steps"], env.plant.spoilt)
+    assert r["steps"] == {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass",
+                          "verify": "pass"}, r["steps"]
+    assert all(n > 0 for n in env.plant.spoilt.values()), env.plant.spoilt
+
+
+@cocotb.test()
 async def settle_one_short_is_seen(dut):
     """SETTLE one below its reset value with the same plant: the scan counts a word whose check
     takes a stale word, at every code, and fails."""
     fit, slc = make_slice()
-    env = await stale_env(dut, slc, settle=SETTLE_RESET - 1)
+    env = await stale_env(dut, slc, settle=SETTLE_NEED - 1)
     r = await env.train(MAX_CYCLES)
     save("settle_one_short_is_seen", dict(r, spoilt=env.plant.spoilt))
-    dut._log.info("SETTLE %d: steps %s spoilt %s", SETTLE_RESET - 1, r["steps"], env.plant.spoilt)
+    dut._log.info("SETTLE %d: steps %s spoilt %s", SETTLE_NEED - 1, r["steps"], env.plant.spoilt)
     assert r["steps"]["trim"] == "pass" and r["steps"]["scan"] == "fail", r["steps"]

@@ -24,6 +24,14 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          -> the clock pins of both rx_sa and rx_pcpd.
   tx     bench/char_tx.sp: clk6g from the kit's BUFx4 (.sp) as in the lane -> tx_ser8 fed 1010 -> tx_drv ->
          channel: clock to dout and clock to pad.
+  ser    (with --ser only) bench/char_ser.sp: as tx, with the DQ's tx_ser8 beside the strobe's on
+         clk6g, fed PRBS7 words (the lane's seed) through kit BUFx2 buffers, its dout loaded by
+         tx_drv and the channel: each dout edge's delay from the clk6g edge that launched it, the
+         middle of each group by that edge's kind and the dout edge's polarity, and the largest
+         spread within one of the four (tx.dout_edge_ps; the 1010 deck has one polarity on each
+         kind). Not in the default set: about 650 CPU s at ss on a loaded machine, and at ff its
+         start from the latches' states (the operating point failed) gave 7 wrong dout bits in
+         the first 70 of the window, which fails the deck (notes/model-eye-bound.md).
   amp    bench/char_amp.sp: DC transfer of rx_amp, and of a copy whose input device has DELVTRAND =
          sigvt1/sqrt(nfin).
   front, strobe and tx run at the corner's vdd and at vdd - 35 mV (every supply of the deck; at
@@ -49,6 +57,9 @@ Timing (the lane's geometry, segments that add up; all inside one 6 GHz period, 
                         catrak/eye.py's definition) from a run of the front deck (eye_v0)
   cki rising            d_r + s, s = cki rising after the douts rising edge (strobe deck)
   eye_minus_cki         g + e - d_r - s, wrapped into (-UI/2, UI/2]; positive: cki early.
+tx_drv's own change with its supply (drv_ps_per_mv): the pad pulse's middle (pulse_mid of
+pulse.pad_mv) at vdd and vdd - 35 mV, the launch timed at dout, so the serialiser is not in it;
+the model moves the DQ edges by it times the shared supply's droop (model.eye).
 The receiver is mildly nonlinear (rx_amp compresses below vref, tx_drv's resistance moves with the
 pad voltage): the sum of the victim pulse over all UI shifts is compared with high - low and given
 as pulse.linearity_pct; high_mv and low_mv are the settled levels of a long 1 and a long 0.
@@ -413,6 +424,45 @@ def tx_job(run_dir, key, header_path, netlist_path, vdd):
             "fallback": fb}
 
 
+SER_WORDS = 20               # ser deck: two quiet words, then 18 PRBS7 words (144 bits)
+SER_T15 = 4 * T6_PS          # one 1.5 GHz period
+SER_T0 = 240.0               # the lane's launch reference (tx_ser8's header) ...
+SER_TRTL = 100.0             # ... and its launch 100 ps after it
+SER_FROM = SER_T0 + 3 * SER_T15 + 800.0    # edges timed from here (the PRBS words at dout)
+
+
+def ser_words(n_words=SER_WORDS, seed=DQ_SEED):
+    """The ser deck's words: two of zeros, then PRBS7 from seed, 8 bits a word (d0 first)."""
+    bits = prbs7(8 * (n_words - 2), seed)
+    return [[0] * 8, [0] * 8] + [[int(b) for b in bits[8 * i: 8 * i + 8]]
+                                 for i in range(n_words - 2)]
+
+
+def ser_job(run_dir, key, header_path, netlist_path, vdd):
+    d = os.path.join(run_dir, key)
+    os.makedirs(d, exist_ok=True)
+    words = ser_words()
+    stim = [f"Vclk clk_src 0 PULSE(0 {vdd:.5g} {T_CLK0 - 7.5:.3f}p 15p 15p "
+            f"{T6_PS / 2 - 15:.3f}p {T6_PS:.3f}p)\n"]
+    for i in range(8):
+        edges = [SER_T0 + (j - 1) * SER_T15 + SER_TRTL for j in range(1, len(words))
+                 if words[j][i] != words[j - 1][i]]
+        stim.append(pwl_ps(f"Vd{i}", f"dsrc{i}", edges, vdd))
+    with open(os.path.join(d, "stim.sp"), "w") as f:
+        f.writelines(stim)
+    ic = " ".join(f"v({x}.{n})=0" for x in ("xsers", "xser")
+                  for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq"))
+    extra = [f".include {os.path.join(d, 'stim.sp')}", f".ic {ic}"]
+    saves = ["v(clk6g)", "v(dout)", "v(douts)"]
+    tstop = SER_T0 + (len(words) + 1) * SER_T15 + 400.0
+    deck = _deck(d, "ser", header_path, netlist_path, "char_ser.sp", extra, tstop, saves)
+    fb = _deck(os.path.join(d, "uic"), "ser", header_path, netlist_path, "char_ser.sp",
+               [extra[0], f".ic {ic} v(vtx)={vdd:.4g} v(vtx_ss)=0 v(vref)={vdd * 0.165:.4f}"],
+               tstop, saves, uic=True, kit_path=os.path.join(run_dir, "kit.spice"))
+    return {"key": key, "name": "ser", "dir": d, "deck": deck, "saves": saves, "vdd": vdd,
+            "fallback": fb, "words": words, "tstop": tstop}
+
+
 def _subckt(text, name):
     m = re.search(rf"^\s*\.subckt\s+{name}\b.*?^\s*\.ends\b[^\n]*", text, re.M | re.I | re.S)
     if not m:
@@ -490,6 +540,80 @@ def analyse_tx(d, vdd):
     out["dq_grid_ps"] = 0.5 * (out["clk_to_dout_ps"] + out["clk_high_ps"] +
                                out["clk_to_dout_fall_ps"] - UI_PS)
     return out
+
+
+def ser_edges(t, v, clk_rise, vdd, d_r, t_high, d_f, t_from, t_to):
+    """The dout edges of a PRBS7 run by kind and polarity: each edge's delay from the latest
+    clk6g rising edge before it, dx in [0, T6), is a kind-0 edge (launched by that rising edge)
+    where it lies nearer d_r than t_high + d_f (the 1010 deck's delays, modulo the period), else
+    a kind-1 edge (launched by the falling edge t_high after it). Returns dict with, for each of
+    rise_on_rise, fall_on_rise (kind 0: delay from clk6g rising) and rise_on_fall, fall_on_fall
+    (kind 1: from clk6g falling), the middle of the group's range (_ps: (min + max) / 2, so that
+    every edge of it lies within half its peak to peak of it), the mean (_mean_ps), the count
+    (n_) and the peak to peak (_pp_ps), and spread_ps, the largest of the four peak-to-peak. Raises CharError on a garbled input or
+    fewer than three edges in a group."""
+    t = np.asarray(t, float)
+    clk_rise = np.sort(np.asarray(clk_rise, float))
+    if clk_rise.size < 2:
+        raise CharError("ser deck: clk6g edges missing")
+    out, spread = {}, 0.0
+    groups = {k: [] for k in ("rise_on_rise", "fall_on_rise", "rise_on_fall", "fall_on_fall")}
+    for rising in (True, False):
+        for x in crossings(t, v, vdd / 2, rising):
+            if not t_from <= x <= t_to:
+                continue
+            prev = clk_rise[clk_rise < x]
+            if prev.size == 0:
+                continue
+            dx = x - prev[-1]
+            a0 = wrap(dx - d_r, T6_PS)
+            a1 = wrap(dx - t_high - d_f, T6_PS)
+            pol = "rise" if rising else "fall"
+            if abs(a0) <= abs(a1):
+                groups[f"{pol}_on_rise"].append(d_r + a0)
+            else:
+                groups[f"{pol}_on_fall"].append(d_f + a1)
+    for k, xs in groups.items():
+        if len(xs) < 3:
+            raise CharError(f"ser deck: {len(xs)} dout edges of {k} (PRBS7 gives them all)")
+        xs = np.asarray(xs)
+        out[f"{k}_ps"] = float(0.5 * (xs.min() + xs.max()))
+        out[f"{k}_mean_ps"] = float(xs.mean())
+        out[f"n_{k}"] = int(xs.size)
+        out[f"{k}_pp_ps"] = float(np.ptp(xs))
+        spread = max(spread, float(np.ptp(xs)))
+    out["spread_ps"] = spread
+    return out
+
+
+def analyse_ser(d, job, tx0):
+    """The ser deck (PRBS7 words into the DQ's tx_ser8): the dout stream read at each bit's
+    middle must be the words' bits (else the deck failed), then ser_edges against the 1010 deck's
+    delays (tx0: analyse_tx)."""
+    vdd = job["vdd"]
+    t = d["t"]
+    ckr = crossings(t, d["v(clk6g)"], vdd / 2, True)
+    t_to = job["tstop"] - 300.0
+    r = ser_edges(t, d["v(dout)"], ckr, vdd, tx0["clk_to_dout_ps"], tx0["clk_high_ps"],
+                  tx0["clk_to_dout_fall_ps"], SER_FROM, t_to)
+    # the bits at dout: read at the middle of each UI on the grid of the 1010 delays
+    g = tx0["dq_grid_ps"]
+    c0 = ckr[ckr >= SER_FROM][0]
+    mids = c0 + g + UI_PS / 2 + UI_PS * np.arange(int((t_to - c0 - g) / UI_PS) - 1)
+    got = (np.interp(mids, t, d["v(dout)"]) > vdd / 2).astype(np.uint8)
+    # (the sources hold the last word after it, so the serialiser goes on sending it)
+    words = list(job["words"]) + [job["words"][-1]] * 3
+    sent = np.array([b for w in words for b in w], np.uint8)
+    from . import bits as bitsmod
+    try:
+        cmp_ = bitsmod.align_and_count(got, sent)
+    except bitsmod.AlignmentError as e:
+        raise CharError(f"ser deck: dout bits not aligned with the words: {e}") from e
+    if cmp_["errors"]:
+        raise CharError(f"ser deck: dout differs from the words in {cmp_['errors']} of "
+                        f"{cmp_['bits']} bits")
+    r["bits_checked"] = int(cmp_["bits"])
+    return r
 
 
 def analyse_strobe(d, vdd):
@@ -748,10 +872,11 @@ PCPD_EXTRA = ("gain_rise_mv_per_ps", "gain_fall_mv_per_ps", "sampler_offset_mv",
               "even_rise_ps", "even_fall_ps", "odd_rise_ps", "odd_fall_ps")
 
 
-def deck_keys(parts, eye=False, temp_alt=False, supply_strobe=True):
+def deck_keys(parts, eye=False, temp_alt=False, supply_strobe=True, ser=False):
     """The decks a characterisation of these parts runs, in the order they are started: the
     front, strobe and tx decks at vdd (_v0) and vdd - 35 mV (_v1), with temp_alt the three at the
-    second temperature (_t1), with eye the PRBS7 eye deck, and amp."""
+    second temperature (_t1), with eye the PRBS7 eye deck, with ser the serialiser's PRBS7 deck,
+    and amp."""
     want = set(parts)
     keys = []
     if temp_alt and "timing" in want:
@@ -762,7 +887,7 @@ def deck_keys(parts, eye=False, temp_alt=False, supply_strobe=True):
         keys += (["eye_v0"] if eye else []) + ["strobe_v0"] + \
             (["strobe_v1"] if supply_strobe else []) + ["front_v1"]
     if want & {"tx", "timing"}:
-        keys.append("tx_v0")
+        keys += ["tx_v0"] + (["ser_v0"] if ser else [])
     if "timing" in want:
         keys.append("tx_v1")
     if "amp" in want:
@@ -771,7 +896,8 @@ def deck_keys(parts, eye=False, temp_alt=False, supply_strobe=True):
 
 
 def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=None, code=DLINE_C0,
-                 out_name="fit.json", eye=False, temp_step=0.0, progress=None, supply_strobe=True):
+                 out_name="fit.json", eye=False, temp_step=0.0, progress=None, supply_strobe=True,
+                 ser=False):
     """Measure every block figure at the corner and write run_dir/fit.json. Returns the dict.
     progress: an optional callable given a line as each deck and part ends
     (catrak.spice.Progress). supply_strobe=False leaves out the strobe deck at vdd - 35 mV: the
@@ -831,9 +957,10 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
         "front_v1": lambda: front_job(run_dir, "front_v1", h_low, netlist_path, low_v,
                                       "pulse_low"),
         "tx_v0": lambda: tx_job(run_dir, "tx_v0", header_path, netlist_path, vdd),
+        "ser_v0": lambda: ser_job(run_dir, "ser_v0", header_path, netlist_path, vdd),
         "tx_v1": lambda: tx_job(run_dir, "tx_v1", h_low, netlist_path, low_v),
         "amp": lambda: amp_job(run_dir, "amp", header_path, netlist_path, vdd, facts["sigvt1"])}
-    job_list = [makers[k]() for k in deck_keys(parts, eye, t_alt is not None, supply_strobe)]
+    job_list = [makers[k]() for k in deck_keys(parts, eye, t_alt is not None, supply_strobe, ser)]
 
     data, cost = {}, {}
     # The other blocks' parts (delay-line sweep, sampler trip table, detector) run beside the
@@ -883,6 +1010,13 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
                      "clk_to_pad_fall_ps": tx0["clk_to_pad_fall_ps"],
                      "clk_high_ps": tx0["clk_high_ps"], "dq_grid_ps": tx0["dq_grid_ps"]}
         extra["tx"] = tx0
+        if "ser_v0" in data:
+            se = analyse_ser(data["ser_v0"], jobs_by_key["ser_v0"], tx0)
+            fit["tx"]["dout_edge_ps"] = {f"{k}_ps": se[f"{k}_ps"] for k in
+                                         ("rise_on_rise", "fall_on_rise", "rise_on_fall",
+                                          "fall_on_fall")}
+            fit["tx"]["dout_edge_ps"]["spread_ps"] = se["spread_ps"]
+            extra["ser"] = se
     if "front_v0" in data:
         f0 = analyse_front(data["front_v0"], jobs_by_key["front_v0"])
         extra["front"] = {k: v for k, v in f0.items() if k not in ("victim", "pad", "xtalk")}
@@ -946,6 +1080,10 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
                          # minus cki rising, in [0, T6)
                          "eye_minus_cki_t6_ps": float(np.mod(dq0 - dqs0, T6_PS)),
                          "dq_ps_per_mv": per_mv(dq0, dq1, DV_MV, UI_PS),
+                         # tx_drv alone (the launch is timed at dout and the channel is
+                         # passive): the pad pulse's middle, for the shared supply's droop
+                         "drv_ps_per_mv": per_mv(pulse_mid(f0["pad"], 1.0),
+                                                 pulse_mid(f1["pad"], 1.0), DV_MV),
                          "dqs_ps_per_mv": None if dqs1 is None else
                          per_mv(dqs0, dqs1, DV_MV, T6_PS),
                          "dq_ps_per_c": dq_c, "dqs_ps_per_c": dqs_c,
@@ -1067,6 +1205,9 @@ def main(argv=None):
     ap.add_argument("--temp-step", type=float, default=0.0,
                     help="also run the timing decks at a second temperature this many C away "
                          "(dq_ps_per_c, dqs_ps_per_c; about 2 CPU minutes more); 0: not run")
+    ap.add_argument("--ser", action="store_true",
+                    help="also run the serialiser's PRBS7 deck (tx.dout_edge_ps: the dout edges by "
+                         "kind and polarity for the model's eye; about 650 CPU s at ss)")
     ap.add_argument("--no-supply-strobe", action="store_true",
                     help="leave out the strobe deck at vdd - 35 mV (timing.dqs_ps_per_mv null: a "
                          "fit for runs without a supply ramp)")
@@ -1085,7 +1226,7 @@ def main(argv=None):
     fit = characterise(run_dir, header_path, netlist_path, args.corner, jobs=args.jobs,
                        parts=parts, code=args.code, eye=args.eye, temp_step=args.temp_step,
                        out_name="fit_partial.json" if parts else "fit.json",
-                       supply_strobe=not args.no_supply_strobe)
+                       supply_strobe=not args.no_supply_strobe, ser=args.ser)
     print(f"fit = {os.path.join(run_dir, 'fit_partial.json' if parts else 'fit.json')}")
     for sec in ("tx", "timing", "amp"):
         for k, v in fit.get(sec, {}).items():

@@ -99,6 +99,23 @@ def check(fit):
     # serialiser's alternating bit lengths (duty-cycle distortion)
     for k in ("clk_high_ps", "clk_to_dout_fall_ps"):
         out["tx"][k] = _num(tx.get(k), f"tx.{k}", allow_none=True)
+    # optional (beyond the schema): the ser deck's dout edges (PRBS7 words): each edge's delay
+    # from the clk6g edge that launched it by that edge's kind and the dout edge's polarity, and
+    # the largest spread within one of the four (model.receiver.serialiser_edges_ps)
+    ed = tx.get("dout_edge_ps")
+    out["tx"]["dout_edge_ps"] = None
+    if ed is not None:
+        if not isinstance(ed, dict):
+            raise FitError("fit: tx.dout_edge_ps must be an object")
+        if out["tx"]["clk_high_ps"] is None or out["tx"]["clk_to_dout_fall_ps"] is None:
+            raise FitError("fit: tx.dout_edge_ps needs tx.clk_high_ps and tx.clk_to_dout_fall_ps")
+        e = {k: _num(_get(ed, "tx.dout_edge_ps", k), f"tx.dout_edge_ps.{k}")
+             for k in ("rise_on_rise_ps", "fall_on_rise_ps", "rise_on_fall_ps", "fall_on_fall_ps",
+                       "spread_ps")}
+        for k, v in e.items():
+            if not (0 <= v < 0.5 * out["ui_ps"] if k == "spread_ps" else 0 < v < 2 * out["ui_ps"]):
+                raise FitError(f"fit: tx.dout_edge_ps.{k} {v} ps is out of range")
+        out["tx"]["dout_edge_ps"] = e
 
     tm = _sect(fit, "timing")
     e = _get(tm, "timing", "eye_minus_cki_ps")
@@ -117,6 +134,14 @@ def check(fit):
                                           "timing.dqs_ps_per_mv", allow_none=True)
     for k in ("dq_ps_per_c", "dqs_ps_per_c"):
         out["timing"][k] = _num(tm.get(k), f"timing.{k}", allow_none=True)
+    # optional (beyond the schema): tx_drv's delay per mV of its own supply (the pad pulse's
+    # middle at vdd and vdd - 35 mV), with which the shared supply's droop moves the DQ edges
+    # (model.eye.droop_jitter_ps)
+    out["timing"]["drv_ps_per_mv"] = _num(tm.get("drv_ps_per_mv"), "timing.drv_ps_per_mv",
+                                          allow_none=True)
+    if out["timing"]["drv_ps_per_mv"] is not None and abs(out["timing"]["drv_ps_per_mv"]) > 2.0:
+        raise FitError(f"fit: timing.drv_ps_per_mv {out['timing']['drv_ps_per_mv']} ps/mV is not "
+                       "a driver's supply sensitivity")
     # optional (beyond the schema): the eye centre of the serialiser's high-half bits against cki
     # rising, over the 6 GHz period (which of the two bit lengths the even sampler takes)
     out["timing"]["eye_minus_cki_t6_ps"] = _num(tm.get("eye_minus_cki_t6_ps"),

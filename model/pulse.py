@@ -43,18 +43,19 @@ class Pulses:
     """The fit's pulses on one time base, with the tables the eye, the BER and the Slice use.
 
     rx: the victim's path (model.receiver: linear superposition, or the pad pulse through
-    rx_amp's transfer); victim, xtalk: the fit's pulses at the amplifier's output (mV) at
+    rx_amp's transfer; dcd_ps or edge_ps: the serialiser's alternating bit lengths or its edges
+    by kind and polarity, model.receiver; none: the fit's uniform bit grid); victim, xtalk: the fit's pulses at the amplifier's output (mV) at
     t = 0, dt, ...; ui: UI (ps); low: the settled long-0 level (mV).
     """
 
-    def __init__(self, fit, aperture_ps=None, xt_shift_ps=0.0):
+    def __init__(self, fit, aperture_ps=None, xt_shift_ps=0.0, dcd_ps=0.0, edge_ps=None):
         f = ensure(fit)
         p = f["pulse"]
         self.dt = p["dt_ps"]
         self.ui = f["ui_ps"]
         self.high = p["high_mv"]
         ap = aperture_ps or 0.0
-        self.rx = Receiver(f, aperture_ps=ap)
+        self.rx = Receiver(f, aperture_ps=ap, dcd_ps=dcd_ps, edge_ps=edge_ps)
         self.low = self.rx.low
         self.mode = self.rx.mode
         self.victim = box(p["victim_mv"], self.dt, ap)

@@ -100,6 +100,16 @@ def test_width_correction_gives_the_one_ui_pulse():
     assert np.max(np.abs(wide - exact)) > 0.02          # the correction did something
 
 
+def test_driver_sensitivity_from_the_pad_pulses_known_answer_and_sign():
+    # the characterisation's timing.drv_ps_per_mv: the pad pulse's middle at vdd and at
+    # vdd - 35 mV; a pulse 2.1 ps later at the lower supply is -0.06 ps per mV (not -0.12, +0.06)
+    t = np.arange(800) * 1.0
+    pulse = lambda t0: np.interp(t, [t0, t0 + 20, t0 + 83.3, t0 + 103.3], [0, 200, 200, 0])
+    nom, low = C.pulse_mid(pulse(60.0), 1.0), C.pulse_mid(pulse(62.1), 1.0)
+    assert C.per_mv(nom, low, C.DV_MV) == pytest.approx(-0.06, abs=0.002)
+    assert C.per_mv(low, nom, C.DV_MV) == pytest.approx(+0.06, abs=0.002)
+
+
 def test_pulse_mid_known_answer():
     tp = np.arange(0, 600, 1.0)
     p = 400 * np.exp(-((tp - 170.0) / 40) ** 2)
@@ -303,5 +313,84 @@ def test_deck_keys_leave_out_the_supply_strobe_deck_only_when_asked():
     red = C.deck_keys(C.ALL, supply_strobe=False)
     assert red == [k for k in full if k != "strobe_v1"]
     assert C.deck_keys(["tx"]) == ["tx_v0"] and C.deck_keys(["dline", "pcpd"]) == []
+    assert C.deck_keys(["tx"], ser=True) == ["tx_v0", "ser_v0"]
     both = C.deck_keys(C.ALL, eye=True, temp_alt=True)
     assert both[:3] == ["strobe_t1", "front_t1", "tx_t1"] and "eye_v0" in both
+
+
+def ser_wave(bits, delays, t_high=89.0, jitter=None, vdd=0.7):
+    """A clk6g and a dout for `bits` (bit n launched by clk6g rising for even n, falling for
+    odd n): the dout edge into bit n at its clock edge + delays[(n % 2, polarity)] (+ jitter[n]),
+    5 ps linear edges on a 0.25 ps grid."""
+    T6 = C.T6_PS
+    t = np.arange(0.0, 100.0 + (len(bits) // 2 + 3) * T6, 0.25)
+    ck_r = 100.0 + T6 * np.arange(len(bits) // 2 + 3)
+    clk = np.zeros_like(t)
+    for r in ck_r:
+        clk = np.where((t >= r) & (t < r + t_high), vdd, clk)
+    v = np.zeros_like(t)
+    lvl, times = 0, []
+    for n, b in enumerate(bits):
+        if b == lvl:
+            continue
+        base = ck_r[n // 2] + (0.0 if n % 2 == 0 else t_high)
+        x = base + delays[(n % 2, 0 if b else 1)] + (0.0 if jitter is None else jitter[n])
+        times.append((x, b))
+        lvl = b
+    for x, b in times:
+        ramp = np.clip((t - x) / 5.0 + 0.5, 0, 1)
+        v = np.where(t >= x - 2.5, (ramp if b else 1 - ramp) * vdd, v)
+    return t, clk, v, ck_r
+
+
+def test_ser_edges_by_kind_and_polarity_known_answer():
+    bits = list(C.prbs7(200, 0x7F))
+    delays = {(0, 0): 58.5, (0, 1): 59.5, (1, 0): 60.3, (1, 1): 59.2}
+    t, clk, v, ck_r = ser_wave(bits, delays)
+    r = C.ser_edges(t, v, ck_r, 0.7, 58.56, 89.0, 59.18, 300.0, t[-1] - 100)
+    assert r["rise_on_rise_ps"] == pytest.approx(58.5, abs=0.05)
+    assert r["fall_on_rise_ps"] == pytest.approx(59.5, abs=0.05)
+    assert r["rise_on_fall_ps"] == pytest.approx(60.3, abs=0.05)
+    assert r["fall_on_fall_ps"] == pytest.approx(59.2, abs=0.05)
+    assert r["spread_ps"] < 0.05
+    # 0.6 ps of history on some kind-1 rising edges: the group's middle moves by half of it and
+    # its peak to peak is the spread
+    jit = [0.6 if (n % 2 and n % 3 == 0) else 0.0 for n in range(len(bits))]
+    t, clk, v, ck_r = ser_wave(bits, delays, jitter=jit)
+    r = C.ser_edges(t, v, ck_r, 0.7, 58.56, 89.0, 59.18, 300.0, t[-1] - 100)
+    assert r["rise_on_fall_ps"] == pytest.approx(60.6, abs=0.05)
+    assert r["spread_ps"] == pytest.approx(0.6, abs=0.05)
+
+
+def test_ser_edges_delay_past_a_ui_and_missing_groups_fail():
+    # delays near a UI (ss with doubled wires): the kind comes from the 1010 delays, not from
+    # the latest clock edge
+    bits = list(C.prbs7(200, 0x7F))
+    delays = {(0, 0): 82.3, (0, 1): 83.0, (1, 0): 83.7, (1, 1): 82.8}
+    t, clk, v, ck_r = ser_wave(bits, delays)
+    r = C.ser_edges(t, v, ck_r, 0.7, 81.3, 89.0, 82.6, 300.0, t[-1] - 100)
+    assert r["rise_on_fall_ps"] == pytest.approx(83.7, abs=0.05)
+    assert r["fall_on_rise_ps"] == pytest.approx(83.0, abs=0.05)
+    # 1010: rising edges only on clk6g rising: the other groups are missing, which fails
+    t, clk, v, ck_r = ser_wave([1, 0] * 100, delays)
+    with pytest.raises(C.CharError, match="dout edges of"):
+        C.ser_edges(t, v, ck_r, 0.7, 81.3, 89.0, 82.6, 300.0, t[-1] - 100)
+    with pytest.raises(C.CharError):
+        C.ser_edges(t, v[:-5], ck_r, 0.7, 81.3, 89.0, 82.6, 300.0, t[-1] - 100)
+
+
+def test_analyse_ser_checks_the_bits():
+    words = C.ser_words()
+    bits = [b for w in words for b in w]
+    delays = {(0, 0): 58.5, (0, 1): 59.5, (1, 0): 60.3, (1, 1): 59.2}
+    # the stream starts at the first clock edge (the deck's latency is the alignment's to find);
+    # the read window ends early enough that the words cover it
+    t, clk, v, ck_r = ser_wave(bits, delays)
+    tx0 = {"clk_to_dout_ps": 58.56, "clk_high_ps": 89.0, "clk_to_dout_fall_ps": 59.18}
+    tx0["dq_grid_ps"] = 0.5 * (58.56 + 89.0 + 59.18 - C.UI_PS)
+    job = {"vdd": 0.7, "words": words, "tstop": float(t[-1]) - 600.0}
+    r = C.analyse_ser({"t": t, "v(clk6g)": clk, "v(dout)": v}, job, tx0)
+    assert r["rise_on_fall_ps"] == pytest.approx(60.3, abs=0.05) and r["bits_checked"] > 100
+    bad = dict(job, words=[[1 - b for b in w] for w in words])
+    with pytest.raises(C.CharError, match="dout"):
+        C.analyse_ser({"t": t, "v(clk6g)": clk, "v(dout)": v}, bad, tx0)

@@ -65,7 +65,7 @@ def test_lane_and_characterisation_take_the_tx_clock_from_the_sp():
     assert lane.KIT_SP_CELLS == ["BUFx4_ASAP7_75t_R"]
     assert characterise.KIT_SP_CELLS == ["BUFx4_ASAP7_75t_R"]
     root = os.path.join(os.path.dirname(__file__), "..", "bench")
-    for deck in ("lane.sp", "char_tx.sp", "char_strobe.sp"):
+    for deck in ("lane.sp", "char_tx.sp", "char_strobe.sp", "char_ser.sp"):
         with open(os.path.join(root, deck)) as f:
             xclkb = [ln for ln in f if ln.startswith("Xclkb")]
         assert len(xclkb) == 1 and xclkb[0].split()[-1] == "BUFx4_ASAP7_75t_R_sp", deck

@@ -28,7 +28,12 @@ model alone on a fit.
   both coupled neighbours' cursors (their bits free), less the supply's worst droop on a 1. The
   neighbours' bits sit on their own launch grid, whose delay against the victim's the lane does not
   fix: every delay on a 2 ps grid over one UI is tried, and the height and the width are each the
-  smallest over those delays. This is a bound: the lane's finite PRBS7 run with fixed seeds sees
+  smallest over those delays. The victim takes the lane's edges (model/eye.py's docstring): the
+  serialiser's bits alternate in length with clk6g's duty and its dout edges sit by kind and
+  polarity where the characterisation's PRBS7 ser deck puts them, within their spread, and the
+  shared supply's droop moves every edge by up to tx_drv's ps per mV times the worst droop (the
+  fit's pulses are of bench-launched bits exactly one UI long; notes/model-eye-bound.md). This is
+  a bound: the lane's finite PRBS7 run with fixed seeds sees
   a subset of the patterns, so its eye is at most as closed (`eye_prbs_*` is the model's version of
   such a run, printed for comparison).
 - **Phase**: sampling point (cki rising) minus the bit's eye centre. `fit.timing.eye_minus_cki_ps`

@@ -23,13 +23,18 @@ more bits are bench drivers on the same supply network.
                    |--> rx_sa even (cki rise)  --> rx_dmx4 --> last 2:1 --+--> 16 b at 750 MHz
                    |--> rx_sa odd  (ckib rise) --> rx_dmx4 --> last 2:1 --+    (word FIFO into the logic's clock)
                    |    rst --> rx_rstsync (on ckib) --> both rx_dmx4's dividers: the frames fixed by construction
+                   |    (sixteen bits: rx_rstfan's one synchroniser at the strobe's root, its request to each
+                   |    bit's rx_rstsync, every bit released on the same ckib edge; the rstfan bench)
                    '--> dqs_buf as slicer --> rx_pcpd (window: DQS_I high) --> up (votes)
  strobe: tx_dqs (tx_ser8's clock path and last stage, 1010) -> tx_drv -> the same channel
          -> rx_term -> rx_amp (+ two dummy rx_sa) -> dqs_buf -> rx_dline (7-bit code) -> dqs_i, dqs_q -> dqs_dist -> cki, ckib, ckq
  logic (rtl/, 750 MHz): registers, training sequencer (trim search, eye scan, detector cal by search
-         at the eye centre, tracking until a lock, PRBS verify with tracking on; retrain, abort, sticky
-         errors), PRBS7 checkers, tracking accumulator -> trim, delay-line code, cal codes;
-         catrak_top: the sixteen bits' last 2:1 and one gray-pointer word FIFO (rtl/catrak_crossing.sv) into it
+         at the eye centre, tracking until a lock, a re-centre of the read FIFO, PRBS verify with
+         tracking on; retrain, abort, sticky errors), PRBS7 checkers, tracking accumulator -> trim,
+         delay-line code, cal codes;
+         catrak_top: the sixteen bits' last 2:1 and one four-word read FIFO (rtl/catrak_crossing.sv):
+         a read point re-centred once the strobe runs and before VERIFY, 800 ps of drift each way,
+         a lost word flagged in ERR bit 4
  sixteen drivers share pdn_tx (bump and grid, series R and L); fifteen are bench drivers with
  their own PRBS7 seeds, launched in step with the TX clock, four on the DQ and DQS lines' neighbours
 ```
@@ -320,9 +325,8 @@ Other targets:
   not record; it fails, writing nothing, when the run's tables are missing or garbled).
 
 Each bench runs as many ngspice at once as the cores it may use (`CATRAK_JOBS=N` sets another
-number, `JOBS=N` the same for `make model` and `make train`); the lanes and the benches of the
-locked file's first rows run at full priority, model, pcpd and logic at a lower one
-(catrak/spice.py says why).
+number, `JOBS=N` the same for `make model` and `make train`), every bench at the same priority (catrak/spice.py says why the model and pcpd benches no longer
+run behind the lanes).
 
 ## Layout of the repository
 

@@ -85,7 +85,7 @@ import numpy as np
 
 from . import kit
 from . import spice
-from .prbs import prbs7
+from model.prbs import prbs7
 
 UI_PS = 1e12 / 12e9          # 83.333 ps
 T6_PS = 2 * UI_PS            # 6 GHz period

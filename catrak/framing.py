@@ -39,7 +39,7 @@ import numpy as np
 from . import bits as bitsmod
 from . import kit
 from . import spice
-from .prbs import prbs7
+from model.prbs import prbs7
 
 T6 = 1.0 / 6e9          # DQS period
 T15 = 4 * T6            # demux word period (1.5 GHz)

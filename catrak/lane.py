@@ -26,8 +26,8 @@ Stimulus. The DQ serialiser's eight streams come from the SystemVerilog PRBS7 ge
 clk1g5 through an adc_bridge (threshold vdd/2, 1 ps), reset by a bench source until T_RST, its
 outputs after T_RTL (the RTL's clock-to-output and wire) through dac_bridges (10 ps edges) into kit
 buffers that drive d0..d7. So every word is launched off the serialiser's own clock at every corner.
-The sent bits for the comparison are catrak.prbs.prbs7 from the same seed (the generator's cocotb
-bench checks it against catrak.prbs). The RX demux's last 2:1 (rtl/rx_last2to1.sv, one instance)
+The sent bits for the comparison are model.prbs.prbs7 from the same seed (the generator's cocotb
+bench checks it against model.prbs). The RX demux's last 2:1 (rtl/rx_last2to1.sv, one instance)
 runs in the same d_cosim top (one Icarus simulation a process), clocked by the even rx_dmx4's
 clkout, its inputs e0..e3 and o0..o3 and its reset (rx_rstsync's rstl) through adc_bridges.
 Reset and framing: the bench's asynchronous reset (a PWL through a kit BUFx2 into arst, high from
@@ -135,7 +135,7 @@ from . import framing
 from . import kit
 from . import pcpd
 from . import spice
-from .prbs import PERIOD, prbs7
+from model.prbs import PERIOD, prbs7
 
 UI = 1.0 / 12e9
 T6 = 2 * UI          # DQS and TX clock period

@@ -83,7 +83,7 @@ import sys
 import numpy as np
 
 from . import spice
-from .prbs import prbs7
+from model.prbs import prbs7
 
 UI_PS = 1e12 / 12e9
 TP_PS = 2 * UI_PS

@@ -50,7 +50,7 @@ way the lane's transistor run makes its eye over a finite number of bits.
 """
 import numpy as np
 
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 
 from . import supply
 from .fit import ensure

@@ -16,7 +16,7 @@ the linear pulse's settled sum against the measured long-1 minus long-0 levels.
 """
 import numpy as np
 
-from catrak.prbs import PERIOD, prbs7
+from model.prbs import PERIOD, prbs7
 
 from .fit import ensure
 from .receiver import Receiver

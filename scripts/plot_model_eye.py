@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from catrak.prbs import prbs7  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
 from model.eye import LANE_NB_SEEDS, eye_details  # noqa: E402
 from model.fit import load  # noqa: E402
 from model.pulse import Pulses  # noqa: E402

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 from catrak.bits import align_and_count, AlignmentError
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 
 
 def test_clean_alignment_finds_latency():

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from catrak import characterise as C
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 
 UI = C.UI_PS
 T6 = C.T6_PS

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 from catrak.eye import eye, EyeError
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 
 UI = 83.333e-12
 

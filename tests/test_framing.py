@@ -7,7 +7,7 @@ import pytest
 
 from catrak import bits as bitsmod
 from catrak import framing
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 
 VDD = 0.7
 

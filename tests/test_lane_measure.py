@@ -6,7 +6,7 @@ import pytest
 
 from catrak import lane
 from catrak.bits import AlignmentError
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 
 UI = lane.UI
 VDD = 0.7

@@ -1,4 +1,4 @@
-"""The TX stream generator and the RX last 2:1 against catrak/prbs.py, through their d_cosim
+"""The TX stream generator and the RX last 2:1 against model/prbs.py, through their d_cosim
 wrappers, on Icarus with cocotb (benches tests/cocotb/tb_tx.py and tb_rx2.py), and the RX framing
 bench (tb_framing.py: a behavioural demux pair with the divider reset in front of rx_last2to1, every
 start state). A wrong seed or the other pairing of the demux words must fail, so the benches can see

@@ -11,7 +11,7 @@ import pytest
 
 from catrak import pcpd, spice
 from catrak.pcpd import PcpdError
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")

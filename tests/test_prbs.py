@@ -1,6 +1,6 @@
 import numpy as np
 import pytest
-from catrak.prbs import prbs7, words, PERIOD
+from model.prbs import prbs7, words, PERIOD
 
 
 def test_first_bits_from_all_ones():

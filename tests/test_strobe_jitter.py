@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from catrak import strobe_jitter as sj
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 from model.strobe import xtalk_tie
 
 HERE = os.path.dirname(os.path.abspath(__file__))

@@ -16,7 +16,7 @@ force). Nothing here reads the logic's insides: only its code outputs.
 """
 import numpy as np
 
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 
 CYCLE_US = 1.0 / 750.0
 NB = 16

@@ -10,7 +10,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
 
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 
 
 @cocotb.test()

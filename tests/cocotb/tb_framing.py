@@ -21,7 +21,7 @@ import numpy as np
 from cocotb.triggers import Timer
 
 from catrak.bits import align_and_count
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 from demux_pair import DemuxPair
 from sigval import value
 

@@ -14,7 +14,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 from sigval import value
 
 ODD_LATE = int(os.environ.get("ODD_LATE", "0"))

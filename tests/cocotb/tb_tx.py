@@ -1,5 +1,5 @@
 """cocotb bench of tx_prbs8 (through tx_prbs8_cosim, the d_cosim wrapper): its words against
-catrak.prbs.prbs7 grouped by catrak.prbs.words(bits, 8), for the seed given in PRBS_SEED.
+model.prbs.prbs7 grouped by model.prbs.words(bits, 8), for the seed given in PRBS_SEED.
 
 Checks: while rst is high d is word 0; after rst falls, rising edge j presents word j, for 300 words
 (more than two periods of 127 bits). No bit may be X or Z at any point checked."""
@@ -8,7 +8,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from catrak.prbs import prbs7, words
+from model.prbs import prbs7, words
 from sigval import value
 
 SEED = int(os.environ.get("PRBS_SEED", "127"))

@@ -20,7 +20,7 @@ cal_codes(slc, code, seeds, nvotes)  the calibration by search (rtl/catrak_cal.s
 """
 import numpy as np
 
-from catrak.prbs import prbs7
+from model.prbs import prbs7
 
 NB = 16
 

@@ -5,7 +5,7 @@
 //                +-> hist <= word[15:9]     +--> err = OR of f  (registered)
 //                                                err_valid (a word with a full history)
 //
-// The stream obeys b[n] = b[n-7] ^ b[n-6] (catrak/prbs.py). Each received bit is checked against
+// The stream obeys b[n] = b[n-7] ^ b[n-6] (model/prbs.py). Each received bit is checked against
 // the two received bits 7 and 6 before it, so the checker needs no seed and no word alignment: it
 // is in step from the second valid word on, at any phase of the pattern and after any slip.
 // word[0] is the oldest bit (rx_last2to1's order). One wrong bit fails up to three checks (its own

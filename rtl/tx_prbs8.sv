@@ -6,7 +6,7 @@
 //   rst    ->| d[i] = bit i of the next 8  |--> d[7:0]  (to tx_ser8 d0..d7)
 //            +-----------------------------+
 //
-// Sequence: the shift register of catrak/prbs.py: state s[6:0], output s[6], next state
+// Sequence: the shift register of model/prbs.py: state s[6:0], output s[6], next state
 // {s[5:0], s[6] ^ s[5]}; the first seven bits of the stream are SEED, MSB first. Eight steps are
 // unrolled in one cycle, so word j holds stream bits 8j .. 8j+7 with d[i] = bit 8j+i, equal to
 // catrak.prbs.words(catrak.prbs.prbs7(n, SEED), 8)[i][j].

@@ -9,7 +9,7 @@
 // Sequence: the shift register of model/prbs.py: state s[6:0], output s[6], next state
 // {s[5:0], s[6] ^ s[5]}; the first seven bits of the stream are SEED, MSB first. Eight steps are
 // unrolled in one cycle, so word j holds stream bits 8j .. 8j+7 with d[i] = bit 8j+i, equal to
-// catrak.prbs.words(catrak.prbs.prbs7(n, SEED), 8)[i][j].
+// model.prbs.words(model.prbs.prbs7(n, SEED), 8)[i][j].
 //
 // Reset (asynchronous, active high): d = word 0 and the state = SEED advanced by eight bits, so that
 // word 0 is on d while rst is high and every rising edge of clk1g5 after rst falls presents the next

@@ -75,18 +75,21 @@ def benches():
                       cases=["train_normal", "cal_cannot_succeed", "trim_out_of_range",
                              "timeout_fires", "tracking_follows_drift", "trim_timeout",
                              "cal_timeout"]),
-        # the control bench (tests/cocotb/tb_ctrl.py) in three runs of six cases each, side by
-        # side: one run of its eighteen cases took 629 s, longer than the rest of the logic bench
+        # the control bench (tests/cocotb/tb_ctrl.py) in four runs side by side, its eighteen cases
+        # grouped by their times (one run of all eighteen took 629 s, longer than the rest of the
+        # logic bench; the groups took about 240 s each in a run of 61 cases at a load of 17)
     }
-    ctrl_cases = ["track_pinned_is_no_lock", "track_band_is_checked", "verify_sees_errors",
-                  "retrain_keeps_trims", "control_errors", "codes_read_back_and_override",
-                  "dline_write_wins", "verify_timeout", "codes_are_the_registers",
-                  "refused_start_each_step", "track_en_rules", "abort_right_after_start",
-                  "writes_between_start_and_busy", "abort_in_track_and_verify",
-                  "verify_counts_own_words", "crossing_error_sticky",
-                  "recentre_once_before_verify", "code_writes_every_state"]
-    for k, name in enumerate(("ctrl", "ctrl_b", "ctrl_c")):
-        part = ctrl_cases[6 * k:6 * k + 6]
+    ctrl_groups = {
+        "ctrl": ["abort_in_track_and_verify", "codes_read_back_and_override", "verify_sees_errors"],
+        "ctrl_b": ["verify_counts_own_words", "track_pinned_is_no_lock", "refused_start_each_step",
+                   "dline_write_wins"],
+        "ctrl_c": ["recentre_once_before_verify", "code_writes_every_state", "track_band_is_checked",
+                   "track_en_rules"],
+        "ctrl_d": ["retrain_keeps_trims", "crossing_error_sticky", "verify_timeout",
+                   "codes_are_the_registers", "writes_between_start_and_busy", "control_errors",
+                   "abort_right_after_start"],
+    }
+    for name, part in ctrl_groups.items():
         b[name] = dict(top="catrak_logic", src=LOGIC_SRC, module="tb_ctrl",
                        env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
                        cases=part, testcase=part)
@@ -305,7 +308,8 @@ def main(argv=None):
 
     results, errors = {}, []
     # the long bench first, so that the short ones fill the other job
-    order = sorted(b, key=lambda k: k not in ("logic", "ctrl", "ctrl_b", "ctrl_c", "latency"))
+    order = sorted(b, key=lambda k: k not in ("logic", "ctrl", "ctrl_b", "ctrl_c", "ctrl_d",
+                                             "latency"))
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         futs = [ex.submit(one, n) for n in order]
         for f in futs:

@@ -417,7 +417,7 @@ BLOCKS = [
                ("mismatch run: trim fails", "sampler_mc:trim_fails")]),
     ("rx_dmx4", []),
     ("dqs_buf", [("strobe: dqs_buf's clock after the strobe's TX dout (ps)", "details:strobe.dqs_clk_minus_douts_ps"),
-                 ("strobe: TIE peak to peak at cki (ps)", "fit:jitter.dqs_tie_pp_ps"),
+                 ("strobe: TIE peak to peak at cki, neighbours quiet (ps)", "fit:jitter.dqs_tie_pp_ps"),
                  ("slicer (detector bench): delay, rising (ps)", "pcpd:slicer_rise_ps"),
                  ("slicer (detector bench): delay, falling (ps)", "pcpd:slicer_fall_ps")]),
     ("rx_dline", [("delay at code 0 (ps)", "dline:delay_first_ps"),
@@ -445,6 +445,15 @@ BLOCKS = [
                  ("energy a cycle (fJ)", "pcpd:energy_fj_per_cycle"),
                  ("votes' cal steps against v(cm) - v(cp), worst (ps)", "pcpd:vote_cal_err_ps"),
                  ("d0 missed / took / checked windows", "pcpd:d0_missed/d0_took/d0_checked")]),
+    ("rx_rstfan (the sixteen bits' reset release; rstfan bench)",
+     [("dividers' removal, worst of 32 (ps)", "rstfan:removal_min_ps"),
+      ("dividers' recovery, worst of 32 (ps)", "rstfan:recovery_min_ps"),
+      ("request hold at a bit's rx_rstsync, worst of 16 (ps)", "rstfan:rq_hold_min_ps"),
+      ("request setup at a bit's rx_rstsync, worst of 16 (ps)", "rstfan:rq_setup_min_ps"),
+      ("strobe edges before the release (every bit)", "rstfan:release_edge"),
+      ("distinct release edges over the sixteen bits", "rstfan:release_edges"),
+      ("ckib skew over the sixteen bits (ps)", "rstfan:ckib_skew_ps"),
+      ("failed checks", "rstfan:rstfan_fail")]),
     ("lc_dff, lc_latch, lc_mux2", []),
     ("ch_line3mm, ch_end (bench subcircuits: the channel model)",
      [("loss at 6 GHz, 40 ohm to 50 ohm, against DC (dB)", "channel:loss_db"),
@@ -479,7 +488,8 @@ def write(run, out, config, commit=None, command=None):
     intro, diagram = readme_parts()
     lane = bench_figures(run, "lane")
     model = bench_figures(run, "model")
-    figs = {b: bench_figures(run, b) for b in ("sampler_mc", "dline", "pcpd", "channel", "logic")}
+    figs = {b: bench_figures(run, b) for b in ("sampler_mc", "dline", "pcpd", "channel", "logic",
+                                               "rstfan")}
     fit, details, train = {}, {}, {}
     for c, p in bench_folders(run, "lane").items():
         if (p / "char" / "fit.json").is_file():
@@ -554,17 +564,22 @@ def write(run, out, config, commit=None, command=None):
     w("## The model's eye, budgets and their assumptions")
     w("")
     keys = ["eye_height_mv", "eye_width_ui", "timing_margin_ui", "vbud_margin_mv", "tbud_margin_ps",
-            "tbud_margin_ui", "ber_log10_at_centre"]
+            "tbud_margin_ui", "ber_log10_at_centre", "model_dqs_tie_pp_ps", "model_lock_error_ps",
+            "placement_ps"]
     L.extend(md_table(["figure (model bench)"] + list(CORNERS), corner_table(model, keys)))
     w("")
-    w("The same 1e-12 timing margin with the strobe jitter measured in the transistor lane itself "
-      "(lane bench: cki's time-interval error with the fifteen neighbours switching, "
-      "catrak/strobe_jitter.py), beside the model bench's figure above, which takes the strobe "
-      "path's jitter with its neighbours quiet from the characterisation:")
+    w("The model bench's margin above takes the model's own strobe TIE (model_dqs_tie_pp_ps: the "
+      "characterisation's quiet strobe deck plus the strobe line's crosstalk from its two coupled "
+      "neighbours through dqs_buf, model/strobe.py) and its own lock error at the trained codes "
+      "(model_lock_error_ps). Beside it, the same 1e-12 timing margin with the lane's own terms "
+      "(lane bench: cki's time-interval error measured with the fifteen neighbours switching, "
+      "catrak/strobe_jitter.py, and the lane's measured lock error where "
+      "timing_margin_lock_from_lane is 1):")
     w("")
     keys = ["timing_margin_ui", "timing_margin_dj_pp_ps", "model_timing_margin_ui",
-            "dqs_lane_tie_pp_ps", "dqs_lane_tie_rms_ps", "dqs_lane_tie_uncorr_pp_ps",
-            "dqs_lane_pairs"]
+            "timing_margin_lock_from_lane", "model_dqs_tie_pp_ps", "dqs_lane_tie_pp_ps",
+            "dqs_lane_tie_rms_ps", "dqs_lane_tie_uncorr_pp_ps", "dqs_lane_pairs", "lock_error_ps",
+            "model_lock_error_ps"]
     L.extend(md_table(["figure (lane bench)"] + list(CORNERS), corner_table(lane, keys)))
     w("")
     assumed = {}
@@ -758,7 +773,7 @@ def write(run, out, config, commit=None, command=None):
     w("")
     w("Each block's figures as the run measured them in its lane's load: `fit` and `details` are the "
       "lane's characterisation (spec/lane/CORNER/char/fit.json and char_details.json, "
-      "catrak.characterise), `lane`, `sampler_mc`, `dline` and `pcpd` the figures those benches "
+      "catrak.characterise), `lane`, `sampler_mc`, `dline`, `pcpd` and `rstfan` the figures those benches "
       "printed at the corner (`channel`: the channel bench, at tt only), `dline_json` the dline bench's sweep (spec/dline/CORNER/dline.json: "
       "dqs_i's rising edge at each code). Topology, sizes and the interface contract are in each cell's header. "
       "Energy by block: the section above.")
@@ -767,7 +782,7 @@ def write(run, out, config, commit=None, command=None):
                   if (p / "dline.json").is_file()}
     sources = {"fit": fit, "details": details, "lane": lane, "sampler_mc": figs["sampler_mc"],
                "dline": figs["dline"], "dline_json": dline_json, "pcpd": figs["pcpd"],
-               "channel": figs["channel"]}
+               "channel": figs["channel"], "rstfan": figs["rstfan"]}
     for block, items in BLOCKS:
         w(f"### {block}")
         w("")

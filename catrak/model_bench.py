@@ -9,7 +9,8 @@ catrak.spice.header_text and takes the cells from cells/, in build/model/CORNER/
 
 Prints `name = number` lines: eye_height_mv, eye_width_ui, eye_centre_ps (peak-distortion eye
 at the sampler input, bit 0, neighbours switching), timing_margin_ui and ber_log10_at_centre
-(the BER estimate), track_error_ui, track_off_error_ui, ramp_pct_per_us (the 5 %-in-1-us supply
+(the BER estimate, with the serialiser's edges: model/ber.py), ser_dcd_ps (the serialiser's
+even/odd distortion the margin takes), track_error_ui, track_off_error_ui, ramp_pct_per_us (the 5 %-in-1-us supply
 ramp, worst of a falling and a rising ramp), the loop's slew limit (track_slew_ps_per_us,
 track_bw_mhz_01ui: model/tracking.py slew_limit), the voltage budget vbud_* and the timing budget
 tbud_*, the strobe's TIE (model_dqs_tie_pp_ps: the quiet deck's dqs_tie_quiet_pp_ps plus its
@@ -22,7 +23,8 @@ model/lock.py; duty_sensitivity_measured says whether they were), and diagnostic
 --lane-tie-pp-ps and --lane-lock-error-ps (a lane run's figures) it also prints
 lane_terms_timing_margin_ui, the same estimate with the lane's strobe TIE and lock error in place
 of the model's. Exits non-zero when the characterisation or any step fails (a fit without the
-strobe's crosstalk figures, or no vote balance of bit 0 at the codes, included).
+strobe's crosstalk figures or the serialiser's (tx.clk_high_ps, tx.clk_to_dout_fall_ps), or no
+vote balance of bit 0 at the codes, included).
 """
 import argparse
 import json
@@ -122,6 +124,7 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0, lane=None)
     out["opening_1e12_ui"] = b["opening_ui"]
     out["ber_log10_at_centre"] = b["log10_at_centre"]
     out["placement_ps"] = b["placement_ps"]
+    out["ser_dcd_ps"] = b["terms"]["ser_dcd_ps"][0]
     # the strobe's TIE: the quiet strobe deck's and its crosstalk from the two coupled
     # neighbours (model.strobe), their sum the one the estimate takes
     xt = xtalk_tie(f)

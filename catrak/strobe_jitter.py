@@ -48,7 +48,8 @@ model.strobe: model_dqs_tie_pp_ps); model_timing_margin_ui is the bathtub with t
 terms, as the model bench prints it. The placement term is the model's own lock error at its
 trained codes (model.lock.lock_error, model_lock_error_ps) in both, unless the lane's measured
 lock error is given (lock_error_ps; timing_margin_lock_from_lane says which). Every other term of
-the estimate stays the fit's.
+the estimate stays the fit's, the serialiser's edges included (model.ber: a fit without
+tx.clk_high_ps and tx.clk_to_dout_fall_ps fails).
 
 Run on a lane folder that has run0/, run1/ ... with lane.txt and char/fit.json:
     python3 -m catrak.strobe_jitter build/lane/tt [--settle-ns 2.5]

@@ -9,12 +9,28 @@ An estimate, with the noise and jitter it assumes (each returned with its source
   - deterministic voltage: the shared supply's worst droop scales the swing, and the threshold
     sits at +-(half a trim step + the kickback left at the sampling instant) from the trimmed
     zero (the worse of the two is kept);
+  - the serialiser's edges (the lane's edges of model.eye, without the droop's): tx_ser8
+    launches on both edges of clk6g, so its bits alternate between two kinds, UI + 2 dcd and
+    UI - 2 dcd long at dout (dcd = (t_high + d_f - d_r - UI) / 2, fit tx), each edge at its
+    kind's offset against the uniform grid, or at e[kind][polarity] where the fit has the ser
+    deck's tx.dout_edge_ps (model.receiver.serialiser_edges_ps). The levels are read over two
+    periods of PRBS7 (254 bits: every bit once of each kind, since 127 is odd), so the short
+    bits' narrower eye is in the bathtub (for the 1010 figures it closes by 2 |dcd|; as the
+    samplers decide against a fixed threshold, by the whole range of the four edges where they
+    differ by polarity, more than the peak-distortion width of model.budget's row
+    ser_edges_ps); the spread S_ser within each kind and polarity (ser deck only, else 0) is a
+    dual Dirac of its own. A fit without the serialiser's figures
+    (tx.clk_high_ps, tx.clk_to_dout_fall_ps) fails (FitError): the margin cannot leave them out;
   - crosstalk alignment: the neighbours' launch grid at the delay of the peak-distortion eye's
-    smallest width;
+    smallest width (the eye with the serialiser's edges);
   - random jitter: Gaussian, the DQ path's RJ;
-  - deterministic jitter: a dual Dirac of peak-to-peak |duty error| + strobe TIE (the quiet
-    strobe deck's, fit jitter.dqs_tie_pp_ps, plus the strobe's crosstalk from its two coupled
-    neighbours, model.strobe) + supply droop through dq_ps_per_mv.
+  - deterministic jitter: a dual Dirac of peak-to-peak |duty error| (cki's: ckib's rise against
+    cki's rise + 1 UI, the strobe path's, which places the two samplers against their eye
+    centres; not the serialiser's distortion of the data's bit lengths, above) + strobe TIE (the
+    quiet strobe deck's, fit jitter.dqs_tie_pp_ps, plus the strobe's crosstalk from its two
+    coupled neighbours, model.strobe) + supply droop through dq_ps_per_mv (the whole DQ path's
+    delay per mV, tx_drv's part included: so the droop's edge movement of model.eye's lane
+    edges, tx_drv's alone, is not taken again) + S_ser.
 BER(phi) = mean over the PRBS7 bits of P(decision wrong | bit, phi), computed in the log domain
 (log_ndtr), so that tails far below 1e-12 stay finite. Past half a UI a sampling instant reads
 the next bit's level against this bit (no wrap). The 1e-12 opening is the run of phase around the
@@ -27,12 +43,15 @@ line's largest step (the loop's dither about its lock point, one code each way).
 import numpy as np
 from scipy.special import log_ndtr, logsumexp
 
+from catrak.prbs import PERIOD, prbs7
+
 from . import assumed
 from . import strobe
 from . import supply
 from .eye import eye_details
-from .fit import ensure
+from .fit import FitError, ensure
 from .pulse import Pulses
+from .receiver import serialiser_edges_ps
 
 LOG10 = np.log(10.0)
 TARGET = 1e-12
@@ -99,15 +118,41 @@ def _given(x, what):
     return v, s
 
 
-def terms(fit, strobe_tie=None, lock_error=None):
+def serialiser_terms(fit):
+    """The serialiser's edges the margin takes: (edges ((kind 0 rise, fall), (kind 1 rise,
+    fall)) ps against the uniform grid, spread S_ser ps peak to peak, dcd ps, source)
+    (model.receiver.serialiser_edges_ps). FitError where the fit lacks tx.clk_high_ps or
+    tx.clk_to_dout_fall_ps (the uniform grid would leave the distortion out unsaid);
+    ValueError where the edges are not a fraction of a UI (a garbled figure)."""
+    f = ensure(fit)
+    miss = [k for k in ("clk_high_ps", "clk_to_dout_fall_ps") if f["tx"].get(k) is None]
+    if miss:
+        raise FitError("fit: " + ", ".join("tx." + k for k in miss) + " missing: the timing "
+                       "margin cannot take the serialiser's even/odd distortion")
+    edge, spread, src = serialiser_edges_ps(f)
+    dcd = 0.25 * (sum(edge[1]) - sum(edge[0]))
+    return edge, float(spread), float(dcd), src
+
+
+def terms(fit, strobe_tie=None, lock_error=None, lane_edges=True):
     """The noise and jitter the estimate assumes: dict name -> (value, unit, source). strobe_tie
     (peak to peak in ps, source), when given, stands for the fit's whole strobe TIE (the quiet
     deck's and the crosstalk's: a strobe jitter measured elsewhere, e.g. in the lane by
     catrak.strobe_jitter). lock_error (|lock point| in ps, source), when given, stands for the
-    model's own lock point (model.lock.lock_error, trained on the fit: a few seconds)."""
+    model's own lock point (model.lock.lock_error, trained on the fit: a few seconds).
+    lane_edges: the serialiser's edges (ser_dcd_ps, dj_ser_spread_ps; the fit
+    must have them, serialiser_terms); False: the uniform grid (those terms 0, not taken)."""
     f = ensure(fit)
     sa, j, tm = f["sampler"], f["jitter"], f["timing"]
     t = {}
+    if lane_edges:
+        edge, spread, dcd, src = serialiser_terms(f)
+        t["ser_dcd_ps"] = (dcd, "ps", src + " (in the levels: bits of UI +- 2 dcd)")
+        t["dj_ser_spread_ps"] = (spread, "ps pp", src + " (the spread within a kind and "
+                                 "polarity)" if spread else src + " (no spread: 1010 figures)")
+    else:
+        t["ser_dcd_ps"] = (0.0, "ps", "not taken (uniform grid)")
+        t["dj_ser_spread_ps"] = (0.0, "ps pp", "not taken (uniform grid)")
     v, s = assumed.pick(sa["noise_mv_rms"], "sampler.noise_mv_rms", "sampler_noise_mv")
     t["voltage_noise_mv_rms"] = (v, "mV rms", s)
     trip = np.asarray(sa["trip_mv"])
@@ -145,18 +190,28 @@ def terms(fit, strobe_tie=None, lock_error=None):
     return t
 
 
-def bathtub(fit, step_ps=0.5, strobe_tie=None, lock_error=None, tr=None):
+def bathtub(fit, step_ps=0.5, strobe_tie=None, lock_error=None, tr=None, lane_edges=True):
     """Bit 0's bathtub and its figures. Returns dict(phi_ps, log10_ber, opening_ps (lo, hi,
     width), timing_margin_ui, log10_at_centre, terms, centre_ps). strobe_tie, lock_error: see
-    terms; tr: terms already made for this fit (then strobe_tie and lock_error are not read)."""
+    terms; tr: terms already made for this fit (then strobe_tie and lock_error are not read).
+    lane_edges: the serialiser's edges (the module's docstring); False: the fit's uniform bit
+    grid (the estimate as it was before they were taken, for comparison)."""
     f = ensure(fit)
-    tr = terms(f, strobe_tie, lock_error) if tr is None else tr
+    tr = terms(f, strobe_tie, lock_error, lane_edges=lane_edges) if tr is None else tr
     ui = f["ui_ps"]
-    e = eye_details(f)
+    if lane_edges:
+        edge = serialiser_terms(f)[0]
+        e = eye_details(f, lane_edges=True, droop_edges=False)
+    else:
+        edge = None
+        e = eye_details(f)
     centre = e["centre_ps"]
-    p = Pulses(f, aperture_ps=tr["aperture_ps"][0], xt_shift_ps=e["xt_shift_width_ps"])
+    p = Pulses(f, aperture_ps=tr["aperture_ps"][0], xt_shift_ps=e["xt_shift_width_ps"],
+               edge_ps=edge)
     phi = np.arange(-ui, ui + step_ps / 2, step_ps)
-    lv, bits = p.prbs_levels(centre + phi)
+    # with the serialiser's edges, two periods: every PRBS7 bit once of each kind
+    bits = None if p.rx.uniform else np.tile(prbs7(PERIOD), 2)
+    lv, bits = p.prbs_levels(centre + phi, bits)
     ones = bits.astype(bool)
     scale = 1.0 - tr["supply_droop_mv"][0] / (f["vdd"] * 1e3)
     lv = p.low + (lv - p.low) * scale
@@ -170,7 +225,7 @@ def bathtub(fit, step_ps=0.5, strobe_tie=None, lock_error=None, tr=None):
     lb = np.maximum(log_error_rows(lv, ones, xs, ps, +dthr, sig),
                     log_error_rows(lv, ones, xs, ps, -dthr, sig))
     dj = tr["dj_duty_ps"][0] + tr["dj_strobe_tie_ps"][0] + tr["dj_strobe_xt_ps"][0] + \
-        tr["dj_supply_ps"][0]
+        tr["dj_supply_ps"][0] + (tr["dj_ser_spread_ps"][0] if lane_edges else 0.0)
     phi_out = np.arange(-0.75 * ui, 0.75 * ui + step_ps / 2, step_ps / 2)
     l10 = jitter_log(phi, lb, tr["rj_ps_rms"][0], dj, phi_out) / LOG10
     lo, hi, w = opening(phi_out, l10, np.log10(TARGET))
@@ -180,4 +235,5 @@ def bathtub(fit, step_ps=0.5, strobe_tie=None, lock_error=None, tr=None):
             "opening_ui": w / ui, "placement_ps": place,
             "timing_margin_ui": max(0.0, w - 2 * place) / ui,
             "log10_at_centre": max(c, FLOOR_LOG10), "terms": tr, "centre_ps": centre,
-            "dj_pp_ps": dj}
+            "dj_pp_ps": dj, "lane_edges": bool(lane_edges), "n_bits": int(len(ones)),
+            "ser_edges_ps": [[float(x) for x in r] for r in (edge or ((0.0, 0.0), (0.0, 0.0)))]}

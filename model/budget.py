@@ -8,32 +8,51 @@ Voltage (mV, at outp - outn, at the peak-distortion eye's centre):
                                              the input's departure near a sampling instant)
     - 2 x Q x noise (Q = 7.034 at 1e-12)   = voltage margin at 1e-12 (an estimate)
 Timing (ps):
-    UI - ISI and crosstalk closure (UI - peak-distortion width)
-    - DJ (duty error, strobe TIE with its neighbours quiet, the strobe's crosstalk from its two
-      coupled neighbours (model.strobe), supply droop through dq_ps_per_mv)
+    UI - ISI and crosstalk closure (UI - peak-distortion width, the fit's uniform bit grid)
+    - the serialiser's edges (ser_edges_ps: the peak-distortion width with the lane's edges of
+      model.eye less the uniform one's: tx_ser8's bits of UI + 2 dcd and UI - 2 dcd, or its
+      dout edges by kind and polarity with their spread where the fit has the ser deck's
+      tx.dout_edge_ps; not the droop's edge movement, which dj_supply holds)
+    - DJ (cki's duty error, strobe TIE with its neighbours quiet, the strobe's crosstalk from its
+      two coupled neighbours (model.strobe), supply droop through dq_ps_per_mv)
     - 2 x Q x RJ
     - 2 x placement (half the largest delay-line step, the loop's dither, + the model's own lock
       error: its lock point against its eye centre, model.lock.lock_error)
                                            = timing margin at 1e-12 by linear sum
+No term holds another's part: dj_duty_ps is cki's duty error (the strobe path's, placing the
+two samplers against their eye centres), not the serialiser's distortion of the data's bit
+lengths; dj_supply_ps is the whole DQ path's delay per mV (fit timing.dq_ps_per_mv, tx_drv's
+timing.drv_ps_per_mv inside it), so ser_edges_ps leaves the droop's edge movement out; the lock
+error is the model's lock point against the uniform eye's centre, where the kinds' eyes of the
+1010 figures stay (ser_edges_ps is a width).
 The BER estimate (model.ber) makes the timing margin from the same terms by convolution; the
-linear sum here is the budget's cross-check and is slightly smaller (it adds the edges' worst
-cases). The skew between the sixteen bits is listed apart: it is not in bit 0's budget.
+linear sum here is the budget's cross-check (on the four stored fits of the current design it
+reads 0.00 to 0.08 UI above the convolution's margin, before the serialiser's edges and after). The skew between the sixteen bits is listed apart: it is not in bit 0's budget.
 """
 from . import assumed
-from .ber import terms as ber_terms
+from .ber import serialiser_terms, terms as ber_terms
 from .eye import droop_cut_mv, eye_details
 from .fit import ensure
 
 Q12 = 7.034
 
 
-def budgets(fit, ber_result=None, strobe_tie=None, lock_error=None):
+def budgets(fit, ber_result=None, strobe_tie=None, lock_error=None, lane_edges=True):
     """Returns dict(voltage=[rows], timing=[rows], sums); a row is (name, value, unit, source).
-    The terms are ber_result's where given (its fit's), else made here (strobe_tie, lock_error:
-    see model.ber.terms)."""
+    The terms are ber_result's where given (its fit's, and its lane_edges), else made here
+    (strobe_tie, lock_error: see model.ber.terms). lane_edges: the serialiser's edges
+    (ser_edges_ps; the fit must have them, model.ber.serialiser_terms); False: that row 0."""
     f = ensure(fit)
+    if ber_result is not None:
+        lane_edges = ber_result["lane_edges"]
     e = eye_details(f)
-    t = ber_result["terms"] if ber_result is not None else ber_terms(f, strobe_tie, lock_error)
+    if lane_edges:
+        ser_src = serialiser_terms(f)[3]
+        el = eye_details(f, lane_edges=True, droop_edges=False)
+    else:
+        ser_src, el = "not taken (uniform grid)", e
+    t = ber_result["terms"] if ber_result is not None else \
+        ber_terms(f, strobe_tie, lock_error, lane_edges=lane_edges)
     ui = f["ui_ps"]
     cut, cut_src = droop_cut_mv(f)
     v = []
@@ -61,6 +80,10 @@ def budgets(fit, ber_result=None, strobe_tie=None, lock_error=None):
     tm.append(("ui_ps", ui, "ps", "fit: ui_ps"))
     tm.append(("isi_xtalk_ps", -(ui - e["width_ps"]), "ps",
                "UI - peak-distortion width (droop included), " + src + " and pulse.xtalk_mv"))
+    tm.append(("ser_edges_ps", -(e["width_ps"] - el["width_ps"]), "ps",
+               "peak-distortion width with the serialiser's edges (both kinds of bit on one "
+               f"grid, spread {el['ser_spread_ps']:.2f} ps in the window) less the uniform "
+               "one's: " + ser_src))
     tm.append(("dj_duty_ps", -t["dj_duty_ps"][0], "ps", t["dj_duty_ps"][2]))
     tm.append(("dj_tie_ps", -t["dj_strobe_tie_ps"][0], "ps", t["dj_strobe_tie_ps"][2]))
     tm.append(("dj_tie_xt_ps", -t["dj_strobe_xt_ps"][0], "ps", t["dj_strobe_xt_ps"][2]))
@@ -75,7 +98,7 @@ def budgets(fit, ber_result=None, strobe_tie=None, lock_error=None):
     sk = assumed.value("skew_sigma_ps")
     tm.append(("skew_3sigma_ps", 3 * sk, "ps",
                "not in bit 0's sum: 3 sigma of the bits' skew, " + assumed.reason("skew_sigma_ps")))
-    out = {"voltage": v, "timing": tm, "eye": e}
+    out = {"voltage": v, "timing": tm, "eye": e, "eye_lane": el}
     if ber_result is not None:
         out["timing"].append(("ber_margin_ui", ber_result["timing_margin_ui"], "UI",
                               "model.ber: bathtub opening at 1e-12 less 2 x placement"))

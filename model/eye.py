@@ -152,7 +152,8 @@ def droop_jitter_ps(fit):
 XT_STEP_PS = 2.0
 
 
-def eye_details(fit, xtalk=True, droop=True, xt_shift_ps=None, lane_edges=False):
+def eye_details(fit, xtalk=True, droop=True, xt_shift_ps=None, lane_edges=False,
+                droop_edges=True):
     """Peak-distortion eye of bit 0 (no mismatch, neighbours switching) with its terms.
 
     The neighbours' bits sit on their own launch grid, shifted by an unknown delta against the
@@ -161,18 +162,22 @@ def eye_details(fit, xtalk=True, droop=True, xt_shift_ps=None, lane_edges=False)
     over delta, the width the smallest over delta (each at its own worst alignment), and the
     centre and every other term are those at the height's worst delta (xt_shift_ps in the
     result). lane_edges: the lane's edges (the module's docstring: the serialiser's even/odd
-    distortion and the droop's edge movement; dcd_ps, jitter_ps and their sources in the result).
-    The default is the uniform grid of the fit's pulses: the eye that model.slice, model.ber and
-    model.budget read their centre and crosstalk alignment from (each sampler takes one kind of
-    bit, whose own eye centre the even/odd distortion leaves where the uniform one is; the
-    detector's edge takes the distortion in model.slice, the BER the droop's timing as jitter).
-    pd_eye, the bound on the lane's eye, takes them (lane_edges=True)."""
+    distortion and the droop's edge movement; dcd_ps, jitter_ps and their sources in the result);
+    droop_edges=False leaves the droop's edge movement out of them (the serialiser's edges and
+    their spread alone: model.ber and model.budget, whose dj_supply term, the whole DQ path's
+    fit timing.dq_ps_per_mv times the worst droop, already holds tx_drv's part of it).
+    The default is the uniform grid of the fit's pulses: the eye that model.slice reads its
+    centre and crosstalk alignment from (each sampler takes one kind of bit, whose own eye centre
+    the even/odd distortion leaves where the uniform one is; the detector's edge takes the
+    distortion in model.slice), and model.budget's voltage rows and its isi_xtalk_ps row.
+    pd_eye, the bound on the lane's eye, takes the lane's edges (lane_edges=True), and so do
+    model.ber's bathtub and model.budget's ser_edges_ps row (lane_edges=True, droop_edges=False)."""
     f = ensure(fit)
-    key = (_fit_key(f), xtalk, droop, xt_shift_ps, lane_edges)
+    key = (_fit_key(f), xtalk, droop, xt_shift_ps, lane_edges, droop_edges)
     if key not in _EYE_CACHE:
         if len(_EYE_CACHE) > 16:
             _EYE_CACHE.clear()
-        _EYE_CACHE[key] = _eye_details(f, xtalk, droop, xt_shift_ps, lane_edges)
+        _EYE_CACHE[key] = _eye_details(f, xtalk, droop, xt_shift_ps, lane_edges, droop_edges)
     return dict(_EYE_CACHE[key])
 
 
@@ -192,14 +197,17 @@ def _fit_key(f):
     return hash(tuple(parts))
 
 
-def _eye_details(f, xtalk, droop, xt_shift_ps, lane_edges):
+def _eye_details(f, xtalk, droop, xt_shift_ps, lane_edges, droop_edges=True):
     cut = droop_cut_mv(f)[0] if droop else 0.0
     if lane_edges:
         edge, s_ser, edge_src = serialiser_edges_ps(f)
     else:
         edge, s_ser, edge_src = ((0.0, 0.0), (0.0, 0.0)), 0.0, "not taken (uniform grid)"
     dcd_ps = 0.25 * (sum(edge[1]) - sum(edge[0]))
-    jit, jit_src = droop_jitter_ps(f) if (lane_edges and droop) else (0.0, "not taken")
+    if lane_edges and droop and not droop_edges:
+        jit, jit_src = 0.0, "not taken here (held by the DQ path's supply term, dj_supply)"
+    else:
+        jit, jit_src = droop_jitter_ps(f) if (lane_edges and droop) else (0.0, "not taken")
     jit_all = jit + s_ser
     shifts = [0.0] if not xtalk else (
         np.arange(0.0, f["ui_ps"], XT_STEP_PS) if xt_shift_ps is None else [float(xt_shift_ps)])

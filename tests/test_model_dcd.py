@@ -25,6 +25,14 @@ def ramp_fit(tr=20.0, a=200.0, t1=50.0):
     return with_pulses(list(p), [])
 
 
+def without_1010(f):
+    """The fit without the serialiser's 1010 figures (the synthetic fits have them, dcd = 0)."""
+    g = copy.deepcopy(f)
+    g.pop("_checked", None)
+    g["tx"] = {k: v for k, v in g["tx"].items() if k not in ("clk_high_ps", "clk_to_dout_fall_ps")}
+    return g
+
+
 def with_tx(f, high, d_r, d_f):
     g = copy.deepcopy(f)
     g.pop("_checked", None)
@@ -48,7 +56,7 @@ def test_dcd_from_the_tx_figures_known_answer_and_sign():
 
 
 def test_dcd_missing_is_a_uniform_grid_and_garbled_fails():
-    f = check(base_fit())          # no clk_high_ps: the grid stays uniform, named as such
+    f = check(without_1010(base_fit()))  # no clk_high_ps: the grid stays uniform, named as such
     d, src = serialiser_dcd_ps(f)
     assert d == 0.0 and "uniform" in src
     assert eye_details(f, lane_edges=True)["dcd_ps"] == 0.0
@@ -273,7 +281,7 @@ def test_edge_table_garbled_fails():
     g["tx"]["dout_edge_ps"] = dict(SS_TABLE, spread_ps=-0.1)
     with pytest.raises(FitError, match="spread_ps"):
         check(g)
-    g = copy.deepcopy(base_fit())            # a table without the 1010 figures beside it
+    g = without_1010(base_fit())             # a table without the 1010 figures beside it
     g["tx"]["dout_edge_ps"] = dict(SS_TABLE, spread_ps=0.1)
     with pytest.raises(FitError, match="needs tx.clk_high_ps"):
         check(g)

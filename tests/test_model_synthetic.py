@@ -51,7 +51,10 @@ def synthetic_fit(corner="tt"):
                   "xtalk_pad_mv": [[round(float(v) / 2.5, 4) for v in x1],
                                    [round(float(v) / 2.5, 4) for v in x2]],
                   "low_mv": -170.0 * g, "high_mv": 200.0 * g, "t_launch_ps": 300.0},
-        "tx": {"clk_to_dout_ps": 40.0 * k, "clk_to_pad_ps": 60.0 * k},
+        # the serialiser's 1010 figures with no even/odd distortion (dcd = (clk_high +
+        # clk_to_dout_fall - clk_to_dout - UI) / 2 = 0 exactly): the uniform bit grid
+        "tx": {"clk_to_dout_ps": 40.0 * k, "clk_to_pad_ps": 60.0 * k, "clk_high_ps": 83.333,
+               "clk_to_dout_fall_ps": 40.0 * k},
         "timing": {"eye_minus_cki_ps": {"code": 64, "value": 3.0},
                    "dq_ps_per_mv": -0.15 * k, "dqs_ps_per_mv": -0.9 * k,
                    "dq_ps_per_c": None, "dqs_ps_per_c": None},

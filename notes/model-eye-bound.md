@@ -151,4 +151,6 @@ corner, all sixteen bits' trims and cal codes and every step passed (bit 0: dlin
 the training runs against, reads the uniform eye (eye_details's default) for its centre and its
 crosstalk alignment: each sampler takes one kind of bit, whose own eye centre the even/odd
 distortion leaves in place, and the detector's edge already takes the distortion
-(model/slice.py). model.ber and model.budget read the same default and are unchanged.
+(model/slice.py). model.ber and model.budget read the same default as they were made here; they
+now take the serialiser's edges as well (the note on the model's timing margin with the lane's own
+terms, section on the serialiser's edges).

@@ -118,3 +118,115 @@ lock error unless the lane passes its own lock_error_ps (strobe_jitter.lane_figu
 lane bench does not pass it yet). The Slice (training, the tracking runs, the detector's noise)
 still takes the quiet deck's TIE as its strobe jitter. The README's figures are a sign-off run's
 and were not changed.
+
+## The serialiser's edges in the margin
+
+What: the model's eye as a bound on the lane's (the note on that bound) takes the lane's edges:
+tx_ser8 launches on both edges of clk6g, so its bits alternate between UI + 2 dcd and UI - 2 dcd
+at dout (dcd = (t_high + d_f - d_r - UI) / 2 from the fit's tx figures: 1.35 / 3.34 / 0.55 /
+3.68 ps at tt / ss / ff / ss with doubled wires), or sit at the ser deck's dout edges by kind and
+polarity where the fit has tx.dout_edge_ps, and the supply droop moves tx_drv's edges. The timing
+margin (model.ber's bathtub, the model bench's timing_margin_ui, which the stretch row
+timing_margin_1e12 reads, and catrak.strobe_jitter's margins) and the linear-sum budget still read
+the uniform grid of the fit's pulses, so they left out the short bit's closure.
+
+Change:
+- model.ber's bathtub builds its levels with the serialiser's edges (model.pulse.Pulses with
+  model.receiver.serialiser_edges_ps), over two periods of PRBS7 (254 bits: 127 is odd, so one
+  period would give each bit one kind only; with both, every bit is read once of each kind, the
+  short bits' eye with the long ones', as the lane's two samplers read them). The spread S_ser of
+  the ser deck's table is a dual Dirac term of its own (dj_ser_spread_ps, 0 with the 1010
+  figures). The eye it reads its centre and crosstalk alignment from is model.eye's lane-edge eye
+  without the droop's edge movement (eye_details(..., lane_edges=True, droop_edges=False), a new
+  argument; pd_eye is unchanged). The model bench prints ser_dcd_ps.
+- model.budget gains the timing row ser_edges_ps: that eye's peak-distortion width less the
+  uniform one's. isi_xtalk_ps stays the uniform eye's (UI - width), so the two rows together are
+  UI - the lane-edge width; the voltage rows stay the uniform eye's (the short bit's lower worst 1
+  is not in the voltage margin: not done).
+- A fit without tx.clk_high_ps or tx.clk_to_dout_fall_ps fails the margin (FitError from
+  model.ber.serialiser_terms; the model bench exits 2): the uniform grid would leave the
+  distortion out without saying so. The eye still takes 0 there. Edges that are not a fraction
+  of a UI fail (ValueError), a garbled number or table fails the fit's check. The committed
+  synthetic fits gained the two figures with dcd = 0 exactly.
+
+No term counted twice:
+- dj_duty_ps is |jitter.duty_err_ps|, cki's duty error from the strobe deck (cki's high time less
+  half its period): the strobe path's, which sets the odd sampler against the even one, so that
+  with the loop holding their midpoint each sits half of it from its eye centre. The serialiser's
+  distortion changes the data bits' lengths, with both kinds' eye centres on the uniform grid for
+  the 1010 figures (a kind-0 bit from -dcd to UI + dcd, a kind-1 bit from UI + dcd to 2 UI - dcd).
+  Different edges (the samplers' clocks against the data's), so neither holds the other; both
+  stay. model.lock's duty sensitivity says the same from the other side: the TX clock's duty
+  reaching the strobe transmitter moves the lock point by 0 in the model.
+- dj_supply_ps is |timing.dq_ps_per_mv| times the worst droop: the whole DQ path's delay per mV
+  (-0.126 / -0.202 / -0.076 / -0.257 ps/mV), of which tx_drv's timing.drv_ps_per_mv (-0.041 /
+  -0.060 / -0.026 / -0.061 ps/mV) is a part. The lane-edge eye's droop window J_droop = |s_drv| x
+  droop is that part again, so the margin's eye leaves it out (droop_edges=False) and dj_supply
+  keeps the whole path's. A test moves drv_ps_per_mv and checks that pd_eye narrows while the
+  margin and the row stay to the last digit.
+- lock_error_ps is the model's lock point at its trained codes against the uniform eye's centre
+  (model.slice, whose detector already takes dcd at the edge it sees): a placement; ser_edges_ps
+  is a width. The 1010 figures close both kinds' eyes symmetrically about that centre. With the
+  ser deck's table the lane-edge eye's centre moves a little against the uniform one; the
+  placement does not take that (not done).
+- The training (model.slice, catrak.train) reads the uniform eye as before and is unchanged.
+
+Known answers (tests/test_model_margin_edges.py, on a typed-in fit with straight 20 ps edges and
+no ISI on an 80 ps UI): dcd = 0 gives the uniform grid's bathtub to the last digit (and the
+committed synthetic fit its old margin, 0.5938081530624029 UI with a 1 ps lock error, exactly);
+dcd = +1.5, -1.5 and 3 ps close the budget row and the linear-sum margin by 2 |dcd| within
+0.02 ps and the bathtub's opening within 0.15 ps, every other row unchanged; a table of edges by
+kind and polarity closes the row by (|r1 - r0| + |f1 - f0|) / 2 + S_ser (4.5 ps; 2.5 ps with one
+kind's polarities swapped). The bathtub's samplers decide against a fixed threshold, where the
+peak-distortion eye has none: a 1 is read wrong before its rising edge and a 0 before its falling
+one, so where the edges differ by polarity the bathtub closes by the range of all four edges
+(max e - min e) plus S_ser, more than the row (6 ps against 4.5 ps in the test, 5.5 ps
+measured). For the 1010 figures both are 2 |dcd|.
+
+### Figures
+
+`python3 -m catrak.model_bench --fit FIT` before (the tree of de46796) and after (this change), on
+the four stored fits with the two sections of the xstrobe part (as above) and timing.drv_ps_per_mv
+(from each fit's own front decks, as the note on the model's eye bound made it) added: the
+default characterisation's figures. The second set adds the ser deck's tx.dout_edge_ps (scratch
+runs of the ser deck, the same note; not in the default characterisation; ff's read from its last
+55 bits). `--lane-tie-pp-ps` / `--lane-lock-error-ps` as above for lane_terms_timing_margin_ui.
+
+| figure | tt | ss | ff | ss, wires x2 |
+|---|---:|---:|---:|---:|
+| dcd, 1010 figures (ps) | 1.35 | 3.34 | 0.55 | 3.68 |
+| ser_edges_ps, budget row (ps) | -3.64 | -9.39 | -1.27 | -10.26 |
+| bathtub's 1e-12 opening, closure (ps) | 3.00 | 7.65 | 0.98 | 8.53 |
+| timing_margin_ui before (UI) | 0.640 | 0.423 | 0.786 | 0.299 |
+| timing_margin_ui after (UI) | 0.604 | 0.331 | 0.774 | 0.197 |
+| lane_terms_timing_margin_ui before / after (UI) | 0.679 / 0.643 | 0.353 / 0.261 | 0.756 / 0.744 | not in those lanes |
+| tbud_margin_ui before / after (UI) | 0.658 / 0.614 | 0.501 / 0.389 | 0.789 / 0.773 | 0.376 / 0.252 |
+| with the ser deck's table: ser_edges_ps (ps) | -4.60 | -10.07 | -2.27 | -12.33 |
+| with the table: opening closure (ps) | 4.12 | 8.27 | 2.31 | 10.30 |
+| with the table: timing_margin_ui after (UI) | 0.590 | 0.324 | 0.758 | 0.176 |
+| with the table: tbud_margin_ui after (UI) | 0.602 | 0.380 | 0.761 | 0.228 |
+
+- timing_margin_1e12 (stretch, >= 0.25 UI, read at tt / ss / ff) falls to 0.604 / 0.331 /
+  0.774 UI: still met, at ss by 0.081 UI where it was 0.173 UI. With the lane's strobe TIE and
+  lock error at ss it is 0.261 UI. With doubled wires (the model bench does not run there in the
+  sign-off) it falls to 0.197 UI, 0.176 UI with the ser deck's table: below 0.25 UI.
+- The bathtub closes by less than the budget's row with the 1010 figures (7.65 against 9.39 ps at
+  ss): the row is the peak-distortion width, whose worst pattern for the short bit the PRBS7
+  levels of the bathtub hold less often than at its 1e-12 point.
+- Every other figure the model bench prints is the same before and after (the eye, the lock
+  error, the training's codes, the tracking), but the margins above and the new rows.
+- The model bench's wall time on a fit (two at a time on a loaded machine): 15 to 21 s before,
+  17 to 28 s after (the bathtub's 254-bit levels with the kinds' edges).
+
+Training: `python3 -m catrak.train --fit FIT --out DIR --corner C` on the four fits of the first
+set, with the tree of de46796 (an archive of it in a scratch folder) and with this change: the
+same codes.json at every corner (bit 0: dline 64 / 45 / 57 / 19, trims 15 / 15, cal 7 / 6 / 7 / 9
+at tt / ss / ff / ss with doubled wires; every step passed). model.slice and catrak.train were
+not changed.
+
+Tests: `python3 -m pytest -q tests/test_model_*.py tests/test_strobe_jitter.py tests/test_train.py`,
+151 passed (the eye's test of a fit without the 1010 figures now takes them out of the synthetic
+fit, which has them).
+
+Not done: no lane was run; the README's and the datasheet's figures are a sign-off run's and were
+not changed; the voltage budget and the placement do not take the serialiser's edges (above).

@@ -105,7 +105,10 @@ def test_main_figures(monkeypatch, tmp_path, capsys):
     import re
     b = lb.benches()
 
-    def fake(name, top, sources, module, build_root, parameters=None, extra_env=None):
+    def fake(name, top, sources, module, build_root, parameters=None, extra_env=None,
+             testcase=None):
+        # a bench that names its cases (the control bench's groups) is run with exactly those
+        assert testcase == b[name].get("testcase")
         if b[name].get("reset"):
             out = extra_env["LOGIC_OUT"]
             import os

@@ -5,11 +5,12 @@ environment as catrak.logicbench.benches() gives them, the sources from the copy
 matrix slip x case: `caught` (the case failed), `-` (it passed: the slip was missed) or blank
 (not run), then how many slips each case caught.
 
-    python3 tests/slips/run_slips.py [--only SLIP,...] [--out DIR] [--json FILE]
+    python3 tests/slips/run_slips.py [--only SLIP,...] [--out DIR] [--json FILE] [--jobs N]
 
 A patch that does not apply, a patch that reaches outside rtl/, a build that fails or a bench that
 gives no results stops the run with a non-zero exit (a slip that cannot be run is never a miss or
-a catch). One simulation at a time. The benches without the slip are the logic bench's own run
+a catch). One simulation at a time, or with --jobs N up to N slips at once (each in a child run
+of this script with --only, one simulation each; a child that fails stops the run). The benches without the slip are the logic bench's own run
 (python3 -m catrak.logicbench), which this does not repeat.
 """
 import argparse
@@ -28,36 +29,46 @@ if ROOT not in sys.path:
 
 from catrak import logicbench as lb  # noqa: E402
 
-# the benches each slip is run against: bench -> cases (None: every case of the bench). The new
+# the benches each slip is run against: bench -> cases (None: every case of the bench). The
 # threshold benches (lock, votesum: a few seconds each) run for every slip; the system benches
-# only with the cases that reach the slipped block (each costs 20 to 60 s).
+# (logic, the control bench's three parts ctrl, ctrl_b, ctrl_c, latency: 20 to 60 s a case) only
+# with the cases that reach the slipped block. The control bench's cases, by part:
+#   ctrl:   track_pinned_is_no_lock, track_band_is_checked, verify_sees_errors,
+#           retrain_keeps_trims, control_errors, codes_read_back_and_override
+#   ctrl_b: dline_write_wins, verify_timeout, codes_are_the_registers, refused_start_each_step,
+#           track_en_rules, abort_right_after_start
+#   ctrl_c: writes_between_start_and_busy, abort_in_track_and_verify, verify_counts_own_words,
+#           crossing_error_sticky, recentre_once_before_verify, code_writes_every_state
+# The control and system benches have catrak_logic on top, without the crossing (its rx_err is
+# an input there), so the FIFO's slips run against the FIFO benches (fifo: word_fifo's general
+# kind; xfifo: the crossing's ELASTIC kind; cross: catrak_crossing) only. Every FIFO case has a
+# cycle limit (BENCH_LIMIT_NS), so tb_fifo's stream cases run too.
 NEW = {"lock": None, "votesum": None}
+LOCK_SYS = {"ctrl": ["track_pinned_is_no_lock", "track_band_is_checked"],
+            "ctrl_b": ["track_en_rules"], "logic": ["train_normal"]}
+VERIFY_SYS = {"ctrl": ["verify_sees_errors"], "ctrl_b": ["verify_timeout"],
+              "ctrl_c": ["verify_counts_own_words", "recentre_once_before_verify"],
+              "logic": ["train_normal"]}
+CAL_SYS = {"cal": None, "cal_hold": None, "logic": ["train_normal", "cal_cannot_succeed"]}
+FIFO = {"fifo": None, "xfifo": None, "cross": None}
+REGS = {"ctrl": ["control_errors", "codes_read_back_and_override"],
+        "ctrl_b": ["codes_are_the_registers"],
+        "ctrl_c": ["crossing_error_sticky", "code_writes_every_state"]}
 SELECT = {
-    "lock_band_2x": {"ctrl": ["track_pinned_is_no_lock", "track_band_is_checked"],
-                     "logic": ["train_normal"]},
-    "lock_window_long": {"ctrl": ["track_pinned_is_no_lock", "track_band_is_checked"],
-                         "logic": ["train_normal"]},
-    "lock_balance_win4": {"ctrl": ["track_pinned_is_no_lock", "track_band_is_checked"],
-                          "logic": ["train_normal"]},
+    "lock_band_2x": LOCK_SYS,
+    "lock_window_long": LOCK_SYS,
+    "lock_balance_win4": LOCK_SYS,
     "vote_bit1_subtracted": {"vote": None, "logic": ["train_normal", "tracking_follows_drift"],
                              "latency": ["settle_holds_at_fifo_latency"]},
-    "verify_always_pass": {"ctrl": ["verify_sees_errors", "verify_timeout"],
-                           "logic": ["train_normal"]},
-    "verify_timeout_never": {"ctrl": ["verify_sees_errors", "verify_timeout"],
-                             "logic": ["train_normal"]},
-    "cal_keep_inverted": {"cal": None, "cal_hold": None,
-                          "logic": ["train_normal", "cal_cannot_succeed"]},
-    "cal_search_short": {"cal": None, "cal_hold": None,
-                         "logic": ["train_normal", "cal_cannot_succeed"]},
-    # tb_fifo's two stream cases are left out: their writer waits on wfull with no cycle limit,
-    # so a slip that holds wfull high hangs them (seen with fifo_gray_bit0)
-    "fifo_gray_bit0": {"fifo": ["full_and_empty"], "xfifo": None, "cross": None},
-    "fifo_full_compare": {"fifo": ["full_and_empty"], "xfifo": None, "cross": None},
-    "fifo_sync_stage_removed": {"fifo": ["full_and_empty"], "xfifo": None, "cross": None},
-    "regs_err_cleared_by_read": {"ctrl": ["control_errors", "codes_read_back_and_override",
-                                          "codes_are_the_registers"]},
-    "regs_cal_readback_wrong": {"ctrl": ["control_errors", "codes_read_back_and_override",
-                                         "codes_are_the_registers"]},
+    "verify_always_pass": VERIFY_SYS,
+    "verify_timeout_never": VERIFY_SYS,
+    "cal_keep_inverted": CAL_SYS,
+    "cal_search_short": CAL_SYS,
+    "fifo_gray_bit0": FIFO,
+    "fifo_full_compare": FIFO,
+    "fifo_sync_stage_removed": FIFO,
+    "regs_err_cleared_by_read": REGS,
+    "regs_cal_readback_wrong": REGS,
     "trim_sar_keep_inverted": {"sar": None, "logic": ["train_normal", "trim_out_of_range"]},
     "centre_rounded_up": {"scan": None, "logic": ["train_normal"],
                           "latency": ["settle_holds_at_fifo_latency"],
@@ -111,8 +122,9 @@ def run_case_set(rtl_dir, bench, cases, build_root, out_dir):
             raise SlipError(f"missing source {p}")
         srcs.append(p)
     env = dict(d["env"], LOGIC_OUT=out_dir)
+    # (None: the bench's own case list, which for the control bench's parts is its share)
     r = lb.run_bench(bench, d["top"], srcs, d["module"], build_root, parameters=d.get("params"),
-                     extra_env=env, testcase=cases)
+                     extra_env=env, testcase=cases if cases is not None else d.get("testcase"))
     got = {c["name"]: c["passed"] for c in r}
     want = d["cases"] if cases is None else cases
     if sorted(got) != sorted(want):
@@ -152,12 +164,53 @@ def matrix(results):
     return lines, caught
 
 
+def run_children(names, work, jobs):
+    """Each slip in a child run of this script (--only NAME --json), at most `jobs` at once.
+    Returns {slip: results} in the order of names; a child that fails raises SlipError."""
+    todo, running, got = list(names), {}, {}
+    while todo or running:
+        while todo and len(running) < jobs:
+            n = todo.pop(0)
+            d = os.path.join(work, n)
+            os.makedirs(d, exist_ok=True)
+            js = os.path.join(d, "result.json")
+            log = open(os.path.join(d, "run.log"), "w")
+            pr = subprocess.Popen([sys.executable, os.path.abspath(__file__), "--only", n,
+                                   "--out", d, "--json", js], stdout=log,
+                                  stderr=subprocess.STDOUT)
+            running[n] = (pr, js, log, time.time())
+        time.sleep(1.0)
+        for n, (pr, js, log, t) in list(running.items()):
+            if pr.poll() is None:
+                continue
+            log.close()
+            del running[n]
+            if pr.returncode != 0 or not os.path.isfile(js):
+                for q, _, lg, _ in running.values():
+                    q.terminate()
+                    q.wait()
+                    lg.close()
+                raise SlipError(f"{n}: child run failed (exit {pr.returncode}); see {log.name}")
+            with open(js) as f:
+                r = json.load(f)
+            if sorted(r) != [n] or not r[n]:
+                raise SlipError(f"{n}: child run gave {sorted(r)}")
+            got[n] = r[n]
+            k = sum(1 for ok in got[n].values() if not ok)
+            print(f"# slip {n}: {k} of {len(got[n])} cases caught it, {time.time() - t:.0f} s",
+                  flush=True)
+    return {n: got[n] for n in names}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--only", default="", help="comma list of slips")
     ap.add_argument("--out", default=None, help="work folder (default a temporary one)")
     ap.add_argument("--json", default=None, help="write the results here")
+    ap.add_argument("--jobs", type=int, default=1, help="slips run at once (child runs)")
     args = ap.parse_args(argv)
+    if args.jobs < 1:
+        ap.error("--jobs must be at least 1")
     names = list(SELECT) if not args.only else args.only.split(",")
     for n in names:
         if n not in SELECT:
@@ -168,12 +221,15 @@ def main(argv=None):
     results = {}
     t0 = time.time()
     try:
-        for n in names:
-            t = time.time()
-            results[n] = run_slip(n, work)
-            k = sum(1 for ok in results[n].values() if not ok)
-            print(f"# slip {n}: {k} of {len(results[n])} cases caught it, {time.time() - t:.0f} s",
-                  flush=True)
+        if args.jobs == 1:
+            for n in names:
+                t = time.time()
+                results[n] = run_slip(n, work)
+                k = sum(1 for ok in results[n].values() if not ok)
+                print(f"# slip {n}: {k} of {len(results[n])} cases caught it,"
+                      f" {time.time() - t:.0f} s", flush=True)
+        else:
+            results = run_children(names, work, args.jobs)
     except (SlipError, lb.BenchError) as e:
         print(f"slips: {e}", file=sys.stderr)
         return 3

@@ -64,27 +64,111 @@ the model's 67, so the centre's tolerance is now 1 (was 2); the calibration's tw
 + share 0.447 at 14 and 0.516 at 15), so the cal's tolerance stays 1 (no bit can be held to 0).
 
 **The slips** (tests/slips/*.patch, each a deliberate test bug; tests/slips/run_slips.py applies
-each alone to a copy of rtl/ and runs the new threshold benches lock and votesum and the cases of
-the other benches that reach the slipped block; the benches without a slip are the logic bench's
-own run). Run once on the design of this change (1543 s, one simulation at a time):
+each alone to a copy of rtl/ and runs the threshold benches lock and votesum and the cases of the
+other benches that reach the slipped block; the benches without a slip are the logic bench's own
+run). The control bench is run in its three parts (ctrl, ctrl_b, ctrl_c, six cases each). The
+control and system benches have catrak_logic on top, without the crossing, so the FIFO's slips run
+against the FIFO benches alone (fifo: word_fifo's general kind; xfifo: the crossing's ELASTIC kind;
+cross: catrak_crossing), all their cases (every FIFO case now has a cycle limit).
+
+Five patches were written again for the present word FIFO, register block and sequencer (their
+earlier forms no longer applied):
+- verify_always_pass: S_VERIFY_END sets R_PASS whatever VERIFY's own counted words saw.
+- regs_err_cleared_by_read: a read of ERR clears all five sticky bits (bit 4, the crossing's rx_err,
+  too); they are write 1 to clear.
+- fifo_gray_bit0: the write pointer's gray bit 0 is the binary bit 0. Both kinds synchronise that
+  pointer; in the ELASTIC kind the re-centre's load (its gray-to-binary) is then wrong where the
+  write pointer's bit 1 is 1.
+- fifo_sync_stage_removed: the write pointer's synchroniser has one stage (wq2_q takes wgray_q),
+  shared by both kinds; in the ELASTIC kind the re-centre loads a read point one cycle nearer the
+  write.
+- fifo_full_compare: the crossing's ELASTIC kind has no full compare (wfull is 0), so the earlier
+  slip has no equivalent in what the crossing uses. The patch (its name kept) is the nearest one
+  that matters now, in the check that tells a lost word: the lap bit taken as bit AW-1 on both sides
+  (the tag stored with each write and the read pointer's bit it is compared with), the entry's own
+  top address bit, so the tag always matches and no lost word raises rerr.
+All fifteen patches apply (`git apply --check`) to the RTL of commit 6c278a3.
+
+Run once, all fifteen, on the RTL of commit 6c278a3 (`python3 tests/slips/run_slips.py --jobs 2`:
+two slips at once, one simulation each; 1199 s). X caught (the case failed), - missed, blank not
+run:
+
+```
+cases:
+  [ 0] lock.lock_equals_twin
+  [ 1] lock.lock_band_threshold
+  [ 2] lock.lock_balance_threshold
+  [ 3] lock.lock_window_length
+  [ 4] votesum.vote_sum_each_bit
+  [ 5] ctrl.track_pinned_is_no_lock
+  [ 6] ctrl.track_band_is_checked
+  [ 7] ctrl_b.track_en_rules
+  [ 8] logic.train_normal
+  [ 9] vote.votes_equal_reference
+  [10] logic.tracking_follows_drift
+  [11] latency.settle_holds_at_fifo_latency
+  [12] ctrl.verify_sees_errors
+  [13] ctrl_b.verify_timeout
+  [14] ctrl_c.verify_counts_own_words
+  [15] ctrl_c.recentre_once_before_verify
+  [16] cal.cal_equals_twin
+  [17] cal_hold.results_hold
+  [18] logic.cal_cannot_succeed
+  [19] fifo.words_in_order_slow_reader
+  [20] fifo.words_in_order_fast_reader
+  [21] fifo.full_and_empty
+  [22] xfifo.equal_rates_every_phase
+  [23] xfifo.drift_within_stated_range
+  [24] xfifo.drift_to_loss_each_phase
+  [25] xfifo.recentre_on_request
+  [26] xfifo.slower_reader_flags_loss
+  [27] cross.words_in_order_every_phase
+  [28] cross.drift_and_recentre
+  [29] ctrl.control_errors
+  [30] ctrl.codes_read_back_and_override
+  [31] ctrl_b.codes_are_the_registers
+  [32] ctrl_c.crossing_error_sticky
+  [33] ctrl_c.code_writes_every_state
+  [34] sar.sar_equals_python_twin
+  [35] logic.trim_out_of_range
+  [36] scan.scan_equals_reference
+  [37] ctrl.retrain_keeps_trims
+                             0   1   2   3   4   5   6   7   8   9  10  11  12  13  14  15  16  17  18  19  20  21  22  23  24  25  26  27  28  29  30  31  32  33  34  35  36  37   caught by
+lock_band_2x                 -   X   -   X   -   -   -   -   -                                                                                                                       2
+lock_window_long             -   X   X   X   -   -   -   -   -                                                                                                                       3
+lock_balance_win4            -   -   X   X   -   -   -   -   -                                                                                                                       2
+vote_bit1_subtracted         -   -   -   -   X               -   -   -   -                                                                                                           1
+verify_always_pass           -   -   -   -   -               -               X   -   X   -                                                                                           2
+verify_timeout_never         -   -   -   -   -               -               -   X   -   -                                                                                           1
+cal_keep_inverted            -   -   -   -   -               X                               X   X   X                                                                               4
+cal_search_short             -   -   -   -   -               -                               X   X   X                                                                               3
+fifo_gray_bit0               -   -   -   -   -                                                           X   X   -   -   -   -   -   -   -   -                                       2
+fifo_full_compare            -   -   -   -   -                                                           -   -   -   -   -   X   -   X   -   X                                       3
+fifo_sync_stage_removed      -   -   -   -   -                                                           -   -   -   X   X   X   X   -   -   X                                       5
+regs_err_cleared_by_read     -   -   -   -   -                                                                                                   X   -   -   X   -                   2
+regs_cal_readback_wrong      -   -   -   -   -                                                                                                   -   X   X   -   X                   3
+trim_sar_keep_inverted       -   -   -   -   -               X                                                                                                       X   X           3
+centre_rounded_up            -   -   -   -   -               -           X                                                                                                   -   -   1
+                             0   2   2   3   1   0   0   0   2   0   0   1   1   1   1   0   2   2   2   1   1   0   1   1   2   1   1   0   2   1   1   1   1   1   1   1   0   0   (slips caught a case)
+```
 
 | slip | cases run | caught by |
 |---|---|---|
-| lock_band_2x | 8 | lock.lock_band_threshold, lock.lock_window_length |
-| lock_window_long | 8 | lock.lock_band_threshold, lock.lock_balance_threshold, lock.lock_window_length |
-| lock_balance_win4 | 8 | lock.lock_balance_threshold, lock.lock_window_length |
+| lock_band_2x | 9 | lock.lock_band_threshold, lock.lock_window_length |
+| lock_window_long | 9 | lock.lock_band_threshold, lock.lock_balance_threshold, lock.lock_window_length |
+| lock_balance_win4 | 9 | lock.lock_balance_threshold, lock.lock_window_length |
 | vote_bit1_subtracted | 9 | votesum.vote_sum_each_bit |
-| verify_always_pass | 8 | ctrl.verify_sees_errors |
-| verify_timeout_never | 8 | ctrl.verify_timeout |
+| verify_always_pass | 10 | ctrl.verify_sees_errors, ctrl_c.verify_counts_own_words |
+| verify_timeout_never | 10 | ctrl_b.verify_timeout |
 | cal_keep_inverted | 9 | cal.cal_equals_twin, cal_hold.results_hold, logic.train_normal, logic.cal_cannot_succeed |
 | cal_search_short | 9 | cal.cal_equals_twin, cal_hold.results_hold, logic.cal_cannot_succeed |
-| fifo_gray_bit0 | 9 | xfifo.equal_rates_every_phase, cross.words_in_order_every_phase |
-| fifo_full_compare | 9 | fifo.full_and_empty |
-| fifo_sync_stage_removed | 9 | xfifo.equal_rates_every_phase |
-| regs_err_cleared_by_read | 8 | ctrl.control_errors |
-| regs_cal_readback_wrong | 8 | ctrl.codes_read_back_and_override, ctrl.codes_are_the_registers |
+| fifo_gray_bit0 | 15 | fifo.words_in_order_slow_reader, fifo.words_in_order_fast_reader |
+| fifo_full_compare | 15 | xfifo.drift_to_loss_each_phase, xfifo.slower_reader_flags_loss, cross.drift_and_recentre |
+| fifo_sync_stage_removed | 15 | xfifo.equal_rates_every_phase, xfifo.drift_within_stated_range, xfifo.drift_to_loss_each_phase, xfifo.recentre_on_request, cross.drift_and_recentre |
+| regs_err_cleared_by_read | 10 | ctrl.control_errors, ctrl_c.crossing_error_sticky |
+| regs_cal_readback_wrong | 10 | ctrl.codes_read_back_and_override, ctrl_b.codes_are_the_registers, ctrl_c.code_writes_every_state |
 | trim_sar_keep_inverted | 8 | sar.sar_equals_python_twin, logic.train_normal, logic.trim_out_of_range |
-| centre_rounded_up | 8 | none (see below) |
+| centre_rounded_up | 9 | latency.settle_holds_at_fifo_latency |
 
 | case | slips run against it | slips it caught |
 |---|---|---|
@@ -95,37 +179,62 @@ own run). Run once on the design of this change (1543 s, one simulation at a tim
 | votesum.vote_sum_each_bit | 15 | 1 |
 | ctrl.track_pinned_is_no_lock | 3 | 0 |
 | ctrl.track_band_is_checked | 3 | 0 |
+| ctrl_b.track_en_rules | 3 | 0 |
 | logic.train_normal | 10 | 2 |
 | vote.votes_equal_reference | 1 | 0 |
 | logic.tracking_follows_drift | 1 | 0 |
-| latency.settle_holds_at_fifo_latency | 2 | 0 |
+| latency.settle_holds_at_fifo_latency | 2 | 1 |
 | ctrl.verify_sees_errors | 2 | 1 |
-| ctrl.verify_timeout | 2 | 1 |
+| ctrl_b.verify_timeout | 2 | 1 |
+| ctrl_c.verify_counts_own_words | 2 | 1 |
+| ctrl_c.recentre_once_before_verify | 2 | 0 |
 | cal.cal_equals_twin | 2 | 2 |
 | cal_hold.results_hold | 2 | 2 |
 | logic.cal_cannot_succeed | 2 | 2 |
-| fifo.full_and_empty | 3 | 1 |
-| xfifo.equal_rates_every_phase | 3 | 2 |
-| xfifo.slower_reader_loses_words | 3 | 0 |
-| cross.words_in_order_every_phase | 3 | 1 |
+| fifo.words_in_order_slow_reader | 3 | 1 |
+| fifo.words_in_order_fast_reader | 3 | 1 |
+| fifo.full_and_empty | 3 | 0 |
+| xfifo.equal_rates_every_phase | 3 | 1 |
+| xfifo.drift_within_stated_range | 3 | 1 |
+| xfifo.drift_to_loss_each_phase | 3 | 2 |
+| xfifo.recentre_on_request | 3 | 1 |
+| xfifo.slower_reader_flags_loss | 3 | 1 |
+| cross.words_in_order_every_phase | 3 | 0 |
+| cross.drift_and_recentre | 3 | 2 |
 | ctrl.control_errors | 2 | 1 |
 | ctrl.codes_read_back_and_override | 2 | 1 |
-| ctrl.codes_are_the_registers | 2 | 1 |
+| ctrl_b.codes_are_the_registers | 2 | 1 |
+| ctrl_c.crossing_error_sticky | 2 | 1 |
+| ctrl_c.code_writes_every_state | 2 | 1 |
 | sar.sar_equals_python_twin | 1 | 1 |
 | logic.trim_out_of_range | 1 | 1 |
 | scan.scan_equals_reference | 1 | 0 |
+| ctrl.retrain_keeps_trims | 1 | 0 |
 
-The four slips no case caught before are each caught by a new threshold case (tests/test_slips.py
-checks it on copies with the lock and votesum benches alone, and that the same cases pass without
-the slip). centre_rounded_up (the centre (start + end) / 2 rounded up) was caught by none of the
-cases run against it (logic.train_normal, latency.settle_holds_at_fifo_latency, scan): at slice
-and plant seed 1 the common eye is codes 48..86, 39 long, where rounding up and down give the same
-centre, 67. A second run of that slip against the rest of ctrl (all nine cases) and of logic
-(its six other cases): ctrl.retrain_keeps_trims caught it, the others did not; run_slips.py now
-runs that case for it too (its row above is from the first run).
-The slips against word_fifo, catrak_regs and train_seq are written against the code of 6bb0041;
-those files are being changed elsewhere, so their patches may need rebasing.
 
-**Found on the way.** tb_fifo.py's two stream cases have a writer that waits on wfull with no cycle
-limit: with fifo_gray_bit0 in, words_in_order_fast_reader hung (stopped by hand after about 10
-minutes of simulation). run_slips.py runs only tb_fifo's full_and_empty for that reason.
+Every slip is caught by at least one case (slips_missed = 0). Against the earlier run (on older
+RTL, one simulation at a time, the control bench whole):
+- centre_rounded_up (the centre (start + end) / 2 rounded up) is now caught by
+  latency.settle_holds_at_fifo_latency, and ctrl.retrain_keeps_trims, which caught it before, did
+  not; logic.train_normal and scan still do not (at slice and plant seed 1 the common eye, codes
+  48..86, has the same centre rounded either way). Why the latency case catches it now and the
+  retrain case no longer does was not looked into.
+- fifo_gray_bit0 is caught only by the general kind's bench (fifo's two stream cases); no case of
+  xfifo or cross, the benches of the kind the crossing uses, caught it. With the slip in,
+  xfifo.recentre_on_request (run again alone, keeping its log) read words 2946 to 3997 ps old after
+  its re-centres at its four phases, inside 2 T to 3 T, so its loads were right. From that, the
+  bench's loads (the start's, at the pointer's second lap, and the re-centres at fixed cycles) fell
+  at pointer values whose bit 1 is 0, where the slip's gray-to-binary gives the right value; the
+  loaded values were not printed. A load one word off would show as ages a T outside 2 T to 3 T,
+  which xfifo's cases check. So the crossing's benches do not show a wrong gray bit that moves only
+  the re-centre's load at the pointer values they never load; no case was added here.
+- the lap-bit slip (fifo_full_compare) passes xfifo.equal_rates_every_phase, recentre_on_request
+  and cross.words_in_order_every_phase (no word is lost there, so a blind check is not seen) and is
+  caught by the three cases that make a loss and ask for rerr.
+
+**Found on the way.** In the earlier run tb_fifo.py's two stream cases had no cycle limit and one
+hung with fifo_gray_bit0 in, so only full_and_empty was run. The FIFO benches now have a limit a
+case (BENCH_LIMIT_NS), and run_slips.py runs all of tb_fifo: with fifo_gray_bit0 in, both stream
+cases failed and the slip's whole run took 44 s. Given a control-bench part with no case list,
+run_slips.py would have run the whole tb_ctrl module (eighteen cases, not the part's six, which
+stops the run); it now passes the part's own case list. No slip runs a part whole at present.

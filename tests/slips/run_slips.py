@@ -33,27 +33,33 @@ from catrak import logicbench as lb  # noqa: E402
 # threshold benches (lock, votesum: a few seconds each) run for every slip; the system benches
 # (logic, the control bench's three parts ctrl, ctrl_b, ctrl_c, latency: 20 to 60 s a case) only
 # with the cases that reach the slipped block. The control bench's cases, by part:
-#   ctrl:   track_pinned_is_no_lock, track_band_is_checked, verify_sees_errors,
-#           retrain_keeps_trims, control_errors, codes_read_back_and_override
-#   ctrl_b: dline_write_wins, verify_timeout, codes_are_the_registers, refused_start_each_step,
-#           track_en_rules, abort_right_after_start
-#   ctrl_c: writes_between_start_and_busy, abort_in_track_and_verify, verify_counts_own_words,
-#           crossing_error_sticky, recentre_once_before_verify, code_writes_every_state
+#   (the groups: catrak/logicbench.py's ctrl_groups; CTRL() below files each case under its group)
 # The control and system benches have catrak_logic on top, without the crossing (its rx_err is
 # an input there), so the FIFO's slips run against the FIFO benches (fifo: word_fifo's general
 # kind; xfifo: the crossing's ELASTIC kind; cross: catrak_crossing) only. Every FIFO case has a
 # cycle limit (BENCH_LIMIT_NS), so tb_fifo's stream cases run too.
+def CTRL(*cases):
+    """{control bench group: [cases]} for cases of tests/cocotb/tb_ctrl.py, each filed under the
+    group of catrak/logicbench.py that runs it."""
+    groups = {k: v["cases"] for k, v in lb.benches().items() if v["module"] == "tb_ctrl"}
+    out = {}
+    for c in cases:
+        g = [k for k, v in groups.items() if c in v]
+        if len(g) != 1:
+            raise RuntimeError(f"control case {c} is in {len(g)} groups")
+        out.setdefault(g[0], []).append(c)
+    return out
+
+
 NEW = {"lock": None, "votesum": None}
-LOCK_SYS = {"ctrl": ["track_pinned_is_no_lock", "track_band_is_checked"],
-            "ctrl_b": ["track_en_rules"], "logic": ["train_normal"]}
-VERIFY_SYS = {"ctrl": ["verify_sees_errors"], "ctrl_b": ["verify_timeout"],
-              "ctrl_c": ["verify_counts_own_words", "recentre_once_before_verify"],
-              "logic": ["train_normal"]}
+LOCK_SYS = dict(CTRL("track_pinned_is_no_lock", "track_band_is_checked", "track_en_rules"),
+                logic=["train_normal"])
+VERIFY_SYS = dict(CTRL("verify_sees_errors", "verify_timeout", "verify_counts_own_words",
+                       "recentre_once_before_verify"), logic=["train_normal"])
 CAL_SYS = {"cal": None, "cal_hold": None, "logic": ["train_normal", "cal_cannot_succeed"]}
 FIFO = {"fifo": None, "xfifo": None, "cross": None}
-REGS = {"ctrl": ["control_errors", "codes_read_back_and_override"],
-        "ctrl_b": ["codes_are_the_registers"],
-        "ctrl_c": ["crossing_error_sticky", "code_writes_every_state"]}
+REGS = CTRL("control_errors", "codes_read_back_and_override", "codes_are_the_registers",
+            "crossing_error_sticky", "code_writes_every_state")
 SELECT = {
     "lock_band_2x": LOCK_SYS,
     "lock_window_long": LOCK_SYS,
@@ -70,9 +76,9 @@ SELECT = {
     "regs_err_cleared_by_read": REGS,
     "regs_cal_readback_wrong": REGS,
     "trim_sar_keep_inverted": {"sar": None, "logic": ["train_normal", "trim_out_of_range"]},
-    "centre_rounded_up": {"scan": None, "logic": ["train_normal"],
-                          "latency": ["settle_holds_at_fifo_latency"],
-                          "ctrl": ["retrain_keeps_trims"]},
+    "centre_rounded_up": dict({"scan": None, "logic": ["train_normal"],
+                               "latency": ["settle_holds_at_fifo_latency"]},
+                              **CTRL("retrain_keeps_trims")),
 }
 
 

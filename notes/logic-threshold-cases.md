@@ -66,7 +66,10 @@ the model's 67, so the centre's tolerance is now 1 (was 2); the calibration's tw
 **The slips** (tests/slips/*.patch, each a deliberate test bug; tests/slips/run_slips.py applies
 each alone to a copy of rtl/ and runs the threshold benches lock and votesum and the cases of the
 other benches that reach the slipped block; the benches without a slip are the logic bench's own
-run). The control bench is run in its three parts (ctrl, ctrl_b, ctrl_c, six cases each). The
+run). The control bench ran in three parts (ctrl, ctrl_b, ctrl_c, six cases each) in the run below;
+it has since been regrouped into four parts by case time (catrak/logicbench.py ctrl_groups) and
+run_slips.py files each case under its present group, so the same cases now carry other group
+names; the matrix below keeps the names of the run that made it. The
 control and system benches have catrak_logic on top, without the crossing, so the FIFO's slips run
 against the FIFO benches alone (fifo: word_fifo's general kind; xfifo: the crossing's ELASTIC kind;
 cross: catrak_crossing), all their cases (every FIFO case now has a cycle limit).

@@ -43,7 +43,7 @@ line's largest step (the loop's dither about its lock point, one code each way).
 import numpy as np
 from scipy.special import log_ndtr, logsumexp
 
-from catrak.prbs import PERIOD, prbs7
+from model.prbs import PERIOD, prbs7
 
 from . import assumed
 from . import strobe

@@ -34,6 +34,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from sigval import value as val
+from fifo_ports import drifting_clock
 
 NB = 16
 RCK_PS = 666
@@ -105,19 +106,7 @@ class Run:
         self.skipped = 0
 
     async def rck(self):
-        dut = self.dut
-        while self.on:
-            d = 0
-            if self.target > self.drift:
-                d = min(STEP_PS, self.target - self.drift)
-            elif self.target < self.drift:
-                d = -min(STEP_PS, self.drift - self.target)
-            self.drift += d
-            p = RCK_PS - d
-            dut.rck.value = 1
-            await Timer(p // 2, unit="ps")
-            dut.rck.value = 0
-            await Timer(p - p // 2, unit="ps")
+        await drifting_clock(self, self.dut.rck, RCK_PS, STEP_PS)
 
     async def drive(self):
         dut, s = self.dut, self.s

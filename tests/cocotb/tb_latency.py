@@ -36,10 +36,9 @@ Environment: as tb_logic.py (LOGIC_FIT, LOGIC_SLICE_SEED, LOGIC_PLANT_SEED, LOGI
 import numpy as np
 import cocotb
 
-from model import tracking
-from logic_env import Env, ref_trim, ref_eye, ref_cal, CYCLE_US, SETTLE
+from logic_env import Env, ref_trim, ref_eye, ref_cal, SETTLE
 from plant import Plant
-from tb_logic import make_slice, save, TIMEOUTS, MAX_CYCLES, PLANT_SEED, quiet_rx_err
+from tb_logic import make_slice, save, TIMEOUTS, MAX_CYCLES, PLANT_SEED, quiet_rx_err, ramp_run
 
 FIFO_CYCLES = 3
 LATENCY = 2 + FIFO_CYCLES          # the plant's codes-to-words latency with the FIFO
@@ -118,28 +117,10 @@ async def settle_holds_at_fifo_latency(dut):
     assert not bad, "; ".join(bad)
 
     # the ramp, as tracking_follows_drift, with the loop's 11 cycles
-    pre, ramp, tail = 0.1, 1.0, 0.3
-    t0 = env.cycle * CYCLE_US
-    slc.set_ramp(-5.0, start_us=t0 + pre, duration_us=ramp)
-    env.plant.ramp = True
-    code0 = int(dut.dline.value)
-    n = int(round((pre + ramp + tail) / CYCLE_US))
-    codes, phase, times = [], [], []
-    for _ in range(n):
-        await env.run_cycles(1)
-        t = env.cycle * CYCLE_US
-        line = env.plant.hist[0][1]
-        codes.append(line)
-        times.append(t)
-        phase.append(slc.phase_ps(0, line, t))
-    drift_ps = slc.phase_ps(0, code0, t0 + pre + ramp) - slc.phase_ps(0, code0, t0)
-    step_ps = (slc.delay[-1] - slc.delay[0]) / 127
-    moved = code0 - codes[-1]
-    err_ui = max(abs(p) for p, t in zip(phase, times) if t >= t0 + pre) / slc.ui
-    twin = tracking.run(slc, code0, r["cal"], r["thr"], n, latency=LOOP, seed=PLANT_SEED, t0_us=t0)
-    m = twin["t_us"] >= t0 + pre
-    twin_err = float(np.abs(twin["phase_ps"][m, 0]).max() / slc.ui)
-    slc.clear_ramp()
+    rr = await ramp_run(dut, env, slc, r, latency=LOOP)
+    code0, codes = rr["code0"], rr["codes"]
+    drift_ps, step_ps, moved = rr["drift_ps"], rr["step_ps"], rr["moved"]
+    err_ui, twin_err = rr["err_ui"], rr["twin_err"]
     save("settle_holds_at_fifo_latency_ramp", {"code0": code0, "codes": codes[::8],
                                                "err_ui": err_ui, "twin_err_ui": twin_err,
                                                "drift_ps": drift_ps})

@@ -162,6 +162,39 @@ async def timeout_fires(dut):
     assert abs(m - to["scan"]) <= 8, f"finished {m} cycles after trim, time-out {to['scan']}"
 
 
+async def ramp_run(dut, env, slc, r, latency):
+    """After training r: the supply ramps by -5 % in 1 us (0.1 us after now, 0.3 us after it
+    ends) with tracking on; bit 0's code and sampling point each cycle, and the model's tracking
+    twin (model.tracking.run) on the same plant, codes and threshold with the loop's `latency`
+    cycles. Returns dict(code0, codes, times, phase (ps), drift_ps, step_ps, moved (codes),
+    err_ui (bit 0's worst from its eye centre after the ramp starts), twin, twin_err (UI))."""
+    pre, ramp, tail = 0.1, 1.0, 0.3
+    t0 = env.cycle * CYCLE_US
+    slc.set_ramp(-5.0, start_us=t0 + pre, duration_us=ramp)
+    env.plant.ramp = True
+    code0 = int(dut.dline.value)
+    n = int(round((pre + ramp + tail) / CYCLE_US))
+    codes, phase, times = [], [], []
+    for _ in range(n):
+        await env.run_cycles(1)
+        t = env.cycle * CYCLE_US
+        line = env.plant.hist[0][1]
+        codes.append(line)
+        times.append(t)
+        phase.append(slc.phase_ps(0, line, t))
+    drift_ps = slc.phase_ps(0, code0, t0 + pre + ramp) - slc.phase_ps(0, code0, t0)
+    step_ps = (slc.delay[-1] - slc.delay[0]) / 127
+    err_ui = max(abs(p) for p, t in zip(phase, times) if t >= t0 + pre) / slc.ui
+    twin = tracking.run(slc, code0, r["cal"], r["thr"], n, latency=latency, seed=PLANT_SEED,
+                        t0_us=t0, bits=None)
+    m = twin["t_us"] >= t0 + pre
+    twin_err = float(np.abs(twin["phase_ps"][m, 0]).max() / slc.ui)
+    slc.clear_ramp()
+    return {"code0": code0, "codes": codes, "times": times, "phase": phase, "drift_ps": drift_ps,
+            "step_ps": step_ps, "moved": code0 - codes[-1], "err_ui": err_ui, "twin": twin,
+            "twin_err": twin_err}
+
+
 @cocotb.test()
 async def tracking_follows_drift(dut):
     """After training, the supply ramps by -5 % in 1 us: with tracking on, the delay code follows
@@ -172,29 +205,10 @@ async def tracking_follows_drift(dut):
     fit, slc = make_slice()
     env, r = await trained(dut, slc, fit, log_every=8)
     assert r["steps"]["track"] == "pass", r["steps"]
-    pre, ramp, tail = 0.1, 1.0, 0.3
-    t0 = env.cycle * CYCLE_US
-    slc.set_ramp(-5.0, start_us=t0 + pre, duration_us=ramp)
-    env.plant.ramp = True
-    code0 = int(dut.dline.value)
-    n = int(round((pre + ramp + tail) / CYCLE_US))
-    codes, phase, times = [], [], []
-    for i in range(n):
-        await env.run_cycles(1)
-        t = env.cycle * CYCLE_US
-        line = env.plant.hist[0][1]
-        codes.append(line)
-        times.append(t)
-        phase.append(slc.phase_ps(0, line, t))
-    drift_ps = slc.phase_ps(0, code0, t0 + pre + ramp) - slc.phase_ps(0, code0, t0)
-    step_ps = (slc.delay[-1] - slc.delay[0]) / 127
-    moved = code0 - codes[-1]
-    err_ui = max(abs(p) for p, t in zip(phase, times) if t >= t0 + pre) / slc.ui
-    twin = tracking.run(slc, code0, r["cal"], r["thr"], n, latency=8, seed=PLANT_SEED, t0_us=t0,
-                        bits=None)
-    m = twin["t_us"] >= t0 + pre
-    twin_err = float(np.abs(twin["phase_ps"][m, 0]).max() / slc.ui)
-    slc.clear_ramp()
+    rr = await ramp_run(dut, env, slc, r, latency=8)
+    code0, codes, times, phase = rr["code0"], rr["codes"], rr["times"], rr["phase"]
+    drift_ps, step_ps, moved = rr["drift_ps"], rr["step_ps"], rr["moved"]
+    err_ui, twin, twin_err = rr["err_ui"], rr["twin"], rr["twin_err"]
     save("tracking_follows_drift", {"code0": code0, "codes": codes[::8], "t_us": times[::8],
                                     "phase_ps": phase[::8], "drift_ps": drift_ps, "err_ui": err_ui,
                                     "twin_err_ui": twin_err, "twin_codes": [int(c) for c in twin["code"][::8]],

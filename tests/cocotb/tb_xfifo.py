@@ -45,7 +45,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 from sigval import value as val
-from fifo_ports import hold_in_reset, LIMIT_NS
+from fifo_ports import hold_in_reset, LIMIT_NS, drifting_clock
 
 W_PS = 666                 # the write clock (the strobe's 1.5 GHz): a write every second edge
 T_PS = 1332                # the read clock (the logic's 750 MHz) and the word period
@@ -95,19 +95,7 @@ class Run:
         return ((w - self.seed) * INV) & MASK
 
     async def wclock(self):
-        dut = self.dut
-        while self.on:
-            d = 0
-            if self.target > self.drift:
-                d = min(STEP_PS, self.target - self.drift)
-            elif self.target < self.drift:
-                d = -min(STEP_PS, self.drift - self.target)
-            self.drift += d
-            p = W_PS - d
-            dut.wclk.value = 1
-            await Timer(p // 2, unit="ps")
-            dut.wclk.value = 0
-            await Timer(p - p // 2, unit="ps")
+        await drifting_clock(self, self.dut.wclk, W_PS, STEP_PS)
 
     async def writer(self):
         dut = self.dut

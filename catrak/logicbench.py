@@ -277,7 +277,7 @@ def main(argv=None):
                     help="simulations at once (default: catrak.spice.default_jobs(), the cores)")
     ap.add_argument("--only", default="", help="comma list of benches (development)")
     args = ap.parse_args(argv)
-    # under sign-off this bench holds the slot that the flow bench,
+    # full priority (not behind_lane()): under sign-off this bench holds the slot that the flow bench,
     # the next row's, waits for, and its Icarus runs are a few hundred CPU seconds in all
     if args.jobs is None:
         args.jobs = spice.default_jobs()

@@ -225,19 +225,34 @@ def write_spiceinit(run_dir):
 
 # Sign-off runs its benches in the order of the rows, one bench a core: first the lane at tt, ss and
 # ff and the benches of the first rows (sampler_mc, dline, channel), then model, the doubled-wire
-# lane, logic, flow and pcpd as slots free (the order seen in the whole runs; notes/ci-cost.md).
-# Every bench runs at the same priority. The model and pcpd benches once ran behind the lanes (nice
-# 10), to fill the cores that the lanes left; but a niced bench's decks then waited behind every
-# other process for most of their time (the model bench took 2,943 s of its 3,600 for 1,193 CPU s in
-# the whole run of f92aa3d), and on a machine that also ran other simulations the model bench at tt
-# reached its `minutes` with its decks at a few per cent of a core: its verdict depended on the
-# load. So each bench takes its share of the cores, and its `minutes` (signoff/catrak.toml) is sized
-# to its work at the slowest measured speed of this machine.
+# lane, logic and pcpd as slots free (the order seen in the whole runs; notes/ci-cost.md). The lanes
+# are the longest chains (characterisation, training, then two transistor runs of about 1000 CPU s
+# each), and the doubled-wire lane can start only when seven benches ahead of it have ended. So the
+# lanes and the benches of the first rows run at full priority, and the long ones that start later
+# (model, pcpd) call behind_lane() first: their process and its ngspice children run at a lower
+# priority and fill the cores that the lanes' runs leave. The logic bench (a few hundred CPU seconds
+# of Icarus) and the flow bench stay at full priority: the flow, the longest chain after the lanes,
+# waits for the logic bench's slot (behind the logic's niced Icarus runs that slot was held from
+# 834 s to 2431 s of the whole run of f018eb6). Nothing is skipped or shortened by it.
+# Tried and undone: every bench at one priority. With the model benches at full priority beside
+# the lanes, the delay line's and the sampler's benches, which free the slots that the doubled-wire
+# lane, the logic and the flow wait for, got a fifth of a core each (about 40 ngspice on the 8
+# cores): dline at tt and ss had not ended after 1,600 s of a whole run (677 to 706 s at full
+# priority behind niced model benches in the run of f92aa3d), which put the flow's start, and so
+# the run's end, near CI's limit. The niced model bench's decks wait behind the lanes for most of
+# its time (2,581 to 2,943 s of wall time for about 1,200 CPU s in the run of f92aa3d), so its
+# `minutes` is 90 (signoff/catrak.toml), 1.8 times the longest seen (notes/ci-cost.md).
+BENCH_NICE = 10
 
 
-# A run's limit is CPU seconds, not wall seconds: sign-off runs many benches side by side, and
-# there a deck of about a minute of CPU has taken over 1000 s of wall time while it waited for a
-# core (behind the lanes at nice 10, as the model bench then ran). The kernel stops ngspice when its CPU time reaches the
+def behind_lane():
+    """Lower this process's CPU priority (inherited by its simulator runs) by BENCH_NICE."""
+    os.nice(BENCH_NICE)
+
+
+# A run's limit is CPU seconds, not wall seconds: sign-off runs many benches side by side, some of
+# them behind the lanes (BENCH_NICE), and there a deck of about a minute of CPU has taken over 1000 s
+# of wall time while it waited for a core. The kernel stops ngspice when its CPU time reaches the
 # limit (RLIMIT_CPU, set on the child by prlimit). WALL_GUARD times the limit in wall seconds only
 # catches a run that hangs without using the CPU.
 WALL_GUARD = 20

@@ -325,8 +325,9 @@ Other targets:
   not record; it fails, writing nothing, when the run's tables are missing or garbled).
 
 Each bench runs as many ngspice at once as the cores it may use (`CATRAK_JOBS=N` sets another
-number, `JOBS=N` the same for `make model` and `make train`), every bench at the same priority (catrak/spice.py says why the model and pcpd benches no longer
-run behind the lanes).
+number, `JOBS=N` the same for `make model` and `make train`); the lanes and the benches of the
+locked file's first rows run at full priority, model and pcpd at a lower one (catrak/spice.py says
+why, and what was tried instead).
 
 ## Layout of the repository
 

@@ -428,3 +428,31 @@ still the steering fault's model bench, two corners at a time (469 s, then 175 s
 of that run (the core utilisation typed as 300) stopped the flow in 98 s with no figure and failed
 the fault check (notes/flow-fault-needs-a-figure.md); its successor reruns the whole flow and runs
 with --release only.
+
+## Every bench at one priority: tried and undone
+
+A whole run's verdict hung on the load: on a machine that also ran other simulations, the model
+bench at tt (nice 10 behind the lanes) reached its 60 minutes with its decks at a few per cent of
+a core. The first change tried was to run every bench at one priority (no `behind_lane()` in the
+model and pcpd benches) and give the model bench 90 minutes. In a whole `.ci/run` of f9e31da on a
+clean clone (stopped at 1,600 s, nothing else running on the machine), the first eight benches
+started at 390 s (after the tests), and then:
+
+| bench | corner | start s | end s | wall s | f92aa3d (model niced): wall s |
+|---|---|---:|---:|---:|---:|
+| sampler_mc | ss | 390 | 921 | 531 | 297 |
+| sampler_mc | tt | 390 | 954 | 564 | 315 |
+| sampler_mc | ff | 390 | 1,510 | 1,120 | 695 |
+| dline | tt | 390 | still running at 1,600 | > 1,210 | 677 |
+| dline | ss | 390 | still running at 1,600 | > 1,210 | 706 |
+
+With the three model benches' characterisations (up to 8 ngspice each) at full priority beside the
+three lanes', about 40 ngspice shared the 8 cores, and the benches that free the slots the
+doubled-wire lane, the logic bench and the flow wait for got a fifth of a core each. The flow
+(about 2,600 s on four threads, the longest chain) would have started after about 2,500 s
+instead of about 1,190 s, putting the run's end near CI's limit of 7,200 s. So the model and pcpd
+benches run behind the lanes again (catrak/spice.py), and the model bench keeps `minutes = 90`:
+its longest wall time in a whole run, 2,943 s at tt in the run of f92aa3d, is 0.55 of it, and 0.76
+of it at the slowest speed this machine has shown (40 % slower). Its decks still wait behind the
+lanes for most of its time; the time-out, not the schedule, is what leaves room for a loaded
+machine.

@@ -241,7 +241,8 @@ def write_spiceinit(run_dir):
 # priority behind niced model benches in the run of f92aa3d), which put the flow's start, and so
 # the run's end, near CI's limit. The niced model bench's decks wait behind the lanes for most of
 # its time (2,581 to 2,943 s of wall time for about 1,200 CPU s in the run of f92aa3d), so its
-# `minutes` is 90 (signoff/catrak.toml), 1.8 times the longest seen (notes/ci-cost.md).
+# `minutes` is 110 (signoff/catrak.toml), 1.5 times the longest seen at the slowest speed measured
+# here (notes/ci-cost.md).
 BENCH_NICE = 10
 
 

@@ -451,8 +451,10 @@ three lanes', about 40 ngspice shared the 8 cores, and the benches that free the
 doubled-wire lane, the logic bench and the flow wait for got a fifth of a core each. The flow
 (about 2,600 s on four threads, the longest chain) would have started after about 2,500 s
 instead of about 1,190 s, putting the run's end near CI's limit of 7,200 s. So the model and pcpd
-benches run behind the lanes again (catrak/spice.py), and the model bench keeps `minutes = 90`:
-its longest wall time in a whole run, 2,943 s at tt in the run of f92aa3d, is 0.55 of it, and 0.76
-of it at the slowest speed this machine has shown (40 % slower). Its decks still wait behind the
-lanes for most of its time; the time-out, not the schedule, is what leaves room for a loaded
-machine.
+benches run behind the lanes again (catrak/spice.py), and the model bench's `minutes` is 110
+(it was 60): its longest wall time in a whole run, 2,943 s at tt in the run of f92aa3d, is 0.45 of
+it, and 0.62 of it at the slowest speed this machine has shown (40 % slower), so 1.5 times that
+slowest need fits (103 minutes). The whole run of cbe567e ran with 90 minutes (a longer time-out
+can only turn a time-out into a finished bench, never a finished one into a failure). Its decks
+still wait behind the lanes for most of its time; the time-out, not the schedule, is what leaves
+room for a loaded machine.

@@ -77,6 +77,39 @@ files (the committed one from that run).
 | logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 of 41 / 0 | | | logic, Icarus + cocotb | met |
 | flow_routed, flow_derate, flow_setup/hold_ss/ff | 0 / >= 5 % / >= 0 ns | 0 / 5 / setup +0.0437 (ss), +0.2444 (ff) / hold +0.0490 (ss), +0.0221 (ff) | | | flow (the kit's stock OpenROAD flow on catrak_top, four threads; the routed design timed at ss and at ff with a 5 % derate) | met |
 
+### What has changed since that run, and what was run on it
+
+The table above is the run of f92aa3d. The commits after it change the logic, the model, one cell
+and the sign-off configuration; the whole `.ci/run` of this design is recorded in "The whole run"
+below as far as it was run. What changed, with the runs that measured it:
+- The word crossing (rtl/word_fifo.sv, rtl/catrak_crossing.sv): a read FIFO whose read point is
+  re-centred once the strobe runs, by the sequencer before VERIFY and by CTRL bit 4, carrying 800 ps
+  of drift each way against the 551 ps that the design's own figures add up to at ss, with a lap
+  bit that flags a lost word (ERR bit 4); the register block's CTRL rules, a pending start counted
+  as busy, VERIFY over exactly its own words; SETTLE 10 at reset (8 is the least that holds at the
+  FIFO's worst latency); the lock check's and the vote sum's thresholds under test, and fifteen
+  planted slips, all caught (notes/logic-fifo-drift.md, notes/logic-ctrl-rules.md,
+  notes/logic-threshold-cases.md). `python3 -m catrak.logicbench` on the merged logic: 61 cases,
+  0 failures, 0 unknown outputs. Trained on the model of the corners' fits (`python3 -m
+  catrak.train` on characterisations of the present cells), the codes are delay 64 / 45 / 57 / 19 and
+  cal 7 / 6 / 7 / 9 at tt / ss / ff / ss with doubled wires (65 / 46 / 57 / 19 and 8 / 6 / 7 / 9 with
+  SETTLE 8), every step passed, 4,856 cycles (6.475 us).
+- pd_vote8's sum as a tree of signed votes, the same function (a SAT proof of the two forms), after a
+  flow run showed its path at -18 ps after global routing at ss (notes/flow-setup-vote-tree.md).
+- The sixteen bits' reset release (cells/rx_rstfan.sp, the rstfan bench; notes/rx-rstfan-sixteen-bit-release.md):
+  `python3 -m catrak.rstfan` printed removal / recovery, worst of the 32 dividers, 18.11 / 62.45 ps
+  at ss, 9.53 / 72.51 ps at ff, 24.13 / 51.21 ps at ss with doubled wires and 12.56 / 69.17 ps at tt
+  (`signoff sim signoff/catrak.toml rstfan --corner tt` the same at tt), every bit released on the
+  same strobe edge.
+- The model's eye takes the lane's edges (the serialiser's even and odd bits of UI +- 2 dcd), and its
+  margin the strobe line's crosstalk, its own lock error and that distortion (notes/model-eye-bound.md,
+  notes/model-margin-lane-terms.md). On the fits above (`python3 -m catrak.model_bench --fit`): the
+  eye 359.0 mV / 0.8799 UI, 190.2 mV / 0.7184 UI, 451.9 mV / 0.9441 UI (tt / ss / ff) against the
+  lane's 393.8 / 196.5 / 486.5 mV and 0.875 / 0.719 / 0.938 UI of f92aa3d; the strobe TIE 10.90 /
+  16.16 / 5.34 ps against the lane's 9.89 / 15.61 / 5.90; timing_margin_1e12 0.604 / 0.331 / 0.774 UI
+  (0.779 / 0.596 / 0.849 before). `signoff sim signoff/catrak.toml model --corner ss` on de46796
+  (before the distortion term) met track_ramp with 0.127 UI (loop latency 11 cycles with the FIFO).
+
 Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off. The whole `.ci/run` of
 f92aa3d reached it: every one of the 32 items of the specification met, and 3 of 3 planted faults
 caught. The layout's fault (tests/faults/flow_route_end_iteration.patch) reruns the whole flow, so

@@ -56,6 +56,14 @@ module lock_chk (
     // |V| <= lim: for V >= 0, lim - absv >= 0; for V < 0 (|V| = absv + 1), lim - absv - 1 >= 0;
     // both the carry out of lim + ~absv + (V >= 0)
     assign vchk = {1'b0, lim} + {1'b0, ~absv} + 19'(!vneg);
+    // rem - nq as a carry select: the low 8 bits take nq, the high 10 only the borrow out of them,
+    // so the high part's decrement (rem_hi - 1, from the register alone) is ready beside the low
+    // subtraction and the borrow picks it with one multiplexer. The same function as the 18-bit
+    // rem - nq; the ripple through all 18 bits was the worst setup path at ss in a flow run
+    // (-37.5 ps after global routing with the 5 % derate).
+    wire [8:0]          rem_lo_n = {1'b0, rem[7:0]} - {1'b0, nq};
+    wire [9:0]          rem_hi_m1 = rem[17:8] - 10'd1;
+    wire signed [17:0]  rem_n = {rem_lo_n[8] ? rem_hi_m1 : rem[17:8], rem_lo_n[7:0]};
 
     always_ff @(posedge clk) begin
         if (rst || clear || !en) begin
@@ -72,7 +80,7 @@ module lock_chk (
         end else begin
             case (st)
                 L_COUNT: begin
-                    rem  <= rem - $signed({10'd0, nq});
+                    rem  <= rem_n;
                     v    <= v + 18'(vote_sum);
                     if (code < cmin) cmin <= code;
                     if (code > cmax) cmax <= code;

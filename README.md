@@ -95,7 +95,10 @@ below as far as it was run. What changed, with the runs that measured it:
   cal 7 / 6 / 7 / 9 at tt / ss / ff / ss with doubled wires (65 / 46 / 57 / 19 and 8 / 6 / 7 / 9 with
   SETTLE 8), every step passed, 4,856 cycles (6.475 us).
 - pd_vote8's sum as a tree of signed votes, the same function (a SAT proof of the two forms), after a
-  flow run showed its path at -18 ps after global routing at ss (notes/flow-setup-vote-tree.md).
+  flow run showed its path at -18 ps after global routing at ss; then lock_chk's window count as a
+  carry select (an equivalence proof), after the whole run of cbe567e showed its 18-bit ripple at
+  -37.5 ps after global routing at ss (notes/flow-setup-vote-tree.md). No routed figure of either
+  form exists yet: the flow's setup slack at ss (+0.0437 ns in the run of f92aa3d) is unconfirmed.
 - The sixteen bits' reset release (cells/rx_rstfan.sp, the rstfan bench; notes/rx-rstfan-sixteen-bit-release.md):
   `python3 -m catrak.rstfan` printed removal / recovery, worst of the 32 dividers, 18.11 / 62.45 ps
   at ss, 9.53 / 72.51 ps at ff, 24.13 / 51.21 ps at ss with doubled wires and 12.56 / 69.17 ps at tt
@@ -227,6 +230,26 @@ its reset: notes/lane-wl2-characterisation.md). The data path keeps its eye (-1.
 corners on ab88068; its lock-error panel is that commit's capacitor-difference reading.
 
 ### The whole run
+
+**The run of this design (cbe567e, as far as it went).** `bash .ci/run` on a clean clone of cbe567e
+(the design of this commit; later commits change comments, documents, pending and the model
+bench's time-out only), with `../shared` beside it, an empty HOME and CI=true, nothing else running
+on the machine. At the machine's speed of that session the same decks cost about twice the CPU of
+the run of f92aa3d (sampler_mc at ss 683 CPU s against 330; the characterisation's front deck 4.48
+ms a Newton iteration), so the run could not end within that session, and it was stopped there.
+What it had reached (seconds after `.ci/run` began):
+- the tests: 549 passed, 383 s; the lock comparison passed;
+- the first eight benches started at 434 s; sampler_mc ended at 1,050 / 1,077 s (ss / tt); the lanes'
+  characterisations ended at about 1,320 s, and each trained every step with delay codes 64 / 45 / 57
+  (tt / ss / ff), trims 15 / 15, cal 7 / 6 / 7, before its two transistor runs;
+- the logic bench ran from 1,844 to 2,343 s: 61 cases, 0 failures, 0 unknown outputs;
+- the flow bench started at 2,343 s (1,186 s in the run of f92aa3d).
+- after global routing the flow's own report gave -37.53 ps of setup slack at ss with the 5 % derate,
+  at lock_chk's window count (its 18-bit ripple), which the commits after cbe567e rewrite as a
+  carry select (notes/flow-setup-vote-tree.md);
+- at 3,920 s the lanes' transistor runs, the niced model benches and the flow's detailed routing had
+  not ended; no row of the lanes, the model, the flow, pcpd or rstfan was judged, and no fault ran.
+The run of f92aa3d below is the last whole run that ended.
 
 `bash .ci/run` on a clean clone of commit f92aa3d (with `../shared` beside it and an empty HOME, on
 this machine's 8 cores): **SIGNOFF PASS**, exit 0, in **4720 s (78.7 minutes)**: the tests 141 s

@@ -23,3 +23,20 @@ once when a vote's sign bit was planted wrong), and the logic bench's vote, vote
 benches pass. The logic fault's patch (tests/faults/logic_vote_sign.patch) makes the same slip on
 the new form. The flow's figures of this form are those of the whole run that follows it
 (README, "The whole run").
+
+## Then the lock check's window count
+
+In the whole `.ci/run` of cbe567e (the tree above in its flow bench), the flow's report after global
+routing gave a worst setup slack of -37.53 ps at ss (total -73.56 ps), now at u_logic.u_lock.rem[17]
+from u_logic.vv_q: lock_chk's window count rem - nq (18 bits) mapped as one ripple of half adders
+(HAxp5 and an inverter a bit) through all 18 bits; the vote sum's path no longer led. That run was
+stopped with the session before its routed figures.
+
+Fix: rem - nq as a carry select. The low 8 bits take nq; the high 10 bits only take the borrow out
+of them, so their decrement (rem[17:8] - 1, from the register alone) is formed beside the low
+subtraction and the borrow selects it with one multiplexer. The same function: a yosys equivalence
+proof of the old and the new lock_chk (equiv_make, equiv_simple -seq 2, equiv_induct: 133 of 133
+proven; a borrow taken from the wrong bit left 10 unproven). The logic bench's lock, votesum,
+logic, control and latency benches and the reset tests pass on it (`python3 -m catrak.logicbench
+--only ...`), and the slips still apply and are caught (tests/test_slips.py). No flow run of this
+form was made.

@@ -340,28 +340,28 @@ def divider_window(corner, out, wirescale=None, steps=7):
         pts.append(p)
         return p
 
-    # removal: x in [lo, hi], odd fails at lo (rst source falls well before the edge), passes at hi
-    lo, hi = -40e-12, 20e-12
-    if point(lo)["odd_ok"] or not point(hi)["odd_ok"]:
-        raise RstfanError("the removal search's ends do not bracket the limit")
-    for _ in range(steps):
-        mid = (lo + hi) / 2
-        if point(mid)["odd_ok"]:
-            hi = mid
-        else:
-            lo = mid
-    rem = [p for p in pts if p["odd_ok"] and abs(p["x_ps"] - hi * 1e12) < 1e-6][0]["removal_ps"]
-    # recovery: the even divider passes at lo2, fails at hi2
-    lo2, hi2 = 20e-12, 90e-12
-    if not point(lo2)["even_ok"] or point(hi2)["even_ok"]:
-        raise RstfanError("the recovery search's ends do not bracket the limit")
-    for _ in range(steps):
-        mid = (lo2 + hi2) / 2
-        if point(mid)["even_ok"]:
-            lo2 = mid
-        else:
-            hi2 = mid
-    rec = [p for p in pts if p["even_ok"] and abs(p["x_ps"] - lo2 * 1e12) < 1e-6][0]["recovery_ps"]
+    def limit(lo, hi, key, ok_at_lo, what):
+        """Bisect x in [lo, hi] where point(x)[key] changes, ok at lo iff ok_at_lo; returns the
+        last ok x."""
+        if point(lo)[key] != ok_at_lo or point(hi)[key] == ok_at_lo:
+            raise RstfanError(f"the {what} search's ends do not bracket the limit")
+        for _ in range(steps):
+            mid = (lo + hi) / 2
+            if point(mid)[key] == ok_at_lo:
+                lo = mid
+            else:
+                hi = mid
+        return lo if ok_at_lo else hi
+
+    def at(x, key):
+        return [p for p in pts if p[key] and abs(p["x_ps"] - x * 1e12) < 1e-6][0]
+
+    # removal: the odd divider fails at -40 ps (rst released well before its edge), passes at 20 ps
+    x_rem = limit(-40e-12, 20e-12, "odd_ok", False, "removal")
+    rem = at(x_rem, "odd_ok")["removal_ps"]
+    # recovery: the even divider passes at 20 ps, fails at 90 ps
+    x_rec = limit(20e-12, 90e-12, "even_ok", True, "recovery")
+    rec = at(x_rec, "even_ok")["recovery_ps"]
     return {"removal_need_ps": rem, "recovery_need_ps": rec, "points": pts}
 
 

@@ -36,9 +36,9 @@ Environment: as tb_logic.py (LOGIC_FIT, LOGIC_SLICE_SEED, LOGIC_PLANT_SEED, LOGI
 import numpy as np
 import cocotb
 
-from logic_env import Env, ref_trim, ref_eye, ref_cal, SETTLE
+from logic_env import Env, SETTLE
 from plant import Plant
-from tb_logic import make_slice, save, TIMEOUTS, MAX_CYCLES, PLANT_SEED, quiet_rx_err, ramp_run
+from tb_logic import make_slice, save, TIMEOUTS, MAX_CYCLES, PLANT_SEED, quiet_rx_err, ramp_run, codes_against_model
 
 FIFO_CYCLES = 3
 LATENCY = 2 + FIFO_CYCLES          # the plant's codes-to-words latency with the FIFO
@@ -95,23 +95,10 @@ async def settle_holds_at_fifo_latency(dut):
     env = await stale_env(dut, slc)
     r = await env.train(MAX_CYCLES)
     save("settle_holds_at_fifo_latency", dict(r, spoilt=env.plant.spoilt))
-    bad = []
-    if r["steps"] != {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass", "verify": "pass"}:
-        bad.append(f"steps {r['steps']}")
+    bad, eye = codes_against_model(slc, r)
     for k, n in env.plant.spoilt.items():
         if n == 0:
             bad.append(f"no stale word in the {k} step (the check did not run)")
-    for s in range(32):
-        ref = ref_trim(slc, s // 2, s % 2)
-        if abs(r["trim"][s] - ref) > 1:
-            bad.append(f"trim[{s}] {r['trim'][s]} vs model {ref}")
-    eye = ref_eye(slc, r["trim"])
-    if eye is None or abs(r["centre"] - eye[2]) > 1:
-        bad.append(f"centre {r['centre']} vs model eye {eye}")
-    for b in range(16):
-        ref = ref_cal(slc, b, r["centre"])
-        if abs(r["cal"][b] - ref) > 1:
-            bad.append(f"cal[{b}] {r['cal'][b]} vs model {ref}")
     dut._log.info("steps %s cycles %d centre %d model eye %s spoilt %s", r["steps"], r["cycles"],
                   r["centre"], eye, env.plant.spoilt)
     assert not bad, "; ".join(bad)

@@ -60,6 +60,20 @@ class Twin:
         return self.locked
 
 
+async def one_cycle(dut, tw, clear, en, vs, nq, code, win, band):
+    """Drive one cycle's inputs, step the twin with the same, and read `locked` after the edge.
+    Returns (logic's locked, twin's)."""
+    dut.clear.value = clear
+    dut.en.value = en
+    dut.vote_sum.value = vs
+    dut.nq.value = nq
+    dut.code.value = code
+    ref = tw.edge(clear, en, vs, nq, code, win, band)
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    return bool(int(dut.locked.value)), ref
+
+
 @cocotb.test()
 async def lock_equals_twin(dut):
     """locked equals the twin's every cycle; each stretch locks or not as its kind says."""
@@ -95,15 +109,7 @@ async def lock_equals_twin(dut):
                 code = code if 60 <= code <= 61 else 60
             elif kind == "sweep":
                 code = 30 + (i // 4) % 40
-            dut.clear.value = clear
-            dut.en.value = en
-            dut.vote_sum.value = vs
-            dut.nq.value = nq
-            dut.code.value = code
-            ref = tw.edge(clear, en, vs, nq, code, win, band)
-            await RisingEdge(dut.clk)
-            await ReadOnly()
-            got = bool(int(dut.locked.value))
+            got, ref = await one_cycle(dut, tw, clear, en, vs, nq, code, win, band)
             if got != ref:
                 bad.append((n, kind, i, got, ref))
             got_lock |= got
@@ -157,15 +163,7 @@ async def run_scripts(dut, cases):
         # in the script's last cycles
         rows += [(0, 1, 0, 0, code0)] * 3
         for i, (clear, en, nq, vs, code) in enumerate(rows):
-            dut.clear.value = clear
-            dut.en.value = en
-            dut.vote_sum.value = vs
-            dut.nq.value = nq
-            dut.code.value = code
-            ref = tw.edge(clear, en, vs, nq, code, win, band)
-            await RisingEdge(dut.clk)
-            await ReadOnly()
-            got = bool(int(dut.locked.value))
+            got, ref = await one_cycle(dut, tw, clear, en, vs, nq, code, win, band)
             if got != ref:
                 bad.append(f"{name}: cycle {i} logic {got}, twin {ref}")
                 break

@@ -52,6 +52,27 @@ async def trained(dut, slc, fit, log_every=0):
     return env, r
 
 
+def codes_against_model(slc, r):
+    """A training's result r against the model's best: every step passed, each of the 32 trims and
+    the 16 cals within 1 code and the eye's centre within 1 code (the tolerances train_normal
+    states). Returns (list of what is off, the model's eye)."""
+    bad = []
+    if r["steps"] != {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass", "verify": "pass"}:
+        bad.append(f"steps {r['steps']}")
+    for s in range(32):
+        ref = ref_trim(slc, s // 2, s % 2)
+        if abs(r["trim"][s] - ref) > 1:
+            bad.append(f"trim[{s}] {r['trim'][s]} vs model {ref}")
+    eye = ref_eye(slc, r["trim"])
+    if eye is None or abs(r["centre"] - eye[2]) > 1:
+        bad.append(f"centre {r['centre']} vs model eye {eye}")
+    for b in range(16):
+        ref = ref_cal(slc, b, r["centre"])
+        if abs(r["cal"][b] - ref) > 1:
+            bad.append(f"cal[{b}] {r['cal'][b]} vs model {ref}")
+    return bad, eye
+
+
 @cocotb.test()
 async def train_normal(dut):
     """At the fit as it is, training ends with all four steps passing within its time-outs; each
@@ -70,22 +91,9 @@ async def train_normal(dut):
     fit, slc = make_slice()
     env, r = await trained(dut, slc, fit)
     save("train_normal", r)
-    bad = []
-    if r["steps"] != {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass", "verify": "pass"}:
-        bad.append(f"steps {r['steps']}")
-    for s in range(32):
-        ref = ref_trim(slc, s // 2, s % 2)
-        if abs(r["trim"][s] - ref) > 1:
-            bad.append(f"trim[{s}] {r['trim'][s]} vs model {ref}")
-    eye = ref_eye(slc, r["trim"])
-    if eye is None or abs(r["centre"] - eye[2]) > 1:
-        bad.append(f"centre {r['centre']} vs model eye {eye}")
+    bad, eye = codes_against_model(slc, r)
     if r["dline"] != r["centre"] and r["steps"]["track"] != "pass":
         bad.append("dline is not the centre")
-    for b in range(16):
-        ref = ref_cal(slc, b, r["centre"])
-        if abs(r["cal"][b] - ref) > 1:
-            bad.append(f"cal[{b}] {r['cal'][b]} vs model {ref}")
     if r["cal_fail"]:
         bad.append(f"cal_fail {r['cal_fail']:#06x}")
     dut._log.info("steps %s cycles %d centre %d eye %s model eye %s", r["steps"], r["cycles"],

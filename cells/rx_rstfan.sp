@@ -68,35 +68,15 @@
 *     reaches the sixteen rx_rstsync 80 to 81 ps after their ckib edge at ss with doubled wires, about
 *     the middle of the period (hold 79.9, setup 85.4 ps at the worst pins).
 *   rq's edge rate needs no more: it drives flip-flop inputs only.
-*   Wire loads: 0.15 fF x cscale x wirescale on every local net of the cell; the spines as above.
+*   Wire loads: 0.15 fF x cscale x wirescale on every local net of the cell (bir, ckr, rqa, rqb and
+*   xgen's unused rstl output rstlg), and at each tap's stub; the spines as above.
 *
-* Simulated (python3 -m catrak.rstfan --corner ss / ff / ss --wirescale 2: bench/tb_rx_rstfan.sp,
-*   the strobe's spine with sixteen dqs_dist, this cell, sixteen rx_rstsync and 32 rx_dmx4, all the
-*   real cells; pre-layout):
-*                                            ss      ff      ss, wires x2
-*   rq at the 16 rx_rstsync: hold (min)      53.6    26.1    79.9 ps   (after the ckib falling edge)
-*                            setup (min)    108.9   135.8    85.4 ps   (before the next one)
-*   32 dividers: removal (min, odd)          18.1     9.5    24.1 ps   need -23.8 / -11.0 / -37.3
-*                recovery (min, even)        62.5    72.5    51.2 ps   need  24.7 / 11.9 / 37.6
-*   left over (measured less need)        41.9/37.8 20.6/60.6 61.4/13.6 ps (removal / recovery)
-*   released on one strobe edge at all 16 bits (the fifth ckib falling edge of each), every divider
-*   on its first edge after the release; the strobe spine's skew over the 16 bits' ckib 19.9 / 12.0 /
-*   33.2 ps; the 16 even clkouts within 17.1 / 10.9 / 28.8 ps, each odd one 83.8-86.5 / 84.0-85.0 /
-*   86.1-90.3 ps after its even one.  "need": the release's limits at one bit's two rx_dmx4
-*   (catrak.rstfan --window: the latest release the even divider still takes on its first edge, the
-*   earliest the odd one does not take on the edge before it; pin-level, as the margins).  The
-*   recovery left over at ss with doubled wires (13.6 ps at the far bits 0 and 15, 18.5 ps at bits 7
-*   and 8) is the strobe spine's: the even divider's edge follows the odd one's by dqs_i's high time
-*   at the tap, which the estimated spine shortens at the far bits; the request's timing does not
-*   enter it (each rx_rstsync releases from its own ckib).
-*   With rx_rstsync fed straight by an asynchronous arst (the one-bit lane) the figures were removal
-*   17.6 / 9.3 ps and recovery 69.6 / 75.5 ps (cells/rx_rstsync.sp, ideal clocks).
-*   The start-state bench with this cell in front of its bit (python3 -m catrak.framing --corner ss
-*   --tree, and ff; the bit on the far tap rq0): 0 errors in 32 bits in each of the four start
-*   states, one bit latency (26) in all four, at the bit recovery / removal 69.7 / 17.5 ps (ss),
-*   75.5 / 9.3 ps (ff), the release two ckib edges later than without the request.
-*   At tt: removal 12.56 ps (need -15.69), recovery 69.17 ps (need 16.48), rq hold / setup 35.68 /
-*   126.27 ps, skew 15.73 ps, one release edge, every divider on its first edge.
+* Figures: the rstfan bench (python3 -m catrak.rstfan, bench/tb_rx_rstfan.sp: the strobe's spine
+*   with sixteen dqs_dist, this cell, sixteen rx_rstsync and 32 rx_dmx4, all real cells; its rows in
+*   signoff/catrak.toml) prints removal and recovery at every divider, the request's hold and setup
+*   at every rx_rstsync and the release edge; the datasheet's rx_rstfan section gives them from a
+*   sign-off run, notes/rx-rstfan-sixteen-bit-release.md the design's runs and the start-state bench
+*   with this cell in front of its bit (python3 -m catrak.framing --tree).
 *   Not done: no metastability figure of xgen's s1 (ngspice's devices are silent); no mismatch run;
 *   no layout (the spines are the estimate above).
 
@@ -187,4 +167,6 @@ Cw_rq15 rq15 VSS {0.15f*cscale*wirescale}
 Cw_bir bir VSS {0.15f*cscale*wirescale}
 Cw_ckr ckr VSS {0.15f*cscale*wirescale}
 Cw_rqb rqb VSS {0.15f*cscale*wirescale}
+Cw_rqa rqa VSS {0.15f*cscale*wirescale}
+Cw_rstlg rstlg VSS {0.15f*cscale*wirescale}
 .ends rx_rstfan

@@ -33,6 +33,10 @@ One synchronous request and sixteen synchronisers, not one synchroniser and a tr
 
 ## Figures (python3 -m catrak.rstfan; bench/tb_rx_rstfan.sp, all real cells: 16 dqs_dist, rx_rstfan, 16 rx_rstsync, 32 rx_dmx4)
 
+These runs were made before two local wire loads were added to the cell (0.15 fF x cscale x
+wirescale on rqa, the synchroniser's output, and on its unused rstl output rstlg), which every local
+net carries; the sign-off run's rstfan rows give the figures with them.
+
 | | ss | ff | ss, wires x2 | tt |
 |---|---|---|---|---|
 | rq hold at the 16 rx_rstsync (min) | 53.57 ps | 26.08 ps | 79.91 ps | 35.68 ps |

@@ -131,7 +131,7 @@ def benches():
                       env={"BENCH_LIMIT_NS": "100000"},
                       params={"AW": 2, "ELASTIC": 1},
                       cases=["equal_rates_every_phase", "drift_within_stated_range",
-                             "drift_to_loss_each_phase", "recentre_on_request",
+                             "drift_to_loss_each_phase", "recentre_on_request", "recentre_each_pointer",
                              "slower_reader_flags_loss"]),
         # catrak_crossing: the sixteen bits' last 2:1 and the FIFO into clk
         "cross": dict(top="catrak_crossing", src=["rst_sync", "rx_last2to1", "word_fifo",

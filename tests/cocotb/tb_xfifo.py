@@ -368,6 +368,33 @@ async def recentre_on_request(dut):
 
 
 @cocotb.test(timeout_time=LIMIT_NS, timeout_unit="ns")
+async def recentre_each_pointer(dut):
+    """A re-centre on request in each of four consecutive cycles (so at each of the four values of
+    the write pointer's low bits when it is taken), at two phases, no drift: no word lost, no rerr,
+    no empty cycle outside the re-centre, words back within 8 cycles and 2 T to 3 T old after it."""
+    bad = []
+    for k, ph in enumerate(phases(2)):
+        for j in range(4):
+            c0 = 40 + j
+            run = await Run(dut, 91 + 4 * k + j, ph).go(c0 + 60, [(c0, "recentre", None)])
+            after = [a for c, dr, a, dw in run.ages if c > c0 + 10]
+            where = f"phase {ph} ps, re-centre at cycle {c0}"
+            if len(run.pulses) != 1 or len(run.back) != 1:
+                bad.append(f"{where}: words back after {run.back} of {len(run.pulses)} pulses")
+            if run.wrong():
+                bad.append(f"{where}: {len(run.wrong())} words lost")
+            if run.flag_mismatch() or any(run.flags.values()):
+                bad.append(f"{where}: rerr raised")
+            if run.gaps:
+                bad.append(f"{where}: {run.gaps} empty cycles outside the re-centre")
+            if not after:
+                bad.append(f"{where}: no word read after the re-centre")
+            elif not (2 * T_PS < min(after) and max(after) <= 3 * T_PS):
+                bad.append(f"{where}: words {min(after)} to {max(after)} ps old")
+    assert not bad, "; ".join(bad[:5])
+
+
+@cocotb.test(timeout_time=LIMIT_NS, timeout_unit="ns")
 async def slower_reader_flags_loss(dut):
     """A reader 10 % slower than the writer: words are lost, rerr follows the first wrong read
     and no right one."""

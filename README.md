@@ -91,7 +91,8 @@ below as far as it was run. What changed, with the runs that measured it:
   planted slips, all caught (notes/logic-fifo-drift.md, notes/logic-ctrl-rules.md,
   notes/logic-threshold-cases.md). `python3 -m catrak.logicbench` on the merged logic: 61 cases,
   0 failures, 0 unknown outputs. Trained on the model of the corners' fits (`python3 -m
-  catrak.train` on characterisations of the present cells), the codes are delay 64 / 45 / 57 / 19 and
+  catrak.train`, the logic on the model, on characterisations of the lane's cells as they stand, made
+  on 6bb0041), the codes are delay 64 / 45 / 57 / 19 and
   cal 7 / 6 / 7 / 9 at tt / ss / ff / ss with doubled wires (65 / 46 / 57 / 19 and 8 / 6 / 7 / 9 with
   SETTLE 8), every step passed, 4,856 cycles (6.475 us).
 - pd_vote8's sum as a tree of signed votes, the same function (a SAT proof of the two forms), after a
@@ -100,13 +101,14 @@ below as far as it was run. What changed, with the runs that measured it:
   -37.5 ps after global routing at ss (notes/flow-setup-vote-tree.md). No routed figure of either
   form exists yet: the flow's setup slack at ss (+0.0437 ns in the run of f92aa3d) is unconfirmed.
 - The sixteen bits' reset release (cells/rx_rstfan.sp, the rstfan bench; notes/rx-rstfan-sixteen-bit-release.md):
-  `python3 -m catrak.rstfan` printed removal / recovery, worst of the 32 dividers, 18.11 / 62.45 ps
+  `python3 -m catrak.rstfan` (transistors, on the commit that brought the cell, 82362f8, before the
+  cell's rqa and rstlg took their local wire loads) printed removal / recovery, worst of the 32 dividers, 18.11 / 62.45 ps
   at ss, 9.53 / 72.51 ps at ff, 24.13 / 51.21 ps at ss with doubled wires and 12.56 / 69.17 ps at tt
   (`signoff sim signoff/catrak.toml rstfan --corner tt` the same at tt), every bit released on the
   same strobe edge.
 - The model's eye takes the lane's edges (the serialiser's even and odd bits of UI +- 2 dcd), and its
   margin the strobe line's crosstalk, its own lock error and that distortion (notes/model-eye-bound.md,
-  notes/model-margin-lane-terms.md). On the fits above (`python3 -m catrak.model_bench --fit`): the
+  notes/model-margin-lane-terms.md). On the fits above (model; `python3 -m catrak.model_bench --fit`): the
   eye 359.0 mV / 0.8799 UI, 190.2 mV / 0.7184 UI, 451.9 mV / 0.9441 UI (tt / ss / ff) against the
   lane's 393.8 / 196.5 / 486.5 mV and 0.875 / 0.719 / 0.938 UI of f92aa3d; the strobe TIE 10.90 /
   16.16 / 5.34 ps against the lane's 9.89 / 15.61 / 5.90; timing_margin_1e12 0.604 / 0.331 / 0.774 UI
@@ -247,8 +249,28 @@ What it had reached (seconds after `.ci/run` began):
 - after global routing the flow's own report gave -37.53 ps of setup slack at ss with the 5 % derate,
   at lock_chk's window count (its 18-bit ripple), which the commits after cbe567e rewrite as a
   carry select (notes/flow-setup-vote-tree.md);
-- at 3,920 s the lanes' transistor runs, the niced model benches and the flow's detailed routing had
-  not ended; no row of the lanes, the model, the flow, pcpd or rstfan was judged, and no fault ran.
+- the four lanes' transistor runs ended at 4,457 to 4,897 s (transistors, 256 bits compared at each;
+  the lanes' figures.txt, read before the run was stopped; signoff's judgement of them was not
+  reached):
+
+  | lane figure | tt | ss | ff | ss, wires x2 |
+  |---|---|---|---|---|
+  | errors in 256 bits | 0 | 0 | 0 | 0 |
+  | eye height at the sampler input (mV) | 393.04 | 197.49 | 486.47 | 196.10 |
+  | eye width (UI) | 0.8750 | 0.7188 | 0.9375 | 0.7031 |
+  | lock error (ps) | 2.79 | 3.32 | 1.71 | 0.99 |
+  | energy (pJ/b) | 0.3237 | 0.2578 | 0.4198 | 0.2643 |
+  | model's eye (mV / UI; model) | 358.95 / 0.8799 | 190.17 / 0.7184 | 451.93 / 0.9441 | 186.83 / 0.7071 |
+  | agreement, height / width (%) | 8.67 / 0.56 | 3.71 / 0.05 | 7.10 / 0.71 | 4.73 / 0.56 |
+  | strobe TIE, lane / model (ps pp) | 9.86 / 10.90 | 15.64 / 16.16 | 5.90 / 5.34 | 15.33 / 16.15 |
+  | 1e-12 margin: model's own / with the lane's TIE and lock error (UI) | 0.604 / 0.585 | 0.331 / 0.288 | 0.774 / 0.744 | 0.197 / 0.323 |
+
+- rstfan at tt and ss ended (transistors; removal / recovery, worst of the 32 dividers, 12.56 / 69.17
+  ps and 18.11 / 62.45 ps, one release edge, 0 failed checks; without the two 0.15 fF local loads the
+  cell has since taken on rqa and rstlg);
+- the flow's detailed routing, the model benches (niced behind the lanes; model at tt still running
+  at 5,956 s), pcpd, and rstfan at ff and at ss with doubled wires had not ended when the run was
+  stopped at 5,978 s; no fault ran.
 The run of f92aa3d below is the last whole run that ended.
 
 `bash .ci/run` on a clean clone of commit f92aa3d (with `../shared` beside it and an empty HOME, on

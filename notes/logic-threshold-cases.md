@@ -231,6 +231,11 @@ RTL, one simulation at a time, the control bench whole):
   loaded values were not printed. A load one word off would show as ages a T outside 2 T to 3 T,
   which xfifo's cases check. So the crossing's benches do not show a wrong gray bit that moves only
   the re-centre's load at the pointer values they never load; no case was added here.
+- Afterwards, xfifo.recentre_each_pointer (a re-centre on request in each of four consecutive cycles,
+  so at each value of the write pointer's low bits, at two phases) was added for this gap. Run once
+  alone on copies with run_slips.py's slipped_copy: it fails with fifo_gray_bit0 and with
+  fifo_sync_stage_removed in, passes with fifo_full_compare in, and passes on the design. The matrix
+  above was not rerun with it.
 - the lap-bit slip (fifo_full_compare) passes xfifo.equal_rates_every_phase, recentre_on_request
   and cross.words_in_order_every_phase (no word is lost there, so a blind check is not seen) and is
   caught by the three cases that make a loss and ask for rerr.

@@ -858,20 +858,21 @@ def run_tx_timing(txt_dir, vdd, header_path, netlist_path, kit_path, start_ic):
 # sensitivity (tx, timing, jitter) and the detector's figures (pcpd); the datasheet reads the
 # lane's fit and char_details.json (tx, pulse, amp, sampler, jitter, dline.delay_ps, strobe). Only
 # timing.dqs_ps_per_mv, the strobe deck at vdd - 35 mV, is read by nothing the lane runs (a supply
-# ramp's drift, model.slice), so the lane's characterisation leaves that deck out and its fit holds a
-# null there (model.fit.check takes it, and model.slice.Slice refuses a ramp on such a fit); the
-# model bench keeps it (notes/ci-cost.md).
-LANE_SUPPLY_STROBE = False
+# ramp's drift, model.slice). The lane still runs that deck: its characterisation is then the model
+# bench's, which the model bench at the same corner of the same sign-off run takes from it
+# (catrak.charshare) instead of running the same decks again (notes/ci-cost.md).
+LANE_SUPPLY_STROBE = True
 
 
 def characterise_fit(char_dir, header_path, netlist_path, corner, jobs, progress=None):
     try:
-        from . import characterise as charmod
+        from . import characterise as _charmod  # noqa: F401 (the characterisation itself)
+        from . import charshare
     except ImportError as e:
         raise LaneError(f"catrak.characterise (the block characterisation) is missing: {e}") from e
     os.makedirs(char_dir, exist_ok=True)
-    fit = charmod.characterise(char_dir, header_path, netlist_path, corner, jobs,
-                               progress=progress, supply_strobe=LANE_SUPPLY_STROBE)
+    fit = charshare.characterise(char_dir, header_path, netlist_path, corner, jobs,
+                                 progress=progress, supply_strobe=LANE_SUPPLY_STROBE)
     p = os.path.join(char_dir, "fit.json")
     if not os.path.isfile(p):
         with open(p, "w") as f:

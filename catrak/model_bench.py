@@ -2,7 +2,8 @@
 
 Under signoff (`signoff sim signoff/catrak.toml model --corner tt`, or `signoff run`) the corner
 header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the block
-characterisation (catrak.characterise) runs in $SIGNOFF_DIR/char. Run by hand
+characterisation (catrak.characterise) runs in $SIGNOFF_DIR/char, or is taken from the lane
+bench's at the same corner of the same run (catrak.charshare; char/shared.json says so). Run by hand
 (`python3 -m catrak.model_bench --corner ss`) it writes the header with
 catrak.spice.header_text and takes the cells from cells/, in build/model/CORNER/. With
 `--fit FILE` it skips the characterisation and runs the model alone on that fit (make model).
@@ -42,7 +43,8 @@ MODEL_FAIL = 2
 def characterise_fit(args):
     """Run catrak.characterise at the corner; returns (fit dict, folder it was written in)."""
     try:
-        from . import characterise as ch
+        from . import characterise as _ch  # noqa: F401 (the characterisation itself)
+        from . import charshare
     except ImportError as e:
         raise RuntimeError(f"catrak.characterise is not available: {e}") from e
     base, header_path, netlist_path, _ = spice.bench_inputs(
@@ -52,7 +54,10 @@ def characterise_fit(args):
         else args.corner
     run_dir = os.path.join(base, "char")
     os.makedirs(run_dir, exist_ok=True)
-    fit = ch.characterise(run_dir, header_path, netlist_path, corner, args.jobs)
+    # the lane bench at this corner of the same sign-off run runs the same characterisation
+    # (catrak.charshare): the first of the two runs it, the other takes its files
+    fit = charshare.characterise(run_dir, header_path, netlist_path, corner, args.jobs,
+                                 progress=spice.Progress(base, "model", corner))
     with open(os.path.join(base, "fit.json"), "w") as f:
         json.dump(fit, f, indent=1)
     return fit, base

@@ -242,7 +242,7 @@ def test_the_odd_sampler_sits_at_ckib_where_the_fit_has_it(fit, sl):
 
 
 def test_a_fit_without_the_strobe_supply_figure_refuses_a_ramp_only(fit, sl):
-    # timing.dqs_ps_per_mv null (the lane's characterisation leaves that deck out): every figure
+    # timing.dqs_ps_per_mv null (a characterisation with --no-supply-strobe): every figure
     # without a ramp is the same, and a ramp fails
     f = json.loads(json.dumps(fit))
     f["timing"]["dqs_ps_per_mv"] = None

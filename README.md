@@ -365,9 +365,13 @@ empty HOME and the machine to itself (8 cores), `make lane CORNER=tt` took 23 mi
 of characterisation and training on up to 8 ngspice at once, then the two transistor runs side by
 side (18 minutes, 6.7 CPU s a simulated bit); it needs at least two free cores for that, and
 each core fewer for the characterisation adds to its first part. The second runs the
-project's own tests, as `.ci/run` does. `.ci/run` installs what it uses, runs the tests, then
-`signoff run` on every configuration in `signoff/`, then `make datasheet` from that run into
-build/datasheet.md (a failure of it fails CI), and prints `signoff/pending`.
+project's own tests, as `.ci/run` does. `.ci/run` installs what it uses, starts the tests and,
+beside them, `signoff run` on every configuration in `signoff/`, prints the tests' output when
+both have ended (a failed test fails CI), then runs `make datasheet` from that run into
+build/datasheet.md (a failure of it fails CI), and prints `signoff/pending`. Within one sign-off
+run the model bench takes the lane bench's block characterisation at the same corner, and the dline
+bench and the characterisation share one delay-line sweep a corner (catrak/charshare.py: the first
+bench to ask runs it, the others wait for it; keyed on every input it reads).
 
 Other targets:
 - `make model` (the model at tt, ss and ff: characterisation, the eye, the budgets, the BER estimate

@@ -458,3 +458,52 @@ slowest need fits (103 minutes). The whole run of cbe567e ran with 90 minutes (a
 can only turn a time-out into a finished bench, never a finished one into a failure). Its decks
 still wait behind the lanes for most of its time; the time-out, not the schedule, is what leaves
 room for a loaded machine.
+
+## The landing run of 90f0db0: past 7,200 s; what was shared
+
+**Seen.** CI's own run of 90f0db0 printed the tests (549 passed, 387 s) and the spec check (35 of
+35 items passed, 5,899 s), and was stopped at its limit of 7,200 s in the fault check: the three
+faults' reruns (the steering fault's model bench at three corners, two at a time, is the longest)
+need more than the 914 s that were left. The machine ran the same decks at about twice the CPU of
+the run of f92aa3d (the run of cbe567e above).
+
+**Cause.** CPU, and the flow's late start. In every whole run the model bench characterised the
+same three corners as the lane bench, from the same header, the same cells (signoff's cells file
+differs only in its first comment line, naming the bench) and the same options but one (the lane
+left out the strobe deck at vdd - 35 mV): three characterisations of 1,200 to 2,400 CPU s each,
+run again, and the model benches held three of the eight slots for about 2,600 s of wall time
+behind the lanes, so that the logic bench, and after it the flow (the longest chain after the
+lanes), started late (the flow at 2,343 s in the run of cbe567e). The dline bench's 128-code sweep
+is the characterisation's delay-line part again: its decks read the header and, of the cells,
+rx_dline and dqs_dist only, which are the same text in both benches' cells files. And the tests
+ran alone before sign-off, on one of the eight cores.
+
+**Fix** (the figures and rows are unchanged; every simulation that ran still runs once a run).
+- catrak/charshare.py: within one sign-off run, the first bench that asks for a characterisation
+  runs it and the others with the same key wait for it (a lock) and take its fit.json and
+  char_details.json; the key is the header's text, the cells' text without comment lines, the
+  corner, every option, and the text of catrak/, model/ and bench/. The lane now runs the strobe
+  deck at vdd - 35 mV too (LANE_SUPPLY_STROBE = True: about 70 to 140 CPU s, beside its other
+  decks), so its characterisation is the model bench's. The store is the run's own folder
+  (build/signoff/catrak/char_share; a fault's rerun has its own), which signoff empties with
+  the run.
+- The delay line's sweep (catrak.dline.sweep) the same way, keyed on the header, the text of
+  rx_dline and dqs_dist and of all they instantiate (cells_closure), the codes, the jobs, vdd
+  and the code; the dline bench prints the same figures, and its dline.json says where the
+  sweep was made.
+- `.ci/run` starts the tests beside the sign-off run and prints their output after it.
+
+**Checked here** (not a whole run): tests/test_charshare.py (one run a key, a second bench that
+waits for the first, another header, cells, corner, option or code text that runs its own, the
+store's place, a failed run that stores nothing, a garbled entry that fails); the model bench under
+a signoff-like environment with a planted lane entry took it (char/shared.json) and ran its model
+on it; the dline bench run twice and a characterisation's sweep call in one run folder (below).
+
+The dline check, at tt, in one scratch run folder with signoff's header and cells files of the run
+of 90f0db0 (the environment signoff gives a bench set by hand): `python3 -m catrak.dline` ran the
+sweep (450 CPU s, 245 s wall); the same bench in a second run folder of that run took it ("dline
+sweep: taken from ...", waited 0 s) and printed the same figures, line for line, and the same
+dline.json but for its shared_from; then catrak.dline.sweep called as the characterisation calls
+it, with the lane's fifteen-cell file, took it too. A first try of that check, with this module's
+text edited between the first bench's start and the second's, ran the sweep again in the second:
+the code's text is in the key.

@@ -1,7 +1,7 @@
 """Shared pytest set-up: the markers of the project's tests (all run by `python3 -m pytest -q
 tests`), and every test starting with catrak.spice's ngspice slots unset, as a new process has
 them, so that a count set by one test (or by CATRAK_JOBS in the caller's shell) does not carry
-into the next."""
+into the next; and no test lowers the test process's priority (catrak.spice.behind_lane)."""
 import pytest
 
 from catrak import spice
@@ -15,3 +15,11 @@ def pytest_configure(config):
 @pytest.fixture(autouse=True)
 def _fresh_spice_slots(monkeypatch):
     monkeypatch.setattr(spice, "_SLOTS", {"n": None, "sem": None})
+
+
+@pytest.fixture(autouse=True)
+def _no_lower_priority(monkeypatch):
+    # a bench's main() called in a test (the model bench's) calls catrak.spice.behind_lane(),
+    # which would lower the whole test process's priority, for every test after it: beside a
+    # sign-off run (.ci/run) the rest of the tests then waited behind its benches
+    monkeypatch.setattr(spice, "behind_lane", lambda: None)

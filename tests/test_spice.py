@@ -1,4 +1,5 @@
 """Tests of catrak.spice.run's failure rules and read_columns (small ngspice decks)."""
+import resource
 import time
 
 import pytest
@@ -89,10 +90,14 @@ def test_time_out_counts_cpu_seconds_and_keeps_a_log(tmp_path):
     d = tmp_path / "run"
     d.mkdir()
     (d / "deck.sp").write_text(LONG_DECK)
-    t0 = time.time()
+    # the child's own CPU, not the wall time: the tests run beside sign-off's benches, where a
+    # run's 2 CPU s can take tens of seconds of wall time
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with pytest.raises(spice.SpiceError, match="timed out after 2 CPU s"):
         spice.run(str(d / "deck.sp"), str(d), timeout_s=2)
-    assert time.time() - t0 < 30
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
+    assert 1.8 <= cpu < 3.0      # stopped at its limit (alone: 2.00 CPU s), not at 1 or 4
     assert "timed out after 2 CPU s" in (d / "ngspice.log").read_text()
 
 

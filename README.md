@@ -41,88 +41,51 @@ more bits are bench drivers on the same supply network.
 
 ## Results
 
-Figures of the whole `.ci/run` of commit f92aa3d on a clean clone (section "The whole run").
-`docs/datasheet.md` holds every row at tt, ss and ff with its limit, its source and its run, the
-energy by block, the training, the tracking loop, the doubled wire loads, the word alignment, each
-block's characterisation and what is not met: `make datasheet` writes it from a sign-off run's own
-files (the committed one from that run).
+Figures of the whole `.ci/run` of commit d7d9150 on a clean clone (section "The whole run"), which
+reached SIGNOFF PASS. `docs/datasheet.md` holds every row at tt, ss and ff with its limit, its
+source and its run, the energy by block, the training, the tracking loop, the doubled wire loads,
+the word alignment, each block's characterisation and what is not met: `make datasheet` writes it
+from a sign-off run's own files (the committed one from that run).
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs_corners: PRBS7 errors, 15 neighbours switching | 0 | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | lane, transistors; counted on the RTL last 2:1's 16-bit words (one instance; only the bit latency is searched, as the logic's PRBS checker does; the analysis's own interleave of the two demuxes' bits is printed apart as merge_errors / merge_bits, 0 at each corner) | met by signoff's figure |
 | prbs_bits | >= 254 | 256 | 256 | 256 | lane, transistors (16 words in two runs) | met |
 | lane_rate (Gb/s) / lane_neighbours | >= 12 / >= 15 | 12 / 15 | 12 / 15 | 12 / 15 | lane, transistors | met |
-| eye_height_ss at the sampler input (mV) | >= 60 at ss | 393.8 | **196.5** | 486.5 | lane, transistors | met |
+| eye_height_ss at the sampler input (mV) | >= 60 at ss | 393.0 | **197.5** | 486.5 | lane, transistors | met |
 | eye_width_ss (UI) | >= 0.5 at ss | 0.875 | **0.719** | 0.938 | lane, transistors | met |
-| lock_error: detector lock point after calibration, where its votes balance (ps) | <= 7 | 0.53 | 4.44 | 1.71 | lane, transistors, codes trained by the logic's calibration by search on the model | met (the TX clock's BUFx4 from the kit's .sp: notes/lane-kit-buffer-lock-ss.md) |
+| lock_error: detector lock point after calibration, where its votes balance (ps) | <= 7 | 2.79 | 3.32 | 1.71 | lane, transistors, codes trained by the logic's calibration by search on the model | met (the TX clock's BUFx4 from the kit's .sp: notes/lane-kit-buffer-lock-ss.md) |
 | pd_d0_level (the project's row): windows whose d0 missed the DQ edge one UI before the window's | 0 | 0 | 0 | 0 | detector's vote deck, transistors | met |
 | pd_vote_cal (the project's row): cal steps read from up against those from v(cm) - v(cp) (ps) | <= 2 | 1.72 | 1.94 | 0.23 | detector's vote deck, transistors | met (at ss within 0.06 ps of its limit; the same deck with other cycles beside it read 3.01 ps: notes/rx_pcpd-d0-previous-edge.md) |
+| rstfan_release / rstfan_removal / rstfan_recovery (the project's rows): the sixteen bits' reset release | 0 checks / >= 0 ps / >= 0 ps | 0 / 12.56 / 69.17 | 0 / 18.11 / 62.45 | 0 / 9.53 / 72.51 | rstfan, transistors (sixteen dqs_dist and rx_rstsync, 32 rx_dmx4) | met; with every wire load doubled at ss (stretch) 0 failed checks |
 | energy_tt (pJ/b) | <= 0.7 at tt | **0.324** | 0.258 | 0.420 | lane, transistors | met |
 | energy_stretch (pJ/b, stretch) | <= 0.5 at tt | **0.324** | | | lane, transistors | met |
-| agree_height: model against transistors (%) | <= 20 | 7.84 | 4.19 | 6.87 | lane + model | met |
-| agree_width (%) | <= 20 | 6.23 | 16.46 | 2.97 | lane + model | met (at ss the model's eye, 0.837 UI, is wider than the lane's with the .sp clock buffer; 18.92 at ss with every wire load doubled) |
-| training_time (us, printed) | | 6.065 | 6.065 | 6.065 | logic on the model (trim, scan, cal by search, track to a lock, verify) | printed |
+| agree_height: model against transistors (%) | <= 20 | 8.67 | 3.71 | 7.10 | lane + model | met (the model's eye is lower than the lane's at every corner) |
+| agree_width (%) | <= 20 | 0.56 | 0.05 | 0.71 | lane + model | met (the model's eye 0.8799 / 0.7184 / 0.9441 UI: 0.41 ps wider than the lane's at tt and 0.55 ps at ff, within the lane's 1.3 ps reading step; signoff/pending, model_eye_bound) |
+| training_time (us, printed) | | 6.475 | 6.475 | 6.475 | logic on the model (trim, scan, cal by search, track to a lock, re-centre the read FIFO, verify) | printed |
 | sampler_offset after trim, worst of 32 seeds (mV) | <= 12 | 4.0 | 4.0 | 5.0 | sampler_mc, transistors | met |
 | sampler_samples / sampler_sigma | >= 30 / >= 30 mV | 32 / 30 | 32 / 30 | 32 / 30 | sampler_mc | met |
 | dline_step (ps) | <= 4 | 1.90 | 2.85 | 1.35 | dline, transistors, 128 codes | met |
 | dline_range_ff (ps) | >= 120 at ff | | | **132.5** | dline, transistors | met |
 | dline_monotonic (reversals) | 0 | 0 | 0 | 0 | dline, transistors | met |
-| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.090 | 0.108 | 0.083 | model (loop latency 8 cycles; its slew limit 309 / 500 / 199 ps/us, one delay-line step each 4 cycles at most: track_slew_ps_per_us) | met |
+| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.112 | 0.127 | 0.098 | model (loop latency 11 cycles with the read FIFO; its slew limit 309 / 500 / 199 ps/us, one delay-line step each 4 cycles at most: track_slew_ps_per_us) | met |
 | track_off (UI, printed) | | 0.278 | 0.405 | 0.200 | model | printed |
 | ramp_rate (%/us) | >= 5 | 5 | 5 | 5 | model | met |
-| timing_margin_1e12 (UI, stretch) | >= 0.25 | 0.779 | 0.596 | 0.849 | model estimate, the characterisation's quiet-neighbour strobe TIE | met |
-| the lane's own 1e-12 margin with its measured strobe jitter (UI, printed; no row) | | 0.659 | 0.413 | 0.781 | lane waveforms + model (lane.timing_margin_ui; strobe TIE 9.89 / 15.61 / 5.90 ps pp) | printed |
-| wl2_errors / wl2_eye_height / wl2_eye_width (stretch, ss, every wire load doubled) | 0 / >= 60 mV / >= 0.5 UI | | 0 in 256 / 196.1 mV / 0.703 UI | | lane, transistors | met; every training step passed there (delay code 19, cal 9) and the lock point is 0.99 ps from the eye centre (no row reads it) |
+| timing_margin_1e12 (UI, stretch) | >= 0.25 | 0.604 | 0.331 | 0.774 | model estimate: the strobe line's crosstalk, the model's own lock error and the serialiser's even/odd distortion in it | met |
+| the lane's own 1e-12 margin with its measured strobe jitter and lock error (UI, printed; no row) | | 0.585 | 0.288 | 0.744 | lane waveforms + model (lane.timing_margin_ui; strobe TIE 9.86 / 15.64 / 5.90 ps pp, the model's 10.90 / 16.16 / 5.34) | printed |
+| wl2_errors / wl2_eye_height / wl2_eye_width (stretch, ss, every wire load doubled) | 0 / >= 60 mV / >= 0.5 UI | | 0 in 256 / 196.1 mV / 0.703 UI | | lane, transistors | met; every training step passed there (delay code 19, cal 9) and the lock point is 0.99 ps from the eye centre (no row reads it); the model's own margin there is 0.197 UI (signoff/pending, wl2_timing_margin) |
 | channel_loss at 6 GHz (dB) / channel_rc / channel_pulse (%) | 2.45..2.55 / >= 1 / <= 5 | 2.494 / 1.70 / 0.029 | | | channel model | met |
-| logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 of 41 / 0 | | | logic, Icarus + cocotb | met |
-| flow_routed, flow_derate, flow_setup/hold_ss/ff | 0 / >= 5 % / >= 0 ns | 0 / 5 / setup +0.0437 (ss), +0.2444 (ff) / hold +0.0490 (ss), +0.0221 (ff) | | | flow (the kit's stock OpenROAD flow on catrak_top, four threads; the routed design timed at ss and at ff with a 5 % derate) | met |
-
-### What has changed since that run, and what was run on it
-
-The table above is the run of f92aa3d. The commits after it change the logic, the model, one cell
-and the sign-off configuration; the whole `.ci/run` of this design is recorded in "The whole run"
-below as far as it was run. What changed, with the runs that measured it:
-- The word crossing (rtl/word_fifo.sv, rtl/catrak_crossing.sv): a read FIFO whose read point is
-  re-centred once the strobe runs, by the sequencer before VERIFY and by CTRL bit 4, carrying 800 ps
-  of drift each way against the 551 ps that the design's own figures add up to at ss, with a lap
-  bit that flags a lost word (ERR bit 4); the register block's CTRL rules, a pending start counted
-  as busy, VERIFY over exactly its own words; SETTLE 10 at reset (8 is the least that holds at the
-  FIFO's worst latency); the lock check's and the vote sum's thresholds under test, and fifteen
-  planted slips, all caught (notes/logic-fifo-drift.md, notes/logic-ctrl-rules.md,
-  notes/logic-threshold-cases.md). `python3 -m catrak.logicbench` on the merged logic: 61 cases,
-  0 failures, 0 unknown outputs. Trained on the model of the corners' fits (`python3 -m
-  catrak.train`, the logic on the model, on characterisations of the lane's cells as they stand, made
-  on 6bb0041), the codes are delay 64 / 45 / 57 / 19 and
-  cal 7 / 6 / 7 / 9 at tt / ss / ff / ss with doubled wires (65 / 46 / 57 / 19 and 8 / 6 / 7 / 9 with
-  SETTLE 8), every step passed, 4,856 cycles (6.475 us).
-- pd_vote8's sum as a tree of signed votes, the same function (a SAT proof of the two forms), after a
-  flow run showed its path at -18 ps after global routing at ss; then lock_chk's window count as a
-  carry select (an equivalence proof), after the whole run of cbe567e showed its 18-bit ripple at
-  -37.5 ps after global routing at ss (notes/flow-setup-vote-tree.md). No routed figure of either
-  form exists yet: the flow's setup slack at ss (+0.0437 ns in the run of f92aa3d) is unconfirmed.
-- The sixteen bits' reset release (cells/rx_rstfan.sp, the rstfan bench; notes/rx-rstfan-sixteen-bit-release.md):
-  `python3 -m catrak.rstfan` (transistors, on the commit that brought the cell, 82362f8, before the
-  cell's rqa and rstlg took their local wire loads) printed removal / recovery, worst of the 32 dividers, 18.11 / 62.45 ps
-  at ss, 9.53 / 72.51 ps at ff, 24.13 / 51.21 ps at ss with doubled wires and 12.56 / 69.17 ps at tt
-  (`signoff sim signoff/catrak.toml rstfan --corner tt` the same at tt), every bit released on the
-  same strobe edge.
-- The model's eye takes the lane's edges (the serialiser's even and odd bits of UI +- 2 dcd), and its
-  margin the strobe line's crosstalk, its own lock error and that distortion (notes/model-eye-bound.md,
-  notes/model-margin-lane-terms.md). On the fits above (model; `python3 -m catrak.model_bench --fit`): the
-  eye 359.0 mV / 0.8799 UI, 190.2 mV / 0.7184 UI, 451.9 mV / 0.9441 UI (tt / ss / ff) against the
-  lane's 393.8 / 196.5 / 486.5 mV and 0.875 / 0.719 / 0.938 UI of f92aa3d; the strobe TIE 10.90 /
-  16.16 / 5.34 ps against the lane's 9.89 / 15.61 / 5.90; timing_margin_1e12 0.604 / 0.331 / 0.774 UI
-  (0.779 / 0.596 / 0.849 before). `signoff sim signoff/catrak.toml model --corner ss` on de46796
-  (before the distortion term) met track_ramp with 0.127 UI (loop latency 11 cycles with the FIFO).
+| logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 of 62 / 0 | | | logic, Icarus + cocotb | met |
+| flow_routed, flow_derate, flow_setup/hold_ss/ff | 0 / >= 5 % / >= 0 ns | 0 / 5 / setup +0.0396 (ss), +0.2425 (ff) / hold +0.0474 (ss), +0.0199 (ff) | | | flow (the kit's stock OpenROAD flow on catrak_top, four threads; the routed design timed at ss and at ff with a 5 % derate) | met |
 
 Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off. The whole `.ci/run` of
-f92aa3d reached it: every one of the 32 items of the specification met, and 3 of 3 planted faults
-caught. The layout's fault (tests/faults/flow_route_end_iteration.patch) reruns the whole flow, so
+d7d9150 reached it: every one of the 35 items (the specification's rows and the project's own)
+met, and 3 of 3 planted faults caught. The layout's fault (tests/faults/flow_route_end_iteration.patch) reruns the whole flow, so
 it runs with `--release` only, and that release run has not been run yet. `signoff/pending` lists
 what the project still counts as open (no sign-off item among them): the time of the whole run,
 the release, and blocks and figures not built.
 
-The table's figures come from the whole `.ci/run` of commit f92aa3d on a clean clone (section "The
+The table's figures come from the whole `.ci/run` of commit d7d9150 on a clean clone (section "The
 whole run"). Transistor figures are pre-layout schematic cells in ngspice
 45 with the ASAP7 cards. The lane at each corner ran its whole pipeline: block characterisation
 (`catrak.characterise`), the SystemVerilog training against the model of those blocks
@@ -145,41 +108,38 @@ characterisation and the training on the model absorbs it; a clock whose duty di
 characterisation's by x ps moves the lock point by about x/2 ps (`lock_ps_per_duty_ps`, printed by
 the lane and the model bench from the model).
 
-Other figures of the same runs:
-- Trained codes (bit 0, the lane's own bit): delay-line code 65 / 46 / 57 (tt / ss / ff), sampler
-  trims 15 / 15, cal 8 / 6 / 7; every training step (trim, scan, cal, track, verify) passed at
-  every corner, 6.065 us of 750 MHz (4,549 cycles).
-- The loop moves the strobe until the detector's votes balance: by -1.64 / +3.42 / -1.35 ps at
-  tt / ss / ff (pd_vote_shift_ps), so the lock point is -0.53 / +4.44 / -1.71 ps from the lane's
+Other figures of the same runs (the whole `.ci/run` of d7d9150):
+- Trained codes (bit 0, the lane's own bit): delay-line code 64 / 45 / 57 (tt / ss / ff), sampler
+  trims 15 / 15, cal 7 / 6 / 7; every training step (trim, scan, cal, track, verify) passed at
+  every corner, 6.475 us of 750 MHz (4,856 cycles).
+- The loop moves the strobe until the detector's votes balance: by -2.28 / +4.99 / -1.35 ps at
+  tt / ss / ff (pd_vote_shift_ps), so the lock point is -2.79 / +3.32 / -1.71 ps from the lane's
   eye centre; read from the capacitor differences alone (the diagnostic lock_point_dv_ps) it is
-  -0.57 / +3.96 / -1.52 ps, and every vote agreed with its difference (pd_sign_agree 1.00).
-- The odd word's capture in rx_last2to1 (both words on clkout's falling edge): setup 219.8 /
-  202.2 / 230.5 ps and hold 433.2 / 443.9 / 427.0 ps at tt / ss / ff (182.5 / 459.6 ps at ss with
+  -2.97 / +4.08 / -1.52 ps, and every vote agreed with its difference (pd_sign_agree 1.00).
+- The odd word's capture in rx_last2to1 (both words on clkout's falling edge): setup 219.6 /
+  202.3 / 230.5 ps and hold 433.3 / 443.9 / 427.0 ps at tt / ss / ff (182.5 / 459.6 ps at ss with
   doubled wires).
 - The model's peak-distortion eye (both coupled neighbours at their worst alignment, the supply's
-  worst droop): 363.0 mV / 0.930 UI, 204.8 mV / 0.837 UI, 453.0 mV / 0.965 UI.
+  worst droop, the serialiser's even/odd bits): 358.95 mV / 0.8799 UI, 190.17 mV / 0.7184 UI,
+  451.93 mV / 0.9441 UI; lower than the lane's at every corner, and wider by 0.41 ps at tt and
+  0.55 ps at ff (signoff/pending, model_eye_bound).
 - The strobe transmitter (tx_dqs) against the data serialiser, both fed 1010 from one clock
   buffer: 0.041 / 0.051 / 0.037 ps at worst (the lane's TX timing deck in the run of d5ecad8,
   with the .cdl clock buffer; not printed by the later runs).
-- The lane costs 6.8 to 8.1 CPU s a simulated bit in the whole run of 93f1698 and 4.6 to 5.6 in the
-  run of e9b0d8b an hour earlier, for the same Newton iterations (6.66 alone, `make lane CORNER=tt`
-  on a clean clone of 6d39266): the machine's speed, not the sharing of its cores, moves it
-  (notes/ci-cost.md).
 - Sampler raw offset sigma (32 seeds): 10.76 / 11.13 / 10.70 mV; no trim failed.
 - The BER estimate and the timing margin assume 0.3 ps rms random jitter and 1 mV rms sampler
   noise (ngspice's devices are silent in transient), with the deterministic jitter of the fit
   (duty error, strobe TIE, supply droop); a rate from the model is an estimate. A short run proves
   no low error rate: the lane compares 256 bits at each corner.
 - In the lane, with the fifteen neighbours switching, the samplers' clock edges have a TIE of
-  9.89 / 15.61 / 5.90 ps peak to peak (2.20 / 3.35 / 1.33 ps rms) at tt / ss / ff, and 15.33 ps
-  with every wire load doubled (`catrak.strobe_jitter` in the lanes of 93f1698); its part
-  correlated with the DQ edges at the samplers' input is 0.08 / 0.00 / 0.00 ps rms, so nearly all
-  of it counts. It is mostly the strobe line's crosstalk from its two coupled neighbours, which
-  dqs_buf raises by 13 to 25 % (notes/dqs-lane-jitter.md, on the run of 3ffe42a). The lane prints
-  it (`dqs_lane_tie_*`) and its own 1e-12 timing margin with it (`lane.timing_margin_ui`): 0.659 /
-  0.413 / 0.781 UI (0.408 with doubled wires), against the model bench's timing_margin_1e12
-  (0.779 / 0.596 / 0.849), which still takes the characterisation's quiet-neighbour strobe TIE
-  (pending: dqs_buf_lane_jitter).
+  9.86 / 15.64 / 5.90 ps peak to peak (2.21 / 3.35 / 1.33 ps rms) at tt / ss / ff, and 15.33 ps
+  with every wire load doubled; its part correlated with the DQ edges at the samplers' input is
+  0.08 / 0.00 / 0.00 ps rms, so nearly all of it counts. It is mostly the strobe line's crosstalk
+  from its two coupled neighbours, which dqs_buf raises by 13 to 25 % (notes/dqs-lane-jitter.md,
+  on the run of 3ffe42a). The model takes that crosstalk from the characterisation's strobe_xt
+  deck (10.90 / 16.16 / 5.34 ps). The lane prints its own 1e-12 timing margin with its measured TIE
+  and lock error (`lane.timing_margin_ui`): 0.585 / 0.288 / 0.744 UI (0.323 with doubled wires),
+  against the model bench's timing_margin_1e12 of 0.604 / 0.331 / 0.774 UI.
 
 ### Every wire load doubled
 
@@ -233,94 +193,61 @@ corners on ab88068; its lock-error panel is that commit's capacitor-difference r
 
 ### The whole run
 
-**The run of this design (cbe567e, as far as it went).** `bash .ci/run` on a clean clone of cbe567e
-(the design of this commit; later commits change comments, documents, pending and the model
-bench's time-out only), with `../shared` beside it, an empty HOME and CI=true, nothing else running
-on the machine. At the machine's speed of that session the same decks cost about twice the CPU of
-the run of f92aa3d (sampler_mc at ss 683 CPU s against 330; the characterisation's front deck 4.48
-ms a Newton iteration), so the run could not end within that session, and it was stopped there.
-What it had reached (seconds after `.ci/run` began):
-- the tests: 549 passed, 383 s; the lock comparison passed;
-- the first eight benches started at 434 s; sampler_mc ended at 1,050 / 1,077 s (ss / tt); the lanes'
-  characterisations ended at about 1,320 s, and each trained every step with delay codes 64 / 45 / 57
-  (tt / ss / ff), trims 15 / 15, cal 7 / 6 / 7, before its two transistor runs;
-- the logic bench ran from 1,844 to 2,343 s: 61 cases, 0 failures, 0 unknown outputs;
-- the flow bench started at 2,343 s (1,186 s in the run of f92aa3d).
-- after global routing the flow's own report gave -37.53 ps of setup slack at ss with the 5 % derate,
-  at lock_chk's window count (its 18-bit ripple), which the commits after cbe567e rewrite as a
-  carry select (notes/flow-setup-vote-tree.md);
-- the four lanes' transistor runs ended at 4,457 to 4,897 s (transistors, 256 bits compared at each;
-  the lanes' figures.txt, read before the run was stopped; signoff's judgement of them was not
-  reached):
+`bash .ci/run` on a clean clone of commit d7d9150 (with `../shared` beside it, an empty HOME and
+CI=true, on this machine's 8 cores, nothing else running): **SIGNOFF PASS**, exit 0, in **5,555 s
+(92.6 minutes)**: the tests beside the sign-off run (566 passed, 1,120 s), the lock comparison
+passed, the spec check 4,640 s (35 of 35 items passed), the fault check 906 s (3 of 3 planted
+faults caught), then `make datasheet` from that run (docs/datasheet.md is generated from it).
+Every bench and corner (start and end: seconds after `.ci/run` began, from signoff's
+command.log.cmd and command.log; CPU: the bench's own ngspice runs from their records, so a bench
+that took a shared result shows 0 and the bench that made it carries its CPU; the lanes' CPU holds
+their characterisation; the logic bench runs Icarus and the flow OpenROAD, not ngspice; minutes:
+the bench's limit in signoff/catrak.toml):
 
-  | lane figure | tt | ss | ff | ss, wires x2 |
-  |---|---|---|---|---|
-  | errors in 256 bits | 0 | 0 | 0 | 0 |
-  | eye height at the sampler input (mV) | 393.04 | 197.49 | 486.47 | 196.10 |
-  | eye width (UI) | 0.8750 | 0.7188 | 0.9375 | 0.7031 |
-  | lock error (ps) | 2.79 | 3.32 | 1.71 | 0.99 |
-  | energy (pJ/b) | 0.3237 | 0.2578 | 0.4198 | 0.2643 |
-  | model's eye (mV / UI; model) | 358.95 / 0.8799 | 190.17 / 0.7184 | 451.93 / 0.9441 | 186.83 / 0.7071 |
-  | agreement, height / width (%) | 8.67 / 0.56 | 3.71 / 0.05 | 7.10 / 0.71 | 4.73 / 0.56 |
-  | strobe TIE, lane / model (ps pp) | 9.86 / 10.90 | 15.64 / 16.16 | 5.90 / 5.34 | 15.33 / 16.15 |
-  | 1e-12 margin: model's own / with the lane's TIE and lock error (UI) | 0.604 / 0.585 | 0.331 / 0.288 | 0.774 / 0.744 | 0.197 / 0.323 |
+| phase | bench | corner | start s | end s | wall s | ngspice CPU s | minutes | wall / limit |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| spec | sampler_mc | ff | 8 | 816 | 807 | 567 | 45 | 0.30 |
+| spec | sampler_mc | ss | 8 | 499 | 491 | 514 | 45 | 0.18 |
+| spec | sampler_mc | tt | 8 | 529 | 520 | 584 | 45 | 0.19 |
+| spec | dline | ss | 8 | 862 | 854 | 526 | 60 | 0.24 |
+| spec | dline | tt | 8 | 847 | 839 | 483 | 60 | 0.23 |
+| spec | lane | ff | 9 | 3084 | 3075 | 4281 | 110 | 0.47 |
+| spec | lane | ss | 9 | 2760 | 2752 | 3285 | 110 | 0.42 |
+| spec | lane | tt | 9 | 2914 | 2905 | 3563 | 110 | 0.44 |
+| spec | dline | ff | 500 | 948 | 449 | 0 | 60 | 0.12 |
+| spec | channel | tt | 529 | 544 | 14 | 0 | 30 | 0.01 |
+| spec | model | tt | 544 | 1214 | 670 | 0 | 110 | 0.10 |
+| spec | model | ss | 816 | 1195 | 379 | 0 | 110 | 0.06 |
+| spec | model | ff | 848 | 1277 | 430 | 0 | 110 | 0.07 |
+| spec | lane | ss_wirescale_2 | 863 | 3084 | 2221 | 3540 | 110 | 0.34 |
+| spec | logic | tt | 949 | 1348 | 400 | 0 | 30 | 0.22 |
+| spec | flow | tt | 1198 | 4649 | 3450 | 0 | 100 | 0.58 |
+| spec | pcpd | tt | 1220 | 3433 | 2213 | 678 | 60 | 0.61 |
+| spec | pcpd | ss | 1281 | 3426 | 2145 | 649 | 60 | 0.60 |
+| spec | pcpd | ff | 1349 | 3455 | 2106 | 686 | 60 | 0.59 |
+| spec | rstfan | tt | 2761 | 3104 | 343 | 255 | 30 | 0.19 |
+| spec | rstfan | ss | 2914 | 3194 | 280 | 246 | 30 | 0.16 |
+| spec | rstfan | ff | 3084 | 3346 | 262 | 259 | 30 | 0.15 |
+| spec | rstfan | ss_wirescale_2 | 3084 | 3314 | 230 | 226 | 30 | 0.13 |
+| fault logic_vote_sign | logic | tt | 4650 | 4971 | 321 | 0 | 30 | 0.18 |
+| fault rx_pcpd_steering_swap | model | ss | 4650 | 5309 | 659 | 1212 | 110 | 0.10 |
+| fault rx_pcpd_steering_swap | model | tt | 4650 | 5312 | 662 | 1247 | 110 | 0.10 |
+| fault rx_dline_swapped_bits | dline | ss | 4651 | 4971 | 320 | 497 | 60 | 0.09 |
+| fault rx_dline_swapped_bits | dline | tt | 4651 | 4951 | 301 | 442 | 60 | 0.08 |
+| fault rx_dline_swapped_bits | dline | ff | 4951 | 5168 | 216 | 408 | 60 | 0.06 |
+| fault rx_pcpd_steering_swap | model | ff | 5310 | 5555 | 245 | 1114 | 110 | 0.04 |
 
-- rstfan at tt and ss ended (transistors; removal / recovery, worst of the 32 dividers, 12.56 / 69.17
-  ps and 18.11 / 62.45 ps, one release edge, 0 failed checks; without the two 0.15 fF local loads the
-  cell has since taken on rqa and rstlg);
-- the flow's detailed routing, the model benches (niced behind the lanes; model at tt still running
-  at 5,956 s), pcpd, and rstfan at ff and at ss with doubled wires had not ended when the run was
-  stopped at 5,978 s; no fault ran.
-The run of f92aa3d below is the last whole run that ended.
-
-`bash .ci/run` on a clean clone of commit f92aa3d (with `../shared` beside it and an empty HOME, on
-this machine's 8 cores): **SIGNOFF PASS**, exit 0, in **4720 s (78.7 minutes)**: the tests 141 s
-(478 passed), the lock comparison passed, the spec check 3686 s (32 of 32 items passed), the fault
-check 889 s (3 of 3 planted faults caught), then `make datasheet` from that run. ngspice's CPU,
-summed from the runs' records (`spice_runs.jsonl`: each run's CPU from wait4, its Newton
-iterations and time points): 24,616 s; the flow bench's about 6,100 CPU s more (its logs). Beside
-the run, and at the lowest priority once its lanes had ended, one flow run of the layout fault on a
-copy shared the cores; the steering fault's last model bench took 267 s against 175 s in the run of
-c5861f6 (4,300 s in all, the same benches). Every bench and corner (start and end: seconds after
-`.ci/run` began, from signoff's command.log.cmd and command.log; CPU: the bench's ngspice runs from
-their records; the logic bench runs Icarus and the flow OpenROAD, not ngspice):
-
-| phase | bench | corner | start s | end s | wall s | ngspice CPU s |
-|---|---|---|---:|---:|---:|---:|
-| spec | sampler_mc | ss | 145 | 442 | 297 | 330 |
-| spec | sampler_mc | tt | 145 | 460 | 315 | 371 |
-| spec | dline | ss | 145 | 851 | 706 | 393 |
-| spec | sampler_mc | ff | 145 | 840 | 695 | 367 |
-| spec | dline | tt | 145 | 822 | 677 | 363 |
-| spec | lane | tt | 145 | 2815 | 2669 | 3231 |
-| spec | lane | ff | 145 | 2842 | 2697 | 3314 |
-| spec | lane | ss | 145 | 2684 | 2539 | 3060 |
-| spec | dline | ff | 442 | 944 | 501 | 388 |
-| spec | channel | tt | 460 | 472 | 11 | 0 |
-| spec | model | tt | 472 | 3415 | 2943 | 1193 |
-| spec | model | ss | 822 | 3403 | 2581 | 1159 |
-| spec | model | ff | 840 | 3490 | 2650 | 1226 |
-| spec | lane | ss_wirescale_2 | 851 | 2888 | 2036 | 3044 |
-| spec | logic | tt | 944 | 1185 | 242 | 0 |
-| spec | flow | tt | 1186 | 3831 | 2645 | 0 |
-| spec | pcpd | tt | 2684 | 3664 | 980 | 552 |
-| spec | pcpd | ss | 2815 | 3660 | 845 | 526 |
-| spec | pcpd | ff | 2843 | 3669 | 827 | 547 |
-| fault logic_vote_sign | logic | tt | 3833 | 4145 | 312 | 0 |
-| fault rx_dline_swapped_bits | dline | tt | 3833 | 4054 | 221 | 407 |
-| fault rx_dline_swapped_bits | dline | ss | 3833 | 4055 | 222 | 424 |
-| fault rx_pcpd_steering_swap | model | tt | 3833 | 4481 | 648 | 1173 |
-| fault rx_pcpd_steering_swap | model | ss | 3833 | 4451 | 618 | 1171 |
-| fault rx_dline_swapped_bits | dline | ff | 4054 | 4216 | 162 | 303 |
-| fault rx_pcpd_steering_swap | model | ff | 4452 | 4719 | 267 | 1074 |
-
-The longest path is now the flow: it takes the logic bench's slot (the rows after the logic's) at
-1186 s and ends at 3831 s, after the lanes (their characterisation, training and two transistor
-runs of 56,570 Newton iterations each) and the model and pcpd benches that run behind them (nice
-10). The fault check starts after it; its longest chain is the steering fault's model bench, two
-corners at a time. This machine's speed moves by up to 40 % between runs for the same Newton
-iterations, so counts, not seconds, compare two runs. Where the time goes, what was changed and
-what at most 45 minutes would take: notes/ci-cost.md; the time stands in `signoff/pending`
+The model benches take the lanes' characterisations, and the dline benches and the lanes'
+characterisations share one delay-line sweep a corner (catrak/charshare.py), so the model benches
+end by 1,277 s and the flow, which takes the logic bench's slot, starts at 1,198 s. The flow is the
+longest chain (3,450 s on four threads; from about 3,455 s, when the last pcpd bench ends, it runs
+alone); the fault check follows it, its longest chain the steering fault's model bench (tt and ss
+side by side, then ff), whose patched cells it characterises in full. Every bench ends within 0.61
+of its `minutes`. The same commit's design in the run of ce7d9d8 gave every figure the same, in
+5,571 s, but CI failed there on a test that held a 2-CPU-second run to 30 s of wall time beside the
+benches (notes/ci-cost.md). This machine's speed moves by up to 40 % between runs for the same
+Newton iterations, so counts, not seconds, compare two runs. Where the time goes, what was changed
+and what at most 45 minutes would take: notes/ci-cost.md; the time stands in `signoff/pending`
 (ci_time).
 
 ## Plots
@@ -328,21 +255,24 @@ what at most 45 minutes would take: notes/ci-cost.md; the time stands in `signof
 Each names its run in its title.
 - `docs/channel_loss.png`: the 3 mm line's loss, 6 GHz marked (`python3 scripts/plot_channel.py`,
   tt, the channel model).
-- `docs/eye_tt.png`, `docs/eye_ss.png`: the eye at the sampler input (outp - outn) of the lane runs
-  above (`python3 scripts/plot_eye.py RUN_FOLDER "make wireload (lane), clone of ab88068"`,
-  transistors).
+- `docs/eye_tt.png`, `docs/eye_ss.png`: the eye at the sampler input (outp - outn) of the lanes of
+  the whole `.ci/run` of d7d9150 (`python3 scripts/plot_eye.py RUN/spec/lane/CORNER "whole .ci/run
+  of d7d9150"`, transistors).
 - `docs/bathtub_corners.png`, `docs/bathtub_tt.png`: the model's BER estimate against the sampling
-  point at tt, ss and ff (`python3 scripts/plot_bathtub.py FIT...`, the model on the lane runs' fits).
+  point at tt, ss and ff (`python3 scripts/plot_bathtub.py FIT...`, the model on the fits of the
+  lanes of that run, RUN/spec/lane/CORNER/char/fit.json).
 - `docs/model_eye_tt.png`, `docs/model_eye_ss.png`: the model's eye (`python3
-  scripts/plot_model_eye.py FIT`, the model on the lane runs' fits).
+  scripts/plot_model_eye.py FIT`, the model on the same fits).
 - `docs/training_ss.png`: the training sequence at ss, codes and votes over time
-  (`python3 scripts/plot_training.py RUN/train`, the logic on the model of the ss lane's fit).
+  (`python3 scripts/plot_training.py RUN/spec/lane/ss/train`, the logic on the model of the ss
+  lane's fit, in that run).
 - `docs/margins_wirescale.png`: eye height and width, timing margin, trimmed offset and lock error at
-  both wire scales and three corners (`make wireload-plot` on the three `make wireload` runs).
+  both wire scales and three corners (`make wireload-plot` on the three `make wireload` runs of
+  ab88068, whose rx_pcpd held d0 in a flip-flop: its title names them).
 - `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the
   run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE
-  scripts/plot_layout.py --run FOLDER` on the flow bench's run in the whole .ci/run of f92aa3d,
-  2,644 s on four threads).
+  scripts/plot_layout.py --run FOLDER` on the flow bench's run in the whole .ci/run of d7d9150,
+  3,450 s on four threads beside the lanes and the other benches).
 
 ## Set up and use
 

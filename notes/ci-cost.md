@@ -507,3 +507,216 @@ dline.json but for its shared_from; then catrak.dline.sweep called as the charac
 it, with the lane's fifteen-cell file, took it too. A first try of that check, with this module's
 text edited between the first bench's start and the second's, ran the sweep again in the second:
 the code's text is in the key.
+
+### The whole run of ce7d9d8 (the change above)
+
+`bash .ci/run` on a clean clone of ce7d9d8, with `../shared` beside it, an empty HOME and CI=true,
+nothing else running: **SIGNOFF PASS** (the lock, the spec check 35 of 35 items in 4,545 s, the
+fault check 3 of 3 in 1,020 s), `make datasheet` from the run, and the whole script ended at
+5,571 s (92.9 minutes), against 5,899 s for the spec check alone (and a fault check cut off at
+7,200 s) in CI's run of 90f0db0. Every figure of every bench equalled the run of cbe567e (lanes,
+model, training codes, rstfan). But CI failed: one test, `test_time_out_counts_cpu_seconds_and_keeps_a_log`,
+held a 2-CPU-second ngspice run to 30 s of wall time, and beside the benches it took 31 s; and
+the test process ran at nice 10 behind the benches for most of its 2,483 s, because a test called
+the model bench's main(), whose behind_lane() lowered the whole process's priority. And the tests'
+exit status was never written (`set -e` ended their subshell at the failure first), so the script
+said "exit status missing". Fixed in d7d9150: the test reads its child's CPU (1.8 to 3.0 s; alone
+2.00), tests/conftest.py keeps behind_lane() from renicing the test process, and the subshell
+writes the status whatever it is (`set +e`).
+
+Every bench and corner (start and end: seconds after `.ci/run` began, from signoff's
+command.log.cmd and command.log; CPU: the bench's own ngspice runs from their records, so a bench
+that took a shared result shows 0 and the bench that made it carries its CPU; the lanes' CPU
+holds their characterisation; minutes: the bench's limit in signoff/catrak.toml):
+
+| phase | bench | corner | start s | end s | wall s | ngspice CPU s | minutes | wall / limit |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| spec | sampler_mc | tt | 5 | 528 | 522 | 599 | 45 | 0.19 |
+| spec | sampler_mc | ff | 5 | 827 | 821 | 590 | 45 | 0.30 |
+| spec | sampler_mc | ss | 5 | 504 | 499 | 534 | 45 | 0.18 |
+| spec | dline | tt | 5 | 887 | 881 | 514 | 60 | 0.24 |
+| spec | dline | ss | 5 | 892 | 887 | 561 | 60 | 0.25 |
+| spec | lane | ff | 5 | 3052 | 3047 | 4230 | 110 | 0.46 |
+| spec | lane | ss | 6 | 2818 | 2812 | 3316 | 110 | 0.43 |
+| spec | lane | tt | 6 | 2956 | 2951 | 3522 | 110 | 0.45 |
+| spec | dline | ff | 504 | 994 | 490 | 0 | 60 | 0.14 |
+| spec | channel | tt | 528 | 543 | 15 | 0 | 30 | 0.01 |
+| spec | model | tt | 544 | 1241 | 697 | 0 | 110 | 0.11 |
+| spec | model | ss | 827 | 1221 | 395 | 0 | 110 | 0.06 |
+| spec | model | ff | 887 | 1283 | 396 | 0 | 110 | 0.06 |
+| spec | lane | ss_wirescale_2 | 892 | 3115 | 2223 | 3646 | 110 | 0.34 |
+| spec | logic | tt | 994 | 1344 | 350 | 0 | 30 | 0.19 |
+| spec | flow | tt | 1225 | 4550 | 3324 | 0 | 100 | 0.55 |
+| spec | pcpd | tt | 1246 | 3430 | 2185 | 645 | 60 | 0.61 |
+| spec | pcpd | ss | 1286 | 3417 | 2131 | 618 | 60 | 0.59 |
+| spec | pcpd | ff | 1345 | 3439 | 2095 | 662 | 60 | 0.58 |
+| spec | rstfan | tt | 2818 | 3152 | 334 | 258 | 30 | 0.19 |
+| spec | rstfan | ss | 2956 | 3209 | 252 | 222 | 30 | 0.14 |
+| spec | rstfan | ff | 3053 | 3312 | 260 | 245 | 30 | 0.14 |
+| spec | rstfan | ss_wirescale_2 | 3115 | 3338 | 223 | 218 | 30 | 0.12 |
+| fault logic_vote_sign | logic | tt | 4551 | 4838 | 287 | 0 | 30 | 0.16 |
+| fault rx_dline_swapped_bits | dline | ss | 4551 | 4859 | 308 | 479 | 60 | 0.09 |
+| fault rx_dline_swapped_bits | dline | tt | 4551 | 4835 | 283 | 416 | 60 | 0.08 |
+| fault rx_pcpd_steering_swap | model | tt | 4551 | 5249 | 698 | 1375 | 110 | 0.11 |
+| fault rx_pcpd_steering_swap | model | ss | 4551 | 5247 | 696 | 1347 | 110 | 0.11 |
+| fault rx_dline_swapped_bits | dline | ff | 4835 | 5088 | 253 | 491 | 60 | 0.07 |
+| fault rx_pcpd_steering_swap | model | ff | 5247 | 5569 | 322 | 1499 | 110 | 0.05 |
+
+What moved against the run of cbe567e (the same design and benches, the same machine a few hours
+earlier): the model benches ended at 1,221 to 1,283 s (they had not ended at 5,956 s), having
+waited 107 to 418 s for the lanes' characterisations; the dline benches at tt and ss made the
+sweeps that the lanes' characterisations took, and dline at ff took the lane's (994 s, against
+1,844 s); the logic bench started at 994 s (1,844 s) and the flow at 1,225 s (2,343 s); the lanes
+ended at 2,812 to 3,115 s (4,457 to 4,897 s). The flow is the longest chain: from 3,440 s, when
+the last pcpd bench ended, to 4,550 s it ran alone on its four threads. The fault check is
+1,020 s, its longest chain the steering fault's model bench (tt and ss side by side, 698 s, then
+ff, 322 s); those reruns characterise in full (their cells are patched, and each fault's rerun
+has its own store). Every bench ended within 0.61 of its limit (pcpd: 2,095 to 2,185 s of its 60
+minutes, niced behind the lanes).
+
+
+### The whole run of d7d9150 (CI green)
+
+The same, on a clean clone of d7d9150 (the fixes above): **SIGNOFF PASS**, exit 0, in 5,555 s
+(92.6 minutes): the tests beside the sign-off run, at full priority now, 566 passed in 1,120 s
+(2,483 s at nice 10 in the run before); the spec check 35 of 35 items in 4,640 s; the fault check
+3 of 3 in 906 s; every figure equal to the run of ce7d9d8 (lanes, training codes, model, flow:
+setup +0.0396 / +0.2425 ns and hold +0.0474 / +0.0199 ns at ss / ff, rstfan, pcpd, sampler_mc,
+dline). The lanes' characterisations took 887 to 942 s beside the other benches (642 s with
+doubled wires); the tt and ss lanes took their sweeps from the dline benches, the ff lane made its
+own and the dline bench at ff took it. Every bench ended within 0.61 of its limit.
+
+| phase | bench | corner | start s | end s | wall s | ngspice CPU s | minutes | wall / limit |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| spec | sampler_mc | ff | 8 | 816 | 807 | 567 | 45 | 0.30 |
+| spec | sampler_mc | ss | 8 | 499 | 491 | 514 | 45 | 0.18 |
+| spec | sampler_mc | tt | 8 | 529 | 520 | 584 | 45 | 0.19 |
+| spec | dline | ss | 8 | 862 | 854 | 526 | 60 | 0.24 |
+| spec | dline | tt | 8 | 847 | 839 | 483 | 60 | 0.23 |
+| spec | lane | ff | 9 | 3084 | 3075 | 4281 | 110 | 0.47 |
+| spec | lane | ss | 9 | 2760 | 2752 | 3285 | 110 | 0.42 |
+| spec | lane | tt | 9 | 2914 | 2905 | 3563 | 110 | 0.44 |
+| spec | dline | ff | 500 | 948 | 449 | 0 | 60 | 0.12 |
+| spec | channel | tt | 529 | 544 | 14 | 0 | 30 | 0.01 |
+| spec | model | tt | 544 | 1214 | 670 | 0 | 110 | 0.10 |
+| spec | model | ss | 816 | 1195 | 379 | 0 | 110 | 0.06 |
+| spec | model | ff | 848 | 1277 | 430 | 0 | 110 | 0.07 |
+| spec | lane | ss_wirescale_2 | 863 | 3084 | 2221 | 3540 | 110 | 0.34 |
+| spec | logic | tt | 949 | 1348 | 400 | 0 | 30 | 0.22 |
+| spec | flow | tt | 1198 | 4649 | 3450 | 0 | 100 | 0.58 |
+| spec | pcpd | tt | 1220 | 3433 | 2213 | 678 | 60 | 0.61 |
+| spec | pcpd | ss | 1281 | 3426 | 2145 | 649 | 60 | 0.60 |
+| spec | pcpd | ff | 1349 | 3455 | 2106 | 686 | 60 | 0.59 |
+| spec | rstfan | tt | 2761 | 3104 | 343 | 255 | 30 | 0.19 |
+| spec | rstfan | ss | 2914 | 3194 | 280 | 246 | 30 | 0.16 |
+| spec | rstfan | ff | 3084 | 3346 | 262 | 259 | 30 | 0.15 |
+| spec | rstfan | ss_wirescale_2 | 3084 | 3314 | 230 | 226 | 30 | 0.13 |
+| fault logic_vote_sign | logic | tt | 4650 | 4971 | 321 | 0 | 30 | 0.18 |
+| fault rx_pcpd_steering_swap | model | ss | 4650 | 5309 | 659 | 1212 | 110 | 0.10 |
+| fault rx_pcpd_steering_swap | model | tt | 4650 | 5312 | 662 | 1247 | 110 | 0.10 |
+| fault rx_dline_swapped_bits | dline | ss | 4651 | 4971 | 320 | 497 | 60 | 0.09 |
+| fault rx_dline_swapped_bits | dline | tt | 4651 | 4951 | 301 | 442 | 60 | 0.08 |
+| fault rx_dline_swapped_bits | dline | ff | 4951 | 5168 | 216 | 408 | 60 | 0.06 |
+| fault rx_pcpd_steering_swap | model | ff | 5310 | 5555 | 245 | 1114 | 110 | 0.04 |
+
+Where 45 minutes still lies: the flow's chain alone is 3,450 s here (1,926 s alone on four
+threads, notes/flow-time-logic-size.md) and starts at 1,198 s, when the eighth of the fifteen
+benches ahead of it ends; the fault check then adds its own chain of two model characterisations
+(906 s). Not tried: more threads for the flow (its placement and routing could come out
+otherwise, and its setup slack at ss is 0.0396 ns), a fault's rerun taking the spec check's
+shared results for the parts its patch leaves as they were (the store of a fault's rerun is its
+own).
+
+## Earlier whole runs: cbe567e (stopped) and f92aa3d (moved here from the README)
+
+The README's section "The whole run" gave these two runs before the run of d7d9150 took its place.
+
+**The run of this design (cbe567e, as far as it went).** `bash .ci/run` on a clean clone of cbe567e
+(the design of this commit; later commits change comments, documents, pending and the model
+bench's time-out only), with `../shared` beside it, an empty HOME and CI=true, nothing else running
+on the machine. At the machine's speed of that session the same decks cost about twice the CPU of
+the run of f92aa3d (sampler_mc at ss 683 CPU s against 330; the characterisation's front deck 4.48
+ms a Newton iteration), so the run could not end within that session, and it was stopped there.
+What it had reached (seconds after `.ci/run` began):
+- the tests: 549 passed, 383 s; the lock comparison passed;
+- the first eight benches started at 434 s; sampler_mc ended at 1,050 / 1,077 s (ss / tt); the lanes'
+  characterisations ended at about 1,320 s, and each trained every step with delay codes 64 / 45 / 57
+  (tt / ss / ff), trims 15 / 15, cal 7 / 6 / 7, before its two transistor runs;
+- the logic bench ran from 1,844 to 2,343 s: 61 cases, 0 failures, 0 unknown outputs;
+- the flow bench started at 2,343 s (1,186 s in the run of f92aa3d).
+- after global routing the flow's own report gave -37.53 ps of setup slack at ss with the 5 % derate,
+  at lock_chk's window count (its 18-bit ripple), which the commits after cbe567e rewrite as a
+  carry select (notes/flow-setup-vote-tree.md);
+- the four lanes' transistor runs ended at 4,457 to 4,897 s (transistors, 256 bits compared at each;
+  the lanes' figures.txt, read before the run was stopped; signoff's judgement of them was not
+  reached):
+
+  | lane figure | tt | ss | ff | ss, wires x2 |
+  |---|---|---|---|---|
+  | errors in 256 bits | 0 | 0 | 0 | 0 |
+  | eye height at the sampler input (mV) | 393.04 | 197.49 | 486.47 | 196.10 |
+  | eye width (UI) | 0.8750 | 0.7188 | 0.9375 | 0.7031 |
+  | lock error (ps) | 2.79 | 3.32 | 1.71 | 0.99 |
+  | energy (pJ/b) | 0.3237 | 0.2578 | 0.4198 | 0.2643 |
+  | model's eye (mV / UI; model) | 358.95 / 0.8799 | 190.17 / 0.7184 | 451.93 / 0.9441 | 186.83 / 0.7071 |
+  | agreement, height / width (%) | 8.67 / 0.56 | 3.71 / 0.05 | 7.10 / 0.71 | 4.73 / 0.56 |
+  | strobe TIE, lane / model (ps pp) | 9.86 / 10.90 | 15.64 / 16.16 | 5.90 / 5.34 | 15.33 / 16.15 |
+  | 1e-12 margin: model's own / with the lane's TIE and lock error (UI) | 0.604 / 0.585 | 0.331 / 0.288 | 0.774 / 0.744 | 0.197 / 0.323 |
+
+- rstfan at tt and ss ended (transistors; removal / recovery, worst of the 32 dividers, 12.56 / 69.17
+  ps and 18.11 / 62.45 ps, one release edge, 0 failed checks; without the two 0.15 fF local loads the
+  cell has since taken on rqa and rstlg);
+- the flow's detailed routing, the model benches (niced behind the lanes; model at tt still running
+  at 5,956 s), pcpd, and rstfan at ff and at ss with doubled wires had not ended when the run was
+  stopped at 5,978 s; no fault ran.
+
+
+`bash .ci/run` on a clean clone of commit f92aa3d (with `../shared` beside it and an empty HOME, on
+this machine's 8 cores): **SIGNOFF PASS**, exit 0, in **4720 s (78.7 minutes)**: the tests 141 s
+(478 passed), the lock comparison passed, the spec check 3686 s (32 of 32 items passed), the fault
+check 889 s (3 of 3 planted faults caught), then `make datasheet` from that run. ngspice's CPU,
+summed from the runs' records (`spice_runs.jsonl`: each run's CPU from wait4, its Newton
+iterations and time points): 24,616 s; the flow bench's about 6,100 CPU s more (its logs). Beside
+the run, and at the lowest priority once its lanes had ended, one flow run of the layout fault on a
+copy shared the cores; the steering fault's last model bench took 267 s against 175 s in the run of
+c5861f6 (4,300 s in all, the same benches). Every bench and corner (start and end: seconds after
+`.ci/run` began, from signoff's command.log.cmd and command.log; CPU: the bench's ngspice runs from
+their records; the logic bench runs Icarus and the flow OpenROAD, not ngspice):
+
+| phase | bench | corner | start s | end s | wall s | ngspice CPU s |
+|---|---|---|---:|---:|---:|---:|
+| spec | sampler_mc | ss | 145 | 442 | 297 | 330 |
+| spec | sampler_mc | tt | 145 | 460 | 315 | 371 |
+| spec | dline | ss | 145 | 851 | 706 | 393 |
+| spec | sampler_mc | ff | 145 | 840 | 695 | 367 |
+| spec | dline | tt | 145 | 822 | 677 | 363 |
+| spec | lane | tt | 145 | 2815 | 2669 | 3231 |
+| spec | lane | ff | 145 | 2842 | 2697 | 3314 |
+| spec | lane | ss | 145 | 2684 | 2539 | 3060 |
+| spec | dline | ff | 442 | 944 | 501 | 388 |
+| spec | channel | tt | 460 | 472 | 11 | 0 |
+| spec | model | tt | 472 | 3415 | 2943 | 1193 |
+| spec | model | ss | 822 | 3403 | 2581 | 1159 |
+| spec | model | ff | 840 | 3490 | 2650 | 1226 |
+| spec | lane | ss_wirescale_2 | 851 | 2888 | 2036 | 3044 |
+| spec | logic | tt | 944 | 1185 | 242 | 0 |
+| spec | flow | tt | 1186 | 3831 | 2645 | 0 |
+| spec | pcpd | tt | 2684 | 3664 | 980 | 552 |
+| spec | pcpd | ss | 2815 | 3660 | 845 | 526 |
+| spec | pcpd | ff | 2843 | 3669 | 827 | 547 |
+| fault logic_vote_sign | logic | tt | 3833 | 4145 | 312 | 0 |
+| fault rx_dline_swapped_bits | dline | tt | 3833 | 4054 | 221 | 407 |
+| fault rx_dline_swapped_bits | dline | ss | 3833 | 4055 | 222 | 424 |
+| fault rx_pcpd_steering_swap | model | tt | 3833 | 4481 | 648 | 1173 |
+| fault rx_pcpd_steering_swap | model | ss | 3833 | 4451 | 618 | 1171 |
+| fault rx_dline_swapped_bits | dline | ff | 4054 | 4216 | 162 | 303 |
+| fault rx_pcpd_steering_swap | model | ff | 4452 | 4719 | 267 | 1074 |
+
+The longest path is now the flow: it takes the logic bench's slot (the rows after the logic's) at
+1186 s and ends at 3831 s, after the lanes (their characterisation, training and two transistor
+runs of 56,570 Newton iterations each) and the model and pcpd benches that run behind them (nice
+10). The fault check starts after it; its longest chain is the steering fault's model bench, two
+corners at a time. This machine's speed moves by up to 40 % between runs for the same Newton
+iterations, so counts, not seconds, compare two runs. Where the time goes, what was changed and
+what at most 45 minutes would take: notes/ci-cost.md; the time stands in `signoff/pending`
+(ci_time).

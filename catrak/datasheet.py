@@ -10,8 +10,8 @@ training's train/train.log and train/raw.json).
 
 No figure is typed in here. Every number in the datasheet is read from those files (a figure that no
 bench of the run printed is written "not printed by the run"); the prose comes from the project's
-own sources (README.md, the cells' .subckt lines, rtl/ headers, signoff/pending, the configuration's
-rows). The rows of table.md are matched to the configuration's [[spec]] rows by their `about` text.
+own sources (README.md, the cells' .subckt lines, rtl/ headers, signoff/pending, notes/assumed.txt,
+the configuration's rows). The rows of table.md are matched to the configuration's [[spec]] rows by their `about` text.
 
 It fails (exit 1, a message on stderr, no file written) when the run folder, values.csv or table.md
 is missing or garbled, when a row of one is not in the other or in the configuration, or when a
@@ -364,6 +364,29 @@ def pending_rows():
         if ln.strip() and not ln.startswith("#"):
             k, _, r = ln.partition("  ")
             out.append((k.strip(), r.strip()))
+    return out
+
+
+def assumed_rows(path=None):
+    """notes/assumed.txt -> [(key, text)]: what the design assumes and does not simulate, one row
+    a line (KEY, two spaces, text; lines starting with # are comments). A missing file, a line
+    without its two-space separator or a key given twice fails."""
+    path = Path(path) if path else ROOT / "notes" / "assumed.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path} missing")
+    out, seen = [], set()
+    for n, ln in enumerate(path.read_text().splitlines(), start=1):
+        if not ln.strip() or ln.startswith("#"):
+            continue
+        k, sep, r = ln.partition("  ")
+        if not sep or not k.strip() or " " in k.strip() or not r.strip():
+            raise DatasheetError(f"{path}:{n}: not a row (KEY, two spaces, text)")
+        if k in seen:
+            raise DatasheetError(f"{path}:{n}: {k} given twice")
+        seen.add(k)
+        out.append((k.strip(), r.strip()))
+    if not out:
+        raise DatasheetError(f"{path}: no rows")
     return out
 
 
@@ -810,6 +833,16 @@ def write(run, out, config, commit=None, command=None):
         if item not in done:
             w(f"- {item}")
             done.add(item)
+    w("")
+
+    # disclosures
+    w("## Assumed and not simulated")
+    w("")
+    w("What the design assumes, and what no bench simulates, with its figures and their runs "
+      "(notes/assumed.txt, one row each; these are no open items, and no row of the run's table "
+      "reads them):")
+    w("")
+    L.extend(md_table(["key", "what and why"], assumed_rows()))
     w("")
 
     # not met

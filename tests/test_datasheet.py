@@ -230,3 +230,30 @@ def test_an_unmet_row_needs_its_figure(run, tmp_path):
     v = run / "spec" / "values.csv"
     v.write_text("".join(ln for ln in v.read_text().splitlines(True) if not ln.startswith("track,")))
     fails(run, tmp_path, "values.csv has no value for row track")
+
+
+def test_assumed_rows_known_answer_and_in_the_datasheet(run, tmp_path):
+    p = tmp_path / "assumed.txt"
+    p.write_text("# a comment\n\nnoise  no noise is simulated, 1 mV assumed\nbuf  the .cdl buffer\n")
+    assert datasheet.assumed_rows(p) == [("noise", "no noise is simulated, 1 mV assumed"),
+                                         ("buf", "the .cdl buffer")]
+    text = make(run, tmp_path / "ds.md")
+    part = text.split("## Assumed and not simulated")[1].split("## What is not met")[0]
+    for key, _ in datasheet.assumed_rows():
+        assert f"| {key} |" in part
+    # and none of them is in the list of what is not met
+    unmet = text.split("## What is not met")[1]
+    assert not [k for k, _ in datasheet.assumed_rows() if f"| {k} |" in unmet]
+
+
+@pytest.mark.parametrize("body, why", [(None, "missing"), ("", "no rows"),
+                                       ("noise no separator\n", "not a row"),
+                                       ("noise  a\nnoise  b\n", "twice"),
+                                       ("two words  a\n", "not a row"),
+                                       ("noise  \n", "not a row")])
+def test_assumed_rows_missing_or_garbled_fail(tmp_path, body, why):
+    p = tmp_path / "assumed.txt"
+    if body is not None:
+        p.write_text(body)
+    with pytest.raises(datasheet.DatasheetError, match=why):
+        datasheet.assumed_rows(p)

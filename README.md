@@ -83,7 +83,10 @@ d7d9150 reached it: every one of the 35 items (the specification's rows and the 
 met, and 3 of 3 planted faults caught. The layout's fault (tests/faults/flow_route_end_iteration.patch) reruns the whole flow, so
 it runs with `--release` only, and that release run has not been run yet. `signoff/pending` lists
 what the project still counts as open (no sign-off item among them): the time of the whole run,
-the release, and blocks and figures not built.
+the release, and blocks and figures not built. What the design assumes and no bench simulates
+(sampler noise, the strobe receiver's offset, temperature drift, the detector's d0 band, the kit's
+.cdl buffers in block benches, how the word crossing is timed) is in notes/assumed.txt, which the
+datasheet shows as "Assumed and not simulated".
 
 The table's figures come from the whole `.ci/run` of commit d7d9150 on a clean clone (section "The
 whole run"). Transistor figures are pre-layout schematic cells in ngspice
@@ -98,7 +101,7 @@ BUFx4 taken from the kit's SPICE netlist (`asap7sc7p5t_28_R.sp`, the layout's ex
 signoff takes for benches of kind models; `BUFx4_ASAP7_75t_R_sp`), in the lane and in the
 characterisation's TX decks alike. The RTL streams' and the fifteen bench drivers' BUFx2 stay on
 the schematic netlist (.cdl): fifteen extracted copies stalled ngspice (notes/lane-kit-buffer-pex.md;
-pending kit_buffer_cdl). tx_ser8 and tx_dqs run from their own ideal supplies (Vser and Vsers at
+notes/assumed.txt, kit_buffer_cdl). tx_ser8 and tx_dqs run from their own ideal supplies (Vser and Vsers at
 vdd), not from pdn_tx, which feeds the drivers. The serialiser's last 2:1 makes the even and odd
 bits as long as clk6g's high and low halves; with the .sp buffer at ss the bits launched on the
 rising edge are about 3.3 ps longer than a UI at dout, and the same at the receiver amplifier's

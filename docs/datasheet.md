@@ -505,7 +505,7 @@ The lane's printed figures of how its words were put together: the comparison's 
 
 ![the routed logic](logic_layout.png)
 
-`docs/logic_layout.png`: `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE scripts/plot_layout.py --run FOLDER` on the flow bench's run in the whole .ci/run of f92aa3d, 2,644 s on four threads).
+`docs/logic_layout.png`: `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE scripts/plot_layout.py --run FOLDER` on the flow bench's run in the whole .ci/run of d7d9150, 3,450 s on four threads beside the lanes and the other benches).
 
 ## Per-block characterisation
 
@@ -671,13 +671,26 @@ Leaf cells of tx_ser8, tx_dqs and rx_dmx4: no figure of their own in the run.
 
 The plots under docs/ and what README.md says of each (the script that drew it and the run it drew; each plot names its run in its title):
 
-- `docs/bathtub_corners.png`, `docs/bathtub_tt.png`: the model's BER estimate against the sampling point at tt, ss and ff (`python3 scripts/plot_bathtub.py FIT...`, the model on the lane runs' fits).
+- `docs/bathtub_corners.png`, `docs/bathtub_tt.png`: the model's BER estimate against the sampling point at tt, ss and ff (`python3 scripts/plot_bathtub.py FIT...`, the model on the fits of the lanes of that run, RUN/spec/lane/CORNER/char/fit.json).
 - `docs/channel_loss.png`: the 3 mm line's loss, 6 GHz marked (`python3 scripts/plot_channel.py`, tt, the channel model).
-- `docs/eye_tt.png`, `docs/eye_ss.png`: the eye at the sampler input (outp - outn) of the lane runs above (`python3 scripts/plot_eye.py RUN_FOLDER "make wireload (lane), clone of ab88068"`, transistors).
-- `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE scripts/plot_layout.py --run FOLDER` on the flow bench's run in the whole .ci/run of f92aa3d, 2,644 s on four threads).
-- `docs/margins_wirescale.png`: eye height and width, timing margin, trimmed offset and lock error at both wire scales and three corners (`make wireload-plot` on the three `make wireload` runs).
-- `docs/model_eye_tt.png`, `docs/model_eye_ss.png`: the model's eye (`python3 scripts/plot_model_eye.py FIT`, the model on the lane runs' fits).
-- `docs/training_ss.png`: the training sequence at ss, codes and votes over time (`python3 scripts/plot_training.py RUN/train`, the logic on the model of the ss lane's fit).
+- `docs/eye_tt.png`, `docs/eye_ss.png`: the eye at the sampler input (outp - outn) of the lanes of the whole `.ci/run` of d7d9150 (`python3 scripts/plot_eye.py RUN/spec/lane/CORNER "whole .ci/run of d7d9150"`, transistors).
+- `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE scripts/plot_layout.py --run FOLDER` on the flow bench's run in the whole .ci/run of d7d9150, 3,450 s on four threads beside the lanes and the other benches).
+- `docs/margins_wirescale.png`: eye height and width, timing margin, trimmed offset and lock error at both wire scales and three corners (`make wireload-plot` on the three `make wireload` runs of ab88068, whose rx_pcpd held d0 in a flip-flop: its title names them).
+- `docs/model_eye_tt.png`, `docs/model_eye_ss.png`: the model's eye (`python3 scripts/plot_model_eye.py FIT`, the model on the same fits).
+- `docs/training_ss.png`: the training sequence at ss, codes and votes over time (`python3 scripts/plot_training.py RUN/spec/lane/ss/train`, the logic on the model of the ss lane's fit, in that run).
+
+## Assumed and not simulated
+
+What the design assumes, and what no bench simulates, with its figures and their runs (notes/assumed.txt, one row each; these are no open items, and no row of the run's table reads them):
+
+| key | what and why |
+|---|---|
+| sampler_noise | no noise, aperture or metastability figure of rx_sa is simulated (ngspice's devices are silent in transient); the model assumes 1 mV rms sampler noise and 0.3 ps rms random jitter (model/assumed.py) |
+| strobe_offset | the strobe receiver has no offset trim or duty correction; its rx_amp offset turns into about 0.75 ps an edge a sigma at tt (1.1 ps at ss, estimated); cki's duty error (+0.89 / -0.60 / +1.09 ps at tt / ss / ff in the lanes' characterisation with the TX clock's BUFx4 from the kit's .sp, `signoff sim ... lane --at wirescale=1` on the tree of 86c00eb; -0.8 / -5.7 / +0.5 ps with the .cdl cell in the whole .ci/run of d5ecad8) is a term of the model's timing budget |
+| temperature_drift | the model's tracking run ramps the supply only; the characterisation's temperature figures (dq_ps_per_c, dqs_ps_per_c) are not measured in the sign-off run (the option exists: --temp-step); the word crossing's stated drift (rtl/catrak_crossing.sv) takes the strobe path's change over 0 to 100 C as an estimate (0.365 ps/C from a partial run at tt, scaled to ss and ff by their supply coefficients), not from a measurement at each corner |
+| pcpd_d0_aperture | rx_pcpd's d0 latch decides at about the even sampler's instant and takes the window's own edge for edges up to 1.0 to 2.6 ps into the samplers' UI, as measured 1 ps apart by the pcpd bench's band deck and vote groups (ps after the even sampler's instant, first..last wrong (count); 0101: tt 0.18..2.14 (3), ss 0.29..2.55 (6), ff 0.16..1.87 (4); 1010: tt 0.03..1.03 (2), ss none, ff 0.06..2.07 (5); d0 right from 2.0 to 3.5 ps on; figures d0_wrong_*, d0_right_after_*, d0_read_step_*; `signoff sim signoff/catrak.toml pcpd --corner X` on d32f53b). Such a window votes early, as the edge is (none of them voted against its null), but its v(cm) - v(cp) is the mirror of the edge's (0101 at tt: +278 to +296 mV against -309 mV 1 ps later with d0 right), and in a first try with the band points inside the vote groups one of them at ss, code 0, 2.22 ps into the UI, voted late (v(cm) - v(cp) -7.8 mV); the band deck runs at code 8 only. A latch's aperture (about 1 ps) sits where the previous edge at the end of the UI and the window's edge at its start coincide; the sizes put the band at the start (notes/rx_pcpd-d0-previous-edge.md, six recorded tries). The outside sweep's 1010 band at 9 to 10 ps at ss is not seen in the project's deck: d0 right at every falling edge from 0.67 ps on, 1 ps apart With every wire load doubled at ss (`signoff sim signoff/catrak.toml pcpd --corner ss --at wirescale=2`, a run outside sign-off, whose pcpd bench runs with the wires as drawn) the band spans 0.94 to 15.70 ps after the even sampler's instant for rising edges and 0.04 to 12.00 ps for falling ones, three falling windows in it voted against their null (d0_wrong_vote_misses_fall = 3), and pd_vote_cal read 44.35 ps (at most 2) from the cal points in it; the characterisation leaves such points out (catrak/pcpd.py cal_null), and at the codes the lane trained there a DQ edge at lock lies at least 22 ps clear of the band (notes/lane-wl2-cal-table.md) |
+| kit_buffer_cdl | the lane's TX clock and the characterisation's TX decks (char_tx, char_strobe) take the kit's BUFx4 from its SPICE netlist (.sp, as BUFx4_ASAP7_75t_R_sp; lock_error 0.98 / 3.88 / 1.87 ps at tt / ss / ff with it, `signoff sim signoff/catrak.toml lane --at wirescale=1` on the tree of 86c00eb), but the kit's BUFx4 in the block benches bench/tb_tx_ser8.sp (tx_ser8's clock) and bench/tb_rx_dmx4.sp in the characterisation's front deck (the samplers' clock stand-in) and in the start-state bench catrak/framing.py (cki and ckib, and its reset's BUFx2) is still the .cdl cell, and the RTL streams' and the fifteen bench drivers' BUFx2 stay on the .cdl, where fifteen extracted copies stalled ngspice (notes/lane-kit-buffer-pex.md); the doubled-wire lane ran with the .sp clock buffer in the whole .ci/run of 98d6a54 (0 errors, 196.1 mV, 0.703 UI; its calibration failed there, which the characterisation's cal table caused: on c74b3b0 it trained every step and locked 0.99 ps from its eye centre, notes/lane-wl2-cal-table.md); the rstfan bench (bench/tb_rx_rstfan.sp: the strobe's BUFx4 and the request's BUFx2) and the serialiser deck char_ser's word buffers take the .cdl cells too (char_ser's clock buffer is the .sp one) |
+| word_crossing | the sixteen bits' words cross into clk through one word_fifo (four words of 384 bits, each with a lap bit; a read point that counts on its own, re-centred once the strobe runs after reset and again by the sequencer before VERIFY, or by CTRL bit 4; a lost word or a word read before its write flagged as rx_err, sticky in ERR bit 4), carrying 800 ps of drift each way against the 551 ps that the design's own figures add up to at ss (rtl/catrak_crossing.sv, rtl/word_fifo.sv, notes/logic-fifo-drift.md; cocotb benches xfifo and cross, each sampled on the capturing edge), and flow/catrak_top.sdc bounds every crossing path (set_max_delay 400 ps into the synchronisers, one logic period from the memory, two rck periods from the words into the memory); the lane's transistor run feeds rx_last2to1 alone, not the crossing |
 
 ## What is not met
 
@@ -687,17 +700,11 @@ What is not met or not built (signoff/pending, one row each):
 
 | key | reason |
 |---|---|
-| release | `signoff run signoff/catrak.toml --release` has not been run: it is a whole run of its own (the .ci/run of c5861f6, with the flow bench, took about 76 minutes to the end of its spec and fault checks), and the rows below are open |
+| release | `signoff run signoff/catrak.toml --release` has not been run: it is a whole run of its own (the whole .ci/run of d7d9150 took about 93 minutes without the layout fault, which reruns the whole flow: 3,450 s of wall time in that run, on four threads beside the other benches), and the rows below are open |
 | fault_layout | the layout's fault is tests/faults/flow_route_end_iteration.patch (the detailed router's iteration limit left in flow/config.mk at 1), in signoff/catrak.toml with release = true: it reruns the whole flow, so `signoff run` (and so .ci/run) leaves it out and only the release run judges it; signoff has not run it yet (row release); on a copy of f92aa3d, python3 -m catrak.flow --jobs 4 with the patch printed route_violations = 474 and exited 0, so flow_routed fails with a figure. The first layout fault, the core utilisation typed as 300, stopped the flow at placement with no figure: signoff takes a crash for no catch, and the whole .ci/run of c5861f6 failed on it (faults 3 of 4; notes/flow-fault-needs-a-figure.md) |
-| ci_time | the whole .ci/run of f92aa3d on a clean clone (SIGNOFF PASS) took 4720 s (78.7 minutes) on this machine's 8 cores, and that of c5861f6 (the same benches) 4300 s, against the 30 minutes aimed at and 45 at most; the run is CPU-bound (ngspice 24,616 CPU s and the flow about 6,100 in the run of f92aa3d: at every core busy at least 64 minutes), and at most 45 minutes needs about a quarter less simulation with every row, corner, fault, sample and compared bit kept, which is not found (the cuts and what was tried and not used: notes/ci-cost.md). The machine's speed moves between runs for the same work: in the whole .ci/run of cbe567e (the design of this commit but for comments, documents and the model bench's time-out), the sampler_mc bench at ss took 683 CPU s against 330 in the run of f92aa3d for the same decks, and the characterisation's front deck 4.48 ms a Newton iteration against 1.7 at a load of 3 to 6 in the run that notes/ci-cost.md tabulates; at that speed the tests took 434 s, the lanes' characterisation ended at about 1,320 s and the flow had not started at 1,820 s, so that run would need about twice the time of the run of f92aa3d, beyond CI's 7,200 s; it was stopped at 5,978 s with the lanes ended and the flow still in detailed routing (README, "The whole run") |
-| characterise_time | the characterisation runs its parts beside its decks on up to 8 ngspice: alone at tt it took 269 s (make lane on a clean clone of 6d39266) and 299 s (python3 -m catrak.characterise), within the 5 minutes aimed at, and 405 s wall (1194 CPU s) on 3 ngspice at a load of 3 to 6 (29dd72b, notes/ci-cost.md); in the whole run of 93f1698, side by side with the other benches, a lane's characterisation and training took 972 to 1016 s before its transistor runs started (bench start at 116 s, lane runs at 1088 to 1132 s; 435 s for the doubled-wire lane, which started at 1010 s), and the model benches', behind the lanes, 2074 to 2473 s wall a bench; its longest parts are the delay line's sweep and the detector's main deck; in the whole .ci/run of cbe567e, at that session's slower speed, a lane's characterisation ran from 434 s to about 1,320 s (its new strobe crosstalk deck strobe_xt 114 CPU s at tt) |
+| ci_time | the whole .ci/run of d7d9150 on a clean clone (SIGNOFF PASS, exit 0) took 5,555 s (92.6 minutes) on this machine's 8 cores, against the 30 minutes aimed at and 45 at most: the tests beside the sign-off run (1,120 s), the spec check 4,640 s, the fault check 906 s; CI's own run of 90f0db0 had passed its spec check in 5,899 s and was stopped at its limit of 7,200 s in the fault check, before the model bench took the lanes' characterisations and the dline bench shared their sweeps (catrak/charshare.py) and the tests ran beside the sign-off run. The run is CPU-bound until the lanes end (about 3,100 s), then waits on the flow's chain (3,450 s on four threads from 1,198 s) and on the fault check's (the steering fault's model bench, whose patched cells it characterises in full, two corners at a time); at most 45 minutes would need the flow's chain and the fault check's both much shorter, which is not found (notes/ci-cost.md). The machine's speed moves by up to 40 % between runs for the same work |
+| characterise_time | the characterisation runs its parts beside its decks on up to 8 ngspice: alone at tt it took 269 s (make lane on a clean clone of 6d39266) and 299 s (python3 -m catrak.characterise), within the 5 minutes aimed at, and 405 s wall (1194 CPU s) on 3 ngspice at a load of 3 to 6 (29dd72b, notes/ci-cost.md); in the whole run of 93f1698, side by side with the other benches, a lane's characterisation and training took 972 to 1016 s before its transistor runs started (bench start at 116 s, lane runs at 1088 to 1132 s; 435 s for the doubled-wire lane, which started at 1010 s), and the model benches', behind the lanes, 2074 to 2473 s wall a bench; its longest parts are the delay line's sweep and the detector's main deck; in the whole .ci/run of cbe567e, at that session's slower speed, a lane's characterisation ran from 434 s to about 1,320 s (its new strobe crosstalk deck strobe_xt 114 CPU s at tt); in the whole .ci/run of d7d9150 a lane's characterisation took 887 to 942 s beside the other benches (642 s with doubled wires, which started at 892 s), and the model benches took the lanes' characterisations (catrak.charshare), so the model bench runs one only alone or in a fault's rerun (the steering fault's: 322 s at ff alone, 696 to 698 s for tt and ss side by side) |
 | pcpd_up_demux | the detector's up reaches the logic deserialised like the odd data in the model and the logic; in the transistor lane up is read from its pin by the analysis, with no transistor deserialiser |
-| sampler_noise | no noise, aperture or metastability figure of rx_sa is simulated (ngspice's devices are silent in transient); the model assumes 1 mV rms sampler noise and 0.3 ps rms random jitter (model/assumed.py) |
-| strobe_offset | the strobe receiver has no offset trim or duty correction; its rx_amp offset turns into about 0.75 ps an edge a sigma at tt (1.1 ps at ss, estimated); cki's duty error (+0.89 / -0.60 / +1.09 ps at tt / ss / ff in the lanes' characterisation with the TX clock's BUFx4 from the kit's .sp, `signoff sim ... lane --at wirescale=1` on the tree of 86c00eb; -0.8 / -5.7 / +0.5 ps with the .cdl cell in the whole .ci/run of d5ecad8) is a term of the model's timing budget |
-| temperature_drift | the model's tracking run ramps the supply only; the characterisation's temperature figures (dq_ps_per_c, dqs_ps_per_c) are not measured in the sign-off run (the option exists: --temp-step); the word crossing's stated drift (rtl/catrak_crossing.sv) takes the strobe path's change over 0 to 100 C as an estimate (0.365 ps/C from a partial run at tt, scaled to ss and ff by their supply coefficients), not from a measurement at each corner |
-| pcpd_d0_aperture | rx_pcpd's d0 latch decides at about the even sampler's instant and takes the window's own edge for edges up to 1.0 to 2.6 ps into the samplers' UI, as measured 1 ps apart by the pcpd bench's band deck and vote groups (ps after the even sampler's instant, first..last wrong (count); 0101: tt 0.18..2.14 (3), ss 0.29..2.55 (6), ff 0.16..1.87 (4); 1010: tt 0.03..1.03 (2), ss none, ff 0.06..2.07 (5); d0 right from 2.0 to 3.5 ps on; figures d0_wrong_*, d0_right_after_*, d0_read_step_*; `signoff sim signoff/catrak.toml pcpd --corner X` on d32f53b). Such a window votes early, as the edge is (none of them voted against its null), but its v(cm) - v(cp) is the mirror of the edge's (0101 at tt: +278 to +296 mV against -309 mV 1 ps later with d0 right), and in a first try with the band points inside the vote groups one of them at ss, code 0, 2.22 ps into the UI, voted late (v(cm) - v(cp) -7.8 mV); the band deck runs at code 8 only. A latch's aperture (about 1 ps) sits where the previous edge at the end of the UI and the window's edge at its start coincide; the sizes put the band at the start (notes/rx_pcpd-d0-previous-edge.md, six recorded tries). The outside sweep's 1010 band at 9 to 10 ps at ss is not seen in the project's deck: d0 right at every falling edge from 0.67 ps on, 1 ps apart With every wire load doubled at ss (`signoff sim signoff/catrak.toml pcpd --corner ss --at wirescale=2`, a run outside sign-off, whose pcpd bench runs with the wires as drawn) the band spans 0.94 to 15.70 ps after the even sampler's instant for rising edges and 0.04 to 12.00 ps for falling ones, three falling windows in it voted against their null (d0_wrong_vote_misses_fall = 3), and pd_vote_cal read 44.35 ps (at most 2) from the cal points in it; the characterisation leaves such points out (catrak/pcpd.py cal_null), and at the codes the lane trained there a DQ edge at lock lies at least 22 ps clear of the band (notes/lane-wl2-cal-table.md) |
-| kit_buffer_cdl | the lane's TX clock and the characterisation's TX decks (char_tx, char_strobe) take the kit's BUFx4 from its SPICE netlist (.sp, as BUFx4_ASAP7_75t_R_sp; lock_error 0.98 / 3.88 / 1.87 ps at tt / ss / ff with it, `signoff sim signoff/catrak.toml lane --at wirescale=1` on the tree of 86c00eb), but the kit's BUFx4 in the block benches bench/tb_tx_ser8.sp (tx_ser8's clock) and bench/tb_rx_dmx4.sp in the characterisation's front deck (the samplers' clock stand-in) and in the start-state bench catrak/framing.py (cki and ckib, and its reset's BUFx2) is still the .cdl cell, and the RTL streams' and the fifteen bench drivers' BUFx2 stay on the .cdl, where fifteen extracted copies stalled ngspice (notes/lane-kit-buffer-pex.md); the doubled-wire lane ran with the .sp clock buffer in the whole .ci/run of 98d6a54 (0 errors, 196.1 mV, 0.703 UI; its calibration failed there, which the characterisation's cal table caused: on c74b3b0 it trained every step and locked 0.99 ps from its eye centre, notes/lane-wl2-cal-table.md); the rstfan bench (bench/tb_rx_rstfan.sp: the strobe's BUFx4 and the request's BUFx2) and the serialiser deck char_ser's word buffers take the .cdl cells too (char_ser's clock buffer is the .sp one) |
-| word_crossing | the sixteen bits' words cross into clk through one word_fifo (four words of 384 bits, each with a lap bit; a read point that counts on its own, re-centred once the strobe runs after reset and again by the sequencer before VERIFY, or by CTRL bit 4; a lost word or a word read before its write flagged as rx_err, sticky in ERR bit 4), carrying 800 ps of drift each way against the 551 ps that the design's own figures add up to at ss (rtl/catrak_crossing.sv, rtl/word_fifo.sv, notes/logic-fifo-drift.md; cocotb benches xfifo and cross, each sampled on the capturing edge), and flow/catrak_top.sdc bounds every crossing path (set_max_delay 400 ps into the synchronisers, one logic period from the memory, two rck periods from the words into the memory); the lane's transistor run feeds rx_last2to1 alone, not the crossing |
 | strobe_spine_driver | the sixteen bits' strobe wire (dqs_i on a spine to sixteen dqs_dist, about 150 um at 10 um pitch: 54 fF of wire at tt, 92 fF at ss with every wire load doubled, cells/rx_rstfan.sp's geometry) has no designed driver: with rx_dline's own output stage (sized for 31.5 fF) the rstfan bench's dqs_i reached only 0.51 V at ss with doubled wires and the far bits' clocks stood still, so that bench drives the spine from a stand-in three times stronger (notes/rx-rstfan-sixteen-bit-release.md); the lane loads the strobe with c15bits = 30 fF, which holds about 6 fF of wire, and the model holds no skew of the sixteen bits' strobe (12 to 33 ps over the spine in the rstfan bench) |
-| model_eye_bound | the model's peak-distortion eye now takes the lane's edges (the serialiser's even/odd bits of UI +- 2 dcd, the supply droop's edge movement; model/eye.py, notes/model-eye-bound.md); in the lanes of the whole .ci/run of cbe567e (transistors, 256 bits) it is no taller than the lane's at any corner (358.95 / 190.17 / 451.93 / 186.83 mV against 393.04 / 197.49 / 486.47 / 196.10 at tt / ss / ff / ss with every wire load doubled) and no wider at ss (0.7184 UI against 0.7188), but still wider at tt, ff and ss with doubled wires by 0.41 / 0.55 / 0.33 ps (0.8799 / 0.9441 / 0.7071 UI against 0.8750 / 0.9375 / 0.7031; the lane's eye reads 64 delays a UI, 1.3 ps apart): the rest is the serialiser's dout edges by polarity and data history, which the 1010 deck cannot see; the PRBS7 serialiser deck that measures them (bench/char_ser.sp, characterise --ser) closed every corner on the stored fits (ff equal within 0.01 ps) but is not in the default characterisation: at ff its operating point failed, its start from the latches' states gave 7 wrong dout bits of 133, all in the first 70, cause not found, and it costs about 650 CPU s a characterisation |
-| wl2_timing_margin | with every wire load doubled at ss the model's own 1e-12 timing margin (model.timing_margin_ui, the same estimate that the stretch row timing_margin_1e12 holds to 0.25 UI at the corners' own wire loads) is 0.197 UI, below 0.25, in the lane of the whole .ci/run of cbe567e (model: its strobe crosstalk, its own lock error of about 5.6 ps there and the serialiser's even/odd distortion); with the lane's measured strobe TIE and lock error in place of the model's it is 0.323 UI (lane.timing_margin_ui); no locked row reads the margin with doubled wires (make wireload prints it) |
+| model_eye_bound | the model's peak-distortion eye now takes the lane's edges (the serialiser's even/odd bits of UI +- 2 dcd, the supply droop's edge movement; model/eye.py, notes/model-eye-bound.md); in the lanes of the whole .ci/run of d7d9150 (the same figures as in that of cbe567e) (transistors, 256 bits) it is no taller than the lane's at any corner (358.95 / 190.17 / 451.93 / 186.83 mV against 393.04 / 197.49 / 486.47 / 196.10 at tt / ss / ff / ss with every wire load doubled) and no wider at ss (0.7184 UI against 0.7188), but still wider at tt, ff and ss with doubled wires by 0.41 / 0.55 / 0.33 ps (0.8799 / 0.9441 / 0.7071 UI against 0.8750 / 0.9375 / 0.7031; the lane's eye reads 64 delays a UI, 1.3 ps apart): the rest is the serialiser's dout edges by polarity and data history, which the 1010 deck cannot see; the PRBS7 serialiser deck that measures them (bench/char_ser.sp, characterise --ser) closed every corner on the stored fits (ff equal within 0.01 ps) but is not in the default characterisation: at ff its operating point failed, its start from the latches' states gave 7 wrong dout bits of 133, all in the first 70, cause not found, and it costs about 650 CPU s a characterisation |
+| wl2_timing_margin | with every wire load doubled at ss the model's own 1e-12 timing margin (model.timing_margin_ui, the same estimate that the stretch row timing_margin_1e12 holds to 0.25 UI at the corners' own wire loads) is 0.197 UI, below 0.25, in the lane of the whole .ci/run of d7d9150 (the same figures as in that of cbe567e) (model: its strobe crosstalk, its own lock error of about 5.6 ps there and the serialiser's even/odd distortion); with the lane's measured strobe TIE and lock error in place of the model's it is 0.323 UI (lane.timing_margin_ui); no locked row reads the margin with doubled wires (make wireload prints it) |

@@ -89,4 +89,4 @@ the null lies 13 to 28 ps after dqs_q, so a DQ edge at lock is at least 22 ps cl
 The lane's DQ jitter there is 31 ps peak to peak, so by that estimate the band moves no lock
 point. Still, three
 falling windows in the band voted against their null (d0_wrong_vote_misses_fall = 3), and
-pcpd_d0_aperture in signoff/pending holds the band at wirescale 1 only.
+pcpd_d0_aperture in notes/assumed.txt (the datasheet's "Assumed and not simulated") holds the band at wirescale 1 only.

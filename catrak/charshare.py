@@ -61,18 +61,15 @@ def store_dir(sig_dir=None, environ=None):
     the folder above its nearest "spec" folder; None by hand (no $SIGNOFF_HEADER), or when no
     folder above is named "spec"."""
     env = os.environ if environ is None else environ
-    if not env.get("SIGNOFF_HEADER"):
+    run = sig_dir or env.get("SIGNOFF_DIR")
+    if not env.get("SIGNOFF_HEADER") or not run:
         return None
-    d = os.path.abspath(sig_dir or env.get("SIGNOFF_DIR") or "")
-    if not (sig_dir or env.get("SIGNOFF_DIR")):
-        return None
-    while True:
-        parent = os.path.dirname(d)
-        if parent == d:
-            return None
+    d = os.path.abspath(run)
+    while os.path.dirname(d) != d:
         if os.path.basename(d) == "spec":
-            return os.path.join(parent, STORE)
-        d = parent
+            return os.path.join(os.path.dirname(d), STORE)
+        d = os.path.dirname(d)
+    return None
 
 
 def cells_key_text(text):

@@ -28,8 +28,9 @@ Writes the same table to OUT/CORNER.md and the numbers to OUT/CORNER.json.
 A missing folder, command.log or figure, a figure that does not parse as a finite number, or two
 folders with one wire scale exit 2 naming them, and write nothing. A variant whose command.log
 ends in a line that is not a figure (an error; lines starting with # are the model's tables)
-failed; so did the lane's lock error where it prints lock_error_measured = 0. A failure is shown
-as "failed: <reason line>" and exits 1, unless --allow-failed.
+failed (the lane's own last line, `lane CORNER: done: ... (N s)`, is not read as one; any other
+progress line last is); so did the lane's lock error where it prints lock_error_measured = 0. A
+failure is shown as "failed: <reason line>" and exits 1, unless --allow-failed.
 """
 import argparse
 import datetime
@@ -60,6 +61,9 @@ FIGURES = {
 }
 COUNTS = {"lane.errors", "lane.bits", "dline.reversals"}
 LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+# the last progress line of a bench that ended (catrak.spice.Progress: `WHAT CORNER: done: ... (N s)`,
+# which the lane writes after its figures); any other progress line last means it stopped early
+DONE = re.compile(r"^\w+ \S+: done: .* \(\d+ s\)$")
 
 
 class WireloadError(RuntimeError):
@@ -155,6 +159,8 @@ def read_log(path):
         if m:
             figs.setdefault(m.group(1), []).append(m.group(2))
     meaningful = [ln.strip() for ln in lines if ln.strip() and not ln.lstrip().startswith("#")]
+    if meaningful and DONE.match(meaningful[-1]):
+        meaningful.pop()
     if not meaningful:
         return figs, "command.log is empty"
     last = meaningful[-1]

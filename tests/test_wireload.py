@@ -199,3 +199,97 @@ def test_plot_margins_missing_input_fails(tmp_path):
                         str(tmp_path / "ss.json"), "--out", str(out)], capture_output=True, text=True)
     assert p.returncode != 0 and "ss.json" in p.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("last, failed", [
+    ("lane ss: done: 0 errors in 256 bits (2479 s)", None),
+    ("lane ss: analysis of the lane runs (1500 s)", "lane ss: analysis of the lane runs (1500 s)"),
+    ("lane ss: done: 0 errors in 256 bits", "lane ss: done: 0 errors in 256 bits")])
+def test_lane_done_line_is_no_failure(tmp_path, last, failed):
+    """The lane ends its log with its progress line `lane CORNER: done: ... (N s)` after its figures:
+    that line is no failure; another progress line last (it stopped early) or a garbled one is."""
+    tails = {("lane", 1): last + "\n", ("lane", 2): last + "\n"}
+    rc, data = run(tmp_path, make_runs(tmp_path, tails=tails))
+    r = row(data, "lane", "eye_height_mv")
+    assert (r["failed1"], r["failed2"]) == (failed, failed)
+    assert rc == (0 if failed is None else 1)
+    if failed is None:
+        assert (r["ws1"], r["ws2"]) == (200.0, 180.0)
+
+
+# plot_margins.py --run: one sign-off run's lanes (RUN/spec/lane/CORNER, CORNER_wirescale_2)
+RUN_FIGS = {"tt": {"eye_height_mv": 390.0, "eye_width_ui": 0.875, "model_timing_margin_ui": 0.60,
+                   "timing_margin_ui": 0.58, "lock_error_ps": 2.8},
+            "ss": {"eye_height_mv": 197.0, "eye_width_ui": 0.719, "model_timing_margin_ui": 0.33,
+                   "timing_margin_ui": 0.29, "lock_error_ps": 3.3},
+            "ss_wirescale_2": {"eye_height_mv": 196.0, "eye_width_ui": 0.703,
+                               "model_timing_margin_ui": 0.20, "timing_margin_ui": 0.32,
+                               "lock_error_ps": 1.0},
+            "ff": {"eye_height_mv": 486.0, "eye_width_ui": 0.938, "model_timing_margin_ui": 0.77,
+                   "timing_margin_ui": 0.74, "lock_error_ps": 1.7}}
+
+
+def plot_margins_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("plot_margins",
+                                                  os.path.join(ROOT, "scripts", "plot_margins.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def make_signoff_run(tmp, figs=RUN_FIGS, tails=None):
+    tails = tails or {}
+    for name, f in figs.items():
+        scale = 2 if name.endswith("_wirescale_2") else 1
+        variant(str(tmp / "run" / "spec" / "lane" / name), scale, f,
+                tails.get(name, f"lane {name}: done: 0 errors in 256 bits (2000 s)\n"))
+    return str(tmp / "run")
+
+
+def fig_of(data, corner, name):
+    d = next(x for x in data if x["corner"] == corner)
+    return next(r for r in d["figures"] if r["figure"] == name)
+
+
+def test_plot_margins_run_reads_each_lane(tmp_path):
+    mod = plot_margins_module()
+    data = mod.run_data(make_signoff_run(tmp_path))
+    assert [d["corner"] for d in data] == ["tt", "ss", "ff"]
+    r = fig_of(data, "ss", "model_timing_margin_ui")
+    assert (r["ws1"], r["ws2"], r["notrun2"]) == (0.33, 0.20, False)   # the two ss lanes, not swapped
+    r = fig_of(data, "ss", "timing_margin_ui")
+    assert (r["ws1"], r["ws2"]) == (0.29, 0.32)
+    r = fig_of(data, "tt", "eye_height_mv")
+    assert (r["ws1"], r["ws2"], r["notrun2"], r["failed2"]) == (390.0, None, True, None)
+    assert fig_of(data, "ff", "lock_error_ps")["ws1"] == 1.7
+    out = tmp_path / "m.png"
+    assert mod.main(["--run", str(tmp_path / "run"), "--label", "x", "--out", str(out)]) == 0
+    assert out.stat().st_size > 1000
+
+
+def test_plot_margins_run_failed_lane_marked(tmp_path):
+    mod = plot_margins_module()
+    run_ = make_signoff_run(tmp_path, tails={"ss_wirescale_2": "lane: no decision in 14 ps\n"})
+    r = fig_of(mod.run_data(run_), "ss", "eye_width_ui")
+    assert (r["ws1"], r["ws2"], r["failed2"]) == (0.719, None, "lane: no decision in 14 ps")
+
+
+@pytest.mark.parametrize("damage", ["no_corner", "no_log", "no_figure", "garbled"])
+def test_plot_margins_run_missing_or_garbled_fails(tmp_path, capsys, damage):
+    mod = plot_margins_module()
+    figs = {k: dict(v) for k, v in RUN_FIGS.items()}
+    if damage == "no_figure":
+        del figs["ff"]["timing_margin_ui"]
+    if damage == "garbled":
+        figs["tt"]["eye_width_ui"] = "0.8x"
+    run_ = make_signoff_run(tmp_path, figs=figs)
+    if damage == "no_corner":
+        os.rename(os.path.join(run_, "spec", "lane", "ff"), os.path.join(run_, "spec", "lane", "fx"))
+    if damage == "no_log":
+        os.remove(os.path.join(run_, "spec", "lane", "ss", "command.log"))
+    out = tmp_path / "m.png"
+    assert mod.main(["--run", run_, "--out", str(out)]) == 2
+    assert not out.exists()
+    assert capsys.readouterr().err.startswith("plot_margins: ")
+    assert mod.main(["--run", str(tmp_path / "nothere"), "--out", str(out)]) == 2

@@ -151,9 +151,9 @@ def main(argv=None):
                     ax.text(x, 0, "not run" if notrun else "failed", rotation=90, ha="center",
                             va="bottom", fontsize=7, color="grey" if notrun else "red")
                     continue
-                label = f"wirescale = {s:g}"
+                bar_label = f"wirescale = {s:g}"
                 seen = ax.get_legend_handles_labels()[1]
-                ax.bar(x, v, width, color=COLOURS[s], label=None if label in seen else label)
+                ax.bar(x, v, width, color=COLOURS[s], label=None if bar_label in seen else bar_label)
         for kind, val, where, stretch in (spec_limits(limit_figure) if limit_figure else []):
             for i, c in enumerate(corners):
                 if where is None or c in where:

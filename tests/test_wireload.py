@@ -266,6 +266,8 @@ def test_plot_margins_run_reads_each_lane(tmp_path):
     out = tmp_path / "m.png"
     assert mod.main(["--run", str(tmp_path / "run"), "--label", "x", "--out", str(out)]) == 0
     assert out.stat().st_size > 1000
+    titles = [ax.get_title() for ax in mod.plt.gcf().axes[:5]]     # each panel named, in order
+    assert titles == [t for _, _, t, _ in mod.RUN_PANELS]
 
 
 def test_plot_margins_run_failed_lane_marked(tmp_path):

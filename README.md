@@ -41,11 +41,12 @@ more bits are bench drivers on the same supply network.
 
 ## Results
 
-Figures of the whole `.ci/run` of commit d7d9150 on a clean clone (section "The whole run"), which
-reached SIGNOFF PASS. `docs/datasheet.md` holds every row at tt, ss and ff with its limit, its
-source and its run, the energy by block, the training, the tracking loop, the doubled wire loads,
-the word alignment, each block's characterisation and what is not met: `make datasheet` writes it
-from a sign-off run's own files (the committed one from that run).
+Figures of the release run of commit ce5d748, `signoff run signoff/catrak.toml --release` on a
+clean clone (section "The release run"), which reached SIGNOFF PASS. `docs/datasheet.md` holds
+every row at tt, ss and ff with its limit, its source and its run, the energy by block, the
+training, the tracking loop, the doubled wire loads, the word alignment, each block's
+characterisation and what is not met: `make datasheet` writes it from a sign-off run's own files
+(the committed one from that run).
 
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -78,18 +79,24 @@ from a sign-off run's own files (the committed one from that run).
 | logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 of 62 / 0 | | | logic, Icarus + cocotb | met |
 | flow_routed, flow_derate, flow_setup/hold_ss/ff | 0 / >= 5 % / >= 0 ns | 0 / 5 / setup +0.0396 (ss), +0.2425 (ff) / hold +0.0474 (ss), +0.0199 (ff) | | | flow (the kit's stock OpenROAD flow on catrak_top, four threads; the routed design timed at ss and at ff with a 5 % derate) | met |
 
-Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off. The whole `.ci/run` of
-d7d9150 reached it: every one of the 35 items (the specification's rows and the project's own)
-met, and 3 of 3 planted faults caught. The layout's fault (tests/faults/flow_route_end_iteration.patch) reruns the whole flow, so
-it runs with `--release` only, and that release run has not been run yet. `signoff/pending` lists
-what the project still counts as open (no sign-off item among them): the time of the whole run,
-the release, and blocks and figures not built. What the design assumes and no bench simulates
+Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off. The release run of
+ce5d748 reached it, its last line `SIGNOFF PASS catrak: 3 passed; not applicable: logic, liberty,
+arcs, reference, rebuilt, goals`: every one of the 35 items (the specification's rows and the
+project's own) met, and 4 of 4 planted faults caught, the layout's among them
+(tests/faults/flow_route_end_iteration.patch, which reruns the flow and so runs with `--release`
+only: 538 route violations). Its open items, none of them a sign-off item, are the rows of
+`signoff/pending`: the time of the whole run and of a characterisation, two parts not built (a
+transistor deserialiser for the detector's up, a driver for the sixteen bits' strobe spine), and
+two model figures (its eye wider than the lane's by less than one reading step at tt and ff, its
+own timing margin with doubled wires). None of them has the locked file's `out_of_reach` record, so
+by the specification's own words no release is cut while they stand. What the design assumes and no bench simulates
 (sampler noise, the strobe receiver's offset, temperature drift, the detector's d0 band, the kit's
 .cdl buffers in block benches, how the word crossing is timed) is in notes/assumed.txt, which the
 datasheet shows as "Assumed and not simulated".
 
-The table's figures come from the whole `.ci/run` of commit d7d9150 on a clean clone (section "The
-whole run"). Transistor figures are pre-layout schematic cells in ngspice
+The table's figures come from the release run of commit ce5d748 on a clean clone (section "The
+release run"); every one of them equals that of the whole `.ci/run` of d7d9150, the same design.
+Transistor figures are pre-layout schematic cells in ngspice
 45 with the ASAP7 cards. The lane at each corner ran its whole pipeline: block characterisation
 (`catrak.characterise`), the SystemVerilog training against the model of those blocks
 (`catrak.train`, Icarus and cocotb), then the transistor lane with the codes the logic found, as two
@@ -111,7 +118,7 @@ characterisation and the training on the model absorbs it; a clock whose duty di
 characterisation's by x ps moves the lock point by about x/2 ps (`lock_ps_per_duty_ps`, printed by
 the lane and the model bench from the model).
 
-Other figures of the same runs (the whole `.ci/run` of d7d9150):
+Other figures of the same run (the release run of ce5d748):
 - Trained codes (bit 0, the lane's own bit): delay-line code 64 / 45 / 57 (tt / ss / ff), sampler
   trims 15 / 15, cal 7 / 6 / 7; every training step (trim, scan, cal, track, verify) passed at
   every corner, 6.475 us of 750 MHz (4,856 cycles).
@@ -127,8 +134,8 @@ Other figures of the same runs (the whole `.ci/run` of d7d9150):
   451.93 mV / 0.9441 UI; lower than the lane's at every corner, and wider by 0.41 ps at tt and
   0.55 ps at ff (signoff/pending, model_eye_bound).
 - The strobe transmitter (tx_dqs) against the data serialiser, both fed 1010 from one clock
-  buffer: 0.041 / 0.051 / 0.037 ps at worst (the lane's TX timing deck in the run of d5ecad8,
-  with the .cdl clock buffer; not printed by the later runs).
+  buffer (the lane's TX timing deck, with the .sp clock buffer): 0.014 / -0.002 / 0.016 ps at
+  worst at tt / ss / ff (dqs_tx_minus_dq_tx_worst_ps; -0.022 ps with doubled wires).
 - Sampler raw offset sigma (32 seeds): 10.76 / 11.13 / 10.70 mV; no trim failed.
 - The BER estimate and the timing margin assume 0.3 ps rms random jitter and 1 mV rms sampler
   noise (ngspice's devices are silent in transient), with the deterministic jitter of the fit
@@ -147,111 +154,81 @@ Other figures of the same runs (the whole `.ci/run` of d7d9150):
 ### Every wire load doubled
 
 ASAP7 draws no analog layout, so every estimated wire load doubled (wirescale = 2) stands in for
-it. `make wireload CORNER=ss` (on a clean clone of ab88068) printed the table below. That commit's
-rx_pcpd held d0 in a flip-flop and its lock_error was read from the capacitor differences; with the
-d0 latch, in the whole run of 05aef7a, the lane with every wire load doubled at ss trained delay
-code 19 and cal 9, kept 0 errors in 256 bits, 204.25 mV and 0.750 UI, and locked 1.41 ps from the
-eye centre where its votes balance (2.03 ps from the differences; every vote agreed with its
-difference). The model, sampler_mc and dline rows were not rerun with the latch (sampler_mc and
-dline do not contain rx_pcpd). In the whole run of 98d6a54 (the dividers' reset, the .sp clock
-buffer and the calibration by search) the doubled-wire lane at ss kept 0 errors in 256 bits of the
-RTL's words, 196.1 mV and 0.703 UI, but its training's calibration failed (cal 15, lock 20.59 ps).
-The cause was the fit's cal table, not the search: with doubled wires rx_pcpd's d0 band reaches
-15.7 ps into the samplers' UI, and the characterisation read cal codes 11..15 from points in it
-(-44 to -62 ps, where the detector's votes give -18 to -26 ps at code 15). The characterisation
-now leaves out a cal point whose vote contradicts its capacitor difference (catrak/pcpd.py
-cal_null; notes/lane-wl2-cal-table.md), and in the whole run of 93f1698 the doubled-wire lane
-trained every step (delay code 19, cal 9 for bit 0), locked 0.99 ps from its eye centre and kept
-0 errors in 256 bits, 196.1 mV and 0.703 UI.
+it. The release run holds two benches at ss with doubled wires, each with stretch rows: the lane
+and the rstfan bench. In that run the doubled-wire lane trained every step (delay code 19, cal 9
+and trims 15 / 15 for bit 0), kept 0 errors in 256 bits, and read 196.10 mV / 0.7031 UI at the
+sampler input against 197.49 mV / 0.7188 UI with the corner's own wires (-0.7 % height, one 1.3 ps
+step of width less). Its lock point is 0.99 ps from the eye centre (no row reads it), its energy
+0.2643 pJ/b (0.2578). The model's own 1e-12 timing margin there is 0.197 UI, under the 0.25 UI
+that the stretch row holds at the corners' own wire loads (signoff/pending, wl2_timing_margin);
+with the lane's measured strobe TIE (15.33 ps pp) and lock error in its place it is 0.323 UI. The
+rstfan bench with doubled wires released all sixteen bits on one ckib edge (0 failed checks;
+removal 24.13 ps, recovery 51.21 ps at worst). `docs/margins_wirescale.png` shows the lanes'
+margins at both wire scales (`python3 scripts/plot_margins.py --run`, on that run's lanes).
 
-| bench | figure | unit | wirescale = 1 | wirescale = 2 | change | change % | limit at ss |
-|---|---|---|---:|---:|---:|---:|---|
-| lane | errors | errors | 0 | 0 | 0 |  | <= 0; <= 0 at wirescale = 2 (stretch) |
-| lane | bits | bits | 256 | 256 | 0 |  | >= 254 |
-| lane | eye_height_mv | mV | 207.66 | 204.25 | -3.41 | -1.64 % | >= 60; >= 60 at wirescale = 2 (stretch) |
-| lane | eye_width_ui | UI | 0.7656 | 0.75 | -0.0156 | -2.04 % | >= 0.5; >= 0.5 at wirescale = 2 (stretch) |
-| lane | lock_error_ps | ps | 5.9 | 6.98 | +1.08 | +18.31 % | <= 7 |
-| lane | energy_pj_per_bit | pJ/b | 0.2571 | 0.2633 | +0.0062 | +2.41 % |  |
-| lane | cpu_s_per_bit | CPU s/b | 2.0206 | 1.9451 | -0.0755 | -3.74 % |  |
-| model | eye_height_mv | mV | 204.75 | 203.8 | -0.949 | -0.46 % |  |
-| model | eye_width_ui | UI | 0.83727 | 0.83637 | -0.000897 | -0.11 % |  |
-| model | timing_margin_ui | UI | 0.53707 | 0.53454 | -0.002524 | -0.47 % | >= 0.25 (stretch) |
-| model | track_error_ui | UI | 0.10275 | 0.1199 | +0.01716 | +16.70 % | <= 0.15 |
-| model | track_off_error_ui | UI | 0.41566 | 0.50162 | +0.08596 | +20.68 % |  |
-| model | vbud_margin_mv | mV | 163.44 | 162.73 | -0.718 | -0.44 % |  |
-| model | tbud_margin_ps | ps | 51.251 | 50.918 | -0.3332 | -0.65 % |  |
-| sampler_mc | offset_trimmed_mv | mV | 4 | 3 | -1 | -25.00 % | <= 12 |
-| dline | step_max_ps | ps | 2.8496 | 3.851 | +1.001 | +35.14 % | <= 4 |
-| dline | range_ps | ps | 317.19 | 434.54 | +117.4 | +37.00 % |  |
-| dline | reversals | steps | 0 | 0 | 0 |  | <= 0 |
+The delay line, sampler and model benches run at doubled wires only in `make wireload`, which has
+not been run since ab88068; its table of that commit (the delay line's largest step 2.85 to 3.85
+ps against 4 ps at ss, the first to lose margin) and the story of the doubled-wire lane's
+characterisation and calibration are in notes/wireload-ab88068.md.
 
-At tt and ff (`make wireload CORNER=tt`, `CORNER=ff`, the same commit) nothing comes near a limit:
-lane eye 391.9 / 487.2 mV, lock error 3.08 / 3.48 ps, dline step 2.58 / 1.69 ps, trimmed offset
-3.5 / 5.1 mV. What lost margin first when the wires came in, at ss, on that commit: the delay
-line's largest step (2.85 to 3.85 ps against 4 ps) and the detector (lock error 5.90 to 6.98 ps
-from the capacitor differences; a decision near the null can take the whole half period left for
-its reset: notes/lane-wl2-characterisation.md). The data path keeps its eye (-1.6 % height,
--2.0 % width). `docs/margins_wirescale.png` shows the main margins at both wire scales and three
-corners on ab88068; its lock-error panel is that commit's capacitor-difference reading.
+### The release run
 
-### The whole run
-
-`bash .ci/run` on a clean clone of commit d7d9150 (with `../shared` beside it, an empty HOME and
-CI=true, on this machine's 8 cores, nothing else running): **SIGNOFF PASS**, exit 0, in **5,555 s
-(92.6 minutes)**: the tests beside the sign-off run (566 passed, 1,120 s), the lock comparison
-passed, the spec check 4,640 s (35 of 35 items passed), the fault check 906 s (3 of 3 planted
-faults caught), then `make datasheet` from that run (docs/datasheet.md is generated from it).
-Every bench and corner (start and end: seconds after `.ci/run` began, from signoff's
-command.log.cmd and command.log; CPU: the bench's own ngspice runs from their records, so a bench
-that took a shared result shows 0 and the bench that made it carries its CPU; the lanes' CPU holds
-their characterisation; the logic bench runs Icarus and the flow OpenROAD, not ngspice; minutes:
-the bench's limit in signoff/catrak.toml):
+`signoff run signoff/catrak.toml --release` on a clean clone of commit ce5d748 (with `../shared`
+beside it, an empty HOME and CI=true, on this machine's 8 cores, nothing else running):
+**SIGNOFF PASS**, exit 0, in **6,310 s (105 minutes)**: the lock comparison passed, the spec check
+3,984 s (35 of 35 items passed), the fault check 2,325 s (4 of 4 planted faults caught: the logic's
+vote sign by logic_bench, 21 cases; the delay line's swapped bits by dline_monotonic, 8 reversals;
+the detector's steering by track_ramp, 0.6409 UI at ss; the flow's router iteration limit by
+flow_routed, 538 violations). `make datasheet` made docs/datasheet.md from it. Every bench and
+corner (start and end: seconds after the run began, from signoff's command.log.cmd and
+command.log; CPU: the bench's own ngspice runs from their records, so a bench that took a shared
+result shows 0 and the bench that made it carries its CPU; the lanes' CPU holds their
+characterisation; the logic bench runs Icarus and the flow OpenROAD, not ngspice; minutes: the
+bench's limit in signoff/catrak.toml):
 
 | phase | bench | corner | start s | end s | wall s | ngspice CPU s | minutes | wall / limit |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| spec | sampler_mc | ff | 8 | 816 | 807 | 567 | 45 | 0.30 |
-| spec | sampler_mc | ss | 8 | 499 | 491 | 514 | 45 | 0.18 |
-| spec | sampler_mc | tt | 8 | 529 | 520 | 584 | 45 | 0.19 |
-| spec | dline | ss | 8 | 862 | 854 | 526 | 60 | 0.24 |
-| spec | dline | tt | 8 | 847 | 839 | 483 | 60 | 0.23 |
-| spec | lane | ff | 9 | 3084 | 3075 | 4281 | 110 | 0.47 |
-| spec | lane | ss | 9 | 2760 | 2752 | 3285 | 110 | 0.42 |
-| spec | lane | tt | 9 | 2914 | 2905 | 3563 | 110 | 0.44 |
-| spec | dline | ff | 500 | 948 | 449 | 0 | 60 | 0.12 |
-| spec | channel | tt | 529 | 544 | 14 | 0 | 30 | 0.01 |
-| spec | model | tt | 544 | 1214 | 670 | 0 | 110 | 0.10 |
-| spec | model | ss | 816 | 1195 | 379 | 0 | 110 | 0.06 |
-| spec | model | ff | 848 | 1277 | 430 | 0 | 110 | 0.07 |
-| spec | lane | ss_wirescale_2 | 863 | 3084 | 2221 | 3540 | 110 | 0.34 |
-| spec | logic | tt | 949 | 1348 | 400 | 0 | 30 | 0.22 |
-| spec | flow | tt | 1198 | 4649 | 3450 | 0 | 100 | 0.58 |
-| spec | pcpd | tt | 1220 | 3433 | 2213 | 678 | 60 | 0.61 |
-| spec | pcpd | ss | 1281 | 3426 | 2145 | 649 | 60 | 0.60 |
-| spec | pcpd | ff | 1349 | 3455 | 2106 | 686 | 60 | 0.59 |
-| spec | rstfan | tt | 2761 | 3104 | 343 | 255 | 30 | 0.19 |
-| spec | rstfan | ss | 2914 | 3194 | 280 | 246 | 30 | 0.16 |
-| spec | rstfan | ff | 3084 | 3346 | 262 | 259 | 30 | 0.15 |
-| spec | rstfan | ss_wirescale_2 | 3084 | 3314 | 230 | 226 | 30 | 0.13 |
-| fault logic_vote_sign | logic | tt | 4650 | 4971 | 321 | 0 | 30 | 0.18 |
-| fault rx_pcpd_steering_swap | model | ss | 4650 | 5309 | 659 | 1212 | 110 | 0.10 |
-| fault rx_pcpd_steering_swap | model | tt | 4650 | 5312 | 662 | 1247 | 110 | 0.10 |
-| fault rx_dline_swapped_bits | dline | ss | 4651 | 4971 | 320 | 497 | 60 | 0.09 |
-| fault rx_dline_swapped_bits | dline | tt | 4651 | 4951 | 301 | 442 | 60 | 0.08 |
-| fault rx_dline_swapped_bits | dline | ff | 4951 | 5168 | 216 | 408 | 60 | 0.06 |
-| fault rx_pcpd_steering_swap | model | ff | 5310 | 5555 | 245 | 1114 | 110 | 0.04 |
+| spec | sampler_mc | tt | 1 | 388 | 386 | 467 | 45 | 0.14 |
+| spec | sampler_mc | ff | 1 | 664 | 663 | 458 | 45 | 0.25 |
+| spec | sampler_mc | ss | 1 | 377 | 375 | 402 | 45 | 0.14 |
+| spec | dline | tt | 1 | 677 | 675 | 417 | 60 | 0.19 |
+| spec | dline | ss | 1 | 687 | 686 | 445 | 60 | 0.19 |
+| spec | lane | ff | 1 | 2520 | 2519 | 3566 | 110 | 0.38 |
+| spec | lane | tt | 1 | 2396 | 2395 | 2971 | 110 | 0.36 |
+| spec | lane | ss | 1 | 2278 | 2277 | 2784 | 110 | 0.34 |
+| spec | dline | ff | 377 | 767 | 390 | 0 | 60 | 0.11 |
+| spec | channel | tt | 388 | 402 | 14 | 0 | 30 | 0.01 |
+| spec | model | tt | 402 | 972 | 570 | 0 | 110 | 0.09 |
+| spec | model | ss | 664 | 968 | 304 | 0 | 110 | 0.05 |
+| spec | model | ff | 677 | 1001 | 324 | 0 | 110 | 0.05 |
+| spec | lane | ss_wirescale_2 | 687 | 2512 | 1825 | 2970 | 110 | 0.28 |
+| spec | logic | tt | 767 | 1049 | 282 | 0 | 30 | 0.16 |
+| spec | flow | tt | 971 | 3985 | 3014 | 0 | 100 | 0.50 |
+| spec | pcpd | tt | 977 | 2869 | 1892 | 602 | 60 | 0.53 |
+| spec | pcpd | ss | 1004 | 2880 | 1876 | 598 | 60 | 0.52 |
+| spec | pcpd | ff | 1049 | 2901 | 1852 | 648 | 60 | 0.51 |
+| spec | rstfan | tt | 2279 | 2555 | 276 | 230 | 30 | 0.15 |
+| spec | rstfan | ss | 2397 | 2631 | 235 | 210 | 30 | 0.13 |
+| spec | rstfan | ff | 2513 | 2773 | 260 | 254 | 30 | 0.14 |
+| spec | rstfan | ss_wirescale_2 | 2520 | 2744 | 223 | 219 | 30 | 0.12 |
+| fault flow_route_end_iteration | flow | tt | 3987 | 6310 | 2323 | 0 | 100 | 0.39 |
+| fault logic_vote_sign | logic | tt | 3987 | 4277 | 290 | 0 | 30 | 0.16 |
+| fault rx_dline_swapped_bits | dline | ss | 3987 | 4298 | 311 | 405 | 60 | 0.09 |
+| fault rx_dline_swapped_bits | dline | tt | 3987 | 4273 | 285 | 366 | 60 | 0.08 |
+| fault rx_pcpd_steering_swap | model | tt | 3987 | 4759 | 771 | 1220 | 110 | 0.12 |
+| fault rx_pcpd_steering_swap | model | ss | 3987 | 4761 | 774 | 1205 | 110 | 0.12 |
+| fault rx_dline_swapped_bits | dline | ff | 4273 | 4463 | 191 | 359 | 60 | 0.05 |
+| fault rx_pcpd_steering_swap | model | ff | 4759 | 5068 | 310 | 1110 | 110 | 0.05 |
 
-The model benches take the lanes' characterisations, and the dline benches and the lanes'
-characterisations share one delay-line sweep a corner (catrak/charshare.py), so the model benches
-end by 1,277 s and the flow, which takes the logic bench's slot, starts at 1,198 s. The flow is the
-longest chain (3,450 s on four threads; from about 3,455 s, when the last pcpd bench ends, it runs
-alone); the fault check follows it, its longest chain the steering fault's model bench (tt and ss
-side by side, then ff), whose patched cells it characterises in full. Every bench ends within 0.61
-of its `minutes`. The same commit's design in the run of ce7d9d8 gave every figure the same, in
-5,571 s, but CI failed there on a test that held a 2-CPU-second run to 30 s of wall time beside the
-benches (notes/ci-cost.md). This machine's speed moves by up to 40 % between runs for the same
-Newton iterations, so counts, not seconds, compare two runs. Where the time goes, what was changed
-and what at most 45 minutes would take: notes/ci-cost.md; the time stands in `signoff/pending`
-(ci_time).
+The flow is the spec check's longest chain (3,014 s on four threads from 971 s; alone from about
+2,900 s, when the last pcpd bench ends) and the layout fault's rerun of it the fault check's (2,323
+s: synthesis to detailed routing again, its router stopped after its iteration limit). Every bench
+ends within 0.53 of its `minutes`. The release run holds no tests; the whole `.ci/run` of d7d9150,
+the same design, took 5,555 s with its tests beside the sign-off run and without the layout fault
+(its bench table and the earlier runs': notes/ci-cost.md). This machine's speed moves by up to 40 %
+between runs for the same Newton iterations, so counts, not seconds, compare two runs. Where the
+time goes, what was changed and what at most 45 minutes would take: notes/ci-cost.md; the time
+stands in `signoff/pending` (ci_time).
 
 ## Plots
 
@@ -259,8 +236,8 @@ Each names its run in its title.
 - `docs/channel_loss.png`: the 3 mm line's loss, 6 GHz marked (`python3 scripts/plot_channel.py`,
   tt, the channel model).
 - `docs/eye_tt.png`, `docs/eye_ss.png`: the eye at the sampler input (outp - outn) of the lanes of
-  the whole `.ci/run` of d7d9150 (`python3 scripts/plot_eye.py RUN/spec/lane/CORNER "whole .ci/run
-  of d7d9150"`, transistors).
+  the release run of ce5d748 (`python3 scripts/plot_eye.py RUN/spec/lane/CORNER "release run of
+  ce5d748"`, transistors).
 - `docs/bathtub_corners.png`, `docs/bathtub_tt.png`: the model's BER estimate against the sampling
   point at tt, ss and ff (`python3 scripts/plot_bathtub.py FIT...`, the model on the fits of the
   lanes of that run, RUN/spec/lane/CORNER/char/fit.json).
@@ -269,13 +246,16 @@ Each names its run in its title.
 - `docs/training_ss.png`: the training sequence at ss, codes and votes over time
   (`python3 scripts/plot_training.py RUN/spec/lane/ss/train`, the logic on the model of the ss
   lane's fit, in that run).
-- `docs/margins_wirescale.png`: eye height and width, timing margin, trimmed offset and lock error at
-  both wire scales and three corners (`make wireload-plot` on the three `make wireload` runs of
-  ab88068, whose rx_pcpd held d0 in a flip-flop: its title names them).
+- `docs/margins_wirescale.png`: the lanes' eye height and width, the model's and the lane's 1e-12
+  timing margins and the lock error at tt, ss and ff, and at ss with every wire load doubled
+  (`python3 scripts/plot_margins.py --run RUN`, the lanes of that run, transistors; the run holds
+  no doubled-wire lane at tt and ff, marked "not run"). The sampler's trimmed offset at doubled
+  wires is only in `make wireload`'s plot (`make wireload-plot`), last made on ab88068
+  (notes/wireload-ab88068.md).
 - `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the
   run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE
-  scripts/plot_layout.py --run FOLDER` on the flow bench's run in the whole .ci/run of d7d9150,
-  3,450 s on four threads beside the lanes and the other benches).
+  scripts/plot_layout.py --run FOLDER` on the flow bench's run in that run, 3,014 s on four threads
+  beside the lanes and the other benches).
 
 ## Set up and use
 

@@ -627,6 +627,56 @@ otherwise, and its setup slack at ss is 0.0396 ns), a fault's rerun taking the s
 shared results for the parts its patch leaves as they were (the store of a fault's rerun is its
 own).
 
+## The release run of ce5d748
+
+`signoff run signoff/catrak.toml --release` on a clean clone of ce5d748 (the design of d7d9150;
+the commits between change the sharing store's code, tests, documents and pending), with
+`../shared` beside it, an empty HOME and CI=true, nothing else running: SIGNOFF PASS, exit 0, in
+6,310 s. The spec check took 3,984 s (35 of 35 items), the fault check 2,325 s (4 of 4 faults,
+the layout's among them). Every figure equals that of the whole .ci/run of d7d9150. Start and end
+are seconds after the run began; CPU and minutes as in the tables above:
+
+| phase | bench | corner | start s | end s | wall s | ngspice CPU s | minutes | wall / limit |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| spec | sampler_mc | tt | 1 | 388 | 386 | 467 | 45 | 0.14 |
+| spec | sampler_mc | ff | 1 | 664 | 663 | 458 | 45 | 0.25 |
+| spec | sampler_mc | ss | 1 | 377 | 375 | 402 | 45 | 0.14 |
+| spec | dline | tt | 1 | 677 | 675 | 417 | 60 | 0.19 |
+| spec | dline | ss | 1 | 687 | 686 | 445 | 60 | 0.19 |
+| spec | lane | ff | 1 | 2520 | 2519 | 3566 | 110 | 0.38 |
+| spec | lane | tt | 1 | 2396 | 2395 | 2971 | 110 | 0.36 |
+| spec | lane | ss | 1 | 2278 | 2277 | 2784 | 110 | 0.34 |
+| spec | dline | ff | 377 | 767 | 390 | 0 | 60 | 0.11 |
+| spec | channel | tt | 388 | 402 | 14 | 0 | 30 | 0.01 |
+| spec | model | tt | 402 | 972 | 570 | 0 | 110 | 0.09 |
+| spec | model | ss | 664 | 968 | 304 | 0 | 110 | 0.05 |
+| spec | model | ff | 677 | 1001 | 324 | 0 | 110 | 0.05 |
+| spec | lane | ss_wirescale_2 | 687 | 2512 | 1825 | 2970 | 110 | 0.28 |
+| spec | logic | tt | 767 | 1049 | 282 | 0 | 30 | 0.16 |
+| spec | flow | tt | 971 | 3985 | 3014 | 0 | 100 | 0.50 |
+| spec | pcpd | tt | 977 | 2869 | 1892 | 602 | 60 | 0.53 |
+| spec | pcpd | ss | 1004 | 2880 | 1876 | 598 | 60 | 0.52 |
+| spec | pcpd | ff | 1049 | 2901 | 1852 | 648 | 60 | 0.51 |
+| spec | rstfan | tt | 2279 | 2555 | 276 | 230 | 30 | 0.15 |
+| spec | rstfan | ss | 2397 | 2631 | 235 | 210 | 30 | 0.13 |
+| spec | rstfan | ff | 2513 | 2773 | 260 | 254 | 30 | 0.14 |
+| spec | rstfan | ss_wirescale_2 | 2520 | 2744 | 223 | 219 | 30 | 0.12 |
+| fault flow_route_end_iteration | flow | tt | 3987 | 6310 | 2323 | 0 | 100 | 0.39 |
+| fault logic_vote_sign | logic | tt | 3987 | 4277 | 290 | 0 | 30 | 0.16 |
+| fault rx_dline_swapped_bits | dline | ss | 3987 | 4298 | 311 | 405 | 60 | 0.09 |
+| fault rx_dline_swapped_bits | dline | tt | 3987 | 4273 | 285 | 366 | 60 | 0.08 |
+| fault rx_pcpd_steering_swap | model | tt | 3987 | 4759 | 771 | 1220 | 110 | 0.12 |
+| fault rx_pcpd_steering_swap | model | ss | 3987 | 4761 | 774 | 1205 | 110 | 0.12 |
+| fault rx_dline_swapped_bits | dline | ff | 4273 | 4463 | 191 | 359 | 60 | 0.05 |
+| fault rx_pcpd_steering_swap | model | ff | 4759 | 5068 | 310 | 1110 | 110 | 0.05 |
+
+At this session's speed the lanes cost 2,784 to 3,566 CPU s (3,285 to 4,281 in the run of d7d9150)
+and ended by 2,520 s; the flow, from 971 s, ended at 3,985 s, and the spec check with it. The
+layout fault's rerun of the flow (its detailed router stopped after its iteration limit, 538
+violations left) took 2,323 s, beside the other three faults (which ended by 5,068 s), so with the
+layout fault the fault check is the flow's length again. The release run holds no tests; a whole
+`.ci/run` runs no layout fault.
+
 ## Earlier whole runs: cbe567e (stopped) and f92aa3d (moved here from the README)
 
 The README's section "The whole run" gave these two runs before the run of d7d9150 took its place.

@@ -20,4 +20,9 @@ copy of f92aa3d, `python3 -m catrak.flow --jobs 4` with the patch printed route_
 and exited 0, so flow_routed fails with a figure. It reruns the whole flow (its route stage alone
 took 2,121 s there, at the lowest priority beside a whole sign-off run), which the whole run has no
 room for after its other faults, so it has release = true: `signoff run --release` judges it and
-`signoff run` leaves it out (signoff/pending, rows fault_layout and release).
+`signoff run` leaves it out (signoff/pending held it as rows fault_layout and release until the
+release run).
+
+**Judged.** The release run of ce5d748 (`signoff run signoff/catrak.toml --release`, SIGNOFF PASS)
+ran it: "caught by spec:flow_routed: 538 violations (at most 0) at tt", its rerun of the flow 2,323
+s beside the other three faults.

@@ -785,8 +785,8 @@ def write(run, out, config, commit=None, command=None):
     if lay.is_file():
         w("![the routed logic](logic_layout.png)")
         w("")
-        w("`docs/logic_layout.png`: " + readme_plots().get("docs/logic_layout.png",
-                                                           "the README names no run for it."))
+        w(readme_plots().get("docs/logic_layout.png",      # the README's bullet names the file
+                             "`docs/logic_layout.png`: the README names no run for it."))
     else:
         w("No layout plot: docs/logic_layout.png is not in the project.")
     w("")

@@ -71,6 +71,10 @@ def test_known_answer(run, tmp_path):
     assert "- Date: 2026-01-02T03:04:05 to 2026-01-02T03:04:05: the timestamps" in text
     assert "- Commit: not recorded" in text
     assert "- Check spec: open, 1 of 2 items passed, 12.5 s." in lines(text)
+    # the layout plot's line is the README's bullet, which names the file once
+    flow = text.split("## The flow and its layout")[1].split("\n## ")[0]
+    lay = [ln for ln in lines(flow) if ln.startswith("`docs/logic_layout.png`")]
+    assert len(lay) == 1 and lay[0].count("docs/logic_layout.png") == 1
 
 
 def test_commit_as_given(run, tmp_path):

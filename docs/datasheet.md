@@ -505,7 +505,7 @@ The lane's printed figures of how its words were put together: the comparison's 
 
 ![the routed logic](logic_layout.png)
 
-`docs/logic_layout.png`: `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE scripts/plot_layout.py --run FOLDER` on the flow bench's run in the whole .ci/run of d7d9150, 3,450 s on four threads beside the lanes and the other benches).
+`docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE scripts/plot_layout.py --run FOLDER` on the flow bench's run in that run, 3,014 s on four threads beside the lanes and the other benches).
 
 ## Per-block characterisation
 
@@ -673,9 +673,9 @@ The plots under docs/ and what README.md says of each (the script that drew it a
 
 - `docs/bathtub_corners.png`, `docs/bathtub_tt.png`: the model's BER estimate against the sampling point at tt, ss and ff (`python3 scripts/plot_bathtub.py FIT...`, the model on the fits of the lanes of that run, RUN/spec/lane/CORNER/char/fit.json).
 - `docs/channel_loss.png`: the 3 mm line's loss, 6 GHz marked (`python3 scripts/plot_channel.py`, tt, the channel model).
-- `docs/eye_tt.png`, `docs/eye_ss.png`: the eye at the sampler input (outp - outn) of the lanes of the whole `.ci/run` of d7d9150 (`python3 scripts/plot_eye.py RUN/spec/lane/CORNER "whole .ci/run of d7d9150"`, transistors).
-- `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE scripts/plot_layout.py --run FOLDER` on the flow bench's run in the whole .ci/run of d7d9150, 3,450 s on four threads beside the lanes and the other benches).
-- `docs/margins_wirescale.png`: eye height and width, timing margin, trimmed offset and lock error at both wire scales and three corners (`make wireload-plot` on the three `make wireload` runs of ab88068, whose rx_pcpd held d0 in a flip-flop: its title names them).
+- `docs/eye_tt.png`, `docs/eye_ss.png`: the eye at the sampler input (outp - outn) of the lanes of the release run of ce5d748 (`python3 scripts/plot_eye.py RUN/spec/lane/CORNER "release run of ce5d748"`, transistors).
+- `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the run's command, commit and six figures under the die (`make layout-plot`, here `$PYTHON_EXE scripts/plot_layout.py --run FOLDER` on the flow bench's run in that run, 3,014 s on four threads beside the lanes and the other benches).
+- `docs/margins_wirescale.png`: the lanes' eye height and width, the model's and the lane's 1e-12 timing margins and the lock error at tt, ss and ff, and at ss with every wire load doubled (`python3 scripts/plot_margins.py --run RUN`, the lanes of that run, transistors; the run holds no doubled-wire lane at tt and ff, marked "not run"). The sampler's trimmed offset at doubled wires is only in `make wireload`'s plot (`make wireload-plot`), last made on ab88068 (notes/wireload-ab88068.md).
 - `docs/model_eye_tt.png`, `docs/model_eye_ss.png`: the model's eye (`python3 scripts/plot_model_eye.py FIT`, the model on the same fits).
 - `docs/training_ss.png`: the training sequence at ss, codes and votes over time (`python3 scripts/plot_training.py RUN/spec/lane/ss/train`, the logic on the model of the ss lane's fit, in that run).
 
@@ -700,11 +700,9 @@ What is not met or not built (signoff/pending, one row each):
 
 | key | reason |
 |---|---|
-| release | `signoff run signoff/catrak.toml --release` has not been run: it is a whole run of its own (the whole .ci/run of d7d9150 took about 93 minutes without the layout fault, which reruns the whole flow: 3,450 s of wall time in that run, on four threads beside the other benches), and the rows below are open |
-| fault_layout | the layout's fault is tests/faults/flow_route_end_iteration.patch (the detailed router's iteration limit left in flow/config.mk at 1), in signoff/catrak.toml with release = true: it reruns the whole flow, so `signoff run` (and so .ci/run) leaves it out and only the release run judges it; signoff has not run it yet (row release); on a copy of f92aa3d, python3 -m catrak.flow --jobs 4 with the patch printed route_violations = 474 and exited 0, so flow_routed fails with a figure. The first layout fault, the core utilisation typed as 300, stopped the flow at placement with no figure: signoff takes a crash for no catch, and the whole .ci/run of c5861f6 failed on it (faults 3 of 4; notes/flow-fault-needs-a-figure.md) |
-| ci_time | the whole .ci/run of d7d9150 on a clean clone (SIGNOFF PASS, exit 0) took 5,555 s (92.6 minutes) on this machine's 8 cores, against the 30 minutes aimed at and 45 at most: the tests beside the sign-off run (1,120 s), the spec check 4,640 s, the fault check 906 s; CI's own run of 90f0db0 had passed its spec check in 5,899 s and was stopped at its limit of 7,200 s in the fault check, before the model bench took the lanes' characterisations and the dline bench shared their sweeps (catrak/charshare.py) and the tests ran beside the sign-off run. The run is CPU-bound until the lanes end (about 3,100 s), then waits on the flow's chain (3,450 s on four threads from 1,198 s) and on the fault check's (the steering fault's model bench, whose patched cells it characterises in full, two corners at a time); at most 45 minutes would need the flow's chain and the fault check's both much shorter, which is not found (notes/ci-cost.md). The machine's speed moves by up to 40 % between runs for the same work |
-| characterise_time | the characterisation runs its parts beside its decks on up to 8 ngspice: alone at tt it took 269 s (make lane on a clean clone of 6d39266) and 299 s (python3 -m catrak.characterise), within the 5 minutes aimed at, and 405 s wall (1194 CPU s) on 3 ngspice at a load of 3 to 6 (29dd72b, notes/ci-cost.md); in the whole run of 93f1698, side by side with the other benches, a lane's characterisation and training took 972 to 1016 s before its transistor runs started (bench start at 116 s, lane runs at 1088 to 1132 s; 435 s for the doubled-wire lane, which started at 1010 s), and the model benches', behind the lanes, 2074 to 2473 s wall a bench; its longest parts are the delay line's sweep and the detector's main deck; in the whole .ci/run of cbe567e, at that session's slower speed, a lane's characterisation ran from 434 s to about 1,320 s (its new strobe crosstalk deck strobe_xt 114 CPU s at tt); in the whole .ci/run of d7d9150 a lane's characterisation took 887 to 942 s beside the other benches (642 s with doubled wires, which started at 892 s), and the model benches took the lanes' characterisations (catrak.charshare), so the model bench runs one only alone or in a fault's rerun (the steering fault's: 322 s at ff alone, 696 to 698 s for tt and ss side by side) |
+| ci_time | the whole .ci/run of d7d9150 on a clean clone (SIGNOFF PASS, exit 0) took 5,555 s (92.6 minutes) on this machine's 8 cores, against the 30 minutes aimed at and 45 at most: the tests beside the sign-off run (1,120 s), the spec check 4,640 s, the fault check 906 s (three faults: the layout's fault runs only with --release); the release run of ce5d748, the same design (signoff run signoff/catrak.toml --release, SIGNOFF PASS), took 6,310 s: the spec check 3,984 s, the fault check 2,325 s with the layout fault's rerun of the flow (2,323 s). The spec check is CPU-bound until the lanes end (about 2,500 to 3,100 s), then waits on the flow's chain (3,014 to 3,450 s on four threads from about 1,000 to 1,200 s); the fault check waits on the steering fault's model bench, whose patched cells it characterises in full, two corners at a time, and in a release run on the layout fault's flow. At most 45 minutes would need the flow's chain and the fault check's both much shorter, which is not found (notes/ci-cost.md); CI's own run of 90f0db0 had been stopped at its limit of 7,200 s in the fault check before the benches shared characterisations (catrak/charshare.py) and the tests ran beside the sign-off run. The machine's speed moves by up to 40 % between runs for the same work |
+| characterise_time | the characterisation runs its parts beside its decks on up to 8 ngspice: alone at tt it took 269 s (make lane on a clean clone of 6d39266) and 299 s (python3 -m catrak.characterise), within the 5 minutes aimed at, and 405 s wall (1194 CPU s) on 3 ngspice at a load of 3 to 6 (29dd72b, notes/ci-cost.md); in the whole run of 93f1698, side by side with the other benches, a lane's characterisation and training took 972 to 1016 s before its transistor runs started (bench start at 116 s, lane runs at 1088 to 1132 s; 435 s for the doubled-wire lane, which started at 1010 s), and the model benches', behind the lanes, 2074 to 2473 s wall a bench; its longest parts are the delay line's sweep and the detector's main deck; in the whole .ci/run of cbe567e, at that session's slower speed, a lane's characterisation ran from 434 s to about 1,320 s (its new strobe crosstalk deck strobe_xt 114 CPU s at tt); in the whole .ci/run of d7d9150 a lane's characterisation took 887 to 942 s beside the other benches (642 s with doubled wires, which started at 892 s); in the release run of ce5d748, 787 to 837 s (494 s with doubled wires, which started at 687 s) until its transistor runs, and the model benches took the lanes' characterisations (catrak.charshare), so the model bench runs one only alone or in a fault's rerun (the steering fault's: 322 s at ff alone, 696 to 698 s for tt and ss side by side) |
 | pcpd_up_demux | the detector's up reaches the logic deserialised like the odd data in the model and the logic; in the transistor lane up is read from its pin by the analysis, with no transistor deserialiser |
 | strobe_spine_driver | the sixteen bits' strobe wire (dqs_i on a spine to sixteen dqs_dist, about 150 um at 10 um pitch: 54 fF of wire at tt, 92 fF at ss with every wire load doubled, cells/rx_rstfan.sp's geometry) has no designed driver: with rx_dline's own output stage (sized for 31.5 fF) the rstfan bench's dqs_i reached only 0.51 V at ss with doubled wires and the far bits' clocks stood still, so that bench drives the spine from a stand-in three times stronger (notes/rx-rstfan-sixteen-bit-release.md); the lane loads the strobe with c15bits = 30 fF, which holds about 6 fF of wire, and the model holds no skew of the sixteen bits' strobe (12 to 33 ps over the spine in the rstfan bench) |
-| model_eye_bound | the model's peak-distortion eye now takes the lane's edges (the serialiser's even/odd bits of UI +- 2 dcd, the supply droop's edge movement; model/eye.py, notes/model-eye-bound.md); in the lanes of the whole .ci/run of d7d9150 (the same figures as in that of cbe567e) (transistors, 256 bits) it is no taller than the lane's at any corner (358.95 / 190.17 / 451.93 / 186.83 mV against 393.04 / 197.49 / 486.47 / 196.10 at tt / ss / ff / ss with every wire load doubled) and no wider at ss (0.7184 UI against 0.7188), but still wider at tt, ff and ss with doubled wires by 0.41 / 0.55 / 0.33 ps (0.8799 / 0.9441 / 0.7071 UI against 0.8750 / 0.9375 / 0.7031; the lane's eye reads 64 delays a UI, 1.3 ps apart): the rest is the serialiser's dout edges by polarity and data history, which the 1010 deck cannot see; the PRBS7 serialiser deck that measures them (bench/char_ser.sp, characterise --ser) closed every corner on the stored fits (ff equal within 0.01 ps) but is not in the default characterisation: at ff its operating point failed, its start from the latches' states gave 7 wrong dout bits of 133, all in the first 70, cause not found, and it costs about 650 CPU s a characterisation |
-| wl2_timing_margin | with every wire load doubled at ss the model's own 1e-12 timing margin (model.timing_margin_ui, the same estimate that the stretch row timing_margin_1e12 holds to 0.25 UI at the corners' own wire loads) is 0.197 UI, below 0.25, in the lane of the whole .ci/run of d7d9150 (the same figures as in that of cbe567e) (model: its strobe crosstalk, its own lock error of about 5.6 ps there and the serialiser's even/odd distortion); with the lane's measured strobe TIE and lock error in place of the model's it is 0.323 UI (lane.timing_margin_ui); no locked row reads the margin with doubled wires (make wireload prints it) |
+| model_eye_bound | the model's peak-distortion eye now takes the lane's edges (the serialiser's even/odd bits of UI +- 2 dcd, the supply droop's edge movement; model/eye.py, notes/model-eye-bound.md); in the lanes of the release run of ce5d748 (the same figures as in the whole .ci/runs of d7d9150 and cbe567e) (transistors, 256 bits) it is no taller than the lane's at any corner (358.95 / 190.17 / 451.93 / 186.83 mV against 393.04 / 197.49 / 486.47 / 196.10 at tt / ss / ff / ss with every wire load doubled) and no wider at ss (0.7184 UI against 0.7188), but still wider at tt, ff and ss with doubled wires by 0.41 / 0.55 / 0.33 ps (0.8799 / 0.9441 / 0.7071 UI against 0.8750 / 0.9375 / 0.7031; the lane's eye reads 64 delays a UI, 1.3 ps apart): the rest is the serialiser's dout edges by polarity and data history, which the 1010 deck cannot see; the PRBS7 serialiser deck that measures them (bench/char_ser.sp, characterise --ser) closed every corner on the stored fits (ff equal within 0.01 ps) but is not in the default characterisation: at ff its operating point failed, its start from the latches' states gave 7 wrong dout bits of 133, all in the first 70, cause not found, and it costs about 650 CPU s a characterisation |
+| wl2_timing_margin | with every wire load doubled at ss the model's own 1e-12 timing margin (model.timing_margin_ui, the same estimate that the stretch row timing_margin_1e12 holds to 0.25 UI at the corners' own wire loads) is 0.197 UI, below 0.25, in the lane of the release run of ce5d748 (the same figures as in the whole .ci/runs of d7d9150 and cbe567e) (model: its strobe crosstalk, its own lock error of about 5.6 ps there and the serialiser's even/odd distortion); with the lane's measured strobe TIE and lock error in place of the model's it is 0.323 UI (lane.timing_margin_ui); no locked row reads the margin with doubled wires (make wireload prints it) |

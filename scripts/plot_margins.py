@@ -32,11 +32,11 @@ import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from catrak import wireload  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from catrak import wireload  # noqa: E402
 LIMITS = os.path.join(ROOT, "signoff", "catrak.limits.toml")
 PANELS = [("lane", "eye_height_mv", "lane eye height (mV)"),
           ("lane", "eye_width_ui", "lane eye width (UI)"),
@@ -122,7 +122,7 @@ def main(argv=None):
         except wireload.WireloadError as e:
             print(f"plot_margins: {e}", file=sys.stderr)
             return 2
-        panels = [(b, n, t, lim) for b, n, t, lim in RUN_PANELS]
+        panels = RUN_PANELS
     else:
         for path in a.json:
             if not os.path.isfile(path):

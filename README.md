@@ -155,7 +155,7 @@ Other figures of the same run (the release run of ce5d748):
 
 ASAP7 draws no analog layout, so every estimated wire load doubled (wirescale = 2) stands in for
 it. The release run holds two benches at ss with doubled wires, each with stretch rows: the lane
-and the rstfan bench. In that run the doubled-wire lane trained every step (delay code 19, cal 9
+and the rstfan bench (both transistors). In that run the doubled-wire lane trained every step (delay code 19, cal 9
 and trims 15 / 15 for bit 0), kept 0 errors in 256 bits, and read 196.10 mV / 0.7031 UI at the
 sampler input against 197.49 mV / 0.7188 UI with the corner's own wires (-0.7 % height, one 1.3 ps
 step of width less). Its lock point is 0.99 ps from the eye centre (no row reads it), its energy

@@ -700,7 +700,7 @@ What is not met or not built (signoff/pending, one row each):
 
 | key | reason |
 |---|---|
-| ci_time | the whole .ci/run of d7d9150 on a clean clone (SIGNOFF PASS, exit 0) took 5,555 s (92.6 minutes) on this machine's 8 cores, against the 30 minutes aimed at and 45 at most: the tests beside the sign-off run (1,120 s), the spec check 4,640 s, the fault check 906 s (three faults: the layout's fault runs only with --release); the release run of ce5d748, the same design (signoff run signoff/catrak.toml --release, SIGNOFF PASS), took 6,310 s: the spec check 3,984 s, the fault check 2,325 s with the layout fault's rerun of the flow (2,323 s). The spec check is CPU-bound until the lanes end (about 2,500 to 3,100 s), then waits on the flow's chain (3,014 to 3,450 s on four threads from about 1,000 to 1,200 s); the fault check waits on the steering fault's model bench, whose patched cells it characterises in full, two corners at a time, and in a release run on the layout fault's flow. At most 45 minutes would need the flow's chain and the fault check's both much shorter, which is not found (notes/ci-cost.md); CI's own run of 90f0db0 had been stopped at its limit of 7,200 s in the fault check before the benches shared characterisations (catrak/charshare.py) and the tests ran beside the sign-off run. The machine's speed moves by up to 40 % between runs for the same work |
+| ci_time | the whole .ci/run of d7d9150 on a clean clone (SIGNOFF PASS, exit 0) took 5,555 s (92.6 minutes) on this machine's 8 cores, against the 30 minutes aimed at and 45 at most: the tests beside the sign-off run (1,120 s), the spec check 4,640 s, the fault check 906 s (three faults: the layout's fault runs only with --release); the release run of ce5d748, the same design (signoff run signoff/catrak.toml --release, SIGNOFF PASS), took 6,310 s: the spec check 3,984 s, the fault check 2,325 s with the layout fault's rerun of the flow (2,323 s). The whole .ci/run of 919979d (documents, plots and the margins plot's script after ce5d748) took 5,980 s (spec check 4,698 s, fault check 1,221 s, the tests beside them 1,010 s), at a slower speed of the machine. The spec check is CPU-bound until the lanes end (about 2,500 to 3,100 s), then waits on the flow's chain (3,014 to 3,450 s on four threads from about 1,000 to 1,200 s); the fault check waits on the steering fault's model bench, whose patched cells it characterises in full, two corners at a time, and in a release run on the layout fault's flow. At most 45 minutes would need the flow's chain and the fault check's both much shorter, which is not found (notes/ci-cost.md); CI's own run of 90f0db0 had been stopped at its limit of 7,200 s in the fault check before the benches shared characterisations (catrak/charshare.py) and the tests ran beside the sign-off run. The machine's speed moves by up to 40 % between runs for the same work |
 | characterise_time | the characterisation runs its parts beside its decks on up to 8 ngspice: alone at tt it took 269 s (make lane on a clean clone of 6d39266) and 299 s (python3 -m catrak.characterise), within the 5 minutes aimed at, and 405 s wall (1194 CPU s) on 3 ngspice at a load of 3 to 6 (29dd72b, notes/ci-cost.md); in the whole run of 93f1698, side by side with the other benches, a lane's characterisation and training took 972 to 1016 s before its transistor runs started (bench start at 116 s, lane runs at 1088 to 1132 s; 435 s for the doubled-wire lane, which started at 1010 s), and the model benches', behind the lanes, 2074 to 2473 s wall a bench; its longest parts are the delay line's sweep and the detector's main deck; in the whole .ci/run of cbe567e, at that session's slower speed, a lane's characterisation ran from 434 s to about 1,320 s (its new strobe crosstalk deck strobe_xt 114 CPU s at tt); in the whole .ci/run of d7d9150 a lane's characterisation took 887 to 942 s beside the other benches (642 s with doubled wires, which started at 892 s); in the release run of ce5d748, 787 to 837 s (494 s with doubled wires, which started at 687 s) until its transistor runs, and the model benches took the lanes' characterisations (catrak.charshare), so the model bench runs one only alone or in a fault's rerun (the steering fault's: 322 s at ff alone, 696 to 698 s for tt and ss side by side) |
 | pcpd_up_demux | the detector's up reaches the logic deserialised like the odd data in the model and the logic; in the transistor lane up is read from its pin by the analysis, with no transistor deserialiser |
 | strobe_spine_driver | the sixteen bits' strobe wire (dqs_i on a spine to sixteen dqs_dist, about 150 um at 10 um pitch: 54 fF of wire at tt, 92 fF at ss with every wire load doubled, cells/rx_rstfan.sp's geometry) has no designed driver: with rx_dline's own output stage (sized for 31.5 fF) the rstfan bench's dqs_i reached only 0.51 V at ss with doubled wires and the far bits' clocks stood still, so that bench drives the spine from a stand-in three times stronger (notes/rx-rstfan-sixteen-bit-release.md); the lane loads the strobe with c15bits = 30 fF, which holds about 6 fF of wire, and the model holds no skew of the sixteen bits' strobe (12 to 33 ps over the spine in the rstfan bench) |

@@ -62,14 +62,14 @@ train:
 	$(PYTHON) scripts/plot_training.py build/train/$(CORNER)
 
 # the logic's cocotb benches around the model and the Icarus reset test (the logic bench), then
-# the kit's stock OpenROAD flow on catrak_top (the flow bench, four threads as under sign-off; its
+# the kit's stock OpenROAD flow on catrak_top (the flow bench, eight threads as under sign-off; its
 # run folder build/flow): both print their figures, and the target fails if either fails
 logic:
 	@st=0; \
 	echo "== logic bench: python3 -m catrak.logicbench"; \
 	$(PYTHON) -m catrak.logicbench --out build/logic || st=1; \
 	echo "== flow bench: python3 -m catrak.flow"; \
-	$(PYTHON) -m catrak.flow --jobs 4 --out build/flow || st=1; \
+	$(PYTHON) -m catrak.flow --jobs 8 --out build/flow || st=1; \
 	exit $$st
 
 # the picture of the routed logic from the flow's run folder (after make logic or the flow bench)

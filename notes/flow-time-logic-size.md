@@ -29,3 +29,48 @@ DFFASRHQN, 3,952 plain flops), 28,502 instances at detailed routing; route_viola
 +0.0221 ns at ss / ff; 1,926 s wall on four threads (about 6,100 CPU s: detailed routing 1,296 s
 wall, 4,890 CPU s; global routing with its pin access 183 s). The bench now runs in the
 configuration on four threads (it is the longest chain after the lanes).
+
+## Threads: the same routed design on eight, and still over 20 minutes
+
+**Run.** `python3 -m catrak.flow --jobs 8` and then `--jobs 4` on a clean clone of 34a1707 (the
+logic and flow inputs of the release run of ce5d748), run folders outside the project, one after
+the other on an otherwise idle machine:
+
+| stage | eight threads (s) | four threads (s) |
+|---|---:|---:|
+| synth | 70 | 72 |
+| floorplan | 69 | 70 |
+| place | 222 | 229 |
+| cts | 97 | 111 |
+| route (global routing with its pin access; detailed routing with its own) | 1,472 | 2,578 |
+| finish | 113 | 125 |
+| timing at ss and ff | 35 | 40 |
+| whole flow | **2,079** | **3,227** |
+
+- Detailed routing: 17:42 for 2:05:18 CPU on eight threads, 30:38 for 1:56:06 CPU on four. Its
+  iteration 0 took 6:17 (45:30 CPU) against 10:56 (42:05 CPU). Eight threads are 1.74 times as
+  fast, for 8 % more CPU. Pin access ran twice, as before: 1:59 and 2:40 on eight threads.
+- Both runs: 5,218, 538, 245, 1 and then 0 violations over the iterations. Their figures were those
+  of the release run: 0 violations, 5 %, setup +0.0396 / +0.2425 ns and hold +0.0474 / +0.0199 ns
+  at ss / ff.
+- `6_final.def` and `6_final.v` of both runs equal the release run's byte for byte; it ran on four
+  threads. `6_final.spef` equals it apart from its date lines. The synthesised netlist differs only
+  in its source paths. So the thread count does not change the routed design.
+- On this day the machine was slower than on 3e02ff0's: 3,227 s on four threads alone against
+  1,926 s then, for the same kind of run. The release run's flow (3,014 s on four threads, beside
+  the lanes) was as fast as this idle run.
+
+**So.** The bench now runs on eight threads. In a sign-off run it shares the cores with the lanes
+until they end. After that, eight threads shorten the rest of its chain. That was most of the flow's
+last 1,000 s in the release run: it ran alone from about 2,900 s to 3,985 s. Even alone, eight
+threads are not 20 minutes. The placement, the clock tree and the stages around them barely follow
+threads, and take about 600 s. Detailed routing makes two full passes over every net. It would
+have to fall to about a third, which needs the logic a good deal smaller than its 20,278 generic
+cells (`yosys synth` of catrak_top from the flow's sources). From `synth -flatten` of each module
+alone with its default parameters:
+- catrak_crossing 5,068 (2,227 flops; its word FIFO holds four words of 384 bits);
+- catrak_cal 4,124, trim_sar 2,565, catrak_regs 1,810, train_seq 983, lock_chk 553 and track_acc
+  372;
+- pd_vote8 142 and prbs7_chk16 64, each one of sixteen.
+
+No such cut was tried here.

@@ -62,8 +62,10 @@ train:
 	$(PYTHON) scripts/plot_training.py build/train/$(CORNER)
 
 # the logic's cocotb benches around the model and the Icarus reset test (the logic bench), then
-# the kit's stock OpenROAD flow on catrak_top (the flow bench, eight threads as under sign-off; its
-# run folder build/flow): both print their figures, and the target fails if either fails
+# the kit's stock OpenROAD flow on catrak_top (the flow bench's command on eight threads, where
+# sign-off gives it four beside the lanes: alone, eight route the same design in 2,079 s against
+# 3,227 s on four, notes/flow-time-logic-size.md; its run folder build/flow): both print their
+# figures, and the target fails if either fails
 logic:
 	@st=0; \
 	echo "== logic bench: python3 -m catrak.logicbench"; \

@@ -85,8 +85,8 @@ arcs, reference, rebuilt, goals`: every one of the 35 items (the specification's
 project's own) met, and 4 of 4 planted faults caught, the layout's among them
 (tests/faults/flow_route_end_iteration.patch, which reruns the flow and so runs with `--release`
 only: 538 route violations). Its open items, none of them a sign-off item, are the rows of
-`signoff/pending`: the time of the whole run, of the flow and of a characterisation, two parts not built (a
-transistor deserialiser for the detector's up, a driver for the sixteen bits' strobe spine), and
+`signoff/pending`: the time of the whole run, of the flow and of a characterisation, two parts not
+built (a transistor deserialiser for the detector's up, a driver for the sixteen bits' strobe spine), and
 two model figures (its eye wider than the lane's by less than one reading step at tt and ff, its
 own timing margin with doubled wires). None of them has the locked file's `out_of_reach` record, so
 by the specification's own words no release is cut while they stand. What the design assumes and no bench simulates
@@ -228,10 +228,12 @@ the same design, took 5,555 s with its tests beside the sign-off run and without
 (its bench table and the earlier runs': notes/ci-cost.md). This machine's speed moves by up to 40 %
 between runs for the same Newton iterations, so counts, not seconds, compare two runs. Where the
 time goes, what was changed and what at most 45 minutes would take: notes/ci-cost.md; the time
-stands in `signoff/pending` (ci_time, and flow_time for the flow's own 20 minutes). Since the
-release run the flow bench runs on eight threads, not four. Its routed design is the same: on an
-idle machine, 34a1707's DEF and netlist on eight threads and on four equal the release run's byte
-for byte. Eight threads take the cores that the lanes leave when they end.
+stands in `signoff/pending` (ci_time, and flow_time for the flow's own 20 minutes). The flow bench
+on eight threads was tried: by hand on an idle machine (`python3 -m catrak.flow --jobs 8` and
+`--jobs 4` on 34a1707), both routed the release run's design byte for byte (DEF and netlist), in
+2,079 s and 3,227 s; in the whole `.ci/run` of 69a705a (SIGNOFF PASS, 5,888 s) with eight, the spec
+check ended no earlier (4,720 s, the flow last: 3,471 s from 1,254 s). So sign-off runs it on four,
+as in the release run (notes/flow-time-logic-size.md).
 
 ## Plots
 
@@ -296,11 +298,12 @@ Other targets:
   the trained codes, each step's result, the training time and the training plot);
 - `make logic` (the logic's cocotb benches around the model and the Icarus reset test, then the
   kit's stock OpenROAD flow on `catrak_top`: the sixteen bits' last 2:1 on one word clock and one
-  four-word FIFO into `catrak_logic`, by `python3 -m catrak.flow --jobs 8` in build/flow; it prints
+  four-word FIFO into `catrak_logic`, by `python3 -m catrak.flow --jobs 8` in build/flow (eight
+  threads alone; sign-off runs the same command on four beside the lanes); it prints
   route_violations, derate_pct and the setup and hold slack at ss and ff, each timed with one corner
   loaded and a 5 % derate. The flow's run of 3e02ff0 on four threads took 1,926 s (detailed routing
-  1,296 s) for 24,324 cells after synthesis. On an idle machine, 34a1707 took 3,227 s on four
-  threads and 2,079 s on eight, with the release run's routed design byte for byte
+  1,296 s) for 24,324 cells after synthesis. By hand on an idle machine, 34a1707 took 3,227 s on
+  four threads and 2,079 s on eight, with the release run's routed design byte for byte
   (notes/flow-time-logic-size.md); `signoff sim signoff/catrak.toml flow` runs the same
   bench. `make logic` itself on a clean clone of 9b6c205 with an empty HOME exited 0: 41 cases, 0
   failures, 0 unknown outputs, then the flow's six figures as above; it ran at the lowest priority

@@ -60,14 +60,20 @@ the other on an otherwise idle machine:
   1,926 s then, for the same kind of run. The release run's flow (3,014 s on four threads, beside
   the lanes) was as fast as this idle run.
 
-**So.** The bench now runs on eight threads. In a sign-off run it shares the cores with the lanes
-until they end. After that, eight threads shorten the rest of its chain. That was most of the flow's
-last 1,000 s in the release run: it ran alone from about 2,900 s to 3,985 s. Even alone, eight
-threads are not 20 minutes. The placement, the clock tree and the stages around them barely follow
-threads, and take about 600 s. Detailed routing makes two full passes over every net. It would
-have to fall to about a third, which needs the logic a good deal smaller than its 20,278 generic
-cells (`yosys synth` of catrak_top from the flow's sources). From `synth -flatten` of each module
-alone with its default parameters:
+**In a whole run.** The bench ran on eight threads in the whole `.ci/run` of 69a705a (clean clone,
+SIGNOFF PASS, 5,888 s). It started at 1,254 s and ended last, at 4,725 s: 3,471 s, beside the
+lanes until 3,847 s. The spec check took 4,720 s, no less than on four threads (4,698 s in the
+whole run of 919979d, 3,984 s in the release run). The lanes' ngspice CPU was 1.25 to 1.38 times
+the release run's for the same figures; that run does not separate the machine's speed from the
+flow's threads sharing the cores. So sign-off runs the bench on four threads, as in the release
+run, and `make logic`, which runs alone, on eight.
+
+**So.** Even alone, eight threads are not 20 minutes. The placement, the clock tree and the stages
+around them barely follow threads, and take about 600 s. Detailed routing makes two full passes over
+every net. Within 20 minutes the route stage (1,472 s on eight threads) would have to fall to about
+600 s, two fifths, which needs the logic a good deal smaller than
+its 20,278 generic cells (`yosys synth` of catrak_top from the flow's sources). From `synth
+-flatten` of each module alone with its default parameters:
 - catrak_crossing 5,068 (2,227 flops; its word FIFO holds four words of 384 bits);
 - catrak_cal 4,124, trim_sar 2,565, catrak_regs 1,810, train_seq 983, lock_chk 553 and track_acc
   372;

@@ -700,8 +700,8 @@ What is not met or not built (signoff/pending, one row each):
 
 | key | reason |
 |---|---|
-| ci_time | the whole .ci/run is aimed at 30 minutes and at most 45 on this machine's 8 cores; the best whole runs with every row, corner, fault, sample and compared bit: d7d9150 5,555 s (92.6 minutes: spec check 4,640 s, fault check 906 s with three faults, the tests 1,120 s beside them) and 919979d 5,980 s (spec check 4,698 s, fault check 1,221 s, tests 1,010 s), both SIGNOFF PASS on clean clones; the release run of ce5d748 (signoff run signoff/catrak.toml --release, SIGNOFF PASS) 6,310 s (spec check 3,984 s, fault check 2,325 s with the layout fault's rerun of the flow, 2,323 s); CI's own run of 34a1707 6,807 s. Analysis (notes/ci-cost.md): the run is CPU-bound: about 27,000 to 31,000 CPU s in the runs measured there, so at least about 3,400 to 3,900 s on 8 busy cores; the spec check is busy on every core until the lanes end (about 2,500 to 3,100 s: eight transistor lane runs of 6 to 7 CPU s a simulated bit, each after its characterisation), then waits on the flow's chain (3,014 to 3,450 s on four threads from about 1,000 to 1,200 s); the fault check waits on the steering fault's model reruns, which characterise the patched cells in full; at most 45 minutes needs about a fifth less simulation with every figure kept, and no cut of that size was found; the machine's speed moves by up to 40 % between runs for the same Newton iterations. Attempts: (1) 7cd9dca, 6d39266: the benches use the machine's cores, the characterisation's parts beside its decks, the slot-freeing benches at full priority (4,470 to 3,635 s on one machine, before the flow); (2) 1b3aa39: the characterisation's sampler trip table about its straight line and the mismatch deck's end (7.5 % of its CPU, every figure equal); (3) ce7d9d8: one characterisation and one delay-line sweep a corner shared by the benches, and the tests beside the sign-off run (after CI's run of 90f0db0 stopped at its limit of 7,200 s in the fault check); (4) 7c660ac: the flow's logic a quarter smaller (flow_time); (5) the flow bench on eight threads, the same routed design (flow_time). Tried and not kept: every bench at one priority (undone in cbe567e: the slot-freeing benches starved), a looser Newton tolerance in the lane (reltol 2e-3: ckib's edges 1.1 ps off, beyond the reference check, and no iterations saved) |
-| flow_time | the flow bench's wall time is aimed at 20 minutes at most on the cores it has: 3,227 s alone on four threads and 2,079 s alone on eight on an idle machine (34a1707; both the release run's routed design byte for byte), 3,014 s on four threads beside the lanes in the release run of ce5d748, 1,926 s alone on four threads for 3e02ff0 on a faster day. Analysis (notes/flow-time-logic-size.md): detailed routing makes two full passes over every net (on eight threads iteration 0 took 6:17 and iteration 1 7:37 of its 17:42), pin access runs twice (2:00 and 2:40), and placement, the clock tree and the stages around them (about 600 s) barely follow threads; detailed routing's time follows the instance count and its pin access, so 20 minutes needs the logic a good deal smaller than its 20,278 generic cells (the crossing 5,068 with its word FIFO's four words of 384 bits, catrak_cal 4,124, trim_sar 2,565, catrak_regs 1,810). Attempts: (1) d2a9341, 9e3d092: the first whole runs (30.7k cells: 3 h 06 min on two threads in a scratch run; about 97 minutes without finishing detailed routing); (2) df2f58b, b915541: one word clock and one four-word FIFO, synthesis for area at 30 % utilisation: 4,163 s on two threads (1397e9e); (3) 7c660ac: one store a code, the calibration's end rules on one datapath, one trim controller, the FIFO's memory without reset (24,324 cells after synthesis): 1,926 s on four threads; (4) eight threads (this row's 2,079 s); no cut of the logic by the further two thirds that routing would need was tried |
+| ci_time | the whole .ci/run is aimed at 30 minutes and at most 45 on this machine's 8 cores; whole runs with every row, corner, fault, sample and compared bit: d7d9150 5,555 s (92.6 minutes: spec check 4,640 s, fault check 906 s with three faults, the tests 1,120 s beside them) and 919979d 5,980 s (spec check 4,698 s, fault check 1,221 s, tests 1,010 s), both SIGNOFF PASS on clean clones; the release run of ce5d748 (signoff run signoff/catrak.toml --release, SIGNOFF PASS) 6,310 s (spec check 3,984 s, fault check 2,325 s with the layout fault's rerun of the flow, 2,323 s); CI's own run of 34a1707 6,807 s. Analysis (notes/ci-cost.md): the run is CPU-bound: about 27,000 to 31,000 CPU s in the runs measured there, so at least about 3,400 to 3,900 s on 8 busy cores; the spec check is busy on every core until the lanes end (about 2,500 to 3,100 s: eight transistor lane runs of 6 to 7 CPU s a simulated bit, each after its characterisation), then waits on the flow's chain (3,014 to 3,450 s on four threads from about 1,000 to 1,200 s); the fault check waits on the steering fault's model reruns, which characterise the patched cells in full; at most 45 minutes needs about a fifth less simulation with every figure kept, and no cut of that size was found; the machine's speed moves by up to 40 % between runs for the same Newton iterations. Attempts: (1) 7cd9dca, 6d39266: the benches use the machine's cores, the characterisation's parts beside its decks, the slot-freeing benches at full priority (4,470 to 3,635 s on one machine, before the flow); (2) 1b3aa39: the characterisation's sampler trip table about its straight line and the mismatch deck's end (7.5 % of its CPU, every figure equal); (3) ce7d9d8: one characterisation and one delay-line sweep a corner shared by the benches, and the tests beside the sign-off run (after CI's run of 90f0db0 stopped at its limit of 7,200 s in the fault check); (4) 7c660ac: the flow's logic a quarter smaller (flow_time); (5) the flow bench on eight threads: the whole .ci/run of 69a705a (SIGNOFF PASS, 5,888 s: spec check 4,720 s, fault check 1,162 s, tests 1,226 s) ended its spec check no earlier (flow_time). Tried and not kept: every bench at one priority (undone in cbe567e: the slot-freeing benches starved), a looser Newton tolerance in the lane (reltol 2e-3: ckib's edges 1.1 ps off, beyond the reference check, and no iterations saved) |
+| flow_time | the flow bench's wall time is aimed at 20 minutes at most on the cores it has: 3,227 s alone on four threads and 2,079 s alone on eight on an idle machine (34a1707; both the release run's routed design byte for byte), 3,014 s on four threads beside the lanes in the release run of ce5d748, 1,926 s alone on four threads for 3e02ff0 on a faster day. Analysis (notes/flow-time-logic-size.md): detailed routing makes two full passes over every net (on eight threads iteration 0 took 6:17 and iteration 1 7:37 of its 17:42), pin access runs twice (2:00 and 2:40), and placement, the clock tree and the stages around them (about 600 s) barely follow threads; detailed routing's time follows the instance count and its pin access, so 20 minutes needs the logic a good deal smaller than its 20,278 generic cells (the crossing 5,068 with its word FIFO's four words of 384 bits, catrak_cal 4,124, trim_sar 2,565, catrak_regs 1,810). Attempts: (1) d2a9341, 9e3d092: the first whole runs (30.7k cells: 3 h 06 min on two threads in a scratch run; about 97 minutes without finishing detailed routing); (2) df2f58b, b915541: one word clock and one four-word FIFO, synthesis for area at 30 % utilisation: 4,163 s on two threads (1397e9e); (3) 7c660ac: one store a code, the calibration's end rules on one datapath, one trim controller, the FIFO's memory without reset (24,324 cells after synthesis): 1,926 s on four threads; (4) eight threads (this row's 2,079 s alone; 3,471 s beside the lanes in the whole .ci/run of 69a705a, which ended its spec check no earlier, so sign-off stays on four); no cut of the logic that would bring the route stage to about two fifths (600 s on eight threads) was tried |
 | characterise_time | the characterisation runs its parts beside its decks on up to 8 ngspice: alone at tt it took 269 s (make lane on a clean clone of 6d39266) and 299 s (python3 -m catrak.characterise), within the 5 minutes aimed at, and 405 s wall (1194 CPU s) on 3 ngspice at a load of 3 to 6 (29dd72b, notes/ci-cost.md); in the whole run of 93f1698, side by side with the other benches, a lane's characterisation and training took 972 to 1016 s before its transistor runs started (bench start at 116 s, lane runs at 1088 to 1132 s; 435 s for the doubled-wire lane, which started at 1010 s), and the model benches', behind the lanes, 2074 to 2473 s wall a bench; its longest parts are the delay line's sweep and the detector's main deck; in the whole .ci/run of cbe567e, at that session's slower speed, a lane's characterisation ran from 434 s to about 1,320 s (its new strobe crosstalk deck strobe_xt 114 CPU s at tt); in the whole .ci/run of d7d9150 a lane's characterisation took 887 to 942 s beside the other benches (642 s with doubled wires, which started at 892 s); in the release run of ce5d748, 787 to 837 s (494 s with doubled wires, which started at 687 s) until its transistor runs, and the model benches took the lanes' characterisations (catrak.charshare), so the model bench runs one only alone or in a fault's rerun (the steering fault's: 322 s at ff alone, 696 to 698 s for tt and ss side by side); attempts (notes/ci-cost.md): (1) 7cd9dca: its parts beside its decks (299 s alone at tt after it; beside the other benches of a whole run 770 to 808 s against 625 to 677 s before, as it then shared the cores at full priority); (2) 1b3aa39: the trip table about its straight line and the mismatch deck's end (1,294 to 1,197 CPU s at tt, every figure equal); (3) ddbb447: the lane without the strobe deck at vdd - 35 mV (71 CPU s), put back in ce7d9d8 so that the lane's characterisation is the model bench's; (4) ce7d9d8: one characterisation a corner for the benches of a run. Beside the other benches its wall time follows its share of the 8 cores, shared by about sixteen ngspice: no cut found keeps its figures and brings that share's time within 5 minutes |
 | pcpd_up_demux | the detector's up reaches the logic deserialised like the odd data in the model and the logic; in the transistor lane up is read from its pin by the analysis, with no transistor deserialiser; not built and nothing tried: it needs a deserialiser on up (for example rx_dmx4) in the lane's deck and in the characterisation's detector decks, whose loads it changes, and with them new lane runs at every corner and a new release run |
 | strobe_spine_driver | the sixteen bits' strobe wire (dqs_i on a spine to sixteen dqs_dist, about 150 um at 10 um pitch: 54 fF of wire at tt, 92 fF at ss with every wire load doubled, cells/rx_rstfan.sp's geometry) has no designed driver: with rx_dline's own output stage (sized for 31.5 fF) the rstfan bench's dqs_i reached only 0.51 V at ss with doubled wires and the far bits' clocks stood still, so that bench drives the spine from a stand-in three times stronger (notes/rx-rstfan-sixteen-bit-release.md); the lane loads the strobe with c15bits = 30 fF, which holds about 6 fF of wire, and the model holds no skew of the sixteen bits' strobe (12 to 33 ps over the spine in the rstfan bench); not built and nothing tried: a driver sized for the spine puts its delay and jitter into the strobe's path, so the lane would carry it and the spine's load in place of c15bits, with new lane runs at every corner and a new release run |

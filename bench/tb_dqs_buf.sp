@@ -58,6 +58,7 @@ option numdgt=7
 tran 0.5p 5.6n 0 1p uic
 linearize
 wrdata buf.txt v(pada) v(padt) v(padn) v(vref) v(opa) v(ona) v(opt) v(ont) v(opn) v(onn) v(cka) v(ckt) v(ckn) i(vbuf)
+rusage all
 quit
 .endc
 .end

@@ -75,6 +75,7 @@ let cin = imag(i(vmi))/(2*pi*frequency*real(v(pb_in)))
 meas ac cin_b find cin at=1e9
 let cinf = cin_b*1e15
 echo RES B input_capacitance_fF $&cinf (in pin, 1 GHz)
+rusage all
 quit
 .endc
 .end

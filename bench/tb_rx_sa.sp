@@ -682,6 +682,7 @@ let trip6 = ($lo6 + $hi6)/2*1e3
 echo RES T code 24 trip_mV $&trip6 (q = 1 above it)
 let trip7 = ($lo7 + $hi7)/2*1e3
 echo RES T code 31 trip_mV $&trip7 (q = 1 above it)
+rusage all
 quit
 .endc
 .end

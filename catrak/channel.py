@@ -48,6 +48,7 @@ Rbo b_out 0 {rt}
 set wr_singlescale
 set wr_vecnames
 {analyses}
+rusage all
 .endc
 .end
 """
@@ -188,6 +189,7 @@ set wr_singlescale
 set wr_vecnames
 ac lin 1 {f:g} {f:g}
 wrdata xt.txt v(pv_t) v(pv_r) v(pa_r) v(pb_r)
+rusage all
 .endc
 .end
 """
@@ -225,14 +227,20 @@ if __name__ == "__main__":
         os.path.dirname(os.path.abspath(__file__)), "..", "bench", "ch_line3mm.sp")
     rs = float(os.environ.get("SIGNOFF_RSCALE", "1.0"))
     cs = float(os.environ.get("SIGNOFF_CSCALE", "1.0"))
-    r = line_loss(deck, rscale=rs, cscale=cs)
-    p = pulse_check(deck, rscale=rs, cscale=cs)
+    # the runs' folders: under the bench's run folder (signoff's), else temporary
+    import tempfile
+    sig = os.environ.get("SIGNOFF_DIR")
+    wd = os.path.join(sig, "channel") if sig else tempfile.mkdtemp(prefix="catrak_channel_")
+    r = line_loss(deck, rscale=rs, cscale=cs, workdir=wd)
+    p = pulse_check(deck, rscale=rs, cscale=cs, workdir=wd)
     print(f"loss_db = {r['loss_db']:.4f}")
     print(f"r_over_wl = {r['r_over_wl']:.4f}")
     print(f"r_dc_ohm = {r['r_dc']:.3f}")
     print(f"pulse_mismatch_pct = {p['mismatch_pct']:.3f}")
     x = crosstalk(deck, os.path.join(os.path.dirname(os.path.abspath(deck)), "ch_end.sp"),
-                  rscale=rs, cscale=cs)
+                  rscale=rs, cscale=cs, workdir=wd)
     print(f"next_db = {x['next_db']:.2f}")
     print(f"fext_db = {x['fext_db']:.2f}")
     print(f"thru_db = {x['thru_db']:.2f}")
+    for ln in spice.cost_lines(wd):
+        print(ln)

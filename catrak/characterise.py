@@ -1100,9 +1100,8 @@ ALL = ("tx", "pulse", "timing", "amp", "dline", "sampler", "pcpd", "xstrobe")
 # drift of the sampling point under a supply ramp (model.slice.Slice.phase_ps, dv = 0 without a
 # ramp), which the model bench's ramp runs use; the lane's training runs no ramp (catrak.train,
 # --track-us 0) and no figure the lane prints reads it. model.fit.check takes a null there, and
-# model.slice.Slice refuses a supply ramp on such a fit. The lane runs the deck all the same
-# (catrak/lane.py LANE_SUPPLY_STROBE), so that the model bench at its corner takes the lane's
-# characterisation (catrak.charshare).
+# model.slice.Slice refuses a supply ramp on such a fit. The lane leaves the deck out
+# (catrak/lane.py LANE_SUPPLY_STROBE); the model bench, whose ramp runs read it, runs it.
 # the detector's figures kept in the fit beyond the schema's (catrak.pcpd.characterise gives them)
 PCPD_EXTRA = ("gain_rise_mv_per_ps", "gain_fall_mv_per_ps", "sampler_offset_mv", "null_fall_ps",
               "even_rise_ps", "even_fall_ps", "odd_rise_ps", "odd_fall_ps")

@@ -610,50 +610,18 @@ def split(codes, jobs, plan_args):
     return [p for p in parts if len(p) >= 1]
 
 
-# The same sweep runs twice at each corner of a sign-off run: in this bench and in the lane's
-# block characterisation (catrak.characterise's dline part, taken by the model bench too). Its
-# decks read the header and, of the cells, only rx_dline and dqs_dist and what they instantiate:
-# so under signoff the first of the two runs it and the other takes its result (catrak.charshare,
-# keyed on the header's text, those subcircuits' text, the codes, the jobs (the sweep's ranges and
-# its repair's split follow them), vdd and the code).
-SHARED_CELLS = ("rx_dline", "dqs_dist")
-
-
 def sweep(run_dir, header_path, netlist_path, corner, codes=range(N_CODES), jobs=2, vdd=None,
           reuse=False, progress=None):
     """All the bench's runs at one corner; returns the delay table and the figures.
 
     delay_ps[i] belongs to codes[i] (consecutive codes, ascending). The figures (step_max_ps,
     range_ps, reversals) are taken over the codes run; range_ps is last minus first. reuse: read
-    the data files a previous run left in run_dir instead of simulating (for re-analysis). Under
-    signoff a sweep with the same inputs that another bench of the run has made or is making is
-    taken from it (its dict gains shared_from, the maker's run folder; cpu_s and wall_s are the
-    maker's)."""
-    from . import charshare
+    the data files a previous run left in run_dir instead of simulating (for re-analysis). Every
+    caller simulates its own sweep: nothing is taken from another bench's run."""
     codes = [int(c) for c in codes]
     if vdd is None:
         vdd = float(spice.corner(corner)["vdd"])
-    if reuse or charshare.store_dir() is None:
-        return _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse)
-    with open(header_path) as f:
-        header = f.read()
-    with open(netlist_path) as f:
-        names, cells = charshare.cells_closure(f.read(), SHARED_CELLS)
-    blob = {"header": header, "cells": cells, "codes": codes,
-            "jobs": max(1, int(jobs)), "vdd": float(vdd), "corner": corner}
-    out, note = charshare.shared_result(
-        "dline sweep", blob,
-        lambda: _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, False),
-        run_dir, progress=progress)
-    if note is not None:
-        out = dict(out, shared_from=note["run_dir"])
-        os.makedirs(run_dir, exist_ok=True)
-        with open(os.path.join(run_dir, "dline.json"), "w") as f:
-            json.dump(out, f, indent=1)
-        if progress:
-            progress(f"dline sweep: taken from {note['run_dir']} (the same header, "
-                     f"{' and '.join(SHARED_CELLS)}; waited {note['waited_s']:.0f} s)")
-    return out
+    return _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse)
 
 
 def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse):
@@ -767,6 +735,8 @@ def main(argv=None):
     print(f"repaired_codes = {len(r['repaired_codes'])}")
     print(f"cpu_s = {r['cpu_s']:.1f}")
     print(f"wall_s = {r['wall_s']:.1f}")
+    for ln in spice.cost_lines(run_dir):
+        print(ln)
     return 0
 
 

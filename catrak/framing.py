@@ -319,7 +319,7 @@ def deck(header_path, netlist_path, kit_path, state, vdd, t_stop=T_STOP, tree=Fa
               "option numdgt=7", "option klu",
               f"tran 1p {t_stop:.4e} 0 1p uic", "linearize",
               "wrdata framing.txt " + " ".join(f"v({n})" for n in saves) + " i(vm_rs)",
-              "quit", ".endc", ".end"]
+              "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", saves
 
 

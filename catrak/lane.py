@@ -776,7 +776,8 @@ def tx_timing_deck(vdd, header_path, netlist_path, kit_path, start_ic, tstop=1.6
              ".ic " + " ".join(start_ic),
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "option klu",
              f"tran 1p {tstop:.4e} 0 1p uic", "linearize",
-             "wrdata txt.txt v(clk6g) v(dout) v(nbi) v(nbd) v(pad) v(nbp) v(douts) v(pads)", "quit",
+             "wrdata txt.txt v(clk6g) v(dout) v(nbi) v(nbd) v(pad) v(nbp) v(douts) v(pads)",
+             "rusage all", "quit",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -858,21 +859,20 @@ def run_tx_timing(txt_dir, vdd, header_path, netlist_path, kit_path, start_ic):
 # sensitivity (tx, timing, jitter) and the detector's figures (pcpd); the datasheet reads the
 # lane's fit and char_details.json (tx, pulse, amp, sampler, jitter, dline.delay_ps, strobe). Only
 # timing.dqs_ps_per_mv, the strobe deck at vdd - 35 mV, is read by nothing the lane runs (a supply
-# ramp's drift, model.slice). The lane still runs that deck: its characterisation is then the model
-# bench's, which the model bench at the same corner of the same sign-off run takes from it
-# (catrak.charshare) instead of running the same decks again (notes/ci-cost.md).
-LANE_SUPPLY_STROBE = True
+# ramp's drift, model.slice), so the lane leaves that deck out (supply_strobe=False: the fit holds
+# null there, which model.fit.check takes and model.slice refuses a ramp on). The lane runs its
+# own characterisation: it reads no other bench's files.
+LANE_SUPPLY_STROBE = False
 
 
 def characterise_fit(char_dir, header_path, netlist_path, corner, jobs, progress=None):
     try:
-        from . import characterise as _charmod  # noqa: F401 (the characterisation itself)
-        from . import charshare
+        from . import characterise as C
     except ImportError as e:
         raise LaneError(f"catrak.characterise (the block characterisation) is missing: {e}") from e
     os.makedirs(char_dir, exist_ok=True)
-    fit = charshare.characterise(char_dir, header_path, netlist_path, corner, jobs,
-                                 progress=progress, supply_strobe=LANE_SUPPLY_STROBE)
+    fit = C.characterise(char_dir, header_path, netlist_path, corner, jobs,
+                         progress=progress, supply_strobe=LANE_SUPPLY_STROBE)
     p = os.path.join(char_dir, "fit.json")
     if not os.path.isfile(p):
         with open(p, "w") as f:
@@ -1478,6 +1478,13 @@ def main(argv=None):
     pr("lane_wall_s", lane_wall, "{:.0f}")
     pr("pre_wall_s", t_pre, "{:.0f}")
     pr("wall_s", time.time() - t_start, "{:.0f}")
+    # the bench's ngspice work (device-iterations do not follow the machine's speed): its
+    # characterisation's (char_*) and every run of the bench together (ngspice_*)
+    if os.path.isdir(os.path.join(run_dir, "char")):
+        for k, v in spice.cost_figures(os.path.join(run_dir, "char"), "char"):
+            pr(k, v, "{}")
+    for k, v in spice.cost_figures(run_dir):
+        pr(k, v, "{}")
     pr.save()
     prog(f"done: {tot['errors']} errors in {tot['bits']} bits")
     r0 = res[0]

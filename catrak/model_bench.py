@@ -2,8 +2,8 @@
 
 Under signoff (`signoff sim signoff/catrak.toml model --corner tt`, or `signoff run`) the corner
 header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the block
-characterisation (catrak.characterise) runs in $SIGNOFF_DIR/char, or is taken from the lane
-bench's at the same corner of the same run (catrak.charshare; char/shared.json says so). Run by hand
+characterisation (catrak.characterise) runs in $SIGNOFF_DIR/char: the bench simulates what it
+reads and takes no other bench's files. Run by hand
 (`python3 -m catrak.model_bench --corner ss`) it writes the header with
 catrak.spice.header_text and takes the cells from cells/, in build/model/CORNER/. With
 `--fit FILE` it skips the characterisation and runs the model alone on that fit (make model).
@@ -43,8 +43,7 @@ MODEL_FAIL = 2
 def characterise_fit(args):
     """Run catrak.characterise at the corner; returns (fit dict, folder it was written in)."""
     try:
-        from . import characterise as _ch  # noqa: F401 (the characterisation itself)
-        from . import charshare
+        from . import characterise as C
     except ImportError as e:
         raise RuntimeError(f"catrak.characterise is not available: {e}") from e
     base, header_path, netlist_path, _ = spice.bench_inputs(
@@ -54,10 +53,8 @@ def characterise_fit(args):
         else args.corner
     run_dir = os.path.join(base, "char")
     os.makedirs(run_dir, exist_ok=True)
-    # the lane bench at this corner of the same sign-off run runs the same characterisation
-    # (catrak.charshare): the first of the two runs it, the other takes its files
-    fit = charshare.characterise(run_dir, header_path, netlist_path, corner, args.jobs,
-                                 progress=spice.Progress(base, "model", corner))
+    fit = C.characterise(run_dir, header_path, netlist_path, corner, args.jobs,
+                         progress=spice.Progress(base, "model", corner))
     with open(os.path.join(base, "fit.json"), "w") as f:
         json.dump(fit, f, indent=1)
     return fit, base
@@ -237,11 +234,13 @@ def main(argv=None):
 
     from model.fit import FitError, load
     t0 = time.time()
+    char_dir = None
     try:
         if args.fit:
             fit = load(args.fit)
         else:
-            raw, _ = characterise_fit(args)
+            raw, base = characterise_fit(args)
+            char_dir = os.path.join(base, "char")
             from model.fit import check
             fit = check(raw)
     except (FitError, spice.SpiceError, RuntimeError, OSError) as e:
@@ -265,6 +264,13 @@ def main(argv=None):
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     print(f"characterise_s = {t1 - t0:.1f}")
     print(f"model_s = {time.time() - t1:.1f}")
+    if char_dir is not None:
+        try:
+            for ln in spice.cost_lines(char_dir):
+                print(ln)
+        except spice.SpiceError as e:
+            print(f"model_bench: {e}", file=sys.stderr)
+            return MODEL_FAIL
     print(tables)
     return 0
 

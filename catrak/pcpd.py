@@ -1542,6 +1542,8 @@ def main(argv=None):
         json.dump(res, f, indent=1)
     for line in figure_lines(res):
         print(line)
+    for line in spice.cost_lines(run_dir):
+        print(line)
     missing = [k for k in ("vote_cal_err_ps", "vote_minus_dv_null_rise_ps",
                            "vote_minus_dv_null_fall_ps") if res.get(k) is None]
     if missing:

@@ -283,7 +283,7 @@ def window_deck(x, vdd):
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=7", "option klu", f"tran 1p {t_stop:.4e} 0 1p uic", "linearize",
              "wrdata window.txt v(rst) v(xe.ckn) v(xo.ckn) v(xe.c3) v(xo.c3)",
-             "quit", ".endc", ".end"]
+             "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -389,7 +389,9 @@ def run(corner, out=None, wirescale=None):
     w = spice.read_wrdata(data, [f"v({n})" for n in saves()])
     waves = {"time": w["time"]}
     waves.update({n: w[f"v({n})"] for n in saves()})
-    return analyse_waves(waves, vdd), cpu
+    res = analyse_waves(waves, vdd)
+    res["run_dir"] = run_dir
+    return res, cpu
 
 
 def main(argv=None):
@@ -422,6 +424,12 @@ def main(argv=None):
     for ln in figure_lines(res):
         print(ln)
     print(f"cpu_s = {cpu:.1f}")
+    try:
+        for ln in spice.cost_lines(res["run_dir"]):
+            print(ln)
+    except spice.SpiceError as e:
+        print(f"rstfan: {e}", file=sys.stderr)
+        return 2
     bad = verdict(res)
     for b in bad:
         print(f"rstfan: {b}", file=sys.stderr)

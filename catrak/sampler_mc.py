@@ -579,6 +579,8 @@ def main(argv=None):
               f"trimmed {r['trimmed_mv']:+.3f} mV raw {r['raw_mv']:+.3f} mV")
     for k, v in fig.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    for ln in spice.cost_lines(run_dir):
+        print(ln)
     return 0
 
 
@@ -614,7 +616,7 @@ def amp_offset(run_dir, header_path, netlist_path, seeds, sigvt1, vref_ratio=0.1
         ctl.append(f"echo AMP {0 if s is None else s} $oz $op $om")
     lines = ["* rx_amp offset run (catrak.sampler_mc)", f".include {header_path}",
              f".include {netlist_path}", f".param vref_ratio={vref_ratio}", AMP_FIXTURE,
-             ".control", "set num_threads=1"] + ctl + ["quit", ".endc", ".end"]
+             ".control", "set num_threads=1"] + ctl + ["rusage all", "quit", ".endc", ".end"]
     path = os.path.join(run_dir, "amp_offset.sp")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")

@@ -386,21 +386,173 @@ def sum_costs(records):
     """Sums of cpu_s, analysis_s, iterations, tran_iterations and tran_points over records, with
     the count of runs; a sum over records where a count is missing is None."""
     out = {"runs": len(records)}
-    for k in ("cpu_s", "analysis_s", "iterations", "tran_iterations", "tran_points"):
+    for k in ("cpu_s", "analysis_s", "iterations", "tran_iterations", "tran_points",
+              "dev_iterations"):
         vals = [r.get(k) for r in records]
         out[k] = None if any(v is None for v in vals) else \
             (round(sum(vals), 1) if k in ("cpu_s", "analysis_s") else int(sum(vals)))
     return out
 
 
+def _logical_lines(text):
+    """A netlist's lines as ngspice reads them: '+' continuations joined, comment lines ('*' first)
+    and inline comments (' $ ', ' ; ') dropped, lower case (ngspice is case-insensitive), and
+    the .control blocks left out."""
+    out, in_ctl = [], False
+    for raw in text.splitlines():
+        ln = raw.strip()
+        if not ln or ln.startswith("*"):
+            continue
+        for mark in (" $ ", " ;", "\t$ "):
+            i = ln.find(mark)
+            if i >= 0:
+                ln = ln[:i].rstrip()
+        low = ln.lower()
+        if low.startswith(".control"):
+            in_ctl = True
+            continue
+        if low.startswith(".endc"):
+            in_ctl = False
+            continue
+        if in_ctl or not low:
+            continue
+        if low.startswith("+"):
+            if not out:
+                raise SpiceError("a netlist starts with a continuation line")
+            out[-1] += " " + low[1:].strip()
+        else:
+            out.append(low)
+    return out
+
+
+def _netlist_lines(path, seen=None):
+    """The logical lines of the file at path and of every file it .include's (or .inc's), in
+    place; a relative include is found beside the including file. A missing file or an include
+    loop raises SpiceError."""
+    path = os.path.abspath(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        raise SpiceError(f"{path} includes itself")
+    if not os.path.isfile(path):
+        raise SpiceError(f"netlist file missing: {path}")
+    with open(path, errors="replace") as f:
+        text = f.read()
+    out = []
+    for ln in _logical_lines(text):
+        if ln.startswith(".include ") or ln.startswith(".inc "):
+            inc = ln.split(None, 1)[1].strip().strip("'\"")
+            # the path as written (the lines are lower case; paths are case-sensitive)
+            raw = _raw_include(text, inc)
+            p = raw if os.path.isabs(raw) else os.path.join(os.path.dirname(path), raw)
+            out += _netlist_lines(p, seen | {path})
+        elif ln.startswith(".lib"):
+            raise SpiceError(f"{path}: .lib is not counted (no deck of the project uses it)")
+        else:
+            out.append(ln)
+    return out
+
+
+def _raw_include(text, lowered):
+    """The include path of the .include line whose lower-cased path is `lowered`, as written."""
+    for m in re.finditer(r"(?im)^\s*\.inc(?:lude)?\s+['\"]?([^\s'\"]+)", text):
+        if m.group(1).lower() == lowered:
+            return m.group(1)
+    raise SpiceError(f"include {lowered!r} not found as written")
+
+
+def deck_devices(deck):
+    """The deck's BSIM-CMG devices flattened through its subcircuits: every instance whose name
+    begins with N (ngspice reaches the OSDI BSIM-CMG only through those; the project's decks have
+    no other OSDI model), counted once for each time its subcircuit is instantiated, through the
+    .include'd files. An X instance of a subcircuit that is not defined, or a .subckt without its
+    .ends, raises SpiceError."""
+    subckts, stack, top = {}, [], []
+    for ln in _netlist_lines(deck):
+        tok = ln.split()
+        if tok[0] == ".subckt":
+            if len(tok) < 2:
+                raise SpiceError(f"{deck}: .subckt without a name")
+            stack.append((tok[1], []))
+            continue
+        if tok[0] == ".ends":
+            if not stack:
+                raise SpiceError(f"{deck}: .ends without .subckt")
+            name, body = stack.pop()
+            subckts[name] = body
+            continue
+        if tok[0][0] in "nx":
+            (stack[-1][1] if stack else top).append(tok)
+    if stack:
+        raise SpiceError(f"{deck}: .subckt {stack[-1][0]} has no .ends")
+    memo = {}
+
+    def count(body, path):
+        n = 0
+        for tok in body:
+            if tok[0][0] == "n":
+                n += 1
+                continue
+            names = [t for t in tok[1:] if "=" not in t and t != "params:"]
+            if not names:
+                raise SpiceError(f"{deck}: instance {tok[0]} names no subcircuit")
+            sub = names[-1]
+            if sub not in subckts:
+                raise SpiceError(f"{deck}: instance {tok[0]} of undefined subcircuit {sub}")
+            if sub in path:
+                raise SpiceError(f"{deck}: subcircuit {sub} instantiates itself")
+            if sub not in memo:
+                memo[sub] = count(subckts[sub], path | {sub})
+            n += memo[sub]
+        return n
+    return count(top, frozenset())
+
+
+def cost_figures(root, prefix="ngspice"):
+    """A bench's ngspice work, as `name = number` pairs from every run record under root (its
+    run folder): PREFIX_runs, PREFIX_dev_iterations_m (the sum over the runs of the deck's
+    BSIM-CMG devices times ngspice's Newton iterations, in millions: it does not follow the
+    machine's speed or load), PREFIX_iterations and PREFIX_cpu_s (the runs' own CPU seconds).
+    No record, or a record without its counts (a deck without `rusage all`, one that could not be
+    counted), raises SpiceError: a bench whose work is not counted is a bench with a fault."""
+    recs = run_costs(root)
+    if not recs:
+        raise SpiceError(f"no ngspice run record under {root}")
+    bad = [r for r in recs if r.get("dev_iterations") is None or r.get("cpu_s") is None]
+    if bad:
+        r = bad[0]
+        raise SpiceError(f"{len(bad)} run(s) under {root} not counted, e.g. {r['where']}/"
+                         f"{r['deck']}: {r.get('count_error', 'no CPU seconds')}")
+    tot = sum_costs(recs)
+    return [(f"{prefix}_runs", tot["runs"]),
+            (f"{prefix}_dev_iterations_m", round(tot["dev_iterations"] / 1e6, 3)),
+            (f"{prefix}_iterations", tot["iterations"]),
+            (f"{prefix}_cpu_s", tot["cpu_s"])]
+
+
+def cost_lines(root, prefix="ngspice"):
+    """cost_figures(root, prefix) as `name = number` lines."""
+    return [f"{k} = {v}" for k, v in cost_figures(root, prefix)]
+
+
 def record_run(run_dir, deck, log, wall_s, cpu_s=None):
     """Append one line (JSON) for a finished run to run_dir/spice_runs.jsonl: the deck's name,
-    its wall seconds, its CPU seconds (the process's own, os.wait4) and rusage_counts(log) (whose
-    analysis_s is ngspice's own clock of its analyses: wall time where the cores are shared). A
-    record of the cost, never a figure."""
+    its wall seconds, its CPU seconds (the process's own, os.wait4), rusage_counts(log) (whose
+    analysis_s is ngspice's own clock of its analyses: wall time where the cores are shared), the
+    deck's BSIM-CMG devices (deck_devices) and dev_iterations, devices times Newton iterations
+    (None where the log has no `rusage all` counts or the deck could not be counted; the reason
+    in count_error). A record of the cost, never a figure of the design."""
     rec = {"deck": os.path.basename(deck), "wall_s": round(wall_s, 2),
            "cpu_s": None if cpu_s is None else round(cpu_s, 2)}
     rec.update(rusage_counts(log))
+    try:
+        rec["devices"] = deck_devices(deck if os.path.isabs(deck) else
+                                      os.path.join(run_dir, deck))
+    except SpiceError as e:
+        rec["devices"], rec["count_error"] = None, str(e)
+    if rec["iterations"] is None:
+        rec["count_error"] = "ngspice printed no 'Total iterations' (no 'rusage all' before quit)"
+    rec["dev_iterations"] = None if rec["devices"] is None or rec["iterations"] is None \
+        else rec["devices"] * rec["iterations"]
     with open(os.path.join(run_dir, "spice_runs.jsonl"), "a") as f:
         f.write(json.dumps(rec) + "\n")
 

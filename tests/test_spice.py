@@ -1,4 +1,5 @@
 """Tests of catrak.spice.run's failure rules and read_columns (small ngspice decks)."""
+import json
 import resource
 import time
 
@@ -273,8 +274,11 @@ def test_run_records_ngspice_counts_and_sums_them(tmp_path):
     # 200 ps at a 1 ps largest step: at least 200 time points, each one Newton iteration or more
     assert 200 <= r["tran_points"] <= 400 and r["tran_iterations"] >= r["tran_points"]
     assert r["iterations"] >= r["tran_iterations"] and r["analysis_s"] >= 0
-    # the run's own CPU (os.wait4), at most its wall time (one thread)
-    assert 0 < r["cpu_s"] <= r["wall_s"] + 0.05
+    # the run's own CPU (os.wait4), at most its wall time (one thread); a 200 ps RC run's CPU
+    # can round to 0.0 s, so no lower bound but a recorded number
+    assert isinstance(r["cpu_s"], float) and 0 <= r["cpu_s"] <= r["wall_s"] + 0.05
+    # the deck holds no BSIM-CMG device: no device-iterations, but counted (0, not None)
+    assert r["devices"] == 0 and r["dev_iterations"] == 0
     (tmp_path / "run" / "deck.sp").write_text(GOOD)            # no rusage: counts are None
     spice.run(str(tmp_path / "run" / "deck.sp"), str(tmp_path / "run"), timeout_s=120)
     recs = spice.run_costs(str(tmp_path))
@@ -297,3 +301,74 @@ def test_rusage_counts_known_and_garbled_records(tmp_path):
     (d / "spice_runs.jsonl").write_text('{"deck": "a"}\nnot json\n')
     with pytest.raises(spice.SpiceError):
         spice.run_costs(str(tmp_path))
+
+
+SUBS = """* a deck of nested subcircuits (counted, not simulated)
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_rvt nfin=2 l=21n
+NN y a vss vss nmos_rvt
++ nfin=2 l=21n
+R1 y 0 1meg
+.ends
+.subckt buf a y vdd vss params: k=1
+Xi1 a m vdd vss inv
+Xi2 m y vdd vss INV
+.ends
+* Nnot a device: a comment line
+.include sub/more.sp
+Xb1 in o1 vdd 0 buf k=2
+Xb2 o1 o2 vdd 0 buf
+Xi3 o2 o3 vdd 0 inv $ an inline comment
+Nlone o3 in vdd vdd pmos_rvt nfin=1 l=21n
+.control
+* no device is read in the control block
+Nctl a b c d pmos_rvt
+.endc
+.end
+"""
+MORE = """* included beside the deck
+.subckt two a b vdd vss
+XA a m vdd vss inv
+XB m b vdd vss inv
+.ends
+Xt in q vdd 0 two
+"""
+
+
+def test_deck_devices_flattens_subcircuits_and_includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "more.sp").write_text(MORE)
+    deck = tmp_path / "deck.sp"
+    deck.write_text(SUBS)
+    # buf = 2 inv = 4; two bufs 8, one inv 2, one lone device 1, two (included) = 2 inv = 4
+    assert spice.deck_devices(str(deck)) == 8 + 2 + 1 + 4
+    deck.write_text(SUBS.replace("Xb2 o1 o2 vdd 0 buf", "Xb2 o1 o2 vdd 0 bug"))
+    with pytest.raises(spice.SpiceError, match="undefined subcircuit bug"):
+        spice.deck_devices(str(deck))
+    deck.write_text(SUBS.replace(".include sub/more.sp", ".include sub/none.sp"))
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.deck_devices(str(deck))
+    deck.write_text(SUBS.replace(".ends\n.subckt buf", ".subckt buf", 1))
+    with pytest.raises(spice.SpiceError):
+        spice.deck_devices(str(deck))
+
+
+def test_cost_figures_sum_device_iterations_and_refuse_uncounted_runs(tmp_path):
+    recs = [{"deck": "a.cir", "cpu_s": 1.5, "iterations": 1000, "devices": 300,
+             "dev_iterations": 300000, "tran_points": 10, "tran_iterations": 900,
+             "analysis_s": 1.0},
+            {"deck": "b.cir", "cpu_s": 2.5, "iterations": 4000, "devices": 1000,
+             "dev_iterations": 4000000, "tran_points": 10, "tran_iterations": 3900,
+             "analysis_s": 2.0}]
+    for i, r in enumerate(recs):
+        d = tmp_path / f"r{i}"
+        d.mkdir()
+        (d / "spice_runs.jsonl").write_text(json.dumps(r) + "\n")
+    got = dict(spice.cost_figures(str(tmp_path), "x"))
+    assert got == {"x_runs": 2, "x_dev_iterations_m": 4.3, "x_iterations": 5000, "x_cpu_s": 4.0}
+    (tmp_path / "r1" / "spice_runs.jsonl").write_text(json.dumps(
+        dict(recs[1], dev_iterations=None, count_error="no rusage")) + "\n")
+    with pytest.raises(spice.SpiceError, match="not counted"):
+        spice.cost_figures(str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="no ngspice run record"):
+        spice.cost_figures(str(tmp_path / "r0" / "empty_missing"))

@@ -225,6 +225,7 @@ if __name__ == "__main__":
     import sys
     deck = sys.argv[1] if len(sys.argv) > 1 else os.path.join(
         os.path.dirname(os.path.abspath(__file__)), "..", "bench", "ch_line3mm.sp")
+    spice.behind_flow()
     rs = float(os.environ.get("SIGNOFF_RSCALE", "1.0"))
     cs = float(os.environ.get("SIGNOFF_CSCALE", "1.0"))
     # the runs' folders: under the bench's run folder (signoff's), else temporary

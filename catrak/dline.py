@@ -709,6 +709,7 @@ def main(argv=None):
     ap.add_argument("--reanalyse", action="store_true",
                     help="read the run folder's data files again instead of simulating")
     args = ap.parse_args(argv)
+    spice.behind_flow()
     args.jobs = spice.limit_jobs(args.jobs)
     lo, hi = (int(x) for x in args.codes.split("-"))
     run_dir, header_path, netlist_path, vdd = spice.bench_inputs(

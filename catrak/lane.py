@@ -8,7 +8,8 @@ $SIGNOFF_NETLIST:
      (below);
   2. `python3 -m catrak.train --fit DIR/char/fit.json --out DIR/train --corner C` -> DIR/train/codes.json
      (the logic's training sequence run against the model of that fit);
-  3. the lane's transistor deck with those codes, as two (--runs) parallel ngspice runs;
+  3. the lane's transistor deck with those codes, as two (--runs) parallel ngspice runs, one
+     where every wire load is scaled (the doubled-wire lane: RUNS_WIRESCALE);
   4. the comparison, the eye, the energy, the detector's lock point and the model's agreement.
 Run by hand (`python3 -m catrak.lane --corner tt`; `make lane` runs it under `signoff sim`) it
 writes the same header from the locked corners, takes the cells from cells/ and runs the same
@@ -120,6 +121,7 @@ import argparse
 import concurrent.futures as cf
 import json
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -194,6 +196,27 @@ START_DMX = {
 LANE_TIMEOUT_S = 105 * 60   # ngspice CPU-seconds limit for one lane run (catrak.spice.run; about 1000 CPU s a run)
 TXT_TIMEOUT_S = 20 * 60
 MIN_RUN_BITS = PERIOD       # each split run compares at least one whole PRBS7 period
+# Runs a lane: two at the corner's own wire loads, where the row prbs_bits asks for at least two
+# PRBS7 periods (254 bits); one where every wire load is scaled (wirescale != 1: the doubled-wire
+# lane, whose rows wl2_errors, wl2_eye_height and wl2_eye_width are stretch rows at ss that ask for
+# no count of bits): one whole period holds every 7-bit history of the data once, so its eye and
+# its errors see every pattern the second period would repeat (with the bench drivers' data at
+# another alignment), at half the transistor runs' device-iterations.
+RUNS = 2
+RUNS_WIRESCALE = 1
+
+
+def default_runs(header_text):
+    """RUNS, or RUNS_WIRESCALE where the header's `.param wirescale=` is given and not 1."""
+    m = [v for ln in header_text.splitlines() if ln.strip().lower().startswith(".param")
+         for v in re.findall(r"(?i)\bwirescale\s*=\s*(\S+)", ln)]
+    if not m:
+        return RUNS
+    try:
+        w = float(m[-1])
+    except ValueError as e:
+        raise LaneError(f"garbled wirescale in the header: {m[-1]!r}") from e
+    return RUNS if w == 1.0 else RUNS_WIRESCALE
 
 # Fixed codes for development (--fixed-codes): sampler trims at mid code, detector cal at mid code,
 # a delay-line code that put DQS_I near the eye centre at tt in the first whole runs.
@@ -1097,7 +1120,10 @@ def main(argv=None):
                     help="bit times each run simulates after settling; the demuxes' words are read "
                          "inside that span, so 130 leaves room for at least 16 words (128 bits, one "
                          "whole PRBS7 period) whatever the words' phase")
-    ap.add_argument("--runs", type=int, default=2, help="parallel ngspice runs (PRBS7 phases)")
+    ap.add_argument("--runs", type=int, default=None,
+                    help="parallel ngspice runs (PRBS7 phases); default RUNS (2) at the corner's "
+                         "own wire loads and RUNS_WIRESCALE (1) where the header's wirescale is "
+                         "not 1")
     ap.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default --runs)")
     ap.add_argument("--char-jobs", type=int, default=None,
                     help="ngspice runs at once in the characterisation (default: "
@@ -1121,16 +1147,17 @@ def main(argv=None):
                     help="development: simulate only these runs (comma list of indices) and stop; "
                          "a later --reanalyse of the folder takes all runs")
     args = ap.parse_args(argv)
+    spice.behind_flow()
 
     beh = set(BLOCKS + BENCH_PARTS) if args.behavioural == "all" else \
         {b for b in args.behavioural.split(",") if b}
     unknown = beh - set(BLOCKS + BENCH_PARTS)
     if unknown:
         ap.error(f"no such block: {sorted(unknown)}")
-    if args.runs < 1 or args.bits < MIN_RUN_BITS:
+    if args.runs is not None and (args.runs < 1 or args.bits < MIN_RUN_BITS):
         ap.error(f"--runs must be >= 1 and --bits >= {MIN_RUN_BITS}")
-    # ngspice at once in this process: the characterisation's jobs, and at least the lane runs
-    spice.limit_jobs(max(args.char_jobs or spice.default_jobs(), args.jobs or args.runs))
+    if args.bits < MIN_RUN_BITS:
+        ap.error(f"--bits must be >= {MIN_RUN_BITS}")
 
     under_signoff = bool(os.environ.get("SIGNOFF_HEADER")) and not beh
     if under_signoff:
@@ -1153,6 +1180,11 @@ def main(argv=None):
                 f.write(netlist_text(beh))
             with open(os.path.join(run_dir, "tree.txt"), "w") as f:
                 f.write(tree_state())
+    if args.runs is None:
+        with open(header_path) as f:
+            args.runs = default_runs(f.read())
+    # ngspice at once in this process: the characterisation's jobs, and at least the lane runs
+    spice.limit_jobs(max(args.char_jobs or spice.default_jobs(), args.jobs or args.runs))
     pr = Printer(os.path.join(run_dir, "figures.txt"))
     prog = spice.Progress(run_dir, "lane", args.corner, t_start)
     kit_path = os.path.join(run_dir, "kit.spice")

@@ -277,8 +277,8 @@ def main(argv=None):
                     help="simulations at once (default: catrak.spice.default_jobs(), the cores)")
     ap.add_argument("--only", default="", help="comma list of benches (development)")
     args = ap.parse_args(argv)
-    # full priority (not behind_lane()): under sign-off this bench holds the slot that the flow bench,
-    # the next row's, waits for, and its Icarus runs are a few hundred CPU seconds in all
+    # full priority (not behind_flow()): under sign-off this bench holds a slot that the lanes and
+    # the block benches wait for, and its Icarus runs are a few hundred CPU seconds in all
     if args.jobs is None:
         args.jobs = spice.default_jobs()
     t0 = time.time()

@@ -228,7 +228,7 @@ def main(argv=None):
     if (args.lane_tie_pp_ps is None) != (args.lane_lock_error_ps is None):
         ap.error("--lane-tie-pp-ps and --lane-lock-error-ps come together")
     lane = None if args.lane_tie_pp_ps is None else (args.lane_tie_pp_ps, args.lane_lock_error_ps)
-    spice.behind_lane()
+    spice.behind_flow()
     if not args.fit:
         args.jobs = spice.limit_jobs(args.jobs)
 

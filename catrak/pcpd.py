@@ -1520,7 +1520,7 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=None,
                     help="ngspice runs at once (default: catrak.spice.default_jobs(), the cores)")
     args = ap.parse_args(argv)
-    spice.behind_lane()
+    spice.behind_flow()
     args.jobs = spice.limit_jobs(args.jobs)
     if os.environ.get("SIGNOFF_HEADER"):
         run_dir = os.path.join(os.environ["SIGNOFF_DIR"], "pcpd")

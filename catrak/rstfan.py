@@ -402,6 +402,7 @@ def main(argv=None):
     ap.add_argument("--window", action="store_true",
                     help="only the dividers' own release window (divider_window), not the bench")
     args = ap.parse_args(argv)
+    spice.behind_flow()
     if args.window:
         out = args.out or os.path.join(spice.ROOT, "build", "rstfan", f"window_{args.corner}" + (
             "" if args.wirescale is None else f"_wirescale_{args.wirescale:g}"))

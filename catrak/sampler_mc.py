@@ -514,6 +514,7 @@ def main(argv=None):
     ap.add_argument("--amp-samples", type=int, default=200)
     ap.add_argument("--out", default=None, help="run folder (default build/sampler_mc/CORNER)")
     args = ap.parse_args(argv)
+    spice.behind_flow()
     args.jobs = spice.limit_jobs(args.jobs)
     t_start = time.time()
 

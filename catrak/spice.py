@@ -223,36 +223,32 @@ def write_spiceinit(run_dir):
         f.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
 
 
-# Sign-off runs its benches in the order of the rows, one bench a core: first the lane at tt, ss and
-# ff and the benches of the first rows (sampler_mc, dline, channel), then model, the doubled-wire
-# lane, logic and pcpd as slots free (the order seen in the whole runs; notes/ci-cost.md). The lanes
-# are the longest chains (characterisation, training, then two transistor runs of about 1000 CPU s
-# each), and the doubled-wire lane can start only when seven benches ahead of it have ended. So the
-# lanes and the benches of the first rows run at full priority, and the long ones that start later
-# (model, pcpd) call behind_lane() first: their process and its ngspice children run at a lower
-# priority and fill the cores that the lanes' runs leave. The logic bench (a few hundred CPU seconds
-# of Icarus) and the flow bench stay at full priority: the flow, the longest chain after the lanes,
-# waits for the logic bench's slot (behind the logic's niced Icarus runs that slot was held from
-# 834 s to 2431 s of the whole run of f018eb6). Nothing is skipped or shortened by it.
-# Tried and undone: every bench at one priority. With the model benches at full priority beside
-# the lanes, the delay line's and the sampler's benches, which free the slots that the doubled-wire
-# lane, the logic and the flow wait for, got a fifth of a core each (about 40 ngspice on the 8
-# cores): dline at tt and ss had not ended after 1,600 s of a whole run (677 to 706 s at full
-# priority behind niced model benches in the run of f92aa3d), which put the flow's start, and so
-# the run's end, near CI's limit. The niced model bench's decks wait behind the lanes for most of
-# its time (2,581 to 2,943 s of wall time for about 1,200 CPU s in the run of f92aa3d), so its
-# `minutes` is 110 (signoff/catrak.toml), 1.5 times the longest seen at the slowest speed measured
-# here (notes/ci-cost.md).
-BENCH_NICE = 10
+# Sign-off starts its benches in the order of the rows, one bench a core: the locked file puts the
+# flow's rows first, then the logic's, the lanes' (tt, ss, ff, then ss with doubled wires), the
+# block benches, the channel and the model, and the project's own rows (pcpd, rstfan) come last.
+# So the flow, the longest chain (synthesis to detailed routing, about 2,100 s alone on eight
+# threads, much of its first 600 s on one or two), starts at once, and every simulation bench shares
+# the cores it leaves. The flow (eight threads: signoff/catrak.toml) and the logic bench (a few
+# hundred CPU seconds of Icarus, whose slot the next benches wait for) run at full priority; every
+# simulation bench (lane, model, pcpd, sampler_mc, dline, rstfan, channel) calls behind_flow()
+# first, so that it and its ngspice children run BENCH_NICE lower, all at one priority among
+# themselves: the flow then gets its threads when it has work for them (detailed routing), and the
+# simulations fill the cores that the flow's single-threaded stages leave, none starved behind
+# another, so that the slots free in order. Nothing is skipped or shortened by it.
+# Earlier orders (the lanes first, the flow after the logic bench; notes/ci-cost.md): the lanes and
+# the first rows' benches at full priority and the model and pcpd benches niced 10; every bench at
+# one priority was tried and undone (the slot-freeing benches starved and the flow started late).
+BENCH_NICE = 5
 
 
-def behind_lane():
-    """Lower this process's CPU priority (inherited by its simulator runs) by BENCH_NICE."""
+def behind_flow():
+    """Lower this process's CPU priority (inherited by its simulator runs) by BENCH_NICE: every
+    simulation bench calls it first (see above)."""
     os.nice(BENCH_NICE)
 
 
 # A run's limit is CPU seconds, not wall seconds: sign-off runs many benches side by side, some of
-# them behind the lanes (BENCH_NICE), and there a deck of about a minute of CPU has taken over 1000 s
+# them at a lower priority (BENCH_NICE), and there a deck of about a minute of CPU has taken over 1000 s
 # of wall time while it waited for a core. The kernel stops ngspice when its CPU time reaches the
 # limit (RLIMIT_CPU, set on the child by prlimit). WALL_GUARD times the limit in wall seconds only
 # catches a run that hangs without using the CPU.

@@ -302,8 +302,9 @@ def test_cost_by_part_sums_each_first_folder(tmp_path):
             "".join(_json.dumps(r) + "\n" for r in rows))
     c = C.cost_by_part(str(tmp_path))
     assert sorted(c) == ["front_v0", "pcpd"]
+    # records without devices (older ones) sum to no device-iterations, not to zero
     assert c["pcpd"] == {"runs": 3, "cpu_s": None, "analysis_s": 29.5, "iterations": 240,
-                         "tran_iterations": 240, "tran_points": 84}
+                         "tran_iterations": 240, "tran_points": 84, "dev_iterations": None}
     assert c["front_v0"]["tran_points"] == 50
 
 

@@ -706,3 +706,15 @@ def test_decision_fields_read_and_refuse():
                 [{"rising": True, "up": True, "edge_ps": float("nan")}]):
         with pytest.raises(lane.LaneError):
             lane.decision_fields(bad, "edge_ps", "x")
+
+
+def test_default_runs_two_at_own_wire_loads_one_where_they_are_scaled():
+    from catrak import lane as L
+    assert L.default_runs("* tt\n.param vdd=0.7\n.param wirescale=1.0\n") == L.RUNS == 2
+    assert L.default_runs(".param rscale=1 wirescale=2 cscale=1\n") == L.RUNS_WIRESCALE == 1
+    assert L.default_runs(".PARAM WIRESCALE = 2.0\n") == 1
+    assert L.default_runs("* no wirescale given\n.param vdd=0.7\n") == 2
+    # a comment line naming it is not a parameter
+    assert L.default_runs("* .param wirescale=2\n") == 2
+    with pytest.raises(L.LaneError):
+        L.default_runs(".param wirescale={2*x}\n")

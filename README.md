@@ -278,7 +278,15 @@ the model, then PRBS7 through pads and channel in ngspice. While it runs it show
 progress lines (stage, corner, elapsed seconds, from the run folder's `progress.txt`); at the end
 it prints signoff's one-line summary of the lane's figures and then each of the lane's rows as met
 or not met, with its figure and limit (`CORNER=ss` and `ff` are accepted; a corner that is not in
-the locked file is refused with the names of those that are). On a clean clone of 6d39266 with an
+the locked file is refused with the names of those that are). `signoff sim` prints every row of
+the bench against that one run, whatever corners or wire scale the row is judged at: a run judges
+only the rows whose corners hold its corner at the corner's own wire loads. At `CORNER=ss` those
+are prbs_corners, prbs_bits, lane_rate, lane_neighbours, eye_height_ss, eye_width_ss, lock_error,
+agree_height, agree_width and training_time; the lines it prints for prbs_tt, energy_tt and
+energy_stretch (tt only) and for wl2_errors, wl2_eye_height and wl2_eye_width (ss with every wire
+load doubled, "at ss wirescale=1.0") are that run's figures held to rows it does not judge. At
+`CORNER=tt` every row but eye_height_ss, eye_width_ss and the three wl2 rows is judged; at ff, those
+of ss less the two eye rows. On a clean clone of 6d39266 with an
 empty HOME and the machine to itself (8 cores), `make lane CORNER=tt` took 23 minutes: 4.5 minutes
 of characterisation and training on up to 8 ngspice at once, then the two transistor runs side by
 side (18 minutes, 6.7 CPU s a simulated bit); it needs at least two free cores for that, and
@@ -286,10 +294,14 @@ each core fewer for the characterisation adds to its first part. The second runs
 project's own tests, as `.ci/run` does. `.ci/run` installs what it uses, starts the tests and,
 beside them, `signoff run` on every configuration in `signoff/`, prints the tests' output when
 both have ended (a failed test fails CI), then runs `make datasheet` from that run into
-build/datasheet.md (a failure of it fails CI), and prints `signoff/pending`. Within one sign-off
-run the model bench takes the lane bench's block characterisation at the same corner, and the dline
-bench and the characterisation share one delay-line sweep a corner (catrak/charshare.py: the first
-bench to ask runs it, the others wait for it; keyed on every input it reads).
+build/datasheet.md (a failure of it fails CI), and prints `signoff/pending`. Every bench
+simulates what it reads: the lane and the model bench each run their own block characterisation,
+the dline bench its own sweep, and no bench reads another bench's files, so a bench run alone, in
+the whole run or in a fault's rerun gives the same figures from the same decks. Each bench prints
+its ngspice work as figures of its own: `ngspice_dev_iterations_m` (the sum over its runs of the
+deck's BSIM-CMG devices, flattened through its subcircuits, times ngspice's Newton iterations, in
+millions; it does not follow the machine's speed or load), `ngspice_cpu_s` beside it, and the
+lane's characterisation apart as `char_dev_iterations_m`.
 
 Other targets:
 - `make model` (the model at tt, ss and ff: characterisation, the eye, the budgets, the BER estimate
@@ -299,7 +311,7 @@ Other targets:
 - `make logic` (the logic's cocotb benches around the model and the Icarus reset test, then the
   kit's stock OpenROAD flow on `catrak_top`: the sixteen bits' last 2:1 on one word clock and one
   four-word FIFO into `catrak_logic`, by `python3 -m catrak.flow --jobs 8` in build/flow (eight
-  threads alone; sign-off runs the same command on four beside the lanes); it prints
+  threads, as sign-off runs it); it prints
   route_violations, derate_pct and the setup and hold slack at ss and ff, each timed with one corner
   loaded and a 5 % derate. The flow's run of 3e02ff0 on four threads took 1,926 s (detailed routing
   1,296 s) for 24,324 cells after synthesis. By hand on an idle machine, 34a1707 took 3,227 s on
@@ -328,9 +340,9 @@ Other targets:
   not record; it fails, writing nothing, when the run's tables are missing or garbled).
 
 Each bench runs as many ngspice at once as the cores it may use (`CATRAK_JOBS=N` sets another
-number, `JOBS=N` the same for `make model` and `make train`); the lanes and the benches of the
-locked file's first rows run at full priority, model and pcpd at a lower one (catrak/spice.py says
-why, and what was tried instead).
+number, `JOBS=N` the same for `make model` and `make train`); the flow (first in the locked file's
+order, eight threads) and the logic bench run at full priority, every simulation bench at one lower
+priority (catrak/spice.py behind_flow says why, and what was tried before).
 
 ## Layout of the repository
 

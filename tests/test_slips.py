@@ -4,7 +4,10 @@ only the small bench that is meant to catch it run on that copy (Icarus, a few s
 lock_chk's band against 2 x BAND, its window one decision longer and its balance limit WIN / 4
 (tb_lock.py's threshold cases), and DQ bit 1's vote subtracted in catrak_logic's vote sum
 (tb_votesum.py). The same cases must pass on the design without the slip, so that a case that
-always fails cannot count as a catch. A patch that does not apply fails."""
+always fails cannot count as a catch. A catch is the catching case's own check failing: its
+failure message must hold that check's words (OWN), so that a case that fails through an error of
+the bench itself (a write in cocotb's ReadOnly phase, say) is no catch. A patch that does not
+apply fails."""
 import importlib.util
 import os
 
@@ -25,8 +28,21 @@ CATCH = {
 }
 
 
-def run(rtl_dir, bench, cases, tmp_path):
-    return slips.run_case_set(rtl_dir, bench, cases, str(tmp_path / "sim"), str(tmp_path / "fig"))
+# slip -> words of the catching case's own mismatch message (tb_lock.py's run_scripts: "cycle N
+# logic X, twin Y" and "locked X, meant Y"; tb_votesum.py: "bit B: ACC ..., its votes ...")
+OWN = {
+    "lock_band_2x": "meant",
+    "lock_window_long": "meant",
+    "lock_balance_win4": "meant",
+    "vote_bit1_subtracted": "its votes",
+}
+# messages of the bench's own errors, never a catch
+NOT_A_CATCH = ("ReadOnly", "Traceback", "TestFailure", "SimTimeoutError")
+
+
+def run(rtl_dir, bench, cases, tmp_path, messages=False):
+    return slips.run_case_set(rtl_dir, bench, cases, str(tmp_path / "sim"), str(tmp_path / "fig"),
+                              messages=messages)
 
 
 @pytest.mark.parametrize("bench,cases", [("lock", LOCK), ("votesum", ["vote_sum_each_bit"])])
@@ -39,8 +55,15 @@ def test_cases_pass_without_slip(tmp_path, bench, cases):
 def test_threshold_case_catches_slip(tmp_path, slip):
     bench, cases, catcher = CATCH[slip]
     rtl_dir = slips.slipped_copy(slip, str(tmp_path / "copy"))
-    got = run(rtl_dir, bench, cases, tmp_path)
-    assert got[catcher] is False, f"{slip}: {catcher} passed with the slip in ({got})"
+    got = run(rtl_dir, bench, cases, tmp_path, messages=True)
+    passed, msg = got[catcher]
+    assert passed is False, f"{slip}: {catcher} passed with the slip in ({got})"
+    assert OWN[slip] in msg, f"{slip}: {catcher} failed, but not on its own check: {msg!r}"
+    assert not any(e in msg for e in NOT_A_CATCH), f"{slip}: {catcher} failed by an error: {msg!r}"
+
+
+def test_every_caught_slip_names_its_own_check():
+    assert sorted(OWN) == sorted(CATCH)
 
 
 def test_every_patch_is_a_marked_rtl_slip():

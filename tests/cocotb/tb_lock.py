@@ -162,11 +162,16 @@ async def run_scripts(dut, cases):
         # three cycles more with nothing counted: room for the evaluation of a window that ends
         # in the script's last cycles
         rows += [(0, 1, 0, 0, code0)] * 3
+        # one_cycle returns in the ReadOnly phase of the edge: every row, the last and one that
+        # differs too, goes on to the falling edge before anything is driven again. A script runs
+        # to its end after a difference (its first one is reported), so that its lock is still
+        # checked against what is written beside it.
+        differs = False
         for i, (clear, en, nq, vs, code) in enumerate(rows):
             got, ref = await one_cycle(dut, tw, clear, en, vs, nq, code, win, band)
-            if got != ref:
+            if got != ref and not differs:
                 bad.append(f"{name}: cycle {i} logic {got}, twin {ref}")
-                break
+                differs = True
             got_lock |= got
             await FallingEdge(dut.clk)
         if got_lock != want:

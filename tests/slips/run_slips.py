@@ -117,9 +117,10 @@ def slipped_copy(name, dest):
     return os.path.join(dest, "rtl")
 
 
-def run_case_set(rtl_dir, bench, cases, build_root, out_dir):
+def run_case_set(rtl_dir, bench, cases, build_root, out_dir, messages=False):
     """Run `bench` (catrak.logicbench.benches()[bench]) on the sources in rtl_dir, only `cases`
-    (None: all). Returns {case: passed}; a bench without results raises lb.BenchError."""
+    (None: all). Returns {case: passed}, or with messages {case: (passed, its failure message)};
+    a bench without results raises lb.BenchError."""
     d = lb.benches()[bench]
     srcs = []
     for n in d["src"]:
@@ -135,6 +136,8 @@ def run_case_set(rtl_dir, bench, cases, build_root, out_dir):
     want = d["cases"] if cases is None else cases
     if sorted(got) != sorted(want):
         raise SlipError(f"bench {bench}: cases {sorted(got)}, expected {sorted(want)}")
+    if messages:
+        return {c["name"]: (c["passed"], c["message"]) for c in r}
     return got
 
 

@@ -78,8 +78,8 @@
 // Ports: rx_word, rx_up, rx_valid and the code outputs as before; and the word crossing's two:
 // rx_err in (a one-cycle pulse on clk: the crossing lost a word or read one before it was
 // written; sticky in ERR bit 4) and rx_recentre out (a one-cycle pulse on clk asking the crossing
-// to re-centre its read pointer: once at VERIFY's entry, train_seq, or by a CTRL bit 4 write while
-// not busy; 0 from reset). Each code leaves from the one
+// to re-centre its read pointer: once at VERIFY's entry, train_seq, or by a RECENTRE write (0x04
+// bit 0) while not busy; 0 from reset). Each code leaves from the one
 // register that holds it (TRIM[s] in trim_sar, CAL[i] and DLINE in catrak_regs), so a bus write
 // reaches the port at the write's own edge, and a search's trial codes (the trim search's, the
 // calibration's) are in the registers while its step runs.
@@ -315,8 +315,8 @@ module catrak_logic #(
         else     zero_in <= zero_in_c;
     end
     assign track_on = track_en;
-    // the crossing's re-centre: the sequencer's (VERIFY's entry, busy) or the bus's (CTRL bit 4,
-    // not busy); two flops that never pulse within a cycle of each other
+    // the crossing's re-centre: the sequencer's (VERIFY's entry, busy) or the bus's (a RECENTRE
+    // write, not busy); two flops that never pulse within a cycle of each other
     assign rx_recentre = seq_recentre || bus_recentre;
 endmodule
 

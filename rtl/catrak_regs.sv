@@ -25,23 +25,27 @@
 // in brackets):
 //   0x00 CTRL      each bit of a write has its own effect (write-only bits are pulses and read 0):
 //                     W bit 0 start training, W bit 2 retrain (from the scan, trims kept; bit 0
-//                     wins when both are set), W bit 4 re-centre the word crossing (rx_recentre,
-//                     one pulse): each accepted only while not busy; while busy each is refused,
-//                     changes nothing and sets ERR bit 0 (nothing else of the write is refused
-//                     with it);
+//                     wins when both are set): each accepted only while not busy; while busy each
+//                     is refused, changes nothing and sets ERR bit 0 (nothing else of the write
+//                     is refused with it);
 //                     RW bit 1 track_en [0]: a CTRL write while not busy sets it from bit 1,
 //                     except that an accepted start or retrain turns it off (training turns
 //                     tracking off, TRACK turns it on, and it stays on after training); while
-//                     busy the sequencer owns it and bit 1 is not used (no flag), an abort too;
+//                     busy the sequencer owns it and bit 1 is not used (no flag), an abort too.
+//                     So every CTRL write while not busy writes track_en: to keep tracking as it
+//                     is, write bit 1 as read (CTRL reads track_en at bit 1);
 //                     W bit 3 abort: accepted only while busy (training ends, ERR bit 2; tracking
 //                     stays as the training had it: on iff the sequencer had entered TRACK),
-//                     ignored while not busy
+//                     ignored while not busy;
+//                     bits 4 to 31 are not used
 //   0x01 STATUS    R  bit 0 busy, bit 1 done, bit 2 an ERR bit is set, [9:8] trim, [11:10] scan,
 //                     [13:12] cal, [15:14] track, [17:16] verify (0 not run, 1 pass, 2 fail,
 //                     3 time-out)
 //   0x02 CYCLES    R  [23:0] training time in 750 MHz cycles
 //   0x03 TRACK_THR RW [11:0] tracking threshold THR [THR_RESET] (taken at the next step)
-//   0x04           unmapped (reads 0)
+//   0x04 RECENTRE  W  bit 0 re-centre the word crossing (rx_recentre, one pulse), accepted only
+//                     while not busy; while busy refused (no pulse) and ERR bit 0. A write here
+//                     touches no other register: tracking (track_en) stays as it is. Reads 0.
 //   0x05 SETTLE    RW [7:0] cycles waited after each code change [SETTLE_RESET]
 //   0x06 SCAN_WIN  RW [5:0] checked words counted at each scan code, 1..63 (0 acts as 1) [WIN_RESET]
 //   0x07 TO_TRIM   RW [19:0] time-out of the trim step, cycles [TO_TRIM_RESET]
@@ -56,8 +60,8 @@
 //   0x0F ACC       R  [13:0] the tracking accumulator (signed)
 //   0x10+s TRIM[s] RW [4:0] sampler s = 2 bit + side (side 0 even, 1 odd) [16]
 //   0x30+i CAL[i]  RW [3:0] detector of bit i [8]
-//   0x40 ERR       W1C sticky errors: bit 0 a CTRL start, retrain or re-centre while busy
-//                     (refused), bit 1 tracking pinned (a step asked beyond code 0 or 127), bit 2
+//   0x40 ERR       W1C sticky errors: bit 0 a CTRL start or retrain, or a RECENTRE re-centre,
+//                     while busy (refused), bit 1 tracking pinned (a step asked beyond code 0 or 127), bit 2
 //                     training aborted, bit 3 a code register written while busy (refused), bit 4
 //                     the word crossing lost a word or read one before it was written (rx_err).
 //                     An event in the cycle of a clear sets its bit again.
@@ -149,6 +153,7 @@ module catrak_regs #(
     logic       code_wr, dl_wr, pin, is_trim, is_cal;
     logic       busy_b;                      // busy as the bus sees it (a start pending too)
     logic       ctrl_wr, go;                 // a CTRL write; its start or retrain accepted
+    logic       rc_wr;                       // a RECENTRE write asking for a re-centre
     logic [31:0] rdata;                      // the addressed register (registered into bus_rdata)
     assign wr = bus_en && bus_we;
     assign rd = bus_en && !bus_we;
@@ -157,6 +162,7 @@ module catrak_regs #(
     assign busy_b  = busy || start || retrain;
     assign ctrl_wr = wr && bus_addr == 8'h00;
     assign go      = ctrl_wr && (bus_wdata[0] || bus_wdata[2]) && !busy_b;
+    assign rc_wr   = wr && bus_addr == 8'h04 && bus_wdata[0];
     // TRIM[s] at 0x10..0x2F (s = {addr[5], addr[3:0]}), CAL[i] at 0x30..0x3F
     assign is_trim  = (bus_addr[7:6] == 2'b00) && (bus_addr[5] != bus_addr[4]);
     assign is_cal   = (bus_addr[7:4] == 4'h3);
@@ -233,11 +239,11 @@ module catrak_regs #(
             // accepted start sees it busy
             start    <= ctrl_wr && bus_wdata[0] && !busy_b;
             retrain  <= ctrl_wr && bus_wdata[2] && !bus_wdata[0] && !busy_b;
-            recentre <= ctrl_wr && bus_wdata[4] && !busy_b;
+            recentre <= rc_wr && !busy_b;
             abort    <= ctrl_wr && bus_wdata[3] && busy_b;
             // sticky errors: write 1 to clear; an event in the same cycle sets its bit again
             err <= (wr && bus_addr == 8'h40) ? (err & ~bus_wdata[4:0]) : err;
-            if (ctrl_wr && (bus_wdata[0] || bus_wdata[2] || bus_wdata[4]) && busy_b) err[0] <= 1'b1;
+            if ((ctrl_wr && (bus_wdata[0] || bus_wdata[2]) || rc_wr) && busy_b) err[0] <= 1'b1;
             if (pin) err[1] <= 1'b1;
             if (aborted) err[2] <= 1'b1;
             if (code_wr && busy_b) err[3] <= 1'b1;

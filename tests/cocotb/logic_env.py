@@ -12,12 +12,13 @@ from plant import Plant, unpack, CYCLE_US
 PERIOD_PS = 1334            # 750 MHz (1333.3 ps, rounded to an even ps for a 50 % clock)
 
 # register addresses (rtl/catrak_regs.sv)
-CTRL, STATUS, CYCLES, TRACK_THR, SETTLE, SCAN_WIN = 0x00, 0x01, 0x02, 0x03, 0x05, 0x06
+CTRL, STATUS, CYCLES, TRACK_THR, RECENTRE, SETTLE, SCAN_WIN = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x06
 TO_TRIM, TO_SCAN, TO_CAL, TO_TRACK, DLINE, EYE, TRIM_FAIL, CAL_FAIL, ACC = \
     0x07, 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
 TRIM0, CAL0, ERR, CAL_VOTES, LOCK, VERIFY, TO_VERIFY = 0x10, 0x30, 0x40, 0x41, 0x42, 0x43, 0x44
-# CTRL bits and ERR bits (rtl/catrak_regs.sv)
-START, TRACK_EN, RETRAIN, ABORT, RECENTRE = 1, 2, 4, 8, 16
+# CTRL bits, RECENTRE's bit and ERR bits (rtl/catrak_regs.sv)
+START, TRACK_EN, RETRAIN, ABORT = 1, 2, 4, 8
+RECENTRE_GO = 1             # RECENTRE (0x04) bit 0: re-centre the word crossing
 ERR_START_BUSY, ERR_PINNED, ERR_ABORTED, ERR_WRITE_BUSY, ERR_CROSSING = 1, 2, 4, 8, 16
 STEPS = ("trim", "scan", "cal", "track", "verify")
 RESULT = {0: "not run", 1: "pass", 2: "fail", 3: "timeout"}

@@ -14,7 +14,7 @@ one and two cycles after a START (refused and flagged: busy as the bus sees it r
 pending start); an ABORT in TRACK and in VERIFY with bit 1 low and high; VERIFY judging exactly its
 own VERIFY_WORDS words (one wrong word placed on either side of each end of its count); ERR bit 4
 (rx_err, the word crossing's error) in every state and its clear; rx_recentre's one pulse before
-VERIFY (words garbled through the re-centre and the settle) and CTRL bit 4's; each code
+VERIFY (words garbled through the re-centre and the settle) and a RECENTRE write's; each code
 register's write in every state.
 
 Environment: LOGIC_FIT, LOGIC_SLICE_SEED, LOGIC_PLANT_SEED, LOGIC_OUT, as tb_logic.py."""
@@ -25,7 +25,7 @@ from cocotb.triggers import FallingEdge, RisingEdge
 
 from tb_logic import make_slice, save, PLANT_SEED
 from logic_env import (Env, CTRL, STATUS, DLINE, TRACK_THR, ERR, TRIM0, CAL0, VERIFY, START,
-                       TRACK_EN, RETRAIN, ABORT, RECENTRE, ERR_START_BUSY, ERR_PINNED,
+                       TRACK_EN, RETRAIN, ABORT, RECENTRE, RECENTRE_GO, ERR_START_BUSY, ERR_PINNED,
                        ERR_ABORTED, ERR_WRITE_BUSY, ERR_CROSSING)
 from plant import unpack
 
@@ -762,8 +762,8 @@ async def recentre_once_before_verify(dut):
     """rx_recentre: 0 from reset; in a training it pulses once, one cycle, after tracking came on
     and before VERIFY's result. The words of the 8 cycles after the pulse (the crossing's
     re-centre) and the SETTLE cycles after those are garbage, rx_valid low in every other one:
-    VERIFY still passes (it counts none of them). A CTRL bit 4 write while not busy gives one
-    one-cycle pulse; while busy none, and ERR bit 0."""
+    VERIFY still passes (it counts none of them). A RECENTRE write (bit 0) while not busy gives
+    one one-cycle pulse; while busy none, and ERR bit 0."""
     env, slc = await env_up(dut)
     hist = []
     mark = {"c0": None}
@@ -788,14 +788,14 @@ async def recentre_once_before_verify(dut):
     # a bus request while not busy, then one while busy
     mark["c0"] = -10 ** 6
     n0 = len(hist)
-    await env.write(CTRL, RECENTRE | TRACK_EN)
+    await env.write(RECENTRE, RECENTRE_GO)
     await env.run_cycles(6)
     idle_pulses = [h for h in hist[n0:] if h[1]]
     await env.write(ERR, ERR_ALL)
     await env.write(CTRL, START)
     await wait_step(env, "scan")
     n1 = len(hist)
-    await env.write(CTRL, RECENTRE)
+    await env.write(RECENTRE, RECENTRE_GO)
     await env.run_cycles(6)
     busy_pulses = [h for h in hist[n1:] if h[1]]
     e = await env.read(ERR)
@@ -806,8 +806,8 @@ async def recentre_once_before_verify(dut):
     assert len(pulses) == 1, f"{len(pulses)} cycles of rx_recentre in the training: {pulses[:5]}"
     assert pulses[0][2] == 1 and pulses[0][3] == 1, f"pulse {pulses[0]} before tracking came on"
     assert r["steps"] == ALL_PASS, f"{r['steps']}: VERIFY counted a word of the re-centre"
-    assert len(idle_pulses) == 1, f"CTRL bit 4 while not busy: {len(idle_pulses)} pulse cycles"
-    assert not busy_pulses and e == ERR_START_BUSY, f"CTRL bit 4 while busy: {busy_pulses}, ERR {e:#x}"
+    assert len(idle_pulses) == 1, f"RECENTRE while not busy: {len(idle_pulses)} pulse cycles"
+    assert not busy_pulses and e == ERR_START_BUSY, f"RECENTRE while busy: {busy_pulses}, ERR {e:#x}"
 
 
 @cocotb.test()

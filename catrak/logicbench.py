@@ -94,11 +94,12 @@ def benches():
                        env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
                        cases=part, testcase=part)
     b.update({
-        # the system bench's plant with the word FIFO's worst 3 read cycles: SETTLE at reset holds
+        # the system bench's plant with the word FIFO's worst 3 read cycles of a read point just
+        # re-centred: SETTLE at reset holds; and tracking with the fourth cycle of a drifted one
         "latency": dict(top="catrak_logic", src=LOGIC_SRC, module="tb_latency",
                         env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
                         cases=["settle_holds_at_fifo_latency", "settle_holds_at_need",
-                               "settle_one_short_is_seen"]),
+                               "settle_one_short_is_seen", "tracking_at_drifted_read_point"]),
         "sar": dict(top="trim_sar", src=["trim_sar"], module="tb_sar", env={},
                     cases=["sar_equals_python_twin"]),
         "track": dict(top="track_acc", src=["track_acc"], module="tb_track", env={},

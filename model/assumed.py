@@ -25,13 +25,18 @@ ASSUMED = {
                     "has none)"),
     "pd_noise_mv": (None, "mV rms", "the detector's sampler noise is taken equal to the data "
                     "sampler's (same StrongARM type)"),
-    "loop_latency_cycles": (11, "cycles", "750 MHz cycles from a detector decision to the delay "
+    "loop_latency_cycles": (12, "cycles", "750 MHz cycles from a detector decision to the delay "
                             "line's new code, at worst: 2 for the delay line, the demux and the "
-                            "word register, 3 for the word FIFO into the logic's clock (a word read "
-                            "2.0 to 2.96 read cycles after its write: 2 or 3 whole cycles more than "
-                            "without it), 6 in the logic (the input register, the votes' adder tree "
-                            "with a register every two levels: 3, the accumulator's step and the "
-                            "code register) (rtl/catrak_logic.sv, notes/logic-threshold-cases.md)"),
+                            "word register, 4 for the word FIFO into the logic's clock, 6 in the "
+                            "logic (the input register, the votes' adder tree with a register "
+                            "every two levels: 3, the accumulator's step and the code register). "
+                            "The FIFO reads a word 2.0 to 2.96 read cycles after its write from a "
+                            "read point just re-centred (2 or 3 whole cycles more than without "
+                            "it); a forward drift of the strobe of more than 333 ps after the "
+                            "re-centre (the design's own drift is 551 ps at ss) makes it 4 at "
+                            "some phases, and no more while no word is lost (a word read 4 "
+                            "cycles or more after its write has been written over) "
+                            "(rtl/catrak_logic.sv)"),
     "thr": (256, "votes", "tracking threshold THR of the model's ramp run when none is given "
             "(--thr): the logic's reset value of its TRACK_THR register (rtl/catrak_regs.sv "
             "THR_RESET; 16 detectors give about 64 qualified votes a cycle)"),

@@ -25,8 +25,8 @@
 // The FIFO: word_fifo with ELASTIC = 1 (its header), four words, a write every word cycle and a read
 // every clk cycle from a read point that a re-centre sets: once by itself when the strobe runs
 // after reset (the synchronised write pointer on its second lap), and again on recentre (a clk
-// pulse from catrak_logic's rx_recentre, which the sequencer gives at the end of training, before
-// VERIFY). A re-centre completes three clk edges after the edge that takes the pulse (within 8
+// pulse from catrak_logic's rx_recentre, which the sequencer gives at each training's entry and
+// before VERIFY, and a RECENTRE register write while not busy). A re-centre completes three clk edges after the edge that takes the pulse (within 8
 // cycles); the one cycle between has rx_valid = 0, and the words on either side of it may skip or
 // repeat a word. It raises no rx_err: the words read on the edge that takes the pulse and on the
 // next are not checked, so a read point that was losing words stops flagging from there on.

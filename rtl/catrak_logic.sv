@@ -29,21 +29,36 @@
 // of the 128 detector pairs carry an edge in PRBS7), and a new code reaches the delay line 8
 // cycles after the votes that made it in this module's own benches (input register, three vote
 // registers, the step and code registers: 6; the delay line, the demux and the word register: 2,
-// the plant's latency in tests/cocotb/plant.py), and 11 at worst in catrak_top: there the words
-// come through catrak_crossing's word FIFO, which gives a word 2.0 to 2.96 read cycles after its
-// write (tb_xfifo.py in Icarus; the write is 1000 ps after rx_last2to1 presents it), 2 or 3 whole
-// cycles after the edge that would take it without the FIFO, so 3 more at worst (10 to 11 in
-// all; the SDC's 400 ps bound on the pointer's crossing, which Icarus does not model, can add a
-// fraction of a cycle more). The loop is bang-bang, so its dither grows with the codes it can take
-// in that latency (64 / THR a cycle): THR = 64 dithers over +-4 codes at lock, THR = 256 over 1
-// code. Its slew, 64 / THR codes a cycle at most (0.25 at 256), is still about ten times what the
+// the plant's latency in tests/cocotb/plant.py), and 12 at worst in catrak_top: there the words
+// come through catrak_crossing's word FIFO. From a read point just re-centred it gives a word 2.0
+// to 2.96 read cycles after its write (tb_xfifo.py in Icarus; the write is 1000 ps after
+// rx_last2to1 presents it), 2 or 3 whole cycles after the edge that would take it without the
+// FIFO (10 or 11 in all). The read point then counts on its own, and the strobe's drift moves the
+// words' age with it. A word presented at F is written at F + 1000 ps and read at the edge R with
+// R - F = age + 1000 ps; without the FIFO the first edge after F, F + d (0 < d <= T, T = 1333 ps),
+// would take it: (age + 1000 ps - d) / T whole cycles later. Forward (the strobe's words earlier)
+// by more than 333 ps (4 T - 1000 ps - 3 T) after the re-centre, the age passes 4 T - 1000 ps and
+// the phases with a small d take a word 4 whole cycles late: 12 in all, inside the 551 ps that the
+// design's own drift adds up to at ss (catrak_crossing's header). That is the bound while no word
+// is lost: a word older than 4 T at its read has been written over (rx_err), and
+// (4 T + 1000 ps - d) / T < 5, so no read point that loses none gives a fifth cycle. Each training
+// re-centres at its entry (train_seq) and again before VERIFY, so its trim, scan and calibration
+// count words at 10 or 11 (but for the drift within the training's 6.5 us); tracking in TRACK
+// and from VERIFY on runs at up to 12, and the model's track_ramp takes 12 (model/assumed.py,
+// loop_latency_cycles). The SDC's 400 ps bound on the pointer's crossing, which Icarus does not
+// model, moves a read point's start age by up to 400 ps: the age reaches the 4 T of a lost word
+// sooner, and the count stays at 12. The loop is bang-bang, so its dither grows with the codes it
+// can take in that latency (64 / THR a cycle): THR = 64 dithers over +-4 codes at lock, THR = 256
+// over 1 code. Its slew, 64 / THR codes a cycle at most (0.25 at 256), is still about ten times what the
 // specification's ramp (5 % in 1 us) asks of it. Run with the model's tracking twin
 // (model.tracking, latency 7, before the vote sums' third register) on the synthetic typical fit,
 // seed 1, the ramp's worst sampling error over the sixteen bits was 0.119 UI at THR 64, 0.070 at
 // 128, 0.065 at 256, 0.068 at 512, 0.076 at 1024; the code at lock spread over 63..72 at THR 64,
 // 67..68 at 256. At THR 256 on the same fit and seed with the model's own trained codes
 // (model.tracking.ramp_run, falling and rising ramp), the worst error was 0.080 UI at latency
-// 8, 0.085 at 10 and 0.090 at 11. It is a register.
+// 8, 0.085 at 10, 0.090 at 11 and 0.085 at 12 (the worst of two ramps of one seed: it does not
+// grow steadily with the latency); on the synthetic ss and ff fits 0.109 and 0.089 UI at 11,
+// 0.115 and 0.090 at 12. It is a register.
 //
 // Training steps and their counts (registers, catrak_regs): the trim search (N = 64 decisions a
 // trial, as catrak/trimsearch.py), the eye scan (SCAN_WIN words a code), the calibration by search

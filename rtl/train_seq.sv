@@ -2,8 +2,10 @@
 // scan, cal, track, verify), each with its own time-out count and result (0 not run, 1 pass,
 // 2 fail, 3 time-out).
 //
-//   start --> TRIM: zero_in = 1; six phases (five SAR trials and the end check), each: wait SETTLE
-//             |     cycles, count N/8 valid words (N decisions a sampler), decide.  Fail: a sampler
+//   start --> (first the word crossing is re-centred: `recentre` pulses once, in the cycle after
+//             |     the edge that takes start; retrain too; see below)
+//             +-> TRIM: zero_in = 1; six phases (five SAR trials and the end check), each: wait
+//             |     SETTLE cycles, count N/8 valid words (N decisions a sampler), decide.  Fail: a sampler
 //             |     out of range.  The searches write their trials and results into the trim
 //             |     registers themselves (trim_sar).
 //             +-> SCAN: for code 0..127: set the delay-line code, wait SETTLE cycles, count WIN
@@ -31,6 +33,14 @@
 //                 never waits for ever (every step's waits are bounded by its time-out count).
 //
 //   retrain (a pulse, not busy): the same from SCAN on; the trims and the trim step's result stay.
+//   The entry's re-centre (start and retrain): the scan, the trim search and the calibration
+//   then count words read from a read point that was just set, 2 to 3 whole read cycles after
+//   the words' write (catrak_crossing's header), not from one that drifted since the last
+//   re-centre (up to 4 cycles; a word is lost beyond that). The crossing completes it within
+//   three cycles of the pulse, which the step's first SETTLE wait covers: the words read then
+//   (one cycle without rx_valid, a word that may be skipped or repeated, and the PRBS check of
+//   the word after it) are all before the first counted word at SETTLE >= 8, the least SETTLE
+//   that the loop's latency asks anyway (catrak_regs' SETTLE_RESET, tests/cocotb/tb_latency.py).
 //   catrak_regs treats a start or retrain pulse as busy already (its STATUS busy and write rules).
 //   abort (a pulse, busy): straight to FIN; the running step's result stays 0 (not run), and
 //   `aborted` pulses (catrak_regs keeps it as a sticky error). The codes are the registers'.
@@ -83,7 +93,7 @@ module train_seq #(
     output logic       lock_clear,       // lock_chk: start looking (TRACK's entry)
     output logic       track_step,       // the TRACK step runs (lock_chk counts)
     output logic       aborted,          // an abort ended the training (a pulse)
-    output logic       recentre,         // re-centre the word crossing (a pulse, VERIFY's entry)
+    output logic       recentre,         // re-centre the word crossing (a pulse: a training's entry, VERIFY's)
     output logic       busy,
     output logic       done,
     output logic [6:0] centre,           // centre of the common eye (the trained delay-line code)
@@ -193,6 +203,7 @@ module train_seq #(
                 cyc_lo  <= '0;
                 cyc_hi  <= '0;
                 cyc_c   <= 1'b0;
+                recentre <= 1'b1;                   // the crossing re-centred at the entry (header)
                 if (start) begin
                     st        <= S_TRIM_SET;
                     status    <= '0;

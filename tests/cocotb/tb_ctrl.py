@@ -13,9 +13,9 @@ not, with and without START; an ABORT in the cycle right after a START or retrai
 one and two cycles after a START (refused and flagged: busy as the bus sees it rises with the
 pending start); an ABORT in TRACK and in VERIFY with bit 1 low and high; VERIFY judging exactly its
 own VERIFY_WORDS words (one wrong word placed on either side of each end of its count); ERR bit 4
-(rx_err, the word crossing's error) in every state and its clear; rx_recentre's one pulse before
-VERIFY (words garbled through the re-centre and the settle) and a RECENTRE write's; each code
-register's write in every state.
+(rx_err, the word crossing's error) in every state and its clear; rx_recentre's pulses at a
+training's entry and before VERIFY (words garbled through each re-centre) and a RECENTRE write's;
+each code register's write in every state.
 
 Environment: LOGIC_FIT, LOGIC_SLICE_SEED, LOGIC_PLANT_SEED, LOGIC_OUT, as tb_logic.py."""
 import random
@@ -666,7 +666,7 @@ async def verify_counts_own_words(dut):
     bit 0's word, which fails that word's check alone) is put into one word of four trainings
     (a START, then three retrains): the last word before VERIFY's count (VERIFY passes), its
     first (fails), its last (fails), the first after it (passes). The words are placed from the
-    rx_recentre pulse: train_seq counts from the edge RC_WAIT + SETTLE + 2 after the pulse's
+    rx_recentre pulse with tracking on (VERIFY's): train_seq counts from the edge RC_WAIT + SETTLE + 2 after the pulse's
     rising edge and a word on rx_word is judged 3 edges after it is driven (catrak_logic), so
     the word driven with the pulse high is number 0 and VERIFY's own are 14 + SETTLE ...
     13 + SETTLE + VERIFY_WORDS."""
@@ -679,7 +679,8 @@ async def verify_counts_own_words(dut):
     mark = {"c0": None, "off": None, "hit": None}
 
     def inject(c, w, up):
-        if mark["c0"] is None and int(dut.rx_recentre.value):
+        # (VERIFY's pulse, the one with tracking on; the training's entry gives one with it off)
+        if mark["c0"] is None and int(dut.rx_recentre.value) and int(dut.track_on.value):
             mark["c0"] = c
         if mark["c0"] is not None and c - mark["c0"] == mark["off"]:
             mark["hit"] = c
@@ -759,22 +760,24 @@ async def crossing_error_sticky(dut):
 
 @cocotb.test()
 async def recentre_once_before_verify(dut):
-    """rx_recentre: 0 from reset; in a training it pulses once, one cycle, after tracking came on
-    and before VERIFY's result. The words of the 8 cycles after the pulse (the crossing's
-    re-centre) and the SETTLE cycles after those are garbage, rx_valid low in every other one:
-    VERIFY still passes (it counts none of them). A RECENTRE write (bit 0) while not busy gives
-    one one-cycle pulse; while busy none, and ERR bit 0."""
+    """rx_recentre: 0 from reset; in a training (a START, then a RETRAIN) it pulses twice, one
+    cycle each: once at the entry (busy, tracking off, within 4 cycles of the CTRL write; the
+    trim search or the scan then counts words from a read point just set) and once after
+    tracking came on and before VERIFY's result. The words of the 8 cycles after each pulse (the
+    crossing's re-centre), and after VERIFY's the SETTLE cycles after those too, are garbage,
+    rx_valid low in every other one: each step still passes (none counts them). A RECENTRE write
+    (bit 0) while not busy gives one one-cycle pulse; while busy none, and ERR bit 0."""
     env, slc = await env_up(dut)
     hist = []
-    mark = {"c0": None}
+    mark = {"c0": None, "n": 0}
     rng = random.Random(7)
 
     def garble(c, w, up):
         p = int(dut.rx_recentre.value)
         hist.append((c, p, int(dut.track_on.value), int(dut.busy.value)))
-        if p and mark["c0"] is None:
-            mark["c0"] = c
-        if mark["c0"] is not None and c - mark["c0"] < 8 + SETTLE_RESET:
+        if p and mark["c0"] is not None and mark["c0"] > -10 ** 5:
+            mark["c0"], mark["n"] = c, 8 + (SETTLE_RESET if int(dut.track_on.value) else 0)
+        if mark["c0"] is not None and 0 <= c - mark["c0"] < mark["n"]:
             env.plant.valid = (c - mark["c0"]) % 2 == 0
             w = rng.getrandbits(256)
         else:
@@ -783,8 +786,28 @@ async def recentre_once_before_verify(dut):
     hook_words(env, garble)
     await env.run_cycles(4)
     r0 = int(dut.rx_recentre.value)
-    r = await env.train(MAX_CYCLES)
-    pulses = [h for h in hist if h[1]]
+    mark["c0"] = -1
+    runs, bad = {}, []
+    for name, cmd in (("start", START), ("retrain", RETRAIN)):
+        n0 = len(hist)
+        c_wr = env.cycle
+        await env.write(CTRL, cmd)
+        await env.run_cycles(4)
+        await wait_done(env)
+        r = await env.results()
+        pulses = [h for h in hist[n0:] if h[1]]
+        runs[name] = {"results": r, "pulses": pulses, "write_cycle": c_wr}
+        if r["steps"] != ALL_PASS:
+            bad.append(f"{name}: {r['steps']}: a step counted a word of a re-centre")
+        if len(pulses) != 2:
+            bad.append(f"{name}: {len(pulses)} cycles of rx_recentre in the training: {pulses[:5]}")
+            continue
+        (c1, _, t1, b1), (c2, _, t2, b2) = pulses
+        if not (b1 == 1 and t1 == 0 and c1 - c_wr <= 4):
+            bad.append(f"{name}: the entry's pulse {pulses[0]} (written at {c_wr}): not within 4 "
+                       f"cycles, busy, tracking off")
+        if not (b2 == 1 and t2 == 1):
+            bad.append(f"{name}: the second pulse {pulses[1]} before tracking came on")
     # a bus request while not busy, then one while busy
     mark["c0"] = -10 ** 6
     n0 = len(hist)
@@ -800,12 +823,10 @@ async def recentre_once_before_verify(dut):
     busy_pulses = [h for h in hist[n1:] if h[1]]
     e = await env.read(ERR)
     await env.write(CTRL, ABORT)
-    save("recentre_once_before_verify", {"results": r, "pulses": pulses, "idle": idle_pulses,
+    save("recentre_once_before_verify", {"runs": runs, "idle": idle_pulses,
                                          "busy": busy_pulses, "err": e, "at_reset": r0})
     assert r0 == 0, "rx_recentre not 0 after reset"
-    assert len(pulses) == 1, f"{len(pulses)} cycles of rx_recentre in the training: {pulses[:5]}"
-    assert pulses[0][2] == 1 and pulses[0][3] == 1, f"pulse {pulses[0]} before tracking came on"
-    assert r["steps"] == ALL_PASS, f"{r['steps']}: VERIFY counted a word of the re-centre"
+    assert not bad, "; ".join(bad)
     assert len(idle_pulses) == 1, f"RECENTRE while not busy: {len(idle_pulses)} pulse cycles"
     assert not busy_pulses and e == ERR_START_BUSY, f"RECENTRE while busy: {busy_pulses}, ERR {e:#x}"
 

@@ -5,9 +5,14 @@ logic drives and the words they give.
 Why 3: in catrak_top the words reach catrak_logic through catrak_crossing's word FIFO, which
 tb_logic.py's plant leaves out (its 2 cycles are the delay line, the demux and the word
 register). The FIFO takes a word 1000 ps after rx_last2to1 presents it and gives it to the logic
-2.0 to 2.96 read cycles after that write (tb_xfifo.py, 24 phases, in Icarus): against a word
-taken at the logic's first edge after it is there, 2 or 3 whole cycles later, 3 at worst. The
-plant's latency is then 2 + 3 = 5, and the tracking loop's 8 cycles become 11.
+2.0 to 2.96 read cycles after that write from a read point just re-centred (tb_xfifo.py, 24
+phases, in Icarus): against a word taken at the logic's first edge after it is there, 2 or 3
+whole cycles later, 3 at worst. Each training re-centres at its entry (train_seq), so its steps
+count words at a plant latency of 2 + 3 = 5, and the tracking loop's 8 cycles become 11. After a
+re-centre the strobe's drift moves the words' age: forward by more than 333 ps it gives a fourth
+FIFO cycle at some phases, the most while no word is lost (rtl/catrak_logic.sv's header), so
+tracking in TRACK and after VERIFY runs at up to 12 (a plant latency of 6), which
+tracking_at_drifted_read_point runs.
 
 Stale words: after each code change that a training step waits SETTLE cycles for (the trims,
 the delay code in the scan, the cal codes), the plant's next `latency` words are still made from
@@ -26,6 +31,11 @@ the new codes are untouched, and so is everything with tracking on (its steps ar
       stays within 0.15 UI, and the model's twin at latency 11 is within 0.05 UI of the logic.
   settle_holds_at_need     the same at SETTLE_NEED = 8 written: training still passes every step
       (the least SETTLE that holds this plant).
+  tracking_at_drifted_read_point  training as settle_holds_at_fifo_latency, then the plant's
+      latency one cycle longer (6: the FIFO's fourth cycle of a read point that the strobe's
+      drift has moved) and the supply ramp with tracking on: the code follows at least 80 % of the
+      drift, bit 0 stays within 0.15 UI, and the model's twin at latency 12 is within 0.05 UI of
+      the logic.
   settle_one_short_is_seen  the same plant with SETTLE at SETTLE_NEED - 1: the scan step fails (its
       first counted word's check takes the spoilt word before it), so SETTLE_NEED is the least
       that holds, and the reset value's 2 cycles above it are spare in Icarus (one of them for a
@@ -42,7 +52,8 @@ from tb_logic import make_slice, save, TIMEOUTS, MAX_CYCLES, PLANT_SEED, quiet_r
 
 FIFO_CYCLES = 3
 LATENCY = 2 + FIFO_CYCLES          # the plant's codes-to-words latency with the FIFO
-LOOP = 8 + FIFO_CYCLES             # the tracking loop's cycles (catrak_logic's header)
+LOOP = 8 + FIFO_CYCLES             # the tracking loop's cycles from a read point just re-centred
+LOOP_WORST = LOOP + 1              # and at worst, the FIFO's fourth cycle after a drift (its header)
 SETTLE_RESET = 10                  # catrak_regs' SETTLE_RESET (read back below, not assumed)
 SETTLE_NEED = 8                    # the least SETTLE that holds this plant (the scan fails at 7)
 ALL = (1 << 256) - 1
@@ -119,6 +130,42 @@ async def settle_holds_at_fifo_latency(dut):
         bad.append(f"bit 0 off by {err_ui:.3f} UI")
     if abs(err_ui - twin_err) > 0.05:
         bad.append(f"twin error {twin_err:.3f} UI vs logic {err_ui:.3f}")
+    assert not bad, "; ".join(bad)
+
+
+def ramp_problems(rr, latency):
+    """What is wrong with a ramp run (ramp_run's dict): the code follows at least 80 % of the
+    drift the right way, bit 0 within 0.15 UI, the twin at `latency` within 0.05 UI."""
+    bad = []
+    moved, drift_ps, step_ps = rr["moved"], rr["drift_ps"], rr["step_ps"]
+    if abs(moved) < 0.8 * abs(drift_ps / step_ps) or np.sign(moved) != np.sign(drift_ps):
+        bad.append(f"code moved {moved}, drift {drift_ps / step_ps:.1f} codes")
+    if rr["err_ui"] > 0.15:
+        bad.append(f"bit 0 off by {rr['err_ui']:.3f} UI")
+    if abs(rr["err_ui"] - rr["twin_err"]) > 0.05:
+        bad.append(f"twin (latency {latency}) error {rr['twin_err']:.3f} UI vs logic "
+                   f"{rr['err_ui']:.3f}")
+    return bad
+
+
+@cocotb.test()
+async def tracking_at_drifted_read_point(dut):
+    """Trained at the plant latency of a read point just re-centred (5), then one cycle more (the
+    FIFO's fourth, after a forward drift of the strobe): tracking follows the ramp with the loop's
+    12 cycles."""
+    fit, slc = make_slice()
+    env = await stale_env(dut, slc)
+    r = await env.train(MAX_CYCLES)
+    assert r["steps"]["track"] == "pass" and r["steps"]["verify"] == "pass", r["steps"]
+    env.plant.latency = LATENCY + 1
+    rr = await ramp_run(dut, env, slc, r, latency=LOOP_WORST)
+    save("tracking_at_drifted_read_point", {"code0": rr["code0"], "codes": rr["codes"][::8],
+                                            "err_ui": rr["err_ui"], "twin_err_ui": rr["twin_err"],
+                                            "drift_ps": rr["drift_ps"], "train": r})
+    dut._log.info("plant latency %d: drift %.1f codes, moved %d, error %.3f UI, twin (latency %d) "
+                  "%.3f UI", env.plant.latency, rr["drift_ps"] / rr["step_ps"], rr["moved"],
+                  rr["err_ui"], LOOP_WORST, rr["twin_err"])
+    bad = ramp_problems(rr, LOOP_WORST)
     assert not bad, "; ".join(bad)
 
 

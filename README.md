@@ -33,7 +33,8 @@ more bits are bench drivers on the same supply network.
          tracking on; retrain, abort, sticky errors), PRBS7 checkers, tracking accumulator -> trim,
          delay-line code, cal codes;
          catrak_top: the sixteen bits' last 2:1 and one four-word read FIFO (rtl/catrak_crossing.sv):
-         a read point re-centred once the strobe runs and before VERIFY, 800 ps of drift each way,
+         a read point re-centred once the strobe runs, at each training's entry and before VERIFY,
+         800 ps of drift each way,
          a lost word flagged in ERR bit 4
  sixteen drivers share pdn_tx (bump and grid, series R and L); fifteen are bench drivers with
  their own PRBS7 seeds, launched in step with the TX clock, four on the DQ and DQS lines' neighbours
@@ -69,7 +70,7 @@ characterisation and what is not met: `make datasheet` writes it from a sign-off
 | dline_step (ps) | <= 4 | 1.90 | 2.85 | 1.35 | dline, transistors, 128 codes | met |
 | dline_range_ff (ps) | >= 120 at ff | | | **132.5** | dline, transistors | met |
 | dline_monotonic (reversals) | 0 | 0 | 0 | 0 | dline, transistors | met |
-| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.112 | 0.127 | 0.098 | model (loop latency 11 cycles with the read FIFO; its slew limit 309 / 500 / 199 ps/us, one delay-line step each 4 cycles at most: track_slew_ps_per_us) | met |
+| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.112 | 0.127 | 0.098 | model (loop latency 11 cycles with the read FIFO in that run; the model now takes 12, the read FIFO's worst after the strobe's drift, rtl/catrak_logic.sv, and on the synthetic fits gives 0.085 / 0.115 / 0.090 at 12 against 0.090 / 0.109 / 0.089 at 11; its slew limit 309 / 500 / 199 ps/us, one delay-line step each 4 cycles at most: track_slew_ps_per_us) | met |
 | track_off (UI, printed) | | 0.278 | 0.405 | 0.200 | model | printed |
 | ramp_rate (%/us) | >= 5 | 5 | 5 | 5 | model | met |
 | timing_margin_1e12 (UI, stretch) | >= 0.25 | 0.604 | 0.331 | 0.774 | model estimate: the strobe line's crosstalk, the model's own lock error and the serialiser's even/odd distortion in it | met |

@@ -138,8 +138,12 @@ def benches():
         "cross": dict(top="catrak_crossing", src=["rst_sync", "rx_last2to1", "word_fifo",
                                                   "catrak_crossing"],
                       module="tb_cross", env={"BENCH_LIMIT_NS": "60000"},
-                      cases=["words_in_order_every_phase", "drift_and_recentre"]),
+                      cases=["words_in_order_every_phase", "drift_and_recentre",
+                             "write_after_word_settles"]),
     })
+    # catrak_top (the flow's block): the crossing's re-centre asked for through the register bus
+    b["top"] = dict(top="catrak_top", src=LOGIC_SRC, module="tb_top",
+                    env={"BENCH_LIMIT_NS": "60000"}, cases=["recentre_by_register_write"])
     for seed in (127, 1, 0x55):
         b[f"tx_{seed}"] = dict(top="tx_prbs8_cosim", src=["tx_prbs8", "tx_prbs8_cosim"],
                                module="tb_tx", env={"PRBS_SEED": str(seed)},

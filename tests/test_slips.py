@@ -1,9 +1,11 @@
-"""The threshold cases catch the four slips that the logic bench's earlier cases missed: each slip
+"""The cases that catch the slips that the logic bench's earlier cases missed: each slip
 (tests/slips/*.patch, a deliberate test bug) applied alone to a copy of rtl/ (run_slips.py), and
-only the small bench that is meant to catch it run on that copy (Icarus, a few seconds each):
+only the small bench that is meant to catch it run on that copy (Icarus, seconds each):
 lock_chk's band against 2 x BAND, its window one decision longer and its balance limit WIN / 4
-(tb_lock.py's threshold cases), and DQ bit 1's vote subtracted in catrak_logic's vote sum
-(tb_votesum.py). The same cases must pass on the design without the slip, so that a case that
+(tb_lock.py's threshold cases), DQ bit 1's vote subtracted in catrak_logic's vote sum
+(tb_votesum.py), catrak_top's crossing with its re-centre tied to 0 (tb_top.py: a RECENTRE write
+after a loss) and catrak_crossing's write enable on the other edge (tb_cross.py: each write's
+word stood one rck period at least). The same cases must pass on the design without the slip, so that a case that
 always fails cannot count as a catch. A catch is the catching case's own check failing: its
 failure message must hold that check's words (OWN), so that a case that fails through an error of
 the bench itself (a write in cocotb's ReadOnly phase, say) is no catch. A patch that does not
@@ -25,6 +27,8 @@ CATCH = {
     "lock_window_long": ("lock", LOCK, "lock_window_length"),
     "lock_balance_win4": ("lock", LOCK, "lock_balance_threshold"),
     "vote_bit1_subtracted": ("votesum", ["vote_sum_each_bit"], "vote_sum_each_bit"),
+    "top_recentre_tied_off": ("top", ["recentre_by_register_write"], "recentre_by_register_write"),
+    "cross_write_early": ("cross", ["write_after_word_settles"], "write_after_word_settles"),
 }
 
 
@@ -35,6 +39,8 @@ OWN = {
     "lock_window_long": "meant",
     "lock_balance_win4": "meant",
     "vote_bit1_subtracted": "its votes",
+    "top_recentre_tied_off": "bit 4 set again",
+    "cross_write_early": "less than one rck period after it changed",
 }
 # messages of the bench's own errors, never a catch
 NOT_A_CATCH = ("ReadOnly", "Traceback", "TestFailure", "SimTimeoutError")
@@ -45,7 +51,9 @@ def run(rtl_dir, bench, cases, tmp_path, messages=False):
                               messages=messages)
 
 
-@pytest.mark.parametrize("bench,cases", [("lock", LOCK), ("votesum", ["vote_sum_each_bit"])])
+@pytest.mark.parametrize("bench,cases", [("lock", LOCK), ("votesum", ["vote_sum_each_bit"]),
+                                         ("top", ["recentre_by_register_write"]),
+                                         ("cross", ["write_after_word_settles"])])
 def test_cases_pass_without_slip(tmp_path, bench, cases):
     got = run(os.path.join(slips.ROOT, "rtl"), bench, cases, tmp_path)
     assert all(got.values()), got

@@ -26,6 +26,17 @@ Cases (each ends by simulated time at the latest, BENCH_LIMIT_NS, and every loop
                               a word is lost: rx_err is 1 on the cycle after each wrong read and
                               after no right one; then a recentre pulse: within 8 cycles the words
                               are right again, in order, and rx_err stays 0 to the end
+  write_after_word_settles    the FIFO's write against the word's change, at two clk phases with
+                              rck drifting to -800 and +800 ps: at every rck rising edge where the
+                              write enable (we_q, all sixteen equal) is 1, the word at the memory's
+                              input (wdata: the sixteen rx_last2to1 words and up bits) must have
+                              stood unchanged for at least one period of rck before that edge, and
+                              the words must read back in order with no loss. The design writes a
+                              word 999 ps after it changes (1.5 periods: the SDC's two-period
+                              multicycle from the words to the memory); a write on the rising edge
+                              right after the change (333 ps) reads back the same words in a
+                              zero-delay simulation, so only this check on the write's own timing
+                              sees it. (It reads the crossing's we_q and wdata.)
 """
 import os
 
@@ -33,6 +44,7 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 from sigval import value as val
 from fifo_ports import drifting_clock
 
@@ -104,9 +116,34 @@ class Run:
         self.freeze_on_wrong = False
         self.pulses = []
         self.skipped = 0
+        self.watch = False          # watch the FIFO's writes (write_after_word_settles)
+        self.w_changed = None
+        self.writes = []
+        self.we_split = []
 
     async def rck(self):
         await drifting_clock(self, self.dut.rck, RCK_PS, STEP_PS)
+
+    async def watch_words(self):
+        """The time of each change of the word at the FIFO's input (wdata)."""
+        while self.on:
+            await self.dut.wdata.value_change
+            self.w_changed = get_sim_time("ps")
+
+    async def watch_writes(self):
+        """At each rck rising edge with the write enable 1: (time, ps since wdata changed, the rck
+        period that ends at this edge, drift); enables not all equal go to we_split."""
+        last = None
+        full = (1 << NB) - 1
+        while self.on:
+            await RisingEdge(self.dut.rck)
+            t = get_sim_time("ps")
+            we = val(self.dut.we_q)                  # the value this edge takes (before it)
+            if we not in (0, full):
+                self.we_split.append((t, we))
+            if we and last is not None and self.w_changed is not None:
+                self.writes.append((t, t - self.w_changed, t - last, self.drift))
+            last = t
 
     async def drive(self):
         dut, s = self.dut, self.s
@@ -205,9 +242,11 @@ class Run:
         dut.rst.value = 0
         d = cocotb.start_soon(self.drive())
         pg = cocotb.start_soon(self.program(list(steps)))
+        ws = [cocotb.start_soon(self.watch_words()), cocotb.start_soon(self.watch_writes())] \
+            if self.watch else []
         await self.take(limit=self.s.n // 2 - 8)
         self.on = False
-        for t in (pg, d, rk, ck):
+        for t in [pg, d, rk, ck] + ws:
             t.cancel()
         await Timer(3000, unit="ps")
         return self
@@ -296,4 +335,42 @@ async def drift_and_recentre(dut):
                       "%d wrong reads, each with rx_err the cycle after; recentre at cycle %d: "
                       "%d reads right after it", phase, STATED_PS, d0, c0, len(run.wrong()), p,
                       len(after))
+    assert not problems, "; ".join(problems[:5])
+
+
+@cocotb.test(timeout_time=LIMIT_NS, timeout_unit="ns")
+async def write_after_word_settles(dut):
+    """Every FIFO write takes a word that has stood for at least one rck period (two clk phases,
+    drift to -800 and +800 ps); the words read back in order, none lost."""
+    problems = []
+    for k, phase in enumerate((0, CLK_PS // 2)):
+        run = Run(dut, phase, 1200, 400 + k)
+        run.watch = True
+        hold = STATED_PS // STEP_PS // 2 + 20
+        c1 = 30 + hold
+        await run.go([(30, "drift", -STATED_PS), (c1, "drift", STATED_PS)])
+        tag = f"phase {phase} ps"
+        drifts = [r[1] for r in run.reads]
+        if not drifts or min(drifts) != -STATED_PS or max(drifts) != STATED_PS:
+            problems.append(f"{tag}: the drift did not reach -{STATED_PS} and +{STATED_PS} ps")
+        n = len([r for r in run.reads if r[3] is not None])
+        if n < 400 or run.wrong() or any(run.flags.values()):
+            problems.append(f"{tag}: {n} words read, {len(run.wrong())} wrong, rx_err "
+                            f"{sum(run.flags.values())} times")
+        if len(run.writes) < n:
+            problems.append(f"{tag}: {len(run.writes)} writes seen for {n} words read")
+            continue
+        early = [w for w in run.writes if w[1] < w[2]]
+        if early:
+            t, age, per, dr = early[0]
+            problems.append(f"{tag}: {len(early)} of {len(run.writes)} writes took a word less "
+                            f"than one rck period after it changed (first at {t} ps: {age} ps "
+                            f"after, the period {per} ps, drift {dr:+d} ps)")
+        if run.we_split:
+            problems.append(f"{tag}: the sixteen write enables differ at {len(run.we_split)} "
+                            f"edges")
+        ages = [w[1] for w in run.writes]
+        dut._log.info("phase %d ps: %d writes, each %d..%d ps after its word changed (rck period "
+                      "%d..%d ps); %d words read in order", phase, len(run.writes), min(ages),
+                      max(ages), min(w[2] for w in run.writes), max(w[2] for w in run.writes), n)
     assert not problems, "; ".join(problems[:5])

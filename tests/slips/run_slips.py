@@ -36,8 +36,9 @@ from catrak import logicbench as lb  # noqa: E402
 #   (the groups: catrak/logicbench.py's ctrl_groups; CTRL() below files each case under its group)
 # The control and system benches have catrak_logic on top, without the crossing (its rx_err is
 # an input there), so the FIFO's slips run against the FIFO benches (fifo: word_fifo's general
-# kind; xfifo: the crossing's ELASTIC kind; cross: catrak_crossing) only. Every FIFO case has a
-# cycle limit (BENCH_LIMIT_NS), so tb_fifo's stream cases run too.
+# kind; xfifo: the crossing's ELASTIC kind; cross: catrak_crossing) and the crossing's and
+# catrak_top's against those and the top bench (top: catrak_top, the re-centre through the bus).
+# Every FIFO case has a cycle limit (BENCH_LIMIT_NS), so tb_fifo's stream cases run too.
 def CTRL(*cases):
     """{control bench group: [cases]} for cases of tests/cocotb/tb_ctrl.py, each filed under the
     group of catrak/logicbench.py that runs it."""
@@ -76,6 +77,8 @@ SELECT = {
     "regs_err_cleared_by_read": REGS,
     "regs_cal_readback_wrong": REGS,
     "trim_sar_keep_inverted": {"sar": None, "logic": ["train_normal", "trim_out_of_range"]},
+    "top_recentre_tied_off": {"top": None, "reset_catrak_top": None},
+    "cross_write_early": dict(FIFO, top=None),
     "centre_rounded_up": dict({"scan": None, "logic": ["train_normal"],
                                "latency": ["settle_holds_at_fifo_latency"]},
                               **CTRL("retrain_keeps_trims")),

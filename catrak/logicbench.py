@@ -9,12 +9,16 @@ calibration that can't succeed, a trim out of range, time-outs in three steps, t
 supply ramp; the control bench on the same plant (a pinned loop and a sweeping one are no lock,
 VERIFY sees errors and times out, retrain keeps the trims, a start, a write and an abort while busy and the
 sticky errors, the codes' read-back and override, a delay-line write that meets a tracking step,
-the pinned flag); the same plant with the word FIFO's worst 3 read cycles in the loop and stale
-words spoilt (latency: SETTLE's reset value holds, one less is seen); catrak_logic's vote sum bit
-by bit (votesum); the unit benches against their Python twins (trim search, tracking accumulator,
+the pinned flag, a RECENTRE write in every state); the same plant with the word FIFO's worst 3
+read cycles in the loop and stale words spoilt (latency: SETTLE's reset value holds, one less is
+seen; tracking with the FIFO's fourth cycle of a drifted read point); catrak_logic's vote sum bit
+by bit (votesum); catrak_top with the crossing's re-centre asked for through the register bus
+(top); the word FIFO and the crossing under drift (fifo, xfifo, cross: the words in order, a
+loss flagged, a re-centre, each write's word stood one rck period); the unit benches against their Python twins (trim search, tracking accumulator,
 lock check with each of its limits at and one past, calibration by search, the eye scan's run
 selection, PRBS7 checker, votes, TX stream generator, RX last 2:1); the framing bench (a behavioural pair of rx_dmx4 with their divider reset in
-front of rx_last2to1, every start state); the reset test of catrak_logic, tx_prbs8 and rx_last2to1. Prints
+front of rx_last2to1, every start state); the reset test of catrak_logic, tx_prbs8, rx_last2to1
+and catrak_top. Prints
 
     failures = N          failing cases, not counting listed misses
     unknown_outputs = N   outputs with an X or Z bit in the reset test
@@ -75,14 +79,14 @@ def benches():
                       cases=["train_normal", "cal_cannot_succeed", "trim_out_of_range",
                              "timeout_fires", "tracking_follows_drift", "trim_timeout",
                              "cal_timeout"]),
-        # the control bench (tests/cocotb/tb_ctrl.py) in four runs side by side, its eighteen cases
+        # the control bench (tests/cocotb/tb_ctrl.py) in four runs side by side, its nineteen cases
         # grouped by their times (one run of all eighteen took 629 s, longer than the rest of the
         # logic bench; the groups took about 240 s each in a run of 61 cases at a load of 17)
     }
     ctrl_groups = {
         "ctrl": ["abort_in_track_and_verify", "codes_read_back_and_override", "verify_sees_errors"],
         "ctrl_b": ["verify_counts_own_words", "track_pinned_is_no_lock", "refused_start_each_step",
-                   "dline_write_wins"],
+                   "dline_write_wins", "recentre_write_every_state"],
         "ctrl_c": ["recentre_once_before_verify", "code_writes_every_state", "track_band_is_checked",
                    "track_en_rules"],
         "ctrl_d": ["retrain_keeps_trims", "crossing_error_sticky", "verify_timeout",

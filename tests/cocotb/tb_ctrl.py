@@ -887,3 +887,73 @@ async def code_writes_every_state(dut):
     save("code_writes_every_state", {"writes": seen, "results": r})
     assert not bad, "; ".join(bad)
     assert r["steps"] == ALL_PASS, r["steps"]
+
+
+@cocotb.test()
+async def recentre_write_every_state(dut):
+    """A RECENTRE write (0x04 bit 0) in every state it can meet: idle with tracking off and on,
+    the cycle after an accepted START, each of the five steps, done (tracking on after training),
+    and not busy after an abort in TRACK (tracking on). Tracking stays as it was (on where it was
+    on) over the 40 cycles after the write; while not busy the write gives one rx_recentre pulse
+    and ERR stays 0; while busy none of its own (the START's entry pulse alone after the START)
+    and ERR reads exactly bit 0; the training passes every step. A CTRL write of bit 4 with bit 1
+    as read back (tracking on) gives no pulse and keeps tracking: CTRL's bit 4 is not used."""
+    env, slc = await env_up(dut)
+    mon = []
+
+    async def watch():
+        while True:
+            await FallingEdge(dut.clk)
+            mon.append(int(dut.rx_recentre.value))
+    cocotb.start_soon(watch())
+    bad, seen = [], []
+
+    async def one(state, busy, track, ops=None, pulses=None):
+        await env.write(ERR, ERR_ALL)
+        t0 = int(dut.track_on.value)
+        n0 = len(mon)
+        await bus_cycles(env, ops or [(RECENTRE, RECENTRE_GO)])
+        tr = []
+        for _ in range(40):
+            await env.run_cycles(1)
+            tr.append(int(dut.track_on.value))
+        got = sum(mon[n0:n0 + 10])
+        e = await env.read(ERR)
+        want_p = (0 if busy else 1) if pulses is None else pulses
+        want_e = ERR_START_BUSY if busy else 0
+        seen.append({"state": state, "track_before": t0, "track_after": sorted(set(tr)),
+                     "pulses": got, "err": e})
+        if t0 != track:
+            bad.append(f"{state}: tracking {t0} before the write, the case meant {track}")
+        if any(t != t0 for t in tr):
+            bad.append(f"{state}: tracking went from {t0} to {1 - t0} after the write")
+        if got != want_p:
+            bad.append(f"{state}: {got} rx_recentre pulse cycles, {want_p} expected")
+        if e != want_e:
+            bad.append(f"{state}: ERR {e:#x}, {want_e:#x} expected")
+
+    await one("idle, tracking off", False, 0)
+    await env.write(CTRL, TRACK_EN)
+    await one("idle, tracking on", False, 1)
+    await env.write(CTRL, 0)                      # (a START turns tracking off anyway)
+    # the START's own entry pulse comes in the same cycles: one, not two
+    await one("the cycle after an accepted START", True, 0,
+              ops=[(CTRL, START), (RECENTRE, RECENTRE_GO)], pulses=1)
+    for step in STEP_NAMES:
+        await wait_step(env, step)
+        if step == "verify":
+            await env.run_cycles(60)              # past VERIFY's own re-centre pulse
+        await one(step, True, 1 if step in ("track", "verify") else 0)
+    await wait_done(env)
+    r = await env.results()
+    await one("done, tracking on", False, 1)
+    ctrl = await env.read(CTRL)
+    await one("done, CTRL bit 4 with bit 1 as read", False, 1, ops=[(CTRL, ctrl | 0x10)], pulses=0)
+    await env.write(CTRL, RETRAIN)
+    await wait_step(env, "track")
+    await env.write(CTRL, ABORT)
+    await wait_done(env, 16)
+    await one("after an abort in TRACK", False, 1)
+    save("recentre_write_every_state", {"writes": seen, "results": r})
+    assert not bad, "; ".join(bad)
+    assert r["steps"] == ALL_PASS, r["steps"]

@@ -77,6 +77,8 @@ SELECT = {
     "regs_err_cleared_by_read": REGS,
     "regs_cal_readback_wrong": REGS,
     "trim_sar_keep_inverted": {"sar": None, "logic": ["train_normal", "trim_out_of_range"]},
+    "regs_recentre_writes_track_en": CTRL("recentre_write_every_state", "track_en_rules",
+                                          "recentre_once_before_verify"),
     "top_recentre_tied_off": {"top": None, "reset_catrak_top": None},
     "cross_write_early": dict(FIFO, top=None),
     "centre_rounded_up": dict({"scan": None, "logic": ["train_normal"],

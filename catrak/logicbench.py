@@ -143,7 +143,7 @@ def benches():
                                                   "catrak_crossing"],
                       module="tb_cross", env={"BENCH_LIMIT_NS": "60000"},
                       cases=["words_in_order_every_phase", "drift_and_recentre",
-                             "write_after_word_settles"]),
+                             "write_after_word_settles", "read_latency_under_drift"]),
     })
     # catrak_top (the flow's block): the crossing's re-centre asked for through the register bus
     b["top"] = dict(top="catrak_top", src=LOGIC_SRC, module="tb_top",

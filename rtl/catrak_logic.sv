@@ -36,12 +36,15 @@
 // FIFO (10 or 11 in all). The read point then counts on its own, and the strobe's drift moves the
 // words' age with it. A word presented at F is written at F + 1000 ps and read at the edge R with
 // R - F = age + 1000 ps; without the FIFO the first edge after F, F + d (0 < d <= T, T = 1333 ps),
-// would take it: (age + 1000 ps - d) / T whole cycles later. Forward (the strobe's words earlier)
-// by more than 333 ps (4 T - 1000 ps - 3 T) after the re-centre, the age passes 4 T - 1000 ps and
-// the phases with a small d take a word 4 whole cycles late: 12 in all, inside the 551 ps that the
-// design's own drift adds up to at ss (catrak_crossing's header). That is the bound while no word
-// is lost: a word older than 4 T at its read has been written over (rx_err), and
-// (4 T + 1000 ps - d) / T < 5, so no read point that loses none gives a fifth cycle. Each training
+// would take it: (age + 1000 ps - d) / T whole cycles later. A forward drift (the strobe's words
+// earlier) after the re-centre adds to the age, and from an age of up to 3 T a drift of more than
+// 333 ps (4 T - 1000 ps - 3 T) brings some phases (a small d) to 4 whole cycles: 12 in all, inside
+// the 551 ps that the design's own drift adds up to at ss (catrak_crossing's header). In Icarus
+// (tb_cross.py, read_latency_under_drift, 24 clk phases) 2 or 3 at no drift and 4 at 8 of the 24
+// at +800 ps; an ad hoc run of the same gave 4 at 1, 4 and 12 of 24 at +400, +600 and +1000 ps.
+// That is the bound while no word is lost: a word older than 4 T at its read has been written
+// over (rx_err), and (4 T + 1000 ps - d) / T < 5, so no read point that loses none gives a fifth
+// cycle. Each training
 // re-centres at its entry (train_seq) and again before VERIFY, so its trim, scan and calibration
 // count words at 10 or 11 (but for the drift within the training's 6.5 us); tracking in TRACK
 // and from VERIFY on runs at up to 12, and the model's track_ramp takes 12 (model/assumed.py,

@@ -37,6 +37,13 @@ Cases (each ends by simulated time at the latest, BENCH_LIMIT_NS, and every loop
                               right after the change (333 ps) reads back the same words in a
                               zero-delay simulation, so only this check on the write's own timing
                               sees it. (It reads the crossing's we_q and wdata.)
+  read_latency_under_drift    the words' latency through the crossing in whole clk cycles: from
+                              the first clk edge after rx_last2to1 presents a word (the edge that
+                              would take it without the FIFO) to the edge that takes it, at 24 clk
+                              phases with rck's drift held at 0 and at +800 ps after the start's
+                              re-centre: at 0 it is 2 or 3 at every phase; at +800 ps at most 4 at
+                              every phase, and 4 at some (the loop's 12 cycles at worst,
+                              catrak_logic's header)
 """
 import os
 
@@ -373,4 +380,77 @@ async def write_after_word_settles(dut):
         dut._log.info("phase %d ps: %d writes, each %d..%d ps after its word changed (rck period "
                       "%d..%d ps); %d words read in order", phase, len(run.writes), min(ages),
                       max(ages), min(w[2] for w in run.writes), max(w[2] for w in run.writes), n)
+    assert not problems, "; ".join(problems[:5])
+
+
+class LatencyRun(Run):
+    """Run that also records, for each stream cycle, the time of the rck fall that takes its half
+    into rx_last2to1, and for each read at the held drift its whole cycles of latency."""
+
+    async def drive(self):
+        dut, s = self.dut, self.s
+        self.fall = {}
+        for c in range(s.n):
+            await RisingEdge(dut.rck)
+            await Timer(30, unit="ps")
+            ev = ov = uv = 0
+            for b in range(NB):
+                ev |= int(s.e[c, b]) << (4 * b)
+                ov |= int(s.o[c, b]) << (4 * b)
+                uv |= int(s.u[c, b]) << (4 * b)
+            dut.rx_e.value = ev
+            dut.rx_o.value = ov
+            dut.rx_u.value = uv
+            await FallingEdge(dut.rck)
+            self.fall[c] = get_sim_time("ps")
+
+    async def take(self, limit):
+        dut, s = self.dut, self.s
+        self.lat = []
+        for _ in range(limit):
+            await RisingEdge(dut.clk)
+            self.cycle += 1
+            t = get_sim_time("ps")
+            if not val(dut.rx_valid) or self.drift != self.target:
+                continue
+            w, up = val(dut.rx_word), val(dut.rx_up)
+            pos = s.place([(w >> (16 * b)) & 0xFFFF for b in range(NB)],
+                          [(up >> (8 * b)) & 0xFF for b in range(NB)])
+            if pos is None or pos + 1 not in self.fall:
+                continue
+            # the word {half pos + 1, half pos} is presented on the fall that takes half pos + 1;
+            # clk (no drift) has its edges at t - k CLK_PS: k whole cycles after the first edge
+            # after that fall
+            f = self.fall[pos + 1]
+            k = 0
+            while t - (k + 1) * CLK_PS > f:
+                k += 1
+            self.lat.append(k)
+
+
+@cocotb.test(timeout_time=LIMIT_NS, timeout_unit="ns")
+async def read_latency_under_drift(dut):
+    """24 clk phases: 2 or 3 whole cycles of latency at no drift; at +800 ps at most 4, and 4 at
+    some phase."""
+    problems, seen = [], {}
+    for drift in (0, STATED_PS):
+        worst = []
+        for k in range(24):
+            phase = int(round(k * CLK_PS / 24))
+            run = LatencyRun(dut, phase, 700, 500 + k)
+            await run.go([(30, "drift", drift)])
+            if len(run.lat) < 100:
+                problems.append(f"drift {drift:+d} ps, phase {phase} ps: {len(run.lat)} reads")
+                worst.append(None)
+                continue
+            worst.append(max(run.lat))
+            lo = min(run.lat)
+            if drift == 0 and not (2 <= lo and max(run.lat) <= 3):
+                problems.append(f"phase {phase} ps: {lo}..{max(run.lat)} cycles at no drift")
+            if drift and max(run.lat) > 4:
+                problems.append(f"phase {phase} ps: {max(run.lat)} cycles at {drift:+d} ps")
+        seen[drift] = worst
+        dut._log.info("drift %+d ps: the most whole cycles at each of 24 phases %s", drift, worst)
+    if 4 not in seen[STATED_PS]:
+        problems.append(f"no phase at 4 cycles at +{STATED_PS} ps: {seen[STATED_PS]}")
     assert not problems, "; ".join(problems[:5])

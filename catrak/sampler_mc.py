@@ -12,16 +12,22 @@ output resistance with the input node's other loads, clocked at 6 GHz.
 The mismatch run: sample k (1..samples) takes seed 1000*SIGNOFF_SEED + k (SIGNOFF_SEED empty or
 unset: 0; --seed-offset by hand). Each sample sets DELVTRAND of every transistor of rx_sa from a
 Gaussian of sigma SIGNOFF_SIGVT1/sqrt(nfin) (catrak/mismatch.py: an alter overlay on the unchanged
-cell), finds its trim code with catrak.trimsearch.sar driving ngspice at zero differential input
-(each step's count of N = 64 decisions from a short transient: see Bench.ones_at), then measures
-the trip point at that code (the trimmed offset) and at code 16 (the raw offset) by bisection.
+cell), measures the trip point at code 16 (the raw offset) by bisection, finds its trim code with
+catrak.trimsearch.sar at zero differential input (each step's count of N = 64 decisions from a
+short transient: see Bench.ones_at), then measures the trip point at that code (the trimmed
+offset) by bisection. The run first searches the nominal cell's trip points at codes 0 and 31 (its
+straight line); the trim search's steps and the trimmed offset's search leave out the
+transients of steps far from the trip that the raw offset and that line predict, and a step
+simulated for a sample is not simulated again (see "The mismatch run's searches" below): the same
+steps, codes and offsets as the searches that simulate every step.
 It prints, as name = number:
     offset_trimmed_mv     worst |trimmed offset| over the samples
     samples               samples run (each its own seed)
     sigvt1_mv             the one-fin sigma applied, mV
     offset_raw_sigma_mv   sigma of the raw offset (trip at code 16) over the samples
     trim_fails            samples whose offset lay beyond the trim range
-and more (means, the codes found, retries, wall time). A failed simulation exits 1.
+and more (means, the codes found, retries, the samples searched again in full, transients run and
+steps taken without one, wall time, the ngspice work). A failed simulation exits 1.
 """
 import argparse
 import concurrent.futures as cf
@@ -428,22 +434,172 @@ def trip_table(run_dir, header_path, netlist_path, corner, jobs=1):
             "trip_full_searches": sum(r[2] for r in res)}
 
 
-def one_sample(run_dir, header_path, netlist_path, vdd, devs, seed, sigvt1, n, counted):
-    """One mismatch sample: draw, trim search (the twin driving ngspice), trimmed and raw offset."""
-    draws = mismatch.draw(devs, seed, sigvt1)
-    b = Bench(os.path.join(run_dir, f"seed{seed:05d}"), header_path, netlist_path, vdd,
-              overlay=mismatch.overlay(draws, "xdut"))
+# The mismatch run's searches (one_sample). Every step of a sample is a 3-decision transient from
+# its own DC point at (trim code, static input), the step of Bench.trip and of the trim search
+# alike (the trim search's step at code c is the step (c, 0 mV); ones = its decisions 2 and 3
+# scaled to N), so a step simulated once for the sample is not simulated again (SampleSteps).
+# The raw offset (code 16, +-32 mV in 7 halvings) is searched in full first. The sample's trim
+# line is then predicted as the raw offset plus the nominal cell's straight line (nominal_line:
+# codes 0 and 31, searched in full by the run itself): trip(c) = raw - step * (c - 16). A trim
+# search step whose predicted trip lies more than MC_GUARD_MV + allowance(c) from 0 mV is taken as
+# decided without its transient (all 0 above the trip, all 1 below it); allowance(c) =
+# MC_LINE_MV + MC_LINE_PER_CODE * step * |c - 16| bounds the sample's own line against the
+# predicted one (the per-bit trim varactors have their own mismatch). The trimmed offset's search
+# (code c*, +-8 mV in 6 halvings) takes the steps more than MC_GUARD_MV + allowance(c*) from its
+# prediction as above or below the trip (Bench.trip's band rule, run step by step from Python);
+# a trip found farther than allowance(c*) from the prediction, or at the window's edge, is
+# searched again in full, and then the trim search too with every step simulated (mc_full
+# counts such samples). With the trip inside the allowance, every step taken without a
+# transient lay MC_GUARD_MV or more from its trip, where a decision is certain (the memory window
+# is about 0.5 mV), so the steps, codes and offsets are those of the search that simulates
+# every step.
+MC_GUARD_MV = TRIP_GUARD_MV
+MC_LINE_MV = 1.0
+MC_LINE_PER_CODE = 0.1
+LINE_HALF_MV, LINE_ITERS = TRIP_HALF_MV, TRIP_ITERS
+
+
+def nominal_line(run_dir, header_path, netlist_path, vdd, jobs=1):
+    """The nominal cell's trip points (mV) at codes 0 and 31, each a full search of +-80 mV in 9
+    halvings (+-160 mV in 10 if at the window's edge), in run_dir/line/codeNN. Returns (t0, t31);
+    fails unless t0 lies above t31 (a higher code gives a lower trip point)."""
+    def one(code):
+        b = Bench(os.path.join(run_dir, "line", f"code{code:02d}"), header_path, netlist_path, vdd)
+        return trip_search(b, code, LINE_HALF_MV, LINE_ITERS, tag="trip", wide_mv=160.0,
+                           wide_iters=10)[0]
+    t0, t31 = pool_map(jobs, [(one, (0,)), (one, (NCODE - 1,))])
+    if not t0 > t31:
+        raise spice.SpiceError(f"nominal trip at code 0 ({t0} mV) not above code 31's ({t31} mV)")
+    return t0, t31
+
+
+def line_step(line):
+    """The nominal line's step per code (mV, positive) from (t0, t31)."""
+    return (line[0] - line[1]) / (NCODE - 1)
+
+
+def allowance_mv(step_mv, code):
+    """How far the sample's own trip at `code` may lie from the raw offset's line (mV)."""
+    return MC_LINE_MV + MC_LINE_PER_CODE * step_mv * abs(code - 16)
+
+
+def mid_of(lo, hi):
+    """The next bisection input (V) as Bench.trip's deck forms it: ngspice's $&mid, 6 digits."""
+    return float(f"{(lo + hi) / 2:.6g}")
+
+
+class SampleSteps:
+    """The steps of one sample's searches: (code, input V) -> [q1, q2, q3] from a 3-decision
+    transient from the DC point (Bench.decisions), simulated once for the sample."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.known = {}
+        self.simulated = 0
+        self.implied = 0
+
+    def get(self, code, vd, tag):
+        key = (code, vd)
+        if key not in self.known:
+            q = self.bench.decisions(code, vd, 3, tag=tag)
+            if len(q) != 3:
+                raise spice.SpiceError(f"{self.bench.run_dir}/{tag}: {len(q)} decisions, expected 3")
+            self.known[key] = q
+            self.simulated += 1
+        return self.known[key]
+
+
+def mc_bisect(steps, code, lo_mv, hi_mv, iters, tag, band=None):
+    """Bench.trip's bisection run step by step: each step from SampleSteps, or, with band (lo,
+    hi) mV, taken as above (input above hi) or below (under lo) the trip without its transient.
+    Returns replay_bisection's (trip_mv, steps, edge), checked against the rule."""
+    vth = steps.bench.vdd / 2
+    lo, hi = lo_mv * 1e-3, hi_mv * 1e-3
+    rows = []
+    nh = None
+    for i in range(iters):
+        mid = mid_of(lo, hi)
+        if band is not None and not band[0] <= mid * 1e3 <= band[1]:
+            nh = 2 if mid * 1e3 > band[1] else 0
+            rows.append([mid, None, nh])
+            steps.implied += 1
+        else:
+            q = steps.get(code, mid, f"{tag}_c{code:02d}_{i + 1}")
+            rows.append([mid] + list(q))
+            nh = int(q[1] > vth) + int(q[2] > vth)
+        if nh == 2:
+            hi = mid
+        elif nh == 0:
+            lo = mid
+        else:
+            break
+    return replay_bisection(rows, lo_mv, hi_mv, iters, vth, None if nh == 1 else (lo, hi),
+                            band=band)
+
+
+def mc_trip_search(steps, code, half_mv, iters, tag, band=None, wide_mv=128.0, wide_iters=10):
+    """trip_search's rule with mc_bisect: +-half_mv, then +-wide_mv (in full) if the trip lies at
+    the window's edge; fails beyond that. Returns (trip_mv, edge of the first window)."""
+    trip, _, edge = mc_bisect(steps, code, -half_mv, half_mv, iters, tag, band=band)
+    if edge is None:
+        return trip, None
+    trip, _, edge2 = mc_bisect(steps, code, -wide_mv, wide_mv, wide_iters, tag + "_wide")
+    if edge2 is not None:
+        raise spice.SpiceError(f"{steps.bench.run_dir}: trip point at code {code} beyond "
+                               f"+-{wide_mv} mV")
+    return trip, edge
+
+
+def mc_trim_search(steps, n, counted, pred=None):
+    """trimsearch.sar at zero input. pred(code) -> (predicted trip mV, margin mV) or None: a step
+    whose predicted trip lies beyond the margin from 0 mV is taken as decided (0 ones above the
+    trip, n below) without its transient. Returns (code, fail, visited [(code, ones)])."""
+    b = steps.bench
     visited = []
 
     def ones_at(code):
-        ones = b.ones_at(code, n=n, counted=counted)
+        p = pred(code) if pred is not None else None
+        if p is not None and abs(p[0]) > p[1] and (code, 0.0) not in steps.known:
+            ones = 0 if p[0] > 0 else n
+            steps.implied += 1
+        elif counted == 2:
+            q = steps.get(code, 0.0, f"sar_c{code:02d}")
+            ones = (sum(1 for v in q[1:] if v > b.vdd / 2) * n) // counted
+        else:
+            ones = b.ones_at(code, n=n, counted=counted)
+            steps.simulated += 1
         visited.append((code, ones))
         return ones
     code, fail = trimsearch.sar(ones_at, n=n)
-    trimmed, _ = trip_search(b, code, 8.0, 6, tag="trimmed")
-    raw, _ = trip_search(b, 16, 32.0, 7, tag="raw")
+    return code, fail, visited
+
+
+def one_sample(run_dir, header_path, netlist_path, vdd, devs, seed, sigvt1, n, counted, line):
+    """One mismatch sample: draw; raw offset (code 16) in full; trim search with the steps far
+    from the line predicted from the raw offset and `line` (the nominal trips at codes 0 and 31)
+    taken without a transient; trimmed offset about its prediction, searched again in full (and
+    the trim search with it) if the trip lies beyond the line's allowance."""
+    draws = mismatch.draw(devs, seed, sigvt1)
+    b = Bench(os.path.join(run_dir, f"seed{seed:05d}"), header_path, netlist_path, vdd,
+              overlay=mismatch.overlay(draws, "xdut"))
+    st = SampleSteps(b)
+    raw, _ = mc_trip_search(st, 16, 32.0, 7, tag="raw")
+    s = line_step(line)
+
+    def pred(code):
+        return raw - s * (code - 16), MC_GUARD_MV + allowance_mv(s, code)
+    code, fail, visited = mc_trim_search(st, n, counted, pred)
+    pt, a = pred(code)[0], allowance_mv(s, code)
+    trimmed, edge = mc_trip_search(st, code, 8.0, 6, tag="trimmed",
+                                   band=(pt - MC_GUARD_MV - a, pt + MC_GUARD_MV + a))
+    full = edge is not None or abs(trimmed - pt) > a
+    if full:
+        code2, fail, visited = mc_trim_search(st, n, counted)
+        code = code2
+        trimmed, _ = mc_trip_search(st, code, 8.0, 6, tag="trimmed_full")
     return {"seed": seed, "code": code, "fail": fail, "trimmed_mv": trimmed, "raw_mv": raw,
-            "steps": visited, "runs": b.runs, "retries": b.retries}
+            "steps": visited, "runs": b.runs, "retries": b.retries,
+            "transients": st.simulated, "implied_steps": st.implied, "full": int(full)}
 
 
 def summarise(rows, sigvt1):
@@ -475,11 +631,14 @@ def seeds_for(offset, samples):
 
 
 def run_mc(run_dir, header_path, netlist_path, vdd, sigvt1, seeds, jobs=2, n=64, counted=2):
+    """The mismatch run: the nominal line (codes 0 and 31), then one_sample for each seed.
+    Returns (rows, devices, line)."""
     with open(netlist_path) as f:
         devs = mismatch.devices(f.read(), "rx_sa")
+    line = nominal_line(run_dir, header_path, netlist_path, vdd, jobs=jobs)
     rows = pool_map(jobs, [(one_sample, (run_dir, header_path, netlist_path, vdd, devs, s, sigvt1,
-                                         n, counted)) for s in seeds])
-    return rows, devs
+                                         n, counted, line)) for s in seeds])
+    return rows, devs, line
 
 
 def pool_map(jobs, calls):
@@ -566,14 +725,18 @@ def main(argv=None):
         return 0
 
     seeds = seeds_for(offset, args.samples)
-    rows, devs = run_mc(run_dir, header_path, netlist_path, vdd, sigvt1, seeds, jobs=args.jobs,
-                        n=args.decisions, counted=args.counted)
+    rows, devs, line = run_mc(run_dir, header_path, netlist_path, vdd, sigvt1, seeds,
+                              jobs=args.jobs, n=args.decisions, counted=args.counted)
     fig = summarise(rows, sigvt1)
     fig["devices"] = len(devs)
+    fig["full_searches"] = sum(r["full"] for r in rows)
+    fig["transients"] = sum(r["transients"] for r in rows)
+    fig["implied_steps"] = sum(r["implied_steps"] for r in rows)
     fig["wall_s"] = time.time() - t_start
     with open(os.path.join(run_dir, "sampler_mc.json"), "w") as f:
         json.dump({"figures": fig, "samples": rows, "seed_offset": offset,
-                   "decisions": args.decisions, "counted": args.counted}, f, indent=1)
+                   "decisions": args.decisions, "counted": args.counted,
+                   "nominal_line_mv": list(line)}, f, indent=1)
     for r in rows:
         print(f"# seed {r['seed']}: code {r['code']} fail {int(r['fail'])} "
               f"trimmed {r['trimmed_mv']:+.3f} mV raw {r['raw_mv']:+.3f} mV")

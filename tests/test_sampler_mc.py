@@ -310,3 +310,87 @@ def test_fixture_source_follows_rx_amp(tmp_path):
         m.amp_load_resistor(str(p))
     with pytest.raises(spice.SpiceError):
         m.amp_load_resistor(str(tmp_path / "none.sp"))
+
+
+class FakeMCBench:
+    """Stands in for Bench in one_sample: a sampler whose trip at code c is
+    raw0 - step * (c - 16) + err(c) mV; within +-window/2 of it decisions 2 and 3 alternate."""
+    raw0, step, window, err = 5.3, 3.8, 0.4, {}
+    made = []
+
+    def __init__(self, run_dir, header, netlist, vdd, overlay=(), **k):
+        self.run_dir, self.vdd = run_dir, vdd
+        self.runs, self.retries, self.sims = 0, 0, []
+        FakeMCBench.made.append(self)
+
+    def trip_at(self, code):
+        return self.raw0 - self.step * (code - 16) + self.err.get(code, 0.0)
+
+    def decisions(self, code, vd, m, tag="dec"):
+        self.sims.append((code, vd))
+        self.runs += 1
+        x = vd * 1e3 - self.trip_at(code)
+        if abs(x) < self.window / 2:
+            return [0.7, 0.0, 0.7][:m]
+        return [0.7 if x > 0 else 0.0] * m
+
+
+def full_sample(bench, n=64):
+    """The search that simulates every step: raw, trim search, trimmed."""
+    st = S.SampleSteps(bench)
+    raw, _ = S.mc_trip_search(st, 16, 32.0, 7, tag="raw")
+    code, fail, visited = S.mc_trim_search(st, n, 2)
+    trimmed, _ = S.mc_trip_search(st, code, 8.0, 6, tag="trimmed")
+    return raw, code, fail, trimmed, visited, st.simulated
+
+
+@pytest.mark.parametrize("raw0,err", [(5.3, {}), (-11.2, {}), (0.1, {}), (23.9, {}),
+                                      (-7.7, {13: 0.6, 14: -0.5}), (2.6, {17: 0.9})])
+def test_one_sample_equals_the_full_search_with_fewer_transients(monkeypatch, tmp_path, raw0, err):
+    monkeypatch.setattr(S, "Bench", FakeMCBench)
+    monkeypatch.setattr(FakeMCBench, "raw0", raw0)
+    monkeypatch.setattr(FakeMCBench, "err", err)
+    devs = [("N1", "pmos_lvt", 24), ("N2", "pmos_lvt", 24)]
+    line = (16 * 3.8 - 1.0, -15 * 3.8 - 1.0)                 # the nominal line: step 3.8 mV
+    r = S.one_sample(str(tmp_path), "h", "n", 0.7, devs, 7, 0.03, 64, 2, line)
+    raw, code, fail, trimmed, visited, nsim = full_sample(FakeMCBench("d", "h", "n", 0.7))
+    assert (r["raw_mv"], r["code"], r["fail"], r["trimmed_mv"]) == (raw, code, fail, trimmed)
+    assert r["steps"] == visited and r["full"] == 0
+    assert abs(raw - raw0) <= 0.25 + 1e-9                    # the known answer: 0.5 mV grid
+    fb = FakeMCBench("d", "h", "n", 0.7)
+    assert fb.trip_at(code) > -0.2 and fb.trip_at(code + 1) < 0.2        # the code's known answer
+    assert trimmed == pytest.approx(fb.trip_at(code), abs=0.25) and 0 < trimmed < 5
+    assert r["transients"] < nsim and r["implied_steps"] >= 1
+
+
+def test_one_sample_off_its_line_searches_again_in_full(monkeypatch, tmp_path):
+    # the trim step at code 18 lies 4 mV off the line: the trimmed offset misses its band
+    monkeypatch.setattr(S, "Bench", FakeMCBench)
+    monkeypatch.setattr(FakeMCBench, "raw0", 9.0)
+    monkeypatch.setattr(FakeMCBench, "err", {c: 4.0 for c in range(17, 32)})
+    devs = [("N1", "pmos_lvt", 24)]
+    line = (16 * 3.8, -15 * 3.8)
+    r = S.one_sample(str(tmp_path), "h", "n", 0.7, devs, 3, 0.03, 64, 2, line)
+    raw, code, fail, trimmed, visited, _ = full_sample(FakeMCBench("d", "h", "n", 0.7))
+    assert r["full"] == 1
+    assert (r["raw_mv"], r["code"], r["trimmed_mv"], r["steps"]) == (raw, code, trimmed, visited)
+
+
+def test_mc_steps_simulate_each_step_once_and_reject_garbled_decisions(tmp_path):
+    b = FakeMCBench("d", "h", "n", 0.7)
+    st = S.SampleSteps(b)
+    S.mc_trip_search(st, 16, 32.0, 7, tag="raw")
+    S.mc_trip_search(st, 16, 8.0, 6, tag="again")       # the nested grid: at most one new step
+    assert st.simulated <= 8 and len(b.sims) == st.simulated
+    bad = FakeMCBench("d", "h", "n", 0.7)
+    bad.decisions = lambda code, vd, m, tag="": [0.7, 0.7]
+    with pytest.raises(spice.SpiceError):
+        S.SampleSteps(bad).get(16, 0.0, "x")
+
+
+def test_mid_of_follows_ngspice_digits_and_the_line_checks():
+    assert S.mid_of(-0.032, 0.032) == 0.0 and S.mid_of(0.005, 0.006) == 0.0055
+    assert S.mid_of(0.0, 1.0 / 3) == 0.166667
+    assert S.line_step((59.375, -59.375)) == pytest.approx(118.75 / 31)
+    assert S.allowance_mv(3.8, 24) == pytest.approx(S.MC_LINE_MV + S.MC_LINE_PER_CODE * 3.8 * 8)
+    assert S.allowance_mv(3.8, 8) == S.allowance_mv(3.8, 24) > S.allowance_mv(3.8, 16)

@@ -133,7 +133,7 @@ class Bench:
         self.retries = 0
         os.makedirs(run_dir, exist_ok=True)
 
-    def _run(self, tag, code, control, vd=0.0):
+    def _run(self, tag, code, control, vd=0.0, inputs=DC_INPUTS):
         """Run one deck; when a DC point fails to converge or ngspice stalls (its time step
         collapsed: one seed at ff crept for 600 s where the same deck with the latch started the
         other way took 7 s), once more with the SR latch's start state the other way. Any other
@@ -142,7 +142,7 @@ class Bench:
             text = deck_text(self.header, self.netlist,
                              dict(code_params(code), cm=self.cm, cin=self.cin, vd=vd,
                                   start_q=attempt),
-                             self.overlay + control)
+                             self.overlay + control, inputs=inputs)
             path = os.path.join(self.run_dir, f"{tag}.sp")
             with open(path, "w") as f:
                 f.write(text)
@@ -488,23 +488,69 @@ def mid_of(lo, hi):
     return float(f"{(lo + hi) / 2:.6g}")
 
 
+def op_table(log):
+    """The node voltages of the DC point that ngspice printed before a transient ("Initial
+    Transient Solution": node, voltage; branch currents left out), as {node: volts}. Fails if the
+    table is missing, empty or garbled."""
+    lines = log.splitlines()
+    try:
+        i = next(k for k, ln in enumerate(lines) if ln.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise spice.SpiceError("no 'Initial Transient Solution' table in the log") from None
+    out = {}
+    for ln in lines[i + 1:]:
+        tok = ln.split()
+        if not tok or set(tok[0]) == {"-"} or tok == ["Node", "Voltage"]:
+            if out and not tok:
+                break
+            continue
+        if len(tok) != 2:
+            raise spice.SpiceError(f"unparsed DC point line: {ln!r}")
+        try:
+            v = float(tok[1])
+        except ValueError as e:
+            raise spice.SpiceError(f"unparsed DC point line: {ln!r}") from e
+        if "#" not in tok[0]:
+            out[tok[0]] = v
+    if not out:
+        raise spice.SpiceError("empty 'Initial Transient Solution' table")
+    return out
+
+
+def nodeset_line(op):
+    """A .nodeset of every node at the voltages of a DC point (op_table)."""
+    return ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in op.items())
+
+
 class SampleSteps:
     """The steps of one sample's searches: (code, input V) -> [q1, q2, q3] from a 3-decision
-    transient from the DC point (Bench.decisions), simulated once for the sample."""
+    transient from the DC point (the deck of Bench.decisions), simulated once for the sample.
+    Every step after the sample's first starts its DC iteration at the first step's DC point (a
+    .nodeset of every node, beside the fixture's own reset levels): the iteration ends at the same
+    DC point (within ngspice's tolerances), in a few Newton iterations instead of the hundreds of
+    dynamic gmin stepping."""
 
     def __init__(self, bench):
         self.bench = bench
         self.known = {}
         self.simulated = 0
         self.implied = 0
+        self.nodeset = None
 
     def get(self, code, vd, tag):
         key = (code, vd)
         if key not in self.known:
-            q = self.bench.decisions(code, vd, 3, tag=tag)
-            if len(q) != 3:
-                raise spice.SpiceError(f"{self.bench.run_dir}/{tag}: {len(q)} decisions, expected 3")
-            self.known[key] = q
+            b = self.bench
+            ctl = [f"tran 1p {t_read(3) + 1e-12:.6e}"] + b._meas(3) + \
+                  ["echo DEC " + " ".join(f"$&q{k}" for k in range(1, 4))]
+            inputs = DC_INPUTS + ([self.nodeset] if self.nodeset else [])
+            log = b._run(tag, code, ctl, vd=vd, inputs=inputs)
+            rows = parse_tagged(log, "DEC", 3)
+            if len(rows) != 1:
+                raise spice.SpiceError(f"{b.run_dir}/{tag}.log: {len(rows)} DEC lines, expected 1")
+            if self.nodeset is None:
+                self.nodeset = nodeset_line(op_table(log))
+            self.known[key] = rows[0]
             self.simulated += 1
         return self.known[key]
 

@@ -334,6 +334,28 @@ class FakeMCBench:
             return [0.7, 0.0, 0.7][:m]
         return [0.7 if x > 0 else 0.0] * m
 
+    def _meas(self, m):
+        return []
+
+    def _run(self, tag, code, control, vd=0.0, inputs=S.DC_INPUTS):
+        self.inputs = getattr(self, "inputs", []) + [list(inputs)]
+        q = self.decisions(code, vd, 3, tag)
+        return (OP_LOG % (0.21 + vd / 2, 0.21 - vd / 2)) + "DEC " + " ".join(map(str, q)) + "\n"
+
+
+OP_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+sp                                        %g
+sn                                        %g
+xdut.dp                            6.42138e-06
+vp#branch                         -2.66279e-13
+
+No. of Data Rows : 566
+"""
+
 
 def full_sample(bench, n=64):
     """The search that simulates every step: raw, trim search, trimmed."""
@@ -382,10 +404,25 @@ def test_mc_steps_simulate_each_step_once_and_reject_garbled_decisions(tmp_path)
     S.mc_trip_search(st, 16, 32.0, 7, tag="raw")
     S.mc_trip_search(st, 16, 8.0, 6, tag="again")       # the nested grid: at most one new step
     assert st.simulated <= 8 and len(b.sims) == st.simulated
+    assert b.inputs[0] == S.DC_INPUTS                    # the first step from the fixture alone
+    assert all(i[:2] == S.DC_INPUTS and len(i) == 3 and i[2].startswith(".nodeset ")
+               for i in b.inputs[1:])                     # the later ones from its DC point
+    assert b.inputs[1][2] == ".nodeset v(sp)=0.21 v(sn)=0.21 v(xdut.dp)=6.42138e-06"
     bad = FakeMCBench("d", "h", "n", 0.7)
-    bad.decisions = lambda code, vd, m, tag="": [0.7, 0.7]
+    bad._run = lambda *a, **k: OP_LOG % (0.21, 0.21) + "DEC 0.7 0.7\n"
     with pytest.raises(spice.SpiceError):
         S.SampleSteps(bad).get(16, 0.0, "x")
+
+
+def test_op_table_reads_the_dc_point_and_rejects_garbled_tables():
+    op = S.op_table("x\n" + OP_LOG % (0.212, 0.208))
+    assert op == {"sp": 0.212, "sn": 0.208, "xdut.dp": 6.42138e-06}       # no branch currents
+    with pytest.raises(spice.SpiceError):
+        S.op_table("no table here\n")
+    with pytest.raises(spice.SpiceError):
+        S.op_table(OP_LOG.replace("6.42138e-06", "6.4x") % (0.21, 0.21))
+    with pytest.raises(spice.SpiceError):
+        S.op_table("Initial Transient Solution\n\nNode Voltage\n\n")
 
 
 def test_mid_of_follows_ngspice_digits_and_the_line_checks():

@@ -19,7 +19,9 @@ offset) by bisection. The run first searches the nominal cell's trip points at c
 straight line); the trim search's steps and the trimmed offset's search leave out the
 transients of steps far from the trip that the raw offset and that line predict, and a step
 simulated for a sample is not simulated again (see "The mismatch run's searches" below): the same
-steps, codes and offsets as the searches that simulate every step.
+steps, codes and offsets as the searches that simulate every step. Each step is its own deck
+whose DC iteration starts at a DC point of the run and whose third decision is read 50 ps
+earlier, in the same hold of the SR latch (SampleSteps).
 It prints, as name = number:
     offset_trimmed_mv     worst |trimmed offset| over the samples
     samples               samples run (each its own seed)
@@ -435,46 +437,53 @@ def trip_table(run_dir, header_path, netlist_path, corner, jobs=1):
 
 
 # The mismatch run's searches (one_sample). Every step of a sample is a 3-decision transient from
-# its own DC point at (trim code, static input), the step of Bench.trip and of the trim search
-# alike (the trim search's step at code c is the step (c, 0 mV); ones = its decisions 2 and 3
-# scaled to N), so a step simulated once for the sample is not simulated again (SampleSteps).
-# The raw offset (code 16, +-32 mV in 7 halvings) is searched in full first. The sample's trim
-# line is then predicted as the raw offset plus the nominal cell's straight line (nominal_line:
-# codes 0 and 31, searched in full by the run itself): trip(c) = raw - step * (c - 16). A trim
-# search step whose predicted trip lies more than MC_GUARD_MV + allowance(c) from 0 mV is taken as
-# decided without its transient (all 0 above the trip, all 1 below it); allowance(c) =
-# MC_LINE_MV + MC_LINE_PER_CODE * step * |c - 16| bounds the sample's own line against the
-# predicted one (the per-bit trim varactors have their own mismatch). The trimmed offset's search
-# (code c*, +-8 mV in 6 halvings) takes the steps more than MC_GUARD_MV + allowance(c*) from its
-# prediction as above or below the trip (Bench.trip's band rule, run step by step from Python);
-# a trip found farther than allowance(c*) from the prediction, or at the window's edge, is
-# searched again in full, and then the trim search too with every step simulated (mc_full
-# counts such samples). With the trip inside the allowance, every step taken without a
-# transient lay MC_GUARD_MV or more from its trip, where a decision is certain (the memory window
-# is about 0.5 mV), so the steps, codes and offsets are those of the search that simulates
-# every step.
+# its own DC point at (trim code, static input), the step of Bench.trip and of the trim search alike
+# (the trim search's step at code c is the step (c, 0 mV); ones = its decisions 2 and 3 scaled to
+# N), so a step simulated once for the sample is not simulated again (SampleSteps). The raw offset
+# (code 16, +-32 mV in 7 halvings) is searched in full first. The sample's trim line is then
+# predicted as the raw offset plus the nominal cell's straight line (nominal_line: codes 0 and 31,
+# searched in full by the run itself): trip(c) = raw - step * (c - 16). A trim search step whose
+# predicted trip lies more than MC_GUARD_MV + allowance(c) from 0 mV is taken as decided without its
+# transient (no ones above the trip, N below it); allowance(c) = MC_LINE_MV + MC_LINE_PER_CODE *
+# step * |c - 16| bounds the sample's own line against the predicted one (the trim varactors have
+# their own mismatch: at tt, ss and ff the trimmed offsets lay at most 0.90, 1.48 and 1.27 mV from
+# the line, 0.37, 0.58 and 0.66 of their allowance). The trimmed offset's search (code c*, +-8 mV in
+# 6 halvings) takes the steps more than MC_GUARD_MV + allowance(c*) from its prediction as above or
+# below the trip (Bench.trip's band rule, run step by step from Python); a trip found farther than
+# allowance(c*) from the prediction, or at the window's edge, is searched again in full, and then
+# the trim search too with every step simulated (the sample's row: full = 1; the figure
+# full_searches). With the trip inside the allowance every step taken without a transient lay
+# MC_GUARD_MV or more from its trip, where a decision is certain: the memory window, where decisions
+# 2 and 3 alternate, is about 0.5 mV wide at tt, and in a 0.25 mV sweep about both trips of three ss
+# samples the alternating inputs spanned at most 0.75 mV (under 1.25 mV between the steady ones). So
+# the steps, codes and offsets are those of the searches that simulate every step; at tt, ss and ff
+# every sample's raw offset, trim steps, code and trimmed offset were.
 MC_GUARD_MV = TRIP_GUARD_MV
 MC_LINE_MV = 1.0
 MC_LINE_PER_CODE = 0.1
 LINE_HALF_MV, LINE_ITERS = TRIP_HALF_MV, TRIP_ITERS
+MC_EARLY_S = 50e-12
 
 
 def nominal_line(run_dir, header_path, netlist_path, vdd, jobs=1):
     """The nominal cell's trip points (mV) at codes 0 and 31, each a full search of +-80 mV in 9
-    halvings (+-160 mV in 10 if at the window's edge), in run_dir/line/codeNN. Returns (t0, t31);
-    fails unless t0 lies above t31 (a higher code gives a lower trip point)."""
+    halvings (+-160 mV in 10 if at the window's edge; the steps of SampleSteps), in
+    run_dir/line/codeNN. Returns (t0, t31, op): op, the DC point of code 0's first step (op_table),
+    starts each sample's first DC iteration. Fails unless t0 lies above t31 (a higher code gives
+    a lower trip point)."""
     def one(code):
-        b = Bench(os.path.join(run_dir, "line", f"code{code:02d}"), header_path, netlist_path, vdd)
-        return trip_search(b, code, LINE_HALF_MV, LINE_ITERS, tag="trip", wide_mv=160.0,
-                           wide_iters=10)[0]
-    t0, t31 = pool_map(jobs, [(one, (0,)), (one, (NCODE - 1,))])
+        st = SampleSteps(Bench(os.path.join(run_dir, "line", f"code{code:02d}"), header_path,
+                               netlist_path, vdd))
+        return mc_trip_search(st, code, LINE_HALF_MV, LINE_ITERS, tag="line", wide_mv=160.0)[0], \
+            st.op
+    (t0, op), (t31, _) = pool_map(jobs, [(one, (0,)), (one, (NCODE - 1,))])
     if not t0 > t31:
         raise spice.SpiceError(f"nominal trip at code 0 ({t0} mV) not above code 31's ({t31} mV)")
-    return t0, t31
+    return t0, t31, op
 
 
 def line_step(line):
-    """The nominal line's step per code (mV, positive) from (t0, t31)."""
+    """The nominal line's step per code (mV, positive) from (t0, t31, ...)."""
     return (line[0] - line[1]) / (NCODE - 1)
 
 
@@ -517,42 +526,69 @@ def op_table(log):
     return out
 
 
-def nodeset_line(op):
-    """A .nodeset of every node at the voltages of a DC point (op_table)."""
-    return ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in op.items())
+def nodeset_line(op, code, vd, vdd, cm=CM):
+    """A .nodeset of every node of a DC point (op_table) for a step at (code, vd): the DC point's
+    voltages, with the nodes that follow the step's own inputs set to them: the trim pins and their
+    sources (t<k>, t<k>s) and rx_sa's varactor gates (xdut.bb<k> at bit k's level, xdut.nb<k> at
+    its inverse), and the inputs (sp, inp at cm + vd/2; sn, inn at cm - vd/2)."""
+    v = dict(op)
+    for k in range(5):
+        hi = vdd * ((code >> k) & 1)
+        for n, x in ((f"t{k}s", hi), (f"t{k}", hi), (f"xdut.bb{k}", hi), (f"xdut.nb{k}", vdd - hi)):
+            if n in v:
+                v[n] = x
+    for n, x in (("sp", cm + vd / 2), ("inp", cm + vd / 2),
+                 ("sn", cm - vd / 2), ("inn", cm - vd / 2)):
+        if n in v:
+            v[n] = x
+    return ".nodeset " + " ".join(f"v({n})={x:.6g}" for n, x in v.items())
 
 
 class SampleSteps:
     """The steps of one sample's searches: (code, input V) -> [q1, q2, q3] from a 3-decision
-    transient from the DC point (the deck of Bench.decisions), simulated once for the sample.
-    Every step after the sample's first starts its DC iteration at the first step's DC point (a
-    .nodeset of every node, beside the fixture's own reset levels): the iteration ends at the same
-    DC point (within ngspice's tolerances), in a few Newton iterations instead of the hundreds of
-    dynamic gmin stepping."""
+    transient from the DC point (Bench.decisions' deck, with the two changes below), each
+    simulated once for the sample. Every step starts its DC iteration at a DC point, op (the
+    nominal cell's from nominal_line), or else the first step's: a .nodeset of every node, beside
+    the fixture's own reset levels, with the step's own trim and input levels (nodeset_line). The
+    iteration ends at the same DC point (within ngspice's tolerances), in a few Newton iterations
+    instead of the hundreds of dynamic gmin stepping. Decision 3 is read MC_EARLY_S before
+    t_read(3), about 105 ps after its clk rise and 22 ps after clk falls (the StrongARM is in
+    reset, and the SR latch holds q until the next rise), and the transient ends there; a step
+    with a q that is not a logic level (outside 20 % / 80 % of VDD) is run again to t_read(3)
+    (counted in `long`)."""
 
-    def __init__(self, bench):
+    def __init__(self, bench, op=None):
         self.bench = bench
         self.known = {}
         self.simulated = 0
         self.implied = 0
-        self.nodeset = None
+        self.op = op
+        self.long = 0
 
     def get(self, code, vd, tag):
         key = (code, vd)
         if key not in self.known:
-            b = self.bench
-            ctl = [f"tran 1p {t_read(3) + 1e-12:.6e}"] + b._meas(3) + \
-                  ["echo DEC " + " ".join(f"$&q{k}" for k in range(1, 4))]
-            inputs = DC_INPUTS + ([self.nodeset] if self.nodeset else [])
-            log = b._run(tag, code, ctl, vd=vd, inputs=inputs)
-            rows = parse_tagged(log, "DEC", 3)
-            if len(rows) != 1:
-                raise spice.SpiceError(f"{b.run_dir}/{tag}.log: {len(rows)} DEC lines, expected 1")
-            if self.nodeset is None:
-                self.nodeset = nodeset_line(op_table(log))
-            self.known[key] = rows[0]
+            q = self._step(code, vd, tag, t_read(3) - MC_EARLY_S)
+            if any(0.2 * self.bench.vdd <= v <= 0.8 * self.bench.vdd for v in q):
+                q = self._step(code, vd, tag + "_long", t_read(3))
+                self.long += 1
+            self.known[key] = q
             self.simulated += 1
         return self.known[key]
+
+    def _step(self, code, vd, tag, t3):
+        b = self.bench
+        ctl = [f"tran 1p {t3 + 1e-12:.6e}"] + b._meas(2) + \
+              [f"meas tran q3 find v(q) at={t3:.6e}",
+               "echo DEC " + " ".join(f"$&q{k}" for k in range(1, 4))]
+        inputs = DC_INPUTS + ([nodeset_line(self.op, code, vd, b.vdd, b.cm)] if self.op else [])
+        log = b._run(tag, code, ctl, vd=vd, inputs=inputs)
+        rows = parse_tagged(log, "DEC", 3)
+        if len(rows) != 1:
+            raise spice.SpiceError(f"{b.run_dir}/{tag}.log: {len(rows)} DEC lines, expected 1")
+        if self.op is None:
+            self.op = op_table(log)
+        return rows[0]
 
 
 def mc_bisect(steps, code, lo_mv, hi_mv, iters, tag, band=None):
@@ -621,14 +657,15 @@ def mc_trim_search(steps, n, counted, pred=None):
 
 
 def one_sample(run_dir, header_path, netlist_path, vdd, devs, seed, sigvt1, n, counted, line):
-    """One mismatch sample: draw; raw offset (code 16) in full; trim search with the steps far
-    from the line predicted from the raw offset and `line` (the nominal trips at codes 0 and 31)
-    taken without a transient; trimmed offset about its prediction, searched again in full (and
-    the trim search with it) if the trip lies beyond the line's allowance."""
+    """One mismatch sample: draw; raw offset (code 16) in full; trim search with the steps far from
+    the line predicted from the raw offset and `line` (nominal_line: the nominal trips at codes 0
+    and 31, and its DC point for the first step's DC iteration) taken without a transient;
+    trimmed offset about its prediction, searched again in full (and the trim search with it) if
+    the trip lies beyond the line's allowance."""
     draws = mismatch.draw(devs, seed, sigvt1)
     b = Bench(os.path.join(run_dir, f"seed{seed:05d}"), header_path, netlist_path, vdd,
               overlay=mismatch.overlay(draws, "xdut"))
-    st = SampleSteps(b)
+    st = SampleSteps(b, op=line[2] if len(line) > 2 else None)
     raw, _ = mc_trip_search(st, 16, 32.0, 7, tag="raw")
     s = line_step(line)
 
@@ -640,12 +677,12 @@ def one_sample(run_dir, header_path, netlist_path, vdd, devs, seed, sigvt1, n, c
                                    band=(pt - MC_GUARD_MV - a, pt + MC_GUARD_MV + a))
     full = edge is not None or abs(trimmed - pt) > a
     if full:
-        code2, fail, visited = mc_trim_search(st, n, counted)
-        code = code2
+        code, fail, visited = mc_trim_search(st, n, counted)
         trimmed, _ = mc_trip_search(st, code, 8.0, 6, tag="trimmed_full")
     return {"seed": seed, "code": code, "fail": fail, "trimmed_mv": trimmed, "raw_mv": raw,
             "steps": visited, "runs": b.runs, "retries": b.retries,
-            "transients": st.simulated, "implied_steps": st.implied, "full": int(full)}
+            "transients": st.simulated, "implied_steps": st.implied, "full": int(full),
+            "long_steps": st.long}
 
 
 def summarise(rows, sigvt1):
@@ -684,7 +721,7 @@ def run_mc(run_dir, header_path, netlist_path, vdd, sigvt1, seeds, jobs=2, n=64,
     line = nominal_line(run_dir, header_path, netlist_path, vdd, jobs=jobs)
     rows = pool_map(jobs, [(one_sample, (run_dir, header_path, netlist_path, vdd, devs, s, sigvt1,
                                          n, counted, line)) for s in seeds])
-    return rows, devs, line
+    return rows, devs, line[:2]
 
 
 def pool_map(jobs, calls):
@@ -778,6 +815,7 @@ def main(argv=None):
     fig["full_searches"] = sum(r["full"] for r in rows)
     fig["transients"] = sum(r["transients"] for r in rows)
     fig["implied_steps"] = sum(r["implied_steps"] for r in rows)
+    fig["long_steps"] = sum(r["long_steps"] for r in rows)
     fig["wall_s"] = time.time() - t_start
     with open(os.path.join(run_dir, "sampler_mc.json"), "w") as f:
         json.dump({"figures": fig, "samples": rows, "seed_offset": offset,

@@ -265,6 +265,18 @@ def test_band_search_in_ngspice_equals_the_full_search(bench):
     assert 1 <= sum(1 for s in got[1] if s[1] is None) < len(got[1])
 
 
+def test_mc_steps_in_ngspice_equal_the_loop_deck(bench):
+    # the mismatch run's steps (own decks, the first step's DC point as nodeset, decision 3 read
+    # early) against Bench.trip's one-deck search: the same steps and trip
+    full = bench.trip(8, -32.0, 32.0, 8, tag="t8loop")
+    st = S.SampleSteps(bench)
+    got = S.mc_bisect(st, 8, -32.0, 32.0, 8, tag="m8")
+    assert got[0] == full[0] and [s[0] for s in got[1]] == [s[0] for s in full[1]]
+    vth = 0.35
+    assert [(s[2] > vth, s[3] > vth) for s in got[1]] == [(s[2] > vth, s[3] > vth) for s in full[1]]
+    assert st.simulated == len(full[1]) and st.long == 0
+
+
 def test_fixture_clock_start_matches_the_module():
     text = open(S.FIXTURE).read()
     m = [ln for ln in text.splitlines() if ln.startswith(".param") and "t0=" in ln]
@@ -319,7 +331,7 @@ class FakeMCBench:
     made = []
 
     def __init__(self, run_dir, header, netlist, vdd, overlay=(), **k):
-        self.run_dir, self.vdd = run_dir, vdd
+        self.run_dir, self.vdd, self.cm = run_dir, vdd, S.CM
         self.runs, self.retries, self.sims = 0, 0, []
         FakeMCBench.made.append(self)
 
@@ -407,7 +419,7 @@ def test_mc_steps_simulate_each_step_once_and_reject_garbled_decisions(tmp_path)
     assert b.inputs[0] == S.DC_INPUTS                    # the first step from the fixture alone
     assert all(i[:2] == S.DC_INPUTS and len(i) == 3 and i[2].startswith(".nodeset ")
                for i in b.inputs[1:])                     # the later ones from its DC point
-    assert b.inputs[1][2] == ".nodeset v(sp)=0.21 v(sn)=0.21 v(xdut.dp)=6.42138e-06"
+    assert b.inputs[1][2] == ".nodeset v(sp)=0.218 v(sn)=0.202 v(xdut.dp)=6.42138e-06"   # +16 mV
     bad = FakeMCBench("d", "h", "n", 0.7)
     bad._run = lambda *a, **k: OP_LOG % (0.21, 0.21) + "DEC 0.7 0.7\n"
     with pytest.raises(spice.SpiceError):
@@ -431,3 +443,57 @@ def test_mid_of_follows_ngspice_digits_and_the_line_checks():
     assert S.line_step((59.375, -59.375)) == pytest.approx(118.75 / 31)
     assert S.allowance_mv(3.8, 24) == pytest.approx(S.MC_LINE_MV + S.MC_LINE_PER_CODE * 3.8 * 8)
     assert S.allowance_mv(3.8, 8) == S.allowance_mv(3.8, 24) > S.allowance_mv(3.8, 16)
+
+
+def test_a_step_read_early_off_its_levels_runs_again_to_the_full_length():
+    b = FakeMCBench("d", "h", "n", 0.7)
+    ends = []
+
+    def run(tag, code, control, vd=0.0, inputs=S.DC_INPUTS):
+        ends.append(float(control[0].split()[2]))
+        q3 = "0.69" if tag.endswith("_long") else "0.35"       # still moving when read early
+        return OP_LOG % (0.21, 0.21) + "DEC 0.0 0.69 " + q3 + "\n"
+    b._run = run
+    st = S.SampleSteps(b)
+    assert st.get(16, 0.0, "x") == [0.0, 0.69, 0.69] and st.long == 1 and st.simulated == 1
+    assert ends[0] == pytest.approx(S.t_read(3) - S.MC_EARLY_S + 1e-12, rel=1e-6)
+    assert ends[1] == pytest.approx(S.t_read(3) + 1e-12, rel=1e-6)
+    assert S.t_read(2) + 100e-12 < S.t_read(3) - S.MC_EARLY_S       # decision 3 settled by then
+
+
+def test_nodeset_follows_the_steps_code_and_input():
+    op = {"sp": 0.21, "inp": 0.21, "sn": 0.21, "inn": 0.21, "t4s": 0.7, "t4": 0.7, "t0": 5e-10,
+          "xdut.bb4": 0.7, "xdut.nb4": 1e-6, "xdut.bb0": 3e-7, "xdut.nb0": 0.7, "xdut.dp": 6e-6}
+    line = S.nodeset_line(op, 1, 0.004, 0.7)                 # code 1: bit 0 on, bit 4 off
+    got = dict(x[2:].split(")=") for x in line.split()[1:])
+    assert {k: float(v) for k, v in got.items()} == pytest.approx(
+        {"sp": 0.212, "inp": 0.212, "sn": 0.208, "inn": 0.208, "t4s": 0.0, "t4": 0.0, "t0": 0.7,
+         "xdut.bb4": 0.0, "xdut.nb4": 0.7, "xdut.bb0": 0.7, "xdut.nb0": 0.0, "xdut.dp": 6e-6})
+    assert S.nodeset_line(op, 16, 0.0, 0.7) == ".nodeset " + " ".join(
+        f"v({k})={v:.6g}" for k, v in dict(op, t0=0.0, **{"xdut.nb4": 0.0, "xdut.bb0": 0.0}).items())
+
+
+def test_nominal_line_from_codes_0_and_31_and_a_reversed_line_fails(monkeypatch, tmp_path):
+    trips = {0: 59.375, 31: -59.375}
+
+    class B:
+        def __init__(self, run_dir, *a, **k):
+            self.run_dir = run_dir
+    monkeypatch.setattr(S, "Bench", B)
+    def search(st, code, *a, **k):
+        st.op = {"sp": 0.21, "code": code}                  # the DC point of its first step
+        return trips[code], None
+    monkeypatch.setattr(S, "mc_trip_search", search)
+    line = S.nominal_line(str(tmp_path), "h", "n", 0.7, jobs=2)
+    assert line == (59.375, -59.375, {"sp": 0.21, "code": 0})        # code 0's DC point
+    assert S.line_step(line) == pytest.approx(3.8306, abs=1e-4)
+    trips.update({0: -59.375, 31: 59.375})                 # a higher code must lower the trip
+    with pytest.raises(spice.SpiceError):
+        S.nominal_line(str(tmp_path), "h", "n", 0.7, jobs=2)
+
+
+def test_a_given_dc_point_starts_the_first_step_too():
+    b = FakeMCBench("d", "h", "n", 0.7)
+    st = S.SampleSteps(b, op={"sp": 0.21, "sn": 0.21, "t4": 0.7})
+    st.get(3, 0.0, "x")                                   # code 3: bits 0 and 1, not bit 4
+    assert b.inputs[0][2] == ".nodeset v(sp)=0.21 v(sn)=0.21 v(t4)=0"

@@ -265,6 +265,18 @@ def test_band_search_in_ngspice_equals_the_full_search(bench):
     assert 1 <= sum(1 for s in got[1] if s[1] is None) < len(got[1])
 
 
+def test_mc_steps_in_ngspice_equal_the_loop_deck(bench):
+    # the mismatch run's steps (own decks, the first step's DC point as nodeset, decision 3 read
+    # early) against Bench.trip's one-deck search: the same steps and trip
+    full = bench.trip(8, -32.0, 32.0, 8, tag="t8loop")
+    st = S.SampleSteps(bench)
+    got = S.mc_bisect(st, 8, -32.0, 32.0, 8, tag="m8")
+    assert got[0] == full[0] and [s[0] for s in got[1]] == [s[0] for s in full[1]]
+    vth = 0.35
+    assert [(s[2] > vth, s[3] > vth) for s in got[1]] == [(s[2] > vth, s[3] > vth) for s in full[1]]
+    assert st.simulated == len(full[1]) and st.long == 0
+
+
 def test_fixture_clock_start_matches_the_module():
     text = open(S.FIXTURE).read()
     m = [ln for ln in text.splitlines() if ln.startswith(".param") and "t0=" in ln]
@@ -310,3 +322,178 @@ def test_fixture_source_follows_rx_amp(tmp_path):
         m.amp_load_resistor(str(p))
     with pytest.raises(spice.SpiceError):
         m.amp_load_resistor(str(tmp_path / "none.sp"))
+
+
+class FakeMCBench:
+    """Stands in for Bench in one_sample: a sampler whose trip at code c is
+    raw0 - step * (c - 16) + err(c) mV; within +-window/2 of it decisions 2 and 3 alternate."""
+    raw0, step, window, err = 5.3, 3.8, 0.4, {}
+    made = []
+
+    def __init__(self, run_dir, header, netlist, vdd, overlay=(), **k):
+        self.run_dir, self.vdd, self.cm = run_dir, vdd, S.CM
+        self.runs, self.retries, self.sims = 0, 0, []
+        FakeMCBench.made.append(self)
+
+    def trip_at(self, code):
+        return self.raw0 - self.step * (code - 16) + self.err.get(code, 0.0)
+
+    def decisions(self, code, vd, m, tag="dec"):
+        self.sims.append((code, vd))
+        self.runs += 1
+        x = vd * 1e3 - self.trip_at(code)
+        if abs(x) < self.window / 2:
+            return [0.7, 0.0, 0.7][:m]
+        return [0.7 if x > 0 else 0.0] * m
+
+    def _meas(self, m):
+        return []
+
+    def _run(self, tag, code, control, vd=0.0, inputs=S.DC_INPUTS):
+        self.inputs = getattr(self, "inputs", []) + [list(inputs)]
+        q = self.decisions(code, vd, 3, tag)
+        return (OP_LOG % (0.21 + vd / 2, 0.21 - vd / 2)) + "DEC " + " ".join(map(str, q)) + "\n"
+
+
+OP_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+sp                                        %g
+sn                                        %g
+xdut.dp                            6.42138e-06
+vp#branch                         -2.66279e-13
+
+No. of Data Rows : 566
+"""
+
+
+def full_sample(bench, n=64):
+    """The search that simulates every step: raw, trim search, trimmed."""
+    st = S.SampleSteps(bench)
+    raw, _ = S.mc_trip_search(st, 16, 32.0, 7, tag="raw")
+    code, fail, visited = S.mc_trim_search(st, n, 2)
+    trimmed, _ = S.mc_trip_search(st, code, 8.0, 6, tag="trimmed")
+    return raw, code, fail, trimmed, visited, st.simulated
+
+
+@pytest.mark.parametrize("raw0,err", [(5.3, {}), (-11.2, {}), (0.1, {}), (23.9, {}),
+                                      (-7.7, {13: 0.6, 14: -0.5}), (2.6, {17: 0.9})])
+def test_one_sample_equals_the_full_search_with_fewer_transients(monkeypatch, tmp_path, raw0, err):
+    monkeypatch.setattr(S, "Bench", FakeMCBench)
+    monkeypatch.setattr(FakeMCBench, "raw0", raw0)
+    monkeypatch.setattr(FakeMCBench, "err", err)
+    devs = [("N1", "pmos_lvt", 24), ("N2", "pmos_lvt", 24)]
+    line = (16 * 3.8 - 1.0, -15 * 3.8 - 1.0)                 # the nominal line: step 3.8 mV
+    r = S.one_sample(str(tmp_path), "h", "n", 0.7, devs, 7, 0.03, 64, 2, line)
+    raw, code, fail, trimmed, visited, nsim = full_sample(FakeMCBench("d", "h", "n", 0.7))
+    assert (r["raw_mv"], r["code"], r["fail"], r["trimmed_mv"]) == (raw, code, fail, trimmed)
+    assert r["steps"] == visited and r["full"] == 0
+    assert abs(raw - raw0) <= 0.25 + 1e-9                    # the known answer: 0.5 mV grid
+    fb = FakeMCBench("d", "h", "n", 0.7)
+    assert fb.trip_at(code) > -0.2 and fb.trip_at(code + 1) < 0.2        # the code's known answer
+    assert trimmed == pytest.approx(fb.trip_at(code), abs=0.25) and 0 < trimmed < 5
+    assert r["transients"] < nsim and r["implied_steps"] >= 1
+
+
+def test_one_sample_off_its_line_searches_again_in_full(monkeypatch, tmp_path):
+    # the trim step at code 18 lies 4 mV off the line: the trimmed offset misses its band
+    monkeypatch.setattr(S, "Bench", FakeMCBench)
+    monkeypatch.setattr(FakeMCBench, "raw0", 9.0)
+    monkeypatch.setattr(FakeMCBench, "err", {c: 4.0 for c in range(17, 32)})
+    devs = [("N1", "pmos_lvt", 24)]
+    line = (16 * 3.8, -15 * 3.8)
+    r = S.one_sample(str(tmp_path), "h", "n", 0.7, devs, 3, 0.03, 64, 2, line)
+    raw, code, fail, trimmed, visited, _ = full_sample(FakeMCBench("d", "h", "n", 0.7))
+    assert r["full"] == 1
+    assert (r["raw_mv"], r["code"], r["trimmed_mv"], r["steps"]) == (raw, code, trimmed, visited)
+
+
+def test_mc_steps_simulate_each_step_once_and_reject_garbled_decisions(tmp_path):
+    b = FakeMCBench("d", "h", "n", 0.7)
+    st = S.SampleSteps(b)
+    S.mc_trip_search(st, 16, 32.0, 7, tag="raw")
+    S.mc_trip_search(st, 16, 8.0, 6, tag="again")       # the nested grid: at most one new step
+    assert st.simulated <= 8 and len(b.sims) == st.simulated
+    assert b.inputs[0] == S.DC_INPUTS                    # the first step from the fixture alone
+    assert all(i[:2] == S.DC_INPUTS and len(i) == 3 and i[2].startswith(".nodeset ")
+               for i in b.inputs[1:])                     # the later ones from its DC point
+    assert b.inputs[1][2] == ".nodeset v(sp)=0.218 v(sn)=0.202 v(xdut.dp)=6.42138e-06"   # +16 mV
+    bad = FakeMCBench("d", "h", "n", 0.7)
+    bad._run = lambda *a, **k: OP_LOG % (0.21, 0.21) + "DEC 0.7 0.7\n"
+    with pytest.raises(spice.SpiceError):
+        S.SampleSteps(bad).get(16, 0.0, "x")
+
+
+def test_op_table_reads_the_dc_point_and_rejects_garbled_tables():
+    op = S.op_table("x\n" + OP_LOG % (0.212, 0.208))
+    assert op == {"sp": 0.212, "sn": 0.208, "xdut.dp": 6.42138e-06}       # no branch currents
+    with pytest.raises(spice.SpiceError):
+        S.op_table("no table here\n")
+    with pytest.raises(spice.SpiceError):
+        S.op_table(OP_LOG.replace("6.42138e-06", "6.4x") % (0.21, 0.21))
+    with pytest.raises(spice.SpiceError):
+        S.op_table("Initial Transient Solution\n\nNode Voltage\n\n")
+
+
+def test_mid_of_follows_ngspice_digits_and_the_line_checks():
+    assert S.mid_of(-0.032, 0.032) == 0.0 and S.mid_of(0.005, 0.006) == 0.0055
+    assert S.mid_of(0.0, 1.0 / 3) == 0.166667
+    assert S.line_step((59.375, -59.375)) == pytest.approx(118.75 / 31)
+    assert S.allowance_mv(3.8, 24) == pytest.approx(S.MC_LINE_MV + S.MC_LINE_PER_CODE * 3.8 * 8)
+    assert S.allowance_mv(3.8, 8) == S.allowance_mv(3.8, 24) > S.allowance_mv(3.8, 16)
+
+
+def test_a_step_read_early_off_its_levels_runs_again_to_the_full_length():
+    b = FakeMCBench("d", "h", "n", 0.7)
+    ends = []
+
+    def run(tag, code, control, vd=0.0, inputs=S.DC_INPUTS):
+        ends.append(float(control[0].split()[2]))
+        q3 = "0.69" if tag.endswith("_long") else "0.35"       # still moving when read early
+        return OP_LOG % (0.21, 0.21) + "DEC 0.0 0.69 " + q3 + "\n"
+    b._run = run
+    st = S.SampleSteps(b)
+    assert st.get(16, 0.0, "x") == [0.0, 0.69, 0.69] and st.long == 1 and st.simulated == 1
+    assert ends[0] == pytest.approx(S.t_read(3) - S.MC_EARLY_S + 1e-12, rel=1e-6)
+    assert ends[1] == pytest.approx(S.t_read(3) + 1e-12, rel=1e-6)
+    assert S.t_read(2) + 100e-12 < S.t_read(3) - S.MC_EARLY_S       # decision 3 settled by then
+
+
+def test_nodeset_follows_the_steps_code_and_input():
+    op = {"sp": 0.21, "inp": 0.21, "sn": 0.21, "inn": 0.21, "t4s": 0.7, "t4": 0.7, "t0": 5e-10,
+          "xdut.bb4": 0.7, "xdut.nb4": 1e-6, "xdut.bb0": 3e-7, "xdut.nb0": 0.7, "xdut.dp": 6e-6}
+    line = S.nodeset_line(op, 1, 0.004, 0.7)                 # code 1: bit 0 on, bit 4 off
+    got = dict(x[2:].split(")=") for x in line.split()[1:])
+    assert {k: float(v) for k, v in got.items()} == pytest.approx(
+        {"sp": 0.212, "inp": 0.212, "sn": 0.208, "inn": 0.208, "t4s": 0.0, "t4": 0.0, "t0": 0.7,
+         "xdut.bb4": 0.0, "xdut.nb4": 0.7, "xdut.bb0": 0.7, "xdut.nb0": 0.0, "xdut.dp": 6e-6})
+    assert S.nodeset_line(op, 16, 0.0, 0.7) == ".nodeset " + " ".join(
+        f"v({k})={v:.6g}" for k, v in dict(op, t0=0.0, **{"xdut.nb4": 0.0, "xdut.bb0": 0.0}).items())
+
+
+def test_nominal_line_from_codes_0_and_31_and_a_reversed_line_fails(monkeypatch, tmp_path):
+    trips = {0: 59.375, 31: -59.375}
+
+    class B:
+        def __init__(self, run_dir, *a, **k):
+            self.run_dir = run_dir
+    monkeypatch.setattr(S, "Bench", B)
+    def search(st, code, *a, **k):
+        st.op = {"sp": 0.21, "code": code}                  # the DC point of its first step
+        return trips[code], None
+    monkeypatch.setattr(S, "mc_trip_search", search)
+    line = S.nominal_line(str(tmp_path), "h", "n", 0.7, jobs=2)
+    assert line == (59.375, -59.375, {"sp": 0.21, "code": 0})        # code 0's DC point
+    assert S.line_step(line) == pytest.approx(3.8306, abs=1e-4)
+    trips.update({0: -59.375, 31: 59.375})                 # a higher code must lower the trip
+    with pytest.raises(spice.SpiceError):
+        S.nominal_line(str(tmp_path), "h", "n", 0.7, jobs=2)
+
+
+def test_a_given_dc_point_starts_the_first_step_too():
+    b = FakeMCBench("d", "h", "n", 0.7)
+    st = S.SampleSteps(b, op={"sp": 0.21, "sn": 0.21, "t4": 0.7})
+    st.get(3, 0.0, "x")                                   # code 3: bits 0 and 1, not bit 4
+    assert b.inputs[0][2] == ".nodeset v(sp)=0.21 v(sn)=0.21 v(t4)=0"

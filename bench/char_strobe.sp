@@ -16,7 +16,15 @@
 *   pulses (the deck strobe_xt, the strobe's crosstalk), all three drivers on pdn_tx.
 *   cki drives an rx_sa, ckib a second rx_sa (their data inputs held at a static +20 mV from a divider)
 *   and ckq and cki the rx_pcpd (dq held low, cal 8): the clock loads of bench/rx_dq_path.sp, whose
-*   two rx_dmx4 clock inputs are stood in for as below.
+*   two rx_dmx4 clock inputs are stood in for as below. These three are the parts of their cells that
+*   the clock pins see, rx_sa_ckload and rx_pcpd_ckload, which catrak/characterise.py
+*   (clock_load_cell, CKLOAD) writes from the cells for each deck: rx_sa's clock inverter and
+*   StrongARM (its trim, latch and latch buffers left out), rx_pcpd's two clock-input inverters and
+*   the stages they drive. The strobe receiver's own two dummy rx_sa (bench/rx_dqs_path.sp) stay
+*   whole but for their trim inverters (rx_sa_strim: as clock-load cells they moved dqs_clk by
+*   -0.04 ps and the sout slopes by up to 1 %), and its delay line is rx_dline_c<code> (the units of
+*   the code's bits that are off tied to VSS): catrak/characterise.py writes that copy of
+*   bench/rx_dqs_path.sp for each deck (strobe_path_deck).
 *
 * Loads that stand in for blocks outside this deck (ideal C, scaled by cscale):
 *   cki 0.15 fF: rx_dmx4's clock input (one 1-fin inverter) and wire
@@ -91,15 +99,15 @@ Rt3   te3 0 1k
 Rt2   te2 0 1k
 Rt1   te1 0 1k
 Rt0   te0 0 1k
-Xsae  sa_p sa_n cki  te0 te1 te2 te3 te4 qe qeb vdd_sa 0 rx_sa
-Xsao  sa_p sa_n ckib te0 te1 te2 te3 te4 qo qob vdd_sa 0 rx_sa
+Xsae  sa_p sa_n cki  te0 te1 te2 te3 te4 qe qeb vdd_sa 0 rx_sa_ckload
+Xsao  sa_p sa_n ckib te0 te1 te2 te3 te4 qo qob vdd_sa 0 rx_sa_ckload
 Cqe   qe 0 {0.25f*cscale}
 Cqo   qo 0 {0.25f*cscale}
 Rca3  ca3 vdd_code 1k
 Rca2  ca2 0 1k
 Rca1  ca1 0 1k
 Rca0  ca0 0 1k
-Xpd   0 cki ckq ca0 ca1 ca2 ca3 up vdd_pd 0 rx_pcpd
+Xpd   0 cki ckq ca0 ca1 ca2 ca3 up vdd_pd 0 rx_pcpd_ckload
 Clup  up 0 {0.6f*cscale}
 Cdmxe cki  0 {0.15f*cscale}
 Cdmxo ckib 0 {0.15f*cscale}

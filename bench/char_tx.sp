@@ -8,9 +8,13 @@
 *          In the lane clk6g also drives the DQ serialiser: its clock pin is stood in for by a copy
 *          of tx_ser8's first two clock inverters (lvt 2n/2p driving lvt 4n/4p, whose output carries
 *          the rest of c6's load, 16 fins of gate, as an ideal C of 0.9 fF * cscale).
-*   tx_ser8 fed 1010 (d0 = d2 = d4 = d6 = 1), as the lane's strobe serialiser -> douts -> tx_drv ->
+*   tx_ser8 fed 1010 (d0 = d2 = d4 = d6 = 1), as the lane's strobe serialiser, simulated as the part
+*          of it that the word runs through at 6 GHz, tx_ser8_1010 (catrak/characterise.py
+*          ser_1010_cell: the clock tree, div2 and stage 3, stage 2's outputs held at the word's
+*          levels; stages 1 and 2 only carry the static word) -> douts -> tx_drv ->
 *          ch_end | ch_line3mm (victim; neighbours driven low by tx_drv) | ch_end -> rx_term and the
-*          strobe's rx_amp input; clk1g5 loaded by 4 fF * cscale as in the lane.
+*          strobe's rx_amp input; clk1g5 loaded by 4 fF * cscale as in the lane (tx_ser8_1010 holds it at
+*          VSS: its divider is not in that part of the cell).
 
 .param vref_ratio = 0.165
 
@@ -33,7 +37,7 @@ Crc6n    rc6n 0 {0.15f*cscale*wirescale}
 Crc6     rc6 0 {0.9f*cscale}
 
 * ---- the strobe serialiser and its driver
-Xsers    vdd_sers 0 vdd_sers 0 vdd_sers 0 vdd_sers 0 clk6g douts clk1g5s vdd_sers 0 tx_ser8
+Xsers    vdd_sers 0 vdd_sers 0 vdd_sers 0 vdd_sers 0 clk6g douts clk1g5s vdd_sers 0 tx_ser8_1010
 Cl_c15s  clk1g5s 0 {4f*cscale}
 Xdrvs    douts pads_tx vtx vtx_ss tx_drv
 Xnv3     0     nbp3    vtx vtx_ss tx_drv

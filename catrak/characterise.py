@@ -21,14 +21,22 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          its .sp) ->
          tx_dqs (the strobe transmitter) -> its output pin douts -> tx_drv -> channel -> rx_term
          -> rx_amp -> dqs_buf -> rx_dline (code c0) with the lane's fifteen-bit loads -> dqs_dist
-         -> the clock pins of both rx_sa and rx_pcpd.
+         -> the clock pins of both rx_sa and rx_pcpd. Those clock-pin loads (and only they) are
+         each the part of its cell that the pin sees (clock_load_cell, CKLOAD: rx_sa's clock
+         inverter and StrongARM, 13 of its 61 devices; rx_pcpd's two clock inputs and the stages
+         they drive, 12 of 194). The strobe receiver (bench/rx_dqs_path.sp) is written for the
+         deck with its delay line as rx_dline_c<code> (dline_code_cell: the units of the code's
+         bits that are off tied to VSS, which their reset devices hold them at) and its two dummy
+         rx_sa as rx_sa_strim.
   strobe_xt (part xstrobe) bench/char_strobe.sp again, both of the strobe line's neighbours driven
          through a kit BUFx2 each by four one-UI bits (SX_BITS_PS), against the quiet strobe deck:
          each strobe edge's shift at the pad, at rx_amp's output and at dqs_buf's output, the
          pad's slopes, and the front deck's neighbour pulses at the pad (pulse.xtalk_pad_mv):
          fit.strobe_xt, the strobe's crosstalk jitter for model.strobe (analyse_strobe_xt).
   tx     bench/char_tx.sp: clk6g from the kit's BUFx4 (.sp) as in the lane -> tx_ser8 fed 1010 -> tx_drv ->
-         channel: clock to dout and clock to pad.
+         channel: clock to dout and clock to pad. The serialiser is the part of tx_ser8 that the
+         1010 word runs through at 6 GHz (ser_1010_cell: its clock tree, div2 and stage 3, stage
+         2's outputs held at the word's levels; 84 of its 388 devices).
   ser    (with --ser only) bench/char_ser.sp: as tx, with the DQ's tx_ser8 beside the strobe's on
          clk6g, fed PRBS7 words (the lane's seed) through kit BUFx2 buffers, its dout loaded by
          tx_drv and the channel: each dout edge's delay from the clk6g edge that launched it, the
@@ -410,20 +418,50 @@ def strobe_job(run_dir, key, header_path, netlist_path, vdd, code, xt_bits_ps=No
     # the delay line's operating point does not converge directly (cells/rx_dline.sp): the run
     # starts from the latches' and the supply network's states (uic), as the lane does, and
     # everything else settles from 0 V before S_FROM (checked: the edges' spread)
+    # (the clock-pin samplers' and the detector's latches are not in their clock-load cells: only
+    # the strobe receiver's two samplers start from a latch state)
     extra = [f".include {os.path.join(d, 'stim.sp')}",
-             f".ic v(qe)=0 v(qeb)={vdd:.4g} v(qo)=0 v(qob)={vdd:.4g} v(up)=0 "
-             f"v(xpd.qb)={vdd:.4g} v(xrxdqs.dqe)=0 v(xrxdqs.dqeb)={vdd:.4g} v(xrxdqs.dqo)=0 "
+             f".include {clock_load_cells(netlist_path, os.path.join(d, 'ckload.spice'), code)}",
+             f".ic v(xrxdqs.dqe)=0 v(xrxdqs.dqeb)={vdd:.4g} v(xrxdqs.dqo)=0 "
              f"v(xrxdqs.dqob)={vdd:.4g} v(vtx)={vdd:.4g} v(vtx_ss)=0 v(vref)={vdd * 0.165:.4f} "
              "v(xsers.div2_q)=0 v(xsers.xdiv2.mq)=0"]
     saves = ["v(douts)", "v(pads_tx)", "v(soutp)", "v(soutn)", "v(dqs_clk)", "v(dqs_i)",
              "v(dqs_q)", "v(cki)", "v(ckib)", "v(ckq)", "v(pads_rx)", "v(vref)"]
     if xt_bits_ps is not None:
         saves += ["v(nbd3)", "v(nbd4)"]
-    extra.insert(0, f".include {os.path.join(BENCH, 'rx_dqs_path.sp')}")
+    extra.insert(0, f".include {strobe_path_deck(os.path.join(d, 'rx_dqs_path.sp'), code)}")
     deck = _deck(d, "strobe", header_path, netlist_path, "char_strobe.sp", extra, S_STOP, saves,
                  uic=True)
     return {"key": key, "name": "strobe", "dir": d, "deck": deck, "saves": saves, "vdd": vdd,
             "code": code, "xt_bits_ps": None if xt_bits_ps is None else list(xt_bits_ps)}
+
+
+# The tx deck's serialiser (bench/char_tx.sp, fed 1010: d0 = d2 = d4 = d6 = 1): stage 3 (the 6 GHz
+# latches and mux, y3 and the two output inverters to dout), the clock inverters (c6n, c6, c6b; c3
+# and c3b, the load of div2_qb) and div2 as in tx_ser8; stages 1 and 2, div4 and the clk1g5 buffer
+# are left out, and stage 2's outputs are held at the word's levels (pe = d0 d2 d4 d6 = 1 at VDD,
+# po = d1 d3 d5 d7 = 0 at VSS; in the whole cell they settle there one word after the start and
+# stay); clk1g5 (the deck's 4 fF load on it, which nothing reads) is held at VSS. So clk6g sees
+# the cell's own clock tree to div2 and stage 3, and dout the cell's own stage 3 (84 of tx_ser8's
+# 388 devices).
+SER1010_KEEP = tuple(f"N{n}_{s}" for n in ("ca", "cb", "cc", "cd", "ce", "oi", "oj")
+                     for s in ("p", "n")) + ("Xdiv2", "Xs3lb", "Xs3lx", "Xs3la", "Xs3m")
+SER1010_INTERIOR = ("clk6g", "c6n", "c6", "c6b", "div2_qb", "s3a", "s3b", "s3x", "y3", "y3b",
+                    "dout")
+SER1010_SUFFIX = "_1010"
+
+
+def ser_1010_cell(netlist_path, out_path):
+    """Write tx_ser8 + SER1010_SUFFIX (SER1010_KEEP, pe and po held) to out_path."""
+    with open(netlist_path) as f:
+        text = f.read()
+    cell = clock_load_cell(text, "tx_ser8", SER1010_KEEP, SER1010_INTERIOR,
+                           extra=["Vpe pe VDD 0", "Vpo po VSS 0", "Vc15 clk1g5 VSS 0"],
+                           suffix=SER1010_SUFFIX,
+                           what="stage 3, its clocks and div2 (the word 1010)")
+    with open(out_path, "w") as f:
+        f.write(cell)
+    return out_path
 
 
 def tx_job(run_dir, key, header_path, netlist_path, vdd):
@@ -433,12 +471,15 @@ def tx_job(run_dir, key, header_path, netlist_path, vdd):
             f"{T6_PS / 2 - 15:.3f}p {T6_PS:.3f}p)\n"]
     with open(os.path.join(d, "stim.sp"), "w") as f:
         f.writelines(stim)
-    ic = " ".join(f"v(xsers.{n})=0" for n in ("div2_q", "xdiv2.mq", "div4_q", "xdiv4.mq"))
-    extra = [f".include {os.path.join(d, 'stim.sp')}", f".ic {ic}"]
+    # div2's start state (the word's stages, which div4 clocks, are not in the deck's serialiser)
+    ic = " ".join(f"v(xsers.{n})=0" for n in ("div2_q", "xdiv2.mq"))
+    extra = [f".include {os.path.join(d, 'stim.sp')}",
+             f".include {ser_1010_cell(netlist_path, os.path.join(d, 'ser1010.spice'))}",
+             f".ic {ic}"]
     saves = ["v(clk6g)", "v(douts)", "v(pads_tx)", "v(pads_rx)"]
     deck = _deck(d, "tx", header_path, netlist_path, "char_tx.sp", extra, T_STOP, saves)
     fb = _deck(os.path.join(d, "uic"), "tx", header_path, netlist_path, "char_tx.sp",
-               [extra[0], f".ic {ic} v(vtx)={vdd:.4g} v(vtx_ss)=0 v(vref)={vdd * 0.165:.4f}"],
+               extra[:2] + [f".ic {ic} v(vtx)={vdd:.4g} v(vtx_ss)=0 v(vref)={vdd * 0.165:.4f}"],
                T_STOP, saves, uic=True, kit_path=os.path.join(run_dir, "kit.spice"))
     return {"key": key, "name": "tx", "dir": d, "deck": deck, "saves": saves, "vdd": vdd,
             "fallback": fb}
@@ -488,6 +529,206 @@ def _subckt(text, name):
     if not m:
         raise CharError(f"cell {name} not in the netlist")
     return m.group(0)
+
+
+# The strobe deck's clock-pin loads (bench/char_strobe.sp): the data sampler on cki and on ckib
+# (their data inputs static from a divider) and the detector on cki and ckq (its dq held low) load
+# the strobe's clock pins only through their first stages. Each is simulated as that part of its
+# cell (clock_load_cell): the devices kept by name, every device on an interior node among them,
+# and the cell's own wire capacitors on the kept nodes; the rest of the cell sits behind those
+# stages and does not reach the pins. rx_sa: its clock inverter and the StrongARM (Nci, Nt,
+# N1..N10; the trim, the latch and its buffers left out: 13 of 61 devices); rx_pcpd: the two clock
+# inputs' 10-fin inverters and the stages they drive (ia1 -> ia2 -> ia3, dl2; qa1 -> qa2, the dummy
+# that gives qa1 ia1's load; 12 of 194 devices).
+CKLOAD = {
+    "rx_sa": (("Nci_p", "Nci_n", "Nt") + tuple(f"N{i}" for i in range(1, 11)),
+              ("clk", "ckb", "tail")),
+    "rx_pcpd": (("NIa1n", "NIa1p", "NIa2n", "NIa2p", "NIa3n", "NIa3p", "NLd2n", "NLd2p",
+                 "NQa1n", "NQa1p", "NQa2n", "NQa2p"), ("dqs_i", "dqs_q", "ia1", "qa1", "ia2")),
+}
+CKLOAD_SUFFIX = "_ckload"
+SUPPLY_NODES = {"vdd", "vss", "0"}
+
+
+def clock_load_cell(text, name, keep, interior, extra=(), suffix=CKLOAD_SUFFIX, what=None):
+    """The part of subcircuit `name` (in netlist text) that its pins in `interior` see, as
+    subcircuit name + suffix with the same pins: the BSIM-CMG devices and subcircuit instances
+    named in keep, the capacitors and resistors whose nodes all lie on kept elements or the
+    supplies, and the lines in extra. Raises CharError if an element to keep is missing, if an
+    element left out touches an interior node (those nodes must see their whole load), or if an
+    interior node is not in the cell."""
+    sub = _subckt(text, name).strip()
+    lines = []
+    for ln in sub.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln.rstrip())
+    head, body = lines[0], lines[1:-1]
+    keep = {k.lower() for k in keep}
+    inner = {n.lower() for n in interior}
+    kept, nodes, others, seen = [], set(), [], set()
+    for ln in body:
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        kind = tok[0][0].lower()
+        if kind == "n":
+            if len(tok) < 6:
+                raise CharError(f"{name}: device line garbled: {ln!r}")
+            term = [t.lower() for t in tok[1:5]]
+            touch = set(term[:3])
+        elif kind == "x":
+            term = [t.lower() for t in tok[1:-1] if "=" not in t]
+            touch = set(term)
+        elif kind in "cr":
+            others.append(tok)
+            continue
+        else:
+            continue
+        seen.update(term)
+        if tok[0].lower() in keep:
+            kept.append(ln)
+            nodes.update(term)
+        elif touch & inner:
+            raise CharError(f"{name}: {tok[0]} on an interior node {sorted(touch & inner)} "
+                            "is not kept")
+    got = {ln.split()[0].lower() for ln in kept}
+    if got != keep:
+        raise CharError(f"{name}: elements {sorted(keep - got)} to keep are not in the cell")
+    if not inner <= seen:
+        raise CharError(f"{name}: interior nodes {sorted(inner - seen)} not in the cell")
+    ok = nodes | SUPPLY_NODES
+    rest = [" ".join(t) for t in others if {t[1].lower(), t[2].lower()} <= ok]
+    new = re.sub(rf"(^\s*\.subckt\s+){name}\b", lambda m: m.group(1) + name + suffix, head,
+                 count=1, flags=re.I)
+    n_dev = sum(1 for ln in kept if ln[0] in "Nn")
+    return "\n".join([f"* {name}{suffix}: {what or 'the clock pins' + chr(39) + ' part'} of "
+                      f"{name} (catrak.characterise.clock_load_cell; {n_dev} devices of its own "
+                      f"and {len(kept) - n_dev} instances)", new] + kept + rest + list(extra) +
+                     [f".ends {name}{suffix}"]) + "\n"
+
+
+def _cell_lines(text, name):
+    """Subcircuit `name` of the netlist text as lines, continuations joined."""
+    lines = []
+    for ln in _subckt(text, name).strip().splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln.rstrip())
+    return lines
+
+
+def _renamed(head, name, new):
+    return re.sub(rf"(^\s*\.subckt\s+){name}\b", lambda m: m.group(1) + new, head, count=1,
+                  flags=re.I)
+
+
+def static_trim_cell(text, name="rx_sa", suffix="_strim", bits=5):
+    """rx_sa with its trim inverters (Ni<b>a, Ni<b>b: nb<b> = not trim<b>, bb<b> = trim<b>) as
+    behavioural sources of the same levels, for an instance whose trim pins are static CMOS
+    levels: the varactors Nvp<b>, Nvn<b> and every other device as in the cell. Raises CharError
+    if the four inverter devices of a bit are not in the cell as expected."""
+    lines = _cell_lines(text, name)
+    out, drop = [_renamed(lines[0], name, name + suffix)], set()
+    for b in range(bits):
+        want = {f"ni{b}a_p": (f"nb{b}", f"trim{b}"), f"ni{b}a_n": (f"nb{b}", f"trim{b}"),
+                f"ni{b}b_p": (f"bb{b}", f"nb{b}"), f"ni{b}b_n": (f"bb{b}", f"nb{b}")}
+        found = {}
+        for ln in lines[1:-1]:
+            tok = ln.split()
+            if tok and tok[0].lower() in want:
+                found[tok[0].lower()] = (tok[1].lower(), tok[2].lower())
+        if found != want:
+            raise CharError(f"{name}: trim bit {b}'s inverters are not as expected: {found}")
+        drop |= set(want)
+    for ln in lines[1:-1]:
+        tok = ln.split()
+        if tok and tok[0].lower() in drop:
+            continue
+        out.append(ln)
+    out += [f"Bnb{b} nb{b} VSS V = v(VDD) - v(trim{b})" for b in range(bits)]
+    out += [f"Bbb{b} bb{b} VSS V = v(trim{b}) - v(VSS)" for b in range(bits)]
+    out.append(f".ends {name}{suffix}")
+    return (f"* {name}{suffix}: {name} with its trim inverters as sources of their static levels "
+            "(catrak.characterise.static_trim_cell)\n" + "\n".join(out) + "\n")
+
+
+def dline_code_cell(text, code, name="rx_dline", bits=7):
+    """rx_dline for one fixed code: each unit load of a bit that is off (its transmission gate
+    off, its reset NMOS on, holding the unit's capacitor node at VSS) with that node tied to VSS:
+    the reset device and the node's capacitors left out, the gate's two devices from the chain
+    node to VSS. The units of the bits that are on, and every other device, as in the cell.
+    Subcircuit rx_dline_c<code>. Raises CharError on a unit whose devices are not as expected."""
+    if not 0 <= code < 2 ** bits:
+        raise CharError(f"rx_dline: no code {code}")
+    lines = _cell_lines(text, name)
+    unit = re.compile(r"^(N[str]u|Cuu|Cw_u)(\d+)_(\d)$", re.I)
+    units = {}
+    for ln in lines[1:-1]:
+        tok = ln.split()
+        m = unit.match(tok[0]) if tok else None
+        if m:
+            units.setdefault((int(m.group(2)), int(m.group(3))), {})[m.group(1).lower()] = tok
+    if not units:
+        raise CharError(f"{name}: no unit loads found")
+    off = set()
+    for (node, b), parts in units.items():
+        if set(parts) != {"nsu", "ntu", "nru", "cuu", "cw_u"}:
+            raise CharError(f"{name}: unit {node}_{b} has {sorted(parts)}")
+        u = f"u{node}_{b}"
+        if parts["nsu"][3].lower() != u or parts["ntu"][3].lower() != u or \
+                parts["nru"][1].lower() != u:
+            raise CharError(f"{name}: unit {node}_{b}'s devices do not meet at {u}")
+        if not (code >> b) & 1:
+            off.add(u)
+    out = [_renamed(lines[0], name, f"{name}_c{code}")]
+    for ln in lines[1:-1]:
+        tok = ln.split()
+        m = unit.match(tok[0]) if tok else None
+        if m and f"u{m.group(2)}_{m.group(3)}" in off:
+            kind = m.group(1).lower()
+            if kind in ("nsu", "ntu"):
+                tok[3] = "VSS"
+                out.append(" ".join(tok))
+            continue
+        out.append(ln)
+    out.append(f".ends {name}_c{code}")
+    return (f"* {name}_c{code}: {name} at code {code}, the {len(off)} unit loads that are off tied "
+            "to VSS (catrak.characterise.dline_code_cell)\n" + "\n".join(out) + "\n")
+
+
+def clock_load_cells(netlist_path, out_path, code=None):
+    """Write CKLOAD's cells, reduced from the netlist's, to out_path (the strobe deck includes
+    it); with a code, also rx_sa_strim (static_trim_cell) and rx_dline_c<code> (dline_code_cell)
+    for the strobe receiver (strobe_path_deck)."""
+    with open(netlist_path) as f:
+        text = f.read()
+    with open(out_path, "w") as f:
+        for name, (keep, interior) in CKLOAD.items():
+            f.write(clock_load_cell(text, name, keep, interior))
+        if code is not None:
+            f.write(static_trim_cell(text))
+            f.write(dline_code_cell(text, code))
+    return out_path
+
+
+def strobe_path_deck(out_path, code):
+    """bench/rx_dqs_path.sp (the lane's strobe receiver) for the strobe deck, written to out_path:
+    its delay line as rx_dline_c<code> and its two dummy samplers as rx_sa_strim."""
+    with open(os.path.join(BENCH, "rx_dqs_path.sp")) as f:
+        text = f.read()
+    text, n = re.subn(r"^(Xdl\s.*\s)rx_dline\s*$", lambda m: m.group(1) + f"rx_dline_c{code}",
+                      text, flags=re.M)
+    text, m = re.subn(r"^(Xds[eo]\s.*\s)rx_sa\s*$", lambda x: x.group(1) + "rx_sa_strim", text,
+                      flags=re.M)
+    if n != 1 or m != 2:
+        raise CharError("bench/rx_dqs_path.sp: its delay line Xdl and dummy samplers Xdse, Xdso "
+                        "not found")
+    with open(out_path, "w") as f:
+        f.write(text)
+    return out_path
 
 
 def amp_job(run_dir, key, header_path, netlist_path, vdd, sigvt1):

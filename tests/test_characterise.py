@@ -1,6 +1,7 @@
 """Tests of the block characterisation's measurements (catrak.characterise) on synthetic waveforms
 with known answers; no simulation."""
 import os
+import re
 
 import numpy as np
 import pytest
@@ -302,8 +303,9 @@ def test_cost_by_part_sums_each_first_folder(tmp_path):
             "".join(_json.dumps(r) + "\n" for r in rows))
     c = C.cost_by_part(str(tmp_path))
     assert sorted(c) == ["front_v0", "pcpd"]
+    # (records without the deck's devices: no device-iterations)
     assert c["pcpd"] == {"runs": 3, "cpu_s": None, "analysis_s": 29.5, "iterations": 240,
-                         "tran_iterations": 240, "tran_points": 84}
+                         "tran_iterations": 240, "tran_points": 84, "dev_iterations": None}
     assert c["front_v0"]["tran_points"] == 50
 
 
@@ -562,3 +564,124 @@ def test_analyse_ser_checks_the_bits():
     bad = dict(job, words=[[1 - b for b in w] for w in words])
     with pytest.raises(C.CharError, match="dout"):
         C.analyse_ser({"t": t, "v(clk6g)": clk, "v(dout)": v}, bad, tx0)
+
+
+# ---- the strobe deck's clock-pin loads (clock_load_cell)
+
+TOY = """* a toy cell: a clock inverter, a stage it drives, a latch behind it
+.subckt toy d ck q VDD VSS
+Na_p ckb ck VDD VDD pmos_lvt nfin=4 l=21n
+Na_n ckb ck VSS VSS nmos_lvt nfin=2 l=21n
+Nb_p x ckb VDD VDD pmos_lvt nfin=1 l=21n
+Nb_n x ckb VSS VSS nmos_lvt
++ nfin=1 l=21n
+Nl_p q x VDD VDD pmos_lvt nfin=1 l=21n
+Nl_n q d VSS VSS nmos_lvt nfin=1 l=21n
+Cw_ckb ckb VSS {0.15f*cscale}
+Cw_x x VSS {0.15f*cscale}
+Cw_q q VSS {0.15f*cscale}
+.ends toy
+"""
+
+
+def test_clock_load_cell_keeps_the_named_stages_and_their_wires():
+    out = C.clock_load_cell(TOY, "toy", ["Na_p", "Na_n", "Nb_p", "Nb_n"], ["ck", "ckb"])
+    lines = [ln for ln in out.splitlines() if ln and not ln.startswith("*")]
+    assert lines[0].split() == [".subckt", "toy_ckload", "d", "ck", "q", "VDD", "VSS"]
+    assert lines[-1] == ".ends toy_ckload"
+    names = [ln.split()[0] for ln in lines[1:-1]]
+    assert names == ["Na_p", "Na_n", "Nb_p", "Nb_n", "Cw_ckb", "Cw_x"]   # no latch, no Cw_q
+    assert "nfin=1 l=21n" in lines[4]                                   # continuation joined
+
+
+def test_clock_load_cell_refuses_a_cut_through_an_interior_node():
+    # x is interior, but the latch device on it is left out: the cut would drop its load
+    with pytest.raises(C.CharError, match="interior"):
+        C.clock_load_cell(TOY, "toy", ["Na_p", "Na_n", "Nb_p", "Nb_n"], ["ck", "ckb", "x"])
+    with pytest.raises(C.CharError, match="not in the cell"):
+        C.clock_load_cell(TOY, "toy", ["Na_p", "Na_n", "Nz"], ["ck"])
+    with pytest.raises(C.CharError, match="not in the cell"):
+        C.clock_load_cell(TOY, "toy", ["Na_p", "Na_n"], ["ck", "nowhere"])
+    with pytest.raises(C.CharError):
+        C.clock_load_cell(TOY, "other", ["Na_p"], ["ck"])
+    inst = TOY.replace("Cw_q q VSS", "Xi ckb q inv\nCw_q q VSS")
+    with pytest.raises(C.CharError, match="Xi on an interior"):
+        C.clock_load_cell(inst, "toy", ["Na_p", "Na_n", "Nb_p", "Nb_n"], ["ck", "ckb"])
+
+
+def test_clock_load_cells_of_the_project_cells(tmp_path):
+    from catrak import spice
+    text = "".join(open(os.path.join(spice.ROOT, "cells", f"{c}.sp")).read()
+                   for c in ("rx_sa", "rx_pcpd"))
+    for name, n_dev in (("rx_sa", 13), ("rx_pcpd", 12)):
+        keep, interior = C.CKLOAD[name]
+        out = C.clock_load_cell(text, name, keep, interior)
+        lines = [ln for ln in out.splitlines() if ln and not ln.startswith("*")]
+        assert sum(1 for ln in lines if ln[0] in "Nn") == n_dev
+        full = C._subckt(text, name).splitlines()[0].split()[2:]
+        assert lines[0].split()[2:] == full                    # the same pins, in order
+
+
+def test_ser_1010_cell_keeps_stage_3_and_holds_the_word(tmp_path):
+    from catrak import spice
+    out = C.ser_1010_cell(os.path.join(spice.ROOT, "cells", "tx_ser8.sp"),
+                          str(tmp_path / "s.spice"))
+    text = open(out).read()
+    lines = [ln for ln in text.splitlines() if ln and not ln.startswith("*")]
+    assert lines[0].split()[:2] == [".subckt", "tx_ser8_1010"]
+    names = {ln.split()[0] for ln in lines[1:-1]}
+    assert {"Xdiv2", "Xs3lb", "Xs3lx", "Xs3la", "Xs3m", "Noj_p", "Noj_n"} <= names
+    assert not names & {"Xdiv4", "Xs2me", "Xs1m0", "Ncf_p", "Nch_n"}
+    # the word 1010: stage 2's even output at VDD, odd at VSS
+    assert "Vpe pe VDD 0" in lines and "Vpo po VSS 0" in lines
+    assert sum(1 for n in names if n.startswith("N")) == 14
+
+
+def test_static_trim_cell_replaces_only_the_trim_inverters():
+    from catrak import spice
+    text = open(os.path.join(spice.ROOT, "cells", "rx_sa.sp")).read()
+    out = C.static_trim_cell(text)
+    lines = [ln for ln in out.splitlines() if ln and not ln.startswith("*")]
+    assert lines[0].split()[:2] == [".subckt", "rx_sa_strim"]
+    assert lines[0].split()[2:] == C._subckt(text, "rx_sa").strip().splitlines()[0].split()[2:]
+    names = [ln.split()[0] for ln in lines[1:-1]]
+    assert not [n for n in names if re.match(r"Ni\d[ab]_", n)]
+    assert sum(1 for n in names if n[0] == "N") == 61 - 20
+    # nb<b> = not trim<b>, bb<b> = trim<b>: the inverters' levels, not swapped
+    assert "Bnb3 nb3 VSS V = v(VDD) - v(trim3)" in lines
+    assert "Bbb3 bb3 VSS V = v(trim3) - v(VSS)" in lines
+    with pytest.raises(C.CharError):
+        C.static_trim_cell(text.replace("Ni2b_n bb2 nb2", "Ni2b_n bb2 nb1"))
+
+
+def test_dline_code_cell_ties_the_units_that_are_off():
+    from catrak import spice
+    text = open(os.path.join(spice.ROOT, "cells", "rx_dline.sp")).read()
+    full = sum(1 for ln in C._subckt(text, "rx_dline").splitlines() if ln[:1] == "N")
+    for code, n_off in ((69, 58), (127, 0), (0, 95)):
+        out = C.dline_code_cell(text, code)
+        lines = [ln for ln in out.splitlines() if ln and not ln.startswith("*")]
+        assert lines[0].split()[:2] == [".subckt", f"rx_dline_c{code}"]
+        assert sum(1 for ln in lines if ln[0] == "N") == full - n_off
+    out = C.dline_code_cell(text, 69)            # bit 5 is off, bit 6 on
+    assert "Nsu1_5 d1 code5 VSS VSS nmos_slvt nfin=1 l=21n" in out
+    assert "Nru1_5" not in out and "Cuu1_5" not in out and "Cw_u1_5 " not in out
+    assert "Nru1_6 u1_6 cb6 VSS VSS" in out and "Cuu1_6" in out
+    with pytest.raises(C.CharError):
+        C.dline_code_cell(text, 128)
+    with pytest.raises(C.CharError):
+        C.dline_code_cell(text.replace("Nru1_5 u1_5", "Nru1_5 u9_5"), 69)
+
+
+def test_strobe_path_deck_swaps_the_delay_line_and_the_dummies(tmp_path, monkeypatch):
+    out = open(C.strobe_path_deck(str(tmp_path / "p.sp"), 69)).read()
+    xdl = [ln for ln in out.splitlines() if ln.startswith("Xdl")]
+    xds = [ln for ln in out.splitlines() if ln.startswith("Xds")]
+    assert len(xdl) == 1 and xdl[0].split()[-1] == "rx_dline_c69"
+    assert len(xds) == 2 and all(ln.split()[-1] == "rx_sa_strim" for ln in xds)
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    (bench / "rx_dqs_path.sp").write_text(out.replace("Xdso", "Xdsx"))   # one dummy missing
+    monkeypatch.setattr(C, "BENCH", str(bench))
+    with pytest.raises(C.CharError, match="dummy"):
+        C.strobe_path_deck(str(tmp_path / "q.sp"), 69)

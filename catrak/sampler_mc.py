@@ -74,14 +74,26 @@ def t_read(k):
 DC_INPUTS = ["Vp sp 0 DC {cm+vd/2}", "Vn sn 0 DC {cm-vd/2}"]
 
 
-def deck_text(header_path, netlist_path, params, control, inputs=DC_INPUTS):
+# The starting guess of the trip table's DC points (trip_table's Bench, dc_guess=True), beside the
+# fixture's own .nodeset (the reset state): rx_sa's remaining nodes in reset, the trim inverters at
+# the code's levels and q's load at the latch's start state. A guess only: the DC point is the same
+# solution (the decisions of a search step at tt and at ss with doubled wires agreed to 5 or more
+# digits with and without it), found by Newton from it instead of by dynamic gmin stepping from
+# zero, about 250 iterations fewer a step (11 % of a search's iterations at tt).
+DC_GUESS = (".nodeset v(xdut.tail)={0.27*vdd} v(ql)={vdd*(1-start_q)} v(xdut.tie1)={vdd} v(clk)=0 " +
+            " ".join(f"v(xdut.nb{b})={{vdd*(1-tb{b})}} v(xdut.bb{b})={{vdd*tb{b}}}"
+                     for b in range(5)))
+
+
+def deck_text(header_path, netlist_path, params, control, inputs=DC_INPUTS, dc_guess=False):
     p = {"cm": CM, "cin": CIN, "rsrc": RSRC, "vd": 0.0, "start_q": 0}
     p.update(params)
     lines = ["* rx_sa sampler bench (catrak.sampler_mc)",
              f".include {header_path}", f".include {netlist_path}"]
     lines += [f".param {k}={v:.9g}" for k, v in p.items()]
     lines += list(inputs)
-    lines += [f".include {FIXTURE}", ".control", "set num_threads=1"] + control + \
+    lines += [f".include {FIXTURE}"] + ([DC_GUESS] if dc_guess else [])
+    lines += [".control", "set num_threads=1"] + control + \
              ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -115,13 +127,34 @@ def level(v, vdd):
     raise spice.SpiceError(f"q = {v:.3f} V is not a logic level (VDD {vdd} V)")
 
 
+class EarlyReadError(spice.SpiceError):
+    """A search step's decision was not a logic level when read early (Bench.q3_read_s)."""
+
+
+def check_early_levels(rows, vdd, where):
+    """Every simulated step's q2 and q3 (rows as Bench.trip echoes them: input V, q1, q2, q3; a
+    skipped step is shorter) must be a logic level (level); else EarlyReadError."""
+    for r in rows:
+        if len(r) == 4:
+            try:
+                level(r[2], vdd)
+                level(r[3], vdd)
+            except spice.SpiceError as e:
+                raise EarlyReadError(f"{where}: input {r[0] * 1e3:.4f} mV: {e}") from e
+
+
 class Bench:
     """One rx_sa in the fixture, with an optional mismatch overlay, run in its own folder."""
 
     def __init__(self, run_dir, header_path, netlist_path, vdd, overlay=(), cm=CM, cin=CIN,
-                 timeout_s=180):
+                 timeout_s=180, dc_guess=False, q3_read_s=None):
         self.run_dir, self.header, self.netlist = run_dir, header_path, netlist_path
         self.vdd, self.overlay, self.cm, self.cin = float(vdd), list(overlay), cm, cin
+        self.dc_guess = bool(dc_guess)     # DC_GUESS in its decks (the trip table's)
+        # a search step's third decision read at this time (s) instead of t_read(3), the step's
+        # transient ending there (the trip table's: TRIP_Q3_READ_S); its q2 and q3 must then be
+        # logic levels (EarlyReadError)
+        self.q3_read_s = q3_read_s
         self.timeout_s = timeout_s
         self.runs = 0
         self.retries = 0
@@ -136,7 +169,7 @@ class Bench:
             text = deck_text(self.header, self.netlist,
                              dict(code_params(code), cm=self.cm, cin=self.cin, vd=vd,
                                   start_q=attempt),
-                             self.overlay + control)
+                             self.overlay + control, dc_guess=self.dc_guess)
             path = os.path.join(self.run_dir, f"{tag}.sp")
             with open(path, "w") as f:
                 f.write(text)
@@ -202,8 +235,10 @@ class Bench:
         (trip_table checks it after the search). The steps, and so the result, are then those of
         the search without a band."""
         vth = self.vdd / 2
+        t3 = t_read(3) if self.q3_read_s is None else float(self.q3_read_s)
+        meas = self._meas(2) + [f"meas tran q3 find v(q) at={t3:.6e}"]
         sim = ["  alter vp dc = vpx", "  alter vn dc = vnx",
-               f"  tran 1p {t_read(3) + 1e-12:.6e}"] + ["  " + s for s in self._meas(3)] + \
+               f"  tran 1p {t3 + 1e-12:.6e}"] + ["  " + s for s in meas] + \
               ["  echo BIS $midv $&q1 $&q2 $&q3",
                f"  let nh = (q2 gt {vth:.6g}) + (q3 gt {vth:.6g})"]
         ctl = [f"set lo = {lo_mv * 1e-3:.9g}", f"set hi = {hi_mv * 1e-3:.9g}",
@@ -240,6 +275,8 @@ class Bench:
         done = parse_tagged(log, "BISDONE", 2)
         if len(done) != 1 or not rows:
             raise spice.SpiceError(f"{self.run_dir}/{tag}.log: bisection did not finish")
+        if self.q3_read_s is not None:
+            check_early_levels(rows, self.vdd, f"{self.run_dir}/{tag}.log")
         return replay_bisection(rows, lo_mv, hi_mv, iters, vth, done[0], band=band)
 
 
@@ -377,6 +414,14 @@ def clk_to_q_from_wave(t, clk, q, vdd, first, m):
 # window is about 0.5 mV at tt). A trip found less than TRIP_GUARD_MV inside the band's ends is
 # searched again in full (counted in trip_full_searches). The tables at those four corners equalled
 # those of the full search number for number (notes/ci-cost.md).
+# Each step's third decision is read TRIP_Q3_READ_AFTER_S after its clock period began (T0 + 2 TCK)
+# instead of just before the next clock edge (t_read(3), 167 ps): the step's transient ends 47 ps
+# earlier. The SR latch holds q from its decision until the next one, so a q that is a logic level
+# then is the decision; the slowest seen (a step inside the memory window at ss with doubled wires)
+# was a level 72 ps after its clock edge, 83 ps into the period. A search with a q2 or q3 that is
+# not a logic level at its reading (EarlyReadError) is run again with the late reading.
+TRIP_Q3_READ_AFTER_S = 120e-12
+TRIP_Q3_READ_S = T0 + 2 * TCK + TRIP_Q3_READ_AFTER_S
 TRIP_HALF_MV, TRIP_ITERS = 80.0, 9
 TRIP_BAND_MV = 4.0
 TRIP_GUARD_MV = 2.0
@@ -384,8 +429,19 @@ TRIP_GUARD_MV = 2.0
 
 def _trip_one(run_dir, header_path, netlist_path, vdd, code, pred_mv=None):
     """(trip_mv, transients run, full searches) at `code`; pred_mv: the predicted trip (band
-    search, checked), None: the full search."""
-    b = Bench(os.path.join(run_dir, f"code{code:02d}"), header_path, netlist_path, vdd)
+    search, checked), None: the full search. The searches read each step's third decision early
+    (TRIP_Q3_READ_S); where one is not a logic level there, the code is searched again with
+    the late reading (t_read(3)), and that search's result is the trip."""
+    d = os.path.join(run_dir, f"code{code:02d}")
+    try:
+        return _trip_search_code(Bench(d, header_path, netlist_path, vdd, dc_guess=True,
+                                       q3_read_s=TRIP_Q3_READ_S), code, pred_mv)
+    except EarlyReadError:
+        return _trip_search_code(Bench(os.path.join(d, "late"), header_path, netlist_path, vdd,
+                                       dc_guess=True), code, pred_mv)
+
+
+def _trip_search_code(b, code, pred_mv):
     if pred_mv is not None:
         band = (pred_mv - TRIP_BAND_MV, pred_mv + TRIP_BAND_MV)
         trip, steps = trip_search(b, code, TRIP_HALF_MV, TRIP_ITERS, tag="trip", wide_mv=160.0,
@@ -408,7 +464,9 @@ def trip_table(run_dir, header_path, netlist_path, corner, jobs=1):
     alternating about the code-16 trip point, aperture_ps=None, noise_mv_rms=None): trip points by bisection (+-80 mV, 9
     halvings, 0.31 mV; a decision pair that alternates stops the search at that input), in the
     fixture bench/sampler_mc.sp at the corner of header_path (vdd from the locked corner); codes
-    1 to 30 with the steps far from the trip left out (TRIP_BAND_MV above), the same trips.
+    1 to 30 with the steps far from the trip left out (TRIP_BAND_MV above), the same trips;
+    every step's DC point started from DC_GUESS and its third decision read at TRIP_Q3_READ_S
+    (a code with a step not at a logic level there searched again with the late reading).
     Also trip_transients (the search transients run) and trip_full_searches."""
     vdd = float(spice.corner(corner)["vdd"])
     os.makedirs(run_dir, exist_ok=True)

@@ -265,6 +265,19 @@ def test_band_search_in_ngspice_equals_the_full_search(bench):
     assert 1 <= sum(1 for s in got[1] if s[1] is None) < len(got[1])
 
 
+def test_trip_table_bench_equals_the_plain_search(bench, tmp_path):
+    # the DC points' starting guess and the early third reading: the same steps and the same trip
+    fast = S.Bench(str(tmp_path), bench.header, bench.netlist, 0.7, dc_guess=True,
+                   q3_read_s=S.TRIP_Q3_READ_S)
+    full = bench.trip(8, -32.0, 32.0, 8, tag="t8plain")
+    got = fast.trip(8, -32.0, 32.0, 8, tag="t8fast")
+    assert got[0] == full[0] and got[2] == full[2]
+    assert [(s[0], s[2] > 0.35, s[3] > 0.35) for s in got[1]] == \
+        [(s[0], s[2] > 0.35, s[3] > 0.35) for s in full[1]]
+    assert "xdut.tail" in open(tmp_path / "t8fast.sp").read()
+    assert "xdut.tail" not in open(os.path.join(bench.run_dir, "t8plain.sp")).read()
+
+
 def test_fixture_clock_start_matches_the_module():
     text = open(S.FIXTURE).read()
     m = [ln for ln in text.splitlines() if ln.startswith(".param") and "t0=" in ln]
@@ -310,3 +323,36 @@ def test_fixture_source_follows_rx_amp(tmp_path):
         m.amp_load_resistor(str(p))
     with pytest.raises(spice.SpiceError):
         m.amp_load_resistor(str(tmp_path / "none.sp"))
+
+
+def test_early_reading_must_be_logic_levels():
+    ok = [[0.01, 0.0, 0.69, 0.001], [0.02, None, 2]]
+    S.check_early_levels(ok, 0.7, "here")                     # levels and a skipped step
+    for bad in ([0.01, 0.0, 0.35, 0.69], [0.01, 0.0, 0.69, 0.3]):
+        with pytest.raises(S.EarlyReadError, match="here"):
+            S.check_early_levels([bad], 0.7, "here")
+    assert S.T0 + 2 * S.TCK < S.TRIP_Q3_READ_S < S.t_read(3)
+
+
+class EarlyFailBench(FakeTripBench):
+    """A bench whose early reading is not a logic level: the late bench must take over."""
+    made = []
+
+    def __init__(self, run_dir, *a, q3_read_s=None, **k):
+        EarlyFailBench.made.append((run_dir, q3_read_s))
+        self.q3_read_s = q3_read_s
+
+    def trip(self, *a, **k):
+        if self.q3_read_s is not None:
+            raise S.EarlyReadError("q3 = 0.30 V is not a logic level")
+        return super().trip(*a, **k)
+
+
+def test_trip_one_searches_again_with_the_late_reading(monkeypatch, tmp_path):
+    monkeypatch.setattr(S, "Bench", FakeTripBench)
+    full = S._trip_one(str(tmp_path), "h", "n", 0.7, 5, pred_mv=21.0)
+    monkeypatch.setattr(S, "Bench", EarlyFailBench)
+    got = S._trip_one(str(tmp_path), "h", "n", 0.7, 5, pred_mv=21.0)
+    assert got == full
+    assert [m[1] for m in EarlyFailBench.made] == [S.TRIP_Q3_READ_S, None]
+    assert EarlyFailBench.made[1][0].endswith(os.path.join("code05", "late"))

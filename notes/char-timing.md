@@ -30,7 +30,9 @@ add 579 devices and do not load outp/outn). Checked once at tt (build/C/dqpath, 
 08:04): the same pulse deck with bench/rx_dq_path.sp in full gave the pulse's middle 0.07 ps
 earlier, its peak 0.36 % lower, the same settled levels within 0.01 mV, and the pulses differ by
 0.7 mV rms (10.8 mV at most, on the kickback spikes), at 167 s of ngspice against 58 s. The strobe deck is the lane's strobe receiver subcircuit
-with the clock pins of both rx_sa and rx_pcpd on cki, ckib and ckq.
+with the clock pins of both rx_sa and rx_pcpd on cki, ckib and ckq (since notes/char-deck-cells.md those
+clock pins' blocks, the receiver's delay line and its dummy samplers' trims are the parts of their cells
+that the strobe's nodes see, and the tx deck's serialiser is its 1010 part).
 
 ## The eye centre: pulse middle against a PRBS7 eye
 

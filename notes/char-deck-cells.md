@@ -1,0 +1,73 @@
+# Characterisation: the decks' cells cut to what the measured nodes see
+
+catrak.characterise's transistor decks (front, strobe, strobe_xt, tx, amp) and the sampler's trip
+table (catrak.sampler_mc.trip_table) cost about 58 M device-iterations at tt (BSIM-CMG devices of a
+deck times ngspice's Newton iterations): the three strobe decks 24 M, the trip table 19 M, the front
+decks 8.6 M, the tx decks 5.9 M. What was cut, with the figures compared, and what was tried and not
+used.
+
+## The decks' lengths stay: the strobe deck does not settle within them
+
+The strobe deck starts from the latches' states (uic). Its reference vref (bench/char_strobe.sp: 2 k
+and 10.1 k from vdd_ref with 1 pF, a 1.67 ns time constant) starts at its divider value, but rx_amp's
+input devices charging from 0 V lift it by about 2 mV in the first 100 ps, and it then decays with
+that time constant: its mean over a period at tt was 117.24, 117.65, 117.01, ... 116.25, 116.18 mV
+over the deck's eleven periods (divider value 115.50 mV; at ss 110.91 ... 110.44 against 109.73).
+The pad's crossing of vref and so every strobe figure drift with it (pads_rx after douts 67.90 ps at
+1.23 ns, 67.80 ps at 1.90 ns at tt), and the figures read over 1.3 to 1.9 ns carry about 0.7 mV of
+vref (0.15 ps at tt, about 0.3 ps at ss with its slower pad edges). A deck started from a settled
+vref would move the figures by about that, beyond the 0.2 ps that the fit is checked to against the
+figures measured this way; so would an earlier window:
+
+| window (ns) | tt cki / ckib / duty (ps) | ss | ss, doubled wires |
+|---|---|---|---|
+| 1.1 - 1.7 | +0.03 / -0.07 / -0.19 | -0.02 / -0.12 / +0.19 | -0.06 / -0.19 / -0.23 |
+| 1.0 - 1.6 | +0.01 / -0.11 / -0.11 | -0.05 / -0.22 / -0.13 | +0.04 / -0.01 / -0.23 (ckq -0.52) |
+| 0.9 - 1.5 | +0.02 / -0.11 / -0.11 | +0.03 / -0.08 / -0.13 (ckq -0.40) | -0.49 / +1.56 / +0.81 |
+
+(the reference decks' own waveforms read over the earlier windows: the transient before a time does
+not depend on where it stops). The crosstalk deck's figures move with its edges: read to 1.80 ns
+instead of 1.86 ns, gain_pp moved by +5.5 % at ss with doubled wires (gain_buf -1.3 %); and the front
+deck's step window does not settle either (the long 1 read 3 periods after its start instead of 5:
+high_mv -5.8 mV at tt, -7.6 at ff; 4 periods: -2.2, -2.9 mV). So the cuts below leave every deck's
+timeline as it was and take out devices that the measured nodes do not see, or work that does not
+change a decision.
+
+## Cut
+
+1. The strobe decks' clock-pin loads (strobe_v0, strobe_xt, strobe_v1): the data sampler on cki and
+   on ckib (data inputs static) and the detector on cki and ckq (dq held low) are their cells' first
+   stages only (characterise.clock_load_cell, CKLOAD): rx_sa's clock inverter and StrongARM (Nci,
+   Nt, N1..N10: 13 of 61 devices), rx_pcpd's two 10-fin clock-input inverters and the stages they
+   drive (12 of 194). clock_load_cell fails where a device left out touches an interior node.
+2. The strobe receiver in those decks (a copy of bench/rx_dqs_path.sp the runner writes): its delay
+   line at the deck's code with the unit loads of the bits that are off tied to VSS, which their
+   reset devices hold them at (dline_code_cell: 58 reset devices fewer at code 69), and its two
+   dummy samplers with their trim inverters, whose inputs are static, as sources of their levels
+   (static_trim_cell, 20 devices each). Strobe decks: 707 devices instead of 1083 (715 / 1091 with
+   the crosstalk deck's neighbour buffers).
+3. The tx decks' serialiser (tx_v0, tx_v1): tx_ser8 fed 1010 is its clock tree, div2 and stage 3
+   with stage 2's outputs held at the word's levels (pe at VDD, po at VSS, where the whole cell's
+   settle one word after the start and stay), ser_1010_cell: 132 devices in the deck instead of 436.
+4. The trip table: each search step's DC point starts from a guess of the reset state
+   (sampler_mc.DC_GUESS: Newton from it instead of dynamic gmin stepping from zero, the same
+   solution), and the step's third decision is read 120 ps after its clock period began instead of
+   167 ps (the SR latch holds it from its decision on; the slowest seen was a level 72 ps after its
+   clock edge, inside the memory window at ss with doubled wires). A search with a step whose q2 or
+   q3 is not a logic level there is run again with the late reading.
+
+## Tried and not used
+
+- The strobe receiver's dummy samplers as clock-load cells too (like item 1): 96 devices fewer, but
+  dqs_clk moved by -0.04 ps, the sout slopes by -1.1 and -0.4 %, pad_to_sout by -0.05 to -0.07 ps
+  and gain_amp_resid_ps by -75 % at tt: their kickback on sout is part of the strobe's edges.
+- The front deck's two samplers with static trims (as in item 2): 40 devices fewer (238), but its
+  Newton iterations rose 4.6 % (4.49 M device-iterations instead of 5.01 M) and baseline_pp_mv moved
+  by -2.3 %, kickback_mv by -1.2 %, the victim pulse by up to 2.0 mV (0.5 % of its peak) at tt.
+- A looser reltol on the strobe deck at tt: 3e-3 gave 6 % fewer iterations, 1e-2 11 % fewer; not
+  compared further.
+- The trip table's band narrowed by predicting each code from searched codes on both sides (a
+  binary order, 2.5 mV instead of 4 mV where the neighbours are close): about 7 % fewer transients
+  at tt by the recorded table (156 of 168 steps inside the band), since the guard must stay 2 mV:
+  at ss with doubled wires the memory window at code 0 is about 2 mV wide (46.0 to 47.5 mV mixed,
+  45.5 below, 48.0 above). Not made.

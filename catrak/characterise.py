@@ -51,10 +51,10 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
   vdd - 35 mV the front deck has windows 0, 1 and a long 1 only; supply_strobe=False leaves out
   the strobe deck at vdd - 35 mV and writes timing.dqs_ps_per_mv as null). The DQ path's change with the
   supply is the change of g plus that of the pulse's middle.
-  The front and tx decks start from an operating point; where it fails they run again from the
-  latches' and rails' states (uic; at tt both starts gave the same pulse middle within 0.01 ps and
-  levels within 1 mV). The strobe deck always starts that way (the delay line's operating point
-  does not converge directly).
+  The front deck starts from an operating point; where it fails it runs again from the latches'
+  and rails' states (uic; at tt both starts gave the same pulse middle within 0.01 ps and levels
+  within 1 mV). The strobe deck always starts that way (the delay line's operating point does not
+  converge directly), and so does the tx deck (tx_job).
   The delay line's code sweep, the sampler's trip table and the detector's figures come from
   catrak.dline.sweep, catrak.sampler_mc.trip_table and catrak.pcpd.characterise; they run beside
   the decks, and catrak.spice.run holds the whole process to catrak.spice.jobs() ngspice at once.
@@ -340,7 +340,8 @@ def _run(job):
     m = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     cpu = float(m[-1]) if m else None
     raw = read_table(os.path.join(run_dir, f"{job['name']}.txt"), job["saves"])
-    d = {"t": raw["scale"] * 1e12, "start": "uic" if run_dir != job["dir"] else "op"}
+    d = {"t": raw["scale"] * 1e12,
+         "start": "uic" if run_dir != job["dir"] else job.get("start", "op")}
     for s in job["saves"]:
         d[s] = raw[s]
     return job["key"], d, cpu, time.time() - t0
@@ -474,15 +475,17 @@ def tx_job(run_dir, key, header_path, netlist_path, vdd):
     # div2's start state (the word's stages, which div4 clocks, are not in the deck's serialiser)
     ic = " ".join(f"v(xsers.{n})=0" for n in ("div2_q", "xdiv2.mq"))
     extra = [f".include {os.path.join(d, 'stim.sp')}",
-             f".include {ser_1010_cell(netlist_path, os.path.join(d, 'ser1010.spice'))}",
-             f".ic {ic}"]
+             f".include {ser_1010_cell(netlist_path, os.path.join(d, 'ser1010.spice'))}"]
     saves = ["v(clk6g)", "v(douts)", "v(pads_tx)", "v(pads_rx)"]
-    deck = _deck(d, "tx", header_path, netlist_path, "char_tx.sp", extra, T_STOP, saves)
-    fb = _deck(os.path.join(d, "uic"), "tx", header_path, netlist_path, "char_tx.sp",
-               extra[:2] + [f".ic {ic} v(vtx)={vdd:.4g} v(vtx_ss)=0 v(vref)={vdd * 0.165:.4f}"],
-               T_STOP, saves, uic=True, kit_path=os.path.join(run_dir, "kit.spice"))
+    # from the divider's and the rails' states (uic), always: the operating point of the deck
+    # with the whole tx_ser8 failed at tt and ff (after some 6,000 Newton iterations, then the
+    # same deck from these states) and converged at ss; the deck with tx_ser8_1010 converged at ff
+    # as well, and that start moved clk_to_dout by +0.04 ps there against this one
+    deck = _deck(d, "tx", header_path, netlist_path, "char_tx.sp",
+                 extra + [f".ic {ic} v(vtx)={vdd:.4g} v(vtx_ss)=0 v(vref)={vdd * 0.165:.4f}"],
+                 T_STOP, saves, uic=True)
     return {"key": key, "name": "tx", "dir": d, "deck": deck, "saves": saves, "vdd": vdd,
-            "fallback": fb}
+            "start": "uic"}
 
 
 SER_WORDS = 20               # ser deck: two quiet words, then 18 PRBS7 words (144 bits)

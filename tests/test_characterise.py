@@ -685,3 +685,17 @@ def test_strobe_path_deck_swaps_the_delay_line_and_the_dummies(tmp_path, monkeyp
     monkeypatch.setattr(C, "BENCH", str(bench))
     with pytest.raises(C.CharError, match="dummy"):
         C.strobe_path_deck(str(tmp_path / "q.sp"), 69)
+
+
+def test_tx_deck_starts_from_the_divider_and_rails_states(tmp_path):
+    from catrak import spice
+    j = C.tx_job(str(tmp_path), "tx_v0", "header.spice",
+                 os.path.join(spice.ROOT, "cells", "tx_ser8.sp"), VDD)
+    text = open(j["deck"]).read()
+    assert "fallback" not in j and j["start"] == "uic"
+    tran = [ln for ln in text.splitlines() if ln.startswith("tran ")]
+    assert len(tran) == 1 and tran[0].endswith(" uic")
+    ic = [ln for ln in text.splitlines() if ln.startswith(".ic ")]
+    assert len(ic) == 1 and "v(xsers.div2_q)=0" in ic[0] and "div4" not in ic[0]
+    assert "v(vtx)=0.7" in ic[0] and "v(vref)=0.1155" in ic[0]
+    assert any(ln.endswith("ser1010.spice") for ln in text.splitlines() if ln.startswith(".include"))

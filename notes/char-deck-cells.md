@@ -49,7 +49,12 @@ change a decision.
 3. The tx decks' serialiser (tx_v0, tx_v1): tx_ser8 fed 1010 is its clock tree, div2 and stage 3
    with stage 2's outputs held at the word's levels (pe at VDD, po at VSS, where the whole cell's
    settle one word after the start and stay), ser_1010_cell: 132 devices in the deck instead of 436.
-4. The trip table: each search step's DC point starts from a guess of the reset state
+4. The tx decks start from the divider's and the rails' states (uic) always. The whole deck's
+   operating point failed at tt and ff (6,049 and 6,569 Newton iterations of tx_v0 before it gave
+   up, which spice_runs.jsonl does not record, then the same deck from these states) and converged
+   at ss; the deck with tx_ser8_1010 also converged at ff, and that start moved clk_to_dout by
+   +0.04 ps there and bit 7's cal code from 9 to 10 in the training.
+5. The trip table: each search step's DC point starts from a guess of the reset state
    (sampler_mc.DC_GUESS: Newton from it instead of dynamic gmin stepping from zero, the same
    solution), and the step's third decision is read 120 ps after its clock period began instead of
    167 ps (the SR latch holds it from its decision on; the slowest seen was a level 72 ps after its
@@ -71,3 +76,34 @@ change a decision.
   at tt by the recorded table (156 of 168 steps inside the band), since the guard must stay 2 mV:
   at ss with doubled wires the memory window at code 0 is about 2 mV wide (46.0 to 47.5 mV mixed,
   45.5 below, 48.0 above). Not made.
+
+## Figures
+
+`python3 -m catrak.characterise --corner C --parts tx,pulse,timing,amp,sampler,xstrobe --jobs 2`
+(with the model bench's strobe deck at vdd - 35 mV) against the whole characterisations of the
+unchanged tree at the same corners; device-iterations from the runs' records (the reference decks'
+devices counted with catrak.spice.deck_devices), in millions:
+
+| deck | tt before / after | ss | ff | ss, doubled wires |
+|---|---|---|---|---|
+| strobe_v0 (1083 -> 707 devices) | 8.01 / 5.06 | 7.34 / 4.75 | 8.63 / 5.57 | 7.19 / 4.68 |
+| strobe_v1 (model bench only) | 7.90 / 5.08 | 7.28 / 4.74 | 8.67 / 5.51 | 7.17 / 4.67 |
+| strobe_xt (1091 -> 715) | 8.20 / 5.25 | 7.50 / 4.87 | 8.87 / 5.73 | 7.34 / 4.80 |
+| tx_v0 + tx_v1 (436 -> 132) | 5.86 / 1.81 | 7.87 / 1.74 | 6.08 / 1.88 | 7.84 / 1.73 |
+| sampler (trip table and clk to q) | 19.30 / 15.82 | 14.68 / 11.99 | 19.56 / 15.10 | 13.75 / 11.23 |
+| front_v0, front_v1, amp (unchanged) | 8.60 | 8.32 | 8.43 | 8.32 |
+| all | 57.87 / 41.64 (0.72) | 52.99 / 36.40 (0.69) | 60.24 / 42.23 (0.70) | 51.60 / 35.42 (0.69) |
+| all but strobe_v1 (the lane's) | 49.97 / 36.55 (0.73) | 45.70 / 31.65 (0.69) | 51.57 / 36.72 (0.71) | 44.43 / 30.75 (0.69) |
+
+Not in the before column: the whole tx decks' failed operating points at tt and ff (about 12,300
+and 12,200 Newton iterations, 5.4 M and 5.3 M device-iterations). The trip table's Newton
+iterations at tt: 243,435 instead of 296,940, time points 82,420 instead of 89,574.
+
+Every fit.json figure against the reference: the pulses, amp and every sampler figure (the 32
+trips, clk_to_q) equal; the largest timing differences 0.005 ps at tt (tx.clk_to_pad_ps), 0.036 ps
+at ss (tx.clk_to_pad_fall_ps), 0.020 ps at ff (tx.clk_to_pad_ps), 0.040 ps at ss with doubled wires
+(tx.clk_to_dout_fall_ps; eye_minus_cki 0.003, 0.014, 0.0001 and 0.027 ps); strobe_xt's gains
+within 0.34 % (gain_amp at ff), its pad slopes within 0.02 %; char_details' tx.pad_mid_mv within
+0.70 mV (0.27 %, tt), the strobe segments the datasheet reads within 0.01 ps. catrak.train on the
+reference fit with these sections put in gave the reference's codes.json at all four corners (delay
+codes 64, 45, 57, 19; every trim, cal code and step).

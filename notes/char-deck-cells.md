@@ -71,9 +71,11 @@ change a decision.
   by -2.3 %, kickback_mv by -1.2 %, the victim pulse by up to 2.0 mV (0.5 % of its peak) at tt.
 - The delay line's unit loads of one state on one chain node merged into one of their fins summed
   (after item 2: 67 devices fewer, 640 in the strobe deck; their gates on one of the bits' code
-  lines, which carry the same static level): the training's codes stayed at tt and ss, but cki's
-  duty error moved by +0.019 ps at tt, -0.025 ps at ff and -0.090 ps at ss with doubled wires
-  (eye_minus_cki by -0.086 ps there), against 0.003 ps without the merge. Not kept.
+  lines, which carry the same static level): the training's codes stayed at all four corners,
+  but cki's duty error moved by +0.019 ps at tt, -0.025 ps at ff and -0.090 ps at ss with doubled
+  wires (eye_minus_cki by +0.086 ps there), against 0.003 ps without the merge; parallel devices of
+  the same fins per unit should not move it, so it is the gates' lines joined, not understood
+  further. Not kept.
 - A looser reltol on the strobe deck at tt: 3e-3 gave 6 % fewer iterations, 1e-2 11 % fewer; not
   compared further.
 - The trip table's band narrowed by predicting each code from searched codes on both sides (a

@@ -73,7 +73,7 @@ change a decision.
   (after item 2: 67 devices fewer, 640 in the strobe deck; their gates on one of the bits' code
   lines, which carry the same static level): the training's codes stayed at all four corners,
   but cki's duty error moved by +0.019 ps at tt, -0.025 ps at ff and -0.090 ps at ss with doubled
-  wires (eye_minus_cki by +0.086 ps there), against 0.003 ps without the merge; parallel devices of
+  wires (eye_minus_cki by -0.086 ps there), against 0.003 ps without the merge; parallel devices of
   the same fins per unit should not move it, so it is the gates' lines joined, not understood
   further. Not kept.
 - A looser reltol on the strobe deck at tt: 3e-3 gave 6 % fewer iterations, 1e-2 11 % fewer; not
@@ -113,4 +113,6 @@ at ss (tx.clk_to_pad_fall_ps), 0.020 ps at ff (tx.clk_to_pad_ps), 0.040 ps at ss
 within 0.34 % (gain_amp at ff), its pad slopes within 0.02 %; char_details' tx.pad_mid_mv within
 0.70 mV (0.27 %, tt), the strobe segments the datasheet reads within 0.01 ps. catrak.train on the
 reference fit with these sections put in gave the reference's codes.json at all four corners (delay
-codes 64, 45, 57, 19; every trim, cal code and step).
+codes 64, 45, 57, 19; every trim, cal code and step). The whole tree run again at tt from its
+commit (one characterisation of these parts, the tx decks now started from uic directly) gave the
+same fit_partial.json number for number.

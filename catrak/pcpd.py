@@ -13,8 +13,16 @@ designed lock point, 0.5 UI from the data samplers' clock edges). Voltages: v(cm
 detector at its sampler clock's falling edge (the start of the decision), mV.
 
 What one characterisation runs (all decks written here; bench/pcpd_parts.sp has the drivers):
+  0. pilot deck: the main deck's g1 chain alone, two edges of each polarity: the pad source's path
+     to the outp - outn crossing (the main deck's edges are placed with it) and the detector's
+     sampler clock fall after dqs_i (the mismatch deck ends after it). It ends after those reads.
   1. main deck: a pad source behind 50 ohm into the 50 ohm termination with 1.4 pF, rx_amp, dqs_buf
-     as the slicer, rx_pcpd (groups g1, c1, c2), and rx_sa (groups se, so):
+     as the slicer, rx_pcpd (groups g1, c1, c2), and rx_sa (groups se, so). Every deck of the
+     main deck's kind (the pilot, vote and band decks too) ends after the last read of its
+     longest group (main_tstop); without the vote deck the main deck ends with the cal groups'
+     last rising points (lean_groups: c1's last cycles are code 8's falling points, c2's code
+     15's, and only the vote figures read falling cal steps of codes 0 and 15), its sources the
+     same, so that every cycle it reads is the same to the last digit:
        g1     cal 8, each edge offset from -20 to +20 ps with a rising and a falling edge: the gain
               and null of each polarity, the vote sign from up, the window width, the timing
               margins (sampler decision, compare time before the reset, reset length, up's change)
@@ -27,10 +35,17 @@ What one characterisation runs (all decks written here; bench/pcpd_parts.sp has 
   2. timing mismatch deck: 14 copies of rx_pcpd with DELVTRAND on every device (sigma
      sigvt1/sqrt(nfin), fixed seed) and one nominal copy, full-swing dq pins, one point of each
      polarity near the null: each copy's null shift from everything but its sampler's decision.
+     It ends MC_CKS_AFTER_PS after the pilot's sampler clock fall in its last cycle (where a copy's
+     fall comes later, it runs again to the end of the search for it, mc_all.cir). Without the
+     vote deck (whose bench alone reads the falling edges' offsets) it ends after the rising
+     point, and the nominal copy alone runs through its falling point (mc0.cir) for the common
+     mode that the sampler searches take (the falling point's, as before).
   3. sampler mismatch decks: the detector's own sampler (its StrongARM and output latch, devices
      NA*, NU*, NQ* of the cell, with the same draws as in 2) alone, its inputs set by bench sources
      at the decision's common mode, two successive staircase searches (21 levels each, the second
-     one step wider than the first's bracket): the offset (v(cm) - v(cp) where up flips) of each.
+     one step wider than the first's bracket), each simulating levels 5 to 15 of its 21 about
+     its prediction (SA_WINDOWS; again over all 21 where a copy's decision changes outside
+     them): the offset (v(cm) - v(cp) where up flips) of each.
   4. vote deck (characterise(votes=True): the model bench and a run by hand; the lane's
      characterisation leaves it out): the main deck's front end and rx_pcpd at cal codes 0, 8 and
      15 (groups v0, v8, v15), each window's DQ edge one UI after another edge (0101 walking up
@@ -52,8 +67,10 @@ What one characterisation runs (all decks written here; bench/pcpd_parts.sp has 
      against their code's vote null).
   The detector's offset of copy k (ps) = its null shift from 2 + (sampler offset - nominal)/slope.
   offset_sigma_ps is the RMS over the copies of the rising-edge null shift (a fixed-seed mismatch
-  run, not the sensitivity method). Cost at tt: about 5 CPU minutes (one ngspice at a time; with
-  jobs >= 2 the main deck runs beside the mismatch decks and the vote deck).
+  run, not the sensitivity method). Cost at tt without the vote deck: 32.8 M device-iterations
+  (BSIM-CMG devices x Newton iterations; 41.3 M before the decks ended after their last reads and
+  the searches kept to their windows), about 6 CPU minutes (one ngspice at a time; with jobs >= 2
+  the main deck runs beside the mismatch decks and the vote deck).
 
 Returned dict (all ps unless stated):
   gain_mv_per_ps   the mean magnitude of the slopes of v(cm) - v(cp) against the edge's offset
@@ -68,8 +85,10 @@ Returned dict (all ps unless stated):
   capture_ps       [lo, hi]: the range of a common DQ offset over which the logic's votes (qualified
                    by the data samplers' bits, vote +1 iff up == o) keep one sense on each side of
                    the lock point: they restore when gain_mv_per_ps > 0, push away when it is < 0.
-  and more: null_fall_ps, cal_fall_ps, gain_rise/gain_fall, window_ps, sampler instants,
-  offset_sigma_cm_ps/offset_sigma_diff_ps, sampler offsets, cpu_s; with votes the vote deck's
+  and more: null_fall_ps, cal_fall_ps (without votes codes 8 and 12 alone: lean_groups),
+  gain_rise/gain_fall, window_ps, sampler instants,
+  sampler offsets, cpu_s; with votes offset_sigma_fall_ps, offset_sigma_cm_ps and
+  offset_sigma_diff_ps (None without), and the vote deck's
   vote_null_ps, vote_misses(_by_code), vote_cal_ps, vote_cal_err_ps, d0_missed, d0_took,
   d0_checked and vote_minus_dv_null_rise_ps/_fall_ps (code 8's vote null less null_ps/_fall_ps),
   and the band deck's d0_wrong_*, d0_right_after_*, d0_read_step_* (see 5).
@@ -891,6 +910,26 @@ def plan_main(corner="tt", centre=DELTA_CENTRE_PS):
     return groups
 
 
+def lean_groups(groups):
+    """The main deck's groups for a characterisation without the vote deck (which alone reads the
+    falling cal steps of codes 0 and 15): a copy whose cal groups end with their last rising
+    point (c1 ends with code 8's falling points, c2 with code 15's; reduce_main(falls=False)
+    then gives the falling steps of codes 8 and 12 alone). The copy keeps every group's
+    sources (bits, shifts, codes): the deck is the same but for its stop time (main_tstop), so the
+    cycles it reads are the same to the last digit. Leaving the other falling points out of the
+    sources too would move the time steps of every group from the first of them on (and the data
+    samplers' instants with them: notes/ci-cost.md)."""
+    out = {}
+    for g, grp in groups.items():
+        grp = dict(grp)
+        if g in ("c1", "c2"):
+            cyc = grp["cycles"]
+            last = max(i for i, c in enumerate(cyc) if c["rising"] and not c["warm"])
+            grp["cycles"] = cyc[:last + 1]
+        out[g] = grp
+    return out
+
+
 def plan_votes(corner="tt", centre=DELTA_CENTRE_PS):
     """The vote deck's groups v0, v8, v15: votes from up with a DQ edge one UI before each
     window's, the null and the cal steps as the loop sees them."""
@@ -921,11 +960,35 @@ def code_pwl(codes, bit, vdd):
     return p
 
 
-def main_deck(header_path, netlist_path, corner, prm, groups, t_path, name="main"):
+# where a main-deck group's reads of its last cycle end, after that cycle's dqs_i rise (ps): a
+# detector's up at UP_READ_UI; g1's timing margins the window after its next reset (up to 242 ps at
+# ss with doubled wire loads) and its energy the next dqs_i rise; a data sampler's bit one UI after
+# its clock edge (the odd one's a UI later), its edge up to 20 + 25 ps after its planned place
+READ_END_PS = {"pd": UP_READ_UI * UI_PS, "g1": 2 * TP_PS, "sa_even": 2 * UI_PS + 45.0,
+               "sa_odd": 3 * UI_PS + 45.0}
+# a deck ends this long after its last read: cki's rise lies within 20 ps of its place, and a
+# transient's prefix does not depend on its stop time (the 1 ps largest step, the same
+# breakpoints; ngspice's stop time is itself a breakpoint, so the last few samples may differ)
+STOP_AFTER_PS = 25.0
+
+
+def main_tstop(groups):
+    """The main deck's (or the vote and band decks') stop time: STOP_AFTER_PS after the latest of
+    its groups' last reads (READ_END_PS after the last cycle's planned dqs_i rise). The decks ran
+    2.2 periods past their last cycle's start before; their reads are the same."""
+    ends = []
+    for g, grp in groups.items():
+        kind = "g1" if g == "g1" else grp["kind"]
+        ends.append(T0_PS + (len(grp["cycles"]) - 1) * TP_PS + READ_END_PS[kind])
+    return max(ends) + STOP_AFTER_PS
+
+
+def main_deck(header_path, netlist_path, corner, prm, groups, t_path, name="main", tstop=None):
     vdd = prm["vdd"]
     t_ck = T_CK_PS.get(corner, T_CK_PS["tt"])
     ncyc = max(len(g["cycles"]) for g in groups.values())
-    tstop = T0_PS + (ncyc + 2.2) * TP_PS
+    if tstop is None:
+        tstop = main_tstop(groups)
     parts = os.path.join(spice.ROOT, "bench", "pcpd_parts.sp")
     d = [f"* rx_pcpd characterisation, main deck, corner {corner}",
          f".include {header_path}", f".include {netlist_path}", f".include {parts}",
@@ -976,27 +1039,69 @@ def main_deck(header_path, netlist_path, corner, prm, groups, t_path, name="main
 
 
 PILOT_PATH_PS = (38.0, 38.0)
+PILOT_CYCLES = ((True, 0.0, 8), (False, 0.0, 8), (True, 0.0, 8), (False, 0.0, 8))
+
+
+def pilot_groups():
+    """The pilot deck's one group: two edges of each polarity at cal 8, the first two cycles
+    warm-ups."""
+    return {"g1": _pd_group(list(PILOT_CYCLES))}
+
+
+def pilot_tstop():
+    """The pilot's stop time: its reads (pilot_path) end with the last cycle's outp - outn
+    crossing (within 25 ps after its place, half a UI after dqs_i) and the sampler clock's fall
+    of the cycle before it (up to 3 UI after its dqs_i rise); STOP_AFTER_PS later. The pilot ran
+    2.2 periods past its last cycle's start before (its prefix, and so its figures, the same)."""
+    n = len(PILOT_CYCLES) - 1
+    return max(T0_PS + n * TP_PS + UI_PS / 2 + 25.0, T0_PS + (n - 1) * TP_PS + 3 * UI_PS) \
+        + STOP_AFTER_PS
 
 
 def pilot_path(data, groups, vdd):
-    """The pad source's path to the outp - outn crossing (rising, falling), from the pilot deck:
-    realised crossing minus intended, plus the path the pilot assumed."""
-    m = analyse_main(data, groups, vdd)
-    rows = [r for r in m["groups"]["g1"] if not r["warm"]]
+    """From the pilot deck: the pad source's path to the outp - outn crossing (rising, falling),
+    the realised crossing minus the intended one plus the path the pilot assumed, over the group's
+    cycles after its warm-ups, and the detector's sampler clock fall after its dqs_i rise (ps, the
+    mean over those cycles whose fall lies inside the run; the mismatch deck ends after it).
+    Returns ((rising, falling), cks_ps)."""
+    t = data["time"] * 1e12
+    vx = data["v(op_g1)"] - data["v(on_g1)"]
+    xr, xf = crossings(t, vx, 0.0, True), crossings(t, vx, 0.0, False)
+    ci = crossings(t, data["v(ci_g1)"], vdd / 2, True)
+    cq = crossings(t, data["v(cq_g1)"], vdd / 2, True)
+    cks_f = crossings(t, data["v(xpd_g1.cks)"], vdd / 2, False)
+    off = {True: [], False: []}
+    cks = []
+    for c in groups["g1"]["cycles"]:
+        if c["warm"]:
+            continue
+        n = c["n"]
+        tn = first_after(ci, T0_PS + n * TP_PS - 20, T0_PS + n * TP_PS + 20)
+        tq = first_after(cq, tn, tn + UI_PS)
+        want = tq + c["delta"]
+        tx = first_after(xr if c["rising"] else xf, want - 25, want + 25)
+        off[c["rising"]].append(tx - tq - c["delta"])
+        sel = cks_f[(cks_f > tn + UI_PS) & (cks_f < tn + 3 * UI_PS)]
+        if sel.size:
+            cks.append(float(sel[0] - tn))
     out = []
     for pol, t0 in ((True, PILOT_PATH_PS[0]), (False, PILOT_PATH_PS[1])):
-        off = [r["delta_real"] - r["delta"] for r in rows if r["rising"] == pol]
-        if not off:
+        if not off[pol]:
             raise PcpdError("pilot: no edge of one polarity")
-        out.append(t0 + float(np.mean(off)))
-    return tuple(out)
+        out.append(t0 + float(np.mean(off[pol])))
+    if not cks:
+        raise PcpdError("pilot: no sampler clock fall after a read cycle")
+    return tuple(out), float(np.mean(cks))
 
 
 def measure_path(hp, npath, corner, prm, run_dir):
     """The pilot deck: two edges of each polarity through the front end, to place the main deck's
-    edges (the pad source's path to the samplers' input depends on rx_amp and the corner)."""
-    pg = {"g1": _pd_group([(True, 0.0, 8), (False, 0.0, 8), (True, 0.0, 8), (False, 0.0, 8)])}
-    deck, saves, _ = main_deck(hp, npath, corner, prm, pg, PILOT_PATH_PS, "pilot")
+    edges (the pad source's path to the samplers' input depends on rx_amp and the corner), and the
+    detector's sampler clock fall after dqs_i (to end the mismatch deck). Returns pilot_path's
+    ((rising, falling), cks_ps)."""
+    pg = pilot_groups()
+    deck, saves, _ = main_deck(hp, npath, corner, prm, pg, PILOT_PATH_PS, "pilot",
+                               tstop=pilot_tstop())
     _run(deck, "pilot.cir", run_dir)
     return pilot_path(spice.read_wrdata(os.path.join(run_dir, "pilot.txt"), saves), pg,
                       prm["vdd"])
@@ -1105,8 +1210,10 @@ def analyse_main(data, groups, vdd):
     return out
 
 
-def reduce_main(m):
-    """The figures of the main deck from its per-cycle results."""
+def reduce_main(m, falls=True):
+    """The figures of the main deck from its per-cycle results. falls: the falling cal steps too
+    (cal_fall, every code of CAL_FALL_CODES); without them a cal group whose falling points were
+    not simulated (lean_groups) gives none, and cal_fall holds the codes of the others."""
     g1 = [r for r in m["groups"]["g1"] if not r["warm"]]
     fig = {}
     for pol, key in ((True, "rise"), (False, "fall")):
@@ -1137,7 +1244,7 @@ def reduce_main(m):
     # in the dq pin's frame (delta + the slicer's delay of that edge: the slicer's delay moves with
     # the pattern before each edge, and the shift a code makes is the detector's alone), against
     # code 8 of the same group
-    per = {}
+    per, fall8 = {}, {}
     for g in ("c1", "c2"):
         cal = {}
         for r in m["groups"][g]:
@@ -1146,18 +1253,25 @@ def reduce_main(m):
         if 8 not in cal:
             raise PcpdError(f"cal group {g}: no code 8")
         ref_r = cal_null(cal[8][True], fig["gain_rise"], fig["sign_rise"])
-        ref_f = cal_null(cal[8][False], fig["gain_fall"], fig["sign_fall"])
+        ref_f = None
+        if falls or cal[8][False]:
+            ref_f = cal_null(cal[8][False], fig["gain_fall"], fig["sign_fall"])
+            fall8[g] = True
         for c, v in cal.items():
             if c == 8:
                 continue
             per[c] = (cal_null(v[True], fig["gain_rise"], fig["sign_rise"]) - ref_r,
-                      cal_null(v[False], fig["gain_fall"], fig["sign_fall"]) - ref_f if v[False] else None)
+                      cal_null(v[False], fig["gain_fall"], fig["sign_fall"]) - ref_f
+                      if v[False] and ref_f is not None else None)
     if sorted(per) != [c for c in range(16) if c != 8]:
         raise PcpdError("cal: codes missing")
     fig["cal_rise"] = [0.0 if c == 8 else per[c][0] for c in range(16)]
     fig["cal_fall"] = {c: (0.0 if c == 8 else per[c][1]) for c in CAL_FALL_CODES}
-    if any(v is None for v in fig["cal_fall"].values()):
+    if falls and any(v is None for v in fig["cal_fall"].values()):
         raise PcpdError("cal: falling points missing")
+    if not fall8:
+        raise PcpdError("cal: no falling points at code 8")
+    fig["cal_fall"] = {c: v for c, v in fig["cal_fall"].items() if v is not None}
     # sampler instants
     for g, key in (("se", "even"), ("so", "odd")):
         rows = [r for r in m["groups"][g] if not r["warm"]]
@@ -1180,13 +1294,24 @@ def vote_figures(fig, vm):
 
 
 MC_STOP_AFTER_PS = 30.0   # the mismatch deck's end after its last read window (cki's +-20 ps)
+# ... or after the nominal detector's sampler clock fall (the pilot's) in its last cycle: the
+# mismatched copies' falls came up to 5.5 ps after the nominal copy's (ss with doubled wire loads)
+MC_CKS_AFTER_PS = 30.0
 
 
-def timing_mc_deck(header_path, corner, prm, lines):
+def timing_mc_deck(header_path, corner, prm, lines, cks_ps=None, copies=None, reads=None,
+                   name="mc"):
     """Copies of rx_pcpd (nominal k = 0, mismatched k = 1..N_MC), full-swing dq pins. Two cycles:
     a rising edge, then a falling edge, each placed near the nominal null (dq pin minus dqs_q pin;
     NULL_PIN_PS, placement only). The first cycle after the start is a valid one: the capacitors
-    start reset, and the main deck's first cycles agree with its later ones within 0.1 ps."""
+    start reset, and the main deck's first cycles agree with its later ones within 0.1 ps.
+    cks_ps: the detector's sampler clock fall after its dqs_i rise (the pilot's); the deck then
+    ends MC_CKS_AFTER_PS after that fall in its last cycle read, else where analyse_timing_mc's
+    search for it ends. copies: the copies in the deck (all where None; the draws are those of
+    every copy either way); reads: the cycles read (both where None; the sources are the same
+    either way, so that the first cycle of a deck that reads it alone is the same to the last
+    digit). name: the deck's data file (name.txt). Returns (deck, saves, the points read,
+    every copy's draws)."""
     vdd = prm["vdd"]
     t_ck = T_CK_PS.get(corner, T_CK_PS["tt"])
     rng = np.random.default_rng(MC_SEED)
@@ -1195,8 +1320,12 @@ def timing_mc_deck(header_path, corner, prm, lines):
         txt, dr = mismatch_copy(lines, f"rx_pcpd_m{k}", rng, prm["sigvt1"] if k else 0.0)
         cells.append(txt)
         draws.append(dr)
+    copies = list(range(N_MC + 1)) if copies is None else list(copies)
     npin = NULL_PIN_PS.get(corner, NULL_PIN_PS["tt"])
     pts = [(True, npin), (False, npin)]
+    reads = len(pts) if reads is None else int(reads)
+    if not copies or not 1 <= reads <= len(pts) or not set(copies) <= set(range(N_MC + 1)):
+        raise PcpdError("mismatch deck: no copy, or reads outside its two cycles")
     bits, shifts = [], []
     for r, dlt in pts:
         bits += [0, 1] if r else [1, 0]
@@ -1211,14 +1340,17 @@ def timing_mc_deck(header_path, corner, prm, lines):
     # falling edge is searched up to 3 UI after its cki rise (which lies within 20 ps of its
     # place); the deck ran a whole period longer before, 8 % of its time, and the prefix of a
     # transient does not depend on its stop time (a 1 ps largest step)
-    tstop = T0_PS + (len(pts) - 1) * TP_PS + 3 * UI_PS + MC_STOP_AFTER_PS
+    tstop = T0_PS + (reads - 1) * TP_PS + 3 * UI_PS + MC_STOP_AFTER_PS
+    if cks_ps is not None:
+        # the last read is that fall (the copies' capacitor difference and common mode)
+        tstop = min(tstop, T0_PS + (reads - 1) * TP_PS + cks_ps + MC_CKS_AFTER_PS)
     parts = os.path.join(spice.ROOT, "bench", "pcpd_parts.sp")
     d = [f"* rx_pcpd mismatch copies (timing), corner {corner}", f".include {header_path}",
-         f".include {parts}", "".join(cells), f"Vdut vdut 0 {vdd}", f"Vstim vstim 0 {vdd}",
-         f"Vcode vcode 0 {vdd}", clock_sources(vdd, t_ck, len(pts)).rstrip("\n"),
-         p.text("Vdq", "dq_src").rstrip("\n")]
+         f".include {parts}", "".join(cells[k] for k in copies), f"Vdut vdut 0 {vdd}",
+         f"Vstim vstim 0 {vdd}", f"Vcode vcode 0 {vdd}",
+         clock_sources(vdd, t_ck, len(pts)).rstrip("\n"), p.text("Vdq", "dq_src").rstrip("\n")]
     saves = []
-    for k in range(N_MC + 1):
+    for k in copies:
         d += [f"Xdi{k} vci_src ci{k} vstim pcpd_ckdrv", f"Xdq{k} vcq_src cq{k} vstim pcpd_ckdrv",
               f"Xdd{k} dq_src dq{k} vstim pcpd_dqdrv"]
         for b in range(4):
@@ -1228,16 +1360,18 @@ def timing_mc_deck(header_path, corner, prm, lines):
         saves += [f"v(ci{k})", f"v(cq{k})", f"v(dq{k})", f"v(xpd{k}.cm)", f"v(xpd{k}.cp)",
                   f"v(xpd{k}.cks)"]
     d += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"tran 0.5p {tstop:.1f}p 0 1p uic", "linearize", "wrdata mc.txt " + " ".join(saves),
-          "rusage all", "quit", ".endc", ".end"]
-    return "\n".join(d) + "\n", saves, pts, draws
+          f"tran 0.5p {tstop:.1f}p 0 1p uic", "linearize",
+          f"wrdata {name}.txt " + " ".join(saves), "rusage all", "quit", ".endc", ".end"]
+    return "\n".join(d) + "\n", saves, pts[:reads], draws
 
 
-def analyse_timing_mc(data, pts, vdd):
-    """Each copy's edge offset (dq pin frame) and capacitor difference at the two points."""
+def analyse_timing_mc(data, pts, vdd, copies=None):
+    """Each copy's edge offset (dq pin frame) and capacitor difference at the points pts ("r" and
+    "f" for the rising and the falling one), and "vcm": the common mode at the last of them; the
+    copies of the deck (all where None), in their order."""
     t = data["time"] * 1e12
     out = []
-    for k in range(N_MC + 1):
+    for k in (range(N_MC + 1) if copies is None else copies):
         ci = crossings(t, data[f"v(ci{k})"], vdd / 2, True)
         cq = crossings(t, data[f"v(cq{k})"], vdd / 2, True)
         cks = crossings(t, data[f"v(xpd{k}.cks)"], vdd / 2, False)
@@ -1263,20 +1397,42 @@ def mc_nulls(rows, g_rise, g_fall):
     """Each copy's rising and falling null (dq pin frame): delta - dv / slope, with the nominal
     slopes (the points lie within a few ps of the null, so a slope error of a few % moves the null
     by a few hundredths of a ps)."""
-    return [{"null_r": r["r"][0] - r["r"][1] / g_rise, "null_f": r["f"][0] - r["f"][1] / g_fall}
-            for r in rows]
+    return [{"null_r": r["r"][0] - r["r"][1] / g_rise,
+             "null_f": r["f"][0] - r["f"][1] / g_fall if "f" in r else None} for r in rows]
 
 
 SA_CLK_PS = 83.333     # the sampler search's clock period (12 GHz: evaluate 41.7 ps, reset 41.7 ps)
 SA_LEVELS = 21
+# The levels (indices of the SA_LEVELS) each search simulates: a search about its prediction. The
+# first one's levels lie 12 mV apart from -120 mV: 5 to 15 are -60 to +60 mV, about the offset of
+# the copy without mismatch (a few mV) by more than four times the copies' sigma at every corner.
+# The second one's (the first's bracket one step wider on each side) lie 1.8 mV apart: the
+# first's bracket is levels 6.7 to 13.3, and 5 to 15 reach 3 mV beyond it on each side (the
+# second search's decisions follow a level 1.8 mV lower, the first's one 12 mV lower: their
+# inputs differ by about 3 % of that, 0.3 mV, after the input's settling). Each search starts on
+# the level below its first one, so every decision read follows the same level as in the whole
+# staircase; where a copy's decision changes at its window's first level or not inside it, that
+# search runs again over all SA_LEVELS (as before).
+SA_WINDOWS = ((5, 15), (5, 15))
 
 
-def sampler_deck(header_path, corner, prm, lines, draws, brackets, vcm):
+def sampler_levels(lo, hi, window=None):
+    """A staircase's levels: the warm-up level (not read) and the levels read, indices j0..j1 of
+    the SA_LEVELS from lo to hi (all of them where window is None), the warm-up one the level
+    below j0 (lo itself for j0 = 0)."""
+    j0, j1 = (0, SA_LEVELS - 1) if window is None else window
+    if not 0 <= j0 < j1 <= SA_LEVELS - 1:
+        raise PcpdError(f"sampler search: window {window} outside the {SA_LEVELS} levels")
+    lv = [lo + j * (hi - lo) / (SA_LEVELS - 1) for j in range(SA_LEVELS)]
+    return [lv[max(j0 - 1, 0)]] + lv[j0:j1 + 1]
+
+
+def sampler_deck(header_path, corner, prm, lines, draws, brackets, vcm, window=None):
     vdd = prm["vdd"]
     t_ck = T_CK_PS.get(corner, T_CK_PS["tt"])
     t0 = 100.0
     parts = os.path.join(spice.ROOT, "bench", "pcpd_parts.sp")
-    ncyc = SA_LEVELS + 1
+    ncyc = len(sampler_levels(-1.0, 1.0, window))
     # cks high = reset, low = evaluate; the input level steps in the middle of each reset phase
     pw = SA_CLK_PS / 2 - TR_PS / 2
     d = [f"* rx_pcpd sampler offset search, corner {corner}", f".include {header_path}",
@@ -1286,7 +1442,7 @@ def sampler_deck(header_path, corner, prm, lines, draws, brackets, vcm):
     saves = []
     for k, (lo, hi) in enumerate(brackets):
         d.append(sampler_subckt(lines, f"pcpd_sa{k}", draws[k]).rstrip("\n"))
-        levels = [lo] + [lo + j * (hi - lo) / (SA_LEVELS - 1) for j in range(SA_LEVELS)]
+        levels = sampler_levels(lo, hi, window)
         pm, pp = Pwl(vcm + levels[0] / 2e3), Pwl(vcm - levels[0] / 2e3)
         for j, lv in enumerate(levels[1:], start=1):
             ts = t0 + j * SA_CLK_PS - SA_CLK_PS / 4
@@ -1306,22 +1462,30 @@ def sampler_deck(header_path, corner, prm, lines, draws, brackets, vcm):
     return "\n".join(d) + "\n", saves, t0
 
 
-def analyse_sampler(data, brackets, vdd, t0):
-    """New brackets from one staircase: the first level whose decision is up = 1."""
+def analyse_sampler(data, brackets, vdd, t0, window=None):
+    """New brackets from one staircase (sampler_levels' levels): the first level whose decision is
+    up = 1 and the level before it. With a window, returns None where a copy's decision is
+    already 1 at the window's first level (unless that is the first of all levels) or never 1
+    inside it: that search must run over all the levels."""
     t = data["time"] * 1e12
+    j0, j1 = (0, SA_LEVELS - 1) if window is None else window
     new = []
     for k, (lo, hi) in enumerate(brackets):
         fall = crossings(t, data[f"v(cks{k})"], vdd / 2, False)
         lv = [lo + j * (hi - lo) / (SA_LEVELS - 1) for j in range(SA_LEVELS)]
         dec = []
-        for j in range(1, SA_LEVELS + 1):
-            tf = first_after(fall, t0 + j * SA_CLK_PS - 20, t0 + j * SA_CLK_PS + 20)
+        for i in range(1, j1 - j0 + 2):
+            tf = first_after(fall, t0 + i * SA_CLK_PS - 20, t0 + i * SA_CLK_PS + 20)
             dec.append(value_at(t, data[f"v(up{k})"], tf + SA_CLK_PS - 3)[0] > vdd / 2)
         dec = np.array(dec)
         if not dec.any():
+            if j1 < SA_LEVELS - 1:
+                return None
             raise PcpdError(f"sampler copy {k}: offset above {hi:.1f} mV")
-        j = int(np.argmax(dec))
-        if j == 0:
+        j = j0 + int(np.argmax(dec))
+        if j == j0:
+            if j0 > 0:
+                return None
             raise PcpdError(f"sampler copy {k}: offset below {lo:.1f} mV")
         new.append((lv[j - 1], lv[j]))
     return new
@@ -1360,7 +1524,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False
     mc_dir = os.path.join(run_dir, "mc")
     os.makedirs(main_dir, exist_ok=True)
     os.makedirs(mc_dir, exist_ok=True)
-    t_path = measure_path(hp, npath, corner, prm, main_dir)
+    t_path, cks_ps = measure_path(hp, npath, corner, prm, main_dir)
 
     def run_main():
         # the sweeps are placed about DELTA_CENTRE_PS; where the null lies so far off that the
@@ -1371,6 +1535,8 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False
         centre = DELTA_CENTRE_PS
         for attempt in (0, 1):
             groups = plan_main(corner, centre)
+            if not votes:
+                groups = lean_groups(groups)
             deck, saves, _ = main_deck(hp, npath, corner, prm, groups, t_path)
             cpu = _run(deck, "main.cir", main_dir)
             m = analyse_main(spice.read_wrdata(os.path.join(main_dir, "main.txt"), saves),
@@ -1379,7 +1545,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False
             with open(os.path.join(main_dir, "main_cycles.json"), "w") as f:
                 json.dump(m, f, indent=1)
             try:
-                return reduce_main(m), cpu
+                return reduce_main(m, falls=votes), cpu
             except PcpdError:
                 g1 = [r for r in m["groups"]["g1"] if not r["warm"]]
                 nr = rough_null([r for r in g1 if r["rising"]])
@@ -1390,20 +1556,48 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False
                                       MAX_RECENTRE_PS))
                 centre += shift
 
+    def mc_rows(copies, reads, name):
+        # the deck ends after the pilot's sampler clock fall; where a copy's fall comes later than
+        # that allows, it runs again to the end of analyse_timing_mc's search (name_all.cir)
+        for ck in (cks_ps, None):
+            deck, saves, pts, draws = timing_mc_deck(hp, corner, prm, lines, ck, copies, reads,
+                                                     name)
+            _run(deck, f"{name}.cir" if ck is not None else f"{name}_all.cir", mc_dir)
+            try:
+                return analyse_timing_mc(spice.read_wrdata(os.path.join(mc_dir, f"{name}.txt"),
+                                                           saves), pts, vdd, copies), draws
+            except PcpdError:
+                if ck is None:
+                    raise
+
     def run_mc():
-        deck, saves, pts, draws = timing_mc_deck(hp, corner, prm, lines)
-        cpu = _run(deck, "mc.cir", mc_dir)
-        rows = analyse_timing_mc(spice.read_wrdata(os.path.join(mc_dir, "mc.txt"), saves), pts,
-                                 vdd)
+        cpu = 0.0
+        if votes:
+            rows, draws = mc_rows(None, None, "mc")
+        else:
+            # without the vote deck (the falling edges' offsets, offset_sigma_fall/_cm/_diff_ps,
+            # are the bench's alone): every copy's rising edge, then the nominal copy alone
+            # through its falling edge for the sampler searches' common mode (the falling point's)
+            rows, draws = mc_rows(None, 1, "mc")
+            rows[0]["vcm"] = mc_rows([0], None, "mc0")[0][0]["vcm"]
         brackets = [(-120.0, 120.0)] * (N_MC + 1)
+        searches = []
         for it in range(2):
             if it:
                 brackets = widen(brackets)
-            deck, saves, t0 = sampler_deck(hp, corner, prm, lines, draws, brackets,
-                                           rows[0]["vcm"])
-            cpu += _run(deck, f"sa{it}.cir", mc_dir)
-            brackets = analyse_sampler(spice.read_wrdata(os.path.join(mc_dir, "sa.txt"), saves),
-                                       brackets, vdd, t0)
+            new = None
+            for window, name in ((SA_WINDOWS[it], f"sa{it}.cir"), (None, f"sa{it}_all.cir")):
+                deck, saves, t0 = sampler_deck(hp, corner, prm, lines, draws, brackets,
+                                               rows[0]["vcm"], window)
+                cpu += _run(deck, name, mc_dir)
+                new = analyse_sampler(spice.read_wrdata(os.path.join(mc_dir, "sa.txt"), saves),
+                                      brackets, vdd, t0, window)
+                if new is not None:
+                    break
+            searches.append({"window": window, "brackets": new})
+            brackets = new
+        with open(os.path.join(mc_dir, "sa_brackets.json"), "w") as f:
+            json.dump(searches, f, indent=1)
         return rows, brackets, cpu
 
     def run_votes():
@@ -1452,7 +1646,8 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False
     for k in range(1, N_MC + 1):
         x, x0 = tmc[k], tmc[0]
         dr.append(x["null_r"] - x0["null_r"] + (vos[k] - vs) / fig["gain_rise"])
-        df.append(x["null_f"] - x0["null_f"] + (vos[k] - vs) / fig["gain_fall"])
+        if votes:
+            df.append(x["null_f"] - x0["null_f"] + (vos[k] - vs) / fig["gain_fall"])
     dr, df = np.array(dr), np.array(df)
     res = {
         "gain_mv_per_ps": fig["gain"],
@@ -1470,9 +1665,9 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=1, votes=False
         "slicer_rise_ps": fig["slicer_rise_ps"], "slicer_fall_ps": fig["slicer_fall_ps"],
         "sampler_offset_mv": vs,
         "sampler_offset_sigma_mv": rms(vos[1:] - vs),
-        "offset_sigma_fall_ps": rms(df),
-        "offset_sigma_cm_ps": rms(0.5 * (dr + df)),
-        "offset_sigma_diff_ps": rms(0.5 * (dr - df)),
+        "offset_sigma_fall_ps": rms(df) if votes else None,
+        "offset_sigma_cm_ps": rms(0.5 * (dr + df)) if votes else None,
+        "offset_sigma_diff_ps": rms(0.5 * (dr - df)) if votes else None,
         "mismatch_samples": N_MC,
         "cks_after_dqs_i_ps": fig["cks_after_dqs_i_ps"],
         "decide_ps": fig["decide_ps"], "compare_ps": fig["compare_ps"],

@@ -822,3 +822,303 @@ def test_cycle_energy_fails_without_a_cycle_or_its_end():
         pcpd.cycle_energy_fj(t, i, 0.7, [], [0.0, 100.0])
     with pytest.raises(pcpd.PcpdError):
         pcpd.cycle_energy_fj(t, i, 0.7, [100.0], [0.0, 100.0])
+
+
+def test_mismatch_deck_ends_after_the_pilots_sampler_clock_fall(tmp_path):
+    # given the nominal detector's sampler clock fall (the pilot's), the deck ends MC_CKS_AFTER_PS
+    # after it in the last cycle, never later than without it
+    h = tmp_path / "h.spice"
+    h.write_text(spice.header_text("tt")[0])
+    lines = pcpd.subckt_text(os.path.join(spice.ROOT, "cells", "rx_pcpd.sp"), "rx_pcpd")
+    prm = pcpd.header_params(str(h))
+
+    def tstop(ck):
+        deck, _, pts, _ = pcpd.timing_mc_deck(str(h), "tt", prm, lines, ck)
+        tran = [ln for ln in deck.splitlines() if ln.startswith("tran ")]
+        return float(tran[0].split()[2].rstrip("p")), pts
+    full, pts = tstop(None)
+    short, _ = tstop(140.0)
+    later, _ = tstop(170.0)
+    last = pcpd.T0_PS + (len(pts) - 1) * pcpd.TP_PS
+    assert short == pytest.approx(last + 140.0 + pcpd.MC_CKS_AFTER_PS, abs=0.06)
+    assert later == pytest.approx(short + 30.0, abs=0.11)
+    assert full == pytest.approx(last + 3 * pcpd.UI_PS + pcpd.MC_STOP_AFTER_PS, abs=0.06)
+    assert tstop(400.0)[0] == full
+
+
+def _groups_of(lengths):
+    return {g: {"kind": k, "cycles": [{"n": i} for i in range(n)]} for g, (k, n) in lengths.items()}
+
+
+def test_main_tstop_after_the_last_read_of_the_longest_group():
+    ui, tp = pcpd.UI_PS, pcpd.TP_PS
+    # a detector group's last read: up at UP_READ_UI after its last cycle's dqs_i rise
+    g = _groups_of({"c1": ("pd", 35), "se": ("sa_even", 23)})
+    assert pcpd.main_tstop(g) == pytest.approx(pcpd.T0_PS + 34 * tp + pcpd.UP_READ_UI * ui
+                                               + pcpd.STOP_AFTER_PS)
+    # the longest group sets it, whichever it is; g1 reads its margins up to two periods on
+    g = _groups_of({"g1": ("pd", 20), "c1": ("pd", 4)})
+    assert pcpd.main_tstop(g) == pytest.approx(pcpd.T0_PS + 21 * tp + pcpd.STOP_AFTER_PS)
+    g = _groups_of({"so": ("sa_odd", 30), "c1": ("pd", 4)})
+    assert pcpd.main_tstop(g) == pytest.approx(pcpd.T0_PS + 29 * tp + 3 * ui + 45.0
+                                               + pcpd.STOP_AFTER_PS)
+    # the decks of the characterisation: every read before the end, and earlier than the 2.2
+    # periods after the last cycle's start of before
+    for grp in (pcpd.plan_main("ss"), pcpd.plan_votes("ss"), pcpd.plan_band("ss")):
+        n = max(len(x["cycles"]) for x in grp.values())
+        t = pcpd.main_tstop(grp)
+        assert pcpd.T0_PS + (n - 1) * tp + pcpd.UP_READ_UI * ui + 20.0 < t
+        assert t < pcpd.T0_PS + (n + 2.2) * tp
+    with pytest.raises(KeyError):
+        pcpd.main_tstop(_groups_of({"x": ("other", 3)}))
+
+
+def _pilot_data(path_r, path_f, cks_after, vdd=0.7, tstop=None):
+    """Synthetic pilot waveforms: dqs_i and dqs_q pins rising at their places, outp - outn crossing
+    path - PILOT_PATH_PS after the planned edge (delta 0 after dqs_q), the sampler clock falling
+    cks_after after each dqs_i rise (never where it is None)."""
+    tstop = pcpd.pilot_tstop() if tstop is None else tstop
+    t = np.arange(0.0, tstop + 0.25, 0.5)
+    ci = np.zeros_like(t)
+    cq = np.zeros_like(t)
+    cks = np.full_like(t, vdd)
+    vx = np.full_like(t, -0.1)
+    for n, (r, d, _) in enumerate(pcpd.PILOT_CYCLES):
+        tn = pcpd.T0_PS + n * pcpd.TP_PS + 0.3
+        ci = np.where((t >= tn) & (t < tn + pcpd.UI_PS), vdd, ci)
+        cq = np.where((t >= tn + pcpd.UI_PS / 2) & (t < tn + 1.5 * pcpd.UI_PS), vdd, cq)
+        if cks_after is not None:
+            cks = np.where((t >= tn + cks_after) & (t < tn + cks_after + 40), 0.0, cks)
+        tx = tn + pcpd.UI_PS / 2 + d + ((path_r if r else path_f) - pcpd.PILOT_PATH_PS[0])
+        vx = np.where(t >= tx, 0.1 if r else -0.1, vx)
+    # ramps of 1 ps for the crossings (linear interpolation finds the middle)
+    def ramp(v):
+        return np.convolve(np.pad(v, 1, mode="edge"), np.ones(3) / 3, mode="valid")
+    return {"time": t * 1e-12, "v(op_g1)": ramp(vx) / 2, "v(on_g1)": -ramp(vx) / 2,
+            "v(ci_g1)": ramp(ci), "v(cq_g1)": ramp(cq), "v(xpd_g1.cks)": ramp(cks)}
+
+
+def test_pilot_path_and_sampler_clock_known_answer():
+    pg = pcpd.pilot_groups()
+    (pr, pf), ck = pcpd.pilot_path(_pilot_data(30.0, 22.0, 140.0), pg, 0.7)
+    assert pr == pytest.approx(30.0, abs=0.6) and pf == pytest.approx(22.0, abs=0.6)
+    assert ck == pytest.approx(140.0, abs=0.6)
+    # swapped paths come out swapped
+    (pr, pf), _ = pcpd.pilot_path(_pilot_data(22.0, 30.0, 140.0), pg, 0.7)
+    assert pr == pytest.approx(22.0, abs=0.6) and pf == pytest.approx(30.0, abs=0.6)
+    # the pilot's end: after the last cycle's crossing and the cycle before's sampler clock fall
+    n = len(pcpd.PILOT_CYCLES) - 1
+    assert pcpd.pilot_tstop() >= pcpd.T0_PS + (n - 1) * pcpd.TP_PS + 3 * pcpd.UI_PS
+    assert pcpd.pilot_tstop() < pcpd.T0_PS + (n + 2.2) * pcpd.TP_PS
+
+
+def test_pilot_path_fails_on_missing_input():
+    pg = pcpd.pilot_groups()
+    # the last crossing cut off by a short run
+    with pytest.raises(PcpdError):
+        pcpd.pilot_path(_pilot_data(30.0, 22.0, 140.0, tstop=620.0), pg, 0.7)
+    # no sampler clock fall
+    with pytest.raises(PcpdError, match="sampler clock"):
+        pcpd.pilot_path(_pilot_data(30.0, 22.0, None), pg, 0.7)
+    with pytest.raises(KeyError):
+        d = _pilot_data(30.0, 22.0, 140.0)
+        del d["v(cq_g1)"]
+        pcpd.pilot_path(d, pg, 0.7)
+
+
+def test_sampler_levels_whole_staircase_and_a_window():
+    lv = pcpd.sampler_levels(-120.0, 120.0)
+    assert len(lv) == pcpd.SA_LEVELS + 1 and lv[0] == lv[1] == -120.0 and lv[-1] == 120.0
+    w = pcpd.sampler_levels(-120.0, 120.0, (5, 15))
+    # the warm-up on the level below the window's first, then -60 .. +60 mV 12 mV apart
+    assert w[0] == pytest.approx(-72.0) and w[1] == pytest.approx(-60.0)
+    assert w[-1] == pytest.approx(60.0) and len(w) == 12
+    assert pcpd.sampler_levels(-3.0, 33.0, (0, 4))[:2] == [-3.0, -3.0]
+    for bad in ((5, 5), (-1, 4), (3, pcpd.SA_LEVELS)):
+        with pytest.raises(PcpdError):
+            pcpd.sampler_levels(-1.0, 1.0, bad)
+
+
+def _sa_data(offsets, brackets, window, vdd=0.7, t0=100.0):
+    """Synthetic staircase decisions: up = 1 in the cycle after each clock fall whose level lies
+    at or above the copy's offset."""
+    levels = [pcpd.sampler_levels(lo, hi, window) for lo, hi in brackets]
+    n = len(levels[0])
+    t = np.arange(0.0, t0 + (n + 0.9) * pcpd.SA_CLK_PS, 0.5)
+    d = {"time": t * 1e-12}
+    for k, off in enumerate(offsets):
+        cks = np.full_like(t, vdd)
+        up = np.zeros_like(t)
+        for i in range(n):
+            tf = t0 + i * pcpd.SA_CLK_PS
+            cks = np.where((t >= tf) & (t < tf + pcpd.SA_CLK_PS / 2), 0.0, cks)
+            if levels[k][i] >= off:
+                up = np.where((t >= tf + 30) & (t < tf + pcpd.SA_CLK_PS + 10), vdd, up)
+        d[f"v(cks{k})"] = np.convolve(np.pad(cks, 1, mode="edge"), np.ones(3) / 3, mode="valid")
+        d[f"v(up{k})"] = up
+    return d
+
+
+def test_analyse_sampler_window_known_answer_and_the_whole_staircase():
+    br = [(-120.0, 120.0)] * 3
+    offs = [5.0, -30.0, 41.0]
+    want = [(0.0, 12.0), (-36.0, -24.0), (36.0, 48.0)]
+    for window in (None, (5, 15)):
+        got = pcpd.analyse_sampler(_sa_data(offs, br, window), br, 0.7, 100.0, window)
+        assert got == [pytest.approx(w) for w in want]
+    # the second search (1.8 mV apart) about the first's bracket, widened
+    br2 = pcpd.widen([(0.0, 12.0)])
+    got = pcpd.analyse_sampler(_sa_data([5.0], br2, (5, 15)), br2, 0.7, 100.0, (5, 15))
+    assert got == [pytest.approx((4.2, 6.0))]
+
+
+def test_analyse_sampler_window_misses_ask_for_the_whole_staircase():
+    br = [(-120.0, 120.0)] * 2
+    # a copy whose decision is 1 at the window's first level, or never 1 inside it: None
+    for offs in ([5.0, -70.0], [5.0, 65.0], [-61.0, 0.0]):
+        assert pcpd.analyse_sampler(_sa_data(offs, br, (5, 15)), br, 0.7, 100.0, (5, 15)) is None
+    # an offset at the window's second level is inside it
+    got = pcpd.analyse_sampler(_sa_data([-50.0, 0.0], br, (5, 15)), br, 0.7, 100.0, (5, 15))
+    assert got[0] == pytest.approx((-60.0, -48.0))
+    # the whole staircase still fails on an offset beyond its ends
+    for off, msg in ((-130.0, "below"), (130.0, "above")):
+        with pytest.raises(PcpdError, match=msg):
+            pcpd.analyse_sampler(_sa_data([off], br[:1], None), br[:1], 0.7, 100.0)
+
+
+def _main_rows(groups, gain=8.0, null=11.0, lsb=2.0, slicer=20.0):
+    """Synthetic per-cycle results of the main deck's groups (analyse_main's rows): a detector
+    whose v(cm) - v(cp) is gain (delta - null - shift of the code) for rising and falling edges
+    alike, up following the vote convention, a code's null lsb (8 - code) later; data samplers
+    sampling 12 ps after their clock edge."""
+    out = {"groups": {}, "energy_fj_per_cycle": 20.0}
+    for g, grp in groups.items():
+        rows = []
+        for c in grp["cycles"]:
+            if grp["kind"] == "pd":
+                nl = null + lsb * (8 - c["code"]) - (slicer if g != "g1" else 0.0)
+                dv = gain * (c["delta"] - nl)
+                late = dv > 0
+                rows.append(dict(c, delta_real=c["delta"], dv=dv, vcm=0.3, slicer_ps=slicer,
+                                 up=bool(late == c["rising"]), window_ps=80.0,
+                                 dqs_i_high_ps=83.0, cks_ps=138.0, decide_ps=10.0,
+                                 compare_ps=20.0, reset_ps=15.0, reset_to_window_ps=30.0,
+                                 reset_peak_v=0.7, reset_runt=False, up_change_ui=2.1))
+            elif c["n"]:
+                rows.append(dict(c, x_real=c["x"], new_seen=c["x"] < 12.0))
+        out["groups"][g] = rows
+    return out
+
+
+def test_reduce_main_known_figures_and_without_falling_cal_points():
+    groups = pcpd.plan_main("tt")
+    fig = pcpd.reduce_main(_main_rows(groups))
+    assert fig["gain_rise"] == pytest.approx(8.0) and fig["gain_fall"] == pytest.approx(8.0)
+    assert fig["null_dv_rise"] == pytest.approx(11.0)
+    assert fig["cal_rise"][0] == pytest.approx(16.0) and fig["cal_rise"][15] == pytest.approx(-14.0)
+    assert sorted(fig["cal_fall"]) == list(pcpd.CAL_FALL_CODES)
+    assert fig["cal_fall"][4] == pytest.approx(8.0) and fig["cal_fall"][15] == pytest.approx(-14.0)
+    assert fig["even_rise_ps"] == pytest.approx(12.0, abs=0.8)
+    # the lean deck's cycles: c1 without code 8's falling points, so c1 gives no falling step,
+    # and c2 without code 15's
+    lean = pcpd.lean_groups(groups)
+    assert [len(lean[g]["cycles"]) for g in ("c1", "c2")] == [33, 30]
+    assert all(lean[g]["bits"] == groups[g]["bits"] and lean[g]["shifts"] == groups[g]["shifts"]
+               and lean[g].get("codes") == groups[g].get("codes") for g in groups)
+    assert lean["g1"]["cycles"] == groups["g1"]["cycles"]
+    assert pcpd.main_tstop(lean) < pcpd.main_tstop(groups)
+    m = _main_rows(lean)
+    with pytest.raises(PcpdError, match="points missing"):
+        pcpd.reduce_main(m)
+    lf = pcpd.reduce_main(m, falls=False)
+    assert lf["cal_rise"] == pytest.approx(fig["cal_rise"])
+    assert sorted(lf["cal_fall"]) == [8, 12]
+    assert lf["cal_fall"][12] == pytest.approx(fig["cal_fall"][12])
+    assert {k: v for k, v in lf.items() if k != "cal_fall"} == \
+        {k: v for k, v in fig.items() if k != "cal_fall"}
+    # no falling point at code 8 in either group: refused
+    for g in ("c1", "c2"):
+        m["groups"][g] = [r for r in m["groups"][g] if r["rising"] or r["code"] != 8]
+    with pytest.raises(PcpdError, match="code 8"):
+        pcpd.reduce_main(m, falls=False)
+
+
+def test_mismatch_deck_one_copy_or_the_first_cycle_alone(tmp_path):
+    # the first cycle alone: the same deck but for its end (after that cycle's sampler clock
+    # fall); the nominal copy alone: its devices, drivers and saves only, both cycles read
+    h = tmp_path / "h.spice"
+    h.write_text(spice.header_text("tt")[0])
+    lines = pcpd.subckt_text(os.path.join(spice.ROOT, "cells", "rx_pcpd.sp"), "rx_pcpd")
+    prm = pcpd.header_params(str(h))
+    full, fs, fp, fd = pcpd.timing_mc_deck(str(h), "tt", prm, lines, 140.0)
+    one, os1, op, od = pcpd.timing_mc_deck(str(h), "tt", prm, lines, 140.0, reads=1)
+    diff = [(a, b) for a, b in zip(full.splitlines(), one.splitlines()) if a != b]
+    assert len(diff) == 1 and diff[0][1].startswith("tran 0.5p ")
+    assert float(diff[0][1].split()[2].rstrip("p")) == pytest.approx(
+        pcpd.T0_PS + 140.0 + pcpd.MC_CKS_AFTER_PS, abs=0.06)
+    assert op == fp[:1] and os1 == fs and od == fd
+    nom, ns, np_, nd = pcpd.timing_mc_deck(str(h), "tt", prm, lines, 140.0, copies=[0],
+                                           name="mc0")
+    assert np_ == fp and nd == fd and ns == fs[:6]
+    assert "Xpd0 " in nom and "Xpd1 " not in nom and "rx_pcpd_m1" not in nom
+    assert "wrdata mc0.txt " in nom
+    deck = tmp_path / "mc0.cir"
+    deck.write_text(nom)
+    # the detector's devices and its three drivers' (two clock pins, the dq pin: four each)
+    n_cell = sum(1 for ln in lines if ln.split() and ln.split()[0][0] in "Nn")
+    assert spice.deck_devices(str(deck)) == n_cell + 12
+    for bad in (dict(copies=[]), dict(copies=[pcpd.N_MC + 1]), dict(reads=0), dict(reads=3)):
+        with pytest.raises(PcpdError):
+            pcpd.timing_mc_deck(str(h), "tt", prm, lines, 140.0, **bad)
+
+
+def _mc_data(copies, nulls, vcm, gain=8.0, vdd=0.7, t_end=500.0):
+    """Synthetic mismatch-deck waveforms: each copy's dq edges at its points (dq pin frame, 35 ps
+    after dqs_q), v(cm) - v(cp) at its sampler clock's fall gain (35 - null) for the rising edge
+    and gain (null + 1 - 35) for the falling one, its common mode vcm[k] + 5 mV at the falling
+    point."""
+    ui, tp = pcpd.UI_PS, pcpd.TP_PS
+    t = np.arange(0.0, t_end, 0.5)
+    d = {"time": t * 1e-12}
+    for k in copies:
+        ci, cq, dq, cks = (np.zeros_like(t) for _ in range(4))
+        cm, cp = np.full_like(t, vcm[k]), np.full_like(t, vcm[k])
+        for n, r in enumerate((True, False)):
+            tn = pcpd.T0_PS + n * tp + 0.2
+            ci = np.where((t >= tn) & (t < tn + ui), vdd, ci)
+            cq = np.where((t >= tn + ui / 2) & (t < tn + 1.5 * ui), vdd, cq)
+            te = tn + ui / 2 + 35.0
+            dq = np.where(t >= te, vdd if r else 0.0, dq) if n or r else dq
+            cks = np.where((t >= tn + 138.0 - 40) & (t < tn + 138.0), vdd, cks)
+            dv = gain * (35.0 - nulls[k]) if r else gain * (nulls[k] + 1.0 - 35.0)
+            half = 0.5e-3 * dv
+            vc = vcm[k] + (0.005 if not r else 0.0)
+            sel = (t >= tn + 100.0) & (t < tn + tp)
+            cm, cp = np.where(sel, vc + half, cm), np.where(sel, vc - half, cp)
+        def ramp(v):
+            return np.convolve(np.pad(v, 1, mode="edge"), np.ones(3) / 3, mode="valid")
+        d.update({f"v(ci{k})": ramp(ci), f"v(cq{k})": ramp(cq), f"v(dq{k})": ramp(dq),
+                  f"v(xpd{k}.cks)": ramp(cks), f"v(xpd{k}.cm)": cm, f"v(xpd{k}.cp)": cp})
+    return d
+
+
+def test_analyse_timing_mc_known_answer_for_some_copies_and_one_point():
+    nulls = {0: 30.0, 3: 33.0}
+    vcm = {0: 0.24, 3: 0.25}
+    pts = [(True, 35.0), (False, 35.0)]
+    rows = pcpd.analyse_timing_mc(_mc_data([0, 3], nulls, vcm), pts, 0.7, [3, 0])
+    assert len(rows) == 2
+    n = pcpd.mc_nulls(rows, 8.0, -8.0)
+    assert n[0]["null_r"] == pytest.approx(33.0, abs=0.3) and n[1]["null_r"] == pytest.approx(
+        30.0, abs=0.3)
+    assert n[0]["null_f"] == pytest.approx(34.0, abs=0.3)
+    # the common mode of the last point read: the falling one's, or the rising one's alone
+    assert rows[1]["vcm"] == pytest.approx(0.245, abs=1e-6)
+    one = pcpd.analyse_timing_mc(_mc_data([0, 3], nulls, vcm), pts[:1], 0.7, [0, 3])
+    assert "f" not in one[0] and one[0]["vcm"] == pytest.approx(0.24, abs=1e-6)
+    assert pcpd.mc_nulls(one, 8.0, -8.0)[1]["null_f"] is None
+    # a copy whose waveforms are not in the data, or a run that ends before the last read
+    with pytest.raises(KeyError):
+        pcpd.analyse_timing_mc(_mc_data([0], nulls, vcm), pts, 0.7, [0, 3])
+    with pytest.raises(PcpdError):
+        pcpd.analyse_timing_mc(_mc_data([0], nulls, vcm, t_end=420.0), pts, 0.7, [0])

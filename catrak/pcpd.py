@@ -1404,8 +1404,9 @@ def mc_nulls(rows, g_rise, g_fall):
 SA_CLK_PS = 83.333     # the sampler search's clock period (12 GHz: evaluate 41.7 ps, reset 41.7 ps)
 SA_LEVELS = 21
 # The levels (indices of the SA_LEVELS) each search simulates: a search about its prediction. The
-# first one's levels lie 12 mV apart from -120 mV: 5 to 15 are -60 to +60 mV, about the offset of
-# the copy without mismatch (a few mV) by more than four times the copies' sigma at every corner.
+# first one's levels lie 12 mV apart from -120 mV: 5 to 15 are -60 to +60 mV about the copy
+# without mismatch (-0.3 mV at tt, ss, ff and ss with doubled wires), 3.6 times the copies' sigma
+# at ss (16.6 mV; 12.4 at tt, 11.1 at ff) and twice the largest of their offsets (31 mV).
 # The second one's (the first's bracket one step wider on each side) lie 1.8 mV apart: the
 # first's bracket is levels 6.7 to 13.3, and 5 to 15 reach 3 mV beyond it on each side (the
 # second search's decisions follow a level 1.8 mV lower, the first's one 12 mV lower: their

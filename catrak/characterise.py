@@ -47,8 +47,9 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
   latches' and rails' states (uic; at tt both starts gave the same pulse middle within 0.01 ps and
   levels within 1 mV). The strobe deck always starts that way (the delay line's operating point
   does not converge directly).
-  The delay line's code sweep, the sampler's trip table and the detector's figures come from
-  catrak.dline.sweep, catrak.sampler_mc.trip_table and catrak.pcpd.characterise; they run beside
+  The delay line's table (catrak.dline.table: 16 codes swept, the other codes' delays as sums of
+  their stage delays), the sampler's trip table and the detector's figures come from
+  catrak.dline.table, catrak.sampler_mc.trip_table and catrak.pcpd.characterise; they run beside
   the decks, and catrak.spice.run holds the whole process to catrak.spice.jobs() ngspice at once.
   Every ngspice run leaves its CPU seconds and ngspice's counts in its folder's spice_runs.jsonl
   (catrak.spice.record_run); fit.json's cost.ngspice sums them by deck and part.
@@ -118,7 +119,7 @@ T_STOP = 2000.0
 T_FROM = 1250.0
 
 # the parts other modules provide: (module, function)
-PARTS = {"dline": ("dline", "sweep"), "sampler": ("sampler_mc", "trip_table"),
+PARTS = {"dline": ("dline", "table"), "sampler": ("sampler_mc", "trip_table"),
          "pcpd": ("pcpd", "characterise")}
 
 
@@ -1204,10 +1205,10 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
     job_list = [makers[k]() for k in deck_keys(parts, eye, t_alt is not None, supply_strobe, ser)]
 
     data, cost = {}, {}
-    # The other blocks' parts (delay-line sweep, sampler trip table, detector) run beside the
+    # The other blocks' parts (delay-line table, sampler trip table, detector) run beside the
     # decks, each on up to `jobs` ngspice; catrak.spice.run holds the whole process to
     # spice.jobs() simulations at once, so the parts and the decks share the bench's cores.
-    # The longest part (the delay line's sweep) is started first.
+    # The delay line's part (its fixed-code runs, then its sweep) is started first.
     order = sorted(ext, key=lambda k: {"dline": 0, "pcpd": 1, "sampler": 2}[k])
     parts_pool = cf.ThreadPoolExecutor(max_workers=max(1, len(order)))
 
@@ -1215,8 +1216,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
         t0 = time.time()
         sub = os.path.join(run_dir, key)
         os.makedirs(sub, exist_ok=True)
-        r = _call(key, sub, header_path, netlist_path, corner, **(
-            {"codes": range(128), "jobs": jobs} if key == "dline" else {"jobs": jobs}))
+        r = _call(key, sub, header_path, netlist_path, corner, jobs=jobs)
         if progress:
             progress(f"characterisation: {PARTS[key][0]} done")
         return r, round(time.time() - t0, 1)

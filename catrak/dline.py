@@ -240,6 +240,133 @@ def unit_map(netlist_path):
     return nodes, fins
 
 
+# ---------------------------------------------------------------- the table from fewer codes
+
+# The characterisation's table (table()): the codes of structure_codes() swept with every line
+# node saved, and every other code's delays as a sum of stage delays (stage_sum()). A stage is
+# the step of an edge's arrival from one node to the next (clk -> c0, c0 -> d1, ..., d32 -> e1,
+# e1 -> dqs_i, e1 -> dqs_q); its delay follows the enabled unit fins on its own node and on the
+# CONTEXT nodes before it (the input edge's slope), and stage_sum() takes each stage of a code
+# from the measured code that has the same enabled fins over the widest stretch of the line
+# around that stage.
+CONTEXT = 2
+STAGES = len(NODES) + 2     # c0 .. e1, then dqs_i and dqs_q (both from e1)
+
+
+def enabled_fins(code, nodes):
+    """The enabled unit fins on each node of NODES at `code` (c0 and e1, which carry no units,
+    as -1), from unit_map's placement."""
+    u = [0] * len(NODES)
+    u[0] = u[E1] = -1
+    for b in range(7):
+        if (code >> b) & 1:
+            for n, f in nodes[b].items():
+                if 1 <= n <= 32:
+                    u[n] += f
+    return u
+
+
+def _profile(code, nodes):
+    """enabled_fins for each stage index (dqs_i and dqs_q: as e1)."""
+    u = enabled_fins(code, nodes)
+    return u + [-1, -1]
+
+
+def _window(n):
+    """The node indices whose fins set stage n: the CONTEXT nodes before its node, and its own
+    (the two output stages start at e1)."""
+    own = min(n, E1)
+    return max(0, own - CONTEXT), own
+
+
+def structure_codes(nodes):
+    """The codes the characterisation sweeps, in sweep order.
+
+    Bits whose units sit on every chain node (5 and 6 here) are `uniform`; the others sit on
+    stretches of the line, ordered along it by their first node. For each setting of the uniform
+    bits four codes: the stretch bits all clear, alternating (set, clear, set, ...) along the
+    line, alternating the other way, and all set; so every pair of neighbouring stretches is seen
+    in each of its four states at each uniform load. The settings follow each other as a snake
+    (0, 1, 2, 3 up, then down) so that a step changes few bits. Fails when no bit has units on
+    a chain node."""
+    chain = {b: {n for n in nodes[b] if 1 <= n <= 32} for b in range(7)}
+    used = [b for b in range(7) if chain[b]]
+    if not used:
+        raise MeasureError("structure_codes: no bit with units on a chain node")
+    uniform = [b for b in used if chain[b] == set(range(1, 33))]
+    stretch = sorted((b for b in used if b not in uniform), key=lambda b: min(chain[b]))
+    alt = [sum(1 << b for k, b in enumerate(stretch) if k % 2 == j) for j in (0, 1)]
+    lows = [0, alt[1], alt[0], sum(1 << b for b in stretch)]
+    highs = []
+    for k in range(1 << len(uniform)):
+        highs.append(sum(1 << b for j, b in enumerate(uniform) if (k >> j) & 1))
+    highs.sort()
+    out = []
+    for k, h in enumerate(highs):
+        seq = lows if k % 2 == 0 else lows[::-1]
+        for lo in seq:
+            c = h | lo
+            if c not in out:
+                out.append(c)
+    return out
+
+
+def stage_sum(arrivals, nodes, codes=range(N_CODES)):
+    """Each code's dqs_i and dqs_q delays (s) as sums of stage delays of the measured codes.
+
+    arrivals: measured code -> STAGES arrival times (s after the clk edge: c0, d1..d32, e1,
+    dqs_i, dqs_q). A measured code keeps its own. For another code each stage n is taken from the
+    measured codes with the same enabled fins (enabled_fins) on stage n's window (_window: its
+    node and the CONTEXT nodes before it), and among them from those that agree with the code
+    over the widest stretch around the window (the shorter side first, then both sides; equal
+    ones averaged). Returns code -> (dqs_i, dqs_q) and code -> the number of measured codes its
+    stages came from. Fails when a stage's window matches no measured code."""
+    meas = {int(m): np.asarray(a, dtype=float) for m, a in arrivals.items()}
+    for m, a in meas.items():
+        if a.shape != (STAGES,) or not np.all(np.isfinite(a)):
+            raise MeasureError(f"stage_sum: code {m} needs {STAGES} finite arrivals")
+    if not meas:
+        raise MeasureError("stage_sum: no measured code")
+    prof = {m: _profile(m, nodes) for m in meas}
+    step = {}
+    for m, a in meas.items():
+        s = np.diff(np.concatenate([[0.0], a[:E1 + 1]]))
+        step[m] = np.concatenate([s, a[E1 + 1:] - a[E1]])
+    out, used = {}, {}
+    for c in codes:
+        c = int(c)
+        if c in meas:
+            out[c] = (float(meas[c][E1 + 1]), float(meas[c][E1 + 2]))
+            used[c] = 1
+            continue
+        pc = _profile(c, nodes)
+        tot = np.zeros(STAGES)
+        src = set()
+        for n in range(STAGES):
+            lo, hi = _window(n)
+            cand = [m for m in meas if prof[m][lo:hi + 1] == pc[lo:hi + 1]]
+            if not cand:
+                raise MeasureError(f"stage_sum: no measured code has code {c}'s fins on "
+                                   f"{NODES[lo]}..{NODES[hi]}")
+
+            def reach(m):
+                a = 0
+                while lo - a - 1 >= 0 and prof[m][lo - a - 1] == pc[lo - a - 1]:
+                    a += 1
+                b = 0
+                while hi + b + 1 <= E1 and prof[m][hi + b + 1] == pc[hi + b + 1]:
+                    b += 1
+                return (min(a, b), a + b)
+            best = max(reach(m) for m in cand)
+            cand = [m for m in cand if reach(m) == best]
+            src.update(cand)
+            tot[n] = np.mean([step[m][n] for m in cand])
+        chain = float(np.sum(tot[:E1 + 1]))
+        out[c] = (chain + float(tot[E1 + 1]), chain + float(tot[E1 + 2]))
+        used[c] = len(src)
+    return out, used
+
+
 # ---------------------------------------------------------------- decks
 
 def clock_pwl(name, node, tstop, vdd):
@@ -420,11 +547,15 @@ def sweep_nodes(codes, first):
     return sorted({E1} | {boundary(a, b, first)[0] for a, b in zip(codes[:-1], codes[1:])})
 
 
-def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, cautious=False):
+def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, cautious=False,
+               all_nodes=False):
+    """The sweep's deck; all_nodes: every node of NODES saved (for stage_sum), else
+    sweep_nodes."""
     js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, cautious)
     body = (clock_pwl("Vclk", "ck_src", tstop, None) + code_sources(codes, ts) +
             line_block("0", [f"cs{b}" for b in range(7)]))
-    saves = (["v(ck_0)", "v(i_0)", "v(q_0)"] + [node_vec(n) for n in sweep_nodes(codes, first)] +
+    line = range(len(NODES)) if all_nodes else sweep_nodes(codes, first)
+    saves = (["v(ck_0)", "v(i_0)", "v(q_0)"] + [node_vec(n) for n in line] +
              [f"v(c{b}_0)" for b in range(7)] + [f"v(xdl_0.cb{b})" for b in range(7)])
     return deck_text(f"rx_dline sweep codes {codes[0]}..{codes[-1]}", header_path, netlist_path,
                      body, tstop, saves, "sweep.txt"), saves, js, ts, tstop
@@ -567,12 +698,15 @@ def run_fixed(run_dir, header_path, netlist_path, vdd, code, reuse=False):
 
 
 def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, reuse=False,
-              cautious=False):
+              cautious=False, all_nodes=False):
+    """One sweep transient: (table, worst margins, tstop, failed, arrivals) with per_code's
+    table, margins and failed codes; arrivals: code -> STAGES arrival times (s) of the codes kept
+    (all_nodes only, else empty)."""
     d = os.path.join(run_dir, f"sweep_{tag}")
     os.makedirs(d, exist_ok=True)
     arrival, tq_hi, first, settle = plan_args
     text, saves, js, ts, tstop = sweep_deck(codes, header_path, netlist_path, arrival, tq_hi,
-                                            first, settle, cautious)
+                                            first, settle, cautious, all_nodes)
     with open(os.path.join(d, "sweep.cir"), "w") as f:
         f.write(text)
     with open(os.path.join(d, "plan.json"), "w") as f:
@@ -583,7 +717,14 @@ def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, re
         spice.run(os.path.join(d, "sweep.cir"), d, timeout_s=3000)
     e = measure_file(os.path.join(d, "sweep.txt"), saves, vdd, js[-1])
     table, worst, failed = per_code(e, codes, js, ts, first, vdd, f"sweep {tag}")
-    return table, worst, tstop, failed
+    arr = {}
+    if all_nodes:
+        for c, j in zip(codes, js):
+            if c in table:
+                k = j - 1
+                arr[c] = [float(e[n][k]) for n in range(len(NODES))] + [float(e["i"][k]),
+                                                                         float(e["q"][k])]
+    return table, worst, tstop, failed, arr
 
 
 def settle_estimates(fins, ends):
@@ -624,12 +765,30 @@ def sweep(run_dir, header_path, netlist_path, corner, codes=range(N_CODES), jobs
     return _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse)
 
 
-def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse):
+def table(run_dir, header_path, netlist_path, corner, jobs=2, vdd=None, reuse=False,
+          progress=None):
+    """The characterisation's delay table of all 128 codes at one corner, from fewer runs.
+
+    The fixed-code runs at codes 0 and 127 as in sweep(), then one sweep transient of the codes of
+    structure_codes() (16 here) with every line node saved, and every code's dqs_i and dqs_q
+    delays from stage_sum() (a measured code keeps its own). Returns sweep()'s dict (delay_ps and
+    q_minus_i_by_code_ps for all 128 codes, the figures over them) with measured_codes and, by
+    code, the number of measured codes its stages came from. Against the 128-code sweep at tt, ss,
+    ff and ss with doubled wires: every delay within 0.1 ps (notes/dline-table-from-16-codes.md)."""
+    if vdd is None:
+        vdd = float(spice.corner(corner)["vdd"])
+    return _sweep(run_dir, header_path, netlist_path, corner, list(range(N_CODES)), jobs, vdd,
+                  reuse, structure=True)
+
+
+def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, structure=False):
     t0 = time.time()
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     if len(codes) < 2 or any(b - a != 1 for a, b in zip(codes, codes[1:])) or \
             codes[0] < 0 or codes[-1] > N_CODES - 1:
         raise MeasureError("codes must be 2 or more consecutive codes in 0..127")
+    if structure and codes != list(range(N_CODES)):
+        raise MeasureError("the table from fewer codes is made for all 128 codes")
     run_dir, header_path, netlist_path = (os.path.abspath(x) for x in
                                           (run_dir, header_path, netlist_path))
     os.makedirs(run_dir, exist_ok=True)
@@ -641,9 +800,13 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse):
                            [0, N_CODES - 1]))
         settle = settle_estimates(fins, ends)
         plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes), ends[1]["q"], first, settle)
-        parts = split(codes, min(jobs, SWEEP_RANGES), plan_args)
+        if structure:
+            parts = [structure_codes(nodes)]
+        else:
+            parts = split(codes, min(jobs, SWEEP_RANGES), plan_args)
         res = list(ex.map(lambda a: run_sweep(run_dir, header_path, netlist_path, vdd, a[1],
-                                              plan_args, str(a[0]), reuse),
+                                              plan_args, str(a[0]), reuse,
+                                              all_nodes=structure),
                           enumerate(parts)))
         # codes whose window failed its check: once more, each held longer (cautious plan)
         redo = sorted(c for r in res for c, _ in r[3])
@@ -651,7 +814,8 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse):
         if redo:
             rparts = [redo[i::jobs] for i in range(jobs) if redo[i::jobs]]
             rres = list(ex.map(lambda a: run_sweep(run_dir, header_path, netlist_path, vdd, a[1],
-                                                   plan_args, f"repair{a[0]}", reuse, True),
+                                                   plan_args, f"repair{a[0]}", reuse, True,
+                                                   structure),
                                enumerate(rparts)))
             still = [why for r in rres for _, why in r[3]]
             if still:
@@ -659,19 +823,27 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse):
             res += rres
             repaired = redo
     table = {}
-    for tab, _, _, _ in res:
+    for tab, _, _, _, _ in res:
         table.update(tab)
-    missing = [c for c in codes if c not in table]
+    want = parts[0] if structure else codes
+    missing = [c for c in want if c not in table]
     if missing:
         raise MeasureError(f"no figure for codes {missing[:5]}")
-    delay = [table[c][0] for c in codes]
-    qmi = [table[c][1] for c in codes]
     for fx in ends:
         if fx["code"] in table:
             dev = table[fx["code"]][0] - fx["delay_ps"]
             if abs(dev) > FIXED_TOL_PS:
                 raise MeasureError(f"sweep and fixed-code run differ by {dev:.3f} ps at code "
                                    f"{fx['code']}")
+    measured = sorted(table)
+    if structure:
+        arr = {}
+        for r in res:
+            arr.update(r[4])
+        pred, used = stage_sum(arr, nodes, codes)
+        table = {c: (pred[c][0] * 1e12, (pred[c][1] - pred[c][0]) * 1e12) for c in codes}
+    delay = [table[c][0] for c in codes]
+    qmi = [table[c][1] for c in codes]
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     out = {"corner": corner, "codes": codes, "delay_ps": delay,
            "measured": "dqs_i rising vdd/2 crossing minus the causing clk rising vdd/2 crossing "
@@ -683,14 +855,19 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse):
                                                            "q_minus_i_ps")} for fx in ends],
            "fixed_minus_sweep_ps": {str(fx["code"]): fx["delay_ps"] - table[fx["code"]][0]
                                     for fx in ends if fx["code"] in table},
-           "window_margin_ps": {"after_e1": min(w["after_e1"] for _, w, _, _ in res) * 1e12,
-                                "before_edge": min(w["before_edge"] for _, w, _, _ in res) * 1e12},
+           "window_margin_ps": {"after_e1": min(r[1]["after_e1"] for r in res) * 1e12,
+                                "before_edge": min(r[1]["before_edge"] for r in res) * 1e12},
            "repaired_codes": repaired,
            "ranges": [[p[0], p[-1]] for p in parts],
            "cpu_s": (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime),
            "wall_s": time.time() - t0,
            "sim_ns": [r[2] * 1e9 for r in res],
            "source": f"transistors: catrak.dline, corner {corner}"}
+    if structure:
+        out["measured"] = ("as sweep()'s, at the measured codes; every other code's delay a sum "
+                           "of their stage delays (catrak.dline.stage_sum)")
+        out["measured_codes"] = measured
+        out["stage_sources_by_code"] = [used[c] for c in codes]
     out.update(figures(delay))
     with open(os.path.join(run_dir, "dline.json"), "w") as f:
         json.dump(out, f, indent=1)

@@ -291,11 +291,12 @@ def test_cost_by_part_sums_each_first_folder(tmp_path):
                           "tran_iterations": 90, "tran_points": 50}],
             os.path.join("pcpd", "main"): [
                 {"deck": "pilot.cir", "analysis_s": 1.5, "iterations": 10, "tran_iterations": 10,
-                 "tran_points": 5},
+                 "tran_points": 5, "dev_iterations": 500},
                 {"deck": "main.cir", "analysis_s": 20.0, "iterations": 200,
-                 "tran_iterations": 200, "tran_points": 70}],
+                 "tran_iterations": 200, "tran_points": 70, "dev_iterations": 12000}],
             os.path.join("pcpd", "mc"): [{"deck": "mc.cir", "analysis_s": 8.0, "iterations": 30,
-                                          "tran_iterations": 30, "tran_points": 9}]}
+                                          "tran_iterations": 30, "tran_points": 9,
+                                          "dev_iterations": 27000}]}
     for d, rows in recs.items():
         os.makedirs(tmp_path / d)
         (tmp_path / d / "spice_runs.jsonl").write_text(
@@ -303,8 +304,9 @@ def test_cost_by_part_sums_each_first_folder(tmp_path):
     c = C.cost_by_part(str(tmp_path))
     assert sorted(c) == ["front_v0", "pcpd"]
     assert c["pcpd"] == {"runs": 3, "cpu_s": None, "analysis_s": 29.5, "iterations": 240,
-                         "tran_iterations": 240, "tran_points": 84}
+                         "tran_iterations": 240, "tran_points": 84, "dev_iterations": 39500}
     assert c["front_v0"]["tran_points"] == 50
+    assert c["front_v0"]["dev_iterations"] is None      # a record without its devices
 
 
 def test_deck_keys_leave_out_the_supply_strobe_deck_only_when_asked():
@@ -562,3 +564,35 @@ def test_analyse_ser_checks_the_bits():
     bad = dict(job, words=[[1 - b for b in w] for w in words])
     with pytest.raises(C.CharError, match="dout"):
         C.analyse_ser({"t": t, "v(clk6g)": clk, "v(dout)": v}, bad, tx0)
+
+
+# ---- the delay line's part: catrak.dline.table, its figures into fit.json
+
+def test_dline_part_is_the_table_from_fewer_codes(tmp_path, monkeypatch):
+    from catrak import dline
+    assert C.PARTS["dline"] == ("dline", "table") and C.missing_parts(["dline"]) == []
+    seen = {}
+
+    def fake_table(run_dir, header_path, netlist_path, corner, **kw):
+        seen.update(kw, corner=corner)
+        d = [140.0 + 1.5 * c for c in range(128)]
+        d[90] += 0.7                                      # one step of 2.2 ps, the next 0.8
+        return {"delay_ps": d, "q_minus_i_ps": 42.0, "step_max_ps": 2.2}
+    monkeypatch.setattr(dline, "table", fake_table)
+    h = tmp_path / "h.spice"
+    h.write_text("* tt\n.include x.pm\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n"
+                 ".param sigvt1=0.03\n")
+    (tmp_path / "n.spice").write_text("* no cells: the part is a stand-in\n")
+    fit = C.characterise(str(tmp_path / "run"), str(h), str(tmp_path / "n.spice"), "tt", jobs=1,
+                         parts=["dline"], out_name="fit_partial.json")
+    assert seen == {"jobs": 1, "corner": "tt"}
+    assert fit["dline"]["delay_ps"][90] == pytest.approx(275.7)
+    assert fit["dline"]["step_max_ps"] == pytest.approx(2.2)
+    assert fit["dline"]["q_minus_i_ps"] == pytest.approx(42.0)
+
+    def short_table(*a, **kw):
+        return {"delay_ps": [1.0] * 127, "q_minus_i_ps": 42.0, "step_max_ps": 2.2}
+    monkeypatch.setattr(dline, "table", short_table)
+    with pytest.raises(C.CharError, match="dline.delay_ps"):
+        C.characterise(str(tmp_path / "run2"), str(h), str(tmp_path / "n.spice"), "tt", jobs=1,
+                       parts=["dline"], out_name="fit_partial.json")

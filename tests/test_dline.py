@@ -323,3 +323,86 @@ Nci6_n cb6 code6 VSS VSS nmos_lvt nfin=1 l=21n
         dline.unit_map(str(net))
     with pytest.raises(dline.MeasureError):
         dline.unit_map(str(tmp_path / "missing.sp"))
+
+
+# ---- the table from fewer codes (structure_codes, stage_sum)
+
+def test_enabled_fins_known_codes():
+    nodes = placement()
+    u = dline.enabled_fins(0, nodes)
+    assert u[0] == -1 and u[dline.E1] == -1 and u[1:33] == [0] * 32
+    assert dline.enabled_fins(127, nodes)[1:33] == [4] * 31 + [3]
+    u = dline.enabled_fins(64 + 16 + 1, nodes)         # bit 6 everywhere, bit 4 d1..d16, bit 0 d31
+    assert u[1:17] == [3] * 16 and u[17:31] == [2] * 14 and u[31] == 3 and u[32] == 2
+
+
+def test_structure_codes_of_the_cell_and_of_swapped_bits():
+    assert dline.structure_codes(placement()) == [0, 10, 21, 31, 63, 53, 42, 32,
+                                                  64, 74, 85, 95, 127, 117, 106, 96]
+    # bits 2 and 3 placed the other way round along the line: the alternating codes follow the
+    # line's order (4, 2, 3, 1, 0), not the bits' order
+    nodes = placement()
+    nodes[3], nodes[2] = {n: 1 for n in range(25, 29)}, {n: 1 for n in range(17, 25)}
+    codes = dline.structure_codes(nodes)
+    assert codes[:4] == [0, 0b01010 ^ 0b01100, 0b10101 ^ 0b01100, 31]
+    with pytest.raises(dline.MeasureError):
+        dline.structure_codes({b: {} for b in range(7)})
+
+
+def synthetic_arrivals(code, nodes, far=0.0):
+    """Arrivals (s) of a line whose stage delays are a known function of each stage's window:
+    4 ps + 1 ps a fin on its node + 0.3 ps a fin on the node before + 0.05 ps x both on odd
+    nodes + 0.02 ps a fin two nodes before (+ `far` ps a fin three nodes before, outside the
+    window); dqs_i 30 ps + 0.2 ps a fin on d32 after e1, dqs_q 40 ps more."""
+    u = [max(x, 0) for x in dline.enabled_fins(code, nodes)]
+    a, t = [], 0.0
+    for n in range(len(dline.NODES)):
+        e = [u[n - k] if n - k >= 0 else 0 for k in range(4)]
+        t += (4 + e[0] + 0.3 * e[1] + 0.05 * e[0] * e[1] * (n % 2) + 0.02 * e[2] +
+              far * e[3]) * 1e-12
+        a.append(t)
+    i = t + (30 + 0.2 * u[32] + 0.1 * u[31]) * 1e-12
+    return a + [i, i + (40 + 0.1 * u[32]) * 1e-12]
+
+
+def test_stage_sum_known_answer_from_16_codes():
+    nodes = placement()
+    meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes)}
+    pred, used = dline.stage_sum(meas, nodes)
+    assert sorted(pred) == list(range(128))
+    for c in range(128):
+        want = synthetic_arrivals(c, nodes)
+        assert pred[c][0] == pytest.approx(want[-2], abs=1e-18)
+        assert pred[c][1] == pytest.approx(want[-1], abs=1e-18)
+    assert used[21] == 1 and used[5] >= 2
+    # a dependence beyond the window is not in the sums: the table moves
+    far = {c: synthetic_arrivals(c, nodes, far=0.5) for c in meas}
+    pf, _ = dline.stage_sum(far, nodes)
+    assert max(abs(pf[c][0] - synthetic_arrivals(c, nodes, far=0.5)[-2])
+               for c in range(128)) > 0.2e-12
+
+
+def test_stage_sum_measured_codes_keep_their_own():
+    nodes = placement()
+    meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes)}
+    meas[10] = list(np.array(meas[10]) + 1e-12)       # one code 1 ps late everywhere
+    pred, _ = dline.stage_sum(meas, nodes, codes=[10, 21])
+    assert pred[10][0] == pytest.approx(synthetic_arrivals(10, nodes)[-2] + 1e-12, abs=1e-18)
+    assert pred[21][0] == pytest.approx(synthetic_arrivals(21, nodes)[-2], abs=1e-18)
+
+
+def test_stage_sum_fails_without_a_matching_code_or_on_bad_input():
+    nodes = placement()
+    meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes)}
+    short = {c: a for c, a in meas.items() if c != 21}   # no code with bit 4 set and bit 3 clear
+    with pytest.raises(dline.MeasureError):
+        dline.stage_sum(short, nodes)
+    bad = dict(meas)
+    bad[10] = meas[10][:-1]
+    with pytest.raises(dline.MeasureError):
+        dline.stage_sum(bad, nodes)
+    bad[10] = meas[10][:-1] + [float("nan")]
+    with pytest.raises(dline.MeasureError):
+        dline.stage_sum(bad, nodes)
+    with pytest.raises(dline.MeasureError):
+        dline.stage_sum({}, nodes)

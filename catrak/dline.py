@@ -72,9 +72,13 @@ SET_TOL = 0.05              # a code line counts as settled within 5 % of vdd of
                             # of an enabled bit bounces by up to 3 % as the edges pass its PMOS)
 SETTLE_STAGES = 4.0         # planned settle time of a bit's lines, in line stages at code 0 ...
 SETTLE_PER_FIN = 0.45       # ... plus this many stages per fin on cb<b>
-FIRST_EDGE = 6              # a range's first code is measured at clk edge 6 (settled from DC)
+FIRST_EDGE = 6              # a range's first code is measured at clk edge 6 at the latest ...
+FIRST_TOL_PS = 0.02         # ... or from the first edge (2 or later) from which both fixed-code
+                            # runs' dqs_i delays stay this close to their edge 6 (settled from DC)
 FIXED_EDGES = (4, 5, 6)     # fixed-code runs measure these edges; edge 6 is the figure
-FIXED_TAIL = 0.85e-9        # fixed-code runs end this long after clk edge 6
+FIXED_TAIL = 0.85e-9        # the fixed-code run at code 127 ends this long after clk edge 6,
+FIXED_TAIL_0 = 0.4e-9       # the one at code 0 this long (their edge 6 reaches dqs_q 742 and
+                            # 308 ps after clk edge 6 at ss with doubled wires, 386 and 185 at tt)
 FIXED_TOL_PS = 0.1          # sweep vs fixed-code run at codes 0 and 127
 SETTLE_TOL_PS = 0.1         # fixed-code run: edge 6 minus edge 5
 N_CODES = 128
@@ -447,7 +451,7 @@ def deck_text(title, header_path, netlist_path, body, tstop, saves, data_file):
 def fixed_deck(code, header_path, netlist_path):
     """One line at a static code, clock edges up to FIXED_EDGES[-1] and their outputs."""
     nodes = ["hi" if (code >> b) & 1 else "0" for b in range(7)]
-    tstop = clk_edge_time(FIXED_EDGES[-1]) + FIXED_TAIL
+    tstop = clk_edge_time(FIXED_EDGES[-1]) + (FIXED_TAIL_0 if code == 0 else FIXED_TAIL)
     body = ("Vcode hi 0 {vdd}\n" + clock_pwl("Vclk", "ck_src", tstop, None) +
             line_block("0", nodes))
     saves = ["v(ck_0)", "v(i_0)", "v(q_0)"] + [node_vec(n) for n in range(len(NODES))]
@@ -497,7 +501,7 @@ class Arrival:
         return EPS * np.abs(self.tau(c) - self.lo) + EPS_ABS
 
 
-def plan(codes, arrival, tq_hi, first, settle, cautious=False):
+def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=False):
     """When each code of a sweep is switched and which clk edge measures it.
 
     arrival: an Arrival; tq_hi: clk edge to dqs_q at code 127; first[b]: the first chain node
@@ -506,10 +510,13 @@ def plan(codes, arrival, tq_hi, first, settle, cautious=False):
     edge has passed e1 (+ GAP) and early enough that its lines have settled (+ GAP) before its
     own edge js[n] reaches the node before the first node that the switch changes; each code is
     held the fewest whole periods that allow this. cautious: CAUTION times the allowances, the
-    margins and the settle times (for codes whose first window failed its check).
+    margins and the settle times (for codes whose first window failed its check). The first code
+    is measured at clk edge first_edge (first_edge_from()).
     Returns (js, ts, tstop)."""
     k = CAUTION if cautious else 1.0
-    js, ts = [FIRST_EDGE], [0.0]
+    if not 2 <= int(first_edge) <= FIRST_EDGE:
+        raise MeasureError(f"first edge {first_edge}: not in 2..{FIRST_EDGE}")
+    js, ts = [int(first_edge)], [0.0]
     for prev, c in zip(codes[:-1], codes[1:]):
         f, ch = boundary(prev, c, first)
         lo = (clk_edge_time(js[-1]) + arrival.tau(prev)[E1] + k * arrival.err(prev)[E1] +
@@ -547,11 +554,11 @@ def sweep_nodes(codes, first):
     return sorted({E1} | {boundary(a, b, first)[0] for a, b in zip(codes[:-1], codes[1:])})
 
 
-def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, cautious=False,
-               all_nodes=False):
+def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, first_edge,
+               cautious=False, all_nodes=False):
     """The sweep's deck; all_nodes: every node of NODES saved (for stage_sum), else
     sweep_nodes."""
-    js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, cautious)
+    js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, first_edge, cautious)
     body = (clock_pwl("Vclk", "ck_src", tstop, None) + code_sources(codes, ts) +
             line_block("0", [f"cs{b}" for b in range(7)]))
     line = range(len(NODES)) if all_nodes else sweep_nodes(codes, first)
@@ -691,7 +698,9 @@ def run_fixed(run_dir, header_path, netlist_path, vdd, code, reuse=False):
     if abs(di[-1] - di[-2]) > SETTLE_TOL_PS:
         raise MeasureError(f"fixed code {code}: dqs_i delay not settled by edge {FIXED_EDGES[-1]} "
                            f"({di[-2]:.3f} then {di[-1]:.3f} ps)")
+    d_all = e["i"][:FIXED_EDGES[-1]] * 1e12
     return {"code": code, "delay_ps": float(di[-1]), "edges_ps": [float(x) for x in di],
+            "settled_edge": settled_edge(d_all),
             "q_minus_i_ps": float((e["q"][k[-1]] - e["i"][k[-1]]) * 1e12),
             "tau": [float(e[n][k[-1]]) for n in range(len(NODES))],
             "q": float(e["q"][k[-1]])}
@@ -704,9 +713,9 @@ def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, re
     (all_nodes only, else empty)."""
     d = os.path.join(run_dir, f"sweep_{tag}")
     os.makedirs(d, exist_ok=True)
-    arrival, tq_hi, first, settle = plan_args
+    arrival, tq_hi, first, settle, first_edge = plan_args
     text, saves, js, ts, tstop = sweep_deck(codes, header_path, netlist_path, arrival, tq_hi,
-                                            first, settle, cautious, all_nodes)
+                                            first, settle, first_edge, cautious, all_nodes)
     with open(os.path.join(d, "sweep.cir"), "w") as f:
         f.write(text)
     with open(os.path.join(d, "plan.json"), "w") as f:
@@ -725,6 +734,24 @@ def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, re
                 arr[c] = [float(e[n][k]) for n in range(len(NODES))] + [float(e["i"][k]),
                                                                          float(e["q"][k])]
     return table, worst, tstop, failed, arr
+
+
+def settled_edge(delay_ps):
+    """The first clk edge (2 or later) from which every dqs_i delay of a fixed-code run
+    (delay_ps[j - 1]: edge j, up to FIXED_EDGES[-1]) lies within FIRST_TOL_PS of the last."""
+    d = np.asarray(delay_ps, dtype=float)
+    if d.ndim != 1 or d.size != FIXED_EDGES[-1] or not np.all(np.isfinite(d)):
+        raise MeasureError(f"settled_edge: {FIXED_EDGES[-1]} finite delays wanted")
+    j = d.size
+    while j > 2 and abs(d[j - 2] - d[-1]) <= FIRST_TOL_PS:
+        j -= 1
+    return j
+
+
+def first_edge_from(ends):
+    """The clk edge a sweep's first code is measured at: the latest settled_edge of the fixed-code
+    runs (the first code of a range lies between their codes), at most FIRST_EDGE."""
+    return min(FIRST_EDGE, max(int(fx["settled_edge"]) for fx in ends))
 
 
 def settle_estimates(fins, ends):
@@ -799,7 +826,8 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
         ends = list(ex.map(lambda c: run_fixed(run_dir, header_path, netlist_path, vdd, c, reuse),
                            [0, N_CODES - 1]))
         settle = settle_estimates(fins, ends)
-        plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes), ends[1]["q"], first, settle)
+        plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes), ends[1]["q"], first, settle,
+                     first_edge_from(ends))
         if structure:
             parts = [structure_codes(nodes)]
         else:
@@ -852,7 +880,9 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
            "q_minus_i_min_ps": float(np.min(qmi)), "q_minus_i_max_ps": float(np.max(qmi)),
            "q_minus_i_by_code_ps": qmi,
            "fixed": [{k: v for k, v in fx.items() if k in ("code", "delay_ps", "edges_ps",
-                                                           "q_minus_i_ps")} for fx in ends],
+                                                           "q_minus_i_ps", "settled_edge")}
+                     for fx in ends],
+           "first_edge": plan_args[4],
            "fixed_minus_sweep_ps": {str(fx["code"]): fx["delay_ps"] - table[fx["code"]][0]
                                     for fx in ends if fx["code"] in table},
            "window_margin_ps": {"after_e1": min(r[1]["after_e1"] for r in res) * 1e12,

@@ -406,3 +406,54 @@ def test_stage_sum_fails_without_a_matching_code_or_on_bad_input():
         dline.stage_sum(bad, nodes)
     with pytest.raises(dline.MeasureError):
         dline.stage_sum({}, nodes)
+
+
+# ---- the first edge and the fixed-code runs' length
+
+def test_settled_edge_known_runs():
+    # tt's fixed-code runs at codes 0 and 127 (ps, edges 1..6)
+    assert dline.settled_edge([143.331, 143.320, 143.320, 143.320, 143.320, 143.320]) == 2
+    assert dline.settled_edge([343.866, 343.897, 343.865, 343.876, 343.875, 343.875]) == 3
+    # ss with doubled wires at code 127: edge 4 is 0.047 ps off
+    assert dline.settled_edge([683.526, 666.869, 672.334, 672.501, 672.438, 672.454]) == 5
+    # an edge off after settled ones counts: the settled stretch must reach edge 6
+    assert dline.settled_edge([100.0, 100.0, 100.0, 100.5, 100.0, 100.0]) == 5
+    assert dline.settled_edge([100.0, 100.0, 100.0, 100.0, 100.3, 100.0]) == 6
+    with pytest.raises(dline.MeasureError):
+        dline.settled_edge([100.0] * 5)
+    with pytest.raises(dline.MeasureError):
+        dline.settled_edge([100.0] * 5 + [float("nan")])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_edge_is_the_later_of_the_two_runs(order):
+    ends = [{"settled_edge": 2}, {"settled_edge": 5}][::order]
+    assert dline.first_edge_from(ends) == 5
+    assert dline.first_edge_from([{"settled_edge": 9}]) == dline.FIRST_EDGE
+
+
+def test_plan_from_an_earlier_first_edge():
+    codes = list(range(10))
+    tau_lo = np.arange(34) * 4e-12 + 4e-12
+    arr = dline.Arrival(tau_lo, tau_lo + np.arange(34) * 6e-12, placement())
+    settle = {b: 10e-12 * (b + 1) for b in range(7)}
+    js6, ts6, stop6 = dline.plan(codes, arr, 560e-12, FIRST, settle)
+    js3, ts3, stop3 = dline.plan(codes, arr, 560e-12, FIRST, settle, first_edge=3)
+    assert js3[0] == 3 and js6[0] == 6
+    assert np.diff(js3).tolist() == np.diff(js6).tolist()     # the same holds, 3 periods earlier
+    assert np.array(ts3[1:]) == pytest.approx(np.array(ts6[1:]) - 3 * T, abs=1e-15)
+    assert stop3 == pytest.approx(stop6 - 3 * T, abs=1e-15)
+    for bad in (1, 7):
+        with pytest.raises(dline.MeasureError):
+            dline.plan(codes, arr, 560e-12, FIRST, settle, first_edge=bad)
+
+
+def test_fixed_decks_end_after_their_own_last_arrival(tmp_path):
+    h, n = tmp_path / "h.spice", tmp_path / "n.sp"
+    _, _, stop0 = dline.fixed_deck(0, str(h), str(n))
+    _, _, stop127 = dline.fixed_deck(127, str(h), str(n))
+    edge6 = dline.clk_edge_time(6)
+    assert stop0 == pytest.approx(edge6 + dline.FIXED_TAIL_0)
+    assert stop127 == pytest.approx(edge6 + dline.FIXED_TAIL)
+    # ss with doubled wires: edge 6 reached dqs_q 308 ps (code 0) and 742 ps (code 127) after
+    assert stop0 - edge6 > 308e-12 + 60e-12 and stop127 - edge6 > 742e-12 + 60e-12

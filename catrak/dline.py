@@ -21,8 +21,14 @@ codes; its spread is printed too).
 How (fast): two steps, each on at most `jobs` ngspice at a time.
  1. Fixed-code runs at codes 0 and 127 (one line each, static codes, clock edges 4 to 6, edge 6
     is the figure; edge 5 must agree within SETTLE_TOL_PS): the delays and each edge's arrival
-    at every node of the line (c0, d1..d32, e1) at the two ends of the range.
+    at every node of the line (c0, d1..d32, e1) at the two ends of the range. Each ends after its
+    own last arrival (FIXED_TAIL at code 127, FIXED_TAIL_0 at code 0, both sized for ss with
+    doubled wires), and each gives the first clk edge from which its delays are settled within
+    FIRST_TOL_PS (settled_edge).
  2. The sweep: the codes split into min(jobs, SWEEP_RANGES) contiguous ranges, one transient each.
+    A range's first code is held from the DC state and measured at the later of the two fixed
+    runs' settled edges (first_edge_from: edge 3 at tt, 4 ss, 2 ff, 5 ss with doubled wires,
+    at most FIRST_EDGE).
     In a transient the code steps up by one at a time; each code is held a whole number of clock
     periods. One rising edge a code is measured. Its code switches after the previous code's
     measured edge has passed e1 (the node after the last chain node), and the switched bits' lines
@@ -37,6 +43,14 @@ How (fast): two steps, each on at most `jobs` ngspice at a time.
  FIXED_TOL_PS, else the run fails. Scratch runs against fixed-code runs at 14 codes (tt, ss)
  agreed within 0.043 ps (notes/rx_dline-code-sweep.md). Time step 1 ps, as every ASAP7 deck
  here (a 0.5 ps step gave 0.36 % shorter delays at code 1, tt).
+
+The characterisation's table (table(), catrak.characterise's dline part): the same fixed-code
+runs, then one sweep of the 16 codes of structure_codes() (each setting of bits 5 and 6, whose
+units sit on every node, with bits 4..0 clear, alternating both ways along the line, and set)
+with every line node saved, and every other code's delays as sums of the measured codes' stage
+delays (stage_sum: a stage's delay follows the enabled fins on its node and the two nodes before
+it). Against this bench's 128-code sweep: within 0.1 ps at every code at tt, ss, ff and ss with
+doubled wires (notes/dline-table-from-16-codes.md). The dline bench itself measures every code.
 
 Prints `name = number` lines: step_max_ps, step_min_ps, range_ps, reversals, q_minus_i_ps and
 more; writes dline.json (the delay table and the figures) in the run folder. Exits non-zero when a

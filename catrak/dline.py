@@ -143,13 +143,14 @@ def edges(t, v, vdd, rising=True, lo=0.2, hi=0.8):
     return np.array(out)
 
 
-def pair(t_in, t_out, period, what="edge"):
+def pair(t_in, t_out, period, what="edge", jumps=True):
     """Delays t_out[j] - t_in[j] of the j-th output edge after the j-th input edge.
 
     Fails when there are more output edges than input edges or when consecutive delays differ by
     half a period or more: a lost edge makes two output edges two periods apart (a jump of a
     period), an added one splits a period in two (one part at most half a period). Edges that
-    pass the line while its code switches may move by tens of ps; that is no failure here."""
+    pass the line while its code switches may move by tens of ps; that is no failure here.
+    jumps=False leaves out the check of consecutive delays."""
     t_in = np.asarray(t_in, dtype=float)
     t_out = np.asarray(t_out, dtype=float)
     if t_out.size == 0:
@@ -159,7 +160,7 @@ def pair(t_in, t_out, period, what="edge"):
     d = t_out - t_in[:t_out.size]
     if np.any(d <= 0):
         raise MeasureError(f"{what}: an output edge before its input edge")
-    jumps = np.abs(np.diff(d))
+    jumps = np.abs(np.diff(d)) if jumps else np.zeros(0)
     if jumps.size and jumps.max() >= period / 2:
         k = int(np.argmax(jumps))
         raise MeasureError(f"{what}: delay jumps by {jumps[k] * 1e12:.1f} ps at edge {k + 2}: "
@@ -515,7 +516,8 @@ class Arrival:
         return EPS * np.abs(self.tau(c) - self.lo) + EPS_ABS
 
 
-def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=False):
+def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=False,
+         clean_before=False):
     """When each code of a sweep is switched and which clk edge measures it.
 
     arrival: an Arrival; tq_hi: clk edge to dqs_q at code 127; first[b]: the first chain node
@@ -525,7 +527,12 @@ def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=F
     own edge js[n] reaches the node before the first node that the switch changes; each code is
     held the fewest whole periods that allow this. cautious: CAUTION times the allowances, the
     margins and the settle times (for codes whose first window failed its check). The first code
-    is measured at clk edge first_edge (first_edge_from()).
+    is measured at clk edge first_edge (first_edge_from()). clean_before: a code held two periods
+    or more (so that edges are inside the line while it switches) is measured one period later,
+    at the second edge that enters after its lines settled, so that the edge before the measured
+    one is no edge moved by the switch (table()'s sweep, whose steps change many units at once:
+    at ss with doubled wires code 127 after such a step came out 0.43 ps late, against 0.02 ps
+    for a step of one code).
     Returns (js, ts, tstop)."""
     k = CAUTION if cautious else 1.0
     if not 2 <= int(first_edge) <= FIRST_EDGE:
@@ -542,8 +549,8 @@ def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=F
                 break
         else:
             raise MeasureError(f"no switch time for code {c} within {MAX_HOLD} periods")
-        js.append(js[-1] + p)
         ts.append((lo + hi) / 2)
+        js.append(js[-1] + p + (1 if clean_before and p > 1 else 0))
     tstop = clk_edge_time(js[-1]) + tq_hi * 1.1 + 60e-12
     return js, ts, tstop
 
@@ -570,9 +577,10 @@ def sweep_nodes(codes, first):
 
 def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, first_edge,
                cautious=False, all_nodes=False):
-    """The sweep's deck; all_nodes: every node of NODES saved (for stage_sum), else
-    sweep_nodes."""
-    js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, first_edge, cautious)
+    """The sweep's deck; all_nodes (table()'s sweep): every node of NODES saved (for stage_sum),
+    else sweep_nodes, and the plan's clean_before."""
+    js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, first_edge, cautious,
+                         clean_before=all_nodes)
     body = (clock_pwl("Vclk", "ck_src", tstop, None) + code_sources(codes, ts) +
             line_block("0", [f"cs{b}" for b in range(7)]))
     line = range(len(NODES)) if all_nodes else sweep_nodes(codes, first)
@@ -584,27 +592,78 @@ def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, 
 
 # ---------------------------------------------------------------- measuring
 
-def measure_file(path, saves, vdd, want):
+def measure_file(path, saves, vdd, want, jumps=True):
     """analyse() of a wrdata file (fails when it is missing, garbled or lacks a vector)."""
-    return analyse(spice.read_wrdata(path, saves), vdd, want)
+    return analyse(spice.read_wrdata(path, saves), vdd, want, jumps)
 
 
-def analyse(data, vdd, want):
+def analyse(data, vdd, want, jumps=True):
     """Edge times from one line's wrdata columns: clk rising (s, key 'ck') and, paired with
     them, the delays (s) to dqs_i ('i') and dqs_q ('q') rising and to each saved line node
     (key: its index in NODES; rising or falling as node_rises says). Fails with fewer than
-    `want` clk edges or a lost or added edge."""
+    `want` clk edges or a lost or added edge. jumps=False: no check of consecutive delays
+    (pair()), and the output edges' own times kept under 'out' (for pair_expected)."""
     t = data["time"]
     ck = edges(t, data["v(ck_0)"], vdd, True)
     if ck.size < want:
         raise MeasureError(f"{ck.size} clk edges, {want} wanted")
     out = {"ck": ck, "t": t, "data": data}
-    out["i"] = pair(ck, edges(t, data["v(i_0)"], vdd, True), T6, "dqs_i")
-    out["q"] = pair(ck, edges(t, data["v(q_0)"], vdd, True), T6, "dqs_q")
+    raw = {"i": edges(t, data["v(i_0)"], vdd, True), "q": edges(t, data["v(q_0)"], vdd, True)}
     for n in range(len(NODES)):
         v = node_vec(n)
         if v in data:
-            out[n] = pair(ck, edges(t, data[v], vdd, node_rises(n)), T6, NODES[n])
+            raw[n] = edges(t, data[v], vdd, node_rises(n))
+    for name, t_out in raw.items():
+        out[name] = pair(ck, t_out, T6, NODES[name] if isinstance(name, int) else f"dqs_{name}",
+                         jumps)
+    if not jumps:
+        out["out"] = raw
+    return out
+
+
+def expected_delays(arrival, ends, code):
+    """A code's expected delays (s) at every node (Arrival.tau) and at dqs_i and dqs_q (e1's plus
+    the fixed-code runs' mean delay from e1 to each output)."""
+    tau = arrival.tau(code)
+    out = {n: float(tau[n]) for n in range(len(NODES))}
+    out["i"] = float(tau[E1] + np.mean([fx["delay_ps"] * 1e-12 - fx["tau"][E1] for fx in ends]))
+    out["q"] = float(tau[E1] + np.mean([fx["q"] - fx["tau"][E1] for fx in ends]))
+    return out
+
+
+def pair_expected(e, codes, js, expect, what="sweep"):
+    """The measured edges paired by their expected delays, for a sweep whose code steps change
+    many units at once: an edge inside the line while the code switches may then move by more
+    than half a period, or two such pulses may merge at a node (seen at ss with doubled wires,
+    117 -> 106), so the output edges' order no longer tells which clk edge caused them. For each
+    measured edge (code codes[n], clk edge js[n]) and each signal of analyse(..., jumps=False)
+    the output edge nearest to the clk edge plus its expected delay (expect(code):
+    expected_delays) is taken; e[name][js[n] - 1] becomes its delay and every other entry NaN
+    (those edges are never measured). Fails when that edge is a quarter period or more from the
+    expected time (the estimates are a few ps off; an edge lost there, or an estimate that
+    cannot tell the right edge)."""
+    ck = e["ck"]
+    paired = {}
+    for name, t_out in e["out"].items():
+        paired[name] = np.full(ck.size, np.nan)
+    for c, j in zip(codes, js):
+        k = j - 1
+        if k >= ck.size:
+            raise MeasureError(f"{what}: no clk edge {j} for code {c}")
+        want = expect(c)
+        for name, t_out in e["out"].items():
+            where = NODES[name] if isinstance(name, int) else f"dqs_{name}"
+            if t_out.size == 0:
+                raise MeasureError(f"{what}: no {where} edge")
+            t = ck[k] + want[name]
+            i = int(np.argmin(np.abs(t_out - t)))
+            dev = t_out[i] - t
+            if abs(dev) >= T6 / 4:
+                raise MeasureError(f"{what}: code {c}'s edge at {where} is {dev * 1e12:.1f} ps "
+                                   "from its expected time: an edge lost there")
+            paired[name][k] = t_out[i] - ck[k]
+    out = dict(e)
+    out.update(paired)
     return out
 
 
@@ -721,10 +780,11 @@ def run_fixed(run_dir, header_path, netlist_path, vdd, code, reuse=False):
 
 
 def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, reuse=False,
-              cautious=False, all_nodes=False):
+              cautious=False, all_nodes=False, expect=None):
     """One sweep transient: (table, worst margins, tstop, failed, arrivals) with per_code's
     table, margins and failed codes; arrivals: code -> STAGES arrival times (s) of the codes kept
-    (all_nodes only, else empty)."""
+    (all_nodes only, else empty). With expect (a callable: code -> expected_delays), the measured
+    edges are paired by their expected delays (pair_expected) instead of by their order."""
     d = os.path.join(run_dir, f"sweep_{tag}")
     os.makedirs(d, exist_ok=True)
     arrival, tq_hi, first, settle, first_edge = plan_args
@@ -738,7 +798,9 @@ def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, re
         # a guard against a hung run only (CPU seconds, catrak.spice.run): with the whole sign-off
         # on 8 cores its ff sweep has taken over 1500 s of wall time
         spice.run(os.path.join(d, "sweep.cir"), d, timeout_s=3000)
-    e = measure_file(os.path.join(d, "sweep.txt"), saves, vdd, js[-1])
+    e = measure_file(os.path.join(d, "sweep.txt"), saves, vdd, js[-1], jumps=expect is None)
+    if expect is not None:
+        e = pair_expected(e, codes, js, expect, f"sweep {tag}")
     table, worst, failed = per_code(e, codes, js, ts, first, vdd, f"sweep {tag}")
     arr = {}
     if all_nodes:
@@ -842,13 +904,18 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
         settle = settle_estimates(fins, ends)
         plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes), ends[1]["q"], first, settle,
                      first_edge_from(ends))
+        expect = None
         if structure:
             parts = [structure_codes(nodes)]
+            # its steps change up to all the stretch bits at once: an edge inside the line may
+            # move by more than half a period (86.6 ps at ss with doubled wires, 117 -> 106),
+            # so its measured edges are paired by their expected delays
+            expect = lambda c: expected_delays(plan_args[0], ends, c)     # noqa: E731
         else:
             parts = split(codes, min(jobs, SWEEP_RANGES), plan_args)
         res = list(ex.map(lambda a: run_sweep(run_dir, header_path, netlist_path, vdd, a[1],
                                               plan_args, str(a[0]), reuse,
-                                              all_nodes=structure),
+                                              all_nodes=structure, expect=expect),
                           enumerate(parts)))
         # codes whose window failed its check: once more, each held longer (cautious plan)
         redo = sorted(c for r in res for c, _ in r[3])
@@ -857,7 +924,7 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
             rparts = [redo[i::jobs] for i in range(jobs) if redo[i::jobs]]
             rres = list(ex.map(lambda a: run_sweep(run_dir, header_path, netlist_path, vdd, a[1],
                                                    plan_args, f"repair{a[0]}", reuse, True,
-                                                   structure),
+                                                   structure, expect),
                                enumerate(rparts)))
             still = [why for r in rres for _, why in r[3]]
             if still:

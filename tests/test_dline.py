@@ -457,3 +457,46 @@ def test_fixed_decks_end_after_their_own_last_arrival(tmp_path):
     assert stop127 == pytest.approx(edge6 + dline.FIXED_TAIL)
     # ss with doubled wires: edge 6 reached dqs_q 308 ps (code 0) and 742 ps (code 127) after
     assert stop0 - edge6 > 308e-12 + 60e-12 and stop127 - edge6 > 742e-12 + 60e-12
+
+
+# ---- table()'s sweep: measured edges paired by their expected delays, a clean edge before each
+
+def test_pair_expected_survives_a_merged_pulse_and_catches_a_lost_edge():
+    ck = 40e-12 + T * np.arange(10)
+    d = np.full(10, 300e-12)
+    out = ck + d
+    out[4] -= 0.6 * T                       # an edge moved by a switch, more than half a period
+    merged = np.delete(out, 5)              # and the next pulse merged with it at this node
+    e = {"ck": ck, "out": {"i": merged, 3: merged - 200e-12}}
+    expect = lambda c: {"i": 300e-12 + 1e-12 * c, 3: 100e-12}      # noqa: E731
+    got = dline.pair_expected(e, [2, 5], [3, 8], expect)
+    assert got["i"][2] == pytest.approx(300e-12, abs=1e-18)         # clk edge 3
+    assert got["i"][7] == pytest.approx(300e-12, abs=1e-18)         # clk edge 8, after the merge
+    assert got[3][7] == pytest.approx(100e-12, abs=1e-18)
+    assert np.isnan(got["i"][4]) and np.isnan(got["i"][5])
+    # order-based pairing would have taken the next clk edge's output for clk edge 8
+    assert dline.pair(ck, merged, T, jumps=False)[7] == pytest.approx(300e-12 + T, abs=1e-18)
+    # the nearest output edge a quarter period or more from where it is expected: lost there
+    far = lambda c: {"i": 300e-12 - 0.3 * T, 3: 100e-12}          # noqa: E731
+    with pytest.raises(dline.MeasureError):
+        dline.pair_expected(e, [2], [3], far)
+    with pytest.raises(dline.MeasureError):
+        dline.pair_expected(e, [2], [11], expect)                   # no such clk edge
+    with pytest.raises(dline.MeasureError):
+        dline.pair_expected({"ck": ck, "out": {"i": np.array([])}}, [2], [3], expect)
+
+
+def test_plan_clean_before_adds_a_period_to_long_holds_only():
+    codes = list(range(60, 68))
+    tau_lo = np.arange(34) * 4e-12 + 4e-12
+    arr = dline.Arrival(tau_lo, tau_lo + np.arange(34) * 6e-12, placement())
+    settle = {b: 10e-12 * (b + 1) for b in range(7)}
+    js, ts, _ = dline.plan(codes, arr, 560e-12, FIRST, settle)
+    jc, tc, _ = dline.plan(codes, arr, 560e-12, FIRST, settle, clean_before=True)
+    h, hc = np.diff(js), np.diff(jc)
+    assert 1 in h and max(h) >= 2
+    assert hc.tolist() == [x + 1 if x > 1 else x for x in h]
+    # each switch keeps its place after the previous measured edge
+    for n in range(1, len(codes)):
+        assert tc[n] - dline.clk_edge_time(jc[n - 1]) == pytest.approx(
+            ts[n] - dline.clk_edge_time(js[n - 1]), abs=1e-15)

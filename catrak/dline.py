@@ -103,6 +103,7 @@ N_CODES = 128
 # would also cost more: each range simulates its own settling edges (about 8 % of a 64-code
 # range).
 SWEEP_RANGES = 2
+STRUCTURE_SETTLED = 4       # table() sweeps 16 codes where first_edge_from() is at most this
 
 
 class MeasureError(spice.SpiceError):
@@ -516,8 +517,7 @@ class Arrival:
         return EPS * np.abs(self.tau(c) - self.lo) + EPS_ABS
 
 
-def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=False,
-         clean_before=False):
+def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=False):
     """When each code of a sweep is switched and which clk edge measures it.
 
     arrival: an Arrival; tq_hi: clk edge to dqs_q at code 127; first[b]: the first chain node
@@ -527,12 +527,7 @@ def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=F
     own edge js[n] reaches the node before the first node that the switch changes; each code is
     held the fewest whole periods that allow this. cautious: CAUTION times the allowances, the
     margins and the settle times (for codes whose first window failed its check). The first code
-    is measured at clk edge first_edge (first_edge_from()). clean_before: a code held two periods
-    or more (so that edges are inside the line while it switches) is measured one period later,
-    at the second edge that enters after its lines settled, so that the edge before the measured
-    one is no edge moved by the switch (table()'s sweep, whose steps change many units at once:
-    at ss with doubled wires code 127 after such a step came out 0.43 ps late, against 0.02 ps
-    for a step of one code).
+    is measured at clk edge first_edge (first_edge_from()).
     Returns (js, ts, tstop)."""
     k = CAUTION if cautious else 1.0
     if not 2 <= int(first_edge) <= FIRST_EDGE:
@@ -549,8 +544,8 @@ def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=F
                 break
         else:
             raise MeasureError(f"no switch time for code {c} within {MAX_HOLD} periods")
+        js.append(js[-1] + p)
         ts.append((lo + hi) / 2)
-        js.append(js[-1] + p + (1 if clean_before and p > 1 else 0))
     tstop = clk_edge_time(js[-1]) + tq_hi * 1.1 + 60e-12
     return js, ts, tstop
 
@@ -578,9 +573,8 @@ def sweep_nodes(codes, first):
 def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, first_edge,
                cautious=False, all_nodes=False):
     """The sweep's deck; all_nodes (table()'s sweep): every node of NODES saved (for stage_sum),
-    else sweep_nodes, and the plan's clean_before."""
-    js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, first_edge, cautious,
-                         clean_before=all_nodes)
+    else sweep_nodes."""
+    js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, first_edge, cautious)
     body = (clock_pwl("Vclk", "ck_src", tstop, None) + code_sources(codes, ts) +
             line_block("0", [f"cs{b}" for b in range(7)]))
     line = range(len(NODES)) if all_nodes else sweep_nodes(codes, first)
@@ -824,6 +818,14 @@ def settled_edge(delay_ps):
     return j
 
 
+def from_16_codes(first_edge):
+    """Whether table() takes its table from the 16-code sweep: where the fixed-code runs settled
+    by clk edge STRUCTURE_SETTLED (first_edge_from). A line that settles more slowly (ss with
+    doubled wires: from edge 5) still carries a disturbance of the sweep's large steps in its
+    measured edges, and its table is measured at every code."""
+    return int(first_edge) <= STRUCTURE_SETTLED
+
+
 def first_edge_from(ends):
     """The clk edge a sweep's first code is measured at: the latest settled_edge of the fixed-code
     runs (the first code of a range lies between their codes), at most FIRST_EDGE."""
@@ -905,6 +907,12 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
         plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes), ends[1]["q"], first, settle,
                      first_edge_from(ends))
         expect = None
+        asked = structure
+        # a line that settles slowly from a disturbance (the fixed-code runs settled only from
+        # edge STRUCTURE_SETTLED + 1 on: ss with doubled wires, edge 5) keeps the moved edges of
+        # the 16-code sweep's large steps in its next delays (code 127 0.43 ps, then 0.14 ps
+        # late one period later): its table is measured at every code
+        structure = structure and from_16_codes(plan_args[4])
         if structure:
             parts = [structure_codes(nodes)]
             # its steps change up to all the stretch bits at once: an edge inside the line may
@@ -974,6 +982,10 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
            "wall_s": time.time() - t0,
            "sim_ns": [r[2] * 1e9 for r in res],
            "source": f"transistors: catrak.dline, corner {corner}"}
+    out["table_from"] = "16 codes" if structure else "every code"
+    if asked and not structure:
+        out["table_from"] = (f"every code (the fixed-code runs settled from clk edge "
+                             f"{plan_args[4]} on, after edge {STRUCTURE_SETTLED})")
     if structure:
         out["measured"] = ("as sweep()'s, at the measured codes; every other code's delay a sum "
                            "of their stage delays (catrak.dline.stage_sum)")

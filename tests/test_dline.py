@@ -486,17 +486,6 @@ def test_pair_expected_survives_a_merged_pulse_and_catches_a_lost_edge():
         dline.pair_expected({"ck": ck, "out": {"i": np.array([])}}, [2], [3], expect)
 
 
-def test_plan_clean_before_adds_a_period_to_long_holds_only():
-    codes = list(range(60, 68))
-    tau_lo = np.arange(34) * 4e-12 + 4e-12
-    arr = dline.Arrival(tau_lo, tau_lo + np.arange(34) * 6e-12, placement())
-    settle = {b: 10e-12 * (b + 1) for b in range(7)}
-    js, ts, _ = dline.plan(codes, arr, 560e-12, FIRST, settle)
-    jc, tc, _ = dline.plan(codes, arr, 560e-12, FIRST, settle, clean_before=True)
-    h, hc = np.diff(js), np.diff(jc)
-    assert 1 in h and max(h) >= 2
-    assert hc.tolist() == [x + 1 if x > 1 else x for x in h]
-    # each switch keeps its place after the previous measured edge
-    for n in range(1, len(codes)):
-        assert tc[n] - dline.clk_edge_time(jc[n - 1]) == pytest.approx(
-            ts[n] - dline.clk_edge_time(js[n - 1]), abs=1e-15)
+def test_table_from_16_codes_only_where_the_line_settles_by_edge_4():
+    # first_edge_from() of the fixed-code runs: tt 3, ss 4, ff 2, ss with doubled wires 5
+    assert [dline.from_16_codes(j) for j in (2, 3, 4, 5, 6)] == [True, True, True, False, False]

@@ -48,7 +48,8 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
   levels within 1 mV). The strobe deck always starts that way (the delay line's operating point
   does not converge directly).
   The delay line's table (catrak.dline.table: 16 codes swept, the other codes' delays as sums of
-  their stage delays), the sampler's trip table and the detector's figures come from
+  their stage delays; every code swept where the line settles slowly, ss with doubled wires),
+  the sampler's trip table and the detector's figures come from
   catrak.dline.table, catrak.sampler_mc.trip_table and catrak.pcpd.characterise; they run beside
   the decks, and catrak.spice.run holds the whole process to catrak.spice.jobs() ngspice at once.
   Every ngspice run leaves its CPU seconds and ngspice's counts in its folder's spice_runs.jsonl

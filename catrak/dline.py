@@ -49,8 +49,12 @@ runs, then one sweep of the 16 codes of structure_codes() (each setting of bits 
 units sit on every node, with bits 4..0 clear, alternating both ways along the line, and set)
 with every line node saved, and every other code's delays as sums of the measured codes' stage
 delays (stage_sum: a stage's delay follows the enabled fins on its node and the two nodes before
-it). Against this bench's 128-code sweep: within 0.1 ps at every code at tt, ss, ff and ss with
-doubled wires (notes/dline-table-from-16-codes.md). The dline bench itself measures every code.
+it). Its steps change many bits at once, so its measured edges are paired by their expected
+delays (pair_expected). Against the 128-code sweep: within 0.066, 0.090 and 0.099 ps at every
+code at tt, ss and ff. Where the fixed-code runs settle only after clk edge STRUCTURE_SETTLED
+(ss with doubled wires) the large steps' disturbance stays in the measured edges, and the table
+is this bench's sweep of every code (notes/dline-table-from-16-codes.md). The dline bench itself
+measures every code.
 
 Prints `name = number` lines: step_max_ps, step_min_ps, range_ps, reversals, q_minus_i_ps and
 more; writes dline.json (the delay table and the figures) in the run folder. Exits non-zero when a
@@ -877,9 +881,11 @@ def table(run_dir, header_path, netlist_path, corner, jobs=2, vdd=None, reuse=Fa
     The fixed-code runs at codes 0 and 127 as in sweep(), then one sweep transient of the codes of
     structure_codes() (16 here) with every line node saved, and every code's dqs_i and dqs_q
     delays from stage_sum() (a measured code keeps its own). Returns sweep()'s dict (delay_ps and
-    q_minus_i_by_code_ps for all 128 codes, the figures over them) with measured_codes and, by
-    code, the number of measured codes its stages came from. Against the 128-code sweep at tt, ss,
-    ff and ss with doubled wires: every delay within 0.1 ps (notes/dline-table-from-16-codes.md)."""
+    q_minus_i_by_code_ps for all 128 codes, the figures over them) with table_from,
+    measured_codes and, by code, the number of measured codes its stages came from. Against the
+    128-code sweep at tt, ss and ff: every delay within 0.1 ps. Where the fixed-code runs settle
+    only after clk edge STRUCTURE_SETTLED (from_16_codes), sweep()'s table of every code
+    (notes/dline-table-from-16-codes.md)."""
     if vdd is None:
         vdd = float(spice.corner(corner)["vdd"])
     return _sweep(run_dir, header_path, netlist_path, corner, list(range(N_CODES)), jobs, vdd,

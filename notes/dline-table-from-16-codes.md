@@ -83,3 +83,16 @@ Its own cuts (they apply to the table's runs too):
 - A sweep range's first code is measured at the first clk edge (2 or later) from which both
   fixed-code runs' dqs_i delays stay within 0.02 ps of their edge 6 (first_edge_from): edge 3
   at tt, 4 ss, 2 ff, 5 ss with doubled wires, instead of edge 6 everywhere.
+
+`python3 -m catrak.dline --corner C --jobs 2` by hand, against the reference sweep (the same
+decks as the reference characterisation's):
+
+| corner | first edge | Newton iterations | device-iterations | step_max_ps | range_ps | reversals | largest delay difference |
+|---|---:|---:|---:|---|---|---:|---:|
+| tt | 3 | 111,447 (116,867) | 49.59 M (52.01, -4.6 %) | 1.9041 (1.9041) | 200.5449 (200.5449) | 0 | 0.0005 ps (code 69) |
+| ss | 4 | 120,373 (124,157) | 53.57 M (55.25, -3.0 %) | 2.8496 (2.8496) | 317.1930 (317.1930) | 0 | 0.0002 ps (code 70) |
+| ff | 2 | 113,484 (120,679) | 50.50 M (53.70, -6.0 %) | 1.3458 (1.3457) | 132.5196 (132.5196) | 0 | 0.0174 ps (code 67) |
+
+The largest differences sit at the second range's first code, now measured earlier. With
+tests/faults/rx_dline_swapped_bits.patch applied to a copy of the tree, the bench at tt gave 8
+reversals and step_max_ps 8.762 (dline_monotonic and dline_step fail, as before).

@@ -21,8 +21,14 @@ codes; its spread is printed too).
 How (fast): two steps, each on at most `jobs` ngspice at a time.
  1. Fixed-code runs at codes 0 and 127 (one line each, static codes, clock edges 4 to 6, edge 6
     is the figure; edge 5 must agree within SETTLE_TOL_PS): the delays and each edge's arrival
-    at every node of the line (c0, d1..d32, e1) at the two ends of the range.
+    at every node of the line (c0, d1..d32, e1) at the two ends of the range. Each ends after its
+    own last arrival (FIXED_TAIL at code 127, FIXED_TAIL_0 at code 0, both sized for ss with
+    doubled wires), and each gives the first clk edge from which its delays are settled within
+    FIRST_TOL_PS (settled_edge).
  2. The sweep: the codes split into min(jobs, SWEEP_RANGES) contiguous ranges, one transient each.
+    A range's first code is held from the DC state and measured at the later of the two fixed
+    runs' settled edges (first_edge_from: edge 3 at tt, 4 ss, 2 ff, 5 ss with doubled wires,
+    at most FIRST_EDGE).
     In a transient the code steps up by one at a time; each code is held a whole number of clock
     periods. One rising edge a code is measured. Its code switches after the previous code's
     measured edge has passed e1 (the node after the last chain node), and the switched bits' lines
@@ -37,6 +43,18 @@ How (fast): two steps, each on at most `jobs` ngspice at a time.
  FIXED_TOL_PS, else the run fails. Scratch runs against fixed-code runs at 14 codes (tt, ss)
  agreed within 0.043 ps (notes/rx_dline-code-sweep.md). Time step 1 ps, as every ASAP7 deck
  here (a 0.5 ps step gave 0.36 % shorter delays at code 1, tt).
+
+The characterisation's table (table(), catrak.characterise's dline part): the same fixed-code
+runs, then one sweep of the 16 codes of structure_codes() (each setting of bits 5 and 6, whose
+units sit on every node, with bits 4..0 clear, alternating both ways along the line, and set)
+with every line node saved, and every other code's delays as sums of the measured codes' stage
+delays (stage_sum: a stage's delay follows the enabled fins on its node and the two nodes before
+it). Its steps change many bits at once, so its measured edges are paired by their expected
+delays (pair_expected). Against the 128-code sweep: within 0.066, 0.090 and 0.099 ps at every
+code at tt, ss and ff. Where the fixed-code runs settle only after clk edge STRUCTURE_SETTLED
+(ss with doubled wires) the large steps' disturbance stays in the measured edges, and the table
+is this bench's sweep of every code (notes/dline-table-from-16-codes.md). The dline bench itself
+measures every code.
 
 Prints `name = number` lines: step_max_ps, step_min_ps, range_ps, reversals, q_minus_i_ps and
 more; writes dline.json (the delay table and the figures) in the run folder. Exits non-zero when a
@@ -72,9 +90,13 @@ SET_TOL = 0.05              # a code line counts as settled within 5 % of vdd of
                             # of an enabled bit bounces by up to 3 % as the edges pass its PMOS)
 SETTLE_STAGES = 4.0         # planned settle time of a bit's lines, in line stages at code 0 ...
 SETTLE_PER_FIN = 0.45       # ... plus this many stages per fin on cb<b>
-FIRST_EDGE = 6              # a range's first code is measured at clk edge 6 (settled from DC)
+FIRST_EDGE = 6              # a range's first code is measured at clk edge 6 at the latest ...
+FIRST_TOL_PS = 0.02         # ... or from the first edge (2 or later) from which both fixed-code
+                            # runs' dqs_i delays stay this close to their edge 6 (settled from DC)
 FIXED_EDGES = (4, 5, 6)     # fixed-code runs measure these edges; edge 6 is the figure
-FIXED_TAIL = 0.85e-9        # fixed-code runs end this long after clk edge 6
+FIXED_TAIL = 0.85e-9        # the fixed-code run at code 127 ends this long after clk edge 6,
+FIXED_TAIL_0 = 0.4e-9       # the one at code 0 this long (their edge 6 reaches dqs_q 742 and
+                            # 308 ps after clk edge 6 at ss with doubled wires, 386 and 185 at tt)
 FIXED_TOL_PS = 0.1          # sweep vs fixed-code run at codes 0 and 127
 SETTLE_TOL_PS = 0.1         # fixed-code run: edge 6 minus edge 5
 N_CODES = 128
@@ -85,6 +107,7 @@ N_CODES = 128
 # would also cost more: each range simulates its own settling edges (about 8 % of a 64-code
 # range).
 SWEEP_RANGES = 2
+STRUCTURE_SETTLED = 4       # table() sweeps 16 codes where first_edge_from() is at most this
 
 
 class MeasureError(spice.SpiceError):
@@ -125,13 +148,14 @@ def edges(t, v, vdd, rising=True, lo=0.2, hi=0.8):
     return np.array(out)
 
 
-def pair(t_in, t_out, period, what="edge"):
+def pair(t_in, t_out, period, what="edge", jumps=True):
     """Delays t_out[j] - t_in[j] of the j-th output edge after the j-th input edge.
 
     Fails when there are more output edges than input edges or when consecutive delays differ by
     half a period or more: a lost edge makes two output edges two periods apart (a jump of a
     period), an added one splits a period in two (one part at most half a period). Edges that
-    pass the line while its code switches may move by tens of ps; that is no failure here."""
+    pass the line while its code switches may move by tens of ps; that is no failure here.
+    jumps=False leaves out the check of consecutive delays."""
     t_in = np.asarray(t_in, dtype=float)
     t_out = np.asarray(t_out, dtype=float)
     if t_out.size == 0:
@@ -141,7 +165,7 @@ def pair(t_in, t_out, period, what="edge"):
     d = t_out - t_in[:t_out.size]
     if np.any(d <= 0):
         raise MeasureError(f"{what}: an output edge before its input edge")
-    jumps = np.abs(np.diff(d))
+    jumps = np.abs(np.diff(d)) if jumps else np.zeros(0)
     if jumps.size and jumps.max() >= period / 2:
         k = int(np.argmax(jumps))
         raise MeasureError(f"{what}: delay jumps by {jumps[k] * 1e12:.1f} ps at edge {k + 2}: "
@@ -240,6 +264,133 @@ def unit_map(netlist_path):
     return nodes, fins
 
 
+# ---------------------------------------------------------------- the table from fewer codes
+
+# The characterisation's table (table()): the codes of structure_codes() swept with every line
+# node saved, and every other code's delays as a sum of stage delays (stage_sum()). A stage is
+# the step of an edge's arrival from one node to the next (clk -> c0, c0 -> d1, ..., d32 -> e1,
+# e1 -> dqs_i, e1 -> dqs_q); its delay follows the enabled unit fins on its own node and on the
+# CONTEXT nodes before it (the input edge's slope), and stage_sum() takes each stage of a code
+# from the measured code that has the same enabled fins over the widest stretch of the line
+# around that stage.
+CONTEXT = 2
+STAGES = len(NODES) + 2     # c0 .. e1, then dqs_i and dqs_q (both from e1)
+
+
+def enabled_fins(code, nodes):
+    """The enabled unit fins on each node of NODES at `code` (c0 and e1, which carry no units,
+    as -1), from unit_map's placement."""
+    u = [0] * len(NODES)
+    u[0] = u[E1] = -1
+    for b in range(7):
+        if (code >> b) & 1:
+            for n, f in nodes[b].items():
+                if 1 <= n <= 32:
+                    u[n] += f
+    return u
+
+
+def _profile(code, nodes):
+    """enabled_fins for each stage index (dqs_i and dqs_q: as e1)."""
+    u = enabled_fins(code, nodes)
+    return u + [-1, -1]
+
+
+def _window(n):
+    """The node indices whose fins set stage n: the CONTEXT nodes before its node, and its own
+    (the two output stages start at e1)."""
+    own = min(n, E1)
+    return max(0, own - CONTEXT), own
+
+
+def structure_codes(nodes):
+    """The codes the characterisation sweeps, in sweep order.
+
+    Bits whose units sit on every chain node (5 and 6 here) are `uniform`; the others sit on
+    stretches of the line, ordered along it by their first node. For each setting of the uniform
+    bits four codes: the stretch bits all clear, alternating (set, clear, set, ...) along the
+    line, alternating the other way, and all set; so every pair of neighbouring stretches is seen
+    in each of its four states at each uniform load. The settings follow each other as a snake
+    (0, 1, 2, 3 up, then down) so that a step changes few bits. Fails when no bit has units on
+    a chain node."""
+    chain = {b: {n for n in nodes[b] if 1 <= n <= 32} for b in range(7)}
+    used = [b for b in range(7) if chain[b]]
+    if not used:
+        raise MeasureError("structure_codes: no bit with units on a chain node")
+    uniform = [b for b in used if chain[b] == set(range(1, 33))]
+    stretch = sorted((b for b in used if b not in uniform), key=lambda b: min(chain[b]))
+    alt = [sum(1 << b for k, b in enumerate(stretch) if k % 2 == j) for j in (0, 1)]
+    lows = [0, alt[1], alt[0], sum(1 << b for b in stretch)]
+    highs = []
+    for k in range(1 << len(uniform)):
+        highs.append(sum(1 << b for j, b in enumerate(uniform) if (k >> j) & 1))
+    highs.sort()
+    out = []
+    for k, h in enumerate(highs):
+        seq = lows if k % 2 == 0 else lows[::-1]
+        for lo in seq:
+            c = h | lo
+            if c not in out:
+                out.append(c)
+    return out
+
+
+def stage_sum(arrivals, nodes, codes=range(N_CODES)):
+    """Each code's dqs_i and dqs_q delays (s) as sums of stage delays of the measured codes.
+
+    arrivals: measured code -> STAGES arrival times (s after the clk edge: c0, d1..d32, e1,
+    dqs_i, dqs_q). A measured code keeps its own. For another code each stage n is taken from the
+    measured codes with the same enabled fins (enabled_fins) on stage n's window (_window: its
+    node and the CONTEXT nodes before it), and among them from those that agree with the code
+    over the widest stretch around the window (the shorter side first, then both sides; equal
+    ones averaged). Returns code -> (dqs_i, dqs_q) and code -> the number of measured codes its
+    stages came from. Fails when a stage's window matches no measured code."""
+    meas = {int(m): np.asarray(a, dtype=float) for m, a in arrivals.items()}
+    for m, a in meas.items():
+        if a.shape != (STAGES,) or not np.all(np.isfinite(a)):
+            raise MeasureError(f"stage_sum: code {m} needs {STAGES} finite arrivals")
+    if not meas:
+        raise MeasureError("stage_sum: no measured code")
+    prof = {m: _profile(m, nodes) for m in meas}
+    step = {}
+    for m, a in meas.items():
+        s = np.diff(np.concatenate([[0.0], a[:E1 + 1]]))
+        step[m] = np.concatenate([s, a[E1 + 1:] - a[E1]])
+    out, used = {}, {}
+    for c in codes:
+        c = int(c)
+        if c in meas:
+            out[c] = (float(meas[c][E1 + 1]), float(meas[c][E1 + 2]))
+            used[c] = 1
+            continue
+        pc = _profile(c, nodes)
+        tot = np.zeros(STAGES)
+        src = set()
+        for n in range(STAGES):
+            lo, hi = _window(n)
+            cand = [m for m in meas if prof[m][lo:hi + 1] == pc[lo:hi + 1]]
+            if not cand:
+                raise MeasureError(f"stage_sum: no measured code has code {c}'s fins on "
+                                   f"{NODES[lo]}..{NODES[hi]}")
+
+            def reach(m):
+                a = 0
+                while lo - a - 1 >= 0 and prof[m][lo - a - 1] == pc[lo - a - 1]:
+                    a += 1
+                b = 0
+                while hi + b + 1 <= E1 and prof[m][hi + b + 1] == pc[hi + b + 1]:
+                    b += 1
+                return (min(a, b), a + b)
+            best = max(reach(m) for m in cand)
+            cand = [m for m in cand if reach(m) == best]
+            src.update(cand)
+            tot[n] = np.mean([step[m][n] for m in cand])
+        chain = float(np.sum(tot[:E1 + 1]))
+        out[c] = (chain + float(tot[E1 + 1]), chain + float(tot[E1 + 2]))
+        used[c] = len(src)
+    return out, used
+
+
 # ---------------------------------------------------------------- decks
 
 def clock_pwl(name, node, tstop, vdd):
@@ -320,7 +471,7 @@ def deck_text(title, header_path, netlist_path, body, tstop, saves, data_file):
 def fixed_deck(code, header_path, netlist_path):
     """One line at a static code, clock edges up to FIXED_EDGES[-1] and their outputs."""
     nodes = ["hi" if (code >> b) & 1 else "0" for b in range(7)]
-    tstop = clk_edge_time(FIXED_EDGES[-1]) + FIXED_TAIL
+    tstop = clk_edge_time(FIXED_EDGES[-1]) + (FIXED_TAIL_0 if code == 0 else FIXED_TAIL)
     body = ("Vcode hi 0 {vdd}\n" + clock_pwl("Vclk", "ck_src", tstop, None) +
             line_block("0", nodes))
     saves = ["v(ck_0)", "v(i_0)", "v(q_0)"] + [node_vec(n) for n in range(len(NODES))]
@@ -370,7 +521,7 @@ class Arrival:
         return EPS * np.abs(self.tau(c) - self.lo) + EPS_ABS
 
 
-def plan(codes, arrival, tq_hi, first, settle, cautious=False):
+def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=False):
     """When each code of a sweep is switched and which clk edge measures it.
 
     arrival: an Arrival; tq_hi: clk edge to dqs_q at code 127; first[b]: the first chain node
@@ -379,10 +530,13 @@ def plan(codes, arrival, tq_hi, first, settle, cautious=False):
     edge has passed e1 (+ GAP) and early enough that its lines have settled (+ GAP) before its
     own edge js[n] reaches the node before the first node that the switch changes; each code is
     held the fewest whole periods that allow this. cautious: CAUTION times the allowances, the
-    margins and the settle times (for codes whose first window failed its check).
+    margins and the settle times (for codes whose first window failed its check). The first code
+    is measured at clk edge first_edge (first_edge_from()).
     Returns (js, ts, tstop)."""
     k = CAUTION if cautious else 1.0
-    js, ts = [FIRST_EDGE], [0.0]
+    if not 2 <= int(first_edge) <= FIRST_EDGE:
+        raise MeasureError(f"first edge {first_edge}: not in 2..{FIRST_EDGE}")
+    js, ts = [int(first_edge)], [0.0]
     for prev, c in zip(codes[:-1], codes[1:]):
         f, ch = boundary(prev, c, first)
         lo = (clk_edge_time(js[-1]) + arrival.tau(prev)[E1] + k * arrival.err(prev)[E1] +
@@ -420,11 +574,15 @@ def sweep_nodes(codes, first):
     return sorted({E1} | {boundary(a, b, first)[0] for a, b in zip(codes[:-1], codes[1:])})
 
 
-def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, cautious=False):
-    js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, cautious)
+def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, first_edge,
+               cautious=False, all_nodes=False):
+    """The sweep's deck; all_nodes (table()'s sweep): every node of NODES saved (for stage_sum),
+    else sweep_nodes."""
+    js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, first_edge, cautious)
     body = (clock_pwl("Vclk", "ck_src", tstop, None) + code_sources(codes, ts) +
             line_block("0", [f"cs{b}" for b in range(7)]))
-    saves = (["v(ck_0)", "v(i_0)", "v(q_0)"] + [node_vec(n) for n in sweep_nodes(codes, first)] +
+    line = range(len(NODES)) if all_nodes else sweep_nodes(codes, first)
+    saves = (["v(ck_0)", "v(i_0)", "v(q_0)"] + [node_vec(n) for n in line] +
              [f"v(c{b}_0)" for b in range(7)] + [f"v(xdl_0.cb{b})" for b in range(7)])
     return deck_text(f"rx_dline sweep codes {codes[0]}..{codes[-1]}", header_path, netlist_path,
                      body, tstop, saves, "sweep.txt"), saves, js, ts, tstop
@@ -432,27 +590,78 @@ def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, 
 
 # ---------------------------------------------------------------- measuring
 
-def measure_file(path, saves, vdd, want):
+def measure_file(path, saves, vdd, want, jumps=True):
     """analyse() of a wrdata file (fails when it is missing, garbled or lacks a vector)."""
-    return analyse(spice.read_wrdata(path, saves), vdd, want)
+    return analyse(spice.read_wrdata(path, saves), vdd, want, jumps)
 
 
-def analyse(data, vdd, want):
+def analyse(data, vdd, want, jumps=True):
     """Edge times from one line's wrdata columns: clk rising (s, key 'ck') and, paired with
     them, the delays (s) to dqs_i ('i') and dqs_q ('q') rising and to each saved line node
     (key: its index in NODES; rising or falling as node_rises says). Fails with fewer than
-    `want` clk edges or a lost or added edge."""
+    `want` clk edges or a lost or added edge. jumps=False: no check of consecutive delays
+    (pair()), and the output edges' own times kept under 'out' (for pair_expected)."""
     t = data["time"]
     ck = edges(t, data["v(ck_0)"], vdd, True)
     if ck.size < want:
         raise MeasureError(f"{ck.size} clk edges, {want} wanted")
     out = {"ck": ck, "t": t, "data": data}
-    out["i"] = pair(ck, edges(t, data["v(i_0)"], vdd, True), T6, "dqs_i")
-    out["q"] = pair(ck, edges(t, data["v(q_0)"], vdd, True), T6, "dqs_q")
+    raw = {"i": edges(t, data["v(i_0)"], vdd, True), "q": edges(t, data["v(q_0)"], vdd, True)}
     for n in range(len(NODES)):
         v = node_vec(n)
         if v in data:
-            out[n] = pair(ck, edges(t, data[v], vdd, node_rises(n)), T6, NODES[n])
+            raw[n] = edges(t, data[v], vdd, node_rises(n))
+    for name, t_out in raw.items():
+        out[name] = pair(ck, t_out, T6, NODES[name] if isinstance(name, int) else f"dqs_{name}",
+                         jumps)
+    if not jumps:
+        out["out"] = raw
+    return out
+
+
+def expected_delays(arrival, ends, code):
+    """A code's expected delays (s) at every node (Arrival.tau) and at dqs_i and dqs_q (e1's plus
+    the fixed-code runs' mean delay from e1 to each output)."""
+    tau = arrival.tau(code)
+    out = {n: float(tau[n]) for n in range(len(NODES))}
+    out["i"] = float(tau[E1] + np.mean([fx["delay_ps"] * 1e-12 - fx["tau"][E1] for fx in ends]))
+    out["q"] = float(tau[E1] + np.mean([fx["q"] - fx["tau"][E1] for fx in ends]))
+    return out
+
+
+def pair_expected(e, codes, js, expect, what="sweep"):
+    """The measured edges paired by their expected delays, for a sweep whose code steps change
+    many units at once: an edge inside the line while the code switches may then move by more
+    than half a period, or two such pulses may merge at a node (seen at ss with doubled wires,
+    117 -> 106), so the output edges' order no longer tells which clk edge caused them. For each
+    measured edge (code codes[n], clk edge js[n]) and each signal of analyse(..., jumps=False)
+    the output edge nearest to the clk edge plus its expected delay (expect(code):
+    expected_delays) is taken; e[name][js[n] - 1] becomes its delay and every other entry NaN
+    (those edges are never measured). Fails when that edge is a quarter period or more from the
+    expected time (the estimates are a few ps off; an edge lost there, or an estimate that
+    cannot tell the right edge)."""
+    ck = e["ck"]
+    paired = {}
+    for name, t_out in e["out"].items():
+        paired[name] = np.full(ck.size, np.nan)
+    for c, j in zip(codes, js):
+        k = j - 1
+        if k >= ck.size:
+            raise MeasureError(f"{what}: no clk edge {j} for code {c}")
+        want = expect(c)
+        for name, t_out in e["out"].items():
+            where = NODES[name] if isinstance(name, int) else f"dqs_{name}"
+            if t_out.size == 0:
+                raise MeasureError(f"{what}: no {where} edge")
+            t = ck[k] + want[name]
+            i = int(np.argmin(np.abs(t_out - t)))
+            dev = t_out[i] - t
+            if abs(dev) >= T6 / 4:
+                raise MeasureError(f"{what}: code {c}'s edge at {where} is {dev * 1e12:.1f} ps "
+                                   "from its expected time: an edge lost there")
+            paired[name][k] = t_out[i] - ck[k]
+    out = dict(e)
+    out.update(paired)
     return out
 
 
@@ -560,19 +769,25 @@ def run_fixed(run_dir, header_path, netlist_path, vdd, code, reuse=False):
     if abs(di[-1] - di[-2]) > SETTLE_TOL_PS:
         raise MeasureError(f"fixed code {code}: dqs_i delay not settled by edge {FIXED_EDGES[-1]} "
                            f"({di[-2]:.3f} then {di[-1]:.3f} ps)")
+    d_all = e["i"][:FIXED_EDGES[-1]] * 1e12
     return {"code": code, "delay_ps": float(di[-1]), "edges_ps": [float(x) for x in di],
+            "settled_edge": settled_edge(d_all),
             "q_minus_i_ps": float((e["q"][k[-1]] - e["i"][k[-1]]) * 1e12),
             "tau": [float(e[n][k[-1]]) for n in range(len(NODES))],
             "q": float(e["q"][k[-1]])}
 
 
 def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, reuse=False,
-              cautious=False):
+              cautious=False, all_nodes=False, expect=None):
+    """One sweep transient: (table, worst margins, tstop, failed, arrivals) with per_code's
+    table, margins and failed codes; arrivals: code -> STAGES arrival times (s) of the codes kept
+    (all_nodes only, else empty). With expect (a callable: code -> expected_delays), the measured
+    edges are paired by their expected delays (pair_expected) instead of by their order."""
     d = os.path.join(run_dir, f"sweep_{tag}")
     os.makedirs(d, exist_ok=True)
-    arrival, tq_hi, first, settle = plan_args
+    arrival, tq_hi, first, settle, first_edge = plan_args
     text, saves, js, ts, tstop = sweep_deck(codes, header_path, netlist_path, arrival, tq_hi,
-                                            first, settle, cautious)
+                                            first, settle, first_edge, cautious, all_nodes)
     with open(os.path.join(d, "sweep.cir"), "w") as f:
         f.write(text)
     with open(os.path.join(d, "plan.json"), "w") as f:
@@ -581,9 +796,44 @@ def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, re
         # a guard against a hung run only (CPU seconds, catrak.spice.run): with the whole sign-off
         # on 8 cores its ff sweep has taken over 1500 s of wall time
         spice.run(os.path.join(d, "sweep.cir"), d, timeout_s=3000)
-    e = measure_file(os.path.join(d, "sweep.txt"), saves, vdd, js[-1])
+    e = measure_file(os.path.join(d, "sweep.txt"), saves, vdd, js[-1], jumps=expect is None)
+    if expect is not None:
+        e = pair_expected(e, codes, js, expect, f"sweep {tag}")
     table, worst, failed = per_code(e, codes, js, ts, first, vdd, f"sweep {tag}")
-    return table, worst, tstop, failed
+    arr = {}
+    if all_nodes:
+        for c, j in zip(codes, js):
+            if c in table:
+                k = j - 1
+                arr[c] = [float(e[n][k]) for n in range(len(NODES))] + [float(e["i"][k]),
+                                                                         float(e["q"][k])]
+    return table, worst, tstop, failed, arr
+
+
+def settled_edge(delay_ps):
+    """The first clk edge (2 or later) from which every dqs_i delay of a fixed-code run
+    (delay_ps[j - 1]: edge j, up to FIXED_EDGES[-1]) lies within FIRST_TOL_PS of the last."""
+    d = np.asarray(delay_ps, dtype=float)
+    if d.ndim != 1 or d.size != FIXED_EDGES[-1] or not np.all(np.isfinite(d)):
+        raise MeasureError(f"settled_edge: {FIXED_EDGES[-1]} finite delays wanted")
+    j = d.size
+    while j > 2 and abs(d[j - 2] - d[-1]) <= FIRST_TOL_PS:
+        j -= 1
+    return j
+
+
+def from_16_codes(first_edge):
+    """Whether table() takes its table from the 16-code sweep: where the fixed-code runs settled
+    by clk edge STRUCTURE_SETTLED (first_edge_from). A line that settles more slowly (ss with
+    doubled wires: from edge 5) still carries a disturbance of the sweep's large steps in its
+    measured edges, and its table is measured at every code."""
+    return int(first_edge) <= STRUCTURE_SETTLED
+
+
+def first_edge_from(ends):
+    """The clk edge a sweep's first code is measured at: the latest settled_edge of the fixed-code
+    runs (the first code of a range lies between their codes), at most FIRST_EDGE."""
+    return min(FIRST_EDGE, max(int(fx["settled_edge"]) for fx in ends))
 
 
 def settle_estimates(fins, ends):
@@ -624,12 +874,32 @@ def sweep(run_dir, header_path, netlist_path, corner, codes=range(N_CODES), jobs
     return _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse)
 
 
-def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse):
+def table(run_dir, header_path, netlist_path, corner, jobs=2, vdd=None, reuse=False,
+          progress=None):
+    """The characterisation's delay table of all 128 codes at one corner, from fewer runs.
+
+    The fixed-code runs at codes 0 and 127 as in sweep(), then one sweep transient of the codes of
+    structure_codes() (16 here) with every line node saved, and every code's dqs_i and dqs_q
+    delays from stage_sum() (a measured code keeps its own). Returns sweep()'s dict (delay_ps and
+    q_minus_i_by_code_ps for all 128 codes, the figures over them) with table_from,
+    measured_codes and, by code, the number of measured codes its stages came from. Against the
+    128-code sweep at tt, ss and ff: every delay within 0.1 ps. Where the fixed-code runs settle
+    only after clk edge STRUCTURE_SETTLED (from_16_codes), sweep()'s table of every code
+    (notes/dline-table-from-16-codes.md)."""
+    if vdd is None:
+        vdd = float(spice.corner(corner)["vdd"])
+    return _sweep(run_dir, header_path, netlist_path, corner, list(range(N_CODES)), jobs, vdd,
+                  reuse, structure=True)
+
+
+def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, structure=False):
     t0 = time.time()
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     if len(codes) < 2 or any(b - a != 1 for a, b in zip(codes, codes[1:])) or \
             codes[0] < 0 or codes[-1] > N_CODES - 1:
         raise MeasureError("codes must be 2 or more consecutive codes in 0..127")
+    if structure and codes != list(range(N_CODES)):
+        raise MeasureError("the table from fewer codes is made for all 128 codes")
     run_dir, header_path, netlist_path = (os.path.abspath(x) for x in
                                           (run_dir, header_path, netlist_path))
     os.makedirs(run_dir, exist_ok=True)
@@ -640,10 +910,26 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse):
         ends = list(ex.map(lambda c: run_fixed(run_dir, header_path, netlist_path, vdd, c, reuse),
                            [0, N_CODES - 1]))
         settle = settle_estimates(fins, ends)
-        plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes), ends[1]["q"], first, settle)
-        parts = split(codes, min(jobs, SWEEP_RANGES), plan_args)
+        plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes), ends[1]["q"], first, settle,
+                     first_edge_from(ends))
+        expect = None
+        asked = structure
+        # a line that settles slowly from a disturbance (the fixed-code runs settled only from
+        # edge STRUCTURE_SETTLED + 1 on: ss with doubled wires, edge 5) keeps the moved edges of
+        # the 16-code sweep's large steps in its next delays (code 127 0.43 ps, then 0.14 ps
+        # late one period later): its table is measured at every code
+        structure = structure and from_16_codes(plan_args[4])
+        if structure:
+            parts = [structure_codes(nodes)]
+            # its steps change up to all the stretch bits at once: an edge inside the line may
+            # move by more than half a period (86.6 ps at ss with doubled wires, 117 -> 106),
+            # so its measured edges are paired by their expected delays
+            expect = lambda c: expected_delays(plan_args[0], ends, c)     # noqa: E731
+        else:
+            parts = split(codes, min(jobs, SWEEP_RANGES), plan_args)
         res = list(ex.map(lambda a: run_sweep(run_dir, header_path, netlist_path, vdd, a[1],
-                                              plan_args, str(a[0]), reuse),
+                                              plan_args, str(a[0]), reuse,
+                                              all_nodes=structure, expect=expect),
                           enumerate(parts)))
         # codes whose window failed its check: once more, each held longer (cautious plan)
         redo = sorted(c for r in res for c, _ in r[3])
@@ -651,7 +937,8 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse):
         if redo:
             rparts = [redo[i::jobs] for i in range(jobs) if redo[i::jobs]]
             rres = list(ex.map(lambda a: run_sweep(run_dir, header_path, netlist_path, vdd, a[1],
-                                                   plan_args, f"repair{a[0]}", reuse, True),
+                                                   plan_args, f"repair{a[0]}", reuse, True,
+                                                   structure, expect),
                                enumerate(rparts)))
             still = [why for r in rres for _, why in r[3]]
             if still:
@@ -659,19 +946,27 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse):
             res += rres
             repaired = redo
     table = {}
-    for tab, _, _, _ in res:
+    for tab, _, _, _, _ in res:
         table.update(tab)
-    missing = [c for c in codes if c not in table]
+    want = parts[0] if structure else codes
+    missing = [c for c in want if c not in table]
     if missing:
         raise MeasureError(f"no figure for codes {missing[:5]}")
-    delay = [table[c][0] for c in codes]
-    qmi = [table[c][1] for c in codes]
     for fx in ends:
         if fx["code"] in table:
             dev = table[fx["code"]][0] - fx["delay_ps"]
             if abs(dev) > FIXED_TOL_PS:
                 raise MeasureError(f"sweep and fixed-code run differ by {dev:.3f} ps at code "
                                    f"{fx['code']}")
+    measured = sorted(table)
+    if structure:
+        arr = {}
+        for r in res:
+            arr.update(r[4])
+        pred, used = stage_sum(arr, nodes, codes)
+        table = {c: (pred[c][0] * 1e12, (pred[c][1] - pred[c][0]) * 1e12) for c in codes}
+    delay = [table[c][0] for c in codes]
+    qmi = [table[c][1] for c in codes]
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     out = {"corner": corner, "codes": codes, "delay_ps": delay,
            "measured": "dqs_i rising vdd/2 crossing minus the causing clk rising vdd/2 crossing "
@@ -680,17 +975,28 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse):
            "q_minus_i_min_ps": float(np.min(qmi)), "q_minus_i_max_ps": float(np.max(qmi)),
            "q_minus_i_by_code_ps": qmi,
            "fixed": [{k: v for k, v in fx.items() if k in ("code", "delay_ps", "edges_ps",
-                                                           "q_minus_i_ps")} for fx in ends],
+                                                           "q_minus_i_ps", "settled_edge")}
+                     for fx in ends],
+           "first_edge": plan_args[4],
            "fixed_minus_sweep_ps": {str(fx["code"]): fx["delay_ps"] - table[fx["code"]][0]
                                     for fx in ends if fx["code"] in table},
-           "window_margin_ps": {"after_e1": min(w["after_e1"] for _, w, _, _ in res) * 1e12,
-                                "before_edge": min(w["before_edge"] for _, w, _, _ in res) * 1e12},
+           "window_margin_ps": {"after_e1": min(r[1]["after_e1"] for r in res) * 1e12,
+                                "before_edge": min(r[1]["before_edge"] for r in res) * 1e12},
            "repaired_codes": repaired,
            "ranges": [[p[0], p[-1]] for p in parts],
            "cpu_s": (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime),
            "wall_s": time.time() - t0,
            "sim_ns": [r[2] * 1e9 for r in res],
            "source": f"transistors: catrak.dline, corner {corner}"}
+    out["table_from"] = "16 codes" if structure else "every code"
+    if asked and not structure:
+        out["table_from"] = (f"every code (the fixed-code runs settled from clk edge "
+                             f"{plan_args[4]} on, after edge {STRUCTURE_SETTLED})")
+    if structure:
+        out["measured"] = ("as sweep()'s, at the measured codes; every other code's delay a sum "
+                           "of their stage delays (catrak.dline.stage_sum)")
+        out["measured_codes"] = measured
+        out["stage_sources_by_code"] = [used[c] for c in codes]
     out.update(figures(delay))
     with open(os.path.join(run_dir, "dline.json"), "w") as f:
         json.dump(out, f, indent=1)

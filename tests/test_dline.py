@@ -323,3 +323,169 @@ Nci6_n cb6 code6 VSS VSS nmos_lvt nfin=1 l=21n
         dline.unit_map(str(net))
     with pytest.raises(dline.MeasureError):
         dline.unit_map(str(tmp_path / "missing.sp"))
+
+
+# ---- the table from fewer codes (structure_codes, stage_sum)
+
+def test_enabled_fins_known_codes():
+    nodes = placement()
+    u = dline.enabled_fins(0, nodes)
+    assert u[0] == -1 and u[dline.E1] == -1 and u[1:33] == [0] * 32
+    assert dline.enabled_fins(127, nodes)[1:33] == [4] * 31 + [3]
+    u = dline.enabled_fins(64 + 16 + 1, nodes)         # bit 6 everywhere, bit 4 d1..d16, bit 0 d31
+    assert u[1:17] == [3] * 16 and u[17:31] == [2] * 14 and u[31] == 3 and u[32] == 2
+
+
+def test_structure_codes_of_the_cell_and_of_swapped_bits():
+    assert dline.structure_codes(placement()) == [0, 10, 21, 31, 63, 53, 42, 32,
+                                                  64, 74, 85, 95, 127, 117, 106, 96]
+    # bits 2 and 3 placed the other way round along the line: the alternating codes follow the
+    # line's order (4, 2, 3, 1, 0), not the bits' order
+    nodes = placement()
+    nodes[3], nodes[2] = {n: 1 for n in range(25, 29)}, {n: 1 for n in range(17, 25)}
+    codes = dline.structure_codes(nodes)
+    assert codes[:4] == [0, 0b01010 ^ 0b01100, 0b10101 ^ 0b01100, 31]
+    with pytest.raises(dline.MeasureError):
+        dline.structure_codes({b: {} for b in range(7)})
+
+
+def synthetic_arrivals(code, nodes, far=0.0):
+    """Arrivals (s) of a line whose stage delays are a known function of each stage's window:
+    4 ps + 1 ps a fin on its node + 0.3 ps a fin on the node before + 0.05 ps x both on odd
+    nodes + 0.02 ps a fin two nodes before (+ `far` ps a fin three nodes before, outside the
+    window); dqs_i 30 ps + 0.2 ps a fin on d32 after e1, dqs_q 40 ps more."""
+    u = [max(x, 0) for x in dline.enabled_fins(code, nodes)]
+    a, t = [], 0.0
+    for n in range(len(dline.NODES)):
+        e = [u[n - k] if n - k >= 0 else 0 for k in range(4)]
+        t += (4 + e[0] + 0.3 * e[1] + 0.05 * e[0] * e[1] * (n % 2) + 0.02 * e[2] +
+              far * e[3]) * 1e-12
+        a.append(t)
+    i = t + (30 + 0.2 * u[32] + 0.1 * u[31]) * 1e-12
+    return a + [i, i + (40 + 0.1 * u[32]) * 1e-12]
+
+
+def test_stage_sum_known_answer_from_16_codes():
+    nodes = placement()
+    meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes)}
+    pred, used = dline.stage_sum(meas, nodes)
+    assert sorted(pred) == list(range(128))
+    for c in range(128):
+        want = synthetic_arrivals(c, nodes)
+        assert pred[c][0] == pytest.approx(want[-2], abs=1e-18)
+        assert pred[c][1] == pytest.approx(want[-1], abs=1e-18)
+    assert used[21] == 1 and used[5] >= 2
+    # a dependence beyond the window is not in the sums: the table moves
+    far = {c: synthetic_arrivals(c, nodes, far=0.5) for c in meas}
+    pf, _ = dline.stage_sum(far, nodes)
+    assert max(abs(pf[c][0] - synthetic_arrivals(c, nodes, far=0.5)[-2])
+               for c in range(128)) > 0.2e-12
+
+
+def test_stage_sum_measured_codes_keep_their_own():
+    nodes = placement()
+    meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes)}
+    meas[10] = list(np.array(meas[10]) + 1e-12)       # one code 1 ps late everywhere
+    pred, _ = dline.stage_sum(meas, nodes, codes=[10, 21])
+    assert pred[10][0] == pytest.approx(synthetic_arrivals(10, nodes)[-2] + 1e-12, abs=1e-18)
+    assert pred[21][0] == pytest.approx(synthetic_arrivals(21, nodes)[-2], abs=1e-18)
+
+
+def test_stage_sum_fails_without_a_matching_code_or_on_bad_input():
+    nodes = placement()
+    meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes)}
+    short = {c: a for c, a in meas.items() if c != 21}   # no code with bit 4 set and bit 3 clear
+    with pytest.raises(dline.MeasureError):
+        dline.stage_sum(short, nodes)
+    bad = dict(meas)
+    bad[10] = meas[10][:-1]
+    with pytest.raises(dline.MeasureError):
+        dline.stage_sum(bad, nodes)
+    bad[10] = meas[10][:-1] + [float("nan")]
+    with pytest.raises(dline.MeasureError):
+        dline.stage_sum(bad, nodes)
+    with pytest.raises(dline.MeasureError):
+        dline.stage_sum({}, nodes)
+
+
+# ---- the first edge and the fixed-code runs' length
+
+def test_settled_edge_known_runs():
+    # tt's fixed-code runs at codes 0 and 127 (ps, edges 1..6)
+    assert dline.settled_edge([143.331, 143.320, 143.320, 143.320, 143.320, 143.320]) == 2
+    assert dline.settled_edge([343.866, 343.897, 343.865, 343.876, 343.875, 343.875]) == 3
+    # ss with doubled wires at code 127: edge 4 is 0.047 ps off
+    assert dline.settled_edge([683.526, 666.869, 672.334, 672.501, 672.438, 672.454]) == 5
+    # an edge off after settled ones counts: the settled stretch must reach edge 6
+    assert dline.settled_edge([100.0, 100.0, 100.0, 100.5, 100.0, 100.0]) == 5
+    assert dline.settled_edge([100.0, 100.0, 100.0, 100.0, 100.3, 100.0]) == 6
+    with pytest.raises(dline.MeasureError):
+        dline.settled_edge([100.0] * 5)
+    with pytest.raises(dline.MeasureError):
+        dline.settled_edge([100.0] * 5 + [float("nan")])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_edge_is_the_later_of_the_two_runs(order):
+    ends = [{"settled_edge": 2}, {"settled_edge": 5}][::order]
+    assert dline.first_edge_from(ends) == 5
+    assert dline.first_edge_from([{"settled_edge": 9}]) == dline.FIRST_EDGE
+
+
+def test_plan_from_an_earlier_first_edge():
+    codes = list(range(10))
+    tau_lo = np.arange(34) * 4e-12 + 4e-12
+    arr = dline.Arrival(tau_lo, tau_lo + np.arange(34) * 6e-12, placement())
+    settle = {b: 10e-12 * (b + 1) for b in range(7)}
+    js6, ts6, stop6 = dline.plan(codes, arr, 560e-12, FIRST, settle)
+    js3, ts3, stop3 = dline.plan(codes, arr, 560e-12, FIRST, settle, first_edge=3)
+    assert js3[0] == 3 and js6[0] == 6
+    assert np.diff(js3).tolist() == np.diff(js6).tolist()     # the same holds, 3 periods earlier
+    assert np.array(ts3[1:]) == pytest.approx(np.array(ts6[1:]) - 3 * T, abs=1e-15)
+    assert stop3 == pytest.approx(stop6 - 3 * T, abs=1e-15)
+    for bad in (1, 7):
+        with pytest.raises(dline.MeasureError):
+            dline.plan(codes, arr, 560e-12, FIRST, settle, first_edge=bad)
+
+
+def test_fixed_decks_end_after_their_own_last_arrival(tmp_path):
+    h, n = tmp_path / "h.spice", tmp_path / "n.sp"
+    _, _, stop0 = dline.fixed_deck(0, str(h), str(n))
+    _, _, stop127 = dline.fixed_deck(127, str(h), str(n))
+    edge6 = dline.clk_edge_time(6)
+    assert stop0 == pytest.approx(edge6 + dline.FIXED_TAIL_0)
+    assert stop127 == pytest.approx(edge6 + dline.FIXED_TAIL)
+    # ss with doubled wires: edge 6 reached dqs_q 308 ps (code 0) and 742 ps (code 127) after
+    assert stop0 - edge6 > 308e-12 + 60e-12 and stop127 - edge6 > 742e-12 + 60e-12
+
+
+# ---- table()'s sweep: measured edges paired by their expected delays, a clean edge before each
+
+def test_pair_expected_survives_a_merged_pulse_and_catches_a_lost_edge():
+    ck = 40e-12 + T * np.arange(10)
+    d = np.full(10, 300e-12)
+    out = ck + d
+    out[4] -= 0.6 * T                       # an edge moved by a switch, more than half a period
+    merged = np.delete(out, 5)              # and the next pulse merged with it at this node
+    e = {"ck": ck, "out": {"i": merged, 3: merged - 200e-12}}
+    expect = lambda c: {"i": 300e-12 + 1e-12 * c, 3: 100e-12}      # noqa: E731
+    got = dline.pair_expected(e, [2, 5], [3, 8], expect)
+    assert got["i"][2] == pytest.approx(300e-12, abs=1e-18)         # clk edge 3
+    assert got["i"][7] == pytest.approx(300e-12, abs=1e-18)         # clk edge 8, after the merge
+    assert got[3][7] == pytest.approx(100e-12, abs=1e-18)
+    assert np.isnan(got["i"][4]) and np.isnan(got["i"][5])
+    # order-based pairing would have taken the next clk edge's output for clk edge 8
+    assert dline.pair(ck, merged, T, jumps=False)[7] == pytest.approx(300e-12 + T, abs=1e-18)
+    # the nearest output edge a quarter period or more from where it is expected: lost there
+    far = lambda c: {"i": 300e-12 - 0.3 * T, 3: 100e-12}          # noqa: E731
+    with pytest.raises(dline.MeasureError):
+        dline.pair_expected(e, [2], [3], far)
+    with pytest.raises(dline.MeasureError):
+        dline.pair_expected(e, [2], [11], expect)                   # no such clk edge
+    with pytest.raises(dline.MeasureError):
+        dline.pair_expected({"ck": ck, "out": {"i": np.array([])}}, [2], [3], expect)
+
+
+def test_table_from_16_codes_only_where_the_line_settles_by_edge_4():
+    # first_edge_from() of the fixed-code runs: tt 3, ss 4, ff 2, ss with doubled wires 5
+    assert [dline.from_16_codes(j) for j in (2, 3, 4, 5, 6)] == [True, True, True, False, False]

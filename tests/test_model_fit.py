@@ -81,13 +81,27 @@ def test_missing_and_unreadable_files(tmp_path):
         load(str(p))
 
 
+# The bench's limit is CPU seconds (the kernel stops it at BENCH_CPU_S), not wall seconds: beside
+# a sign-off run (.ci/run starts the tests at nice 10, and the model bench lowers its own priority
+# by 5 more) a run of about a minute of CPU waited past 300 s of wall time for a core. The wall
+# guard only catches a run that hangs without using the CPU.
+BENCH_CPU_S = 300
+BENCH_WALL_GUARD_S = 20 * BENCH_CPU_S
+
+
+def _cpu_limit():
+    import resource
+    resource.setrlimit(resource.RLIMIT_CPU, (BENCH_CPU_S, BENCH_CPU_S + 5))
+
+
 def bench(*args):
     env = dict(os.environ)
     for k in list(env):
         if k.startswith("SIGNOFF_"):
             del env[k]
     return subprocess.run([sys.executable, "-m", "catrak.model_bench", *args], cwd=ROOT,
-                          capture_output=True, text=True, env=env, timeout=300)
+                          capture_output=True, text=True, env=env, timeout=BENCH_WALL_GUARD_S,
+                          preexec_fn=_cpu_limit)
 
 
 def test_bench_fails_on_a_garbled_fit(tmp_path, fit):

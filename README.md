@@ -49,6 +49,13 @@ training, the tracking loop, the doubled wire loads, the word alignment, each bl
 characterisation and what is not met: `make datasheet` writes it from a sign-off run's own files
 (the committed one from that run).
 
+The whole `.ci/run` of commit f6d76f3 (section "The whole run of f6d76f3": the logic's RECENTRE
+register and its re-centre at each training's entry, the model's loop latency of 12 cycles, the
+characterisation's cuts, the doubled-wire lane as one run, every bench on its own results) reached
+SIGNOFF PASS with every figure of this table equal to the release run's but those marked "f6d76f3"
+below: agree_height and agree_width at ss (the model's fit), track_ramp (latency 12), the
+doubled-wire lane's eye (one run of 128 bits) and the flow's slacks (the logic changed).
+
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs_corners: PRBS7 errors, 15 neighbours switching | 0 | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | lane, transistors; counted on the RTL last 2:1's 16-bit words (one instance; only the bit latency is searched, as the logic's PRBS checker does; the analysis's own interleave of the two demuxes' bits is printed apart as merge_errors / merge_bits, 0 at each corner) | met by signoff's figure |
@@ -62,23 +69,23 @@ characterisation and what is not met: `make datasheet` writes it from a sign-off
 | rstfan_release / rstfan_removal / rstfan_recovery (the project's rows): the sixteen bits' reset release | 0 checks / >= 0 ps / >= 0 ps | 0 / 12.56 / 69.17 | 0 / 18.11 / 62.45 | 0 / 9.53 / 72.51 | rstfan, transistors (sixteen dqs_dist and rx_rstsync, 32 rx_dmx4) | met; with every wire load doubled at ss (stretch) 0 failed checks |
 | energy_tt (pJ/b) | <= 0.7 at tt | **0.324** | 0.258 | 0.420 | lane, transistors | met |
 | energy_stretch (pJ/b, stretch) | <= 0.5 at tt | **0.324** | | | lane, transistors | met |
-| agree_height: model against transistors (%) | <= 20 | 8.67 | 3.71 | 7.10 | lane + model | met (the model's eye is lower than the lane's at every corner) |
-| agree_width (%) | <= 20 | 0.56 | 0.05 | 0.71 | lane + model | met (the model's eye 0.8799 / 0.7184 / 0.9441 UI: 0.41 ps wider than the lane's at tt and 0.55 ps at ff, within the lane's 1.3 ps reading step; signoff/pending, model_eye_bound) |
+| agree_height: model against transistors (%) | <= 20 | 8.67 | 3.71 (f6d76f3: 3.67) | 7.10 | lane + model | met (the model's eye is lower than the lane's at every corner) |
+| agree_width (%) | <= 20 | 0.56 | 0.05 (f6d76f3: 0.02) | 0.71 | lane + model | met (the model's eye 0.8799 / 0.7184 / 0.9441 UI: 0.41 ps wider than the lane's at tt and 0.55 ps at ff, within the lane's 1.3 ps reading step; signoff/pending, model_eye_bound) |
 | training_time (us, printed) | | 6.475 | 6.475 | 6.475 | logic on the model (trim, scan, cal by search, track to a lock, re-centre the read FIFO, verify) | printed |
 | sampler_offset after trim, worst of 32 seeds (mV) | <= 12 | 4.0 | 4.0 | 5.0 | sampler_mc, transistors | met |
 | sampler_samples / sampler_sigma | >= 30 / >= 30 mV | 32 / 30 | 32 / 30 | 32 / 30 | sampler_mc | met |
 | dline_step (ps) | <= 4 | 1.90 | 2.85 | 1.35 | dline, transistors, 128 codes | met |
 | dline_range_ff (ps) | >= 120 at ff | | | **132.5** | dline, transistors | met |
 | dline_monotonic (reversals) | 0 | 0 | 0 | 0 | dline, transistors | met |
-| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.112 | 0.127 | 0.098 | model (loop latency 11 cycles with the read FIFO in that run; the model now takes 12, the read FIFO's worst after the strobe's drift, rtl/catrak_logic.sv, and on the synthetic fits gives 0.085 / 0.115 / 0.090 at 12 against 0.090 / 0.109 / 0.089 at 11; its slew limit 309 / 500 / 199 ps/us, one delay-line step each 4 cycles at most: track_slew_ps_per_us) | met |
+| track_ramp: sampling point under 5 %/us ramp, tracking on (UI) | <= 0.15 | 0.112 (f6d76f3: 0.120) | 0.127 (f6d76f3: 0.115) | 0.098 (f6d76f3: 0.098) | model (loop latency 11 cycles with the read FIFO in the release run; f6d76f3's model takes 12, the read FIFO's worst after the strobe's drift, rtl/catrak_logic.sv, and on the synthetic fits gives 0.085 / 0.115 / 0.090 at 12 against 0.090 / 0.109 / 0.089 at 11; its slew limit 309 / 500 / 199 ps/us, one delay-line step each 4 cycles at most: track_slew_ps_per_us) | met |
 | track_off (UI, printed) | | 0.278 | 0.405 | 0.200 | model | printed |
 | ramp_rate (%/us) | >= 5 | 5 | 5 | 5 | model | met |
 | timing_margin_1e12 (UI, stretch) | >= 0.25 | 0.604 | 0.331 | 0.774 | model estimate: the strobe line's crosstalk, the model's own lock error and the serialiser's even/odd distortion in it | met |
 | the lane's own 1e-12 margin with its measured strobe jitter and lock error (UI, printed; no row) | | 0.585 | 0.288 | 0.744 | lane waveforms + model (lane.timing_margin_ui; strobe TIE 9.86 / 15.64 / 5.90 ps pp, the model's 10.90 / 16.16 / 5.34) | printed |
-| wl2_errors / wl2_eye_height / wl2_eye_width (stretch, ss, every wire load doubled) | 0 / >= 60 mV / >= 0.5 UI | | 0 in 256 / 196.1 mV / 0.703 UI | | lane, transistors | met; every training step passed there (delay code 19, cal 9) and the lock point is 0.99 ps from the eye centre (no row reads it); the model's own margin there is 0.197 UI (signoff/pending, wl2_timing_margin) |
+| wl2_errors / wl2_eye_height / wl2_eye_width (stretch, ss, every wire load doubled) | 0 / >= 60 mV / >= 0.5 UI | | 0 in 256 / 196.1 mV / 0.703 UI (f6d76f3, one run: 0 in 128 / 200.5 mV / 0.734 UI) | | lane, transistors | met (f6d76f3's one run, one PRBS7 phase with the neighbours' data at one alignment, reads the eye 4.4 mV taller and 0.031 UI wider than the release run's two: its second phase closed the eye further); every training step passed there (delay code 19, cal 9) and the lock point is 0.99 ps from the eye centre (no row reads it); the model's own margin there is 0.197 UI (signoff/pending, wl2_timing_margin) |
 | channel_loss at 6 GHz (dB) / channel_rc / channel_pulse (%) | 2.45..2.55 / >= 1 / <= 5 | 2.494 / 1.70 / 0.029 | | | channel model | met |
 | logic_bench: failing cases / logic_reset: unknown outputs | 0 / 0 | 0 of 62 / 0 | | | logic, Icarus + cocotb | met |
-| flow_routed, flow_derate, flow_setup/hold_ss/ff | 0 / >= 5 % / >= 0 ns | 0 / 5 / setup +0.0396 (ss), +0.2425 (ff) / hold +0.0474 (ss), +0.0199 (ff) | | | flow (the kit's stock OpenROAD flow on catrak_top, four threads; the routed design timed at ss and at ff with a 5 % derate) | met |
+| flow_routed, flow_derate, flow_setup/hold_ss/ff | 0 / >= 5 % / >= 0 ns | 0 / 5 / setup +0.0396 (ss), +0.2425 (ff) / hold +0.0474 (ss), +0.0199 (ff); f6d76f3: 0 / 5 / +0.0339, +0.2422 / +0.0453, +0.0203 | | | flow (the kit's stock OpenROAD flow on catrak_top, four threads in the release run, eight in f6d76f3's; the routed design timed at ss and at ff with a 5 % derate) | met |
 
 Only `SIGNOFF PASS` from `signoff run signoff/catrak.toml` is signed off. The release run of
 ce5d748 reached it, its last line `SIGNOFF PASS catrak: 3 passed; not applicable: logic, liberty,
@@ -221,20 +228,27 @@ bench's limit in signoff/catrak.toml):
 | fault rx_dline_swapped_bits | dline | ff | 4273 | 4463 | 191 | 359 | 60 | 0.05 |
 | fault rx_pcpd_steering_swap | model | ff | 4759 | 5068 | 310 | 1110 | 110 | 0.05 |
 
-The flow is the spec check's longest chain (3,014 s on four threads from 971 s; alone from about
-2,900 s, when the last pcpd bench ends) and the layout fault's rerun of it the fault check's (2,323
-s: synthesis to detailed routing again, its router stopped after its iteration limit). Every bench
-ends within 0.53 of its `minutes`. The release run holds no tests; the whole `.ci/run` of d7d9150,
-the same design, took 5,555 s with its tests beside the sign-off run and without the layout fault
-(its bench table and the earlier runs': notes/ci-cost.md). This machine's speed moves by up to 40 %
-between runs for the same Newton iterations, so counts, not seconds, compare two runs. Where the
-time goes, what was changed and what at most 45 minutes would take: notes/ci-cost.md; the time
-stands in `signoff/pending` (ci_time, and flow_time for the flow's own 20 minutes). The flow bench
-on eight threads was tried: by hand on an idle machine (`python3 -m catrak.flow --jobs 8` and
-`--jobs 4` on 34a1707), both routed the release run's design byte for byte (DEF and netlist), in
-2,079 s and 3,227 s; in the whole `.ci/run` of 69a705a (SIGNOFF PASS, 5,888 s) with eight, the spec
-check ended no earlier (4,720 s, the flow last: 3,471 s from 1,254 s). So sign-off runs it on four,
-as in the release run (notes/flow-time-logic-size.md).
+In the release run the flow was the spec check's longest chain (3,014 s on four threads from
+971 s) and the layout fault's rerun of it the fault check's (2,323 s: synthesis to detailed routing
+again, its router stopped after its iteration limit). The release run holds no tests.
+
+### The whole run of f6d76f3
+
+`bash .ci/run` on a clean clone of f6d76f3, `../shared` beside it, an empty HOME, CI=true, nothing
+else running: SIGNOFF PASS (spec 35 of 35 in 4,807 s, faults 3 of 3 in 937 s), the lock compared,
+`make datasheet` from the run; 5,749 s in all. Its tests (beside it at nice 10, 4,056 s): 621
+passed and one failed on its 300 s wall-time limit (the model bench on a synthetic fit, starved of
+a core beside the run), so that run exited 1; that test's limit is CPU seconds since. Every bench
+simulated what it read (no shared results): the lanes and the model benches their own block
+characterisations, the dline bench its own sweep. The flow, first in the locked file's order, on
+eight threads at full priority, ended at 3,610 s; the lanes, beside the other simulation benches
+at nice 5, at 4,242 to 4,812 s. Counted as work, not time: 2,445 M device-iterations (the
+characterisation 80.5 to 123.1 M a lane, 58 to 60 % of a079c96's at tt, ss and ff; the eight lane
+runs of a079c96 are seven here, the doubled-wire lane one run of 128 bits), against about 3,250 M
+for a079c96 without shared results (notes/ci-cost.md: the table a bench and corner, a079c96's and
+this run's, the cuts and what was tried). The run is CPU-bound (42,800 CPU s on 8 cores, 93 %
+busy): at most 45 minutes needs about half that, and the 2,000 M aimed at is not reached
+(signoff/pending ci_time, characterise_time, flow_time).
 
 ## Plots
 
@@ -327,7 +341,7 @@ Other targets:
   catrak.framing`, also a test of the README's test command);
 - `make dline CORNER=ff`, `make sampler_mc CORNER=ss` (the block benches), `make channel`,
   `make blocks BENCH=tb_rx_sa CORNER=tt` (one block bench under `bench/`, failing on any ngspice
-  error or failed `meas`), `make plots`, `make signoff` (the whole sign-off, about an hour on this machine's 8 cores).
+  error or failed `meas`), `make plots`, `make signoff` (the whole sign-off: 5,744 s in the whole run of f6d76f3 on this machine's 8 cores).
 - `python3 -m catrak.pcpd --corner ss` (the detector's characterisation with its vote
   deck; the bench `pcpd` under `signoff`);
 - `make wireload CORNER=ss` (every estimated wire load doubled against wirescale = 1: the lane,

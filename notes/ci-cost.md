@@ -5,6 +5,200 @@ The whole `.ci/run` of commit 57a50e4 landed in 6485 s on 8 cores, against CI's 
 time goes (one whole run on a clean clone), what a lane costs alone and beside others, what was
 changed, and the whole run after the change.
 
+## Work counted: device-iterations, a079c96 against this tree
+
+A bench's ngspice work is counted, not timed: every ngspice run records its deck's BSIM-CMG devices
+(flattened through the deck's subcircuits and includes, catrak.spice.deck_devices) and ngspice's
+Newton iterations (`rusage all`), and each bench prints their product summed over its runs,
+`ngspice_dev_iterations_m` (the lane's characterisation apart as `char_dev_iterations_m`), with
+its CPU seconds beside it (`ngspice_cpu_s`). The iterations of a deck are the same on every run,
+whatever the machine's speed or load; the CPU seconds of one device-iteration are not (4.8 to 7.0
+us alone on this machine, 10 to 12 us beside the whole run's other benches).
+
+The a079c96 column: a whole `.ci/run` of a079c96 with the locked rows in their new order counted
+the eight lane runs at 892 M, its four lane characterisations at about 151 M each, pcpd 220 M,
+sampler_mc 188 M, rstfan 114 M, and in its fault check the steering fault's three model reruns
+455 M and the dline fault's three sweeps 168 M; its model benches and dline bench took the lanes'
+characterisations and sweeps, and without that sharing would have run three characterisations
+more (about 455 M) and three sweeps (about 155 M): about 3,250 M. By bench and corner the column
+takes: for a lane, two runs of 111.5 M (892 M split evenly) and its characterisation; for a model
+bench and a steering fault's rerun, a characterisation; for the dline bench, that
+characterisation's sweep; these from `python3 -m catrak.characterise --corner C --jobs 2` on
+a079c96 at each corner (each run's Newton iterations from its record, each deck's devices counted
+with deck_devices; the strobe deck at vdd - 35 mV included, which a079c96's lane ran); for pcpd and
+sampler_mc, those benches by hand on 74ae63c (the same decks as a079c96's) at each corner; for the
+dline fault, 168 M split evenly; for rstfan, whose deck did not change, this run's figure. The
+column of this tree is the whole `.ci/run` of f6d76f3 (section below), each bench's printed
+`ngspice_dev_iterations_m`.
+
+| phase | bench | corner | a079c96 M | this tree M | ratio | of it characterisation M |
+|---|---|---|---:|---:|---:|---:|
+| spec | channel | tt | 0.0 | 0.0 |  |  |
+| spec | dline | ff | 53.7 | 50.5 | 0.94 |  |
+| spec | dline | ss | 55.2 | 53.6 | 0.97 |  |
+| spec | dline | tt | 52.0 | 49.6 | 0.95 |  |
+| spec | lane | ff | 379.6 | 335.0 | 0.88 | 85.7 |
+| spec | lane | ss | 370.0 | 294.2 | 0.80 | 80.5 |
+| spec | lane | ss_wirescale_2 | 375.7 | 228.6 | 0.61 | 123.1 |
+| spec | lane | tt | 374.2 | 318.4 | 0.85 | 85.4 |
+| spec | model | ff | 156.6 | 91.2 | 0.58 |  |
+| spec | model | ss | 147.0 | 85.2 | 0.58 |  |
+| spec | model | tt | 151.2 | 90.5 | 0.60 |  |
+| spec | pcpd | ff | 75.8 | 69.1 | 0.91 |  |
+| spec | pcpd | ss | 70.0 | 64.2 | 0.92 |  |
+| spec | pcpd | tt | 74.0 | 67.6 | 0.91 |  |
+| spec | rstfan | ff | 31.1 | 31.1 | 1.00 |  |
+| spec | rstfan | ss | 27.4 | 27.4 | 1.00 |  |
+| spec | rstfan | ss_wirescale_2 | 27.1 | 27.1 | 1.00 |  |
+| spec | rstfan | tt | 28.7 | 28.7 | 1.00 |  |
+| spec | sampler_mc | ff | 64.9 | 36.9 | 0.57 |  |
+| spec | sampler_mc | ss | 57.3 | 30.6 | 0.53 |  |
+| spec | sampler_mc | tt | 66.3 | 37.6 | 0.57 |  |
+| fault rx_dline_swapped_bits | dline | ff | 56.0 | 52.8 | 0.94 |  |
+| fault rx_dline_swapped_bits | dline | ss | 56.0 | 55.8 | 1.00 |  |
+| fault rx_dline_swapped_bits | dline | tt | 56.0 | 52.1 | 0.93 |  |
+| fault rx_pcpd_steering_swap | model | ff | 156.6 | 91.2 | 0.58 |  |
+| fault rx_pcpd_steering_swap | model | ss | 147.0 | 85.2 | 0.58 |  |
+| fault rx_pcpd_steering_swap | model | tt | 151.2 | 90.6 | 0.60 |  |
+| whole run | | | 3261 | 2445 | 0.75 | |
+
+Reading it: the model bench and the dline bench now run what they read (a079c96 took the lanes'
+characterisations and sweeps; its column gives them the characterisation or sweep they would
+run); the lanes' own column holds their characterisation (last column) and their transistor runs
+(two each, one with doubled wires: 213.7 to 249.3 M for two, 105.5 M for one) and the TX timing
+deck. The whole run: 2,445 M against about 3,261 M without sharing (0.75) and 2,640 M with it;
+aimed at 2,000 M (signoff/pending ci_time).
+
+## The whole run of f6d76f3
+
+`bash .ci/run` on a clean clone of f6d76f3 with `../shared` beside it (no write bits), an empty
+HOME and CI=true, nothing else running, 23:11 to 00:47 UTC: SIGNOFF PASS (spec 35 of 35 in 4,807 s,
+faults 3 of 3 in 937 s), the lock compared and passed, `make datasheet` wrote build/datasheet.md;
+the whole run 5,749 s. The tests beside it at nice 10 (4,056 s): 621 passed, one failed
+(tests/test_model_fit.py's model bench on a synthetic fit, on its 300 s wall-time limit: at nice 15
+beside the run its minute of CPU waited for a core), so that `.ci/run` exited 1; that limit is now
+CPU seconds (RLIMIT_CPU) with a wall guard twenty times it. /proc/stat over the run: 42,800 CPU s
+(user 14,371, nice 27,861, system 575), the 8 cores 99 to 100 % busy in every 10-minute window to
+the 60th minute, 76 % from the 70th to the 80th (the lanes' last runs). Every figure a row reads
+equals the release run's of ce5d748 but agree_height and agree_width at ss (3.67 and 0.02 %
+against 3.71 and 0.05: the model's fit), track_ramp (0.120 / 0.115 / 0.098 UI: the model's loop
+latency of 12 cycles), the flow's slacks (setup +0.0339 / +0.2422 ns, hold +0.0453 / +0.0203 ns:
+the logic's RECENTRE register) and the doubled-wire lane's eye (200.48 mV, 0.7344 UI in one run of
+128 bits against 196.10 mV, 0.7031 UI in two of 256: the second PRBS7 phase, with the neighbours'
+data at another alignment, closed the eye further). The trained codes are the release run's at
+every corner (64 / 45 / 57 / 19, cal 7 / 6 / 7 / 9). Start and end are seconds after `.ci/run`
+began (signoff's command.log.cmd and command.log):
+
+| phase | bench | corner | start s | end s | wall s | M dev-it | of it characterisation | ngspice CPU s |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| spec | flow | tt | 5 | 3610 | 3605 |  |  |  |
+| spec | logic | tt | 5 | 617 | 613 |  |  |  |
+| spec | sampler_mc | ss | 5 | 388 | 384 | 30.6 |  | 280 |
+| spec | sampler_mc | tt | 5 | 439 | 435 | 37.6 |  | 331 |
+| spec | lane | ss | 5 | 4600 | 4595 | 294.2 | 80.5 | 3434 |
+| spec | lane | ss_wirescale_2 | 5 | 4658 | 4654 | 228.6 | 123.1 | 2478 |
+| spec | lane | tt | 5 | 4799 | 4794 | 318.4 | 85.4 | 3790 |
+| spec | lane | ff | 5 | 4812 | 4807 | 335.0 | 85.7 | 3879 |
+| spec | sampler_mc | ff | 389 | 654 | 266 | 36.9 |  | 273 |
+| spec | dline | tt | 440 | 1214 | 775 | 49.6 |  | 435 |
+| spec | dline | ss | 618 | 1455 | 837 | 53.6 |  | 484 |
+| spec | dline | ff | 655 | 1381 | 726 | 50.5 |  | 447 |
+| spec | channel | tt | 1215 | 1231 | 16 | 0.0 |  | 3 |
+| spec | model | tt | 1231 | 2842 | 1611 | 90.5 |  | 1039 |
+| spec | model | ss | 1381 | 2852 | 1470 | 85.2 |  | 998 |
+| spec | model | ff | 1455 | 2973 | 1518 | 91.2 |  | 1057 |
+| spec | pcpd | tt | 2843 | 3828 | 985 | 67.6 |  | 788 |
+| spec | pcpd | ss | 2852 | 3816 | 965 | 64.2 |  | 730 |
+| spec | pcpd | ff | 2975 | 3880 | 906 | 69.1 |  | 804 |
+| spec | rstfan | tt | 3610 | 4075 | 465 | 28.7 |  | 318 |
+| spec | rstfan | ss | 3817 | 4246 | 429 | 27.4 |  | 320 |
+| spec | rstfan | ff | 3828 | 4304 | 476 | 31.1 |  | 358 |
+| spec | rstfan | ss_wirescale_2 | 3880 | 4275 | 395 | 27.1 |  | 303 |
+| fault logic_vote_sign | logic | tt | 4814 | 5224 | 410 |  |  |  |
+| fault rx_dline_swapped_bits | dline | ss | 4814 | 5385 | 571 | 55.8 |  | 508 |
+| fault rx_dline_swapped_bits | dline | tt | 4814 | 5370 | 556 | 52.1 |  | 476 |
+| fault rx_pcpd_steering_swap | model | ss | 4814 | 5426 | 612 | 85.2 |  | 906 |
+| fault rx_pcpd_steering_swap | model | tt | 4814 | 5401 | 586 | 90.6 |  | 946 |
+| fault rx_dline_swapped_bits | dline | ff | 5370 | 5679 | 309 | 52.8 |  | 534 |
+| fault rx_pcpd_steering_swap | model | ff | 5401 | 5749 | 348 | 91.2 |  | 999 |
+
+The flow, on eight threads at full priority from 5 s, ended at 3,610 s (its route stage took the
+longest, beside about twenty niced ngspice); the lanes, whose characterisations took about 1,000 s
+and whose seven transistor runs got about a third of a core each, ended at 4,242 to 4,812 s and
+closed the spec check. The run is CPU-bound: at about 12 us a device-iteration beside the flow
+(4.8 to 7 us alone), the 2,445 M device-iterations are about 29,000 CPU s of the 42,800; the flow
+and the tests most of the rest. At most 45 minutes needs the whole run's CPU near 21,000 s.
+
+
+## The characterisation: what was cut
+
+The reference: `python3 -m catrak.characterise --corner C --jobs 2` on a079c96 at tt, ss, ff and
+ss with every wire load doubled (each ngspice run's Newton iterations from its record, each deck's
+devices counted with deck_devices): 151.2 / 147.0 / 156.6 / 152.7 M (with the strobe deck at
+vdd - 35 mV, 7.2 to 8.7 M, which the lane now leaves out). This tree at tt and ff (the same
+command with --no-supply-strobe, as the lane runs it): 85.4 and 85.7 M, every fit.json figure
+within 0.1 ps (the delay table's largest difference 0.066 ps at tt and 0.099 ps at ff) and 0.4 %
+(strobe_xt's sout_slope_fall at ff) of a079c96's, and catrak.train's codes equal except one
+detector calibration code of a model-only bit at ff (bit 7: 10 instead of 9; its decision sits on
+its threshold on the a079c96 fit: notes/dline-table-from-16-codes.md).
+
+| part | a079c96 tt / ss / ff / ss x2 (M) | this tree tt / ss / ff / ss x2 (M) | what was cut |
+|---|---|---|---|
+| delay line | 52.0 / 55.3 / 53.7 / 63.4 | 16.1 / 18.0 / 15.3 / 62.1 | the table from 16 codes swept and the others' delays as sums of their stage delays (every code at ss with doubled wires, where the line settles too slowly for it); each sweep range's first code at the first settled edge; the code-0 run's tail 0.4 ns (notes/dline-table-from-16-codes.md) |
+| detector | 41.3 / 38.7 / 42.7 / 37.7 | 32.8 / 30.9 / 33.7 / 30.3 | each deck ends after its last read; the main deck without its unread falling points; the mismatch deck's copies to their rising point, the nominal copy alone through its falling point; the sampler searches in a window about their prediction (every figure equal to the last digit) |
+| strobe decks (v0, xt; v1 the model bench's) | 16.2 (+7.9) / 14.8 (+7.3) / 17.5 (+8.7) / 14.5 (+7.2) | 10.3 (+5.1) / 9.6 (+4.7) / 11.3 (+5.5) / 9.5 (+4.7) | each clock-pin load the part of its cell its pin sees; the strobe receiver's delay line at its fixed code (notes/char-deck-cells.md) |
+| tx decks | 5.9 / 7.9 / 6.1 / 7.8 | 1.8 / 1.7 / 1.9 / 1.7 | the serialiser's clock tree, divider and last stage with the stage before it held at 1010; always from the latches' states |
+| sampler trip table | 19.3 / 14.7 / 19.6 / 13.8 | 15.8 / 12.0 / 15.1 / 11.2 | each step's DC point from a guess of the reset state; the third decision read earlier |
+| front decks, amp | 8.6 / 8.3 / 8.4 / 8.3 | unchanged | |
+| the lane's characterisation | 143.3 / 139.7 / 147.9 / 145.6 | 85.4 / 80.5 / 85.7 / 123.1 (the whole run of f6d76f3) | |
+
+Aimed at: 40 % of a079c96's; reached 58 to 60 % at tt, ss and ff, 85 % with doubled wires
+(signoff/pending characterise_time). Tried and not kept, with figures: earlier strobe windows
+(ckib -0.07 to -0.22 ps, +1.56 ps with doubled wires: the strobe receiver's vref settles with a
+1.67 ns time constant, so the a079c96 figures carry 0.15 to 0.3 ps of start-up themselves and a
+shorter deck cannot stay within 0.2 ps of them); a shorter crosstalk deck (gain_pp +5.5 % with
+doubled wires); a shorter front step window (high_mv -2 to -8 mV); the dummy samplers cut to their
+clock loads (dqs_clk -0.04 ps, sout slope -1.1 %); the delay line's units merged per node in the
+strobe decks (duty -0.09 ps with doubled wires, not explained); 16 codes with doubled wires (code
+127 0.43 ps off its fixed-code run; 0.14 ps with one more period a hold); a one-point cal a code in
+the detector's main deck (up to 3.1 ps at ss, analysed from the a079c96 deck's cycles); reltol
+3e-3 or 1e-2 (6 and 11 % fewer iterations).
+
+## The other benches: what was cut
+
+- sampler_mc: each mismatch sample's search step by step from Python; the raw offset searched in
+  full, the trim search's steps and the trimmed offset's search about the line predicted from it
+  and the nominal line (codes 0 and 31, searched by the run itself), steps far from it taken
+  without their transient, a sample off its line searched again in full; every step after a
+  sample's first starting its DC point at the first step's (a .nodeset); the third decision read
+  50 ps earlier (a step whose q is not at a logic level there runs again to full length). 66.3 /
+  57.3 / 64.9 M to 37.6 / 30.6 / 36.9 M at tt / ss / ff; every sample's raw offset, code and
+  trimmed offset equal to the last digit. Not used: a 1 mV guard (the decisions alternate over up
+  to 0.75 mV at ss), a straight-line model of each sample's raw offset (3 to 4 % net).
+- pcpd bench: its decks end after their last reads; the sampler searches in windows about their
+  prediction: 74.0 / 70.0 / 75.8 M to 67.6 / 64.2 / 69.1 M, every figure equal (pd_vote_cal 1.7209 /
+  1.9441 / 0.2256 ps).
+- dline bench (and its fault): each sweep range's first code measured at the first edge from which
+  both fixed-code runs are settled within 0.02 ps; the code-0 run's tail 0.4 ns: 3 to 6 % less,
+  step_max, range and reversals equal; the swapped-bits fault still gives 8 reversals at tt.
+- The doubled-wire lane: one transistor run (one whole PRBS7 period, 128 bits compared) instead of
+  two, since its three rows are stretch rows that ask for no count of bits (the row prbs_bits
+  holds the corners' own lanes to 254): 105.5 M instead of about 223 M; its eye reads 4.4 mV taller
+  and 0.031 UI wider than the two runs' (the second phase's neighbour alignment closed it further).
+- Tried and not kept: the lane's fifteen bench drivers without their kit BUFx2 (60 of 2,033
+  devices): each tx_drv fed by a PWL behind the buffer's own output resistance with the edge at
+  which tx_drv's delay equals that behind the buffer, measured at every run in a deck of its own.
+  On a whole ss lane (its first version, a fixed 1.5 kohm) every figure equal but timing figures
+  within 0.02 ps, 213.7 to 207.3 M (-3.0 %); its final version ran on short decks only (the
+  drivers' current within 0.16 to 0.24 mA rms, cki within 0.04 ps), so it is not in the tree. The
+  eleven supply-only drivers stay: with independent PRBS7 data their summed current is not that
+  of fewer drivers of more fins. The lane's settling (2.5 ns of each run, about 18.5 % of it):
+  any start between 2.29 and 3.62 ns compares the same words at ss and tt, but the run's stop time
+  is written before it starts, so only the tail (0.44 to 0.54 ns after the last word) is slack.
+- Order and priority (catrak/spice.py behind_flow): the flow first on eight threads at full
+  priority, every simulation bench at nice 5, the tests at nice 10. In the run above the flow ended
+  at 3,610 s and the lanes at 4,812 s; the spec check ended with the lanes.
+
 ## How it was measured
 
 - `bash .ci/run` on a clean clone with `../shared` beside it, an empty HOME and CI=true, on this

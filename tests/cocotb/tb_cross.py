@@ -56,6 +56,26 @@ from sigval import value as val
 from fifo_ports import drifting_clock
 
 NB = 16
+
+
+async def drive_words(dut, s, fall=None):
+    """Drive the streams' words s.e, s.o and s.u (cycle by bit) onto rx_e, rx_o and rx_u, 30 ps
+    after each rck rising edge; with fall (a dict), record each cycle's next rck falling edge in
+    ps."""
+    for c in range(s.n):
+        await RisingEdge(dut.rck)
+        await Timer(30, unit="ps")
+        ev = ov = uv = 0
+        for b in range(NB):
+            ev |= int(s.e[c, b]) << (4 * b)
+            ov |= int(s.o[c, b]) << (4 * b)
+            uv |= int(s.u[c, b]) << (4 * b)
+        dut.rx_e.value = ev
+        dut.rx_o.value = ov
+        dut.rx_u.value = uv
+        if fall is not None:
+            await FallingEdge(dut.rck)
+            fall[c] = get_sim_time("ps")
 RCK_PS = 666
 CLK_PS = 1332
 STATED_PS = 800            # the drift the crossing carries each way (its header)
@@ -153,18 +173,7 @@ class Run:
             last = t
 
     async def drive(self):
-        dut, s = self.dut, self.s
-        for c in range(s.n):
-            await RisingEdge(dut.rck)
-            await Timer(30, unit="ps")
-            ev = ov = uv = 0
-            for b in range(NB):
-                ev |= int(s.e[c, b]) << (4 * b)
-                ov |= int(s.o[c, b]) << (4 * b)
-                uv |= int(s.u[c, b]) << (4 * b)
-            dut.rx_e.value = ev
-            dut.rx_o.value = ov
-            dut.rx_u.value = uv
+        await drive_words(self.dut, self.s)
 
     async def take(self, limit):
         dut, s = self.dut, self.s
@@ -388,21 +397,8 @@ class LatencyRun(Run):
     into rx_last2to1, and for each read at the held drift its whole cycles of latency."""
 
     async def drive(self):
-        dut, s = self.dut, self.s
         self.fall = {}
-        for c in range(s.n):
-            await RisingEdge(dut.rck)
-            await Timer(30, unit="ps")
-            ev = ov = uv = 0
-            for b in range(NB):
-                ev |= int(s.e[c, b]) << (4 * b)
-                ov |= int(s.o[c, b]) << (4 * b)
-                uv |= int(s.u[c, b]) << (4 * b)
-            dut.rx_e.value = ev
-            dut.rx_o.value = ov
-            dut.rx_u.value = uv
-            await FallingEdge(dut.rck)
-            self.fall[c] = get_sim_time("ps")
+        await drive_words(self.dut, self.s, self.fall)
 
     async def take(self, limit):
         dut, s = self.dut, self.s

@@ -35,7 +35,7 @@ from cocotb.utils import get_sim_time
 from fifo_ports import drifting_clock
 from logic_env import CTRL, ERR, RECENTRE, RECENTRE_GO, TRACK_EN, ERR_CROSSING
 from sigval import value as val
-from tb_cross import NB, Streams
+from tb_cross import NB, Streams, drive_words
 
 RCK_PS = 666
 CLK_PS = 1332
@@ -66,20 +66,7 @@ class TopRun:
         await drifting_clock(self, self.dut.rck, RCK_PS, STEP_PS)
 
     async def drive(self):
-        dut, s = self.dut, self.s
-        for c in range(s.n):
-            await RisingEdge(dut.rck)
-            await Timer(30, unit="ps")
-            ev = ov = uv = 0
-            for b in range(NB):
-                ev |= int(s.e[c, b]) << (4 * b)
-                ov |= int(s.o[c, b]) << (4 * b)
-                uv |= int(s.u[c, b]) << (4 * b)
-            dut.rx_e.value = ev
-            dut.rx_o.value = ov
-            dut.rx_u.value = uv
-            await FallingEdge(dut.rck)
-            self.fall[c] = get_sim_time("ps")
+        await drive_words(self.dut, self.s, self.fall)
 
     async def take(self):
         dut, s = self.dut, self.s

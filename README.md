@@ -250,6 +250,21 @@ this run's, the cuts and what was tried). The run is CPU-bound (42,800 CPU s on 
 busy): at most 45 minutes needs about half that, and the 2,000 M aimed at is not reached
 (signoff/pending ci_time, characterise_time, flow_time).
 
+Device-iterations by bench, summed over its corners (the whole table a bench and corner, and how
+the a079c96 column was counted: notes/ci-cost.md):
+
+| bench (corners run) | a079c96, without shared results (M) | f6d76f3 (M) | ratio |
+|---|---:|---:|---:|
+| dline (3) | 161 | 154 | 0.96 |
+| lane (4) | 1,500 | 1,176 | 0.78 |
+| model (3) | 455 | 267 | 0.59 |
+| pcpd (3) | 220 | 201 | 0.91 |
+| rstfan (4) | 114 | 114 | 1.00 |
+| sampler_mc (3) | 188 | 105 | 0.56 |
+| fault check: rx_dline_swapped_bits (3) | 168 | 161 | 0.96 |
+| fault check: rx_pcpd_steering_swap (3) | 455 | 267 | 0.59 |
+| whole run | 3,261 | 2,445 | 0.75 |
+
 ## Plots
 
 Each names its run in its title.

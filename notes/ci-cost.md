@@ -197,7 +197,13 @@ the detector's main deck (up to 3.1 ps at ss, analysed from the a079c96 deck's c
   is written before it starts, so only the tail (0.44 to 0.54 ns after the last word) is slack.
 - Order and priority (catrak/spice.py behind_flow): the flow first on eight threads at full
   priority, every simulation bench at nice 5, the tests at nice 10. In the run above the flow ended
-  at 3,610 s and the lanes at 4,812 s; the spec check ended with the lanes.
+  at 3,610 s and the lanes at 4,812 s; the spec check ended with the lanes. What that run says for
+  the next order: the lanes' seven transistor runs got about a third of a core each while the
+  model, pcpd, dline and rstfan benches ran beside them at the same priority, and the cores were
+  76 % busy only in the last 20 minutes (the lanes' runs alone); the run is CPU-bound (42,800 CPU s,
+  5,350 s on 8 cores at best), so an order can gain that tail at most (about 5 %): the lanes one
+  step above the other simulation benches would end them nearer the flow and put those benches
+  into the flow's route stage. Not run.
 
 ## How it was measured
 

@@ -720,5 +720,5 @@ What is not met or not built (signoff/pending, one row each):
 | characterise_time | the characterisation is aimed at 5 minutes alone and at 40 % of a079c96's device-iterations: the lane's (no strobe deck at vdd - 35 mV) 85.4 / 80.5 / 85.7 / 123.1 M at tt / ss / ff / ss with every wire load doubled in the whole .ci/run of f6d76f3 (a079c96 by the same count: 143.3 / 139.7 / 147.9 / 145.6 M; with that deck, as the model bench runs it, 151.2 / 147.0 / 156.6 / 152.7 M against 90.5 / 85.2 / 91.2 M), 58 to 60 % at tt, ss and ff and 85 % with doubled wires, where the delay line settles too slowly for its table from 16 codes and every code is swept; every fit.json figure within 0.1 ps and 0.4 % of a079c96's and the trained codes equal (one model-only bit's cal code at ff on its threshold, 10 against 9); alone at tt on two ngspice beside two others 765 s wall, 774 CPU s (1,698 CPU s for a079c96's at ss, loaded); beside the whole run's other benches a lane's took about 1,000 s. Attempts (notes/ci-cost.md, notes/char-deck-cells.md, notes/dline-table-from-16-codes.md): (1) 7cd9dca: its parts beside its decks; (2) 1b3aa39: the trip table about its straight line and the mismatch deck's end; (3) ddbb447: the lane without the strobe deck at vdd - 35 mV (kept since 74ae63c); (4) this tree: the delay table from 16 codes, each detector deck to its last read and the sampler searches in windows, the strobe and tx decks with the parts of their loads the measured nodes see, the trip table's DC guess; tried and not kept: earlier strobe windows (ckib -0.07 to -0.22 ps, +1.56 ps with doubled wires: the strobe receiver's vref settles with 1.67 ns), the detector's main deck split (the odd sampler's instants 0.6 ps off), 16 codes with doubled wires (code 127 0.43 ps off). What is left: the detector's main deck, the front decks and the start-up of the strobe decks, each of which needs a new reference to cut further |
 | pcpd_up_demux | the detector's up reaches the logic deserialised like the odd data in the model and the logic; in the transistor lane up is read from its pin by the analysis, with no transistor deserialiser; not built and nothing tried: it needs a deserialiser on up (for example rx_dmx4) in the lane's deck and in the characterisation's detector decks, whose loads it changes, and with them new lane runs at every corner and a new release run |
 | strobe_spine_driver | the sixteen bits' strobe wire (dqs_i on a spine to sixteen dqs_dist, about 150 um at 10 um pitch: 54 fF of wire at tt, 92 fF at ss with every wire load doubled, cells/rx_rstfan.sp's geometry) has no designed driver: with rx_dline's own output stage (sized for 31.5 fF) the rstfan bench's dqs_i reached only 0.51 V at ss with doubled wires and the far bits' clocks stood still, so that bench drives the spine from a stand-in three times stronger (notes/rx-rstfan-sixteen-bit-release.md); the lane loads the strobe with c15bits = 30 fF, which holds about 6 fF of wire, and the model holds no skew of the sixteen bits' strobe (12 to 33 ps over the spine in the rstfan bench); not built and nothing tried: a driver sized for the spine puts its delay and jitter into the strobe's path, so the lane would carry it and the spine's load in place of c15bits, with new lane runs at every corner and a new release run |
-| model_eye_bound | the model's peak-distortion eye now takes the lane's edges (the serialiser's even/odd bits of UI +- 2 dcd, the supply droop's edge movement; model/eye.py, notes/model-eye-bound.md); in the lanes of the release run of ce5d748 (the same figures as in the whole .ci/runs of d7d9150 and cbe567e) (transistors, 256 bits) it is no taller than the lane's at any corner (358.95 / 190.17 / 451.93 / 186.83 mV against 393.04 / 197.49 / 486.47 / 196.10 at tt / ss / ff / ss with every wire load doubled) and no wider at ss (0.7184 UI against 0.7188), but still wider at tt, ff and ss with doubled wires by 0.41 / 0.55 / 0.33 ps (0.8799 / 0.9441 / 0.7071 UI against 0.8750 / 0.9375 / 0.7031; the lane's eye reads 64 delays a UI, 1.3 ps apart): the rest is the serialiser's dout edges by polarity and data history, which the 1010 deck cannot see; the PRBS7 serialiser deck that measures them (bench/char_ser.sp, characterise --ser) closed every corner on the stored fits (ff equal within 0.01 ps) but is not in the default characterisation: at ff its operating point failed, its start from the latches' states gave 7 wrong dout bits of 133, all in the first 70, cause not found, and it costs about 650 CPU s a characterisation; attempts (notes/model-eye-bound.md): (1) the serialiser's even/odd distortion, (2) the supply droop's edge movement and (3) the serialiser's dout edges by kind and polarity, all three in the model (bfbf9e1), the third read only from the PRBS7 deck that the default characterisation leaves out, for the reasons above; (4) rx_amp's large-signal edges (moved the eye by less than 0.1 ps, not kept); (5) the samplers' kickback (0.2 to 0.47 mV, not a width term) |
-| wl2_timing_margin | with every wire load doubled at ss the model's own 1e-12 timing margin (model.timing_margin_ui, the same estimate that the stretch row timing_margin_1e12 holds to 0.25 UI at the corners' own wire loads) is 0.197 UI, below 0.25, in the lane of the release run of ce5d748 (the same figures as in the whole .ci/runs of d7d9150 and cbe567e) (model: its strobe crosstalk, its own lock error of about 5.6 ps there and the serialiser's even/odd distortion); with the lane's measured strobe TIE and lock error in place of the model's it is 0.323 UI (lane.timing_margin_ui); no locked row reads the margin with doubled wires (make wireload prints it); what moved it: c74b3b0 (the doubled-wire calibration's cal table: the lane's lock point 0.99 ps from its eye centre, 20.59 ps before); f8331f3 and d82c472 lowered the model's estimate by adding the strobe's crosstalk, its own lock error and the serialiser's edges, terms the lane has; nothing was tried to raise it, since no locked row reads it |
+| model_eye_bound | the model's peak-distortion eye now takes the lane's edges (the serialiser's even/odd bits of UI +- 2 dcd, the supply droop's edge movement; model/eye.py, notes/model-eye-bound.md); in the lanes of the release run of ce5d748 (the same figures as in the whole .ci/runs of d7d9150 and cbe567e) (transistors, 256 bits) it is no taller than the lane's at any corner (358.95 / 190.17 / 451.93 / 186.83 mV against 393.04 / 197.49 / 486.47 / 196.10 at tt / ss / ff / ss with every wire load doubled) and no wider at ss (0.7184 UI against 0.7188), but still wider at tt, ff and ss with doubled wires by 0.41 / 0.55 / 0.33 ps (0.8799 / 0.9441 / 0.7071 UI against 0.8750 / 0.9375 / 0.7031; the lane's eye reads 64 delays a UI, 1.3 ps apart); in the whole .ci/run of f6d76f3 the same at tt, ss and ff, while the doubled-wire lane, one run of 128 bits there, reads 200.48 mV / 0.7344 UI against the model's 187.00 mV / 0.7078 UI (no longer wider there, as the lane's one run reads a wider eye than the release run's two): the rest is the serialiser's dout edges by polarity and data history, which the 1010 deck cannot see; the PRBS7 serialiser deck that measures them (bench/char_ser.sp, characterise --ser) closed every corner on the stored fits (ff equal within 0.01 ps) but is not in the default characterisation: at ff its operating point failed, its start from the latches' states gave 7 wrong dout bits of 133, all in the first 70, cause not found, and it costs about 650 CPU s a characterisation; attempts (notes/model-eye-bound.md): (1) the serialiser's even/odd distortion, (2) the supply droop's edge movement and (3) the serialiser's dout edges by kind and polarity, all three in the model (bfbf9e1), the third read only from the PRBS7 deck that the default characterisation leaves out, for the reasons above; (4) rx_amp's large-signal edges (moved the eye by less than 0.1 ps, not kept); (5) the samplers' kickback (0.2 to 0.47 mV, not a width term) |
+| wl2_timing_margin | with every wire load doubled at ss the model's own 1e-12 timing margin (model.timing_margin_ui, the same estimate that the stretch row timing_margin_1e12 holds to 0.25 UI at the corners' own wire loads) is 0.197 UI, below 0.25, in the lane of the release run of ce5d748 (0.198 UI in the whole .ci/run of f6d76f3, whose doubled-wire lane, one run, gives lane.timing_margin_ui 0.350 UI) (the same figures as in the whole .ci/runs of d7d9150 and cbe567e) (model: its strobe crosstalk, its own lock error of about 5.6 ps there and the serialiser's even/odd distortion); with the lane's measured strobe TIE and lock error in place of the model's it is 0.323 UI (lane.timing_margin_ui); no locked row reads the margin with doubled wires (make wireload prints it); what moved it: c74b3b0 (the doubled-wire calibration's cal table: the lane's lock point 0.99 ps from its eye centre, 20.59 ps before); f8331f3 and d82c472 lowered the model's estimate by adding the strobe's crosstalk, its own lock error and the serialiser's edges, terms the lane has; nothing was tried to raise it, since no locked row reads it |

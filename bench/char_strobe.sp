@@ -21,8 +21,8 @@
 *   (clock_load_cell, CKLOAD) writes from the cells for each deck: rx_sa's clock inverter and
 *   StrongARM (its trim, latch and latch buffers left out), rx_pcpd's two clock-input inverters and
 *   the stages they drive. The strobe receiver's own two dummy rx_sa (bench/rx_dqs_path.sp) stay
-*   whole but for their trim inverters (rx_sa_strim: as clock-load cells they moved dqs_clk by
-*   -0.04 ps and the sout slopes by up to 1 %), and its delay line is rx_dline_c<code> (the units of
+*   whole (as clock-load cells they moved dqs_clk by -0.04 ps and the sout slopes by up to 1 %),
+*   and its delay line is rx_dline_c<code> (the units of
 *   the code's bits that are off tied to VSS): catrak/characterise.py writes that copy of
 *   bench/rx_dqs_path.sp for each deck (strobe_path_deck).
 *

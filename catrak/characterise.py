@@ -26,8 +26,8 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          inverter and StrongARM, 13 of its 61 devices; rx_pcpd's two clock inputs and the stages
          they drive, 12 of 194). The strobe receiver (bench/rx_dqs_path.sp) is written for the
          deck with its delay line as rx_dline_c<code> (dline_code_cell: the units of the code's
-         bits that are off tied to VSS, which their reset devices hold them at) and its two dummy
-         rx_sa as rx_sa_strim.
+         bits that are off tied to VSS, which their reset devices hold them at); its two dummy
+         rx_sa stay whole (no source stands in for any part of them).
   strobe_xt (part xstrobe) bench/char_strobe.sp again, both of the strobe line's neighbours driven
          through a kit BUFx2 each by four one-UI bits (SX_BITS_PS), against the quiet strobe deck:
          each strobe edge's shift at the pad, at rx_amp's output and at dqs_buf's output, the
@@ -630,36 +630,6 @@ def _renamed(head, name, new):
                   flags=re.I)
 
 
-def static_trim_cell(text, name="rx_sa", suffix="_strim", bits=5):
-    """rx_sa with its trim inverters (Ni<b>a, Ni<b>b: nb<b> = not trim<b>, bb<b> = trim<b>) as
-    behavioural sources of the same levels, for an instance whose trim pins are static CMOS
-    levels: the varactors Nvp<b>, Nvn<b> and every other device as in the cell. Raises CharError
-    if the four inverter devices of a bit are not in the cell as expected."""
-    lines = _cell_lines(text, name)
-    out, drop = [_renamed(lines[0], name, name + suffix)], set()
-    for b in range(bits):
-        want = {f"ni{b}a_p": (f"nb{b}", f"trim{b}"), f"ni{b}a_n": (f"nb{b}", f"trim{b}"),
-                f"ni{b}b_p": (f"bb{b}", f"nb{b}"), f"ni{b}b_n": (f"bb{b}", f"nb{b}")}
-        found = {}
-        for ln in lines[1:-1]:
-            tok = ln.split()
-            if tok and tok[0].lower() in want:
-                found[tok[0].lower()] = (tok[1].lower(), tok[2].lower())
-        if found != want:
-            raise CharError(f"{name}: trim bit {b}'s inverters are not as expected: {found}")
-        drop |= set(want)
-    for ln in lines[1:-1]:
-        tok = ln.split()
-        if tok and tok[0].lower() in drop:
-            continue
-        out.append(ln)
-    out += [f"Bnb{b} nb{b} VSS V = v(VDD) - v(trim{b})" for b in range(bits)]
-    out += [f"Bbb{b} bb{b} VSS V = v(trim{b}) - v(VSS)" for b in range(bits)]
-    out.append(f".ends {name}{suffix}")
-    return (f"* {name}{suffix}: {name} with its trim inverters as sources of their static levels "
-            "(catrak.characterise.static_trim_cell)\n" + "\n".join(out) + "\n")
-
-
 def dline_code_cell(text, code, name="rx_dline", bits=7):
     """rx_dline for one fixed code: each unit load of a bit that is off (its transmission gate
     off, its reset NMOS on, holding the unit's capacitor node at VSS) with that node tied to VSS:
@@ -706,28 +676,26 @@ def dline_code_cell(text, code, name="rx_dline", bits=7):
 
 def clock_load_cells(netlist_path, out_path, code=None):
     """Write CKLOAD's cells, reduced from the netlist's, to out_path (the strobe deck includes
-    it); with a code, also rx_sa_strim (static_trim_cell) and rx_dline_c<code> (dline_code_cell)
-    for the strobe receiver (strobe_path_deck)."""
+    it); with a code, also rx_dline_c<code> (dline_code_cell) for the strobe receiver
+    (strobe_path_deck)."""
     with open(netlist_path) as f:
         text = f.read()
     with open(out_path, "w") as f:
         for name, (keep, interior) in CKLOAD.items():
             f.write(clock_load_cell(text, name, keep, interior))
         if code is not None:
-            f.write(static_trim_cell(text))
             f.write(dline_code_cell(text, code))
     return out_path
 
 
 def strobe_path_deck(out_path, code):
     """bench/rx_dqs_path.sp (the lane's strobe receiver) for the strobe deck, written to out_path:
-    its delay line as rx_dline_c<code> and its two dummy samplers as rx_sa_strim."""
+    its delay line as rx_dline_c<code> (its two dummy samplers stay the whole rx_sa)."""
     with open(os.path.join(BENCH, "rx_dqs_path.sp")) as f:
         text = f.read()
     text, n = re.subn(r"^(Xdl\s.*\s)rx_dline\s*$", lambda m: m.group(1) + f"rx_dline_c{code}",
                       text, flags=re.M)
-    text, m = re.subn(r"^(Xds[eo]\s.*\s)rx_sa\s*$", lambda x: x.group(1) + "rx_sa_strim", text,
-                      flags=re.M)
+    m = len(re.findall(r"^Xds[eo]\s.*\srx_sa\s*$", text, flags=re.M))
     if n != 1 or m != 2:
         raise CharError("bench/rx_dqs_path.sp: its delay line Xdl and dummy samplers Xdse, Xdso "
                         "not found")

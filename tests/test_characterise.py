@@ -638,23 +638,6 @@ def test_ser_1010_cell_keeps_stage_3_and_holds_the_word(tmp_path):
     assert sum(1 for n in names if n.startswith("N")) == 14
 
 
-def test_static_trim_cell_replaces_only_the_trim_inverters():
-    from catrak import spice
-    text = open(os.path.join(spice.ROOT, "cells", "rx_sa.sp")).read()
-    out = C.static_trim_cell(text)
-    lines = [ln for ln in out.splitlines() if ln and not ln.startswith("*")]
-    assert lines[0].split()[:2] == [".subckt", "rx_sa_strim"]
-    assert lines[0].split()[2:] == C._subckt(text, "rx_sa").strip().splitlines()[0].split()[2:]
-    names = [ln.split()[0] for ln in lines[1:-1]]
-    assert not [n for n in names if re.match(r"Ni\d[ab]_", n)]
-    assert sum(1 for n in names if n[0] == "N") == 61 - 20
-    # nb<b> = not trim<b>, bb<b> = trim<b>: the inverters' levels, not swapped
-    assert "Bnb3 nb3 VSS V = v(VDD) - v(trim3)" in lines
-    assert "Bbb3 bb3 VSS V = v(trim3) - v(VSS)" in lines
-    with pytest.raises(C.CharError):
-        C.static_trim_cell(text.replace("Ni2b_n bb2 nb2", "Ni2b_n bb2 nb1"))
-
-
 def test_dline_code_cell_ties_the_units_that_are_off():
     from catrak import spice
     text = open(os.path.join(spice.ROOT, "cells", "rx_dline.sp")).read()
@@ -679,7 +662,7 @@ def test_strobe_path_deck_swaps_the_delay_line_and_the_dummies(tmp_path, monkeyp
     xdl = [ln for ln in out.splitlines() if ln.startswith("Xdl")]
     xds = [ln for ln in out.splitlines() if ln.startswith("Xds")]
     assert len(xdl) == 1 and xdl[0].split()[-1] == "rx_dline_c69"
-    assert len(xds) == 2 and all(ln.split()[-1] == "rx_sa_strim" for ln in xds)
+    assert len(xds) == 2 and all(ln.split()[-1] == "rx_sa" for ln in xds)
     bench = tmp_path / "bench"
     bench.mkdir()
     (bench / "rx_dqs_path.sp").write_text(out.replace("Xdso", "Xdsx"))   # one dummy missing

@@ -42,10 +42,11 @@ change a decision.
    drive (12 of 194). clock_load_cell fails where a device left out touches an interior node.
 2. The strobe receiver in those decks (a copy of bench/rx_dqs_path.sp the runner writes): its delay
    line at the deck's code with the unit loads of the bits that are off tied to VSS, which their
-   reset devices hold them at (dline_code_cell: 58 reset devices fewer at code 69), and its two
-   dummy samplers with their trim inverters, whose inputs are static, as sources of their levels
-   (static_trim_cell, 20 devices each). Strobe decks: 707 devices instead of 1083 (715 / 1091 with
-   the crosstalk deck's neighbour buffers).
+   reset devices hold them at (dline_code_cell: 58 reset devices fewer at code 69); its two dummy
+   samplers stay whole. (A first version also stood behavioural sources of their static levels in
+   for the dummies' trim inverters, 20 devices each, 40 of a deck; they are not kept, since no
+   ideal source stands in for part of a block: that table's strobe figures below are of that
+   version, and the decks now have 747 devices, about 6 % more device-iterations than in the table.)
 3. The tx decks' serialiser (tx_v0, tx_v1): tx_ser8 fed 1010 is its clock tree, div2 and stage 3
    with stage 2's outputs held at the word's levels (pe at VDD, po at VSS, where the whole cell's
    settle one word after the start and stay), ser_1010_cell: 132 devices in the deck instead of 436.

@@ -146,7 +146,7 @@ its threshold on the a079c96 fit: notes/dline-table-from-16-codes.md).
 |---|---|---|---|
 | delay line | 52.0 / 55.3 / 53.7 / 63.4 | 16.1 / 18.0 / 15.3 / 62.1 | the table from 16 codes swept and the others' delays as sums of their stage delays (every code at ss with doubled wires, where the line settles too slowly for it); each sweep range's first code at the first settled edge; the code-0 run's tail 0.4 ns (notes/dline-table-from-16-codes.md) |
 | detector | 41.3 / 38.7 / 42.7 / 37.7 | 32.8 / 30.9 / 33.7 / 30.3 | each deck ends after its last read; the main deck without its unread falling points; the mismatch deck's copies to their rising point, the nominal copy alone through its falling point; the sampler searches in a window about their prediction (every figure equal to the last digit) |
-| strobe decks (v0, xt; v1 the model bench's) | 16.2 (+7.9) / 14.8 (+7.3) / 17.5 (+8.7) / 14.5 (+7.2) | 10.3 (+5.1) / 9.6 (+4.7) / 11.3 (+5.5) / 9.5 (+4.7) | each clock-pin load the part of its cell its pin sees; the strobe receiver's delay line at its fixed code (notes/char-deck-cells.md) |
+| strobe decks (v0, xt; v1 the model bench's) | 16.2 (+7.9) / 14.8 (+7.3) / 17.5 (+8.7) / 14.5 (+7.2) | 10.3 (+5.1) / 9.6 (+4.7) / 11.3 (+5.5) / 9.5 (+4.7) | each clock-pin load the part of its cell its pin sees; the strobe receiver's delay line at its fixed code (notes/char-deck-cells.md); f6d76f3's decks also stood behavioural sources in for the strobe receiver's dummy samplers' trim inverters, which the tree after it leaves whole (747 devices a deck instead of 707: about 6 % more on these decks, 1 M a characterisation) |
 | tx decks | 5.9 / 7.9 / 6.1 / 7.8 | 1.8 / 1.7 / 1.9 / 1.7 | the serialiser's clock tree, divider and last stage with the stage before it held at 1010; always from the latches' states |
 | sampler trip table | 19.3 / 14.7 / 19.6 / 13.8 | 15.8 / 12.0 / 15.1 / 11.2 | each step's DC point from a guess of the reset state; the third decision read earlier |
 | front decks, amp | 8.6 / 8.3 / 8.4 / 8.3 | unchanged | |

@@ -20,7 +20,12 @@ terms strobe_xt_*), the lock point of bit 0 at the codes against its eye centre
 (model_lock_point_ps, model_lock_error_ps: with half the delay line's largest step, the
 placement_ps that the timing margin takes twice) and its sensitivity to the TX
 clock's duty error in ps of lock a ps of duty (lock_ps_per_duty_ps, and its data and strobe shares;
-model/lock.py; duty_sensitivity_measured says whether they were), and diagnostics; then the budgets as tables (lines starting with #). With
+model/lock.py; duty_sensitivity_measured says whether they were), the read deskew (model/deskew.py,
+on a Slice of its own after the model's training: dskw_residual_ps, the worst bit's |sampling instant
+against its own eye centre less the lane bit's|, its bit, arrival_spread_ps before the step,
+dskw_out_of_range, timing_margin_worst_ui beside timing_margin_ui, each bit's code and residual;
+bits_from_fit 1 when the fit has its per-bit section, 0 when the Slice's stated fallbacks stand
+in), and diagnostics; then the budgets as tables (lines starting with #). With
 --lane-tie-pp-ps and --lane-lock-error-ps (a lane run's figures) it also prints
 lane_terms_timing_margin_ui, the same estimate with the lane's strobe TIE and lock error in place
 of the model's. Exits non-zero when the characterisation or any step fails (a fit without the
@@ -196,6 +201,22 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0, lane=None)
         out["duty_sensitivity_measured"] = 0
     # the skew drawn for the sixteen bits (static part of the tracking error)
     out["skew_max_ps"] = float(np.max(np.abs(sl.skew_ps)))
+    # the read deskew (model/deskew.py) on a Slice of its own (the figures above stay those of
+    # every code at 32): the step at the model's trims, each bit's residual against the lane's
+    # bit after it, the arrival spread before it and the worst bit's 1e-12 margin
+    from model import deskew
+    sd = Slice(f, seed=seed)
+    dk = deskew.train_dskw(sd, deskew.ref_trims(sd))
+    rs = deskew.residuals(sd)
+    out["bits_from_fit"] = 0 if f.get("bits") is None else 1
+    out["dskw_residual_ps"] = rs["worst_ps"]
+    out["dskw_residual_bit"] = rs["worst_bit"]
+    out["arrival_spread_ps"] = deskew.arrival_spread_ps(sd)
+    out["dskw_out_of_range"] = len(dk["out_of_range"])
+    out["timing_margin_worst_ui"] = deskew.worst_margin_ui(b, rs["worst_ps"], f["ui_ps"])
+    for k in range(sd.n_bits):
+        out[f"bit{k}_dskw_code"] = int(dk["codes"][k])
+        out[f"bit{k}_dskw_residual_ps"] = rs["residual_ps"][k]
     tables = "\n".join([
         f"# fit source: {f['source']}",
         budget.table(bud["voltage"], f"voltage budget, corner {f['corner']} (mV at outp - outn)"),

@@ -4,6 +4,12 @@ A figure is taken from the fit when the fit has it; a key the schema lets be nul
 the assumption here, and the budget names which one it used ("fit: KEY" or "assumed: REASON").
 """
 
+# the sixteen bits' DQ skew against the lane's bit (ps, bit 0 first; a positive figure arrives late):
+# an allocation spread over +-1.5 ps, both signs, the ends used, no two alike (model.slice reads it
+# through the fit's dq_skew_ps, catrak.characterise writes it there)
+DQ_SKEW_PS = (0.0, 1.2, -0.7, 0.4, -1.5, 0.9, -0.2, 1.5, -1.1, 0.6, -0.4, 1.0, -1.3, 0.2, -0.9, 1.4)
+DQ_SKEW_MAX_PS = 1.5
+
 # name: (value, unit, reason)
 ASSUMED = {
     "skew_sigma_ps": (2.0, "ps", "DQ-to-DQS skew between the sixteen bits (one sigma): interposer "
@@ -41,6 +47,11 @@ ASSUMED = {
             "(--thr): the logic's reset value of its TRACK_THR register (rtl/catrak_regs.sv "
             "THR_RESET; 16 detectors give about 64 qualified votes a cycle)"),
     "rx_supply": (0.0, "mV", "the receive die's supply is ideal in the lane and in the model"),
+    "dq_skew_ps": (DQ_SKEW_PS, "ps", "each bit's DQ skew of bump, line and pad against the lane's "
+                   "bit (bit 0, the channel that is simulated: 0), an allocation of the design's "
+                   "stated bit-to-bit skew within +-1.5 ps, a fixed set (not a measurement); a "
+                   "positive figure is a DQ that arrives late. catrak.characterise copies it into "
+                   "fit.json (dq_skew_ps), where the Slice reads it"),
 }
 
 
@@ -58,3 +69,11 @@ def pick(fit_value, fit_key, name):
     if fit_value is not None:
         return float(fit_value), f"fit: {fit_key}"
     return value(name), reason(name)
+
+
+def dq_skew_ps():
+    """The sixteen bits' stated DQ skew (ps, a list; see DQ_SKEW_PS)."""
+    v = [float(x) for x in ASSUMED["dq_skew_ps"][0]]
+    if len(v) != 16 or max(abs(x) for x in v) > DQ_SKEW_MAX_PS or v[0] != 0.0:
+        raise ValueError("model.assumed: dq_skew_ps must be 16 figures within +-1.5 ps, bit 0 at 0")
+    return v

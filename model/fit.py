@@ -248,6 +248,8 @@ def check(fit):
                 raise FitError(f"fit: strobe_xt.{k} {out['strobe_xt'][k]} is no gain on "
                                "jitter (0.2 .. 5)")
 
+    out["bits"] = bits_section(fit, out["ui_ps"])
+
     jt = fit.get("jitter", {})
     if not isinstance(jt, dict):
         raise FitError("fit: section 'jitter' is not an object")
@@ -256,6 +258,47 @@ def check(fit):
                                "kickback_mv")}
     out["_checked"] = True
     return out
+
+
+BITS_KEYS = ("bit_arrival_ps", "dskw_delay_ps", "dq_skew_ps")
+N_BITS = 16
+N_DSKW = 64
+DQ_SKEW_MAX_PS = 1.5
+
+
+def bits_section(fit, ui_ps):
+    """The sixteen bits' per-bit parts (beyond the schema; catrak.characterise part bits16):
+    bit_arrival_ps (16: each bit's cki rising arrival at code 32 less the lane's bit's, from the
+    sixteen-bit deck), dskw_delay_ps (64: the read deskew's delay by code) and dq_skew_ps (16: the
+    bits' stated DQ skew, model.assumed), with lane_bit (optional, 0 when absent: the lane's
+    transistor bit, whose arrival is 0 by definition). Either all three present and well formed,
+    or none (the Slice then takes its drawn skew and a stated deskew table; model.slice). Returns
+    dict(arrival_ps, dskw_delay_ps, dq_skew_ps, lane_bit) or None; FitError names what is missing
+    or garbled."""
+    have = [k for k in BITS_KEYS if fit.get(k) is not None]
+    if not have:
+        if fit.get("lane_bit") is not None:
+            raise FitError("fit: lane_bit without bit_arrival_ps, dskw_delay_ps and dq_skew_ps")
+        return None
+    if len(have) != len(BITS_KEYS):
+        miss = [k for k in BITS_KEYS if k not in have]
+        raise FitError(f"fit: {', '.join(BITS_KEYS)} come together ({', '.join(miss)} missing)")
+    lane = fit.get("lane_bit", 0)
+    if isinstance(lane, bool) or not isinstance(lane, int) or not 0 <= lane < N_BITS:
+        raise FitError(f"fit: lane_bit must be an integer 0..{N_BITS - 1}, got {lane!r}")
+    arr = _list(fit["bit_arrival_ps"], "bit_arrival_ps", n=N_BITS)
+    dsk = _list(fit["dskw_delay_ps"], "dskw_delay_ps", n=N_DSKW)
+    skw = _list(fit["dq_skew_ps"], "dq_skew_ps", n=N_BITS)
+    if abs(arr[lane]) > 1e-6:
+        raise FitError(f"fit: bit_arrival_ps[{lane}] (the lane's bit) must be 0, is {arr[lane]}")
+    if max(abs(x) for x in arr) >= ui_ps / 2:
+        raise FitError("fit: bit_arrival_ps holds an arrival half a UI or more from the lane's bit")
+    if max(abs(x) for x in skw) > DQ_SKEW_MAX_PS:
+        raise FitError(f"fit: dq_skew_ps must lie within +-{DQ_SKEW_MAX_PS} ps (the design's "
+                       "stated bit-to-bit skew)")
+    if not dsk[-1] > dsk[0]:
+        raise FitError("fit: dskw_delay_ps must rise from code 0 to code 63 (code 0 the shortest)")
+    return {"arrival_ps": arr, "dskw_delay_ps": dsk, "dq_skew_ps": skw, "lane_bit": lane}
 
 
 def load(path):

@@ -11,6 +11,17 @@ numpy.random.default_rng(seed), in this order for bit 1, then bit 2, ... bit 15:
     DQ-to-DQS skew (ps)              N(0, assumed skew sigma, model.assumed)
 (a null sigma in the fit falls back to model.assumed's figure, named in `sources`).
 
+Per-bit offsets (bit_offset_ps, the one function that places a bit's sampling instant against the
+lane's bit; phase_ps adds it): bit k samples at the common delay-line instant plus
+    offset_k = arrival_k + dskw[code_k] - dskw[32] - dq_skew_k
+with code_k the bit's read deskew code (set_dskw_codes; 32, the reset value, until set). With the
+fit's per-bit section (fit bit_arrival_ps, dskw_delay_ps, dq_skew_ps: model.fit.bits_section) those
+are the fit's figures (the lane's bit, bit 0, has arrival 0 and dq skew 0; the drawn skew above is
+still drawn, so that the other draws stay as they are, and not used). Without it: arrival 0, the
+drawn skew as the DQ skew (dq_skew_k = -skew_k: a positive drawn skew is a DQ that arrives early),
+and a stated deskew table of 0.5 ps a code (DSKW_STEP_STATED_PS), so that at code 32 every phase
+is as it was before the deskew existed.
+
 Conventions (ps, mV, us):
   phase   sampling point minus this bit's eye centre for the even sampler (cki rising):
           phase = delay[code] - delay[c0] - eye_minus_cki + shift + skew + drift(t), with
@@ -63,6 +74,10 @@ from . import supply
 from .eye import eye_details, victim_eye
 from .fit import ensure
 from .pulse import Pulses
+
+DSKW_MID = 32                 # every bit's deskew code at reset
+DSKW_CODES = 64
+DSKW_STEP_STATED_PS = 0.5     # the deskew table without the fit's per-bit section
 
 GH_X, GH_W = np.polynomial.hermite.hermgauss(9)
 GH_W = GH_W / np.sqrt(np.pi)
@@ -162,6 +177,26 @@ class Slice:
             self.sa_off_mv[b, 1] = rng.normal(0.0, sig_sa)
             self.pd_off_ps[b] = rng.normal(0.0, sig_pd)
             self.skew_ps[b] = rng.normal(0.0, sig_skew)
+
+        # per-bit offsets against the lane's bit (bit_offset_ps)
+        bs = f.get("bits")
+        if bs is None:
+            self.arrival_ps = np.zeros(n)
+            self.dskw_table_ps = DSKW_STEP_STATED_PS * (np.arange(DSKW_CODES) - DSKW_MID)
+            self.dq_skew_ps = -self.skew_ps
+            src["per-bit offsets"] = ("no per-bit section in the fit: arrivals 0, the drawn skew, "
+                                      f"a stated deskew table of {DSKW_STEP_STATED_PS} ps a code")
+        else:
+            if bs["lane_bit"] != 0:
+                raise SliceError(f"the fit's lane bit is {bs['lane_bit']}: the Slice's bit 0 is "
+                                 "the lane's bit (no mismatch drawn for it)")
+            self.arrival_ps = np.asarray(bs["arrival_ps"], float)
+            self.dskw_table_ps = np.asarray(bs["dskw_delay_ps"], float)
+            self.dq_skew_ps = np.asarray(bs["dq_skew_ps"], float)
+            self.skew_ps = -self.dq_skew_ps
+            src["per-bit offsets"] = ("fit: bit_arrival_ps, dskw_delay_ps, dq_skew_ps (the "
+                                      "drawn skew not used)")
+        self.dskw_code = np.full(n, DSKW_MID, dtype=int)
 
         # geometry
         tm = f["timing"]
@@ -283,6 +318,24 @@ class Slice:
         if cal is not None and not 0 <= int(cal) <= 15:
             raise SliceError(f"cal {cal} outside 0..15")
 
+    def set_dskw_codes(self, codes):
+        """Put the sixteen bits' read deskew codes in force (the logic's DSKW registers)."""
+        c = [int(x) for x in codes]
+        if len(c) != self.n_bits or any(not 0 <= x < DSKW_CODES for x in c):
+            raise SliceError(f"deskew codes must be {self.n_bits} integers 0..{DSKW_CODES - 1}")
+        self.dskw_code = np.array(c, dtype=int)
+
+    def bit_offset_ps(self, bit, code=None):
+        """Bit `bit`'s sampling instant against the common delay-line instant, ps (the module's
+        docstring, per-bit offsets): arrival + dskw[code] - dskw[32] - dq_skew; code None takes
+        the bit's code in force (set_dskw_codes)."""
+        self._check(bit)
+        c = int(self.dskw_code[int(bit)] if code is None else code)
+        if not 0 <= c < DSKW_CODES:
+            raise SliceError(f"deskew code {c} outside 0..{DSKW_CODES - 1}")
+        return float(self.arrival_ps[bit] + self.dskw_table_ps[c] -
+                     self.dskw_table_ps[DSKW_MID] - self.dq_skew_ps[bit])
+
     def phase_ps(self, bit, code, t_us=0.0, shift_ps=0.0):
         """Sampling point (even sampler: cki rising plus the samplers' sampling instant) minus this
         bit's eye centre, ps; shift_ps moves the strobe later by that much (model.lock)."""
@@ -291,7 +344,7 @@ class Slice:
         drift = self.drift_ps_per_mv * dv if dv != 0 else 0.0
         return float(self.delay[int(code)] - self.delay[self.code0] - self.eye_minus_cki +
                      self.inst_ps + shift_ps +
-                     self.centre_shift_ps + self.skew_ps[bit] + drift)
+                     self.centre_shift_ps + self.bit_offset_ps(bit) + drift)
 
     def threshold_mv(self, bit, side, trim):
         """Trip point referred to the received outp - outn: trip + sampler offset - amp offset."""

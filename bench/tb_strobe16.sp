@@ -19,9 +19,10 @@
 *     codes.spice) -> dqs_dist xd<k> -> cki<k>, ckib<k>, ckq<k>, loaded by dqs_dist's design loads
 *     outside the cell, the lane's clock pins (cells/dqs_dist.sp's header: cki 3.5 fF -- one rx_sa
 *     clock, one rx_dmx4 clock, rx_pcpd's dqs_i, wire --, ckib 2 fF, ckq 1.5 fF; x cscale).
-*   The deck starts from 0 V at every node (uic; the sources low at t = 0) and settles for three
-*   strobe periods before its edges are read: its operating point did not converge with the
-*   rx_dskw stand-in, whose disabled load nodes have no DC path.
+*   The deck starts from 0 V at every node (uic; the sources low at t = 0) and settles for two
+*   strobe periods; its rising edges from 433 ps to 950 ps are read (three periods; read from
+*   600 ps to 1.1 ns instead, every arrival moved by less than 0.0002 ps at tt). Its operating
+*   point did not converge with the rx_dskw stand-in, whose disabled load nodes have no DC path.
 * Output: strobe16.txt (wrdata): dqs_i, dqs_q, and cki<k>, ckq<k> for k = 0..15.
 
 .include header.spice
@@ -147,7 +148,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 1p 1100p 0 1p uic
+tran 1p 950p 0 1p uic
 linearize
 wrdata strobe16.txt v(dqs_i) v(dqs_q) v(cki0) v(ckq0) v(cki1) v(ckq1) v(cki2) v(ckq2) v(cki3) v(ckq3) v(cki4) v(ckq4) v(cki5) v(ckq5) v(cki6) v(ckq6) v(cki7) v(ckq7) v(cki8) v(ckq8) v(cki9) v(ckq9) v(cki10) v(ckq10) v(cki11) v(ckq11) v(cki12) v(ckq12) v(cki13) v(ckq13) v(cki14) v(ckq14) v(cki15) v(ckq15)
 rusage all

@@ -47,6 +47,14 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          the first 70 of the window, which fails the deck (notes/model-eye-bound.md).
   amp    bench/char_amp.sp: DC transfer of rx_amp, and of a copy whose input device has DELVTRAND =
          sigvt1/sqrt(nfin).
+  bits16 (part bits16) bench/tb_strobe16.sp and bench/tb_strobe16_dskw.sp (catrak.strobe16's
+         decks; their set-ups in their headers): the strobe's distribution rx_dqs_spine from
+         rx_dline-shaped edges, sixteen rx_dskw at code 32 and sixteen dqs_dist with the lane's
+         clock-pin loads -> each bit's cki rising arrival less the lane's bit's (bit_arrival_ps,
+         16); one rx_dskw + dqs_dist stepped through its 64 codes -> the deskew's delay by code
+         (dskw_delay_ps, 64); with model.assumed's stated DQ skew set (dq_skew_ps, 16, an
+         allocation, not a measurement) and lane_bit. A cell the netlist does not define is its
+         bench stand-in (bench/standin_<cell>.sp; char_details.json's bits16.standins says which).
   front, strobe and tx run at the corner's vdd and at vdd - 35 mV (every supply of the deck; at
   vdd - 35 mV the front deck has windows 0, 1 and a long 1 only; supply_strobe=False leaves out
   the strobe deck at vdd - 35 mV and writes timing.dqs_ps_per_mv as null). The DQ path's change with the
@@ -704,6 +712,19 @@ def strobe_path_deck(out_path, code):
     return out_path
 
 
+def bits16_job(run_dir, key, header_path, netlist_path, vdd):
+    """catrak.strobe16's decks for the characterisation (part bits16): "bits16", the sixteen-bit
+    deck with every deskew code at 32, or "dskw_table", the read deskew's table deck."""
+    from . import strobe16
+    d = os.path.join(run_dir, key)
+    which = "bits16" if key == "bits16" else "dskw"
+    deck, data, saves, used = strobe16.prepare(d, header_path, netlist_path, which, vdd,
+                                               [strobe16.MID] * strobe16.NB)
+    return {"key": key, "name": os.path.splitext(os.path.basename(data))[0], "dir": d,
+            "deck": deck, "saves": saves, "vdd": vdd, "start": "uic", "standins": used,
+            "timeout": strobe16.CPU_LIMIT_S}
+
+
 def amp_job(run_dir, key, header_path, netlist_path, vdd, sigvt1):
     """rx_amp's DC transfer, and a copy (rx_amp_dvt) whose device N1 (the `in` input) has
     DELVTRAND = sigvt1/sqrt(nfin)."""
@@ -1306,7 +1327,10 @@ def _num(x, what, allow_none=False):
 
 # ------------------------------------------------------------------------------------------------
 
-ALL = ("tx", "pulse", "timing", "amp", "dline", "sampler", "pcpd", "xstrobe")
+ALL = ("tx", "pulse", "timing", "amp", "dline", "sampler", "pcpd", "xstrobe", "bits16")
+# bits16: the sixteen bits on one strobe (catrak.strobe16's decks: the sixteen-bit deck at code 32,
+# bench/tb_strobe16.sp, and the read deskew's table deck, bench/tb_strobe16_dskw.sp): fit
+# bit_arrival_ps, dskw_delay_ps, and dq_skew_ps (model.assumed's stated set), read by model.slice
 # xstrobe: the strobe's crosstalk from its two coupled neighbours (deck strobe_xt against the quiet
 # strobe_v0, with the front deck's neighbour pulses at the pad): fit.strobe_xt, read by
 # model.strobe for the strobe TIE of the timing budget and the BER estimate
@@ -1345,6 +1369,8 @@ def deck_keys(parts, eye=False, temp_alt=False, supply_strobe=True, ser=False):
         keys.append("tx_v1")
     if "amp" in want:
         keys.append("amp")
+    if "bits16" in want:
+        keys += ["bits16", "dskw_table"]
     return keys
 
 
@@ -1414,7 +1440,9 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
         "tx_v0": lambda: tx_job(run_dir, "tx_v0", header_path, netlist_path, vdd),
         "ser_v0": lambda: ser_job(run_dir, "ser_v0", header_path, netlist_path, vdd),
         "tx_v1": lambda: tx_job(run_dir, "tx_v1", h_low, netlist_path, low_v),
-        "amp": lambda: amp_job(run_dir, "amp", header_path, netlist_path, vdd, facts["sigvt1"])}
+        "amp": lambda: amp_job(run_dir, "amp", header_path, netlist_path, vdd, facts["sigvt1"]),
+        "bits16": lambda: bits16_job(run_dir, "bits16", header_path, netlist_path, vdd),
+        "dskw_table": lambda: bits16_job(run_dir, "dskw_table", header_path, netlist_path, vdd)}
     job_list = [makers[k]() for k in deck_keys(parts, eye, t_alt is not None, supply_strobe, ser)]
 
     data, cost = {}, {}
@@ -1581,6 +1609,23 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
             "one), "
             "pad_pred_ratio the pad's measured shifts against pulse.xtalk_pad_mv / slope")
         extra["strobe_xt"] = sx
+    if "bits16" in want:
+        from . import strobe16
+        from model import assumed
+        try:
+            b16 = strobe16.arrivals(data["bits16"]["t"], data["bits16"], vdd)
+            tb = strobe16.dskw_table(data["dskw_table"]["t"], data["dskw_table"], vdd)
+        except strobe16.Strobe16Error as e:
+            raise CharError(f"bits16: {e}") from e
+        if b16["settle_ps"] > strobe16.SETTLE_MAX_PS:
+            raise CharError(f"bits16: the sixteen-bit deck's edges scatter by "
+                            f"{b16['settle_ps']:.2f} ps: not settled")
+        fit["bit_arrival_ps"] = b16["arrival_ps"]
+        fit["dskw_delay_ps"] = tb["delay_ps"]
+        fit["dq_skew_ps"] = assumed.dq_skew_ps()
+        fit["lane_bit"] = b16["lane_bit"]
+        extra["bits16"] = dict(b16, standins=jobs_by_key["bits16"]["standins"])
+        extra["dskw_table"] = dict(tb, standins=jobs_by_key["dskw_table"]["standins"])
     if "amp" in want:
         a = analyse_amp(data["amp"], jobs_by_key["amp"])
         fit["amp"] = {"gain": a["gain"], "offset_sigma_in_mv": a["offset_sigma_in_mv"],

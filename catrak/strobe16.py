@@ -63,7 +63,7 @@ STANDINS = {"rx_dqs_spine": os.path.join(BENCH, "standin_rx_dqs_spine.sp"),
             "rx_dskw": os.path.join(BENCH, "standin_rx_dskw.sp")}
 # sixteen-bit deck: the sources' first dqs_i rising mid-swing crossing and the settled window
 S16_T0 = 100.0
-S16_FROM = S16_T0 + 3 * T6_PS
+S16_FROM = S16_T0 + 2 * T6_PS   # (read from 3 periods to 1.1 ns instead: within 0.0002 ps at tt)
 # deskew table deck: dqs_i's rising crossings at T_T0 + n T6; code c is read on edge 2c + 1, its
 # code lines change 0.8 of a period after edge 2c - 1
 T_T0 = 100.0

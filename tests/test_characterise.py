@@ -313,7 +313,9 @@ def test_cost_by_part_sums_each_first_folder(tmp_path):
 def test_deck_keys_leave_out_the_supply_strobe_deck_only_when_asked():
     full = C.deck_keys(C.ALL)
     assert full == ["front_v0", "strobe_xt", "strobe_v0", "strobe_v1", "front_v1", "tx_v0",
-                    "tx_v1", "amp"]
+                    "tx_v1", "amp", "bits16", "dskw_table"]
+    # the sixteen bits on one strobe: the sixteen-bit deck and the deskew's table deck
+    assert C.deck_keys(["bits16"]) == ["bits16", "dskw_table"]
     # the strobe's crosstalk alone: its deck, the quiet strobe deck and the front deck's pulses
     assert C.deck_keys(["xstrobe"]) == ["front_v0", "strobe_xt", "strobe_v0"]
     assert "strobe_xt" not in C.deck_keys(["timing"])

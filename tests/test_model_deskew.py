@@ -1,0 +1,131 @@
+"""The sixteen bits' per-bit offsets in the model: the fit's per-bit section (model/fit.py
+bits_section), Slice.bit_offset_ps, and the read deskew's twin and figures (model/deskew.py), on
+the synthetic fit (tests/cases/fit_synthetic_tt.json) with per-bit parts typed in here."""
+import copy
+import json
+import os
+
+import numpy as np
+import pytest
+
+from model import assumed, deskew
+from model.fit import FitError, check
+from model.slice import Slice
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+def _fit(arrival=None, table=None, skew=None):
+    with open(os.path.join(HERE, "cases", "fit_synthetic_tt.json")) as f:
+        fit = json.load(f)
+    fit["bit_arrival_ps"] = [0.0] * 16 if arrival is None else list(arrival)
+    fit["dskw_delay_ps"] = [20.0 + 0.5 * c for c in range(64)] if table is None else list(table)
+    fit["dq_skew_ps"] = [0.0] * 16 if skew is None else list(skew)
+    return fit
+
+
+def test_stated_skew_set():
+    s = assumed.dq_skew_ps()
+    assert len(s) == 16 and s[0] == 0.0
+    assert max(abs(x) for x in s) <= 1.5 and max(s) > 1.0 and min(s) < -1.0
+
+
+def test_bits_section_missing_or_garbled_fails():
+    base = _fit()
+    assert check(base)["bits"]["lane_bit"] == 0
+    for k in ("bit_arrival_ps", "dskw_delay_ps", "dq_skew_ps"):
+        f = copy.deepcopy(base)
+        del f[k]
+        with pytest.raises(FitError, match="come together"):
+            check(f)
+    bad = [("bit_arrival_ps", [0.0] * 15), ("dskw_delay_ps", [1.0] * 63),
+           ("dq_skew_ps", [0.0] * 15 + [float("nan")]), ("dq_skew_ps", [0.0] * 15 + [2.0]),
+           ("bit_arrival_ps", [1.0] + [0.0] * 15),               # the lane bit's must be 0
+           ("bit_arrival_ps", [0.0] * 15 + [50.0]),              # beyond half a UI
+           ("dskw_delay_ps", [20.0 - 0.5 * c for c in range(64)]),   # falls
+           ("bit_arrival_ps", "x"), ("lane_bit", 16), ("lane_bit", True)]
+    for k, v in bad:
+        f = copy.deepcopy(base)
+        f[k] = v
+        with pytest.raises(FitError):
+            check(f)
+    f = copy.deepcopy(base)
+    for k in ("bit_arrival_ps", "dskw_delay_ps", "dq_skew_ps"):
+        del f[k]
+    f["lane_bit"] = 0
+    with pytest.raises(FitError):
+        check(f)
+
+
+def test_without_the_section_the_offsets_are_the_drawn_skew():
+    with open(os.path.join(HERE, "cases", "fit_synthetic_tt.json")) as f:
+        fit = json.load(f)
+    s = Slice(fit, seed=1)
+    assert check(fit)["bits"] is None
+    for b in (0, 3, 15):
+        assert s.bit_offset_ps(b) == s.skew_ps[b]
+        assert s.bit_offset_ps(b, 34) == pytest.approx(s.skew_ps[b] + 1.0)
+
+
+def test_bit_offset_known_answer():
+    arr = [0.0] * 16
+    arr[4] = -6.0
+    skew = [0.0] * 16
+    skew[4] = 1.0
+    table = [20.0 + 0.5 * c + (0.3 if c == 40 else 0.0) for c in range(64)]
+    s = Slice(_fit(arr, table, skew), seed=1)
+    assert s.bit_offset_ps(4) == pytest.approx(-7.0)
+    assert s.bit_offset_ps(4, 40) == pytest.approx(-7.0 + 4.3)
+    assert s.bit_offset_ps(4, 20) == pytest.approx(-7.0 - 6.0)
+    s.set_dskw_codes([32] * 4 + [46] + [32] * 11)
+    assert s.bit_offset_ps(4) == pytest.approx(0.0)
+    # the phase moves with it, one to one
+    p46 = s.phase_ps(4, 64)
+    s.set_dskw_codes([32] * 16)
+    assert p46 - s.phase_ps(4, 64) == pytest.approx(7.0)
+    with pytest.raises(ValueError):
+        s.set_dskw_codes([64] + [32] * 15)
+
+
+def test_residuals_and_worst_bit_both_orders():
+    arr = [0.0] * 16
+    arr[2], arr[11] = 1.5, -2.5
+    s = Slice(_fit(arr), seed=1)
+    r = deskew.residuals(s)
+    assert (r["worst_bit"], r["worst_ps"]) == (11, pytest.approx(2.5))
+    assert r["residual_ps"][2] == pytest.approx(1.5)
+    arr[2], arr[11] = 2.5 + 1.0, -2.5
+    s = Slice(_fit(arr), seed=1)
+    r = deskew.residuals(s)
+    assert (r["worst_bit"], r["worst_ps"]) == (2, pytest.approx(3.5))
+    assert deskew.arrival_spread_ps(s) == pytest.approx(6.0)
+
+
+def test_worst_margin_known_answer():
+    b = {"opening_ps": (-30.0, 30.0, 60.0), "placement_ps": 2.0}
+    assert deskew.worst_margin_ui(b, 0.0, 80.0) == pytest.approx(56.0 / 80.0)
+    assert deskew.worst_margin_ui(b, -3.0, 80.0) == pytest.approx(50.0 / 80.0)
+    assert deskew.worst_margin_ui(b, 40.0, 80.0) == 0.0
+
+
+def test_the_step_undoes_the_arrivals():
+    # arrivals of several ps both ways (against the 0.5 ps a code table): the step's codes put
+    # every bit back within about one code of the lane's bit
+    arr = [0.0, 3.0, -4.0, 1.0, -2.0, 5.0, 0.5, -1.5, 2.5, -3.5, 4.0, -0.5, 1.5, -5.0, 2.0, -1.0]
+    s = Slice(_fit(arr, skew=assumed.dq_skew_ps()), seed=1)
+    before = deskew.residuals(s)["worst_ps"]
+    r = deskew.train_dskw(s, deskew.ref_trims(s))
+    assert r["out_of_range"] == []
+    res = deskew.residuals(s)
+    assert before > 5.0
+    assert res["worst_ps"] < 1.5
+    # the later bit gets the smaller code (a larger code delays the bit's clock)
+    assert r["codes"][5] < r["codes"][13]
+
+
+def test_out_of_range_is_reported():
+    arr = [0.0] * 16
+    arr[6] = 30.0          # 60 codes of 0.5 ps: beyond the range
+    s = Slice(_fit(arr), seed=1)
+    r = deskew.train_dskw(s, deskew.ref_trims(s))
+    assert 6 in r["out_of_range"]

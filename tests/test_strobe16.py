@@ -1,0 +1,182 @@
+"""The sixteen-bit bench's measurements (catrak/strobe16.py) on waveforms with known answers."""
+import numpy as np
+import pytest
+
+from catrak import strobe16 as S
+
+VDD = 0.7
+T = S.T6_PS
+
+
+def square(t, t0, period=T, edge=10.0, high=None):
+    """0 -> VDD square wave: rising mid-swing crossings at t0 + n period, high for `high` ps
+    (half a period by default), linear edges `edge` long."""
+    high = period / 2 if high is None else high
+    x = np.mod(t - t0 + edge / 2, period)
+    v = np.clip(x / edge, 0, 1) - np.clip((x - high) / edge, 0, 1)
+    return VDD * v
+
+
+def waves16(delays, q_extra=0.0, t_end=1100.0):
+    t = np.arange(0.0, t_end, 1.0)
+    w = {"v(dqs_i)": square(t, S.S16_T0), "v(dqs_q)": square(t, S.S16_T0 + T / 4)}
+    for k, d in enumerate(delays):
+        w[f"v(cki{k})"] = square(t, S.S16_T0 + d)
+        w[f"v(ckq{k})"] = square(t, S.S16_T0 + T / 4 + d + q_extra)
+    return t, w
+
+
+DELAYS = [60.0 + 0.7 * abs(k - 7.5) for k in range(16)]      # far bits late, 0.35 .. 5.25 ps
+
+
+def test_arrivals_known_answer():
+    t, w = waves16(DELAYS, q_extra=0.4)
+    r = S.arrivals(t, w, VDD)
+    want = np.array(DELAYS) - DELAYS[0]
+    assert np.allclose(r["arrival_ps"], want, atol=0.02)
+    assert r["abs_ps"][3] == pytest.approx(DELAYS[3], abs=0.02)
+    assert r["spread_ps"] == pytest.approx(max(DELAYS) - min(DELAYS), abs=0.02)
+    assert np.allclose(r["q_minus_i_ps"], 0.4, atol=0.02)
+    assert r["settle_ps"] < 0.01
+
+
+def test_arrivals_worst_bit_both_orders():
+    d = [60.0 + k for k in range(16)]
+    t, w = waves16(d)
+    r = S.arrivals(t, w, VDD)
+    assert (r["latest_bit"], r["earliest_bit"]) == (15, 0)
+    t, w = waves16(d[::-1])
+    r = S.arrivals(t, w, VDD)
+    assert (r["latest_bit"], r["earliest_bit"]) == (0, 15)
+    assert r["arrival_ps"][15] == pytest.approx(-15.0, abs=0.02)
+
+
+def test_arrivals_other_lane_bit():
+    t, w = waves16(DELAYS)
+    r = S.arrivals(t, w, VDD, lane=7)
+    assert r["arrival_ps"][7] == 0.0
+    assert r["arrival_ps"][0] == pytest.approx(DELAYS[0] - DELAYS[7], abs=0.02)
+
+
+def test_arrivals_take_rising_edges_only():
+    # an inverted cki (its rising edges half a period later) reads half a period off
+    t, w = waves16(DELAYS)
+    w["v(cki5)"] = VDD - w["v(cki5)"]
+    r = S.arrivals(t, w, VDD)
+    assert abs(r["arrival_ps"][5] - (DELAYS[5] - DELAYS[0])) == pytest.approx(T / 2, abs=0.05)
+
+
+def test_arrivals_missing_or_garbled_fail():
+    t, w = waves16(DELAYS)
+    del w["v(ckq9)"]
+    with pytest.raises(S.Strobe16Error):
+        S.arrivals(t, w, VDD)
+    t, w = waves16(DELAYS)
+    w["v(cki2)"] = w["v(cki2)"][:-5]
+    with pytest.raises(S.Strobe16Error):
+        S.arrivals(t, w, VDD)
+    t, w = waves16(DELAYS)
+    w["v(cki2)"] = np.zeros_like(t)          # no edge
+    with pytest.raises(S.Strobe16Error):
+        S.arrivals(t, w, VDD)
+
+
+def table_waves(delay_of, q_minus_i=0.0):
+    """The table deck's nodes for a cell whose delay at code c is delay_of(c) (cki after ti)."""
+    t_end = S.T_T0 + (2 * S.NCODES + 1) * T
+    t = np.arange(0.0, t_end, 0.5)
+    ti = square(t, S.T_T0)
+    tq = square(t, S.T_T0 + T / 4)
+    # each period's delay: the code in force at that edge (edge n reads code (n - 1) // 2)
+    n = np.floor((t - S.T_T0 + T / 4) / T).astype(int)
+    code = np.clip((n - 1) // 2, 0, S.NCODES - 1)
+    d = np.array([delay_of(c) for c in range(S.NCODES)])[code]
+    cki = square(t - d, S.T_T0)
+    ckq = square(t - d - q_minus_i, S.T_T0 + T / 4)
+    return t, {"v(ti)": ti, "v(tq)": tq, "v(cki)": cki, "v(ckq)": ckq}
+
+
+def test_dskw_table_known_answer():
+    t, w = table_waves(lambda c: 20.0 + 0.5 * c, q_minus_i=0.1)
+    r = S.dskw_table(t, w, VDD)
+    assert np.allclose(r["delay_ps"], 20.0 + 0.5 * np.arange(64), atol=0.02)
+    assert r["step_max_ps"] == pytest.approx(0.5, abs=0.02)
+    assert r["range_ps"] == pytest.approx(31.5, abs=0.05)
+    assert r["reversals"] == 0
+    assert np.allclose(r["q_minus_i_ps"], 0.1, atol=0.02)
+
+
+def test_dskw_table_finds_a_reversal_and_a_doubled_step():
+    def d(c):
+        x = 20.0 + 0.5 * c
+        return x - 0.8 if c == 40 else (x + 0.5 * (c - 50) if c > 50 else x)
+    t, w = table_waves(d)
+    r = S.dskw_table(t, w, VDD)
+    assert r["reversals"] == 1
+    assert r["step_max_ps"] == pytest.approx(1.3, abs=0.03)    # 39 -> 40 -> 41
+    assert r["delay_ps"][60] - r["delay_ps"][59] == pytest.approx(1.0, abs=0.03)
+
+
+def test_dskw_table_missing_fails():
+    t, w = table_waves(lambda c: 20.0 + 0.5 * c)
+    del w["v(ckq)"]
+    with pytest.raises(S.Strobe16Error):
+        S.dskw_table(t, w, VDD)
+    t, w = table_waves(lambda c: 20.0 + 0.5 * c)
+    w["v(cki)"] = w["v(cki)"] * 0.0
+    with pytest.raises(S.Strobe16Error):
+        S.dskw_table(t, w, VDD)
+
+
+def test_table_code_sources_hold_each_code_at_its_edge():
+    text = S.table_code_sources(VDD)
+    lv = {}
+    for ln in text.splitlines()[1:]:
+        name, node, _, body = ln.split(None, 3)
+        pts = [x for x in body[4:-1].split()]
+        tv = np.array([[float(pts[i][:-1]), float(pts[i + 1])] for i in range(0, len(pts), 2)])
+        lv[node] = tv
+    for c in (0, 1, 5, 32, 33, 62, 63):
+        x = S.T_T0 + (2 * c + 1) * T
+        got = sum((1 << b) for b in range(6)
+                  if np.interp(x, lv[f"s{b}"][:, 0], lv[f"s{b}"][:, 1]) > VDD / 2)
+        assert got == c
+        # and already at the settling edge before it
+        got = sum((1 << b) for b in range(6)
+                  if np.interp(x - T, lv[f"s{b}"][:, 0], lv[f"s{b}"][:, 1]) > VDD / 2)
+        assert got == c
+
+
+def test_residuals_known_answer_and_worst_both_orders():
+    a = [0.0] * 16
+    s = [0.0] * 16
+    a[3], s[3] = 1.0, -0.5          # +1.5
+    a[9], s[9] = -2.0, 0.0          # -2.0: the worst
+    r = S.residuals(a, s)
+    assert r["residual_ps"][3] == pytest.approx(1.5)
+    assert (r["worst_bit"], r["worst_ps"]) == (9, pytest.approx(2.0))
+    a[3] = 3.0                      # +3.5 now the worst
+    r = S.residuals(a, s)
+    assert (r["worst_bit"], r["worst_ps"]) == (3, pytest.approx(3.5))
+    # against another lane bit: its own skew and arrival taken off
+    r = S.residuals(a, s, lane=3)
+    assert r["residual_ps"][3] == 0.0 and r["residual_ps"][0] == pytest.approx(-3.5)
+
+
+def test_residuals_garbled_fail():
+    with pytest.raises(S.Strobe16Error):
+        S.residuals([0.0] * 15, [0.0] * 16)
+    with pytest.raises(S.Strobe16Error):
+        S.residuals([0.0] * 15 + [float("nan")], [0.0] * 16)
+
+
+def test_out_of_range_and_code_sources():
+    assert S.out_of_range([32] * 14 + [0, 63]) == 2
+    assert S.out_of_range([1, 62] + [32] * 14) == 0
+    with pytest.raises(S.Strobe16Error):
+        S.out_of_range([64] + [32] * 15)
+    text = S.code_sources([5] + [32] * 15, VDD)
+    assert "Vs0_0 s0_0 0 0.7" in text and "Vs0_1 s0_1 0 0\n" in text and "Vs0_2 s0_2 0 0.7" in text
+    assert "Vs1_5 s1_5 0 0.7" in text and "Vs1_0 s1_0 0 0\n" in text
+    with pytest.raises(S.Strobe16Error):
+        S.code_sources([32] * 15, VDD)

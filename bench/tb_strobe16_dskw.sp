@@ -5,7 +5,7 @@
 * bench/tb_strobe16.sp; catrak.characterise runs it too, part bits16). The runner writes header.spice,
 * cells.spice, standins.spice (as for tb_strobe16.sp) and codes.spice: the six code lines s0 .. s5
 * as PWL sources stepping through codes 0, 1, ..., 63, one code every two strobe periods (333.3 ps),
-* each change 10 ps long, starting 0.8 of a period after a dqs_i rising edge of the sources (after
+* each change 10 ps long, starting 0.95 of a period after a dqs_i rising edge of the sources (after
 * the measured cki and ckq rising edges; code c is read on dqs_i's rising edge 2c + 1, edge 2c
 * lets it settle).
 *

@@ -65,9 +65,10 @@ STANDINS = {"rx_dqs_spine": os.path.join(BENCH, "standin_rx_dqs_spine.sp"),
 S16_T0 = 100.0
 S16_FROM = S16_T0 + 2 * T6_PS   # (read from 3 periods to 1.1 ns instead: within 0.0002 ps at tt)
 # deskew table deck: dqs_i's rising crossings at T_T0 + n T6; code c is read on edge 2c + 1, its
-# code lines change 0.8 of a period after edge 2c - 1
+# code lines change 0.95 of a period after edge 2c - 1 (after that edge's cki and ckq, whose delays
+# must stay below 0.95 and 0.7 of a period)
 T_T0 = 100.0
-T_CHANGE = 0.8
+T_CHANGE = 0.95
 T_EDGE_PS = 10.0
 CPU_LIMIT_S = 3000
 SETTLE_MAX_PS = 0.5          # a bit's rising edges in the window may scatter by no more than this
@@ -146,7 +147,7 @@ def arrivals(t, w, vdd, lane=LANE_BIT, t_from=S16_FROM):
 
 def table_code_sources(vdd, ncodes=NCODES, bits=6):
     """codes.spice of the deskew table deck: PWL sources Vs<b> on s<b> (b = 0 LSB) stepping through
-    codes 0 .. ncodes-1, code c from 0.8 of a period after dqs_i's edge 2c - 1 (10 ps changes)."""
+    codes 0 .. ncodes-1, code c from T_CHANGE of a period after dqs_i's edge 2c - 1 (10 ps changes)."""
     out = ["* the deskew table deck's code lines (catrak.strobe16.table_code_sources)"]
     for b in range(bits):
         pts = [(0.0, 0.0)]
@@ -183,9 +184,9 @@ def dskw_table(t, w, vdd, ncodes=NCODES):
             s = src[np.abs(src - x - (0 if what == "cki" else T6_PS / 4)) < T6_PS / 4]
             if s.size != 1:
                 raise Strobe16Error(f"code {c}: {s.size} input edges near {x:.0f} ps for {what}")
-            o = out_e[(out_e > s[0]) & (out_e < s[0] + T6_PS / 2)]
+            o = out_e[(out_e > s[0]) & (out_e < s[0] + T6_PS)]
             if o.size == 0:
-                raise Strobe16Error(f"code {c}: no {what} rising edge within half a period of its "
+                raise Strobe16Error(f"code {c}: no {what} rising edge within a period of its "
                                     "input's")
             acc.append(float(o[0] - s[0]))
     d_i, d_q = np.array(d_i), np.array(d_q)

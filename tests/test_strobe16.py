@@ -141,9 +141,9 @@ def test_table_code_sources_hold_each_code_at_its_edge():
         got = sum((1 << b) for b in range(6)
                   if np.interp(x, lv[f"s{b}"][:, 0], lv[f"s{b}"][:, 1]) > VDD / 2)
         assert got == c
-        # and already at the settling edge before it
+        # and already half a period after the settling edge before it
         got = sum((1 << b) for b in range(6)
-                  if np.interp(x - T, lv[f"s{b}"][:, 0], lv[f"s{b}"][:, 1]) > VDD / 2)
+                  if np.interp(x - T / 2, lv[f"s{b}"][:, 0], lv[f"s{b}"][:, 1]) > VDD / 2)
         assert got == c
 
 

@@ -9,8 +9,8 @@
 *         clock, with the DQ serialiser's clock input as a load) -> tx_dqs (the lane's strobe
 *         transmitter, so the strobe carries clk6g's own duty cycle) -> douts -> tx_drv -> ch_end |
 *         ch_line3mm (victim) | ch_end -> rx_term -> the lane's strobe receiver bench/rx_dqs_path.sp
-*         (rx_amp with two dummy rx_sa, dqs_buf, rx_dline at the code given, the fifteen-bit loads on
-*         dqs_i and dqs_q, dqs_dist) -> cki, ckib, ckq -> the clock pins of the lane's DQ receiver
+*         (rx_amp with two dummy rx_sa, dqs_buf, rx_dline at the code given, rx_dqs_spine with the
+*         fifteen other bits' loads on its taps, dqs_dist on this bit's tap) -> cki, ckib, ckq -> the clock pins of the lane's DQ receiver
 *   The line's two neighbours' tx_drv inputs are nbd3 and nbd4, which the runner's stimulus sets: tied
 *   to 0 V (quiet neighbours, the deck strobe_v0), or driven through a kit BUFx2 each with one-bit
 *   pulses (the deck strobe_xt, the strobe's crosstalk), all three drivers on pdn_tx.
@@ -46,6 +46,7 @@ Vdqsb    vdd_dqsb  0 {vdd}
 Vdl      vdd_dl    0 {vdd}
 Vdist    vdd_dist  0 {vdd}
 Vdum     vdd_dum   0 {vdd}
+Vsp      vdd_sp    0 {vdd}
 Vsa      vdd_sa    0 {vdd}
 Vpd      vdd_pd    0 {vdd}
 Vref     vdd_ref   0 {vdd}
@@ -87,7 +88,7 @@ Cref  vref    0    {1p*cscale}
 
 * ---- strobe receiver, delay line, distribution (as the lane's)
 Xrxdqs pads_rx vref dl0 dl1 dl2 dl3 dl4 dl5 dl6 soutp soutn dqs_clk dqs_i dqs_q cki ckib ckq
-+ vdd_amps vdd_dqsb vdd_dl vdd_dist vdd_dum 0 rx_dqs_path
++ vdd_amps vdd_dqsb vdd_dl vdd_dist vdd_dum vdd_sp 0 rx_dqs_path
 
 * ---- the clock pins' blocks
 Rsp1  vdd_sa sa_p 3.0k

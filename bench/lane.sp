@@ -18,8 +18,9 @@
 *         rx_rstsync on ckib -> rst_dmx (both rx_dmx4's dividers) and rstl (the RTL last 2:1's rst), so
 *         the even and odd demuxes' frames are known by construction (cells/rx_rstsync.sp).
 *   DQS : tx_dqs (tx_ser8's clock path and last stage, 1010) -> tx_drv -> same channel -> rx_term -> rx_dqs_path: rx_amp (loaded like
-*         the DQ one: two dummy rx_sa) -> dqs_buf -> rx_dline -> dqs_i, dqs_q (each also loaded by
-*         fifteen more bits) -> dqs_dist -> cki, ckib, ckq
+*         the DQ one: two dummy rx_sa) -> dqs_buf -> rx_dline -> dqs_i, dqs_q -> rx_dqs_spine (the
+*         sixteen bits' distribution; fifteen taps loaded by the other bits) -> this bit's tap ->
+*         dqs_dist -> cki, ckib, ckq
 *   Neighbours: 15 bench tx_drv on pdn_tx, each fed its own seeded PRBS7 through a kit BUFx2. Two
 *   drive the DQ line's coupled neighbours, two the strobe line's, the other eleven drive lines of
 *   their own (three more coupled triples and a pair beside a quiet line): the same channel, so the
@@ -55,6 +56,7 @@ Vdqsb    vdd_dqsb  0 {vdd}
 Vdl      vdd_dl    0 {vdd}
 Vdist    vdd_dist  0 {vdd}
 Vdum     vdd_dum   0 {vdd}
+Vsp      vdd_sp    0 {vdd}
 Vref     vdd_ref   0 {vdd}
 
 * ---- the 6 GHz TX clock: bench source behind 50 ohm into the kit's BUFx4 from its .sp (real edges)
@@ -181,6 +183,6 @@ Xrxdq pad_rx vref cki ckib ckq te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 ca0 ca1 c
 + vdd_amp vdd_sae vdd_sao vdd_dmxe vdd_dmxo vdd_slc vdd_pd 0 rx_dq_path
 
 * ---- strobe receiver (bench/rx_dqs_path.sp): rx_amp with the DQ amplifier's load (two dummy
-* rx_sa), dqs_buf, rx_dline, the fifteen more bits' load, dqs_dist
+* rx_sa), dqs_buf, rx_dline, rx_dqs_spine (the fifteen other taps loaded), dqs_dist
 Xrxdqs pads_rx vref dl0 dl1 dl2 dl3 dl4 dl5 dl6 soutp soutn dqs_clk dqs_i dqs_q cki ckib ckq
-+ vdd_amps vdd_dqsb vdd_dl vdd_dist vdd_dum 0 rx_dqs_path
++ vdd_amps vdd_dqsb vdd_dl vdd_dist vdd_dum vdd_sp 0 rx_dqs_path

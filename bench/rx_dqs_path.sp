@@ -2,7 +2,8 @@
 * any other deck (block characterisation, timing) load and time these blocks exactly alike.
 *
 *   pad -> rx_amp -> soutp/soutn -> dqs_buf -> dqs_clk -> rx_dline (code dl0..dl6) -> dqs_i, dqs_q
-*       -> dqs_dist -> cki, ckib, ckq (this bit's sampling clocks, outputs of this subcircuit)
+*       -> rx_dqs_spine -> ti3, tq3 (this bit's tap) -> dqs_dist -> cki, ckib, ckq (this bit's
+*       sampling clocks, outputs of this subcircuit)
 *
 * The strobe amplifier carries the DQ amplifier's load, so that the DQ and DQS paths' delays track:
 *   the DQ rx_amp (bench/rx_dq_path.sp) drives two rx_sa inputs and the slicer's dqs_buf, about 3.8 fF
@@ -14,23 +15,64 @@
 *   own dummy. The dummies' clock pins add one rx_sa clock input (0.59 fF of charge a rising edge at
 *   tt, from rx_sa's header) to each of cki and ckib; the distribution drives them with the data
 *   samplers'. Their supply is vdd_dum (the lane counts it with the strobe path, a sixteenth).
-* Fifteen more bits on dqs_i and dqs_q: their dqs_dist inputs and the distribution wire, C15i/C15q of
-*   c15bits*cscale each (c15bits = 30f, set below: fifteen dqs_dist inputs of 1.59 fF at tt plus wire).
+* The strobe's distribution (cells/rx_dqs_spine.sp, xsp): dqs_i/dqs_q -> the sixteen bits' taps
+*   ti<k>/tq<k>. This lane's bit sits on tap 3 (ti3/tq3: bit 3, 45 um from the root), a latest
+*   tap of the cell's header (bits 3, 4, 11 and 12, between the two drivers of their half-spine,
+*   alike by symmetry; the others 0.2 to 0.8 ps earlier at tt), so that the lane's strobe path is
+*   the distribution's longest. The fifteen other taps carry the input of their bit's strobe
+*   receiver: Ct<k>i/Ct<k>q of ctap*cscale each (ctap = 1.59f, set below: a dqs_dist's input at
+*   tt, from its header, while the sixteen bits' read deskew cell is not in cells/; ctap becomes
+*   that cell's input, which the tap then drives). This bit's own tap goes to its dqs_dist directly:
+*   the read deskew cell's place (tap -> deskew -> dqs_dist) is empty in this deck while that cell
+*   is not in cells/.
 * Supplies: vdd_amp (rx_amp), vdd_dqsb (dqs_buf), vdd_dl (rx_dline), vdd_dist (dqs_dist), vdd_dum
-* (the two dummy samplers); VSS common.
-* Internal instance names: xamp, xdqsb, xdl, xdist, xdse, xdso; the dummies' latches are dqe/dqeb and
+* (the two dummy samplers), vdd_sp (rx_dqs_spine: the lane counts it with the strobe path, a
+* sixteenth); VSS common.
+* Internal instance names: xamp, xdqsb, xdl, xsp, xdist, xdse, xdso; the dummies' latches are dqe/dqeb and
 * dqo/dqob under the instance (start states: X.dqe, X.dqeb, X.dqo, X.dqob).
 * No figure is measured on this subcircuit alone: the lane's figures (catrak/lane.py) are its figures.
 *
-.param c15bits = 30f
+.param ctap = 1.59f
 .subckt rx_dqs_path pad vref dl0 dl1 dl2 dl3 dl4 dl5 dl6 soutp soutn dqs_clk dqs_i dqs_q cki ckib ckq
-+ vdd_amp vdd_dqsb vdd_dl vdd_dist vdd_dum VSS
++ vdd_amp vdd_dqsb vdd_dl vdd_dist vdd_dum vdd_sp VSS
 Xamp  pad vref soutp soutn vdd_amp VSS rx_amp
 Xdqsb soutp soutn dqs_clk vdd_dqsb VSS dqs_buf
 Xdl   dqs_clk dl0 dl1 dl2 dl3 dl4 dl5 dl6 dqs_i dqs_q vdd_dl VSS rx_dline
-C15i  dqs_i VSS {c15bits*cscale}
-C15q  dqs_q VSS {c15bits*cscale}
-Xdist dqs_i dqs_q cki ckib ckq vdd_dist VSS dqs_dist
+Xsp   dqs_i dqs_q ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8 ti9 ti10 ti11 ti12 ti13 ti14 ti15 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 tq8 tq9 tq10 tq11 tq12 tq13 tq14 tq15
++ vdd_sp VSS rx_dqs_spine
+* the fifteen other bits' strobe receivers on their taps
+Ct0i ti0 VSS {ctap*cscale}
+Ct0q tq0 VSS {ctap*cscale}
+Ct1i ti1 VSS {ctap*cscale}
+Ct1q tq1 VSS {ctap*cscale}
+Ct2i ti2 VSS {ctap*cscale}
+Ct2q tq2 VSS {ctap*cscale}
+Ct4i ti4 VSS {ctap*cscale}
+Ct4q tq4 VSS {ctap*cscale}
+Ct5i ti5 VSS {ctap*cscale}
+Ct5q tq5 VSS {ctap*cscale}
+Ct6i ti6 VSS {ctap*cscale}
+Ct6q tq6 VSS {ctap*cscale}
+Ct7i ti7 VSS {ctap*cscale}
+Ct7q tq7 VSS {ctap*cscale}
+Ct8i ti8 VSS {ctap*cscale}
+Ct8q tq8 VSS {ctap*cscale}
+Ct9i ti9 VSS {ctap*cscale}
+Ct9q tq9 VSS {ctap*cscale}
+Ct10i ti10 VSS {ctap*cscale}
+Ct10q tq10 VSS {ctap*cscale}
+Ct11i ti11 VSS {ctap*cscale}
+Ct11q tq11 VSS {ctap*cscale}
+Ct12i ti12 VSS {ctap*cscale}
+Ct12q tq12 VSS {ctap*cscale}
+Ct13i ti13 VSS {ctap*cscale}
+Ct13q tq13 VSS {ctap*cscale}
+Ct14i ti14 VSS {ctap*cscale}
+Ct14q tq14 VSS {ctap*cscale}
+Ct15i ti15 VSS {ctap*cscale}
+Ct15q tq15 VSS {ctap*cscale}
+* this bit: its tap -> dqs_dist
+Xdist ti3 tq3 cki ckib ckq vdd_dist VSS dqs_dist
 * dummy samplers: the DQ amplifier's two samplers, on the strobe amplifier
 Xdse  soutp soutn cki  VSS VSS VSS VSS vdd_dum dqe dqeb vdd_dum VSS rx_sa
 Xdso  soutp soutn ckib VSS VSS VSS VSS vdd_dum dqo dqob vdd_dum VSS rx_sa

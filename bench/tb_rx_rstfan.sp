@@ -42,86 +42,28 @@
 Vdd vdd 0 {vdd}
 Vstim vdd_stim 0 {vdd}
 Vz dz 0 0
-* ---- the strobe: PULSE -> 50 ohm -> BUFx4 -> the spine driver (stand-in, 3 x rx_dline's stage) -> dqs_i
+* ---- the strobe: PULSE -> 50 ohm -> BUFx4 -> rx_dline's output stage (its tap inverter 3n/4p,
+* pre-driver 10n/13p, driver 34n/38p, on the bench supply) -> dqs_i at the root
 Vck ck_src 0 PULSE(0 {vdd} 92.5p 15p 15p 68.333p 166.667p)
 Rck ck_src ck_in 50
 Xckb ck_in vdd_stim 0 ck_buf BUFx4_ASAP7_75t_R
-Npd_p ck_pd ck_buf vdd_stim vdd_stim pmos_lvt nfin=39 l=21n
-Npd_n ck_pd ck_buf 0 0 nmos_lvt nfin=30 l=21n
-Ndr_p dqs_i ck_pd vdd_stim vdd_stim pmos_lvt nfin=114 l=21n
-Ndr_n dqs_i ck_pd 0 0 nmos_lvt nfin=102 l=21n
+Ntap_p ck_tp ck_buf vdd_stim vdd_stim pmos_lvt nfin=4 l=21n
+Ntap_n ck_tp ck_buf 0 0 nmos_lvt nfin=3 l=21n
+Npd_p ck_pd ck_tp vdd_stim vdd_stim pmos_lvt nfin=13 l=21n
+Npd_n ck_pd ck_tp 0 0 nmos_lvt nfin=10 l=21n
+Ndr_p dqs_i ck_pd vdd_stim vdd_stim pmos_lvt nfin=38 l=21n
+Ndr_n dqs_i ck_pd 0 0 nmos_lvt nfin=34 l=21n
+Cw_ck_tp ck_tp 0 {0.15f*cscale*wirescale}
 Cw_ck_pd ck_pd 0 {0.15f*cscale*wirescale}
-* ---- the strobe's spine: dqs_i -> di7 ... di0 (left), dqs_i -> di8 ... di15 (right); M6
-Rsl1 dqs_i di7 {11.9*5*rscale}
-Csl1a dqs_i 0 {0.176f*2.5*cscale*wirescale}
-Csl1b di7 0 {0.176f*2.5*cscale*wirescale}
-Rsl2 di7 di6 {11.9*10*rscale}
-Csl2a di7 0 {0.176f*5*cscale*wirescale}
-Csl2b di6 0 {0.176f*5*cscale*wirescale}
-Rsl3 di6 di5 {11.9*10*rscale}
-Csl3a di6 0 {0.176f*5*cscale*wirescale}
-Csl3b di5 0 {0.176f*5*cscale*wirescale}
-Rsl4 di5 di4 {11.9*10*rscale}
-Csl4a di5 0 {0.176f*5*cscale*wirescale}
-Csl4b di4 0 {0.176f*5*cscale*wirescale}
-Rsl5 di4 di3 {11.9*10*rscale}
-Csl5a di4 0 {0.176f*5*cscale*wirescale}
-Csl5b di3 0 {0.176f*5*cscale*wirescale}
-Rsl6 di3 di2 {11.9*10*rscale}
-Csl6a di3 0 {0.176f*5*cscale*wirescale}
-Csl6b di2 0 {0.176f*5*cscale*wirescale}
-Rsl7 di2 di1 {11.9*10*rscale}
-Csl7a di2 0 {0.176f*5*cscale*wirescale}
-Csl7b di1 0 {0.176f*5*cscale*wirescale}
-Rsl8 di1 di0 {11.9*10*rscale}
-Csl8a di1 0 {0.176f*5*cscale*wirescale}
-Csl8b di0 0 {0.176f*5*cscale*wirescale}
-Rsr1 dqs_i di8 {11.9*5*rscale}
-Csr1a dqs_i 0 {0.176f*2.5*cscale*wirescale}
-Csr1b di8 0 {0.176f*2.5*cscale*wirescale}
-Rsr2 di8 di9 {11.9*10*rscale}
-Csr2a di8 0 {0.176f*5*cscale*wirescale}
-Csr2b di9 0 {0.176f*5*cscale*wirescale}
-Rsr3 di9 di10 {11.9*10*rscale}
-Csr3a di9 0 {0.176f*5*cscale*wirescale}
-Csr3b di10 0 {0.176f*5*cscale*wirescale}
-Rsr4 di10 di11 {11.9*10*rscale}
-Csr4a di10 0 {0.176f*5*cscale*wirescale}
-Csr4b di11 0 {0.176f*5*cscale*wirescale}
-Rsr5 di11 di12 {11.9*10*rscale}
-Csr5a di11 0 {0.176f*5*cscale*wirescale}
-Csr5b di12 0 {0.176f*5*cscale*wirescale}
-Rsr6 di12 di13 {11.9*10*rscale}
-Csr6a di12 0 {0.176f*5*cscale*wirescale}
-Csr6b di13 0 {0.176f*5*cscale*wirescale}
-Rsr7 di13 di14 {11.9*10*rscale}
-Csr7a di13 0 {0.176f*5*cscale*wirescale}
-Csr7b di14 0 {0.176f*5*cscale*wirescale}
-Rsr8 di14 di15 {11.9*10*rscale}
-Csr8a di14 0 {0.176f*5*cscale*wirescale}
-Csr8b di15 0 {0.176f*5*cscale*wirescale}
-Cw_di0 di0 0 {0.15f*cscale*wirescale}
-Cw_di1 di1 0 {0.15f*cscale*wirescale}
-Cw_di2 di2 0 {0.15f*cscale*wirescale}
-Cw_di3 di3 0 {0.15f*cscale*wirescale}
-Cw_di4 di4 0 {0.15f*cscale*wirescale}
-Cw_di5 di5 0 {0.15f*cscale*wirescale}
-Cw_di6 di6 0 {0.15f*cscale*wirescale}
-Cw_di7 di7 0 {0.15f*cscale*wirescale}
-Cw_di8 di8 0 {0.15f*cscale*wirescale}
-Cw_di9 di9 0 {0.15f*cscale*wirescale}
-Cw_di10 di10 0 {0.15f*cscale*wirescale}
-Cw_di11 di11 0 {0.15f*cscale*wirescale}
-Cw_di12 di12 0 {0.15f*cscale*wirescale}
-Cw_di13 di13 0 {0.15f*cscale*wirescale}
-Cw_di14 di14 0 {0.15f*cscale*wirescale}
-Cw_di15 di15 0 {0.15f*cscale*wirescale}
+* ---- the strobe's distribution (cells/rx_dqs_spine.sp: its drivers and its wire): dqs_i -> di<k>,
+* bit k's tap; its dqs_q input tied low (dz), so its q half and the taps dq<k> stand still
+Xsp dqs_i dz di0 di1 di2 di3 di4 di5 di6 di7 di8 di9 di10 di11 di12 di13 di14 di15 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 vdd 0 rx_dqs_spine
 * ---- the request: rx_rstfan at the root
 Varst arst_src 0 PWL(0 {vdd} 190p {vdd} 210p 0)
 Xab arst_src vdd_stim 0 arst BUFx2_ASAP7_75t_R
 Xfan dqs_i arst rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15 vdd 0 rx_rstfan
 * ---- bit 0 (tap 75 um from the root)
-Xd0 di0 dz ck0 ckb0 ckq0 vdd 0 dqs_dist
+Xd0 di0 dq0 ck0 ckb0 ckq0 vdd 0 dqs_dist
 Cck0 ck0 0 {3f*cscale}
 Cckb0 ckb0 0 {1.5f*cscale}
 Cckq0 ckq0 0 {1.5f*cscale}
@@ -140,7 +82,7 @@ Clo0q3 o0q3 0 {0.6f*cscale}
 Clce0 clke0 0 {4f*cscale}
 Clco0 clko0 0 {4f*cscale}
 * ---- bit 1 (tap 65 um from the root)
-Xd1 di1 dz ck1 ckb1 ckq1 vdd 0 dqs_dist
+Xd1 di1 dq1 ck1 ckb1 ckq1 vdd 0 dqs_dist
 Cck1 ck1 0 {3f*cscale}
 Cckb1 ckb1 0 {1.5f*cscale}
 Cckq1 ckq1 0 {1.5f*cscale}
@@ -159,7 +101,7 @@ Clo1q3 o1q3 0 {0.6f*cscale}
 Clce1 clke1 0 {4f*cscale}
 Clco1 clko1 0 {4f*cscale}
 * ---- bit 2 (tap 55 um from the root)
-Xd2 di2 dz ck2 ckb2 ckq2 vdd 0 dqs_dist
+Xd2 di2 dq2 ck2 ckb2 ckq2 vdd 0 dqs_dist
 Cck2 ck2 0 {3f*cscale}
 Cckb2 ckb2 0 {1.5f*cscale}
 Cckq2 ckq2 0 {1.5f*cscale}
@@ -178,7 +120,7 @@ Clo2q3 o2q3 0 {0.6f*cscale}
 Clce2 clke2 0 {4f*cscale}
 Clco2 clko2 0 {4f*cscale}
 * ---- bit 3 (tap 45 um from the root)
-Xd3 di3 dz ck3 ckb3 ckq3 vdd 0 dqs_dist
+Xd3 di3 dq3 ck3 ckb3 ckq3 vdd 0 dqs_dist
 Cck3 ck3 0 {3f*cscale}
 Cckb3 ckb3 0 {1.5f*cscale}
 Cckq3 ckq3 0 {1.5f*cscale}
@@ -197,7 +139,7 @@ Clo3q3 o3q3 0 {0.6f*cscale}
 Clce3 clke3 0 {4f*cscale}
 Clco3 clko3 0 {4f*cscale}
 * ---- bit 4 (tap 35 um from the root)
-Xd4 di4 dz ck4 ckb4 ckq4 vdd 0 dqs_dist
+Xd4 di4 dq4 ck4 ckb4 ckq4 vdd 0 dqs_dist
 Cck4 ck4 0 {3f*cscale}
 Cckb4 ckb4 0 {1.5f*cscale}
 Cckq4 ckq4 0 {1.5f*cscale}
@@ -216,7 +158,7 @@ Clo4q3 o4q3 0 {0.6f*cscale}
 Clce4 clke4 0 {4f*cscale}
 Clco4 clko4 0 {4f*cscale}
 * ---- bit 5 (tap 25 um from the root)
-Xd5 di5 dz ck5 ckb5 ckq5 vdd 0 dqs_dist
+Xd5 di5 dq5 ck5 ckb5 ckq5 vdd 0 dqs_dist
 Cck5 ck5 0 {3f*cscale}
 Cckb5 ckb5 0 {1.5f*cscale}
 Cckq5 ckq5 0 {1.5f*cscale}
@@ -235,7 +177,7 @@ Clo5q3 o5q3 0 {0.6f*cscale}
 Clce5 clke5 0 {4f*cscale}
 Clco5 clko5 0 {4f*cscale}
 * ---- bit 6 (tap 15 um from the root)
-Xd6 di6 dz ck6 ckb6 ckq6 vdd 0 dqs_dist
+Xd6 di6 dq6 ck6 ckb6 ckq6 vdd 0 dqs_dist
 Cck6 ck6 0 {3f*cscale}
 Cckb6 ckb6 0 {1.5f*cscale}
 Cckq6 ckq6 0 {1.5f*cscale}
@@ -254,7 +196,7 @@ Clo6q3 o6q3 0 {0.6f*cscale}
 Clce6 clke6 0 {4f*cscale}
 Clco6 clko6 0 {4f*cscale}
 * ---- bit 7 (tap 5 um from the root)
-Xd7 di7 dz ck7 ckb7 ckq7 vdd 0 dqs_dist
+Xd7 di7 dq7 ck7 ckb7 ckq7 vdd 0 dqs_dist
 Cck7 ck7 0 {3f*cscale}
 Cckb7 ckb7 0 {1.5f*cscale}
 Cckq7 ckq7 0 {1.5f*cscale}
@@ -273,7 +215,7 @@ Clo7q3 o7q3 0 {0.6f*cscale}
 Clce7 clke7 0 {4f*cscale}
 Clco7 clko7 0 {4f*cscale}
 * ---- bit 8 (tap 5 um from the root)
-Xd8 di8 dz ck8 ckb8 ckq8 vdd 0 dqs_dist
+Xd8 di8 dq8 ck8 ckb8 ckq8 vdd 0 dqs_dist
 Cck8 ck8 0 {3f*cscale}
 Cckb8 ckb8 0 {1.5f*cscale}
 Cckq8 ckq8 0 {1.5f*cscale}
@@ -292,7 +234,7 @@ Clo8q3 o8q3 0 {0.6f*cscale}
 Clce8 clke8 0 {4f*cscale}
 Clco8 clko8 0 {4f*cscale}
 * ---- bit 9 (tap 15 um from the root)
-Xd9 di9 dz ck9 ckb9 ckq9 vdd 0 dqs_dist
+Xd9 di9 dq9 ck9 ckb9 ckq9 vdd 0 dqs_dist
 Cck9 ck9 0 {3f*cscale}
 Cckb9 ckb9 0 {1.5f*cscale}
 Cckq9 ckq9 0 {1.5f*cscale}
@@ -311,7 +253,7 @@ Clo9q3 o9q3 0 {0.6f*cscale}
 Clce9 clke9 0 {4f*cscale}
 Clco9 clko9 0 {4f*cscale}
 * ---- bit 10 (tap 25 um from the root)
-Xd10 di10 dz ck10 ckb10 ckq10 vdd 0 dqs_dist
+Xd10 di10 dq10 ck10 ckb10 ckq10 vdd 0 dqs_dist
 Cck10 ck10 0 {3f*cscale}
 Cckb10 ckb10 0 {1.5f*cscale}
 Cckq10 ckq10 0 {1.5f*cscale}
@@ -330,7 +272,7 @@ Clo10q3 o10q3 0 {0.6f*cscale}
 Clce10 clke10 0 {4f*cscale}
 Clco10 clko10 0 {4f*cscale}
 * ---- bit 11 (tap 35 um from the root)
-Xd11 di11 dz ck11 ckb11 ckq11 vdd 0 dqs_dist
+Xd11 di11 dq11 ck11 ckb11 ckq11 vdd 0 dqs_dist
 Cck11 ck11 0 {3f*cscale}
 Cckb11 ckb11 0 {1.5f*cscale}
 Cckq11 ckq11 0 {1.5f*cscale}
@@ -349,7 +291,7 @@ Clo11q3 o11q3 0 {0.6f*cscale}
 Clce11 clke11 0 {4f*cscale}
 Clco11 clko11 0 {4f*cscale}
 * ---- bit 12 (tap 45 um from the root)
-Xd12 di12 dz ck12 ckb12 ckq12 vdd 0 dqs_dist
+Xd12 di12 dq12 ck12 ckb12 ckq12 vdd 0 dqs_dist
 Cck12 ck12 0 {3f*cscale}
 Cckb12 ckb12 0 {1.5f*cscale}
 Cckq12 ckq12 0 {1.5f*cscale}
@@ -368,7 +310,7 @@ Clo12q3 o12q3 0 {0.6f*cscale}
 Clce12 clke12 0 {4f*cscale}
 Clco12 clko12 0 {4f*cscale}
 * ---- bit 13 (tap 55 um from the root)
-Xd13 di13 dz ck13 ckb13 ckq13 vdd 0 dqs_dist
+Xd13 di13 dq13 ck13 ckb13 ckq13 vdd 0 dqs_dist
 Cck13 ck13 0 {3f*cscale}
 Cckb13 ckb13 0 {1.5f*cscale}
 Cckq13 ckq13 0 {1.5f*cscale}
@@ -387,7 +329,7 @@ Clo13q3 o13q3 0 {0.6f*cscale}
 Clce13 clke13 0 {4f*cscale}
 Clco13 clko13 0 {4f*cscale}
 * ---- bit 14 (tap 65 um from the root)
-Xd14 di14 dz ck14 ckb14 ckq14 vdd 0 dqs_dist
+Xd14 di14 dq14 ck14 ckb14 ckq14 vdd 0 dqs_dist
 Cck14 ck14 0 {3f*cscale}
 Cckb14 ckb14 0 {1.5f*cscale}
 Cckq14 ckq14 0 {1.5f*cscale}
@@ -406,7 +348,7 @@ Clo14q3 o14q3 0 {0.6f*cscale}
 Clce14 clke14 0 {4f*cscale}
 Clco14 clko14 0 {4f*cscale}
 * ---- bit 15 (tap 75 um from the root)
-Xd15 di15 dz ck15 ckb15 ckq15 vdd 0 dqs_dist
+Xd15 di15 dq15 ck15 ckb15 ckq15 vdd 0 dqs_dist
 Cck15 ck15 0 {3f*cscale}
 Cckb15 ckb15 0 {1.5f*cscale}
 Cckq15 ckq15 0 {1.5f*cscale}

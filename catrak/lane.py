@@ -392,13 +392,14 @@ ENERGY = [("vser", 1, None), ("vm_drv", 1, ("vdd_drv", "vtx_ss")), ("vamp", 1, N
           ("vslc", 1, None), ("vpd", 1, None), ("vdist", 1, None),
           ("vsers", 1 / 16, None), ("vm_drvs", 1 / 16, ("vdd_drvs", "vtx_ss")),
           ("vamps", 1 / 16, None), ("vdqsb", 1 / 16, None), ("vdl", 1 / 16, None),
-          ("vdum", 1 / 16, None)]
+          ("vdum", 1 / 16, None), ("vsp", 1 / 16, None)]
 
 # the block each energy source feeds (a source of a transistor block must deliver energy)
 SOURCE_BLOCK = {"vser": "tx_ser8", "vsers": "tx_dqs", "vm_drv": "tx_drv", "vm_drvs": "tx_drv",
                 "vamp": "rx_amp", "vamps": "rx_amp", "vsae": "rx_sa", "vsao": "rx_sa",
                 "vdmxe": "rx_dmx4", "vdmxo": "rx_dmx4", "vslc": "dqs_buf", "vdqsb": "dqs_buf",
-                "vpd": "rx_pcpd", "vdist": "dqs_dist", "vdl": "rx_dline", "vdum": "rx_sa"}
+                "vpd": "rx_pcpd", "vdist": "dqs_dist", "vdl": "rx_dline", "vdum": "rx_sa",
+                "vsp": "rx_dqs_spine"}
 
 
 def start_rails(vdd):

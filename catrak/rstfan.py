@@ -4,8 +4,9 @@ dividers on the strobe's spine (bench/tb_rx_rstfan.sp), and the measurements of 
     python3 -m catrak.rstfan --corner ss [--wirescale 2] [--out DIR]
     python3 -m catrak.rstfan --window --corner ss [--wirescale 2]   (the dividers' own limits)
 
-One transistor deck (the set-up is in the deck's header): the strobe's spine with sixteen dqs_dist,
-rx_rstfan at the root, each bit's rx_rstsync and its two rx_dmx4, every block the real cell. From its
+One transistor deck (the set-up is in the deck's header): the strobe's distribution (rx_dqs_spine)
+with sixteen dqs_dist on its taps, rx_rstfan at the root, each bit's rx_rstsync and its two rx_dmx4,
+every block the real cell. From its
 waveforms, for each bit k (its own ckib, ckb<k>, and its dividers' clock inverters' outputs ckn):
   rq_hold_ps / rq_setup_ps: the request rq<k>'s fall (vdd/2) less the last falling edge of ckb<k>
     before it, and the next falling edge after it less the fall (the window at the arst pin of bit
@@ -43,6 +44,9 @@ CPU_LIMIT_S = 3000
 # bit k's tap, um from the root (cells/rx_rstfan.sp's geometry)
 TAP_UM = [5 + 10 * (7 - k) if k < 8 else 5 + 10 * (k - 8) for k in range(NB)]
 DIVIDERS = ("even", "odd")
+# rx_dqs_spine's (xsp) inverted nets: each half's root inverter output, trunk end and the two
+# branches' ends (cells/rx_dqs_spine.sp), high while its input is low
+SPINE_INVERTED = [f"xsp.{ph}{side}{n}" for ph in "iq" for side in "lr" for n in ("t0", "tm", "ta", "tb")]
 
 
 class RstfanError(RuntimeError):
@@ -61,11 +65,12 @@ def saves():
 def ic_text(vdd):
     """The start state (.ic lines): every rx_rstsync in reset, the request spines high, every
     divider held (divide-by-2 q = 1, divide-by-4 q = 0) with dqs_i low at t = 0 (cki low, ckib
-    high, ckr high)."""
+    high, ckr high; rx_dqs_spine's inverted nets high, its taps low)."""
     v = f"{vdd:.4g}"
     items = framing.sync_ic("xfan.xgen", 1, True, vdd, top_rst="xfan.rqa", top_rstl="xfan.rstlg")
     items += [f"v(xfan.ckr)={v}", "v(xfan.bir)=0", "v(xfan.rqb)=0", f"v(xfan.sl0)={v}",
               f"v(xfan.sr0)={v}"]
+    items += [f"v({n})={v}" for n in SPINE_INVERTED]
     for k in range(NB):
         items += [f"v(rq{k})={v}"]
         items += framing.sync_ic(f"xs{k}", 1, True, vdd, top_rst=f"rst{k}", top_rstl=f"rstl{k}")

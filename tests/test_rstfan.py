@@ -191,6 +191,30 @@ def test_deck_writes_every_net_the_analysis_reads_and_takes_the_start_state():
     for k in range(16):
         assert f"v(rq{k})=0.7" in ic and f"v(rst{k})=0.7" in ic
     assert "v(xfan.rqa)=0.7" in ic
+    # the strobe's distribution: rx_dqs_spine at xsp, dqs_q tied low, its inverted nets start high
+    assert "Xsp dqs_i dz " in text and "rx_dqs_spine" in text
+    for n in rstfan.SPINE_INVERTED:
+        assert f"v({n})=0.7" in ic
+    assert "v(xsp.ti0)" not in ic
+
+
+def test_spine_inverted_nets_are_the_cells_root_and_branch_nets():
+    """Every net the start state sets high is a net of cells/rx_dqs_spine.sp driven by a root
+    inverter or reached from one through wire only (no driver between), sixteen of them."""
+    import os
+    import re
+    text = open(os.path.join(os.path.dirname(rstfan.DECK), "..", "cells", "rx_dqs_spine.sp")).read()
+    body = text[text.index(".subckt rx_dqs_spine"):]
+    roots = set(re.findall(r"^N\w+_p (\w+) dqs_[iq] ", body, flags=re.M))
+    assert len(roots) == 4
+    wired = set(roots)
+    for _ in range(3):
+        for a, b in re.findall(r"^R\w+ (\w+) (\w+) ", body, flags=re.M):
+            if a in wired:
+                wired.add(b)
+    # the drivers' inputs end the wire from the root: no tap is in it
+    assert not any(re.fullmatch(r"t[iq]\d+", n) for n in wired)
+    assert sorted("xsp." + n for n in wired) == sorted(rstfan.SPINE_INVERTED)
 
 
 def test_start_state_deck_with_the_tree_feeds_the_bit_from_the_far_tap():

@@ -51,7 +51,7 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          decks; their set-ups in their headers): the strobe's distribution rx_dqs_spine from
          rx_dline-shaped edges, sixteen rx_dskw at code 32 and sixteen dqs_dist with the lane's
          clock-pin loads -> each bit's cki rising arrival less the lane's bit's (bit_arrival_ps,
-         16); one rx_dskw + dqs_dist stepped through its 64 codes -> the deskew's delay by code
+         16, by tap; the lane's bit on the tap bench/rx_dqs_path.sp gives it, lane_bit); one rx_dskw + dqs_dist stepped through its 64 codes -> the deskew's delay by code
          (dskw_delay_ps, 64); with model.assumed's stated DQ skew set (dq_skew_ps, 16, an
          allocation, not a measurement) and lane_bit. A cell the netlist does not define is its
          bench stand-in (bench/standin_<cell>.sp; char_details.json's bits16.standins says which).
@@ -1613,7 +1613,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
         from . import strobe16
         from model import assumed
         try:
-            b16 = strobe16.arrivals(data["bits16"]["t"], data["bits16"], vdd)
+            b16 = strobe16.arrivals(data["bits16"]["t"], data["bits16"], vdd, strobe16.LANE_BIT)
             tb = strobe16.dskw_table(data["dskw_table"]["t"], data["dskw_table"], vdd)
         except strobe16.Strobe16Error as e:
             raise CharError(f"bits16: {e}") from e
@@ -1622,7 +1622,7 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
                             f"{b16['settle_ps']:.2f} ps: not settled")
         fit["bit_arrival_ps"] = b16["arrival_ps"]
         fit["dskw_delay_ps"] = tb["delay_ps"]
-        fit["dq_skew_ps"] = assumed.dq_skew_ps()
+        fit["dq_skew_ps"] = assumed.dq_skew_ps(b16["lane_bit"])
         fit["lane_bit"] = b16["lane_bit"]
         extra["bits16"] = dict(b16, standins=jobs_by_key["bits16"]["standins"])
         extra["dskw_table"] = dict(tb, standins=jobs_by_key["dskw_table"]["standins"])

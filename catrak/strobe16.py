@@ -14,6 +14,11 @@ Decks (bench/tb_strobe16.sp and bench/tb_strobe16_dskw.sp; the set-ups are in th
             input that caused it (and ckq's against dqs_q, for the phases' skew).
 A cell the simulated netlist does not define (rx_dqs_spine, rx_dskw) is taken from its bench
 stand-in (bench/standin_<cell>.sp) and the bench says so (strobe16.standin_spine / standin_dskw = 1).
+Bits are numbered by tap (bit k on the spine's tap k). The lane's bit is the tap that
+bench/rx_dqs_path.sp (the lane's and the characterisation's strobe receiver) puts its own bit on
+(lane_tap: tap 3, a latest tap of rx_dqs_spine); every arrival and residual is against it. The
+logic's bit 0 (the Slice's, model.slice) is the lane's bit: the Slice's tap_of_bit maps the logic's
+bits onto the taps (its bit 0 and bit lane_bit swapped), and the trained codes go to their taps.
 
 The bench (main):
   (a) the sixteen-bit deck at code 32 everywhere and the deskew table deck (at most 2 ngspice at a
@@ -29,14 +34,15 @@ The bench (main):
       the sixteen deskew codes from codes.json's "dskw" (the logic's DSKW registers); where the
       logic gives none, model.deskew.train_dskw (the model's twin of the step, on the same Slice
       and the trained trims) stands in and strobe16.dskw_from_logic = 0 says so;
-  (d) the sixteen-bit deck again at those codes -> each bit's arrival; residual_k = (arrival_k -
-      dq_skew_k) - (the same for the lane's bit), the bit's sampling instant against its own eye
-      centre less the lane's bit's.
+  (d) the sixteen-bit deck again at those codes (each on its tap) -> each bit's arrival;
+      residual_k = (arrival_k - dq_skew_k) - (the same for the lane's bit), the bit's sampling
+      instant against its own eye centre less the lane's bit's.
 Prints `NAME = number` lines (signoff reads them as strobe16.NAME): dskw_residual_ps (the
 worst |residual_k|), dskw_residual_bit, arrival_spread_ps (before deskew: max - min of the sixteen
-at code 32), arrival_spread_after_ps, dskw_codes (the sixteen, as one line), dskw_out_of_range
+at code 32), arrival_spread_after_ps, dskw_codes (the sixteen by tap, as one line), dskw_out_of_range
 (codes at 0 or 63), dskw_step_max_ps, dskw_range_ps, dskw_reversals, dskw_iq_skew_max_ps, per-bit
-lines, standin_*, dskw_from_logic, and the cost lines (catrak.spice.cost_lines over the run folder).
+lines by tap (bit<k>_*), lane_bit, standin_*, dskw_from_logic, and the cost lines
+(catrak.spice.cost_lines over the run folder).
 Exits 2 on an ngspice error, a training that fails to run, or a measurement that cannot be made.
 """
 import argparse
@@ -53,7 +59,7 @@ from . import spice
 NB = 16
 MID = 32                     # every bit's deskew code at reset and during the common scan
 NCODES = 64
-LANE_BIT = 0                 # the lane's transistor bit (bench/rx_dqs_path.sp): bit 0's tap
+PATH_DECK = os.path.join(spice.ROOT, "bench", "rx_dqs_path.sp")
 T6_PS = 1e12 / 6e9           # the strobe period
 UI_PS = T6_PS / 2
 BENCH = os.path.join(spice.ROOT, "bench")
@@ -76,6 +82,26 @@ SETTLE_MAX_PS = 0.5          # a bit's rising edges in the window may scatter by
 
 class Strobe16Error(RuntimeError):
     pass
+
+
+def lane_tap(path=PATH_DECK):
+    """The tap of the lane's own bit: the one instance of bench/rx_dqs_path.sp whose first two
+    nodes are a tap pair ti<k> tq<k> (its bit's deskew or dqs_dist on the spine); 0 where the deck
+    has no spine (the lane's bit was bit 0's before the spine). Two such instances, or a pair of
+    two taps, raise Strobe16Error."""
+    with open(path) as f:
+        text = f.read()
+    hits = re.findall(r"^X\w*\s+ti(\d+)\s+tq(\d+)\s", text, re.M | re.I)
+    if not hits:
+        if re.search(r"\brx_dqs_spine\b", text):
+            raise Strobe16Error(f"{path}: the spine is there but no instance takes a tap pair")
+        return 0
+    if len(hits) != 1 or hits[0][0] != hits[0][1]:
+        raise Strobe16Error(f"{path}: the lane's tap is not one pair ti<k> tq<k>: {hits}")
+    return int(hits[0][0])
+
+
+LANE_BIT = lane_tap()        # the lane's transistor bit's tap (3 since the spine: a latest tap)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -292,7 +318,7 @@ def run_deck(run_dir, header_path, netlist_path, which, vdd, codes=None):
     w = spice.read_wrdata(data, names)
     t = w["time"] * 1e12
     if which == "bits16":
-        r = arrivals(t, w, vdd)
+        r = arrivals(t, w, vdd, LANE_BIT)
         if r["settle_ps"] > SETTLE_MAX_PS:
             raise Strobe16Error(f"the sixteen-bit deck's edges scatter by {r['settle_ps']:.2f} ps "
                                 f"(more than {SETTLE_MAX_PS}): not settled")
@@ -322,7 +348,7 @@ def training_fit(corner, arrival_ps, dskw_delay_ps, lane=LANE_BIT):
         fit = json.load(f)
     fit["bit_arrival_ps"] = [float(x) for x in arrival_ps]
     fit["dskw_delay_ps"] = [float(x) for x in dskw_delay_ps]
-    fit["dq_skew_ps"] = [float(x) for x in assumed.dq_skew_ps()]
+    fit["dq_skew_ps"] = [float(x) for x in assumed.dq_skew_ps(lane)]
     fit["lane_bit"] = int(lane)
     fit["source"] = (fit["source"] + "; with bit_arrival_ps and dskw_delay_ps from catrak.strobe16's "
                      "transistor decks and model.assumed's dq_skew_ps")
@@ -359,17 +385,22 @@ def run(corner, out=None, wirescale=None, seed=1):
                                corner=fit_corner)
     except trainmod.TrainError as e:
         raise Strobe16Error(f"training failed: {e}") from e
+    from model.slice import Slice
+    plant = Slice(fit, seed=seed)
     if isinstance(codes.get("dskw"), list):
-        dskw = [int(x) for x in codes["dskw"]]
+        by_bit = [int(x) for x in codes["dskw"]]
         from_logic = 1
     else:
         from model.deskew import train_dskw
-        from model.slice import Slice
         trims = [t for pair in codes["trim"] for t in pair]
-        dskw = train_dskw(Slice(fit, seed=seed), trims)["codes"]
+        by_bit = train_dskw(plant, trims)["codes"]
         from_logic = 0
+    # the logic's bit b (the Slice's) sits on tap plant.tap_of_bit[b]: the codes by tap
+    dskw = [0] * NB
+    for b, c in enumerate(by_bit):
+        dskw[plant.tap_of_bit[b]] = c
     a1, _ = run_deck(os.path.join(run_dir, "bits16_trained"), header, netlist, "bits16", vdd, dskw)
-    res = residuals(a1["arrival_ps"], fit["dq_skew_ps"])
+    res = residuals(a1["arrival_ps"], fit["dq_skew_ps"], LANE_BIT)
     return {"run_dir": run_dir, "before": a0, "after": a1, "table": tb, "codes": dskw,
             "train": codes, "residual": res, "dq_skew_ps": fit["dq_skew_ps"], "standins": used,
             "from_logic": from_logic, "out_of_range": out_of_range(dskw),

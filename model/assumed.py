@@ -48,7 +48,8 @@ ASSUMED = {
             "THR_RESET; 16 detectors give about 64 qualified votes a cycle)"),
     "rx_supply": (0.0, "mV", "the receive die's supply is ideal in the lane and in the model"),
     "dq_skew_ps": (DQ_SKEW_PS, "ps", "each bit's DQ skew of bump, line and pad against the lane's "
-                   "bit (bit 0, the channel that is simulated: 0), an allocation of the design's "
+                   "bit (the channel that is simulated: 0; entry 0 is the lane's, and dq_skew_ps(lane) "
+                   "swaps it onto the lane's tap), an allocation of the design's "
                    "stated bit-to-bit skew within +-1.5 ps, a fixed set (not a measurement); a "
                    "positive figure is a DQ that arrives late. catrak.characterise copies it into "
                    "fit.json (dq_skew_ps), where the Slice reads it"),
@@ -71,9 +72,13 @@ def pick(fit_value, fit_key, name):
     return value(name), reason(name)
 
 
-def dq_skew_ps():
-    """The sixteen bits' stated DQ skew (ps, a list; see DQ_SKEW_PS)."""
+def dq_skew_ps(lane=0):
+    """The sixteen bits' stated DQ skew by tap (ps, a list; see DQ_SKEW_PS), with the lane's bit on
+    tap `lane`: DQ_SKEW_PS's entries 0 and `lane` swapped, so that the lane's bit has 0."""
     v = [float(x) for x in ASSUMED["dq_skew_ps"][0]]
     if len(v) != 16 or max(abs(x) for x in v) > DQ_SKEW_MAX_PS or v[0] != 0.0:
         raise ValueError("model.assumed: dq_skew_ps must be 16 figures within +-1.5 ps, bit 0 at 0")
+    if not 0 <= int(lane) < 16:
+        raise ValueError(f"model.assumed: no tap {lane}")
+    v[0], v[int(lane)] = v[int(lane)], v[0]
     return v

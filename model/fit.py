@@ -270,8 +270,9 @@ def bits_section(fit, ui_ps):
     """The sixteen bits' per-bit parts (beyond the schema; catrak.characterise part bits16):
     bit_arrival_ps (16: each bit's cki rising arrival at code 32 less the lane's bit's, from the
     sixteen-bit deck), dskw_delay_ps (64: the read deskew's delay by code) and dq_skew_ps (16: the
-    bits' stated DQ skew, model.assumed), with lane_bit (optional, 0 when absent: the lane's
-    transistor bit, whose arrival is 0 by definition). Either all three present and well formed,
+    bits' stated DQ skew, model.assumed), each by tap (bit k's tap: cells/rx_dqs_spine.sp), with
+    lane_bit (optional, 0 when absent: the tap of the lane's transistor bit, whose arrival and DQ
+    skew are 0 by definition). Either all three present and well formed,
     or none (the Slice then takes its drawn skew and a stated deskew table; model.slice). Returns
     dict(arrival_ps, dskw_delay_ps, dq_skew_ps, lane_bit) or None; FitError names what is missing
     or garbled."""
@@ -293,6 +294,9 @@ def bits_section(fit, ui_ps):
         raise FitError(f"fit: bit_arrival_ps[{lane}] (the lane's bit) must be 0, is {arr[lane]}")
     if max(abs(x) for x in arr) >= ui_ps / 2:
         raise FitError("fit: bit_arrival_ps holds an arrival half a UI or more from the lane's bit")
+    if skw[lane] != 0.0:
+        raise FitError(f"fit: dq_skew_ps[{lane}] (the lane's bit, whose channel is simulated) "
+                       f"must be 0, is {skw[lane]}")
     if max(abs(x) for x in skw) > DQ_SKEW_MAX_PS:
         raise FitError(f"fit: dq_skew_ps must lie within +-{DQ_SKEW_MAX_PS} ps (the design's "
                        "stated bit-to-bit skew)")

@@ -16,8 +16,10 @@ lane's bit; phase_ps adds it): bit k samples at the common delay-line instant pl
     offset_k = arrival_k + dskw[code_k] - dskw[32] - dq_skew_k
 with code_k the bit's read deskew code (set_dskw_codes; 32, the reset value, until set). With the
 fit's per-bit section (fit bit_arrival_ps, dskw_delay_ps, dq_skew_ps: model.fit.bits_section) those
-are the fit's figures (the lane's bit, bit 0, has arrival 0 and dq skew 0; the drawn skew above is
-still drawn, so that the other draws stay as they are, and not used). Without it: arrival 0, the
+are the fit's figures, which are by tap: the Slice's bit 0, the lane's bit, sits on the fit's
+lane_bit tap (arrival 0, dq skew 0), the Slice's bit lane_bit on tap 0, every other bit on its own
+tap (tap_of_bit; the identity when lane_bit is 0). The drawn skew above is still drawn, so that
+the other draws stay as they are, and not used. Without it: arrival 0, the
 drawn skew as the DQ skew (dq_skew_k = -skew_k: a positive drawn skew is a DQ that arrives early),
 and a stated deskew table of 0.5 ps a code (DSKW_STEP_STATED_PS), so that at code 32 every phase
 is as it was before the deskew existed.
@@ -180,6 +182,7 @@ class Slice:
 
         # per-bit offsets against the lane's bit (bit_offset_ps)
         bs = f.get("bits")
+        self.tap_of_bit = list(range(n))
         if bs is None:
             self.arrival_ps = np.zeros(n)
             self.dskw_table_ps = DSKW_STEP_STATED_PS * (np.arange(DSKW_CODES) - DSKW_MID)
@@ -187,12 +190,12 @@ class Slice:
             src["per-bit offsets"] = ("no per-bit section in the fit: arrivals 0, the drawn skew, "
                                       f"a stated deskew table of {DSKW_STEP_STATED_PS} ps a code")
         else:
-            if bs["lane_bit"] != 0:
-                raise SliceError(f"the fit's lane bit is {bs['lane_bit']}: the Slice's bit 0 is "
-                                 "the lane's bit (no mismatch drawn for it)")
-            self.arrival_ps = np.asarray(bs["arrival_ps"], float)
+            lane = bs["lane_bit"]
+            self.tap_of_bit[0], self.tap_of_bit[lane] = lane, 0
+            tap = np.asarray(self.tap_of_bit)
+            self.arrival_ps = np.asarray(bs["arrival_ps"], float)[tap]
             self.dskw_table_ps = np.asarray(bs["dskw_delay_ps"], float)
-            self.dq_skew_ps = np.asarray(bs["dq_skew_ps"], float)
+            self.dq_skew_ps = np.asarray(bs["dq_skew_ps"], float)[tap]
             self.skew_ps = -self.dq_skew_ps
             src["per-bit offsets"] = ("fit: bit_arrival_ps, dskw_delay_ps, dq_skew_ps (the "
                                       "drawn skew not used)")

@@ -15,12 +15,14 @@ from model.slice import Slice
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
-def _fit(arrival=None, table=None, skew=None):
+def _fit(arrival=None, table=None, skew=None, lane=None):
     with open(os.path.join(HERE, "cases", "fit_synthetic_tt.json")) as f:
         fit = json.load(f)
     fit["bit_arrival_ps"] = [0.0] * 16 if arrival is None else list(arrival)
     fit["dskw_delay_ps"] = [20.0 + 0.5 * c for c in range(64)] if table is None else list(table)
     fit["dq_skew_ps"] = [0.0] * 16 if skew is None else list(skew)
+    if lane is not None:
+        fit["lane_bit"] = lane
     return fit
 
 
@@ -28,6 +30,8 @@ def test_stated_skew_set():
     s = assumed.dq_skew_ps()
     assert len(s) == 16 and s[0] == 0.0
     assert max(abs(x) for x in s) <= 1.5 and max(s) > 1.0 and min(s) < -1.0
+    s3 = assumed.dq_skew_ps(3)
+    assert s3[3] == 0.0 and s3[0] == s[3] and s3[5:] == s[5:]
 
 
 def test_bits_section_missing_or_garbled_fails():
@@ -43,6 +47,7 @@ def test_bits_section_missing_or_garbled_fails():
            ("bit_arrival_ps", [1.0] + [0.0] * 15),               # the lane bit's must be 0
            ("bit_arrival_ps", [0.0] * 15 + [50.0]),              # beyond half a UI
            ("dskw_delay_ps", [20.0 - 0.5 * c for c in range(64)]),   # falls
+           ("dq_skew_ps", [0.5] + [0.0] * 15),                   # the lane bit's must be 0
            ("bit_arrival_ps", "x"), ("lane_bit", 16), ("lane_bit", True)]
     for k, v in bad:
         f = copy.deepcopy(base)
@@ -129,3 +134,16 @@ def test_out_of_range_is_reported():
     s = Slice(_fit(arr), seed=1)
     r = deskew.train_dskw(s, deskew.ref_trims(s))
     assert 6 in r["out_of_range"]
+
+
+def test_lane_bit_on_another_tap():
+    # the lane's bit on tap 3: the Slice's bit 0 takes tap 3's figures, its bit 3 tap 0's
+    arr = [0.0] * 16
+    arr[0], arr[5] = -2.0, 1.0
+    skew = [0.0] * 16
+    skew[0], skew[5] = 0.7, -0.3
+    s = Slice(_fit(arr, skew=skew, lane=3), seed=1)
+    assert s.tap_of_bit[:6] == [3, 1, 2, 0, 4, 5]
+    assert s.bit_offset_ps(0) == 0.0
+    assert s.bit_offset_ps(3) == pytest.approx(-2.7)
+    assert s.bit_offset_ps(5) == pytest.approx(1.3)

@@ -31,7 +31,7 @@ DELAYS = [60.0 + 0.7 * abs(k - 7.5) for k in range(16)]      # far bits late, 0.
 
 def test_arrivals_known_answer():
     t, w = waves16(DELAYS, q_extra=0.4)
-    r = S.arrivals(t, w, VDD)
+    r = S.arrivals(t, w, VDD, lane=0)
     want = np.array(DELAYS) - DELAYS[0]
     assert np.allclose(r["arrival_ps"], want, atol=0.02)
     assert r["abs_ps"][3] == pytest.approx(DELAYS[3], abs=0.02)
@@ -43,10 +43,10 @@ def test_arrivals_known_answer():
 def test_arrivals_worst_bit_both_orders():
     d = [60.0 + k for k in range(16)]
     t, w = waves16(d)
-    r = S.arrivals(t, w, VDD)
+    r = S.arrivals(t, w, VDD, lane=0)
     assert (r["latest_bit"], r["earliest_bit"]) == (15, 0)
     t, w = waves16(d[::-1])
-    r = S.arrivals(t, w, VDD)
+    r = S.arrivals(t, w, VDD, lane=0)
     assert (r["latest_bit"], r["earliest_bit"]) == (0, 15)
     assert r["arrival_ps"][15] == pytest.approx(-15.0, abs=0.02)
 
@@ -62,7 +62,7 @@ def test_arrivals_take_rising_edges_only():
     # an inverted cki (its rising edges half a period later) reads half a period off
     t, w = waves16(DELAYS)
     w["v(cki5)"] = VDD - w["v(cki5)"]
-    r = S.arrivals(t, w, VDD)
+    r = S.arrivals(t, w, VDD, lane=0)
     assert abs(r["arrival_ps"][5] - (DELAYS[5] - DELAYS[0])) == pytest.approx(T / 2, abs=0.05)
 
 
@@ -70,15 +70,15 @@ def test_arrivals_missing_or_garbled_fail():
     t, w = waves16(DELAYS)
     del w["v(ckq9)"]
     with pytest.raises(S.Strobe16Error):
-        S.arrivals(t, w, VDD)
+        S.arrivals(t, w, VDD, lane=0)
     t, w = waves16(DELAYS)
     w["v(cki2)"] = w["v(cki2)"][:-5]
     with pytest.raises(S.Strobe16Error):
-        S.arrivals(t, w, VDD)
+        S.arrivals(t, w, VDD, lane=0)
     t, w = waves16(DELAYS)
     w["v(cki2)"] = np.zeros_like(t)          # no edge
     with pytest.raises(S.Strobe16Error):
-        S.arrivals(t, w, VDD)
+        S.arrivals(t, w, VDD, lane=0)
 
 
 def table_waves(delay_of, q_minus_i=0.0):
@@ -152,11 +152,11 @@ def test_residuals_known_answer_and_worst_both_orders():
     s = [0.0] * 16
     a[3], s[3] = 1.0, -0.5          # +1.5
     a[9], s[9] = -2.0, 0.0          # -2.0: the worst
-    r = S.residuals(a, s)
+    r = S.residuals(a, s, lane=0)
     assert r["residual_ps"][3] == pytest.approx(1.5)
     assert (r["worst_bit"], r["worst_ps"]) == (9, pytest.approx(2.0))
     a[3] = 3.0                      # +3.5 now the worst
-    r = S.residuals(a, s)
+    r = S.residuals(a, s, lane=0)
     assert (r["worst_bit"], r["worst_ps"]) == (3, pytest.approx(3.5))
     # against another lane bit: its own skew and arrival taken off
     r = S.residuals(a, s, lane=3)
@@ -180,3 +180,25 @@ def test_out_of_range_and_code_sources():
     assert "Vs1_5 s1_5 0 0.7" in text and "Vs1_0 s1_0 0 0\n" in text
     with pytest.raises(S.Strobe16Error):
         S.code_sources([32] * 15, VDD)
+
+
+def test_lane_tap_from_the_strobe_path(tmp_path):
+    p = tmp_path / "path.sp"
+    p.write_text("Xsp dqs_i dqs_q ti0 ti1 tq0 tq1 vdd_sp VSS rx_dqs_spine\n"
+                 "Xdist ti3 tq3 cki ckib ckq vdd_dist VSS dqs_dist\n")
+    assert S.lane_tap(str(p)) == 3
+    p.write_text("Xk ti12 tq12 oi oq s0 s1 s2 s3 s4 s5 vdd VSS rx_dskw\nXsp x rx_dqs_spine\n")
+    assert S.lane_tap(str(p)) == 12
+    p.write_text("C15i dqs_i VSS 30f\nXdist dqs_i dqs_q cki ckib ckq vdd VSS dqs_dist\n")
+    assert S.lane_tap(str(p)) == 0
+    p.write_text("Xa ti3 tq3 a b c v 0 dqs_dist\nXb ti4 tq4 a b c v 0 dqs_dist\nrx_dqs_spine\n")
+    with pytest.raises(S.Strobe16Error):
+        S.lane_tap(str(p))
+    p.write_text("Xa ti3 tq4 a b c v 0 dqs_dist\n")
+    with pytest.raises(S.Strobe16Error):
+        S.lane_tap(str(p))
+    p.write_text("Xsp dqs_i dqs_q ti0 tq0 v 0 rx_dqs_spine\nXdist dqs_i dqs_q a b c v 0 dqs_dist\n")
+    with pytest.raises(S.Strobe16Error):
+        S.lane_tap(str(p))
+    # the project's own deck names one tap
+    assert 0 <= S.lane_tap() < 16

@@ -11,7 +11,7 @@ The step (the design's: every bit's 6-bit code, all sixteen in parallel, ratio-f
   of the unbroken passing run above 32, the smallest below), which is what a binary search finds
   where the passing codes form one run.
 Residual of bit k: its sampling instant against its own eye centre less the lane's bit's (bit 0):
-  Slice.bit_offset_ps(k) - Slice.bit_offset_ps(0) at the codes in force.
+  Slice.bit_instant_ps(k) - Slice.bit_instant_ps(0) at the codes in force.
 """
 import numpy as np
 
@@ -41,12 +41,8 @@ def common_eye(slc, trims, pe_max=PE_MAX):
 
 
 def _passes(slc, b, line, code, trims, pe_max):
-    keep = int(slc.dskw_code[b])
-    slc.dskw_code[b] = code
-    try:
-        return all(slc.data_error_p(b, sd, line, trims[2 * b + sd]) < pe_max for sd in (0, 1))
-    finally:
-        slc.dskw_code[b] = keep
+    return all(slc.data_error_p(b, sd, line, trims[2 * b + sd], dskw=code) < pe_max
+               for sd in (0, 1))
 
 
 def edge_code(passes, start, step, top=DSKW_CODES - 1):
@@ -87,10 +83,10 @@ def train_dskw(slc, trims, pe_max=PE_MAX):
 
 
 def residuals(slc, lane=0):
-    """Each bit's residual at the codes in force: bit_offset_ps(k) - bit_offset_ps(lane). Returns
-    dict(residual_ps, worst_ps (largest |residual|), worst_bit)."""
+    """Each bit's residual at the codes in force: bit_instant_ps(k) - bit_instant_ps(lane).
+    Returns dict(residual_ps, worst_ps (largest |residual|), worst_bit)."""
     try:
-        off = np.array([slc.bit_offset_ps(b) for b in range(slc.n_bits)])
+        off = np.array([slc.bit_instant_ps(b) for b in range(slc.n_bits)])
     except SliceError as e:
         raise DeskewError(str(e)) from e
     r = off - off[lane]

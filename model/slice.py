@@ -11,18 +11,19 @@ numpy.random.default_rng(seed), in this order for bit 1, then bit 2, ... bit 15:
     DQ-to-DQS skew (ps)              N(0, assumed skew sigma, model.assumed)
 (a null sigma in the fit falls back to model.assumed's figure, named in `sources`).
 
-Per-bit offsets (bit_offset_ps, the one function that places a bit's sampling instant against the
-lane's bit; phase_ps adds it): bit k samples at the common delay-line instant plus
-    offset_k = arrival_k + dskw[code_k] - dskw[32] - dq_skew_k
-with code_k the bit's read deskew code (set_dskw_codes; 32, the reset value, until set). With the
-fit's per-bit section (fit bit_arrival_ps, dskw_delay_ps, dq_skew_ps: model.fit.bits_section) those
-are the fit's figures, which are by tap: the Slice's bit 0, the lane's bit, sits on the fit's
-lane_bit tap (arrival 0, dq skew 0), the Slice's bit lane_bit on tap 0, every other bit on its own
-tap (tap_of_bit; the identity when lane_bit is 0). The drawn skew above is still drawn, so that
-the other draws stay as they are, and not used. Without it: arrival 0, the
-drawn skew as the DQ skew (dq_skew_k = -skew_k: a positive drawn skew is a DQ that arrives early),
+Per-bit offsets (bit_instant_ps, the one function that places a bit's sampling instant against
+the common delay-line instant; phase_ps adds it): bit k samples at the common instant plus
+    bit_instant_ps(k) = drawn skew_k (only without the fit's per-bit section) + bit_offset_ps(k)
+    bit_offset_ps(k)  = arrival_k + dskw[code_k] - dskw[32] - dq_skew_k
+with code_k the bit's read deskew code (a call's dskw, else the codes in force, dskw_codes, set by
+set_dskw_codes: 32, the reset value, until set). With the fit's per-bit section (fit
+bit_arrival_ps, dskw_delay_ps, dq_skew_ps: model.fit.bits_section) those are the fit's figures,
+which are by tap: the Slice's bit 0, the lane's bit, sits on the fit's lane_bit tap (arrival 0,
+dq skew 0), the Slice's bit lane_bit on tap 0, every other bit on its own tap (tap_of_bit; the
+identity when lane_bit is 0); the drawn skew above is still drawn, so that the other draws stay as
+they are, and not used. Without it: arrival 0, dq skew 0, the drawn skew in the phase as before,
 and a stated deskew table of 0.5 ps a code (DSKW_STEP_STATED_PS), so that at code 32 every phase
-is as it was before the deskew existed.
+is as it was before the deskew existed (bit_offset_ps exactly 0).
 
 Conventions (ps, mV, us):
   phase   sampling point minus this bit's eye centre for the even sampler (cki rising):
@@ -186,7 +187,8 @@ class Slice:
         if bs is None:
             self.arrival_ps = np.zeros(n)
             self.dskw_table_ps = DSKW_STEP_STATED_PS * (np.arange(DSKW_CODES) - DSKW_MID)
-            self.dq_skew_ps = -self.skew_ps
+            self.dq_skew_ps = np.zeros(n)
+            self._drawn_skew = True
             src["per-bit offsets"] = ("no per-bit section in the fit: arrivals 0, the drawn skew, "
                                       f"a stated deskew table of {DSKW_STEP_STATED_PS} ps a code")
         else:
@@ -196,10 +198,12 @@ class Slice:
             self.arrival_ps = np.asarray(bs["arrival_ps"], float)[tap]
             self.dskw_table_ps = np.asarray(bs["dskw_delay_ps"], float)
             self.dq_skew_ps = np.asarray(bs["dq_skew_ps"], float)[tap]
+            # the skew in force, in the drawn skew's sense (positive: the DQ arrives early)
             self.skew_ps = -self.dq_skew_ps
+            self._drawn_skew = False
             src["per-bit offsets"] = ("fit: bit_arrival_ps, dskw_delay_ps, dq_skew_ps (the "
                                       "drawn skew not used)")
-        self.dskw_code = np.full(n, DSKW_MID, dtype=int)
+        self.dskw_codes = np.full(n, DSKW_MID, dtype=int)
 
         # geometry
         tm = f["timing"]
@@ -326,28 +330,35 @@ class Slice:
         c = [int(x) for x in codes]
         if len(c) != self.n_bits or any(not 0 <= x < DSKW_CODES for x in c):
             raise SliceError(f"deskew codes must be {self.n_bits} integers 0..{DSKW_CODES - 1}")
-        self.dskw_code = np.array(c, dtype=int)
+        self.dskw_codes = np.array(c, dtype=int)
 
-    def bit_offset_ps(self, bit, code=None):
-        """Bit `bit`'s sampling instant against the common delay-line instant, ps (the module's
-        docstring, per-bit offsets): arrival + dskw[code] - dskw[32] - dq_skew; code None takes
-        the bit's code in force (set_dskw_codes)."""
+    def bit_offset_ps(self, bit, dskw=None):
+        """Bit `bit`'s own strobe instant against the common delay-line instant, ps (later
+        positive; the module's docstring, per-bit offsets): arrival + dskw[code] - dskw[32] -
+        dq_skew; dskw None takes the bit's code in force (dskw_codes)."""
         self._check(bit)
-        c = int(self.dskw_code[int(bit)] if code is None else code)
+        c = int(self.dskw_codes[int(bit)] if dskw is None else dskw)
         if not 0 <= c < DSKW_CODES:
             raise SliceError(f"deskew code {c} outside 0..{DSKW_CODES - 1}")
         return float(self.arrival_ps[bit] + self.dskw_table_ps[c] -
                      self.dskw_table_ps[DSKW_MID] - self.dq_skew_ps[bit])
 
-    def phase_ps(self, bit, code, t_us=0.0, shift_ps=0.0):
+    def bit_instant_ps(self, bit, dskw=None):
+        """Bit `bit`'s sampling instant against the common delay-line instant, ps: the drawn skew
+        (only without the fit's per-bit section) plus bit_offset_ps."""
+        return float((self.skew_ps[bit] if self._drawn_skew else 0.0) +
+                     self.bit_offset_ps(bit, dskw))
+
+    def phase_ps(self, bit, code, t_us=0.0, shift_ps=0.0, dskw=None):
         """Sampling point (even sampler: cki rising plus the samplers' sampling instant) minus this
-        bit's eye centre, ps; shift_ps moves the strobe later by that much (model.lock)."""
+        bit's eye centre, ps; shift_ps moves the strobe later by that much (model.lock); dskw the
+        bit's read deskew code (None: the code in force, dskw_codes)."""
         self._check(bit, code=code)
         dv = (self.supply(t_us) - self.vdd) * 1e3
         drift = self.drift_ps_per_mv * dv if dv != 0 else 0.0
         return float(self.delay[int(code)] - self.delay[self.code0] - self.eye_minus_cki +
                      self.inst_ps + shift_ps +
-                     self.centre_shift_ps + self.bit_offset_ps(bit) + drift)
+                     self.centre_shift_ps + self.bit_instant_ps(bit, dskw) + drift)
 
     def threshold_mv(self, bit, side, trim):
         """Trip point referred to the received outp - outn: trip + sampler offset - amp offset."""
@@ -359,10 +370,11 @@ class Slice:
         self._check(bit, side, trim=trim)
         return float(ndtr(-self.threshold_mv(bit, side, trim) / self.noise_mv))
 
-    def data_error_p(self, bit, side, code, trim, t_us=0.0):
-        """Probability that a PRBS7 bit that this sampler decides is wrong, at delay code `code`."""
+    def data_error_p(self, bit, side, code, trim, t_us=0.0, dskw=None):
+        """Probability that a PRBS7 bit that this sampler decides is wrong, at delay code `code`
+        (and the bit's deskew code dskw; None: the code in force, dskw_codes)."""
         self._check(bit, side, trim=trim, code=code)
-        phi = self.phase_ps(bit, code, t_us) + (self.odd_ps if side else 0.0)
+        phi = self.phase_ps(bit, code, t_us, dskw=dskw) + (self.odd_ps if side else 0.0)
         return float(self._error_at(phi, self.threshold_mv(bit, side, trim),
                                     self.supply(t_us) / self.vdd))
 
@@ -385,26 +397,28 @@ class Slice:
             pe[g] = np.mean(np.where(self._ones, Fv, 1.0 - Fv))
         return float(np.dot(GH_W, pe))
 
-    def edge_in_window_ps(self, bit, code, t_us=0.0, shift_ps=0.0):
+    def edge_in_window_ps(self, bit, code, t_us=0.0, shift_ps=0.0, dskw=None):
         """The duty-cycle distortion of the edge the detector sees (the one from the even bit
         to the odd bit) against the uniform bit grid: +dcd_ps where the even sampler takes a
         bit launched on clk6g's rising edge (the edge ends that bit), -dcd_ps where it takes
         the other kind."""
         if self.e6 is None or self.dcd_ps == 0.0:
             return 0.0
-        ph6 = self.phase_ps(bit, code, t_us, shift_ps) + self.eye_minus_cki - self.e6
+        ph6 = self.phase_ps(bit, code, t_us, shift_ps, dskw) + self.eye_minus_cki - self.e6
         return self.dcd_ps if int(np.round(ph6 / self.ui)) % 2 == 0 else -self.dcd_ps
 
-    def pd_p_plus(self, bit, code, cal, t_us=0.0, shift_ps=0.0):
+    def pd_p_plus(self, bit, code, cal, t_us=0.0, shift_ps=0.0, dskw=None):
         """Probability that a qualified detector decision (even bit != odd bit) votes +1
         ("strobe early, raise the delay code"); 0.5 at the detector's null. shift_ps moves the
-        strobe later by that much at the same codes (model.lock)."""
+        strobe later by that much at the same codes (model.lock); dskw the bit's read deskew code
+        (None: the code in force; the detector's clock is the bit's own, deskewed with its
+        samplers')."""
         self._check(bit, code=code, cal=cal)
         # the detector's null and window are measured against the clock's crossing
-        phi = self.phase_ps(bit, code, t_us, shift_ps) - self.inst_ps
+        phi = self.phase_ps(bit, code, t_us, shift_ps, dskw) - self.inst_ps
         shift, sig, null_edge = self._edges[bit]
         null = null_edge + self.duty_ps / 2 + self.cal_ps[int(cal)] + self.pd_off_ps[bit]
-        x = -phi + shift + self.edge_in_window_ps(bit, code, t_us, shift_ps) - null
+        x = -phi + shift + self.edge_in_window_ps(bit, code, t_us, shift_ps, dskw) - null
         x = (x + self.ui / 2) % self.ui - self.ui / 2
         # a detector of reversed sign (negative measured gain) votes the other way
         p = ndtr(np.sign(self.pd_gain) * x / sig)

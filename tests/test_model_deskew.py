@@ -68,8 +68,9 @@ def test_without_the_section_the_offsets_are_the_drawn_skew():
     s = Slice(fit, seed=1)
     assert check(fit)["bits"] is None
     for b in (0, 3, 15):
-        assert s.bit_offset_ps(b) == s.skew_ps[b]
-        assert s.bit_offset_ps(b, 34) == pytest.approx(s.skew_ps[b] + 1.0)
+        assert s.bit_offset_ps(b) == 0.0
+        assert s.bit_instant_ps(b) == s.skew_ps[b]
+        assert s.bit_instant_ps(b, 34) == pytest.approx(s.skew_ps[b] + 1.0)
 
 
 def test_bit_offset_known_answer():

@@ -11,7 +11,9 @@ Decks (bench/tb_strobe16.sp and bench/tb_strobe16_dskw.sp; the set-ups are in th
             input, modulo the strobe period) less the lane's bit's: arrival_ps[k].
   dskw      the deskew table deck: one rx_dskw + dqs_dist stepped through its 64 codes, two strobe
             periods a code: dskw_delay_ps[c], cki's rising edge less the dqs_i edge at rx_dskw's
-            input that caused it (and ckq's against dqs_q, for the phases' skew).
+            input that caused it.
+Both decks time the i phase: rx_dskw and dqs_dist are simulated as their i phase's part
+(phase_cell; each is two copies of one circuit sharing only supplies and static code lines).
 A cell the simulated netlist does not define (rx_dqs_spine, rx_dskw) is taken from its bench
 stand-in (bench/standin_<cell>.sp) and the bench says so (strobe16.standin_spine / standin_dskw = 1).
 Bits are numbered by tap (bit k on the spine's tap k). The lane's bit is the tap that
@@ -40,7 +42,7 @@ The bench (main):
 Prints `NAME = number` lines (signoff reads them as strobe16.NAME): dskw_residual_ps (the
 worst |residual_k|), dskw_residual_bit, arrival_spread_ps (before deskew: max - min of the sixteen
 at code 32), arrival_spread_after_ps, dskw_codes (the sixteen by tap, as one line), dskw_out_of_range
-(codes at 0 or 63), dskw_step_max_ps, dskw_range_ps, dskw_reversals, dskw_iq_skew_max_ps, per-bit
+(codes at 0 or 63), dskw_step_max_ps, dskw_step_min_ps, dskw_range_ps, dskw_reversals, per-bit
 lines by tap (bit<k>_*), lane_bit, standin_*, dskw_from_logic, and the cost lines
 (catrak.spice.cost_lines over the run folder).
 Exits 2 on an ngspice error, a training that fails to run, or a measurement that cannot be made.
@@ -71,8 +73,8 @@ STANDINS = {"rx_dqs_spine": os.path.join(BENCH, "standin_rx_dqs_spine.sp"),
 S16_T0 = 100.0
 S16_FROM = S16_T0 + 2 * T6_PS   # (read from 3 periods to 1.1 ns instead: within 0.0002 ps at tt)
 # deskew table deck: dqs_i's rising crossings at T_T0 + n T6; code c is read on edge 2c + 1, its
-# code lines change 0.95 of a period after edge 2c - 1 (after that edge's cki and ckq, whose delays
-# must stay below 0.95 and 0.7 of a period)
+# code lines change 0.95 of a period after edge 2c - 1 (after that edge's cki, whose delay must
+# stay below 0.95 of a period)
 T_T0 = 100.0
 T_CHANGE = 0.95
 T_EDGE_PS = 10.0
@@ -145,28 +147,25 @@ def edge_phase(t, v, ref, vdd, t_from, period=T6_PS):
 
 def arrivals(t, w, vdd, lane=LANE_BIT, t_from=S16_FROM):
     """The sixteen bits' cki arrivals from the sixteen-bit deck's waveforms (w: dict name -> array
-    with v(dqs_i) and v(cki<k>), v(ckq<k>)): abs_ps[k], bit k's cki rising phase after dqs_i's at
-    the spine's input, modulo the period; arrival_ps[k] = abs_ps[k] - abs_ps[lane] wrapped into
-    half a period either side; q_minus_i_ps[k] (ckq's against dqs_q less cki's against dqs_i);
-    spread_ps (max - min of arrival_ps), latest and earliest bit, settle_ps (the largest scatter of
-    a bit's edges about its mean)."""
-    need = ["v(dqs_i)", "v(dqs_q)"] + [f"v({n}{k})" for k in range(NB) for n in ("cki", "ckq")]
+    with v(dqs_i) and v(cki<k>)): abs_ps[k], bit k's cki rising phase after dqs_i's at the
+    spine's input, modulo the period; arrival_ps[k] = abs_ps[k] - abs_ps[lane] wrapped into half
+    a period either side; spread_ps (max - min of arrival_ps), latest and earliest bit, settle_ps
+    (the largest scatter of a bit's edges about its mean)."""
+    need = ["v(dqs_i)"] + [f"v(cki{k})" for k in range(NB)]
     miss = [n for n in need if n not in w]
     if miss:
         raise Strobe16Error(f"vectors missing: {miss[:4]}")
     if not 0 <= int(lane) < NB:
         raise Strobe16Error(f"lane bit {lane} outside 0..{NB - 1}")
-    ab, qi, settle = [], [], 0.0
+    ab, settle = [], 0.0
     for k in range(NB):
         a, da = edge_phase(t, w[f"v(cki{k})"], w["v(dqs_i)"], vdd, t_from)
-        q, dq = edge_phase(t, w[f"v(ckq{k})"], w["v(dqs_q)"], vdd, t_from)
         ab.append(a)
-        qi.append(wrap(q - a))
-        settle = max(settle, da, dq)
+        settle = max(settle, da)
     ab = np.array(ab)
     rel = wrap(ab - ab[int(lane)])
     return {"abs_ps": ab.tolist(), "arrival_ps": [float(x) for x in rel],
-            "q_minus_i_ps": [float(x) for x in qi], "spread_ps": float(np.ptp(rel)),
+            "spread_ps": float(np.ptp(rel)),
             "latest_bit": int(np.argmax(rel)), "earliest_bit": int(np.argmin(rel)),
             "settle_ps": float(settle), "lane_bit": int(lane)}
 
@@ -190,38 +189,29 @@ def table_code_sources(vdd, ncodes=NCODES, bits=6):
 
 
 def dskw_table(t, w, vdd, ncodes=NCODES):
-    """The deskew table from the table deck's waveforms (w: v(ti), v(tq), v(cki), v(ckq)): for code
-    c, cki's first rising crossing after dqs_i's rising edge 2c + 1 (at rx_dskw's input) less that
-    edge, and the same of ckq against dqs_q. Returns delay_ps (cki's, ncodes), q_minus_i_ps (ckq's
-    delay less cki's at each code), step_max_ps, step_min_ps (adjacent codes), range_ps (last -
-    first), reversals (adjacent steps below zero) and iq_skew_max_ps (the largest |q_minus_i|)."""
-    for n in ("v(ti)", "v(tq)", "v(cki)", "v(ckq)"):
+    """The deskew table from the table deck's waveforms (w: v(ti), v(cki)): for code c, cki's
+    first rising crossing after dqs_i's rising edge 2c + 1 (at rx_dskw's input) less that edge.
+    Returns delay_ps (ncodes), step_max_ps, step_min_ps (adjacent codes), range_ps (last - first)
+    and reversals (adjacent steps below zero)."""
+    for n in ("v(ti)", "v(cki)"):
         if n not in w:
             raise Strobe16Error(f"vector {n} missing")
     ei = crossings(t, w["v(ti)"], vdd / 2, True)
-    eq = crossings(t, w["v(tq)"], vdd / 2, True)
     ci = crossings(t, w["v(cki)"], vdd / 2, True)
-    cq = crossings(t, w["v(ckq)"], vdd / 2, True)
-    d_i, d_q = [], []
+    d = []
     for c in range(ncodes):
-        n = 2 * c + 1
-        x = T_T0 + n * T6_PS
-        for src, out_e, acc, what in ((ei, ci, d_i, "cki"), (eq, cq, d_q, "ckq")):
-            s = src[np.abs(src - x - (0 if what == "cki" else T6_PS / 4)) < T6_PS / 4]
-            if s.size != 1:
-                raise Strobe16Error(f"code {c}: {s.size} input edges near {x:.0f} ps for {what}")
-            o = out_e[(out_e > s[0]) & (out_e < s[0] + T6_PS)]
-            if o.size == 0:
-                raise Strobe16Error(f"code {c}: no {what} rising edge within a period of its "
-                                    "input's")
-            acc.append(float(o[0] - s[0]))
-    d_i, d_q = np.array(d_i), np.array(d_q)
-    st = np.diff(d_i)
-    qi = d_q - d_i
-    return {"delay_ps": d_i.tolist(), "q_minus_i_ps": qi.tolist(),
-            "step_max_ps": float(st.max()), "step_min_ps": float(st.min()),
-            "range_ps": float(d_i[-1] - d_i[0]), "reversals": int(np.sum(st < 0)),
-            "iq_skew_max_ps": float(np.max(np.abs(qi - np.median(qi))))}
+        x = T_T0 + (2 * c + 1) * T6_PS
+        s = ei[np.abs(ei - x) < T6_PS / 4]
+        if s.size != 1:
+            raise Strobe16Error(f"code {c}: {s.size} input edges near {x:.0f} ps")
+        o = ci[(ci > s[0]) & (ci < s[0] + T6_PS)]
+        if o.size == 0:
+            raise Strobe16Error(f"code {c}: no cki rising edge within a period of its input's")
+        d.append(float(o[0] - s[0]))
+    d = np.array(d)
+    st = np.diff(d)
+    return {"delay_ps": d.tolist(), "step_max_ps": float(st.max()), "step_min_ps": float(st.min()),
+            "range_ps": float(d[-1] - d[0]), "reversals": int(np.sum(st < 0))}
 
 
 def residuals(arrival_ps, dq_skew_ps, lane=LANE_BIT):
@@ -252,18 +242,92 @@ def out_of_range(codes, top=NCODES - 1):
 # ------------------------------------------------------------------------------------------------
 # decks and runs
 
+# The decks time the strobe's i phase only (cki, the arrival the model reads): rx_dskw and dqs_dist
+# are each two copies of one circuit, one a phase, that share nothing but the supplies and (in
+# rx_dskw) the static code lines s<b> and their inverters sn<b>; so each is simulated as its i
+# phase's part (phase_cell: every element whose nodes do not reach dqs_q through the cell, the
+# shared code inverters kept), subcircuits rx_dskw_i1 (dqs_i oi s0..s5 VDD VSS) and dqs_dist_i1
+# (dqs_i cki ckib VDD VSS). The spine stays whole (its q taps then carry its own stubs only).
+PHASE_SUFFIX = "_i1"
+PHASE_CELLS = {"rx_dskw": ("dqs_i", tuple(f"s{b}" for b in range(6)) +
+                           tuple(f"sn{b}" for b in range(6))),
+               "dqs_dist": ("dqs_i", ())}
+SUPPLY = {"vdd", "vss", "0"}
+
+
+def _subckt_lines(text, name):
+    m = re.search(rf"^\s*\.subckt\s+{name}\b.*?^\s*\.ends\b[^\n]*", text, re.M | re.I | re.S)
+    if not m:
+        raise Strobe16Error(f"cell {name} not in the netlist")
+    lines = []
+    for ln in m.group(0).splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        elif ln.strip() and not ln.lstrip().startswith("*"):
+            lines.append(ln.strip())
+    return lines
+
+
+def _nodes(tok):
+    k = tok[0][0].lower()
+    if k == "n":
+        return [t.lower() for t in tok[1:5]]
+    if k in "cr":
+        return [t.lower() for t in tok[1:3]]
+    if k == "x":
+        return [t.lower() for t in tok[1:-1] if "=" not in t]
+    raise Strobe16Error(f"element {tok[0]}: kind not handled")
+
+
+def phase_cell(text, name, keep_pin="dqs_i", drop_pin="dqs_q", shared=(), suffix=PHASE_SUFFIX):
+    """The part of subcircuit `name` that its keep_pin's phase is: every element none of whose
+    nodes lies in drop_pin's part of the cell (the nodes reached from drop_pin through elements,
+    the supplies and the `shared` nodes not crossed), as subcircuit name + suffix whose pins are
+    the cell's pins outside that part. Returns (text, pins). Raises Strobe16Error where keep_pin
+    is reached from drop_pin (the phases are one circuit) or an element is not understood."""
+    lines = _subckt_lines(text, name)
+    head, body = lines[0].split(), lines[1:-1]
+    pins = [p for p in head[2:] if "=" not in p]
+    stop = SUPPLY | {x.lower() for x in shared}
+    elems = [(ln, _nodes(ln.split())) for ln in body]
+    part, todo = set(), [drop_pin.lower()]
+    while todo:
+        n = todo.pop()
+        if n in part or n in stop:
+            continue
+        part.add(n)
+        for _, nodes in elems:
+            if n in nodes:
+                todo += [x for x in nodes if x not in part and x not in stop]
+    if keep_pin.lower() in part:
+        raise Strobe16Error(f"{name}: {keep_pin} and {drop_pin} are one circuit")
+    kept = [ln for ln, nodes in elems if not set(nodes) & part]
+    new_pins = [p for p in pins if p.lower() not in part]
+    n_dev = sum(1 for ln in kept if ln[0] in "Nn")
+    out = [f"* {name}{suffix}: the {keep_pin} phase of {name} (catrak.strobe16.phase_cell; "
+           f"{n_dev} of its devices)", f".subckt {name}{suffix} " + " ".join(new_pins)]
+    out += kept + [f".ends {name}{suffix}"]
+    return "\n".join(out) + "\n", new_pins
+
 def standin_text(netlist_path):
     """standins.spice: the bench stand-in of each of rx_dqs_spine and rx_dskw that the netlist does
-    not define (their files' text), and which were taken."""
+    not define (their files' text), then the i-phase cells of rx_dskw and dqs_dist (phase_cell,
+    from the netlist's or the stand-in's text), and which stand-ins were taken."""
     with open(netlist_path) as f:
         net = f.read()
-    out, used = ["* bench stand-ins for the cells the netlist lacks (catrak.strobe16.standin_text)"], {}
+    out, used = ["* bench stand-ins for the cells the netlist lacks and the i-phase cells "
+                 "(catrak.strobe16.standin_text)"], {}
+    src = net
     for cell, path in STANDINS.items():
         has = re.search(rf"^\s*\.subckt\s+{cell}\b", net, re.M | re.I) is not None
         used[cell] = not has
         if not has:
             with open(path) as f:
-                out.append(f.read())
+                t = f.read()
+            out.append(t)
+            src += "\n" + t
+    for cell, (pin, shared) in PHASE_CELLS.items():
+        out.append(phase_cell(src, cell, pin, "dqs_q", shared)[0])
     return "\n".join(out) + "\n", used
 
 
@@ -281,11 +345,10 @@ def code_sources(codes, vdd):
 
 
 def saves16():
-    return ["v(dqs_i)", "v(dqs_q)"] + [f"v({n}{k})" for k in range(NB) for n in ("cki", "ckq")]
+    return ["v(dqs_i)"] + [f"v(cki{k})" for k in range(NB)]
 
 
-SAVES_T = ["v(ti)", "v(tq)", "v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(s4)", "v(s5)", "v(cki)",
-           "v(ckq)"]
+SAVES_T = ["v(ti)", "v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(s4)", "v(s5)", "v(cki)"]
 
 
 def prepare(run_dir, header_path, netlist_path, which, vdd, codes=None):
@@ -424,7 +487,6 @@ def figure_lines(r):
     f("dskw_step_min_ps", tb["step_min_ps"])
     f("dskw_range_ps", tb["range_ps"])
     out.append(f"dskw_reversals = {tb['reversals']}")
-    f("dskw_iq_skew_max_ps", tb["iq_skew_max_ps"])
     out.append(f"lane_bit = {r['before']['lane_bit']}")
     out.append(f"standin_spine = {int(r['standins']['rx_dqs_spine'])}")
     out.append(f"standin_dskw = {int(r['standins']['rx_dskw'])}")

@@ -17,12 +17,11 @@ def square(t, t0, period=T, edge=10.0, high=None):
     return VDD * v
 
 
-def waves16(delays, q_extra=0.0, t_end=1100.0):
+def waves16(delays, t_end=950.0):
     t = np.arange(0.0, t_end, 1.0)
-    w = {"v(dqs_i)": square(t, S.S16_T0), "v(dqs_q)": square(t, S.S16_T0 + T / 4)}
+    w = {"v(dqs_i)": square(t, S.S16_T0)}
     for k, d in enumerate(delays):
         w[f"v(cki{k})"] = square(t, S.S16_T0 + d)
-        w[f"v(ckq{k})"] = square(t, S.S16_T0 + T / 4 + d + q_extra)
     return t, w
 
 
@@ -30,13 +29,12 @@ DELAYS = [60.0 + 0.7 * abs(k - 7.5) for k in range(16)]      # far bits late, 0.
 
 
 def test_arrivals_known_answer():
-    t, w = waves16(DELAYS, q_extra=0.4)
+    t, w = waves16(DELAYS)
     r = S.arrivals(t, w, VDD, lane=0)
     want = np.array(DELAYS) - DELAYS[0]
     assert np.allclose(r["arrival_ps"], want, atol=0.02)
     assert r["abs_ps"][3] == pytest.approx(DELAYS[3], abs=0.02)
     assert r["spread_ps"] == pytest.approx(max(DELAYS) - min(DELAYS), abs=0.02)
-    assert np.allclose(r["q_minus_i_ps"], 0.4, atol=0.02)
     assert r["settle_ps"] < 0.01
 
 
@@ -68,7 +66,7 @@ def test_arrivals_take_rising_edges_only():
 
 def test_arrivals_missing_or_garbled_fail():
     t, w = waves16(DELAYS)
-    del w["v(ckq9)"]
+    del w["v(cki9)"]
     with pytest.raises(S.Strobe16Error):
         S.arrivals(t, w, VDD, lane=0)
     t, w = waves16(DELAYS)
@@ -81,29 +79,26 @@ def test_arrivals_missing_or_garbled_fail():
         S.arrivals(t, w, VDD, lane=0)
 
 
-def table_waves(delay_of, q_minus_i=0.0):
+def table_waves(delay_of):
     """The table deck's nodes for a cell whose delay at code c is delay_of(c) (cki after ti)."""
     t_end = S.T_T0 + (2 * S.NCODES + 1) * T
     t = np.arange(0.0, t_end, 0.5)
     ti = square(t, S.T_T0)
-    tq = square(t, S.T_T0 + T / 4)
     # each period's delay: the code in force at that edge (edge n reads code (n - 1) // 2)
     n = np.floor((t - S.T_T0 + T / 4) / T).astype(int)
     code = np.clip((n - 1) // 2, 0, S.NCODES - 1)
     d = np.array([delay_of(c) for c in range(S.NCODES)])[code]
     cki = square(t - d, S.T_T0)
-    ckq = square(t - d - q_minus_i, S.T_T0 + T / 4)
-    return t, {"v(ti)": ti, "v(tq)": tq, "v(cki)": cki, "v(ckq)": ckq}
+    return t, {"v(ti)": ti, "v(cki)": cki}
 
 
 def test_dskw_table_known_answer():
-    t, w = table_waves(lambda c: 20.0 + 0.5 * c, q_minus_i=0.1)
+    t, w = table_waves(lambda c: 20.0 + 0.5 * c)
     r = S.dskw_table(t, w, VDD)
     assert np.allclose(r["delay_ps"], 20.0 + 0.5 * np.arange(64), atol=0.02)
     assert r["step_max_ps"] == pytest.approx(0.5, abs=0.02)
     assert r["range_ps"] == pytest.approx(31.5, abs=0.05)
     assert r["reversals"] == 0
-    assert np.allclose(r["q_minus_i_ps"], 0.1, atol=0.02)
 
 
 def test_dskw_table_finds_a_reversal_and_a_doubled_step():
@@ -119,7 +114,7 @@ def test_dskw_table_finds_a_reversal_and_a_doubled_step():
 
 def test_dskw_table_missing_fails():
     t, w = table_waves(lambda c: 20.0 + 0.5 * c)
-    del w["v(ckq)"]
+    del w["v(ti)"]
     with pytest.raises(S.Strobe16Error):
         S.dskw_table(t, w, VDD)
     t, w = table_waves(lambda c: 20.0 + 0.5 * c)
@@ -202,3 +197,39 @@ def test_lane_tap_from_the_strobe_path(tmp_path):
         S.lane_tap(str(p))
     # the project's own deck names one tap
     assert 0 <= S.lane_tap() < 16
+
+
+CELL = """* a two-phase cell
+.subckt two a_i a_q o_i o_q s0 VDD VSS
+Nsn sn s0 VDD VDD pmos_lvt nfin=1 l=21n
+Ni1 m_i a_i VSS VSS nmos_lvt nfin=1 l=21n
+Ni2 m_i sn u_i VSS nmos_lvt nfin=1 l=21n
+Ci u_i VSS 1f
+Ni3 o_i m_i VSS VSS nmos_lvt nfin=1 l=21n
+Nq1 m_q a_q VSS VSS nmos_lvt nfin=1 l=21n
+Nq2 m_q sn u_q VSS nmos_lvt nfin=1 l=21n
+Cq u_q VSS 1f
+Nq3 o_q m_q VSS VSS nmos_lvt nfin=1 l=21n
+.ends two
+"""
+
+
+def test_phase_cell_keeps_one_phase_and_the_shared_lines():
+    text, pins = S.phase_cell(CELL, "two", "a_i", "a_q", shared=("s0", "sn"))
+    assert pins == ["a_i", "o_i", "s0", "VDD", "VSS"]
+    names = [ln.split()[0] for ln in text.splitlines() if ln[:1] in "NC"]
+    assert names == ["Nsn", "Ni1", "Ni2", "Ci", "Ni3"]
+    assert ".subckt two_i1 a_i o_i s0 VDD VSS" in text
+    # without the shared code line the phases are one circuit: refused
+    with pytest.raises(S.Strobe16Error):
+        S.phase_cell(CELL, "two", "a_i", "a_q")
+    with pytest.raises(S.Strobe16Error):
+        S.phase_cell(CELL, "three", "a_i", "a_q")
+
+
+def test_phase_cells_of_the_project():
+    from catrak import spice
+    net = spice.cells_text()
+    t, pins = S.phase_cell(net, "dqs_dist", "dqs_i", "dqs_q")
+    assert pins == ["dqs_i", "cki", "ckib", "VDD", "VSS"]
+    assert sum(1 for ln in t.splitlines() if ln[:1] == "N") == 17

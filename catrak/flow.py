@@ -40,8 +40,8 @@ SOURCES = {
     "catrak_crossing": ["rst_sync", "rx_last2to1", "word_fifo", "catrak_crossing"],
 }
 SOURCES["catrak_top"] = SOURCES["catrak_crossing"] + [
-    "prbs7_chk16", "pd_vote8", "trim_sar", "track_acc", "eye_scan", "catrak_cal", "lock_chk",
-    "train_seq",
+    "prbs7_chk16", "pd_vote8", "trim_sar", "track_acc", "eye_scan", "dskw_search", "catrak_cal",
+    "lock_chk", "train_seq",
     "catrak_regs", "catrak_logic", "catrak_top"]
 
 

@@ -9,7 +9,9 @@ calibration that can't succeed, a trim out of range, time-outs in three steps, t
 supply ramp; the control bench on the same plant (a pinned loop and a sweeping one are no lock,
 VERIFY sees errors and times out, retrain keeps the trims, a start, a write and an abort while busy and the
 sticky errors, the codes' read-back and override, a delay-line write that meets a tracking step,
-the pinned flag, a RECENTRE write in every state); the same plant with the word FIFO's worst 3
+the pinned flag, a RECENTRE write in every state); the per-bit read deskew on a plant of known
+eyes (dskw, dskw_b: sixteen known skews, each end of the range at and one code past, each DSKW
+write in every state, reset values, its time-out, an abort in it); the same plant with the word FIFO's worst 3
 read cycles in the loop and stale words spoilt (latency: SETTLE's reset value holds, one less is
 seen; tracking with the FIFO's fourth cycle of a drifted read point); catrak_logic's vote sum bit
 by bit (votesum); catrak_top with the crossing's re-centre asked for through the register bus
@@ -47,8 +49,8 @@ TB = os.path.join(ROOT, "tests", "cocotb")
 FIT = os.path.join(ROOT, "tests", "cases", "fit_synthetic_tt.json")
 
 LOGIC_SRC = ["tx_prbs8", "rx_last2to1", "rst_sync", "word_fifo", "catrak_crossing", "catrak_top",
-             "prbs7_chk16", "pd_vote8", "trim_sar", "track_acc", "eye_scan", "catrak_cal", "lock_chk",
-             "train_seq", "catrak_regs", "catrak_logic"]
+             "prbs7_chk16", "pd_vote8", "trim_sar", "track_acc", "eye_scan", "dskw_search", "catrak_cal",
+             "lock_chk", "train_seq", "catrak_regs", "catrak_logic"]
 RESET_TOPS = ["catrak_logic", "tx_prbs8", "rx_last2to1", "catrak_top"]
 
 # Cases that fail and stay in, with the reason: (bench, case) -> reason. Counted as
@@ -96,6 +98,14 @@ def benches():
     for name, part in ctrl_groups.items():
         b[name] = dict(top="catrak_logic", src=LOGIC_SRC, module="tb_ctrl",
                        env={"LOGIC_FIT": FIT, "LOGIC_SLICE_SEED": "1", "LOGIC_PLANT_SEED": "1"},
+                       cases=part, testcase=part)
+    # the per-bit read deskew (tests/cocotb/tb_dskw.py) in two runs side by side
+    dskw_groups = {
+        "dskw": ["dskw_known_skews", "dskw_threshold_up", "dskw_reset_values", "dskw_timeout"],
+        "dskw_b": ["dskw_threshold_down", "dskw_writes_every_state", "dskw_abort"],
+    }
+    for name, part in dskw_groups.items():
+        b[name] = dict(top="catrak_logic", src=LOGIC_SRC, module="tb_dskw", env={},
                        cases=part, testcase=part)
     b.update({
         # the system bench's plant with the word FIFO's worst 3 read cycles of a read point just
@@ -318,7 +328,7 @@ def main(argv=None):
     results, errors = {}, []
     # the long bench first, so that the short ones fill the other job
     order = sorted(b, key=lambda k: k not in ("logic", "ctrl", "ctrl_b", "ctrl_c", "ctrl_d",
-                                             "latency"))
+                                             "latency", "dskw", "dskw_b"))
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         futs = [ex.submit(one, n) for n in order]
         for f in futs:

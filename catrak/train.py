@@ -4,26 +4,30 @@ the model (model.slice.Slice) of a fit, and the codes it found.
     python3 -m catrak.train --fit FIT.json --out DIR [--seed 1] [--corner X] [--track-us 0]
 
 Runs tests/cocotb/tb_train.py (the logic bench's plant and driver, tests/cocotb/logic_env.py):
-reset, then training with its steps (trim search, read eye scan, detector calibration by search
-at the eye's centre, tracking on until a lock, a PRBS check with tracking on). Nothing of the fit is written to the logic: the model is only
+reset, then training with its steps (trim search, read eye scan, per-bit read deskew and the
+scan again, detector calibration by search at the eye's centre, tracking on until a lock, a PRBS
+check with tracking on). Nothing of the fit is written to the logic: the model is only
 the plant the logic trains against.
 Writes DIR/codes.json:
 
-    {"dline": int, "trim": [[even, odd] x16], "cal": [16 ints],
-     "bit0": {"trim_e": int, "trim_o": int, "cal": int},
-     "steps": {"trim": "pass"|"fail"|"timeout"|"not run", "scan": ..., "cal": ..., "track": ...,
-               "verify": ...},
+    {"dline": int, "trim": [[even, odd] x16], "cal": [16 ints], "dskw": [16 ints],
+     "bit0": {"trim_e": int, "trim_o": int, "cal": int, "dskw": int},
+     "steps": {"trim": "pass"|"fail"|"timeout"|"not run", "scan": ..., "dskw": ..., "cal": ...,
+               "track": ..., "verify": ...},
      "training_time_us": float, "cycles": int, "eye": {...} | null, "trim_fail_samplers": [...],
-     "cal_fail_bits": [...], "errors": [...], "source": "..."}
+     "cal_fail_bits": [...], "dskw_fail_bits": [...], "errors": [...], "source": "..."}
 
 and prints `name = number` lines: dline_code, trim_e, trim_o, cal (bit 0, the lane's own bit),
-training_time_us, cycles, one fail flag a step (trim_fail, scan_fail, cal_fail, track_fail,
-verify_fail: 1 when the step did not pass), trim_fail_samplers and cal_fail_bits. The codes are
+dskw_0 .. dskw_15 (each bit's read deskew code, DSKW[i]), training_time_us, cycles, one fail flag
+a step (trim_fail, scan_fail, dskw_fail, cal_fail, track_fail, verify_fail: 1 when the step did
+not pass), trim_fail_samplers, cal_fail_bits and dskw_fail_bits. The codes are
 those in the logic's registers when training ended
 (dline: the trained eye centre, the EYE register's, which the sequencer wrote to the delay
-line; without a passed scan, the DLINE register). "eye" holds the common eye's first and last
+line: the second scan's, after the deskew; without a passed scan, the DLINE register). "eye"
+holds the common eye's first and last
 code and whether it is whole (not cut by the code range; null without a passed scan);
-"trim_fail_samplers" (s = 2 bit + side) and "cal_fail_bits" list what the logic flagged, "errors"
+"trim_fail_samplers" (s = 2 bit + side), "cal_fail_bits" and "dskw_fail_bits" (a bit's deskew out
+of range) list what the logic flagged, "errors"
 the ERR register's sticky flags by name (start_while_busy, tracking_pinned, aborted,
 write_while_busy, crossing_error), and
 the lines trim_fail_samplers and cal_fail_bits count them. The training time
@@ -41,7 +45,7 @@ import sys
 from catrak import logicbench
 
 CLOCK_MHZ = 750.0
-STEPS = ("trim", "scan", "cal", "track", "verify")
+STEPS = ("trim", "scan", "dskw", "cal", "track", "verify")
 RESULTS = ("pass", "fail", "timeout", "not run")
 # the ERR register's bits (rtl/catrak_regs.sv), bit 0 first
 ERRORS = ("start_while_busy", "tracking_pinned", "aborted", "write_while_busy", "crossing_error")
@@ -70,6 +74,7 @@ def codes_from_results(raw, source):
     try:
         trim = [_code(raw["trim"][s], 31, f"trim[{s}]") for s in range(32)]
         cal = [_code(raw["cal"][b], 15, f"cal[{b}]") for b in range(16)]
+        dskw = [_code(raw["dskw"][b], 63, f"dskw[{b}]") for b in range(16)]
         steps = {k: raw["steps"][k] for k in STEPS}
         # the trained code is the eye's centre; tracking, once on, moves the register from it
         dline = _code(raw["centre"] if steps["scan"] == "pass" else raw["dline"], 127, "dline")
@@ -78,10 +83,11 @@ def codes_from_results(raw, source):
                "whole": bool(_code(raw["eye_whole"], 1, "eye_whole"))}
         trim_fail = _code(raw["trim_fail"], (1 << 32) - 1, "trim_fail")
         cal_fail = _code(raw["cal_fail"], (1 << 16) - 1, "cal_fail")
+        dskw_fail = _code(raw["dskw_fail"], (1 << 16) - 1, "dskw_fail")
         err = _code(raw["err"], 31, "err")
         cycles = raw["cycles"]
-        if len(raw["trim"]) != 32 or len(raw["cal"]) != 16:
-            raise TrainError("trim needs 32 codes and cal 16")
+        if len(raw["trim"]) != 32 or len(raw["cal"]) != 16 or len(raw["dskw"]) != 16:
+            raise TrainError("trim needs 32 codes, cal and dskw 16 each")
     except (KeyError, TypeError, IndexError) as e:
         raise TrainError(f"raw results: missing or garbled entry ({e!r})") from e
     for k, v in steps.items():
@@ -90,22 +96,26 @@ def codes_from_results(raw, source):
     if raw.get("done") != 1 or raw.get("busy") != 0:
         raise TrainError("the sequencer had not finished when the registers were read")
     return {"dline": dline, "trim": [[trim[2 * b], trim[2 * b + 1]] for b in range(16)],
-            "cal": cal, "bit0": {"trim_e": trim[0], "trim_o": trim[1], "cal": cal[0]},
+            "cal": cal, "dskw": dskw,
+            "bit0": {"trim_e": trim[0], "trim_o": trim[1], "cal": cal[0], "dskw": dskw[0]},
             "steps": steps, "training_time_us": training_time_us(cycles), "cycles": cycles,
             "eye": eye if steps["scan"] == "pass" else None,
             "trim_fail_samplers": [s for s in range(32) if trim_fail >> s & 1],
             "cal_fail_bits": [b for b in range(16) if cal_fail >> b & 1],
+            "dskw_fail_bits": [b for b in range(16) if dskw_fail >> b & 1],
             "errors": [n for k, n in enumerate(ERRORS) if err >> k & 1], "source": source}
 
 
 def lines(codes):
     """The printed `name = number` lines of a codes dict."""
     out = [f"dline_code = {codes['dline']}", f"trim_e = {codes['bit0']['trim_e']}",
-           f"trim_o = {codes['bit0']['trim_o']}", f"cal = {codes['bit0']['cal']}",
-           f"training_time_us = {codes['training_time_us']:.4f}", f"cycles = {codes['cycles']}"]
+           f"trim_o = {codes['bit0']['trim_o']}", f"cal = {codes['bit0']['cal']}"]
+    out += [f"dskw_{b} = {v}" for b, v in enumerate(codes["dskw"])]
+    out += [f"training_time_us = {codes['training_time_us']:.4f}", f"cycles = {codes['cycles']}"]
     out += [f"{k}_fail = {0 if codes['steps'][k] == 'pass' else 1}" for k in STEPS]
     out += [f"trim_fail_samplers = {len(codes['trim_fail_samplers'])}",
-            f"cal_fail_bits = {len(codes['cal_fail_bits'])}"]
+            f"cal_fail_bits = {len(codes['cal_fail_bits'])}",
+            f"dskw_fail_bits = {len(codes['dskw_fail_bits'])}"]
     return out
 
 

@@ -19,7 +19,15 @@ Conventions (ps, mV, us):
           measured against (fit.timing.eye_centre_after_dout_ps, else the victim-only PRBS7
           eye's) minus the model's peak-distortion eye centre (neighbours switching, at their
           worst alignment). A positive skew is a bit whose DQ
-          arrives early, so its strobe samples late. The odd sampler (ckib rising) sits
+          arrives early, so its strobe samples late. Each bit's own strobe instant adds
+          bit_offset_ps(bit, dskw) (the bit's read deskew code dskw, 0..63; where a call gives
+          none, the codes in force, Slice.dskw_codes, 32 for every bit until set):
+          arrival[bit] - arrival[0] + dskw_delay[dskw] - dskw_delay[32] - dq_skew[bit], from the
+          fit's bit_arrival_ps (16 floats, each bit's strobe arrival at code 32), dskw_delay_ps
+          (64 floats, the deskew cell's delay by code) and dq_skew_ps (16 floats) where it has
+          them; without them arrivals 0, a linear 0.5 ps a code and DQ skew 0, so that at code
+          32 every bit samples where it did before the deskew code existed. A larger code samples
+          the bit later. The odd sampler (ckib rising) sits
           (timing.eye_minus_cki_ps - timing.eye_minus_ckib_ps, wrapped into a UI) later against
           its own bit's centre (without eye_minus_ckib_ps: fit.jitter.duty_err_ps, as for a ckib
           that is cki's inverse).
@@ -65,6 +73,8 @@ from .fit import ensure
 from .pulse import Pulses
 
 GH_X, GH_W = np.polynomial.hermite.hermgauss(9)
+DSKW_MID = 32               # the read deskew's mid code (training starts every bit there)
+DSKW_PS_PER_CODE = 0.5      # its delay a code where the fit has no table (bit_offset_ps)
 GH_W = GH_W / np.sqrt(np.pi)
 GH_X = GH_X * np.sqrt(2.0)
 
@@ -172,6 +182,15 @@ class Slice:
         self.drift_ps_per_mv = None if tm["dqs_ps_per_mv"] is None else \
             tm["dqs_ps_per_mv"] - tm["dq_ps_per_mv"]
         self.q_minus_i = f["dline"]["q_minus_i_ps"]
+        # each bit's own strobe instant (bit_offset_ps): the fit's figures where it has them (the
+        # checked fit's, else the dict given: model.fit.check keeps only the keys it knows)
+        raw = fit if isinstance(fit, dict) else {}
+        self.bit_arrival = self._per_bit(f, raw, "bit_arrival_ps", n, np.zeros(n), src)
+        self.dskw_delay = self._per_bit(f, raw, "dskw_delay_ps", 64,
+                                        DSKW_PS_PER_CODE * (np.arange(64) - DSKW_MID), src)
+        self.dq_skew = self._per_bit(f, raw, "dq_skew_ps", n, np.zeros(n), src)
+        # the deskew codes in force where a call names none (a training's result, set by its user)
+        self.dskw_codes = np.full(n, DSKW_MID, dtype=int)
         self.trip = np.asarray(sa["trip_mv"])
         # the detector's null for rising and for falling DQ edges (the fit's null_ps is the
         # rising edges'; its null_fall_ps the falling edges', where measured)
@@ -233,6 +252,31 @@ class Slice:
             # rising edges' null, a falling one against the falling edges'
             self._edges.append((shift, sig, np.where(slope > 0, self.null, self.null_fall)))
 
+    @staticmethod
+    def _per_bit(f, raw, key, n, default, src):
+        v = f.get(key)
+        if v is None:
+            v = raw.get(key)
+        if v is None:
+            src[key] = "not in the fit: " + ("a linear 0.5 ps a code" if key == "dskw_delay_ps"
+                                             else "0 for every bit")
+            return np.asarray(default, float)
+        a = np.asarray(v, float)
+        if a.shape != (n,) or not np.all(np.isfinite(a)):
+            raise SliceError(f"fit {key}: {n} finite numbers needed")
+        src[key] = f"fit: {key}"
+        return a
+
+    def bit_offset_ps(self, bit, dskw=None):
+        """Bit `bit`'s own strobe instant against the common delay-line instant, ps (later
+        positive): its arrival against bit 0's, its deskew code's delay against code 32's, less
+        its DQ skew (the module docstring). dskw None: the bit's code in force (dskw_codes)."""
+        code = int(self.dskw_codes[bit]) if dskw is None else int(dskw)
+        if not 0 <= code <= 63:
+            raise SliceError(f"deskew code {dskw} outside 0..63")
+        return float(self.bit_arrival[bit] - self.bit_arrival[0] + self.dskw_delay[code] -
+                     self.dskw_delay[DSKW_MID] - self.dq_skew[bit])
+
     # ---- tables
     @staticmethod
     def _xtalk_moments(p, tau):
@@ -283,15 +327,17 @@ class Slice:
         if cal is not None and not 0 <= int(cal) <= 15:
             raise SliceError(f"cal {cal} outside 0..15")
 
-    def phase_ps(self, bit, code, t_us=0.0, shift_ps=0.0):
+    def phase_ps(self, bit, code, t_us=0.0, shift_ps=0.0, dskw=None):
         """Sampling point (even sampler: cki rising plus the samplers' sampling instant) minus this
-        bit's eye centre, ps; shift_ps moves the strobe later by that much (model.lock)."""
+        bit's eye centre, ps; shift_ps moves the strobe later by that much (model.lock); dskw is
+        the bit's read deskew code (None: the code in force, dskw_codes)."""
         self._check(bit, code=code)
         dv = (self.supply(t_us) - self.vdd) * 1e3
         drift = self.drift_ps_per_mv * dv if dv != 0 else 0.0
+        off = self.bit_offset_ps(bit, dskw)      # exactly 0.0 at code 32 without the fit's figures
         return float(self.delay[int(code)] - self.delay[self.code0] - self.eye_minus_cki +
                      self.inst_ps + shift_ps +
-                     self.centre_shift_ps + self.skew_ps[bit] + drift)
+                     self.centre_shift_ps + self.skew_ps[bit] + drift + off)
 
     def threshold_mv(self, bit, side, trim):
         """Trip point referred to the received outp - outn: trip + sampler offset - amp offset."""
@@ -303,10 +349,11 @@ class Slice:
         self._check(bit, side, trim=trim)
         return float(ndtr(-self.threshold_mv(bit, side, trim) / self.noise_mv))
 
-    def data_error_p(self, bit, side, code, trim, t_us=0.0):
-        """Probability that a PRBS7 bit that this sampler decides is wrong, at delay code `code`."""
+    def data_error_p(self, bit, side, code, trim, t_us=0.0, dskw=None):
+        """Probability that a PRBS7 bit that this sampler decides is wrong, at delay code `code`
+        (and the bit's deskew code dskw, None: the code in force, dskw_codes)."""
         self._check(bit, side, trim=trim, code=code)
-        phi = self.phase_ps(bit, code, t_us) + (self.odd_ps if side else 0.0)
+        phi = self.phase_ps(bit, code, t_us, dskw=dskw) + (self.odd_ps if side else 0.0)
         return float(self._error_at(phi, self.threshold_mv(bit, side, trim),
                                     self.supply(t_us) / self.vdd))
 
@@ -329,26 +376,28 @@ class Slice:
             pe[g] = np.mean(np.where(self._ones, Fv, 1.0 - Fv))
         return float(np.dot(GH_W, pe))
 
-    def edge_in_window_ps(self, bit, code, t_us=0.0, shift_ps=0.0):
+    def edge_in_window_ps(self, bit, code, t_us=0.0, shift_ps=0.0, dskw=None):
         """The duty-cycle distortion of the edge the detector sees (the one from the even bit
         to the odd bit) against the uniform bit grid: +dcd_ps where the even sampler takes a
         bit launched on clk6g's rising edge (the edge ends that bit), -dcd_ps where it takes
         the other kind."""
         if self.e6 is None or self.dcd_ps == 0.0:
             return 0.0
-        ph6 = self.phase_ps(bit, code, t_us, shift_ps) + self.eye_minus_cki - self.e6
+        ph6 = self.phase_ps(bit, code, t_us, shift_ps, dskw) + self.eye_minus_cki - self.e6
         return self.dcd_ps if int(np.round(ph6 / self.ui)) % 2 == 0 else -self.dcd_ps
 
-    def pd_p_plus(self, bit, code, cal, t_us=0.0, shift_ps=0.0):
+    def pd_p_plus(self, bit, code, cal, t_us=0.0, shift_ps=0.0, dskw=None):
         """Probability that a qualified detector decision (even bit != odd bit) votes +1
         ("strobe early, raise the delay code"); 0.5 at the detector's null. shift_ps moves the
-        strobe later by that much at the same codes (model.lock)."""
+        strobe later by that much at the same codes (model.lock); dskw is the bit's read deskew
+        code (None: the code in force, dskw_codes; the detector's clock is the bit's own,
+        deskewed with its samplers')."""
         self._check(bit, code=code, cal=cal)
         # the detector's null and window are measured against the clock's crossing
-        phi = self.phase_ps(bit, code, t_us, shift_ps) - self.inst_ps
+        phi = self.phase_ps(bit, code, t_us, shift_ps, dskw) - self.inst_ps
         shift, sig, null_edge = self._edges[bit]
         null = null_edge + self.duty_ps / 2 + self.cal_ps[int(cal)] + self.pd_off_ps[bit]
-        x = -phi + shift + self.edge_in_window_ps(bit, code, t_us, shift_ps) - null
+        x = -phi + shift + self.edge_in_window_ps(bit, code, t_us, shift_ps, dskw) - null
         x = (x + self.ui / 2) % self.ui - self.ui / 2
         # a detector of reversed sign (negative measured gain) votes the other way
         p = ndtr(np.sign(self.pd_gain) * x / sig)

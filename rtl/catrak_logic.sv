@@ -12,12 +12,16 @@
 //   a cycle each)                       eye_scan (common eye)           |   |      +--> lock_chk
 //          |                                 |                          |   |      |    (band, balance)
 //          |                            catrak_cal (cal by search) <----'   track_acc (step up/down)
+//          |                            dskw_search: 16 DSKW registers, the per-bit deskew searches
+//          |                                 |  (per-bit PRBS flags, ten trials in parallel)
 //          |                                 |                          |
-//          +--- train_seq (trim -> scan -> cal -> track -> verify; time-outs, retrain, abort) ---+
+//          +- train_seq (trim -> scan -> deskew -> scan -> cal -> track -> verify; time-outs,
+//          |             retrain, abort) ---------------------------------------------------+
 //          |                                 |
 //          |           catrak_regs (bus; DLINE and CAL registers, configuration, status; TRIM's
-//          |                                 |  writes and read-back)
-//        trim[5 s +: 5] (s = 2 b + side), dline[6:0], cal[4 b +: 4], zero_in, busy, done, track_on
+//          |                                 |  and DSKW's writes and read-back)
+//        trim[5 s +: 5] (s = 2 b + side), dline[6:0], cal[4 b +: 4], dskw_code[6 b +: 6], zero_in,
+//        busy, done, track_on
 //
 // Inputs: rx_word is each bit's 16-bit word from rx_last2to1 (word[0] oldest; word[2k] the even
 // sampler's, word[2k+1] the odd sampler's). rx_up is each detector's `up`, deserialised like the odd
@@ -46,7 +50,7 @@
 // over (rx_err), and (4 T + 1000 ps - d) / T < 5, so no read point that loses none gives a fifth
 // cycle. Each training
 // re-centres at its entry (train_seq) and again before VERIFY, so its trim, scan and calibration
-// count words at 10 or 11 (but for the drift within the training's 6.5 us); tracking in TRACK
+// count words at 10 or 11 (but for the drift within the training's 11.6 us); tracking in TRACK
 // and from VERIFY on runs at up to 12, and the model's track_ramp takes 12 (model/assumed.py,
 // loop_latency_cycles). The SDC's 400 ps bound on the pointer's crossing, which Icarus does not
 // model, moves a read point's start age by up to 400 ps: the age reaches the 4 T of a lost word
@@ -64,12 +68,15 @@
 // 0.115 and 0.090 at 12. It is a register.
 //
 // Training steps and their counts (registers, catrak_regs): the trim search (N = 64 decisions a
-// trial, as catrak/trimsearch.py), the eye scan (SCAN_WIN words a code), the calibration by search
+// trial, as catrak/trimsearch.py), the eye scan (SCAN_WIN words a code), the per-bit deskew
+// (ten trials of SCAN_WIN words, every bit's DSKW code at once; then the eye scan again), the
+// calibration by search
 // at the centre (CAL_VOTES = 256 qualified decisions a trial a bit: the + share's noise is then
 // 0.5 / 16 = 0.031, a quarter of the share's change over one cal step at tt), TRACK until a lock
 // (LOCK: 8192 decisions, about 128 cycles, within a band of 2 codes and votes balanced to 1/8),
-// VERIFY (512 words of each bit, 131 072 bits, with tracking on). About 4 500 cycles (6 us) at
-// the reset values on the synthetic typical fit, of which the scan takes 3 300.
+// VERIFY (512 words of each bit, 131 072 bits, with tracking on). About 8 700 cycles (11.6 us)
+// at the reset values on the synthetic typical fit (4 856 before the deskew step and its second
+// scan), of which the two scans take 3 300 each and the deskew's ten trials about 290.
 //
 // Timing by construction at 750 MHz (1.333 ns) at the kit's slow corner: one carry chain at most
 // between flops, none wider than the lock window's 18-bit vote sum (a 9-bit value into it); the
@@ -123,6 +130,7 @@ module catrak_logic #(
     output wire  [159:0] trim,           // sampler s = 2 b + side at [5 s +: 5] (TRIM[s], a flop each)
     output wire  [6:0]   dline,          // delay-line code
     output wire  [63:0]  cal,            // detector of bit b at [4 b +: 4] (CAL[b], a flop each)
+    output wire  [95:0]  dskw_code,      // bit b's read deskew at [6 b +: 6] (DSKW[b], a flop each)
     output logic         zero_in,        // front end: short rx_amp's inputs to vref (trim step; a flop)
     output wire          busy,           // training running
     output wire          done,           // training finished (see STATUS for the results)
@@ -152,18 +160,23 @@ module catrak_logic #(
     wire [11:0] thr;
     wire [9:0]  cal_votes;
     wire [7:0]  settle, win;
-    wire [19:0] to_trim, to_scan, to_cal, to_track, to_verify;
+    wire [19:0] to_trim, to_scan, to_cal, to_track, to_verify, to_dskw;
     wire [15:0] lock_win, verify_words;
     wire [3:0]  lock_band;
     wire        trim_wr;
     wire [4:0]  trim_sel;
+    wire        dskw_wr;
+    wire [3:0]  dskw_sel;
 
     // ---------------- sequencer wires ----------------
     wire sar_start, sar_count, sar_decide, zero_in_c;
     wire scan_clear, scan_count, scan_code_end, scan_close;
     wire [6:0] dline_val, centre;
     wire dline_load, cal_start, cal_active, cal_load, track_set;
-    wire [9:0] status;
+    wire [11:0] status;
+    wire dskw_init, dskw_start, dskw_count, dskw_decide, dskw_combine, dskw_turn, dskw_last;
+    wire dskw_active, dskw_done, dskw_fail_any;
+    wire [NB-1:0] dskw_fail;
     wire [23:0] cycles;
     wire lock_clear, track_step, locked, aborted;
     wire seq_recentre, bus_recentre;
@@ -253,7 +266,7 @@ module catrak_logic #(
     end
 
     // ---------------- eye scan and calibration ----------------
-    wire [6:0]  best_start;
+    wire [6:0]  best_start, best_end;
     wire [7:0]  best_len;
     wire        best_whole;
     wire [4*NB-1:0] cal_try, cal_new;
@@ -263,7 +276,16 @@ module catrak_logic #(
     eye_scan #(.NB(NB)) u_scan (
         .clk(clk), .rst(rst), .clear(scan_clear), .count(scan_count), .err(err),
         .code_end(scan_code_end), .code(dline_val), .close(scan_close),
-        .best_start(best_start), .best_len(best_len), .best_whole(best_whole));
+        .best_start(best_start), .best_len(best_len), .best_end(best_end),
+        .best_whole(best_whole));
+
+    // the per-bit deskew: its searches count the same checked words as the scan (err, valid)
+    dskw_search #(.NB(NB)) u_dskw (
+        .clk(clk), .rst(rst), .init(dskw_init), .start(dskw_start), .count(dskw_count),
+        .err(err), .decide(dskw_decide), .combine(dskw_combine), .active(dskw_active),
+        .wr(dskw_wr), .wr_sel(dskw_sel), .wr_data(bus_wdata[5:0]), .dskw(dskw_code),
+        .fail(dskw_fail), .fail_any(dskw_fail_any), .turn(dskw_turn), .last(dskw_last),
+        .done(dskw_done));
 
     catrak_cal #(.NB(NB)) u_cal (
         .clk(clk), .rst(rst), .start(cal_start), .en(cal_active), .settle(settle),
@@ -294,11 +316,15 @@ module catrak_logic #(
     train_seq #(.N(N)) u_seq (
         .clk(clk), .rst(rst), .start(start), .retrain(retrain), .abort(abort), .settle(settle),
         .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal), .to_track(to_track),
-        .to_verify(to_verify), .verify_words(verify_words),
+        .to_verify(to_verify), .to_dskw(to_dskw), .verify_words(verify_words),
         .word_valid(v_q), .chk_valid(err_valid[0]), .chk_err(chk_err),
         .chk_err_valid(chk_err_valid), .locked(locked),
         .sar_done(sar_done), .sar_fail(|sar_fail), .eye_len(best_len), .eye_start(best_start),
+        .eye_end(best_end),
         .cal_done(cal_done), .cal_fail(|cal_fail),
+        .dskw_turn(dskw_turn), .dskw_last(dskw_last), .dskw_fail(dskw_fail_any), .dskw_done(dskw_done),
+        .dskw_init(dskw_init), .dskw_start(dskw_start), .dskw_count(dskw_count),
+        .dskw_decide(dskw_decide), .dskw_combine(dskw_combine), .dskw_active(dskw_active),
         .zero_in(zero_in_c), .sar_start(sar_start), .sar_count(sar_count),
         .sar_decide(sar_decide), .scan_clear(scan_clear), .scan_count(scan_count),
         .scan_code_end(scan_code_end), .scan_close(scan_close), .dline_val(dline_val),
@@ -317,13 +343,14 @@ module catrak_logic #(
         .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .busy(busy), .done(done), .status(status),
         .cycles(cycles), .aborted(aborted), .eye_start(best_start), .eye_len(best_len), .eye_whole(best_whole),
         .centre(centre),
-        .trim_fail(sar_fail), .cal_fail(cal_fail), .acc(acc),
-        .trim(trim), .dline_load(dline_load), .dline_val(dline_val), .cal_active(cal_active),
+        .trim_fail(sar_fail), .cal_fail(cal_fail), .dskw_fail(dskw_fail), .acc(acc),
+        .trim(trim), .dskw(dskw_code), .dline_load(dline_load), .dline_val(dline_val), .cal_active(cal_active),
         .cal_try(cal_try), .cal_load(cal_load), .cal_val(cal_new), .track_set(track_set), .step_up(step_up),
         .step_dn(step_dn), .rx_err(rx_err), .start(start), .retrain(retrain), .abort(abort), .recentre(bus_recentre), .track_en(track_en), .thr(thr), .cal_votes(cal_votes),
         .settle(settle), .win(win), .to_trim(to_trim), .to_scan(to_scan), .to_cal(to_cal),
-        .to_track(to_track), .to_verify(to_verify), .lock_win(lock_win), .lock_band(lock_band),
-        .verify_words(verify_words), .trim_wr(trim_wr), .trim_sel(trim_sel), .dline(dline),
+        .to_track(to_track), .to_verify(to_verify), .to_dskw(to_dskw), .lock_win(lock_win),
+        .lock_band(lock_band), .verify_words(verify_words), .trim_wr(trim_wr),
+        .trim_sel(trim_sel), .dskw_wr(dskw_wr), .dskw_sel(dskw_sel), .dline(dline),
         .cal(cal));
 
     // zero_in leaves from a flop (no decode glitch reaches the front end); the trim and cal codes

@@ -8,18 +8,20 @@
 // Busy as the bus sees it (STATUS bit 0, and every rule below that says busy) is the sequencer's
 // busy or a start or retrain pending: it rises in the cycle after the edge that takes an accepted
 // START (or retrain) write, one cycle before the sequencer's own busy, so no write falls between
-// the two. While busy, bus writes to the code registers (TRIM[s], DLINE, CAL[i]) are refused and
+// the two. While busy, bus writes to the code registers (TRIM[s], DLINE, CAL[i], DSKW[i]) are refused and
 // flagged (ERR bit 3): the register keeps what the sequencer gives it. Configuration registers
 // are written at any time; the sequencer takes each at the next use (THR at the next tracking
 // step, SETTLE and the time-outs at the next wait or step entry).
 //
 // One store a trained code, a flop a bit that the bus reads and overrides and that drives the front
 // end directly (a flop, so no decode glitch reaches it): DLINE and CAL[i] here, TRIM[s] in
-// trim_sar (this block decodes their writes, trim_wr and trim_sel, and reads them back). While the
-// trim step runs, trim_sar's search writes its trials and its result into TRIM[s]; while the cal
-// step runs, CAL[i] takes the calibration's trial codes (cal_try) each cycle and its results at
-// cal_load. So a time-out or an abort in one of those two steps leaves that step's last trial codes
-// in its registers (and at the front end); the other codes keep theirs.
+// trim_sar and DSKW[i] in dskw_search (this block decodes their writes, trim_wr and trim_sel,
+// dskw_wr and dskw_sel, and reads them back). While the trim step runs, trim_sar's search writes
+// its trials and its result into TRIM[s]; while the deskew step runs, dskw_search writes its
+// trials and its results into DSKW[i] (and a training's entry sets every DSKW[i] to 32); while
+// the cal step runs, CAL[i] takes the calibration's trial codes (cal_try) each cycle and its
+// results at cal_load. So a time-out or an abort in one of those three steps leaves that step's
+// last trial codes in its registers (and at the front end); the other codes keep theirs.
 //
 // Map (word addresses; RW read-write, R read-only, W write-only, W1C write 1 to clear; reset value
 // in brackets):
@@ -39,8 +41,10 @@
 //                     ignored while not busy;
 //                     bits 4 to 31 are not used
 //   0x01 STATUS    R  bit 0 busy, bit 1 done, bit 2 an ERR bit is set, [9:8] trim, [11:10] scan,
-//                     [13:12] cal, [15:14] track, [17:16] verify (0 not run, 1 pass, 2 fail,
-//                     3 time-out)
+//                     [13:12] cal, [15:14] track, [17:16] verify, [19:18] deskew (0 not run,
+//                     1 pass, 2 fail, 3 time-out; the deskew step runs between the scan and the
+//                     cal and is followed by the scan again: the scan field reads 0 while that
+//                     second scan runs, then its result)
 //   0x02 CYCLES    R  [23:0] training time in 750 MHz cycles
 //   0x03 TRACK_THR RW [11:0] tracking threshold THR [THR_RESET] (taken at the next step)
 //   0x04 RECENTRE  W  bit 0 re-centre the word crossing (rx_recentre, one pulse), accepted only
@@ -71,8 +75,14 @@
 //   0x43 VERIFY    RW [15:0] checked words of the VERIFY step (0 acts as 1) [VERIFY_RESET]
 //   0x44 TO_VERIFY RW [19:0] time-out of the VERIFY step (from TRACK's lock, the crossing's
 //                     re-centre wait included) [TO_VERIFY_RESET]
-// Trained codes read back at TRIM[s], DLINE (the register; the centre the scan found in EYE) and
-// CAL[i]; each is overridden by a write while training is not busy.
+//   0x45 TO_DSKW   RW [19:0] time-out of the deskew step (its ten trials; the scan after it has
+//                     TO_SCAN's) [TO_DSKW_RESET]
+//   0x46 DSKW_FAIL R  [15:0] per bit: deskew out of range (its search hit an end, cR = 63 or
+//                     cL = 1; 0 from the deskew step's entry until its end)
+//   0x50+i DSKW[i] RW [5:0] read deskew of bit i (its strobe's delay, 0 shortest; the dskw_code
+//                     port's [6 i +: 6]) [32]
+// Trained codes read back at TRIM[s], DLINE (the register; the centre the scan found in EYE),
+// DSKW[i] and CAL[i]; each is overridden by a write while training is not busy.
 // Unmapped addresses read 0.
 `timescale 1ps/1ps
 `default_nettype none
@@ -91,6 +101,7 @@ module catrak_regs #(
     parameter logic [19:0] TO_CAL_RESET   = 20'd1024,
     parameter logic [19:0] TO_TRACK_RESET = 20'd4096,
     parameter logic [19:0] TO_VERIFY_RESET = 20'd4096,
+    parameter logic [19:0] TO_DSKW_RESET  = 20'd1024,   // ten trials: about 300 cycles at reset
     parameter logic [15:0] LOCK_WIN_RESET = 16'd8192,   // about 128 cycles of decisions (lock_chk)
     parameter logic [3:0]  LOCK_BAND_RESET = 4'd2,      // the dither at lock spans 1 code at THR 256
     parameter logic [15:0] VERIFY_RESET   = 16'd512,    // words a bit: 8192 bits a bit, 131 072 in all
@@ -106,7 +117,7 @@ module catrak_regs #(
     // from the sequencer and the logic
     input  wire              busy,
     input  wire              done,
-    input  wire  [9:0]       status,
+    input  wire  [11:0]      status,
     input  wire  [23:0]      cycles,
     input  wire              aborted,        // the sequencer ended on an abort (a pulse)
     input  wire  [6:0]       eye_start,
@@ -115,8 +126,10 @@ module catrak_regs #(
     input  wire  [6:0]       centre,
     input  wire  [31:0]      trim_fail,
     input  wire  [15:0]      cal_fail,
+    input  wire  [15:0]      dskw_fail,
     input  wire  [13:0]      acc,
     input  wire  [159:0]     trim,           // TRIM[s] (trim_sar's code registers), read back
+    input  wire  [95:0]      dskw,           // DSKW[i] (dskw_search's code registers), read back
     input  wire              dline_load,
     input  wire  [6:0]       dline_val,
     input  wire              cal_active,     // the cal step runs: CAL[i] takes cal_try
@@ -137,12 +150,14 @@ module catrak_regs #(
     output logic [9:0]       cal_votes,
     output logic [7:0]       settle,
     output logic [7:0]       win,
-    output logic [19:0]      to_trim, to_scan, to_cal, to_track, to_verify,
+    output logic [19:0]      to_trim, to_scan, to_cal, to_track, to_verify, to_dskw,
     output logic [15:0]      lock_win,
     output logic [3:0]       lock_band,
     output logic [15:0]      verify_words,
     output logic             trim_wr,        // a bus write of TRIM[trim_sel] (bus_wdata[4:0]; not busy)
     output logic [4:0]       trim_sel,
+    output logic             dskw_wr,        // a bus write of DSKW[dskw_sel] (bus_wdata[5:0]; not busy)
+    output logic [3:0]       dskw_sel,
     output logic [6:0]       dline,          // DLINE: drives the delay line
     output logic [63:0]      cal             // CAL[i] at [4 i +: 4]: drives the detectors
 );
@@ -150,7 +165,7 @@ module catrak_regs #(
     logic wr, rd;
     logic [6:0] eye_end;
     logic [4:0] err;                         // sticky errors (ERR)
-    logic       code_wr, dl_wr, pin, is_trim, is_cal;
+    logic       code_wr, dl_wr, pin, is_trim, is_cal, is_dskw;
     logic       busy_b;                      // busy as the bus sees it (a start pending too)
     logic       ctrl_wr, go;                 // a CTRL write; its start or retrain accepted
     logic       rc_wr;                       // a RECENTRE write asking for a re-centre
@@ -166,10 +181,13 @@ module catrak_regs #(
     // TRIM[s] at 0x10..0x2F (s = {addr[5], addr[3:0]}), CAL[i] at 0x30..0x3F
     assign is_trim  = (bus_addr[7:6] == 2'b00) && (bus_addr[5] != bus_addr[4]);
     assign is_cal   = (bus_addr[7:4] == 4'h3);
+    assign is_dskw  = (bus_addr[7:4] == 4'h5);
+    assign dskw_sel = bus_addr[3:0];
+    assign dskw_wr  = wr && !busy_b && is_dskw;
     assign trim_sel = {bus_addr[5], bus_addr[3:0]};
     assign trim_wr  = wr && !busy_b && is_trim;
-    // a bus write to a code register: trims, DLINE 0x0B, cals
-    assign code_wr = wr && (is_trim || is_cal || bus_addr == 8'h0B);
+    // a bus write to a code register: trims, DLINE 0x0B, cals, deskews
+    assign code_wr = wr && (is_trim || is_cal || is_dskw || bus_addr == 8'h0B);
     assign dl_wr   = wr && !busy_b && bus_addr == 8'h0B;
     // tracking pinned: a step asked beyond an end of the code range
     assign pin     = track_en && !dline_load && !dl_wr
@@ -179,13 +197,14 @@ module catrak_regs #(
     // the codes' read-back (a 32:1 of the trims, a 16:1 of the cals)
     wire [4:0]  trim_rd = trim[5*trim_sel +: 5];
     wire [3:0]  cal_rd  = cal[4*bus_addr[3:0] +: 4];
+    wire [5:0]  dskw_rd = dskw[6*bus_addr[3:0] +: 6];
 
     // the read multiplexer: one value an address (the codes through their read-back above)
     always_comb begin
         rdata = '0;
         case (bus_addr)
             8'h00: rdata = {30'd0, track_en, 1'b0};
-            8'h01: rdata = {14'd0, status, 5'd0, err != 5'd0, done, busy_b};
+            8'h01: rdata = {12'd0, status, 5'd0, err != 5'd0, done, busy_b};
             8'h02: rdata = {8'd0, cycles};
             8'h03: rdata = {20'd0, thr};
             8'h05: rdata = {24'd0, settle};
@@ -204,9 +223,12 @@ module catrak_regs #(
             8'h42: rdata = {12'd0, lock_band, lock_win};
             8'h43: rdata = {16'd0, verify_words};
             8'h44: rdata = {12'd0, to_verify};
+            8'h45: rdata = {12'd0, to_dskw};
+            8'h46: rdata = {16'd0, dskw_fail};
             default: begin
-                if (is_trim)     rdata = {27'd0, trim_rd};
-                else if (is_cal) rdata = {28'd0, cal_rd};
+                if (is_trim)      rdata = {27'd0, trim_rd};
+                else if (is_cal)  rdata = {28'd0, cal_rd};
+                else if (is_dskw) rdata = {26'd0, dskw_rd};
             end
         endcase
     end
@@ -219,6 +241,7 @@ module catrak_regs #(
             recentre  <= 1'b0;
             err       <= '0;
             to_verify <= TO_VERIFY_RESET;
+            to_dskw   <= TO_DSKW_RESET;
             lock_win  <= LOCK_WIN_RESET;
             lock_band <= LOCK_BAND_RESET;
             verify_words <= VERIFY_RESET;
@@ -270,6 +293,7 @@ module catrak_regs #(
                     end
                     8'h43: verify_words <= bus_wdata[15:0];
                     8'h44: to_verify <= bus_wdata[19:0];
+                    8'h45: to_dskw   <= bus_wdata[19:0];
                     default: ;
                 endcase
             end

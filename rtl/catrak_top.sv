@@ -7,7 +7,7 @@
 //   rst (async) ------------------>   (rst_sync a domain)    rst_clk ----------------> rst
 //   clk (750 MHz) -----------------------------------------------------------------> clk
 //   bus_* <------------------------------------------------------------------------> bus_*
-//                                      trim, dline, cal, zero_in, busy, done, track_on <--
+//                           trim, dline, cal, dskw_code, zero_in, busy, done, track_on <--
 //
 // The sixteen rx_last2to1 sit inside (in catrak_crossing), so that the FIFO is written on the
 // 1.5 GHz clock with a write enable and no clock is generated on a divider's output; the flow
@@ -32,6 +32,7 @@ module catrak_top (
     output wire  [159:0] trim,
     output wire  [6:0]   dline,
     output wire  [63:0]  cal,
+    output wire  [95:0]  dskw_code,      // bit b's read deskew at [6 b +: 6] (DSKW[b])
     output wire          zero_in,
     output wire          busy,
     output wire          done,
@@ -50,7 +51,7 @@ module catrak_top (
         .clk(clk), .rst(rst_clk), .bus_en(bus_en), .bus_we(bus_we), .bus_addr(bus_addr),
         .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .rx_word(rx_word), .rx_up(rx_up),
         .rx_valid(rx_valid), .rx_recentre(rx_recentre), .rx_err(rx_err),
-        .trim(trim), .dline(dline), .cal(cal), .zero_in(zero_in),
+        .trim(trim), .dline(dline), .cal(cal), .dskw_code(dskw_code), .zero_in(zero_in),
         .busy(busy), .done(done), .track_on(track_on));
 endmodule
 

@@ -13,7 +13,9 @@
 //   centre, and a delay line's steps differ along it, so a cut run can be longer in codes than a
 //   whole eye elsewhere.)
 //
-// Outputs: the best run [best_start, best_start + best_len - 1] and whether it is whole. The
+// Outputs: the best run [best_start, best_start + best_len - 1] (its last code best_end, a
+// register of its own: the deskew step sets the delay line to it with no add) and whether it is
+// whole. The
 // detectors' votes are not counted here: catrak_cal calibrates them by search at the centre
 // (the per-bit vote sums of the run that an earlier calibration took from the scan are gone).
 // Sizes: 128 codes, so a run is at most 128 long (8 bits).
@@ -33,12 +35,14 @@ module eye_scan #(
     input  wire                 close,   // the scan is over
     output logic [6:0]          best_start,
     output logic [7:0]          best_len,// 0: no code where all bits were error-free
+    output logic [6:0]          best_end,// the best run's last code (0 with no run)
     output logic                best_whole  // the best run is complete (failing codes on both sides)
 );
     logic                errf;           // some bit had an error in this window
     logic                in_run;
     logic [6:0]          run_start;
     logic [7:0]          run_len;
+    logic [6:0]          run_last;       // the run's last passing code
     logic                seen;           // a code has ended since clear
     logic                run_left;       // the run opened after a failing code
     logic                pass, close_now, better, whole;
@@ -57,6 +61,8 @@ module eye_scan #(
             best_whole <= 1'b0;
             run_start  <= '0;
             run_len    <= '0;
+            run_last   <= '0;
+            best_end   <= '0;
             best_start <= '0;
             best_len   <= '0;
         end else begin
@@ -64,6 +70,7 @@ module eye_scan #(
             if (close_now && better) begin
                 best_start <= run_start;
                 best_len   <= run_len;
+                best_end   <= run_last;
                 best_whole <= whole;
             end
             if (close_now) in_run <= 1'b0;
@@ -71,7 +78,8 @@ module eye_scan #(
                 seen <= 1'b1;
                 errf <= 1'b0;
                 if (pass) begin
-                    in_run <= 1'b1;
+                    in_run   <= 1'b1;
+                    run_last <= code;
                     if (!in_run) begin
                         run_start <= code;
                         run_len   <= 8'd1;

@@ -1,6 +1,6 @@
-// train_seq -- the read-training sequencer: five steps in a memory PHY's read-training order (trim,
-// scan, cal, track, verify), each with its own time-out count and result (0 not run, 1 pass,
-// 2 fail, 3 time-out).
+// train_seq -- the read-training sequencer: six steps in a memory PHY's read-training order (trim,
+// scan, per-bit deskew, the scan again, cal, track, verify), each with its own time-out count and
+// result (0 not run, 1 pass, 2 fail, 3 time-out).
 //
 //   start --> (first the word crossing is re-centred: `recentre` pulses once, in the cycle after
 //             |     the edge that takes start; retrain too; see below)
@@ -10,8 +10,21 @@
 //             |     registers themselves (trim_sar).
 //             +-> SCAN: for code 0..127: set the delay-line code, wait SETTLE cycles, count WIN
 //             |     checked words (PRBS errors and votes per bit), end the code.  Fail: no code where
-//             |     all sixteen bits were error-free.  The code is set to the centre of the common eye,
-//             |     (start + end) / 2 rounded down.
+//             |     all sixteen bits were error-free.  The first scan (every DSKW code at 32, set at
+//             |     the training's entry) goes on to DESKEW with the common eye [Lc, Rc] (its first
+//             |     and last passing code, held in eye_scan until the next scan); the second goes on to
+//             |     CAL with the code set to the centre of the common eye, (start + end) / 2 rounded
+//             |     down.
+//             +-> DESKEW: ten trials of every bit's DSKW code at once (dskw_search), each: wait
+//             |     SETTLE cycles, count WIN checked words (the scan's SCAN_WIN), decide per bit
+//             |     (pass: no PRBS error in the bit's words).  Delay line at Rc for trials 0..4 (the
+//             |     binary search upward from 32 for the largest passing code cR), at Lc for trials
+//             |     5..9 (downward from 32 for the smallest passing code cL); then every code =
+//             |     (cR + cL) / 2 rounded down (one bit a cycle, sixteen cycles).  Fail: a bit
+//             |     whose search hit the end of its side (cR = 63 or cL = 1: 30 codes either way
+//             |     from 32 are in range; every bit's code written still).
+//             |     Pass: the scan again from code 0 (its own TO_SCAN count; STATUS's scan field
+//             |     back to 0 while it runs, then its result), the sixteen eyes now on one another.
 //             +-> CAL: with the delay line at the centre, each bit's cal code by a binary search
 //             |     until its detector's votes balance (catrak_cal; its trial codes drive the
 //             |     detectors while cal_active).  Fail: a bit whose balance lies outside 0..15.
@@ -33,6 +46,7 @@
 //                 never waits for ever (every step's waits are bounded by its time-out count).
 //
 //   retrain (a pulse, not busy): the same from SCAN on; the trims and the trim step's result stay.
+//   Both start and retrain set every DSKW code to 32 at the entry (`dskw_init`).
 //   The entry's re-centre (start and retrain): the scan, the trim search and the calibration
 //   then count words read from a read point that was just set, 2 to 3 whole read cycles after
 //   the words' write (catrak_crossing's header), not from one that drifted since the last
@@ -47,9 +61,11 @@
 //
 // The time-out counter is loaded with the step's count on entry and counts cycles down; at zero the
 // step ends as time-out (a count of 0 times out at once; the fire is registered, one cycle late).
+// An abort or a time-out in DESKEW leaves its last trial codes in the DSKW registers (and at the
+// bits' deskew cells), as one in TRIM or CAL leaves that step's.
 // It is two 10-bit halves (the high half steps when the low one is 0), so no 20-bit carry chain
 // sits between flops. `cycles` counts the cycles from start to FIN (the training time): 24 bits
-// (six steps of at most 2^20 cycles each stay below 2^23), two 12-bit halves with a registered
+// (seven step runs of at most 2^20 cycles each stay below 2^23), two 12-bit halves with a registered
 // carry (the high half takes a carry one cycle after the low half wrapped).
 `timescale 1ps/1ps
 `default_nettype none
@@ -69,6 +85,7 @@ module train_seq #(
     input  wire [19:0] to_cal,
     input  wire [19:0] to_track,
     input  wire [19:0] to_verify,
+    input  wire [19:0] to_dskw,
     input  wire [15:0] verify_words,     // checked words of the VERIFY step (0 acts as 1)
     input  wire        word_valid,       // registered words valid (trim counting)
     input  wire        chk_valid,        // checked words valid (scan counting)
@@ -79,13 +96,21 @@ module train_seq #(
     input  wire        sar_fail,         // a search failed
     input  wire [7:0]  eye_len,          // best run length (0: no eye)
     input  wire [6:0]  eye_start,
+    input  wire [6:0]  eye_end,          // the best run's last code (Rc: the deskew's upward searches)
     input  wire        cal_done,
     input  wire        cal_fail,         // any bit failed
+    input  wire        dskw_turn,        // dskw_search: the last upward trial runs
+    input  wire        dskw_last,        // dskw_search: the last trial runs
+    input  wire        dskw_fail,        // dskw_search: a bit out of range
+    input  wire        dskw_done,        // dskw_search: the combine wrote the last bit
     output logic       zero_in,          // short rx_amp's inputs (trim step)
     output logic       sar_start, sar_count, sar_decide,
     output logic       scan_clear, scan_count, scan_code_end, scan_close,
     output logic [6:0] dline_val,        // code for the delay line
     output logic       dline_load,
+    output logic       dskw_init,        // every DSKW code to 32 (the training's entry)
+    output logic       dskw_start, dskw_count, dskw_decide, dskw_combine,
+    output logic       dskw_active,      // the DESKEW step runs (dskw_search's combine runs only then)
     output logic       cal_start,
     output logic       cal_active,       // the calibration's trial codes drive the detectors
     output logic       cal_load,         // write the calibration's codes
@@ -97,14 +122,15 @@ module train_seq #(
     output logic       busy,
     output logic       done,
     output logic [6:0] centre,           // centre of the common eye (the trained delay-line code)
-    output logic [9:0] status,           // {verify, track, cal, scan, trim} results, 2 bits each
+    output logic [11:0] status,          // {dskw, verify, track, cal, scan, trim} results, 2 bits each
     output logic [23:0] cycles           // training time in cycles
 );
     typedef enum logic [4:0] {
         S_IDLE, S_TRIM_SET, S_TRIM_CNT, S_TRIM_DEC, S_TRIM_END,
         S_SCAN_SET, S_SCAN_WIN, S_SCAN_END, S_SCAN_CLOSE, S_SCAN_CHK,
         S_CAL, S_TRACK, S_VERIFY, S_VERIFY_END, S_FIN,
-        S_RC_WAIT, S_VERIFY_SET           // VERIFY's re-centre wait and settle, before its count
+        S_RC_WAIT, S_VERIFY_SET,          // VERIFY's re-centre wait and settle, before its count
+        S_DSKW_SET, S_DSKW_WIN, S_DSKW_DEC, S_DSKW_END, S_DSKW_CHK
     } state_t;
 
     localparam logic [7:0] RC_WAIT = 8'd16;  // cycles after the re-centre pulse (header)
@@ -124,7 +150,8 @@ module train_seq #(
     logic [6:0]  k;                      // scan code
     logic [7:0]  win1;
     logic        to_fire;
-    logic [2:0]  step;                   // 0 trim, 1 scan, 2 cal, 3 track, 4 verify (a time-out's result)
+    logic [2:0]  step;                   // 0 trim, 1 scan, 2 cal, 3 track, 4 verify, 5 deskew (a time-out's result)
+    logic        rescan;                 // the scan running is the second (after DESKEW)
     logic [15:0] vw1;
 
     assign win1    = (win == 8'd0) ? 8'd1 : win;
@@ -134,6 +161,10 @@ module train_seq #(
     // (2 start + len - 1) / 2 rounded down = start + (len - 1) / 2 (the same for every value)
     wire [7:0] len_m1 = eye_len - 8'd1;
     assign centre  = 7'(eye_start + len_m1[7:1]);
+    // each time-out count's zero, from its register (the load takes the entered step's flag, no
+    // compare after the count's 6-to-1 choice)
+    wire [5:0] to_z = {to_dskw == 20'd0, to_verify == 20'd0, to_track == 20'd0, to_cal == 20'd0,
+                       to_scan == 20'd0, to_trim == 20'd0};
 
     // combinational strobes from the state
     always_comb begin
@@ -144,6 +175,10 @@ module train_seq #(
         scan_count    = (st == S_SCAN_WIN) && chk_valid && !to_fire;
         scan_code_end = (st == S_SCAN_END) && !to_fire;
         scan_close    = (st == S_SCAN_CLOSE) && !to_fire;
+        dskw_count    = (st == S_DSKW_WIN) && chk_valid && !to_fire;
+        dskw_decide   = (st == S_DSKW_DEC) && !to_fire;
+        dskw_active   = (st == S_DSKW_SET) || (st == S_DSKW_WIN) || (st == S_DSKW_DEC) ||
+                        (st == S_DSKW_END) || (st == S_DSKW_CHK);
         busy          = (st != S_IDLE) && (st != S_FIN);
         track_step    = (st == S_TRACK);
         done          = (st == S_FIN);
@@ -183,6 +218,10 @@ module train_seq #(
             lock_clear <= 1'b0;
             aborted    <= 1'b0;
             recentre   <= 1'b0;
+            dskw_init  <= 1'b0;
+            dskw_start <= 1'b0;
+            dskw_combine <= 1'b0;
+            rescan     <= 1'b0;
         end else begin
             to_ld  = 1'b0;
             to_sel = '0;
@@ -195,6 +234,9 @@ module train_seq #(
             lock_clear <= 1'b0;
             aborted    <= 1'b0;
             recentre   <= 1'b0;
+            dskw_init  <= 1'b0;
+            dskw_start <= 1'b0;
+            dskw_combine <= 1'b0;
             // training time: two halves, the carry registered
             cyc_c  <= busy && (cyc_lo == 12'hFFF);
             cyc_hi <= cyc_hi + 12'(cyc_c);
@@ -204,6 +246,8 @@ module train_seq #(
                 cyc_hi  <= '0;
                 cyc_c   <= 1'b0;
                 recentre <= 1'b1;                   // the crossing re-centred at the entry (header)
+                dskw_init <= 1'b1;                  // every DSKW code at 32 for the first scan
+                rescan   <= 1'b0;
                 if (start) begin
                     st        <= S_TRIM_SET;
                     status    <= '0;
@@ -215,7 +259,7 @@ module train_seq #(
                     sc        <= settle;
                     wc        <= '0;
                 end else begin                      // retrain: from the scan, trims kept
-                    status[9:2] <= '0;
+                    status[11:2] <= '0;
                     step        <= 3'd1;
                     to_ld       = 1'b1;
                     to_sel      = 3'd1;
@@ -304,6 +348,18 @@ module train_seq #(
                         if (eye_len == 8'd0) begin
                             status[3:2] <= R_FAIL;
                             st <= S_FIN;
+                        end else if (!rescan) begin    // the first scan: on to DESKEW at Rc
+                            status[3:2] <= R_PASS;
+                            dline_val   <= eye_end;
+                            dline_load  <= 1'b1;
+                            step        <= 3'd5;
+                            to_ld       = 1'b1;
+                            to_sel      = 3'd5;
+                            dskw_start  <= 1'b1;
+                            rescan      <= 1'b1;
+                            sc          <= settle;
+                            wc          <= '0;
+                            st          <= S_DSKW_SET;
                         end else begin
                             status[3:2] <= R_PASS;
                             dline_val   <= centre;
@@ -313,6 +369,54 @@ module train_seq #(
                             to_sel      = 3'd2;
                             cal_start   <= 1'b1;
                             st          <= S_CAL;
+                        end
+                    end
+                    // ---------------- per-bit deskew (dskw_search) ----------------
+                    S_DSKW_SET: begin
+                        if (sc != 8'd0) sc <= sc - 8'd1;
+                        else st <= S_DSKW_WIN;
+                    end
+                    S_DSKW_WIN: begin
+                        if (chk_valid) begin
+                            if (wc + 8'd1 == win1) begin
+                                wc <= '0;
+                                st <= S_DSKW_DEC;
+                            end else wc <= wc + 8'd1;
+                        end
+                    end
+                    S_DSKW_DEC: begin                  // dskw_search decides this cycle
+                        if (dskw_last) begin
+                            dskw_combine <= 1'b1;
+                            st <= S_DSKW_END;
+                        end else begin
+                            if (dskw_turn) begin       // the downward search at Lc
+                                dline_val  <= eye_start;
+                                dline_load <= 1'b1;
+                            end
+                            sc <= settle;
+                            st <= S_DSKW_SET;
+                        end
+                    end
+                    S_DSKW_END: begin                  // dskw_search combines, a bit a cycle
+                        if (dskw_done) st <= S_DSKW_CHK;
+                    end
+                    S_DSKW_CHK: begin
+                        if (dskw_fail) begin
+                            status[11:10] <= R_FAIL;
+                            st <= S_FIN;
+                        end else begin                 // the scan again, the eyes on one another
+                            status[11:10] <= R_PASS;
+                            status[3:2]   <= 2'd0;
+                            step          <= 3'd1;
+                            to_ld         = 1'b1;
+                            to_sel        = 3'd1;
+                            scan_clear    <= 1'b1;
+                            k             <= '0;
+                            dline_val     <= '0;
+                            dline_load    <= 1'b1;
+                            sc            <= settle;
+                            wc            <= '0;
+                            st            <= S_SCAN_SET;
                         end
                     end
                     // ---------------- detector offset calibration ----------------
@@ -381,12 +485,13 @@ module train_seq #(
                 3'd1:    to_ldv = to_scan;
                 3'd2:    to_ldv = to_cal;
                 3'd3:    to_ldv = to_track;
-                default: to_ldv = to_verify;
+                3'd4:    to_ldv = to_verify;
+                default: to_ldv = to_dskw;
             endcase
             if (to_ld) begin
                 to_hi   <= to_ldv[19:10];
                 to_lo   <= to_ldv[9:0];
-                to_zero <= (to_ldv == 20'd0);
+                to_zero <= to_z[to_sel];
             end else if (busy) begin
                 if (to_lo != 10'd0) to_lo <= to_lo - 10'd1;
                 else if (to_hi != 10'd0) begin

@@ -19,7 +19,7 @@ LIBS="$OUT/AO_RVT_SS_nldm_211120.lib $OUT/OA_RVT_SS_nldm_211120.lib $OUT/INVBUF_
 LIBARGS=""
 for l in $LIBS; do LIBARGS="$LIBARGS -liberty $l"; done
 SRC=""
-for m in prbs7_chk16 pd_vote8 trim_sar track_acc eye_scan catrak_cal lock_chk train_seq catrak_regs catrak_logic; do
+for m in prbs7_chk16 pd_vote8 trim_sar track_acc eye_scan dskw_search catrak_cal lock_chk train_seq catrak_regs catrak_logic; do
     [ -f "$ROOT/rtl/$m.sv" ] && SRC="$SRC $ROOT/rtl/$m.sv"
 done
 # the flow's abc settings (its abc_speed script, driving cell and load of asap7's config.mk)

@@ -80,6 +80,10 @@ def test_bench_list_is_whole():
                                    "timeout_fires", "tracking_follows_drift", "trim_timeout",
                                    "cal_timeout"]
     assert {"sar", "track", "cal", "scan", "chk", "vote", "ctrl", "lock", "rx2", "framing"} <= set(b)
+    assert b["dskw"]["cases"] + b["dskw_b"]["cases"] == [
+        "dskw_known_skews", "dskw_threshold_up", "dskw_reset_values", "dskw_timeout",
+        "dskw_threshold_down", "dskw_writes_every_state", "dskw_abort"]
+    assert "dskw_search" in lb.LOGIC_SRC
     assert b["framing"]["cases"] == ["each_start_state", "random_framing_per_bit",
                                      "no_reset_misframes"]
     assert {k for k, v in b.items() if v.get("reset")} == {f"reset_{t}" for t in lb.RESET_TOPS}

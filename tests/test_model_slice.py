@@ -252,3 +252,43 @@ def test_a_fit_without_the_strobe_supply_figure_refuses_a_ramp_only(fit, sl):
         assert s2.pd_p_plus(b, c, 8) == sl.pd_p_plus(b, c, 8)
     with pytest.raises(SliceError, match="dqs_ps_per_mv"):
         s2.set_ramp(-5.0)
+
+
+def test_bit_offset_defaults_leave_code_32_as_before(fit, sl):
+    # without the fit's per-bit figures: 0 at code 32 for every bit, 0.5 ps a code, later with
+    # a larger code; phase_ps at code 32 is exactly the phase without a code
+    assert all(sl.bit_offset_ps(b, 32) == 0.0 for b in range(16))
+    assert sl.bit_offset_ps(3, 33) == pytest.approx(0.5)
+    assert sl.bit_offset_ps(3, 63) == pytest.approx(15.5) and sl.bit_offset_ps(3, 0) == pytest.approx(-16.0)
+    for b in (0, 7):
+        assert sl.phase_ps(b, 64, dskw=32) == sl.phase_ps(b, 64)
+        assert sl.phase_ps(b, 64, dskw=40) - sl.phase_ps(b, 64) == pytest.approx(4.0)
+        assert sl.data_error_p(b, 0, 64, 16, dskw=32) == sl.data_error_p(b, 0, 64, 16)
+        assert sl.pd_p_plus(b, 64, 8, dskw=32) == sl.pd_p_plus(b, 64, 8)
+    # a later strobe of the bit (larger code) is the same as a later delay-line instant
+    step = sl.delay[65] - sl.delay[64]
+    assert sl.phase_ps(5, 64, dskw=32) + step == pytest.approx(sl.phase_ps(5, 65, dskw=32))
+    for bad in (-1, 64):
+        with pytest.raises(SliceError):
+            sl.bit_offset_ps(0, bad)
+
+
+def test_bit_offset_reads_the_fits_tables(fit):
+    f = copy.deepcopy(fit)
+    f["bit_arrival_ps"] = [10.0 + b for b in range(16)]
+    f["dskw_delay_ps"] = [20.0 + 0.6 * k for k in range(64)]
+    f["dq_skew_ps"] = [0.0] * 15 + [1.5]
+    s = Slice(f, seed=1)
+    assert s.bit_offset_ps(0, 32) == 0.0                         # the lane's bit: its own arrival
+    assert s.bit_offset_ps(4, 32) == pytest.approx(4.0)           # arrival 14 against bit 0's 10
+    assert s.bit_offset_ps(4, 34) == pytest.approx(4.0 + 1.2)     # 0.6 ps a code
+    assert s.bit_offset_ps(15, 32) == pytest.approx(15.0 - 1.5)   # DQ early by 1.5: strobe earlier
+    # the codes in force where a call names none
+    s.dskw_codes = [32] * 15 + [42]
+    assert s.phase_ps(15, 64) - s.phase_ps(15, 64, dskw=32) == pytest.approx(6.0)
+    for key, v in (("bit_arrival_ps", [1.0] * 15), ("dskw_delay_ps", [1.0] * 63),
+                   ("dq_skew_ps", [0.0] * 15 + [float("nan")])):
+        g = copy.deepcopy(fit)
+        g[key] = v
+        with pytest.raises(SliceError):
+            Slice(g, seed=1)

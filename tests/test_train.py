@@ -15,9 +15,11 @@ FIT = os.path.join(HERE, "cases", "fit_synthetic_tt.json")
 
 def raw():
     return {"trim": list(range(32)), "cal": [15 - b for b in range(16)], "dline": 70,
+            "dskw": [20 + 2 * b for b in range(16)], "dskw_fail": (1 << 2) | (1 << 9),
             "centre": 66, "eye_start": 48, "eye_end": 85, "eye_whole": 1,
             "trim_fail": (1 << 7) | (1 << 31), "cal_fail": 1 << 15,
-            "steps": {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass", "verify": "pass"},
+            "steps": {"trim": "pass", "scan": "pass", "dskw": "pass", "cal": "pass", "track": "pass",
+                      "verify": "pass"},
             "cycles": 3000, "done": 1, "busy": 0, "err": 2 | 8}
 
 
@@ -32,7 +34,9 @@ def test_training_time():
 def test_codes_known_answer():
     c = train.codes_from_results(raw(), "src")
     assert c["trim"][0] == [0, 1] and c["trim"][15] == [30, 31]          # [even, odd] a bit
-    assert c["bit0"] == {"trim_e": 0, "trim_o": 1, "cal": 15}
+    assert c["bit0"] == {"trim_e": 0, "trim_o": 1, "cal": 15, "dskw": 20}
+    assert c["dskw"] == [20 + 2 * b for b in range(16)] and c["dskw"][15] == 50
+    assert c["dskw_fail_bits"] == [2, 9]
     assert c["cal"][3] == 12
     assert c["dline"] == 66                  # the trained centre, not the tracked register (70)
     assert c["eye"] == {"start": 48, "end": 85, "whole": True}
@@ -47,8 +51,8 @@ def test_codes_known_answer():
 
 def test_codes_scan_failed_uses_register():
     r = raw()
-    r["steps"] = {"trim": "pass", "scan": "timeout", "cal": "not run", "track": "not run",
-                  "verify": "not run"}
+    r["steps"] = {"trim": "pass", "scan": "timeout", "dskw": "not run", "cal": "not run",
+                  "track": "not run", "verify": "not run"}
     c = train.codes_from_results(r, "src")
     assert c["dline"] == 70 and c["eye"] is None
 
@@ -61,7 +65,12 @@ def test_codes_scan_failed_uses_register():
     lambda r: r.__setitem__("busy", 1), lambda r: r.__setitem__("cycles", "many"),
     lambda r: r["trim"].__setitem__(0, 1.0), lambda r: r["cal"].append(3),
     lambda r: r.pop("eye_whole"), lambda r: r.__setitem__("trim_fail", -1),
-    lambda r: r.pop("err"), lambda r: r.__setitem__("err", 32)])
+    lambda r: r.pop("err"), lambda r: r.__setitem__("err", 32),
+    lambda r: r.pop("dskw"), lambda r: r["dskw"].pop(), lambda r: r["dskw"].__setitem__(4, 64),
+    lambda r: r["dskw"].__setitem__(0, -1), lambda r: r["dskw"].__setitem__(1, 2.0),
+    lambda r: r["dskw"].append(32), lambda r: r["steps"].pop("dskw"),
+    lambda r: r["steps"].__setitem__("dskw", "done"), lambda r: r.pop("dskw_fail"),
+    lambda r: r.__setitem__("dskw_fail", 1 << 16)])
 def test_codes_garbled_fail(edit):
     r = copy.deepcopy(raw())
     edit(r)
@@ -82,6 +91,9 @@ def test_lines():
     assert "trim_fail = 0" in ln and "cal_fail = 1" in ln and "track_fail = 1" in ln
     assert "verify_fail = 1" in ln
     assert "trim_fail_samplers = 2" in ln and "cal_fail_bits = 1" in ln
+    assert "dskw_fail_bits = 2" in ln and "dskw_fail = 0" in ln
+    assert "dskw_0 = 20" in ln and "dskw_15 = 50" in ln
+    assert len([x for x in ln if x.startswith("dskw_") and x.split()[0][5:].isdigit()]) == 16
 
 
 def test_fit_checks(tmp_path):
@@ -106,11 +118,14 @@ def test_train_runs(tmp_path, capsys):
     out = capsys.readouterr().out
     assert rc == 0
     c = json.load(open(tmp_path / "codes.json"))
-    assert c["steps"] == {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass",
-                          "verify": "pass"}
+    assert c["steps"] == {"trim": "pass", "scan": "pass", "dskw": "pass", "cal": "pass",
+                          "track": "pass", "verify": "pass"}
     assert 40 <= c["dline"] <= 90 and len(c["trim"]) == 16 and len(c["cal"]) == 16
     assert f"dline_code = {c['dline']}" in out and "training_time_us = " in out
-    assert 3 < c["training_time_us"] < 10 and c["errors"] == []
+    assert len(c["dskw"]) == 16 and all(16 <= v <= 47 for v in c["dskw"]) and c["dskw_fail_bits"] == []
+    assert all(f"dskw_{b} = {v}" in out for b, v in enumerate(c["dskw"]))
+    # two scans now (before and after the deskew): about 8 100 cycles at the reset values
+    assert 6 < c["training_time_us"] < 14 and c["errors"] == []
 
 
 def test_train_missing_fit_exits_nonzero(tmp_path):

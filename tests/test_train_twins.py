@@ -30,12 +30,14 @@ def test_best_run_order():
 
 class Eye:
     """Every decision right at codes 40..61, wrong half the time elsewhere; the detector's +
-    share 0.1 up to cal 6, 0.6 at 7, 0.95 from 8 (its best cal is 7)."""
+    share 0.1 up to cal 6, 0.6 at 7, 0.95 from 8 (its best cal is 7). A deskew code moves a
+    bit's eye by (32 - code) // 4 delay codes (a larger code samples later)."""
 
-    def data_error_p(self, b, side, code, trim):
-        return 0.0 if 40 <= code <= 61 else 0.5
+    def data_error_p(self, b, side, code, trim, dskw=None):
+        sh = 0 if dskw is None else (32 - dskw) // 4
+        return 0.0 if 40 + sh <= code <= 61 + sh else 0.5
 
-    def pd_p_plus(self, b, code, cal):
+    def pd_p_plus(self, b, code, cal, dskw=None):
         return 0.1 if cal <= 6 else (0.6 if cal == 7 else 0.95)
 
 
@@ -43,6 +45,15 @@ def test_scan_centre_known():
     assert tt.scan_centres(Eye(), [16] * 32, range(5)) == [50] * 5   # 40 + (22 - 1) // 2
     p = tt.scan_pass_p(Eye(), [16] * 32, 16)
     assert p[40] == 1.0 and p[39] < 1e-30
+
+
+def test_scan_with_deskew_known():
+    # bit 3's eye 2 codes later (deskew 24): the common eye 42..61, centre 51
+    dk = [32] * 16
+    dk[3] = 24
+    assert tt.scan_centres(Eye(), [16] * 32, range(3), dskw=dk) == [51] * 3
+    dk[5] = 40                                                         # bit 5's 2 earlier: 42..59
+    assert tt.scan_centres(Eye(), [16] * 32, range(3), dskw=dk) == [50] * 3
 
 
 def test_cal_known():
@@ -57,3 +68,7 @@ def test_bad_inputs_fail():
         tt.scan_pass_p(Eye(), [16] * 32, 0)
     with pytest.raises(ValueError):
         tt.cal_codes(Eye(), 128, range(1))
+    with pytest.raises(ValueError):
+        tt.scan_pass_p(Eye(), [16] * 32, 16, dskw=[32] * 15)
+    with pytest.raises(ValueError):
+        tt.cal_codes(Eye(), 50, range(1), dskw=[64] + [32] * 15)

@@ -16,11 +16,21 @@ CTRL, STATUS, CYCLES, TRACK_THR, RECENTRE, SETTLE, SCAN_WIN = 0x00, 0x01, 0x02, 
 TO_TRIM, TO_SCAN, TO_CAL, TO_TRACK, DLINE, EYE, TRIM_FAIL, CAL_FAIL, ACC = \
     0x07, 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x0D, 0x0E, 0x0F
 TRIM0, CAL0, ERR, CAL_VOTES, LOCK, VERIFY, TO_VERIFY = 0x10, 0x30, 0x40, 0x41, 0x42, 0x43, 0x44
+TO_DSKW, DSKW_FAIL, DSKW0 = 0x45, 0x46, 0x50
 # CTRL bits, RECENTRE's bit and ERR bits (rtl/catrak_regs.sv)
 START, TRACK_EN, RETRAIN, ABORT = 1, 2, 4, 8
 RECENTRE_GO = 1             # RECENTRE (0x04) bit 0: re-centre the word crossing
 ERR_START_BUSY, ERR_PINNED, ERR_ABORTED, ERR_WRITE_BUSY, ERR_CROSSING = 1, 2, 4, 8, 16
-STEPS = ("trim", "scan", "cal", "track", "verify")
+# the steps in their order, and each one's result field in STATUS (its low bit)
+STEPS = ("trim", "scan", "dskw", "cal", "track", "verify")
+STEP_BIT = {"trim": 8, "scan": 10, "cal": 12, "track": 14, "verify": 16, "dskw": 18}
+ALL_PASS = {k: "pass" for k in STEPS}
+
+
+def step_results(st):
+    """The steps' results from a STATUS word."""
+    return {k: RESULT[(st >> STEP_BIT[k]) & 3] for k in STEPS}
+
 RESULT = {0: "not run", 1: "pass", 2: "fail", 3: "timeout"}
 
 
@@ -65,8 +75,9 @@ class Env:
             cal = unpack(int(d.cal.value), 4, 16)
             dl = int(d.dline.value)
             zin = int(d.zero_in.value)
+            dsk = unpack(int(d.dskw_code.value), 6, 16) if hasattr(d, "dskw_code") else None
             t_us = self.cycle * CYCLE_US
-            w, up = self.plant.step(trim, dl, cal, zin, t_us)
+            w, up = self.plant.step(trim, dl, cal, zin, t_us, dsk)
             d.rx_word.value = w
             d.rx_up.value = up
             d.rx_valid.value = 1 if self.plant.valid else 0
@@ -112,7 +123,7 @@ class Env:
             await self.write(SCAN_WIN, win)
         for k, v in (timeouts or {}).items():
             await self.write({"trim": TO_TRIM, "scan": TO_SCAN, "cal": TO_CAL, "track": TO_TRACK,
-                              "verify": TO_VERIFY}[k], v)
+                              "verify": TO_VERIFY, "dskw": TO_DSKW}[k], v)
 
     async def train(self, max_cycles):
         """Start training and wait for done (at most max_cycles). Returns the results dict;
@@ -130,6 +141,9 @@ class Env:
                 raise AssertionError(f"training did not finish within {max_cycles} cycles (hang)")
         r = await self.results()
         r["wall_cycles"] = self.cycle - c0
+        # the trained deskew codes in force in the model from now on (its references and twins
+        # read them where a call names no code; the plant drives the port's codes itself)
+        self.s.dskw_codes = list(r["dskw"])
         return r
 
     async def results(self):
@@ -137,14 +151,16 @@ class Env:
         eye = await self.read(EYE)
         r = {"status_word": st, "busy": st & 1, "done": (st >> 1) & 1, "err_any": (st >> 2) & 1,
              "err": await self.read(ERR),
-             "steps": {k: RESULT[(st >> (8 + 2 * i)) & 3] for i, k in enumerate(STEPS)},
+             "steps": step_results(st),
              "cycles": await self.read(CYCLES), "dline": await self.read(DLINE),
              "eye_start": eye & 0x7F, "eye_whole": (eye >> 7) & 1, "eye_end": (eye >> 8) & 0x7F, "centre": (eye >> 16) & 0x7F,
              "eye_len": (eye >> 24) & 0xFF,
              "trim_fail": await self.read(TRIM_FAIL), "cal_fail": await self.read(CAL_FAIL),
+             "dskw_fail": await self.read(DSKW_FAIL),
              "cal_votes": await self.read(CAL_VOTES), "thr": await self.read(TRACK_THR)}
         r["trim"] = [await self.read(TRIM0 + s) for s in range(32)]
         r["cal"] = [await self.read(CAL0 + b) for b in range(16)]
+        r["dskw"] = [await self.read(DSKW0 + b) for b in range(16)]
         return r
 
     async def run_cycles(self, n):
@@ -157,13 +173,15 @@ def ref_trim(slc, b, side):
     return min(range(32), key=lambda k: abs(slc.sampler_p1(b, side, k) - 0.5))
 
 
-def ref_eye(slc, trims, pe_max=1e-3):
-    """The model's common eye with the given trims: the longest run of codes where every
-    sampler's error probability is below pe_max, a run cut by code 0 or 127 only when no whole
-    run exists; returns (start, end, centre) or None."""
+def ref_eye(slc, trims, pe_max=1e-3, dskw=None):
+    """The model's common eye with the given trims (and deskew codes, None: the Slice's codes in
+    force, dskw_codes): the
+    longest run of codes where every sampler's error probability is below pe_max, a run cut by
+    code 0 or 127 only when no whole run exists; returns (start, end, centre) or None."""
+    dskw = [None] * 16 if dskw is None else dskw
     ok = []
     for c in range(128):
-        ok.append(all(slc.data_error_p(b, sd, c, trims[2 * b + sd]) < pe_max
+        ok.append(all(slc.data_error_p(b, sd, c, trims[2 * b + sd], dskw=dskw[b]) < pe_max
                       for b in range(16) for sd in (0, 1)))
     best, best_key, run = None, None, None
     for c in range(129):
@@ -180,7 +198,7 @@ def ref_eye(slc, trims, pe_max=1e-3):
     return best[0], best[1], (best[0] + best[1]) // 2
 
 
-def ref_cal(slc, b, code):
+def ref_cal(slc, b, code, dskw=None):
     """The model's best cal at delay code `code`: of the two codes around a rising crossing of the
     + share (p(k) < 0.5 <= p(k + 1): a higher cal gives more + votes, as rx_pcpd's cal table
     does), the one whose share is nearest 0.5; with no such crossing, 15 when every share is
@@ -188,7 +206,7 @@ def ref_cal(slc, b, code):
     at the ss fit of the whole run of 3ffe42a, seed 3, bit 8's share at the centre rises through
     0.5 between cal 4 and 5 and falls back through it at 15, the falling crossing being the one
     nearer 0.5; there the votes rise with the delay code, which the loop cannot lock on.)"""
-    p = [slc.pd_p_plus(b, code, k) for k in range(16)]
+    p = [slc.pd_p_plus(b, code, k, dskw=dskw) for k in range(16)]
     near = [k for c in range(15) if p[c] < 0.5 <= p[c + 1] for k in (c, c + 1)]
     if near:
         return min(near, key=lambda k: abs(p[k] - 0.5))

@@ -4,14 +4,16 @@ turned into words, detector decisions and votes with a fixed-seed numpy RNG.
 Each 750 MHz cycle, for each of the sixteen DQ bits b, the plant gives the logic the 16-bit word
 (word[2k] the even sampler's decision, word[2k+1] the odd one's, word[0] the oldest) and the
 detector's eight `up` bits (up[k] on the edge between word[2k] and word[2k+1]), from the codes the
-logic drove `latency` cycles before (the delay line, the demux and the word register):
+logic drove `latency` cycles before (the delay line, the demux and the word register; the codes
+are the trims, the delay line's, the cals, zero_in and each bit's read deskew code dskw_code,
+which moves that bit's samplers and detector alike through Slice.bit_offset_ps):
   zero_in high: each sampler decides 1 with Slice.sampler_p1(b, side, trim); up is a coin toss;
   zero_in low: the memory side sends PRBS7 (bit b from its own seed); each decision is wrong with
-    Slice.data_error_p(b, side, code, trim, t); where the sent even and odd bits differ the
-    detector votes +1 with Slice.pd_p_plus(b, code, cal, t) (up = o for +1, not o for -1, the
+    Slice.data_error_p(b, side, code, trim, t, dskw); where the sent even and odd bits differ the
+    detector votes +1 with Slice.pd_p_plus(b, code, cal, t, dskw) (up = o for +1, not o for -1, the
     project's vote convention, rtl/pd_vote8.sv); where they don't, up is a coin toss.
 Each bit's words start at a random bit of its stream (fixed seed): its own word boundary.
-Probabilities are cached by code and trim (and by t in steps of 0.01 us when a supply ramp is in
+Probabilities are cached by code, trim and deskew code (and by t in steps of 0.01 us when a supply ramp is in
 force). Nothing here reads the logic's insides: only its code outputs.
 """
 import numpy as np
@@ -20,6 +22,7 @@ from model.prbs import prbs7
 
 CYCLE_US = 1.0 / 750.0
 NB = 16
+DSKW_MID = 32               # the read deskew's reset and start code (rtl/dskw_search.sv)
 
 
 def stream_seed(b):
@@ -54,28 +57,30 @@ class Plant:
     def _tq(self, t_us):
         return round(t_us / 0.01) if self.ramp else 0
 
-    def _pe(self, b, side, code, trim, t_us):
+    def _pe(self, b, side, code, trim, t_us, dk=DSKW_MID):
         tq = self._tq(t_us)
-        k = ("pe", b, side, code, trim, tq)
+        k = ("pe", b, side, code, trim, tq, dk)
         if k not in self._c:
-            self._c[k] = self.s.data_error_p(b, side, code, trim, tq * 0.01 if self.ramp else 0.0)
+            self._c[k] = self.s.data_error_p(b, side, code, trim, tq * 0.01 if self.ramp else 0.0,
+                                             dskw=dk)
         return self._c[k]
 
-    def _pp(self, b, code, cal, t_us):
+    def _pp(self, b, code, cal, t_us, dk=DSKW_MID):
         tq = self._tq(t_us)
-        k = ("pp", b, code, cal, tq)
+        k = ("pp", b, code, cal, tq, dk)
         if k not in self._c:
-            self._c[k] = self.s.pd_p_plus(b, code, cal, tq * 0.01 if self.ramp else 0.0)
+            self._c[k] = self.s.pd_p_plus(b, code, cal, tq * 0.01 if self.ramp else 0.0, dskw=dk)
         return self._c[k]
 
-    def step(self, trim, dline, cal, zero_in, t_us):
+    def step(self, trim, dline, cal, zero_in, t_us, dskw=None):
         """Take this cycle's code outputs (trim: 32 ints indexed 2 b + side; dline; cal: 16 ints;
-        zero_in) and return (word int of 256 bits, up int of 128 bits) for this cycle, made from
-        the codes of `latency` cycles before."""
-        self.hist.append((tuple(trim), int(dline), tuple(cal), bool(zero_in)))
+        zero_in; dskw: 16 ints, None for every bit at 32) and return (word int of 256 bits, up int
+        of 128 bits) for this cycle, made from the codes of `latency` cycles before."""
+        dskw = (DSKW_MID,) * NB if dskw is None else tuple(int(v) for v in dskw)
+        self.hist.append((tuple(trim), int(dline), tuple(cal), bool(zero_in), dskw))
         if len(self.hist) > self.latency + 1:
             self.hist.pop(0)
-        trim, code, cal, zin = self.hist[0]
+        trim, code, cal, zin, dsk = self.hist[0]
         rng = self.rng
         wbits = np.zeros((NB, 16), dtype=np.uint8)
         ubits = np.zeros((NB, 8), dtype=np.uint8)
@@ -90,9 +95,9 @@ class Plant:
                 ro = (u[b, 1] < self._p1(b, 1, trim[2 * b + 1])).astype(np.uint8)
                 up = (u[b, 2] < 0.5).astype(np.uint8)
             else:
-                re = e ^ (u[b, 0] < self._pe(b, 0, code, trim[2 * b], t_us)).astype(np.uint8)
-                ro = o ^ (u[b, 1] < self._pe(b, 1, code, trim[2 * b + 1], t_us)).astype(np.uint8)
-                plus = u[b, 2] < self._pp(b, code, cal[b], t_us)
+                re = e ^ (u[b, 0] < self._pe(b, 0, code, trim[2 * b], t_us, dsk[b])).astype(np.uint8)
+                ro = o ^ (u[b, 1] < self._pe(b, 1, code, trim[2 * b + 1], t_us, dsk[b])).astype(np.uint8)
+                plus = u[b, 2] < self._pp(b, code, cal[b], t_us, dsk[b])
                 coin = (u[b, 3] < 0.5).astype(np.uint8)
                 up = np.where(e != o, np.where(plus, o, 1 - o), coin).astype(np.uint8)
             wbits[b, 0::2] = re

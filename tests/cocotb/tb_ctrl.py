@@ -26,12 +26,13 @@ from cocotb.triggers import FallingEdge, RisingEdge
 from tb_logic import make_slice, save, PLANT_SEED
 from logic_env import (Env, CTRL, STATUS, DLINE, TRACK_THR, ERR, TRIM0, CAL0, VERIFY, START,
                        TRACK_EN, RETRAIN, ABORT, RECENTRE, RECENTRE_GO, ERR_START_BUSY, ERR_PINNED,
-                       ERR_ABORTED, ERR_WRITE_BUSY, ERR_CROSSING)
+                       ERR_ABORTED, ERR_WRITE_BUSY, ERR_CROSSING, DSKW0, STEPS, ALL_PASS as
+                       LOGIC_ALL_PASS, step_results)
 from plant import unpack
 
-TIMEOUTS = {"trim": 2048, "scan": 16384, "cal": 1024, "track": 3000, "verify": 4096}
-MAX_CYCLES = sum(TIMEOUTS.values()) + 64
-ALL_PASS = {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass", "verify": "pass"}
+TIMEOUTS = {"trim": 2048, "scan": 16384, "dskw": 1024, "cal": 1024, "track": 3000, "verify": 4096}
+MAX_CYCLES = sum(TIMEOUTS.values()) + TIMEOUTS["scan"] + 64   # the scan runs twice
+ALL_PASS = dict(LOGIC_ALL_PASS)
 
 
 async def env_up(dut):
@@ -60,7 +61,7 @@ async def track_pinned_is_no_lock(dut):
     env, slc = await env_up(dut)
     await env.write(CTRL, START)
     await until_track_on(env, MAX_CYCLES)
-    env.plant._pp = lambda b, code, cal, t: 1.0
+    env.plant._pp = lambda b, code, cal, t, dk=32: 1.0
     n = 0
     while not int(dut.done.value):
         await env.run_cycles(1)
@@ -83,7 +84,7 @@ async def track_band_is_checked(dut):
     await env.write(CTRL, START)
     await until_track_on(env, MAX_CYCLES)
     c0 = env.cycle
-    env.plant._pp = lambda b, code, cal, t: 1.0 if ((env.cycle - c0) // 48) % 2 == 0 else 0.0
+    env.plant._pp = lambda b, code, cal, t, dk=32: 1.0 if ((env.cycle - c0) // 48) % 2 == 0 else 0.0
     codes = []
     while not int(dut.done.value):
         await env.run_cycles(1)
@@ -104,7 +105,7 @@ async def verify_sees_errors(dut):
     env, slc = await env_up(dut)
     await env.write(CTRL, START)
     await until_track_on(env, MAX_CYCLES)
-    env.plant._pe = lambda b, side, code, trim, t: 1e-3
+    env.plant._pe = lambda b, side, code, trim, t, dk=32: 1e-3
     n = 0
     while not int(dut.done.value):
         await env.run_cycles(1)
@@ -187,7 +188,7 @@ async def control_errors(dut):
     assert st1 & 4, "STATUS bit 2 (an error is set) is low"
     assert t5b == t5, f"trim 5 changed from {t5} to {t5b} by a write while busy"
     assert m <= 4, f"abort took {m} cycles"
-    assert r["steps"] == {"trim": "pass", "scan": "not run", "cal": "not run", "track": "not run",
+    assert r["steps"] == {"trim": "pass", "scan": "not run", "dskw": "not run", "cal": "not run", "track": "not run",
                           "verify": "not run"}, r["steps"]
     assert r["err"] == ERR_START_BUSY | ERR_WRITE_BUSY | ERR_ABORTED, f"ERR {r['err']:#x}"
     assert e2 == ERR_WRITE_BUSY | ERR_ABORTED, f"ERR {e2:#x} after writing 1 to bit 0"
@@ -243,7 +244,7 @@ async def dline_write_wins(dut):
     there. Then the code runs to 127: the pinned flag (ERR bit 1) must be clear before and set
     after."""
     env, slc = await env_up(dut)
-    env.plant._pp = lambda b, code, cal, t: 1.0
+    env.plant._pp = lambda b, code, cal, t, dk=32: 1.0
     await env.write(DLINE, 10)
     await env.write(TRACK_THR, 1)
     await env.write(CTRL, TRACK_EN)
@@ -409,12 +410,7 @@ async def bus_cycles(env, ops):
     d.bus_we.value = 0
 
 
-def step_results(st):
-    return {k: RESULT_NAMES[(st >> (8 + 2 * i)) & 3] for i, k in enumerate(STEP_NAMES)}
-
-
-STEP_NAMES = ("trim", "scan", "cal", "track", "verify")
-RESULT_NAMES = {0: "not run", 1: "pass", 2: "fail", 3: "timeout"}
+STEP_NAMES = STEPS          # in the training's order (logic_env: trim, scan, dskw, cal, ...)
 
 
 async def wait_step(env, name, limit=MAX_CYCLES):
@@ -566,7 +562,7 @@ async def abort_right_after_start(dut):
             await env.write(CTRL, ABORT)
             await wait_done(env, 16)
             continue
-        if (st >> 8) & 0x3FF:
+        if (st >> 8) & 0xFFF:
             bad.append(f"{tag}: STATUS {st:#x} has a step result")
         if e != ERR_ABORTED:
             bad.append(f"{tag}: ERR {e:#x}, expected {ERR_ABORTED:#x}")
@@ -833,8 +829,8 @@ async def recentre_once_before_verify(dut):
 
 @cocotb.test()
 async def code_writes_every_state(dut):
-    """A write of each code register (TRIM[s], CAL[i], DLINE; another s and i each time) in
-    every state: idle, the cycle after an accepted START, each of the five steps, done. While
+    """A write of each code register (TRIM[s], CAL[i], DLINE, DSKW[i]; another s and i each time)
+    in every state: idle, the cycle after an accepted START, each of the six steps, done. While
     busy (the START's next cycle on) each is refused: the port does not take the written code
     and ERR reads exactly bit 3; while not busy each is taken (port and read-back) and ERR
     stays 0."""
@@ -844,7 +840,7 @@ async def code_writes_every_state(dut):
 
     async def three(state, busy, with_start=False):
         nonlocal bad
-        for reg in ("trim", "cal", "dline"):
+        for reg in ("trim", "cal", "dline", "dskw"):
             k[0] += 1
             if reg == "trim":
                 s = (7 * k[0]) % 32
@@ -852,6 +848,9 @@ async def code_writes_every_state(dut):
             elif reg == "cal":
                 i = (5 * k[0]) % 16
                 addr, port, width, idx, mod = CAL0 + i, dut.cal, 4, i, 16
+            elif reg == "dskw":
+                i = (3 * k[0]) % 16
+                addr, port, width, idx, mod = DSKW0 + i, dut.dskw_code, 6, i, 64
             else:
                 addr, port, width, idx, mod = DLINE, dut.dline, 7, 0, 128
             if not with_start:

@@ -70,8 +70,8 @@ class StalePlant(Plant):
         self.dut = dut
         self.spoilt = {"trim": 0, "scan": 0, "cal": 0}
 
-    def step(self, trim, dline, cal, zero_in, t_us):
-        word, up = super().step(trim, dline, cal, zero_in, t_us)
+    def step(self, trim, dline, cal, zero_in, t_us, dskw=None):
+        word, up = super().step(trim, dline, cal, zero_in, t_us, dskw)
         old, now = self.hist[0], self.hist[-1]
         if len(self.hist) == self.latency + 1 and old != now and not int(self.dut.track_on.value):
             if now[3]:
@@ -178,7 +178,7 @@ async def settle_holds_at_need(dut):
     r = await env.train(MAX_CYCLES)
     save("settle_holds_at_need", dict(r, spoilt=env.plant.spoilt))
     dut._log.info("SETTLE %d: steps %s spoilt %s", SETTLE_NEED, r["steps"], env.plant.spoilt)
-    assert r["steps"] == {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass",
+    assert r["steps"] == {"trim": "pass", "scan": "pass", "dskw": "pass", "cal": "pass", "track": "pass",
                           "verify": "pass"}, r["steps"]
     assert all(n > 0 for n in env.plant.spoilt.values()), env.plant.spoilt
 

@@ -19,8 +19,8 @@ FIT = os.environ.get("LOGIC_FIT", "")
 SLICE_SEED = int(os.environ.get("LOGIC_SLICE_SEED", "1"))
 PLANT_SEED = int(os.environ.get("LOGIC_PLANT_SEED", "1"))
 OUT = os.environ.get("LOGIC_OUT", ".")
-TIMEOUTS = {"trim": 2048, "scan": 16384, "cal": 1024, "track": 4096, "verify": 4096}
-MAX_CYCLES = sum(TIMEOUTS.values()) + 64
+TIMEOUTS = {"trim": 2048, "scan": 16384, "dskw": 1024, "cal": 1024, "track": 4096, "verify": 4096}
+MAX_CYCLES = sum(TIMEOUTS.values()) + TIMEOUTS["scan"] + 64   # the scan runs twice
 
 
 def make_slice():
@@ -57,17 +57,17 @@ def codes_against_model(slc, r):
     the 16 cals within 1 code and the eye's centre within 1 code (the tolerances train_normal
     states). Returns (list of what is off, the model's eye)."""
     bad = []
-    if r["steps"] != {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass", "verify": "pass"}:
+    if r["steps"] != {"trim": "pass", "scan": "pass", "dskw": "pass", "cal": "pass", "track": "pass", "verify": "pass"}:
         bad.append(f"steps {r['steps']}")
     for s in range(32):
         ref = ref_trim(slc, s // 2, s % 2)
         if abs(r["trim"][s] - ref) > 1:
             bad.append(f"trim[{s}] {r['trim'][s]} vs model {ref}")
-    eye = ref_eye(slc, r["trim"])
+    eye = ref_eye(slc, r["trim"], dskw=r["dskw"])
     if eye is None or abs(r["centre"] - eye[2]) > 1:
         bad.append(f"centre {r['centre']} vs model eye {eye}")
     for b in range(16):
-        ref = ref_cal(slc, b, r["centre"])
+        ref = ref_cal(slc, b, r["centre"], dskw=r["dskw"][b])
         if abs(r["cal"][b] - ref) > 1:
             bad.append(f"cal[{b}] {r['cal'][b]} vs model {ref}")
     return bad, eye
@@ -75,19 +75,27 @@ def codes_against_model(slc, r):
 
 @cocotb.test()
 async def train_normal(dut):
-    """At the fit as it is, training ends with all four steps passing within its time-outs; each
+    """At the fit as it is, training ends with all six steps passing within its time-outs; each
     trim within 1 of the model's best, the delay code within 1 of the centre of the model's common
     eye, each cal within 1 of the model's best at the trained code (the cal whose + share is
     nearest 0.5), no bit flagged.
 
     The centre's and the cal's tolerances are the spread of the steps' own Python twins
     (tests/cocotb/train_twins.py: the logic's rules on the plant's own noise) on this plant at
-    the synthetic typical fit, slice seed 1, with the trims and centre the logic found (run by
-    hand, not by the bench): the scan's twin over 1000 seeds put the centre at 66 (212), 67 (783)
-    and 68 (5) against the model's 67, so 1 and no less; the calibration's twin at code 67 over
-    300 seeds was off the model's best by 1 in 605 of the 4800 bit results (every bit at least
-    once) and by 2 once (bit 7, whose + share is 0.447 at 14 and 0.516 at 15), so 1: no bit can be
-    held to 0."""
+    the synthetic typical fit, slice seed 1, with the trims, deskew codes and centre the logic
+    found (run by hand, not by the bench). Before the deskew step existed (every bit at 32): the
+    scan's twin over 1000 seeds put the centre at 66 (212), 67 (783) and 68 (5) against the
+    model's 67, so 1 and no less; the calibration's twin at code 67 over 300 seeds was off the
+    model's best by 1 in 605 of the 4800 bit results (every bit at least once) and by 2 once (bit
+    7, whose + share is 0.447 at 14 and 0.516 at 15), so 1: no bit can be held to 0. With the
+    deskew (the second scan's eye, the codes 28 24 26 28 28 38 26 24 27 28 24 24 27 27 26 28 of a
+    training of this tree): the scan's twin over 1000 seeds gave 66 (2), 67 (775), 68 (222) and 69
+    (1) against the model's 67 (3 in 1000 beyond 1); the calibration's twin at 68 over 300 seeds
+    was off by 1 in 905 of 4800 and never by 2.
+
+    The deskew: the sixteen bits' sampling points against their own eye centres (the model's
+    phase_ps at the trained centre) must spread less than half as much with the trained DSKW
+    codes as with every code at 32, no bit flagged out of range.
     fit, slc = make_slice()
     env, r = await trained(dut, slc, fit)
     save("train_normal", r)
@@ -96,6 +104,18 @@ async def train_normal(dut):
         bad.append("dline is not the centre")
     if r["cal_fail"]:
         bad.append(f"cal_fail {r['cal_fail']:#06x}")
+    # the deskew: the sixteen bits' sampling points against their own eye centres (the model's
+    # phase) at the trained centre spread less than half as much with the trained DSKW codes as
+    # with every code at 32 (7.2 ps against 1.6 ps at this fit and seed in a run by hand; a
+    # deskew of the wrong sign doubles the spread instead)
+    ph32 = [slc.phase_ps(b, r["centre"], dskw=32) for b in range(16)]
+    phd = [slc.phase_ps(b, r["centre"], dskw=r["dskw"][b]) for b in range(16)]
+    sp32, spd = max(ph32) - min(ph32), max(phd) - min(phd)
+    if r["dskw_fail"] or not spd < sp32 / 2:
+        bad.append(f"deskew: DSKW_FAIL {r['dskw_fail']:#x}, spread {spd:.2f} ps with the codes "
+                   f"{r['dskw']}, {sp32:.2f} ps at 32")
+    save("train_normal_deskew", {"spread_ps_at_32": sp32, "spread_ps_trained": spd,
+                                 "phase_ps_at_32": ph32, "phase_ps_trained": phd})
     dut._log.info("steps %s cycles %d centre %d eye %s model eye %s", r["steps"], r["cycles"],
                   r["centre"], (r["eye_start"], r["eye_end"]), eye)
     assert not bad, "; ".join(bad)
@@ -112,7 +132,7 @@ async def cal_cannot_succeed(dut):
     slc.pd_off_ps[5] += 25.0
     env, r = await trained(dut, slc, fit)
     save("cal_cannot_succeed", r)
-    assert r["steps"] == {"trim": "pass", "scan": "pass", "cal": "fail", "track": "not run", "verify": "not run"}, r["steps"]
+    assert r["steps"] == {"trim": "pass", "scan": "pass", "dskw": "pass", "cal": "fail", "track": "not run", "verify": "not run"}, r["steps"]
     assert r["cal_fail"] == 1 << 5, f"cal_fail {r['cal_fail']:#06x}, bit 5 alone expected"
     ref5 = ref_cal(slc, 5, r["centre"])
     assert ref5 in (0, 15) and r["cal"][5] == ref5, f"bit 5 cal {r['cal'][5]}, model's end {ref5}"
@@ -137,7 +157,7 @@ async def trim_out_of_range(dut):
     for s in range(32):
         _, fail = sar(lambda k: int(round(64 * slc.sampler_p1(s // 2, s % 2, k))))
         ref |= int(fail) << s
-    assert r["steps"] == {"trim": "fail", "scan": "not run", "cal": "not run", "track": "not run", "verify": "not run"}, r["steps"]
+    assert r["steps"] == {"trim": "fail", "scan": "not run", "dskw": "not run", "cal": "not run", "track": "not run", "verify": "not run"}, r["steps"]
     assert r["trim_fail"] == ref == (1 << 7), f"trim_fail {r['trim_fail']:#x}, Python {ref:#x}"
 
 
@@ -166,7 +186,7 @@ async def timeout_fires(dut):
         assert m <= to["scan"] + 8, "scan step did not time out (hang)"
     r = await env.results()
     save("timeout_fires", r)
-    assert r["steps"] == {"trim": "pass", "scan": "timeout", "cal": "not run", "track": "not run", "verify": "not run"}, r["steps"]
+    assert r["steps"] == {"trim": "pass", "scan": "timeout", "dskw": "not run", "cal": "not run", "track": "not run", "verify": "not run"}, r["steps"]
     assert abs(m - to["scan"]) <= 8, f"finished {m} cycles after trim, time-out {to['scan']}"
 
 
@@ -255,7 +275,7 @@ async def trim_timeout(dut):
         assert m <= TIMEOUTS["trim"] + 8, "trim step did not time out (hang)"
     r = await env.results()
     save("trim_timeout", r)
-    assert r["steps"] == {"trim": "timeout", "scan": "not run", "cal": "not run", "track": "not run", "verify": "not run"}, r["steps"]
+    assert r["steps"] == {"trim": "timeout", "scan": "not run", "dskw": "not run", "cal": "not run", "track": "not run", "verify": "not run"}, r["steps"]
     assert abs(r["cycles"] - TIMEOUTS["trim"]) <= 2, f"cycles {r['cycles']}, time-out {TIMEOUTS['trim']}"
 
 
@@ -270,4 +290,4 @@ async def cal_timeout(dut):
     await env.configure(timeouts=dict(TIMEOUTS, cal=100))
     r = await env.train(MAX_CYCLES)
     save("cal_timeout", r)
-    assert r["steps"] == {"trim": "pass", "scan": "pass", "cal": "timeout", "track": "not run", "verify": "not run"}, r["steps"]
+    assert r["steps"] == {"trim": "pass", "scan": "pass", "dskw": "pass", "cal": "timeout", "track": "not run", "verify": "not run"}, r["steps"]

@@ -143,7 +143,7 @@ async def no_unknown_after_reset(dut):
     if TOP == "catrak_logic":
         # the crossing's re-centre request must be a known 0 (no pulse) from reset
         recentre = str(dut.rx_recentre.value)
-        for a in range(0x50):
+        for a in range(0x60):          # up to the DSKW registers (0x50..0x5F)
             await FallingEdge(dut.clk)
             dut.bus_en.value = 1
             dut.bus_addr.value = a
@@ -152,7 +152,7 @@ async def no_unknown_after_reset(dut):
             n, w = unknown_bits(dut, ["bus_rdata"], tag=f"@{a:#x}")
             total += n
             where += ["read: " + x for x in w]
-        checked += 0x50
+        checked += 0x60
     os.makedirs(OUT, exist_ok=True)
     with open(os.path.join(OUT, f"reset_{TOP}.json"), "w") as f:
         names = sorted({w.split(": ", 1)[1].split("=")[0] for w in where})

@@ -12,7 +12,7 @@ import cocotb
 from model.slice import Slice
 from logic_env import Env, load_fit
 
-TIMEOUTS = {"trim": 2048, "scan": 16384, "cal": 1024, "track": 4096, "verify": 4096}
+TIMEOUTS = {"trim": 2048, "scan": 16384, "dskw": 1024, "cal": 1024, "track": 4096, "verify": 4096}
 
 
 @cocotb.test()
@@ -28,7 +28,7 @@ async def train_on_fit(dut):
     env = Env(dut, slc, plant_seed=seed, log_every=every)
     await env.start()
     await env.configure(timeouts=TIMEOUTS)
-    r = await env.train(sum(TIMEOUTS.values()) + 64)
+    r = await env.train(sum(TIMEOUTS.values()) + TIMEOUTS["scan"] + 64)   # two scans
     end_cycle = env.cycle
     if track_us > 0:
         await env.run_cycles(int(round(track_us * 750)))

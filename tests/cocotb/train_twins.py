@@ -4,14 +4,16 @@ the logic's rules lands when its counts are drawn as the plant draws them. The l
 one such draw, so its distance from the exact best can be held to the twins' largest distance
 over many seeds and no looser.
 
-scan_centres(slc, trims, seeds, win)  the eye scan (rtl/eye_scan.sv, rtl/train_seq.sv): at each
+scan_centres(slc, trims, seeds, win, dskw)  the eye scan (rtl/eye_scan.sv, rtl/train_seq.sv): at each
     code 0..127 the sixteen bits' WIN checked words; a word fails its PRBS check when any of its
     16 bits or the 7 before it (the previous word's, at the same code after the settle) is wrong,
     each decision wrong with Slice.data_error_p as in the plant, so a code passes with
     prod over bits and sides (1 - pe)^n, n = 8 WIN + 3 (even) or + 4 (odd). Best run: a whole
     one (failing codes on both sides) before a cut one, then the longer, the first of equal
     ones; centre = start + (len - 1) // 2. Returns the centres (None for no eye), one a seed.
-cal_codes(slc, code, seeds, nvotes)  the calibration by search (rtl/catrak_cal.sv's rules) of each
+    dskw: the sixteen bits' read deskew codes (None: the Slice's codes in force, as after a
+    training's deskew step: the scan the centre comes from is the one after it).
+cal_codes(slc, code, seeds, nvotes, dskw)  the calibration by search (rtl/catrak_cal.sv's rules) of each
     bit at delay code `code`: trials 8, 4, 2, 1 kept iff the vote sum < 0, then A at c and B at
     n = c + 1 (14 at 15), n taken iff A points to it and |B| < |A|. A count takes whole cycles
     until NVOTES qualified decisions: a cycle's qualified pairs are the bit's PRBS7 stream's
@@ -25,16 +27,25 @@ from model.prbs import prbs7
 NB = 16
 
 
-def scan_pass_p(slc, trims, win):
+def _dskw(dskw):
+    if dskw is None:
+        return [None] * NB
+    if len(dskw) != NB or not all(0 <= int(v) <= 63 for v in dskw):
+        raise ValueError(f"deskew codes {dskw}: 16 codes 0..63 needed")
+    return [int(v) for v in dskw]
+
+
+def scan_pass_p(slc, trims, win, dskw=None):
     """Probability that each code 0..127 passes the scan (no failed check in any bit)."""
     if len(trims) != 2 * NB or int(win) < 1:
         raise ValueError(f"{len(trims)} trims (32 needed), WIN {win}")
+    dk = _dskw(dskw)
     out = np.empty(128)
     for c in range(128):
         logp = 0.0
         for b in range(NB):
             for side, extra in ((0, 3), (1, 4)):
-                pe = slc.data_error_p(b, side, c, trims[2 * b + side])
+                pe = slc.data_error_p(b, side, c, trims[2 * b + side], dskw=dk[b])
                 logp += (8 * win + extra) * np.log1p(-min(pe, 1 - 1e-15))
         out[c] = np.exp(logp)
     return out
@@ -55,8 +66,8 @@ def best_run(ok):
     return best
 
 
-def scan_centres(slc, trims, seeds, win=16):
-    p = scan_pass_p(slc, trims, win)
+def scan_centres(slc, trims, seeds, win=16, dskw=None):
+    p = scan_pass_p(slc, trims, win, dskw)
     out = []
     for s in seeds:
         rng = np.random.default_rng([int(s), 0x5CA])
@@ -65,11 +76,12 @@ def scan_centres(slc, trims, seeds, win=16):
     return out
 
 
-def cal_codes(slc, code, seeds, nvotes=256):
+def cal_codes(slc, code, seeds, nvotes=256, dskw=None):
     if not 0 <= int(code) <= 127:
         raise ValueError(f"delay code {code} outside 0..127")
+    dk = _dskw(dskw)
     streams = [np.tile(prbs7(127, (37 * b + 11) % 127 + 1), 2) for b in range(NB)]
-    pp = np.array([[slc.pd_p_plus(b, code, k) for k in range(16)] for b in range(NB)])
+    pp = np.array([[slc.pd_p_plus(b, code, k, dskw=dk[b]) for k in range(16)] for b in range(NB)])
     res = np.empty((len(seeds), NB), int)
     for i, s in enumerate(seeds):
         rng = np.random.default_rng([int(s), 0xCA1])

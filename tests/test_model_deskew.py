@@ -148,3 +148,15 @@ def test_lane_bit_on_another_tap():
     assert s.bit_offset_ps(0) == 0.0
     assert s.bit_offset_ps(3) == pytest.approx(-2.7)
     assert s.bit_offset_ps(5) == pytest.approx(1.3)
+
+
+def test_the_model_bench_prints_the_deskew_figures():
+    from catrak.model_bench import evaluate
+    arr = [0.0, 3.0, -4.0, 1.0, -2.0, 5.0, 0.5, -1.5, 2.5, -3.5, 4.0, -0.5, 1.5, -5.0, 2.0, -1.0]
+    out, _ = evaluate(_fit(arr, skew=assumed.dq_skew_ps()))
+    assert out["bits_from_fit"] == 1
+    assert out["arrival_spread_ps"] == pytest.approx(10.0)
+    assert 0.0 <= out["dskw_residual_ps"] < 1.5 and out["dskw_out_of_range"] == 0
+    assert 0.0 < out["timing_margin_worst_ui"] <= out["timing_margin_ui"]
+    assert out["timing_margin_ui"] - out["timing_margin_worst_ui"] == pytest.approx(
+        2 * out["dskw_residual_ps"] / 83.333, abs=1e-3)

@@ -1,0 +1,56 @@
+# The sixteen bits on one strobe: the per-bit fit, the model's deskew and the sixteen-bit bench
+
+What was added, what it costs and what its runs gave. Commands: `python3 -m catrak.strobe16
+--corner C [--wirescale 2]` (bench), `python3 -m catrak.characterise --parts bits16` (the part
+alone), `python3 -m catrak.model_bench --fit FIT` (model only).
+
+## The fit's per-bit section (characterise part bits16)
+
+- `bit_arrival_ps` (16, by tap): each bit's cki rising arrival less the lane's bit's, from the
+  sixteen-bit deck (bench/tb_strobe16.sp: rx_dline-shaped edges -> rx_dqs_spine -> sixteen rx_dskw
+  at code 32 -> sixteen dqs_dist with dqs_dist's design loads 3.5 / 2 fF).
+- `dskw_delay_ps` (64): the deskew's delay by code from one rx_dskw + dqs_dist stepped through its
+  64 codes, two strobe periods a code (bench/tb_strobe16_dskw.sp).
+- `dq_skew_ps` (16, by tap): model.assumed's stated set (an allocation within +-1.5 ps, 0 on the
+  lane's tap), and `lane_bit`: the tap bench/rx_dqs_path.sp puts the lane's bit on (3).
+- Both decks time the i phase only: rx_dskw and dqs_dist are each two copies of one circuit that
+  share the supplies and (rx_dskw) the static code lines; catrak.strobe16.phase_cell cuts each to
+  its i phase (rx_dskw 105 of 198 devices, dqs_dist 17 of 34). At tt against the whole cells: the
+  sixteen arrivals within 0.0001 ps (lane's absolute 0.0007 ps), 6.97 M device-iterations against
+  13.6 M; the table within 0.049 ps (codes 35 to 40, elsewhere 0.01 ps), 8.88 M against 19.0 M.
+- The sixteen-bit deck starts from 0 V (uic) and is read from 433 to 950 ps: read from 600 ps to
+  1.1 ns instead, every arrival moved by less than 0.0002 ps at tt (stand-in cells).
+- Cost at tt: about 15.9 M device-iterations, against the characterisation's 85 M today.
+
+## The model (model/slice.py, model/deskew.py, catrak/model_bench.py)
+
+Bit k samples at the common delay-line instant + bit_offset_ps(k) = arrival_k + dskw[code_k] -
+dskw[32] - dq_skew_k (Slice.bit_offset_ps; with the fit's section the drawn DQ skew is still drawn,
+so that the other draws stay, and not used). The Slice's bit 0 is the lane's bit on the fit's
+lane_bit tap (tap_of_bit swaps it with bit lane_bit). Without the section the Slice is as before
+(drawn skew, a stated table of 0.5 ps a code, bit_offset_ps exactly 0 at code 32). The model
+bench runs the step's twin (model.deskew.train_dskw: the common scan at code 32, each bit's largest
+passing code at the scan's last code and smallest at its first, their mean) on a Slice of its own
+and prints dskw_residual_ps, arrival_spread_ps and timing_margin_worst_ui (the lane bit's 1e-12
+opening less twice its placement plus the worst |residual|).
+
+On the reference tt fit (/work/ref/char_tt) with the section of the cells at tt: timing_margin_ui
+0.6038 (unchanged), dskw_residual_ps 0.186 (bit 4), arrival_spread_ps 0.384,
+timing_margin_worst_ui 0.5994. With the stand-in spine of the first runs (8.04 ps spread) the
+model's own training code moved (start_code 65 -> 66) and timing_margin_ui fell to 0.548.
+
+## Trained codes (catrak.train with the deskew step of the logic)
+
+| fit | dline | cal (bit 0) | trims | bit 0's dskw |
+|---|---|---|---|---|
+| released (a079c96) | 64 | 7 | 15 / 15 | - |
+| /work/ref/char_tt, no per-bit section | 65 | 7 | 15 / 15 | 28 |
+| /work/ref/char_tt with the cells' section at tt | 63 | 6 | 15 / 15 | 30 |
+
+## The bench (catrak/strobe16.py)
+
+The training's fit is tests/cases/fit_synthetic_C.json (ss's for ss with doubled wires) with this
+bench's bit_arrival_ps, dskw_delay_ps and model.assumed's dq_skew_ps put in: the per-bit step
+depends only on the bits' offsets against one another and the deskew table, which the bench
+measures, and a characterisation of its own would cost about 85 M device-iterations more.
+Figures: see the table in the sign-off rows' runs (below, filled from the runs of this tree).

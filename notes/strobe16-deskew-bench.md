@@ -53,4 +53,30 @@ The training's fit is tests/cases/fit_synthetic_C.json (ss's for ss with doubled
 bench's bit_arrival_ps, dskw_delay_ps and model.assumed's dq_skew_ps put in: the per-bit step
 depends only on the bits' offsets against one another and the deskew table, which the bench
 measures, and a characterisation of its own would cost about 85 M device-iterations more.
-Figures: see the table in the sign-off rows' runs (below, filled from the runs of this tree).
+Runs of this tree by hand (`python3 -m catrak.strobe16 --corner C`, CATRAK_JOBS=2; the cells
+rx_dqs_spine and rx_dskw of this tree, no stand-in; the deskew codes from the logic's DSKW
+registers):
+
+| | tt | ss | ff | ss, doubled wires |
+|---|---|---|---|---|
+| dskw_residual_ps (bit) | 0.796 (10) | 1.285 (2) | 1.238 (6) | 2.466 (14) |
+| row | max 3 | max 3 | max 3 | max 5 (stretch) |
+| arrival_spread_ps before the deskew | 0.384 | 0.516 | 0.263 | 0.925 |
+| arrival spread after (the DQ skew taken up) | 3.137 | 4.581 | 3.495 | 4.147 |
+| dskw_out_of_range | 0 | 0 | 0 | 0 |
+| table: largest step / range (ps), reversals | 0.399 / 20.53, 0 | 0.510 / 28.17, 0 | 0.365 / 16.35, 0 | 0.720 / 39.67, 0 |
+| device-iterations (M), ngspice CPU s | 23.05, 229 | 22.32, 224 | 22.72, 210 | 22.02, 242 |
+
+Each run: the sixteen-bit deck twice (1,984 devices, about 3,500 Newton iterations and 1,094 time
+points: 6.6 to 7.2 M) and the table deck once (122 devices, about 71,000 iterations and 23,261
+points: 8.5 to 8.9 M), plus the training (Icarus, about 2 minutes). The lane's bit is the latest
+tap (3) at tt, ss and doubled wires; at ff tap 12 leads it by less than 0.001 ps.
+
+## Tried and not kept
+
+- A one-code-a-period table (read on the edge right after the code change): not run; the cell's
+  header says its loaded nodes settle from the second edge on.
+- 64 copies of the cell in one deck: 7,808 devices over 6 periods, about the same
+  device-iterations as the one cell over 130 periods, not run.
+- The first stand-in of rx_dskw (NMOS switches only) settled too slowly at ss with doubled wires
+  (0.88 ps scatter of the edges read); the stand-ins are used only where the netlist lacks the cell.

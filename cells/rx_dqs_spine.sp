@@ -37,7 +37,9 @@
 *   a dqs_dist in transistors with the rstfan bench's loads (cki 3 fF, ckib 1.5 fF, ckq 1.5 fF) for
 *   bit k's strobe receiver, dqs_q driven 41.67 ps after dqs_i; command below):
 *   a: root-driven: a buffer at the root (pre-driver 20n/24p, driver 80n/90p lvt) on both half-
-*      spines, taps 5 ... 75 um from it (as the rstfan bench's stand-in, which is 30n/39p, 102n/114p).
+*      spines, taps 5 ... 75 um from it (the rstfan bench's stand-in before this cell was this
+*      topology at 30n/39p, 102n/114p behind a kit BUFx4: its sixteen ckib 15.7 / 19.9 / 12.0 ps
+*      apart at tt / ss / ff, 33.2 ps at ss with doubled wires).
 *   b: root inverter (12n/14p a half) -> 40 um trunk -> one driver (36n/42p) at the centroid of each
 *      half-spine (40 um), taps 5 to 35 um from it on either side.
 *   c: this cell (R 14n/17p, Da and Db 20n/24p, lvt).
@@ -49,42 +51,49 @@
 *   per strobe cycle (both phases, two whole periods from 600 ps); Cin = the charge into dqs_i
 *   (dqs_q) over its rising edge (30 ps before to 50 ps after its mid-swing) over vdd.
 *        corner  spread rise/fall/q  latest  tap (ps)     cki (ps)     ps/mV   I (uA) E (fJ)  Cin i/q (fF)
-*   a  tt      15.95 14.29 15.93   0   11.2- 23.2   30.9-  46.8    nan    581  67.8  2.61/2.61
-*   a  ss      20.57 17.32 20.51   0   15.4- 31.4   46.6-  67.1    nan    575  63.7  2.31/2.29
-*   a  ff      12.04 11.12 12.03   0    9.0- 17.9   22.2-  34.3    nan    606  74.2  3.07/3.05
-*   a  ss_wl2  34.02 27.84 33.92   0   18.0- 45.8   54.5-  88.5    nan    819  90.8  2.31/2.29
+*   a  tt      15.95 14.29 15.93   0   11.2- 23.2   30.9-  46.8  0.057    581  67.8  2.61/2.61
+*   a  ss      20.57 17.32 20.51   0   15.4- 31.4   46.6-  67.1  0.093    575  63.7  2.31/2.29
+*   a  ff      12.04 11.12 12.03   0    9.0- 17.9   22.2-  34.3  0.037    606  74.2  3.07/3.05
+*   a  ss_wl2  34.02 27.84 33.92   0   18.0- 45.8   54.5-  88.5  0.145    819  90.8  2.31/2.29
 *   b  tt       2.86  2.57  2.86   0   23.1- 25.4   43.3-  46.1  0.048    695  81.1  3.07/3.08
 *   b  ss       3.64  3.17  3.63   0   34.3- 37.4   66.0-  69.6  0.076    710  78.7  2.68/2.66
 *   b  ff       2.22  2.00  2.21   0   16.2- 18.0   29.9-  32.1  0.030    696  85.3  3.62/3.61
 *   b  ss_wl2   5.93  5.19  5.91   0   54.2- 59.6   91.8-  97.7  0.104   1103 122.3  2.55/2.52
 *   c  tt       0.56  0.52  0.56   3   30.7- 31.2   50.7-  51.3  0.048    844  98.4  3.60/3.61
 *   c  ss       0.74  0.67  0.73   3   44.6- 45.3   76.0-  76.8  0.070    860  95.4  3.08/3.05
-*   c  ff       0.42  0.39  0.42   3   21.1- 21.5   34.7-  35.1    nan    832 101.9  4.30/4.29
-*   c  ss_wl2   1.26  1.15  1.26   3   68.9- 70.1  106.4- 107.7    nan   1281 141.9  2.86/2.83
-*   (ps/mV and the c rows' table made by: python3 -m catrak.spine --corner C [--wirescale 2]
-*   [--topology a|b|c] [--vdd-delta-mv +-20]; "ss_wl2" = ss with --wirescale 2.)
-*   Choice: c.  Its spread is 0.4 to 1.3 ps at every corner (b: 2.2 to 5.9, a: 12 to 34 ps), a
+*   c  ff       0.42  0.39  0.42   3   21.1- 21.5   34.7-  35.1  0.030    832 101.9  4.30/4.29
+*   c  ss_wl2   1.26  1.15  1.26   3   68.9- 70.1  106.4- 107.7  0.088   1281 141.9  2.86/2.83
+*   (made by python3 -m catrak.spine --corner C [--wirescale 2] --topology a|b|c [--vdd-delta-mv
+*   +20 | -20]: three runs a row, "ss_wl2" = ss with --wirescale 2; about 45 CPU s a run.)
+*   Choice: c.  Its spread is 0.4 to 1.3 ps at every corner (b: 2.2 to 5.9 ps, a: 12 to 34 ps), a
 *   fifth of b's, so the sixteen bits' read deskew spends almost none of its range on the
-*   distribution; its supply sensitivity is b's (0.048 ps/mV at tt, 0.070 at ss), its delay 6 to
-*   12 ps longer than b's (the branches' 40 um more wire a half), and its supply 20 % more than b's
-*   (844 against 695 uA at tt: 98 fJ a strobe cycle, 3.1 fJ a bit of the sixteen at 12 Gb/s).
-*   a misses the spread's aim (about 8 ps at ss with doubled wires) by four times; b meets it
-*   (5.9 ps) with little room.
+*   distribution; its supply sensitivity is b's at tt, ss and ff and lower with doubled wires
+*   (0.088 against 0.104 ps/mV); its delay is 6 to 12 ps longer than b's (40 um more wire a half
+*   behind the root inverter) and its supply current 20 % more (844 against 695 uA at tt: 98 fJ a
+*   strobe cycle, 3.1 fJ a bit of the sixteen at 12 Gb/s).  a misses the spread's aim (about 8 ps at
+*   ss with doubled wires) four times over; b meets it (5.9 ps) with little room.
 *
 * Sizes (target -> equation -> choice; lvt, l = 21n)
 *   Da, Db 20n/24p: a driver's share of the spine is 35 um (6.2 fF x cscale) and four taps, each a
-*     stub (0.15 fF) and a strobe receiver's input (dqs_dist's 1.59 fF at tt, its header), about
-*     13 fF at tt, 24 fF at ss with doubled wires; about 11 kohm a fin (cells/rx_rstfan.sp's
-*     estimate) -> 0.25 kohm on 44 fins -> 0.69 x 0.25 k x 13 fF = 2.3 ps, and the spine's
-*     15 um to the farthest tap (0.18 kohm x 2.6 fF, a few tenths of a ps), so the spread is set
-*     by the wire's last 10 um and not by the driver; fan-out 5 from its 44-fin gate (2.6 fF).
+*     stub (0.15 fF) and a strobe receiver's input (dqs_dist's 1.59 fF at tt, its header): about
+*     13 fF at tt, 24 fF at ss with doubled wires.  About 11 kohm a fin (cells/rx_rstfan.sp's
+*     estimate) -> 0.25 kohm on 44 fins -> 0.69 x 0.25 k x 13 fF = 2.3 ps, and the 15 um of spine
+*     to its farthest taps (0.18 kohm, 2.6 fF) a few tenths of a ps: the spread is set by the
+*     spine's last 10 um, not by the driver.  Fan-out 5 from its 44-fin gate (2.6 fF).
 *   R 14n/17p (one a half, 62 fins a phase on dqs_i: 3.6 fF at tt): it drives 80 um of trunk and
-*     branches (14.1 fF x cscale, 33.8 fF at ss with doubled wires) and the two drivers' gates
-*     (5.3 fF): 19 fF at tt on 31 fins, fan-out 10 including the wire, which sets most of the delay
-*     (dqs_i to the taps 31 ps at tt, 70 ps at ss with doubled wires).  Half the fins (2.6 fF
-*     on dqs_i) or twice (5.3 fF) were not run; rx_dline's stage carries either easily.
+*     branches (14.1 fF x cscale, 33.8 fF at ss with doubled wires) and two drivers' gates
+*     (5.3 fF): 19 fF at tt on 31 fins, fan-out 10 with the wire, which sets most of the delay
+*     (dqs_i to the taps 31 ps at tt, 70 ps at ss with doubled wires).
+*   Two other sizings of c were run (same deck, nominal supply; spread, cki, E, Cin on dqs_i):
+*     R 10n/12p, Da/Db 14n/17p:  tt 0.60 ps, 59.5-60.1 ps,  94 fJ, 2.5 fF; ss_wl2 1.54 ps,
+*                                124.6-126.2 ps, 113 fJ, 1.9 fF
+*     R 20n/24p, Da/Db 28n/34p:  tt 0.54 ps, 45.0-45.5 ps, 105 fJ, 5.1 fF; ss_wl2 1.20 ps,
+*                                91.3-92.5 ps, 155 fJ, 4.2 fF
+*     The spread hardly moves with size (it is the wire's); the smaller one adds 9 to 18 ps of delay
+*     (and of supply-sensitive path) for 4 to 20 % less supply, the larger one takes 5 fF from
+*     rx_dline's stage and 7 to 10 % more supply for 6 to 15 ps less delay.  The middle one is kept.
 *   Both halves and both phases alike (dqs_q's path is a copy of dqs_i's, so ckq - cki stays
-*   dqs_q - dqs_i at every tap).
+*   dqs_q - dqs_i at every tap: ckq's spread equals cki's within 0.01 ps in the table).
 *
 * In the benches: the rstfan bench (bench/tb_rx_rstfan.sp) drives this cell from rx_dline's output
 *   stage; the lane's strobe receiver (bench/rx_dqs_path.sp) hangs its bit on tap 3 (a latest bit).

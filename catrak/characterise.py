@@ -20,8 +20,8 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
   strobe bench/char_strobe.sp: the lane's TX clock (a 6 GHz source behind 50 ohm, the kit's BUFx4 from
          its .sp) ->
          tx_dqs (the strobe transmitter) -> its output pin douts -> tx_drv -> channel -> rx_term
-         -> rx_amp -> dqs_buf -> rx_dline (code c0) with the lane's fifteen-bit loads -> dqs_dist
-         -> the clock pins of both rx_sa and rx_pcpd. Those clock-pin loads (and only they) are
+         -> rx_amp -> dqs_buf -> rx_dline (code c0) -> rx_dqs_spine (the fifteen other bits'
+         loads on their taps) -> dqs_dist on the lane bit's tap -> the clock pins of both rx_sa and rx_pcpd. Those clock-pin loads (and only they) are
          each the part of its cell that the pin sees (clock_load_cell, CKLOAD: rx_sa's clock
          inverter and StrongARM, 13 of its 61 devices; rx_pcpd's two clock inputs and the stages
          they drive, 12 of 194). The strobe receiver (bench/rx_dqs_path.sp) is written for the

@@ -151,3 +151,30 @@ def test_cell_and_alternatives_have_the_fixed_ports_and_the_same_wire():
     assert cell.count("Cw_t") == 32
     with pytest.raises(spine.SpineError):
         spine.alternative_cell("c")
+
+
+def test_the_lanes_strobe_receiver_hangs_its_bit_on_tap_3_and_loads_the_other_fifteen():
+    text = open(os.path.join(spice.ROOT, "bench", "rx_dqs_path.sp")).read()
+    body = text[text.index(".subckt rx_dqs_path"):text.index(".ends rx_dqs_path")]
+    head = body.split("\n")[:2]
+    assert head[1].split()[1:] == ["vdd_amp", "vdd_dqsb", "vdd_dl", "vdd_dist", "vdd_dum", "vdd_sp",
+                                   "VSS"]
+    assert re.search(r"^Xsp\s+dqs_i dqs_q ti0 .* tq15\n\+ vdd_sp VSS rx_dqs_spine$", body, flags=re.M)
+    assert re.search(r"^Xdist ti3 tq3 cki ckib ckq vdd_dist VSS dqs_dist$", body, flags=re.M)
+    for k in range(16):
+        for ph in "iq":
+            n = len(re.findall(rf"^Ct{k}{ph} t{ph}{k} VSS \{{ctap\*cscale\}}$", body, flags=re.M))
+            assert n == (0 if k == 3 else 1), (k, ph)
+    assert re.search(r"^\.param ctap = 1\.59f$", text, flags=re.M)
+    assert "C15i" not in body and "c15bits" not in text
+
+
+def test_every_includer_passes_the_distributions_supply_and_the_lane_counts_a_sixteenth():
+    from catrak import lane
+    for deck in ("lane.sp", "char_strobe.sp"):
+        text = open(os.path.join(spice.ROOT, "bench", deck)).read()
+        assert re.search(r"^Vsp\s+vdd_sp\s+0 \{vdd\}$", text, flags=re.M), deck
+        assert "+ vdd_amps vdd_dqsb vdd_dl vdd_dist vdd_dum vdd_sp 0 rx_dqs_path" in text, deck
+    w = {src: wt for src, wt, _ in lane.ENERGY}
+    assert w["vsp"] == pytest.approx(1 / 16) and w["vdist"] == 1
+    assert lane.SOURCE_BLOCK["vsp"] == "rx_dqs_spine"

@@ -1,5 +1,5 @@
 * tb_rx_rstfan -- the sixteen DQ bits' reset release: rx_rstfan's request into sixteen rx_rstsync,
-* each releasing its bit's two rx_dmx4, on the strobe's spine with sixteen dqs_dist.
+* each releasing its bit's two rx_dmx4, on the strobe's distribution (rx_dqs_spine) with sixteen dqs_dist.
 *
 * How to run: python3 -m catrak.rstfan --corner ss [--wirescale 2] (it writes header.spice with the
 * corner's header from catrak.spice.header_text, cells.spice with every cell of cells/, kit.spice with
@@ -10,27 +10,28 @@
 * the middle between bits 7 and 8; bit k's tap 5 + 10 (7 - k) um from the root for k <= 7 and
 * 5 + 10 (k - 8) um for k >= 8):
 *   strobe: a 6 GHz bench PULSE (15 ps edges, first rising edge at 100 ps) behind 50 ohm into a kit
-*     BUFx4, then a stand-in for the strobe's spine driver, three times rx_dline's own output stage
-*     (pre-driver lvt 30n/39p, driver 102n/114p; rx_dline's is 10n/13p, 34n/38p, sized for the lane's
-*     31.5 fF) -> dqs_i at the root.  With rx_dline's own stage the spine below (about 54 fF at tt,
-*     92 fF at ss with doubled wires) did not swing: at ss with doubled wires dqs_i reached 0.51 V at
-*     the root and the far bits' ckib stood still (the note on the sixteen bits' reset release).
-*   the strobe's spine (dqs_i to the sixteen dqs_dist; not a cell of the project, estimated here):
-*     minimum-width M6 (11.9 ohm/um, 0.176 fF/um, the kit flow's layer RC table) beside rx_rstfan's
-*     M4 spine, the same segments (5 um to the first tap, then 10 um), pi sections, R x rscale,
-*     C x cscale x wirescale, and 0.15 fF x cscale x wirescale a tap for the stub to the dqs_dist.
-*   each bit k: dqs_dist (dqs_q tied low: its q splitter stands still, ckq is rx_pcpd's only) ->
+*     BUFx4, then rx_dline's own output stage (its tap inverter 3n/4p, pre-driver 10n/13p and driver
+*     34n/38p, lvt, on the bench supply) -> dqs_i at the root.
+*   the strobe's distribution: cells/rx_dqs_spine.sp (xsp; its drivers and its wire, minimum-width
+*     M6 beside rx_rstfan's M4 spine, in the cell) from dqs_i to the sixteen taps di<k>.  Its dqs_q
+*     input is tied low (dz): its q half and its q taps dq<k> stand still, so each dqs_dist's q
+*     splitter does too (ckq is rx_pcpd's only, and no figure here reads it); its supply is the
+*     receiver's (vdd).
+*   each bit k: dqs_dist on taps di<k>, dq<k> ->
 *     ck<k> (cki), ckb<k> (ckib), ckq<k>; rx_rstsync xs<k> (arst = rq<k>, clock ckb<k>) -> rst<k>
 *     (both demuxes' rst) and rstl<k> (0.6 fF, the RTL's reset pin); rx_dmx4 xe<k> (clk = ck<k>) and
 *     xo<k> (clk = ckb<k>), d tied low (the data latches run on their clocks; d is not what is
 *     measured), q loads 0.6 fF each and clkout 4 fF (as bench/rx_dq_path.sp); ck<k> carries 3 fF and
 *     ckb<k> 1.5 fF more for the samplers and the detector (as the start-state bench,
 *     catrak/framing.py), ckq<k> 1.5 fF (rx_pcpd's, dqs_dist's design load).
-*   the request: rx_rstfan on dqs_i at the root, arst from a PWL through a kit BUFx2, high from t = 0,
-*     falling at 200 ps (asynchronous to the strobe).
+*   the request: rx_rstfan (at the strobe's slice) on bit 7's tap di7, 5 um from the root: its
+*     replica of dqs_dist's ckib path then follows the distribution as the sixteen bits' ckib do
+*     (with it on dqs_i at the root, ckr led every ckib by the distribution's delay, 31 ps at tt,
+*     and the request's hold at the rx_rstsync fell from 36.8 to 7.3 ps at tt); arst from a PWL
+*     through a kit BUFx2, high from t = 0, falling at 200 ps (asynchronous to the strobe).
 *   start state (ic.spice, written by catrak/rstfan.py for the corner's vdd; `uic`, every other node
 *     at 0 V): every synchroniser in reset, the request spines high, every divider held (divide-by-2
-*     q = 1, divide-by-4 q = 0), dqs_i low at t = 0.
+*     q = 1, divide-by-4 q = 0), dqs_i low at t = 0 and rx_dqs_spine's inverted nets high.
 * Output: rstfan.txt (wrdata) with every net the analysis reads.
 
 .include header.spice
@@ -58,10 +59,10 @@ Cw_ck_pd ck_pd 0 {0.15f*cscale*wirescale}
 * ---- the strobe's distribution (cells/rx_dqs_spine.sp: its drivers and its wire): dqs_i -> di<k>,
 * bit k's tap; its dqs_q input tied low (dz), so its q half and the taps dq<k> stand still
 Xsp dqs_i dz di0 di1 di2 di3 di4 di5 di6 di7 di8 di9 di10 di11 di12 di13 di14 di15 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 vdd 0 rx_dqs_spine
-* ---- the request: rx_rstfan at the root
+* ---- the request: rx_rstfan on bit 7's tap
 Varst arst_src 0 PWL(0 {vdd} 190p {vdd} 210p 0)
 Xab arst_src vdd_stim 0 arst BUFx2_ASAP7_75t_R
-Xfan dqs_i arst rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15 vdd 0 rx_rstfan
+Xfan di7 arst rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15 vdd 0 rx_rstfan
 * ---- bit 0 (tap 75 um from the root)
 Xd0 di0 dq0 ck0 ckb0 ckq0 vdd 0 dqs_dist
 Cck0 ck0 0 {3f*cscale}

@@ -1,13 +1,13 @@
 """The sixteen DQ bits' reset release: rx_rstfan's request into sixteen rx_rstsync and 32 rx_dmx4
-dividers on the strobe's spine (bench/tb_rx_rstfan.sp), and the measurements of it.
+dividers on the strobe's distribution (bench/tb_rx_rstfan.sp), and the measurements of it.
 
     python3 -m catrak.rstfan --corner ss [--wirescale 2] [--out DIR]
     python3 -m catrak.rstfan --window --corner ss [--wirescale 2]   (the dividers' own limits)
 
 One transistor deck (the set-up is in the deck's header): the strobe's distribution (rx_dqs_spine)
-with sixteen dqs_dist on its taps, rx_rstfan at the root, each bit's rx_rstsync and its two rx_dmx4,
-every block the real cell. From its
-waveforms, for each bit k (its own ckib, ckb<k>, and its dividers' clock inverters' outputs ckn):
+with sixteen dqs_dist on its taps, rx_rstfan on bit 7's tap, each bit's rx_rstsync and its two rx_dmx4,
+every block the real cell. From its waveforms, for each bit k (its own ckib, ckb<k>, and its
+dividers' clock inverters' outputs ckn):
   rq_hold_ps / rq_setup_ps: the request rq<k>'s fall (vdd/2) less the last falling edge of ckb<k>
     before it, and the next falling edge after it less the fall (the window at the arst pin of bit
     k's rx_rstsync, whose first flip-flop takes rq on ckib falling edges);

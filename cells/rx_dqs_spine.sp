@@ -96,7 +96,8 @@
 *   dqs_q - dqs_i at every tap: ckq's spread equals cki's within 0.01 ps in the table).
 *
 * In the benches: the rstfan bench (bench/tb_rx_rstfan.sp) drives this cell from rx_dline's output
-*   stage; the lane's strobe receiver (bench/rx_dqs_path.sp) hangs its bit on tap 3 (a latest bit).
+*   stage (dqs_q tied low), with rx_rstfan on tap 7; the lane's strobe receiver (bench/rx_dqs_path.sp)
+*   hangs its bit on tap 3 (a latest bit), the other fifteen taps loaded.
 * Not done: layout (the wire is the estimate above), mismatch (the drivers' and the taps' mismatch
 *   will set the real spread and which bit is latest), supply noise other than the static +-20 mV,
 *   a tap load other than dqs_dist's input (the read deskew cell's input will take its place),

@@ -3,7 +3,10 @@
 * one strobe edge.
 * Ports: dqs_i arst rq0 rq1 ... rq15 VDD VSS.
 *   dqs_i: the strobe from rx_dline (6 GHz, full swing) at the root of its distribution, where the
-*     sixteen bits' dqs_dist hang on it.
+*     sixteen bits' dqs_dist hang on it.  With the distribution cells/rx_dqs_spine.sp in between,
+*     this pin takes bit 7's tap (5 um from the root; the rstfan bench): there ckr follows the
+*     distribution's delay as the sixteen bits' ckib do (on dqs_i ahead of it, ckr led every ckib
+*     by that delay, 31 ps at tt, and the request's hold at the rx_rstsync fell to 7.3 ps at tt).
 *   arst:  asynchronous reset request, active high (from the logic; any edge time).
 *   rq<k>: bit k's synchronous request, active high: the arst pin of bit k's rx_rstsync.  rq0..rq15
 *     are the taps of two wire spines (below), one port a bit.
@@ -61,7 +64,8 @@
 *     0.69 x 0.95 k x 16.3 fF = 11 ps, plus the spine's own 0.38 x R C (1.5 kohm x 14.2 fF) = 8 ps to
 *     the far tap: about 20 ps at tt, twice that at ss with doubled wires, against the 166.7 ps window.
 *     A drives the two B's 48 fins: FO 8 (the request has a period; A was kept small).  Measured
-*     from rqa's fall (A, B and the spine) to the near / far tap:
+*     (the rstfan bench with its earlier stand-in driver on a bare strobe wire; with rx_dqs_spine,
+*     that bench's own figures) from rqa's fall (A, B and the spine) to the near / far tap:
 *     37.7 / 53.5 ps at ss, 19.2 / 26.4 ps at ff, 51.1 / 82.8 ps at ss with doubled wires (the estimate
 *     was low by about 2 at the far tap: A's FO 8 and rqa's own slow edge); rqa falls 27.8 / 14.8 /
 *     36.1 ps after ckr's falling edge; ckr leads bit 7's ckib by 8.1 / 3.5 / 6.0 ps.  So the request

@@ -193,6 +193,7 @@ def test_deck_writes_every_net_the_analysis_reads_and_takes_the_start_state():
     assert "v(xfan.rqa)=0.7" in ic
     # the strobe's distribution: rx_dqs_spine at xsp, dqs_q tied low, its inverted nets start high
     assert "Xsp dqs_i dz " in text and "rx_dqs_spine" in text
+    assert "Xfan di7 arst rq0 " in text         # rx_rstfan on bit 7's tap, not on the root
     for n in rstfan.SPINE_INVERTED:
         assert f"v({n})=0.7" in ic
     assert "v(xsp.ti0)" not in ic

@@ -13,7 +13,7 @@
 //          |                                 |                          |   |      |    (band, balance)
 //          |                            catrak_cal (cal by search) <----'   track_acc (step up/down)
 //          |                            dskw_search: 16 DSKW registers, the per-bit deskew searches
-//          |                                 |  (per-bit PRBS flags, ten trials in parallel)
+//          |                                 |  (per-bit PRBS flags, trials in parallel)
 //          |                                 |                          |
 //          +- train_seq (trim -> scan -> deskew -> scan -> cal -> track -> verify; time-outs,
 //          |             retrain, abort) ---------------------------------------------------+
@@ -50,7 +50,7 @@
 // over (rx_err), and (4 T + 1000 ps - d) / T < 5, so no read point that loses none gives a fifth
 // cycle. Each training
 // re-centres at its entry (train_seq) and again before VERIFY, so its trim, scan and calibration
-// count words at 10 or 11 (but for the drift within the training's 11.6 us); tracking in TRACK
+// count words at 10 or 11 (but for the drift within the training's 11.7 us); tracking in TRACK
 // and from VERIFY on runs at up to 12, and the model's track_ramp takes 12 (model/assumed.py,
 // loop_latency_cycles). The SDC's 400 ps bound on the pointer's crossing, which Icarus does not
 // model, moves a read point's start age by up to 400 ps: the age reaches the 4 T of a lost word
@@ -69,14 +69,15 @@
 //
 // Training steps and their counts (registers, catrak_regs): the trim search (N = 64 decisions a
 // trial, as catrak/trimsearch.py), the eye scan (SCAN_WIN words a code), the per-bit deskew
-// (ten trials of SCAN_WIN words, every bit's DSKW code at once; then the eye scan again), the
+// (6 to 18 trials of SCAN_WIN words, every bit's DSKW code at once; then the eye scan again), the
 // calibration by search
 // at the centre (CAL_VOTES = 256 qualified decisions a trial a bit: the + share's noise is then
 // 0.5 / 16 = 0.031, a quarter of the share's change over one cal step at tt), TRACK until a lock
 // (LOCK: 8192 decisions, about 128 cycles, within a band of 2 codes and votes balanced to 1/8),
-// VERIFY (512 words of each bit, 131 072 bits, with tracking on). About 8 700 cycles (11.6 us)
-// at the reset values on the synthetic typical fit (4 856 before the deskew step and its second
-// scan), of which the two scans take 3 300 each and the deskew's ten trials about 290.
+// VERIFY (512 words of each bit, 131 072 bits, with tracking on). About 8 800 cycles (11.7 us)
+// at the reset values on the stored fits (4 856 on the synthetic typical fit before the deskew
+// step and its second scan), of which the two scans take 3 300 each and the deskew's trials
+// about 360.
 //
 // Timing by construction at 750 MHz (1.333 ns) at the kit's slow corner: one carry chain at most
 // between flops, none wider than the lock window's 18-bit vote sum (a 9-bit value into it); the

@@ -75,7 +75,7 @@
 //   0x43 VERIFY    RW [15:0] checked words of the VERIFY step (0 acts as 1) [VERIFY_RESET]
 //   0x44 TO_VERIFY RW [19:0] time-out of the VERIFY step (from TRACK's lock, the crossing's
 //                     re-centre wait included) [TO_VERIFY_RESET]
-//   0x45 TO_DSKW   RW [19:0] time-out of the deskew step (its ten trials; the scan after it has
+//   0x45 TO_DSKW   RW [19:0] time-out of the deskew step (its trials; the scan after it has
 //                     TO_SCAN's) [TO_DSKW_RESET]
 //   0x46 DSKW_FAIL R  [15:0] per bit: deskew out of range (its search hit an end, cR = 63 or
 //                     cL = 1; 0 from the deskew step's entry until its end)
@@ -101,7 +101,7 @@ module catrak_regs #(
     parameter logic [19:0] TO_CAL_RESET   = 20'd1024,
     parameter logic [19:0] TO_TRACK_RESET = 20'd4096,
     parameter logic [19:0] TO_VERIFY_RESET = 20'd4096,
-    parameter logic [19:0] TO_DSKW_RESET  = 20'd1024,   // ten trials: about 300 cycles at reset
+    parameter logic [19:0] TO_DSKW_RESET  = 20'd1024,   // 6 to 18 trials: 170 to 540 cycles at reset
     parameter logic [15:0] LOCK_WIN_RESET = 16'd8192,   // about 128 cycles of decisions (lock_chk)
     parameter logic [3:0]  LOCK_BAND_RESET = 4'd2,      // the dither at lock spans 1 code at THR 256
     parameter logic [15:0] VERIFY_RESET   = 16'd512,    // words a bit: 8192 bits a bit, 131 072 in all

@@ -15,11 +15,12 @@
 //             |     and last passing code, held in eye_scan until the next scan); the second goes on to
 //             |     CAL with the code set to the centre of the common eye, (start + end) / 2 rounded
 //             |     down.
-//             +-> DESKEW: ten trials of every bit's DSKW code at once (dskw_search), each: wait
+//             +-> DESKEW: trials of every bit's DSKW code at once (dskw_search), each: wait
 //             |     SETTLE cycles, count WIN checked words (the scan's SCAN_WIN), decide per bit
-//             |     (pass: no PRBS error in the bit's words).  Delay line at Rc for trials 0..4 (the
-//             |     binary search upward from 32 for the largest passing code cR), at Lc for trials
-//             |     5..9 (downward from 32 for the smallest passing code cL); then every code =
+//             |     (pass: no PRBS error in the bit's words).  Delay line at Rc for the search
+//             |     upward from 32 for the largest passing code cR (steps of 4 codes until the bit
+//             |     fails, then two binary trials), at Lc for the search downward for the smallest
+//             |     passing code cL (the same; 6 to 18 trials in all); then every code =
 //             |     (cR + cL) / 2 rounded down (one bit a cycle, sixteen cycles).  Fail: a bit
 //             |     whose search hit the end of its side (cR = 63 or cL = 1: 30 codes either way
 //             |     from 32 are in range; every bit's code written still).
@@ -62,7 +63,8 @@
 // The time-out counter is loaded with the step's count on entry and counts cycles down; at zero the
 // step ends as time-out (a count of 0 times out at once; the fire is registered, one cycle late).
 // An abort or a time-out in DESKEW leaves its last trial codes in the DSKW registers (and at the
-// bits' deskew cells), as one in TRIM or CAL leaves that step's.
+// bits' deskew cells; in its last cycles, the bits combined so far with their results), as one
+// in TRIM or CAL leaves that step's.
 // It is two 10-bit halves (the high half steps when the low one is 0), so no 20-bit carry chain
 // sits between flops. `cycles` counts the cycles from start to FIN (the training time): 24 bits
 // (seven step runs of at most 2^20 cycles each stay below 2^23), two 12-bit halves with a registered

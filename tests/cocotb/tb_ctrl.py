@@ -346,13 +346,15 @@ async def codes_are_the_registers(dut):
     if back != tr:
         bad.append(f"after the abort in the trim step TRIM reads {back}, ports {tr}")
     moved = sum(1 for v in seen.values() if len(v) > 1)
-    # a second training, aborted in the cal step (scan passed, cal not yet ended)
+    # a second training, aborted in the cal step (the deskew and the scan after it passed, cal
+    # not yet ended)
     await env.write(ERR, 0xF)
     await env.write(CTRL, START)
     n = 0
     while True:
         st2 = await env.read(STATUS)
-        if (st2 >> 10) & 3 == 1 and int(dut.busy.value):
+        r2 = step_results(st2)
+        if r2["scan"] == "pass" and r2["dskw"] == "pass" and int(dut.busy.value):
             break
         n += 1
         assert n < MAX_CYCLES, "the scan did not pass"

@@ -28,7 +28,7 @@ Cases:
                         read-back).
   dskw_reset_values     after reset: DSKW[i] 32 and the port 32 in every field, TO_DSKW 1024,
                         DSKW_FAIL 0, STATUS's deskew field 0.
-  dskw_timeout          TO_DSKW 100 (the ten trials take about 300 cycles): the step ends in its
+  dskw_timeout          TO_DSKW 100 (its trials take 170 cycles at least): the step ends in its
                         time-out 100 cycles after its entry, nothing after it runs, DSKW reads
                         what the port holds.
   dskw_abort            ABORT while DESKEW runs: done within 4 cycles, the step's result stays 0,
@@ -89,14 +89,23 @@ class WindowEyes:
 
 
 def rules(eyes, b, rc, lc):
-    """The logic's deskew rules on the exact pass flags of bit b, the delay line at rc for the
-    upward search and at lc for the downward one: (code, out of range)."""
-    r = 32
-    for w in (16, 8, 4, 2, 1):
+    """The logic's deskew rules (rtl/dskw_search.sv's header) on the exact pass flags of bit b,
+    the delay line at rc for the upward search and at lc for the downward one: (code, out of
+    range)."""
+    r = 60
+    for c in range(36, 61, 4):                   # coarse upward: stop at the first fail
+        if not eyes.passes(b, rc, c):
+            r = c - 4
+            break
+    for w in (2, 1):
         if eyes.passes(b, rc, r | w):
             r |= w
     f = 0
-    for w in (16, 8, 4, 2, 1):
+    for c in range(28, 3, -4):                   # coarse downward: stop at the first fail
+        if not eyes.passes(b, lc, c):
+            f = c
+            break
+    for w in (2, 1):
         if not eyes.passes(b, lc, f | w):
             f |= w
     return 16 + ((r - 32) + f + 1) // 2, (r == 63 or f == 0)
@@ -330,10 +339,10 @@ async def dskw_timeout(dut):
     await env.write(TO_DSKW, 100)
     await env.write(CTRL, START)
     n = 0
-    while True:                                   # the entry: every code at 48 (trial 0)
+    while True:                                   # the entry: every code at 36 (the first trial)
         await env.run_cycles(1)
         n += 1
-        if port_codes(dut) == [48] * NB:
+        if port_codes(dut) == [36] * NB:
             break
         assert n < MAX_CYCLES, "the deskew step never started"
     m = await wait_done(env, 400)

@@ -63,7 +63,8 @@ ODD = sum(1 << (2 * k + 1) for k in range(128))
 class StalePlant(Plant):
     """plant.Plant whose words made from codes older than the ones driven now are spoilt while
     tracking is off; counts them by the step in force (zero_in driven: trim; else cal when the cal
-    codes changed within the latency, else scan)."""
+    codes changed within the latency, else scan: the delay line's code or a deskew code changed,
+    the scans and the deskew step)."""
 
     def __init__(self, dut, slc, seed, latency):
         super().__init__(slc, seed=seed, latency=latency)

@@ -95,7 +95,7 @@ async def train_normal(dut):
 
     The deskew: the sixteen bits' sampling points against their own eye centres (the model's
     phase_ps at the trained centre) must spread less than half as much with the trained DSKW
-    codes as with every code at 32, no bit flagged out of range.
+    codes as with every code at 32, no bit flagged out of range."""
     fit, slc = make_slice()
     env, r = await trained(dut, slc, fit)
     save("train_normal", r)

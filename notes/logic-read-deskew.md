@@ -40,9 +40,14 @@ slack of the estimate).** Before (7cae0f4): 15 421 / 18 500 / 2 417 / 486.0 ps. 
 - the combine on one shared datapath over the bits through the bus write's port (sixteen
   cycles): 17 113 / 20 035 / 2 661 / 406.9 ps (dskw_search alone 1 213); its worst path into a
   DSKW flop had 490.7 ps of slack, as long as the design's worst before;
-- a register stage after the combine's 16-to-1 read, the fail flags' OR as a flop and the
-  time-out load's zero flag taken from each count's own compare (train_seq): see the figures
-  below.
+- a register stage after the combine's 16-to-1 read, the fail flags' OR as a flop, the time-out
+  load's zero flag taken from each count's own compare (train_seq): 17 258 / 20 317 / 2 677 /
+  501.7 ps;
+- and Rc as a register of eye_scan's (best_end, the best run's last code) instead of an add in
+  train_seq (kept): **17 220 / 20 250 / 2 691 / 487.4 ps**, +1 799 generic cells (+11.7 %) and
+  +274 flops on 7cae0f4. Worst slack into each new or changed flop in that estimate (before in
+  brackets): the DSKW codes 569.7 ps, dskw_search's cr 620.9 ps, train_seq 538.0 ps (504.7 ps,
+  its time-out zero flag), the delay-line load value 532.9 ps (571.3 ps).
 The design's worst path in each estimate after the change is the one it was before (a PRBS
 checker's word into the per-bit vote sum register, u_cal.vsum), not through the new logic; its
 slack moves by some 50 ps from one estimate to the next with no change to its logic (abc's

@@ -26,16 +26,19 @@ class DeskewError(ValueError):
 
 def common_eye(slc, trims, pe_max=PE_MAX):
     """The longest run of delay-line codes at which every sampler of every bit passes, at the
-    deskew codes in force: (first, last) or None."""
+    deskew codes in force, a run cut by code 0 or 127 taken only when no whole run exists (as the
+    logic's scan and its bench's reference, tests/cocotb/logic_env.py ref_eye): (first, last) or
+    None."""
     ok = [all(slc.data_error_p(b, sd, c, trims[2 * b + sd]) < pe_max
               for b in range(slc.n_bits) for sd in (0, 1)) for c in range(128)]
-    best, run = None, None
+    best, best_key, run = None, None, None
     for c in range(129):
         if c < 128 and ok[c]:
             run = (c, c) if run is None else (run[0], c)
         elif run is not None:
-            if best is None or run[1] - run[0] > best[1] - best[0]:
-                best = run
+            key = (run[0] > 0 and c < 128, run[1] - run[0])
+            if best is None or key > best_key:
+                best, best_key = run, key
             run = None
     return best
 

@@ -160,3 +160,19 @@ def test_the_model_bench_prints_the_deskew_figures():
     assert 0.0 < out["timing_margin_worst_ui"] <= out["timing_margin_ui"]
     assert out["timing_margin_ui"] - out["timing_margin_worst_ui"] == pytest.approx(
         2 * out["dskw_residual_ps"] / 83.333, abs=1e-3)
+
+
+def test_common_eye_prefers_a_whole_run():
+    class Fake:
+        n_bits = 1
+
+        def __init__(self, ok):
+            self.ok = ok
+
+        def data_error_p(self, b, sd, c, trim):
+            return 0.0 if self.ok(c) else 1.0
+    # a longer run cut by code 0, a shorter whole one: the whole one
+    assert deskew.common_eye(Fake(lambda c: c <= 30 or 60 <= c <= 80), [0, 0]) == (60, 80)
+    # only cut runs: the longest
+    assert deskew.common_eye(Fake(lambda c: c <= 30 or c >= 120), [0, 0]) == (0, 30)
+    assert deskew.common_eye(Fake(lambda c: False), [0, 0]) is None

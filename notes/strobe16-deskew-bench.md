@@ -34,18 +34,41 @@ passing code at the scan's last code and smallest at its first, their mean) on a
 and prints dskw_residual_ps, arrival_spread_ps and timing_margin_worst_ui (the lane bit's 1e-12
 opening less twice its placement plus the worst |residual|).
 
-On the reference tt fit (/work/ref/char_tt) with the section of the cells at tt: timing_margin_ui
-0.6038 (unchanged), dskw_residual_ps 0.186 (bit 4), arrival_spread_ps 0.384,
-timing_margin_worst_ui 0.5994. With the stand-in spine of the first runs (8.04 ps spread) the
-model's own training code moved (start_code 65 -> 66) and timing_margin_ui fell to 0.548.
+`python3 -m catrak.model_bench --fit F` on the reference fits of a079c96 (/work/ref/char_*),
+without and with the per-bit section of this tree's cells (this bench's decks at each corner):
 
-## Trained codes (catrak.train with the deskew step of the logic)
+| fit | timing_margin_ui | timing_margin_worst_ui | dskw_residual_ps (bit) | arrival_spread_ps | track_error_ui |
+|---|---|---|---|---|---|
+| tt | 0.6038 | 0.5916 | 0.509 (14) | 0 | 0.1205 |
+| tt + section | 0.6038 | 0.5994 | 0.186 (4) | 0.384 | 0.0782 |
+| ss | 0.3312 | 0.3189 | 0.514 (4) | 0 | 0.1151 |
+| ss + section | 0.3312 | 0.3195 | 0.489 (7) | 0.516 | 0.0959 |
+| ff | 0.7740 | 0.7665 | 0.311 (1) | 0 | 0.0993 |
+| ff + section | 0.7740 | 0.7688 | 0.216 (2) | 0.263 | 0.0551 |
+| ss, doubled wires | 0.1968 | 0.1830 | 0.578 (5) | 0 | 0.1686 |
+| ss, doubled wires + section | 0.1968 | 0.1873 | 0.396 (11) | 0.925 | 0.1517 |
+
+Without the section the deskew figures are those of the Slice's drawn skew (bits_from_fit 0). With
+it every figure of the model bench that existed is unchanged but the tracking error, which reads
+the worst of the sixteen bits: the section's arrivals and stated DQ skew (within 1.5 ps) replace
+the drawn skew (sigma 2 ps, up to 5.4 ps), and track_error_ui falls at every corner (the track_ramp
+row's max 0.15 UI is met before and after at tt, ss and ff). With the stand-in spine of the first
+runs (8.04 ps spread at tt) the model's own training code moved (start_code 65 -> 66) and
+timing_margin_ui fell to 0.548 at tt. The twin's common scan first took the longest passing run
+even where code 0 cut it (ss: 0..22, three bits out of range); it now takes a whole run first, as
+the logic does (35..56 there, none out of range).
+
+## Trained codes (catrak.train with the logic's deskew step, its search of 7a27fe2)
 
 | fit | dline | cal (bit 0) | trims | bit 0's dskw |
 |---|---|---|---|---|
 | released (a079c96) | 64 | 7 | 15 / 15 | - |
-| /work/ref/char_tt, no per-bit section | 65 | 7 | 15 / 15 | 28 |
-| /work/ref/char_tt with the cells' section at tt | 63 | 6 | 15 / 15 | 30 |
+| /work/ref/char_tt, no per-bit section | 65 | 7 | 15 / 15 | 27 |
+| /work/ref/char_tt with the cells' section at tt | 63 | 7 | 15 / 15 | 33 |
+
+(With the logic's first search, 2c9ebb6: 65 / 7 and 63 / 6.) The lane's bit (the logic's bit 0)
+gets a deskew code of its own, which bench/rx_dqs_path.sp does not apply yet (its tap goes to its
+dqs_dist directly).
 
 ## The bench (catrak/strobe16.py)
 

@@ -60,15 +60,16 @@ the logic does (35..56 there, none out of range).
 
 ## Trained codes (catrak.train with the logic's deskew step, its search of 7a27fe2)
 
-| fit | dline | cal (bit 0) | trims | bit 0's dskw |
+| fit (/work/ref/char_*) | tt | ss | ff | ss, doubled wires |
 |---|---|---|---|---|
-| released (a079c96) | 64 | 7 | 15 / 15 | - |
-| /work/ref/char_tt, no per-bit section | 65 | 7 | 15 / 15 | 27 |
-| /work/ref/char_tt with the cells' section at tt | 63 | 7 | 15 / 15 | 33 |
+| released (a079c96): dline / cal | 64 / 7 | 45 / 6 | 57 / 7 | 19 / 9 |
+| no per-bit section | 65 / 7 | 46 / 6 | 56 / 5 | 19 / 9 |
+| with the cells' section | 63 / 7 | 45 / 5 | 55 / 5 | 18 / 8 |
+| bit 0's dskw: no section / with it | 27 / 33 | 32 / 31 | 28 / 33 | 29 / 32 |
 
-(With the logic's first search, 2c9ebb6: 65 / 7 and 63 / 6.) The lane's bit (the logic's bit 0)
-gets a deskew code of its own, which bench/rx_dqs_path.sp does not apply yet (its tap goes to its
-dqs_dist directly).
+Trims 15 / 15 everywhere; every step passed, no bit out of range. (With the logic's first search,
+2c9ebb6, at tt: 65 / 7 and 63 / 6.) The lane's bit (the logic's bit 0) gets a deskew code of its
+own, which bench/rx_dqs_path.sp does not apply yet (its tap goes to its dqs_dist directly).
 
 ## The bench (catrak/strobe16.py)
 
@@ -76,20 +77,24 @@ The training's fit is tests/cases/fit_synthetic_C.json (ss's for ss with doubled
 bench's bit_arrival_ps, dskw_delay_ps and model.assumed's dq_skew_ps put in: the per-bit step
 depends only on the bits' offsets against one another and the deskew table, which the bench
 measures, and a characterisation of its own would cost about 85 M device-iterations more.
-Runs of this tree by hand (`python3 -m catrak.strobe16 --corner C`, CATRAK_JOBS=2; the cells
-rx_dqs_spine and rx_dskw of this tree, no stand-in; the deskew codes from the logic's DSKW
-registers):
+Runs of this tree (the cells rx_dqs_spine and rx_dskw, no stand-in; the deskew codes from the
+logic's DSKW registers; tt by `signoff sim signoff/catrak.toml strobe16 --corner tt -j 1`, the
+others by hand, CATRAK_JOBS=2), with the logic's search of 7a27fe2 and, in brackets, its first
+search (2c9ebb6):
 
 | | tt | ss | ff | ss, doubled wires |
 |---|---|---|---|---|
-| dskw_residual_ps (bit) | 0.796 (10) | 1.285 (2) | 1.238 (6) | 2.466 (14) |
+| dskw_residual_ps (bit) | 1.550 (0) [0.796] | 2.777 (10) [1.285] | 0.848 (10) [1.238] | 1.513 (9) [2.466] |
 | row | max 3 | max 3 | max 3 | max 5 (stretch) |
 | arrival_spread_ps before the deskew | 0.384 | 0.516 | 0.263 | 0.925 |
-| arrival spread after (the DQ skew taken up) | 3.137 | 4.581 | 3.495 | 4.147 |
+| arrival spread after (the DQ skew taken up) | 3.442 | 4.067 | 3.568 | 3.346 |
 | dskw_out_of_range | 0 | 0 | 0 | 0 |
 | table: largest step / range (ps), reversals | 0.399 / 20.53, 0 | 0.510 / 28.17, 0 | 0.365 / 16.35, 0 | 0.720 / 39.67, 0 |
-| device-iterations (M), ngspice CPU s | 23.05, 229 | 22.32, 224 | 22.72, 210 | 22.02, 242 |
+| device-iterations (M), ngspice CPU s | 23.05, 321 | 22.30, 230 | 22.75, 231 | 21.99, 224 |
 
+(signoff sim at tt also ran the stretch row's wirescale 2 at tt: 1.556 ps.) The residuals are
+against the lane's bit, so its own deskew error is in every bit's: at ss all sixteen are 0.6 to
+2.8 ps negative (the lane's bit's code 35 sits high), 2.777 ps of the 3 ps allowed.
 Each run: the sixteen-bit deck twice (1,984 devices, about 3,500 Newton iterations and 1,094 time
 points: 6.6 to 7.2 M) and the table deck once (122 devices, about 71,000 iterations and 23,261
 points: 8.5 to 8.9 M), plus the training (Icarus, about 2 minutes). The lane's bit is the latest

@@ -88,10 +88,10 @@ async def train_normal(dut):
     model's 67, so 1 and no less; the calibration's twin at code 67 over 300 seeds was off the
     model's best by 1 in 605 of the 4800 bit results (every bit at least once) and by 2 once (bit
     7, whose + share is 0.447 at 14 and 0.516 at 15), so 1: no bit can be held to 0. With the
-    deskew (the second scan's eye, the codes 28 24 26 28 28 38 26 24 27 28 24 24 27 27 26 28 of a
-    training of this tree): the scan's twin over 1000 seeds gave 66 (2), 67 (775), 68 (222) and 69
-    (1) against the model's 67 (3 in 1000 beyond 1); the calibration's twin at 68 over 300 seeds
-    was off by 1 in 905 of 4800 and never by 2.
+    deskew (the second scan's eye, the codes 27 23 27 29 29 38 27 24 25 28 23 25 29 27 27 25 of this
+    case's training): the scan's twin over 1000 seeds gave 66 (2), 67 (770) and 68 (228) against
+    the model's 67; the calibration's twin at 67 over 300 seeds was off by 1 in 786 of 4800 and
+    never by 2. So 1 for both still.
 
     The deskew: the sixteen bits' sampling points against their own eye centres (the model's
     phase_ps at the trained centre) must spread less than half as much with the trained DSKW
@@ -106,7 +106,7 @@ async def train_normal(dut):
         bad.append(f"cal_fail {r['cal_fail']:#06x}")
     # the deskew: the sixteen bits' sampling points against their own eye centres (the model's
     # phase) at the trained centre spread less than half as much with the trained DSKW codes as
-    # with every code at 32 (7.2 ps against 1.6 ps at this fit and seed in a run by hand; a
+    # with every code at 32 (7.23 ps against 1.54 ps at this fit and seed; a
     # deskew of the wrong sign doubles the spread instead)
     ph32 = [slc.phase_ps(b, r["centre"], dskw=32) for b in range(16)]
     phd = [slc.phase_ps(b, r["centre"], dskw=r["dskw"][b]) for b in range(16)]

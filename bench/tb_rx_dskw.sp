@@ -5,8 +5,9 @@
 *
 * Per copy, per phase (i and q alike):
 *   pi (pq): a shared ideal 6 GHz square wave (20 ps edges) of the deck, behind 50 ohm, into a driver
-*     inverter pair: lvt 3n/4p, then lvt 1n/1p (a weak tap driver: at tt its edge into rx_dskw is
-*     about 14..17 ps 20-80 %, rx_dline's dqs_i edge being 14.0 / 12.3 ps), 0.15 fF * cscale *
+*     inverter pair: lvt 3n/4p, then lvt 1n/1p (a weak tap driver; its 20-80 % edge at rx_dskw's
+*     input, rising / falling, is printed by catrak.dskw, e.g. 13.5 / 9.3 ps at ss; rx_dline's
+*     dqs_i edge is 14.0 / 12.3 ps at tt), 0.15 fF * cscale *
 *     wirescale wire on each driver node (the second one the spine tap's stub), a 0 V meter, then
 *     rx_dskw's dqs_i (dqs_q).
 *   oi, oq: 0.3 fF * cscale * wirescale wire each, into one dqs_dist whose cki, ckib, ckq carry

@@ -17,14 +17,15 @@ Per code (delays from the cell's input pin, vdd/2, to its output pin, vdd/2, the
 crossing of the same direction after the input crossing):
   delay_ps (the table `dskw_delay_ps`): dqs_i rising -> oi rising;
   the same for dqs_i falling -> oi falling and for dqs_q -> oq, rising and falling;
-  iq skew: (oq - oi) - (dqs_q - dqs_i) at the pins, rising and falling edges.
+  iq skew: (oq - oi) - (dqs_q - dqs_i) at the pins, rising and falling edges;
+  the 20-80 % edges of oi and of the dqs_i pin (the driver's edge into the cell).
 Figures (`name = number`): dskw_step_max_ps / dskw_step_min_ps (largest and smallest step of
 adjacent codes over the four tables: oi and oq, rising and falling), dskw_reversals (steps that do
 not increase, summed over the four tables), dskw_range_ps (code 63 - code 0 of the oi rising
 table), dskw_delay0_ps, dskw_delay63_ps, dskw_iq_skew_max_ps (largest |iq skew| over codes and
 edges), dskw_supply_code0_ps_per_mv and dskw_supply_code63_ps_per_mv (the oi rising delay at
 vdd - 20 mV less that at vdd + 20 mV, over 40 mV: positive when a higher supply is faster), the
-settle check, the oi edge (20-80 %) at codes 0 and 63, and the ngspice cost lines
+settle check, the oi and dqs_i pin edges (20-80 %) at codes 0 and 63, and the ngspice cost lines
 (catrak.spice.cost_lines). The run folder gets dskw.json with every table. Exits 2 on an ngspice
 error or a measurement that cannot be made (a missing or garbled vector, a missing edge, an
 unsettled copy).
@@ -171,6 +172,7 @@ def measure_copy(t, w, vdd, edge=EDGE, what="copy"):
             _, d_q2 = edge_delay(t, dq, oq, h, True, edge + 1, f"{what} oq")
             dev = max(abs(d_i2 - d_i), abs(d_q2 - d_q)) * 1e12
         r["slew_" + tag] = slew(t, oi, vdd, rising, ti) * 1e12
+        r["slew_in_" + tag] = slew(t, di, vdd, rising, ti - T6 / 4) * 1e12
     r["settle_dev_ps"] = dev
     return r
 
@@ -272,6 +274,8 @@ def assemble(results, vdd):
            "supply_delays_ps": {f"{c}@{m:+d}mV": supply[(c, m)]["ir"] for c, m in supply},
            "slew_ps": {str(c): [by_code[c]["slew_r"], by_code[c]["slew_f"]]
                        for c in (0, N_CODES - 1)},
+           "slew_in_ps": {str(c): [by_code[c]["slew_in_r"], by_code[c]["slew_in_f"]]
+                          for c in (0, N_CODES - 1)},
            "input_q_minus_i_ps": [by_code[c]["in_q_minus_i_r"] for c in range(N_CODES)]}
     out.update(f)
     return out
@@ -324,6 +328,8 @@ def main(argv=None):
     for c in (0, N_CODES - 1):
         print(f"dskw_oi_rise_code{c}_ps = {r['slew_ps'][str(c)][0]:.2f}")
         print(f"dskw_oi_fall_code{c}_ps = {r['slew_ps'][str(c)][1]:.2f}")
+        print(f"dskw_in_rise_code{c}_ps = {r['slew_in_ps'][str(c)][0]:.2f}")
+        print(f"dskw_in_fall_code{c}_ps = {r['slew_in_ps'][str(c)][1]:.2f}")
     print("dskw_delay_ps: " + " ".join(f"{x:.3f}" for x in d))
     for ln in spice.cost_lines(run_dir):
         print(ln)

@@ -116,6 +116,8 @@ def test_measure_copy_known_delays_and_skew():
     assert r["in_q_minus_i_r"] == pytest.approx(T / 4 * 1e12, abs=1e-3)
     assert r["settle_dev_ps"] == pytest.approx(0.0, abs=1e-3)
     assert r["slew_r"] == pytest.approx(6.0, abs=0.01)        # 20-80 % of a 10 ps linear edge
+    assert r["slew_in_r"] == pytest.approx(6.0, abs=0.01)
+    assert r["slew_in_f"] == pytest.approx(6.0, abs=0.01)
 
 
 def test_measure_copy_skew_sign_swapped():
@@ -151,7 +153,7 @@ def test_crossings_garbled_input_fails():
 def fake_meas(d, skew=0.0, dev=0.0):
     return {"ir": d, "if": d + 1, "qr": d, "qf": d + 1, "skew_r": skew, "skew_f": -skew,
             "in_q_minus_i_r": 41.67, "in_q_minus_i_f": 41.67, "settle_dev_ps": dev,
-            "slew_r": 12.0, "slew_f": 13.0}
+            "slew_r": 12.0, "slew_f": 13.0, "slew_in_r": 9.0, "slew_in_f": 9.5}
 
 
 def fake_results(step=0.4, sens=0.1, skew_at=None):

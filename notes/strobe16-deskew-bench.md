@@ -108,3 +108,8 @@ tap (3) at tt, ss and doubled wires; at ff tap 12 leads it by less than 0.001 ps
   device-iterations as the one cell over 130 periods, not run.
 - The first stand-in of rx_dskw (NMOS switches only) settled too slowly at ss with doubled wires
   (0.88 ps scatter of the edges read); the stand-ins are used only where the netlist lacks the cell.
+
+With rx_dskw of c8e28b7 (its input buffer A0, bit0 on d4; the merge d262773) at tt only, by hand:
+dskw_residual_ps 1.707 (bit 0), arrival_spread_ps 0.336 (latest tap 4, tap 3 within 0.001 ps),
+table step 0.437 / 0.323 ps, range 24.83 ps, no reversal, 23.05 M device-iterations, 173 CPU s.
+ss, ff and doubled wires were not run again with that cell.

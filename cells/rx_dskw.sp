@@ -72,12 +72,47 @@
 *   Chain node wire estimates 0.1 fF * cscale * wirescale (d0..d4).
 *   Devices: 198 a cell (2 x 93 a phase, 12 shared).
 *
-* Simulated: the dskw bench (catrak/dskw.py, bench/tb_rx_dskw.sp: all 64 codes, one copy a code,
-* static codes, each phase driven by an inverter pair lvt 3n/4p then 1n/1p behind 50 ohm from ideal
-* 6 GHz phases with 20 ps edges, outputs into dqs_dist with its lane loads; transient from zero
-* (uic), clock edge 2 measured, edge 3 within 0.001 ps). `signoff sim signoff/catrak.toml dskw
-* --corner ss` (ss and ss with doubled wires): largest step 0.676 ps ss, 0.909 ps ss wl2; range
-* 35.74 / 48.45 ps; no reversal; |iq skew| <= 0.006 / 0.028 ps. tt and ff: being run.
+* Simulated: the dskw bench (catrak/dskw.py, bench/tb_rx_dskw.sp): all 64 codes, one copy a code
+* (two decks of 32 codes and 2 supply copies), static codes through 1 kohm; each phase driven by an
+* inverter pair lvt 3n/4p then 1n/1p behind 50 ohm from ideal 6 GHz phases with 20 ps edges (dqs_q
+* a quarter period after dqs_i), 0.15 fF wire on each driver node; oi / oq with 0.3 fF wire into
+* dqs_dist with 3.5 / 2 / 1.5 fF * cscale on cki / ckib / ckq; transient from zero (uic), clock edge
+* 2 measured, edge 3 checked against it. Delays from the cell's input pin (vdd/2) to its output pin
+* (vdd/2), rising / falling (ps), and the figures (steps over the four tables oi, oq rising and
+* falling), from `signoff sim signoff/catrak.toml dskw --corner tt` (and ss, ff; ss with doubled
+* wires is the ss run's wirescale = 2 row):
+*   code               tt              ss              ff          ss wl2
+*      0     26.06/ 26.88    35.82/ 35.67    20.61/ 21.62    42.38/ 42.38
+*      1     26.51/ 27.29    36.38/ 36.32    20.91/ 21.96    43.15/ 43.26
+*      2     26.86/ 27.65    36.90/ 36.80    21.19/ 22.22    43.82/ 43.87
+*      3     27.28/ 28.09    37.50/ 37.45    21.53/ 22.53    44.63/ 44.77
+*      4     27.61/ 28.37    37.98/ 37.87    21.76/ 22.79    45.23/ 45.27
+*      7     28.82/ 29.63    39.72/ 39.68    22.69/ 23.69    47.55/ 47.72
+*      8     29.12/ 29.94    40.18/ 40.08    22.91/ 23.93    48.18/ 48.23
+*     15     31.94/ 32.76    44.19/ 44.18    25.06/ 26.07    53.59/ 53.78
+*     16     32.26/ 33.06    44.68/ 44.59    25.30/ 26.30    54.23/ 54.33
+*     31     38.23/ 39.08    53.28/ 53.27    29.80/ 30.86    65.94/ 66.15
+*     32     38.58/ 39.39    53.79/ 53.71    30.06/ 31.10    66.61/ 66.75
+*     33     39.00/ 39.84    54.39/ 54.36    30.37/ 31.42    67.44/ 67.64
+*     47     44.56/ 45.42    62.42/ 62.40    34.54/ 35.66    78.39/ 78.58
+*     48     44.90/ 45.76    62.92/ 62.85    34.81/ 35.91    79.08/ 79.19
+*     62     50.46/ 51.34    70.96/ 70.87    39.00/ 40.14    90.04/ 90.06
+*     63     50.87/ 51.78    71.56/ 71.51    39.31/ 40.46    90.83/ 90.91
+*   largest step                         0.458       0.676       0.361       0.909
+*     at (ir, if)                        8, 14      24, 12      24, 16      16, 12
+*   smallest step                        0.289       0.402       0.215       0.499
+*   range 63 - 0 (oi rising)             24.82       35.74       18.70       48.45
+*   reversals                                0           0           0           0
+*   max |iq skew|                       0.0008      0.0052      0.0004      0.0272
+*   ps/mV code 0                        0.0330      0.0518      0.0193      0.0651
+*   ps/mV code 63                       0.0752      0.1212      0.0469      0.1602
+*   oi 20-80 r/f code 0              12.1/13.3   17.7/17.4    9.4/11.0   23.3/22.9
+*   oi 20-80 r/f code 63             13.7/14.8   20.2/19.8   10.7/12.2   26.5/26.1
+*   dqs_i pin 20-80 r/f code 0         9.2/6.9    13.5/9.3     7.1/5.7   17.8/12.4
+*   settle (edge 3 - edge 2)            0.0001      0.0001      0.0005      0.0001
+*   (oq's delays equal oi's within the iq skew above; code 0 -> 63 at tt with doubled wires: largest
+*   step 0.590 ps, range 32.19 ps.) ps/mV: the oi rising delay at vdd - 20 mV less that at
+*   vdd + 20 mV (the cell's supply alone), over 40 mV. Every other code: the bench's dskw.json.
 *
 * Not done: layout and extracted wire loads (the 0.05 / 0.1 fF estimates stand in), mismatch (the
 * unit steps and oq - oi will move with device mismatch), the input capacitance (not measured),

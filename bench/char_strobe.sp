@@ -87,7 +87,7 @@ Rref2 vref    0    {2k*rscale}
 Cref  vref    0    {1p*cscale}
 
 * ---- strobe receiver, delay line, distribution (as the lane's)
-Xrxdqs pads_rx vref dl0 dl1 dl2 dl3 dl4 dl5 dl6 soutp soutn dqs_clk dqs_i dqs_q cki ckib ckq
+Xrxdqs pads_rx vref dl0 dl1 dl2 dl3 dl4 dl5 dl6 dk0 dk1 dk2 dk3 dk4 dk5 soutp soutn dqs_clk dqs_i dqs_q cki ckib ckq
 + vdd_amps vdd_dqsb vdd_dl vdd_dist vdd_dum vdd_sp 0 rx_dqs_path
 
 * ---- the clock pins' blocks

@@ -184,5 +184,5 @@ Xrxdq pad_rx vref cki ckib ckq te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 ca0 ca1 c
 
 * ---- strobe receiver (bench/rx_dqs_path.sp): rx_amp with the DQ amplifier's load (two dummy
 * rx_sa), dqs_buf, rx_dline, rx_dqs_spine (the fifteen other taps loaded), dqs_dist
-Xrxdqs pads_rx vref dl0 dl1 dl2 dl3 dl4 dl5 dl6 soutp soutn dqs_clk dqs_i dqs_q cki ckib ckq
+Xrxdqs pads_rx vref dl0 dl1 dl2 dl3 dl4 dl5 dl6 dk0 dk1 dk2 dk3 dk4 dk5 soutp soutn dqs_clk dqs_i dqs_q cki ckib ckq
 + vdd_amps vdd_dqsb vdd_dl vdd_dist vdd_dum vdd_sp 0 rx_dqs_path

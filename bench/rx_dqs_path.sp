@@ -20,20 +20,23 @@
 *   tap of the cell's header (bits 3, 4, 11 and 12, between the two drivers of their half-spine,
 *   alike by symmetry; the others 0.2 to 0.8 ps earlier at tt), so that the lane's strobe path is
 *   the distribution's longest. The fifteen other taps carry the input of their bit's strobe
-*   receiver: Ct<k>i/Ct<k>q of ctap*cscale each (ctap = 1.59f, set below: a dqs_dist's input at
-*   tt, from its header, while the sixteen bits' read deskew cell is not in cells/; ctap becomes
-*   that cell's input, which the tap then drives). This bit's own tap goes to its dqs_dist directly:
-*   the read deskew cell's place (tap -> deskew -> dqs_dist) is empty in this deck while that cell
-*   is not in cells/.
-* Supplies: vdd_amp (rx_amp), vdd_dqsb (dqs_buf), vdd_dl (rx_dline), vdd_dist (dqs_dist), vdd_dum
+*   receiver: Ct<k>i/Ct<k>q of ctap*cscale each (ctap = 0.42f, set below: one rx_dskw's input,
+*   its input charge over a rising edge over vdd, 0.415 fF at tt and 0.368 fF at ss in a scratch
+*   deck of rx_dskw at code 32 into a dqs_dist with its lane loads; the ff run's operating point did
+*   not converge and gave no figure). This bit's own tap drives its read deskew (rx_dskw, xdsk, code
+*   dk0..dk5: the logic's DSKW code of the lane's bit, which the runner sets; the characterisation's
+*   strobe decks hold it at the mid code 32, where the model's per-bit offsets are zero), whose
+*   outputs drive its dqs_dist.
+* Supplies: vdd_amp (rx_amp), vdd_dqsb (dqs_buf), vdd_dl (rx_dline), vdd_dist (rx_dskw and dqs_dist:
+* the bit's own), vdd_dum
 * (the two dummy samplers), vdd_sp (rx_dqs_spine: the lane counts it with the strobe path, a
 * sixteenth); VSS common.
-* Internal instance names: xamp, xdqsb, xdl, xsp, xdist, xdse, xdso; the dummies' latches are dqe/dqeb and
+* Internal instance names: xamp, xdqsb, xdl, xsp, xdsk, xdist, xdse, xdso; the dummies' latches are dqe/dqeb and
 * dqo/dqob under the instance (start states: X.dqe, X.dqeb, X.dqo, X.dqob).
 * No figure is measured on this subcircuit alone: the lane's figures (catrak/lane.py) are its figures.
 *
-.param ctap = 1.59f
-.subckt rx_dqs_path pad vref dl0 dl1 dl2 dl3 dl4 dl5 dl6 soutp soutn dqs_clk dqs_i dqs_q cki ckib ckq
+.param ctap = 0.42f
+.subckt rx_dqs_path pad vref dl0 dl1 dl2 dl3 dl4 dl5 dl6 dk0 dk1 dk2 dk3 dk4 dk5 soutp soutn dqs_clk dqs_i dqs_q cki ckib ckq
 + vdd_amp vdd_dqsb vdd_dl vdd_dist vdd_dum vdd_sp VSS
 Xamp  pad vref soutp soutn vdd_amp VSS rx_amp
 Xdqsb soutp soutn dqs_clk vdd_dqsb VSS dqs_buf
@@ -71,8 +74,9 @@ Ct14i ti14 VSS {ctap*cscale}
 Ct14q tq14 VSS {ctap*cscale}
 Ct15i ti15 VSS {ctap*cscale}
 Ct15q tq15 VSS {ctap*cscale}
-* this bit: its tap -> dqs_dist
-Xdist ti3 tq3 cki ckib ckq vdd_dist VSS dqs_dist
+* this bit: its tap -> rx_dskw -> dqs_dist
+Xdsk  ti3 tq3 ki3 kq3 dk0 dk1 dk2 dk3 dk4 dk5 vdd_dist VSS rx_dskw
+Xdist ki3 kq3 cki ckib ckq vdd_dist VSS dqs_dist
 * dummy samplers: the DQ amplifier's two samplers, on the strobe amplifier
 Xdse  soutp soutn cki  VSS VSS VSS VSS vdd_dum dqe dqeb vdd_dum VSS rx_sa
 Xdso  soutp soutn ckib VSS VSS VSS VSS vdd_dum dqo dqob vdd_dum VSS rx_sa

@@ -113,6 +113,7 @@ DLINE_C0 = 69                # delay-line code of the timing figure (the lane's 
 # the TX clock's BUFx4 (char_tx, char_strobe) from the kit's .sp as in the lane (BUFx4_ASAP7_75t_R_sp);
 # the bench data buffers and char_front's sampler-clock BUFx4 from the .cdl
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
+DSKW_MID = 32        # the read deskew's mid code (the training's start; the strobe decks' code)
 KIT_SP_CELLS = ["BUFx4_ASAP7_75t_R"]
 BENCH_PARTS = ["ch_line3mm", "ch_end", "pdn_tx"]
 BENCH = os.path.join(spice.ROOT, "bench")
@@ -424,6 +425,9 @@ def strobe_job(run_dir, key, header_path, netlist_path, vdd, code, xt_bits_ps=No
                  "Xbn4 nxsrc vdd_stim 0 nbd4 BUFx2_ASAP7_75t_R\n"]
     for b in range(7):
         stim.append(f"Rdl{b} dl{b} {'vdd_code' if (code >> b) & 1 else '0'} 1k\n")
+    # the lane's bit's read deskew at the mid code, where the model's per-bit offsets are zero
+    for b in range(6):
+        stim.append(f"Rdk{b} dk{b} {'vdd_code' if (DSKW_MID >> b) & 1 else '0'} 1k\n")
     with open(os.path.join(d, "stim.sp"), "w") as f:
         f.writelines(stim)
     # the delay line's operating point does not converge directly (cells/rx_dline.sp): the run

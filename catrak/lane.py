@@ -143,7 +143,7 @@ UI = 1.0 / 12e9
 T6 = 2 * UI          # DQS and TX clock period
 T15 = 8 * UI         # RTL word period at 1.5 GHz
 BLOCKS = ["tx_ser8", "tx_dqs", "tx_drv", "rx_term", "rx_amp", "rx_sa", "rx_dmx4", "rx_rstsync",
-          "dqs_buf", "rx_dline", "dqs_dist", "rx_pcpd"]
+          "dqs_buf", "rx_dline", "rx_dqs_spine", "rx_dskw", "dqs_dist", "rx_pcpd"]
 BENCH_PARTS = ["ch_line3mm", "ch_end", "pdn_tx"]
 # the receivers as bench subcircuits (the same files other decks include to time these blocks alike)
 RX_PATHS = ["rx_dq_path", "rx_dqs_path"]
@@ -252,7 +252,8 @@ def phase_seed(phase, seed=DQ_SEED):
 
 
 def read_codes(path):
-    """The lane's codes from codes.json: dict(trim_e, trim_o, cal, dline, training_time_us, steps).
+    """The lane's codes from codes.json: dict(trim_e, trim_o, cal, dline, dskw (the read deskew
+    code of the logic's bit 0, the lane's bit), training_time_us, steps).
     Raises LaneError on a missing file, bad JSON, a missing key or a code out of range."""
     try:
         with open(path) as f:
@@ -261,11 +262,11 @@ def read_codes(path):
         raise LaneError(f"codes {path}: {e}") from e
     try:
         out = {"trim_e": c["bit0"]["trim_e"], "trim_o": c["bit0"]["trim_o"], "cal": c["bit0"]["cal"],
-               "dline": c["dline"], "training_time_us": float(c["training_time_us"]),
+               "dline": c["dline"], "dskw": c["bit0"]["dskw"], "training_time_us": float(c["training_time_us"]),
                "steps": dict(c.get("steps", {}))}
     except (KeyError, TypeError, ValueError) as e:
         raise LaneError(f"codes {path}: missing or garbled entry ({e})") from e
-    for k, top in (("trim_e", 31), ("trim_o", 31), ("cal", 15), ("dline", 127)):
+    for k, top in (("trim_e", 31), ("trim_o", 31), ("cal", 15), ("dline", 127), ("dskw", 63)):
         v = out[k]
         if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= top:
             raise LaneError(f"codes {path}: {k} = {v!r} is not an integer 0..{top}")
@@ -372,6 +373,8 @@ def stimulus(vdd, n_nb_bits, nb_t0, codes, vvp, quiet=False):
         cb[f"ca{i}"] = b
     for i, b in enumerate(bitsof(codes["dline"], 7)):
         cb[f"dl{i}"] = b
+    for i, b in enumerate(bitsof(codes["dskw"], 6)):
+        cb[f"dk{i}"] = b
     for node, b in cb.items():
         s.append(f"Rc_{node} {node} {'vdd_code' if b else '0'} 1k\n")
     return "".join(s)
@@ -1272,7 +1275,7 @@ def main(argv=None):
         jobs = args.jobs or len(todo)
         stage = (f"lane runs: {len(todo)} transistor runs of {args.bits} bit times after "
                  f"{args.settle_ns:g} ns, {jobs} at a time, codes dline {codes['dline']} "
-                 f"trim {codes['trim_e']}/{codes['trim_o']} cal {codes['cal']}")
+                 f"trim {codes['trim_e']}/{codes['trim_o']} cal {codes['cal']} dskw {codes['dskw']}")
         with prog.ticking(stage, 120.0), cf.ThreadPoolExecutor(max_workers=jobs) as pool:
             futs = [pool.submit(spice.run, os.path.join(x["dir"], "lane.cir"), x["dir"],
                                 LANE_TIMEOUT_S) for x in todo]
@@ -1376,6 +1379,7 @@ def main(argv=None):
     pr("trim_e", codes["trim_e"], "{:d}")
     pr("trim_o", codes["trim_o"], "{:d}")
     pr("cal", codes["cal"], "{:d}")
+    pr("dskw", codes["dskw"], "{:d}")
     pr("eye_height_mv", e["height_v"] * 1e3, "{:.2f}")
     pr("eye_width_ui", e["width_ui"])
     pr("eye_centre_ps", e["centre_s"] * 1e12, "{:.2f}")

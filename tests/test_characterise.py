@@ -662,7 +662,7 @@ def test_dline_code_cell_ties_the_units_that_are_off():
 def test_strobe_path_deck_swaps_the_delay_line_and_the_dummies(tmp_path, monkeypatch):
     out = open(C.strobe_path_deck(str(tmp_path / "p.sp"), 69)).read()
     xdl = [ln for ln in out.splitlines() if ln.startswith("Xdl")]
-    xds = [ln for ln in out.splitlines() if ln.startswith("Xds")]
+    xds = [ln for ln in out.splitlines() if ln.startswith(("Xdse", "Xdso"))]
     assert len(xdl) == 1 and xdl[0].split()[-1] == "rx_dline_c69"
     assert len(xds) == 2 and all(ln.split()[-1] == "rx_sa" for ln in xds)
     bench = tmp_path / "bench"

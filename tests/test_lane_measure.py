@@ -250,7 +250,7 @@ def write(tmp_path, name, text):
 
 
 CODES = {"dline": 70, "trim": [[16, 17]] * 16, "cal": [8] * 16,
-         "bit0": {"trim_e": 15, "trim_o": 18, "cal": 9},
+         "bit0": {"trim_e": 15, "trim_o": 18, "cal": 9, "dskw": 29},
          "steps": {"trim": "pass", "scan": "pass", "cal": "pass", "track": "pass"},
          "training_time_us": 12.5, "cycles": 9375, "source": "test"}
 
@@ -258,7 +258,7 @@ CODES = {"dline": 70, "trim": [[16, 17]] * 16, "cal": [8] * 16,
 def test_read_codes_takes_bit0_and_dline(tmp_path):
     import json
     c = lane.read_codes(write(tmp_path, "codes.json", json.dumps(CODES)))
-    assert (c["trim_e"], c["trim_o"], c["cal"], c["dline"]) == (15, 18, 9, 70)
+    assert (c["trim_e"], c["trim_o"], c["cal"], c["dline"], c["dskw"]) == (15, 18, 9, 70, 29)
     assert c["training_time_us"] == 12.5
 
 
@@ -266,7 +266,8 @@ def test_read_codes_takes_bit0_and_dline(tmp_path):
     lambda c: c.pop("dline"), lambda c: c["bit0"].pop("cal"), lambda c: c.pop("training_time_us"),
     lambda c: c.__setitem__("dline", 128), lambda c: c["bit0"].__setitem__("trim_e", -1),
     lambda c: c["bit0"].__setitem__("cal", 16), lambda c: c["bit0"].__setitem__("trim_o", 3.5),
-    lambda c: c.__setitem__("training_time_us", "soon")])
+    lambda c: c.__setitem__("training_time_us", "soon"), lambda c: c["bit0"].pop("dskw"),
+    lambda c: c["bit0"].__setitem__("dskw", 64), lambda c: c["bit0"].__setitem__("dskw", -1)])
 def test_read_codes_missing_or_out_of_range_fails(tmp_path, mutate):
     import copy
     import json
@@ -540,12 +541,14 @@ def test_tx_offsets_known_delays():
 
 
 def test_stimulus_codes_and_quiet_neighbours():
-    codes = {"trim_e": 0b10110, "trim_o": 1, "cal": 0b1001, "dline": 69}
+    codes = {"trim_e": 0b10110, "trim_o": 1, "cal": 0b1001, "dline": 69, "dskw": 0b100110}
     s = lane.stimulus(VDD, 60, 150e-12, codes, "lane_rtl.vvp")
     assert "Rc_te1 te1 vdd_code 1k" in s and "Rc_te0 te0 0 1k" in s and "Rc_te4 te4 vdd_code 1k" in s
     assert "Rc_to0 to0 vdd_code 1k" in s and "Rc_to1 to1 0 1k" in s
     assert "Rc_ca0 ca0 vdd_code 1k" in s and "Rc_ca3 ca3 vdd_code 1k" in s and "Rc_ca1 ca1 0 1k" in s
     assert "Rc_dl0 dl0 vdd_code 1k" in s and "Rc_dl1 dl1 0 1k" in s and "Rc_dl6 dl6 vdd_code 1k" in s
+    assert "Rc_dk0 dk0 0 1k" in s and "Rc_dk1 dk1 vdd_code 1k" in s and "Rc_dk5 dk5 vdd_code 1k" in s
+    assert "Rc_dk3 dk3 0 1k" in s
     # the RTL's vectors map MSB first: in = {o, e, rst_rx, clke, rst_tx, clk1g5} with rst_rx from
     # rx_rstsync's rstl; out = {d7..d0, clk750, word15..word0} of the one rx_last2to1
     assert "artl_a2d [o3 o2 o1 o0 e3 e2 e1 e0 rstl clke rst_src clk1g5]" in s

@@ -160,12 +160,14 @@ def test_the_lanes_strobe_receiver_hangs_its_bit_on_tap_3_and_loads_the_other_fi
     assert head[1].split()[1:] == ["vdd_amp", "vdd_dqsb", "vdd_dl", "vdd_dist", "vdd_dum", "vdd_sp",
                                    "VSS"]
     assert re.search(r"^Xsp\s+dqs_i dqs_q ti0 .* tq15\n\+ vdd_sp VSS rx_dqs_spine$", body, flags=re.M)
-    assert re.search(r"^Xdist ti3 tq3 cki ckib ckq vdd_dist VSS dqs_dist$", body, flags=re.M)
+    assert re.search(r"^Xdsk\s+ti3 tq3 ki3 kq3 dk0 dk1 dk2 dk3 dk4 dk5 vdd_dist VSS rx_dskw$", body,
+                     flags=re.M)
+    assert re.search(r"^Xdist ki3 kq3 cki ckib ckq vdd_dist VSS dqs_dist$", body, flags=re.M)
     for k in range(16):
         for ph in "iq":
             n = len(re.findall(rf"^Ct{k}{ph} t{ph}{k} VSS \{{ctap\*cscale\}}$", body, flags=re.M))
             assert n == (0 if k == 3 else 1), (k, ph)
-    assert re.search(r"^\.param ctap = 1\.59f$", text, flags=re.M)
+    assert re.search(r"^\.param ctap = 0\.42f$", text, flags=re.M)
     assert "C15i" not in body and "c15bits" not in text
 
 

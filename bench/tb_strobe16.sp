@@ -3,8 +3,8 @@
 * transistors.
 *
 * How to run: python3 -m catrak.strobe16 --corner C [--wirescale 2] (it writes header.spice with the
-* corner's header, cells.spice with the cells, standins.spice (the bench stand-ins of the cells that
-* cells.spice does not define, else empty), codes.spice (the sixteen codes' static levels) and
+* corner's header, cells.spice with the cells, standins.spice (the i-phase cells of rx_dskw and
+* dqs_dist cut from cells.spice; a cell cells.spice lacks fails the bench), codes.spice (the sixteen codes' static levels) and
 * .spiceinit into the run folder, copies this deck there and runs it; the analysis and its figures
 * are catrak/strobe16.py's). catrak.characterise runs the same deck at code 32 (its part bits16).
 *

@@ -53,8 +53,8 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          clock-pin loads -> each bit's cki rising arrival less the lane's bit's (bit_arrival_ps,
          16, by tap; the lane's bit on the tap bench/rx_dqs_path.sp gives it, lane_bit); one rx_dskw + dqs_dist stepped through its 64 codes -> the deskew's delay by code
          (dskw_delay_ps, 64); with model.assumed's stated DQ skew set (dq_skew_ps, 16, an
-         allocation, not a measurement) and lane_bit. A cell the netlist does not define is its
-         bench stand-in (bench/standin_<cell>.sp; char_details.json's bits16.standins says which).
+         allocation, not a measurement) and lane_bit. A cell the netlist does not define fails
+         the part (catrak.strobe16: the design's cells only).
   front, strobe and tx run at the corner's vdd and at vdd - 35 mV (every supply of the deck; at
   vdd - 35 mV the front deck has windows 0, 1 and a long 1 only; supply_strobe=False leaves out
   the strobe deck at vdd - 35 mV and writes timing.dqs_ps_per_mv as null). The DQ path's change with the

@@ -1,15 +1,17 @@
 """The dline bench: the strobe's delay line rx_dline swept over all 128 codes at one corner.
 
 Under signoff (`signoff sim signoff/catrak.toml dline --corner tt`) the corner header and the cells
-(rx_dline, dqs_dist) come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the run folder is
+(rx_dline, rx_dqs_spine, dqs_dist) come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the run folder is
 $SIGNOFF_DIR. Run by hand (`python3 -m catrak.dline --corner tt`) it writes the header with
 catrak.spice.header_text and takes the cells from cells/.
 
 Set-up (as the lane uses the line): clk from an ideal PWL source with 20 ps edges behind 50 ohm and
 an inverter pair like dqs_buf's output stage (lvt 3n/4p, then 3n/5p); the code bits through 1 kohm
 each; 0.15 fF * cscale * wirescale of wire on each of these nets; dqs_i and dqs_q each loaded by
-30 fF * cscale (the lane's fifteen more bits) and one dqs_dist whose cki, ckib and ckq carry 3.5, 2
-and 1.5 fF * cscale. The clock's first pulse is 2.5 periods wide, then 6 GHz: the line starts from
+the strobe's distribution as the lane loads them (rx_dqs_spine, its sixteen tap pairs each at one
+rx_dskw's input, CTAP_F x cscale: bench/rx_dqs_path.sp's ctap) and by one dqs_dist whose cki, ckib
+and ckq carry 3.5, 2 and 1.5 fF * cscale (a measurement load that the lane's dqs_i does not carry:
+its dqs_dist hangs behind the spine and the bit's deskew). The clock's first pulse is 2.5 periods wide, then 6 GHz: the line starts from
 its DC state and no first edge is lost.
 
 Measured: the delay of a code is dqs_i's rising mid-swing (vdd/2) crossing minus the mid-swing
@@ -423,6 +425,21 @@ def clk_edge_time(j):
     return T_FIRST if j == 1 else T_REG + (j - 2) * T6
 
 
+# the strobe's distribution as the lane loads rx_dline with it (bench/rx_dqs_path.sp): dqs_i and
+# dqs_q into rx_dqs_spine, its sixteen tap pairs each at one rx_dskw's input (ctap, 0.42 fF x cscale)
+CTAP_F = "0.42f"
+
+
+def spine_load(tag):
+    """rx_dqs_spine on line tag's dqs_i / dqs_q, every tap loaded by CTAP_F x cscale."""
+    taps = " ".join([f"ti{k}_{tag}" for k in range(16)] + [f"tq{k}_{tag}" for k in range(16)])
+    s = f"Xsp_{tag} i_{tag} q_{tag} {taps} vdd_src 0 rx_dqs_spine\n"
+    for k in range(16):
+        for ph in "iq":
+            s += f"Ct{k}{ph}_{tag} t{ph}{k}_{tag} 0 {{{CTAP_F}*cscale}}\n"
+    return s
+
+
 def line_block(tag, code_nodes):
     """One delay line with its clock driver and loads; node names end in _tag."""
     s = f"""* ---- line {tag}: clock driver like dqs_buf's output stage
@@ -440,8 +457,7 @@ Cwb_{tag} ck_{tag} 0 {{0.15f*cscale*wirescale}}
               f"Cwc{b}_{tag} c{b}_{tag} 0 {{0.15f*cscale*wirescale}}\n")
     s += (f"Xdl_{tag} ck_{tag} " + " ".join(f"c{b}_{tag}" for b in range(7)) +
           f" i_{tag} q_{tag} vdd_src 0 rx_dline\n"
-          f"C15i_{tag} i_{tag} 0 {{30f*cscale}}\n"
-          f"C15q_{tag} q_{tag} 0 {{30f*cscale}}\n"
+          + spine_load(tag) +
           f"Xds_{tag} i_{tag} q_{tag} cki_{tag} ckib_{tag} ckq_{tag} vdd_src 0 dqs_dist\n"
           f"Clki_{tag} cki_{tag} 0 {{3.5f*cscale}}\n"
           f"Clkib_{tag} ckib_{tag} 0 {{2f*cscale}}\n"
@@ -1021,7 +1037,7 @@ def main(argv=None):
     run_dir, header_path, netlist_path, vdd = spice.bench_inputs(
         args.corner, os.path.join(spice.ROOT, "build", "dline", args.corner),
         out=None if os.environ.get("SIGNOFF_HEADER") else args.out, wirescale=args.wirescale,
-        cells=("rx_dline", "dqs_dist"))
+        cells=("rx_dline", "rx_dqs_spine", "dqs_dist"))
     r = sweep(run_dir, header_path, netlist_path, args.corner, range(lo, hi + 1), args.jobs, vdd,
               args.reanalyse, progress=spice.Progress(run_dir, "dline", args.corner))
     d = r["delay_ps"]

@@ -14,8 +14,8 @@ Decks (bench/tb_strobe16.sp and bench/tb_strobe16_dskw.sp; the set-ups are in th
             input that caused it.
 Both decks time the i phase: rx_dskw and dqs_dist are simulated as their i phase's part
 (phase_cell; each is two copies of one circuit sharing only supplies and static code lines).
-A cell the simulated netlist does not define (rx_dqs_spine, rx_dskw) is taken from its bench
-stand-in (bench/standin_<cell>.sp) and the bench says so (strobe16.standin_spine / standin_dskw = 1).
+A cell the simulated netlist does not define (rx_dqs_spine, rx_dskw) fails the bench (the bench
+stand-ins of the design's first runs are gone); standin_spine / standin_dskw print 0.
 Bits are numbered by tap (bit k on the spine's tap k). The lane's bit is the tap that
 bench/rx_dqs_path.sp (the lane's and the characterisation's strobe receiver) puts its own bit on
 (lane_tap: tap 3, a latest tap of rx_dqs_spine); every arrival and residual is against it. The
@@ -67,8 +67,7 @@ UI_PS = T6_PS / 2
 BENCH = os.path.join(spice.ROOT, "bench")
 DECK16 = os.path.join(BENCH, "tb_strobe16.sp")
 DECKT = os.path.join(BENCH, "tb_strobe16_dskw.sp")
-STANDINS = {"rx_dqs_spine": os.path.join(BENCH, "standin_rx_dqs_spine.sp"),
-            "rx_dskw": os.path.join(BENCH, "standin_rx_dskw.sp")}
+REQUIRED = ("rx_dqs_spine", "rx_dskw")     # the cells the decks take from the netlist
 # sixteen-bit deck: the sources' first dqs_i rising mid-swing crossing and the settled window
 S16_T0 = 100.0
 S16_FROM = S16_T0 + 2 * T6_PS   # (read from 3 periods to 1.1 ns instead: within 0.0002 ps at tt)
@@ -310,24 +309,19 @@ def phase_cell(text, name, keep_pin="dqs_i", drop_pin="dqs_q", shared=(), suffix
     return "\n".join(out) + "\n", new_pins
 
 def standin_text(netlist_path):
-    """standins.spice: the bench stand-in of each of rx_dqs_spine and rx_dskw that the netlist does
-    not define (their files' text), then the i-phase cells of rx_dskw and dqs_dist (phase_cell,
-    from the netlist's or the stand-in's text), and which stand-ins were taken."""
+    """phases.spice's text: the i-phase cells of rx_dskw and dqs_dist (phase_cell, from the
+    netlist's text), and which bench stand-ins were taken (none: a cell of REQUIRED that the netlist
+    does not define raises Strobe16Error; the cells are the design's, never a stand-in)."""
     with open(netlist_path) as f:
         net = f.read()
-    out, used = ["* bench stand-ins for the cells the netlist lacks and the i-phase cells "
-                 "(catrak.strobe16.standin_text)"], {}
-    src = net
-    for cell, path in STANDINS.items():
-        has = re.search(rf"^\s*\.subckt\s+{cell}\b", net, re.M | re.I) is not None
-        used[cell] = not has
-        if not has:
-            with open(path) as f:
-                t = f.read()
-            out.append(t)
-            src += "\n" + t
+    out, used = ["* the i-phase cells (catrak.strobe16.standin_text)"], {}
+    for cell in REQUIRED:
+        if re.search(rf"^\s*\.subckt\s+{cell}\b", net, re.M | re.I) is None:
+            raise Strobe16Error(f"{netlist_path}: no subcircuit {cell} (the bench simulates the "
+                                f"design's cells only)")
+        used[cell] = False
     for cell, (pin, shared) in PHASE_CELLS.items():
-        out.append(phase_cell(src, cell, pin, "dqs_q", shared)[0])
+        out.append(phase_cell(net, cell, pin, "dqs_q", shared)[0])
     return "\n".join(out) + "\n", used
 
 

@@ -233,3 +233,18 @@ def test_phase_cells_of_the_project():
     t, pins = S.phase_cell(net, "dqs_dist", "dqs_i", "dqs_q")
     assert pins == ["dqs_i", "cki", "ckib", "VDD", "VSS"]
     assert sum(1 for ln in t.splitlines() if ln[:1] == "N") == 17
+
+
+def test_a_netlist_without_the_distribution_or_the_deskew_fails(tmp_path):
+    from catrak import spice
+    full = spice.cells_text(["rx_dqs_spine", "rx_dskw", "dqs_dist"])
+    p = tmp_path / "cells.spice"
+    p.write_text(full)
+    text, used = S.standin_text(str(p))
+    assert used == {"rx_dqs_spine": False, "rx_dskw": False}
+    assert ".subckt rx_dskw_i1" in text.lower() or "rx_dskw" in text
+    for cell in ("rx_dqs_spine", "rx_dskw"):
+        cut = full.replace(f".subckt {cell} ", f".subckt {cell}_gone ")
+        p.write_text(cut)
+        with pytest.raises(S.Strobe16Error, match=cell):
+            S.standin_text(str(p))

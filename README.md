@@ -9,8 +9,14 @@ before and one after the DQ edge, and a small sampler compares them. A self-trac
 logic sums the sixteen bits' detector votes and steps the strobe's delay line; each detector's
 offset is calibrated at the eye centre that the training's eye scan finds, by a binary search of its
 4-bit cal code until its votes balance. Sixteen DQ bits share one
-strobe in the logic and the model; in ngspice one bit and its strobe are transistors and fifteen
-more bits are bench drivers on the same supply network.
+strobe: its distribution (`rx_dqs_spine`: a root inverter, a trunk and four drivers a phase along
+the sixteen bits' spine) brings it to every bit, and each bit's read deskew (`rx_dskw`, a 6-bit
+delay on both strobe phases in front of the bit's `dqs_dist`) is set by the training's per-bit
+step, so that every bit samples at its own eye centre. In ngspice the lane is one bit and its
+strobe in transistors, with the distribution whole and its fifteen other taps loaded by their
+deskew cells' input, and fifteen more bits as bench drivers on the same supply network; the
+sixteen-bit bench (`catrak.strobe16`) simulates the distribution with all sixteen deskew cells and
+dqs_dist at the codes the logic trained.
 
 ## Block diagram
 
@@ -27,11 +33,14 @@ more bits are bench drivers on the same supply network.
                    |    bit's rx_rstsync, every bit released on the same ckib edge; the rstfan bench)
                    '--> dqs_buf as slicer --> rx_pcpd (window: DQS_I high) --> up (votes)
  strobe: tx_dqs (tx_ser8's clock path and last stage, 1010) -> tx_drv -> the same channel
-         -> rx_term -> rx_amp (+ two dummy rx_sa) -> dqs_buf -> rx_dline (7-bit code) -> dqs_i, dqs_q -> dqs_dist -> cki, ckib, ckq
- logic (rtl/, 750 MHz): registers, training sequencer (trim search, eye scan, detector cal by search
+         -> rx_term -> rx_amp (+ two dummy rx_sa) -> dqs_buf -> rx_dline (7-bit code) -> dqs_i, dqs_q
+         -> rx_dqs_spine (root inverter, 40 um trunk, four drivers a phase; sixteen taps at 10 um pitch)
+         -> each bit: rx_dskw (6-bit read deskew, both phases) -> dqs_dist -> cki, ckib, ckq
+ logic (rtl/, 750 MHz): registers, training sequencer (trim search, eye scan, per-bit read deskew
+         by parallel searches at the common eye's edges and a second scan, detector cal by search
          at the eye centre, tracking until a lock, a re-centre of the read FIFO, PRBS verify with
          tracking on; retrain, abort, sticky errors), PRBS7 checkers, tracking accumulator -> trim,
-         delay-line code, cal codes;
+         delay-line code, cal codes, sixteen deskew codes;
          catrak_top: the sixteen bits' last 2:1 and one four-word read FIFO (rtl/catrak_crossing.sv):
          a read point re-centred once the strobe runs, at each training's entry and before VERIFY,
          800 ps of drift each way,
@@ -158,6 +167,47 @@ Other figures of the same run (the release run of ce5d748):
   deck (10.90 / 16.16 / 5.34 ps). The lane prints its own 1e-12 timing margin with its measured TIE
   and lock error (`lane.timing_margin_ui`): 0.585 / 0.288 / 0.744 UI (0.323 with doubled wires),
   against the model bench's timing_margin_1e12 of 0.604 / 0.331 / 0.774 UI.
+
+### Sixteen bits on one strobe
+
+The strobe's distribution and each bit's read deskew are blocks of their own, with benches; the
+figures below are from runs by hand of this tree's cells (transistors, pre-layout; the commands
+and the run of each in its cell's header and in notes/strobe16-deskew-bench.md), not from a
+sign-off run:
+
+- **rx_dqs_spine** (`python3 -m catrak.spine --corner C [--wirescale 2]`, behind rx_dline's
+  output stage, sixteen dqs_dist on its taps): per phase a root inverter, a 40 um trunk to a
+  split, two 20 um branches, and two drivers a half-spine, at 20 and 60 um, so that every tap is
+  within 15 um of a driver. The sixteen cki arrive within 0.56 / 0.74 / 0.42 ps at tt / ss / ff
+  and 1.26 ps at ss with every wire load doubled (a root-driven spine: 15.95 / 20.57 / 12.04 /
+  34.02 ps; one driver at each half's centroid: 2.86 / 3.64 / 2.22 / 5.93 ps); it adds 31 ps at tt
+  to the strobe's path, 0.048 ps/mV at tt, and 98 fJ a strobe cycle (a sixteenth of it counts in
+  the lane's energy). The latest taps are bits 3, 4, 11 and 12; the lane's bit hangs on tap 3.
+- **rx_dskw** (the deskew bench, `signoff sim signoff/catrak.toml dskw --corner C`): largest step
+  0.458 / 0.676 / 0.361 ps (limits a third of rx_dline's largest step: 0.63 / 0.95 / 0.45 ps),
+  0.909 ps at ss with doubled wires (0.95), range 24.8 / 35.7 / 18.7 / 48.5 ps, no reversal over
+  the 64 codes at any corner, oq - oi within 0.03 ps of dqs_q - dqs_i.
+- **The per-bit step of the training** (rtl/dskw_search.sv, DESKEW between the scan and the
+  calibration): with every code at 32, the common eye scan's last and first passing codes; at the
+  last, each bit's code is searched upward (steps of 4 codes, then two binary trials) for the
+  largest that still passes, at the first downward for the smallest; the bit's code is their mean,
+  then the scan again and the delay line to the new common eye's centre. A bit whose search
+  reaches 63 or 1 is out of range and fails the step (DSKW_FAIL). Registers DSKW[i] (0x50 + i),
+  TO_DSKW (0x45), DSKW_FAIL (0x46), STATUS [19:18]. Training now takes about 11.8 us (the logic on
+  the model).
+- **The sixteen-bit bench** (`python3 -m catrak.strobe16 --corner C`: the distribution, sixteen
+  rx_dskw and sixteen dqs_dist in transistors; the logic's training on a fit holding the bench's
+  own arrivals and deskew table; the deck again at the trained codes): each bit's sampling
+  instant against its own eye centre, less the lane's bit's, at worst 1.55 / 2.78 / 0.85 ps at tt
+  / ss / ff (row dskw_residual, 3 ps) and 1.51 ps at ss with doubled wires (5 ps, stretch); the
+  arrival spread before the deskew 0.38 / 0.52 / 0.26 / 0.93 ps, with the design's stated DQ skew
+  of bump, line and pad (an allocation within +-1.5 ps, model/assumed.py) to take up besides; no
+  bit out of range. The ss figure was run with the deskew cell before its last change (its input
+  buffer); tt with the final cell gave 1.71 ps.
+- **The model** carries each bit's arrival, the deskew table and the stated DQ skew (fit keys
+  bit_arrival_ps, dskw_delay_ps, dq_skew_ps, from the characterisation's part bits16) and prints
+  the residuals after its own deskew step and the worst bit's 1e-12 margin
+  (model.timing_margin_worst_ui) beside the lane bit's.
 
 ### Every wire load doubled
 

@@ -140,3 +140,9 @@ at ss after this change (one run).
   d tied low. A view of rx_dmx4 with its clock inverter, dividers and clock buffers only, with the
   latches' clock loads kept, would cut the deck to about half. It would have to be checked against
   this deck first. That was not done.
+
+Since then (cells/rx_dqs_spine.sp): the strobe's distribution is a block, the rstfan bench drives
+its spine with it instead of the stand-in, and the lane carries it with the fifteen other taps
+loaded by their deskew cells' input in place of c15bits; the sixteen ckib arrive within 0.71 /
+0.94 / 0.53 ps at tt / ss / ff and 1.55 ps at ss with doubled wires in the rstfan bench
+(notes/rx-rstfan-on-the-distribution.md for rx_rstfan's own tap).

@@ -17,8 +17,8 @@
 *
 * Interface (as designed and simulated):
 *   dqs_i, dqs_q: from rx_dline; input capacitance 1.59 fF each at tt (1.47 ss, 1.74 ff), the input
-*     charge over one rising edge divided by vdd. The lane's "fifteen more bits" load is 15 x this
-*     plus wire (the lane uses 30 fF * cscale).
+*     charge over one rising edge divided by vdd. Each bit's dqs_dist is driven by its read deskew
+*     rx_dskw (cells/rx_dskw.sp), which sits on the bit's tap of rx_dqs_spine.
 *   cki, ckib, ckq: full swing, designed for 3.5 fF, 2 fF and 1.5 fF outside.
 *
 * Sizes (target -> equation -> choice):

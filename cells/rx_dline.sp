@@ -36,8 +36,11 @@
 *           for about 1.5 fF).
 *   code0..code6: static CMOS levels, code0 = LSB. code<b> drives the NMOS gates of bit b's 2^b units
 *           (1 fin each) and one 1n/1p inverter; the lane sets them through 1 kohm.
-*   dqs_i, dqs_q: each drives one dqs_dist (1.59 fF at tt) plus the lane's C15 = 30 fF * cscale
-*           ("fifteen more bits": 15 x dqs_dist input plus wire). The two drivers are identical.
+*   dqs_i, dqs_q: sized to drive one dqs_dist (1.59 fF at tt) plus 30 fF * cscale, the load of the
+*           sixteen bits before their distribution was a block; the lane now loads each with
+*           rx_dqs_spine's input (3.6 / 3.1 / 4.3 fF at tt / ss / ff, cells/rx_dqs_spine.sp), and the
+*           dline bench with that cell and one dqs_dist (the tables below are of the 30 fF runs).
+*           The two drivers are identical.
 *
 * Sizes (target -> equation -> choice):
 *   Nin (input inverter): clk load about 1.5 fF -> ~0.06 fF a fin measured -> lvt 11n/13p (1.43 fF).

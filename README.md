@@ -409,6 +409,12 @@ Other targets:
   error or failed `meas`), `make plots`, `make signoff` (the whole sign-off: 5,744 s in the whole run of f6d76f3 on this machine's 8 cores).
 - `python3 -m catrak.pcpd --corner ss` (the detector's characterisation with its vote
   deck; the bench `pcpd` under `signoff`);
+- `python3 -m catrak.strobe16 --corner ss [--wirescale 2]` (the sixteen-bit bench: the strobe's
+  distribution, sixteen rx_dskw and sixteen dqs_dist in transistors, the logic's per-bit training
+  on the bench's own arrivals, the residuals at the trained codes; bench `strobe16`),
+  `python3 -m catrak.dskw --corner tt` (the deskew cell over its 64 codes; bench `dskw`),
+  `python3 -m catrak.spine --corner tt [--topology a|b|c]` (the distribution's design bench: the
+  sixteen arrivals, delay, supply sensitivity and energy of each topology; no sign-off row);
 - `make wireload CORNER=ss` (every estimated wire load doubled against wirescale = 1: the lane,
   model, sampler_mc and dline benches at both wire scales through `signoff sim`, then one table of
   their margins, build/wireload/CORNER.md; about 20 minutes on 8 cores on ab88068's machine, not

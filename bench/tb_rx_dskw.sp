@@ -1,7 +1,10 @@
 * tb_rx_dskw -- one copy of the deskew bench's set-up: a bit's read deskew rx_dskw (cells/rx_dskw.sp)
 * between a spine-tap-like driver and the bit's dqs_dist (cells/dqs_dist.sp) with its lane loads.
-* catrak/dskw.py writes the decks that instantiate it (one copy a code, static codes) and measures
-* them; this file holds the copy only (.subckt tb_dskw_copy), so every deck uses one set-up.
+* catrak/dskw.py writes the decks that instantiate it and measures them: two stepping decks of one
+* copy each whose code levels c0..c5 step through codes 0..31 and 32..63 while the strobe runs (a
+* code's first clock edge settles, the second is read, the third checked), and two short static
+* decks of two copies (codes 0 and 63, the cell's supply vcell at vdd - 20 / + 20 mV). This file
+* holds the copy only (.subckt tb_dskw_copy), so every deck uses one set-up.
 *
 * Per copy, per phase (i and q alike):
 *   pi (pq): a shared ideal 6 GHz square wave (20 ps edges) of the deck, behind 50 ohm, into a driver
@@ -13,8 +16,9 @@
 *   oi, oq: 0.3 fF * cscale * wirescale wire each, into one dqs_dist whose cki, ckib, ckq carry
 *     3.5 / 2 / 1.5 fF * cscale (one rx_sa clock, one rx_dmx4 clock and rx_pcpd's inputs, as in
 *     bench/tb_rx_dline.sp).
-*   s0..s5: each through 1 kohm to the copy's code levels c0..c5 (tied to the deck's vdd or 0 by the
-*     deck), as the logic's register sets them.
+*   s0..s5: each through 1 kohm to the copy's code levels c0..c5 (the deck's vdd or 0: static in a
+*     supply deck; in a stepping deck 0 / vdd sources that change with 20 ps ramps 1.05 periods
+*     after a code's check edge), as the logic's register sets them.
 *   Supplies: vdrv feeds the driver pair and dqs_dist, vcell rx_dskw alone (so a deck can move the
 *     cell's supply by itself).
 .subckt tb_dskw_copy pi pq c0 c1 c2 c3 c4 c5 di dq oi oq vdrv vcell VSS

@@ -34,7 +34,10 @@
 *   ss with doubled wires, where the range is about 48 ps. A draft with all 63 units on one node
 *   (tt, 41 ps range) left that node swinging between 0.07 and 0.58 V and the delay moved by
 *   2.8 ps from edge to edge; four nodes of about 12 ps each at ss with doubled wires settle from
-*   the second edge on (edges 2 and 3 agree within 0.001 ps at every code, the bench's check).
+*   the second edge on (edges 2 and 3 agree within 0.001 ps at every code, the bench's check;
+*   with the codes stepped while the strobe runs, a code's second and third edges after its change
+*   agree within 0.0004 ps at tt and ss with doubled wires, while its first edge, read, was 0.116
+*   ps short of the settled delay after 31 -> 32 at tt).
 *   Code lines: s<b> -> one 1n/1p inverter (sn<b>, shared) -> per phase en<x><b> (inverter) ->
 *   ds<x><b> (inverter). Each phase has its own en/ds lines, sized with the bit's switch fins: a first
 *   draft with the code inverters shared by both phases (1n/1p driving the PMOS and reset gates of
@@ -72,15 +75,21 @@
 *   Chain node wire estimates 0.1 fF * cscale * wirescale (d0..d4).
 *   Devices: 198 a cell (2 x 93 a phase, 12 shared).
 *
-* Simulated: the dskw bench (catrak/dskw.py, bench/tb_rx_dskw.sp): all 64 codes, one copy a code
-* (two decks of 32 codes and 2 supply copies), static codes through 1 kohm; each phase driven by an
+* Simulated: the dskw bench (catrak/dskw.py, bench/tb_rx_dskw.sp): all 64 codes. The figures below
+* are from its first form: one copy a code (two decks of 32 codes and 2 supply copies), static
+* codes through 1 kohm, transient from zero (uic), clock edge 2 measured, edge 3 checked against it.
+* The bench now steps the static code lines through the codes while the strobe runs, in two decks
+* of one copy (codes 0..31 and 32..63; a code's first clock edge after its change settles, the
+* second is read, the third checked against it; the code lines change 1.05 periods after a check
+* edge and must not move in a read window), and the supply copies in two short static decks of
+* their own; at tt and ss with doubled wires every figure it prints and every table of its
+* dskw.json came within 0.0011 ps of the first form's (reversals equal). Each phase driven by an
 * inverter pair lvt 3n/4p then 1n/1p behind 50 ohm from ideal 6 GHz phases with 20 ps edges (dqs_q
 * a quarter period after dqs_i), 0.15 fF wire on each driver node; oi / oq with 0.3 fF wire into
-* dqs_dist with 3.5 / 2 / 1.5 fF * cscale on cki / ckib / ckq; transient from zero (uic), clock edge
-* 2 measured, edge 3 checked against it. Delays from the cell's input pin (vdd/2) to its output pin
-* (vdd/2), rising / falling (ps), and the figures (steps over the four tables oi, oq rising and
-* falling), from `signoff sim signoff/catrak.toml dskw --corner tt` (and ss, ff; ss with doubled
-* wires is the ss run's wirescale = 2 row):
+* dqs_dist with 3.5 / 2 / 1.5 fF * cscale on cki / ckib / ckq. Delays from the cell's input pin
+* (vdd/2) to its output pin (vdd/2), rising / falling (ps), and the figures (steps over the four
+* tables oi, oq rising and falling), from `signoff sim signoff/catrak.toml dskw --corner tt` (and
+* ss, ff; ss with doubled wires is the ss run's wirescale = 2 row), first form:
 *   code               tt              ss              ff          ss wl2
 *      0     26.06/ 26.88    35.82/ 35.67    20.61/ 21.62    42.38/ 42.38
 *      1     26.51/ 27.29    36.38/ 36.32    20.91/ 21.96    43.15/ 43.26
@@ -116,8 +125,9 @@
 *
 * Not done: layout and extracted wire loads (the 0.05 / 0.1 fF estimates stand in), mismatch (the
 * unit steps and oq - oi will move with device mismatch), the input capacitance (not measured),
-* supply noise and jitter beyond the +-20 mV static supply figures, code changes while the strobe
-* runs (the codes are static in every run), other tap edges than the bench driver's.
+* supply noise and jitter beyond the +-20 mV static supply figures, the delay during a code change
+* (the bench steps the codes while the strobe runs but reads only edges whose code lines hold
+* still, from a code's second edge on), other tap edges than the bench driver's.
 .subckt rx_dskw dqs_i dqs_q oi oq s0 s1 s2 s3 s4 s5 VDD VSS
 * code inputs: sn<b> = inverted s<b>, one 1n/1p inverter a bit (the only load on the s pins)
 Nsn0_p sn0 s0 VDD VDD pmos_lvt nfin=1 l=21n

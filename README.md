@@ -65,6 +65,31 @@ SIGNOFF PASS with every figure of this table equal to the release run's but thos
 below: agree_height and agree_width at ss (the model's fit), track_ramp (latency 12), the
 doubled-wire lane's eye (one run of 128 bits) and the flow's slacks (the logic changed).
 
+**The whole `.ci/run` of commit f2fc421** (the sixteen bits on one strobe: the distribution
+rx_dqs_spine and each bit's read deskew rx_dskw in the lane, the per-bit step of the training, the
+sixteen-bit and deskew benches; clean clone, `../shared` beside it, empty HOME, CI=true) reached
+**SIGNOFF PASS**: spec 44 of 44 items in 5,955 s, faults 4 of 4 in 780 s, 700 tests passed, the whole
+run 6,740 s. `docs/datasheet.md` is generated from that run (`make datasheet
+RUN=build/signoff/catrak RUN_COMMIT=f2fc421`). Its figures where they differ from the table below
+(which stays the release run's of ce5d748): the trained delay codes 25 / 47 / 91 (8 with doubled
+wires), the lane bit's deskew codes 35 / 32 / 34 / 30; eye_height_ss / eye_width_ss 199.7 mV /
+0.7188 UI; lock_error 2.83 / 0.21 / 2.78 ps; energy_tt 0.332 pJ/b; agree_height 8.55 / 4.74 /
+6.91 %; track_ramp 0.080 / 0.070 / 0.058 UI (the worst bit); training_time 11.7 us; the flow's
+setup +0.0326 / +0.2408 ns and hold +0.0483 / +0.0212 ns, 0 violations; and **timing_margin_1e12
+(stretch) 0.571 / 0.201 / 0.752 UI: missed at ss** (0.332 before; the longer strobe path's duty
+error, section "Sixteen bits on one strobe", signoff/pending timing_margin_strobe_path). The
+project's new rows in that run:
+
+| row (the project's) | limit | tt | ss | ff | ss, doubled wires | source | status |
+|---|---|---|---|---|---|---|---|
+| dskw_residual: worst bit's sampling instant against its own eye centre less the lane bit's (ps) | <= 3 (<= 5 with doubled wires, stretch) | 1.707 | 1.500 | 1.842 | 1.474 | strobe16, transistors, the logic's codes | met |
+| dskw_step_tt / _ss / _ff / _wl2: largest deskew step (ps) | <= 0.63 / 0.95 / 0.45 / 0.95 | 0.458 | 0.676 | 0.361 | 0.909 | dskw, transistors | met |
+| dskw_range_tt (ps) | >= 20 at tt | 24.8 | | | | dskw, transistors | met |
+| dskw_monotonic / dskw_iq_skew | 0 / <= 0.3 ps | 0 / 0.0008 | 0 / 0.0052 | 0 / 0.0005 | 0 / 0.0272 | dskw, transistors | met |
+| track_ramp_ss, dline_monotonic_tt (the locked rows at one corner, for the faults) | as locked | dline 0 | track 0.070 | | | model, dline | met |
+
+Earlier runs, in the order of the table below:
+
 | row (specification) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs_corners: PRBS7 errors, 15 neighbours switching | 0 | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | lane, transistors; counted on the RTL last 2:1's 16-bit words (one instance; only the bit latency is searched, as the logic's PRBS checker does; the analysis's own interleave of the two demuxes' bits is printed apart as merge_errors / merge_bits, 0 at each corner) | met by signoff's figure |
@@ -197,13 +222,22 @@ sign-off run:
   the model).
 - **The sixteen-bit bench** (`python3 -m catrak.strobe16 --corner C`: the distribution, sixteen
   rx_dskw and sixteen dqs_dist in transistors; the logic's training on a fit holding the bench's
-  own arrivals and deskew table; the deck again at the trained codes): each bit's sampling
-  instant against its own eye centre, less the lane's bit's, at worst 1.55 / 2.78 / 0.85 ps at tt
-  / ss / ff (row dskw_residual, 3 ps) and 1.51 ps at ss with doubled wires (5 ps, stretch); the
-  arrival spread before the deskew 0.38 / 0.52 / 0.26 / 0.93 ps, with the design's stated DQ skew
-  of bump, line and pad (an allocation within +-1.5 ps, model/assumed.py) to take up besides; no
-  bit out of range. The ss figure was run with the deskew cell before its last change (its input
-  buffer); tt with the final cell gave 1.71 ps.
+  own arrivals and deskew table; the deck again at the trained codes), in the whole .ci/run of
+  f2fc421: each bit's sampling instant against its own eye centre, less the lane's bit's, at
+  worst 1.707 / 1.500 / 1.842 ps at tt / ss / ff (row dskw_residual, 3 ps) and 1.474 ps at ss with
+  doubled wires (5 ps, stretch); the arrival spread before the deskew 0.336 / 0.466 / 0.231 /
+  0.874 ps, with the design's stated DQ skew of bump, line and pad (an allocation within +-1.5 ps,
+  model/assumed.py) to take up besides; no bit out of range. The rstfan bench on the distribution
+  in the same run: 0 failed checks at every corner and with doubled wires, removal 12.57 / 18.11 /
+  9.52 / 24.18 ps, recovery 69.36 / 63.19 / 72.81 / 54.20 ps, the sixteen ckib within 0.71 / 0.94
+  / 0.53 / 1.55 ps (15.7 / 19.9 / 12.0 / 33.2 ps behind the stand-in before).
+- **What the longer strobe path costs** (the whole .ci/run of f2fc421, model bench): the stretch
+  row timing_margin_1e12 falls to 0.201 UI at ss (0.332 in the release run) and 0.571 UI at tt
+  (0.604): cki now comes 116 ps after dqs_i at ss (25 ps before), and the distribution's and the
+  deskew's eight more inverting stages raised cki's duty error from -0.58 to +4.89 ps at ss, which
+  costs its own term and, through the odd samplers and the detector's window, the model's lock
+  error (1.26 to 4.66 ps). It stands in signoff/pending (timing_margin_strobe_path) with its
+  analysis; nothing has been tried yet.
 - **The model** carries each bit's arrival, the deskew table and the stated DQ skew (fit keys
   bit_arrival_ps, dskw_delay_ps, dq_skew_ps, from the characterisation's part bits16) and prints
   the residuals after its own deskew step and the worst bit's 1e-12 margin

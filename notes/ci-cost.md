@@ -970,3 +970,30 @@ corners at a time. This machine's speed moves by up to 40 % between runs for the
 iterations, so counts, not seconds, compare two runs. Where the time goes, what was changed and
 what at most 45 minutes would take: notes/ci-cost.md; the time stands in `signoff/pending`
 (ci_time).
+
+## The sixteen bits on one strobe: what they add (the whole run of f2fc421)
+
+`bash .ci/run` on a clean clone of f2fc421 with `../shared` beside it, an empty HOME and CI=true,
+06:13 UTC on; for its first 15 minutes four runs by hand (a lane at tt, the model bench at tt, the
+flow on four threads, the logic bench) ran beside it and were then stopped, so its wall times are
+longer than a run alone would be. The spec check passed 44 of 44 items in 5,955 s (4,807 s for
+f6d76f3); the timing of the whole run is in the README's section on this run. What the design
+added, by bench (device-iterations printed by each bench; f6d76f3 from the table above):
+
+| bench | f6d76f3 M | f2fc421 M | what changed |
+|---|---:|---:|---|
+| lane tt / ss / ff / ss_wirescale_2 | 318.4 / 294.2 / 335.0 / 228.6 | 370.8 / 337.1 / 383.0 / 261.9 | the lane's bit through rx_dskw (198 devices) behind rx_dqs_spine (24) on the strobe: the transistor runs 11 to 14 % more; the characterisation's part bits16 |
+| of it characterisation | 85.4 / 80.5 / 85.7 / 123.1 | 106.3 / 100.3 / 106.7 / 145.1 | part bits16 (the sixteen-bit deck 7.0 M, the deskew table deck 8.9 M) and the strobe decks through the distribution and the deskew |
+| model tt / ss / ff | 90.5 / 85.2 / 91.2 | 113.3 / 106.8 / 114.3 | the same characterisation |
+| dline tt / ss / ff | 49.6 / 53.6 / 50.5 | 52.7 / 56.4 / 53.6 | each copy of the line drives rx_dqs_spine (notes/dline-bench-load.md) |
+| dskw (new) tt / ss / ff / ss_wirescale_2 | | 31.6 / 29.7 / 33.0 / 29.2 | all 64 codes in two stepping decks and two supply decks |
+| strobe16 (new) tt / ss / ff / ss_wirescale_2 | | 23.0 / 22.0 / 22.9 / 21.9 | the sixteen-bit deck twice and the table deck once |
+| spec check | 2,017 | 2,484 | +23 % |
+
+The fault check's reruns are fewer: the steering fault reruns the model bench at ss only
+(track_ramp_ss) and the delay-line fault the dline bench at tt only (dline_monotonic_tt), where
+each reran three corners before; the new deskew fault reruns the dskw bench at tt. The flow's logic
+is 14 % larger (the per-bit deskew step): the flow bench ended at 4,236 s against 3,610 s.
+Not tried yet, for the next cut: the deskew table from fewer codes (it is 8.9 M of each
+characterisation's 16 M of part bits16 and of each sixteen-bit bench run), and a shorter deskew
+chain (the sixteen bits need about +-5 ps of the cell's +-12 to +-24 ps).

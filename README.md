@@ -440,7 +440,7 @@ Other targets:
   catrak.framing`, also a test of the README's test command);
 - `make dline CORNER=ff`, `make sampler_mc CORNER=ss` (the block benches), `make channel`,
   `make blocks BENCH=tb_rx_sa CORNER=tt` (one block bench under `bench/`, failing on any ngspice
-  error or failed `meas`), `make plots`, `make signoff` (the whole sign-off: 5,744 s in the whole run of f6d76f3 on this machine's 8 cores).
+  error or failed `meas`), `make plots`, `make signoff` (the whole sign-off: 6,735 s in the whole .ci/run of f2fc421 on this machine's 8 cores, 5,744 s for f6d76f3).
 - `python3 -m catrak.pcpd --corner ss` (the detector's characterisation with its vote
   deck; the bench `pcpd` under `signoff`);
 - `python3 -m catrak.strobe16 --corner ss [--wirescale 2]` (the sixteen-bit bench: the strobe's

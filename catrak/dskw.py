@@ -398,26 +398,27 @@ def _deck_dir(run_dir, name):
 def run_steps(run_dir, header_path, netlist_path, vdd, k, codes, reuse=False):
     """Stepping deck k (one copy through `codes`): (copies, measurements) for assemble()."""
     d = _deck_dir(run_dir, f"step{k}")
-    text, _ = step_deck_text(codes, header_path, netlist_path)
-    deck = os.path.join(d, "dskw.cir")
-    with open(deck, "w") as f:
-        f.write(text)
-    if not (reuse and os.path.isfile(os.path.join(d, "dskw.txt"))):
-        spice.run(deck, d, timeout_s=3000)
-    return [(int(c), 0.0) for c in codes], analyse_steps(os.path.join(d, "dskw.txt"), codes, vdd)
+    data = _run_deck(d, step_deck_text(codes, header_path, netlist_path)[0], reuse)
+    return [(int(c), 0.0) for c in codes], analyse_steps(data, codes, vdd)
 
 
 def run_supply(run_dir, header_path, netlist_path, vdd, k, dvdd, reuse=False):
     """Supply deck k: static copies at SUPPLY_CODES, the cell at vdd + dvdd."""
     d = _deck_dir(run_dir, f"supply{k}")
     cps = copies([], dvdd)
-    text, _ = deck_text(cps, header_path, netlist_path)
+    return cps, analyse(_run_deck(d, deck_text(cps, header_path, netlist_path)[0], reuse), cps, vdd)
+
+
+def _run_deck(d, text, reuse=False):
+    """Write deck text as d/dskw.cir and run it (unless reuse and its data is there: --reanalyse,
+    by hand); returns the path of the data file it writes, d/dskw.txt."""
     deck = os.path.join(d, "dskw.cir")
     with open(deck, "w") as f:
         f.write(text)
-    if not (reuse and os.path.isfile(os.path.join(d, "dskw.txt"))):
+    data = os.path.join(d, "dskw.txt")
+    if not (reuse and os.path.isfile(data)):
         spice.run(deck, d, timeout_s=3000)
-    return cps, analyse(os.path.join(d, "dskw.txt"), cps, vdd)
+    return data
 
 
 def assemble(results, vdd):

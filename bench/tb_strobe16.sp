@@ -10,7 +10,7 @@
 *
 * Set-up:
 *   strobe: two bench PULSE sources at 6 GHz (15 ps edges, 0 to vdd; dqs_i's first rising edge at
-*     100 ps, dqs_q's a quarter period (41.67 ps) later), each into a copy of rx_dline's output
+*     100 ps, dqs_q's a quarter period (41.67 ps) later), each behind 50 ohm into a copy of rx_dline's output
 *     stage (pre-driver lvt 10n/13p, driver lvt 34n/38p: cells/rx_dline.sp's Npi2/Npi3) -> dqs_i,
 *     dqs_q, with rx_dline's 0.15 fF x cscale x wirescale wire on the pre-driver's output. So the
 *     spine's inputs see rx_dline's own output edges (the delay line itself is not in the deck).
@@ -37,8 +37,10 @@
 
 Vdd vdd 0 {vdd}
 * ---- the strobe, shaped by rx_dline's output stage
-Vsi si 0 PULSE(0 {vdd} 92.5p 15p 15p 68.333p 166.667p)
-Vsq sq 0 PULSE(0 {vdd} 134.167p 15p 15p 68.333p 166.667p)
+Vsi ssi 0 PULSE(0 {vdd} 92.5p 15p 15p 68.333p 166.667p)
+Vsq ssq 0 PULSE(0 {vdd} 134.167p 15p 15p 68.333p 166.667p)
+Rsi ssi si 50
+Rsq ssq sq 50
 Npi2i_p e2i si vdd vdd pmos_lvt nfin=13 l=21n
 Npi2i_n e2i si 0 0 nmos_lvt nfin=10 l=21n
 Npi3i_p dqs_i e2i vdd vdd pmos_lvt nfin=38 l=21n

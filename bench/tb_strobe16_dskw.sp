@@ -10,8 +10,10 @@
 * settle).
 *
 * Set-up: dqs_i at rx_dskw's input is a bench PULSE source (0 to vdd, 20 ps edges, 6 GHz, first
-*   rising edge at 100 ps), standing in for a spine tap's edges, with a tap's 0.15 fF x cscale x
-*   wirescale stub; rx_dskw xk -> dqs_dist xd -> cki, ckib with dqs_dist's design loads (3.5 / 2 fF
+*   rising edge at 100 ps) behind 50 ohm, standing in for a spine tap's edges (its linear 20 ps edge
+*   is not a tap's: the model reads the table's delays against code 32's, and the deskew bench,
+*   bench/tb_rx_dskw.sp, measures the cell behind a tap-like inverter pair), with a tap's 0.15 fF x
+*   cscale x wirescale stub; rx_dskw xk -> dqs_dist xd -> cki, ckib with dqs_dist's design loads (3.5 / 2 fF
 *   x cscale, as in tb_strobe16.sp). Both cells are their i phase only (rx_dskw_i1, dqs_dist_i1:
 *   catrak.strobe16.phase_cell, as in tb_strobe16.sp). The first strobe period after a code change
 *   lets the cell settle; the delay of that code is read on the next rising edge
@@ -27,7 +29,8 @@
 .include codes.spice
 
 Vdd vdd 0 {vdd}
-Vsi ti 0 PULSE(0 {vdd} 90p 20p 20p 63.333p 166.667p)
+Vsi si 0 PULSE(0 {vdd} 90p 20p 20p 63.333p 166.667p)
+Rsi si ti 50
 Cstubi ti 0 {0.15f*cscale*wirescale}
 Xk ti oi s0 s1 s2 s3 s4 s5 vdd 0 rx_dskw_i1
 Xd oi cki ckib vdd 0 dqs_dist_i1

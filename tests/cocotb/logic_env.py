@@ -34,6 +34,29 @@ def step_results(st):
 RESULT = {0: "not run", 1: "pass", 2: "fail", 3: "timeout"}
 
 
+async def wait_step(env, name, limit):
+    """Poll STATUS until training is busy in step `name` (every step before it passed, its own
+    result still 0). Fails after `limit` polls (two cycles each)."""
+    i = STEPS.index(name)
+    for _ in range(limit):
+        st = await env.read(STATUS)
+        r = step_results(st)
+        if st & 1 and all(r[k] == "pass" for k in STEPS[:i]) and r[name] == "not run":
+            return st
+        assert not (st & 2 and not st & 1), f"training ended before the {name} step: {r}"
+    raise AssertionError(f"the {name} step never ran")
+
+
+async def wait_done(env, limit):
+    """Run cycles until training is done and not busy; returns the cycles. Fails past `limit`."""
+    n = 0
+    while not (int(env.dut.done.value) and not int(env.dut.busy.value)):
+        await env.run_cycles(1)
+        n += 1
+        assert n <= limit, "training did not finish"
+    return n
+
+
 def load_fit(path):
     with open(path) as f:
         return json.load(f)

@@ -21,6 +21,7 @@ Environment: LOGIC_FIT, LOGIC_SLICE_SEED, LOGIC_PLANT_SEED, LOGIC_OUT, as tb_log
 import random
 
 import cocotb
+import logic_env
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from tb_logic import make_slice, save, PLANT_SEED
@@ -416,25 +417,11 @@ STEP_NAMES = STEPS          # in the training's order (logic_env: trim, scan, ds
 
 
 async def wait_step(env, name, limit=MAX_CYCLES):
-    """Poll STATUS until training is busy in step `name` (every step before it passed, its own
-    result still 0). Fails after `limit` polls (two cycles each)."""
-    i = STEP_NAMES.index(name)
-    for _ in range(limit):
-        st = await env.read(STATUS)
-        r = step_results(st)
-        if st & 1 and all(r[k] == "pass" for k in STEP_NAMES[:i]) and r[name] == "not run":
-            return st
-        assert not (st & 2 and not st & 1), f"training ended before the {name} step: {r}"
-    raise AssertionError(f"the {name} step never ran")
+    return await logic_env.wait_step(env, name, limit)
 
 
 async def wait_done(env, limit=MAX_CYCLES):
-    n = 0
-    while not (int(env.dut.done.value) and not int(env.dut.busy.value)):
-        await env.run_cycles(1)
-        n += 1
-        assert n <= limit, "training did not finish"
-    return n
+    return await logic_env.wait_done(env, limit)
 
 
 def hook_words(env, fn):

@@ -40,6 +40,7 @@ import json
 import os
 
 import cocotb
+import logic_env
 from cocotb.triggers import FallingEdge
 from scipy.special import ndtr
 
@@ -126,25 +127,11 @@ async def env_up(dut, eyes=None):
 
 
 async def wait_step(env, name, limit=MAX_CYCLES):
-    """Poll STATUS until training is busy in step `name` (every step before it passed, its own
-    result still 0)."""
-    i = STEPS.index(name)
-    for _ in range(limit):
-        st = await env.read(STATUS)
-        r = step_results(st)
-        if st & 1 and all(r[k] == "pass" for k in STEPS[:i]) and r[name] == "not run":
-            return st
-        assert not (st & 2 and not st & 1), f"training ended before the {name} step: {r}"
-    raise AssertionError(f"the {name} step never ran")
+    return await logic_env.wait_step(env, name, limit)
 
 
 async def wait_done(env, limit=MAX_CYCLES):
-    n = 0
-    while not (int(env.dut.done.value) and not int(env.dut.busy.value)):
-        await env.run_cycles(1)
-        n += 1
-        assert n <= limit, "training did not finish"
-    return n
+    return await logic_env.wait_done(env, limit)
 
 
 async def first_eye(env):

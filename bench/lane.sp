@@ -21,10 +21,22 @@
 *         the DQ one: two dummy rx_sa) -> dqs_buf -> rx_dline -> dqs_i, dqs_q -> rx_dqs_spine (the
 *         sixteen bits' distribution; fifteen taps loaded by the other bits) -> this bit's tap ->
 *         dqs_dist -> cki, ckib, ckq
-*   Neighbours: 15 bench tx_drv on pdn_tx, each fed its own seeded PRBS7 through a kit BUFx2. Two
-*   drive the DQ line's coupled neighbours, two the strobe line's, the other eleven drive lines of
-*   their own (three more coupled triples and a pair beside a quiet line): the same channel, so the
-*   same load.
+*   Neighbours: 15 bench tx_drv on pdn_tx (the other fifteen DQ bits), each fed its own seeded PRBS7
+*   through a kit BUFx2. Two drive the DQ line's coupled neighbours, the other thirteen drive lines
+*   of their own (three more coupled triples and two pairs beside a quiet line): the same channel,
+*   so the same load.
+*   Strobe shields: the strobe's line (triple 2) has grounded shields as its two coupled neighbours,
+*   as interposer strobes are routed: quiet lines, each with the same pads and bumps as a signal
+*   line, held at its TX end by 40 ohm (x rscale) to the TX ground vtx_ss (the lane's quiet line of
+*   pair 6 is held so; a quiet tx_drv's pull-down is 40.5 / 51.6 / 32.0 ohm at tt / ss / ff,
+*   cells/tx_drv.sp) and ended at its RX end by the RX die's termination rx_term (50 ohm to the RX
+*   ground). The RX end is terminated rather than shorted so that the strobe's two neighbours end
+*   as every other line does (40 ohm, line, 50 ohm), the strobe's coupled load being the one the
+*   characterisation's strobe deck measures with its neighbours quiet (bench/char_strobe.sp), and
+*   because a terminated shield is the noisier (safe) side of a shorted one. The two drivers that
+*   drove the strobe's neighbours before (nb3, nb4) drive pair 7 (nb3 | nb4 | quiet line, as pair 6):
+*   one more ch_line3mm with its six ch_end, one 40 ohm resistor and one rx_term, no device added.
+*   Cost and limits of the shields: bench/ch_line3mm.sp, header (Strobe shields).
 *
 * Kit cells (catrak/kit.py). The TX clock's BUFx4 (Xclkb) is the kit's SPICE netlist (.sp, its
 * layout's extraction: BUFx4_ASAP7_75t_R_sp, the .cdl's pin order), as signoff takes for benches of
@@ -112,14 +124,17 @@ Xl1  l1a l1v l1b r1a r1v r1b ch_line3mm
 Xf1a pad_rx  r1v  ch_end
 Xf1b nbr1    r1a  ch_end
 Xf1c nbr2    r1b  ch_end
-* triple 2: nb3 | DQS | nb4
+* triple 2: shield | DQS | shield (each shield 40 ohm to the TX ground at its input, rx_term at its
+* output)
 Xe2a pads_tx l2v  ch_end
-Xe2b nbp3    l2a  ch_end
-Xe2c nbp4    l2b  ch_end
+Xe2b sh3tx   l2a  ch_end
+Xe2c sh4tx   l2b  ch_end
+Rsh3 sh3tx vtx_ss {40*rscale}
+Rsh4 sh4tx vtx_ss {40*rscale}
 Xl2  l2a l2v l2b r2a r2v r2b ch_line3mm
 Xf2a pads_rx r2v  ch_end
-Xf2b nbr3    r2a  ch_end
-Xf2c nbr4    r2b  ch_end
+Xf2b sh3rx   r2a  ch_end
+Xf2c sh4rx   r2b  ch_end
 * triples 3 to 5: nb5..nb13
 Xe3a nbp5  l3a ch_end
 Xe3b nbp6  l3v ch_end
@@ -151,6 +166,15 @@ Xl6  l6a l6v l6b r6a r6v r6b ch_line3mm
 Xf6a nbr14 r6a ch_end
 Xf6b nbr15 r6v ch_end
 Xf6c qrx   r6b ch_end
+* pair 7: nb3 | nb4 | quiet line (as pair 6): the two drivers beside the strobe's shields
+Xe7a nbp3  l7a ch_end
+Xe7b nbp4  l7v ch_end
+Xe7c q7tx  l7b ch_end
+Rq7  q7tx vtx_ss {40*rscale}
+Xl7  l7a l7v l7b r7a r7v r7b ch_line3mm
+Xf7a nbr3  r7a ch_end
+Xf7b nbr4  r7v ch_end
+Xf7c q7rx  r7b ch_end
 * terminations on the RX die
 Xt_dq  pad_rx  0 rx_term
 Xt_dqs pads_rx 0 rx_term
@@ -170,6 +194,9 @@ Xt13 nbr13 0 rx_term
 Xt14 nbr14 0 rx_term
 Xt15 nbr15 0 rx_term
 Xtq  qrx   0 rx_term
+Xtq7 q7rx  0 rx_term
+Xts3 sh3rx 0 rx_term
+Xts4 sh4rx 0 rx_term
 
 * ---- the bench reference: a divider from the RX supply, 1 pF decoupled (real source impedance)
 Rref1 vdd_ref vref {2k*(1-vref_ratio)/vref_ratio*rscale}

@@ -66,6 +66,27 @@
 *     line a through  -13.0    -14.9    -11.2  dB   (a's own RX pad)
 *   so about 22 dB below the driven line's own far-end signal at both ends of the victim.
 *
+* Strobe shields (bench/lane.sp, triple 2; bench/char_strobe.sp): the strobe's line sits between
+* two grounded shields, quiet lines of this cross-section (w = 1.0 um at the 2.0 um pitch) held at
+* the TX ground at their TX ends and ended by rx_term at their RX ends; the DQ lines keep their two
+* switching neighbours. What they cost (estimates from the stated cross-section, not a layout):
+*   lines      two more a strobe: a slice of 16 DQ and its strobe goes from 17 to 19 lines, at the
+*              2.0 um pitch from 34 to 38 um of interposer width (+4 um, +12 %);
+*   ends       as modelled, each shield has a signal line's pad and bump at each die (ch_end), so
+*              two more bumps a strobe on each die (four in all); a shield tied instead to the
+*              stripline's ground planes through vias at both ends (and along its length) needs no
+*              bump, only the vias to the planes 0.48 um above and below it, and is quieter than
+*              the modelled shield, whose ends are 40 ohm and 50 ohm.
+* What the three-line model leaves out: the DQ lines beyond the shields (the strobe's second
+* neighbours) are not coupled to the strobe in the lane at all (each triple is its own
+* ch_line3mm). From the same five-line solution, a line two pitches away couples by C = 0.28 fF/mm
+* (1.0 % of the adjacent 28.7 fF/mm) and K = 0.0092 (9.6 % of the adjacent 0.0958); the line
+* couples mostly through C_m (RC-dominant, above), so the strobe's second-neighbour crosstalk is
+* estimated at about 1 % of what the adjacent DQ lines gave it, and at most 10 % if the inductive
+* share ruled: at ss at most about 1.5 ps p-p of the 15.64 ps p-p lane strobe TIE with switching
+* neighbours (lane.dqs_lane_tie before the shields), probably near 0.15 ps. Not simulated (no five-line
+* deck).
+*
 * Measured with catrak/channel.py (ngspice .ac, line alone, ideal source behind 40 ohm, 50 ohm end,
 * neighbours 40 ohm at their inputs and 50 ohm at their outputs):
 *   tt (rscale = cscale = 1):  loss_db = 20 log10(|H(0)|/|H(6 GHz)|) = 2.494 dB, H(0) = 1/3 (60.0 ohm)

@@ -14,7 +14,8 @@
 *          per polarity (rising on clk6g rising, falling on clk6g falling); with PRBS7 every dout
 *          edge comes in both polarities on both clock edges and after every data history, which
 *          is what the lane's eye reads.
-*   Strobe: as in char_tx.sp (tx_ser8 fed 1010 -> tx_drv -> its channel -> rx_term, rx_amp).
+*   Strobe: as in char_tx.sp (tx_ser8 fed 1010 -> tx_drv -> its channel between its two grounded
+*          shields, held at their TX ends by a quiet tx_drv -> rx_term, rx_amp).
 
 .param vref_ratio = 0.165
 

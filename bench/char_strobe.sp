@@ -11,9 +11,14 @@
 *         ch_line3mm (victim) | ch_end -> rx_term -> the lane's strobe receiver bench/rx_dqs_path.sp
 *         (rx_amp with two dummy rx_sa, dqs_buf, rx_dline at the code given, rx_dqs_spine with the
 *         fifteen other bits' loads on its taps, dqs_dist on this bit's tap) -> cki, ckib, ckq -> the clock pins of the lane's DQ receiver
-*   The line's two neighbours' tx_drv inputs are nbd3 and nbd4, which the runner's stimulus sets: tied
-*   to 0 V (quiet neighbours, the deck strobe_v0), or driven through a kit BUFx2 each with one-bit
-*   pulses (the deck strobe_xt, the strobe's crosstalk), all three drivers on pdn_tx.
+*   The strobe's line has the lane's grounded shields as its two coupled neighbours (bench/lane.sp,
+*   triple 2): quiet lines with the signal lines' pads and bumps, each held at its TX end to the TX
+*   ground vtx_ss and ended at its RX end by rx_term. Here a quiet tx_drv holds each shield's TX
+*   end (Xnv3, Xnv4, their inputs nbd3 and nbd4 tied to 0 V by the runner's stimulus; all three
+*   drivers on pdn_tx): its pull-down is 40.5 / 51.6 / 32.0 ohm at tt / ss / ff (cells/tx_drv.sp),
+*   the lane's shield resistor 40 ohm x rscale (40 / 48 / 32 ohm). Nothing beside the strobe
+*   carries bits, so this deck (strobe_v0) is also the strobe's crosstalk deck (the part xstrobe
+*   of catrak/characterise.py reads it; no second deck runs for it).
 *   cki drives an rx_sa, ckib a second rx_sa (their data inputs held at a static +20 mV from a divider)
 *   and ckq and cki the rx_pcpd (dq held low, cal 8): the clock loads of bench/rx_dq_path.sp, whose
 *   two rx_dmx4 clock inputs are stood in for as below. These three are the parts of their cells that
@@ -69,7 +74,7 @@ Xdrvs douts pads_tx vtx vtx_ss tx_drv
 Xnv3  nbd3  nbp3    vtx vtx_ss tx_drv
 Xnv4  nbd4  nbp4    vtx vtx_ss tx_drv
 
-* ---- channel: nb3 | DQS | nb4, as the lane's second triple
+* ---- channel: shield | DQS | shield, as the lane's second triple (the shields held as above)
 Xe2a pads_tx l2v  ch_end
 Xe2b nbp3    l2a  ch_end
 Xe2c nbp4    l2b  ch_end

@@ -12,7 +12,8 @@
 *          of it that the word runs through at 6 GHz, tx_ser8_1010 (catrak/characterise.py
 *          ser_1010_cell: the clock tree, div2 and stage 3, stage 2's outputs held at the word's
 *          levels; stages 1 and 2 only carry the static word) -> douts -> tx_drv ->
-*          ch_end | ch_line3mm (victim; neighbours driven low by tx_drv) | ch_end -> rx_term and the
+*          ch_end | ch_line3mm (victim; neighbours driven low by tx_drv: the strobe's two grounded
+*          shields, held at their TX ends by a quiet driver as in bench/char_strobe.sp) | ch_end -> rx_term and the
 *          strobe's rx_amp input; clk1g5 loaded by 4 fF * cscale as in the lane (tx_ser8_1010 holds it at
 *          VSS: its divider is not in that part of the cell).
 

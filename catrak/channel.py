@@ -17,6 +17,10 @@ Crosstalk at 6 GHz (crosstalk()): line a driven by an ideal source behind 40 ohm
 lane (a ch_end at each of the six ends, 40 ohm to ground behind each other TX end, 50 ohm behind each
 RX end); next_db and fext_db are the victim v's pad voltage at its TX end and at its RX end against
 the source, 20*log10(|V| / |V_src|); thru_db is line a's own RX pad against the source.
+These decks measure the line model itself, not one of the lane's channels: the loss deck's two
+quiet neighbours are held as the strobe's shields are (40 ohm at the input, 50 ohm at the output,
+without rscale, as the definition says), and the crosstalk deck drives a neighbour as the DQ's
+triple does; the strobe's own channel with its shields is in bench/lane.sp and bench/char_strobe.sp.
 
 Run as a script it prints name = number lines for the channel bench (loss_db, r_over_wl, r_dc_ohm,
 pulse_mismatch_pct, next_db, fext_db, thru_db) and exits non-zero on any failure.

@@ -28,11 +28,11 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          deck with its delay line as rx_dline_c<code> (dline_code_cell: the units of the code's
          bits that are off tied to VSS, which their reset devices hold them at); its two dummy
          rx_sa stay whole (no source stands in for any part of them).
-  strobe_xt (part xstrobe) bench/char_strobe.sp again, both of the strobe line's neighbours driven
-         through a kit BUFx2 each by four one-UI bits (SX_BITS_PS), against the quiet strobe deck:
-         each strobe edge's shift at the pad, at rx_amp's output and at dqs_buf's output, the
-         pad's slopes, and the front deck's neighbour pulses at the pad (pulse.xtalk_pad_mv):
-         fit.strobe_xt, the strobe's crosstalk jitter for model.strobe (analyse_strobe_xt).
+  xstrobe (part) the strobe line between its two quiet shields (the lane's triple 2): the deck
+         that measures its crosstalk is the quiet strobe deck strobe_v0 itself (no line beside
+         the strobe carries bits), run once for this part and timing: the pad's and rx_amp's
+         output slopes and the shields' peak to peak at their RX pads, driven_neighbours 0:
+         fit.strobe_xt, the strobe's crosstalk for model.strobe (analyse_strobe_shields).
   tx     bench/char_tx.sp: clk6g from the kit's BUFx4 (.sp) as in the lane -> tx_ser8 fed 1010 -> tx_drv ->
          channel: clock to dout and clock to pad. The serialiser is the part of tx_ser8 that the
          1010 word runs through at 6 GHz (ser_1010_cell: its clock tree, div2 and stage 3, stage
@@ -403,26 +403,15 @@ def front_job(run_dir, key, header_path, netlist_path, vdd, mode="pulse"):
             "windows": tw, "mode": mode, "vdd": vdd, "sent": sent}
 
 
-def strobe_job(run_dir, key, header_path, netlist_path, vdd, code, xt_bits_ps=None):
-    """The strobe deck. xt_bits_ps None: the line's two neighbours quiet (tx_drv inputs nbd3, nbd4
-    at 0 V). A list of times (ps): both neighbours driven, each through a kit BUFx2 from one PWL
-    source, with a one-UI 1 bit whose source rising edge is at each time (the strobe's crosstalk
-    deck, strobe_xt; the circuit is the quiet deck's until the first bit)."""
+def strobe_job(run_dir, key, header_path, netlist_path, vdd, code):
+    """The strobe deck: the strobe line between its two quiet shields (their tx_drv inputs nbd3,
+    nbd4 at 0 V; bench/char_strobe.sp), the delay line at code."""
     d = os.path.join(run_dir, key)
     os.makedirs(d, exist_ok=True)
     # the lane's TX clock source: 15 ps edges, 50 % at the source (the kit BUFx4 and tx_dqs
     # give the strobe its duty cycle)
     stim = [f"Vs ssrc 0 PULSE(0 {vdd:.5g} {S_T0 - 7.5:.3f}p 15p 15p {T6_PS / 2 - 15:.3f}p "
-            f"{T6_PS:.3f}p)\n"]
-    if xt_bits_ps is None:
-        stim += ["Vnb3 nbd3 0 0\n", "Vnb4 nbd4 0 0\n"]
-    else:
-        edges = sorted([float(x) for x in xt_bits_ps] + [float(x) + UI_PS for x in xt_bits_ps])
-        if any(b - a < 20.0 for a, b in zip(edges, edges[1:])):
-            raise CharError("strobe_xt: the neighbours' bits overlap")
-        stim += [pwl_ps("Vnx", "nxsrc", edges, vdd),
-                 "Xbn3 nxsrc vdd_stim 0 nbd3 BUFx2_ASAP7_75t_R\n",
-                 "Xbn4 nxsrc vdd_stim 0 nbd4 BUFx2_ASAP7_75t_R\n"]
+            f"{T6_PS:.3f}p)\n", "Vnb3 nbd3 0 0\n", "Vnb4 nbd4 0 0\n"]
     for b in range(7):
         stim.append(f"Rdl{b} dl{b} {'vdd_code' if (code >> b) & 1 else '0'} 1k\n")
     # the lane's bit's read deskew at the mid code, where the model's per-bit offsets are zero
@@ -441,14 +430,13 @@ def strobe_job(run_dir, key, header_path, netlist_path, vdd, code, xt_bits_ps=No
              f"v(xrxdqs.dqob)={vdd:.4g} v(vtx)={vdd:.4g} v(vtx_ss)=0 v(vref)={vdd * 0.165:.4f} "
              "v(xsers.div2_q)=0 v(xsers.xdiv2.mq)=0"]
     saves = ["v(douts)", "v(pads_tx)", "v(soutp)", "v(soutn)", "v(dqs_clk)", "v(dqs_i)",
-             "v(dqs_q)", "v(cki)", "v(ckib)", "v(ckq)", "v(pads_rx)", "v(vref)"]
-    if xt_bits_ps is not None:
-        saves += ["v(nbd3)", "v(nbd4)"]
+             "v(dqs_q)", "v(cki)", "v(ckib)", "v(ckq)", "v(pads_rx)", "v(vref)", "v(nbr3)",
+             "v(nbr4)"]
     extra.insert(0, f".include {strobe_path_deck(os.path.join(d, 'rx_dqs_path.sp'), code)}")
     deck = _deck(d, "strobe", header_path, netlist_path, "char_strobe.sp", extra, S_STOP, saves,
                  uic=True)
     return {"key": key, "name": "strobe", "dir": d, "deck": deck, "saves": saves, "vdd": vdd,
-            "code": code, "xt_bits_ps": None if xt_bits_ps is None else list(xt_bits_ps)}
+            "code": code}
 
 
 # The tx deck's serialiser (bench/char_tx.sp, fed 1010: d0 = d2 = d4 = d6 = 1): stage 3 (the 6 GHz
@@ -912,7 +900,7 @@ def analyse_strobe(d, vdd):
     return out
 
 
-# ---- the strobe's crosstalk (deck strobe_xt against strobe_v0)
+# ---- the strobe between its shields (the quiet strobe deck strobe_v0)
 
 def edge_slopes(t, v, edges, span=2.0):
     """|dv/dt| at each time in edges: the slope of a straight line fitted to v over +-span (same
@@ -928,195 +916,44 @@ def edge_slopes(t, v, edges, span=2.0):
     return np.array(out)
 
 
-def matched_shifts(e_ref, e_alt, max_shift):
-    """e_alt's edge nearest each e_ref edge, less it: the shift of each edge between two runs of
-    one circuit. Every e_ref edge must have a partner within max_shift, and no e_alt edge may be
-    the partner of two."""
-    e_ref = np.asarray(e_ref, float)
-    e_alt = np.asarray(e_alt, float)
-    if e_ref.size == 0 or e_alt.size == 0:
-        raise CharError("no edges to compare")
-    j = np.abs(e_alt[None, :] - e_ref[:, None]).argmin(axis=1)
-    d = e_alt[j] - e_ref
-    if np.any(np.abs(d) > max_shift):
-        raise CharError(f"an edge moved by {np.max(np.abs(d)):.1f}, more than {max_shift}: "
-                        "missing or extra")
-    if np.unique(j).size != j.size:
-        raise CharError("two edges matched to one")
-    return d
+SX_END_PS = 40.0             # edges closer than this to the deck's end are not read
+SHIELD_NODES = ("v(nbr3)", "v(nbr4)")     # the two shields at their RX pads (bench/char_strobe.sp)
 
 
-def follow(t_from, t_to, max_delay):
-    """For each t_from time, the index in t_to of the first time after it within max_delay, or
-    -1 where there is none."""
-    t_to = np.asarray(t_to, float)
-    out = []
-    for x in np.asarray(t_from, float):
-        k = int(np.searchsorted(t_to, x, side="right"))
-        out.append(k if k < t_to.size and t_to[k] - x <= max_delay else -1)
-    return np.array(out, dtype=int)
-
-
-def gain_through_origin(x, y):
-    """Least-squares slope of y on x through the origin and the rms of y less slope * x."""
-    x = np.asarray(x, float)
-    y = np.asarray(y, float)
-    if x.size < 2 or x.size != y.size or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise CharError("a gain needs two or more finite pairs")
-    sxx = float(np.sum(x * x))
-    if sxx <= 0:
-        raise CharError("a gain needs a non-zero input")
-    g = float(np.sum(x * y)) / sxx
-    return g, float(np.sqrt(np.mean((y - g * x) ** 2)))
-
-
-def xt_predicted_shift(t_edges, rising, slopes, launches, pulses, dt):
-    """Each edge's shift predicted from the neighbours' crosstalk at its crossing: v = the sum
-    over neighbours j and their bits' launches of pulses[j](t_c - launch) (mV; zero outside the
-    pulse), shift = -v / slope for a rising edge, +v / slope for a falling one (ps)."""
-    t_edges = np.asarray(t_edges, float)
-    v = np.zeros(t_edges.size)
-    if len(launches) != len(pulses):
-        raise CharError("one launch list a neighbour pulse")
-    for la, p in zip(launches, pulses):
-        p = np.asarray(p, float)
-        tp = dt * np.arange(p.size)
-        for x in np.asarray(la, float):
-            v += np.interp(t_edges - x, tp, p, left=0.0, right=0.0)
-    sgn = np.where(np.asarray(rising, bool), -1.0, 1.0)
-    return sgn * v / np.asarray(slopes, float)
-
-
-SX_FROM = 600.0              # strobe edges compared from here (the strobe's edges are settled
-#                              within 0.4 ps from 500 ps on at tt; both decks are one circuit
-#                              until the first bit)
-# the neighbours' one-bit pulses of the crosstalk deck (source rising edges, ps): 3.25 UI apart,
-# so that each bit meets the strobe's edges a quarter UI later in phase than the one before it
-SX_BITS_PS = tuple(700.0 + i * 3.25 * UI_PS for i in range(4))
-SX_MAX_SHIFT_PS = 20.0
-SX_QUIET_PS = 0.2            # edges before the first bit's crosstalk may move no more than this
-SX_MIN_SHIFT_PS = 0.3        # the bits must move some strobe edge at the pad by at least this
-
-
-def analyse_strobe_xt(dq, dx, vdd, pad_pulses, dt=1.0):
-    """The strobe's crosstalk from its two coupled neighbours: dq the quiet strobe deck
-    (strobe_v0), dx the same deck with both neighbours driven by one-bit pulses (strobe_xt);
-    pad_pulses the front deck's neighbour pulses at the victim's pad (mV, t = 0 at the bit's
-    rising crossing of vdd/2 at its tx_drv input, dt ps apart). Edges: the pad's crossings of
-    vref (pads_rx - vref), rx_amp's output crossings (soutp - soutn), dqs_buf's output (dqs_clk)
-    at vdd/2 (the samplers' clocks cki and ckib are read too, so that an edge of theirs missing in
-    one deck fails). Returns the figures of fit.strobe_xt and
-    the per-edge data (see the module docstring of model.strobe for their use)."""
-    need = ["t", "v(pads_rx)", "v(vref)", "v(soutp)", "v(soutn)", "v(dqs_clk)", "v(cki)",
-            "v(ckib)"]
-    for what, d, keys in (("strobe_v0", dq, need), ("strobe_xt", dx, need + ["v(nbd3)",
-                                                                           "v(nbd4)"])):
-        miss = [k for k in keys if k not in d]
-        if miss:
-            raise CharError(f"{what}: vectors {miss} missing")
+def analyse_strobe_shields(dq, vdd):
+    """The strobe line between its two quiet shields (bench/char_strobe.sp; the lane's triple 2):
+    the deck that measures the strobe's crosstalk is the quiet strobe deck strobe_v0 itself, since
+    no line beside the strobe carries bits. From it: the settled pad (pads_rx - vref) and rx_amp
+    output (soutp - soutn) slopes at their crossings, each sense's mean over the edges from S_FROM
+    to SX_END_PS before the end, and the shields' largest peak to peak at their RX pads from
+    S_FROM on (shield_pp_mv: what the strobe's own edges leave on its shields, the same every
+    period). driven_neighbours is 0: the strobe's crosstalk from coupled lines carrying bits,
+    which model.strobe reads from this section, is none; the DQ lines beyond the shields are not
+    in the three-line channel model (bench/ch_line3mm.sp). A vector missing or not finite, or
+    fewer than two settled edges of a sense, fails."""
+    need = ["t", "v(pads_rx)", "v(vref)", "v(soutp)", "v(soutn)"] + list(SHIELD_NODES)
+    miss = [k for k in need if k not in dq]
+    if miss:
+        raise CharError(f"strobe_v0: vectors {miss} missing")
     t = np.asarray(dq["t"], float)
-    if abs(float(dx["t"][-1]) - float(t[-1])) > 1.0:
-        raise CharError("strobe_xt: the two decks end at different times")
-    t_end = min(float(t[-1]), float(dx["t"][-1])) - 2 * SX_MAX_SHIFT_PS
-    sig = {"pad": lambda d: (d["v(pads_rx)"] - d["v(vref)"]) * 1e3,
-           "sout": lambda d: (d["v(soutp)"] - d["v(soutn)"]) * 1e3,
-           "dqs_clk": lambda d: d["v(dqs_clk)"] - vdd / 2, "cki": lambda d: d["v(cki)"] - vdd / 2,
-           "ckib": lambda d: d["v(ckib)"] - vdd / 2}
-    # launches of the neighbours' bits (their tx_drv inputs, as the front deck's pulses' t = 0)
-    launches = []
-    for node in ("v(nbd3)", "v(nbd4)"):
-        la = crossings(dx["t"], dx[node], vdd / 2, True)
-        # (the kit buffer's output settles from the uic start in its first few ps)
-        la = la[la >= SX_BITS_PS[0] - UI_PS]
-        if la.size != len(SX_BITS_PS):
-            raise CharError(f"strobe_xt: {node} has {la.size} rising edges, "
-                            f"{len(SX_BITS_PS)} sent")
-        launches.append(la)
-    first = min(float(la[0]) for la in launches)
-    edges = {}
-    for name, f in sig.items():
-        vq, vx = f(dq), f(dx)
-        for rising in (True, False):
-            eq = crossings(t, vq, 0.0, rising)
-            eq = eq[(eq >= SX_FROM) & (eq <= t_end)]
-            ex = crossings(dx["t"], vx, 0.0, rising)
-            if eq.size < 3:
-                raise CharError(f"strobe_xt: {name} has {eq.size} edges in the window")
-            edges[(name, rising)] = (eq, matched_shifts(eq, ex, SX_MAX_SHIFT_PS))
-    pre = max(float(np.max(np.abs(d[e < first]), initial=0.0)) for e, d in edges.values())
-    if pre > SX_QUIET_PS:
-        raise CharError(f"strobe_xt: edges before the first neighbour bit moved by {pre:.2f} ps: "
-                        "the two decks are not one circuit")
-    # slopes at the crossings in the quiet deck: settled (after S_FROM) means for the fit, each
-    # edge's own for the prediction
-    out = {"pre_bit_shift_max_ps": pre}
-    pred, meas, rise_l = [], [], []
+    for k in need[1:]:
+        v = np.asarray(dq[k], float)
+        if v.shape != t.shape or not np.all(np.isfinite(v)):
+            raise CharError(f"strobe_v0: {k} is not a finite waveform of the deck's length")
+    t_end = float(t[-1]) - SX_END_PS
+    sig = {"pad": (np.asarray(dq["v(pads_rx)"], float) - np.asarray(dq["v(vref)"], float)) * 1e3,
+           "sout": (np.asarray(dq["v(soutp)"], float) - np.asarray(dq["v(soutn)"], float)) * 1e3}
+    out = {"neighbours": "shields", "driven_neighbours": 0}
     for rising, tag in ((True, "rise"), (False, "fall")):
-        for name in ("pad", "sout"):
-            e, _ = edges[(name, rising)]
-            es = e[e >= S_FROM]
-            if es.size < 2:
-                raise CharError(f"strobe_xt: {name} has {es.size} settled {tag} edges")
-            out[f"{name}_slope_{tag}_mv_per_ps"] = float(np.mean(edge_slopes(t, sig[name](dq), es)))
-        e, d = edges[("pad", rising)]
-        sl = edge_slopes(t, sig["pad"](dq), e)
-        pred.append(xt_predicted_shift(e, np.full(e.size, rising), sl, launches, pad_pulses, dt))
-        meas.append(d)
-        rise_l.append(np.full(e.size, rising))
-    pred, meas = np.concatenate(pred), np.concatenate(meas)
-    if np.max(np.abs(meas)) < SX_MIN_SHIFT_PS:
-        raise CharError(f"strobe_xt: the neighbours' bits moved the pad's edges by at most "
-                        f"{np.max(np.abs(meas)):.3f} ps")
-    out["pad_shift_max_ps"] = float(np.max(np.abs(meas)))
-    out["pad_pred_ratio"], out["pad_pred_resid_ps"] = gain_through_origin(pred, meas)
-
-    def chain(a, b, rising):
-        """Shifts of a's edges and of the b edges of the same sense that follow them (the first
-        after, within half a period), and their latencies."""
-        ea, da = edges[(a, rising)]
-        eb, db = edges[(b, rising)]
-        k = follow(ea, eb, T6_PS / 2)
-        ok = k >= 0
-        return da[ok], db[k[ok]], eb[k[ok]] - ea[ok]
-
-    stages = {}
-    for a, b in (("pad", "sout"), ("sout", "dqs_clk")):
-        xs, ys = [], []
-        for rising in (True, False):
-            x, y, lat = chain(a, b, rising)
-            if x.size < 3:
-                raise CharError(f"strobe_xt: {b} edges do not follow {a}'s")
-            xs.append(x)
-            ys.append(y)
-            out[f"{a}_to_{b}_{'rise' if rising else 'fall'}_ps"] = float(np.mean(lat))
-        stages[(a, b)] = (np.concatenate(xs), np.concatenate(ys))
-    out["gain_amp"], out["gain_amp_resid_ps"] = gain_through_origin(*stages[("pad", "sout")])
-    out["gain_buf"], out["gain_buf_resid_ps"] = gain_through_origin(*stages[("sout", "dqs_clk")])
-    # the delay line and dqs_dist are taken to pass timing one to one: the lane's stage table
-    # (cki against dqs_clk) measured them within 0.2 ps at tt, ss and ff, and this deck's 1.9 ns
-    # holds too few of the samplers' clock edges that follow the moved ones where the delay line
-    # is slow (at ss with doubled wires the strobe's latency from dqs_clk to ckib is about 490 ps)
-    out["gain"] = out["gain_amp"] * out["gain_buf"]
-    # the gain on jitter as a peak to peak: each polarity's pad edges followed through sout to the
-    # dqs_clk edge they make, the spread of dqs_clk's shifts over the spread of the pad's
-    # (dqs_buf's delay also follows the crosstalk that comes just after the crossing, so single
-    # edges scatter about the least-squares gains above); the larger of the two polarities
-    for rising in (True, False):
-        ep, dp = edges[("pad", rising)]
-        es, _ = edges[("sout", rising)]
-        ed, dd = edges[("dqs_clk", rising)]
-        k1 = follow(ep, es, T6_PS / 2)
-        k2 = np.where(k1 >= 0, follow(es[np.maximum(k1, 0)], ed, T6_PS / 2), -1)
-        ok = k2 >= 0
-        spread = float(np.ptp(dp[ok])) if ok.sum() >= 2 else 0.0
-        if spread < SX_MIN_SHIFT_PS:
-            raise CharError(f"strobe_xt: the pad's {'rising' if rising else 'falling'} edges that "
-                            f"reach dqs_clk spread by {spread:.3f} ps only")
-        out[f"gain_pp_{'rise' if rising else 'fall'}"] = float(np.ptp(dd[k2[ok]])) / spread
-    out["gain_pp"] = max(out["gain_pp_rise"], out["gain_pp_fall"])
-    out["n_edges"] = int(meas.size)
-    out["edges"] = {"pred_ps": pred.tolist(), "pad_shift_ps": meas.tolist(),
-                    "rising": np.concatenate(rise_l).tolist()}
+        for name, v in sig.items():
+            e = crossings(t, v, 0.0, rising)
+            e = e[(e >= S_FROM) & (e <= t_end)]
+            if e.size < 2:
+                raise CharError(f"strobe_v0: {name} has {e.size} settled {tag} edges")
+            out[f"{name}_slope_{tag}_mv_per_ps"] = float(np.mean(edge_slopes(t, v, e)))
+    m = t >= S_FROM
+    out["shield_pp_mv"] = max(float(np.ptp(np.asarray(dq[k], float)[m])) * 1e3
+                              for k in SHIELD_NODES)
     return out
 
 
@@ -1260,7 +1097,8 @@ def analyse_front(d, job):
             ta = launch(node, tw[w])
             xt.append(window_difference(t, v, ta, tw[w] - tw[0], F_NPULSE, dt))
             # the same neighbour bit's crosstalk at the victim's receiver pad (pad_rx), where the
-            # line is linear: the strobe's crosstalk jitter is read there (model.strobe)
+            # line is linear (pulse.xtalk_pad_mv; no model term reads it since the strobe's
+            # neighbours are its shields, fit.strobe_xt)
             xtp.append(window_difference(t, pad, ta, tw[w] - tw[0], F_NPULSE, dt))
             out[f"xtalk_width_ps_{w - 1}"] = launch(node, tw[w] + UI_PS, rising=False) - ta
         out["xtalk"] = xt
@@ -1335,9 +1173,9 @@ ALL = ("tx", "pulse", "timing", "amp", "dline", "sampler", "pcpd", "xstrobe", "b
 # bits16: the sixteen bits on one strobe (catrak.strobe16's decks: the sixteen-bit deck at code 32,
 # bench/tb_strobe16.sp, and the read deskew's table deck, bench/tb_strobe16_dskw.sp): fit
 # bit_arrival_ps, dskw_delay_ps, and dq_skew_ps (model.assumed's stated set), read by model.slice
-# xstrobe: the strobe's crosstalk from its two coupled neighbours (deck strobe_xt against the quiet
-# strobe_v0, with the front deck's neighbour pulses at the pad): fit.strobe_xt, read by
-# model.strobe for the strobe TIE of the timing budget and the BER estimate
+# xstrobe: the strobe between its two quiet shields (the quiet strobe deck strobe_v0, which is its
+# crosstalk deck: no coupled line beside the strobe carries bits): fit.strobe_xt, read by
+# model.strobe for the strobe's crosstalk term of the timing budget and the BER estimate
 # What reads timing.dqs_ps_per_mv (the strobe deck at vdd - 35 mV, supply_strobe): the model's
 # drift of the sampling point under a supply ramp (model.slice.Slice.phase_ps, dv = 0 without a
 # ramp), which the model bench's ramp runs use; the lane's training runs no ramp (catrak.train,
@@ -1358,10 +1196,10 @@ def deck_keys(parts, eye=False, temp_alt=False, supply_strobe=True, ser=False):
     keys = []
     if temp_alt and "timing" in want:
         keys += ["strobe_t1", "front_t1", "tx_t1"]
-    if want & {"pulse", "timing", "xstrobe"}:
+    if want & {"pulse", "timing"}:
         keys.append("front_v0")
-    if "xstrobe" in want:
-        keys.append("strobe_xt")
+    # xstrobe reads the quiet strobe deck only: the strobe's neighbours are its quiet shields, so
+    # its crosstalk deck is strobe_v0 (run once for both parts)
     if want & {"timing", "xstrobe"}:
         keys.append("strobe_v0")
     if "timing" in want:
@@ -1436,8 +1274,6 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
         "eye_v0": lambda: front_job(run_dir, "eye_v0", header_path, netlist_path, vdd, "eye"),
         "strobe_v0": lambda: strobe_job(run_dir, "strobe_v0", header_path, netlist_path, vdd,
                                         code),
-        "strobe_xt": lambda: strobe_job(run_dir, "strobe_xt", header_path, netlist_path, vdd,
-                                        code, xt_bits_ps=SX_BITS_PS),
         "strobe_v1": lambda: strobe_job(run_dir, "strobe_v1", h_low, netlist_path, low_v, code),
         "front_v1": lambda: front_job(run_dir, "front_v1", h_low, netlist_path, low_v,
                                       "pulse_low"),
@@ -1601,17 +1437,15 @@ def characterise(run_dir, header_path, netlist_path, corner, jobs=None, parts=No
                                   "dqs_tie_pp_ps and duty_err_ps: cki in the strobe deck "
                                   "(deterministic; the devices are noiseless)"}
     if "xstrobe" in want:
-        sx = analyse_strobe_xt(data["strobe_v0"], data["strobe_xt"], vdd, f0["xtalk_pad"])
-        fit["strobe_xt"] = {k: v for k, v in sx.items() if k != "edges"}
+        sx = analyse_strobe_shields(data["strobe_v0"], vdd)
+        fit["strobe_xt"] = dict(sx)
         fit["strobe_xt"]["notes"] = (
-            "the strobe line's crosstalk from its two coupled neighbours (deck strobe_xt: both "
-            "driven with one-bit pulses, against the quiet strobe_v0): slopes at the crossings "
-            "(pad: pads_rx - vref through 0; sout: soutp - soutn), gain_* the shift of each "
-            "stage's edges per ps of its input's, least squares (amp: pad to sout, buf: sout to "
-            "dqs_clk; gain their product); gain_pp dqs_clk's spread of shifts over the pad's, "
-            "the larger polarity (the model's gain; the delay line and dqs_dist taken as one to "
-            "one), "
-            "pad_pred_ratio the pad's measured shifts against pulse.xtalk_pad_mv / slope")
+            "the strobe line between its two quiet shields (bench/char_strobe.sp, the lane's "
+            "triple 2): its crosstalk deck is the quiet strobe deck strobe_v0, no coupled line "
+            "beside it carries bits (driven_neighbours 0; the DQ lines beyond the shields are not "
+            "in the three-line channel model). Slopes at the crossings in that deck (pad: "
+            "pads_rx - vref through 0; sout: soutp - soutn), shield_pp_mv the shields' largest "
+            "peak to peak at their RX pads (the same every period)")
         extra["strobe_xt"] = sx
     if "bits16" in want:
         from . import strobe16

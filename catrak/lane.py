@@ -779,8 +779,9 @@ def model_eye(fit):
 def tx_timing_deck(vdd, header_path, netlist_path, kit_path, start_ic, tstop=1.6e-9):
     """The TX clock buffer, the data serialiser fed 1010 (so dout switches every UI), the strobe
     transmitter tx_dqs and both drivers as in the lane, and one bench driver's kit buffer and tx_drv
-    fed a 1010 PWL; each driver into a TX end and 50 ohm. Measures the clock source to dout, the
-    strobe's dout against the data's, and the buffer's delay."""
+    fed a 1010 PWL; each driver into a TX end and 50 ohm (no line: the drivers' timing only, so the
+    strobe's shields do not enter it). Measures the clock source to dout, the strobe's dout against
+    the data's, and the buffer's delay."""
     bench = os.path.join(spice.ROOT, "bench")
     nb = [0.0] + [T_CLK0 + m * UI for m in range(1, int(tstop / UI) + 2)]
     nbv = [(m + 1) % 2 for m in range(len(nb))]

@@ -15,8 +15,9 @@ even/odd distortion the margin takes), track_error_ui, track_off_error_ui, ramp_
 ramp, worst of a falling and a rising ramp), the loop's slew limit (track_slew_ps_per_us,
 track_bw_mhz_01ui: model/tracking.py slew_limit), the voltage budget vbud_* and the timing budget
 tbud_*, the strobe's TIE (model_dqs_tie_pp_ps: the quiet deck's dqs_tie_quiet_pp_ps plus its
-crosstalk from the two coupled neighbours dqs_tie_xt_pp_ps, model/strobe.py, with that equation's
-terms strobe_xt_*), the lock point of bit 0 at the codes against its eye centre
+crosstalk dqs_tie_xt_pp_ps, model/strobe.py: the strobe between its quiet shields, no coupled line
+carrying bits in its deck, strobe_xt_driven_neighbours; strobe_xt_shield_pp_mv the shields' peak
+to peak at their RX pads, strobe_xt_slope_mv_per_ps the pad's smaller slope), the lock point of bit 0 at the codes against its eye centre
 (model_lock_point_ps, model_lock_error_ps: with half the delay line's largest step, the
 placement_ps that the timing margin takes twice) and its sensitivity to the TX
 clock's duty error in ps of lock a ps of duty (lock_ps_per_duty_ps, and its data and strobe shares;
@@ -132,16 +133,15 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0, lane=None)
     out["ber_log10_at_centre"] = b["log10_at_centre"]
     out["placement_ps"] = b["placement_ps"]
     out["ser_dcd_ps"] = b["terms"]["ser_dcd_ps"][0]
-    # the strobe's TIE: the quiet strobe deck's and its crosstalk from the two coupled
-    # neighbours (model.strobe), their sum the one the estimate takes
+    # the strobe's TIE: the quiet strobe deck's and its crosstalk (model.strobe: the strobe between
+    # its quiet shields), their sum the one the estimate takes
     xt = xtalk_tie(f)
     out["dqs_tie_quiet_pp_ps"] = b["terms"]["dj_strobe_tie_ps"][0]
     out["dqs_tie_xt_pp_ps"] = xt["pp_ps"]
     out["model_dqs_tie_pp_ps"] = out["dqs_tie_quiet_pp_ps"] + xt["pp_ps"]
-    out["strobe_xt_amplitude_mv"] = xt["amplitude_mv"]
+    out["strobe_xt_driven_neighbours"] = xt["driven_neighbours"]
+    out["strobe_xt_shield_pp_mv"] = xt["shield_pp_mv"]
     out["strobe_xt_slope_mv_per_ps"] = xt["slope_mv_per_ps"]
-    out["strobe_xt_gain"] = xt["gain"]
-    out["strobe_xt_pad_pred_ratio"] = xt["pad_pred_ratio"]
     if lane is not None:
         # the same estimate with the lane's own strobe TIE and lock error in place of the model's
         lt, ll = lane

@@ -43,8 +43,8 @@ Definitions (times in s inside, figures printed in ps):
 The timing margin at 1e-12 with the lane's strobe jitter (timing_margin_ui) is model.ber's bathtub
 on the same fit with the strobe TIE term (a dual Dirac of the given peak to peak) taken as the
 uncorrelated part's peak to peak measured here, in place of the model's (the characterisation's
-strobe deck with its neighbours quiet, fit jitter.dqs_tie_pp_ps, plus the strobe's crosstalk,
-model.strobe: model_dqs_tie_pp_ps); model_timing_margin_ui is the bathtub with the model's own
+strobe deck, the strobe between its quiet shields, fit jitter.dqs_tie_pp_ps, plus the strobe's
+crosstalk, model.strobe: model_dqs_tie_pp_ps); model_timing_margin_ui is the bathtub with the model's own
 terms, as the model bench prints it. The placement term is the model's own lock error at its
 trained codes (model.lock.lock_error, model_lock_error_ps) in both, unless the lane's measured
 lock error is given (lock_error_ps; timing_margin_lock_from_lane says which). Every other term of

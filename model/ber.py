@@ -27,8 +27,8 @@ An estimate, with the noise and jitter it assumes (each returned with its source
   - deterministic jitter: a dual Dirac of peak-to-peak |duty error| (cki's: ckib's rise against
     cki's rise + 1 UI, the strobe path's, which places the two samplers against their eye
     centres; not the serialiser's distortion of the data's bit lengths, above) + strobe TIE (the
-    quiet strobe deck's, fit jitter.dqs_tie_pp_ps, plus the strobe's crosstalk from its two
-    coupled neighbours, model.strobe) + supply droop through dq_ps_per_mv (the whole DQ path's
+    quiet strobe deck's, fit jitter.dqs_tie_pp_ps, plus the strobe's crosstalk between its two
+    quiet shields, model.strobe) + supply droop through dq_ps_per_mv (the whole DQ path's
     delay per mV, tx_drv's part included: so the droop's edge movement of model.eye's lane
     edges, tx_drv's alone, is not taken again) + S_ser.
 BER(phi) = mean over the PRBS7 bits of P(decision wrong | bit, phi), computed in the log domain

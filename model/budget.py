@@ -13,8 +13,8 @@ Timing (ps):
       model.eye less the uniform one's: tx_ser8's bits of UI + 2 dcd and UI - 2 dcd, or its
       dout edges by kind and polarity with their spread where the fit has the ser deck's
       tx.dout_edge_ps; not the droop's edge movement, which dj_supply holds)
-    - DJ (cki's duty error, strobe TIE with its neighbours quiet, the strobe's crosstalk from its
-      two coupled neighbours (model.strobe), supply droop through dq_ps_per_mv)
+    - DJ (cki's duty error, strobe TIE with its neighbours quiet, the strobe's crosstalk between
+      its two quiet shields (model.strobe), supply droop through dq_ps_per_mv)
     - 2 x Q x RJ
     - 2 x placement (half the largest delay-line step, the loop's dither, + the model's own lock
       error: its lock point against its eye centre, model.lock.lock_error)

@@ -221,32 +221,38 @@ def check(fit):
                 zip(inst, ("even_rise_ps", "even_fall_ps", "odd_rise_ps", "odd_fall_ps"))]
         out["pcpd"]["sampler_instant_ps"] = sum(vals) / len(vals)
 
-    # optional (beyond the schema): the strobe's crosstalk (catrak.characterise part xstrobe) --
-    # the neighbours' pulses at the pad and the strobe deck's figures, read by model.strobe.
-    # Either both present and well formed, or both absent (model.strobe then fails, named).
+    # optional (beyond the schema): the front deck's neighbour pulses at the victim's pad
+    # (pulse.xtalk_pad_mv, no model term reads them) and the strobe between its quiet shields
+    # (catrak.characterise part xstrobe: fit.strobe_xt, read by model.strobe). Each is absent
+    # or well formed.
     xp, sx = p.get("xtalk_pad_mv"), fit.get("strobe_xt")
     out["pulse"]["xtalk_pad_mv"] = None
     out["strobe_xt"] = None
-    if (xp is None) != (sx is None):
-        raise FitError("fit: pulse.xtalk_pad_mv and strobe_xt come together (one is missing)")
     if xp is not None:
         if not isinstance(xp, list) or not xp:
             raise FitError("fit: pulse.xtalk_pad_mv must be a list of the neighbours' pulses")
         out["pulse"]["xtalk_pad_mv"] = [_list(x, f"pulse.xtalk_pad_mv[{i}]", min_len=n_min)
                                         for i, x in enumerate(xp)]
+    if sx is not None:
         if not isinstance(sx, dict):
             raise FitError("fit: section 'strobe_xt' is not an object")
-        out["strobe_xt"] = {}
-        for k in ("pad_slope_rise_mv_per_ps", "pad_slope_fall_mv_per_ps", "gain", "gain_pp",
-                  "pad_pred_ratio"):
+        if _get(sx, "strobe_xt", "neighbours") != "shields":
+            raise FitError(f"fit: strobe_xt.neighbours {sx['neighbours']!r}: the strobe's "
+                           "neighbours are its shields ('shields')")
+        n = _get(sx, "strobe_xt", "driven_neighbours")
+        if isinstance(n, bool) or not isinstance(n, int) or n != 0:
+            raise FitError(f"fit: strobe_xt.driven_neighbours {n!r}: no line beside the "
+                           "shielded strobe carries bits (0)")
+        out["strobe_xt"] = {"neighbours": "shields", "driven_neighbours": 0}
+        for k in ("pad_slope_rise_mv_per_ps", "pad_slope_fall_mv_per_ps"):
             v = _num(_get(sx, "strobe_xt", k), f"strobe_xt.{k}")
             if not v > 0:
                 raise FitError(f"fit: strobe_xt.{k} {v} must be positive")
             out["strobe_xt"][k] = v
-        for k in ("gain", "gain_pp"):
-            if not 0.2 <= out["strobe_xt"][k] <= 5.0:
-                raise FitError(f"fit: strobe_xt.{k} {out['strobe_xt'][k]} is no gain on "
-                               "jitter (0.2 .. 5)")
+        v = _num(_get(sx, "strobe_xt", "shield_pp_mv"), "strobe_xt.shield_pp_mv")
+        if v < 0:
+            raise FitError(f"fit: strobe_xt.shield_pp_mv {v} must not be negative")
+        out["strobe_xt"]["shield_pp_mv"] = v
 
     out["bits"] = bits_section(fit, out["ui_ps"])
 

@@ -312,13 +312,14 @@ def test_cost_by_part_sums_each_first_folder(tmp_path):
 
 def test_deck_keys_leave_out_the_supply_strobe_deck_only_when_asked():
     full = C.deck_keys(C.ALL)
-    assert full == ["front_v0", "strobe_xt", "strobe_v0", "strobe_v1", "front_v1", "tx_v0",
+    assert full == ["front_v0", "strobe_v0", "strobe_v1", "front_v1", "tx_v0",
                     "tx_v1", "amp", "bits16", "dskw_table"]
     # the sixteen bits on one strobe: the sixteen-bit deck and the deskew's table deck
     assert C.deck_keys(["bits16"]) == ["bits16", "dskw_table"]
-    # the strobe's crosstalk alone: its deck, the quiet strobe deck and the front deck's pulses
-    assert C.deck_keys(["xstrobe"]) == ["front_v0", "strobe_xt", "strobe_v0"]
-    assert "strobe_xt" not in C.deck_keys(["timing"])
+    # the strobe's crosstalk between its shields: the quiet strobe deck alone, once with timing
+    assert C.deck_keys(["xstrobe"]) == ["strobe_v0"]
+    assert C.deck_keys(["timing", "xstrobe"]).count("strobe_v0") == 1
+    assert C.deck_keys(["timing", "xstrobe"]) == C.deck_keys(["timing"])
     red = C.deck_keys(C.ALL, supply_strobe=False)
     assert red == [k for k in full if k != "strobe_v1"]
     assert C.deck_keys(["tx"]) == ["tx_v0"] and C.deck_keys(["dline", "pcpd"]) == []
@@ -327,7 +328,7 @@ def test_deck_keys_leave_out_the_supply_strobe_deck_only_when_asked():
     assert both[:3] == ["strobe_t1", "front_t1", "tx_t1"] and "eye_v0" in both
 
 
-# ---- the strobe's crosstalk (strobe_xt against strobe_v0)
+# ---- the strobe between its shields (the quiet strobe deck)
 
 def test_edge_slopes_known_ramp_both_senses():
     t = np.arange(0.0, 100.0, 0.5)
@@ -338,157 +339,67 @@ def test_edge_slopes_known_ramp_both_senses():
         C.edge_slopes(t[::10], up[::10], [40.0])                       # 5 ps apart: too few samples
 
 
-def test_matched_shifts_and_their_failures():
-    ref = np.array([100.0, 200.0, 300.0])
-    assert C.matched_shifts(ref, ref + [0.0, 1.5, -2.0], 20.0) == pytest.approx([0.0, 1.5, -2.0])
-    with pytest.raises(C.CharError):
-        C.matched_shifts(ref, np.array([100.0, 300.0]), 20.0)           # an edge missing
-    with pytest.raises(C.CharError):
-        C.matched_shifts(ref, np.array([100.0, 250.0, 300.0]), 20.0)    # moved too far
-    with pytest.raises(C.CharError):
-        C.matched_shifts(ref, np.array([]), 20.0)
-
-
-def test_follow_takes_the_first_edge_after():
-    assert C.follow([10.0, 110.0, 210.0], [35.0, 60.0, 135.0], 50.0).tolist() == [0, 2, -1]
-
-
-def test_gain_through_origin_sign_and_factor():
-    x = np.array([1.0, -2.0, 3.0, 0.5])
-    g, r = C.gain_through_origin(x, 1.2 * x)
-    assert g == pytest.approx(1.2) and r == pytest.approx(0.0, abs=1e-12)
-    assert C.gain_through_origin(x, -x)[0] == pytest.approx(-1.0)
-    with pytest.raises(C.CharError):
-        C.gain_through_origin(np.zeros(3), np.ones(3))
-    with pytest.raises(C.CharError):
-        C.gain_through_origin(x, np.array([1.0, np.nan, 1.0, 1.0]))
-
-
-def test_xt_predicted_shift_signs_and_sum():
-    p = np.full(50, 10.0)                       # 10 mV from 0 to 49 ps after a launch
-    sh = C.xt_predicted_shift([20.0, 20.0, 120.0], [True, False, True], [5.0, 4.0, 5.0],
-                              [[0.0], [10.0]], [p, 0.5 * p], 1.0)
-    # rising: -(10 + 5) / 5 early; falling: +15 / 4 late; nothing 120 ps on
-    assert sh == pytest.approx([-3.0, 3.75, 0.0])
-    with pytest.raises(C.CharError):
-        C.xt_predicted_shift([20.0], [True], [5.0], [[0.0]], [p, p], 1.0)
-
-
-def _pwl_clock(t, rises, falls, lo, hi, edge):
-    """Levels lo/hi with linear edges of `edge` ps centred on each rising and falling time."""
-    pts = sorted([(x, True) for x in rises] + [(x, False) for x in falls])
-    v = np.full(t.size, lo if pts[0][1] else hi, float)
-    for x, up in pts:
-        a = np.clip((t - (x - edge / 2)) / edge, 0.0, 1.0)
-        v = np.where(t >= x - edge / 2, (lo + (hi - lo) * a) if up else (hi - (hi - lo) * a), v)
-    return v
-
-
-def _xt_decks(amp_mv=8.0, buf_gain=1.2, dist_delay=200.0, pulse_scale=1.0, bits=None,
-              drop_cki_edge=False, buf_gain_fall=None):
-    """Synthetic quiet and crosstalk strobe decks (module docstring of analyse_strobe_xt): the pad
-    a 6 GHz strobe of 5 mV/ps edges about vref, plus (crosstalk deck) two neighbours' pulses at
-    each bit's launch; sout 2 ps after the pad (gain 1), dqs_clk 24 ps after sout with
-    buf_gain times its shift, cki and ckib rising dist_delay after dqs_clk's rising and falling
-    edges (gain 1). Returns (quiet, crosstalk, vdd, pulses at the pad as given to the analysis)."""
-    vdd = 0.7
+def _shield_deck(slope=5.0, slope_fall=None, shield_mv=(6.0, 4.0)):
+    """A synthetic quiet strobe deck: the pad a 6 GHz strobe about vref with linear edges of
+    `slope` mV/ps (rising; falling `slope_fall`), sout twice the pad 2 ps later, the two shields at
+    their RX pads sines of the given peak to peak (mV) at 6 GHz."""
     t = np.arange(0.0, 1900.0, 0.5)
-    tp = np.arange(0.0, 400.0, 1.0)
-    x0 = amp_mv * (np.exp(-0.5 * ((tp - 60.0) / 25.0) ** 2)
-                   - 0.8 * np.exp(-0.5 * ((tp - 60.0 - UI) / 25.0) ** 2))
-    x1 = 0.9 * x0
-    bits = C.SX_BITS_PS if bits is None else bits
-    launch = np.array(bits) + 10.0
-    vref = 0.1155
     r0 = np.arange(37.0, 1900.0, T6)
     f0 = r0 + T6 / 2
-    pad_q = _pwl_clock(t, r0, f0, -100.0, 100.0, 40.0)
-    xt = np.zeros(t.size)
-    for la in launch:
-        xt += np.interp(t - la, tp, x0, left=0, right=0) + np.interp(t - la, tp, x1, left=0, right=0)
-    pad_x = pad_q + xt
+    sf = slope if slope_fall is None else slope_fall
 
-    def deck(pad, rs, fs, rs_q, fs_q):
-        d = {"t": t, "v(pads_rx)": vref + pad / 1e3, "v(vref)": np.full(t.size, vref)}
-        so_r, so_f = rs + 2.0, fs + 2.0
-        s = _pwl_clock(t, so_r, so_f, -200.0, 200.0, 40.0)
-        d["v(soutp)"], d["v(soutn)"] = 0.35 + s / 2e3, 0.35 - s / 2e3
-        dc_r = rs_q + 26.0 + buf_gain * (rs - rs_q)
-        dc_f = fs_q + 26.0 + (buf_gain if buf_gain_fall is None else buf_gain_fall) * (fs - fs_q)
-        d["v(dqs_clk)"] = _pwl_clock(t, dc_r, dc_f, 0.0, vdd, 8.0)
-        ck_r = dc_r + dist_delay
-        ckb_r = dc_f + dist_delay
-        if drop_cki_edge:
-            ck_r = np.delete(ck_r, 6)
-        d["v(cki)"] = _pwl_clock(t, ck_r, ck_r + T6 / 2, 0.0, vdd, 8.0)
-        d["v(ckib)"] = _pwl_clock(t, ckb_r, ckb_r + T6 / 2, 0.0, vdd, 8.0)
-        return d
-
-    rq = C.crossings(t, pad_q, 0.0, True)
-    fq = C.crossings(t, pad_q, 0.0, False)
-    rx = C.crossings(t, pad_x, 0.0, True)
-    fx = C.crossings(t, pad_x, 0.0, False)
-    q = deck(pad_q, rq, fq, rq, fq)
-    x = deck(pad_x, rx, fx, rq, fq)
-    for node in ("v(nbd3)", "v(nbd4)"):
-        x[node] = _pwl_clock(t, launch, launch + UI, 0.0, vdd, 8.0)
-    return q, x, vdd, [x0 * pulse_scale, x1 * pulse_scale]
+    def clock(shift, lo, hi, s_r, s_f):
+        v = np.full(t.size, lo)
+        for r, f in zip(r0 + shift, f0 + shift):
+            up = np.clip(lo + s_r * (t - r) + (hi - lo) / 2, lo, hi)
+            dn = np.clip(hi - s_f * (t - f) - (hi - lo) / 2, lo, hi)
+            v = np.where((t >= r - (hi - lo) / (2 * s_r)) & (t < f - (hi - lo) / (2 * s_f)), up, v)
+            v = np.where(t >= f - (hi - lo) / (2 * s_f), dn, v)
+        return v
+    vref = 0.1155
+    pad = clock(0.0, -100.0, 100.0, slope, sf)
+    sout = clock(2.0, -200.0, 200.0, 2 * slope, 2 * sf)
+    d = {"t": t, "v(pads_rx)": vref + pad / 1e3, "v(vref)": np.full(t.size, vref),
+         "v(soutp)": 0.35 + sout / 2e3, "v(soutn)": 0.35 - sout / 2e3}
+    for node, pp in zip(C.SHIELD_NODES, shield_mv):
+        d[node] = pp / 2e3 * np.sin(2 * np.pi * t / T6)
+    return d
 
 
-def test_strobe_xt_known_answers():
-    q, x, vdd, pulses = _xt_decks()
-    r = C.analyse_strobe_xt(q, x, vdd, pulses)
+def test_strobe_shields_known_answers():
+    r = C.analyse_strobe_shields(_shield_deck(), 0.7)
+    assert r["neighbours"] == "shields" and r["driven_neighbours"] == 0
     assert r["pad_slope_rise_mv_per_ps"] == pytest.approx(5.0, rel=0.01)
     assert r["pad_slope_fall_mv_per_ps"] == pytest.approx(5.0, rel=0.01)
     assert r["sout_slope_rise_mv_per_ps"] == pytest.approx(10.0, rel=0.01)
-    assert r["gain_amp"] == pytest.approx(1.0, abs=0.01)
-    assert r["gain_buf"] == pytest.approx(1.2, abs=0.01)
-    assert r["gain"] == pytest.approx(1.2, abs=0.01)
-    assert r["gain_pp"] == pytest.approx(1.2, abs=0.01)
-    # voltage over slope at the pad: exact to the crosstalk's own slope (under 5 % here)
-    assert r["pad_pred_ratio"] == pytest.approx(1.0, abs=0.05)
-    assert r["pad_shift_max_ps"] > 1.0
-    assert r["pre_bit_shift_max_ps"] == pytest.approx(0.0, abs=1e-9)
-    assert r["pad_to_sout_rise_ps"] == pytest.approx(2.0, abs=0.01)
-    assert r["sout_to_dqs_clk_fall_ps"] == pytest.approx(24.0, abs=0.3)
+    assert r["shield_pp_mv"] == pytest.approx(6.0, rel=0.01)      # the larger of the two shields
+    # unequal slopes: each sense its own; the larger shield in both orders
+    r = C.analyse_strobe_shields(_shield_deck(slope=4.0, slope_fall=8.0, shield_mv=(3.0, 9.0)), 0.7)
+    assert r["pad_slope_rise_mv_per_ps"] == pytest.approx(4.0, rel=0.01)
+    assert r["pad_slope_fall_mv_per_ps"] == pytest.approx(8.0, rel=0.01)
+    assert r["sout_slope_fall_mv_per_ps"] == pytest.approx(16.0, rel=0.01)
+    assert r["shield_pp_mv"] == pytest.approx(9.0, rel=0.01)
 
 
-def test_strobe_xt_catches_a_factor_and_the_gain():
-    q, x, vdd, pulses = _xt_decks(pulse_scale=0.5)      # pulses half what the deck sees
-    assert C.analyse_strobe_xt(q, x, vdd, pulses)["pad_pred_ratio"] == pytest.approx(2.0, rel=0.05)
-    q, x, vdd, pulses = _xt_decks(buf_gain=2.4)
-    r = C.analyse_strobe_xt(q, x, vdd, pulses)
-    assert r["gain_buf"] == pytest.approx(2.4, abs=0.02)
-    assert r["gain_pp"] == pytest.approx(2.4, abs=0.02)
-    # unequal polarities: the larger one, in both orders
-    for gr, gf in ((1.2, 1.5), (1.5, 1.2)):
-        q, x, vdd, pulses = _xt_decks(buf_gain=gr, buf_gain_fall=gf)
-        r = C.analyse_strobe_xt(q, x, vdd, pulses)
-        assert r["gain_pp_rise"] == pytest.approx(gr, abs=0.01)
-        assert r["gain_pp_fall"] == pytest.approx(gf, abs=0.01)
-        assert r["gain_pp"] == pytest.approx(1.5, abs=0.01)
-
-
-def test_strobe_xt_fails_on_missing_or_quiet_input():
-    q, x, vdd, pulses = _xt_decks(amp_mv=0.0)
-    with pytest.raises(C.CharError):                       # the bits moved nothing
-        C.analyse_strobe_xt(q, x, vdd, pulses)
-    q, x, vdd, pulses = _xt_decks()
-    x["v(nbd4)"] = q["v(vref)"] * 0.0                      # a neighbour not driven
+def test_strobe_shields_fail_on_missing_or_garbled_input():
+    for node in ("v(pads_rx)", "v(soutn)", C.SHIELD_NODES[1]):
+        d = _shield_deck()
+        del d[node]
+        with pytest.raises(C.CharError):
+            C.analyse_strobe_shields(d, 0.7)
+    d = _shield_deck()
+    d[C.SHIELD_NODES[0]] = d[C.SHIELD_NODES[0]].copy()
+    d[C.SHIELD_NODES[0]][3000] = np.nan
     with pytest.raises(C.CharError):
-        C.analyse_strobe_xt(q, x, vdd, pulses)
-    q, x, vdd, pulses = _xt_decks(drop_cki_edge=True)       # a clock edge missing in one deck
-    qq, _, _, _ = _xt_decks()
+        C.analyse_strobe_shields(d, 0.7)
+    d = _shield_deck()
+    d["v(soutp)"] = d["v(soutp)"][:-5]                     # a vector of another length
     with pytest.raises(C.CharError):
-        C.analyse_strobe_xt(qq, x, vdd, pulses)
-    q, x, vdd, pulses = _xt_decks()
-    x["v(soutp)"] = x["v(soutp)"].copy()
-    x["v(soutp)"][100] = np.nan
+        C.analyse_strobe_shields(d, 0.7)
+    d = _shield_deck()
+    d["v(pads_rx)"] = np.full(d["t"].size, 0.3)            # a pad that never crosses vref
     with pytest.raises(C.CharError):
-        C.analyse_strobe_xt(q, x, vdd, pulses)
-    del x["v(dqs_clk)"]
-    with pytest.raises(C.CharError):
-        C.analyse_strobe_xt(q, x, vdd, pulses)
+        C.analyse_strobe_shields(d, 0.7)
 
 
 def ser_wave(bits, delays, t_high=89.0, jitter=None, vdd=0.7):

@@ -1,6 +1,6 @@
-"""The strobe's crosstalk TIE (model/strobe.py) and the margin's lane terms in the BER estimate and
-the budget (model/ber.py, model/budget.py, model/lock.py lock_error): known answers on typed-in
-pulses and the synthetic fit (tests/cases/fit_synthetic_tt.json, not a measurement)."""
+"""The strobe's crosstalk TIE between its shields (model/strobe.py) and the margin's lane terms in
+the BER estimate and the budget (model/ber.py, model/budget.py, model/lock.py lock_error): known
+answers on the synthetic fit (tests/cases/fit_synthetic_tt.json, not a measurement)."""
 import copy
 import json
 import os
@@ -13,7 +13,7 @@ from model.budget import budgets
 from model.fit import FitError, check
 from model.lock import lock_error, lock_point
 from model.slice import Slice
-from model.strobe import xt_amplitude, xtalk_tie
+from model.strobe import xtalk_tie
 from model.tracking import train_codes
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -25,65 +25,47 @@ def raw():
         return json.load(f)
 
 
-def box_pulse(n=800):
-    """+10 mV from 0 to 19 ps after the launch, -6 mV one UI later (84 to 103 ps)."""
-    p = np.zeros(n)
-    p[0:20] = 10.0
-    p[84:104] = -6.0
-    return p
-
-
-def test_amplitude_is_the_summed_cursors_at_the_worst_delay():
-    a, tau = xt_amplitude([box_pulse(), box_pulse()], 1.0, UI)
-    assert a == pytest.approx(32.0)           # (10 + 6) for each neighbour
-    # one UI of delay searched: a pulse whose cursors fall 1 UI apart meets them at some tau
-    a1, _ = xt_amplitude([box_pulse()], 1.0, UI)
-    assert a1 == pytest.approx(16.0)
-    with pytest.raises(FitError):
-        xt_amplitude([], 1.0, UI)
-
-
-def typed_fit(rise=5.0, fall=4.0, gain=1.2, ratio=1.1):
-    f = raw()
-    f["pulse"]["xtalk_pad_mv"] = [box_pulse().tolist(), box_pulse().tolist()]
-    f["strobe_xt"] = {"pad_slope_rise_mv_per_ps": rise, "pad_slope_fall_mv_per_ps": fall,
-                      "gain": 1.0, "gain_pp": gain, "pad_pred_ratio": ratio}
-    return f
-
-
-def test_tie_known_answer_and_the_smaller_slope_in_both_orders():
-    want = 1.1 * 1.2 * 32.0 / 4.0              # ratio x gain x amplitude / smaller slope
-    assert xtalk_tie(typed_fit())["pp_ps"] == pytest.approx(want)
-    assert xtalk_tie(typed_fit(rise=4.0, fall=5.0))["pp_ps"] == pytest.approx(want)
-    # the gain and the ratio each scale it; a doubled slope halves it
-    assert xtalk_tie(typed_fit(gain=2.4))["pp_ps"] == pytest.approx(2 * want)
-    assert xtalk_tie(typed_fit(ratio=2.2))["pp_ps"] == pytest.approx(2 * want)
-    assert xtalk_tie(typed_fit(rise=8.0, fall=8.0))["pp_ps"] == pytest.approx(want / 2)
+def test_shielded_strobe_has_no_crosstalk_term_and_says_why():
+    f = check(raw())
+    x = xtalk_tie(f)
+    assert x["pp_ps"] == 0.0 and x["driven_neighbours"] == 0
+    assert x["shield_pp_mv"] == pytest.approx(6.0)
+    # the smaller of the pad's two slopes, in both orders
+    assert x["slope_mv_per_ps"] == pytest.approx(5.0)
+    g = raw()
+    g["strobe_xt"]["pad_slope_rise_mv_per_ps"], g["strobe_xt"]["pad_slope_fall_mv_per_ps"] = 5.2, 5.0
+    assert xtalk_tie(check(g))["slope_mv_per_ps"] == pytest.approx(5.0)
+    assert "shields" in x["source"] and "dqs_tie_pp_ps" in x["source"]
 
 
 def test_missing_or_garbled_strobe_figures_fail():
     f = raw()
     del f["strobe_xt"]
-    with pytest.raises(FitError):             # one without the other
-        check(f)
-    del f["pulse"]["xtalk_pad_mv"]
-    with pytest.raises(FitError):             # neither: the model cannot make the term
+    assert check(f)["strobe_xt"] is None        # absent: the fit holds no strobe section
+    with pytest.raises(FitError):               # but the model cannot make the term
         xtalk_tie(f)
     with pytest.raises(FitError):
         ber.bathtub(f)
-    for key, bad in (("gain_pp", 0.0), ("gain_pp", 9.0), ("gain", 0.1),
-                     ("pad_slope_rise_mv_per_ps", -5.0), ("pad_pred_ratio", float("nan")),
-                     ("gain_pp", "1.2")):
-        g = typed_fit()
+    for key, bad in (("neighbours", "dq"), ("driven_neighbours", 2), ("driven_neighbours", 0.0),
+                     ("driven_neighbours", True), ("pad_slope_rise_mv_per_ps", -5.0),
+                     ("pad_slope_fall_mv_per_ps", float("nan")), ("shield_pp_mv", -1.0),
+                     ("shield_pp_mv", "6")):
+        g = raw()
         g["strobe_xt"][key] = bad
         with pytest.raises(FitError):
             check(g)
-    g = typed_fit()
-    del g["strobe_xt"]["pad_slope_fall_mv_per_ps"]
+    for key in ("neighbours", "driven_neighbours", "pad_slope_fall_mv_per_ps", "shield_pp_mv"):
+        g = raw()
+        del g["strobe_xt"][key]
+        with pytest.raises(FitError):
+            check(g)
+    # the model refuses a strobe section that is not the shields' even where check is bypassed
+    g = check(raw())
+    g["strobe_xt"] = dict(g["strobe_xt"], driven_neighbours=2)
     with pytest.raises(FitError):
-        check(g)
+        xtalk_tie(g)
     for bad in ([], [[1.0, 2.0]], "pulses", [[1.0] * 400 + [None]]):   # none, short, garbled
-        g = typed_fit()
+        g = raw()
         g["pulse"]["xtalk_pad_mv"] = bad
         with pytest.raises(FitError):
             check(g)
@@ -130,11 +112,11 @@ def test_margin_takes_twice_the_placement(synth):
     b3 = ber.bathtub(f, lock_error=(3.0, "3 ps"))
     assert b3["placement_ps"] == pytest.approx(f["dline"]["step_max_ps"] / 2 + 3.0)
     assert b0["timing_margin_ui"] - b3["timing_margin_ui"] == pytest.approx(6.0 / UI, abs=1e-9)
-    # the crosstalk term widens the dual Dirac by its peak to peak
+    # the strobe's TIE term (the quiet, shielded deck's) widens the dual Dirac by its peak to peak
     g = copy.deepcopy(f)
-    g["strobe_xt"] = dict(f["strobe_xt"], gain_pp=2 * f["strobe_xt"]["gain_pp"])
+    g["jitter"] = dict(f["jitter"], dqs_tie_pp_ps=f["jitter"]["dqs_tie_pp_ps"] + 4.0)
     b2 = ber.bathtub(g, lock_error=(0.0, "none"))
-    assert b2["dj_pp_ps"] - b0["dj_pp_ps"] == pytest.approx(xtalk_tie(f)["pp_ps"])
+    assert b2["dj_pp_ps"] - b0["dj_pp_ps"] == pytest.approx(4.0)
     assert b2["opening_ui"] < b0["opening_ui"]
 
 

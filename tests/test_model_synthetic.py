@@ -68,9 +68,9 @@ def synthetic_fit(corner="tt"):
                  "capture_ps": [-40.0, 40.0]},
         "jitter": {"dq_rj_ps": 0.5, "dqs_tie_pp_ps": 2.0, "duty_err_ps": 0.5, "xtalk_dj_ps": None,
                    "kickback_mv": 1.2},
-        "strobe_xt": {"pad_slope_rise_mv_per_ps": round(5.0 / k, 4),
-                      "pad_slope_fall_mv_per_ps": round(5.2 / k, 4), "gain": 1.15,
-                      "gain_pp": 1.2, "pad_pred_ratio": 1.1},
+        "strobe_xt": {"neighbours": "shields", "driven_neighbours": 0,
+                      "pad_slope_rise_mv_per_ps": round(5.0 / k, 4),
+                      "pad_slope_fall_mv_per_ps": round(5.2 / k, 4), "shield_pp_mv": 6.0},
     }
 
 

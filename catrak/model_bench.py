@@ -20,12 +20,28 @@ terms strobe_xt_*), the lock point of bit 0 at the codes against its eye centre
 (model_lock_point_ps, model_lock_error_ps: with half the delay line's largest step, the
 placement_ps that the timing margin takes twice) and its sensitivity to the TX
 clock's duty error in ps of lock a ps of duty (lock_ps_per_duty_ps, and its data and strobe shares;
-model/lock.py; duty_sensitivity_measured says whether they were), the read deskew (model/deskew.py,
-on a Slice of its own after the model's training: dskw_residual_ps, the worst bit's |sampling instant
-against its own eye centre less the lane bit's|, its bit, arrival_spread_ps before the step,
-dskw_out_of_range, timing_margin_worst_ui beside timing_margin_ui, each bit's code and residual;
-bits_from_fit 1 when the fit has its per-bit section, 0 when the Slice's stated fallbacks stand
-in), and diagnostics; then the budgets as tables (lines starting with #). With
+model/lock.py; duty_sensitivity_measured says whether they were), the read deskew (model/deskew.py:
+dskw_residual_ps, the worst bit's |sampling instant against its own eye centre less the lane bit's|,
+its bit, arrival_spread_ps before the step, dskw_out_of_range, timing_margin_worst_ui beside
+timing_margin_ui, each bit's code bitK_dskw_code and residual; bits_from_fit 1 when the fit has its
+per-bit section, 0 when the Slice's stated fallbacks stand in), the word crossing's clock skew
+(model/deskew.py clock_skew: crossing_clk_skew_ps, the worst pair of the sixteen bits' demux clocks,
+each bit's strobe arrival plus its deskew delay at its trained code against code 32, with its late
+and early bit; crossing_clk_skew_bound_ps, the largest any codes could give, the arrival spread plus
+the deskew table's range crossing_dskw_range_ps; left out, said why on stderr, for a fit without the
+per-bit section, so that the row on it fails), and diagnostics; then the budgets as tables (lines
+starting with #).
+Codes: the read deskew's per-bit step runs first (as the logic's training: trim, scan, DESKEW, the
+scan again, cal) on the model's Slice, at the model's trims, and leaves its codes in force there, so
+that the lane's bit runs at its own trained code as the lane does (catrak.lane sets the logic's).
+The figures taken on that Slice take the trained codes: the delay and cal codes (start_code, or
+the logic's codes with --codes), model_lock_point_ps and model_lock_error_ps, and through the lock
+error placement_ps, timing_margin_ui, opening_1e12_ui, ber_log10_at_centre, timing_margin_worst_ui
+and the timing budget's placement; the ramps (track_*), the slew limit (track_*_step, slew, bw),
+the duty sensitivity (lock_ps_per_duty_*), the deskew's residuals and the crossing's figures. The
+eyes (eye_*, pulse and rx figures), the strobe's TIE and crosstalk and the voltage budget are
+bit 0's received data and the strobe deck's, which no deskew code moves; skew_max_ps is the drawn
+skew. With
 --lane-tie-pp-ps and --lane-lock-error-ps (a lane run's figures) it also prints
 lane_terms_timing_margin_ui, the same estimate with the lane's strobe TIE and lock error in place
 of the model's. Exits non-zero when the characterisation or any step fails (a fit without the
@@ -111,6 +127,13 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0, lane=None)
     out["eye_victim_width_ui"] = pv["width_ui"]
 
     sl = Slice(f, seed=seed)
+    # the read deskew first, as the logic's training does it (train_seq: trim, scan, DESKEW, the
+    # scan again, cal): the per-bit step at the model's trims (model/deskew.py) leaves its codes
+    # in force on this Slice, so that every figure below on it (the delay and cal codes, the lock
+    # error and the margin, the ramps, the slew limit, the duty sensitivity) takes them
+    from model import deskew
+    spread = deskew.arrival_spread_ps(sl)
+    dk = deskew.train_dskw(sl, deskew.ref_trims(sl))
     thr = assumed.value("thr") if thr is None else int(thr)
     if codes is None:
         code, cal = tracking.train_codes(sl)
@@ -190,7 +213,7 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0, lane=None)
     # vote balance in reach, prints duty_sensitivity_measured = 0 and says why on stderr
     from model.lock import DutyError, LockError, duty_sensitivity
     try:
-        ds = duty_sensitivity(f, code, cal[0], seed=seed)
+        ds = duty_sensitivity(f, code, cal[0], seed=seed, dskw=list(sl.dskw_codes))
         for k in ("lock_ps_per_duty_ps", "lock_ps_per_duty_data_ps",
                   "lock_ps_per_duty_strobe_ps"):
             out[k] = ds[k]
@@ -201,22 +224,34 @@ def evaluate(fit, thr=None, seed=1, codes=None, pct=5.0, ramp_us=1.0, lane=None)
         out["duty_sensitivity_measured"] = 0
     # the skew drawn for the sixteen bits (static part of the tracking error)
     out["skew_max_ps"] = float(np.max(np.abs(sl.skew_ps)))
-    # the read deskew (model/deskew.py) on a Slice of its own (the figures above stay those of
-    # every code at 32): the step at the model's trims, each bit's residual against the lane's
-    # bit after it, the arrival spread before it and the worst bit's 1e-12 margin
-    from model import deskew
-    sd = Slice(f, seed=seed)
-    dk = deskew.train_dskw(sd, deskew.ref_trims(sd))
-    rs = deskew.residuals(sd)
+    # the read deskew's result (its step ran first, above): each bit's residual against the
+    # lane's bit at the trained codes, the arrival spread before the step and the worst bit's
+    # 1e-12 margin
+    rs = deskew.residuals(sl)
     out["bits_from_fit"] = 0 if f.get("bits") is None else 1
     out["dskw_residual_ps"] = rs["worst_ps"]
     out["dskw_residual_bit"] = rs["worst_bit"]
-    out["arrival_spread_ps"] = deskew.arrival_spread_ps(sd)
+    out["arrival_spread_ps"] = spread
     out["dskw_out_of_range"] = len(dk["out_of_range"])
     out["timing_margin_worst_ui"] = deskew.worst_margin_ui(b, rs["worst_ps"], f["ui_ps"])
-    for k in range(sd.n_bits):
+    for k in range(sl.n_bits):
         out[f"bit{k}_dskw_code"] = int(dk["codes"][k])
         out[f"bit{k}_dskw_residual_ps"] = rs["residual_ps"][k]
+    # the demux clocks' skew that the strobe path puts between the sixteen bits (the word
+    # crossing's budget, rtl/catrak_crossing.sv): at the trained codes and its bound at the
+    # deskew range's ends (model/deskew.py clock_skew); only from the fit's per-bit section (the
+    # Slice's stated fallbacks are no figure of the design: the figures are left out, said why)
+    if f.get("bits") is None:
+        print("model_bench: the crossing's clock skew not measured: the fit has no per-bit "
+              "section (bit_arrival_ps, dskw_delay_ps)", file=sys.stderr)
+    else:
+        cs = deskew.clock_skew(sl.arrival_ps, sl.dskw_table_ps, list(sl.dskw_codes))
+        out["crossing_clk_skew_ps"] = cs["skew_ps"]
+        out["crossing_clk_skew_late_bit"] = cs["late_bit"]
+        out["crossing_clk_skew_early_bit"] = cs["early_bit"]
+        out["crossing_clk_skew_bound_ps"] = deskew.clock_skew_bound_ps(sl.arrival_ps,
+                                                                       sl.dskw_table_ps)
+        out["crossing_dskw_range_ps"] = float(np.ptp(sl.dskw_table_ps))
     tables = "\n".join([
         f"# fit source: {f['source']}",
         budget.table(bud["voltage"], f"voltage budget, corner {f['corner']} (mV at outp - outn)"),

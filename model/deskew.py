@@ -12,6 +12,15 @@ The step (the design's: every bit's 6-bit code, all sixteen in parallel, ratio-f
   where the passing codes form one run.
 Residual of bit k: its sampling instant against its own eye centre less the lane's bit's (bit 0):
   Slice.bit_instant_ps(k) - Slice.bit_instant_ps(0) at the codes in force.
+The clock skew the strobe path puts between the sixteen bits' demux clocks (the word crossing's
+budget, rtl/catrak_crossing.sv; each bit's samplers and both its rx_dmx4 take their clocks from its
+own dqs_dist, behind its own rx_dskw): bit k's clock stands at
+  clock_k = arrival_k + dskw[code_k] - dskw[32]
+(arrival_k: its cki rising arrival at code 32 less the lane bit's, the fit's bit_arrival_ps;
+dskw: the deskew's delay by code, the fit's dskw_delay_ps), and the skew is the worst pair's,
+max - min over the bits (clock_skew). The bound at the deskew range's ends (clock_skew_bound_ps)
+is the largest skew any sixteen codes could give: the arrival spread plus the table's range
+(the latest bit at code 63, the earliest at code 0).
 """
 import numpy as np
 
@@ -117,3 +126,42 @@ def worst_margin_ui(bathtub, residual_ps, ui_ps):
     w = bathtub["opening_ps"][2]
     place = bathtub["placement_ps"] + abs(float(residual_ps))
     return max(0.0, w - 2 * place) / ui_ps
+
+
+def _finite(x, what, n=None):
+    try:
+        a = np.asarray(x, float)
+    except (TypeError, ValueError) as e:
+        raise DeskewError(f"{what}: not numbers") from e
+    if a.ndim != 1 or a.size < 2 or (n is not None and a.size != n) or not np.all(np.isfinite(a)):
+        raise DeskewError(f"{what}: need {n or 'two or more'} finite numbers")
+    return a
+
+
+def clock_skew(arrival_ps, table_ps, codes, mid=DSKW_MID):
+    """The bits' demux clock skew at their deskew codes (the module's docstring): dict(skew_ps
+    (the worst pair: the latest clock less the earliest), late_bit, early_bit, clock_ps (each
+    bit's)). arrival_ps: each bit's arrival at code 32 against the lane bit's; table_ps: the
+    deskew's delay by code (DSKW_CODES); codes: each bit's code. DeskewError on a missing or
+    garbled input."""
+    arr = _finite(arrival_ps, "arrival_ps")
+    tab = _finite(table_ps, "dskw table", DSKW_CODES)
+    try:
+        ok = len(codes) == arr.size and not any(
+            isinstance(c, bool) or int(c) != c or not 0 <= c < DSKW_CODES for c in codes)
+    except (TypeError, ValueError):
+        ok = False
+    if not ok:
+        raise DeskewError(f"need {arr.size} deskew codes 0..{DSKW_CODES - 1}")
+    clk = arr + tab[np.asarray(codes, int)] - tab[mid]
+    late, early = int(np.argmax(clk)), int(np.argmin(clk))
+    return {"skew_ps": float(clk[late] - clk[early]), "late_bit": late, "early_bit": early,
+            "clock_ps": [float(x) for x in clk]}
+
+
+def clock_skew_bound_ps(arrival_ps, table_ps):
+    """The largest demux clock skew any deskew codes could give (the module's docstring): the
+    arrival spread plus the deskew table's range, ps. DeskewError on a missing or garbled input."""
+    arr = _finite(arrival_ps, "arrival_ps")
+    tab = _finite(table_ps, "dskw table", DSKW_CODES)
+    return float(np.ptp(arr) + np.ptp(tab))

@@ -94,18 +94,26 @@ def _moved(fit, d, data, strobe):
     return g
 
 
-def duty_sensitivity(fit, code, cal, bit=0, seed=1, step_ps=DUTY_STEP_PS):
+def _plant(fit, seed, dskw):
+    sl = Slice(fit, seed=seed)
+    if dskw is not None:
+        sl.set_dskw_codes(dskw)
+    return sl
+
+
+def duty_sensitivity(fit, code, cal, bit=0, seed=1, step_ps=DUTY_STEP_PS, dskw=None):
     """Dict of lock_point_ps (at the fit as it is) and lock_ps_per_duty_ps (total),
     lock_ps_per_duty_data_ps, lock_ps_per_duty_strobe_ps: ps of lock point per ps of the TX
-    clock's duty error, codes held (module docstring)."""
+    clock's duty error, codes held (module docstring); dskw: the sixteen read deskew codes held
+    with them (None: every bit at 32, the reset value)."""
     if not step_ps > 0:
         raise DutyError(f"duty step {step_ps} must be positive")
     f = ensure(fit)
-    out = {"lock_point_ps": lock_point(Slice(f, seed=seed), bit, code, cal)["lock_point_ps"]}
+    out = {"lock_point_ps": lock_point(_plant(f, seed, dskw), bit, code, cal)["lock_point_ps"]}
     for name, data, strobe in (("lock_ps_per_duty_ps", True, True),
                                ("lock_ps_per_duty_data_ps", True, False),
                                ("lock_ps_per_duty_strobe_ps", False, True)):
-        lp = [lock_point(Slice(_moved(f, sg * step_ps, data, strobe), seed=seed), bit, code,
+        lp = [lock_point(_plant(_moved(f, sg * step_ps, data, strobe), seed, dskw), bit, code,
                          cal)["lock_point_ps"] for sg in (+1, -1)]
         out[name] = (lp[0] - lp[1]) / (2 * step_ps)
     return out

@@ -162,6 +162,92 @@ def test_the_model_bench_prints_the_deskew_figures():
         2 * out["dskw_residual_ps"] / 83.333, abs=1e-3)
 
 
+def test_clock_skew_known_answer_both_orders():
+    table = [20.0 + 0.5 * c for c in range(64)]
+    arr = [0.0] * 16
+    arr[3], arr[9] = 2.0, -1.5
+    codes = [32] * 16
+    codes[3], codes[9], codes[12] = 30, 40, 28         # -1, +4, -2 ps against code 32
+    r = deskew.clock_skew(arr, table, codes)
+    assert r["clock_ps"][3] == pytest.approx(1.0) and r["clock_ps"][9] == pytest.approx(2.5)
+    assert (r["late_bit"], r["early_bit"], r["skew_ps"]) == (9, 12, pytest.approx(4.5))
+    codes[9], codes[12] = 24, 36                       # the other way: -4, +2 ps
+    r = deskew.clock_skew(arr, table, codes)
+    assert (r["late_bit"], r["early_bit"], r["skew_ps"]) == (12, 9, pytest.approx(7.5))
+    # every code at 32: the arrival spread alone
+    assert deskew.clock_skew(arr, table, [32] * 16)["skew_ps"] == pytest.approx(3.5)
+
+
+def test_clock_skew_bound_is_the_range_ends():
+    table = [20.0 + 0.5 * c + 0.01 * c * c for c in range(64)]     # range 31.5 + 39.69 ps
+    arr = [0.0] * 16
+    arr[5], arr[14] = 1.25, -2.0
+    bound = deskew.clock_skew_bound_ps(arr, table)
+    assert bound == pytest.approx(3.25 + 71.19)
+    # reached with the latest bit at code 63 and the earliest at code 0, never passed
+    codes = [32] * 16
+    codes[5], codes[14] = 63, 0
+    assert deskew.clock_skew(arr, table, codes)["skew_ps"] == pytest.approx(bound)
+    codes[5], codes[14] = 0, 63
+    assert deskew.clock_skew(arr, table, codes)["skew_ps"] == pytest.approx(71.19 - 3.25)
+    rng = np.random.default_rng(3)
+    for _ in range(20):
+        c = [int(x) for x in rng.integers(0, 64, 16)]
+        assert deskew.clock_skew(arr, table, c)["skew_ps"] <= bound + 1e-9
+
+
+def test_clock_skew_missing_or_garbled_fails():
+    table = [20.0 + 0.5 * c for c in range(64)]
+    arr = [0.0] * 16
+    for a, t, c in ((None, table, [32] * 16), ([0.0], table, [32]), (arr[:15] + [float("nan")],
+                     table, [32] * 16), (arr, table[:63], [32] * 16), (arr, None, [32] * 16),
+                    (arr, table, [32] * 15), (arr, table, [32] * 15 + [64]), (arr, table, None),
+                    (arr, table, [32] * 15 + [None]), (arr, table, [32] * 15 + [True]),
+                    (arr, table, [32] * 15 + [31.5]), ("x", table, [32] * 16)):
+        with pytest.raises(deskew.DeskewError):
+            deskew.clock_skew(a, t, c)
+    for a, t in ((None, table), ([0.0], table), (arr, table[:63]), (arr, [float("inf")] * 64),
+                 (arr, None)):
+        with pytest.raises(deskew.DeskewError):
+            deskew.clock_skew_bound_ps(a, t)
+
+
+def test_the_model_bench_runs_its_figures_at_the_trained_codes():
+    # every bit but the lane's 6 ps late: the step moves them back and the lane's bit off 32, so
+    # the delay and cal codes trained after it, and the lock point at them, are those of the
+    # trained codes and not of every code at 32
+    from catrak.model_bench import evaluate
+    from model.lock import lock_error
+    from model.tracking import train_codes
+    fit = _fit([0.0] + [6.0] * 15)
+    out, _ = evaluate(fit)
+    codes = [out[f"bit{k}_dskw_code"] for k in range(16)]
+    assert codes[0] != 32 and out["dskw_out_of_range"] == 0
+    s = Slice(fit, seed=1)
+    at32 = train_codes(s)
+    s.set_dskw_codes(codes)
+    code, cal = train_codes(s)
+    assert out["start_code"] == code != at32[0]
+    le = lock_error(fit, codes=(code, cal), plant=s)
+    assert out["model_lock_point_ps"] == pytest.approx(le["lock_point_ps"])
+    # the crossing's figures: the skew at these codes and its bound (arrival spread 6 ps plus the
+    # 31.5 ps table)
+    cs = deskew.clock_skew(s.arrival_ps, s.dskw_table_ps, codes)
+    assert out["crossing_clk_skew_ps"] == pytest.approx(cs["skew_ps"]) and cs["skew_ps"] < 2.0
+    assert out["crossing_clk_skew_bound_ps"] == pytest.approx(6.0 + 31.5)
+    assert out["crossing_dskw_range_ps"] == pytest.approx(31.5)
+
+
+def test_the_model_bench_leaves_out_the_crossing_figures_without_the_bits(capsys):
+    from catrak.model_bench import evaluate
+    with open(os.path.join(HERE, "cases", "fit_synthetic_tt.json")) as f:
+        fit = json.load(f)
+    out, _ = evaluate(fit)
+    assert out["bits_from_fit"] == 0
+    assert not [k for k in out if k.startswith("crossing_")]
+    assert "crossing's clock skew not measured" in capsys.readouterr().err
+
+
 def test_common_eye_prefers_a_whole_run():
     class Fake:
         n_bits = 1

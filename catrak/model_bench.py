@@ -36,12 +36,12 @@ scan again, cal) on the model's Slice, at the model's trims, and leaves its code
 that the lane's bit runs at its own trained code as the lane does (catrak.lane sets the logic's).
 The figures taken on that Slice take the trained codes: the delay and cal codes (start_code, or
 the logic's codes with --codes), model_lock_point_ps and model_lock_error_ps, and through the lock
-error placement_ps, timing_margin_ui, opening_1e12_ui, ber_log10_at_centre, timing_margin_worst_ui
-and the timing budget's placement; the ramps (track_*), the slew limit (track_*_step, slew, bw),
+error placement_ps, timing_margin_ui, timing_margin_worst_ui and the timing budget's
+tbud_lock_error_ps, tbud_margin_ps, tbud_margin_ui, tbud_ber_margin_ui; the ramps (track_*), the slew limit (track_step_ps, slew, bw),
 the duty sensitivity (lock_ps_per_duty_*), the deskew's residuals and the crossing's figures. The
-eyes (eye_*, pulse and rx figures), the strobe's TIE and crosstalk and the voltage budget are
-bit 0's received data and the strobe deck's, which no deskew code moves; skew_max_ps is the drawn
-skew. With
+eyes (eye_*, pulse and rx figures), the bathtub's opening_1e12_ui and ber_log10_at_centre, the
+strobe's TIE and crosstalk and the voltage budget are bit 0's received data and the strobe deck's,
+which no deskew code moves; skew_max_ps is the drawn skew. With
 --lane-tie-pp-ps and --lane-lock-error-ps (a lane run's figures) it also prints
 lane_terms_timing_margin_ui, the same estimate with the lane's strobe TIE and lock error in place
 of the model's. Exits non-zero when the characterisation or any step fails (a fit without the

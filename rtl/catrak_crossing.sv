@@ -12,7 +12,8 @@
 //   rx_valid = the FIFO holds a word at its read point (not empty)
 //
 // One clock for the sixteen bits. Every bit's two rx_dmx4 are clocked by the one strobe (DQS_I and
-// its inverse from the strobe's distribution, which drives the sixteen bits' samplers) and their
+// its inverse from the strobe's distribution, through the bit's read deskew and its dqs_dist, which
+// also drive the bit's samplers) and their
 // dividers are held and released by rx_rstsync on one ckib falling edge (cells/rx_rstsync.sp), so
 // every bit's clkout is the strobe divided by four from the same edge: the same frequency and the
 // same phase, apart from the strobe's distribution skew to each bit and each divider's own delay.
@@ -22,6 +23,24 @@
 // after its own clkout rises (cells/rx_dmx4.sp) and rx_last2to1 takes it on rck's falling edge,
 // 333 ps later, so a skew between a bit's clkout and rck of up to about 100 ps either way is
 // covered (flow/catrak_top.sdc's input delay, 20 % of rck's period, states it).
+// The strobe path's share of that skew: each bit's clocks come from its own dqs_dist behind its own
+// read deskew (cells/rx_dskw.sp, whose code moves the bit's samplers and both its rx_dmx4), so the
+// sixteen clkouts stand apart by the bits' strobe arrivals (the distribution's spread, at code 32)
+// plus each bit's deskew delay at its code against code 32. Its bound, the largest any codes could
+// give (the latest bit at code 63, the earliest at code 0), is the arrival spread plus the deskew's
+// range; the cells' own figures (cells/rx_dqs_spine.sp, topology c: cki spread; cells/rx_dskw.sp:
+// range 63 - 0, oi rising), tt / ss / ff / ss with doubled wires:
+//   the distribution's arrival spread                     0.56 /  0.74 /  0.42 /  1.26 ps
+//   the read deskew's range, code 0 to 63                24.82 / 35.74 / 18.70 / 48.45 ps
+//   bound (sum)                                          25.38 / 36.48 / 19.12 / 49.71 ps
+// The model bench prints both from its own characterisation (model/deskew.py clock_skew:
+// crossing_clk_skew_bound_ps, the bound, judged against 100 ps at every corner by the row
+// crossing_clk_skew; crossing_clk_skew_ps, the skew at the codes its deskew training finds). At tt
+// (python3 -m catrak.model_bench --fit on a tt characterisation with the per-bit decks): arrival
+// spread 0.34 ps, range 24.83 ps, bound 25.17 ps, 3.01 ps at the trained codes (bits 7 and 4,
+// codes 36 and 28). The rest of the 100 ps (at least 50 ps, ss with doubled wires) is left to each
+// rx_dmx4's own clkout delay and to the clkouts moving against each other with supply and
+// temperature, which nothing characterises.
 // The FIFO: word_fifo with ELASTIC = 1 (its header), four words, a write every word cycle and a read
 // every clk cycle from a read point that a re-centre sets: once by itself when the strobe runs
 // after reset (the synchronised write pointer on its second lap), and again on recentre (a clk

@@ -117,8 +117,14 @@ def test_the_model_bench_prints_the_sensitivity():
     out, _ = evaluate(_fit(), codes=(CODE, [CAL] * 16))
     assert out["duty_sensitivity_measured"] == 1
     assert out["lock_ps_per_duty_ps"] == pytest.approx(0.5, abs=1e-3)
+    # at the read deskew's trained codes (the bench trains them first and holds them)
+    sl = Slice(_fit())
+    sl.set_dskw_codes([out[f"bit{k}_dskw_code"] for k in range(16)])
     assert out["model_lock_point_ps"] == pytest.approx(
-        lock.lock_point(Slice(_fit()), 0, CODE, CAL)["lock_point_ps"], abs=1e-9)
+        lock.lock_point(sl, 0, CODE, CAL)["lock_point_ps"], abs=1e-9)
+    dk = [out[f"bit{k}_dskw_code"] for k in range(16)]
+    assert out["lock_ps_per_duty_ps"] == pytest.approx(
+        lock.duty_sensitivity(_fit(), CODE, CAL, dskw=dk)["lock_ps_per_duty_ps"], abs=1e-9)
     # a fit without the serialiser's duty figures: not measured, the other figures stand
     with open(FIT) as f:
         bare = json.load(f)

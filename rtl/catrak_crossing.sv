@@ -36,9 +36,9 @@
 // The model bench prints both from its own characterisation (model/deskew.py clock_skew:
 // crossing_clk_skew_bound_ps, the bound, judged against 100 ps at every corner by the row
 // crossing_clk_skew; crossing_clk_skew_ps, the skew at the codes its deskew training finds). At tt
-// (python3 -m catrak.model_bench --fit on a tt characterisation with the per-bit decks): arrival
-// spread 0.34 ps, range 24.83 ps, bound 25.17 ps, 3.01 ps at the trained codes (bits 7 and 4,
-// codes 36 and 28). The rest of the 100 ps (at least 50 ps, ss with doubled wires) is left to each
+// (CATRAK_JOBS=2 signoff sim signoff/catrak.toml model --corner tt -j 2): arrival spread 0.34 ps,
+// range 24.83 ps, bound 25.17 ps; 3.01 ps at the trained codes (bits 15 and 4, codes 36 and 28).
+// The rest of the 100 ps (at least 50 ps, ss with doubled wires) is left to each
 // rx_dmx4's own clkout delay and to the clkouts moving against each other with supply and
 // temperature, which nothing characterises.
 // The FIFO: word_fifo with ELASTIC = 1 (its header), four words, a write every word cycle and a read

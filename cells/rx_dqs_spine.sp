@@ -108,8 +108,8 @@
 + tq8 tq9 tq10 tq11 tq12 tq13 tq14 tq15
 + VDD VSS
 * ---- dqs_i, left: bits 7 ... 0: root inverter -> trunk 40 um -> split -> 20 um each -> two drivers
-Nilr_p ilt0 dqs_i VDD VDD pmos_lvt nfin=17 l=21n
-Nilr_n ilt0 dqs_i VSS VSS nmos_lvt nfin=14 l=21n
+Nilr_p ilt0 dqs_i VDD VDD pmos_lvt nfin=19 l=21n
+Nilr_n ilt0 dqs_i VSS VSS nmos_lvt nfin=13 l=21n
 Rilt ilt0 iltm {11.9*40*rscale}
 Cilta ilt0 VSS {0.176f*20*cscale*wirescale}
 Ciltb iltm VSS {0.176f*20*cscale*wirescale}
@@ -152,8 +152,8 @@ Rils65 ti1 ti0 {11.9*10*rscale}
 Cils65a ti1 VSS {0.176f*5*cscale*wirescale}
 Cils65b ti0 VSS {0.176f*5*cscale*wirescale}
 * ---- dqs_i, right: bits 8 ... 15: root inverter -> trunk 40 um -> split -> 20 um each -> two drivers
-Nirr_p irt0 dqs_i VDD VDD pmos_lvt nfin=17 l=21n
-Nirr_n irt0 dqs_i VSS VSS nmos_lvt nfin=14 l=21n
+Nirr_p irt0 dqs_i VDD VDD pmos_lvt nfin=19 l=21n
+Nirr_n irt0 dqs_i VSS VSS nmos_lvt nfin=13 l=21n
 Rirt irt0 irtm {11.9*40*rscale}
 Cirta irt0 VSS {0.176f*20*cscale*wirescale}
 Cirtb irtm VSS {0.176f*20*cscale*wirescale}
@@ -196,8 +196,8 @@ Rirs65 ti14 ti15 {11.9*10*rscale}
 Cirs65a ti14 VSS {0.176f*5*cscale*wirescale}
 Cirs65b ti15 VSS {0.176f*5*cscale*wirescale}
 * ---- dqs_q, left: bits 7 ... 0: root inverter -> trunk 40 um -> split -> 20 um each -> two drivers
-Nqlr_p qlt0 dqs_q VDD VDD pmos_lvt nfin=17 l=21n
-Nqlr_n qlt0 dqs_q VSS VSS nmos_lvt nfin=14 l=21n
+Nqlr_p qlt0 dqs_q VDD VDD pmos_lvt nfin=19 l=21n
+Nqlr_n qlt0 dqs_q VSS VSS nmos_lvt nfin=13 l=21n
 Rqlt qlt0 qltm {11.9*40*rscale}
 Cqlta qlt0 VSS {0.176f*20*cscale*wirescale}
 Cqltb qltm VSS {0.176f*20*cscale*wirescale}
@@ -240,8 +240,8 @@ Rqls65 tq1 tq0 {11.9*10*rscale}
 Cqls65a tq1 VSS {0.176f*5*cscale*wirescale}
 Cqls65b tq0 VSS {0.176f*5*cscale*wirescale}
 * ---- dqs_q, right: bits 8 ... 15: root inverter -> trunk 40 um -> split -> 20 um each -> two drivers
-Nqrr_p qrt0 dqs_q VDD VDD pmos_lvt nfin=17 l=21n
-Nqrr_n qrt0 dqs_q VSS VSS nmos_lvt nfin=14 l=21n
+Nqrr_p qrt0 dqs_q VDD VDD pmos_lvt nfin=19 l=21n
+Nqrr_n qrt0 dqs_q VSS VSS nmos_lvt nfin=13 l=21n
 Rqrt qrt0 qrtm {11.9*40*rscale}
 Cqrta qrt0 VSS {0.176f*20*cscale*wirescale}
 Cqrtb qrtm VSS {0.176f*20*cscale*wirescale}

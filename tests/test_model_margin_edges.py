@@ -72,14 +72,17 @@ def test_no_distortion_gives_the_uniform_grid_margin_exactly(base):
     # over the opening's slope of 2 x 15 mV/ps at each end
     assert t["isi_xtalk_ps"] == pytest.approx(-11.6 / 700 * 300 / 15, abs=0.01)
     # the committed synthetic fit (dcd = 0) keeps the margin it had on the uniform grid, to the
-    # last digit (figures of the tree before the serialiser's edges were taken)
+    # last digit (figures of the tree before the serialiser's edges were taken, less the strobe's
+    # crosstalk term of 6.302 ps that its two switching neighbours gave before the strobe's shields:
+    # margin_ps 51.932 then, 58.234 now, opening 53.374 then)
     with open(os.path.join(HERE, "cases", "fit_synthetic_tt.json")) as fh:
         s = check(json.load(fh))
     bs = ber.bathtub(s, lock_error=(1.0, "given"))
     ts = {r[0]: r[1] for r in budgets(s, bs)["timing"]}
-    assert bs["timing_margin_ui"] == 0.5938081530624029
-    assert bs["opening_ps"][2] == 53.37381481914922
-    assert ts["margin_ps"] == 51.93181103490082 and ts["ser_edges_ps"] == 0.0
+    assert bs["timing_margin_ui"] == 0.6694420484705713
+    assert bs["opening_ps"][2] == 59.67661422519812
+    assert ts["margin_ps"] == 58.233865571700825 and ts["ser_edges_ps"] == 0.0
+    assert ts["dj_tie_xt_ps"] == 0.0             # no driven neighbour beside the shields
 
 
 @pytest.mark.parametrize("dcd", [1.5, -1.5, 3.0])

@@ -60,3 +60,13 @@ at codes 28 / 31 / 32 / 33.
 see the cell's header for the figures of that run and of the distribution's design bench, the
 cost (delay from dqs_i to cki +1.2 ps at tt, +2.2 ps at ss, +0.8 ps at ff, +5.4 ps at ss with doubled
 wires; dqs_i's input capacitance +0.1 fF) and what was not run.
+
+**The row.** The stretch row timing_margin_1e12 (model.timing_margin_ui, at least 0.25 UI) had
+fallen to 0.201 UI at ss with the +4.89 ps duty error (the whole .ci/run of f2fc421). With this
+cell and the strobe between its grounded shields (bench/ch_line3mm.sp, Strobe shields), `signoff
+sim signoff/catrak.toml model --corner ss` gives 0.533 UI: the duty term 0.11 ps (4.89), the
+model's lock error 1.00 ps (4.66) and the strobe's crosstalk term 0 (the shields leave no driven
+neighbour in the strobe's deck; 16.16 ps p-p with two switching neighbours in the release run).
+The model bench was not run with the duty fix alone, so the two changes' shares of the 0.33 UI are
+not separated: the duty error's own term and twice the lock error's change are about 11 ps
+(0.13 UI), the crosstalk term's removal the rest.

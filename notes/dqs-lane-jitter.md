@@ -53,3 +53,10 @@ margin holds it.
 Since: the model bench's margin holds the strobe's crosstalk from the fit's neighbour pulses at the
 pad, the strobe deck's slope and a crosstalk deck's gain on jitter (the note on the model's timing
 margin with the lane's terms: timing_margin_1e12 0.640 / 0.423 / 0.786 UI on the fits of 6bb0041).
+
+Since the strobe's line runs between two grounded shields (bench/ch_line3mm.sp, Strobe shields;
+bench/lane.sp, triple 2), its two coupled neighbours carry no bits: the ss lane (`signoff sim
+signoff/catrak.toml lane --corner ss`, transistors, 256 bits) reads dqs_lane_tie 1.79 ps p-p
+(15.64 in the release run of ce5d748) and 1.68 ps with every wire load doubled (15.33), and its own
+1e-12 margin lane.timing_margin_ui 0.461 UI (0.288) and 0.377 UI (0.323); the model's crosstalk
+term is 0 (no driven neighbour in its strobe deck), its timing_margin_1e12 0.533 UI at ss.

@@ -204,10 +204,14 @@ sign-off run:
   output stage, sixteen dqs_dist on its taps): per phase a root inverter, a 40 um trunk to a
   split, two 20 um branches, and two drivers a half-spine, at 20 and 60 um, so that every tap is
   within 15 um of a driver. The sixteen cki arrive within 0.56 / 0.74 / 0.42 ps at tt / ss / ff
-  and 1.26 ps at ss with every wire load doubled (a root-driven spine: 15.95 / 20.57 / 12.04 /
-  34.02 ps; one driver at each half's centroid: 2.86 / 3.64 / 2.22 / 5.93 ps); it adds 31 ps at tt
-  to the strobe's path, 0.048 ps/mV at tt, and 98 fJ a strobe cycle (a sixteenth of it counts in
-  the lane's energy). The latest taps are bits 3, 4, 11 and 12; the lane's bit hangs on tap 3.
+  and 1.29 ps at ss with every wire load doubled (a root-driven spine: 15.95 / 20.57 / 12.04 /
+  34.02 ps; one driver at each half's centroid: 2.86 / 3.64 / 2.22 / 5.93 ps); it adds 32 ps at tt
+  to the strobe's path, 0.048 / 0.070 / 0.030 ps/mV at tt / ss / ff (0.106 with doubled wires),
+  and 99 fJ a strobe cycle (a sixteenth of it counts in the lane's energy). The latest taps are
+  bits 3, 4, 11 and 12; the lane's bit hangs on tap 3. Its root inverter's N:P (13n/19p) is set so
+  that cki's high time is half the period: the strobe path's duty error (cki's high time less half
+  the period) is -0.01 / -0.11 / +0.40 ps at tt / ss / ff (+2.27 with doubled wires), against
+  +2.76 / +4.89 / +2.14 ps (+13.4) with the first sizing 14n/17p (notes/strobe-path-duty.md).
 - **rx_dskw** (the deskew bench, `signoff sim signoff/catrak.toml dskw --corner C`): largest step
   0.458 / 0.676 / 0.361 ps (limits a third of rx_dline's largest step: 0.63 / 0.95 / 0.45 ps),
   0.909 ps at ss with doubled wires (0.95), range 24.8 / 35.7 / 18.7 / 48.5 ps, no reversal over
@@ -231,17 +235,24 @@ sign-off run:
   in the same run: 0 failed checks at every corner and with doubled wires, removal 12.57 / 18.11 /
   9.52 / 24.18 ps, recovery 69.36 / 63.19 / 72.81 / 54.20 ps, the sixteen ckib within 0.71 / 0.94
   / 0.53 / 1.55 ps (15.7 / 19.9 / 12.0 / 33.2 ps behind the stand-in before).
-- **What the longer strobe path costs** (the whole .ci/run of f2fc421, model bench): the stretch
-  row timing_margin_1e12 falls to 0.201 UI at ss (0.332 in the release run) and 0.571 UI at tt
-  (0.604): cki now comes 116 ps after dqs_i at ss (25 ps before), and the distribution's and the
-  deskew's eight more inverting stages raised cki's duty error from -0.58 to +4.89 ps at ss, which
-  costs its own term and, through the odd samplers and the detector's window, the model's lock
-  error (1.26 to 4.66 ps). It stands in signoff/pending (timing_margin_strobe_path) with its
-  analysis; nothing has been tried yet.
+- **What the longer strobe path cost, and its fix**: with the distribution's first sizing the
+  stretch row timing_margin_1e12 fell to 0.201 UI at ss (the whole .ci/run of f2fc421; 0.332 in
+  the release run): the distribution's and the deskew's eight more inverting stages had raised
+  cki's duty error from -0.58 to +4.89 ps at ss, which cost its own term and, through the odd
+  samplers and the detector's window, the model's lock error (1.26 to 4.66 ps). The root
+  inverter's N:P above takes it out; with it and the strobe between its shields (below) the model
+  bench gives 0.533 UI at ss (`signoff sim signoff/catrak.toml model --corner ss`: duty term
+  0.11 ps, the model's lock error 1.00 ps, no crosstalk term).
 - **The model** carries each bit's arrival, the deskew table and the stated DQ skew (fit keys
-  bit_arrival_ps, dskw_delay_ps, dq_skew_ps, from the characterisation's part bits16) and prints
-  the residuals after its own deskew step and the worst bit's 1e-12 margin
-  (model.timing_margin_worst_ui) beside the lane bit's.
+  bit_arrival_ps, dskw_delay_ps, dq_skew_ps, from the characterisation's part bits16). The model
+  bench trains the read deskew first, as the logic does, and keeps its codes for every figure on
+  its slice (the delay and cal codes, the lock error, the margins, the ramps), so that its bit
+  runs at its trained code as the lane's does; it prints the residuals, the worst bit's 1e-12
+  margin (model.timing_margin_worst_ui) beside the lane bit's, and the demux clocks' skew that the
+  strobe path puts between the sixteen bits, against the word crossing's 100 ps
+  (rtl/catrak_crossing.sv): at the trained codes (model.crossing_clk_skew_ps) and its bound at any
+  codes, the arrival spread plus the deskew's whole range (the project's row crossing_clk_skew,
+  model.crossing_clk_skew_bound_ps, at most 100 ps: 36.3 ps at ss by hand).
 
 ### Every wire load doubled
 

@@ -2,8 +2,8 @@
 * both phases (dqs_i -> ti<k>, dqs_q -> tq<k>), non-inverting (two inverters on every path).
 * Ports: dqs_i dqs_q ti0 ... ti15 tq0 ... tq15 VDD VSS.
 *   dqs_i, dqs_q: from rx_dline at the root (the strobe's slice, in the middle between bits 7 and 8).
-*     Input capacitance 3.7 fF each at tt (3.2 ss, 4.5 ff; measured below), against the 31.5 fF
-*     that rx_dline's output stage is sized for.
+*     Input capacitance 3.6 fF each at tt (3.1 ss, 4.3 ff; measured below), against the 31.5 fF that
+*     rx_dline's output stage is sized for.
 *   ti<k>, tq<k>: bit k's taps, the far end of each tap's stub, where bit k's strobe receiver (its
 *     read deskew cell, then its dqs_dist) hangs.
 *
@@ -42,8 +42,7 @@
 *      apart at tt / ss / ff, 33.2 ps at ss with doubled wires).
 *   b: root inverter (12n/14p a half) -> 40 um trunk -> one driver (36n/42p) at the centroid of each
 *      half-spine (40 um), taps 5 to 35 um from it on either side.
-*   c: this cell (R 13n/19p, Da and Db 20n/24p, lvt; the table's rows c are its first sizing,
-*      R 14n/17p; the rows c' the cell as it is).
+*   c: this cell (R 14n/17p, Da and Db 20n/24p, lvt).
 *   Figures of each at a corner: spread = latest less earliest of the sixteen cki arrivals (rising,
 *   falling, ckq rising), latest = the bit (lowest index among equals) of the latest rising cki,
 *   tap = dqs_i mid-swing to the tap's mid-swing (earliest - latest of the sixteen), cki = dqs_i to
@@ -64,10 +63,6 @@
 *   c  ss       0.74  0.67  0.73   3   44.6- 45.3   76.0-  76.8  0.070    860  95.4  3.08/3.05
 *   c  ff       0.42  0.39  0.42   3   21.1- 21.5   34.7-  35.1  0.030    832 101.9  4.30/4.29
 *   c  ss_wl2   1.26  1.15  1.26   3   68.9- 70.1  106.4- 107.7  0.088   1281 141.9  2.86/2.83
-*   c' tt       0.56  0.52  0.56   3   31.9- 32.4   52.0-  52.6  0.048    846  98.6  3.72/3.74
-*   c' ss       0.74  0.66  0.74   3   46.8- 47.5   78.3-  79.1  0.070    862  95.6  3.19/3.16
-*   c' ff       0.42  0.39  0.42   3   21.9- 22.3   35.5-  35.9  0.030    836 102.4  4.45/4.44
-*   c' ss_wl2   1.29  1.14  1.29   3   74.1- 75.3  112.0- 113.3  0.106   1251 138.6  2.97/2.94
 *   (made by python3 -m catrak.spine --corner C [--wirescale 2] --topology a|b|c [--vdd-delta-mv
 *   +20 | -20]: three runs a row, "ss_wl2" = ss with --wirescale 2; about 45 CPU s a run.)
 *   Choice: c.  Its spread is 0.4 to 1.3 ps at every corner (b: 2.2 to 5.9 ps, a: 12 to 34 ps), a
@@ -76,10 +71,7 @@
 *   (0.088 against 0.104 ps/mV); its delay is 6 to 12 ps longer than b's (40 um more wire a half
 *   behind the root inverter) and its supply current 20 % more (844 against 695 uA at tt: 98 fJ a
 *   strobe cycle, 3.1 fJ a bit of the sixteen at 12 Gb/s).  a misses the spread's aim (about 8 ps at
-*   ss with doubled wires) four times over; b meets it (5.9 ps) with little room.  (The choice
-*   was made on the rows c; with R 13n/19p, rows c', the spread moved by 0.03 ps at most and cki's
-*   delay grew by 1.3 / 2.3 / 0.8 ps at tt / ss / ff and 5.6 ps at ss with doubled wires; its
-*   supply sensitivity stayed at tt, ss and ff and rose with doubled wires to 0.106 ps/mV, b's.)
+*   ss with doubled wires) four times over; b meets it (5.9 ps) with little room.
 *
 * Sizes (target -> equation -> choice; lvt, l = 21n)
 *   Da, Db 20n/24p: a driver's share of the spine is 35 um (6.2 fF x cscale) and four taps, each a
@@ -88,25 +80,17 @@
 *     estimate) -> 0.25 kohm on 44 fins -> 0.69 x 0.25 k x 13 fF = 2.3 ps, and the 15 um of spine
 *     to its farthest taps (0.18 kohm, 2.6 fF) a few tenths of a ps: the spread is set by the
 *     spine's last 10 um, not by the driver.  Fan-out 5 from its 44-fin gate (2.6 fF).
-*   R 13n/19p (one a half, 64 fins a phase on dqs_i: 3.7 fF at tt): it drives 80 um of trunk and
+*   R 14n/17p (one a half, 62 fins a phase on dqs_i: 3.6 fF at tt): it drives 80 um of trunk and
 *     branches (14.1 fF x cscale, 33.8 fF at ss with doubled wires) and two drivers' gates
-*     (5.3 fF): 19 fF at tt on 32 fins, fan-out 10 with the wire, which sets most of the delay
-*     (dqs_i to the taps 32 ps at tt, 75 ps at ss with doubled wires).
-*     N:P from the bit's sampler clock's high time: R's output is the path's slowest edge, so its
-*     pull-up against its pull-down turns into cki's duty error (cki high time less half the
-*     period, the characterisation's strobe.cki_duty_err_ps, which also carries the strobe's own
-*     duty error from dqs_buf and the TX: +0.7 / +2.5 / +0.1 ps at tt / ss / ff on dqs_clk).  The
-*     first sizing, R 14n/17p (P:N 1.21), added +2.0 ps of high time at ss (0.0 tt, -0.3 ff, +6.2
-*     ss with doubled wires), and cki's duty error was +2.76 / +4.89 / +2.14 ps at tt / ss / ff,
-*     +13.4 ps at ss with doubled wires (python3 -m catrak.characterise --corner C [--wirescale 2]
-*     --parts timing on the cells of 7e8226e).  13n/19p (P:N 1.46) gives -0.01 / -0.11 / +0.40 ps,
-*     +2.27 ps with doubled wires (the same command, this cell); 12n/19p went past (-1.37 tt,
-*     -2.37 ss, a scratch copy of the characterisation's strobe deck).  Per-node figures, cause
-*     and the sizes tried: notes/strobe-path-duty.md.  Cost against 14n/17p: dqs_i to the bit's
-*     cki 1.2 / 2.2 / 0.8 ps longer at tt / ss / ff (the characterisation's cki_minus_dqs_i_ps:
-*     84.1 / 118.6 / 63.0 ps), 5.4 ps at ss with doubled wires; dqs_i's load +0.1 fF at tt.
-*   Two other sizings of c were run before R's N:P was set by the duty error (same deck, nominal
-*     supply; spread, cki, E, Cin on dqs_i; R at about the first sizing's P:N):
+*     (5.3 fF): 19 fF at tt on 31 fins, fan-out 10 with the wire, which sets most of the delay
+*     (dqs_i to the taps 31 ps at tt, 70 ps at ss with doubled wires).
+*     Its pull-up is the weaker side at ss: R adds +2.0 ps of high time there (+6.2 ps with doubled
+*     wires), and cki's duty error on the lane's strobe path is +2.76 / +4.89 / +2.14 ps at tt / ss /
+*     ff.  R 13n/19p takes that out (-0.01 / -0.11 / +0.40 ps) but was not kept: in the rstfan
+*     bench, whose bits have no rx_dskw, it shortened cki's high time and the even dividers'
+*     recovery at ss with doubled wires from 54 to 38 ps, and they missed their first edge
+*     (notes/strobe-path-duty.md; signoff/pending strobe_path_duty).
+*   Two other sizings of c were run (same deck, nominal supply; spread, cki, E, Cin on dqs_i):
 *     R 10n/12p, Da/Db 14n/17p:  tt 0.60 ps, 59.5-60.1 ps,  94 fJ, 2.5 fF; ss_wl2 1.54 ps,
 *                                124.6-126.2 ps, 113 fJ, 1.9 fF
 *     R 20n/24p, Da/Db 28n/34p:  tt 0.54 ps, 45.0-45.5 ps, 105 fJ, 5.1 fF; ss_wl2 1.20 ps,
@@ -130,8 +114,8 @@
 + tq8 tq9 tq10 tq11 tq12 tq13 tq14 tq15
 + VDD VSS
 * ---- dqs_i, left: bits 7 ... 0: root inverter -> trunk 40 um -> split -> 20 um each -> two drivers
-Nilr_p ilt0 dqs_i VDD VDD pmos_lvt nfin=19 l=21n
-Nilr_n ilt0 dqs_i VSS VSS nmos_lvt nfin=13 l=21n
+Nilr_p ilt0 dqs_i VDD VDD pmos_lvt nfin=17 l=21n
+Nilr_n ilt0 dqs_i VSS VSS nmos_lvt nfin=14 l=21n
 Rilt ilt0 iltm {11.9*40*rscale}
 Cilta ilt0 VSS {0.176f*20*cscale*wirescale}
 Ciltb iltm VSS {0.176f*20*cscale*wirescale}
@@ -174,8 +158,8 @@ Rils65 ti1 ti0 {11.9*10*rscale}
 Cils65a ti1 VSS {0.176f*5*cscale*wirescale}
 Cils65b ti0 VSS {0.176f*5*cscale*wirescale}
 * ---- dqs_i, right: bits 8 ... 15: root inverter -> trunk 40 um -> split -> 20 um each -> two drivers
-Nirr_p irt0 dqs_i VDD VDD pmos_lvt nfin=19 l=21n
-Nirr_n irt0 dqs_i VSS VSS nmos_lvt nfin=13 l=21n
+Nirr_p irt0 dqs_i VDD VDD pmos_lvt nfin=17 l=21n
+Nirr_n irt0 dqs_i VSS VSS nmos_lvt nfin=14 l=21n
 Rirt irt0 irtm {11.9*40*rscale}
 Cirta irt0 VSS {0.176f*20*cscale*wirescale}
 Cirtb irtm VSS {0.176f*20*cscale*wirescale}
@@ -218,8 +202,8 @@ Rirs65 ti14 ti15 {11.9*10*rscale}
 Cirs65a ti14 VSS {0.176f*5*cscale*wirescale}
 Cirs65b ti15 VSS {0.176f*5*cscale*wirescale}
 * ---- dqs_q, left: bits 7 ... 0: root inverter -> trunk 40 um -> split -> 20 um each -> two drivers
-Nqlr_p qlt0 dqs_q VDD VDD pmos_lvt nfin=19 l=21n
-Nqlr_n qlt0 dqs_q VSS VSS nmos_lvt nfin=13 l=21n
+Nqlr_p qlt0 dqs_q VDD VDD pmos_lvt nfin=17 l=21n
+Nqlr_n qlt0 dqs_q VSS VSS nmos_lvt nfin=14 l=21n
 Rqlt qlt0 qltm {11.9*40*rscale}
 Cqlta qlt0 VSS {0.176f*20*cscale*wirescale}
 Cqltb qltm VSS {0.176f*20*cscale*wirescale}
@@ -262,8 +246,8 @@ Rqls65 tq1 tq0 {11.9*10*rscale}
 Cqls65a tq1 VSS {0.176f*5*cscale*wirescale}
 Cqls65b tq0 VSS {0.176f*5*cscale*wirescale}
 * ---- dqs_q, right: bits 8 ... 15: root inverter -> trunk 40 um -> split -> 20 um each -> two drivers
-Nqrr_p qrt0 dqs_q VDD VDD pmos_lvt nfin=19 l=21n
-Nqrr_n qrt0 dqs_q VSS VSS nmos_lvt nfin=13 l=21n
+Nqrr_p qrt0 dqs_q VDD VDD pmos_lvt nfin=17 l=21n
+Nqrr_n qrt0 dqs_q VSS VSS nmos_lvt nfin=14 l=21n
 Rqrt qrt0 qrtm {11.9*40*rscale}
 Cqrta qrt0 VSS {0.176f*20*cscale*wirescale}
 Cqrtb qrtm VSS {0.176f*20*cscale*wirescale}

@@ -204,14 +204,10 @@ sign-off run:
   output stage, sixteen dqs_dist on its taps): per phase a root inverter, a 40 um trunk to a
   split, two 20 um branches, and two drivers a half-spine, at 20 and 60 um, so that every tap is
   within 15 um of a driver. The sixteen cki arrive within 0.56 / 0.74 / 0.42 ps at tt / ss / ff
-  and 1.29 ps at ss with every wire load doubled (a root-driven spine: 15.95 / 20.57 / 12.04 /
-  34.02 ps; one driver at each half's centroid: 2.86 / 3.64 / 2.22 / 5.93 ps); it adds 32 ps at tt
-  to the strobe's path, 0.048 / 0.070 / 0.030 ps/mV at tt / ss / ff (0.106 with doubled wires),
-  and 99 fJ a strobe cycle (a sixteenth of it counts in the lane's energy). The latest taps are
-  bits 3, 4, 11 and 12; the lane's bit hangs on tap 3. Its root inverter's N:P (13n/19p) is set so
-  that cki's high time is half the period: the strobe path's duty error (cki's high time less half
-  the period) is -0.01 / -0.11 / +0.40 ps at tt / ss / ff (+2.27 with doubled wires), against
-  +2.76 / +4.89 / +2.14 ps (+13.4) with the first sizing 14n/17p (notes/strobe-path-duty.md).
+  and 1.26 ps at ss with every wire load doubled (a root-driven spine: 15.95 / 20.57 / 12.04 /
+  34.02 ps; one driver at each half's centroid: 2.86 / 3.64 / 2.22 / 5.93 ps); it adds 31 ps at tt
+  to the strobe's path, 0.048 ps/mV at tt, and 98 fJ a strobe cycle (a sixteenth of it counts in
+  the lane's energy). The latest taps are bits 3, 4, 11 and 12; the lane's bit hangs on tap 3.
 - **rx_dskw** (the deskew bench, `signoff sim signoff/catrak.toml dskw --corner C`): largest step
   0.458 / 0.676 / 0.361 ps (limits a third of rx_dline's largest step: 0.63 / 0.95 / 0.45 ps),
   0.909 ps at ss with doubled wires (0.95), range 24.8 / 35.7 / 18.7 / 48.5 ps, no reversal over
@@ -235,14 +231,18 @@ sign-off run:
   in the same run: 0 failed checks at every corner and with doubled wires, removal 12.57 / 18.11 /
   9.52 / 24.18 ps, recovery 69.36 / 63.19 / 72.81 / 54.20 ps, the sixteen ckib within 0.71 / 0.94
   / 0.53 / 1.55 ps (15.7 / 19.9 / 12.0 / 33.2 ps behind the stand-in before).
-- **What the longer strobe path cost, and its fix**: with the distribution's first sizing the
-  stretch row timing_margin_1e12 fell to 0.201 UI at ss (the whole .ci/run of f2fc421; 0.332 in
-  the release run): the distribution's and the deskew's eight more inverting stages had raised
-  cki's duty error from -0.58 to +4.89 ps at ss, which cost its own term and, through the odd
-  samplers and the detector's window, the model's lock error (1.26 to 4.66 ps). The root
-  inverter's N:P above takes it out; with it and the strobe between its shields (below) the model
-  bench gives 0.533 UI at ss (`signoff sim signoff/catrak.toml model --corner ss`: duty term
-  0.11 ps, the model's lock error 1.00 ps, no crosstalk term).
+- **What the longer strobe path costs**: the distribution's and the deskew's eight more inverting
+  stages raised cki's duty error from -0.58 to +4.89 ps at ss (+2.76 / +2.14 ps at tt / ff, +13.4
+  ps with doubled wires), which costs its own term and, through the odd samplers and the detector's
+  window, the model's lock error (1.26 to 4.66 ps): the stretch row timing_margin_1e12 fell to
+  0.201 UI at ss in the whole .ci/run of f2fc421 (0.332 in the release run). The strobe between its
+  grounded shields (section "The strobe between grounded shields") raised it above its limit
+  again. A root inverter at 13n/19p took the duty error out (-0.11 ps at ss; 0.533 UI at ss with
+  the shields in the whole .ci/run of 88a2bda) but was not kept: the rstfan bench, whose bits have
+  no rx_dskw, then lost the even dividers' first edge at ss with doubled wires (recovery 38.1
+  ps). That bench and rx_rstfan's clock replica leave out each bit's deskew, whose delay moves the
+  request's window at every bit (estimated hold at ff about 5 ps on the real path; not
+  simulated): signoff/pending strobe_path_duty and rstfan_dskw_window, notes/strobe-path-duty.md.
 - **The model** carries each bit's arrival, the deskew table and the stated DQ skew (fit keys
   bit_arrival_ps, dskw_delay_ps, dq_skew_ps, from the characterisation's part bits16). The model
   bench trains the read deskew first, as the logic does, and keeps its codes for every figure on

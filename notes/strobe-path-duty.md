@@ -1,4 +1,4 @@
-# The strobe path's duty error: rx_dqs_spine's root inverter
+# The strobe path's duty error: rx_dqs_spine's root inverter (tried, not kept)
 
 **What.** Since the strobe reaches the bit through rx_dqs_spine and rx_dskw, the bit's sampler clock
 cki had a duty error (cki high time less half the 166.67 ps period, the characterisation's
@@ -41,7 +41,7 @@ dqs_clk) now adds +0.6 / -0.1 / +0.5 ps at tt / ss / ff, against +0.1..+0.5 / -1
 +0.6..+0.9 ps with its design load of 30 fF (its header): it drives the spine's 3.6 fF. The
 deskew's code hardly moves it: at ss cki's duty error was +4.914 ps at code 33 against +4.886 at 32.
 
-**Fix.** R's N:P from 14n/17p to 13n/19p (P:N 1.46 against 1.21; 32 fins a half against 31, all four
+**The fix tried.** R's N:P from 14n/17p to 13n/19p (P:N 1.46 against 1.21; 32 fins a half against 31, all four
 R of the cell alike, no device added). R now shortens the high time by 2.1 / 1.8 / 1.5 ps at tt / ss / ff
 (0.8 ps at ss with doubled wires), which takes out the strobe's own duty error with the rest of the
 path's. A scratch step 12n/19p
@@ -50,23 +50,58 @@ ss from 14n/17p to 12n/19p, in the ratio that the strobe's own error grows from 
 why one stage's N:P meets tt, ss and ff at once. With doubled wires 13n/19p leaves +2.27 ps
 (scratch deck) against +13.4: a larger P would lower it but take ss below -1 ps.
 
-**Codes.** cki's duty error by deskew code (the same scratch deck, this cell): at ss -0.113,
+**Codes.** cki's duty error by deskew code (the same scratch deck, R 13n/19p): at ss -0.113,
 -0.062, -0.097, -0.054, -0.106, -0.065, -0.098, -0.057, -0.105 ps at codes 28 ... 36; at tt -0.015,
 +0.002, -0.006, -0.004, -0.005 ps at codes 28, 31, 32, 33, 36. An odd code (bit0's unit on d4 only)
 lengthens the high time by about 0.04 ps at ss; before, at ss, +4.946 / +4.956 / +4.886 / +4.914 ps
 at codes 28 / 31 / 32 / 33.
 
-**After** (`python3 -m catrak.characterise --corner C [--wirescale 2] --parts timing`, this cell):
-see the cell's header for the figures of that run and of the distribution's design bench, the
-cost (delay from dqs_i to cki +1.2 ps at tt, +2.2 ps at ss, +0.8 ps at ff, +5.4 ps at ss with doubled
-wires; dqs_i's input capacitance +0.1 fF) and what was not run.
+**After** (R 13n/19p; cki's duty error by `python3 -m catrak.characterise --corner C [--wirescale 2]
+--parts timing`): -0.01 / -0.11 / +0.40 ps at tt / ss / ff, +2.27 ps at ss with doubled wires. The
+distribution's design bench (`python3 -m catrak.spine --corner C [--wirescale 2] --topology c
+[--vdd-delta-mv +20 | -20]`, three runs a corner, as in the cell's header): spread 0.56 / 0.74 /
+0.42 / 1.29 ps at tt / ss / ff / ss with doubled wires (0.56 / 0.74 / 0.42 / 1.26 with 14n/17p),
+dqs_i to cki 52.0-52.6 / 78.3-79.1 / 35.5-35.9 / 112.0-113.3 ps (1.3 / 2.3 / 0.8 / 5.6 ps longer),
+0.048 / 0.070 / 0.030 / 0.106 ps/mV (0.048 / 0.070 / 0.030 / 0.088), 98.6 / 95.6 / 102.4 / 138.6
+fJ a strobe cycle, dqs_i's input capacitance 3.72 / 3.19 / 4.45 / 2.97 fF (+0.1 fF).
 
 **The row.** The stretch row timing_margin_1e12 (model.timing_margin_ui, at least 0.25 UI) had
-fallen to 0.201 UI at ss with the +4.89 ps duty error (the whole .ci/run of f2fc421). With this
-cell and the strobe between its grounded shields (bench/ch_line3mm.sp, Strobe shields), `signoff
-sim signoff/catrak.toml model --corner ss` gives 0.533 UI: the duty term 0.11 ps (4.89), the
-model's lock error 1.00 ps (4.66) and the strobe's crosstalk term 0 (the shields leave no driven
-neighbour in the strobe's deck; 16.16 ps p-p with two switching neighbours in the release run).
-The model bench was not run with the duty fix alone, so the two changes' shares of the 0.33 UI are
-not separated: the duty error's own term and twice the lock error's change are about 11 ps
+fallen to 0.201 UI at ss with the +4.89 ps duty error (the whole .ci/run of f2fc421). With R 13n/19p
+and the strobe between its grounded shields (bench/ch_line3mm.sp, Strobe shields) the whole
+.ci/run of 88a2bda (SIGNOFF PASS) gave 0.734 / 0.533 / 0.854 UI at tt / ss / ff: at ss the duty
+term 0.11 ps (4.89), the model's lock error 1.00 ps (4.66) and the strobe's crosstalk term 0 (16.16
+ps p-p with two switching neighbours in the release run). The two changes' shares were not
+separated by a run: the duty error's own term and twice the lock error's change are about 11 ps
 (0.13 UI), the crosstalk term's removal the rest.
+
+**Not kept.** In that run the rstfan bench at ss with doubled wires (the stretch row
+rstfan_wl2_release) gave no figure: bits 14 and 15 left reset one ckib edge after the other
+fourteen, and the analysis stopped (no clke rise after bit 15's release within the 1.4 ns run).
+A copy of its deck with the synchronisers' inner nodes written out showed why: the request's fall at
+the far taps is slow (rq14 from 0.57 to 0.14 V over 80 ps, through vdd/2 at 625 ps, 46 ps before
+the ckib falling edge that should take it), and it reached s1's master only at that edge (mq14 and
+mq1 fell at 684 ps, with ckn's rise), so bits 1 and 14, mirror images within 0.3 ps, resolved
+opposite ways. rx_rstfan's request drivers doubled (A 6 fins, B 24 fins a spine; the rstfan bench by
+hand at tt, ss and ff) put the request at setup 61.95 ps and hold 74.49 ps there, every bit on
+one edge, but then all sixteen even dividers first moved on their second edge after the release
+(32 failed checks): their recovery was 38.10 ps, against 54.20 ps with R 14n/17p in the run of
+f2fc421 (at tt / ss / ff 66.34 / 57.69 / 70.89 ps against 69.36 / 63.19 / 72.81). Cause: the
+rstfan bench's bits have no rx_dskw and its strobe comes from an ideal 50 % source behind rx_dline's
+output stage (no TX, no dqs_buf), so R 13n/19p, sized to cancel the whole lane path's duty error,
+over-corrects there: cki's high time is shorter, and the even divider's window from rst's release
+(after a ckib falling edge) to its own edge shrinks with it. In the lane, whose bit has its rx_dskw
+and the real strobe, rst_even_recovery was 55.1 ps at ss with doubled wires (62.0 at ss) with 0
+errors. Neither the sixteen bits' release on the real path nor a bench with it was run, so R went
+back to 14n/17p (cells/rx_dqs_spine.sp) and rx_rstfan's drivers to 3 and 12 fins.
+
+**Found beside it.** rx_rstfan's ckr is a replica of dqs_dist's ckib path fed from tap 7, with no
+rx_dskw, while every bit's ckib now comes through its rx_dskw: in the design the request reaches
+each bit earlier against its ckib than the rstfan bench shows, by the deskew's delay at its code
+(at code 32 about 32 / 40 / 27 / 43 ps at tt / ss / ff / ss with doubled wires: the
+characterisation's cki_minus_dqs_i less the distribution bench's cki, rows c of its header), and
+each bit's trained code moves it further (up to about half the deskew's range, 9 to 24 ps). At ff
+the bench's request hold is 32.46 ps, so on the real path it is about 5 ps at code 32 and negative
+towards code 63. Not simulated; signoff/pending rstfan_dskw_window.
+
+**What it needs.** The rstfan bench with each bit's rx_dskw (at code 32 and at the range's ends),
+rx_rstfan's replica with an rx_dskw at code 32 in it, then the duty fix again on that bench.

@@ -65,28 +65,32 @@ SIGNOFF PASS with every figure of this table equal to the release run's but thos
 below: agree_height and agree_width at ss (the model's fit), track_ramp (latency 12), the
 doubled-wire lane's eye (one run of 128 bits) and the flow's slacks (the logic changed).
 
-**The whole `.ci/run` of commit f2fc421** (the sixteen bits on one strobe: the distribution
-rx_dqs_spine and each bit's read deskew rx_dskw in the lane, the per-bit step of the training, the
-sixteen-bit and deskew benches; clean clone, `../shared` beside it, empty HOME, CI=true) reached
-**SIGNOFF PASS**: spec 44 of 44 items in 5,955 s, faults 4 of 4 in 780 s, 700 tests passed, the whole
-run 6,740 s. `docs/datasheet.md` is generated from that run (`make datasheet
-RUN=build/signoff/catrak RUN_COMMIT=f2fc421`). Its figures where they differ from the table below
-(which stays the release run's of ce5d748): the trained delay codes 25 / 47 / 91 (8 with doubled
-wires), the lane bit's deskew codes 35 / 32 / 34 / 30; eye_height_ss / eye_width_ss 199.7 mV /
-0.7188 UI; lock_error 2.83 / 0.21 / 2.78 ps; energy_tt 0.332 pJ/b; agree_height 8.55 / 4.74 /
-6.91 %; track_ramp 0.080 / 0.070 / 0.058 UI (the worst bit); training_time 11.7 us; the flow's
-setup +0.0326 / +0.2408 ns and hold +0.0483 / +0.0212 ns, 0 violations; and **timing_margin_1e12
-(stretch) 0.571 / 0.201 / 0.752 UI: missed at ss** (0.332 before; the longer strobe path's duty
-error, section "Sixteen bits on one strobe", signoff/pending timing_margin_strobe_path). The
-project's new rows in that run:
+**The whole `.ci/run` of commit ae1549f** (the strobe's line between two grounded shields, the
+model bench's deskew codes in force for every figure and the word crossing's clock-skew row, on
+the sixteen-bit design of f2fc421; clean clone, `../shared` beside it, empty HOME, CI=true,
+nothing else running) reached **SIGNOFF PASS**: spec 45 of 45 items in 5,593 s, faults 4 of 4 in 640 s,
+699 tests passed beside them, the whole run 6,239 s. `docs/datasheet.md` is generated from that run (`make datasheet
+RUN=build/signoff/catrak RUN_COMMIT=ae1549f`). Its figures where they differ from the table below
+(which stays the release run's of ce5d748; the lanes transistors, 256 bits at tt, ss and ff, 128
+with doubled wires): the trained delay codes 25 / 47 / 91 (8 with doubled wires), cal 7 / 8 / 7
+(10), the lane bit's deskew codes 35 / 32 / 34 (30); eye_height_ss / eye_width_ss 202.3 mV /
+0.7188 UI (205.6 mV / 0.7188 UI with doubled wires); lock_error 3.07 / 1.08 / 3.15 ps (5.83 with
+doubled wires); energy_tt 0.332 pJ/b; agree_height 8.55 / 5.95 / 6.90 %, agree_width 0.56 / 0.02 / 0.71 %; track_ramp 0.066 / 0.068 / 0.042 UI (the worst bit); training_time 11.7 us; the flow's setup +0.0326 /
++0.2408 ns and hold +0.0483 / +0.0212 ns, 0 violations; **timing_margin_1e12 (stretch) 0.701 /
+0.389 / 0.814 UI** (0.604 / 0.331 / 0.774 in the release run; 0.201 at ss in the whole .ci/run of
+f2fc421, before the shields); the lane's own margin with its measured strobe TIE and lock error
+(lane.timing_margin_ui) **0.661 / 0.457 / 0.748 UI**, 0.210 UI with doubled wires (section "The
+strobe between grounded shields"). The project's rows in that run:
 
 | row (the project's) | limit | tt | ss | ff | ss, doubled wires | source | status |
 |---|---|---|---|---|---|---|---|
-| dskw_residual: worst bit's sampling instant against its own eye centre less the lane bit's (ps) | <= 3 (<= 5 with doubled wires, stretch) | 1.707 | 1.500 | 1.842 | 1.474 | strobe16, transistors, the logic's codes | met |
+| dskw_residual: worst bit's sampling instant against its own eye centre less the lane bit's (ps) | <= 3 (<= 5 with doubled wires, stretch) | 1.708 | 1.500 | 1.844 | 1.474 | strobe16, transistors, the logic's codes | met |
 | dskw_step_tt / _ss / _ff / _wl2: largest deskew step (ps) | <= 0.63 / 0.95 / 0.45 / 0.95 | 0.458 | 0.676 | 0.361 | 0.909 | dskw, transistors | met |
 | dskw_range_tt (ps) | >= 20 at tt | 24.8 | | | | dskw, transistors | met |
 | dskw_monotonic / dskw_iq_skew | 0 / <= 0.3 ps | 0 / 0.0008 | 0 / 0.0052 | 0 / 0.0005 | 0 / 0.0272 | dskw, transistors | met |
-| track_ramp_ss, dline_monotonic_tt (the locked rows at one corner, for the faults) | as locked | dline 0 | track 0.070 | | | model, dline | met |
+| crossing_clk_skew: the largest demux clock skew between two of the sixteen bits that any deskew codes could give (ps) | <= 100 | 25.2 | 36.3 | 19.0 | | model (arrival spread plus the deskew's range; at the trained codes 3.0 / 3.7 / 3.2 ps) | met |
+| rstfan_release / removal / recovery (ps) | 0 / >= 0 / >= 0 | 0 / 12.57 / 69.36 | 0 / 18.11 / 63.19 | 0 / 9.52 / 72.81 | 0 / 24.18 / 54.20 (stretch) | rstfan, transistors | met |
+| track_ramp_ss, dline_monotonic_tt (the locked rows at one corner, for the faults) | as locked | dline 0 | track 0.068 | | | model, dline | met |
 
 Earlier runs, in the order of the table below:
 
@@ -254,6 +258,44 @@ sign-off run:
   codes, the arrival spread plus the deskew's whole range (the project's row crossing_clk_skew,
   model.crossing_clk_skew_bound_ps, at most 100 ps: 36.3 ps at ss by hand).
 
+### The strobe between grounded shields
+
+The strobe's line runs between two grounded shields (bench/lane.sp, triple 2; bench/ch_line3mm.sp,
+"Strobe shields"): its two coupled neighbours are quiet lines of the same cross-section, with a
+signal line's pads and bumps, held at the TX ground through 40 ohm and ended by rx_term at the RX
+die, where they carried two of the fifteen neighbours' bits before; those two drivers now drive a
+line pair of their own, so the supply network sees the same fifteen. The DQ line keeps its two
+switching neighbours. Cost (estimates from the cross-section, not a layout): two more lines a
+strobe, a slice of sixteen DQ and its strobe from 17 to 19 lines, 34 to 38 um of interposer width
+(+12 %); as modelled two more bumps a strobe on each die (a shield tied to the stripline's ground
+planes through vias needs none and is quieter). The model takes the strobe's crosstalk from the
+characterisation's quiet strobe deck (no driven neighbour: its crosstalk term is 0); the DQ lines
+beyond the shields are not in the three-line channel model (estimated at about 1 % of what the
+adjacent DQ lines gave, at most 10 %: ch_line3mm's header).
+
+| figure | tt | ss | ff | ss, doubled wires | run |
+|---|---:|---:|---:|---:|---|
+| strobe TIE at the samplers' clocks, ps p-p (lane.dqs_lane_tie_pp_ps): two switching neighbours | 9.86 | 15.64 | 5.90 | 15.33 | release run of ce5d748, lane, transistors |
+| the same between the shields | 1.38 | 1.80 | 1.58 | 1.80 | whole .ci/run of ae1549f, lane, transistors |
+| the strobe's TIE with its neighbours quiet (the characterisation's quiet deck, the model's dqs_tie_quiet_pp_ps) | 0.26 | 0.34 | 0.24 | | release run of ce5d748, transistors |
+| the same | 0.29 | 0.30 | 0.26 | 0.36 | whole .ci/run of ae1549f |
+| the lane's 1e-12 margin with its measured TIE and lock error, UI (lane.timing_margin_ui): two switching neighbours | 0.585 | 0.288 | 0.744 | 0.323 | release run of ce5d748 |
+| the same between the shields | 0.661 | 0.457 | 0.748 | 0.210 | whole .ci/run of ae1549f |
+| the model's 1e-12 margin, UI (timing_margin_1e12): two switching neighbours | 0.604 | 0.331 | 0.774 | 0.197 | release run of ce5d748 |
+| the same between the shields | 0.701 | 0.389 | 0.814 | 0.159 | whole .ci/run of ae1549f |
+| lock_error, ps (lane) | 3.07 | 1.08 | 3.15 | 5.83 | whole .ci/run of ae1549f (2.79 / 3.32 / 1.71 / 0.99 in the release run) |
+
+The strobe's TIE at ss is 1.80 ps p-p between the shields against 15.64 ps with switching
+neighbours. The strobe's delay still tracks the data's: the trained delay codes are those of the
+whole .ci/run of f2fc421 at every corner (25 / 47 / 91 / 8) and the lock errors are within the
+7 ps row. The margins with doubled wires fall below the release run's even so: since f2fc421 the
+strobe path's duty error (+13.4 ps there; rx_dqs_spine's root inverter) and the lock error it
+brings outweigh the crosstalk the shields take out (signoff/pending wl2_timing_margin,
+strobe_path_duty). A root inverter sized to cancel the duty error gave 0.389 UI (model) and 0.377
+UI (lane) there and 0.533 / 0.461 UI at ss (the whole .ci/run of 88a2bda) but was not kept: the
+rstfan bench's even dividers then missed their first edge at ss with doubled wires
+(notes/strobe-path-duty.md).
+
 ### Every wire load doubled
 
 ASAP7 draws no analog layout, so every estimated wire load doubled (wirescale = 2) stands in for
@@ -267,7 +309,10 @@ that the stretch row holds at the corners' own wire loads (signoff/pending, wl2_
 with the lane's measured strobe TIE (15.33 ps pp) and lock error in its place it is 0.323 UI. The
 rstfan bench with doubled wires released all sixteen bits on one ckib edge (0 failed checks;
 removal 24.13 ps, recovery 51.21 ps at worst). `docs/margins_wirescale.png` shows the lanes'
-margins at both wire scales (`python3 scripts/plot_margins.py --run`, on that run's lanes).
+margins at both wire scales in the whole .ci/run of ae1549f (`python3 scripts/plot_margins.py --run
+RUN --label "whole .ci/run of ae1549f"`, on that run's lanes): with the strobe between its shields
+the doubled-wire lane's own margin is 0.210 UI and the model's 0.159 UI (section "The strobe
+between grounded shields").
 
 The delay line, sampler and model benches run at doubled wires only in `make wireload`, which has
 not been run since ab88068; its table of that commit (the delay line's largest step 2.85 to 3.85
@@ -378,7 +423,8 @@ Each names its run in its title.
   lane's fit, in that run).
 - `docs/margins_wirescale.png`: the lanes' eye height and width, the model's and the lane's 1e-12
   timing margins and the lock error at tt, ss and ff, and at ss with every wire load doubled
-  (`python3 scripts/plot_margins.py --run RUN`, the lanes of that run, transistors; the run holds
+  (`python3 scripts/plot_margins.py --run RUN --label ...`, the lanes of the whole .ci/run of
+  ae1549f, transistors; the run holds
   no doubled-wire lane at tt and ff, marked "not run"). The sampler's trimmed offset at doubled
   wires is only in `make wireload`'s plot (`make wireload-plot`), last made on ab88068
   (notes/wireload-ab88068.md).

@@ -997,3 +997,32 @@ is 14 % larger (the per-bit deskew step): the flow bench ended at 4,236 s agains
 Not tried yet, for the next cut: the deskew table from fewer codes (it is 8.9 M of each
 characterisation's 16 M of part bits16 and of each sixteen-bit bench run), and a shorter deskew
 chain (the sixteen bits need about +-5 ps of the cell's +-12 to +-24 ps).
+
+## The strobe between its shields: the whole runs of 88a2bda and ae1549f
+
+`bash .ci/run` on clean clones, `../shared` beside them, empty HOME, CI=true, one after the other on
+this machine (8 cores): 88a2bda (the strobe's shields, the model bench's deskew codes first, the
+crossing's skew row, rx_dqs_spine's root inverter at 13n/19p) 12:30 to 14:05 UTC, SIGNOFF PASS,
+spec 45 of 45 in 4,995 s, faults 4 of 4 in 670 s, the whole run 5,671 s (699 tests passed); and
+ae1549f (the same with the root inverter back at 14n/17p: notes/strobe-path-duty.md) 14:12 UTC on,
+spec 45 of 45 in 5,593 s. The characterisation no longer runs the strobe_xt deck (the strobe's
+deck between quiet shields gives its crosstalk): the lanes' characterisations 99.0 / 93.6 / 98.7 /
+138.5 M at tt / ss / ff / ss with doubled wires (106.3 / 100.3 / 106.7 / 145.1 M for f2fc421), the
+model benches 106.0 / 100.1 / 106.3 M (113.3 / 106.8 / 114.3 M). Device-iterations by bench
+(each bench's printed ngspice_dev_iterations_m; the same in both runs within 0.3 M but the
+doubled-wire rstfan run, which gave no figure in 88a2bda's):
+
+| bench | f2fc421 M | ae1549f M |
+|---|---:|---:|
+| lane tt / ss / ff / ss_wirescale_2 | 370.8 / 337.1 / 383.0 / 261.9 | 362.5 / 329.8 / 374.0 / 254.9 |
+| of it characterisation | 106.3 / 100.3 / 106.7 / 145.1 | 99.0 / 93.6 / 98.7 / 138.5 |
+| model tt / ss / ff | 113.3 / 106.8 / 114.3 | 106.0 / 100.1 / 106.3 |
+| dline tt / ss / ff | 52.7 / 56.4 / 53.6 | 52.7 / 56.4 / 53.6 |
+| dskw tt / ss / ff / ss_wirescale_2 | 31.6 / 29.7 / 33.0 / 29.2 | 31.6 / 29.7 / 33.0 / 29.2 |
+| strobe16 tt / ss / ff / ss_wirescale_2 | 23.0 / 22.0 / 22.9 / 21.9 | 23.0 / 22.0 / 22.9 / 21.9 |
+| spec check | 2,484 | 2,430 |
+
+The same work took longer in the second run: the lanes ended at 5,399 to 5,593 s against 4,833 to
+5,000 s, and their ngspice CPU was 12 to 16 % more for the same device-iterations (tt 4,254 against
+3,663 CPU s): the machine's speed, not the design (both clones alone on the machine). The flow
+ended at 3,913 s (3,661 s in 88a2bda's run).

@@ -55,8 +55,11 @@ pad, the strobe deck's slope and a crosstalk deck's gain on jitter (the note on 
 margin with the lane's terms: timing_margin_1e12 0.640 / 0.423 / 0.786 UI on the fits of 6bb0041).
 
 Since the strobe's line runs between two grounded shields (bench/ch_line3mm.sp, Strobe shields;
-bench/lane.sp, triple 2), its two coupled neighbours carry no bits: the ss lane (`signoff sim
-signoff/catrak.toml lane --corner ss`, transistors, 256 bits) reads dqs_lane_tie 1.79 ps p-p
-(15.64 in the release run of ce5d748) and 1.68 ps with every wire load doubled (15.33), and its own
-1e-12 margin lane.timing_margin_ui 0.461 UI (0.288) and 0.377 UI (0.323); the model's crosstalk
-term is 0 (no driven neighbour in its strobe deck), its timing_margin_1e12 0.533 UI at ss.
+bench/lane.sp, triple 2), its two coupled neighbours carry no bits: in the whole .ci/run of ae1549f
+(transistors, 256 bits at each corner, 128 with doubled wires) the lanes read dqs_lane_tie 1.38 /
+1.80 / 1.58 ps p-p at tt / ss / ff and 1.80 ps with every wire load doubled (9.86 / 15.64 / 5.90 /
+15.33 in the release run of ce5d748), and their own 1e-12 margins lane.timing_margin_ui 0.661 /
+0.457 / 0.748 / 0.210 UI (0.585 / 0.288 / 0.744 / 0.323); the model's crosstalk term is 0 (no
+driven neighbour in its strobe deck), its timing_margin_1e12 0.701 / 0.389 / 0.814 UI. With
+doubled wires the strobe path's duty error, not the crosstalk, now sets the margin
+(signoff/pending wl2_timing_margin, strobe_path_duty).

@@ -130,11 +130,13 @@ ce5d748 reached it, its last line `SIGNOFF PASS catrak: 3 passed; not applicable
 arcs, reference, rebuilt, goals`: every one of the 35 items (the specification's rows and the
 project's own) met, and 4 of 4 planted faults caught, the layout's among them
 (tests/faults/flow_route_end_iteration.patch, which reruns the flow and so runs with `--release`
-only: 538 route violations). Its open items, none of them a sign-off item, are the rows of
-`signoff/pending`: the time of the whole run, of the flow and of a characterisation, two parts not
-built (a transistor deserialiser for the detector's up, a driver for the sixteen bits' strobe spine), and
-two model figures (its eye wider than the lane's by less than one reading step at tt and ff, its
-own timing margin with doubled wires). None of them has the locked file's `out_of_reach` record, so
+only: 538 route violations). Its open items, none of them a sign-off item, were the rows of
+`signoff/pending` then. Today's rows (after the whole .ci/run of ae1549f): the time of the whole
+run, of the flow and of a characterisation; a part not built (a transistor deserialiser for the
+detector's up); the model's eye wider than the lane's by less than one reading step at tt and ff;
+the timing margin with doubled wires (0.159 UI model, 0.210 UI lane); the strobe path's duty error;
+and the reset release's window against each bit's read deskew (found by analysis, not simulated).
+None of them has the locked file's `out_of_reach` record, so
 by the specification's own words no release is cut while they stand. What the design assumes and no bench simulates
 (sampler noise, the strobe receiver's offset, temperature drift, the detector's d0 band, the kit's
 .cdl buffers in block benches, how the word crossing is timed) is in notes/assumed.txt, which the

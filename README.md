@@ -293,10 +293,8 @@ whole .ci/run of f2fc421 at every corner (25 / 47 / 91 / 8) and the lock errors 
 7 ps row. The margins with doubled wires fall below the release run's even so: since f2fc421 the
 strobe path's duty error (+13.4 ps there; rx_dqs_spine's root inverter) and the lock error it
 brings outweigh the crosstalk the shields take out (signoff/pending wl2_timing_margin,
-strobe_path_duty). A root inverter sized to cancel the duty error gave 0.389 UI (model) and 0.377
-UI (lane) there and 0.533 / 0.461 UI at ss (the whole .ci/run of 88a2bda) but was not kept: the
-rstfan bench's even dividers then missed their first edge at ss with doubled wires
-(notes/strobe-path-duty.md).
+strobe_path_duty); the root inverter's fix tried for it and why it was not kept: section "Sixteen
+bits on one strobe" and notes/strobe-path-duty.md.
 
 ### Every wire load doubled
 

@@ -1001,7 +1001,7 @@ chain (the sixteen bits need about +-5 ps of the cell's +-12 to +-24 ps).
 ## The strobe between its shields: the whole runs of 88a2bda and ae1549f
 
 `bash .ci/run` on clean clones, `../shared` beside them, empty HOME, CI=true, one after the other on
-this machine (8 cores): 88a2bda (the strobe's shields, the model bench's deskew codes first, the
+this machine (8 cores), nothing else running during their spec checks: 88a2bda (the strobe's shields, the model bench's deskew codes first, the
 crossing's skew row, rx_dqs_spine's root inverter at 13n/19p) 12:30 to 14:05 UTC, SIGNOFF PASS,
 spec 45 of 45 in 4,995 s, faults 4 of 4 in 670 s, the whole run 5,671 s (699 tests passed); and
 ae1549f (the same with the root inverter back at 14n/17p: notes/strobe-path-duty.md) 14:12 UTC on,
@@ -1009,8 +1009,9 @@ spec 45 of 45 in 5,593 s. The characterisation no longer runs the strobe_xt deck
 deck between quiet shields gives its crosstalk): the lanes' characterisations 99.0 / 93.6 / 98.7 /
 138.5 M at tt / ss / ff / ss with doubled wires (106.3 / 100.3 / 106.7 / 145.1 M for f2fc421), the
 model benches 106.0 / 100.1 / 106.3 M (113.3 / 106.8 / 114.3 M). Device-iterations by bench
-(each bench's printed ngspice_dev_iterations_m; the same in both runs within 0.3 M but the
-doubled-wire rstfan run, which gave no figure in 88a2bda's):
+(each bench's printed ngspice_dev_iterations_m; the same in both runs within 0.7 M but the tt
+lane, 359.9 M in 88a2bda's (the root inverter changes its strobe's edges), and the doubled-wire
+rstfan run, which gave no figure in 88a2bda's):
 
 | bench | f2fc421 M | ae1549f M |
 |---|---:|---:|
@@ -1024,5 +1025,7 @@ doubled-wire rstfan run, which gave no figure in 88a2bda's):
 
 The same work took longer in the second run: the lanes ended at 5,399 to 5,593 s against 4,833 to
 5,000 s, and their ngspice CPU was 12 to 16 % more for the same device-iterations (tt 4,254 against
-3,663 CPU s): the machine's speed, not the design (both clones alone on the machine). The flow
+3,663 CPU s), with nothing run by hand beside either spec check; the cause was not measured
+(88a2bda's fault check had a copy of the rstfan deck and three rstfan benches by hand beside it, so
+its 670 s is no clean figure). The flow
 ended at 3,913 s (3,661 s in 88a2bda's run).

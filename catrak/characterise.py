@@ -26,7 +26,8 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          inverter and StrongARM, 13 of its 61 devices; rx_pcpd's two clock inputs and the stages
          they drive, 12 of 194). The strobe receiver (bench/rx_dqs_path.sp) is written for the
          deck with its delay line as rx_dline_c<code> (dline_code_cell: the units of the code's
-         bits that are off tied to VSS, which their reset devices hold them at); its two dummy
+         bits that are off tied to their nodes' shadows, which their precharge devices hold
+         them at); its two dummy
          rx_sa stay whole (no source stands in for any part of them).
   xstrobe (part) the strobe line between its two quiet shields (the lane's triple 2): the deck
          that measures its crosstalk is the quiet strobe deck strobe_v0 itself (no line beside
@@ -63,8 +64,9 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
   and rails' states (uic; at tt both starts gave the same pulse middle within 0.01 ps and levels
   within 1 mV). The strobe deck always starts that way (the delay line's operating point does not
   converge directly), and so does the tx deck (tx_job).
-  The delay line's table (catrak.dline.table: 16 codes swept, the other codes' delays as sums of
-  their stage delays; every code swept where the line settles slowly, ss with doubled wires),
+  The delay line's table (catrak.dline.table: the codes of dline.structure_codes swept, 32 on
+  today's cell, the other codes' delays as sums of their stage delays; every code swept where
+  the line settles slowly, ss with doubled wires),
   the sampler's trip table and the detector's figures come from
   catrak.dline.table, catrak.sampler_mc.trip_table and catrak.pcpd.characterise; they run beside
   the decks, and catrak.spice.run holds the whole process to catrak.spice.jobs() ngspice at once.
@@ -631,15 +633,19 @@ def _renamed(head, name, new):
 
 
 def dline_code_cell(text, code, name="rx_dline", bits=7):
-    """rx_dline for one fixed code: each unit load of a bit that is off (its transmission gate
-    off, its reset NMOS on, holding the unit's capacitor node at VSS) with that node tied to VSS:
-    the reset device and the node's capacitors left out, the gate's two devices from the chain
-    node to VSS. The units of the bits that are on, and every other device, as in the cell.
-    Subcircuit rx_dline_c<code>. Raises CharError on a unit whose devices are not as expected."""
+    """rx_dline for one fixed code. A unit load u<n>_<k> is a transmission gate (Nsu, gate en<b>;
+    Ntu, gate eb<b>) from chain node d<n> to u<n>_<k>, a precharge NMOS Npu (gate eb<b>) from the
+    node's shadow s<n> to u<n>_<k>, and u<n>_<k>'s capacitors Cuu and Cw_u; bit b is the one
+    whose lines gate it. Each unit of a bit that is off (its gate off, its precharge on, holding
+    u<n>_<k> at s<n>) has that node tied to s<n>: the precharge device and the node's capacitors
+    left out, the gate's two devices from the chain node to s<n> (so d<n> sees the off gate's
+    node side as in the cell). The shadow inverters (whose inputs load the chain), the units of
+    the bits that are on and every other device stay as in the cell. Subcircuit
+    rx_dline_c<code>. Raises CharError on a unit whose devices are not as expected."""
     if not 0 <= code < 2 ** bits:
         raise CharError(f"rx_dline: no code {code}")
     lines = _cell_lines(text, name)
-    unit = re.compile(r"^(N[str]u|Cuu|Cw_u)(\d+)_(\d)$", re.I)
+    unit = re.compile(r"^(N[stp]u|Cuu|Cw_u)(\d+)_(\d+)$", re.I)
     units = {}
     for ln in lines[1:-1]:
         tok = ln.split()
@@ -648,16 +654,22 @@ def dline_code_cell(text, code, name="rx_dline", bits=7):
             units.setdefault((int(m.group(2)), int(m.group(3))), {})[m.group(1).lower()] = tok
     if not units:
         raise CharError(f"{name}: no unit loads found")
-    off = set()
-    for (node, b), parts in units.items():
-        if set(parts) != {"nsu", "ntu", "nru", "cuu", "cw_u"}:
-            raise CharError(f"{name}: unit {node}_{b} has {sorted(parts)}")
-        u = f"u{node}_{b}"
-        if parts["nsu"][3].lower() != u or parts["ntu"][3].lower() != u or \
-                parts["nru"][1].lower() != u:
-            raise CharError(f"{name}: unit {node}_{b}'s devices do not meet at {u}")
-        if not (code >> b) & 1:
-            off.add(u)
+    off = {}
+    for (node, k), parts in units.items():
+        u = f"u{node}_{k}"
+        if set(parts) != {"nsu", "ntu", "npu", "cuu", "cw_u"}:
+            raise CharError(f"{name}: unit {node}_{k} has {sorted(parts)}")
+        sides = {x: [t.lower() for t in parts[x][1:4]] for x in ("nsu", "ntu", "npu")}
+        if sides["nsu"][::2] != [f"d{node}", u] or sides["ntu"][::2] != [f"d{node}", u] or \
+                sides["npu"][::2] != [f"s{node}", u]:
+            raise CharError(f"{name}: unit {node}_{k}'s devices do not meet at {u} from "
+                            f"d{node} and s{node}")
+        gates = [re.fullmatch(r"(en|eb)(\d)", sides[x][1]) for x in ("nsu", "ntu", "npu")]
+        if not all(gates) or [g.group(1) for g in gates] != ["en", "eb", "eb"] or \
+                len({g.group(2) for g in gates}) != 1:
+            raise CharError(f"{name}: unit {node}_{k} is not gated by one bit's en and eb")
+        if not (code >> int(gates[0].group(2))) & 1:
+            off[u] = f"s{node}"
     out = [_renamed(lines[0], name, f"{name}_c{code}")]
     for ln in lines[1:-1]:
         tok = ln.split()
@@ -665,13 +677,13 @@ def dline_code_cell(text, code, name="rx_dline", bits=7):
         if m and f"u{m.group(2)}_{m.group(3)}" in off:
             kind = m.group(1).lower()
             if kind in ("nsu", "ntu"):
-                tok[3] = "VSS"
+                tok[3] = off[tok[3].lower()]
                 out.append(" ".join(tok))
             continue
         out.append(ln)
     out.append(f".ends {name}_c{code}")
     return (f"* {name}_c{code}: {name} at code {code}, the {len(off)} unit loads that are off tied "
-            "to VSS (catrak.characterise.dline_code_cell)\n" + "\n".join(out) + "\n")
+            "to their shadows (catrak.characterise.dline_code_cell)\n" + "\n".join(out) + "\n")
 
 
 def clock_load_cells(netlist_path, out_path, code=None):

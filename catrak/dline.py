@@ -34,29 +34,34 @@ How (fast): two steps, each on at most `jobs` ngspice at a time.
     In a transient the code steps up by one at a time; each code is held a whole number of clock
     periods. One rising edge a code is measured. Its code switches after the previous code's
     measured edge has passed e1 (the node after the last chain node), and the switched bits' lines
-    (code pin and cb<b>) settle before the new edge reaches the node before the first chain node
-    whose units the switch changes (read from the netlist: bit 0's units sit on d31 only, so a bit-0
-    step can switch while the previous edge is still past d30 and the next one not yet at d30). The
-    switch times are planned from step 1's arrivals (class Arrival) and checked after the run on the
-    simulated waveforms; a code whose window fails the check is measured again in a repair sweep
-    with longer holds, and the run fails if that fails too. Edges that are inside the line while the
-    code switches are moved by the switch; they are counted, never measured.
+    (code pin, eb<b> and en<b>) settle within SET_TOL of their rails before the new edge reaches
+    the node before the first chain node whose units the switch changes (read from the netlist by
+    unit_map: bits 0..4 interleaved, one unit on each node but d16, so every bit but bit 0 (on
+    d17 only) has units within d1..d8, and most codes are held two periods at tt). The switch
+    times are planned from step 1's arrivals (class Arrival) and the lines' settle estimates
+    (settle_estimates, from each line's load and driver in the netlist), and checked after the run
+    on the simulated waveforms; a code whose window fails the check is measured again in a repair
+    sweep with longer holds, and the run fails if that fails too. Edges that are inside the line
+    while the code switches are moved by the switch; they are counted, never measured. The lines
+    bounce at a static code (the edges passing the units couple into them): the fixed-code runs
+    measure it (line_bounce_pct), and the run fails where it reaches BOUNCE_SHARE of SET_TOL.
  The sweep's figures at codes 0 and 127 must equal step 1's fixed-code figures within
  FIXED_TOL_PS, else the run fails. Scratch runs against fixed-code runs at 14 codes (tt, ss)
  agreed within 0.043 ps (notes/rx_dline-code-sweep.md). Time step 1 ps, as every ASAP7 deck
  here (a 0.5 ps step gave 0.36 % shorter delays at code 1, tt).
 
 The characterisation's table (table(), catrak.characterise's dline part): the same fixed-code
-runs, then one sweep of the 16 codes of structure_codes() (each setting of bits 5 and 6, whose
-units sit on every node, with bits 4..0 clear, alternating both ways along the line, and set)
-with every line node saved, and every other code's delays as sums of the measured codes' stage
-delays (stage_sum: a stage's delay follows the enabled fins on its node and the two nodes before
-it). Its steps change many bits at once, so its measured edges are paired by their expected
-delays (pair_expected). Against the 128-code sweep: within 0.066, 0.090 and 0.099 ps at every
-code at tt, ss and ff. Where the fixed-code runs settle only after clk edge STRUCTURE_SETTLED
-(ss with doubled wires) the large steps' disturbance stays in the measured edges, and the table
-is this bench's sweep of every code (notes/dline-table-from-16-codes.md). The dline bench itself
-measures every code.
+runs, then one sweep of the codes of structure_codes() with every line node saved, and every
+other code's delays as sums of the measured codes' stage delays (stage_sum: a stage's delay
+follows the enabled fins on its node and the CONTEXT nodes before it). structure_codes() reads
+the placement: for each setting of the bits whose units sit on every node (5 and 6) the settings
+of the other bits that show every stage window each setting of its own bits (32 codes with
+CONTEXT = 2 on this cell). Its steps change several units at once, so its measured edges are
+paired by their expected delays (pair_expected). Where the fixed-code runs settle only after clk
+edge STRUCTURE_SETTLED (ss with doubled wires) the large steps' disturbance stays in the measured
+edges, and the table is this bench's sweep of every code (notes/dline-table-from-16-codes.md;
+its accuracy on this cell: notes/rx_dline-interleaved-table.md). The dline bench itself measures
+every code.
 
 Prints `name = number` lines: step_max_ps, step_min_ps, range_ps, reversals, q_minus_i_ps and
 more; writes dline.json (the delay table and the figures) in the run folder. Exits non-zero when a
@@ -81,6 +86,7 @@ EDGE = 20e-12               # clock source edges
 T_FIRST = 40e-12            # first clk rising mid-point at the source (a 2.5-period wide pulse)
 T_REG = 540e-12             # first regular rising mid-point (clk edge 2), then every T6
 CODE_EDGE = 10e-12          # code source edges in the sweep (then 1 kohm into the pins)
+CLK_CLEAR = T6 / 4          # a sweep ends at least this long after a rising clk source edge
 GAP = 15e-12                # planned margins around a code switch
 EPS = 0.06                  # allowance for the arrival estimates: this much of the code's part
 EPS_ABS = 3e-12             # ... plus this
@@ -88,10 +94,23 @@ LOAD_POWER = 1.12           # the arrival model's stage delay against unit load 
 MAX_HOLD = 8                # most periods a code is held
 CAUTION = 3.0               # a repair sweep's allowances, margins and settle times, times this
 CHECK_GAP = 8e-12           # the smallest margin accepted after the run
-SET_TOL = 0.05              # a code line counts as settled within 5 % of vdd of its rail (cb<b>
-                            # of an enabled bit bounces by up to 3 % as the edges pass its PMOS)
+SET_TOL = 0.10              # a code line counts as settled within 10 % of vdd of its rail: at a
+                            # static code the edges passing the units couple into the lines, and
+                            # eb<b> of a disabled bit (its precharge NMOS on, its channel under the
+                            # shadow's swing) bounces by up to 5.6 / 4.0 / 6.7 % of vdd at tt / ss
+                            # / ff (the fixed-code runs at code 0, eb1 or eb2; en<b> at most 3.5 %)
+BOUNCE_SHARE = 0.8          # the fixed-code runs' largest line bounce must stay below this share
+                            # of SET_TOL, or the run fails (the check would see bounce, not settling)
 SETTLE_STAGES = 4.0         # planned settle time of a bit's lines, in line stages at code 0 ...
-SETTLE_PER_FIN = 0.45       # ... plus this many stages per fin on cb<b>
+SETTLE_PER_LOAD = 0.14      # ... plus this many per fin of load per fin of the line's driver on
+SETTLE_WIRE_FINS = 2.5      # eb<b> and on en<b>, a line's load its gate fins and its 0.15 fF of
+                            # wire as this many fins (settle_estimates). Fitted to the sweeps'
+                            # settle times (from the switch's start to the last of pin, eb<b> and
+                            # en<b> within SET_TOL) at tt and ss, in code-0 stages (4.49 / 6.03
+                            # ps): bits 0..5 turning off (the slower way: eb<b> rises on its
+                            # PMOS, en<b> falls on its NMOS) took at most 4.4, 5.0, 6.7, 5.6, 5.9
+                            # and 5.9 stages (19.7 .. 30.1 ps tt, 26.2 .. 39.8 ss), bit 6 turning
+                            # on 5.0; the estimate gives 5.4, 5.8, 6.8, 6.4, 6.8, 7.2 and 7.8
 FIRST_EDGE = 6              # a range's first code is measured at clk edge 6 at the latest ...
 FIRST_TOL_PS = 0.02         # ... or from the first edge (2 or later) from which both fixed-code
                             # runs' dqs_i delays stay this close to their edge 6 (settled from DC)
@@ -102,6 +121,7 @@ FIXED_TAIL_0 = 0.4e-9       # the one at code 0 this long (their edge 6 reaches 
 FIXED_TOL_PS = 0.1          # sweep vs fixed-code run at codes 0 and 127
 SETTLE_TOL_PS = 0.1         # fixed-code run: edge 6 minus edge 5
 N_CODES = 128
+CODE_LINES = ("eb", "en")   # a bit's lines inside the cell: eb<b> (code<b> inverted), en<b>
 # The sweep's codes are split into this many contiguous ranges, one transient each, whatever the
 # bench's jobs: the delay table and its checks (the window margins, the agreement with the
 # fixed-code runs) were read with this split, and another split moves each code's figure by up
@@ -109,7 +129,8 @@ N_CODES = 128
 # would also cost more: each range simulates its own settling edges (about 8 % of a 64-code
 # range).
 SWEEP_RANGES = 2
-STRUCTURE_SETTLED = 4       # table() sweeps 16 codes where first_edge_from() is at most this
+STRUCTURE_SETTLED = 4       # table() sweeps structure_codes() where first_edge_from() is at most
+                            # this (and every code elsewhere)
 
 
 class MeasureError(spice.SpiceError):
@@ -219,51 +240,119 @@ def node_rises(n):
     return n % 2 == 1
 
 
-def unit_map(netlist_path):
-    """Read the rx_dline subcircuit: for each code bit b, the chain nodes (1..32) that the devices
-    gated by code<b> or cb<b> touch, as a dict node -> fins of those devices on that node, and
-    the fins gated by cb<b> (the load of bit b's inverter).
+UNIT = re.compile(r"(nsu|ntu|npu|cuu|cw_u)(\d+)_(\d+)")
+LINE = re.compile(r"(en|eb)([0-6])")
+SUPPLIES = {"vdd", "vss", "0"}
 
-    Fails when the netlist holds no rx_dline subcircuit or no device gated by a code bit."""
+
+def _cell_elements(text, name="rx_dline"):
+    """The element lines of subcircuit `name` in netlist text, split into tokens (continuations
+    joined, comments left out); None when the text holds no such subcircuit."""
+    out, inside, found = [], False, False
+    for ln in text.splitlines():
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0] == "+" or tok[0].startswith("+"):
+            if inside and out:
+                out[-1] += " ".join(tok).lstrip("+").split()
+            continue
+        if tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == name
+            found = found or inside
+            continue
+        if tok[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside:
+            out.append(tok)
+    return out if found else None
+
+
+def _fins(tok):
+    nf = 1
+    for t in tok[5:]:
+        if t.lower().startswith("nfin="):
+            nf = int(float(t.split("=", 1)[1]))
+    return nf
+
+
+def unit_map(netlist_path):
+    """Read the rx_dline subcircuit's switched unit loads and code lines.
+
+    A unit u<n>_<k> is a transmission gate from chain node d<n> to u<n>_<k> (Nsu<n>_<k>, NMOS,
+    gate en<b>; Ntu<n>_<k>, PMOS, gate eb<b>), a precharge NMOS Npu<n>_<k> from the node's
+    shadow s<n> to u<n>_<k> (gate eb<b>), its capacitor Cuu<n>_<k> and its wire Cw_u<n>_<k>; it
+    belongs to the bit b of the lines that gate it (read from its wiring, not from its name).
+    Bit b's lines: code<b> -> inverter -> eb<b> -> inverter -> en<b>.
+
+    Returns (nodes, lines): nodes[b] = {n: fins of bit b's switch devices (Nsu and Ntu) on chain
+    node d<n>}, and lines[b] = {"eb": {"load": fins gated by eb<b>, "p": .., "n": fins of its
+    driver's PMOS and NMOS}, "en": {...}}. Fails when the netlist holds no rx_dline subcircuit,
+    when a unit's devices do not meet at its node, sit on another node than its name says, are
+    missing or are gated by two bits' lines, when a device on an en/eb line is neither a unit's
+    nor a line's driver, or when a line has no driver or no unit."""
     if not os.path.isfile(netlist_path):
         raise MeasureError(f"netlist missing: {netlist_path}")
-    nodes = {b: {} for b in range(7)}
-    fins = {b: 0 for b in range(7)}
-    inside = found = False
     with open(netlist_path) as f:
-        for ln in f:
-            tok = ln.split()
-            if not tok or tok[0].startswith("*"):
-                continue
-            if tok[0].lower() == ".subckt":
-                inside = len(tok) > 1 and tok[1].lower() == "rx_dline"
-                found = found or inside
-                continue
-            if tok[0].lower() == ".ends":
-                inside = False
-                continue
-            if not inside or tok[0][0].upper() not in "NM" or len(tok) < 5:
-                continue
-            m = re.fullmatch(r"(code|cb)([0-6])", tok[2].lower())
-            if not m:
-                continue
-            b = int(m.group(2))
-            nf = 1
-            for t in tok[5:]:
-                if t.lower().startswith("nfin="):
-                    nf = int(float(t.split("=", 1)[1]))
-            if m.group(1) == "cb":
-                fins[b] += nf
-            for term in (tok[1], tok[3]):
-                mm = re.fullmatch(r"d(\d+)", term.lower())
-                if mm:
-                    n = int(mm.group(1))
-                    nodes[b][n] = nodes[b].get(n, 0) + nf
-    if not found:
+        elems = _cell_elements(f.read())
+    if elems is None:
         raise MeasureError(f"{netlist_path}: no rx_dline subcircuit")
+    where = f"{netlist_path}: rx_dline"
+    units = {}
+    gated = {}            # line -> fins of the devices whose gate it is
+    drive = {}            # line -> {"p": fins, "n": fins} of the devices from it to a supply
+    for tok in elems:
+        kind = tok[0][0].lower()
+        m = UNIT.fullmatch(tok[0].lower())
+        if m:
+            units.setdefault((int(m.group(2)), int(m.group(3))), {})[m.group(1)] = tok
+        if kind != "n" or len(tok) < 6:
+            continue
+        d, g, s = (x.lower() for x in tok[1:4])
+        nf = _fins(tok)
+        if LINE.fullmatch(g):
+            gated[g] = gated.get(g, 0) + nf
+            if not m and not LINE.fullmatch(d) and not LINE.fullmatch(s):
+                raise MeasureError(f"{where}: {tok[0]} on line {g} is no unit's device")
+        for a, o in ((d, s), (s, d)):
+            if LINE.fullmatch(a) and o in SUPPLIES:
+                pol = "p" if "pmos" in tok[5].lower() else "n"
+                drive.setdefault(a, {"p": 0, "n": 0})[pol] += nf
+    nodes = {b: {} for b in range(7)}
+    for (n, k), parts in sorted(units.items()):
+        u = f"u{n}_{k}"
+        if set(parts) != {"nsu", "ntu", "npu", "cuu", "cw_u"}:
+            raise MeasureError(f"{where}: unit {u} has {sorted(parts)}, not Nsu, Ntu, Npu, "
+                               "Cuu and Cw_u")
+        ts = {x: [t.lower() for t in parts[x][1:4]] for x in ("nsu", "ntu", "npu")}
+        for x, side in (("nsu", f"d{n}"), ("ntu", f"d{n}"), ("npu", f"s{n}")):
+            if sorted([ts[x][0], ts[x][2]]) != sorted([side, u]):
+                raise MeasureError(f"{where}: {parts[x][0]} is not from {side} to {u}")
+        for x in ("cuu", "cw_u"):
+            if sorted(t.lower() for t in parts[x][1:3]) != sorted([u, "vss"]):
+                raise MeasureError(f"{where}: {parts[x][0]} is not from {u} to VSS")
+        gn, gt, gp = (LINE.fullmatch(ts[x][1]) for x in ("nsu", "ntu", "npu"))
+        if not (gn and gt and gp and gn.group(1) == "en" and gt.group(1) == "eb" and
+                gp.group(1) == "eb" and gn.group(2) == gt.group(2) == gp.group(2)):
+            raise MeasureError(f"{where}: unit {u} is not gated by en<b> (Nsu) and eb<b> (Ntu, "
+                               "Npu) of one bit")
+        b = int(gn.group(2))
+        nf = _fins(parts["nsu"]) + _fins(parts["ntu"])
+        nodes[b][n] = nodes[b].get(n, 0) + nf
     if not any(nodes.values()):
-        raise MeasureError(f"{netlist_path}: no device gated by a code bit on a chain node")
-    return nodes, fins
+        raise MeasureError(f"{where}: no switched unit load on a chain node")
+    lines = {}
+    for b in range(7):
+        if not nodes[b]:
+            continue
+        lines[b] = {}
+        for ln in ("eb", "en"):
+            dr = drive.get(f"{ln}{b}")
+            if not dr or not dr["p"] or not dr["n"]:
+                raise MeasureError(f"{where}: line {ln}{b} has no inverter driving it")
+            lines[b][ln] = {"load": gated.get(f"{ln}{b}", 0), "p": dr["p"], "n": dr["n"]}
+    return nodes, lines
 
 
 # ---------------------------------------------------------------- the table from fewer codes
@@ -298,46 +387,175 @@ def _profile(code, nodes):
     return u + [-1, -1]
 
 
-def _window(n):
-    """The node indices whose fins set stage n: the CONTEXT nodes before its node, and its own
-    (the two output stages start at e1)."""
+def _window(n, context=CONTEXT):
+    """The node indices whose fins set stage n: the `context` nodes before its node, and its
+    own (the two output stages start at e1)."""
     own = min(n, E1)
-    return max(0, own - CONTEXT), own
+    return max(0, own - context), own
 
 
-def structure_codes(nodes):
-    """The codes the characterisation sweeps, in sweep order.
-
-    Bits whose units sit on every chain node (5 and 6 here) are `uniform`; the others sit on
-    stretches of the line, ordered along it by their first node. For each setting of the uniform
-    bits four codes: the stretch bits all clear, alternating (set, clear, set, ...) along the
-    line, alternating the other way, and all set; so every pair of neighbouring stretches is seen
-    in each of its four states at each uniform load. The settings follow each other as a snake
-    (0, 1, 2, 3 up, then down) so that a step changes few bits. Fails when no bit has units on
-    a chain node."""
-    chain = {b: {n for n in nodes[b] if 1 <= n <= 32} for b in range(7)}
+def _bits_of(nodes):
+    """(chain, uniform, others): each bit's chain nodes (1..32), the bits whose units sit on
+    every chain node, and the other bits that have units."""
+    chain = {b: {n for n in nodes.get(b, {}) if 1 <= n <= 32} for b in range(7)}
     used = [b for b in range(7) if chain[b]]
     if not used:
         raise MeasureError("structure_codes: no bit with units on a chain node")
     uniform = [b for b in used if chain[b] == set(range(1, 33))]
-    stretch = sorted((b for b in used if b not in uniform), key=lambda b: min(chain[b]))
-    alt = [sum(1 << b for k, b in enumerate(stretch) if k % 2 == j) for j in (0, 1)]
-    lows = [0, alt[1], alt[0], sum(1 << b for b in stretch)]
+    return chain, uniform, [b for b in used if b not in uniform]
+
+
+def window_bits(nodes, context=CONTEXT):
+    """For each stage (0 .. STAGES - 1), the bits other than the uniform ones that have units in
+    its window (_window), as a sorted tuple."""
+    chain, _, others = _bits_of(nodes)
+    out = []
+    for n in range(STAGES):
+        lo, hi = _window(n, context)
+        out.append(tuple(b for b in others if any(lo <= k <= hi for k in chain[b])))
+    return out
+
+
+def _hamming(a, b):
+    return bin(a ^ b).count("1")
+
+
+COVER_SEARCH = 200000       # covering_patterns: the most search steps before it takes greedy's set
+
+
+def covering_patterns(nodes, context=CONTEXT):
+    """Settings of the non-uniform bits (as code masks, all clear first) such that for every
+    stage window every setting of the window's bits (window_bits) is among them, as few as
+    possible and, among the fewest, those whose shortest order (_short_path) changes the fewest
+    bits. Found by a search that takes, for the first window setting not yet covered, each
+    setting of all the bits that covers it in turn, from the fewest that any window needs
+    (2 ** its bits) up to as many as a greedy cover takes (from all clear, the setting that
+    covers most of the rest next); after COVER_SEARCH steps the greedy cover is taken."""
+    _, _, others = _bits_of(nodes)
+    sets = sorted({w for w in window_bits(nodes, context) if w})
+    items = [(w, a) for w in sets for a in range(1 << len(w))]
+    index = {it: i for i, it in enumerate(items)}
+    cands = [sum(1 << b for i, b in enumerate(others) if (k >> i) & 1)
+             for k in range(1 << len(others))]
+
+    def cover(p):
+        m = 0
+        for w in sets:
+            m |= 1 << index[(w, sum(((p >> b) & 1) << i for i, b in enumerate(w)))]
+        return m
+    cov = {p: cover(p) for p in cands}
+    full = (1 << len(items)) - 1
+    # greedy: an upper bound on how many settings are needed
+    greedy, got = [0], cov[0]
+    while got != full:
+        best = max(cands, key=lambda p: (bin(cov[p] & ~got).count("1"), -p))
+        greedy.append(best)
+        got |= cov[best]
+    lower = max([1] + [1 << len(w) for w in sets])
+    steps = [0]
+
+    def search(got, chosen, left, found):
+        steps[0] += 1
+        if steps[0] > COVER_SEARCH:
+            raise OverflowError
+        if got == full:
+            found.add(tuple(sorted(chosen)))
+            return
+        if left == 0:
+            return
+        i = ((full & ~got) & -(full & ~got)).bit_length() - 1
+        for p in cands:
+            if p not in chosen and cov[p] >> i & 1:
+                search(got | cov[p], chosen + [p], left - 1, found)
+    try:
+        for k in range(lower, len(greedy) + 1):
+            found = set()
+            search(cov[0], [0], k - 1, found)
+            if found:
+                break
+        else:
+            found = {tuple(sorted(greedy))}
+    except OverflowError:
+        found = {tuple(sorted(greedy))}
+
+    def path_cost(ps):
+        order = _short_path(list(ps))
+        return sum(_hamming(a, b) for a, b in zip(order, order[1:]))
+    best = min(found, key=lambda ps: (path_cost(ps), ps))
+    return list(best)
+
+
+SHORT_PATH_EXACT = 10      # _short_path: exact for at most this many settings after the first
+
+
+def _short_path(items):
+    """The order of items (masks; the first stays first) with the fewest bit changes in all
+    from one to the next: exact (over subsets) for up to SHORT_PATH_EXACT items after the first,
+    else each next the nearest to the last."""
+    first, rest = items[0], list(items[1:])
+    n = len(rest)
+    if n == 0:
+        return [first]
+    if n > SHORT_PATH_EXACT:
+        order = [first]
+        while rest:
+            nxt = min(rest, key=lambda p: (_hamming(order[-1], p), p))
+            order.append(nxt)
+            rest.remove(nxt)
+        return order
+    inf = float("inf")
+    cost = [[inf] * n for _ in range(1 << n)]
+    prev = [[-1] * n for _ in range(1 << n)]
+    for j in range(n):
+        cost[1 << j][j] = _hamming(first, rest[j])
+    for m in range(1 << n):
+        for j in range(n):
+            if cost[m][j] == inf:
+                continue
+            for k in range(n):
+                if m & (1 << k):
+                    continue
+                c = cost[m][j] + _hamming(rest[j], rest[k])
+                mk = m | (1 << k)
+                if c < cost[mk][k]:
+                    cost[mk][k], prev[mk][k] = c, j
+    full = (1 << n) - 1
+    j = min(range(n), key=lambda k: (cost[full][k], k))
+    order, m = [], full
+    while j >= 0:
+        order.append(rest[j])
+        j, m = prev[m][j], m & ~(1 << j)
+    return [first] + order[::-1]
+
+
+def structure_codes(nodes, context=CONTEXT):
+    """The codes the characterisation sweeps, in sweep order, from unit_map's placement.
+
+    Bits whose units sit on every chain node (5 and 6 here) are `uniform`. For the others,
+    covering_patterns gives settings such that every stage window (its node and the `context`
+    nodes before it) sees every setting of the bits with units in it; the codes are those
+    settings at each setting of the uniform bits, so that every code's every stage window has a
+    measured code with the same enabled fins (what stage_sum needs). Sweep order: the settings in
+    the order with the fewest bit changes (_short_path), forward and backward in turn, and the
+    uniform bits' settings in Gray order (one bit changes from one to the next: 0, 32, 96, 64
+    here), so that a step between two settings of the uniform bits changes one uniform bit only.
+    Fails when no bit has units on a chain node."""
+    _, uniform, _ = _bits_of(nodes)
+    lows = _short_path(covering_patterns(nodes, context))
     highs = []
     for k in range(1 << len(uniform)):
-        highs.append(sum(1 << b for j, b in enumerate(uniform) if (k >> j) & 1))
-    highs.sort()
+        g = k ^ (k >> 1)
+        highs.append(sum(1 << b for j, b in enumerate(uniform) if (g >> j) & 1))
     out = []
     for k, h in enumerate(highs):
-        seq = lows if k % 2 == 0 else lows[::-1]
-        for lo in seq:
+        for lo in (lows if k % 2 == 0 else lows[::-1]):
             c = h | lo
             if c not in out:
                 out.append(c)
     return out
 
 
-def stage_sum(arrivals, nodes, codes=range(N_CODES)):
+def stage_sum(arrivals, nodes, codes=range(N_CODES), context=CONTEXT):
     """Each code's dqs_i and dqs_q delays (s) as sums of stage delays of the measured codes.
 
     arrivals: measured code -> STAGES arrival times (s after the clk edge: c0, d1..d32, e1,
@@ -369,7 +587,7 @@ def stage_sum(arrivals, nodes, codes=range(N_CODES)):
         tot = np.zeros(STAGES)
         src = set()
         for n in range(STAGES):
-            lo, hi = _window(n)
+            lo, hi = _window(n, context)
             cand = [m for m in meas if prof[m][lo:hi + 1] == pc[lo:hi + 1]]
             if not cand:
                 raise MeasureError(f"stage_sum: no measured code has code {c}'s fins on "
@@ -487,10 +705,12 @@ def deck_text(title, header_path, netlist_path, body, tstop, saves, data_file):
 def fixed_deck(code, header_path, netlist_path):
     """One line at a static code, clock edges up to FIXED_EDGES[-1] and their outputs."""
     nodes = ["hi" if (code >> b) & 1 else "0" for b in range(7)]
-    tstop = clk_edge_time(FIXED_EDGES[-1]) + (FIXED_TAIL_0 if code == 0 else FIXED_TAIL)
+    tstop = clear_of_clk_edge(clk_edge_time(FIXED_EDGES[-1]) +
+                              (FIXED_TAIL_0 if code == 0 else FIXED_TAIL))
     body = ("Vcode hi 0 {vdd}\n" + clock_pwl("Vclk", "ck_src", tstop, None) +
             line_block("0", nodes))
-    saves = ["v(ck_0)", "v(i_0)", "v(q_0)"] + [node_vec(n) for n in range(len(NODES))]
+    saves = (["v(ck_0)", "v(i_0)", "v(q_0)"] + [node_vec(n) for n in range(len(NODES))] +
+             [f"v(xdl_0.{ln}{b})" for b in range(7) for ln in CODE_LINES])
     return deck_text(f"rx_dline fixed code {code}", header_path, netlist_path, body, tstop,
                      saves, "fixed.txt"), saves, tstop
 
@@ -566,8 +786,19 @@ def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=F
             raise MeasureError(f"no switch time for code {c} within {MAX_HOLD} periods")
         js.append(js[-1] + p)
         ts.append((lo + hi) / 2)
-    tstop = clk_edge_time(js[-1]) + tq_hi * 1.1 + 60e-12
+    tstop = clear_of_clk_edge(clk_edge_time(js[-1]) + tq_hi * 1.1 + 60e-12)
     return js, ts, tstop
+
+
+def clear_of_clk_edge(t):
+    """t, or later where t falls within CLK_CLEAR after a rising clk edge's mid-point at the
+    source: a run that ends there would end inside a rising clk edge at the pin, whose first
+    nodes (c0) complete their edge before the pin's edge reaches 0.8 vdd, and that edge would
+    count at c0 but not at clk (pair() fails on it)."""
+    k = math.floor((t - T_REG) / T6)
+    if k >= 0 and t < T_REG + k * T6 + CLK_CLEAR:
+        return T_REG + k * T6 + CLK_CLEAR
+    return t
 
 
 def code_sources(codes, ts):
@@ -599,7 +830,8 @@ def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, 
             line_block("0", [f"cs{b}" for b in range(7)]))
     line = range(len(NODES)) if all_nodes else sweep_nodes(codes, first)
     saves = (["v(ck_0)", "v(i_0)", "v(q_0)"] + [node_vec(n) for n in line] +
-             [f"v(c{b}_0)" for b in range(7)] + [f"v(xdl_0.cb{b})" for b in range(7)])
+             [f"v(c{b}_0)" for b in range(7)] +
+             [f"v(xdl_0.{ln}{b})" for b in range(7) for ln in CODE_LINES])
     return deck_text(f"rx_dline sweep codes {codes[0]}..{codes[-1]}", header_path, netlist_path,
                      body, tstop, saves, "sweep.txt"), saves, js, ts, tstop
 
@@ -700,8 +932,8 @@ def settle_time(t, v, t0, t1, final, tol):
 def per_code(e, codes, js, ts, first, vdd, what="sweep"):
     """code -> (dqs_i delay ps, dqs_q - dqs_i ps) from a sweep's edges (analyse's dict), each from
     its clk edge js[n]. Checked from the waveforms for each switch n (n >= 1): it started at least
-    CHECK_GAP after the previous code's edge passed e1, and the changed bits' code lines (the pin
-    and the inverted line cb<b>) settled within SET_TOL*vdd at least CHECK_GAP before code n's
+    CHECK_GAP after the previous code's edge passed e1, and the changed bits' code lines (the pin,
+    eb<b> and en<b>: line_levels) settled within SET_TOL*vdd at least CHECK_GAP before code n's
     edge reached the boundary node (the node before the first one whose units change). A code
     whose window fails that check is left out of the table and listed in `failed` with the reason.
     Returns (table, worst margins in s of the codes kept, failed)."""
@@ -729,13 +961,12 @@ def per_code(e, codes, js, ts, first, vdd, what="sweep"):
             for b in ch:
                 bit = (c >> b) & 1
                 try:
-                    t_pin = settle_time(t, data[f"v(c{b}_0)"], ts[n] - CODE_EDGE / 2, arrive,
-                                        vdd * bit, SET_TOL * vdd)
-                    t_cb = settle_time(t, data[f"v(xdl_0.cb{b})"], ts[n] - CODE_EDGE / 2,
-                                       arrive, vdd * (1 - bit), SET_TOL * vdd)
+                    t_set = max(settle_time(t, data[v], ts[n] - CODE_EDGE / 2, arrive,
+                                            vdd * level, SET_TOL * vdd)
+                                for v, level in line_levels(b, bit))
                 except MeasureError:
-                    t_pin = t_cb = arrive
-                margin = min(margin, arrive - max(t_pin, t_cb))
+                    t_set = arrive
+                margin = min(margin, arrive - t_set)
             if margin < CHECK_GAP:
                 bad.append(f"code {c}'s lines settled only {margin * 1e12:.1f} ps before its "
                            f"edge reached {NODES[f]}")
@@ -749,19 +980,29 @@ def per_code(e, codes, js, ts, first, vdd, what="sweep"):
     return out, worst, failed
 
 
+def line_levels(b, bit):
+    """The saved vectors of bit b's code pin and lines with the level (0 or 1, of vdd) each
+    settles to when the bit is `bit`: the pin and en<b> follow it, eb<b> is its inverse."""
+    return [(f"v(c{b}_0)", bit), (f"v(xdl_0.eb{b})", 1 - bit), (f"v(xdl_0.en{b})", bit)]
+
+
 def settle_times(e, codes, js, ts, vdd):
-    """For trials: per switch, the settle time (s after the switch's start) of each changed bit's
-    cb line (within SET_TOL*vdd), bit by bit."""
+    """For trials and for the settle estimate's fit: per switch and changed bit, (code, bit, its
+    new value, settle times in s after the switch's start of the pin, eb<b> and en<b>, each
+    within SET_TOL*vdd of its rail), looking up to 2 periods after the switch or up to the next
+    switch."""
     t, data = e["t"], e["data"]
     res = []
     for n in range(1, len(codes)):
         for b in range(7):
             if ((codes[n - 1] ^ codes[n]) >> b) & 1:
                 bit = (codes[n] >> b) & 1
-                t1 = ts[n] + 0.5 * T6 * 4
-                ts_cb = settle_time(t, data[f"v(xdl_0.cb{b})"], ts[n] - CODE_EDGE / 2,
-                                    min(t1, t[-1]), vdd * (1 - bit), SET_TOL * vdd)
-                res.append((codes[n], b, ts_cb - (ts[n] - CODE_EDGE / 2)))
+                t0 = ts[n] - CODE_EDGE / 2
+                t1 = min(ts[n] + 2 * T6, t[-1],
+                         ts[n + 1] - CODE_EDGE / 2 if n + 1 < len(codes) else t[-1])
+                res.append((codes[n], b, bit) + tuple(
+                    settle_time(t, data[v], t0, t1, vdd * level, SET_TOL * vdd) - t0
+                    for v, level in line_levels(b, bit)))
     return res
 
 
@@ -786,8 +1027,17 @@ def run_fixed(run_dir, header_path, netlist_path, vdd, code, reuse=False):
         raise MeasureError(f"fixed code {code}: dqs_i delay not settled by edge {FIXED_EDGES[-1]} "
                            f"({di[-2]:.3f} then {di[-1]:.3f} ps)")
     d_all = e["i"][:FIXED_EDGES[-1]] * 1e12
+    # the code lines' own bounce at a static code (the edges passing the units couple into
+    # them), from clk edge FIXED_EDGES[0] on: the settle check's tolerance must lie above it
+    t = e["t"]
+    late = t >= clk_edge_time(FIXED_EDGES[0])
+    bounce = {}
+    for b in range(7):
+        bit = (code >> b) & 1
+        for v, level in line_levels(b, bit)[1:]:
+            bounce[v] = float(np.max(np.abs(e["data"][v][late] - vdd * level)) / vdd)
     return {"code": code, "delay_ps": float(di[-1]), "edges_ps": [float(x) for x in di],
-            "settled_edge": settled_edge(d_all),
+            "settled_edge": settled_edge(d_all), "line_bounce": bounce,
             "q_minus_i_ps": float((e["q"][k[-1]] - e["i"][k[-1]]) * 1e12),
             "tau": [float(e[n][k[-1]]) for n in range(len(NODES))],
             "q": float(e["q"][k[-1]])}
@@ -838,8 +1088,8 @@ def settled_edge(delay_ps):
     return j
 
 
-def from_16_codes(first_edge):
-    """Whether table() takes its table from the 16-code sweep: where the fixed-code runs settled
+def from_fewer_codes(first_edge):
+    """Whether table() takes its table from the sweep of structure_codes(): where the fixed-code runs settled
     by clk edge STRUCTURE_SETTLED (first_edge_from). A line that settles more slowly (ss with
     doubled wires: from edge 5) still carries a disturbance of the sweep's large steps in its
     measured edges, and its table is measured at every code."""
@@ -852,11 +1102,38 @@ def first_edge_from(ends):
     return min(FIRST_EDGE, max(int(fx["settled_edge"]) for fx in ends))
 
 
-def settle_estimates(fins, ends):
-    """Planned settle time of each bit's lines: SETTLE_STAGES stages of the line at code 0 plus
-    SETTLE_PER_FIN of them for each fin on cb<b>."""
+def check_line_bounce(ends):
+    """Fails when a fixed-code run's code line bounces (line_bounce, a share of vdd) by
+    BOUNCE_SHARE of SET_TOL or more at its static code: the window check would then read the
+    line's bounce as a line still settling. Returns the largest bounce."""
+    worst = 0.0
+    for fx in ends:
+        if not fx.get("line_bounce"):
+            raise MeasureError(f"fixed code {fx.get('code')}: no code line read")
+        v, x = max(fx["line_bounce"].items(), key=lambda kv: kv[1])
+        if not math.isfinite(x) or x >= BOUNCE_SHARE * SET_TOL:
+            raise MeasureError(f"fixed code {fx['code']}: {v} bounces by {x * 100:.1f} % of "
+                               f"vdd at a static code, not below {BOUNCE_SHARE:.0%} of the "
+                               f"settle check's tolerance ({SET_TOL * 100:.0f} %)")
+        worst = max(worst, x)
+    return worst
+
+
+def settle_estimates(lines, ends):
+    """Planned settle time of each bit's lines (unit_map's lines), either way: SETTLE_STAGES
+    stages of the line at code 0 plus SETTLE_PER_LOAD stages for each fin of load (its gate fins
+    and SETTLE_WIRE_FINS for its wire) per fin of its driver's weaker device, summed over eb<b>
+    and en<b> (in the cell the weaker ones drive the bit turning off: eb<b>'s PMOS, en<b>'s
+    NMOS). A bit without units: SETTLE_STAGES."""
     stage = (ends[0]["tau"][32] - ends[0]["tau"][0]) / 32
-    return {b: stage * (SETTLE_STAGES + SETTLE_PER_FIN * fins[b]) for b in range(7)}
+    out = {}
+    for b in range(7):
+        k = 0.0
+        if b in lines:
+            k = sum((lines[b][ln]["load"] + SETTLE_WIRE_FINS) /
+                    min(lines[b][ln]["p"], lines[b][ln]["n"]) for ln in CODE_LINES)
+        out[b] = stage * (SETTLE_STAGES + SETTLE_PER_LOAD * k)
+    return out
 
 
 def split(codes, jobs, plan_args):
@@ -877,38 +1154,42 @@ def split(codes, jobs, plan_args):
 
 
 def sweep(run_dir, header_path, netlist_path, corner, codes=range(N_CODES), jobs=2, vdd=None,
-          reuse=False, progress=None):
+          reuse=False, progress=None, all_nodes=False):
     """All the bench's runs at one corner; returns the delay table and the figures.
 
     delay_ps[i] belongs to codes[i] (consecutive codes, ascending). The figures (step_max_ps,
     range_ps, reversals) are taken over the codes run; range_ps is last minus first. reuse: read
-    the data files a previous run left in run_dir instead of simulating (for re-analysis). Every
+    the data files a previous run left in run_dir instead of simulating (for re-analysis).
+    all_nodes: every line node saved, and each code's arrivals (STAGES, s after its clk edge)
+    in the result as arrivals_s (for checks of table(); the saves change no solution). Every
     caller simulates its own sweep: nothing is taken from another bench's run."""
     codes = [int(c) for c in codes]
     if vdd is None:
         vdd = float(spice.corner(corner)["vdd"])
-    return _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse)
+    return _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse,
+                  all_nodes=all_nodes)
 
 
 def table(run_dir, header_path, netlist_path, corner, jobs=2, vdd=None, reuse=False,
-          progress=None):
+          progress=None, context=CONTEXT):
     """The characterisation's delay table of all 128 codes at one corner, from fewer runs.
 
     The fixed-code runs at codes 0 and 127 as in sweep(), then one sweep transient of the codes of
-    structure_codes() (16 here) with every line node saved, and every code's dqs_i and dqs_q
-    delays from stage_sum() (a measured code keeps its own). Returns sweep()'s dict (delay_ps and
-    q_minus_i_by_code_ps for all 128 codes, the figures over them) with table_from,
-    measured_codes and, by code, the number of measured codes its stages came from. Against the
-    128-code sweep at tt, ss and ff: every delay within 0.1 ps. Where the fixed-code runs settle
-    only after clk edge STRUCTURE_SETTLED (from_16_codes), sweep()'s table of every code
-    (notes/dline-table-from-16-codes.md)."""
+    structure_codes(nodes, context) with every line node saved, and every code's dqs_i and dqs_q
+    delays from stage_sum(..., context) (a measured code keeps its own). Returns sweep()'s dict
+    (delay_ps and q_minus_i_by_code_ps for all 128 codes, the figures over them) with
+    table_from, measured_codes and, by code, the number of measured codes its stages came from.
+    Its accuracy against the 128-code sweep: notes/rx_dline-interleaved-table.md. Where the
+    fixed-code runs settle only after clk edge STRUCTURE_SETTLED (from_fewer_codes), sweep()'s
+    table of every code (notes/dline-table-from-16-codes.md)."""
     if vdd is None:
         vdd = float(spice.corner(corner)["vdd"])
     return _sweep(run_dir, header_path, netlist_path, corner, list(range(N_CODES)), jobs, vdd,
-                  reuse, structure=True)
+                  reuse, structure=True, context=context)
 
 
-def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, structure=False):
+def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, structure=False,
+           context=CONTEXT, all_nodes=False):
     t0 = time.time()
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     if len(codes) < 2 or any(b - a != 1 for a, b in zip(codes, codes[1:])) or \
@@ -919,33 +1200,35 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
     run_dir, header_path, netlist_path = (os.path.abspath(x) for x in
                                           (run_dir, header_path, netlist_path))
     os.makedirs(run_dir, exist_ok=True)
-    nodes, fins = unit_map(netlist_path)
+    nodes, lines = unit_map(netlist_path)
     first = {b: (min(nodes[b]) if nodes[b] else 1) for b in range(7)}
     jobs = max(1, int(jobs))
     with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
         ends = list(ex.map(lambda c: run_fixed(run_dir, header_path, netlist_path, vdd, c, reuse),
                            [0, N_CODES - 1]))
-        settle = settle_estimates(fins, ends)
+        check_line_bounce(ends)
+        settle = settle_estimates(lines, ends)
         plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes), ends[1]["q"], first, settle,
                      first_edge_from(ends))
         expect = None
         asked = structure
         # a line that settles slowly from a disturbance (the fixed-code runs settled only from
         # edge STRUCTURE_SETTLED + 1 on: ss with doubled wires, edge 5) keeps the moved edges of
-        # the 16-code sweep's large steps in its next delays (code 127 0.43 ps, then 0.14 ps
-        # late one period later): its table is measured at every code
-        structure = structure and from_16_codes(plan_args[4])
+        # the structure sweep's large steps in its next delays (code 127 0.43 ps, then 0.14 ps
+        # late one period later, on the cell with its units on stretches): its table is
+        # measured at every code
+        structure = structure and from_fewer_codes(plan_args[4])
         if structure:
-            parts = [structure_codes(nodes)]
-            # its steps change up to all the stretch bits at once: an edge inside the line may
-            # move by more than half a period (86.6 ps at ss with doubled wires, 117 -> 106),
-            # so its measured edges are paired by their expected delays
+            parts = [structure_codes(nodes, context)]
+            # its steps change several bits at once: an edge inside the line may move by more
+            # than half a period (86.6 ps at ss with doubled wires, 117 -> 106 on the cell with
+            # its units on stretches), so its measured edges are paired by their expected delays
             expect = lambda c: expected_delays(plan_args[0], ends, c)     # noqa: E731
         else:
             parts = split(codes, min(jobs, SWEEP_RANGES), plan_args)
         res = list(ex.map(lambda a: run_sweep(run_dir, header_path, netlist_path, vdd, a[1],
                                               plan_args, str(a[0]), reuse,
-                                              all_nodes=structure, expect=expect),
+                                              all_nodes=structure or all_nodes, expect=expect),
                           enumerate(parts)))
         # codes whose window failed its check: once more, each held longer (cautious plan)
         redo = sorted(c for r in res for c, _ in r[3])
@@ -954,7 +1237,7 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
             rparts = [redo[i::jobs] for i in range(jobs) if redo[i::jobs]]
             rres = list(ex.map(lambda a: run_sweep(run_dir, header_path, netlist_path, vdd, a[1],
                                                    plan_args, f"repair{a[0]}", reuse, True,
-                                                   structure, expect),
+                                                   structure or all_nodes, expect),
                                enumerate(rparts)))
             still = [why for r in rres for _, why in r[3]]
             if still:
@@ -975,11 +1258,11 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
                 raise MeasureError(f"sweep and fixed-code run differ by {dev:.3f} ps at code "
                                    f"{fx['code']}")
     measured = sorted(table)
+    arr = {}
+    for r in res:
+        arr.update(r[4])
     if structure:
-        arr = {}
-        for r in res:
-            arr.update(r[4])
-        pred, used = stage_sum(arr, nodes, codes)
+        pred, used = stage_sum(arr, nodes, codes, context)
         table = {c: (pred[c][0] * 1e12, (pred[c][1] - pred[c][0]) * 1e12) for c in codes}
     delay = [table[c][0] for c in codes]
     qmi = [table[c][1] for c in codes]
@@ -991,8 +1274,10 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
            "q_minus_i_min_ps": float(np.min(qmi)), "q_minus_i_max_ps": float(np.max(qmi)),
            "q_minus_i_by_code_ps": qmi,
            "fixed": [{k: v for k, v in fx.items() if k in ("code", "delay_ps", "edges_ps",
-                                                           "q_minus_i_ps", "settled_edge")}
+                                                           "q_minus_i_ps", "settled_edge",
+                                                           "line_bounce")}
                      for fx in ends],
+           "line_bounce_pct": 100 * max(max(fx["line_bounce"].values()) for fx in ends),
            "first_edge": plan_args[4],
            "fixed_minus_sweep_ps": {str(fx["code"]): fx["delay_ps"] - table[fx["code"]][0]
                                     for fx in ends if fx["code"] in table},
@@ -1004,7 +1289,8 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
            "wall_s": time.time() - t0,
            "sim_ns": [r[2] * 1e9 for r in res],
            "source": f"transistors: catrak.dline, corner {corner}"}
-    out["table_from"] = "16 codes" if structure else "every code"
+    out["table_from"] = (f"{len(measured)} codes (context {context})" if structure else
+                         "every code")
     if asked and not structure:
         out["table_from"] = (f"every code (the fixed-code runs settled from clk edge "
                              f"{plan_args[4]} on, after edge {STRUCTURE_SETTLED})")
@@ -1013,6 +1299,8 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
                            "of their stage delays (catrak.dline.stage_sum)")
         out["measured_codes"] = measured
         out["stage_sources_by_code"] = [used[c] for c in codes]
+    if all_nodes and not structure:
+        out["arrivals_s"] = {str(c): arr[c] for c in sorted(arr)}
     out.update(figures(delay))
     with open(os.path.join(run_dir, "dline.json"), "w") as f:
         json.dump(out, f, indent=1)
@@ -1030,6 +1318,9 @@ def main(argv=None):
     ap.add_argument("--wirescale", type=float, default=None, help="by hand only")
     ap.add_argument("--reanalyse", action="store_true",
                     help="read the run folder's data files again instead of simulating")
+    ap.add_argument("--all-nodes", action="store_true",
+                    help="save every line node and write each code's arrivals to dline.json "
+                         "(for checks of the characterisation's table)")
     args = ap.parse_args(argv)
     spice.behind_flow()
     args.jobs = spice.limit_jobs(args.jobs)
@@ -1039,7 +1330,8 @@ def main(argv=None):
         out=None if os.environ.get("SIGNOFF_HEADER") else args.out, wirescale=args.wirescale,
         cells=("rx_dline", "rx_dqs_spine", "dqs_dist"))
     r = sweep(run_dir, header_path, netlist_path, args.corner, range(lo, hi + 1), args.jobs, vdd,
-              args.reanalyse, progress=spice.Progress(run_dir, "dline", args.corner))
+              args.reanalyse, progress=spice.Progress(run_dir, "dline", args.corner),
+              all_nodes=args.all_nodes)
     d = r["delay_ps"]
     print(f"step_max_ps = {r['step_max_ps']:.4f}")
     print(f"step_min_ps = {r['step_min_ps']:.4f}")
@@ -1052,6 +1344,7 @@ def main(argv=None):
     print(f"delay_last_ps = {d[-1]:.4f}")
     for k, v in r["fixed_minus_sweep_ps"].items():
         print(f"fixed_minus_sweep_code{k}_ps = {v:.4f}")
+    print(f"line_bounce_pct = {r['line_bounce_pct']:.2f}")
     print(f"window_margin_after_ps = {r['window_margin_ps']['after_e1']:.1f}")
     print(f"window_margin_before_ps = {r['window_margin_ps']['before_edge']:.1f}")
     print(f"codes = {len(d)}")

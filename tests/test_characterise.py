@@ -551,23 +551,54 @@ def test_ser_1010_cell_keeps_stage_3_and_holds_the_word(tmp_path):
     assert sum(1 for n in names if n.startswith("N")) == 14
 
 
-def test_dline_code_cell_ties_the_units_that_are_off():
+def test_dline_code_cell_ties_the_units_that_are_off_to_their_shadows():
     from catrak import spice
     text = open(os.path.join(spice.ROOT, "cells", "rx_dline.sp")).read()
     full = sum(1 for ln in C._subckt(text, "rx_dline").splitlines() if ln[:1] == "N")
+    # code 69 = bits 6, 2 and 0: the units of bits 5, 4, 3 and 1 are off (32 + 16 + 8 + 2)
     for code, n_off in ((69, 58), (127, 0), (0, 95)):
         out = C.dline_code_cell(text, code)
         lines = [ln for ln in out.splitlines() if ln and not ln.startswith("*")]
         assert lines[0].split()[:2] == [".subckt", f"rx_dline_c{code}"]
+        assert lines[-1] == f".ends rx_dline_c{code}"
         assert sum(1 for ln in lines if ln[0] == "N") == full - n_off
+        # the shadow inverters stay, every one
+        assert sum(1 for ln in lines if ln.startswith("Nsh")) == 64
     out = C.dline_code_cell(text, 69)            # bit 5 is off, bit 6 on
-    assert "Nsu1_5 d1 code5 VSS VSS nmos_slvt nfin=1 l=21n" in out
-    assert "Nru1_5" not in out and "Cuu1_5" not in out and "Cw_u1_5 " not in out
-    assert "Nru1_6 u1_6 cb6 VSS VSS" in out and "Cuu1_6" in out
+    assert "Nsu1_5 d1 en5 s1 VSS nmos_slvt nfin=1 l=21n" in out
+    assert "Ntu1_5 d1 eb5 s1 VDD pmos_slvt nfin=1 l=21n" in out
+    assert "Npu1_5" not in out and "Cuu1_5" not in out and "Cw_u1_5 " not in out
+    assert "Npu1_6 s1 eb6 u1_6 VSS" in out and "Cuu1_6" in out and "Cw_u1_6 " in out
+    assert "Nsu17_0 d17 en0 u17_0 VSS" in out and "Nsu8_1 d8 en1 s8 VSS" in out
     with pytest.raises(C.CharError):
         C.dline_code_cell(text, 128)
+
+
+def test_dline_code_cell_takes_a_units_bit_from_its_lines():
+    from catrak import spice
+    text = open(os.path.join(spice.ROOT, "cells", "rx_dline.sp")).read()
+    # unit u2_3 wired to bit 2's lines: on at code 4, off (tied to s2) at code 8
+    crossed = (text.replace("Nsu2_3 d2 en3", "Nsu2_3 d2 en2").replace("Ntu2_3 d2 eb3", "Ntu2_3 d2 eb2")
+               .replace("Npu2_3 s2 eb3", "Npu2_3 s2 eb2"))
+    assert crossed != text
+    assert "Npu2_3 s2 eb2 u2_3" in C.dline_code_cell(crossed, 4)
+    out = C.dline_code_cell(crossed, 8)
+    assert "Npu2_3" not in out and "Nsu2_3 d2 en2 s2 VSS" in out
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Npu1_5 s1 eb5 u1_5", "Npu1_5 s2 eb5 u1_5"),       # precharged from another node's shadow
+    ("Nsu1_5 d1 en5 u1_5", "Nsu1_5 d1 en5 u9_5"),       # the gate not at its unit's node
+    ("Nsu1_5 d1 en5", "Nsu1_5 d1 eb5"),                 # the NMOS on eb
+    ("Ntu1_5 d1 eb5", "Ntu1_5 d1 eb4"),                 # two bits' lines
+    ("Npu1_5 s1 eb5 u1_5 VSS nmos_slvt nfin=1 l=21n\n", ""),   # no precharge device
+])
+def test_dline_code_cell_fails_on_a_unit_that_does_not_match(old, new):
+    from catrak import spice
+    text = open(os.path.join(spice.ROOT, "cells", "rx_dline.sp")).read()
+    assert old in text
     with pytest.raises(C.CharError):
-        C.dline_code_cell(text.replace("Nru1_5 u1_5", "Nru1_5 u9_5"), 69)
+        C.dline_code_cell(text.replace(old, new), 69)
 
 
 def test_strobe_path_deck_swaps_the_delay_line_and_the_dummies(tmp_path, monkeypatch):

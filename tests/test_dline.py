@@ -12,7 +12,9 @@ from catrak import dline, spice
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 0.7
 T = 1 / 6e9
-SAVES = ["v(ck_0)", "v(i_0)", "v(q_0)", "v(xdl_0.d30)", "v(xdl_0.e1)", "v(c0_0)", "v(xdl_0.cb0)"]
+SAVES = ["v(ck_0)", "v(i_0)", "v(q_0)", "v(xdl_0.d30)", "v(xdl_0.e1)", "v(c0_0)", "v(xdl_0.eb0)",
+         "v(xdl_0.en0)"]
+CELL = os.path.join(spice.ROOT, "cells", "rx_dline.sp")
 
 
 def linear_table(step=1.5, base=140.0):
@@ -142,8 +144,9 @@ def test_pair_known_delays_and_lost_edge():
 
 # ---- a whole data file with known answers (tests/cases/dline_wave.txt: clk rising at
 # 40 ps + k T, k = 0..5; dqs_i 150 ps + k ps later, dqs_q 40 ps after dqs_i; d30 falling 110 ps and
-# e1 rising 130 ps after clk; code0's pin ramps 0 -> vdd from 355 to 365 ps and cb0 vdd -> 0 from
-# 355 to 385 ps: a bit-0 switch at 360 ps between clk edges 2 and 3)
+# e1 rising 130 ps after clk; code0's pin ramps 0 -> vdd from 355 to 365 ps, eb0 vdd -> 0 from
+# 355 to 385 ps and en0 0 -> vdd from 360 to 390 ps: a bit-0 switch at 360 ps between clk edges 2
+# and 3, on a line whose bit 0 has its units on d31 only)
 
 FIRST = {0: 31, 1: 29, 2: 25, 3: 17, 4: 1, 5: 1, 6: 1}
 
@@ -171,8 +174,10 @@ def test_per_code_known_answer():
     assert table[7] == pytest.approx((152.0, 40.0), abs=1e-6)
     # edge 2 passed e1 at 40 + T + 130 = 336.67 ps, the switch started at 355 ps
     assert worst["after_e1"] == pytest.approx(355e-12 - (40e-12 + T + 130e-12), abs=1e-14)
-    # cb0 settled to 5 % of vdd at 383.5 ps, edge 3 reached d30 at 40 + 2T + 110 = 483.3 ps
-    assert worst["before_edge"] == pytest.approx(40e-12 + 2 * T + 110e-12 - 383.5e-12, abs=0.7e-12)
+    # within SET_TOL (10 %) of vdd: eb0 at 382 ps, en0 (the later) at 387 ps; edge 3 reached d30
+    # at 40 + 2T + 110 = 483.3 ps
+    assert dline.SET_TOL == 0.10
+    assert worst["before_edge"] == pytest.approx(40e-12 + 2 * T + 110e-12 - 387e-12, abs=0.7e-12)
 
 
 def test_per_code_fails_when_an_edge_sees_two_codes():
@@ -180,11 +185,17 @@ def test_per_code_fails_when_an_edge_sees_two_codes():
     # the switch (starting 5 ps before ts) came 3 ps after edge 2 passed e1: code 7 is left out
     table, _, failed = dline.per_code(e, [6, 7], [2, 3], [0.0, 344.7e-12], FIRST, VDD)
     assert list(table) == [6] and [c for c, _ in failed] == [7] and "passed e1" in failed[0][1]
-    # code 7 measured at edge 2 after a switch at 190 ps: cb0 only falls from 355 ps on, after
+    # code 7 measured at edge 2 after a switch at 190 ps: eb0 only falls from 355 ps on, after
     # edge 2 reached d30 (316.7 ps)
     table, _, failed = dline.per_code(e, [6, 7], [1, 2], [0.0, 190e-12], FIRST, VDD)
     assert list(table) == [6] and [c for c, _ in failed] == [7]
     assert "settled" in failed[0][1] and "passed e1" not in failed[0][1]
+    # en0 alone late (its ramp 140 ps later, settled at 527 ps): code 7 is left out
+    e2 = wave()
+    t = e2["t"]
+    e2["data"]["v(xdl_0.en0)"] = VDD * np.clip((t - 500e-12) / 30e-12, 0, 1)
+    table, _, failed = dline.per_code(e2, [6, 7], [2, 3], [0.0, 360e-12], FIRST, VDD)
+    assert list(table) == [6] and [c for c, _ in failed] == [7] and "settled" in failed[0][1]
     # bit 4 changed: its first node is d1, the boundary c0 is not in the file
     with pytest.raises(dline.MeasureError):
         dline.per_code(e, [15, 16], [2, 3], [0.0, 360e-12], FIRST, VDD)
@@ -236,8 +247,9 @@ def test_read_table_missing_garbled_short(tmp_path):
 # ---- the sweep's plan
 
 def placement():
-    """The cell's placement: bit 6 two fins on every node, bit 5 one, bits 4..0 on 16, 8, 4, 2, 1
-    nodes (dict bit -> {node: fins})."""
+    """A stretch placement (the delay line's before its units were interleaved): bit 6 two fins
+    on every node, bit 5 one, bits 4..0 on the stretches d1..d16, d17..d24, d25..d28, d29..d30
+    and d31 (dict bit -> {node: fins})."""
     nodes = {6: {n: 2 for n in range(1, 33)}, 5: {n: 1 for n in range(1, 33)},
              4: {n: 1 for n in range(1, 17)}, 3: {n: 1 for n in range(17, 25)},
              2: {n: 1 for n in range(25, 29)}, 1: {29: 1, 30: 1}, 0: {31: 1}}
@@ -299,30 +311,148 @@ def test_code_sources_switch_only_changed_bits():
     assert "995.000p" not in b6.split("1995")[0]
 
 
-def test_unit_map_reads_the_placement(tmp_path):
-    net = tmp_path / "n.sp"
-    net.write_text(""".subckt other a b
-Nx d5 code3 a VSS nmos_slvt nfin=1 l=21n
+UNITS_NET = """.subckt other a b
+Nsu5_3 d5 en3 u5_3 VSS nmos_slvt nfin=1 l=21n
 .ends other
 .subckt rx_dline clk code0 code1 code2 code3 code4 code5 code6 dqs_i dqs_q VDD VSS
-* a comment: Nzz d9 code1 u VSS nmos_slvt nfin=1
-Nsu31_0 d31 code0 u31_0 VSS nmos_slvt nfin=1 l=21n
-Ntu31_0 d31 cb0 u31_0 VDD pmos_slvt nfin=1 l=21n
-Nru31_0 u31_0 cb0 VSS VSS nmos_lvt nfin=1 l=21n
-Nsu4_6 d4 code6 u4_6 VSS nmos_slvt nfin=2 l=21n
-Ntu4_6 d4 cb6 u4_6 VDD pmos_slvt nfin=2 l=21n
-Nru4_6 u4_6 cb6 VSS VSS nmos_lvt nfin=2 l=21n
-Nci6_n cb6 code6 VSS VSS nmos_lvt nfin=1 l=21n
+* a comment: Nsu9_1 d9 en1 u9_1 VSS nmos_slvt nfin=1
+Neb0_p eb0 code0 VDD VDD pmos_lvt nfin=1 l=21n
+Neb0_n eb0 code0 VSS VSS nmos_lvt nfin=2 l=21n
+Nen0_p en0 eb0 VDD VDD pmos_lvt nfin=2 l=21n
+Nen0_n en0 eb0 VSS VSS nmos_lvt nfin=1 l=21n
+Neb6_p eb6 code6 VDD VDD pmos_lvt nfin=3 l=21n
+Neb6_n eb6 code6 VSS VSS nmos_lvt nfin=5 l=21n
+Nen6_p en6 eb6 VDD VDD pmos_lvt nfin=5 l=21n
+Nen6_n en6 eb6 VSS VSS nmos_lvt nfin=3 l=21n
+Nsh17_p s17 d16 VDD VDD pmos_lvt nfin=2 l=21n
+Nsh17_n s17 d16 VSS VSS nmos_lvt nfin=2 l=21n
+Nsu17_0 d17 en0 u17_0 VSS nmos_slvt nfin=1 l=21n
+Ntu17_0 d17 eb0 u17_0 VDD pmos_slvt nfin=1 l=21n
+Npu17_0 s17 eb0 u17_0 VSS nmos_slvt nfin=1 l=21n
+Cuu17_0 u17_0 VSS {0.14f*cscale}
+Nsu4_6 d4 en6 u4_6 VSS
++ nmos_slvt nfin=2 l=21n
+Ntu4_6 d4 eb6 u4_6 VDD pmos_slvt nfin=2 l=21n
+Npu4_6 s4 eb6 u4_6 VSS nmos_slvt nfin=2 l=21n
+Cuu4_6 u4_6 VSS {2*0.14f*cscale}
+Nsu9_6 d9 en6 u9_6 VSS nmos_slvt nfin=2 l=21n
+Ntu9_6 d9 eb6 u9_6 VDD pmos_slvt nfin=2 l=21n
+Npu9_6 s9 eb6 u9_6 VSS nmos_slvt nfin=2 l=21n
+Cuu9_6 u9_6 VSS {2*0.14f*cscale}
+Cw_u17_0 u17_0 VSS {0.15f*cscale*wirescale}
+Cw_u4_6 u4_6 VSS {2*0.15f*cscale*wirescale}
+Cw_u9_6 u9_6 VSS {2*0.15f*cscale*wirescale}
 .ends rx_dline
-""")
-    nodes, fins = dline.unit_map(str(net))
-    assert nodes[0] == {31: 2} and nodes[6] == {4: 4} and nodes[3] == {} and nodes[1] == {}
-    assert fins[0] == 2 and fins[6] == 4
+"""
+
+
+def test_unit_map_reads_the_placement_and_the_lines(tmp_path):
+    net = tmp_path / "n.sp"
+    net.write_text(UNITS_NET)
+    nodes, lines = dline.unit_map(str(net))
+    # the switch devices' fins on each chain node (Nsu and Ntu), bits without units empty
+    assert nodes[0] == {17: 2} and nodes[6] == {4: 4, 9: 4}
+    assert all(nodes[b] == {} for b in range(1, 6)) and sorted(lines) == [0, 6]
+    # eb<b>: Ntu, Npu and the en inverter's gates; en<b>: Nsu's gates; each with its driver
+    assert lines[0] == {"eb": {"load": 1 + 1 + 3, "p": 1, "n": 2},
+                        "en": {"load": 1, "p": 2, "n": 1}}
+    assert lines[6] == {"eb": {"load": 4 + 4 + 8, "p": 3, "n": 5},
+                        "en": {"load": 4, "p": 5, "n": 3}}
+
+
+def test_unit_map_takes_a_units_bit_from_its_wiring(tmp_path):
+    # unit u17_0 wired to bit 6's lines (as a crossed wiring would be): it is bit 6's
+    net = tmp_path / "n.sp"
+    net.write_text(UNITS_NET.replace("d17 en0 u17_0", "d17 en6 u17_0")
+                   .replace("d17 eb0 u17_0", "d17 eb6 u17_0").replace("s17 eb0", "s17 eb6"))
+    nodes, lines = dline.unit_map(str(net))
+    assert nodes[0] == {} and nodes[6] == {4: 4, 9: 4, 17: 2} and 0 not in lines
+    assert lines[6]["en"]["load"] == 5
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Npu9_6 s9 eb6 u9_6 VSS nmos_slvt nfin=2 l=21n\n", ""),          # no precharge device
+    ("Npu9_6 s9 eb6", "Npu9_6 s8 eb6"),                                  # another node's shadow
+    ("Nsu9_6 d9 en6", "Nsu9_6 d10 en6"),                                 # on another node
+    ("Ntu9_6 d9 eb6 u9_6", "Ntu9_6 d9 eb6 u9_0"),                        # not at the unit's node
+    ("Ntu9_6 d9 eb6", "Ntu9_6 d9 eb0"),                                  # two bits' lines
+    ("Nsu9_6 d9 en6", "Nsu9_6 d9 eb6"),                                  # the TG's NMOS on eb
+    ("Cuu9_6 u9_6 VSS", "Cuu9_6 u9_6 d9"),                               # a capacitor elsewhere
+    ("Cw_u9_6 u9_6 VSS {2*0.15f*cscale*wirescale}\n", ""),              # no wire load
+    (".ends rx_dline", "Nx d3 en6 q3 VSS nmos_slvt nfin=1 l=21n\n.ends rx_dline"),  # no unit's
+    ("Neb6_p eb6 code6 VDD VDD pmos_lvt nfin=3 l=21n\n", ""),           # eb6 half driven
+])
+def test_unit_map_fails_on_units_that_do_not_match(tmp_path, old, new):
+    assert old in UNITS_NET
+    net = tmp_path / "n.sp"
+    net.write_text(UNITS_NET.replace(old, new))
+    with pytest.raises(dline.MeasureError):
+        dline.unit_map(str(net))
+
+
+def test_unit_map_fails_without_the_cell_or_its_units(tmp_path):
+    net = tmp_path / "n.sp"
     net.write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(dline.MeasureError):
+        dline.unit_map(str(net))
+    net.write_text(".subckt rx_dline clk VDD VSS\nNin_p c0 clk VDD VDD pmos_lvt nfin=1\n"
+                   ".ends rx_dline\n")
     with pytest.raises(dline.MeasureError):
         dline.unit_map(str(net))
     with pytest.raises(dline.MeasureError):
         dline.unit_map(str(tmp_path / "missing.sp"))
+
+
+def cell_placement():
+    """The cell's placement (cells/rx_dline.sp): bits 5 and 6 on every node, bits 0..4 one unit
+    on each node but d16."""
+    return {4: set(range(1, 16, 2)) | set(range(18, 33, 2)),
+            3: {2, 6, 10, 14, 19, 23, 27, 31}, 2: {4, 12, 21, 29}, 1: {8, 25}, 0: {17},
+            5: set(range(1, 33)), 6: set(range(1, 33))}
+
+
+def test_unit_map_of_the_cell():
+    nodes, lines = dline.unit_map(CELL)
+    want = cell_placement()
+    assert {b: set(nodes[b]) for b in range(7)} == want
+    # binary weights: bit b's switch fins are 2 ** b times bit 0's
+    w0 = sum(nodes[0].values())
+    assert [sum(nodes[b].values()) for b in range(7)] == [w0 * 2 ** b for b in range(7)]
+    for b in range(7):
+        assert lines[b]["eb"]["load"] > lines[b]["en"]["load"] > 0
+        assert min(lines[b]["eb"]["p"], lines[b]["eb"]["n"], lines[b]["en"]["p"],
+                   lines[b]["en"]["n"]) >= 1
+
+
+def test_line_bounce_check():
+    ok = [{"code": 0, "line_bounce": {"v(xdl_0.eb1)": 0.055, "v(xdl_0.en1)": 0.02}},
+          {"code": 127, "line_bounce": {"v(xdl_0.en0)": 0.026}}]
+    assert dline.check_line_bounce(ok) == pytest.approx(0.055)
+    high = [ok[0], {"code": 127, "line_bounce": {"v(xdl_0.en0)": dline.BOUNCE_SHARE *
+                                                 dline.SET_TOL}}]
+    with pytest.raises(dline.MeasureError, match="en0"):
+        dline.check_line_bounce(high)
+    for bad in ({"code": 0, "line_bounce": {}}, {"code": 0},
+                {"code": 0, "line_bounce": {"v(xdl_0.eb1)": float("nan")}}):
+        with pytest.raises(dline.MeasureError):
+            dline.check_line_bounce([ok[0], bad])
+
+
+def test_settle_estimates_known_answer():
+    lines = {0: {"eb": {"load": 4, "p": 1, "n": 2}, "en": {"load": 1, "p": 2, "n": 1}},
+             6: {"eb": {"load": 150, "p": 8, "n": 13}, "en": {"load": 64, "p": 13, "n": 8}}}
+    ends = [{"tau": list(np.arange(34) * 4e-12 + 2e-12)}]        # 4 ps a stage at code 0
+    st = dline.settle_estimates(lines, ends)
+    k, w = dline.SETTLE_PER_LOAD, dline.SETTLE_WIRE_FINS
+    assert st[0] == pytest.approx(4e-12 * (dline.SETTLE_STAGES + k * ((4 + w) / 1 + (1 + w) / 1)))
+    assert st[6] == pytest.approx(4e-12 * (dline.SETTLE_STAGES +
+                                           k * ((150 + w) / 8 + (64 + w) / 8)))
+    assert st[3] == pytest.approx(4e-12 * dline.SETTLE_STAGES)   # a bit without units
+    # the cell's lines: bits 0..5 turning off took at most 4.4 .. 6.7 stages at tt and ss
+    _, cell = dline.unit_map(CELL)
+    st = dline.settle_estimates(cell, ends)
+    for b, took in enumerate([4.4, 5.0, 6.7, 5.6, 5.9, 5.9, 5.0]):
+        assert took * 4e-12 <= st[b] <= (took + 3) * 4e-12
 
 
 # ---- the table from fewer codes (structure_codes, stage_sum)
@@ -336,36 +466,102 @@ def test_enabled_fins_known_codes():
     assert u[1:17] == [3] * 16 and u[17:31] == [2] * 14 and u[31] == 3 and u[32] == 2
 
 
-def test_structure_codes_of_the_cell_and_of_swapped_bits():
-    assert dline.structure_codes(placement()) == [0, 10, 21, 31, 63, 53, 42, 32,
-                                                  64, 74, 85, 95, 127, 117, 106, 96]
-    # bits 2 and 3 placed the other way round along the line: the alternating codes follow the
-    # line's order (4, 2, 3, 1, 0), not the bits' order
+def nodes_of(placement_sets, fins=2):
+    """unit_map's nodes for a placement given as bit -> set of chain nodes (bit 6: two units)."""
+    return {b: {n: fins * (2 if b == 6 else 1) for n in ns} for b, ns in placement_sets.items()}
+
+
+def uncovered(codes, nodes, context):
+    """(code, stage) pairs whose window no code of `codes` matches bit for bit: the same setting
+    of every bit with units in the stage's window and of the uniform bits."""
+    _, uniform, others = dline._bits_of(nodes)
+    miss = []
+    for n, w in enumerate(dline.window_bits(nodes, context)):
+        mask = sum(1 << b for b in list(w) + uniform)
+        seen = {m & mask for m in codes}
+        miss += [(c, n) for c in range(128) if c & mask not in seen]
+    return miss
+
+
+@pytest.mark.parametrize("context, count", [(1, 16), (2, 32)])
+def test_structure_codes_cover_every_window_of_the_cell(context, count):
+    nodes, _ = dline.unit_map(CELL)
+    codes = dline.structure_codes(nodes, context)
+    assert len(codes) == count and len(set(codes)) == count and codes[0] == 0
+    assert uncovered(codes, nodes, context) == []
+    # the same through stage_sum's own matching (enabled fins on each window)
+    prof = {c: dline._profile(c, nodes) for c in range(128)}
+    for n in range(dline.STAGES):
+        lo, hi = dline._window(n, context)
+        got = {tuple(prof[m][lo:hi + 1]) for m in codes}
+        assert all(tuple(prof[c][lo:hi + 1]) in got for c in range(128))
+    # a step that changes bit 5 or 6 changes nothing else; the others change few bits
+    for a, b in zip(codes, codes[1:]):
+        if (a ^ b) & 0b1100000:
+            assert bin(a ^ b).count("1") == 1
+    assert sum(bin(a ^ b).count("1") for a, b in zip(codes, codes[1:])) <= 2 * len(codes)
+    # one window of three nodes less: half the codes
+    assert len(dline.covering_patterns(nodes, 1)) == 4 and len(dline.covering_patterns(nodes)) \
+        == (8 if dline.CONTEXT == 2 else 4)
+
+
+def test_structure_codes_of_a_stretch_placement():
+    # bits 4..0 on stretches along the line (d1..d16, d17..d24, d25..d28, d29..d30, d31): every
+    # pair of neighbouring stretches in each of its four states at each uniform setting
     nodes = placement()
-    nodes[3], nodes[2] = {n: 1 for n in range(25, 29)}, {n: 1 for n in range(17, 25)}
     codes = dline.structure_codes(nodes)
-    assert codes[:4] == [0, 0b01010 ^ 0b01100, 0b10101 ^ 0b01100, 31]
+    assert sorted(codes) == sorted([0, 10, 21, 31, 63, 53, 42, 32, 64, 74, 85, 95, 127, 117,
+                                    106, 96])
+    assert codes[:8] == [0, 10, 31, 21, 53, 63, 42, 32] and codes[8] == 96
+    assert uncovered(codes, nodes, 2) == []
     with pytest.raises(dline.MeasureError):
         dline.structure_codes({b: {} for b in range(7)})
 
 
-def synthetic_arrivals(code, nodes, far=0.0):
+@pytest.mark.parametrize("seed", [1, 2, 3])
+@pytest.mark.parametrize("context", [1, 2])
+def test_structure_codes_cover_a_synthetic_placement(seed, context):
+    # bits 0..4 each on random nodes (one or two bits on a node, some nodes bare), bit 5 on
+    # every node, bit 6 on all but d32 (so it is no uniform bit)
+    rng = np.random.default_rng(seed)
+    sets = {b: set() for b in range(7)}
+    for n in range(1, 33):
+        for b in rng.choice(5, size=int(rng.integers(0, 3)), replace=False):
+            sets[int(b)].add(n)
+    sets[5], sets[6] = set(range(1, 33)), set(range(1, 32))
+    nodes = nodes_of({b: s for b, s in sets.items() if s})
+    codes = dline.structure_codes(nodes, context)
+    assert uncovered(codes, nodes, context) == [] and codes[0] == 0
+    assert len(set(codes)) == len(codes) < 128
+
+
+def test_covering_patterns_take_the_greedy_cover_when_the_search_is_long(monkeypatch):
+    nodes, _ = dline.unit_map(CELL)
+    monkeypatch.setattr(dline, "COVER_SEARCH", 1)
+    pats = dline.covering_patterns(nodes, 2)
+    assert pats[0] == 0 and len(pats) >= 8
+    codes = dline.structure_codes(nodes, 2)
+    assert uncovered(codes, nodes, 2) == []
+
+
+def synthetic_arrivals(code, nodes, far=0.0, two=0.02, i_prev=0.1):
     """Arrivals (s) of a line whose stage delays are a known function of each stage's window:
     4 ps + 1 ps a fin on its node + 0.3 ps a fin on the node before + 0.05 ps x both on odd
-    nodes + 0.02 ps a fin two nodes before (+ `far` ps a fin three nodes before, outside the
-    window); dqs_i 30 ps + 0.2 ps a fin on d32 after e1, dqs_q 40 ps more."""
+    nodes + `two` ps a fin two nodes before (+ `far` ps a fin three nodes before, outside the
+    window); dqs_i 30 ps + 0.2 ps a fin on d32 (+ `i_prev` a fin on d31) after e1, dqs_q 40 ps
+    more."""
     u = [max(x, 0) for x in dline.enabled_fins(code, nodes)]
     a, t = [], 0.0
     for n in range(len(dline.NODES)):
         e = [u[n - k] if n - k >= 0 else 0 for k in range(4)]
-        t += (4 + e[0] + 0.3 * e[1] + 0.05 * e[0] * e[1] * (n % 2) + 0.02 * e[2] +
+        t += (4 + e[0] + 0.3 * e[1] + 0.05 * e[0] * e[1] * (n % 2) + two * e[2] +
               far * e[3]) * 1e-12
         a.append(t)
-    i = t + (30 + 0.2 * u[32] + 0.1 * u[31]) * 1e-12
+    i = t + (30 + 0.2 * u[32] + i_prev * u[31]) * 1e-12
     return a + [i, i + (40 + 0.1 * u[32]) * 1e-12]
 
 
-def test_stage_sum_known_answer_from_16_codes():
+def test_stage_sum_known_answer_from_the_structure_codes():
     nodes = placement()
     meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes)}
     pred, used = dline.stage_sum(meas, nodes)
@@ -380,6 +576,24 @@ def test_stage_sum_known_answer_from_16_codes():
     pf, _ = dline.stage_sum(far, nodes)
     assert max(abs(pf[c][0] - synthetic_arrivals(c, nodes, far=0.5)[-2])
                for c in range(128)) > 0.2e-12
+
+
+@pytest.mark.parametrize("context", [1, 2])
+def test_stage_sum_known_answer_on_the_cell_placement(context):
+    nodes, _ = dline.unit_map(CELL)
+    kw = {} if context == 2 else {"two": 0.0, "i_prev": 0.0}    # within the window
+    meas = {c: synthetic_arrivals(c, nodes, **kw) for c in dline.structure_codes(nodes, context)}
+    pred, _ = dline.stage_sum(meas, nodes, context=context)
+    for c in range(128):
+        want = synthetic_arrivals(c, nodes, **kw)
+        assert pred[c][0] == pytest.approx(want[-2], abs=1e-18)
+        assert pred[c][1] == pytest.approx(want[-1], abs=1e-18)
+    if context == 1:
+        # two nodes back is outside a one-node window: the table moves
+        meas = {c: synthetic_arrivals(c, nodes, two=0.4) for c in meas}
+        pred, _ = dline.stage_sum(meas, nodes, context=1)
+        assert max(abs(pred[c][0] - synthetic_arrivals(c, nodes, two=0.4)[-2])
+                   for c in range(128)) > 0.2e-12
 
 
 def test_stage_sum_measured_codes_keep_their_own():
@@ -432,6 +646,16 @@ def test_first_edge_is_the_later_of_the_two_runs(order):
     assert dline.first_edge_from([{"settled_edge": 9}]) == dline.FIRST_EDGE
 
 
+def test_runs_end_clear_of_a_rising_clk_edge():
+    for k in (2, 7, 40):
+        mid = dline.clk_edge_time(k)
+        assert dline.clear_of_clk_edge(mid) == pytest.approx(mid + dline.CLK_CLEAR)
+        assert dline.clear_of_clk_edge(mid + 15e-12) == pytest.approx(mid + dline.CLK_CLEAR)
+        for t in (mid - 1e-12, mid + dline.CLK_CLEAR + 1e-12, mid + T / 2):
+            assert dline.clear_of_clk_edge(t) == t
+    assert dline.clear_of_clk_edge(100e-12) == 100e-12          # before the regular edges
+
+
 def test_plan_from_an_earlier_first_edge():
     codes = list(range(10))
     tau_lo = np.arange(34) * 4e-12 + 4e-12
@@ -454,7 +678,9 @@ def test_fixed_decks_end_after_their_own_last_arrival(tmp_path):
     _, _, stop127 = dline.fixed_deck(127, str(h), str(n))
     edge6 = dline.clk_edge_time(6)
     assert stop0 == pytest.approx(edge6 + dline.FIXED_TAIL_0)
-    assert stop127 == pytest.approx(edge6 + dline.FIXED_TAIL)
+    # 0.85 ns is 16.7 ps after a rising clk source edge: the run ends clear of it
+    assert stop127 == pytest.approx(dline.clk_edge_time(11) + dline.CLK_CLEAR)
+    assert edge6 + dline.FIXED_TAIL < stop127 < edge6 + dline.FIXED_TAIL + 30e-12
     # ss with doubled wires: edge 6 reached dqs_q 308 ps (code 0) and 742 ps (code 127) after
     assert stop0 - edge6 > 308e-12 + 60e-12 and stop127 - edge6 > 742e-12 + 60e-12
 
@@ -486,6 +712,6 @@ def test_pair_expected_survives_a_merged_pulse_and_catches_a_lost_edge():
         dline.pair_expected({"ck": ck, "out": {"i": np.array([])}}, [2], [3], expect)
 
 
-def test_table_from_16_codes_only_where_the_line_settles_by_edge_4():
-    # first_edge_from() of the fixed-code runs: tt 3, ss 4, ff 2, ss with doubled wires 5
-    assert [dline.from_16_codes(j) for j in (2, 3, 4, 5, 6)] == [True, True, True, False, False]
+def test_table_from_fewer_codes_only_where_the_line_settles_by_edge_4():
+    assert [dline.from_fewer_codes(j) for j in (2, 3, 4, 5, 6)] == [True, True, True, False,
+                                                                     False]

@@ -27,8 +27,8 @@
 *   StrongARM (its trim, latch and latch buffers left out), rx_pcpd's two clock-input inverters and
 *   the stages they drive. The strobe receiver's own two dummy rx_sa (bench/rx_dqs_path.sp) stay
 *   whole (as clock-load cells they moved dqs_clk by -0.04 ps and the sout slopes by up to 1 %),
-*   and its delay line is rx_dline_c<code> (the units of the code's bits that are off tied to
-*   their nodes' shadows, which their precharge devices hold them at; catrak.characterise's
+*   and its delay line is rx_dline_c<code> (on each chain node the units that are on at the
+*   code, and those that are off, each one unit of their summed fins; catrak.characterise's
 *   dline_code_cell): catrak/characterise.py writes that copy of
 *   bench/rx_dqs_path.sp for each deck (strobe_path_deck).
 *

@@ -25,9 +25,9 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
          each the part of its cell that the pin sees (clock_load_cell, CKLOAD: rx_sa's clock
          inverter and StrongARM, 13 of its 61 devices; rx_pcpd's two clock inputs and the stages
          they drive, 12 of 194). The strobe receiver (bench/rx_dqs_path.sp) is written for the
-         deck with its delay line as rx_dline_c<code> (dline_code_cell: the units of the code's
-         bits that are off tied to their nodes' shadows, which their precharge devices hold
-         them at); its two dummy
+         deck with its delay line as rx_dline_c<code> (dline_code_cell: on each chain node the
+         units that are on at the code, and those that are off, each one unit of their summed
+         fins); its two dummy
          rx_sa stay whole (no source stands in for any part of them).
   xstrobe (part) the strobe line between its two quiet shields (the lane's triple 2): the deck
          that measures its crosstalk is the quiet strobe deck strobe_v0 itself (no line beside
@@ -636,12 +636,17 @@ def dline_code_cell(text, code, name="rx_dline", bits=7):
     """rx_dline for one fixed code. A unit load u<n>_<k> is a transmission gate (Nsu, gate en<b>;
     Ntu, gate eb<b>) from chain node d<n> to u<n>_<k>, a precharge NMOS Npu (gate eb<b>) from the
     node's shadow s<n> to u<n>_<k>, and u<n>_<k>'s capacitors Cuu and Cw_u; bit b is the one
-    whose lines gate it. Each unit of a bit that is off (its gate off, its precharge on, holding
-    u<n>_<k> at s<n>) has that node tied to s<n>: the precharge device and the node's capacitors
-    left out, the gate's two devices from the chain node to s<n> (so d<n> sees the off gate's
-    node side as in the cell). The shadow inverters (whose inputs load the chain), the units of
-    the bits that are on and every other device stay as in the cell. Subcircuit
-    rx_dline_c<code>. Raises CharError on a unit whose devices are not as expected."""
+    whose lines gate it. At a fixed code the units of one node that are on (en<b> high, eb<b>
+    low) all sit between the same nodes with their gates at the same levels, and so do those
+    that are off: each of the two groups becomes one unit of their summed fins (the group's
+    unit with the most fins, on its own lines), with every capacitor of the group on its node,
+    as the cell itself merges bit 6's two units on a node. So each chain node keeps its off
+    gates' node side and its on units, each shadow its precharged loads, and the shadow
+    inverters (whose inputs load the chain) and every other device stay as in the cell.
+    (Tying an off unit's node to its shadow instead, with its precharge device and capacitors
+    left out, moved the line's delay at code 69 by +2.3 ps at tt: the shadows' loads set their
+    inverters' input load on the chain.) Subcircuit rx_dline_c<code>. Raises CharError on a
+    unit whose devices are not as expected or a group whose devices differ but in fins."""
     if not 0 <= code < 2 ** bits:
         raise CharError(f"rx_dline: no code {code}")
     lines = _cell_lines(text, name)
@@ -654,8 +659,14 @@ def dline_code_cell(text, code, name="rx_dline", bits=7):
             units.setdefault((int(m.group(2)), int(m.group(3))), {})[m.group(1).lower()] = tok
     if not units:
         raise CharError(f"{name}: no unit loads found")
-    off = {}
-    for (node, k), parts in units.items():
+
+    def fins(tok):
+        f = [t for t in tok[5:] if t.lower().startswith("nfin=")]
+        if len(f) != 1:
+            raise CharError(f"{name}: {tok[0]} has no single nfin")
+        return int(float(f[0].split("=", 1)[1]))
+    groups = {}
+    for (node, k), parts in sorted(units.items()):
         u = f"u{node}_{k}"
         if set(parts) != {"nsu", "ntu", "npu", "cuu", "cw_u"}:
             raise CharError(f"{name}: unit {node}_{k} has {sorted(parts)}")
@@ -664,26 +675,50 @@ def dline_code_cell(text, code, name="rx_dline", bits=7):
                 sides["npu"][::2] != [f"s{node}", u]:
             raise CharError(f"{name}: unit {node}_{k}'s devices do not meet at {u} from "
                             f"d{node} and s{node}")
+        for x in ("cuu", "cw_u"):
+            if parts[x][1].lower() != u:
+                raise CharError(f"{name}: {parts[x][0]} is not on {u}")
         gates = [re.fullmatch(r"(en|eb)(\d)", sides[x][1]) for x in ("nsu", "ntu", "npu")]
         if not all(gates) or [g.group(1) for g in gates] != ["en", "eb", "eb"] or \
                 len({g.group(2) for g in gates}) != 1:
             raise CharError(f"{name}: unit {node}_{k} is not gated by one bit's en and eb")
-        if not (code >> int(gates[0].group(2))) & 1:
-            off[u] = f"s{node}"
+        b = int(gates[0].group(2))
+        groups.setdefault((node, (code >> b) & 1), []).append((k, b, parts))
+    new_dev, cap_node, drop = {}, {}, set()
+    for (node, on), g in groups.items():
+        g.sort(key=lambda x: (-fins(x[2]["nsu"]), -x[1]))
+        k0, _, p0 = g[0]
+        for x in ("nsu", "ntu", "npu"):
+            same = {tuple(t.lower() for t in p[x][4:] if not t.lower().startswith("nfin="))
+                    for _, _, p in g}
+            if len(same) != 1:
+                raise CharError(f"{name}: the units of d{node} that are "
+                                f"{'on' if on else 'off'} differ in their {x} beyond fins")
+            tok = [t if not t.lower().startswith("nfin=") else
+                   f"nfin={sum(fins(p[x]) for _, _, p in g)}" for t in p0[x]]
+            new_dev[p0[x][0].lower()] = " ".join(tok)
+            drop.update(p[x][0].lower() for _, _, p in g[1:])
+        for _, _, p in g:
+            for x in ("cuu", "cw_u"):
+                cap_node[p[x][0].lower()] = f"u{node}_{k0}"
     out = [_renamed(lines[0], name, f"{name}_c{code}")]
     for ln in lines[1:-1]:
         tok = ln.split()
-        m = unit.match(tok[0]) if tok else None
-        if m and f"u{m.group(2)}_{m.group(3)}" in off:
-            kind = m.group(1).lower()
-            if kind in ("nsu", "ntu"):
-                tok[3] = off[tok[3].lower()]
-                out.append(" ".join(tok))
+        key = tok[0].lower() if tok else ""
+        if key in drop:
             continue
-        out.append(ln)
+        if key in new_dev:
+            out.append(new_dev[key])
+        elif key in cap_node:
+            tok[1] = cap_node[key]
+            out.append(" ".join(tok))
+        else:
+            out.append(ln)
     out.append(f".ends {name}_c{code}")
-    return (f"* {name}_c{code}: {name} at code {code}, the {len(off)} unit loads that are off tied "
-            "to their shadows (catrak.characterise.dline_code_cell)\n" + "\n".join(out) + "\n")
+    n_off = sum(len(g) for (node, on), g in groups.items() if not on)
+    return (f"* {name}_c{code}: {name} at code {code}, each node's units that are on and those "
+            f"that are off each one unit ({len(units)} units in {len(groups)}, {n_off} off; "
+            "catrak.characterise.dline_code_cell)\n" + "\n".join(out) + "\n")
 
 
 def clock_load_cells(netlist_path, out_path, code=None):

@@ -29,7 +29,7 @@ How (fast): two steps, each on at most `jobs` ngspice at a time.
     FIRST_TOL_PS (settled_edge).
  2. The sweep: the codes split into min(jobs, SWEEP_RANGES) contiguous ranges, one transient each.
     A range's first code is held from the DC state and measured at the later of the two fixed
-    runs' settled edges (first_edge_from: edge 3 at tt, 4 ss, 2 ff, 5 ss with doubled wires,
+    runs' settled edges (first_edge_from: edge 2 at tt, 3 ss, 2 ff, 5 ss with doubled wires,
     at most FIRST_EDGE).
     In a transient the code steps up by one at a time; each code is held a whole number of clock
     periods. One rising edge a code is measured. Its code switches after the previous code's
@@ -46,9 +46,11 @@ How (fast): two steps, each on at most `jobs` ngspice at a time.
     bounce at a static code (the edges passing the units couple into them): the fixed-code runs
     measure it (line_bounce_pct), and the run fails where it reaches BOUNCE_SHARE of SET_TOL.
  The sweep's figures at codes 0 and 127 must equal step 1's fixed-code figures within
- FIXED_TOL_PS, else the run fails. Scratch runs against fixed-code runs at 14 codes (tt, ss)
- agreed within 0.043 ps (notes/rx_dline-code-sweep.md). Time step 1 ps, as every ASAP7 deck
- here (a 0.5 ps step gave 0.36 % shorter delays at code 1, tt).
+ FIXED_TOL_PS, else the run fails. Against fixed-code runs at other codes: within 0.043 ps at 14
+ codes (tt, ss) on the line with its units on stretches (notes/rx_dline-code-sweep.md); on the
+ interleaved cell at ss within -0.022 .. +0.033 ps at seven codes and +0.115 ps at code 118, whose
+ switch came 75 ps before its edge reached d7 (notes/rx_dline-interleaved-table.md). Time step
+ 1 ps, as every ASAP7 deck here (a 0.5 ps step gave 0.36 % shorter delays at code 1, tt).
 
 The characterisation's table (table(), catrak.characterise's dline part): the same fixed-code
 runs, then one sweep of the codes of structure_codes() with every line node saved, and every
@@ -108,16 +110,17 @@ SETTLE_WIRE_FINS = 2.5      # eb<b> and on en<b>, a line's load its gate fins an
                             # settle times (from the switch's start to the last of pin, eb<b> and
                             # en<b> within SET_TOL) at tt and ss, in code-0 stages (4.49 / 6.03
                             # ps): bits 0..5 turning off (the slower way: eb<b> rises on its
-                            # PMOS, en<b> falls on its NMOS) took at most 4.4, 5.0, 6.7, 5.6, 5.9
-                            # and 5.9 stages (19.7 .. 30.1 ps tt, 26.2 .. 39.8 ss), bit 6 turning
-                            # on 5.0; the estimate gives 5.4, 5.8, 6.8, 6.4, 6.8, 7.2 and 7.8
+                            # PMOS, en<b> falls on its NMOS) took at most 4.5, 5.0, 6.6, 5.6, 5.9
+                            # and 6.1 stages (20.3 .. 29.6 ps tt, 26.2 .. 39.8 ss), bit 6 turning
+                            # on 4.8; the estimate gives 5.4, 5.8, 6.8, 6.4, 6.8, 7.2 and 7.8
 FIRST_EDGE = 6              # a range's first code is measured at clk edge 6 at the latest ...
 FIRST_TOL_PS = 0.02         # ... or from the first edge (2 or later) from which both fixed-code
                             # runs' dqs_i delays stay this close to their edge 6 (settled from DC)
 FIXED_EDGES = (4, 5, 6)     # fixed-code runs measure these edges; edge 6 is the figure
 FIXED_TAIL = 0.85e-9        # the fixed-code run at code 127 ends this long after clk edge 6,
-FIXED_TAIL_0 = 0.4e-9       # the one at code 0 this long (their edge 6 reaches dqs_q 742 and
-                            # 308 ps after clk edge 6 at ss with doubled wires, 386 and 185 at tt)
+FIXED_TAIL_0 = 0.4e-9       # the one at code 0 this long, or later clear of a rising clk edge
+                            # (their edge 6 reaches dqs_q 767 and 327 ps after clk edge 6 at ss
+                            # with doubled wires, 413 and 205 at tt)
 FIXED_TOL_PS = 0.1          # sweep vs fixed-code run at codes 0 and 127
 SETTLE_TOL_PS = 0.1         # fixed-code run: edge 6 minus edge 5
 N_CODES = 128
@@ -363,7 +366,9 @@ def unit_map(netlist_path):
 # e1 -> dqs_i, e1 -> dqs_q); its delay follows the enabled unit fins on its own node and on the
 # CONTEXT nodes before it (the input edge's slope), and stage_sum() takes each stage of a code
 # from the measured code that has the same enabled fins over the widest stretch of the line
-# around that stage.
+# around that stage. CONTEXT = 2 (32 codes on the cell with interleaved units): the table within
+# 0.092 / 0.126 / 0.093 ps of the 128-code sweep at tt / ss / ff; CONTEXT = 1 (16 codes) left
+# 0.119 / 0.190 / 0.091 ps (notes/rx_dline-interleaved-table.md).
 CONTEXT = 2
 STAGES = len(NODES) + 2     # c0 .. e1, then dqs_i and dqs_q (both from e1)
 

@@ -551,25 +551,35 @@ def test_ser_1010_cell_keeps_stage_3_and_holds_the_word(tmp_path):
     assert sum(1 for n in names if n.startswith("N")) == 14
 
 
-def test_dline_code_cell_ties_the_units_that_are_off_to_their_shadows():
+def test_dline_code_cell_merges_each_nodes_units_that_are_on_and_those_that_are_off():
     from catrak import spice
     text = open(os.path.join(spice.ROOT, "cells", "rx_dline.sp")).read()
-    full = sum(1 for ln in C._subckt(text, "rx_dline").splitlines() if ln[:1] == "N")
-    # code 69 = bits 6, 2 and 0: the units of bits 5, 4, 3 and 1 are off (32 + 16 + 8 + 2)
-    for code, n_off in ((69, 58), (127, 0), (0, 95)):
+    sub = C._subckt(text, "rx_dline")
+    full = sum(1 for ln in sub.splitlines() if ln[:1] == "N")
+    caps = sum(1 for ln in sub.splitlines() if ln.startswith(("Cuu", "Cw_u")))
+    # 95 units on 32 nodes; code 69 = bits 6, 2 and 0: every node has a unit on (bit 6) and one
+    # off (bit 5), so 64 units stay; at codes 0 and 127 one a node (3 devices each)
+    for code, units in ((69, 64), (127, 32), (0, 32)):
         out = C.dline_code_cell(text, code)
         lines = [ln for ln in out.splitlines() if ln and not ln.startswith("*")]
         assert lines[0].split()[:2] == [".subckt", f"rx_dline_c{code}"]
         assert lines[-1] == f".ends rx_dline_c{code}"
-        assert sum(1 for ln in lines if ln[0] == "N") == full - n_off
-        # the shadow inverters stay, every one
+        assert sum(1 for ln in lines if ln[0] == "N") == full - 3 * (95 - units)
+        # every capacitor stays; the shadow inverters stay, every one
+        assert sum(1 for ln in lines if ln.startswith(("Cuu", "Cw_u"))) == caps
         assert sum(1 for ln in lines if ln.startswith("Nsh")) == 64
-    out = C.dline_code_cell(text, 69)            # bit 5 is off, bit 6 on
-    assert "Nsu1_5 d1 en5 s1 VSS nmos_slvt nfin=1 l=21n" in out
-    assert "Ntu1_5 d1 eb5 s1 VDD pmos_slvt nfin=1 l=21n" in out
-    assert "Npu1_5" not in out and "Cuu1_5" not in out and "Cw_u1_5 " not in out
-    assert "Npu1_6 s1 eb6 u1_6 VSS" in out and "Cuu1_6" in out and "Cw_u1_6 " in out
-    assert "Nsu17_0 d17 en0 u17_0 VSS" in out and "Nsu8_1 d8 en1 s8 VSS" in out
+    out = C.dline_code_cell(text, 69)
+    # d1: bit 6 on (2 fins); bits 5 and 4 off (1 + 1 fins), on bit 5's lines
+    assert "Nsu1_6 d1 en6 u1_6 VSS nmos_slvt nfin=2 l=21n" in out
+    assert "Nsu1_5 d1 en5 u1_5 VSS nmos_slvt nfin=2 l=21n" in out
+    assert "Ntu1_5 d1 eb5 u1_5 VDD pmos_slvt nfin=2 l=21n" in out
+    assert "Npu1_5 s1 eb5 u1_5 VSS nmos_slvt nfin=2 l=21n" in out
+    assert "Nsu1_4" not in out and "Cuu1_4 u1_5 VSS {0.14f*cscale}" in out
+    assert "Cw_u1_4 u1_5 VSS" in out
+    # d17: bits 6 and 0 on (2 + 1 fins); bit 5 off
+    assert "Nsu17_6 d17 en6 u17_6 VSS nmos_slvt nfin=3 l=21n" in out
+    assert "Npu17_0" not in out and "Cuu17_0 u17_6 VSS" in out
+    assert "Nsu17_5 d17 en5 u17_5 VSS nmos_slvt nfin=1 l=21n" in out
     with pytest.raises(C.CharError):
         C.dline_code_cell(text, 128)
 
@@ -577,13 +587,18 @@ def test_dline_code_cell_ties_the_units_that_are_off_to_their_shadows():
 def test_dline_code_cell_takes_a_units_bit_from_its_lines():
     from catrak import spice
     text = open(os.path.join(spice.ROOT, "cells", "rx_dline.sp")).read()
-    # unit u2_3 wired to bit 2's lines: on at code 4, off (tied to s2) at code 8
+    # unit u2_3 wired to bit 2's lines: at code 4 it is d2's one unit that is on (bits 6 and 5,
+    # 2 + 1 fins, off); at code 8 it is off with them (4 fins), where the cell has it on
     crossed = (text.replace("Nsu2_3 d2 en3", "Nsu2_3 d2 en2").replace("Ntu2_3 d2 eb3", "Ntu2_3 d2 eb2")
                .replace("Npu2_3 s2 eb3", "Npu2_3 s2 eb2"))
     assert crossed != text
-    assert "Npu2_3 s2 eb2 u2_3" in C.dline_code_cell(crossed, 4)
+    out = C.dline_code_cell(crossed, 4)
+    assert "Nsu2_3 d2 en2 u2_3 VSS nmos_slvt nfin=1" in out
+    assert "Nsu2_6 d2 en6 u2_6 VSS nmos_slvt nfin=3" in out
     out = C.dline_code_cell(crossed, 8)
-    assert "Npu2_3" not in out and "Nsu2_3 d2 en2 s2 VSS" in out
+    assert "Nsu2_3" not in out and "Nsu2_6 d2 en6 u2_6 VSS nmos_slvt nfin=4" in out
+    out = C.dline_code_cell(text, 8)
+    assert "Nsu2_3 d2 en3 u2_3 VSS nmos_slvt nfin=1" in out
 
 
 @pytest.mark.parametrize("old, new", [
@@ -592,6 +607,9 @@ def test_dline_code_cell_takes_a_units_bit_from_its_lines():
     ("Nsu1_5 d1 en5", "Nsu1_5 d1 eb5"),                 # the NMOS on eb
     ("Ntu1_5 d1 eb5", "Ntu1_5 d1 eb4"),                 # two bits' lines
     ("Npu1_5 s1 eb5 u1_5 VSS nmos_slvt nfin=1 l=21n\n", ""),   # no precharge device
+    ("Cuu1_5 u1_5 VSS", "Cuu1_5 u2_5 VSS"),             # a capacitor on another unit's node
+    ("Nsu1_4 d1 en4 u1_4 VSS nmos_slvt nfin=1 l=21n",   # units of one group that differ
+     "Nsu1_4 d1 en4 u1_4 VSS nmos_slvt nfin=1 l=24n"),
 ])
 def test_dline_code_cell_fails_on_a_unit_that_does_not_match(old, new):
     from catrak import spice

@@ -448,11 +448,12 @@ def test_settle_estimates_known_answer():
     assert st[6] == pytest.approx(4e-12 * (dline.SETTLE_STAGES +
                                            k * ((150 + w) / 8 + (64 + w) / 8)))
     assert st[3] == pytest.approx(4e-12 * dline.SETTLE_STAGES)   # a bit without units
-    # the cell's lines: bits 0..5 turning off took at most 4.4 .. 6.7 stages at tt and ss
+    # the cell's lines: bits 0..5 turning off took at most 4.5 .. 6.6 stages at tt and ss, bit 6
+    # turning on 4.8
     _, cell = dline.unit_map(CELL)
     st = dline.settle_estimates(cell, ends)
-    for b, took in enumerate([4.4, 5.0, 6.7, 5.6, 5.9, 5.9, 5.0]):
-        assert took * 4e-12 <= st[b] <= (took + 3) * 4e-12
+    for b, took in enumerate([4.5, 5.0, 6.6, 5.6, 5.9, 6.1, 4.8]):
+        assert took * 4e-12 <= st[b] <= (took + 3.5) * 4e-12
 
 
 # ---- the table from fewer codes (structure_codes, stage_sum)
@@ -625,7 +626,8 @@ def test_stage_sum_fails_without_a_matching_code_or_on_bad_input():
 # ---- the first edge and the fixed-code runs' length
 
 def test_settled_edge_known_runs():
-    # tt's fixed-code runs at codes 0 and 127 (ps, edges 1..6)
+    # fixed-code runs at codes 0 and 127 at tt (ps, edges 1..6; the line with its units on
+    # stretches)
     assert dline.settled_edge([143.331, 143.320, 143.320, 143.320, 143.320, 143.320]) == 2
     assert dline.settled_edge([343.866, 343.897, 343.865, 343.876, 343.875, 343.875]) == 3
     # ss with doubled wires at code 127: edge 4 is 0.047 ps off
@@ -681,8 +683,8 @@ def test_fixed_decks_end_after_their_own_last_arrival(tmp_path):
     # 0.85 ns is 16.7 ps after a rising clk source edge: the run ends clear of it
     assert stop127 == pytest.approx(dline.clk_edge_time(11) + dline.CLK_CLEAR)
     assert edge6 + dline.FIXED_TAIL < stop127 < edge6 + dline.FIXED_TAIL + 30e-12
-    # ss with doubled wires: edge 6 reached dqs_q 308 ps (code 0) and 742 ps (code 127) after
-    assert stop0 - edge6 > 308e-12 + 60e-12 and stop127 - edge6 > 742e-12 + 60e-12
+    # ss with doubled wires: edge 6 reached dqs_q 327 ps (code 0) and 767 ps (code 127) after
+    assert stop0 - edge6 > 327e-12 + 60e-12 and stop127 - edge6 > 767e-12 + 60e-12
 
 
 # ---- table()'s sweep: measured edges paired by their expected delays, a clean edge before each

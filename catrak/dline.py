@@ -440,9 +440,10 @@ def spine_load(tag):
     return s
 
 
-def line_block(tag, code_nodes):
-    """One delay line with its clock driver and loads; node names end in _tag."""
-    s = f"""* ---- line {tag}: clock driver like dqs_buf's output stage
+def clock_driver(tag):
+    """The clock's driver like dqs_buf's output stage: 50 ohm from ck_src, the inverter pair and
+    their wire loads; its output ck_tag is rx_dline's clk pin."""
+    return f"""* ---- line {tag}: clock driver like dqs_buf's output stage
 Rs_{tag} ck_src ckr_{tag} 50
 Nsa_p_{tag} cka_{tag} ckr_{tag} vdd_src vdd_src pmos_lvt nfin=4 l=21n
 Nsa_n_{tag} cka_{tag} ckr_{tag} 0 0 nmos_lvt nfin=3 l=21n
@@ -452,6 +453,11 @@ Cwr_{tag} ckr_{tag} 0 {{0.15f*cscale*wirescale}}
 Cwa_{tag} cka_{tag} 0 {{0.15f*cscale*wirescale}}
 Cwb_{tag} ck_{tag} 0 {{0.15f*cscale*wirescale}}
 """
+
+
+def line_block(tag, code_nodes):
+    """One delay line with its clock driver and loads; node names end in _tag."""
+    s = clock_driver(tag)
     for b in range(7):
         s += (f"Rc{b}_{tag} c{b}_{tag} {code_nodes[b]} 1k\n"
               f"Cwc{b}_{tag} c{b}_{tag} 0 {{0.15f*cscale*wirescale}}\n")

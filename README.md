@@ -135,7 +135,11 @@ only: 538 route violations). Its open items, none of them a sign-off item, were 
 run, of the flow and of a characterisation; a part not built (a transistor deserialiser for the
 detector's up); the model's eye wider than the lane's by less than one reading step at tt and ff;
 the timing margin with doubled wires (0.159 UI model, 0.210 UI lane); the strobe path's duty error;
-and the reset release's window against each bit's read deskew (found by analysis, not simulated).
+and the reset release's window against each bit's read deskew (found by analysis, not simulated);
+and two sign-off items of the dline_live bench (not yet in a whole run), dline_live_move and
+dline_live_edges: on today's rx_dline a one-code step while the strobe runs moves the edges in the
+line by up to 44 / 56 / 37 ps at tt / ss / ff and at ss loses one pulse (runs by hand,
+notes/dline-live-bench.md), while the cell is being redesigned.
 None of them has the locked file's `out_of_reach` record, so
 by the specification's own words no release is cut while they stand. What the design assumes and no bench simulates
 (sampler noise, the strobe receiver's offset, temperature drift, the detector's d0 band, the kit's
@@ -504,6 +508,8 @@ Other targets:
   distribution, sixteen rx_dskw and sixteen dqs_dist in transistors, the logic's per-bit training
   on the bench's own arrivals, the residuals at the trained codes; bench `strobe16`),
   `python3 -m catrak.dskw --corner tt` (the deskew cell over its 64 codes; bench `dskw`),
+  `python3 -m catrak.dline_live --corner ss` (the delay line's code stepped by one while the
+  strobe runs, every cki and ckib edge against the settled ones before the step; bench `dline_live`),
   `python3 -m catrak.spine --corner tt [--topology a|b|c]` (the distribution's design bench: the
   sixteen arrivals, delay, supply sensitivity and energy of each topology; no sign-off row);
 - `make wireload CORNER=ss` (every estimated wire load doubled against wirescale = 1: the lane,

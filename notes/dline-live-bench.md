@@ -67,7 +67,9 @@ machine shared with other simulations, so they vary by run):
 | ff | 50.7 M | 303 | 177 | 13.9, 11.2 |
 
 The pilot is about 3 M of it. The longer deck (pairs 7 to 31: 20 steps and 4 jumps) sets the wall
-time. The hold is one for the whole schedule, from the pilot at its highest code; holds sized by
+time; the whole schedule in one transient would take about 410 s at tt (the two decks' CPU less one
+start-up, estimated, not run), so the two decks cut the wall time by about a third for about 4 %
+more device-iterations (the second deck's start-up from DC). The hold is one for the whole schedule, from the pilot at its highest code; holds sized by
 each pair's own delay (shorter for the low codes) were not tried. The bench was not run with
 doubled wire loads and has no row there.
 

@@ -87,29 +87,29 @@ Neb0_n eb0 code0 VSS VSS nmos_lvt nfin=1 l=21n
 Nen0_p en0 eb0 VDD VDD pmos_lvt nfin=1 l=21n
 Nen0_n en0 eb0 VSS VSS nmos_lvt nfin=1 l=21n
 Neb1_p eb1 code1 VDD VDD pmos_lvt nfin=1 l=21n
-Neb1_n eb1 code1 VSS VSS nmos_lvt nfin=1 l=21n
-Nen1_p en1 eb1 VDD VDD pmos_lvt nfin=1 l=21n
+Neb1_n eb1 code1 VSS VSS nmos_lvt nfin=2 l=21n
+Nen1_p en1 eb1 VDD VDD pmos_lvt nfin=2 l=21n
 Nen1_n en1 eb1 VSS VSS nmos_lvt nfin=1 l=21n
-Neb2_p eb2 code2 VDD VDD pmos_lvt nfin=1 l=21n
-Neb2_n eb2 code2 VSS VSS nmos_lvt nfin=2 l=21n
-Nen2_p en2 eb2 VDD VDD pmos_lvt nfin=2 l=21n
-Nen2_n en2 eb2 VSS VSS nmos_lvt nfin=1 l=21n
-Neb3_p eb3 code3 VDD VDD pmos_lvt nfin=2 l=21n
-Neb3_n eb3 code3 VSS VSS nmos_lvt nfin=3 l=21n
-Nen3_p en3 eb3 VDD VDD pmos_lvt nfin=3 l=21n
-Nen3_n en3 eb3 VSS VSS nmos_lvt nfin=2 l=21n
-Neb4_p eb4 code4 VDD VDD pmos_lvt nfin=3 l=21n
-Neb4_n eb4 code4 VSS VSS nmos_lvt nfin=5 l=21n
-Nen4_p en4 eb4 VDD VDD pmos_lvt nfin=5 l=21n
-Nen4_n en4 eb4 VSS VSS nmos_lvt nfin=3 l=21n
-Neb5_p eb5 code5 VDD VDD pmos_lvt nfin=5 l=21n
-Neb5_n eb5 code5 VSS VSS nmos_lvt nfin=8 l=21n
-Nen5_p en5 eb5 VDD VDD pmos_lvt nfin=8 l=21n
-Nen5_n en5 eb5 VSS VSS nmos_lvt nfin=5 l=21n
-Neb6_p eb6 code6 VDD VDD pmos_lvt nfin=8 l=21n
-Neb6_n eb6 code6 VSS VSS nmos_lvt nfin=13 l=21n
-Nen6_p en6 eb6 VDD VDD pmos_lvt nfin=13 l=21n
-Nen6_n en6 eb6 VSS VSS nmos_lvt nfin=8 l=21n
+Neb2_p eb2 code2 VDD VDD pmos_lvt nfin=2 l=21n
+Neb2_n eb2 code2 VSS VSS nmos_lvt nfin=3 l=21n
+Nen2_p en2 eb2 VDD VDD pmos_lvt nfin=3 l=21n
+Nen2_n en2 eb2 VSS VSS nmos_lvt nfin=2 l=21n
+Neb3_p eb3 code3 VDD VDD pmos_lvt nfin=3 l=21n
+Neb3_n eb3 code3 VSS VSS nmos_lvt nfin=5 l=21n
+Nen3_p en3 eb3 VDD VDD pmos_lvt nfin=5 l=21n
+Nen3_n en3 eb3 VSS VSS nmos_lvt nfin=3 l=21n
+Neb4_p eb4 code4 VDD VDD pmos_lvt nfin=6 l=21n
+Neb4_n eb4 code4 VSS VSS nmos_lvt nfin=9 l=21n
+Nen4_p en4 eb4 VDD VDD pmos_lvt nfin=9 l=21n
+Nen4_n en4 eb4 VSS VSS nmos_lvt nfin=6 l=21n
+Neb5_p eb5 code5 VDD VDD pmos_lvt nfin=10 l=21n
+Neb5_n eb5 code5 VSS VSS nmos_lvt nfin=13 l=21n
+Nen5_p en5 eb5 VDD VDD pmos_lvt nfin=13 l=21n
+Nen5_n en5 eb5 VSS VSS nmos_lvt nfin=10 l=21n
+Neb6_p eb6 code6 VDD VDD pmos_lvt nfin=17 l=21n
+Neb6_n eb6 code6 VSS VSS nmos_lvt nfin=22 l=21n
+Nen6_p en6 eb6 VDD VDD pmos_lvt nfin=22 l=21n
+Nen6_n en6 eb6 VSS VSS nmos_lvt nfin=17 l=21n
 Nsh1_p s1 c0 VDD VDD pmos_lvt nfin=2 l=21n
 Nsh1_n s1 c0 VSS VSS nmos_lvt nfin=2 l=21n
 Nsh2_p s2 d1 VDD VDD pmos_lvt nfin=2 l=21n

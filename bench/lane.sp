@@ -3,7 +3,8 @@
 *
 * Included by the lane runner (catrak/lane.py) after the corner header, the cells, the kit buffers
 * and the channel parts; the runner adds the stimulus (stim.sp: the RTL streams, the bench drivers'
-* data, the 6 GHz TX clock and the static codes), the start state (.ic) and the analysis.
+* data, the 6 GHz TX clock, the static codes and the delay line's code dithering between the trained
+* code and its neighbour), the start state (.ic) and the analysis.
 *
 * Sources and meters. Every block that counts in the energy per bit has its own supply source (or,
 * on the shared TX network, its own 0 V meter), so that its energy is integral V*I of that source.

@@ -15,7 +15,7 @@ Run by hand (`python3 -m catrak.lane --corner tt`; `make lane` runs it under `si
 writes the same header from the locked corners, takes the cells from cells/ and runs the same
 pipeline into build/lane/CORNER; `--fit FIT.json` skips step 1 (training then runs on that fit),
 `--codes CODES.json` skips step 2, `--fixed-codes` (development only, prints fixed_codes = 1) runs
-trim 16, cal 8 and the delay code --dline-code without training. Each stage's start (and, while the
+trim 16, cal 8, read deskew 32 and the delay code --dline-code without training. Each stage's start (and, while the
 characterisation and the lane runs go on, their elapsed time) is written to stderr and to the run
 folder's progress.txt (catrak.spice.Progress); those lines are no figures. A missing part of the
 pipeline (characterise, train, the model) stops the lane with a clear error and a non-zero exit.
@@ -51,6 +51,17 @@ bench drivers' kit buffer delay, and the neighbours' PWL edges sit at the clock 
 plus the first less the second, so that their pads switch with the DQ and DQS pads. The lane prints
 the measured skew nb_pad_skew_ps (neighbour pad crossings against the DQ pad's, circular mean).
 `--quiet-neighbours` holds them still (a diagnostic run for the crosstalk-induced jitter).
+Codes: every code pin is set through 1 kohm. The trims, the cal code and the read deskew code stay
+at vdd_code or 0; the delay line's code dithers as the tracking loop's does at lock (one step of one
+code at most each 750 MHz logic cycle, between the trained code and its neighbour, at any phase of
+the strobe, whose clock is not the logic's): dl0..dl6 come from PWL sources (10 ps edges, all seven
+from the same step times) that hold the trained code c until the first step and then alternate
+between c + 1 (c - 1 at c = 127) and c. The first step comes at the start of the compared window
+(--settle-ns), the next every DITHER_T = 8 T6 + T6/8 (1354.17 ps: one logic cycle plus an eighth of
+a strobe period, so that successive steps land at eight phases of the strobe) to the end of the run,
+and run r's steps come r T6/16 later (two runs: sixteen phases). dither_steps is the number of steps
+inside the compared windows, summed over the runs (runN_dither_steps each run's), dither_code_lo and
+dither_code_hi the two codes, dither_period_ps DITHER_T; dline_code is the trained code.
 
 Split runs. The compared bits are split over --runs parallel ngspice runs (one folder and one core
 each: DIR/run0, DIR/run1, ...) from the same start (the same `uic` state, clocks and codes) at
@@ -87,7 +98,8 @@ shift at which a loop counting +1 per late and -1 per early vote sees as many la
 later. The lock point against the eye centre is the sampling point plus that shift. The sampling
 point is where the data samplers sample: their clock edges (cki and ckib rising, circular mean
 against the eye centre at outp - outn: sample_offset_ps, positive: late) plus their sampling
-instant, printed as sample_point_offset_ps. lock_point_ps prints the lock point signed and
+instant, printed as sample_point_offset_ps; with the code dithering, the edges in the window come
+at both codes, so the sampling point is the mean over the dithered codes. lock_point_ps prints the lock point signed and
 lock_error_ps its magnitude; pd_edge_median_ps is the median of e over all decisions.
 
 The capacitor-difference reading (lock_point_dv_ps, lock_error_dv_ps) is a diagnostic, read as the
@@ -113,7 +125,8 @@ the transistors' from this lane. training_time_us comes from codes.json.
 
 Prints `name = number` lines (and writes them to DIR/figures.txt): errors, bits, rate_gbps,
 neighbours, eye_height_mv, eye_width_ui, energy_pj_per_bit, lock_error_ps, height_agreement_pct,
-width_agreement_pct, training_time_us, pd_early_ratio, pd_edges, cpu_s_per_bit (lane CPU seconds
+width_agreement_pct, training_time_us, pd_early_ratio, pd_edges, dline_code, dither_steps,
+dither_code_lo, dither_code_hi, dither_period_ps, cpu_s_per_bit (lane CPU seconds
 over the simulated bit times of all runs), lane_wall_s, wall_s and diagnostics. Exits non-zero when a
 simulation fails, a part of the pipeline is missing or a measurement finds nothing.
 """
@@ -142,6 +155,15 @@ from model.prbs import PERIOD, prbs7
 UI = 1.0 / 12e9
 T6 = 2 * UI          # DQS and TX clock period
 T15 = 8 * UI         # RTL word period at 1.5 GHz
+# The delay line's code dithers as the tracking loop's does at lock (rtl/track_acc.sv,
+# rtl/catrak_regs.sv: one step of one code at most each 750 MHz logic cycle, between the trained
+# code and its neighbour). The logic's clock is not the strobe's, so its steps land at any phase of
+# the strobe: the lane steps every DITHER_T, one logic cycle (8 strobe periods, 1.3333 ns) plus an
+# eighth of a strobe period, so that eight successive steps land at eight phases of the strobe, and
+# run r of the split runs steps r * DITHER_RUN_OFFSET later, so that two runs take sixteen phases.
+DITHER_T = 8 * T6 + T6 / 8
+DITHER_RUN_OFFSET = T6 / 16
+DITHER_EDGE = 10e-12     # the code pins' PWL edges
 BLOCKS = ["tx_ser8", "tx_dqs", "tx_drv", "rx_term", "rx_amp", "rx_sa", "rx_dmx4", "rx_rstsync",
           "dqs_buf", "rx_dline", "rx_dqs_spine", "rx_dskw", "dqs_dist", "rx_pcpd"]
 BENCH_PARTS = ["ch_line3mm", "ch_end", "pdn_tx"]
@@ -219,11 +241,13 @@ def default_runs(header_text):
     return RUNS if w == 1.0 else RUNS_WIRESCALE
 
 # Fixed codes for development (--fixed-codes): sampler trims at mid code, detector cal at mid code,
-# a delay-line code that put DQS_I near the eye centre at tt in the first whole runs.
+# a delay-line code that put DQS_I near the eye centre at tt in the first whole runs, the read
+# deskew at mid code.
 TRIM = 16
 CAL = 8
 VREF_RATIO = 0.165   # bench/lane.sp's vref divider (vref_ratio)
 DLINE_CODE = 69
+DSKW = 32
 
 
 class LaneError(RuntimeError):
@@ -243,6 +267,62 @@ def pwl(name, node, times, values, vdd, edge=10e-12):
             pts.append((t + edge / 2, v))
     body = " ".join(f"{t * 1e12:.3f}p {v * vdd:.4g}" for t, v in pts)
     return f"{name} {node} 0 PWL({body})\n"
+
+
+def dither_codes(code):
+    """(code, neighbour): the trained delay code and the one the loop dithers to, code + 1 (code - 1
+    at 127). Raises LaneError for a code that is not an integer 0..127."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 127:
+        raise LaneError(f"delay code {code!r} is not an integer 0..127")
+    code = int(code)
+    return code, code + 1 if code < 127 else code - 1
+
+
+def dither_times(t_from, t_end, run=0, period=DITHER_T, offset=DITHER_RUN_OFFSET):
+    """The code's step times (s) of split run `run`: t_from + run * offset + k * period for
+    k = 0, 1, ... up to t_end (the run's end). Raises LaneError for times that are not numbers, an
+    end before the start, a period that is not positive or a run that is not an integer >= 0."""
+    if isinstance(run, bool) or not isinstance(run, (int, np.integer)) or run < 0:
+        raise LaneError(f"dither run {run!r} is not an integer >= 0")
+    a, b = finite(t_from, "dither start"), finite(t_end, "dither end")
+    p, o = finite(period, "dither period"), finite(offset, "dither offset")
+    if p <= 0 or o < 0 or a < 0 or b < a:
+        raise LaneError(f"dither schedule from {a} s to {b} s every {p} s "
+                        f"(offset {o} s) is not a schedule")
+    t0 = a + int(run) * o
+    if t0 > b:
+        return []
+    n = int(np.floor((b - t0) / p * (1 + 1e-12))) + 1
+    return [t0 + k * p for k in range(n)]
+
+
+def dither_code_at(code, times, t):
+    """The delay code at time t under the steps `times`: the trained code before the first step,
+    then the neighbour and the code in turn, each from its step time on."""
+    c, n = dither_codes(code)
+    k = int(np.searchsorted(np.asarray(times, float), t, side="right"))
+    return c if k % 2 == 0 else n
+
+
+def dither_steps(times, t_from, t_to):
+    """The steps in the compared window [t_from, t_to]."""
+    x = np.asarray(times, float)
+    eps = 1e-15
+    return int(np.sum((x >= t_from - eps) & (x <= t_to + eps)))
+
+
+def dither_sources(code, times, vdd, edge=DITHER_EDGE):
+    """The delay line's code pins dl0..dl6: each through 1 kohm from its own PWL source, all seven
+    from the same step times (a bit that is equal in the code and its neighbour holds its level),
+    the code alternating between the trained code and its neighbour from the first step on."""
+    c, n = dither_codes(code)
+    tt = [0.0] + [float(x) for x in times]
+    s = []
+    for i in range(7):
+        vals = [(c >> i) & 1] + [((n if k % 2 == 0 else c) >> i) & 1 for k in range(len(times))]
+        s.append(pwl(f"Vcode_dl{i}", f"code_dl{i}", tt, vals, vdd, edge))
+        s.append(f"Rc_dl{i} dl{i} code_dl{i} 1k\n")
+    return "".join(s)
 
 
 def phase_seed(phase, seed=DQ_SEED):
@@ -348,11 +428,13 @@ def rtl_cosim(vdd, vvp):
     return "".join(s)
 
 
-def stimulus(vdd, n_nb_bits, nb_t0, codes, vvp, quiet=False):
+def stimulus(vdd, n_nb_bits, nb_t0, codes, vvp, dither, quiet=False):
     """Stimulus text: the lane's RTL in d_cosim and its bridges, the bench drivers' data (edges at
-    nb_t0 + m*UI), the TX clock and the static codes. vvp: the compiled RTL (a path relative to the
-    run folder: ngspice lowers the case of the netlist's text)."""
-    s = ["* stimulus: the lane's RTL (d_cosim), bench drivers' data, TX clock and static codes\n"]
+    nb_t0 + m*UI), the TX clock, the static codes (trims, cal, read deskew) and the delay line's
+    code dithering at the step times `dither` (dither_sources). vvp: the compiled RTL (a path
+    relative to the run folder: ngspice lowers the case of the netlist's text)."""
+    s = ["* stimulus: the lane's RTL (d_cosim), bench drivers' data, TX clock, static codes and "
+         "the delay line's dithering code\n"]
     s.append(rtl_cosim(vdd, vvp))
     for i in range(8):
         s.append(f"Xdb{i} dsrc{i} vdd_stim 0 d{i} BUFx2_ASAP7_75t_R\n")
@@ -371,12 +453,11 @@ def stimulus(vdd, n_nb_bits, nb_t0, codes, vvp, quiet=False):
         cb[f"to{i}"] = b
     for i, b in enumerate(bitsof(codes["cal"], 4)):
         cb[f"ca{i}"] = b
-    for i, b in enumerate(bitsof(codes["dline"], 7)):
-        cb[f"dl{i}"] = b
     for i, b in enumerate(bitsof(codes["dskw"], 6)):
         cb[f"dk{i}"] = b
     for node, b in cb.items():
         s.append(f"Rc_{node} {node} {'vdd_code' if b else '0'} 1k\n")
+    s.append(dither_sources(codes["dline"], dither, vdd))
     return "".join(s)
 
 
@@ -1230,7 +1311,7 @@ def main(argv=None):
             fit = read_fit(fit_path)
         if fixed:
             codes = {"trim_e": TRIM, "trim_o": TRIM, "cal": CAL, "dline": args.dline_code,
-                     "training_time_us": float("nan"), "steps": {}}
+                     "dskw": DSKW, "training_time_us": float("nan"), "steps": {}}
         else:
             if codes_path is None:
                 prog("training: the logic's sequence on the model (Icarus, cocotb)")
@@ -1260,14 +1341,15 @@ def main(argv=None):
         # the generator sends word 0 during reset and the next word at each clk1g5 edge: enough
         # bits for the whole run (the receiver's latency is well under 2 ns)
         sent = prbs7(int(np.ceil(tstop / UI)) + 64, seed)
+        steps = dither_times(t_from, tstop, r)
         if not args.reanalyse:
             vvp = compile_lane_rtl(rd, seed)
             with open(os.path.join(rd, "stim.sp"), "w") as f:
-                f.write(stimulus(vdd, n_nb, nb_t0, codes, vvp, args.quiet_neighbours))
+                f.write(stimulus(vdd, n_nb, nb_t0, codes, vvp, steps, args.quiet_neighbours))
             with open(os.path.join(rd, "lane.cir"), "w") as f:
                 f.write(lane_deck(args.corner, header_path, netlist_path, kit_path, rd, beh, ic,
                                   tstop, opts))
-        runs.append({"dir": rd, "seed": seed, "phase": phase, "sent": sent})
+        runs.append({"dir": rd, "seed": seed, "phase": phase, "sent": sent, "dither": steps})
 
     t_lane0 = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1276,6 +1358,8 @@ def main(argv=None):
         jobs = args.jobs or len(todo)
         stage = (f"lane runs: {len(todo)} transistor runs of {args.bits} bit times after "
                  f"{args.settle_ns:g} ns, {jobs} at a time, codes dline {codes['dline']} "
+                 f"dithering to {dither_codes(codes['dline'])[1]} every "
+                 f"{DITHER_T * 1e12:.2f} ps "
                  f"trim {codes['trim_e']}/{codes['trim_o']} cal {codes['cal']} dskw {codes['dskw']}")
         with prog.ticking(stage, 120.0), cf.ThreadPoolExecutor(max_workers=jobs) as pool:
             futs = [pool.submit(spice.run, os.path.join(x["dir"], "lane.cir"), x["dir"],
@@ -1377,6 +1461,14 @@ def main(argv=None):
     pr("launch_after_clk1g5_min_ps", min(a for a, _ in lags) * 1e12, "{:.1f}")
     pr("launch_after_clk1g5_max_ps", max(b for _, b in lags) * 1e12, "{:.1f}")
     pr("dline_code", codes["dline"], "{:d}")
+    lo, hi = sorted(dither_codes(codes["dline"]))
+    n_steps = [dither_steps(x["dither"], t_from, r["seg"][4][1]) for x, r in zip(runs, res)]
+    for i, n in enumerate(n_steps):
+        pr(f"run{i}_dither_steps", n, "{:d}")
+    pr("dither_steps", sum(n_steps), "{:d}")
+    pr("dither_code_lo", lo, "{:d}")
+    pr("dither_code_hi", hi, "{:d}")
+    pr("dither_period_ps", DITHER_T * 1e12, "{:.2f}")
     pr("trim_e", codes["trim_e"], "{:d}")
     pr("trim_o", codes["trim_o"], "{:d}")
     pr("cal", codes["cal"], "{:d}")

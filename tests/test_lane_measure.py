@@ -542,11 +542,13 @@ def test_tx_offsets_known_delays():
 
 def test_stimulus_codes_and_quiet_neighbours():
     codes = {"trim_e": 0b10110, "trim_o": 1, "cal": 0b1001, "dline": 69, "dskw": 0b100110}
-    s = lane.stimulus(VDD, 60, 150e-12, codes, "lane_rtl.vvp")
+    s = lane.stimulus(VDD, 60, 150e-12, codes, "lane_rtl.vvp", [2.5e-9, 3.85e-9])
     assert "Rc_te1 te1 vdd_code 1k" in s and "Rc_te0 te0 0 1k" in s and "Rc_te4 te4 vdd_code 1k" in s
     assert "Rc_to0 to0 vdd_code 1k" in s and "Rc_to1 to1 0 1k" in s
     assert "Rc_ca0 ca0 vdd_code 1k" in s and "Rc_ca3 ca3 vdd_code 1k" in s and "Rc_ca1 ca1 0 1k" in s
-    assert "Rc_dl0 dl0 vdd_code 1k" in s and "Rc_dl1 dl1 0 1k" in s and "Rc_dl6 dl6 vdd_code 1k" in s
+    # the delay line's code pins from their own PWL sources (catrak/lane.py dither_sources)
+    assert all(f"Rc_dl{i} dl{i} code_dl{i} 1k" in s for i in range(7))
+    assert "Rc_dl0 dl0 vdd_code" not in s and "Rc_dl0 dl0 0 1k" not in s
     assert "Rc_dk0 dk0 0 1k" in s and "Rc_dk1 dk1 vdd_code 1k" in s and "Rc_dk5 dk5 vdd_code 1k" in s
     assert "Rc_dk3 dk3 0 1k" in s
     # the RTL's vectors map MSB first: in = {o, e, rst_rx, clke, rst_tx, clk1g5} with rst_rx from
@@ -565,7 +567,7 @@ def test_stimulus_codes_and_quiet_neighbours():
     assert 'sim_args=["lane_rtl.vvp"]' in s
     nb = [ln for ln in s.splitlines() if ln.startswith("Vnb1 ")][0]
     assert nb.count("p ") > 10
-    q = lane.stimulus(VDD, 60, 150e-12, codes, "lane_rtl.vvp", quiet=True)
+    q = lane.stimulus(VDD, 60, 150e-12, codes, "lane_rtl.vvp", [2.5e-9], quiet=True)
     nbq = [ln for ln in q.splitlines() if ln.startswith("Vnb1 ")][0]
     assert nbq.count("p ") == 1
 

@@ -1,17 +1,157 @@
-* rx_dline: the strobe's delay line (PROVISIONAL netlist while its sizes are tuned; the header is
-* rewritten with the final figures). It places DQS_I (dqs_i) by a 7-bit code and gives a second tap
-* DQS_Q (dqs_q) a fixed 0.5 UI later. Both outputs have clk's polarity.
-* Topology: clk -> input inverter (c0) -> 32 inverters (d1..d32) -> tap (e1) -> I and Q output paths
-*   (unchanged). Fine steps: 127 unit loads (bit b owns 2^b), each a transmission gate (nmos_slvt
-*   gate en<b>, pmos_slvt gate eb<b>) from chain node d<n> to the unit node u<n>_<b> with Cu =
-*   0.14 fF*cscale, and a precharge NMOS (nmos_slvt, gate eb<b>) that holds a disabled unit at its
-*   node's shadow s<n>: s<n> is a small inverter (2n/2p lvt) driven by d<n-1> (c0 for n = 1), a copy
-*   of d<n>'s level, so that enabling a unit connects a capacitor already at its node's level.
-*   Code lines: code<b> -> eb<b> (inverter, strong NMOS) -> en<b> (inverter, strong PMOS): a unit
-*   turns on faster than it turns off; sizes follow each bit's load.
-*   Placement (one unit of bits 0..4 on each node but d16; bit 5 one and bit 6 two on every node):
-*     bit4: d1,3,..,15 and d18,20,..,32   bit3: d2,6,10,14,19,23,27,31   bit2: d4,12,21,29
-*     bit1: d8,25   bit0: d17
+* rx_dline: the strobe's delay line. It places DQS_I (dqs_i) by a 7-bit code and gives a second tap
+* DQS_Q (dqs_q) a fixed 0.5 UI (41.67 ps at tt) later. Both outputs have the same polarity as clk (a
+* rising clk edge gives a rising dqs_i and dqs_q edge). The code may step while the strobe runs: the
+* tracking loop steps it by one at any phase of the strobe, while the line holds one to three strobe
+* edges, and such a step moves the edges in the line by about one step (figures below).
+*
+* Topology (pre-layout, schematic):
+*   clk -> input inverter -> 32 identical inverters (nodes d1..d32) -> tap inverter (e1)
+*          -> I path: pre-driver, driver -> dqs_i
+*          -> Q path: 8 fixed inverters (q1..q8) -> the same pre-driver and driver -> dqs_q
+*   Fine steps are switched loads: 127 identical unit loads; bit b owns 2^b of them (binary weights
+*   by unit count, so that every weight is an exact multiple of one unit, wire load included). A
+*   unit is a transmission gate (nmos_slvt 1 fin, gate en<b>; pmos_slvt 1 fin, gate eb<b>) from a
+*   chain node d<n> to the unit's capacitor Cu (node u<n>_<b>) and a precharge NMOS (nmos_slvt
+*   1 fin, gate eb<b>) from the node's shadow s<n> to the same capacitor. The shadow s<n> is an
+*   inverter driven by d<n-1> (c0 for n = 1), so it carries d<n>'s level: a disabled unit's
+*   capacitor follows its node through it, and enabling a unit connects a capacitor that is already
+*   at its node's level.
+*   Code lines: code<b> -> inverter Neb<b> -> eb<b> (the PMOS switches' and the precharge gates)
+*   -> inverter Nen<b> -> en<b> (the NMOS switches' gates). No other device sits on a code pin.
+*   In this netlist the units of one bit on one node are merged: k identical units in parallel on
+*   the same chain node, the same shadow and the same en<b>/eb<b> lines are one unit u<n>_<b> of k
+*   fins in each of its three devices, with k Cu and k wire loads (0.15 fF * cscale * wirescale
+*   each); identical units between the same nets carry the same voltages, and BSIM-CMG's currents
+*   and charges scale with nfin. Only bit6 has 2 units on a node: 95 merged units, 285 devices.
+*   Placement: bit6 2 units and bit5 1 unit on every node; bits 0..4 one unit a node on every node
+*   but d16:
+*     bit4: d1, d3, .., d15 and d18, d20, .., d32        bit3: d2, d6, d10, d14, d19, d23, d27, d31
+*     bit2: d4, d12, d21, d29        bit1: d8, d25        bit0: d17
+*   Why (see "Code steps" below): an edge that is in the line when the code changes crosses the
+*   part of the line ahead of it under the new code and the part behind under the old one. At
+*   every carry (code 2^b - 1 + m 2^(b+1) to the next, and back) the units that turn on and those
+*   that turn off alternate along the line in this placement, so for every place of the edge the
+*   mixed load lies between the old code's and the new one's (counted for every one-code step, up
+*   and down, and every node the edge can be at): from the placement alone the edge moves by no
+*   more than the step. (With each of bits 0..4 on its own stretch of the line, bit4 on d1..d16 and bits 3..0 on
+*   d17..d31, a step 47 <-> 48 moved such edges by up to 38 ps at ss.) Each of bits 1..4 has as many
+*   units on odd nodes (which fall when clk rises) as on even ones, so rising and falling clk edges
+*   see the same load (bit0, one unit, excepted); the units of bits 0..3 sit in the gaps between
+*   bit4's, bit3's between bits 0..2's, and so on (a ruler order), with the empty place at d16,
+*   where bit4 changes from odd to even nodes. Code 0 = shortest delay; the delay rises at every
+*   code step (the sweep below).
+*   The Q path's delay is made of inverters and their gate loads only (no ideal C), so it does not
+*   follow cscale; it is not calibrated and moves with the corner (figures below; what the tap's
+*   spread does to rx_pcpd's capacitor reset, which starts from dqs_q's fall: notes/rx_dline-dqs_q-tap.md).
+*
+* Interface (as designed and as simulated):
+*   clk:    full-swing 6 GHz strobe from dqs_buf; input capacitance 1.43 fF at tt (1.26 ss, 1.67 ff), measured as the input
+*           charge over one rising edge divided by vdd (dqs_buf is designed for about 1.5 fF).
+*   code0..code6: CMOS levels, code0 = LSB; the line is designed for all seven bits changing at
+*           the same instant (the lane and the benches drive each pin through 1 kohm from a source
+*           with 10 ps edges). code<b> drives only Neb<b>'s gates: 2 / 3 / 5 / 8 / 15 / 20 / 39 fins
+*           on code0 .. code6 (about 0.06 fF a fin). The bits' lines are sized to switch together
+*           behind that drive; a code driver of another strength or bits that arrive apart move
+*           the edges in the line more at a step (see "Not done").
+*   dqs_i, dqs_q: sized to drive one dqs_dist (1.59 fF at tt) plus 30 fF * cscale, the load of the
+*           sixteen bits before their distribution was a block; the lane now loads each with
+*           rx_dqs_spine's input (3.6 / 3.1 / 4.3 fF at tt / ss / ff, cells/rx_dqs_spine.sp), and the
+*           dline bench with that cell and one dqs_dist (the tables below are of the 30 fF runs).
+*           The two drivers are identical.
+*
+* Sizes (target -> equation -> choice):
+*   Nin (input inverter): clk load about 1.5 fF -> ~0.06 fF a fin measured -> lvt 11n/13p.
+*   Nl1..Nl32 (chain): the added delay per node at ss, code 127, must stay far below the half period
+*     (83 ps) so that every node swings fully at 6 GHz: range(ss) ~320 ps / 32 nodes ~ 10 ps a node.
+*     16 nodes (about 20 ps a node) passed, but a slightly heavier 16-node draft stopped passing pulses
+*     at ss, and 24 nodes with doubled wire loads came near it (notes/rx_dline-node-load.md).
+*     P/N 4/3 lvt: gave the smallest change of duty over the code range at ss (5/3 drifted 1.5 ps).
+*   Units: TG 1+1 fin slvt: full swing, so the unit capacitor takes the same charge on rising and
+*     falling edges and settles within the half period (an NMOS-only switch made the delay convex
+*     and history dependent: notes/rx_dline-unit-switch.md). Precharge NMOS slvt 1 fin: it pulls a
+*     disabled capacitor to its shadow's low level fully and to its high level within the device's
+*     threshold; a full transmission gate there (one more device a unit, 95 in all) moved the
+*     edges at a step within 0.6 ps of what this device gave, in a design run at ss with the same
+*     code lines (notes/rx_dline-live-step.md).
+*   Cu: range at ff >= 120 ps with ~10 % margin while the step at ss stays <= 4 ps: the ss/ff ratio of
+*     the unit step is ~2.4 (cscale 1.2/0.8 times the drive) -> step(ss) ~ 2.4 x 132/127 ~ 2.5 ps
+*     -> Cu = 0.14 fF * cscale (each unit's net also carries its 0.15 fF wire estimate).
+*   Nsh1..Nsh32 (shadows): lvt 1n/1p, the smallest: its gate is a load on the chain node before it,
+*     which lengthens every code's delay (2n/2p shadows added 35 ps at ss to code 0's delay, which
+*     1n/1p halves); it still brings its node's disabled units to the node's level within the half
+*     period (the edge moves below).
+*   Neb<b>, Nen<b> (code lines): each sized with its bit's load (2^b switch fins on en<b>, 2^b PMOS
+*     and 2^b precharge fins on eb<b>), so that the seven bits' lines switch within a few ps of each
+*     other (a carry that turns bit6 on a few ps before bits 0..5 turn off, or after, moves the edges
+*     in the line by several ps), and skewed: eb<b>'s NMOS and en<b>'s PMOS, which turn a unit on,
+*     are the strong devices, so that a unit turns on about 3 to 6 ps before another turns off.
+*     Why the skew: with all seven lines switched at the same instant (ideal sources on en<b> and
+*     eb<b>, a design run at ss) a step still moved the edges in the line early, by up to 5.9 ps
+*     more than the step at 63 -> 64: while the gates cross, both sets of switches conduct weakly
+*     and the node sees less of either set's load; a few ps of overlap fills that gap, and much more
+*     (3:1 skew) moved edges late by up to 6 ps more than the step. Bit5 is not skewed (its own
+*     units sit on every node beside bits 0..4's, and a skew there moved the edges at 31 -> 32 late
+*     by up to 0.9 ps more than the step at ss).
+*     Sizes (eb<b>: n/p, en<b>: n/p): b0 1/1, 1/1; b1 2/1, 1/2; b2 3/2, 2/3; b3 5/3, 3/5; b4 9/6, 6/9;
+*     b5 10/10, 10/10; b6 22/17, 17/22 (lvt).
+*   Npi1 (tap): the same 3n/4p as a chain stage. Npi2/Npi3 (pre-driver, driver): 20-80 % under
+*     ~15 ps at tt into 31.5 fF -> 0.6*C*V/15 ps ~ 0.9 mA -> driver lvt 34n/38p (fan-out ~7 into
+*     31.5 fF), pre-driver 10n/13p (~3 per stage from the tap); N/P of the pair trimmed so that dqs_i's
+*     high time follows clk's (36n with a 13p pre-driver gave -2.3 ps at ss, 32n with 12p +1.3 ps at tt).
+*   Q path: 41.67 ps at tt -> 8 inverters of ~5.2 ps: q1..q7 lvt 2n/3p, each loaded by a dummy
+*     inverter gate (2n/2p on q1..q5, 1n/1p on q6, q7, trimmed); q8 3n/4p like Npi1 with a dummy
+*     (Nqx, = q1's gate) so that the Q pre-driver sees the same drive and load as the I pre-driver.
+*
+* Simulated (bench/tb_rx_dline.sp: clk from an inverter pair behind 50 ohm, 6 GHz, 20 ps source
+* edges; dqs_i and dqs_q each loaded by 30 fF * cscale and a dqs_dist; static codes; ngspice, ASAP7
+* 7nm cards, one run per corner, `python3 -m catrak.blockbench tb_rx_dline --corner C` on this
+* netlist). Delays from clk's mid-swing crossing to the output's (ps), rising / falling edge:
+*   code     tt dqs_i       tt dqs_q   ff dqs_i       ff dqs_q   ss dqs_i       ss dqs_q
+*      0     156.86/157.01  198.94     123.52/124.17  157.32     214.90/213.46  271.79
+*      1     158.06/158.32  200.15     124.30/125.10  158.11     216.84/215.33  273.73
+*     31     199.73/200.01  241.83     152.76/153.54  186.55     281.27/279.76  338.16
+*     32     201.38/201.53  243.47     153.94/154.58  187.74     283.70/282.23  340.59
+*     40     213.68/213.84  255.78     162.11/162.73  195.91     303.09/301.64  359.98
+*     63     250.98/251.27  293.07     186.57/187.42  220.38     362.58/361.06  419.47
+*     64     252.80/252.95  294.90     187.90/188.53  221.69     365.27/363.77  422.16
+*     65     254.36/254.68  296.45     188.89/189.67  222.68     367.86/366.40  424.75
+*     96     306.97/307.13  349.06     223.35/224.04  257.14     451.43/449.93  508.32
+*    127     360.79/361.07  402.88     258.63/259.46  292.43     536.42/535.16  593.31
+*   dqs_q - dqs_i (rising / falling)    42.09/41.47 tt   33.80/33.39 ff   56.89/55.77 ss (every code)
+*   dqs_i high time - clk high time     +0.15..+0.32 ps tt, +0.65..+0.85 ps ff, -1.52..-1.26 ps ss
+*   dqs_i 20-80 % rise / fall           14.0/12.3 ps tt, 8.5/7.9 ps ff, 24.2/19.8 ps ss
+*   supply current (6 GHz)              693 (code 0) .. 747 (code 127) uA tt, i.e. 0.49..0.52 mW;
+*                                       706 uA at code 32, 720 uA at code 64; ff 685..736, ss 705..774
+*                                       (the shadows swing the disabled units' capacitors, so the
+*                                       current follows the code much less than the node loads do)
+*   clk input capacitance               1.43 fF tt, 1.67 ff, 1.26 ss
+* Code lines (the step deck below, steps 63 -> 64 and 64 -> 63, all seven pins' sources at once):
+*   each eb<b> and en<b> crosses mid-swing 5 to 15 ps (tt) and 6 to 20 ps (ss) after its pin's
+*   source and is within 5 % of its rail 10 to 22 ps (tt) and 12 to 28 ps (ss) after it; the lines
+*   that turn units on cross 3 to 6 ps before those that turn units off.
+* Code steps while the strobe runs (the dline_live bench, `python3 -m catrak.dline_live --corner C`
+* on this netlist: rx_dline behind the clock driver, the strobe's distribution and one dqs_dist on
+* tap 3; the pairs 7/8, 8/9, 15/16, 25/26, 31/32, 47/48, 63/64, 91/92, 95/96, each stepped
+* a -> a+1 -> a -> a+1 -> a, 36 steps on 29 of the period's 32 phases T/32 apart; every cki and ckib
+* edge from a step to the next against the settled edges of its kind before the step):
+*   largest move     2.22 ps tt (48 -> 47), 3.25 ps ss (92 -> 91), 1.79 ps ff (48 -> 47)
+*   settled step     at most 1.95 ps tt, 2.90 ps ss, 1.33 ps ff (at the same steps)
+*   runts, missing and extra edges: none at any corner.
+*   each move exceeds its own settled step by at most 0.50 ps tt, 0.68 ps ss (31 -> 32), 0.58 ps ff.
+* Merge check (the units of a bit on a node merged, see Topology): run on the cell before this one
+*   (127 separate units against 95 merged ones, codes 0, 1, 63, 64 and 127 at tt and ss: every
+*   dqs_i delay and dqs_q - dqs_i within 0.0001 ps); the same argument holds here, not rerun.
+* Sweep (the dline bench, catrak.dline, under signoff at each corner: all 128 codes, one measured
+* dqs_i rising edge a code, delay from the clk pin's rising mid-swing crossing, the lane's loads):
+* its delays at codes 0 and 127, range, largest and smallest step, reversals and dqs_q - dqs_i at
+* each corner, with the sign-off run that printed them: docs/datasheet.md (per-block
+* characterisation, rx_dline).
+* Not done: layout and extracted wire loads (the 0.15 fF estimates stand in), mismatch (the bits'
+* code lines' timing, which the edge moves at a step depend on, will spread with it), supply noise
+* and jitter, dqs_q calibration over corners (the tap is fixed), code steps with doubled wire loads
+* or with the code pins driven otherwise than through 1 kohm with the seven bits together.
+* Operating point: direct Newton and gmin stepping fail; ngspice's source stepping converged in every
+* deck run with this cell (the dline_live pilots and step decks and tb_rx_dline at tt, ss and ff).
 .subckt rx_dline clk code0 code1 code2 code3 code4 code5 code6 dqs_i dqs_q VDD VSS
 * input inverter
 Nin_p c0 clk VDD VDD pmos_lvt nfin=13 l=21n
@@ -81,7 +221,8 @@ Nl31_p d31 d30 VDD VDD pmos_lvt nfin=4 l=21n
 Nl31_n d31 d30 VSS VSS nmos_lvt nfin=3 l=21n
 Nl32_p d32 d31 VDD VDD pmos_lvt nfin=4 l=21n
 Nl32_n d32 d31 VSS VSS nmos_lvt nfin=3 l=21n
-* code drivers
+* code lines: eb<b> = inverted code<b> (PMOS switch and precharge gates), en<b> = inverted eb<b>
+* (NMOS switch gates); the strong devices are the ones that turn a unit on
 Neb0_p eb0 code0 VDD VDD pmos_lvt nfin=1 l=21n
 Neb0_n eb0 code0 VSS VSS nmos_lvt nfin=1 l=21n
 Nen0_p en0 eb0 VDD VDD pmos_lvt nfin=1 l=21n
@@ -103,78 +244,81 @@ Neb4_n eb4 code4 VSS VSS nmos_lvt nfin=9 l=21n
 Nen4_p en4 eb4 VDD VDD pmos_lvt nfin=9 l=21n
 Nen4_n en4 eb4 VSS VSS nmos_lvt nfin=6 l=21n
 Neb5_p eb5 code5 VDD VDD pmos_lvt nfin=10 l=21n
-Neb5_n eb5 code5 VSS VSS nmos_lvt nfin=13 l=21n
-Nen5_p en5 eb5 VDD VDD pmos_lvt nfin=13 l=21n
+Neb5_n eb5 code5 VSS VSS nmos_lvt nfin=10 l=21n
+Nen5_p en5 eb5 VDD VDD pmos_lvt nfin=10 l=21n
 Nen5_n en5 eb5 VSS VSS nmos_lvt nfin=10 l=21n
 Neb6_p eb6 code6 VDD VDD pmos_lvt nfin=17 l=21n
 Neb6_n eb6 code6 VSS VSS nmos_lvt nfin=22 l=21n
 Nen6_p en6 eb6 VDD VDD pmos_lvt nfin=22 l=21n
 Nen6_n en6 eb6 VSS VSS nmos_lvt nfin=17 l=21n
-Nsh1_p s1 c0 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh1_n s1 c0 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh2_p s2 d1 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh2_n s2 d1 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh3_p s3 d2 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh3_n s3 d2 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh4_p s4 d3 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh4_n s4 d3 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh5_p s5 d4 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh5_n s5 d4 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh6_p s6 d5 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh6_n s6 d5 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh7_p s7 d6 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh7_n s7 d6 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh8_p s8 d7 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh8_n s8 d7 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh9_p s9 d8 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh9_n s9 d8 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh10_p s10 d9 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh10_n s10 d9 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh11_p s11 d10 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh11_n s11 d10 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh12_p s12 d11 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh12_n s12 d11 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh13_p s13 d12 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh13_n s13 d12 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh14_p s14 d13 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh14_n s14 d13 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh15_p s15 d14 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh15_n s15 d14 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh16_p s16 d15 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh16_n s16 d15 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh17_p s17 d16 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh17_n s17 d16 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh18_p s18 d17 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh18_n s18 d17 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh19_p s19 d18 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh19_n s19 d18 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh20_p s20 d19 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh20_n s20 d19 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh21_p s21 d20 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh21_n s21 d20 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh22_p s22 d21 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh22_n s22 d21 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh23_p s23 d22 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh23_n s23 d22 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh24_p s24 d23 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh24_n s24 d23 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh25_p s25 d24 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh25_n s25 d24 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh26_p s26 d25 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh26_n s26 d25 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh27_p s27 d26 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh27_n s27 d26 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh28_p s28 d27 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh28_n s28 d27 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh29_p s29 d28 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh29_n s29 d28 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh30_p s30 d29 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh30_n s30 d29 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh31_p s31 d30 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh31_n s31 d30 VSS VSS nmos_lvt nfin=2 l=21n
-Nsh32_p s32 d31 VDD VDD pmos_lvt nfin=2 l=21n
-Nsh32_n s32 d31 VSS VSS nmos_lvt nfin=2 l=21n
-* units
+* shadows: s<n> = inverted d<n-1> (c0 for n = 1), d<n>'s level, for the disabled units' capacitors
+Nsh1_p s1 c0 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh1_n s1 c0 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh2_p s2 d1 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh2_n s2 d1 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh3_p s3 d2 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh3_n s3 d2 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh4_p s4 d3 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh4_n s4 d3 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh5_p s5 d4 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh5_n s5 d4 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh6_p s6 d5 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh6_n s6 d5 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh7_p s7 d6 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh7_n s7 d6 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh8_p s8 d7 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh8_n s8 d7 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh9_p s9 d8 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh9_n s9 d8 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh10_p s10 d9 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh10_n s10 d9 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh11_p s11 d10 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh11_n s11 d10 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh12_p s12 d11 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh12_n s12 d11 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh13_p s13 d12 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh13_n s13 d12 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh14_p s14 d13 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh14_n s14 d13 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh15_p s15 d14 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh15_n s15 d14 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh16_p s16 d15 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh16_n s16 d15 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh17_p s17 d16 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh17_n s17 d16 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh18_p s18 d17 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh18_n s18 d17 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh19_p s19 d18 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh19_n s19 d18 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh20_p s20 d19 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh20_n s20 d19 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh21_p s21 d20 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh21_n s21 d20 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh22_p s22 d21 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh22_n s22 d21 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh23_p s23 d22 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh23_n s23 d22 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh24_p s24 d23 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh24_n s24 d23 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh25_p s25 d24 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh25_n s25 d24 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh26_p s26 d25 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh26_n s26 d25 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh27_p s27 d26 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh27_n s27 d26 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh28_p s28 d27 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh28_n s28 d27 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh29_p s29 d28 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh29_n s29 d28 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh30_p s30 d29 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh30_n s30 d29 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh31_p s31 d30 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh31_n s31 d30 VSS VSS nmos_lvt nfin=1 l=21n
+Nsh32_p s32 d31 VDD VDD pmos_lvt nfin=1 l=21n
+Nsh32_n s32 d31 VSS VSS nmos_lvt nfin=1 l=21n
+* unit loads u<node>_<bit> (the bit's units on that node merged, nfin = units): a transmission gate
+* (NMOS gate en<b>, PMOS gate eb<b>) from the chain node to the unit capacitor; a precharge NMOS
+* (gate eb<b>) holds a disabled unit's capacitor at the node's shadow
 Nsu1_6 d1 en6 u1_6 VSS nmos_slvt nfin=2 l=21n
 Ntu1_6 d1 eb6 u1_6 VDD pmos_slvt nfin=2 l=21n
 Npu1_6 s1 eb6 u1_6 VSS nmos_slvt nfin=2 l=21n

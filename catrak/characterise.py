@@ -644,9 +644,10 @@ def dline_code_cell(text, code, name="rx_dline", bits=7):
     gates' node side and its on units, each shadow its precharged loads, and the shadow
     inverters (whose inputs load the chain) and every other device stay as in the cell.
     (Tying an off unit's node to its shadow instead, with its precharge device and capacitors
-    left out, moved the line's delay at code 69 by +2.3 ps at tt: the shadows' loads set their
-    inverters' input load on the chain.) Subcircuit rx_dline_c<code>. Raises CharError on a
-    unit whose devices are not as expected or a group whose devices differ but in fins."""
+    left out, moved the line's delay at code 69 by +1.06 ps at tt, against +0.03 ps merged: the
+    shadows' loads set their inverters' input load on the chain.) Subcircuit rx_dline_c<code>.
+    Raises CharError on a unit whose devices are not as expected or a group whose devices
+    differ but in fins."""
     if not 0 <= code < 2 ** bits:
         raise CharError(f"rx_dline: no code {code}")
     lines = _cell_lines(text, name)

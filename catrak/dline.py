@@ -48,9 +48,10 @@ How (fast): two steps, each on at most `jobs` ngspice at a time.
  The sweep's figures at codes 0 and 127 must equal step 1's fixed-code figures within
  FIXED_TOL_PS, else the run fails. Against fixed-code runs at other codes: within 0.043 ps at 14
  codes (tt, ss) on the line with its units on stretches (notes/rx_dline-code-sweep.md); on the
- interleaved cell at ss within -0.022 .. +0.033 ps at seven codes and +0.115 ps at code 118, whose
- switch came 75 ps before its edge reached d7 (notes/rx_dline-interleaved-table.md). Time step
- 1 ps, as every ASAP7 deck here (a 0.5 ps step gave 0.36 % shorter delays at code 1, tt).
+ interleaved cell at ss within 0.017 ps at five codes and +0.052 .. +0.074 ps at three whose
+ switches came 73 to 75 ps before their edges reached the boundary node
+ (notes/rx_dline-interleaved-table.md). Time step 1 ps, as every ASAP7 deck here (a 0.5 ps step
+ gave 0.36 % shorter delays at code 1, tt).
 
 The characterisation's table (table(), catrak.characterise's dline part): the same fixed-code
 runs, then one sweep of the codes of structure_codes() with every line node saved, and every
@@ -97,30 +98,32 @@ MAX_HOLD = 8                # most periods a code is held
 CAUTION = 3.0               # a repair sweep's allowances, margins and settle times, times this
 CHECK_GAP = 8e-12           # the smallest margin accepted after the run
 SET_TOL = 0.10              # a code line counts as settled within 10 % of vdd of its rail: at a
-                            # static code the edges passing the units couple into the lines, and
-                            # eb<b> of a disabled bit (its precharge NMOS on, its channel under the
-                            # shadow's swing) bounces by up to 5.6 / 4.0 / 6.7 % of vdd at tt / ss
-                            # / ff (the fixed-code runs at code 0, eb1 or eb2; en<b> at most 3.5 %)
+                            # static code the edges passing the units couple into the lines (eb<b>
+                            # of a disabled bit most: its precharge NMOS is on, its channel under
+                            # the shadow's swing), by up to 3.6 / 3.4 / 3.7 % of vdd at tt / ss /
+                            # ff in the fixed-code runs (eb1 at code 0; at ff en0 at code 127),
+                            # and by up to 6.7 % on the cell's provisional sizes (weaker lines)
 BOUNCE_SHARE = 0.8          # the fixed-code runs' largest line bounce must stay below this share
-                            # of SET_TOL, or the run fails (the check would see bounce, not settling)
+                            # of SET_TOL, or the run fails (the check would see bounce, not
+                            # settling)
 SETTLE_STAGES = 4.0         # planned settle time of a bit's lines, in line stages at code 0 ...
 SETTLE_PER_LOAD = 0.14      # ... plus this many per fin of load per fin of the line's driver on
 SETTLE_WIRE_FINS = 2.5      # eb<b> and on en<b>, a line's load its gate fins and its 0.15 fF of
-                            # wire as this many fins (settle_estimates). Fitted to the sweeps'
+                            # wire as this many fins (settle_estimates). Against the sweeps'
                             # settle times (from the switch's start to the last of pin, eb<b> and
-                            # en<b> within SET_TOL) at tt and ss, in code-0 stages (4.49 / 6.03
+                            # en<b> within SET_TOL) at tt and ss, in code-0 stages (4.05 / 5.47
                             # ps): bits 0..5 turning off (the slower way: eb<b> rises on its
-                            # PMOS, en<b> falls on its NMOS) took at most 4.5, 5.0, 6.6, 5.6, 5.9
-                            # and 6.1 stages (20.3 .. 29.6 ps tt, 26.2 .. 39.8 ss), bit 6 turning
-                            # on 4.8; the estimate gives 5.4, 5.8, 6.8, 6.4, 6.8, 7.2 and 7.8
+                            # PMOS, en<b> falls on its NMOS) took at most 4.9, 5.9, 5.0, 5.4, 5.1
+                            # and 5.1 stages (19.9 .. 23.7 ps tt, 23.5 .. 31.5 ss), bit 6 turning
+                            # on 4.6; the estimate gives 5.4, 6.0, 5.5, 5.7, 5.6, 5.7 and 5.9
 FIRST_EDGE = 6              # a range's first code is measured at clk edge 6 at the latest ...
 FIRST_TOL_PS = 0.02         # ... or from the first edge (2 or later) from which both fixed-code
                             # runs' dqs_i delays stay this close to their edge 6 (settled from DC)
 FIXED_EDGES = (4, 5, 6)     # fixed-code runs measure these edges; edge 6 is the figure
 FIXED_TAIL = 0.85e-9        # the fixed-code run at code 127 ends this long after clk edge 6,
 FIXED_TAIL_0 = 0.4e-9       # the one at code 0 this long, or later clear of a rising clk edge
-                            # (their edge 6 reaches dqs_q 767 and 327 ps after clk edge 6 at ss
-                            # with doubled wires, 413 and 205 at tt)
+                            # (their edge 6 reaches dqs_q 746 and 309 ps after clk edge 6 at ss
+                            # with doubled wires, 395 and 191 at tt)
 FIXED_TOL_PS = 0.1          # sweep vs fixed-code run at codes 0 and 127
 SETTLE_TOL_PS = 0.1         # fixed-code run: edge 6 minus edge 5
 N_CODES = 128
@@ -367,8 +370,8 @@ def unit_map(netlist_path):
 # CONTEXT nodes before it (the input edge's slope), and stage_sum() takes each stage of a code
 # from the measured code that has the same enabled fins over the widest stretch of the line
 # around that stage. CONTEXT = 2 (32 codes on the cell with interleaved units): the table within
-# 0.092 / 0.126 / 0.093 ps of the 128-code sweep at tt / ss / ff; CONTEXT = 1 (16 codes) left
-# 0.119 / 0.190 / 0.091 ps (notes/rx_dline-interleaved-table.md).
+# 0.085 / 0.101 / 0.068 ps of the 128-code sweep at tt / ss / ff; CONTEXT = 1 (16 codes) left
+# 0.177 / 0.196 / 0.140 ps (notes/rx_dline-interleaved-table.md).
 CONTEXT = 2
 STAGES = len(NODES) + 2     # c0 .. e1, then dqs_i and dqs_q (both from e1)
 
@@ -854,12 +857,28 @@ def measure_file(path, saves, vdd, want, jumps=True):
     return analyse(spice.read_wrdata(path, saves), vdd, want, jumps)
 
 
+def unique_times(data):
+    """data (read_wrdata's dict) without the earlier of two rows that carry the same time;
+    a time that goes back fails."""
+    t = np.asarray(data["time"], dtype=float)
+    dt = np.diff(t)
+    if np.any(dt < 0):
+        raise MeasureError("the data file's time goes back")
+    if not np.any(dt == 0):
+        return data
+    keep = np.concatenate([dt > 0, [True]])
+    return {k: np.asarray(v)[keep] for k, v in data.items()}
+
+
 def analyse(data, vdd, want, jumps=True):
     """Edge times from one line's wrdata columns: clk rising (s, key 'ck') and, paired with
     them, the delays (s) to dqs_i ('i') and dqs_q ('q') rising and to each saved line node
     (key: its index in NODES; rising or falling as node_rises says). Fails with fewer than
     `want` clk edges or a lost or added edge. jumps=False: no check of consecutive delays
-    (pair()), and the output edges' own times kept under 'out' (for pair_expected)."""
+    (pair()), and the output edges' own times kept under 'out' (for pair_expected). Two rows
+    with the same printed time (two time points closer than wrdata's 7 digits, 10 fs at 10 ns:
+    seen once at a code switch) are one: the later is kept."""
+    data = unique_times(data)
     t = data["time"]
     ck = edges(t, data["v(ck_0)"], vdd, True)
     if ck.size < want:
@@ -1100,10 +1119,10 @@ def settled_edge(delay_ps):
 
 
 def from_fewer_codes(first_edge):
-    """Whether table() takes its table from the sweep of structure_codes(): where the fixed-code runs settled
-    by clk edge STRUCTURE_SETTLED (first_edge_from). A line that settles more slowly (ss with
-    doubled wires: from edge 5) still carries a disturbance of the sweep's large steps in its
-    measured edges, and its table is measured at every code."""
+    """Whether table() takes its table from the sweep of structure_codes(): where the fixed-code
+    runs settled by clk edge STRUCTURE_SETTLED (first_edge_from). A line that settles more slowly
+    (ss with doubled wires: from edge 5) still carries a disturbance of the sweep's large steps
+    in its measured edges, and its table is measured at every code."""
     return int(first_edge) <= STRUCTURE_SETTLED
 
 

@@ -215,6 +215,20 @@ def test_settle_time_known_and_unsettled():
         dline.settle_time(t, v, 0.0, 100e-12, 0.0, 0.02 * VDD)
 
 
+def test_a_repeated_time_row_is_one_and_a_time_going_back_fails():
+    data = spice.read_wrdata(os.path.join(CASES, "dline_wave.txt"), SAVES)
+    k = 700
+    dup = {n: np.insert(v, k + 1, v[k] if n == "time" else v[k + 1]) for n, v in data.items()}
+    e = dline.analyse(dup, VDD, 6)
+    assert e["i"] == pytest.approx(wave()["i"], abs=1e-18)
+    assert e["t"].size == data["time"].size
+    back = dict(data)
+    back["time"] = data["time"].copy()
+    back["time"][k + 1] = back["time"][k - 1]
+    with pytest.raises(dline.MeasureError):
+        dline.analyse(back, VDD, 6)
+
+
 def test_missing_or_garbled_data_file_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         dline.measure_file(str(tmp_path / "none.txt"), SAVES, VDD, 6)
@@ -448,11 +462,11 @@ def test_settle_estimates_known_answer():
     assert st[6] == pytest.approx(4e-12 * (dline.SETTLE_STAGES +
                                            k * ((150 + w) / 8 + (64 + w) / 8)))
     assert st[3] == pytest.approx(4e-12 * dline.SETTLE_STAGES)   # a bit without units
-    # the cell's lines: bits 0..5 turning off took at most 4.5 .. 6.6 stages at tt and ss, bit 6
-    # turning on 4.8
+    # the cell's lines: bits 0..5 turning off took at most 4.9 .. 5.9 stages at tt and ss, bit 6
+    # turning on 4.6
     _, cell = dline.unit_map(CELL)
     st = dline.settle_estimates(cell, ends)
-    for b, took in enumerate([4.5, 5.0, 6.6, 5.6, 5.9, 6.1, 4.8]):
+    for b, took in enumerate([4.9, 5.9, 5.0, 5.4, 5.1, 5.1, 4.6]):
         assert took * 4e-12 <= st[b] <= (took + 3.5) * 4e-12
 
 
@@ -683,8 +697,8 @@ def test_fixed_decks_end_after_their_own_last_arrival(tmp_path):
     # 0.85 ns is 16.7 ps after a rising clk source edge: the run ends clear of it
     assert stop127 == pytest.approx(dline.clk_edge_time(11) + dline.CLK_CLEAR)
     assert edge6 + dline.FIXED_TAIL < stop127 < edge6 + dline.FIXED_TAIL + 30e-12
-    # ss with doubled wires: edge 6 reached dqs_q 327 ps (code 0) and 767 ps (code 127) after
-    assert stop0 - edge6 > 327e-12 + 60e-12 and stop127 - edge6 > 767e-12 + 60e-12
+    # ss with doubled wires: edge 6 reached dqs_q 309 ps (code 0) and 746 ps (code 127) after
+    assert stop0 - edge6 > 309e-12 + 60e-12 and stop127 - edge6 > 746e-12 + 60e-12
 
 
 # ---- table()'s sweep: measured edges paired by their expected delays, a clean edge before each

@@ -26,37 +26,41 @@ and cki and ckib.
 
 Schedule: PAIRS, each a pair a <-> a + 1 stepped four times (a -> a+1, a+1 -> a, a -> a+1,
 a+1 -> a); between pairs the code jumps to the next pair's a (not measured). Every event (step or
-jump) comes a whole number of periods (the hold) plus ADVANCE (T/8) after the one before, and a
-pair's first step PAIR_OFFSET (T/32) more, so that the 36 steps fall on 29 of the 32 phases T/32
-apart over the strobe's whole period (`phase_T` in dline_live.json: the step's mid-point against the
-clock source's rising mid-point). The pairs run in two transients side by side (DECKS), each from
-its first code's DC state.
+jump) comes the hold of the event before it (whole periods) plus ADVANCE (T/8) after that event,
+and a pair's first step PAIR_OFFSET (T/32) more, so that the 36 steps fall on 29 of the 32
+phases T/32 apart over the strobe's whole period (`phase_T` in dline_live.json: the step's
+mid-point against the clock source's rising mid-point). The pairs run in two transients side
+by side (DECKS), each from its first code's DC state.
 
-Holds: a pilot deck (the same circuit at code PILOT_CODE, the highest code of the schedule, clock
-edges up to PILOT_EDGES, the last two agreeing within REF_TOL_PS) measures the clk-pin to cki and
-ckib delay of each edge kind and the driver's delay to the clk pin. The hold is the smallest whole
-number of periods, at least ceil((largest pilot delay + SETTLE + T/2) / T), for which every event
-of both decks has, for each edge kind, a planned clean edge before the next event: launched at the
-clk pin SETTLE (the code lines' settle allowance) or more after the event's code sources start to
-move, its output (at the pilot's delay, the longest of the schedule) GAP before the next event's
-sources start. (At ss the first guess, 4 periods, leaves some phases without a clean edge: the
-plan takes 5.)
+Holds: two pilot decks side by side (the same circuit at a static code, PILOT_CODES: the lowest
+and the highest code of the schedule, clock edges up to PILOT_EDGES, the last two agreeing within
+REF_TOL_PS) measure the clk-pin to cki and ckib delay of each edge kind and the driver's delay to
+the clk pin. The plan's delay of a code (estimate, delay_at) is the line through the two pilots'
+delays, kind by kind, plus MARGIN (the delay is convex in code, so that straight line lies above
+it between the pilots: notes/dline-live-bench.md has the check). Each event gets its own hold
+(deck_holds): the fewest whole periods for which its window has, for each edge kind, a planned
+clean edge: launched at the clk pin SETTLE (the code lines' settle allowance) or more after the
+event's code sources start to move, its output (at the planned delay of the window's longer code)
+GAP before the next event's sources start. A window's check reads only its own start and end, so
+each hold is the fewest for its event whatever the others are. A deck's first event comes after
+the outputs of clk edge START_EDGE at the planned delay of its first code, GAP before its sources
+start.
 
 Measured (measure(), from the data alone): edges at vdd/2 with full-swing arming (dline.edges) at
 the clk pin and at cki and ckib; the four edge kinds KINDS: cki rising and ckib falling (from a
 rising clk edge), cki falling and ckib rising (from a falling one). Each event's window runs from
 its code sources' start to the next event's. The edges before the first event (a static code from
 DC) are paired with the clk edges in order (dline.pair); the last of them is the first event's
-reference. In every later window each output edge is paired with the clk-pin edge of its
-direction whose crossing plus the expected delay is nearest (within T/2): the expected delay is the
-window's reference delay (after a jump, the reference plus the jump's codes times the slope between
-the deck's first code and the pilot). A clk edge that an earlier window's edge took, or a second
-output edge on one clk edge (the farther from the expected time), makes an extra edge; a clk edge
-with no output edge is a missing edge (counted in the first window whose end comes after its
-expected output); a vdd/2 crossing pair of cki or ckib that does not reach 80 % (a high pulse) or
-20 % (a low pulse) of vdd between its two crossings is a runt. The reference of an event is the
-last paired edge of that kind whose output crossing came before the event's code sources started
-to move; the move of an edge is its delay (output crossing less its clk-pin crossing) less the
+reference. In every later window each output edge is paired with the clk-pin edge of its direction
+whose crossing plus the expected delay is nearest (within T/2): the expected delay is the window's
+reference delay (after a jump, the reference plus the jump's codes times the slope between the
+deck's first code and the pilot at the highest code). A clk edge that an earlier window's edge took,
+or a second output edge on one clk edge (the farther from the expected time), makes an extra edge; a
+clk edge with no output edge is a missing edge (counted in the first window whose end comes after
+its expected output); a vdd/2 crossing pair of cki or ckib that does not reach 80 % (a high pulse)
+or 20 % (a low pulse) of vdd between its two crossings is a runt. The reference of an event is the
+last paired edge of that kind whose output crossing came before the event's code sources started to
+move; the move of an edge is its delay (output crossing less its clk-pin crossing) less the
 reference delay of its kind, over every edge of every kind from the step to the next event. After
 the run every reference is checked: launched SETTLE or more after the previous event's sources
 started (clk edge START_EDGE or later for the first), and the references of one code within a pair
@@ -68,7 +72,9 @@ move_max_signed_ps, move_max_from and move_max_to (its step's codes), move_max_p
 static_step_max_ps (the largest |settled delay after the step less the reference before|, the code
 step itself), runts, missing_edges, extra_edges, edge_faults (their sum), steps (steps measured),
 cki_period_min_ps and cki_period_max_ps (consecutive cki rising edges, the later one in a step's
-window), ref_spread_max_ps, hold_periods, the pilot's delays, and the ngspice cost lines
+window), ref_spread_max_ps, hold_periods_min, hold_periods_max and hold_periods_sum (the holds
+used, whole periods, over both decks), the pilots' delays (pilot_KIND_ps at the highest code,
+pilot_low_KIND_ps at the lowest), and the ngspice cost lines
 (catrak.spice.cost_lines); a line `move_max_at: ...` names the worst step, its kind and phase.
 dline_live.json in the run folder holds every step's figures. Exits 2 when ngspice fails, a vector
 is missing or garbled, a reference is not settled, or nothing is measured; a step that loses or
@@ -91,7 +97,8 @@ T6 = dline.T6
 PAIRS = (7, 8, 15, 25, 31, 47, 63, 91, 95)
 STEPS_PER_PAIR = 4              # a -> a+1, a+1 -> a, a -> a+1, a+1 -> a
 DECKS = ((0, 5), (5, 9))        # pair index ranges, one transient each (run side by side)
-PILOT_CODE = max(PAIRS) + 1     # the highest code of the schedule: the longest delays
+PILOT_CODES = (min(PAIRS), max(PAIRS) + 1)   # pilots at the schedule's lowest and highest code
+PILOT_CODE = PILOT_CODES[1]     # the highest: the longest delays (a jump's slope in measure())
 PILOT_EDGES = 4                 # the pilot measures clock edges up to this one ...
 PILOT_TAIL = 0.85e-9            # ... and runs this long past its falling source edge
 PHASES = 32                     # phases in units of T/32:
@@ -102,7 +109,7 @@ CODE_EDGE = dline.CODE_EDGE     # code sources' edges (10 ps), then 1 kohm into 
 SETTLE = 60e-12                 # the code lines' settle allowance after the sources start
 GAP = 10e-12                    # a planned reference output this long before the next event
 START_EDGE = 4                  # the first reference comes from clk edge 4 or later (from DC)
-MAX_EXTRA_PERIODS = 3           # the plan may add this many periods to the hold's first guess
+MARGIN = 2e-12                  # the plan's allowance on the pilots' line (see the notes)
 REF_TOL_PS = 0.1                # references of one code within a pair agree within this
 END_TAIL = 30e-12               # a deck runs this long past its last window's end
 LO, HI = 0.2, 0.8               # full swing (of vdd) for edges and runts
@@ -155,75 +162,155 @@ def clk_src(j, rising=True):
     return dline.T_REG - T6 / 2 if j == 1 else dline.T_REG + (j - 2) * T6 + T6 / 2
 
 
-def place(evs, hold, t_first_min):
-    """Event times for a deck: the first event at the first time T_REG + m * T6 + its phase at or
-    after t_first_min, each next one `hold` periods plus its phase advance later. Sets t (the
-    code sources' mid-point) and s (their start) of each event; returns s_end, the last window's
-    end (as if one more event followed at ADVANCE), and the deck's stop time."""
-    e0 = evs[0]
+def first_time(e0, t_first_min):
+    """The first time T_REG + m * T6 + e0's phase at or after t_first_min."""
     m = math.ceil((t_first_min - dline.T_REG - e0["phase"]) / T6 - 1e-9)
-    t = dline.T_REG + m * T6 + e0["phase"]
+    return dline.T_REG + m * T6 + e0["phase"]
+
+
+def advance(evs, k):
+    """The phase advance from event k to the next (ADVANCE after the last: the window's end)."""
+    if k + 1 < len(evs):
+        return (evs[k + 1]["phase"] - evs[k]["phase"]) % T6
+    return ADVANCE
+
+
+def place(evs, holds, t_first_min):
+    """Event times for a deck: the first event at first_time(t_first_min), each next one its
+    predecessor's hold (whole periods; holds: one a event, or one number for all) plus its phase
+    advance later. Sets t (the code sources' mid-point), s (their start) and hold of each event;
+    returns s_end, the last window's end (the last hold plus ADVANCE after the last event, as if
+    one more event followed), and the deck's stop time."""
+    if isinstance(holds, int):
+        holds = [holds] * len(evs)
+    if len(holds) != len(evs):
+        raise MeasureError(f"{len(holds)} holds for {len(evs)} events")
+    t = first_time(evs[0], t_first_min)
     for k, e in enumerate(evs):
         if k:
-            t += hold * T6 + (e["phase"] - evs[k - 1]["phase"]) % T6
+            t += holds[k - 1] * T6 + advance(evs, k - 1)
         e["t"] = t
         e["s"] = t - CODE_EDGE / 2
-    s_end = t + hold * T6 + ADVANCE - CODE_EDGE / 2
+        e["hold"] = int(holds[k])
+    s_end = t + holds[-1] * T6 + ADVANCE - CODE_EDGE / 2
     return s_end, s_end + END_TAIL
 
 
-def plan_ok(evs, s_end, pilot, why=None):
-    """Whether every window of a placed deck has, for each kind, a clk edge launched SETTLE or
-    more after the window's start whose output (at the pilot's delay) comes GAP before the
-    window's end (the clk pin's crossing: the source edge plus the pilot's driver delay)."""
+def estimate(pilots, margin=MARGIN):
+    """The plan's delay model from the pilots (a dict code -> pilot_figures' dict, two codes):
+    each kind's delay linear in code between the two, plus margin (s); the driver's delay to the
+    clk pin in each direction as its range over the two pilots (the clk pin's load follows the
+    code a little), the earlier and the later."""
+    if len(pilots) != 2:
+        raise MeasureError(f"the delay estimate needs pilots at two codes, not {len(pilots)}")
+    lo, hi = sorted(pilots)
+    return {"codes": (lo, hi), "margin_s": margin,
+            "delay_s": {n: (pilots[lo]["delay_s"][n], pilots[hi]["delay_s"][n])
+                        for n in KIND_NAMES},
+            "pin_s": {d: tuple(sorted((pilots[lo]["pin_s"][d], pilots[hi]["pin_s"][d])))
+                      for d in ("rise", "fall")}}
+
+
+def delay_at(est, name, code):
+    """The planned delay (s) of kind name at a code: the pilots' line plus the margin. Codes
+    outside the two pilots' fail: the schedule's codes lie between them."""
+    lo, hi = est["codes"]
+    if not lo <= code <= hi:
+        raise MeasureError(f"code {code} outside the pilots' codes {lo}..{hi}")
+    d0, d1 = est["delay_s"][name]
+    return d0 + (d1 - d0) * (code - lo) / (hi - lo) + est["margin_s"]
+
+
+def window_short(e, end, est):
+    """How far (s) the planned clean edges of event e's window miss its end (<= 0: none does),
+    and the kind that misses most. For each kind: the first clk edge of its direction launched
+    SETTLE or more after the window's start (the clk pin's crossing, the source edge plus the
+    driver's delay, at the earlier of its range), its output (the crossing at the later of the
+    driver's range plus the planned delay of the window's longer code) GAP before end."""
+    code = max(e["frm"], e["to"])
+    worst = None
+    for name, _, _, rise in KINDS:
+        d = delay_at(est, name, code)
+        pin_lo, pin_hi = est["pin_s"]["rise" if rise else "fall"]
+        # the first clk edge of this direction at or after the window's start + SETTLE
+        t0 = e["s"] + SETTLE - pin_lo
+        base = clk_src(2, rise)
+        j = max(0, math.ceil((t0 - base) / T6 - 1e-9))
+        short = base + j * T6 + pin_hi + d + GAP - end
+        if worst is None or short > worst[0]:
+            worst = (short, name)
+    return worst
+
+
+def plan_ok(evs, s_end, est, why=None):
+    """Whether every window of a placed deck has, for each kind, a planned clean edge
+    (window_short)."""
     ends = [e["s"] for e in evs[1:]] + [s_end]
     for e, end in zip(evs, ends):
-        for name, _, _, rise in KINDS:
-            d = pilot["delay_s"][name]
-            pin = pilot["pin_s"]["rise" if rise else "fall"]
-            # the first clk edge of this direction at or after the window's start + SETTLE
-            t0 = e["s"] + SETTLE - pin
-            base = clk_src(2, rise)
-            j = max(0, math.ceil((t0 - base) / T6 - 1e-9))
-            c = base + j * T6 + pin
-            if c + d + GAP > end:
-                if why is not None:
-                    why.append(f"{name} at {e['frm']}->{e['to']}: "
-                               f"{(c + d + GAP - end) * 1e12:.1f} ps short")
-                return False
+        short, name = window_short(e, end, est)
+        if short > 0:
+            if why is not None:
+                why.append(f"{name} at {e['frm']}->{e['to']}: {short * 1e12:.1f} ps short")
+            return False
     return True
 
 
-def first_event_min(pilot):
+def first_event_min(est, code):
     """The earliest mid-point of a deck's first event: every kind's output of clk edge
-    START_EDGE (at the pilot's delay) GAP before the code sources start."""
+    START_EDGE (at the planned delay of the deck's first code) GAP before the code sources
+    start."""
     t = 0.0
     for name, _, _, rise in KINDS:
-        c = clk_src(START_EDGE, rise) + pilot["pin_s"]["rise" if rise else "fall"]
-        t = max(t, c + pilot["delay_s"][name])
+        c = clk_src(START_EDGE, rise) + est["pin_s"]["rise" if rise else "fall"][1]
+        t = max(t, c + delay_at(est, name, code))
     return t + GAP + CODE_EDGE / 2
 
 
-def plan(pilot, pairs=PAIRS, decks=DECKS):
-    """The hold (whole periods) and each deck's placed events from the pilot's figures: the
-    smallest hold of at least ceil((largest delay + SETTLE + T/2) / T) periods that plan_ok
-    passes in every deck. Returns (hold, [(events, s_end, tstop), ...])."""
-    dmax = max(pilot["delay_s"].values())
-    n0 = math.ceil((dmax + SETTLE + T6 / 2) / T6 - 1e-9)
+def hold_max(est, code):
+    """Periods that always leave a clean edge at a code: SETTLE, a whole period's wait for the
+    next clk edge, the driver's and the planned delay and GAP."""
+    d = max(delay_at(est, n, code) for n in KIND_NAMES) + max(p[1] for p in est["pin_s"].values())
+    return math.ceil((SETTLE + T6 + d + GAP) / T6 - 1e-9)
+
+
+def deck_holds(evs, est):
+    """The holds of a deck's events, in order: each the fewest whole periods (1 or more) after
+    which, with its phase advance, the event's window has a planned clean edge of every kind
+    (window_short). A window's check reads only its own start and end, so each hold is the
+    fewest for its event whatever the others are. Returns (holds, t_first_min)."""
+    t_min = first_event_min(est, evs[0]["frm"])
+    t = first_time(evs[0], t_min)
+    holds = []
+    for k, e in enumerate(evs):
+        e = dict(e, s=t - CODE_EDGE / 2)
+        adv = advance(evs, k)
+        top = hold_max(est, max(e["frm"], e["to"]))
+        for n in range(1, top + 1):
+            if window_short(e, e["s"] + n * T6 + adv, est)[0] <= 0:
+                break
+        else:
+            raise MeasureError(f"no hold up to {top} periods leaves a clean edge of each kind "
+                               f"after {e['frm']}->{e['to']}")
+        holds.append(n)
+        t += n * T6 + adv
+    return holds, t_min
+
+
+def plan(est, pairs=PAIRS, decks=DECKS):
+    """Each deck's holds and placed events from the delay estimate (estimate()): every event's
+    own fewest hold (deck_holds). Returns [(events, s_end, tstop), ...], one a deck; each event
+    carries its hold."""
     evs = events(pairs)
-    t_min = first_event_min(pilot)
-    why = []
-    for n in range(n0, n0 + MAX_EXTRA_PERIODS + 1):
-        out, ok = [], True
-        for lo, hi in decks:
-            de = deck_events(evs, lo, hi)
-            s_end, tstop = place(de, n, t_min)
-            ok = ok and plan_ok(de, s_end, pilot, why)
-            out.append((de, s_end, tstop))
-        if ok:
-            return n, out
-    raise MeasureError(f"no hold up to {n0 + MAX_EXTRA_PERIODS} periods leaves a clean edge of "
-                       f"each kind before every event ({why[-1]})")
+    out = []
+    for lo, hi in decks:
+        de = deck_events(evs, lo, hi)
+        holds, t_min = deck_holds(de, est)
+        s_end, tstop = place(de, holds, t_min)
+        why = []
+        if not plan_ok(de, s_end, est, why):
+            raise MeasureError(f"the plan leaves a window without a clean edge ({why[-1]})")
+        out.append((de, s_end, tstop))
+    return out
 
 
 # ---------------------------------------------------------------- decks
@@ -452,6 +539,7 @@ def measure(data, evs, s_end, vdd, pilot):
         if not e["measured"]:
             continue
         st = {k: e[k] for k in ("pair", "step", "frm", "to")}
+        st["hold_periods"] = e.get("hold")
         st["code_a"] = min(e["frm"], e["to"])
         st["t_ps"] = e["t"] * 1e12
         st["phase_T"] = e["phase"] / T6
@@ -534,34 +622,50 @@ def _run(d, name, text, reuse, timeout_s):
 
 
 def bench(run_dir, header_path, netlist_path, corner, vdd, reuse=False, progress=None):
-    """The pilot, then the DECKS side by side (two ngspice at most); returns the figures and
-    every step's, also written to run_dir/dline_live.json."""
+    """The two pilots side by side, then the DECKS side by side (two ngspice at most); returns
+    the figures and every step's, also written to run_dir/dline_live.json."""
     t0 = time.time()
     run_dir, header_path, netlist_path = (os.path.abspath(x) for x in
                                           (run_dir, header_path, netlist_path))
     say = progress or (lambda s: None)
-    say("pilot")
-    d = os.path.join(run_dir, "pilot")
-    pil = pilot_figures(read_data(_run(d, "pilot", pilot_deck(header_path, netlist_path), reuse,
-                                       1200)), vdd)
-    hold, decks = plan(pil)
-    say(f"steps: hold {hold} periods, two decks")
+    say("pilots at codes " + " and ".join(str(c) for c in PILOT_CODES))
+
+    def pilot(code):
+        d = os.path.join(run_dir, f"pilot{code}")
+        return pilot_figures(read_data(_run(d, "pilot", pilot_deck(header_path, netlist_path,
+                                                                   code), reuse, 1200)), vdd)
+
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        pils = dict(zip(PILOT_CODES, ex.map(pilot, PILOT_CODES)))
+    pil = pils[PILOT_CODE]
+    est = estimate(pils)
+    decks = plan(est)
+    holds = [e["hold"] for evs, _, _ in decks for e in evs]
+    say(f"steps: holds {min(holds)} to {max(holds)} periods, {len(decks)} decks")
 
     def one(k):
         evs, s_end, tstop = decks[k]
         dd = os.path.join(run_dir, f"live{k}")
         os.makedirs(dd, exist_ok=True)
         with open(os.path.join(dd, "plan.json"), "w") as f:
-            json.dump({"events": evs, "s_end": s_end, "tstop": tstop, "hold": hold}, f, indent=1)
+            json.dump({"events": evs, "s_end": s_end, "tstop": tstop,
+                       "delay_estimate": est}, f, indent=1)
         path = _run(dd, "live", step_deck(evs, tstop, header_path, netlist_path), reuse, 6000)
         return measure(read_data(path), evs, s_end, vdd, pil)
 
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
         res = list(ex.map(one, range(len(decks))))
     out = figures(res)
-    out.update({"corner": corner, "hold_periods": hold,
+    lo = PILOT_CODES[0]
+    out.update({"corner": corner, "hold_periods_min": min(holds),
+                "hold_periods_max": max(holds), "hold_periods_sum": sum(holds),
+                "holds": [[e["hold"] for e in evs] for evs, _, _ in decks],
+                "pilot_codes": list(PILOT_CODES), "margin_ps": est["margin_s"] * 1e12,
                 "pilot_delay_ps": {k: v * 1e12 for k, v in pil["delay_s"].items()},
                 "pilot_pin_ps": {k: v * 1e12 for k, v in pil["pin_s"].items()},
+                "pilot_low_delay_ps": {k: v * 1e12 for k, v in pils[lo]["delay_s"].items()},
+                "pilot_low_pin_ps": {k: v * 1e12 for k, v in pils[lo]["pin_s"].items()},
+                "decks": [list(dk) for dk in DECKS],
                 "sim_ns": [dk[2] * 1e9 for dk in decks],
                 "steps_table": [s for r in res for s in r["steps"]],
                 "refs_ps": [r["refs_ps"] for r in res],
@@ -595,10 +699,13 @@ def main(argv=None):
               "cki_period_max_ps", "ref_spread_max_ps", "move_max_phase_T"):
         print(f"{k} = {r[k]:.4f}")
     for k in ("move_max_from", "move_max_to", "runts", "missing_edges", "extra_edges",
-              "edge_faults", "steps", "hold_periods"):
+              "edge_faults", "steps", "hold_periods_min", "hold_periods_max",
+              "hold_periods_sum"):
         print(f"{k} = {r[k]}")
     for k, v in r["pilot_delay_ps"].items():
         print(f"pilot_{k}_ps = {v:.4f}")
+    for k, v in r["pilot_low_delay_ps"].items():
+        print(f"pilot_low_{k}_ps = {v:.4f}")
     print(f"move_max_at: {r['move_max_from']}->{r['move_max_to']} {r['move_max_kind']} "
           f"{r['move_max_signed_ps']:+.2f} ps, step at phase {r['move_max_phase_T']:.4f} T")
     print(f"wall_s = {r['wall_s']:.1f}")

@@ -17,14 +17,18 @@ STEP = 2.0e-12                                    # delay a code (synthetic)
 PAIRS2 = (10, 20)                                 # a small schedule: one deck of two pairs
 
 
-def pilot_synth():
-    return {"delay_s": {k: BASE[k] + STEP * L.PILOT_CODE for k in BASE}, "pin_s": dict(PIN)}
+def pilot_synth(code=L.PILOT_CODE):
+    return {"delay_s": {k: BASE[k] + STEP * code for k in BASE}, "pin_s": dict(PIN)}
+
+
+def est_synth(margin=L.MARGIN):
+    """The plan's estimate from synthetic pilots at the schedule's lowest and highest codes."""
+    return L.estimate({c: pilot_synth(c) for c in L.PILOT_CODES}, margin)
 
 
 def small_plan(pairs=PAIRS2):
-    hold, decks = L.plan(pilot_synth(), pairs, ((0, len(pairs)),))
-    evs, s_end, tstop = decks[0]
-    return hold, evs, s_end, tstop
+    (evs, s_end, tstop), = L.plan(est_synth(), pairs, ((0, len(pairs)),))
+    return [e["hold"] for e in evs], evs, s_end, tstop
 
 
 def code_at(evs, tt):
@@ -133,21 +137,120 @@ def test_schedule_counts_and_phases():
     assert len({round(e["phase"] / T * 32) % 32 for e in steps}) >= 24
 
 
+def test_estimate_is_the_pilots_line_plus_the_margin():
+    est = est_synth()
+    lo, hi = L.PILOT_CODES
+    for k in L.KIND_NAMES:
+        for code in (lo, 20, 47, hi):
+            assert L.delay_at(est, k, code) == pytest.approx(BASE[k] + STEP * code + L.MARGIN,
+                                                             abs=1e-18)
+    # two pilots 10 ps apart over 10 codes: 1 ps a code, 3 ps of margin
+    p = {c: {"delay_s": {k: d for k in L.KIND_NAMES}, "pin_s": {"rise": r, "fall": 9e-12}}
+         for c, d, r in ((10, 100e-12, 8e-12), (20, 110e-12, 7e-12))}
+    est = L.estimate(p, 3e-12)
+    assert L.delay_at(est, "ckib_fall", 13) == pytest.approx(106e-12, abs=1e-18)
+    assert est["pin_s"] == {"rise": (7e-12, 8e-12), "fall": (9e-12, 9e-12)}  # the driver's range
+    with pytest.raises(L.MeasureError):
+        L.delay_at(est, "cki_rise", 21)
+    with pytest.raises(L.MeasureError):
+        L.estimate({10: p[10]})
+
+
+def flat_est(d_lo, d_hi, codes=(5, 41), margin=0.0):
+    """An estimate with every kind's delay d_lo at codes[0], d_hi at codes[1], 10 ps to the pin."""
+    p = {c: {"delay_s": {k: d for k in L.KIND_NAMES}, "pin_s": {"rise": 10e-12, "fall": 10e-12}}
+         for c, d in zip(codes, (d_lo, d_hi))}
+    return L.estimate(p, margin)
+
+
+def test_a_clean_edge_is_launched_settle_after_at_the_earlier_driver_delay():
+    # the driver's delay ranges over 10..14 ps: a rising clk edge that reaches the pin 2 ps after
+    # the window's start + SETTLE at 14 ps, 2 ps before it at 10 ps, is not taken. The next rising
+    # edge is, a period later, and its outputs come T/2 after the falling edge's, the last ones
+    # with the driver at 14 ps alone
+    d = {k: 200e-12 for k in L.KIND_NAMES}
+    p = {5: {"delay_s": d, "pin_s": {"rise": 10e-12, "fall": 10e-12}},
+         41: {"delay_s": d, "pin_s": {"rise": 14e-12, "fall": 14e-12}}}
+    rng = L.estimate(p, 0.0)
+    one = L.estimate({5: p[41], 41: p[41]}, 0.0)
+    e = {"frm": 10, "to": 11, "s": L.clk_src(2) + 30 * T + 12e-12 - L.SETTLE}
+    end = e["s"] + 4 * T
+    assert L.window_short(e, end, rng)[0] - L.window_short(e, end, one)[0] == \
+        pytest.approx(T / 2, abs=1e-16)
+
+
+def test_plan_known_holds():
+    # one pair 10 <-> 11 at 222 ps (code 11), 10 ps to the pin, no margin. The first event
+    # comes after clk edge 4's outputs (falling: 540 + 2.5 T + 10 + 222 = 1188.7 ps) GAP and
+    # half a code edge before it: at 540 + 4 T = 1206.7 ps (sources from 1201.7). Its clean
+    # edges start 60 ps later: rising clk at the pin 1383.3 ps, out with GAP at 1615.3 ps,
+    # falling 1300.0 -> 1532.0; the window ends 1201.7 + n T + T/8: n = 3 (1722.5 ps). The
+    # other three windows are as long.
+    (evs, _, _), = L.plan(flat_est(220e-12, 222e-12, (10, 11)), (10,), ((0, 1),))
+    assert [e["hold"] for e in evs] == [3, 3, 3, 3]
+    assert evs[0]["t"] == pytest.approx(dline.T_REG + 4 * T, abs=1e-16)
+    # two pairs at 150 ps + 4 ps a code: 5/6 near 172 ps and 40/41 near 312 ps (the jump's window
+    # at code 40); each event its own fewest hold (worked out from explicit clock edges)
+    est = flat_est(170e-12, 314e-12)
+    for margin in (0.0, 5e-12):
+        est["margin_s"] = margin
+        (evs, _, _), = L.plan(est, (5, 40), ((0, 2),))
+        assert [e["hold"] for e in evs] == [3, 2, 3, 3, 3, 3, 4, 4, 3]
+
+
 def test_plan_holds_are_whole_periods_plus_the_advance():
-    hold, evs, s_end, tstop = small_plan()
-    dmax = max(pilot_synth()["delay_s"].values())
-    assert hold >= np.ceil((dmax + L.SETTLE + T / 2) / T)
+    holds, evs, s_end, tstop = small_plan()
     for a, b in zip(evs[:-1], evs[1:]):
         adv = (5 if b["step"] == 0 else 4) * T / 32
-        assert b["t"] - a["t"] == pytest.approx(hold * T + adv, abs=1e-16)
-    assert L.plan_ok(evs, s_end, pilot_synth())
+        assert b["t"] - a["t"] == pytest.approx(a["hold"] * T + adv, abs=1e-16)
+    assert s_end == pytest.approx(evs[-1]["t"] + evs[-1]["hold"] * T + T / 8 - L.CODE_EDGE / 2,
+                                  abs=1e-16)
+    assert L.plan_ok(evs, s_end, est_synth())
     assert tstop == pytest.approx(s_end + L.END_TAIL)
+    # the phases do not follow the holds
+    assert [e["phase"] for e in evs] == [e["phase"] for e in L.events(PAIRS2)]
+
+
+def test_each_hold_is_the_fewest():
+    est = est_synth()
+    holds, evs, s_end, tstop = small_plan()
+    ends = [e["s"] for e in evs[1:]] + [s_end]
+    for e, end in zip(evs, ends):
+        assert L.window_short(e, end, est)[0] <= 0
+        assert L.window_short(e, end - T, est)[0] > 0
+    # the longer code sets a window's hold: the low pair's windows are no longer than the high's
+    (evs, _, _), = L.plan(est, (7, 95), ((0, 2),))
+    assert max(e["hold"] for e in evs[:4]) <= min(e["hold"] for e in evs[5:])
+    assert sum(e["hold"] for e in evs[:4]) < sum(e["hold"] for e in evs[5:])
 
 
 def test_plan_refuses_a_too_short_hold():
     _, evs, s_end, _ = small_plan()
     s_end2, _ = L.place(evs, 1, evs[0]["t"])
-    assert not L.plan_ok(evs, s_end2, pilot_synth())
+    assert not L.plan_ok(evs, s_end2, est_synth())
+
+
+def test_a_too_short_hold_fails_the_reference_check():
+    # one hold a period shorter than the plan's: the window's last edge of some kind before the
+    # next event was launched before the code settled, so the next event has no settled reference
+    est = est_synth()
+    holds, evs, s_end, tstop = small_plan()
+    ends = [e["s"] for e in evs[1:]] + [s_end]
+    # a window whose planned edge of the shorter hold misses by more than GAP and the margin,
+    # so that the line's own edge misses too
+    k = next(k for k, (e, end) in enumerate(zip(evs[:-1], ends))
+             if L.window_short(e, end - T, est)[0] > L.GAP + L.MARGIN + 5e-12)
+    short = list(holds)
+    short[k] -= 1
+    bad = [dict(e) for e in evs]
+    s_end2, tstop2 = L.place(bad, short, L.first_event_min(est, bad[0]["frm"]))
+    assert bad[0]["t"] == evs[0]["t"]
+    data, _, _ = synth(bad, tstop2)
+    with pytest.raises(L.MeasureError, match="not settled|no reference"):
+        L.measure(data, bad, s_end2, VDD, pilot_synth())
+    # the same line with the plan's holds measures
+    data, _, _ = synth(evs, tstop)
+    L.measure(data, evs, s_end, VDD, pilot_synth())
 
 
 def test_deck_split_keeps_no_jump_between_decks():
@@ -161,7 +264,7 @@ def test_deck_split_keeps_no_jump_between_decks():
 # ---- the deck's text
 
 def test_step_deck_text():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     text = L.step_deck(evs, tstop, "/h.spice", "/c.spice")
     assert "tran 1p" in text and " 0 1p" in text and "rusage all" in text
     assert "option noopiter gminsteps=0" in text and "set num_threads=1" in text
@@ -182,7 +285,7 @@ def test_step_deck_text():
 # ---- measurements: moves
 
 def test_clean_steps_move_by_the_code_step():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     data, _, _ = synth(evs, tstop)
     r, f = run_measure(data, evs, s_end)
     assert f["steps"] == 8
@@ -199,7 +302,7 @@ def test_clean_steps_move_by_the_code_step():
 
 
 def test_a_disturbed_edge_gives_its_move_with_its_sign():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     k = 5                                 # pair 20<->21's first step
     data, cr, cf_ = synth(evs, tstop)
     j = in_flight(evs, k, "cki_rise", cr, cf_)
@@ -215,7 +318,7 @@ def test_a_disturbed_edge_gives_its_move_with_its_sign():
 
 @pytest.mark.parametrize("first,second", [(8, -12), (-12, 8), (12, -8), (-8, 12)])
 def test_worst_move_either_order(first, second):
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     _, cr, cf_ = synth(evs, tstop)
     j1 = in_flight(evs, 1, "ckib_fall", cr, cf_)
     j2 = in_flight(evs, 6, "cki_fall", cr, cf_)
@@ -231,7 +334,7 @@ def test_worst_move_either_order(first, second):
 
 
 def test_two_edges_in_one_step_worst_either_way():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     _, cr, cf_ = synth(evs, tstop)
     j1 = in_flight(evs, 2, "cki_rise", cr, cf_, after=0)
     j2 = in_flight(evs, 2, "cki_rise", cr, cf_, after=1)
@@ -245,7 +348,7 @@ def test_two_edges_in_one_step_worst_either_way():
 
 
 def test_rising_and_falling_not_swapped():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     data, _, _ = synth(evs, tstop)
     r, f = run_measure(data, evs, s_end)
     s = r["steps"][0]
@@ -254,7 +357,7 @@ def test_rising_and_falling_not_swapped():
 
 
 def test_a_move_beyond_a_quarter_period_is_paired_to_its_own_clk_edge():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     _, cr, cf_ = synth(evs, tstop)
     j = in_flight(evs, 3, "ckib_rise", cr, cf_)
     data, _, _ = synth(evs, tstop, adjust=lambda n, jj, c, code: 60e-12 if (n, jj) ==
@@ -278,7 +381,7 @@ def low_time(evs, k, cr, cf_, sig="v(cki_0)"):
 
 
 def test_a_runt_counts_one_runt():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     _, cr, cf_ = synth(evs, tstop)
     t0 = low_time(evs, 2, cr, cf_)
     data, _, _ = synth(evs, tstop, runt=("v(cki_0)", t0, 20e-12, 0.6))
@@ -289,7 +392,7 @@ def test_a_runt_counts_one_runt():
 
 
 def test_a_removed_pulse_counts_one_missing_edge_of_each_kind():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     _, cr, cf_ = synth(evs, tstop)
     j = in_flight(evs, 5, "cki_rise", cr, cf_, after=1)
     # cki's pulse of clk edge j: its rising edge and the falling edge half a period later
@@ -303,7 +406,7 @@ def test_a_removed_pulse_counts_one_missing_edge_of_each_kind():
 
 
 def test_a_removed_edge_is_missing_not_a_crash_in_ckib():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     _, cr, cf_ = synth(evs, tstop)
     j = in_flight(evs, 6, "ckib_fall", cr, cf_)
     data, _, _ = synth(evs, tstop, drop={("ckib_fall", j), ("ckib_rise", j)})
@@ -314,7 +417,7 @@ def test_a_removed_edge_is_missing_not_a_crash_in_ckib():
 
 
 def test_an_extra_full_pulse_counts_one_extra_edge_of_each_kind():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     _, cr, cf_ = synth(evs, tstop)
     t0 = low_time(evs, 7, cr, cf_)
     data, _, _ = synth(evs, tstop, add_pulse=("v(cki_0)", t0, 30e-12, 1.0))
@@ -344,7 +447,7 @@ def test_runts_on_known_waveforms():
 # ---- references
 
 def test_a_reference_that_is_not_settled_fails():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     # the edges launched after step 1 (back at the pair's a) 0.3 ps late: the reference before
     # step 2 disagrees with the one before step 0 (both at code a)
     t1, t2 = evs[1]["t"], evs[2]["t"]
@@ -354,7 +457,7 @@ def test_a_reference_that_is_not_settled_fails():
 
 
 def test_a_reference_launched_before_the_code_settled_fails():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     data, _, _ = synth(evs, tstop)
     bad = [dict(e) for e in evs]
     # event 3 read as if its code sources started 100 ps before event 4's: the reference
@@ -366,7 +469,7 @@ def test_a_reference_launched_before_the_code_settled_fails():
 
 
 def test_a_short_start_up_fails():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     data, _, _ = synth(evs, tstop)
     bad = [dict(e) for e in evs]
     bad[0]["s"] = dline.T_REG + 0.2 * T
@@ -416,7 +519,7 @@ def test_missing_or_garbled_data_files_fail(tmp_path):
 
 
 def test_garbled_clock_fails():
-    hold, evs, s_end, tstop = small_plan()
+    holds, evs, s_end, tstop = small_plan()
     data, _, _ = synth(evs, tstop)
     t = data["time"]
     data["v(ck_0)"] = np.where((t > 3e-9) & (t < 3.3e-9), 0.0, data["v(ck_0)"])
@@ -444,9 +547,10 @@ def test_pilot_deck_text():
 
 # ---- one short ngspice run: a one-pair deck at ff (about 6 M device-iterations, 25 to 45 CPU s)
 
-# the ff pilot's delays at code 96 (clk pin to cki / ckib, about 238 ps) and the driver's (9 and
-# 10 ps), a little longer: the plan's hold
-PILOT_FF = {"delay_s": {k: 245e-12 for k in L.KIND_NAMES}, "pin_s": {"rise": 9e-12, "fall": 10e-12}}
+# the ff pilots' delays at codes 7 and 96 (clk pin to cki / ckib, about 170 and 267 ps) and the
+# driver's (8.8 and 9.7 ps), a little longer: the plan's holds
+PILOT_FF = {"delay_s": {k: 270e-12 for k in L.KIND_NAMES}, "pin_s": {"rise": 9e-12, "fall": 10e-12}}
+PILOT_FF_LO = {"delay_s": {k: 175e-12 for k in L.KIND_NAMES}, "pin_s": dict(PILOT_FF["pin_s"])}
 
 
 @pytest.mark.ngspice
@@ -454,8 +558,7 @@ def test_tiny_schedule_runs_in_ngspice(tmp_path):
     spice.limit_jobs(1)
     run_dir, hp, npath, vdd = spice.bench_inputs("ff", str(tmp_path / "ff"), cells=(
         "rx_dline", "rx_dqs_spine", "dqs_dist"))
-    hold, decks = L.plan(PILOT_FF, (95,), ((0, 1),))
-    evs, s_end, tstop = decks[0]
+    (evs, s_end, tstop), = L.plan(L.estimate({7: PILOT_FF_LO, 96: PILOT_FF}), (95,), ((0, 1),))
     dd = os.path.join(run_dir, "live0")
     r = L.measure(L.read_data(L._run(dd, "live", L.step_deck(evs, tstop, hp, npath), False, 300)),
                   evs, s_end, vdd, PILOT_FF)

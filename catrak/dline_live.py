@@ -32,19 +32,22 @@ phases T/32 apart over the strobe's whole period (`phase_T` in dline_live.json: 
 mid-point against the clock source's rising mid-point). The pairs run in two transients side
 by side (DECKS), each from its first code's DC state.
 
-Holds: two pilot decks side by side (the same circuit at a static code, PILOT_CODES: the lowest
-and the highest code of the schedule, clock edges up to PILOT_EDGES, the last two agreeing within
+Holds: two pilot decks side by side (the same circuit at a static code, PILOT_CODES: the lowest and
+the highest code of the schedule, clock edges up to PILOT_EDGES, the last two agreeing within
 REF_TOL_PS) measure the clk-pin to cki and ckib delay of each edge kind and the driver's delay to
 the clk pin. The plan's delay of a code (estimate, delay_at) is the line through the two pilots'
-delays, kind by kind, plus MARGIN (the delay is convex in code, so that straight line lies above
-it between the pilots: notes/dline-live-bench.md has the check). Each event gets its own hold
-(deck_holds): the fewest whole periods for which its window has, for each edge kind, a planned
-clean edge: launched at the clk pin SETTLE (the code lines' settle allowance) or more after the
-event's code sources start to move, its output (at the planned delay of the window's longer code)
-GAP before the next event's sources start. A window's check reads only its own start and end, so
-each hold is the fewest for its event whatever the others are. A deck's first event comes after
-the outputs of clk edge START_EDGE at the planned delay of its first code, GAP before its sources
-start.
+delays, kind by kind, plus MARGIN (the delay is convex in code, so that straight line lies above it
+between the pilots: notes/dline-live-bench.md has the check). Each event gets its own hold
+(deck_holds): the fewest whole periods for which its window has, for each edge kind, a planned clean
+edge: launched at the clk pin the plan's settle allowance or more after the event's code sources
+start to move, its output (at the planned delay of the window's longer code) GAP before the next
+event's sources start. The allowance is SETTLE_PER_DELAY times the low pilot's longest delay (the
+corner's speed; 68, 89 and 123 ps at ff, tt and ss), never less than SETTLE: at ss, references
+launched 61 to 92 ps after a step that switches bit 3, 4 or 6 were up to 0.17 ps off their settled
+delay, and from 101 ps on within 0.02 ps (notes/dline-live-bench.md). A window's check reads only
+its own start and end, so each hold is the fewest for its event whatever the others are. A deck's
+first event comes after the outputs of clk edge START_EDGE at the planned delay of its first code,
+GAP before its sources start.
 
 Measured (measure(), from the data alone): edges at vdd/2 with full-swing arming (dline.edges) at
 the clk pin and at cki and ckib; the four edge kinds KINDS: cki rising and ckib falling (from a
@@ -72,13 +75,13 @@ move_max_signed_ps, move_max_from and move_max_to (its step's codes), move_max_p
 static_step_max_ps (the largest |settled delay after the step less the reference before|, the code
 step itself), runts, missing_edges, extra_edges, edge_faults (their sum), steps (steps measured),
 cki_period_min_ps and cki_period_max_ps (consecutive cki rising edges, the later one in a step's
-window), ref_spread_max_ps, hold_periods_min, hold_periods_max and hold_periods_sum (the holds
-used, whole periods, over both decks), the pilots' delays (pilot_KIND_ps at the highest code,
-pilot_low_KIND_ps at the lowest), and the ngspice cost lines
-(catrak.spice.cost_lines); a line `move_max_at: ...` names the worst step, its kind and phase.
+window), ref_spread_max_ps, plan_settle_ps (the plan's settle allowance), hold_periods_min,
+hold_periods_max and hold_periods_sum (the holds used, whole periods, over both decks), the pilots'
+delays (pilot_KIND_ps at the highest code, pilot_low_KIND_ps at the lowest), and the ngspice cost
+lines (catrak.spice.cost_lines); a line `move_max_at: ...` names the worst step, its kind and phase.
 dline_live.json in the run folder holds every step's figures. Exits 2 when ngspice fails, a vector
-is missing or garbled, a reference is not settled, or nothing is measured; a step that loses or
-adds edges still gives its figures.
+is missing or garbled, a reference is not settled, or nothing is measured; a step that loses or adds
+edges still gives its figures.
 """
 import argparse
 import bisect
@@ -100,13 +103,15 @@ DECKS = ((0, 5), (5, 9))        # pair index ranges, one transient each (run sid
 PILOT_CODES = (min(PAIRS), max(PAIRS) + 1)   # pilots at the schedule's lowest and highest code
 PILOT_CODE = PILOT_CODES[1]     # the highest: the longest delays (a jump's slope in measure())
 PILOT_EDGES = 4                 # the pilot measures clock edges up to this one ...
-PILOT_TAIL = 0.85e-9            # ... and runs this long past its falling source edge
+PILOT_TAIL = 0.85e-9            # ... and runs this long past its falling source edge,
+PILOT_TAIL_LOW = 0.5e-9         # at the lowest code this long (its delays: 0.17 to 0.31 ns)
 PHASES = 32                     # phases in units of T/32:
 ADVANCE_U = 4                   # each event's phase against the clock, T/8 after the one before,
 PAIR_OFFSET_U = 1               # a pair's first step T/32 more
 ADVANCE = ADVANCE_U * T6 / PHASES
 CODE_EDGE = dline.CODE_EDGE     # code sources' edges (10 ps), then 1 kohm into the pins
-SETTLE = 60e-12                 # the code lines' settle allowance after the sources start
+SETTLE = 60e-12                 # every reference launched this long after the sources start
+SETTLE_PER_DELAY = 0.4          # the plan's settle allowance: this times the lowest code's delay
 GAP = 10e-12                    # a planned reference output this long before the next event
 START_EDGE = 4                  # the first reference comes from clk edge 4 or later (from DC)
 MARGIN = 2e-12                  # the plan's allowance on the pilots' line (see the notes)
@@ -196,15 +201,18 @@ def place(evs, holds, t_first_min):
     return s_end, s_end + END_TAIL
 
 
-def estimate(pilots, margin=MARGIN):
+def estimate(pilots, margin=MARGIN, settle=None):
     """The plan's delay model from the pilots (a dict code -> pilot_figures' dict, two codes):
     each kind's delay linear in code between the two, plus margin (s); the driver's delay to the
     clk pin in each direction as its range over the two pilots (the clk pin's load follows the
-    code a little), the earlier and the later."""
+    code a little), the earlier and the later; and the plan's settle allowance (s): settle, or
+    SETTLE_PER_DELAY times the lower code's longest delay (the corner's speed), SETTLE or more."""
     if len(pilots) != 2:
         raise MeasureError(f"the delay estimate needs pilots at two codes, not {len(pilots)}")
     lo, hi = sorted(pilots)
-    return {"codes": (lo, hi), "margin_s": margin,
+    if settle is None:
+        settle = max(SETTLE, SETTLE_PER_DELAY * max(pilots[lo]["delay_s"].values()))
+    return {"codes": (lo, hi), "margin_s": margin, "settle_s": settle,
             "delay_s": {n: (pilots[lo]["delay_s"][n], pilots[hi]["delay_s"][n])
                         for n in KIND_NAMES},
             "pin_s": {d: tuple(sorted((pilots[lo]["pin_s"][d], pilots[hi]["pin_s"][d])))
@@ -222,18 +230,19 @@ def delay_at(est, name, code):
 
 
 def window_short(e, end, est):
-    """How far (s) the planned clean edges of event e's window miss its end (<= 0: none does),
-    and the kind that misses most. For each kind: the first clk edge of its direction launched
-    SETTLE or more after the window's start (the clk pin's crossing, the source edge plus the
-    driver's delay, at the earlier of its range), its output (the crossing at the later of the
-    driver's range plus the planned delay of the window's longer code) GAP before end."""
+    """How far (s) the planned clean edges of event e's window miss its end (<= 0: none does), and
+    the kind that misses most. For each kind: the first clk edge of its direction launched the
+    plan's settle allowance (est["settle_s"]) or more after the window's start (the clk pin's
+    crossing, the source edge plus the driver's delay, at the earlier of its range), its output (the
+    crossing at the later of the driver's range plus the planned delay of the window's longer code)
+    GAP before end."""
     code = max(e["frm"], e["to"])
     worst = None
     for name, _, _, rise in KINDS:
         d = delay_at(est, name, code)
         pin_lo, pin_hi = est["pin_s"]["rise" if rise else "fall"]
-        # the first clk edge of this direction at or after the window's start + SETTLE
-        t0 = e["s"] + SETTLE - pin_lo
+        # the first clk edge of this direction at or after the window's start + the allowance
+        t0 = e["s"] + est["settle_s"] - pin_lo
         base = clk_src(2, rise)
         j = max(0, math.ceil((t0 - base) / T6 - 1e-9))
         short = base + j * T6 + pin_hi + d + GAP - end
@@ -267,10 +276,10 @@ def first_event_min(est, code):
 
 
 def hold_max(est, code):
-    """Periods that always leave a clean edge at a code: SETTLE, a whole period's wait for the
-    next clk edge, the driver's and the planned delay and GAP."""
+    """Periods that always leave a clean edge at a code: the settle allowance, a whole period's
+    wait for the next clk edge, the driver's and the planned delay and GAP."""
     d = max(delay_at(est, n, code) for n in KIND_NAMES) + max(p[1] for p in est["pin_s"].values())
-    return math.ceil((SETTLE + T6 + d + GAP) / T6 - 1e-9)
+    return math.ceil((est["settle_s"] + T6 + d + GAP) / T6 - 1e-9)
 
 
 def deck_holds(evs, est):
@@ -338,14 +347,15 @@ def live_block(tag, code_nodes):
     return s
 
 
-def pilot_tstop():
-    return clk_src(PILOT_EDGES, False) + PILOT_TAIL
+def pilot_tstop(code=PILOT_CODE):
+    tail = PILOT_TAIL_LOW if code == PILOT_CODES[0] else PILOT_TAIL
+    return clk_src(PILOT_EDGES, False) + tail
 
 
 def pilot_deck(header_path, netlist_path, code=PILOT_CODE):
     """The pilot: the circuit at a static code, clock edges up to PILOT_EDGES and their outputs."""
     nodes = ["hi" if (code >> b) & 1 else "0" for b in range(7)]
-    tstop = pilot_tstop()
+    tstop = pilot_tstop(code)
     body = ("Vcode hi 0 {vdd}\n" + dline.clock_pwl("Vclk", "ck_src", tstop, None) +
             live_block("0", nodes))
     return dline.deck_text(f"catrak.dline_live pilot: rx_dline at code {code}", header_path,
@@ -661,6 +671,7 @@ def bench(run_dir, header_path, netlist_path, corner, vdd, reuse=False, progress
                 "hold_periods_max": max(holds), "hold_periods_sum": sum(holds),
                 "holds": [[e["hold"] for e in evs] for evs, _, _ in decks],
                 "pilot_codes": list(PILOT_CODES), "margin_ps": est["margin_s"] * 1e12,
+                "plan_settle_ps": est["settle_s"] * 1e12,
                 "pilot_delay_ps": {k: v * 1e12 for k, v in pil["delay_s"].items()},
                 "pilot_pin_ps": {k: v * 1e12 for k, v in pil["pin_s"].items()},
                 "pilot_low_delay_ps": {k: v * 1e12 for k, v in pils[lo]["delay_s"].items()},
@@ -696,7 +707,7 @@ def main(argv=None):
     r = bench(run_dir, header_path, netlist_path, args.corner, vdd, args.reanalyse,
               progress=spice.Progress(run_dir, "dline_live", args.corner))
     for k in ("move_max_ps", "move_max_signed_ps", "static_step_max_ps", "cki_period_min_ps",
-              "cki_period_max_ps", "ref_spread_max_ps", "move_max_phase_T"):
+              "cki_period_max_ps", "ref_spread_max_ps", "move_max_phase_T", "plan_settle_ps"):
         print(f"{k} = {r[k]:.4f}")
     for k in ("move_max_from", "move_max_to", "runts", "missing_edges", "extra_edges",
               "edge_faults", "steps", "hold_periods_min", "hold_periods_max",

@@ -156,23 +156,34 @@ def test_estimate_is_the_pilots_line_plus_the_margin():
         L.estimate({10: p[10]})
 
 
-def flat_est(d_lo, d_hi, codes=(5, 41), margin=0.0):
+def flat_est(d_lo, d_hi, codes=(5, 41), margin=0.0, settle=L.SETTLE):
     """An estimate with every kind's delay d_lo at codes[0], d_hi at codes[1], 10 ps to the pin."""
     p = {c: {"delay_s": {k: d for k in L.KIND_NAMES}, "pin_s": {"rise": 10e-12, "fall": 10e-12}}
          for c, d in zip(codes, (d_lo, d_hi))}
-    return L.estimate(p, margin)
+    return L.estimate(p, margin, settle)
+
+
+def test_the_plans_settle_allowance_follows_the_low_pilot():
+    p = {c: {"delay_s": {"cki_rise": d, "cki_fall": d + 4e-12, "ckib_rise": d, "ckib_fall": d},
+             "pin_s": {"rise": 10e-12, "fall": 10e-12}} for c, d in ((7, 296e-12), (96, 500e-12))}
+    # SETTLE_PER_DELAY times the low pilot's longest delay (300 ps)
+    assert L.estimate(p)["settle_s"] == pytest.approx(L.SETTLE_PER_DELAY * 300e-12, abs=1e-18)
+    # never less than SETTLE
+    p[7]["delay_s"] = {k: 100e-12 for k in L.KIND_NAMES}
+    assert L.estimate(p)["settle_s"] == L.SETTLE
+    assert L.estimate(p, settle=90e-12)["settle_s"] == 90e-12
 
 
 def test_a_clean_edge_is_launched_settle_after_at_the_earlier_driver_delay():
     # the driver's delay ranges over 10..14 ps: a rising clk edge that reaches the pin 2 ps after
-    # the window's start + SETTLE at 14 ps, 2 ps before it at 10 ps, is not taken. The next rising
+    # the window's start + the allowance (SETTLE) at 14 ps, 2 ps before it at 10 ps, is not taken. The next rising
     # edge is, a period later, and its outputs come T/2 after the falling edge's, the last ones
     # with the driver at 14 ps alone
     d = {k: 200e-12 for k in L.KIND_NAMES}
     p = {5: {"delay_s": d, "pin_s": {"rise": 10e-12, "fall": 10e-12}},
          41: {"delay_s": d, "pin_s": {"rise": 14e-12, "fall": 14e-12}}}
-    rng = L.estimate(p, 0.0)
-    one = L.estimate({5: p[41], 41: p[41]}, 0.0)
+    rng = L.estimate(p, 0.0, L.SETTLE)
+    one = L.estimate({5: p[41], 41: p[41]}, 0.0, L.SETTLE)
     e = {"frm": 10, "to": 11, "s": L.clk_src(2) + 30 * T + 12e-12 - L.SETTLE}
     end = e["s"] + 4 * T
     assert L.window_short(e, end, rng)[0] - L.window_short(e, end, one)[0] == \
@@ -180,7 +191,7 @@ def test_a_clean_edge_is_launched_settle_after_at_the_earlier_driver_delay():
 
 
 def test_plan_known_holds():
-    # one pair 10 <-> 11 at 222 ps (code 11), 10 ps to the pin, no margin. The first event
+    # one pair 10 <-> 11 at 222 ps (code 11), 10 ps to the pin, no margin, SETTLE. The first event
     # comes after clk edge 4's outputs (falling: 540 + 2.5 T + 10 + 222 = 1188.7 ps) GAP and
     # half a code edge before it: at 540 + 4 T = 1206.7 ps (sources from 1201.7). Its clean
     # edges start 60 ps later: rising clk at the pin 1383.3 ps, out with GAP at 1615.3 ps,
@@ -196,6 +207,12 @@ def test_plan_known_holds():
         est["margin_s"] = margin
         (evs, _, _), = L.plan(est, (5, 40), ((0, 2),))
         assert [e["hold"] for e in evs] == [3, 2, 3, 3, 3, 3, 4, 4, 3]
+    # the same with the allowance derived from the low pilot (0.4 x 170 ps = 68 ps), and with
+    # 120 ps
+    (evs, _, _), = L.plan(flat_est(170e-12, 314e-12, settle=None), (5, 40), ((0, 2),))
+    assert [e["hold"] for e in evs] == [3, 2, 3, 3, 3, 3, 4, 4, 3]
+    (evs, _, _), = L.plan(flat_est(170e-12, 314e-12, settle=120e-12), (5, 40), ((0, 2),))
+    assert [e["hold"] for e in evs] == [3, 3, 3, 3, 4, 4, 4, 4, 4]
 
 
 def test_plan_holds_are_whole_periods_plus_the_advance():
@@ -236,10 +253,11 @@ def test_a_too_short_hold_fails_the_reference_check():
     est = est_synth()
     holds, evs, s_end, tstop = small_plan()
     ends = [e["s"] for e in evs[1:]] + [s_end]
-    # a window whose planned edge of the shorter hold misses by more than GAP and the margin,
-    # so that the line's own edge misses too
+    # a window whose edge launched SETTLE after its start (the check's) misses the shorter
+    # hold's end by more than GAP and the margin, so that the line's own edge misses too
+    at_check = dict(est, settle_s=L.SETTLE)
     k = next(k for k, (e, end) in enumerate(zip(evs[:-1], ends))
-             if L.window_short(e, end - T, est)[0] > L.GAP + L.MARGIN + 5e-12)
+             if L.window_short(e, end - T, at_check)[0] > L.GAP + L.MARGIN + 5e-12)
     short = list(holds)
     short[k] -= 1
     bad = [dict(e) for e in evs]
@@ -543,6 +561,10 @@ def test_pilot_deck_text():
         assert f"Rc{b}_0 c{b}_0 {'hi' if (code >> b) & 1 else '0'} 1k" in text
     assert f"tran 1p {L.pilot_tstop() * 1e12:.1f}p 0 1p" in text
     assert "wrdata pilot.txt v(ck_0) v(cki_0) v(ckib_0)" in text
+    low = L.PILOT_CODES[0]
+    text = L.pilot_deck("/h.spice", "/c.spice", low)
+    assert f"tran 1p {L.pilot_tstop(low) * 1e12:.1f}p 0 1p" in text
+    assert L.pilot_tstop(low) == pytest.approx(L.pilot_tstop() - L.PILOT_TAIL + L.PILOT_TAIL_LOW)
 
 
 # ---- one short ngspice run: a one-pair deck at ff (about 6 M device-iterations, 25 to 45 CPU s)

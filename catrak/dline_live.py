@@ -182,10 +182,10 @@ def advance(evs, k):
 
 def place(evs, holds, t_first_min):
     """Event times for a deck: the first event at first_time(t_first_min), each next one its
-    predecessor's hold (whole periods; holds: one a event, or one number for all) plus its phase
-    advance later. Sets t (the code sources' mid-point), s (their start) and hold of each event;
-    returns s_end, the last window's end (the last hold plus ADVANCE after the last event, as if
-    one more event followed), and the deck's stop time."""
+    predecessor's hold (whole periods; holds: one for each event, or one number for all) plus its
+    phase advance later. Sets t (the code sources' mid-point), s (their start) and hold of each
+    event; returns s_end, the last window's end (the last hold plus ADVANCE after the last event,
+    as if one more event followed), and the deck's stop time."""
     if isinstance(holds, int):
         holds = [holds] * len(evs)
     if len(holds) != len(evs):
@@ -204,8 +204,8 @@ def place(evs, holds, t_first_min):
 def estimate(pilots, margin=MARGIN, settle=None):
     """The plan's delay model from the pilots (a dict code -> pilot_figures' dict, two codes):
     each kind's delay linear in code between the two, plus margin (s); the driver's delay to the
-    clk pin in each direction as its range over the two pilots (the clk pin's load follows the
-    code a little), the earlier and the later; and the plan's settle allowance (s): settle, or
+    clk pin in each direction as its range over the two pilots, the earlier and the later; and
+    the plan's settle allowance (s): settle, or
     SETTLE_PER_DELAY times the lower code's longest delay (the corner's speed), SETTLE or more."""
     if len(pilots) != 2:
         raise MeasureError(f"the delay estimate needs pilots at two codes, not {len(pilots)}")
@@ -307,8 +307,8 @@ def deck_holds(evs, est):
 
 def plan(est, pairs=PAIRS, decks=DECKS):
     """Each deck's holds and placed events from the delay estimate (estimate()): every event's
-    own fewest hold (deck_holds). Returns [(events, s_end, tstop), ...], one a deck; each event
-    carries its hold."""
+    own fewest hold (deck_holds). Returns [(events, s_end, tstop), ...], one for each deck; each
+    event carries its hold."""
     evs = events(pairs)
     out = []
     for lo, hi in decks:

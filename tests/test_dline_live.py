@@ -1,7 +1,8 @@
-"""Tests of the dline_live bench (catrak/dline_live.py): the schedule, the deck's text, and the
-measurements on synthetic waveforms with known answers (moves, references, runts, missing and
-extra edges, the edge kinds), missing or garbled inputs; one short ngspice run of a tiny
-schedule at ff."""
+"""Tests of the dline_live bench (catrak/dline_live.py): the schedule, the delay estimate and each
+event's hold (known answers for synthetic pilots, a hold a period short failing the reference
+check), the deck's text, and the measurements on synthetic waveforms with known answers (moves,
+references, runts, missing and extra edges, the edge kinds), missing or garbled inputs; one short
+ngspice run of a tiny schedule at ff."""
 import os
 
 import numpy as np

@@ -11,7 +11,10 @@ Ramp run: the plant is a model.slice.Slice (or any object with phase_ps(bit, cod
 pd_p_plus(bit, code, cal, t_us), supply(t_us), set_ramp(...), n_bits and ui). Each cycle every
 detector makes 8 decisions; each qualifies with PRBS7's transition density 64/127 and votes +1
 with pd_p_plus at the code the delay line holds then. A new code reaches the delay line
-`latency` cycles after the cycle whose votes made it. The error of a bit is
+`latency` cycles after the cycle whose votes made it, and from that cycle on the plant takes that
+code's settled delay: the transistor delay line moves the strobe edges that are in it at a
+one-code step by at most that step plus 0.7 ps, at any phase of the strobe (the dline_live
+bench; cells/rx_dline.sp), which the model leaves out. The error of a bit is
 |phase_ps(bit, code on the line, t)| (its sampling point minus its own eye centre); the run's
 figure is its largest value over the ramp and the settling time after it, over the bits.
 """

@@ -42,7 +42,9 @@ change a decision.
    drive (12 of 194). clock_load_cell fails where a device left out touches an interior node.
 2. The strobe receiver in those decks (a copy of bench/rx_dqs_path.sp the runner writes): its delay
    line at the deck's code with the unit loads of the bits that are off tied to VSS, which their
-   reset devices hold them at (dline_code_cell: 58 reset devices fewer at code 69); its two dummy
+   reset devices held them at on the cell of that time (dline_code_cell: 58 reset devices fewer at
+   code 69; on today's cell it merges each node's enabled units and its disabled ones instead:
+   notes/rx_dline-interleaved-table.md); its two dummy
    samplers stay whole. (A first version also stood behavioural sources of their static levels in
    for the dummies' trim inverters, 20 devices each, 40 of a deck; they are not kept, since no
    ideal source stands in for part of a block: that table's strobe figures below are of that

@@ -1,5 +1,7 @@
 # rx_dline: the characterisation's delay table from 16 codes
 
+*This note is of the cell before notes/rx_dline-live-step.md, whose bits 0..4 sat on stretches of the chain. On today's cell (bits 0..4 interleaved) the table needs 32 codes: notes/rx_dline-interleaved-table.md.*
+
 The characterisation's dline part (catrak.characterise -> catrak.dline.table) needs the whole
 128-code table: the training's eye scan walks the codes through it, the lane reads it, and the
 bathtub reads its largest step. Before this change it was the dline bench's sweep of every code

@@ -1,5 +1,7 @@
 # rx_dline: sweeping all 128 codes in one transient
 
+*This note is of the cell before notes/rx_dline-live-step.md (cb<b> lines from 1n/1p inverters, bit 0 on d31). The sweep on today's cell, its lines and its settle estimate: notes/rx_dline-interleaved-table.md.*
+
 What failed (the first version of the dline bench, catrak/dline.py, tt, by hand):
 
 1. The run stopped with "dqs_i: delay jumps by 46.0 ps at edge 82: an edge was lost or added".

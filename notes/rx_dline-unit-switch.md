@@ -1,5 +1,7 @@
 # rx_dline: the unit load's switch (NMOS-only pass switch, floating capacitors)
 
+*Today's unit (notes/rx_dline-live-step.md) keeps this note's transmission gate; its second NMOS no longer resets a disabled capacitor to VSS but holds it at its node's shadow.*
+
 What failed (pre-layout, schematic, scratch benches, 16-node chain drafts at 6 GHz):
 
 1. Operating point. The first draft switched each unit capacitor onto the chain node with one NMOS

@@ -14,7 +14,12 @@ DQ_SKEW_MAX_PS = 1.5
 ASSUMED = {
     "skew_sigma_ps": (2.0, "ps", "DQ-to-DQS skew between the sixteen bits (one sigma): interposer "
                       "routes matched to about 0.3 mm at 6.6 ps/mm, plus driver and receiver "
-                      "placement; not simulated (one bit is transistors)"),
+                      "placement; not simulated (one bit is transistors); used only for a fit "
+                      "without the per-bit section (the Slice's drawn skew), while the design "
+                      "allocates +-1.5 ps (DQ_SKEW_PS) and the read deskew's step takes up a spread "
+                      "of about 11.7 / 16.9 / 8.9 ps earliest to latest at tt / ss / ff "
+                      "(rtl/train_seq.sv, DESKEW): this sigma's 3 sigma either way (12 ps) is not "
+                      "taken up at ff"),
     "sampler_noise_mv": (1.0, "mV rms", "StrongARM input-referred noise: ngspice's devices are "
                          "silent in transient, so no run measures it"),
     "sampler_offset_sigma_mv": (10.4, "mV", "raw sampler offset sigma estimated in rx_sa's header "

@@ -23,7 +23,12 @@
 //             |     passing code cL (the same; 6 to 18 trials in all); then every code =
 //             |     (cR + cL) / 2 rounded down (one bit a cycle, sixteen cycles).  Fail: a bit
 //             |     whose search hit the end of its side (cR = 63 or cL = 1: 30 codes either way
-//             |     from 32 are in range; every bit's code written still).
+//             |     from 32 are in range; every bit's code written still).  So the step takes up a
+//             |     spread of the sixteen bits' arrivals, earliest to latest, of about 11.7 / 16.9 /
+//             |     8.9 ps at tt / ss / ff: 30 codes of rx_dskw from 32, the shorter side (the dskw
+//             |     bench's tables, code 32 to 62: 11.88 / 17.17 / 8.94 ps, code 2 to 32: 11.72 /
+//             |     16.89 / 8.86 ps); a wider spread fails it (DSKW_FAIL).  The design allocates
+//             |     the bits' DQ skew within +-1.5 ps (model/assumed.py).
 //             |     Pass: the scan again from code 0 (its own TO_SCAN count; STATUS's scan field
 //             |     back to 0 while it runs, then its result), the sixteen eyes now on one another.
 //             +-> CAL: with the delay line at the centre, each bit's cal code by a binary search

@@ -227,7 +227,11 @@ sign-off run:
   last, each bit's code is searched upward (steps of 4 codes, then two binary trials) for the
   largest that still passes, at the first downward for the smallest; the bit's code is their mean,
   then the scan again and the delay line to the new common eye's centre. A bit whose search
-  reaches 63 or 1 is out of range and fails the step (DSKW_FAIL). Registers DSKW[i] (0x50 + i),
+  reaches 63 or 1 is out of range and fails the step (DSKW_FAIL): the step takes up a spread of the
+  sixteen bits' arrivals, earliest to latest, of about 11.7 / 16.9 / 8.9 ps at tt / ss / ff (30
+  codes of rx_dskw from code 32, the shorter side, from the dskw bench's tables by hand), and the
+  design allocates the bits' DQ skew within +-1.5 ps; the model budget's skew_3sigma_ps (3 sigma of
+  an assumed 2 ps, 6 ps either way) is more than the step takes up at ff. Registers DSKW[i] (0x50 + i),
   TO_DSKW (0x45), DSKW_FAIL (0x46), STATUS [19:18]. Training now takes about 11.8 us (the logic on
   the model).
 - **The sixteen-bit bench** (`python3 -m catrak.strobe16 --corner C`: the distribution, sixteen

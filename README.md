@@ -300,6 +300,28 @@ brings outweigh the crosstalk the shields take out (signoff/pending wl2_timing_m
 strobe_path_duty); the root inverter's fix tried for it and why it was not kept: section "Sixteen
 bits on one strobe" and notes/strobe-path-duty.md.
 
+### The delay line stepped while the strobe runs
+
+The tracking loop steps rx_dline's code by one while data flows, at any phase of the strobe, while
+the line holds one to three strobe edges. Two benches hold that now: `dline_live` (the line, the
+strobe's distribution and one dqs_dist; nine code pairs, each stepped a -> a+1 -> a -> a+1 -> a
+at phases spread over the strobe's period; every cki and ckib edge from a step to the next against
+the settled edges of its kind: rows dline_live_move, at most the specification's 4 ps step,
+dline_live_edges, no runt, missing or extra edge, dline_live_steps) and the lane, whose delay-line
+code now dithers between the trained code and the next one step a logic cycle plus an eighth of a
+strobe period apart, 18 steps in a lane's two runs (row lane_dither; the lane's locked rows then
+judge a dithering lane). On the cell of 99c7829 a step moved single edges by up to 44.3 / 55.9 /
+36.9 ps at tt / ss / ff and lost a pulse at ss (dline_live by hand), and the ss lane with its code
+dithering between 47 and 48 had 1 error in 256 bits and no lock point (by hand). The causes and the
+cell's fix (its units interleaved along the line, each disabled unit's capacitor held at its node's
+shadow, the code lines sized and skewed to switch together): notes/rx_dline-live-step.md and the
+cell's header. On the mended cell, by hand: dline_live's largest move 2.22 / 3.25 / 1.79 ps against
+a settled step of 1.95 / 2.90 / 1.33 ps at tt / ss / ff, no edge fault; the ss lane dithering
+between 40 and 41, 0 errors in 256 bits, lock error 0.45 ps, eye 201.9 mV / 0.7188 UI; with
+doubled wires (code 30 and 31) 0 errors in 128 bits. Its cost: 78 devices more in the line (485),
+every code's delay 17 ps longer at ss (the shadows' gates), and the delay line's benches about
+twice the simulation (each code must wait for the line to empty before its switch).
+
 ### Every wire load doubled
 
 ASAP7 draws no analog layout, so every estimated wire load doubled (wirescale = 2) stands in for

@@ -85,7 +85,7 @@ strobe between grounded shields"). The project's rows in that run:
 | row (the project's) | limit | tt | ss | ff | ss, doubled wires | source | status |
 |---|---|---|---|---|---|---|---|
 | dskw_residual: worst bit's sampling instant against its own eye centre less the lane bit's (ps) | <= 3 (<= 5 with doubled wires, stretch) | 1.708 | 1.500 | 1.844 | 1.474 | strobe16, transistors, the logic's codes | met |
-| dskw_step_tt / _ss / _ff / _wl2: largest deskew step (ps) | <= 0.63 / 0.95 / 0.45 / 0.95 | 0.458 | 0.676 | 0.361 | 0.909 | dskw, transistors | met |
+| dskw_step_tt / _ss / _ff / _wl2: largest deskew step (ps) | <= 0.63 / 0.95 / 0.44 / 0.95 (0.45 at ff in that run) | 0.458 | 0.676 | 0.361 | 0.909 | dskw, transistors | met |
 | dskw_range_tt (ps) | >= 20 at tt | 24.8 | | | | dskw, transistors | met |
 | dskw_monotonic / dskw_iq_skew | 0 / <= 0.3 ps | 0 / 0.0008 | 0 / 0.0052 | 0 / 0.0005 | 0 / 0.0272 | dskw, transistors | met |
 | crossing_clk_skew: the largest demux clock skew between two of the sixteen bits that any deskew codes could give (ps) | <= 100 | 25.2 | 36.3 | 19.0 | | model (arrival spread plus the deskew's range; at the trained codes 3.0 / 3.7 / 3.2 ps) | met |
@@ -215,7 +215,7 @@ sign-off run:
   to the strobe's path, 0.048 ps/mV at tt, and 98 fJ a strobe cycle (a sixteenth of it counts in
   the lane's energy). The latest taps are bits 3, 4, 11 and 12; the lane's bit hangs on tap 3.
 - **rx_dskw** (the deskew bench, `signoff sim signoff/catrak.toml dskw --corner C`): largest step
-  0.458 / 0.676 / 0.361 ps (limits a third of rx_dline's largest step: 0.63 / 0.95 / 0.45 ps),
+  0.458 / 0.676 / 0.361 ps (limits at most a third of rx_dline's largest step: 0.63 / 0.95 / 0.44 ps),
   0.909 ps at ss with doubled wires (0.95), range 24.8 / 35.7 / 18.7 / 48.5 ps, no reversal over
   the 64 codes at any corner, oq - oi within 0.03 ps of dqs_q - dqs_i.
 - **The per-bit step of the training** (rtl/dskw_search.sv, DESKEW between the scan and the

@@ -65,8 +65,8 @@ Decks (bench/char_*.sp, one ngspice each, at most `jobs` at a time, one run fold
   within 1 mV). The strobe deck always starts that way (the delay line's operating point does not
   converge directly), and so does the tx deck (tx_job).
   The delay line's table (catrak.dline.table: the codes of dline.structure_codes swept, 32 on
-  today's cell, the other codes' delays as sums of their stage delays; every code swept where
-  the line settles slowly, ss with doubled wires),
+  today's cell, the other codes' delays as sums of their stage delays; where the line settles
+  slowly, ss with doubled wires, each swept code held two periods longer before its measured edge),
   the sampler's trip table and the detector's figures come from
   catrak.dline.table, catrak.sampler_mc.trip_table and catrak.pcpd.characterise; they run beside
   the decks, and catrak.spice.run holds the whole process to catrak.spice.jobs() ngspice at once.

@@ -59,12 +59,12 @@ other code's delays as sums of the measured codes' stage delays (stage_sum: a st
 follows the enabled fins on its node and the CONTEXT nodes before it). structure_codes() reads
 the placement: for each setting of the bits whose units sit on every node (5 and 6) the settings
 of the other bits that show every stage window each setting of its own bits (32 codes with
-CONTEXT = 2 on this cell). Its steps change several units at once, so its measured edges are
+CONTEXT = 3 on this cell). Its steps change several units at once, so its measured edges are
 paired by their expected delays (pair_expected). Where the fixed-code runs settle only after clk
-edge STRUCTURE_SETTLED (ss with doubled wires) the large steps' disturbance stays in the measured
-edges, and the table is this bench's sweep of every code (notes/dline-table-from-16-codes.md;
-its accuracy on this cell: notes/rx_dline-interleaved-table.md). The dline bench itself measures
-every code.
+edge STRUCTURE_SETTLED (ss with doubled wires) a switch's disturbance lasts longer, and each code
+of that sweep is held SLOW_EXTRA periods more before its measured edge (held_longer; there this
+bench's own one-code steps leave up to 1.15 ps in its figures against fixed-code runs, the table
+0.050 ps: notes/rx_dline-interleaved-table.md). The dline bench itself measures every code.
 
 Prints `name = number` lines: step_max_ps, step_min_ps, range_ps, reversals, q_minus_i_ps and
 more; writes dline.json (the delay table and the figures) in the run folder. Exits non-zero when a
@@ -135,8 +135,14 @@ CODE_LINES = ("eb", "en")   # a bit's lines inside the cell: eb<b> (code<b> inve
 # would also cost more: each range simulates its own settling edges (about 8 % of a 64-code
 # range).
 SWEEP_RANGES = 2
-STRUCTURE_SETTLED = 4       # table() sweeps structure_codes() where first_edge_from() is at most
-                            # this (and every code elsewhere)
+STRUCTURE_SETTLED = 4       # table()'s sweep measures each code at its planned edge where
+                            # first_edge_from() is at most this ...
+SLOW_EXTRA = 2              # ... and this many periods later elsewhere (structure_extra): at ss
+                            # with doubled wires (the fixed-code runs settled from edge 5) the
+                            # measured codes with 0 / 1 / 2 more periods came within 1.53 / 0.11 /
+                            # 0.023 ps of fixed-code runs at the same codes, and the table within
+                            # 1.53 / 0.14 / 0.050 ps of them at every code; the sweep of every code
+                            # (one-code steps) was 1.15 ps off (notes/rx_dline-interleaved-table.md)
 
 
 class MeasureError(spice.SpiceError):
@@ -369,10 +375,13 @@ def unit_map(netlist_path):
 # e1 -> dqs_i, e1 -> dqs_q); its delay follows the enabled unit fins on its own node and on the
 # CONTEXT nodes before it (the input edge's slope), and stage_sum() takes each stage of a code
 # from the measured code that has the same enabled fins over the widest stretch of the line
-# around that stage. CONTEXT = 2 (32 codes on the cell with interleaved units): the table within
-# 0.085 / 0.101 / 0.068 ps of the 128-code sweep at tt / ss / ff; CONTEXT = 1 (16 codes) left
-# 0.177 / 0.196 / 0.140 ps (notes/rx_dline-interleaved-table.md).
-CONTEXT = 2
+# around that stage. CONTEXT = 3 on the cell with interleaved units: 32 codes, the same as
+# CONTEXT = 2's (no window of four nodes holds more than three of bits 0..4), and from the same
+# sweeps the table within 0.070 / 0.092 / 0.063 ps of the 128-code sweep at tt / ss / ff where
+# CONTEXT = 2 left 0.085 / 0.101 / 0.068 and CONTEXT = 1 (16 codes) 0.177 / 0.196 / 0.140; at ss
+# with doubled wires within 0.050 ps of fixed-code runs at every code (CONTEXT = 2: 0.128)
+# (notes/rx_dline-interleaved-table.md).
+CONTEXT = 3
 STAGES = len(NODES) + 2     # c0 .. e1, then dqs_i and dqs_q (both from e1)
 
 
@@ -815,6 +824,22 @@ def clear_of_clk_edge(t):
     return t
 
 
+def held_longer(js, ts, tstop, extra):
+    """plan()'s (js, ts, tstop) with every code measured `extra` periods after the edge planned
+    for it: code n still switches as long after code n-1's measured edge as planned (so its
+    switch keeps its margin after that edge and before its own first edge), and its measured edge
+    is js[n] + n * extra; the run ends (len(js) - 1) * extra periods later. extra = 0 gives the
+    plan back."""
+    extra = int(extra)
+    if extra < 0 or len(js) != len(ts) or not js:
+        raise MeasureError("held_longer: a plan of equal js and ts and extra >= 0 wanted")
+    if extra == 0:
+        return list(js), list(ts), tstop
+    js2 = [int(j) + n * extra for n, j in enumerate(js)]
+    ts2 = [ts[0]] + [t + (n - 1) * extra * T6 for n, t in enumerate(ts) if n > 0]
+    return js2, ts2, tstop + (len(js) - 1) * extra * T6
+
+
 def code_sources(codes, ts):
     s = ""
     for b in range(7):
@@ -836,10 +861,12 @@ def sweep_nodes(codes, first):
 
 
 def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, first_edge,
-               cautious=False, all_nodes=False):
+               cautious=False, all_nodes=False, extra=0):
     """The sweep's deck; all_nodes (table()'s sweep): every node of NODES saved (for stage_sum),
-    else sweep_nodes."""
-    js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, first_edge, cautious)
+    else sweep_nodes; extra: each code measured that many periods after its planned edge
+    (held_longer)."""
+    js, ts, tstop = held_longer(*plan(codes, arrival, tq_hi, first, settle, first_edge, cautious),
+                                extra)
     body = (clock_pwl("Vclk", "ck_src", tstop, None) + code_sources(codes, ts) +
             line_block("0", [f"cs{b}" for b in range(7)]))
     line = range(len(NODES)) if all_nodes else sweep_nodes(codes, first)
@@ -1074,20 +1101,21 @@ def run_fixed(run_dir, header_path, netlist_path, vdd, code, reuse=False):
 
 
 def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, reuse=False,
-              cautious=False, all_nodes=False, expect=None):
+              cautious=False, all_nodes=False, expect=None, extra=0):
     """One sweep transient: (table, worst margins, tstop, failed, arrivals) with per_code's
     table, margins and failed codes; arrivals: code -> STAGES arrival times (s) of the codes kept
     (all_nodes only, else empty). With expect (a callable: code -> expected_delays), the measured
-    edges are paired by their expected delays (pair_expected) instead of by their order."""
+    edges are paired by their expected delays (pair_expected) instead of by their order. extra:
+    each code held that many periods more before its measured edge (held_longer)."""
     d = os.path.join(run_dir, f"sweep_{tag}")
     os.makedirs(d, exist_ok=True)
     arrival, tq_hi, first, settle, first_edge = plan_args
     text, saves, js, ts, tstop = sweep_deck(codes, header_path, netlist_path, arrival, tq_hi,
-                                            first, settle, first_edge, cautious, all_nodes)
+                                            first, settle, first_edge, cautious, all_nodes, extra)
     with open(os.path.join(d, "sweep.cir"), "w") as f:
         f.write(text)
     with open(os.path.join(d, "plan.json"), "w") as f:
-        json.dump({"codes": codes, "edges": js, "switch_s": ts}, f)
+        json.dump({"codes": codes, "edges": js, "switch_s": ts, "extra_periods": extra}, f)
     if not (reuse and os.path.isfile(os.path.join(d, "sweep.txt"))):
         # a guard against a hung run only (CPU seconds, catrak.spice.run): with the whole sign-off
         # on 8 cores its ff sweep has taken over 1500 s of wall time
@@ -1118,12 +1146,14 @@ def settled_edge(delay_ps):
     return j
 
 
-def from_fewer_codes(first_edge):
-    """Whether table() takes its table from the sweep of structure_codes(): where the fixed-code
-    runs settled by clk edge STRUCTURE_SETTLED (first_edge_from). A line that settles more slowly
-    (ss with doubled wires: from edge 5) still carries a disturbance of the sweep's large steps
-    in its measured edges, and its table is measured at every code."""
-    return int(first_edge) <= STRUCTURE_SETTLED
+def structure_extra(first_edge):
+    """The periods table()'s sweep holds each code beyond its planned edge (held_longer): none
+    where the fixed-code runs settled by clk edge STRUCTURE_SETTLED (first_edge_from), else
+    SLOW_EXTRA. A line that settles more slowly (ss with doubled wires: from edge 5) still
+    carries a switch's disturbance in the edge planned after it: there the sweep's measured codes
+    came within 1.53 ps of fixed-code runs at that edge, within 0.11 ps one period later and
+    within 0.023 ps two periods later (notes/rx_dline-interleaved-table.md)."""
+    return 0 if int(first_edge) <= STRUCTURE_SETTLED else SLOW_EXTRA
 
 
 def first_edge_from(ends):
@@ -1210,8 +1240,8 @@ def table(run_dir, header_path, netlist_path, corner, jobs=2, vdd=None, reuse=Fa
     (delay_ps and q_minus_i_by_code_ps for all 128 codes, the figures over them) with
     table_from, measured_codes and, by code, the number of measured codes its stages came from.
     Its accuracy against the 128-code sweep: notes/rx_dline-interleaved-table.md. Where the
-    fixed-code runs settle only after clk edge STRUCTURE_SETTLED (from_fewer_codes), sweep()'s
-    table of every code (notes/dline-table-from-16-codes.md)."""
+    fixed-code runs settle only after clk edge STRUCTURE_SETTLED, each code of the sweep is held
+    SLOW_EXTRA periods longer before its measured edge (structure_extra)."""
     if vdd is None:
         vdd = float(spice.corner(corner)["vdd"])
     return _sweep(run_dir, header_path, netlist_path, corner, list(range(N_CODES)), jobs, vdd,
@@ -1241,13 +1271,10 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
         plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes), ends[1]["q"], first, settle,
                      first_edge_from(ends))
         expect = None
-        asked = structure
         # a line that settles slowly from a disturbance (the fixed-code runs settled only from
-        # edge STRUCTURE_SETTLED + 1 on: ss with doubled wires, edge 5) keeps the moved edges of
-        # the structure sweep's large steps in its next delays (code 127 0.43 ps, then 0.14 ps
-        # late one period later, on the cell with its units on stretches): its table is
-        # measured at every code
-        structure = structure and from_fewer_codes(plan_args[4])
+        # edge STRUCTURE_SETTLED + 1 on: ss with doubled wires, edge 5) keeps a switch's
+        # disturbance in the edge planned after it: each code is held SLOW_EXTRA periods more
+        extra = structure_extra(plan_args[4]) if structure else 0
         if structure:
             parts = [structure_codes(nodes, context)]
             # its steps change several bits at once: an edge inside the line may move by more
@@ -1258,7 +1285,8 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
             parts = split(codes, min(jobs, SWEEP_RANGES), plan_args)
         res = list(ex.map(lambda a: run_sweep(run_dir, header_path, netlist_path, vdd, a[1],
                                               plan_args, str(a[0]), reuse,
-                                              all_nodes=structure or all_nodes, expect=expect),
+                                              all_nodes=structure or all_nodes, expect=expect,
+                                              extra=extra),
                           enumerate(parts)))
         # codes whose window failed its check: once more, each held longer (cautious plan)
         redo = sorted(c for r in res for c, _ in r[3])
@@ -1267,7 +1295,7 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
             rparts = [redo[i::jobs] for i in range(jobs) if redo[i::jobs]]
             rres = list(ex.map(lambda a: run_sweep(run_dir, header_path, netlist_path, vdd, a[1],
                                                    plan_args, f"repair{a[0]}", reuse, True,
-                                                   structure or all_nodes, expect),
+                                                   structure or all_nodes, expect, extra),
                                enumerate(rparts)))
             still = [why for r in rres for _, why in r[3]]
             if still:
@@ -1321,9 +1349,11 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
            "source": f"transistors: catrak.dline, corner {corner}"}
     out["table_from"] = (f"{len(measured)} codes (context {context})" if structure else
                          "every code")
-    if asked and not structure:
-        out["table_from"] = (f"every code (the fixed-code runs settled from clk edge "
-                             f"{plan_args[4]} on, after edge {STRUCTURE_SETTLED})")
+    if structure and extra:
+        out["table_from"] += (f", each measured {extra} periods after its planned edge (the "
+                              f"fixed-code runs settled from clk edge {plan_args[4]} on, after "
+                              f"edge {STRUCTURE_SETTLED})")
+    out["extra_periods"] = extra
     if structure:
         out["measured"] = ("as sweep()'s, at the measured codes; every other code's delay a sum "
                            "of their stage delays (catrak.dline.stage_sum)")

@@ -498,7 +498,7 @@ def uncovered(codes, nodes, context):
     return miss
 
 
-@pytest.mark.parametrize("context, count", [(1, 16), (2, 32)])
+@pytest.mark.parametrize("context, count", [(1, 16), (2, 32), (3, 32)])
 def test_structure_codes_cover_every_window_of_the_cell(context, count):
     nodes, _ = dline.unit_map(CELL)
     codes = dline.structure_codes(nodes, context)
@@ -515,16 +515,17 @@ def test_structure_codes_cover_every_window_of_the_cell(context, count):
         if (a ^ b) & 0b1100000:
             assert bin(a ^ b).count("1") == 1
     assert sum(bin(a ^ b).count("1") for a, b in zip(codes, codes[1:])) <= 2 * len(codes)
-    # one window of three nodes less: half the codes
-    assert len(dline.covering_patterns(nodes, 1)) == 4 and len(dline.covering_patterns(nodes)) \
-        == (8 if dline.CONTEXT == 2 else 4)
+    # one window of three nodes less: half the codes; one node more: the same codes
+    assert len(dline.covering_patterns(nodes, 1)) == 4
+    assert len(dline.covering_patterns(nodes, 2)) == len(dline.covering_patterns(nodes, 3)) == 8
+    assert dline.structure_codes(nodes) == dline.structure_codes(nodes, 2)
 
 
 def test_structure_codes_of_a_stretch_placement():
     # bits 4..0 on stretches along the line (d1..d16, d17..d24, d25..d28, d29..d30, d31): every
     # pair of neighbouring stretches in each of its four states at each uniform setting
     nodes = placement()
-    codes = dline.structure_codes(nodes)
+    codes = dline.structure_codes(nodes, 2)
     assert sorted(codes) == sorted([0, 10, 21, 31, 63, 53, 42, 32, 64, 74, 85, 95, 127, 117,
                                     106, 96])
     assert codes[:8] == [0, 10, 31, 21, 53, 63, 42, 32] and codes[8] == 96
@@ -578,8 +579,8 @@ def synthetic_arrivals(code, nodes, far=0.0, two=0.02, i_prev=0.1):
 
 def test_stage_sum_known_answer_from_the_structure_codes():
     nodes = placement()
-    meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes)}
-    pred, used = dline.stage_sum(meas, nodes)
+    meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes, 2)}
+    pred, used = dline.stage_sum(meas, nodes, context=2)
     assert sorted(pred) == list(range(128))
     for c in range(128):
         want = synthetic_arrivals(c, nodes)
@@ -588,15 +589,15 @@ def test_stage_sum_known_answer_from_the_structure_codes():
     assert used[21] == 1 and used[5] >= 2
     # a dependence beyond the window is not in the sums: the table moves
     far = {c: synthetic_arrivals(c, nodes, far=0.5) for c in meas}
-    pf, _ = dline.stage_sum(far, nodes)
+    pf, _ = dline.stage_sum(far, nodes, context=2)
     assert max(abs(pf[c][0] - synthetic_arrivals(c, nodes, far=0.5)[-2])
                for c in range(128)) > 0.2e-12
 
 
-@pytest.mark.parametrize("context", [1, 2])
+@pytest.mark.parametrize("context", [1, 2, 3])
 def test_stage_sum_known_answer_on_the_cell_placement(context):
     nodes, _ = dline.unit_map(CELL)
-    kw = {} if context == 2 else {"two": 0.0, "i_prev": 0.0}    # within the window
+    kw = {1: {"two": 0.0, "i_prev": 0.0}, 2: {}, 3: {"far": 0.1}}[context]   # within the window
     meas = {c: synthetic_arrivals(c, nodes, **kw) for c in dline.structure_codes(nodes, context)}
     pred, _ = dline.stage_sum(meas, nodes, context=context)
     for c in range(128):
@@ -611,6 +612,24 @@ def test_stage_sum_known_answer_on_the_cell_placement(context):
                    for c in range(128)) > 0.2e-12
 
 
+def test_stage_sum_of_the_cell_fails_where_a_window_is_not_measured():
+    # the default context on the cell: each of the 32 codes is the only one with its setting of
+    # some four-node window, so without it that window is not determined
+    nodes, _ = dline.unit_map(CELL)
+    codes = dline.structure_codes(nodes)
+    meas = {c: synthetic_arrivals(c, nodes, far=0.1) for c in codes}
+    for drop in (codes[1], codes[17], codes[-1]):
+        with pytest.raises(dline.MeasureError, match="no measured code"):
+            dline.stage_sum({c: a for c, a in meas.items() if c != drop}, nodes)
+    garbled = dict(meas)
+    garbled[codes[3]] = meas[codes[3]][:20]
+    with pytest.raises(dline.MeasureError, match="finite arrivals"):
+        dline.stage_sum(garbled, nodes)
+    garbled[codes[3]] = meas[codes[3]][:-1] + [float("inf")]
+    with pytest.raises(dline.MeasureError, match="finite arrivals"):
+        dline.stage_sum(garbled, nodes)
+
+
 def test_stage_sum_measured_codes_keep_their_own():
     nodes = placement()
     meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes)}
@@ -622,10 +641,10 @@ def test_stage_sum_measured_codes_keep_their_own():
 
 def test_stage_sum_fails_without_a_matching_code_or_on_bad_input():
     nodes = placement()
-    meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes)}
+    meas = {c: synthetic_arrivals(c, nodes) for c in dline.structure_codes(nodes, 2)}
     short = {c: a for c, a in meas.items() if c != 21}   # no code with bit 4 set and bit 3 clear
     with pytest.raises(dline.MeasureError):
-        dline.stage_sum(short, nodes)
+        dline.stage_sum(short, nodes, context=2)
     bad = dict(meas)
     bad[10] = meas[10][:-1]
     with pytest.raises(dline.MeasureError):
@@ -728,6 +747,75 @@ def test_pair_expected_survives_a_merged_pulse_and_catches_a_lost_edge():
         dline.pair_expected({"ck": ck, "out": {"i": np.array([])}}, [2], [3], expect)
 
 
-def test_table_from_fewer_codes_only_where_the_line_settles_by_edge_4():
-    assert [dline.from_fewer_codes(j) for j in (2, 3, 4, 5, 6)] == [True, True, True, False,
-                                                                     False]
+def test_structure_sweep_held_longer_only_where_the_line_settles_after_edge_4():
+    assert [dline.structure_extra(j) for j in (2, 3, 4, 5, 6)] == [0, 0, 0, dline.SLOW_EXTRA,
+                                                                    dline.SLOW_EXTRA]
+
+
+def test_held_longer_keeps_each_switch_after_the_previous_measured_edge():
+    codes = [0, 1, 3, 2, 6]
+    tau_lo = np.arange(34) * 4e-12 + 4e-12
+    arr = dline.Arrival(tau_lo, tau_lo + np.arange(34) * 6e-12, placement())
+    settle = {b: 10e-12 * (b + 1) for b in range(7)}
+    js, ts, stop = dline.plan(codes, arr, 560e-12, FIRST, settle, first_edge=4)
+    assert dline.held_longer(js, ts, stop, 0) == (js, ts, stop)
+    js2, ts2, stop2 = dline.held_longer(js, ts, stop, 2)
+    assert js2[0] == js[0] == 4 and ts2[0] == ts[0]
+    assert (np.diff(js2) == np.diff(js) + 2).all()                  # two periods more a code
+    for n in range(1, len(codes)):
+        # the switch as far after the previous measured edge as planned ...
+        assert ts2[n] - dline.clk_edge_time(js2[n - 1]) == pytest.approx(
+            ts[n] - dline.clk_edge_time(js[n - 1]), abs=1e-18)
+        # ... and two periods further from its own measured edge
+        assert dline.clk_edge_time(js2[n]) - ts2[n] == pytest.approx(
+            dline.clk_edge_time(js[n]) - ts[n] + 2 * T, abs=1e-18)
+    assert stop2 == pytest.approx(stop + 4 * 2 * T, abs=1e-18)
+    assert dline.clear_of_clk_edge(stop2) == stop2
+    deck, _, js3, ts3, stop3 = dline.sweep_deck(codes, "h.spice", "n.sp", arr, 560e-12, FIRST,
+                                                settle, 4, extra=2)
+    assert js3 == js2 and ts3 == pytest.approx(ts2, abs=1e-18) and stop3 == stop2
+    assert f"tran 1p {stop2 * 1e12:.1f}p" in deck
+    for bad in ((js, ts, stop, -1), (js, ts[:-1], stop, 1), ([], [], stop, 1)):
+        with pytest.raises(dline.MeasureError):
+            dline.held_longer(*bad)
+
+
+def fake_runs(monkeypatch, settled):
+    """table()'s runs replaced: fixed-code runs settled from clk edge `settled`, and a sweep that
+    records its codes and extra periods and gives synthetic_arrivals on the cell's placement."""
+    nodes, _ = dline.unit_map(CELL)
+    seen = []
+
+    def run_fixed(run_dir, header_path, netlist_path, vdd, code, reuse=False):
+        a = synthetic_arrivals(code, nodes)
+        return {"code": code, "delay_ps": a[-2] * 1e12, "edges_ps": [a[-2] * 1e12] * 3,
+                "settled_edge": settled, "line_bounce": {"v(xdl_0.eb0)": 0.03},
+                "q_minus_i_ps": (a[-1] - a[-2]) * 1e12, "tau": a[:34], "q": a[-1]}
+
+    def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, reuse=False,
+                  cautious=False, all_nodes=False, expect=None, extra=0):
+        seen.append({"codes": list(codes), "extra": extra, "all_nodes": all_nodes})
+        arr = {c: synthetic_arrivals(c, nodes) for c in codes}
+        tab = {c: (a[-2] * 1e12, (a[-1] - a[-2]) * 1e12) for c, a in arr.items()}
+        return tab, {"after_e1": 10e-12, "before_edge": 40e-12}, 1e-9, [], arr
+    monkeypatch.setattr(dline, "run_fixed", run_fixed)
+    monkeypatch.setattr(dline, "run_sweep", run_sweep)
+    return nodes, seen
+
+
+@pytest.mark.parametrize("settled, extra", [(3, 0), (4, 0), (5, dline.SLOW_EXTRA)])
+def test_table_sweeps_the_structure_codes_held_longer_where_the_line_settles_late(
+        tmp_path, monkeypatch, settled, extra):
+    nodes, seen = fake_runs(monkeypatch, settled)
+    r = dline.table(str(tmp_path), str(tmp_path / "h.spice"), CELL, "tt", jobs=2, vdd=VDD)
+    assert seen == [{"codes": dline.structure_codes(nodes), "extra": extra, "all_nodes": True}]
+    assert r["extra_periods"] == extra and r["measured_codes"] == sorted(seen[0]["codes"])
+    assert ("periods after its planned edge" in r["table_from"]) == bool(extra)
+    for c in (0, 21, 100, 127):
+        assert r["delay_ps"][c] == pytest.approx(synthetic_arrivals(c, nodes)[-2] * 1e12,
+                                                 abs=1e-6)
+    # the bench's own sweep of every code is never held longer
+    seen.clear()
+    dline.sweep(str(tmp_path / "b"), str(tmp_path / "h.spice"), CELL, "tt", jobs=2, vdd=VDD)
+    assert [x["extra"] for x in seen] == [0, 0]
+    assert sorted(c for x in seen for c in x["codes"]) == list(range(128))

@@ -120,13 +120,111 @@ CONTEXT = 1; each code from the other 127 (CONTEXT = 2) 0.052 / 0.083 / 0.080 ps
 sweeps' own scatter from code to code. Every table is monotonic (0 reversals).
 `python3 -m catrak.characterise --corner tt --parts dline` gave that tt table to the last digit
 (33.39 M, 136 CPU s, 125 s wall). At ss with doubled wires the fixed-code runs settle from clk
-edge 5 (code 127: 676.59, 676.62, 676.63 ps at edges 4 to 6), so table() sweeps every code there
-(STRUCTURE_SETTLED, as before); that table was not run.
+edge 5 (code 127: 676.59, 676.62, 676.63 ps at edges 4 to 6), so table() swept every code there
+(STRUCTURE_SETTLED, as before); what it does now, and CONTEXT = 3: the section "Fewer codes,
+CONTEXT = 3 and ss with doubled wires" below.
 
 Over a whole run (estimated from these runs, not a whole run): the dline bench +38 to +53 M a
 corner at tt, ss and ff and in its fault's rerun at tt, and the characterisation's dline part +17
-to +20 M in each characterisation at tt, ss and ff; the one at ss with doubled wires sweeps every
-code, about as much as the dline bench there (not run).
+to +20 M in each characterisation at tt, ss and ff; the one at ss with doubled wires swept every
+code, as much as the dline bench there (120.74 M; now 61.26 M: below).
+
+## Fewer codes, CONTEXT = 3 and ss with doubled wires
+
+### A fitted table from 16 or 20 codes: not taken
+
+The data: the dline bench's 128-code sweeps with every node saved (the bench's table above, same
+figures), table()'s own 32- and 16-code sweeps of the table above (their data files read again),
+and new sweeps run the way table() runs its sweep (the same plan, every node saved) of two other
+code sets. Every figure is the largest |table - the bench's 128-code sweep| over the codes at
+tt / ss / ff.
+
+- Each stage's delay fitted by least squares as a polynomial in the enabled fins on its window's
+  nodes (its node and the two before), fitted on all 128 codes of the bench's sweep and compared
+  on those same codes: linear 6.28 / 11.18 / 3.39 ps; with the squares and the products
+  1.51 / 3.04 / 0.73; with the cubes as well 0.53 / 1.01 / 0.26; every product up to degree 4
+  0.105 / 0.157 / 0.076. A stage's own residual is small (every product up to degree 3: 0.003 to
+  0.013 ps rms a stage at tt, 0.27 ps in the sums), but for a code it has the same sign along the
+  line and 36 stages add it up. The delay grows faster than linearly with the load on every node
+  (codes 0, 32, 64, 96 at tt: 148.6, 193.1, 244.6, 298.7 ps), and each unit's effect changes with
+  the load of bits 5 and 6: written in the window's bits, it needs a separate value at each of the
+  four settings of bits 5 and 6 (0.12 / 0.15 / 0.067 ps with every such term, fitted on all 128).
+- From CONTEXT = 1's 16 codes no fit of a three-bit window is determined: its settings of bits
+  0..4 (0, 15, 16, 31) lie in one plane (15 + 16 = 31) in every such window.
+- Nearest: each stage's delay as an offset for its stage and setting of bits 5 and 6 plus a table
+  shared by every stage of the same edge direction, indexed by the setting of bits 5 and 6 and the
+  enabled fins of bits 0..4 on the stage's node and the three before it (d16, which has no unit of
+  bits 0..4, read as a node whose unit is off). Fitted on all 128 codes: 0.062 / 0.071 / 0.070 ps.
+  Sets of four settings of bits 0..4 at each setting of bits 5 and 6 (16 codes): of the 4,495
+  sets that hold 0, 30 determine every code's stages; the best on the bench's own arrivals was
+  0, 11, 17, 26 (0.093 / 0.093 / 0.072 ps). Five settings (20 codes; the 1,820 sets of 0 and
+  four of 7, 8, 9, 11, 13, 15, 16, 17, 19, 21, 23, 24, 26, 28, 30, 31): best 0, 11, 17, 26, 31
+  (0.083 / 0.093 / 0.063 ps).
+- table()'s sweep of those codes:
+
+| codes | table | largest (code) tt | ss | ff | rms tt / ss / ff | device-iterations tt / ss / ff |
+|---|---|---|---|---|---|---|
+| 16 (0, 11, 17, 26) | the fit | 0.102 (95) | 0.096 (105) | 0.103 (125) | 0.029 / 0.036 / 0.028 | 21.14 / 23.08 / 20.41 M |
+| 20 (0, 11, 17, 26, 31) | the fit | 0.085 (106) | 0.097 (105) | 0.074 (125) | 0.025 / 0.038 / 0.023 | 24.20 / 26.73 / 23.35 M |
+| 20 (0, 11, 17, 26, 31) | each stage from the best-matching measured code, plus the fit's difference | 0.069 (106) | 0.126 (104) | 0.066 (7) | 0.023 / 0.037 / 0.024 | the same |
+| 32 (CONTEXT = 2, before) | stage_sum | 0.085 (4) | 0.101 (126) | 0.068 (35) | 0.026 / 0.027 / 0.023 | 33.39 / 37.87 / 32.28 M |
+
+  The measured codes of the 16-code sweep came within 0.046 / 0.085 / 0.034 ps of the bench's
+  figures. None of the fitted tables is within the 32-code table's figures at every corner, so
+  table() keeps its 32 codes and stage_sum.
+
+### CONTEXT = 3
+
+structure_codes() gives the same 32 codes with CONTEXT = 3 (no window of four nodes holds more
+than three of bits 0..4), and stage_sum's stages then match over the node and the three before it.
+table() as now (`dline.table` at each corner, two ngspice, a run of its own each):
+
+| corner | largest difference | rms | measured codes' largest | step_max_ps (sweep) | q_minus_i_ps (sweep) | device-iterations | CPU s |
+|---|---|---:|---:|---|---|---:|---:|
+| tt | 0.070 ps (code 106) | 0.022 | 0.051 | 1.9241 (1.9441) | 42.1003 (42.1024) | 33.39 M | 178 |
+| ss | 0.092 ps (code 126) | 0.025 | 0.073 | 2.9194 (2.9740) | 56.8901 (56.8885) | 37.87 M | 186 |
+| ff | 0.063 ps (code 125) | 0.020 | 0.030 | 1.3127 (1.3198) | 33.8090 (33.8038) | 32.28 M | 165 |
+
+(CONTEXT = 2 from the same sweeps: 0.085 / 0.101 / 0.068 ps.) Against the eight fixed-code runs at
+ss above: -0.019 .. +0.039 ps (CONTEXT = 2: -0.027 .. +0.041). The cost is unchanged.
+
+### ss with doubled wires
+
+The dline bench by hand (`python3 -m catrak.dline --corner ss --wirescale 2 --all-nodes`):
+step_max_ps 4.7319 (code 124), step_min_ps 2.4480, range_ps 437.2792, 0 reversals, q_minus_i_ps
+69.5836, codes 0 / 127 239.42 / 676.70 ps, fixed - sweep at 0 / 127 -0.0006 / -0.0727 ps, line
+bounce 2.17 %, margins 10.5 ps after e1 and 42.9 ps before the boundary node, no repair; 120.74 M
+device-iterations, 591 CPU s. Fixed-code runs (static code, edge 6) at every other code as well
+(126 runs, 467.2 M): settled from edge 3 at 110 codes, from edge 4 at 110..125, from edge 5 at 126
+and 127; edge 6 within 0.017 ps of edge 5 everywhere; their table has step_max_ps 3.9934 (code 87),
+range 437.2071 ps, 0 reversals.
+
+Against those fixed-code runs the bench's sweep is off by up to -1.148 ps (code 124; 120 -1.036,
+126 -0.849, 122 -0.663, 118 -0.513, 96 +0.485), rms 0.190, 16 codes beyond 0.1 ps; its check at
+codes 0 and 127 passed. Each of its codes is measured at the first edge after its switch, and on
+this line a switch's disturbance lasts longer than that. Until this change table() swept every
+code there with the bench's decks, so the characterisation's table had these errors.
+
+table() with the structure codes forced there, each code measured 0, 1 or 2 periods after its
+planned edge (code n still switches as long after code n-1's measured edge as planned):
+
+| periods more | CONTEXT | vs fixed-code runs: largest (code) | rms | codes beyond 0.1 ps | measured codes' largest | code 127 | vs the bench's sweep | step_max_ps | device-iterations |
+|---:|---:|---|---:|---:|---:|---:|---|---:|---:|
+| 0 | 2 | -1.532 (127) | 0.327 | 41 | 1.532 | -1.532 | 1.605 | 4.3024 | 42.99 M |
+| 0 | 3 | -1.532 (127) | 0.313 | 38 | | | | | |
+| 1 | 2 | -0.208 (125) | 0.038 | 4 | 0.115 | -0.115 | 1.044 | 4.0055 | 52.12 M |
+| 1 | 3 | -0.143 (126) | 0.028 | 4 | | | | | |
+| 2 | 2 | -0.128 (125) | 0.029 | 1 | 0.023 | -0.016 | 1.060 | 3.9952 | 61.26 M |
+| 2 | 3 | -0.050 (126) | 0.017 | 0 | | | 1.106 (124) | 3.9952 | 61.26 M |
+
+(code 0 +0.0006 ps in every row.) So table() now sweeps the structure codes there too, each held
+two periods more before its measured edge (STRUCTURE_SETTLED, SLOW_EXTRA, held_longer), with
+CONTEXT = 3: within 0.050 ps of the fixed-code runs at every code, at 61.26 M device-iterations
+(308 CPU s, 295 s wall) instead of the 120.74 M of the sweep of every code. A run of table() as it
+is now gave that last row to the last digit. Over a whole run that is 59.5 M less in the
+doubled-wire lane's characterisation (estimated from these runs); nothing else changes. Not run:
+a whole characterisation or a sign-off run with it, the training on the new table at ss with
+doubled wires, a line that settles from edge 6.
 
 ## The strobe deck's delay line (dline_code_cell)
 

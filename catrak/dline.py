@@ -23,35 +23,39 @@ codes; its spread is printed too).
 How (fast): two steps, each on at most `jobs` ngspice at a time.
  1. Fixed-code runs at codes 0 and 127 (one line each, static codes, clock edges 4 to 6, edge 6
     is the figure; edge 5 must agree within SETTLE_TOL_PS): the delays and each edge's arrival
-    at every node of the line (c0, d1..d32, e1) at the two ends of the range. Each ends after its
-    own last arrival (FIXED_TAIL at code 127, FIXED_TAIL_0 at code 0, both sized for ss with
-    doubled wires), and each gives the first clk edge from which its delays are settled within
-    FIRST_TOL_PS (settled_edge).
+    at every node of the line (c0, d1..d32, e1) and of its output paths (OUT_PATHS) at the two
+    ends of the range. Each ends after its own last arrival (FIXED_TAIL at code 127,
+    FIXED_TAIL_0 at code 0, both sized for ss with doubled wires), and each gives the first clk
+    edge from which its delays are settled within FIRST_TOL_PS (settled_edge).
  2. The sweep: the codes split into min(jobs, SWEEP_RANGES) contiguous ranges, one transient each.
     A range's first code is held from the DC state and measured at the later of the two fixed
     runs' settled edges (first_edge_from: edge 2 at tt, 3 ss, 2 ff, 5 ss with doubled wires,
     at most FIRST_EDGE).
     In a transient the code steps up by one at a time; each code is held a whole number of clock
     periods. One rising edge a code is measured. Its code switches after the previous code's
-    measured edge has passed e1 (the node after the last chain node), and the switched bits' lines
-    (code pin, eb<b> and en<b>) settle within SET_TOL of their rails before the new edge reaches
-    the node before the first chain node whose units the switch changes (read from the netlist by
-    unit_map: bits 0..4 interleaved, one unit on each node but d16, so every bit but bit 0 (on
-    d17 only) has units within d1..d8, and most codes are held two periods at tt). The switch
-    times are planned from step 1's arrivals (class Arrival) and the lines' settle estimates
-    (settle_estimates, from each line's load and driver in the netlist), and checked after the run
-    on the simulated waveforms; a code whose window fails the check is measured again in a repair
-    sweep with longer holds, and the run fails if that fails too. Edges that are inside the line
-    while the code switches are moved by the switch; they are counted, never measured. The lines
-    bounce at a static code (the edges passing the units couple into them): the fixed-code runs
-    measure it (line_bounce_pct), and the run fails where it reaches BOUNCE_SHARE of SET_TOL.
+    measured edge has passed the node SWITCH_MARGIN (5) nodes after the last chain node whose
+    units the switch changes (reach(); beyond e1 the nodes of both output paths, up to dqs_i and
+    the Q path's q4), and the switched bits' lines (code pin, eb<b> and en<b>) settle within
+    SET_TOL of their rails before the new edge reaches the node before the first chain node whose
+    units the switch changes (both read from the netlist by unit_map: bits 0..4 interleaved, one
+    unit on each node but d16, bit 0 on d17 only, bit 1 on d8 and d25, bit 2 last on d29, so a
+    step of bit 0 alone switches while the previous edge is past d22 and the next one has not
+    reached d16). The switch times are planned from step 1's arrivals (class Arrival; the output
+    paths' nodes from the same runs) and the lines' settle estimates (settle_estimates, from each
+    line's load and driver in the netlist), and checked after the run on the simulated waveforms
+    (the previous measured edge's arrival at the nodes of reach(), which the sweep saves); a code
+    whose window fails the check is measured again in a repair sweep with longer holds, and the
+    run fails if that fails too. Edges that are inside the line while the code switches are moved
+    by the switch; they are counted, never measured. The lines bounce at a static code (the
+    edges passing the units couple into them): the fixed-code runs measure it (line_bounce_pct),
+    and the run fails where it reaches BOUNCE_SHARE of SET_TOL.
  The sweep's figures at codes 0 and 127 must equal step 1's fixed-code figures within
- FIXED_TOL_PS, else the run fails. Against fixed-code runs at other codes: within 0.043 ps at 14
- codes (tt, ss) on the line with its units on stretches (notes/rx_dline-code-sweep.md); on the
- interleaved cell at ss within 0.017 ps at five codes and +0.052 .. +0.074 ps at three whose
- switches came 73 to 75 ps before their edges reached the boundary node
- (notes/rx_dline-interleaved-table.md). Time step 1 ps, as every ASAP7 deck here (a 0.5 ps step
- gave 0.36 % shorter delays at code 1, tt).
+ FIXED_TOL_PS, else the run fails. Against fixed-code runs at every code on the interleaved
+ cell: within 0.040 ps at tt (rms 0.008 ps), 0.041 ps at ss (rms 0.010) and 0.045 ps at ff (rms
+ 0.012; at ff the largest are there from d1 on, the two decks' time steps)
+ (notes/rx_dline-interleaved-table.md; with its units on stretches within 0.043 ps at 14 codes,
+ notes/rx_dline-code-sweep.md). Time step 1 ps, as every ASAP7 deck here (a 0.5 ps step gave
+ 0.36 % shorter delays at code 1, tt).
 
 The characterisation's table (table(), catrak.characterise's dline part): the same fixed-code
 runs, then one sweep of the codes of structure_codes() with every line node saved, and every
@@ -246,6 +250,46 @@ def node_rises(n):
     return n % 2 == 1
 
 
+# The cell's two output paths after e1, node by node: the I path (pre-driver e2, driver dqs_i)
+# and the Q path (q1 .. q8, pre-driver f2, driver dqs_q). Their keys in analyse's dict are the
+# node names, "i" for dqs_i and "q" for dqs_q; the k-th node of a path rises on a rising clk
+# edge where k is even (e1 rises).
+OUT_PATHS = (("e2", "i"), tuple(f"q{k}" for k in range(1, 9)) + ("f2", "q"))
+TAIL_NODES = tuple(k for path in OUT_PATHS for k in path if k not in ("i", "q"))
+
+
+def past_e1(depth):
+    """The nodes `depth` (1 or more) nodes after e1 on each output path (a path's last node
+    where the path is shorter)."""
+    if depth < 1:
+        raise MeasureError(f"past_e1: depth {depth}, 1 or more wanted")
+    return [path[min(depth, len(path)) - 1] for path in OUT_PATHS]
+
+
+def key_name(key):
+    """A key of analyse's dict (a NODES index, "i", "q" or an output path's node) as a name."""
+    if isinstance(key, (int, np.integer)):
+        return NODES[key]
+    return {"i": "dqs_i", "q": "dqs_q"}.get(key, key)
+
+
+def key_vec(key):
+    """The saved vector of a key (key_name)."""
+    if isinstance(key, (int, np.integer)):
+        return node_vec(key)
+    return {"i": "v(i_0)", "q": "v(q_0)"}.get(key, f"v(xdl_0.{key})")
+
+
+def key_rises(key):
+    """Whether a key's edge is rising for a rising clk edge."""
+    if isinstance(key, (int, np.integer)):
+        return node_rises(key)
+    for path in OUT_PATHS:
+        if key in path:
+            return (path.index(key) + 1) % 2 == 0
+    raise MeasureError(f"no node {key} on the line")
+
+
 UNIT = re.compile(r"(nsu|ntu|npu|cuu|cw_u)(\d+)_(\d+)")
 LINE = re.compile(r"(en|eb)([0-6])")
 SUPPLIES = {"vdd", "vss", "0"}
@@ -370,10 +414,33 @@ def unit_map(netlist_path):
 # CONTEXT nodes before it (the input edge's slope), and stage_sum() takes each stage of a code
 # from the measured code that has the same enabled fins over the widest stretch of the line
 # around that stage. CONTEXT = 2 (32 codes on the cell with interleaved units): the table within
-# 0.085 / 0.101 / 0.068 ps of the 128-code sweep at tt / ss / ff; CONTEXT = 1 (16 codes) left
-# 0.177 / 0.196 / 0.140 ps (notes/rx_dline-interleaved-table.md).
+# 0.083 / 0.093 / 0.062 ps of the 128-code sweep at tt / ss / ff; CONTEXT = 1 (16 codes) left
+# 0.177 / 0.196 / 0.140 ps where CONTEXT = 2 left 0.085 / 0.101 / 0.068 (both with the sweep
+# rule that waited for e1; notes/rx_dline-interleaved-table.md).
 CONTEXT = 2
 STAGES = len(NODES) + 2     # c0 .. e1, then dqs_i and dqs_q (both from e1)
+# The sweep's switch rule (plan, per_code): a code switches once the previous code's measured
+# edge has passed the node SWITCH_MARGIN nodes after the last chain node whose units the switch
+# changes (reach(); past e1 counted on each output path). The switch reaches that edge only
+# through the changed nodes: the units it turns on or off load only their own nodes, and the
+# changed bits' lines couple only into the nodes where their units sit (the switches' gates on
+# d<n>, the precharge devices' on the shadow s<n>, which d<n-1> drives). A node's load sets its
+# own stage delay and, through its edge's slope, those of the CONTEXT nodes after it (stage_sum's
+# window); one node more covers the rest of the edge's transition at the last of these, which
+# is only half done at its mid-swing crossing and sets the next stage's input slope. So the
+# least margin is CONTEXT + 1 = 3. The bench takes 5: the measured edge also carries up to
+# about a tenth of any move of the opposite edge half a period before it (ss, code 127: that
+# falling edge 1.1 ps early at the clock source made edge 6 0.109 ps late; the rising edge a
+# period before, 1.1 ps early, moved it by -0.003 ps), and with a margin of 3 a one-period hold
+# of a bit-0 step puts that edge on d17 during the switch, which moves it by about a ps: at ss
+# the sweep came +0.03 .. +0.05 ps late at the bit-0 steps of codes 107 .. 127. Against
+# fixed-code runs at all 128 codes at ss (largest / rms difference, device-iterations of the
+# bench): margin 3 0.071 / 0.017 ps, 82.4 M; 4 0.063 / 0.015, 85.5 M; 5 0.041 / 0.010, 88.8 M;
+# 6 0.032 / 0.008, 93.4 M; the rule that waited for e1 0.074 / 0.013, 106.9 M
+# (notes/rx_dline-interleaved-table.md). With 5 the bit-0 steps of the slow codes (97 and up at
+# ss) are held two periods, and the edge before the measured one reaches d16 after the lines
+# have settled.
+SWITCH_MARGIN = 5
 
 
 def enabled_fins(code, nodes):
@@ -717,22 +784,53 @@ def deck_text(title, header_path, netlist_path, body, tstop, saves, data_file):
 
 
 def fixed_deck(code, header_path, netlist_path):
-    """One line at a static code, clock edges up to FIXED_EDGES[-1] and their outputs."""
+    """One line at a static code, clock edges up to FIXED_EDGES[-1] and their outputs; every
+    node of NODES and of the output paths saved (the switch rule's arrivals past e1)."""
     nodes = ["hi" if (code >> b) & 1 else "0" for b in range(7)]
     tstop = clear_of_clk_edge(clk_edge_time(FIXED_EDGES[-1]) +
                               (FIXED_TAIL_0 if code == 0 else FIXED_TAIL))
     body = ("Vcode hi 0 {vdd}\n" + clock_pwl("Vclk", "ck_src", tstop, None) +
             line_block("0", nodes))
     saves = (["v(ck_0)", "v(i_0)", "v(q_0)"] + [node_vec(n) for n in range(len(NODES))] +
+             [key_vec(k) for k in TAIL_NODES] +
              [f"v(xdl_0.{ln}{b})" for b in range(7) for ln in CODE_LINES])
     return deck_text(f"rx_dline fixed code {code}", header_path, netlist_path, body, tstop,
                      saves, "fixed.txt"), saves, tstop
 
 
+def _changed(prev, code):
+    ch = [b for b in range(7) if ((prev ^ code) >> b) & 1]
+    if not ch:
+        raise MeasureError(f"codes {prev} and {code}: no bit changes")
+    return ch
+
+
 def boundary(prev, code, first):
     """The node before the first chain node whose units change from code prev to code."""
-    ch = [b for b in range(7) if ((prev ^ code) >> b) & 1]
+    ch = _changed(prev, code)
     return max(0, min(first[b] for b in ch) - 1), ch
+
+
+def last_nodes(nodes):
+    """Each bit's last chain node (1..32) with its units, from unit_map's placement (d32 for a
+    bit without units)."""
+    out = {}
+    for b in range(7):
+        on = [n for n in nodes.get(b, {}) if 1 <= n <= 32]
+        out[b] = max(on) if on else 32
+    return out
+
+
+def reach(prev, code, last, margin=SWITCH_MARGIN):
+    """The nodes that code prev's measured edge must have passed before the switch to code:
+    `margin` nodes after the last chain node whose units the switch changes (last[b]: bit b's
+    last chain node, last_nodes), along the line and, beyond e1, on each output path
+    (past_e1). Returns (keys of analyse's dict, the last changed node)."""
+    if int(margin) < 1:
+        raise MeasureError(f"switch margin {margin}: 1 node or more wanted")
+    n_last = max(last[b] for b in _changed(prev, code))
+    n = n_last + int(margin)
+    return ([n] if n <= E1 else past_e1(n - E1)), n_last
 
 
 class Arrival:
@@ -741,14 +839,17 @@ class Arrival:
     each stage's delay moves from its code-0 to its code-127 value as w ** LOAD_POWER, w the
     share of the node's unit fins that the code enables (c0 and e1 follow d1 and d32). The power
     above 1 stands for the slower input edge of a loaded stage's successor (a fit to a tt sweep;
-    the estimate only places the code switches, which the run then checks)."""
+    the estimate only places the code switches, which the run then checks). tail_lo, tail_hi:
+    the fixed-code runs' arrivals at the output paths' nodes (run_fixed's "tail"), for at()."""
 
-    def __init__(self, tau_lo, tau_hi, nodes):
+    def __init__(self, tau_lo, tau_hi, nodes, tail_lo=None, tail_hi=None):
         self.lo = np.asarray(tau_lo, dtype=float)
         self.hi = np.asarray(tau_hi, dtype=float)
         self.d_lo = np.diff(np.concatenate([[0.0], self.lo]))
         self.d_hi = np.diff(np.concatenate([[0.0], self.hi]))
         self.nodes = nodes
+        self.tail_lo = dict(tail_lo or {})
+        self.tail_hi = dict(tail_hi or {})
         self.full = self.load(N_CODES - 1)
 
     def load(self, c):
@@ -761,35 +862,59 @@ class Arrival:
         u[0], u[E1] = u[1], u[32]
         return u
 
-    def tau(self, c):
+    def share(self, c):
         full = np.where(self.full > 0, self.full, 1.0)
-        w = np.where(self.full > 0, self.load(c) / full, 0.0)
+        return np.where(self.full > 0, self.load(c) / full, 0.0)
+
+    def tau(self, c):
+        w = self.share(c)
         return np.cumsum(self.d_lo + (self.d_hi - self.d_lo) * w ** LOAD_POWER)
 
     def err(self, c):
         """The allowance for the estimate's error: EPS of the code's part, plus EPS_ABS."""
         return EPS * np.abs(self.tau(c) - self.lo) + EPS_ABS
 
+    def at(self, c, key):
+        """The estimated arrival at one node: a NODES index (tau) or an output path's node
+        (key_name): there e1's arrival plus the fixed-code runs' delay from e1 to that node,
+        which moves from its code-0 to its code-127 value as e1's stage does."""
+        if isinstance(key, (int, np.integer)):
+            return float(self.tau(c)[key])
+        if key not in self.tail_lo or key not in self.tail_hi:
+            raise MeasureError(f"no fixed-code arrival at {key_name(key)}")
+        a = self.tail_lo[key] - self.lo[E1]
+        b = self.tail_hi[key] - self.hi[E1]
+        return float(self.tau(c)[E1] + a + (b - a) * self.share(c)[E1] ** LOAD_POWER)
 
-def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, cautious=False):
+    def err_at(self, c, key):
+        """err() at one node (at()'s keys)."""
+        return EPS * abs(self.at(c, key) - self.at(0, key)) + EPS_ABS
+
+
+def plan(codes, arrival, tq_hi, first, settle, first_edge=FIRST_EDGE, margin=SWITCH_MARGIN,
+         cautious=False):
     """When each code of a sweep is switched and which clk edge measures it.
 
     arrival: an Arrival; tq_hi: clk edge to dqs_q at code 127; first[b]: the first chain node
     that bit b's units sit on; settle[b]: the time bit b's lines take to settle after a switch.
     Code n (n >= 1) switches at ts[n] (the middle of its 10 ps ramp), after the previous code's
-    edge has passed e1 (+ GAP) and early enough that its lines have settled (+ GAP) before its
-    own edge js[n] reaches the node before the first node that the switch changes; each code is
-    held the fewest whole periods that allow this. cautious: CAUTION times the allowances, the
-    margins and the settle times (for codes whose first window failed its check). The first code
-    is measured at clk edge first_edge (first_edge_from()).
-    Returns (js, ts, tstop)."""
+    edge has passed the nodes `margin` nodes after the last chain node that the switch changes
+    (reach(), the last nodes from arrival's placement; + GAP), and early enough that its lines
+    have settled (+ GAP) before its own edge js[n] reaches the node before the first node that
+    the switch changes; each code is held the fewest whole periods that allow this. cautious:
+    CAUTION times the allowances, the margins in time and the settle times (for codes whose
+    first window failed its check). The first code is measured at clk edge first_edge
+    (first_edge_from()). Returns (js, ts, tstop)."""
     k = CAUTION if cautious else 1.0
     if not 2 <= int(first_edge) <= FIRST_EDGE:
         raise MeasureError(f"first edge {first_edge}: not in 2..{FIRST_EDGE}")
+    last = last_nodes(arrival.nodes)
     js, ts = [int(first_edge)], [0.0]
     for prev, c in zip(codes[:-1], codes[1:]):
         f, ch = boundary(prev, c, first)
-        lo = (clk_edge_time(js[-1]) + arrival.tau(prev)[E1] + k * arrival.err(prev)[E1] +
+        keys, _ = reach(prev, c, last, margin)
+        lo = (clk_edge_time(js[-1]) +
+              max(arrival.at(prev, x) + k * arrival.err_at(prev, x) for x in keys) +
               k * GAP + CODE_EDGE / 2)
         for p in range(1, MAX_HOLD + 1):
             hi = (clk_edge_time(js[-1] + p) + arrival.tau(c)[f] - k * arrival.err(c)[f] - k * GAP -
@@ -830,20 +955,29 @@ def code_sources(codes, ts):
     return s
 
 
-def sweep_nodes(codes, first):
-    """Line nodes a sweep saves: e1 and every boundary node of its code steps."""
-    return sorted({E1} | {boundary(a, b, first)[0] for a, b in zip(codes[:-1], codes[1:])})
+def sweep_nodes(codes, first, last, margin=SWITCH_MARGIN):
+    """Nodes a sweep saves for its window check (keys of analyse's dict): the boundary node of
+    every code step and the nodes its previous measured edge must have passed (reach()), line
+    nodes (NODES indices) first."""
+    keys = set()
+    for a, b in zip(codes[:-1], codes[1:]):
+        keys.add(boundary(a, b, first)[0])
+        keys.update(reach(a, b, last, margin)[0])
+    line = sorted(k for k in keys if isinstance(k, int))
+    return line + [k for k in list(TAIL_NODES) + ["i", "q"] if k in keys]
 
 
 def sweep_deck(codes, header_path, netlist_path, arrival, tq_hi, first, settle, first_edge,
-               cautious=False, all_nodes=False):
-    """The sweep's deck; all_nodes (table()'s sweep): every node of NODES saved (for stage_sum),
-    else sweep_nodes."""
-    js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, first_edge, cautious)
+               margin=SWITCH_MARGIN, cautious=False, all_nodes=False):
+    """The sweep's deck; all_nodes (table()'s sweep): every node of NODES saved (for stage_sum)
+    and the output paths' nodes the window check needs, else sweep_nodes."""
+    js, ts, tstop = plan(codes, arrival, tq_hi, first, settle, first_edge, margin, cautious)
     body = (clock_pwl("Vclk", "ck_src", tstop, None) + code_sources(codes, ts) +
             line_block("0", [f"cs{b}" for b in range(7)]))
-    line = range(len(NODES)) if all_nodes else sweep_nodes(codes, first)
-    saves = (["v(ck_0)", "v(i_0)", "v(q_0)"] + [node_vec(n) for n in line] +
+    keys = sweep_nodes(codes, first, last_nodes(arrival.nodes), margin)
+    if all_nodes:
+        keys = list(range(len(NODES))) + [k for k in keys if not isinstance(k, int)]
+    saves = (["v(ck_0)", "v(i_0)", "v(q_0)"] + [key_vec(k) for k in keys if k not in ("i", "q")] +
              [f"v(c{b}_0)" for b in range(7)] +
              [f"v(xdl_0.{ln}{b})" for b in range(7) for ln in CODE_LINES])
     return deck_text(f"rx_dline sweep codes {codes[0]}..{codes[-1]}", header_path, netlist_path,
@@ -873,11 +1007,12 @@ def unique_times(data):
 def analyse(data, vdd, want, jumps=True):
     """Edge times from one line's wrdata columns: clk rising (s, key 'ck') and, paired with
     them, the delays (s) to dqs_i ('i') and dqs_q ('q') rising and to each saved line node
-    (key: its index in NODES; rising or falling as node_rises says). Fails with fewer than
-    `want` clk edges or a lost or added edge. jumps=False: no check of consecutive delays
-    (pair()), and the output edges' own times kept under 'out' (for pair_expected). Two rows
-    with the same printed time (two time points closer than wrdata's 7 digits, 10 fs at 10 ns:
-    seen once at a code switch) are one: the later is kept."""
+    (key: its index in NODES) and saved node of the output paths (key: its name, TAIL_NODES),
+    each rising or falling as key_rises says. Fails with fewer than `want` clk edges or a lost
+    or added edge. jumps=False: no check of consecutive delays (pair()), and the output edges'
+    own times kept under 'out' (for pair_expected). Two rows with the same printed time (two
+    time points closer than wrdata's 7 digits, 10 fs at 10 ns: seen once at a code switch) are
+    one: the later is kept."""
     data = unique_times(data)
     t = data["time"]
     ck = edges(t, data["v(ck_0)"], vdd, True)
@@ -885,25 +1020,28 @@ def analyse(data, vdd, want, jumps=True):
         raise MeasureError(f"{ck.size} clk edges, {want} wanted")
     out = {"ck": ck, "t": t, "data": data}
     raw = {"i": edges(t, data["v(i_0)"], vdd, True), "q": edges(t, data["v(q_0)"], vdd, True)}
-    for n in range(len(NODES)):
-        v = node_vec(n)
+    for key in list(range(len(NODES))) + list(TAIL_NODES):
+        v = key_vec(key)
         if v in data:
-            raw[n] = edges(t, data[v], vdd, node_rises(n))
+            raw[key] = edges(t, data[v], vdd, key_rises(key))
     for name, t_out in raw.items():
-        out[name] = pair(ck, t_out, T6, NODES[name] if isinstance(name, int) else f"dqs_{name}",
-                         jumps)
+        out[name] = pair(ck, t_out, T6, key_name(name), jumps)
     if not jumps:
         out["out"] = raw
     return out
 
 
 def expected_delays(arrival, ends, code):
-    """A code's expected delays (s) at every node (Arrival.tau) and at dqs_i and dqs_q (e1's plus
-    the fixed-code runs' mean delay from e1 to each output)."""
+    """A code's expected delays (s) at every node (Arrival.tau), at dqs_i and dqs_q (e1's plus
+    the fixed-code runs' mean delay from e1 to each output) and at the output paths' nodes
+    (Arrival.at)."""
     tau = arrival.tau(code)
     out = {n: float(tau[n]) for n in range(len(NODES))}
     out["i"] = float(tau[E1] + np.mean([fx["delay_ps"] * 1e-12 - fx["tau"][E1] for fx in ends]))
     out["q"] = float(tau[E1] + np.mean([fx["q"] - fx["tau"][E1] for fx in ends]))
+    for k in TAIL_NODES:
+        if k in arrival.tail_lo and k in arrival.tail_hi:
+            out[k] = arrival.at(code, k)
     return out
 
 
@@ -928,7 +1066,7 @@ def pair_expected(e, codes, js, expect, what="sweep"):
             raise MeasureError(f"{what}: no clk edge {j} for code {c}")
         want = expect(c)
         for name, t_out in e["out"].items():
-            where = NODES[name] if isinstance(name, int) else f"dqs_{name}"
+            where = key_name(name)
             if t_out.size == 0:
                 raise MeasureError(f"{what}: no {where} edge")
             t = ck[k] + want[name]
@@ -959,35 +1097,41 @@ def settle_time(t, v, t0, t1, final, tol):
     return float(t[last + 1])
 
 
-def per_code(e, codes, js, ts, first, vdd, what="sweep"):
+def per_code(e, codes, js, ts, first, last, vdd, what="sweep", margin=SWITCH_MARGIN):
     """code -> (dqs_i delay ps, dqs_q - dqs_i ps) from a sweep's edges (analyse's dict), each from
     its clk edge js[n]. Checked from the waveforms for each switch n (n >= 1): it started at least
-    CHECK_GAP after the previous code's edge passed e1, and the changed bits' code lines (the pin,
-    eb<b> and en<b>: line_levels) settled within SET_TOL*vdd at least CHECK_GAP before code n's
-    edge reached the boundary node (the node before the first one whose units change). A code
-    whose window fails that check is left out of the table and listed in `failed` with the reason.
-    Returns (table, worst margins in s of the codes kept, failed)."""
+    CHECK_GAP after the previous code's measured edge passed the nodes `margin` nodes after the
+    last chain node whose units the switch changes (reach(); last[b]: bit b's last chain node),
+    and the changed bits' code lines (the pin, eb<b> and en<b>: line_levels) settled within
+    SET_TOL*vdd at least CHECK_GAP before code n's edge reached the boundary node (the node before
+    the first one whose units change). A code whose window fails that check is left out of the
+    table and listed in `failed` with the reason. Returns (table, worst margins in s of the codes
+    kept: after_prev and before_edge, failed)."""
     out, failed = {}, []
-    worst = {"after_e1": np.inf, "before_edge": np.inf}
+    worst = {"after_prev": np.inf, "before_edge": np.inf}
     t, data = e["t"], e["data"]
     for n, (c, j) in enumerate(zip(codes, js)):
         k = j - 1
-        for name in ("i", "q", E1):
+        for name in ("i", "q"):
             if name not in e or e[name].size <= k:
-                raise MeasureError(f"{what}: no {NODES[name] if name == E1 else name} edge for "
-                                   f"code {c} (clk edge {j})")
+                raise MeasureError(f"{what}: no {key_name(name)} edge for code {c} (clk edge {j})")
         bad = []
         if n > 0:
             kp = js[n - 1] - 1
-            gap = (ts[n] - CODE_EDGE / 2) - (e["ck"][kp] + e[E1][kp])
+            keys, _ = reach(codes[n - 1], c, last, margin)
+            for x in keys:
+                if x not in e or e[x].size <= kp or not np.isfinite(e[x][kp]):
+                    raise MeasureError(f"{what}: no {key_name(x)} edge for code {codes[n - 1]}")
+            x = max(keys, key=lambda y: e[y][kp])
+            gap = (ts[n] - CODE_EDGE / 2) - (e["ck"][kp] + e[x][kp])
             if gap < CHECK_GAP:
-                bad.append(f"code {codes[n - 1]}'s edge passed e1 only {gap * 1e12:.1f} ps "
-                           f"before code {c} switched")
+                bad.append(f"code {codes[n - 1]}'s edge passed {key_name(x)} only "
+                           f"{gap * 1e12:.1f} ps before code {c} switched")
             f, ch = boundary(codes[n - 1], c, first)
             if f not in e or e[f].size <= k:
                 raise MeasureError(f"{what}: no {NODES[f]} edge for code {c}")
             arrive = e["ck"][k] + e[f][k]
-            margin = np.inf
+            margin_s = np.inf
             for b in ch:
                 bit = (c >> b) & 1
                 try:
@@ -996,13 +1140,13 @@ def per_code(e, codes, js, ts, first, vdd, what="sweep"):
                                 for v, level in line_levels(b, bit))
                 except MeasureError:
                     t_set = arrive
-                margin = min(margin, arrive - t_set)
-            if margin < CHECK_GAP:
-                bad.append(f"code {c}'s lines settled only {margin * 1e12:.1f} ps before its "
+                margin_s = min(margin_s, arrive - t_set)
+            if margin_s < CHECK_GAP:
+                bad.append(f"code {c}'s lines settled only {margin_s * 1e12:.1f} ps before its "
                            f"edge reached {NODES[f]}")
             if not bad:
-                worst["before_edge"] = min(worst["before_edge"], margin)
-                worst["after_e1"] = min(worst["after_e1"], gap)
+                worst["before_edge"] = min(worst["before_edge"], margin_s)
+                worst["after_prev"] = min(worst["after_prev"], gap)
         if bad:
             failed.append((c, f"{what}: " + "; ".join(bad)))
             continue
@@ -1048,9 +1192,10 @@ def run_fixed(run_dir, header_path, netlist_path, vdd, code, reuse=False):
         spice.run(os.path.join(d, "fixed.cir"), d, timeout_s=2400)
     e = measure_file(os.path.join(d, "fixed.txt"), saves, vdd, FIXED_EDGES[-1])
     k = [j - 1 for j in FIXED_EDGES]
-    for name in ["i", "q"] + list(range(len(NODES))):
-        if e[name].size < FIXED_EDGES[-1]:
-            raise MeasureError(f"fixed code {code}: {e[name].size} edges at {name}, "
+    for name in ["i", "q"] + list(range(len(NODES))) + list(TAIL_NODES):
+        if name not in e or e[name].size < FIXED_EDGES[-1]:
+            got = e[name].size if name in e else 0
+            raise MeasureError(f"fixed code {code}: {got} edges at {key_name(name)}, "
                                f"{FIXED_EDGES[-1]} wanted")
     di = e["i"][k] * 1e12
     if abs(di[-1] - di[-2]) > SETTLE_TOL_PS:
@@ -1070,6 +1215,7 @@ def run_fixed(run_dir, header_path, netlist_path, vdd, code, reuse=False):
             "settled_edge": settled_edge(d_all), "line_bounce": bounce,
             "q_minus_i_ps": float((e["q"][k[-1]] - e["i"][k[-1]]) * 1e12),
             "tau": [float(e[n][k[-1]]) for n in range(len(NODES))],
+            "tail": {x: float(e[x][k[-1]]) for x in list(TAIL_NODES) + ["i", "q"]},
             "q": float(e["q"][k[-1]])}
 
 
@@ -1081,9 +1227,10 @@ def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, re
     edges are paired by their expected delays (pair_expected) instead of by their order."""
     d = os.path.join(run_dir, f"sweep_{tag}")
     os.makedirs(d, exist_ok=True)
-    arrival, tq_hi, first, settle, first_edge = plan_args
+    arrival, tq_hi, first, settle, first_edge, margin = plan_args
     text, saves, js, ts, tstop = sweep_deck(codes, header_path, netlist_path, arrival, tq_hi,
-                                            first, settle, first_edge, cautious, all_nodes)
+                                            first, settle, first_edge, margin, cautious,
+                                            all_nodes)
     with open(os.path.join(d, "sweep.cir"), "w") as f:
         f.write(text)
     with open(os.path.join(d, "plan.json"), "w") as f:
@@ -1095,7 +1242,8 @@ def run_sweep(run_dir, header_path, netlist_path, vdd, codes, plan_args, tag, re
     e = measure_file(os.path.join(d, "sweep.txt"), saves, vdd, js[-1], jumps=expect is None)
     if expect is not None:
         e = pair_expected(e, codes, js, expect, f"sweep {tag}")
-    table, worst, failed = per_code(e, codes, js, ts, first, vdd, f"sweep {tag}")
+    table, worst, failed = per_code(e, codes, js, ts, first, last_nodes(arrival.nodes), vdd,
+                                    f"sweep {tag}", margin)
     arr = {}
     if all_nodes:
         for c, j in zip(codes, js):
@@ -1184,24 +1332,25 @@ def split(codes, jobs, plan_args):
 
 
 def sweep(run_dir, header_path, netlist_path, corner, codes=range(N_CODES), jobs=2, vdd=None,
-          reuse=False, progress=None, all_nodes=False):
+          reuse=False, progress=None, all_nodes=False, margin=SWITCH_MARGIN):
     """All the bench's runs at one corner; returns the delay table and the figures.
 
     delay_ps[i] belongs to codes[i] (consecutive codes, ascending). The figures (step_max_ps,
     range_ps, reversals) are taken over the codes run; range_ps is last minus first. reuse: read
     the data files a previous run left in run_dir instead of simulating (for re-analysis).
     all_nodes: every line node saved, and each code's arrivals (STAGES, s after its clk edge)
-    in the result as arrivals_s (for checks of table(); the saves change no solution). Every
-    caller simulates its own sweep: nothing is taken from another bench's run."""
+    in the result as arrivals_s (for checks of table(); the saves change no solution). margin:
+    the switch rule's margin in nodes (SWITCH_MARGIN; another only for trials). Every caller
+    simulates its own sweep: nothing is taken from another bench's run."""
     codes = [int(c) for c in codes]
     if vdd is None:
         vdd = float(spice.corner(corner)["vdd"])
     return _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse,
-                  all_nodes=all_nodes)
+                  all_nodes=all_nodes, margin=margin)
 
 
 def table(run_dir, header_path, netlist_path, corner, jobs=2, vdd=None, reuse=False,
-          progress=None, context=CONTEXT):
+          progress=None, context=CONTEXT, margin=SWITCH_MARGIN):
     """The characterisation's delay table of all 128 codes at one corner, from fewer runs.
 
     The fixed-code runs at codes 0 and 127 as in sweep(), then one sweep transient of the codes of
@@ -1215,11 +1364,11 @@ def table(run_dir, header_path, netlist_path, corner, jobs=2, vdd=None, reuse=Fa
     if vdd is None:
         vdd = float(spice.corner(corner)["vdd"])
     return _sweep(run_dir, header_path, netlist_path, corner, list(range(N_CODES)), jobs, vdd,
-                  reuse, structure=True, context=context)
+                  reuse, structure=True, context=context, margin=margin)
 
 
 def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, structure=False,
-           context=CONTEXT, all_nodes=False):
+           context=CONTEXT, all_nodes=False, margin=SWITCH_MARGIN):
     t0 = time.time()
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     if len(codes) < 2 or any(b - a != 1 for a, b in zip(codes, codes[1:])) or \
@@ -1238,8 +1387,9 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
                            [0, N_CODES - 1]))
         check_line_bounce(ends)
         settle = settle_estimates(lines, ends)
-        plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes), ends[1]["q"], first, settle,
-                     first_edge_from(ends))
+        plan_args = (Arrival(ends[0]["tau"], ends[1]["tau"], nodes, ends[0]["tail"],
+                             ends[1]["tail"]), ends[1]["q"], first, settle,
+                     first_edge_from(ends), margin)
         expect = None
         asked = structure
         # a line that settles slowly from a disturbance (the fixed-code runs settled only from
@@ -1311,8 +1461,9 @@ def _sweep(run_dir, header_path, netlist_path, corner, codes, jobs, vdd, reuse, 
            "first_edge": plan_args[4],
            "fixed_minus_sweep_ps": {str(fx["code"]): fx["delay_ps"] - table[fx["code"]][0]
                                     for fx in ends if fx["code"] in table},
-           "window_margin_ps": {"after_e1": min(r[1]["after_e1"] for r in res) * 1e12,
+           "window_margin_ps": {"after_prev": min(r[1]["after_prev"] for r in res) * 1e12,
                                 "before_edge": min(r[1]["before_edge"] for r in res) * 1e12},
+           "switch_margin_nodes": margin,
            "repaired_codes": repaired,
            "ranges": [[p[0], p[-1]] for p in parts],
            "cpu_s": (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime),
@@ -1348,6 +1499,9 @@ def main(argv=None):
     ap.add_argument("--wirescale", type=float, default=None, help="by hand only")
     ap.add_argument("--reanalyse", action="store_true",
                     help="read the run folder's data files again instead of simulating")
+    ap.add_argument("--switch-margin", type=int, default=SWITCH_MARGIN,
+                    help="the switch rule's margin in nodes (for trials; the bench's is "
+                         "SWITCH_MARGIN)")
     ap.add_argument("--all-nodes", action="store_true",
                     help="save every line node and write each code's arrivals to dline.json "
                          "(for checks of the characterisation's table)")
@@ -1361,7 +1515,7 @@ def main(argv=None):
         cells=("rx_dline", "rx_dqs_spine", "dqs_dist"))
     r = sweep(run_dir, header_path, netlist_path, args.corner, range(lo, hi + 1), args.jobs, vdd,
               args.reanalyse, progress=spice.Progress(run_dir, "dline", args.corner),
-              all_nodes=args.all_nodes)
+              all_nodes=args.all_nodes, margin=args.switch_margin)
     d = r["delay_ps"]
     print(f"step_max_ps = {r['step_max_ps']:.4f}")
     print(f"step_min_ps = {r['step_min_ps']:.4f}")
@@ -1375,7 +1529,7 @@ def main(argv=None):
     for k, v in r["fixed_minus_sweep_ps"].items():
         print(f"fixed_minus_sweep_code{k}_ps = {v:.4f}")
     print(f"line_bounce_pct = {r['line_bounce_pct']:.2f}")
-    print(f"window_margin_after_ps = {r['window_margin_ps']['after_e1']:.1f}")
+    print(f"window_margin_after_ps = {r['window_margin_ps']['after_prev']:.1f}")
     print(f"window_margin_before_ps = {r['window_margin_ps']['before_edge']:.1f}")
     print(f"codes = {len(d)}")
     print(f"repaired_codes = {len(r['repaired_codes'])}")

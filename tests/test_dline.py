@@ -146,9 +146,11 @@ def test_pair_known_delays_and_lost_edge():
 # 40 ps + k T, k = 0..5; dqs_i 150 ps + k ps later, dqs_q 40 ps after dqs_i; d30 falling 110 ps and
 # e1 rising 130 ps after clk; code0's pin ramps 0 -> vdd from 355 to 365 ps, eb0 vdd -> 0 from
 # 355 to 385 ps and en0 0 -> vdd from 360 to 390 ps: a bit-0 switch at 360 ps between clk edges 2
-# and 3, on a line whose bit 0 has its units on d31 only)
+# and 3, on a line whose bit 0 has its units on d31 only; with a switch margin of 2 nodes its
+# previous edge must have passed e1)
 
 FIRST = {0: 31, 1: 29, 2: 25, 3: 17, 4: 1, 5: 1, 6: 1}
+LAST = {0: 31, 1: 30, 2: 28, 3: 24, 4: 16, 5: 32, 6: 32}
 
 
 def wave():
@@ -168,12 +170,14 @@ def test_measure_file_known_answer():
 def test_per_code_known_answer():
     # code 6 measured at clk edge 2, code 7 (bit 0 changed, boundary node d30) at edge 3
     assert dline.boundary(6, 7, FIRST) == (30, [0])
-    table, worst, failed = dline.per_code(wave(), [6, 7], [2, 3], [0.0, 360e-12], FIRST, VDD)
+    assert dline.reach(6, 7, LAST, margin=2) == ([dline.E1], 31)
+    table, worst, failed = dline.per_code(wave(), [6, 7], [2, 3], [0.0, 360e-12], FIRST, LAST, VDD,
+                                          margin=2)
     assert failed == []
     assert table[6] == pytest.approx((151.0, 40.0), abs=1e-6)
     assert table[7] == pytest.approx((152.0, 40.0), abs=1e-6)
     # edge 2 passed e1 at 40 + T + 130 = 336.67 ps, the switch started at 355 ps
-    assert worst["after_e1"] == pytest.approx(355e-12 - (40e-12 + T + 130e-12), abs=1e-14)
+    assert worst["after_prev"] == pytest.approx(355e-12 - (40e-12 + T + 130e-12), abs=1e-14)
     # within SET_TOL (10 %) of vdd: eb0 at 382 ps, en0 (the later) at 387 ps; edge 3 reached d30
     # at 40 + 2T + 110 = 483.3 ps
     assert dline.SET_TOL == 0.10
@@ -183,25 +187,158 @@ def test_per_code_known_answer():
 def test_per_code_fails_when_an_edge_sees_two_codes():
     e = wave()
     # the switch (starting 5 ps before ts) came 3 ps after edge 2 passed e1: code 7 is left out
-    table, _, failed = dline.per_code(e, [6, 7], [2, 3], [0.0, 344.7e-12], FIRST, VDD)
+    table, _, failed = dline.per_code(e, [6, 7], [2, 3], [0.0, 344.7e-12], FIRST, LAST, VDD,
+                                      margin=2)
     assert list(table) == [6] and [c for c, _ in failed] == [7] and "passed e1" in failed[0][1]
     # code 7 measured at edge 2 after a switch at 190 ps: eb0 only falls from 355 ps on, after
     # edge 2 reached d30 (316.7 ps)
-    table, _, failed = dline.per_code(e, [6, 7], [1, 2], [0.0, 190e-12], FIRST, VDD)
+    table, _, failed = dline.per_code(e, [6, 7], [1, 2], [0.0, 190e-12], FIRST, LAST, VDD,
+                                      margin=2)
     assert list(table) == [6] and [c for c, _ in failed] == [7]
     assert "settled" in failed[0][1] and "passed e1" not in failed[0][1]
     # en0 alone late (its ramp 140 ps later, settled at 527 ps): code 7 is left out
     e2 = wave()
     t = e2["t"]
     e2["data"]["v(xdl_0.en0)"] = VDD * np.clip((t - 500e-12) / 30e-12, 0, 1)
-    table, _, failed = dline.per_code(e2, [6, 7], [2, 3], [0.0, 360e-12], FIRST, VDD)
+    table, _, failed = dline.per_code(e2, [6, 7], [2, 3], [0.0, 360e-12], FIRST, LAST, VDD,
+                                      margin=2)
     assert list(table) == [6] and [c for c, _ in failed] == [7] and "settled" in failed[0][1]
     # bit 4 changed: its first node is d1, the boundary c0 is not in the file
     with pytest.raises(dline.MeasureError):
-        dline.per_code(e, [15, 16], [2, 3], [0.0, 360e-12], FIRST, VDD)
+        dline.per_code(e, [15, 16], [2, 3], [0.0, 360e-12], FIRST, LAST, VDD, margin=2)
+    # with the bench's margin (5 nodes after d31: dqs_i and q3) the file lacks q3
+    assert dline.reach(6, 7, LAST)[0] == ["i", "q3"]
+    with pytest.raises(dline.MeasureError, match="q3"):
+        dline.per_code(e, [6, 7], [2, 3], [0.0, 360e-12], FIRST, LAST, VDD)
     # an edge the run does not hold
     with pytest.raises(dline.MeasureError):
-        dline.per_code(e, [6, 7], [2, 9], [0.0, 360e-12], FIRST, VDD)
+        dline.per_code(e, [6, 7], [2, 9], [0.0, 360e-12], FIRST, LAST, VDD, margin=2)
+
+
+def sweep_wave(codes, ts, delays, t_end=1.25e-9, dt=0.25e-12):
+    """A synthetic sweep's data (read_wrdata's dict): clk rising at 40 ps + k T, each saved
+    node's edge delays[key] after every clk edge (rising or falling as key_rises says), and
+    every bit's pin, eb<b> and en<b>: where switch n (at ts[n]) changes the bit, its pin ramps
+    over 10 ps from ts[n] - 5 ps (within 10 % of its rail at ts[n] + 4 ps), eb<b> over 30 ps
+    from ts[n] - 5 ps (+ 22 ps) and en<b> over 30 ps from ts[n] (+ 27 ps)."""
+    t = np.arange(0.0, t_end, dt)
+    ck = 40e-12 + T * np.arange(8)
+    data = {"time": t, "v(ck_0)": ramp_wave(t, ck, ck + T / 2)}
+    for key, d in delays.items():
+        v = ramp_wave(t, ck + d, ck + d + T / 2)
+        data[dline.key_vec(key)] = v if dline.key_rises(key) else VDD - v
+    for b in range(7):
+        pin = np.full(t.size, float((codes[0] >> b) & 1))
+        eb, en = 1.0 - pin, pin.copy()
+        for prev, c, tn in zip(codes[:-1], codes[1:], ts[1:]):
+            dv = float((c >> b) & 1) - float((prev >> b) & 1)
+            pin += dv * np.clip((t - tn + 5e-12) / 10e-12, 0, 1)
+            eb -= dv * np.clip((t - tn + 5e-12) / 30e-12, 0, 1)
+            en += dv * np.clip((t - tn) / 30e-12, 0, 1)
+        data[f"v(c{b}_0)"], data[f"v(xdl_0.eb{b})"], data[f"v(xdl_0.en{b})"] = (
+            VDD * pin, VDD * eb, VDD * en)
+    return data
+
+
+def cell_first_last():
+    nodes, _ = dline.unit_map(CELL)
+    return {b: min(nodes[b]) for b in range(7)}, dline.last_nodes(nodes)
+
+
+# a bit-0 step on the cell (10 -> 11, bit 0 on d17 only): code 10 measured at clk edge 2
+# (206.67 ps), code 11 at edge 3 (373.33 ps); the edges fall at d16 80 ps and reach the node
+# SWITCH_MARGIN nodes after d17 (d22, falling) 100 ps after their clk edge, e1 rises 160 ps,
+# dqs_i 175 ps and dqs_q 215 ps after it
+REACH0 = 17 + dline.SWITCH_MARGIN
+BIT0_DELAYS = {16: 80e-12, REACH0: 100e-12, dline.E1: 160e-12, "i": 175e-12, "q": 215e-12}
+
+
+def test_per_code_bit_0_step_known_answer_on_synthetic_arrivals():
+    first, last = cell_first_last()
+    assert dline.reach(10, 11, last) == ([REACH0], 17) and REACH0 % 2 == 0
+    ts = [0.0, 330e-12]                    # the switch starts at 325 ps
+    e = dline.analyse(sweep_wave([10, 11], ts, BIT0_DELAYS), VDD, 3)
+    table, worst, failed = dline.per_code(e, [10, 11], [2, 3], ts, first, last, VDD)
+    assert failed == []
+    assert table[10] == pytest.approx((175.0, 40.0), abs=1e-6)
+    assert table[11] == pytest.approx((175.0, 40.0), abs=1e-6)
+    # code 10's edge passed d22 at 40 + T + 100 = 306.67 ps, 18.33 ps before the switch: the
+    # edge is still in the line (at e1 at 366.67 ps)
+    assert worst["after_prev"] == pytest.approx(325e-12 - (40e-12 + T + 100e-12), abs=1e-15)
+    # en0 within 10 % at 357 ps; code 11's edge at d16 at 40 + 2T + 80 = 453.33 ps
+    assert worst["before_edge"] == pytest.approx(40e-12 + 2 * T + 80e-12 - 357e-12, abs=0.3e-12)
+    # the same switch under a rule that waits for e1 (16 nodes after d17) fails
+    _, _, failed = dline.per_code(e, [10, 11], [2, 3], ts, first, last, VDD,
+                                  margin=dline.E1 - 17)
+    assert [c for c, _ in failed] == [11] and "passed e1 only -41.7 ps" in failed[0][1]
+
+
+@pytest.mark.parametrize("start, ok", [(300e-12, False), (310e-12, False), (315e-12, True)])
+def test_per_code_fails_a_switch_within_margin_of_the_changed_node(start, ok):
+    # code 10's edge passes d16 80 ps and d22 100 ps after clk edge 2 (206.67 ps), so it is
+    # within the margin of d17 (the changed node) up to 306.67 ps: a switch starting at 300 ps
+    # or 3.3 ps after it passed d22 (under CHECK_GAP) fails, one 8.3 ps after passes
+    first, last = cell_first_last()
+    ts = [0.0, start + 5e-12]
+    e = dline.analyse(sweep_wave([10, 11], ts, BIT0_DELAYS), VDD, 3)
+    table, worst, failed = dline.per_code(e, [10, 11], [2, 3], ts, first, last, VDD)
+    gap = start - (40e-12 + T + 100e-12)
+    if ok:
+        assert failed == [] and worst["after_prev"] == pytest.approx(gap, abs=1e-15)
+    else:
+        assert list(table) == [10] and [c for c, _ in failed] == [11]
+        assert (f"code 10's edge passed {dline.NODES[REACH0]} only {gap * 1e12:.1f} ps before "
+                "code 11") in failed[0][1]
+
+
+def test_per_code_reads_the_later_output_path_past_e1():
+    # 15 -> 16 changes bits 0..4 (last unit on d32): code 15's edge must have passed dqs_i and
+    # the Q path's node SWITCH_MARGIN - 1 after e1; that node (190 ps) comes after dqs_i (180 ps)
+    # here, so the margin is read there
+    first, last = cell_first_last()
+    keys, _ = dline.reach(15, 16, last)
+    qn = f"q{dline.SWITCH_MARGIN - 1}"
+    assert keys == ["i", qn]
+    delays = {0: 10e-12, dline.E1: 160e-12, "i": 180e-12, qn: 190e-12, "q": 220e-12}
+    ts = [0.0, 40e-12 + T + 200e-12 + 5e-12]
+    e = dline.analyse(sweep_wave([15, 16], ts, delays), VDD, 3)
+    # code 16's edge reaches c0 (the boundary) at 40 + 3T + 10 = 550 ps: held two periods
+    table, worst, failed = dline.per_code(e, [15, 16], [2, 4], ts, first, last, VDD)
+    assert failed == [] and worst["after_prev"] == pytest.approx(10e-12, abs=1e-15)
+    d = dict(delays)
+    d[qn] = 200e-12 - 0.5 * dline.CHECK_GAP
+    e = dline.analyse(sweep_wave([15, 16], ts, d), VDD, 3)
+    _, _, failed = dline.per_code(e, [15, 16], [2, 4], ts, first, last, VDD)
+    assert [c for c, _ in failed] == [16] and f"passed {qn}" in failed[0][1]
+    # without that node in the run the check cannot be made: the run fails
+    e = dline.analyse(sweep_wave([15, 16], ts, {k: v for k, v in delays.items() if k != qn}),
+                      VDD, 3)
+    with pytest.raises(dline.MeasureError, match=qn):
+        dline.per_code(e, [15, 16], [2, 4], ts, first, last, VDD)
+
+
+def test_fixed_and_sweep_decks_save_the_nodes_of_the_rule(tmp_path):
+    h, n = str(tmp_path / "h.spice"), str(tmp_path / "n.sp")
+    _, saves, _ = dline.fixed_deck(0, h, n)
+    for k in dline.TAIL_NODES:
+        assert f"v(xdl_0.{k})" in saves
+    assert "v(xdl_0.f2)" in saves and "v(xdl_0.q8)" in saves
+    nodes, _ = dline.unit_map(CELL)
+    first = {b: min(nodes[b]) for b in range(7)}
+    arr = stage_arrival(nodes)
+    settle = {b: 22e-12 for b in range(7)}
+    _, saves, _, _, _ = dline.sweep_deck([14, 15, 16], h, n, arr, 560e-12, first, settle, 2,
+                                         margin=3)
+    for v in ("v(xdl_0.c0)", "v(xdl_0.d16)", "v(xdl_0.d20)", "v(xdl_0.q2)"):
+        assert v in saves
+    assert "v(xdl_0.e1)" not in saves and "v(xdl_0.e2)" not in saves
+    _, saves, _, _, _ = dline.sweep_deck([14, 15, 16], h, n, arr, 560e-12, first, settle, 2,
+                                         all_nodes=True)
+    assert "v(xdl_0.e1)" in saves and "v(xdl_0.q4)" in saves and "v(xdl_0.q1)" not in saves
+    # table()'s pairing expects an edge at every saved node
+    want = dline.expected_delays(arr, [{"delay_ps": 200.0, "q": 240e-12,
+                                        "tau": list(arr.lo)}], 16)
+    assert want["q4"] == pytest.approx(arr.at(16, "q4"), abs=1e-18)
 
 
 def test_settle_time_known_and_unsettled():
@@ -288,19 +425,87 @@ def test_arrival_model_known_values():
     assert a.err(0) == pytest.approx(np.full(34, dline.EPS_ABS))
 
 
+def tails(tau, step=5e-12):
+    """Arrivals at the output paths' nodes (Arrival's tail_lo / tail_hi): `step` a node on each
+    path after e1 (tau[E1])."""
+    return {k: tau[dline.E1] + step * (path.index(k) + 1)
+            for path in dline.OUT_PATHS for k in path}
+
+
+def stage_arrival(nodes, lo_stage=4e-12, hi_stage=10e-12):
+    """An Arrival with lo_stage a stage at code 0 and hi_stage at code 127 on every node of
+    NODES, 5 ps (code 0) and 6 ps (code 127) a node on the output paths."""
+    tau_lo = np.arange(34) * lo_stage + lo_stage
+    tau_hi = np.arange(34) * hi_stage + lo_stage
+    return dline.Arrival(tau_lo, tau_hi, nodes, tails(tau_lo), tails(tau_hi, 6e-12))
+
+
+def test_arrival_at_the_output_paths_known_values():
+    a = stage_arrival(placement())
+    lo_e1, hi_e1 = 34 * 4e-12, 4e-12 + 33 * 10e-12
+    assert a.at(0, "e2") == pytest.approx(lo_e1 + 5e-12, abs=1e-18)
+    assert a.at(127, "q2") == pytest.approx(hi_e1 + 12e-12, abs=1e-18)
+    assert a.at(127, "i") == pytest.approx(hi_e1 + 12e-12, abs=1e-18)
+    # code 64: 2 of 3 fins on d32, so the part after e1 moves by (2/3) ** LOAD_POWER of 1 ps
+    k = dline.LOAD_POWER
+    assert a.at(64, "q1") == pytest.approx(a.tau(64)[dline.E1] + 5e-12 + 1e-12 * (2 / 3) ** k,
+                                           abs=1e-18)
+    assert a.at(64, 20) == pytest.approx(a.tau(64)[20], abs=1e-18)
+    assert a.err_at(0, "q2") == pytest.approx(dline.EPS_ABS)
+    assert a.err_at(127, "i") == pytest.approx(dline.EPS * (a.at(127, "i") - a.at(0, "i")) +
+                                               dline.EPS_ABS)
+    with pytest.raises(dline.MeasureError):
+        dline.Arrival(a.lo, a.hi, placement()).at(0, "e2")      # no fixed-code tail
+
+
+def test_reach_known_answers_on_the_cell():
+    nodes, _ = dline.unit_map(CELL)
+    last = dline.last_nodes(nodes)
+    assert last == {0: 17, 1: 25, 2: 29, 3: 31, 4: 32, 5: 32, 6: 32}
+    assert dline.SWITCH_MARGIN >= dline.CONTEXT + 1
+    # the least margin the stage windows need (CONTEXT + 1 = 3 nodes)
+    assert dline.reach(10, 11, last, 3) == ([20], 17)           # bit 0 alone, on d17
+    assert dline.reach(9, 10, last, 3) == ([28], 25)            # bits 0, 1: d8, d25
+    assert dline.reach(11, 12, last, 3) == ([32], 29)           # bits 0..2
+    assert dline.reach(7, 8, last, 3) == (["e2", "q1"], 31)     # bits 0..3: past e1
+    assert dline.reach(15, 16, last, 3) == (["i", "q2"], 32)    # bits 0..4 and every carry
+    assert dline.reach(63, 64, last, 3) == (["i", "q2"], 32)
+    assert dline.reach(15, 16, last, margin=1) == ([dline.E1], 32)
+    # the bench's margin, 5 nodes
+    assert dline.SWITCH_MARGIN == 5
+    assert dline.reach(10, 11, last) == ([22], 17)
+    assert dline.reach(9, 10, last) == ([30], 25)
+    assert dline.reach(11, 12, last) == (["e2", "q1"], 29)
+    assert dline.reach(7, 8, last) == (["i", "q3"], 31)
+    assert dline.reach(63, 64, last) == (["i", "q4"], 32)
+    assert dline.past_e1(12) == ["i", "q"]
+    with pytest.raises(dline.MeasureError):
+        dline.reach(10, 11, last, margin=0)
+    with pytest.raises(dline.MeasureError):
+        dline.reach(10, 10, last)
+    # the sweep saves each step's boundary and reach nodes
+    first = {b: min(nodes[b]) for b in range(7)}
+    assert dline.sweep_nodes([10, 11, 12], first, last, 3) == [3, 16, 20, 32]
+    assert dline.sweep_nodes([14, 15, 16], first, last, 3) == [0, 16, 20, "q2", "i"]
+    assert dline.sweep_nodes([10, 11, 12], first, last) == [3, 16, 22, "e2", "q1"]
+    assert dline.sweep_nodes([14, 15, 16], first, last) == [0, 16, 22, "q4", "i"]
+    assert dline.last_nodes({0: {}, 1: {5: 1, 9: 2}}) == {0: 32, 1: 9, 2: 32, 3: 32, 4: 32,
+                                                          5: 32, 6: 32}
+
+
 def test_plan_switches_between_the_edges():
     codes = list(range(128))
-    tau_lo = np.arange(34) * 4e-12 + 4e-12
-    tau_hi = tau_lo + np.arange(34) * 6e-12
-    arr = dline.Arrival(tau_lo, tau_hi, placement())
+    arr = stage_arrival(placement())
     settle = {b: 10e-12 * (b + 1) for b in range(7)}
     js, ts, tstop = dline.plan(codes, arr, 560e-12, FIRST, settle)
     assert js[0] == dline.FIRST_EDGE and ts[0] == 0.0
     holds = np.diff(js)
     for n in range(1, len(codes)):
         f, ch = dline.boundary(codes[n - 1], codes[n], FIRST)
-        lo = (dline.clk_edge_time(js[n - 1]) + arr.tau(codes[n - 1])[dline.E1] +
-              arr.err(codes[n - 1])[dline.E1] + dline.GAP + dline.CODE_EDGE / 2)
+        keys, _ = dline.reach(codes[n - 1], codes[n], LAST)
+        lo = (dline.clk_edge_time(js[n - 1]) +
+              max(arr.at(codes[n - 1], x) + arr.err_at(codes[n - 1], x) for x in keys) +
+              dline.GAP + dline.CODE_EDGE / 2)
         def hi(p):
             return (dline.clk_edge_time(js[n - 1] + p) + arr.tau(codes[n])[f] -
                     arr.err(codes[n])[f] - dline.GAP - max(settle[b] for b in ch) -
@@ -312,6 +517,30 @@ def test_plan_switches_between_the_edges():
     # a bit-0 step at low codes is held one period, the carry into bit 6 at least three
     assert holds[0] == 1 and holds[63] >= 3
     assert tstop > dline.clk_edge_time(js[-1]) + 560e-12
+
+
+def test_plan_switches_a_bit_0_step_while_the_previous_edge_is_in_the_line():
+    # the cell's placement, 6 ps a stage at code 0 (16 at code 127): code 10 -> 11 changes bit 0
+    # (d17) only, so the switch waits for code 10's edge to pass d17 + SWITCH_MARGIN (d22), not
+    # e1, and the code is held one period where waiting for e1 would hold it two
+    nodes, _ = dline.unit_map(CELL)
+    first = {b: min(nodes[b]) for b in range(7)}
+    arr = stage_arrival(nodes, 6e-12, 16e-12)
+    settle = {b: 22e-12 for b in range(7)}
+    js, ts, _ = dline.plan([10, 11], arr, 900e-12, first, settle)
+    t_prev = dline.clk_edge_time(js[0])
+    start = ts[1] - dline.CODE_EDGE / 2
+    n = 17 + dline.SWITCH_MARGIN
+    assert js == [dline.FIRST_EDGE, dline.FIRST_EDGE + 1]
+    assert start >= t_prev + arr.at(10, n) + arr.err_at(10, n) + dline.GAP - 1e-18
+    assert start < t_prev + arr.tau(10)[dline.E1]                # the edge still in the line
+    assert start > t_prev + arr.tau(10)[17]                      # past the changed node
+    # settled before code 11's edge reaches d16
+    assert (ts[1] + dline.CODE_EDGE / 2 + settle[0] + dline.GAP <=
+            dline.clk_edge_time(js[1]) + arr.tau(11)[16] - arr.err(11)[16] + 1e-18)
+    # the previous edge past e1 (a margin of 16 nodes after d17) needs a hold of two
+    js_e1, ts_e1, _ = dline.plan([10, 11], arr, 900e-12, first, settle, margin=dline.E1 - 17)
+    assert np.diff(js_e1).tolist() == [2] and ts_e1[1] > t_prev + arr.tau(10)[dline.E1]
 
 
 def test_code_sources_switch_only_changed_bits():
@@ -674,8 +903,7 @@ def test_runs_end_clear_of_a_rising_clk_edge():
 
 def test_plan_from_an_earlier_first_edge():
     codes = list(range(10))
-    tau_lo = np.arange(34) * 4e-12 + 4e-12
-    arr = dline.Arrival(tau_lo, tau_lo + np.arange(34) * 6e-12, placement())
+    arr = stage_arrival(placement())
     settle = {b: 10e-12 * (b + 1) for b in range(7)}
     js6, ts6, stop6 = dline.plan(codes, arr, 560e-12, FIRST, settle)
     js3, ts3, stop3 = dline.plan(codes, arr, 560e-12, FIRST, settle, first_edge=3)

@@ -47,8 +47,9 @@ on that netlist unless said otherwise; the work first ran on the provisional siz
   digits, 10 fs at 13 ns; seen once, in the table's sweep at ss) are one: the later is kept
   (unique_times); before, the run failed on "time not increasing".
 
-The dline bench by hand (`python3 -m catrak.dline --corner C`, CATRAK_JOBS=2), against the old
-cell's runs (notes/dline-table-from-16-codes.md, in brackets):
+The dline bench by hand (`python3 -m catrak.dline --corner C`, CATRAK_JOBS=2) with the switch
+rule that waited for e1 (today's rule and its figures: "The sweep's switch rule" below), against
+the old cell's runs (notes/dline-table-from-16-codes.md, in brackets):
 
 | corner | step_max_ps | step_min_ps | range_ps | reversals | q_minus_i_ps | codes 0 / 127 (ps) | fixed - sweep at 0 / 127 (ps) | device-iterations | CPU s |
 |---|---|---|---|---:|---|---|---|---|---:|
@@ -65,19 +66,159 @@ so nearly every code switch must wait for the previous measured edge to leave th
 be done before the next one reaches d7 or earlier: of the 126 steps, 17 / 97 / 12 are held one /
 two / three periods at tt, 78 / 41 / 7 two / three / four at ss, 43 / 83 one / two at ff (the old
 cell's bit-0 steps, half of all, switched while the edges were past d30); and the cell has 485
-devices (407 before: the shadows and the precharge devices). The switch rule is the bench's
-check and stays as it was.
+devices (407 before: the shadows and the precharge devices). The rule now waits only for the
+nodes after the changed ones ("The sweep's switch rule" below).
 
 Some of the sweep's figures are a little late where a switch comes close before its edge.
 Fixed-code runs (static code, edge 6) at eight codes at ss, six of them the codes whose switches
 came closest before their edges reached the boundary node (69 to 75 ps): the bench's sweep within
 +0.017 ps at 32, 54, 36, 118 and 10, and +0.060, +0.074, +0.052 ps at 109, 126 and 107 (switches
-73 to 75 ps before; 32 and 54, at 69 and 72 ps, were within 0.017). The lines had settled, so
-the measured edge presumably carries the switch's disturbance of the edge a period before it.
-On the provisional sizes code 118 at ss was +0.115 ps (hold 3, its switch 23 ps after the
-previous edge passed e1 and 75 ps before the new one reached d7), where a sweep with another plan
-(hold 4) was within 0.003 ps. Not changed: a rule that also kept the edge before the measured one
-clean would add a period to most holds (about half the cost again).
+73 to 75 ps before; 32 and 54, at 69 and 72 ps, were within 0.017). The lines had settled; the
+measured edge carries the move of the edge half a period before it, which the switch caught on a
+changed node (at 107 and 109 that edge was at d18 when the switch began, at 126 just past d8;
+the cause and its size: "The sweep's switch rule" below). On the provisional sizes code 118 at
+ss was +0.115 ps (hold 3, its switch 23 ps after the previous edge passed e1 and 75 ps before the
+new one reached d7), where a sweep with another plan (hold 4) was within 0.003 ps.
+
+## The sweep's switch rule
+
+The rule above made every code switch wait until the previous measured edge had passed e1. It
+now waits until that edge has passed the node SWITCH_MARGIN = 5 nodes after the last chain node
+whose units the switch changes (catrak.dline.reach; past e1 the nodes are counted on both output
+paths, the I path e2, dqs_i and the Q path q1 .. q8, f2, dqs_q, and the later of the two is
+taken). The other half is unchanged: the changed bits' pin, eb<b> and en<b> settle within SET_TOL
+before the next measured edge reaches the node before the first changed chain node. On this
+placement the last changed node is d17 for a step of bit 0 alone (64 of the 127 steps), d25 for
+bits 0..1 (32), d29 for bits 0..2 (16), d31 for bits 0..3 (8) and d32 for the rest (7), so the
+edge must have passed d22, d30, e2 and q1, dqs_i and q3, or dqs_i and q4. A bit-0 step switches
+while the previous edge is past d22 and the next one has not yet reached d16.
+
+Why at least CONTEXT + 1 = 3 nodes: the switch reaches the previous edge only through the
+changed nodes. The units it turns on or off load only their own nodes. The changed bits' lines
+couple only into the nodes where their units sit: the switches' gates on d<n>, and the precharge
+devices' gates on the shadow s<n>, which d<n-1> drives. A node's load sets its own stage delay
+and, through its edge's slope, the delays of the CONTEXT nodes after it (the table's window).
+One node more covers the rest of the edge's transition at the last of those: it is only half
+done at its mid-swing crossing, and it sets the next stage's input slope.
+
+Why 5: the measured edge also carries part of any move of the edge just before it, the opposite
+edge half a period earlier. This was measured on the fixed-code deck at ss, code 127. Moving the
+clock source's falling edge before clk edge 6 1.1 ps earlier made edge 6 0.109 ps late at dqs_i
+(521.852 against 521.743 ps). Moving rising edge 5 1.1 ps earlier, a period before, moved edge 6
+by -0.003 ps. With a margin of 3, a bit-0 step held one period switches while that falling edge
+passes d17, and at the slow codes it is moved by about a ps. In the ss sweep with margin 3 at
+code 127, that edge was 1.09 to 1.12 ps early from d20 on (-0.009 ps at d16). The measured edge
+after it was +0.005 ps at d20, +0.031 at d28, +0.043 at d32 and +0.044 ps at dqs_i. The bit-0
+steps at ss grew from about 0 at low codes to +0.033 .. +0.048 ps at codes 107 .. 127. With 5 the
+bit-0 steps of codes 97 .. 127 at ss no longer fit in one period and are held two. Their edge
+before the measured one then reaches d16 46 to 53 ps after the lines have settled (codes 97, 107, 113
+and 127, read on the sweep's waveforms). Below code 97 that edge still crosses d16 during the
+switch; the stages are faster there and the error is at most +0.030 ps (code 81).
+
+Margins tried at ss, each sweep against fixed-code runs (the bench's fixed-code deck, static
+code, edge 6) at all 128 codes at ss:
+
+| rule at ss | holds 1 / 2 / 3 / 4 periods | periods | device-iterations | largest difference | rms | codes beyond 0.03 ps |
+|---|---|---:|---:|---|---:|---:|
+| previous edge past e1 | 0 / 78 / 41 / 7 | 307 | 106.90 M | +0.074 ps (code 126) | 0.013 | 5 |
+| margin 3 | 64 / 29 / 27 / 6 | 227 | 82.40 M | +0.071 ps (code 108) | 0.017 | 14 |
+| margin 4 | 58 / 32 / 29 / 7 | 237 | 85.50 M | +0.063 ps (code 113) | 0.015 | 7 |
+| margin 5 (the bench's) | 48 / 41 / 30 / 7 | 248 | 88.77 M | +0.041 ps (code 100) | 0.010 | 1 |
+| margin 6 | 38 / 48 / 31 / 9 | 263 | 93.35 M | +0.032 ps (code 80) | 0.008 | 2 |
+
+Margins 3 and 4 are less accurate than the rule that waited for e1 (their rms is larger), so
+the margin was raised. Margin 5 is the first that is at least as accurate on both counts, and 6
+costs 4.6 M more. At tt, against fixed-code runs at all 128 codes: e1 rule 0.054 ps (code 106),
+rms 0.009; margin 3 0.046 (code 49), rms 0.009; margin 5 0.040 (code 31), rms 0.008. At ff,
+against fixed-code runs at all 128 codes:
+
+| rule at ff | periods | device-iterations | largest difference | rms |
+|---|---:|---:|---|---:|
+| e1 | 209 | 88.70 M | -0.043 ps (code 125) | 0.010 |
+| margin 3 | 176 | 76.68 M | -0.043 ps (code 71) | 0.012 |
+| margin 5 | 179 | 77.87 M | -0.045 ps (code 63) | 0.012 |
+| margin 6 | 180 | 78.23 M | -0.049 ps (code 73) | 0.011 |
+| margin 7 | 182 | 79.02 M | -0.044 ps (code 69) | 0.012 |
+
+At ff the margin makes no difference that follows it. The largest differences are already there
+at d1 .. d7, before any node that a bit-0 step changes, and they stay the same along the line.
+Margin 5 at code 63 is -0.041 ps at d1, -0.042 at d16 and -0.045 at dqs_i; at code 59 it is
++0.051 at d3, +0.039 at d16 and +0.038 at dqs_i. The e1 rule at code 125 is -0.045 at d1 and
+-0.043 at dqs_i. These differences come from the two decks' time steps, not from the switch.
+They move from code to code with the plan: code 73 is +0.010 ps with margin 5 and -0.049 with 6,
+and code 59 is +0.038 and -0.031.
+
+The bench before (previous edge past e1) and now (margin 5), `python3 -m catrak.dline --corner
+C`, CATRAK_JOBS=2 (the CPU s are those of a shared machine and vary with its load; the
+device-iterations do not):
+
+| corner | rule | step_max_ps | step_min_ps | range_ps | reversals | q_minus_i_ps | codes 0 / 127 (ps) | fixed - sweep at 0 / 127 (ps) | periods | device-iterations | CPU s |
+|---|---|---|---|---|---:|---|---|---|---:|---:|---:|
+| tt | e1 | 1.9441 | 1.1654 | 203.9419 | 0 | 42.1024 | 148.6129 / 352.5547 | +0.0031 / -0.0059 | 247 | 95.31 M | 446 |
+| tt | margin 5 | 1.9353 | 1.1950 | 203.9399 | 0 | 42.1031 | 148.6079 / 352.5478 | +0.0081 / +0.0010 | 199 | 79.26 M | 467 |
+| ss | e1 | 2.9740 | 1.8418 | 321.5191 | 0 | 56.8885 | 200.2141 / 521.7332 | +0.0008 / +0.0096 | 307 | 106.90 M | 527 |
+| ss | margin 5 | 2.8967 | 1.8189 | 321.5223 | 0 | 56.8900 | 200.2122 / 521.7345 | +0.0027 / +0.0083 | 248 | 88.77 M | 487 |
+| ff | e1 | 1.3198 | 0.7765 | 135.1163 | 0 | 33.8038 | 118.8870 / 254.0033 | -0.0011 / -0.0030 | 209 | 88.70 M | 389 |
+| ff | margin 5 | 1.3467 | 0.7708 | 135.1153 | 0 | 33.8074 | 118.8870 / 254.0023 | -0.0011 / -0.0021 | 179 | 77.87 M | 358 |
+
+The bench's device-iterations fall by 17 % at tt and ss and 12 % at ff: 16.1 + 18.1 + 10.8 =
+45.0 M fewer over the three corners. The sweep itself is now 199 / 248 / 179 periods, against 247
+/ 307 / 209. The holds at tt are 64 / 51 / 11 of one, two and three periods (17 / 97 / 12
+before), at ss 48 / 41 / 30 / 7 of one to four, and at ff 73 / 53 of one and two (43 / 83). The
+cost does not halve: only bit-0 steps fit in one period. A step of bits 0..1 needs its previous
+edge past d30 and its next edge short of d7, so 23 stages lie between the two edges. The
+margin-3 runs at tt and ff took 78.15 M and 76.68 M. No repair sweep ran at any corner, and the
+line bounce is unchanged (3.64 / 3.35 / 3.74 %). The smallest margins after the previous edge
+are 8.5 / 10.9 / 11.3 ps (CHECK_GAP 8 ps). At tt that is code 2, whose window is only as wide as
+its low end: the plan counts from the clock source's edge and the check from the clk pin's, about
+10 ps later, as it did before. The smallest margins before the next edge's boundary node are 40.5
+/ 43.5 / 42.7 ps.
+
+The two sweeps code by code (margin 5 against e1): tt largest 0.045 ps (code 106), rms 0.009; ss
+0.096 ps (code 126), rms 0.014; ff 0.049 ps (code 59), rms 0.013. At code 126 at ss the e1 rule's
+figure was the +0.074 ps one above, and margin 5's is -0.022 ps from its fixed-code run. At ff
+step_max_ps rose from 1.3198 to 1.3467 ps (63 -> 64), with code 63 0.039 ps lower (a bit-0 step
+held one period there). The fixed-code runs give 1.3165 ps for that step, so margin 5's figure
+is 0.030 ps high because code 63 is 0.045 ps low, and that error is there from d1 on.
+
+The eight codes at ss whose steps change only bit 0 (11, 43, 107), only bits 0..1 (10, 42, 106)
+or only bits 0..2 (12, 44), sweep minus fixed-code run (ps):
+
+| rule | 10 | 11 | 12 | 42 | 43 | 44 | 106 | 107 |
+|---|---|---|---|---|---|---|---|---|
+| e1 | -0.0000 | +0.0002 | -0.0009 | +0.0054 | +0.0031 | +0.0029 | +0.0084 | +0.0519 |
+| margin 3 | -0.0038 | +0.0263 | -0.0038 | +0.0016 | -0.0079 | +0.0241 | +0.0025 | +0.0334 |
+| margin 5 | +0.0008 | +0.0077 | -0.0073 | +0.0026 | +0.0094 | -0.0014 | +0.0031 | +0.0090 |
+
+Every one of the eight is within 0.01 ps with margin 5. At ff the same eight codes are within
+0.015 ps (-0.0146 at 106).
+
+The characterisation's table (table()) plans its structure sweep with the same rule. Its steps
+change bits 3 and 4 mostly, and for those the new rule waits a little longer than e1 did: past
+dqs_i and q4, and q4 comes 21 ps after e1 at tt and 28 ps at ss (dqs_i 10 and 14 ps). Its cost,
+table() by hand with the e1 rule and with margin 5:
+
+| corner | periods (e1 / margin 5) | device-iterations (e1 / margin 5) | table minus its corner's sweep (e1 / margin 5): largest, rms |
+|---|---|---|---|
+| tt | 72 / 75 | 33.39 / 34.38 M | 0.085 (code 4), 0.026 / 0.083 (code 4), 0.024 ps |
+| ss | 93 / 96 | 37.87 / 38.77 M | 0.101 (code 126), 0.027 / 0.093 (code 13), 0.027 ps |
+| ff | 62 / 62 | 32.28 / 32.27 M | 0.068 (code 35), 0.023 / 0.062 (code 10), 0.023 ps |
+
+The two tables at tt differ by at most 0.038 ps (code 95), rms 0.006. Against the fixed-code
+runs at all 128 codes the margin-5 table is within 0.085 ps at tt (code 4, rms 0.023; the e1
+table 0.085, rms 0.025), 0.088 ps at ss (code 13, rms 0.027) and 0.065 ps at ff (code 106, rms
+0.022; the e1 table 0.062, rms 0.021). The characterisation's dline part costs 1.0 M
+more at tt, 0.9 M more at ss and the same at ff.
+
+How these were run: each corner's bench as above, the e1 rule from a copy of the tree before
+this change. The margins 4, 6 and 7 come from `python3 -m catrak.dline --switch-margin N` (an
+option for trials). The fixed-code references are catrak.dline.run_fixed (the bench's own deck)
+at each code, two at a time: 481.8 / 500.6 / 543.4 M device-iterations for the 128 codes at
+ss / tt / ff. The tables are catrak.dline.table called
+by hand. The deck with the moved clock edge is the fixed-code deck at code 127 with the two PWL
+points of that edge shifted by -1.1 ps. Not run: the bench and the table with doubled wire loads
+(where table() sweeps every code), the dline_live bench (it does not use this planner) and a
+whole sign-off run.
 
 ## The table from fewer codes
 

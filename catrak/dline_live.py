@@ -24,13 +24,14 @@ between tap 3 and dqs_dist; at a static deskew code it is a fixed delay, so it i
 (198 devices fewer a deck). The bench reads only the cells' pins: the clk pin (the driver's output)
 and cki and ckib.
 
-Schedule: PAIRS, each a pair a <-> a + 1 stepped four times (a -> a+1, a+1 -> a, a -> a+1,
-a+1 -> a); between pairs the code jumps to the next pair's a (not measured). Every event (step or
-jump) comes the hold of the event before it (whole periods) plus ADVANCE (T/8) after that event,
-and a pair's first step PAIR_OFFSET (T/32) more, so that the 36 steps fall on 29 of the 32
-phases T/32 apart over the strobe's whole period (`phase_T` in dline_live.json: the step's
-mid-point against the clock source's rising mid-point). The pairs run in two transients side
-by side (DECKS), each from its first code's DC state.
+Schedule: PAIRS, each a pair a <-> a + 1 stepped STEPS_PER_PAIR times, up and down in turn
+(a -> a+1, a+1 -> a, ...; `--steps-per-pair` by hand); between pairs the code jumps to the next
+pair's a (not measured). Every event (step or jump) comes the hold of the event before it (whole
+periods) plus ADVANCE (T/8) after that event, and a pair's first step PAIR_OFFSET (T/32) more, so
+that the 18 steps of two a pair fall on 18 of the 32 phases T/32 apart over the strobe's whole
+period (four a pair: 36 steps on 29 phases; `phase_T` in dline_live.json: the step's mid-point
+against the clock source's rising mid-point). The pairs run in two transients side by side
+(DECKS), each from its first code's DC state.
 
 Holds: two pilot decks side by side (the same circuit at a static code, PILOT_CODES: the lowest and
 the highest code of the schedule, clock edges up to PILOT_EDGES, the last two agreeing within
@@ -98,7 +99,8 @@ from . import dline, spice
 
 T6 = dline.T6
 PAIRS = (7, 8, 15, 25, 31, 47, 63, 91, 95)
-STEPS_PER_PAIR = 4              # a -> a+1, a+1 -> a, a -> a+1, a+1 -> a
+STEPS_PER_PAIR = 2              # a -> a+1, a+1 -> a (each event costs 3 to 5 periods of the
+                                # decks; four a pair, 36 steps: `--steps-per-pair 4`, notes/dline-live-bench.md)
 DECKS = ((0, 5), (5, 9))        # pair index ranges, one transient each (run side by side)
 PILOT_CODES = (min(PAIRS), max(PAIRS) + 1)   # pilots at the schedule's lowest and highest code
 PILOT_CODE = PILOT_CODES[1]     # the highest: the longest delays (a jump's slope in measure())
@@ -131,14 +133,18 @@ class MeasureError(spice.SpiceError):
 
 # ---------------------------------------------------------------- schedule
 
-def events(pairs=PAIRS):
-    """The schedule's events in order: each pair's four steps, and between pairs the jump to the
-    next pair's a. Each a dict: pair (index), step (0..3; None for a jump), frm, to, measured,
-    phase (s, in [0, T6): the event's mid-point against the clock source's rising mid-point)."""
+def events(pairs=PAIRS, steps_per_pair=None):
+    """The schedule's events in order: each pair's steps (steps_per_pair, default STEPS_PER_PAIR,
+    up and down in turn), and between pairs the jump to the next pair's a. Each a dict: pair
+    (index), step (0, 1, ...; None for a jump), frm, to, measured, phase (s, in [0, T6): the
+    event's mid-point against the clock source's rising mid-point)."""
+    n_steps = STEPS_PER_PAIR if steps_per_pair is None else int(steps_per_pair)
+    if n_steps < 1:
+        raise MeasureError(f"steps a pair: {steps_per_pair} (at least 1)")
     out = []
     u = 0                 # the phase in PHASE_UNITs
     for p, a in enumerate(pairs):
-        for i in range(STEPS_PER_PAIR):
+        for i in range(n_steps):
             if out:
                 u += ADVANCE_U + (PAIR_OFFSET_U if i == 0 else 0)
             frm, to = (a, a + 1) if i % 2 == 0 else (a + 1, a)
@@ -305,11 +311,11 @@ def deck_holds(evs, est):
     return holds, t_min
 
 
-def plan(est, pairs=PAIRS, decks=DECKS):
+def plan(est, pairs=PAIRS, decks=DECKS, steps_per_pair=None):
     """Each deck's holds and placed events from the delay estimate (estimate()): every event's
     own fewest hold (deck_holds). Returns [(events, s_end, tstop), ...], one for each deck; each
     event carries its hold."""
-    evs = events(pairs)
+    evs = events(pairs, steps_per_pair)
     out = []
     for lo, hi in decks:
         de = deck_events(evs, lo, hi)
@@ -631,7 +637,8 @@ def _run(d, name, text, reuse, timeout_s):
     return data
 
 
-def bench(run_dir, header_path, netlist_path, corner, vdd, reuse=False, progress=None):
+def bench(run_dir, header_path, netlist_path, corner, vdd, reuse=False, progress=None,
+          steps_per_pair=None):
     """The two pilots side by side, then the DECKS side by side (two ngspice at most); returns
     the figures and every step's, also written to run_dir/dline_live.json."""
     t0 = time.time()
@@ -649,7 +656,7 @@ def bench(run_dir, header_path, netlist_path, corner, vdd, reuse=False, progress
         pils = dict(zip(PILOT_CODES, ex.map(pilot, PILOT_CODES)))
     pil = pils[PILOT_CODE]
     est = estimate(pils)
-    decks = plan(est)
+    decks = plan(est, steps_per_pair=steps_per_pair)
     holds = [e["hold"] for evs, _, _ in decks for e in evs]
     say(f"steps: holds {min(holds)} to {max(holds)} periods, {len(decks)} decks")
 
@@ -677,6 +684,7 @@ def bench(run_dir, header_path, netlist_path, corner, vdd, reuse=False, progress
                 "pilot_low_delay_ps": {k: v * 1e12 for k, v in pils[lo]["delay_s"].items()},
                 "pilot_low_pin_ps": {k: v * 1e12 for k, v in pils[lo]["pin_s"].items()},
                 "decks": [list(dk) for dk in DECKS],
+                "steps_per_pair": STEPS_PER_PAIR if steps_per_pair is None else steps_per_pair,
                 "sim_ns": [dk[2] * 1e9 for dk in decks],
                 "steps_table": [s for r in res for s in r["steps"]],
                 "refs_ps": [r["refs_ps"] for r in res],
@@ -694,6 +702,8 @@ def main(argv=None):
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--out", default=None, help="run folder (default build/dline_live/CORNER)")
     ap.add_argument("--wirescale", type=float, default=None, help="by hand only")
+    ap.add_argument("--steps-per-pair", type=int, default=None,
+                    help=f"steps of each pair (default {STEPS_PER_PAIR}; by hand only)")
     ap.add_argument("--reanalyse", action="store_true",
                     help="read the run folder's data files again instead of simulating")
     args = ap.parse_args(argv)
@@ -704,8 +714,11 @@ def main(argv=None):
         args.corner, os.path.join(spice.ROOT, "build", "dline_live", tag),
         out=None if os.environ.get("SIGNOFF_HEADER") else args.out, wirescale=args.wirescale,
         cells=("rx_dline", "rx_dqs_spine", "dqs_dist"))
+    if os.environ.get("SIGNOFF_HEADER") and args.steps_per_pair is not None:
+        raise spice.SpiceError("--steps-per-pair is for runs by hand, not under sign-off")
     r = bench(run_dir, header_path, netlist_path, args.corner, vdd, args.reanalyse,
-              progress=spice.Progress(run_dir, "dline_live", args.corner))
+              progress=spice.Progress(run_dir, "dline_live", args.corner),
+              steps_per_pair=args.steps_per_pair)
     for k in ("move_max_ps", "move_max_signed_ps", "static_step_max_ps", "cki_period_min_ps",
               "cki_period_max_ps", "ref_spread_max_ps", "move_max_phase_T", "plan_settle_ps"):
         print(f"{k} = {r[k]:.4f}")

@@ -187,6 +187,16 @@ def flow_home():
     return home
 
 
+# OpenROAD's threads (OpenMP, libgomp) wait passively: with OMP_WAIT_POLICY unset, a libgomp
+# thread that runs out of work spins before it sleeps, and under sign-off the flow runs at full
+# priority beside the niced simulations, so a spinning thread takes a core from an ngspice run. The
+# wait policy changes no result: the stock gcd design on asap7 (make in $FLOW_HOME, NUM_CORES=8,
+# beside eight busy loops at nice 5) gave a byte-identical 6_final.odb with 113.5 user CPU s against
+# 140.3 (global routing 15.3 against 28.9, global placement 2.7 against 8.4, detailed routing 47.5
+# against 51.7) and 100 s wall against 106 (notes/ci-cost.md).
+OMP_WAIT_POLICY = "PASSIVE"
+
+
 def make_env(top, work):
     srcs = []
     for n in SOURCES[top]:
@@ -196,7 +206,8 @@ def make_env(top, work):
         srcs.append(p)
     env = dict(os.environ)
     env.update({"CATRAK_TOP": top, "CATRAK_RTL": " ".join(srcs), "CATRAK_FLOW_DIR": FLOW_DIR,
-                "TMPDIR": "/tmp", "TERM": env.get("TERM") or "dumb"})
+                "TMPDIR": "/tmp", "TERM": env.get("TERM") or "dumb",
+                "OMP_WAIT_POLICY": OMP_WAIT_POLICY})
     return env
 
 

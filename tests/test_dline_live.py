@@ -15,7 +15,8 @@ T = L.T6
 PIN = {"rise": 12e-12, "fall": 13e-12}            # driver delay to the clk pin (synthetic)
 BASE = {"cki_rise": 300e-12, "cki_fall": 310e-12, "ckib_rise": 305e-12, "ckib_fall": 296e-12}
 STEP = 2.0e-12                                    # delay a code (synthetic)
-PAIRS2 = (10, 20)                                 # a small schedule: one deck of two pairs
+PAIRS2 = (10, 20)                                 # a small schedule: one deck of two pairs,
+S4 = 4                                            # four steps each (the synthetic cases' schedule)
 
 
 def pilot_synth(code=L.PILOT_CODE):
@@ -28,7 +29,7 @@ def est_synth(margin=L.MARGIN):
 
 
 def small_plan(pairs=PAIRS2):
-    (evs, s_end, tstop), = L.plan(est_synth(), pairs, ((0, len(pairs)),))
+    (evs, s_end, tstop), = L.plan(est_synth(), pairs, ((0, len(pairs)),), S4)
     return [e["hold"] for e in evs], evs, s_end, tstop
 
 
@@ -121,21 +122,53 @@ def run_measure(data, evs, s_end):
 
 # ---- schedule
 
-def test_schedule_counts_and_phases():
-    ev = L.events()
-    steps = [e for e in ev if e["measured"]]
-    assert len(steps) == 36
-    assert len([e for e in ev if not e["measured"]]) == len(L.PAIRS) - 1
-    # each pair: a->a+1, a+1->a, a->a+1, a+1->a
-    for p, a in enumerate(L.PAIRS):
-        mine = [(e["frm"], e["to"]) for e in steps if e["pair"] == p]
-        assert mine == [(a, a + 1), (a + 1, a), (a, a + 1), (a + 1, a)]
-    # T/8 from event to event, T/32 more at a pair's first step
+def _phase_units(ev):
     units = [round(e["phase"] / T * 32) % 32 for e in ev]
+    # T/8 from event to event, T/32 more at a pair's first step
     for k in range(1, len(ev)):
         adv = 5 if ev[k]["measured"] and ev[k]["step"] == 0 else 4
         assert (units[k] - units[k - 1]) % 32 == adv
-    assert len({round(e["phase"] / T * 32) % 32 for e in steps}) >= 24
+    return units
+
+
+def test_schedule_counts_and_phases():
+    ev = L.events()
+    steps = [e for e in ev if e["measured"]]
+    assert L.STEPS_PER_PAIR == 2 and len(steps) == 18
+    assert len([e for e in ev if not e["measured"]]) == len(L.PAIRS) - 1
+    # each pair: a->a+1, a+1->a; the jump leaves from a
+    for p, a in enumerate(L.PAIRS):
+        mine = [(e["frm"], e["to"]) for e in steps if e["pair"] == p]
+        assert mine == [(a, a + 1), (a + 1, a)]
+    for e in ev:
+        if not e["measured"]:
+            assert e["frm"] == L.PAIRS[e["pair"]] and e["to"] == L.PAIRS[e["pair"] + 1]
+    _phase_units(ev)
+    assert len({round(e["phase"] / T * 32) % 32 for e in steps}) == 18
+
+
+def test_schedule_four_steps_a_pair():
+    """By hand with four steps a pair: a->a+1, a+1->a, a->a+1, a+1->a, 36 steps on 29 phases."""
+    ev = L.events(steps_per_pair=4)
+    steps = [e for e in ev if e["measured"]]
+    assert len(steps) == 36
+    for p, a in enumerate(L.PAIRS):
+        mine = [(e["frm"], e["to"]) for e in steps if e["pair"] == p]
+        assert mine == [(a, a + 1), (a + 1, a), (a, a + 1), (a + 1, a)]
+    _phase_units(ev)
+    assert len({round(e["phase"] / T * 32) % 32 for e in steps}) == 29
+
+
+def test_schedule_odd_steps_jump_from_the_upper_code():
+    ev = L.events(pairs=(7, 15), steps_per_pair=3)
+    assert [(e["frm"], e["to"], e["measured"]) for e in ev] == [
+        (7, 8, True), (8, 7, True), (7, 8, True), (8, 15, False),
+        (15, 16, True), (16, 15, True), (15, 16, True)]
+
+
+def test_schedule_needs_a_step():
+    with pytest.raises(L.MeasureError):
+        L.events(steps_per_pair=0)
 
 
 def test_estimate_is_the_pilots_line_plus_the_margin():
@@ -198,7 +231,7 @@ def test_plan_known_holds():
     # edges start 60 ps later: rising clk at the pin 1383.3 ps, out with GAP at 1615.3 ps,
     # falling 1300.0 -> 1532.0; the window ends 1201.7 + n T + T/8: n = 3 (1722.5 ps). The
     # other three windows are as long.
-    (evs, _, _), = L.plan(flat_est(220e-12, 222e-12, (10, 11)), (10,), ((0, 1),))
+    (evs, _, _), = L.plan(flat_est(220e-12, 222e-12, (10, 11)), (10,), ((0, 1),), S4)
     assert [e["hold"] for e in evs] == [3, 3, 3, 3]
     assert evs[0]["t"] == pytest.approx(dline.T_REG + 4 * T, abs=1e-16)
     # two pairs at 150 ps + 4 ps a code: 5/6 near 172 ps and 40/41 near 312 ps (the jump's window
@@ -206,13 +239,13 @@ def test_plan_known_holds():
     est = flat_est(170e-12, 314e-12)
     for margin in (0.0, 5e-12):
         est["margin_s"] = margin
-        (evs, _, _), = L.plan(est, (5, 40), ((0, 2),))
+        (evs, _, _), = L.plan(est, (5, 40), ((0, 2),), S4)
         assert [e["hold"] for e in evs] == [3, 2, 3, 3, 3, 3, 4, 4, 3]
     # the same with the allowance derived from the low pilot (0.4 x 170 ps = 68 ps), and with
     # 120 ps
-    (evs, _, _), = L.plan(flat_est(170e-12, 314e-12, settle=None), (5, 40), ((0, 2),))
+    (evs, _, _), = L.plan(flat_est(170e-12, 314e-12, settle=None), (5, 40), ((0, 2),), S4)
     assert [e["hold"] for e in evs] == [3, 2, 3, 3, 3, 3, 4, 4, 3]
-    (evs, _, _), = L.plan(flat_est(170e-12, 314e-12, settle=120e-12), (5, 40), ((0, 2),))
+    (evs, _, _), = L.plan(flat_est(170e-12, 314e-12, settle=120e-12), (5, 40), ((0, 2),), S4)
     assert [e["hold"] for e in evs] == [3, 3, 3, 3, 4, 4, 4, 4, 4]
 
 
@@ -226,7 +259,7 @@ def test_plan_holds_are_whole_periods_plus_the_advance():
     assert L.plan_ok(evs, s_end, est_synth())
     assert tstop == pytest.approx(s_end + L.END_TAIL)
     # the phases do not follow the holds
-    assert [e["phase"] for e in evs] == [e["phase"] for e in L.events(PAIRS2)]
+    assert [e["phase"] for e in evs] == [e["phase"] for e in L.events(PAIRS2, S4)]
 
 
 def test_each_hold_is_the_fewest():
@@ -237,7 +270,7 @@ def test_each_hold_is_the_fewest():
         assert L.window_short(e, end, est)[0] <= 0
         assert L.window_short(e, end - T, est)[0] > 0
     # the longer code sets a window's hold: the low pair's windows are no longer than the high's
-    (evs, _, _), = L.plan(est, (7, 95), ((0, 2),))
+    (evs, _, _), = L.plan(est, (7, 95), ((0, 2),), S4)
     assert max(e["hold"] for e in evs[:4]) <= min(e["hold"] for e in evs[5:])
     assert sum(e["hold"] for e in evs[:4]) < sum(e["hold"] for e in evs[5:])
 
@@ -275,7 +308,7 @@ def test_a_too_short_hold_fails_the_reference_check():
 def test_deck_split_keeps_no_jump_between_decks():
     ev = L.events()
     a, b = (L.deck_events(ev, lo, hi) for lo, hi in L.DECKS)
-    assert len([e for e in a + b if e["measured"]]) == 36
+    assert len([e for e in a + b if e["measured"]]) == len(L.PAIRS) * L.STEPS_PER_PAIR
     assert a[0]["frm"] == L.PAIRS[0] and b[0]["frm"] == L.PAIRS[L.DECKS[1][0]]
     assert [e for e in a if not e["measured"]][-1]["to"] == L.PAIRS[L.DECKS[0][1] - 1]
 
@@ -318,6 +351,18 @@ def test_clean_steps_move_by_the_code_step():
     # a step moves one cki period by the code step
     assert f["cki_period_min_ps"] == pytest.approx((T - STEP) * 1e12, abs=0.01)
     assert f["cki_period_max_ps"] == pytest.approx((T + STEP) * 1e12, abs=0.01)
+
+
+def test_clean_steps_on_the_benchs_own_schedule():
+    """The bench's schedule (two steps a pair, the jump from a) on the same synthetic line."""
+    (evs, s_end, tstop), = L.plan(est_synth(), PAIRS2, ((0, len(PAIRS2)),))
+    assert [(e["frm"], e["to"]) for e in evs] == [(10, 11), (11, 10), (10, 20), (20, 21), (21, 20)]
+    data, _, _ = synth(evs, tstop)
+    r, f = run_measure(data, evs, s_end)
+    assert f["steps"] == 4 and f["edge_faults"] == 0
+    assert f["move_max_ps"] == pytest.approx(STEP * 1e12, abs=0.01)
+    assert sorted(s["static_step_ps"]["cki_rise"] for s in r["steps"]) == pytest.approx(
+        [-STEP * 1e12] * 2 + [STEP * 1e12] * 2, abs=0.01)
 
 
 def test_a_disturbed_edge_gives_its_move_with_its_sign():
@@ -586,7 +631,7 @@ def test_tiny_schedule_runs_in_ngspice(tmp_path):
     r = L.measure(L.read_data(L._run(dd, "live", L.step_deck(evs, tstop, hp, npath), False, 300)),
                   evs, s_end, vdd, PILOT_FF)
     f = L.figures([r])
-    assert f["steps"] == 4
+    assert f["steps"] == 2
     assert np.isfinite(f["move_max_ps"]) and f["move_max_ps"] >= f["static_step_max_ps"] > 0
     for s in r["steps"]:
         for k in L.KIND_NAMES:

@@ -110,3 +110,16 @@ def test_sources_cover_every_module_instantiated():
                 todo.append(inst)
     assert seen <= names, f"instantiated but not in flow.SOURCES: {sorted(seen - names)}"
     assert "lock_chk" in seen and "word_fifo" in seen
+
+
+def test_env_waits_passively(tmp_path):
+    """The flow's environment gives OpenROAD's OpenMP threads the passive wait policy, whatever the
+    caller's environment holds, and keeps the caller's other variables."""
+    os.environ["OMP_WAIT_POLICY"] = "ACTIVE"
+    try:
+        env = flow.make_env("catrak_crossing", str(tmp_path))
+    finally:
+        del os.environ["OMP_WAIT_POLICY"]
+    assert env["OMP_WAIT_POLICY"] == "PASSIVE"
+    assert env["CATRAK_TOP"] == "catrak_crossing"
+    assert env["PATH"] == os.environ["PATH"]

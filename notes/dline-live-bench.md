@@ -149,3 +149,33 @@ to -2.433 ps) and 0.0004 ps at ff. No move changed by more than 0.05 ps. That st
 is its settled edge, the reference before the next event, now launched 160 ps after the step's
 code sources start (327 ps with one hold) and 0.020 ps off the one-hold run's: the tail of the
 code lines' settling, within the 0.1 ps check.
+
+## Two steps a pair (the sign-off schedule) and the sweep of one pair over every phase
+
+Sign-off's time has no room (notes/ci-cost.md), and the bench's cost follows its events: each
+step or jump holds the line for 3 to 5 periods. The bench now steps each pair a -> a+1 -> a
+(STEPS_PER_PAIR = 2; four a pair with `--steps-per-pair 4` by hand): 18 steps and 8 jumps instead
+of 36 and 8, the steps on 18 of the 32 phases. On the cell before the last change of its code
+lines and shadows, at ss (runs by hand, two ngspice): 45.5 M device-iterations against 71.4 M, and
+a largest move of 3.89 ps (64 -> 63 at phase 18/32) where the 36 steps had given 3.25 ps: the
+two schedules put the steps at different phases, and the worst step of that cell lay between the
+36-step schedule's phases.
+
+So the pair 63 <-> 64, whose steps switch every unit, was swept by hand over all 32 phases both ways
+(the bench's circuit, plan and measurement, that pair 32 times in four decks: 64 steps, 244 M
+device-iterations at ss): 4.13 ps at ss on that cell, over the 4 ps step. The cause and the cell's
+fix (its code lines and shadows): notes/rx_dline-live-step.md. On the fixed cell (runs by hand of
+the bench, `python3 -m catrak.dline_live --corner C`, two ngspice, this machine shared with other
+simulations):
+
+| corner | steps | largest move (step, phase) | settled step, largest | device-iterations |
+|---|---:|---|---:|---:|
+| tt | 18 | 1.92 ps (96 -> 95, 12/32) | 1.90 ps | 42.1 M |
+| ss | 18 | 3.59 ps (96 -> 95, 12/32) | 2.91 ps | 46.7 M |
+| ff | 18 | 1.30 ps (92 -> 91, 31/32) | 1.28 ps | 40.8 M |
+| ss | 36 (four a pair) | 3.59 ps (96 -> 95, 12/32) | 2.91 ps | 71.5 M |
+
+and the pair 63 <-> 64 over all 32 phases, both ways: 2.23 / 3.80 / 1.33 ps at tt / ss / ff; the
+pair 31 <-> 32 at ss: 3.31 ps. No runt, missing or extra edge in any of these runs. The 18 steps
+of the bench are a regression of the line's behaviour at a step; the phase sweeps, by hand, are the
+cell's characterisation (its header).

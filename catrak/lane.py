@@ -42,8 +42,9 @@ sent stream and the words (the word boundary) is searched, as a PRBS checker in 
 (rst_*_removal_ps, rst_*_recovery_ps, catrak.framing.reset_margins) and the odd and even words'
 setup and hold at the clke falling edges where the RTL takes them (odd_capture_*_ps,
 even_capture_*_ps, catrak.framing.capture_margins) are printed. A diagnostic of the samplers and
-demuxes apart from the RTL: the two demuxes' bits interleaved with a search over which stream leads
-and a shift of up to three DQS cycles (merge_and_count), printed as merge_errors and merge_bits
+demuxes apart from the RTL: the two demuxes' bits, their words paired by read time (pair_streams),
+interleaved with a search over which stream leads and a shift of up to three DQS cycles
+(merge_and_count), printed as merge_errors and merge_bits
 (runN_merge_odd_leads and runN_merge_shift say which it took). The fifteen bench drivers' PWL streams are launched in step
 with the TX clock: a short deck in the same run (tx_timing) measures the TX clock source's
 mid-crossings to the serialiser's dout crossings (through the kit clock buffer and tx_ser8) and the
@@ -539,6 +540,24 @@ def demux_stream(d, clk, qs, vdd, t_from, t_to):
                 out.append(1 if np.interp(tr, t, d[q]) > vdd / 2 else 0)
                 times.append(tr)
     return np.array(out, dtype=np.uint8), np.array(times)
+
+
+def pair_streams(ev, te, od, to, word=T15):
+    """The two demuxes' streams (demux_stream's bits and read times, four bits a word) from their
+    first words read within half a word period of each other: the leading words of the stream that
+    starts earlier are dropped, so that the window's start cannot cut one demux a word ahead of the
+    other. Fails on streams whose times do not match their bits, or that never meet."""
+    ev, od, te, to = (np.asarray(x) for x in (ev, od, te, to))
+    if ev.size != te.size or od.size != to.size or ev.size % 4 or od.size % 4:
+        raise LaneError("pair_streams: bits and read times of whole words wanted")
+    if ev.size == 0 or od.size == 0:
+        raise LaneError("pair_streams: a demux gave no words")
+    we, wo = te[0::4], to[0::4]
+    ke = int(np.searchsorted(we, wo[0] - word / 2, side="right")) if we[0] < wo[0] - word / 2 else 0
+    ko = int(np.searchsorted(wo, we[0] - word / 2, side="right")) if wo[0] < we[0] - word / 2 else 0
+    if ke >= we.size or ko >= wo.size:
+        raise LaneError("pair_streams: the two demuxes' words never come within half a word")
+    return ev[4 * ke:], od[4 * ko:]
 
 
 def merge_and_count(ev, od, sent):
@@ -1085,12 +1104,13 @@ def analyse_run(run_dir, vdd, sent, t_from, beh, inst_ps=None):
     t_to = t[-1] - 0.1e-9
     if t_to <= t_from + 20 * UI:
         raise LaneError(f"{run_dir}: the run is shorter than its settling time")
-    ev, _ = demux_stream(d, "clke", [f"e{i}" for i in range(4)], vdd, t_from, t_to)
-    od, _ = demux_stream(d, "clko", [f"o{i}" for i in range(4)], vdd, t_from, t_to)
+    ev, te = demux_stream(d, "clke", [f"e{i}" for i in range(4)], vdd, t_from, t_to)
+    od, to = demux_stream(d, "clko", [f"o{i}" for i in range(4)], vdd, t_from, t_to)
     if ev.size == 0 or od.size == 0:
         raise LaneError(f"{run_dir}: a demux gave no words")
-    # diagnostic: the two demuxes' bits interleaved by the analysis (not the chip's words)
-    merge = merge_and_count(ev, od, sent)
+    # diagnostic: the two demuxes' bits interleaved by the analysis (not the chip's words), their
+    # words paired by read time
+    merge = merge_and_count(*pair_streams(ev, te, od, to), sent)
     # the bits compared: the RTL last 2:1's words, only the word boundary searched
     words = rtl_words(d, vdd, t_from, t_to)
     if words.shape[0] == 0:

@@ -13,8 +13,10 @@ detector makes 8 decisions; each qualifies with PRBS7's transition density 64/12
 with pd_p_plus at the code the delay line holds then. A new code reaches the delay line
 `latency` cycles after the cycle whose votes made it, and from that cycle on the plant takes that
 code's settled delay: the transistor delay line moves the strobe edges that are in it at a
-one-code step by at most that step plus 0.7 ps, at any phase of the strobe (the dline_live
-bench; cells/rx_dline.sp), which the model leaves out. The error of a bit is
+one-code step by about that step, by at most 3.80 / 2.23 / 1.33 ps at ss / tt / ff over every
+phase of the strobe at 63 <-> 64 (up to 1.0 ps more than the step at ss, and at one phase a single
+edge 2.9 ps against the step's sign; the dline_live bench and cells/rx_dline.sp), which the model
+leaves out. The error of a bit is
 |phase_ps(bit, code on the line, t)| (its sampling point minus its own eye centre); the run's
 figure is its largest value over the ramp and the settling time after it, over the bits.
 """

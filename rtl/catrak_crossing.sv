@@ -58,7 +58,7 @@
 //   the tracking loop's whole delay-line range, code 0 to 127 (the datasheet, Per-block
 //   characterisation, rx_dline: range_ps; the tracking loop can move the code from any trained
 //   code to either end, and the scan before the last re-centre sweeps it whole)
-//                                                        321.5 ps  (203.9, 135.1)
+//                                                        326.6 ps  (207.9, 138.3)
 //   the strobe path's delay with the supply, 0.7 V +-5 % (70 mV), the characterisation's
 //   dqs_ps_per_mv of its fits of record, -1.059 (-0.647, -0.381) ps/mV (Characterisation: the
 //   lane's timing from segment decks, Fits of record)      74.1 ps  (45.3, 26.7)
@@ -70,8 +70,8 @@
 //   whole though a fixed skew moves no phase after a re-centre, for the bits' clkouts moving
 //   against each other with supply and temperature, which nothing characterises
 //                                                        100.0 ps  (100.0, 100.0)
-//   sum                                                  555.3 ps  (385.7, 283.3)
-// Stated: 800 ps each way, 245 ps (44 %) above ss's sum, for what the sum leaves out (clk's own
+//   sum                                                  560.4 ps  (389.7, 286.5)
+// Stated: 800 ps each way, 240 ps (43 %) above ss's sum, for what the sum leaves out (clk's own
 // distribution against the strobe's over supply and temperature, the channel's flight time, the
 // estimated temperature coefficients). The FIFO carries 933 ps forward (rck's edges earlier) and
 // 1333 ps backward from any start phase with the SDC's path bounds taken whole (word_fifo's

@@ -19,7 +19,9 @@ catrak.wireload reads them): the lane's eye height and width, the model's 1e-12 
 the lane prints (model_timing_margin_ui, the model bench's timing_margin_ui on the same fit), the
 lane's own margin with its measured strobe jitter and lock error (timing_margin_ui) and the lane's
 lock error, at tt, ss and ff, each at wirescale 2 where the run holds that lane; a corner and wire
-scale the run did not hold is marked "not run". --label names the run in the title (default: the
+scale the run did not hold is marked "not run", and a lane that printed lock_error_measured = 0
+(its detector's votes gave no lock point to read; its command.log says why) "not measured" in the
+lock-error panel. --label names the run in the title (default: the
 commit of the checkout the run folder lies in). A missing lane folder at wirescale 1, a missing
 command.log or figure, or a figure that is not a finite number exits 2 and writes nothing; a lane
 whose command.log ends in an error is marked "failed".
@@ -100,6 +102,10 @@ def run_data(run_dir):
                     r[f"failed{j}"] = why
                     failed.append(f"{folders[scale]}: {why}")
                     continue
+                if name == "lock_error_ps" and name not in vals and \
+                        vals.get("lock_error_measured") == ["0"]:
+                    r[f"unmeasured{j}"] = True      # the lane printed why (its command.log)
+                    continue
                 r[f"ws{j}"] = wireload.number(vals, name, folders[scale])
             figs.append(r)
         data.append({"corner": corner, "figures": figs, "failed": sorted(set(failed)),
@@ -148,8 +154,10 @@ def main(argv=None):
                 v, why = r[f"ws{j + 1}"], r[f"failed{j + 1}"]
                 if v is None:
                     notrun = r.get(f"notrun{j + 1}") and why is None
-                    ax.text(x, 0, "not run" if notrun else "failed", rotation=90, ha="center",
-                            va="bottom", fontsize=7, color="grey" if notrun else "red")
+                    unmeasured = r.get(f"unmeasured{j + 1}") and why is None
+                    text = "not run" if notrun else "not measured" if unmeasured else "failed"
+                    ax.text(x, 0, text, rotation=90, ha="center", va="bottom", fontsize=7,
+                            color="grey" if notrun or unmeasured else "red")
                     continue
                 bar_label = f"wirescale = {s:g}"
                 seen = ax.get_legend_handles_labels()[1]

@@ -72,6 +72,63 @@ def test_merge_and_count_finds_odd_lead_and_shift():
     assert r["errors"] == 0
 
 
+def _words(bits, t0, nwords):
+    """A demux stream of nwords words from t0, four bits a word, its read time repeated."""
+    b = np.asarray(bits[:4 * nwords], dtype=np.uint8)
+    t = np.repeat(t0 + lane.T15 * np.arange(nwords), 4)
+    return b, t
+
+
+def test_pair_streams_drops_the_earlier_streams_extra_word_either_way():
+    """The window's start cuts the odd demux one word earlier than the even one (as at tt, ss and ff
+    in the whole .ci/run of fcb6526: first reads 585 ps apart); pairing by read time drops that
+    word and the interleave then has no error. The same with the even stream ahead."""
+    sent = prbs7(600, 0x7F)
+    rx = sent[20:20 + 8 * 30]
+    ev_all, od_all = rx[0::2], rx[1::2]
+    # odd ahead: its extra first word read 585 ps before the even stream's first
+    ev, te = _words(ev_all[4:], 3.106e-9, 20)
+    od, to = _words(od_all, 3.106e-9 - 585e-12, 21)
+    pe, po = lane.pair_streams(ev, te, od, to)
+    assert len(pe) == len(ev) and len(po) == len(od) - 4
+    assert lane.merge_and_count(ev, od, sent)["errors"] > 20        # unpaired: a word off
+    assert lane.merge_and_count(pe, po, sent)["errors"] == 0
+    # even ahead by a word: the even stream loses its first word
+    ev2, te2 = _words(ev_all, 2.5e-9, 21)
+    od2, to2 = _words(od_all[4:], 2.5e-9 + lane.T15 + 76e-12, 20)
+    pe2, po2 = lane.pair_streams(ev2, te2, od2, to2)
+    assert len(pe2) == len(ev2) - 4 and len(po2) == len(od2)
+    assert lane.merge_and_count(pe2, po2, sent)["errors"] == 0
+
+
+def test_pair_streams_keeps_streams_within_half_a_word():
+    ev, te = _words(prbs7(80, 3), 2.600e-9, 10)
+    od, to = _words(prbs7(80, 5), 2.676e-9, 10)
+    pe, po = lane.pair_streams(ev, te, od, to)
+    assert list(pe) == list(ev) and list(po) == list(od)
+    # half a word apart less a ps: a pair, nothing dropped; one ps more than half a word: the
+    # earlier stream's first word goes
+    od3, to3 = _words(prbs7(80, 5), 2.600e-9 + lane.T15 / 2 - 1e-12, 10)
+    pe3, po3 = lane.pair_streams(ev, te, od3, to3)
+    assert len(pe3) == len(ev) and len(po3) == len(od3)
+    od4, to4 = _words(prbs7(80, 5), 2.600e-9 + lane.T15 / 2 + 1e-12, 10)
+    pe4, po4 = lane.pair_streams(ev, te, od4, to4)
+    assert len(pe4) == len(ev) - 4 and len(po4) == len(od4)
+
+
+def test_pair_streams_refuses_garbled_or_disjoint_streams():
+    ev, te = _words(prbs7(80, 3), 2.6e-9, 4)
+    with pytest.raises(lane.LaneError):
+        lane.pair_streams(ev, te[:-1], ev, te)                  # times do not match the bits
+    with pytest.raises(lane.LaneError):
+        lane.pair_streams(ev[:-2], te[:-2], ev, te)             # not whole words
+    with pytest.raises(lane.LaneError):
+        lane.pair_streams(ev[:0], te[:0], ev, te)               # no words
+    far, tf = _words(prbs7(80, 5), 2.6e-9 + 10 * lane.T15, 4)
+    with pytest.raises(lane.LaneError):
+        lane.pair_streams(ev, te, far, tf)                      # never within half a word
+
+
 def test_merge_and_count_too_short_fails():
     with pytest.raises(AlignmentError):
         lane.merge_and_count(np.zeros(4, np.uint8), np.zeros(4, np.uint8), prbs7(200, 1))

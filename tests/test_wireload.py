@@ -295,3 +295,24 @@ def test_plot_margins_run_missing_or_garbled_fails(tmp_path, capsys, damage):
     assert not out.exists()
     assert capsys.readouterr().err.startswith("plot_margins: ")
     assert mod.main(["--run", str(tmp_path / "nothere"), "--out", str(out)]) == 2
+
+
+def test_plot_margins_run_unmeasured_lock_marked(tmp_path):
+    """A lane that printed lock_error_measured = 0 and no lock_error_ps is marked "not measured";
+    a lane with neither, or with lock_error_measured = 1 and no figure, still fails."""
+    mod = plot_margins_module()
+    figs = {k: dict(v) for k, v in RUN_FIGS.items()}
+    del figs["ss_wirescale_2"]["lock_error_ps"]
+    figs["ss_wirescale_2"]["lock_error_measured"] = 0
+    r = fig_of(mod.run_data(make_signoff_run(tmp_path / "a", figs=figs)), "ss", "lock_error_ps")
+    assert (r["ws1"], r["ws2"], r.get("unmeasured2"), r["failed2"]) == (3.3, None, True, None)
+    out = tmp_path / "m.png"
+    assert mod.main(["--run", str(tmp_path / "a" / "run"), "--out", str(out)]) == 0
+    for measured in (None, 1):
+        g = {k: dict(v) for k, v in figs.items()}
+        if measured is None:
+            del g["ss_wirescale_2"]["lock_error_measured"]
+        else:
+            g["ss_wirescale_2"]["lock_error_measured"] = measured
+        run_ = make_signoff_run(tmp_path / f"b{measured}", figs=g)
+        assert mod.main(["--run", run_, "--out", str(tmp_path / "n.png")]) == 2

@@ -65,32 +65,41 @@ SIGNOFF PASS with every figure of this table equal to the release run's but thos
 below: agree_height and agree_width at ss (the model's fit), track_ramp (latency 12), the
 doubled-wire lane's eye (one run of 128 bits) and the flow's slacks (the logic changed).
 
-**The whole `.ci/run` of commit ae1549f** (the strobe's line between two grounded shields, the
-model bench's deskew codes in force for every figure and the word crossing's clock-skew row, on
-the sixteen-bit design of f2fc421; clean clone, `../shared` beside it, empty HOME, CI=true,
-nothing else running) reached **SIGNOFF PASS**: spec 45 of 45 items in 5,593 s, faults 4 of 4 in 640 s,
-699 tests passed beside them, the whole run 6,239 s. `docs/datasheet.md` is generated from that run (`make datasheet
-RUN=build/signoff/catrak RUN_COMMIT=ae1549f`). Its figures where they differ from the table below
-(which stays the release run's of ce5d748; the lanes transistors, 256 bits at tt, ss and ff, 128
-with doubled wires): the trained delay codes 25 / 47 / 91 (8 with doubled wires), cal 7 / 8 / 7
-(10), the lane bit's deskew codes 35 / 32 / 34 (30); eye_height_ss / eye_width_ss 202.3 mV /
-0.7188 UI (205.6 mV / 0.7188 UI with doubled wires); lock_error 3.07 / 1.08 / 3.15 ps (5.83 with
-doubled wires); energy_tt 0.332 pJ/b; agree_height 8.55 / 5.95 / 6.90 %, agree_width 0.56 / 0.02 / 0.71 %; track_ramp 0.066 / 0.068 / 0.042 UI (the worst bit); training_time 11.7 us; the flow's setup +0.0326 /
-+0.2408 ns and hold +0.0483 / +0.0212 ns, 0 violations; **timing_margin_1e12 (stretch) 0.701 /
-0.389 / 0.814 UI** (0.604 / 0.331 / 0.774 in the release run; 0.201 at ss in the whole .ci/run of
-f2fc421, before the shields); the lane's own margin with its measured strobe TIE and lock error
-(lane.timing_margin_ui) **0.661 / 0.457 / 0.748 UI**, 0.210 UI with doubled wires (section "The
-strobe between grounded shields"). The project's rows in that run:
+**The whole `.ci/run` of commit fcb6526** (the delay line mended for a code step while the strobe
+runs, the dline_live bench, the lane's delay-line code dithering at its trained code, the flow's
+OpenMP threads waiting passively; clean clone, `../shared` beside it, empty HOME, CI=true, nothing
+else running) reached **SIGNOFF PASS**: spec 49 of 49 items in 2,617 s, faults 4 of 4 in 325 s,
+813 tests passed beside them, the whole run 2,944 s (section "The whole run of fcb6526").
+`docs/datasheet.md` is generated from that run (`make datasheet RUN=build/signoff/catrak
+RUN_COMMIT=fcb6526`). Its figures where they differ from the table below (which stays the release
+run's of ce5d748; the lanes transistors, 256 bits at tt, ss and ff, 128 with doubled wires): the
+trained delay codes 60 / 31 / 66 (24 with doubled wires), each dithering to the next code, cal 6 / 7
+/ 6 (9), the lane bit's deskew codes 30 / 31 / 33 (32); eye_height_ss / eye_width_ss 202.85 mV /
+0.7188 UI (197.64 mV / 0.7344 UI with doubled wires); lock_error 1.23 / 2.26 / 4.55 ps (not
+measured with doubled wires: the detector's votes there gave no lock point, lock_error_dv 14.67 ps);
+energy_tt 0.3323 pJ/b; dline_step 1.92 / 2.93 / 1.30 ps and dline_range_ff 138.27 ps (the line's
+stronger shadows); agree_height 8.57 / 6.21 / 6.88 %, agree_width 0.56 / 0.02 / 0.71 %; track_ramp
+0.061 / 0.077 / 0.041 UI; training_time 11.7 us; the flow's setup +0.0326 / +0.2408 ns and hold
++0.0483 / +0.0212 ns, 0 violations (ae1549f's to the last digit); **timing_margin_1e12 (stretch)
+0.703 / 0.464 / 0.813 UI**; the lane's own margin with its measured strobe TIE and lock error
+(lane.timing_margin_ui) **0.691 / 0.384 / 0.701 UI**, 0.044 UI with doubled wires
+(signoff/pending wl2_timing_margin). The lane's interleave diagnostic printed merge_errors 55 / 56 /
+55 at tt / ss / ff in that run, its window cutting the two demuxes a word apart; with the streams
+paired by read time (this tree) the same waveforms give 0 (notes/lane-merge-window.md). The
+project's rows in that run:
 
 | row (the project's) | limit | tt | ss | ff | ss, doubled wires | source | status |
 |---|---|---|---|---|---|---|---|
+| lane_dither: delay-line code steps in the compared bits (trained code and the next) | >= 18 at tt, ss, ff | 18 | 18 | 18 | 9 (one run; printed, no row) | lane, transistors | met |
+| dline_live_move: largest cki or ckib edge move at a one-code step while the strobe runs (ps) | <= 4 | 1.92 | 3.59 | 1.30 | | dline_live, transistors (18 steps) | met |
+| dline_live_edges / dline_live_steps | 0 / >= 18 | 0 / 18 | 0 / 18 | 0 / 18 | | dline_live, transistors | met |
 | dskw_residual: worst bit's sampling instant against its own eye centre less the lane bit's (ps) | <= 3 (<= 5 with doubled wires, stretch) | 1.708 | 1.500 | 1.844 | 1.474 | strobe16, transistors, the logic's codes | met |
-| dskw_step_tt / _ss / _ff / _wl2: largest deskew step (ps) | <= 0.63 / 0.95 / 0.44 / 0.95 (0.45 at ff in that run) | 0.458 | 0.676 | 0.361 | 0.909 | dskw, transistors | met |
+| dskw_step_tt / _ss / _ff / _wl2: largest deskew step (ps) | <= 0.63 / 0.95 / 0.43 / 0.95 (0.44 at ff in that run) | 0.458 | 0.676 | 0.361 | 0.909 | dskw, transistors | met |
 | dskw_range_tt (ps) | >= 20 at tt | 24.8 | | | | dskw, transistors | met |
 | dskw_monotonic / dskw_iq_skew | 0 / <= 0.3 ps | 0 / 0.0008 | 0 / 0.0052 | 0 / 0.0005 | 0 / 0.0272 | dskw, transistors | met |
-| crossing_clk_skew: the largest demux clock skew between two of the sixteen bits that any deskew codes could give (ps) | <= 100 | 25.2 | 36.3 | 19.0 | | model (arrival spread plus the deskew's range; at the trained codes 3.0 / 3.7 / 3.2 ps) | met |
+| crossing_clk_skew: the largest demux clock skew between two of the sixteen bits that any deskew codes could give (ps) | <= 100 | 25.2 | 36.3 | 19.0 | | model (arrival spread plus the deskew's range) | met |
 | rstfan_release / removal / recovery (ps) | 0 / >= 0 / >= 0 | 0 / 12.57 / 69.36 | 0 / 18.11 / 63.19 | 0 / 9.52 / 72.81 | 0 / 24.18 / 54.20 (stretch) | rstfan, transistors | met |
-| track_ramp_ss, dline_monotonic_tt (the locked rows at one corner, for the faults) | as locked | dline 0 | track 0.068 | | | model, dline | met |
+| track_ramp_ss, dline_monotonic_tt (the locked rows at one corner, for the faults) | as locked | dline 0 | track 0.077 | | | model, dline | met |
 
 Earlier runs, in the order of the table below:
 
@@ -131,10 +140,10 @@ arcs, reference, rebuilt, goals`: every one of the 35 items (the specification's
 project's own) met, and 4 of 4 planted faults caught, the layout's among them
 (tests/faults/flow_route_end_iteration.patch, which reruns the flow and so runs with `--release`
 only: 538 route violations). Its open items, none of them a sign-off item, were the rows of
-`signoff/pending` then. Today's rows (after the whole .ci/run of ae1549f): the time of the whole
+`signoff/pending` then. Today's rows (after the whole .ci/run of fcb6526): the time of the whole
 run, of the flow and of a characterisation; a part not built (a transistor deserialiser for the
 detector's up); the model's eye wider than the lane's by less than one reading step at tt and ff;
-the timing margin with doubled wires (0.159 UI model, 0.210 UI lane); the strobe path's duty error;
+the timing margin with doubled wires (0.101 UI model, 0.044 UI lane); the strobe path's duty error;
 and the reset release's window against each bit's read deskew (found by analysis, not simulated).
 None of them has the locked file's `out_of_reach` record, so
 by the specification's own words no release is cut while they stand. What the design assumes and no bench simulates
@@ -304,23 +313,27 @@ bits on one strobe" and notes/strobe-path-duty.md.
 
 The tracking loop steps rx_dline's code by one while data flows, at any phase of the strobe, while
 the line holds one to three strobe edges. Two benches hold that now: `dline_live` (the line, the
-strobe's distribution and one dqs_dist; nine code pairs, each stepped a -> a+1 -> a -> a+1 -> a
-at phases spread over the strobe's period; every cki and ckib edge from a step to the next against
-the settled edges of its kind: rows dline_live_move, at most the specification's 4 ps step,
+strobe's distribution and one dqs_dist; nine code pairs, each stepped a -> a+1 -> a at phases spread
+over the strobe's period, 18 steps; every cki and ckib edge from a step to the next against the
+settled edges of its kind: rows dline_live_move, at most the specification's 4 ps step,
 dline_live_edges, no runt, missing or extra edge, dline_live_steps) and the lane, whose delay-line
-code now dithers between the trained code and the next one step a logic cycle plus an eighth of a
+code dithers between the trained code and the next one step a logic cycle plus an eighth of a
 strobe period apart, 18 steps in a lane's two runs (row lane_dither; the lane's locked rows then
 judge a dithering lane). On the cell of 99c7829 a step moved single edges by up to 44.3 / 55.9 /
 36.9 ps at tt / ss / ff and lost a pulse at ss (dline_live by hand), and the ss lane with its code
 dithering between 47 and 48 had 1 error in 256 bits and no lock point (by hand). The causes and the
 cell's fix (its units interleaved along the line, each disabled unit's capacitor held at its node's
-shadow, the code lines sized and skewed to switch together): notes/rx_dline-live-step.md and the
-cell's header. On the mended cell, by hand: dline_live's largest move 2.22 / 3.25 / 1.79 ps against
-a settled step of 1.95 / 2.90 / 1.33 ps at tt / ss / ff, no edge fault; the ss lane dithering
-between 40 and 41, 0 errors in 256 bits, lock error 0.45 ps, eye 201.9 mV / 0.7188 UI; with
-doubled wires (code 30 and 31) 0 errors in 128 bits. Its cost: 78 devices more in the line (485),
-every code's delay 17 ps longer at ss (the shadows' gates), and the delay line's benches about
-twice the simulation (each code must wait for the line to empty before its switch).
+shadow by a 2n/2p inverter, the code lines sized and skewed so that at a carry the units turning on
+arrive a few ps before those turning off leave, bit6's turn-off weaker still): notes/rx_dline-live-step.md
+and the cell's header. In the whole .ci/run of fcb6526: dline_live's largest move 1.92 / 3.59 /
+1.30 ps at tt / ss / ff (18 steps), no edge fault; the lanes dithering at their trained codes with
+0 errors in 256 bits (128 with doubled wires). By hand on the same cell, the pair 63 <-> 64 at all
+32 phases of the strobe both ways: 2.23 / 3.80 / 1.33 ps (the worst pair: every node swaps bit6's
+units for bit5's and one of bits 0..4's; 31 <-> 32 at ss 3.31 ps). Its cost: 78 devices more in
+the line (485), every code's delay about 35 ps longer at ss than without shadows (the shadows'
+gates), the dline bench 1.5 to 1.7 times the simulation of the cell of 99c7829 and the
+characterisation's delay table about twice (a code must wait for the line to empty past its
+changed nodes before its switch).
 
 ### Every wire load doubled
 
@@ -335,10 +348,14 @@ that the stretch row holds at the corners' own wire loads (signoff/pending, wl2_
 with the lane's measured strobe TIE (15.33 ps pp) and lock error in its place it is 0.323 UI. The
 rstfan bench with doubled wires released all sixteen bits on one ckib edge (0 failed checks;
 removal 24.13 ps, recovery 51.21 ps at worst). `docs/margins_wirescale.png` shows the lanes'
-margins at both wire scales in the whole .ci/run of ae1549f (`python3 scripts/plot_margins.py --run
-RUN --label "whole .ci/run of ae1549f"`, on that run's lanes): with the strobe between its shields
-the doubled-wire lane's own margin is 0.210 UI and the model's 0.159 UI (section "The strobe
-between grounded shields").
+margins at both wire scales in the whole .ci/run of fcb6526 (`python3 scripts/plot_margins.py --run
+RUN --label "whole .ci/run of fcb6526"`, on that run's lanes). There the doubled-wire lane (delay
+code 24 dithering to 25, cal 9) kept 0 errors in 128 bits and read 197.64 mV / 0.7344 UI, but its
+detector's votes gave no lock point to read (lock_error_dv 14.67 ps; the lane prints
+lock_error_measured = 0), and its margins fell: the model's 0.101 UI (0.159 in ae1549f's run), the
+lane's own 0.044 UI (0.210), with the strobe's TIE at the samplers 6.06 ps p-p (1.80 in ae1549f's,
+the code's dither steps of one delay step among it) and the model's lock error 10.62 ps
+(signoff/pending wl2_timing_margin).
 
 The delay line, sampler and model benches run at doubled wires only in `make wireload`, which has
 not been run since ab88068; its table of that commit (the delay line's largest step 2.85 to 3.85
@@ -398,6 +415,22 @@ In the release run the flow was the spec check's longest chain (3,014 s on four 
 971 s) and the layout fault's rerun of it the fault check's (2,323 s: synthesis to detailed routing
 again, its router stopped after its iteration limit). The release run holds no tests.
 
+### The whole run of fcb6526
+
+`bash .ci/run` on a clean clone of fcb6526, `../shared` beside it, an empty HOME, CI=true, nothing
+else running: SIGNOFF PASS (spec 49 of 49 in 2,617 s, faults 4 of 4 in 325 s), the lock compared,
+813 tests passed beside it at nice 10, `make datasheet` from the run; **2,944 s** in all (6,239 s
+for ae1549f on this machine): 49 minutes, 4 over the 45 that `signoff/pending` ci_time asks at
+most and 19 over its aim of 30. 3,060 M device-iterations (spec check 2,822 M, 16 % more than ae1549f's: the
+delay line's benches and its live bench), 22,516 CPU s over the run (f6d76f3's 42,800), ngspice 5.0
+us a device-iteration against about 12 before. The flow's OpenROAD threads now wait passively
+(catrak/flow.py OMP_WAIT_POLICY): spinning, eight such threads at full priority had taken most of
+the cores from the niced simulations whenever they waited (a scratch test: 683 CPU s against 110,
+and 14 ngspice decks finished beside them against 34); the flow ended at 1,613 s (3,913 s in
+ae1549f's run) with the same six figures. How much of the lower CPU a device-iteration is that
+and how much the machine's speed on the day is not measured (notes/ci-cost.md, its bench table
+for this run).
+
 ### The whole run of f6d76f3
 
 `bash .ci/run` on a clean clone of f6d76f3, `../shared` beside it, an empty HOME, CI=true, nothing
@@ -437,8 +470,8 @@ Each names its run in its title.
 - `docs/channel_loss.png`: the 3 mm line's loss, 6 GHz marked (`python3 scripts/plot_channel.py`,
   tt, the channel model).
 - `docs/eye_tt.png`, `docs/eye_ss.png`: the eye at the sampler input (outp - outn) of the lanes of
-  the release run of ce5d748 (`python3 scripts/plot_eye.py RUN/spec/lane/CORNER "release run of
-  ce5d748"`, transistors).
+  the whole .ci/run of fcb6526 (`python3 scripts/plot_eye.py RUN/spec/lane/CORNER "whole .ci/run of
+  fcb6526"`, transistors).
 - `docs/bathtub_corners.png`, `docs/bathtub_tt.png`: the model's BER estimate against the sampling
   point at tt, ss and ff (`python3 scripts/plot_bathtub.py FIT...`, the model on the fits of the
   lanes of that run, RUN/spec/lane/CORNER/char/fit.json).
@@ -450,8 +483,8 @@ Each names its run in its title.
 - `docs/margins_wirescale.png`: the lanes' eye height and width, the model's and the lane's 1e-12
   timing margins and the lock error at tt, ss and ff, and at ss with every wire load doubled
   (`python3 scripts/plot_margins.py --run RUN --label ...`, the lanes of the whole .ci/run of
-  ae1549f, transistors; the run holds
-  no doubled-wire lane at tt and ff, marked "not run"). The sampler's trimmed offset at doubled
+  fcb6526, transistors; the run holds no doubled-wire lane at tt and ff, marked "not run", and the
+  doubled-wire lane's lock error was not measured, marked so). The sampler's trimmed offset at doubled
   wires is only in `make wireload`'s plot (`make wireload-plot`), last made on ab88068
   (notes/wireload-ab88068.md).
 - `docs/logic_layout.png`: the routed logic (`catrak_top`), its routing layers M3 to M7, with the

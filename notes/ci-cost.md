@@ -1029,3 +1029,82 @@ The same work took longer in the second run: the lanes ended at 5,399 to 5,593 s
 (88a2bda's fault check had a copy of the rstfan deck and three rstfan benches by hand beside it, so
 its 670 s is no clean figure). The flow
 ended at 3,913 s (3,661 s in 88a2bda's run).
+
+
+## The whole run of fcb6526: the flow's threads wait passively
+
+`bash .ci/run` on a clean clone of fcb6526 (the delay line with stronger shadows and bit6's weaker
+turn-off, dline_live at two steps a pair, the lane's code dithering at its trained code, the
+flow's OpenROAD with OMP_WAIT_POLICY=PASSIVE), `../shared` beside it, an empty HOME, CI=true,
+nothing else running: SIGNOFF PASS, spec 49 of 49 in 2,617 s, faults 4 of 4 in 325 s, 813 tests
+passed beside them (2,084 s at nice 10), `make datasheet` from the run; **2,944 s** in all, against
+6,239 s for ae1549f on this machine. /proc/stat over the run: 22,516 CPU s busy (user 6,249, nice
+15,860, system 389) of 23,552, idle 1,035 (f6d76f3's, the last whole run whose CPU was read, 42,800). Simulation: 3,060 M
+device-iterations (spec check 2,822 M, against 2,430 M for ae1549f: the dline bench 258.5 M against
+162.7, dline_live 129.6 M, the characterisations' delay table about twice its old size; fault check
+238 M), in 15,318 ngspice CPU s: 5.0 us a device-iteration, against about 12 us beside the flow in
+the earlier whole runs and 3.9 to 5.5 us in runs by hand. The flow bench ended at 1,613 s (3,913 s
+in ae1549f's run, 2,079 s alone on an idle machine on eight threads in 34a1707's) with the same six
+figures to the last digit; the lanes at 2,547 to 2,619 s. Start and end are seconds after
+`.ci/run` began (signoff's command.log.cmd and command.log):
+
+| phase | bench | corner | start s | end s | wall s | M dev-it | of it characterisation | ngspice CPU s |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| spec | logic | tt | 2 | 373 | 371 |  |  |  |
+| spec | flow | tt | 2 | 1613 | 1610 |  |  |  |
+| spec | sampler_mc | ss | 2 | 183 | 181 | 30.608 |  | 128.1 |
+| spec | sampler_mc | tt | 2 | 216 | 214 | 37.561 |  | 156.1 |
+| spec | lane | tt | 3 | 2574 | 2572 | 394.431 | 118.412 | 2119.0 |
+| spec | lane | ss | 3 | 2547 | 2544 | 368.274 | 115.561 | 2002.5 |
+| spec | lane | ss_wirescale_2 | 3 | 2619 | 2617 | 259.716 | 138.058 | 1366.3 |
+| spec | lane | ff | 3 | 2596 | 2594 | 404.936 | 116.515 | 2192.8 |
+| spec | sampler_mc | ff | 184 | 348 | 164 | 36.895 |  | 154.5 |
+| spec | dline | tt | 217 | 969 | 752 | 83.056 |  | 381.9 |
+| spec | dline | ss | 348 | 1219 | 871 | 94.136 |  | 430.4 |
+| spec | dline | ff | 373 | 1100 | 726 | 81.319 |  | 380.1 |
+| spec | channel | tt | 969 | 973 | 4 | 0.0 |  | 1.8 |
+| spec | model | tt | 974 | 1650 | 676 | 125.906 |  | 599.8 |
+| spec | model | ss | 1100 | 1739 | 639 | 122.346 |  | 591.9 |
+| spec | model | ff | 1219 | 1709 | 490 | 124.588 |  | 597.1 |
+| spec | pcpd | tt | 1613 | 1889 | 277 | 67.616 |  | 322.1 |
+| spec | pcpd | ss | 1650 | 1908 | 258 | 64.194 |  | 303.7 |
+| spec | pcpd | ff | 1709 | 1954 | 245 | 69.142 |  | 317.6 |
+| spec | rstfan | tt | 1739 | 1996 | 256 | 29.032 |  | 153.9 |
+| spec | rstfan | ss | 1890 | 2115 | 226 | 27.63 |  | 156.1 |
+| spec | rstfan | ff | 1908 | 2129 | 221 | 30.156 |  | 165.8 |
+| spec | rstfan | ss_wirescale_2 | 1954 | 2196 | 242 | 27.606 |  | 157.5 |
+| spec | strobe16 | tt | 1996 | 2132 | 136 | 23.027 |  | 107.1 |
+| spec | strobe16 | ss | 2115 | 2254 | 139 | 22.025 |  | 107.2 |
+| spec | strobe16 | ff | 2129 | 2290 | 161 | 22.865 |  | 112.9 |
+| spec | strobe16 | ss_wirescale_2 | 2133 | 2269 | 136 | 21.878 |  | 107.8 |
+| spec | dline_live | tt | 2196 | 2355 | 158 | 42.095 |  | 189.2 |
+| spec | dline_live | ss | 2255 | 2468 | 213 | 46.723 |  | 211.6 |
+| spec | dline_live | ff | 2269 | 2440 | 171 | 40.798 |  | 180.0 |
+| spec | dskw | tt | 2291 | 2414 | 123 | 31.575 |  | 127.1 |
+| spec | dskw | ss | 2355 | 2460 | 106 | 29.699 |  | 118.3 |
+| spec | dskw | ff | 2414 | 2514 | 100 | 33.037 |  | 132.0 |
+| spec | dskw | ss_wirescale_2 | 2440 | 2525 | 85 | 29.228 |  | 118.1 |
+| fault logic_vote_sign | logic | tt | 2620 | 2822 | 202 |  |  |  |
+| fault rx_dskw_crossed_bits | dskw | tt | 2620 | 2819 | 199 | 31.577 |  | 139.5 |
+| fault rx_dline_swapped_bits | dline | tt | 2620 | 2944 | 324 | 83.84 |  | 372.1 |
+| fault rx_pcpd_steering_swap | model | ss | 2620 | 2938 | 318 | 122.351 |  | 616.6 |
+
+**The wait policy.** libgomp's threads, with OMP_WAIT_POLICY unset, spin before they sleep
+whenever they wait at a barrier or for work, and sign-off runs the flow's eight threads at full
+priority beside ngspice runs at nice 5. Two tests on this machine, by hand:
+- eight OpenMP threads of which one works between barriers (a scratch C program, gcc -O2
+  -fopenmp, 110 s), beside seven workers that run the dline_live pilot deck again and again at nice
+  5: spinning, 683 CPU s and 19,814 rounds, the workers 14 decks in 100 s; passive, 110 CPU s
+  and 48,408 rounds, the workers 34 decks. Each deck's own CPU time differed little (19.6 against
+  18.4 s; 14.4 s alone), so the spinning threads took the cores' time rather than slowing the
+  ngspice runs' instructions;
+- the stock gcd design on asap7 (make in $FLOW_HOME, NUM_CORES=8) beside eight busy loops at nice 5:
+  a byte-identical 6_final.odb with 113.5 user CPU s against 140.3 and 100 s wall against 106; beside
+  seven pilot-deck workers 124 against 137 CPU s, the workers' decks 18.7 against 18.4 CPU s
+  (gcd's threaded stages are short).
+
+What is measured: the flow bench ended 2,300 s earlier and the whole run's CPU halved with the
+same figures. What is not: how much of the lower CPU a device-iteration (5.0 against about 12 us)
+is the spinning threads' and how much the machine's own speed on the day (the same decks have
+cost up to 38 % more CPU an hour apart on this machine: "The whole runs of e9b0d8b and 93f1698"
+above). The cores were busy for 95.6 % of the run; the lanes were the spec check's last benches.

@@ -65,8 +65,13 @@ the same as the static ss lane of ae1549f printed (docs/datasheet.md): at ss the
 word read in the window comes one word before the even's (clko 81.5 ps after clke, the window's
 start between their reads), which needs a shift of four DQS cycles where merge_and_count searches up
 to three. Each demux's own stream has 1 error (even, run 0: the sampler's) and 0 against the bits
-sent. It is no figure of a row and was left as it is.
+sent. It is no figure of a row and was left as it is then (since: the streams paired by read
+time, notes/lane-merge-window.md).
 
 **What follows.** signoff/pending holds catrak:spec:prbs_corners with these figures: the delay line
 is being mended, so that a code step while the strobe runs moves no strobe edge by more than the
 step itself.
+
+**Since.** The mended cell (notes/rx_dline-live-step.md) carried the dithering lane with 0 errors in
+256 bits at tt, ss and ff and in 128 with doubled wires in the whole .ci/run of fcb6526, and
+catrak:spec:prbs_corners left signoff/pending.

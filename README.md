@@ -429,7 +429,11 @@ the cores from the niced simulations whenever they waited (a scratch test: 683 C
 and 14 ngspice decks finished beside them against 34); the flow ended at 1,613 s (3,913 s in
 ae1549f's run) with the same six figures. How much of the lower CPU a device-iteration is that
 and how much the machine's speed on the day is not measured (notes/ci-cost.md, its bench table
-for this run).
+for this run). The whole .ci/run of db41017 (the same tree with the documents from that run, the
+lane's interleave diagnostic pairing the demuxes' words by read time and dskw_step_ff at 0.43 ps),
+an hour later on the same machine: SIGNOFF PASS, spec 49 of 49 in 3,701 s, faults 4 of 4 in 370 s,
+817 tests passed, 4,074 s in all, every figure equal to fcb6526's, merge_errors 0 at every lane,
+ngspice 7.1 us a device-iteration.
 
 ### The whole run of f6d76f3
 

@@ -796,7 +796,7 @@ What is not met or not built (signoff/pending, one row each):
 
 | key | reason |
 |---|---|
-| ci_time | the whole .ci/run is aimed at 30 minutes and at most 45 on this machine's 8 cores, and its simulation at most 2,000 M device-iterations (devices x Newton iterations, which do not follow the machine's speed; every bench prints its own, ngspice_dev_iterations_m), with every bench on its own results; the whole .ci/run of fcb6526 (clean clone, ../shared beside it, empty HOME, CI=true, nothing else running): SIGNOFF PASS, the whole run 2,944 s, 49 minutes (spec check 49 of 49 in 2,617 s, fault check 4 of 4 in 325 s, 813 tests passed beside them), 3,060 M device-iterations (spec check 2,822, fault check 238), 22,516 CPU s over the run (95.6 % of the 8 cores), ngspice 5.0 us a device-iteration (notes/ci-cost.md, its bench table); before it, the whole .ci/run of f6d76f3 (clean clone, ../shared beside it, empty HOME, CI=true, nothing else running): SIGNOFF PASS in 5,744 s and the whole .ci/run in 5,749 s (spec check 35 of 35 in 4,807 s, fault check 3 of 3 in 937 s; the tests beside them at nice 10, 4,056 s: 621 passed and one failed on its 300 s wall-time limit, so that run exited 1; that test's limit is CPU seconds since), 2,445 M device-iterations (spec check 2,017, fault check 428), against about 3,250 M for a079c96 without shared results and 2,640 M with them (notes/ci-cost.md, its table a bench x corner); the run is CPU-bound (93 % of the 8 cores busy over the run: 42,800 CPU s, about 12 us a device-iteration beside the flow), and the flow bench on eight threads at full priority, beside simulation benches at nice 5, took 3,605 s from 5 s, the lanes 4,267 to 4,807 s from 5 s (their characterisations about 1,000 s, their transistor runs about 3,300 s at a third of a core each). Attempts (notes/ci-cost.md): (1) 7cd9dca, 6d39266: the benches use the machine's cores, the characterisation's parts beside its decks (4,470 to 3,635 s on one machine, before the flow); (2) 1b3aa39: the trip table about its straight line and the mismatch deck's end (7.5 % of a characterisation's CPU); (3) ce7d9d8: shared characterisations (undone in 74ae63c: benches share no results); (4) 7c660ac: the flow's logic a quarter smaller; (5) the flow on eight threads in the run of 69a705a (5,888 s); (6) this tree: no shared results, the flow first on eight threads and every simulation bench at one lower priority, the doubled-wire lane as one run, the characterisation at 58 to 60 % of a079c96's device-iterations (85 % with doubled wires), sampler_mc at 56 %, the pcpd bench at 91 %, the dline bench at 94 to 97 %: 26 % fewer device-iterations than a079c96 would need without sharing, every figure a row reads equal to the release run's but the doubled-wire lane's eye (one run: 200.48 mV, 0.7344 UI against 196.10 mV, 0.7031 UI in two), and still 5,749 s; tried and not kept: the lane's fifteen bench drivers without their kit buffers (3 % of a lane run's device-iterations, the whole ss lane equal, the final version run on no whole lane), every bench at one priority (cbe567e), a looser Newton tolerance in the lane (ckib 1.1 ps off); what is left: the lane runs (7 of them, about 1,600 M of the whole run's, 2,033 devices at 1 ps for 160 bit times each), the flow's about 10,000 CPU s (its logic's size: flow_time), the detector's main deck (22 to 25 M a characterisation, near-metastable sampling points keep its time steps); (7) the sixteen bits on one strobe add simulation (the deskew bench about 36 M a corner at four, the sixteen-bit bench about 23 M a corner at four, part bits16 of every characterisation 15.9 M, the lane's bit with its rx_dskw of 198 devices, the logic 14 % larger for the flow), and two faults are aimed at one corner's row each (track_ramp_ss, dline_monotonic_tt: one model bench and one sweep a rerun instead of three) and the new deskew fault at dskw_step_tt; the whole .ci/run of f2fc421 (clean clone, ../shared beside it, empty HOME, CI=true; four runs by hand beside it for its first 15 minutes): SIGNOFF PASS, spec check 44 of 44 in 5,955 s, fault check 4 of 4 in 780 s, the whole .ci/run 6,740 s (700 tests passed), the spec check's simulation 2,484 M device-iterations (2,017 for f6d76f3: notes/ci-cost.md), the flow ending at 4,236 s and the lanes at 5,637 to 5,958 s; on a machine about 12 % slower than this one, as the landing of 7cae0f4 was (6,448 s against 5,749 s here for f6d76f3), that is near CI's 7,200 s; the landing of 7e8226e (the same design as f2fc421 with the review's mends) passed CI in 6,983 s, 97 % of its 7,200 s; (8) the strobe between its shields drops the characterisation's strobe_xt deck (7 M a characterisation): the whole .ci/run of 88a2bda (clean clone, ../shared beside it, empty HOME, CI=true, nothing else running during its spec check; four ngspice runs by hand beside its fault check) SIGNOFF PASS in 5,671 s in all (spec check 45 of 45 in 4,995 s, faults 4 of 4 in 670 s), and of ae1549f (the same design with rx_dqs_spine's first root inverter) SIGNOFF PASS in 6,239 s in all (spec check 45 of 45 in 5,593 s, faults 4 of 4 in 640 s, 699 tests passed beside them), the spec check's simulation 2,430 M device-iterations against 2,484 M for f2fc421 (notes/ci-cost.md); the same device-iterations took 12 to 16 % more CPU in the second run, cause not measured; (9) the flow's OpenROAD threads wait passively (OMP_WAIT_POLICY=PASSIVE, catrak/flow.py: spinning, eight such threads at full priority took most of the cores from the niced simulations when they waited) and the dline_live bench at two steps a pair: the whole .ci/run of fcb6526 above, the flow ending at 1,613 s (3,913 s in ae1549f's) with the same figures, against 6,239 s for ae1549f with 16 % less simulation; how much of it the wait policy gave and how much the machine's speed on the day is not measured |
+| ci_time | the whole .ci/run is aimed at 30 minutes and at most 45 on this machine's 8 cores, and its simulation at most 2,000 M device-iterations (devices x Newton iterations, which do not follow the machine's speed; every bench prints its own, ngspice_dev_iterations_m), with every bench on its own results; the whole .ci/run of fcb6526 (clean clone, ../shared beside it, empty HOME, CI=true, nothing else running): SIGNOFF PASS, the whole run 2,944 s, 49 minutes (spec check 49 of 49 in 2,617 s, fault check 4 of 4 in 325 s, 813 tests passed beside them), 3,060 M device-iterations (spec check 2,822, fault check 238), 22,516 CPU s over the run (95.6 % of the 8 cores), ngspice 5.0 us a device-iteration (notes/ci-cost.md, its bench table), and of db41017 (the same design, an hour later) 4,074 s, 68 minutes, with every figure equal and 7.1 us a device-iteration; before it, the whole .ci/run of f6d76f3 (clean clone, ../shared beside it, empty HOME, CI=true, nothing else running): SIGNOFF PASS in 5,744 s and the whole .ci/run in 5,749 s (spec check 35 of 35 in 4,807 s, fault check 3 of 3 in 937 s; the tests beside them at nice 10, 4,056 s: 621 passed and one failed on its 300 s wall-time limit, so that run exited 1; that test's limit is CPU seconds since), 2,445 M device-iterations (spec check 2,017, fault check 428), against about 3,250 M for a079c96 without shared results and 2,640 M with them (notes/ci-cost.md, its table a bench x corner); the run is CPU-bound (93 % of the 8 cores busy over the run: 42,800 CPU s, about 12 us a device-iteration beside the flow), and the flow bench on eight threads at full priority, beside simulation benches at nice 5, took 3,605 s from 5 s, the lanes 4,267 to 4,807 s from 5 s (their characterisations about 1,000 s, their transistor runs about 3,300 s at a third of a core each). Attempts (notes/ci-cost.md): (1) 7cd9dca, 6d39266: the benches use the machine's cores, the characterisation's parts beside its decks (4,470 to 3,635 s on one machine, before the flow); (2) 1b3aa39: the trip table about its straight line and the mismatch deck's end (7.5 % of a characterisation's CPU); (3) ce7d9d8: shared characterisations (undone in 74ae63c: benches share no results); (4) 7c660ac: the flow's logic a quarter smaller; (5) the flow on eight threads in the run of 69a705a (5,888 s); (6) this tree: no shared results, the flow first on eight threads and every simulation bench at one lower priority, the doubled-wire lane as one run, the characterisation at 58 to 60 % of a079c96's device-iterations (85 % with doubled wires), sampler_mc at 56 %, the pcpd bench at 91 %, the dline bench at 94 to 97 %: 26 % fewer device-iterations than a079c96 would need without sharing, every figure a row reads equal to the release run's but the doubled-wire lane's eye (one run: 200.48 mV, 0.7344 UI against 196.10 mV, 0.7031 UI in two), and still 5,749 s; tried and not kept: the lane's fifteen bench drivers without their kit buffers (3 % of a lane run's device-iterations, the whole ss lane equal, the final version run on no whole lane), every bench at one priority (cbe567e), a looser Newton tolerance in the lane (ckib 1.1 ps off); what is left: the lane runs (7 of them, about 1,600 M of the whole run's, 2,033 devices at 1 ps for 160 bit times each), the flow's about 10,000 CPU s (its logic's size: flow_time), the detector's main deck (22 to 25 M a characterisation, near-metastable sampling points keep its time steps); (7) the sixteen bits on one strobe add simulation (the deskew bench about 36 M a corner at four, the sixteen-bit bench about 23 M a corner at four, part bits16 of every characterisation 15.9 M, the lane's bit with its rx_dskw of 198 devices, the logic 14 % larger for the flow), and two faults are aimed at one corner's row each (track_ramp_ss, dline_monotonic_tt: one model bench and one sweep a rerun instead of three) and the new deskew fault at dskw_step_tt; the whole .ci/run of f2fc421 (clean clone, ../shared beside it, empty HOME, CI=true; four runs by hand beside it for its first 15 minutes): SIGNOFF PASS, spec check 44 of 44 in 5,955 s, fault check 4 of 4 in 780 s, the whole .ci/run 6,740 s (700 tests passed), the spec check's simulation 2,484 M device-iterations (2,017 for f6d76f3: notes/ci-cost.md), the flow ending at 4,236 s and the lanes at 5,637 to 5,958 s; on a machine about 12 % slower than this one, as the landing of 7cae0f4 was (6,448 s against 5,749 s here for f6d76f3), that is near CI's 7,200 s; the landing of 7e8226e (the same design as f2fc421 with the review's mends) passed CI in 6,983 s, 97 % of its 7,200 s; (8) the strobe between its shields drops the characterisation's strobe_xt deck (7 M a characterisation): the whole .ci/run of 88a2bda (clean clone, ../shared beside it, empty HOME, CI=true, nothing else running during its spec check; four ngspice runs by hand beside its fault check) SIGNOFF PASS in 5,671 s in all (spec check 45 of 45 in 4,995 s, faults 4 of 4 in 670 s), and of ae1549f (the same design with rx_dqs_spine's first root inverter) SIGNOFF PASS in 6,239 s in all (spec check 45 of 45 in 5,593 s, faults 4 of 4 in 640 s, 699 tests passed beside them), the spec check's simulation 2,430 M device-iterations against 2,484 M for f2fc421 (notes/ci-cost.md); the same device-iterations took 12 to 16 % more CPU in the second run, cause not measured; (9) the flow's OpenROAD threads wait passively (OMP_WAIT_POLICY=PASSIVE, catrak/flow.py: spinning, eight such threads at full priority took most of the cores from the niced simulations when they waited) and the dline_live bench at two steps a pair: the whole .ci/run of fcb6526 above, the flow ending at 1,613 s (3,913 s in ae1549f's) with the same figures, against 6,239 s for ae1549f with 16 % less simulation; how much of it the wait policy gave and how much the machine's speed on the day is not measured |
 | flow_time | the flow bench's wall time is aimed at 20 minutes at most on the cores it has: 1,610 s (26.8 minutes) on eight threads at full priority from 2 s of the whole .ci/run of fcb6526, its OpenMP threads waiting passively (catrak/flow.py), beside every simulation bench at nice 5 (the same six figures as ae1549f's); before it 3,605 s on eight threads at full priority from the start of the whole .ci/run of f6d76f3, beside every simulation bench at nice 5 (route 2,751 s in a run by hand of 24d06d3 on eight threads beside other simulations on the machine, 3,790 s in all, the same six figures); 3,227 s alone on four threads and 2,079 s alone on eight on an idle machine (34a1707; both the release run's routed design byte for byte), 3,014 s on four threads beside the lanes in the release run of ce5d748, 1,926 s alone on four threads for 3e02ff0 on a faster day. Analysis (notes/flow-time-logic-size.md): detailed routing makes two full passes over every net (on eight threads iteration 0 took 6:17 and iteration 1 7:37 of its 17:42), pin access runs twice (2:00 and 2:40), and placement, the clock tree and the stages around them (about 600 s) barely follow threads; detailed routing's time follows the instance count and its pin access, so 20 minutes needs the logic a good deal smaller than its 20,278 generic cells (the crossing 5,068 with its word FIFO's four words of 384 bits, catrak_cal 4,124, trim_sar 2,565, catrak_regs 1,810). Attempts: (1) d2a9341, 9e3d092: the first whole runs (30.7k cells: 3 h 06 min on two threads in a scratch run; about 97 minutes without finishing detailed routing); (2) df2f58b, b915541: one word clock and one four-word FIFO, synthesis for area at 30 % utilisation: 4,163 s on two threads (1397e9e); (3) 7c660ac: one store a code, the calibration's end rules on one datapath, one trim controller, the FIFO's memory without reset (24,324 cells after synthesis): 1,926 s on four threads; (4) eight threads (this row's 2,079 s alone; 3,471 s beside the lanes in the whole .ci/run of 69a705a, which ended its spec check no earlier, so sign-off stays on four); no cut of the logic that would bring the route stage to about two fifths (600 s on eight threads) was tried; since 74ae63c the flow runs first and on eight threads in sign-off (the locked file's new order); in the whole .ci/run of f2fc421, with the logic's per-bit read deskew (13.9 % more generic cells in the yosys estimate), the flow bench ended at 4,236 s, on eight threads beside every simulation bench (route 38:23 of it); in the whole .ci/run of ae1549f (the same logic) the flow bench ended at 3,913 s (route 2,462 s; 2,317 s in 88a2bda's run, whose flow ended at 3,661 s) |
 | characterise_time | the characterisation is aimed at 5 minutes alone and at 40 % of a079c96's device-iterations: the lane's (no strobe deck at vdd - 35 mV) 85.4 / 80.5 / 85.7 / 123.1 M at tt / ss / ff / ss with every wire load doubled in the whole .ci/run of f6d76f3 (a079c96 by the same count: 143.3 / 139.7 / 147.9 / 145.6 M; with that deck, as the model bench runs it, 151.2 / 147.0 / 156.6 / 152.7 M against 90.5 / 85.2 / 91.2 M), 58 to 60 % at tt, ss and ff and 85 % with doubled wires, where the delay line settles too slowly for its table from 16 codes and every code is swept; every fit.json figure within 0.1 ps and 0.4 % of a079c96's and the trained codes equal (one model-only bit's cal code at ff on its threshold, 10 against 9); alone at tt on two ngspice beside two others 765 s wall, 774 CPU s (1,698 CPU s for a079c96's at ss, loaded); beside the whole run's other benches a lane's took about 1,000 s. Attempts (notes/ci-cost.md, notes/char-deck-cells.md, notes/dline-table-from-16-codes.md): (1) 7cd9dca: its parts beside its decks; (2) 1b3aa39: the trip table about its straight line and the mismatch deck's end; (3) ddbb447: the lane without the strobe deck at vdd - 35 mV (kept since 74ae63c); (4) this tree: the delay table from 16 codes, each detector deck to its last read and the sampler searches in windows, the strobe and tx decks with the parts of their loads the measured nodes see, the trip table's DC guess; tried and not kept: earlier strobe windows (ckib -0.07 to -0.22 ps, +1.56 ps with doubled wires: the strobe receiver's vref settles with 1.67 ns), the detector's main deck split (the odd sampler's instants 0.6 ps off), 16 codes with doubled wires (code 127 0.43 ps off). What is left: the detector's main deck, the front decks and the start-up of the strobe decks, each of which needs a new reference to cut further; since the sixteen bits on one strobe (rx_dqs_spine, rx_dskw), the characterisation also runs its part bits16 (the sixteen-bit deck of the distribution, sixteen rx_dskw at code 32 and sixteen dqs_dist, i phase only, and the deskew table deck of one rx_dskw stepped through its 64 codes): 15.9 M device-iterations at tt (7.0 and 8.9 M), about 19 % of the rest; not yet tried: the table from fewer codes; in the whole .ci/run of f2fc421 the lane's characterisation took 106.3 / 100.3 / 106.7 / 145.1 M at tt / ss / ff / ss with doubled wires and the model bench's 113.3 / 106.8 / 114.3 M (74 to 76 % of a079c96's at tt, ss and ff), since its part bits16 and the strobe decks through the distribution and the deskew; since the strobe between its shields (no strobe_xt deck) the lane's characterisation takes 99.0 / 93.6 / 98.7 / 138.5 M and the model bench's 106.0 / 100.1 / 106.3 M in the whole .ci/run of ae1549f; since the delay line's interleaved units (its table from 32 codes, each switch waiting for the line to empty past its changed nodes) the lane's characterisation takes 118.4 / 115.6 / 116.5 / 138.1 M and the model bench's 125.9 / 122.3 / 124.6 M in the whole .ci/run of fcb6526 (its delay-line part 34.4 M at tt by hand, against 16.1 M for the cell before) |
 | pcpd_up_demux | the detector's up reaches the logic deserialised like the odd data in the model and the logic; in the transistor lane up is read from its pin by the analysis, with no transistor deserialiser; not built and nothing tried: it needs a deserialiser on up (for example rx_dmx4) in the lane's deck and in the characterisation's detector decks, whose loads it changes, and with them new lane runs at every corner and a new release run |

@@ -1108,3 +1108,15 @@ same figures. What is not: how much of the lower CPU a device-iteration (5.0 aga
 is the spinning threads' and how much the machine's own speed on the day (the same decks have
 cost up to 38 % more CPU an hour apart on this machine: "The whole runs of e9b0d8b and 93f1698"
 above). The cores were busy for 95.6 % of the run; the lanes were the spec check's last benches.
+
+**The same settings an hour later.** `bash .ci/run` on a clean clone of db41017 (fcb6526 with the
+documents from its run, the lane's interleave diagnostic pairing the demuxes' words by read time,
+dskw_step_ff at 0.43 ps), set up the same way, 14:49 UTC on: SIGNOFF PASS, spec 49 of 49 in 3,701 s,
+faults 4 of 4 in 370 s, 817 tests passed, **4,074 s** in all. Every figure of report.json equal to
+fcb6526's run, the same device-iterations, merge_errors 0 at every lane; but 31,276 CPU s busy
+(22,516 in fcb6526's run), ngspice 21,727 CPU s, 7.1 us a device-iteration (5.0), the flow ending
+at 2,147 s (1,613 s) and the lanes at 3,578 to 3,701 s (2,544 to 2,617 s). With the same wait
+policy the same work took 38 % more wall time: the machine's speed moves this much within an hour,
+so these two runs (2,944 and 4,074 s, threads waiting passively) against ae1549f's 6,239 s
+(spinning) do not separate the wait policy's share from the machine's speed.
+

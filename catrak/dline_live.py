@@ -2,6 +2,7 @@
 of the cki and ckib edges that the steps cause.
 
     python3 -m catrak.dline_live --corner C [--out DIR] [--wirescale W]
+    python3 -m catrak.dline_live --corner C --phase-sweep A      (by hand: A <-> A+1 at every phase)
 
 Under signoff (bench `dline_live`) the corner header and the cells (rx_dline, rx_dqs_spine,
 dqs_dist) come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR; by
@@ -80,7 +81,10 @@ window), ref_spread_max_ps, plan_settle_ps (the plan's settle allowance), hold_p
 hold_periods_max and hold_periods_sum (the holds used, whole periods, over both decks), the pilots'
 delays (pilot_KIND_ps at the highest code, pilot_low_KIND_ps at the lowest), and the ngspice cost
 lines (catrak.spice.cost_lines); a line `move_max_at: ...` names the worst step, its kind and phase.
-dline_live.json in the run folder holds every step's figures. Exits 2 when ngspice fails, a vector
+dline_live.json in the run folder holds every step's figures. By hand, `--phase-sweep A`
+(phase_sweep) replaces the schedule by the one pair A <-> A+1, PHASES times, so that its up and its
+down step each fall once on every phase, in four decks two at a time; the pilots sit at A and
+A + 1, each PILOT_TAIL long; the rules and figures are the same. Exits 2 when ngspice fails, a vector
 is missing or garbled, a reference is not settled, or nothing is measured; a step that loses or adds
 edges still gives its figures.
 """
@@ -353,15 +357,18 @@ def live_block(tag, code_nodes):
     return s
 
 
-def pilot_tstop(code=PILOT_CODE):
-    tail = PILOT_TAIL_LOW if code == PILOT_CODES[0] else PILOT_TAIL
+def pilot_tstop(code=PILOT_CODE, tail=None):
+    """The pilot's stop time: PILOT_TAIL past its last falling source edge (PILOT_TAIL_LOW for the
+    schedule's lowest code, PILOT_CODES[0]), or `tail` where given."""
+    if tail is None:
+        tail = PILOT_TAIL_LOW if code == PILOT_CODES[0] else PILOT_TAIL
     return clk_src(PILOT_EDGES, False) + tail
 
 
-def pilot_deck(header_path, netlist_path, code=PILOT_CODE):
+def pilot_deck(header_path, netlist_path, code=PILOT_CODE, tail=None):
     """The pilot: the circuit at a static code, clock edges up to PILOT_EDGES and their outputs."""
     nodes = ["hi" if (code >> b) & 1 else "0" for b in range(7)]
-    tstop = pilot_tstop(code)
+    tstop = pilot_tstop(code, tail)
     body = ("Vcode hi 0 {vdd}\n" + dline.clock_pwl("Vclk", "ck_src", tstop, None) +
             live_block("0", nodes))
     return dline.deck_text(f"catrak.dline_live pilot: rx_dline at code {code}", header_path,
@@ -442,9 +449,11 @@ def _window(bounds, tt):
     return bisect.bisect_right(bounds, tt) - 1
 
 
-def measure(data, evs, s_end, vdd, pilot):
+def measure(data, evs, s_end, vdd, pilot, pilot_code=PILOT_CODE):
     """A deck's figures from its waveforms (dict of 'time' and SAVES) and its placed events (each
-    with s, t, frm, to, measured, pair, step, phase); pilot: pilot_figures' dict. Returns
+    with s, t, frm, to, measured, pair, step, phase); pilot: pilot_figures' dict of the pilot at
+    the schedule's highest code, pilot_code (a jump's expected delay follows the slope from the
+    deck's first code to it). Returns
     {"steps": [one dict a measured step], "refs": ..., "cki_periods_ps": [...]}: see the module's
     docstring for the pairing, the counts and the checks. Raises MeasureError when a reference is
     missing or not settled or the clock is garbled."""
@@ -465,8 +474,8 @@ def measure(data, evs, s_end, vdd, pilot):
             raise MeasureError(f"{name}: the first reference is clk edge {m_ref + 1}, from edge "
                                f"{START_EDGE} wanted: not settled from DC")
         ref = [(m_ref, float(start[-1]), float(d0[-1]))]
-        if code0 != PILOT_CODE:
-            slope = (pilot["delay_s"][name] - ref[0][2]) / (PILOT_CODE - code0)
+        if code0 != pilot_code:
+            slope = (pilot["delay_s"][name] - ref[0][2]) / (pilot_code - code0)
         else:
             slope = None
         kept = {m: (float(start[m]), -1) for m in range(start.size)}
@@ -637,55 +646,72 @@ def _run(d, name, text, reuse, timeout_s):
     return data
 
 
+def phase_sweep(a):
+    """The by-hand schedule of one pair a <-> a+1 over every phase: the pair PHASES times, two steps
+    each (the up step of the k-th at phase 13 k T/32, the down step 4/32 T later: every phase once
+    each way), in four decks of PHASES / 4 pairs. Returns (pairs, decks)."""
+    if not 0 <= a < 127:
+        raise MeasureError(f"phase sweep: pair {a} <-> {a + 1} outside the codes 0..127")
+    q = PHASES // 4
+    return (a,) * PHASES, tuple((k * q, (k + 1) * q) for k in range(4))
+
+
 def bench(run_dir, header_path, netlist_path, corner, vdd, reuse=False, progress=None,
-          steps_per_pair=None):
-    """The two pilots side by side, then the DECKS side by side (two ngspice at most); returns
-    the figures and every step's, also written to run_dir/dline_live.json."""
+          steps_per_pair=None, pairs=None, decks=None):
+    """The two pilots side by side, then the decks (DECKS, or `decks` of `pairs`) two at a time;
+    returns the figures and every step's, also written to run_dir/dline_live.json. With `pairs`
+    the pilots sit at its lowest code and one above its highest, each run PILOT_TAIL long."""
     t0 = time.time()
     run_dir, header_path, netlist_path = (os.path.abspath(x) for x in
                                           (run_dir, header_path, netlist_path))
     say = progress or (lambda s: None)
-    say("pilots at codes " + " and ".join(str(c) for c in PILOT_CODES))
+    if pairs is None:
+        pairs, decks, codes, tail = PAIRS, DECKS, PILOT_CODES, None
+    else:
+        if decks is None:
+            raise MeasureError("a schedule of its own pairs needs its decks")
+        codes, tail = (min(pairs), max(pairs) + 1), PILOT_TAIL
+    say("pilots at codes " + " and ".join(str(c) for c in codes))
 
     def pilot(code):
         d = os.path.join(run_dir, f"pilot{code}")
         return pilot_figures(read_data(_run(d, "pilot", pilot_deck(header_path, netlist_path,
-                                                                   code), reuse, 1200)), vdd)
+                                                                   code, tail), reuse, 1200)), vdd)
 
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        pils = dict(zip(PILOT_CODES, ex.map(pilot, PILOT_CODES)))
-    pil = pils[PILOT_CODE]
+        pils = dict(zip(codes, ex.map(pilot, codes)))
+    pil = pils[codes[1]]
     est = estimate(pils)
-    decks = plan(est, steps_per_pair=steps_per_pair)
-    holds = [e["hold"] for evs, _, _ in decks for e in evs]
-    say(f"steps: holds {min(holds)} to {max(holds)} periods, {len(decks)} decks")
+    plans = plan(est, pairs, decks, steps_per_pair)
+    holds = [e["hold"] for evs, _, _ in plans for e in evs]
+    say(f"steps: holds {min(holds)} to {max(holds)} periods, {len(plans)} decks")
 
     def one(k):
-        evs, s_end, tstop = decks[k]
+        evs, s_end, tstop = plans[k]
         dd = os.path.join(run_dir, f"live{k}")
         os.makedirs(dd, exist_ok=True)
         with open(os.path.join(dd, "plan.json"), "w") as f:
             json.dump({"events": evs, "s_end": s_end, "tstop": tstop,
                        "delay_estimate": est}, f, indent=1)
         path = _run(dd, "live", step_deck(evs, tstop, header_path, netlist_path), reuse, 6000)
-        return measure(read_data(path), evs, s_end, vdd, pil)
+        return measure(read_data(path), evs, s_end, vdd, pil, codes[1])
 
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        res = list(ex.map(one, range(len(decks))))
+        res = list(ex.map(one, range(len(plans))))
     out = figures(res)
-    lo = PILOT_CODES[0]
+    lo = codes[0]
     out.update({"corner": corner, "hold_periods_min": min(holds),
                 "hold_periods_max": max(holds), "hold_periods_sum": sum(holds),
-                "holds": [[e["hold"] for e in evs] for evs, _, _ in decks],
-                "pilot_codes": list(PILOT_CODES), "margin_ps": est["margin_s"] * 1e12,
+                "holds": [[e["hold"] for e in evs] for evs, _, _ in plans],
+                "pilot_codes": list(codes), "margin_ps": est["margin_s"] * 1e12,
                 "plan_settle_ps": est["settle_s"] * 1e12,
                 "pilot_delay_ps": {k: v * 1e12 for k, v in pil["delay_s"].items()},
                 "pilot_pin_ps": {k: v * 1e12 for k, v in pil["pin_s"].items()},
                 "pilot_low_delay_ps": {k: v * 1e12 for k, v in pils[lo]["delay_s"].items()},
                 "pilot_low_pin_ps": {k: v * 1e12 for k, v in pils[lo]["pin_s"].items()},
-                "decks": [list(dk) for dk in DECKS],
+                "pairs": list(pairs), "decks": [list(dk) for dk in decks],
                 "steps_per_pair": STEPS_PER_PAIR if steps_per_pair is None else steps_per_pair,
-                "sim_ns": [dk[2] * 1e9 for dk in decks],
+                "sim_ns": [dk[2] * 1e9 for dk in plans],
                 "steps_table": [s for r in res for s in r["steps"]],
                 "refs_ps": [r["refs_ps"] for r in res],
                 "wall_s": time.time() - t0,
@@ -704,6 +730,9 @@ def main(argv=None):
     ap.add_argument("--wirescale", type=float, default=None, help="by hand only")
     ap.add_argument("--steps-per-pair", type=int, default=None,
                     help=f"steps of each pair (default {STEPS_PER_PAIR}; by hand only)")
+    ap.add_argument("--phase-sweep", type=int, default=None, metavar="A",
+                    help="by hand only: the pair A <-> A+1 alone, at every one of the period's "
+                         f"{PHASES} phases each way (phase_sweep), instead of PAIRS")
     ap.add_argument("--reanalyse", action="store_true",
                     help="read the run folder's data files again instead of simulating")
     args = ap.parse_args(argv)
@@ -714,11 +743,14 @@ def main(argv=None):
         args.corner, os.path.join(spice.ROOT, "build", "dline_live", tag),
         out=None if os.environ.get("SIGNOFF_HEADER") else args.out, wirescale=args.wirescale,
         cells=("rx_dline", "rx_dqs_spine", "dqs_dist"))
-    if os.environ.get("SIGNOFF_HEADER") and args.steps_per_pair is not None:
-        raise spice.SpiceError("--steps-per-pair is for runs by hand, not under sign-off")
+    if os.environ.get("SIGNOFF_HEADER") and (args.steps_per_pair is not None or
+                                             args.phase_sweep is not None):
+        raise spice.SpiceError("--steps-per-pair and --phase-sweep are for runs by hand, not "
+                               "under sign-off")
+    pairs, decks = (None, None) if args.phase_sweep is None else phase_sweep(args.phase_sweep)
     r = bench(run_dir, header_path, netlist_path, args.corner, vdd, args.reanalyse,
               progress=spice.Progress(run_dir, "dline_live", args.corner),
-              steps_per_pair=args.steps_per_pair)
+              steps_per_pair=args.steps_per_pair, pairs=pairs, decks=decks)
     for k in ("move_max_ps", "move_max_signed_ps", "static_step_max_ps", "cki_period_min_ps",
               "cki_period_max_ps", "ref_spread_max_ps", "move_max_phase_T", "plan_settle_ps"):
         print(f"{k} = {r[k]:.4f}")

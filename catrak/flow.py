@@ -189,14 +189,9 @@ def flow_home():
 
 # OpenROAD's threads (OpenMP, libgomp) wait passively: with OMP_WAIT_POLICY unset, a libgomp
 # thread that runs out of work spins before it sleeps, and under sign-off the flow runs at full
-# priority beside the niced simulations, so a spinning thread takes a core from an ngspice run.
-# Eight OpenMP threads of which one works between barriers, at full priority beside seven ngspice
-# runs at nice 5, for 110 s: 683 CPU s and 19,814 rounds spinning, 110 CPU s and 48,408 rounds
-# waiting passively, and the ngspice runs beside them finished 14 decks against 34. The wait policy
-# changes no result: the stock gcd design on asap7 (make in $FLOW_HOME, NUM_CORES=8, beside eight
-# busy loops at nice 5) gave a byte-identical 6_final.odb with 113.5 user CPU s against 140.3, and
-# the flow bench's six figures in the whole .ci/run of fcb6526 are ae1549f's to the last digit
-# (notes/ci-cost.md).
+# priority beside the niced simulations, so a spinning thread takes a core from an ngspice run. The
+# wait policy changes no result (the routed design and the six figures stay the same); the tests
+# of both: notes/ci-cost.md, "The whole run of fcb6526".
 OMP_WAIT_POLICY = "PASSIVE"
 
 

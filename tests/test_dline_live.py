@@ -166,6 +166,51 @@ def test_schedule_odd_steps_jump_from_the_upper_code():
         (15, 16, True), (16, 15, True), (15, 16, True)]
 
 
+def test_phase_sweep_puts_each_way_on_every_phase():
+    pairs, decks = L.phase_sweep(63)
+    assert pairs == (63,) * 32 and decks == ((0, 8), (8, 16), (16, 24), (24, 32))
+    ev = L.events(pairs)
+    up = [round(e["phase"] / T * 32) % 32 for e in ev if e["measured"] and e["to"] == 64]
+    down = [round(e["phase"] / T * 32) % 32 for e in ev if e["measured"] and e["to"] == 63]
+    assert sorted(up) == list(range(32)) and sorted(down) == list(range(32))
+    assert all(e["frm"] == e["to"] == 63 for e in ev if not e["measured"])    # jumps hold 63
+    # every deck's events are its pairs' own, none lost between decks
+    n = sum(len([e for e in L.deck_events(ev, lo, hi) if e["measured"]]) for lo, hi in decks)
+    assert n == 64
+    with pytest.raises(L.MeasureError):
+        L.phase_sweep(127)
+    with pytest.raises(L.MeasureError):
+        L.phase_sweep(-1)
+
+
+def test_bench_of_own_pairs_needs_decks(tmp_path):
+    with pytest.raises(L.MeasureError, match="decks"):
+        L.bench(str(tmp_path), "h.sp", "n.sp", "tt", VDD, pairs=(63,) * 32)
+
+
+def test_phase_sweep_refused_under_signoff(tmp_path, monkeypatch):
+    for k, v in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice")):
+        (tmp_path / v).write_text("* empty\n")
+        monkeypatch.setenv(k, str(tmp_path / v))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(L.spice, "behind_flow", lambda: None)
+    with pytest.raises(L.spice.SpiceError, match="by hand"):
+        L.main(["--phase-sweep", "63"])
+
+
+def test_measure_takes_the_pilot_code_given():
+    """The same synthetic line measured with the pilot at another code, named as such: the same
+    figures (the jump's slope is the line's either way)."""
+    holds, evs, s_end, tstop = small_plan()
+    data, _, _ = synth(evs, tstop)
+    a = L.figures([L.measure(data, evs, s_end, VDD, pilot_synth())])
+    b = L.figures([L.measure(data, evs, s_end, VDD, pilot_synth(50), pilot_code=50)])
+    assert a["move_max_ps"] == pytest.approx(b["move_max_ps"], abs=1e-6)
+    assert a["steps"] == b["steps"] and a["edge_faults"] == b["edge_faults"] == 0
+
+
 def test_schedule_needs_a_step():
     with pytest.raises(L.MeasureError):
         L.events(steps_per_pair=0)

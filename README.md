@@ -327,9 +327,10 @@ shadow by a 2n/2p inverter, the code lines sized and skewed so that at a carry t
 arrive a few ps before those turning off leave, bit6's turn-off weaker still): notes/rx_dline-live-step.md
 and the cell's header. In the whole .ci/run of fcb6526: dline_live's largest move 1.92 / 3.59 /
 1.30 ps at tt / ss / ff (18 steps), no edge fault; the lanes dithering at their trained codes with
-0 errors in 256 bits (128 with doubled wires). By hand on the same cell, the pair 63 <-> 64 at all
-32 phases of the strobe both ways: 2.23 / 3.80 / 1.33 ps (the worst pair: every node swaps bit6's
-units for bit5's and one of bits 0..4's; 31 <-> 32 at ss 3.31 ps). Its cost: 78 devices more in
+0 errors in 256 bits (128 with doubled wires). By hand on the same cell (transistors, `python3 -m
+catrak.dline_live --corner C --phase-sweep 63`), the pair 63 <-> 64 at all 32 phases of the strobe
+both ways: 2.23 / 3.80 / 1.33 ps (the worst pair: every node swaps bit6's units for bit5's and one
+of bits 0..4's; `--phase-sweep 31` at ss 3.31 ps). Its cost: 78 devices more in
 the line (485), every code's delay about 35 ps longer at ss than without shadows (the shadows'
 gates), the dline bench 1.5 to 1.7 times the simulation of the cell of 99c7829 and the
 characterisation's delay table about twice (a code must wait for the line to empty past its
@@ -424,10 +425,9 @@ for ae1549f on this machine): 49 minutes, 4 over the 45 that `signoff/pending` c
 most and 19 over its aim of 30. 3,060 M device-iterations (spec check 2,822 M, 16 % more than ae1549f's: the
 delay line's benches and its live bench), 22,516 CPU s over the run (f6d76f3's 42,800), ngspice 5.0
 us a device-iteration against about 12 before. The flow's OpenROAD threads now wait passively
-(catrak/flow.py OMP_WAIT_POLICY): spinning, eight such threads at full priority had taken most of
-the cores from the niced simulations whenever they waited (a scratch test: 683 CPU s against 110,
-and 14 ngspice decks finished beside them against 34); the flow ended at 1,613 s (3,913 s in
-ae1549f's run) with the same six figures. How much of the lower CPU a device-iteration is that
+(catrak/flow.py OMP_WAIT_POLICY): spinning, eight such threads at full priority take most of the
+cores from the niced simulations whenever they wait (a scratch test: notes/ci-cost.md); the flow
+ended at 1,613 s (3,913 s in ae1549f's run) with the same six figures. How much of the lower CPU a device-iteration is that
 and how much the machine's speed on the day is not measured (notes/ci-cost.md, its bench table
 for this run). The whole .ci/run of db41017 (the same tree with the documents from that run, the
 lane's interleave diagnostic pairing the demuxes' words by read time and dskw_step_ff at 0.43 ps),

@@ -9,7 +9,7 @@ The run:
 - Check lock: pass, 2 of 2 items passed, 0.0 s.
 - Check spec: pass, 49 of 49 items passed, 2616.8 s.
 - Check faults: pass, 4 of 4 items passed, 324.8 s.
-- Inputs: 1 of the 22 files that report.json hashes differ from this project's (a change of a comment alone counts): tests/faults/rx_dline_swapped_bits.patch.
+- Inputs: 2 of the 22 files that report.json hashes differ from this project's (a change of a comment alone counts): cells/rx_dline.sp, tests/faults/rx_dline_swapped_bits.patch.
 
 ## What Catrak is
 
@@ -797,10 +797,10 @@ What is not met or not built (signoff/pending, one row each):
 | key | reason |
 |---|---|
 | ci_time | the whole .ci/run is aimed at 30 minutes and at most 45 on this machine's 8 cores, and its simulation at most 2,000 M device-iterations (devices x Newton iterations, which do not follow the machine's speed; every bench prints its own, ngspice_dev_iterations_m), with every bench on its own results; the whole .ci/run of fcb6526 (clean clone, ../shared beside it, empty HOME, CI=true, nothing else running): SIGNOFF PASS, the whole run 2,944 s, 49 minutes (spec check 49 of 49 in 2,617 s, fault check 4 of 4 in 325 s, 813 tests passed beside them), 3,060 M device-iterations (spec check 2,822, fault check 238), 22,516 CPU s over the run (95.6 % of the 8 cores), ngspice 5.0 us a device-iteration (notes/ci-cost.md, its bench table), and of db41017 (the same design, an hour later) 4,074 s, 68 minutes, with every figure equal and 7.1 us a device-iteration; before it, the whole .ci/run of f6d76f3 (clean clone, ../shared beside it, empty HOME, CI=true, nothing else running): SIGNOFF PASS in 5,744 s and the whole .ci/run in 5,749 s (spec check 35 of 35 in 4,807 s, fault check 3 of 3 in 937 s; the tests beside them at nice 10, 4,056 s: 621 passed and one failed on its 300 s wall-time limit, so that run exited 1; that test's limit is CPU seconds since), 2,445 M device-iterations (spec check 2,017, fault check 428), against about 3,250 M for a079c96 without shared results and 2,640 M with them (notes/ci-cost.md, its table a bench x corner); the run is CPU-bound (93 % of the 8 cores busy over the run: 42,800 CPU s, about 12 us a device-iteration beside the flow), and the flow bench on eight threads at full priority, beside simulation benches at nice 5, took 3,605 s from 5 s, the lanes 4,267 to 4,807 s from 5 s (their characterisations about 1,000 s, their transistor runs about 3,300 s at a third of a core each). Attempts (notes/ci-cost.md): (1) 7cd9dca, 6d39266: the benches use the machine's cores, the characterisation's parts beside its decks (4,470 to 3,635 s on one machine, before the flow); (2) 1b3aa39: the trip table about its straight line and the mismatch deck's end (7.5 % of a characterisation's CPU); (3) ce7d9d8: shared characterisations (undone in 74ae63c: benches share no results); (4) 7c660ac: the flow's logic a quarter smaller; (5) the flow on eight threads in the run of 69a705a (5,888 s); (6) this tree: no shared results, the flow first on eight threads and every simulation bench at one lower priority, the doubled-wire lane as one run, the characterisation at 58 to 60 % of a079c96's device-iterations (85 % with doubled wires), sampler_mc at 56 %, the pcpd bench at 91 %, the dline bench at 94 to 97 %: 26 % fewer device-iterations than a079c96 would need without sharing, every figure a row reads equal to the release run's but the doubled-wire lane's eye (one run: 200.48 mV, 0.7344 UI against 196.10 mV, 0.7031 UI in two), and still 5,749 s; tried and not kept: the lane's fifteen bench drivers without their kit buffers (3 % of a lane run's device-iterations, the whole ss lane equal, the final version run on no whole lane), every bench at one priority (cbe567e), a looser Newton tolerance in the lane (ckib 1.1 ps off); what is left: the lane runs (7 of them, about 1,600 M of the whole run's, 2,033 devices at 1 ps for 160 bit times each), the flow's about 10,000 CPU s (its logic's size: flow_time), the detector's main deck (22 to 25 M a characterisation, near-metastable sampling points keep its time steps); (7) the sixteen bits on one strobe add simulation (the deskew bench about 36 M a corner at four, the sixteen-bit bench about 23 M a corner at four, part bits16 of every characterisation 15.9 M, the lane's bit with its rx_dskw of 198 devices, the logic 14 % larger for the flow), and two faults are aimed at one corner's row each (track_ramp_ss, dline_monotonic_tt: one model bench and one sweep a rerun instead of three) and the new deskew fault at dskw_step_tt; the whole .ci/run of f2fc421 (clean clone, ../shared beside it, empty HOME, CI=true; four runs by hand beside it for its first 15 minutes): SIGNOFF PASS, spec check 44 of 44 in 5,955 s, fault check 4 of 4 in 780 s, the whole .ci/run 6,740 s (700 tests passed), the spec check's simulation 2,484 M device-iterations (2,017 for f6d76f3: notes/ci-cost.md), the flow ending at 4,236 s and the lanes at 5,637 to 5,958 s; on a machine about 12 % slower than this one, as the landing of 7cae0f4 was (6,448 s against 5,749 s here for f6d76f3), that is near CI's 7,200 s; the landing of 7e8226e (the same design as f2fc421 with the review's mends) passed CI in 6,983 s, 97 % of its 7,200 s; (8) the strobe between its shields drops the characterisation's strobe_xt deck (7 M a characterisation): the whole .ci/run of 88a2bda (clean clone, ../shared beside it, empty HOME, CI=true, nothing else running during its spec check; four ngspice runs by hand beside its fault check) SIGNOFF PASS in 5,671 s in all (spec check 45 of 45 in 4,995 s, faults 4 of 4 in 670 s), and of ae1549f (the same design with rx_dqs_spine's first root inverter) SIGNOFF PASS in 6,239 s in all (spec check 45 of 45 in 5,593 s, faults 4 of 4 in 640 s, 699 tests passed beside them), the spec check's simulation 2,430 M device-iterations against 2,484 M for f2fc421 (notes/ci-cost.md); the same device-iterations took 12 to 16 % more CPU in the second run, cause not measured; (9) the flow's OpenROAD threads wait passively (OMP_WAIT_POLICY=PASSIVE, catrak/flow.py: spinning, eight such threads at full priority took most of the cores from the niced simulations when they waited) and the dline_live bench at two steps a pair: the whole .ci/run of fcb6526 above, the flow ending at 1,613 s (3,913 s in ae1549f's) with the same figures, against 6,239 s for ae1549f with 16 % less simulation; how much of it the wait policy gave and how much the machine's speed on the day is not measured |
-| flow_time | the flow bench's wall time is aimed at 20 minutes at most on the cores it has: 1,610 s (26.8 minutes) on eight threads at full priority from 2 s of the whole .ci/run of fcb6526, its OpenMP threads waiting passively (catrak/flow.py), beside every simulation bench at nice 5 (the same six figures as ae1549f's); before it 3,605 s on eight threads at full priority from the start of the whole .ci/run of f6d76f3, beside every simulation bench at nice 5 (route 2,751 s in a run by hand of 24d06d3 on eight threads beside other simulations on the machine, 3,790 s in all, the same six figures); 3,227 s alone on four threads and 2,079 s alone on eight on an idle machine (34a1707; both the release run's routed design byte for byte), 3,014 s on four threads beside the lanes in the release run of ce5d748, 1,926 s alone on four threads for 3e02ff0 on a faster day. Analysis (notes/flow-time-logic-size.md): detailed routing makes two full passes over every net (on eight threads iteration 0 took 6:17 and iteration 1 7:37 of its 17:42), pin access runs twice (2:00 and 2:40), and placement, the clock tree and the stages around them (about 600 s) barely follow threads; detailed routing's time follows the instance count and its pin access, so 20 minutes needs the logic a good deal smaller than its 20,278 generic cells (the crossing 5,068 with its word FIFO's four words of 384 bits, catrak_cal 4,124, trim_sar 2,565, catrak_regs 1,810). Attempts: (1) d2a9341, 9e3d092: the first whole runs (30.7k cells: 3 h 06 min on two threads in a scratch run; about 97 minutes without finishing detailed routing); (2) df2f58b, b915541: one word clock and one four-word FIFO, synthesis for area at 30 % utilisation: 4,163 s on two threads (1397e9e); (3) 7c660ac: one store a code, the calibration's end rules on one datapath, one trim controller, the FIFO's memory without reset (24,324 cells after synthesis): 1,926 s on four threads; (4) eight threads (this row's 2,079 s alone; 3,471 s beside the lanes in the whole .ci/run of 69a705a, which ended its spec check no earlier, so sign-off stays on four); no cut of the logic that would bring the route stage to about two fifths (600 s on eight threads) was tried; since 74ae63c the flow runs first and on eight threads in sign-off (the locked file's new order); in the whole .ci/run of f2fc421, with the logic's per-bit read deskew (13.9 % more generic cells in the yosys estimate), the flow bench ended at 4,236 s, on eight threads beside every simulation bench (route 38:23 of it); in the whole .ci/run of ae1549f (the same logic) the flow bench ended at 3,913 s (route 2,462 s; 2,317 s in 88a2bda's run, whose flow ended at 3,661 s) |
-| characterise_time | the characterisation is aimed at 5 minutes alone and at 40 % of a079c96's device-iterations: the lane's (no strobe deck at vdd - 35 mV) 85.4 / 80.5 / 85.7 / 123.1 M at tt / ss / ff / ss with every wire load doubled in the whole .ci/run of f6d76f3 (a079c96 by the same count: 143.3 / 139.7 / 147.9 / 145.6 M; with that deck, as the model bench runs it, 151.2 / 147.0 / 156.6 / 152.7 M against 90.5 / 85.2 / 91.2 M), 58 to 60 % at tt, ss and ff and 85 % with doubled wires, where the delay line settles too slowly for its table from 16 codes and every code is swept; every fit.json figure within 0.1 ps and 0.4 % of a079c96's and the trained codes equal (one model-only bit's cal code at ff on its threshold, 10 against 9); alone at tt on two ngspice beside two others 765 s wall, 774 CPU s (1,698 CPU s for a079c96's at ss, loaded); beside the whole run's other benches a lane's took about 1,000 s. Attempts (notes/ci-cost.md, notes/char-deck-cells.md, notes/dline-table-from-16-codes.md): (1) 7cd9dca: its parts beside its decks; (2) 1b3aa39: the trip table about its straight line and the mismatch deck's end; (3) ddbb447: the lane without the strobe deck at vdd - 35 mV (kept since 74ae63c); (4) this tree: the delay table from 16 codes, each detector deck to its last read and the sampler searches in windows, the strobe and tx decks with the parts of their loads the measured nodes see, the trip table's DC guess; tried and not kept: earlier strobe windows (ckib -0.07 to -0.22 ps, +1.56 ps with doubled wires: the strobe receiver's vref settles with 1.67 ns), the detector's main deck split (the odd sampler's instants 0.6 ps off), 16 codes with doubled wires (code 127 0.43 ps off). What is left: the detector's main deck, the front decks and the start-up of the strobe decks, each of which needs a new reference to cut further; since the sixteen bits on one strobe (rx_dqs_spine, rx_dskw), the characterisation also runs its part bits16 (the sixteen-bit deck of the distribution, sixteen rx_dskw at code 32 and sixteen dqs_dist, i phase only, and the deskew table deck of one rx_dskw stepped through its 64 codes): 15.9 M device-iterations at tt (7.0 and 8.9 M), about 19 % of the rest; not yet tried: the table from fewer codes; in the whole .ci/run of f2fc421 the lane's characterisation took 106.3 / 100.3 / 106.7 / 145.1 M at tt / ss / ff / ss with doubled wires and the model bench's 113.3 / 106.8 / 114.3 M (74 to 76 % of a079c96's at tt, ss and ff), since its part bits16 and the strobe decks through the distribution and the deskew; since the strobe between its shields (no strobe_xt deck) the lane's characterisation takes 99.0 / 93.6 / 98.7 / 138.5 M and the model bench's 106.0 / 100.1 / 106.3 M in the whole .ci/run of ae1549f; since the delay line's interleaved units (its table from 32 codes, each switch waiting for the line to empty past its changed nodes) the lane's characterisation takes 118.4 / 115.6 / 116.5 / 138.1 M and the model bench's 125.9 / 122.3 / 124.6 M in the whole .ci/run of fcb6526 (its delay-line part 34.4 M at tt by hand, against 16.1 M for the cell before) |
+| flow_time | the flow bench's wall time is aimed at 20 minutes at most on the cores it has: 1,610 s (26.8 minutes) on eight threads at full priority from 2 s of the whole .ci/run of fcb6526, its OpenMP threads waiting passively (catrak/flow.py), beside every simulation bench at nice 5 (the same six figures as ae1549f's), and 2,144 s (35.7 minutes) in the whole .ci/run of db41017 an hour later (the same figures); before it 3,605 s on eight threads at full priority from the start of the whole .ci/run of f6d76f3, beside every simulation bench at nice 5 (route 2,751 s in a run by hand of 24d06d3 on eight threads beside other simulations on the machine, 3,790 s in all, the same six figures); 3,227 s alone on four threads and 2,079 s alone on eight on an idle machine (34a1707; both the release run's routed design byte for byte), 3,014 s on four threads beside the lanes in the release run of ce5d748, 1,926 s alone on four threads for 3e02ff0 on a faster day. Analysis (notes/flow-time-logic-size.md): detailed routing makes two full passes over every net (on eight threads iteration 0 took 6:17 and iteration 1 7:37 of its 17:42), pin access runs twice (2:00 and 2:40), and placement, the clock tree and the stages around them (about 600 s) barely follow threads; detailed routing's time follows the instance count and its pin access, so 20 minutes needs the logic a good deal smaller than its 20,278 generic cells (the crossing 5,068 with its word FIFO's four words of 384 bits, catrak_cal 4,124, trim_sar 2,565, catrak_regs 1,810). Attempts: (1) d2a9341, 9e3d092: the first whole runs (30.7k cells: 3 h 06 min on two threads in a scratch run; about 97 minutes without finishing detailed routing); (2) df2f58b, b915541: one word clock and one four-word FIFO, synthesis for area at 30 % utilisation: 4,163 s on two threads (1397e9e); (3) 7c660ac: one store a code, the calibration's end rules on one datapath, one trim controller, the FIFO's memory without reset (24,324 cells after synthesis): 1,926 s on four threads; (4) eight threads (this row's 2,079 s alone; 3,471 s beside the lanes in the whole .ci/run of 69a705a, which ended its spec check no earlier, so sign-off stays on four); no cut of the logic that would bring the route stage to about two fifths (600 s on eight threads) was tried; since 74ae63c the flow runs first and on eight threads in sign-off (the locked file's new order); in the whole .ci/run of f2fc421, with the logic's per-bit read deskew (13.9 % more generic cells in the yosys estimate), the flow bench ended at 4,236 s, on eight threads beside every simulation bench (route 38:23 of it); in the whole .ci/run of ae1549f (the same logic) the flow bench ended at 3,913 s (route 2,462 s; 2,317 s in 88a2bda's run, whose flow ended at 3,661 s) |
+| characterise_time | the characterisation is aimed at 5 minutes alone and at 40 % of a079c96's device-iterations: the lane's 118.4 / 115.6 / 116.5 / 138.1 M at tt / ss / ff / ss with every wire load doubled and the model bench's 125.9 / 122.3 / 124.6 M in the whole .ci/run of fcb6526, 79 to 83 % of a079c96's at tt, ss and ff (143.3 / 139.7 / 147.9 M by the same count), since the delay line's interleaved units double its table's part (below); before it, the lane's (no strobe deck at vdd - 35 mV) 85.4 / 80.5 / 85.7 / 123.1 M at tt / ss / ff / ss with every wire load doubled in the whole .ci/run of f6d76f3 (a079c96 by the same count: 143.3 / 139.7 / 147.9 / 145.6 M; with that deck, as the model bench runs it, 151.2 / 147.0 / 156.6 / 152.7 M against 90.5 / 85.2 / 91.2 M), 58 to 60 % at tt, ss and ff and 85 % with doubled wires, where the delay line settles too slowly for its table from 16 codes and every code is swept; every fit.json figure within 0.1 ps and 0.4 % of a079c96's and the trained codes equal (one model-only bit's cal code at ff on its threshold, 10 against 9); alone at tt on two ngspice beside two others 765 s wall, 774 CPU s (1,698 CPU s for a079c96's at ss, loaded); beside the whole run's other benches a lane's took about 1,000 s. Attempts (notes/ci-cost.md, notes/char-deck-cells.md, notes/dline-table-from-16-codes.md): (1) 7cd9dca: its parts beside its decks; (2) 1b3aa39: the trip table about its straight line and the mismatch deck's end; (3) ddbb447: the lane without the strobe deck at vdd - 35 mV (kept since 74ae63c); (4) this tree: the delay table from 16 codes, each detector deck to its last read and the sampler searches in windows, the strobe and tx decks with the parts of their loads the measured nodes see, the trip table's DC guess; tried and not kept: earlier strobe windows (ckib -0.07 to -0.22 ps, +1.56 ps with doubled wires: the strobe receiver's vref settles with 1.67 ns), the detector's main deck split (the odd sampler's instants 0.6 ps off), 16 codes with doubled wires (code 127 0.43 ps off). What is left: the detector's main deck, the front decks and the start-up of the strobe decks, each of which needs a new reference to cut further; since the sixteen bits on one strobe (rx_dqs_spine, rx_dskw), the characterisation also runs its part bits16 (the sixteen-bit deck of the distribution, sixteen rx_dskw at code 32 and sixteen dqs_dist, i phase only, and the deskew table deck of one rx_dskw stepped through its 64 codes): 15.9 M device-iterations at tt (7.0 and 8.9 M), about 19 % of the rest; not yet tried: the table from fewer codes; in the whole .ci/run of f2fc421 the lane's characterisation took 106.3 / 100.3 / 106.7 / 145.1 M at tt / ss / ff / ss with doubled wires and the model bench's 113.3 / 106.8 / 114.3 M (74 to 76 % of a079c96's at tt, ss and ff), since its part bits16 and the strobe decks through the distribution and the deskew; since the strobe between its shields (no strobe_xt deck) the lane's characterisation takes 99.0 / 93.6 / 98.7 / 138.5 M and the model bench's 106.0 / 100.1 / 106.3 M in the whole .ci/run of ae1549f; since the delay line's interleaved units (its table from 32 codes, each switch waiting for the line to empty past its changed nodes) the lane's characterisation takes 118.4 / 115.6 / 116.5 / 138.1 M and the model bench's 125.9 / 122.3 / 124.6 M in the whole .ci/run of fcb6526 (its delay-line part 34.4 M at tt by hand, against 16.1 M for the cell before) |
 | pcpd_up_demux | the detector's up reaches the logic deserialised like the odd data in the model and the logic; in the transistor lane up is read from its pin by the analysis, with no transistor deserialiser; not built and nothing tried: it needs a deserialiser on up (for example rx_dmx4) in the lane's deck and in the characterisation's detector decks, whose loads it changes, and with them new lane runs at every corner and a new release run |
 | model_eye_bound | the model's peak-distortion eye now takes the lane's edges (the serialiser's even/odd bits of UI +- 2 dcd, the supply droop's edge movement; model/eye.py, notes/model-eye-bound.md); in the lanes of the release run of ce5d748 (the same figures as in the whole .ci/runs of d7d9150 and cbe567e) (transistors, 256 bits) it is no taller than the lane's at any corner (358.95 / 190.17 / 451.93 / 186.83 mV against 393.04 / 197.49 / 486.47 / 196.10 at tt / ss / ff / ss with every wire load doubled) and no wider at ss (0.7184 UI against 0.7188), but still wider at tt, ff and ss with doubled wires by 0.41 / 0.55 / 0.33 ps (0.8799 / 0.9441 / 0.7071 UI against 0.8750 / 0.9375 / 0.7031; the lane's eye reads 64 delays a UI, 1.3 ps apart); in the whole .ci/run of f6d76f3 the same at tt, ss and ff, while the doubled-wire lane, one run of 128 bits there, reads 200.48 mV / 0.7344 UI against the model's 187.00 mV / 0.7078 UI (no longer wider there, as the lane's one run reads a wider eye than the release run's two): the rest is the serialiser's dout edges by polarity and data history, which the 1010 deck cannot see; the PRBS7 serialiser deck that measures them (bench/char_ser.sp, characterise --ser) closed every corner on the stored fits (ff equal within 0.01 ps) but is not in the default characterisation: at ff its operating point failed, its start from the latches' states gave 7 wrong dout bits of 133, all in the first 70, cause not found, and it costs about 650 CPU s a characterisation; attempts (notes/model-eye-bound.md): (1) the serialiser's even/odd distortion, (2) the supply droop's edge movement and (3) the serialiser's dout edges by kind and polarity, all three in the model (bfbf9e1), the third read only from the PRBS7 deck that the default characterisation leaves out, for the reasons above; (4) rx_amp's large-signal edges (moved the eye by less than 0.1 ps, not kept); (5) the samplers' kickback (0.2 to 0.47 mV, not a width term); in the whole .ci/run of f2fc421 (the strobe through rx_dqs_spine and rx_dskw) the model's eye is no taller than the lane's (358.95 / 190.24 / 451.93 mV against 392.52 / 199.70 / 485.46) and still wider at tt and ff (0.8799 / 0.9442 UI against 0.8750 / 0.9375), at ss 0.7189 against 0.7188; with doubled wires 187.00 mV / 0.7078 UI against the lane's 203.92 mV / 0.7344 UI; in the whole .ci/run of ae1549f (the strobe between its shields) the same: the model's eye 358.95 / 190.24 / 451.93 mV, 0.8799 / 0.7189 / 0.9442 UI against the lanes' 392.53 / 202.28 / 485.43 mV, 0.8750 / 0.7188 / 0.9375 UI (transistors, 256 bits); in the whole .ci/run of fcb6526 the same: the model's eye 358.95 / 190.24 / 451.93 mV, 0.8799 / 0.7189 / 0.9442 UI against the lanes' 392.62 / 202.85 / 485.33 mV, 0.8750 / 0.7188 / 0.9375 UI, with doubled wires 187.00 mV / 0.7078 UI against 197.64 mV / 0.7344 UI |
 | wl2_timing_margin | with every wire load doubled at ss the model's own 1e-12 timing margin (model.timing_margin_ui, the same estimate that the stretch row timing_margin_1e12 holds to 0.25 UI at the corners' own wire loads; no locked row reads it with doubled wires) is 0.101 UI in the doubled-wire lane of the whole .ci/run of fcb6526, and the lane's own margin with its measured strobe TIE and lock error (lane.timing_margin_ui) 0.044 UI: the strobe's TIE at the samplers 6.06 ps p-p (the delay-line code's dither steps among it), the lane's lock error not measured there (its detector's votes gave no lock point, lock_error_dv 14.67 ps) and the model's 10.62 ps, cki's duty error +13.7 ps; before it 0.159 UI in the doubled-wire lane of the whole .ci/run of ae1549f, and the lane's own margin with its measured strobe TIE and lock error (lane.timing_margin_ui) 0.210 UI (strobe TIE 1.80 ps p-p between its shields, lock error 5.83 ps, cki's duty error +13.4 ps); 0.197 / 0.323 UI in the release run of ce5d748 (two switching neighbours beside the strobe, its TIE 15.33 ps p-p), 0.0155 UI (lane) in the whole .ci/run of f2fc421; the cause is the strobe path's duty error there (strobe_path_duty: rx_dqs_spine's root inverter adds +6.2 ps of high time with doubled wires) and the lock error it brings; attempts: (1) c74b3b0, the doubled-wire calibration's cal table (the lock point 0.99 ps from the eye centre in the release run); (2) the strobe between grounded shields (this tree: its crosstalk term 0); (3) rx_dqs_spine's root inverter at 13n/19p: 0.389 UI (model) and 0.377 UI (lane) in the whole .ci/run of 88a2bda, not kept (strobe_path_duty) |
 | strobe_path_duty | cki's duty error (its high time less half the period, the characterisation's strobe.cki_duty_err_ps) on the lane's strobe path through rx_dqs_spine and rx_dskw is +2.76 / +4.89 / +2.14 ps at tt / ss / ff and +13.4 ps at ss with every wire load doubled (-0.58 ps at ss before the distribution and the deskew), a term of the timing margin and, through the odd samplers and the detector's window, of the model's lock error (about 11 ps, 0.13 UI at ss); not a row of its own (timing_margin_1e12 is met with the strobe's shields: 0.701 / 0.389 / 0.814 UI at tt / ss / ff in the whole .ci/run of ae1549f; with doubled wires wl2_timing_margin); attempts (notes/strobe-path-duty.md): (1) rx_dqs_spine's root inverter R at 13n/19p for 14n/17p: -0.01 / -0.11 / +0.40 ps (+2.27 with doubled wires), timing_margin_1e12 0.533 UI at ss in the whole .ci/run of 88a2bda, not kept: the rstfan bench, whose bits have no rx_dskw and whose strobe is an ideal source, then gave the even dividers 38.1 ps of recovery at ss with doubled wires (54.2 ps) and they missed their first edge (stretch row rstfan_wl2_release); what it needs: the rstfan bench on the real path (rstfan_dskw_window), then the same fix again; in the whole .ci/run of fcb6526 (the delay line's stronger shadows) +2.67 / +4.95 / +2.28 ps at tt / ss / ff and +13.66 ps with doubled wires, timing_margin_1e12 0.703 / 0.464 / 0.813 UI |
-| rstfan_dskw_window | rx_rstfan's ckr is a replica of dqs_dist's ckib path fed from tap 7, without rx_dskw, and the rstfan bench's sixteen bits have no rx_dskw either, while in the lane every bit's ckib comes through its rx_dskw: in the design the request reaches each bit earlier against its ckib than the bench shows, by the deskew's delay at its code (about 32 / 40 / 27 / 43 ps at code 32 at tt / ss / ff / ss with every wire load doubled: the characterisation's cki_minus_dqs_i less the distribution bench's cki) and by up to half the deskew's range more at a trained code (9 to 24 ps); the bench's request hold at ff is 32.46 ps (the whole .ci/run of 88a2bda), so on the real path it is estimated at about 5 ps at code 32 and below 0 towards code 63; found by analysis, not simulated; not built: the rstfan bench with each bit's rx_dskw at code 32 and at its range's ends, and rx_rstfan's replica with an rx_dskw at code 32 |
+| rstfan_dskw_window | rx_rstfan's ckr is a replica of dqs_dist's ckib path fed from tap 7, without rx_dskw, and the rstfan bench's sixteen bits have no rx_dskw either, while in the lane every bit's ckib comes through its rx_dskw: in the design the request reaches each bit earlier against its ckib than the bench shows, by the deskew's delay at its code (about 32 / 40 / 27 / 43 ps at code 32 at tt / ss / ff / ss with every wire load doubled: the characterisation's cki_minus_dqs_i less the distribution bench's cki) and by up to half the deskew's range more at a trained code (9 to 24 ps); the bench's request hold at ff is 32.46 ps (the whole .ci/runs of 88a2bda and fcb6526), so on the real path it is estimated at about 5 ps at code 32 and below 0 towards code 63; found by analysis, not simulated; not built: the rstfan bench with each bit's rx_dskw at code 32 and at its range's ends, and rx_rstfan's replica with an rx_dskw at code 32 |

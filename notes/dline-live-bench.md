@@ -163,7 +163,8 @@ two schedules put the steps at different phases, and the worst step of that cell
 
 So the pair 63 <-> 64, whose steps switch every unit, was swept by hand over all 32 phases both ways
 (the bench's circuit, plan and measurement, that pair 32 times in four decks: 64 steps, 244 M
-device-iterations at ss): 4.13 ps at ss on that cell, over the 4 ps step. The cause and the cell's
+device-iterations at ss; first from a scratch script, now `python3 -m catrak.dline_live --corner C
+--phase-sweep 63`, phase_sweep): 4.13 ps at ss on that cell, over the 4 ps step. The cause and the cell's
 fix (its code lines and shadows): notes/rx_dline-live-step.md. On the fixed cell (runs by hand of
 the bench, `python3 -m catrak.dline_live --corner C`, two ngspice, this machine shared with other
 simulations):

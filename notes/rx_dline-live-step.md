@@ -129,6 +129,11 @@ unless said):
 | **the cell's lines, bit6's turn-off 14/14 (22/14, 22/14), shadows 2n/2p (this cell)** | 0 / +0.50 | -1.01 / +5.70 | **3.80** |
 | the same, bit6's turn-off 12/12 | 0 / +0.60 | -0.86 / +6.11 | 3.65 |
 
+The variants ran from a scratch script (the bench's circuit, plan and measurement with the pair 32
+times in four decks, each variant's netlist in place of the cell); the tree's `python3 -m
+catrak.dline_live --corner C --phase-sweep 63` is the same schedule, and on the kept cell it gave
+3.7979 ps at ss and 1.3317 ps at ff, the scratch runs' figures to the last digit.
+
 Read together: the up steps (bit6 on, bits 0..5 off) want shadows that bring a disabled unit's
 capacitor to its node's level fast (with 1n/1p shadows bit6's two capacitors on a node, enabled as
 an edge passes, came late to its level and delayed it by up to 1.4 ps; slower shadows made it
